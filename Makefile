@@ -1,0 +1,34 @@
+# Tadlo -- a dual-loop, dual-delay-line DLL on ASAP7. Every recipe calls a Tcl script.
+# `make` prints the targets.
+
+BENCH  ?= loop
+CORNER ?= tt
+
+.PHONY: help deps netlist logic sim loop test plots clean
+
+help:
+	@tclsh scripts/help.tcl
+
+deps:
+	@tclsh scripts/deps.tcl
+
+netlist:
+	@tclsh scripts/netlist.tcl
+
+logic:
+	@tclsh scripts/logic.tcl
+
+sim: deps netlist logic
+	@tclsh scripts/sim.tcl $(BENCH) $(CORNER)
+
+loop: deps netlist logic
+	@tclsh scripts/loop.tcl $(CORNER)
+
+test: deps netlist logic
+	@tclsh scripts/test.tcl
+
+plots: deps
+	@tclsh scripts/plots.tcl
+
+clean:
+	@tclsh scripts/clean.tcl

@@ -1,0 +1,392 @@
+* div2_tb: divide-by-2 bench (schematic, pre-layout). Needs -kit (div4's load).
+* Four copies driven by the real receiver, full-swing differential input (15 ps edges,
+* 100 ohm each side, scaled by rfac), the phase detector's input devices on the pins:
+*   a 4.8 GHz 20% duty   b 4.8 GHz 80%   c 3.2 GHz 20%   d 3.2 GHz 80%
+* Loads as in the design: E drives a copy of a line's first NAND2 input (nfin=3) and the
+* real div4 (whose Q drives a kit INVx1), O drives a copy of a line's NAND2 input.
+* div2 has its own supply in each copy for its power.
+* RSTB (200 ohm source, 20 ps edges) is low to 0.5 ns with the clock running, high to
+* 3.2 ns, then low again (asynchronous reset with the clock running).
+* Seven more copies take CK straight from a pulse source (6 ps edges, 100 ohm) at
+* 4.8 GHz with CK high for 6 to 20 ps (at the vdd/2 crossings), to find the narrowest
+* high time that still toggles div2: each prints toggle_wN = 1 when E made exactly 4
+* rising edges in 8 input cycles.
+* Delays are from CK's rising vdd/2 crossing (the receiver's output, at div2's pin) to
+* E's or O's vdd/2 crossing.
+.include header.spice
+.include cells.spice
+.options method=trap
+.param tr=15p td0=100p vh={vdd/2} trst=3.2n tend=3.6n
+.subckt lineload a vdd vss
+* copy of a line's first NAND2 (nfin=3), other input high
+Np1 y a vdd vdd pmos_lvt l=20n nfin=3
+Np2 y vdd vdd vdd pmos_lvt l=20n nfin=3
+Nn1 y a n1 vss nmos_lvt l=20n nfin=3
+Nn2 n1 vdd vss vss nmos_lvt l=20n nfin=3
+C1 y vss {cwire}
+C2 n1 vss {cwire}
+.ends
+.subckt d4load a vdd vss
+* copy of div4's clock input (its first inverter, nfin=1)
+Np y a vdd vdd pmos_lvt l=20n nfin=1
+Nn y a vss vss nmos_lvt l=20n nfin=1
+C1 y vss {cwire}
+.ends
+.subckt pdload a vss
+* copy of the phase detector's input devices on one input pin
+Nn1 vss a vss vss nmos_lvt l=20n nfin=4
+Nn2 vss a vss vss nmos_lvt l=20n nfin=4
+.ends
+.subckt front sp sn ck e o q rstb vd vdd vss
+Rp sp inp {100*rfac}
+Rn sn inn {100*rfac}
+Xlp inp vss pdload
+Xln inn vss pdload
+Xr inp inn ck vdd vss rcv
+Xd ck rstb e o vd vss div2
+Xle e vdd vss lineload
+Xlo o vdd vss lineload
+X4 e rstb q vdd vss div4
+Xq vss vdd q qy INVx1_ASAP7_75t_L
+.ends
+.subckt direct ck e o rstb vdd vss
+Xd ck rstb e o vdd vss div2
+Xle e vdd vss lineload
+Xlo o vdd vss lineload
+Xl4 e vdd vss d4load
+.ends
+VDD vdd 0 {vdd}
+Vrst rs 0 PWL(0 0 0.5n 0 0.52n {vdd} {trst} {vdd} {trst+20p} 0)
+Rrst rs rstb {200*rfac}
+
+Vpa spa 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.2*208.333p-tr} 208.333p)
+Vna sna 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.2*208.333p-tr} 208.333p)
+VSa vsa 0 {vdd}
+Xa spa sna cka ea oa qa rstb vsa vdd 0 front
+Vpb spb 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.8*208.333p-tr} 208.333p)
+Vnb snb 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.8*208.333p-tr} 208.333p)
+VSb vsb 0 {vdd}
+Xb spb snb ckb eb ob qb rstb vsb vdd 0 front
+Vpc spc 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.2*312.5p-tr} 312.5p)
+Vnc snc 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.2*312.5p-tr} 312.5p)
+VSc vsc 0 {vdd}
+Xc spc snc ckc ec oc qc rstb vsc vdd 0 front
+Vpd spd 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.8*312.5p-tr} 312.5p)
+Vnd snd 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.8*312.5p-tr} 312.5p)
+VSd vsd 0 {vdd}
+Xd spd snd ckd ed od qd rstb vsd vdd 0 front
+Vw9 sw9 0 PULSE(0 {vdd} {td0} 6p 6p {9p-6p} 208.333p)
+Rw9 sw9 ckw9 {100*rfac}
+Xw9 ckw9 ew9 ow9 rstb vdd 0 direct
+Vw10 sw10 0 PULSE(0 {vdd} {td0} 6p 6p {10p-6p} 208.333p)
+Rw10 sw10 ckw10 {100*rfac}
+Xw10 ckw10 ew10 ow10 rstb vdd 0 direct
+Vw11 sw11 0 PULSE(0 {vdd} {td0} 6p 6p {11p-6p} 208.333p)
+Rw11 sw11 ckw11 {100*rfac}
+Xw11 ckw11 ew11 ow11 rstb vdd 0 direct
+Vw12 sw12 0 PULSE(0 {vdd} {td0} 6p 6p {12p-6p} 208.333p)
+Rw12 sw12 ckw12 {100*rfac}
+Xw12 ckw12 ew12 ow12 rstb vdd 0 direct
+Vw13 sw13 0 PULSE(0 {vdd} {td0} 6p 6p {13p-6p} 208.333p)
+Rw13 sw13 ckw13 {100*rfac}
+Xw13 ckw13 ew13 ow13 rstb vdd 0 direct
+Vw14 sw14 0 PULSE(0 {vdd} {td0} 6p 6p {14p-6p} 208.333p)
+Rw14 sw14 ckw14 {100*rfac}
+Xw14 ckw14 ew14 ow14 rstb vdd 0 direct
+Vw16 sw16 0 PULSE(0 {vdd} {td0} 6p 6p {16p-6p} 208.333p)
+Rw16 sw16 ckw16 {100*rfac}
+Xw16 ckw16 ew16 ow16 rstb vdd 0 direct
+Vw20 sw20 0 PULSE(0 {vdd} {td0} 6p 6p {20p-6p} 208.333p)
+Rw20 sw20 ckw20 {100*rfac}
+Xw20 ckw20 ew20 ow20 rstb vdd 0 direct
+Vl10 sl10 0 PULSE({vdd} 0 {td0} 6p 6p {10p-6p} 208.333p)
+Rl10 sl10 ckl10 {100*rfac}
+Xl10 ckl10 el10 ol10 rstb vdd 0 direct
+Vl14 sl14 0 PULSE({vdd} 0 {td0} 6p 6p {14p-6p} 208.333p)
+Rl14 sl14 ckl14 {100*rfac}
+Xl14 ckl14 el14 ol14 rstb vdd 0 direct
+Vl18 sl18 0 PULSE({vdd} 0 {td0} 6p 6p {18p-6p} 208.333p)
+Rl18 sl18 ckl18 {100*rfac}
+Xl18 ckl18 el18 ol18 rstb vdd 0 direct
+Vl25 sl25 0 PULSE({vdd} 0 {td0} 6p 6p {25p-6p} 208.333p)
+Rl25 sl25 ckl25 {100*rfac}
+Xl25 ckl25 el25 ol25 rstb vdd 0 direct
+.tran 0.5p {tend} 0 0.5p
+.control
+run
+let vdv = v(vdd)[1]
+let vh = vdv/2
+* copy a: 48_20
+meas tran ter_48_20 when v(ea)=$&vh rise=1 td=1.1417e-09
+let tq = ter_48_20 - 1.0417e-10
+meas tran tck1_48_20 when v(cka)=$&vh rise=1 td=$&tq
+meas tran tof_48_20 when v(oa)=$&vh fall=1 td=$&tq
+let tq2 = ter_48_20 + 1.0417e-10
+meas tran tck2_48_20 when v(cka)=$&vh rise=1 td=$&tq2
+meas tran tef_48_20 when v(ea)=$&vh fall=1 td=$&tq2
+meas tran tor_48_20 when v(oa)=$&vh rise=1 td=$&tq2
+meas tran ter2_48_20 when v(ea)=$&vh rise=1 td=$&tq2
+meas tran tor0_48_20 when v(oa)=$&vh rise=1 td=7.2500e-10
+let ck_e_rise_ps_48_20 = (ter_48_20 - tck1_48_20)*1e12
+let ck_o_fall_ps_48_20 = (tof_48_20 - tck1_48_20)*1e12
+let ck_e_fall_ps_48_20 = (tef_48_20 - tck2_48_20)*1e12
+let ck_o_rise_ps_48_20 = (tor_48_20 - tck2_48_20)*1e12
+let skew_erise_ofall_ps_48_20 = (ter_48_20 - tof_48_20)*1e12
+let skew_efall_orise_ps_48_20 = (tef_48_20 - tor_48_20)*1e12
+let e_duty_pct_48_20 = 100*(tef_48_20 - ter_48_20)/(ter2_48_20 - ter_48_20)
+let e_period_err_ps_48_20 = (ter2_48_20 - ter_48_20 - 4.166660e-10)*1e12
+meas tran tor1_48_20 when v(oa)=$&vh rise=1 td=$&tq2
+meas tran tof2_48_20 when v(oa)=$&vh fall=1 td=$&tor1_48_20
+meas tran tor2_48_20 when v(oa)=$&vh rise=1 td=$&tof2_48_20
+let o_duty_pct_48_20 = 100*(tof2_48_20 - tor1_48_20)/(tor2_48_20 - tor1_48_20)
+echo "ck_e_rise_ps_48_20 = $&ck_e_rise_ps_48_20"
+echo "ck_e_fall_ps_48_20 = $&ck_e_fall_ps_48_20"
+echo "ck_o_rise_ps_48_20 = $&ck_o_rise_ps_48_20"
+echo "ck_o_fall_ps_48_20 = $&ck_o_fall_ps_48_20"
+echo "skew_erise_ofall_ps_48_20 = $&skew_erise_ofall_ps_48_20"
+echo "skew_efall_orise_ps_48_20 = $&skew_efall_orise_ps_48_20"
+echo "e_duty_pct_48_20 = $&e_duty_pct_48_20"
+echo "o_duty_pct_48_20 = $&o_duty_pct_48_20"
+echo "e_period_err_ps_48_20 = $&e_period_err_ps_48_20"
+let vl = 0.2*vdv
+let vu = 0.8*vdv
+meas tran e_tr20_80_48_20 trig v(ea) val=$&vl rise=1 td=1.1417e-09 targ v(ea) val=$&vu rise=1 td=1.1417e-09
+meas tran e_tf80_20_48_20 trig v(ea) val=$&vu fall=1 td=1.1417e-09 targ v(ea) val=$&vl fall=1 td=1.1417e-09
+meas tran o_tr20_80_48_20 trig v(oa) val=$&vl rise=1 td=1.1417e-09 targ v(oa) val=$&vu rise=1 td=1.1417e-09
+meas tran o_tf80_20_48_20 trig v(oa) val=$&vu fall=1 td=1.1417e-09 targ v(oa) val=$&vl fall=1 td=1.1417e-09
+meas tran ck_tr20_80_48_20 trig v(cka) val=$&vl rise=1 td=1.1417e-09 targ v(cka) val=$&vu rise=1 td=1.1417e-09
+meas tran ck_tf80_20_48_20 trig v(cka) val=$&vu fall=1 td=1.1417e-09 targ v(cka) val=$&vl fall=1 td=1.1417e-09
+meas tran ck_high_ps_48_20 trig v(cka) val=$&vh rise=1 td=1.1417e-09 targ v(cka) val=$&vh fall=1 td=1.1417e-09
+meas tran id_48_20 avg i(VSa) from=1.1417e-09 to=1.9750e-09
+let div2_power_uw_48_20 = -id_48_20*vdv*1e6
+echo "div2_power_uw_48_20 = $&div2_power_uw_48_20"
+meas tran e_max_rst0_48_20 max v(ea) from=0.2n to=0.5n
+meas tran o_min_rst0_48_20 min v(oa) from=0.2n to=0.5n
+meas tran e_max_rst1_48_20 max v(ea) from=3.3n to=3.6n
+meas tran o_min_rst1_48_20 min v(oa) from=3.3n to=3.6n
+meas tran q_max_rst1_48_20 max v(qa) from=3.3n to=3.6n
+* copy b: 48_80
+meas tran ter_48_80 when v(eb)=$&vh rise=1 td=1.1417e-09
+let tq = ter_48_80 - 1.0417e-10
+meas tran tck1_48_80 when v(ckb)=$&vh rise=1 td=$&tq
+meas tran tof_48_80 when v(ob)=$&vh fall=1 td=$&tq
+let tq2 = ter_48_80 + 1.0417e-10
+meas tran tck2_48_80 when v(ckb)=$&vh rise=1 td=$&tq2
+meas tran tef_48_80 when v(eb)=$&vh fall=1 td=$&tq2
+meas tran tor_48_80 when v(ob)=$&vh rise=1 td=$&tq2
+meas tran ter2_48_80 when v(eb)=$&vh rise=1 td=$&tq2
+meas tran tor0_48_80 when v(ob)=$&vh rise=1 td=7.2500e-10
+let ck_e_rise_ps_48_80 = (ter_48_80 - tck1_48_80)*1e12
+let ck_o_fall_ps_48_80 = (tof_48_80 - tck1_48_80)*1e12
+let ck_e_fall_ps_48_80 = (tef_48_80 - tck2_48_80)*1e12
+let ck_o_rise_ps_48_80 = (tor_48_80 - tck2_48_80)*1e12
+let skew_erise_ofall_ps_48_80 = (ter_48_80 - tof_48_80)*1e12
+let skew_efall_orise_ps_48_80 = (tef_48_80 - tor_48_80)*1e12
+let e_duty_pct_48_80 = 100*(tef_48_80 - ter_48_80)/(ter2_48_80 - ter_48_80)
+let e_period_err_ps_48_80 = (ter2_48_80 - ter_48_80 - 4.166660e-10)*1e12
+meas tran tor1_48_80 when v(ob)=$&vh rise=1 td=$&tq2
+meas tran tof2_48_80 when v(ob)=$&vh fall=1 td=$&tor1_48_80
+meas tran tor2_48_80 when v(ob)=$&vh rise=1 td=$&tof2_48_80
+let o_duty_pct_48_80 = 100*(tof2_48_80 - tor1_48_80)/(tor2_48_80 - tor1_48_80)
+echo "ck_e_rise_ps_48_80 = $&ck_e_rise_ps_48_80"
+echo "ck_e_fall_ps_48_80 = $&ck_e_fall_ps_48_80"
+echo "ck_o_rise_ps_48_80 = $&ck_o_rise_ps_48_80"
+echo "ck_o_fall_ps_48_80 = $&ck_o_fall_ps_48_80"
+echo "skew_erise_ofall_ps_48_80 = $&skew_erise_ofall_ps_48_80"
+echo "skew_efall_orise_ps_48_80 = $&skew_efall_orise_ps_48_80"
+echo "e_duty_pct_48_80 = $&e_duty_pct_48_80"
+echo "o_duty_pct_48_80 = $&o_duty_pct_48_80"
+echo "e_period_err_ps_48_80 = $&e_period_err_ps_48_80"
+let vl = 0.2*vdv
+let vu = 0.8*vdv
+meas tran e_tr20_80_48_80 trig v(eb) val=$&vl rise=1 td=1.1417e-09 targ v(eb) val=$&vu rise=1 td=1.1417e-09
+meas tran e_tf80_20_48_80 trig v(eb) val=$&vu fall=1 td=1.1417e-09 targ v(eb) val=$&vl fall=1 td=1.1417e-09
+meas tran o_tr20_80_48_80 trig v(ob) val=$&vl rise=1 td=1.1417e-09 targ v(ob) val=$&vu rise=1 td=1.1417e-09
+meas tran o_tf80_20_48_80 trig v(ob) val=$&vu fall=1 td=1.1417e-09 targ v(ob) val=$&vl fall=1 td=1.1417e-09
+meas tran ck_tr20_80_48_80 trig v(ckb) val=$&vl rise=1 td=1.1417e-09 targ v(ckb) val=$&vu rise=1 td=1.1417e-09
+meas tran ck_tf80_20_48_80 trig v(ckb) val=$&vu fall=1 td=1.1417e-09 targ v(ckb) val=$&vl fall=1 td=1.1417e-09
+meas tran ck_high_ps_48_80 trig v(ckb) val=$&vh rise=1 td=1.1417e-09 targ v(ckb) val=$&vh fall=1 td=1.1417e-09
+meas tran id_48_80 avg i(VSb) from=1.1417e-09 to=1.9750e-09
+let div2_power_uw_48_80 = -id_48_80*vdv*1e6
+echo "div2_power_uw_48_80 = $&div2_power_uw_48_80"
+meas tran e_max_rst0_48_80 max v(eb) from=0.2n to=0.5n
+meas tran o_min_rst0_48_80 min v(ob) from=0.2n to=0.5n
+meas tran e_max_rst1_48_80 max v(eb) from=3.3n to=3.6n
+meas tran o_min_rst1_48_80 min v(ob) from=3.3n to=3.6n
+meas tran q_max_rst1_48_80 max v(qb) from=3.3n to=3.6n
+* copy c: 32_20
+meas tran ter_32_20 when v(ec)=$&vh rise=1 td=1.6625e-09
+let tq = ter_32_20 - 1.5625e-10
+meas tran tck1_32_20 when v(ckc)=$&vh rise=1 td=$&tq
+meas tran tof_32_20 when v(oc)=$&vh fall=1 td=$&tq
+let tq2 = ter_32_20 + 1.5625e-10
+meas tran tck2_32_20 when v(ckc)=$&vh rise=1 td=$&tq2
+meas tran tef_32_20 when v(ec)=$&vh fall=1 td=$&tq2
+meas tran tor_32_20 when v(oc)=$&vh rise=1 td=$&tq2
+meas tran ter2_32_20 when v(ec)=$&vh rise=1 td=$&tq2
+meas tran tor0_32_20 when v(oc)=$&vh rise=1 td=1.0375e-09
+let ck_e_rise_ps_32_20 = (ter_32_20 - tck1_32_20)*1e12
+let ck_o_fall_ps_32_20 = (tof_32_20 - tck1_32_20)*1e12
+let ck_e_fall_ps_32_20 = (tef_32_20 - tck2_32_20)*1e12
+let ck_o_rise_ps_32_20 = (tor_32_20 - tck2_32_20)*1e12
+let skew_erise_ofall_ps_32_20 = (ter_32_20 - tof_32_20)*1e12
+let skew_efall_orise_ps_32_20 = (tef_32_20 - tor_32_20)*1e12
+let e_duty_pct_32_20 = 100*(tef_32_20 - ter_32_20)/(ter2_32_20 - ter_32_20)
+let e_period_err_ps_32_20 = (ter2_32_20 - ter_32_20 - 6.250000e-10)*1e12
+meas tran tor1_32_20 when v(oc)=$&vh rise=1 td=$&tq2
+meas tran tof2_32_20 when v(oc)=$&vh fall=1 td=$&tor1_32_20
+meas tran tor2_32_20 when v(oc)=$&vh rise=1 td=$&tof2_32_20
+let o_duty_pct_32_20 = 100*(tof2_32_20 - tor1_32_20)/(tor2_32_20 - tor1_32_20)
+echo "ck_e_rise_ps_32_20 = $&ck_e_rise_ps_32_20"
+echo "ck_e_fall_ps_32_20 = $&ck_e_fall_ps_32_20"
+echo "ck_o_rise_ps_32_20 = $&ck_o_rise_ps_32_20"
+echo "ck_o_fall_ps_32_20 = $&ck_o_fall_ps_32_20"
+echo "skew_erise_ofall_ps_32_20 = $&skew_erise_ofall_ps_32_20"
+echo "skew_efall_orise_ps_32_20 = $&skew_efall_orise_ps_32_20"
+echo "e_duty_pct_32_20 = $&e_duty_pct_32_20"
+echo "o_duty_pct_32_20 = $&o_duty_pct_32_20"
+echo "e_period_err_ps_32_20 = $&e_period_err_ps_32_20"
+meas tran e_max_rst0_32_20 max v(ec) from=0.2n to=0.5n
+meas tran o_min_rst0_32_20 min v(oc) from=0.2n to=0.5n
+meas tran e_max_rst1_32_20 max v(ec) from=3.3n to=3.6n
+meas tran o_min_rst1_32_20 min v(oc) from=3.3n to=3.6n
+meas tran q_max_rst1_32_20 max v(qc) from=3.3n to=3.6n
+* copy d: 32_80
+meas tran ter_32_80 when v(ed)=$&vh rise=1 td=1.6625e-09
+let tq = ter_32_80 - 1.5625e-10
+meas tran tck1_32_80 when v(ckd)=$&vh rise=1 td=$&tq
+meas tran tof_32_80 when v(od)=$&vh fall=1 td=$&tq
+let tq2 = ter_32_80 + 1.5625e-10
+meas tran tck2_32_80 when v(ckd)=$&vh rise=1 td=$&tq2
+meas tran tef_32_80 when v(ed)=$&vh fall=1 td=$&tq2
+meas tran tor_32_80 when v(od)=$&vh rise=1 td=$&tq2
+meas tran ter2_32_80 when v(ed)=$&vh rise=1 td=$&tq2
+meas tran tor0_32_80 when v(od)=$&vh rise=1 td=1.0375e-09
+let ck_e_rise_ps_32_80 = (ter_32_80 - tck1_32_80)*1e12
+let ck_o_fall_ps_32_80 = (tof_32_80 - tck1_32_80)*1e12
+let ck_e_fall_ps_32_80 = (tef_32_80 - tck2_32_80)*1e12
+let ck_o_rise_ps_32_80 = (tor_32_80 - tck2_32_80)*1e12
+let skew_erise_ofall_ps_32_80 = (ter_32_80 - tof_32_80)*1e12
+let skew_efall_orise_ps_32_80 = (tef_32_80 - tor_32_80)*1e12
+let e_duty_pct_32_80 = 100*(tef_32_80 - ter_32_80)/(ter2_32_80 - ter_32_80)
+let e_period_err_ps_32_80 = (ter2_32_80 - ter_32_80 - 6.250000e-10)*1e12
+meas tran tor1_32_80 when v(od)=$&vh rise=1 td=$&tq2
+meas tran tof2_32_80 when v(od)=$&vh fall=1 td=$&tor1_32_80
+meas tran tor2_32_80 when v(od)=$&vh rise=1 td=$&tof2_32_80
+let o_duty_pct_32_80 = 100*(tof2_32_80 - tor1_32_80)/(tor2_32_80 - tor1_32_80)
+echo "ck_e_rise_ps_32_80 = $&ck_e_rise_ps_32_80"
+echo "ck_e_fall_ps_32_80 = $&ck_e_fall_ps_32_80"
+echo "ck_o_rise_ps_32_80 = $&ck_o_rise_ps_32_80"
+echo "ck_o_fall_ps_32_80 = $&ck_o_fall_ps_32_80"
+echo "skew_erise_ofall_ps_32_80 = $&skew_erise_ofall_ps_32_80"
+echo "skew_efall_orise_ps_32_80 = $&skew_efall_orise_ps_32_80"
+echo "e_duty_pct_32_80 = $&e_duty_pct_32_80"
+echo "o_duty_pct_32_80 = $&o_duty_pct_32_80"
+echo "e_period_err_ps_32_80 = $&e_period_err_ps_32_80"
+meas tran e_max_rst0_32_80 max v(ed) from=0.2n to=0.5n
+meas tran o_min_rst0_32_80 min v(od) from=0.2n to=0.5n
+meas tran e_max_rst1_32_80 max v(ed) from=3.3n to=3.6n
+meas tran o_min_rst1_32_80 min v(od) from=3.3n to=3.6n
+meas tran q_max_rst1_32_80 max v(qd) from=3.3n to=3.6n
+* narrowest CK high time that toggles div2: E must rise exactly 4 times in 8 cycles
+let t1 = 0.1n + 4*208.333p
+let t2 = t1 + 8*208.333p
+let tw = time ge t1 and time lt t2
+let hi = v(ew20) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w20 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w20 = $&nrise_w20"
+let toggle_w20 = (nrise_w20 gt 3.5) and (nrise_w20 lt 4.5)
+echo "toggle_w20 = $&toggle_w20"
+let hi = v(ew16) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w16 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w16 = $&nrise_w16"
+let toggle_w16 = (nrise_w16 gt 3.5) and (nrise_w16 lt 4.5)
+echo "toggle_w16 = $&toggle_w16"
+let hi = v(ew14) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w14 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w14 = $&nrise_w14"
+let toggle_w14 = (nrise_w14 gt 3.5) and (nrise_w14 lt 4.5)
+echo "toggle_w14 = $&toggle_w14"
+let hi = v(ew13) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w13 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w13 = $&nrise_w13"
+let toggle_w13 = (nrise_w13 gt 3.5) and (nrise_w13 lt 4.5)
+echo "toggle_w13 = $&toggle_w13"
+let hi = v(ew12) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w12 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w12 = $&nrise_w12"
+let toggle_w12 = (nrise_w12 gt 3.5) and (nrise_w12 lt 4.5)
+echo "toggle_w12 = $&toggle_w12"
+let hi = v(ew11) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w11 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w11 = $&nrise_w11"
+let toggle_w11 = (nrise_w11 gt 3.5) and (nrise_w11 lt 4.5)
+echo "toggle_w11 = $&toggle_w11"
+let hi = v(ew10) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w10 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w10 = $&nrise_w10"
+let toggle_w10 = (nrise_w10 gt 3.5) and (nrise_w10 lt 4.5)
+echo "toggle_w10 = $&toggle_w10"
+let hi = v(ew9) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_w9 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_w9 = $&nrise_w9"
+let toggle_w9 = (nrise_w9 gt 3.5) and (nrise_w9 lt 4.5)
+echo "toggle_w9 = $&toggle_w9"
+let hi = v(el25) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_l25 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_l25 = $&nrise_l25"
+let toggle_l25 = (nrise_l25 gt 3.5) and (nrise_l25 lt 4.5)
+echo "toggle_l25 = $&toggle_l25"
+let hi = v(el18) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_l18 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_l18 = $&nrise_l18"
+let toggle_l18 = (nrise_l18 gt 3.5) and (nrise_l18 lt 4.5)
+echo "toggle_l18 = $&toggle_l18"
+let hi = v(el14) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_l14 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_l14 = $&nrise_l14"
+let toggle_l14 = (nrise_l14 gt 3.5) and (nrise_l14 lt 4.5)
+echo "toggle_l14 = $&toggle_l14"
+let hi = v(el10) gt vh
+let nn = length(hi)
+let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
+let upw = up * tw[1,nn-1]
+let nrise_l10 = mean(upw)*length(upw)
+echo "e_rises_in_8_cycles_l10 = $&nrise_l10"
+let toggle_l10 = (nrise_l10 gt 3.5) and (nrise_l10 lt 4.5)
+echo "toggle_l10 = $&toggle_l10"
+.endc
+.end

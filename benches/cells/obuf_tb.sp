@@ -1,0 +1,81 @@
+* obuf_tb -- delays, edges and power of the output buffer (obuf) into the user's 20 fF.
+*
+* What drives it: the edge combiner itself (xor), whose inputs A and B come from inverters
+* of nfin=2 (copies of the phase mixer's output stage) driven by 12 ps edges through
+* 100 ohm, at 2.4 GHz with B the complement of A delayed by half a 4.8 GHz period. So the
+* buffer's input X is the real 4.8 GHz, 50% XOR output with the XOR's own edges: X falls
+* at every edge of A and rises at every edge of B.
+* What it drives: 20 fF, an ideal capacitor (the user's load, not scaled by cfac).
+* The buffer has its own supply source, for power.
+*
+* Figures (edges at VDD/2; CKOUT = obuf output):
+*   tpd_rise1_ps, tpd_rise2_ps  X falling to CKOUT rising (after A falls; after A rises)
+*   tpd_fall1_ps, tpd_fall2_ps  X rising to CKOUT falling (after B rises; after B falls)
+*   tpd_rise_ps, tpd_fall_ps    their means; tpd_skew_ps = tpd_rise - tpd_fall
+*   ck_rise_ps, ck_fall_ps      20-80% of CKOUT; x_rise_ps, x_fall_ps  20-80% of X
+*   ck_duty_pct                 CKOUT over two 4.8 GHz periods; x_duty_pct the same at X
+*   p_obuf_uw                   the buffer's supply power, its 20 fF included
+*   p_load_uw                   20 fF * VDD^2 * 4.8 GHz (computed, for comparison)
+.include header.spice
+.include cells.spice
+.options method=trap itl1=500
+.param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
+.param t0={td0+3*per}
+
+.subckt drv in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2
+Cw out vss {cwire}
+.ends drv
+
+Vdd vdd 0 {vdd}
+Vdo vdo 0 {vdd}
+Vsa sa 0 PULSE(0 {vdd} {td0} {tr} {tr} {tin-tr} {per})
+Vsb sb 0 PULSE({vdd} 0 {td0+lag} {tr} {tr} {tin-tr} {per})
+Ra sa ga 100
+Rb sb gb 100
+Xda ga a vdd 0 drv
+Xdb gb b vdd 0 drv
+Xx a b x vdd 0 xor
+Xo x ck vdo 0 obuf
+Cl ck 0 20f
+
+.nodeset v(a)={vdd} v(b)=0 v(x)={vdd} v(ck)=0 v(xx.ac)=0 v(xx.bc)={vdd} v(xo.x1)=0 v(xo.x2)={vdd}
+.tran 0.5p {t0+per+80p} 0 0.5p
+
+.param hv={vdd/2}
+* X's edges in the cycle from t0: falls after A falls (t0), rises after B rises (t0+lag),
+* falls after A rises (t0+tin), rises after B falls (t0+tin+lag)
+.meas tran d_r1 trig v(x) val=hv fall=1 td={t0-10p} targ v(ck) val=hv rise=1 td={t0-10p}
+.meas tran d_f1 trig v(x) val=hv rise=1 td={t0+lag-10p} targ v(ck) val=hv fall=1 td={t0+lag-10p}
+.meas tran d_r2 trig v(x) val=hv fall=1 td={t0+tin-10p} targ v(ck) val=hv rise=1 td={t0+tin-10p}
+.meas tran d_f2 trig v(x) val=hv rise=1 td={t0+tin+lag-10p} targ v(ck) val=hv fall=1 td={t0+tin+lag-10p}
+.meas tran tpd_rise1_ps param='d_r1*1e12'
+.meas tran tpd_rise2_ps param='d_r2*1e12'
+.meas tran tpd_fall1_ps param='d_f1*1e12'
+.meas tran tpd_fall2_ps param='d_f2*1e12'
+.meas tran tpd_rise_ps param='(d_r1+d_r2)*0.5e12'
+.meas tran tpd_fall_ps param='(d_f1+d_f2)*0.5e12'
+.meas tran tpd_skew_ps param='(d_r1+d_r2-d_f1-d_f2)*0.5e12'
+
+.meas tran tckr trig v(ck) val={0.2*vdd} rise=1 td={t0} targ v(ck) val={0.8*vdd} rise=1 td={t0}
+.meas tran tckf trig v(ck) val={0.8*vdd} fall=1 td={t0} targ v(ck) val={0.2*vdd} fall=1 td={t0}
+.meas tran txr trig v(x) val={0.2*vdd} rise=1 td={t0} targ v(x) val={0.8*vdd} rise=1 td={t0}
+.meas tran txf trig v(x) val={0.8*vdd} fall=1 td={t0-10p} targ v(x) val={0.2*vdd} fall=1 td={t0-10p}
+.meas tran ck_rise_ps param='tckr*1e12'
+.meas tran ck_fall_ps param='tckf*1e12'
+.meas tran x_rise_ps param='txr*1e12'
+.meas tran x_fall_ps param='txf*1e12'
+
+* duty over one DE cycle (two CKOUT periods): X is low while CKOUT is high
+.meas tran hc1 trig v(ck) val=hv rise=1 td={t0-10p} targ v(ck) val=hv fall=1 td={t0-10p}
+.meas tran hc2 trig v(ck) val=hv rise=1 td={t0+tin-10p} targ v(ck) val=hv fall=1 td={t0+tin-10p}
+.meas tran lx1 trig v(x) val=hv fall=1 td={t0-10p} targ v(x) val=hv rise=1 td={t0-10p}
+.meas tran lx2 trig v(x) val=hv fall=1 td={t0+tin-10p} targ v(x) val=hv rise=1 td={t0+tin-10p}
+.meas tran ck_duty_pct param='(hc1+hc2)/per*100'
+.meas tran x_duty_pct param='(lx1+lx2)/per*100'
+
+.meas tran io avg i(vdo) from={t0-per} to={t0+per}
+.meas tran p_obuf_uw param='-io*vdd*1e6'
+.meas tran p_load_uw param='20e-15*vdd*vdd*2/tin*1e6*0.5'
+.end

@@ -1,0 +1,215 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {div2 draft} -400 -600 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}
+C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=RSTB}
+C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=E}
+C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=O}
+C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
+C {sym/pfet.sym} 0 0 0 0 {name=MPC1 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PHB}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {sym/pfet.sym} 240 0 0 0 {name=MPC2 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=PHB}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=RSTB}
+C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=VDD}
+C {sym/nfet.sym} 480 0 0 0 {name=MNC1 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=PHB}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=CK}
+C {devices/lab_pin.sym} 500 30 0 1 {name=l11 lab=NC}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l12 lab=VSS}
+C {sym/nfet.sym} 720 0 0 0 {name=MNC2 model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 740 -30 0 1 {name=l13 lab=NC}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=RSTB}
+C {devices/lab_pin.sym} 740 30 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l16 lab=VSS}
+C {sym/pfet.sym} 960 0 0 0 {name=MPC3 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 980 -30 0 1 {name=l17 lab=PH}
+C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=PHB}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 980 0 0 1 {name=l20 lab=VDD}
+C {sym/nfet.sym} 1200 0 0 0 {name=MNC3 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=PH}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=PHB}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSS}
+C {sym/nfet.sym} 1440 0 0 0 {name=MNW1 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 1460 -30 0 1 {name=l25 lab=M}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 lab=PHB}
+C {devices/lab_pin.sym} 1460 30 0 1 {name=l27 lab=O}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l28 lab=VSS}
+C {sym/nfet.sym} 1680 0 0 0 {name=MNW2 model=nmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l29 lab=MB}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=PHB}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l31 lab=E}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l32 lab=VSS}
+C {sym/pfet.sym} 0 140 0 0 {name=MPK1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l33 lab=M}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l34 lab=MB}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 20 140 0 1 {name=l36 lab=VDD}
+C {sym/nfet.sym} 240 140 0 0 {name=MNK1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 260 110 0 1 {name=l37 lab=M}
+C {devices/lab_pin.sym} 220 140 0 0 {name=l38 lab=MB}
+C {devices/lab_pin.sym} 260 170 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 260 140 0 1 {name=l40 lab=VSS}
+C {sym/pfet.sym} 480 140 0 0 {name=MPK2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 500 110 0 1 {name=l41 lab=MB}
+C {devices/lab_pin.sym} 460 140 0 0 {name=l42 lab=M}
+C {devices/lab_pin.sym} 500 170 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 500 140 0 1 {name=l44 lab=VDD}
+C {sym/nfet.sym} 720 140 0 0 {name=MNK2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 740 110 0 1 {name=l45 lab=MB}
+C {devices/lab_pin.sym} 700 140 0 0 {name=l46 lab=M}
+C {devices/lab_pin.sym} 740 170 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 740 140 0 1 {name=l48 lab=VSS}
+C {sym/pfet.sym} 960 140 0 0 {name=MPH1 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 980 110 0 1 {name=l49 lab=HW}
+C {devices/lab_pin.sym} 940 140 0 0 {name=l50 lab=PHB}
+C {devices/lab_pin.sym} 980 170 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 980 140 0 1 {name=l52 lab=VDD}
+C {sym/nfet.sym} 1200 140 0 0 {name=MNF1 model=nmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=l53 lab=FW}
+C {devices/lab_pin.sym} 1180 140 0 0 {name=l54 lab=PH}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 1220 140 0 1 {name=l56 lab=VSS}
+C {sym/pfet.sym} 1440 140 0 0 {name=MPW3 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 1460 110 0 1 {name=l57 lab=SB}
+C {devices/lab_pin.sym} 1420 140 0 0 {name=l58 lab=M}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l59 lab=HW}
+C {devices/lab_pin.sym} 1460 140 0 1 {name=l60 lab=VDD}
+C {sym/nfet.sym} 1680 140 0 0 {name=MNW3 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1700 110 0 1 {name=l61 lab=SB}
+C {devices/lab_pin.sym} 1660 140 0 0 {name=l62 lab=M}
+C {devices/lab_pin.sym} 1700 170 0 1 {name=l63 lab=FW}
+C {devices/lab_pin.sym} 1700 140 0 1 {name=l64 lab=VSS}
+C {sym/pfet.sym} 0 280 0 0 {name=MPW4 model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l65 lab=S}
+C {devices/lab_pin.sym} -20 280 0 0 {name=l66 lab=MB}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l67 lab=HW}
+C {devices/lab_pin.sym} 20 280 0 1 {name=l68 lab=VDD}
+C {sym/nfet.sym} 240 280 0 0 {name=MNW4 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 260 250 0 1 {name=l69 lab=S}
+C {devices/lab_pin.sym} 220 280 0 0 {name=l70 lab=MB}
+C {devices/lab_pin.sym} 260 310 0 1 {name=l71 lab=FW}
+C {devices/lab_pin.sym} 260 280 0 1 {name=l72 lab=VSS}
+C {sym/pfet.sym} 480 280 0 0 {name=MPH2 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 500 250 0 1 {name=l73 lab=HS}
+C {devices/lab_pin.sym} 460 280 0 0 {name=l74 lab=PH}
+C {devices/lab_pin.sym} 500 310 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 500 280 0 1 {name=l76 lab=VDD}
+C {sym/nfet.sym} 720 280 0 0 {name=MNF2 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 740 250 0 1 {name=l77 lab=FS}
+C {devices/lab_pin.sym} 700 280 0 0 {name=l78 lab=PHB}
+C {devices/lab_pin.sym} 740 310 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 740 280 0 1 {name=l80 lab=VSS}
+C {sym/pfet.sym} 960 280 0 0 {name=MPK3 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 980 250 0 1 {name=l81 lab=S}
+C {devices/lab_pin.sym} 940 280 0 0 {name=l82 lab=SB}
+C {devices/lab_pin.sym} 980 310 0 1 {name=l83 lab=HS}
+C {devices/lab_pin.sym} 980 280 0 1 {name=l84 lab=VDD}
+C {sym/nfet.sym} 1200 280 0 0 {name=MNK3 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 250 0 1 {name=l85 lab=S}
+C {devices/lab_pin.sym} 1180 280 0 0 {name=l86 lab=SB}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l87 lab=FS}
+C {devices/lab_pin.sym} 1220 280 0 1 {name=l88 lab=VSS}
+C {sym/pfet.sym} 1440 280 0 0 {name=MPK4 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1460 250 0 1 {name=l89 lab=SB}
+C {devices/lab_pin.sym} 1420 280 0 0 {name=l90 lab=S}
+C {devices/lab_pin.sym} 1460 310 0 1 {name=l91 lab=HS}
+C {devices/lab_pin.sym} 1460 280 0 1 {name=l92 lab=VDD}
+C {sym/nfet.sym} 1680 280 0 0 {name=MNK4 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 250 0 1 {name=l93 lab=SB}
+C {devices/lab_pin.sym} 1660 280 0 0 {name=l94 lab=S}
+C {devices/lab_pin.sym} 1700 310 0 1 {name=l95 lab=FS}
+C {devices/lab_pin.sym} 1700 280 0 1 {name=l96 lab=VSS}
+C {sym/pfet.sym} 0 420 0 0 {name=MPE model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l97 lab=E}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l98 lab=SB}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l100 lab=VDD}
+C {sym/nfet.sym} 240 420 0 0 {name=MNE model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 260 390 0 1 {name=l101 lab=E}
+C {devices/lab_pin.sym} 220 420 0 0 {name=l102 lab=SB}
+C {devices/lab_pin.sym} 260 450 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 260 420 0 1 {name=l104 lab=VSS}
+C {sym/pfet.sym} 480 420 0 0 {name=MPO model=pmos_lvt l=20n nfin=3}
+C {devices/lab_pin.sym} 500 390 0 1 {name=l105 lab=O}
+C {devices/lab_pin.sym} 460 420 0 0 {name=l106 lab=S}
+C {devices/lab_pin.sym} 500 450 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 500 420 0 1 {name=l108 lab=VDD}
+C {sym/nfet.sym} 720 420 0 0 {name=MNO model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 740 390 0 1 {name=l109 lab=O}
+C {devices/lab_pin.sym} 700 420 0 0 {name=l110 lab=S}
+C {devices/lab_pin.sym} 740 450 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 740 420 0 1 {name=l112 lab=VSS}
+C {sym/pfet.sym} 960 420 0 0 {name=MPR model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 980 390 0 1 {name=l113 lab=SB}
+C {devices/lab_pin.sym} 940 420 0 0 {name=l114 lab=RSTB}
+C {devices/lab_pin.sym} 980 450 0 1 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 980 420 0 1 {name=l116 lab=VDD}
+C {sym/pfet.sym} 1200 420 0 0 {name=MPRD model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l117 lab=S}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l120 lab=VDD}
+C {sym/pfet.sym} 1440 420 0 0 {name=MPD model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1460 390 0 1 {name=l121 lab=OD}
+C {devices/lab_pin.sym} 1420 420 0 0 {name=l122 lab=O}
+C {devices/lab_pin.sym} 1460 450 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 1460 420 0 1 {name=l124 lab=VDD}
+C {sym/nfet.sym} 1680 420 0 0 {name=MND model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 390 0 1 {name=l125 lab=OD}
+C {devices/lab_pin.sym} 1660 420 0 0 {name=l126 lab=O}
+C {devices/lab_pin.sym} 1700 450 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1700 420 0 1 {name=l128 lab=VSS}
+C {devices/capa.sym} 0 840 0 0 {name=CW1 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l129 lab=PHB}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l130 lab=VSS}
+C {devices/capa.sym} 120 840 0 0 {name=CW2 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 120 810 0 0 {name=l131 lab=NC}
+C {devices/lab_pin.sym} 120 870 0 0 {name=l132 lab=VSS}
+C {devices/capa.sym} 240 840 0 0 {name=CW3 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 240 810 0 0 {name=l133 lab=PH}
+C {devices/lab_pin.sym} 240 870 0 0 {name=l134 lab=VSS}
+C {devices/capa.sym} 360 840 0 0 {name=CW4 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 360 810 0 0 {name=l135 lab=M}
+C {devices/lab_pin.sym} 360 870 0 0 {name=l136 lab=VSS}
+C {devices/capa.sym} 480 840 0 0 {name=CW5 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 480 810 0 0 {name=l137 lab=MB}
+C {devices/lab_pin.sym} 480 870 0 0 {name=l138 lab=VSS}
+C {devices/capa.sym} 600 840 0 0 {name=CW6 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 600 810 0 0 {name=l139 lab=HW}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l140 lab=VSS}
+C {devices/capa.sym} 720 840 0 0 {name=CW7 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 720 810 0 0 {name=l141 lab=FW}
+C {devices/lab_pin.sym} 720 870 0 0 {name=l142 lab=VSS}
+C {devices/capa.sym} 840 840 0 0 {name=CW8 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 840 810 0 0 {name=l143 lab=S}
+C {devices/lab_pin.sym} 840 870 0 0 {name=l144 lab=VSS}
+C {devices/capa.sym} 960 840 0 0 {name=CW9 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 960 810 0 0 {name=l145 lab=SB}
+C {devices/lab_pin.sym} 960 870 0 0 {name=l146 lab=VSS}
+C {devices/capa.sym} 1080 840 0 0 {name=CW10 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1080 810 0 0 {name=l147 lab=HS}
+C {devices/lab_pin.sym} 1080 870 0 0 {name=l148 lab=VSS}
+C {devices/capa.sym} 0 960 0 0 {name=CW11 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 0 930 0 0 {name=l149 lab=FS}
+C {devices/lab_pin.sym} 0 990 0 0 {name=l150 lab=VSS}
+C {devices/capa.sym} 120 960 0 0 {name=CW12 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 120 930 0 0 {name=l151 lab=E}
+C {devices/lab_pin.sym} 120 990 0 0 {name=l152 lab=VSS}
+C {devices/capa.sym} 240 960 0 0 {name=CW13 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 240 930 0 0 {name=l153 lab=O}
+C {devices/lab_pin.sym} 240 990 0 0 {name=l154 lab=VSS}
+C {devices/capa.sym} 360 960 0 0 {name=CW14 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 360 930 0 0 {name=l155 lab=OD}
+C {devices/lab_pin.sym} 360 990 0 0 {name=l156 lab=VSS}

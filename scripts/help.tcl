@@ -1,0 +1,14 @@
+# help.tcl -- what `make` prints.
+puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
+
+  make loop                 the closed loop on transistors at tt (CORNER=ss|ff for others):
+                            prints its figures and writes docs/plots/lock_transient_CORNER.png
+  make test                 builds everything from source, runs the measurement code's
+                            tests and the logic's bench, then `signoff run signoff/tadlo.toml`
+  make sim BENCH=loop CORNER=tt
+                            one bench at one corner through `signoff sim`
+  make netlist              netlists the xschem leaf cells into build/netlist/
+  make logic                builds the controller for d_cosim and runs its Icarus bench
+  make plots                the delay-per-code and lock-transient plots from the last runs
+  make deps                 installs the Python packages the project imports, if missing
+  make clean                removes build/}

@@ -2,7 +2,7 @@
 # loop.tcl -- the closed loop on transistors: bench `loop` of signoff/tadlo.toml.
 #
 #   under signoff:  tclsh benches/loop.tcl loop        (SIGNOFF_* set by `signoff sim/run`)
-#   by hand:        tclsh benches/loop.tcl loop -corner tt ?-dir DIR? ?-behavioural rcv,div2?
+#   by hand:        tclsh benches/loop.tcl loop -corner tt ?-dir DIR? ?-behavioural rcv,div2? ?-lock PE,PO?
 #
 # What it does, at one corner, in its run folder:
 #  1. Calibration. Open-loop runs of the whole analog top with the codes held by static
@@ -44,7 +44,7 @@ set CAL_POSITIONS {0 64 128 192 256 320 368}
 # ---- arguments ---------------------------------------------------------------------------
 set bench [lindex $argv 0]
 if {$bench ni {loop}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
-set opts [dict create -corner "" -dir "" -behavioural {} -jobs 0]
+set opts [dict create -corner "" -dir "" -behavioural {} -jobs 0 -lock ""]
 foreach {k v} [lrange $argv 1 end] {
     if {![dict exists $opts $k]} { puts stderr "loop.tcl: unknown option $k"; exit 2 }
     dict set opts $k $v
@@ -82,7 +82,7 @@ proc ps {x} { format %.4gp [expr {$x * 1e12}] }
 proc input_pwl {ncycles t_step} {
     global T DUTY TEDGE vdd STEP
     set p {}; set n {}
-    lappend p 0 0; lappend n 0 $vdd
+    lappend p 0 0; lappend n 0 0 100e-12 $vdd
     for {set k 1} {$k <= $ncycles} {incr k} {
         set t0 [expr {$k * $T}]
         if {$t0 >= $t_step} { set t0 [expr {$t0 + $STEP}] }
@@ -106,10 +106,17 @@ proc pwl_lines {name node values} {
 proc common_deck {title ncycles t_step} {
     global RSRC T RESET_CYCLES vdd
     set d "* $title\n.include header.spice\n.include cells.spice\n"
+    # Trapezoidal integration with a little damping (xmu = 0.4; 0.5 is plain trap): the kit
+    # inverters' aF parasitics on resistive nodes make plain trap ring and crawl.
     # KLU: the sparse solver that served 1,500 transistors and the kit cells' parasitics
     # 1.5 times faster in transient and 5 times faster at the operating point here.
-    append d ".options method=trap klu\n"
-    append d "VDDA VDDA 0 {vdd}\nVDDL VDDL 0 {vdd}\nVSS VSS 0 0\n"
+    # rshunt: 1 Tohm from every node to ground, for the inner nodes of series stacks, which
+    # hold no charge of their own when both of their devices are off (the kit's model
+    # cards carry no fringe or overlap capacitance); it draws under 1 pA at 0.7 V.
+    append d ".options method=gear klu rshunt=1e12\n"
+    # Power-up: the supplies ramp from 0 in 100 ps and the run starts from all nodes at 0
+    # (uic), as a chip starts; the reset below holds the dividers and the controller.
+    append d "VDDA VDDA 0 PWL(0 0 100p {vdd})\nVDDL VDDL 0 PWL(0 0 100p {vdd})\nVSS VSS 0 0\n"
     lassign [input_pwl $ncycles $t_step] p n
     append d [pwl_lines VCKP ckp_src $p] [pwl_lines VCKN ckn_src $n]
     append d "RCKP ckp_src CKP $RSRC\nRCKN ckn_src CKN $RSRC\n"
@@ -160,7 +167,7 @@ proc calibrate {positions tag} {
         set deck [common_deck "calibration, even and odd at P = $P" [expr {$CAL_CYCLES + 2}] 1e9]
         append deck [static_codes $P $P]
         set tstop [expr {$CAL_CYCLES * $T}]
-        append deck ".tran [ps [expr {$T / 100}]] [format %.6e $tstop] 0 [ps [expr {$T / 100}]]\n"
+        append deck ".tran [ps [expr {$T / 100}]] [format %.6e $tstop] 0 [ps [expr {$T / 100}]] uic\n"
         append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
         append deck "wrdata waves.txt v(CKP) v(CKN) v(xdut.fb)\necho bench-done\n.endc\n.end\n"
         circuit::write $d/deck.sp $deck
@@ -180,6 +187,11 @@ proc calibrate {positions tag} {
 
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 puts "loop: corner $corner, run folder $dir"
+if {[dict get $opts -lock] ne ""} {
+    # By hand only: lock positions from an earlier calibration at this corner.
+    if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
+    lassign [split [dict get $opts -lock] ,] PE PO
+} else {
 set table [calibrate $CAL_POSITIONS coarse]
 set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
 puts $solved
@@ -192,6 +204,7 @@ set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] -
 puts $solved
 regexp {pos_even = (\d+)} $solved -> PE
 regexp {pos_odd = (\d+)} $solved -> PO
+}
 set PE0 [expr {min($PE + $OFFSET, 368)}]
 set PO0 [expr {min($PO + $OFFSET, 368)}]
 puts "loop: lock positions even $PE odd $PO; preset even $PE0 odd $PO0"
@@ -229,7 +242,7 @@ for {set i 1} {$i <= $nfine} {incr i} {
     append brk " [format %.6e [expr {$t_win + $i * $tfine}]] [expr {$i % 2}]"
 }
 append deck "$brk)\nRBRK brk 0 1k\n"
-append deck ".tran [ps [expr {$T / 50}]] [format %.6e $t_end] 0 [ps [expr {$T / 50}]]\n"
+append deck ".tran [ps [expr {$T / 50}]] [format %.6e $t_end] 0 [ps [expr {$T / 50}]] uic\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
 append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(LOCKO) v(PD_LATE) v(DD_HIGH) i(VDDA) i(VDDL)\n"
 set codepins [concat [circuit::code_pins E] [circuit::code_pins O]]

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l60 lab=VSS}
 C {sym/nfet.sym} 1750 200 0 0 {name=MS0 model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1770 170 0 1 {name=l61 lab=S}
-C {devices/lab_pin.sym} 1730 200 0 0 {name=l62 lab=INTB}
+C {devices/lab_pin.sym} 1730 200 0 0 {name=l62 lab=CMP}
 C {devices/lab_pin.sym} 1770 230 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1770 200 0 1 {name=l64 lab=VSS}
 C {sym/nfet.sym} 0 400 0 0 {name=MIA1 model=nmos_lvt l=20n nfin=2}
@@ -107,155 +107,145 @@ C {devices/lab_pin.sym} 520 370 0 1 {name=l73 lab=X}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l74 lab=CA}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l75 lab=S}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l76 lab=VSS}
-C {sym/nfet.sym} 750 400 0 0 {name=MIA4 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 770 370 0 1 {name=l77 lab=X}
-C {devices/lab_pin.sym} 730 400 0 0 {name=l78 lab=CA}
+C {sym/nfet.sym} 750 400 0 0 {name=MIB1 model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 770 370 0 1 {name=l77 lab=Y}
+C {devices/lab_pin.sym} 730 400 0 0 {name=l78 lab=CB}
 C {devices/lab_pin.sym} 770 430 0 1 {name=l79 lab=S}
 C {devices/lab_pin.sym} 770 400 0 1 {name=l80 lab=VSS}
-C {sym/nfet.sym} 1000 400 0 0 {name=MIB1 model=nmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 1000 400 0 0 {name=MIB2 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l81 lab=Y}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l82 lab=CB}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l83 lab=S}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l84 lab=VSS}
-C {sym/nfet.sym} 1250 400 0 0 {name=MIB2 model=nmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 1250 400 0 0 {name=MIB3 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1270 370 0 1 {name=l85 lab=Y}
 C {devices/lab_pin.sym} 1230 400 0 0 {name=l86 lab=CB}
 C {devices/lab_pin.sym} 1270 430 0 1 {name=l87 lab=S}
 C {devices/lab_pin.sym} 1270 400 0 1 {name=l88 lab=VSS}
-C {sym/nfet.sym} 1500 400 0 0 {name=MIB3 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1520 370 0 1 {name=l89 lab=Y}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l90 lab=CB}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l91 lab=S}
+C {sym/nfet.sym} 1500 400 0 0 {name=MNX model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l89 lab=OX}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l90 lab=OY}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l91 lab=X}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l92 lab=VSS}
-C {sym/nfet.sym} 1750 400 0 0 {name=MIB4 model=nmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1770 370 0 1 {name=l93 lab=Y}
-C {devices/lab_pin.sym} 1730 400 0 0 {name=l94 lab=CB}
-C {devices/lab_pin.sym} 1770 430 0 1 {name=l95 lab=S}
+C {sym/nfet.sym} 1750 400 0 0 {name=MNY model=nmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1770 370 0 1 {name=l93 lab=OY}
+C {devices/lab_pin.sym} 1730 400 0 0 {name=l94 lab=OX}
+C {devices/lab_pin.sym} 1770 430 0 1 {name=l95 lab=Y}
 C {devices/lab_pin.sym} 1770 400 0 1 {name=l96 lab=VSS}
-C {sym/nfet.sym} 0 600 0 0 {name=MNX model=nmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 0 600 0 0 {name=MPX model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l97 lab=OX}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l98 lab=OY}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l99 lab=X}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l100 lab=VSS}
-C {sym/nfet.sym} 250 600 0 0 {name=MNY model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l100 lab=VDD}
+C {sym/pfet.sym} 250 600 0 0 {name=MPY model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 270 570 0 1 {name=l101 lab=OY}
 C {devices/lab_pin.sym} 230 600 0 0 {name=l102 lab=OX}
-C {devices/lab_pin.sym} 270 630 0 1 {name=l103 lab=Y}
-C {devices/lab_pin.sym} 270 600 0 1 {name=l104 lab=VSS}
-C {sym/pfet.sym} 500 600 0 0 {name=MPX model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 270 630 0 1 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 270 600 0 1 {name=l104 lab=VDD}
+C {sym/pfet.sym} 500 600 0 0 {name=MEO model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l105 lab=OX}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l106 lab=OY}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l107 lab=VDD}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l106 lab=CMP}
+C {devices/lab_pin.sym} 520 630 0 1 {name=l107 lab=OY}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l108 lab=VDD}
-C {sym/pfet.sym} 750 600 0 0 {name=MPY model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 770 570 0 1 {name=l109 lab=OY}
-C {devices/lab_pin.sym} 730 600 0 0 {name=l110 lab=OX}
-C {devices/lab_pin.sym} 770 630 0 1 {name=l111 lab=VDD}
+C {sym/pfet.sym} 750 600 0 0 {name=MEX model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 770 570 0 1 {name=l109 lab=X}
+C {devices/lab_pin.sym} 730 600 0 0 {name=l110 lab=CMP}
+C {devices/lab_pin.sym} 770 630 0 1 {name=l111 lab=Y}
 C {devices/lab_pin.sym} 770 600 0 1 {name=l112 lab=VDD}
-C {sym/pfet.sym} 1000 600 0 0 {name=MRX model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1020 570 0 1 {name=l113 lab=OX}
-C {devices/lab_pin.sym} 980 600 0 0 {name=l114 lab=CMP}
+C {sym/pfet.sym} 1000 600 0 0 {name=ML1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1020 570 0 1 {name=l113 lab=HIGH}
+C {devices/lab_pin.sym} 980 600 0 0 {name=l114 lab=OX}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l115 lab=VDD}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l116 lab=VDD}
-C {sym/pfet.sym} 1250 600 0 0 {name=MRY model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1270 570 0 1 {name=l117 lab=OY}
-C {devices/lab_pin.sym} 1230 600 0 0 {name=l118 lab=CMP}
+C {sym/pfet.sym} 1250 600 0 0 {name=ML2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1270 570 0 1 {name=l117 lab=HIGH}
+C {devices/lab_pin.sym} 1230 600 0 0 {name=l118 lab=HIGHB}
 C {devices/lab_pin.sym} 1270 630 0 1 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 1270 600 0 1 {name=l120 lab=VDD}
-C {sym/pfet.sym} 1500 600 0 0 {name=ML1 model=pmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 1500 600 0 0 {name=ML3 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l121 lab=HIGH}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l122 lab=OX}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l123 lab=VDD}
-C {devices/lab_pin.sym} 1520 600 0 1 {name=l124 lab=VDD}
-C {sym/pfet.sym} 1750 600 0 0 {name=ML2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1770 570 0 1 {name=l125 lab=HIGH}
-C {devices/lab_pin.sym} 1730 600 0 0 {name=l126 lab=HIGHB}
-C {devices/lab_pin.sym} 1770 630 0 1 {name=l127 lab=VDD}
-C {devices/lab_pin.sym} 1770 600 0 1 {name=l128 lab=VDD}
-C {sym/nfet.sym} 0 800 0 0 {name=ML3 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l129 lab=HIGH}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l130 lab=HIGHB}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l131 lab=NA}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l132 lab=VSS}
-C {sym/nfet.sym} 250 800 0 0 {name=ML4 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 270 770 0 1 {name=l133 lab=NA}
-C {devices/lab_pin.sym} 230 800 0 0 {name=l134 lab=OX}
-C {devices/lab_pin.sym} 270 830 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 270 800 0 1 {name=l136 lab=VSS}
-C {sym/pfet.sym} 500 800 0 0 {name=ML5 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l122 lab=HIGHB}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l123 lab=NA}
+C {devices/lab_pin.sym} 1520 600 0 1 {name=l124 lab=VSS}
+C {sym/nfet.sym} 1750 600 0 0 {name=ML4 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1770 570 0 1 {name=l125 lab=NA}
+C {devices/lab_pin.sym} 1730 600 0 0 {name=l126 lab=OX}
+C {devices/lab_pin.sym} 1770 630 0 1 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1770 600 0 1 {name=l128 lab=VSS}
+C {sym/pfet.sym} 0 800 0 0 {name=ML5 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l129 lab=HIGHB}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l130 lab=OY}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l132 lab=VDD}
+C {sym/pfet.sym} 250 800 0 0 {name=ML6 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 270 770 0 1 {name=l133 lab=HIGHB}
+C {devices/lab_pin.sym} 230 800 0 0 {name=l134 lab=HIGH}
+C {devices/lab_pin.sym} 270 830 0 1 {name=l135 lab=VDD}
+C {devices/lab_pin.sym} 270 800 0 1 {name=l136 lab=VDD}
+C {sym/nfet.sym} 500 800 0 0 {name=ML7 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l137 lab=HIGHB}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l138 lab=OY}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l139 lab=VDD}
-C {devices/lab_pin.sym} 520 800 0 1 {name=l140 lab=VDD}
-C {sym/pfet.sym} 750 800 0 0 {name=ML6 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 770 770 0 1 {name=l141 lab=HIGHB}
-C {devices/lab_pin.sym} 730 800 0 0 {name=l142 lab=HIGH}
-C {devices/lab_pin.sym} 770 830 0 1 {name=l143 lab=VDD}
-C {devices/lab_pin.sym} 770 800 0 1 {name=l144 lab=VDD}
-C {sym/nfet.sym} 1000 800 0 0 {name=ML7 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1020 770 0 1 {name=l145 lab=HIGHB}
-C {devices/lab_pin.sym} 980 800 0 0 {name=l146 lab=HIGH}
-C {devices/lab_pin.sym} 1020 830 0 1 {name=l147 lab=NB}
-C {devices/lab_pin.sym} 1020 800 0 1 {name=l148 lab=VSS}
-C {sym/nfet.sym} 1250 800 0 0 {name=ML8 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1270 770 0 1 {name=l149 lab=NB}
-C {devices/lab_pin.sym} 1230 800 0 0 {name=l150 lab=OY}
-C {devices/lab_pin.sym} 1270 830 0 1 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 1270 800 0 1 {name=l152 lab=VSS}
-C {devices/capa.sym} 0 1100 0 0 {name=CA1 value=\{90f*cfac\} m=1}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l153 lab=CA}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l154 lab=VSS}
-C {devices/capa.sym} 150 1100 0 0 {name=CB1 value=\{90f*cfac\} m=1}
-C {devices/lab_pin.sym} 150 1070 0 0 {name=l155 lab=CB}
-C {devices/lab_pin.sym} 150 1130 0 0 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l138 lab=HIGH}
+C {devices/lab_pin.sym} 520 830 0 1 {name=l139 lab=NB}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l140 lab=VSS}
+C {sym/nfet.sym} 750 800 0 0 {name=ML8 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 770 770 0 1 {name=l141 lab=NB}
+C {devices/lab_pin.sym} 730 800 0 0 {name=l142 lab=OY}
+C {devices/lab_pin.sym} 770 830 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 770 800 0 1 {name=l144 lab=VSS}
+C {devices/capa.sym} 0 1100 0 0 {name=CA1 value=\{65f*cfac\} m=1}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l145 lab=CA}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l146 lab=VSS}
+C {devices/capa.sym} 150 1100 0 0 {name=CB1 value=\{65f*cfac\} m=1}
+C {devices/lab_pin.sym} 150 1070 0 0 {name=l147 lab=CB}
+C {devices/lab_pin.sym} 150 1130 0 0 {name=l148 lab=VSS}
 C {devices/capa.sym} 300 1100 0 0 {name=CW1 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 300 1070 0 0 {name=l157 lab=CKB}
-C {devices/lab_pin.sym} 300 1130 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 300 1070 0 0 {name=l149 lab=CKB}
+C {devices/lab_pin.sym} 300 1130 0 0 {name=l150 lab=VSS}
 C {devices/capa.sym} 450 1100 0 0 {name=CW2 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 450 1070 0 0 {name=l159 lab=CKD}
-C {devices/lab_pin.sym} 450 1130 0 0 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 450 1070 0 0 {name=l151 lab=CKD}
+C {devices/lab_pin.sym} 450 1130 0 0 {name=l152 lab=VSS}
 C {devices/capa.sym} 600 1100 0 0 {name=CW3 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l161 lab=GA}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l153 lab=GA}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l154 lab=VSS}
 C {devices/capa.sym} 750 1100 0 0 {name=CW4 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 750 1070 0 0 {name=l163 lab=GB}
-C {devices/lab_pin.sym} 750 1130 0 0 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 750 1070 0 0 {name=l155 lab=GB}
+C {devices/lab_pin.sym} 750 1130 0 0 {name=l156 lab=VSS}
 C {devices/capa.sym} 900 1100 0 0 {name=CW5 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l165 lab=INTB}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 900 1070 0 0 {name=l157 lab=INTB}
+C {devices/lab_pin.sym} 900 1130 0 0 {name=l158 lab=VSS}
 C {devices/capa.sym} 1050 1100 0 0 {name=CW6 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 1050 1070 0 0 {name=l167 lab=T}
-C {devices/lab_pin.sym} 1050 1130 0 0 {name=l168 lab=VSS}
+C {devices/lab_pin.sym} 1050 1070 0 0 {name=l159 lab=T}
+C {devices/lab_pin.sym} 1050 1130 0 0 {name=l160 lab=VSS}
 C {devices/capa.sym} 0 1250 0 0 {name=CW7 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 0 1220 0 0 {name=l169 lab=CA}
-C {devices/lab_pin.sym} 0 1280 0 0 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 0 1220 0 0 {name=l161 lab=CA}
+C {devices/lab_pin.sym} 0 1280 0 0 {name=l162 lab=VSS}
 C {devices/capa.sym} 150 1250 0 0 {name=CW8 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 150 1220 0 0 {name=l171 lab=CB}
-C {devices/lab_pin.sym} 150 1280 0 0 {name=l172 lab=VSS}
+C {devices/lab_pin.sym} 150 1220 0 0 {name=l163 lab=CB}
+C {devices/lab_pin.sym} 150 1280 0 0 {name=l164 lab=VSS}
 C {devices/capa.sym} 300 1250 0 0 {name=CW9 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 300 1220 0 0 {name=l173 lab=S}
-C {devices/lab_pin.sym} 300 1280 0 0 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l165 lab=S}
+C {devices/lab_pin.sym} 300 1280 0 0 {name=l166 lab=VSS}
 C {devices/capa.sym} 450 1250 0 0 {name=CW10 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 450 1220 0 0 {name=l175 lab=X}
-C {devices/lab_pin.sym} 450 1280 0 0 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} 450 1220 0 0 {name=l167 lab=X}
+C {devices/lab_pin.sym} 450 1280 0 0 {name=l168 lab=VSS}
 C {devices/capa.sym} 600 1250 0 0 {name=CW11 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 600 1220 0 0 {name=l177 lab=Y}
-C {devices/lab_pin.sym} 600 1280 0 0 {name=l178 lab=VSS}
+C {devices/lab_pin.sym} 600 1220 0 0 {name=l169 lab=Y}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l170 lab=VSS}
 C {devices/capa.sym} 750 1250 0 0 {name=CW12 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 750 1220 0 0 {name=l179 lab=OX}
-C {devices/lab_pin.sym} 750 1280 0 0 {name=l180 lab=VSS}
+C {devices/lab_pin.sym} 750 1220 0 0 {name=l171 lab=OX}
+C {devices/lab_pin.sym} 750 1280 0 0 {name=l172 lab=VSS}
 C {devices/capa.sym} 900 1250 0 0 {name=CW13 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 900 1220 0 0 {name=l181 lab=OY}
-C {devices/lab_pin.sym} 900 1280 0 0 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l173 lab=OY}
+C {devices/lab_pin.sym} 900 1280 0 0 {name=l174 lab=VSS}
 C {devices/capa.sym} 1050 1250 0 0 {name=CW14 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 1050 1220 0 0 {name=l183 lab=HIGH}
-C {devices/lab_pin.sym} 1050 1280 0 0 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 1050 1220 0 0 {name=l175 lab=HIGH}
+C {devices/lab_pin.sym} 1050 1280 0 0 {name=l176 lab=VSS}
 C {devices/capa.sym} 0 1400 0 0 {name=CW15 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l185 lab=HIGHB}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l177 lab=HIGHB}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l178 lab=VSS}
 C {devices/capa.sym} 150 1400 0 0 {name=CW16 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 150 1370 0 0 {name=l187 lab=NA}
-C {devices/lab_pin.sym} 150 1430 0 0 {name=l188 lab=VSS}
+C {devices/lab_pin.sym} 150 1370 0 0 {name=l179 lab=NA}
+C {devices/lab_pin.sym} 150 1430 0 0 {name=l180 lab=VSS}
 C {devices/capa.sym} 300 1400 0 0 {name=CW17 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 300 1370 0 0 {name=l189 lab=NB}
-C {devices/lab_pin.sym} 300 1430 0 0 {name=l190 lab=VSS}
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l181 lab=NB}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l182 lab=VSS}

@@ -4,7 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {div2 draft} -400 -600 0 0 0.25 0.25 {}
+T {div2: static divide-by-2, a differential master-slave toggle flip-flop, 32 transistors.
+Clock: PHB = NAND(CK, RSTB) (MPC1/MPC2 nfin=3, MNC1/MNC2 nfin=4), PH = not PHB (MPC3/MNC3
+nfin=3). RSTB low holds PH low: master open, slave holding.
+Master, open while PH is low: nmos passes MNW1 (O to M) and MNW2 (E to MB), nfin=2, gate PHB,
+write a plain cross-coupled pair MPK1/MNK1/MPK2/MNK2 (nfin=1): the pull-down through a pass
+wins over an nfin=1 pmos, and the pair restores the high side to vdd.
+Slave writers, on while PH is high: clocked inverters M to SB and MB to S, header MPH1
+(nfin=3, gate PHB), footer MNF1 (nfin=7, gate PH), MPW3/MPW4 nfin=3, MNW3/MNW4 nfin=2.
+Their inputs are gates, so the slave never shares charge with the master.
+Slave keeper, on while PH is low: cross-coupled MPK3/MNK3/MPK4/MNK4 (nfin=1), header MPH2 and
+footer MNF2 (nfin=2).
+Outputs E = not SB (MPE/MNE) and O = not S (MPO/MNO), pmos nfin=4, nmos nfin=3, switch
+together at every rising edge of CK. Toggle feedback: M from O, MB from E.
+Reset: MPR (nfin=2, gate RSTB) pulls SB high: S = 0, E = 0, O = 1. MPRD (always off) puts the
+same drain on S. MPD/MND (nfin=1) on O copy div4's clock input on E: equal loads on E and O.
+Sizes: the nfin=7 footer (its gate PH comes one inverter after PHB) and the output pmos/nmos
+ratio set E's and O's rising and falling delays equal within 0.5 ps at tt, ss and ff.} -1500 -300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=RSTB}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=E}
@@ -41,12 +57,12 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l21 lab=PH}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l22 lab=PHB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSS}
-C {sym/nfet.sym} 1440 0 0 0 {name=MNW1 model=nmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 1440 0 0 0 {name=MNW1 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l25 lab=M}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l26 lab=PHB}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l27 lab=O}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l28 lab=VSS}
-C {sym/nfet.sym} 1680 0 0 0 {name=MNW2 model=nmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 1680 0 0 0 {name=MNW2 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l29 lab=MB}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l30 lab=PHB}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l31 lab=E}
@@ -76,7 +92,7 @@ C {devices/lab_pin.sym} 980 110 0 1 {name=l49 lab=HW}
 C {devices/lab_pin.sym} 940 140 0 0 {name=l50 lab=PHB}
 C {devices/lab_pin.sym} 980 170 0 1 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 980 140 0 1 {name=l52 lab=VDD}
-C {sym/nfet.sym} 1200 140 0 0 {name=MNF1 model=nmos_lvt l=20n nfin=5}
+C {sym/nfet.sym} 1200 140 0 0 {name=MNF1 model=nmos_lvt l=20n nfin=7}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l53 lab=FW}
 C {devices/lab_pin.sym} 1180 140 0 0 {name=l54 lab=PH}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l55 lab=VSS}
@@ -131,22 +147,22 @@ C {devices/lab_pin.sym} 1700 250 0 1 {name=l93 lab=SB}
 C {devices/lab_pin.sym} 1660 280 0 0 {name=l94 lab=S}
 C {devices/lab_pin.sym} 1700 310 0 1 {name=l95 lab=FS}
 C {devices/lab_pin.sym} 1700 280 0 1 {name=l96 lab=VSS}
-C {sym/pfet.sym} 0 420 0 0 {name=MPE model=pmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 0 420 0 0 {name=MPE model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l97 lab=E}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l98 lab=SB}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l100 lab=VDD}
-C {sym/nfet.sym} 240 420 0 0 {name=MNE model=nmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 240 420 0 0 {name=MNE model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 260 390 0 1 {name=l101 lab=E}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l102 lab=SB}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 260 420 0 1 {name=l104 lab=VSS}
-C {sym/pfet.sym} 480 420 0 0 {name=MPO model=pmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 480 420 0 0 {name=MPO model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 500 390 0 1 {name=l105 lab=O}
 C {devices/lab_pin.sym} 460 420 0 0 {name=l106 lab=S}
 C {devices/lab_pin.sym} 500 450 0 1 {name=l107 lab=VDD}
 C {devices/lab_pin.sym} 500 420 0 1 {name=l108 lab=VDD}
-C {sym/nfet.sym} 720 420 0 0 {name=MNO model=nmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 720 420 0 0 {name=MNO model=nmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 740 390 0 1 {name=l109 lab=O}
 C {devices/lab_pin.sym} 700 420 0 0 {name=l110 lab=S}
 C {devices/lab_pin.sym} 740 450 0 1 {name=l111 lab=VSS}

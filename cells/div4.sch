@@ -4,7 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {div4 draft} -400 -600 0 0 0.25 0.25 {}
+T {div4: static divide-by-4, a two-stage Johnson counter of master-slave flip-flops, 46 transistors.
+Clock: CB = not CK, C = not CB (nfin=1 each), so E sees one nfin=1 inverter.
+Each flip-flop k (all nfin=1: the clock is 2.4 GHz and the cell still divides at 7.2 GHz):
+pass gate MNT1/MPT1 (open while CK is low) from the input to Ak; Bk = NAND(Ak, RSTB);
+Fk = not Bk back to Ak through MNT2/MPT2 (open while CK is high); MNT3/MPT3 (open while CK is
+high) from Bk to Ck; Dk = NAND(Ck, RSTB); EBk = not Dk back to Ck through MNT4/MPT4 (open
+while CK is low). Dk is the stored bit; RSTB low forces Bk = Dk = 1 at any phase of the clock.
+Counter: flip-flop 1 takes EB2 = not D2, flip-flop 2 takes D1: (D1, D2) = 11, 01, 00, 10,
+so D2 has 50% duty at CK/4.
+Output: Q = not D2 (MPQ/MNQ, nfin=2) drives the controller's clock inverter; RSTB low: Q = 0.} -1500 -300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=RSTB}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=Q}

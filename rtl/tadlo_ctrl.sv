@@ -26,9 +26,10 @@
 // Even loop (from reset, force_en = 0):
 //   COARSE  P_E += 16 per decision. The search stops at a 0 -> 1 flip of pd_late: a 1
 //           read before any 0 (the line's shortest delay already puts FB inside the input's
-//           high phase) keeps adding, because going down from there would run into the
-//           bottom clamp and never lock, and stopping there would be the falling edge's
-//           unstable point. The flip moves P_E -1 and enters FINE (first reversal).
+//           high phase) keeps adding, because going down from P_E = 0 runs into the
+//           bottom clamp and never sees the flip back. Adding until LATE appears after an
+//           EARLY finds the input's rising edge from the early side, the detector's stable
+//           point. The flip moves P_E -1 and enters FINE (first reversal).
 //   FINE    P_E -= 1 per decision while pd_late = 1 (+1 while 0); the second reversal of
 //           the move's direction sets lock_e and takes no step: the code of that moment
 //           is passed to the odd line (P_O := P_E) and TRACK starts.
@@ -52,8 +53,11 @@
 //   the transfer, so the first decision never integrates the old odd code.
 // Force path (force_en = 1, held during and after reset): the start edge loads
 //   P_E = force_pos_e and P_O = force_pos_o; both loops start in FINE with no direction
-//   yet (no coarse search, no transfer); lock_e after two reversals of the even loop's
-//   move direction, lock_o after the first reversal of the odd loop's, then TRACK.
+//   yet (no coarse search, no transfer); lock_e at the second reversal of the direction
+//   the even detector asks for, lock_o at the first reversal of the odd one's (the
+//   reversal that sets a flag takes no step), then TRACK. The presets load at the start
+//   edge rather than in reset: loading a data input asynchronously would need flip-flops
+//   whose set and reset both follow the data, which this logic avoids.
 // lock = lock_e & lock_o; each flag is held until reset. Positions clamp at 0 and 16 (NC-1).
 
 `timescale 1ps/1ps

@@ -4,7 +4,7 @@
 
 Reads the run's spec/values.csv (every value of every row at every corner, and whether it
 came from the schematic or a layout), report.json (the verdict and each row's status) and
-the locked limits, and rewrites the part of README.md between the markers
+the locked limits, and rewrites the part of README.md and docs/datasheet.md between the markers
 '<!-- results:begin -->' and '<!-- results:end -->'. Nothing in the table is typed by
 hand: a row with no value says so, and its status is signoff's.
 """
@@ -92,14 +92,15 @@ def main():
     ap.add_argument("--run", default="the last `signoff run signoff/tadlo.toml`")
     args = ap.parse_args()
     table = build_table(args.report, args.run)
-    readme = os.path.join(ROOT, "README.md")
-    text = open(readme).read()
-    if BEGIN not in text or END not in text:
-        raise SystemExit("results: README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    open(readme, "w").write(head + BEGIN + "\n" + table + "\n" + END + tail)
-    print("results: README.md table rewritten from %s" % args.report)
+    for name in ("README.md", os.path.join("docs", "datasheet.md")):
+        path = os.path.join(ROOT, name)
+        text = open(path).read()
+        if BEGIN not in text or END not in text:
+            raise SystemExit("results: %s has no results markers" % name)
+        head, rest = text.split(BEGIN, 1)
+        _, tail = rest.split(END, 1)
+        open(path, "w").write(head + BEGIN + "\n" + table + "\n" + END + tail)
+        print("results: %s table rewritten from %s" % (name, args.report))
 
 
 if __name__ == "__main__":

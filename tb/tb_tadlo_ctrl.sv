@@ -369,7 +369,7 @@ module tb_tadlo_ctrl;
                 logic [85:0] w;
                 w = ~{w1_hi, w1_mid, w1_lo};
                 check(pos_of(w[85:62], w[61:46]) == 71.0 && pos_of(w[45:22], w[21:6]) == 130.0,
-                      "wrapper: -P style presets load at the first CLK8 edge",
+                      "wrapper: FORCE and PRESET_E/O load at the first CLK8 edge",
                       $sformatf("(decoded from dout: P_E %.0f, P_O %.0f)",
                                 pos_of(w[85:62], w[61:46]), pos_of(w[45:22], w[21:6])));
             end

@@ -3,9 +3,9 @@
 * Drive: IN comes from a copy of div2's output stage, an nfin=3 inverter, driven from a
 * 15 ps-edge source through 100 ohm at 2.4 GHz (the half-rate clock of a 4.8 GHz input).
 * Each code input C0..C23 is driven by a kit inverter INVx1_ASAP7_75t_L (run with -kit).
-* Load: TA and TB each drive a copy of the phase mixer's input devices, 16 NMOS and 16
-* PMOS fins (sixteen nfin=1 units, written as one 16-fin pair), whose drains carry
-* {cwire} + 0.5 fF. The cell has its own supply source VDDC, so its power is its own.
+* Load: TA and TB drive the real phase mixer (cell pmix, netlisted from cells/pmix.sch),
+* whose 16 units put 16 NMOS and 16 PMOS nfin=1 gates on each of them. The cell has its
+* own supply source VDDC, so its power is its own.
 *
 * Codes follow the controller's zig-zag ("Architecture and the contracts between blocks",
 * Line codes): segment s = 0..22 selects taps s and s+1 (the even one on TA, the odd one on
@@ -97,13 +97,11 @@ VCB23 CB23 0 PWL(0 {vdd} 15729.17p {vdd} 15749.17p 0)
 XK23 VSS VDD CB23 C23 INVx1_ASAP7_75t_L
 XC IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23
 + TA TB VDDC VSS coarse
-* copy of the mixer's input devices on each output
-NLAP OA TA VDD VDD pmos_lvt l=20n nfin=16
-NLAN OA TA VSS VSS nmos_lvt l=20n nfin=16
-CLA OA VSS {cwire+0.5f}
-NLBP OB TB VDD VDD pmos_lvt l=20n nfin=16
-NLBN OB TB VSS VSS nmos_lvt l=20n nfin=16
-CLB OB VSS {cwire+0.5f}
+* load: the real phase mixer (cell pmix), code n = 8 (F0..F7 = 1), so that each of TA and TB
+* drives 16 units' input devices with half of them enabled; pmix's OUT drives a kit inverter
+* (the size of the XOR's input). pmix runs from VDD, not VDDC.
+XM TA TB VDD VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS OUT VDD VSS pmix
+XKL VSS VDD OUT OUTB INVx1_ASAP7_75t_L
 * operating-point guess for the chain: from all-zero, Newton needs gmin stepping
 .nodeset v(xc.m0)=0 v(xc.t0)={vdd} v(xc.m1)={vdd} v(xc.t1)=0 v(xc.m2)=0 v(xc.t2)={vdd} v(xc.m3)={vdd} v(xc.t3)=0 v(xc.m4)=0 v(xc.t4)={vdd}
 .nodeset v(xc.m5)={vdd} v(xc.t5)=0 v(xc.m6)=0 v(xc.t6)={vdd} v(xc.m7)={vdd} v(xc.t7)=0 v(xc.m8)=0 v(xc.t8)={vdd} v(xc.m9)={vdd} v(xc.t9)=0
@@ -300,7 +298,8 @@ meas tran iavg avg i(vddc) from=$&tp to=$&t1
 let x = -iavg*v(vdd)[0]*1e6
 echo "power_uw = $&x"
 * held output across each code change at ws = start of segment S (tap S held):
-*   held_shift: its first edge after ws minus its last edge before ws, minus one period
+*   held_shift: its first edge after ws minus its last edge before ws, less a whole number
+*   of periods (an edge that falls on ws itself may be counted on either side)
 *   glitch_mv: max |v(t) - v(t - T)| over the period after ws, on the points where the
 *   output one period earlier sat within 10 mV of a rail (a bump that crosses no threshold)
 let hmax = 0
@@ -320,7 +319,8 @@ while s < 23
     meas tran zz when v($outp)=$&hv $edge=1 td=$&wb
     let tb4 = zz
     meas tran zz when v($outp)=$&hv $edge=1 td=$&ws
-    let x = abs(zz - tb4 - tper)*1e12
+    let x = zz - tb4
+    let x = abs(x - tper*floor(x/tper + 0.5))*1e12
     if x > hs
       let hs = x
     end

@@ -36,11 +36,12 @@ VSS vss 0 0
 * Inputs: analog sources with 20 ps edges through 100 ohm into 0.5 fF, then adc_bridge.
 * CLK8 is 600 MHz and stays low while rst_n is low (as div4's Q does in reset): rst_n is
 * low for the first 2 ns (a power-on reset), the first CLK8 rise is at 2.5 ns.
-* pd_late and dd_high change half a CLK8 period before the edge that reads them.
+* pd_late and dd_high change 0.3 CLK8 periods before the edge that reads them, away from
+* CLK8's falling edge (failure note "The cosim deck crawled at the ff corner").
 Vclk clk_s 0 PULSE(0 {vdd} 2.5000n 20p 20p 0.81333n 1.66667n)
 Vrst rst_s 0 PWL(0 0 2n 0 2.02n {vdd})
-Vlate late_s 0 PWL(0 0 3.3333n 0 3.3533n {vdd} 5.0000n {vdd} 5.0200n 0 8.3333n 0 8.3533n {vdd} 11.6667n {vdd} 11.6867n 0 16.6667n 0 16.6867n {vdd} 18.3333n {vdd} 18.3533n 0 20.0000n 0 20.0200n {vdd} 21.6667n {vdd} 21.6867n 0 23.3333n 0 23.3533n {vdd} 25.0000n {vdd} 25.0200n 0 26.6667n 0 26.6867n {vdd} 28.3333n {vdd} 28.3533n 0 30.0000n 0 30.0200n {vdd} 31.6667n {vdd} 31.6867n 0 33.3333n 0 33.3533n {vdd} 35.0000n {vdd} 35.0200n 0 36.6667n 0 36.6867n {vdd} 40.0000n {vdd} 40.0200n 0 41.6667n 0 41.6867n {vdd} 43.3333n {vdd} 43.3533n 0 45.0000n 0 45.0200n {vdd} 46.6667n {vdd} 46.6867n 0 48.3333n 0 48.3533n {vdd})
-Vhigh high_s 0 PWL(0 0 6.6667n 0 6.6867n {vdd} 16.6667n {vdd} 16.6867n 0 26.6667n 0 26.6867n {vdd} 36.6667n {vdd} 36.6867n 0 41.6667n 0 41.6867n {vdd})
+Vlate late_s 0 PWL(0 0 3.6667n 0 3.6867n {vdd} 5.3333n {vdd} 5.3533n 0 8.6667n 0 8.6867n {vdd} 12.0000n {vdd} 12.0200n 0 17.0000n 0 17.0200n {vdd} 18.6667n {vdd} 18.6867n 0 20.3333n 0 20.3533n {vdd} 22.0000n {vdd} 22.0200n 0 23.6667n 0 23.6867n {vdd} 25.3333n {vdd} 25.3533n 0 27.0000n 0 27.0200n {vdd} 28.6667n {vdd} 28.6867n 0 30.3333n 0 30.3533n {vdd} 32.0000n {vdd} 32.0200n 0 33.6667n 0 33.6867n {vdd} 35.3333n {vdd} 35.3533n 0 37.0000n 0 37.0200n {vdd} 40.3333n {vdd} 40.3533n 0 42.0000n 0 42.0200n {vdd} 43.6667n {vdd} 43.6867n 0 45.3333n 0 45.3533n {vdd} 47.0000n {vdd} 47.0200n 0 48.6667n 0 48.6867n {vdd})
+Vhigh high_s 0 PWL(0 0 7.0000n 0 7.0200n {vdd} 17.0000n {vdd} 17.0200n 0 27.0000n 0 27.0200n {vdd} 37.0000n {vdd} 37.0200n 0 42.0000n 0 42.0200n {vdd})
 Rclk clk_s clk_a 100
 Cclk clk_a 0 0.5f
 Rrst rst_s rst_a 100

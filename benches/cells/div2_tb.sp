@@ -7,10 +7,12 @@
 * div2 has its own supply in each copy for its power.
 * RSTB (200 ohm source, 20 ps edges) is low to 0.5 ns with the clock running, high to
 * 3.2 ns, then low again (asynchronous reset with the clock running).
-* Seven more copies take CK straight from a pulse source (6 ps edges, 100 ohm) at
-* 4.8 GHz with CK high for 6 to 20 ps (at the vdd/2 crossings), to find the narrowest
-* high time that still toggles div2: each prints toggle_wN = 1 when E made exactly 4
-* rising edges in 8 input cycles.
+* Twelve more copies take CK straight from a pulse source (6 ps edges, 100 ohm) at
+* 4.8 GHz with CK high for 9 to 20 ps (toggle_wN) or low for 10 to 25 ps (toggle_lN),
+* at the vdd/2 crossings, to find the narrowest pulse that still toggles div2: each
+* prints 1 when E made exactly 4 rising edges in 8 input cycles, else 0.
+* Each driven copy also prints the bump and dip on resting E and O (mV) when the master
+* opens at CK's falling edge.
 * Delays are from CK's rising vdd/2 crossing (the receiver's output, at div2's pin) to
 * E's or O's vdd/2 crossing.
 .include header.spice
@@ -139,6 +141,22 @@ meas tran tor1_48_20 when v(oa)=$&vh rise=1 td=$&tq2
 meas tran tof2_48_20 when v(oa)=$&vh fall=1 td=$&tor1_48_20
 meas tran tor2_48_20 when v(oa)=$&vh rise=1 td=$&tof2_48_20
 let o_duty_pct_48_20 = 100*(tof2_48_20 - tor1_48_20)/(tor2_48_20 - tor1_48_20)
+let tb1 = tef_48_20 + 10p
+let tb2 = ter2_48_20 - 10p
+meas tran emax_low_48_20 max v(ea) from=$&tb1 to=$&tb2
+let tb3 = ter_48_20 + 10p
+let tb4 = tef_48_20 - 10p
+meas tran emin_high_48_20 min v(ea) from=$&tb3 to=$&tb4
+let tb5 = tof2_48_20 + 10p
+let tb6 = tor2_48_20 - 10p
+meas tran omax_low_48_20 max v(oa) from=$&tb5 to=$&tb6
+let tb7 = tor1_48_20 + 10p
+let tb8 = tof2_48_20 - 10p
+meas tran omin_high_48_20 min v(oa) from=$&tb7 to=$&tb8
+let e_bump_low_mv_48_20 = emax_low_48_20*1e3
+let e_dip_high_mv_48_20 = (vdv - emin_high_48_20)*1e3
+let o_bump_low_mv_48_20 = omax_low_48_20*1e3
+let o_dip_high_mv_48_20 = (vdv - omin_high_48_20)*1e3
 echo "ck_e_rise_ps_48_20 = $&ck_e_rise_ps_48_20"
 echo "ck_e_fall_ps_48_20 = $&ck_e_fall_ps_48_20"
 echo "ck_o_rise_ps_48_20 = $&ck_o_rise_ps_48_20"
@@ -148,15 +166,19 @@ echo "skew_efall_orise_ps_48_20 = $&skew_efall_orise_ps_48_20"
 echo "e_duty_pct_48_20 = $&e_duty_pct_48_20"
 echo "o_duty_pct_48_20 = $&o_duty_pct_48_20"
 echo "e_period_err_ps_48_20 = $&e_period_err_ps_48_20"
+echo "e_bump_low_mv_48_20 = $&e_bump_low_mv_48_20"
+echo "e_dip_high_mv_48_20 = $&e_dip_high_mv_48_20"
+echo "o_bump_low_mv_48_20 = $&o_bump_low_mv_48_20"
+echo "o_dip_high_mv_48_20 = $&o_dip_high_mv_48_20"
 let vl = 0.2*vdv
 let vu = 0.8*vdv
-meas tran e_tr20_80_48_20 trig v(ea) val=$&vl rise=1 td=1.1417e-09 targ v(ea) val=$&vu rise=1 td=1.1417e-09
-meas tran e_tf80_20_48_20 trig v(ea) val=$&vu fall=1 td=1.1417e-09 targ v(ea) val=$&vl fall=1 td=1.1417e-09
-meas tran o_tr20_80_48_20 trig v(oa) val=$&vl rise=1 td=1.1417e-09 targ v(oa) val=$&vu rise=1 td=1.1417e-09
-meas tran o_tf80_20_48_20 trig v(oa) val=$&vu fall=1 td=1.1417e-09 targ v(oa) val=$&vl fall=1 td=1.1417e-09
-meas tran ck_tr20_80_48_20 trig v(cka) val=$&vl rise=1 td=1.1417e-09 targ v(cka) val=$&vu rise=1 td=1.1417e-09
-meas tran ck_tf80_20_48_20 trig v(cka) val=$&vu fall=1 td=1.1417e-09 targ v(cka) val=$&vl fall=1 td=1.1417e-09
-meas tran ck_high_ps_48_20 trig v(cka) val=$&vh rise=1 td=1.1417e-09 targ v(cka) val=$&vh fall=1 td=1.1417e-09
+meas tran e_tr20_80_48_20 trig v(ea) val=$&vl rise=1 td=$&tq targ v(ea) val=$&vu rise=1 td=$&tq
+meas tran e_tf80_20_48_20 trig v(ea) val=$&vu fall=1 td=$&tq2 targ v(ea) val=$&vl fall=1 td=$&tq2
+meas tran o_tr20_80_48_20 trig v(oa) val=$&vl rise=1 td=$&tq2 targ v(oa) val=$&vu rise=1 td=$&tq2
+meas tran o_tf80_20_48_20 trig v(oa) val=$&vu fall=1 td=$&tq targ v(oa) val=$&vl fall=1 td=$&tq
+meas tran ck_tr20_80_48_20 trig v(cka) val=$&vl rise=1 td=$&tq targ v(cka) val=$&vu rise=1 td=$&tq
+meas tran ck_tf80_20_48_20 trig v(cka) val=$&vu fall=1 td=$&tck1_48_20 targ v(cka) val=$&vl fall=1 td=$&tck1_48_20
+meas tran ck_high_ps_48_20 trig v(cka) val=$&vh rise=1 td=$&tq targ v(cka) val=$&vh fall=1 td=$&tck1_48_20
 meas tran id_48_20 avg i(VSa) from=1.1417e-09 to=1.9750e-09
 let div2_power_uw_48_20 = -id_48_20*vdv*1e6
 echo "div2_power_uw_48_20 = $&div2_power_uw_48_20"
@@ -188,6 +210,22 @@ meas tran tor1_48_80 when v(ob)=$&vh rise=1 td=$&tq2
 meas tran tof2_48_80 when v(ob)=$&vh fall=1 td=$&tor1_48_80
 meas tran tor2_48_80 when v(ob)=$&vh rise=1 td=$&tof2_48_80
 let o_duty_pct_48_80 = 100*(tof2_48_80 - tor1_48_80)/(tor2_48_80 - tor1_48_80)
+let tb1 = tef_48_80 + 10p
+let tb2 = ter2_48_80 - 10p
+meas tran emax_low_48_80 max v(eb) from=$&tb1 to=$&tb2
+let tb3 = ter_48_80 + 10p
+let tb4 = tef_48_80 - 10p
+meas tran emin_high_48_80 min v(eb) from=$&tb3 to=$&tb4
+let tb5 = tof2_48_80 + 10p
+let tb6 = tor2_48_80 - 10p
+meas tran omax_low_48_80 max v(ob) from=$&tb5 to=$&tb6
+let tb7 = tor1_48_80 + 10p
+let tb8 = tof2_48_80 - 10p
+meas tran omin_high_48_80 min v(ob) from=$&tb7 to=$&tb8
+let e_bump_low_mv_48_80 = emax_low_48_80*1e3
+let e_dip_high_mv_48_80 = (vdv - emin_high_48_80)*1e3
+let o_bump_low_mv_48_80 = omax_low_48_80*1e3
+let o_dip_high_mv_48_80 = (vdv - omin_high_48_80)*1e3
 echo "ck_e_rise_ps_48_80 = $&ck_e_rise_ps_48_80"
 echo "ck_e_fall_ps_48_80 = $&ck_e_fall_ps_48_80"
 echo "ck_o_rise_ps_48_80 = $&ck_o_rise_ps_48_80"
@@ -197,15 +235,19 @@ echo "skew_efall_orise_ps_48_80 = $&skew_efall_orise_ps_48_80"
 echo "e_duty_pct_48_80 = $&e_duty_pct_48_80"
 echo "o_duty_pct_48_80 = $&o_duty_pct_48_80"
 echo "e_period_err_ps_48_80 = $&e_period_err_ps_48_80"
+echo "e_bump_low_mv_48_80 = $&e_bump_low_mv_48_80"
+echo "e_dip_high_mv_48_80 = $&e_dip_high_mv_48_80"
+echo "o_bump_low_mv_48_80 = $&o_bump_low_mv_48_80"
+echo "o_dip_high_mv_48_80 = $&o_dip_high_mv_48_80"
 let vl = 0.2*vdv
 let vu = 0.8*vdv
-meas tran e_tr20_80_48_80 trig v(eb) val=$&vl rise=1 td=1.1417e-09 targ v(eb) val=$&vu rise=1 td=1.1417e-09
-meas tran e_tf80_20_48_80 trig v(eb) val=$&vu fall=1 td=1.1417e-09 targ v(eb) val=$&vl fall=1 td=1.1417e-09
-meas tran o_tr20_80_48_80 trig v(ob) val=$&vl rise=1 td=1.1417e-09 targ v(ob) val=$&vu rise=1 td=1.1417e-09
-meas tran o_tf80_20_48_80 trig v(ob) val=$&vu fall=1 td=1.1417e-09 targ v(ob) val=$&vl fall=1 td=1.1417e-09
-meas tran ck_tr20_80_48_80 trig v(ckb) val=$&vl rise=1 td=1.1417e-09 targ v(ckb) val=$&vu rise=1 td=1.1417e-09
-meas tran ck_tf80_20_48_80 trig v(ckb) val=$&vu fall=1 td=1.1417e-09 targ v(ckb) val=$&vl fall=1 td=1.1417e-09
-meas tran ck_high_ps_48_80 trig v(ckb) val=$&vh rise=1 td=1.1417e-09 targ v(ckb) val=$&vh fall=1 td=1.1417e-09
+meas tran e_tr20_80_48_80 trig v(eb) val=$&vl rise=1 td=$&tq targ v(eb) val=$&vu rise=1 td=$&tq
+meas tran e_tf80_20_48_80 trig v(eb) val=$&vu fall=1 td=$&tq2 targ v(eb) val=$&vl fall=1 td=$&tq2
+meas tran o_tr20_80_48_80 trig v(ob) val=$&vl rise=1 td=$&tq2 targ v(ob) val=$&vu rise=1 td=$&tq2
+meas tran o_tf80_20_48_80 trig v(ob) val=$&vu fall=1 td=$&tq targ v(ob) val=$&vl fall=1 td=$&tq
+meas tran ck_tr20_80_48_80 trig v(ckb) val=$&vl rise=1 td=$&tq targ v(ckb) val=$&vu rise=1 td=$&tq
+meas tran ck_tf80_20_48_80 trig v(ckb) val=$&vu fall=1 td=$&tck1_48_80 targ v(ckb) val=$&vl fall=1 td=$&tck1_48_80
+meas tran ck_high_ps_48_80 trig v(ckb) val=$&vh rise=1 td=$&tq targ v(ckb) val=$&vh fall=1 td=$&tck1_48_80
 meas tran id_48_80 avg i(VSb) from=1.1417e-09 to=1.9750e-09
 let div2_power_uw_48_80 = -id_48_80*vdv*1e6
 echo "div2_power_uw_48_80 = $&div2_power_uw_48_80"
@@ -237,6 +279,22 @@ meas tran tor1_32_20 when v(oc)=$&vh rise=1 td=$&tq2
 meas tran tof2_32_20 when v(oc)=$&vh fall=1 td=$&tor1_32_20
 meas tran tor2_32_20 when v(oc)=$&vh rise=1 td=$&tof2_32_20
 let o_duty_pct_32_20 = 100*(tof2_32_20 - tor1_32_20)/(tor2_32_20 - tor1_32_20)
+let tb1 = tef_32_20 + 10p
+let tb2 = ter2_32_20 - 10p
+meas tran emax_low_32_20 max v(ec) from=$&tb1 to=$&tb2
+let tb3 = ter_32_20 + 10p
+let tb4 = tef_32_20 - 10p
+meas tran emin_high_32_20 min v(ec) from=$&tb3 to=$&tb4
+let tb5 = tof2_32_20 + 10p
+let tb6 = tor2_32_20 - 10p
+meas tran omax_low_32_20 max v(oc) from=$&tb5 to=$&tb6
+let tb7 = tor1_32_20 + 10p
+let tb8 = tof2_32_20 - 10p
+meas tran omin_high_32_20 min v(oc) from=$&tb7 to=$&tb8
+let e_bump_low_mv_32_20 = emax_low_32_20*1e3
+let e_dip_high_mv_32_20 = (vdv - emin_high_32_20)*1e3
+let o_bump_low_mv_32_20 = omax_low_32_20*1e3
+let o_dip_high_mv_32_20 = (vdv - omin_high_32_20)*1e3
 echo "ck_e_rise_ps_32_20 = $&ck_e_rise_ps_32_20"
 echo "ck_e_fall_ps_32_20 = $&ck_e_fall_ps_32_20"
 echo "ck_o_rise_ps_32_20 = $&ck_o_rise_ps_32_20"
@@ -246,6 +304,10 @@ echo "skew_efall_orise_ps_32_20 = $&skew_efall_orise_ps_32_20"
 echo "e_duty_pct_32_20 = $&e_duty_pct_32_20"
 echo "o_duty_pct_32_20 = $&o_duty_pct_32_20"
 echo "e_period_err_ps_32_20 = $&e_period_err_ps_32_20"
+echo "e_bump_low_mv_32_20 = $&e_bump_low_mv_32_20"
+echo "e_dip_high_mv_32_20 = $&e_dip_high_mv_32_20"
+echo "o_bump_low_mv_32_20 = $&o_bump_low_mv_32_20"
+echo "o_dip_high_mv_32_20 = $&o_dip_high_mv_32_20"
 meas tran e_max_rst0_32_20 max v(ec) from=0.2n to=0.5n
 meas tran o_min_rst0_32_20 min v(oc) from=0.2n to=0.5n
 meas tran e_max_rst1_32_20 max v(ec) from=3.3n to=3.6n
@@ -274,6 +336,22 @@ meas tran tor1_32_80 when v(od)=$&vh rise=1 td=$&tq2
 meas tran tof2_32_80 when v(od)=$&vh fall=1 td=$&tor1_32_80
 meas tran tor2_32_80 when v(od)=$&vh rise=1 td=$&tof2_32_80
 let o_duty_pct_32_80 = 100*(tof2_32_80 - tor1_32_80)/(tor2_32_80 - tor1_32_80)
+let tb1 = tef_32_80 + 10p
+let tb2 = ter2_32_80 - 10p
+meas tran emax_low_32_80 max v(ed) from=$&tb1 to=$&tb2
+let tb3 = ter_32_80 + 10p
+let tb4 = tef_32_80 - 10p
+meas tran emin_high_32_80 min v(ed) from=$&tb3 to=$&tb4
+let tb5 = tof2_32_80 + 10p
+let tb6 = tor2_32_80 - 10p
+meas tran omax_low_32_80 max v(od) from=$&tb5 to=$&tb6
+let tb7 = tor1_32_80 + 10p
+let tb8 = tof2_32_80 - 10p
+meas tran omin_high_32_80 min v(od) from=$&tb7 to=$&tb8
+let e_bump_low_mv_32_80 = emax_low_32_80*1e3
+let e_dip_high_mv_32_80 = (vdv - emin_high_32_80)*1e3
+let o_bump_low_mv_32_80 = omax_low_32_80*1e3
+let o_dip_high_mv_32_80 = (vdv - omin_high_32_80)*1e3
 echo "ck_e_rise_ps_32_80 = $&ck_e_rise_ps_32_80"
 echo "ck_e_fall_ps_32_80 = $&ck_e_fall_ps_32_80"
 echo "ck_o_rise_ps_32_80 = $&ck_o_rise_ps_32_80"
@@ -283,6 +361,10 @@ echo "skew_efall_orise_ps_32_80 = $&skew_efall_orise_ps_32_80"
 echo "e_duty_pct_32_80 = $&e_duty_pct_32_80"
 echo "o_duty_pct_32_80 = $&o_duty_pct_32_80"
 echo "e_period_err_ps_32_80 = $&e_period_err_ps_32_80"
+echo "e_bump_low_mv_32_80 = $&e_bump_low_mv_32_80"
+echo "e_dip_high_mv_32_80 = $&e_dip_high_mv_32_80"
+echo "o_bump_low_mv_32_80 = $&o_bump_low_mv_32_80"
+echo "o_dip_high_mv_32_80 = $&o_dip_high_mv_32_80"
 meas tran e_max_rst0_32_80 max v(ed) from=0.2n to=0.5n
 meas tran o_min_rst0_32_80 min v(od) from=0.2n to=0.5n
 meas tran e_max_rst1_32_80 max v(ed) from=3.3n to=3.6n

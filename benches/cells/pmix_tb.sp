@@ -1,14 +1,14 @@
 * pmix_tb: bench of the phase mixer (schematic, pre-layout)
 *
 * One pmix, driven as in a line. TA and TB come from two copies of a coarse tap: a pulse
-* source with 8 ps edges through 200 ohm, an nfin=2 inverter, then a NAND2 of nfin=3 with its
-* other input high (the size of the coarse section's output NAND2). The two taps are spaced
+* source with 8 ps edges through 200 ohm, an nfin=2 inverter, then a NAND2 of nfin=ntap (3, the
+* size of the coarse section's output NAND2) with its other input high. The taps are spaced
 * by dsp: 25 ps at tt, 32 ps at ss, 20 ps at ff (chosen from vdd, which tells the corners
 * apart), one coarse stage. F0..F15 come from the kit's INVx1_ASAP7_75t_L, each fed from a
 * PWL source through 1 kohm. OUT carries a copy of the XOR's input devices (two nmos and two
 * pmos of nfin=2) and cwire.
 *
-* The clock is 2.4 GHz (half of 4.8 GHz, the rate of E and O). Step j holds code seq(j) for
+* The clock is 2.4 GHz (half of 4.8 GHz, the rate of E and O). Each of steps 0..19 holds one code for
 * two periods: the code changes 40 ps before the first rising edge, while MIX is at a rail
 * (a quiet point), the first period settles, and the second period's rising and falling
 * edges are measured. Steps 0..16 are codes n = 0..16 with TB later than TA (even segment).
@@ -21,7 +21,7 @@
 * from code k-1 to k, in steps, minus 1), inl_r<n>/inl_f<n> (in steps, endpoint line),
 * their worst magnitudes, the tap spacing and edges, MIX and S2 transition times, OUT's
 * edges; p_pmix (W) is the cell's own supply at code 8 over two periods, p_taps the two tap
-* drivers' supply.
+* copies' supply (pre-driver inverters included).
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -150,10 +150,16 @@ XF15 VSS VDD FR15 F15 INVx1_ASAP7_75t_L
 XM TA TB F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 OUT VDDP VSS pmix
 
 * load: the XOR input, two nmos and two pmos gates of nfin=2, and cwire
-NLN1 VSS OUT VSS VSS nmos_lvt l=20n nfin=2
-NLN2 VSS OUT VSS VSS nmos_lvt l=20n nfin=2
-NLP1 VDD OUT VDD VDD pmos_lvt l=20n nfin=2
-NLP2 VDD OUT VDD VDD pmos_lvt l=20n nfin=2
+* (each drain returns to its source rail through 10 kohm, so no device has all its other
+* terminals on one node)
+NLN1 LN1 OUT VSS VSS nmos_lvt l=20n nfin=2
+RLN1 LN1 VSS 10k
+NLP1 LP1 OUT VDD VDD pmos_lvt l=20n nfin=2
+RLP1 LP1 VDD 10k
+NLN2 LN2 OUT VSS VSS nmos_lvt l=20n nfin=2
+RLN2 LN2 VSS 10k
+NLP2 LP2 OUT VDD VDD pmos_lvt l=20n nfin=2
+RLP2 LP2 VDD 10k
 CLW OUT VSS {cwire}
 
 .tran 0.5p {t0+40*per+60p}

@@ -12,6 +12,7 @@
 * to OUT's vdd/2 crossing; dr_* is the timing edge (OUT rising), df_* the falling one.
 * Five more full-swing copies at 4.8 GHz have the input high for 16 to 32 ps (at the
 * crossings): toggle_hN = 1 when div2's E made exactly 4 rising edges in 8 cycles.
+* A last copy has both inputs held at vdd/2 (no clock) for the worst standing current.
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -103,6 +104,10 @@ Xh28 sph28 snh28 inph28 innh28 outh28 eh28 oh28 rstb vdd vdd 0 chan
 Vph32 sph32 0 PULSE(0 {vdd} {td0} {tr} {tr} {32p-tr} {per})
 Vnh32 snh32 0 PULSE({vdd} 0 {td0} {tr} {tr} {32p-tr} {per})
 Xh32 sph32 snh32 inph32 innh32 outh32 eh32 oh32 rstb vdd vdd 0 chan
+* both inputs held at vdd/2 (no clock): the worst-case standing current
+Vq sq 0 {vh}
+VRq vrq 0 {vdd}
+Xq sq sq inpq innq outq eq oq rstb vrq vdd 0 chan
 
 .tran 0.5p {trise+4*per} 0 0.5p
 
@@ -159,6 +164,9 @@ echo "p_uw_full_50 = $&p_uw_full_50"
 meas tran i_small_50 avg i(VRf) from=2.190830e-09 to=3.024162e-09
 let p_uw_small_50 = -i_small_50*2*vh*1e6
 echo "p_uw_small_50 = $&p_uw_small_50"
+meas tran i_q avg i(VRq) from=2.190830e-09 to=3.024162e-09
+let quiescent_ua_inputs_at_vdd2 = -i_q*1e6
+echo "quiescent_ua_inputs_at_vdd2 = $&quiescent_ua_inputs_at_vdd2"
 let hi = v(eh32) gt vh
 let nn = length(hi)
 let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5

@@ -34,9 +34,9 @@ set TEDGE 15e-12         ;# input edge, 0 to 100%
 set RSRC 100             ;# source resistance of each input pin, ohm
 set STEP 20e-12          ;# input phase step, s (the input moves later)
 set OFFSET 3             ;# preset: fine steps above the computed lock positions
-set PRE_CYCLES 28        ;# controller (CLK8) cycles before the step, the window's included
-set POST_CYCLES 36       ;# controller cycles after it
-set WINDOW_CYCLES 6      ;# controller cycles just before the step, at 200 steps a cycle
+set PRE_CYCLES 24        ;# controller (CLK8) cycles before the step, the window's included
+set POST_CYCLES 32       ;# controller cycles after it
+set WINDOW_CYCLES 4      ;# controller cycles just before the step, at 200 steps a cycle
 set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run
 set CAL_POSITIONS {0 64 128 192 256 320 368}

@@ -11,12 +11,12 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=FB}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=LATE}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
-C {sym/nfet.sym} 0 0 0 0 {name=M1 model=nmos_lvt l=20n nfin=8}
+C {sym/nfet.sym} 0 0 0 0 {name=M1 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=Y1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sym/nfet.sym} 250 0 0 0 {name=M2 model=nmos_lvt l=20n nfin=8}
+C {sym/nfet.sym} 250 0 0 0 {name=M2 model=nmos_lvt l=20n nfin=16}
 C {devices/lab_pin.sym} 270 -30 0 1 {name=l5 lab=Y2}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l7 lab=VSS}
@@ -31,12 +31,12 @@ C {devices/lab_pin.sym} 770 -30 0 1 {name=l13 lab=DN}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l14 lab=FB}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l15 lab=Y2}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l16 lab=VSS}
-C {sym/nfet.sym} 1000 0 0 0 {name=M3 model=nmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 1000 0 0 0 {name=M3 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l17 lab=A}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l18 lab=B}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l19 lab=DP}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l20 lab=VSS}
-C {sym/nfet.sym} 1250 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 1250 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1270 -30 0 1 {name=l21 lab=B}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l22 lab=A}
 C {devices/lab_pin.sym} 1270 30 0 1 {name=l23 lab=DN}

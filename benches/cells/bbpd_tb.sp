@@ -6,7 +6,10 @@
 *   - INP/INN: complementary 0..vdd clocks with 15 ps edges, each from a 100 ohm ({rfac})
 *     source resistor, loaded by a copy of the receiver's input pair (nfin=2 per side)
 *     and a {cwire} wire load on each pin net;
-*   - FB: a 0..vdd clock with 8 ps edges (the replica's output buffer) through 100 ohm;
+*   - FB: made as in the loop by the replica's output buffer, a copy of the obuf cell into
+*     20 fF, whose input comes through 100 ohm from a source with 12 ps edges (the
+*     replica's XOR); the buffer inverts, so the sources are the complement of FB. The
+*     buffer's delay is measured first and the FB sources are advanced by it;
 *   - LATE: loaded by the controller's input gate, a kit INVx1_ASAP7_75t_L.
 * The offset d of a compare is t(FB rises through vdd/2 at the bbpd pin) minus
 * t(INP rises through INN at the pins), both measured here, never taken from the sources.
@@ -29,7 +32,9 @@
 .include cells.spice
 .options method=trap
 
-.param t48=208.3333p t32=312.5p tr=15p tfb=8p
+.param t48=208.3333p t32=312.5p tr=15p tfb=12p
+* the buffer's delay from its source's mid-swing to FB at the detector's pin (measured first)
+.param tob=24p
 * input rising crossings (at the sources) at tx + m*T, m = 0, 1, ...
 .param tx={50p+tr/2}
 * sweep A/B/C/D/E: first compare at crossing m = 4
@@ -40,10 +45,14 @@
 .param dpre=-20p dfb=20p
 
 .subckt chan SP SN SF LATE VDDC VDD VSS
-* source impedance of the input pins and of FB
+* source impedance of the input pins and of FB's driver
 RP SP INP {100*rfac}
 RN SN INN {100*rfac}
-RF SF FB {100*rfac}
+RF SF FX {100*rfac}
+* the replica's output buffer into its 20 fF, then an ammeter into the detector's FB
+XOB FX FBO VDD VSS obuf
+CLD FBO VSS 20f
+VFBI FBO FB 0
 CP INP VSS {cwire}
 CN INN VSS {cwire}
 * copy of the receiver's input pair (its load on the pins)
@@ -67,41 +76,55 @@ VDDM VDDM 0 {vdd}
 * A: 4.8 GHz 50%, ascending
 VPA SPA 0 PULSE(0 {vdd} 50p {tr} {tr} {0.5*t48-tr} {t48})
 VNA SNA 0 PULSE({vdd} 0 50p {tr} {tr} {0.5*t48-tr} {t48})
-VFA SFA 0 PULSE(0 {vdd} {tx+4*t48+d0a-tfb/2} {tfb} {tfb} {pera/2-tfb} {pera})
+VFA SFA 0 PULSE({vdd} 0 {tx+4*t48+d0a-tob-tfb/2} {tfb} {tfb} {pera/2-tfb} {pera})
 XA SPA SNA SFA LATEA VDDA VDD VSS chan
 * B: 4.8 GHz 50%, descending
 VPB SPB 0 PULSE(0 {vdd} 50p {tr} {tr} {0.5*t48-tr} {t48})
 VNB SNB 0 PULSE({vdd} 0 50p {tr} {tr} {0.5*t48-tr} {t48})
-VFB SFB 0 PULSE(0 {vdd} {tx+4*t48+d0b-tfb/2} {tfb} {tfb} {perb/2-tfb} {perb})
+VFB SFB 0 PULSE({vdd} 0 {tx+4*t48+d0b-tob-tfb/2} {tfb} {tfb} {perb/2-tfb} {perb})
 XB SPB SNB SFB LATEB VDD VDD VSS chan
 * C: 4.8 GHz 20%
 VPC SPC 0 PULSE(0 {vdd} 50p {tr} {tr} {0.2*t48-tr} {t48})
 VNC SNC 0 PULSE({vdd} 0 50p {tr} {tr} {0.2*t48-tr} {t48})
-VFC SFC 0 PULSE(0 {vdd} {tx+4*t48+d0c-tfb/2} {tfb} {tfb} {perc/2-tfb} {perc})
+VFC SFC 0 PULSE({vdd} 0 {tx+4*t48+d0c-tob-tfb/2} {tfb} {tfb} {perc/2-tfb} {perc})
 XC SPC SNC SFC LATEC VDD VDD VSS chan
 * D: 4.8 GHz 80%
 VPD SPD 0 PULSE(0 {vdd} 50p {tr} {tr} {0.8*t48-tr} {t48})
 VND SND 0 PULSE({vdd} 0 50p {tr} {tr} {0.8*t48-tr} {t48})
-VFD SFD 0 PULSE(0 {vdd} {tx+4*t48+d0c-tfb/2} {tfb} {tfb} {perc/2-tfb} {perc})
+VFD SFD 0 PULSE({vdd} 0 {tx+4*t48+d0c-tob-tfb/2} {tfb} {tfb} {perc/2-tfb} {perc})
 XD SPD SND SFD LATED VDD VDD VSS chan
 * E: 3.2 GHz 50%
 VPE SPE 0 PULSE(0 {vdd} 50p {tr} {tr} {0.5*t32-tr} {t32})
 VNE SNE 0 PULSE({vdd} 0 50p {tr} {tr} {0.5*t32-tr} {t32})
-VFE SFE 0 PULSE(0 {vdd} {tx+4*t32+d0e-tfb/2} {tfb} {tfb} {pere/2-tfb} {pere})
+VFE SFE 0 PULSE({vdd} 0 {tx+4*t32+d0e-tob-tfb/2} {tfb} {tfb} {pere/2-tfb} {pere})
 XE SPE SNE SFE LATEE VDD VDD VSS chan
-* M: FB at 2.4 GHz made of two pulse trains in series (period 4T): compares at crossing
+* M: FB at 2.4 GHz made of two (inverted) pulse trains in series (period 4T): compares at crossing
 *    1 + 4j with offset dpre and at crossing 3 + 4j with offset dfb. In the long run
 *    dpre = -20 ps, dfb = +20 ps: LATE toggles at every compare (power with a toggling
 *    output). In the short runs of the bisection the first compare presets LATE and the
 *    second one is tested.
 VPM SPM 0 PULSE(0 {vdd} 50p {tr} {tr} {0.5*t48-tr} {t48})
 VNM SNM 0 PULSE({vdd} 0 50p {tr} {tr} {0.5*t48-tr} {t48})
-VFM1 SFM1 0 PULSE(0 {vdd} {tx+1*t48+dpre-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
-VFM2 SFM SFM1 PULSE(0 {vdd} {tx+3*t48+dfb-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
+VFM1 SFM1 0 PULSE({vdd} 0 {tx+1*t48+dpre-tob-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
+VFM2 SFM SFM1 PULSE(0 {-vdd} {tx+3*t48+dfb-tob-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
 XM SPM SNM SFM LATEM VDDM VDD VSS chan
 
 .control
 set noaskquit
+* ---------------------------------------------------------------- the buffer's delay
+* A short run with tob = 0: FB's first rise at the pin of A against its source's mid-swing.
+alterparam tob = 0
+reset
+tran 0.5p 1.1n 0 1p
+let vh0 = v(vdd)[1]/2
+meas tran ob_ts when v(sfa)=$&vh0 fall=1
+meas tran ob_tf when v(xa.fb)=$&vh0 rise=1
+let tob_meas = ob_tf - ob_ts
+echo "fb_buffer_delay_ps = $&tob_meas"
+setplot const
+let tob_c = tran1.tob_meas
+alterparam tob = $&tob_c
+reset
 * ---------------------------------------------------------------- the sweeps
 tran 0.5p 15n 0 1p
 let vdd = v(vdd)[1]
@@ -148,8 +171,8 @@ meas tran a_iavg avg i(vdda) from=$&t4 to=$&t5
 let a_power_uw = -1e6*a_iavg*vdd
 let t6 = a_tf1 - 10e-12
 let t7 = a_tf1 + 30e-12
-meas tran a_qfb integ i(vfa) from=$&t6 to=$&t7
-let a_cfb_ff = -1e15*a_qfb/vdd
+meas tran a_qfb integ i(xa.vfbi) from=$&t6 to=$&t7
+let a_cfb_ff = 1e15*a_qfb/vdd
 
 * ---- sweep B (descending, 0.25 ps)
 meas tran b_tf1 when v(xb.fb)=$&vh rise=1
@@ -382,14 +405,14 @@ let bhi0 = a_dhi - src2pin + 0.2e-12
 let blo1 = b_dlo - src2pin - 0.2e-12
 let bhi1 = b_dhi - src2pin + 0.2e-12
 setplot const
-let vh = tran1.vh
-let lo10 = tran1.lo10
-let hi90 = tran1.hi90
-let src2pin = tran1.src2pin
-let m_lo0 = tran1.blo0
-let m_hi0 = tran1.bhi0
-let m_lo1 = tran1.blo1
-let m_hi1 = tran1.bhi1
+let vh = tran2.vh
+let lo10 = tran2.lo10
+let hi90 = tran2.hi90
+let src2pin = tran2.src2pin
+let m_lo0 = tran2.blo0
+let m_hi0 = tran2.bhi0
+let m_lo1 = tran2.blo1
+let m_hi1 = tran2.bhi1
 let pre = 0
 while pre < 2
   if pre = 0

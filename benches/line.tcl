@@ -2,7 +2,7 @@
 # line.tcl -- bench `line`: the delay span of one line (coarse + phase mixer).
 #
 #   under signoff:  tclsh benches/line.tcl          (SIGNOFF_* set by `signoff sim/run`)
-#   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions {0 16 ...}?
+#   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions 0,16,...? ?-jobs N?
 #
 # One copy of the line for each controller position P (codes held by DC sources through
 # kit inverters, as the logic's bridges drive them), each in its own run, takes a slow
@@ -16,7 +16,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
 set root $circuit::root
 
-set opts [dict create -corner "" -dir "" -positions {0 368}]
+set opts [dict create -corner "" -dir "" -positions {0 368} -jobs 0]
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "line.tcl: unknown option $k"; exit 2 }
     dict set opts $k $v
@@ -71,7 +71,8 @@ foreach P $positions {
     circuit::write $d/deck.sp $t
     lappend dirs $d
 }
-set jobs [expr {min(8, [exec nproc])}]
+set jobs [dict get $opts -jobs]
+if {$jobs <= 0} { set jobs [expr {min(8, [exec nproc])}] }
 set failed [circuit::run_all $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }
 foreach P $positions {

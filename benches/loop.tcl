@@ -257,7 +257,7 @@ if {[llength $failed]} { puts stderr "loop: the closed-loop run failed (log $cl/
 # ---- 3. figures ------------------------------------------------------------------------------
 set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
     --step-ns [expr {$t_step * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_step * 1e9}] \
-    --end-ns [expr {$t_end * 1e9}] --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64]
+    --end-ns [expr {($t_end - 2 * $T) * 1e9}] --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64]
 puts $meas
 set texts [list [circuit::slurp $cl/cells.spice]]
 foreach f {line replica tadlo} { lappend texts [circuit::slurp $root/spice/$f.spice] }

@@ -45,6 +45,26 @@ def pending_keys(path):
     return keys
 
 
+def command_figures(report_dir, spec):
+    """Per-corner figures of a row that signoff could not judge at every corner: the
+    'name = value' lines that its bench printed in each corner's command.log."""
+    bench, name = spec["figure"].split(".", 1)
+    found = []
+    base = os.path.join(report_dir, "spec", bench)
+    if not os.path.isdir(base):
+        return found
+    for corner in sorted(os.listdir(base)):
+        log = os.path.join(base, corner, "command.log")
+        if not os.path.exists(log):
+            continue
+        for line in open(log):
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() == name:
+                found.append({"value": parts[1].strip(), "where": corner,
+                              "netlist": "schematic (printed by the bench)"})
+    return found
+
+
 def build_table(report_dir, run_name):
     limits = tomllib.load(open(os.path.join(ROOT, "signoff", "tadlo.limits.toml"), "rb"))
     values_path = os.path.join(report_dir, "spec", "values.csv")
@@ -75,6 +95,8 @@ def build_table(report_dir, run_name):
             status = "stretch (gates nothing)"
         elif "tadlo:spec:%s" % name in pend:
             status += ", pending"
+        if not rows:
+            rows = command_figures(report_dir, spec)
         if rows:
             for r in rows:
                 lines.append("| %s | %s | %s %s | %s | %s | %s |" % (

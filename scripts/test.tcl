@@ -14,6 +14,9 @@ if {[catch {exec python3 -m pytest -q tests >@ stdout 2>@ stderr}]} { set status
 puts "== logic: Icarus bench around a behavioural loop"
 if {[catch {exec vvp -n build/logic/tb.vvp >@ stdout 2>@ stderr}]} { set status 1 }
 
+puts "== signoff/pending: every row not met and every part not built, with its reason"
+set fh [open signoff/pending r]; puts [read $fh]; close $fh
+
 puts "== signoff run signoff/tadlo.toml"
 if {[catch {exec signoff run signoff/tadlo.toml >@ stdout 2>@ stderr}]} { set status 1 }
 exit $status

@@ -26,20 +26,37 @@ module tadlo_dec #(
 );
     localparam int PMAX = 16 * (NC - 1);
 
-    logic [4:0] s;       // segment
-    logic [4:0] fr;      // 0 .. 16
-    logic [4:0] n;       // mixer units on TB, 0 .. 16
-    logic       top;     // the top end (or beyond): segment NC-2, f = 16
+    // Written as two-level terms of P's bits, because the flow maps the logic without
+    // restructuring it (the decoder ends the controller's longest paths):
+    // - top end: P >= 16 (NC-1), i.e. P[8:4] >= NC-1 (P's low bits add nothing);
+    // - taps: Ck = (s == k) || (s == k-1);
+    // - mixer: with q = f in an even segment and 15 - f in an odd one, n > i holds for
+    //   an even segment when q > i and for an odd one when q >= i (n = 16 - f), so
+    //   Fi = ({q, s[0]} >= 2i + 1); at the top end n = 16 (s = NC-2 even) or 0 (odd).
+    // Each compare with a constant is an AND/OR chain over the bits, MSB first.
+    function automatic logic ge_const(input logic [4:0] x, input int k);
+        logic r;
+        r = 1'b1;                             // x >= k on no bits: equal, so true
+        for (int b = 0; b < 5; b++)           // LSB first builds the MSB-first chain
+            r = ((k >> b) & 1) ? (x[b] & r) : (x[b] | r);
+        return (k > 31) ? 1'b0 : r;
+    endfunction
 
-    assign top = (p >= 9'(PMAX));
-    assign s   = top ? 5'(NC - 2) : p[8:4];
-    assign fr  = top ? 5'd16 : {1'b0, p[3:0]};
-    assign n   = s[0] ? (5'd16 - fr) : fr;
+    logic       top;     // the top end (or beyond): segment NC-2, f = 16
+    logic [4:0] sp;      // P's segment bits
+    logic       odd;     // an odd segment
+    logic [3:0] q;       // f, or 15 - f in an odd segment
+
+    assign sp  = p[8:4];
+    assign top = ge_const(sp, NC - 1);
+    assign odd = p[4];
+    assign q   = odd ? ~p[3:0] : p[3:0];
 
     always_comb begin
         for (int k = 0; k < NC; k++)
-            c[k] = (5'(k) == s) || (5'(k) == s + 5'd1);
+            c[k] = top ? ((k == NC - 2) || (k == NC - 1))
+                       : ((sp == 5'(k)) || (k > 0 && sp == 5'(k - 1)));
         for (int i = 0; i < 16; i++)
-            f[i] = (5'(i) < n);
+            f[i] = top ? (((NC - 2) % 2) == 0) : ge_const({q, odd}, 2 * i + 1);
     end
 endmodule

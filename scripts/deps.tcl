@@ -1,7 +1,8 @@
 # deps.tcl -- install the Python packages that Tadlo imports, where they are missing.
-# NumPy comes with the machine's python3; SciPy, pytest and matplotlib come from PyPI.
+# NumPy comes with the machine's python3; SciPy, pytest, matplotlib and cocotb (the logic's
+# benches around the model run the RTL under Icarus with it) come from PyPI.
 set need {}
-foreach {module package} {numpy numpy scipy scipy pytest pytest matplotlib matplotlib} {
+foreach {module package} {numpy numpy scipy scipy pytest pytest matplotlib matplotlib cocotb cocotb} {
     if {[catch {exec python3 -c "import $module" 2>@1}]} { lappend need $package }
 }
 if {[llength $need]} {

@@ -6,7 +6,7 @@
 #
 # Each cell becomes one .subckt whose ports are the schematic's pins in the order they
 # stand in the .sch file. A netlist is made from source on every run; a cell whose
-# netlist is missing, empty or has no .subckt line fails the script.
+# netlist is missing, empty, has no .subckt line or no transistor fails the script.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -33,6 +33,11 @@ foreach cell $cells {
     set fh [open $out/$cell.spice r]; set text [read $fh]; close $fh
     if {![regexp -line "^\\.subckt $cell " $text]} {
         puts stderr "netlist: $out/$cell.spice has no '.subckt $cell' line"; incr failed; continue
+    }
+    # Every leaf cell is transistors: a netlist without a device line (a symbol whose
+    # format the netlister could not expand drops its devices) is a failure.
+    if {![regexp -line -nocase {^m\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_lvt\s} $text]} {
+        puts stderr "netlist: $out/$cell.spice has no nmos_lvt or pmos_lvt device"; incr failed; continue
     }
     puts "netlist: $out/$cell.spice"
 }

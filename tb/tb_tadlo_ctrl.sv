@@ -20,8 +20,11 @@
 //                  reads it at the edge that ends CMP (one-CMP latency).
 // Checks (one line each, PASS or FAIL): the decoder, exhaustively; no unknown output from
 // reset on; lock from reset at 4.8 and 3.2 GHz with 20, 50 and 80% input duty (cycles
-// counted and held to the specification's lock-time rows); the force path; a +-20 ps
-// input phase step; two cases where calibration can't succeed; the wrapper.
+// counted and held to the specification's lock-time rows); the odd search's bisection
+// (HALF) and its worst start; the force path; a +-20 ps input phase step; the saturation
+// flags; loss of lock (clear in lock, through the phase steps and a slow drift; set by a
+// frequency change beyond the line's reach, a phase ramp faster than the tracking and a
+// stuck duty detector); two cases where calibration can't succeed; the wrapper.
 // Ends with the figures reset_unknown_outputs and failures, and 'N passed, M failed'.
 //
 //   iverilog -g2012 -o build/logic/tb.vvp rtl/*.sv tb/tb_tadlo_ctrl.sv && vvp build/logic/tb.vvp
@@ -31,12 +34,12 @@
 module tb_tadlo_ctrl;
     localparam int  NC    = 24;
     localparam int  PMAX  = 16 * (NC - 1);
-    localparam real STEP  = 1.6;              // ps per position (model)
+    real            STEP  = 1.6;              // ps per position (model; one case shortens it)
     localparam real T48   = 1.0e6 / 4800.0;   // 208.333 ps
     localparam real T32   = 1.0e6 / 3200.0;   // 312.5 ps
     localparam real SPEC_EVEN = 600.0;        // input cycles, even line from reset
     localparam real SPEC_ODD  = 400.0;        // input cycles, odd line after the transfer
-    localparam real TOL   = 2.0 * STEP;       // locked: within two fine steps
+    real            TOL   = 3.2;              // locked: within two fine steps (2 x STEP)
 
     int n_pass = 0, n_fail = 0;
 
@@ -51,10 +54,14 @@ module tb_tadlo_ctrl;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock;
+    logic          sat_e, sat_o, lol_e, lol_o, lol;
+    localparam int LR = 64;                   // loss of lock: equal votes in a row
 
-    tadlo_ctrl #(.NC(NC), .KE(2), .KO(2)) dut (
+    localparam int OS = 32;                   // odd coarse step
+    tadlo_ctrl #(.NC(NC), .KE(2), .KO(2), .OS(OS), .LR(LR)) dut (
         .clk8, .rst_n, .pd_late, .dd_high, .force_en, .force_pos_e, .force_pos_o,
-        .ce, .fe, .co, .fo, .pre, .intg, .cmp, .lock_e, .lock_o, .lock);
+        .ce, .fe, .co, .fo, .pre, .intg, .cmp, .lock_e, .lock_o, .lock,
+        .sat_e, .sat_o, .lol_e, .lol_o, .lol);
 
     // ------------------------------------------------------------------ model state
     real T     = T48;    // input period
@@ -174,20 +181,43 @@ module tb_tadlo_ctrl;
     int  e_flips = 0, o_flips = 0, e_flips_at_lock = -1, o_flips_at_lock = -1;
     logic pd_prev_read, dd_prev_read;
     bit  dd_seen = 1'b0;
+    // Odd moves at the duty decisions after the transfer (P_O - P_E before and after).
+    int  odd_moves[$];
+    int  flip_idx = -1;        // index in odd_moves of the coarse flip's move (-8)
+    int  lock_o_idx = -1;      // index of the decision that set lock_o
+    int  xfer_phase = -1;      // 0 PRE, 1 INT, 2 CMP: the phase that followed the transfer edge
+    // Runs of equal tracking votes read by the controller (TRACK: lock flag set before the edge).
+    int  run_e = 0, run_e_max = 0, run_o = 0, run_o_max = 0;
+    logic ve_last, vo_last;
+    bit  any_sat = 1'b0, any_lol = 1'b0;      // seen since the last clear
 
     wire [85:0] outs = {ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock};
+    wire [4:0]  stat = {sat_e, sat_o, lol_e, lol_o, lol};
 
     // Unknown outputs: sampled 0.5 ps after every change and every 50 ps.
-    always @(outs) begin
+    always @(outs or stat) begin
         #(0.5);
-        if (x_armed && $isunknown(outs)) reset_unknown++;
+        if (x_armed && ($isunknown(outs) || $isunknown(stat))) reset_unknown++;
     end
-    always #(50.0) if (x_armed && $isunknown(outs)) reset_unknown++;
+    always #(50.0) if (x_armed && ($isunknown(outs) || $isunknown(stat))) reset_unknown++;
 
     always @(posedge clk8) begin
-        logic pd_read, dd_read, ends_cmp;
+        logic pd_read, dd_read, ends_cmp, le_before, lo_before;
+        real  gap_before;
         pd_read = pd_late;  dd_read = dd_high;  ends_cmp = cmp;   // values before the edge
+        le_before = lock_e;  lo_before = lock_o;
+        gap_before = pos_of(co, fo) - pos_of(ce, fe);
         n_edges++;
+        if (le_before === 1'b1) begin
+            run_e = (run_e > 0 && pd_read === ve_last) ? run_e + 1 : 1;
+            ve_last = pd_read;
+            if (run_e > run_e_max) run_e_max = run_e;
+        end
+        if (lo_before === 1'b1 && ends_cmp === 1'b1) begin
+            run_o = (run_o > 0 && dd_read === vo_last) ? run_o + 1 : 1;
+            vo_last = dd_read;
+            if (run_o > run_o_max) run_o_max = run_o;
+        end
         if (code_armed && n_edges >= 2) begin
             if (n_edges > 2 && pd_read !== pd_prev_read) e_flips++;
             pd_prev_read = pd_read;
@@ -210,6 +240,14 @@ module tb_tadlo_ctrl;
             else if (le_edge >= 0 && first_odd_gap < 0 && int'(po_now - po_prev) != d)
                 first_odd_gap = n_edges - le_edge;
             if (lock_o && o_flips_at_lock < 0) o_flips_at_lock = o_flips;
+            if (le_edge == n_edges) xfer_phase = pre ? 0 : intg ? 1 : 2;
+            if (le_edge >= 0 && le_edge < n_edges && ends_cmp && !lo_before) begin
+                odd_moves.push_back(int'((po_now - pe_now) - gap_before));
+                if (odd_moves[$] == -OS / 2 && flip_idx < 0) flip_idx = odd_moves.size() - 1;
+                if (lock_o && lock_o_idx < 0) lock_o_idx = odd_moves.size() - 1;
+            end
+            if (sat_e || sat_o) any_sat = 1'b1;
+            if (lol) any_lol = 1'b1;
             pe_prev = pe_now;  po_prev = po_now;
         end
     end
@@ -229,6 +267,8 @@ module tb_tadlo_ctrl;
         rst_n = 1'b1;
         n_edges = 0;  e_moves_max = 0;  gap_min = 1000;
         le_edge = -1;  first_odd_gap = -1;
+        odd_moves.delete();  flip_idx = -1;  lock_o_idx = -1;  xfer_phase = -1;
+        run_e = 0;  run_e_max = 0;  run_o = 0;  run_o_max = 0;  any_sat = 1'b0;  any_lol = 1'b0;
         e_flips = 0;  o_flips = 0;  e_flips_at_lock = -1;  o_flips_at_lock = -1;  dd_seen = 1'b0;
         pe_prev = frc ? pe0 : 0;  po_prev = frc ? po0 : 0;
         #(500.0);
@@ -383,26 +423,68 @@ module tb_tadlo_ctrl;
               $sformatf("(%0d mismatches in 120 edges, word changed at %0d)", mism, moves));
     endtask
 
+    // The odd search: +OS per decision (or 0 before the first fresh sequence), then at its
+    // flip -OS/2, then +-OS/4, ..., +-1, then the lock decision with no step. half_ok
+    // returns 1 if odd_moves shows exactly that.
+    function automatic string moves_text();
+        string s;
+        s = "";
+        foreach (odd_moves[i]) s = {s, $sformatf("%0d ", odd_moves[i])};
+        return s;
+    endfunction
+
+    function automatic bit half_ok();
+        bit ok;
+        int n, h;
+        n = $clog2(OS);                       // decisions from the flip to the lock
+        ok = (flip_idx >= 0) && (lock_o_idx == flip_idx + n);
+        for (int i = 0; ok && i < flip_idx; i++) if (odd_moves[i] != OS && odd_moves[i] != 0) ok = 1'b0;
+        if (ok) ok = (odd_moves[flip_idx] == -OS / 2) && (odd_moves[flip_idx + n] == 0);
+        h = OS / 4;
+        for (int i = flip_idx + 1; ok && i < flip_idx + n; i++) begin
+            if (odd_moves[i] != h && odd_moves[i] != -h) ok = 1'b0;
+            h = h / 2;
+        end
+        return ok;
+    endfunction
+
+    // Lock from reset in the normal flow: times in input cycles (-1 if no lock), and the
+    // loop's closeness over 64 CLK8 after lock.
+    task automatic lock_run(output real ev, output real od, output real we, output real wd,
+                            output bit held);
+        real t_rel, t_le, t_lo;
+        code_armed = 1'b0;
+        do_reset(1'b0, 0, 0);
+        t_rel = $realtime - 500.0;
+        code_armed = 1'b1;
+        wait_flag(0, 200, t_le);
+        if (t_le > 0) wait_flag(1, 300, t_lo); else t_lo = -1.0;
+        ev = (t_le > 0) ? (t_le - t_rel) / T : -1.0;
+        od = (t_lo > 0) ? (t_lo - t_le) / T : -1.0;
+        hold_check(64, we, wd, held);
+    endtask
+
     // ------------------------------------------------------------------ the run
     initial begin : main
         real t_rel, t_le, t_lo, ev, od, we, wd, worst_even48, worst_odd48, worst_even32, worst_odd32;
-        int  gap_least;
-        bit held, ok;
+        int  gap_least, half_bad;
+        bit held, ok, sat_seen, lol_seen;
         real cfg_T[6], cfg_D[6], cfg_tfix[6], cfg_dm[6];
         cfg_T    = '{T48, T48, T48, T32, T32, T32};
         cfg_D    = '{0.2, 0.5, 0.8, 0.2, 0.5, 0.8};
         cfg_tfix = '{100.0, 100.0, 150.0, 100.0, 100.0, 150.0};
         cfg_dm   = '{3.0, -3.0, 3.0, -3.0, 3.0, -3.0};
         worst_even48 = 0.0; worst_odd48 = 0.0; worst_even32 = 0.0; worst_odd32 = 0.0;
-        gap_least = 1000;
+        gap_least = 1000;  half_bad = 0;  sat_seen = 1'b0;  lol_seen = 1'b0;
 
         rst_n = 1'bx;  pd_late = 1'bx;  dd_high = 1'bx;
         #(1.0);
         x_armed = 1'b1;     // from here on, every output must be known
         rst_n = 1'b0;
         #(1.0);
-        check(!$isunknown(outs) && outs === RESET_WORD, "reset: reset word 1 ps after rst_n falls",
-              $sformatf("(outputs %h)", outs));
+        check(!$isunknown(outs) && outs === RESET_WORD && stat === 5'b0,
+              "reset: reset word 1 ps after rst_n falls, status flags 0",
+              $sformatf("(outputs %h, sat_e sat_o lol_e lol_o lol %b)", outs, stat));
 
         decoder_test();
 
@@ -420,6 +502,12 @@ module tb_tadlo_ctrl;
             od = (t_lo > 0) ? (t_lo - t_le) / T : -1.0;
             hold_check(64, we, wd, held);
             if (first_odd_gap < gap_least) gap_least = first_odd_gap;
+            if (!half_ok()) begin
+                half_bad++;
+                $display("      odd moves at the duty decisions: %s", moves_text());
+            end
+            if (any_sat) sat_seen = 1'b1;
+            if (any_lol) lol_seen = 1'b1;
             ok = (t_le > 0) && (t_lo > 0) && held && (we <= TOL) && (wd <= TOL);
             check(ok, $sformatf("lock from reset %.1f GHz, duty %0d%%, dm %+.0f ps",
                                 1000.0 / T, int'(D * 100), dm),
@@ -458,6 +546,51 @@ module tb_tadlo_ctrl;
               $sformatf("(worst %.0f input cycles)", worst_odd48));
         check(worst_odd32 <= SPEC_ODD, "spec row: odd line within 400 cycles of transfer, 3.2 GHz",
               $sformatf("(worst %.0f input cycles)", worst_odd32));
+        check(half_bad == 0, "odd search: +32 until the flip, -16, +-8 .. +-1, lock, no step",
+              $sformatf("(%0d of the 6 cases otherwise)", half_bad));
+        check(!sat_seen && !lol_seen, "status: no saturation, no loss of lock in the 6 cases",
+              $sformatf("(sat seen %b, lol seen %b, from reset to 64 CLK8 after lock)", sat_seen, lol_seen));
+
+        // The odd search's worst start: the 50% point one step above a coarse boundary, so
+        // that the coarse search reads the most LOWs (at 3.2 GHz, dm = +2 ps puts it at
+        // P_E + 97 = 3 x 32 + 1; at 4.8 GHz, dm = +1 ps at P_E + 65 = 2 x 32 + 1), with
+        // tfix stepped from 80 to 120 ps so that the transfer meets each phase of PRE, INT,
+        // CMP (the wait for a fresh sequence is 3 to 5 CLK8).
+        for (int f = 0; f < 2; f++) begin
+            real worst_w, worst_d;
+            int  phases, bad;
+            worst_w = 0.0;  worst_d = 0.0;  phases = 0;  bad = 0;
+            for (int c = 0; c < 9; c++) begin
+                T = (f == 0) ? T32 : T48;  D = 0.5;  dm = (f == 0) ? 2.0 : 1.0;
+                tfix = 80.0 + 5.0 * c;  dd_stuck = 1'b0;
+                lock_run(ev, od, we, wd, held);
+                if (xfer_phase >= 0) phases = phases | (1 << xfer_phase);
+                if (!(od > 0 && held && wd <= TOL && half_ok() && flip_idx >= ((f == 0) ? 4 : 3))) begin
+                    bad++;
+                    $display("      tfix %.0f: odd %.0f cycles, |Delta-T/2| %.2f ps, moves %s", tfix, od, wd, moves_text());
+                end
+                if (od < 0 || od > worst_w) worst_w = (od < 0) ? 1e9 : od;
+                if (wd > worst_d) worst_d = wd;
+            end
+            check(bad == 0 && phases == 7 && worst_w <= SPEC_ODD,
+                  $sformatf("odd search, worst start at %.1f GHz (dm %+.0f ps, tfix 80 to 120 ps)",
+                            (f == 0) ? 3.2 : 4.8, (f == 0) ? 2.0 : 1.0),
+                  $sformatf("(worst %.0f input cycles, %.0f%% of the 400; PRE/INT/CMP met: %b; |Delta-T/2| <= %.2f ps)",
+                            worst_w, 100.0 * worst_w / SPEC_ODD, phases[2:0], worst_d));
+        end
+
+        // A shorter line step, 0.94 ps (the span row's least: 345 ps over 368 positions),
+        // takes more coarse decisions: at 3.2 GHz T/2 is 166 positions.
+        STEP = 0.94;  TOL = 2.0 * STEP;
+        for (int f = 0; f < 2; f++) begin
+            T = (f == 0) ? T32 : T48;  D = 0.5;  dm = 2.0;  tfix = (f == 0) ? 200.0 : 100.0;
+            lock_run(ev, od, we, wd, held);
+            check(od > 0 && od <= SPEC_ODD && held && we <= TOL && wd <= TOL && half_ok(),
+                  $sformatf("odd search, line step 0.94 ps at %.1f GHz", (f == 0) ? 3.2 : 4.8),
+                  $sformatf("(even %.0f, odd %.0f input cycles; |e| %.2f ps, |Delta-T/2| %.2f ps)",
+                            ev, od, we, wd));
+        end
+        STEP = 1.6;  TOL = 2.0 * STEP;
 
         // ---------------------------------------------- force path
         // Lock at 4.8 GHz, 50%, tfix 100, dm +3: P_E* = (T - 100) / 1.6 = 67.7,
@@ -519,6 +652,111 @@ module tb_tadlo_ctrl;
                                            s == 0 ? "+" : "-"),
                   $sformatf("(%0d moves of P_E in the first 20 CLK8 after the step)", moves20));
         end
+        // The tb's phase step moves tfix and stays: a lasting change of the loop's delay,
+        // harder than an input phase step, which a DLL sees only for the line's delay.
+        check(!lol && !sat_e && !sat_o && run_e_max < LR,
+              "loss of lock: clear through the +-20 ps steps",
+              $sformatf("(longest run of equal pd_late votes %0d, LR = %0d; lol %b, sat %b%b)",
+                        run_e_max, LR, lol, sat_e, sat_o));
+
+        // ---------------------------------------------- loss of lock and saturation
+        // A locked dither over 1024 CLK8: no loss of lock.
+        run_e_max = 0;  run_o_max = 0;
+        hold_check(1024, we, wd, held);
+        check(held && !lol && !sat_e && !sat_o && we <= TOL && wd <= TOL,
+              "loss of lock: clear over 1024 CLK8 of locked dither",
+              $sformatf("(longest runs of equal votes: even %0d, odd %0d; |e| %.2f ps; lol %b)",
+                        run_e_max, run_o_max, we, lol));
+        // A slow phase drift, 0.4 ps per CLK8 for 256 CLK8 (102 ps), half the tracking's
+        // top rate (one step of 1.6 ps per KE = 2 CLK8): tracked, no loss of lock.
+        run_e_max = 0;
+        for (int i = 0; i < 256; i++) begin
+            @(posedge clk8);  #(1.0);
+            tfix = tfix - 0.4;
+        end
+        hold_check(16, we, wd, held);
+        check(held && !lol && we <= TOL && wd <= TOL,
+              "loss of lock: clear while tracking a 0.4 ps/CLK8 drift",
+              $sformatf("(102 ps drift, P_E at %.0f; longest run %0d; |e| %.2f ps after; lol %b)",
+                        pos_of(ce, fe), run_e_max, we, lol));
+        // A phase ramp of 2 ps per CLK8, faster than the tracking's 0.8: run-away.
+        begin
+            int k_lol;
+            k_lol = -1;
+            for (int i = 1; i <= 300 && k_lol < 0; i++) begin
+                @(posedge clk8);  #(1.0);
+                tfix = tfix - 2.0;
+                if (lol_e === 1'b1) k_lol = i;
+            end
+            // The run may start with up to KE = 2 votes of the dither before the ramp.
+            check(k_lol >= LR - 2 && k_lol <= LR + 16 && lol && !lol_o && lock,
+                  "loss of lock: set by a 2 ps/CLK8 phase ramp (run-away)",
+                  $sformatf("(lol_e after %0d CLK8 of the ramp; lol %b, lol_o %b; lock left %b)",
+                            k_lol, lol, lol_o, lock));
+        end
+        // A frequency change beyond the line's reach after lock: 4.8 GHz to 1.25 GHz (800 ps
+        // input period). FB now lies inside the input's high phase at every position, so
+        // the loop runs to P_E = 0 and stays: loss of lock, then saturation.
+        T = T48;  D = 0.5;  tfix = 100.0;  dm = 3.0;
+        do_reset(1'b1, 71, 130);
+        wait_flag(2, 100, t_lo);
+        hold_check(16, we, wd, held);
+        begin
+            int k_lol, k_sat;
+            k_lol = -1;  k_sat = -1;
+            T = 800.0;
+            for (int i = 1; i <= 300; i++) begin
+                @(posedge clk8);  #(2.0);
+                if (lol_e === 1'b1 && k_lol < 0) k_lol = i;
+                if (sat_e === 1'b1 && k_sat < 0) k_sat = i;
+            end
+            check(held && k_lol >= LR && k_lol <= LR + 8 && k_sat > k_lol && lol && sat_e && pos_of(ce, fe) == 0.0,
+                  "loss of lock: set by a frequency step beyond the line's reach",
+                  $sformatf("(lol_e after %0d CLK8, sat_e after %0d with P_E at %.0f; lol %b)",
+                            k_lol, k_sat, pos_of(ce, fe), lol));
+        end
+        // The duty detector sticks high after lock: the odd votes stay equal, lol_o.
+        T = T48;  D = 0.5;  tfix = 100.0;  dm = 3.0;
+        do_reset(1'b1, 71, 130);
+        wait_flag(2, 100, t_lo);
+        begin
+            int k_lol;
+            k_lol = -1;
+            dd_stuck = 1'b1;  dd_stuck_val = 1'b1;
+            for (int i = 1; i <= 260 && k_lol < 0; i++) begin
+                @(posedge clk8);  #(2.0);
+                if (lol_o === 1'b1) k_lol = i;
+            end
+            dd_stuck = 1'b0;
+            check(t_lo > 0 && k_lol >= 3 * LR - 3 && k_lol <= 3 * LR + 6 && lol && !lol_e,
+                  "loss of lock: duty detector stuck after lock sets lol_o",
+                  $sformatf("(lol_o after %0d CLK8 = %0d duty decisions; lol_e %b)",
+                            k_lol, k_lol / 3, lol_e));
+        end
+        // Saturation set and cleared: P_E preset at the top end with the lock point beyond
+        // it (tfix 150 ps: FB early there), then the loop's delay shortened (tfix 100 ps)
+        // so that a lock point lies below the end.
+        T = T48;  D = 0.5;  tfix = 150.0;  dm = 3.0;
+        do_reset(1'b1, PMAX, 200);
+        begin
+            bit held_top, cleared;
+            int k_clr;
+            held_top = 1'b1;  k_clr = -1;
+            repeat (2) @(posedge clk8);
+            for (int i = 0; i < 20; i++) begin
+                @(posedge clk8);  #(2.0);
+                if (sat_e !== 1'b1 || pos_of(ce, fe) != PMAX) held_top = 1'b0;
+            end
+            tfix = 100.0;
+            for (int i = 1; i <= 120; i++) begin
+                @(posedge clk8);  #(2.0);
+                if (sat_e === 1'b0 && k_clr < 0) k_clr = i;
+            end
+            check(held_top && k_clr > 0 && k_clr <= 3 && !sat_e && lock_e,
+                  "saturation: sat_e held at the top end, cleared once the loop moves in",
+                  $sformatf("(sat_e held over 20 CLK8 at P_E = 368: %s; cleared %0d CLK8 after the change; P_E %.0f, lock_e %b)",
+                            held_top ? "yes" : "no", k_clr, pos_of(ce, fe), lock_e));
+        end
 
         // ---------------------------------------------- calibration can't succeed
         // A period (800 ps) beyond the line's reach: no rising edge within the span.
@@ -535,6 +773,8 @@ module tb_tadlo_ctrl;
                   "no calibration: period 800 ps beyond the span, no lock",
                   $sformatf("(P_E held at %.0f, lock_e never set: %s)", pos_of(ce, fe),
                             any_lock ? "no" : "yes"));
+            check(sat_e && !sat_o && !lol, "saturation: sat_e with the search held at the top end",
+                  $sformatf("(sat_e %b, sat_o %b, lol %b)", sat_e, sat_o, lol));
         end
         // The duty detector stuck high: the odd search never arms, lock_o never set.
         T = T48;  D = 0.5;  tfix = 100.0;  dm = 3.0;  dd_stuck = 1'b1;  dd_stuck_val = 1'b1;
@@ -550,6 +790,8 @@ module tb_tadlo_ctrl;
             check(!any_lock && lock_e && pos_of(co, fo) >= PMAX - 1,
                   "no calibration: duty detector stuck high, no lock",
                   $sformatf("(lock_e %b, P_O held at %.0f)", lock_e, pos_of(co, fo)));
+            check(sat_o && !sat_e, "saturation: sat_o with the odd search held at the top end",
+                  $sformatf("(sat_o %b, sat_e %b; the even loop's dither moves P_O by one step)", sat_o, sat_e));
         end
         dd_stuck = 1'b0;
         clk_run = 1'b0;

@@ -42,7 +42,7 @@
 .param d0a=-6p d0b=2p d0c=-30p d0e=-6p
 .param pera={2*t48+stpa} perb={2*t48+stpb} perc={2*t48+stpc} pere={2*t32+stpe}
 * channel M: presetting compare at crossing 2 (offset dpre), tested one at crossing 4 (dfb)
-.param dpre=-20p dfb=20p
+.param dpre=-20p dfb=20p dutym=0.5
 
 .subckt chan SP SN SF LATE VDDC VDD VSS
 * source impedance of the input pins and of FB's driver
@@ -103,11 +103,20 @@ XE SPE SNE SFE LATEE VDD VDD VSS chan
 *    dpre = -20 ps, dfb = +20 ps: LATE toggles at every compare (power with a toggling
 *    output). In the short runs of the bisection the first compare presets LATE and the
 *    second one is tested.
-VPM SPM 0 PULSE(0 {vdd} 50p {tr} {tr} {0.5*t48-tr} {t48})
-VNM SNM 0 PULSE({vdd} 0 50p {tr} {tr} {0.5*t48-tr} {t48})
+VPM SPM 0 PULSE(0 {vdd} 50p {tr} {tr} {dutym*t48-tr} {t48})
+VNM SNM 0 PULSE({vdd} 0 50p {tr} {tr} {dutym*t48-tr} {t48})
 VFM1 SFM1 0 PULSE({vdd} 0 {tx+1*t48+dpre-tob-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
 VFM2 SFM SFM1 PULSE(0 {-vdd} {tx+3*t48+dfb-tob-tfb/2} {tfb} {tfb} {t48-tfb} {4*t48})
 XM SPM SNM SFM LATEM VDDM VDD VSS chan
+
+* Initial guess for the operating point (FB low: precharge; every SR latch holding
+* LATE = 0). Without it the runs with a shifted threshold need source stepping.
+.nodeset v(latea)=0 v(xa.xpd.lateb)={vdd} v(xa.xpd.a)={vdd} v(xa.xpd.b)={vdd} v(xa.xpd.dp)={vdd} v(xa.xpd.dn)={vdd} v(xa.fb)=0
+.nodeset v(lateb)=0 v(xb.xpd.lateb)={vdd} v(xb.xpd.a)={vdd} v(xb.xpd.b)={vdd} v(xb.xpd.dp)={vdd} v(xb.xpd.dn)={vdd} v(xb.fb)=0
+.nodeset v(latec)=0 v(xc.xpd.lateb)={vdd} v(xc.xpd.a)={vdd} v(xc.xpd.b)={vdd} v(xc.xpd.dp)={vdd} v(xc.xpd.dn)={vdd} v(xc.fb)=0
+.nodeset v(lated)=0 v(xd.xpd.lateb)={vdd} v(xd.xpd.a)={vdd} v(xd.xpd.b)={vdd} v(xd.xpd.dp)={vdd} v(xd.xpd.dn)={vdd} v(xd.fb)=0
+.nodeset v(latee)=0 v(xe.xpd.lateb)={vdd} v(xe.xpd.a)={vdd} v(xe.xpd.b)={vdd} v(xe.xpd.dp)={vdd} v(xe.xpd.dn)={vdd} v(xe.fb)=0
+.nodeset v(latem)=0 v(xm.xpd.lateb)={vdd} v(xm.xpd.a)={vdd} v(xm.xpd.b)={vdd} v(xm.xpd.dp)={vdd} v(xm.xpd.dn)={vdd} v(xm.fb)=0
 
 .control
 set noaskquit
@@ -171,7 +180,7 @@ meas tran a_iavg avg i(vdda) from=$&t4 to=$&t5
 let a_power_uw = -1e6*a_iavg*vdd
 let t6 = a_tf1 - 10e-12
 let t7 = a_tf1 + 30e-12
-meas tran a_qfb integ i(xa.vfbi) from=$&t6 to=$&t7
+meas tran a_qfb integ i(v.xa.vfbi) from=$&t6 to=$&t7
 let a_cfb_ff = 1e15*a_qfb/vdd
 
 * ---- sweep B (descending, 0.25 ps)
@@ -395,8 +404,8 @@ echo "sweep_checks_bad = $&bad"
 * Bisection of the threshold of one compare (the second FB rise of M, at crossing 3),
 * once after a presetting compare at -12 ps that leaves LATE = 0 and once after one at
 * +6 ps that leaves LATE = 1 (so the precharge before the tested compare lasts about
-* 200 ps, as in the loop), starting from the brackets of sweeps A and B; then compares 0.1 ps and
-* 0.01 ps past each threshold, and the time from FB to LATE for each. Offsets are set at
+* 200 ps, as in the loop), starting from the brackets of sweeps A and B widened by 0.2 ps;
+* then compares 0.1 ps and 0.01 ps past each threshold, and the time from FB to LATE for each. Offsets are set at
 * the source and turned into offsets at the pins by the source-to-pin difference of A.
 * The loop's vectors live in the const plot, which every later run sees.
 let src2pin = a_d1 + 6e-12
@@ -424,6 +433,8 @@ while pre < 2
     let lo = m_lo1
     let hi = m_hi1
   end
+  let lo_start = lo
+  let hi_start = hi
   let n = 0
   while n < 9
     let mid = (lo + hi)/2
@@ -437,6 +448,12 @@ while pre < 2
       let lo = mid
     end
     let n = n + 1
+  end
+  if lo = lo_start
+    echo "Error: bisection: the threshold is below the bracket of the sweeps"
+  end
+  if hi = hi_start
+    echo "Error: bisection: the threshold is above the bracket of the sweeps"
   end
   if pre = 0
     let m_lo0 = lo
@@ -512,5 +529,92 @@ while k < 4
   end
   let k = k + 1
 end
+* ---------------------------------------------------------------- duty cycle (channel M)
+* The same bisection (after a compare that leaves LATE = 0) at 20% and at 80% input duty.
+setplot const
+let jd = 0
+while jd < 2
+  if jd = 0
+    alterparam dutym = 0.2
+  else
+    alterparam dutym = 0.8
+  end
+  alterparam dpre = -12p
+  let lo = m_hi0 - 0.6e-12
+  let hi = m_hi0 + 0.6e-12
+  let lo_start = lo
+  let hi_start = hi
+  let n = 0
+  while n < 9
+    let mid = (lo + hi)/2
+    alterparam dfb = $&mid
+    reset
+    tran 0.5p 0.87n 0 0.5p
+    meas tran m_lv find v(latem) at=0.86n
+    if m_lv > vh
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  if lo = lo_start
+    echo "Error: duty bisection: threshold below its bracket"
+  end
+  if hi = hi_start
+    echo "Error: duty bisection: threshold above its bracket"
+  end
+  let thr_d = 1e12*((lo + hi)/2 + src2pin)
+  if jd = 0
+    echo "bisect_thr_duty20_ps = $&thr_d"
+  else
+    echo "bisect_thr_duty80_ps = $&thr_d"
+  end
+  let jd = jd + 1
+end
+alterparam dutym = 0.5
+
+* ---------------------------------------------------------------- mismatch sensitivity (channel M)
+* The threshold after a compare that leaves LATE = 0, with one transistor of the detector
+* at a time given a threshold shift delvtrand = +5 mV; the shift of the threshold, times
+* 3, is that transistor's share for a 15 mV draw. The root of the sum of squares is the
+* estimate of the offset's sigma (a linear estimate, not a Monte Carlo run). The
+* precharge devices and the SR latch are left out: they are off, or not yet switching,
+* while the race is decided.
+setplot const
+let ssq = 0
+alterparam dpre = -12p
+foreach dev nm1 nm2 nmt1 nmt2 nm3 nm4 nm5 nm6
+  let lo = m_lo0 - 0.3e-12
+  let hi = m_hi0 + 0.3e-12
+  let lo_start = lo
+  let hi_start = hi
+  let n = 0
+  while n < 8
+    let mid = (lo + hi)/2
+    alterparam dfb = $&mid
+    reset
+    alter n.xm.xpd.$dev delvtrand=5m
+    tran 0.5p 0.87n 0 0.5p
+    meas tran m_lv find v(latem) at=0.86n
+    if m_lv > vh
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
+  end
+  if lo = lo_start
+    echo "Error: sensitivity bisection: threshold below its bracket"
+  end
+  if hi = hi_start
+    echo "Error: sensitivity bisection: threshold above its bracket"
+  end
+  let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)
+  let ssq = ssq + sh*sh
+  echo "sens_ps_per_15mv_$dev = $&sh"
+end
+let sigma = sqrt(ssq)
+echo "offset_sigma_estimate_ps = $&sigma"
 .endc
 .end

@@ -16,10 +16,11 @@
 *    (intg_rise_after_edge1_ps, a few tens of ps); the adc_bridge's unknown band is
 *    crossed at every clock edge and counts once.
 *  - pd_late / dd_high patterns move the decoded positions P_E / P_O as specified
-*    (coarse search, arming, fine search, lock_e and the transfer, odd coarse and fine
-*    search, lock_o and lock, tracking votes applied to both lines): pe_kNN / po_kNN
-*    are read 0.8 ns after CLK8 edge NN; the table below gives the expected values.
-*  cosim_errors counts every check that differs (0 = pass); cosim_checks must be 30.
+*    (coarse search, arming, fine search, lock_e and the transfer, odd coarse search of
+*    +32 steps, the flip and the bisection, lock_o and lock, tracking votes applied to
+*    both lines, odd tracking votes): pe_kNN / po_kNN are read 0.8 ns after CLK8 edge
+*    NN; the table below gives the expected values.
+*  cosim_errors counts every check that differs (0 = pass); cosim_checks must be 36.
 * Build the logic first:
 *   iverilog -g2012 -o build/logic/tadlo_cosim.vvp rtl/*.sv
 * Run from the project root:
@@ -40,8 +41,8 @@ VSS vss 0 0
 * CLK8's falling edge (failure note "The cosim deck crawled at the ff corner").
 Vclk clk_s 0 PULSE(0 {vdd} 2.5000n 20p 20p 0.81333n 1.66667n)
 Vrst rst_s 0 PWL(0 0 2n 0 2.02n {vdd})
-Vlate late_s 0 PWL(0 0 3.6667n 0 3.6867n {vdd} 5.3333n {vdd} 5.3533n 0 8.6667n 0 8.6867n {vdd} 12.0000n {vdd} 12.0200n 0 17.0000n 0 17.0200n {vdd} 18.6667n {vdd} 18.6867n 0 20.3333n 0 20.3533n {vdd} 22.0000n {vdd} 22.0200n 0 23.6667n 0 23.6867n {vdd} 25.3333n {vdd} 25.3533n 0 27.0000n 0 27.0200n {vdd} 28.6667n {vdd} 28.6867n 0 30.3333n 0 30.3533n {vdd} 32.0000n {vdd} 32.0200n 0 33.6667n 0 33.6867n {vdd} 35.3333n {vdd} 35.3533n 0 37.0000n 0 37.0200n {vdd} 40.3333n {vdd} 40.3533n 0 42.0000n 0 42.0200n {vdd} 43.6667n {vdd} 43.6867n 0 45.3333n 0 45.3533n {vdd} 47.0000n {vdd} 47.0200n 0 48.6667n 0 48.6867n {vdd})
-Vhigh high_s 0 PWL(0 0 7.0000n 0 7.0200n {vdd} 17.0000n {vdd} 17.0200n 0 27.0000n 0 27.0200n {vdd} 37.0000n {vdd} 37.0200n 0 42.0000n 0 42.0200n {vdd})
+Vlate late_s 0 PWL(0 0 3.6667n 0 3.6867n {vdd} 5.3333n {vdd} 5.3533n 0 8.6667n 0 8.6867n {vdd} 12.0000n {vdd} 12.0200n 0 17.0000n 0 17.0200n {vdd} 18.6667n {vdd} 18.6867n 0 20.3333n 0 20.3533n {vdd} 22.0000n {vdd} 22.0200n 0 23.6667n 0 23.6867n {vdd} 25.3333n {vdd} 25.3533n 0 27.0000n 0 27.0200n {vdd} 28.6667n {vdd} 28.6867n 0 30.3333n 0 30.3533n {vdd} 32.0000n {vdd} 32.0200n 0 33.6667n 0 33.6867n {vdd} 35.3333n {vdd} 35.3533n 0 37.0000n 0 37.0200n {vdd} 40.3333n {vdd} 40.3533n 0 42.0000n 0 42.0200n {vdd} 43.6667n {vdd} 43.6867n 0 45.3333n 0 45.3533n {vdd} 47.0000n {vdd} 47.0200n 0 48.6667n 0 48.6867n {vdd} 50.3333n {vdd} 50.3533n 0 52.0000n 0 52.0200n {vdd} 53.6667n {vdd} 53.6867n 0 55.3333n 0 55.3533n {vdd} 57.0000n {vdd} 57.0200n 0 58.6667n 0 58.6867n {vdd})
+Vhigh high_s 0 PWL(0 0 7.0000n 0 7.0200n {vdd} 17.0000n {vdd} 17.0200n 0 22.0000n 0 22.0200n {vdd} 27.0000n {vdd} 27.0200n 0 32.0000n 0 32.0200n {vdd} 37.0000n {vdd} 37.0200n 0 42.0000n 0 42.0200n {vdd})
 Rclk clk_s clk_a 100
 Cclk clk_a 0 0.5f
 Rrst rst_s rst_a 100
@@ -238,10 +239,11 @@ Cl_locko locko 0 {0.5f+cwire}
 Xi_lock vss vdd a_lock lock INVx1_ASAP7_75t_L
 Cl_lock lock 0 {0.5f+cwire}
 
-.tran 1p 51n
+.tran 1p 61n
 
 * Expected, edge by edge (edge 0 is the start edge at 2.5 ns; pd_late is read at every
-* edge from 1 on, dd_high at the edges that end CMP: 3, 6, 9, ...):
+* edge from 1 on, dd_high at the edges that end CMP: 3, 6, 9, ...; the values come from
+* the same patterns given to the Icarus model of the wrapper, at the same instants):
 *  edge  pd_late dd_high  P_E  P_O  flags      what the controller does
 *     0        -       -    0    0  --- pre   start edge: loads P = 0, PRE stays high, no decision
 *     1        1       -   16    0  --- intg  1 read before any 0: not a flip (start inside the high phase), +16
@@ -252,26 +254,32 @@ Cl_lock lock 0 {0.5f+cwire}
 *     6        0       1   46   46  E-- pre   1 -> 0 flip: lock_e, no step; P_O := P_E (transfer at the end of CMP)
 *     7        0       -   46   46  E-- intg  tracking vote +1
 *     8        0       -   47   47  E-- cmp   vote +2: P_E +1, applied to P_O too
-*     9        1       0   47   63  E-- pre   odd coarse: dd_high 0 arms, P_O +16
-*    10        0       -   47   63  E-- intg  
-*    11        1       -   47   63  E-- cmp   
-*    12        0       0   47   79  E-- pre   P_O +16
-*    13        1       -   47   79  E-- intg  
-*    14        0       -   47   79  E-- cmp   
-*    15        1       1   47   78  E-- pre   dd_high 0 -> 1: odd fine search, -1
-*    16        0       -   47   78  E-- intg  
-*    17        1       -   47   78  E-- cmp   
-*    18        0       1   47   77  E-- pre   -1
-*    19        1       -   47   77  E-- intg  
-*    20        0       -   47   77  E-- cmp   
-*    21        1       0   47   77  EOL pre   1 -> 0: lock_o, lock
-*    22        1       -   46   76  EOL intg  even votes -1 -1: P_E -1, P_O -1
-*    23        0       -   46   76  EOL cmp   
-*    24        1       1   46   76  EOL pre   odd tracking vote -1
-*    25        0       -   46   76  EOL intg  
-*    26        1       -   46   76  EOL cmp   
-*    27        0       1   46   75  EOL pre   odd vote -2: P_O -1
-*    28        1       -   46   75  EOL intg  
+*     9        1       0   47   79  E-- pre   odd coarse: dd_high 0 arms, P_O +32 (OS)
+*    10        0       -   47   79  E-- intg
+*    11        1       -   47   79  E-- cmp
+*    12        0       1   47   63  E-- pre   dd_high 0 -> 1: the flip, P_O -16 (OS/2), bisection
+*    13        1       -   47   63  E-- intg
+*    14        0       -   47   63  E-- cmp
+*    15        1       0   47   71  E-- pre   bisection: dd_high 0, +8
+*    16        0       -   47   71  E-- intg
+*    17        1       -   47   71  E-- cmp
+*    18        0       1   47   67  E-- pre   bisection: dd_high 1, -4
+*    19        1       -   47   67  E-- intg
+*    20        0       -   47   67  E-- cmp
+*    21        1       0   47   69  E-- pre   bisection: dd_high 0, +2
+*    22        1       -   46   68  E-- intg  even votes -1 -1: P_E -1, P_O -1
+*    23        0       -   46   68  E-- cmp
+*    24        1       1   46   67  E-- pre   bisection: dd_high 1, -1
+*    25        0       -   46   67  E-- intg
+*    26        1       -   46   67  E-- cmp
+*    27        0       1   46   67  EOL pre   the decision after the +-1 move: lock_o, lock, no step
+*    28        1       -   46   67  EOL intg
+*    29        0       -   46   67  EOL cmp
+*    30        1       1   46   67  EOL pre   odd tracking vote -1
+*    31        0       -   46   67  EOL intg
+*    32        1       -   46   67  EOL cmp
+*    33        0       1   46   66  EOL pre   odd vote -2: P_O -1
+*    34        1       -   46   66  EOL intg
 
 .control
 set noaskquit
@@ -567,142 +575,184 @@ meas tran po_k09 find po at=1.830000e-08
 meas tran bad_k09 find badall at=1.830000e-08
 let flv09 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k09 find flv09 at=1.830000e-08
-let cosim_errors = cosim_errors + (abs(pe_k09-47) gt 0.5) + (abs(po_k09-63) gt 0.5) + (bad_k09 gt 0) + (fl_k09 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k09-47) gt 0.5) + (abs(po_k09-79) gt 0.5) + (bad_k09 gt 0) + (fl_k09 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k09 + 0*po_k09 + 0*bad_k09 + 0*fl_k09
 meas tran pe_k10 find pe at=1.996667e-08
 meas tran po_k10 find po at=1.996667e-08
 meas tran bad_k10 find badall at=1.996667e-08
 let flv10 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k10 find flv10 at=1.996667e-08
-let cosim_errors = cosim_errors + (abs(pe_k10-47) gt 0.5) + (abs(po_k10-63) gt 0.5) + (bad_k10 gt 0) + (fl_k10 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k10-47) gt 0.5) + (abs(po_k10-79) gt 0.5) + (bad_k10 gt 0) + (fl_k10 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k10 + 0*po_k10 + 0*bad_k10 + 0*fl_k10
 meas tran pe_k11 find pe at=2.163333e-08
 meas tran po_k11 find po at=2.163333e-08
 meas tran bad_k11 find badall at=2.163333e-08
 let flv11 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k11 find flv11 at=2.163333e-08
-let cosim_errors = cosim_errors + (abs(pe_k11-47) gt 0.5) + (abs(po_k11-63) gt 0.5) + (bad_k11 gt 0) + (fl_k11 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k11-47) gt 0.5) + (abs(po_k11-79) gt 0.5) + (bad_k11 gt 0) + (fl_k11 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k11 + 0*po_k11 + 0*bad_k11 + 0*fl_k11
 meas tran pe_k12 find pe at=2.330000e-08
 meas tran po_k12 find po at=2.330000e-08
 meas tran bad_k12 find badall at=2.330000e-08
 let flv12 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k12 find flv12 at=2.330000e-08
-let cosim_errors = cosim_errors + (abs(pe_k12-47) gt 0.5) + (abs(po_k12-79) gt 0.5) + (bad_k12 gt 0) + (fl_k12 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k12-47) gt 0.5) + (abs(po_k12-63) gt 0.5) + (bad_k12 gt 0) + (fl_k12 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k12 + 0*po_k12 + 0*bad_k12 + 0*fl_k12
 meas tran pe_k13 find pe at=2.496667e-08
 meas tran po_k13 find po at=2.496667e-08
 meas tran bad_k13 find badall at=2.496667e-08
 let flv13 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k13 find flv13 at=2.496667e-08
-let cosim_errors = cosim_errors + (abs(pe_k13-47) gt 0.5) + (abs(po_k13-79) gt 0.5) + (bad_k13 gt 0) + (fl_k13 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k13-47) gt 0.5) + (abs(po_k13-63) gt 0.5) + (bad_k13 gt 0) + (fl_k13 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k13 + 0*po_k13 + 0*bad_k13 + 0*fl_k13
 meas tran pe_k14 find pe at=2.663333e-08
 meas tran po_k14 find po at=2.663333e-08
 meas tran bad_k14 find badall at=2.663333e-08
 let flv14 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k14 find flv14 at=2.663333e-08
-let cosim_errors = cosim_errors + (abs(pe_k14-47) gt 0.5) + (abs(po_k14-79) gt 0.5) + (bad_k14 gt 0) + (fl_k14 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k14-47) gt 0.5) + (abs(po_k14-63) gt 0.5) + (bad_k14 gt 0) + (fl_k14 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k14 + 0*po_k14 + 0*bad_k14 + 0*fl_k14
 meas tran pe_k15 find pe at=2.830000e-08
 meas tran po_k15 find po at=2.830000e-08
 meas tran bad_k15 find badall at=2.830000e-08
 let flv15 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k15 find flv15 at=2.830000e-08
-let cosim_errors = cosim_errors + (abs(pe_k15-47) gt 0.5) + (abs(po_k15-78) gt 0.5) + (bad_k15 gt 0) + (fl_k15 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k15-47) gt 0.5) + (abs(po_k15-71) gt 0.5) + (bad_k15 gt 0) + (fl_k15 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k15 + 0*po_k15 + 0*bad_k15 + 0*fl_k15
 meas tran pe_k16 find pe at=2.996667e-08
 meas tran po_k16 find po at=2.996667e-08
 meas tran bad_k16 find badall at=2.996667e-08
 let flv16 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k16 find flv16 at=2.996667e-08
-let cosim_errors = cosim_errors + (abs(pe_k16-47) gt 0.5) + (abs(po_k16-78) gt 0.5) + (bad_k16 gt 0) + (fl_k16 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k16-47) gt 0.5) + (abs(po_k16-71) gt 0.5) + (bad_k16 gt 0) + (fl_k16 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k16 + 0*po_k16 + 0*bad_k16 + 0*fl_k16
 meas tran pe_k17 find pe at=3.163333e-08
 meas tran po_k17 find po at=3.163333e-08
 meas tran bad_k17 find badall at=3.163333e-08
 let flv17 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k17 find flv17 at=3.163333e-08
-let cosim_errors = cosim_errors + (abs(pe_k17-47) gt 0.5) + (abs(po_k17-78) gt 0.5) + (bad_k17 gt 0) + (fl_k17 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k17-47) gt 0.5) + (abs(po_k17-71) gt 0.5) + (bad_k17 gt 0) + (fl_k17 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k17 + 0*po_k17 + 0*bad_k17 + 0*fl_k17
 meas tran pe_k18 find pe at=3.330000e-08
 meas tran po_k18 find po at=3.330000e-08
 meas tran bad_k18 find badall at=3.330000e-08
 let flv18 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k18 find flv18 at=3.330000e-08
-let cosim_errors = cosim_errors + (abs(pe_k18-47) gt 0.5) + (abs(po_k18-77) gt 0.5) + (bad_k18 gt 0) + (fl_k18 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k18-47) gt 0.5) + (abs(po_k18-67) gt 0.5) + (bad_k18 gt 0) + (fl_k18 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k18 + 0*po_k18 + 0*bad_k18 + 0*fl_k18
 meas tran pe_k19 find pe at=3.496667e-08
 meas tran po_k19 find po at=3.496667e-08
 meas tran bad_k19 find badall at=3.496667e-08
 let flv19 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k19 find flv19 at=3.496667e-08
-let cosim_errors = cosim_errors + (abs(pe_k19-47) gt 0.5) + (abs(po_k19-77) gt 0.5) + (bad_k19 gt 0) + (fl_k19 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k19-47) gt 0.5) + (abs(po_k19-67) gt 0.5) + (bad_k19 gt 0) + (fl_k19 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k19 + 0*po_k19 + 0*bad_k19 + 0*fl_k19
 meas tran pe_k20 find pe at=3.663333e-08
 meas tran po_k20 find po at=3.663333e-08
 meas tran bad_k20 find badall at=3.663333e-08
 let flv20 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k20 find flv20 at=3.663333e-08
-let cosim_errors = cosim_errors + (abs(pe_k20-47) gt 0.5) + (abs(po_k20-77) gt 0.5) + (bad_k20 gt 0) + (fl_k20 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k20-47) gt 0.5) + (abs(po_k20-67) gt 0.5) + (bad_k20 gt 0) + (fl_k20 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k20 + 0*po_k20 + 0*bad_k20 + 0*fl_k20
 meas tran pe_k21 find pe at=3.830000e-08
 meas tran po_k21 find po at=3.830000e-08
 meas tran bad_k21 find badall at=3.830000e-08
-let flv21 = (1-b_locke) + (1-b_locko) + (1-b_lock) + (1-b_pre) + b_intg + b_cmp
+let flv21 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k21 find flv21 at=3.830000e-08
-let cosim_errors = cosim_errors + (abs(pe_k21-47) gt 0.5) + (abs(po_k21-77) gt 0.5) + (bad_k21 gt 0) + (fl_k21 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k21-47) gt 0.5) + (abs(po_k21-69) gt 0.5) + (bad_k21 gt 0) + (fl_k21 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k21 + 0*po_k21 + 0*bad_k21 + 0*fl_k21
 meas tran pe_k22 find pe at=3.996667e-08
 meas tran po_k22 find po at=3.996667e-08
 meas tran bad_k22 find badall at=3.996667e-08
-let flv22 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + (1-b_intg) + b_cmp
+let flv22 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k22 find flv22 at=3.996667e-08
-let cosim_errors = cosim_errors + (abs(pe_k22-46) gt 0.5) + (abs(po_k22-76) gt 0.5) + (bad_k22 gt 0) + (fl_k22 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k22-46) gt 0.5) + (abs(po_k22-68) gt 0.5) + (bad_k22 gt 0) + (fl_k22 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k22 + 0*po_k22 + 0*bad_k22 + 0*fl_k22
 meas tran pe_k23 find pe at=4.163333e-08
 meas tran po_k23 find po at=4.163333e-08
 meas tran bad_k23 find badall at=4.163333e-08
-let flv23 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + b_intg + (1-b_cmp)
+let flv23 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k23 find flv23 at=4.163333e-08
-let cosim_errors = cosim_errors + (abs(pe_k23-46) gt 0.5) + (abs(po_k23-76) gt 0.5) + (bad_k23 gt 0) + (fl_k23 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k23-46) gt 0.5) + (abs(po_k23-68) gt 0.5) + (bad_k23 gt 0) + (fl_k23 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k23 + 0*po_k23 + 0*bad_k23 + 0*fl_k23
 meas tran pe_k24 find pe at=4.330000e-08
 meas tran po_k24 find po at=4.330000e-08
 meas tran bad_k24 find badall at=4.330000e-08
-let flv24 = (1-b_locke) + (1-b_locko) + (1-b_lock) + (1-b_pre) + b_intg + b_cmp
+let flv24 = (1-b_locke) + b_locko + b_lock + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k24 find flv24 at=4.330000e-08
-let cosim_errors = cosim_errors + (abs(pe_k24-46) gt 0.5) + (abs(po_k24-76) gt 0.5) + (bad_k24 gt 0) + (fl_k24 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k24-46) gt 0.5) + (abs(po_k24-67) gt 0.5) + (bad_k24 gt 0) + (fl_k24 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k24 + 0*po_k24 + 0*bad_k24 + 0*fl_k24
 meas tran pe_k25 find pe at=4.496667e-08
 meas tran po_k25 find po at=4.496667e-08
 meas tran bad_k25 find badall at=4.496667e-08
-let flv25 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + (1-b_intg) + b_cmp
+let flv25 = (1-b_locke) + b_locko + b_lock + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k25 find flv25 at=4.496667e-08
-let cosim_errors = cosim_errors + (abs(pe_k25-46) gt 0.5) + (abs(po_k25-76) gt 0.5) + (bad_k25 gt 0) + (fl_k25 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k25-46) gt 0.5) + (abs(po_k25-67) gt 0.5) + (bad_k25 gt 0) + (fl_k25 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k25 + 0*po_k25 + 0*bad_k25 + 0*fl_k25
 meas tran pe_k26 find pe at=4.663333e-08
 meas tran po_k26 find po at=4.663333e-08
 meas tran bad_k26 find badall at=4.663333e-08
-let flv26 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + b_intg + (1-b_cmp)
+let flv26 = (1-b_locke) + b_locko + b_lock + b_pre + b_intg + (1-b_cmp)
 meas tran fl_k26 find flv26 at=4.663333e-08
-let cosim_errors = cosim_errors + (abs(pe_k26-46) gt 0.5) + (abs(po_k26-76) gt 0.5) + (bad_k26 gt 0) + (fl_k26 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k26-46) gt 0.5) + (abs(po_k26-67) gt 0.5) + (bad_k26 gt 0) + (fl_k26 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k26 + 0*po_k26 + 0*bad_k26 + 0*fl_k26
 meas tran pe_k27 find pe at=4.830000e-08
 meas tran po_k27 find po at=4.830000e-08
 meas tran bad_k27 find badall at=4.830000e-08
 let flv27 = (1-b_locke) + (1-b_locko) + (1-b_lock) + (1-b_pre) + b_intg + b_cmp
 meas tran fl_k27 find flv27 at=4.830000e-08
-let cosim_errors = cosim_errors + (abs(pe_k27-46) gt 0.5) + (abs(po_k27-75) gt 0.5) + (bad_k27 gt 0) + (fl_k27 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k27-46) gt 0.5) + (abs(po_k27-67) gt 0.5) + (bad_k27 gt 0) + (fl_k27 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k27 + 0*po_k27 + 0*bad_k27 + 0*fl_k27
 meas tran pe_k28 find pe at=4.996667e-08
 meas tran po_k28 find po at=4.996667e-08
 meas tran bad_k28 find badall at=4.996667e-08
 let flv28 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + (1-b_intg) + b_cmp
 meas tran fl_k28 find flv28 at=4.996667e-08
-let cosim_errors = cosim_errors + (abs(pe_k28-46) gt 0.5) + (abs(po_k28-75) gt 0.5) + (bad_k28 gt 0) + (fl_k28 gt 0)
+let cosim_errors = cosim_errors + (abs(pe_k28-46) gt 0.5) + (abs(po_k28-67) gt 0.5) + (bad_k28 gt 0) + (fl_k28 gt 0)
 let n_checked = n_checked + 1 + 0*pe_k28 + 0*po_k28 + 0*bad_k28 + 0*fl_k28
-let cosim_errors = cosim_errors + (n_checked ne 30)
+meas tran pe_k29 find pe at=5.163333e-08
+meas tran po_k29 find po at=5.163333e-08
+meas tran bad_k29 find badall at=5.163333e-08
+let flv29 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + b_intg + (1-b_cmp)
+meas tran fl_k29 find flv29 at=5.163333e-08
+let cosim_errors = cosim_errors + (abs(pe_k29-46) gt 0.5) + (abs(po_k29-67) gt 0.5) + (bad_k29 gt 0) + (fl_k29 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k29 + 0*po_k29 + 0*bad_k29 + 0*fl_k29
+meas tran pe_k30 find pe at=5.330000e-08
+meas tran po_k30 find po at=5.330000e-08
+meas tran bad_k30 find badall at=5.330000e-08
+let flv30 = (1-b_locke) + (1-b_locko) + (1-b_lock) + (1-b_pre) + b_intg + b_cmp
+meas tran fl_k30 find flv30 at=5.330000e-08
+let cosim_errors = cosim_errors + (abs(pe_k30-46) gt 0.5) + (abs(po_k30-67) gt 0.5) + (bad_k30 gt 0) + (fl_k30 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k30 + 0*po_k30 + 0*bad_k30 + 0*fl_k30
+meas tran pe_k31 find pe at=5.496667e-08
+meas tran po_k31 find po at=5.496667e-08
+meas tran bad_k31 find badall at=5.496667e-08
+let flv31 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + (1-b_intg) + b_cmp
+meas tran fl_k31 find flv31 at=5.496667e-08
+let cosim_errors = cosim_errors + (abs(pe_k31-46) gt 0.5) + (abs(po_k31-67) gt 0.5) + (bad_k31 gt 0) + (fl_k31 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k31 + 0*po_k31 + 0*bad_k31 + 0*fl_k31
+meas tran pe_k32 find pe at=5.663333e-08
+meas tran po_k32 find po at=5.663333e-08
+meas tran bad_k32 find badall at=5.663333e-08
+let flv32 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + b_intg + (1-b_cmp)
+meas tran fl_k32 find flv32 at=5.663333e-08
+let cosim_errors = cosim_errors + (abs(pe_k32-46) gt 0.5) + (abs(po_k32-67) gt 0.5) + (bad_k32 gt 0) + (fl_k32 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k32 + 0*po_k32 + 0*bad_k32 + 0*fl_k32
+meas tran pe_k33 find pe at=5.830000e-08
+meas tran po_k33 find po at=5.830000e-08
+meas tran bad_k33 find badall at=5.830000e-08
+let flv33 = (1-b_locke) + (1-b_locko) + (1-b_lock) + (1-b_pre) + b_intg + b_cmp
+meas tran fl_k33 find flv33 at=5.830000e-08
+let cosim_errors = cosim_errors + (abs(pe_k33-46) gt 0.5) + (abs(po_k33-66) gt 0.5) + (bad_k33 gt 0) + (fl_k33 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k33 + 0*po_k33 + 0*bad_k33 + 0*fl_k33
+meas tran pe_k34 find pe at=5.996667e-08
+meas tran po_k34 find po at=5.996667e-08
+meas tran bad_k34 find badall at=5.996667e-08
+let flv34 = (1-b_locke) + (1-b_locko) + (1-b_lock) + b_pre + (1-b_intg) + b_cmp
+meas tran fl_k34 find flv34 at=5.996667e-08
+let cosim_errors = cosim_errors + (abs(pe_k34-46) gt 0.5) + (abs(po_k34-66) gt 0.5) + (bad_k34 gt 0) + (fl_k34 gt 0)
+let n_checked = n_checked + 1 + 0*pe_k34 + 0*po_k34 + 0*bad_k34 + 0*fl_k34
+let cosim_errors = cosim_errors + (n_checked ne 36)
 echo "cosim_checks = $&n_checked"
 echo "cosim_errors = $&cosim_errors"
 .endc

@@ -1,8 +1,10 @@
 * ddet_tb: bench of the duty detector ddet.
 *
 * Each copy of ddet is driven as in the loop and loaded as in the loop:
-*  - CK: a 10 ps-edge source through 100 ohm into an inverter of nfin=4 (the bench's stand-in
-*    for the output buffer), whose output is the copy's CK pin;
+*  - CK: a 10 ps-edge source through 100 ohm into the project's output buffer obuf, whose
+*    output carries the 20 fF load of the specification and the copy's CK pin (CK is CKOUT);
+*    three more copies (i49, i50, i51) are driven by a single inverter of nfin=4 instead,
+*    whose edges have another shape, to show that the reading does not depend on it;
 *  - PRE, INT, CMP: ideal 20 ps-edge sources through 100 ohm into kit inverters
 *    (INVx1_ASAP7_75t_L), one set of three for each copy, in the sequence PRE, INT, CMP, one
 *    CLK8 period (8 clock periods) each, repeating;
@@ -16,6 +18,7 @@
 *  s1, s2      duty changed between the rounds (55 -> 48 %, 45 -> 52 %): HIGH must toggle at the
 *              second compare; these give the CMP-to-HIGH delays.
 * Copies at 3.2 GHz (one CLK8 period = 2.5 ns), one round: e32_d48, e32_d50, e32_d52.
+* Copies i49, i50, i51: 4.8 GHz, 49, 50, 51 %, CK from the nfin=4 inverter.
 *
 * Prints, for each copy: duty_* (CK duty at VDD/2 during INT, %), va_*, vb_* (the two capacitor
 * voltages 20 ps after INT falls, V), vdiff_mv_* (va - vb, mV), dec1_* (HIGH after the first
@@ -27,7 +30,8 @@
 * cmp_to_high_fall_ps / cmp_to_high_rise_ps (CMP at VDD/2 to HIGH at VDD/2), window_err_ps
 * (INTB low time minus one CLK8 period), steer_err_ps (time between the steering gates' edges
 * that bound an A interval, minus the CK high time), power_uw (one detector, averaged over
-* CMP, PRE, INT), and the same integrator figures at 3.2 GHz (*_e32).
+* CMP, PRE, INT; obuf and the 20 fF are on VDD, not counted), vres_mv_d55 (CA of copy d55 at the end of the second PRE, mV: what the reset leaves),
+* and the same integrator figures at 3.2 GHz (*_e32) and with the inverter driver (*_inv).
 *
 * Run from the project root:
 *   tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp
@@ -51,8 +55,23 @@ VPRE32 spre32 0 PULSE(0 {vdd} {t0+p832-10p} 20p 20p {2*p832-20p} {3*p832})
 VINT32 sint32 0 PULSE({vdd} 0 {t0+p832-10p} 20p 20p {p832-20p} {3*p832})
 VCMP32 scmp32 0 PULSE({vdd} 0 {t0+2*p832-10p} 20p 20p {p832-20p} {3*p832})
 
-* One copy of ddet with its drivers and its load.
+* One copy of ddet with its drivers and its load; CK from obuf into 20 fF (obuf inverts).
 .subckt tbcell ckin spre sint scmp HIGH VDD VDUT VSS
+RCK ckin ckr 100
+XB ckr CK VDD VSS obuf
+CL CK VSS 20f
+RP spre pr 100
+XP VSS VDD pr PRE INVx1_ASAP7_75t_L
+RI sint ir 100
+XI VSS VDD ir INT INVx1_ASAP7_75t_L
+RC scmp cr 100
+XC VSS VDD cr CMP INVx1_ASAP7_75t_L
+XDUT CK PRE INT CMP HIGH VDUT VSS ddet
+XL VSS VDD HIGH HL INVx1_ASAP7_75t_L
+.ends
+
+* The same with CK from one inverter of nfin=4 (no 20 fF): other edge shapes.
+.subckt tbcelli ckin spre sint scmp HIGH VDD VDUT VSS
 RCK ckin ckr 100
 NDP CK ckr VDD VDD pmos_lvt l=20n nfin=4
 NDN CK ckr VSS VSS nmos_lvt l=20n nfin=4
@@ -66,7 +85,7 @@ XDUT CK PRE INT CMP HIGH VDUT VSS ddet
 XL VSS VDD HIGH HL INVx1_ASAP7_75t_L
 .ends
 
-* CK source of duty d at period pp: the driver inverts, so the source is high for (1-d) of a
+* CK source of duty d at period pp: both drivers invert, so the source is high for (1-d) of a
 * period; with 10 ps edges the width at half swing is PW + 10 ps.
 .subckt cksrc out VSS d=0.5 td=0 pp=208.333p
 VC out VSS PULSE(0 {vdd} {td} 10p 10p {(1-d)*pp-10p} {pp})
@@ -106,6 +125,12 @@ XSs2b cs2b VSS cksrc d=0.52 td=0
 * both sources are low at tsw (inside the second PRE), so the switch makes no glitch
 Bs2 cs2 0 V = time < tsw ? v(cs2a) : v(cs2b)
 Xs2 cs2 spre sint scmp Hs2 VDD VDUT VSS tbcell
+XSi49 ci49 VSS cksrc d=0.49 td=0
+Xi49 ci49 spre sint scmp Hi49 VDD VDUT VSS tbcelli
+XSi50 ci50 VSS cksrc d=0.5 td=0
+Xi50 ci50 spre sint scmp Hi50 VDD VDUT VSS tbcelli
+XSi51 ci51 VSS cksrc d=0.51 td=0
+Xi51 ci51 spre sint scmp Hi51 VDD VDUT VSS tbcelli
 XSe32_d48 ce32_d48 VSS cksrc d=0.48 td=0 pp={per32}
 Xe32_d48 ce32_d48 spre32 sint32 scmp32 He32_d48 VDD VDUT VSS tbcell
 XSe32_d50 ce32_d50 VSS cksrc d=0.5 td=0 pp={per32}
@@ -357,6 +382,33 @@ meas tran vb_e32_d52 FIND v(xe32_d52.xdut.cb) AT=$&tie32
 let vdiff_mv_e32_d52 = 1000*(va_e32_d52-vb_e32_d52)
 meas tran h1_e32_d52 FIND v(he32_d52) AT=$&td32
 let dec1_e32_d52 = h1_e32_d52 gt vh
+meas tran r_i49 WHEN v(xi49.ck)=$&vh RISE=1 TD=$&ck0
+meas tran f_i49 WHEN v(xi49.ck)=$&vh FALL=1 TD=$&r_i49
+meas tran q_i49 WHEN v(xi49.ck)=$&vh RISE=1 TD=$&f_i49
+let duty_i49 = 100*(f_i49-r_i49)/(q_i49-r_i49)
+meas tran va_i49 FIND v(xi49.xdut.ca) AT=$&tie
+meas tran vb_i49 FIND v(xi49.xdut.cb) AT=$&tie
+let vdiff_mv_i49 = 1000*(va_i49-vb_i49)
+meas tran h1_i49 FIND v(hi49) AT=$&td1
+let dec1_i49 = h1_i49 gt vh
+meas tran r_i50 WHEN v(xi50.ck)=$&vh RISE=1 TD=$&ck0
+meas tran f_i50 WHEN v(xi50.ck)=$&vh FALL=1 TD=$&r_i50
+meas tran q_i50 WHEN v(xi50.ck)=$&vh RISE=1 TD=$&f_i50
+let duty_i50 = 100*(f_i50-r_i50)/(q_i50-r_i50)
+meas tran va_i50 FIND v(xi50.xdut.ca) AT=$&tie
+meas tran vb_i50 FIND v(xi50.xdut.cb) AT=$&tie
+let vdiff_mv_i50 = 1000*(va_i50-vb_i50)
+meas tran h1_i50 FIND v(hi50) AT=$&td1
+let dec1_i50 = h1_i50 gt vh
+meas tran r_i51 WHEN v(xi51.ck)=$&vh RISE=1 TD=$&ck0
+meas tran f_i51 WHEN v(xi51.ck)=$&vh FALL=1 TD=$&r_i51
+meas tran q_i51 WHEN v(xi51.ck)=$&vh RISE=1 TD=$&f_i51
+let duty_i51 = 100*(f_i51-r_i51)/(q_i51-r_i51)
+meas tran va_i51 FIND v(xi51.xdut.ca) AT=$&tie
+meas tran vb_i51 FIND v(xi51.xdut.cb) AT=$&tie
+let vdiff_mv_i51 = 1000*(va_i51-vb_i51)
+meas tran h1_i51 FIND v(hi51) AT=$&td1
+let dec1_i51 = h1_i51 gt vh
 let toggle_ok_s1 = (dec1_s1 eq 1) and (dec2_s1 eq 0)
 let toggle_ok_s2 = (dec1_s2 eq 0) and (dec2_s2 eq 1)
 meas tran cmp2high_fall TRIG v(xs1.cmp) VAL=$&vh RISE=1 TD=$&tc2 TARG v(hs1) VAL=$&vh FALL=1 TD=$&tc2
@@ -396,6 +448,8 @@ let int_zero_p50_pct = duty_p50 - vdiff_mv_p50/gain_mv_per_pct
 let int_zero_p75_pct = duty_p75 - vdiff_mv_p75/gain_mv_per_pct
 let gain_mv_per_pct_e32 = (vdiff_mv_e32_d52 - vdiff_mv_e32_d48)/(duty_e32_d52 - duty_e32_d48)
 let int_zero_pct_e32 = duty_e32_d50 - vdiff_mv_e32_d50/gain_mv_per_pct_e32
+let gain_mv_per_pct_inv = (vdiff_mv_i51 - vdiff_mv_i49)/(duty_i51 - duty_i49)
+let int_zero_pct_inv = duty_i50 - vdiff_mv_i50/gain_mv_per_pct_inv
 meas tran tib_f WHEN v(xd50.xdut.intb)=$&vh FALL=1 TD=$&t0+p8-50p
 meas tran tib_r WHEN v(xd50.xdut.intb)=$&vh RISE=1 TD=$&t0+2*p8-50p
 let window_err_ps = 1e12*(tib_r - tib_f - p8)
@@ -403,8 +457,10 @@ meas tran tgb_r WHEN v(xd50.xdut.gb)=$&vh RISE=1 TD=$&ck0
 meas tran tga_f WHEN v(xd50.xdut.ga)=$&vh FALL=1 TD=$&ck0
 meas tran tga_r WHEN v(xd50.xdut.ga)=$&vh RISE=1 TD=$&tga_f
 let steer_err_ps = 1e12*((tga_r - tgb_r) - (f_d50 - r_d50))
+meas tran vres_d55 FIND v(xd55.xdut.ca) AT=$&t0+4*p8-10p
+let vres_mv_d55 = 1000*vres_d55
 meas tran iavg AVG i(VDUT) FROM=$&t0+2*p8 TO=$&t0+5*p8
-let power_uw = -1e6*iavg*v(vdd)[0]/17
+let power_uw = -1e6*iavg*v(vdd)[0]/20
 print duty_d45
 print dec1_d45
 print va_d45
@@ -474,6 +530,21 @@ print dec1_e32_d52
 print va_e32_d52
 print vb_e32_d52
 print vdiff_mv_e32_d52
+print duty_i49
+print dec1_i49
+print va_i49
+print vb_i49
+print vdiff_mv_i49
+print duty_i50
+print dec1_i50
+print va_i50
+print vb_i50
+print vdiff_mv_i50
+print duty_i51
+print dec1_i51
+print va_i51
+print vb_i51
+print vdiff_mv_i51
 print flip_lo_pct
 print flip_hi_pct
 print monotonic
@@ -492,8 +563,11 @@ print int_zero_p50_pct
 print int_zero_p75_pct
 print gain_mv_per_pct_e32
 print int_zero_pct_e32
+print gain_mv_per_pct_inv
+print int_zero_pct_inv
 print window_err_ps
 print steer_err_ps
+print vres_mv_d55
 print power_uw
 .endc
 .end

@@ -168,11 +168,12 @@ proc circuit::run_all {dirs jobs} {
     set pending $dirs
     set running {}
     set failed {}
+    set pids [dict create]
     while {[llength $pending] || [llength $running]} {
         while {[llength $running] < $jobs && [llength $pending]} {
             set d [lindex $pending 0]; set pending [lrange $pending 1 end]
             file delete -force $d/rc
-            exec sh -c "cd '$d' && ngspice -b deck.sp > run.log 2>&1; echo \$? > rc" &
+            dict set pids $d [exec sh -c "cd '$d' && ngspice -b deck.sp > run.log 2>&1; echo \$? > rc" &]
             lappend running $d
         }
         after 200
@@ -180,11 +181,26 @@ proc circuit::run_all {dirs jobs} {
         foreach d $running {
             if {[file exists $d/rc] && [file size $d/rc] > 0} {
                 if {![run_ok $d]} { lappend failed $d }
+            } elseif {![alive [dict get $pids $d]]} {
+                # the run's shell is gone without writing its status (killed from outside)
+                after 200
+                if {[file exists $d/rc] && [file size $d/rc] > 0} {
+                    if {![run_ok $d]} { lappend failed $d }
+                } else {
+                    puts stderr "circuit: the run in $d ended without a status (killed?)"
+                    lappend failed $d
+                }
             } else { lappend still $d }
         }
         set running $still
     }
     return $failed
+}
+# True while process pid runs (a zombie, ended but not yet reaped, counts as ended).
+proc circuit::alive {pid} {
+    if {![file exists /proc/$pid/stat]} { return 0 }
+    if {[catch {set fh [open /proc/$pid/stat r]; set st [read $fh]; close $fh}]} { return 0 }
+    return [expr {![regexp {^\d+ \(.*\) Z} $st]}]
 }
 proc circuit::run_ok {d} {
     set rc [string trim [slurp $d/rc]]

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin"
+format="@spiceprefix@name @pinlist @model l=@l nfin=@nfin asej=\{2.2e-16*@nfin \} adej=\{2.2e-16*@nfin \} psej=\{8.1e-8*@nfin \} pdej=\{8.1e-8*@nfin \}"
 template="name=M1 model=pmos_lvt l=20n nfin=2"}
 V {}
 S {}

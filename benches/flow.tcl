@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# flow.tcl -- bench `flow`: the controller logic through the stock ASAP7 OpenROAD flow.
+#
+#   under signoff:  tclsh benches/flow.tcl            (in $SIGNOFF_DIR)
+#   by hand:        tclsh benches/flow.tcl ?-dir DIR?  (default build/run/flow)
+#
+# In its run folder (the flow's WORK_HOME) it runs, from a clean start,
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk         (synthesis to GDS)
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk run RUN_SCRIPT=flow/report.tcl
+# on tadlo_ctrl with tadlo_dec (rtl/; the d_cosim wrapper is not read), 600 MHz, synthesis
+# at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
+# corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. Then tadlo.flowreport
+# prints, parsed from the flow's reports: clock_mhz, setup_slack_ns and hold_slack_ns (the
+# worse of slow and fast), route_violations, power_mw (typical corner, vectorless) and
+# cell_area_um2. A flow that fails, or a report that is missing or can't be parsed, fails
+# the bench (exit 1). The flow uses NUM_CORES = 2 and TMPDIR = /tmp (yosys-abc).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set opts [dict create -dir ""]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "flow.tcl: unknown option $k"; exit 2 }
+    dict set opts $k $v
+}
+if {[dict get $opts -dir] ne ""} {
+    set dir [dict get $opts -dir]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set dir $env(SIGNOFF_DIR)
+} else {
+    set dir [file join $root build run flow]
+}
+if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Makefile]]} {
+    puts stderr "flow: FLOW_HOME does not hold OpenROAD-flow-scripts"; exit 1
+}
+file mkdir $dir
+set dir [file normalize $dir]
+# A clean start: the flow's make would take old results as up to date.
+foreach sub {logs objects reports results} { file delete -force [file join $dir $sub] }
+
+set env(TMPDIR) /tmp
+set env(NUM_CORES) 2
+set env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
+set make [list make -C $dir -f [file join $env(FLOW_HOME) Makefile] \
+              DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$dir]
+
+proc step {name cmd log} {
+    puts "flow: $name (log $log)"
+    if {[catch {exec {*}$cmd > $log 2>@1} err]} {
+        puts stderr "flow: $name failed: [lindex [split $err \n] end]"
+        exit 1
+    }
+}
+step "synthesis to GDS" $make [file join $dir flow.log]
+step "final report" [concat $make run RUN_SCRIPT=[file join $root flow report.tcl]] \
+    [file join $dir report.log]
+
+if {[catch {exec python3 -m tadlo.flowreport $dir 2>@ stderr} out]} {
+    puts stderr "flow: the reports could not be parsed"
+    exit 1
+}
+puts $out

@@ -1,0 +1,87 @@
+# model.tcl -- the phase-domain model's procedure for the bench scripts (bench model).
+#
+#   source benches/lib/model.tcl
+#   set fig [model::run $table $fixed $period ?-kind line|fb|fbmod? ?-pd_offset_ps X? \
+#                ?-dd_offset_pct Y? ?-lock {PE PO}? ?-pre_cycles N? ?-post_cycles N? ?-dir DIR?]
+#
+# table   a flat list of position and delay pairs, ps: P1 D1 P2 D2 ... With -kind line
+#         (the default) the delay of one line at each position, both ends (0 and 368)
+#         included; with -kind fb the loop calibration's whole FB delays (input rising
+#         crossing to FB's rise, t_rd + D(P) + t_rep); with -kind fbmod FB delays known
+#         modulo the calibration's period.
+# fixed   a dict of the fixed delays at the same corner, ps: t_rd_ps (receiver + divide-by-2),
+#         t_rep_ps (replica), t_div4_ps (E to CLK8); optional t_out_ps (XOR + buffer, default
+#         the replica's), t_cq_ps (CLK8 to codes at the lines, default 20), dm_ps.
+# period  ps: the calibration runs' input period (unwraps an fbmod table).
+# -pd_offset_ps, -dd_offset_pct: the detector benches' offsets. Left out, each is taken as 0
+#         and the model prints a note saying so.
+# -lock   the loop bench's lock positions for its case (default: solved by the model from
+#         the table by the loop equation).
+# -pre_cycles, -post_cycles: the loop bench's PRE_CYCLES and POST_CYCLES (CLK8 cycles from the
+#         reset's release to the step, and after it; default 24 and 14).
+# -dir    folder for the Icarus build and the cosimulation's records (default build/cosim).
+#
+# It runs `python3 -m tadlo.model bench` (the controller's RTL under Icarus with cocotb, the
+# model answering its detectors): the six lock cases from reset (3.2 and 4.8 GHz x 20, 50,
+# 80% input duty) and the loop bench's case (4.8 GHz, 20%, preset three fine steps above
+# lock, a 20 ps input step, settling by tadlo.measure.settle_ns with band 2 ps, average 8,
+# final 64 cycles, hold 64, up to two periods before the run's end). Every line the model prints is printed here; the result is a
+# dict of its figures (even_lock_cycles, odd_lock_cycles, model_settle_ns). A figure that
+# could not be measured is absent, with a FAILED line printed. A model that cannot run at
+# all (bad table, missing cocotb, a crash) raises an error.
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+proc model::run {table fixed period args} {
+    variable root
+    set opts [dict create -kind line -pd_offset_ps "" -dd_offset_pct "" -lock "" -dir "" \
+                  -pre_cycles 24 -post_cycles 14]
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { error "model::run: unknown option $k" }
+        dict set opts $k $v
+    }
+    if {[llength $table] < 4 || [llength $table] % 2} {
+        error "model::run: the table needs at least two position and delay pairs"
+    }
+    set cmd [list python3 -m tadlo.model bench --table [join $table ,] \
+        --table-kind [dict get $opts -kind] --cal-period-ps $period]
+    foreach key {t_rd_ps t_rep_ps t_div4_ps} {
+        if {![dict exists $fixed $key]} { error "model::run: fixed delays lack $key" }
+    }
+    foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps} {
+        if {[dict exists $fixed $key]} { lappend cmd --[string map {_ -} $key] [dict get $fixed $key] }
+    }
+    foreach key {pd_offset_ps dd_offset_pct} {
+        set v [dict get $opts -$key]
+        if {$v ne ""} { lappend cmd --[string map {_ -} $key] $v }
+    }
+    if {[dict get $opts -lock] ne ""} { lappend cmd --lock [join [dict get $opts -lock] ,] }
+    lappend cmd --pre-cycles [dict get $opts -pre_cycles] --post-cycles [dict get $opts -post_cycles]
+    set dir [dict get $opts -dir]
+    if {$dir eq ""} { set dir [file join $root build cosim] }
+    lappend cmd --build-dir [file normalize $dir]
+    set pp $root
+    if {[info exists ::env(PYTHONPATH)] && $::env(PYTHONPATH) ne ""} { append pp ":$::env(PYTHONPATH)" }
+    set ::env(PYTHONPATH) $pp
+    set here [pwd]
+    cd $root
+    set rc [catch {exec {*}$cmd 2>@1} out eopts]
+    cd $here
+    puts $out
+    set status 0
+    if {$rc} {
+        set ec [dict get $eopts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+    }
+    # Status 1: the model ran, and a figure could not be measured (its FAILED line is printed).
+    if {$status != 0 && $status != 1} { error "model::run: the model did not run (status $status)" }
+    set fig [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(even_lock_cycles|odd_lock_cycles|model_settle_ns) = ([-+0-9.eE]+)$} $line -> k v]} {
+            dict set fig $k $v
+        }
+    }
+    return $fig
+}

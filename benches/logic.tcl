@@ -1,0 +1,37 @@
+#!/usr/bin/env tclsh
+# logic.tcl -- bench `logic`: the controller's self-checking bench around the model.
+#
+#   under signoff:  tclsh benches/logic.tcl            (no corner: SIGNOFF_DIR is its folder)
+#   by hand:        tclsh benches/logic.tcl ?-table tests/cases/model_tt.txt? ?-dir DIR?
+#
+# The controller's RTL (rtl/*.sv, top tadlo_ctrl) runs under Icarus with cocotb, its loops
+# closed around the phase-domain model (tadlo.model) with the typed-in tt figures of
+# tests/cases/model_tt.txt: lock from reset at 3.2 and 4.8 GHz x 20, 50, 80% input duty,
+# the force path, +-20 ps input phase steps and +-20 ps steps of the path's delay, cases
+# where calibration can't succeed (a period beyond the line's span; the duty detector stuck
+# high; the phase detector stuck high), and codes valid and known at every CLK8 edge. The
+# specification's lock-time rows are checks of their own, listed by name when missed. Then
+# the Icarus reset test, tb/tb_tadlo_ctrl.sv, compiled from source and run as it is.
+# Prints one line a check, then failures = N and reset_unknown_outputs = N. Exits 2 (no
+# figure) when a case or the reset test could not run.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set opts [dict create -table [file join $root tests cases model_tt.txt] -dir ""]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "logic.tcl: unknown option $k"; exit 2 }
+    dict set opts $k $v
+}
+set dir [dict get $opts -dir]
+if {$dir eq ""} {
+    set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build run logic]}]
+}
+file mkdir $dir
+set dir [file normalize $dir]
+set pp $root
+if {[info exists env(PYTHONPATH)] && $env(PYTHONPATH) ne ""} { append pp ":$env(PYTHONPATH)" }
+set env(PYTHONPATH) $pp
+cd $root
+puts "logic: model figures from [dict get $opts -table]; run folder $dir"
+set rc [catch {exec python3 -m tadlo.model logic --params [dict get $opts -table] --build-dir $dir 2>@1} out]
+puts $out
+if {$rc} { puts stderr "logic.tcl: the logic bench did not run"; exit 2 }

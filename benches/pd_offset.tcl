@@ -1,0 +1,257 @@
+#!/usr/bin/env tclsh
+# pd_offset.tcl -- bench `pd_offset`: the phase detector's offset over 16 mismatch seeds.
+#
+#   under signoff:  tclsh benches/pd_offset.tcl      (SIGNOFF_* set by `signoff sim/run`)
+#   by hand:        tclsh benches/pd_offset.tcl -corner tt ?-dir DIR? ?-jobs 2? ?-seeds 1-16?
+#                       ?-fine-ps 1.25? ?-coarse-ps 2?
+#
+# For each seed, a copy of the detector (bbpd) whose every transistor has its threshold
+# shifted by a Gaussian draw of 15 mV sigma (delvtrand, a number written on each device
+# line; tadlo.pdoffset draws it from the seed and the device's name), and the cell without
+# mismatch ('nominal'). Each run is a short transient of one cell in one or two channels,
+# each channel the detector in its real surroundings:
+#   - INP/INN: complementary 0..vdd clocks at 4.8 GHz, 20% duty (the loop's case), 15 ps
+#     edges, each through 100 ohm x rfac, loaded by the receiver (a copy of the rcv cell,
+#     whose output drives a kit inverter in place of the divider's clock input) and {cwire};
+#   - FB: the replica's output buffer (a copy of obuf) into its 20 fF x cfac, driven through
+#     100 ohm x rfac from a source with 12 ps edges; FB is high for one input period and low
+#     for one (2.4 GHz), as in the loop;
+#   - LATE: loaded by the controller's input gate, a kit INVx1_ASAP7_75t_L.
+# FB rises twice. The presetting compare, 20 ps before or after an input rising crossing,
+# leaves LATE = 0 ('after0') or 1 ('after1'), from the other level, held at the operating
+# point (.ic), so that it also times a decision far from the threshold. The tested compare
+# comes two input periods later, after a precharge of one period as in the loop, at the
+# skew under search. The skew is measured in each run at the pins: d = t(FB rises through
+# vdd/2) - t(INP rises through INN); LATE's level 120 ps later is the decision.
+#
+# The search, count-limited (tadlo.pdoffset): a calibration run of the nominal cell at a
+# source skew of 0 finds the source-to-pin offset, and the bracket is +-16 ps of measured
+# skew around 0. For every cell at once, rounds of one run each: for after0, the bracket's
+# upper end (which must flip LATE) and 9 halvings, to 0.0625 ps; then one two-channel run
+# that checks after1 at both ends of that final bracket. Where after1 disagrees at an end
+# (hysteresis), its search goes on beyond it with a doubling step and then halvings to the
+# same width. A threshold is the midpoint of the measured skews of the last runs on either
+# side; its bracket must be 0.1 ps or less. A bisection rather than a slow ramp: a ramp at
+# 0.0625 ps a compare over 32 ps would take 512 compares (213 ns) for each cell and
+# direction, against 11 runs of 0.62 ns here.
+# Time steps: 2 ps at most, and within the window around the tested compare (25 ps before
+# to 40 ps after its crossings) the corners of a dummy source every 1.25 ps force steps no
+# longer than that (0.3 ps on average); tadlo.pdoffset checks them near the crossings.
+# Figures (tadlo.pdoffset summary): offset_ps, the worst magnitude over the seeds of either
+# threshold; offset_nominal_ps and offset_seedN_ps, the signed midpoints of the two
+# thresholds (positive: LATE flips only when FB comes that much after the input's crossing);
+# the thresholds of each direction, the hysteresis, and FB-to-LATE delays of the nominal cell.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib circuit.tcl]
+set root $circuit::root
+
+# ---- settings ----------------------------------------------------------------------------
+set FIN 4.8e9            ;# input clock, Hz
+set DUTY 0.20            ;# input duty (the loop's case)
+set TEDGE 15e-12         ;# input edge, 0 to 100%
+set TFB 12e-12           ;# edge of FB's source (the replica's XOR)
+set TOB 24e-12           ;# estimate of the source-to-pin delay of FB (obuf); calibrated below
+set DPRE 20e-12          ;# skew of the presetting compare, s (-DPRE after0, +DPRE after1)
+set BRACKET_PS 16.0      ;# half-width of the search's bracket, ps of measured skew
+set HALVINGS 9           ;# 32 ps / 2^9 = 0.0625 ps
+set CELL bbpd
+set SIGMA_MV 15.0
+
+# ---- arguments ---------------------------------------------------------------------------
+set opts [dict create -corner "" -dir "" -jobs 2 -seeds 1-16 -fine-ps 1.25 -coarse-ps 2]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "pd_offset.tcl: unknown option $k"; exit 2 }
+    dict set opts $k $v
+}
+if {[info exists env(SIGNOFF_DIR)] && [dict get $opts -corner] eq ""} {
+    set ctx [dict create mode signoff]
+    set corner $env(SIGNOFF_CORNER)
+    set vdd $env(SIGNOFF_VDD)
+    set dir $env(SIGNOFF_DIR)
+} else {
+    source [file join $root scripts corners.tcl]
+    set corner [dict get $opts -corner]
+    if {$corner eq ""} { set corner tt }
+    set all [corners::load [file join $root signoff tadlo.limits.toml]]
+    if {![dict exists $all $corner]} { puts stderr "pd_offset.tcl: no corner $corner"; exit 2 }
+    set ctx [dict create mode hand corner [dict get $all $corner] behavioural {}]
+    set vdd [dict get $all $corner vdd]
+    set dir [dict get $opts -dir]
+    if {$dir eq ""} { set dir [file join $root build run pd_offset_$corner] }
+}
+if {![string is double -strict $vdd] || $vdd <= 0} { puts stderr "pd_offset.tcl: no supply voltage for corner '$corner'"; exit 2 }
+set jobs [dict get $opts -jobs]
+if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "pd_offset.tcl: -jobs takes a whole number"; exit 2 }
+set step [expr {[dict get $opts -fine-ps] * 1e-12}]
+set coarse [expr {[dict get $opts -coarse-ps] * 1e-12}]
+if {![regexp {^(\d+)-(\d+)$} [dict get $opts -seeds] -> s0 s1] || $s0 < 1 || $s1 < $s0} {
+    puts stderr "pd_offset.tcl: -seeds takes FIRST-LAST, e.g. 1-16"; exit 2
+}
+set seeds {}
+for {set s $s0} {$s <= $s1} {incr s} { lappend seeds $s }
+set keys [concat nominal $seeds]
+
+file mkdir $dir
+set dir [file normalize $dir]
+set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
+set T [expr {1.0 / $FIN}]
+proc num {x} { format %.6e $x }
+proc fail {msg} { puts stderr "pd_offset: $msg"; exit 1 }
+proc py {args} {
+    if {[catch {exec python3 -m tadlo.pdoffset {*}$args} out]} { fail "tadlo.pdoffset $args: $out" }
+    return $out
+}
+puts "pd_offset: corner $corner, run folder $dir, cell $CELL, seeds [lindex $seeds 0] to [lindex $seeds end], $SIGMA_MV mV sigma"
+
+# ---- the mismatch copies -------------------------------------------------------------------
+# One prepared folder supplies the netlist that the copies are made from: $SIGNOFF_NETLIST
+# under signoff, else the cells as circuit::prepare writes them (device lines renamed N).
+set mm [file join $dir mismatch]
+circuit::prepare $mm $ctx
+if {[dict get $ctx mode] eq "signoff"} { set src $env(SIGNOFF_NETLIST) } else { set src [file join $mm cells.spice] }
+set ndev [circuit::count_devices [list [circuit::slurp $src]] $CELL]
+foreach s $seeds {
+    set out [py mismatch --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s --sigma-mv $SIGMA_MV \
+                 --out [file join $mm ${CELL}_s$s.spice]]
+    if {![regexp {devices = (\d+)} $out -> n] || $n != $ndev} {
+        fail "seed $s: the copy has [expr {[info exists n] ? $n : 0}] shifted devices, the cell $ndev"
+    }
+}
+puts "pd_offset: $ndev transistors in $CELL, each with its own draw"
+
+# ---- one run ------------------------------------------------------------------------------
+# The complement of FB at the source: low (FB high) for one period from each rise.
+proc fb_source {name node rises} {
+    global vdd T TFB TOB
+    set v [list 0 $vdd]
+    foreach a $rises {
+        set f [expr {$a - $TOB}]
+        lappend v [num [expr {$f - $TFB / 2}]] $vdd [num [expr {$f + $TFB / 2}]] 0
+        lappend v [num [expr {$f + $T - $TFB / 2}]] 0 [num [expr {$f + $T + $TFB / 2}]] $vdd
+    }
+    return "$name $node 0 PWL([join $v { }])\n"
+}
+# Writes the deck of one run of cell key $key, one channel for each item of $chans, a list
+# of {direction source-skew} (after0: the presetting compare leaves LATE = 0; after1: 1).
+# Returns the folder.
+proc write_run {d key chans} {
+    global mm CELL T DUTY TEDGE DPRE step coarse vdd src2pin
+    # the run folder: the prepared .spiceinit, header and cells, copied
+    file mkdir $d
+    foreach f {.spiceinit header.spice cells.spice} { file copy -force [file join $mm $f] [file join $d $f] }
+    set cell [expr {$key eq "nominal" ? $CELL : "${CELL}_s$key"}]
+    set t "* pd_offset: $cell, tested compares (direction, source skew): $chans\n"
+    append t ".include header.spice\n.include cells.spice\n"
+    if {$key ne "nominal"} { append t ".include [file join $mm $cell.spice]\n" }
+    append t ".options method=trap\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+    append t ".subckt pdchan SP SN SF INP INN FB LATE VDD VSS\n"
+    append t "RP SP INP {100*rfac}\nRN SN INN {100*rfac}\nCP INP VSS {cwire}\nCN INN VSS {cwire}\n"
+    append t "* the receiver on the pins; its output drives a kit inverter (the divider's clock input)\n"
+    append t "XRCV INP INN RO VDD VSS rcv\nXRL VSS VDD RO ROB INVx1_ASAP7_75t_L\nCRL ROB VSS {cwire}\n"
+    append t "* FB: the replica's output buffer into its 20 fF\n"
+    append t "RF SF FX {100*rfac}\nXOB FX FB VDD VSS obuf\nCFB FB VSS {20f*cfac}\n"
+    append t "XPD INP INN FB LATE VDD VSS $cell\n"
+    append t "* the controller's input gate\nXL VSS VDD LATE LY INVx1_ASAP7_75t_L\nCY LY VSS {cwire}\n.ends pdchan\n"
+    # input rising crossings at the sources at tx + m T; the presetting compare at m = 0, the
+    # tested one at m = 2 (FB at 2.4 GHz)
+    set tx 70e-12
+    set pw [expr {$DUTY * $T - $TEDGE}]
+    set t0 [num [expr {$tx - $TEDGE / 2}]]
+    set c 0
+    set xs {}
+    set probes {}
+    set ns {}
+    foreach ch $chans {
+        lassign $ch dr x
+        # the presetting compare DPRE before or after the crossing, at the pins
+        switch -- $dr { after0 { set pre [expr {-$DPRE - $src2pin}] } after1 { set pre [expr {$DPRE - $src2pin}] } default { fail "direction $dr" } }
+        append t "VP$c SP$c 0 PULSE(0 {vdd} $t0 [num $TEDGE] [num $TEDGE] [num $pw] [num $T])\n"
+        append t "VN$c SN$c 0 PULSE({vdd} 0 $t0 [num $TEDGE] [num $TEDGE] [num $pw] [num $T])\n"
+        append t [fb_source VF$c SF$c [list [expr {$tx + $pre}] [expr {$tx + 2 * $T + $x}]]]
+        append t "X$c SP$c SN$c SF$c INP$c INN$c FB$c LATE$c VDD VSS pdchan\n"
+        lappend xs [expr {$x + $src2pin}]
+        lappend probes v(inp$c) v(inn$c) v(fb$c) v(late$c)
+        # the run starts from the other level (held there for the operating point), so that
+        # the presetting compare changes LATE
+        lappend ns v(late$c)=[expr {$dr eq "after0" ? $vdd : 0}]
+        incr c
+    }
+    append t ".ic [join $ns { }]\n"
+    # the tested compare's crossings (at the pins, as far as the calibration knows them)
+    set tc [expr {$tx + 2 * $T}]
+    set f0 [expr {$tc + min(0.0, [tcl::mathfunc::min {*}$xs])}]
+    set f1 [expr {$tc + max(0.0, [tcl::mathfunc::max {*}$xs])}]
+    # the run ends 120 ps after the latest FB rise: LATE's level then is the decision
+    set tstop [expr {$f1 + 120e-12}]
+    if {$coarse > $step} {
+        # The fine step only around the tested compare (from 25 ps before the earlier of the
+        # input's crossing and FB's, which takes in FB's buffer, to 40 ps after the later,
+        # which takes in the start of the latch's regeneration): the corners of a dummy
+        # source, each a breakpoint, every $step. After a breakpoint ngspice restarts from a
+        # small step and grows it, so the steps there are far shorter than the spacing on
+        # average and never longer (tadlo.pdoffset checks the steps near the crossings).
+        set w0 [expr {$f0 - 25e-12}]
+        set w1 [expr {$f1 + 40e-12}]
+        set brk "VBRK brk 0 PWL(0 0 [num $w0] 0"
+        set n [expr {int(ceil(($w1 - $w0) / $step))}]
+        for {set i 1} {$i <= $n} {incr i} {
+            if {$i % 8 == 1} { append brk "\n+" }
+            append brk " [num [expr {$w0 + $i * $step}]] [expr {$i % 2}]"
+        }
+        append t "$brk)\nRBRK brk 0 1k\n"
+    }
+    append t ".tran [num $step] [num $tstop] 0 [num $coarse]\n"
+    append t ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
+    append t "wrdata waves.txt [join $probes { }]\n"
+    append t "echo bench-done\n.endc\n.end\n"
+    circuit::write $d/deck.sp $t
+    return $d
+}
+
+# ---- calibration: the nominal cell at a source skew of 0 -----------------------------------
+set src2pin 0.0
+set cal [write_run [file join $dir cal] nominal {{after0 0} {after1 0}}]
+if {[llength [circuit::run_all [list $cal] 1]]} { fail "the calibration run failed (log $cal/run.log)" }
+set state [file join $dir search.json]
+set out [py init --state $state --calibration $cal/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
+             --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}]]
+if {![regexp {src_to_pin_ps = (\S+)} $out -> c_ps]} { fail "no src_to_pin_ps in '$out'" }
+puts "pd_offset: source-to-pin skew [format %.3f $c_ps] ps (calibration)"
+set src2pin [expr {$c_ps * 1e-12}]
+
+# ---- the search: a round of runs, one for each cell with a test pending, until done ---------
+# (count-limited: 1 + HALVINGS rounds for after0, 1 for the check of after1, and at most as
+# many again where a cell has hysteresis)
+set round 0
+set nruns 1
+while {1} {
+    if {![regexp {phase = (\w+)} $out -> phase]} { fail "no phase in '$out'" }
+    if {$phase eq "done"} break
+    if {$round > 2 * ($HALVINGS + 2)} { fail "the search did not end after $round rounds" }
+    set tests [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^test (\S+) (\d+) (after[01]) (\S+)$} $line -> k c dr x]} {
+            if {[llength [dict get [dict merge [dict create $k {}] $tests] $k]] != $c} { fail "channels of $k out of order" }
+            dict lappend tests $k [list $dr $x]
+        }
+    }
+    if {[dict size $tests] == 0} { fail "round $round: no tests in '$out'" }
+    set dirs {}
+    set args {}
+    dict for {k chans} $tests {
+        set d [write_run [file join $dir r$round $k] $k $chans]
+        lappend dirs $d
+        lappend args --run $k=$d/waves.txt
+    }
+    set failed [circuit::run_all $dirs $jobs]
+    if {[llength $failed]} { fail "round $round: runs failed: [join $failed {, }]" }
+    incr nruns [llength $dirs]
+    set out [py step --state $state {*}$args]
+    incr round
+}
+
+# ---- figures ------------------------------------------------------------------------------
+puts [py summary --state $state]
+puts "pd_offset_runs = $nruns"
+puts "pd_offset_rounds = $round"

@@ -1,0 +1,235 @@
+"""The controller's RTL (rtl/*.sv, top tadlo_ctrl) under Icarus with cocotb, around the model.
+
+:func:`run_cases` builds the RTL with cocotb's runner (Icarus, -g2012), runs the cocotb test
+module tadlo.cosim_cocotb with a JSON configuration (the model's parameters and the cases),
+and returns the records it wrote. :func:`model_bench` is bench model's procedure: the lock
+times from reset at 3.2 and 4.8 GHz with 20, 50 and 80% input duty, and the loop bench's case
+(4.8 GHz, 20% duty, both lines preset three fine steps above lock through the force path, a
+20 ps input step) timed by tadlo.measure.settle_ns with the loop bench's settings.
+
+A case is a dict: name, period (ps), duty, cycles (input cycles to simulate at most), and
+optionally force = [pe, po] (the force path's presets), steps = [[time_ps, step_ps], ...]
+(input phase steps), delay_steps (steps of the receiver and divider's delay, a drift),
+pd_stuck / dd_stuck (0 or 1: that detector's output held), after_lock (CLK8 edges to run after
+lock is set, then stop).
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from tadlo import measure
+from tadlo.model import NC, TOP, DelayTable, ModelError, Params, Stimulus, even_lock_position, \
+    odd_lock_position
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F48 = 1e6 / 4800.0   # ps
+F32 = 1e6 / 3200.0
+DUTIES = (0.2, 0.5, 0.8)
+
+# The loop bench's timing (benches/loop.tcl), in CLK8 cycles, and its settling settings.
+LOOP_PRE_CYCLES = 24
+LOOP_POST_CYCLES = 14
+LOOP_OFFSET = 3
+LOOP_STEP_PS = 20.0
+SETTLE = dict(band_ps=2.0, average=8, final_cycles=64, min_hold=64)
+
+
+class CosimError(RuntimeError):
+    """The cosimulation could not run or did not write its records."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Codes
+
+
+def position_of(c_bits, f_bits):
+    """A line's position from its code words as printed MSB first (c: NC bits, f: 16), or None
+    when the code is not one that the architecture page's Line codes allow: exactly one even
+    and one odd coarse bit, on adjacent taps, and F a thermometer F0 .. F(n-1)."""
+    if len(c_bits) != NC or len(f_bits) != 16 or any(ch not in "01" for ch in c_bits + f_bits):
+        return None
+    c = [c_bits[NC - 1 - k] == "1" for k in range(NC)]
+    f = [f_bits[15 - i] == "1" for i in range(16)]
+    ev = [k for k in range(0, NC, 2) if c[k]]
+    od = [k for k in range(1, NC, 2) if c[k]]
+    if len(ev) != 1 or len(od) != 1 or abs(ev[0] - od[0]) != 1:
+        return None
+    n = sum(f)
+    if any(f[i] for i in range(n, 16)):
+        return None
+    ke, ko = ev[0], od[0]
+    p = 16 * ke + n * (ko - ke)     # TA = the even tap, TB = the odd tap
+    s = min(ke, ko)
+    if not (16 * s <= p <= 16 * (s + 1)) or p > TOP:
+        return None
+    return p
+
+
+# ---------------------------------------------------------------------------------------------
+# Serialisation for the cocotb process
+
+
+def params_to_dict(p: Params):
+    return {"table": [[int(a), float(b)] for a, b in zip(p.table.positions, p.table.delays)],
+            "t_rd": p.t_rd, "t_rep": p.t_rep, "t_div4": p.t_div4, "t_cq": p.t_cq, "t_out": p.t_out,
+            "pd_offset": p.pd_offset, "dd_offset_pct": p.dd_offset_pct, "dm": p.dm, "n0": p.n0}
+
+
+def params_from_dict(d):
+    d = dict(d)
+    table = DelayTable(d.pop("table"))
+    return Params(table=table, **d)
+
+
+def stimulus_of(case):
+    return Stimulus(case["period"], case["duty"], int(case["cycles"]), steps=case.get("steps", []),
+                    delay_steps=case.get("delay_steps", []))
+
+
+# ---------------------------------------------------------------------------------------------
+# Running
+
+
+def run_cases(params: Params, cases, build_dir=None, tag="cosim"):
+    """Build the RTL and run the cases under Icarus with cocotb; returns the list of records."""
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as exc:
+        raise CosimError(f"cocotb is not installed (pip package cocotb): {exc}") from None
+    build = pathlib.Path(build_dir or ROOT / "build" / "cosim").resolve()
+    build.mkdir(parents=True, exist_ok=True)
+    cfg_path = build / f"{tag}_config.json"
+    res_path = build / f"{tag}_results.json"
+    if res_path.exists():
+        res_path.unlink()
+    with open(cfg_path, "w") as fh:
+        json.dump({"params": params_to_dict(params), "cases": cases, "results": str(res_path)}, fh)
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise CosimError(f"no rtl/*.sv under {ROOT}")
+    env_path = str(ROOT) + (os.pathsep + os.environ["PYTHONPATH"] if os.environ.get("PYTHONPATH") else "")
+    os.environ["PYTHONPATH"] = env_path
+    runner = get_runner("icarus")
+    log = build / f"{tag}_build.log"
+    runner.build(sources=sources, hdl_toplevel="tadlo_ctrl", build_dir=str(build / "sim"),
+                 always=True, timescale=("1ps", "1ps"), log_file=str(log))
+    runner.test(test_module="tadlo.cosim_cocotb", hdl_toplevel="tadlo_ctrl",
+                build_dir=str(build / "sim"), test_dir=str(build),
+                extra_env={"TADLO_COSIM_CONFIG": str(cfg_path), "PYTHONPATH": env_path},
+                results_xml=str(build / f"{tag}_results.xml"), log_file=str(build / f"{tag}_run.log"))
+    if not res_path.exists():
+        raise CosimError(f"the cocotb run wrote no records (log {build / (tag + '_run.log')})")
+    with open(res_path) as fh:
+        records = json.load(fh)["records"]
+    if len(records) != len(cases):
+        raise CosimError(f"{len(records)} records for {len(cases)} cases")
+    return records
+
+
+# ---------------------------------------------------------------------------------------------
+# Reading records
+
+
+def first_edge(rec, flag):
+    """Index (into rec['edges']) of the first edge at which the flag reads 1, or None."""
+    for i, e in enumerate(rec["edges"]):
+        if e[flag] == "1":
+            return i
+    return None
+
+
+def lock_cycles(rec):
+    """(even, odd): input cycles from the reset's release to the CLK8 edge that set lock_e,
+    and from that edge (the code transfer) to the one that set lock_o; None where a flag was
+    never set."""
+    T = rec["period"]
+    ie, io = first_edge(rec, "lock_e"), first_edge(rec, "lock_o")
+    even = None if ie is None else rec["edges"][ie]["t"] / T
+    odd = None if (ie is None or io is None) else (rec["edges"][io]["t"] - rec["edges"][ie]["t"]) / T
+    return even, odd
+
+
+def cycles_int(x):
+    """A count of input cycles, rounded to the nearest whole cycle (edge times carry the
+    fixed delays, a fraction of a period)."""
+    return None if x is None else int(round(x))
+
+
+def lock_cases():
+    """The lock-time cases of the specification's rows: 3.2 and 4.8 GHz x 20, 50, 80%."""
+    out = []
+    for f, T in (("4.8", F48), ("3.2", F32)):
+        for d in DUTIES:
+            out.append({"name": f"lock from reset {f} GHz {int(d * 100)}%", "period": T, "duty": d,
+                        "cycles": 2400, "after_lock": 64})
+    return out
+
+
+def loop_case(params: Params, lock=None, pre_cycles=LOOP_PRE_CYCLES, post_cycles=LOOP_POST_CYCLES):
+    """The loop bench's case, and its step time and end (ps from the reset's release)."""
+    T = F48
+    if lock is None:
+        pe, _ = even_lock_position(params, T)
+        po = odd_lock_position(params, T, pe)
+    else:
+        pe, po = lock
+    pe0, po0 = min(pe + LOOP_OFFSET, TOP), min(po + LOOP_OFFSET, TOP)
+    # As in the loop bench: the step comes PRE_CYCLES controller cycles after the reset's
+    # release, the run ends POST_CYCLES after it, and settling is judged up to 2 periods before.
+    t_step = pre_cycles * 8 * T
+    t_end = t_step + post_cycles * 8 * T
+    cycles = int(math.ceil(t_end / T)) + 16
+    case = {"name": "loop case 4.8 GHz 20% preset +3, 20 ps step", "period": T, "duty": 0.2,
+            "cycles": cycles, "force": [pe0, po0], "steps": [[t_step, LOOP_STEP_PS]]}
+    return case, t_step, t_end - 2 * T, (pe, po)
+
+
+def settle_of(rec, t_step, t_end):
+    """tadlo.measure.settle_ns on the model's edge times, with the loop bench's settings."""
+    ps = 1e-12
+    ref = np.asarray(rec["t_in"]) * ps
+    rise = np.asarray(rec["rise"]) * ps
+    return measure.settle_ns(t_step * ps, ref, rise, rec["period"] * ps, t_end * ps, **SETTLE)
+
+
+def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
+                post_cycles=LOOP_POST_CYCLES):
+    """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
+    model_settle_ns (the loop's case). Returns the exit status (0 when all were measured)."""
+    cases = lock_cases()
+    lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles)
+    records = run_cases(params, cases + [lcase], build_dir, tag="model")
+    worst_e = worst_o = 0
+    missing = []
+    for rec in records[:-1]:
+        ev, od = lock_cycles(rec)
+        ev_i, od_i = cycles_int(ev), cycles_int(od)
+        print(f"case {rec['name']}: even {ev_i if ev_i is not None else 'no lock'}, "
+              f"odd {od_i if od_i is not None else 'no lock'} input cycles")
+        if ev_i is None or od_i is None:
+            missing.append(rec["name"])
+        else:
+            worst_e, worst_o = max(worst_e, ev_i), max(worst_o, od_i)
+    status = 0
+    if missing:
+        print(f"FAILED lock: no lock in {', '.join(missing)}: even_lock_cycles and odd_lock_cycles "
+              f"not printed")
+        status = 1
+    else:
+        print(f"even_lock_cycles = {worst_e}")
+        print(f"odd_lock_cycles = {worst_o}")
+    rec = records[-1]
+    print(f"loop case: lock positions even {pe} odd {po}, preset {lcase['force'][0]} {lcase['force'][1]}")
+    try:
+        print(f"model_settle_ns = {settle_of(rec, t_step, t_end):.4f}")
+    except measure.MeasureError as exc:
+        print(f"FAILED model_settle_ns not measured: {str(exc).replace('=', ' ')}")
+        status = 1
+    return status

@@ -1,0 +1,197 @@
+"""The flow bench's figures, parsed from the reports of an OpenROAD-flow-scripts run.
+
+The run folder is the flow's WORK_HOME: its reports and logs lie under
+``reports/asap7/tadlo_ctrl/base`` and ``logs/asap7/tadlo_ctrl/base``. Three files are read:
+
+- ``reports/.../7_tadlo.rpt``, written by flow/report.tcl on the final design: the clock's
+  period, the worst setup and hold slack at the slow and fast library corners (ps, with the
+  SDC's 5% derates) and OpenSTA's ``report_power`` at the typical corner (W);
+- ``logs/.../6_report.json``, the flow's own final metrics: the standard-cell area
+  (``finish__design__instance__area__stdcell``, um2, fill cells not counted) and the worst
+  setup and hold slack over its corners, which must agree with 7_tadlo.rpt within 1 ps;
+- ``logs/.../5_2_route.json``, the detailed router's metrics: the violations left
+  (``detailedroute__route__drc_errors``).
+
+Figures (``name = value``): clock_mhz, setup_slack_ns, hold_slack_ns (the worse of slow and
+fast), route_violations, power_mw (typical corner) and cell_area_um2. Anything missing,
+garbled, duplicated or out of range raises :class:`FlowReportError`; no figure is made up.
+
+Run ``python3 -m tadlo.flowreport RUN_DIR`` (exit status 2 on any error, nothing on stdout).
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import pathlib
+import re
+import sys
+
+DESIGN_PATH = ("asap7", "tadlo_ctrl", "base")
+CORNERS = ("slow", "fast")
+AGREE_PS = 1.0          # the flow's own worst slack and 7_tadlo.rpt's, at most this apart
+UNCONSTRAINED_PS = 1e6  # a slack this large means no path was timed
+
+
+class FlowReportError(ValueError):
+    """A report is missing, garbled or disagrees with another."""
+
+
+def _number(text: str, what: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise FlowReportError(f"{what}: not a number: {text!r}") from None
+    if not math.isfinite(x):
+        raise FlowReportError(f"{what}: not finite: {text!r}")
+    return x
+
+
+_POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
+
+
+def parse_tadlo_report(text: str) -> dict:
+    """7_tadlo.rpt -> {'period_ps': {clock: ps}, 'setup': {corner: ps}, 'hold': {corner: ps},
+    'power_w': W at the typical corner}."""
+    period, slack = {}, {"setup": {}, "hold": {}}
+    power = None
+    in_power = False
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        f = line.split()
+        if in_power:
+            m = _POWER_TOTAL.match(line)
+            if m:
+                if power is not None:
+                    raise FlowReportError(f"line {n}: a second Total row")
+                cols = [_number(m.group(i), f"line {n}: total power") for i in range(1, 5)]
+                power = cols[3]
+            elif f[0] == "Total":
+                raise FlowReportError(f"line {n}: garbled Total row: {line!r}")
+            continue
+        if f[0] == "clock":
+            if len(f) != 4 or f[2] != "period_ps":
+                raise FlowReportError(f"line {n}: garbled clock line: {line!r}")
+            if f[1] in period:
+                raise FlowReportError(f"line {n}: clock {f[1]} twice")
+            period[f[1]] = _number(f[3], f"line {n}: period")
+        elif f[0] == "slack":
+            if len(f) != 4 or f[1] not in slack or f[2] not in CORNERS:
+                raise FlowReportError(f"line {n}: garbled slack line: {line!r}")
+            if f[2] in slack[f[1]]:
+                raise FlowReportError(f"line {n}: {f[1]} slack at {f[2]} twice")
+            s = _number(f[3], f"line {n}: slack")
+            if abs(s) >= UNCONSTRAINED_PS:
+                raise FlowReportError(f"line {n}: {f[1]} slack {s} ps: no path timed")
+            slack[f[1]][f[2]] = s
+        elif line == "power corner typical":
+            in_power = True
+        else:
+            raise FlowReportError(f"line {n}: unknown line: {line!r}")
+    if len(period) != 1:
+        raise FlowReportError(f"expected one clock, found {sorted(period)}")
+    for kind in slack:
+        missing = [c for c in CORNERS if c not in slack[kind]]
+        if missing:
+            raise FlowReportError(f"no {kind} slack at {', '.join(missing)}")
+    if power is None:
+        raise FlowReportError("no Total row of the typical corner's power report")
+    if power <= 0:
+        raise FlowReportError(f"typical power {power} W is not positive")
+    (p,) = period.values()
+    if p <= 0:
+        raise FlowReportError(f"clock period {p} ps is not positive")
+    return {"period_ps": period, "setup": slack["setup"], "hold": slack["hold"], "power_w": power}
+
+
+def _metric(metrics: dict, key: str, where: str) -> float:
+    if key not in metrics:
+        raise FlowReportError(f"{where}: no {key}")
+    v = metrics[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise FlowReportError(f"{where}: {key} is not a finite number: {v!r}")
+    return float(v)
+
+
+def _load_json(path: pathlib.Path) -> dict:
+    try:
+        d = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FlowReportError(f"missing {path}") from None
+    except json.JSONDecodeError as e:
+        raise FlowReportError(f"{path}: not JSON ({e})") from None
+    if not isinstance(d, dict):
+        raise FlowReportError(f"{path}: not a JSON object")
+    return d
+
+
+def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
+    """The bench's figures from the three inputs (text, and the two JSON objects)."""
+    r = parse_tadlo_report(tadlo_rpt)
+    (period_ps,) = r["period_ps"].values()
+    setup_ps = min(r["setup"].values())
+    hold_ps = min(r["hold"].values())
+    flow_setup = _metric(final_metrics, "finish__timing__setup__ws", "6_report.json")
+    flow_hold = _metric(final_metrics, "finish__timing__hold__ws", "6_report.json")
+    if abs(flow_setup - setup_ps) > AGREE_PS or abs(flow_hold - hold_ps) > AGREE_PS:
+        raise FlowReportError(
+            f"worst slack disagrees with the flow's: setup {setup_ps} / {flow_setup} ps, "
+            f"hold {hold_ps} / {flow_hold} ps")
+    area = _metric(final_metrics, "finish__design__instance__area__stdcell", "6_report.json")
+    if area <= 0:
+        raise FlowReportError(f"cell area {area} is not positive")
+    viol = _metric(route_metrics, "detailedroute__route__drc_errors", "5_2_route.json")
+    if viol < 0 or viol != int(viol):
+        raise FlowReportError(f"route violations {viol} is not a count")
+    return {
+        "clock_mhz": 1e6 / period_ps,
+        "setup_slack_ns": setup_ps / 1000.0,
+        "hold_slack_ns": hold_ps / 1000.0,
+        "route_violations": int(viol),
+        "power_mw": r["power_w"] * 1000.0,
+        "cell_area_um2": area,
+    }
+
+
+def run_figures(run_dir) -> dict:
+    """Figures from a flow run folder (the flow's WORK_HOME)."""
+    run = pathlib.Path(run_dir)
+    reports = run.joinpath("reports", *DESIGN_PATH)
+    logs = run.joinpath("logs", *DESIGN_PATH)
+    rpt = reports / "7_tadlo.rpt"
+    try:
+        text = rpt.read_text()
+    except FileNotFoundError:
+        raise FlowReportError(f"missing {rpt}") from None
+    return figures(text, _load_json(logs / "6_report.json"), _load_json(logs / "5_2_route.json"))
+
+
+FORMATS = {
+    "clock_mhz": "{:.2f}",
+    "setup_slack_ns": "{:.4f}",
+    "hold_slack_ns": "{:.4f}",
+    "route_violations": "{:d}",
+    "power_mw": "{:.4f}",
+    "cell_area_um2": "{:.3f}",
+}
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m tadlo.flowreport RUN_DIR", file=sys.stderr)
+        return 2
+    try:
+        f = run_figures(argv[0])
+    except FlowReportError as e:
+        print(f"flowreport: {e}", file=sys.stderr)
+        return 2
+    for k, fmt in FORMATS.items():
+        print(f"{k} = {fmt.format(f[k])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

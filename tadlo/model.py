@@ -1,0 +1,616 @@
+"""Tadlo's phase-domain model: edge times of the analog path, codes from the real controller.
+
+The model follows every input rising edge through the blocks of "Tadlo: blocks, ports and
+benches" with the polarities of "Architecture and the contracts between blocks". Times are
+in ps, from the release of the power-on reset (t = 0); positions are the controller's
+P = 0 .. 368.
+
+Equations (n counts input rising edges after the reset, k counts CLK8 rising edges):
+
+  input        t_in(n) = t_first + n T + s(n), s(n) the sum of the phase steps whose time
+               is at or before t_first + n T; the input is high on [t_in(n), t_in(n) + d T)
+               (d the input duty).
+  divider      E and O toggle at t_E(n) = t_in(n) + t_rd + r(n) (receiver + divider; r(n)
+               the sum of the path's delay steps, a drift, at or before the edge); E rises
+               at even n (E = 0, O = 1 in reset).
+  CLK8         div4 of E: t_8(k) = t_E(n0 + 8 k) + t_div4, n0 = 2 (Q rises at E's second
+               rising edge after the reset).
+  codes        the controller's registered codes after CLK8 edge k reach the lines at
+               t_c(k) = t_8(k) + t_cq; a line's code before the first edge is P = 0.
+  lines        an edge takes the code in force when it enters its line:
+                 t_DE(n) = t_E(n) + D(P_E(t_E(n))),  t_DO(n) = t_E(n) + D(P_O(t_E(n))) + dm,
+               D(P) the delay of one line, interpolated (SciPy, PCHIP) from a table of
+               (position, delay) measured at the corner; dm the odd line's extra delay.
+  output       CKOUT = not (DE xor DO) after the XOR and buffer (t_out): every DE and DO
+               edge toggles it, so with 0 < Delta = t_DO - t_DE < T it rises t_out after
+               DE's edges and falls t_out after DO's; duty = Delta / T.
+  replica      FB = DE through copies of the XOR and buffer: FB rises at
+               t_FB(n) = t_DE(n) + t_rep for even n.
+  phase det.   at each FB rise, LATE = 1 if the input is high at t_FB(n) + pd_offset, held
+               to the next compare. The controller reads it at t_8(k).
+  duty det.    while INT is high (from t_c(k) to t_c(k + 1), 8 input cycles) it integrates
+               CKOUT's duty u; at CMP's rise HIGH = 1 if u > 50% + dd_offset, held; the
+               controller reads it at the edge that ends CMP.
+  lock         even loop: t_rd + D(P_E) + t_rep = N T (the loop equation); odd loop:
+               D(P_O) + dm - D(P_E) = T / 2.
+
+The controller itself is not modelled here: tadlo.cosim runs the project's SystemVerilog
+under Icarus (cocotb), and this model answers pd_late and dd_high from the codes it
+registers at each CLK8 edge (:meth:`PhaseModel.step`). The output's edge times
+(:meth:`PhaseModel.output_edges`, :meth:`PhaseModel.input_rising`) go to tadlo.measure's
+settling code unchanged.
+
+Command line (run ``python3 -m tadlo.model -h``): ``bench`` runs the cases of bench model
+(lock from reset at 3.2 and 4.8 GHz with 20, 50 and 80% input duty, and the loop bench's
+case of a 20 ps step); ``logic`` runs the logic bench's checks (tadlo.logicbench).
+"""
+
+from __future__ import annotations
+
+import argparse
+import bisect
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+NC = 24
+TOP = 16 * (NC - 1)  # 368: the top end of a line
+
+
+class ModelError(ValueError):
+    """Parameters, a table or a call that the model cannot use (never silently repaired)."""
+
+
+def _finite(name, x, lo=None, hi=None, lo_open=False):
+    try:
+        v = float(x)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a number, got {x!r}") from None
+    if not math.isfinite(v):
+        raise ModelError(f"{name} must be finite, got {x!r}")
+    if lo is not None and (v < lo or (lo_open and v == lo)):
+        raise ModelError(f"{name} = {v} is below its range (>{'' if lo_open else '='} {lo})")
+    if hi is not None and v > hi:
+        raise ModelError(f"{name} = {v} is above its range (<= {hi})")
+    return v
+
+
+# ---------------------------------------------------------------------------------------------
+# Delay per code
+
+
+class DelayTable:
+    """D(P) of one line, ps, at every position 0 .. 368, from measured (P, delay_ps) pairs.
+
+    The pairs must include both ends (0 and 368), hold whole, distinct positions, and rise
+    strictly with P (a line's delay grows by one fine step a position). Between the pairs the
+    delay is interpolated by a monotone cubic (scipy.interpolate.PchipInterpolator), which keeps
+    a measured bow and never overshoots.
+    """
+
+    def __init__(self, pairs):
+        try:
+            pts = [(p, d) for p, d in pairs]
+        except (TypeError, ValueError):
+            raise ModelError("a delay table is a list of (position, delay_ps) pairs") from None
+        if len(pts) < 2:
+            raise ModelError(f"a delay table needs at least 2 pairs, got {len(pts)}")
+        pos, dl = [], []
+        for p, d in pts:
+            pv = _finite("table position", p, 0, TOP)
+            if pv != int(pv):
+                raise ModelError(f"table position {p!r} is not a whole position")
+            pos.append(int(pv))
+            dl.append(_finite(f"table delay at P = {int(pv)}", d, 0.0, lo_open=True))
+        order = np.argsort(pos)
+        pos = np.array(pos)[order]
+        dl = np.array(dl)[order]
+        if np.any(np.diff(pos) == 0):
+            raise ModelError("a delay table holds a position twice")
+        if pos[0] != 0 or pos[-1] != TOP:
+            raise ModelError(f"a delay table must cover 0 to {TOP}, got {pos[0]} to {pos[-1]}")
+        if np.any(np.diff(dl) <= 0):
+            k = int(np.argmax(np.diff(dl) <= 0))
+            raise ModelError(f"the delay does not rise from P = {pos[k]} ({dl[k]} ps) to "
+                             f"P = {pos[k + 1]} ({dl[k + 1]} ps)")
+        self.positions = pos
+        self.delays = dl
+        self.values = PchipInterpolator(pos, dl)(np.arange(TOP + 1))
+
+    def __call__(self, p):
+        if not (0 <= p <= TOP) or int(p) != p:
+            raise ModelError(f"position {p!r} outside 0 .. {TOP}")
+        return float(self.values[int(p)])
+
+    @property
+    def span_ps(self):
+        return float(self.values[-1] - self.values[0])
+
+    def step_ps(self, p):
+        """The fine step (ps) at position p: D(p + 1) - D(p), at the top D(p) - D(p - 1)."""
+        p = int(min(max(p, 0), TOP - 1))
+        return float(self.values[p + 1] - self.values[p])
+
+    @classmethod
+    def from_fb_delays(cls, pairs, period_ps, t_rd_ps, t_rep_ps):
+        """A line's table from the loop bench's calibration: FB delays D_FB(P), known modulo
+        the calibration's period, = t_rd + D(P) + t_rep. Whole periods are added so that the
+        delay rises with P (tadlo.loopcal.unwrap) and, at P = 0, the fewest that leave the line
+        a positive delay."""
+        from tadlo import loopcal
+        period_ps = _finite("calibration period", period_ps, 0.0, lo_open=True)
+        for p, d in pairs:
+            _finite("FB delay", d)
+            if not 0 <= float(d) < period_ps:
+                raise ModelError(f"FB delay {d} ps at P = {p} is not within one period "
+                                 f"[0, {period_ps}) ps")
+        try:
+            pos, dl = loopcal.unwrap([(int(p), float(d)) for p, d in pairs], period_ps)
+        except ValueError as exc:
+            raise ModelError(str(exc)) from None
+        line = dl - t_rd_ps - t_rep_ps
+        k = max(0, math.ceil((-line[0] + 1e-9) / period_ps)) if line[0] <= 0 else 0
+        return cls(zip(pos, line + k * period_ps))
+
+
+# ---------------------------------------------------------------------------------------------
+# Parameters and stimulus
+
+
+@dataclass
+class Params:
+    """Block figures at one corner, ps unless named otherwise.
+
+    table      DelayTable: one line's delay per position
+    t_rd       input pins' rising crossing to E's / O's edge (receiver + divide-by-2)
+    t_rep      DE's rising edge to FB's (replica of the XOR and buffer)
+    t_out      DE's or DO's edge to CKOUT's (XOR and buffer); None: t_rep (the replica's
+               promise)
+    t_div4     E's rising edge to CLK8's
+    t_cq       CLK8's rising edge to the new codes and PRE / INT / CMP at the analog pins
+    pd_offset  the phase detector decides as if FB came this much later
+    dd_offset_pct  the duty detector's threshold above 50% (% of duty)
+    dm         the odd line's extra delay at equal codes (mismatch)
+    n0         input edge (counted from 0 after reset) whose E rise makes CLK8's first rise
+    """
+
+    table: DelayTable
+    t_rd: float
+    t_rep: float
+    t_div4: float
+    t_cq: float = 20.0
+    t_out: float | None = None
+    pd_offset: float = 0.0
+    dd_offset_pct: float = 0.0
+    dm: float = 0.0
+    n0: int = 2
+
+    def __post_init__(self):
+        if not isinstance(self.table, DelayTable):
+            raise ModelError("Params.table must be a DelayTable")
+        for name in ("t_rd", "t_rep", "t_div4", "t_cq"):
+            setattr(self, name, _finite(name, getattr(self, name), 0.0, lo_open=True))
+        self.t_out = self.t_rep if self.t_out is None else _finite("t_out", self.t_out, 0.0, lo_open=True)
+        self.pd_offset = _finite("pd_offset", self.pd_offset, -100.0, 100.0)
+        self.dd_offset_pct = _finite("dd_offset_pct", self.dd_offset_pct, -25.0, 25.0)
+        self.dm = _finite("dm", self.dm, -100.0, 100.0)
+        if int(self.n0) != self.n0 or not 0 <= self.n0 < 8:
+            raise ModelError(f"n0 must be a whole number 0 .. 7, got {self.n0!r}")
+        self.n0 = int(self.n0)
+
+    def fb_delay(self, p):
+        """The even loop's delay, input to FB: t_rd + D(P) + t_rep."""
+        return self.t_rd + self.table(p) + self.t_rep
+
+
+@dataclass
+class Stimulus:
+    """The input clock: period (ps), duty (0 .. 1), cycles, and phase steps (time_ps, step_ps):
+    every input edge whose nominal time is at or after time_ps moves step_ps later."""
+
+    period: float
+    duty: float
+    cycles: int
+    steps: list = field(default_factory=list)
+    t_first: float | None = None
+    delay_steps: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.period = _finite("period", self.period, 1.0)
+        self.duty = _finite("duty", self.duty, 0.0, 1.0, lo_open=True)
+        if self.duty >= 1.0:
+            raise ModelError(f"duty must be below 1, got {self.duty}")
+        if int(self.cycles) != self.cycles or self.cycles < 16:
+            raise ModelError(f"cycles must be a whole number of at least 16, got {self.cycles!r}")
+        self.cycles = int(self.cycles)
+        self.t_first = 0.5 * self.period if self.t_first is None else _finite("t_first", self.t_first, 0.0)
+        steps = []
+        for s in self.steps:
+            if len(s) != 2:
+                raise ModelError(f"a phase step is (time_ps, step_ps), got {s!r}")
+            steps.append((_finite("step time", s[0], 0.0), _finite("step", s[1], -self.period / 2, self.period / 2)))
+        self.steps = sorted(steps)
+        dsteps = []
+        for s in self.delay_steps:
+            if len(s) != 2:
+                raise ModelError(f"a delay step is (time_ps, step_ps), got {s!r}")
+            dsteps.append((_finite("delay step time", s[0], 0.0),
+                           _finite("delay step", s[1], -self.period / 2, self.period / 2)))
+        self.delay_steps = sorted(dsteps)
+
+    def path_shift(self):
+        """Extra delay (ps) of the receiver and divider for each input edge: the sum of the
+        delay steps at or before the edge's nominal time (a drift of the path, not of the input)."""
+        nominal = self.t_first + self.period * np.arange(self.cycles)
+        out = np.zeros(self.cycles)
+        for ts, dt in self.delay_steps:
+            out[nominal >= ts] += dt
+        return out
+
+    def rising(self):
+        nominal = self.t_first + self.period * np.arange(self.cycles)
+        t = nominal.copy()
+        for ts, dt in self.steps:
+            t[nominal >= ts] += dt
+        if np.any(np.diff(t) <= 0.1 * self.period):
+            raise ModelError("phase steps leave two input edges less than a tenth of a period apart")
+        return t
+
+
+# ---------------------------------------------------------------------------------------------
+# The model
+
+
+class PhaseModel:
+    """One run of the analog path, advanced one CLK8 edge at a time by :meth:`step`.
+
+    The caller (the cosimulation) reports the codes that the controller registered at CLK8 edge
+    k, with its INT and CMP outputs; the model returns what the controller reads at edge k + 1.
+    Edge times are computed only when the codes behind them are known: an edge that enters a
+    line at or after the next code change is never computed early.
+    """
+
+    def __init__(self, params: Params, stim: Stimulus, pd_stuck=None, dd_stuck=None):
+        self.p = params
+        self.s = stim
+        self.T = stim.period
+        self.t_in = stim.rising()
+        self.t_e = self.t_in + params.t_rd + stim.path_shift()
+        idx = params.n0 + 8 * np.arange((stim.cycles - params.n0 + 7) // 8)
+        idx = idx[idx < stim.cycles]
+        self.t_clk8 = self.t_e[idx] + params.t_div4
+        self.pd_stuck = pd_stuck
+        self.dd_stuck = dd_stuck
+        # Code schedule: change times and positions (P = 0 from the reset).
+        self._ct = [-math.inf]
+        self._pe = [0]
+        self._po = [0]
+        self._k = -1                       # last CLK8 edge reported
+        self._horizon = -math.inf          # no code change before this time is still to come
+        self._de = []                      # DE, DO edge times of input edges 0 .. len-1
+        self._do = []
+        # Duty detector state.
+        self._int_prev = False
+        self._int_start = None
+        self._window = None                # last completed INT window (a, b)
+        self._dd_times = []                # CMP rises: (time, HIGH, duty)
+        self.dd_log = []
+        self.pd_log = []                   # (t_FB, LATE)
+        self._pd_n = 0                     # next even input edge whose FB is still to decide
+        self._pd_times = []
+        self._pd_vals = []
+
+    # -- code schedule ---------------------------------------------------------------------
+    def _code_at(self, t):
+        i = bisect.bisect_right(self._ct, t) - 1
+        return self._pe[i], self._po[i]
+
+    def _edges_until(self, t):
+        """Compute DE / DO for every input edge that enters its line before t."""
+        if t > self._horizon:
+            raise ModelError(f"edges up to {t:.3f} ps need codes not yet known (known to "
+                             f"{self._horizon:.3f} ps)")
+        n = len(self._de)
+        while n < self.s.cycles and self.t_e[n] < t:
+            pe, po = self._code_at(self.t_e[n])
+            self._de.append(self.t_e[n] + self.p.table(pe))
+            self._do.append(self.t_e[n] + self.p.table(po) + self.p.dm)
+            n += 1
+
+    def input_high(self, x):
+        """True if the input is high at time x (ps)."""
+        m = int(np.searchsorted(self.t_in, x, side="right")) - 1
+        return m >= 0 and x < self.t_in[m] + self.s.duty * self.T
+
+    # -- detectors ---------------------------------------------------------------------------
+    def _pd_until(self, t):
+        """Phase detector compares at FB rises before t."""
+        self._edges_until(t)
+        while True:
+            n = self._pd_n
+            if n >= len(self._de):
+                return
+            t_fb = self._de[n] + self.p.t_rep
+            if t_fb >= t:
+                return
+            late = self.input_high(t_fb + self.p.pd_offset)
+            self._pd_times.append(t_fb)
+            self._pd_vals.append(int(late))
+            self.pd_log.append((t_fb, int(late)))
+            self._pd_n = n + 2
+
+    def pd_late_at(self, t):
+        if self.pd_stuck is not None:
+            return int(self.pd_stuck)
+        self._pd_until(t)
+        i = bisect.bisect_left(self._pd_times, t) - 1
+        return self._pd_vals[i] if i >= 0 else 0
+
+    def ckout_toggles(self, t):
+        """CKOUT's edges before t: (times, levels after each), sorted; CKOUT = 0 in reset."""
+        self._edges_until(t - self.p.t_out)
+        ev = np.concatenate((np.asarray(self._de), np.asarray(self._do))) + self.p.t_out
+        ev = np.sort(ev[ev < t])
+        levels = (np.arange(ev.size) + 1) % 2
+        return ev, levels
+
+    def high_time(self, a, b):
+        """CKOUT's high time (ps) within [a, b)."""
+        ev, lv = self.ckout_toggles(b)
+        pts = np.concatenate(([a], ev[(ev > a)], [b]))
+        i0 = int(np.searchsorted(ev, a, side="right"))
+        lvl0 = lv[i0 - 1] if i0 > 0 else 0
+        lvls = np.concatenate(([lvl0], lv[i0:]))[: pts.size - 1]
+        return float(np.sum(np.diff(pts) * lvls))
+
+    def dd_high_at(self, t):
+        if self.dd_stuck is not None:
+            return int(self.dd_stuck)
+        i = bisect.bisect_left([x[0] for x in self._dd_times], t) - 1
+        return self._dd_times[i][1] if i >= 0 else 0
+
+    # -- one CLK8 edge -----------------------------------------------------------------------
+    def step(self, k, pe, po, intg, cmp):
+        """The controller registered positions pe, po and its INT, CMP outputs at CLK8 edge k
+        (0 = the first edge after the reset). Returns (pd_late, dd_high) read at edge k + 1,
+        or None when the run has no edge k + 1."""
+        if k != self._k + 1:
+            raise ModelError(f"CLK8 edges must come in order: got {k} after {self._k}")
+        for name, v in (("P_E", pe), ("P_O", po)):
+            if int(v) != v or not 0 <= v <= TOP:
+                raise ModelError(f"{name} = {v!r} at CLK8 edge {k} is not a position")
+        self._k = k
+        t_c = self.t_clk8[k] + self.p.t_cq
+        self._horizon = t_c
+        self._ct.append(t_c)
+        self._pe.append(int(pe))
+        self._po.append(int(po))
+        # No code changes before the next edge's (none at all after the last edge).
+        self._horizon = self.t_clk8[k + 1] + self.p.t_cq if k + 1 < self.t_clk8.size else math.inf
+        # INT: a window from the edge it rises to the edge it falls; CMP decides on it.
+        if intg and not self._int_prev:
+            self._int_start = t_c
+        if not intg and self._int_prev and self._int_start is not None:
+            self._window = (self._int_start, t_c)
+            self._int_start = None
+        self._int_prev = bool(intg)
+        if cmp and self._window is not None:
+            a, b = self._window
+            u = self.high_time(a, b) / (b - a)
+            high = int(u > 0.5 + self.p.dd_offset_pct / 100.0)
+            self._dd_times.append((t_c, high))
+            self.dd_log.append((t_c, high, u))
+            self._window = None
+        if k + 1 >= self.t_clk8.size:
+            return None
+        t_read = self.t_clk8[k + 1]
+        return self.pd_late_at(t_read), self.dd_high_at(t_read)
+
+    @property
+    def clk8_edges(self):
+        return self.t_clk8
+
+    # -- outputs -----------------------------------------------------------------------------
+    def input_rising(self):
+        return self.t_in.copy()
+
+    def output_edges(self, t_end=None):
+        """CKOUT's rising and falling edge times (ps) computed so far (before t_end)."""
+        t_end = self._horizon if t_end is None else min(t_end, self._horizon)
+        ev, lv = self.ckout_toggles(t_end)
+        return ev[lv == 1], ev[lv == 0]
+
+
+# ---------------------------------------------------------------------------------------------
+# Static answers (open loop, fixed codes): the loop equations and a duty from known delays
+
+
+def open_loop(params, period, duty, pe, po, cycles=64):
+    """Run the model with the codes held at (pe, po) from the first CLK8 edge: returns the
+    model after ``cycles`` input cycles (its detectors' last decisions in pd_log, dd_log)."""
+    m = PhaseModel(params, Stimulus(period, duty, cycles))
+    for k in range(m.t_clk8.size):
+        ph = k % 3  # PRE, INT, CMP repeating from the first edge
+        if m.step(k, pe, po, intg=(ph == 1), cmp=(ph == 2)) is None:
+            break
+    return m
+
+
+def even_lock_position(params, period):
+    """The smallest P at which the loop equation's error FB - N T changes from early to late
+    (the bang-bang detector's stable point), with its N: solves t_rd + D(P) + t_rep = N T."""
+    d = np.array([params.fb_delay(p) for p in range(TOP + 1)])
+    n_lo = int(math.ceil(d[0] / period))
+    for n in range(max(n_lo, 1), int(d[-1] // period) + 1):
+        above = np.flatnonzero(d >= n * period)
+        if above.size:
+            return int(above[0]), n
+    raise ModelError(f"no even lock position: the FB delay spans {d[0]:.1f} to {d[-1]:.1f} ps "
+                     f"and holds no whole number of {period:.3f} ps periods")
+
+
+def odd_lock_position(params, period, pe):
+    """The P at which D(P) + dm - D(pe) first reaches T / 2."""
+    target = params.table(pe) + period / 2.0 - params.dm
+    above = np.flatnonzero(params.table.values >= target)
+    if not above.size:
+        raise ModelError("no odd lock position within the line's span")
+    return int(above[0])
+
+
+# ---------------------------------------------------------------------------------------------
+# Parameter files (tests/cases): 'name = value' lines and 'P delay_ps' rows
+
+
+PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
+              "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
+              "dm_ps": "dm"}
+INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
+
+
+def read_params_file(path, **override):
+    """Params from a text file: '# ...' comments, 'key = value' lines (the keys of PARAM_KEYS,
+    and corner, source, table_kind = line | fb | fbmod, cal_period_ps for an fbmod table) and rows of two
+    numbers 'P delay_ps'. Anything else, a repeated key or a missing one, raises ModelError."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise ModelError(f"cannot read {path}: {exc}") from None
+    vals, info, rows = {}, {}, []
+    for i, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        if "=" in line:
+            key, _, v = (x.strip() for x in line.partition("="))
+            if key in vals or key in info:
+                raise ModelError(f"{path}:{i}: {key} given twice")
+            if key in PARAM_KEYS:
+                vals[key] = _finite(key, v)
+            elif key in INFO_KEYS:
+                info[key] = v
+            else:
+                raise ModelError(f"{path}:{i}: unknown key {key!r}")
+            continue
+        f = line.split()
+        if len(f) != 2:
+            raise ModelError(f"{path}:{i}: not a 'P delay_ps' row nor 'key = value': {raw!r}")
+        rows.append((_finite(f"{path}:{i} position", f[0]), _finite(f"{path}:{i} delay", f[1])))
+    for key in ("t_rd_ps", "t_rep_ps", "t_div4_ps"):
+        if key not in vals:
+            raise ModelError(f"{path}: missing {key}")
+    info["given"] = sorted(PARAM_KEYS[k] for k in vals)
+    return make_params(rows, info.get("table_kind", "line"), info.get("cal_period_ps"),
+                       {PARAM_KEYS[k]: v for k, v in vals.items()}, override), info
+
+
+def make_params(rows, kind, cal_period, fixed, override=None):
+    kw = dict(fixed)
+    kw.update({k: v for k, v in (override or {}).items() if v is not None})
+    if kind == "line":
+        table = DelayTable(rows)
+    elif kind == "fb":
+        # Whole FB delays (the loop calibration's, periods included): less the fixed delays.
+        table = DelayTable([(p, _finite("FB delay", d) - kw["t_rd"] - kw["t_rep"]) for p, d in rows])
+    elif kind == "fbmod":
+        if cal_period is None:
+            raise ModelError("an FB table modulo the period needs cal_period_ps")
+        table = DelayTable.from_fb_delays(rows, float(cal_period), kw["t_rd"], kw["t_rep"])
+    else:
+        raise ModelError(f"table_kind must be line, fb or fbmod, got {kind!r}")
+    return Params(table=table, **kw)
+
+
+def _pairs(text):
+    try:
+        v = [float(x) for x in text.replace(",", " ").split()]
+    except ValueError:
+        raise ModelError(f"the table must be numbers P delay_ps ..., got {text!r}") from None
+    if not v or len(v) % 2:
+        raise ModelError("the table needs pairs P delay_ps")
+    return list(zip(v[0::2], v[1::2]))
+
+
+def params_from_args(a):
+    override = {"pd_offset": a.pd_offset_ps, "dd_offset_pct": a.dd_offset_pct, "t_cq": a.t_cq_ps,
+                "t_out": a.t_out_ps, "dm": a.dm_ps}
+    if a.params:
+        if a.table or a.t_rd_ps is not None:
+            raise ModelError("give either --params FILE or --table with the fixed delays")
+        p, info = read_params_file(a.params, **override)
+        given = {k for k, v in override.items() if v is not None} | set(info.get("given", ()))
+        return p, given
+    if not a.table:
+        raise ModelError("give --params FILE or --table 'P D P D ...'")
+    for name in ("t_rd_ps", "t_rep_ps", "t_div4_ps"):
+        if getattr(a, name) is None:
+            raise ModelError(f"--{name.replace('_', '-')} is needed with --table")
+    fixed = {"t_rd": a.t_rd_ps, "t_rep": a.t_rep_ps, "t_div4": a.t_div4_ps}
+    return (make_params(_pairs(a.table), a.table_kind, a.cal_period_ps, fixed, override),
+            {k for k, v in override.items() if v is not None})
+
+
+def _cli(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m tadlo.model",
+                                 description="Tadlo's phase-domain model around the RTL controller.")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def common(sp):
+        sp.add_argument("--params", help="parameter file (tests/cases/model_*.txt format)")
+        sp.add_argument("--table", help="'P delay_ps P delay_ps ...' (commas or spaces)")
+        sp.add_argument("--table-kind", default="line", choices=("line", "fb", "fbmod"),
+                        help="line: one line's delay; fb: the loop calibration's whole FB delays "
+                             "(input to FB, t_rd + D + t_rep); fbmod: FB delays modulo the period")
+        sp.add_argument("--cal-period-ps", type=float, help="period of the calibration runs (fbmod tables)")
+        sp.add_argument("--t-rd-ps", type=float, help="receiver + divide-by-2 delay")
+        sp.add_argument("--t-rep-ps", type=float, help="replica delay (DE to FB)")
+        sp.add_argument("--t-div4-ps", type=float, help="E to CLK8 delay")
+        sp.add_argument("--t-out-ps", type=float, help="XOR + buffer delay to CKOUT (default: replica)")
+        sp.add_argument("--t-cq-ps", type=float, help="CLK8 to codes at the lines (default 20)")
+        sp.add_argument("--dm-ps", type=float, help="odd line's extra delay at equal codes")
+        sp.add_argument("--pd-offset-ps", type=float, help="phase detector offset (default 0)")
+        sp.add_argument("--dd-offset-pct", type=float, help="duty detector offset (default 0)")
+        sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
+
+    b = sub.add_parser("bench", help="bench model: lock times and the loop's settling")
+    common(b)
+    b.add_argument("--lock", help="PE,PO: the loop bench's lock positions (default: solved here)")
+    b.add_argument("--pre-cycles", type=int, default=24,
+                   help="loop case: CLK8 cycles from the reset's release to the step (loop bench's PRE_CYCLES)")
+    b.add_argument("--post-cycles", type=int, default=14,
+                   help="loop case: CLK8 cycles after the step (loop bench's POST_CYCLES)")
+    lg = sub.add_parser("logic", help="bench logic: the self-checking cases and the Icarus reset test")
+    common(lg)
+    lg.add_argument("--tb-vvp", help="the built Icarus bench (default build/logic/tb.vvp)")
+    a = ap.parse_args(argv)
+    try:
+        params, given = params_from_args(a)
+        if "pd_offset" not in given:
+            print("note: pd_offset_ps not given, the phase detector's offset is taken as 0")
+        if "dd_offset_pct" not in given:
+            print("note: dd_offset_pct not given, the duty detector's offset is taken as 0")
+        if a.cmd == "bench":
+            from tadlo import cosim
+            lock = None
+            if a.lock:
+                try:
+                    lock = tuple(int(x) for x in a.lock.split(","))
+                    assert len(lock) == 2
+                except (ValueError, AssertionError):
+                    raise ModelError(f"--lock must be PE,PO, got {a.lock!r}") from None
+            if a.pre_cycles < 1 or a.post_cycles < 10:
+                raise ModelError("--pre-cycles must be >= 1 and --post-cycles >= 10 (64 + 64 cycles)")
+            return cosim.model_bench(params, a.build_dir, lock, a.pre_cycles, a.post_cycles)
+        from tadlo import logicbench
+        return logicbench.main(params, a.build_dir, a.tb_vvp)
+    except ModelError as exc:
+        print(f"tadlo.model: error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(_cli())

@@ -1,0 +1,599 @@
+"""The phase detector's offset under mismatch: bench pd_offset (benches/pd_offset.tcl).
+
+The bench runs short transients of the detector (bbpd) in its real surroundings. In each run
+a first FB rising edge (the presetting compare) leaves LATE at a known level, and the second
+one (the tested compare) meets the input at a skew chosen by a bisection. This module holds
+the parts of the bench that are computed rather than simulated:
+
+- the mismatch draws: a Gaussian threshold shift (``delvtrand``, V) for every transistor of
+  the cell, drawn from a fixed seed and written as a number on each device line of a renamed
+  copy of the cell's subcircuit;
+- the reading of one run (:func:`read_compare`): the skew of the tested compare, measured at
+  the pins as t(FB rising through vdd/2) - t(INP rising through INN), the level that LATE
+  holds before and after it, and the time from FB's crossing to LATE's;
+- the bisection (:class:`Search` and the ``init`` and ``step`` commands) and the figures
+  (``summary``).
+
+A channel is one copy of the detector in a run. Its direction is 'after0' (the presetting
+compare leaves LATE = 0, so the tested compare can make it rise) or 'after1' (it leaves
+LATE = 1). Each direction has its own threshold: the measured skew between the largest one
+that left LATE = 0 and the smallest one that left LATE = 1. The two differ only by the cell's
+hysteresis.
+
+Units: seconds and volts in the functions; ps where a name or an option says so. Every input
+that cannot be measured raises :class:`PdOffsetError` (or ``waves.WaveError``); no figure is
+ever made up.
+
+    python3 -m tadlo.pdoffset mismatch --netlist FILE --cell bbpd --seed N --name NEW --out FILE
+    python3 -m tadlo.pdoffset init --state FILE --calibration WAVES --vdd V --period-ps T --keys K1,K2
+    python3 -m tadlo.pdoffset step --state FILE --run KEY=WAVES ...
+    python3 -m tadlo.pdoffset summary --state FILE
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import random
+import re
+import sys
+
+import numpy as np
+
+from tadlo import measure, waves
+
+SIGMA_V = 15e-3
+GALLOP_WIDTHS = 8  # the first step beyond the check of after1, in widths of the final bracket
+DIRECTIONS = ("after0", "after1")
+
+
+class PdOffsetError(ValueError):
+    """A run or a search that cannot give a figure."""
+
+
+# ---------------------------------------------------------------- mismatch draws
+
+
+def draw(seed, device, sigma=SIGMA_V):
+    """The threshold shift (V) of one device for one seed: a Gaussian of standard deviation
+    ``sigma`` (Box-Muller on two uniforms of Python's Mersenne Twister, seeded by the string
+    'pd_offset:SEED:DEVICE', whose stream Python keeps from version to version). The draw
+    depends on the seed and the device's name only, not on the order of the netlist."""
+    if not isinstance(seed, int) or seed < 1:
+        raise PdOffsetError(f"a seed is a whole number of 1 or more, got {seed!r}")
+    if not sigma > 0:
+        raise PdOffsetError(f"sigma must be positive, got {sigma!r}")
+    rng = random.Random(f"pd_offset:{seed}:{device.lower()}")
+    u1 = 1.0 - rng.random()  # in (0, 1]
+    u2 = rng.random()
+    return sigma * math.sqrt(-2.0 * math.log(u1)) * math.cos(2.0 * math.pi * u2)
+
+
+def _statements(lines):
+    """Group SPICE lines into statements: a line and the '+' lines that continue it."""
+    out = []
+    for line in lines:
+        if line.lstrip().startswith("+") and out:
+            out[-1].append(line)
+        else:
+            out.append([line])
+    return out
+
+
+def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V):
+    """A copy of subcircuit ``cell`` from the netlist ``text``, renamed ``name``, with
+    ``delvtrand=<draw>`` added to every transistor (a line starting with M or N).
+
+    Returns (subcircuit text, [(device, shift in V), ...]). Raises :class:`PdOffsetError` when the
+    cell is missing or defined twice, holds a subcircuit instance (its transistors would get no
+    draw), holds no transistor, or a device already has a delvtrand."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines)
+              if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(starts) != 1:
+        raise PdOffsetError(f"the netlist defines subcircuit {cell} {len(starts)} times, expected once")
+    k0 = starts[0]
+    ends = [k for k in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)]
+    if not ends:
+        raise PdOffsetError(f"subcircuit {cell} has no .ends")
+    k1 = ends[0]
+    head = lines[k0].split()
+    # the header may itself continue on '+' lines
+    body_lines = lines[k0 + 1:k1]
+    while body_lines and body_lines[0].lstrip().startswith("+"):
+        head += body_lines.pop(0).lstrip()[1:].split()
+    ports = head[2:]
+    out = [f".subckt {name} {' '.join(ports)}"]
+    draws = []
+    for st in _statements(body_lines):
+        first = st[0].strip()
+        c = first[:1].lower()
+        if c in ("x",):
+            raise PdOffsetError(f"subcircuit {cell} holds an instance ({first.split()[0]}): its devices would get no mismatch")
+        if c in ("m", "n"):
+            if re.search(r"\bdelvtrand\s*=", " ".join(st), re.I):
+                raise PdOffsetError(f"device {first.split()[0]} of {cell} already has a delvtrand")
+            dev = first.split()[0]
+            v = draw(seed, dev, sigma)
+            draws.append((dev, v))
+            st = st[:-1] + [st[-1].rstrip() + f" delvtrand={v:.6e}"]
+        elif c == "." and re.match(r"\.subckt\b", first, re.I):
+            raise PdOffsetError(f"subcircuit {cell} holds a nested .subckt")
+        out.extend(st)
+    if not draws:
+        raise PdOffsetError(f"subcircuit {cell} holds no transistor")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n", draws
+
+
+# ---------------------------------------------------------------- one run
+
+
+def _level(t, v, at):
+    return float(np.interp(at, t, v))
+
+
+def read_compare(w, chan, vdd, period, preset, settle=100e-12, max_step=None):
+    """Read one channel of a run: the waves ``w`` (from :func:`waves.read`) hold v(inpC),
+    v(innC), v(fbC) and v(lateC) for channel C = ``chan``.
+
+    FB rises twice in the run, at the presetting compare and at the tested one, and falls
+    once between them; the run ends while FB is high, at least ``settle`` (s) after the tested
+    rise. ``preset`` is the level (0 or 1) that the presetting compare must leave on LATE.
+
+    Returns a dict: d (s, the tested compare's skew at the pins: FB's rising crossing of
+    vdd/2 minus the nearest rising crossing of INP over INN, within half a period), d_pre
+    (the same for the presetting compare), state (0 or 1, what LATE holds at the end of the
+    run), delay (s from FB's crossing to LATE's crossing of vdd/2 when LATE changed at the
+    tested compare, else None), delay_pre (the same for the presetting compare, which changes
+    LATE when the run starts from the other level). Raises :class:`PdOffsetError` when an edge is missing or extra; when LATE is not
+    within 10% of a rail where it must hold a level (just before each compare, ``settle``
+    after the presetting one, at the end of the run); when the presetting compare left the
+    wrong level; when LATE crosses vdd/2 in the precharge between the compares, or more than
+    once after either compare; or, with ``max_step`` (s), when a time step within 5 ps of the
+    tested compare's two crossings is longer.
+    """
+    if preset not in (0, 1):
+        raise PdOffsetError(f"preset must be 0 or 1, got {preset!r}")
+    names = [f"v(inp{chan})", f"v(inn{chan})", f"v(fb{chan})", f"v(late{chan})"]
+    for n in names:
+        if n not in w:
+            raise PdOffsetError(f"{w.path}: no vector {n}")
+    t = w["time"]
+    inp, inn, fb, late = (w[n] for n in names)
+    try:
+        ref = measure.input_edges(t, inp, inn, "rise")
+        fbr = measure.crossings(t, fb, vdd / 2.0, "rise")
+        fbf = measure.crossings(t, fb, vdd / 2.0, "fall")
+        lr = measure.crossings(t, late, vdd / 2.0, "rise")
+        lf = measure.crossings(t, late, vdd / 2.0, "fall")
+    except measure.MeasureError as exc:
+        raise PdOffsetError(f"channel {chan}: {exc}") from exc
+    if fbr.size != 2 or fbf.size != 1 or not (fbr[0] < fbf[0] < fbr[1]):
+        raise PdOffsetError(f"channel {chan}: FB must rise, fall and rise again (presetting and tested "
+                            f"compare), got {fbr.size} rising and {fbf.size} falling edges")
+    if t[-1] < fbr[1] + settle:
+        raise PdOffsetError(f"channel {chan}: the run ends {1e12 * (t[-1] - fbr[1]):.1f} ps after the tested "
+                            f"compare, less than {1e12 * settle:.0f} ps")
+    if fbr[1] - fbr[0] <= settle:
+        raise PdOffsetError(f"channel {chan}: the compares are less than {1e12 * settle:.0f} ps apart")
+    try:
+        d_pre, d = -measure.pair_edges(fbr, ref, period)
+    except measure.MeasureError as exc:
+        raise PdOffsetError(f"channel {chan}: {exc}") from exc
+    if max_step is not None:
+        for x in (fbr[1], fbr[1] - d):
+            sel = (t >= x - 5e-12) & (t <= x + 5e-12)
+            steps = np.diff(t[sel])
+            if steps.size == 0 or steps.max() > max_step * 1.001:
+                longest = steps.max() if steps.size else float("inf")
+                raise PdOffsetError(f"channel {chan}: a time step of {1e12 * longest:.3f} ps near the tested "
+                                    f"compare at {1e9 * x:.4f} ns, more than {1e12 * max_step:.3f} ps")
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+
+    def state_at(at, what):
+        v = _level(t, late, at)
+        if v < lo:
+            return 0
+        if v > hi:
+            return 1
+        raise PdOffsetError(f"channel {chan}: LATE is {v:.3f} V {what} ({1e9 * at:.4f} ns), "
+                            f"not within 10% of a rail")
+
+    first = state_at(fbr[0] - 2e-12, "before the presetting compare")
+    pre_x = np.sort(np.concatenate([x[(x > fbr[0]) & (x <= fbr[0] + settle)] for x in (lr, lf)]))
+    delay_pre = None
+    if first != preset:
+        if pre_x.size != 1:
+            raise PdOffsetError(f"channel {chan}: LATE crossed vdd/2 {pre_x.size} times after the presetting compare, expected once")
+        delay_pre = float(pre_x[0] - fbr[0])
+    elif pre_x.size:
+        raise PdOffsetError(f"channel {chan}: LATE glitched through vdd/2 after the presetting compare")
+    if state_at(fbr[0] + settle, "after the presetting compare") != preset:
+        raise PdOffsetError(f"channel {chan}: the presetting compare (skew {1e12 * d_pre:+.2f} ps) "
+                            f"did not leave LATE = {preset}")
+    # held through the precharge: no crossing from the presetting compare's settling to the
+    # tested compare
+    held = np.concatenate([x[(x > fbr[0] + settle) & (x < fbr[1])] for x in (lr, lf)])
+    if held.size:
+        raise PdOffsetError(f"channel {chan}: LATE crossed vdd/2 at {1e9 * held[0]:.4f} ns, "
+                            f"between the compares")
+    if state_at(fbr[1] - 2e-12, "just before the tested compare") != preset:
+        raise PdOffsetError(f"channel {chan}: LATE changed before the tested compare")
+    state = state_at(t[-1], "at the end of the run")
+    after = np.sort(np.concatenate([lr[lr > fbr[1]], lf[lf > fbr[1]]]))
+    delay = None
+    if state != preset:
+        if after.size != 1:
+            raise PdOffsetError(f"channel {chan}: LATE crossed vdd/2 {after.size} times after the tested compare, expected once")
+        delay = float(after[0] - fbr[1])
+    elif after.size:
+        raise PdOffsetError(f"channel {chan}: LATE glitched through vdd/2 after the tested compare and came back")
+    return {"d": float(d), "d_pre": float(d_pre), "state": state, "delay": delay, "delay_pre": delay_pre}
+
+
+# ---------------------------------------------------------------- the search
+
+
+def _new_search(lo, hi, ends, halvings, lo_d=None, hi_d=None):
+    return {"lo": lo, "hi": hi, "lo_d": lo_d, "hi_d": hi_d, "ends": list(ends),
+            "halvings": int(halvings), "done_halvings": 0, "phase": "ends" if ends else "bisect", "runs": []}
+
+
+class Search:
+    """The bisections of the thresholds of every key (a cell: 'nominal' or a seed) on the
+    source skew, each result kept with its measured skew.
+
+    For each key the after0 threshold is searched in full: a run at the bracket's upper end,
+    which must leave LATE = 1, then ``halvings`` halvings. When it is done, the after1
+    threshold is checked at the two ends of that final bracket in one round: LATE = 0 at the
+    lower and 1 at the upper, and the after1 threshold lies in the same bracket, within its
+    width of the after0 one. If an end disagrees, the cell has hysteresis: the after1 search
+    goes on beyond that end, first over GALLOP_WIDTHS widths of the final bracket and twice
+    as far at each run whose far end does not flip LATE either (never beyond the first
+    bracket), then with as many halvings as bring it to the same width.
+
+    In every search a result LATE = 1 moves the upper end and LATE = 0 the lower; each end
+    keeps the measured skew of the run that set it, None for an end never run.
+    """
+
+    def __init__(self, keys, src_lo, src_hi, halvings):
+        if not keys:
+            raise PdOffsetError("no keys to search")
+        if len(set(keys)) != len(keys):
+            raise PdOffsetError(f"a key is repeated in {keys}")
+        if not src_hi > src_lo:
+            raise PdOffsetError("the bracket's upper end must exceed its lower end")
+        if halvings < 1:
+            raise PdOffsetError("at least one halving")
+        self.s = {"keys": list(keys), "lo": src_lo, "hi": src_hi, "halvings": int(halvings),
+                  "width": (src_hi - src_lo) / 2 ** int(halvings), "searches": {}, "pending": []}
+        for k in keys:
+            self.s["searches"][f"{k}:after0"] = _new_search(src_lo, src_hi, ["hi"], halvings)
+
+    @classmethod
+    def load(cls, path):
+        self = cls.__new__(cls)
+        try:
+            with open(path) as f:
+                self.s = json.load(f)
+        except (OSError, ValueError) as exc:
+            raise PdOffsetError(f"{path}: cannot read the search state: {exc}") from exc
+        for key in ("keys", "lo", "hi", "halvings", "width", "searches", "pending"):
+            if key not in self.s:
+                raise PdOffsetError(f"{path}: the search state lacks {key!r}")
+        return self
+
+    def save(self, path):
+        with open(path, "w") as f:
+            json.dump(self.s, f, indent=1)
+
+    @property
+    def done(self):
+        return all(f"{k}:{dr}" in self.s["searches"] and self.s["searches"][f"{k}:{dr}"]["phase"] == "done"
+                   for k in self.s["keys"] for dr in DIRECTIONS)
+
+    def tests(self):
+        """The runs of the next round: a list of (key, channel, direction, source skew in s),
+        the channels of a key numbered from 0 in order. Empty once every search is done."""
+        out = []
+        for k in self.s["keys"]:
+            chan = 0
+            for dr in DIRECTIONS:
+                c = self.s["searches"].get(f"{k}:{dr}")
+                if c is None or c["phase"] == "done":
+                    continue
+                xs = [c[e] for e in c["ends"]] if c["phase"] == "ends" else [0.5 * (c["lo"] + c["hi"])]
+                for x in xs:
+                    out.append((k, chan, dr, x))
+                    chan += 1
+        self.s["pending"] = [list(t) for t in out]
+        return out
+
+    def update(self, results):
+        """``results``: {key: [result of channel 0, channel 1, ...]}, each a dict from
+        :func:`read_compare`, for the runs that :meth:`tests` gave last."""
+        pending = self.s["pending"]
+        if not pending:
+            raise PdOffsetError("no runs are pending")
+        want = {}
+        for k, chan, dr, x in pending:
+            want.setdefault(k, []).append((chan, dr, x))
+        if set(results) != set(want):
+            raise PdOffsetError(f"results for {sorted(results)}, expected {sorted(want)}")
+        for k, items in want.items():
+            if len(results[k]) != len(items):
+                raise PdOffsetError(f"{k}: {len(results[k])} results, expected {len(items)}")
+        by_search = {}
+        for k, items in want.items():
+            for chan, dr, x in items:
+                r = results[k][chan]
+                if r.get("state") not in (0, 1):
+                    raise PdOffsetError(f"{k} {dr}: state {r.get('state')!r}")
+                by_search.setdefault(f"{k}:{dr}", []).append((x, r))
+        for name, got in by_search.items():
+            self._advance(name, got)
+        self.s["pending"] = []
+
+    def _advance(self, name, got):
+        c = self.s["searches"][name]
+        k, dr = name.rsplit(":", 1)
+        for x, r in got:
+            c["runs"].append({"src": x, "phase": c["phase"], **r})
+        if c["phase"] == "ends":
+            wrong = []
+            for end, (x, r) in zip(c["ends"], got):
+                if r["state"] != (1 if end == "hi" else 0):
+                    wrong.append((end, x, r))
+            if len(got) != len(c["ends"]):
+                raise PdOffsetError(f"{name}: {len(got)} results for the ends {c['ends']}")
+            if wrong and dr == "after0":
+                raise PdOffsetError(f"{name}: the threshold is above the bracket: at a skew of "
+                                    f"{1e12 * wrong[0][2]['d']:+.2f} ps LATE = {wrong[0][2]['state']}")
+            if len(wrong) == 2:
+                raise PdOffsetError(f"{name}: LATE = 1 at the lower end and 0 at the upper end of the check: "
+                                    f"not monotonic in the skew")
+            if len(c["ends"]) == 1 and wrong and c.get("gallop"):
+                # a search beyond the check of after1: the threshold is further out still; the
+                # tested end becomes the known one and the step doubles, up to the first bracket
+                end, x, r = wrong[0]
+                step = 2.0 * c["gallop"]
+                if end == "lo":
+                    if x <= self.s["lo"]:
+                        raise PdOffsetError(f"{name}: the threshold is below the bracket")
+                    c["hi"], c["hi_d"], c["lo"] = x, r["d"], max(self.s["lo"], x - step)
+                else:
+                    if x >= self.s["hi"]:
+                        raise PdOffsetError(f"{name}: the threshold is above the bracket")
+                    c["lo"], c["lo_d"], c["hi"] = x, r["d"], min(self.s["hi"], x + step)
+                c["gallop"] = step
+                return
+            if len(c["ends"]) == 1 and wrong:
+                end = c["ends"][0]
+                side = "above" if end == "hi" else "below"
+                raise PdOffsetError(f"{name}: the threshold is {side} the bracket: at a skew of "
+                                    f"{1e12 * wrong[0][2]['d']:+.2f} ps LATE = {wrong[0][2]['state']}")
+            for x, r in got:
+                if r["state"] == 1:
+                    c["hi"], c["hi_d"] = x, r["d"]
+                else:
+                    c["lo"], c["lo_d"] = x, r["d"]
+            if wrong and not c.get("gallop"):
+                # the after1 check failed at one end (hysteresis): search on beyond that end,
+                # first over GALLOP_WIDTHS widths of the final bracket, doubling while the
+                # threshold lies further out
+                end, x, r = wrong[0]
+                step = GALLOP_WIDTHS * self.s["width"]
+                if end == "lo":  # LATE = 1 there: the threshold is lower
+                    new = _new_search(max(self.s["lo"], x - step), x, ["lo"], 0, hi_d=r["d"])
+                else:            # LATE = 0 there: the threshold is higher
+                    new = _new_search(x, min(self.s["hi"], x + step), ["hi"], 0, lo_d=r["d"])
+                new["gallop"] = step
+                new["runs"] = c["runs"]
+                self.s["searches"][name] = new
+                return
+            if c.get("gallop"):
+                span = c["hi"] - c["lo"]
+                c["halvings"] = max(1, int(math.ceil(math.log2(span / self.s["width"]) - 1e-9)))
+            c["phase"] = "bisect" if c["halvings"] > 0 else "done"
+        else:
+            (x, r), = got
+            if r["state"] == 1:
+                c["hi"], c["hi_d"] = x, r["d"]
+            else:
+                c["lo"], c["lo_d"] = x, r["d"]
+            c["done_halvings"] += 1
+            if c["done_halvings"] >= c["halvings"]:
+                c["phase"] = "done"
+        if c["phase"] == "done" and dr == "after0":
+            if c["lo_d"] is None or c["hi_d"] is None:
+                side = "lower" if c["lo_d"] is None else "upper"
+                raise PdOffsetError(f"{name}: no run left LATE = {0 if side == 'lower' else 1}: "
+                                    f"the threshold is at or beyond the bracket's {side} end")
+            # the check of the other direction at the final bracket's ends
+            self.s["searches"][f"{k}:after1"] = _new_search(c["lo"], c["hi"], ["lo", "hi"], 0)
+
+    def thresholds(self, max_width=0.1e-12):
+        """{key: {after0: (threshold, width), after1: ...}} (s), once done. Raises when an end of
+        a final bracket was never run (the threshold lies at or outside the bracket), when the
+        measured skews of the two ends are not in order (LATE not monotonic in the skew), or
+        when a bracket is wider than ``max_width``."""
+        if not self.done:
+            raise PdOffsetError("the search is not done")
+        out = {}
+        for k in self.s["keys"]:
+            out[k] = {}
+            for dr in DIRECTIONS:
+                c = self.s["searches"][f"{k}:{dr}"]
+                if c["lo_d"] is None or c["hi_d"] is None:
+                    side = "lower" if c["lo_d"] is None else "upper"
+                    raise PdOffsetError(f"{k} {dr}: no run left LATE = {0 if side == 'lower' else 1}: "
+                                        f"the threshold is at or beyond the bracket's {side} end")
+                width = c["hi_d"] - c["lo_d"]
+                if not width > 0:
+                    raise PdOffsetError(f"{k} {dr}: LATE = 1 at {1e12 * c['hi_d']:+.4f} ps but 0 at "
+                                        f"{1e12 * c['lo_d']:+.4f} ps: not monotonic in the skew")
+                if width > max_width:
+                    raise PdOffsetError(f"{k} {dr}: the bracket is {1e12 * width:.4f} ps wide, more than "
+                                        f"{1e12 * max_width:.3f} ps")
+                out[k][dr] = (0.5 * (c["lo_d"] + c["hi_d"]), width)
+        return out
+
+
+def summary(search, nominal="nominal", max_width=0.1e-12):
+    """The figures, as a list of (name, value), in ps unless the name says otherwise.
+
+    The offset of a key is the midpoint of its two thresholds (after0, after1), its hysteresis
+    their difference (after1 - after0). offset_ps is the worst magnitude over the seeds (the
+    keys other than ``nominal``) of either threshold, so that hysteresis counts against it."""
+    th = search.thresholds(max_width)
+    seeds = [k for k in search.s["keys"] if k != nominal]
+    if nominal not in th:
+        raise PdOffsetError(f"no key {nominal!r} (the cell without mismatch)")
+    if not seeds:
+        raise PdOffsetError("no seed besides the nominal cell")
+    ps = 1e12
+
+    def tag(k):
+        return "nominal" if k == nominal else f"seed{k}"
+
+    spread = max(abs(th[k][dr][0] - th[nominal][dr][0]) for k in seeds for dr in DIRECTIONS)
+    if spread <= 2 * max(th[k][dr][1] for k in th for dr in DIRECTIONS):
+        raise PdOffsetError(f"every seed's threshold is within {1e12 * spread:.4f} ps of the nominal cell's: "
+                            f"the mismatch had no effect")
+    worst_key = max(seeds, key=lambda k: max(abs(th[k]["after0"][0]), abs(th[k]["after1"][0])))
+    worst = max(abs(th[worst_key]["after0"][0]), abs(th[worst_key]["after1"][0]))
+    figs = [("offset_ps", worst * ps), ("offset_worst_seed", worst_key)]
+    for k in [nominal] + seeds:
+        figs.append((f"offset_{tag(k)}_ps", 0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) * ps))
+    for k in [nominal] + seeds:
+        figs.append((f"thr_after0_{tag(k)}_ps", th[k]["after0"][0] * ps))
+        figs.append((f"thr_after1_{tag(k)}_ps", th[k]["after1"][0] * ps))
+    hyst = {k: th[k]["after1"][0] - th[k]["after0"][0] for k in [nominal] + seeds}
+    figs.append(("hysteresis_nominal_ps", hyst[nominal] * ps))
+    figs.append(("hysteresis_max_ps", max(hyst.values(), key=abs) * ps))
+    figs.append(("bracket_max_ps", max(th[k][dr][1] for k in th for dr in DIRECTIONS) * ps))
+    offs = np.array([0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) for k in seeds])
+    figs.append(("offset_seed_mean_ps", float(offs.mean()) * ps))
+    if offs.size > 1:
+        figs.append(("offset_seed_sigma_ps", float(offs.std(ddof=1)) * ps))
+    # decision delays, FB's crossing to LATE's, of the nominal cell: at the presetting compares
+    # (about 20 ps from the input's crossing) and at the tested compare nearest the threshold
+    for dr, edge, pre_edge in (("after0", "rise", "fall"), ("after1", "fall", "rise")):
+        runs = search.s["searches"][f"{nominal}:{dr}"]["runs"]
+        pres = [r for r in runs if r.get("delay_pre") is not None]
+        if pres:
+            figs.append((f"late_{pre_edge}_delay_ps", pres[0]["delay_pre"] * ps))
+            figs.append((f"late_{pre_edge}_delay_skew_ps", pres[0]["d_pre"] * ps))
+        flips = [r for r in runs if r["delay"] is not None]
+        if flips:
+            th0 = th[nominal][dr][0]
+            near = min(flips, key=lambda r: abs(r["d"] - th0))
+            figs.append((f"late_{edge}_delay_near_thr_ps", near["delay"] * ps))
+            figs.append((f"late_{edge}_delay_near_thr_from_thr_ps", (near["d"] - th0) * ps))
+    slow = [r["delay"] for c in search.s["searches"].values() for r in c["runs"] if r["delay"] is not None]
+    if slow:
+        figs.append(("late_delay_max_ps", max(slow) * ps))
+    return figs
+
+
+# ---------------------------------------------------------------- command line
+
+
+def _read_run(path, vdd, period, presets, max_step=None):
+    w = waves.read(path, require=[f"v({n}{c})" for c in range(len(presets)) for n in ("inp", "inn", "fb", "late")])
+    return [read_compare(w, c, vdd, period, p, max_step=max_step) for c, p in enumerate(presets)]
+
+
+def _print_tests(srch):
+    tests = srch.tests()
+    print(f"phase = {'done' if not tests else 'run'}")
+    for k, chan, dr, x in tests:
+        print(f"test {k} {chan} {dr} {x:.6e}")
+
+
+def _cli(argv=None):
+    p = argparse.ArgumentParser(prog="python3 -m tadlo.pdoffset", description=__doc__.split("\n\n")[0])
+    sub = p.add_subparsers(dest="cmd", required=True)
+    m = sub.add_parser("mismatch", help="write a renamed copy of a cell with a threshold shift on every device")
+    m.add_argument("--netlist", required=True)
+    m.add_argument("--cell", required=True)
+    m.add_argument("--seed", type=int, required=True)
+    m.add_argument("--name", required=True)
+    m.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
+    m.add_argument("--out", required=True)
+    i = sub.add_parser("init", help="start a search from a calibration run")
+    i.add_argument("--state", required=True)
+    i.add_argument("--calibration", required=True,
+                   help="waves of a run of two channels (after0, after1) at a source skew of 0")
+    i.add_argument("--vdd", type=float, required=True)
+    i.add_argument("--period-ps", type=float, required=True)
+    i.add_argument("--keys", required=True, help="comma-separated keys, 'nominal' among them")
+    i.add_argument("--bracket-ps", type=float, default=16.0)
+    i.add_argument("--halvings", type=int, default=9)
+    i.add_argument("--max-step-ps", type=float, default=None, help="the longest time step allowed near a tested compare")
+    s = sub.add_parser("step", help="read the runs of a round and print the next one")
+    s.add_argument("--state", required=True)
+    s.add_argument("--run", action="append", default=[], help="KEY=WAVES")
+    r = sub.add_parser("summary", help="print the figures of a finished search")
+    r.add_argument("--state", required=True)
+    r.add_argument("--max-width-ps", type=float, default=0.1)
+    a = p.parse_args(argv)
+    try:
+        if a.cmd == "mismatch":
+            try:
+                with open(a.netlist) as f:
+                    text = f.read()
+            except OSError as exc:
+                raise PdOffsetError(f"cannot read {a.netlist}: {exc}") from exc
+            sub_text, draws = mismatch_copy(text, a.cell, a.seed, a.name, a.sigma_mv * 1e-3)
+            with open(a.out, "w") as f:
+                f.write(f"* {a.cell} with mismatch: seed {a.seed}, sigma {a.sigma_mv:g} mV, one draw a device\n")
+                f.write(sub_text)
+            print(f"devices = {len(draws)}")
+            print(f"draw_rms_mv = {1e3 * math.sqrt(sum(v * v for _, v in draws) / len(draws)):.4f}")
+        elif a.cmd == "init":
+            period = a.period_ps * 1e-12
+            max_step = None if a.max_step_ps is None else a.max_step_ps * 1e-12
+            keys = [k for k in a.keys.split(",") if k]
+            res = _read_run(a.calibration, a.vdd, period, (0, 1), max_step)
+            # the source skew 0 gave these measured skews: centre the bracket on a measured 0
+            if abs(res[0]["d"] - res[1]["d"]) > 0.5e-12:
+                raise PdOffsetError("calibration: the two channels' skews differ by "
+                                    f"{1e12 * abs(res[0]['d'] - res[1]['d']):.3f} ps at one source skew")
+            c = 0.5 * (res[0]["d"] + res[1]["d"])
+            b = a.bracket_ps * 1e-12
+            srch = Search(keys, -b - c, b - c, a.halvings)
+            srch.s.update({"vdd": a.vdd, "period": period, "src_to_pin": c, "max_step": max_step})
+            print(f"src_to_pin_ps = {1e12 * c:.4f}")
+            _print_tests(srch)
+            srch.save(a.state)
+        elif a.cmd == "step":
+            srch = Search.load(a.state)
+            presets = {}
+            for k, chan, dr, x in srch.s["pending"]:
+                presets.setdefault(k, []).append(0 if dr == "after0" else 1)
+            runs = {}
+            for item in a.run:
+                if "=" not in item:
+                    raise PdOffsetError(f"--run takes KEY=WAVES, got {item!r}")
+                k, path = item.split("=", 1)
+                if k not in presets:
+                    raise PdOffsetError(f"--run for {k!r}, which has no pending run")
+                runs[k] = _read_run(path, srch.s["vdd"], srch.s["period"], presets[k], srch.s.get("max_step"))
+            srch.update(runs)
+            _print_tests(srch)
+            srch.save(a.state)
+        elif a.cmd == "summary":
+            srch = Search.load(a.state)
+            for name, v in summary(srch, max_width=a.max_width_ps * 1e-12):
+                print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
+        return 0
+    except (PdOffsetError, waves.WaveError, measure.MeasureError) as exc:
+        print(f"pdoffset: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(_cli())

@@ -1,0 +1,304 @@
+"""Tests of tadlo.model (the phase-domain model) and tadlo.cosim's code decoding.
+
+Known answers come from a line whose delay is linear, 148 ps + 1.5 ps x P, with fixed
+delays t_rd = 40 ps, t_rep = 60 ps: the FB delay is 248 + 1.5 P ps.
+"""
+
+import math
+
+import numpy as np
+import pytest
+
+from tadlo import cosim, loopcal, measure
+from tadlo.model import (TOP, DelayTable, ModelError, Params, PhaseModel, Stimulus,
+                         even_lock_position, odd_lock_position, open_loop, read_params_file)
+
+T48 = 1e6 / 4800.0
+T32 = 1e6 / 3200.0
+LIN = [(0, 148.0), (368, 148.0 + 1.5 * 368)]
+
+
+def params(**kw):
+    base = dict(table=DelayTable(LIN), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    base.update(kw)
+    return Params(**base)
+
+
+def last_pd(p, period, pe, po=None, duty=0.5):
+    m = open_loop(p, period, duty, pe, pe + 60 if po is None else po, cycles=160)
+    return [v for _, v in m.pd_log][-1]
+
+
+# ---------------------------------------------------------------------------- delay table
+def test_table_interpolates_and_keeps_the_ends():
+    t = DelayTable([(0, 100.0), (184, 300.0), (368, 400.0)])
+    assert t(0) == pytest.approx(100.0)
+    assert t(184) == pytest.approx(300.0)
+    assert t(368) == pytest.approx(400.0)
+    v = t.values
+    assert np.all(np.diff(v) > 0)                 # monotone: PCHIP never overshoots
+    assert 100.0 < t(92) < 300.0 and 300.0 < t(276) < 400.0
+
+
+@pytest.mark.parametrize("pairs, why", [
+    ([(0, 148.0)], "at least 2"),
+    ([(0, 148.0), (200, 400.0)], "cover"),                       # top end missing
+    ([(0, 148.0), (0, 150.0), (368, 700.0)], "twice"),
+    ([(0, 148.0), (100, 140.0), (368, 700.0)], "does not rise"),
+    ([(0, float("nan")), (368, 700.0)], "finite"),
+    ([(0, -5.0), (368, 700.0)], "below"),
+    ([(0, 148.0), (12.5, 160.0), (368, 700.0)], "whole"),
+    ([(0, 148.0), (369, 700.0)], "above"),
+    ([(0, "abc"), (368, 700.0)], "number"),
+])
+def test_garbled_table_fails(pairs, why):
+    with pytest.raises(ModelError, match=why):
+        DelayTable(pairs)
+
+
+def test_fb_table_recovers_the_line():
+    # FB delays modulo 208.333 ps of the linear line; the unwrap must give the line back.
+    p = params()
+    pos = [0, 64, 128, 192, 256, 320, 368]
+    fb = [(q, p.fb_delay(q) % T48) for q in pos]
+    t = DelayTable.from_fb_delays(fb, T48, 40.0, 60.0)
+    for q in pos:
+        assert t(q) == pytest.approx(148.0 + 1.5 * q, abs=1e-6)
+
+
+def test_whole_fb_table_less_fixed_delays():
+    from tadlo.model import make_params
+    fixed = dict(t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    p = make_params([(0, 248.0), (368, 248.0 + 552.0)], "fb", None, fixed)
+    assert p.table(0) == pytest.approx(148.0) and p.table(368) == pytest.approx(700.0)
+    with pytest.raises(ModelError, match="table_kind"):
+        make_params([(0, 248.0), (368, 800.0)], "fbx", None, fixed)
+    with pytest.raises(ModelError, match="cal_period_ps"):
+        make_params([(0, 48.0), (368, 100.0)], "fbmod", None, fixed)
+
+
+def test_fb_table_outside_one_period_fails():
+    with pytest.raises(ModelError, match="within one period"):
+        DelayTable.from_fb_delays([(0, 250.0), (368, 100.0)], T48, 40.0, 60.0)
+
+
+@pytest.mark.parametrize("kw, why", [
+    (dict(t_rd=-1.0), "t_rd"), (dict(t_rep=float("inf")), "t_rep"), (dict(t_div4=0.0), "t_div4"),
+    (dict(dd_offset_pct=60.0), "dd_offset_pct"), (dict(n0=9), "n0"), (dict(t_cq="x"), "t_cq"),
+])
+def test_garbled_parameters_fail(kw, why):
+    with pytest.raises(ModelError, match=why):
+        params(**kw)
+
+
+@pytest.mark.parametrize("kw, why", [
+    (dict(period=0.0), "period"), (dict(duty=1.0), "duty"), (dict(duty=0.0), "duty"),
+    (dict(cycles=4), "cycles"), (dict(steps=[(100.0,)]), "phase step"),
+])
+def test_garbled_stimulus_fails(kw, why):
+    base = dict(period=T48, duty=0.5, cycles=64)
+    base.update(kw)
+    with pytest.raises(ModelError, match=why):
+        Stimulus(**base)
+
+
+# ---------------------------------------------------------------------------- loop equation
+@pytest.mark.parametrize("period", [T48, T32])
+def test_even_lock_position_solves_the_loop_equation(period):
+    p = params()
+    pe, n = even_lock_position(p, period)
+    # 248 + 1.5 P = N T: the first P at or past it.
+    exact = (n * period - 248.0) / 1.5
+    assert pe == math.ceil(exact)
+    assert n == (2 if period == T48 else 1)
+    # loopcal's solver on the same FB delays (modulo T, so its N counts from the delay at
+    # P = 0) agrees within one step.
+    table = [(q, p.fb_delay(q) % period) for q in range(0, 369, 16)]
+    pe_cal, po_cal, _ = loopcal.solve(table, period)
+    assert abs(pe_cal - pe) <= 1
+    po = odd_lock_position(p, period, pe)
+    assert abs(po - pe - period / 2 / 1.5) <= 1
+    assert abs(po_cal - po) <= 1
+
+
+@pytest.mark.parametrize("duty", [0.2, 0.8])
+def test_phase_detector_flips_at_the_lock_position(duty):
+    # Early (0) one step below the lock position, late (1) at it: the detector's sign.
+    p = params()
+    pe, _ = even_lock_position(p, T48)
+    assert last_pd(p, T48, pe - 1, duty=duty) == 0
+    assert last_pd(p, T48, pe, duty=duty) == 1
+    # Well past the rising edge, inside the input's high phase: late; past the falling: early.
+    inside = pe + int(0.5 * duty * T48 / 1.5)
+    after = pe + int((duty * T48 + 10.0) / 1.5)
+    assert last_pd(p, T48, inside, duty=duty) == 1
+    assert last_pd(p, T48, after, duty=duty) == 0
+
+
+def test_phase_detector_offset_moves_the_flip_by_its_sign():
+    p = params()
+    pe, _ = even_lock_position(p, T48)
+    # An offset of +3 ps: the detector sees FB 3 ps later, so it reads late 2 steps sooner.
+    q = params(pd_offset=3.0)
+    assert last_pd(q, T48, pe - 2) == 1 and last_pd(q, T48, pe - 3) == 0
+    r = params(pd_offset=-3.0)
+    assert last_pd(r, T48, pe + 1) == 0 and last_pd(r, T48, pe + 2) == 1
+
+
+def test_stuck_detector():
+    p = params()
+    m = PhaseModel(p, Stimulus(T48, 0.5, 64), pd_stuck=1, dd_stuck=0)
+    assert m.step(0, 0, 0, False, False) == (1, 0)
+
+
+# ---------------------------------------------------------------------------- duty and edges
+@pytest.mark.parametrize("gap", [40, 80])
+def test_duty_from_known_delays(gap):
+    # Delta = 1.5 ps x gap: duty = Delta / T (19.2 ps / 208.3 = 28.8%, then 57.6%).
+    p = params()
+    pe = 100
+    m = open_loop(p, T48, 0.2, pe, pe + gap, cycles=200)
+    rise, fall = m.output_edges()
+    t0, t1 = rise[20], rise[-3]
+    assert measure.duty_pct(rise, fall, t0, t1) == pytest.approx(100 * 1.5 * gap / T48, abs=0.01)
+    # The output rises at DE's edges: t_in + t_rd + D(P_E) + t_out, i.e. FB - N T from the input.
+    ref = m.input_rising()
+    off = measure.pair_edges(ref[(ref >= t0) & (ref < t1)], rise, T48)
+    expect = (p.fb_delay(pe) + T48 / 2) % T48 - T48 / 2
+    assert np.allclose(off, expect, atol=1e-6)
+    # And falls at DO's edges.
+    offf = measure.pair_edges(ref[(ref >= t0) & (ref < t1)], fall, T48, center=T48 / 2)
+    assert np.allclose(offf - off, 1.5 * gap, atol=1e-6)
+
+
+def test_swapped_lines_show_in_the_edges():
+    # P_O below P_E: Delta < 0, so the output now rises at DO's edges, not at DE's.
+    p = params()
+    m = open_loop(p, T48, 0.5, 200, 160, cycles=200)
+    rise, fall = m.output_edges()
+    ref = m.input_rising()
+    t0, t1 = rise[20], rise[-3]
+    off = measure.pair_edges(ref[(ref >= t0) & (ref < t1)], rise, T48)
+    de = (p.fb_delay(200) + T48 / 2) % T48 - T48 / 2
+    do = (p.fb_delay(160) + T48 / 2) % T48 - T48 / 2
+    assert np.allclose(off, do, atol=1e-6) and not np.allclose(off, de, atol=1.0)
+    assert measure.duty_pct(rise, fall, t0, t1) == pytest.approx(100 * 1.5 * 40 / T48, abs=0.01)
+
+
+@pytest.mark.parametrize("gap, high", [(72, 1), (66, 0)])
+def test_duty_detector_decides_above_half(gap, high):
+    # Delta = 108 ps > T/2 = 104.2 ps -> HIGH; 99 ps -> LOW.
+    p = params()
+    m = open_loop(p, T48, 0.5, 100, 100 + gap, cycles=120)
+    assert m.dd_log and all(h == high for _, h, _ in m.dd_log[1:])
+    assert m.dd_log[-1][2] == pytest.approx(1.5 * gap / T48, abs=1e-9)
+
+
+def test_duty_detector_offset():
+    # 51.8% duty: HIGH with no offset, LOW with a +2% threshold.
+    p0, p2 = params(), params(dd_offset_pct=2.0)
+    m0 = open_loop(p0, T48, 0.5, 100, 172, cycles=120)
+    m2 = open_loop(p2, T48, 0.5, 100, 172, cycles=120)
+    assert m0.dd_log[-1][1] == 1 and m2.dd_log[-1][1] == 0
+
+
+def test_clk8_and_code_timing():
+    # A t_cq of 250 ps (longer than a period) puts the code change after the E edge that
+    # follows CLK8's own: that edge must still take the old code, the one after the new.
+    p = params(t_cq=250.0)
+    m = PhaseModel(p, Stimulus(T48, 0.5, 64))
+    assert np.allclose(np.diff(m.clk8_edges), 8 * T48)
+    assert m.clk8_edges[0] == pytest.approx(0.5 * T48 + 2 * T48 + 40.0 + 35.0)
+    m.step(0, 0, 0, False, False)
+    m.step(1, 100, 100, False, False)       # new codes from t_8(1) + t_cq
+    m.pd_late_at(m.clk8_edges[2])
+    tc = m.clk8_edges[1] + p.t_cq
+    n1 = 2 + 8 + 1
+    assert m.t_e[n1] < tc < m.t_e[n1 + 1]
+    for n, de in enumerate(m._de):
+        want = p.table(100) if m.t_e[n] >= tc else p.table(0)
+        assert de - m.t_e[n] == pytest.approx(want)
+    with pytest.raises(ModelError, match="in order"):
+        m.step(5, 0, 0, False, False)
+    with pytest.raises(ModelError, match="not a position"):
+        m.step(2, 400, 0, False, False)
+
+
+def test_edges_are_not_computed_before_their_codes():
+    m = PhaseModel(params(), Stimulus(T48, 0.5, 64))
+    m.step(0, 0, 0, False, False)
+    with pytest.raises(ModelError, match="not yet known"):
+        m.high_time(0.0, m.clk8_edges[3])
+
+
+def test_input_phase_step():
+    s = Stimulus(T48, 0.5, 64, steps=[(10 * T48, 20.0)])
+    t = s.rising()
+    assert t[9] == pytest.approx(9.5 * T48) and t[10] == pytest.approx(10.5 * T48 + 20.0)
+
+
+# ---------------------------------------------------------------------------- parameter files
+def write(tmp_path, text):
+    f = tmp_path / "p.txt"
+    f.write_text(text)
+    return f
+
+
+def test_params_file(tmp_path):
+    f = write(tmp_path, "corner = tt\n# a comment\nt_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n"
+                        "0 148\n368 700\n")
+    p, info = read_params_file(f)
+    assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
+
+
+@pytest.mark.parametrize("text, why", [
+    ("t_rd_ps = 40\nt_rep_ps = 60\n0 148\n368 700\n", "missing t_div4_ps"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148 3\n368 700\n", "not a 'P delay_ps' row"),
+    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "twice"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n0 148\n368 700\n", "unknown key"),
+    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "number"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n", "at least 2"),
+])
+def test_garbled_params_file_fails(tmp_path, text, why):
+    with pytest.raises(ModelError, match=why):
+        read_params_file(write(tmp_path, text))
+
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        read_params_file(tmp_path / "none.txt")
+
+
+def test_tt_case_file_reads():
+    p, info = read_params_file(cosim.ROOT / "tests" / "cases" / "model_tt.txt")
+    assert info["corner"] == "tt"
+    assert 300.0 < p.table.span_ps < 800.0
+
+
+# ---------------------------------------------------------------------------- codes
+def encode(p, nc=24):
+    """The architecture page's Line codes, MSB-first strings (as the RTL prints them)."""
+    if p == 16 * (nc - 1):
+        s, f = nc - 2, 16
+    else:
+        s, f = divmod(p, 16)
+    n = f if s % 2 == 0 else 16 - f
+    c = "".join("1" if k in (s, s + 1) else "0" for k in reversed(range(nc)))
+    fb = "".join("1" if i < n else "0" for i in reversed(range(16)))
+    return c, fb
+
+
+def test_position_of_every_code():
+    for p in range(TOP + 1):
+        assert cosim.position_of(*encode(p)) == p
+
+
+@pytest.mark.parametrize("c, f", [
+    ("0" * 21 + "111", "0" * 16),                 # three taps
+    ("0" * 20 + "1010", "0" * 16),                # two even taps
+    ("0" * 21 + "011", "0" * 15 + "x"),           # unknown bit
+    ("0" * 22 + "11", "0" * 14 + "10"),           # not a thermometer
+    ("0" * 22 + "11", "0" * 15),                  # short word
+])
+def test_position_of_invalid_code(c, f):
+    assert cosim.position_of(c, f) is None

@@ -1,0 +1,356 @@
+"""Tests of tadlo.pdoffset (bench pd_offset) on inputs whose answers are known.
+
+Times in seconds; PS converts. The input clock is 4.8 GHz with 20% duty, FB at half the rate,
+as in the bench.
+"""
+
+import json
+import pathlib
+import statistics
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from tadlo import pdoffset as pd
+from tadlo import waves
+
+PS = 1e-12
+T = 1 / 4.8e9
+VDD = 0.7
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parents[1]
+
+
+# ---------------------------------------------------------------- mismatch draws
+
+
+def test_draw_repeats_for_one_seed_and_differs_between_seeds():
+    a = [pd.draw(3, f"NM{k}") for k in range(20)]
+    b = [pd.draw(3, f"NM{k}") for k in range(20)]
+    c = [pd.draw(4, f"NM{k}") for k in range(20)]
+    assert a == b
+    assert all(x != y for x, y in zip(a, c))
+    assert pd.draw(3, "NM1") != pd.draw(3, "NM2")
+    assert pd.draw(3, "NM1") == pd.draw(3, "nm1")  # the name's case does not matter
+
+
+def test_draw_has_the_stated_sigma_and_no_mean():
+    # 4000 draws: the sample sigma is within 5% of 15 mV (a factor of 2 would be far out)
+    v = [pd.draw(s, f"NM{k}") for s in range(1, 201) for k in range(20)]
+    assert statistics.pstdev(v) == pytest.approx(15e-3, rel=0.05)
+    assert abs(statistics.fmean(v)) < 1e-3
+    assert pd.draw(7, "NM1", sigma=30e-3) == pytest.approx(2 * pd.draw(7, "NM1"))
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, "2"])
+def test_draw_refuses_a_bad_seed(seed):
+    with pytest.raises(pd.PdOffsetError):
+        pd.draw(seed, "NM1")
+
+
+CELL = """* a cell written for this test
+.subckt other A Y VDD VSS
+NM9 Y A VSS VSS nmos_lvt l=20n nfin=1
+.ends
+.subckt pdx INP INN
++ LATE VDD VSS
+*.PININFO INP:I
+NM1 Y1 INP VSS VSS nmos_lvt l=20n nfin=16
+NMP A FB VDD VDD pmos_lvt
++ l=20n nfin=1
+CW1 Y1 VSS {cwire} m=1
+.ends
+"""
+
+
+def test_mismatch_copy_shifts_every_device_of_the_cell_only():
+    text, draws = pd.mismatch_copy(CELL, "pdx", 5, "pdx_s5")
+    assert [d for d, _ in draws] == ["NM1", "NMP"]
+    assert dict(draws)["NM1"] == pd.draw(5, "NM1")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt pdx_s5 INP INN LATE VDD VSS"
+    assert lines[-1] == ".ends pdx_s5"
+    assert f"nfin=16 delvtrand={pd.draw(5, 'NM1'):.6e}" in text
+    # the continued device gets its shift on its last line
+    assert f"+ l=20n nfin=1 delvtrand={pd.draw(5, 'NMP'):.6e}" in text
+    assert "NM9" not in text and "CW1 Y1 VSS {cwire} m=1" in text
+
+
+@pytest.mark.parametrize("text, cell, what", [
+    (CELL, "nope", "0 times"),
+    (CELL + CELL, "pdx", "2 times"),
+    (".subckt pdx A\nX1 A B inv\nNM1 A B VSS VSS nmos_lvt\n.ends\n", "pdx", "instance"),
+    (".subckt pdx A\nCW1 A VSS 1f\n.ends\n", "pdx", "no transistor"),
+    (".subckt pdx A\nNM1 A B VSS VSS nmos_lvt delvtrand=1m\n.ends\n", "pdx", "already"),
+    (".subckt pdx A\nNM1 A B VSS VSS nmos_lvt\n", "pdx", ".ends"),
+])
+def test_mismatch_copy_refuses(text, cell, what):
+    with pytest.raises(pd.PdOffsetError, match=what):
+        pd.mismatch_copy(text, cell, 1, "new")
+
+
+# ---------------------------------------------------------------- one run (synthetic waves)
+
+
+class W(dict):
+    path = "synthetic"
+
+
+def pwl(t, corners):
+    ct, cv = zip(*corners)
+    return np.interp(t, ct, cv)
+
+
+def clock(t, tx, duty=0.2, tr=15 * PS, n=5):
+    """INP and INN: complementary, rising crossing of INP over INN at tx + m T."""
+    c = [(0.0, 0.0)]
+    for m in range(n):
+        r = tx + m * T
+        f = r + duty * T
+        c += [(r - tr / 2, 0.0), (r + tr / 2, VDD), (f - tr / 2, VDD), (f + tr / 2, 0.0)]
+    inp = pwl(t, c)
+    return inp, VDD - inp
+
+
+def run_waves(tx=70 * PS, pre=-20 * PS, d=1.3 * PS, late=None, t_end=None, dt=0.25 * PS, chan=0, fb_edge=10 * PS):
+    """Waves of one channel: FB rises at tx + pre and at tx + 2T + d, high for T each time;
+    LATE is a PWL given as corners (default: low throughout)."""
+    if t_end is None:
+        t_end = tx + 2 * T + d + 120 * PS
+    rng = np.random.default_rng(1)
+    t = np.unique(np.concatenate([np.arange(0, t_end, dt), rng.uniform(0, t_end, 400), [t_end]]))
+    inp, inn = clock(t, tx)
+    c = [(0.0, 0.0)]
+    for a in (tx + pre, tx + 2 * T + d):
+        c += [(a - fb_edge / 2, 0.0), (a + fb_edge / 2, VDD), (a + T - fb_edge / 2, VDD), (a + T + fb_edge / 2, 0.0)]
+    fb = pwl(t, c)
+    lt = pwl(t, late or [(0.0, 0.0), (t_end, 0.0)])
+    w = W({"time": t, f"v(inp{chan})": inp, f"v(inn{chan})": inn, f"v(fb{chan})": fb, f"v(late{chan})": lt})
+    return w
+
+
+def test_read_compare_measures_skew_and_delay():
+    tx = 70 * PS
+    t2 = tx + 2 * T + 1.3 * PS
+    # LATE low, rises 25 ps after the tested FB crossing (a 4 ps ramp centred there)
+    late = [(0.0, 0.0), (t2 + 23 * PS, 0.0), (t2 + 27 * PS, VDD), (1e-9, VDD)]
+    r = pd.read_compare(run_waves(d=1.3 * PS, late=late), 0, VDD, T, preset=0)
+    assert r["d"] == pytest.approx(1.3 * PS, abs=1e-15)
+    assert r["d_pre"] == pytest.approx(-20 * PS, abs=1e-15)
+    assert r["state"] == 1
+    assert r["delay"] == pytest.approx(25 * PS, abs=1e-15)
+    assert r["delay_pre"] is None
+
+
+def test_read_compare_sign_fb_early_is_negative():
+    r = pd.read_compare(run_waves(d=-2.7 * PS), 0, VDD, T, preset=0)
+    assert r["d"] == pytest.approx(-2.7 * PS, abs=1e-15)
+    assert r["state"] == 0 and r["delay"] is None
+
+
+def test_read_compare_preset_from_the_other_level():
+    tx = 70 * PS
+    t1 = tx + 20 * PS
+    late = [(0.0, 0.0), (t1 + 18 * PS, 0.0), (t1 + 22 * PS, VDD), (1e-9, VDD)]
+    r = pd.read_compare(run_waves(pre=20 * PS, d=-5 * PS, late=late + []), 0, VDD, T, preset=1)
+    assert r["delay_pre"] == pytest.approx(20 * PS, abs=1e-15)
+    assert r["state"] == 1  # LATE stays high: no flip at the tested compare
+    assert r["delay"] is None
+
+
+def test_read_compare_other_channel_name():
+    r = pd.read_compare(run_waves(d=0.4 * PS, chan=3), 3, VDD, T, preset=0)
+    assert r["d"] == pytest.approx(0.4 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("kw, preset, what", [
+    ({}, 1, "presetting compare"),
+    ({"late": [(0.0, 0.0), (4e-10, 0.0), (4.04e-10, VDD), (1e-9, VDD)]}, 0, "between the compares"),
+    ({"late": [(0.0, 0.0), (5.6e-10, 0.0), (5.62e-10, 0.35), (1e-9, 0.35)]}, 0, "not within 10%"),
+    ({"t_end": 70 * PS + 2 * T + 60 * PS}, 0, "less than 100 ps"),
+])
+def test_read_compare_refuses(kw, preset, what):
+    with pytest.raises(pd.PdOffsetError, match=what):
+        pd.read_compare(run_waves(**kw), 0, VDD, T, preset=preset)
+
+
+def test_read_compare_refuses_a_glitch():
+    t2 = 70 * PS + 2 * T + 1.3 * PS
+    late = [(0.0, 0.0), (t2 + 20 * PS, 0.0), (t2 + 22 * PS, VDD), (t2 + 30 * PS, VDD), (t2 + 32 * PS, 0.0), (1e-9, 0.0)]
+    with pytest.raises(pd.PdOffsetError, match="glitched"):
+        pd.read_compare(run_waves(late=late), 0, VDD, T, preset=0)
+
+
+def test_read_compare_refuses_a_missing_fb_edge_and_a_missing_vector():
+    w = run_waves()
+    w["v(fb0)"] = np.where(w["time"] > 300 * PS, 0.0, w["v(fb0)"])  # no tested compare
+    with pytest.raises(pd.PdOffsetError, match="FB must rise"):
+        pd.read_compare(w, 0, VDD, T, preset=0)
+    w = run_waves()
+    del w["v(late0)"]
+    with pytest.raises(pd.PdOffsetError, match="no vector"):
+        pd.read_compare(w, 0, VDD, T, preset=0)
+
+
+def test_read_compare_checks_the_time_step():
+    w = run_waves(dt=0.25 * PS)
+    # the random extra points make steps shorter still; 0.3 ps passes and 0.1 ps does not
+    pd.read_compare(w, 0, VDD, T, preset=0, max_step=0.3 * PS)
+    with pytest.raises(pd.PdOffsetError, match="time step"):
+        pd.read_compare(w, 0, VDD, T, preset=0, max_step=0.1 * PS)
+
+
+# ---------------------------------------------------------------- the search
+
+
+class FakeCell:
+    """LATE = 1 when the measured skew (source + c) reaches the threshold; after1's
+    threshold is after0's plus the hysteresis."""
+
+    def __init__(self, thr, hyst=0.0, c=-1.5 * PS):
+        self.thr, self.hyst, self.c = thr, hyst, c
+
+    def __call__(self, dr, x):
+        d = x + self.c
+        th = self.thr + (self.hyst if dr == "after1" else 0.0)
+        return {"d": d, "d_pre": -20 * PS, "state": int(d >= th), "delay": 30 * PS if (d >= th) == (dr == "after0") else None,
+                "delay_pre": None}
+
+
+def run_search(cells, bracket=16 * PS, halvings=9, c=-1.5 * PS):
+    s = pd.Search(list(cells), -bracket - c, bracket - c, halvings)
+    rounds = 0
+    while True:
+        tests = s.tests()
+        if not tests:
+            break
+        res = {}
+        for k, chan, dr, x in tests:
+            res.setdefault(k, []).append(cells[k](dr, x))
+        s.update(res)
+        rounds += 1
+        assert rounds < 40
+    return s, rounds
+
+
+def test_search_finds_each_threshold_within_its_bracket():
+    cells = {"nominal": FakeCell(-1.28 * PS), "1": FakeCell(3.21 * PS), "2": FakeCell(-7.77 * PS)}
+    s, rounds = run_search(cells)
+    assert rounds == 11  # the end, 9 halvings, the check of after1
+    th = s.thresholds()
+    for k, cell in cells.items():
+        for dr in pd.DIRECTIONS:
+            value, width = th[k][dr]
+            assert width == pytest.approx(32 * PS / 2 ** 9, rel=1e-6)
+            assert abs(value - cell.thr) <= width / 2 + 1e-18
+
+
+def test_search_follows_hysteresis_in_either_direction():
+    cells = {"nominal": FakeCell(0.5 * PS, hyst=1.0 * PS), "1": FakeCell(-2.0 * PS, hyst=-0.4 * PS)}
+    s, rounds = run_search(cells)
+    th = s.thresholds()
+    assert th["nominal"]["after1"][0] == pytest.approx(1.5 * PS, abs=0.04 * PS)
+    assert th["1"]["after1"][0] == pytest.approx(-2.4 * PS, abs=0.04 * PS)
+    assert all(th[k][dr][1] <= 0.0625 * PS * 1.0001 for k in th for dr in pd.DIRECTIONS)
+    figs = dict(pd.summary(s))
+    assert figs["hysteresis_nominal_ps"] == pytest.approx(1.0, abs=0.07)
+    # the worst magnitude counts either threshold: seed 1's after1 at -2.4 ps
+    assert figs["offset_ps"] == pytest.approx(2.4, abs=0.04)
+    assert figs["offset_seed1_ps"] == pytest.approx(-2.2, abs=0.04)
+
+
+@pytest.mark.parametrize("hyst", [6.0 * PS, -9.0 * PS])
+def test_search_gallops_to_a_large_hysteresis(hyst):
+    s, rounds = run_search({"nominal": FakeCell(0.3 * PS, hyst=hyst), "1": FakeCell(-0.2 * PS)})
+    th = s.thresholds()
+    assert th["nominal"]["after1"][0] == pytest.approx(0.3 * PS + hyst, abs=0.035 * PS)
+    assert rounds < 25
+
+
+def test_search_fails_when_the_hysteresis_leaves_the_bracket():
+    with pytest.raises(pd.PdOffsetError, match="below the bracket"):
+        run_search({"nominal": FakeCell(-10 * PS, hyst=-7 * PS), "1": FakeCell(0.0)})
+
+
+@pytest.mark.parametrize("order", [("1", "2"), ("2", "1")])
+def test_summary_picks_the_worst_seed_in_either_order(order):
+    thr = {"1": -3.0 * PS, "2": 2.0 * PS}
+    cells = {"nominal": FakeCell(-1.0 * PS)}
+    for k in order:
+        cells[k] = FakeCell(thr[k])
+    s, _ = run_search(cells)
+    figs = dict(pd.summary(s))
+    assert figs["offset_ps"] == pytest.approx(3.0, abs=0.035)
+    assert figs["offset_worst_seed"] == "1"
+    assert figs["offset_nominal_ps"] == pytest.approx(-1.0, abs=0.035)
+    assert figs["offset_seed1_ps"] == pytest.approx(-3.0, abs=0.035)
+    assert figs["offset_seed2_ps"] == pytest.approx(2.0, abs=0.035)
+
+
+@pytest.mark.parametrize("thr, what", [(17 * PS, "above the bracket"), (-17 * PS, "at or beyond the bracket's lower end")])
+def test_search_fails_outside_the_bracket(thr, what):
+    with pytest.raises(pd.PdOffsetError, match=what):
+        s, _ = run_search({"nominal": FakeCell(0.0), "1": FakeCell(thr)})
+        s.thresholds()
+
+
+def test_thresholds_refuse_a_wide_bracket_and_an_unfinished_search():
+    s, _ = run_search({"nominal": FakeCell(0.0), "1": FakeCell(1.0 * PS)}, halvings=4)  # 2 ps wide
+    with pytest.raises(pd.PdOffsetError, match="wide"):
+        s.thresholds()
+    s = pd.Search(["nominal", "1"], -16 * PS, 16 * PS, 9)
+    with pytest.raises(pd.PdOffsetError, match="not done"):
+        s.thresholds()
+
+
+def test_summary_refuses_seeds_that_equal_the_nominal_cell():
+    s, _ = run_search({"nominal": FakeCell(-1.0 * PS), "1": FakeCell(-1.0 * PS), "2": FakeCell(-1.01 * PS)})
+    with pytest.raises(pd.PdOffsetError, match="no effect"):
+        pd.summary(s)
+
+
+def test_search_refuses_results_for_the_wrong_keys():
+    s = pd.Search(["nominal", "1"], -16 * PS, 16 * PS, 9)
+    s.tests()
+    with pytest.raises(pd.PdOffsetError, match="expected"):
+        s.update({"nominal": [FakeCell(0.0)("after0", 16 * PS)]})
+
+
+# ---------------------------------------------------------------- command line and ngspice's file
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, "-m", "tadlo.pdoffset", *map(str, args)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_ngspice_run_file_reads():
+    """tests/cases/pd_offset_cal_tt.txt: the waves of a calibration run of the bench (ngspice,
+    schematic of bbpd at tt): two channels at one source skew, after0 and after1. Generated:
+    it is the file cal/waves.txt that `tclsh benches/pd_offset.tcl -corner tt -dir DIR` writes
+    in DIR (the cell before junction areas were added), copied here unchanged."""
+    w = waves.read(CASES / "pd_offset_cal_tt.txt")
+    r0 = pd.read_compare(w, 0, VDD, T, preset=0, max_step=1.25 * PS)
+    r1 = pd.read_compare(w, 1, VDD, T, preset=1, max_step=1.25 * PS)
+    assert r0["d"] == pytest.approx(r1["d"], abs=0.01 * PS)
+    assert -3 * PS < r0["d"] < 0
+    assert r0["delay_pre"] is not None and r1["delay_pre"] is not None
+
+
+def test_cli_init_and_garbled_input(tmp_path):
+    state = tmp_path / "s.json"
+    ok = cli("init", "--state", state, "--calibration", CASES / "pd_offset_cal_tt.txt", "--vdd", VDD,
+             "--period-ps", T * 1e12, "--keys", "nominal,1", "--max-step-ps", 1.25)
+    assert ok.returncode == 0, ok.stderr
+    assert "src_to_pin_ps = " in ok.stdout and "test nominal 0 after0" in ok.stdout
+    assert json.loads(state.read_text())["keys"] == ["nominal", "1"]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(inp0)\n0 0\n1e-12 zz\n")
+    for path in (bad, tmp_path / "missing.txt"):
+        r = cli("init", "--state", tmp_path / "t.json", "--calibration", path, "--vdd", VDD,
+                "--period-ps", T * 1e12, "--keys", "nominal,1")
+        assert r.returncode == 2 and r.stdout == "" and "pdoffset:" in r.stderr
+    r = cli("summary", "--state", state)  # a search not done gives no figure
+    assert r.returncode == 2 and r.stdout == ""

@@ -66,27 +66,28 @@ transistor schematics (pre-layout) unless the source column says otherwise.
 
 ## The closed loop
 
-In the CI run of signoff named in the table (transistor schematics, run folder
-build/signoff/tadlo/spec/loop/CORNER/closed of that clone), the loop locks and holds lock
-through the 20 ps step at tt and at ss; at ff the closed-loop run stops at 1.22 ns with
-"Timestep too small", so ff has no figure yet (signoff/pending). The static phase error
-(the output leads by 15.7 ps at tt) misses its row, and the figure is confounded by the
-change of integration step at the measured window (docs/failures/loop-step-size-phase.md;
-docs/attempts/phase_error.md). Its lock transient at tt, drawn by scripts/plot_lock.py
-from that run's waveforms:
+Bench `loop` (benches/loop.tcl; docs/design/benches.md) closes both loops on transistors
+with the controller's RTL in ngspice's d_cosim: calibration runs find the lock positions
+from the loop equation, both lines start three fine steps off them through the force
+path, both loops lock, the input steps 20 ps, and the run goes on until that has settled.
+The table above holds its figures at each corner, from the run it names (transistor
+schematics with junction areas and estimated wire loads, the output into 20 fF). The
+phase-domain model (bench `model`, docs/design/model.md) takes its delays from the same
+calibration at each corner and runs the controller's RTL under cocotb; the loop bench
+compares its settling with the transistors'. A DLL passes an input phase step straight to
+its output, so the step's error lasts only the line's delay and the codes hardly move.
+
+The lock transient at tt, drawn by scripts/plot_lock.py from that run's waveforms:
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
 The delay of one line per code at tt (benches/line.tcl over 17 positions, run by hand in
-build/run/plot_line_tt; schematic): 148 ps at the bottom, 728 ps at the top, 1.58 ps a
-fine step, with the phase mixer's bow inside a coarse stage:
+build/run/plot_line_tt by `make plots`; schematic with junction areas), with the phase
+mixer's bow inside a coarse stage:
 
 ![delay per code at tt](docs/plots/delay_per_code_tt.png)
 
-**Run time.** In that run, on 8 cores, the three corners of bench loop ran side by side:
-the spec check took 2,939 s (49 minutes), of which each corner's calibration took about
-13 minutes and its closed-loop run about 35; the line bench ran alongside. CI as a whole
-took about 51 minutes, over the 30 that it aims at.
+RUN-TIME-PARAGRAPH
 
 ## Using it
 
@@ -118,8 +119,9 @@ names every row, cell and fault of the specification not built yet.
 | spice/ | the levels above them in SPICE: line, replica, tadlo (the analog top) |
 | rtl/ | the controller in SystemVerilog, and its d_cosim wrapper |
 | tb/ | the controller's Icarus bench |
-| benches/ | the sign-off benches (loop.tcl) and each cell's own bench (benches/cells) |
-| tadlo/ | the measurement code (Python), with tests in tests/ |
+| benches/ | the sign-off benches (loop and model, line, pd_offset, dd_offset, logic, flow) and each cell's own bench (benches/cells) |
+| tadlo/ | the measurement code and the phase-domain model (Python), with tests in tests/ |
+| flow/ | the logic's OpenROAD-flow-scripts configuration and constraints (bench flow) |
 | behavioural/ | behavioural views of the cells, for bisecting the loop; never signed off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design notes, the datasheet, failure notes and attempts at missed rows |
@@ -127,6 +129,6 @@ names every row, cell and fault of the specification not built yet.
 
 ## Packages
 
-NumPy, SciPy, pytest and matplotlib from PyPI; Tcl and make from Debian; ngspice 45
-(with its d_cosim and Icarus shim), xschem, Icarus Verilog and the ASAP7 kit as the
-machine has them.
+NumPy, SciPy, pytest, matplotlib and cocotb from PyPI; Tcl and make from Debian; ngspice 45
+(with its d_cosim and Icarus shim), xschem, Icarus Verilog, OpenROAD-flow-scripts
+($FLOW_HOME) and the ASAP7 kit as the machine has them.

@@ -6,26 +6,36 @@ at FB's rising edge it resolves the input pins INP against INN, and an SR latch 
 result on LATE until the next compare. LATE = 1 when the input was already high at FB's
 rising edge: FB (and so the output) is late, and the even line must be shortened.
 
-**Topology (23 transistors).**
-- Input pair M1/M2 (nfin=16) at the bottom, gates on INP and INN, sources on VSS, so the
-  input pins see only these two gates beside the receiver.
-- FB-gated tails MT1/MT2 (nfin=4) above them, then the cross-coupled latch M3/M4 (nmos
-  nfin=4) and M5/M6 (pmos nfin=6); MX1/MX2 (nfin=4) on a common FB-gated tail MTX (nfin=8)
-  add positive feedback at the bottom of the latch once it starts to tip.
-- Precharge pmos MPA, MPB, MPP, MPN (nfin=1) hold A, B and the inner nodes DP, DN at VDD
-  while FB is low, so each compare starts from the same state.
-- Hold: an SR latch of two NAND2 (MS1-MS4, MR1-MR4, nfin=1) set by A and reset by B;
-  during precharge both A and B are high and the latch keeps its state.
-- Every driven net carries {cwire}.
+**Topology (20 transistors).**
+- Input pair M1/M2 (nfin=32), gates on INP and INN, sources on VSS.
+- Clocked switches MT1/MT2 (nfin=8), gates on FB, join the pair's drains Y1/Y2 to the
+  latch's inner nodes DP/DN at FB's rising edge.
+- StrongARM latch: M3/M4 (nmos, nfin=4) and M5/M6 (pmos, nfin=4), cross-coupled, on A and B.
+- Precharge pmos MPA, MPB, MPP, MPN (nfin=1) hold A, B, DP and DN at VDD while FB is low.
+- Hold: two NAND2 of 1-fin devices, set by A and reset by B; the sense amplifier drives
+  the bottom nMOS of each stack. During precharge A and B are both high and LATE holds.
+- Every driven net carries {cwire}; every device its junction areas (conventions).
 
-**Why these sizes.** The input pair is the widest device because the decision's sign must
-be right within a fraction of a picosecond of the input's crossing, where the pins' 15 ps
-full-swing edges give about 90 mV a picosecond; the latch devices are sized for a
-decision well inside one FB high phase (about 200 ps at 4.8 GHz); the SR latch is minimum,
-since it drives only the controller's input inverter.
+**Why these sizes.**
+- The input pair is 32 fins because at the crossing both gates sit near vdd/2, and the
+  pair must carry enough current that the race is decided within about 2 ps of FB, by the
+  input rather than by the latch's own mismatch.
+- Switches above the pair, not a common tail: a tail node floats near 0.6 V in precharge
+  and holds the pair off for the first picoseconds of each compare, which put the
+  threshold 3 ps early (docs/failures/bbpd-tail-offset.md).
+- Latch devices of 4 fins regenerate in about 4 ps at tt; larger ones slow DP/DN, smaller
+  ones let the latch's mismatch decide. Precharge devices of 1 fin: the least charge for FB.
+- The SR latch's stacks put the sense amplifier's device at the bottom, so the load on A
+  and B does not depend on the stored state: a top-of-stack version held its last answer
+  over 4.3 ps (docs/failures/bbpd-hysteresis.md).
+- An earlier cut with one FB-clocked tail and no pull-down that follows the latch stalled
+  for 110 ps near its threshold (docs/failures/bbpd-stall.md).
 
-**Figures.** This first cut has no bench of its own in the project yet; it is exercised by
-the closed loop (benches/loop.tcl), which locks at tt with it (build/run/loopdev_tt6,
-schematic). The offset under mismatch (row pd_offset) and the sampling point's delay after
-FB's crossing, which sets part of the static phase error (docs/attempts/phase_error.md),
-are open items in signoff/pending.
+**Figures.** Bench `pd_offset` (benches/pd_offset.tcl; the cell in its loop surroundings,
+16 mismatch seeds at 15 mV): the figures of the signoff run that the README names. Before
+junction areas were added to every device, `signoff sim signoff/tadlo.toml pd_offset` on
+this cell (schematic) gave a worst seed of 1.72 ps at tt, 1.91 ps at ss and 1.38 ps at ff
+against the 4 ps row, and a threshold of the cell without mismatch (FB's crossing less the
+input's at the flip) of -0.58, -0.20 and -0.37 ps. The cell's own bench,
+benches/cells/bbpd_tb.sp, checks one change of LATE a sweep, no glitch, the hysteresis
+and the decision within the FB high phase.

@@ -69,8 +69,27 @@ transistor schematics (pre-layout) unless the source column says otherwise.
 | logic_area | reported | none: bench not built or no figure printed | tt | - | stretch (gates nothing) |
 <!-- results:end -->
 
+## How the figures are made, and what they leave out
+- Transistor schematics: every device carries its junction areas from its fin count, every
+  local net an estimated wire load; no layout exists, so no figure comes from one. The
+  kit's inverters between the logic's bridges and the analog pins are the kit's extracted
+  netlists.
+- Loop figures come from one closed-loop run a corner at 50 time steps an input cycle
+  (Gear), the same step at which the loop locked; the jitter is that of the noiseless run
+  (deterministic), never random jitter. Open-loop runs at tt (before junction areas) put
+  the input-to-FB delay 3.9 ps above its value at 400 steps a cycle when run at 100, and
+  further at 50: the loop absorbs such a shift of the whole path in its code; the output's
+  and the replica's paths, alike, shift alike (docs/failures/loop-step-size-phase.md).
+- Mismatch (detector benches): each transistor line draws its own 15 mV threshold offset
+  from a fixed seed, whatever its fin count; the duty detector meets its row with parallel
+  one-fin instances, which average under that model as fins would.
+- The controller samples PD_LATE at CLK8 with no synchroniser. The phase detector's output
+  changes only at FB's rising edges, whose phase against CLK8 follows the even code, so a
+  decision can fall near a CLK8 edge; the flow's input budget for it is 625 ps after CLK8.
+- The phase-domain model takes the detectors' offsets as 0 (signoff/pending).
+
 ## What is not in this release
-Everything listed in `signoff/pending`: the phase-domain model and the rows that it
-judges, the block benches for detector offsets, line span and random jitter, the logic's
-sign-off benches and flow, the C bring-up library, the register block, and the faults.
-Area is not reported yet: there is no layout, and the logic's flow has not been run.
+Everything listed in `signoff/pending`, with its reason: random jitter (bench rj), the C
+bring-up library, the logic's register block and start-up sequencer, the wire-load sweep,
+the four faults, and the area of the analog blocks (the logic's standard-cell area is
+bench flow's figure).

@@ -2,7 +2,7 @@
 
 | File | What it is | Synthesised |
 |---|---|---|
-| tadlo_ctrl.sv | `tadlo_ctrl`: the even and odd controllers, the code transfer, the tracking filters, the duty detector's PRE / INT / CMP phases and the lock flags, all on CLK8 | yes |
+| tadlo_ctrl.sv | `tadlo_ctrl`: the even and odd controllers, the code transfer, the tracking filters, the duty detector's PRE / INT / CMP phases, the lock flags, the saturation flags and loss-of-lock detection, all on CLK8 | yes |
 | tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_ctrl) |
 | tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
@@ -10,15 +10,25 @@ The flow reads tadlo_ctrl.sv and tadlo_dec.sv with top `tadlo_ctrl`; it must not
 wrapper. Every flip-flop has an asynchronous active-low reset to a constant; there is no
 latch, no initial block, and no delay outside the wrapper. A generic yosys synthesis
 (`read_slang`, `proc`, `check -assert`, `synth`, no latch selected) of the two files gives
-124 flip-flops and about 840 generic cells; the ASAP7 OpenROAD flow itself has not been run.
+152 flip-flops and about 2500 generic cells: the next state is computed four times,
+once for each value of {pd_late, dd_high}, and the two bits only select (header of
+tadlo_ctrl, "Structure for timing"; 150 and about 1000 before that, 124 and about 840 before
+the bisection and the status outputs). The ASAP7 flow (bench `flow`, "The sign-off
+benches") on this version, by hand in a scratch copy: 327.4 um2 of standard cells, setup
+slack +0.2985 ns at the slow corner (between registers; +0.71 ns from pd_late), hold
++0.0185 ns, no route violation. Before the restructure: 208.1 um2 and -0.424 ns on the
+paths from pd_late (failure notes "Setup missed on the paths from pd_late" and "Register
+paths missed setup once pd_late only selected").
 
 ## tadlo_ctrl
 
-    module tadlo_ctrl #(parameter int NC = 24, parameter int KE = 2, parameter int KO = 2) (
+    module tadlo_ctrl #(parameter int NC = 24, parameter int KE = 2, parameter int KO = 2,
+                        parameter int OS = 32, parameter int LR = 64) (
         input  clk8, rst_n, pd_late, dd_high, force_en,
         input  [8:0] force_pos_e, force_pos_o,
         output [NC-1:0] ce, output [15:0] fe, output [NC-1:0] co, output [15:0] fo,
-        output pre, intg, cmp, output lock_e, lock_o, lock);
+        output pre, intg, cmp, output lock_e, lock_o, lock,
+        output sat_e, sat_o, lol_e, lol_o, lol);
 
 Positions P_E, P_O run from 0 to 16 (NC-1) = 368 and clamp there; tadlo_dec maps them as the
 architecture page's "Line codes" says (even segment: TA = tap s, TB = tap s+1, n = f; odd
@@ -39,22 +49,51 @@ the digital filter, and the even code passed to the odd controller):
   step and transfers P_O := P_E; TRACK: a vote counter, +1 for pd_late = 0 and -1 for 1, that
   moves P_E one step at +KE or -KE and clears.
 - Odd loop, at the edge that ends CMP (dd_high = 1: duty above 50%, too long). COARSE: P_O +=
-  16 until a 0 -> 1 flip of dd_high; FINE: -1 while 1, +1 while 0; the first reversal inside
-  FINE (the first flip back to 0) sets lock_o; TRACK: its own vote counter (KO). Every actual
-  move of P_E after the transfer is applied to P_O as well, so both lines follow an input
-  phase change and the duty loop trims only their difference.
+  OS (32, two coarse taps) until a 0 -> 1 flip of dd_high; HALF: a bisection of that step,
+  -16 at the flip, then +-8, +-4, +-2, +-1 (down while 1, up while 0); the decision after the
+  +-1 move sets lock_o with no step; TRACK: its own vote counter (KO). Every actual move of
+  P_E after the transfer is applied to P_O as well, so both lines follow an input phase
+  change and the duty loop trims only their difference.
 - A duty decision is taken only if the PRE, INT, CMP sequence behind it began after the
   transfer (never an INT that saw the old odd code).
 - Force path (force_en high through and after reset): no coarse search and no transfer; both
-  loops start in FINE with no direction; lock_e at the second reversal of the even loop's
-  requested direction, lock_o at the first of the odd loop's.
+  loops start in FINE with no direction (a linear search of one step a decision, no HALF);
+  lock_e at the second reversal of the even loop's requested direction, lock_o at the first
+  of the odd loop's.
 - pre, intg, cmp: one CLK8 period each, PRE, INT, CMP repeating; PRE is high in reset.
 - lock = lock_e & lock_o. All three are held until reset.
+- sat_e, sat_o: the line's own loop asked to move beyond an end (0 or 368) and the clamp held
+  it; set by a clipped request, cleared by the loop's next request that is not clipped (for
+  P_O the odd loop's own request, judged after the common move).
+- lol_e, lol_o: loss of lock, LR = 64 equal tracking votes in a row (pd_late at every edge,
+  dd_high at the duty decisions); held until reset; lol = lol_e | lol_o. The lock flags are
+  left as they are. A locked loop gives runs of about KE = 2; a lasting 20 ps change of the
+  loop's delay about 25 (26 in the bench); an input phase step, which a DLL sees only for the
+  line's delay, one or two.
+
+The search and the status in numbers (the logic bench's model, 1.6 ps a step): the odd line
+locks 208 to 256 input cycles after the transfer over the six lock cases, 256 at most at its
+worst start (3.2 GHz, the 50% point one step above a multiple of 32, every phase of the
+transfer against PRE, INT, CMP), and 288 at 3.2 GHz with a 0.94 ps step (the span row's
+least). The linear fine search after a 16 step took up to 520. The even search and the force
+path are those of before: against the previous controller (a scratch Icarus bench, not kept),
+2000 runs of 400 CLK8 edges with seeded random detector outputs and force positions, half of
+them in the force path, gave the same outputs at every edge of the force-path runs, the same
+even-line outputs, PRE, INT, CMP and lock_e at every edge of the normal-flow runs, and the same
+odd-line outputs up to and including the transfer. This is a simulation, not a proof.
 
 Reset word (both lines at P = 0): ce = co = 24'h000003, fe = fo = 0, pre = 1, every other
 output 0.
 
 ### Choices made here that the controller's description left open (review them)
+
+- The odd search steps by OS = 32 (two coarse taps), not 16, and bisects the step after its
+  flip. The bracket must lie where the duty rises (Delta in (0, T)), which holds while 32 line
+  steps stay under T/2 = 104 ps at 4.8 GHz: a step below 3.2 ps. With 16 and a step near 1 ps
+  the search at 3.2 GHz would need the whole 400 cycles. One wrong HIGH during the bisection
+  leaves P_O up to 16 steps off, which TRACK walks back at one step per KO votes.
+- Loss of lock does not clear the lock flags (the loop bench reads them); it is a status of
+  its own, held until reset.
 
 - Arming of both coarse searches: a 1 read before any 0 is not the flip and the search keeps
   adding 16. Without it, an even line whose shortest delay already puts FB inside the input's
@@ -74,16 +113,13 @@ output 0.
 
 ### Not built yet, and known limits
 
-- No loss-of-lock detection, no saturation flag, no register block (codes, force, status,
-  error) and no start-up sequencer beyond the start edge: the page of blocks asks for all of
-  them. Today a search that reaches the top end without its flip just stays there with lock
-  low (tested in the bench as the cases where calibration can't succeed).
+- No register block (codes, force, status, error) and no start-up sequencer beyond the start
+  edge: the page of blocks asks for both. A search that reaches an end without its flip stays
+  there with lock low and its saturation flag set (tested in the bench as the cases where
+  calibration can't succeed).
 - pd_late is sampled by the decision logic directly. It changes at FB's rising edges, whose
   phase to CLK8 depends on the code, so the first flip-flops can go metastable; a
   synchroniser would add a CLK8 of latency to every decision of the searches. Not addressed.
-- The odd line locks in up to 520 input cycles after the transfer in the bench's model; the
-  specification's row asks for 400 (failure note "Odd line lock time above the
-  specification's row", with a proposed change of the fine search).
 
 ## tadlo_cosim (ngspice d_cosim)
 
@@ -136,4 +172,4 @@ Run the deck (after building the default .vvp):
     tclsh scripts/run_deck.tcl -kit -dir build/run/logic_cosim benches/cells/cosim_tb.sp
 
 It prints the start-up figures, pe_kNN / po_kNN after each CLK8 edge and cosim_errors (0 =
-every check as expected, with cosim_checks = 30). Results are in tb/README.md.
+every check as expected, with cosim_checks = 36). Results are in tb/README.md.

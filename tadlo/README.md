@@ -1,4 +1,11 @@
-# tadlo: the loop bench's measurements
+# tadlo: the benches' measurements and the phase-domain model
+
+The modules: `waves` (ngspice wrdata files), `measure` (the loop bench's figures), `loopcal`
+(the loop bench's calibration: delays, lock positions), `model` with `cosim` and
+`cosim_cocotb` (the phase-domain model around the controller's RTL; docs/design/model.md),
+`logicbench` (the logic bench's cases), `pdoffset` and `ddoffset` (the detector benches'
+mismatch draws, searches and figures), `flowreport` (the flow bench's report parsing). Each
+has its tests in tests/. The rest of this page is about `waves` and `measure`.
 
 Python 3 with NumPy. `tadlo.waves` reads ngspice `wrdata` files; `tadlo.measure` turns them into
 the figures that the loop bench prints (Tadlo: blocks, ports and benches, the table of benches).

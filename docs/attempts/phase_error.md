@@ -9,3 +9,12 @@ loop-step-size-phase). Cause left: the phase detector resolves the input some ps
 FB's crossing (its sampling point), so locking FB to the input leaves CKOUT early by that
 much plus the replica's mismatch. Next: a replica shorter by that sampling delay, and a
 measured window in which the loop has re-settled.
+
+## 2. A phase detector that decides at FB's crossing (runs by hand in /tmp/lx/build/run/j_*, schematic, not kept)
+The phase detector with clocked switches above a 32-fin input pair (threshold -0.58 ps at
+tt in bench pd_offset), junction areas on every device, one step count (50 a cycle) all
+through the run. `tclsh benches/loop.tcl loop -corner C` at tt and ss: locked (locked = 1),
+the output leading by 10.6 ps at tt and 14.4 ps at ss; the ff run was stopped at 52 ns of
+its 64 to free a core, with no figure. An open-loop deck at tt then showed the replica 6.9 ps slower than the output's
+path from DE: the bench had no 20 fF on CKOUT (docs/failures/loop-output-load-missing.md).
+Next: the same runs with the output loaded.

@@ -1,36 +1,53 @@
 # The sign-off benches
 
-Both are command benches of `signoff/tadlo.toml`, Tcl scripts that write plain ngspice
+Every bench here is a command bench of `signoff/tadlo.toml`. Those that simulate
+transistors (loop, model, line, pd_offset, dd_offset) are Tcl scripts that write plain ngspice
 decks into their run folder (`$SIGNOFF_DIR`), include `$SIGNOFF_HEADER` and
 `$SIGNOFF_NETLIST` there, and print their figures as `name = value`. By hand, with
 `-corner NAME`, they make the same header from the locked limits file and the netlists
 from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cycles.
 
 ## loop (benches/loop.tcl)
-1. **Calibration.** Seven open-loop runs of the whole analog top (positions 0, 64, ... 368),
-   codes held by DC sources through the same kit inverters as the logic's, 16 input cycles
-   each at 100 steps a cycle, measure the delay D(P) from the input's rising crossing to
-   FB's rising edge (modulo the input period; tadlo.loopcal). The even lock position
-   solves D(P_E) = N T for the smallest whole N; the odd one D(P_O) = D(P_E) + T/2. Two
-   more runs at the estimates refine them.
+1. **Calibration.** Open-loop runs of the even path of the analog top (receiver,
+   divide-by-2, even line, replica, phase detector, divide-by-4, the same cells and pins;
+   the odd line, XOR, buffer and duty detector, which do not carry FB, left out; O drives
+   the odd line's input pair), codes held by DC sources through the same kit inverters as
+   the logic's, 16 input cycles each at the closed loop's own step (50 a cycle), three at
+   a time, measure the whole delay D(P) from the
+   input's rising crossing to FB's rising edge: the steady FB edges give it modulo T, and
+   the first edge after reset (nothing yet inside the line) gives the whole periods
+   (tadlo.loopcal). The even lock position solves D(P_E) = N T for the smallest whole N;
+   the odd one D(P_O) = D(P_E) + T/2. A first round at positions 0, 184 and 368, a second
+   at 8 positions either side of each estimate. The same runs give the fixed delays that
+   the model takes: input to E (receiver and divider), DE to FB (replica), E to CLK8.
+   Against runs of the whole top at tt the even path reads 0.9 to 1.0 ps less (positions
+   0 and 184; build/exp/ev_tt and the model bench's run, by hand, not kept), under one
+   fine step, at half the transistors.
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus),
-   4.8 GHz, 20% input duty, full-swing input edges of 15 ps through 100 ohm, both lines
-   preset three fine steps above their lock positions through the controller's force
+   4.8 GHz, 20% input duty, input edges of 12 ps from 10 to 90% through 100 ohm, both
+   lines preset three fine steps above their lock positions through the controller's force
    path. The supplies ramp up from 0 in 100 ps with the power-on reset low; the input
-   steps 20 ps later after 24 controller cycles; the run ends 32 controller cycles after
-   the step. Steps: 50 an input cycle, 200 in the 4 controller cycles before the step
-   (the corners of a dummy source force them), where duty, phase error, jitter and power
-   are measured with both loops locked.
+   steps 20 ps later after 24 controller cycles; the run ends 14 controller cycles after
+   the step. One step count, 50 an input cycle, all through the run: the loop locks at
+   the step at which it is measured (docs/failures/loop-step-size-phase.md). Duty, phase
+   error, jitter and power are measured in the 4 controller cycles before the step, with
+   both loops locked. The tool notes' 200 steps a cycle where jitter is measured are not
+   used: a window at a finer step than the rest moves every delay by some ps and the loop
+   has not re-settled within it, and forcing the step there by breakpoints cost 910 time
+   points a cycle (docs/failures/loop-ci-time-out.md). The jitter figure is therefore that
+   of a 4.2 ps step, with each edge interpolated between time points.
 3. **Figures** (tadlo.measure): locked (lock flag set before the step and held, and the
    phase error settled again), duty_pct, phase_error_ps (magnitude of the mean), jitter_pp_ps
    (the larger of the rising and falling edges' peak-to-peak offsets from the input's
    rising crossings), power_mw (analog supply only; the logic's bridge inverters have a
-   supply of their own), settle_ns (from the step until the phase error, averaged over each
-   controller cycle, stays within 2 ps of its final value for at least 8 controller
-   cycles), and transistors (counted through the hierarchy of the analog top).
+   supply of their own), settle_ns (from the step until the phase error, averaged over 8
+   input cycles, stays within 2 ps of the mean of the last 64 cycles, and holds there for
+   64 cycles at least), and transistors (counted through the hierarchy of the analog top).
 
-Integration: Gear, KLU, rshunt = 1 Tohm (docs/failures: loop-trap-timestep,
-loop-simulation-cost, loop-operating-point).
+The input source is a B-source of smooth tanh edges, which sets no breakpoints
+(docs/failures/loop-ci-time-out.md). Integration: Gear, KLU, rshunt = 1 Tohm
+(docs/failures: loop-trap-timestep, loop-simulation-cost, loop-operating-point,
+loop-timestep-junctions).
 
 ## line (benches/line.tcl)
 One run for each position (by default the bottom and top, 0 and 368): the line with its
@@ -39,3 +56,179 @@ clock with 15 ps edges through 100 ohm, loaded by a copy of the XOR's input. The
 measured at rising and falling edges after power-up has settled; span_ps is the top less
 the bottom, the smaller of the two edges. With `-positions` it writes delays.csv for the
 delay-per-code plot (`make plots`).
+
+## dd_offset (benches/dd_offset.tcl)
+The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty
+at the worst of seeds 1 to 16, 15 mV sigma).
+1. **Cells.** For each seed 1 to 16, a copy of ddet whose every transistor line carries
+   `delvtrand=` a Gaussian draw (15 mV sigma) made from the seed and the device's name
+   (tadlo.ddoffset); the cell without mismatch is run beside them ('nominal'). The same seed
+   gives the same copy on every run; tests/test_ddoffset.py checks that seeds differ and
+   repeat. Only ddet carries mismatch: CK's duty is measured at CK itself, so the buffer's
+   mismatch would not enter the figure.
+2. **One run, one compare.** The copy is driven as in the loop: CK from a copy of obuf into
+   its 20 fF, fed through 100 ohm from a 4.8 GHz source with 10 ps edges; PRE, INT and CMP
+   each from a kit INVx1_ASAP7_75t_L fed through 100 ohm with 20 ps edges, in the logic's
+   order (PRE up to a CLK8 edge, INT for exactly one CLK8 period, then CMP); HIGH into a
+   kit inverter. The run starts from its operating point with PRE high (what PRE leaves:
+   capacitors at VSS, comparator equalised) and the latch set by `.ic` to the decision the
+   seed's previous trial took (0 before the first), which is what successive compares
+   carry. It lasts 2 CK periods before INT, the 8-period window and 220 ps after CMP rises.
+   So PRE is the operating point and 2 CK periods, not one CLK8 period, and CMP is cut after
+   the decision. Not checked: whether a full preceding PRE and CMP, which leave node T (the
+   integrator's tail) where the operating point does not, move the flip.
+   The duty is CK's, measured at its VDD/2 crossings over the whole periods in the window;
+   HIGH must be at a rail when CMP rises (the held state) and at the end (the decision).
+3. **Search.** A count-limited bisection of the source duty from 40 to 60 %, 8 halvings
+   (0.078 %), for every cell at once (17 runs a round, 2 at a time), then 2 runs at the ends
+   of each last bracket with the held state that would push each across (1 at the low end,
+   0 at the high end). A ramp over successive compares was not used: at 0.1 % a compare it
+   needs some 200 compares (3 CLK8 periods each) a seed where the bisection needs 10 runs of
+   under 3 ns. The flip is the midpoint between the highest measured duty decided 0 and the
+   lowest decided 1 over all runs of the cell; the bench fails if any run fails, if a
+   decision is inconsistent (1 at or below a duty decided 0, whatever was held), or if the
+   bracket is wider than 0.1 %.
+4. **Figures.** offset_pct (worst magnitude over seeds 1 to 16), offset_seedN_pct and
+   offset_nominal_pct (signed, flip minus 50 %: positive means HIGH flips only above 50 %),
+   flip_*_pct, worst_seed, resolution_pct (widest bracket), runs.
+
+By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
+the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
+
+Integration: trapezoidal, 2 ps maximum step (docs/failures: dd-offset-step-size); the bench
+runs its decks with a loop that also notices a run killed from outside
+(dd-offset-killed-run). Cost: 170 runs; `signoff sim signoff/tadlo.toml dd_offset --corner tt`
+took 4 min 42 s on 2 processes, with other simulations running on the machine.
+
+Results on the committed ddet (schematic, `signoff sim signoff/tadlo.toml dd_offset --corner
+C`, run folders build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, 2 ps trapezoidal):
+
+| Corner | offset_pct (worst seed) | rms of the 16 | offset_nominal_pct | resolution_pct |
+|---|---|---|---|---|
+| tt | 2.142 (seed 8) | 1.03 | -0.046 | 0.086 |
+| ss | 2.817 (seed 8) | 1.20 | +0.161 | 0.079 |
+| ff | 4.032 (seed 8) | 2.26 | -0.187 | 0.085 |
+
+The row (2 %) is missed at all three corners. In none of the 51 searches did the held state
+change a decision at the ends of the last bracket (every verification run agreed), so the
+hysteresis is below 0.08 % of duty.
+
+## flow (benches/flow.tcl)
+A command bench with no corners (the flow times the logic at the kit's own slow and fast
+library corners). In its run folder, the flow's WORK_HOME (`$SIGNOFF_DIR`, by hand
+build/run/flow or `-dir`), from a clean start:
+1. **The stock flow.** `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`:
+   OpenROAD-flow-scripts on asap7, tadlo_ctrl with tadlo_dec from rtl/ (read_slang; the
+   d_cosim wrapper is not read), synthesis with `-noabc` at the slow library corner
+   (CORNER = WC), timing repair and reports at the slow (SS, 0.63 V, 100 C) and fast (FF,
+   0.77 V, 25 C) corners (CORNERS = slow fast), the kit's low-threshold cells (the flavour
+   of the rest of Tadlo), NUM_CORES = 2, TMPDIR = /tmp, OR_SEED = 1.
+2. **Constraints** (flow/constraint.sdc, ps and fF): CLK8 at 600 MHz (1666 ps) with 20 ps
+   uncertainty; pd_late arrives 625 ps after CLK8's edge (the bang-bang detector answers 3
+   input periods after a code change, as the logic bench's model has it); the other inputs
+   and every output are given 20% of the period; inputs driven by a kit BUFx2, outputs
+   loaded with 1 fF (one kit inverter); 5% derate, early and late, on cells and nets.
+3. **Final report** (flow/report.tcl, through the flow's `make run`): 6_final.odb and
+   6_final.spef with the same SDC at the slow, fast and typical (TT, 0.7 V) library corners;
+   the worst setup and hold slack at slow and fast, and OpenSTA's vectorless report_power at
+   typical, into reports/asap7/tadlo_ctrl/base/7_tadlo.rpt.
+4. **Figures** (tadlo.flowreport): clock_mhz from the clock's period; setup_slack_ns and
+   hold_slack_ns, the worse of slow and fast (each must agree within 1 ps with the flow's own
+   worst slack in 6_report.json); route_violations from the detailed router's metrics
+   (5_2_route.json); power_mw at typical; cell_area_um2, the standard-cell area without fill
+   (6_report.json). A failed make, a missing report or an unparsed line fails the bench.
+
+Run here: `signoff sim signoff/tadlo.toml flow` (run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt), the RTL as committed (odd search +16 with a
+linear fine search; no status outputs): clock_mhz 600.24, setup_slack_ns -0.352 (slow
+corner; fast +0.316), hold_slack_ns 0.0186 (fast; slow 0.0557), route_violations 0, power_mw
+1.27 (typical, vectorless), cell_area_um2 176.0; the flow took 570 s on 2 cores. The setup
+miss is on the paths from pd_late (failure note "Setup missed on the paths from pd_late");
+the worst path between registers has +0.091 ns at the slow corner.
+
+The RTL that selects among next states computed for each value of pd_late and dd_high
+(header of tadlo_ctrl, "Structure for timing"), run by hand (`tclsh benches/flow.tcl -dir
+DIR` in a scratch copy of the project with the same flow/ files; layout, routed with
+extracted parasitics): clock_mhz 600.24, setup_slack_ns +0.2985 (slow corner, between
+registers; fast +0.868; from pd_late +0.71 and from dd_high +1.02 in OpenSTA on the same
+design), hold_slack_ns +0.0185 (fast; slow +0.057), route_violations 0, power_mw 0.981
+(typical, vectorless), cell_area_um2 327.4. Not yet run through `signoff sim` on the
+committed tree.
+
+## pd_offset (benches/pd_offset.tcl)
+The phase detector's offset under mismatch, row pd_offset of the specification (worst
+magnitude over seeds 1 to 16 at 15 mV sigma). Kind command; cells bbpd and what surrounds it
+in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit inverter.
+
+1. **Mismatch.** For each seed a renamed copy of the bbpd subcircuit taken from the netlist
+   that is simulated ($SIGNOFF_NETLIST under signoff), every transistor with
+   `delvtrand=<number>` on its line: a Gaussian draw of 15 mV sigma made by tadlo.pdoffset
+   from the seed and the device's name (Box-Muller on Python's Mersenne Twister), so the
+   draws do not depend on ngspice's generator, on the order of the netlist, or on the
+   header's `.option seed`. The bench fails if a copy has fewer shifted devices than the
+   cell has transistors, and if every seed's threshold lies within two bracket widths of
+   the nominal cell's (a mismatch that had no effect). On BSIM-CMG here a delvtrand of
+   +15 mV raised the drain current of both device types (of a 1-fin pMOS at |Vgs| = 0.35 V
+   exactly as 15 mV more gate drive did); the draws are symmetric, so the sign does not
+   matter. `delvtrand={agauss(0,15m,1)}` was tried too (ngspice 45, one
+   device deck at tt): with `.option seed=N` a reset redraws the same values and seeds 5 and
+   6 differ, but without a seed every reset redraws, and each instance of a subcircuit
+   draws anew, so two channels of one cell would not share its mismatch; the explicit
+   numbers avoid both.
+2. **Surroundings**, in each channel of a run: INP/INN complementary 0..vdd clocks at
+   4.8 GHz and 20% duty (the loop's case) with 15 ps edges, each through 100 ohm x rfac,
+   loaded by a copy of rcv (its output into a kit inverter) and {cwire}; FB from a copy of
+   obuf into 20 fF x cfac (as in the replica), its input through 100 ohm x rfac from a
+   source with 12 ps edges, high for one input period and low for one; LATE into a kit
+   INVx1_ASAP7_75t_L.
+3. **One run** lasts 3 input periods: a presetting compare 20 ps (at the pins) before or
+   after an input crossing leaves LATE = 0 (after0) or 1 (after1), starting from the other
+   level held by `.ic` at the operating point, so that it also times a decision 20 ps from
+   the crossing; after a precharge of one period the tested compare comes at the skew
+   under search, and LATE's level 120 ps later is the decision. The skew is measured at the
+   pins in the run, d = t(FB rising through vdd/2) - t(INP rising through INN). A run is
+   refused (the bench fails) when an edge is missing or extra, when LATE is not within 10%
+   of a rail where it must hold, when the presetting compare left the wrong level, when
+   LATE moves in the precharge or crosses vdd/2 more than once after a compare, or when a
+   time step near the tested compare's crossings is longer than 1.25 ps.
+4. **Search** (count-limited): a calibration run of the nominal cell finds the
+   source-to-pin skew, and the bracket is +-16 ps of measured skew. For every cell, the
+   after0 threshold: one run at the bracket's upper end, then 9 halvings (0.0625 ps); then
+   after1 is checked at both ends of that final bracket in one two-channel run. Where it
+   disagrees (hysteresis), its search goes on beyond that end with a step of 0.5 ps that
+   doubles while the threshold lies further out, then halves down to the same width. A
+   threshold is the midpoint of the measured skews of the last runs on either side, and
+   each bracket must be 0.1 ps or narrower. A bisection rather than a slow ramp: to 0.0625
+   ps over 32 ps a ramp needs 512 compares (213 ns) for each cell and direction, against 11
+   runs of 0.62 ns.
+5. **Time steps**: trap, at most 2 ps, and from 25 ps before to 40 ps after the tested
+   compare's crossings the corners of a dummy source every 1.25 ps (steps 0.3 ps on
+   average there). At tt this reads within 0.003 ps of runs at a uniform 0.25 ps (failure
+   notes "pd_offset: the time step moved the threshold by up to 0.12 ps" and "pd_offset: a
+   4 ps maximum step aborted the run at the first compare").
+6. **Figures** (tadlo.pdoffset summary): offset_ps, the worst magnitude over the seeds of
+   either threshold, so that hysteresis counts against it; offset_nominal_ps and
+   offset_seedN_ps, the signed midpoints of the two thresholds (negative: LATE flips when FB
+   leads the input's crossing by that much, so the detector samples that long after FB's
+   crossing, and the loop locks FB that much early: the systematic part, which the
+   replica must allow for); thr_after0_*/thr_after1_*, hysteresis_nominal_ps,
+   hysteresis_max_ps, bracket_max_ps, offset_seed_mean_ps, offset_seed_sigma_ps; and the
+   nominal cell's FB-to-LATE delays, late_rise_delay_ps / late_fall_delay_ps at the
+   presetting compares (skew +-20 ps) and late_*_delay_near_thr_ps at the tested compare
+   nearest the threshold (0.03 ps from it), with late_delay_max_ps over every run.
+
+Cost: 212 to 256 runs in 15 rounds, 2 ngspice processes; `signoff sim signoff/tadlo.toml
+pd_offset --corner CORNER` took 2.5 to 2.8 minutes a corner here, with other work on the
+machine.
+
+Figures of the schematic (bbpd as committed: input pair 16 fins, 23 transistors), from
+`signoff sim signoff/tadlo.toml pd_offset --corner tt|ss|ff`, 19 December 2026:
+
+| corner | offset_ps | worst seed | offset_nominal_ps | seed sigma | hysteresis (nominal) | late_rise_delay_ps / late_fall_delay_ps (at 20 ps) | near the threshold |
+|---|---|---|---|---|---|---|---|
+| tt | 3.083 | 8 | -1.278 | 1.13 | 0.001 | 21.0 / 30.4 | 31.9 / 41.4 |
+| ss | 3.811 | 15 | -1.185 | 1.74 | 0.125 | 28.0 / 40.4 | 50.9 / 64.3 |
+| ff | 2.703 | 8 | -0.921 | 0.97 | 0.062 | 16.5 / 24.3 | 25.0 / 36.1 |
+
+A hysteresis of one bracket (0.06 ps) is at the search's resolution. offset_ps is within
+the specification's 4 ps at each corner; ss leaves 0.19 ps.

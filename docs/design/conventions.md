@@ -11,6 +11,17 @@ ports and benches"; the limits are the specification's.
 - Devices are the project's symbols `sym/nfet.sym` and `sym/pfet.sym`: model `nmos_lvt` or
   `pmos_lvt`, `l=20n`, and the size as `nfin=N` (1 or more). No other device model. Pin
   order d g s b; bodies go to VSS (n) and VDD (p).
+- Junction areas: the symbols write each device's source and drain junctions from its fin
+  count, `asej = adej = 2.2e-16 m2 x nfin` and `psej = pdej = 8.1e-8 m x nfin`. Per fin
+  the source or drain region is one gate pitch less the gate length long (54 - 20 = 34 nm,
+  the kit's contacted gate pitch and drawn length), so its bottom is the fin's width times
+  that (6.5 nm x 34 nm, TFIN of the model card) and its edge 2 (34 + 6.5) nm. The model
+  cards give no junction capacitance of their own, so these areas take the BSIM-CMG
+  defaults: about 0.037 fF a fin on each drain and source (an AC run of one nfin=4
+  nmos_lvt drain at 0.35 V: 0.045 fF without them, 0.19 fF with them). Inner nodes of a
+  stack count both devices' junctions, as unshared diffusion would; an estimate, as the
+  wire loads are. The figures on the cell pages were measured before the junctions were
+  added, unless a page says otherwise; the sign-off benches' figures include them.
 - Nets are joined by `devices/lab_pin.sym` labels placed on the pins (a label whose point
   lies on a pin's point joins that net); wires are optional.
 - Ports are `devices/ipin.sym`, `devices/opin.sym` and `devices/iopin.sym`, placed first in

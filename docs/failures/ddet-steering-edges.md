@@ -15,4 +15,6 @@ duty error that also moved with T.
 **Fix.** Both steering gates are made by identical inverters (MAP/MAN and MBP/MBN, equal loads),
 fed by CKD (CK through an always-on transmission gate) and CKB (CK through an inverter), whose
 delays match. The two edges that bound each interval then have the same shape and the level
-drops out. The zero moved to 50.02 % (tt) and stays within 0.3 % of 50 % at tt, ss and ff.
+drops out. The balance point moved to 50.02 % (tt, first cell with this drive); in the
+cell of 36 transistors with 80 fF it stayed within 0.4 % of 50 % at tt, ss and ff and four
+phases of CK against the controls.

@@ -12,8 +12,12 @@ the coarse step; when the step shrinks, every delay moves, and a bang-bang loop 
 one fine step every two controller cycles has not re-settled within the 4-cycle window.
 The window's duty, jitter and phase error therefore describe a loop still re-settling.
 
-**Fix (open).** Either a finer step all through the run (about four times the cost) or a
-window long enough for the loop to re-settle at the fine step before it is measured. The
-offset between CKOUT and FB (replica and phase-detector sampling point), about -10 ps at
-the coarse step, is the static phase error that remains; the row phase_error stays
-pending with both figures.
+**Fix.** One step count a cycle through the whole closed-loop run and its calibration
+(`STEPS` in benches/loop.tcl), so the loop locks at the step at which it is measured. An
+open-loop calibration deck at tt (P = 150, whole top) showed how far the step moves the
+delay from the input to FB: Gear at 100, 200 and 400 steps a cycle gave 44.9, 42.2 and
+41.3 ps (modulo T), trapezoidal at 100 and 400 gave 42.6 and 41.0 ps
+(build/exp/acc*, trap*; runs by hand, not kept). The loop absorbs such a shift of the
+whole path, since it sets the code; what it cannot absorb is a difference between the
+replica's path and the output's, which are the same cells driven alike. The window's
+duty, jitter and phase error therefore come from a loop settled at its own step.

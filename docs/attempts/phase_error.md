@@ -18,3 +18,11 @@ the output leading by 10.6 ps at tt and 14.4 ps at ss; the ff run was stopped at
 its 64 to free a core, with no figure. An open-loop deck at tt then showed the replica 6.9 ps slower than the output's
 path from DE: the bench had no 20 fF on CKOUT (docs/failures/loop-output-load-missing.md).
 Next: the same runs with the output loaded.
+
+## 3. The output loaded with its 20 fF (runs by hand in build/exp/f_tt, f_ss and /tmp/ddc/build/run/d_tt, schematic, not kept)
+The same design with the bench's missing 20 fF on CKOUT. `tclsh benches/loop.tcl loop
+-corner C`: the output led by 4.48 ps at tt and 5.16 ps at ss (limit 8), locked at both; with
+the 96-transistor duty detector at tt, 4.52 ps. The remainder is the phase detector's
+threshold (-0.6 ps at tt in bench pd_offset) and what the replica's load, 20 fF x cfac, and
+its phase-detector input differ from the output's 20 fF and duty-detector input. The row's
+figures at every corner are those of the signoff run that the README names.

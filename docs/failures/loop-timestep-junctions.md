@@ -22,5 +22,12 @@ the decision is accepted with an overshoot from which no smaller step converges.
 **Fix.** Every device now carries its source and drain junction areas, which the
 specification asks of the schematics (conventions: 2.2e-16 m2 and 8.1e-8 m a fin, about
 0.037 fF a fin on each junction). With them the ff calibration deck that stopped at
-125.6 ps ran through, and so did the closed loop at all three corners (the runs the
-README names).
+125.6 ps ran through, and closed-loop runs at tt and ss ran to their end (by hand,
+/tmp/lx/build/run/j_*). One open-loop run at ff still stopped, at 2.79 ns (build/exp/f_ff,
+P = 131), and ran through at 51 steps a cycle, at a tighter truncation tolerance (trtol = 1)
+or at first order. So every run of the loop bench that stops with "Timestep too small" is
+run once more at one step a cycle more, which moves the time grid, and the bench prints
+that it did (benches/loop.tcl, run_with_retry). In the CI run of signoff that the README names, the ff closed loop stopped at 35.5 ns and
+its second run at 51 steps a cycle ran through (locked); signoff takes a bench whose output
+reports a stopped simulation as giving no value, so the ff figures of bench loop stand in
+signoff/pending with that reason until the first run at ff runs clear.

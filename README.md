@@ -94,7 +94,10 @@ calibration at each corner and runs the controller's RTL under cocotb; the loop 
 compares its settling with the transistors'. A DLL passes an input phase step straight to
 its output, so the step's error lasts only the line's delay and the codes hardly move.
 
-The lock transient at tt, drawn by scripts/plot_lock.py from that run's waveforms:
+The lock transient at tt, drawn by scripts/plot_lock.py from that run's waveforms (the run
+folder build/signoff/tadlo/spec/loop/tt/closed of that clone, which the title calls
+build/ci-1e78afe/signoff/...): both flags set near 14 ns and held, the codes settled to a
+dither of a step, and the 20 ps input step at 40.6 ns seen for the line's delay only.
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
@@ -111,8 +114,9 @@ its closed-loop run is one ngspice thread of about 15,000 time points), and at f
 minutes to the point where its first closed-loop run stopped with "Timestep too small" at
 35.5 ns, then a second run at 51 steps a cycle (the bench's retry, printed in its log);
 model about 5 minutes a corner, pd_offset 3, dd_offset 9, line 12, flow 16, logic 1.
-That is over the 30 minutes CI aims at: the closed loop's 38 controller cycles at 1,500
-transistors are the floor of it (docs/failures/loop-ci-time-out.md).
+The spec check took 3,624 s and `.ci/run` as a whole 62 minutes: over the 30 minutes CI aims
+at; the closed loop's 38 controller cycles at 1,500 transistors are the floor of it, and
+the retry at ff doubles that corner (docs/failures/loop-ci-time-out.md).
 
 ## Using it
 

@@ -14,6 +14,10 @@ namespace eval circuit {
     # The analog leaf cells, and the kit cell that the bridges drive through.
     variable leaves {rcv div2 coarse pmix xor obuf bbpd ddet div4}
     variable kitcells {INVx1_ASAP7_75t_L}
+    # The load on each input pin, CKP and CKN, where a bench drives them: the wiring from
+    # the PHY's clock receiver to the DLL and the input devices' own pins, 20 fF (about
+    # 100 um of route at 0.2 fF/um), an ideal capacitor that spreads with cfac.
+    variable CPIN {{20f*cfac}}
 }
 
 proc circuit::write {path text} {
@@ -38,7 +42,7 @@ proc circuit::prepare {dir ctx} {
         write $dir/header.spice ".include $::env(SIGNOFF_HEADER)\n"
         append cells ".include $::env(SIGNOFF_NETLIST)\n"
     } else {
-        source [file join $root scripts corners.tcl]
+        uplevel #0 [list source [file join $root scripts corners.tcl]]
         write $dir/header.spice "[corners::header [dict get $ctx corner]]\n"
         set swap [dict get $ctx behavioural]
         if {[llength $swap]} { append cells ".include $root/behavioural/models.spice\n" }
@@ -211,4 +215,56 @@ proc circuit::run_ok {d} {
     }
     if {![regexp {bench-done} $log]} { return 0 }
     return 1
+}
+
+# The run's context, the same for every bench script: under signoff (SIGNOFF_DIR set and no
+# -corner given) the corner, supply and folder come from signoff's environment; by hand
+# (-corner NAME, default tt) from the locked limits file, in build/run/BENCH_CORNER unless
+# -dir names another folder. Options are parsed against the defaults given (every key
+# starts with '-'; -corner and -dir are always there); an unknown option, a missing corner
+# or a supply that is not a number is an error. Returns a dict: opts, ctx (for
+# circuit::prepare), mode, corner, vdd, dir (made and normalised). A -behavioural option
+# (cells to swap for their behavioural views, comma-separated) is for runs by hand only.
+proc circuit::context {bench argv defaults} {
+    variable root
+    set opts [dict merge [dict create -corner "" -dir ""] $defaults]
+    if {[llength $argv] % 2} { error "$bench: options come in pairs: $argv" }
+    foreach {k v} $argv {
+        if {![dict exists $opts $k]} { error "$bench: unknown option $k" }
+        dict set opts $k $v
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && [dict get $opts -corner] eq ""} {
+        set ctx [dict create mode signoff]
+        set corner $::env(SIGNOFF_CORNER)
+        set vdd $::env(SIGNOFF_VDD)
+        # A -dir given under signoff is a nested run's own folder (a bench calling another).
+        set dir [expr {[dict get $opts -dir] ne "" ? [dict get $opts -dir] : $::env(SIGNOFF_DIR)}]
+        if {[dict exists $opts -behavioural] && [llength [dict get $opts -behavioural]]} {
+            error "$bench: no behavioural views under signoff"
+        }
+    } else {
+        uplevel #0 [list source [file join $root scripts corners.tcl]]
+        set corner [dict get $opts -corner]
+        if {$corner eq ""} { set corner tt }
+        set all [corners::load [file join $root signoff tadlo.limits.toml]]
+        if {![dict exists $all $corner]} { error "$bench: no corner $corner" }
+        set swap {}
+        if {[dict exists $opts -behavioural]} { set swap [split [dict get $opts -behavioural] ,] }
+        set ctx [dict create mode hand corner [dict get $all $corner] behavioural $swap]
+        set vdd [dict get $all $corner vdd]
+        set dir [dict get $opts -dir]
+        if {$dir eq ""} { set dir [file join $root build run ${bench}_$corner] }
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} { error "$bench: no supply voltage for corner '$corner'" }
+    file mkdir $dir
+    return [dict create opts $opts ctx $ctx mode [dict get $ctx mode] corner $corner vdd $vdd \
+                dir [file normalize $dir]]
+}
+
+# The netlist of leaf cell CELL that a run simulates: signoff's under signoff, else the one
+# that `make netlist` wrote.
+proc circuit::cell_netlist {ctx cell} {
+    variable root
+    if {[dict get $ctx mode] eq "signoff"} { return $::env(SIGNOFF_NETLIST) }
+    return [file join $root build netlist $cell.spice]
 }

@@ -1,0 +1,108 @@
+# loopdeck.tcl -- the pieces of the loop bench's transistor decks (benches/loop.tcl and the
+# calibration of benches/lib/calib.tcl): the input source, the common part of every deck
+# (supplies, input pins, power-on reset, the logic's input gates, the user's 20 fF), the
+# logic's output pins as the d_cosim wrapper packs them, static codes through kit
+# inverters, and running a set of decks. They read the bench's settings as globals
+# (T DUTY TEDGE STEP RSRC RESET_CYCLES STEPS METHOD vdd), which benches/loop.tcl sets
+# before it sources this file.
+# ---- deck pieces ---------------------------------------------------------------------------
+# The input pins: complementary clocks from a source with smooth, real edges (tanh, 10 to
+# 90% in TEDGE) through RSRC. Rising edges at k T (k >= 1) before t_step and STEP later
+# from then on; t_step lies in the middle of a low phase, where the source is flat, so the
+# step moves no charge at once. The source is a B-source: it sets no breakpoints, so the
+# simulator keeps its step count a cycle (a PWL's corners cut the step to a tenth and the
+# integration order to one after each corner, four times a cycle).
+proc input_src {t_step} {
+    global T DUTY TEDGE STEP vdd
+    set tau [expr {$TEDGE / log(9.0)}]   ;# 10 to 90% of tanh(t/tau) is 2 atanh(0.8) tau = ln(9) tau
+    set d2 [expr {$DUTY / 2.0}]
+    # u: the input's phase in periods; x: it folded into [-1/2, 1/2) around mid-high.
+    set u "((time - [format %.6e $STEP]*u(time - [format %.6e $t_step])) / [format %.6e $T])"
+    set x "($u - $d2 - floor($u - $d2 + 0.5))"
+    set k [format %.6e [expr {$T / $tau}]]
+    set vp "({vdd}/2) * (tanh(($x + $d2) * $k) - tanh(($x - $d2) * $k)) * u(time - [format %.6e [expr {$T / 2}]])"
+    set d "BCKP ckp_src 0 V = $vp\n"
+    append d "BCKN ckn_src 0 V = {vdd} * min(time / 100p, 1) - $vp\n"
+    return $d
+}
+
+proc common_deck {title t_step {top tadlo}} {
+    global RSRC T RESET_CYCLES vdd METHOD
+    set d "* $title\n.include header.spice\n.include cells.spice\n"
+    # Integration METHOD (Gear: docs/failures/loop-trap-timestep.md) at STEPS a cycle.
+    # KLU: the sparse solver that served 1,500 transistors and the kit cells' parasitics
+    # 1.5 times faster in transient and 5 times faster at the operating point here.
+    # rshunt: 1 Tohm from every node to ground, for the inner nodes of series stacks, which
+    # hold no charge of their own when both of their devices are off (the kit's model
+    # cards carry no fringe or overlap capacitance); it draws under 1 pA at 0.7 V.
+    append d ".options method=$METHOD klu rshunt=1e12\n"
+    # Power-up: the supplies ramp from 0 in 100 ps and the run starts from all nodes at 0
+    # (uic), as a chip starts; the reset below holds the dividers and the controller.
+    append d "VDDA VDDA 0 PWL(0 0 100p {vdd})\nVDDL VDDL 0 PWL(0 0 100p {vdd})\nVSS VSS 0 0\n"
+    append d [input_src $t_step]
+    append d "RCKP ckp_src CKP $RSRC\nRCKN ckn_src CKN $RSRC\n"
+    # Power-on reset: low for RESET_CYCLES input cycles, through two kit inverters.
+    set trel [expr {$RESET_CYCLES * $T + 0.5 * $T}]
+    append d "VRST rst_src 0 PWL(0 0 [format %.6e $trel] 0 [format %.6e [expr {$trel + 20e-12}]] {vdd})\n"
+    append d "XR1 VSS VDDL rst_src rst_b INVx1_ASAP7_75t_L\nXR2 VSS VDDL rst_b RSTB INVx1_ASAP7_75t_L\n"
+    # The logic's inputs are kit inverters' gates (the duty detector's only where it is).
+    foreach pin {CLK8 PD_LATE DD_HIGH} {
+        if {$pin eq "DD_HIGH" && $top ne "tadlo"} continue
+        append d "XL$pin VSS VDDL $pin nc_$pin INVx1_ASAP7_75t_L\n"
+    }
+    append d "XDUT [circuit::top_pins] $top\n"
+    # The user's load on the output: 20 fF, the specification's, not the IP's (no cfac).
+    append d "CLOAD CKOUT 0 20f\n"
+    return $d
+}
+
+# The logic's outputs in dout's order (MSB first), as tadlo_cosim packs them.
+proc logic_out_pins {} {
+    set l {}
+    foreach p {E O} {
+        for {set k 23} {$k >= 0} {incr k -1} { lappend l C$p$k }
+        for {set k 15} {$k >= 0} {incr k -1} { lappend l F$p$k }
+    }
+    return [concat $l {PRE INT CMP LOCKE LOCKO LOCK}]
+}
+
+# Static codes of the even line for a calibration run: each pin from a DC source through a
+# kit inverter, as the logic drives it.
+proc static_codes {PE} {
+    set d ""
+    foreach {side P} [list E $PE] {
+        set c [circuit::codes $P]
+        set bits [concat [dict get $c C] [dict get $c F]]
+        foreach pin [circuit::code_pins $side] b $bits {
+            set lvl [expr {$b ? 0 : "{vdd}"}]
+            append d "V$pin s$pin 0 $lvl\nXI$pin VSS VDDL s$pin $pin INVx1_ASAP7_75t_L\n"
+        }
+    }
+    return $d
+}
+
+# Runs the decks; a run that stopped with "Timestep too small" is run once more with one
+# step a cycle more (its .tran line rewritten), which moves the time grid off the point
+# where Newton failed (docs/failures/loop-timestep-junctions.md), and says so. Returns
+# the folders whose runs failed both times, or failed otherwise.
+proc run_with_retry {dirs jobs} {
+    global STEPS T
+    set failed [circuit::run_all $dirs $jobs]
+    set again {}
+    set hard {}
+    foreach d $failed {
+        if {[regexp {Timestep too small} [circuit::slurp $d/run.log]]} { lappend again $d } else { lappend hard $d }
+    }
+    foreach d $again {
+        set text [circuit::slurp $d/deck.sp]
+        set step [ps [expr {$T / ($STEPS + 1)}]]
+        if {![regsub -line {^\.tran \S+ (\S+) 0 \S+ uic$} $text ".tran $step \\1 0 $step uic" text]} {
+            lappend hard $d; continue
+        }
+        file rename -force $d/run.log $d/run_first.log
+        circuit::write $d/deck.sp $text
+        puts "loop: [file tail $d] stopped with 'Timestep too small' at $STEPS steps a cycle; run again at [expr {$STEPS + 1}]"
+    }
+    if {[llength $again]} { set hard [concat $hard [circuit::run_all $again $jobs]] }
+    return $hard
+}

@@ -128,7 +128,7 @@ foreach k $keys {
     set extra {}
     if {$only($k) ne "-"} { lappend extra --only $only($k) }
     if {$fixed($k) ne "-"} { lappend extra --fixed-mv $fixed($k) }
-    if {[catch {exec python3 -m tadlo.ddoffset mismatch --netlist $netlist --cell $CELL --seed $seed($k) \
+    if {[catch {exec python3 -m tadlo.mismatch copy --netlist $netlist --cell $CELL --seed $seed($k) \
             --name ${CELL}_$k --sigma-mv $SIGMA_MV --out $dir/$k/${CELL}_$k.spice {*}$extra} out]} {
         puts stderr "dd_offset: mismatch copy of $k failed: $out"; exit 1
     }

@@ -1,12 +1,10 @@
-"""The duty detector's offset bench (dd_offset): mismatch copies, one compare's reading, flips.
+"""The duty detector's offset bench (dd_offset): one compare's reading, the flip, the worst.
 
 The bench (benches/dd_offset.tcl) runs, for each mismatch seed, short transients of one copy
 of the duty detector driven as in the loop, each at one CK duty, and bisects the duty at which
-HIGH flips. This module holds what it measures and computes:
+HIGH flips. The mismatch copies are tadlo.mismatch's. This module holds what the bench
+measures and computes:
 
-- :func:`mismatch_copy`: a copy of a cell's subcircuit under a new name in which every
-  transistor line carries ``delvtrand=<value>``, a Gaussian draw of the given sigma that
-  depends only on the seed and the device's name (so two seeds differ and one seed repeats);
 - :func:`read_trial`: from one run's waveforms (CK, INT, CMP and HIGH of the copy), the CK
   duty measured at its VDD/2 crossings inside the integration window, the state HIGH held
   when CMP rose and the decision HIGH took after it;
@@ -22,7 +20,6 @@ measured raises :class:`DdError`; nothing is filled in.
 from __future__ import annotations
 
 import argparse
-import random
 import re
 import sys
 
@@ -31,70 +28,9 @@ import numpy as np
 from tadlo import measure as _m
 from tadlo import waves as _waves
 
-SIGMA_V = 0.015
-
 
 class DdError(ValueError):
     """A reading or a flip cannot be made from the inputs given."""
-
-
-# ---------------------------------------------------------------- mismatch
-
-
-def draw(seed, device, sigma=SIGMA_V):
-    """The threshold shift (V) of one device: Gaussian, sigma ``sigma``, from the seed and the
-    device's name alone. Seed 0 is the cell without mismatch (0 for every device)."""
-    seed = int(seed)
-    if seed < 0:
-        raise DdError(f"seed must be 0 or more, got {seed}")
-    if seed == 0:
-        return 0.0
-    return random.Random(f"dd_offset/{seed}/{device.lower()}").gauss(0.0, sigma)
-
-
-def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V, only=None, fixed=None):
-    """The subcircuit ``cell`` of the SPICE ``text``, renamed ``name``, with ``delvtrand=`` on
-    every transistor line (lines starting M or N; an M is renamed N for the OSDI model).
-    Returns (subcircuit text, [(device, shift in V), ...] in the order of the netlist).
-
-    For sensitivity runs: with ``only`` (a regular expression), devices whose name (after the
-    N prefix) does not match it get 0; with ``fixed`` (V), the matching devices get that shift
-    instead of their draw."""
-    pat = re.compile(only, re.I) if only else None
-    lines = text.splitlines()
-    starts = [i for i, ln in enumerate(lines)
-              if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", ln, re.I)]
-    if len(starts) != 1:
-        raise DdError(f"expected one '.subckt {cell}' in the netlist, found {len(starts)}")
-    i0 = starts[0]
-    ends = [i for i in range(i0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)]
-    if not ends:
-        raise DdError(f"'.subckt {cell}' has no .ends")
-    i1 = ends[0]
-    out = [re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}", rf"\g<1>{name}", lines[i0], flags=re.I)]
-    draws = []
-    for ln in lines[i0 + 1:i1]:
-        s = ln.strip()
-        if re.match(r"\.subckt\b", s, re.I):
-            raise DdError(f"nested .subckt inside {cell}")
-        if s and s[0] in "MmNn":
-            dev = s.split()[0]
-            if re.search(r"\bdelvtrand\s*=", s, re.I):
-                raise DdError(f"device {dev} already has a delvtrand")
-            if s[0] in "Mm":
-                s = "N" + s
-                dev = s.split()[0]
-            v = draw(seed, dev, sigma) if fixed is None else float(fixed)
-            if pat is not None and not pat.fullmatch(dev[1:]):
-                v = 0.0
-            draws.append((dev, v))
-            out.append(f"{s} delvtrand={v:.6e}")
-        else:
-            out.append(ln)
-    out.append(lines[i1])
-    if not draws:
-        raise DdError(f"'.subckt {cell}' holds no transistor")
-    return "\n".join(out) + "\n", draws
 
 
 # ---------------------------------------------------------------- one compare
@@ -227,15 +163,6 @@ def read_trials_file(path):
 def _cli(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tadlo.ddoffset", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    mc = sub.add_parser("mismatch", help="write a mismatch copy of a cell's subcircuit")
-    mc.add_argument("--netlist", required=True)
-    mc.add_argument("--cell", required=True)
-    mc.add_argument("--seed", type=int, required=True)
-    mc.add_argument("--name", required=True)
-    mc.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
-    mc.add_argument("--out", required=True)
-    mc.add_argument("--only", default=None, help="regex of device names (no N prefix) that keep a shift")
-    mc.add_argument("--fixed-mv", type=float, default=None, help="shift of the matching devices, mV")
     tr = sub.add_parser("trial", help="read compares: 'trial = FILE duty_pct held decision' each")
     tr.add_argument("--waves", required=True, nargs="+")
     tr.add_argument("--vdd", type=float, required=True)
@@ -248,20 +175,7 @@ def _cli(argv=None):
     sm.add_argument("pairs", nargs="+")
     a = ap.parse_args(argv)
     try:
-        if a.cmd == "mismatch":
-            with open(a.netlist) as f:
-                text = f.read()
-            sub_text, draws = mismatch_copy(text, a.cell, a.seed, a.name, a.sigma_mv * 1e-3, a.only,
-                                            None if a.fixed_mv is None else a.fixed_mv * 1e-3)
-            with open(a.out, "w") as f:
-                f.write(f"* {a.cell} with mismatch: seed {a.seed}, sigma {a.sigma_mv} mV"
-                        f"{'' if a.only is None else ', only ' + a.only}"
-                        f"{'' if a.fixed_mv is None else f', fixed {a.fixed_mv} mV'}\n")
-                f.write(sub_text)
-            rms = float(np.sqrt(np.mean([v * v for _, v in draws])))
-            print(f"devices = {len(draws)}")
-            print(f"rms_mv = {rms * 1e3:.4f}")
-        elif a.cmd == "trial":
+        if a.cmd == "trial":
             lines = []
             for path in a.waves:
                 w = _waves.read(path, require=("v(ck)", "v(int)", "v(cmp)", "v(high)"))

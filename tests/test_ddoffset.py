@@ -1,4 +1,4 @@
-"""Tests of tadlo.ddoffset, the duty detector's offset bench: mismatch draws and copies, the
+"""Tests of tadlo.ddoffset, the duty detector's offset bench: the
 reading of one compare, the flip of one seed and the worst over the seeds."""
 
 import pathlib
@@ -13,79 +13,7 @@ from tadlo import ddoffset as dd
 PS = 1e-12
 T = 1 / 4.8e9
 VDD = 0.7
-CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).parents[1]
-
-
-# ---------------------------------------------------------------- draws and copies
-
-
-def test_draw_repeats_and_seeds_differ():
-    assert dd.draw(3, "NMIA1") == dd.draw(3, "NMIA1")
-    assert dd.draw(3, "NMIA1") != dd.draw(4, "NMIA1")
-    assert dd.draw(3, "NMIA1") != dd.draw(3, "NMIA2")
-    assert dd.draw(0, "NMIA1") == 0.0
-
-
-def test_draw_sigma():
-    v = np.array([dd.draw(7, f"N{i}") for i in range(4000)])
-    assert np.sqrt(np.mean(v ** 2)) == pytest.approx(0.015, rel=0.05)
-    assert abs(v.mean()) < 0.001
-    w = np.array([dd.draw(7, f"N{i}", sigma=0.030) for i in range(4000)])
-    assert np.sqrt(np.mean(w ** 2)) == pytest.approx(0.030, rel=0.05)
-
-
-def test_draw_negative_seed_fails():
-    with pytest.raises(dd.DdError):
-        dd.draw(-1, "NMKP")
-
-
-def test_mismatch_copy_of_the_named_cell():
-    text = (CASES / "dd_cell.spice").read_text()
-    sub, draws = dd.mismatch_copy(text, "ddet", 5, "ddet_s5")
-    lines = sub.splitlines()
-    assert lines[0].startswith(".subckt ddet_s5 CK PRE INT CMP HIGH VDD VSS")
-    assert lines[-1].strip().lower() == ".ends"
-    assert [d for d, _ in draws] == ["NMKP", "NMKN", "NMIA1"]
-    devs = [ln for ln in lines if ln.startswith("N")]
-    assert len(devs) == 3
-    for (name, v), ln in zip(draws, devs):
-        assert ln.split()[0] == name
-        assert ln.endswith(f"delvtrand={v:.6e}")
-        assert v == dd.draw(5, name)
-    # passives and the other cell are untouched
-    assert "CA1 CA VSS {65f*cfac} m=1" in lines
-    assert "MP Y A" not in sub and "other" not in sub
-    # the same seed repeats, another differs
-    assert dd.mismatch_copy(text, "ddet", 5, "ddet_s5")[0] == sub
-    assert dd.mismatch_copy(text, "ddet", 6, "ddet_s5")[0] != sub
-
-
-def test_mismatch_copy_only_and_fixed():
-    text = (CASES / "dd_cell.spice").read_text()
-    _, draws = dd.mismatch_copy(text, "ddet", 5, "x", only="MK.")
-    d = dict(draws)
-    assert d["NMIA1"] == 0.0 and d["NMKP"] == dd.draw(5, "NMKP") and d["NMKN"] == dd.draw(5, "NMKN")
-    _, draws = dd.mismatch_copy(text, "ddet", 5, "x", only="MIA1", fixed=0.015)
-    assert dict(draws) == {"NMKP": 0.0, "NMKN": 0.0, "NMIA1": 0.015}
-
-
-def test_mismatch_copy_nominal_is_zero():
-    text = (CASES / "dd_cell.spice").read_text()
-    _, draws = dd.mismatch_copy(text, "ddet", 0, "ddet_s0")
-    assert all(v == 0.0 for _, v in draws)
-
-
-@pytest.mark.parametrize("text", [
-    ".subckt inv A Y\nMP Y A VDD VDD pmos_lvt\n.ends\n",                       # no such cell
-    ".subckt ddet A\nMP Y A VDD VDD pmos_lvt\n",                                # no .ends
-    ".subckt ddet A\nCA A 0 1f\n.ends\n",                                       # no transistor
-    ".subckt ddet A\nMP Y A VDD VDD pmos_lvt delvtrand=0.01\n.ends\n",          # drawn twice
-    ".subckt ddet A\nMP Y A\n.ends\n.subckt ddet B\nMP Y A\n.ends\n",           # two definitions
-])
-def test_mismatch_copy_garbled_fails(text):
-    with pytest.raises(dd.DdError):
-        dd.mismatch_copy(text, "ddet", 1, "ddet_s1")
 
 
 # ---------------------------------------------------------------- one compare

@@ -7,10 +7,14 @@ signoff/tadlo.toml dd_offset --corner C`). A later version of the cell with 80 f
 switches, run by hand with the same bench, gave 2.58 % at ss (seed 8, rms 1.05 %).
 
 **Cause.** A sensitivity run of that later version at ss (`-variants`: one device at a time
-shifted by +15 mV, the rest without mismatch; bisection bracket 0.078 %) moved the flip from +0.083 % by:
+with delvtrand = +15 mV, the rest without mismatch; bisection bracket 0.078 %) moved the flip from +0.083 % by:
 steering switch MSA -0.62 %, MSB +0.62 %; one comparator input instance MIA1 -0.55 %, MIB1
 +0.55 % (each of six); MKP, MAP +0.16 %, MKN, MAN -0.16 %, MBP -0.08 %; MNX -0.16 %, MPX
-+0.08 %; MGN, MGP, MIP, MT, MRA, MS0, MEO, MEX, ML1, ML4 less than the bracket. Summed in
++0.08 %; MGN, MGP, MIP, MT, MRA, MS0, MEO, MEX, ML1, ML4 less than the bracket. A positive delvtrand
+lowers the device's |Vt| (a one-fin nmos_lvt and pmos_lvt at tt, |Vgs| = 0.35 V, |Vds| = 0.7 V:
++15 mV raises the drain current by 19 %, -15 mV lowers it by 18 %; the known-answer test of the
+mismatch module runs this through ngspice on the kit), so each signed figure above is that of a
+threshold 15 mV lower in magnitude; a 15 mV higher |Vt| moves the flip the other way. Summed in
 squares (mirrors taken equal): comparator inputs 1.34 % rms, switches 0.88 %, steering
 drive 0.41 %, cross pairs 0.25 %. Two mechanisms dominate: the comparator's input offset,
 15 mV per instance over a gain of only about 10 mV per % of duty at ss and ff; and the switch

@@ -3,16 +3,21 @@
 #
 #   under signoff:  tclsh benches/dd_offset.tcl     (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/dd_offset.tcl -corner tt ?-dir DIR? ?-jobs 2? ?-seeds 1-16?
-#                   ?-step-ps 2? ?-method trap? ?-nominal 1? ?-variants FILE?
+#                   ?-step-ps 2? ?-method trap? ?-nominal 1? ?-nominal-only 0? ?-variants FILE?
+#   -nominal-only 1: only the cell without mismatch; prints offset_nominal_pct (and its
+#   bracket). Allowed under signoff with -dir SUBFOLDER, for a bench that needs the nominal
+#   threshold (circuit::context honours the folder).
 #   -variants (by hand only): the cells to run instead of the seeds, a line 'KEY SEED ONLY
-#   FIXED_MV' each ('-' for none): ONLY, a regular expression of device names (no N prefix)
-#   that keep their shift, the others getting 0; FIXED_MV, a shift for those devices in
-#   place of their draw. For sensitivity runs (one device or one group at a time).
+#   FIXED_MV' each ('-' for none): ONLY, a regular expression of device names (e.g. MIA1)
+#   that keep their shift, the others getting 0; FIXED_MV, a shift for those devices in place
+#   of their draw. For sensitivity runs (one device or one group at a time).
 #
-# For each seed, a copy of the duty detector (ddet) whose every transistor has its threshold
-# shifted by a Gaussian draw of 15 mV sigma (delvtrand, a number written on each device line;
-# tadlo.ddoffset draws it from the seed and the device's name), and the cell without mismatch
-# ('nominal'). Each run is one compare of one copy, driven as in the loop:
+# For each seed, a copy of the duty detector (ddet) in which every transistor instance has
+# its own threshold shift, a Gaussian draw of 15 mV sigma (delvtrand, a number on each device
+# line; tadlo.mismatch draws it from the seed and the device's name), and the cell without
+# mismatch ('nominal'). The bench checks that each copy shifted as many devices as the cell
+# has transistors (counted here through the netlist, and by tadlo.mismatch in the copy).
+# Each run is one compare of one copy, driven as in the loop:
 #   - CK: a copy of the output buffer (obuf) into its 20 fF; its input comes through 100 ohm
 #     from a 4.8 GHz source with 10 ps edges whose duty is the trial's (the buffer inverts);
 #   - PRE, INT, CMP: each from a kit INVx1_ASAP7_75t_L, whose input comes through 100 ohm from
@@ -22,24 +27,28 @@
 # The duty of a trial is CK's, measured at its VDD/2 crossings over the whole periods inside
 # the integration window (tadlo.ddoffset), never taken from the source's times.
 #
-# What a compare carries into the next: the detector clears its capacitors in PRE and
-# equalises its comparator while CMP is low, so what it carries is the decision its latch
-# holds. Each run starts from its operating point with PRE high (the state that PRE leaves)
-# and with the latch set by .ic to the state under test, which is the decision of the seed's
-# previous trial (0 for the first): as successive compares of a bisection would carry it.
+# What a compare carries into the next: the detector clears its capacitors in PRE and resets
+# its comparator while it is disabled, so what it carries is the decision its latch holds.
+# Each run starts from its operating point with PRE high (the state that PRE leaves) and with
+# the latch set by .ic to the state under test, which is the decision of the seed's previous
+# trial (0 for the first): as successive compares of a bisection would carry it.
 #
-# The search (count-limited bisection, not a ramp): a ramp over successive compares would need
-# one compare (3 CLK8 periods) for each 0.1 % of duty across the range, some 200 compares a
-# seed; a bisection needs 8. The bracket starts at 40 to 60 % source duty; 8 halvings narrow
-# it to 0.078 %. Two more runs then check the ends of the last bracket with the held state
-# that would push each across: the low end with HIGH = 1 held, the high end with 0 held. A
-# seed's flip is the midpoint between the highest measured duty decided 0 and the lowest
-# decided 1 over all its runs; the decisions must be consistent (none decided 1 at or below a
-# duty decided 0, whatever was held) and the bracket 0.1 % or narrower, or the bench fails.
-# Every seed steps at once: 10 rounds of 17 runs, at most -jobs runs at a time.
-# Figures: offset_pct (worst magnitude over the seeds), offset_seedN_pct (signed: flip minus
+# The search (count-limited bisection, not a ramp; tadlo.ddoffset's Search), every cell a
+# round, at most -jobs runs at a time. A run of the buffer alone gives CK's duty at 50 %
+# source duty, and each cell's bracket starts +- SRC_HALF (2 %) of source duty around the
+# source duty that gives 50 % at CK. Four halvings narrow it to STOP (0.25 %, an eighth of
+# the row's 2 %). The ends of the last bracket are then checked with the held state that
+# would push each across (the low end with HIGH = 1 held, the high end with 0 held), each
+# only where no run at that duty already held that state. A flip beyond the bracket (an
+# end that decides the other way) moves the bracket one width outwards, at most MAX_MOVES
+# times. A seed's flip is the midpoint between the highest measured duty decided 0 and the
+# lowest decided 1 over all its runs; the decisions must be consistent (none decided 1 at
+# or below a duty decided 0, whatever was held) and the bracket no wider than RESOLUTION
+# (0.3 % of measured duty), or the bench fails.
+# Figures: offset_pct (over the seeds, the worst bracket end's distance from 50 %: a bound
+# of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
 # 50 %; positive means HIGH flips only above 50 %), offset_nominal_pct, worst_seed,
-# resolution_pct (the widest bracket).
+# resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
@@ -51,66 +60,64 @@ set TEDGE 10e-12         ;# CK source edge, 0 to 100%
 set TCTL 20e-12          ;# PRE/INT/CMP source edges
 set RSRC 100             ;# source resistance, ohm
 set CLOAD 20e-15         ;# CKOUT's load (the specification's)
-set LEAD_PERIODS 2       ;# CK periods before INT rises
+set LEAD_PERIODS 1       ;# CK periods before INT rises
 set SETTLE 220e-12       ;# run length after CMP rises
-set SRC_LO 40.0          ;# bracket of the search, % source duty
-set SRC_HI 60.0
-set HALVINGS 8           ;# 20 % / 2^8 = 0.078 %
-set RESOLUTION 0.1       ;# widest bracket allowed, % of measured duty
+set SETTLE_CHECK 150     ;# ps after CMP's crossing that a run must reach (tadlo.ddoffset)
+set SRC_HALF 2.0         ;# the search's first bracket: +- 2 % source duty around 50 % at CK
+set STOP 0.25            ;# bisect until the bracket is this wide (% source duty): 4 halvings
+set MAX_MOVES 2          ;# moves of a bracket one width outwards (a flip beyond +- 2 %)
+set MAX_ROUNDS 20        ;# rounds of the whole search
+set RESOLUTION 0.3       ;# widest bracket allowed, % of measured duty
 set CELL ddet
 set SIGMA_MV 15.0
 
-# ---- arguments ---------------------------------------------------------------------------
-set opts [dict create -corner "" -dir "" -jobs 2 -seeds 1-16 -step-ps 2 -nominal 1 -method trap -variants ""]
-foreach {k v} $argv {
-    if {![dict exists $opts $k]} { puts stderr "dd_offset.tcl: unknown option $k"; exit 2 }
-    dict set opts $k $v
+# ---- arguments and context ---------------------------------------------------------------
+if {[catch {circuit::context dd_offset $argv {-jobs 2 -seeds 1-16 -step-ps 2 -nominal 1
+        -nominal-only 0 -method trap -variants ""}} c]} {
+    puts stderr $c; exit 2
 }
-if {[info exists env(SIGNOFF_DIR)] && [dict get $opts -corner] eq ""} {
-    set ctx [dict create mode signoff]
-    set corner $env(SIGNOFF_CORNER)
-    set vdd $env(SIGNOFF_VDD)
-    set dir $env(SIGNOFF_DIR)
-    set netlist $env(SIGNOFF_NETLIST)
-} else {
-    source [file join $root scripts corners.tcl]
-    set corner [dict get $opts -corner]
-    if {$corner eq ""} { set corner tt }
-    set all [corners::load [file join $root signoff tadlo.limits.toml]]
-    if {![dict exists $all $corner]} { puts stderr "dd_offset.tcl: no corner $corner"; exit 2 }
-    set ctx [dict create mode hand corner [dict get $all $corner] behavioural {}]
-    set vdd [dict get $all $corner vdd]
-    set dir [dict get $opts -dir]
-    if {$dir eq ""} { set dir [file join $root build run dd_offset_$corner] }
-    set netlist [file join $root build netlist $CELL.spice]
-}
+set opts [dict get $c opts]
+set ctx [dict get $c ctx]
+set corner [dict get $c corner]
+set vdd [dict get $c vdd]
+set dir [dict get $c dir]
+set netlist [circuit::cell_netlist $ctx $CELL]
+proc fail {msg} { puts stderr "dd_offset: $msg"; exit 1 }
+proc usage {msg} { puts stderr "dd_offset.tcl: $msg"; exit 2 }
 if {![regexp {^(\d+)-(\d+)$} [dict get $opts -seeds] -> s0 s1] || $s0 < 1 || $s1 < $s0} {
-    puts stderr "dd_offset.tcl: -seeds takes FIRST-LAST, e.g. 1-16"; exit 2
+    usage "-seeds takes FIRST-LAST, e.g. 1-16"
 }
+foreach o {-nominal -nominal-only} {
+    if {[dict get $opts $o] ni {0 1}} { usage "$o takes 0 or 1" }
+}
+set nominal_only [dict get $opts -nominal-only]
 # The cells: key -> seed, and for sensitivity runs by hand (-variants FILE, lines 'KEY SEED
 # ONLY FIXED_MV', '-' for none) the devices that keep a shift and a fixed shift in mV.
 set keys {}
 if {[dict get $opts -variants] ne ""} {
-    if {[dict get $ctx mode] eq "signoff"} { puts stderr "dd_offset.tcl: -variants is not for signoff"; exit 2 }
+    if {[dict get $ctx mode] eq "signoff"} { usage "-variants is not for signoff" }
+    if {$nominal_only} { usage "-variants and -nominal-only exclude each other" }
     foreach line [split [circuit::slurp [dict get $opts -variants]] \n] {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
         if {[llength $line] != 4 || ![string is integer -strict [lindex $line 1]]} {
-            puts stderr "dd_offset.tcl: bad variant line '$line'"; exit 2
+            usage "bad variant line '$line'"
         }
         lassign $line k sd on fx
         lappend keys $k
         set seed($k) $sd; set only($k) $on; set fixed($k) $fx
     }
+} elseif {$nominal_only} {
+    lappend keys nominal; set seed(nominal) 0
+    set only(nominal) -; set fixed(nominal) -
 } else {
     if {[dict get $opts -nominal]} { lappend keys nominal; set seed(nominal) 0 }
     for {set s $s0} {$s <= $s1} {incr s} { lappend keys seed$s; set seed(seed$s) $s }
     foreach k $keys { set only($k) -; set fixed($k) - }
 }
 set jobs [dict get $opts -jobs]
+if {![string is integer -strict $jobs] || $jobs < 1} { usage "bad -jobs" }
 set step [dict get $opts -step-ps]
-if {![string is double -strict $step] || $step <= 0} { puts stderr "dd_offset.tcl: bad -step-ps"; exit 2 }
-file mkdir $dir
-set dir [file normalize $dir]
+if {![string is double -strict $step] || $step <= 0} { usage "bad -step-ps" }
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 
 set T [expr {1.0 / $FIN}]
@@ -123,6 +130,8 @@ proc f6 {x} { format %.6e $x }
 puts "dd_offset: corner $corner, run folder $dir, cell $CELL, [llength $keys] cells, $SIGMA_MV mV sigma, max step $step ps"
 
 # ---- the mismatch copies -------------------------------------------------------------------
+if {[catch {circuit::count_devices [list [circuit::slurp $netlist]] $CELL} ndev]} { fail $ndev }
+if {$ndev < 1} { fail "no transistor in $CELL of $netlist" }
 foreach k $keys {
     file mkdir $dir/$k
     set extra {}
@@ -130,11 +139,13 @@ foreach k $keys {
     if {$fixed($k) ne "-"} { lappend extra --fixed-mv $fixed($k) }
     if {[catch {exec python3 -m tadlo.mismatch copy --netlist $netlist --cell $CELL --seed $seed($k) \
             --name ${CELL}_$k --sigma-mv $SIGMA_MV --out $dir/$k/${CELL}_$k.spice {*}$extra} out]} {
-        puts stderr "dd_offset: mismatch copy of $k failed: $out"; exit 1
+        fail "mismatch copy of $k failed: $out"
     }
-    regexp {devices = (\d+)} $out -> ndev
+    if {![regexp {devices = (\d+)} $out -> n] || $n != $ndev} {
+        fail "$k: the copy has [expr {[info exists n] ? $n : 0}] shifted devices, the cell $ndev transistors"
+    }
     regexp {rms_mv = ([-0-9.eE+]+)} $out -> rms
-    puts "dd_offset: $k (seed $seed($k)), $ndev devices, rms of the shifts $rms mV"
+    puts "dd_offset: $k (seed $seed($k)), $n of $ndev devices shifted, rms of the shifts $rms mV"
 }
 
 # ---- one trial's deck ------------------------------------------------------------------------
@@ -172,11 +183,11 @@ proc pwl_lines {name a b pts} {
     return "$out+ )\n"
 }
 proc write_trial {d k n src held} {
-    global ctx CELL RSRC CLOAD t0 t1 tend step vdd
+    global ctx CELL RSRC CLOAD t0 t1 tend step vdd opts
     circuit::prepare $d $ctx
     set x "* dd_offset: $k, trial $n, source duty $src %, HIGH held $held\n"
     append x ".include header.spice\n.include cells.spice\n.include [file join [file dirname $d] ${CELL}_$k.spice]\n"
-    append x ".options method=[dict get $::opts -method]\n"
+    append x ".options method=[dict get $opts -method]\n"
     append x "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
     append x [pwl_lines VCK ck_src 0 [ck_pwl [expr {$src / 100.0}]]]
     append x "RCK ck_src ck_in $RSRC\nXB ck_in CK VDD VSS obuf\nCL CK VSS [f6 $CLOAD]\n"
@@ -198,47 +209,12 @@ proc write_trial {d k n src held} {
     circuit::write $d/deck.sp $x
 }
 
-# Runs ngspice on deck.sp in each folder, at most $jobs at once (one thread each); returns the
-# folders whose run failed (circuit::run_ok: exit status, an error or abort in the log, no
-# bench-done), and also those whose process is gone without writing its exit status (a run
-# killed from outside), so that nothing waits for a run that will never report.
-proc alive {pid} {
-    if {[catch {set fh [open /proc/$pid/status r]}]} { return 0 }
-    set st [read $fh]; close $fh
-    return [expr {![regexp {State:\s*Z} $st]}]
-}
-proc run_trials {dirs jobs} {
-    set pending $dirs
-    set running {}
-    set failed {}
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $pending]} {
-            set d [lindex $pending 0]; set pending [lrange $pending 1 end]
-            file delete -force $d/rc
-            set pid [exec sh -c "cd '$d' && ngspice -b deck.sp > run.log 2>&1; echo \$? > '$d/rc'" &]
-            lappend running [list $d $pid]
-        }
-        after 100
-        set still {}
-        foreach r $running {
-            lassign $r d pid
-            if {[file exists $d/rc] && [file size $d/rc] > 0} {
-                if {![circuit::run_ok $d]} { lappend failed $d }
-            } elseif {![alive $pid]} {
-                # gone (or a zombie) with no exit status: give a late write one more look
-                after 200
-                if {![file exists $d/rc] || [file size $d/rc] == 0} { lappend failed $d } elseif {![circuit::run_ok $d]} { lappend failed $d }
-            } else { lappend still $r }
-        }
-        set running $still
-    }
-    return $failed
-}
-
 # Runs one round: trials is a list of {key src held}; returns a list of {key src held duty dec}.
+# A run that fails (exit status, an error or abort in its log, no bench-done, or a process gone
+# without its status: circuit::run_all) fails the bench.
 set ntrial 0
 proc round {trials} {
-    global dir jobs T ntrial vdd
+    global dir jobs T ntrial vdd SETTLE_CHECK
     set dirs {}
     foreach tr $trials {
         lassign $tr k src held
@@ -247,70 +223,97 @@ proc round {trials} {
         write_trial $d $k $ntrial $src $held
         lappend dirs $d
     }
-    set failed [run_trials $dirs $jobs]
-    if {[llength $failed]} { puts stderr "dd_offset: runs failed: [join $failed {, }] (see run.log)"; exit 1 }
+    set failed [circuit::run_all $dirs $jobs]
+    if {[llength $failed]} { fail "runs failed: [join $failed {, }] (see run.log)" }
     set files {}
     foreach d $dirs { lappend files $d/waves.txt }
-    if {[catch {exec python3 -m tadlo.ddoffset trial --vdd $vdd --period-ps [expr {$T * 1e12}] --waves {*}$files} out]} {
-        puts stderr "dd_offset: reading a trial failed: $out"; exit 1
+    if {[catch {exec python3 -m tadlo.ddoffset trial --vdd $vdd --period-ps [expr {$T * 1e12}] \
+            --settle-ps $SETTLE_CHECK --waves {*}$files} out]} {
+        fail "reading a trial failed: $out"
     }
     set res {}
     foreach tr $trials d $dirs {
         if {![regexp -line "^trial = [string map {. \\.} $d]/waves.txt (\\S+) (\\d) (\\d) (\\S+)$" $out -> duty h dec win]} {
-            puts stderr "dd_offset: no reading for $d in: $out"; exit 1
+            fail "no reading for $d in: $out"
         }
         lassign $tr k src held
-        if {$h != $held} { puts stderr "dd_offset: $d held $h, set $held"; exit 1 }
+        if {$h != $held} { fail "$d held $h, set $held" }
         lappend res [list $k $src $held $duty $dec]
     }
     return $res
 }
 
-# ---- the search ------------------------------------------------------------------------------
-foreach k $keys {
-    set lo($k) $SRC_LO; set hi($k) $SRC_HI; set last($k) 0; set tlist($k) {}
+# ---- where the search starts ---------------------------------------------------------------
+# The buffer moves CK's duty from its source's by a few tenths of a per cent (its rise and
+# fall differ), so the bracket is centred on the source duty that gives 50 % at CK: one run
+# of the buffer alone into its load at 50 % source duty (no detector; the detector's CK pin
+# adds about 1 % to the load, which the figure does not depend on: it reads CK's own duty).
+set cal [file join $dir centre]
+circuit::prepare $cal $ctx
+set x "* dd_offset: the buffer alone at 50 % source duty\n.include header.spice\n.include cells.spice\n"
+append x ".options method=[dict get $opts -method]\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+append x [pwl_lines VCK ck_src 0 [ck_pwl 0.5]]
+append x "RCK ck_src ck_in $RSRC\nXB ck_in CK VDD VSS obuf\nCL CK VSS [f6 $CLOAD]\n"
+append x ".tran ${step}p [f6 $tend] 0 ${step}p\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
+append x "wrdata waves.txt v(CK)\necho bench-done\n.endc\n.end\n"
+circuit::write $cal/deck.sp $x
+if {[llength [circuit::run_all [list $cal] 1]]} { fail "the buffer's run failed (see $cal/run.log)" }
+if {[catch {exec python3 -m tadlo.ddoffset ckduty --waves $cal/waves.txt --vdd $vdd --t0 [f6 $t0] \
+        --t1 [f6 $t1] --period-ps [expr {$T * 1e12}]} out] || ![regexp {duty_pct = (\S+)} $out -> d50]} {
+    fail "CK's duty at 50 % source duty: $out"
 }
-for {set i 0} {$i < $HALVINGS} {incr i} {
+set centre [format %.4f [expr {100.0 - $d50}]]
+puts "dd_offset: CK duty $d50 % at 50 % source duty; the search starts at $centre +- $SRC_HALF % source duty"
+
+# ---- the search ------------------------------------------------------------------------------
+# tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
+set state [file join $dir search.json]
+proc py_dd {args} {
+    if {[catch {exec python3 -m tadlo.ddoffset {*}$args} out]} { fail "tadlo.ddoffset [lindex $args 0]: $out" }
+    return $out
+}
+set out [py_dd search-init --state $state --keys [join $keys ,] --center $centre --half $SRC_HALF \
+             --stop $STOP --max-moves $MAX_MOVES]
+set nround 0
+while {$out ne "search = done"} {
+    if {[incr nround] > $MAX_ROUNDS} { fail "the search did not end within $MAX_ROUNDS rounds" }
     set trials {}
-    foreach k $keys { lappend trials [list $k [expr {($lo($k) + $hi($k)) / 2.0}] $last($k)] }
+    foreach line [split $out \n] {
+        if {![regexp {^trial = (\S+) (\S+) ([01])$} $line -> k src held]} { fail "unparsed search line '$line'" }
+        lappend trials [list $k $src $held]
+    }
+    set res {}
     foreach r [round $trials] {
         lassign $r k src held duty dec
-        lappend tlist($k) [list $duty $held $dec]
-        if {$dec} { set hi($k) $src } else { set lo($k) $src }
-        set last($k) $dec
+        lappend res $k:$src:$held:$duty:$dec
     }
+    set out [py_dd search-step --state $state --result {*}$res]
 }
-# The ends of each last bracket, each with the held state that would push it across.
-set trials {}
-foreach k $keys { lappend trials [list $k $lo($k) 1] [list $k $hi($k) 0] }
-foreach r [round $trials] {
-    lassign $r k src held duty dec
-    lappend tlist($k) [list $duty $held $dec]
-}
+foreach k $keys { py_dd search-trials --state $state --key $k --out $dir/$k/trials.txt }
 
 # ---- figures -----------------------------------------------------------------------------------
 set pairs {}
 set bad 0
 set width 0
 foreach k $keys {
-    set fh [open $dir/$k/trials.txt w]
-    foreach t $tlist($k) { puts $fh [join $t " "] }
-    close $fh
     if {[catch {exec python3 -m tadlo.ddoffset flip --trials $dir/$k/trials.txt --resolution $RESOLUTION} out]} {
         puts stderr "dd_offset: $k: $out"; incr bad; continue
     }
-    regexp {flip_pct = (\S+)} $out -> fl
-    regexp {width_pct = (\S+)} $out -> wd
+    if {![regexp {flip_pct = (\S+)} $out -> fl] || ![regexp {width_pct = (\S+)} $out -> wd]} {
+        puts stderr "dd_offset: $k: unparsed flip: $out"; incr bad; continue
+    }
     set off [expr {$fl - 50.0}]
     puts "offset_${k}_pct = [format %.4f $off]"
     puts "flip_${k}_pct = [format %.4f $fl]"
+    puts "width_${k}_pct = [format %.4f $wd]"
     if {$wd > $width} { set width $wd }
-    if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off }
+    if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off:$wd }
 }
-if {$bad} { puts stderr "dd_offset: $bad cells without a flip; no offset_pct"; exit 1 }
+if {$bad} { fail "$bad cells without a flip; no offset_pct" }
 if {[llength $pairs]} {
-    if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { puts stderr "dd_offset: $out"; exit 1 }
+    if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { fail $out }
     puts $out
 }
 puts "resolution_pct = [format %.4f $width]"
+puts "transistors = $ndev"
 puts "runs = $ntrial"

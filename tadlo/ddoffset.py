@@ -11,7 +11,7 @@ measures and computes:
 - :func:`flip`: from every trial of one seed, the duty at which HIGH flips (the midpoint of
   the highest duty read low and the lowest read high), with the check that the decisions are
   consistent (no duty read high below one read low, whatever state was held);
-- :func:`summary`: the worst magnitude over the seeds.
+- :func:`summary`: the worst over the seeds of the bracket end farther from 50 %.
 
 Units: duty in % of the period, times in seconds, voltages in volts. Anything that cannot be
 measured raises :class:`DdError`; nothing is filled in.
@@ -91,6 +91,22 @@ def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v
     return {"duty_pct": duty, "held": held, "decision": dec, "window_ps": win * 1e12}
 
 
+def ck_duty(w, vdd, period, t0, t1, ck="v(ck)"):
+    """CK's duty (%) from its VDD/2 crossings over the whole periods whose rising edges lie
+    between t0 and t1, as :func:`read_trial` measures it inside the window (for the bench's
+    run of the buffer alone, which sets where the search starts)."""
+    t = w["time"]
+    rise = _m.crossings(t, w[ck], vdd / 2, "rise")
+    fall = _m.crossings(t, w[ck], vdd / 2, "fall")
+    r = _m.in_window(rise, t0, t1)
+    if r.size < 6:
+        raise DdError(f"{r.size} CK rising edges between t0 and t1; at least 6 needed")
+    try:
+        return _m.duty_pct(rise, fall, t0, float(r[-1]) + period / 2)
+    except _m.MeasureError as e:
+        raise DdError(f"CK duty: {e}") from None
+
+
 # ---------------------------------------------------------------- flip of one seed
 
 
@@ -122,15 +138,142 @@ def flip(trials, resolution=0.1):
 
 
 def summary(offsets):
-    """Worst magnitude over the seeds: offsets {seed: signed offset %} -> (worst %, its seed).
-    Raises on an empty set or a value that is not finite."""
+    """Worst over the seeds: offsets {seed: (signed offset %, bracket width %)} -> (bound %,
+    its seed, its signed midpoint offset %). A seed's bound is the end of its bracket farther
+    from 50 %, |offset| + width / 2: the flip lies inside the bracket, so the bound is never
+    below the offset's magnitude. Ties go to the lower seed in sorted order. Raises on an
+    empty set, a value that is not finite or a negative width."""
     if not offsets:
         raise DdError("no seeds")
-    for s, v in offsets.items():
-        if not np.isfinite(v):
-            raise DdError(f"seed {s}: offset is not finite")
-    seed = max(sorted(offsets), key=lambda s: abs(offsets[s]))
-    return abs(float(offsets[seed])), seed
+    for s, (v, w) in offsets.items():
+        if not (np.isfinite(v) and np.isfinite(w)):
+            raise DdError(f"seed {s}: offset or width is not finite")
+        if w < 0:
+            raise DdError(f"seed {s}: negative bracket width {w}")
+    bound = {s: abs(float(v)) + 0.5 * float(w) for s, (v, w) in offsets.items()}
+    seed = max(sorted(offsets), key=lambda s: bound[s])
+    return bound[seed], seed, float(offsets[seed][0])
+
+
+class Search:
+    """The count-limited bisection of every cell's flip, in source duty (%), all cells a round.
+
+    Each cell starts from the bracket ``center`` +- ``half`` with neither end run; each round
+    runs its midpoint with the held state that its previous run left (0 before the first),
+    until the bracket is ``stop`` wide or narrower. Then its ends are checked with the held
+    state that would push each across: the low end with 1 held, the high end with 0 held,
+    each only if no run at that duty held that state yet. If such a check finds the flip
+    beyond an end that had not been run before (the low end decided 1 or the high end 0), the
+    bracket moves one width (2 ``half``) that way and the bisection goes on, at most
+    ``max_moves`` times a cell; a check that contradicts an earlier run at the same duty ends
+    the cell (:func:`flip` then reports the inconsistency). The state is a dict that JSON
+    keeps, so the bench can hold it in a file between rounds."""
+
+    def __init__(self, keys, center, half, stop, max_moves=2):
+        if not keys or len(set(keys)) != len(keys):
+            raise DdError(f"the cells must be distinct and at least one: {keys!r}")
+        for name, v in (("center", center), ("half", half), ("stop", stop)):
+            if not (isinstance(v, (int, float)) and np.isfinite(v)):
+                raise DdError(f"{name} must be a number, got {v!r}")
+        reach = half * (1 + 2 * max_moves)
+        if not (half > 0 and 0 < stop < 2 * half and max_moves >= 0
+                and center - reach > 0 and center + reach < 100):
+            raise DdError(f"bracket {center} +- {half} (stop {stop}, {max_moves} moves) "
+                          "does not fit in 0 to 100 %")
+        self.stop = float(stop)
+        self.half = float(half)
+        self.max_moves = int(max_moves)
+        self.cells = {k: {"lo": float(center) - half, "hi": float(center) + half, "last": 0,
+                          "phase": "bisect", "moves": 0, "runs": []} for k in keys}
+
+    @classmethod
+    def from_state(cls, st):
+        self = cls.__new__(cls)
+        try:
+            self.stop, self.half, self.max_moves = float(st["stop"]), float(st["half"]), int(st["max_moves"])
+            self.cells = st["cells"]
+            for c in self.cells.values():
+                c["lo"], c["hi"], c["phase"], c["runs"]
+        except (KeyError, TypeError, ValueError) as e:
+            raise DdError(f"garbled search state: {e}") from None
+        return self
+
+    def state(self):
+        return {"stop": self.stop, "half": self.half, "max_moves": self.max_moves, "cells": self.cells}
+
+    def done(self):
+        return all(c["phase"] == "done" for c in self.cells.values())
+
+    @staticmethod
+    def _ran(c, src, held):
+        return any(abs(r[0] - src) < 1e-9 and r[1] == held for r in c["runs"])
+
+    def trials(self):
+        """The next round: [(key, source duty, held), ...]; empty when every cell is done."""
+        out = []
+        for k, c in self.cells.items():
+            if c["phase"] == "bisect":
+                out.append((k, 0.5 * (c["lo"] + c["hi"]), c["last"]))
+            elif c["phase"] == "ends":
+                for src, held in ((c["lo"], 1), (c["hi"], 0)):
+                    if not self._ran(c, src, held):
+                        out.append((k, src, held))
+        return out
+
+    def update(self, results):
+        """Results of the round that :meth:`trials` gave: [(key, src, held, duty, dec), ...],
+        exactly those trials. Advances every cell that ran."""
+        want = sorted((k, round(s, 9), h) for k, s, h in self.trials())
+        got = sorted((k, round(float(s), 9), int(h)) for k, s, h, _, _ in results)
+        if want != got:
+            raise DdError(f"results do not match the round asked for: {got} against {want}")
+        by = {}
+        for k, s, h, d, x in results:
+            if int(x) not in (0, 1) or not np.isfinite(float(d)):
+                raise DdError(f"{k}: a decision must be 0 or 1 and a duty finite, got {x}, {d}")
+            by.setdefault(k, []).append((float(s), int(h), float(d), int(x)))
+        for k, rs in by.items():
+            c = self.cells[k]
+            if c["phase"] == "bisect":
+                (s, h, d, x), = rs
+                c["runs"].append([s, h, d, x])
+                c["last"] = x
+                if x:
+                    c["hi"] = s
+                else:
+                    c["lo"] = s
+                if c["hi"] - c["lo"] <= self.stop + 1e-9:
+                    c["phase"] = "ends"
+                    if not any(kk == k for kk, _, _ in self.trials()):
+                        c["phase"] = "done"   # both ends already ran with the adverse state
+                continue
+            # the ends' checks
+            prior = [list(r) for r in c["runs"]]
+            for s, h, d, x in rs:
+                c["runs"].append([s, h, d, x])
+            moved = False
+            for s, h, d, x in rs:
+                at_lo = abs(s - c["lo"]) < 1e-9
+                beyond = (x == 1) if at_lo else (x == 0)
+                if not beyond:
+                    continue
+                run_before = any(abs(r[0] - s) < 1e-9 for r in prior)
+                if run_before or c["moves"] >= self.max_moves or moved:
+                    c["phase"] = "done"   # inconsistent, or out of moves: flip() reports it
+                    moved = False
+                    break
+                w = 2 * self.half
+                c["lo"], c["hi"] = (s - w, s) if at_lo else (s, s + w)
+                c["moves"] += 1
+                c["last"] = x
+                c["phase"] = "bisect"
+                moved = True
+            if not moved and c["phase"] == "ends":
+                c["phase"] = "done"
+
+    def cell_trials(self, key):
+        """Every run of one cell as (duty_pct, held, decision), for :func:`flip`."""
+        return [(r[2], r[1], r[3]) for r in self.cells[key]["runs"]]
 
 
 def read_trials_file(path):
@@ -160,6 +303,47 @@ def read_trials_file(path):
 # ---------------------------------------------------------------- command line
 
 
+def _print_round(srch):
+    tr = srch.trials()
+    if not tr:
+        print("search = done")
+    for k, src, held in tr:
+        print(f"trial = {k} {src:.6f} {held}")
+
+
+def _search_cli(a):
+    import json
+    if a.cmd == "search-init":
+        keys = [k for k in a.keys.split(",") if k]
+        srch = Search(keys, a.center, a.half, a.stop, a.max_moves)
+    else:
+        try:
+            with open(a.state) as f:
+                srch = Search.from_state(json.load(f))
+        except (OSError, ValueError) as e:
+            raise DdError(f"cannot read the search state {a.state}: {e}") from None
+        if a.cmd == "search-trials":
+            if a.key not in srch.cells:
+                raise DdError(f"no cell {a.key} in the search")
+            with open(a.out, "w") as f:
+                for d, h, x in srch.cell_trials(a.key):
+                    f.write(f"{d:.6f} {h} {x}\n")
+            return
+        res = []
+        for r in a.result:
+            parts = r.split(":")
+            if len(parts) != 5:
+                raise DdError(f"expected KEY:SRC:HELD:DUTY:DECISION, got {r!r}")
+            try:
+                res.append((parts[0], float(parts[1]), int(parts[2]), float(parts[3]), int(parts[4])))
+            except ValueError:
+                raise DdError(f"unparsed result {r!r}") from None
+        srch.update(res)
+    with open(a.state, "w") as f:
+        json.dump(srch.state(), f)
+    _print_round(srch)
+
+
 def _cli(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tadlo.ddoffset", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -168,14 +352,39 @@ def _cli(argv=None):
     tr.add_argument("--vdd", type=float, required=True)
     tr.add_argument("--period-ps", type=float, required=True)
     tr.add_argument("--settle-ps", type=float, default=150.0)
+    cd = sub.add_parser("ckduty", help="CK's duty between two times")
+    cd.add_argument("--waves", required=True)
+    cd.add_argument("--vdd", type=float, required=True)
+    cd.add_argument("--t0", type=float, required=True)
+    cd.add_argument("--t1", type=float, required=True)
+    cd.add_argument("--period-ps", type=float, required=True)
+    si = sub.add_parser("search-init", help="start the search; prints the first round")
+    si.add_argument("--state", required=True)
+    si.add_argument("--keys", required=True, help="cells, comma-separated")
+    si.add_argument("--center", type=float, required=True)
+    si.add_argument("--half", type=float, required=True)
+    si.add_argument("--stop", type=float, required=True)
+    si.add_argument("--max-moves", type=int, default=2)
+    ss = sub.add_parser("search-step", help="enter a round's results; prints the next round")
+    ss.add_argument("--state", required=True)
+    ss.add_argument("--result", nargs="+", required=True, help="KEY:SRC:HELD:DUTY:DECISION each")
+    st = sub.add_parser("search-trials", help="write one cell's runs as a trials file")
+    st.add_argument("--state", required=True)
+    st.add_argument("--key", required=True)
+    st.add_argument("--out", required=True)
     fl = sub.add_parser("flip", help="the flip of one seed from its trials file")
     fl.add_argument("--trials", required=True)
     fl.add_argument("--resolution", type=float, default=0.1)
-    sm = sub.add_parser("summary", help="worst magnitude of SEED=OFFSET pairs")
+    sm = sub.add_parser("summary", help="worst bound of SEED=OFFSET:WIDTH pairs")
     sm.add_argument("pairs", nargs="+")
     a = ap.parse_args(argv)
     try:
-        if a.cmd == "trial":
+        if a.cmd.startswith("search"):
+            _search_cli(a)
+        elif a.cmd == "ckduty":
+            w = _waves.read(a.waves, require=("v(ck)",))
+            print(f"duty_pct = {ck_duty(w, a.vdd, a.period_ps * 1e-12, a.t0, a.t1):.6f}")
+        elif a.cmd == "trial":
             lines = []
             for path in a.waves:
                 w = _waves.read(path, require=("v(ck)", "v(int)", "v(cmp)", "v(high)"))
@@ -193,16 +402,18 @@ def _cli(argv=None):
         else:
             offs = {}
             for p in a.pairs:
-                k, _, v = p.partition("=")
-                if not _ or k in offs:
-                    raise DdError(f"expected distinct SEED=OFFSET pairs, got {p!r}")
+                k, eq, v = p.partition("=")
+                off, colon, wd = v.partition(":")
+                if not eq or not colon or not k or k in offs:
+                    raise DdError(f"expected distinct SEED=OFFSET:WIDTH pairs, got {p!r}")
                 try:
-                    offs[k] = float(v)
+                    offs[k] = (float(off), float(wd))
                 except ValueError:
-                    raise DdError(f"unparsed offset in {p!r}") from None
-            worst, seed = summary(offs)
+                    raise DdError(f"unparsed offset or width in {p!r}") from None
+            worst, seed, mid = summary(offs)
             print(f"offset_pct = {worst:.4f}")
             print(f"worst_seed = {seed}")
+            print(f"offset_worst_mid_pct = {mid:.4f}")
     except (DdError, _waves.WaveError, OSError) as e:
         print(f"ddoffset: {e}", file=sys.stderr)
         return 2

@@ -160,21 +160,29 @@ def test_flip_fails(trials):
         dd.flip(trials)
 
 
-@pytest.mark.parametrize("offsets,worst,seed", [
-    ({1: -2.5, 2: 1.0}, 2.5, 1),
-    ({1: 1.0, 2: -2.5}, 2.5, 2),
-    ({1: 2.0, 2: -1.0, 3: 0.3}, 2.0, 1),
-    ({1: -1.0, 2: 0.3, 3: 2.0}, 2.0, 3),
+@pytest.mark.parametrize("offsets,worst,seed,mid", [
+    ({1: (-2.5, 0.1), 2: (1.0, 0.1)}, 2.55, 1, -2.5),
+    ({1: (1.0, 0.1), 2: (-2.5, 0.1)}, 2.55, 2, -2.5),
+    ({1: (2.0, 0.2), 2: (-1.0, 0.2), 3: (0.3, 0.2)}, 2.1, 1, 2.0),
+    ({1: (-1.0, 0.2), 2: (0.3, 0.2), 3: (2.0, 0.2)}, 2.1, 3, 2.0),
+    # the wider bracket decides when the midpoints are near: 1.20 + 0.10 > 1.25 + 0.02
+    ({1: (1.25, 0.04), 2: (-1.20, 0.20)}, 1.30, 2, -1.20),
+    ({1: (-1.20, 0.20), 2: (1.25, 0.04)}, 1.30, 1, -1.20),
 ])
-def test_summary_worst_magnitude(offsets, worst, seed):
-    assert dd.summary(offsets) == (pytest.approx(worst), seed)
+def test_summary_worst_bound(offsets, worst, seed, mid):
+    b, s, m = dd.summary(offsets)
+    assert (b, s, m) == (pytest.approx(worst), seed, pytest.approx(mid))
 
 
 def test_summary_fails():
     with pytest.raises(dd.DdError):
         dd.summary({})
     with pytest.raises(dd.DdError):
-        dd.summary({1: float("nan"), 2: 1.0})
+        dd.summary({1: (float("nan"), 0.1), 2: (1.0, 0.1)})
+    with pytest.raises(dd.DdError):
+        dd.summary({1: (0.5, float("inf"))})
+    with pytest.raises(dd.DdError):
+        dd.summary({1: (0.5, -0.1)})
 
 
 def test_cli_flip_and_summary(tmp_path):
@@ -183,8 +191,10 @@ def test_cli_flip_and_summary(tmp_path):
     p = run_cli("flip", "--trials", str(tf))
     assert p.returncode == 0, p.stderr
     assert "flip_pct = 49.985000" in p.stdout and "width_pct = 0.070000" in p.stdout
-    p = run_cli("summary", "1=0.5", "2=-1.25", "3=1.0")
-    assert p.returncode == 0 and "offset_pct = 1.2500" in p.stdout and "worst_seed = 2" in p.stdout
+    p = run_cli("summary", "1=0.5:0.1", "2=-1.25:0.1", "3=1.0:0.1")
+    assert p.returncode == 0, p.stderr
+    assert "offset_pct = 1.3000" in p.stdout and "worst_seed = 2" in p.stdout
+    assert "offset_worst_mid_pct = -1.2500" in p.stdout
 
 
 @pytest.mark.parametrize("text", ["49.95 1\n", "49.95 one 0\n", ""])
@@ -196,6 +206,139 @@ def test_cli_flip_garbled_fails(tmp_path, text):
 
 
 def test_cli_summary_garbled_fails():
-    assert run_cli("summary", "1=0.5", "1=0.7").returncode == 2
-    assert run_cli("summary", "1=abc").returncode == 2
-    assert run_cli("summary", "0.5").returncode == 2
+    assert run_cli("summary", "1=0.5:0.1", "1=0.7:0.1").returncode == 2
+    assert run_cli("summary", "1=abc:0.1").returncode == 2
+    assert run_cli("summary", "1=0.5").returncode == 2          # no width
+    assert run_cli("summary", "1=0.5:x").returncode == 2
+    assert run_cli("summary", "0.5:0.1").returncode == 2
+
+
+# ---------------------------------------------------------------- the search
+
+
+def run_search(flips, center=50.5, half=2.0, stop=0.25, shift=-0.5, hyst=0.0, max_moves=2,
+               rounds=40):
+    """Drives a Search with synthetic cells: measured duty = source + shift; a cell decides 1
+    above its flip, moved by +hyst when it holds 0 and -hyst when it holds 1."""
+    s = dd.Search(list(flips), center, half, stop, max_moves)
+    n = 0
+    while not s.done():
+        tr = s.trials()
+        assert tr and n < rounds
+        res = []
+        for k, src, held in tr:
+            duty = src + shift
+            thr = flips[k] + (hyst if held == 0 else -hyst)
+            res.append((k, src, held, duty, int(duty > thr)))
+        s.update(res)
+        n += 1
+    return s, n
+
+
+@pytest.mark.parametrize("flips", [{"a": 50.13, "b": 48.71}, {"b": 48.71, "a": 50.13}])
+def test_search_known_flips_any_order(flips):
+    s, n = run_search(flips)
+    for k, f in flips.items():
+        mid, w = dd.flip(s.cell_trials(k), 0.3)
+        assert abs(mid - f) <= w / 2 + 1e-9 and w <= 0.25 + 1e-9
+    assert n <= 6                        # 4 halvings, then at most one round of end checks
+    assert all(len(s.cell_trials(k)) <= 6 for k in flips)
+
+
+def test_search_ends_checked_with_the_adverse_state():
+    s, _ = run_search({"a": 50.13})
+    runs = s.cell_trials("a")
+    (mid, w) = dd.flip(runs, 0.3)
+    lo, hi = mid - w / 2, mid + w / 2
+    assert any(abs(d - lo) < 1e-9 and h == 1 and x == 0 for d, h, x in runs)
+    assert any(abs(d - hi) < 1e-9 and h == 0 and x == 1 for d, h, x in runs)
+
+
+@pytest.mark.parametrize("f", [53.4, 46.2])
+def test_search_moves_beyond_the_bracket(f):
+    s, _ = run_search({"a": f})
+    mid, w = dd.flip(s.cell_trials("a"), 0.3)
+    assert abs(mid - f) <= w / 2 + 1e-9
+
+
+def test_search_out_of_moves_leaves_no_flip():
+    s, _ = run_search({"a": 62.0}, max_moves=1)
+    with pytest.raises(dd.DdError, match="no flip"):
+        dd.flip(s.cell_trials("a"), 0.3)
+
+
+def test_search_hysteresis_is_reported():
+    s, _ = run_search({"a": 50.1}, hyst=0.4)
+    with pytest.raises(dd.DdError, match="inconsistent"):
+        dd.flip(s.cell_trials("a"), 0.3)
+
+
+def test_search_rejects_wrong_results_and_bad_set_up():
+    s = dd.Search(["a"], 50.0, 2.0, 0.25)
+    with pytest.raises(dd.DdError):
+        s.update([("a", 49.0, 0, 49.0, 0)])          # not the trial asked for
+    with pytest.raises(dd.DdError):
+        s.update([("a", 50.0, 0, 50.0, 2)])          # not a decision
+    with pytest.raises(dd.DdError):
+        s.update([])                                 # a missing result
+    for args in ((["a", "a"], 50, 2, 0.25), ([], 50, 2, 0.25), (["a"], 50, 2, 5.0),
+                 (["a"], 97, 2, 0.25), (["a"], 50, -1, 0.25)):
+        with pytest.raises(dd.DdError):
+            dd.Search(*args)
+    with pytest.raises(dd.DdError):
+        dd.Search.from_state({"stop": 0.25})
+
+
+def test_cli_search_round_trip(tmp_path):
+    st = tmp_path / "search.json"
+    p = run_cli("search-init", "--state", str(st), "--keys", "a,b", "--center", "50.5",
+                "--half", "2", "--stop", "0.25")
+    assert p.returncode == 0, p.stderr
+    flips = {"a": 50.13, "b": 49.2}
+    for _ in range(12):
+        lines = p.stdout.splitlines()
+        if lines == ["search = done"]:
+            break
+        res = []
+        for ln in lines:
+            tag, _, k, src, held = ln.split()
+            assert tag == "trial"
+            d = float(src) - 0.5
+            res.append(f"{k}:{src}:{held}:{d:.6f}:{int(d > flips[k])}")
+        p = run_cli("search-step", "--state", str(st), "--result", *res)
+        assert p.returncode == 0, p.stderr
+    assert p.stdout.splitlines() == ["search = done"]
+    out = tmp_path / "a.txt"
+    p = run_cli("search-trials", "--state", str(st), "--key", "a", "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    mid, w = dd.flip(dd.read_trials_file(out), 0.3)
+    assert abs(mid - 50.13) <= w / 2 + 1e-6
+    assert run_cli("search-step", "--state", str(st), "--result", "a:1:0:1").returncode == 2
+    assert run_cli("search-step", "--state", str(tmp_path / "none.json"), "--result",
+                   "a:50:0:50:1").returncode == 2
+    assert run_cli("search-trials", "--state", str(st), "--key", "zz", "--out", str(out)).returncode == 2
+
+
+@pytest.mark.parametrize("duty", [47.3, 52.7])
+def test_ck_duty_known(duty):
+    w = compare_waves(duty, 0, 0)
+    assert dd.ck_duty(w, VDD, T, 725 * PS, 725 * PS + 8 * T) == pytest.approx(duty, abs=0.01)
+
+
+def test_ck_duty_short_window_fails():
+    w = compare_waves(50.0, 0, 0)
+    with pytest.raises(dd.DdError):
+        dd.ck_duty(w, VDD, T, 725 * PS, 725 * PS + 3 * T)
+
+
+def test_cli_ckduty(tmp_path):
+    f = tmp_path / "w.txt"
+    write_wrdata(f, compare_waves(48.6, 0, 0), ["v(ck)", "v(int)", "v(cmp)", "v(high)"])
+    p = run_cli("ckduty", "--waves", str(f), "--vdd", "0.7", "--t0", "725e-12",
+                "--t1", str(725e-12 + 8 * T), "--period-ps", str(T / PS))
+    assert p.returncode == 0, p.stderr
+    assert float(p.stdout.split("=")[1]) == pytest.approx(48.6, abs=0.01)
+    f.write_text("time v(x)\n0 0\n")
+    p = run_cli("ckduty", "--waves", str(f), "--vdd", "0.7", "--t0", "0", "--t1", "1e-9",
+                "--period-ps", "208")
+    assert p.returncode == 2

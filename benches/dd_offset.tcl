@@ -60,7 +60,7 @@ set TEDGE 10e-12         ;# CK source edge, 0 to 100%
 set TCTL 20e-12          ;# PRE/INT/CMP source edges
 set RSRC 100             ;# source resistance, ohm
 set CLOAD 20e-15         ;# CKOUT's load (the specification's)
-set LEAD_PERIODS 1       ;# CK periods before INT rises
+set LEAD_PERIODS 0       ;# whole CK periods before INT rises (it rises 100 ps into the run)
 set SETTLE 220e-12       ;# run length after CMP rises
 set SETTLE_CHECK 150     ;# ps after CMP's crossing that a run must reach (tadlo.ddoffset)
 set SRC_HALF 2.0         ;# the search's first bracket: +- 2 % source duty around 50 % at CK

@@ -1,9 +1,9 @@
 # ddet: the duty detector of the odd loop
 
 Ports, in order: `CK PRE INT CMP HIGH VDD VSS` ("Tadlo: blocks, ports and benches").
-96 transistors (nmos_lvt / pmos_lvt, l=20n), two ideal integrating capacitors scaled by
-{cfac}, and {cwire} on each of its 17 driven nets. All figures here are schematic
-(pre-layout) figures.
+103 transistors (nmos_lvt / pmos_lvt, l=20n), four ideal capacitors scaled by {cfac} (two
+integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP), and {cwire} on
+each of its 20 driven nets. All figures here are schematic (pre-layout) figures.
 
 ## What it does
 
@@ -14,16 +14,11 @@ timing"):
 - **PRE high**: the two capacitors CA and CB are held at VSS.
 - **INT high** (exactly one CLK8 period = 8 CK periods): one shared current charges CA while
   CK is high and CB while CK is low. At 50 % duty both end equal; above 50 %, CA ends higher.
-- **CMP rises**: a StrongARM comparator compares CA with CB and an SR latch holds the result.
+- **CMP high**: CA and CB are moved down together by a fifth of VDD, and a PMOS-input
+  StrongARM comparator compares them; a NOR latch holds the result.
   **HIGH = 1 when CA > CB, i.e. when the duty of CK is above 50 %** (the odd line must be
-  shortened). HIGH changes only within a few tens of ps after CMP rises and holds through the
+  shortened). HIGH changes only within about 100 ps after CMP rises and holds through the
   next PRE and INT.
-
-The capacitors are reset to VSS and charged, rather than precharged to VDD and discharged:
-the function seen at the ports is the one of the contract; the direction is chosen so that
-where the charge runs towards the rail (ff) the capacitors sit high, where the NMOS inputs of
-the comparator are strongest (see "ddet: two variants failed at the fast corner for lack of
-signal level").
 
 ## Topology
 
@@ -31,10 +26,14 @@ signal level").
 |---|---|---|
 | Steering drive | MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical inverters make GA = not CKD (low while CK is high) and GB = not CKB (low while CK is low) |
 | Window | MIP/MIN | INTB = not INT; the integration window is the low time of INTB |
-| Integrator | MT, MSA1-8, MSB1-8, CA1, CB1 | PMOS tail MT (gate INTB) feeds node T; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
+| Integrator | MT, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | PMOS tail MT (gate INTB) feeds node T; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
 | Reset | MRA, MRB | NMOS, gate PRE: CA and CB to VSS |
-| Comparator | MS0, MIA1-16, MIB1-16, MNX1-8/MNY1-8, MPX1-4/MPY1-4, MEO, MEX | StrongARM: tail MS0 (gate CMP), sixteen parallel input instances a side (gates CA and CB, drains X and Y), cross-coupled MNX1-8/MNY1-8 and MPX1-4/MPY1-4 (outputs OX, OY); while CMP is low MEO shorts OX to OY and MEX shorts X to Y |
-| Hold | ML1-ML8 | two NAND2: HIGH = nand(OX, HIGHB), HIGHB = nand(OY, HIGH); OX and OY on the lower NMOS of each stack |
+| Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
+| Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
+| Hold | ML1-ML8 | two NOR2: HIGH = nor(OX, HIGHB), HIGHB = nor(OY, HIGH); OX and OY on the PMOS next to VDD and on one NMOS of each gate |
+
+When CA > CB, the input devices on CB conduct more, Y and then OY rise first, OY wins and
+OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH falls.
 
 ## Why this topology
 
@@ -42,86 +41,91 @@ signal level").
   threshold mismatch straight into a current, and so a duty, offset. Here MT charges both, so
   its own mismatch cancels; only the switches differ between the two paths.
 - **The window has two edges of one signal.** Both edges of the window are edges of INTB,
-  made by one inverter from INT, so the window is one CLK8 period (within 0.4 ps in the cell bench of the 36-transistor cells) at
-  any phase of CK.
+  made by one inverter from INT, so the window is one CLK8 period at any phase of CK.
 - **Steering drive.** The switches do not hand the current over at the crossing of their
-  gates: each turns off when its gate rises through a level set by T (about T - |Vtp|), and
-  the charge of the short gap goes to the other side. So each interval is bounded by a rising
-  edge of GA and a rising edge of GB. Both come from identical inverters with identical loads,
-  fed by a complementary pair of matched delay (inverter and transmission gate), so the level
+  gates: each turns off when its gate rises through a level set by T, and the charge of the
+  short gap goes to the other side. So each interval is bounded by a rising edge of GA and a
+  rising edge of GB. Both come from identical inverters with identical loads, fed by a
+  complementary pair of matched delay (inverter and transmission gate), so that level
   cancels and the shape of the CK edges matters little ("ddet: steering switches driven by CK
   and an inverter read the duty wrongly").
-- **Comparator fired by CMP, inner nodes equalised.** The tail MS0 is on only while CMP is
-  high, so the comparator draws nothing and disturbs nothing during PRE and INT; the
-  equalisers keep OX = OY and X = Y while CMP is low, so nothing is carried from one compare
-  to the next ("ddet: floating inner nodes of the comparator gave wrong answers at ff"). MS0
-  turns on as the window ends (CMP rises at the CLK8 edge where INT falls).
-- **Latch loads that do not depend on the held state** ("ddet: the hold latch loaded the
-  comparator outputs unequally").
-
-- **Parallel instances where the mismatch sits.** Under the project's mismatch model every
-  device line draws its own 15 mV threshold, whatever its nfin, so a threshold is averaged
-  only over parallel instances. The devices that set the offset (below) are therefore made
-  of nfin=1 instances: the steering switches (8 a side), the comparator's inputs (16 a side)
-  and its cross pairs (8 NMOS and 4 PMOS a side).
-- **120 fF.** With 80 fF the capacitors end a window near 0.66 V at ff; there the input pair
-  is so strongly on that the cross pairs decide much of the compare: in a version with the
-  instances below but 80 fF, the comparator's devices other than its inputs moved seed 8 by
-  3.8 % of duty at ff. A larger capacitor keeps the inputs lower at ff, at the price of less
-  gain at ss.
+- **PMOS inputs, and both inputs moved down at the compare.** The charge of one window
+  spreads by about three times between ss and ff: at 4.8 GHz and 50 % duty CA and CB end a
+  window near 0.20 V at ss, 0.36 V at tt and 0.59 V at ff. NMOS inputs are below threshold at
+  ss (the previous comparator took 164 ps to decide a 49 mV input there, and one seed did
+  not decide at all: "ddet: the NMOS-input comparator did not decide at the slow corner");
+  PMOS inputs alone are below threshold at ff (with VDD 0.735 V and inputs at 0.58 V, a
+  version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each
+  capacitor (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls
+  to VSS when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about
+  0.07 V at ss and 0.44 V at ff, where the PMOS inputs are on at every corner. Their
+  difference is kept: the two capacitors and their shift capacitors are equal and ideal, and
+  one node moves both. BP is VDD while the capacitors integrate, so the integrator sees 120 fF
+  to a quiet node as before.
+- **The compare starts only after the window.** The tail is two PMOS in series: MS1, whose
+  gate INTD is INT's complement through one more inverter (so it turns on only once INTB has
+  risen and MT is off), and MS0 on BP (so it turns on only as the shift has begun). A
+  comparator fired by CMP alone decided while MT still charged CB (the previous version's CB
+  gained 1.7 mV after CMP rose, about 0.2 % of duty).
+- **Resets, not equalisers.** While BP is high, MQX, MQY, MQO and MQP hold X, Y, OX and OY
+  at VSS, so nothing is carried from one compare to the next and nothing floats; the NOR latch
+  holds its state while both OX and OY are low.
+- **Latch loads that do not depend on the held state.** OX and OY each drive one NMOS and the
+  PMOS next to VDD of their NOR gate, whatever the state held ("ddet: the hold latch loaded
+  the comparator outputs unequally").
+- **Parallel instances where the mismatch sits.** Under the project's mismatch convention
+  every transistor instance draws its own 15 mV threshold, whatever its nfin, so a threshold
+  is averaged only over parallel instances. The devices that set the offset are therefore
+  made of nfin=1 instances: the steering switches (8 a side), the comparator's inputs (16 a
+  side) and its cross pairs (8 PMOS and 4 NMOS a side).
 
 ## Sizes and why
 
 | Device | nfin | Reason |
 |---|---|---|
-| CA1, CB1 | 120 fF x cfac | Lower end-of-window voltages than 80 fF, so that at ff the comparator's inputs are not driven so high that its cross pairs decide alone (see "Why this topology"); ss keeps enough gain for the comparator below |
+| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side: the window's charge at ff stays below the rail (0.59 V at 0.735 V), while ss keeps 9 to 10 mV of difference per % of duty |
+| CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.59 V to 0.44 V (PMOS inputs on) and keeps ss above about 0.05 V (the reset NMOS's junctions are not forward biased) |
 | MT | 2 | One shared tail for both capacitors |
-| MSA1-8, MSB1-8 | 1 each | The conducting switch sets node T (it is saturated while its capacitor is below its threshold), so its threshold sets MT's current; eight instances average that threshold, and their 8 fins keep the drop above T small |
+| MSA1-8, MSB1-8 | 1 each | The conducting switch sets node T, so its threshold sets MT's current; eight instances average that threshold, and their 8 fins keep the drop above T small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | 2/2, 1/1, 1/1, 1/1 | As before: matched delays of CKB and CKD into identical inverters |
+| MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | 2/2, 1/1, 1/1, 1/1 | Matched delays of CKB and CKD into identical inverters |
 | MIP/MIN | 2/2 | Drives MT with equal edges |
-| MS0 | 8 | Tail of the comparator, against 16 input fins a side |
+| MCP/MCN | 32/32 | BP drives the 48 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
+| MDP/MDN | 1/1 | Drives only MS1's gate |
+| MS1, MS0 | 8, 8 | Tail in two series devices against 16 input fins a side |
 | MIA1-16, MIB1-16 | 1 each | The input pair's offset falls with the square root of the number of instances: 16 a side |
-| MNX1-8/MNY1-8 | 1 each | At ff the NMOS cross pair decides much of the compare; 8 instances a side average its thresholds |
-| MPX1-4/MPY1-4 | 1 each | Same, for the PMOS cross pair |
-| MEO, MEX | 1 | Equalisers |
-| ML1-ML8 | 1 | Minimum NAND2 gates |
+| MPX1-8/MPY1-8 | 1 each | In series with the inputs, this pair decides much of the compare when the inputs are strongly on (ss after the shift); 8 instances a side average its thresholds |
+| MNX1-4/MNY1-4 | 1 each | Regenerates once the outputs pass its threshold; 4 instances a side |
+| MQX, MQY, MQO, MQP | 1 | Resets of the comparator's inner nodes and outputs |
+| ML1, ML2, ML5, ML6 | 3 | The NOR's series PMOS: HIGH rises through two of them into the controller's input gate; with 2 fins it took about 50 ps at ss |
+| ML3, ML4, ML7, ML8 | 1 | NOR pull-downs |
 
 ## Transistor count
 
-96: steering drive 8, window 2, integrator 17, reset 2, comparator 59 (tail 1, inputs 32,
-NMOS cross 16, PMOS cross 8, equalisers 2), latch 8.
+103: steering drive 8, window 2, integrator 17, reset 2, compare phase 4, comparator 62
+(tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4), latch 8.
 
 ## Measured figures (schematic)
 
-These were made before junction areas were added to every device (conventions); the
-signoff run that the README names gives the bench's figures with them.
-
-Offset under mismatch, bench dd_offset (`tclsh benches/dd_offset.tcl -corner C`, by hand in
-a copy of the project holding this version; 16 seeds, 15 mV sigma on every transistor of
-ddet, bisection bracket under 0.1 %, trapezoidal at a 2 ps step; the row's limit is 2 %):
-
-| Corner | Worst of seeds 1 to 16 | rms of the 16 | Nominal cell |
-|---|---|---|---|
-| tt | 1.141 % (seed 12) | 0.55 % | -0.124 % |
-| ss | 1.559 % (seed 12) | 0.79 % | +0.083 % |
-| ff | 1.436 % (seed 8) | 0.67 % | -0.265 % |
-
-For comparison, the same bench on the 36-transistor cell with 65 fF gave 2.14 % (tt), 2.82 %
-(ss) and 4.03 % (ff), and on the 36-transistor cell with 80 fF and nfin=4 switches 2.58 % at
-ss (the other corners of that version were not run).
-
 Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
-build/run/ddet_tb_tt benches/cells/ddet_tb.sp`):
-not run to the end: its tt run (20 copies of the cell at a 0.5 ps step) was stopped unfinished
-after 25 minutes, and ss and ff were not run. Its figures for the 36-transistor cells do
-not apply to this version.
+build/run/ddet_tb_tt benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step),
+at tt:
+
+| Figure | tt |
+|---|---|
+| CA - CB at the end of the window, per % of duty | 13.8 mV |
+| Decisions at 48.43 % and 50.44 % measured duty, both compares | 0 and 1, held through the next PRE and INT |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both |
+| CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps |
+| Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW |
+
+Offset under mismatch, bench dd_offset: see "Measured figures of the offset" below.
 
 ## Limits and open points
 
-- The closed loop runs with this version in the signoff run that the README names. The
-  cell bench's power and CMP-to-HIGH delay at ss and ff were not run.
-- 96 transistors against 36: the row is met with this many parallel instances because the
-  project's mismatch model gives each device line its own 15 mV whatever its size.
-- With 120 fF the capacitors end lower at ss than with 80 fF; the comparator's decisions at
-  ss were at their rails within the bench's 220 ps after CMP in all 170 runs.
+- The cell bench was run at tt only; its ss and ff figures are not measured.
+- The closed loop (bench loop) has not been run with this version.
+- The detector is read at one phase of CK against the controls in dd_offset; the phase
+  dependence of the integrator (the charge left on node T when the window ends goes to
+  whichever capacitor is selected then) enters the nominal offset and was not measured
+  at other phases for this version.

@@ -62,56 +62,54 @@ The duty detector's offset under mismatch, before trim (the specification's row:
 at the worst of seeds 1 to 16, 15 mV sigma).
 1. **Cells.** For each seed 1 to 16, a copy of ddet whose every transistor line carries
    `delvtrand=` a Gaussian draw (15 mV sigma) made from the seed and the device's name
-   (tadlo.ddoffset); the cell without mismatch is run beside them ('nominal'). The same seed
-   gives the same copy on every run; tests/test_ddoffset.py checks that seeds differ and
-   repeat. Only ddet carries mismatch: CK's duty is measured at CK itself, so the buffer's
-   mismatch would not enter the figure.
+   (tadlo.mismatch, the convention that pd_offset shares: every transistor instance draws
+   its own shift, whatever its fin count); the cell without mismatch is run beside them
+   ('nominal'). The bench counts the cell's transistors through the netlist and fails
+   unless every copy shifted exactly that many devices. Only ddet carries mismatch: CK's
+   duty is measured at CK itself, so the buffer's mismatch would not enter the figure.
 2. **One run, one compare.** The copy is driven as in the loop: CK from a copy of obuf into
    its 20 fF, fed through 100 ohm from a 4.8 GHz source with 10 ps edges; PRE, INT and CMP
    each from a kit INVx1_ASAP7_75t_L fed through 100 ohm with 20 ps edges, in the logic's
    order (PRE up to a CLK8 edge, INT for exactly one CLK8 period, then CMP); HIGH into a
    kit inverter. The run starts from its operating point with PRE high (what PRE leaves:
-   capacitors at VSS, comparator equalised) and the latch set by `.ic` to the decision the
+   capacitors at VSS, comparator reset) and the latch set by `.ic` to the decision the
    seed's previous trial took (0 before the first), which is what successive compares
-   carry. It lasts 2 CK periods before INT, the 8-period window and 220 ps after CMP rises.
-   So PRE is the operating point and 2 CK periods, not one CLK8 period, and CMP is cut after
-   the decision. Not checked: whether a full preceding PRE and CMP, which leave node T (the
-   integrator's tail) where the operating point does not, move the flip.
+   carry. It lasts 100 ps before INT rises (the first CK edges come from the settled
+   buffer, so no whole period is run before the window), the 8-period window and 220 ps after
+   CMP rises (the reading needs HIGH at a rail 150 ps after CMP's crossing; near its flip the
+   cell's HIGH reached its rail within about 170 ps at ss). Trapezoidal rule at a 2 ps maximum step
+   ("dd_offset: Gear at a 2 ps step moved the flip by about 0.08 % of duty"; trapezoidal
+   at 4 ps moved the integrator's zero by 0.055 % against 2 ps, so the step stays 2 ps).
+   Not checked: whether a full preceding PRE and CMP, which leave node T (the integrator's
+   tail) where the operating point does not, move the flip.
    The duty is CK's, measured at its VDD/2 crossings over the whole periods in the window;
    HIGH must be at a rail when CMP rises (the held state) and at the end (the decision).
-3. **Search.** A count-limited bisection of the source duty from 40 to 60 %, 8 halvings
-   (0.078 %), for every cell at once (17 runs a round, 2 at a time), then 2 runs at the ends
-   of each last bracket with the held state that would push each across (1 at the low end,
-   0 at the high end). A ramp over successive compares was not used: at 0.1 % a compare it
-   needs some 200 compares (3 CLK8 periods each) a seed where the bisection needs 10 runs of
-   under 3 ns. The flip is the midpoint between the highest measured duty decided 0 and the
-   lowest decided 1 over all runs of the cell; the bench fails if any run fails, if a
-   decision is inconsistent (1 at or below a duty decided 0, whatever was held), or if the
-   bracket is wider than 0.1 %.
-4. **Figures.** offset_pct (worst magnitude over seeds 1 to 16), offset_seedN_pct and
-   offset_nominal_pct (signed, flip minus 50 %: positive means HIGH flips only above 50 %),
-   flip_*_pct, worst_seed, resolution_pct (widest bracket), runs.
+3. **Search** (tadlo.ddoffset's Search). One run of the buffer alone into its load at 50 %
+   source duty gives the source duty at which CK reads 50 % (the buffer moves the duty by
+   0.4 to 0.9 %). Each cell's bracket starts 2 % of source duty either side of it, and
+   four halvings, every cell a round, narrow it to 0.25 % (an eighth of the row). The ends
+   of the last bracket are then checked with the held state that would push each across
+   (1 at the low end, 0 at the high end), only where no run at that duty already held it;
+   an end that decides the other way (a flip beyond the first bracket) moves the bracket one
+   width outwards, at most twice. The flip is the midpoint between the highest measured
+   duty decided 0 and the lowest decided 1 over all runs of the cell; the bench fails if any
+   run fails, if a decision is inconsistent (1 at or below a duty decided 0, whatever was
+   held), or if the bracket is wider than 0.3 % of measured duty. About 5 runs a cell
+   (17 cells), against 10 runs from a 40 to 60 % bracket and 8 halvings before, and runs
+   two CK periods shorter (1.99 ns against 2.40 ns).
+4. **Figures.** offset_pct: over seeds 1 to 16, the end of each bracket farther from 50 %
+   (|midpoint - 50 %| + width / 2), the worst of them: a bound of the offset that a coarser
+   bracket can only raise. offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
+   minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
+   worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
+   bracket), transistors, runs.
 
+`-nominal-only 1` runs only the cell without mismatch and prints offset_nominal_pct (a bench
+that needs the detector's nominal threshold calls it under signoff with `-dir SUBFOLDER`).
 By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
 the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
-
-Integration: trapezoidal, 2 ps maximum step (docs/failures: dd-offset-step-size); the bench
-runs its decks with a loop that also notices a run killed from outside
-(dd-offset-killed-run). Cost: 170 runs; `signoff sim signoff/tadlo.toml dd_offset --corner tt`
-took 4 min 42 s on 2 processes, with other simulations running on the machine.
-
-Results on the committed ddet (schematic, `signoff sim signoff/tadlo.toml dd_offset --corner
-C`, run folders build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, 2 ps trapezoidal):
-
-| Corner | offset_pct (worst seed) | rms of the 16 | offset_nominal_pct | resolution_pct |
-|---|---|---|---|---|
-| tt | 2.142 (seed 8) | 1.03 | -0.046 | 0.086 |
-| ss | 2.817 (seed 8) | 1.20 | +0.161 | 0.079 |
-| ff | 4.032 (seed 8) | 2.26 | -0.187 | 0.085 |
-
-The row (2 %) is missed at all three corners. In none of the 51 searches did the held state
-change a decision at the ends of the last bracket (every verification run agreed), so the
-hysteresis is below 0.08 % of duty.
+A positive delvtrand lowers the device's |Vt| (the mismatch tests' known-answer run on the
+kit), so a sensitivity run with +15 mV shows a device 15 mV stronger.
 
 ## flow (benches/flow.tcl)
 A command bench with no corners (the flow times the logic at the kit's own slow and fast

@@ -17,7 +17,8 @@ timing"):
 - **CMP high**: CA and CB are moved down together by a fifth of VDD, and a PMOS-input
   StrongARM comparator compares them; a NOR latch holds the result.
   **HIGH = 1 when CA > CB, i.e. when the duty of CK is above 50 %** (the odd line must be
-  shortened). HIGH changes only within about 100 ps after CMP rises and holds through the
+  shortened). HIGH changes only within about 200 ps after CMP rises (78 to 120 ps with a 5 %
+  input) and holds through the
   next PRE and INT.
 
 ## Topology
@@ -83,7 +84,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 
 | Device | nfin | Reason |
 |---|---|---|
-| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side: the window's charge at ff stays below the rail (0.59 V at 0.735 V), while ss keeps 9 to 10 mV of difference per % of duty |
+| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side: the window's charge at ff stays below the rail (0.59 V at 0.735 V), while ss keeps 8.2 mV of difference per % of duty (cell bench) |
 | CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.59 V to 0.44 V (PMOS inputs on) and keeps ss above about 0.05 V (the reset NMOS's junctions are not forward biased) |
 | MT | 2 | One shared tail for both capacitors |
 | MSA1-8, MSB1-8 | 1 each | The conducting switch sets node T, so its threshold sets MT's current; eight instances average that threshold, and their 8 fins keep the drop above T small |
@@ -107,23 +108,32 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 
 ## Measured figures (schematic)
 
-Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
-build/run/ddet_tb_tt benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step),
-at tt:
+Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C`,
+run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in
+build/run/dd_offset_so_C; 16 seeds, 15 mV sigma on every transistor instance of ddet,
+bisection to 0.25 %, trapezoidal at a 2 ps step; the row's limit is 2 %). offset_pct is the
+worst seed's bracket end farther from 50 %:
 
-| Figure | tt |
-|---|---|
-| CA - CB at the end of the window, per % of duty | 13.8 mV |
-| Decisions at 48.43 % and 50.44 % measured duty, both compares | 0 and 1, held through the next PRE and INT |
-| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both |
-| CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps |
-| Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW |
+| Corner | offset_pct | Worst seed (midpoint) | Nominal cell | Resolution |
+|---|---|---|---|---|
+| tt | 0.997 % | seed 8 (-0.872 %) | -0.122 % | 0.251 % |
+| ss | 1.495 % | seed 4 (+1.370 %) | +0.370 % | 0.250 % |
+| ff | 0.998 % | seed 8 (-0.873 %) | -0.120 % | 0.256 % |
 
-Offset under mismatch, bench dd_offset: see "Measured figures of the offset" below.
+Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner C -dir
+build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CA - CB 5 ps before INT's source edge falls, per % of duty | 13.8 mV | 8.2 mV | 14.0 mV |
+| Decisions at source duty 49 % and 51 % (CK 48.43/50.44 % at tt, 48.09/50.09 % at ss, 48.58/50.58 % at ff), both compares | 0 and 1 | 0 and 0 (the nominal flip at ss is at 50.37 %) | 48.58/50.58 %EC |
+| HIGH held through the next PRE and INT | yes | yes | yes |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | yes, both |
+| CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps | 109 ps, 120 ps | 94 ps, 101 ps |
+| Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW | 16.2 uW | 25.8 uW |
 
 ## Limits and open points
 
-- The cell bench was run at tt only; its ss and ff figures are not measured.
 - The closed loop (bench loop) has not been run with this version.
 - The detector is read at one phase of CK against the controls in dd_offset; the phase
   dependence of the integrator (the charge left on node T when the window ends goes to

@@ -9,3 +9,31 @@ the `.ci/run` that the README names, with junction areas: 1.24% at tt and 1.49% 
 (met); at ss the bench stopped on seed 7, whose comparator ended one compare at 0.156 V,
 between the rails, so ss has no figure. Next: a compare that resolves within the bench's
 window at ss (the comparator's tail and the time it is given), then the ss figure.
+
+## 3. PMOS-input StrongARM, both inputs moved down at the compare (by hand, schematic)
+The comparator of attempt 2 did not decide at ss (docs/failures/ddet-slow-corner-comparator.md).
+A PMOS-input StrongARM on the same capacitors decided at ss but not at ff (inconsistent
+decisions at 53.4 %, no figure; `-nominal-only 1`, run folder /tmp/dd/n_ff, not kept). With a
+fifth of each capacitor on BP = not CMP (30 fF of 120 fF, BP driven by an nfin=16 inverter),
+the tail gated by INT's complement and the compare phase, and a NOR latch, 103 transistors:
+`tclsh benches/dd_offset.tcl -corner ss -dir /tmp/dd/s1_ss -jobs 1` (run folder not kept;
+the bench then bisected from a 46 to 54 % source bracket, 6 halvings, 0.125 %): worst 1.15 %
+at seed 4 (bracket end 1.22 %), nominal +0.15 %, 118 runs. ss met; tt and ff not run with
+that version (the shift driver was then made faster: docs/failures/ddet-shift-driver-slow.md).
+
+## 4. The same, shift driver nfin=32 and 24 fF shift capacitors, NOR PMOS nfin=3 (signoff sim, schematic)
+103 transistors (cells/ddet.md). The bench now centres its bracket on 50 % at CK and bisects
+to 0.25 %; its figure is the worst bracket end (docs/design/benches.md, dd_offset).
+`signoff sim signoff/tadlo.toml dd_offset --corner C`, run folders
+build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C (each sim empties the last; copies kept in
+build/run/dd_offset_so_C):
+
+| Corner | offset_pct (worst bracket end) | Worst seed, midpoint | Nominal | Resolution | Runs |
+|---|---|---|---|---|---|
+| tt | 0.9970 % | seed 8, -0.8718 % | -0.1216 % | 0.2507 % | 87 |
+| ss | 1.4947 % | seed 4, +1.3698 % | +0.3695 % | 0.2504 % | 80 |
+| ff | 0.9975 % | seed 8, -0.8726 % | -0.1198 % | 0.2564 % | 87 |
+
+Met at all three corners, 0.5 % or more under the row's 2 %. By hand before the signoff runs
+(`tclsh benches/dd_offset.tcl -corner tt -dir build/run/dd_offset_tt_a3 -jobs 1`, one CK period
+more before the window): tt 0.9969 % (seed 8, -0.8717 %), nominal -0.1216 %, 87 runs.

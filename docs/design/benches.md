@@ -96,7 +96,11 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    run fails, if a decision is inconsistent (1 at or below a duty decided 0, whatever was
    held), or if the bracket is wider than 0.3 % of measured duty. About 5 runs a cell
    (17 cells), against 10 runs from a 40 to 60 % bracket and 8 halvings before, and runs
-   two CK periods shorter (1.99 ns against 2.40 ns).
+   two CK periods shorter (1.99 ns against 2.40 ns): 0.42 of the run time before.
+   `signoff sim signoff/tadlo.toml dd_offset --corner C` took 80 to 87 runs and 7.2 (ss),
+   7.7 (tt) and 8.3 (ff) CPU minutes on an 8-core machine that other runs kept loaded
+   (load average about 10), where one run of 1.99 ns costs about 4.6 s (1154 time points,
+   3126 Newton iterations over 117 BSIM-CMG instances, 88 % of it in device evaluation).
 4. **Figures.** offset_pct: over seeds 1 to 16, the end of each bracket farther from 50 %
    (|midpoint - 50 %| + width / 2), the worst of them: a bound of the offset that a coarser
    bracket can only raise. offset_seedN_pct and offset_nominal_pct (signed midpoints, flip

@@ -5,8 +5,8 @@ Every transistor instance of the cell under test draws its own threshold shift, 
 instances of nfin=1 draw four, which their common current averages. The shift is written as a
 number on the device's line, ``delvtrand=<volts>``, in a renamed copy of the cell's
 subcircuit. In the kit's BSIM-CMG model a positive delvtrand lowers the magnitude of the
-threshold, for NMOS and PMOS alike (the device conducts more); tests/test_mismatch.py checks
-that sign on a one-fin nmos_lvt and pmos_lvt through ngspice.
+threshold, for NMOS and PMOS alike (the device conducts more); the module's tests check that
+sign on a one-fin nmos_lvt and pmos_lvt through ngspice.
 
 - :func:`device_key`: the name a draw is made from: the instance's name as the schematic gives
   it, whatever the netlist's prefix (``MKP`` and ``NMKP`` are one device);

@@ -11,7 +11,7 @@ between the rails, so ss has no figure. Next: a compare that resolves within the
 window at ss (the comparator's tail and the time it is given), then the ss figure.
 
 ## 3. PMOS-input StrongARM, both inputs moved down at the compare (by hand, schematic)
-The comparator of attempt 2 did not decide at ss (docs/failures/ddet-slow-corner-comparator.md).
+The comparator of attempt 2 did not decide at ss ("ddet: the NMOS-input comparator did not decide at the slow corner").
 A PMOS-input StrongARM on the same capacitors decided at ss but not at ff (inconsistent
 decisions at 53.4 %, no figure; `-nominal-only 1`, run folder /tmp/dd/n_ff, not kept). With a
 fifth of each capacitor on BP = not CMP (30 fF of 120 fF, BP driven by an nfin=16 inverter),
@@ -19,11 +19,12 @@ the tail gated by INT's complement and the compare phase, and a NOR latch, 103 t
 `tclsh benches/dd_offset.tcl -corner ss -dir /tmp/dd/s1_ss -jobs 1` (run folder not kept;
 the bench then bisected from a 46 to 54 % source bracket, 6 halvings, 0.125 %): worst 1.15 %
 at seed 4 (bracket end 1.22 %), nominal +0.15 %, 118 runs. ss met; tt and ff not run with
-that version (the shift driver was then made faster: docs/failures/ddet-shift-driver-slow.md).
+that version (the shift driver was then made faster: "ddet: the shift driver and the hold latch were slow
+at the slow corner").
 
 ## 4. The same, shift driver nfin=32 and 24 fF shift capacitors, NOR PMOS nfin=3 (signoff sim, schematic)
-103 transistors (cells/ddet.md). The bench now centres its bracket on 50 % at CK and bisects
-to 0.25 %; its figure is the worst bracket end (docs/design/benches.md, dd_offset).
+103 transistors (the ddet page). The bench now centres its bracket on 50 % at CK and bisects
+to 0.25 %; its figure is the worst bracket end ("The sign-off benches", section dd_offset).
 `signoff sim signoff/tadlo.toml dd_offset --corner C`, run folders
 build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C (each sim empties the last; copies kept in
 build/run/dd_offset_so_C):

@@ -20,6 +20,96 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
 set root $circuit::root
 
+# --- Measurement: from the run logs to the span (tested by `tclsh benches/line.tcl -selftest`)
+
+# The four delays of one run, in ps, from its ngspice log: a dict dr1 dr2 df1 df2 (rising and
+# falling, first and second edges). A missing or unreadable value is an error.
+proc line_delays {log} {
+    set m [dict create]
+    foreach k {dr1 dr2 df1 df2} {
+        if {![regexp "(?:^|\n)$k\\s+=\\s+(\\S+)" $log -> v]
+            || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+            error "measurement $k missing or unreadable"
+        }
+        dict set m $k [expr {$v * 1e12}]
+    }
+    return $m
+}
+# The measured delays of one run (the second edges), checked: a dict r f in ps. Edges pair by
+# count; the first and second edges of a sense show nearly the same delay (at ff the first
+# rise, after one edge, agrees with the second to 0.01 ps; the first fall, straight after the
+# operating point, is about 3 ps slower), and a slipped pairing moves one of them by a half
+# period or more, so a difference over a tenth of the period T_ps is an error. So is a delay
+# outside 0 to dmax_ps.
+proc line_checked {m T_ps dmax_ps} {
+    set out [dict create]
+    foreach e {r f} {
+        set d1 [dict get $m d${e}1]
+        set d2 [dict get $m d${e}2]
+        if {abs($d2 - $d1) > 0.1 * $T_ps} {
+            error [format "d%s: first edge %.3f ps, second %.3f ps: the edges do not pair" $e $d1 $d2]
+        }
+        if {$d2 <= 0 || $d2 > $dmax_ps} {
+            error [format "d%s = %.3f ps outside 0 to %.1f ps" $e $d2 $dmax_ps]
+        }
+        dict set out $e $d2
+    }
+    return $out
+}
+# The span from the bottom's and the top's checked delays: a dict rise fall span, in ps; span is
+# the smaller of the rising and falling spans.
+proc line_span {bottom top} {
+    set sr [expr {[dict get $top r] - [dict get $bottom r]}]
+    set sf [expr {[dict get $top f] - [dict get $bottom f]}]
+    return [dict create rise $sr fall $sf span [expr {min($sr, $sf)}]]
+}
+# Known answers, both orders where a worst is taken, and inputs that must fail.
+proc line_log4 {r1 r2 f1 f2} {
+    set l "junk\n"
+    foreach k {dr1 df1 dr2 df2} v [list $r1 $f1 $r2 $f2] {
+        append l [format "%-20s=  %s targ=  2.0e-09 trig=  1.0e-09\n" $k $v]
+    }
+    return "${l}bench-done\n"
+}
+proc line_selftest {} {
+    set fails 0
+    set expect {{name got want} {
+        upvar fails fails
+        if {abs($got - $want) > 1e-6} { puts "FAIL $name: $got, expected $want"; incr fails } else { puts "ok   $name" }
+    }}
+    set expect_error {{name script} {
+        upvar fails fails
+        if {[catch {uplevel 1 $script} msg]} { puts "ok   $name ($msg)" } else { puts "FAIL $name: no error"; incr fails }
+    }}
+    # parsing: seconds to ps, each name to its own value (a swapped edge or order shows)
+    set m [line_delays [line_log4 1.0e-10 1.01e-10 1.2e-10 1.21e-10]]
+    apply $expect "dr1 in ps" [dict get $m dr1] 100.0
+    apply $expect "dr2 in ps" [dict get $m dr2] 101.0
+    apply $expect "df1 in ps" [dict get $m df1] 120.0
+    apply $expect "df2 in ps" [dict get $m df2] 121.0
+    # the second edges are the measured ones
+    set b [line_checked $m 416.667 900]
+    apply $expect "rise is dr2" [dict get $b r] 101.0
+    apply $expect "fall is df2" [dict get $b f] 121.0
+    # span: top less bottom, the smaller of the two, with either edge the smaller
+    set s [line_span $b [dict create r 601.0 f 661.0]]
+    apply $expect "span rise" [dict get $s rise] 500.0
+    apply $expect "span fall" [dict get $s fall] 540.0
+    apply $expect "span is the smaller (rise)" [dict get $s span] 500.0
+    apply $expect "span is the smaller (fall)" [dict get [line_span $b [dict create r 661.0 f 601.0]] span] 480.0
+    # must fail: a missing line, a garbled value, a failed meas, a slipped pairing, a delay out of range
+    apply $expect_error "missing df2" { line_delays [string map {"df2 " "xx2 "} [line_log4 1e-10 1e-10 1e-10 1e-10]] }
+    apply $expect_error "garbled dr1" { line_delays [string map {"=  1.0e-10" "=  nan"} [line_log4 1.0e-10 1e-10 1e-10 1e-10]] }
+    apply $expect_error "garbled dr2" { line_delays [string map {"=  1.01e-10" "=  1.0.1e-10"} [line_log4 1.0e-10 1.01e-10 1e-10 1e-10]] }
+    apply $expect_error "failed meas" { line_delays "meas tran dr1 trig v(in_b) targ v(out) failed!\n" }
+    apply $expect_error "pairing slip" { line_checked [dict create dr1 100.0 dr2 308.0 df1 120.0 df2 121.0] 416.667 900 }
+    apply $expect_error "negative delay" { line_checked [dict create dr1 -5.0 dr2 -5.0 df1 120.0 df2 121.0] 416.667 900 }
+    apply $expect_error "delay over dmax" { line_checked [dict create dr1 950.0 dr2 950.0 df1 120.0 df2 121.0] 416.667 900 }
+    puts [expr {$fails ? "line selftest: $fails failed" : "line selftest: all passed"}]
+    return $fails
+}
+if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
+
 set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
@@ -71,29 +161,15 @@ if {$jobs <= 0} { set jobs [expr {min(8, [exec nproc])}] }
 set failed [circuit::run_all $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }
 foreach P $positions {
-    set log [circuit::slurp [file join $dir p$P run.log]]
-    foreach e {r f} {
-        foreach n {1 2} {
-            if {![regexp "\nd$e$n\\s+=\\s+(\[-+0-9.eE\]+)" $log -> v]} {
-                puts stderr "line: measurement d$e$n at position $P failed"; exit 1
-            }
-            set m($e$n) [expr {$v * 1e12}]
-        }
-        set del($e,$P) $m(${e}2)
-        # Pairing by count: the first and second edges of a sense show nearly the same delay
-        # (at ff the first rise, after one edge, agrees with the second to 0.01 ps; the first
-        # fall, straight after the operating point, is about 3 ps slower); a slipped pairing
-        # moves one of them by a half period (208 ps) or more.
-        if {abs($m(${e}2) - $m(${e}1)) > 0.1 * $T * 1e12} {
-            puts stderr [format "line: position %d, d%s: first edge %.3f ps, second %.3f ps: edges do not pair" $P $e $m(${e}1) $m(${e}2)]
-            exit 1
-        }
+    if {[catch {
+        set m [line_delays [circuit::slurp [file join $dir p$P run.log]]]
+        set d [line_checked $m [expr {$T * 1e12}] [expr {$DMAX * 1e12}]]
+    } msg]} {
+        puts stderr "line: position $P: $msg"; exit 1
     }
-}
-foreach P $positions {
-    if {$del(r,$P) <= 0 || $del(f,$P) <= 0 || $del(r,$P) > $DMAX * 1e12 || $del(f,$P) > $DMAX * 1e12} {
-        puts stderr "line: delay at $P ($del(r,$P), $del(f,$P) ps) outside (0, [expr {$DMAX * 1e12}] ps)"; exit 1
-    }
+    set del(r,$P) [dict get $d r]
+    set del(f,$P) [dict get $d f]
+    set chk($P) $d
     puts [format "delay_ps_%d = %.3f" $P [expr {($del(r,$P) + $del(f,$P)) / 2}]]
 }
 # The table behind the delay-per-code plot (scripts/plot_delay.py): position, rising and
@@ -101,8 +177,7 @@ foreach P $positions {
 set csv "position,rise_ps,fall_ps\n"
 foreach P $positions { append csv [format "%d,%.4f,%.4f\n" $P $del(r,$P) $del(f,$P)] }
 circuit::write [file join $dir delays.csv] $csv
-set sr [expr {$del(r,368) - $del(r,0)}]
-set sf [expr {$del(f,368) - $del(f,0)}]
-puts [format "span_rise_ps = %.3f" $sr]
-puts [format "span_fall_ps = %.3f" $sf]
-puts [format "span_ps = %.3f" [expr {min($sr, $sf)}]]
+set s [line_span $chk(0) $chk(368)]
+puts [format "span_rise_ps = %.3f" [dict get $s rise]]
+puts [format "span_fall_ps = %.3f" [dict get $s fall]]
+puts [format "span_ps = %.3f" [dict get $s span]]

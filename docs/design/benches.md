@@ -51,11 +51,24 @@ loop-timestep-junctions).
 
 ## line (benches/line.tcl)
 One run for each position (by default the bottom and top, 0 and 368): the line with its
-codes held by DC sources through kit inverters, driven by a kit inverter from a 500 MHz
-clock with 15 ps edges through 100 ohm, loaded by a copy of the XOR's input. The delay is
-measured at rising and falling edges after power-up has settled; span_ps is the top less
-the bottom, the smaller of the two edges. With `-positions` it writes delays.csv for the
-delay-per-code plot (`make plots`).
+codes held by DC sources through kit inverters, driven by a kit inverter from E's clock at
+its working rate (2.4 GHz, half the 4.8 GHz input) with 15 ps edges through 100 ohm, and
+loaded by a copy of the XOR's input. The run starts from its operating point and lasts two
+periods and 0.9 ns (1.59 ns) at a 1 ps step, Gear, KLU. The second rising and the second
+falling edges at the driver's output are measured, each after two edges at the working
+rate, at vdd/2, by `meas` commands after `run` (with `.meas` cards ngspice -b would run the
+transient a second time). Edges pair by count; the first edges' delays must agree with the
+second ones' to a tenth of the period, and every delay must lie between 0 and 0.9 ns, or
+the run fails. span_ps is the top less the bottom, the smaller of the two edges. With
+`-positions` it writes delays.csv for the delay-per-code plot (`make plots`).
+`tclsh benches/line.tcl -selftest` runs the measurement code's own tests (known answers,
+both orders of the smaller span, a missing, garbled or failed measurement, a slipped
+pairing and a delay out of range).
+
+Cost: 1,644 time points and about 5,640 Newton iterations a run, about 55 s of CPU a
+position, 1.8 core-minutes a temperature; the earlier 500 MHz bench took about 14
+(failure note "Bench line: 14 core-minutes for two short lines", with the figures before and after: the span moved by
+0.03 ps at ff, 0 C, and 0.13 ps at 105 C).
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

@@ -1,0 +1,70 @@
+# Bench line: 14 core-minutes for two short lines
+
+**Seen.** A clean-clone CI run took 15 and 14 core-minutes for bench line at ff (0 and
+105 C), two runs of one line each (positions 0 and 368). Rerun by hand at ff, 0 C, with the
+bench's own decks (`tclsh benches/line.tcl -corner ff -jobs 1`, run folder
+build/run/line_before_ff, `rusage everything` added after `run`), each run's log showed:
+
+- two transient analyses, one after the other: the log holds the measurements, the
+  statistics and `bench-done`, then "Doing analysis" again and a second, identical
+  transient. ngspice's own analysis time: 200 s for the first of position 0, 217 s for the
+  first of position 368, 430 s for both of position 368;
+- 6,301 time points a transient (6.25 ns at the 1 ps maximum step, never longer), none
+  rejected, 3 Newton iterations a point (18,555);
+- of the 200 s, 175 s loading the matrix (evaluating the devices), 8.4 s factoring and
+  2.6 s solving: about 9.4 ms an iteration for some 670 BSIM-CMG instances (402 in coarse,
+  173 in pmix, 12 in the XOR, 82 in the 41 kit inverters), that is 14 us a device;
+- 3,211 equations: the kit inverters' extracted networks add the nodes, but factor and
+  solve together are 6% of the time, so their parasitics are not what costs.
+
+**Cause.** Three things, multiplied:
+
+1. The measurements were `.meas` cards beside a `.control` block whose `run` ran the
+   transient. In batch mode (`ngspice -b`, ngspice-45) a deck with `.meas` cards runs its
+   analysis again after the control block: every run was simulated twice. A five-line deck
+   shows it (a pulse into a resistor, one `.meas`: two "Doing analysis" lines; without the
+   `.meas` card, one).
+2. The 500 MHz clock and its length: 6.25 ns of transient at a 1 ps step for 3 periods, of
+   which two edges were measured; the first 3 ns brought the line up from all nodes at 0
+   and through four edges, and the last 1.2 ns followed an edge that nothing measured.
+   Each point costs the whole line's evaluation, quiet or not.
+3. The 1 ps step, on every point: the devices' evaluation, not the matrix, sets the cost
+   of a point.
+
+**Fix** (benches/line.tcl).
+
+- The measurements are `meas` commands in the control block after `run`: one transient a
+  run.
+- E's clock at its working rate (2.4 GHz, half the 4.8 GHz input) for two periods, from the
+  operating point (the supply on from the start, the driver's input low): the second
+  rising and the second falling edge at the driver's output are measured, each after two
+  edges at the working rate, as in the loop. The run ends 0.9 ns after the last of them
+  (the longest delay that the 500 MHz clock paired, 0.45 of its period): 1.59 ns. Edges
+  pair by count, and the first edges' delays must agree with the second ones' to a tenth
+  of the period.
+- The step stays 1 ps on every point. A maximum step of 20 ps with the supply ramped from
+  0 (uic) stopped at 53 ps with "Timestep too small" on a kit inverter's drain node, and
+  from the operating point at 742 ps on the same node; that grid was not pursued, and
+  both the step and the delay figures stay as before.
+
+**Result** (ff; by hand, build/run/line_after_ff, and `signoff sim signoff/tadlo.toml line
+--corner ff`, build/signoff/tadlo.sim.line/spec/line/ff_temp_0 and ff_temp_105):
+1,644 time points a run, 5,635 to 5,644 iterations, none rejected, one transient; 55 s
+of CPU a position measured with /usr/bin/time on a quiet core (about 1.8 core-minutes
+for the bench at one temperature), against about 830 s of analysis for the two positions
+before.
+
+| ff | before: 500 MHz, 6.25 ns, run twice | after: 2.4 GHz, 1.59 ns |
+|---|---|---|
+| 0 C, delay at 0, rising / falling | 134.884 / 133.014 ps | 134.005 / 131.987 ps |
+| 0 C, delay at 368, rising / falling | 660.452 / 658.774 ps | 659.540 / 657.747 ps |
+| 0 C, span rising / falling / span_ps | 525.568 / 525.760 / 525.568 ps | 525.535 / 525.759 / 525.535 ps |
+| 105 C, span_ps | 569.191 ps (CI run) | 569.06 ps |
+
+Every delay moves by 0.9 to 1.0 ps (the edge before each measured one comes 208 ps
+earlier, not 1 ns), the same at both ends of the line, so the span moves by 0.03 ps at 0 C
+and 0.13 ps at 105 C: both well inside a fine step (about 1.7 ps). The first falling edge,
+which follows the operating point with no edge before it, reads about 3 ps slower than the
+second (135.19 against 131.99 ps at position 0); the first rising edge, which follows one
+edge, agrees with the second to 0.01 ps. Not checked: the rising and falling figures at a
+finer step than 1 ps.

@@ -1,4 +1,7 @@
 * div4 (behavioural): two toggle flip-flops, Q = CK / 4; RSTB low: Q = 0.
+* As in the transistor cell, the reset state is one the clock could have made: after RSTB
+* rises, at any phase of CK, Q first rises on the second rising edge of CK (the first edge
+* sets q1, the second clears it and toggles q2; read from the model, not simulated).
 .subckt div4 CK RSTB Q VDD VSS
 Aa [CK RSTB] [dck drstb] bv_adc
 Ai drstb rst bv_inv

@@ -7,13 +7,16 @@ E {}
 T {div4: static divide-by-4, a two-stage Johnson counter of master-slave flip-flops, 46 transistors.
 Clock: CB = not CK, C = not CB (nfin=1 each), so E sees one nfin=1 inverter.
 Each flip-flop k (all nfin=1: the clock is 2.4 GHz and the cell still divides at 7.2 GHz):
-pass gate MNT1/MPT1 (open while CK is low) from the input to Ak; Bk = NAND(Ak, RSTB);
-Fk = not Bk back to Ak through MNT2/MPT2 (open while CK is high); MNT3/MPT3 (open while CK is
-high) from Bk to Ck; Dk = NAND(Ck, RSTB); EBk = not Dk back to Ck through MNT4/MPT4 (open
-while CK is low). Dk is the stored bit; RSTB low forces Bk = Dk = 1 at any phase of the clock.
-Counter: flip-flop 1 takes EB2 = not D2, flip-flop 2 takes D1: (D1, D2) = 11, 01, 00, 10,
+master: pass gate MNT1/MPT1 (open while CK is low) from the input to Ak; Bk = NAND(Ak, RSTB);
+Fk = not Bk back to Ak through MNT2/MPT2 (open while CK is high);
+slave: MNT3/MPT3 (open while CK is high) from Bk to Ck; Dk = not Ck (MPB/MNB);
+EBk = NAND(Dk, RSTB) (MPE1/MPE2/MNE1/MNE2) back to Ck through MNT4/MPT4 (open while CK is low).
+Dk is the stored bit. Reset (RSTB low) forces Bk = 1 and EBk = 1, so Ck = 1 whichever pass
+gate is open (from Bk while CK is high, from EBk while it is low) and Dk = 0: master and
+slave hold the same state at any phase of the clock, and nothing moves when RSTB rises.
+Counter: flip-flop 1 takes EB2 = not D2, flip-flop 2 takes D1: (D1, D2) = 00, 10, 11, 01,
 so D2 has 50% duty at CK/4.
-Output: Q = not D2 (MPQ/MNQ, nfin=2) drives the controller's clock inverter; RSTB low: Q = 0.} -1500 -300 0 0 0.3 0.3 {}
+Output: Q = not EB2 = D2 (MPQ/MNQ, nfin=2) drives the controller's clock inverter; RSTB low: Q = 0.} -1500 -300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=RSTB}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=Q}
@@ -99,35 +102,35 @@ C {devices/lab_pin.sym} 1700 110 0 1 {name=l61 lab=C1}
 C {devices/lab_pin.sym} 1660 140 0 0 {name=l62 lab=CB}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l63 lab=B1}
 C {devices/lab_pin.sym} 1700 140 0 1 {name=l64 lab=VDD}
-C {sym/pfet.sym} 0 280 0 0 {name=MPB1_1 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 0 280 0 0 {name=MPB_1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l65 lab=D1}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l66 lab=C1}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l68 lab=VDD}
-C {sym/pfet.sym} 240 280 0 0 {name=MPB2_1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 260 250 0 1 {name=l69 lab=D1}
+C {sym/pfet.sym} 240 280 0 0 {name=MPE2_1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 260 250 0 1 {name=l69 lab=EB1}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l70 lab=RSTB}
 C {devices/lab_pin.sym} 260 310 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 260 280 0 1 {name=l72 lab=VDD}
-C {sym/nfet.sym} 480 280 0 0 {name=MNB1_1 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 480 280 0 0 {name=MNB_1 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 500 250 0 1 {name=l73 lab=D1}
 C {devices/lab_pin.sym} 460 280 0 0 {name=l74 lab=C1}
-C {devices/lab_pin.sym} 500 310 0 1 {name=l75 lab=NB1}
+C {devices/lab_pin.sym} 500 310 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 500 280 0 1 {name=l76 lab=VSS}
-C {sym/nfet.sym} 720 280 0 0 {name=MNB2_1 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 740 250 0 1 {name=l77 lab=NB1}
+C {sym/nfet.sym} 720 280 0 0 {name=MNE2_1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 740 250 0 1 {name=l77 lab=NE1}
 C {devices/lab_pin.sym} 700 280 0 0 {name=l78 lab=RSTB}
 C {devices/lab_pin.sym} 740 310 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 740 280 0 1 {name=l80 lab=VSS}
-C {sym/pfet.sym} 960 280 0 0 {name=MPE_1 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 960 280 0 0 {name=MPE1_1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l81 lab=EB1}
 C {devices/lab_pin.sym} 940 280 0 0 {name=l82 lab=D1}
 C {devices/lab_pin.sym} 980 310 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 980 280 0 1 {name=l84 lab=VDD}
-C {sym/nfet.sym} 1200 280 0 0 {name=MNE_1 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 1200 280 0 0 {name=MNE1_1 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1220 250 0 1 {name=l85 lab=EB1}
 C {devices/lab_pin.sym} 1180 280 0 0 {name=l86 lab=D1}
-C {devices/lab_pin.sym} 1220 310 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l87 lab=NE1}
 C {devices/lab_pin.sym} 1220 280 0 1 {name=l88 lab=VSS}
 C {sym/nfet.sym} 1440 280 0 0 {name=MNT4_1 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1460 250 0 1 {name=l89 lab=C1}
@@ -199,35 +202,35 @@ C {devices/lab_pin.sym} 740 530 0 1 {name=l141 lab=C2}
 C {devices/lab_pin.sym} 700 560 0 0 {name=l142 lab=CB}
 C {devices/lab_pin.sym} 740 590 0 1 {name=l143 lab=B2}
 C {devices/lab_pin.sym} 740 560 0 1 {name=l144 lab=VDD}
-C {sym/pfet.sym} 960 560 0 0 {name=MPB1_2 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 960 560 0 0 {name=MPB_2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 980 530 0 1 {name=l145 lab=D2}
 C {devices/lab_pin.sym} 940 560 0 0 {name=l146 lab=C2}
 C {devices/lab_pin.sym} 980 590 0 1 {name=l147 lab=VDD}
 C {devices/lab_pin.sym} 980 560 0 1 {name=l148 lab=VDD}
-C {sym/pfet.sym} 1200 560 0 0 {name=MPB2_2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1220 530 0 1 {name=l149 lab=D2}
+C {sym/pfet.sym} 1200 560 0 0 {name=MPE2_2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=l149 lab=EB2}
 C {devices/lab_pin.sym} 1180 560 0 0 {name=l150 lab=RSTB}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1220 560 0 1 {name=l152 lab=VDD}
-C {sym/nfet.sym} 1440 560 0 0 {name=MNB1_2 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 1440 560 0 0 {name=MNB_2 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1460 530 0 1 {name=l153 lab=D2}
 C {devices/lab_pin.sym} 1420 560 0 0 {name=l154 lab=C2}
-C {devices/lab_pin.sym} 1460 590 0 1 {name=l155 lab=NB2}
+C {devices/lab_pin.sym} 1460 590 0 1 {name=l155 lab=VSS}
 C {devices/lab_pin.sym} 1460 560 0 1 {name=l156 lab=VSS}
-C {sym/nfet.sym} 1680 560 0 0 {name=MNB2_2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1700 530 0 1 {name=l157 lab=NB2}
+C {sym/nfet.sym} 1680 560 0 0 {name=MNE2_2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 530 0 1 {name=l157 lab=NE2}
 C {devices/lab_pin.sym} 1660 560 0 0 {name=l158 lab=RSTB}
 C {devices/lab_pin.sym} 1700 590 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1700 560 0 1 {name=l160 lab=VSS}
-C {sym/pfet.sym} 0 700 0 0 {name=MPE_2 model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 0 700 0 0 {name=MPE1_2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l161 lab=EB2}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l162 lab=D2}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l163 lab=VDD}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l164 lab=VDD}
-C {sym/nfet.sym} 240 700 0 0 {name=MNE_2 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 240 700 0 0 {name=MNE1_2 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 260 670 0 1 {name=l165 lab=EB2}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l166 lab=D2}
-C {devices/lab_pin.sym} 260 730 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 260 730 0 1 {name=l167 lab=NE2}
 C {devices/lab_pin.sym} 260 700 0 1 {name=l168 lab=VSS}
 C {sym/nfet.sym} 480 700 0 0 {name=MNT4_2 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 500 670 0 1 {name=l169 lab=C2}
@@ -241,12 +244,12 @@ C {devices/lab_pin.sym} 740 730 0 1 {name=l175 lab=EB2}
 C {devices/lab_pin.sym} 740 700 0 1 {name=l176 lab=VDD}
 C {sym/pfet.sym} 960 700 0 0 {name=MPQ model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 980 670 0 1 {name=l177 lab=Q}
-C {devices/lab_pin.sym} 940 700 0 0 {name=l178 lab=D2}
+C {devices/lab_pin.sym} 940 700 0 0 {name=l178 lab=EB2}
 C {devices/lab_pin.sym} 980 730 0 1 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 980 700 0 1 {name=l180 lab=VDD}
 C {sym/nfet.sym} 1200 700 0 0 {name=MNQ model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l181 lab=Q}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l182 lab=D2}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l182 lab=EB2}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l184 lab=VSS}
 C {devices/capa.sym} 0 980 0 0 {name=CW1 value=\{cwire\} m=1}
@@ -277,7 +280,7 @@ C {devices/capa.sym} 960 980 0 0 {name=CW9 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 960 950 0 0 {name=l201 lab=NA1}
 C {devices/lab_pin.sym} 960 1010 0 0 {name=l202 lab=VSS}
 C {devices/capa.sym} 1080 980 0 0 {name=CW10 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 1080 950 0 0 {name=l203 lab=NB1}
+C {devices/lab_pin.sym} 1080 950 0 0 {name=l203 lab=NE1}
 C {devices/lab_pin.sym} 1080 1010 0 0 {name=l204 lab=VSS}
 C {devices/capa.sym} 0 1100 0 0 {name=CW11 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l205 lab=A2}
@@ -301,7 +304,7 @@ C {devices/capa.sym} 720 1100 0 0 {name=CW17 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=l217 lab=NA2}
 C {devices/lab_pin.sym} 720 1130 0 0 {name=l218 lab=VSS}
 C {devices/capa.sym} 840 1100 0 0 {name=CW18 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 840 1070 0 0 {name=l219 lab=NB2}
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l219 lab=NE2}
 C {devices/lab_pin.sym} 840 1130 0 0 {name=l220 lab=VSS}
 C {devices/capa.sym} 960 1100 0 0 {name=CW19 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 960 1070 0 0 {name=l221 lab=Q}

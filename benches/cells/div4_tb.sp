@@ -9,6 +9,18 @@
 * Q's rising edges over 16 CK cycles (4 expected).
 * RSTB (200 ohm source, 20 ps edges) is low to 0.5 ns with the clocks running, high to
 * 4.3 ns, then low again: Q must stay low in both windows.
+* Copies e0..e7: release from reset at eight phases of CK. One CK (2.4 GHz, the working
+* rate of E, 15 ps edges, 100 ohm) drives eight div4s, each with its own RSTB (200 ohm,
+* 20 ps edges) rising k/8 of a period after a rising crossing of CK (k = 0..7: k = 0 at
+* CK's rising edge, 1..3 while CK is high, 4 at its falling edge, 5..7 while it is low).
+* Q must change only a clock-to-Q delay after a rising edge of CK: for each copy the
+* first rising and falling edges of Q after the release are compared with the second ones
+* (q_release_rise_dev_ps_k, q_release_fall_dev_ps_k, in ps; 0 for a Q that follows the
+* clock from the release), Q's highest level between the release and the CK edge that
+* makes its first rise is q_release_glitch_mv_k, and q_release_edges_k counts the rising
+* edges of CK from the release to Q's first rise (2, or 3 when the release falls within a
+* flip-flop's recovery time before an edge). q_release_dev_ps and q_release_glitch_mv are
+* the worst of the eight copies.
 .include header.spice
 .include cells.spice
 .options method=trap
@@ -57,6 +69,25 @@ Vd sd 0 PULSE(0 {vdd} {td0} 6p 6p {69.444p-6p} 138.889p)
 Rd sd ckd {100*rfac}
 Xd ckd rstb qd vdd 0 div4
 Xqd 0 vdd qd qdy INVx1_ASAP7_75t_L
+* copies e0..e7: CK rises through vdd/2 at td0 + 7.5 ps + n*Te; RSTB k crosses vdd/2 at
+* about tre + k*Te/8 (its ramp starts 10 ps before), tre = td0 + 7.5 ps + Te
+.param te=416.667p tre={td0+7.5p+te}
+Ve se 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.5*te-tr} {te})
+Re se cke {100*rfac}
+.subckt relcopy ck r q vdd vss trl=1n
+Vr rs vss PWL(0 0 {trl-10p} 0 {trl+10p} {vdd})
+Rr rs r {200*rfac}
+X4 ck r q vdd vss div4
+Xq vss vdd q qy INVx1_ASAP7_75t_L
+.ends
+Xe0 cke re0 qe0 vdd 0 relcopy trl={tre}
+Xe1 cke re1 qe1 vdd 0 relcopy trl={tre+1*te/8}
+Xe2 cke re2 qe2 vdd 0 relcopy trl={tre+2*te/8}
+Xe3 cke re3 qe3 vdd 0 relcopy trl={tre+3*te/8}
+Xe4 cke re4 qe4 vdd 0 relcopy trl={tre+4*te/8}
+Xe5 cke re5 qe5 vdd 0 relcopy trl={tre+5*te/8}
+Xe6 cke re6 qe6 vdd 0 relcopy trl={tre+6*te/8}
+Xe7 cke re7 qe7 vdd 0 relcopy trl={tre+7*te/8}
 .tran 0.5p {tend} 0 0.5p
 .control
 run
@@ -125,5 +156,51 @@ let up = (hi[1,nn-1] - hi[0,nn-2]) gt 0.5
 let upw = up * tw[1,nn-1]
 let q_rises_ck72 = mean(upw)*length(upw)
 echo "q_rises_in_16_ck_cycles_ck72 = $&q_rises_ck72"
+* release at eight phases of CK (copies e0..e7)
+let te = 416.667e-12
+meas tran tck1 when v(cke)=$&vh rise=1
+let devmax = 0
+let glmax = 0
+foreach k 0 1 2 3 4 5 6 7
+meas tran trel when v(re$k)=$&vh rise=1
+meas tran tq1 when v(qe$k)=$&vh rise=1 td=$&trel
+meas tran tq2 when v(qe$k)=$&vh rise=2 td=$&trel
+meas tran tf1 when v(qe$k)=$&vh fall=1 td=$&trel
+meas tran tf2 when v(qe$k)=$&vh fall=2 td=$&trel
+* each Q edge's delay after the last rising crossing of CK before it
+let nrel = floor((trel - tck1)/te)
+let nq1 = floor((tq1 - tck1)/te)
+let dq1 = tq1 - tck1 - nq1*te
+let dq2 = tq2 - tck1 - floor((tq2 - tck1)/te)*te
+let df1 = tf1 - tck1 - floor((tf1 - tck1)/te)*te
+let df2 = tf2 - tck1 - floor((tf2 - tck1)/te)*te
+let ph = (trel - tck1 - nrel*te)/te
+let edges = nq1 - nrel
+let devr = (dq1 - dq2)*1e12
+let devf = (df1 - df2)*1e12
+* Q's highest level from the release to 5 ps after the CK edge that makes its first rise
+let tg = tck1 + nq1*te + 5e-12
+if tg le trel
+let tg = trel + 1e-12
+end
+meas tran qg max v(qe$k) from=$&trel to=$&tg
+let glmv = qg*1e3
+echo "q_release_phase_$k = $&ph"
+echo "q_release_edges_$k = $&edges"
+echo "q_release_rise_dev_ps_$k = $&devr"
+echo "q_release_fall_dev_ps_$k = $&devf"
+echo "q_release_glitch_mv_$k = $&glmv"
+if abs(devr) gt devmax
+let devmax = abs(devr)
+end
+if abs(devf) gt devmax
+let devmax = abs(devf)
+end
+if glmv gt glmax
+let glmax = glmv
+end
+end
+echo "q_release_dev_ps = $&devmax"
+echo "q_release_glitch_mv = $&glmax"
 .endc
 .end

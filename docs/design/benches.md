@@ -65,10 +65,11 @@ the run fails. span_ps is the top less the bottom, the smaller of the two edges.
 both orders of the smaller span, a missing, garbled or failed measurement, a slipped
 pairing and a delay out of range).
 
-Cost: 1,644 time points and about 5,640 Newton iterations a run, about 55 s of CPU a
-position, 1.8 core-minutes a temperature; the earlier 500 MHz bench took about 14
-(failure note "Bench line: 14 core-minutes for two short lines", with the figures before and after: the span moved by
-0.03 ps at ff, 0 C, and 0.13 ps at 105 C).
+Cost: 1,644 time points and about 5,640 Newton iterations a run, one transient, about 55 s
+of CPU a position, 1.8 core-minutes a temperature; the earlier 500 MHz bench took about 12
+on the same machine, 14 and 15 in CI (failure note "Bench line: 14 core-minutes for two
+short lines", with the figures before and after: the span moved by 0.03 ps at ff, 0 C, and
+0.13 ps at 105 C).
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

@@ -7,8 +7,9 @@ build/run/line_before_ff, `rusage everything` added after `run`), each run's log
 
 - two transient analyses, one after the other: the log holds the measurements, the
   statistics and `bench-done`, then "Doing analysis" again and a second, identical
-  transient. ngspice's own analysis time: 200 s for the first of position 0, 217 s for the
-  first of position 368, 430 s for both of position 368;
+  transient. ngspice's own analysis time (wall clock, on a shared machine): 200 s for the
+  first transient of position 0, 217 s for the first of position 368, 430 s for both of
+  position 368; /usr/bin/time gave 381 s of CPU for the script and the runs it had reaped;
 - 6,301 time points a transient (6.25 ns at the 1 ps maximum step, never longer), none
   rejected, 3 Newton iterations a point (18,555);
 - of the 200 s, 175 s loading the matrix (evaluating the devices), 8.4 s factoring and
@@ -25,8 +26,9 @@ build/run/line_before_ff, `rusage everything` added after `run`), each run's log
    shows it (a pulse into a resistor, one `.meas`: two "Doing analysis" lines; without the
    `.meas` card, one).
 2. The 500 MHz clock and its length: 6.25 ns of transient at a 1 ps step for 3 periods, of
-   which two edges were measured; the first 3 ns brought the line up from all nodes at 0
-   and through four edges, and the last 1.2 ns followed an edge that nothing measured.
+   which two edges were measured; the first 3.26 ns brought the line up from all nodes at 0
+   and through three edges, and after the last measured output edge (4.92 ns at position
+   368) the run went on to 6.25 ns through one more edge.
    Each point costs the whole line's evaluation, quiet or not.
 3. The 1 ps step, on every point: the devices' evaluation, not the matrix, sets the cost
    of a point.
@@ -49,10 +51,11 @@ build/run/line_before_ff, `rusage everything` added after `run`), each run's log
 
 **Result** (ff; by hand, build/run/line_after_ff, and `signoff sim signoff/tadlo.toml line
 --corner ff`, build/signoff/tadlo.sim.line/spec/line/ff_temp_0 and ff_temp_105):
-1,644 time points a run, 5,635 to 5,644 iterations, none rejected, one transient; 55 s
-of CPU a position measured with /usr/bin/time on a quiet core (about 1.8 core-minutes
-for the bench at one temperature), against about 830 s of analysis for the two positions
-before.
+1,644 time points a run, 5,635 to 5,644 iterations, none rejected, one transient, against
+6,301 points and about 18,300 iterations, twice, before: 6.5 times fewer iterations for
+the same circuit. /usr/bin/time on decks equal to the bench's (the same stimulus, step and
+length): 55 s of CPU a position, so about 1.8 core-minutes for the bench at one
+temperature, against about 12 before (the iteration ratio applied to it).
 
 | ff | before: 500 MHz, 6.25 ns, run twice | after: 2.4 GHz, 1.59 ns |
 |---|---|---|

@@ -2,12 +2,13 @@
 #
 #   under signoff:  tclsh benches/line.tcl          (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions 0,16,...? ?-jobs N?
+#   its tests:      tclsh benches/line.tcl -selftest
 #
 # One copy of the line for each controller position P (codes held by DC sources through
 # kit inverters, as the logic's bridges drive them), each in its own run, takes E's clock
 # at its working rate (2.4 GHz, half the 4.8 GHz input) from a kit inverter and drives a
 # copy of the XOR's input, its real load. The run starts from its operating point and
-# sends two periods: the second rising and falling edges at the driver's output are the
+# lasts four periods: the second rising and falling edges at the driver's output are the
 # measured ones, each after two edges at the working rate, as in the loop. Edges pair by
 # count (the k-th edge of the line's output is the k-th of its input); the first edges'
 # delays must agree with the second ones', which catches a pairing slip. The delay is
@@ -117,13 +118,15 @@ set dir [dict get $run dir]
 set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
 
 # E's clock at its working rate, 2.4 GHz, with 15 ps edges from 50 ps. The driver's output
-# falls at about t0, rises at t0 + T/2, falls at t0 + T and rises at t0 + 1.5 T; the run ends
-# DMAX after the last of them: any delay up to DMAX (0.9 ns, the longest that the earlier
-# 500 MHz clock paired, 0.45 of its period) is measured, and a longer one fails the run.
+# falls at about t0, rises at t0 + T/2, falls at t0 + T and rises at t0 + 1.5 T; the run lasts
+# NPER periods from t0, so any delay up to DMAX = (NPER - 1.5) T less the driver's edge
+# (1.03 ns; the earlier 500 MHz clock paired up to 0.9 ns) is measured, and a longer one
+# fails the run.
 set T [expr {1 / 2.4e9}]
 set t0 50e-12
-set DMAX 0.9e-9
-set tstop [expr {$t0 + 1.5 * $T + 15e-12 + $DMAX}]
+set NPER 4
+set tstop [expr {$t0 + $NPER * $T}]
+set DMAX [expr {($NPER - 1.5) * $T - 15e-12}]
 # One deck for each position, run side by side (one ngspice thread each).
 set dirs {}
 foreach P $positions {

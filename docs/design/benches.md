@@ -53,23 +53,24 @@ loop-timestep-junctions).
 One run for each position (by default the bottom and top, 0 and 368): the line with its
 codes held by DC sources through kit inverters, driven by a kit inverter from E's clock at
 its working rate (2.4 GHz, half the 4.8 GHz input) with 15 ps edges through 100 ohm, and
-loaded by a copy of the XOR's input. The run starts from its operating point and lasts two
-periods and 0.9 ns (1.59 ns) at a 1 ps step, Gear, KLU. The second rising and the second
-falling edges at the driver's output are measured, each after two edges at the working
-rate, at vdd/2, by `meas` commands after `run` (with `.meas` cards ngspice -b would run the
-transient a second time). Edges pair by count; the first edges' delays must agree with the
-second ones' to a tenth of the period, and every delay must lie between 0 and 0.9 ns, or
-the run fails. span_ps is the top less the bottom, the smaller of the two edges. With
-`-positions` it writes delays.csv for the delay-per-code plot (`make plots`).
+loaded by a copy of the XOR's input. The run starts from its operating point and lasts four
+periods (1.72 ns) at a 1 ps step, Gear, KLU. The second rising and the second falling edges
+at the driver's output are measured, each after two edges at the working rate, at vdd/2, by
+`meas` commands after `run` (with `.meas` cards ngspice -b would run the transient a second
+time). Edges pair by count; the first edges' delays must agree with the second ones' to a
+tenth of the period, and every delay must lie between 0 and 1.03 ns (what the run's length
+leaves after the last measured edge), or the run fails. span_ps is the top less the bottom,
+the smaller of the two edges. With `-positions` it writes delays.csv for the
+delay-per-code plot (`make plots`).
 `tclsh benches/line.tcl -selftest` runs the measurement code's own tests (known answers,
 both orders of the smaller span, a missing, garbled or failed measurement, a slipped
 pairing and a delay out of range).
 
-Cost: 1,644 time points and about 5,640 Newton iterations a run, one transient, about 55 s
-of CPU a position, 1.8 core-minutes a temperature; the earlier 500 MHz bench took about 12
+Cost: one transient of 1,774 time points and about 6,070 Newton iterations a run, 61.5 s of
+CPU a position, about 2 core-minutes a temperature; the earlier 500 MHz bench took about 13
 on the same machine, 14 and 15 in CI (failure note "Bench line: 14 core-minutes for two
-short lines", with the figures before and after: the span moved by 0.03 ps at ff, 0 C, and
-0.13 ps at 105 C).
+short lines", with the figures before and after: every delay about 1 ps shorter at ff and
+1.5 to 1.7 ps at tt, the span within 0.13 ps).
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

@@ -37,37 +37,48 @@ build/run/line_before_ff, `rusage everything` added after `run`), each run's log
 
 - The measurements are `meas` commands in the control block after `run`: one transient a
   run.
-- E's clock at its working rate (2.4 GHz, half the 4.8 GHz input) for two periods, from the
-  operating point (the supply on from the start, the driver's input low): the second
-  rising and the second falling edge at the driver's output are measured, each after two
-  edges at the working rate, as in the loop. The run ends 0.9 ns after the last of them
-  (the longest delay that the 500 MHz clock paired, 0.45 of its period): 1.59 ns. Edges
-  pair by count, and the first edges' delays must agree with the second ones' to a tenth
-  of the period.
-- The step stays 1 ps on every point. A maximum step of 20 ps with the supply ramped from
-  0 (uic) stopped at 53 ps with "Timestep too small" on a kit inverter's drain node, and
-  from the operating point at 742 ps on the same node; that grid was not pursued, and
-  both the step and the delay figures stay as before.
+- E's clock at its working rate (2.4 GHz, half the 4.8 GHz input), from the operating
+  point (the supply on from the start, the driver's input low), for four periods
+  (1.72 ns): the second rising and the second falling edge at the driver's output are
+  measured, each after two edges at the working rate, as in the loop; any delay up to
+  1.03 ns is measured (the 500 MHz clock paired up to 0.9 ns). Edges pair by count, and the
+  first edges' delays must agree with the second ones' to a tenth of the period.
+- The step stays 1 ps on every point. Trial decks with a maximum step of 20 ps stopped
+  with "Timestep too small" on the drain node of the kit inverter that drives C0, at 53 ps
+  with the supply ramped from 0 (uic) and at 742 ps from the operating point. That grid
+  was dropped and its stop not investigated further: the bench keeps the step, and so the
+  figures, of before.
 
-**Result** (ff; by hand, build/run/line_after_ff, and `signoff sim signoff/tadlo.toml line
---corner ff`, build/signoff/tadlo.sim.line/spec/line/ff_temp_0 and ff_temp_105):
-1,644 time points a run, 5,635 to 5,644 iterations, none rejected, one transient, against
-6,301 points and about 18,300 iterations, twice, before: 6.5 times fewer iterations for
-the same circuit. /usr/bin/time on decks equal to the bench's (the same stimulus, step and
-length): 55 s of CPU a position, so about 1.8 core-minutes for the bench at one
-temperature, against about 12 before (the iteration ratio applied to it).
+**Result.** At ff by hand (`tclsh benches/line.tcl -corner ff -jobs 1 -dir
+build/run/line_final_ff`) and under `signoff sim signoff/tadlo.toml line --corner ff`
+(build/signoff/tadlo.sim.line/spec/line/ff_temp_0 and ff_temp_105, a run of 1.59 ns that
+the last change lengthened to four periods; the same figures at 0 C to the last digit):
+one transient a run, 1,774 time points, about 6,070 Newton iterations, none rejected.
+/usr/bin/time on position 368's deck: 61.5 s of CPU, so about 2.0 core-minutes for the
+bench at one temperature. Before: 187 and 196 s of CPU for one transient of positions 368
+and 0 (the earlier decks at tt with the measurements moved after `run`, so run once), that
+is about 13 core-minutes for the two positions run twice.
 
-| ff | before: 500 MHz, 6.25 ns, run twice | after: 2.4 GHz, 1.59 ns |
+| | before: 500 MHz, 6.25 ns | after: 2.4 GHz, 1.72 ns |
 |---|---|---|
-| 0 C, delay at 0, rising / falling | 134.884 / 133.014 ps | 134.005 / 131.987 ps |
-| 0 C, delay at 368, rising / falling | 660.452 / 658.774 ps | 659.540 / 657.747 ps |
-| 0 C, span rising / falling / span_ps | 525.568 / 525.760 / 525.568 ps | 525.535 / 525.759 / 525.535 ps |
-| 105 C, span_ps | 569.191 ps (CI run) | 569.06 ps |
+| ff 0 C, delay at 0, rising / falling | 134.884 / 133.014 ps | 134.005 / 131.987 ps |
+| ff 0 C, delay at 368, rising / falling | 660.452 / 658.774 ps | 659.540 / 657.747 ps |
+| ff 0 C, span rising / falling / span_ps | 525.568 / 525.760 / 525.568 ps | 525.535 / 525.759 / 525.535 ps |
+| ff 105 C, span_ps | 569.191 ps (the CI run) | 569.06 ps |
+| tt, delay at 0, rising / falling | 182.964 / 180.983 ps | 181.511 / 179.306 ps |
+| tt, delay at 368, rising / falling | 815.568 / 813.806 ps | 814.095 / 812.129 ps |
+| tt, span rising / falling | 632.604 / 632.823 ps | 632.584 / 632.823 ps |
 
-Every delay moves by 0.9 to 1.0 ps (the edge before each measured one comes 208 ps
-earlier, not 1 ns), the same at both ends of the line, so the span moves by 0.03 ps at 0 C
-and 0.13 ps at 105 C: both well inside a fine step (about 1.7 ps). The first falling edge,
-which follows the operating point with no edge before it, reads about 3 ps slower than the
-second (135.19 against 131.99 ps at position 0); the first rising edge, which follows one
-edge, agrees with the second to 0.01 ps. Not checked: the rising and falling figures at a
-finer step than 1 ps.
+Before at ff 0 C: build/run/line_before_ff; at tt: the earlier decks run by hand with
+/usr/bin/time (run folders in /tmp, not kept). After at tt: `make plots`' command by hand
+with `-jobs 1` (build/run/plot_line_tt, 17 positions, 848 s of CPU).
+
+Every delay moves by 0.9 to 1.0 ps at ff and 1.5 to 1.7 ps at tt, the same at both ends
+of the line, so the span moves by 0.03 ps at ff 0 C, 0.13 ps at ff 105 C and 0.02 ps at
+tt: all within a fine step (1.72 ps at tt). The cause is the edge before each measured one,
+208 ps earlier instead of 1 ns: the line's delay depends on how long ago its last edge
+was. The first falling edge, which follows the operating point with no edge before it,
+reads about 3 ps slower than the second at ff (135.19 against 131.99 ps at position 0);
+the first rising edge, which follows one edge 208 ps earlier, agrees with the second to
+0.01 ps. Not checked: the figures at a finer step than 1 ps, and which slow node carries
+that memory.

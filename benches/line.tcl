@@ -37,10 +37,10 @@ proc line_delays {log} {
     return $m
 }
 # The measured delays of one run (the second edges), checked: a dict r f in ps. Edges pair by
-# count; the first and second edges of a sense show nearly the same delay (at ff the first
-# rise, after one edge, agrees with the second to 0.01 ps; the first fall, straight after the
-# operating point, is about 3 ps slower), and a slipped pairing moves one of them by a half
-# period or more, so a difference over a tenth of the period T_ps is an error. So is a delay
+# count; the first and second edges of a sense show nearly the same delay (the first rise,
+# after one edge, agrees with the second to 0.03 ps at tt and ff; the first fall, straight
+# after the operating point, is 3 ps slower at ff and 4.5 ps at tt), and a slipped pairing
+# moves one of them by a half period or more, so a difference over a tenth of the period T_ps is an error. So is a delay
 # outside 0 to dmax_ps.
 proc line_checked {m T_ps dmax_ps} {
     set out [dict create]

@@ -1,57 +1,142 @@
-#!/usr/bin/env tclsh
 # line.tcl -- bench `line`: the delay span of one line (coarse + phase mixer).
 #
 #   under signoff:  tclsh benches/line.tcl          (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions 0,16,...? ?-jobs N?
+#   its tests:      tclsh benches/line.tcl -selftest
 #
 # One copy of the line for each controller position P (codes held by DC sources through
-# kit inverters, as the logic's bridges drive them), each in its own run, takes a slow
-# clock from a kit inverter and drives a copy of the XOR's input, its real load. The delay from the driver's
-# output to each line's output is measured at its rising and at its falling edges
-# (ngspice .meas, at vdd/2). span_ps is the delay at the top position (368) less that
-# at the bottom (0), the smaller of the rising and falling spans. With -positions the
-# script also prints delay_ps_P (the mean of rising and falling) for a delay-per-code table.
+# kit inverters, as the logic's bridges drive them), each in its own run, takes E's clock
+# at its working rate (2.4 GHz, half the 4.8 GHz input) from a kit inverter and drives a
+# copy of the XOR's input, its real load. The run starts from its operating point and
+# lasts four periods: the second rising and falling edges at the driver's output are the
+# measured ones, each after two edges at the working rate, as in the loop. Edges pair by
+# count (the k-th edge of the line's output is the k-th of its input); the first edges'
+# delays must agree with the second ones', which catches a pairing slip. The delay is
+# measured at vdd/2 (ngspice meas, in the control block). span_ps is the delay at the top
+# position (368) less that at the bottom (0), the smaller of the rising and falling spans.
+# With -positions the script also prints delay_ps_P (the mean of rising and falling) and
+# writes delays.csv for the delay-per-code plot.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
 set root $circuit::root
 
-set opts [dict create -corner "" -dir "" -positions {0 368} -jobs 0]
-foreach {k v} $argv {
-    if {![dict exists $opts $k]} { puts stderr "line.tcl: unknown option $k"; exit 2 }
-    dict set opts $k $v
-}
-if {[info exists env(SIGNOFF_DIR)] && [dict get $opts -corner] eq ""} {
-    set ctx [dict create mode signoff]
-    set dir $env(SIGNOFF_DIR)
-} else {
-    source [file join $root scripts corners.tcl]
-    set corner [dict get $opts -corner]
-    if {$corner eq ""} { set corner tt }
-    set all [corners::load [file join $root signoff tadlo.limits.toml]]
-    set ctx [dict create mode hand corner [dict get $all $corner] behavioural {}]
-    set dir [dict get $opts -dir]
-    if {$dir eq ""} { set dir [file join $root build run line_$corner] }
-}
-set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
-file mkdir $dir
-set dir [file normalize $dir]
+# --- Measurement: from the run logs to the span (tested by `tclsh benches/line.tcl -selftest`)
 
-# A slow clock (2 ns period) so that every delay, up to the top position, is less than half
-# a period and the edges pair by count; the line is static CMOS, so its delay is that at
-# 2.4 GHz.
-set T2 2e-9
-set ncyc 3
-set tstop [expr {250e-12 + $ncyc * $T2}]
+# The four delays of one run, in ps, from its ngspice log: a dict dr1 dr2 df1 df2 (rising and
+# falling, first and second edges). A missing or unreadable value is an error.
+proc line_delays {log} {
+    set m [dict create]
+    foreach k {dr1 dr2 df1 df2} {
+        if {![regexp "(?:^|\n)$k\\s+=\\s+(\\S+)" $log -> v]
+            || ![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
+            error "measurement $k missing or unreadable"
+        }
+        dict set m $k [expr {$v * 1e12}]
+    }
+    return $m
+}
+# The measured delays of one run (the second edges), checked: a dict r f in ps. Edges pair by
+# count; the first and second edges of a sense show nearly the same delay (the first rise,
+# after one edge, agrees with the second to 0.03 ps at tt and ff; the first fall, straight
+# after the operating point, is 3 ps slower at ff and 4.5 ps at tt), and a slipped pairing
+# moves one of them by a half period or more, so a difference over a tenth of the period T_ps is an error. So is a delay
+# outside 0 to dmax_ps.
+proc line_checked {m T_ps dmax_ps} {
+    set out [dict create]
+    foreach e {r f} {
+        set d1 [dict get $m d${e}1]
+        set d2 [dict get $m d${e}2]
+        if {abs($d2 - $d1) > 0.1 * $T_ps} {
+            error [format "d%s: first edge %.3f ps, second %.3f ps: the edges do not pair" $e $d1 $d2]
+        }
+        if {$d2 <= 0 || $d2 > $dmax_ps} {
+            error [format "d%s = %.3f ps outside 0 to %.1f ps" $e $d2 $dmax_ps]
+        }
+        dict set out $e $d2
+    }
+    return $out
+}
+# The span from the bottom's and the top's checked delays: a dict rise fall span, in ps; span is
+# the smaller of the rising and falling spans.
+proc line_span {bottom top} {
+    set sr [expr {[dict get $top r] - [dict get $bottom r]}]
+    set sf [expr {[dict get $top f] - [dict get $bottom f]}]
+    return [dict create rise $sr fall $sf span [expr {min($sr, $sf)}]]
+}
+# Known answers, both orders where a worst is taken, and inputs that must fail.
+proc line_log4 {r1 r2 f1 f2} {
+    set l "junk\n"
+    foreach k {dr1 df1 dr2 df2} v [list $r1 $f1 $r2 $f2] {
+        append l [format "%-20s=  %s targ=  2.0e-09 trig=  1.0e-09\n" $k $v]
+    }
+    return "${l}bench-done\n"
+}
+proc line_selftest {} {
+    set fails 0
+    set expect {{name got want} {
+        upvar fails fails
+        if {abs($got - $want) > 1e-6} { puts "FAIL $name: $got, expected $want"; incr fails } else { puts "ok   $name" }
+    }}
+    set expect_error {{name script} {
+        upvar fails fails
+        if {[catch {uplevel 1 $script} msg]} { puts "ok   $name ($msg)" } else { puts "FAIL $name: no error"; incr fails }
+    }}
+    # parsing: seconds to ps, each name to its own value (a swapped edge or order shows)
+    set m [line_delays [line_log4 1.0e-10 1.01e-10 1.2e-10 1.21e-10]]
+    apply $expect "dr1 in ps" [dict get $m dr1] 100.0
+    apply $expect "dr2 in ps" [dict get $m dr2] 101.0
+    apply $expect "df1 in ps" [dict get $m df1] 120.0
+    apply $expect "df2 in ps" [dict get $m df2] 121.0
+    # the second edges are the measured ones
+    set b [line_checked $m 416.667 900]
+    apply $expect "rise is dr2" [dict get $b r] 101.0
+    apply $expect "fall is df2" [dict get $b f] 121.0
+    # span: top less bottom, the smaller of the two, with either edge the smaller
+    set s [line_span $b [dict create r 601.0 f 661.0]]
+    apply $expect "span rise" [dict get $s rise] 500.0
+    apply $expect "span fall" [dict get $s fall] 540.0
+    apply $expect "span is the smaller (rise)" [dict get $s span] 500.0
+    apply $expect "span is the smaller (fall)" [dict get [line_span $b [dict create r 661.0 f 601.0]] span] 480.0
+    # must fail: a missing line, a garbled value, a failed meas, a slipped pairing, a delay out of range
+    apply $expect_error "missing df2" { line_delays [string map {"df2 " "xx2 "} [line_log4 1e-10 1e-10 1e-10 1e-10]] }
+    apply $expect_error "garbled dr1" { line_delays [string map {"=  1.0e-10" "=  nan"} [line_log4 1.0e-10 1e-10 1e-10 1e-10]] }
+    apply $expect_error "garbled dr2" { line_delays [string map {"=  1.01e-10" "=  1.0.1e-10"} [line_log4 1.0e-10 1.01e-10 1e-10 1e-10]] }
+    apply $expect_error "failed meas" { line_delays "meas tran dr1 trig v(in_b) targ v(out) failed!\n" }
+    apply $expect_error "pairing slip" { line_checked [dict create dr1 100.0 dr2 308.0 df1 120.0 df2 121.0] 416.667 900 }
+    apply $expect_error "negative delay" { line_checked [dict create dr1 -5.0 dr2 -5.0 df1 120.0 df2 121.0] 416.667 900 }
+    apply $expect_error "delay over dmax" { line_checked [dict create dr1 950.0 dr2 950.0 df1 120.0 df2 121.0] 416.667 900 }
+    puts [expr {$fails ? "line selftest: $fails failed" : "line selftest: all passed"}]
+    return $fails
+}
+if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
+
+set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0]]
+set opts [dict get $run opts]
+set ctx [dict get $run ctx]
+set dir [dict get $run dir]
+set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
+
+# E's clock at its working rate, 2.4 GHz, with 15 ps edges from 50 ps. The driver's output
+# falls at about t0, rises at t0 + T/2, falls at t0 + T and rises at t0 + 1.5 T; the run lasts
+# NPER periods from t0, so any delay up to DMAX = (NPER - 1.5) T less the driver's edge
+# (1.03 ns; the earlier 500 MHz clock paired up to 0.9 ns) is measured, and a longer one
+# fails the run.
+set T [expr {1 / 2.4e9}]
+set t0 50e-12
+set NPER 4
+set tstop [expr {$t0 + $NPER * $T}]
+set DMAX [expr {($NPER - 1.5) * $T - 15e-12}]
 # One deck for each position, run side by side (one ngspice thread each).
 set dirs {}
 foreach P $positions {
     set d [file join $dir p$P]
     circuit::prepare $d $ctx
     set t "* line delay at position $P\n.include header.spice\n.include cells.spice\n"
-    # As in the loop bench: gear integration, KLU, rshunt, and a power-up from all nodes at 0.
-    append t ".options method=gear klu rshunt=1e12\nVDD VDD 0 PWL(0 0 100p {vdd})\nVSS VSS 0 0\n"
-    append t "VIN src 0 PULSE(0 {vdd} 250p 15p 15p [format %.6e [expr {$T2 / 2 - 15e-12}]] [format %.6e $T2])\n"
+    # Gear integration, KLU and rshunt as in the loop bench; the supply is on from the start
+    # and the run starts from the operating point with the driver's input low.
+    append t ".options method=gear klu rshunt=1e12\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+    append t "VIN src 0 PULSE(0 {vdd} [format %.6e $t0] 15p 15p [format %.6e [expr {$T / 2 - 15e-12}]] [format %.6e $T])\n"
     append t "RIN src drv_in 100\nXD VSS VDD drv_in in_b INVx1_ASAP7_75t_L\n"
     set c [circuit::codes $P]
     set pins {}
@@ -61,13 +146,16 @@ foreach P $positions {
         lappend pins $k
     }
     append t "XL in_b $pins out VDD VSS line\nXX out VSS x VDD VSS xor\n"
-    append t ".tran 1p [format %.6e $tstop] 0 1p uic\n"
-    # Edges well after power-up: the driver's rise at 3.26 ns and fall at 4.26 ns, and the
-    # line's first edge of the same sense after 3 ns and 4 ns (every delay is under 1 ns,
-    # so the edge before that came from the driver's edge a period earlier).
-    append t ".meas tran dr TRIG v(in_b) VAL={vdd/2} TD=3n RISE=1 TARG v(out) VAL={vdd/2} TD=3n RISE=1\n"
-    append t ".meas tran df TRIG v(in_b) VAL={vdd/2} TD=4n FALL=1 TARG v(out) VAL={vdd/2} TD=4n FALL=1\n"
-    append t ".control\nrun\necho bench-done\n.endc\n.end\n"
+    # A 1 ps step throughout: the step at which the line's figures have always been taken.
+    append t ".tran 1p [format %.6e $tstop] 0 1p\n"
+    # The measurements are meas commands after run, not .meas cards: with .meas cards and a
+    # control block, ngspice -b runs the whole transient a second time after the block.
+    append t ".control\nrun\nlet vh = v(VDD)\[0\]/2\n"
+    foreach n {1 2} {
+        append t "meas tran dr$n TRIG v(in_b) VAL=\$&vh RISE=$n TARG v(out) VAL=\$&vh RISE=$n\n"
+        append t "meas tran df$n TRIG v(in_b) VAL=\$&vh FALL=$n TARG v(out) VAL=\$&vh FALL=$n\n"
+    }
+    append t "rusage everything\necho bench-done\n.endc\n.end\n"
     circuit::write $d/deck.sp $t
     lappend dirs $d
 }
@@ -76,19 +164,15 @@ if {$jobs <= 0} { set jobs [expr {min(8, [exec nproc])}] }
 set failed [circuit::run_all $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }
 foreach P $positions {
-    set log [circuit::slurp [file join $dir p$P run.log]]
-    foreach e {r f} {
-        if {![regexp "\nd$e\\s+=\\s+(\[-+0-9.eE\]+)" $log -> v]} {
-            puts stderr "line: measurement d$e at position $P failed"; exit 1
-        }
-        set del($e,$P) [expr {$v * 1e12}]
+    if {[catch {
+        set m [line_delays [circuit::slurp [file join $dir p$P run.log]]]
+        set d [line_checked $m [expr {$T * 1e12}] [expr {$DMAX * 1e12}]]
+    } msg]} {
+        puts stderr "line: position $P: $msg"; exit 1
     }
-}
-# The edge pairing holds while every delay is under half the clock's period: check it.
-foreach P $positions {
-    if {$del(r,$P) <= 0 || $del(f,$P) <= 0 || $del(r,$P) > 0.45 * $T2 * 1e12 || $del(f,$P) > 0.45 * $T2 * 1e12} {
-        puts stderr "line: delay at $P ($del(r,$P) ps) outside (0, 0.45 of the clock's period)"; exit 1
-    }
+    set del(r,$P) [dict get $d r]
+    set del(f,$P) [dict get $d f]
+    set chk($P) $d
     puts [format "delay_ps_%d = %.3f" $P [expr {($del(r,$P) + $del(f,$P)) / 2}]]
 }
 # The table behind the delay-per-code plot (scripts/plot_delay.py): position, rising and
@@ -96,8 +180,7 @@ foreach P $positions {
 set csv "position,rise_ps,fall_ps\n"
 foreach P $positions { append csv [format "%d,%.4f,%.4f\n" $P $del(r,$P) $del(f,$P)] }
 circuit::write [file join $dir delays.csv] $csv
-set sr [expr {$del(r,368) - $del(r,0)}]
-set sf [expr {$del(f,368) - $del(f,0)}]
-puts [format "span_rise_ps = %.3f" $sr]
-puts [format "span_fall_ps = %.3f" $sf]
-puts [format "span_ps = %.3f" [expr {min($sr, $sf)}]]
+set s [line_span $chk(0) $chk(368)]
+puts [format "span_rise_ps = %.3f" [dict get $s rise]]
+puts [format "span_fall_ps = %.3f" [dict get $s fall]]
+puts [format "span_ps = %.3f" [dict get $s span]]

@@ -11,6 +11,9 @@ set status 0
 puts "== measurement code: pytest"
 if {[catch {exec python3 -m pytest -q tests >@ stdout 2>@ stderr}]} { set status 1 }
 
+puts "== bench line: its measurement procedures' own tests"
+if {[catch {exec tclsh benches/line.tcl -selftest >@ stdout 2>@ stderr}]} { set status 1 }
+
 puts "== logic: Icarus bench around a behavioural loop"
 if {[catch {exec vvp -n build/logic/tb.vvp >@ stdout 2>@ stderr}]} { set status 1 }
 

@@ -54,6 +54,10 @@ standard-cell netlist (port order of a kit cell: VSS VDD then its pins, e.g.
 with real edges, and each block is loaded by its next stage (a copy of that stage, or of
 its input devices).
 
+Do not mix `.meas` cards with a `.control` block that calls `run`: `ngspice -b` then runs the
+analysis twice (a five-line deck shows it; docs/failures/line-bench-cost.md). Put the
+measurements as `meas` commands after `run` instead.
+
 ngspice: `method=trap` (set in the deck's .options), a maximum step of 1 ps or less where a
 delay is measured, a failed `.meas` is a failure (the script treats it so). Run length is a
 count of cycles.

@@ -6,8 +6,9 @@
 #       ?-pd_offset_ps X? ?-dd_offset_pct Y? ?-dir DIR?
 #
 # The table file holds 'key = value' lines (corner, source, table_kind = line | fb,
-# cal_period_ps, t_rd_ps, t_rep_ps, t_div4_ps, and optionally t_out_ps, t_cq_ps, dm_ps,
-# pd_offset_ps, dd_offset_pct), rows 'P delay_ps', and '#' comments. Its corner must be the
+# cal_period_ps, and the parameters t_rd_ps, t_rep_ps, t_div4_ps, t_out_ps, t_cq_ps, dm_ps,
+# pd_offset_ps, dd_offset_pct, all required, and n0, optional), rows 'P delay_ps', and '#'
+# comments; -pd_offset_ps and -dd_offset_pct override the file's. Its corner must be the
 # one asked for. The file is read here and handed to model::run (benches/lib/model.tcl) as
 # the table, the fixed delays and the period, as the loop bench hands its calibration.
 # Prints even_lock_cycles, odd_lock_cycles and model_settle_ns; exits 1 when one of them
@@ -39,9 +40,9 @@ foreach raw [split $text \n] {
     if {$line eq ""} continue
     if {[regexp {^(\w+)\s*=\s*(.*\S)$} $line -> k v]} {
         if {[dict exists $info $k] || [dict exists $fixed $k]} { puts stderr "model.tcl: $path:$n: $k twice"; exit 2 }
-        if {$k in {corner source table_kind cal_period_ps pd_offset_ps dd_offset_pct}} {
+        if {$k in {corner source table_kind cal_period_ps}} {
             dict set info $k $v
-        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps}} {
+        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct n0}} {
             if {![string is double -strict $v]} { puts stderr "model.tcl: $path:$n: $k is not a number"; exit 2 }
             dict set fixed $k $v
         } else {
@@ -63,9 +64,7 @@ set kind [expr {[dict exists $info table_kind] ? [dict get $info table_kind] : "
 set period [expr {[dict exists $info cal_period_ps] ? [dict get $info cal_period_ps] : 1e6 / 4800.0}]
 set args [list -kind $kind]
 foreach k {pd_offset_ps dd_offset_pct} {
-    set v [dict get $opts -$k]
-    if {$v eq "" && [dict exists $info $k]} { set v [dict get $info $k] }
-    if {$v ne ""} { lappend args -$k $v }
+    if {[dict get $opts -$k] ne ""} { lappend args -$k [dict get $opts -$k] }
 }
 set dir [dict get $opts -dir]
 if {$dir eq ""} { set dir [file join $root build run model_[dict get $opts -corner]] }

@@ -4,8 +4,9 @@
 module tadlo.cosim_cocotb with a JSON configuration (the model's parameters and the cases),
 and returns the records it wrote. :func:`model_bench` is bench model's procedure: the lock
 times from reset at 3.2 and 4.8 GHz with 20, 50 and 80% input duty, and the loop bench's case
-(4.8 GHz, 20% duty, both lines preset three fine steps above lock through the force path, a
-20 ps input step) timed by tadlo.measure.settle_ns with the loop bench's settings.
+(4.8 GHz, 20% duty, the even line preset three fine steps above its lock position and the odd
+line three below through the force path, a 20 ps input step) timed by tadlo.measure.settle_ns
+with the loop bench's settings, its trajectory written code by code (:func:`write_acquire`).
 
 A case is a dict: name, period (ps), duty, cycles (input cycles to simulate at most), and
 optionally force = [pe, po] (the force path's presets), steps = [[time_ps, step_ps], ...]
@@ -24,8 +25,8 @@ import sys
 
 import numpy as np
 
-from tadlo import measure
-from tadlo.model import NC, TOP, DelayTable, ModelError, Params, Stimulus, even_lock_position, \
+from tadlo import loopcal, measure
+from tadlo.model import TOP, DelayTable, ModelError, Params, Stimulus, even_lock_position, \
     odd_lock_position
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -49,27 +50,9 @@ class CosimError(RuntimeError):
 # Codes
 
 
-def position_of(c_bits, f_bits):
-    """A line's position from its code words as printed MSB first (c: NC bits, f: 16), or None
-    when the code is not one that the architecture page's Line codes allow: exactly one even
-    and one odd coarse bit, on adjacent taps, and F a thermometer F0 .. F(n-1)."""
-    if len(c_bits) != NC or len(f_bits) != 16 or any(ch not in "01" for ch in c_bits + f_bits):
-        return None
-    c = [c_bits[NC - 1 - k] == "1" for k in range(NC)]
-    f = [f_bits[15 - i] == "1" for i in range(16)]
-    ev = [k for k in range(0, NC, 2) if c[k]]
-    od = [k for k in range(1, NC, 2) if c[k]]
-    if len(ev) != 1 or len(od) != 1 or abs(ev[0] - od[0]) != 1:
-        return None
-    n = sum(f)
-    if any(f[i] for i in range(n, 16)):
-        return None
-    ke, ko = ev[0], od[0]
-    p = 16 * ke + n * (ko - ke)     # TA = the even tap, TB = the odd tap
-    s = min(ke, ko)
-    if not (16 * s <= p <= 16 * (s + 1)) or p > TOP:
-        return None
-    return p
+# The decoder of a line's code words is tadlo.loopcal's (the calibration decodes the pins with
+# it too): a position, or None for a code the Line codes do not allow.
+position_of = loopcal.position_of
 
 
 # ---------------------------------------------------------------------------------------------
@@ -172,23 +155,69 @@ def lock_cases():
     return out
 
 
-def loop_case(params: Params, lock=None, pre_cycles=LOOP_PRE_CYCLES, post_cycles=LOOP_POST_CYCLES):
-    """The loop bench's case, and its step time and end (ps from the reset's release)."""
+def loop_case(params: Params, lock=None, pre_cycles=LOOP_PRE_CYCLES, post_cycles=LOOP_POST_CYCLES,
+              preset=None):
+    """The loop bench's case, and its step time and end (ps from the reset's release), the lock
+    positions and the presets (default: even LOOP_OFFSET above lock, odd LOOP_OFFSET below)."""
     T = F48
     if lock is None:
         pe, _ = even_lock_position(params, T)
         po = odd_lock_position(params, T, pe)
     else:
         pe, po = lock
-    pe0, po0 = min(pe + LOOP_OFFSET, TOP), min(po + LOOP_OFFSET, TOP)
+    if preset is None:
+        preset = (min(pe + LOOP_OFFSET, TOP), max(po - LOOP_OFFSET, 0))
+    pe0, po0 = (int(x) for x in preset)
+    for name, v in (("even", pe0), ("odd", po0)):
+        if not 0 <= v <= TOP:
+            raise ModelError(f"the {name} preset {v} is not a position")
     # As in the loop bench: the step comes PRE_CYCLES controller cycles after the reset's
     # release, the run ends POST_CYCLES after it, and settling is judged up to 2 periods before.
     t_step = pre_cycles * 8 * T
     t_end = t_step + post_cycles * 8 * T
     cycles = int(math.ceil(t_end / T)) + 16
-    case = {"name": "loop case 4.8 GHz 20% preset +3, 20 ps step", "period": T, "duty": 0.2,
+    case = {"name": f"loop case 4.8 GHz 20% preset {pe0} {po0}, 20 ps step", "period": T, "duty": 0.2,
             "cycles": cycles, "force": [pe0, po0], "steps": [[t_step, LOOP_STEP_PS]]}
     return case, t_step, t_end - 2 * T, (pe, po)
+
+
+ACQUIRE_HEADER = "edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o"
+
+
+def write_acquire(rec, path):
+    """The case's trajectory as CSV (ACQUIRE_HEADER): one row per CLK8 rising edge from the
+    reset's release (edge 0 the first), its time (ns from the release), the positions after
+    that edge's update, and the flags read then. Raises CosimError when an edge has no valid
+    code or the controller has no lol_e / lol_o output."""
+    rows = [ACQUIRE_HEADER]
+    for e in rec["edges"]:
+        st = e.get("status", {})
+        if "lol_e" not in st or "lol_o" not in st:
+            raise CosimError("the controller has no lol_e / lol_o output for the trajectory")
+        if e["pe"] is None or e["po"] is None:
+            raise CosimError(f"no valid code at CLK8 edge {e['k']}")
+        rows.append(",".join(str(x) for x in (e["k"], f"{e['t'] / 1000.0:.6f}", e["pe"], e["po"], e["lock_e"],
+                                               e["lock_o"], e["lock"], st["lol_e"], st["lol_o"])))
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write("\n".join(rows) + "\n")
+
+
+def capture_cases(params: Params, lock, late_frac=0.35):
+    """Where the input's duty acts: the force path with the even line preset late by
+    late_frac of a period (FB inside the input's high phase at 50 and 80% duty, after it at
+    20%), at each duty. The bang-bang detector samples the input's level, so the fine search
+    walks down to the same rising edge while FB reads high and up to the next one while it
+    reads low: a late offset comes back to its edge only within d T. Returns the cases."""
+    T = F48
+    pe, po = lock
+    m = int(round(late_frac * T / params.table.step_ps(pe)))
+    out = []
+    for d in DUTIES:
+        out.append({"name": f"capture {int(d * 100)}%: even preset {pe + m} ({late_frac:.2f} T late)",
+                    "period": T, "duty": d, "cycles": 2400, "force": [min(pe + m, TOP), po],
+                    "after_lock": 16})
+    return out
 
 
 def settle_of(rec, t_step, t_end):
@@ -200,12 +229,20 @@ def settle_of(rec, t_step, t_end):
 
 
 def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
-                post_cycles=LOOP_POST_CYCLES):
+                post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None):
     """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
-    model_settle_ns (the loop's case). Returns the exit status (0 when all were measured)."""
+    model_settle_ns (the loop's case), and writes the loop case's trajectory to ``acquire``
+    when given. Returns the exit status (0 when all were measured)."""
     cases = lock_cases()
-    lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles)
-    records = run_cases(params, cases + [lcase], build_dir, tag="model")
+    lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles, preset)
+    capture = capture_cases(params, (pe, po))
+    records = run_cases(params, cases + capture + [lcase], build_dir, tag="model")
+    for rec in records[len(cases):len(cases) + len(capture)]:
+        ev, _ = lock_cycles(rec)
+        last = rec["edges"][-1]
+        print(f"{rec['name']}: lock_e after {cycles_int(ev)} input cycles at P_E = {last['pe']} "
+              f"(loop equation: {pe})")
+    records = records[:len(cases)] + records[len(cases) + len(capture):]
     worst_e = worst_o = 0
     missing = []
     for rec in records[:-1]:
@@ -227,6 +264,18 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
         print(f"odd_lock_cycles = {worst_o}")
     rec = records[-1]
     print(f"loop case: lock positions even {pe} odd {po}, preset {lcase['force'][0]} {lcase['force'][1]}")
+    if rec.get("stopped"):
+        print(f"FAILED loop case: {rec['stopped']}")
+        status = 1
+    ev, od = lock_cycles(rec)
+    print(f"loop case: lock_e at {cycles_int(ev)}, lock_o {cycles_int(od)} input cycles later")
+    if acquire:
+        try:
+            write_acquire(rec, acquire)
+            print(f"loop case: trajectory in {acquire}")
+        except CosimError as exc:
+            print(f"FAILED loop case trajectory: {exc}")
+            status = 1
     try:
         print(f"model_settle_ns = {settle_of(rec, t_step, t_end):.4f}")
     except measure.MeasureError as exc:

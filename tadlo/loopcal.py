@@ -192,6 +192,337 @@ def solve(table, period_ps):
                          "(needs %.1f ps, top %.1f ps)" % (target_o, dl[-1]))
 
 
+
+# ---------------------------------------------------------------------------------------------
+# The staircase: both lines of the analog top stepped through many positions in one run
+
+
+NC = 24
+NF = 16
+
+
+def position_of(c_bits, f_bits):
+    """A line's position from its code words as printed MSB first (c: NC bits, f: 16), or None
+    when the code is not one that the architecture page's Line codes allow: exactly one even
+    and one odd coarse bit, on adjacent taps, and F a thermometer F0 .. F(n-1)."""
+    if len(c_bits) != NC or len(f_bits) != NF or any(ch not in "01" for ch in c_bits + f_bits):
+        return None
+    c = [c_bits[NC - 1 - k] == "1" for k in range(NC)]
+    f = [f_bits[NF - 1 - i] == "1" for i in range(NF)]
+    ev = [k for k in range(0, NC, 2) if c[k]]
+    od = [k for k in range(1, NC, 2) if c[k]]
+    if len(ev) != 1 or len(od) != 1 or abs(ev[0] - od[0]) != 1:
+        return None
+    n = sum(f)
+    if any(f[i] for i in range(n, NF)):
+        return None
+    ke, ko = ev[0], od[0]
+    p = NF * ke + n * (ko - ke)     # TA = the even tap, TB = the odd tap
+    s = min(ke, ko)
+    if not (NF * s <= p <= NF * (s + 1)) or p > TOP:
+        return None
+    return p
+
+
+def code_bits(p):
+    """(C, F) of position p as strings MSB first (C23 .. C0, F15 .. F0): the inverse of
+    position_of, as "Architecture and the contracts between blocks" (Line codes) defines them."""
+    if int(p) != p or not 0 <= p <= TOP:
+        raise ValueError("position %r outside 0 .. %d" % (p, TOP))
+    p = int(p)
+    if p == TOP:
+        s, f = NC - 2, NF
+    else:
+        s, f = p // NF, p % NF
+    if s % 2 == 0:
+        ta, tb, n = s, s + 1, f
+    else:
+        ta, tb, n = s + 1, s, NF - f
+    c = "".join("1" if k in (ta, tb) else "0" for k in reversed(range(NC)))
+    fb = "".join("1" if k < n else "0" for k in reversed(range(NF)))
+    return c, fb
+
+
+def _latest_before(ref, x):
+    """The latest value of the sorted array ref at or before x, or None."""
+    i = int(np.searchsorted(ref, x, side="right")) - 1
+    return None if i < 0 else float(ref[i])
+
+
+def _pulses_ok(rise, fall, t0, min_width):
+    """True when every high and low pulse of a signal after t0, between its edges, lasts at
+    least min_width (s): no glitch."""
+    ev = np.sort(np.concatenate((rise[rise > t0], fall[fall > t0])))
+    return ev.size < 3 or float(np.min(np.diff(ev))) >= min_width
+
+
+def _decode(w, side, x, vdd):
+    """Position held by the code pins of one side ('e' or 'o') at time x (s), from the pins'
+    levels (a pin above vdd/2 is a 1), or None for a code the Line codes do not allow."""
+    t = w["time"]
+    c = "".join("1" if np.interp(x, t, w["v(c%s%d)" % (side, k)]) > vdd / 2 else "0"
+                for k in reversed(range(NC)))
+    f = "".join("1" if np.interp(x, t, w["v(f%s%d)" % (side, k)]) > vdd / 2 else "0"
+                for k in reversed(range(NF)))
+    return position_of(c, f)
+
+
+def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
+    """The figures of one staircase run of the analog top (benches/lib/calib.tcl).
+
+    w: waveforms (tadlo.waves) with time, v(ckp), v(ckn), v(xdut.e), v(xdut.o), v(xdut.de),
+    v(xdut.do), v(xdut.fb), v(ckout), v(clk8), v(pre), v(int), v(cmp) and every code pin
+    v(ce0) .. v(fo15). t_release (s): the reset's release. In the run each line's codes step
+    to the next position of its list just after each rising edge at its output.
+
+    Every rising edge of E after the release enters the even line; the k-th rise of DE and of
+    FB after the first E rise is that edge (the line is first-in first-out; a glitch on DE,
+    DO or FB, a pulse under T/2, fails the run). An edge measures the position the code pins
+    hold at its exit if no code pin of its line crossed vdd/2 from Lw before its exit to 5 ps
+    after, Lw being the shortest delay through a line in the run plus margin_ps (the time
+    from entering the selection of its tap to leaving the mixer is under a line's shortest
+    delay, which holds the input stage, the selection and the mixer). The odd line likewise
+    with O, DO. The first edge after the release (from lines that were still in reset) is
+    kept apart.
+
+    Returns a dict:
+      even, odd: {P: [delays ps]}, input rising crossing to the line's output rise (DE, DO),
+          clean edges after the first
+      fb: {P: [delays ps]}, input rising crossing to FB's rise, clean even edges after the first
+      first_even_ps, first_fb_ps: the first edge's delays (input to DE, to FB)
+      t_rd_ps: input crossing to E's rise; t_rd_odd_ps: to O's rise
+      t_rep_ps: DE's rise to FB's, clean even edges
+      t_div4_ps: E's rise to CLK8's; n0: the input edge (from 0) whose E rise makes CLK8's
+          first rise (E rises at even n)
+      t_cq_ps, t_cq_spread_ps: CLK8's rise to each crossing of PRE, INT and CMP
+      t_cq_codes_ps: a line's output rise to its code pins' crossings (the stepper's clock)
+      t_out_ps: DE's edges to the CKOUT rises they make; t_out_odd_ps: DO's edges to the
+          CKOUT falls they make (edges at least sep_ps from any edge of the other line)
+      lw_ps: the window Lw; clean, edges: counts of clean and of all edges of both lines
+    Raises ValueError when an edge, a pin or a figure is missing, a code is invalid, a glitch
+    shows, or Lw leaves no room for a clean edge between two steps."""
+    t = np.asarray(w["time"], float)
+    T = period_ps * 1e-12
+    lvl = vdd / 2.0
+    ref = measure.input_edges(t, w["v(ckp)"], w["v(ckn)"], "rise")
+    ref = ref[ref > t_release - T]
+    edges = {}
+    for name in ("e", "o", "de", "do", "fb", "ckout", "clk8"):
+        v = w["v(%s)" % name] if name in ("ckout", "clk8") else w["v(xdut.%s)" % name]
+        edges[name] = (measure.crossings(t, v, lvl, "rise"), measure.crossings(t, v, lvl, "fall"))
+    out = {}
+    lines = {}
+    lw = None
+    for side, inp, outp in (("e", "e", "de"), ("o", "o", "do")):
+        er = edges[inp][0]
+        er = er[er > t_release]
+        if er.size < 3:
+            raise ValueError("stair: fewer than 3 rises of %s after the release" % inp.upper())
+        r, f = edges[outp]
+        if not _pulses_ok(r, f, er[0], 0.5 * T):
+            raise ValueError("stair: a glitch (a pulse under T/2) on %s" % outp.upper())
+        if np.any((r > t_release) & (r < er[0])):
+            raise ValueError("stair: %s rose before the first edge entered its line" % outp.upper())
+        xr = r[r > er[0]]
+        n = min(er.size, xr.size)
+        if n < 3:
+            raise ValueError("stair: fewer than 3 edges through the %s line" % ("even" if side == "e" else "odd"))
+        er, xr = er[:n], xr[:n]
+        if np.any(xr <= er) or np.any(np.diff(xr) < 0.5 * T):
+            raise ValueError("stair: %s's rises do not follow %s's one for one" % (outp.upper(), inp.upper()))
+        tin = []
+        for x in er:
+            b = _latest_before(ref, x)
+            if b is None or x - b > T:
+                raise ValueError("stair: no input crossing within a period before a rise of %s" % inp.upper())
+            tin.append(b)
+        lines[side] = (er, xr, np.array(tin))
+        dmin = float(np.min(xr - er))
+        lw = dmin if lw is None else min(lw, dmin)
+    lw += margin_ps * 1e-12
+    out["lw_ps"] = lw * 1e12
+    # Code changes of each side: every crossing of its pins after the release.
+    changes = {}
+    cq_codes = []
+    for side, outp in (("e", "de"), ("o", "do")):
+        ch = []
+        for k in range(NC):
+            for pin in ("c%s%d" % (side, k),) + (("f%s%d" % (side, k),) if k < NF else ()):
+                v = w["v(%s)" % pin]
+                for e in ("rise", "fall"):
+                    c = measure.crossings(t, v, lvl, e)
+                    ch.extend(c[c > t_release])
+        ch = np.sort(np.array(ch))
+        changes[side] = ch
+        xr = lines[side][1]
+        for c in ch:
+            b = _latest_before(xr, c)
+            if b is not None and c - b < T:
+                cq_codes.append((c - b) * 1e12)
+    # Room for a clean edge: a step comes t_cq after an exit, and the next edge's window
+    # must open after it.
+    if cq_codes:
+        room = 2 * period_ps - out["lw_ps"] - max(cq_codes) - 5.0
+        if room <= 0:
+            raise ValueError("stair: the window Lw = %.1f ps leaves no clean edge between steps" % out["lw_ps"])
+    clean_n = 0
+    total = 0
+    for side in ("e", "o"):
+        er, xr, tin = lines[side]
+        ch = changes[side]
+        table = {}
+        for k in range(er.size):
+            total += 1
+            lo, hi = xr[k] - lw, xr[k] + 5e-12
+            if np.any((ch > lo) & (ch < hi)):
+                continue
+            d = (xr[k] - tin[k]) * 1e12
+            if k == 0:
+                out["first_%s_ps" % ("even" if side == "e" else "odd")] = d
+                continue
+            p = _decode(w, side, xr[k], vdd)
+            if p is None:
+                raise ValueError("stair: the %s code pins hold no valid code at %.4g s" % (side.upper(), xr[k]))
+            clean_n += 1
+            table.setdefault(p, []).append(d)
+        out["even" if side == "e" else "odd"] = table
+    out["clean"], out["edges"] = clean_n, total
+    # FB: the k-th rise after the first E rise is the k-th even edge.
+    er, xr, tin = lines["e"]
+    fbr = edges["fb"][0]
+    if not _pulses_ok(fbr, edges["fb"][1], er[0], 0.5 * T):
+        raise ValueError("stair: a glitch (a pulse under T/2) on FB")
+    fbr = fbr[fbr > er[0]][: er.size]
+    fb, rep = {}, []
+    ch = changes["e"]
+    for k in range(fbr.size):
+        lag = fbr[k] - xr[k]
+        if not 0 < lag < T:
+            raise ValueError("stair: FB's rise %d is not within a period after DE's" % k)
+        if k == 0:
+            out["first_fb_ps"] = (fbr[k] - tin[k]) * 1e12
+            continue
+        if np.any((ch > xr[k] - lw) & (ch < xr[k] + 5e-12)):
+            continue
+        p = _decode(w, "e", xr[k], vdd)
+        fb.setdefault(p, []).append((fbr[k] - tin[k]) * 1e12)
+        rep.append(lag * 1e12)
+    if not rep:
+        raise ValueError("stair: no clean FB edge")
+    out["fb"] = fb
+    out["t_rep_ps"] = float(np.mean(rep))
+    out["t_rd_ps"] = float(np.mean(lines["e"][0] - lines["e"][2])) * 1e12
+    out["t_rd_odd_ps"] = float(np.mean(lines["o"][0] - lines["o"][2])) * 1e12
+    # CLK8: each rise after the release from the latest E rise.
+    e_all = edges["e"][0]
+    e_all = e_all[e_all > t_release]
+    c8 = edges["clk8"][0]
+    c8 = c8[c8 > t_release]
+    lags, first = [], None
+    for c in c8:
+        b = _latest_before(e_all, c)
+        if b is not None and c - b < T:
+            lags.append((c - b) * 1e12)
+            if first is None:
+                first = int(np.flatnonzero(e_all == b)[0])
+    if len(lags) < 2:
+        raise ValueError("stair: fewer than 2 CLK8 rises after E's")
+    if np.ptp(lags) > 5.0:
+        raise ValueError("stair: CLK8's lag behind E spreads %.2f ps" % np.ptp(lags))
+    out["t_div4_ps"] = float(np.mean(lags))
+    out["n0"] = 2 * first
+    # t_cq: CLK8's rise to PRE, INT and CMP at the analog pins.
+    cq = []
+    c8r = edges["clk8"][0]
+    for pin in ("pre", "int", "cmp"):
+        for e in ("rise", "fall"):
+            for c in measure.crossings(t, w["v(%s)" % pin], lvl, e):
+                if c <= t_release:
+                    continue
+                b = _latest_before(c8r, c)
+                if b is not None and c - b < T:
+                    cq.append((c - b) * 1e12)
+    if len(cq) < 4:
+        raise ValueError("stair: fewer than 4 crossings of PRE, INT, CMP after a CLK8 rise")
+    if np.ptp(cq) > 10.0:
+        raise ValueError("stair: CLK8 to PRE/INT/CMP spreads %.2f ps" % np.ptp(cq))
+    out["t_cq_ps"] = float(np.mean(cq))
+    out["t_cq_spread_ps"] = float(np.ptp(cq))
+    if not cq_codes:
+        raise ValueError("stair: no code pin crossed after a line's output rise")
+    out["t_cq_codes_ps"] = float(np.mean(cq_codes))
+    # t_out: a line's edge to the CKOUT edge it makes, edges clear of the other line's.
+    ck_r, ck_f = edges["ckout"]
+    de_all = np.sort(np.concatenate(edges["de"]))
+    do_all = np.sort(np.concatenate(edges["do"]))
+    sep = sep_ps * 1e-12
+    for key, own, other, ck in (("t_out_ps", de_all, do_all, ck_r), ("t_out_odd_ps", do_all, de_all, ck_f)):
+        lags = []
+        for x in own[own > er[0]]:
+            if np.min(np.abs(other - x)) < sep:
+                continue
+            nxt = ck[ck > x]
+            if nxt.size and nxt[0] - x < sep:
+                lags.append((nxt[0] - x) * 1e12)
+        if len(lags) < 3:
+            raise ValueError("stair: fewer than 3 clear edges for %s" % key)
+        out[key] = float(np.mean(lags))
+        out[key.replace("_ps", "_n")] = len(lags)
+    return out
+
+
+def stair_table(res, max_spread_ps=1.0):
+    """From stair_analysis's result: the even line's whole FB delays per position and dm.
+
+    dm(P) = mean odd delay - mean even delay (input crossing to the line's output rise) at the
+    positions both lines measured. A position measured by the odd line alone enters the table
+    as its odd delay less dm (interpolated between those positions, held beyond them) plus
+    the even line's input-to-FB excess (FB - DE, t_rep). Returns (table {P: delay_ps},
+    dm_line_ps {P: dm}, spread_ps {P: spread of the clean edges}). Raises ValueError with no
+    common position, or a position whose clean edges spread by more than max_spread_ps."""
+    ev, od, fb = res["even"], res["odd"], res["fb"]
+    spread = {}
+    for src in (ev, od):
+        for p, v in src.items():
+            s = float(np.ptp(v)) if len(v) > 1 else 0.0
+            spread[p] = max(spread.get(p, 0.0), s)
+            if s > max_spread_ps:
+                raise ValueError("stair: the clean edges at P = %d spread %.2f ps" % (p, s))
+    common = sorted(set(ev) & set(od))
+    if not common:
+        raise ValueError("stair: no position measured by both lines: dm unknown")
+    dm = {p: float(np.mean(od[p]) - np.mean(ev[p])) for p in common}
+    table = {p: float(np.mean(v)) for p, v in fb.items()}
+    for p in sorted(set(od) - set(fb)):
+        d = float(np.interp(p, common, [dm[q] for q in common]))
+        table[p] = float(np.mean(od[p])) - d + res["t_rep_ps"]
+    return table, dm, spread
+
+
+def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.0):
+    """Prints a staircase run's figures as 'name = value' lines (see stair_analysis)."""
+    res = stair_analysis(w, period_ps, t_release, vdd)
+    table, dm, spread = stair_table(res, max_spread_ps)
+    for p in sorted(table):
+        src = "even" if p in res["fb"] else "odd"
+        print("fb_delay_ps(%d) = %.4f   # %s line, %d clean edges, spread %.3f ps"
+              % (p, table[p], src, len((res["fb"] if src == "even" else res["odd"])[p]), spread[p]))
+    for p in sorted(dm):
+        print("dm_line_ps(%d) = %.4f" % (p, dm[p]))
+    dm_line = float(np.mean(list(dm.values())))
+    print("dm_line_ps = %.4f" % dm_line)
+    print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
+    for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
+              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "lw_ps"):
+        print("%s = %.4f" % (k, res[k]))
+    # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
+    # its arc through the XOR and buffer against the even line's).
+    print("dm_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))
+    print("n0 = %d" % res["n0"])
+    print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
+    return res, table
+
+
 def _cli(argv=None):
     ap = argparse.ArgumentParser(prog="tadlo.loopcal")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -204,6 +535,12 @@ def _cli(argv=None):
                         "v(xdut.e)); the steady delay is then taken after that first edge")
     a.add_argument("--fixed", action="store_true",
                    help="also the fixed delays t_rd, t_rep and t_div4 (needs v(xdut.de), v(clk8))")
+    st = sub.add_parser("stair", help="the figures of a staircase run (benches/lib/calib.tcl)")
+    st.add_argument("--waves", required=True)
+    st.add_argument("--period-ps", type=float, required=True)
+    st.add_argument("--release-ns", type=float, required=True, help="the reset's release")
+    st.add_argument("--vdd", type=float, required=True)
+    st.add_argument("--max-spread-ps", type=float, default=1.0)
     b = sub.add_parser("solve")
     b.add_argument("--period-ps", type=float, required=True)
     b.add_argument("--table", required=True)
@@ -241,6 +578,9 @@ def _cli(argv=None):
                                      args.after_ns * 1e-9, vdd, after_line=first[1] - 1e-12)
                 for k in ("t_rd_ps", "t_rep_ps", "t_div4_ps"):
                     print("%s = %.4f" % (k, fx[k]))
+        elif args.cmd == "stair":
+            print_stair(waves.read(args.waves), args.period_ps, args.release_ns * 1e-9, args.vdd,
+                        args.max_spread_ps)
         else:
             vals = [float(x) for x in args.table.split(",")]
             if len(vals) % 2 or not vals:
@@ -248,7 +588,7 @@ def _cli(argv=None):
             table = [(int(vals[i]), vals[i + 1]) for i in range(0, len(vals), 2)]
             pe, po, n = solve(table, args.period_ps)
             print("pos_even = %d\npos_odd = %d\nperiods = %d" % (pe, po, n))
-    except (ValueError, OSError, KeyError) as e:
+    except (ValueError, OSError, KeyError, measure.MeasureError) as e:
         print("tadlo.loopcal: %s" % e, file=sys.stderr)
         return 1
     return 0

@@ -40,21 +40,22 @@ registers at each CLK8 edge (:meth:`PhaseModel.step`). The output's edge times
 (:meth:`PhaseModel.output_edges`, :meth:`PhaseModel.input_rising`) go to tadlo.measure's
 settling code unchanged.
 
-Command line (run ``python3 -m tadlo.model -h``): ``bench`` runs the cases of bench model
-(lock from reset at 3.2 and 4.8 GHz with 20, 50 and 80% input duty, and the loop bench's
-case of a 20 ps step); ``logic`` runs the logic bench's checks (tadlo.logicbench).
+This module holds the equations and the parameters only. The cosimulation is tadlo.cosim,
+the logic bench tadlo.logicbench, and the command line that runs them tadlo.cli
+(``python3 -m tadlo.cli -h``), each above this one: waves -> measure -> loopcal -> model ->
+cosim -> logicbench -> cli.
 """
 
 from __future__ import annotations
 
-import argparse
 import bisect
 import math
-import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+
+from tadlo import loopcal
 
 NC = 24
 TOP = 16 * (NC - 1)  # 368: the top end of a line
@@ -140,7 +141,6 @@ class DelayTable:
         the calibration's period, = t_rd + D(P) + t_rep. Whole periods are added so that the
         delay rises with P (tadlo.loopcal.unwrap) and, at P = 0, the fewest that leave the line
         a positive delay."""
-        from tadlo import loopcal
         period_ps = _finite("calibration period", period_ps, 0.0, lo_open=True)
         for p, d in pairs:
             _finite("FB delay", d)
@@ -467,14 +467,18 @@ def odd_lock_position(params, period, pe):
 
 PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
               "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
-              "dm_ps": "dm"}
+              "dm_ps": "dm", "n0": "n0"}
+# Every parameter a file or a command line must give: the model assumes none of them.
+REQUIRED_KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps",
+                 "dd_offset_pct")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 
 def read_params_file(path, **override):
     """Params from a text file: '# ...' comments, 'key = value' lines (the keys of PARAM_KEYS,
-    and corner, source, table_kind = line | fb | fbmod, cal_period_ps for an fbmod table) and rows of two
-    numbers 'P delay_ps'. Anything else, a repeated key or a missing one, raises ModelError."""
+    all of REQUIRED_KEYS among them, and corner, source, table_kind = line | fb | fbmod,
+    cal_period_ps for an fbmod table) and rows of two numbers 'P delay_ps'. Anything else, a
+    repeated key or a missing one, raises ModelError."""
     try:
         with open(path) as fh:
             text = fh.read()
@@ -500,7 +504,7 @@ def read_params_file(path, **override):
         if len(f) != 2:
             raise ModelError(f"{path}:{i}: not a 'P delay_ps' row nor 'key = value': {raw!r}")
         rows.append((_finite(f"{path}:{i} position", f[0]), _finite(f"{path}:{i} delay", f[1])))
-    for key in ("t_rd_ps", "t_rep_ps", "t_div4_ps"):
+    for key in REQUIRED_KEYS:
         if key not in vals:
             raise ModelError(f"{path}: missing {key}")
     info["given"] = sorted(PARAM_KEYS[k] for k in vals)
@@ -525,92 +529,8 @@ def make_params(rows, kind, cal_period, fixed, override=None):
     return Params(table=table, **kw)
 
 
-def _pairs(text):
-    try:
-        v = [float(x) for x in text.replace(",", " ").split()]
-    except ValueError:
-        raise ModelError(f"the table must be numbers P delay_ps ..., got {text!r}") from None
-    if not v or len(v) % 2:
-        raise ModelError("the table needs pairs P delay_ps")
-    return list(zip(v[0::2], v[1::2]))
-
-
-def params_from_args(a):
-    override = {"pd_offset": a.pd_offset_ps, "dd_offset_pct": a.dd_offset_pct, "t_cq": a.t_cq_ps,
-                "t_out": a.t_out_ps, "dm": a.dm_ps}
-    if a.params:
-        if a.table or a.t_rd_ps is not None:
-            raise ModelError("give either --params FILE or --table with the fixed delays")
-        p, info = read_params_file(a.params, **override)
-        given = {k for k, v in override.items() if v is not None} | set(info.get("given", ()))
-        return p, given
-    if not a.table:
-        raise ModelError("give --params FILE or --table 'P D P D ...'")
-    for name in ("t_rd_ps", "t_rep_ps", "t_div4_ps"):
-        if getattr(a, name) is None:
-            raise ModelError(f"--{name.replace('_', '-')} is needed with --table")
-    fixed = {"t_rd": a.t_rd_ps, "t_rep": a.t_rep_ps, "t_div4": a.t_div4_ps}
-    return (make_params(_pairs(a.table), a.table_kind, a.cal_period_ps, fixed, override),
-            {k for k, v in override.items() if v is not None})
-
-
-def _cli(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m tadlo.model",
-                                 description="Tadlo's phase-domain model around the RTL controller.")
-    sub = ap.add_subparsers(dest="cmd", required=True)
-
-    def common(sp):
-        sp.add_argument("--params", help="parameter file (tests/cases/model_*.txt format)")
-        sp.add_argument("--table", help="'P delay_ps P delay_ps ...' (commas or spaces)")
-        sp.add_argument("--table-kind", default="line", choices=("line", "fb", "fbmod"),
-                        help="line: one line's delay; fb: the loop calibration's whole FB delays "
-                             "(input to FB, t_rd + D + t_rep); fbmod: FB delays modulo the period")
-        sp.add_argument("--cal-period-ps", type=float, help="period of the calibration runs (fbmod tables)")
-        sp.add_argument("--t-rd-ps", type=float, help="receiver + divide-by-2 delay")
-        sp.add_argument("--t-rep-ps", type=float, help="replica delay (DE to FB)")
-        sp.add_argument("--t-div4-ps", type=float, help="E to CLK8 delay")
-        sp.add_argument("--t-out-ps", type=float, help="XOR + buffer delay to CKOUT (default: replica)")
-        sp.add_argument("--t-cq-ps", type=float, help="CLK8 to codes at the lines (default 20)")
-        sp.add_argument("--dm-ps", type=float, help="odd line's extra delay at equal codes")
-        sp.add_argument("--pd-offset-ps", type=float, help="phase detector offset (default 0)")
-        sp.add_argument("--dd-offset-pct", type=float, help="duty detector offset (default 0)")
-        sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
-
-    b = sub.add_parser("bench", help="bench model: lock times and the loop's settling")
-    common(b)
-    b.add_argument("--lock", help="PE,PO: the loop bench's lock positions (default: solved here)")
-    b.add_argument("--pre-cycles", type=int, default=24,
-                   help="loop case: CLK8 cycles from the reset's release to the step (loop bench's PRE_CYCLES)")
-    b.add_argument("--post-cycles", type=int, default=14,
-                   help="loop case: CLK8 cycles after the step (loop bench's POST_CYCLES)")
-    lg = sub.add_parser("logic", help="bench logic: the self-checking cases and the Icarus reset test")
-    common(lg)
-    lg.add_argument("--tb-vvp", help="the built Icarus bench (default build/logic/tb.vvp)")
-    a = ap.parse_args(argv)
-    try:
-        params, given = params_from_args(a)
-        if "pd_offset" not in given:
-            print("note: pd_offset_ps not given, the phase detector's offset is taken as 0")
-        if "dd_offset_pct" not in given:
-            print("note: dd_offset_pct not given, the duty detector's offset is taken as 0")
-        if a.cmd == "bench":
-            from tadlo import cosim
-            lock = None
-            if a.lock:
-                try:
-                    lock = tuple(int(x) for x in a.lock.split(","))
-                    assert len(lock) == 2
-                except (ValueError, AssertionError):
-                    raise ModelError(f"--lock must be PE,PO, got {a.lock!r}") from None
-            if a.pre_cycles < 1 or a.post_cycles < 10:
-                raise ModelError("--pre-cycles must be >= 1 and --post-cycles >= 10 (64 + 64 cycles)")
-            return cosim.model_bench(params, a.build_dir, lock, a.pre_cycles, a.post_cycles)
-        from tadlo import logicbench
-        return logicbench.main(params, a.build_dir, a.tb_vvp)
-    except ModelError as exc:
-        print(f"tadlo.model: error: {exc}", file=sys.stderr)
-        return 2
-
-
 if __name__ == "__main__":
-    sys.exit(_cli())
+    # The command line lives in tadlo.cli, above the model; ``python3 -m tadlo.model`` is the
+    # same command.
+    import runpy
+    runpy.run_module("tadlo.cli", run_name="__main__", alter_sys=True)

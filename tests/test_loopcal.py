@@ -187,3 +187,162 @@ def test_fixed_delays_one_clk8_edge_is_enough():
     t, p, n, e, de, fb, c8 = fixed_case(n=16)
     fx = loopcal.fixed_delays_ps(t, p, n, e, de, fb, c8, after=9 * T_PS * 1e-12, vdd=0.7)
     assert fx["t_div4_ps"] == pytest.approx(40.0, abs=0.6)
+
+
+# ---------------------------------------------------------------------------- the staircase
+LIST_E = [0, 0, 16, 24, 32, 48, 80, 112, 144]
+LIST_O = [48, 48, 64, 72, 80, 96, 128, 160, 192]
+
+
+def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
+    """A waveform that starts at level `first` (0 or 1) and toggles at each of the sorted
+    times, crossing vdd/2 exactly there (linear ramps of `ramp`)."""
+    xs, ys = [t[0]], [first * vdd]
+    lv = first
+    for x in toggles:
+        xs += [x - ramp / 2, x + ramp / 2]
+        ys += [lv * vdd, (1 - lv) * vdd]
+        lv = 1 - lv
+    xs.append(t[-1])
+    ys.append(lv * vdd)
+    return np.interp(t, xs, ys)
+
+
+def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
+                t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None):
+    """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
+    k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
+    line steps to the next entry of its list t_cqc after each rise at its output."""
+    T = T_PS * 1e-12
+    ps = 1e-12
+    n_e = len(LIST_E)
+    t = np.arange(0, (2 * n_e + 12) * T, 0.5e-12)
+    tin = np.arange(1, 2 * n_e + 12) * T
+    ckp = _level(np.sort(np.concatenate((tin, tin + 0.2 * T))), t, 0)
+    ckn = 0.7 - ckp
+    rel = 2.5 * T
+    togg = tin[tin > rel] + t_rd * ps                 # E and O toggle at every input rise
+    w = {"time": t, "v(ckp)": ckp, "v(ckn)": ckn}
+    w["v(xdut.e)"] = _level(togg, t, 0)
+    w["v(xdut.o)"] = _level(togg, t, 1)
+    lines = {}
+    for side, lst, extra, first in (("e", LIST_E, 0.0, 0), ("o", LIST_O, dm, 1)):
+        # rises enter at togg[0::2] (E) / togg[1::2] (O); the k-th edge pair takes lst[k]
+        ent_r = togg[0::2] if side == "e" else togg[1::2]
+        tg, pos_at = [], []
+        for k, x in enumerate(ent_r):
+            p = lst[min(k, len(lst) - 1)]
+            d = (d_e(p) + extra) * ps
+            tg += [x + d, x + T + d]
+            pos_at.append(p)
+        tg = np.array(tg)
+        tg = tg[tg < t[-1] - 20 * ps]
+        if side == "o":
+            # O falls at the first toggle: DO falls then too, before its first rise
+            tg = np.concatenate(([togg[0] + (d_e(lst[0]) + dm) * ps], tg))
+        lines[side] = tg
+        w["v(xdut.d%s)" % side] = _level(np.sort(tg), t, first if side == "o" else 0)
+        rises = tg[0::2] if side == "e" else tg[1::2]
+        # the code pins: lst[k + 1] from t_cqc after the k-th rise at the output
+        chg = [(-1.0, lst[0])]
+        for k, x in enumerate(rises):
+            if k + 1 < len(lst):
+                dt = (late_step if (late_step is not None and k == 3) else t_cqc) * ps
+                chg.append((x + dt, lst[k + 1]))
+        for bit in range(24):
+            for kind in ("c", "f"):
+                if kind == "f" and bit >= 16:
+                    continue
+                lv, tog = None, []
+                for x, p in chg:
+                    c, f = loopcal.code_bits(p)
+                    b = int((c if kind == "c" else f)[::-1][bit])
+                    if lv is None:
+                        lv0 = lv = b
+                    elif b != lv:
+                        tog.append(x)
+                        lv = b
+                w["v(%s%s%d)" % (kind, side, bit)] = _level(tog, t, lv0)
+    fbt = lines["e"] + t_rep * ps
+    if glitch:
+        fbt = np.sort(np.concatenate((fbt, [fbt[6] + 0.3 * T, fbt[6] + 0.35 * T])))
+    w["v(xdut.fb)"] = _level(fbt, t, 0)
+    ck = np.sort(np.concatenate((lines["e"] + t_out * ps, lines["o"] + t_out_o * ps)))
+    w["v(ckout)"] = _level(ck, t, 0)
+    e_r = togg[0::2]
+    c8 = e_r[1::4] + t_div4 * ps
+    c8t = np.sort(np.concatenate((c8, c8 + 4 * T)))
+    w["v(clk8)"] = _level(c8t, t, 0)
+    seq = {"pre": [], "int": [], "cmp": []}
+    lv = {"pre": 1, "int": 0, "cmp": 0}
+    for m, x in enumerate(c8):
+        now = ("int", "cmp", "pre")[m % 3]
+        prev = ("pre", "int", "cmp")[m % 3]
+        seq[now].append(x + t_cq * ps)
+        seq[prev].append(x + t_cq * ps)
+    for k in seq:
+        w["v(%s)" % k] = _level(sorted(seq[k]), t, lv[k])
+    return w, rel
+
+
+def test_stair_known_answer():
+    w, rel = stair_waves()
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    table, dm, spread = loopcal.stair_table(res)
+    for p in set(LIST_E[1:]) | set(LIST_O[1:]):
+        assert table[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+    assert set(dm) == {48, 80}
+    assert all(v == pytest.approx(2.0, abs=0.05) for v in dm.values())
+    assert res["t_rd_ps"] == pytest.approx(38.0, abs=0.05)
+    assert res["t_rep_ps"] == pytest.approx(36.0, abs=0.05)
+    assert res["t_div4_ps"] == pytest.approx(35.0, abs=0.05)
+    assert res["n0"] == 2
+    assert res["t_cq_ps"] == pytest.approx(22.0, abs=0.05)
+    assert res["t_cq_codes_ps"] == pytest.approx(20.0, abs=0.05)
+    assert res["t_out_ps"] == pytest.approx(30.0, abs=0.05)
+    assert res["t_out_odd_ps"] == pytest.approx(33.0, abs=0.05)
+    assert res["first_fb_ps"] == pytest.approx(38.0 + 150.0 + 36.0, abs=0.05)
+
+
+def test_stair_factor_two_and_sign():
+    # twice the slope and a negative dm: the table and dm follow, in both orders of the lines
+    w, rel = stair_waves(d_e=lambda p: 150.0 + 3.4 * p, dm=-2.5)
+    table, dm, _ = loopcal.stair_table(loopcal.stair_analysis(w, T_PS, rel, 0.7))
+    assert table[192] - table[0] == pytest.approx(3.4 * 192, abs=0.1)
+    assert all(v == pytest.approx(-2.5, abs=0.05) for v in dm.values())
+
+
+def test_stair_step_inside_an_edge_is_left_out():
+    # the odd line's fourth step comes late, inside the next edge's window: that edge is not
+    # clean, and its position keeps only clean edges (the other edges stay)
+    w, rel = stair_waves(late_step=300.0)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    table, _, _ = loopcal.stair_table(res)
+    assert res["clean"] < res["edges"] - 2
+    for p, v in table.items():
+        assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0 - (0.0 if p in res["fb"] else 0.0), abs=0.05)
+
+
+def test_stair_glitch_fails():
+    w, rel = stair_waves(glitch=True)
+    with pytest.raises(ValueError, match="glitch"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+def test_stair_missing_vector_fails():
+    w, rel = stair_waves()
+    del w["v(ckout)"]
+    with pytest.raises(KeyError):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+def test_stair_garbled_code_fails():
+    w, rel = stair_waves()
+    w["v(ce5)"] = np.full_like(w["time"], 0.7)     # two even coarse bits set
+    with pytest.raises(ValueError, match="no valid code"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+@pytest.mark.parametrize("p", [0, 1, 15, 16, 17, 31, 32, 100, 367, 368])
+def test_code_bits_round_trip(p):
+    assert loopcal.position_of(*loopcal.code_bits(p)) == p

@@ -244,20 +244,33 @@ def write(tmp_path, text):
     return f
 
 
+REST = "t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\n"
+
+
 def test_params_file(tmp_path):
     f = write(tmp_path, "corner = tt\n# a comment\nt_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n"
-                        "0 148\n368 700\n")
+                        + REST + "0 148\n368 700\n")
     p, info = read_params_file(f)
     assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
+    assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+
+
+@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct"])
+def test_params_file_without_a_parameter_fails(tmp_path, key):
+    # the model assumes no parameter: a file that leaves one out fails
+    rest = "".join(l + "\n" for l in REST.splitlines() if not l.startswith(key))
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + rest + "0 148\n368 700\n")
+    with pytest.raises(ModelError, match="missing " + key):
+        read_params_file(f)
 
 
 @pytest.mark.parametrize("text, why", [
-    ("t_rd_ps = 40\nt_rep_ps = 60\n0 148\n368 700\n", "missing t_div4_ps"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148 3\n368 700\n", "not a 'P delay_ps' row"),
-    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "twice"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n0 148\n368 700\n", "unknown key"),
-    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "number"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n", "at least 2"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\n" + REST + "0 148\n368 700\n", "missing t_div4_ps"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148 3\n368 700\n", "not a 'P delay_ps' row"),
+    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "twice"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n" + REST + "0 148\n368 700\n", "unknown key"),
+    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "number"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n", "at least 2"),
 ])
 def test_garbled_params_file_fails(tmp_path, text, why):
     with pytest.raises(ModelError, match=why):

@@ -1,14 +1,141 @@
-# calib.tcl -- step 1 of the loop bench (benches/loop.tcl): the open-loop calibration runs
-# that give the loop's lock positions and the phase-domain model's parameters at the corner.
-# It uses the deck pieces of benches/lib/loopdeck.tcl and the bench's settings and context
-# as globals (dir ctx jobs T CAL_CYCLES CAL_POSITIONS STEPS RESET_CYCLES FIXED opts).
-# ---- 1. calibration ------------------------------------------------------------------------
-set FIXED [dict create]
-# The calibration's top: the even path of tadlo, cell for cell and pin for pin (receiver,
-# divide-by-2, even line, replica, phase detector, divide-by-4), without the odd line, the
-# XOR, the output buffer and the duty detector, which do not carry FB. Its O output drives
-# what the odd line's input is, one nfin=1 inverter pair (with junctions and wire loads as
-# the cells have them). Half the transistors of the whole top.
+# calib.tcl -- step 1 of the loop bench (benches/loop.tcl) and the whole of bench model: the
+# measurements at the corner that give the loop's lock positions and every parameter of the
+# phase-domain model, then (bench model) the model itself.
+#
+# Globals read (set by benches/loop.tcl before it sources this file): root dir ctx corner vdd
+# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES OFFSET, and through
+# benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC METHOD. CAL_CYCLES and CAL_POSITIONS serve
+# the per-position runs of -positions (by hand).
+# Globals set:
+#   table   flat list P D P D ...: whole delay (ps) from the input's rising crossing to FB's
+#           rise at each measured position (kind fb of benches/lib/model.tcl)
+#   FIXED   dict of the model's other parameters at the corner, ps unless named: t_rd_ps,
+#           t_rep_ps, t_div4_ps, t_cq_ps, t_out_ps, dm_ps, pd_offset_ps, dd_offset_pct
+#   PE PO   the lock positions at 4.8 GHz (tadlo.loopcal solve on the table)
+#   CAL     dict of the run folders: stair, pd_offset, dd_offset
+# Procedure: run_model ?-preset {PE0 PO0}? (below).
+#
+# The measurements, in the run folder, all at once (at most $jobs runs):
+#  stair/      One transient of the whole analog top (spice/tadlo.spice, the loop's own deck
+#              from benches/lib/loopdeck.tcl) in which a stepper in d_cosim (stair.sv, written
+#              here) drives both lines' codes through the loop deck's bridges and kit
+#              inverters: after each rising edge at a line's output (DE, DO) that line's codes
+#              go to the next position of its list, so every input period pair measures one
+#              position on each line; PRE, INT and CMP follow CLK8 as the controller drives
+#              them. tadlo.loopcal stair reads the delays per position (clean edges only: no
+#              code change while the edge is in its tap's selection and the mixer), t_rd,
+#              t_rep, t_div4, t_cq (CLK8 to PRE/INT/CMP at the pins), t_out (DE's edges to
+#              CKOUT) and dm (the odd path's extra delay at equal codes).
+#  pd_offset/  benches/pd_offset.tcl -nominal-only 1: the phase detector's threshold without
+#              mismatch (offset_nominal_ps; the model's pd_offset is its negative: the model's
+#              detector decides as if FB came pd_offset later).
+#  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct).
+
+# ---- the staircase ---------------------------------------------------------------------------
+# The lines' lists, one position for each rising edge at the line's output from the reset's
+# release on; both lists rise (a falling step would bring an edge out before the one ahead of
+# it). The first entry is the first edge, out of a line that was in reset, kept apart; the
+# second holds the same position. Together they hold every coarse tap 0, 16, ..., 368, fine
+# points in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line
+# runs 48 to 144 positions above the even one, so that DE's and DO's edges stand apart at
+# some steps and CKOUT's edges give t_out.
+set STAIR_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
+set STAIR_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368}
+set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
+# The stepper's output delay in d_cosim: 1 ps, so that a line's codes change within a few tens
+# of ps of its output's edge, well before the next edge reaches the selection of its tap.
+set STAIR_COSIM_DELAY 1e-12
+# The loop deck's d_cosim output delay (benches/loop.tcl's controller instance): its model
+# line sets none, so ngspice's default, 1 ns. The model's t_cq is the staircase's CLK8 to
+# PRE/INT/CMP at the pins less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every
+# output event by that time, and nothing else).
+if {![info exists COSIM_DELAY]} { set COSIM_DELAY 1e-9 }
+
+# The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
+# {clk8, rst_n, de, do}, each used 1 ps late and only when a strong 1; a reset forced from 1
+# to 3 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
+# 32 bits), inverted for the kit inverters.
+proc stair_sv {} {
+    global STAIR_E STAIR_O
+    set n [llength $STAIR_E]
+    if {[llength $STAIR_O] != $n} { error "calib: the two staircase lists differ in length" }
+    set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
+    append sv "module stair (input logic \[3:0\] din, output logic \[18:0\] dout_hi,\n"
+    append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
+    append sv "    wire \[3:0\] din_k;\n    wire por_1, por_done, rst_k;\n"
+    append sv "    assign #1 din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
+    append sv "    assign #2 por_1 = 1'b1;\n    assign por_done = (por_1 === 1'b1);\n"
+    append sv "    assign #1 rst_k = (din\[2\] === 1'b1) && por_done;\n"
+    append sv "    logic \[5:0\] ie, io;\n    logic \[1:0\] ph;\n"
+    foreach {v b} {ie 1 io 0} {
+        append sv "    always @(posedge din_k\[$b\] or negedge rst_k)\n"
+        append sv "        if (!rst_k) $v <= 6'd0; else if ($v != 6'd[expr {$n - 1}]) $v <= $v + 6'd1;\n"
+    }
+    append sv "    always @(posedge din_k\[3\] or negedge rst_k)\n"
+    append sv "        if (!rst_k) ph <= 2'd0; else ph <= (ph == 2'd2) ? 2'd0 : ph + 2'd1;\n"
+    foreach {v w lst} [list ie we $STAIR_E io wo $STAIR_O] {
+        append sv "    logic \[39:0\] $w;\n    always_comb\n        case ($v)\n"
+        set i 0
+        foreach P $lst {
+            set c [circuit::codes $P]
+            set bits [join [lreverse [dict get $c C]] ""][join [lreverse [dict get $c F]] ""]
+            append sv "            6'd$i: $w = 40'b$bits;   // P = $P\n"
+            incr i
+        }
+        append sv "            default: $w = 40'b$bits;\n        endcase\n"
+    }
+    append sv "    assign {dout_hi, dout_mid, dout_lo} = ~{we, wo, ph == 2'd0, ph == 2'd1, ph == 2'd2};\nendmodule\n"
+    return $sv
+}
+
+# The staircase's deck in folder d.
+proc stair_deck {d} {
+    global T STEPS STAIR_E STAIR_TAIL_CYCLES RESET_CYCLES corner
+    set vvp [file join $d stair.vvp]
+    circuit::write $d/stair.sv [stair_sv]
+    exec iverilog -g2012 -o $vvp -s stair $d/stair.sv
+    set n [llength $STAIR_E]
+    # The first edge enters about a period after the release; one input period pair a step.
+    set tstop [expr {($RESET_CYCLES + 1.5 + 2 * $n + $STAIR_TAIL_CYCLES) * $T}]
+    set deck [common_deck "calibration staircase at $corner: the analog top, both lines stepped by position" 1e9]
+    append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
+    append deck "Aadc \[CLK8 RSTB xdut.de xdut.do\] \[d_clk8 d_rst d_de d_do\] adcb\n"
+    append deck ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $::STAIR_COSIM_DELAY]\n"
+    set pins [concat [circuit::code_pins E] [circuit::code_pins O]]
+    # MSB first: C23 .. C0, F15 .. F0 of each line, then PRE INT CMP.
+    set order {}
+    foreach p {E O} {
+        for {set k 23} {$k >= 0} {incr k -1} { lappend order C$p$k }
+        for {set k 15} {$k >= 0} {incr k -1} { lappend order F$p$k }
+    }
+    lappend order PRE INT CMP
+    set dn {}; set bn {}
+    foreach p $order { lappend dn d_$p; lappend bn b_$p }
+    append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n"
+    append deck ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
+    append deck "Adac \[$dn\] \[$bn\] dacb\n"
+    foreach p $order { append deck "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
+    append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
+    set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
+    foreach p $pins { append v " v($p)" }
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nwrdata waves.txt $v\necho bench-done\n.endc\n.end\n"
+    circuit::write $d/deck.sp $deck
+}
+
+# The detectors' nominal thresholds: their own benches, nominal cell only, in a sub-folder.
+# Returns the command (a list) for one detector.
+proc detector_cmd {name} {
+    global root dir ctx corner
+    set cmd [list tclsh [file join $root benches $name.tcl] -nominal-only 1 -dir [file join $dir $name]]
+    if {[dict get $ctx mode] ne "signoff"} { lappend cmd -corner $corner }
+    return $cmd
+}
+
+# ---- the per-position runs (by hand: -positions P,P,...) ------------------------------------
+# The even path of tadlo cell for cell (receiver, divide-by-2, even line, replica, phase
+# detector, divide-by-4), the odd line's input one nfin=1 inverter pair, with the codes held by
+# static sources through kit inverters, one run a position: the calibration before the
+# staircase, kept to check it.
 proc even_top {} {
     set pins [circuit::top_pins]
     set j "asej={2.2e-16*1 } adej={2.2e-16*1 } psej={8.1e-8*1 } pdej={8.1e-8*1 }"
@@ -22,11 +149,11 @@ proc even_top {} {
     return $d
 }
 
-proc calibrate {positions tag} {
-    global dir ctx jobs T CAL_CYCLES STEPS RESET_CYCLES FIXED
+proc calibrate_static {positions} {
+    global dir ctx jobs T CAL_CYCLES STEPS RESET_CYCLES
     set dirs {}
     foreach P $positions {
-        set d [file join $dir cal_${tag}_$P]
+        set d [file join $dir cal_static_$P]
         circuit::prepare $d $ctx
         set deck [common_deck "calibration: the even path at P = $P" 1e9 tadlo_even]
         append deck [even_top] [static_codes $P]
@@ -37,22 +164,74 @@ proc calibrate {positions tag} {
         circuit::write $d/deck.sp $deck
         lappend dirs $d
     }
-    set failed [run_with_retry $dirs $jobs]
+    set failed [circuit::run_all $dirs $jobs]
     if {[llength $failed]} { error "calibration run failed: [join $failed {, }]" }
     set result {}
     foreach P $positions d $dirs {
         set out [exec python3 -m tadlo.loopcal fb-delay --waves $d/waves.txt --period-ps [expr {$T * 1e12}] \
-                     --skip-cycles 0 --after-ns [expr {$RESET_CYCLES * $T * 1e9}] --fixed]
+                     --skip-cycles 0 --after-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --fixed]
         if {![regexp {whole_delay_ps = ([-0-9.eE+]+)} $out -> dps]} { error "calibration: no delay in '$out'" }
-        # The fixed delays (receiver and divider, replica, divide-by-4) do not depend on
-        # the codes: the first run's are kept, for the model.
-        foreach k {t_rd_ps t_rep_ps t_div4_ps} {
-            if {![regexp "$k = (\[-0-9.eE+\]+)" $out -> v]} { error "calibration: no $k in '$out'" }
-            if {![dict exists $FIXED $k]} { dict set FIXED $k $v }
-        }
         lappend result $P $dps
     }
     return $result
+}
+
+# ---- running the measurements ----------------------------------------------------------------
+proc figure {text name} {
+    if {![regexp -line "^$name = (\[-0-9.eE+\]+)" $text -> v]} { return "" }
+    return $v
+}
+
+proc calibrate {} {
+    global dir ctx jobs T RESET_CYCLES vdd CAL FIXED table
+    set sd [file join $dir stair]
+    circuit::prepare $sd $ctx
+    stair_deck $sd
+    set CAL [dict create stair $sd pd_offset [file join $dir pd_offset] dd_offset [file join $dir dd_offset]]
+    # The staircase on one core while the two detector benches run one after the other on a
+    # second (each with one job, a job being one ngspice run); with one job, all in turn.
+    set sh ""
+    foreach n {pd_offset dd_offset} {
+        file delete -force [file join $dir $n.rc]
+        append sh "[join [concat [detector_cmd $n] -jobs 1] { }] > [file join $dir $n.log] 2>&1;\
+            echo \$? > [file join $dir $n.rc]; "
+    }
+    if {$jobs >= 2} { set pid [exec sh -c $sh &] }
+    set failed [circuit::run_all [list $sd] 1]
+    if {$jobs >= 2} {
+        while {[circuit::alive $pid]} { after 500 }
+    } else {
+        exec sh -c $sh
+    }
+    if {[llength $failed]} { error "the staircase run failed (log $sd/run.log)" }
+    set out [exec python3 -m tadlo.loopcal stair --waves $sd/waves.txt --period-ps [expr {$T * 1e12}] \
+                 --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd]
+    circuit::write $sd/figures.txt $out\n
+    puts $out
+    set table {}
+    foreach line [split $out \n] {
+        if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend table $P $d }
+    }
+    set FIXED [dict create]
+    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps n0} {
+        set v [figure $out $k]
+        if {$v eq ""} { error "calibration: the staircase gave no $k" }
+        dict set FIXED $k $v
+    }
+    # The loop deck's controller answers with its own d_cosim output delay (see COSIM_DELAY).
+    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
+    foreach {n key fig sign} {pd_offset pd_offset_ps offset_nominal_ps -1 dd_offset dd_offset_pct offset_nominal_pct 1} {
+        set rcf [file join $dir $n.rc]
+        set log [expr {[file exists [file join $dir $n.log]] ? [circuit::slurp [file join $dir $n.log]] : ""}]
+        set rc [expr {[file exists $rcf] ? [string trim [circuit::slurp $rcf]] : "none"}]
+        set v [figure $log $fig]
+        if {$rc ne "0" || $v eq ""} {
+            error "calibration: benches/$n.tcl -nominal-only 1 gave no $fig (status $rc, log [file join $dir $n.log])"
+        }
+        puts "$n: $fig = $v"
+        dict set FIXED $key [expr {$sign * $v}]
+    }
+    dict for {k v} $FIXED { puts "model parameter $k = $v" }
 }
 
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
@@ -62,34 +241,48 @@ if {[dict get $opts -lock] ne ""} {
     if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
     lassign [split [dict get $opts -lock] ,] PE PO
 } else {
-set table [calibrate $CAL_POSITIONS coarse]
-if {[dict get $opts -cal-only]} {
-    foreach {P dps} $table { puts "fb_delay_ps($P) = $dps" }
-    exit 0
-}
-set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
-puts $solved
-regexp {pos_even = (\d+)} $solved -> PE
-regexp {pos_odd = (\d+)} $solved -> PO
-# Refine on the measured delay half a coarse segment either side of each estimate.
-set refine {}
-foreach P [list $PE $PO] { foreach dp {-8 8} { lappend refine [expr {max(0, min(368, $P + $dp))}] } }
-set refine [lsort -integer -unique $refine]
-set table2 [concat $table [calibrate $refine fine]]
-set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table2 ,]]
-puts $solved
-regexp {pos_even = (\d+)} $solved -> PE
-regexp {pos_odd = (\d+)} $solved -> PO
+    calibrate
+    if {[dict get $opts -positions] ne ""} {
+        # By hand: the per-position runs at the given positions, against the staircase.
+        set stat [calibrate_static $CAL_POSITIONS]
+        foreach {P d} $stat {
+            set line "fb_delay_static_ps($P) = $d"
+            if {[dict exists $table $P]} {
+                append line [format "   staircase %.4f, staircase - static %+.4f ps" [dict get $table $P] \
+                                 [expr {[dict get $table $P] - $d}]]
+            }
+            puts $line
+        }
+    }
+    if {[dict get $opts -cal-only]} { exit 0 }
+    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
+    puts $solved
+    regexp {pos_even = (\d+)} $solved -> PE
+    regexp {pos_odd = (\d+)} $solved -> PO
 }
 
-# The phase-domain model with this corner's measured delays: the lock cases from reset
-# (bench model) and the loop bench's own case, preset, lock and 20 ps step (both benches).
-# The detectors' offsets are not passed: the model takes them as 0 and says so.
-proc run_model {} {
-    global table2 FIXED T PE PO PRE_CYCLES POST_CYCLES dir
-    if {![info exists table2]} { error "the model needs this run's calibration (not -lock)" }
-    return [model::run $table2 $FIXED [expr {$T * 1e12}] -kind fb -lock [list $PE $PO] \
-                -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES -dir [file join $dir model]]
+# The phase-domain model with this corner's measured parameters (benches/lib/model.tcl): the
+# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: even
+# OFFSET above PE, odd OFFSET below PO, as benches/loop.tcl presets them), with its 20 ps step
+# PRE_CYCLES controller cycles after the reset's release and POST_CYCLES more. Writes
+# model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o: one row per CLK8 rising
+# edge of that case from the reset's release) in the run folder. Returns the model's figures
+# (even_lock_cycles, odd_lock_cycles, model_settle_ns, as measured) and acquire, the file's path.
+proc run_model {args} {
+    global table FIXED T PE PO OFFSET PRE_CYCLES POST_CYCLES dir
+    set o [dict create -preset [list [expr {min($PE + $OFFSET, 368)}] [expr {max($PO - $OFFSET, 0)}]]]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { error "run_model: unknown option $k" }
+        dict set o $k $v
+    }
+    if {![info exists table] || ![llength $table]} { error "the model needs this run's calibration (not -lock)" }
+    set acq [file join $dir model acquire.csv]
+    set fig [model::run $table $FIXED [expr {$T * 1e12}] -kind fb -lock [list $PE $PO] \
+                 -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES \
+                 -dir [file join $dir model] -acquire $acq]
+    if {![file exists $acq]} { error "run_model: the model wrote no $acq" }
+    dict set fig acquire $acq
+    return $fig
 }
 if {$bench eq "model"} {
     set mfig [run_model]
@@ -98,4 +291,3 @@ if {$bench eq "model"} {
     }
     exit 0
 }
-

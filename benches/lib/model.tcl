@@ -2,26 +2,33 @@
 #
 #   source benches/lib/model.tcl
 #   set fig [model::run $table $fixed $period ?-kind line|fb|fbmod? ?-pd_offset_ps X? \
-#                ?-dd_offset_pct Y? ?-lock {PE PO}? ?-pre_cycles N? ?-post_cycles N? ?-dir DIR?]
+#                ?-dd_offset_pct Y? ?-lock {PE PO}? ?-preset {PE0 PO0}? ?-pre_cycles N? \
+#                ?-post_cycles N? ?-dir DIR? ?-acquire FILE?]
 #
 # table   a flat list of position and delay pairs, ps: P1 D1 P2 D2 ... With -kind line
 #         (the default) the delay of one line at each position, both ends (0 and 368)
 #         included; with -kind fb the loop calibration's whole FB delays (input rising
 #         crossing to FB's rise, t_rd + D(P) + t_rep); with -kind fbmod FB delays known
 #         modulo the calibration's period.
-# fixed   a dict of the fixed delays at the same corner, ps: t_rd_ps (receiver + divide-by-2),
-#         t_rep_ps (replica), t_div4_ps (E to CLK8); optional t_out_ps (XOR + buffer, default
-#         the replica's), t_cq_ps (CLK8 to codes at the lines, default 20), dm_ps.
+# fixed   a dict of the model's other parameters at the same corner, ps: t_rd_ps (receiver +
+#         divide-by-2), t_rep_ps (replica), t_div4_ps (E to CLK8), t_cq_ps (CLK8 to codes at
+#         the lines), t_out_ps (XOR + buffer), dm_ps (the odd path's extra delay at equal
+#         codes), pd_offset_ps, dd_offset_pct (the detectors' thresholds); optional n0 (the
+#         input edge whose E rise makes CLK8's first rise, default 2). Every one but n0 must be
+#         there: the model takes none as a default.
 # period  ps: the calibration runs' input period (unwraps an fbmod table).
-# -pd_offset_ps, -dd_offset_pct: the detector benches' offsets. Left out, each is taken as 0
-#         and the model prints a note saying so.
+# -pd_offset_ps, -dd_offset_pct: the detectors' thresholds, in place of fixed's.
 # -lock   the loop bench's lock positions for its case (default: solved by the model from
 #         the table by the loop equation).
+# -preset the loop case's presets through the force path (default: even three fine steps
+#         above lock, odd three below, as the loop bench presets them).
+# -acquire  file for the loop case's trajectory (CSV: edge,t_ns,pe,po,lock_e,lock_o,lock,
+#         lol_e,lol_o; one row per CLK8 rising edge from the reset's release).
 # -pre_cycles, -post_cycles: the loop bench's PRE_CYCLES and POST_CYCLES (CLK8 cycles from the
 #         reset's release to the step, and after it; default 24 and 14).
 # -dir    folder for the Icarus build and the cosimulation's records (default build/cosim).
 #
-# It runs `python3 -m tadlo.model bench` (the controller's RTL under Icarus with cocotb, the
+# It runs `python3 -m tadlo.cli bench` (the controller's RTL under Icarus with cocotb, the
 # model answering its detectors): the six lock cases from reset (3.2 and 4.8 GHz x 20, 50,
 # 80% input duty) and the loop bench's case (4.8 GHz, 20%, preset three fine steps above
 # lock, a 20 ps input step, settling by tadlo.measure.settle_ns with band 2 ps, average 8,
@@ -36,8 +43,8 @@ namespace eval model {
 
 proc model::run {table fixed period args} {
     variable root
-    set opts [dict create -kind line -pd_offset_ps "" -dd_offset_pct "" -lock "" -dir "" \
-                  -pre_cycles 24 -post_cycles 14]
+    set opts [dict create -kind line -pd_offset_ps "" -dd_offset_pct "" -lock "" -preset "" -dir "" \
+                  -pre_cycles 24 -post_cycles 14 -acquire ""]
     foreach {k v} $args {
         if {![dict exists $opts $k]} { error "model::run: unknown option $k" }
         dict set opts $k $v
@@ -45,19 +52,21 @@ proc model::run {table fixed period args} {
     if {[llength $table] < 4 || [llength $table] % 2} {
         error "model::run: the table needs at least two position and delay pairs"
     }
-    set cmd [list python3 -m tadlo.model bench --table [join $table ,] \
+    set cmd [list python3 -m tadlo.cli bench --table [join $table ,] \
         --table-kind [dict get $opts -kind] --cal-period-ps $period]
-    foreach key {t_rd_ps t_rep_ps t_div4_ps} {
-        if {![dict exists $fixed $key]} { error "model::run: fixed delays lack $key" }
+    foreach key {pd_offset_ps dd_offset_pct} {
+        if {[dict get $opts -$key] ne ""} { dict set fixed $key [dict get $opts -$key] }
     }
-    foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps} {
+    foreach key {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps pd_offset_ps dd_offset_pct} {
+        if {![dict exists $fixed $key]} { error "model::run: the parameters lack $key" }
+    }
+    foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct n0} {
         if {[dict exists $fixed $key]} { lappend cmd --[string map {_ -} $key] [dict get $fixed $key] }
     }
-    foreach key {pd_offset_ps dd_offset_pct} {
-        set v [dict get $opts -$key]
-        if {$v ne ""} { lappend cmd --[string map {_ -} $key] $v }
+    foreach key {lock preset} {
+        if {[dict get $opts -$key] ne ""} { lappend cmd --$key [join [dict get $opts -$key] ,] }
     }
-    if {[dict get $opts -lock] ne ""} { lappend cmd --lock [join [dict get $opts -lock] ,] }
+    if {[dict get $opts -acquire] ne ""} { lappend cmd --acquire [file normalize [dict get $opts -acquire]] }
     lappend cmd --pre-cycles [dict get $opts -pre_cycles] --post-cycles [dict get $opts -post_cycles]
     set dir [dict get $opts -dir]
     if {$dir eq ""} { set dir [file join $root build cosim] }

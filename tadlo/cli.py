@@ -1,0 +1,118 @@
+"""Command line of the phase-domain model's benches: ``python3 -m tadlo.cli bench|logic``.
+
+``bench`` runs bench model's cases (tadlo.cosim.model_bench): the lock from reset at 3.2 and
+4.8 GHz with 20, 50 and 80% input duty, and the loop bench's case from its presets with its
+20 ps step, whose trajectory it writes with --acquire. ``logic`` runs the logic bench's checks
+(tadlo.logicbench). The model's parameters come from a parameter file (--params, the format
+of tests/cases/model_tt.txt) or from --table with every other parameter given as an option;
+the model takes none of them as a default, and a missing one is an error (status 2).
+
+Place: waves -> measure -> loopcal -> model -> cosim -> logicbench -> cli. This module imports
+those below it and nothing imports it.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+
+from tadlo import cosim, logicbench
+from tadlo.model import PARAM_KEYS, REQUIRED_KEYS, ModelError, make_params, read_params_file
+
+
+def _pairs(text):
+    try:
+        v = [float(x) for x in text.replace(",", " ").split()]
+    except ValueError:
+        raise ModelError(f"the table must be numbers P delay_ps ..., got {text!r}") from None
+    if not v or len(v) % 2:
+        raise ModelError("the table needs pairs P delay_ps")
+    return list(zip(v[0::2], v[1::2]))
+
+
+def _pair_ints(name, text):
+    if text is None:
+        return None
+    try:
+        v = tuple(int(x) for x in text.split(","))
+    except ValueError:
+        v = ()
+    if len(v) != 2:
+        raise ModelError(f"--{name} must be PE,PO, got {text!r}")
+    return v
+
+
+def params_from_args(a):
+    """Params from --params FILE (options may override its values) or from --table and the
+    options; every key of REQUIRED_KEYS must come from one of them."""
+    opt = {k: getattr(a, k) for k in PARAM_KEYS if getattr(a, k, None) is not None}
+    if a.params:
+        if a.table:
+            raise ModelError("give either --params FILE or --table, not both")
+        p, _ = read_params_file(a.params, **{PARAM_KEYS[k]: v for k, v in opt.items()})
+        return p
+    if not a.table:
+        raise ModelError("give --params FILE or --table 'P D P D ...'")
+    missing = [k for k in REQUIRED_KEYS if k not in opt]
+    if missing:
+        raise ModelError("with --table, give " + ", ".join("--" + k.replace("_", "-") for k in missing))
+    fixed = {PARAM_KEYS[k]: v for k, v in opt.items()}
+    if "n0" in fixed:
+        if fixed["n0"] != int(fixed["n0"]):
+            raise ModelError(f"--n0 must be a whole number, got {fixed['n0']}")
+        fixed["n0"] = int(fixed["n0"])
+    return make_params(_pairs(a.table), a.table_kind, a.cal_period_ps, fixed)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m tadlo.cli",
+                                 description="Tadlo's phase-domain model around the RTL controller.")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def common(sp):
+        sp.add_argument("--params", help="parameter file (tests/cases/model_*.txt format)")
+        sp.add_argument("--table", help="'P delay_ps P delay_ps ...' (commas or spaces)")
+        sp.add_argument("--table-kind", default="line", choices=("line", "fb", "fbmod"),
+                        help="line: one line's delay; fb: the loop calibration's whole FB delays "
+                             "(input to FB, t_rd + D + t_rep); fbmod: FB delays modulo the period")
+        sp.add_argument("--cal-period-ps", type=float, help="period of the calibration runs (fbmod tables)")
+        sp.add_argument("--t-rd-ps", type=float, help="receiver + divide-by-2 delay")
+        sp.add_argument("--t-rep-ps", type=float, help="replica delay (DE to FB)")
+        sp.add_argument("--t-div4-ps", type=float, help="E to CLK8 delay")
+        sp.add_argument("--t-out-ps", type=float, help="XOR + buffer delay, DE's edges to CKOUT")
+        sp.add_argument("--t-cq-ps", type=float, help="CLK8 to codes at the lines")
+        sp.add_argument("--dm-ps", type=float, help="the odd path's extra delay at equal codes")
+        sp.add_argument("--pd-offset-ps", type=float, help="phase detector threshold (decides as if FB came this much later)")
+        sp.add_argument("--dd-offset-pct", type=float, help="duty detector threshold above 50%% (%% of duty)")
+        sp.add_argument("--n0", type=float, help="input edge whose E rise makes CLK8's first rise (default 2)")
+        sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
+
+    b = sub.add_parser("bench", help="bench model: lock times, the loop case's settling and trajectory")
+    common(b)
+    b.add_argument("--lock", help="PE,PO: the loop bench's lock positions (default: solved here)")
+    b.add_argument("--preset", help="PE0,PO0: the loop case's presets (default: PE + 3, PO - 3)")
+    b.add_argument("--acquire", help="CSV file for the loop case's trajectory, one row a CLK8 edge")
+    b.add_argument("--pre-cycles", type=int, default=cosim.LOOP_PRE_CYCLES,
+                   help="loop case: CLK8 cycles from the reset's release to the step (loop bench's PRE_CYCLES)")
+    b.add_argument("--post-cycles", type=int, default=cosim.LOOP_POST_CYCLES,
+                   help="loop case: CLK8 cycles after the step (loop bench's POST_CYCLES)")
+    lg = sub.add_parser("logic", help="bench logic: the self-checking cases and the Icarus reset test")
+    common(lg)
+    lg.add_argument("--tb-vvp", help="the built Icarus bench (default build/logic/tb.vvp)")
+    a = ap.parse_args(argv)
+    try:
+        params = params_from_args(a)
+        if a.cmd == "bench":
+            if a.pre_cycles < 1 or a.post_cycles < 10:
+                raise ModelError("--pre-cycles must be >= 1 and --post-cycles >= 10 (64 + 64 cycles)")
+            return cosim.model_bench(params, a.build_dir, _pair_ints("lock", a.lock), a.pre_cycles,
+                                     a.post_cycles, preset=_pair_ints("preset", a.preset),
+                                     acquire=a.acquire)
+        return logicbench.main(params, a.build_dir, a.tb_vvp)
+    except ModelError as exc:
+        print(f"tadlo.cli: error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

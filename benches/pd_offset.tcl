@@ -3,16 +3,23 @@
 #
 #   under signoff:  tclsh benches/pd_offset.tcl      (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/pd_offset.tcl -corner tt ?-dir DIR? ?-jobs 2? ?-seeds 1-16?
-#                       ?-fine-ps 1.25? ?-coarse-ps 2?
+#                       ?-fine-ps 1.25? ?-coarse-ps 2? ?-duties 0.20,0.80? ?-nominal-only 0|1?
+#
+# The set-up (corner, supply, folder) is circuit::context's: under signoff from its
+# environment, where a -dir given names a nested run's own folder (another bench calling
+# this one). -nominal-only 1 runs the cell without mismatch alone and prints its threshold,
+# offset_nominal_ps (no offset_ps); -duties 0.20 measures at one input duty only.
 #
 # For each seed, a copy of the detector (bbpd) whose every transistor has its threshold
 # shifted by a Gaussian draw of 15 mV sigma (delvtrand, a number written on each device
 # line; tadlo.pdoffset draws it from the seed and the device's name), and the cell without
 # mismatch ('nominal'). Each run is a short transient of one cell in one or two channels,
 # each channel the detector in its real surroundings:
-#   - INP/INN: complementary 0..vdd clocks at 4.8 GHz, 20% duty (the loop's case), 15 ps
-#     edges, each through 100 ohm x rfac, loaded by the receiver (a copy of the rcv cell,
-#     whose output drives a kit inverter in place of the divider's clock input) and {cwire};
+#   - INP/INN: complementary 0..vdd clocks at 4.8 GHz, at 20% and at 80% duty (the ends of
+#     the specification's input range; each duty has its own search, and the figures are the
+#     worse), 15 ps edges, each through 100 ohm x rfac, loaded by the receiver (a copy of the
+#     rcv cell, whose output drives a kit inverter in place of the divider's clock input) and
+#     by the stated pin load circuit::CPIN (20 fF x cfac);
 #   - FB: the replica's output buffer (a copy of obuf) into its 20 fF x cfac, driven through
 #     100 ohm x rfac from a source with 12 ps edges; FB is high for one input period and low
 #     for one (2.4 GHz), as in the loop;
@@ -48,7 +55,7 @@ set root $circuit::root
 
 # ---- settings ----------------------------------------------------------------------------
 set FIN 4.8e9            ;# input clock, Hz
-set DUTY 0.20            ;# input duty (the loop's case)
+set DUTY 0.20            ;# input duty of the run being written (set by search_duty)
 set TEDGE 15e-12         ;# input edge, 0 to 100%
 set TFB 12e-12           ;# edge of FB's source (the replica's XOR)
 set TOB 24e-12           ;# estimate of the source-to-pin delay of FB (obuf); calibrated below
@@ -59,28 +66,21 @@ set CELL bbpd
 set SIGMA_MV 15.0
 
 # ---- arguments ---------------------------------------------------------------------------
-set opts [dict create -corner "" -dir "" -jobs 2 -seeds 1-16 -fine-ps 1.25 -coarse-ps 2]
-foreach {k v} $argv {
-    if {![dict exists $opts $k]} { puts stderr "pd_offset.tcl: unknown option $k"; exit 2 }
-    dict set opts $k $v
+# circuit::context: signoff's environment (a -dir given there is a nested run's folder), or
+# -corner and -dir by hand.
+if {[catch {circuit::context pd_offset $argv [dict create -jobs 2 -seeds 1-16 -fine-ps 1.25 \
+        -coarse-ps 2 -nominal-only 0 -duties 0.20,0.80]} c]} { puts stderr "pd_offset.tcl: $c"; exit 2 }
+dict with c {}
+set nominal_only [dict get $opts -nominal-only]
+if {$nominal_only ni {0 1}} { puts stderr "pd_offset.tcl: -nominal-only takes 0 or 1"; exit 2 }
+set duties {}
+foreach x [split [dict get $opts -duties] ,] {
+    if {![string is double -strict $x] || $x <= 0.05 || $x >= 0.95} {
+        puts stderr "pd_offset.tcl: -duties takes input duties between 0.05 and 0.95, comma-separated"; exit 2
+    }
+    lappend duties $x
 }
-if {[info exists env(SIGNOFF_DIR)] && [dict get $opts -corner] eq ""} {
-    set ctx [dict create mode signoff]
-    set corner $env(SIGNOFF_CORNER)
-    set vdd $env(SIGNOFF_VDD)
-    set dir $env(SIGNOFF_DIR)
-} else {
-    source [file join $root scripts corners.tcl]
-    set corner [dict get $opts -corner]
-    if {$corner eq ""} { set corner tt }
-    set all [corners::load [file join $root signoff tadlo.limits.toml]]
-    if {![dict exists $all $corner]} { puts stderr "pd_offset.tcl: no corner $corner"; exit 2 }
-    set ctx [dict create mode hand corner [dict get $all $corner] behavioural {}]
-    set vdd [dict get $all $corner vdd]
-    set dir [dict get $opts -dir]
-    if {$dir eq ""} { set dir [file join $root build run pd_offset_$corner] }
-}
-if {![string is double -strict $vdd] || $vdd <= 0} { puts stderr "pd_offset.tcl: no supply voltage for corner '$corner'"; exit 2 }
+if {![llength $duties]} { puts stderr "pd_offset.tcl: no duty"; exit 2 }
 set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "pd_offset.tcl: -jobs takes a whole number"; exit 2 }
 set step [expr {[dict get $opts -fine-ps] * 1e-12}]
@@ -89,11 +89,9 @@ if {![regexp {^(\d+)-(\d+)$} [dict get $opts -seeds] -> s0 s1] || $s0 < 1 || $s1
     puts stderr "pd_offset.tcl: -seeds takes FIRST-LAST, e.g. 1-16"; exit 2
 }
 set seeds {}
-for {set s $s0} {$s <= $s1} {incr s} { lappend seeds $s }
+if {!$nominal_only} { for {set s $s0} {$s <= $s1} {incr s} { lappend seeds $s } }
 set keys [concat nominal $seeds]
 
-file mkdir $dir
-set dir [file normalize $dir]
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 set T [expr {1.0 / $FIN}]
 proc num {x} { format %.6e $x }
@@ -102,7 +100,11 @@ proc py {args} {
     if {[catch {exec python3 -m tadlo.pdoffset {*}$args} out]} { fail "tadlo.pdoffset $args: $out" }
     return $out
 }
-puts "pd_offset: corner $corner, run folder $dir, cell $CELL, seeds [lindex $seeds 0] to [lindex $seeds end], $SIGMA_MV mV sigma"
+if {$nominal_only} {
+    puts "pd_offset: corner $corner, run folder $dir, cell $CELL without mismatch only, input duty $duties"
+} else {
+    puts "pd_offset: corner $corner, run folder $dir, cell $CELL, seeds [lindex $seeds 0] to [lindex $seeds end], $SIGMA_MV mV sigma, input duty $duties"
+}
 
 # ---- the mismatch copies -------------------------------------------------------------------
 # One prepared folder supplies the netlist that the copies are made from: $SIGNOFF_NETLIST
@@ -146,7 +148,7 @@ proc write_run {d key chans} {
     if {$key ne "nominal"} { append t ".include [file join $mm $cell.spice]\n" }
     append t ".options method=trap\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
     append t ".subckt pdchan SP SN SF INP INN FB LATE VDD VSS\n"
-    append t "RP SP INP {100*rfac}\nRN SN INN {100*rfac}\nCP INP VSS {cwire}\nCN INN VSS {cwire}\n"
+    append t "RP SP INP {100*rfac}\nRN SN INN {100*rfac}\nCP INP VSS $circuit::CPIN\nCN INN VSS $circuit::CPIN\n"
     append t "* the receiver on the pins; its output drives a kit inverter (the divider's clock input)\n"
     append t "XRCV INP INN RO VDD VSS rcv\nXRL VSS VDD RO ROB INVx1_ASAP7_75t_L\nCRL ROB VSS {cwire}\n"
     append t "* FB: the replica's output buffer into its 20 fF\n"
@@ -209,49 +211,64 @@ proc write_run {d key chans} {
     return $d
 }
 
-# ---- calibration: the nominal cell at a source skew of 0 -----------------------------------
-set src2pin 0.0
-set cal [write_run [file join $dir cal] nominal {{after0 0} {after1 0}}]
-if {[llength [circuit::run_all [list $cal] 1]]} { fail "the calibration run failed (log $cal/run.log)" }
-set state [file join $dir search.json]
-set out [py init --state $state --calibration $cal/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
-             --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}]]
-if {![regexp {src_to_pin_ps = (\S+)} $out -> c_ps]} { fail "no src_to_pin_ps in '$out'" }
-puts "pd_offset: source-to-pin skew [format %.3f $c_ps] ps (calibration)"
-set src2pin [expr {$c_ps * 1e-12}]
-
-# ---- the search: a round of runs, one for each cell with a test pending, until done ---------
-# (count-limited: 1 + HALVINGS rounds for after0, 1 for the check of after1, and at most as
-# many again where a cell has hysteresis)
-set round 0
-set nruns 1
-while {1} {
-    if {![regexp {phase = (\w+)} $out -> phase]} { fail "no phase in '$out'" }
-    if {$phase eq "done"} break
-    if {$round > 2 * ($HALVINGS + 2)} { fail "the search did not end after $round rounds" }
-    set tests [dict create]
-    foreach line [split $out \n] {
-        if {[regexp {^test (\S+) (\d+) (after[01]) (\S+)$} $line -> k c dr x]} {
-            if {[llength [dict get [dict merge [dict create $k {}] $tests] $k]] != $c} { fail "channels of $k out of order" }
-            dict lappend tests $k [list $dr $x]
+# ---- one duty: the calibration, then the search ----------------------------------------------
+# In folder $sub: a calibration run of the nominal cell at a source skew of 0, then rounds of
+# runs, one for each cell with a test pending, until done (count-limited: 1 + HALVINGS rounds
+# for after0, 1 for the check of after1, and at most as many again where a cell has
+# hysteresis). Returns the search's state file.
+proc search_duty {duty sub} {
+    global DUTY src2pin keys vdd T BRACKET_PS HALVINGS step jobs nruns
+    set DUTY $duty
+    set src2pin 0.0
+    file mkdir $sub
+    set cal [write_run [file join $sub cal] nominal {{after0 0} {after1 0}}]
+    if {[llength [circuit::run_all [list $cal] 1]]} { fail "the calibration run failed (log $cal/run.log)" }
+    incr nruns
+    set state [file join $sub search.json]
+    set out [py init --state $state --calibration $cal/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
+                 --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}]]
+    if {![regexp {src_to_pin_ps = (\S+)} $out -> c_ps]} { fail "no src_to_pin_ps in '$out'" }
+    puts "pd_offset: duty $duty, source-to-pin skew [format %.3f $c_ps] ps (calibration)"
+    set src2pin [expr {$c_ps * 1e-12}]
+    set round 0
+    while {1} {
+        if {![regexp {phase = (\w+)} $out -> phase]} { fail "no phase in '$out'" }
+        if {$phase eq "done"} break
+        if {$round > 2 * ($HALVINGS + 2)} { fail "duty $duty: the search did not end after $round rounds" }
+        set tests [dict create]
+        foreach line [split $out \n] {
+            if {[regexp {^test (\S+) (\d+) (after[01]) (\S+)$} $line -> k c dr x]} {
+                if {[llength [dict get [dict merge [dict create $k {}] $tests] $k]] != $c} { fail "channels of $k out of order" }
+                dict lappend tests $k [list $dr $x]
+            }
         }
+        if {[dict size $tests] == 0} { fail "duty $duty, round $round: no tests in '$out'" }
+        set dirs {}
+        set args {}
+        dict for {k chans} $tests {
+            set d [write_run [file join $sub r$round $k] $k $chans]
+            lappend dirs $d
+            lappend args --run $k=$d/waves.txt
+        }
+        set failed [circuit::run_all $dirs $jobs]
+        if {[llength $failed]} { fail "duty $duty, round $round: runs failed: [join $failed {, }]" }
+        incr nruns [llength $dirs]
+        set out [py step --state $state {*}$args]
+        incr round
     }
-    if {[dict size $tests] == 0} { fail "round $round: no tests in '$out'" }
-    set dirs {}
-    set args {}
-    dict for {k chans} $tests {
-        set d [write_run [file join $dir r$round $k] $k $chans]
-        lappend dirs $d
-        lappend args --run $k=$d/waves.txt
-    }
-    set failed [circuit::run_all $dirs $jobs]
-    if {[llength $failed]} { fail "round $round: runs failed: [join $failed {, }]" }
-    incr nruns [llength $dirs]
-    set out [py step --state $state {*}$args]
-    incr round
+    puts "pd_offset: duty $duty, $round rounds"
+    return $state
+}
+
+set nruns 0
+set states {}
+foreach duty $duties {
+    set tag d[format %02d [expr {round($duty * 100)}]]
+    lappend states --state $tag=[search_duty $duty [file join $dir $tag]]
 }
 
 # ---- figures ------------------------------------------------------------------------------
-puts [py summary --state $state]
+# tadlo.pdoffset combine: each duty's figures with its tag (d20_offset_ps, ...), and the worst
+# over the duties (offset_ps, offset_nominal_ps: the nominal threshold of largest magnitude).
+puts [py combine {*}$states {*}[expr {$nominal_only ? {--nominal-only} : {}}]]
 puts "pd_offset_runs = $nruns"
-puts "pd_offset_rounds = $round"

@@ -27,7 +27,8 @@ ever made up.
     python3 -m tadlo.pdoffset mismatch --netlist FILE --cell bbpd --seed N --name NEW --out FILE
     python3 -m tadlo.pdoffset init --state FILE --calibration WAVES --vdd V --period-ps T --keys K1,K2
     python3 -m tadlo.pdoffset step --state FILE --run KEY=WAVES ...
-    python3 -m tadlo.pdoffset summary --state FILE
+    python3 -m tadlo.pdoffset summary --state FILE [--nominal-only]
+    python3 -m tadlo.pdoffset combine --state d20=FILE --state d80=FILE [--nominal-only]
 """
 
 from __future__ import annotations
@@ -441,30 +442,36 @@ class Search:
         return out
 
 
-def summary(search, nominal="nominal", max_width=0.1e-12):
+def summary(search, nominal="nominal", max_width=0.1e-12, nominal_only=False):
     """The figures, as a list of (name, value), in ps unless the name says otherwise.
 
     The offset of a key is the midpoint of its two thresholds (after0, after1), its hysteresis
     their difference (after1 - after0). offset_ps is the worst magnitude over the seeds (the
-    keys other than ``nominal``) of either threshold, so that hysteresis counts against it."""
+    keys other than ``nominal``) of either threshold, so that hysteresis counts against it.
+    With ``nominal_only`` the search must hold the nominal cell alone, and offset_ps and the
+    seeds' figures are left out."""
     th = search.thresholds(max_width)
     seeds = [k for k in search.s["keys"] if k != nominal]
     if nominal not in th:
         raise PdOffsetError(f"no key {nominal!r} (the cell without mismatch)")
-    if not seeds:
+    if nominal_only and seeds:
+        raise PdOffsetError(f"a summary of the nominal cell alone, but the search holds seeds {seeds}")
+    if not nominal_only and not seeds:
         raise PdOffsetError("no seed besides the nominal cell")
     ps = 1e12
 
     def tag(k):
         return "nominal" if k == nominal else f"seed{k}"
 
-    spread = max(abs(th[k][dr][0] - th[nominal][dr][0]) for k in seeds for dr in DIRECTIONS)
-    if spread <= 2 * max(th[k][dr][1] for k in th for dr in DIRECTIONS):
-        raise PdOffsetError(f"every seed's threshold is within {1e12 * spread:.4f} ps of the nominal cell's: "
-                            f"the mismatch had no effect")
-    worst_key = max(seeds, key=lambda k: max(abs(th[k]["after0"][0]), abs(th[k]["after1"][0])))
-    worst = max(abs(th[worst_key]["after0"][0]), abs(th[worst_key]["after1"][0]))
-    figs = [("offset_ps", worst * ps), ("offset_worst_seed", worst_key)]
+    figs = []
+    if seeds:
+        spread = max(abs(th[k][dr][0] - th[nominal][dr][0]) for k in seeds for dr in DIRECTIONS)
+        if spread <= 2 * max(th[k][dr][1] for k in th for dr in DIRECTIONS):
+            raise PdOffsetError(f"every seed's threshold is within {1e12 * spread:.4f} ps of the nominal cell's: "
+                                f"the mismatch had no effect")
+        worst_key = max(seeds, key=lambda k: max(abs(th[k]["after0"][0]), abs(th[k]["after1"][0])))
+        worst = max(abs(th[worst_key]["after0"][0]), abs(th[worst_key]["after1"][0]))
+        figs = [("offset_ps", worst * ps), ("offset_worst_seed", worst_key)]
     for k in [nominal] + seeds:
         figs.append((f"offset_{tag(k)}_ps", 0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) * ps))
     for k in [nominal] + seeds:
@@ -474,10 +481,11 @@ def summary(search, nominal="nominal", max_width=0.1e-12):
     figs.append(("hysteresis_nominal_ps", hyst[nominal] * ps))
     figs.append(("hysteresis_max_ps", max(hyst.values(), key=abs) * ps))
     figs.append(("bracket_max_ps", max(th[k][dr][1] for k in th for dr in DIRECTIONS) * ps))
-    offs = np.array([0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) for k in seeds])
-    figs.append(("offset_seed_mean_ps", float(offs.mean()) * ps))
-    if offs.size > 1:
-        figs.append(("offset_seed_sigma_ps", float(offs.std(ddof=1)) * ps))
+    if seeds:
+        offs = np.array([0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) for k in seeds])
+        figs.append(("offset_seed_mean_ps", float(offs.mean()) * ps))
+        if offs.size > 1:
+            figs.append(("offset_seed_sigma_ps", float(offs.std(ddof=1)) * ps))
     # decision delays, FB's crossing to LATE's, of the nominal cell: at the presetting compares
     # (about 20 ps from the input's crossing) and at the tested compare nearest the threshold
     for dr, edge, pre_edge in (("after0", "rise", "fall"), ("after1", "fall", "rise")):
@@ -496,6 +504,42 @@ def summary(search, nominal="nominal", max_width=0.1e-12):
     if slow:
         figs.append(("late_delay_max_ps", max(slow) * ps))
     return figs
+
+
+def combine(per_duty):
+    """The figures of several input duties: ``per_duty`` is a list of (tag, figures), each
+    figures a list of (name, value) from :func:`summary`, the tags distinct (d20, d80).
+
+    Returns every figure of each duty with its tag in front (d20_offset_ps), then the worst
+    over the duties: offset_ps (largest), offset_worst_duty and offset_worst_seed (where it
+    is), and offset_nominal_ps, the nominal cell's offset of largest magnitude, with
+    offset_nominal_duty. Each offset_seedN_ps is that seed's offset of largest magnitude over
+    the duties. Raises when a duty lacks a figure that another one has."""
+    if not per_duty:
+        raise PdOffsetError("no duty to combine")
+    tags = [t for t, _ in per_duty]
+    if len(set(tags)) != len(tags):
+        raise PdOffsetError(f"a duty is repeated in {tags}")
+    dicts = [(t, dict(f)) for t, f in per_duty]
+    names = set(dicts[0][1])
+    for t, d in dicts[1:]:
+        if set(d) != names:
+            raise PdOffsetError(f"duty {t} has other figures than duty {dicts[0][0]}: "
+                                f"{sorted(set(d) ^ names)}")
+    if "offset_nominal_ps" not in names:
+        raise PdOffsetError("no offset_nominal_ps to combine")
+    out = []
+    for t, f in per_duty:
+        out.extend((f"{t}_{n}", v) for n, v in f)
+    if "offset_ps" in names:
+        t, d = max(dicts, key=lambda td: td[1]["offset_ps"])
+        out += [("offset_ps", d["offset_ps"]), ("offset_worst_duty", t), ("offset_worst_seed", d["offset_worst_seed"])]
+    t, d = max(dicts, key=lambda td: abs(td[1]["offset_nominal_ps"]))
+    out += [("offset_nominal_ps", d["offset_nominal_ps"]), ("offset_nominal_duty", t)]
+    for n, _ in per_duty[0][1]:
+        if re.fullmatch(r"offset_seed\d+_ps", n):
+            out.append((n, max((d[n] for _, d in dicts), key=abs)))
+    return out
 
 
 # ---------------------------------------------------------------- command line
@@ -539,6 +583,11 @@ def _cli(argv=None):
     r = sub.add_parser("summary", help="print the figures of a finished search")
     r.add_argument("--state", required=True)
     r.add_argument("--max-width-ps", type=float, default=0.1)
+    r.add_argument("--nominal-only", action="store_true", help="the search holds the nominal cell alone")
+    cb = sub.add_parser("combine", help="print the figures of the searches of several input duties and their worst")
+    cb.add_argument("--state", action="append", default=[], required=True, help="TAG=FILE, one per duty")
+    cb.add_argument("--max-width-ps", type=float, default=0.1)
+    cb.add_argument("--nominal-only", action="store_true", help="each search holds the nominal cell alone")
     a = p.parse_args(argv)
     try:
         if a.cmd == "mismatch":
@@ -587,7 +636,19 @@ def _cli(argv=None):
             srch.save(a.state)
         elif a.cmd == "summary":
             srch = Search.load(a.state)
-            for name, v in summary(srch, max_width=a.max_width_ps * 1e-12):
+            for name, v in summary(srch, max_width=a.max_width_ps * 1e-12, nominal_only=a.nominal_only):
+                print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
+        elif a.cmd == "combine":
+            per = []
+            for item in a.state:
+                if "=" not in item:
+                    raise PdOffsetError(f"--state takes TAG=FILE, got {item!r}")
+                tag, path = item.split("=", 1)
+                if not re.fullmatch(r"[a-z][a-z0-9]*", tag):
+                    raise PdOffsetError(f"a duty's tag is a lower-case word, got {tag!r}")
+                per.append((tag, summary(Search.load(path), max_width=a.max_width_ps * 1e-12,
+                                         nominal_only=a.nominal_only)))
+            for name, v in combine(per):
                 print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
         return 0
     except (PdOffsetError, waves.WaveError, measure.MeasureError) as exc:

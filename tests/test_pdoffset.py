@@ -354,3 +354,50 @@ def test_cli_init_and_garbled_input(tmp_path):
         assert r.returncode == 2 and r.stdout == "" and "pdoffset:" in r.stderr
     r = cli("summary", "--state", state)  # a search not done gives no figure
     assert r.returncode == 2 and r.stdout == ""
+
+
+# ---------------------------------------------------------------- the nominal cell alone, and several duties
+
+
+def test_summary_of_the_nominal_cell_alone():
+    s, _ = run_search({"nominal": FakeCell(-2.40 * PS)})
+    figs = dict(pd.summary(s, nominal_only=True))
+    assert figs["offset_nominal_ps"] == pytest.approx(-2.40, abs=0.035)
+    assert "offset_ps" not in figs
+    with pytest.raises(pd.PdOffsetError, match="no seed"):
+        pd.summary(s)
+    s, _ = run_search({"nominal": FakeCell(-2.40 * PS), "1": FakeCell(1.0 * PS)})
+    with pytest.raises(pd.PdOffsetError, match="holds seeds"):
+        pd.summary(s, nominal_only=True)
+
+
+@pytest.mark.parametrize("order", [("d20", "d80"), ("d80", "d20")])
+def test_combine_takes_the_worse_duty_in_either_order(order):
+    # d20: worst seed 1 at -3.0 ps, nominal -1.0; d80: worst seed 2 at +3.5 ps, nominal +0.5
+    cells = {"d20": {"nominal": FakeCell(-1.0 * PS), "1": FakeCell(-3.0 * PS), "2": FakeCell(1.0 * PS)},
+             "d80": {"nominal": FakeCell(0.5 * PS), "1": FakeCell(-2.0 * PS), "2": FakeCell(3.5 * PS)}}
+    per = [(t, pd.summary(run_search(cells[t])[0])) for t in order]
+    figs = dict(pd.combine(per))
+    assert figs["offset_ps"] == pytest.approx(3.5, abs=0.035)
+    assert figs["offset_worst_duty"] == "d80"
+    assert figs["offset_worst_seed"] == "2"
+    # the nominal cell's offset of largest magnitude, with its sign
+    assert figs["offset_nominal_ps"] == pytest.approx(-1.0, abs=0.035)
+    assert figs["offset_nominal_duty"] == "d20"
+    assert figs["offset_seed1_ps"] == pytest.approx(-3.0, abs=0.035)
+    assert figs["offset_seed2_ps"] == pytest.approx(3.5, abs=0.035)
+    assert figs["d20_offset_ps"] == pytest.approx(3.0, abs=0.035)
+    assert figs["d80_offset_nominal_ps"] == pytest.approx(0.5, abs=0.035)
+
+
+def test_combine_refuses_repeated_or_unequal_duties():
+    full = pd.summary(run_search({"nominal": FakeCell(-1.0 * PS), "1": FakeCell(-3.0 * PS)})[0])
+    alone = pd.summary(run_search({"nominal": FakeCell(-1.0 * PS)})[0], nominal_only=True)
+    with pytest.raises(pd.PdOffsetError, match="repeated"):
+        pd.combine([("d20", full), ("d20", full)])
+    with pytest.raises(pd.PdOffsetError, match="other figures"):
+        pd.combine([("d20", full), ("d80", alone)])
+    with pytest.raises(pd.PdOffsetError, match="no duty"):
+        pd.combine([])
+    figs = dict(pd.combine([("d20", alone)]))
+    assert figs["offset_nominal_ps"] == pytest.approx(-1.0, abs=0.035) and "offset_ps" not in figs

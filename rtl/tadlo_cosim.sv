@@ -4,17 +4,21 @@
 // (it holds delays and case-equality tests, which exist only to meet the simulator).
 //
 //   din  = {clk8, rst_n, pd_late, dd_high}
-//   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock}
-//   {dout_hi, dout_mid, dout_lo} = dout[85:0]
+//   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
+//            lol_e, lol_o, err}
+//   {dout_hi, dout_mid, dout_lo} = dout[88:0]
+// lol_e, lol_o are the controller's sticky loss-of-lock bits and err is 1 when its error is
+// set. The controller's enable is tied on and its lol_clr off; its other status ports
+// (state, err_cause, sat_e, sat_o, lol, the positions) stay inside the wrapper.
 //
 // Every output bit is inverted because each reaches the analog blocks through one kit
 // inverter. d_cosim maps an instance's port list MSB first, port after port in
-// declaration order: in `a1 [clk8 rst_n late high] [o85 ... o0] model` the first input
-// node is din[3] (clk8) and the first output node is dout[85] (the inverse of ce[23]).
+// declaration order: in `a1 [clk8 rst_n late high] [o88 ... o0] model` the first input
+// node is din[3] (clk8) and the first output node is dout[88] (the inverse of ce[23]).
 // dout leaves in three ports of at most 32 bits because the Icarus shim of d_cosim
 // (ivlng, ngspice 45) keeps one 32-bit word per port: a wider output port hangs
 // ngspice at its first output event. Split this way, the node list the deck sees is
-// the same 86 nodes, dout[85] first.
+// the same 89 nodes, dout[88] first.
 //
 // Presets: FORCE = 1 ties force_en high and loads PRESET_E / PRESET_O at the first CLK8
 // edge after reset. Being parameters of the top module, they are set per build with
@@ -48,7 +52,7 @@ module tadlo_cosim #(
     parameter int PRESET_O = 0
 ) (
     input  logic [3:0]  din,
-    output logic [21:0] dout_hi,     // dout[85:64]
+    output logic [24:0] dout_hi,     // dout[88:64]
     output logic [31:0] dout_mid,    // dout[63:32]
     output logic [31:0] dout_lo      // dout[31:0]
 );
@@ -65,22 +69,30 @@ module tadlo_cosim #(
 
     logic [23:0] ce, co;
     logic [15:0] fe, fo;
-    logic        pre, intg, cmp, lock_e, lock_o, lock;
+    logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, err;
+    logic        sat_e, sat_o;
+    logic [2:0]  state;
+    logic [1:0]  err_cause;
+    logic [8:0]  pos_e, pos_o;
 
     tadlo_ctrl #(.NC(24)) u_ctrl (
         .clk8        (din_k[3]),
         .rst_n       (rst_k),
+        .en          (1'b1),
         .pd_late     (din_k[1]),
         .dd_high     (din_k[0]),
+        .lol_clr     (1'b0),
         .force_en    (FORCE != 0),
         .force_pos_e (9'(PRESET_E)),
         .force_pos_o (9'(PRESET_O)),
         .ce (ce), .fe (fe), .co (co), .fo (fo),
         .pre (pre), .intg (intg), .cmp (cmp),
-        .lock_e (lock_e), .lock_o (lock_o), .lock (lock)
+        .state (state), .lock_e (lock_e), .lock_o (lock_o), .lock (lock),
+        .lol_e (lol_e), .lol_o (lol_o), .lol (lol), .sat_e (sat_e), .sat_o (sat_o),
+        .err (err), .err_cause (err_cause), .pos_e (pos_e), .pos_o (pos_o)
     );
 
-    logic [85:0] dout;
-    assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock};
+    logic [88:0] dout;
+    assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
     assign {dout_hi, dout_mid, dout_lo} = dout;
 endmodule

@@ -24,7 +24,6 @@ module tadlo_dec #(
     output logic [NC-1:0] c,
     output logic [15:0]   f
 );
-    localparam int PMAX = 16 * (NC - 1);
 
     // Written as two-level terms of P's bits, because the flow maps the logic without
     // restructuring it (the decoder ends the controller's longest paths):
@@ -38,7 +37,7 @@ module tadlo_dec #(
         logic r;
         r = 1'b1;                             // x >= k on no bits: equal, so true
         for (int b = 0; b < 5; b++)           // LSB first builds the MSB-first chain
-            r = ((k >> b) & 1) ? (x[b] & r) : (x[b] | r);
+            r = (((k >> b) & 1) != 0) ? (x[b] & r) : (x[b] | r);
         return (k > 31) ? 1'b0 : r;
     endfunction
 

@@ -23,7 +23,7 @@ from tadlo.model import NC, PhaseModel
 
 OUTPUTS = ("ce", "fe", "co", "fo", "pre", "intg", "cmp", "lock_e", "lock_o", "lock")
 # Status outputs (saturation, loss of lock), read when the controller has them; 0 in reset.
-STATUS = ("sat_e", "sat_o", "lol_e", "lol_o", "lol")
+STATUS = ("sat_e", "sat_o", "lol_e", "lol_o", "lol", "state", "err", "err_cause")
 # Reset word (both lines at P = 0, PRE high, flags low), MSB first as cocotb prints it.
 RESET_WORD = {"ce": format(3, f"0{NC}b"), "fe": "0" * 16, "co": format(3, f"0{NC}b"), "fo": "0" * 16,
               "pre": "1", "intg": "0", "cmp": "0", "lock_e": "0", "lock_o": "0", "lock": "0"}
@@ -47,12 +47,18 @@ async def run_case(dut, params, case):
     force = case.get("force")
     status = [n for n in STATUS if hasattr(dut, n)]
     outputs = OUTPUTS + tuple(status)
-    reset_word = dict(RESET_WORD, **{n: "0" for n in status})
+    reset_word = dict(RESET_WORD, **{n: "0" * len(_bits(dut, n)) for n in status})
     rec = {"name": case["name"], "edges": [], "reset_word_ok": None, "reset_unknown": 0,
            "status_outputs": status}
 
     # Reset, with the detectors' outputs unknown while the analog blocks are in reset.
     dut.clk8.value = 0
+    has_en = hasattr(dut, "en")
+    if has_en:
+        dut.en.value = 1
+        dut.lol_clr.value = 0
+    en_low = case.get("en_low")
+    clr = case.get("clr")
     dut.force_en.value = 1 if force else 0
     dut.force_pos_e.value = int(force[0]) if force else 0
     dut.force_pos_o.value = int(force[1]) if force else 0
@@ -75,6 +81,7 @@ async def run_case(dut, params, case):
     k_lock = None
     nk = model.t_clk8.size
     half = int(round(4 * stim.period))
+    quarter = int(round(2 * stim.period))
     for k in range(nk):
         await _wait_until(t0 + int(round(model.t_clk8[k])))
         pd_in, dd_in = _bits(dut, "pd_late"), _bits(dut, "dd_high")   # read at this edge
@@ -98,10 +105,14 @@ async def run_case(dut, params, case):
             k_lock = k
         if out is None or (after_lock is not None and k_lock is not None and k - k_lock >= after_lock):
             break
-        await Timer(half, unit="ps")
-        dut.clk8.value = 0
+        await Timer(quarter, unit="ps")
         dut.pd_late.value = int(out[0])
         dut.dd_high.value = int(out[1])
+        if has_en:
+            dut.en.value = 0 if (en_low and en_low[0] <= k + 1 <= en_low[1]) else 1
+            dut.lol_clr.value = 1 if (clr and clr[0] <= k + 1 <= clr[1]) else 0
+        await Timer(half - quarter, unit="ps")
+        dut.clk8.value = 0
     t_last = rec["edges"][-1]["t"] if rec["edges"] else 0.0
     rise, fall = model.output_edges(t_last)
     rec["t_in"] = [float(x) for x in model.input_rising() if x < t_last]

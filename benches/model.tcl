@@ -68,7 +68,7 @@ foreach k {pd_offset_ps dd_offset_pct} {
 }
 set dir [dict get $opts -dir]
 if {$dir eq ""} { set dir [file join $root build run model_[dict get $opts -corner]] }
-lappend args -dir $dir
+lappend args -dir $dir -acquire [file join $dir acquire.csv]
 puts "model: corner [dict get $opts -corner], table $path\
     ([expr {[dict exists $info source] ? [dict get $info source] : {no source given}}])"
 if {[catch {model::run $table $fixed $period {*}$args} fig]} {

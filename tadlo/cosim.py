@@ -203,19 +203,21 @@ def write_acquire(rec, path):
         fh.write("\n".join(rows) + "\n")
 
 
-def capture_cases(params: Params, lock, late_frac=0.35):
-    """Where the input's duty acts: the force path with the even line preset late by
-    late_frac of a period (FB inside the input's high phase at 50 and 80% duty, after it at
-    20%), at each duty. The bang-bang detector samples the input's level, so the fine search
-    walks down to the same rising edge while FB reads high and up to the next one while it
-    reads low: a late offset comes back to its edge only within d T. Returns the cases."""
+def capture_cases(params: Params, lock, late_frac=0.25):
+    """Where the input's duty acts: the force path with both lines preset late by late_frac of
+    a period (FB inside the input's high phase at 50 and 80% duty, after it at 20%), at each
+    duty. The bang-bang detector samples the input's level, so the fine search walks down to
+    the same rising edge while FB reads high and up towards the next one while it reads low:
+    a late offset comes back to its edge only within d T (41.7 ps at 20% and 4.8 GHz), and
+    one step per decision reaches the next edge only if the controller's time-out allows.
+    Returns the cases."""
     T = F48
     pe, po = lock
     m = int(round(late_frac * T / params.table.step_ps(pe)))
     out = []
     for d in DUTIES:
         out.append({"name": f"capture {int(d * 100)}%: even preset {pe + m} ({late_frac:.2f} T late)",
-                    "period": T, "duty": d, "cycles": 2400, "force": [min(pe + m, TOP), po],
+                    "period": T, "duty": d, "cycles": 2400, "force": [min(pe + m, TOP), min(po + m, TOP)],
                     "after_lock": 16})
     return out
 
@@ -240,8 +242,9 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
     for rec in records[len(cases):len(cases) + len(capture)]:
         ev, _ = lock_cycles(rec)
         last = rec["edges"][-1]
-        print(f"{rec['name']}: lock_e after {cycles_int(ev)} input cycles at P_E = {last['pe']} "
-              f"(loop equation: {pe})")
+        st = last.get("status", {})
+        print(f"{rec['name']}: lock_e after {cycles_int(ev)} input cycles, last P_E = {last['pe']} "
+              f"(loop equation: {pe}), err {st.get('err', '?')} cause {st.get('err_cause', '?')}")
     records = records[:len(cases)] + records[len(cases) + len(capture):]
     worst_e = worst_o = 0
     missing = []

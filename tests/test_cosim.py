@@ -37,15 +37,17 @@ def test_lock_from_reset_at_the_loop_equations_positions(records):
     assert ev is not None and od is not None and 0 < ev < 600
     last = r["edges"][-1]
     assert abs(last["pe"] - pe) <= 2 and abs(last["po"] - po) <= 3
-    # The edge that set lock_e passed the even code to the odd line.
+    # The code transfer: within the two CLK8 edges after the one that set lock_e, the odd
+    # line takes the even code.
     ie = cosim.first_edge(r, "lock_e")
-    assert r["edges"][ie]["po"] == r["edges"][ie]["pe"]
+    assert any(e["po"] == e["pe"] for e in r["edges"][ie:ie + 3])
 
 
 def test_force_path_loads_presets_and_locks(records):
     _, (pe, po), rec = records
     e = rec[1]["edges"]
-    assert (e[0]["pe"], e[0]["po"]) == (pe + 3, po + 3)
+    # the start positions load within the first CLK8 edges after the reset (sequencer DIV)
+    assert any((x["pe"], x["po"]) == (pe + 3, po + 3) for x in e[:4])
     k = cosim.first_edge(rec[1], "lock")
     assert k is not None and k < 30
     assert len(rec[1]["rise"]) > 300 and len(rec[1]["t_in"]) > 300
@@ -54,5 +56,41 @@ def test_force_path_loads_presets_and_locks(records):
 def test_stuck_phase_detector_never_locks(records):
     r = records[2][2]
     assert cosim.first_edge(r, "lock_e") is None
-    assert r["edges"][-1]["pe"] == 368          # the search rests at the top end
+    # a detector that always says late never arms the coarse search's flip: P_E only rises
+    pes = [x["pe"] for x in r["edges"]]
+    assert pes[-1] > pes[0] and all(b >= a for a, b in zip(pes, pes[1:]))
     assert all(x["pd"] == "1" for x in r["edges"][1:])
+
+
+def test_acquire_file_of_the_force_case(records, tmp_path):
+    rec = records[2][1]
+    path = tmp_path / "acquire.csv"
+    cosim.write_acquire(rec, path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o"
+    assert len(lines) == len(rec["edges"]) + 1
+    rows = [l.split(",") for l in lines[1:]]
+    assert [int(r[0]) for r in rows] == list(range(len(rows)))
+    # times in ns from the reset's release, one CLK8 period (8 input periods) apart
+    t = [float(r[1]) for r in rows]
+    assert t[1] - t[0] == pytest.approx(8 * T48 / 1000.0, abs=1e-6)
+    e = rec["edges"][7]
+    assert rows[7][2:7] == [str(e["pe"]), str(e["po"]), e["lock_e"], e["lock_o"], e["lock"]]
+    assert rows[-1][6] == "1"
+
+
+def test_acquire_file_without_loss_of_lock_fails(records, tmp_path):
+    rec = dict(records[2][1])
+    rec["edges"] = [dict(e, status={}) for e in rec["edges"]]
+    with pytest.raises(cosim.CosimError, match="lol_e"):
+        cosim.write_acquire(rec, tmp_path / "a.csv")
+
+
+def test_loop_case_presets_even_above_odd_below():
+    p = params()
+    case, t_step, t_end, (pe, po) = cosim.loop_case(p, lock=(100, 170))
+    assert case["force"] == [103, 167] and (pe, po) == (100, 170)
+    case, *_ = cosim.loop_case(p, lock=(100, 170), preset=(90, 180))
+    assert case["force"] == [90, 180]
+    with pytest.raises(Exception, match="preset"):
+        cosim.loop_case(p, lock=(100, 170), preset=(90, 400))

@@ -315,3 +315,36 @@ def test_position_of_every_code():
 ])
 def test_position_of_invalid_code(c, f):
     assert cosim.position_of(c, f) is None
+
+
+# ---------------------------------------------------------------------------- command line
+FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
+        "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
+        "--dd-offset-pct", "-0.4"]
+
+
+def test_cli_takes_every_parameter():
+    import argparse
+    from tadlo import cli
+    ns = argparse.Namespace(params=None, table="0,148,368,700", table_kind="line", cal_period_ps=None,
+                            **{k: float(v) for k, v in zip(
+                                [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2])}, n0=None)
+    p = cli.params_from_args(ns)
+    assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+
+
+@pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct"])
+def test_cli_without_a_parameter_fails(drop, capsys):
+    from tadlo import cli
+    i = FULL.index(drop)
+    argv = ["bench"] + FULL[:i] + FULL[i + 2:]
+    assert cli.main(argv) == 2
+    assert drop in capsys.readouterr().err
+
+
+def test_model_module_runs_the_command_line():
+    import subprocess
+    import sys
+    out = subprocess.run([sys.executable, "-m", "tadlo.model", "-h"], capture_output=True, text=True,
+                         cwd=cosim.ROOT)
+    assert out.returncode == 0 and "bench" in out.stdout and "logic" in out.stdout

@@ -3,7 +3,8 @@
 # phase-domain model, then (bench model) the model itself.
 #
 # Globals read (set by benches/loop.tcl before it sources this file): root dir ctx corner vdd
-# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES OFFSET, and through
+# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES, OFFSET_E and OFFSET_O (or OFFSET),
+# COSIM_DELAY if set (the loop deck's d_cosim output delay, s), and through
 # benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC METHOD. CAL_CYCLES and CAL_POSITIONS serve
 # the per-position runs of -positions (by hand).
 # Globals set:
@@ -52,9 +53,12 @@ set STAIR_COSIM_DELAY 1e-12
 if {![info exists COSIM_DELAY]} { set COSIM_DELAY 1e-9 }
 
 # The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
-# {clk8, rst_n, de, do}, each used 1 ps late and only when a strong 1; a reset forced from 1
-# to 3 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
-# 32 bits), inverted for the kit inverters.
+# {clk8, rst_n, de, do}, each used only when a strong 1; a reset edge at 1 ps whatever rst_n
+# does, rst_n from 2 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
+# 32 bits), inverted for the kit inverters. Past 2 ps it holds no delay of its own: a
+# Verilog event scheduled ahead of ngspice's time runs Icarus ahead of a time step that
+# ngspice may then reject ("time reversal in Icarus Shim VPI", seen with 1 ps input
+# delays and a 1 ps output delay).
 proc stair_sv {} {
     global STAIR_E STAIR_O
     set n [llength $STAIR_E]
@@ -62,10 +66,11 @@ proc stair_sv {} {
     set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
     append sv "module stair (input logic \[3:0\] din, output logic \[18:0\] dout_hi,\n"
     append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
-    append sv "    wire \[3:0\] din_k;\n    wire por_1, por_done, rst_k;\n"
-    append sv "    assign #1 din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
-    append sv "    assign #2 por_1 = 1'b1;\n    assign por_done = (por_1 === 1'b1);\n"
-    append sv "    assign #1 rst_k = (din\[2\] === 1'b1) && por_done;\n"
+    append sv "    wire \[3:0\] din_k;\n    wire rst_k;\n"
+    append sv "    assign din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
+    append sv "    // Reset: high to 1 ps, low from 1 ps (a falling edge every always block sees), rst_n from 2 ps.\n"
+    append sv "    logic \[1:0\] por = 2'd0;\n    initial begin #1 por = 2'd1; #1 por = 2'd2; end\n"
+    append sv "    assign rst_k = (por == 2'd0) ? 1'b1 : (por == 2'd1) ? 1'b0 : din_k\[2\];\n"
     append sv "    logic \[5:0\] ie, io;\n    logic \[1:0\] ph;\n"
     foreach {v b} {ie 1 io 0} {
         append sv "    always @(posedge din_k\[$b\] or negedge rst_k)\n"
@@ -240,20 +245,13 @@ if {[dict get $opts -lock] ne ""} {
     # By hand only: lock positions from an earlier calibration at this corner.
     if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
     lassign [split [dict get $opts -lock] ,] PE PO
+} elseif {[dict get $opts -positions] ne ""} {
+    # By hand: the per-position runs of the even path at the given positions, alone (to set
+    # against a staircase's table of the same corner).
+    foreach {P d} [calibrate_static $CAL_POSITIONS] { puts "fb_delay_static_ps($P) = $d" }
+    exit 0
 } else {
     calibrate
-    if {[dict get $opts -positions] ne ""} {
-        # By hand: the per-position runs at the given positions, against the staircase.
-        set stat [calibrate_static $CAL_POSITIONS]
-        foreach {P d} $stat {
-            set line "fb_delay_static_ps($P) = $d"
-            if {[dict exists $table $P]} {
-                append line [format "   staircase %.4f, staircase - static %+.4f ps" [dict get $table $P] \
-                                 [expr {[dict get $table $P] - $d}]]
-            }
-            puts $line
-        }
-    }
     if {[dict get $opts -cal-only]} { exit 0 }
     set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
     puts $solved
@@ -262,15 +260,18 @@ if {[dict get $opts -lock] ne ""} {
 }
 
 # The phase-domain model with this corner's measured parameters (benches/lib/model.tcl): the
-# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: even
-# OFFSET above PE, odd OFFSET below PO, as benches/loop.tcl presets them), with its 20 ps step
+# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: PE +
+# OFFSET_E and PO + OFFSET_O, as benches/loop.tcl presets them), with its 20 ps step
 # PRE_CYCLES controller cycles after the reset's release and POST_CYCLES more. Writes
 # model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o: one row per CLK8 rising
 # edge of that case from the reset's release) in the run folder. Returns the model's figures
 # (even_lock_cycles, odd_lock_cycles, model_settle_ns, as measured) and acquire, the file's path.
 proc run_model {args} {
-    global table FIXED T PE PO OFFSET PRE_CYCLES POST_CYCLES dir
-    set o [dict create -preset [list [expr {min($PE + $OFFSET, 368)}] [expr {max($PO - $OFFSET, 0)}]]]
+    global table FIXED T PE PO PRE_CYCLES POST_CYCLES dir
+    # The loop bench's offsets: OFFSET_E and OFFSET_O (+3, -3), or one OFFSET above and below.
+    set oe [expr {[info exists ::OFFSET_E] ? $::OFFSET_E : $::OFFSET}]
+    set oo [expr {[info exists ::OFFSET_O] ? $::OFFSET_O : -$::OFFSET}]
+    set o [dict create -preset [list [expr {max(0, min($PE + $oe, 368))}] [expr {max(0, min($PO + $oo, 368))}]]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "run_model: unknown option $k" }
         dict set o $k $v

@@ -3,8 +3,9 @@
 The specification asks for a phase-domain model in NumPy and SciPy whose parameters come
 from block benches at the same corner, which times the lock from reset (the even and odd
 lock rows) and settling after the 20 ps step, and for a self-checking bench of the logic
-closed around it. This page gives the model's equations, where each parameter comes from,
-how the controller is put around it, and what was run.
+closed around it. This page gives the model's equations, where each parameter is measured,
+how the controller is put around it, what the two agreement figures test, where the input's
+duty acts, and what was run.
 
 ## The equations (tadlo/model.py)
 
@@ -16,8 +17,8 @@ section Line codes.
 |---|---|
 | input | t_in(n) = t_first + n T + s(n), s(n) the phase steps at or before the edge; high on [t_in(n), t_in(n) + d T) |
 | receiver + div2 | E and O toggle at t_E(n) = t_in(n) + t_rd (+ any step of the path's delay); E rises at even n |
-| div4 | CLK8 rises at t_8(k) = t_E(2 + 8 k) + t_div4 (Q rises at E's second rising edge after reset) |
-| controller | the RTL itself; its codes reach the lines at t_c(k) = t_8(k) + t_cq |
+| div4 | CLK8 rises at t_8(k) = t_E(n0 + 8 k) + t_div4 (n0 = 2: Q rises at E's second rising edge after reset) |
+| controller | the RTL itself; its outputs (codes, PRE, INT, CMP) reach the analog pins at t_c(k) = t_8(k) + t_cq |
 | lines | an edge takes the code in force when it enters: t_DE(n) = t_E(n) + D(P_E(t_E(n))), t_DO(n) = t_E(n) + D(P_O(t_E(n))) + dm |
 | XOR + buffer | CKOUT = not (DE xor DO), t_out later: each DE and DO edge toggles it (CKOUT = 0 in reset) |
 | replica | FB rises at t_DE(n) + t_rep, n even |
@@ -30,6 +31,98 @@ solves t_rd + D(P_E) + t_rep = N T, the odd loop D(P_O) + dm - D(P_E) = T/2
 (`even_lock_position`, `odd_lock_position`). The model's output is CKOUT's rising and
 falling edge times, which tadlo.measure's settling code takes unchanged.
 
+The model takes no parameter as a default: a parameter file or command line that leaves
+one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset and dd_offset out is an error
+(`REQUIRED_KEYS`).
+
+## Where each parameter is measured
+
+Bench model and bench loop measure every parameter at their corner, in their own run folder
+(benches share no results): benches/lib/calib.tcl, step 1 of the loop bench and the whole
+of bench model before the model runs.
+
+| Parameter | Measured by | What |
+|---|---|---|
+| D(P) (table, kind fb: t_rd + D(P) + t_rep) | the staircase run (below), `stair/` | input rising crossing to FB's rise, at every coarse tap 0, 16, ..., 368 and at 20, 24, 28 |
+| t_rd | staircase | input rising crossing to E's rise (O's agrees within 0.05 ps at tt) |
+| t_rep | staircase | DE's rise to FB's, clean edges |
+| t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
+| t_cq | staircase | CLK8's rise to each crossing of PRE, INT and CMP at the pins, through the adc bridge, d_cosim, the dac bridge and a kit inverter; plus the loop deck's d_cosim output delay less the stepper's (below) |
+| t_out | staircase | DE's edges to the CKOUT rises they make, where no DO edge lies within 60 ps |
+| dm | staircase | the odd line's delay less the even line's at the positions both measured (48 and 80), plus DO's arc to CKOUT's fall less DE's arc to its rise |
+| pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
+| dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%) |
+
+### The staircase
+
+One transient of the whole analog top, the loop's own deck (benches/lib/loopdeck.tcl's
+common part, spice/tadlo.spice), with the controller replaced by a stepper in d_cosim
+(stair.sv, written by the bench). After each rising edge at a line's output (DE for the
+even line, DO for the odd) the stepper moves that line's codes to the next position of its
+list, so that every pair of input periods measures one position on each line. PRE, INT and
+CMP follow CLK8 as the controller drives them. The lists:
+
+    even  0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304
+    odd   48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368
+
+Both rise (a falling step would let an edge out before the one ahead of it); the odd line
+runs 48 to 144 positions above the even one so that DE's and DO's edges stand apart at
+some steps (t_out). The first entry is the first edge out of a line that was in reset
+(3 ps slower at tt) and is kept apart.
+
+tadlo.loopcal's `stair_analysis` matches the k-th rise of E, DE and FB after the release
+(a line is first-in first-out; a glitch, a pulse under T/2 on DE, DO or FB, fails the run).
+An edge measures the position its line's code pins hold at its exit if no pin of that line
+crossed vdd/2 from Lw before its exit to 5 ps after: Lw is the run's shortest delay through
+a line plus 50 ps (234 ps at tt), since the time from the selection of an edge's tap to the
+mixer's output is shorter than the whole of the shortest line delay. The code is read back
+from the pins (a code the Line codes do not allow fails the run). The odd line's delays
+enter the even line's table less dm at that position (interpolated between 48 and 80, held
+beyond) plus t_rep. At tt every edge after the two first ones was clean (33), and every listed position had at
+least one; the last positions, held to the end, had three, which spread by 0.17 ps (304) and
+0.74 ps (368).
+
+Why one run: the calibration before it took one run of the even path per position (16 input
+cycles, about 44 s of a core each at tt), 7 positions a corner; every coarse tap and fine
+points that way would take 27 runs, about 20 core-minutes a corner. The staircase measures
+27 positions and every other parameter in one run of 41.5 input cycles.
+
+**Agreement with the per-position runs at tt** (the even path alone, static codes through
+kit inverters, `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run
+folders /tmp/mrun/ref_tt and /tmp/mrun/ref2_tt; the staircase /tmp/mrun/st4, schematic):
+
+| P | per-position, ps | staircase, ps | staircase - per-position, ps | staircase line |
+|---|---|---|---|---|
+| 0 | 280.45 | 279.10 | -1.35 | even |
+| 16 | 308.07 | 306.92 | -1.15 | even |
+| 28 | 330.63 | 329.26 | -1.37 | even |
+| 80 | 419.90 | 419.59 | -0.31 | even |
+| 128 | 504.02 | 503.45 | -0.57 | odd |
+| 192 | 615.79 | 615.65 | -0.14 | odd |
+| 304 | 811.36 | 809.79 | -1.57 | even |
+| 352 | 895.51 | 894.09 | -1.42 | odd |
+| 368 | 923.37 | 922.09 | -1.28 | odd |
+
+The staircase lies 0.14 to 1.57 ps below the per-position runs. The method is not the
+cause: the same whole top with its codes held at P_E = 304, P_O = 352 for 16 input cycles
+(/tmp/mrun/fix304, the staircase's deck with constant lists) gave 809.80 to 810.32 ps on
+its steady edges, against the staircase's 809.79 ps at 304 (and 813.42 ps on its first
+edge). The difference is the per-position runs' surroundings: their deck is the even path
+alone (no odd line on O, no output XOR on DE, no duty detector), and its replica answers
+0.75 ps later (t_rep 45.47 against 44.72 ps) and its line 0.7 ps later at 304. The loop
+bench's closed loop runs the whole top, as the staircase does.
+
+### t_cq and d_cosim's output delay
+
+The loop deck's controller instance (benches/loop.tcl) sets no `delay` on its d_cosim
+model, so ngspice 45 delays every output event by its default, 1 ns: in a staircase run with
+that setting PRE, INT and CMP changed 1011 ps after each CLK8 rise (failure note "d_cosim's
+output delay: 1 ns from CLK8 to the codes"). The staircase's stepper sets 1 ps, so that its
+codes change within 13 ps of the edge that moved them; its CLK8-to-pin figure at tt is
+13.02 ps (spread 2.98 ps over the run's PRE, INT and CMP crossings). The model's t_cq is that
+figure plus the loop deck's delay less 1 ps: 1012.02 ps at tt, while the loop deck's d_cosim
+sets none (calib.tcl's COSIM_DELAY; set it in benches/loop.tcl when that deck sets its own).
+
 ## The controller around it (tadlo/cosim.py, tadlo/cosim_cocotb.py)
 
 The controller is not modelled: rtl/*.sv (top tadlo_ctrl) runs under Icarus with cocotb
@@ -40,80 +133,99 @@ P_E, P_O, INT and CMP to `PhaseModel.step`, and drives the answers onto pd_late 
 dd_high half a CLK8 period before the next edge. The detectors' inputs are unknown during
 each reset. An edge's delay is computed only once the code it enters with is known.
 
+Module order (each imports only those before it): waves -> measure -> loopcal -> model ->
+cosim -> logicbench -> cli. The command line is tadlo.cli (`python3 -m tadlo.cli bench|logic`);
+`python3 -m tadlo.model` runs the same command.
+
+## What the agreement figures test
+
+- **settle_model_error_pct** (the specification's model_agreement row): the model's settling
+  time after the 20 ps input step against the transistors'. A DLL passes an input phase step
+  straight through its lines: the output moves 20 ps with the input, one line delay later,
+  and the loop has nothing to correct (failure note "A 20 ps input phase step does not
+  exercise the loop's tracking"). The settling time is therefore the latency from the step
+  to the output, the whole periods the edges spend in the path (N), counted in the 8-cycle
+  averages of the settling code; it tests the model's whole-period count and nothing of the
+  loop's dynamics. Its possible values are near 0%, near one period in N (11.6% at tt in CI)
+  or two and more.
+- **acquire_model_error_pct** (tadlo.measure, the loop bench): the acquisition of both loops
+  from the loop bench's preset (even line 3 fine steps above its lock position, odd line 3
+  below), compared code by code: P_E(k) and P_O(k) at every CLK8 edge from the reset's
+  release, and the edges at which lock_e and lock_o rise. `run_model -preset {PE0 PO0}`
+  (benches/lib/calib.tcl) runs the model's case from the same preset and writes
+  model/acquire.csv in the run folder, one row per CLK8 rising edge (edge 0 the first after
+  the release; header `edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o`; pe and po after that
+  edge's update). This is the figure that exercises the loop: the search's decisions, the
+  detectors' thresholds, the code latency t_cq and the vote filters all show in it.
+
+## Where the input's duty acts
+
+The model's phase detector samples the input's level at FB's rise; the controller's coarse
+search adds 16 positions (27 ps at tt) per decision until a 0 -> 1 flip, armed by a 0. From
+reset the search therefore stops at the first rising edge of the input after FB's starting
+phase whatever the duty, as long as neither phase of the input is narrower than a coarse
+step: the narrowest, 20% of 208 ps (41.7 ps, and the low phase at 80%), is wider than the
+coarse step at every corner (27 ps at tt). The six lock cases from reset give the same lock
+times at 20, 50 and 80% for that reason, and they cannot differ.
+
+A false lock at the falling crossing cannot occur in the model: there LATE goes from 1 to 0
+as the delay grows, so the fine search and the tracking loop move away from it on both
+sides (down while FB reads high, up while it reads low), and the coarse search does not
+stop on a 1 -> 0 flip.
+
+Duty does act on the capture range of the fine search and of tracking. A loop whose FB lies
+late of the input's rising edge walks back to it only while FB reads high, that is within
+d T of the edge; beyond, it reads low and walks up towards the next rising edge, a period
+away, one step per decision. Bench model runs this case at each duty (tadlo.cosim
+`capture_cases`: both lines preset 0.25 T, 52 ps, late of the loop equation's positions
+through the force path) and prints it. At tt (benches/model.tcl with tests/cases/model_tt.txt,
+/tmp/mrun/model_tt, model): at 50% and 80% the even loop comes back and locks at P_E = 77
+after 835 input cycles; at 20% FB starts in the low phase, the loop walks up, and the
+controller's calibration time-out (128 CLK8) ends it in its error state (err, cause 3).
+The same holds for a disturbance larger than d T, and at 80% for an early one larger than
+(1 - d) T.
+
 ## Parameters at tt (tests/cases/model_tt.txt)
 
-| Parameter | tt value | From |
-|---|---|---|
-| D(P), one line | 147.37 ps at 0 to 727.66 ps at 368 (14 positions: 0, 8, 16, 24, 48, 96, 112, 128, 160, 176, 192, 240, 288, 368); 1.58 ps a step on average | benches/line.tcl -corner tt, schematic, run by hand in build/hmod/line_tt and build/hmod/line_tt2 (the decks of 128 and up rerun one by one with ngspice -b after the bench's own runs were cut off); mean of the rising and falling delays |
-| t_rd | 38.19 ps | receiver 17.80 ps (its page, dr_full_20) + divide-by-2 20.39 ps (its page, ck_e_rise_ps_48_20), schematic |
-| t_rep (and t_out) | 35.95 ps | the XOR page's arc_a_rise_ps, A to CKOUT through the XOR and buffer (the replica's arc), schematic |
-| t_div4 | 34.7 ps | the divide-by-4 page's ck_q_rise_ps_48, schematic |
-| t_cq | 20 ps | assumed, not measured |
-| pd_offset, dd_offset | 0 | detector benches not run here |
-| dm | 0 | no mismatch between the lines |
+The file holds the tt figures of the run that made it, named in its header: the staircase
+and the phase detector's nominal threshold of `tclsh benches/loop.tcl model -corner tt -dir
+/tmp/mrun/st4 -jobs 2 -cal-only 1`, and the duty detector's nominal cell of
+`tclsh benches/dd_offset.tcl -corner tt -seeds 1-1 -dir /tmp/mrun/dd_tt -jobs 1`, schematic.
 
-The line's delays per position are typed in from those runs: the bottom and top agree with
-the README's figures of an earlier line run (148 and 728 ps).
-
-The detector offsets are 0 in that file: the detector benches (pd_offset, dd_offset) are not
-built yet, and the model prints a note when an offset is not given. t_cq is not measured
-here: 20 ps stands for the loop deck's path from CLK8 through the adc bridge, d_cosim, the
-dac bridge and a kit inverter.
-
-Known differences from the transistor loop: the line bench drives the line from a kit
-inverter and loads it with one XOR input, while the even line is driven by div2 and also
-drives the replica; the fixed delays come from separate cell benches, not from the loop's
-calibration runs.
+| Parameter | tt |
+|---|---|
+| D_FB(P) = t_rd + D(P) + t_rep | 279.10 ps at 0 to 922.09 ps at 368 (27 positions), 1.75 ps a step |
+| t_rd | 50.67 ps |
+| t_rep | 44.72 ps |
+| t_div4 | 44.41 ps, n0 = 2 |
+| t_cq | 13.02 ps + 999 ps (the loop deck's d_cosim delay) = 1012.02 ps |
+| t_out | 44.48 ps (DO to CKOUT's fall: 45.91 ps) |
+| dm | 0.16 ps (the odd line's own: -1.05 ps at 48, -1.48 ps at 80) |
+| pd_offset | +2.40 ps (offset_nominal_ps -2.40 at 20% and at 80% duty) |
+| dd_offset | -0.22 % (offset_nominal_pct) |
 
 ## Benches
 
-- `model` (bench of the specification's lock rows): benches/lib/model.tcl's `model::run
-  table fixed period ?-kind line|fb? ?-pd_offset_ps X? ?-dd_offset_pct Y? ?-lock {PE PO}?
-  ?-dir DIR?` runs `python3 -m tadlo.model bench`: the six lock cases from reset (3.2 and
-  4.8 GHz x 20, 50, 80% input duty; even: input cycles from the reset's release to the CLK8
-  edge that sets lock_e; odd: from that edge, the code transfer, to the one that sets
-  lock_o) and the loop bench's case (4.8 GHz, 20%, both lines preset three fine steps above
-  the loop equation's positions through the force path, a 20 ps input step 24 CLK8 after
-  the reset's release, 32 CLK8 more; settle_ns with band 2 ps, average 8, final 64 cycles,
-  hold 64, up to two periods before the end). It prints even_lock_cycles, odd_lock_cycles
-  (the worst case) and model_settle_ns. By hand, from a typed-in table:
+- `model` (bench of the specification's lock rows, `tclsh benches/loop.tcl model`): the
+  calibration of benches/lib/calib.tcl, then `run_model`, which calls benches/lib/model.tcl's
+  `model::run table fixed period -kind fb -lock {PE PO} -preset {PE0 PO0} -pre_cycles N
+  -post_cycles N -dir DIR -acquire FILE`, which runs `python3 -m tadlo.cli bench`: the six
+  lock cases from reset (3.2 and 4.8 GHz x 20, 50, 80% input duty; even: input cycles from
+  the reset's release to the CLK8 edge that sets lock_e; odd: from that edge to the one that
+  sets lock_o), the three capture cases, and the loop bench's case from its preset with its
+  20 ps step. It prints even_lock_cycles, odd_lock_cycles (the worst case) and
+  model_settle_ns. By hand, from a parameter file:
   `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt`.
 - `logic` (benches/logic.tcl, no corners): the cases of tadlo/logicbench.py around the
-  model with the tt file, and the Icarus reset test tb/tb_tadlo_ctrl.sv compiled from its
-  source and run as it is; prints failures and reset_unknown_outputs.
+  model with the tt file, and the Icarus reset test.
 
 ## What was run
 
-All on the model with the tt file above (model figures), Icarus 13, cocotb 2.1.0.
-
-| Command | RTL | Figures |
+| Command | Run folder | Figures |
 |---|---|---|
-| `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt` (build/run/model_tt) | the working tree's rtl/ (odd search with a coarse step of 32 and a halving fine search) | even_lock_cycles = 115, odd_lock_cycles = 240, model_settle_ns = 1.9992 |
-| the same, with the committed rtl/ copied to a scratch folder | the committed controller | even_lock_cycles = 115, odd_lock_cycles = 528, model_settle_ns = 1.9992 |
-| `tclsh benches/logic.tcl` (build/run/logic) and `signoff sim signoff/tadlo.toml logic --corner tt` | the working tree's | 43 passed, failures = 0, reset_unknown_outputs = 0 |
-| the logic bench with the committed rtl/ in a scratch folder | the committed controller | 37 passed, failures = 2 (spec row: odd line within 400 cycles of the transfer, 4.8 GHz: 488; 3.2 GHz: 528), reset_unknown_outputs = 0 |
-
-Per case (working tree): even 115 input cycles at 4.8 GHz and 99 at 3.2 GHz, the same at 20,
-50 and 80% duty (the coarse search always runs to the input's next rising edge from below);
-odd 224 at 4.8 GHz and 240 at 3.2 GHz. Lock positions by the loop equation: P_E = 124, P_O
-= 191 at 4.8 GHz; P_E = 57 at 3.2 GHz. Locked, the output's rising edges stay within 1.4 ps
-of the input's and the high time within 1.5 ps of T/2 (the bands are two fine steps). The
-loop case's 2.0 ns is the input step passing through the line (failure note "A 20 ps input
-phase step does not exercise the loop's tracking"); steps of 20 ps in the path's delay
-settle in 38.0 and 41.4 ns.
-
-The model's own tests (tests/test_model.py, tests/test_cosim.py) were run with pytest:
-57 passed. Each of these deliberate changes to a scratch copy of the model made at least one
-test fail: LATE's sign, the offset's sign, the odd line taking the even code, CKOUT's
-starting level, a factor of 2 in the duty detector, the duty offset's sign, t_cq's sign, a
-CLK8 of 4 input periods. Three deliberate changes to a scratch copy of the working tree's
-controller each made the logic bench fail checks: the fine search's direction swapped (22
-failures), the even vote counter not cleared after a step (1), P_O not taking P_E at the
-transfer (6).
+| `tclsh benches/loop.tcl model -corner tt -dir /tmp/mrun/st4 -jobs 2 -cal-only 1` | /tmp/mrun/st4 | the tt parameters above; staircase 5 min 21 s of one core, pd_offset nominal 45 s of another (schematic) |
+| `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt -dir /tmp/mrun/model_tt` | /tmp/mrun/model_tt | even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 79 and 139, loop case preset 82 136 (model) |
 
 ## Not done
 
-- The model has parameters at tt only; ss and ff need the same block runs at those corners.
-- model_settle_ns has not been compared with the transistors' settle_ns: the loop bench
-  does not call `model::run` yet.
 - The wire-load sweep and the C bring-up library (both use this model) are not built.

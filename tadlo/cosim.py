@@ -243,7 +243,8 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
         ev, _ = lock_cycles(rec)
         last = rec["edges"][-1]
         st = last.get("status", {})
-        print(f"{rec['name']}: lock_e after {cycles_int(ev)} input cycles, last P_E = {last['pe']} "
+        when = "no lock_e" if ev is None else f"lock_e after {cycles_int(ev)} input cycles"
+        print(f"{rec['name']}: {when}, last P_E = {last['pe']} "
               f"(loop equation: {pe}), err {st.get('err', '?')} cause {st.get('err_cause', '?')}")
     records = records[:len(cases)] + records[len(cases) + len(capture):]
     worst_e = worst_o = 0

@@ -297,7 +297,8 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
       t_cq_ps, t_cq_spread_ps: CLK8's rise to each crossing of PRE, INT and CMP
       t_cq_codes_ps: a line's output rise to its code pins' crossings (the stepper's clock)
       t_out_ps: DE's edges to the CKOUT rises they make; t_out_odd_ps: DO's edges to the
-          CKOUT falls they make (edges at least sep_ps from any edge of the other line)
+          CKOUT falls they make (edges at least sep_ps from any edge of the other line, whose
+          CKOUT edge comes before the other line's next edge and within T/2)
       lw_ps: the window Lw; clean, edges: counts of clean and of all edges of both lines
     Raises ValueError when an edge, a pin or a figure is missing, a code is invalid, a glitch
     shows, or Lw leaves no room for a clean edge between two steps."""
@@ -458,11 +459,16 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
     sep = sep_ps * 1e-12
     for key, own, other, ck in (("t_out_ps", de_all, do_all, ck_r), ("t_out_odd_ps", do_all, de_all, ck_f)):
         lags = []
+        ck_all = np.sort(np.concatenate((ck_r, ck_f)))
         for x in own[own > er[0]]:
             if np.min(np.abs(other - x)) < sep:
                 continue
-            nxt = ck[ck > x]
-            if nxt.size and nxt[0] - x < sep:
+            # The CKOUT edge it makes: the first after it, of the expected direction, before
+            # the other line's next edge and within half a period.
+            later = other[other > x]
+            limit = min(later[0] - x if later.size else T, 0.5 * T)
+            nxt = ck_all[ck_all > x]
+            if nxt.size and nxt[0] - x < limit and np.any(np.isclose(ck, nxt[0], rtol=0, atol=1e-15)):
                 lags.append((nxt[0] - x) * 1e12)
         if len(lags) < 3:
             raise ValueError("stair: fewer than 3 clear edges for %s" % key)
@@ -471,7 +477,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
     return out
 
 
-def stair_table(res, max_spread_ps=1.0):
+def stair_table(res, max_spread_ps=1.5):
     """From stair_analysis's result: the even line's whole FB delays per position and dm.
 
     dm(P) = mean odd delay - mean even delay (input crossing to the line's output rise) at the
@@ -499,7 +505,7 @@ def stair_table(res, max_spread_ps=1.0):
     return table, dm, spread
 
 
-def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.0):
+def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     """Prints a staircase run's figures as 'name = value' lines (see stair_analysis)."""
     res = stair_analysis(w, period_ps, t_release, vdd)
     table, dm, spread = stair_table(res, max_spread_ps)
@@ -540,7 +546,8 @@ def _cli(argv=None):
     st.add_argument("--period-ps", type=float, required=True)
     st.add_argument("--release-ns", type=float, required=True, help="the reset's release")
     st.add_argument("--vdd", type=float, required=True)
-    st.add_argument("--max-spread-ps", type=float, default=1.0)
+    st.add_argument("--max-spread-ps", type=float, default=1.5,
+                    help="largest spread of the clean edges of one position (the first edge after a step against the held ones)")
     b = sub.add_parser("solve")
     b.add_argument("--period-ps", type=float, required=True)
     b.add_argument("--table", required=True)

@@ -43,9 +43,12 @@
 set STAIR_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
 set STAIR_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368}
 set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
-# The stepper's output delay in d_cosim: 1 ps, so that a line's codes change within a few tens
-# of ps of its output's edge, well before the next edge reaches the selection of its tap.
-set STAIR_COSIM_DELAY 1e-12
+# The stepper's output delay in d_cosim: 10 ps, so that a line's codes change within a few
+# tens of ps of its output's edge, well before the next edge reaches the selection of its
+# tap, and every output event lands after the time step (4.17 ps) in which the adc bridge
+# found the crossing behind it (at 1 ps the run at ff stopped with "Timestep too small" at
+# a CLK8 edge: failure note "d_cosim: an output event inside the step of its input").
+set STAIR_COSIM_DELAY 10e-12
 # The loop deck's d_cosim output delay (benches/loop.tcl's controller instance): its model
 # line sets none, so ngspice's default, 1 ns. The model's t_cq is the staircase's CLK8 to
 # PRE/INT/CMP at the pins less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every

@@ -30,12 +30,14 @@
 #
 # It runs `python3 -m tadlo.cli bench` (the controller's RTL under Icarus with cocotb, the
 # model answering its detectors): the six lock cases from reset (3.2 and 4.8 GHz x 20, 50,
-# 80% input duty) and the loop bench's case (4.8 GHz, 20%, preset three fine steps above
-# lock, a 20 ps input step, settling by tadlo.measure.settle_ns with band 2 ps, average 8,
-# final 64 cycles, hold 64, up to two periods before the run's end). Every line the model prints is printed here; the result is a
-# dict of its figures (even_lock_cycles, odd_lock_cycles, model_settle_ns). A figure that
-# could not be measured is absent, with a FAILED line printed. A model that cannot run at
-# all (bad table, missing cocotb, a crash) raises an error.
+# 80% input duty), three capture cases (both lines preset a quarter period late, at each
+# duty: where the input's duty acts), and the loop bench's case (4.8 GHz, 20%, from the
+# preset, a 20 ps input step, settling by tadlo.measure.settle_ns with band 2 ps, average 8,
+# final 64 cycles, hold 64, up to two periods before the run's end; its trajectory to
+# -acquire). Every line the model prints is printed here; the result is a dict of its
+# figures (even_lock_cycles, odd_lock_cycles, model_settle_ns). A figure that could not be
+# measured is absent, with a FAILED line printed. A model that cannot run at all (bad table,
+# a missing parameter, missing cocotb, a crash) raises an error.
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]

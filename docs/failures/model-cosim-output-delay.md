@@ -36,3 +36,23 @@ delay, and its reset edge comes from an initial block at 1 ps. The error is gone
 message "XSPICE time is behind vtime" (Icarus 0.3 to 0.5 ps ahead) still comes twice a run
 at tt. It is a message, not an error: the positions the stepper held are read back from the
 code pins themselves, and tadlo.loopcal checks every code and every edge.
+
+# d_cosim: an output event inside the step of its input
+
+**Seen.** The staircase at ff with the stepper's output delay at 1 ps stopped 4.454 ns into
+the run, 2.2 ps after a CLK8 rise, with "Timestep too small" (time step 5e-24 s) after
+"singular matrix: check node n.xdut.xle.xc.nmcm_0#di" six times (the inner drain of the
+first gate-capacitor device of the even line's coarse section, whose drain, source and
+body sit on VSS). The runs at tt and ss ran through, each with two "XSPICE time is behind
+vtime" messages.
+
+**Cause.** The adc bridge finds a crossing at the end of the time step (4.17 ps) that holds
+it; with 1 ps of bridge delay and 1 ps of d_cosim delay, the output event falls at a time
+that can lie inside that step, behind the analog solution, and the dac bridge's ramp then
+starts in the past. ngspice cut the step to nothing there; the singular node is where the
+matrix gave out at that step, not a fault of the cell.
+
+**Fix.** The stepper's output delay is 10 ps, more than one time step, so every output event
+lies ahead of the step in which its input crossing was found. The codes still change about
+22 ps after a line's output edge, far ahead of the next edge's selection; the model's t_cq
+takes the loop deck's own delay in place of the stepper's (COSIM_DELAY - STAIR_COSIM_DELAY).

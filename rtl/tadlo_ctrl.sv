@@ -206,6 +206,7 @@ module tadlo_ctrl #(
         logic                 lol_o;
         logic                 sat_e;
         logic                 sat_o;
+        logic                 e_pend;   // an error found at the last edge: ERROR at this one
         logic                 err;
         logic [1:0]           cause;
         logic [TW-1:0]        tcnt;     // CLK8 cycles since DIV was entered
@@ -238,23 +239,62 @@ module tadlo_ctrl #(
         return $signed(12'(h));
     endfunction
 
+    // The moves the loops can ask for, computed from the registers alone, so that a decision
+    // only selects one (index MV_*): P_E + d clamped, whether d was clipped, and the move left
+    // after the clamp; P_O + d for the odd loop's own moves, before the common move.
+    localparam int NMV = 6;
+    localparam logic [2:0] MV_HOLD = 3'd0, MV_UP1 = 3'd1, MV_DN1 = 3'd2, MV_UPC = 3'd3,
+                           MV_UPHS = 3'd4, MV_DNHS = 3'd5;   // UPC: +16 (even), +OS (odd)
+    typedef struct packed {
+        logic [NMV-1:0][8:0]  mv;       // clampp(P_E + d)
+        logic [NMV-1:0]       clip;     // P_E + d outside 0 .. PMAX
+        logic [NMV-1:0][11:0] eff;      // clampp(P_E + d) - P_E
+        logic [NMV-1:0][11:0] rq;       // P_O + d (odd moves)
+    } moves_t;
+
+    function automatic moves_t moves(input logic [8:0] pe, input logic [8:0] po,
+                                     input logic [HW-1:0] ehs, input logic [HW-1:0] ohs);
+        logic [NMV-1:0][8:0]  mv;
+        logic [NMV-1:0]       clip;
+        logic [NMV-1:0][11:0] eff, rq;
+        logic signed [11:0]   d;
+        logic [9:0]           m;
+        for (int i = 0; i < NMV; i++) begin
+            d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd16 :
+                (i == 4) ? hs12(ehs) : (i == 5) ? -hs12(ehs) : 12'sd0;
+            m = movep(pe, d);
+            mv[i]   = m[8:0];
+            clip[i] = m[9];
+            eff[i]  = $signed({3'b000, m[8:0]}) - $signed({3'b000, pe});
+            d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd0 + 12'(OS) :
+                (i == 4) ? hs12(ohs) : (i == 5) ? -hs12(ohs) : 12'sd0;
+            rq[i]   = $signed({3'b000, po}) + d;
+        end
+        return {mv, clip, eff, rq};
+    endfunction
+
+    moves_t mvs;
+    assign mvs = moves(s.pe, s.po, s.e_hs, s.o_hs);
+
     // One CLK8 edge for synchronised detector values pl, dh.
     function automatic state_t step(input state_t c, input logic pl, input logic dh,
                                     input logic go, input logic clr, input logic frc,
-                                    input logic [8:0] fpe, input logic [8:0] fpo);
+                                    input logic [8:0] fpe, input logic [8:0] fpo,
+                                    input logic [NMV-1:0][8:0] mv, input logic [NMV-1:0] clip,
+                                    input logic [NMV-1:0][11:0] eff,
+                                    input logic [NMV-1:0][11:0] rq);
         state_t             n;
-        logic signed [11:0] de;        // requested even move
-        logic signed [11:0] dodd;      // requested odd move (its own)
+        logic [2:0]         de;        // requested even move (MV_*)
+        logic [2:0]         dodd;      // requested odd move, its own (MV_*)
         logic               req_e, req_o, search_e, search_o, dec_e, dec_o;
         logic               to_err;
         logic [1:0]         why;
-        logic [9:0]         me;
         logic signed [11:0] de_eff, por;
         logic signed [VW-1:0] vs;
 
         n = c;
-        de = '0;  dodd = '0;  req_e = 1'b0;  req_o = 1'b0;  to_err = 1'b0;  why = C_NONE;
-        search_e = 1'b0;  search_o = 1'b0;  vs = '0;  me = '0;  de_eff = '0;  por = '0;
+        de = MV_HOLD;  dodd = MV_HOLD;  req_e = 1'b0;  req_o = 1'b0;  to_err = 1'b0;  why = C_NONE;
+        search_e = 1'b0;  search_o = 1'b0;  vs = '0;  de_eff = '0;  por = '0;
         dec_e = 1'b0;  dec_o = 1'b0;
 
         if (!go) begin
@@ -285,16 +325,16 @@ module tadlo_ctrl #(
                     M_COARSE: begin
                         search_e = 1'b1;
                         if (pl && c.e_arm) begin
-                            de = -hs12(c.e_hs);  n.e_hs = c.e_hs >> 1;  n.em = M_HALF;
+                            de = MV_DNHS;  n.e_hs = c.e_hs >> 1;  n.em = M_HALF;
                         end else begin
-                            de = 12'sd16;
+                            de = MV_UPC;
                             if (!pl) n.e_arm = 1'b1;
                         end
                         req_e = 1'b1;
                     end
                     M_HALF: begin
                         search_e = 1'b1;
-                        de = pl ? -hs12(c.e_hs) : hs12(c.e_hs);
+                        de = pl ? MV_DNHS : MV_UPHS;
                         req_e = 1'b1;
                         n.e_hs = c.e_hs >> 1;
                         if (c.e_hs == HW'(1)) begin
@@ -309,15 +349,15 @@ module tadlo_ctrl #(
                             n.em = M_TRACK;  n.lock_e = 1'b1;  n.ve = '0;  n.re = '0;
                         end else begin
                             if (c.e_dv && (c.e_up == pl)) n.e_rev = 1'b1;
-                            de = pl ? -12'sd1 : 12'sd1;
+                            de = pl ? MV_DN1 : MV_UP1;
                             req_e = 1'b1;
                             n.e_dv = 1'b1;  n.e_up = !pl;
                         end
                     end
                     M_TRACK: begin
                         vs = pl ? c.ve - V1 : c.ve + V1;
-                        if (vs >= VKE)       begin de = 12'sd1;  req_e = 1'b1;  n.ve = '0; end
-                        else if (vs <= -VKE) begin de = -12'sd1; req_e = 1'b1;  n.ve = '0; end
+                        if (vs >= VKE)       begin de = MV_UP1;  req_e = 1'b1;  n.ve = '0; end
+                        else if (vs <= -VKE) begin de = MV_DN1;  req_e = 1'b1;  n.ve = '0; end
                         else                            n.ve = vs;
                         // Loss of lock: LRE equal votes in a row; regained at a vote of the
                         // other sign that ends a run of at most 2 KE (the loop dithers again).
@@ -334,11 +374,10 @@ module tadlo_ctrl #(
                     default: ;
                 endcase
             end
-            me     = movep(c.pe, de);
-            n.pe   = me[8:0];
-            de_eff = $signed({3'b000, me[8:0]}) - $signed({3'b000, c.pe});
-            if (req_e) n.sat_e = me[9];
-            if (req_e && search_e && me[9]) begin to_err = 1'b1;  why = C_SAT_E; end
+            n.pe   = mv[de];
+            de_eff = eff[de];
+            if (req_e) n.sat_e = clip[de];
+            if (req_e && search_e && clip[de]) begin to_err = 1'b1;  why = C_SAT_E; end
 
             // ------------------------------------------------ odd loop, one per sequence
             if (c.seq == S_XFER) begin
@@ -356,15 +395,15 @@ module tadlo_ctrl #(
                         M_COARSE: begin
                             search_o = 1'b1;  req_o = 1'b1;
                             if (dh && c.o_arm) begin
-                                dodd = -hs12(c.o_hs);  n.o_hs = c.o_hs >> 1;  n.om = M_HALF;
+                                dodd = MV_DNHS;  n.o_hs = c.o_hs >> 1;  n.om = M_HALF;
                             end else begin
-                                dodd = 12'sd0 + 12'(OS);
+                                dodd = MV_UPC;
                                 if (!dh) n.o_arm = 1'b1;
                             end
                         end
                         M_HALF: begin
                             search_o = 1'b1;  req_o = 1'b1;
-                            dodd = dh ? -hs12(c.o_hs) : hs12(c.o_hs);
+                            dodd = dh ? MV_DNHS : MV_UPHS;
                             n.o_hs = c.o_hs >> 1;
                             if (c.o_hs == HW'(1)) begin
                                 n.om = M_TRACK;  n.lock_o = 1'b1;  n.vo = '0;  n.ro = '0;
@@ -376,14 +415,14 @@ module tadlo_ctrl #(
                                 // First reversal: locked, no step.
                                 n.om = M_TRACK;  n.lock_o = 1'b1;  n.vo = '0;  n.ro = '0;
                             end else begin
-                                dodd = dh ? -12'sd1 : 12'sd1;  req_o = 1'b1;
+                                dodd = dh ? MV_DN1 : MV_UP1;  req_o = 1'b1;
                                 n.o_dv = 1'b1;  n.o_up = !dh;
                             end
                         end
                         M_TRACK: begin
                             vs = dh ? c.vo - V1 : c.vo + V1;
-                            if (vs >= VKO)       begin dodd = 12'sd1;  req_o = 1'b1;  n.vo = '0; end
-                            else if (vs <= -VKO) begin dodd = -12'sd1; req_o = 1'b1;  n.vo = '0; end
+                            if (vs >= VKO)       begin dodd = MV_UP1;  req_o = 1'b1;  n.vo = '0; end
+                            else if (vs <= -VKO) begin dodd = MV_DN1;  req_o = 1'b1;  n.vo = '0; end
                             else                            n.vo = vs;
                             if (c.ro != '0 && c.o_lv == dh) n.ro = (c.ro == ROW'(LRO)) ? c.ro : c.ro + 1'b1;
                             else                            n.ro = ROW'(1);
@@ -399,7 +438,7 @@ module tadlo_ctrl #(
                     endcase
                 end
                 // P_O + its own move + the common move (the even one's, after its clamp).
-                por  = $signed({3'b000, c.po}) + dodd + de_eff;
+                por  = $signed(rq[dodd]) + de_eff;
                 n.po = (por < 0) ? 9'd0 : (por > 12'sd0 + 12'(PMAX)) ? 9'(PMAX) : por[8:0];
                 if (req_o) n.sat_o = (por < 0) || (por > 12'sd0 + 12'(PMAX));
                 if (req_o && search_o && n.sat_o && !to_err) begin to_err = 1'b1;  why = C_SAT_O; end
@@ -410,12 +449,16 @@ module tadlo_ctrl #(
             // ------------------------------------------------ sequencer
             if ((c.seq == S_ODD || c.seq == S_FORCE) && n.lock_o && n.em == M_TRACK)
                 n.seq = S_TRACK;
-            if (!to_err && n.seq != S_TRACK && c.tcnt == TW'(NTO - 1)) begin
+            if (!to_err && n.seq != S_TRACK && c.tcnt == TW'(NTO - 2)) begin
                 to_err = 1'b1;  why = C_TIMEOUT;
             end
-            if (to_err) begin
+            // An error found here stops the loops at the next edge (a register between the
+            // finding and the safe code keeps the clamp's compare off the codes' paths;
+            // neither loop decides at two edges in a row, so nothing moves in between).
+            if (to_err && !c.e_pend) begin n.e_pend = 1'b1;  n.cause = why; end
+            if (c.e_pend) begin
                 // Error: stop on the safe code (both lines at P = 0), PRE held high.
-                n.seq = S_ERROR;  n.err = 1'b1;  n.cause = why;
+                n.seq = S_ERROR;  n.err = 1'b1;  n.cause = c.cause;  n.e_pend = 1'b0;
                 n.pe = 9'd0;  n.po = 9'd0;  n.em = M_IDLE;  n.om = M_IDLE;
                 n.dph = D_PRE1;  n.lock_e = 1'b0;  n.lock_o = 1'b0;
             end
@@ -430,7 +473,7 @@ module tadlo_ctrl #(
     logic [3:0][15:0]    fe_c, fo_c;
     for (genvar v = 0; v < 4; v++) begin : g_cand
         assign cand[v] = step(s, 1'((v >> 1) & 1), 1'(v & 1), y.en_s2, y.clr_s2, force_en,
-                              force_pos_e, force_pos_o);
+                              force_pos_e, force_pos_o, mvs.mv, mvs.clip, mvs.eff, mvs.rq);
         tadlo_dec #(.NC(NC)) u_dec_e (.p(cand[v].pe), .c(ce_c[v]), .f(fe_c[v]));
         tadlo_dec #(.NC(NC)) u_dec_o (.p(cand[v].po), .c(co_c[v]), .f(fo_c[v]));
     end
@@ -477,7 +520,7 @@ module tadlo_ctrl #(
     assign sat_e     = s.sat_e;
     assign sat_o     = s.sat_o;
     assign err       = s.err;
-    assign err_cause = s.cause;
+    assign err_cause = s.err ? s.cause : C_NONE;   // the cause is kept from the edge before
     assign pos_e     = s.pe;
     assign pos_o     = s.po;
 endmodule

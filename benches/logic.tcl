@@ -32,6 +32,6 @@ if {[info exists env(PYTHONPATH)] && $env(PYTHONPATH) ne ""} { append pp ":$env(
 set env(PYTHONPATH) $pp
 cd $root
 puts "logic: model figures from [dict get $opts -table]; run folder $dir"
-set rc [catch {exec python3 -m tadlo.model logic --params [dict get $opts -table] --build-dir $dir 2>@1} out]
+set rc [catch {exec python3 -m tadlo.logicbench --params [dict get $opts -table] --build-dir $dir 2>@1} out]
 puts $out
 if {$rc} { puts stderr "logic.tcl: the logic bench did not run"; exit 2 }

@@ -1,39 +1,61 @@
 """Bench logic: the controller's RTL closed around the phase-domain model, with its checks.
 
 Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
-  lock from reset at 4.8 and 3.2 GHz with 20, 50 and 80% input duty;
-  the force path: presets 3 fine steps long and 4 short at 4.8 GHz;
-  +20 ps and -20 ps input phase steps after the force path's lock;
-  calibration that can't succeed: a period beyond the line's span (no lock, the even
-  search resting at the top end); the duty detector stuck high (no odd lock, P_O at the top);
-  the phase detector stuck high (the even search never arms: no lock).
+  lock from reset at 4.8 and 3.2 GHz with 20, 50 and 80% input duty: the sequencer's order
+  (RESET, DIV, EVEN, XFER, ODD, TRACK), the transfer, the lock-time rows; the input duty
+  acts on the phase detector's reads (the arming), never on the positions searched;
+  the force path: the loop bench's presets (even 3 steps above its lock, odd 3 below) and
+  presets 4 steps short and 4 long, with the CLK8 cycles from the reset's release to lock;
+  +20 ps and -20 ps input phase steps and +-20 ps steps of the path's delay after the force
+  path's lock;
+  loss of lock: a 200 ps step of the path's delay (beyond the line's reach) clears lock and
+  sets the sticky lol_e, its removal brings lock back with lol_e still set, lol_clr clears it;
+  the enable: low for a few CLK8 after lock, then a new calibration in the same order;
+  calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
+  lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
+  the even search saturated), the duty detector stuck high (cause 2, the odd search).
 Checks on every case: codes valid at every CLK8 edge, no unknown output from the reset on, the
-reset word in reset. The specification's lock-time rows are checks too, listed by name.
+reset word in reset.
 
-Then the Icarus reset test of tb/tb_tadlo_ctrl.sv is compiled from its source and run as it
-is; its figure reset_unknown_outputs is printed as the bench's.
+Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, reset word and every flop
+known in reset, enable, time-out, the d_cosim wrapper), compiled from its source and run as it
+is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
+--x-assign unique, fixed seeds), whose printed flop states and output trace must not depend on
+the seed; and yosys's synthesis of the controller (read_slang), every flip-flop of which must
+have an asynchronous reset to a constant.
 
 Prints one line per check (PASS or FAIL, with figures), then ``failures = N`` (the failed
-checks) and ``reset_unknown_outputs = N``. Exit status 2 when a case or the Icarus test
+checks) and ``reset_unknown_outputs = N`` (outputs unknown in the Icarus test plus flop bits
+whose value in reset depends on the Verilator seed). Exit status 2 when a case or a reset test
 could not run (no figure is printed then).
 """
 
 from __future__ import annotations
 
+import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
+import sys
 
 import numpy as np
 
 from tadlo import cosim, measure
-from tadlo.model import TOP, ModelError, Params, even_lock_position, odd_lock_position
+from tadlo.model import TOP, ModelError, Params, even_lock_position, odd_lock_position, \
+    read_params_file
 
 ROOT = cosim.ROOT
 SPEC_EVEN = 600
 SPEC_ODD = 400
 HOLD_EDGES = 64          # CLK8 edges after lock over which a lock is held and close
+FORCE_LOCK_MAX = 36      # CLK8 cycles from the reset's release to lock in the force path
+# Sequencer states (tadlo_ctrl's header).
+S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK, S_ERROR, S_FORCE = range(8)
+NORMAL_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK]
+FORCE_ORDER = [S_RESET, S_DIV, S_FORCE, S_TRACK]
+VL_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 
 
 class Checks:
@@ -83,25 +105,24 @@ def hold_figures(rec, k_from, n_edges=HOLD_EDGES):
     return held, float(np.max(np.abs(e))), float(np.max(np.abs(d)))
 
 
-def status_checks(chk, records, cases, nocal):
-    """Saturation and loss of lock, when the controller has those outputs: never set where the
-    loop locks and tracks; saturation set where calibration can't succeed at an end."""
-    if not all(r["status_outputs"] for r in records):
-        print("note: the controller has no saturation or loss-of-lock outputs: not checked")
-        return
-    by = {r["name"]: r for r in records}
-    calm = [c["name"] for c in cases if c["name"] not in {n["name"] for n in nocal}]
-    bad = [n for n in calm if any(x["status"].get(f) == "1" for x in by[n]["edges"]
-                                  for f in ("lol_e", "lol_o", "lol"))]
-    chk.add(not bad, "loss of lock never flagged in the runs that lock and track",
-            f"({len(bad)} runs flag it: {', '.join(bad) or 'none'})")
-    bad = [n for n in calm if any(by[n]["edges"][-1]["status"].get(f) == "1" for f in ("sat_e", "sat_o"))]
-    chk.add(not bad, "no saturation at the end of the runs that lock",
-            f"({len(bad)} runs end saturated: {', '.join(bad) or 'none'})")
-    e = by[nocal[0]["name"]]["edges"][-1]["status"]
-    chk.add(e.get("sat_e") == "1", nocal[0]["name"] + ": saturation flag sat_e set", f"(sat_e {e.get('sat_e')})")
-    e = by[nocal[1]["name"]]["edges"][-1]["status"]
-    chk.add(e.get("sat_o") == "1", nocal[1]["name"] + ": saturation flag sat_o set", f"(sat_o {e.get('sat_o')})")
+def st(e):
+    """The sequencer state at an edge record (None when the controller has no state port)."""
+    v = e["status"].get("state")
+    return int(v, 2) if v is not None and all(c in "01" for c in v) else None
+
+
+def state_order(rec):
+    """The sequencer states of a record in the order they were entered (runs collapsed)."""
+    out = []
+    for e in rec["edges"]:
+        s = st(e)
+        if not out or out[-1] != s:
+            out.append(s)
+    return out
+
+
+def flag(e, name):
+    return e["status"].get(name) == "1"
 
 
 def common_checks(chk, records):
@@ -126,40 +147,53 @@ def cases_for(params: Params):
     long_T = 1.25 * params.fb_delay(TOP)
     cases = cosim.lock_cases()
     force = [
-        {"name": "force path: presets 3 steps long", "period": T48, "duty": 0.5, "cycles": 1200,
-         "force": [pe + 3, po + 3]},
+        {"name": "force path: the loop bench's presets (even +3, odd -3)", "period": T48, "duty": 0.2,
+         "cycles": 1200, "force": [pe + 3, po - 3]},
         {"name": "force path: presets 4 steps short", "period": T48, "duty": 0.5, "cycles": 1200,
          "force": [pe - 4, po - 4]},
+        {"name": "force path: presets 4 steps long", "period": T48, "duty": 0.8, "cycles": 1200,
+         "force": [pe + 4, po + 4]},
     ]
     t_step = 60 * 8 * T48
     steps = [
         {"name": f"phase step {sgn}20 ps at 4.8 GHz", "period": T48, "duty": 0.5,
-         "cycles": int(t_step / T48) + 1100, "force": [pe + 3, po + 3],
+         "cycles": int(t_step / T48) + 1100, "force": [pe + 3, po - 3],
          "steps": [[t_step, 20.0 if sgn == "+" else -20.0]]} for sgn in "+-"
     ]
     drift = [
         {"name": f"path delay step {sgn}20 ps at 4.8 GHz", "period": T48, "duty": 0.5,
-         "cycles": int(t_step / T48) + 1100, "force": [pe + 3, po + 3],
+         "cycles": int(t_step / T48) + 1600, "force": [pe + 3, po - 3],
          "delay_steps": [[t_step, 20.0 if sgn == "+" else -20.0]]} for sgn in "+-"
     ]
     steps = steps + drift
+    # Loss of lock: +200 ps on the receiver and divider's delay (two steps of 100 ps, each
+    # within half a period) asks the even line for 200 ps less than at lock, more than its
+    # whole span below the lock position; removed 300 CLK8 later, when the loop has slewed
+    # about 50 steps (one per 6 CLK8) and needs as many back; lol_clr 380 CLK8 after the
+    # removal (after the relock, which is checked).
+    t_off = t_step + 300 * 8 * T48
+    lol = {"name": "loss of lock: path delay +200 ps, then removed", "period": T48, "duty": 0.5,
+           "cycles": int(t_off / T48) + 8 * 460, "force": [pe + 3, po - 3],
+           "delay_steps": [[t_step, 100.0], [t_step, 100.0], [t_off, -100.0], [t_off, -100.0]]}
+    k_clr = int(t_off / (8 * T48)) + 380
+    lol["clr"] = [k_clr, k_clr + 4]
+    restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
+               "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
     nocal = [
         {"name": f"no calibration: period {long_T:.0f} ps beyond the span", "period": long_T,
-         "duty": 0.5, "cycles": 2400},
+         "duty": 0.5, "cycles": 2400, "cause": 1},
         {"name": "no calibration: duty detector stuck high", "period": T48, "duty": 0.5,
-         "cycles": 2400, "dd_stuck": 1},
+         "cycles": 2400, "dd_stuck": 1, "cause": 2},
         {"name": "no calibration: phase detector stuck high", "period": T48, "duty": 0.5,
-         "cycles": 2400, "pd_stuck": 1},
+         "cycles": 2400, "pd_stuck": 1, "cause": 1},
     ]
-    return cases, force, steps, nocal, (pe, po), t_step
+    return cases, force, steps, [lol, restart], nocal, (pe, po), (t_step, t_off, k_clr)
 
 
-def evaluate(params, records, cases, force, steps, nocal, lock_pos, t_step):
-    chk = Checks()
-    it = iter(records)
+def lock_case_checks(chk, params, cases, recs):
     worst = {"4.8": [0, 0], "3.2": [0, 0]}
-    for case in cases:
-        rec = next(it)
+    traj = {}
+    for case, rec in zip(cases, recs):
         ev, od = cosim.lock_cycles(rec)
         ev_i, od_i = cosim.cycles_int(ev), cosim.cycles_int(od)
         k = cosim.first_edge(rec, "lock")
@@ -172,37 +206,64 @@ def evaluate(params, records, cases, force, steps, nocal, lock_pos, t_step):
                 f"|phase error| {we if we is None else round(we, 2)} ps (band {tol_e:.2f}), "
                 f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}), "
                 f"lock {'held' if held else 'not held'})")
-        ie = cosim.first_edge(rec, "lock_e")
-        if ie is not None:
-            e = rec["edges"][ie]
-            chk.add(e["po"] == e["pe"], f"transfer at lock_e: P_O = P_E ({case['name']})",
-                    f"(P_E {e['pe']}, P_O {e['po']} at the edge that set lock_e)")
+        order = state_order(rec)
+        chk.add(order == NORMAL_ORDER, f"sequencer order RESET, DIV, EVEN, XFER, ODD, TRACK ({case['name']})",
+                f"(states entered: {order})")
+        e = rec["edges"]
+        ko = next((i for i, x in enumerate(e) if st(x) == S_ODD), None)
+        ok_x = ko is not None and ko > 0 and e[ko]["po"] == e[ko - 1]["pe"] == e[ko]["pe"]
+        chk.add(ok_x, f"transfer: P_O := P_E at the edge that leaves XFER ({case['name']})",
+                f"(P_E {e[ko - 1]['pe'] if ko else None} at XFER, P_O {e[ko]['po'] if ko is not None else None} after it)")
         f = "4.8" if abs(case["period"] - cosim.F48) < 1 else "3.2"
         big = 10 ** 9
         worst[f][0] = max(worst[f][0], big if ev_i is None else ev_i)
         worst[f][1] = max(worst[f][1], big if od_i is None else od_i)
+        ie = cosim.first_edge(rec, "lock_e")
+        traj.setdefault(f, []).append((case["duty"], [x["pe"] for x in e[:(ie or 0) + 1]],
+                                       [x["pd"] for x in e[:(ie or 0) + 1]]))
     we_all = max(worst["4.8"][0], worst["3.2"][0])
     chk.add(we_all <= SPEC_EVEN, "spec row: even line locked within 600 input cycles from reset",
             f"(worst {worst['4.8'][0]} at 4.8 GHz, {worst['3.2'][0]} at 3.2 GHz)")
     for f in ("4.8", "3.2"):
         chk.add(worst[f][1] <= SPEC_ODD, f"spec row: odd line within 400 cycles of the transfer, {f} GHz",
                 f"(worst {worst[f][1]} input cycles)")
+    # Input duty: the phase detector reads the input's level at FB, so the duty moves where
+    # the reads change sign; the search stops only at a 0 -> 1 flip after a 0 (the arming),
+    # which is the input's rising edge whatever the duty. So at each frequency the three
+    # duties must give the same even search (positions up to lock_e) from different reads.
+    for f, runs in sorted(traj.items()):
+        same = all(r[1] == runs[0][1] for r in runs)
+        reads = {r[0]: "".join(str(x) for x in r[2][3:12]) for r in runs}
+        differ = len(set(reads.values())) > 1
+        chk.add(same and differ, f"duty: {f} GHz, 20/50/80% give different detector reads, the same even search",
+                f"(reads from the 4th edge by duty {reads}; searches {'identical' if same else 'differ'})")
+    return worst
 
-    for case in force:
-        rec = next(it)
+
+def force_checks(chk, params, force, recs):
+    counts = {}
+    for case, rec in zip(force, recs):
         e = rec["edges"]
         pe0, po0 = case["force"]
-        chk.add(len(e) > 0 and e[0]["pe"] == pe0 and e[0]["po"] == po0,
-                f"{case['name']}: the first CLK8 edge loads P_E = {pe0}, P_O = {po0}",
-                f"(P_E {e[0]['pe'] if e else None}, P_O {e[0]['po'] if e else None})")
+        k_div = next((i for i, x in enumerate(e) if st(x) == S_DIV), None)
+        chk.add(k_div is not None and e[k_div]["pe"] == pe0 and e[k_div]["po"] == po0,
+                f"{case['name']}: the edge that enters DIV loads P_E = {pe0}, P_O = {po0}",
+                f"(DIV at edge {k_div}; P_E {e[k_div]['pe'] if k_div is not None else None}, "
+                f"P_O {e[k_div]['po'] if k_div is not None else None})")
         k = cosim.first_edge(rec, "lock")
-        chk.add(k is not None and k <= 60, f"{case['name']}: lock within 60 CLK8",
-                f"(lock at CLK8 edge {k})")
+        n = None if k is None else k + 1          # CLK8 cycles from the reset's release
+        counts[case["name"]] = n
+        chk.add(n is not None and n <= FORCE_LOCK_MAX,
+                f"{case['name']}: lock within {FORCE_LOCK_MAX} CLK8 of the reset's release",
+                f"(lock set at CLK8 edge {n}, {None if n is None else round(e[k]['t'] / rec['period'])} input cycles)")
+        order = state_order(rec)
+        chk.add(order == FORCE_ORDER, f"{case['name']}: sequencer order RESET, DIV, FORCE, TRACK",
+                f"(states entered: {order})")
         upto = len(e) if k is None else k + 1
-        moves = [abs(e[i]["pe"] - e[i - 1]["pe"]) for i in range(1, upto)]
-        gap = min(x["po"] - x["pe"] for x in e[:upto])
-        chk.add((max(moves) if moves else 0) <= 2 and gap > 16,
-                f"{case['name']}: no coarse step, no transfer",
+        moves = [abs(e[i]["pe"] - e[i - 1]["pe"]) for i in range(max(k_div or 0, 1) + 1, upto)]
+        gap = min(x["po"] - x["pe"] for x in e[(k_div or 0):upto])
+        chk.add((max(moves) if moves else 0) <= 1 and gap > 16,
+                f"{case['name']}: linear search (one fine step a decision), no transfer",
                 f"(largest P_E step {max(moves) if moves else 0}, least P_O - P_E {gap})")
         held, we, wd = hold_figures(rec, k)
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
@@ -210,17 +271,23 @@ def evaluate(params, records, cases, force, steps, nocal, lock_pos, t_step):
                 f"{case['name']}: locked and close over {HOLD_EDGES} CLK8",
                 f"(|phase error| {we if we is None else round(we, 2)} ps, "
                 f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps)")
+    return counts
 
-    for case in steps:
-        rec = next(it)
+
+def step_checks(chk, params, steps, recs, t_step):
+    for case, rec in zip(steps, recs):
         e = rec["edges"]
         T = rec["period"]
+        drift = bool(case.get("delay_steps"))
         lost = [x["k"] for x in e if x["t"] > t_step and x["lock"] != "1"]
         t_end = e[-1]["t"] - 2 * T
+        # A phase step passes straight through a DLL; a delay step of 20 ps needs 20 / step
+        # (12.5 at 1.6 ps) moves of KE = 2 votes, one vote every 3 CLK8: about 75 CLK8.
+        limit = 120 if drift else 50
         try:
             s_ns = cosim.settle_of(rec, t_step, t_end)
             settled = f"settles in {s_ns:.2f} ns"
-            ok_s = s_ns <= 50 * 8 * T * 1e-3
+            ok_s = s_ns <= limit * 8 * T * 1e-3
         except measure.MeasureError as exc:
             settled, ok_s = f"not settled: {exc}", False
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
@@ -228,49 +295,110 @@ def evaluate(params, records, cases, force, steps, nocal, lock_pos, t_step):
             ee, dd = per_cycle_errors(rec, t_step, t_end)
             final = float(np.mean(ee[-64:]))
         except measure.MeasureError as exc:
-            # The output's edges cannot be paired with the input's: the loop has gone wrong.
             ee, dd, final, ok_s = None, np.array([np.inf]), float("inf"), False
             settled = f"edges not paired: {exc}"
         chk.add(ok_s and not lost and abs(final) <= tol_e,
-                f"{case['name']}: settles within 50 CLK8, lock held",
+                f"{case['name']}: settles within {limit} CLK8, lock held",
                 f"({settled}; final phase error {final:.2f} ps (band {tol_e:.2f}); "
                 f"lock {'lost at ' + str(lost[:3]) if lost else 'held'})")
-        if case.get("delay_steps"):
+        if drift:
             k0 = next(i for i, x in enumerate(e) if x["t"] > t_step)
-            moves = sum(e[i]["pe"] != e[i - 1]["pe"] for i in range(k0, min(k0 + 20, len(e))))
-            chk.add(9 <= moves <= 10, f"{case['name']}: tracking filter, one step per 2 votes",
-                    f"({moves} moves of P_E in the first 20 CLK8 after the step)")
+            moves = sum(e[i]["pe"] != e[i - 1]["pe"] for i in range(k0, min(k0 + 60, len(e))))
+            chk.add(9 <= moves <= 10, f"{case['name']}: tracking filter, one step per 2 votes, a vote every 3 CLK8",
+                    f"({moves} moves of P_E in the first 60 CLK8 after the step)")
         chk.add(float(np.max(np.abs(dd))) <= tol_o, f"{case['name']}: duty undisturbed",
                 f"(|high time - T/2| up to {np.max(np.abs(dd)):.2f} ps, band {tol_o:.2f})")
 
-    rec = next(it)   # period beyond the span
+
+def lol_checks(chk, case, rec, t_step, t_off, k_clr):
     e = rec["edges"]
-    any_lock = any(x["lock_e"] == "1" or x["lock"] == "1" for x in e)
-    top_held = all(x["pe"] == TOP for x in e[-16:])
-    chk.add(not any_lock and top_held, nocal[0]["name"] + ": no lock, P_E held at the top",
-            f"(lock_e {'set' if any_lock else 'never set'}; P_E over the last 16 edges "
-            f"{sorted(set(x['pe'] for x in e[-16:]))})")
-    rec = next(it)   # duty detector stuck high
+    T = rec["period"]
+    k_on = next((i for i, x in enumerate(e) if x["t"] > t_step), None)
+    k_off = next((i for i, x in enumerate(e) if x["t"] > t_off), None)
+    if k_on is None or k_off is None:
+        chk.add(False, case["name"] + ": the run reached the disturbance and its removal", "")
+        return
+    k_lol = next((i for i in range(k_on, len(e)) if flag(e[i], "lol_e")), None)
+    low = k_lol is not None and e[k_lol]["lock_e"] == "0" and e[k_lol]["lock"] == "0"
+    before = all(not flag(x, "lol_e") and x["lock"] == "1" for x in e[k_on - 8:k_on])
+    chk.add(before and k_lol is not None and k_lol < k_off and low,
+            case["name"] + ": lock cleared and lol_e set while the loop slews",
+            f"(lol_e at CLK8 {None if k_lol is None else k_lol - k_on} after the step; lock_e "
+            f"{e[k_lol]['lock_e'] if k_lol is not None else None} there)")
+    held = k_lol is not None and all(x["lock"] == "0" and flag(x, "lol_e") for x in e[k_lol:k_off])
+    chk.add(held, case["name"] + ": lock low and lol_e held until the disturbance is removed", "")
+    k_back = next((i for i in range(k_off, len(e)) if e[i]["lock"] == "1"), None)
+    sticky = k_back is not None and k_back < k_clr and all(flag(x, "lol_e") for x in e[k_off:k_clr])
+    chk.add(sticky, case["name"] + ": lock back after the removal, lol_e still set (sticky)",
+            f"(lock again at CLK8 {None if k_back is None else k_back - k_off} after the removal)")
+    k_c = next((i for i in range(k_clr, len(e)) if not flag(e[i], "lol_e")), None)
+    cleared = (k_c is not None and k_c <= k_clr + 4 and all(not flag(x, "lol_e") and not flag(x, "lol")
+                                                             for x in e[k_c:])
+               and all(x["lock"] == "1" for x in e[k_c:]))
+    chk.add(cleared, case["name"] + ": lol_clr clears lol_e, lock stays",
+            f"(lol_e clear at CLK8 {None if k_c is None else k_c - k_clr} after lol_clr rose)")
+    chk.add(not any(flag(x, "lol_o") for x in e) and not any(flag(x, "err") for x in e),
+            case["name"] + ": the odd loop keeps lock (lol_o never set), no error", "")
+
+
+def restart_checks(chk, case, rec):
     e = rec["edges"]
-    any_lock = any(x["lock_o"] == "1" or x["lock"] == "1" for x in e)
-    lock_e = any(x["lock_e"] == "1" for x in e)
-    po_top = all(x["po"] >= TOP - 1 for x in e[-16:])
-    chk.add(not any_lock and lock_e and po_top, nocal[1]["name"] + ": no lock, P_O held at the top",
-            f"(lock_e {'set' if lock_e else 'never set'}, lock_o {'set' if any_lock else 'never set'}; "
-            f"P_O over the last 16 edges {sorted(set(x['po'] for x in e[-16:]))})")
-    rec = next(it)   # phase detector stuck high
-    e = rec["edges"]
-    any_lock = any(x["lock_e"] == "1" or x["lock"] == "1" for x in e)
-    chk.add(not any_lock, nocal[2]["name"] + ": no lock",
-            f"(lock_e {'set' if any_lock else 'never set'}; P_E at the end {e[-1]['pe']})")
-    status_checks(chk, records, cases + force + steps + nocal, nocal)
+    order = state_order(rec)
+    want = NORMAL_ORDER + NORMAL_ORDER
+    k0, k1 = case["en_low"]
+    lock_before = any(x["lock"] == "1" for x in e[:k0])
+    k_r = next((i for i in range(k0, len(e)) if st(e[i]) == S_RESET), None)
+    relock = any(x["lock"] == "1" for x in e[k1 + 3:])
+    chk.add(order == want and lock_before and k_r is not None and k_r <= k0 + 3 and relock and
+            e[k_r]["pe"] == 0 and e[k_r]["po"] == 0 and e[k_r]["lock"] == "0",
+            case["name"] + ": RESET within 3 CLK8 of en falling (P = 0, flags clear), then the whole order again",
+            f"(states entered: {order}; RESET at CLK8 {None if k_r is None else k_r - k0} after en fell)")
+
+
+def nocal_checks(chk, nocal, recs):
+    for case, rec in zip(nocal, recs):
+        e = rec["edges"]
+        k = next((i for i, x in enumerate(e) if flag(x, "err")), None)
+        cause = int(e[k]["status"]["err_cause"], 2) if k is not None else None
+        safe = k is not None and all(x["pe"] == 0 and x["po"] == 0 and st(x) == S_ERROR and flag(x, "err")
+                                     and x["pre"] == "1" and x["lock"] == "0" for x in e[k:])
+        any_lock = any(x["lock"] == "1" for x in e)
+        chk.add(k is not None and cause == case["cause"] and safe and not any_lock,
+                f"{case['name']}: ERROR with cause {case['cause']}, held on the safe code P = 0",
+                f"(error at CLK8 edge {k}, cause {cause}; P_E/P_O at the end {e[-1]['pe']}/{e[-1]['po']}; "
+                f"lock {'seen' if any_lock else 'never set'})")
+
+
+def evaluate(params, records, groups, marks):
+    cases, force, steps, extra, nocal = groups
+    t_step, t_off, k_clr = marks
+    chk = Checks()
+    it = iter(records)
+    take = lambda lst: [next(it) for _ in lst]
+    r_cases, r_force, r_steps, r_extra, r_nocal = (take(g) for g in groups)
+    worst = lock_case_checks(chk, params, cases, r_cases)
+    counts = force_checks(chk, params, force, r_force)
+    step_checks(chk, params, steps, r_steps, t_step)
+    lol_checks(chk, extra[0], r_extra[0], t_step, t_off, k_clr)
+    restart_checks(chk, extra[1], r_extra[1])
+    nocal_checks(chk, nocal, r_nocal)
+    calm = r_cases + r_force + r_steps + [r_extra[1]]
+    bad = [r["name"] for r in calm if any(flag(x, f) for x in r["edges"] for f in ("lol_e", "lol_o", "lol"))]
+    chk.add(not bad, "loss of lock never flagged in the runs that lock and track",
+            f"({len(bad)} runs flag it: {', '.join(bad) or 'none'})")
+    bad = [r["name"] for r in calm if any(flag(r["edges"][-1], f) for f in ("sat_e", "sat_o", "err"))]
+    chk.add(not bad, "no saturation and no error at the end of the runs that lock",
+            f"({len(bad)} runs end saturated or in error: {', '.join(bad) or 'none'})")
     common_checks(chk, records)
-    return chk
+    return chk, worst, counts
 
 
-def reset_test(build):
+# ---------------------------------------------------------------------------------------------
+# Reset tests
+
+def icarus_test(build):
     """The Icarus bench tb/tb_tadlo_ctrl.sv, compiled from source and run: returns
-    (reset_unknown_outputs, lines of its reset checks)."""
+    (reset_unknown_outputs, failures, lines of its checks)."""
     vvp = pathlib.Path(build) / "tb.vvp"
     srcs = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb" / "tb_tadlo_ctrl.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *srcs], check=True, cwd=ROOT)
@@ -278,33 +406,203 @@ def reset_test(build):
     with open(pathlib.Path(build) / "tb.log", "w") as fh:
         fh.write(out.stdout + out.stderr)
     m = re.findall(r"^reset_unknown_outputs = (\d+)\s*$", out.stdout, re.M)
-    if out.returncode != 0 or len(m) != 1:
-        raise RuntimeError(f"the Icarus reset test did not print one reset_unknown_outputs "
+    f = re.findall(r"^failures = (\d+)\s*$", out.stdout, re.M)
+    lines = [ln for ln in out.stdout.splitlines() if re.match(r"^(PASS|FAIL)\s", ln)]
+    if out.returncode != 0 or len(m) != 1 or len(f) != 1 or not lines:
+        raise RuntimeError(f"the Icarus bench did not print one reset_unknown_outputs and one failures "
                            f"(exit {out.returncode}; log {pathlib.Path(build) / 'tb.log'})")
-    lines = [ln for ln in out.stdout.splitlines() if re.match(r"^(PASS|FAIL)\s+(reset|no unknown)", ln)]
-    return int(m[0]), lines
+    if int(f[0]) != sum(ln.startswith("FAIL") for ln in lines):
+        raise RuntimeError("the Icarus bench's failures figure does not match its FAIL lines")
+    return int(m[0]), int(f[0]), lines
 
 
-def main(params: Params, build_dir=None, tb_vvp=None):
+VL_KEYS = ("reset_state", "release_state", "trace")
+
+
+def parse_vl(text):
+    """The figures of one tb_reset_vl run: {'reset_state': (flops, outregs), 'release_state':
+    (...), 'trace': (hash,)}, hex strings. Raises ValueError if one is missing or repeated, or
+    the run did not print 'done'."""
+    got = {}
+    for ln in text.splitlines():
+        m = re.match(r"^(reset_state|release_state|trace) = ([0-9a-fA-FxXzZ ]+)$", ln.strip())
+        if m:
+            if m.group(1) in got:
+                raise ValueError(f"{m.group(1)} printed twice")
+            got[m.group(1)] = tuple(m.group(2).lower().split())
+    missing = [k for k in VL_KEYS if k not in got]
+    if missing or not re.search(r"^done$", text, re.M):
+        raise ValueError(f"missing {', '.join(missing) or 'done'}")
+    return got
+
+
+def seed_dependent_bits(words):
+    """Bits that differ between the hex words of several runs (one word a run, equal widths)."""
+    if len({len(w) for w in words}) != 1:
+        raise ValueError("runs printed words of different widths")
+    vals = [int(w, 16) for w in words]
+    diff = 0
+    for v in vals[1:]:
+        diff |= v ^ vals[0]
+    return bin(diff).count("1")
+
+
+def vl_figures(runs):
+    """From the parsed runs of several seeds: (reset_bits, release_bits, trace_differs,
+    nonzero_reset_flops). reset_bits: flop and output-register bits whose value in reset
+    depends on the seed; nonzero_reset_flops: state bits not 0 in reset in the first run
+    (the controller's reset state is all zeros)."""
+    if len(runs) < 2:
+        raise ValueError("the random-state test needs at least two seeds")
+    reset_bits = sum(seed_dependent_bits([r["reset_state"][i] for r in runs]) for i in range(2))
+    release_bits = sum(seed_dependent_bits([r["release_state"][i] for r in runs]) for i in range(2))
+    trace_differs = len({r["trace"] for r in runs}) > 1
+    nonzero = bin(int(runs[0]["reset_state"][0], 16)).count("1")
+    return reset_bits, release_bits, trace_differs, nonzero
+
+
+def verilator_reset_test(build, seeds=VL_SEEDS):
+    """tb/tb_reset_vl.sv under Verilator from random initial states, one run a seed."""
+    exe = shutil.which("verilator")
+    if exe is None:
+        raise RuntimeError("verilator is not on PATH")
+    mdir = pathlib.Path(build) / "vl"
+    if mdir.exists():
+        shutil.rmtree(mdir)
+    srcs = [str(ROOT / "rtl" / "tadlo_ctrl.sv"), str(ROOT / "rtl" / "tadlo_dec.sv"),
+            str(ROOT / "tb" / "tb_reset_vl.sv")]
+    cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--x-initial", "unique", "--x-assign", "unique",
+           "--top-module", "tb_reset_vl", "-Mdir", str(mdir), "-o", "vtb", "-j", "1",
+           "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
+    log = pathlib.Path(build) / "vl_build.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, timeout=1200,
+                           env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0:
+        raise RuntimeError(f"the Verilator build failed (log {log})")
+    runs = []
+    with open(pathlib.Path(build) / "vl_runs.log", "w") as fh:
+        for sd in seeds:
+            out = subprocess.run([str(mdir / "vtb"), f"+verilator+seed+{sd}", "+verilator+rand+reset+2"],
+                                 capture_output=True, text=True, timeout=300)
+            fh.write(f"# seed {sd}\n{out.stdout}{out.stderr}")
+            if out.returncode != 0:
+                raise RuntimeError(f"the Verilator run of seed {sd} failed")
+            try:
+                runs.append(parse_vl(out.stdout))
+            except ValueError as exc:
+                raise RuntimeError(f"the Verilator run of seed {sd}: {exc}") from None
+    return vl_figures(runs)
+
+
+FLOP_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_[A-Z0-9]*_$")
+RESET_FLOP_RE = re.compile(r"^\$_(DFF_[PN][PN][01]|DFFE_[PN][PN][01][PN])_$")
+
+
+def classify_flops(stat_text):
+    """From yosys 'stat' output (gate-level cells): (flops, flops without an asynchronous
+    reset to a constant). A flop is any cell of yosys's internal flip-flop or latch types."""
+    total = unreset = 0
+    seen = False
+    for ln in stat_text.splitlines():
+        m = re.match(r"^\s*(\d+)\s+(?:\S+\s+)?(\$_\S+)\s*$", ln)
+        if not m:
+            continue
+        n, typ = int(m.group(1)), m.group(2)
+        seen = True
+        if FLOP_RE.match(typ):
+            total += n
+            if not RESET_FLOP_RE.match(typ):
+                unreset += n
+    if not seen:
+        raise ValueError("no cell counts in the statistics")
+    return total, unreset
+
+
+def yosys_reset_check(build):
+    """yosys: read_slang, generic synthesis of tadlo_ctrl, flattened; counts its flip-flops and
+    those without an asynchronous reset to a constant."""
+    exe = shutil.which("yosys")
+    if exe is None:
+        raise RuntimeError("yosys is not on PATH")
+    srcs = " ".join(str(ROOT / "rtl" / f) for f in ("tadlo_ctrl.sv", "tadlo_dec.sv"))
+    stat = pathlib.Path(build) / "yosys_stat.txt"
+    if stat.exists():
+        stat.unlink()
+    script = (f"read_slang {srcs}; hierarchy -top tadlo_ctrl; proc; check -assert; "
+              f"synth -top tadlo_ctrl -flatten; tee -q -o {stat} stat")
+    log = pathlib.Path(build) / "yosys.log"
+    with open(log, "w") as fh:
+        r = subprocess.run([exe, "-p", script], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT,
+                           timeout=1200, env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0 or not stat.exists():
+        raise RuntimeError(f"the yosys synthesis failed (log {log})")
+    try:
+        total, unreset = classify_flops(stat.read_text())
+    except ValueError as exc:
+        raise RuntimeError(f"yosys statistics {stat}: {exc}") from None
+    if total == 0:
+        raise RuntimeError(f"yosys statistics {stat}: no flip-flop found")
+    return total, unreset
+
+
+def main(params: Params, build_dir=None):
     build = pathlib.Path(build_dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     build.mkdir(parents=True, exist_ok=True)
     try:
-        cases, force, steps, nocal, lock_pos, t_step = cases_for(params)
-        allc = cases + force + steps + nocal
+        cases, force, steps, extra, nocal, lock_pos, marks = cases_for(params)
+        groups = (cases, force, steps, extra, nocal)
+        allc = [c for g in groups for c in g]
         records = cosim.run_cases(params, allc, build, tag="logic")
-        chk = evaluate(params, records, cases, force, steps, nocal, lock_pos, t_step)
-        unknown, lines = reset_test(build)
+        chk, worst, counts = evaluate(params, records, groups, marks)
+        ic_unknown, ic_fail, ic_lines = icarus_test(build)
+        vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
+        y_total, y_unreset = yosys_reset_check(build)
     except (cosim.CosimError, ModelError, RuntimeError, subprocess.SubprocessError, OSError,
-            measure.MeasureError, KeyError, IndexError) as exc:
-        print(f"tadlo.model logic: error: {exc}")
+            measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
+        print(f"tadlo.logicbench: error: {exc}")
         return 2
-    print("Icarus reset test (tb/tb_tadlo_ctrl.sv, run as it is):")
-    for ln in lines:
+    print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
+    for ln in ic_lines:
         print("  " + ln)
+    chk.add(ic_fail == 0, "Icarus bench tb/tb_tadlo_ctrl.sv: every check passed",
+            f"({ic_fail} failed, {ic_unknown} unknown output samples)")
+    chk.add(vl_reset == 0 and vl_nonzero == 0,
+            f"Verilator, {len(VL_SEEDS)} random initial states: every flop at its reset value in reset",
+            f"({vl_reset} flop bits depend on the seed, {vl_nonzero} state bits not 0)")
+    chk.add(vl_release == 0 and not vl_trace,
+            f"Verilator, {len(VL_SEEDS)} random initial states: the same state after the release and "
+            f"the same outputs over 600 CLK8",
+            f"({vl_release} flop bits differ 6 edges after the release; traces "
+            f"{'differ' if vl_trace else 'identical'})")
+    chk.add(y_unreset == 0, "yosys synthesis: every flip-flop has an asynchronous reset to a constant",
+            f"({y_unreset} of {y_total} flip-flops without one)")
     n = len(chk.failed)
+    print(f"lock from reset, worst (input cycles): even {max(worst['4.8'][0], worst['3.2'][0])}, "
+          f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")
+    for name, c in counts.items():
+        print(f"{name}: lock {c} CLK8 cycles after the reset's release")
     print(f"{len(chk.items) - n} passed, {n} failed")
     if n:
         print("failed checks: " + "; ".join(chk.failed))
     print(f"failures = {n}")
-    print(f"reset_unknown_outputs = {unknown}")
+    print(f"reset_unknown_outputs = {ic_unknown + vl_reset}")
     return 0
+
+
+def _cli(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m tadlo.logicbench",
+                                 description="Bench logic: the controller's RTL around the phase-domain model.")
+    ap.add_argument("--params", required=True, help="parameter file (tests/cases/model_*.txt format)")
+    ap.add_argument("--build-dir", help="run folder (default $SIGNOFF_DIR or build/logic_bench)")
+    a = ap.parse_args(argv)
+    try:
+        params, _ = read_params_file(a.params)
+    except ModelError as exc:
+        print(f"tadlo.logicbench: error: {exc}", file=sys.stderr)
+        return 2
+    return main(params, a.build_dir)
+
+
+if __name__ == "__main__":
+    sys.exit(_cli())

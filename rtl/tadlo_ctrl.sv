@@ -86,10 +86,11 @@
 //           (for P_O the odd loop's own request, judged after the common move).
 //   state, err, err_cause, pos_e, pos_o: as above (pos_* are the positions P_E, P_O).
 //
-// Timing structure: the next state, codes included, is computed four times from the
-// registers alone, once for each value of the synchronised {pd, dd}, and the two bits only
-// select one of the four before the registers; the codes are decoded from the next
-// position and registered, so the lines' inputs change once, just after the edge.
+// Timing structure: every move the loops can ask for is computed from the registers alone
+// and a decision only selects one; the codes are decoded from the next position and
+// registered, so the lines' inputs change once, just after the edge. (Before the
+// synchronisers, pd_late arrived late in the period and the whole next state was computed
+// four times, once for each value of {pd_late, dd_high}; now both bits leave flops.)
 // Every flip-flop has an asynchronous active-low reset, and the state's reset value is
 // all zeros (every encoding below is chosen for that).
 
@@ -467,20 +468,16 @@ module tadlo_ctrl #(
         return n;
     endfunction
 
-    // The four candidates, their codes, and the selection by the synchronised detectors.
-    state_t [3:0]        cand;
-    logic [3:0][NC-1:0]  ce_c, co_c;
-    logic [3:0][15:0]    fe_c, fo_c;
-    for (genvar v = 0; v < 4; v++) begin : g_cand
-        assign cand[v] = step(s, 1'((v >> 1) & 1), 1'(v & 1), y.en_s2, y.clr_s2, force_en,
-                              force_pos_e, force_pos_o, mvs.mv, mvs.clip, mvs.eff, mvs.rq);
-        tadlo_dec #(.NC(NC)) u_dec_e (.p(cand[v].pe), .c(ce_c[v]), .f(fe_c[v]));
-        tadlo_dec #(.NC(NC)) u_dec_o (.p(cand[v].po), .c(co_c[v]), .f(fo_c[v]));
-    end
-    logic [1:0] sel;
-    state_t     s_n;
-    assign sel = {y.pd_s2, y.dd_s2};
-    assign s_n = cand[sel];
+    // The next state and the codes it decodes to. The detectors' bits come from the
+    // synchronisers' second flops, early in the period, so they enter the next-state logic
+    // as any register does.
+    state_t        s_n;
+    logic [NC-1:0] ce_n, co_n;
+    logic [15:0]   fe_n, fo_n;
+    assign s_n = step(s, y.pd_s2, y.dd_s2, y.en_s2, y.clr_s2, force_en, force_pos_e, force_pos_o,
+                      mvs.mv, mvs.clip, mvs.eff, mvs.rq);
+    tadlo_dec #(.NC(NC)) u_dec_e (.p(s_n.pe), .c(ce_n), .f(fe_n));
+    tadlo_dec #(.NC(NC)) u_dec_o (.p(s_n.po), .c(co_n), .f(fo_n));
 
     // ---------------------------------------------------------------- registers
     always_ff @(negedge clk8 or negedge rst_n)
@@ -504,7 +501,7 @@ module tadlo_ctrl #(
             pre <= 1'b1;  intg <= 1'b0;  cmp <= 1'b0;
             lock <= 1'b0;  lol <= 1'b0;
         end else begin
-            ce <= ce_c[sel];  fe <= fe_c[sel];  co <= co_c[sel];  fo <= fo_c[sel];
+            ce <= ce_n;  fe <= fe_n;  co <= co_n;  fo <= fo_n;
             pre  <= (s_n.dph == D_PRE1) || (s_n.dph == D_PRE2);
             intg <= (s_n.dph == D_INT);
             cmp  <= (s_n.dph == D_CMP);

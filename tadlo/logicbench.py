@@ -8,8 +8,9 @@ Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
   presets 4 steps short and 4 long, with the CLK8 cycles from the reset's release to lock;
   +20 ps and -20 ps input phase steps and +-20 ps steps of the path's delay after the force
   path's lock;
-  loss of lock: a 200 ps step of the path's delay (beyond the line's reach) clears lock and
-  sets the sticky lol_e, its removal brings lock back with lol_e still set, lol_clr clears it;
+  loss of lock: a ramp of the path's delay that takes the even line to its bottom end and
+  beyond (3.2 GHz) clears lock and sets the sticky lol_e, its removal brings lock back with
+  lol_e still set, lol_clr clears it;
   the enable: low for a few CLK8 after lock, then a new calibration in the same order;
   calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
   lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
@@ -166,16 +167,22 @@ def cases_for(params: Params):
          "delay_steps": [[t_step, 20.0 if sgn == "+" else -20.0]]} for sgn in "+-"
     ]
     steps = steps + drift
-    # Loss of lock: +200 ps on the receiver and divider's delay (two steps of 100 ps, each
-    # within half a period) asks the even line for 200 ps less than at lock, more than its
-    # whole span below the lock position; removed 300 CLK8 later, when the loop has slewed
-    # about 50 steps (one per 6 CLK8) and needs as many back; lol_clr 380 CLK8 after the
-    # removal (after the relock, which is checked).
-    t_off = t_step + 300 * 8 * T48
-    lol = {"name": "loss of lock: path delay +200 ps, then removed", "period": T48, "duty": 0.5,
-           "cycles": int(t_off / T48) + 8 * 460, "force": [pe + 3, po - 3],
-           "delay_steps": [[t_step, 100.0], [t_step, 100.0], [t_off, -100.0], [t_off, -100.0]]}
-    k_clr = int(t_off / (8 * T48)) + 380
+    # Loss of lock, at 3.2 GHz (lock near P = 57 at tt, about 90 ps above the line's bottom
+    # end): the receiver and divider's delay ramps up by 0.2 ps a CLK8 (three quarters of the
+    # tracking's top rate, one 1.6 ps step per 6 CLK8) for 700 CLK8, 140 ps in all. The even
+    # loop follows down to P = 0, then can't: every vote is the same, lock_e falls and lol_e
+    # is set. At 800 CLK8 the delay steps back by 140 ps; the loop climbs back (about 57
+    # steps, 342 CLK8) and locks again with lol_e still set; lol_clr at 1220 CLK8 clears it.
+    T32 = cosim.F32
+    pe32, _ = even_lock_position(params, T32)
+    po32 = odd_lock_position(params, T32, pe32)
+    t_step32 = 60 * 8 * T32
+    t_off = 800 * 8 * T32
+    ramp = [[t_step32 + i * 8 * T32, 0.2] for i in range(700)]
+    lol = {"name": "loss of lock: path delay ramp beyond the line's reach, then removed", "period": T32,
+           "duty": 0.5, "cycles": 8 * 1300, "force": [pe32 + 3, po32 - 3],
+           "delay_steps": ramp + [[t_off, -140.0]], "t_on": t_step32, "t_off": t_off}
+    k_clr = 1220
     lol["clr"] = [k_clr, k_clr + 4]
     restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
                "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
@@ -187,7 +194,7 @@ def cases_for(params: Params):
         {"name": "no calibration: phase detector stuck high", "period": T48, "duty": 0.5,
          "cycles": 2400, "pd_stuck": 1, "cause": 1},
     ]
-    return cases, force, steps, [lol, restart], nocal, (pe, po), (t_step, t_off, k_clr)
+    return cases, force, steps, [lol, restart], nocal, (pe, po), (t_step, k_clr)
 
 
 def lock_case_checks(chk, params, cases, recs):
@@ -310,9 +317,9 @@ def step_checks(chk, params, steps, recs, t_step):
                 f"(|high time - T/2| up to {np.max(np.abs(dd)):.2f} ps, band {tol_o:.2f})")
 
 
-def lol_checks(chk, case, rec, t_step, t_off, k_clr):
+def lol_checks(chk, case, rec, k_clr):
     e = rec["edges"]
-    T = rec["period"]
+    t_step, t_off = case["t_on"], case["t_off"]
     k_on = next((i for i, x in enumerate(e) if x["t"] > t_step), None)
     k_off = next((i for i, x in enumerate(e) if x["t"] > t_off), None)
     if k_on is None or k_off is None:
@@ -322,11 +329,14 @@ def lol_checks(chk, case, rec, t_step, t_off, k_clr):
     low = k_lol is not None and e[k_lol]["lock_e"] == "0" and e[k_lol]["lock"] == "0"
     before = all(not flag(x, "lol_e") and x["lock"] == "1" for x in e[k_on - 8:k_on])
     chk.add(before and k_lol is not None and k_lol < k_off and low,
-            case["name"] + ": lock cleared and lol_e set while the loop slews",
+            case["name"] + ": lock cleared and lol_e set once the line can follow no further",
             f"(lol_e at CLK8 {None if k_lol is None else k_lol - k_on} after the step; lock_e "
             f"{e[k_lol]['lock_e'] if k_lol is not None else None} there)")
     held = k_lol is not None and all(x["lock"] == "0" and flag(x, "lol_e") for x in e[k_lol:k_off])
-    chk.add(held, case["name"] + ": lock low and lol_e held until the disturbance is removed", "")
+    sat = any(flag(x, "sat_e") for x in e[k_on:k_off])
+    chk.add(held and sat, case["name"] + ": lock low and lol_e held until the disturbance is removed, "
+            "sat_e at the bottom end", f"(sat_e {'set' if sat else 'never set'}; P_E at the removal "
+            f"{e[k_off]['pe']})")
     k_back = next((i for i in range(k_off, len(e)) if e[i]["lock"] == "1"), None)
     sticky = k_back is not None and k_back < k_clr and all(flag(x, "lol_e") for x in e[k_off:k_clr])
     chk.add(sticky, case["name"] + ": lock back after the removal, lol_e still set (sticky)",
@@ -371,7 +381,7 @@ def nocal_checks(chk, nocal, recs):
 
 def evaluate(params, records, groups, marks):
     cases, force, steps, extra, nocal = groups
-    t_step, t_off, k_clr = marks
+    t_step, k_clr = marks
     chk = Checks()
     it = iter(records)
     take = lambda lst: [next(it) for _ in lst]
@@ -379,7 +389,7 @@ def evaluate(params, records, groups, marks):
     worst = lock_case_checks(chk, params, cases, r_cases)
     counts = force_checks(chk, params, force, r_force)
     step_checks(chk, params, steps, r_steps, t_step)
-    lol_checks(chk, extra[0], r_extra[0], t_step, t_off, k_clr)
+    lol_checks(chk, extra[0], r_extra[0], k_clr)
     restart_checks(chk, extra[1], r_extra[1])
     nocal_checks(chk, nocal, r_nocal)
     calm = r_cases + r_force + r_steps + [r_extra[1]]

@@ -31,23 +31,32 @@
 # skew under search. The skew is measured in each run at the pins: d = t(FB rises through
 # vdd/2) - t(INP rises through INN); LATE's level 120 ps later is the decision.
 #
-# The search, count-limited (tadlo.pdoffset): a calibration run of the nominal cell at a
-# source skew of 0 finds the source-to-pin offset, and the bracket is +-16 ps of measured
-# skew around 0. For every cell at once, rounds of one run each: for after0, the bracket's
-# upper end (which must flip LATE) and 9 halvings, to 0.0625 ps; then one two-channel run
-# that checks after1 at both ends of that final bracket. Where after1 disagrees at an end
-# (hysteresis), its search goes on beyond it with a doubling step and then halvings to the
-# same width. A threshold is the midpoint of the measured skews of the last runs on either
-# side; its bracket must be 0.1 ps or less. A bisection rather than a slow ramp: a ramp at
-# 0.0625 ps a compare over 32 ps would take 512 compares (213 ns) for each cell and
-# direction, against 11 runs of 0.62 ns here.
+# The search, count-limited (tadlo.pdoffset), at each duty: a calibration run of the nominal
+# cell at a source skew of 0 finds the source-to-pin offset. The nominal cell's bracket is
+# +-16 ps of measured skew around 0: a run at its upper end (which must flip LATE) and 9
+# halvings, to 0.0625 ps. Each seed's bracket is then +-6 ps around the nominal cell's
+# threshold, with 7 halvings, to 0.094 ps and no run at an end (a seed 6 ps away from the
+# nominal cell would miss the 4 ps row anyway; the search then fails, never passes). Each
+# cell's after1 threshold is then bisected over 8 widths of its after0 bracket around it, 3
+# halvings to the same width (a hysteresis of up to 3 widths costs no more). Where after1
+# lies beyond (hysteresis), its search goes on beyond the outermost run with a doubling
+# step and then halvings to the same width. A threshold is the midpoint of the measured
+# skews of the last runs on either side; its bracket must be 0.1 ps or less. A bisection
+# rather than a slow ramp: a ramp at 0.0625 ps a compare over 32 ps would take 512 compares
+# (213 ns) for each cell and direction, against 13 runs of 0.62 ns here.
+# Each run is one cell, so a corner costs 2 x (2 + 13 + 16 x 10) = 350 channel runs, more
+# where a cell's hysteresis exceeds 3 widths.
 # Time steps: 2 ps at most, and within the window around the tested compare (25 ps before
 # to 40 ps after its crossings) the corners of a dummy source every 1.25 ps force steps no
 # longer than that (0.3 ps on average); tadlo.pdoffset checks them near the crossings.
 # Figures (tadlo.pdoffset summary): offset_ps, the worst magnitude over the seeds of either
 # threshold; offset_nominal_ps and offset_seedN_ps, the signed midpoints of the two
 # thresholds (positive: LATE flips only when FB comes that much after the input's crossing);
-# the thresholds of each direction, the hysteresis, and FB-to-LATE delays of the nominal cell.
+# the thresholds of each direction, the hysteresis, and FB-to-LATE delays of the nominal cell;
+# each with its duty's tag in front (d20_, d80_), and without one the worse of the duties
+# (tadlo.pdoffset combine).
+# -method gear (by hand) runs with Gear integration, for the check of a coarse step:
+#   tclsh benches/pd_offset.tcl -corner ff -nominal-only 1 -fine-ps 4.17 -coarse-ps 4.17 -method gear
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
@@ -62,6 +71,8 @@ set TOB 24e-12           ;# estimate of the source-to-pin delay of FB (obuf); ca
 set DPRE 20e-12          ;# skew of the presetting compare, s (-DPRE after0, +DPRE after1)
 set BRACKET_PS 16.0      ;# half-width of the search's bracket, ps of measured skew
 set HALVINGS 9           ;# 32 ps / 2^9 = 0.0625 ps
+set SEED_BRACKET_PS 6.0  ;# half-width of each seed's bracket around the nominal cell's threshold, ps
+set SEED_HALVINGS 7      ;# 12 ps / 2^7 = 0.094 ps, within the 0.1 ps that the summary allows
 set CELL bbpd
 set SIGMA_MV 15.0
 
@@ -69,7 +80,7 @@ set SIGMA_MV 15.0
 # circuit::context: signoff's environment (a -dir given there is a nested run's folder), or
 # -corner and -dir by hand.
 if {[catch {circuit::context pd_offset $argv [dict create -jobs 2 -seeds 1-16 -fine-ps 1.25 \
-        -coarse-ps 2 -nominal-only 0 -duties 0.20,0.80]} c]} { puts stderr "pd_offset.tcl: $c"; exit 2 }
+        -coarse-ps 2 -nominal-only 0 -duties 0.20,0.80 -method trap -sweep-check 0]} c]} { puts stderr "pd_offset.tcl: $c"; exit 2 }
 dict with c {}
 set nominal_only [dict get $opts -nominal-only]
 if {$nominal_only ni {0 1}} { puts stderr "pd_offset.tcl: -nominal-only takes 0 or 1"; exit 2 }
@@ -81,6 +92,12 @@ foreach x [split [dict get $opts -duties] ,] {
     lappend duties $x
 }
 if {![llength $duties]} { puts stderr "pd_offset.tcl: no duty"; exit 2 }
+# -method gear: by hand only, for the check that a coarse step (the loop's) does not stop a run
+set METHOD [dict get $opts -method]
+if {$METHOD ni {trap gear}} { puts stderr "pd_offset.tcl: -method takes trap or gear"; exit 2 }
+if {$METHOD ne "trap" && $mode eq "signoff"} { puts stderr "pd_offset.tcl: -method is not for signoff"; exit 2 }
+set sweep_check [dict get $opts -sweep-check]
+if {$sweep_check ni {0 1}} { puts stderr "pd_offset.tcl: -sweep-check takes 0 or 1"; exit 2 }
 set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "pd_offset.tcl: -jobs takes a whole number"; exit 2 }
 set step [expr {[dict get $opts -fine-ps] * 1e-12}]
@@ -114,10 +131,17 @@ circuit::prepare $mm $ctx
 if {[dict get $ctx mode] eq "signoff"} { set src $env(SIGNOFF_NETLIST) } else { set src [file join $mm cells.spice] }
 set ndev [circuit::count_devices [list [circuit::slurp $src]] $CELL]
 foreach s $seeds {
-    set out [py mismatch --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s --sigma-mv $SIGMA_MV \
-                 --out [file join $mm ${CELL}_s$s.spice]]
+    set cp [file join $mm ${CELL}_s$s.spice]
+    set out [py mismatch --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s --sigma-mv $SIGMA_MV --out $cp]
     if {![regexp {devices = (\d+)} $out -> n] || $n != $ndev} {
         fail "seed $s: the copy has [expr {[info exists n] ? $n : 0}] shifted devices, the cell $ndev"
+    }
+    # and in the copy itself: as many transistors as the cell, each with its own delvtrand
+    set text [circuit::slurp $cp]
+    set nt [circuit::count_devices [list $text] ${CELL}_s$s]
+    set nd [regexp -all -nocase {\mdelvtrand\s*=} $text]
+    if {$nt != $ndev || $nd != $ndev} {
+        fail "seed $s: the copy holds $nt transistors and $nd threshold shifts, the cell $ndev transistors"
     }
 }
 puts "pd_offset: $ndev transistors in $CELL, each with its own draw"
@@ -138,7 +162,7 @@ proc fb_source {name node rises} {
 # of {direction source-skew} (after0: the presetting compare leaves LATE = 0; after1: 1).
 # Returns the folder.
 proc write_run {d key chans} {
-    global mm CELL T DUTY TEDGE DPRE step coarse vdd src2pin
+    global mm CELL T DUTY TEDGE DPRE step coarse vdd src2pin METHOD
     # the run folder: the prepared .spiceinit, header and cells, copied
     file mkdir $d
     foreach f {.spiceinit header.spice cells.spice} { file copy -force [file join $mm $f] [file join $d $f] }
@@ -146,7 +170,7 @@ proc write_run {d key chans} {
     set t "* pd_offset: $cell, tested compares (direction, source skew): $chans\n"
     append t ".include header.spice\n.include cells.spice\n"
     if {$key ne "nominal"} { append t ".include [file join $mm $cell.spice]\n" }
-    append t ".options method=trap\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+    append t ".options method=$METHOD\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
     append t ".subckt pdchan SP SN SF INP INN FB LATE VDD VSS\n"
     append t "RP SP INP {100*rfac}\nRN SN INN {100*rfac}\nCP INP VSS $circuit::CPIN\nCN INN VSS $circuit::CPIN\n"
     append t "* the receiver on the pins; its output drives a kit inverter (the divider's clock input)\n"
@@ -211,13 +235,49 @@ proc write_run {d key chans} {
     return $d
 }
 
+# ---- the coarse-step check (by hand: -sweep-check 1) ---------------------------------------
+# The cell without mismatch at each duty, 96 compares whose skew at the sources moves by
+# 0.125 ps a compare from -6 ps (through the threshold), 40 ns with Gear at a maximum step of
+# T/50 = 4.17 ps, as the loop runs. The run must end without a stop, and LATE must rise once
+# (the sweep crossed the threshold).
+if {$sweep_check} {
+    foreach duty $duties {
+        set d [file join $dir sweep_d[format %02d [expr {round($duty * 100)}]]]
+        file mkdir $d
+        foreach f {.spiceinit header.spice cells.spice} { file copy -force [file join $mm $f] [file join $d $f] }
+        set st [num [expr {$T / 50}]]
+        set t "* pd_offset sweep check: $CELL, duty $duty, 96 compares, Gear, maximum step $st\n"
+        append t ".include header.spice\n.include cells.spice\n.options method=gear\n"
+        append t ".param T=[num $T] tr=[num $TEDGE] tfb=[num $TFB] tob=[num $TOB] tx=70p x0=-6p dl=0.125p\n"
+        append t "VDD VDD 0 {vdd}\nVSS VSS 0 0\n.subckt pdchan SP SN SF INP INN FB LATE VDD VSS\n"
+        append t "RP SP INP {100*rfac}\nRN SN INN {100*rfac}\nCP INP VSS $circuit::CPIN\nCN INN VSS $circuit::CPIN\n"
+        append t "XRCV INP INN RO VDD VSS rcv\nXRL VSS VDD RO ROB INVx1_ASAP7_75t_L\nCRL ROB VSS {cwire}\n"
+        append t "RF SF FX {100*rfac}\nXOB FX FB VDD VSS obuf\nCFB FB VSS {20f*cfac}\nXPD INP INN FB LATE VDD VSS $CELL\n"
+        append t "XL VSS VDD LATE LY INVx1_ASAP7_75t_L\nCY LY VSS {cwire}\n.ends pdchan\n"
+        append t "VP SP0 0 PULSE(0 {vdd} {tx-tr/2} {tr} {tr} {$duty*T-tr} {T})\n"
+        append t "VN SN0 0 PULSE({vdd} 0 {tx-tr/2} {tr} {tr} {$duty*T-tr} {T})\n"
+        append t "VF SF0 0 PULSE({vdd} 0 {tx+2*T+x0-tob-tfb/2} {tfb} {tfb} {T-tfb} {2*T+dl})\n"
+        append t "X0 SP0 SN0 SF0 INP0 INN0 FB0 LATE0 VDD VSS pdchan\n"
+        append t ".tran $st 40n 0 $st\n.control\nrun\nlet vh = v(vdd)\[0\]/2\n"
+        append t "meas tran tflip when v(late0)=\$&vh rise=1\necho \"sweep_flip_s = \$&tflip\"\necho bench-done\n.endc\n.end\n"
+        circuit::write $d/deck.sp $t
+        if {[llength [circuit::run_all [list $d] 1]]} { fail "sweep check at duty $duty: the run stopped or failed (log $d/run.log)" }
+        set log [circuit::slurp $d/run.log]
+        if {![regexp {sweep_flip_s = (\S+)} $log -> tf] || ![string is double -strict $tf]} {
+            fail "sweep check at duty $duty: LATE never rose (log $d/run.log)"
+        }
+        puts "sweep_check_d[format %02d [expr {round($duty * 100)}]] = passed, LATE rose at [format %.3f [expr {$tf * 1e9}]] ns"
+    }
+    exit 0
+}
+
 # ---- one duty: the calibration, then the search ----------------------------------------------
 # In folder $sub: a calibration run of the nominal cell at a source skew of 0, then rounds of
 # runs, one for each cell with a test pending, until done (count-limited: 1 + HALVINGS rounds
 # for after0, 1 for the check of after1, and at most as many again where a cell has
 # hysteresis). Returns the search's state file.
 proc search_duty {duty sub} {
-    global DUTY src2pin keys vdd T BRACKET_PS HALVINGS step jobs nruns
+    global DUTY src2pin keys vdd T BRACKET_PS HALVINGS SEED_BRACKET_PS SEED_HALVINGS step jobs nruns
     set DUTY $duty
     set src2pin 0.0
     file mkdir $sub
@@ -226,7 +286,8 @@ proc search_duty {duty sub} {
     incr nruns
     set state [file join $sub search.json]
     set out [py init --state $state --calibration $cal/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
-                 --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}]]
+                 --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}] \
+                 {*}[expr {[llength $keys] > 1 ? [list --seed-bracket-ps $SEED_BRACKET_PS --seed-halvings $SEED_HALVINGS] : {}}]]
     if {![regexp {src_to_pin_ps = (\S+)} $out -> c_ps]} { fail "no src_to_pin_ps in '$out'" }
     puts "pd_offset: duty $duty, source-to-pin skew [format %.3f $c_ps] ps (calibration)"
     set src2pin [expr {$c_ps * 1e-12}]
@@ -234,7 +295,7 @@ proc search_duty {duty sub} {
     while {1} {
         if {![regexp {phase = (\w+)} $out -> phase]} { fail "no phase in '$out'" }
         if {$phase eq "done"} break
-        if {$round > 2 * ($HALVINGS + 2)} { fail "duty $duty: the search did not end after $round rounds" }
+        if {$round > 2 * ($HALVINGS + 2) + $SEED_HALVINGS + 2} { fail "duty $duty: the search did not end after $round rounds" }
         set tests [dict create]
         foreach line [split $out \n] {
             if {[regexp {^test (\S+) (\d+) (after[01]) (\S+)$} $line -> k c dr x]} {

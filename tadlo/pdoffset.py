@@ -45,7 +45,8 @@ import numpy as np
 from tadlo import measure, waves
 
 SIGMA_V = 15e-3
-GALLOP_WIDTHS = 8  # the first step beyond the check of after1, in widths of the final bracket
+GALLOP_WIDTHS = 8  # the first step beyond after1's span, in widths of the final bracket
+AFTER1_SPAN = 8    # after1's bisection spans this many widths of after0's final bracket (3 halvings)
 DIRECTIONS = ("after0", "after1")
 
 
@@ -248,18 +249,24 @@ class Search:
 
     For each key the after0 threshold is searched in full: a run at the bracket's upper end,
     which must leave LATE = 1, then ``halvings`` halvings. When it is done, the after1
-    threshold is checked at the two ends of that final bracket in one round: LATE = 0 at the
-    lower and 1 at the upper, and the after1 threshold lies in the same bracket, within its
-    width of the after0 one. If an end disagrees, the cell has hysteresis: the after1 search
-    goes on beyond that end, first over GALLOP_WIDTHS widths of the final bracket and twice
+    threshold is bisected over AFTER1_SPAN widths of that final bracket around its midpoint,
+    to the same width, without runs at the span's ends: a hysteresis of up to 3 widths
+    costs nothing more. If after1's threshold lies beyond the span, the search goes on
+    beyond the outermost run, first over GALLOP_WIDTHS widths of the final bracket and twice
     as far at each run whose far end does not flip LATE either (never beyond the first
-    bracket), then with as many halvings as bring it to the same width.
+    bracket), then with as many halvings as bring it to the nominal cell's width.
 
     In every search a result LATE = 1 moves the upper end and LATE = 0 the lower; each end
     keeps the measured skew of the run that set it, None for an end never run.
+
+    With ``seed_bracket`` (s), the keys other than ``nominal`` wait for the nominal cell's
+    after0 threshold and are then bisected from a bracket of that half-width around it (in
+    source skew), ``seed_halvings`` times, without a run at an end: a seed's threshold lies
+    near the nominal cell's, and a threshold outside that bracket leaves an end never run,
+    which :meth:`thresholds` refuses.
     """
 
-    def __init__(self, keys, src_lo, src_hi, halvings):
+    def __init__(self, keys, src_lo, src_hi, halvings, nominal="nominal", seed_bracket=None, seed_halvings=None):
         if not keys:
             raise PdOffsetError("no keys to search")
         if len(set(keys)) != len(keys):
@@ -270,8 +277,15 @@ class Search:
             raise PdOffsetError("at least one halving")
         self.s = {"keys": list(keys), "lo": src_lo, "hi": src_hi, "halvings": int(halvings),
                   "width": (src_hi - src_lo) / 2 ** int(halvings), "searches": {}, "pending": []}
+        if seed_bracket is not None:
+            if nominal not in keys:
+                raise PdOffsetError(f"a seed bracket around the nominal cell, but no key {nominal!r}")
+            if not seed_bracket > 0 or seed_halvings is None or seed_halvings < 1:
+                raise PdOffsetError("a seed bracket needs a positive half-width and at least one halving")
+            self.s.update({"nominal": nominal, "seed_bracket": float(seed_bracket), "seed_halvings": int(seed_halvings)})
         for k in keys:
-            self.s["searches"][f"{k}:after0"] = _new_search(src_lo, src_hi, ["hi"], halvings)
+            if seed_bracket is None or k == nominal:
+                self.s["searches"][f"{k}:after0"] = _new_search(src_lo, src_hi, ["hi"], halvings)
 
     @classmethod
     def load(cls, path):
@@ -407,13 +421,36 @@ class Search:
             c["done_halvings"] += 1
             if c["done_halvings"] >= c["halvings"]:
                 c["phase"] = "done"
+                if dr == "after1" and (c["lo_d"] is None or c["hi_d"] is None):
+                    # after1's threshold lies beyond the span around after0's (hysteresis):
+                    # search on beyond the outermost run, as from a failed end
+                    step = GALLOP_WIDTHS * self.s["width"]
+                    if c["lo_d"] is None:  # LATE = 1 everywhere: the threshold is lower
+                        x, xd = c["hi"], c["hi_d"]
+                        new = _new_search(max(self.s["lo"], x - step), x, ["lo"], 0, hi_d=xd)
+                    else:                  # LATE = 0 everywhere: the threshold is higher
+                        x, xd = c["lo"], c["lo_d"]
+                        new = _new_search(x, min(self.s["hi"], x + step), ["hi"], 0, lo_d=xd)
+                    new["gallop"] = step
+                    new["runs"] = c["runs"]
+                    self.s["searches"][name] = new
+                    return
         if c["phase"] == "done" and dr == "after0":
             if c["lo_d"] is None or c["hi_d"] is None:
                 side = "lower" if c["lo_d"] is None else "upper"
                 raise PdOffsetError(f"{name}: no run left LATE = {0 if side == 'lower' else 1}: "
                                     f"the threshold is at or beyond the bracket's {side} end")
-            # the check of the other direction at the final bracket's ends
-            self.s["searches"][f"{k}:after1"] = _new_search(c["lo"], c["hi"], ["lo", "hi"], 0)
+            # the other direction: a bisection over AFTER1_SPAN widths of this final bracket
+            # around its midpoint, to the same width
+            w, mid = c["hi"] - c["lo"], 0.5 * (c["lo"] + c["hi"])
+            half = 0.5 * AFTER1_SPAN * w
+            self.s["searches"][f"{k}:after1"] = _new_search(mid - half, mid + half, [], int(round(math.log2(AFTER1_SPAN))))
+            if self.s.get("seed_bracket") is not None and k == self.s["nominal"]:
+                # the seeds, bisected around the nominal cell's threshold (source skew)
+                mid, b = 0.5 * (c["lo"] + c["hi"]), self.s["seed_bracket"]
+                for s in self.s["keys"]:
+                    if s != k:
+                        self.s["searches"][f"{s}:after0"] = _new_search(mid - b, mid + b, [], self.s["seed_halvings"])
 
     def thresholds(self, max_width=0.1e-12):
         """{key: {after0: (threshold, width), after1: ...}} (s), once done. Raises when an end of
@@ -576,6 +613,9 @@ def _cli(argv=None):
     i.add_argument("--keys", required=True, help="comma-separated keys, 'nominal' among them")
     i.add_argument("--bracket-ps", type=float, default=16.0)
     i.add_argument("--halvings", type=int, default=9)
+    i.add_argument("--seed-bracket-ps", type=float, default=None,
+                   help="half-width of the seeds' bracket around the nominal cell's threshold")
+    i.add_argument("--seed-halvings", type=int, default=None)
     i.add_argument("--max-step-ps", type=float, default=None, help="the longest time step allowed near a tested compare")
     s = sub.add_parser("step", help="read the runs of a round and print the next one")
     s.add_argument("--state", required=True)
@@ -613,7 +653,8 @@ def _cli(argv=None):
                                     f"{1e12 * abs(res[0]['d'] - res[1]['d']):.3f} ps at one source skew")
             c = 0.5 * (res[0]["d"] + res[1]["d"])
             b = a.bracket_ps * 1e-12
-            srch = Search(keys, -b - c, b - c, a.halvings)
+            sb = None if a.seed_bracket_ps is None else a.seed_bracket_ps * 1e-12
+            srch = Search(keys, -b - c, b - c, a.halvings, seed_bracket=sb, seed_halvings=a.seed_halvings)
             srch.s.update({"vdd": a.vdd, "period": period, "src_to_pin": c, "max_step": max_step})
             print(f"src_to_pin_ps = {1e12 * c:.4f}")
             _print_tests(srch)

@@ -19,7 +19,6 @@ from tadlo import waves
 PS = 1e-12
 T = 1 / 4.8e9
 VDD = 0.7
-CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).parents[1]
 
 
@@ -238,7 +237,7 @@ def run_search(cells, bracket=16 * PS, halvings=9, c=-1.5 * PS):
 def test_search_finds_each_threshold_within_its_bracket():
     cells = {"nominal": FakeCell(-1.28 * PS), "1": FakeCell(3.21 * PS), "2": FakeCell(-7.77 * PS)}
     s, rounds = run_search(cells)
-    assert rounds == 11  # the end, 9 halvings, the check of after1
+    assert rounds == 13  # the end, 9 halvings, after1's 3 halvings
     th = s.thresholds()
     for k, cell in cells.items():
         for dr in pd.DIRECTIONS:
@@ -266,7 +265,7 @@ def test_search_gallops_to_a_large_hysteresis(hyst):
     s, rounds = run_search({"nominal": FakeCell(0.3 * PS, hyst=hyst), "1": FakeCell(-0.2 * PS)})
     th = s.thresholds()
     assert th["nominal"]["after1"][0] == pytest.approx(0.3 * PS + hyst, abs=0.035 * PS)
-    assert rounds < 25
+    assert rounds <= 25
 
 
 def test_search_fails_when_the_hysteresis_leaves_the_bracket():
@@ -326,25 +325,62 @@ def cli(*args):
                           capture_output=True, text=True)
 
 
-def test_ngspice_run_file_reads():
-    """tests/cases/pd_offset_cal_tt.txt: the waves of a calibration run of the bench (ngspice,
-    schematic of bbpd at tt): two channels at one source skew, after0 and after1. Generated:
-    it is the file cal/waves.txt that `tclsh benches/pd_offset.tcl -corner tt -dir DIR` writes
-    in DIR (the cell before junction areas were added), copied here unchanged."""
-    w = waves.read(CASES / "pd_offset_cal_tt.txt")
+def _pwl_text(corners):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in corners)
+
+
+@pytest.fixture(scope="module")
+def cal_waves(tmp_path_factory):
+    """The waves of a calibration run as ngspice writes them (wrdata, the bench's options),
+    made by a short deck of PWL sources run here: two channels, after0 and after1, the
+    tested compare 1.3 ps before the input's crossing (d = -1.3 ps), the presetting compares
+    20 ps before (after0) and after (after1), and LATE changing 30 ps after each presetting
+    FB crossing, from the other level."""
+    d = tmp_path_factory.mktemp("cal")
+    tx, tr, tfb = 70 * PS, 15 * PS, 10 * PS
+    lines = ["* pd_offset calibration waves for a test", "VSS VSS 0 0"]
+    probes = []
+    for c, (pre, l0, l1) in enumerate(((-20 * PS, VDD, 0.0), (20 * PS, 0.0, VDD))):
+        cp = [(0.0, 0.0)]
+        for m in range(4):
+            r = tx + m * T
+            cp += [(r - tr / 2, 0.0), (r + tr / 2, VDD), (r + 0.2 * T - tr / 2, VDD), (r + 0.2 * T + tr / 2, 0.0)]
+        cf = [(0.0, 0.0)]
+        for a in (tx + pre, tx + 2 * T - 1.3 * PS):
+            cf += [(a - tfb / 2, 0.0), (a + tfb / 2, VDD), (a + T - tfb / 2, VDD), (a + T + tfb / 2, 0.0)]
+        tl = tx + pre + 30 * PS
+        cl = [(0.0, l0), (tl - 5 * PS, l0), (tl + 5 * PS, l1)]
+        lines += [f"VP{c} inp{c} 0 PWL({_pwl_text(cp)})", f"VN{c} inn{c} 0 PWL({_pwl_text([(t, VDD - v) for t, v in cp])})",
+                  f"VF{c} fb{c} 0 PWL({_pwl_text(cf)})", f"VL{c} late{c} 0 PWL({_pwl_text(cl)})"]
+        probes += [f"v(inp{c})", f"v(inn{c})", f"v(fb{c})", f"v(late{c})"]
+    t_end = tx + 2 * T + 125 * PS
+    lines += [f".tran 0.25p {t_end:.6e} 0 0.25p", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              "run", f"wrdata waves.txt {' '.join(probes)}", ".endc", ".end"]
+    (d / "deck.sp").write_text("\n".join(lines) + "\n")
+    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    return d / "waves.txt"
+
+
+def test_ngspice_run_file_reads(cal_waves):
+    w = waves.read(cal_waves)
     r0 = pd.read_compare(w, 0, VDD, T, preset=0, max_step=1.25 * PS)
     r1 = pd.read_compare(w, 1, VDD, T, preset=1, max_step=1.25 * PS)
-    assert r0["d"] == pytest.approx(r1["d"], abs=0.01 * PS)
-    assert -3 * PS < r0["d"] < 0
-    assert r0["delay_pre"] is not None and r1["delay_pre"] is not None
+    assert r0["d"] == pytest.approx(-1.3 * PS, abs=0.01 * PS)
+    assert r1["d"] == pytest.approx(-1.3 * PS, abs=0.01 * PS)
+    assert r0["d_pre"] == pytest.approx(-20 * PS, abs=0.01 * PS)
+    assert r1["d_pre"] == pytest.approx(20 * PS, abs=0.01 * PS)
+    assert r0["delay_pre"] == pytest.approx(30 * PS, abs=0.05 * PS)
+    assert r1["delay_pre"] == pytest.approx(30 * PS, abs=0.05 * PS)
+    assert r0["state"] == 0 and r1["state"] == 1 and r0["delay"] is None
 
 
-def test_cli_init_and_garbled_input(tmp_path):
+def test_cli_init_and_garbled_input(tmp_path, cal_waves):
     state = tmp_path / "s.json"
-    ok = cli("init", "--state", state, "--calibration", CASES / "pd_offset_cal_tt.txt", "--vdd", VDD,
+    ok = cli("init", "--state", state, "--calibration", cal_waves, "--vdd", VDD,
              "--period-ps", T * 1e12, "--keys", "nominal,1", "--max-step-ps", 1.25)
     assert ok.returncode == 0, ok.stderr
-    assert "src_to_pin_ps = " in ok.stdout and "test nominal 0 after0" in ok.stdout
+    assert "src_to_pin_ps = -1.3000" in ok.stdout and "test nominal 0 after0" in ok.stdout
     assert json.loads(state.read_text())["keys"] == ["nominal", "1"]
     bad = tmp_path / "bad.txt"
     bad.write_text("time v(inp0)\n0 0\n1e-12 zz\n")
@@ -401,3 +437,76 @@ def test_combine_refuses_repeated_or_unequal_duties():
         pd.combine([])
     figs = dict(pd.combine([("d20", alone)]))
     assert figs["offset_nominal_ps"] == pytest.approx(-1.0, abs=0.035) and "offset_ps" not in figs
+
+
+# ---------------------------------------------------------------- the seeds bracketed around the nominal cell
+
+
+def run_search_sb(cells, seed_bracket=6 * PS, seed_halvings=7, c=-1.5 * PS):
+    s = pd.Search(list(cells), -16 * PS - c, 16 * PS - c, 9, seed_bracket=seed_bracket, seed_halvings=seed_halvings)
+    rounds, runs = 0, 0
+    while True:
+        tests = s.tests()
+        if not tests:
+            break
+        res = {}
+        for k, chan, dr, x in tests:
+            res.setdefault(k, []).append(cells[k](dr, x))
+            runs += 1
+        s.update(res)
+        rounds += 1
+        assert rounds < 60
+    return s, rounds, runs
+
+
+def test_seeds_are_bisected_around_the_nominal_threshold():
+    cells = {"nominal": FakeCell(-0.83 * PS), "1": FakeCell(1.91 * PS), "2": FakeCell(-4.37 * PS), "3": FakeCell(4.9 * PS)}
+    s, rounds, runs = run_search_sb(cells)
+    # nominal: the end and 9 halvings; then each seed: 7 halvings; then after1's 3 halvings
+    assert rounds == 10 + 7 + 3
+    assert runs == (1 + 9 + 3) + 3 * (7 + 3)
+    th = s.thresholds()
+    for k, cell in cells.items():
+        for dr in pd.DIRECTIONS:
+            value, width = th[k][dr]
+            want = 32 * PS / 2 ** 9 if k == "nominal" else 12 * PS / 2 ** 7
+            assert width == pytest.approx(want, rel=1e-6)
+            assert abs(value - cell.thr) <= width / 2 + 1e-18
+    figs = dict(pd.summary(s))
+    assert figs["offset_ps"] == pytest.approx(4.9, abs=0.05)
+    assert figs["offset_worst_seed"] == "3"
+
+
+@pytest.mark.parametrize("thr, side", [(-7.5 * PS, "lower"), (6.0 * PS, "upper")])
+def test_a_seed_outside_its_bracket_fails(thr, side):
+    # the bracket is the nominal threshold (-0.83 ps) +- 6 ps
+    with pytest.raises(pd.PdOffsetError, match=f"beyond the bracket's {side} end"):
+        run_search_sb({"nominal": FakeCell(-0.83 * PS), "1": FakeCell(thr)})
+
+
+def test_seed_bracket_refuses_bad_settings_and_no_nominal():
+    with pytest.raises(pd.PdOffsetError, match="at least one halving"):
+        pd.Search(["nominal", "1"], -16 * PS, 16 * PS, 9, seed_bracket=6 * PS, seed_halvings=0)
+    with pytest.raises(pd.PdOffsetError, match="positive"):
+        pd.Search(["nominal", "1"], -16 * PS, 16 * PS, 9, seed_bracket=-6 * PS, seed_halvings=7)
+    # a final bracket wider than the summary's 0.1 ps is refused when the figures are read
+    s, _, _ = run_search_sb({"nominal": FakeCell(0.0), "1": FakeCell(1.0 * PS)}, seed_bracket=8 * PS, seed_halvings=6)
+    with pytest.raises(pd.PdOffsetError, match="wide"):
+        pd.summary(s)
+    with pytest.raises(pd.PdOffsetError, match="no key"):
+        pd.Search(["1", "2"], -16 * PS, 16 * PS, 9, seed_bracket=6 * PS, seed_halvings=7)
+
+
+@pytest.mark.parametrize("hyst", [0.15 * PS, -0.15 * PS, 0.5 * PS, -0.5 * PS])
+def test_after1_within_its_span_costs_three_runs_and_beyond_it_gallops(hyst):
+    # 0.15 ps: within 3 widths (0.19 ps for the nominal cell) of after0's threshold; 0.5 ps: beyond, found by galloping
+    s, rounds, runs = run_search_sb({"nominal": FakeCell(-0.4 * PS, hyst=hyst), "1": FakeCell(1.0 * PS, hyst=hyst)})
+    th = s.thresholds()
+    for k, thr in (("nominal", -0.4 * PS), ("1", 1.0 * PS)):
+        assert th[k]["after1"][0] == pytest.approx(thr + hyst, abs=0.05 * PS)
+        assert th[k]["after0"][0] == pytest.approx(thr, abs=0.05 * PS)
+    if abs(hyst) < 0.19 * PS:
+        assert runs == (1 + 9 + 3) + (7 + 3)
+    else:
+        assert runs > (1 + 9 + 3) + (7 + 3)
+    assert dict(pd.summary(s))["hysteresis_nominal_ps"] == pytest.approx(hyst / PS, abs=0.07)

@@ -4,38 +4,83 @@
 of a Dual Delay Line DLL with Wide Input Duty Cycle Range". While FB is low it precharges;
 at FB's rising edge it resolves the input pins INP against INN, and an SR latch holds the
 result on LATE until the next compare. LATE = 1 when the input was already high at FB's
-rising edge: FB (and so the output) is late, and the even line must be shortened.
+rising edge: FB (and so the output) is late, and the even line must be shortened. Ports,
+polarity and loads are those of the earlier cut: INP, INN, FB, LATE, VDD, VSS.
 
-**Topology (20 transistors).**
-- Input pair M1/M2 (nfin=32), gates on INP and INN, sources on VSS.
-- Clocked switches MT1/MT2 (nfin=8), gates on FB, join the pair's drains Y1/Y2 to the
-  latch's inner nodes DP/DN at FB's rising edge.
-- StrongARM latch: M3/M4 (nmos, nfin=4) and M5/M6 (pmos, nfin=4), cross-coupled, on A and B.
-- Precharge pmos MPA, MPB, MPP, MPN (nfin=1) hold A, B, DP and DN at VDD while FB is low.
-- Hold: two NAND2 of 1-fin devices, set by A and reset by B; the sense amplifier drives
-  the bottom nMOS of each stack. During precharge A and B are both high and LATE holds.
-- Every driven net carries {cwire}; every device its junction areas (conventions).
+**Topology (39 transistors).**
+- Input pair M1/M2 (nfin=32), gates on INP and INN, sources on VSS, drains Y1/Y2.
+- MYS (nfin=1), gate on VDD, between Y1 and Y2.
+- Clocked switches: MT1 is eight 1-fin instances in parallel (MT1a to MT1h) from Y1 to DP,
+  MT2 the same from Y2 to DN, gates on FB.
+- StrongARM latch on A and B: M3 and M4, each four 1-fin NMOS instances in parallel
+  (M3a to M3d, M4a to M4d), sources on DP and DN; M5/M6 PMOS (nfin=4).
+- Precharge: MPA and MPB (nfin=1) pull A and B to VDD while FB is low. DP and DN have no
+  precharge device: they follow A and B through M3/M4 to about VDD - Vt.
+- Hold: two NAND2 of 1-fin devices (MS1 to MS4, MR1 to MR4), set by A and reset by B; the
+  sense amplifier drives the bottom NMOS of each stack. During precharge A and B are both
+  high and LATE holds.
+- Every inner net (Y1, Y2, DP, DN, A, B, LATE, LATEB, X1, X2) carries {cwire}; every device
+  its junction areas (conventions).
 
-**Why these sizes.**
-- The input pair is 32 fins because at the crossing both gates sit near vdd/2, and the
-  pair must carry enough current that the race is decided within about 2 ps of FB, by the
-  input rather than by the latch's own mismatch.
-- Switches above the pair, not a common tail: a tail node floats near 0.6 V in precharge
-  and holds the pair off for the first picoseconds of each compare, which put the
-  threshold 3 ps early (docs/failures/bbpd-tail-offset.md).
-- Latch devices of 4 fins regenerate in about 4 ps at tt; larger ones slow DP/DN, smaller
-  ones let the latch's mismatch decide. Precharge devices of 1 fin: the least charge for FB.
+**Why this topology and these sizes.** The offset's sensitivities of the earlier cut (20
+transistors, measured at ss, ps for a 15 mV shift of one device) were MT2 +1.19, MT1 -0.56,
+M3 -0.44, M2 +0.19, M5 +0.13, M1 -0.07: the clocked switches carried 79% of the variance
+and the input pair 2%. The switches turn on along FB's edge at the pin, 17.5 ps from 20 to
+80% (22.7 mV/ps, the replica's buffer into its 20 fF), so each mV of a switch's threshold
+moves the compare by 0.044 ps. Its nominal threshold, -2.4 ps at tt and -2.9 ps at ss,
+came from two things: Y1, which INP's falling edge pulled to -46 mV through M1 while MT1
+was off, and DP/DN precharged to VDD, which had to fall by a threshold before the latch
+NMOS conducted.
+- **MYS ties Y1 to Y2.** Whichever pair device is on holds both drains at VSS between
+  compares, so neither floats and neither depends on the input's duty: the nominal
+  threshold now differs by 0.03 ps between 20% and 80% duty (tt). A 1-fin device, always
+  on, beside the 32-fin pair: it takes little of the pair's differential current during a
+  compare, and it needs no clock (the other way, resetting Y1/Y2 during precharge, needs
+  FB's complement, a local inverter).
+- **No precharge on DP and DN.** From VDD - Vt the latch NMOS conduct as soon as the
+  switches do, so the decision comes 1.7 ps earlier at ss: with MPP/MPN kept (and the rest
+  as here) the nominal threshold was -2.25 ps at ss; without them -0.53 ps at ss, -0.81 at
+  tt and -0.59 at ff. Two devices fewer on FB and on the decision path. The hysteresis this
+  leaves (DP/DN keep a little of the last compare through the precharge) is 0.06 ps
+  nominal and at most 0.14 ps over the seeds at ss, and counts against offset_ps.
+- **Switches and latch NMOS as parallel instances.** The switches still turn on along FB's
+  slow edge at the pin. A local buffer would sharpen that edge but adds its own delay,
+  which is offset: a version with two inverters on FB and on each input (35 transistors)
+  moved the nominal threshold by 3.7 ps between ss and ff and spread the seeds by 1.44 ps
+  (sigma at ss), against 1.3 ps for the earlier cut (docs/attempts: pd_offset, attempt 2).
+  So the edge stays and the switches' threshold spread is reduced instead. Under the
+  project's mismatch convention every instance draws its own 15 mV, so a switch made of
+  eight 1-fin instances spreads as 15/sqrt(8) = 5.3 mV, as the area of 8 fins does by
+  Pelgrom's law. Eight 1-fin instances a side keep each side's 8 fins of the earlier cut,
+  and so its drive and FB's load. The latch NMOS, the next largest term, are four 1-fin
+  instances a side (4 fins, as before). With 4 x 2-fin switches and 2 x 2-fin latch NMOS
+  the seeds' sigma at ss was 0.92 ps (8 seeds), with 8 x 1 and 4 x 1 it is 0.67 ps.
+- **Input pair 32 fins** on the pins: a strong pair discharges DP/DN fast and keeps the
+  decision early; its mismatch was 2% of the variance. It is the load on the input pins
+  that the rcv cell and the pin wiring (20 fF) share.
+- **M5/M6 4 fins**: regeneration; **MPA/MPB 1 fin**: the least charge FB has to pull.
 - The SR latch's stacks put the sense amplifier's device at the bottom, so the load on A
   and B does not depend on the stored state: a top-of-stack version held its last answer
   over 4.3 ps (docs/failures/bbpd-hysteresis.md).
-- An earlier cut with one FB-clocked tail and no pull-down that follows the latch stalled
-  for 110 ps near its threshold (docs/failures/bbpd-stall.md).
+- Earlier cuts: a common FB-clocked tail floated near 0.6 V in precharge and put the
+  threshold 3 ps early (docs/failures/bbpd-tail-offset.md); one tail with no pull-down that
+  follows the latch stalled for 110 ps near its threshold (docs/failures/bbpd-stall.md).
+  Rail-to-rail buffered inputs on this latch stalled the same way (docs/failures/
+  bbpd-buffered-input-stall.md).
 
-**Figures.** Bench `pd_offset` (benches/pd_offset.tcl; the cell in its loop surroundings,
-16 mismatch seeds at 15 mV): the figures of the signoff run that the README names. Before
-junction areas were added to every device, `signoff sim signoff/tadlo.toml pd_offset` on
-this cell (schematic) gave a worst seed of 1.72 ps at tt, 1.91 ps at ss and 1.38 ps at ff
-against the 4 ps row, and a threshold of the cell without mismatch (FB's crossing less the
-input's at the flip) of -0.58, -0.20 and -0.37 ps. The cell's own bench,
-benches/cells/bbpd_tb.sp, checks one change of LATE a sweep, no glitch, the hysteresis
-and the decision within the FB high phase.
+**Decision time.** From FB's crossing at the pin to LATE's, the nominal cell at tt: 22.7 ps
+(LATE rising) and 34.5 ps (falling) for a compare 20 ps from the input's crossing; 42 to 52
+ps within 0.03 ps of the threshold, where the latch starts from a near balance. At ss 31.4
+/ 47.2 ps and up to 77 ps over all runs; every decision settles within the FB high phase
+(208 ps at 4.8 GHz). LATE's falling decision takes longer because it goes through LATEB.
+
+**Coarse time step.** A sweep of 96 compares at ff through the threshold (0.125 ps a
+compare, 40 ns, Gear at a 4.17 ps maximum step, as the loop runs) stopped the earlier cut
+at 27.99 ns with "Timestep too small" on node inp, and runs to its end with this cell
+(docs/failures/pd-offset-coarse-step-abort.md).
+
+**Figures.** Bench `pd_offset` (benches/pd_offset.tcl; the cell in its loop surroundings
+with the stated 20 fF x cfac pin load, 16 mismatch seeds at 15 mV, 20% and 80% input duty):
+see the section pd_offset of the design page on benches, which names its runs. The cell's
+own bench, benches/cells/bbpd_tb.sp, checks one change of LATE a sweep, no glitch, the
+hysteresis, the decision within the FB high phase, and the power.

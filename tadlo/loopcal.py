@@ -520,7 +520,8 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
     for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
               "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "lw_ps"):
-        print("%s = %.4f" % (k, res[k]))
+        # t_cq: this run's CLK8 to PRE/INT/CMP, at the stepper's own d_cosim delay
+        print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
     # its arc through the XOR and buffer against the even line's).
     print("dm_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))

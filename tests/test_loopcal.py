@@ -320,7 +320,7 @@ def test_stair_step_inside_an_edge_is_left_out():
     table, _, _ = loopcal.stair_table(res)
     assert res["clean"] < res["edges"] - 2
     for p, v in table.items():
-        assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0 - (0.0 if p in res["fb"] else 0.0), abs=0.05)
+        assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
 
 
 def test_stair_glitch_fails():
@@ -346,3 +346,11 @@ def test_stair_garbled_code_fails():
 @pytest.mark.parametrize("p", [0, 1, 15, 16, 17, 31, 32, 100, 367, 368])
 def test_code_bits_round_trip(p):
     assert loopcal.position_of(*loopcal.code_bits(p)) == p
+
+
+def test_stair_slow_output_arcs():
+    # arcs through the XOR and buffer longer than the 60 ps separation (as at ss) still count
+    w, rel = stair_waves(t_out=62.0, t_out_o=64.5)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["t_out_ps"] == pytest.approx(62.0, abs=0.05)
+    assert res["t_out_odd_ps"] == pytest.approx(64.5, abs=0.05)

@@ -221,13 +221,15 @@ proc calibrate {} {
         if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend table $P $d }
     }
     set FIXED [dict create]
-    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps n0} {
+    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0} {
         set v [figure $out $k]
         if {$v eq ""} { error "calibration: the staircase gave no $k" }
         dict set FIXED $k $v
     }
     # The loop deck's controller answers with its own d_cosim output delay (see COSIM_DELAY).
-    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
+    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_stair_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
+    dict unset FIXED t_cq_stair_ps
+    puts "t_cq_ps = [dict get $FIXED t_cq_ps]"
     foreach {n key fig sign} {pd_offset pd_offset_ps offset_nominal_ps -1 dd_offset dd_offset_pct offset_nominal_pct 1} {
         set rcf [file join $dir $n.rc]
         set log [expr {[file exists [file join $dir $n.log]] ? [circuit::slurp [file join $dir $n.log]] : ""}]

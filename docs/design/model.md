@@ -47,7 +47,7 @@ of bench model before the model runs.
 | t_rd | staircase | input rising crossing to E's rise (O's agrees within 0.05 ps at tt) |
 | t_rep | staircase | DE's rise to FB's, clean edges |
 | t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
-| t_cq | staircase | CLK8's rise to each crossing of PRE, INT and CMP at the pins, through the adc bridge, d_cosim, the dac bridge and a kit inverter; plus the loop deck's d_cosim output delay less the stepper's (below) |
+| t_cq | staircase | CLK8's rise to each crossing of PRE, INT and CMP at the pins, through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
 | t_out | staircase | DE's edges to the CKOUT rises they make, where no DO edge lies within 60 ps |
 | dm | staircase | the odd line's delay less the even line's at the positions both measured (48 and 80), plus DO's arc to CKOUT's fall less DE's arc to its rise |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
@@ -74,54 +74,69 @@ tadlo.loopcal's `stair_analysis` matches the k-th rise of E, DE and FB after the
 (a line is first-in first-out; a glitch, a pulse under T/2 on DE, DO or FB, fails the run).
 An edge measures the position its line's code pins hold at its exit if no pin of that line
 crossed vdd/2 from Lw before its exit to 5 ps after: Lw is the run's shortest delay through
-a line plus 50 ps (234 ps at tt), since the time from the selection of an edge's tap to the
+a line plus 50 ps (234 ps at tt, 314 ps at ss), since the time from the selection of an edge's tap to the
 mixer's output is shorter than the whole of the shortest line delay. The code is read back
 from the pins (a code the Line codes do not allow fails the run). The odd line's delays
 enter the even line's table less dm at that position (interpolated between 48 and 80, held
 beyond) plus t_rep. At tt every edge after the two first ones was clean (33), and every listed position had at
-least one; the last positions, held to the end, had three, which spread by 0.17 ps (304) and
-0.74 ps (368).
+least one; the last positions, held to the end, had three. Their spread shows the one error
+the staircase carries: the first edge after a step differs from the held ones, by -0.5 ps
+at tt (304: 809.58 against 810.03 and 810.21 ps) and by +1.2 ps at ss (a run with the
+stepper's delay at 1 ps). The codes change while that edge is a few stages ahead of its
+tap, and their gates' charge reaches the chain. tadlo.loopcal fails a position whose clean
+edges spread by more than 1.5 ps.
 
 Why one run: the calibration before it took one run of the even path per position (16 input
 cycles, about 44 s of a core each at tt), 7 positions a corner; every coarse tap and fine
 points that way would take 27 runs, about 20 core-minutes a corner. The staircase measures
-27 positions and every other parameter in one run of 41.5 input cycles.
+27 positions and every other parameter in one run of 41.5 input cycles: 4.6 to 5 minutes of
+one core (user time, on this 8-core machine shared with other runs), and the detectors'
+nominal cells about 45 s (pd_offset) and 60 s (dd_offset). Bench model at tt took 5 min 52 s
+of user time in all (`signoff sim signoff/tadlo.toml model --corner tt`), the model's
+cosimulation 15 s of it. That is about the cost of the 7 per-position runs it replaces
+(5 core-minutes a corner) and twice the 3 core-minutes a corner that the CI budget asks for;
+bench loop repeats it.
 
 **Agreement with the per-position runs at tt** (the even path alone, static codes through
-kit inverters, `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run
-folders /tmp/mrun/ref_tt and /tmp/mrun/ref2_tt; the staircase /tmp/mrun/st4, schematic):
+kit inverters: `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run
+folders /tmp/mrun/ref_tt and /tmp/mrun/ref2_tt; the staircase of bench model's run at tt,
+build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic):
 
 | P | per-position, ps | staircase, ps | staircase - per-position, ps | staircase line |
 |---|---|---|---|---|
-| 0 | 280.45 | 279.10 | -1.35 | even |
-| 16 | 308.07 | 306.92 | -1.15 | even |
-| 28 | 330.63 | 329.26 | -1.37 | even |
-| 80 | 419.90 | 419.59 | -0.31 | even |
-| 128 | 504.02 | 503.45 | -0.57 | odd |
-| 192 | 615.79 | 615.65 | -0.14 | odd |
-| 304 | 811.36 | 809.79 | -1.57 | even |
-| 352 | 895.51 | 894.09 | -1.42 | odd |
-| 368 | 923.37 | 922.09 | -1.28 | odd |
+| 0 | 280.45 | 279.88 | -0.57 | even |
+| 16 | 308.07 | 308.10 | +0.03 | even |
+| 28 | 330.63 | 329.99 | -0.64 | even |
+| 80 | 419.90 | 419.61 | -0.29 | even |
+| 128 | 504.02 | 504.05 | +0.03 | odd |
+| 192 | 615.79 | 615.17 | -0.62 | odd |
+| 304 | 811.36 | 809.94 | -1.42 | even |
+| 352 | 895.51 | 893.65 | -1.86 | odd |
+| 368 | 923.37 | 921.90 | -1.47 | odd |
 
-The staircase lies 0.14 to 1.57 ps below the per-position runs. The method is not the
-cause: the same whole top with its codes held at P_E = 304, P_O = 352 for 16 input cycles
-(/tmp/mrun/fix304, the staircase's deck with constant lists) gave 809.80 to 810.32 ps on
-its steady edges, against the staircase's 809.79 ps at 304 (and 813.42 ps on its first
-edge). The difference is the per-position runs' surroundings: their deck is the even path
-alone (no odd line on O, no output XOR on DE, no duty detector), and its replica answers
-0.75 ps later (t_rep 45.47 against 44.72 ps) and its line 0.7 ps later at 304. The loop
-bench's closed loop runs the whole top, as the staircase does.
+The staircase lies +0.03 to -1.86 ps from the per-position runs. Most of it is not the
+method: the same whole top with its codes held at P_E = 304, P_O = 352 for 16 input cycles
+(/tmp/mrun/fix304, the staircase's deck with constant lists) gave 810.13 ps on its steady
+edges (809.80 to 810.63; 813.42 ps on its first edge), against the staircase's 809.94 ps at
+304 (-0.19 ps). The rest is the per-position runs' surroundings: their deck is the even path
+alone (no odd line on O, no output XOR on DE, no duty detector), and its line is 1.2 ps
+slower at 304 and 1.5 to 1.9 ps at the top. The loop bench's closed loop runs the whole top,
+as the staircase does.
 
 ### t_cq and d_cosim's output delay
 
 The loop deck's controller instance (benches/loop.tcl) sets no `delay` on its d_cosim
 model, so ngspice 45 delays every output event by its default, 1 ns: in a staircase run with
 that setting PRE, INT and CMP changed 1011 ps after each CLK8 rise (failure note "d_cosim's
-output delay: 1 ns from CLK8 to the codes"). The staircase's stepper sets 1 ps, so that its
-codes change within 13 ps of the edge that moved them; its CLK8-to-pin figure at tt is
-13.02 ps (spread 2.98 ps over the run's PRE, INT and CMP crossings). The model's t_cq is that
-figure plus the loop deck's delay less 1 ps: 1012.02 ps at tt, while the loop deck's d_cosim
-sets none (calib.tcl's COSIM_DELAY; set it in benches/loop.tcl when that deck sets its own).
+output delay: 1 ns from CLK8 to the codes"). The staircase's stepper sets 10 ps (more than a
+time step: failure note "d_cosim: an output event inside the step of its input"), so that
+its codes change 22 ps after the edge that moved them; its CLK8-to-pin figure,
+t_cq_stair_ps, is 21.89 ps at tt (spread 3.32 ps over the run's PRE, INT and CMP crossings;
+the code pins, from a line's output edge: 21.90 ps). The model's t_cq is that figure plus the
+loop deck's delay less 10 ps: 1011.89 ps at tt while the loop deck's d_cosim sets none
+(calib.tcl's COSIM_DELAY; benches/loop.tcl may set it when its deck sets its own). A change
+13 ps after DE's edge, during FB's rise, pulled FB 0.6 ps early (t_rep 44.6 ps against
+45.2 ps on the held edges); at 22 ps FB is left alone (44.9 to 45.4 ps while stepping).
 
 ## The controller around it (tadlo/cosim.py, tadlo/cosim_cocotb.py)
 
@@ -178,8 +193,7 @@ late of the input's rising edge walks back to it only while FB reads high, that 
 d T of the edge; beyond, it reads low and walks up towards the next rising edge, a period
 away, one step per decision. Bench model runs this case at each duty (tadlo.cosim
 `capture_cases`: both lines preset 0.25 T, 52 ps, late of the loop equation's positions
-through the force path) and prints it. At tt (benches/model.tcl with tests/cases/model_tt.txt,
-/tmp/mrun/model_tt, model): at 50% and 80% the even loop comes back and locks at P_E = 77
+through the force path) and prints it. At tt (bench model's run at tt, model): at 50% and 80% the even loop comes back and locks at P_E = 77
 after 835 input cycles; at 20% FB starts in the low phase, the loop walks up, and the
 controller's calibration time-out (128 CLK8) ends it in its error state (err, cause 3).
 The same holds for a disturbance larger than d T, and at 80% for an early one larger than
@@ -187,22 +201,21 @@ The same holds for a disturbance larger than d T, and at 80% for an early one la
 
 ## Parameters at tt (tests/cases/model_tt.txt)
 
-The file holds the tt figures of the run that made it, named in its header: the staircase
-and the phase detector's nominal threshold of `tclsh benches/loop.tcl model -corner tt -dir
-/tmp/mrun/st4 -jobs 2 -cal-only 1`, and the duty detector's nominal cell of
-`tclsh benches/dd_offset.tcl -corner tt -seeds 1-1 -dir /tmp/mrun/dd_tt -jobs 1`, schematic.
+The file holds the figures of bench model's run at tt, named in its header:
+`signoff sim signoff/tadlo.toml model --corner tt`, run folder
+build/signoff/tadlo.sim.model/spec/model/tt (schematic).
 
 | Parameter | tt |
 |---|---|
-| D_FB(P) = t_rd + D(P) + t_rep | 279.10 ps at 0 to 922.09 ps at 368 (27 positions), 1.75 ps a step |
+| D_FB(P) = t_rd + D(P) + t_rep | 279.88 ps at 0 to 921.90 ps at 368 (27 positions), 1.74 ps a step |
 | t_rd | 50.67 ps |
-| t_rep | 44.72 ps |
-| t_div4 | 44.41 ps, n0 = 2 |
-| t_cq | 13.02 ps + 999 ps (the loop deck's d_cosim delay) = 1012.02 ps |
-| t_out | 44.48 ps (DO to CKOUT's fall: 45.91 ps) |
-| dm | 0.16 ps (the odd line's own: -1.05 ps at 48, -1.48 ps at 80) |
-| pd_offset | +2.40 ps (offset_nominal_ps -2.40 at 20% and at 80% duty) |
-| dd_offset | -0.22 % (offset_nominal_pct) |
+| t_rep | 45.19 ps |
+| t_div4 | 44.43 ps, n0 = 2 |
+| t_cq | 21.89 ps + 990 ps (the loop deck's d_cosim delay less the stepper's) = 1011.89 ps |
+| t_out | 44.70 ps (DO to CKOUT's fall: 46.07 ps) |
+| dm | 0.22 ps (the odd line's own: -1.42 ps at 48, -0.88 ps at 80) |
+| pd_offset | +2.42 ps (offset_nominal_ps -2.42) |
+| dd_offset | -0.12 % (offset_nominal_pct) |
 
 ## Benches
 
@@ -223,8 +236,12 @@ and the phase detector's nominal threshold of `tclsh benches/loop.tcl model -cor
 
 | Command | Run folder | Figures |
 |---|---|---|
-| `tclsh benches/loop.tcl model -corner tt -dir /tmp/mrun/st4 -jobs 2 -cal-only 1` | /tmp/mrun/st4 | the tt parameters above; staircase 5 min 21 s of one core, pd_offset nominal 45 s of another (schematic) |
-| `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt -dir /tmp/mrun/model_tt` | /tmp/mrun/model_tt | even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 79 and 139, loop case preset 82 136 (model) |
+| `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt | the tt parameters above; even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 78 and 138, loop case preset 81 135, lock_e 187 input cycles after the release and lock_o 56 later; 5 min 52 s of user time (model) |
+| `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | /tmp/mrun/ref_tt, /tmp/mrun/ref2_tt | the per-position column above (schematic) |
+| the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | /tmp/mrun/fix304 | 810.13 ps at 304 (schematic) |
+
+The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd
+232 and 264), for the reason given under "Where the input's duty acts".
 
 ## Not done
 

@@ -240,6 +240,10 @@ build/signoff/tadlo.sim.model/spec/model/tt (schematic).
 | `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | /tmp/mrun/ref_tt, /tmp/mrun/ref2_tt | the per-position column above (schematic) |
 | the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | /tmp/mrun/fix304 | 810.13 ps at 304 (schematic) |
 
+| `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | D_FB 211.94 ps at 0 to 745.61 ps at 368; t_rd 40.01, t_rep 35.44, t_div4 35.30, t_cq 22.01 + 990 ps, t_out 35.71, dm 0.36 ps, pd_offset +1.58 ps, dd_offset -0.37 %; even_lock_cycles = 331, odd_lock_cycles = 296, model_settle_ns = 1.7908; lock positions 141 and 213; 7 min 7 s of user time (model) |
+| `signoff sim signoff/tadlo.toml model --corner ss` | build/signoff/tadlo.sim.model/spec/model/ss | no figures: benches/dd_offset.tcl -nominal-only 1 stops at ss ("HIGH is 0.268 V, not at a rail"), and bench model fails, as it must, without the duty detector's threshold |
+| `tclsh benches/model.tcl -corner ss -table FILE` with the ss staircase of an earlier run (stepper delay 1 ps, /tmp/mrun/st_ss), ss's pd_offset (+3.10 ps) and, for want of an ss figure, tt's dd_offset | /tmp/mrun/model_ss | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
+
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd
 232 and 264), for the reason given under "Where the input's duty acts".
 

@@ -256,6 +256,12 @@ def _pulses_ok(rise, fall, t0, min_width):
     return ev.size < 3 or float(np.min(np.diff(ev))) >= min_width
 
 
+def _held(changes, prev_exit, exit_):
+    """True when no code pin crossed from the previous edge's exit to 5 ps after this one's:
+    the edge went through its line with the code held since the edge ahead of it left."""
+    return not np.any((changes > prev_exit) & (changes < exit_ + 5e-12))
+
+
 def _decode(w, side, x, vdd):
     """Position held by the code pins of one side ('e' or 'o') at time x (s), from the pins'
     levels (a pin above vdd/2 is a 1), or None for a code the Line codes do not allow."""
@@ -267,7 +273,7 @@ def _decode(w, side, x, vdd):
     return position_of(c, f)
 
 
-def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
+def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
     """The figures of one staircase run of the analog top (benches/lib/calib.tcl).
 
     w: waveforms (tadlo.waves) with time, v(ckp), v(ckn), v(xdut.e), v(xdut.o), v(xdut.de),
@@ -277,13 +283,12 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
 
     Every rising edge of E after the release enters the even line; the k-th rise of DE and of
     FB after the first E rise is that edge (the line is first-in first-out; a glitch on DE,
-    DO or FB, a pulse under T/2, fails the run). An edge measures the position the code pins
-    hold at its exit if no code pin of its line crossed vdd/2 from Lw before its exit to 5 ps
-    after, Lw being the shortest delay through a line in the run plus margin_ps (the time
-    from entering the selection of its tap to leaving the mixer is under a line's shortest
-    delay, which holds the input stage, the selection and the mixer). The odd line likewise
-    with O, DO. The first edge after the release (from lines that were still in reset) is
-    kept apart.
+    DO or FB, a pulse under T/2, fails the run). An edge is clean, and measures the position
+    the code pins hold at its exit, if no code pin of its line crossed vdd/2 from the previous
+    edge's exit to 5 ps after its own: the code was held through the whole input period pair
+    before it (the first edge after a step is disturbed by the change although it reaches its
+    tap after it). The odd line likewise with O, DO. The first edge after the release (from
+    lines that were still in reset) is kept apart.
 
     Returns a dict:
       even, odd: {P: [delays ps]}, input rising crossing to the line's output rise (DE, DO),
@@ -299,9 +304,10 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
       t_out_ps: DE's edges to the CKOUT rises they make; t_out_odd_ps: DO's edges to the
           CKOUT falls they make (edges at least sep_ps from any edge of the other line, whose
           CKOUT edge comes before the other line's next edge and within T/2)
-      lw_ps: the window Lw; clean, edges: counts of clean and of all edges of both lines
+      dmin_ps: the shortest delay through a line; clean, edges: counts of clean and of all
+          edges of both lines
     Raises ValueError when an edge, a pin or a figure is missing, a code is invalid, a glitch
-    shows, or Lw leaves no room for a clean edge between two steps."""
+    shows."""
     t = np.asarray(w["time"], float)
     T = period_ps * 1e-12
     lvl = vdd / 2.0
@@ -340,8 +346,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         lines[side] = (er, xr, np.array(tin))
         dmin = float(np.min(xr - er))
         lw = dmin if lw is None else min(lw, dmin)
-    lw += margin_ps * 1e-12
-    out["lw_ps"] = lw * 1e12
+    out["dmin_ps"] = lw * 1e12
     # Code changes of each side: every crossing of its pins after the release.
     changes = {}
     cq_codes = []
@@ -360,12 +365,6 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
             b = _latest_before(xr, c)
             if b is not None and c - b < T:
                 cq_codes.append((c - b) * 1e12)
-    # Room for a clean edge: a step comes t_cq after an exit, and the next edge's window
-    # must open after it.
-    if cq_codes:
-        room = 2 * period_ps - out["lw_ps"] - max(cq_codes) - 5.0
-        if room <= 0:
-            raise ValueError("stair: the window Lw = %.1f ps leaves no clean edge between steps" % out["lw_ps"])
     clean_n = 0
     total = 0
     for side in ("e", "o"):
@@ -374,8 +373,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         table = {}
         for k in range(er.size):
             total += 1
-            lo, hi = xr[k] - lw, xr[k] + 5e-12
-            if np.any((ch > lo) & (ch < hi)):
+            if k > 0 and not _held(ch, xr[k - 1], xr[k]):
                 continue
             d = (xr[k] - tin[k]) * 1e12
             if k == 0:
@@ -403,7 +401,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         if k == 0:
             out["first_fb_ps"] = (fbr[k] - tin[k]) * 1e12
             continue
-        if np.any((ch > xr[k] - lw) & (ch < xr[k] + 5e-12)):
+        if not _held(ch, xr[k - 1], xr[k]):
             continue
         p = _decode(w, "e", xr[k], vdd)
         fb.setdefault(p, []).append((fbr[k] - tin[k]) * 1e12)
@@ -519,7 +517,7 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     print("dm_line_ps = %.4f" % dm_line)
     print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
     for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
-              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "lw_ps"):
+              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "dmin_ps"):
         # t_cq: this run's CLK8 to PRE/INT/CMP, at the stepper's own d_cosim delay
         print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and

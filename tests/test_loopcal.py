@@ -190,8 +190,8 @@ def test_fixed_delays_one_clk8_edge_is_enough():
 
 
 # ---------------------------------------------------------------------------- the staircase
-LIST_E = [0, 0, 16, 24, 32, 48, 80, 112, 144]
-LIST_O = [48, 48, 64, 72, 80, 96, 128, 160, 192]
+LIST_E = [0, 0, 0, 16, 16, 24, 24, 32, 32, 48, 48, 80, 80, 112, 112]
+LIST_O = [48, 48, 48, 64, 64, 72, 72, 80, 80, 96, 96, 128, 128, 160, 160]
 
 
 def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
@@ -209,7 +209,8 @@ def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
 
 
 def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
-                t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None):
+                t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None,
+                kick=0.0):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
     line steps to the next entry of its list t_cqc after each rise at its output."""
@@ -232,7 +233,9 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
         tg, pos_at = [], []
         for k, x in enumerate(ent_r):
             p = lst[min(k, len(lst) - 1)]
-            d = (d_e(p) + extra) * ps
+            # the first edge after a step comes `kick` ps late (the codes' change disturbs it)
+            stepped = 0 < k < len(lst) and lst[k] != lst[k - 1]
+            d = (d_e(p) + extra + (kick if stepped else 0.0)) * ps
             tg += [x + d, x + T + d]
             pos_at.append(p)
         tg = np.array(tg)
@@ -308,7 +311,7 @@ def test_stair_factor_two_and_sign():
     # twice the slope and a negative dm: the table and dm follow, in both orders of the lines
     w, rel = stair_waves(d_e=lambda p: 150.0 + 3.4 * p, dm=-2.5)
     table, dm, _ = loopcal.stair_table(loopcal.stair_analysis(w, T_PS, rel, 0.7))
-    assert table[192] - table[0] == pytest.approx(3.4 * 192, abs=0.1)
+    assert table[160] - table[0] == pytest.approx(3.4 * 160, abs=0.1)
     assert all(v == pytest.approx(-2.5, abs=0.05) for v in dm.values())
 
 
@@ -354,3 +357,11 @@ def test_stair_slow_output_arcs():
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
     assert res["t_out_ps"] == pytest.approx(62.0, abs=0.05)
     assert res["t_out_odd_ps"] == pytest.approx(64.5, abs=0.05)
+
+
+def test_stair_first_edge_after_a_step_is_left_out():
+    # the first edge after each step comes 3 ps late: only the held edges make the table
+    w, rel = stair_waves(kick=3.0)
+    table, _, _ = loopcal.stair_table(loopcal.stair_analysis(w, T_PS, rel, 0.7))
+    for p, v in table.items():
+        assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p

@@ -33,15 +33,26 @@
 #  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct).
 
 # ---- the staircase ---------------------------------------------------------------------------
-# The lines' lists, one position for each rising edge at the line's output from the reset's
-# release on; both lists rise (a falling step would bring an edge out before the one ahead of
-# it). The first entry is the first edge, out of a line that was in reset, kept apart; the
-# second holds the same position. Together they hold every coarse tap 0, 16, ..., 368, fine
-# points in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line
-# runs 48 to 144 positions above the even one, so that DE's and DO's edges stand apart at
-# some steps and CKOUT's edges give t_out.
-set STAIR_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
-set STAIR_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368}
+# The lines' positions, in the order they are stepped; both rise (a falling step would let an
+# edge out before the one ahead of it). The first entry is the first edge, out of a line that
+# was in reset, kept apart. Together they hold every coarse tap 0, 16, ..., 368, fine points
+# in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line runs 48
+# to 144 positions above the even one, so that DE's and DO's edges stand apart at some steps
+# and CKOUT's edges give t_out.
+set STAIR_POS_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
+set STAIR_POS_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368}
+# Every position after the first entry is held for two edges: the first edge after a step is
+# disturbed by the codes' change (while it is a few stages ahead of its tap: -0.5 ps at tt,
+# +2.8 ps at ss), the second is measured.
+proc stair_list {pos n} {
+    set l [list [lindex $pos 0]]
+    foreach p [lrange $pos 1 end] { lappend l $p $p }
+    while {[llength $l] < $n} { lappend l [lindex $l end] }
+    return $l
+}
+set STAIR_N [expr {1 + 2 * max([llength $STAIR_POS_E], [llength $STAIR_POS_O]) - 2}]
+set STAIR_E [stair_list $STAIR_POS_E $STAIR_N]
+set STAIR_O [stair_list $STAIR_POS_O $STAIR_N]
 set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
 # The stepper's output delay in d_cosim: 10 ps, so that a line's codes change within a few
 # tens of ps of its output's edge, well before the next edge reaches the selection of its

@@ -21,10 +21,11 @@
 #              from benches/lib/loopdeck.tcl) in which a stepper in d_cosim (stair.sv, written
 #              here) drives both lines' codes through the loop deck's bridges and kit
 #              inverters: after each rising edge at a line's output (DE, DO) that line's codes
-#              go to the next position of its list, so every input period pair measures one
-#              position on each line; PRE, INT and CMP follow CLK8 as the controller drives
-#              them. tadlo.loopcal stair reads the delays per position (clean edges only: no
-#              code change while the edge is in its tap's selection and the mixer), t_rd,
+#              go to the next entry of its list, which holds each position for two edges, so
+#              every two input period pairs measure one position on each line; PRE, INT and
+#              CMP follow CLK8 as the controller drives them. tadlo.loopcal stair reads the
+#              delays per position (held edges only: no code change since the edge ahead left
+#              the line), t_rd,
 #              t_rep, t_div4, t_cq (CLK8 to PRE/INT/CMP at the pins), t_out (DE's edges to
 #              CKOUT) and dm (the odd path's extra delay at equal codes).
 #  pd_offset/  benches/pd_offset.tcl -nominal-only 1: the phase detector's threshold without

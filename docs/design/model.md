@@ -58,12 +58,13 @@ of bench model before the model runs.
 One transient of the whole analog top, the loop's own deck (benches/lib/loopdeck.tcl's
 common part, spice/tadlo.spice), with the controller replaced by a stepper in d_cosim
 (stair.sv, written by the bench). After each rising edge at a line's output (DE for the
-even line, DO for the odd) the stepper moves that line's codes to the next position of its
-list, so that every pair of input periods measures one position on each line. PRE, INT and
-CMP follow CLK8 as the controller drives them. The lists:
+even line, DO for the odd) the stepper moves that line's codes to the next entry of its
+list; every position after the first entry is held for two edges, and only the second, the
+held edge, is measured. PRE, INT and CMP follow CLK8 as the controller drives them. The
+positions, in order:
 
     even  0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304
-    odd   48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368
+    odd   48 48 64 80 96 128 160 192 224 256 288 320 336 352 368
 
 Both rise (a falling step would let an edge out before the one ahead of it); the odd line
 runs 48 to 144 positions above the even one so that DE's and DO's edges stand apart at
@@ -72,30 +73,28 @@ some steps (t_out). The first entry is the first edge out of a line that was in 
 
 tadlo.loopcal's `stair_analysis` matches the k-th rise of E, DE and FB after the release
 (a line is first-in first-out; a glitch, a pulse under T/2 on DE, DO or FB, fails the run).
-An edge measures the position its line's code pins hold at its exit if no pin of that line
-crossed vdd/2 from Lw before its exit to 5 ps after: Lw is the run's shortest delay through
-a line plus 50 ps (234 ps at tt, 314 ps at ss), since the time from the selection of an edge's tap to the
-mixer's output is shorter than the whole of the shortest line delay. The code is read back
-from the pins (a code the Line codes do not allow fails the run). The odd line's delays
-enter the even line's table less dm at that position (interpolated between 48 and 80, held
-beyond) plus t_rep. At tt every edge after the two first ones was clean (33), and every listed position had at
-least one; the last positions, held to the end, had three. Their spread shows the one error
-the staircase carries: the first edge after a step differs from the held ones, by -0.5 ps
-at tt (304: 809.58 against 810.03 and 810.21 ps) and by +1.2 ps at ss (a run with the
-stepper's delay at 1 ps). The codes change while that edge is a few stages ahead of its
-tap, and their gates' charge reaches the chain. tadlo.loopcal fails a position whose clean
-edges spread by more than 1.5 ps.
+An edge is clean if no code pin of its line crossed vdd/2 from the exit of the edge ahead
+of it to 5 ps after its own, and it measures the position the pins hold, read back from
+them (a code the Line codes do not allow fails the run). The odd line's delays enter the
+even line's table less dm at that position (interpolated between 48 and 80, held beyond)
+plus t_rep.
+
+Why each position twice: a first run stepped at every edge and measured each edge whose
+tap selection and mixer saw no change (a window of the run's shortest line delay plus
+50 ps before its exit). The first edge after a step still differed from the held ones at
+the last positions, held to the end: by -0.5 ps at tt (304: 809.58 against 810.03 and
+810.21 ps) and by +2.8 ps at ss, where the run failed on that spread. The codes change about
+22 ps after the edge ahead leaves; the next edge is then a few stages ahead of its tap at ss
+(100 ps), and the change's charge on the tap gates reaches it. Held for two edges, every
+position is measured on an edge that saw no change at all.
 
 Why one run: the calibration before it took one run of the even path per position (16 input
 cycles, about 44 s of a core each at tt), 7 positions a corner; every coarse tap and fine
 points that way would take 27 runs, about 20 core-minutes a corner. The staircase measures
-27 positions and every other parameter in one run of 41.5 input cycles: 4.6 to 5 minutes of
-one core (user time, on this 8-core machine shared with other runs), and the detectors'
-nominal cells about 45 s (pd_offset) and 60 s (dd_offset). Bench model at tt took 5 min 52 s
-of user time in all (`signoff sim signoff/tadlo.toml model --corner tt`), the model's
-cosimulation 15 s of it. That is about the cost of the 7 per-position runs it replaces
-(5 core-minutes a corner) and twice the 3 core-minutes a corner that the CI budget asks for;
-bench loop repeats it.
+27 positions and every other parameter in one run of 72 input cycles. Its cost, and that of
+the detectors' nominal cells, are in "What was run": about twice the 7 per-position runs it
+replaces (5 core-minutes a corner), and three times the 3 core-minutes a corner that the CI
+budget asks for; bench loop repeats it.
 
 **Agreement with the per-position runs at tt** (the even path alone, static codes through
 kit inverters: `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run

@@ -103,24 +103,27 @@ build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic):
 
 | P | per-position, ps | staircase, ps | staircase - per-position, ps | staircase line |
 |---|---|---|---|---|
-| 0 | 280.45 | 279.88 | -0.57 | even |
-| 16 | 308.07 | 308.10 | +0.03 | even |
-| 28 | 330.63 | 329.99 | -0.64 | even |
-| 80 | 419.90 | 419.61 | -0.29 | even |
-| 128 | 504.02 | 504.05 | +0.03 | odd |
-| 192 | 615.79 | 615.17 | -0.62 | odd |
-| 304 | 811.36 | 809.94 | -1.42 | even |
-| 352 | 895.51 | 893.65 | -1.86 | odd |
-| 368 | 923.37 | 921.90 | -1.47 | odd |
+| 0 | 280.45 | 280.09 | -0.36 | even |
+| 16 | 308.07 | 308.03 | -0.04 | even |
+| 28 | 330.63 | 329.68 | -0.95 | even |
+| 80 | 419.90 | 420.28 | +0.38 | even |
+| 128 | 504.02 | 503.31 | -0.71 | odd |
+| 192 | 615.79 | 615.40 | -0.39 | odd |
+| 304 | 811.36 | 810.01 | -1.35 | even |
+| 352 | 895.51 | 894.37 | -1.14 | odd |
+| 368 | 923.37 | 922.05 | -1.32 | odd |
 
-The staircase lies +0.03 to -1.86 ps from the per-position runs. Most of it is not the
+The staircase lies +0.38 to -1.35 ps from the per-position runs. Most of it is not the
 method: the same whole top with its codes held at P_E = 304, P_O = 352 for 16 input cycles
-(/tmp/mrun/fix304, the staircase's deck with constant lists) gave 810.13 ps on its steady
-edges (809.80 to 810.63; 813.42 ps on its first edge), against the staircase's 809.94 ps at
-304 (-0.19 ps). The rest is the per-position runs' surroundings: their deck is the even path
-alone (no odd line on O, no output XOR on DE, no duty detector), and its line is 1.2 ps
-slower at 304 and 1.5 to 1.9 ps at the top. The loop bench's closed loop runs the whole top,
-as the staircase does.
+(/tmp/mrun/fix304, the staircase's deck with constant lists, stepper delay 1 ps) gave
+810.13 ps on its steady edges (809.80 to 810.63; 813.42 ps on its first edge), against the
+staircase's 810.01 ps at 304 (-0.12 ps). The rest is the per-position runs' surroundings:
+their deck is the even path alone (no odd line on O, no output XOR on DE, no duty detector),
+and its line is 1.2 to 1.4 ps slower at 304 and at the top. The staircase's held edges of one
+position spread by up to 0.66 ps (368: four edges at tt; 0.42 ps at 304), the other line's
+steps and CKOUT's edges going on around them; tadlo.loopcal fails a position whose clean
+edges spread by more than 1.5 ps. The loop bench's closed loop runs the whole top, as the
+staircase does.
 
 ### t_cq and d_cosim's output delay
 
@@ -204,17 +207,17 @@ The file holds the figures of bench model's run at tt, named in its header:
 `signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt (schematic).
 
-| Parameter | tt |
-|---|---|
-| D_FB(P) = t_rd + D(P) + t_rep | 279.88 ps at 0 to 921.90 ps at 368 (27 positions), 1.74 ps a step |
-| t_rd | 50.67 ps |
-| t_rep | 45.19 ps |
-| t_div4 | 44.43 ps, n0 = 2 |
-| t_cq | 21.89 ps + 990 ps (the loop deck's d_cosim delay less the stepper's) = 1011.89 ps |
-| t_out | 44.70 ps (DO to CKOUT's fall: 46.07 ps) |
-| dm | 0.22 ps (the odd line's own: -1.42 ps at 48, -0.88 ps at 80) |
-| pd_offset | +2.42 ps (offset_nominal_ps -2.42) |
-| dd_offset | -0.12 % (offset_nominal_pct) |
+| Parameter | tt | ff | ss |
+|---|---|---|---|
+| D_FB(P) = t_rd + D(P) + t_rep | 280.09 ps at 0 to 922.05 ps at 368 (27 positions), 1.74 ps a step | see "What was run" | 392.35 ps at 0 to 1220.52 ps at 368 |
+| t_rd | 50.65 ps | | 66.46 ps |
+| t_rep | 45.24 ps | | 62.00 ps |
+| t_div4 | 44.44 ps, n0 = 2 | | 59.38 ps, n0 = 2 |
+| t_cq | 22.39 ps + 990 ps (the loop deck's d_cosim delay less the stepper's) = 1012.39 ps | | 23.50 + 990 = 1013.50 ps |
+| t_out | 44.69 ps (DO to CKOUT's fall: 46.04 ps) | | 59.67 ps (62.90 ps) |
+| dm | 0.13 ps (the odd line's own: -1.62 ps at 48, -0.83 ps at 80) | | 1.98 ps (-1.06, -1.43 ps) |
+| pd_offset | +2.42 ps (offset_nominal_ps -2.42) | | not measured: benches/pd_offset.tcl -nominal-only 1 stops at ss |
+| dd_offset | -0.12 % (offset_nominal_pct) | | not measured: benches/dd_offset.tcl -nominal-only 1 stops at ss |
 
 ## Benches
 
@@ -233,15 +236,16 @@ build/signoff/tadlo.sim.model/spec/model/tt (schematic).
 
 ## What was run
 
+Times are user times of one core on this 8-core machine, shared with other runs.
+
 | Command | Run folder | Figures |
 |---|---|---|
-| `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt | the tt parameters above; even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 78 and 138, loop case preset 81 135, lock_e 187 input cycles after the release and lock_o 56 later; 5 min 52 s of user time (model) |
+| `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt | the tt parameters above; even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 78 and 138, loop case preset 81 135, lock_e 187 input cycles after the release and lock_o 56 later; 9 min 18 s in all, of which the staircase about 7 min 15 s, the detectors' nominal cells about 1 min 45 s and the model 15 s (model) |
+| `signoff sim signoff/tadlo.toml model --corner ss --out build/signoff/tadlo.sim.model.ss` | build/signoff/tadlo.sim.model.ss/spec/model/ss | the ss staircase above (34 of 63 edges clean, every position measured); no lock figures: benches/pd_offset.tcl -nominal-only 1 stops at ss ("LATE is 0.152 V at the end of the run, not within 10% of a rail") and so does benches/dd_offset.tcl ("HIGH is 0.268 V, not at a rail"); bench model fails, as it must, without the detectors' thresholds |
+| `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | FF_FIGURES |
+| `tclsh benches/model.tcl -corner ss -table FILE`, FILE the ss staircase of an earlier run (each position stepped once, /tmp/mrun/st_ss), ss's pd_offset of that run (+3.10 ps) and, for want of an ss figure, tt's dd_offset | /tmp/mrun/model_ss | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
 | `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | /tmp/mrun/ref_tt, /tmp/mrun/ref2_tt | the per-position column above (schematic) |
 | the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | /tmp/mrun/fix304 | 810.13 ps at 304 (schematic) |
-
-| `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | D_FB 211.94 ps at 0 to 745.61 ps at 368; t_rd 40.01, t_rep 35.44, t_div4 35.30, t_cq 22.01 + 990 ps, t_out 35.71, dm 0.36 ps, pd_offset +1.58 ps, dd_offset -0.37 %; even_lock_cycles = 331, odd_lock_cycles = 296, model_settle_ns = 1.7908; lock positions 141 and 213; 7 min 7 s of user time (model) |
-| `signoff sim signoff/tadlo.toml model --corner ss` | build/signoff/tadlo.sim.model/spec/model/ss | no figures: benches/dd_offset.tcl -nominal-only 1 stops at ss ("HIGH is 0.268 V, not at a rail"), and bench model fails, as it must, without the duty detector's threshold |
-| `tclsh benches/model.tcl -corner ss -table FILE` with the ss staircase of an earlier run (stepper delay 1 ps, /tmp/mrun/st_ss), ss's pd_offset (+3.10 ps) and, for want of an ss figure, tt's dd_offset | /tmp/mrun/model_ss | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
 
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd
 232 and 264), for the reason given under "Where the input's duty acts".

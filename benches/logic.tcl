@@ -6,14 +6,18 @@
 #
 # The controller's RTL (rtl/*.sv, top tadlo_ctrl) runs under Icarus with cocotb, its loops
 # closed around the phase-domain model (tadlo.model) with the typed-in tt figures of
-# tests/cases/model_tt.txt: lock from reset at 3.2 and 4.8 GHz x 20, 50, 80% input duty,
-# the force path, +-20 ps input phase steps and +-20 ps steps of the path's delay, cases
-# where calibration can't succeed (a period beyond the line's span; the duty detector stuck
-# high; the phase detector stuck high), and codes valid and known at every CLK8 edge. The
+# tests/cases/model_tt.txt (tadlo.logicbench): lock from reset at 3.2 and 4.8 GHz x 20, 50,
+# 80% input duty with the sequencer's order and the transfer, the force path from the loop
+# bench's presets and two others, +-20 ps input phase steps and path delay steps, loss of
+# lock from a delay ramp beyond the line's reach with its clearing, the enable, and three
+# cases where calibration can't succeed, each ending in its error and cause; the
 # specification's lock-time rows are checks of their own, listed by name when missed. Then
-# the Icarus reset test, tb/tb_tadlo_ctrl.sv, compiled from source and run as it is.
-# Prints one line a check, then failures = N and reset_unknown_outputs = N. Exits 2 (no
-# figure) when a case or the reset test could not run.
+# the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv, tb/tb_reset_vl.sv under Verilator
+# from random initial states (8 fixed seeds), and yosys's synthesis checked for flops
+# without a reset. Prints one line a check, then failures = N and reset_unknown_outputs = N
+# (Icarus's unknown outputs plus the flop bits whose reset value depends on the seed).
+# Exits 2 (no figure) when a case or a reset test could not run. Needs iverilog, cocotb,
+# verilator and yosys.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set opts [dict create -table [file join $root tests cases model_tt.txt] -dir ""]

@@ -11,9 +11,9 @@ wrapper. Every flip-flop has an asynchronous active-low reset to a constant (ben
 checks it in yosys's synthesis and from random initial states in Verilator); there is no
 latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv --top-module tadlo_ctrl` gives no warning. A generic yosys
-synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 181 flip-flops (175
-at CLK8's rising edge with reset to 0, 5 with reset to 1, one at the falling edge) and about
-3500 generic cells.
+synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 177 flip-flops (171
+at CLK8's rising edge with reset to 0, 60 of them with an enable, 5 with reset to 1, one at
+the falling edge) and 1736 generic cells.
 
 ## tadlo_ctrl
 
@@ -102,11 +102,24 @@ the next unclipped request (clear). pos_e, pos_o: the positions.
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Even line 211 (3.2 GHz) to 307 (4.8 GHz) input cycles from the reset's release; odd line 264
-(4.8 GHz) to 296 (3.2 GHz) input cycles after the transfer; the same at 20, 50 and 80% input
-duty. Force path from the loop bench's presets (even 3 above, odd 3 below its lock): lock at
-the 30th CLK8 edge after the reset's release. The figures of the current run are in
-tb/README.md.
+Even line 211 (3.2 GHz) to 307 (4.8 GHz) input cycles from the reset's release (the
+specification's 600); odd line 264 (4.8 GHz) to 296 (3.2 GHz) input cycles after the transfer
+(its 400); the same at 20, 50 and 80% input duty. Force path from the loop bench's presets
+(4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 31st CLK8 edge after the
+reset's release (243 input cycles); 21 and 24 CLK8 from presets 4 steps short and 4 long.
+Run: `tclsh benches/logic.tcl -dir /tmp/lb2` (model; the figures and the bench's other
+results are in tb/README.md).
+
+In the force path the even loop's first decision is the 6th CLK8 edge (en's synchroniser 2,
+DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the second reversal); the odd
+loop's first decision is the 7th edge and it needs 7 from -3 relative to P_E, since the even
+loop's moves are applied to P_O as well (6 up, then the reversal): 7 + 6 x 4 = the 31st edge.
+
+Structure for timing: pd_late and dd_high now leave flops early in the period, so the next
+state is computed once (the four copies, one per value of {pd_late, dd_high}, that the
+unsynchronised inputs needed are gone); every move a loop can ask for is computed from the
+registers and a decision selects one; an error is registered and acts at the next edge
+(failure note "Setup missed after the synchronisers came in").
 
 ### Choices made here (review them)
 

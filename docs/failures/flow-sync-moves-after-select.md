@@ -19,3 +19,11 @@ is computed from the registers alone (P_E + d clamped, its clip flag, the move l
 clamp; P_O + d), and a decision only selects one by index. An error found at an edge is
 registered (e_pend) and takes the loops to ERROR and the safe code at the next edge; neither
 loop decides at two edges in a row, so nothing moves in between.
+
+**After the fix.** `signoff sim signoff/tadlo.toml flow` (same run folder; layout, the routed
+design with its extracted parasitics): clock_mhz 600.24, setup_slack_ns +0.0703, hold_slack_ns
++0.0182, route_violations 0, power_mw 0.841, cell_area_um2 434.28. Met, but the detailed router
+took 20 min 55 s of the run's 31 (680 violations after its first pass, 145, 116, 11, 5, 0):
+the four copies of the next state (3516 generic cells) crowded the core. With the detector
+bits leaving flops, the copies no longer buy anything; the next state is now computed once
+(1736 generic cells). Figures of that version: rtl/README.md.

@@ -98,6 +98,7 @@ if {$METHOD ni {trap gear}} { puts stderr "pd_offset.tcl: -method takes trap or 
 if {$METHOD ne "trap" && $mode eq "signoff"} { puts stderr "pd_offset.tcl: -method is not for signoff"; exit 2 }
 set sweep_check [dict get $opts -sweep-check]
 if {$sweep_check ni {0 1}} { puts stderr "pd_offset.tcl: -sweep-check takes 0 or 1"; exit 2 }
+if {$sweep_check && $mode eq "signoff"} { puts stderr "pd_offset.tcl: -sweep-check is not for signoff"; exit 2 }
 set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "pd_offset.tcl: -jobs takes a whole number"; exit 2 }
 set step [expr {[dict get $opts -fine-ps] * 1e-12}]

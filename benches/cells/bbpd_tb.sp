@@ -5,7 +5,8 @@
 * Every channel is one bbpd with its real surroundings (subckt chan below):
 *   - INP/INN: complementary 0..vdd clocks with 15 ps edges, each from a 100 ohm ({rfac})
 *     source resistor, loaded by a copy of the receiver's input pair (nfin=2 per side)
-*     and a {cwire} wire load on each pin net;
+*     and the stated pin load, 20 fF x cfac on each pin net (the wiring from the PHY's
+*     clock receiver and the input devices' own pins, as the other benches state it);
 *   - FB: made as in the loop by the replica's output buffer, a copy of the obuf cell into
 *     20 fF, whose input comes through 100 ohm from a source with 12 ps edges (the
 *     replica's XOR); the buffer inverts, so the sources are the complement of FB. The
@@ -53,8 +54,8 @@ RF SF FX {100*rfac}
 XOB FX FBO VDD VSS obuf
 CLD FBO VSS 20f
 VFBI FBO FB 0
-CP INP VSS {cwire}
-CN INN VSS {cwire}
+CP INP VSS {20f*cfac}
+CN INN VSS {20f*cfac}
 * copy of the receiver's input pair (its load on the pins)
 NRP RA INP RT VSS nmos_lvt l=20n nfin=2
 NRN RB INN RT VSS nmos_lvt l=20n nfin=2

@@ -75,9 +75,9 @@ ps within 0.03 ps of the threshold, where the latch starts from a near balance. 
 (208 ps at 4.8 GHz). LATE's falling decision takes longer because it goes through LATEB.
 
 **Coarse time step.** A sweep of 96 compares at ff through the threshold (0.125 ps a
-compare, 40 ns, Gear at a 4.17 ps maximum step, as the loop runs) stopped the earlier cut
-at 27.99 ns with "Timestep too small" on node inp, and runs to its end with this cell
-(docs/failures/pd-offset-coarse-step-abort.md).
+compare, 40 ns, Gear, as the loop runs) stopped with "Timestep too small" on node inp at a
+compare at some maximum steps and not at others, with this cell (3.9 and 4.25 ps) as with
+the earlier cut (4.17 ps): open (docs/failures/pd-offset-coarse-step-abort.md).
 
 **Figures.** Bench `pd_offset` (benches/pd_offset.tcl; the cell in its loop surroundings
 with the stated 20 fF x cfac pin load, 16 mismatch seeds at 15 mV, 20% and 80% input duty):

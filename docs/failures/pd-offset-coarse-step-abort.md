@@ -22,15 +22,23 @@ across the last one DP fell from 0.70 to 0.36 V and DN from 0.67 to 0.31 V, and 
 from 22 to 74 mV: the charge of DP/DN, precharged to VDD, dumped into the pair's drains,
 which couple to INP through the 32-fin M1's gate-drain capacitance, all within one step.
 
-**Cause, as far as was run.** A stop on the input pin at the compare, where the pair's
-drains take the switches' charge within one step; the pin (100 ohm into the receiver, the
-pair and 20 fF, a time constant near 1 ps at ff) cannot follow a 3 ps step. The cause was
-not isolated device by device.
+**The same sweep at other maximum steps** (Gear, ff, 3.9, 4.0, 4.1667, 4.17 and 4.25 ps):
+the earlier cut stopped at 4.17 ps only; the committed cell stopped at 4.25 ps (32.15 ns)
+and at 3.9 ps (26.74 ns), both times on node inp at a compare, with the same pattern: the
+last accepted steps 2.9 and 3.2 ps long, across which DP fell from 0.60 to 0.33 V and DN
+from 0.57 to 0.30 V, then no step down to 5e-24 s converged. The bench's own check
+(`tclsh benches/pd_offset.tcl -corner ff -nominal-only 1 -sweep-check 1`, the same sweep
+at T/50 = 4.1667 ps, run folder /tmp/pdo/sweep_ff) passed for both cells at both duties.
 
-**Fix.** The committed cell has no precharge on DP/DN (they start a compare near VDD - Vt,
-and the first charge into Y1/Y2 is smaller) and ties Y1 to Y2, so neither drain floats;
-the bench loads the pins with the stated 20 fF x cfac. The same 96-compare sweep at ff,
-Gear, 4.17 ps, runs to its end with it (13,560 time points, no stop). The bench keeps
-`-coarse-ps 2` with trap outside the window for the threshold's accuracy
-(pd-offset-step-threshold); `-method gear -fine-ps 4.17 -coarse-ps 4.17` runs the coarse
-check by hand.
+**Cause, as far as was run.** Each stop is at a compare, on the input pin, after a step of
+about 3 ps that took the start of the latch's discharge (0.3 V on DP/DN) in one step; the
+pin (100 ohm x rfac into the receiver, the 32-fin pair and 20 fF x cfac, about 1.3 ps at
+ff) is coupled to those nodes through the pair. Whether a run stops depends on where the
+steps fall, not on the cell's topology alone: neither the stated pin load nor the
+committed cell's changes (no DP/DN precharge, Y1 tied to Y2) removed it. The physical
+cause is not isolated; it is open.
+
+**Standing.** The bench keeps `-coarse-ps 2` with trap outside the window for the
+threshold's accuracy (pd-offset-step-threshold), where no run has stopped.
+`-method gear -fine-ps 4.17 -coarse-ps 4.17` and `-sweep-check 1` run the coarse checks by
+hand. A loop run at a 4.17 ps step can still stop at the detector's compare.

@@ -12,7 +12,8 @@
 #
 # For each seed, a copy of the detector (bbpd) whose every transistor has its threshold
 # shifted by a Gaussian draw of 15 mV sigma (delvtrand, a number written on each device
-# line; tadlo.pdoffset draws it from the seed and the device's name), and the cell without
+# line; tadlo.mismatch, the project's one convention, draws it from the seed and the
+# device's name: every instance its own, whatever its fin count), and the cell without
 # mismatch ('nominal'). Each run is a short transient of one cell in one or two channels,
 # each channel the detector in its real surroundings:
 #   - INP/INN: complementary 0..vdd clocks at 4.8 GHz, at 20% and at 80% duty (the ends of
@@ -133,7 +134,8 @@ if {[dict get $ctx mode] eq "signoff"} { set src $env(SIGNOFF_NETLIST) } else { 
 set ndev [circuit::count_devices [list [circuit::slurp $src]] $CELL]
 foreach s $seeds {
     set cp [file join $mm ${CELL}_s$s.spice]
-    set out [py mismatch --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s --sigma-mv $SIGMA_MV --out $cp]
+    if {[catch {exec python3 -m tadlo.mismatch copy --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s \
+                    --sigma-mv $SIGMA_MV --out $cp} out]} { fail "tadlo.mismatch copy, seed $s: $out" }
     if {![regexp {devices = (\d+)} $out -> n] || $n != $ndev} {
         fail "seed $s: the copy has [expr {[info exists n] ? $n : 0}] shifted devices, the cell $ndev"
     }

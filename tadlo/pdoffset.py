@@ -5,9 +5,7 @@ a first FB rising edge (the presetting compare) leaves LATE at a known level, an
 one (the tested compare) meets the input at a skew chosen by a bisection. This module holds
 the parts of the bench that are computed rather than simulated:
 
-- the mismatch draws: a Gaussian threshold shift (``delvtrand``, V) for every transistor of
-  the cell, drawn from a fixed seed and written as a number on each device line of a renamed
-  copy of the cell's subcircuit;
+- (the mismatch copies of the cell are tadlo.mismatch's, the project's one convention);
 - the reading of one run (:func:`read_compare`): the skew of the tested compare, measured at
   the pins as t(FB rising through vdd/2) - t(INP rising through INN), the level that LATE
   holds before and after it, and the time from FB's crossing to LATE's;
@@ -24,7 +22,6 @@ Units: seconds and volts in the functions; ps where a name or an option says so.
 that cannot be measured raises :class:`PdOffsetError` (or ``waves.WaveError``); no figure is
 ever made up.
 
-    python3 -m tadlo.pdoffset mismatch --netlist FILE --cell bbpd --seed N --name NEW --out FILE
     python3 -m tadlo.pdoffset init --state FILE --calibration WAVES --vdd V --period-ps T --keys K1,K2
     python3 -m tadlo.pdoffset step --state FILE --run KEY=WAVES ...
     python3 -m tadlo.pdoffset summary --state FILE [--nominal-only]
@@ -36,7 +33,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import random
 import re
 import sys
 
@@ -44,7 +40,6 @@ import numpy as np
 
 from tadlo import measure, waves
 
-SIGMA_V = 15e-3
 GALLOP_WIDTHS = 8  # the first step beyond after1's span, in widths of the final bracket
 AFTER1_SPAN = 8    # after1's bisection spans this many widths of after0's final bracket (3 halvings)
 DIRECTIONS = ("after0", "after1")
@@ -52,81 +47,6 @@ DIRECTIONS = ("after0", "after1")
 
 class PdOffsetError(ValueError):
     """A run or a search that cannot give a figure."""
-
-
-# ---------------------------------------------------------------- mismatch draws
-
-
-def draw(seed, device, sigma=SIGMA_V):
-    """The threshold shift (V) of one device for one seed: a Gaussian of standard deviation
-    ``sigma`` (Box-Muller on two uniforms of Python's Mersenne Twister, seeded by the string
-    'pd_offset:SEED:DEVICE', whose stream Python keeps from version to version). The draw
-    depends on the seed and the device's name only, not on the order of the netlist."""
-    if not isinstance(seed, int) or seed < 1:
-        raise PdOffsetError(f"a seed is a whole number of 1 or more, got {seed!r}")
-    if not sigma > 0:
-        raise PdOffsetError(f"sigma must be positive, got {sigma!r}")
-    rng = random.Random(f"pd_offset:{seed}:{device.lower()}")
-    u1 = 1.0 - rng.random()  # in (0, 1]
-    u2 = rng.random()
-    return sigma * math.sqrt(-2.0 * math.log(u1)) * math.cos(2.0 * math.pi * u2)
-
-
-def _statements(lines):
-    """Group SPICE lines into statements: a line and the '+' lines that continue it."""
-    out = []
-    for line in lines:
-        if line.lstrip().startswith("+") and out:
-            out[-1].append(line)
-        else:
-            out.append([line])
-    return out
-
-
-def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V):
-    """A copy of subcircuit ``cell`` from the netlist ``text``, renamed ``name``, with
-    ``delvtrand=<draw>`` added to every transistor (a line starting with M or N).
-
-    Returns (subcircuit text, [(device, shift in V), ...]). Raises :class:`PdOffsetError` when the
-    cell is missing or defined twice, holds a subcircuit instance (its transistors would get no
-    draw), holds no transistor, or a device already has a delvtrand."""
-    lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines)
-              if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(starts) != 1:
-        raise PdOffsetError(f"the netlist defines subcircuit {cell} {len(starts)} times, expected once")
-    k0 = starts[0]
-    ends = [k for k in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)]
-    if not ends:
-        raise PdOffsetError(f"subcircuit {cell} has no .ends")
-    k1 = ends[0]
-    head = lines[k0].split()
-    # the header may itself continue on '+' lines
-    body_lines = lines[k0 + 1:k1]
-    while body_lines and body_lines[0].lstrip().startswith("+"):
-        head += body_lines.pop(0).lstrip()[1:].split()
-    ports = head[2:]
-    out = [f".subckt {name} {' '.join(ports)}"]
-    draws = []
-    for st in _statements(body_lines):
-        first = st[0].strip()
-        c = first[:1].lower()
-        if c in ("x",):
-            raise PdOffsetError(f"subcircuit {cell} holds an instance ({first.split()[0]}): its devices would get no mismatch")
-        if c in ("m", "n"):
-            if re.search(r"\bdelvtrand\s*=", " ".join(st), re.I):
-                raise PdOffsetError(f"device {first.split()[0]} of {cell} already has a delvtrand")
-            dev = first.split()[0]
-            v = draw(seed, dev, sigma)
-            draws.append((dev, v))
-            st = st[:-1] + [st[-1].rstrip() + f" delvtrand={v:.6e}"]
-        elif c == "." and re.match(r"\.subckt\b", first, re.I):
-            raise PdOffsetError(f"subcircuit {cell} holds a nested .subckt")
-        out.extend(st)
-    if not draws:
-        raise PdOffsetError(f"subcircuit {cell} holds no transistor")
-    out.append(f".ends {name}")
-    return "\n".join(out) + "\n", draws
 
 
 # ---------------------------------------------------------------- one run
@@ -597,13 +517,6 @@ def _print_tests(srch):
 def _cli(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m tadlo.pdoffset", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="cmd", required=True)
-    m = sub.add_parser("mismatch", help="write a renamed copy of a cell with a threshold shift on every device")
-    m.add_argument("--netlist", required=True)
-    m.add_argument("--cell", required=True)
-    m.add_argument("--seed", type=int, required=True)
-    m.add_argument("--name", required=True)
-    m.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
-    m.add_argument("--out", required=True)
     i = sub.add_parser("init", help="start a search from a calibration run")
     i.add_argument("--state", required=True)
     i.add_argument("--calibration", required=True,
@@ -630,19 +543,7 @@ def _cli(argv=None):
     cb.add_argument("--nominal-only", action="store_true", help="each search holds the nominal cell alone")
     a = p.parse_args(argv)
     try:
-        if a.cmd == "mismatch":
-            try:
-                with open(a.netlist) as f:
-                    text = f.read()
-            except OSError as exc:
-                raise PdOffsetError(f"cannot read {a.netlist}: {exc}") from exc
-            sub_text, draws = mismatch_copy(text, a.cell, a.seed, a.name, a.sigma_mv * 1e-3)
-            with open(a.out, "w") as f:
-                f.write(f"* {a.cell} with mismatch: seed {a.seed}, sigma {a.sigma_mv:g} mV, one draw a device\n")
-                f.write(sub_text)
-            print(f"devices = {len(draws)}")
-            print(f"draw_rms_mv = {1e3 * math.sqrt(sum(v * v for _, v in draws) / len(draws)):.4f}")
-        elif a.cmd == "init":
+        if a.cmd == "init":
             period = a.period_ps * 1e-12
             max_step = None if a.max_step_ps is None else a.max_step_ps * 1e-12
             keys = [k for k in a.keys.split(",") if k]

@@ -6,7 +6,6 @@ as in the bench.
 
 import json
 import pathlib
-import statistics
 import subprocess
 import sys
 
@@ -20,74 +19,6 @@ PS = 1e-12
 T = 1 / 4.8e9
 VDD = 0.7
 ROOT = pathlib.Path(__file__).parents[1]
-
-
-# ---------------------------------------------------------------- mismatch draws
-
-
-def test_draw_repeats_for_one_seed_and_differs_between_seeds():
-    a = [pd.draw(3, f"NM{k}") for k in range(20)]
-    b = [pd.draw(3, f"NM{k}") for k in range(20)]
-    c = [pd.draw(4, f"NM{k}") for k in range(20)]
-    assert a == b
-    assert all(x != y for x, y in zip(a, c))
-    assert pd.draw(3, "NM1") != pd.draw(3, "NM2")
-    assert pd.draw(3, "NM1") == pd.draw(3, "nm1")  # the name's case does not matter
-
-
-def test_draw_has_the_stated_sigma_and_no_mean():
-    # 4000 draws: the sample sigma is within 5% of 15 mV (a factor of 2 would be far out)
-    v = [pd.draw(s, f"NM{k}") for s in range(1, 201) for k in range(20)]
-    assert statistics.pstdev(v) == pytest.approx(15e-3, rel=0.05)
-    assert abs(statistics.fmean(v)) < 1e-3
-    assert pd.draw(7, "NM1", sigma=30e-3) == pytest.approx(2 * pd.draw(7, "NM1"))
-
-
-@pytest.mark.parametrize("seed", [0, -1, 1.5, "2"])
-def test_draw_refuses_a_bad_seed(seed):
-    with pytest.raises(pd.PdOffsetError):
-        pd.draw(seed, "NM1")
-
-
-CELL = """* a cell written for this test
-.subckt other A Y VDD VSS
-NM9 Y A VSS VSS nmos_lvt l=20n nfin=1
-.ends
-.subckt pdx INP INN
-+ LATE VDD VSS
-*.PININFO INP:I
-NM1 Y1 INP VSS VSS nmos_lvt l=20n nfin=16
-NMP A FB VDD VDD pmos_lvt
-+ l=20n nfin=1
-CW1 Y1 VSS {cwire} m=1
-.ends
-"""
-
-
-def test_mismatch_copy_shifts_every_device_of_the_cell_only():
-    text, draws = pd.mismatch_copy(CELL, "pdx", 5, "pdx_s5")
-    assert [d for d, _ in draws] == ["NM1", "NMP"]
-    assert dict(draws)["NM1"] == pd.draw(5, "NM1")
-    lines = text.splitlines()
-    assert lines[0] == ".subckt pdx_s5 INP INN LATE VDD VSS"
-    assert lines[-1] == ".ends pdx_s5"
-    assert f"nfin=16 delvtrand={pd.draw(5, 'NM1'):.6e}" in text
-    # the continued device gets its shift on its last line
-    assert f"+ l=20n nfin=1 delvtrand={pd.draw(5, 'NMP'):.6e}" in text
-    assert "NM9" not in text and "CW1 Y1 VSS {cwire} m=1" in text
-
-
-@pytest.mark.parametrize("text, cell, what", [
-    (CELL, "nope", "0 times"),
-    (CELL + CELL, "pdx", "2 times"),
-    (".subckt pdx A\nX1 A B inv\nNM1 A B VSS VSS nmos_lvt\n.ends\n", "pdx", "instance"),
-    (".subckt pdx A\nCW1 A VSS 1f\n.ends\n", "pdx", "no transistor"),
-    (".subckt pdx A\nNM1 A B VSS VSS nmos_lvt delvtrand=1m\n.ends\n", "pdx", "already"),
-    (".subckt pdx A\nNM1 A B VSS VSS nmos_lvt\n", "pdx", ".ends"),
-])
-def test_mismatch_copy_refuses(text, cell, what):
-    with pytest.raises(pd.PdOffsetError, match=what):
-        pd.mismatch_copy(text, cell, 1, "new")
 
 
 # ---------------------------------------------------------------- one run (synthetic waves)

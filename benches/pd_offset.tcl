@@ -30,7 +30,8 @@
 # point (.ic), so that it also times a decision far from the threshold. The tested compare
 # comes two input periods later, after a precharge of one period as in the loop, at the
 # skew under search. The skew is measured in each run at the pins: d = t(FB rises through
-# vdd/2) - t(INP rises through INN); LATE's level 120 ps later is the decision.
+# vdd/2) - t(INP rises through INN); LATE's level 190 ps later, within FB's high phase of one
+# input period, is the decision.
 #
 # The search, count-limited (tadlo.pdoffset), at each duty: a calibration run of the nominal
 # cell at a source skew of 0 finds the source-to-pin offset. The nominal cell's bracket is
@@ -211,8 +212,10 @@ proc write_run {d key chans} {
     set tc [expr {$tx + 2 * $T}]
     set f0 [expr {$tc + min(0.0, [tcl::mathfunc::min {*}$xs])}]
     set f1 [expr {$tc + max(0.0, [tcl::mathfunc::max {*}$xs])}]
-    # the run ends 120 ps after the latest FB rise: LATE's level then is the decision
-    set tstop [expr {$f1 + 120e-12}]
+    # the run ends 190 ps after the latest FB rise, before FB falls (one input period, 208 ps):
+    # LATE's level then is the decision. 120 ps left a seed at ss unresolved (failure note
+    # pd-offset-late-unresolved); the steps before are the same, so is every earlier reading.
+    set tstop [expr {$f1 + 190e-12}]
     if {$coarse > $step} {
         # The fine step only around the tested compare (from 25 ps before the earlier of the
         # input's crossing and FB's, which takes in FB's buffer, to 40 ps after the later,

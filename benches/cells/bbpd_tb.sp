@@ -20,6 +20,9 @@
 *   B: 4.8 GHz, 50% duty, d from +2 ps to -6 ps in -0.25 ps steps (hysteresis)
 *   C: 4.8 GHz, 20% duty (input high 41.7 ps), d from -30 ps to +30 ps in 2.5 ps steps
 *   D: 4.8 GHz, 80% duty (input low 41.7 ps),  d from -30 ps to +30 ps in 2.5 ps steps
+*      (C and D start at -28 ps at the sources: the pin load's RC, about 2 ps at tt, makes
+*      the span at the pins about -30 to +30 ps; with -30 ps there it read -32.1 to +27.9 ps
+*      at tt, short of the check's +29 ps)
 *   E: 3.2 GHz, 50% duty, d from -6 ps to +2 ps in 0.5 ps steps
 *   M: 4.8 GHz, 50% duty, FB at 2.4 GHz alternating d = -20 ps / +20 ps: LATE toggles at
 *      every compare (power with the output toggling); then, in short runs, one compare
@@ -40,7 +43,7 @@
 .param tx={50p+tr/2}
 * sweep A/B/C/D/E: first compare at crossing m = 4
 .param stpa=0.25p stpb=-0.25p stpc=2.5p stpe=0.5p
-.param d0a=-6p d0b=2p d0c=-30p d0e=-6p
+.param d0a=-6p d0b=2p d0c=-28p d0e=-6p
 .param pera={2*t48+stpa} perb={2*t48+stpb} perc={2*t48+stpc} pere={2*t32+stpe}
 * channel M: presetting compare at crossing 2 (offset dpre), tested one at crossing 4 (dfb)
 .param dpre=-20p dfb=20p dutym=0.5
@@ -576,45 +579,298 @@ end
 alterparam dutym = 0.5
 
 * ---------------------------------------------------------------- mismatch sensitivity (channel M)
-* The threshold after a compare that leaves LATE = 0, with one transistor of the detector
-* at a time given a threshold shift delvtrand = +5 mV; the shift of the threshold, times
-* 3, is that transistor's share for a 15 mV draw. The root of the sum of squares is the
-* estimate of the offset's sigma (a linear estimate, not a Monte Carlo run). The
-* precharge devices and the SR latch are left out: they are off, or not yet switching,
-* while the race is decided.
+* The threshold after a compare that leaves LATE = 0, with one group of transistors of the
+* detector at a time given a threshold shift delvtrand = +5 mV: a device, or all the
+* parallel instances of one (MT1a to MT1h, ...). Times 3, the threshold's shift is the
+* group's for a 15 mV shift of all its instances; divided by the root of their number, it
+* is the group's share for independent 15 mV draws of each instance (the mismatch
+* convention). The root of the sum of squares is the estimate of the offset's sigma (a
+* linear estimate, not a Monte Carlo run). The precharge devices and the SR latch are left
+* out: they are off, or not yet switching, while the race is decided.
 setplot const
 let ssq = 0
 alterparam dpre = -12p
-foreach dev nm1 nm2 nmt1 nmt2 nm3 nm4 nm5 nm6
-  let lo = m_lo0 - 0.3e-12
-  let hi = m_hi0 + 0.3e-12
-  let lo_start = lo
-  let hi_start = hi
-  let n = 0
-  while n < 8
-    let mid = (lo + hi)/2
-    alterparam dfb = $&mid
-    reset
-    alter n.xm.xpd.$dev delvtrand=5m
-    tran 0.5p 0.87n 0 0.5p
-    meas tran m_lv find v(latem) at=0.86n
-    if m_lv > vh
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let n = n + 1
+* group m1: nm1
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm1 delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
   end
-  if lo = lo_start
-    echo "Error: sensitivity bisection: threshold below its bracket"
-  end
-  if hi = hi_start
-    echo "Error: sensitivity bisection: threshold above its bracket"
-  end
-  let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)
-  let ssq = ssq + sh*sh
-  echo "sens_ps_per_15mv_$dev = $&sh"
+  let n = n + 1
 end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m1): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m1): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(1)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m1 = $&sh"
+* group m2: nm2
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm2 delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m2): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m2): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(1)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m2 = $&sh"
+* group mys: nmys
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nmys delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (mys): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (mys): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(1)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_mys = $&sh"
+* group mt1: nmt1a nmt1b nmt1c nmt1d nmt1e nmt1f nmt1g nmt1h
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nmt1a delvtrand=5m
+  alter n.xm.xpd.nmt1b delvtrand=5m
+  alter n.xm.xpd.nmt1c delvtrand=5m
+  alter n.xm.xpd.nmt1d delvtrand=5m
+  alter n.xm.xpd.nmt1e delvtrand=5m
+  alter n.xm.xpd.nmt1f delvtrand=5m
+  alter n.xm.xpd.nmt1g delvtrand=5m
+  alter n.xm.xpd.nmt1h delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (mt1): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (mt1): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(8)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_mt1 = $&sh"
+* group mt2: nmt2a nmt2b nmt2c nmt2d nmt2e nmt2f nmt2g nmt2h
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nmt2a delvtrand=5m
+  alter n.xm.xpd.nmt2b delvtrand=5m
+  alter n.xm.xpd.nmt2c delvtrand=5m
+  alter n.xm.xpd.nmt2d delvtrand=5m
+  alter n.xm.xpd.nmt2e delvtrand=5m
+  alter n.xm.xpd.nmt2f delvtrand=5m
+  alter n.xm.xpd.nmt2g delvtrand=5m
+  alter n.xm.xpd.nmt2h delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (mt2): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (mt2): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(8)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_mt2 = $&sh"
+* group m3: nm3a nm3b nm3c nm3d
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm3a delvtrand=5m
+  alter n.xm.xpd.nm3b delvtrand=5m
+  alter n.xm.xpd.nm3c delvtrand=5m
+  alter n.xm.xpd.nm3d delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m3): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m3): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(4)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m3 = $&sh"
+* group m4: nm4a nm4b nm4c nm4d
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm4a delvtrand=5m
+  alter n.xm.xpd.nm4b delvtrand=5m
+  alter n.xm.xpd.nm4c delvtrand=5m
+  alter n.xm.xpd.nm4d delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m4): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m4): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(4)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m4 = $&sh"
+* group m5: nm5
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm5 delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m5): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m5): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(1)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m5 = $&sh"
+* group m6: nm6
+let lo = m_lo0 - 0.3e-12
+let hi = m_hi0 + 0.3e-12
+let lo_start = lo
+let hi_start = hi
+let n = 0
+while n < 8
+  let mid = (lo + hi)/2
+  alterparam dfb = $&mid
+  reset
+  alter n.xm.xpd.nm6 delvtrand=5m
+  tran 0.5p 0.87n 0 0.5p
+  meas tran m_lv find v(latem) at=0.86n
+  if m_lv > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let n = n + 1
+end
+if lo = lo_start
+  echo "Error: sensitivity bisection (m6): threshold below its bracket"
+end
+if hi = hi_start
+  echo "Error: sensitivity bisection (m6): threshold above its bracket"
+end
+let sh = 3e12*((lo + hi)/2 - (m_lo0 + m_hi0)/2)/sqrt(1)
+let ssq = ssq + sh*sh
+echo "sens_ps_per_15mv_m6 = $&sh"
 let sigma = sqrt(ssq)
 echo "offset_sigma_estimate_ps = $&sigma"
 .endc

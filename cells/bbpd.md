@@ -68,11 +68,20 @@ NMOS conducted.
   Rail-to-rail buffered inputs on this latch stalled the same way (docs/failures/
   bbpd-buffered-input-stall.md).
 
-**Decision time.** From FB's crossing at the pin to LATE's, the nominal cell at tt: 22.7 ps
-(LATE rising) and 34.5 ps (falling) for a compare 20 ps from the input's crossing; 42 to 52
-ps within 0.03 ps of the threshold, where the latch starts from a near balance. At ss 31.4
-/ 47.2 ps and up to 77 ps over all runs; every decision settles within the FB high phase
-(208 ps at 4.8 GHz). LATE's falling decision takes longer because it goes through LATEB.
+**Decision time.** From FB's crossing at the pin to LATE's, the nominal cell (bench
+pd_offset): at tt 22.7 ps (LATE rising) and 34.5 ps (falling) for a compare 20 ps from the
+input's crossing, 37 to 52 ps within 0.03 ps of the threshold, where the latch starts from
+a near balance, and at most 65 ps over every run; at ss @@SSDEC@@; at ff 17.5 / 27.1 ps, at
+most 48 ps. Every decision settles within the FB high phase (208 ps at 4.8 GHz). LATE's
+falling decision takes longer because it goes through LATEB.
+
+**Power.** At tt, 4.8 GHz input at 50% duty, FB at 2.4 GHz: 2.75 uW with LATE static and
+3.89 uW with LATE toggling at every compare, from the cell's own supply; FB's charge at
+each rise is that of 0.99 fF (benches/cells/bbpd_tb.sp, `tclsh scripts/run_deck.tcl -kit
+-corner tt -dir /tmp/pdo/bbpd_tb_tt benches/cells/bbpd_tb.sp`, schematic). In that run the
+threshold sweeps read -0.77 ps and the bisection -0.80 ps, with 0.013 ps of hysteresis;
+its sweeps at 20% and 80% duty reached only +27.9 ps at the pins with the 20 fF pin load
+(two errors of its span checks), so they start 2 ps later now (not rerun).
 
 **Coarse time step.** A sweep of 96 compares at ff through the threshold (0.125 ps a
 compare, 40 ns, Gear, as the loop runs) stopped with "Timestep too small" on node inp at a

@@ -12,7 +12,8 @@
 #
 # For each seed, a copy of the detector (bbpd) whose every transistor has its threshold
 # shifted by a Gaussian draw of 15 mV sigma (delvtrand, a number written on each device
-# line; tadlo.pdoffset draws it from the seed and the device's name), and the cell without
+# line; tadlo.mismatch, the project's one convention, draws it from the seed and the
+# device's name: every instance its own, whatever its fin count), and the cell without
 # mismatch ('nominal'). Each run is a short transient of one cell in one or two channels,
 # each channel the detector in its real surroundings:
 #   - INP/INN: complementary 0..vdd clocks at 4.8 GHz, at 20% and at 80% duty (the ends of
@@ -29,7 +30,8 @@
 # point (.ic), so that it also times a decision far from the threshold. The tested compare
 # comes two input periods later, after a precharge of one period as in the loop, at the
 # skew under search. The skew is measured in each run at the pins: d = t(FB rises through
-# vdd/2) - t(INP rises through INN); LATE's level 120 ps later is the decision.
+# vdd/2) - t(INP rises through INN); LATE's level 190 ps later, within FB's high phase of one
+# input period, is the decision.
 #
 # The search, count-limited (tadlo.pdoffset), at each duty: a calibration run of the nominal
 # cell at a source skew of 0 finds the source-to-pin offset. The nominal cell's bracket is
@@ -98,6 +100,7 @@ if {$METHOD ni {trap gear}} { puts stderr "pd_offset.tcl: -method takes trap or 
 if {$METHOD ne "trap" && $mode eq "signoff"} { puts stderr "pd_offset.tcl: -method is not for signoff"; exit 2 }
 set sweep_check [dict get $opts -sweep-check]
 if {$sweep_check ni {0 1}} { puts stderr "pd_offset.tcl: -sweep-check takes 0 or 1"; exit 2 }
+if {$sweep_check && $mode eq "signoff"} { puts stderr "pd_offset.tcl: -sweep-check is not for signoff"; exit 2 }
 set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "pd_offset.tcl: -jobs takes a whole number"; exit 2 }
 set step [expr {[dict get $opts -fine-ps] * 1e-12}]
@@ -132,7 +135,8 @@ if {[dict get $ctx mode] eq "signoff"} { set src $env(SIGNOFF_NETLIST) } else { 
 set ndev [circuit::count_devices [list [circuit::slurp $src]] $CELL]
 foreach s $seeds {
     set cp [file join $mm ${CELL}_s$s.spice]
-    set out [py mismatch --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s --sigma-mv $SIGMA_MV --out $cp]
+    if {[catch {exec python3 -m tadlo.mismatch copy --netlist $src --cell $CELL --seed $s --name ${CELL}_s$s \
+                    --sigma-mv $SIGMA_MV --out $cp} out]} { fail "tadlo.mismatch copy, seed $s: $out" }
     if {![regexp {devices = (\d+)} $out -> n] || $n != $ndev} {
         fail "seed $s: the copy has [expr {[info exists n] ? $n : 0}] shifted devices, the cell $ndev"
     }
@@ -208,8 +212,10 @@ proc write_run {d key chans} {
     set tc [expr {$tx + 2 * $T}]
     set f0 [expr {$tc + min(0.0, [tcl::mathfunc::min {*}$xs])}]
     set f1 [expr {$tc + max(0.0, [tcl::mathfunc::max {*}$xs])}]
-    # the run ends 120 ps after the latest FB rise: LATE's level then is the decision
-    set tstop [expr {$f1 + 120e-12}]
+    # the run ends 190 ps after the latest FB rise, before FB falls (one input period, 208 ps):
+    # LATE's level then is the decision. 120 ps left a seed at ss unresolved (failure note
+    # pd-offset-late-unresolved); the steps before are the same, so is every earlier reading.
+    set tstop [expr {$f1 + 190e-12}]
     if {$coarse > $step} {
         # The fine step only around the tested compare (from 25 ps before the earlier of the
         # input's crossing and FB's, which takes in FB's buffer, to 40 ps after the later,

@@ -205,19 +205,20 @@ The same holds for a disturbance larger than d T, and at 80% for an early one la
 
 The file holds the figures of bench model's run at tt, named in its header:
 `signoff sim signoff/tadlo.toml model --corner tt`, run folder
-build/signoff/tadlo.sim.model/spec/model/tt (schematic).
+build/signoff/tadlo.sim.model/spec/model/tt (schematic). The ff and ss columns are the same
+bench's runs at those corners ("What was run").
 
 | Parameter | tt | ff | ss |
 |---|---|---|---|
-| D_FB(P) = t_rd + D(P) + t_rep | 280.09 ps at 0 to 922.05 ps at 368 (27 positions), 1.74 ps a step | see "What was run" | 392.35 ps at 0 to 1220.52 ps at 368 |
-| t_rd | 50.65 ps | | 66.46 ps |
-| t_rep | 45.24 ps | | 62.00 ps |
-| t_div4 | 44.44 ps, n0 = 2 | | 59.38 ps, n0 = 2 |
-| t_cq | 22.39 ps + 990 ps (the loop deck's d_cosim delay less the stepper's) = 1012.39 ps | | 23.50 + 990 = 1013.50 ps |
-| t_out | 44.69 ps (DO to CKOUT's fall: 46.04 ps) | | 59.67 ps (62.90 ps) |
-| dm | 0.13 ps (the odd line's own: -1.62 ps at 48, -0.83 ps at 80) | | 1.98 ps (-1.06, -1.43 ps) |
-| pd_offset | +2.42 ps (offset_nominal_ps -2.42) | | not measured: benches/pd_offset.tcl -nominal-only 1 stops at ss |
-| dd_offset | -0.12 % (offset_nominal_pct) | | not measured: benches/dd_offset.tcl -nominal-only 1 stops at ss |
+| D_FB(P) = t_rd + D(P) + t_rep | 280.09 ps at 0 to 922.05 ps at 368 (27 positions), 1.74 ps a step | 212.30 to 745.89 ps | 392.35 to 1220.52 ps |
+| t_rd | 50.65 ps | 40.07 ps | 66.46 ps |
+| t_rep | 45.24 ps | 35.45 ps | 62.00 ps |
+| t_div4 | 44.44 ps, n0 = 2 | 35.41 ps, n0 = 2 | 59.38 ps, n0 = 2 |
+| t_cq | 22.39 ps + 990 ps (the loop deck's d_cosim delay less the stepper's) = 1012.39 ps | 21.65 + 990 = 1011.65 ps | 23.50 + 990 = 1013.50 ps |
+| t_out | 44.69 ps (DO to CKOUT's fall: 46.04 ps) | 35.70 ps (36.22 ps) | 59.67 ps (62.90 ps) |
+| dm | 0.13 ps (the odd line's own: -1.62 ps at 48, -0.83 ps at 80) | 0.60 ps (0.13, 0.02 ps) | 1.98 ps (-1.06, -1.43 ps) |
+| pd_offset | +2.42 ps (offset_nominal_ps -2.42) | +1.58 ps | +3.09 ps |
+| dd_offset | -0.12 % (offset_nominal_pct) | -0.37 % | not measured: benches/dd_offset.tcl -nominal-only 1 stops at ss |
 
 ## Benches
 
@@ -241,8 +242,8 @@ Times are user times of one core on this 8-core machine, shared with other runs.
 | Command | Run folder | Figures |
 |---|---|---|
 | `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt | the tt parameters above; even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 78 and 138, loop case preset 81 135, lock_e 187 input cycles after the release and lock_o 56 later; 9 min 18 s in all, of which the staircase about 7 min 15 s, the detectors' nominal cells about 1 min 45 s and the model 15 s (model) |
-| `signoff sim signoff/tadlo.toml model --corner ss --out build/signoff/tadlo.sim.model.ss` | build/signoff/tadlo.sim.model.ss/spec/model/ss | the ss staircase above (34 of 63 edges clean, every position measured); no lock figures: benches/pd_offset.tcl -nominal-only 1 stops at ss ("LATE is 0.152 V at the end of the run, not within 10% of a rail") and so does benches/dd_offset.tcl ("HIGH is 0.268 V, not at a rail"); bench model fails, as it must, without the detectors' thresholds |
-| `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | FF_FIGURES |
+| `signoff sim signoff/tadlo.toml model --corner ss --out build/signoff/tadlo.sim.model.ss` | build/signoff/tadlo.sim.model.ss/spec/model/ss | the ss column above (34 of 63 edges clean, every position measured); 7 min 30 s in all; pd_offset -3.09 ps; no lock figures: benches/dd_offset.tcl -nominal-only 1 stops at ss ("HIGH is 0.268 V, not at a rail"), and bench model fails, as it must, without the duty detector's threshold (an earlier run of the same, before pd_offset.tcl read LATE later, also lost pd_offset: "LATE is 0.152 V at the end of the run") |
+| `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | the ff column above (37 of 66 edges clean); even_lock_cycles = 331, odd_lock_cycles = 296, model_settle_ns = 1.7908; lock positions 141 and 213; 10 min 54 s in all (model) |
 | `tclsh benches/model.tcl -corner ss -table FILE`, FILE the ss staircase of an earlier run (each position stepped once, /tmp/mrun/st_ss), ss's pd_offset of that run (+3.10 ps) and, for want of an ss figure, tt's dd_offset | /tmp/mrun/model_ss | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
 | `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | /tmp/mrun/ref_tt, /tmp/mrun/ref2_tt | the per-position column above (schematic) |
 | the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | /tmp/mrun/fix304 | 810.13 ps at 304 (schematic) |

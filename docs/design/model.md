@@ -254,3 +254,10 @@ The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.
 ## Not done
 
 - The wire-load sweep and the C bring-up library (both use this model) are not built.
+- Bench model has no figures at ss: the duty detector's nominal cell does not decide at ss
+  (benches/dd_offset.tcl -nominal-only 1 stops), and the model takes no threshold as 0.
+- The calibration costs 7 to 9 core-minutes a corner with the detectors' nominal cells (9 min
+  18 s at tt, 10 min 54 s at ff, user time on a shared machine), against the 3 that the CI
+  budget allows; bench loop and bench model each run it at each corner.
+- The loop deck's d_cosim output delay (1 ns, ngspice's default) is not a controller's: the
+  model carries it so as to answer for the deck it is compared with (t_cq).

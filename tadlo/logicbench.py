@@ -141,6 +141,18 @@ def tolerance(params, p):
     return 2.0 * max(params.table.step_ps(p), params.table.step_ps(max(p - 1, 0)))
 
 
+LEAST_STEP_PS = 0.94     # the span row's least mean step (345 ps over 368 positions)
+
+
+def least_step_params(params: Params):
+    """The same figures with the line's delay above P = 0 scaled so that its mean step is the
+    span row's least, LEAST_STEP_PS: the odd search's longest case (most coarse decisions)."""
+    d0 = float(params.table(0))
+    k = LEAST_STEP_PS * TOP / (float(params.table(TOP)) - d0)
+    pairs = [[int(a), d0 + k * (float(b) - d0)] for a, b in zip(params.table.positions, params.table.delays)]
+    return cosim.params_from_dict(dict(cosim.params_to_dict(params), table=pairs))
+
+
 def cases_for(params: Params):
     T48 = cosim.F48
     pe, _ = even_lock_position(params, T48)
@@ -565,6 +577,13 @@ def main(params: Params, build_dir=None):
         allc = [c for g in groups for c in g]
         records = cosim.run_cases(params, allc, build, tag="logic")
         chk, worst, counts = evaluate(params, records, groups, marks)
+        slow = least_step_params(params)
+        r_slow = cosim.run_cases(slow, cosim.lock_cases()[::3], build, tag="logic_step")
+        for rec in r_slow:
+            ev, od = (cosim.cycles_int(x) for x in cosim.lock_cycles(rec))
+            chk.add(ev is not None and od is not None and ev <= SPEC_EVEN and od <= SPEC_ODD,
+                    f"{rec['name']}, line step {LEAST_STEP_PS} ps (the span row's least): within 600 / 400",
+                    f"(even {ev}, odd {od} input cycles)")
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
         vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
         y_total, y_unreset = yosys_reset_check(build)

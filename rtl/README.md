@@ -107,8 +107,13 @@ specification's 600); odd line 264 (4.8 GHz) to 296 (3.2 GHz) input cycles after
 (its 400); the same at 20, 50 and 80% input duty. Force path from the loop bench's presets
 (4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 31st CLK8 edge after the
 reset's release (243 input cycles); 21 and 24 CLK8 from presets 4 steps short and 4 long.
-Run: `tclsh benches/logic.tcl -dir /tmp/lb2` (model; the figures and the bench's other
-results are in tb/README.md).
+With the line's delay scaled to the span row's least mean step (0.94 ps), the odd search's
+longest case: even 427 and 283, odd 296 and 360 input cycles (4.8, 3.2 GHz): 10% under the
+400 row. Bench model at tt (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
+build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
+even_lock_cycles 235, odd_lock_cycles 264. Run of the figures above: `signoff sim
+signoff/tadlo.toml logic` (build/signoff/tadlo.sim.logic/spec/logic/tt; model; the bench's
+other results are in tb/README.md).
 
 In the force path the even loop's first decision is the 6th CLK8 edge (en's synchroniser 2,
 DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the second reversal); the odd

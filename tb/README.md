@@ -39,8 +39,38 @@ output traces stay identical.
 
 ## Results (this version)
 
-See the bench logic figures below; they are printed by
+`signoff sim signoff/tadlo.toml logic` (run folder build/signoff/tadlo.sim.logic/spec/logic/tt;
+model, tests/cases/model_tt.txt): 68 passed, 0 failed; failures = 0, reset_unknown_outputs = 0.
+The Icarus bench: 20 passed, 0 failed.
 
-    tclsh benches/logic.tcl -dir build/run/logic
+- Lock from reset: even line 307 input cycles at 4.8 GHz and 211 at 3.2 GHz; odd line 264 and
+  296 input cycles after the transfer; every case RESET, DIV, EVEN, XFER, ODD, TRACK in order,
+  P_O = P_E at the edge that leaves XFER, locked within 1.4 ps of phase and 1.5 ps of high time
+  over 64 CLK8. With the line's delay above P = 0 scaled to the span row's least mean step
+  (0.94 ps): even 427 (4.8 GHz) and 283 (3.2 GHz), odd 296 and 360 input cycles.
+- Input duty: at each frequency 20, 50 and 80% give different phase detector reads (e.g. at
+  4.8 GHz, edges 4 to 12: 111111000, 111111111, 111111111) and the same even search: the search
+  stops only at a 0 -> 1 flip after a 0, the input's rising edge, whatever the duty. Duty adds
+  coverage of the arming, not of the positions.
+- Force path: lock at the 31st CLK8 edge after the reset's release from the loop bench's
+  presets (even +3, odd -3; 243 input cycles), 21st and 24th from presets 4 short and 4 long;
+  one fine step a decision, no transfer.
+- Steps: +-20 ps input phase steps settle in 2.0 ns, lock held; +-20 ps path delay steps in
+  114.7 and 124.7 ns (12.5 moves of 2 votes, a vote every 3 CLK8), 10 and 9 moves in the
+  first 60 CLK8.
+- Loss of lock (3.2 GHz, a 0.2 ps/CLK8 path delay ramp to 140 ps): lock_e cleared and lol_e
+  set 638 CLK8 after the ramp began (P_E at 0, sat_e set); lock back 357 CLK8 after the ramp
+  was removed, lol_e still set; lol_clr cleared it within 2 CLK8; lol_o never set.
+- Enable low for 6 CLK8 after lock: RESET 2 CLK8 after en fell, then the whole order again.
+- Calibration that can't succeed: ERROR with cause 1 (period beyond the span, edge 75; phase
+  detector stuck high, edge 75) and cause 2 (duty detector stuck high, edge 72), held on P = 0.
+- Reset tests: Verilator, 8 seeds, 0 seed-dependent flop bits, identical traces; yosys, 177
+  flip-flops, each with an asynchronous reset to a constant. With the planted fault
+  tests/faults/logic_reset_dropped.patch applied to a copy: failures = 3 (the Icarus bench's
+  flops in reset, 9 unknown bits; Verilator, 9 seed-dependent bits; yosys, 9 of 177 flops
+  without a reset) and reset_unknown_outputs = 9.
 
-(model figures from tests/cases/model_tt.txt).
+The checks that the previous Icarus bench made around its own behavioural loop (the odd
+search's worst start with dm = +1 and +2 ps, a 0.4 ps/CLK8 drift) are not carried over: bench
+logic's cases run around the phase-domain model with the tt table instead (the 0.94 ps step
+case is).

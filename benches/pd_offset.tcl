@@ -36,9 +36,10 @@
 # The search, count-limited (tadlo.pdoffset), at each duty: a calibration run of the nominal
 # cell at a source skew of 0 finds the source-to-pin offset. The nominal cell's bracket is
 # +-16 ps of measured skew around 0: a run at its upper end (which must flip LATE) and 9
-# halvings, to 0.0625 ps. Each seed's bracket is then +-6 ps around the nominal cell's
-# threshold, with 7 halvings, to 0.094 ps and no run at an end (a seed 6 ps away from the
-# nominal cell would miss the 4 ps row anyway; the search then fails, never passes). Each
+# halvings, to 0.0625 ps. Each seed's bracket is then +-5 ps around the nominal cell's
+# threshold, with 7 halvings, to 0.078 ps and no run at an end (a seed 5 ps away from a
+# nominal cell within 1 ps of 0 misses the 4 ps row anyway; the search then fails, never
+# passes). Each
 # cell's after1 threshold is then bisected over 8 widths of its after0 bracket around it, 3
 # halvings to the same width (a hysteresis of up to 3 widths costs no more). Where after1
 # lies beyond (hysteresis), its search goes on beyond the outermost run with a doubling
@@ -73,8 +74,9 @@ set TOB 24e-12           ;# estimate of the source-to-pin delay of FB (obuf); ca
 set DPRE 20e-12          ;# skew of the presetting compare, s (-DPRE after0, +DPRE after1)
 set BRACKET_PS 16.0      ;# half-width of the search's bracket, ps of measured skew
 set HALVINGS 9           ;# 32 ps / 2^9 = 0.0625 ps
-set SEED_BRACKET_PS 6.0  ;# half-width of each seed's bracket around the nominal cell's threshold, ps
-set SEED_HALVINGS 7      ;# 12 ps / 2^7 = 0.094 ps, within the 0.1 ps that the summary allows
+set SEED_BRACKET_PS 5.0  ;# half-width of each seed's bracket around the nominal cell's threshold, ps
+set SEED_HALVINGS 7      ;# 10 ps / 2^7 = 0.078 ps of source skew: at the pins within the 0.1 ps
+                         ;# that the summary allows (+-6 ps, 0.094 ps, read 0.103 ps once at ss)
 set CELL bbpd
 set SIGMA_MV 15.0
 

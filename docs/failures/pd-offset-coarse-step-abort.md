@@ -30,13 +30,22 @@ from 0.57 to 0.30 V, then no step down to 5e-24 s converged. The bench's own che
 (`tclsh benches/pd_offset.tcl -corner ff -nominal-only 1 -sweep-check 1`, the same sweep
 at T/50 = 4.1667 ps, run folder /tmp/pdo/sweep_ff) passed for both cells at both duties.
 
+**The input pair's part.** The committed cell with its input pair at 16 fins instead of 32
+(a netlist made for the trial) ran the same sweep to its end at all five maximum steps
+(/tmp/pdo/long/p16_*). It moves the nominal threshold to -2.11 ps at tt and -2.57 ps at ss
+(`-nominal-only 1 -duties 0.2`, /tmp/pdo/x/p16_tt, p16_ss), against -0.83 and -0.53 ps, so
+it was not taken.
+
 **Cause, as far as was run.** Each stop is at a compare, on the input pin, after a step of
 about 3 ps that took the start of the latch's discharge (0.3 V on DP/DN) in one step; the
 pin (100 ohm x rfac into the receiver, the 32-fin pair and 20 fF x cfac, about 1.3 ps at
 ff) is coupled to those nodes through the pair. Whether a run stops depends on where the
-steps fall, not on the cell's topology alone: neither the stated pin load nor the
-committed cell's changes (no DP/DN precharge, Y1 tied to Y2) removed it. The physical
-cause is not isolated; it is open.
+steps fall: neither the stated pin load nor the committed cell's changes (no DP/DN
+precharge, Y1 tied to Y2) removed it, and halving the pair that joins those nodes to the
+pin did, in five sweeps. That points at the pair's coupling of the compare onto the pin
+(its kickback), as the closed loop's stop did; a cell that keeps its threshold with less
+coupling (a smaller pair with the decision kept early, or the pair's drains held during
+the first picoseconds) is open.
 
 **Standing.** The bench keeps `-coarse-ps 2` with trap outside the window for the
 threshold's accuracy (pd-offset-step-threshold), where no run has stopped.

@@ -5,9 +5,7 @@ a first FB rising edge (the presetting compare) leaves LATE at a known level, an
 one (the tested compare) meets the input at a skew chosen by a bisection. This module holds
 the parts of the bench that are computed rather than simulated:
 
-- the mismatch draws: a Gaussian threshold shift (``delvtrand``, V) for every transistor of
-  the cell, drawn from a fixed seed and written as a number on each device line of a renamed
-  copy of the cell's subcircuit;
+- (the mismatch copies of the cell are tadlo.mismatch's, the project's one convention);
 - the reading of one run (:func:`read_compare`): the skew of the tested compare, measured at
   the pins as t(FB rising through vdd/2) - t(INP rising through INN), the level that LATE
   holds before and after it, and the time from FB's crossing to LATE's;
@@ -24,10 +22,10 @@ Units: seconds and volts in the functions; ps where a name or an option says so.
 that cannot be measured raises :class:`PdOffsetError` (or ``waves.WaveError``); no figure is
 ever made up.
 
-    python3 -m tadlo.pdoffset mismatch --netlist FILE --cell bbpd --seed N --name NEW --out FILE
     python3 -m tadlo.pdoffset init --state FILE --calibration WAVES --vdd V --period-ps T --keys K1,K2
     python3 -m tadlo.pdoffset step --state FILE --run KEY=WAVES ...
-    python3 -m tadlo.pdoffset summary --state FILE
+    python3 -m tadlo.pdoffset summary --state FILE [--nominal-only]
+    python3 -m tadlo.pdoffset combine --state d20=FILE --state d80=FILE [--nominal-only]
 """
 
 from __future__ import annotations
@@ -35,7 +33,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import random
 import re
 import sys
 
@@ -43,88 +40,13 @@ import numpy as np
 
 from tadlo import measure, waves
 
-SIGMA_V = 15e-3
-GALLOP_WIDTHS = 8  # the first step beyond the check of after1, in widths of the final bracket
+GALLOP_WIDTHS = 8  # the first step beyond after1's span, in widths of the final bracket
+AFTER1_SPAN = 8    # after1's bisection spans this many widths of after0's final bracket (3 halvings)
 DIRECTIONS = ("after0", "after1")
 
 
 class PdOffsetError(ValueError):
     """A run or a search that cannot give a figure."""
-
-
-# ---------------------------------------------------------------- mismatch draws
-
-
-def draw(seed, device, sigma=SIGMA_V):
-    """The threshold shift (V) of one device for one seed: a Gaussian of standard deviation
-    ``sigma`` (Box-Muller on two uniforms of Python's Mersenne Twister, seeded by the string
-    'pd_offset:SEED:DEVICE', whose stream Python keeps from version to version). The draw
-    depends on the seed and the device's name only, not on the order of the netlist."""
-    if not isinstance(seed, int) or seed < 1:
-        raise PdOffsetError(f"a seed is a whole number of 1 or more, got {seed!r}")
-    if not sigma > 0:
-        raise PdOffsetError(f"sigma must be positive, got {sigma!r}")
-    rng = random.Random(f"pd_offset:{seed}:{device.lower()}")
-    u1 = 1.0 - rng.random()  # in (0, 1]
-    u2 = rng.random()
-    return sigma * math.sqrt(-2.0 * math.log(u1)) * math.cos(2.0 * math.pi * u2)
-
-
-def _statements(lines):
-    """Group SPICE lines into statements: a line and the '+' lines that continue it."""
-    out = []
-    for line in lines:
-        if line.lstrip().startswith("+") and out:
-            out[-1].append(line)
-        else:
-            out.append([line])
-    return out
-
-
-def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V):
-    """A copy of subcircuit ``cell`` from the netlist ``text``, renamed ``name``, with
-    ``delvtrand=<draw>`` added to every transistor (a line starting with M or N).
-
-    Returns (subcircuit text, [(device, shift in V), ...]). Raises :class:`PdOffsetError` when the
-    cell is missing or defined twice, holds a subcircuit instance (its transistors would get no
-    draw), holds no transistor, or a device already has a delvtrand."""
-    lines = text.splitlines()
-    starts = [k for k, line in enumerate(lines)
-              if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(starts) != 1:
-        raise PdOffsetError(f"the netlist defines subcircuit {cell} {len(starts)} times, expected once")
-    k0 = starts[0]
-    ends = [k for k in range(k0 + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[k], re.I)]
-    if not ends:
-        raise PdOffsetError(f"subcircuit {cell} has no .ends")
-    k1 = ends[0]
-    head = lines[k0].split()
-    # the header may itself continue on '+' lines
-    body_lines = lines[k0 + 1:k1]
-    while body_lines and body_lines[0].lstrip().startswith("+"):
-        head += body_lines.pop(0).lstrip()[1:].split()
-    ports = head[2:]
-    out = [f".subckt {name} {' '.join(ports)}"]
-    draws = []
-    for st in _statements(body_lines):
-        first = st[0].strip()
-        c = first[:1].lower()
-        if c in ("x",):
-            raise PdOffsetError(f"subcircuit {cell} holds an instance ({first.split()[0]}): its devices would get no mismatch")
-        if c in ("m", "n"):
-            if re.search(r"\bdelvtrand\s*=", " ".join(st), re.I):
-                raise PdOffsetError(f"device {first.split()[0]} of {cell} already has a delvtrand")
-            dev = first.split()[0]
-            v = draw(seed, dev, sigma)
-            draws.append((dev, v))
-            st = st[:-1] + [st[-1].rstrip() + f" delvtrand={v:.6e}"]
-        elif c == "." and re.match(r"\.subckt\b", first, re.I):
-            raise PdOffsetError(f"subcircuit {cell} holds a nested .subckt")
-        out.extend(st)
-    if not draws:
-        raise PdOffsetError(f"subcircuit {cell} holds no transistor")
-    out.append(f".ends {name}")
-    return "\n".join(out) + "\n", draws
 
 
 # ---------------------------------------------------------------- one run
@@ -247,18 +169,24 @@ class Search:
 
     For each key the after0 threshold is searched in full: a run at the bracket's upper end,
     which must leave LATE = 1, then ``halvings`` halvings. When it is done, the after1
-    threshold is checked at the two ends of that final bracket in one round: LATE = 0 at the
-    lower and 1 at the upper, and the after1 threshold lies in the same bracket, within its
-    width of the after0 one. If an end disagrees, the cell has hysteresis: the after1 search
-    goes on beyond that end, first over GALLOP_WIDTHS widths of the final bracket and twice
+    threshold is bisected over AFTER1_SPAN widths of that final bracket around its midpoint,
+    to the same width, without runs at the span's ends: a hysteresis of up to 3 widths
+    costs nothing more. If after1's threshold lies beyond the span, the search goes on
+    beyond the outermost run, first over GALLOP_WIDTHS widths of the final bracket and twice
     as far at each run whose far end does not flip LATE either (never beyond the first
-    bracket), then with as many halvings as bring it to the same width.
+    bracket), then with as many halvings as bring it to the nominal cell's width.
 
     In every search a result LATE = 1 moves the upper end and LATE = 0 the lower; each end
     keeps the measured skew of the run that set it, None for an end never run.
+
+    With ``seed_bracket`` (s), the keys other than ``nominal`` wait for the nominal cell's
+    after0 threshold and are then bisected from a bracket of that half-width around it (in
+    source skew), ``seed_halvings`` times, without a run at an end: a seed's threshold lies
+    near the nominal cell's, and a threshold outside that bracket leaves an end never run,
+    which :meth:`thresholds` refuses.
     """
 
-    def __init__(self, keys, src_lo, src_hi, halvings):
+    def __init__(self, keys, src_lo, src_hi, halvings, nominal="nominal", seed_bracket=None, seed_halvings=None):
         if not keys:
             raise PdOffsetError("no keys to search")
         if len(set(keys)) != len(keys):
@@ -269,8 +197,15 @@ class Search:
             raise PdOffsetError("at least one halving")
         self.s = {"keys": list(keys), "lo": src_lo, "hi": src_hi, "halvings": int(halvings),
                   "width": (src_hi - src_lo) / 2 ** int(halvings), "searches": {}, "pending": []}
+        if seed_bracket is not None:
+            if nominal not in keys:
+                raise PdOffsetError(f"a seed bracket around the nominal cell, but no key {nominal!r}")
+            if not seed_bracket > 0 or seed_halvings is None or seed_halvings < 1:
+                raise PdOffsetError("a seed bracket needs a positive half-width and at least one halving")
+            self.s.update({"nominal": nominal, "seed_bracket": float(seed_bracket), "seed_halvings": int(seed_halvings)})
         for k in keys:
-            self.s["searches"][f"{k}:after0"] = _new_search(src_lo, src_hi, ["hi"], halvings)
+            if seed_bracket is None or k == nominal:
+                self.s["searches"][f"{k}:after0"] = _new_search(src_lo, src_hi, ["hi"], halvings)
 
     @classmethod
     def load(cls, path):
@@ -406,13 +341,36 @@ class Search:
             c["done_halvings"] += 1
             if c["done_halvings"] >= c["halvings"]:
                 c["phase"] = "done"
+                if dr == "after1" and (c["lo_d"] is None or c["hi_d"] is None):
+                    # after1's threshold lies beyond the span around after0's (hysteresis):
+                    # search on beyond the outermost run, as from a failed end
+                    step = GALLOP_WIDTHS * self.s["width"]
+                    if c["lo_d"] is None:  # LATE = 1 everywhere: the threshold is lower
+                        x, xd = c["hi"], c["hi_d"]
+                        new = _new_search(max(self.s["lo"], x - step), x, ["lo"], 0, hi_d=xd)
+                    else:                  # LATE = 0 everywhere: the threshold is higher
+                        x, xd = c["lo"], c["lo_d"]
+                        new = _new_search(x, min(self.s["hi"], x + step), ["hi"], 0, lo_d=xd)
+                    new["gallop"] = step
+                    new["runs"] = c["runs"]
+                    self.s["searches"][name] = new
+                    return
         if c["phase"] == "done" and dr == "after0":
             if c["lo_d"] is None or c["hi_d"] is None:
                 side = "lower" if c["lo_d"] is None else "upper"
                 raise PdOffsetError(f"{name}: no run left LATE = {0 if side == 'lower' else 1}: "
                                     f"the threshold is at or beyond the bracket's {side} end")
-            # the check of the other direction at the final bracket's ends
-            self.s["searches"][f"{k}:after1"] = _new_search(c["lo"], c["hi"], ["lo", "hi"], 0)
+            # the other direction: a bisection over AFTER1_SPAN widths of this final bracket
+            # around its midpoint, to the same width
+            w, mid = c["hi"] - c["lo"], 0.5 * (c["lo"] + c["hi"])
+            half = 0.5 * AFTER1_SPAN * w
+            self.s["searches"][f"{k}:after1"] = _new_search(mid - half, mid + half, [], int(round(math.log2(AFTER1_SPAN))))
+            if self.s.get("seed_bracket") is not None and k == self.s["nominal"]:
+                # the seeds, bisected around the nominal cell's threshold (source skew)
+                mid, b = 0.5 * (c["lo"] + c["hi"]), self.s["seed_bracket"]
+                for s in self.s["keys"]:
+                    if s != k:
+                        self.s["searches"][f"{s}:after0"] = _new_search(mid - b, mid + b, [], self.s["seed_halvings"])
 
     def thresholds(self, max_width=0.1e-12):
         """{key: {after0: (threshold, width), after1: ...}} (s), once done. Raises when an end of
@@ -441,30 +399,36 @@ class Search:
         return out
 
 
-def summary(search, nominal="nominal", max_width=0.1e-12):
+def summary(search, nominal="nominal", max_width=0.1e-12, nominal_only=False):
     """The figures, as a list of (name, value), in ps unless the name says otherwise.
 
     The offset of a key is the midpoint of its two thresholds (after0, after1), its hysteresis
     their difference (after1 - after0). offset_ps is the worst magnitude over the seeds (the
-    keys other than ``nominal``) of either threshold, so that hysteresis counts against it."""
+    keys other than ``nominal``) of either threshold, so that hysteresis counts against it.
+    With ``nominal_only`` the search must hold the nominal cell alone, and offset_ps and the
+    seeds' figures are left out."""
     th = search.thresholds(max_width)
     seeds = [k for k in search.s["keys"] if k != nominal]
     if nominal not in th:
         raise PdOffsetError(f"no key {nominal!r} (the cell without mismatch)")
-    if not seeds:
+    if nominal_only and seeds:
+        raise PdOffsetError(f"a summary of the nominal cell alone, but the search holds seeds {seeds}")
+    if not nominal_only and not seeds:
         raise PdOffsetError("no seed besides the nominal cell")
     ps = 1e12
 
     def tag(k):
         return "nominal" if k == nominal else f"seed{k}"
 
-    spread = max(abs(th[k][dr][0] - th[nominal][dr][0]) for k in seeds for dr in DIRECTIONS)
-    if spread <= 2 * max(th[k][dr][1] for k in th for dr in DIRECTIONS):
-        raise PdOffsetError(f"every seed's threshold is within {1e12 * spread:.4f} ps of the nominal cell's: "
-                            f"the mismatch had no effect")
-    worst_key = max(seeds, key=lambda k: max(abs(th[k]["after0"][0]), abs(th[k]["after1"][0])))
-    worst = max(abs(th[worst_key]["after0"][0]), abs(th[worst_key]["after1"][0]))
-    figs = [("offset_ps", worst * ps), ("offset_worst_seed", worst_key)]
+    figs = []
+    if seeds:
+        spread = max(abs(th[k][dr][0] - th[nominal][dr][0]) for k in seeds for dr in DIRECTIONS)
+        if spread <= 2 * max(th[k][dr][1] for k in th for dr in DIRECTIONS):
+            raise PdOffsetError(f"every seed's threshold is within {1e12 * spread:.4f} ps of the nominal cell's: "
+                                f"the mismatch had no effect")
+        worst_key = max(seeds, key=lambda k: max(abs(th[k]["after0"][0]), abs(th[k]["after1"][0])))
+        worst = max(abs(th[worst_key]["after0"][0]), abs(th[worst_key]["after1"][0]))
+        figs = [("offset_ps", worst * ps), ("offset_worst_seed", worst_key)]
     for k in [nominal] + seeds:
         figs.append((f"offset_{tag(k)}_ps", 0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) * ps))
     for k in [nominal] + seeds:
@@ -474,10 +438,11 @@ def summary(search, nominal="nominal", max_width=0.1e-12):
     figs.append(("hysteresis_nominal_ps", hyst[nominal] * ps))
     figs.append(("hysteresis_max_ps", max(hyst.values(), key=abs) * ps))
     figs.append(("bracket_max_ps", max(th[k][dr][1] for k in th for dr in DIRECTIONS) * ps))
-    offs = np.array([0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) for k in seeds])
-    figs.append(("offset_seed_mean_ps", float(offs.mean()) * ps))
-    if offs.size > 1:
-        figs.append(("offset_seed_sigma_ps", float(offs.std(ddof=1)) * ps))
+    if seeds:
+        offs = np.array([0.5 * (th[k]["after0"][0] + th[k]["after1"][0]) for k in seeds])
+        figs.append(("offset_seed_mean_ps", float(offs.mean()) * ps))
+        if offs.size > 1:
+            figs.append(("offset_seed_sigma_ps", float(offs.std(ddof=1)) * ps))
     # decision delays, FB's crossing to LATE's, of the nominal cell: at the presetting compares
     # (about 20 ps from the input's crossing) and at the tested compare nearest the threshold
     for dr, edge, pre_edge in (("after0", "rise", "fall"), ("after1", "fall", "rise")):
@@ -498,6 +463,42 @@ def summary(search, nominal="nominal", max_width=0.1e-12):
     return figs
 
 
+def combine(per_duty):
+    """The figures of several input duties: ``per_duty`` is a list of (tag, figures), each
+    figures a list of (name, value) from :func:`summary`, the tags distinct (d20, d80).
+
+    Returns every figure of each duty with its tag in front (d20_offset_ps), then the worst
+    over the duties: offset_ps (largest), offset_worst_duty and offset_worst_seed (where it
+    is), and offset_nominal_ps, the nominal cell's offset of largest magnitude, with
+    offset_nominal_duty. Each offset_seedN_ps is that seed's offset of largest magnitude over
+    the duties. Raises when a duty lacks a figure that another one has."""
+    if not per_duty:
+        raise PdOffsetError("no duty to combine")
+    tags = [t for t, _ in per_duty]
+    if len(set(tags)) != len(tags):
+        raise PdOffsetError(f"a duty is repeated in {tags}")
+    dicts = [(t, dict(f)) for t, f in per_duty]
+    names = set(dicts[0][1])
+    for t, d in dicts[1:]:
+        if set(d) != names:
+            raise PdOffsetError(f"duty {t} has other figures than duty {dicts[0][0]}: "
+                                f"{sorted(set(d) ^ names)}")
+    if "offset_nominal_ps" not in names:
+        raise PdOffsetError("no offset_nominal_ps to combine")
+    out = []
+    for t, f in per_duty:
+        out.extend((f"{t}_{n}", v) for n, v in f)
+    if "offset_ps" in names:
+        t, d = max(dicts, key=lambda td: td[1]["offset_ps"])
+        out += [("offset_ps", d["offset_ps"]), ("offset_worst_duty", t), ("offset_worst_seed", d["offset_worst_seed"])]
+    t, d = max(dicts, key=lambda td: abs(td[1]["offset_nominal_ps"]))
+    out += [("offset_nominal_ps", d["offset_nominal_ps"]), ("offset_nominal_duty", t)]
+    for n, _ in per_duty[0][1]:
+        if re.fullmatch(r"offset_seed\d+_ps", n):
+            out.append((n, max((d[n] for _, d in dicts), key=abs)))
+    return out
+
+
 # ---------------------------------------------------------------- command line
 
 
@@ -516,13 +517,6 @@ def _print_tests(srch):
 def _cli(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m tadlo.pdoffset", description=__doc__.split("\n\n")[0])
     sub = p.add_subparsers(dest="cmd", required=True)
-    m = sub.add_parser("mismatch", help="write a renamed copy of a cell with a threshold shift on every device")
-    m.add_argument("--netlist", required=True)
-    m.add_argument("--cell", required=True)
-    m.add_argument("--seed", type=int, required=True)
-    m.add_argument("--name", required=True)
-    m.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
-    m.add_argument("--out", required=True)
     i = sub.add_parser("init", help="start a search from a calibration run")
     i.add_argument("--state", required=True)
     i.add_argument("--calibration", required=True,
@@ -532,6 +526,9 @@ def _cli(argv=None):
     i.add_argument("--keys", required=True, help="comma-separated keys, 'nominal' among them")
     i.add_argument("--bracket-ps", type=float, default=16.0)
     i.add_argument("--halvings", type=int, default=9)
+    i.add_argument("--seed-bracket-ps", type=float, default=None,
+                   help="half-width of the seeds' bracket around the nominal cell's threshold")
+    i.add_argument("--seed-halvings", type=int, default=None)
     i.add_argument("--max-step-ps", type=float, default=None, help="the longest time step allowed near a tested compare")
     s = sub.add_parser("step", help="read the runs of a round and print the next one")
     s.add_argument("--state", required=True)
@@ -539,21 +536,14 @@ def _cli(argv=None):
     r = sub.add_parser("summary", help="print the figures of a finished search")
     r.add_argument("--state", required=True)
     r.add_argument("--max-width-ps", type=float, default=0.1)
+    r.add_argument("--nominal-only", action="store_true", help="the search holds the nominal cell alone")
+    cb = sub.add_parser("combine", help="print the figures of the searches of several input duties and their worst")
+    cb.add_argument("--state", action="append", default=[], required=True, help="TAG=FILE, one per duty")
+    cb.add_argument("--max-width-ps", type=float, default=0.1)
+    cb.add_argument("--nominal-only", action="store_true", help="each search holds the nominal cell alone")
     a = p.parse_args(argv)
     try:
-        if a.cmd == "mismatch":
-            try:
-                with open(a.netlist) as f:
-                    text = f.read()
-            except OSError as exc:
-                raise PdOffsetError(f"cannot read {a.netlist}: {exc}") from exc
-            sub_text, draws = mismatch_copy(text, a.cell, a.seed, a.name, a.sigma_mv * 1e-3)
-            with open(a.out, "w") as f:
-                f.write(f"* {a.cell} with mismatch: seed {a.seed}, sigma {a.sigma_mv:g} mV, one draw a device\n")
-                f.write(sub_text)
-            print(f"devices = {len(draws)}")
-            print(f"draw_rms_mv = {1e3 * math.sqrt(sum(v * v for _, v in draws) / len(draws)):.4f}")
-        elif a.cmd == "init":
+        if a.cmd == "init":
             period = a.period_ps * 1e-12
             max_step = None if a.max_step_ps is None else a.max_step_ps * 1e-12
             keys = [k for k in a.keys.split(",") if k]
@@ -564,7 +554,8 @@ def _cli(argv=None):
                                     f"{1e12 * abs(res[0]['d'] - res[1]['d']):.3f} ps at one source skew")
             c = 0.5 * (res[0]["d"] + res[1]["d"])
             b = a.bracket_ps * 1e-12
-            srch = Search(keys, -b - c, b - c, a.halvings)
+            sb = None if a.seed_bracket_ps is None else a.seed_bracket_ps * 1e-12
+            srch = Search(keys, -b - c, b - c, a.halvings, seed_bracket=sb, seed_halvings=a.seed_halvings)
             srch.s.update({"vdd": a.vdd, "period": period, "src_to_pin": c, "max_step": max_step})
             print(f"src_to_pin_ps = {1e12 * c:.4f}")
             _print_tests(srch)
@@ -587,7 +578,19 @@ def _cli(argv=None):
             srch.save(a.state)
         elif a.cmd == "summary":
             srch = Search.load(a.state)
-            for name, v in summary(srch, max_width=a.max_width_ps * 1e-12):
+            for name, v in summary(srch, max_width=a.max_width_ps * 1e-12, nominal_only=a.nominal_only):
+                print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
+        elif a.cmd == "combine":
+            per = []
+            for item in a.state:
+                if "=" not in item:
+                    raise PdOffsetError(f"--state takes TAG=FILE, got {item!r}")
+                tag, path = item.split("=", 1)
+                if not re.fullmatch(r"[a-z][a-z0-9]*", tag):
+                    raise PdOffsetError(f"a duty's tag is a lower-case word, got {tag!r}")
+                per.append((tag, summary(Search.load(path), max_width=a.max_width_ps * 1e-12,
+                                         nominal_only=a.nominal_only)))
+            for name, v in combine(per):
                 print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
         return 0
     except (PdOffsetError, waves.WaveError, measure.MeasureError) as exc:

@@ -244,20 +244,33 @@ def write(tmp_path, text):
     return f
 
 
+REST = "t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\n"
+
+
 def test_params_file(tmp_path):
     f = write(tmp_path, "corner = tt\n# a comment\nt_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n"
-                        "0 148\n368 700\n")
+                        + REST + "0 148\n368 700\n")
     p, info = read_params_file(f)
     assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
+    assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+
+
+@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct"])
+def test_params_file_without_a_parameter_fails(tmp_path, key):
+    # the model assumes no parameter: a file that leaves one out fails
+    rest = "".join(l + "\n" for l in REST.splitlines() if not l.startswith(key))
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + rest + "0 148\n368 700\n")
+    with pytest.raises(ModelError, match="missing " + key):
+        read_params_file(f)
 
 
 @pytest.mark.parametrize("text, why", [
-    ("t_rd_ps = 40\nt_rep_ps = 60\n0 148\n368 700\n", "missing t_div4_ps"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148 3\n368 700\n", "not a 'P delay_ps' row"),
-    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "twice"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n0 148\n368 700\n", "unknown key"),
-    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n368 700\n", "number"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n0 148\n", "at least 2"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\n" + REST + "0 148\n368 700\n", "missing t_div4_ps"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148 3\n368 700\n", "not a 'P delay_ps' row"),
+    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "twice"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n" + REST + "0 148\n368 700\n", "unknown key"),
+    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "number"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n", "at least 2"),
 ])
 def test_garbled_params_file_fails(tmp_path, text, why):
     with pytest.raises(ModelError, match=why):
@@ -302,3 +315,36 @@ def test_position_of_every_code():
 ])
 def test_position_of_invalid_code(c, f):
     assert cosim.position_of(c, f) is None
+
+
+# ---------------------------------------------------------------------------- command line
+FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
+        "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
+        "--dd-offset-pct", "-0.4"]
+
+
+def test_cli_takes_every_parameter():
+    import argparse
+    from tadlo import cli
+    ns = argparse.Namespace(params=None, table="0,148,368,700", table_kind="line", cal_period_ps=None,
+                            **{k: float(v) for k, v in zip(
+                                [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2])}, n0=None)
+    p = cli.params_from_args(ns)
+    assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+
+
+@pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct"])
+def test_cli_without_a_parameter_fails(drop, capsys):
+    from tadlo import cli
+    i = FULL.index(drop)
+    argv = ["bench"] + FULL[:i] + FULL[i + 2:]
+    assert cli.main(argv) == 2
+    assert drop in capsys.readouterr().err
+
+
+def test_model_module_runs_the_command_line():
+    import subprocess
+    import sys
+    out = subprocess.run([sys.executable, "-m", "tadlo.model", "-h"], capture_output=True, text=True,
+                         cwd=cosim.ROOT)
+    assert out.returncode == 0 and "bench" in out.stdout and "logic" in out.stdout

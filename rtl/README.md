@@ -15,6 +15,15 @@ synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 177 fl
 at CLK8's rising edge with reset to 0, 60 of them with an enable, 5 with reset to 1, one at
 the falling edge) and 1736 generic cells.
 
+The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
+parasitics) on this RTL: clock_mhz 600.24, setup slack +0.0788 ns at the slow corner (+0.340
+fast), hold slack +0.0187 ns at the fast corner (+0.057 slow), 0 route violations, power
+0.477 mW (typical, vectorless), 293.18 um2 of standard cells. About 20 minutes of wall time on
+2 cores, 11 of them in detailed routing (1150 s of CPU). A run with CORE_UTILIZATION 30 and
+PLACE_DENSITY 0.50 (same folder, since overwritten) routed with the same CPU time (1104 s) and
++0.0671 ns of setup slack, so the flow keeps 40 and 0.60.
+
 ## tadlo_ctrl
 
     module tadlo_ctrl #(parameter int NC = 24, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,

@@ -26,4 +26,6 @@ design with its extracted parasitics): clock_mhz 600.24, setup_slack_ns +0.0703,
 took 20 min 55 s of the run's 31 (680 violations after its first pass, 145, 116, 11, 5, 0):
 the four copies of the next state (3516 generic cells) crowded the core. With the detector
 bits leaving flops, the copies no longer buy anything; the next state is now computed once
-(1736 generic cells). Figures of that version: rtl/README.md.
+(1736 generic cells): setup +0.0788 ns, hold +0.0187 ns, 0 route violations, 293.18 um2,
+detailed routing 10 min 56 s of the run's 20 (333 violations after its first pass, then 66,
+36, 0); rtl/README.md.

@@ -527,10 +527,3 @@ def make_params(rows, kind, cal_period, fixed, override=None):
     else:
         raise ModelError(f"table_kind must be line, fb or fbmod, got {kind!r}")
     return Params(table=table, **kw)
-
-
-if __name__ == "__main__":
-    # The command line lives in tadlo.cli, above the model; ``python3 -m tadlo.model`` is the
-    # same command.
-    import runpy
-    runpy.run_module("tadlo.cli", run_name="__main__", alter_sys=True)

@@ -152,7 +152,7 @@ each reset. An edge's delay is computed only once the code it enters with is kno
 
 Module order (each imports only those before it): waves -> measure -> loopcal -> model ->
 cosim -> logicbench -> cli. The command line is tadlo.cli (`python3 -m tadlo.cli bench|logic`);
-`python3 -m tadlo.model` runs the same command.
+tadlo.model has none of its own.
 
 ## What the agreement figures test
 

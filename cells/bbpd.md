@@ -41,8 +41,9 @@ NMOS conducted.
   switches do, so the decision comes 1.7 ps earlier at ss: with MPP/MPN kept (and the rest
   as here) the nominal threshold was -2.25 ps at ss; without them -0.53 ps at ss, -0.81 at
   tt and -0.59 at ff. Two devices fewer on FB and on the decision path. The hysteresis this
-  leaves (DP/DN keep a little of the last compare through the precharge) is 0.06 ps
-  nominal and at most 0.14 ps over the seeds at ss, and counts against offset_ps.
+  leaves (DP/DN keep a little of the last compare through the precharge) is 0.09 ps
+  nominal and at most 0.19 ps over the seeds at ss (at most 0.12 ps at tt, 0.04 ps at ff), and
+  counts against offset_ps.
 - **Switches and latch NMOS as parallel instances.** The switches still turn on along FB's
   slow edge at the pin. A local buffer would sharpen that edge but adds its own delay,
   which is offset: a version with two inverters on FB and on each input (35 transistors)
@@ -54,7 +55,11 @@ NMOS conducted.
   Pelgrom's law. Eight 1-fin instances a side keep each side's 8 fins of the earlier cut,
   and so its drive and FB's load. The latch NMOS, the next largest term, are four 1-fin
   instances a side (4 fins, as before). With 4 x 2-fin switches and 2 x 2-fin latch NMOS
-  the seeds' sigma at ss was 0.92 ps (8 seeds), with 8 x 1 and 4 x 1 it is 0.67 ps.
+  the seeds' sigma at ss was 0.92 ps (8 seeds of the draws of that time), with 8 x 1 and
+  4 x 1 it was 0.68 ps; with the project's shared draws the 16 seeds' sigma is 1.0 ps at
+  ss, 0.6 ps at tt and 0.43 ps at ff. Seed 6 is the worst at ss: the means of its two
+  switches' instances differ by 21 mV (2.8 sigma of that difference) and those of its
+  latch NMOS by 22 mV (2.1 sigma).
 - **Input pair 32 fins** on the pins: a strong pair discharges DP/DN fast and keeps the
   decision early; its mismatch was 2% of the variance. It is the load on the input pins
   that the rcv cell and the pin wiring (20 fF) share.
@@ -71,7 +76,7 @@ NMOS conducted.
 **Decision time.** From FB's crossing at the pin to LATE's, the nominal cell (bench
 pd_offset): at tt 22.7 ps (LATE rising) and 34.5 ps (falling) for a compare 20 ps from the
 input's crossing, 37 to 52 ps within 0.03 ps of the threshold, where the latch starts from
-a near balance, and at most 65 ps over every run; at ss @@SSDEC@@; at ff 17.5 / 27.1 ps, at
+a near balance, and at most 58 ps over every run; at ss 31.4 / 47.2 ps, 51 to 76 ps near the threshold and at most 86 ps; at ff 17.5 / 27.1 ps, at
 most 48 ps. Every decision settles within the FB high phase (208 ps at 4.8 GHz). LATE's
 falling decision takes longer because it goes through LATEB.
 
@@ -89,7 +94,11 @@ compare at some maximum steps and not at others, with this cell (3.9 and 4.25 ps
 the earlier cut (4.17 ps): open (docs/failures/pd-offset-coarse-step-abort.md).
 
 **Figures.** Bench `pd_offset` (benches/pd_offset.tcl; the cell in its loop surroundings
-with the stated 20 fF x cfac pin load, 16 mismatch seeds at 15 mV, 20% and 80% input duty):
-see the section pd_offset of the design page on benches, which names its runs. The cell's
+with the stated 20 fF x cfac pin load, 16 mismatch seeds at 15 mV, 20% and 80% input duty;
+schematic, by hand, `tclsh benches/pd_offset.tcl -corner C -dir build/run/pd_offset_C
+-jobs 1`): worst seed 1.351 ps at tt, 3.187 ps at ss, 0.968 ps at ff, against the
+specification's 4 ps; nominal threshold -0.825, -0.510 (-0.676 at 80% duty) and -0.579 ps
+(the earlier cut: 3.92, 5.25 and 2.78 ps; -2.36, -2.88 and -1.60 ps). The section
+pd_offset of the design page on benches has the table. The cell's
 own bench, benches/cells/bbpd_tb.sp, checks one change of LATE a sweep, no glitch, the
 hysteresis, the decision within the FB high phase, and the power.

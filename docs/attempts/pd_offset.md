@@ -49,9 +49,17 @@ ss, 20% duty: worst 1.44 ps, sigma 0.68 ps (/tmp/pdo/x/o5_ss_s). With 4 x 2-fin 
 and 2 x 2-fin latch NMOS instead (27 transistors): worst 2.06 ps, sigma 0.92 ps
 (/tmp/pdo/x/o8_ss_s); the 39-transistor version was kept for the margin.
 
-Full bench on the committed cell (16 seeds, 20% and 80% duty), schematic, by hand:
-`tclsh benches/pd_offset.tcl -corner ss -dir /tmp/pdo/full_ss -jobs 1` (the bench with the
-searches of attempt 1's bench): ss offset_ps 2.087 ps (80% duty, seed 11), 1.921 ps at
-20%; nominal -0.526 ps (20%) and -0.661 ps (80%); seeds' sigma 0.67 / 0.69 ps; hysteresis
-at most 0.20 ps. The figures at every corner from `signoff sim` are in the section
-pd_offset of the design page on benches.
+Full bench on the committed cell (16 seeds, 20% and 80% duty), schematic, by hand, with
+the mismatch draws of that time (tadlo.pdoffset's, before tadlo.mismatch):
+`tclsh benches/pd_offset.tcl -corner ss -dir /tmp/pdo/full_ss -jobs 1`: offset_ps 2.087 ps
+(80% duty, seed 11), 1.921 ps at 20%; nominal -0.526 ps (20%) and -0.661 ps (80%).
+
+With the bench as committed (tadlo.mismatch's draws, the seeds bracketed +-5 ps around
+the nominal threshold, LATE read 190 ps after the compare), `tclsh benches/pd_offset.tcl
+-corner C -dir build/run/pd_offset_C -jobs 1`: tt 1.351 ps (20% duty, seed 6),
+nominal -0.825 / -0.825 ps (20% / 80%); ss 3.187 ps (20%, seed 6), nominal
+-0.510 / -0.676 ps; ff 0.968 ps (80%, seed 6), nominal -0.579 / -0.578 ps.
+Met at every corner. On the way, two runs at ss stopped on the bench's own checks (failure
+notes pd-offset-late-unresolved, pd-offset-seed-bracket-width; folders
+build/run/pd_offset_ss_120ps and build/run/pd_offset_ss_b6, whose 20% duty read 3.187 ps,
+seed 6). The table is in the section pd_offset of the design page on benches.

@@ -163,9 +163,11 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    `delvtrand=<number>` on its line: a Gaussian draw of 15 mV sigma made by tadlo.pdoffset
    from the seed and the device's name (Box-Muller on Python's Mersenne Twister), so the
    draws do not depend on ngspice's generator, on the order of the netlist, or on the
-   header's `.option seed`. The bench fails if a copy has fewer shifted devices than the
-   cell has transistors, and if every seed's threshold lies within two bracket widths of
-   the nominal cell's (a mismatch that had no effect). On BSIM-CMG here a delvtrand of
+   header's `.option seed`. The convention is the project's one: every transistor instance
+   draws its own 15 mV, whatever its fin count, so parallel instances average. The bench
+   fails if a copy has fewer shifted devices than the cell has transistors (counted in the
+   copy's own text, each line with its delvtrand), and if every seed's threshold lies within
+   two bracket widths of the nominal cell's (a mismatch that had no effect). On BSIM-CMG here a delvtrand of
    +15 mV raised the drain current of both device types (of a 1-fin pMOS at |Vgs| = 0.35 V
    exactly as 15 mV more gate drive did); the draws are symmetric, so the sign does not
    matter. `delvtrand={agauss(0,15m,1)}` was tried too (ngspice 45, one
@@ -174,8 +176,10 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    draws anew, so two channels of one cell would not share its mismatch; the explicit
    numbers avoid both.
 2. **Surroundings**, in each channel of a run: INP/INN complementary 0..vdd clocks at
-   4.8 GHz and 20% duty (the loop's case) with 15 ps edges, each through 100 ohm x rfac,
-   loaded by a copy of rcv (its output into a kit inverter) and {cwire}; FB from a copy of
+   4.8 GHz, at 20% and at 80% duty (the ends of the input's range; each duty has its own
+   calibration and search, and the figures are the worse), with 15 ps edges, each through
+   100 ohm x rfac, loaded by a copy of rcv (its output into a kit inverter) and by the
+   stated pin load circuit::CPIN, 20 fF x cfac; FB from a copy of
    obuf into 20 fF x cfac (as in the replica), its input through 100 ohm x rfac from a
    source with 12 ps edges, high for one input period and low for one; LATE into a kit
    INVx1_ASAP7_75t_L.
@@ -183,28 +187,41 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    after an input crossing leaves LATE = 0 (after0) or 1 (after1), starting from the other
    level held by `.ic` at the operating point, so that it also times a decision 20 ps from
    the crossing; after a precharge of one period the tested compare comes at the skew
-   under search, and LATE's level 120 ps later is the decision. The skew is measured at the
-   pins in the run, d = t(FB rising through vdd/2) - t(INP rising through INN). A run is
-   refused (the bench fails) when an edge is missing or extra, when LATE is not within 10%
-   of a rail where it must hold, when the presetting compare left the wrong level, when
-   LATE moves in the precharge or crosses vdd/2 more than once after a compare, or when a
-   time step near the tested compare's crossings is longer than 1.25 ps.
-4. **Search** (count-limited): a calibration run of the nominal cell finds the
-   source-to-pin skew, and the bracket is +-16 ps of measured skew. For every cell, the
-   after0 threshold: one run at the bracket's upper end, then 9 halvings (0.0625 ps); then
-   after1 is checked at both ends of that final bracket in one two-channel run. Where it
-   disagrees (hysteresis), its search goes on beyond that end with a step of 0.5 ps that
-   doubles while the threshold lies further out, then halves down to the same width. A
-   threshold is the midpoint of the measured skews of the last runs on either side, and
-   each bracket must be 0.1 ps or narrower. A bisection rather than a slow ramp: to 0.0625
-   ps over 32 ps a ramp needs 512 compares (213 ns) for each cell and direction, against 11
-   runs of 0.62 ns.
+   under search, and LATE's level 190 ps later, before FB falls, is the decision
+   (pd-offset-late-unresolved). The skew is measured at the pins in the run, d = t(FB
+   rising through vdd/2) - t(INP rising through INN). A run is refused (the bench fails)
+   when an edge is missing or extra, when LATE is not within 10% of a rail where it must
+   hold, when the presetting compare left the wrong level, when LATE moves in the
+   precharge or crosses vdd/2 more than once after a compare, or when a time step near the
+   tested compare's crossings is longer than 1.25 ps.
+4. **Search** (count-limited), at each duty: a calibration run of the nominal cell finds
+   the source-to-pin skew. The nominal cell's after0 threshold: a bracket of +-16 ps of
+   measured skew, one run at its upper end, then 9 halvings (0.0625 ps). Each seed's after0
+   threshold: a bracket of +-5 ps of source skew around the nominal cell's, 7 halvings
+   (0.078 ps, so that the bracket at the pins stays under 0.1 ps: pd-offset-seed-bracket-
+   width), no run at an end (a threshold outside leaves an end never run, and the bench
+   fails; a seed 5 ps from a nominal cell within 1 ps of 0 misses the 4 ps row anyway). Then each cell's after1 threshold is
+   bisected over 8 widths of its after0 bracket around it, 3 halvings to the same width; a
+   hysteresis of up to 3 widths costs nothing more, and where after1 lies beyond, its
+   search goes on beyond the outermost run with a step of 8 widths that doubles while the
+   threshold lies further out, then halves down to the nominal cell's width. A threshold is
+   the midpoint of the measured skews of the last runs on either side, and each bracket
+   must be 0.1 ps or narrower. A bisection rather than a slow ramp: to 0.0625 ps over 32 ps
+   a ramp needs 512 compares (213 ns) for each cell and direction, against 13 runs of
+   0.62 ns.
 5. **Time steps**: trap, at most 2 ps, and from 25 ps before to 40 ps after the tested
    compare's crossings the corners of a dummy source every 1.25 ps (steps 0.3 ps on
    average there). At tt this reads within 0.003 ps of runs at a uniform 0.25 ps (failure
    notes "pd_offset: the time step moved the threshold by up to 0.12 ps" and "pd_offset: a
-   4 ps maximum step aborted the run at the first compare").
-6. **Figures** (tadlo.pdoffset summary): offset_ps, the worst magnitude over the seeds of
+   coarse time step stopped runs at a compare"). By hand, `-method gear -fine-ps 4.17
+   -coarse-ps 4.17` runs the search at the loop's step, and `-sweep-check 1` runs the cell
+   without mismatch through 96 compares (0.125 ps apart, through the threshold) for 40 ns
+   with Gear at T/50 and fails if the run stops or LATE never rises.
+6. **Figures** (tadlo.pdoffset summary and combine), each with its duty's tag in front
+   (d20_offset_ps, d80_offset_nominal_ps, ...), and without a tag the worse of the duties:
+   offset_ps (with offset_worst_duty), offset_nominal_ps (the nominal threshold of larger
+   magnitude, with offset_nominal_duty) and offset_seedN_ps (of larger magnitude). Per
+   duty: offset_ps, the worst magnitude over the seeds of
    either threshold, so that hysteresis counts against it; offset_nominal_ps and
    offset_seedN_ps, the signed midpoints of the two thresholds (negative: LATE flips when FB
    leads the input's crossing by that much, so the detector samples that long after FB's
@@ -214,19 +231,31 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    nominal cell's FB-to-LATE delays, late_rise_delay_ps / late_fall_delay_ps at the
    presetting compares (skew +-20 ps) and late_*_delay_near_thr_ps at the tested compare
    nearest the threshold (0.03 ps from it), with late_delay_max_ps over every run.
+7. **-nominal-only 1** runs the nominal cell alone (no copies, no seeds) and prints its
+   figures, offset_nominal_ps among them: 2 x 15 runs, for a bench that needs the
+   detector's threshold (the loop's model). Under signoff, a -dir given is that nested
+   run's folder (circuit::context).
 
-Cost: 212 to 256 runs in 15 rounds, 2 ngspice processes; `signoff sim signoff/tadlo.toml
-pd_offset --corner CORNER` took 2.5 to 2.8 minutes a corner here, with other work on the
-machine.
+Cost: 348 runs in 20 rounds a duty, 2 x 174 a corner when no cell's hysteresis exceeds
+3 widths (with one run at every end and after1 checked at both ends of each final bracket
+and then searched beyond, the same two duties took 416 runs at ss). By hand with one
+ngspice process (`-jobs 1`) on this machine, shared with other work (a load of about 10 on
+8 cores): tt 576 s wall, 534 s of CPU; ss 593 s wall, 525 s of CPU; ff 674 s wall, 588 s of CPU. The earlier bench took 2.5 to 2.8 minutes a corner under `signoff sim`
+for 212 to 256 runs of a 20-transistor cell, about 0.7 s a run; this cell has 39, so about
+4 minutes a corner is expected there.
 
-Figures of the schematic (bbpd as committed: input pair 16 fins, 23 transistors), from
-`signoff sim signoff/tadlo.toml pd_offset --corner tt|ss|ff`, 19 December 2026:
+Figures of the schematic (bbpd as committed: 39 transistors), by hand,
+`tclsh benches/pd_offset.tcl -corner C -dir build/run/pd_offset_C -jobs 1`, 19 December
+2026 (offset_ps the worse of 20% and 80% duty; each duty's own figures in the run's log;
+decision delays in ps at 20% duty, FB's crossing to LATE's):
 
-| corner | offset_ps | worst seed | offset_nominal_ps | seed sigma | hysteresis (nominal) | late_rise_delay_ps / late_fall_delay_ps (at 20 ps) | near the threshold |
+| corner | offset_ps (duty, seed) | offset_nominal_ps 20% / 80% | seed sigma 20% / 80% | hysteresis nominal / max | late_rise / late_fall at 20 ps | near the threshold, max of every run | runs |
 |---|---|---|---|---|---|---|---|
-| tt | 3.083 | 8 | -1.278 | 1.13 | 0.001 | 21.0 / 30.4 | 31.9 / 41.4 |
-| ss | 3.811 | 15 | -1.185 | 1.74 | 0.125 | 28.0 / 40.4 | 50.9 / 64.3 |
-| ff | 2.703 | 8 | -0.921 | 0.97 | 0.062 | 16.5 / 24.3 | 25.0 / 36.1 |
+| tt | 1.351 (20%, 6) | -0.825 / -0.825 | 0.60 / 0.60 | 0.032 / 0.117 | 22.7 / 34.5 | 42.1 / 49.7, 58.2 | 348 |
+| ss | 3.187 (20%, 6) | -0.510 / -0.676 | 1.01 / 1.04 | 0.094 / 0.193 | 31.4 / 47.2 | 51.3 / 75.7, 86.5 | 348 |
+| ff | 0.968 (80%, 6) | -0.579 / -0.578 | 0.44 / 0.44 | 0.031 / 0.040 | 17.5 / 27.1 | 27.7 / 40.5, 48.1 | 348 |
 
-A hysteresis of one bracket (0.06 ps) is at the search's resolution. offset_ps is within
-the specification's 4 ps at each corner; ss leaves 0.19 ps.
+offset_ps is within the specification's 4 ps at each corner with at least 0.81 ps to
+spare; seed 6 is the worst at every corner (its switches' and latch NMOS's draws, cells/
+bbpd.md). The nominal threshold differs by at most 0.17 ps between the duties. The earlier cell (20
+transistors) read 3.92, 5.25 and 2.78 ps at tt, ss and ff in the CI run, at 20% duty only.

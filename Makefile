@@ -4,7 +4,7 @@
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: help deps netlist logic sim loop test plots clean
+.PHONY: help deps netlist logic sim loop converge test plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -23,6 +23,9 @@ sim: deps netlist logic
 
 loop: deps netlist logic
 	@tclsh scripts/loop.tcl $(CORNER)
+
+converge: deps netlist logic
+	@tclsh scripts/converge.tcl
 
 test: deps netlist logic
 	@tclsh scripts/test.tcl

@@ -18,15 +18,26 @@
 #     line). A first round at both ends and the middle, a second half a coarse segment
 #     either side of each estimate.
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
-#     4.8 GHz, 20% input duty, both lines preset three fine steps above their lock
-#     positions through the controller's force path. Both loops lock; after PRE_CYCLES
-#     controller cycles the input steps 20 ps later; the run goes on POST_CYCLES more.
-#     Duty, phase error, jitter and power are measured in the WINDOW_CYCLES controller
-#     cycles just before the step, with both loops locked. Settling is timed on the phase
-#     error averaged over each controller cycle (8 input cycles).
-#     Time step: STEPS a cycle all through the run and in the calibration alike, so that
-#     the loop locks at the step at which it is measured and calibrated.
-#  3. Figures, printed as 'name = value' from the measurement code (tadlo.measure).
+#     4.8 GHz, 20% input duty, the even line preset OFFSET_E fine steps from its lock
+#     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),
+#     through the controller's force path. Two runs from the same preset, at once:
+#       closed       lock, then WINDOW_CYCLES controller cycles from LOCK_CYCLES after the
+#                    release, where duty, phase error, jitter and power are measured (a
+#                    whole number of PRE/INT/CMP sequences of SEQ_CYCLES, and at least
+#                    the odd loop's shortest dither cycle, 12);
+#       closed_step  the same lock (the same deck up to then), then the input steps 20 ps
+#                    later LOCK_CYCLES after the release; the run goes on POST_CYCLES more,
+#                    as long as the settling measurement needs (its 8-cycle average, 64
+#                    cycles of final value and 64 of hold).
+#     Both write their code pins, and the closed run's trajectory (the positions and flags
+#     after each CLK8 edge) goes to closed/acquire.csv, to compare with the model's from
+#     the same preset. Time step: STEPS a cycle all through both runs and the calibration.
+#     A run that stops ("Timestep too small", any abort) fails the bench: no retry.
+#  3. Figures, printed as 'name = value' from the measurement code (tadlo.measure): locked
+#     (strict: both runs' LOCK low after the release, up before the window or the step and
+#     held, lol_e and lol_o low from lock, err low, the codes within 2 steps of their dither,
+#     the step settled), duty, phase error, jitter, power, settling, and the model's errors
+#     on settling (settle_model_error_pct) and on the acquisition (acquire_model_error_pct).
 # Every count here is of cycles; nothing is bounded by wall-clock time. The waveforms stay
 # in the run folder (waves.txt, codes.txt) for a reader to open.
 
@@ -41,10 +52,14 @@ set DUTY 0.20            ;# input duty
 set TEDGE 12e-12         ;# input edge, 10 to 90% (that of a 15 ps linear ramp)
 set RSRC 100             ;# source resistance of each input pin, ohm
 set STEP 20e-12          ;# input phase step, s (the input moves later)
-set OFFSET 3             ;# preset: fine steps above the computed lock positions
-set PRE_CYCLES 24        ;# controller (CLK8) cycles before the step, the window's included
-set POST_CYCLES 14       ;# controller cycles after it: the settling measurement's 64 + 64 cycles and the step's transient
-set WINDOW_CYCLES 4      ;# controller cycles just before the step, where duty, phase, jitter and power are measured
+set OFFSET_E 3           ;# preset of the even line: fine steps from its computed lock position
+set OFFSET_O -3          ;# preset of the odd line, from its own: the odd loop must acquire too
+set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
+set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
+set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
+set LOCK_CYCLES 20       ;# controller cycles from the release to the window (closed) and to the step (closed_step)
+set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
+set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
@@ -76,58 +91,88 @@ proc ps {x} { format %.4gp [expr {$x * 1e12}] }
 source [file join $here lib loopdeck.tcl]
 source [file join $here lib calib.tcl]
 
-set PE0 [expr {min($PE + $OFFSET, 368)}]
-set PO0 [expr {min($PO + $OFFSET, 368)}]
+set PE0 [expr {max(0, min($PE + $OFFSET_E, 368))}]
+set PO0 [expr {max(0, min($PO + $OFFSET_O, 368))}]
 puts "loop: lock positions even $PE odd $PO; preset even $PE0 odd $PO0"
 
-# ---- 2. the closed loop ---------------------------------------------------------------------
-set cl [file join $dir closed]
-circuit::prepare $cl $ctx
-set vvp [file join $cl ctrl.vvp]
-exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
-    -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
-
+# ---- 2. the closed loop: two runs from one preset -------------------------------------------
 set t_rel [expr {($RESET_CYCLES + 0.5) * $T}]
-set t_step [expr {$t_rel + $PRE_CYCLES * $T8}]
-set t_end [expr {$t_step + $POST_CYCLES * $T8}]
-set t_win [expr {$t_step - $WINDOW_CYCLES * $T8}]
-set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $OFFSET steps off lock, 20 ps step" $t_step]
-append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
-append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
-append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
-set outs [logic_out_pins]
-set dnodes {}; set bnodes {}
-foreach p $outs { lappend dnodes d_$p; lappend bnodes b_$p }
-append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n"
-append deck ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
-append deck "Adac \[$dnodes\] \[$bnodes\] dacb\n"
-foreach p $outs { append deck "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
-# One step count a cycle through the whole run: the loop locks at the step at which it is
-# measured (docs/failures/loop-step-size-phase.md).
-append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $t_end] 0 [ps [expr {$T / $STEPS}]] uic\n"
-append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
-append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(LOCKO) v(PD_LATE) v(DD_HIGH) i(VDDA) i(VDDL)\n"
-set codepins [concat [circuit::code_pins E] [circuit::code_pins O]]
-set cv {}
-foreach p $codepins { lappend cv "v($p)" }
-append deck "wrdata codes.txt [join $cv { }]\n"
-append deck "echo bench-done\n.endc\n.end\n"
-circuit::write $cl/deck.sp $deck
-set failed [run_with_retry [list $cl] 1]
-if {[llength $failed]} { puts stderr "loop: the closed-loop run failed (log $cl/run.log)"; exit 1 }
+set t_win [expr {$t_rel + $LOCK_CYCLES * $T8}]
+set t_win1 [expr {$t_win + $WINDOW_CYCLES * $T8}]
+set t_step $t_win
+set t_end_step [expr {$t_step + $POST_CYCLES * $T8}]
+set cl [file join $dir closed]
+set cs [file join $dir closed_step]
+# The closed run ends half a controller cycle after its window (its last CLK8 edge's
+# codes are read then); the step run two input cycles after its settling's end.
+set runs [list $cl 1e9 [expr {$t_win1 + 5 * $T}] $cs $t_step [expr {$t_end_step + 2 * $T}]]
+foreach {d tstep tstop} $runs {
+    circuit::prepare $d $ctx
+    set vvp [file join $d ctrl.vvp]
+    exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
+        -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
+    set what [expr {$tstep < 1 ? "20 ps step [ps [expr {$tstep - $t_rel}]] after the release" : "no step"}]
+    set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $PE0 $PO0, $what" $tstep]
+    append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
+    append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
+    append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    set outs [logic_out_pins]
+    set dnodes {}; set bnodes {}
+    foreach p $outs { lappend dnodes d_$p; lappend bnodes b_$p }
+    append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n"
+    append deck ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
+    append deck "Adac \[$dnodes\] \[$bnodes\] dacb\n"
+    foreach p $outs { append deck "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
+    # One step count a cycle through the whole run (docs/failures/loop-step-size-phase.md).
+    append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nrusage all\n"
+    append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(LOCKO) v(LOLE) v(LOLO) v(ERR) v(PD_LATE) v(DD_HIGH) i(VDDA) i(VDDL)\n"
+    set cv {}
+    foreach p [concat [circuit::code_pins E] [circuit::code_pins O] {PRE INT CMP}] { lappend cv "v($p)" }
+    append deck "wrdata codes.txt [join $cv { }]\n"
+    # The phase detector's inner nodes, for a reader (the fast corner's stop was there).
+    set bv {v(CKP) v(CKN) v(xdut.fb)}
+    foreach n {y1 y2 dp dn a b late lateb x1 x2} { lappend bv v(xdut.xpd.$n) }
+    append deck "wrdata bbpd.txt [join $bv { }]\n"
+    append deck "echo bench-done\n.endc\n.end\n"
+    circuit::write $d/deck.sp $deck
+}
+# The closed run's times, for a reader and for the convergence replay (scripts/converge.tcl).
+circuit::write $cl/window.txt [join [list "corner = $corner" "vdd = $vdd" "period_ps = [expr {$T * 1e12}]" \
+    "release_ns = [expr {$t_rel * 1e9}]" "window_ns = [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}]" \
+    "clk8_ps = [expr {$T8 * 1e12}]" "steps = $STEPS" "method = $METHOD" "preset = $PE0 $PO0" ""] \n]
+set failed [run_decks [list $cl $cs] [expr {max(1, min(2, $jobs))}]]
+if {[llength $failed]} { puts stderr "loop: closed-loop run failed: [join $failed {, }]"; exit 1 }
 
 # ---- 3. figures ------------------------------------------------------------------------------
-set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
-    --step-ns [expr {$t_step * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_step * 1e9}] \
-    --end-ns [expr {($t_end - 2 * $T) * 1e9}] --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64]
+set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --codes $cl/codes.txt \
+    --step-waves $cs/waves.txt --step-codes $cs/codes.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
+    --release-ns [expr {$t_rel * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}] \
+    --end-ns [expr {$t_win1 * 1e9}] --step-ns [expr {$t_step * 1e9}] --step-end-ns [expr {$t_end_step * 1e9}] \
+    --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv]
 puts $meas
-# The model's settling on the same case, and its error against the transistors'.
+foreach d [list $cl $cs] {
+    if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $d/run.log] -> sec]} {
+        puts "loop: [file tail $d] analysis time $sec s"
+    }
+}
+# The model from the same preset: its settling after the step and its acquisition, against
+# the transistors'.
 if {[dict get $opts -lock] eq ""} {
-    set mfig [run_model]
-    if {[dict exists $mfig model_settle_ns] && [regexp -line {^settle_ns = ([-0-9.eE+]+)} $meas -> st]} {
-        puts [format "settle_model_error_pct = %.4f" [expr {100.0 * abs([dict get $mfig model_settle_ns] - $st) / $st}]]
+    if {[catch {run_model -preset [list $PE0 $PO0]} mfig]} {
+        puts "FAILED settle_model_error_pct, acquire_model_error_pct not computed: the model did not run ([string map {= { }} $mfig])"
     } else {
-        puts "FAILED settle_model_error_pct not computed: no settle_ns from the transistors or no model_settle_ns from the model"
+        if {[dict exists $mfig model_settle_ns] && [regexp -line {^settle_ns = ([-0-9.eE+]+)} $meas -> st]} {
+            puts [exec python3 -m tadlo.measure settle-error --model-ns [dict get $mfig model_settle_ns] --tran-ns $st]
+        } else {
+            puts "FAILED settle_model_error_pct not computed: no settle_ns from the transistors or no model_settle_ns from the model"
+        }
+        if {[dict exists $mfig acquire] && ![catch {exec python3 -m tadlo.measure acquire-error \
+                --model [dict get $mfig acquire] --tran $cl/acquire.csv} ae]} {
+            puts $ae
+        } else {
+            puts "FAILED acquire_model_error_pct not computed: no model trajectory, or [string map {= { }} [expr {[info exists ae] ? $ae : {}}]]"
+        }
     }
 }
 set texts [list [circuit::slurp $cl/cells.spice]]

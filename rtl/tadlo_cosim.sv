@@ -4,17 +4,20 @@
 // (it holds delays and case-equality tests, which exist only to meet the simulator).
 //
 //   din  = {clk8, rst_n, pd_late, dd_high}
-//   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock}
-//   {dout_hi, dout_mid, dout_lo} = dout[85:0]
+//   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
+//            lol_e, lol_o, err}
+//   {dout_hi, dout_mid, dout_lo} = dout[88:0]
+// lol_e, lol_o: the controller's sticky loss-of-lock flags; err: its error flag (this
+// controller has no error path yet, so err is held at 0).
 //
 // Every output bit is inverted because each reaches the analog blocks through one kit
 // inverter. d_cosim maps an instance's port list MSB first, port after port in
 // declaration order: in `a1 [clk8 rst_n late high] [o85 ... o0] model` the first input
-// node is din[3] (clk8) and the first output node is dout[85] (the inverse of ce[23]).
+// node is din[3] (clk8) and the first output node is dout[88] (the inverse of ce[23]).
 // dout leaves in three ports of at most 32 bits because the Icarus shim of d_cosim
 // (ivlng, ngspice 45) keeps one 32-bit word per port: a wider output port hangs
 // ngspice at its first output event. Split this way, the node list the deck sees is
-// the same 86 nodes, dout[85] first.
+// the same 89 nodes, dout[88] first.
 //
 // Presets: FORCE = 1 ties force_en high and loads PRESET_E / PRESET_O at the first CLK8
 // edge after reset. Being parameters of the top module, they are set per build with
@@ -48,7 +51,7 @@ module tadlo_cosim #(
     parameter int PRESET_O = 0
 ) (
     input  logic [3:0]  din,
-    output logic [21:0] dout_hi,     // dout[85:64]
+    output logic [24:0] dout_hi,     // dout[88:64]
     output logic [31:0] dout_mid,    // dout[63:32]
     output logic [31:0] dout_lo      // dout[31:0]
 );
@@ -65,7 +68,8 @@ module tadlo_cosim #(
 
     logic [23:0] ce, co;
     logic [15:0] fe, fo;
-    logic        pre, intg, cmp, lock_e, lock_o, lock;
+    logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o;
+    logic        sat_e, sat_o, lol;   // read by no pin of the wrapper
 
     tadlo_ctrl #(.NC(24)) u_ctrl (
         .clk8        (din_k[3]),
@@ -77,10 +81,12 @@ module tadlo_cosim #(
         .force_pos_o (9'(PRESET_O)),
         .ce (ce), .fe (fe), .co (co), .fo (fo),
         .pre (pre), .intg (intg), .cmp (cmp),
-        .lock_e (lock_e), .lock_o (lock_o), .lock (lock)
+        .lock_e (lock_e), .lock_o (lock_o), .lock (lock),
+        .sat_e (sat_e), .sat_o (sat_o), .lol_e (lol_e), .lol_o (lol_o), .lol (lol)
     );
 
-    logic [85:0] dout;
-    assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock};
+    wire         err = 1'b0;
+    logic [88:0] dout;
+    assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
     assign {dout_hi, dout_mid, dout_lo} = dout;
 endmodule

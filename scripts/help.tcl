@@ -3,6 +3,8 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
 
   make loop                 the closed loop on transistors at tt (CORNER=ss|ff for others):
                             prints its figures and writes docs/plots/lock_transient_CORNER.png
+  make converge             the loop bench's window replayed at 50, 100, 200 steps a cycle and
+                            trap at 200, at tt and ff (docs/design/convergence.md)
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt

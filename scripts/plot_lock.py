@@ -2,10 +2,13 @@
 
     python3 scripts/plot_lock.py RUN_FOLDER OUT.png
 
-Reads RUN_FOLDER/waves.txt and codes.txt (written by benches/loop.tcl) and draws, against
-time: the phase error of every output rising edge against the input's rising crossing,
-the even and odd controller positions decoded from the line code pins, and the lock flag.
-The title names the run folder; every point comes from that run (transistor schematic).
+Reads RUN_FOLDER/waves.txt and codes.txt (written by benches/loop.tcl; RUN_FOLDER is the
+closed run, lock and window) and draws, against time: the phase error of every output
+rising edge against the input's rising crossing, the even and odd controller positions
+decoded from the line code pins (each line's move from its preset, so that both loops'
+acquisitions show on one scale), and the lock and loss-of-lock flags. The measurement
+window (RUN_FOLDER/window.txt) is shaded. The title names the run folder; every point
+comes from that run (transistor schematic).
 """
 
 import os
@@ -59,14 +62,34 @@ def main(run, out):
     ax[0].set_ylim(-40, 40)
     ax[0].grid(alpha=0.3)
     tc = codes["time"] * 1e9
-    ax[1].plot(tc, positions(codes, "e", vdd), label="even P")
-    ax[1].plot(tc, positions(codes, "o", vdd), label="odd P")
-    ax[1].set_ylabel("position (steps)")
+    pe, po = positions(codes, "e", vdd), positions(codes, "o", vdd)
+    # from the first CLK8 edge after the release on (the preset loads there)
+    t_rel = 0.0
+    win = None
+    wfile = os.path.join(run, "window.txt")
+    if os.path.exists(wfile):
+        kv = dict(ln.split(" = ", 1) for ln in open(wfile).read().splitlines() if " = " in ln)
+        t_rel = float(kv["release_ns"])
+        win = [float(x) for x in kv["window_ns"].split()]
+    e8 = measure.crossings(t, w["v(clk8)"], vdd / 2, "rise") * 1e9
+    e8 = e8[e8 > t_rel]
+    k0 = int(np.searchsorted(tc, e8[0] + 0.4))
+    pe0, po0 = pe[k0], po[k0]
+    keep = tc >= e8[0]
+    ax[1].plot(tc[keep], pe[keep] - pe0, label="even P - %d (preset)" % pe0)
+    ax[1].plot(tc[keep], po[keep] - po0, label="odd P - %d (preset)" % po0)
+    ax[1].set_ylabel("position move\n(steps)")
     ax[1].legend(loc="best", fontsize=8)
     ax[1].grid(alpha=0.3)
     ax[2].plot(t * 1e9, w["v(lock)"], label="lock")
     ax[2].plot(t * 1e9, w["v(locke)"], "--", label="lock even", lw=0.8)
     ax[2].plot(t * 1e9, w["v(locko)"], ":", label="lock odd", lw=0.8)
+    if "v(lole)" in w:
+        ax[2].plot(t * 1e9, w["v(lole)"] + w["v(lolo)"], "-.", label="lol even + odd", lw=0.8)
+    if win is not None:
+        for a in ax:
+            a.axvspan(win[0], win[1], color="0.85", zorder=0)
+        ax[0].text(win[0], 35, " window", fontsize=7, va="top")
     ax[2].set_ylabel("flags (V)")
     ax[2].set_xlabel("time (ns)")
     ax[2].legend(loc="best", fontsize=8)

@@ -222,27 +222,236 @@ def settle_ns(step_time, ref, out_rise, period, t_end, band_ps=2.0, final_cycles
     return float((r[k] - step_time) * 1e9)
 
 
-def lock_held(t, lock_v, vdd, t_step, t_end):
-    """True when the lock flag (V) is above ``vdd``/2 at some time before ``t_step`` (s) and
-    stays above it from then up to ``t_end`` (s); False otherwise.
+def lock_rise_ns(t, lock_v, vdd, t_release, t_end):
+    """Time (ns) of the lock flag's last rise through ``vdd``/2 in (t_release, t_end], when the
+    flag is low at some time after the reset's release (``t_release``, s) and high from that
+    rise up to ``t_end`` (s); None otherwise.
 
-    Raises :class:`MeasureError` when [t_step, t_end] is not inside the waveform.
+    A flag that is high at every sample from the release on never reported a lock: the
+    logic's outputs reach the pins through an inversion, so a controller that never drives
+    them leaves LOCK high from the supply ramp, and that is not a lock.
+    Raises :class:`MeasureError` when [t_release, t_end] is not inside the waveform.
     """
     t, v = _arrays(t, lock_v)
-    if not (t[0] < t_step < t_end <= t[-1]):
-        raise MeasureError(f"lock check needs t[0] < step < end <= t[-1]; got step {t_step!r}, "
+    if not (t[0] <= t_release < t_end <= t[-1]):
+        raise MeasureError(f"lock check needs t[0] <= release < end <= t[-1]; got release {t_release!r}, "
                            f"end {t_end!r}, run {t[0]!r} to {t[-1]!r}")
-    keep = t <= t_end
-    t, v = t[keep], v[keep]
-    high = v > vdd / 2.0
-    if not high[-1]:
-        return False
-    low = np.flatnonzero(~high)
-    if low.size == 0:
-        return True  # high from the first sample, which is before the step
-    j = int(low[-1])
-    t_rise = t[j] + (vdd / 2.0 - v[j]) / (v[j + 1] - v[j]) * (t[j + 1] - t[j])
-    return bool(t_rise < t_step)
+    inside = (t > t_release) & (t < t_end)
+    tw = np.concatenate(([t_release], t[inside], [t_end]))
+    vw = np.interp(tw, t, v)
+    level = vdd / 2.0
+    high = vw > level
+    if not high[-1] or high.all():
+        return None   # low at the end, or high all through: never reported
+    j = int(np.flatnonzero(~high)[-1])
+    return float((tw[j] + (level - vw[j]) / (vw[j + 1] - vw[j]) * (tw[j + 1] - tw[j])) * 1e9)
+
+
+def lock_held(t, lock_v, vdd, t_release, t_by, t_end):
+    """True when the lock flag (V) is low after the reset's release (``t_release``, s), rises
+    through ``vdd``/2 before ``t_by`` (s; the measurement window's start) and stays high from
+    then up to ``t_end`` (s); False otherwise, and False for a flag that is high from the
+    release on (see :func:`lock_rise_ns`).
+
+    Raises :class:`MeasureError` when the times are not in order inside the waveform.
+    """
+    if not t_release < t_by < t_end:
+        raise MeasureError(f"lock check needs release < window < end; got {t_release!r}, {t_by!r}, {t_end!r}")
+    rise = lock_rise_ns(t, lock_v, vdd, t_release, t_end)
+    return bool(rise is not None and rise * 1e-9 < t_by)
+
+
+def flag_low(t, v, vdd, t0, t1):
+    """True when the flag (V) stays below ``vdd``/2 at every sample in [t0, t1] (s) and at
+    both ends (interpolated). Raises :class:`MeasureError` for a span outside the run."""
+    t, v = _arrays(t, v)
+    if not (t[0] <= t0 <= t1 <= t[-1]):
+        raise MeasureError(f"flag span [{t0!r}, {t1!r}] is not inside the run {t[0]!r} to {t[-1]!r}")
+    inside = v[(t >= t0) & (t <= t1)]
+    ends = np.interp([t0, t1], t, v)
+    return bool((inside < vdd / 2.0).all() and (ends < vdd / 2.0).all())
+
+
+# ---------------------------------------------------------------------------------------------
+# Line codes and the loop's trajectory
+
+NC, NF = 24, 16
+TOP = NF * (NC - 1)
+
+
+def line_code(p):
+    """The codes of controller position ``p`` (0 .. 368) as (C, F): NC and NF bits (0/1), as
+    "Architecture and the contracts between blocks", section Line codes, defines them (two
+    adjacent coarse taps, a thermometer of n fine bits; the zig-zag reverses n on odd segments)."""
+    p = int(p)
+    if not 0 <= p <= TOP:
+        raise MeasureError(f"position {p} outside 0..{TOP}")
+    if p == TOP:
+        s, f = NC - 2, NF
+    else:
+        s, f = divmod(p, NF)
+    n = f if s % 2 == 0 else NF - f
+    c = [1 if k in (s, s + 1) else 0 for k in range(NC)]
+    return c, [1 if k < n else 0 for k in range(NF)]
+
+
+def line_position(c, f):
+    """Positions decoded from code bits: ``c`` (NC x n) and ``f`` (NF x n) booleans (or one
+    column each). Raises :class:`MeasureError` for a column that is not a valid code (not two
+    adjacent taps, or fine bits that are not a thermometer): a garbled code has no position."""
+    c = np.atleast_2d(np.asarray(c, dtype=bool))
+    f = np.atleast_2d(np.asarray(f, dtype=bool))
+    if c.shape[0] != NC and c.shape[1] == NC:
+        c, f = c.T, f.T
+    if c.shape[0] != NC or f.shape[0] != NF or c.shape[1] != f.shape[1]:
+        raise MeasureError(f"codes need {NC} and {NF} rows of one length, got {c.shape} and {f.shape}")
+    out = np.empty(c.shape[1], dtype=int)
+    for i in range(c.shape[1]):
+        taps = np.flatnonzero(c[:, i])
+        n = int(f[:, i].sum())
+        if taps.size != 2 or taps[1] - taps[0] != 1 or not f[:n, i].all():
+            raise MeasureError(f"column {i} is not a line code: taps {taps.tolist()}, fine "
+                               f"{f[:, i].astype(int).tolist()}")
+        s = int(taps[0])
+        out[i] = NF * s + (n if s % 2 == 0 else NF - n)
+    return out
+
+
+def clk8_edges(t, clk8, vdd, t_release, t_end):
+    """CLK8's rising crossings of ``vdd``/2 (s) in (t_release, t_end]: the controller's edges
+    from the reset's release on. Raises when there are none."""
+    e = crossings(t, clk8, vdd / 2.0, "rise")
+    e = e[(e > t_release) & (e <= t_end)]
+    if e.size == 0:
+        raise MeasureError("no CLK8 rising edge after the reset's release")
+    return e
+
+
+ACQUIRE_HEADER = ["edge", "t_ns", "pe", "po", "lock_e", "lock_o", "lock", "lol_e", "lol_o"]
+FLAGS = ["lock_e", "lock_o", "lock", "lol_e", "lol_o"]
+
+
+def trajectory(codes, flags, vdd, edges, delay):
+    """The loop's state after each controller edge: one dict a CLK8 rising edge (``edges``,
+    s), read ``delay`` (s) after it (the codes and flags that the edge set). ``codes`` is a
+    :class:`tadlo.waves.Waves` of the code pins v(ce0)..v(fo15); ``flags`` holds v(locke),
+    v(locko), v(lock), v(lole), v(lolo). Keys are those of :data:`ACQUIRE_HEADER`; t_ns is
+    the edge's time."""
+    edges = np.asarray(edges, dtype=float)
+    at = edges + delay
+    tc, tf = codes["time"], flags["time"]
+    if at[-1] > min(tc[-1], tf[-1]) or at[0] < max(tc[0], tf[0]):
+        raise MeasureError("a CLK8 edge's reading lies outside the run")
+    pos = {}
+    for side in "eo":
+        c = np.array([np.interp(at, tc, codes[f"v(c{side}{k})"]) > vdd / 2 for k in range(NC)])
+        f = np.array([np.interp(at, tc, codes[f"v(f{side}{k})"]) > vdd / 2 for k in range(NF)])
+        pos[side] = line_position(c, f)
+    pins = {"lock_e": "v(locke)", "lock_o": "v(locko)", "lock": "v(lock)", "lol_e": "v(lole)",
+            "lol_o": "v(lolo)"}
+    fl = {k: (np.interp(at, tf, flags[v]) > vdd / 2).astype(int) for k, v in pins.items()}
+    return [dict(edge=k, t_ns=float(edges[k] * 1e9), pe=int(pos["e"][k]), po=int(pos["o"][k]),
+                 **{n: int(fl[n][k]) for n in FLAGS}) for k in range(edges.size)]
+
+
+def write_acquire(path, rows):
+    """Write a trajectory (see :func:`trajectory`) as CSV with :data:`ACQUIRE_HEADER`."""
+    with open(path, "w") as fh:
+        fh.write(",".join(ACQUIRE_HEADER) + "\n")
+        for r in rows:
+            fh.write(",".join(f"{r[k]:.6f}" if k == "t_ns" else str(r[k]) for k in ACQUIRE_HEADER) + "\n")
+
+
+def read_acquire(path):
+    """Read a trajectory CSV (header :data:`ACQUIRE_HEADER`, one row per CLK8 edge from the
+    reset's release, edges numbered 0, 1, 2 ...). Raises :class:`MeasureError` for a missing
+    file, another header, a short or non-numeric row, or edges out of sequence."""
+    try:
+        with open(path) as fh:
+            lines = [ln.strip() for ln in fh.read().splitlines() if ln.strip()]
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read trajectory: {exc}") from exc
+    if not lines or [h.strip() for h in lines[0].split(",")] != ACQUIRE_HEADER:
+        raise MeasureError(f"{path}: header must be {','.join(ACQUIRE_HEADER)}")
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        f = ln.split(",")
+        if len(f) != len(ACQUIRE_HEADER):
+            raise MeasureError(f"{path}:{n}: {len(f)} fields, expected {len(ACQUIRE_HEADER)}")
+        try:
+            r = {k: (float(x) if k == "t_ns" else int(x)) for k, x in zip(ACQUIRE_HEADER, f)}
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{n}: not a number: {exc}") from exc
+        if r["edge"] != len(rows):
+            raise MeasureError(f"{path}:{n}: edge {r['edge']}, expected {len(rows)}")
+        rows.append(r)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+def edges_to_lock(rows):
+    """CLK8 edges from the reset's release to LOCK high: the index of the first row whose lock
+    reads 1. Raises :class:`MeasureError` when lock never rises."""
+    for r in rows:
+        if r["lock"]:
+            return int(r["edge"])
+    raise MeasureError("lock never rises in the trajectory")
+
+
+def acquire_model_error_pct(model, tran, swing=3.0):
+    """The model's acquisition against the transistors' from the same preset (%): the larger of
+    (i) 100 |n_model - n_tran| / n_tran, n the CLK8 edges from the release to LOCK high, and
+    (ii) 100 x the mean over edges 0 .. max(n) of (|dPE| + |dPO|) / 2 / ``swing``, where
+    dP(k) = (P_model(k) - P_model(0)) - (P_tran(k) - P_tran(0)) and ``swing`` is the preset's
+    distance from lock (3 steps). ``model`` and ``tran`` are trajectories (lists of rows).
+    Raises :class:`MeasureError` when a trajectory never locks or ends before edge max(n)."""
+    if not swing > 0:
+        raise MeasureError("swing must be positive")
+    n_m, n_t = edges_to_lock(model), edges_to_lock(tran)
+    if n_t < 1:
+        raise MeasureError("the transistors' LOCK is high at the first edge: no acquisition to compare")
+    n = max(n_m, n_t)
+    if len(model) <= n or len(tran) <= n:
+        raise MeasureError(f"trajectories of {len(model)} and {len(tran)} edges; edge {n} is needed")
+    cyc = 100.0 * abs(n_m - n_t) / n_t
+    d = []
+    for k in range(n + 1):
+        de = (model[k]["pe"] - model[0]["pe"]) - (tran[k]["pe"] - tran[0]["pe"])
+        do = (model[k]["po"] - model[0]["po"]) - (tran[k]["po"] - tran[0]["po"])
+        d.append((abs(de) + abs(do)) / 2.0)
+    code = 100.0 * float(np.mean(d)) / swing
+    return max(cyc, code), cyc, code, n_m, n_t
+
+
+def settle_model_error_pct(model_ns, tran_ns):
+    """The model's settling against the transistors' (%): 100 |model - tran| / tran. Raises
+    :class:`MeasureError` for a figure that is not finite or a transistors' figure <= 0."""
+    for name, x in (("model", model_ns), ("transistors", tran_ns)):
+        if x is None or not np.isfinite(x):
+            raise MeasureError(f"no {name}' settling time")
+    if not tran_ns > 0:
+        raise MeasureError(f"the transistors' settling time {tran_ns!r} ns is not positive")
+    if model_ns < 0:
+        raise MeasureError(f"the model's settling time {model_ns!r} ns is negative")
+    return 100.0 * abs(model_ns - tran_ns) / tran_ns
+
+
+def codes_within(rows, centre_e, centre_o, t0_ns, t1_ns, band=2.0):
+    """True when every row with t0 <= t_ns <= t1 has |pe - centre_e| <= band and |po - centre_o|
+    <= band. Raises when no row lies in the span."""
+    sel = [r for r in rows if t0_ns <= r["t_ns"] <= t1_ns]
+    if not sel:
+        raise MeasureError(f"no CLK8 edge between {t0_ns} and {t1_ns} ns")
+    return all(abs(r["pe"] - centre_e) <= band and abs(r["po"] - centre_o) <= band for r in sel)
+
+
+def dither_centre(rows, t0_ns, t1_ns):
+    """Mean even and odd positions over the rows with t0 <= t_ns < t1 (the window's dither)."""
+    sel = [r for r in rows if t0_ns <= r["t_ns"] < t1_ns]
+    if not sel:
+        raise MeasureError(f"no CLK8 edge between {t0_ns} and {t1_ns} ns")
+    return float(np.mean([r["pe"] for r in sel])), float(np.mean([r["po"] for r in sel]))
 
 
 def power_mw(t, i_supply, vdd, t0, t1):
@@ -272,38 +481,89 @@ def power_mw(t, i_supply, vdd, t0, t1):
 # Command line
 
 
-def loop_figures(w, vdd, period, step, window, t_end, ckp="v(ckp)", ckn="v(ckn)", ckout="v(ckout)",
-                 lock="v(lock)", supplies=("i(vdda)",), band_ps=2.0, final_cycles=64, average=1,
-                 min_hold=None):
-    """The loop bench's figures from a :class:`tadlo.waves.Waves` run, as an ordered dict.
+CODE_PINS = [f"v({k}{side}{i})" for side in "eo" for k, n in (("c", NC), ("f", NF)) for i in range(n)]
+FLAG_PINS = ["v(lock)", "v(locke)", "v(locko)", "v(lole)", "v(lolo)", "v(err)"]
 
-    Times in seconds. ``window`` = (t0, t1) is the locked window before the step, for duty,
-    phase error, jitter and power. Settling runs from ``step`` to ``t_end``. When the phase
-    error does not settle, 'settle_ns' is absent, 'locked' is 0 and 'settle_failure' holds why.
-    """
+
+def run_checks(w, codes, vdd, period, release, t_by, t_end, read_delay):
+    """The lock checks of one closed-loop run: LOCK low after the release, up before ``t_by``
+    and held to ``t_end``; lol_e and lol_o low from LOCK's rise to the end; err low from the
+    release to the end. Returns (dict of 0/1 checks and LOCK's rise in ns, the trajectory)."""
     t = w["time"]
-    t0, t1 = window
-    if not (t[0] <= t0 < t1 <= step < t_end):
-        raise MeasureError("need run start <= window start < window end <= step < end")
-    if t_end + period > t[-1]:
-        raise MeasureError(f"the end ({t_end * 1e9:.4f} ns) must leave one period before the run's "
-                           f"end ({t[-1] * 1e9:.4f} ns)")
-    ref = input_edges(t, w[ckp], w[ckn], "rise")
-    rise = output_edges(t, w[ckout], vdd, "rise")
-    fall = output_edges(t, w[ckout], vdd, "fall")
-    check_period(in_window(ref, t0, t1), period)
+    edges = clk8_edges(t, w["v(clk8)"], vdd, release, t_end - read_delay)
+    rows = trajectory(codes, w, vdd, edges, read_delay)
+    held = lock_held(t, w["v(lock)"], vdd, release, t_by, t_end)
+    rise = lock_rise_ns(t, w["v(lock)"], vdd, release, t_end)
+    lol = rise is not None and all(flag_low(t, w[p], vdd, rise * 1e-9, t_end) for p in ("v(lole)", "v(lolo)"))
+    err = flag_low(t, w["v(err)"], vdd, release, t_end)
+    return {"lock_held": int(held), "lol_clear": int(lol), "err_clear": int(err),
+            "lock_ns": rise}, rows
 
+
+def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_b,
+                 supplies=("i(vdda)",), band_ps=2.0, final_cycles=64, average=1, min_hold=None,
+                 code_band=2.0, read_delay=None):
+    """The loop bench's figures from its two closed-loop runs from one preset, as an ordered
+    dict, and run A's trajectory (one row a CLK8 edge, :func:`trajectory`).
+
+    Run A (``wa`` waves, ``ca`` code pins) holds the lock and the measurement window
+    ``window`` = (t0, t1), where duty, phase error, jitter and power are measured; it ends at
+    ``end_a``. Run B (``wb``, ``cb``) holds the lock and the 20 ps input step at ``step``;
+    settling runs from the step to ``end_b``. Times in seconds; ``release`` is the reset's.
+
+    'locked' is 1 only when all of these hold: in both runs LOCK is low after the release,
+    rises before the window (run A) or the step (run B) and holds to the run's end; lol_e and
+    lol_o stay low from LOCK's rise to the end; err stays low; the codes stay within
+    ``code_band`` steps of their dither (their mean over the window) at every CLK8 edge from
+    the window (A) or the step (B) to the end; and the phase error settles after the step.
+    When it does not settle, 'settle_ns' is absent and 'settle_failure' holds why.
+    """
+    t0, t1 = window
+    if read_delay is None:
+        read_delay = 4 * period
+    for w, e in ((wa, end_a), (wb, end_b)):
+        if e + period > w["time"][-1]:
+            raise MeasureError(f"the end ({e * 1e9:.4f} ns) must leave one period before the run's "
+                               f"end ({w['time'][-1] * 1e9:.4f} ns)")
+    if not (wa["time"][0] <= release < t0 < t1 <= end_a):
+        raise MeasureError("run A needs start <= release < window start < window end <= end")
+    if not (wb["time"][0] <= release < step < end_b):
+        raise MeasureError("run B needs start <= release < step < end")
+    t = wa["time"]
+    ref = input_edges(t, wa["v(ckp)"], wa["v(ckn)"], "rise")
+    rise = output_edges(t, wa["v(ckout)"], vdd, "rise")
+    fall = output_edges(t, wa["v(ckout)"], vdd, "fall")
+    check_period(in_window(ref, t0, t1), period)
     signed = phase_error_ps(ref, rise, period, t0, t1)
     jr, jf = jitter_components_ps(ref, rise, fall, period, t0, t1)
     duty = duty_pct(rise, fall, t0, t1)
-    power = sum(power_mw(t, w[s], vdd, t0, t1) for s in supplies)
-    held = lock_held(t, w[lock], vdd, step, t_end)
+    power = sum(power_mw(t, wa[s], vdd, t0, t1) for s in supplies)
+
+    ka, rows_a = run_checks(wa, ca, vdd, period, release, t0, end_a, read_delay)
+    kb, rows_b = run_checks(wb, cb, vdd, period, release, step, end_b, read_delay)
+    ce, co = dither_centre(rows_a, t0 * 1e9, t1 * 1e9)
+    codes_a = codes_within(rows_a, ce, co, t0 * 1e9, end_a * 1e9, code_band)
+    codes_b = codes_within(rows_b, ce, co, step * 1e9, end_b * 1e9, code_band)
+
+    tb = wb["time"]
+    ref_b = input_edges(tb, wb["v(ckp)"], wb["v(ckn)"], "rise")
+    rise_b = output_edges(tb, wb["v(ckout)"], vdd, "rise")
     try:
-        settle, failure = settle_ns(step, ref, rise, period, t_end, band_ps, final_cycles, average,
-                                     min_hold), None
+        settle, failure = settle_ns(step, ref_b, rise_b, period, end_b, band_ps, final_cycles, average,
+                                    min_hold), None
     except NotSettled as exc:
         settle, failure = None, str(exc)
-    fig = {"locked": int(held and failure is None), "lock_held": int(held), "duty_pct": duty,
+    checks = [ka["lock_held"], kb["lock_held"], ka["lol_clear"], kb["lol_clear"], ka["err_clear"],
+              kb["err_clear"], codes_a, codes_b, failure is None]
+    fig = {"locked": int(all(checks)),
+           "lock_held": int(ka["lock_held"] and kb["lock_held"]),
+           "lol_clear": int(ka["lol_clear"] and kb["lol_clear"]),
+           "err_clear": int(ka["err_clear"] and kb["err_clear"]),
+           "codes_held": int(codes_a and codes_b),
+           "lock_ns": ka["lock_ns"] if ka["lock_ns"] is not None else float("nan"),
+           "lock_edges": edges_to_lock(rows_a) if any(r["lock"] for r in rows_a) else -1,
+           "dither_even": ce, "dither_odd": co,
+           "duty_pct": duty,
            "phase_error_ps": abs(signed), "phase_error_signed_ps": signed,
            "jitter_pp_ps": max(jr, jf), "jitter_rise_pp_ps": jr, "jitter_fall_pp_ps": jf,
            "power_mw": power}
@@ -311,44 +571,124 @@ def loop_figures(w, vdd, period, step, window, t_end, ckp="v(ckp)", ckn="v(ckn)"
         fig["settle_ns"] = settle
     else:
         fig["settle_failure"] = failure
-    return fig
+    return fig, rows_a
+
+
+def window_figures(w, vdd, period, t0, t1):
+    """Duty (%), signed phase error (ps) and jitter (ps, the larger of rise and fall) of one run
+    over the window [t0, t1) (s), as in :func:`loop_figures`."""
+    t = w["time"]
+    ref = input_edges(t, w["v(ckp)"], w["v(ckn)"], "rise")
+    rise = output_edges(t, w["v(ckout)"], vdd, "rise")
+    fall = output_edges(t, w["v(ckout)"], vdd, "fall")
+    check_period(in_window(ref, t0, t1), period)
+    return {"duty_pct": duty_pct(rise, fall, t0, t1),
+            "phase_error_ps": phase_error_ps(ref, rise, period, t0, t1),
+            "jitter_pp_ps": jitter_pp_ps(ref, rise, fall, period, t0, t1)}
+
+
+CONVERGE_TOL = {"duty_pct": 0.2, "phase_error_ps": 0.3, "jitter_pp_ps": 0.3}
+
+
+def convergence(figs, ref, tol=None):
+    """Each run's figures against the reference run's: ``figs`` maps a run's name to its
+    :func:`window_figures`; returns {name: {figure: (value, difference from ref, within)}} and
+    for each name 'all' = every figure within its tolerance (:data:`CONVERGE_TOL`: 0.3 ps for
+    the phase error and the jitter, 0.2 points of duty). Raises when the reference is absent."""
+    tol = CONVERGE_TOL if tol is None else tol
+    if ref not in figs:
+        raise MeasureError(f"no reference run {ref!r} among {sorted(figs)}")
+    out = {}
+    for name, f in figs.items():
+        row = {}
+        for k, lim in tol.items():
+            if k not in f:
+                raise MeasureError(f"run {name!r} has no {k}")
+            d = f[k] - figs[ref][k]
+            row[k] = (f[k], d, abs(d) <= lim)
+        row["all"] = all(v[2] for v in row.values())
+        out[name] = row
+    return out
 
 
 def _cli(argv=None):
     ap = argparse.ArgumentParser(
         prog="python3 -m tadlo.measure",
-        description="Tadlo's measurements on an ngspice wrdata file (set wr_singlescale, wr_vecnames).")
+        description="Tadlo's measurements on ngspice wrdata files (set wr_singlescale, wr_vecnames).")
     sub = ap.add_subparsers(dest="cmd", required=True)
     lp = sub.add_parser("loop", help="the loop bench's figures, printed as 'name = value' lines")
-    lp.add_argument("--waves", required=True, help="wrdata file of the loop run")
+    lp.add_argument("--waves", required=True, help="wrdata file of run A (lock and window)")
+    lp.add_argument("--codes", required=True, help="wrdata file of run A's code pins")
+    lp.add_argument("--step-waves", required=True, help="wrdata file of run B (lock and step)")
+    lp.add_argument("--step-codes", required=True, help="wrdata file of run B's code pins")
     lp.add_argument("--vdd", type=float, required=True, help="supply (V); output edges at vdd/2")
     lp.add_argument("--period-ps", type=float, required=True, help="input clock period (ps)")
-    lp.add_argument("--step-ns", type=float, required=True, help="time of the input phase step (ns)")
+    lp.add_argument("--release-ns", type=float, required=True, help="the reset's release (ns)")
     lp.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"),
-                    help="locked window before the step for duty, phase error, jitter and power (ns)")
-    lp.add_argument("--end-ns", type=float, default=None,
-                    help="end of the settling and lock-hold check (ns); default: one period before the run's end")
+                    help="run A's window for duty, phase error, jitter and power (ns)")
+    lp.add_argument("--end-ns", type=float, required=True, help="end of run A's checks (ns)")
+    lp.add_argument("--step-ns", type=float, required=True, help="run B's input phase step (ns)")
+    lp.add_argument("--step-end-ns", type=float, required=True, help="end of run B's checks and settling (ns)")
     lp.add_argument("--band-ps", type=float, default=2.0, help="settling band around the final value (ps)")
     lp.add_argument("--final-cycles", type=int, default=64, help="cycles whose mean is the final value")
     lp.add_argument("--average", type=int, default=1, help="cycles averaged into each settling sample")
     lp.add_argument("--min-hold-cycles", type=int, default=None,
                     help="cycles the settled error must hold (default: as many as it took to settle)")
-    lp.add_argument("--ckp", default="v(ckp)")
-    lp.add_argument("--ckn", default="v(ckn)")
-    lp.add_argument("--ckout", default="v(ckout)")
-    lp.add_argument("--lock", default="v(lock)")
     lp.add_argument("--supply", nargs="+", default=["i(vdda)"],
                     help="current vector(s) of the analog supply sources; their powers are added")
+    lp.add_argument("--acquire-out", default=None, help="write run A's trajectory here (CSV)")
+    ae = sub.add_parser("acquire-error", help="acquire_model_error_pct of two trajectory CSV files")
+    ae.add_argument("--model", required=True)
+    ae.add_argument("--tran", required=True)
+    se = sub.add_parser("settle-error", help="settle_model_error_pct of two settling times")
+    se.add_argument("--model-ns", type=float, required=True)
+    se.add_argument("--tran-ns", type=float, required=True)
+    cv = sub.add_parser("converge", help="window figures of runs at several time steps against a reference")
+    cv.add_argument("--run", nargs=2, action="append", required=True, metavar=("NAME", "WAVES"))
+    cv.add_argument("--ref", required=True, help="the reference run's name")
+    cv.add_argument("--vdd", type=float, required=True)
+    cv.add_argument("--period-ps", type=float, required=True)
+    cv.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"))
     a = ap.parse_args(argv)
 
     try:
-        names = ["time", a.ckp, a.ckn, a.ckout, a.lock, *a.supply]
-        w = _waves.read(a.waves, require=names)
-        period = a.period_ps * 1e-12
-        t_end = a.end_ns * 1e-9 if a.end_ns is not None else w["time"][-1] - period
-        fig = loop_figures(w, a.vdd, period, a.step_ns * 1e-9, (a.window_ns[0] * 1e-9, a.window_ns[1] * 1e-9),
-                           t_end, a.ckp, a.ckn, a.ckout, a.lock, a.supply, a.band_ps, a.final_cycles, a.average,
-                           a.min_hold_cycles)
+        if a.cmd == "converge":
+            figs = {}
+            for name, path in a.run:
+                w = _waves.read(path, require=["time", "v(ckp)", "v(ckn)", "v(ckout)"])
+                figs[name] = window_figures(w, a.vdd, a.period_ps * 1e-12, a.window_ns[0] * 1e-9,
+                                            a.window_ns[1] * 1e-9)
+            table = convergence(figs, a.ref)
+            for name, row in table.items():
+                for k in CONVERGE_TOL:
+                    v, d, ok = row[k]
+                    print(f"{name}.{k} = {v:.4f}")
+                    print(f"{name}.{k}_diff = {d:.4f}")
+                print(f"{name}.within = {int(row['all'])}")
+            return 0
+        if a.cmd == "acquire-error":
+            err, cyc, code, n_m, n_t = acquire_model_error_pct(read_acquire(a.model), read_acquire(a.tran))
+            print(f"acquire_lock_edges_model = {n_m}")
+            print(f"acquire_lock_edges_tran = {n_t}")
+            print(f"acquire_cycles_error_pct = {cyc:.4f}")
+            print(f"acquire_code_error_pct = {code:.4f}")
+            print(f"acquire_model_error_pct = {err:.4f}")
+            return 0
+        if a.cmd == "settle-error":
+            print(f"settle_model_error_pct = {settle_model_error_pct(a.model_ns, a.tran_ns):.4f}")
+            return 0
+        names = ["time", "v(ckp)", "v(ckn)", "v(ckout)", "v(clk8)", *FLAG_PINS, *a.supply]
+        wa = _waves.read(a.waves, require=names)
+        wb = _waves.read(a.step_waves, require=names[:-len(a.supply)])
+        ca = _waves.read(a.codes, require=["time", *CODE_PINS])
+        cb = _waves.read(a.step_codes, require=["time", *CODE_PINS])
+        ns = 1e-9
+        fig, rows = loop_figures(wa, ca, wb, cb, a.vdd, a.period_ps * 1e-12, a.release_ns * ns,
+                                 (a.window_ns[0] * ns, a.window_ns[1] * ns), a.step_ns * ns,
+                                 a.end_ns * ns, a.step_end_ns * ns, a.supply, a.band_ps, a.final_cycles,
+                                 a.average, a.min_hold_cycles)
+        if a.acquire_out:
+            write_acquire(a.acquire_out, rows)
     except (_waves.WaveError, MeasureError) as exc:
         print(f"tadlo.measure: error: {exc}", file=sys.stderr)
         return 2

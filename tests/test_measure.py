@@ -47,9 +47,13 @@ def write_wrdata(path, names, columns):
 # ---------------------------------------------------------------- reader
 
 
-def test_read_ngspice_wrdata_file():
-    """tests/cases/two_pulses.txt was written by ngspice from tests/cases/two_pulses.cir."""
-    w = waves.read(CASES / "two_pulses.txt", require=["v(a)", "V(B)", "i(va)"])
+def test_read_ngspice_wrdata_file(tmp_path):
+    """The test runs tests/cases/two_pulses.cir in ngspice and reads what its wrdata wrote."""
+    deck = tmp_path / "two_pulses.cir"
+    deck.write_text((CASES / "two_pulses.cir").read_text())
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    w = waves.read(tmp_path / "two_pulses.txt", require=["v(a)", "V(B)", "i(va)"])
     assert list(w) == ["time", "v(a)", "v(b)", "i(va)"]
     assert all(len(v) == len(w["time"]) for v in w.values())
     assert m.input_edges(w["time"], w["v(a)"], w["v(b)"]) == pytest.approx([22 * PS, 222 * PS], abs=1e-15)
@@ -205,25 +209,102 @@ def test_settle_failures_do_not_pass(kw, why):
         m.settle_ns(t_step, ref, out, T, ref[-1] + T / 2)
 
 
+def test_settle_average_aligned_to_the_last_cycle():
+    """An 8-cycle average is dated by the last of its cycles: a -20 ps error for the first 10
+    cycles after the step, then 1 ps. An 8-cycle mean stays 2.5 ps or more off while it holds
+    any of those 10 cycles, so the first settled mean is the one ending at cycle 17; dated by
+    its first cycle it would read 7 cycles (1.46 ns) early."""
+    n_before, n_after = 50, 300
+    t_step = n_before * T
+    ref = np.arange(n_before + n_after) * T + 30 * PS
+    ref[n_before:] += 20 * PS
+    err = np.full(ref.size, 1.0)
+    err[n_before:n_before + 10] = -19.0
+    out = ref + err * PS
+    got = m.settle_ns(t_step, ref, out, T, ref[-1] + T / 2, band_ps=2.0, final_cycles=64, average=8)
+    assert got == pytest.approx((ref[n_before + 17] - t_step) / NS, abs=0.25 * T / NS)
+    # per cycle (no average) the first settled cycle is cycle 10
+    got1 = m.settle_ns(t_step, ref, out, T, ref[-1] + T / 2, band_ps=2.0, final_cycles=64, average=1)
+    assert got1 == pytest.approx((ref[n_before + 10] - t_step) / NS, abs=0.25 * T / NS)
+
+
+@pytest.mark.parametrize("min_hold, n_after, ok", [
+    (100, 90, False),     # settles at cycle 12 and holds 78 cycles: fewer than the 100 asked
+    (100, 130, True),     # holds 118
+    (64, 90, True),       # holds 78 >= 64
+    (None, 90, True),     # without min_hold: at least as long as it took to settle (12)
+])
+def test_settle_min_hold(min_hold, n_after, ok):
+    n_before = 50
+    t_step = n_before * T
+    ref = np.arange(n_before + n_after) * T + 30 * PS
+    ref[n_before:] += 20 * PS
+    err = np.full(ref.size, 1.0)
+    err[n_before:n_before + 12] = -19.0
+    out = ref + err * PS
+    args = (t_step, ref, out, T, ref[-1] + T / 2)
+    if ok:
+        got = m.settle_ns(*args, band_ps=2.0, final_cycles=64, min_hold=min_hold)
+        assert got == pytest.approx((ref[n_before + 12] - t_step) / NS, abs=0.25 * T / NS)
+    else:
+        with pytest.raises(m.NotSettled, match="100 cycles"):
+            m.settle_ns(*args, band_ps=2.0, final_cycles=64, min_hold=min_hold)
+
+
+def test_settle_model_error_pct():
+    assert m.settle_model_error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert m.settle_model_error_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert m.settle_model_error_pct(10.0, 5.0) == pytest.approx(100.0)   # relative to the transistors'
+    assert m.settle_model_error_pct(5.0, 10.0) == pytest.approx(50.0)
+    for bad in ((10.0, 0.0), (10.0, -1.0), (float("nan"), 10.0), (None, 10.0), (10.0, float("inf")), (-1.0, 10.0)):
+        with pytest.raises(m.MeasureError):
+            m.settle_model_error_pct(*bad)
+
+
 # ---------------------------------------------------------------- lock and power
 
 
-@pytest.mark.parametrize("edges, held", [
-    ([(5 * NS, "rise")], True),                                   # set before the step, held
-    ([(12 * NS, "rise")], False),                                 # set only after the step
-    ([(5 * NS, "rise"), (15 * NS, "fall"), (16 * NS, "rise")], False),  # dropped after the step
-    ([(5 * NS, "rise"), (25 * NS, "fall")], False),              # dropped before the end
-    ([(5 * NS, "rise"), (35 * NS, "fall")], True),               # dropped after the end
-    ([], False),                                                  # never set
-])
-def test_lock_held(edges, held):
-    t = np.linspace(0, 40 * NS, 4001)
-    v = np.zeros_like(t)
+def flag(t, edges, start=0.0):
+    v = np.full_like(t, start)
     for e, kind in edges:
         v = np.where(t >= e, VDD if kind == "rise" else 0.0, v)
-    assert m.lock_held(t, v, VDD, 10 * NS, 30 * NS) is held
+    return v
+
+
+# release 2 ns, window from 10 ns, end 30 ns
+@pytest.mark.parametrize("start, edges, held", [
+    (0.0, [(5 * NS, "rise")], True),                                   # set before the window, held
+    (0.0, [(12 * NS, "rise")], False),                                 # set only after the window began
+    (0.0, [(5 * NS, "rise"), (15 * NS, "fall"), (16 * NS, "rise")], False),  # dropped in the window
+    (0.0, [(5 * NS, "rise"), (25 * NS, "fall")], False),              # dropped before the end
+    (0.0, [(5 * NS, "rise"), (35 * NS, "fall")], True),               # dropped after the end
+    (0.0, [], False),                                                  # never set
+    (VDD, [], False),                                                  # high from the supply ramp on: never reported
+    (VDD, [(1 * NS, "fall"), (5 * NS, "rise")], True),                 # high in reset, low after it, then set
+    (VDD, [(3 * NS, "fall"), (5 * NS, "rise")], True),                 # low only after the release
+    (VDD, [(1 * NS, "fall"), (1.5 * NS, "rise")], False),              # up again before the release, never low after it
+])
+def test_lock_held(start, edges, held):
+    t = np.linspace(0, 40 * NS, 4001)
+    v = flag(t, edges, start)
+    assert m.lock_held(t, v, VDD, 2 * NS, 10 * NS, 30 * NS) is held
     with pytest.raises(m.MeasureError):
-        m.lock_held(t, v, VDD, 10 * NS, 50 * NS)
+        m.lock_held(t, v, VDD, 2 * NS, 10 * NS, 50 * NS)
+    with pytest.raises(m.MeasureError):
+        m.lock_held(t, v, VDD, 2 * NS, 31 * NS, 30 * NS)
+
+
+def test_lock_rise_time_and_flag_low():
+    t = np.linspace(0, 40 * NS, 4001)
+    v = flag(t, [(1 * NS, "fall"), (7.05 * NS, "rise")], VDD)
+    assert m.lock_rise_ns(t, v, VDD, 2 * NS, 30 * NS) == pytest.approx(7.05, abs=0.011)
+    assert m.lock_rise_ns(t, np.full_like(t, VDD), VDD, 2 * NS, 30 * NS) is None
+    lol = flag(t, [(20 * NS, "rise")])
+    assert m.flag_low(t, lol, VDD, 5 * NS, 19 * NS) is True
+    assert m.flag_low(t, lol, VDD, 5 * NS, 21 * NS) is False
+    assert m.flag_low(t, np.full_like(t, VDD), VDD, 5 * NS, 6 * NS) is False
+    with pytest.raises(m.MeasureError):
+        m.flag_low(t, lol, VDD, 5 * NS, 41 * NS)
 
 
 def test_power_known_current():
@@ -239,16 +320,110 @@ def test_power_known_current():
         m.power_mw(t, i, VDD, 0.0, 11 * NS)
 
 
+# ---------------------------------------------------------------- codes and trajectories
+
+
+def test_line_code_round_trip_and_zigzag():
+    ps = list(range(0, m.TOP + 1))
+    cols = [m.line_code(p) for p in ps]
+    c = np.array([x[0] for x in cols]).T
+    f = np.array([x[1] for x in cols]).T
+    assert list(m.line_position(c, f)) == ps
+    # segment 1 is odd: its fine count runs down (the zig-zag), P = 17 has 15 fine bits set
+    c17, f17 = m.line_code(17)
+    assert c17[1] == c17[2] == 1 and sum(c17) == 2 and sum(f17) == 15
+    with pytest.raises(m.MeasureError):
+        m.line_code(369)
+    bad_c, bad_f = m.line_code(40)
+    bad_c = list(bad_c)
+    bad_c[10] = 1                       # a third tap
+    with pytest.raises(m.MeasureError, match="not a line code"):
+        m.line_position(np.array(bad_c)[:, None], np.array(bad_f)[:, None])
+    c5, f5 = m.line_code(5)
+    f5 = list(f5)
+    f5[0], f5[7] = 0, 1                  # fine bits that are not a thermometer
+    with pytest.raises(m.MeasureError, match="not a line code"):
+        m.line_position(np.array(c5)[:, None], np.array(f5)[:, None])
+
+
+def traj(pe, po, lock_at):
+    return [dict(edge=k, t_ns=1.0 + k, pe=a, po=b, lock_e=int(k >= lock_at), lock_o=int(k >= lock_at),
+                 lock=int(k >= lock_at), lol_e=0, lol_o=0) for k, (a, b) in enumerate(zip(pe, po))]
+
+
+def test_acquire_model_error_known_answers():
+    tran = traj([103, 102, 101, 100, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200, 201, 200], 4)
+    # the same moves from another start (the comparison is of moves) and the same lock edge: 0
+    same = traj([113, 112, 111, 110, 111, 110, 111, 110], [187, 188, 189, 190, 191, 190, 191, 190], 4)
+    assert m.acquire_model_error_pct(same, tran)[0] == pytest.approx(0.0)
+    # locks at edge 6 instead of 4: cycles 50%; its codes lag one edge (|dPE| = 1 at edges 1..3, ...)
+    late = traj([103, 103, 102, 101, 100, 101, 100, 101], [197, 197, 198, 199, 200, 201, 200, 201], 6)
+    err, cyc, code, n_m, n_t = m.acquire_model_error_pct(late, tran)
+    assert (n_m, n_t) == (6, 4)
+    assert cyc == pytest.approx(50.0)
+    d = [0, 1, 1, 1, 1, 1, 1]   # |dPE| = |dPO| at edges 0..6
+    assert code == pytest.approx(100 * np.mean(d) / 3)
+    assert err == pytest.approx(max(cyc, code))
+    # the larger of the two, in both orders: codes far off with the same lock edge
+    far = traj([103, 99, 95, 91, 91, 91, 91, 91], [197, 197, 197, 197, 197, 197, 197, 197], 4)
+    err2, cyc2, code2, _, _ = m.acquire_model_error_pct(far, tran)
+    assert cyc2 == 0.0 and err2 == pytest.approx(code2) and code2 > 100
+    # relative to the transistors' count, not the model's
+    assert m.acquire_model_error_pct(tran, late)[1] == pytest.approx(100 * 2 / 6)
+
+
+@pytest.mark.parametrize("case, why", [
+    ("never", "never rises"),
+    ("short", "edge 3 is needed"),
+    ("at0", "first edge"),
+])
+def test_acquire_model_error_fails(case, why):
+    tran = traj([103, 102, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200], 3)
+    if case == "never":
+        model = traj([103] * 6, [197] * 6, 99)
+    elif case == "short":
+        model = traj([103, 102, 101], [197, 198, 199], 2)   # ends at edge 2; the transistors lock at 3
+    else:
+        model, tran = tran, traj([103] * 6, [197] * 6, 0)
+    with pytest.raises(m.MeasureError, match=why):
+        m.acquire_model_error_pct(model, tran)
+
+
+def test_acquire_csv_round_trip_and_garbled(tmp_path):
+    rows = traj([103, 102, 101], [197, 198, 199], 2)
+    p = tmp_path / "acquire.csv"
+    m.write_acquire(p, rows)
+    assert p.read_text().splitlines()[0] == "edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o"
+    assert m.read_acquire(p) == rows
+    text = p.read_text()
+    for bad, why in [(text.replace("lol_o", "lolo"), "header"), (text.replace(",102,", ",1o2,"), "not a number"),
+                     (text.replace("\n2,", "\n3,"), "expected 2"), (text + "4,1.0,1\n", "fields"),
+                     (text.splitlines()[0] + "\n", "no rows")]:
+        p.write_text(bad)
+        with pytest.raises(m.MeasureError, match=why):
+            m.read_acquire(p)
+    with pytest.raises(m.MeasureError, match="cannot read"):
+        m.read_acquire(tmp_path / "none.csv")
+
+
 # ---------------------------------------------------------------- command line
 
 
-def loop_run(path, tau=5.0, lock_at=5 * NS, rise_pp=0.0, fall_pp=0.0, late_ps=3.0):
-    """A synthetic loop run: 20% differential input, output 50% and late_ps late, a 20 ps input step
-    at 20 ns settling with tau cycles, lock flag from lock_at, 1.2 mA from the supply; the output's
-    rising and falling edges carry a repeating pattern of the given peak-to-peak (ps)."""
-    n = 192
+EDGE0 = 2 * NS            # first CLK8 rising edge after the release (1 ns)
+T8 = 8 * T
+
+
+def loop_run(folder, tau=5.0, lock_at=5 * NS, rise_pp=0.0, fall_pp=0.0, late_ps=3.0, step=True,
+             lock_start=0.0, lol_at=None, err_at=None, pe=None, po=None, n=192):
+    """A synthetic closed-loop run in folder/waves.txt and folder/codes.txt: 20% differential
+    input, output 50% and late_ps late, (step) a 20 ps input step at 20 ns settling with tau
+    cycles, CLK8 rising at 2 ns + k x 8T, LOCK from lock_at (lock_start before), lol_e from
+    lol_at, err from err_at, 1.2 mA from the supply; the output's edges carry a repeating
+    pattern of the given peak-to-peak (ps); the positions pe[k], po[k] set at CLK8 edge k
+    (default: 103 down to 100 then a 100/101 dither; odd 197 up to 200 then 200/201)."""
+    folder.mkdir(exist_ok=True)
     ref = np.arange(n) * T + 60 * PS
-    t_step = 20 * NS
+    t_step = 20 * NS if step else 1.0
     after = ref >= t_step
     k = np.cumsum(after) - 1
     err = np.where(after, late_ps - 20.0 * np.exp(-k / tau), late_ps) * PS
@@ -257,26 +432,59 @@ def loop_run(path, tau=5.0, lock_at=5 * NS, rise_pp=0.0, fall_pp=0.0, late_ps=3.
     t1, ckp = pwl_clock(ref, ref + 0.2 * T, t_stop, seed=4)
     pattern = np.resize([0.0, 0.5, -0.5, 0.25], n) * PS
     t2, ckout = pwl_clock(ref + err + rise_pp * pattern, ref + err + T / 2 - fall_pp * pattern, t_stop, seed=5)
-    t = np.union1d(t1, t2)
-    ckp, ckout = np.interp(t, t1, ckp), np.interp(t, t2, ckout)
-    lock = np.where(t > lock_at, VDD, 0.0)
-    write_wrdata(path, ["time", "v(ckp)", "v(ckn)", "v(ckout)", "v(lock)", "i(vdda)"],
-                 [t, ckp, VDD - ckp, ckout, lock, np.full_like(t, -1.2e-3)])
+    e8 = EDGE0 + np.arange(int((t_stop - EDGE0) / T8) + 1) * T8
+    t3, clk8 = pwl_clock(e8, e8 + T8 / 2, t_stop, seed=6)
+    t = np.union1d(np.union1d(t1, t2), t3)
+    ckp, ckout, clk8 = np.interp(t, t1, ckp), np.interp(t, t2, ckout), np.interp(t, t3, clk8)
+    step_flag = lambda at, start=0.0: np.where(t > at, VDD, start) if at is not None else np.full_like(t, start)
+    lock = step_flag(lock_at, lock_start)
+    names = ["time", "v(ckp)", "v(ckn)", "v(ckout)", "v(clk8)", "v(lock)", "v(locke)", "v(locko)",
+             "v(lole)", "v(lolo)", "v(err)", "i(vdda)"]
+    write_wrdata(folder / "waves.txt", names,
+                 [t, ckp, VDD - ckp, ckout, clk8, lock, lock, lock, step_flag(lol_at), np.zeros_like(t),
+                  step_flag(err_at), np.full_like(t, -1.2e-3)])
+    ne = e8.size
+    if pe is None:
+        pe = [103, 102, 101] + [100 + (j % 2) for j in range(ne)]
+    if po is None:
+        po = [197, 198, 199] + [200 + (j % 2) for j in range(ne)]
+    # codes change 30 ps after each CLK8 edge; before the first edge both lines sit at 0
+    tc = np.concatenate(([0.0], np.repeat(e8 + 30 * PS, 2) + np.tile([0, 1 * PS], ne), [t_stop]))
+    cols, names = [tc], ["time"]
+    for side, seq in (("e", pe), ("o", po)):
+        codes = [m.line_code(0)] + [m.line_code(seq[j]) for j in range(ne)]
+        for kind, idx in (("c", 0), ("f", 1)):
+            for b in range(m.NC if kind == "c" else m.NF):
+                lv = [codes[0][idx][b] * VDD]
+                for j in range(ne):
+                    lv += [codes[j][idx][b] * VDD, codes[j + 1][idx][b] * VDD]
+                lv.append(codes[ne][idx][b] * VDD)
+                cols.append(np.array(lv))
+                names.append(f"v({kind}{side}{b})")
+    write_wrdata(folder / "codes.txt", names, cols)
 
 
-def run_cli(*args):
-    p = subprocess.run([sys.executable, "-m", "tadlo.measure", "loop", *map(str, args)],
+def run_cli(*args, cmd="loop"):
+    p = subprocess.run([sys.executable, "-m", "tadlo.measure", cmd, *map(str, args)],
                        capture_output=True, text=True, cwd=ROOT)
     figs = dict(line.split(" = ") for line in p.stdout.splitlines() if " = " in line)
     return p, {k: float(v) for k, v in figs.items()}
 
 
+def two_runs(tmp_path, a=None, b=None):
+    """Runs A (lock and window, no step) and B (lock and step) in tmp_path/a and tmp_path/b;
+    returns the command-line arguments that measure them."""
+    loop_run(tmp_path / "a", step=False, **(a or {}))
+    loop_run(tmp_path / "b", **(b or {}))
+    return ["--waves", tmp_path / "a/waves.txt", "--codes", tmp_path / "a/codes.txt",
+            "--step-waves", tmp_path / "b/waves.txt", "--step-codes", tmp_path / "b/codes.txt",
+            "--vdd", VDD, "--period-ps", 208.333, "--release-ns", 1.0, "--window-ns", 10, 19.5,
+            "--end-ns", 38, "--step-ns", 20, "--step-end-ns", 38, "--acquire-out", tmp_path / "acq.csv"]
+
+
 @pytest.mark.parametrize("late_ps", [3.0, -3.0])
 def test_cli_loop(tmp_path, late_ps):
-    f = tmp_path / "loop.txt"
-    loop_run(f, late_ps=late_ps)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 208.333, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
+    p, fig = run_cli(*two_runs(tmp_path, dict(late_ps=late_ps), dict(late_ps=late_ps)))
     assert p.returncode == 0, p.stderr
     assert fig["locked"] == 1
     assert fig["duty_pct"] == pytest.approx(50.0, abs=1e-3)
@@ -284,55 +492,102 @@ def test_cli_loop(tmp_path, late_ps):
     assert fig["phase_error_ps"] == pytest.approx(3.0, abs=1e-3)
     assert fig["jitter_pp_ps"] == pytest.approx(0.0, abs=1e-3)
     assert fig["power_mw"] == pytest.approx(0.84, rel=1e-6)
+    assert fig["lock_ns"] == pytest.approx(5.0, abs=0.01)
+    assert (fig["dither_even"], fig["dither_odd"]) == (pytest.approx(100.5, abs=0.1), pytest.approx(200.5, abs=0.1))
     # 20 exp(-k/5) <= 2 first at k = 12; the first input edge after the step is at 20.08 ns.
     assert fig["settle_ns"] == pytest.approx(12 * T / NS + 0.08, abs=0.5 * T / NS)
+    rows = m.read_acquire(tmp_path / "acq.csv")
+    assert [r["pe"] for r in rows[:5]] == [103, 102, 101, 100, 101]
+    assert [r["po"] for r in rows[:5]] == [197, 198, 199, 200, 201]
+    assert rows[0]["t_ns"] == pytest.approx(EDGE0 / NS, abs=0.01)
+    # lock at 5 ns: the first edge that reads it is edge 1 (2.0 + 1.667 = 3.67 ns is before, 5.33 after)
+    assert m.edges_to_lock(rows) == 2 and fig["lock_edges"] == 2
 
 
 @pytest.mark.parametrize("rise_pp, fall_pp", [(3.0, 7.0), (7.0, 3.0)])
 def test_cli_jitter_is_the_larger(tmp_path, rise_pp, fall_pp):
-    f = tmp_path / "loop.txt"
-    loop_run(f, rise_pp=rise_pp, fall_pp=fall_pp)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 208.333, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
+    p, fig = run_cli(*two_runs(tmp_path, dict(rise_pp=rise_pp, fall_pp=fall_pp)))
     assert p.returncode == 0, p.stderr
     assert fig["jitter_rise_pp_ps"] == pytest.approx(rise_pp, abs=1e-3)
     assert fig["jitter_fall_pp_ps"] == pytest.approx(fall_pp, abs=1e-3)
     assert fig["jitter_pp_ps"] == pytest.approx(7.0, abs=1e-3)
 
 
-def test_cli_not_settled_and_not_locked(tmp_path):
-    f = tmp_path / "loop.txt"
-    loop_run(f, tau=60.0)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 208.333, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
+@pytest.mark.parametrize("a, b, flag", [
+    ({}, dict(tau=60.0), None),                                   # the step never settles
+    (dict(lock_at=12 * NS), {}, "lock_held"),                     # run A locks after its window began
+    ({}, dict(lock_at=21 * NS), "lock_held"),                     # run B locks after its step
+    (dict(lock_at=None, lock_start=VDD), {}, "lock_held"),        # LOCK high from the supply ramp: never reported
+    ({}, dict(lock_at=None, lock_start=VDD), "lock_held"),
+    (dict(lol_at=15 * NS), {}, "lol_clear"),                      # loss of lock after lock
+    ({}, dict(lol_at=30 * NS), "lol_clear"),
+    (dict(err_at=8 * NS), {}, "err_clear"),                       # the controller's error
+    (dict(pe=[103, 102, 101, 100, 101, 100, 101] + [104] * 30), {}, "codes_held"),   # drifts 3.5 off its dither
+    ({}, dict(po=[197, 198, 199] + [200, 201] * 6 + [197] * 30), "codes_held"),      # moves after the step
+])
+def test_cli_not_locked(tmp_path, a, b, flag):
+    p, fig = run_cli(*two_runs(tmp_path, a, b))
     assert p.returncode == 0, p.stderr
-    assert fig["locked"] == 0 and "settle_ns" not in fig
-    assert "FAILED settle_ns" in p.stdout
-    loop_run(f, lock_at=21 * NS)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 208.333, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
-    assert fig["locked"] == 0 and fig["lock_held"] == 0
+    assert fig["locked"] == 0
+    if flag is None:
+        assert "settle_ns" not in fig and "FAILED settle_ns" in p.stdout
+    else:
+        assert fig[flag] == 0 and "settle_ns" in fig
 
 
 @pytest.mark.parametrize("mangle, why", [
-    (lambda f: f.unlink(), "cannot read"),
-    (lambda f: f.write_text(f.read_text().replace("v(ckout)", "v(out)")), "no vector"),
-    (lambda f: f.write_text(f.read_text().replace("e-11 ", "e-1l ", 1)), "not a number"),
+    (lambda d: (d / "a/waves.txt").unlink(), "cannot read"),
+    (lambda d: (d / "b/codes.txt").unlink(), "cannot read"),
+    (lambda d: (d / "a/waves.txt").write_text((d / "a/waves.txt").read_text().replace("v(ckout)", "v(out)")), "no vector"),
+    (lambda d: (d / "b/waves.txt").write_text((d / "b/waves.txt").read_text().replace("v(lole)", "v(lol)")), "no vector"),
+    (lambda d: (d / "a/codes.txt").write_text((d / "a/codes.txt").read_text().replace("v(fo3)", "v(fo33)")), "no vector"),
+    (lambda d: (d / "a/waves.txt").write_text((d / "a/waves.txt").read_text().replace("e-11 ", "e-1l ", 1)), "not a number"),
 ])
 def test_cli_bad_input_fails(tmp_path, mangle, why):
-    f = tmp_path / "loop.txt"
-    loop_run(f)
-    mangle(f)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 208.333, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
+    args = two_runs(tmp_path)
+    mangle(tmp_path)
+    p, fig = run_cli(*args)
     assert p.returncode != 0 and not fig
     assert why in p.stderr
 
 
+def test_cli_garbled_code_fails(tmp_path):
+    """A code pin stuck high makes three taps: no position, so no figures."""
+    args = two_runs(tmp_path)
+    f = tmp_path / "a/codes.txt"
+    lines = f.read_text().splitlines()
+    col = lines[0].split().index("v(ce12)")
+    out = [lines[0]]
+    for ln in lines[1:]:
+        x = ln.split()
+        x[col] = f"{VDD: .15e}"
+        out.append(" ".join(x))
+    f.write_text("\n".join(out) + "\n")
+    p, fig = run_cli(*args)
+    assert p.returncode != 0 and not fig
+    assert "not a line code" in p.stderr
+
+
 def test_cli_wrong_period_fails(tmp_path):
-    f = tmp_path / "loop.txt"
-    loop_run(f)
-    p, fig = run_cli("--waves", f, "--vdd", VDD, "--period-ps", 416.667, "--step-ns", 20,
-                     "--window-ns", 10, 19.5)
+    args = two_runs(tmp_path)
+    args[args.index("--period-ps") + 1] = 416.667
+    p, fig = run_cli(*args)
     assert p.returncode != 0 and not fig
     assert "not the period" in p.stderr
+
+
+def test_cli_model_errors(tmp_path):
+    p, fig = run_cli("--model-ns", 11.0, "--tran-ns", 10.0, cmd="settle-error")
+    assert p.returncode == 0 and fig["settle_model_error_pct"] == pytest.approx(10.0)
+    p, fig = run_cli("--model-ns", 11.0, "--tran-ns", 0.0, cmd="settle-error")
+    assert p.returncode != 0 and not fig
+    a, b = tmp_path / "m.csv", tmp_path / "t.csv"
+    m.write_acquire(a, traj([103, 103, 102, 101, 100, 101, 100, 101], [197, 197, 198, 199, 200, 201, 200, 201], 6))
+    m.write_acquire(b, traj([103, 102, 101, 100, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200, 201, 200], 4))
+    p, fig = run_cli("--model", a, "--tran", b, cmd="acquire-error")
+    assert p.returncode == 0, p.stderr
+    assert fig["acquire_model_error_pct"] == pytest.approx(50.0)
+    assert (fig["acquire_lock_edges_model"], fig["acquire_lock_edges_tran"]) == (6, 4)
+    b.write_text("edge,t_ns\n")
+    p, fig = run_cli("--model", a, "--tran", b, cmd="acquire-error")
+    assert p.returncode != 0 and not fig

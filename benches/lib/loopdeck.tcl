@@ -41,6 +41,10 @@ proc common_deck {title t_step {top tadlo}} {
     append d "VDDA VDDA 0 PWL(0 0 100p {vdd})\nVDDL VDDL 0 PWL(0 0 100p {vdd})\nVSS VSS 0 0\n"
     append d [input_src $t_step]
     append d "RCKP ckp_src CKP $RSRC\nRCKN ckn_src CKN $RSRC\n"
+    # The stated load on each input pin (circuit::CPIN: the wiring from the PHY's clock
+    # receiver): with RSRC it sets the pins' time constant at 2 ps, so that the phase
+    # detector's kickback lands on a real node (docs/failures/loop-ff-timestep-bbpd.md).
+    append d "CPINP CKP 0 $circuit::CPIN\nCPINN CKN 0 $circuit::CPIN\n"
     # Power-on reset: low for RESET_CYCLES input cycles, through two kit inverters.
     set trel [expr {$RESET_CYCLES * $T + 0.5 * $T}]
     append d "VRST rst_src 0 PWL(0 0 [format %.6e $trel] 0 [format %.6e [expr {$trel + 20e-12}]] {vdd})\n"
@@ -63,7 +67,7 @@ proc logic_out_pins {} {
         for {set k 23} {$k >= 0} {incr k -1} { lappend l C$p$k }
         for {set k 15} {$k >= 0} {incr k -1} { lappend l F$p$k }
     }
-    return [concat $l {PRE INT CMP LOCKE LOCKO LOCK}]
+    return [concat $l {PRE INT CMP LOCKE LOCKO LOCK LOLE LOLO ERR}]
 }
 
 # Static codes of the even line for a calibration run: each pin from a DC source through a
@@ -81,28 +85,20 @@ proc static_codes {PE} {
     return $d
 }
 
-# Runs the decks; a run that stopped with "Timestep too small" is run once more with one
-# step a cycle more (its .tran line rewritten), which moves the time grid off the point
-# where Newton failed (docs/failures/loop-timestep-junctions.md), and says so. Returns
-# the folders whose runs failed both times, or failed otherwise.
-proc run_with_retry {dirs jobs} {
-    global STEPS T
+# Runs the decks, at most $jobs at once; returns the folders whose runs failed. A run that
+# stopped ("Timestep too small" or any abort) is a failure, never run again on another
+# time grid: the bench says which run stopped and where its log is.
+proc run_decks {dirs jobs} {
     set failed [circuit::run_all $dirs $jobs]
-    set again {}
-    set hard {}
     foreach d $failed {
-        if {[regexp {Timestep too small} [circuit::slurp $d/run.log]]} { lappend again $d } else { lappend hard $d }
-    }
-    foreach d $again {
-        set text [circuit::slurp $d/deck.sp]
-        set step [ps [expr {$T / ($STEPS + 1)}]]
-        if {![regsub -line {^\.tran \S+ (\S+) 0 \S+ uic$} $text ".tran $step \\1 0 $step uic" text]} {
-            lappend hard $d; continue
+        set log [circuit::slurp $d/run.log]
+        if {[regexp -line {^.*[Tt]imestep too small.*$} $log line]} {
+            puts "loop: [file tail $d] stopped: [string trim $line] (log $d/run.log)"
+        } else {
+            puts "loop: [file tail $d] failed (log $d/run.log)"
         }
-        file rename -force $d/run.log $d/run_first.log
-        circuit::write $d/deck.sp $text
-        puts "loop: [file tail $d] stopped with 'Timestep too small' at $STEPS steps a cycle; run again at [expr {$STEPS + 1}]"
     }
-    if {[llength $again]} { set hard [concat $hard [circuit::run_all $again $jobs]] }
-    return $hard
+    return $failed
 }
+# The name by which the calibration (benches/lib/calib.tcl) runs its decks: no retry.
+proc run_with_retry {dirs jobs} { return [run_decks $dirs $jobs] }

@@ -1,4 +1,4 @@
-* Tadlo measurement tests: a small ngspice wrdata file (tests/cases/two_pulses.txt)
+* Tadlo measurement tests: a short deck that tests/test_measure.py runs to make a wrdata file
 * Run: ngspice -b two_pulses.cir ; a - b crosses 0 rising at 22 ps and 222 ps, i(va) = -0.7 mA while a is high.
 va a 0 PULSE(0 0.7 10p 20p 20p 80p 200p)
 vb b 0 PULSE(0.7 0 14p 20p 20p 80p 200p)

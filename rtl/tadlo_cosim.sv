@@ -7,12 +7,13 @@
 //   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
 //            lol_e, lol_o, err}
 //   {dout_hi, dout_mid, dout_lo} = dout[88:0]
-// lol_e, lol_o: the controller's sticky loss-of-lock flags; err: its error flag (this
-// controller has no error path yet, so err is held at 0).
+// lol_e, lol_o are the controller's sticky loss-of-lock bits and err is 1 when its error is
+// set. The controller's enable is tied on and its lol_clr off; its other status ports
+// (state, err_cause, sat_e, sat_o, lol, the positions) stay inside the wrapper.
 //
 // Every output bit is inverted because each reaches the analog blocks through one kit
 // inverter. d_cosim maps an instance's port list MSB first, port after port in
-// declaration order: in `a1 [clk8 rst_n late high] [o85 ... o0] model` the first input
+// declaration order: in `a1 [clk8 rst_n late high] [o88 ... o0] model` the first input
 // node is din[3] (clk8) and the first output node is dout[88] (the inverse of ce[23]).
 // dout leaves in three ports of at most 32 bits because the Icarus shim of d_cosim
 // (ivlng, ngspice 45) keeps one 32-bit word per port: a wider output port hangs
@@ -68,24 +69,29 @@ module tadlo_cosim #(
 
     logic [23:0] ce, co;
     logic [15:0] fe, fo;
-    logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o;
-    logic        sat_e, sat_o, lol;   // read by no pin of the wrapper
+    logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, err;
+    logic        sat_e, sat_o;
+    logic [2:0]  state;
+    logic [1:0]  err_cause;
+    logic [8:0]  pos_e, pos_o;
 
     tadlo_ctrl #(.NC(24)) u_ctrl (
         .clk8        (din_k[3]),
         .rst_n       (rst_k),
+        .en          (1'b1),
         .pd_late     (din_k[1]),
         .dd_high     (din_k[0]),
+        .lol_clr     (1'b0),
         .force_en    (FORCE != 0),
         .force_pos_e (9'(PRESET_E)),
         .force_pos_o (9'(PRESET_O)),
         .ce (ce), .fe (fe), .co (co), .fo (fo),
         .pre (pre), .intg (intg), .cmp (cmp),
-        .lock_e (lock_e), .lock_o (lock_o), .lock (lock),
-        .sat_e (sat_e), .sat_o (sat_o), .lol_e (lol_e), .lol_o (lol_o), .lol (lol)
+        .state (state), .lock_e (lock_e), .lock_o (lock_o), .lock (lock),
+        .lol_e (lol_e), .lol_o (lol_o), .lol (lol), .sat_e (sat_e), .sat_o (sat_o),
+        .err (err), .err_cause (err_cause), .pos_e (pos_e), .pos_o (pos_o)
     );
 
-    wire         err = 1'b0;
     logic [88:0] dout;
     assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
     assign {dout_hi, dout_mid, dout_lo} = dout;

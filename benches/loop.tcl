@@ -8,15 +8,8 @@
 # the delays it measured; bench `loop` runs steps 1 to 3 and the model's case of step 2.
 #
 # What it does, at one corner, in its run folder:
-#  1. Calibration. Open-loop runs of the even path of the analog top (proc even_top) with
-#     the codes held by static sources (through the same kit inverters as the logic's), at a few controller
-#     positions P, measure the delay from the input's rising crossing to the feedback
-#     clock FB: D(P) = T_rcv + T_div2 + T_line(P) + T_replica, whole (the first edge after
-#     reset gives the periods, the steady edges the rest; tadlo.loopcal). The even lock
-#     position solves the loop equation D(P_E) = N x T for the smallest whole N; the odd
-#     one solves D(P_O) = D(P_E) + T/2 (the odd line half an input period longer, the same
-#     line). A first round at both ends and the middle, a second half a coarse segment
-#     either side of each estimate.
+#  1. Calibration (benches/lib/calib.tcl): the lock positions and the phase-domain model's
+#     parameters at the corner, from runs of the analog top and the detectors' benches.
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
 #     4.8 GHz, 20% input duty, the even line preset OFFSET_E fine steps from its lock
 #     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),
@@ -52,12 +45,14 @@ set DUTY 0.20            ;# input duty
 set TEDGE 12e-12         ;# input edge, 10 to 90% (that of a 15 ps linear ramp)
 set RSRC 100             ;# source resistance of each input pin, ohm
 set STEP 20e-12          ;# input phase step, s (the input moves later)
-set OFFSET_E 3           ;# preset of the even line: fine steps from its computed lock position
-set OFFSET_O -3          ;# preset of the odd line, from its own: the odd loop must acquire too
+set OFFSET 3             ;# preset distance from the computed lock positions, fine steps
+set OFFSET_E $OFFSET     ;# the even line starts above its lock position
+set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must acquire too
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 20       ;# controller cycles from the release to the window (closed) and to the step (closed_step)
+set LOCK_CYCLES 33       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
+                         ;# the force path locks at about the 30th CLK8 edge (rtl/README.md), a decision every 3
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
 set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset
@@ -70,11 +65,12 @@ set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 set bench [lindex $argv 0]
 if {$bench ni {loop model}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
 if {[catch {circuit::context loop [lrange $argv 1 end] [dict create -behavioural {} -jobs 0 -lock "" \
-        -steps "" -cal-only 0 -positions "" -method ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
+        -steps "" -cal-only 0 -positions "" -method "" -runs both]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
-# By hand only: another step count, calibration alone, or other calibration positions.
-foreach {o v} {-steps "" -cal-only 0 -positions "" -method ""} {
+# By hand only: another step count, calibration alone, other calibration positions, or one
+# of the two closed-loop runs (-runs closed|closed_step; then 'locked' is not judged).
+foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -runs both} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
@@ -141,17 +137,26 @@ foreach {d tstep tstop} $runs {
 circuit::write $cl/window.txt [join [list "corner = $corner" "vdd = $vdd" "period_ps = [expr {$T * 1e12}]" \
     "release_ns = [expr {$t_rel * 1e9}]" "window_ns = [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}]" \
     "clk8_ps = [expr {$T8 * 1e12}]" "steps = $STEPS" "method = $METHOD" "preset = $PE0 $PO0" ""] \n]
-set failed [run_decks [list $cl $cs] [expr {max(1, min(2, $jobs))}]]
+set which [dict get $opts -runs]
+if {$which ni {both closed closed_step}} { puts stderr "loop.tcl: -runs is both, closed or closed_step"; exit 2 }
+set todo [expr {$which eq "both" ? [list $cl $cs] : [list [file join $dir $which]]}]
+set failed [run_decks $todo [expr {max(1, min(2, $jobs))}]]
 if {[llength $failed]} { puts stderr "loop: closed-loop run failed: [join $failed {, }]"; exit 1 }
 
 # ---- 3. figures ------------------------------------------------------------------------------
+set steprun [list --step-waves $cs/waves.txt --step-codes $cs/codes.txt \
+    --step-ns [expr {$t_step * 1e9}] --step-end-ns [expr {$t_end_step * 1e9}]]
+if {$which eq "closed_step"} {
+    puts "loop: closed_step run alone (by hand): no figures are computed from it here"; exit 0
+}
+if {$which eq "closed"} { set steprun {} }
 set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --codes $cl/codes.txt \
-    --step-waves $cs/waves.txt --step-codes $cs/codes.txt --vdd $vdd --period-ps [expr {$T * 1e12}] \
+    {*}$steprun --vdd $vdd --period-ps [expr {$T * 1e12}] \
     --release-ns [expr {$t_rel * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}] \
-    --end-ns [expr {$t_win1 * 1e9}] --step-ns [expr {$t_step * 1e9}] --step-end-ns [expr {$t_end_step * 1e9}] \
+    --end-ns [expr {$t_win1 * 1e9}] \
     --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv]
 puts $meas
-foreach d [list $cl $cs] {
+foreach d $todo {
     if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $d/run.log] -> sec]} {
         puts "loop: [file tail $d] analysis time $sec s"
     }

@@ -1,6 +1,7 @@
 # converge.tcl -- `make converge`: do the loop bench's window figures hold at its time step?
 #
 #   tclsh scripts/converge.tcl ?-corners tt,ff? ?-jobs 3? ?-dir build/run/converge? ?-runs DIR,DIR?
+#                              ?-cycles N? ?-decks-only 1?
 #
 # For each corner it takes a run folder of the loop bench made by hand (build/run/loop_CORNER,
 # or the folders -runs names, one a corner; a missing one is made first with
@@ -8,7 +9,9 @@
 # run's measurement window at four integration settings: Gear at 50, 100 and 200 steps an
 # input cycle, and trap at 200, the reference. It prints duty, phase error and jitter of
 # each and whether each comes within 0.3 ps (0.2 points of duty) of the reference
-# (tadlo.measure converge), and writes DIR/record_CORNER.txt.
+# (tadlo.measure converge), and writes DIR/record_CORNER.txt. -cycles N replays only the
+# first N controller cycles of the window (default: the whole window); the record says so.
+# -decks-only 1 writes the replay decks and runs nothing.
 #
 # The replay (cheap, and what it leaves out):
 # - The deck is the closed run's own deck (the whole transistor top, the same supplies,
@@ -35,7 +38,7 @@ cd $root
 set ::env(PYTHONPATH) $root
 source [file join $root benches lib circuit.tcl]
 
-set opts [dict create -corners tt,ff -jobs 3 -dir build/run/converge -runs ""]
+set opts [dict create -corners tt,ff -jobs 3 -dir build/run/converge -runs "" -cycles "" -decks-only 0]
 if {[llength $argv] % 2} { puts stderr "converge: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "converge: unknown option $k"; exit 2 }
@@ -47,7 +50,7 @@ set out [file normalize [dict get $opts -dir]]
 set runs [split [dict get $opts -runs] ,]
 file mkdir $out
 
-set LEAD 2                          ;# controller cycles replayed before the window
+set LEAD 1                          ;# controller cycles replayed before the window (the lines fill in under one)
 set D_INV 8e-12                     ;# bridge output to pin crossing, placed before each pin edge
 set T_BRIDGE 10e-12                 ;# the dac_bridge's rise and fall
 set CASES {g50 gear 50 g100 gear 100 g200 gear 200 t200 trap 200}
@@ -112,6 +115,14 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
     set t_rel [expr {[dict get $win release_ns] * 1e-9}]
     lassign [dict get $win window_ns] w0 w1
     set w0 [expr {$w0 * 1e-9}]; set w1 [expr {$w1 * 1e-9}]
+    set ncyc [expr {int(round(($w1 - $w0) / $T8))}]
+    set cyc [dict get $opts -cycles]
+    if {$cyc ne ""} {
+        if {![string is integer -strict $cyc] || $cyc < 1 || $cyc > $ncyc} {
+            puts stderr "converge: -cycles must be 1 to $ncyc (the window's controller cycles)"; exit 2
+        }
+        set w1 [expr {$w0 + $cyc * $T8}]
+    } else { set cyc $ncyc }
     # the shift: whole controller cycles, LEAD of them kept before the window
     set nsh [expr {int(round(($w0 - $t_rel) / $T8)) - $LEAD}]
     if {$nsh < 0} { puts stderr "converge: the window starts less than $LEAD controller cycles after the release"; exit 1 }
@@ -175,11 +186,13 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
         circuit::write $d/deck.sp $text
         lappend alldirs $d
     }
-    dict set plan $corner [list run $run vdd $vdd T $T r0 $r0 r1 $r1 S $S edges $nedges]
+    dict set plan $corner [list run $run vdd $vdd T $T r0 $r0 r1 $r1 S $S edges $nedges cycles $cyc ncyc $ncyc \
+        w0 $w0 w1 $w1]
     puts "converge: $corner: window [format %.4f [expr {$w0 * 1e9}]] to [format %.4f [expr {$w1 * 1e9}]] ns of $run/closed,\
           replayed at [format %.4f [expr {$r0 * 1e9}]] to [format %.4f [expr {$r1 * 1e9}]] ns ($nedges pin edges)"
 }
 
+if {[dict get $opts -decks-only]} { puts "converge: decks written: [join $alldirs {, }]"; exit 0 }
 # the longest runs first
 set order {}
 foreach n {t200 g200 g100 g50} { foreach d $alldirs { if {[string match *_$n $d]} { lappend order $d } } }
@@ -192,6 +205,9 @@ foreach corner $corners {
     set rec "corner = $corner\nloop_run = [dict get $p run]\ncommit = $commit\ncells_commit = $cells_commit\n"
     append rec "window_replay_ns = [format %.6f [expr {[dict get $p r0] * 1e9}]] [format %.6f [expr {[dict get $p r1] * 1e9}]]\n"
     append rec "shift_ns = [format %.6f [expr {[dict get $p S] * 1e9}]]\n"
+    append rec "window_ns = [format %.6f [expr {[dict get $p w0] * 1e9}]] [format %.6f [expr {[dict get $p w1] * 1e9}]]\n"
+    append rec "window_cycles = [dict get $p cycles] of the bench window's [dict get $p ncyc] controller cycles\n"
+    append rec "lead_cycles = $LEAD\npin_edges_replayed = [dict get $p edges]\n"
     set args {}
     foreach {name method steps} $CASES {
         set d [file join $out ${corner}_$name]

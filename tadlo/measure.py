@@ -522,12 +522,14 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     if read_delay is None:
         read_delay = 4 * period
     for w, e in ((wa, end_a), (wb, end_b)):
+        if w is None:
+            continue
         if e + period > w["time"][-1]:
             raise MeasureError(f"the end ({e * 1e9:.4f} ns) must leave one period before the run's "
                                f"end ({w['time'][-1] * 1e9:.4f} ns)")
     if not (wa["time"][0] <= release < t0 < t1 <= end_a):
         raise MeasureError("run A needs start <= release < window start < window end <= end")
-    if not (wb["time"][0] <= release < step < end_b):
+    if wb is not None and not (wb["time"][0] <= release < step < end_b):
         raise MeasureError("run B needs start <= release < step < end")
     t = wa["time"]
     ref = input_edges(t, wa["v(ckp)"], wa["v(ckn)"], "rise")
@@ -540,9 +542,21 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     power = sum(power_mw(t, wa[s], vdd, t0, t1) for s in supplies)
 
     ka, rows_a = run_checks(wa, ca, vdd, period, release, t0, end_a, read_delay)
-    kb, rows_b = run_checks(wb, cb, vdd, period, release, step, end_b, read_delay)
     ce, co = dither_centre(rows_a, t0 * 1e9, t1 * 1e9)
     codes_a = codes_within(rows_a, ce, co, t0 * 1e9, end_a * 1e9, code_band)
+    common = {"lock_ns": ka["lock_ns"] if ka["lock_ns"] is not None else float("nan"),
+              "lock_edges": edges_to_lock(rows_a) if any(r["lock"] for r in rows_a) else -1,
+              "dither_even": ce, "dither_odd": co, "duty_pct": duty,
+              "phase_error_ps": abs(signed), "phase_error_signed_ps": signed,
+              "jitter_pp_ps": max(jr, jf), "jitter_rise_pp_ps": jr, "jitter_fall_pp_ps": jf,
+              "power_mw": power}
+    if wb is None:
+        # run A alone (by hand): its own checks; 'locked' needs the step run too
+        fig = {"lock_held_window": ka["lock_held"], "lol_clear_window": ka["lol_clear"],
+               "err_clear_window": ka["err_clear"], "codes_held_window": int(codes_a), **common,
+               "settle_failure": "no step run: locked and settle_ns need it"}
+        return fig, rows_a
+    kb, rows_b = run_checks(wb, cb, vdd, period, release, step, end_b, read_delay)
     codes_b = codes_within(rows_b, ce, co, step * 1e9, end_b * 1e9, code_band)
 
     tb = wb["time"]
@@ -559,14 +573,7 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
            "lock_held": int(ka["lock_held"] and kb["lock_held"]),
            "lol_clear": int(ka["lol_clear"] and kb["lol_clear"]),
            "err_clear": int(ka["err_clear"] and kb["err_clear"]),
-           "codes_held": int(codes_a and codes_b),
-           "lock_ns": ka["lock_ns"] if ka["lock_ns"] is not None else float("nan"),
-           "lock_edges": edges_to_lock(rows_a) if any(r["lock"] for r in rows_a) else -1,
-           "dither_even": ce, "dither_odd": co,
-           "duty_pct": duty,
-           "phase_error_ps": abs(signed), "phase_error_signed_ps": signed,
-           "jitter_pp_ps": max(jr, jf), "jitter_rise_pp_ps": jr, "jitter_fall_pp_ps": jf,
-           "power_mw": power}
+           "codes_held": int(codes_a and codes_b), **common}
     if failure is None:
         fig["settle_ns"] = settle
     else:
@@ -619,16 +626,17 @@ def _cli(argv=None):
     lp = sub.add_parser("loop", help="the loop bench's figures, printed as 'name = value' lines")
     lp.add_argument("--waves", required=True, help="wrdata file of run A (lock and window)")
     lp.add_argument("--codes", required=True, help="wrdata file of run A's code pins")
-    lp.add_argument("--step-waves", required=True, help="wrdata file of run B (lock and step)")
-    lp.add_argument("--step-codes", required=True, help="wrdata file of run B's code pins")
+    lp.add_argument("--step-waves", help="wrdata file of run B (lock and step); without it (by hand "
+                    "only) run A's figures and checks are printed, and neither locked nor settle_ns")
+    lp.add_argument("--step-codes", help="wrdata file of run B's code pins")
     lp.add_argument("--vdd", type=float, required=True, help="supply (V); output edges at vdd/2")
     lp.add_argument("--period-ps", type=float, required=True, help="input clock period (ps)")
     lp.add_argument("--release-ns", type=float, required=True, help="the reset's release (ns)")
     lp.add_argument("--window-ns", type=float, nargs=2, required=True, metavar=("T0", "T1"),
                     help="run A's window for duty, phase error, jitter and power (ns)")
     lp.add_argument("--end-ns", type=float, required=True, help="end of run A's checks (ns)")
-    lp.add_argument("--step-ns", type=float, required=True, help="run B's input phase step (ns)")
-    lp.add_argument("--step-end-ns", type=float, required=True, help="end of run B's checks and settling (ns)")
+    lp.add_argument("--step-ns", type=float, default=None, help="run B's input phase step (ns)")
+    lp.add_argument("--step-end-ns", type=float, default=None, help="end of run B's checks and settling (ns)")
     lp.add_argument("--band-ps", type=float, default=2.0, help="settling band around the final value (ps)")
     lp.add_argument("--final-cycles", type=int, default=64, help="cycles whose mean is the final value")
     lp.add_argument("--average", type=int, default=1, help="cycles averaged into each settling sample")
@@ -679,13 +687,21 @@ def _cli(argv=None):
             return 0
         names = ["time", "v(ckp)", "v(ckn)", "v(ckout)", "v(clk8)", *FLAG_PINS, *a.supply]
         wa = _waves.read(a.waves, require=names)
-        wb = _waves.read(a.step_waves, require=names[:-len(a.supply)])
         ca = _waves.read(a.codes, require=["time", *CODE_PINS])
-        cb = _waves.read(a.step_codes, require=["time", *CODE_PINS])
+        step_args = (a.step_waves, a.step_codes, a.step_ns, a.step_end_ns)
+        if all(x is None for x in step_args):
+            wb = cb = None
+            step = end_b = None
+        elif any(x is None for x in step_args):
+            raise MeasureError("the step run needs --step-waves, --step-codes, --step-ns and --step-end-ns")
+        else:
+            wb = _waves.read(a.step_waves, require=names[:-len(a.supply)])
+            cb = _waves.read(a.step_codes, require=["time", *CODE_PINS])
+            step, end_b = a.step_ns * 1e-9, a.step_end_ns * 1e-9
         ns = 1e-9
         fig, rows = loop_figures(wa, ca, wb, cb, a.vdd, a.period_ps * 1e-12, a.release_ns * ns,
-                                 (a.window_ns[0] * ns, a.window_ns[1] * ns), a.step_ns * ns,
-                                 a.end_ns * ns, a.step_end_ns * ns, a.supply, a.band_ps, a.final_cycles,
+                                 (a.window_ns[0] * ns, a.window_ns[1] * ns), step,
+                                 a.end_ns * ns, end_b, a.supply, a.band_ps, a.final_cycles,
                                  a.average, a.min_hold_cycles)
         if a.acquire_out:
             write_acquire(a.acquire_out, rows)

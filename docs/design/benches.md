@@ -24,30 +24,57 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    0 and 184; build/exp/ev_tt and the model bench's run, by hand, not kept), under one
    fine step, at half the transistors.
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus),
-   4.8 GHz, 20% input duty, input edges of 12 ps from 10 to 90% through 100 ohm, both
-   lines preset three fine steps above their lock positions through the controller's force
-   path. The supplies ramp up from 0 in 100 ps with the power-on reset low; the input
-   steps 20 ps later after 24 controller cycles; the run ends 14 controller cycles after
-   the step. One step count, 50 an input cycle, all through the run: the loop locks at
-   the step at which it is measured (docs/failures/loop-step-size-phase.md). Duty, phase
-   error, jitter and power are measured in the 4 controller cycles before the step, with
-   both loops locked. The tool notes' 200 steps a cycle where jitter is measured are not
-   used: a window at a finer step than the rest moves every delay by some ps and the loop
-   has not re-settled within it, and forcing the step there by breakpoints cost 910 time
-   points a cycle (docs/failures/loop-ci-time-out.md). The jitter figure is therefore that
-   of a 4.2 ps step, with each edge interpolated between time points.
-3. **Figures** (tadlo.measure): locked (lock flag set before the step and held, and the
-   phase error settled again), duty_pct, phase_error_ps (magnitude of the mean), jitter_pp_ps
-   (the larger of the rising and falling edges' peak-to-peak offsets from the input's
-   rising crossings), power_mw (analog supply only; the logic's bridge inverters have a
-   supply of their own), settle_ns (from the step until the phase error, averaged over 8
-   input cycles, stays within 2 ps of the mean of the last 64 cycles, and holds there for
-   64 cycles at least), and transistors (counted through the hierarchy of the analog top).
+   4.8 GHz, 20% input duty, input edges of 12 ps from 10 to 90% through 100 ohm into the
+   stated pin load (20 fF x cfac on each of CKP and CKN: the wiring from the PHY's clock
+   receiver), the even line preset three fine steps above its lock position and the odd
+   line three below its own, through the controller's force path, so that both loops
+   acquire (with both at +3 the odd difference started at its lock value and the odd loop
+   never moved). The supplies ramp up from 0 in 100 ps with the power-on reset low. Two
+   runs from the same preset, at once, on two cores:
+   - **closed**: lock, then the measurement window: WINDOW_CYCLES = 12 controller cycles
+     from LOCK_CYCLES = 20 after the reset's release. 12 is the odd loop's shortest dither
+     cycle (a decision every 3 controller cycles, two votes a step, two steps a period),
+     and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 3, a setting: the window
+     is rounded up to whole sequences), so power is averaged over whole sequences.
+   - **closed_step**: the same deck up to the step, which comes at the same time as the
+     window's start; the input then moves 20 ps later and the run goes on POST_CYCLES = 12
+     controller cycles (96 input cycles: the 8-cycle average, the 64 cycles of final value
+     and the 64 of hold that the settling measurement needs).
+   One step count, 50 an input cycle, all through both runs and the calibration: the loop
+   locks at the step at which it is measured (docs/failures/loop-step-size-phase.md);
+   whether the window's figures hold at that step is the convergence record's question
+   (docs/design/convergence.md, `make converge`). A run that stops ("Timestep too small"
+   or any abort) fails the bench; it is never run again on another time grid
+   (docs/failures/loop-ff-timestep-bbpd.md). Each run writes waves.txt (pins, flags and
+   supplies), codes.txt (the code pins, PRE, INT, CMP) and bbpd.txt (the phase detector's
+   inner nodes); the closed run also writes window.txt (its times) and acquire.csv.
+3. **Figures** (tadlo.measure): locked is 1 only when, in both runs, LOCK is low after the
+   reset's release, rises before the window (closed) or the step (closed_step) and holds to
+   the run's end; lol_e and lol_o stay low from LOCK's rise to the end; err stays low; the
+   positions decoded from the code pins after each CLK8 edge stay within 2 steps of their
+   dither (their mean over the window) from the window (closed) or the step (closed_step)
+   to the end; and the phase error settles after the step. The wrapper's outputs are
+   inverted, so a controller that never reports leaves LOCK high from the supply ramp:
+   that reads as no lock. Each part is printed too (lock_held, lol_clear, err_clear,
+   codes_held, lock_ns, lock_edges, dither_even, dither_odd). Then duty_pct,
+   phase_error_ps (magnitude of the mean), jitter_pp_ps (the larger of the rising and
+   falling edges' peak-to-peak offsets from the input's rising crossings), power_mw
+   (analog supply only; the logic's bridge inverters have a supply of their own), all in
+   the closed run's window; settle_ns (closed_step: from the step until the phase error,
+   averaged over 8 input cycles and dated by the last of them, stays within 2 ps of the
+   mean of the last 64 cycles, and holds there for 64 cycles at least);
+   settle_model_error_pct (100 |model - transistors| / transistors on settle_ns);
+   acquire_model_error_pct: the model's and the closed run's acquisitions from the same
+   preset (closed/acquire.csv and the model's model/acquire.csv, one row a CLK8 edge from
+   the release: positions and flags), the larger of 100 |n_model - n_tran| / n_tran (n:
+   CLK8 edges from the release to LOCK high) and 100 x the mean over edges 0 .. max(n) of
+   (|dP_E| + |dP_O|) / 2 / 3, with dP = (P_model(k) - P_model(0)) - (P_tran(k) - P_tran(0));
+   and transistors (counted through the hierarchy of the analog top).
 
 The input source is a B-source of smooth tanh edges, which sets no breakpoints
 (docs/failures/loop-ci-time-out.md). Integration: Gear, KLU, rshunt = 1 Tohm
 (docs/failures: loop-trap-timestep, loop-simulation-cost, loop-operating-point,
-loop-timestep-junctions).
+loop-timestep-junctions, loop-ff-timestep-bbpd).
 
 ## line (benches/line.tcl)
 One run for each position (by default the bottom and top, 0 and 368): the line with its

@@ -1,0 +1,29 @@
+# Loop bench: "Timestep too small" at ff inside the phase detector's compare
+
+**Seen.** In the clean-clone CI run of signoff on commit 1e78afe, the closed loop at ff
+stopped with "Timestep too small" 35.5 ns into the run (Gear, 50 steps an input cycle);
+the bench then ran it again at 51 steps a cycle, which ran through, and printed figures
+from that second run. pd_offset had seen the same stop on the detector's input node
+(docs/failures/pd-offset-coarse-step-abort.md).
+
+**Cause.** The input pins were the source's 100 ohm (x rfac) into nothing but the gates
+they drive: the receiver's and the phase detector's input pair (M1 and M2, 32 fins each),
+a few fF, a time constant under 1 ps. At each compare FB turns the tail switches on, the
+pair's drains (Y1, Y2) are pulled down and the 4-fin latch (M3 to M6) regenerates; the
+pair's gate-to-channel charge kicks the pin node, and with no capacitance of its own the
+pin follows the kick within a fraction of one 4.17 ps step. A latch deciding on a
+near-balanced input (the locked loop puts FB's edge on the input's crossing) and a pin
+node with almost no capacitance are the two nodes that the simulator could not follow
+within one step; a different time grid (51 steps) missed the instant, which is why the
+retry ran through and why it fixed nothing.
+
+Confirmation run here: RESULT_DIAG
+
+**Fix.** The deck now carries the stated input pin load, circuit::CPIN = 20 fF x cfac on
+each of CKP and CKN (the wiring from the PHY's clock receiver to the DLL and the input
+devices' own pins, about 100 um of route), in every deck of the loop bench (closed runs
+and calibration alike, benches/lib/loopdeck.tcl, common_deck). With the source's 100 ohm
+it gives the pins a time constant of 2 ps (1.3 ps at ff), so the kickback lands on a real
+node. The phase detector cell carries {cwire} on every inner node. The retry at one step
+more a cycle (run_with_retry) is gone: a run that stops fails the bench, and the bench
+prints which run stopped and where its log is. RESULT_FIX

@@ -51,8 +51,9 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 33       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
-                         ;# the force path locks at about the 30th CLK8 edge (rtl/README.md), a decision every 3
+set LOCK_CYCLES 37       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
+                         ;# from the presets the model locks at the 34th CLK8 edge with this deck's
+                         ;# code delay (d_cosim's default 1 ns), and decides every 3rd edge
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
 set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset

@@ -481,6 +481,10 @@ def power_mw(t, i_supply, vdd, t0, t1):
 # Command line
 
 
+# Where a CLK8 edge's codes and flags are read: 7.5 input cycles after it, half an input cycle
+# before the next edge, after every output that the edge changes has settled at its pin (the
+# loop deck's d_cosim answers 1 ns after the edge, ngspice's default delay).
+READ_DELAY_CYCLES = 7.5
 CODE_PINS = [f"v({k}{side}{i})" for side in "eo" for k, n in (("c", NC), ("f", NF)) for i in range(n)]
 FLAG_PINS = ["v(lock)", "v(locke)", "v(locko)", "v(lole)", "v(lolo)", "v(err)"]
 
@@ -514,13 +518,14 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     'locked' is 1 only when all of these hold: in both runs LOCK is low after the release,
     rises before the window (run A) or the step (run B) and holds to the run's end; lol_e and
     lol_o stay low from LOCK's rise to the end; err stays low; the codes stay within
-    ``code_band`` steps of their dither (their mean over the window) at every CLK8 edge from
+    ``code_band`` steps of their dither (their mean over the window) at every CLK8 edge (read
+    ``read_delay`` s after it; default :data:`READ_DELAY_CYCLES` input periods) from
     the window (A) or the step (B) to the end; and the phase error settles after the step.
     When it does not settle, 'settle_ns' is absent and 'settle_failure' holds why.
     """
     t0, t1 = window
     if read_delay is None:
-        read_delay = 4 * period
+        read_delay = READ_DELAY_CYCLES * period
     for w, e in ((wa, end_a), (wb, end_b)):
         if w is None:
             continue

@@ -406,6 +406,30 @@ def test_acquire_csv_round_trip_and_garbled(tmp_path):
         m.read_acquire(tmp_path / "none.csv")
 
 
+# ---------------------------------------------------------------- convergence
+
+
+def test_convergence_against_the_reference():
+    ref = {"duty_pct": 50.0, "phase_error_ps": -3.0, "jitter_pp_ps": 4.0}
+    figs = {"t200": ref,
+            "g200": {"duty_pct": 50.1, "phase_error_ps": -3.2, "jitter_pp_ps": 4.25},   # all within
+            "g100": {"duty_pct": 49.75, "phase_error_ps": -3.1, "jitter_pp_ps": 4.1},  # duty 0.25 off
+            "g50": {"duty_pct": 50.0, "phase_error_ps": -2.6, "jitter_pp_ps": 4.0}}    # phase 0.4 off
+    t = m.convergence(figs, "t200")
+    assert t["t200"]["all"] and t["g200"]["all"]
+    assert not t["g100"]["all"] and not t["g100"]["duty_pct"][2] and t["g100"]["phase_error_ps"][2]
+    assert not t["g50"]["all"] and t["g50"]["phase_error_ps"][1] == pytest.approx(0.4)
+    # the sign of the difference is run minus reference
+    assert t["g100"]["duty_pct"][1] == pytest.approx(-0.25)
+    # jitter 0.35 ps off, in both directions
+    for j in (4.35, 3.65):
+        assert not m.convergence({"t200": ref, "x": dict(ref, jitter_pp_ps=j)}, "t200")["x"]["all"]
+    with pytest.raises(m.MeasureError, match="no reference"):
+        m.convergence(figs, "t400")
+    with pytest.raises(m.MeasureError, match="has no"):
+        m.convergence({"t200": ref, "x": {"duty_pct": 50.0}}, "t200")
+
+
 # ---------------------------------------------------------------- command line
 
 
@@ -500,8 +524,9 @@ def test_cli_loop(tmp_path, late_ps):
     assert [r["pe"] for r in rows[:5]] == [103, 102, 101, 100, 101]
     assert [r["po"] for r in rows[:5]] == [197, 198, 199, 200, 201]
     assert rows[0]["t_ns"] == pytest.approx(EDGE0 / NS, abs=0.01)
-    # lock at 5 ns: the first edge that reads it is edge 1 (2.0 + 1.667 = 3.67 ns is before, 5.33 after)
-    assert m.edges_to_lock(rows) == 2 and fig["lock_edges"] == 2
+    # each edge is read 7.5 input cycles after it: edge 0 (2.0 ns) at 3.56 ns, before LOCK rises at
+    # 5 ns; edge 1 (3.67 ns) at 5.23 ns, after
+    assert m.edges_to_lock(rows) == 1 and fig["lock_edges"] == 1
 
 
 @pytest.mark.parametrize("rise_pp, fall_pp", [(3.0, 7.0), (7.0, 3.0)])
@@ -590,4 +615,21 @@ def test_cli_model_errors(tmp_path):
     assert (fig["acquire_lock_edges_model"], fig["acquire_lock_edges_tran"]) == (6, 4)
     b.write_text("edge,t_ns\n")
     p, fig = run_cli("--model", a, "--tran", b, cmd="acquire-error")
+    assert p.returncode != 0 and not fig
+
+
+def test_cli_converge(tmp_path):
+    for name, late in (("t200", 3.0), ("g200", 3.2), ("g50", 3.5)):
+        loop_run(tmp_path / name, step=False, late_ps=late)
+    args = []
+    for name in ("t200", "g200", "g50"):
+        args += ["--run", name, tmp_path / name / "waves.txt"]
+    p, fig = run_cli(*args, "--ref", "t200", "--vdd", VDD, "--period-ps", 208.333, "--window-ns", 10, 19.5,
+                     cmd="converge")
+    assert p.returncode == 0, p.stderr
+    assert fig["g200.phase_error_ps_diff"] == pytest.approx(0.2, abs=1e-3)
+    assert fig["g200.within"] == 1 and fig["g50.within"] == 0 and fig["t200.within"] == 1
+    assert fig["g50.phase_error_ps"] == pytest.approx(3.5, abs=1e-3)
+    p, fig = run_cli(*args, "--ref", "t100", "--vdd", VDD, "--period-ps", 208.333, "--window-ns", 10, 19.5,
+                     cmd="converge")
     assert p.returncode != 0 and not fig

@@ -1,7 +1,7 @@
 # converge.tcl -- `make converge`: do the loop bench's window figures hold at its time step?
 #
 #   tclsh scripts/converge.tcl ?-corners tt,ff? ?-jobs 3? ?-dir build/run/converge? ?-runs DIR,DIR?
-#                              ?-cycles N? ?-decks-only 1?
+#                              ?-cycles N? ?-decks-only 1? ?-codes-from CSV,CSV?
 #
 # For each corner it takes a run folder of the loop bench made by hand (build/run/loop_CORNER,
 # or the folders -runs names, one a corner; a missing one is made first with
@@ -11,7 +11,12 @@
 # each and whether each comes within 0.3 ps (0.2 points of duty) of the reference
 # (tadlo.measure converge), and writes DIR/record_CORNER.txt. -cycles N replays only the
 # first N controller cycles of the window (default: the whole window); the record says so.
-# -decks-only 1 writes the replay decks and runs nothing.
+# -decks-only 1 writes the replay decks and runs nothing. -codes-from (one trajectory CSV a
+# corner, the loop bench's acquire.csv format: positions and flags after each CLK8 edge)
+# takes the codes from that trajectory instead of the closed run's code pins: each edge's
+# positions reach the pins T_CQ after the edge's time, PRE, INT and CMP rotate one a CLK8
+# cycle, and the closed run's deck.sp and window.txt are all that is read of its folder
+# (so the replay can run before the closed run has ended; the record names the source).
 #
 # The replay (cheap, and what it leaves out):
 # - The deck is the closed run's own deck (the whole transistor top, the same supplies,
@@ -38,7 +43,7 @@ cd $root
 set ::env(PYTHONPATH) $root
 source [file join $root benches lib circuit.tcl]
 
-set opts [dict create -corners tt,ff -jobs 3 -dir build/run/converge -runs "" -cycles "" -decks-only 0]
+set opts [dict create -corners tt,ff -jobs 3 -dir build/run/converge -runs "" -cycles "" -decks-only 0 -codes-from ""]
 if {[llength $argv] % 2} { puts stderr "converge: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "converge: unknown option $k"; exit 2 }
@@ -53,6 +58,7 @@ file mkdir $out
 set LEAD 1                          ;# controller cycles replayed before the window (the lines fill in under one)
 set D_INV 8e-12                     ;# bridge output to pin crossing, placed before each pin edge
 set T_BRIDGE 10e-12                 ;# the dac_bridge's rise and fall
+set T_CQ 1.02e-9                    ;# CLK8 edge to code pins in the loop deck (d_cosim's default 1 ns, bridge, inverter)
 set CASES {g50 gear 50 g100 gear 100 g200 gear 200 t200 trap 200}
 set REF t200
 
@@ -98,12 +104,51 @@ proc read_columns {path} {
     return $cols
 }
 
+set codes_from [split [dict get $opts -codes-from] ,]
+
+# The pins' history from a trajectory CSV: a dict pin -> {start edges} as pin_history gives,
+# closed-run times, from t0 on.
+proc csv_history {path T8 t0 w0} {
+    global T_CQ
+    set fh [open $path r]; set lines [split [string trim [read $fh]] \n]; close $fh
+    if {[lindex $lines 0] ne "edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o"} { error "converge: $path is not a trajectory" }
+    set states {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] k t pe po
+        set tc [expr {$t * 1e-9 + $T_CQ}]
+        set lv [dict create]
+        foreach side {E O} P [list $pe $po] {
+            set c [circuit::codes $P]
+            foreach pin [circuit::code_pins $side] b [concat [dict get $c C] [dict get $c F]] { dict set lv $pin $b }
+        }
+        # PRE, INT, CMP: one of three, rotating with the edges, PRE at the window's first edge
+        set ph [expr {int(round(($t * 1e-9 - $w0) / $T8)) % 3}]
+        if {$ph < 0} { incr ph 3 }
+        foreach pin {PRE INT CMP} n {0 1 2} { dict set lv $pin [expr {$ph == $n}] }
+        lappend states $tc $lv
+    }
+    set hist [dict create]
+    foreach pin [concat [circuit::code_pins E] [circuit::code_pins O] {PRE INT CMP}] {
+        set start ""; set prev ""; set edges {}
+        foreach {tc lv} $states {
+            set b [dict get $lv $pin]
+            if {$tc <= $t0} { set start $b; set prev $b; continue }
+            if {$start eq ""} { set start $b; set prev $b }
+            if {$b != $prev} { lappend edges [list $tc $b]; set prev $b }
+        }
+        if {$start eq ""} { error "converge: no trajectory row in $path" }
+        dict set hist $pin [list $start $edges]
+    }
+    return $hist
+}
+
 set alldirs {}
 set plan {}
-foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""]] 0 [expr {[llength $corners] - 1}]] {
+foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""]] 0 [expr {[llength $corners] - 1}]] \
+        csv [lrange [concat $codes_from [lrepeat [llength $corners] ""]] 0 [expr {[llength $corners] - 1}]] {
     if {$run eq ""} { set run [file join $root build run loop_$corner] }
     set run [file normalize $run]
-    if {![file exists $run/closed/window.txt]} {
+    if {![file exists $run/closed/window.txt] && $csv eq ""} {
         puts "converge: no loop run at $corner in $run; running bench loop there"
         exec tclsh benches/loop.tcl loop -corner $corner -dir $run -jobs $jobs >@ stdout 2>@ stderr
     }
@@ -130,15 +175,27 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
     set r0 [expr {$w0 - $S}]; set r1 [expr {$w1 - $S}]
     set hist0 [expr {$t_rel + $T8 / 2.0 + $S}]   ;# closed-run time from which the pins are replayed
     # the logic's outputs: code pins and PRE/INT/CMP from codes.txt, the flags from waves.txt
-    set codes [read_columns $run/closed/codes.txt]
-    set waves [read_columns $run/closed/waves.txt]
+    if {$csv eq ""} {
+        set codes [read_columns $run/closed/codes.txt]
+        set waves [read_columns $run/closed/waves.txt]
+    } else {
+        set csvh [csv_history [file normalize $csv] $T8 $hist0 $w0]
+    }
     set deck0 [circuit::slurp $run/closed/deck.sp]
     set src ""
     set nedges 0
     foreach line [split $deck0 \n] {
         if {![regexp {^XB(\S+) VSS VDDL b_(\S+) (\S+) INVx1_ASAP7_75t_L$} $line -> p]} continue
         set key "v([string tolower $p])"
-        if {[dict exists $codes $key]} {
+        if {$csv ne ""} {
+            if {[dict exists $csvh $p]} {
+                lassign [dict get $csvh $p] start edges
+            } else {
+                # a flag: held as a locked loop holds it (lock flags high, lol and err low)
+                set start [expr {$p in {LOCK LOCKE LOCKO}}]
+                set edges {}
+            }
+        } elseif {[dict exists $codes $key]} {
             lassign [pin_history [dict get $codes time] [dict get $codes $key] $vdd $hist0] start edges
         } elseif {[dict exists $waves $key]} {
             # a flag: held at its level in the window
@@ -187,7 +244,7 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
         lappend alldirs $d
     }
     dict set plan $corner [list run $run vdd $vdd T $T r0 $r0 r1 $r1 S $S edges $nedges cycles $cyc ncyc $ncyc \
-        w0 $w0 w1 $w1]
+        w0 $w0 w1 $w1 codes [expr {$csv eq "" ? "$run/closed/codes.txt" : [file normalize $csv]}]]
     puts "converge: $corner: window [format %.4f [expr {$w0 * 1e9}]] to [format %.4f [expr {$w1 * 1e9}]] ns of $run/closed,\
           replayed at [format %.4f [expr {$r0 * 1e9}]] to [format %.4f [expr {$r1 * 1e9}]] ns ($nedges pin edges)"
 }
@@ -207,7 +264,7 @@ foreach corner $corners {
     append rec "shift_ns = [format %.6f [expr {[dict get $p S] * 1e9}]]\n"
     append rec "window_ns = [format %.6f [expr {[dict get $p w0] * 1e9}]] [format %.6f [expr {[dict get $p w1] * 1e9}]]\n"
     append rec "window_cycles = [dict get $p cycles] of the bench window's [dict get $p ncyc] controller cycles\n"
-    append rec "lead_cycles = $LEAD\npin_edges_replayed = [dict get $p edges]\n"
+    append rec "lead_cycles = $LEAD\npin_edges_replayed = [dict get $p edges]\ncodes_from = [dict get $p codes]\n"
     set args {}
     foreach {name method steps} $CASES {
         set d [file join $out ${corner}_$name]

@@ -73,12 +73,16 @@ def main(run, out):
         win = [float(x) for x in kv["window_ns"].split()]
     e8 = measure.crossings(t, w["v(clk8)"], vdd / 2, "rise") * 1e9
     e8 = e8[e8 > t_rel]
-    k0 = int(np.searchsorted(tc, e8[0] + 0.4))
+    # the presets: the first positions after the reset's (the force path loads them at a
+    # CLK8 edge; until then both lines sit at the reset code)
+    k = int(np.searchsorted(tc, t_rel))
+    moved = np.flatnonzero((tc > t_rel) & ((pe != pe[k]) | (po != po[k])))
+    k0 = int(moved[0]) if moved.size else k
     pe0, po0 = pe[k0], po[k0]
-    keep = tc >= e8[0]
+    keep = tc >= tc[k0]
     ax[1].plot(tc[keep], pe[keep] - pe0, label="even P - %d (preset)" % pe0)
     ax[1].plot(tc[keep], po[keep] - po0, label="odd P - %d (preset)" % po0)
-    ax[1].set_ylabel("position move\n(steps)")
+    ax[1].set_ylabel("position move\nfrom preset (steps)")
     ax[1].legend(loc="best", fontsize=8)
     ax[1].grid(alpha=0.3)
     ax[2].plot(t * 1e9, w["v(lock)"], label="lock")

@@ -239,7 +239,7 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
         set h [format %.4gp [expr {$T / $steps * 1e12}]]
         append text ".tran $h [format %.6e [expr {$r1 + 2 * $T}]] 0 $h uic\n"
         append text ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nrusage all\n"
-        append text "wrdata waves.txt v(CKP) v(CKN) v(CKOUT)\necho bench-done\n.endc\n.end\n"
+        append text "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(xdut.fb)\necho bench-done\n.endc\n.end\n"
         circuit::write $d/deck.sp $text
         lappend alldirs $d
     }

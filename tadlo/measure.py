@@ -594,12 +594,26 @@ def window_figures(w, vdd, period, t0, t1):
     rise = output_edges(t, w["v(ckout)"], vdd, "rise")
     fall = output_edges(t, w["v(ckout)"], vdd, "fall")
     check_period(in_window(ref, t0, t1), period)
-    return {"duty_pct": duty_pct(rise, fall, t0, t1),
-            "phase_error_ps": phase_error_ps(ref, rise, period, t0, t1),
-            "jitter_pp_ps": jitter_pp_ps(ref, rise, fall, period, t0, t1)}
+    fig = {"duty_pct": duty_pct(rise, fall, t0, t1),
+           "phase_error_ps": phase_error_ps(ref, rise, period, t0, t1),
+           "jitter_pp_ps": jitter_pp_ps(ref, rise, fall, period, t0, t1)}
+    if "v(xdut.fb)" in w:
+        fig["out_minus_fb_ps"] = out_minus_fb_ps(t, w["v(ckout)"], w["v(xdut.fb)"], vdd, period, t0, t1)
+    return fig
 
 
-CONVERGE_TOL = {"duty_pct": 0.2, "phase_error_ps": 0.3, "jitter_pp_ps": 0.3}
+def out_minus_fb_ps(t, ckout, fb, vdd, period, t0, t1):
+    """Mean (ps) over FB's rising edges in [t0, t1) of (the output's rising edge nearest to it
+    - FB's edge): the output's delay behind the replica's. A locked loop holds FB on its
+    detector's threshold whatever the path delays, so the closed loop's phase error moves with
+    this difference, not with the delay of the path as a whole."""
+    fr = in_window(crossings(t, fb, vdd / 2.0, "rise"), t0, t1)
+    if fr.size == 0:
+        raise MeasureError("no FB rising edge in the window")
+    return float(pair_edges(fr, crossings(t, ckout, vdd / 2.0, "rise"), period).mean() * 1e12)
+
+
+CONVERGE_TOL = {"duty_pct": 0.2, "phase_error_ps": 0.3, "jitter_pp_ps": 0.3, "out_minus_fb_ps": 0.3}
 
 
 def convergence(figs, ref, tol=None):
@@ -614,8 +628,10 @@ def convergence(figs, ref, tol=None):
     for name, f in figs.items():
         row = {}
         for k, lim in tol.items():
-            if k not in f:
-                raise MeasureError(f"run {name!r} has no {k}")
+            if k not in f and k not in figs[ref]:
+                continue   # a figure that neither run has (out_minus_fb_ps without FB)
+            if k not in f or k not in figs[ref]:
+                raise MeasureError(f"run {name!r} or the reference has no {k}")
             d = f[k] - figs[ref][k]
             row[k] = (f[k], d, abs(d) <= lim)
         row["all"] = all(v[2] for v in row.values())
@@ -674,9 +690,12 @@ def _cli(argv=None):
             table = convergence(figs, a.ref)
             for name, row in table.items():
                 for k in CONVERGE_TOL:
+                    if k not in row:
+                        continue
                     v, d, ok = row[k]
                     print(f"{name}.{k} = {v:.4f}")
                     print(f"{name}.{k}_diff = {d:.4f}")
+                    print(f"{name}.{k}_within = {int(ok)}")
                 print(f"{name}.within = {int(row['all'])}")
             return 0
         if a.cmd == "acquire-error":

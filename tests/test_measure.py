@@ -618,6 +618,23 @@ def test_cli_model_errors(tmp_path):
     assert p.returncode != 0 and not fig
 
 
+def test_out_minus_fb():
+    """FB rises every second input period; the output 7 ps after each FB edge, and after the
+    edges between them too: the mean is over FB's edges, positive when the output is late."""
+    n = 40
+    rin = np.arange(n) * T + 50 * PS
+    tf, fb = pwl_clock(rin[::2] + 3 * PS, rin[::2] + 3 * PS + T, (n + 1) * T, seed=7)
+    to, out = pwl_clock(rin + 10 * PS, rin + 10 * PS + T / 2, (n + 1) * T, seed=8)
+    t = np.union1d(tf, to)
+    fb, out = np.interp(t, tf, fb), np.interp(t, to, out)
+    assert m.out_minus_fb_ps(t, out, fb, VDD, T, 2 * T, (n - 4) * T) == pytest.approx(7.0, abs=1e-3)
+    to2, early = pwl_clock(rin - 1 * PS, rin - 1 * PS + T / 2, (n + 1) * T, seed=9)
+    t2 = np.union1d(tf, to2)
+    assert m.out_minus_fb_ps(t2, np.interp(t2, to2, early), np.interp(t2, tf, pwl_clock(
+        rin[::2] + 3 * PS, rin[::2] + 3 * PS + T, (n + 1) * T, seed=7)[1]), VDD, T, 2 * T, (n - 4) * T) \
+        == pytest.approx(-4.0, abs=1e-3)
+
+
 def test_cli_converge(tmp_path):
     for name, late in (("t200", 3.0), ("g200", 3.2), ("g50", 3.5)):
         loop_run(tmp_path / name, step=False, late_ps=late)

@@ -51,9 +51,10 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 37       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
-                         ;# from the presets the model locks at the 34th CLK8 edge with this deck's
-                         ;# code delay (d_cosim's default 1 ns), and decides every 3rd edge
+set LOCK_CYCLES 26       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
+                         ;# from these presets the closed run at tt locked at the 20th CLK8 edge after the
+                         ;# release (a run by hand); the controller decides every 3rd edge, so two
+                         ;# decisions' margin; a later lock fails 'locked' (the window would not be locked)
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
 set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset
@@ -129,7 +130,7 @@ foreach {d tstep tstop} $runs {
     append deck "wrdata codes.txt [join $cv { }]\n"
     # The phase detector's inner nodes, for a reader (the fast corner's stop was there).
     set bv {v(CKP) v(CKN) v(xdut.fb)}
-    foreach n {y1 y2 dp dn a b late lateb x1 x2} { lappend bv v(xdut.xpd.$n) }
+    foreach n {y1 y2 dp dn a b lateb x1 x2} { lappend bv v(xdut.xpd.$n) }   ;# LATE is the pin PD_LATE
     append deck "wrdata bbpd.txt [join $bv { }]\n"
     append deck "echo bench-done\n.endc\n.end\n"
     circuit::write $d/deck.sp $deck

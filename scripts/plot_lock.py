@@ -75,13 +75,16 @@ def main(run, out):
     e8 = e8[e8 > t_rel]
     # the presets: the first positions after the reset's (the force path loads them at a
     # CLK8 edge; until then both lines sit at the reset code)
-    k = int(np.searchsorted(tc, t_rel))
-    moved = np.flatnonzero((tc > t_rel) & ((pe != pe[k]) | (po != po[k])))
+    valid = np.isfinite(pe) & np.isfinite(po)
+    k = int(np.flatnonzero(valid & (tc >= t_rel))[0])
+    moved = np.flatnonzero(valid & (tc > t_rel) & ((pe != pe[k]) | (po != po[k])))
     k0 = int(moved[0]) if moved.size else k
     pe0, po0 = pe[k0], po[k0]
     keep = tc >= tc[k0]
     ax[1].plot(tc[keep], pe[keep] - pe0, label="even P - %d (preset)" % pe0)
     ax[1].plot(tc[keep], po[keep] - po0, label="odd P - %d (preset)" % po0)
+    ax[1].plot(tc[keep], (po[keep] - pe[keep]) - (po0 - pe0), "--", lw=0.9,
+               label="odd - even: the odd loop's own moves")
     ax[1].set_ylabel("position move\nfrom preset (steps)")
     ax[1].legend(loc="best", fontsize=8)
     ax[1].grid(alpha=0.3)

@@ -491,15 +491,16 @@ FLAG_PINS = ["v(lock)", "v(locke)", "v(locko)", "v(lole)", "v(lolo)", "v(err)"]
 
 def run_checks(w, codes, vdd, period, release, t_by, t_end, read_delay):
     """The lock checks of one closed-loop run: LOCK low after the release, up before ``t_by``
-    and held to ``t_end``; lol_e and lol_o low from LOCK's rise to the end; err low from the
-    release to the end. Returns (dict of 0/1 checks and LOCK's rise in ns, the trajectory)."""
+    and held to ``t_end``; lol_e, lol_o and err low from LOCK's rise to the end. Returns (dict of 0/1 checks and LOCK's rise in ns, the trajectory)."""
     t = w["time"]
     edges = clk8_edges(t, w["v(clk8)"], vdd, release, t_end - read_delay)
     rows = trajectory(codes, w, vdd, edges, read_delay)
     held = lock_held(t, w["v(lock)"], vdd, release, t_by, t_end)
     rise = lock_rise_ns(t, w["v(lock)"], vdd, release, t_end)
     lol = rise is not None and all(flag_low(t, w[p], vdd, rise * 1e-9, t_end) for p in ("v(lole)", "v(lolo)"))
-    err = flag_low(t, w["v(err)"], vdd, release, t_end)
+    # err from LOCK's rise on, like lol: before the controller's first output reaches the pins
+    # (d_cosim answers late, 1 ns at ngspice's default) every flag reads high
+    err = rise is not None and flag_low(t, w["v(err)"], vdd, rise * 1e-9, t_end)
     return {"lock_held": int(held), "lol_clear": int(lol), "err_clear": int(err),
             "lock_ns": rise}, rows
 
@@ -516,8 +517,8 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     settling runs from the step to ``end_b``. Times in seconds; ``release`` is the reset's.
 
     'locked' is 1 only when all of these hold: in both runs LOCK is low after the release,
-    rises before the window (run A) or the step (run B) and holds to the run's end; lol_e and
-    lol_o stay low from LOCK's rise to the end; err stays low; the codes stay within
+    rises before the window (run A) or the step (run B) and holds to the run's end; lol_e,
+    lol_o and err stay low from LOCK's rise to the end; the codes stay within
     ``code_band`` steps of their dither (their mean over the window) at every CLK8 edge (read
     ``read_delay`` s after it; default :data:`READ_DELAY_CYCLES` input periods) from
     the window (A) or the step (B) to the end; and the phase error settles after the step.

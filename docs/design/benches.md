@@ -32,10 +32,9 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    never moved). The supplies ramp up from 0 in 100 ps with the power-on reset low. Two
    runs from the same preset, at once, on two cores:
    - **closed**: lock, then the measurement window: WINDOW_CYCLES = 12 controller cycles
-     from LOCK_CYCLES = 37 after the reset's release (from these presets the model locks
-     at the 34th CLK8 edge after the release with this deck's code delay, d_cosim's
-     default output delay of 1 ns; the controller decides every third edge, so the window
-     starts one decision after). 12 is the odd loop's shortest dither
+     from LOCK_CYCLES = 26 after the reset's release (from these presets the closed run at
+     tt locked at the 20th CLK8 edge after the release; the controller decides every third
+     edge, so the window starts two decisions later; a later lock reads as locked = 0). 12 is the odd loop's shortest dither
      cycle (a decision every 3 controller cycles, two votes a step, two steps a period),
      and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 3, a setting: the window
      is rounded up to whole sequences), so power is averaged over whole sequences.

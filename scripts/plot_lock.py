@@ -101,7 +101,7 @@ def main(run, out):
     ax[2].set_xlabel("time (ns)")
     ax[2].legend(loc="best", fontsize=8)
     ax[2].grid(alpha=0.3)
-    fig.suptitle("Closed loop on transistors (schematic): %s" % os.path.relpath(run), fontsize=9)
+    fig.suptitle("Closed loop on transistors (schematic): %s" % os.path.abspath(run), fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     print("plot: %s" % out)

@@ -42,4 +42,59 @@ controller cycle at 50 steps at tt). The replay is the cheap form:
 
 ## The record
 
-RESULTS
+Run here by hand, on the schematic (transistor) netlists of the cells at commit 1e78afe
+(the last commit that changed cells/), scripts at commit c03d92c, one controller cycle of the
+window (-cycles 1, 8 input cycles: the session's CPU did not allow the window's 12), the
+replay decks taken from the loop bench's closed runs at tt and ff (by hand,
+/tmp/lp/tt4/closed and /tmp/lp/ff4/closed, window from 62.19 ns) and, because the ff closed
+run could not end within the session, the codes from the phase-domain model's trajectory
+from the same presets (-codes-from, its rows 37 and 38: both lines hold their codes there,
+so the replayed window has no code change):
+
+    tclsh scripts/converge.tcl -corners tt,ff -runs /tmp/lp/tt4,/tmp/lp/ff4 \
+        -codes-from /tmp/lp/model_tt/acquire.csv,/tmp/lp/model_ff/acquire.csv \
+        -dir build/run/converge -cycles 1 -jobs 2
+
+Run folders build/run/converge/{tt,ff}_{g50,g100,g200,t200}; records
+build/run/converge/record_{tt,ff}.txt. Differences are from trap at 200 steps; **out** marks a
+figure outside its tolerance. "Output - FB" is the mean delay of CKOUT's rising edge behind
+the replica's FB edge that it copies (tadlo.measure out_minus_fb_ps).
+
+### tt: codes from the model's locked window
+
+| run | duty % (diff) | phase error ps (diff) | jitter pp ps (diff) | output - FB ps (diff) | CPU s |
+|---|---|---|---|---|---|
+| g50 | 51.733 (+0.781) **out** | -3.071 (+6.549) **out** | 3.227 (-0.085) | -0.078 (-0.001) | 107 |
+| g100 | 51.169 (+0.216) **out** | -7.117 (+2.502) **out** | 3.322 (+0.011) | -0.076 (+0.001) | 196 |
+| g200 | 51.002 (+0.050) | -9.029 (+0.591) **out** | 3.327 (+0.015) | -0.078 (-0.001) | 344 |
+| t200 | 50.952 (+0.000) | -9.620 (+0.000) | 3.311 (+0.000) | -0.077 (+0.000) | 371 |
+
+### ff: codes from the model's locked window
+
+| run | duty % (diff) | phase error ps (diff) | jitter pp ps (diff) | output - FB ps (diff) | CPU s |
+|---|---|---|---|---|---|
+| g50 | 50.075 (+0.894) **out** | 0.025 (+8.893) **out** | 3.678 (+0.211) | 0.780 (+0.039) | 116 |
+| g100 | 49.483 (+0.302) **out** | -5.296 (+3.572) **out** | 3.340 (-0.127) | 0.753 (+0.011) | 198 |
+| g200 | 49.247 (+0.066) | -7.992 (+0.876) **out** | 3.434 (-0.034) | 0.746 (+0.004) | 379 |
+| t200 | 49.181 (+0.000) | -8.868 (+0.000) | 3.467 (+0.000) | 0.742 (+0.000) | 399 |
+
+TRANSISTOR_CODES
+
+What it shows:
+- Jitter is within 0.3 ps of the reference at 50 steps at both corners (0.09 and 0.21 ps).
+- At fixed codes, the delay of the whole path moves with the step: the phase error by 6.5 ps
+  (tt) and 8.9 ps (ff) between Gear at 50 and trap at 200, and still 0.6 and 0.9 ps at Gear
+  200; duty by 0.78 and 0.89 points at 50, within 0.2 only at 200. converged_steps is none
+  at both corners: by the record's own test, the figures are not converged at any Gear step.
+- The output's delay behind FB moves by under 0.04 ps at every step. The replica and the
+  output path shift together, and a locked loop holds FB on the phase detector's threshold
+  whatever the path's delay, by moving its code. So the closed loop's phase error, which
+  is FB's offset from the input plus this difference, moves with the step only through the
+  detector's threshold, which the replay does not test. Likewise the odd loop holds the
+  duty on the duty detector's threshold, so the fixed-code duty shift is what the odd loop
+  corrects, not what it measures.
+- What the record therefore justifies: the jitter figure at 50 steps (Gear), and the
+  phase error and duty of the closed loop at 50 steps only as far as the two detectors'
+  thresholds hold at that step. A closed-loop run at 200 steps (or the detectors' thresholds
+  measured at 50 and 200 steps in their own benches) is what would settle the last point;
+  CI keeps 50 steps until then, and this record says so rather than passing the rows.

@@ -17,7 +17,14 @@ node with almost no capacitance are the two nodes that the simulator could not f
 within one step; a different time grid (51 steps) missed the instant, which is why the
 retry ran through and why it fixed nothing.
 
-Confirmation run here: RESULT_DIAG
+**What was run here to confirm it (by hand, not kept).** The bench of that commit (no pin
+load, both presets +3) at ff with the phase detector's inner nodes saved (/tmp/lp/diag_ff)
+was stopped at 9.1 ns to free its core, before it reached 35.5 ns. Eighteen decks of the
+phase detector alone at ff (the loop's input source through 100 ohm, FB from a 10 ps edge
+through 100 ohm at the input's crossing -2 to +2 ps, 60 input cycles, Gear at 50 steps a
+cycle; /tmp/lp/bd) all ran through, with the pin load and without it. So the cause above is
+the reading of the review and of pd_offset's stop, not yet confirmed by a run here: the
+stop needs the whole top's conditions at that instant.
 
 **Fix.** The deck now carries the stated input pin load, circuit::CPIN = 20 fF x cfac on
 each of CKP and CKN (the wiring from the PHY's clock receiver to the DLL and the input
@@ -26,4 +33,10 @@ and calibration alike, benches/lib/loopdeck.tcl, common_deck). With the source's
 it gives the pins a time constant of 2 ps (1.3 ps at ff), so the kickback lands on a real
 node. The phase detector cell carries {cwire} on every inner node. The retry at one step
 more a cycle (run_with_retry) is gone: a run that stops fails the bench, and the bench
-prints which run stopped and where its log is. RESULT_FIX
+prints which run stopped and where its log is. With the pin load, the closed run at ff on the
+sequenced controller ran clear to 28.4 ns (/tmp/lp/ff4/closed, stopped there by hand to free
+its core), and the convergence replays of the whole top at ff (Gear at 50, 100 and 200 steps,
+trap at 200) ran through (docs/design/convergence.md); whether the ff closed run passes
+35.5 ns is CI's to show. The calibration staircase at ff stopped in a deck that has the pin
+load (docs/failures/loop-calibration-staircase-stops.md), so the load is not the whole
+answer to stops at ff.

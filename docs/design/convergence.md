@@ -78,23 +78,40 @@ the replica's FB edge that it copies (tadlo.measure out_minus_fb_ps).
 | g200 | 49.247 (+0.066) | -7.992 (+0.876) **out** | 3.434 (-0.034) | 0.746 (+0.004) | 379 |
 | t200 | 49.181 (+0.000) | -8.868 (+0.000) | 3.467 (+0.000) | 0.742 (+0.000) | 399 |
 
-TRANSISTOR_CODES
+### tt: the closed run's own codes, two controller cycles (a code change in the window)
+
+    tclsh scripts/converge.tcl -corners tt -runs /tmp/lp/tt4 -dir build/run/converge_tran -cycles 2 -jobs 3
+
+Run folders build/run/converge_tran/tt_{g50,g100,g200,t200}, record build/run/converge_tran/record_tt.txt
+(scripts at commit efa8f3d, cells at 1e78afe; codes from /tmp/lp/tt4/closed/codes.txt, window
+62.19 to 65.52 ns, 25 pin edges replayed).
+
+| run | duty % (diff) | phase error ps (diff) | jitter pp ps (diff) | output - FB ps (diff) | CPU s |
+|---|---|---|---|---|---|
+| g50 | 47.009 (+0.556) **out** | -4.394 (+6.768) **out** | 4.539 (+1.188) **out** | -0.076 (-0.004) | 169 |
+| g100 | 46.638 (+0.185) | -8.667 (+2.494) **out** | 3.535 (+0.184) | -0.070 (+0.002) | 322 |
+| g200 | 46.493 (+0.041) | -10.569 (+0.592) **out** | 3.382 (+0.031) | -0.071 (+0.001) | 537 |
+| t200 | 46.453 (+0.000) | -11.162 (+0.000) | 3.351 (+0.000) | -0.072 (+0.000) | 533 |
 
 What it shows:
-- Jitter is within 0.3 ps of the reference at 50 steps at both corners (0.09 and 0.21 ps).
-- At fixed codes, the delay of the whole path moves with the step: the phase error by 6.5 ps
-  (tt) and 8.9 ps (ff) between Gear at 50 and trap at 200, and still 0.6 and 0.9 ps at Gear
-  200; duty by 0.78 and 0.89 points at 50, within 0.2 only at 200. converged_steps is none
-  at both corners: by the record's own test, the figures are not converged at any Gear step.
+- Jitter: within 0.3 ps at 50 steps while the codes hold (0.09 ps at tt, 0.21 at ff), but
+  1.19 ps above the reference at 50 steps in the window where the closed run's code changes
+  (4.54 against 3.35 ps); 0.18 ps at 100 steps. The edge next to a code change is where the
+  coarse step errs.
+- At fixed codes, the delay of the whole path moves with the step: the phase error by 6.5 to
+  8.9 ps between Gear at 50 and trap at 200, and still 0.6 to 0.9 ps at Gear 200; duty by
+  0.56 to 0.89 points at 50, within 0.2 at 100 with the closed run's codes (0.19) and at 200
+  at both corners. converged_steps is none in all three records: by the record's own test
+  no Gear step converges the phase error at fixed codes.
 - The output's delay behind FB moves by under 0.04 ps at every step. The replica and the
   output path shift together, and a locked loop holds FB on the phase detector's threshold
-  whatever the path's delay, by moving its code. So the closed loop's phase error, which
-  is FB's offset from the input plus this difference, moves with the step only through the
-  detector's threshold, which the replay does not test. Likewise the odd loop holds the
-  duty on the duty detector's threshold, so the fixed-code duty shift is what the odd loop
-  corrects, not what it measures.
-- What the record therefore justifies: the jitter figure at 50 steps (Gear), and the
-  phase error and duty of the closed loop at 50 steps only as far as the two detectors'
-  thresholds hold at that step. A closed-loop run at 200 steps (or the detectors' thresholds
-  measured at 50 and 200 steps in their own benches) is what would settle the last point;
-  CI keeps 50 steps until then, and this record says so rather than passing the rows.
+  whatever the path's delay, by moving its code. So the closed loop's phase error (FB's
+  offset from the input plus this difference) moves with the step only through the
+  detector's threshold, which the replay does not test; likewise the odd loop holds the
+  duty on the duty detector's threshold.
+- What the record justifies: 100 steps a cycle for the jitter figure (and for duty at fixed
+  codes); the closed loop's phase error and duty at 50 steps only as far as the two
+  detectors' thresholds hold at that step. The bench still runs at 50 (STEPS in
+  benches/loop.tcl): at 100 its two closed runs would cost twice the CPU. Its jitter at 50
+  read high, not low, in the one window replayed with a code change; that is one window,
+  not a bound.

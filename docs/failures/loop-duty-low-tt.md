@@ -1,0 +1,18 @@
+# Loop bench: duty 47.3% at tt in the strict window
+
+**Seen.** The closed run of the loop bench at tt on the sequenced controller (by hand,
+`tclsh benches/loop.tcl loop -corner tt -dir /tmp/lp/tt4 -jobs 2 -lock 77,137`, window of 12
+controller cycles from 62.19 ns, not kept) read duty_pct = 47.29, below the specification's
+47.5 to 52.5%, with both loops locked (LOCK from 35.48 ns, lol and err low, codes within 2
+steps). The odd line dithered about P_O = 132.1 and the even line about 75.5: the odd line
+56.5 positions above the even one, where the calibration's loop equation put 60 (137 - 77).
+
+**Cause.** Not established. The odd loop holds CKOUT's duty where the duty detector flips,
+so the duty it settles at is the detector's threshold, as the transistors have it at this
+step; the detector's nominal threshold at tt was not measured in this session (its bench's
+nominal-only run does not exist yet). At fixed codes, Gear at 50 steps reads the duty 0.78
+points above trap at 200 (docs/design/convergence.md), which the odd loop would correct
+rather than show.
+
+**Fix.** Open: the duty detector's nominal threshold at tt (benches/dd_offset.tcl), then the
+window again.

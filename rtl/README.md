@@ -11,9 +11,18 @@ wrapper. Every flip-flop has an asynchronous active-low reset to a constant (ben
 checks it in yosys's synthesis and from random initial states in Verilator); there is no
 latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv --top-module tadlo_ctrl` gives no warning. A generic yosys
-synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 181 flip-flops (175
-at CLK8's rising edge with reset to 0, 5 with reset to 1, one at the falling edge) and about
-3500 generic cells.
+synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 177 flip-flops (171
+at CLK8's rising edge with reset to 0, 60 of them with an enable, 5 with reset to 1, one at
+the falling edge) and 1736 generic cells.
+
+The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
+parasitics) on this RTL: clock_mhz 600.24, setup slack +0.0788 ns at the slow corner (+0.340
+fast), hold slack +0.0187 ns at the fast corner (+0.057 slow), 0 route violations, power
+0.477 mW (typical, vectorless), 293.18 um2 of standard cells. About 20 minutes of wall time on
+2 cores, 11 of them in detailed routing (1150 s of CPU). A run with CORE_UTILIZATION 30 and
+PLACE_DENSITY 0.50 (same folder, since overwritten) routed with the same CPU time (1104 s) and
++0.0671 ns of setup slack, so the flow keeps 40 and 0.60.
 
 ## tadlo_ctrl
 
@@ -102,11 +111,29 @@ the next unclipped request (clear). pos_e, pos_o: the positions.
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Even line 211 (3.2 GHz) to 307 (4.8 GHz) input cycles from the reset's release; odd line 264
-(4.8 GHz) to 296 (3.2 GHz) input cycles after the transfer; the same at 20, 50 and 80% input
-duty. Force path from the loop bench's presets (even 3 above, odd 3 below its lock): lock at
-the 30th CLK8 edge after the reset's release. The figures of the current run are in
-tb/README.md.
+Even line 211 (3.2 GHz) to 307 (4.8 GHz) input cycles from the reset's release (the
+specification's 600); odd line 264 (4.8 GHz) to 296 (3.2 GHz) input cycles after the transfer
+(its 400); the same at 20, 50 and 80% input duty. Force path from the loop bench's presets
+(4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 31st CLK8 edge after the
+reset's release (243 input cycles); 21 and 24 CLK8 from presets 4 steps short and 4 long.
+With the line's delay scaled to the span row's least mean step (0.94 ps), the odd search's
+longest case: even 427 and 283, odd 296 and 360 input cycles (4.8, 3.2 GHz): 10% under the
+400 row. Bench model at tt (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
+build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
+even_lock_cycles 235, odd_lock_cycles 264. Run of the figures above: `signoff sim
+signoff/tadlo.toml logic` (build/signoff/tadlo.sim.logic/spec/logic/tt; model; the bench's
+other results are in tb/README.md).
+
+In the force path the even loop's first decision is the 6th CLK8 edge (en's synchroniser 2,
+DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the second reversal); the odd
+loop's first decision is the 7th edge and it needs 7 from -3 relative to P_E, since the even
+loop's moves are applied to P_O as well (6 up, then the reversal): 7 + 6 x 4 = the 31st edge.
+
+Structure for timing: pd_late and dd_high now leave flops early in the period, so the next
+state is computed once (the four copies, one per value of {pd_late, dd_high}, that the
+unsynchronised inputs needed are gone); every move a loop can ask for is computed from the
+registers and a decision selects one; an error is registered and acts at the next edge
+(failure note "Setup missed after the synchronisers came in").
 
 ### Choices made here (review them)
 

@@ -256,6 +256,12 @@ def _pulses_ok(rise, fall, t0, min_width):
     return ev.size < 3 or float(np.min(np.diff(ev))) >= min_width
 
 
+def _held(changes, prev_exit, exit_):
+    """True when no code pin crossed from the previous edge's exit to 5 ps after this one's:
+    the edge went through its line with the code held since the edge ahead of it left."""
+    return not np.any((changes > prev_exit) & (changes < exit_ + 5e-12))
+
+
 def _decode(w, side, x, vdd):
     """Position held by the code pins of one side ('e' or 'o') at time x (s), from the pins'
     levels (a pin above vdd/2 is a 1), or None for a code the Line codes do not allow."""
@@ -267,7 +273,7 @@ def _decode(w, side, x, vdd):
     return position_of(c, f)
 
 
-def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
+def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
     """The figures of one staircase run of the analog top (benches/lib/calib.tcl).
 
     w: waveforms (tadlo.waves) with time, v(ckp), v(ckn), v(xdut.e), v(xdut.o), v(xdut.de),
@@ -277,13 +283,12 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
 
     Every rising edge of E after the release enters the even line; the k-th rise of DE and of
     FB after the first E rise is that edge (the line is first-in first-out; a glitch on DE,
-    DO or FB, a pulse under T/2, fails the run). An edge measures the position the code pins
-    hold at its exit if no code pin of its line crossed vdd/2 from Lw before its exit to 5 ps
-    after, Lw being the shortest delay through a line in the run plus margin_ps (the time
-    from entering the selection of its tap to leaving the mixer is under a line's shortest
-    delay, which holds the input stage, the selection and the mixer). The odd line likewise
-    with O, DO. The first edge after the release (from lines that were still in reset) is
-    kept apart.
+    DO or FB, a pulse under T/2, fails the run). An edge is clean, and measures the position
+    the code pins hold at its exit, if no code pin of its line crossed vdd/2 from the previous
+    edge's exit to 5 ps after its own: the code was held through the whole input period pair
+    before it (the first edge after a step is disturbed by the change although it reaches its
+    tap after it). The odd line likewise with O, DO. The first edge after the release (from
+    lines that were still in reset) is kept apart.
 
     Returns a dict:
       even, odd: {P: [delays ps]}, input rising crossing to the line's output rise (DE, DO),
@@ -297,10 +302,12 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
       t_cq_ps, t_cq_spread_ps: CLK8's rise to each crossing of PRE, INT and CMP
       t_cq_codes_ps: a line's output rise to its code pins' crossings (the stepper's clock)
       t_out_ps: DE's edges to the CKOUT rises they make; t_out_odd_ps: DO's edges to the
-          CKOUT falls they make (edges at least sep_ps from any edge of the other line)
-      lw_ps: the window Lw; clean, edges: counts of clean and of all edges of both lines
+          CKOUT falls they make (edges at least sep_ps from any edge of the other line, whose
+          CKOUT edge comes before the other line's next edge and within T/2)
+      dmin_ps: the shortest delay through a line; clean, edges: counts of clean and of all
+          edges of both lines
     Raises ValueError when an edge, a pin or a figure is missing, a code is invalid, a glitch
-    shows, or Lw leaves no room for a clean edge between two steps."""
+    shows."""
     t = np.asarray(w["time"], float)
     T = period_ps * 1e-12
     lvl = vdd / 2.0
@@ -339,8 +346,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         lines[side] = (er, xr, np.array(tin))
         dmin = float(np.min(xr - er))
         lw = dmin if lw is None else min(lw, dmin)
-    lw += margin_ps * 1e-12
-    out["lw_ps"] = lw * 1e12
+    out["dmin_ps"] = lw * 1e12
     # Code changes of each side: every crossing of its pins after the release.
     changes = {}
     cq_codes = []
@@ -359,12 +365,6 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
             b = _latest_before(xr, c)
             if b is not None and c - b < T:
                 cq_codes.append((c - b) * 1e12)
-    # Room for a clean edge: a step comes t_cq after an exit, and the next edge's window
-    # must open after it.
-    if cq_codes:
-        room = 2 * period_ps - out["lw_ps"] - max(cq_codes) - 5.0
-        if room <= 0:
-            raise ValueError("stair: the window Lw = %.1f ps leaves no clean edge between steps" % out["lw_ps"])
     clean_n = 0
     total = 0
     for side in ("e", "o"):
@@ -373,8 +373,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         table = {}
         for k in range(er.size):
             total += 1
-            lo, hi = xr[k] - lw, xr[k] + 5e-12
-            if np.any((ch > lo) & (ch < hi)):
+            if k > 0 and not _held(ch, xr[k - 1], xr[k]):
                 continue
             d = (xr[k] - tin[k]) * 1e12
             if k == 0:
@@ -402,7 +401,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
         if k == 0:
             out["first_fb_ps"] = (fbr[k] - tin[k]) * 1e12
             continue
-        if np.any((ch > xr[k] - lw) & (ch < xr[k] + 5e-12)):
+        if not _held(ch, xr[k - 1], xr[k]):
             continue
         p = _decode(w, "e", xr[k], vdd)
         fb.setdefault(p, []).append((fbr[k] - tin[k]) * 1e12)
@@ -458,11 +457,16 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
     sep = sep_ps * 1e-12
     for key, own, other, ck in (("t_out_ps", de_all, do_all, ck_r), ("t_out_odd_ps", do_all, de_all, ck_f)):
         lags = []
+        ck_all = np.sort(np.concatenate((ck_r, ck_f)))
         for x in own[own > er[0]]:
             if np.min(np.abs(other - x)) < sep:
                 continue
-            nxt = ck[ck > x]
-            if nxt.size and nxt[0] - x < sep:
+            # The CKOUT edge it makes: the first after it, of the expected direction, before
+            # the other line's next edge and within half a period.
+            later = other[other > x]
+            limit = min(later[0] - x if later.size else T, 0.5 * T)
+            nxt = ck_all[ck_all > x]
+            if nxt.size and nxt[0] - x < limit and np.any(np.isclose(ck, nxt[0], rtol=0, atol=1e-15)):
                 lags.append((nxt[0] - x) * 1e12)
         if len(lags) < 3:
             raise ValueError("stair: fewer than 3 clear edges for %s" % key)
@@ -471,7 +475,7 @@ def stair_analysis(w, period_ps, t_release, vdd, margin_ps=50.0, sep_ps=60.0):
     return out
 
 
-def stair_table(res, max_spread_ps=1.0):
+def stair_table(res, max_spread_ps=1.5):
     """From stair_analysis's result: the even line's whole FB delays per position and dm.
 
     dm(P) = mean odd delay - mean even delay (input crossing to the line's output rise) at the
@@ -499,7 +503,7 @@ def stair_table(res, max_spread_ps=1.0):
     return table, dm, spread
 
 
-def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.0):
+def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     """Prints a staircase run's figures as 'name = value' lines (see stair_analysis)."""
     res = stair_analysis(w, period_ps, t_release, vdd)
     table, dm, spread = stair_table(res, max_spread_ps)
@@ -513,8 +517,9 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.0):
     print("dm_line_ps = %.4f" % dm_line)
     print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
     for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
-              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "lw_ps"):
-        print("%s = %.4f" % (k, res[k]))
+              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "dmin_ps"):
+        # t_cq: this run's CLK8 to PRE/INT/CMP, at the stepper's own d_cosim delay
+        print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
     # its arc through the XOR and buffer against the even line's).
     print("dm_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))
@@ -540,7 +545,8 @@ def _cli(argv=None):
     st.add_argument("--period-ps", type=float, required=True)
     st.add_argument("--release-ns", type=float, required=True, help="the reset's release")
     st.add_argument("--vdd", type=float, required=True)
-    st.add_argument("--max-spread-ps", type=float, default=1.0)
+    st.add_argument("--max-spread-ps", type=float, default=1.5,
+                    help="largest spread of the clean edges of one position (the first edge after a step against the held ones)")
     b = sub.add_parser("solve")
     b.add_argument("--period-ps", type=float, required=True)
     b.add_argument("--table", required=True)

@@ -3,7 +3,8 @@
 # phase-domain model, then (bench model) the model itself.
 #
 # Globals read (set by benches/loop.tcl before it sources this file): root dir ctx corner vdd
-# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES OFFSET, and through
+# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES, OFFSET_E and OFFSET_O (or OFFSET),
+# COSIM_DELAY if set (the loop deck's d_cosim output delay, s), and through
 # benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC METHOD. CAL_CYCLES and CAL_POSITIONS serve
 # the per-position runs of -positions (by hand).
 # Globals set:
@@ -20,10 +21,11 @@
 #              from benches/lib/loopdeck.tcl) in which a stepper in d_cosim (stair.sv, written
 #              here) drives both lines' codes through the loop deck's bridges and kit
 #              inverters: after each rising edge at a line's output (DE, DO) that line's codes
-#              go to the next position of its list, so every input period pair measures one
-#              position on each line; PRE, INT and CMP follow CLK8 as the controller drives
-#              them. tadlo.loopcal stair reads the delays per position (clean edges only: no
-#              code change while the edge is in its tap's selection and the mixer), t_rd,
+#              go to the next entry of its list, which holds each position for two edges, so
+#              every two input period pairs measure one position on each line; PRE, INT and
+#              CMP follow CLK8 as the controller drives them. tadlo.loopcal stair reads the
+#              delays per position (held edges only: no code change since the edge ahead left
+#              the line), t_rd,
 #              t_rep, t_div4, t_cq (CLK8 to PRE/INT/CMP at the pins), t_out (DE's edges to
 #              CKOUT) and dm (the odd path's extra delay at equal codes).
 #  pd_offset/  benches/pd_offset.tcl -nominal-only 1: the phase detector's threshold without
@@ -32,19 +34,33 @@
 #  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct).
 
 # ---- the staircase ---------------------------------------------------------------------------
-# The lines' lists, one position for each rising edge at the line's output from the reset's
-# release on; both lists rise (a falling step would bring an edge out before the one ahead of
-# it). The first entry is the first edge, out of a line that was in reset, kept apart; the
-# second holds the same position. Together they hold every coarse tap 0, 16, ..., 368, fine
-# points in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line
-# runs 48 to 144 positions above the even one, so that DE's and DO's edges stand apart at
-# some steps and CKOUT's edges give t_out.
-set STAIR_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
-set STAIR_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368 368}
+# The lines' positions, in the order they are stepped; both rise (a falling step would let an
+# edge out before the one ahead of it). The first entry is the first edge, out of a line that
+# was in reset, kept apart. Together they hold every coarse tap 0, 16, ..., 368, fine points
+# in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line runs 48
+# to 144 positions above the even one, so that DE's and DO's edges stand apart at some steps
+# and CKOUT's edges give t_out.
+set STAIR_POS_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
+set STAIR_POS_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368}
+# Every position after the first entry is held for two edges: the first edge after a step is
+# disturbed by the codes' change (while it is a few stages ahead of its tap: -0.5 ps at tt,
+# +2.8 ps at ss), the second is measured.
+proc stair_list {pos n} {
+    set l [list [lindex $pos 0]]
+    foreach p [lrange $pos 1 end] { lappend l $p $p }
+    while {[llength $l] < $n} { lappend l [lindex $l end] }
+    return $l
+}
+set STAIR_N [expr {1 + 2 * max([llength $STAIR_POS_E], [llength $STAIR_POS_O]) - 2}]
+set STAIR_E [stair_list $STAIR_POS_E $STAIR_N]
+set STAIR_O [stair_list $STAIR_POS_O $STAIR_N]
 set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
-# The stepper's output delay in d_cosim: 1 ps, so that a line's codes change within a few tens
-# of ps of its output's edge, well before the next edge reaches the selection of its tap.
-set STAIR_COSIM_DELAY 1e-12
+# The stepper's output delay in d_cosim: 10 ps, so that a line's codes change within a few
+# tens of ps of its output's edge, well before the next edge reaches the selection of its
+# tap, and every output event lands after the time step (4.17 ps) in which the adc bridge
+# found the crossing behind it (at 1 ps the run at ff stopped with "Timestep too small" at
+# a CLK8 edge: failure note "d_cosim: an output event inside the step of its input").
+set STAIR_COSIM_DELAY 10e-12
 # The loop deck's d_cosim output delay (benches/loop.tcl's controller instance): its model
 # line sets none, so ngspice's default, 1 ns. The model's t_cq is the staircase's CLK8 to
 # PRE/INT/CMP at the pins less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every
@@ -52,9 +68,12 @@ set STAIR_COSIM_DELAY 1e-12
 if {![info exists COSIM_DELAY]} { set COSIM_DELAY 1e-9 }
 
 # The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
-# {clk8, rst_n, de, do}, each used 1 ps late and only when a strong 1; a reset forced from 1
-# to 3 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
-# 32 bits), inverted for the kit inverters.
+# {clk8, rst_n, de, do}, each used only when a strong 1; a reset edge at 1 ps whatever rst_n
+# does, rst_n from 2 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
+# 32 bits), inverted for the kit inverters. Past 2 ps it holds no delay of its own: a
+# Verilog event scheduled ahead of ngspice's time runs Icarus ahead of a time step that
+# ngspice may then reject ("time reversal in Icarus Shim VPI", seen with 1 ps input
+# delays and a 1 ps output delay).
 proc stair_sv {} {
     global STAIR_E STAIR_O
     set n [llength $STAIR_E]
@@ -62,10 +81,11 @@ proc stair_sv {} {
     set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
     append sv "module stair (input logic \[3:0\] din, output logic \[18:0\] dout_hi,\n"
     append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
-    append sv "    wire \[3:0\] din_k;\n    wire por_1, por_done, rst_k;\n"
-    append sv "    assign #1 din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
-    append sv "    assign #2 por_1 = 1'b1;\n    assign por_done = (por_1 === 1'b1);\n"
-    append sv "    assign #1 rst_k = (din\[2\] === 1'b1) && por_done;\n"
+    append sv "    wire \[3:0\] din_k;\n    wire rst_k;\n"
+    append sv "    assign din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
+    append sv "    // Reset: high to 1 ps, low from 1 ps (a falling edge every always block sees), rst_n from 2 ps.\n"
+    append sv "    logic \[1:0\] por = 2'd0;\n    initial begin #1 por = 2'd1; #1 por = 2'd2; end\n"
+    append sv "    assign rst_k = (por == 2'd0) ? 1'b1 : (por == 2'd1) ? 1'b0 : din_k\[2\];\n"
     append sv "    logic \[5:0\] ie, io;\n    logic \[1:0\] ph;\n"
     foreach {v b} {ie 1 io 0} {
         append sv "    always @(posedge din_k\[$b\] or negedge rst_k)\n"
@@ -213,13 +233,15 @@ proc calibrate {} {
         if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend table $P $d }
     }
     set FIXED [dict create]
-    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps n0} {
+    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0} {
         set v [figure $out $k]
         if {$v eq ""} { error "calibration: the staircase gave no $k" }
         dict set FIXED $k $v
     }
     # The loop deck's controller answers with its own d_cosim output delay (see COSIM_DELAY).
-    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
+    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_stair_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
+    dict unset FIXED t_cq_stair_ps
+    puts "t_cq_ps = [dict get $FIXED t_cq_ps]"
     foreach {n key fig sign} {pd_offset pd_offset_ps offset_nominal_ps -1 dd_offset dd_offset_pct offset_nominal_pct 1} {
         set rcf [file join $dir $n.rc]
         set log [expr {[file exists [file join $dir $n.log]] ? [circuit::slurp [file join $dir $n.log]] : ""}]
@@ -240,20 +262,13 @@ if {[dict get $opts -lock] ne ""} {
     # By hand only: lock positions from an earlier calibration at this corner.
     if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
     lassign [split [dict get $opts -lock] ,] PE PO
+} elseif {[dict get $opts -positions] ne ""} {
+    # By hand: the per-position runs of the even path at the given positions, alone (to set
+    # against a staircase's table of the same corner).
+    foreach {P d} [calibrate_static $CAL_POSITIONS] { puts "fb_delay_static_ps($P) = $d" }
+    exit 0
 } else {
     calibrate
-    if {[dict get $opts -positions] ne ""} {
-        # By hand: the per-position runs at the given positions, against the staircase.
-        set stat [calibrate_static $CAL_POSITIONS]
-        foreach {P d} $stat {
-            set line "fb_delay_static_ps($P) = $d"
-            if {[dict exists $table $P]} {
-                append line [format "   staircase %.4f, staircase - static %+.4f ps" [dict get $table $P] \
-                                 [expr {[dict get $table $P] - $d}]]
-            }
-            puts $line
-        }
-    }
     if {[dict get $opts -cal-only]} { exit 0 }
     set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
     puts $solved
@@ -262,15 +277,18 @@ if {[dict get $opts -lock] ne ""} {
 }
 
 # The phase-domain model with this corner's measured parameters (benches/lib/model.tcl): the
-# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: even
-# OFFSET above PE, odd OFFSET below PO, as benches/loop.tcl presets them), with its 20 ps step
+# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: PE +
+# OFFSET_E and PO + OFFSET_O, as benches/loop.tcl presets them), with its 20 ps step
 # PRE_CYCLES controller cycles after the reset's release and POST_CYCLES more. Writes
 # model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o: one row per CLK8 rising
 # edge of that case from the reset's release) in the run folder. Returns the model's figures
 # (even_lock_cycles, odd_lock_cycles, model_settle_ns, as measured) and acquire, the file's path.
 proc run_model {args} {
-    global table FIXED T PE PO OFFSET PRE_CYCLES POST_CYCLES dir
-    set o [dict create -preset [list [expr {min($PE + $OFFSET, 368)}] [expr {max($PO - $OFFSET, 0)}]]]
+    global table FIXED T PE PO PRE_CYCLES POST_CYCLES dir
+    # The loop bench's offsets: OFFSET_E and OFFSET_O (+3, -3), or one OFFSET above and below.
+    set oe [expr {[info exists ::OFFSET_E] ? $::OFFSET_E : $::OFFSET}]
+    set oo [expr {[info exists ::OFFSET_O] ? $::OFFSET_O : -$::OFFSET}]
+    set o [dict create -preset [list [expr {max(0, min($PE + $oe, 368))}] [expr {max(0, min($PO + $oo, 368))}]]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "run_model: unknown option $k" }
         dict set o $k $v

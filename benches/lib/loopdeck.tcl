@@ -100,5 +100,3 @@ proc run_decks {dirs jobs} {
     }
     return $failed
 }
-# The name by which the calibration (benches/lib/calib.tcl) runs its decks: no retry.
-proc run_with_retry {dirs jobs} { return [run_decks $dirs $jobs] }

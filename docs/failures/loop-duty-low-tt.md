@@ -8,11 +8,13 @@ steps). The odd line dithered about P_O = 132.1 and the even line about 75.5: th
 56.5 positions above the even one, where the calibration's loop equation put 60 (137 - 77).
 
 **Cause.** Not established. The odd loop holds CKOUT's duty where the duty detector flips,
-so the duty it settles at is the detector's threshold, as the transistors have it at this
-step; the detector's nominal threshold at tt was not measured in this session (its bench's
-nominal-only run does not exist yet). At fixed codes, Gear at 50 steps reads the duty 0.78
-points above trap at 200 (docs/design/convergence.md), which the odd loop would correct
-rather than show.
+but the detector's own bench puts its nominal threshold at tt at -0.12% (the loop bench's
+calibration, `tclsh benches/loop.tcl loop -corner tt -dir /tmp/lp/smoke`, its dd_offset run),
+so the detector alone does not explain 2.7 points. Left to look at: the detector's threshold
+as the loop drives it (CKOUT's own edges and the controller's PRE, INT and CMP timing, which
+its bench does not reproduce), and the odd loop's decision (one odd step is about 0.8 points
+of duty at 4.8 GHz). At fixed codes, Gear at 50 steps reads the duty 0.56 to 0.78 points
+above trap at 200 (docs/design/convergence.md), which the odd loop would correct rather
+than show.
 
-**Fix.** Open: the duty detector's nominal threshold at tt (benches/dd_offset.tcl), then the
-window again.
+**Fix.** Open.

@@ -94,3 +94,28 @@ def test_loop_case_presets_even_above_odd_below():
     assert case["force"] == [90, 180]
     with pytest.raises(Exception, match="preset"):
         cosim.loop_case(p, lock=(100, 170), preset=(90, 400))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_bench_prints_the_worst_of_the_six_lock_cases(monkeypatch, capsys, order):
+    """Six lock cases with unequal even and odd lock times, in both orders: the bench prints
+    the largest of each (a min, or the first or last case, would print another number)."""
+    T = cosim.F48
+    even = [100, 450, 200, 300, 150, 250][::order]
+    odd = [30, 60, 390, 90, 120, 45][::order]
+
+    def fake_run_cases(params, cases, build_dir=None, tag=""):
+        recs = []
+        for i, c in enumerate(cases):
+            e, o = (even[i], odd[i]) if i < 6 else (50, 20)
+            recs.append({"name": c["name"], "period": T, "edges": [
+                {"t": e * T, "lock_e": "1", "lock_o": "0", "pe": 1, "po": 1},
+                {"t": (e + o) * T, "lock_e": "1", "lock_o": "1", "pe": 1, "po": 1}],
+                "t_in": [], "rise": []})
+        return recs
+
+    monkeypatch.setattr(cosim, "run_cases", fake_run_cases)
+    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    cosim.model_bench(p, lock=(100, 150))
+    out = capsys.readouterr().out
+    assert "even_lock_cycles = 450" in out and "odd_lock_cycles = 390" in out

@@ -7,6 +7,8 @@ delays t_rd = 40 ps, t_rep = 60 ps: the FB delay is 248 + 1.5 P ps.
 import math
 
 import numpy as np
+import os
+
 import pytest
 
 from tadlo import cosim, loopcal, measure
@@ -342,9 +344,13 @@ def test_cli_without_a_parameter_fails(drop, capsys):
     assert drop in capsys.readouterr().err
 
 
-def test_model_module_runs_the_command_line():
+def test_the_command_line_is_tadlo_cli_above_the_model():
     import subprocess
     import sys
-    out = subprocess.run([sys.executable, "-m", "tadlo.model", "-h"], capture_output=True, text=True,
+    out = subprocess.run([sys.executable, "-m", "tadlo.cli", "-h"], capture_output=True, text=True,
                          cwd=cosim.ROOT)
     assert out.returncode == 0 and "bench" in out.stdout and "logic" in out.stdout
+    # The model module keeps to its equations: it imports no command line or bench.
+    src = open(os.path.join(cosim.ROOT, "tadlo", "model.py")).read()
+    imports = [ln for ln in src.splitlines() if ln.lstrip().startswith(("import ", "from "))]
+    assert imports and not [ln for ln in imports if any(m in ln for m in ("cli", "cosim", "logicbench", "runpy"))]

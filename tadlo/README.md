@@ -1,11 +1,14 @@
 # tadlo: the benches' measurements and the phase-domain model
 
-The modules: `waves` (ngspice wrdata files), `measure` (the loop bench's figures), `loopcal`
-(the loop bench's calibration: delays, lock positions), `model` with `cosim` and
-`cosim_cocotb` (the phase-domain model around the controller's RTL; docs/design/model.md),
-`logicbench` (the logic bench's cases), `pdoffset` and `ddoffset` (the detector benches'
-mismatch draws, searches and figures), `flowreport` (the flow bench's report parsing). Each
-has its tests in tests/. The rest of this page is about `waves` and `measure`.
+The modules, each importing only those before it: `waves` (ngspice wrdata files), `measure`
+(the loop bench's figures), `loopcal` (the calibration: the staircase's delays, lock
+positions, code decoding), `model` (the phase-domain model's equations), `cosim` with
+`cosim_cocotb` (the model around the controller's RTL under cocotb; docs/design/model.md),
+`logicbench` (the logic bench's cases and reset tests), `cli` (the model's command line);
+beside them `mismatch` (the one mismatch draw and device-shifting copy of both detector
+benches), `pdoffset` and `ddoffset` (the detector benches' searches and figures) and
+`flowreport` (the flow bench's report parsing). Each has its tests in tests/. The rest of
+this page is about `waves` and `measure`.
 
 Python 3 with NumPy. `tadlo.waves` reads ngspice `wrdata` files; `tadlo.measure` turns them into
 the figures that the loop bench prints (Tadlo: blocks, ports and benches, the table of benches).
@@ -21,8 +24,8 @@ In the deck's `.control` block:
     wrdata loop.txt v(ckp) v(ckn) v(ckout) v(lock) i(vdda)
 
 This gives one header line of names (`time` first), then one row of numbers a time point, with
-non-uniform steps. The format was checked on ngspice's own output: `tests/cases/two_pulses.txt`
-is written by `tests/cases/two_pulses.cir`. At ngspice's default of 9 significant digits, two
+non-uniform steps. The format is checked on ngspice's own output: the test runs the deck
+`tests/cases/two_pulses.cir` and reads what it writes. At ngspice's default of 9 significant digits, two
 close time points of a long run can print equal; `set numdgt=15` prevents that.
 
 `waves.read(path, require=())` returns a dict of lower-case name -> numpy array (lookups ignore
@@ -44,7 +47,7 @@ Times are in seconds in and out unless a name ends in `_ps` or `_ns`.
 | `duty_pct(rise, fall, t0, t1)` | high time / period over whole output periods in [t0, t1) |
 | `jitter_components_ps(...)`, `jitter_pp_ps(...)` | p-p of the rising and of the falling edges' offsets from the matched input rising edges; `jitter_pp_ps` is the larger |
 | `settle_ns(step, ref, rise, period, t_end, band_ps=2, final_cycles=64, average=1)` | time from the step to the cycle after which the phase error stays within the band around its final value |
-| `lock_held(t, lock_v, vdd, t_step, t_end)` | True if the flag is above vdd/2 before the step and stays there up to t_end |
+| `lock_held(t, lock_v, vdd, t_release, t_by, t_end)` | True if the flag is low after the reset's release, rises above vdd/2 before t_by and stays there up to t_end (a flag high from the supply ramp is not lock) |
 | `power_mw(t, i, vdd, t0, t1)` | mean power delivered by the supply over [t0, t1] |
 
 Sign conventions:
@@ -68,25 +71,28 @@ run, or an input period that disagrees with `--period-ps` by more than 0.5% all 
 
 ## Command line
 
-    python3 -m tadlo.measure loop --waves FILE --vdd 0.7 --period-ps 208.333 \
-        --step-ns 60 --window-ns 40 59 [--end-ns 120] [--band-ps 2] [--final-cycles 64] \
-        [--average 1] [--ckp v(ckp)] [--ckn v(ckn)] [--ckout v(ckout)] [--lock v(lock)] \
-        [--supply i(vdda) ...]
+    python3 -m tadlo.measure loop --waves A/waves.txt --codes A/codes.txt \
+        --step-waves B/waves.txt --step-codes B/codes.txt --vdd 0.7 --period-ps 208.333 \
+        --release-ns R --window-ns T0 T1 --end-ns E --step-ns S --step-end-ns SE ...
+    python3 -m tadlo.measure acquire-error MODEL.csv TRANSISTORS.csv
+    python3 -m tadlo.measure settle-error ...
+    python3 -m tadlo.measure converge ...
 
-`--window-ns` is the locked window before the step, used for duty, phase error, jitter and power.
-Settling and the lock check run from `--step-ns` to `--end-ns`. By default `--end-ns` is one
-period before the end of the run, and it must leave at least one period. The command prints
-`name = value` lines: `locked`, `lock_held`, `duty_pct`, `phase_error_ps` (the magnitude of the
-mean), `phase_error_signed_ps`, `jitter_pp_ps`, `jitter_rise_pp_ps`, `jitter_fall_pp_ps`,
-`power_mw` (the sum over the `--supply` sources) and `settle_ns`. `locked` is 1 only if the lock
-flag was held and the error settled.
+`python3 -m tadlo.measure SUBCOMMAND -h` lists each one's options. `loop` takes the two
+closed-loop runs of the loop bench: run A (lock and the window, where duty, phase error,
+jitter and power are measured) and run B (lock, the 20 ps step and its settling); it prints
+`name = value` lines, among them `locked` and its parts (`lock_held`, `lol_clear`,
+`err_clear`, `codes_held`), `duty_pct`, `phase_error_ps` (the magnitude of the mean),
+`phase_error_signed_ps`, `jitter_pp_ps` with its rising and falling parts, `power_mw` (the sum
+over the `--supply` sources) and `settle_ns`. `locked` is 1 only if every part holds and the
+error settled. `acquire-error` prints acquire_model_error_pct of the model's and the
+transistors' trajectories (one row a CLK8 edge from the reset's release); `settle-error`
+prints settle_model_error_pct.
 
-Exit status: 0 when every figure could be measured. If the error does not settle, no `settle_ns`
-line is printed, `locked = 0`, a line starting `FAILED settle_ns` gives the reason, and the exit
-status is still 0. On a missing file or vector, a garbled file, or any `MeasureError`, the command
-prints nothing on stdout, writes the reason to stderr, and exits with status 2.
+On a missing file or vector, a garbled file, or any `MeasureError`, a subcommand prints
+nothing on stdout, writes the reason to stderr, and exits with status 2.
 
 ## What has been run
 
-So far the code has run on the ngspice-written case file and on synthetic signals in
-`tests/test_measure.py`, not on a transistor-level loop waveform.
+The code runs on the deck-written case and synthetic signals of `tests/test_measure.py`, and on
+the loop bench's transistor waveforms in every run of bench loop.

@@ -90,23 +90,51 @@ meets the row's limit.
 - Transistor schematics: every device carries its junction areas from its fin count, every
   local net an estimated wire load; no layout exists, so no figure comes from one. The
   kit's inverters between the logic's bridges and the analog pins are the kit's extracted
-  netlists.
-- Loop figures come from one closed-loop run a corner at 50 time steps an input cycle
-  (Gear), the same step at which the loop locked; the jitter is that of the noiseless run
-  (deterministic), never random jitter. Open-loop runs at tt (before junction areas) put
-  the input-to-FB delay 3.9 ps above its value at 400 steps a cycle when run at 100, and
-  further at 50: the loop absorbs such a shift of the whole path in its code; the output's
-  and the replica's paths, alike, shift alike (docs/failures/loop-step-size-phase.md).
-- Mismatch (detector benches): each transistor line draws its own 15 mV threshold offset
-  from a fixed seed, whatever its fin count; the duty detector meets its row with parallel
-  one-fin instances, which average under that model as fins would.
-- The controller samples PD_LATE at CLK8 with no synchroniser. The phase detector's output
-  changes only at FB's rising edges, whose phase against CLK8 follows the even code, so a
-  decision can fall near a CLK8 edge; the flow's input budget for it is 625 ps after CLK8.
-- The phase-domain model takes the detectors' offsets as 0 (signoff/pending).
+  netlists. Each input pin carries 20 fF x cfac (the wiring from the PHY's clock receiver)
+  behind the bench's 100 ohm source.
+- Loop figures come from two closed-loop runs a corner from the same preset, the even line
+  three fine steps above its lock position and the odd line three below its own, so that
+  both loops acquire: run A through lock and a 12-cycle window (duty, phase error, jitter,
+  power), run B through lock, the 20 ps input step and its settling. `locked` is strict:
+  the lock flag is low after the reset's release, rises before the window and holds to the
+  end, both loss-of-lock bits and the error stay low from lock, and both lines' codes stay
+  within 2 steps of their dither (docs/design/benches.md, loop). Both runs use 50 time
+  steps an input cycle (Gear), the step at which the loop locked; the jitter is that of the
+  noiseless run (deterministic), never random jitter. The convergence record
+  (docs/design/convergence.md, `make converge`) replays the locked codes at 50, 100 and 200
+  steps: jitter moved by 1.19 ps at 50 steps around a code change (0.18 at 100), and duty
+  by up to 0.9 points at 50 steps with fixed codes; it justifies 100 steps for those
+  figures, which the bench does not yet use.
+- The controller's outputs reach the analog pins through d_cosim, whose output delay is
+  ngspice's default, 1 ns, in the loop deck (docs/failures/model-cosim-output-delay.md):
+  the codes and PRE, INT, CMP change about 1 ns after CLK8 rises, longer than a flip-flop
+  would take. The model carries the same delay in its t_cq, so the two are compared on the
+  same timing.
+- Mismatch (detector benches pd_offset and dd_offset): every transistor instance of the
+  detector under test draws its own threshold shift, a Gaussian of 15 mV sigma made from a
+  fixed seed (1 to 16) and the instance's name, whatever its fin count. It is written on the
+  device line as delvtrand, where a positive value lowers |Vt| (a one-device test on the kit
+  checks the sign). A device of nfin=4 therefore draws one 15 mV shift, while four parallel
+  nfin=1 instances draw four, which their shared current averages. The model has no area
+  scaling within one device, so the detectors put parallel one-fin instances where offset
+  matters. Each bench checks that it shifted every transistor of the cell. The detector's
+  drivers and loads carry no mismatch. The row's figure is the worst of the 16 seeds (for
+  dd_offset, the end of that seed's final bracket farther from 50 %; for pd_offset, the
+  worse of 20% and 80% input duty).
+- The controller synchronises PD_LATE with two flip-flops at CLK8 and decides the even loop
+  every third edge; DD_HIGH is sampled at CLK8's falling edge in the middle of CMP and again
+  at the rising edge, and the duty decision lands before the next INT (rtl/README.md, with
+  the timing at each corner).
+- The phase-domain model takes every parameter from runs at the corner inside its bench:
+  the delay per code from one staircase run of the whole analog top (every coarse tap and
+  fine points), the fixed delays, t_cq, dm, t_out, and both detectors' nominal thresholds
+  (docs/design/model.md). settle_model_error_pct (the specification's model_agreement row)
+  compares settling after the 20 ps step, which a DLL passes straight through, so it tests
+  the loop's latency; acquire_model_error_pct compares the two acquisitions from the preset
+  code by code and on cycles to lock, which tests the loop's dynamics.
 
 ## What is not in this release
 Everything listed in `signoff/pending`, with its reason: random jitter (bench rj), the C
-bring-up library, the logic's register block and start-up sequencer, the wire-load sweep,
-the four faults, and the area of the analog blocks (the logic's standard-cell area is
-bench flow's figure).
+bring-up library, the logic's register block, the wire-load sweep, the two circuit faults
+and the layout fault, and the area of the analog blocks (the logic's standard-cell area is
+bench flow's figure), and every row that the last run missed.

@@ -61,6 +61,13 @@ set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
 set STEPS 50             ;# time steps an input cycle, calibration and closed loop alike
+# The controller's output delay in d_cosim: a flip-flop's clock-to-output, 40 ps (the kit's
+# DFFHQNx1_ASAP7_75t_L, clock to QN at typical into 0.7 to 2.9 fF from a 5 to 20 ps clock
+# edge: 37 to 48 ps in its Liberty table). Left out, ngspice applies 1 ns, after which the
+# duty detector's answer reached the controller's first synchroniser flop only after the
+# CLK8 falling edge that samples it (docs/failures/loop-cosim-delay-stale-duty.md). The
+# calibration (benches/lib/calib.tcl) adds it to the model's t_cq.
+set COSIM_DELAY 40e-12
 set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 
 # ---- arguments ---------------------------------------------------------------------------
@@ -113,7 +120,7 @@ foreach {d tstep tstop} $runs {
     set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $PE0 $PO0, $what" $tstep]
     append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
     append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
-    append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]\n"
+    append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"
     set outs [logic_out_pins]
     set dnodes {}; set bnodes {}
     foreach p $outs { lappend dnodes d_$p; lappend bnodes b_$p }

@@ -4,7 +4,7 @@
 #
 # Globals read (set by benches/loop.tcl before it sources this file): root dir ctx corner vdd
 # jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES, OFFSET_E and OFFSET_O (or OFFSET),
-# COSIM_DELAY if set (the loop deck's d_cosim output delay, s), and through
+# COSIM_DELAY (the loop deck's d_cosim output delay, s), and through
 # benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC METHOD. CAL_CYCLES and CAL_POSITIONS serve
 # the per-position runs of -positions (by hand).
 # Globals set:
@@ -61,11 +61,11 @@ set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longes
 # found the crossing behind it (at 1 ps the run at ff stopped with "Timestep too small" at
 # a CLK8 edge: failure note "d_cosim: an output event inside the step of its input").
 set STAIR_COSIM_DELAY 10e-12
-# The loop deck's d_cosim output delay (benches/loop.tcl's controller instance): its model
-# line sets none, so ngspice's default, 1 ns. The model's t_cq is the staircase's CLK8 to
-# PRE/INT/CMP at the pins less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every
-# output event by that time, and nothing else).
-if {![info exists COSIM_DELAY]} { set COSIM_DELAY 1e-9 }
+# The loop deck's d_cosim output delay (COSIM_DELAY, set by benches/loop.tcl for its
+# controller instance). The model's t_cq is the staircase's CLK8 to PRE/INT/CMP at the pins
+# less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every output event by that time,
+# and nothing else).
+if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_cosim output delay) is not set" }
 
 # The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
 # {clk8, rst_n, de, do}, each used only when a strong 1; a reset edge at 1 ps whatever rst_n

@@ -84,29 +84,26 @@ meets the row's limit.
 ## The closed loop
 
 Bench `loop` (benches/loop.tcl; docs/design/benches.md) closes both loops on transistors
-with the controller's RTL in ngspice's d_cosim: calibration runs find the lock positions
-from the loop equation, both lines start three fine steps off them through the force
-path, both loops lock, the input steps 20 ps, and the run goes on until that has settled.
-The table above holds its figures at each corner, from the run it names (transistor
-schematics with junction areas and estimated wire loads, the output into 20 fF). The
-phase-domain model (bench `model`, docs/design/model.md) takes its delays from the same
-calibration at each corner and runs the controller's RTL under cocotb; the loop bench
-compares its settling with the transistors'. A DLL passes an input phase step straight to
-its output, so the step's error lasts only the line's delay and the codes hardly move.
+with the controller's RTL in ngspice's d_cosim. A calibration at the corner
+(benches/lib/calib.tcl: one staircase run of the whole analog top and the detectors'
+nominal thresholds) finds the lock positions from the loop equation. Two closed-loop runs
+then start from the same preset through the controller's force path, the even line three
+fine steps above its lock position and the odd line three below its own, so that both loops
+acquire: run A locks and holds through a 12-cycle window, where duty, phase error, jitter and
+power are measured; run B locks, takes the 20 ps input step and runs until that has settled.
+`locked` is strict: LOCK low after the reset's release, high before the window and to the
+end, both loss-of-lock bits and the error low from lock, both codes within two steps of their
+dither. The phase-domain model (bench `model`, docs/design/model.md) takes every parameter
+from the same kind of runs at each corner and runs the controller's RTL under cocotb; the
+loop bench compares its settling with the transistors' (settle_model_error_pct, which a DLL's
+pass-through of the step makes a test of latency) and its acquisition from the preset, code
+by code (acquire_model_error_pct, the test of the loop's dynamics).
 
-The lock transient at tt, drawn by scripts/plot_lock.py from that run's waveforms (the run
-folder build/signoff/tadlo/spec/loop/tt/closed of that clone, which the title calls
-build/ci-1e78afe/signoff/...): both flags set near 14 ns and held, the codes settled to a
-dither of a step, and the 20 ps input step at 40.6 ns seen for the line's delay only.
-
-![lock transient at tt](docs/plots/lock_transient_tt.png)
-
-The delay of one line per code at tt (`tclsh benches/line.tcl -corner tt -dir
-build/run/plot_line_tt -positions ...` over the 17 positions that `make plots` uses, run by
-hand; schematic with junction areas): 182 ps at the bottom, 815 ps at the top, 1.72 ps a
-fine step, with the phase mixer's bow inside a coarse stage:
-
-![delay per code at tt](docs/plots/delay_per_code_tt.png)
+The controller (rtl/README.md) synchronises both detector inputs, runs a start-up sequencer
+with an enable (reset, dividers running, even search, code transfer, odd search, tracking),
+sets an error with its cause when a calibration can't succeed and parks on a safe code, and
+clears lock on a loss of lock with a sticky bit beside it. Its reset is tested from random
+initial states under Verilator and on yosys's synthesis (every flop reset).
 
 **Run time.** In the `.ci/run` named in the table, on 8 cores, every bench and corner ran
 side by side: bench loop took 35 minutes at tt and 31 at ss (calibration and closed loop;
@@ -127,6 +124,8 @@ packages the project imports, netlist the cells and build the logic from source)
                   # docs/plots/lock_transient_tt.png (CORNER=ss or ff for the others)
     make test     # the measurement code's tests, the logic's bench, then
                   # `signoff run signoff/tadlo.toml`, whole
+    make converge # the loop's window replayed at 50, 100 and 200 steps a cycle (a record,
+                  # docs/design/convergence.md; too long for CI)
 
 `make` alone prints every target. `make sim BENCH=loop CORNER=tt` runs one bench at one
 corner through `signoff sim`.

@@ -121,13 +121,8 @@ foreach {d tstep tstop} $runs {
     append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
     append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
     append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"
-    set outs [logic_out_pins]
-    set dnodes {}; set bnodes {}
-    foreach p $outs { lappend dnodes d_$p; lappend bnodes b_$p }
-    append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n"
-    append deck ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
-    append deck "Adac \[$dnodes\] \[$bnodes\] dacb\n"
-    foreach p $outs { append deck "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
+    set drivers [logic_drivers [logic_out_pins] dnodes]
+    append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n" $drivers
     # One step count a cycle through the whole run (docs/failures/loop-step-size-phase.md).
     append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nrusage all\n"

@@ -129,12 +129,8 @@ proc stair_deck {d} {
         for {set k 15} {$k >= 0} {incr k -1} { lappend order F$p$k }
     }
     lappend order PRE INT CMP
-    set dn {}; set bn {}
-    foreach p $order { lappend dn d_$p; lappend bn b_$p }
-    append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n"
-    append deck ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
-    append deck "Adac \[$dn\] \[$bn\] dacb\n"
-    foreach p $order { append deck "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
+    set drivers [logic_drivers $order dn]
+    append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n" $drivers
     append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
     set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
     foreach p $pins { append v " v($p)" }

@@ -70,6 +70,21 @@ proc logic_out_pins {} {
     return [concat $l {PRE INT CMP LOCKE LOCKO LOCK LOLE LOLO ERR}]
 }
 
+# The logic's outputs onto the analog pins, as every d_cosim instance of these decks drives
+# them: a digital node d_PIN for each pin, a dac_bridge with its rise and fall set (10 ps)
+# and a light input load, and one kit inverter from the bridge's output b_PIN to PIN (the
+# logic's own inverted outputs thus reach the pins the right way up). Returns the deck text
+# and, in the caller's variable named by dvar, the list of digital nodes in the pins' order.
+proc logic_drivers {pins dvar} {
+    upvar 1 $dvar dn
+    set dn {}; set bn {}
+    foreach p $pins { lappend dn d_$p; lappend bn b_$p }
+    set d ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10p t_fall=10p)\n"
+    append d "Adac \[$dn\] \[$bn\] dacb\n"
+    foreach p $pins { append d "XB$p VSS VDDL b_$p $p INVx1_ASAP7_75t_L\n" }
+    return $d
+}
+
 # Static codes of the even line for a calibration run: each pin from a DC source through a
 # kit inverter, as the logic drives it.
 proc static_codes {PE} {

@@ -299,7 +299,8 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
       t_rep_ps: DE's rise to FB's, clean even edges
       t_div4_ps: E's rise to CLK8's; n0: the input edge (from 0) whose E rise makes CLK8's
           first rise (E rises at even n)
-      t_cq_ps, t_cq_spread_ps: CLK8's rise to each crossing of PRE, INT and CMP
+      t_cq_ps, t_cq_spread_ps: CLK8's rise to each crossing of PRE and INT (light loads,
+          as the code pins'); t_cmp_ps: to CMP's (the duty detector's compare driver)
       t_cq_codes_ps: a line's output rise to its code pins' crossings (the stepper's clock)
       t_out_ps: DE's edges to the CKOUT rises they make; t_out_odd_ps: DO's edges to the
           CKOUT falls they make (edges at least sep_ps from any edge of the other line, whose
@@ -430,23 +431,36 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
         raise ValueError("stair: CLK8's lag behind E spreads %.2f ps" % np.ptp(lags))
     out["t_div4_ps"] = float(np.mean(lags))
     out["n0"] = 2 * first
-    # t_cq: CLK8's rise to PRE, INT and CMP at the analog pins.
-    cq = []
+    # t_cq: CLK8's rise to PRE and INT at the analog pins, whose kit inverters drive light
+    # loads as the code pins' do. CMP's inverter drives the duty detector's compare driver,
+    # a heavier load, so its lag is a figure of its own (t_cmp_ps), held to the same spread.
     c8r = edges["clk8"][0]
-    for pin in ("pre", "int", "cmp"):
-        for e in ("rise", "fall"):
-            for c in measure.crossings(t, w["v(%s)" % pin], lvl, e):
-                if c <= t_release:
-                    continue
-                b = _latest_before(c8r, c)
-                if b is not None and c - b < T:
-                    cq.append((c - b) * 1e12)
+
+    def lags_of(pins):
+        lg = []
+        for pin in pins:
+            for e in ("rise", "fall"):
+                for c in measure.crossings(t, w["v(%s)" % pin], lvl, e):
+                    if c <= t_release:
+                        continue
+                    b = _latest_before(c8r, c)
+                    if b is not None and c - b < T:
+                        lg.append((c - b) * 1e12)
+        return lg
+
+    cq = lags_of(("pre", "int"))
+    cmp_lags = lags_of(("cmp",))
     if len(cq) < 4:
-        raise ValueError("stair: fewer than 4 crossings of PRE, INT, CMP after a CLK8 rise")
+        raise ValueError("stair: fewer than 4 crossings of PRE and INT after a CLK8 rise")
+    if len(cmp_lags) < 2:
+        raise ValueError("stair: fewer than 2 crossings of CMP after a CLK8 rise")
     if np.ptp(cq) > 10.0:
-        raise ValueError("stair: CLK8 to PRE/INT/CMP spreads %.2f ps" % np.ptp(cq))
+        raise ValueError("stair: CLK8 to PRE/INT spreads %.2f ps" % np.ptp(cq))
+    if np.ptp(cmp_lags) > 10.0:
+        raise ValueError("stair: CLK8 to CMP spreads %.2f ps" % np.ptp(cmp_lags))
     out["t_cq_ps"] = float(np.mean(cq))
     out["t_cq_spread_ps"] = float(np.ptp(cq))
+    out["t_cmp_ps"] = float(np.mean(cmp_lags))
     if not cq_codes:
         raise ValueError("stair: no code pin crossed after a line's output rise")
     out["t_cq_codes_ps"] = float(np.mean(cq_codes))
@@ -517,8 +531,8 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     print("dm_line_ps = %.4f" % dm_line)
     print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
     for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
-              "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "dmin_ps"):
-        # t_cq: this run's CLK8 to PRE/INT/CMP, at the stepper's own d_cosim delay
+              "t_cmp_ps", "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "dmin_ps"):
+        # t_cq: this run's CLK8 to PRE/INT, at the stepper's own d_cosim delay
         print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
     # its arc through the XOR and buffer against the even line's).

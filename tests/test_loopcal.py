@@ -210,7 +210,7 @@ def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
 
 def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
                 t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None,
-                kick=0.0):
+                kick=0.0, t_cmp=None, int_extra=0.0):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
     line steps to the next entry of its list t_cqc after each rise at its output."""
@@ -281,8 +281,11 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
     for m, x in enumerate(c8):
         now = ("int", "cmp", "pre")[m % 3]
         prev = ("pre", "int", "cmp")[m % 3]
-        seq[now].append(x + t_cq * ps)
-        seq[prev].append(x + t_cq * ps)
+        for pin in (now, prev):
+            lag = t_cq if pin != "cmp" or t_cmp is None else t_cmp
+            if pin == "int":
+                lag += int_extra
+            seq[pin].append(x + lag * ps)
     for k in seq:
         w["v(%s)" % k] = _level(sorted(seq[k]), t, lv[k])
     return w, rel
@@ -365,3 +368,21 @@ def test_stair_first_edge_after_a_step_is_left_out():
     table, _, _ = loopcal.stair_table(loopcal.stair_analysis(w, T_PS, rel, 0.7))
     for p, v in table.items():
         assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+
+
+def test_stair_cmp_lag_apart_from_t_cq():
+    """CMP's pin lags 9 ps more than PRE and INT (its heavier load): t_cq is PRE's and INT's
+    lag, and CMP's is reported apart, not mixed in (both orders of the two lags)."""
+    for t_cq, t_cmp in ((22.0, 31.0), (31.0, 22.0)):
+        w, rel = stair_waves(t_cq=t_cq, t_cmp=t_cmp)
+        res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+        assert res["t_cq_ps"] == pytest.approx(t_cq, abs=0.05)
+        assert res["t_cmp_ps"] == pytest.approx(t_cmp, abs=0.05)
+
+
+def test_stair_pre_int_spread_fails():
+    """INT 12 ps later than PRE after the same CLK8 edge: the CLK8-to-pin delay is not one
+    figure, and the analysis fails."""
+    w, rel = stair_waves(int_extra=12.0)
+    with pytest.raises(ValueError, match="PRE/INT spreads"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)

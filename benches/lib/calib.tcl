@@ -26,7 +26,7 @@
 #              CMP follow CLK8 as the controller drives them. tadlo.loopcal stair reads the
 #              delays per position (held edges only: no code change since the edge ahead left
 #              the line), t_rd,
-#              t_rep, t_div4, t_cq (CLK8 to PRE/INT/CMP at the pins), t_out (DE's edges to
+#              t_rep, t_div4, t_cq (CLK8 to PRE and INT at the pins; CMP apart), t_out (DE's edges to
 #              CKOUT) and dm (the odd path's extra delay at equal codes).
 #  pd_offset/  benches/pd_offset.tcl -nominal-only 1: the phase detector's threshold without
 #              mismatch (offset_nominal_ps; the model's pd_offset is its negative: the model's
@@ -62,7 +62,7 @@ set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longes
 # a CLK8 edge: failure note "d_cosim: an output event inside the step of its input").
 set STAIR_COSIM_DELAY 10e-12
 # The loop deck's d_cosim output delay (COSIM_DELAY, set by benches/loop.tcl for its
-# controller instance). The model's t_cq is the staircase's CLK8 to PRE/INT/CMP at the pins
+# controller instance). The model's t_cq is the staircase's CLK8 to PRE and INT at the pins
 # less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every output event by that time,
 # and nothing else).
 if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_cosim output delay) is not set" }

@@ -47,7 +47,7 @@ of bench model before the model runs.
 | t_rd | staircase | input rising crossing to E's rise (O's agrees within 0.05 ps at tt) |
 | t_rep | staircase | DE's rise to FB's, clean edges |
 | t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
-| t_cq | staircase | CLK8's rise to each crossing of PRE, INT and CMP at the pins, through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
+| t_cq | staircase | CLK8's rise to each crossing of PRE and INT at the pins (CMP's kit inverter drives the duty detector's compare driver, a heavier load, and its lag is printed apart as t_cmp_ps), through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
 | t_out | staircase | DE's edges to the CKOUT rises they make, where no DO edge lies within 60 ps |
 | dm | staircase | the odd line's delay less the even line's at the positions both measured (48 and 80), plus DO's arc to CKOUT's fall less DE's arc to its rise |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |

@@ -21,3 +21,9 @@ one the latch's state from power-up.
 the calibration adds the same to the model's t_cq. A delay longer than the loop's time step
 (4.17 ps) keeps every output event after the step in which the adc bridge saw CLK8 cross
 (failure note "d_cosim: an output event inside the step of its input").
+
+**Checked.** A 16 ns copy of the window run's deck at tt with the 40 ps delay (by hand:
+benches/loop.tcl -corner tt -lock 77,137 -runs closed, its deck cut to 16 ns, run folder
+/tmp/dly/closed, not kept): DD_HIGH is high from power-up until the first compare (about
+9 ns) and low from then on; the odd line's first move of its own is up, one step, at the
+6th CLK8 edge after the release, the right way from three steps below its lock position.

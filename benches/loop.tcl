@@ -51,10 +51,13 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 26       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
-                         ;# from these presets the closed run at tt locked at the 20th CLK8 edge after the
-                         ;# release (a run by hand); the controller decides every 3rd edge, so two
-                         ;# decisions' margin; a later lock fails 'locked' (the window would not be locked)
+set LOCK_CYCLES 36       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
+                         ;# from these presets the controller around the model at tt locks at the 31st CLK8
+                         ;# edge after the release (bench logic, force path); the odd loop decides once in 4
+                         ;# edges, so a little over one odd decision's margin; a later lock fails 'locked'
+                         ;# (the window would not be locked). The 20th edge seen once in a closed run by hand
+                         ;# came with d_cosim's default 1 ns output delay, whose stale duty decisions set
+                         ;# lock_o early (docs/failures/loop-cosim-delay-stale-duty.md).
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
 set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset

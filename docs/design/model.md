@@ -127,16 +127,20 @@ staircase does.
 
 ### t_cq and d_cosim's output delay
 
-The loop deck's controller instance (benches/loop.tcl) sets no `delay` on its d_cosim
-model, so ngspice 45 delays every output event by its default, 1 ns: in a staircase run with
-that setting PRE, INT and CMP changed 1011 ps after each CLK8 rise (failure note "d_cosim's
-output delay: 1 ns from CLK8 to the codes"). The staircase's stepper sets 10 ps (more than a
+The loop deck's controller instance (benches/loop.tcl) sets its d_cosim model's `delay` to
+COSIM_DELAY, 40 ps: a flip-flop's clock-to-output (the kit's DFFHQNx1_ASAP7_75t_L at typical,
+37 to 48 ps in its Liberty table). Left out, ngspice 45 delays every output event by its
+default, 1 ns: in a staircase run with that setting PRE, INT and CMP changed 1011 ps after
+each CLK8 rise (failure note "d_cosim's output delay: 1 ns from CLK8 to the codes"), and in
+the closed loop every duty decision read the compare before last (failure note "The duty
+decision read the compare before last"). The staircase's stepper sets 10 ps (more than a
 time step: failure note "d_cosim: an output event inside the step of its input"), so that
-its codes change 22 ps after the edge that moved them; its CLK8-to-pin figure,
-t_cq_stair_ps, is 21.89 ps at tt (spread 3.32 ps over the run's PRE, INT and CMP crossings;
-the code pins, from a line's output edge: 21.90 ps). The model's t_cq is that figure plus the
-loop deck's delay less 10 ps: 1011.89 ps at tt while the loop deck's d_cosim sets none
-(calib.tcl's COSIM_DELAY; benches/loop.tcl may set it when its deck sets its own). A change
+its codes change about 22 ps after the edge that moved them; its CLK8-to-pin figure,
+t_cq_stair_ps, is taken over PRE's and INT's crossings (21.92 ps at tt, spread 3.54 ps, in
+bench model's run at tt of tests/cases/model_tt.txt; CMP's pin, whose kit inverter drives
+the duty detector's compare driver, lags 30.40 ps and is printed apart as t_cmp_ps). The
+model's t_cq is that figure plus the loop deck's delay less the stepper's 10 ps: 51.92 ps at
+tt. A change
 13 ps after DE's edge, during FB's rise, pulled FB 0.6 ps early (t_rep 44.6 ps against
 45.2 ps on the held edges); at 22 ps FB is left alone (44.9 to 45.4 ps while stepping).
 
@@ -203,10 +207,17 @@ The same holds for a disturbance larger than d T, and at 80% for an early one la
 
 ## Parameters at tt (tests/cases/model_tt.txt)
 
-The file holds the figures of bench model's run at tt, named in its header:
-`signoff sim signoff/tadlo.toml model --corner tt`, run folder
-build/signoff/tadlo.sim.model/spec/model/tt (schematic). The ff and ss columns are the same
-bench's runs at those corners ("What was run").
+tests/cases/model_tt.txt is written by scripts/model_params.py from bench model's run at tt
+on the present cells and controller, named in its header (`signoff sim signoff/tadlo.toml
+model --corner tt --out /tmp/mdl2`, schematic): t_rd 51.02, t_rep 45.11, t_div4 57.66, t_cq
+51.92 (with the loop deck's 40 ps d_cosim delay), t_out 44.60, dm 0.13 ps, pd_offset +0.83 ps,
+dd_offset -0.12 %; even_lock_cycles 235, odd_lock_cycles 264. The table below is of earlier
+runs of the same bench, made before the present phase detector, duty detector and
+divide-by-4 were netlisted into that run's build (their pd_offset is the earlier phase
+detector's, their t_cq carries d_cosim's default 1 ns, and the ss run's duty detector
+netlist had 96 transistors where the present one has 103, which is why its nominal-only run
+stopped); they are kept as the record of those runs. The bench's figures at every corner on
+the present design are those of the last `.ci/run` (README).
 
 | Parameter | tt | ff | ss |
 |---|---|---|---|
@@ -259,5 +270,5 @@ The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.
 - The calibration costs 7 to 9 core-minutes a corner with the detectors' nominal cells (9 min
   18 s at tt, 10 min 54 s at ff, user time on a shared machine), against the 3 that the CI
   budget allows; bench loop and bench model each run it at each corner.
-- The loop deck's d_cosim output delay (1 ns, ngspice's default) is not a controller's: the
-  model carries it so as to answer for the deck it is compared with (t_cq).
+- The loop deck's d_cosim output delay is one figure, 40 ps, at every corner; a flip-flop's
+  clock-to-output is longer at ss and shorter at ff.

@@ -160,7 +160,7 @@ foreach P $positions {
     lappend dirs $d
 }
 set jobs [dict get $opts -jobs]
-if {$jobs <= 0} { set jobs [expr {min(8, [exec nproc])}] }
+if {$jobs <= 0} { set jobs [expr {min(8, [circuit::cores])}] }
 set failed [circuit::run_all $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }
 foreach P $positions {

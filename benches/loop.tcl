@@ -90,7 +90,7 @@ foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -runs both} {
 if {[dict get $opts -steps] ne ""} { set STEPS [dict get $opts -steps] }
 if {[dict get $opts -method] ne ""} { set METHOD [dict get $opts -method] }
 if {[dict get $opts -positions] ne ""} { set CAL_POSITIONS [split [dict get $opts -positions] ,] }
-if {$jobs <= 0} { set jobs [expr {min(8, [exec nproc])}] }
+if {$jobs <= 0} { set jobs [expr {min(8, [circuit::cores])}] }
 
 set T [expr {1.0 / $FIN}]
 set T8 [expr {8 * $T}]

@@ -261,6 +261,17 @@ proc circuit::context {bench argv defaults} {
                 dir [file normalize $dir]]
 }
 
+# The processors of this machine, for a bench's count of concurrent runs. Not `nproc`, which
+# honours OMP_NUM_THREADS: signoff sets that to 1 for the numeric libraries, and nproc then
+# said 1, so the loop bench ran its two closed-loop runs one after the other
+# (docs/failures/loop-closed-runs-in-series.md). Each ngspice run is one thread either way.
+proc circuit::cores {} {
+    if {[catch {exec getconf _NPROCESSORS_ONLN} n] || ![string is integer -strict $n] || $n < 1} {
+        error "circuit: the number of processors cannot be read"
+    }
+    return $n
+}
+
 # The netlist of leaf cell CELL that a run simulates: signoff's under signoff, else the one
 # that `make netlist` wrote.
 proc circuit::cell_netlist {ctx cell} {

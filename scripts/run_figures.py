@@ -1,12 +1,12 @@
 """Print a Markdown table of the figures that bench runs printed, from their logs.
 
-    python3 scripts/run_figures.py BENCH:CORNER:SOURCE:LOG [...] > table.md
+    python3 scripts/run_figures.py [--only NAME,NAME] BENCH:CORNER:SOURCE:LOG [...] > table.md
 
 Each argument names one run: the bench, its corner, where its figures come from (schematic,
 model, layout) and the file that holds what it printed ('name = value' lines: a bench's
 command.log under signoff, or the output of a measurement command run on its waveforms).
-Every 'name = value' line whose value is a number becomes a row; a line that starts with
-FAILED is printed as a row too, with its reason. For the tables of README.md and the datasheet
+Every 'name = value' line whose value is a number becomes a row (with --only, those of the
+names listed); a line that starts with FAILED is always a row too, with its reason. For the tables of README.md and the datasheet
 when no complete `signoff run` stands behind them: the table says which run made each figure,
 and nothing in it is typed by hand. A missing or unreadable log, or one with no figure at all,
 is an error.
@@ -30,6 +30,10 @@ def figures(text):
 
 
 def main(argv):
+    only = None
+    if len(argv) > 2 and argv[1] == "--only":
+        only = set(argv[2].split(","))
+        argv = argv[:1] + argv[3:]
     if len(argv) < 2:
         sys.stderr.write(__doc__)
         return 2
@@ -50,6 +54,8 @@ def main(argv):
             sys.stderr.write("run_figures: %s holds no figure\n" % log)
             return 2
         for name, value in rows:
+            if only is not None and name != "FAILED" and name not in only:
+                continue
             out.append("| %s | %s | %s | %s | %s | %s |" % (bench, corner, name, value, source, log))
     print("\n".join(out))
     return 0

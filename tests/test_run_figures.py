@@ -28,3 +28,11 @@ def test_missing_log_and_empty_log_fail(tmp_path):
     e.write_text("no figures here\n")
     assert run_figures.main(["x", "loop:tt:schematic:%s" % e]) == 2
     assert run_figures.main(["x", "garbled-argument"]) == 2
+
+
+def test_only_keeps_the_named_figures_and_failures(tmp_path, capsys):
+    a = tmp_path / "a.log"
+    a.write_text("offset_ps = 1.3513\noffset_seed1_ps = 0.2\nFAILED something went wrong\n")
+    assert run_figures.main(["x", "--only", "offset_ps", "pd_offset:tt:schematic:%s" % a]) == 0
+    out = capsys.readouterr().out
+    assert "offset_ps | 1.3513" in out and "offset_seed1_ps" not in out and "something went wrong" in out

@@ -26,7 +26,7 @@ every loop deck, at every corner, so it waits for a clean-clone run of its own: 
 bench loop and bench model give no figure at ff (signoff/pending).
 
 **The closed loop at ff with the fix** (by hand, not in the bench yet: a clone of commit
-255c555 with the three capacitors added to benches/lib/loopdeck.tcl's common deck, `signoff
+ef8e605 with the three capacitors added to benches/lib/loopdeck.tcl's common deck, `signoff
 sim signoff/tadlo.toml loop --corner ff --out /tmp/fffix_out`, schematic, not kept): both
 closed runs ran through, and the bench printed locked = 1, duty 49.56 %, phase error 1.74 ps,
 jitter p-p 5.00 ps, model agreement 10.50 %, 1,416 transistors (the capacitors are not

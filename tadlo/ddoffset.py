@@ -76,15 +76,7 @@ def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v
     if t[-1] - tc < settle:
         raise DdError(f"the run ends {(t[-1] - tc) * 1e12:.1f} ps after CMP rises; "
                       f"{settle * 1e12:.0f} ps needed")
-    rise = _m.crossings(t, w[ck], vdd / 2, "rise")
-    fall = _m.crossings(t, w[ck], vdd / 2, "fall")
-    r = _m.in_window(rise, t0, t1)
-    if r.size < 6:
-        raise DdError(f"{r.size} CK rising edges in the window; at least 6 needed")
-    try:
-        duty = _m.duty_pct(rise, fall, t0, float(r[-1]) + period / 2)
-    except _m.MeasureError as e:
-        raise DdError(f"CK duty: {e}") from None
+    duty = ck_duty(w, vdd, period, t0, t1, ck)
     hv = float(np.interp(tc, t, w[high]))
     held = _state(hv, vdd, "when CMP rises")
     dec = _state(float(w[high][-1]), vdd, "at the end of the run")

@@ -13,23 +13,25 @@
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
 #     4.8 GHz, 20% input duty, the even line preset OFFSET_E fine steps from its lock
 #     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),
-#     through the controller's force path. Two runs from the same preset, at once:
-#       closed       lock, then WINDOW_CYCLES controller cycles from LOCK_CYCLES after the
-#                    release, where duty, phase error, jitter and power are measured (a
-#                    whole number of PRE/INT/CMP sequences of SEQ_CYCLES, and at least
-#                    the odd loop's shortest dither cycle, 12);
-#       closed_step  the same lock (the same deck up to then), then the input steps 20 ps
-#                    later LOCK_CYCLES after the release; the run goes on POST_CYCLES more,
-#                    as long as the settling measurement needs (its 8-cycle average, 64
-#                    cycles of final value and 64 of hold).
-#     Both write their code pins, and the closed run's trajectory (the positions and flags
-#     after each CLK8 edge) goes to closed/acquire.csv, to compare with the model's from
-#     the same preset. Time step: STEPS a cycle all through both runs and the calibration.
-#     A run that stops ("Timestep too small", any abort) fails the bench: no retry.
+#     through the controller's force path. One run (closed/), in three parts:
+#       lock         LOCK_CYCLES controller cycles from the release;
+#       window       WINDOW_CYCLES controller cycles, where duty, phase error, jitter and
+#                    power are measured (a whole number of PRE/INT/CMP sequences of
+#                    SEQ_CYCLES, and at least the odd loop's shortest dither cycle, 12);
+#       step         at the window's end the input steps 20 ps later, and the run goes on
+#                    POST_CYCLES more, as long as the settling measurement needs (its
+#                    8-cycle average, 64 cycles of final value and 64 of hold).
+#     One run and not two side by side from the same preset: the lock is the longer part
+#     and two runs would each simulate it, 96 controller cycles of transistors a corner
+#     instead of 60 (the benches' sum of core-minutes is CI's budget; README, Sign-off).
+#     The run writes its code pins, and its trajectory (the positions and flags after each
+#     CLK8 edge) goes to closed/acquire.csv, to compare with the model's from the same
+#     preset. Time step: STEPS a cycle all through the run and the calibration. A run that
+#     stops ("Timestep too small", any abort) fails the bench: no retry.
 #  3. Figures, printed as 'name = value' from the measurement code (tadlo.measure): locked
-#     (strict: both runs' LOCK low after the release, up before the window or the step and
-#     held, lol_e and lol_o low from lock, err low, the codes within 2 steps of their dither,
-#     the step settled), duty, phase error, jitter, power, settling, and the model's errors
+#     (strict: LOCK low after the release, up before the window and held to the run's end,
+#     lol_e and lol_o low from lock, err low, the codes within 2 steps of their dither from
+#     the window to the end, the step settled), duty, phase error, jitter, power, settling, and the model's errors
 #     on settling (settle_model_error_pct) and on the acquisition (acquire_model_error_pct).
 # Every count here is of cycles; nothing is bounded by wall-clock time. The waveforms stay
 # in the run folder (waves.txt, codes.txt) for a reader to open.
@@ -51,7 +53,7 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 36       ;# controller cycles from the release to the window (closed) and to the step (closed_step):
+set LOCK_CYCLES 36       ;# controller cycles from the release to the window:
                          ;# from these presets the controller around the model at tt locks at the 31st CLK8
                          ;# edge after the release (bench logic, force path); the odd loop decides once in 4
                          ;# edges, so a little over one odd decision's margin; a later lock fails 'locked'
@@ -59,7 +61,7 @@ set LOCK_CYCLES 36       ;# controller cycles from the release to the window (cl
                          ;# came with d_cosim's default 1 ns output delay, whose stale duty decisions set
                          ;# lock_o early (docs/failures/loop-cosim-delay-stale-duty.md).
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
-set PRE_CYCLES $LOCK_CYCLES  ;# the model's case (run_model): its step where closed_step's is
+set PRE_CYCLES [expr {$LOCK_CYCLES + $WINDOW_CYCLES}]  ;# the model's case (run_model): its step where the closed run's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
@@ -77,12 +79,11 @@ set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 set bench [lindex $argv 0]
 if {$bench ni {loop model}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
 if {[catch {circuit::context loop [lrange $argv 1 end] [dict create -behavioural {} -jobs 0 -lock "" \
-        -steps "" -cal-only 0 -positions "" -method "" -runs both]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
+        -steps "" -cal-only 0 -positions "" -method ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
-# By hand only: another step count, calibration alone, other calibration positions, or one
-# of the two closed-loop runs (-runs closed|closed_step; then 'locked' is not judged).
-foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -runs both} {
+# By hand only: another step count, calibration alone, or other calibration positions.
+foreach {o v} {-steps "" -cal-only 0 -positions "" -method ""} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
@@ -103,70 +104,63 @@ set PE0 [expr {max(0, min($PE + $OFFSET_E, 368))}]
 set PO0 [expr {max(0, min($PO + $OFFSET_O, 368))}]
 puts "loop: lock positions even $PE odd $PO; preset even $PE0 odd $PO0"
 
-# ---- 2. the closed loop: two runs from one preset -------------------------------------------
+# ---- 2. the closed loop: one run from the preset -------------------------------------------
 set t_rel [expr {($RESET_CYCLES + 0.5) * $T}]
 set t_win [expr {$t_rel + $LOCK_CYCLES * $T8}]
 set t_win1 [expr {$t_win + $WINDOW_CYCLES * $T8}]
-set t_step $t_win
+# The step at the window's end: like the release it falls half an input cycle after a
+# rising edge, in the middle of a low phase. The output edges paired with the window's
+# input edges leave the line before the first moved input edge enters it.
+set t_step $t_win1
 set t_end_step [expr {$t_step + $POST_CYCLES * $T8}]
 set cl [file join $dir closed]
-set cs [file join $dir closed_step]
-# The closed run ends half a controller cycle after its window (its last CLK8 edge's
-# codes are read then); the step run two input cycles after its settling's end.
-set runs [list $cl 1e9 [expr {$t_win1 + 5 * $T}] $cs $t_step [expr {$t_end_step + 2 * $T}]]
-foreach {d tstep tstop} $runs {
-    circuit::prepare $d $ctx
-    set vvp [file join $d ctrl.vvp]
-    exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
-        -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
-    set what [expr {$tstep < 1 ? "20 ps step [ps [expr {$tstep - $t_rel}]] after the release" : "no step"}]
-    set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $PE0 $PO0, $what" $tstep]
-    append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
-    append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
-    append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"
-    set drivers [logic_drivers [logic_out_pins] dnodes]
-    append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n" $drivers
-    # One step count a cycle through the whole run (docs/failures/loop-step-size-phase.md).
-    append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nrusage all\n"
-    append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(LOCKO) v(LOLE) v(LOLO) v(ERR) v(PD_LATE) v(DD_HIGH) i(VDDA) i(VDDL)\n"
-    set cv {}
-    foreach p [concat [circuit::code_pins E] [circuit::code_pins O] {PRE INT CMP}] { lappend cv "v($p)" }
-    append deck "wrdata codes.txt [join $cv { }]\n"
-    # The phase detector's inner nodes, for a reader (the fast corner's stop was there).
-    set bv {v(CKP) v(CKN) v(xdut.fb)}
-    foreach n {y1 y2 dp dn a b lateb x1 x2} { lappend bv v(xdut.xpd.$n) }   ;# LATE is the pin PD_LATE
-    append deck "wrdata bbpd.txt [join $bv { }]\n"
-    append deck "echo bench-done\n.endc\n.end\n"
-    circuit::write $d/deck.sp $deck
-}
-# The closed run's times, for a reader and for the convergence replay (scripts/converge.tcl).
+# The run ends two input cycles after its settling's end (the last CLK8 edge's codes are
+# read a little after the edge).
+set tstop [expr {$t_end_step + 2 * $T}]
+circuit::prepare $cl $ctx
+set vvp [file join $cl ctrl.vvp]
+exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
+    -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
+set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $PE0 $PO0, 20 ps step [ps [expr {$t_step - $t_rel}]] after the release" $t_step]
+append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
+append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
+append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"
+set drivers [logic_drivers [logic_out_pins] dnodes]
+append deck "Actrl \[d_clk8 d_rst d_late d_high\] \[$dnodes\] ctrl\n" $drivers
+# One step count a cycle through the whole run (docs/failures/loop-step-size-phase.md).
+append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
+append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nrusage all\n"
+append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(LOCKO) v(LOLE) v(LOLO) v(ERR) v(PD_LATE) v(DD_HIGH) i(VDDA) i(VDDL)\n"
+set cv {}
+foreach p [concat [circuit::code_pins E] [circuit::code_pins O] {PRE INT CMP}] { lappend cv "v($p)" }
+append deck "wrdata codes.txt [join $cv { }]\n"
+# The phase detector's inner nodes, for a reader (the fast corner's stop was there).
+set bv {v(CKP) v(CKN) v(xdut.fb)}
+foreach n {y1 y2 dp dn a b lateb x1 x2} { lappend bv v(xdut.xpd.$n) }   ;# LATE is the pin PD_LATE
+append deck "wrdata bbpd.txt [join $bv { }]\n"
+append deck "echo bench-done\n.endc\n.end\n"
+circuit::write $cl/deck.sp $deck
+# The run's times, for a reader and for the convergence replay (scripts/converge.tcl).
 circuit::write $cl/window.txt [join [list "corner = $corner" "vdd = $vdd" "period_ps = [expr {$T * 1e12}]" \
     "release_ns = [expr {$t_rel * 1e9}]" "window_ns = [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}]" \
+    "step_ns = [expr {$t_step * 1e9}]" \
     "clk8_ps = [expr {$T8 * 1e12}]" "steps = $STEPS" "method = $METHOD" "preset = $PE0 $PO0" ""] \n]
-set which [dict get $opts -runs]
-if {$which ni {both closed closed_step}} { puts stderr "loop.tcl: -runs is both, closed or closed_step"; exit 2 }
-set todo [expr {$which eq "both" ? [list $cl $cs] : [list [file join $dir $which]]}]
-set failed [run_decks $todo [expr {max(1, min(2, $jobs))}]]
+set failed [run_decks [list $cl] 1]
 if {[llength $failed]} { puts stderr "loop: closed-loop run failed: [join $failed {, }]"; exit 1 }
 
 # ---- 3. figures ------------------------------------------------------------------------------
-set steprun [list --step-waves $cs/waves.txt --step-codes $cs/codes.txt \
-    --step-ns [expr {$t_step * 1e9}] --step-end-ns [expr {$t_end_step * 1e9}]]
-if {$which eq "closed_step"} {
-    puts "loop: closed_step run alone (by hand): no figures are computed from it here"; exit 0
-}
-if {$which eq "closed"} { set steprun {} }
+# The one run serves as both of tadlo.measure's runs: A, lock and window (its checks from the
+# window to its end), and B, lock and step (its checks from the step to the settling's end).
 set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --codes $cl/codes.txt \
-    {*}$steprun --vdd $vdd --period-ps [expr {$T * 1e12}] \
+    --step-waves $cl/waves.txt --step-codes $cl/codes.txt \
+    --step-ns [expr {$t_step * 1e9}] --step-end-ns [expr {$t_end_step * 1e9}] \
+    --vdd $vdd --period-ps [expr {$T * 1e12}] \
     --release-ns [expr {$t_rel * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}] \
     --end-ns [expr {$t_win1 * 1e9}] \
     --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv]
 puts $meas
-foreach d $todo {
-    if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $d/run.log] -> sec]} {
-        puts "loop: [file tail $d] analysis time $sec s"
-    }
+if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $cl/run.log] -> sec]} {
+    puts "loop: closed analysis time $sec s"
 }
 # The model from the same preset: its settling after the step and its acquisition, against
 # the transistors'.

@@ -529,6 +529,38 @@ def test_cli_loop(tmp_path, late_ps):
     assert m.edges_to_lock(rows) == 1 and fig["lock_edges"] == 1
 
 
+def one_run(tmp_path, **kw):
+    """The bench's form: one run (lock, window, then the step at the window's end) given as
+    both run A and run B."""
+    loop_run(tmp_path / "r", **kw)
+    w, c = tmp_path / "r/waves.txt", tmp_path / "r/codes.txt"
+    return ["--waves", w, "--codes", c, "--step-waves", w, "--step-codes", c,
+            "--vdd", VDD, "--period-ps", 208.333, "--release-ns", 1.0, "--window-ns", 10, 20,
+            "--end-ns", 20, "--step-ns", 20, "--step-end-ns", 38, "--acquire-out", tmp_path / "acq.csv"]
+
+
+@pytest.mark.parametrize("late_ps", [2.0, -4.0])
+def test_cli_one_run(tmp_path, late_ps):
+    p, fig = run_cli(*one_run(tmp_path, late_ps=late_ps))
+    assert p.returncode == 0, p.stderr
+    assert fig["locked"] == 1
+    # the window ends at the step: its figures are the locked output's, untouched by the step
+    assert fig["phase_error_signed_ps"] == pytest.approx(late_ps, abs=1e-3)
+    assert fig["duty_pct"] == pytest.approx(50.0, abs=1e-3)
+    assert fig["settle_ns"] == pytest.approx(12 * T / NS + 0.08, abs=0.5 * T / NS)
+
+
+@pytest.mark.parametrize("kw, flag", [
+    (dict(lol_at=30 * NS), "lol_clear"),            # loss of lock after the step
+    (dict(lock_at=12 * NS), "lock_held"),           # locks after the window began
+    (dict(po=[197, 198, 199] + [200, 201] * 6 + [197] * 30), "codes_held"),   # moves after the step
+])
+def test_cli_one_run_not_locked(tmp_path, kw, flag):
+    p, fig = run_cli(*one_run(tmp_path, **kw))
+    assert p.returncode == 0, p.stderr
+    assert fig["locked"] == 0 and fig[flag] == 0
+
+
 @pytest.mark.parametrize("rise_pp, fall_pp", [(3.0, 7.0), (7.0, 3.0)])
 def test_cli_jitter_is_the_larger(tmp_path, rise_pp, fall_pp):
     p, fig = run_cli(*two_runs(tmp_path, dict(rise_pp=rise_pp, fall_pp=fall_pp)))

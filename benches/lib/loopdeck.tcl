@@ -50,9 +50,15 @@ proc common_deck {title t_step {top tadlo}} {
     append d "VRST rst_src 0 PWL(0 0 [format %.6e $trel] 0 [format %.6e [expr {$trel + 20e-12}]] {vdd})\n"
     append d "XR1 VSS VDDL rst_src rst_b INVx1_ASAP7_75t_L\nXR2 VSS VDDL rst_b RSTB INVx1_ASAP7_75t_L\n"
     # The logic's inputs are kit inverters' gates (the duty detector's only where it is).
-    foreach pin {CLK8 PD_LATE DD_HIGH} {
+    # Each gate's output is loaded as the logic loads it, by one flip-flop pin of the kit's
+    # DFFHQNx1_ASAP7_75t_L (its Liberty at typical: clock pin 0.49 fF, D pin 0.59 fF): left
+    # unloaded, the output has almost no capacitance of its own (the model cards carry no
+    # fringe or overlap capacitance) and the run at ff stopped at a CLK8 edge with "Timestep
+    # too small" (docs/failures/loop-ff-stair-unloaded-gate.md).
+    foreach {pin cpin} {CLK8 0.49f PD_LATE 0.59f DD_HIGH 0.59f} {
         if {$pin eq "DD_HIGH" && $top ne "tadlo"} continue
         append d "XL$pin VSS VDDL $pin nc_$pin INVx1_ASAP7_75t_L\n"
+        append d "CL$pin nc_$pin VSS $cpin\n"
     }
     append d "XDUT [circuit::top_pins] $top\n"
     # The user's load on the output: 20 fF, the specification's, not the IP's (no cfac).

@@ -96,24 +96,23 @@ cycles; logic 0 and 0; flow >= 600 MHz, slacks >= 0, no route violation).
   kit's inverters between the logic's bridges and the analog pins are the kit's extracted
   netlists. Each input pin carries 20 fF x cfac (the wiring from the PHY's clock receiver)
   behind the bench's 100 ohm source.
-- Loop figures come from two closed-loop runs a corner from the same preset, the even line
-  three fine steps above its lock position and the odd line three below its own, so that
-  both loops acquire: run A through lock and a 12-cycle window (duty, phase error, jitter,
-  power), run B through lock, the 20 ps input step and its settling. `locked` is strict:
-  the lock flag is low after the reset's release, rises before the window and holds to the
-  end, both loss-of-lock bits and the error stay low from lock, and both lines' codes stay
-  within 2 steps of their dither (docs/design/benches.md, loop). Both runs use 50 time
-  steps an input cycle (Gear), the step at which the loop locked; the jitter is that of the
-  noiseless run (deterministic), never random jitter. The convergence record
-  (docs/design/convergence.md, `make converge`) replays the locked codes at 50, 100 and 200
-  steps: jitter moved by 1.19 ps at 50 steps around a code change (0.18 at 100), and duty
-  by up to 0.9 points at 50 steps with fixed codes; it justifies 100 steps for those
-  figures, which the bench does not yet use.
-- The controller's outputs reach the analog pins through d_cosim, whose output delay is
-  ngspice's default, 1 ns, in the loop deck (docs/failures/model-cosim-output-delay.md):
-  the codes and PRE, INT, CMP change about 1 ns after CLK8 rises, longer than a flip-flop
-  would take. The model carries the same delay in its t_cq, so the two are compared on the
-  same timing.
+- Loop figures come from one closed-loop run a corner from a preset, the even line three
+  fine steps above its lock position and the odd line three below its own, so that both
+  loops acquire: the lock, a 12-cycle window (duty, phase error, jitter, power), then the
+  20 ps input step and its settling. `locked` is strict: the lock flag is low after the
+  reset's release, rises before the window and holds to the end, both loss-of-lock bits and
+  the error stay low from lock, and both lines' codes stay within 2 steps of their dither
+  (docs/design/benches.md, loop). The run uses 50 time steps an input cycle (Gear), the step
+  at which the loop locked; the jitter is that of the noiseless run (deterministic), never
+  random jitter. The convergence record (docs/design/convergence.md, `make converge`)
+  replays the locked codes at 50, 100 and 200 steps: jitter moved by 1.19 ps at 50 steps
+  around a code change (0.18 at 100), and duty by up to 0.9 points at 50 steps with fixed
+  codes; it justifies 100 steps for those figures, which the bench does not use
+  (signoff/pending, loop-time-step).
+- The controller's outputs reach the analog pins through d_cosim with an output delay of
+  40 ps, a flip-flop's clock-to-output (the kit's DFFHQNx1_ASAP7_75t_L in its Liberty at
+  typical: 37 to 48 ps), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
+  measured through the same path at the corner (docs/failures/loop-cosim-delay-stale-duty.md).
 - Mismatch (detector benches pd_offset and dd_offset): every transistor instance of the
   detector under test draws its own threshold shift, a Gaussian of 15 mV sigma made from a
   fixed seed (1 to 16) and the instance's name, whatever its fin count. It is written on the

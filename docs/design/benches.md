@@ -8,63 +8,63 @@ decks into their run folder (`$SIGNOFF_DIR`), include `$SIGNOFF_HEADER` and
 from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cycles.
 
 ## loop (benches/loop.tcl)
-1. **Calibration.** Open-loop runs of the even path of the analog top (receiver,
-   divide-by-2, even line, replica, phase detector, divide-by-4, the same cells and pins;
-   the odd line, XOR, buffer and duty detector, which do not carry FB, left out; O drives
-   the odd line's input pair), codes held by DC sources through the same kit inverters as
-   the logic's, 16 input cycles each at the closed loop's own step (50 a cycle), three at
-   a time, measure the whole delay D(P) from the
-   input's rising crossing to FB's rising edge: the steady FB edges give it modulo T, and
-   the first edge after reset (nothing yet inside the line) gives the whole periods
-   (tadlo.loopcal). The even lock position solves D(P_E) = N T for the smallest whole N;
-   the odd one D(P_O) = D(P_E) + T/2. A first round at positions 0, 184 and 368, a second
-   at 8 positions either side of each estimate. The same runs give the fixed delays that
-   the model takes: input to E (receiver and divider), DE to FB (replica), E to CLK8.
-   Against runs of the whole top at tt the even path reads 0.9 to 1.0 ps less (positions
-   0 and 184; build/exp/ev_tt and the model bench's run, by hand, not kept), under one
-   fine step, at half the transistors.
-2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus),
-   4.8 GHz, 20% input duty, input edges of 12 ps from 10 to 90% through 100 ohm into the
-   stated pin load (20 fF x cfac on each of CKP and CKN: the wiring from the PHY's clock
-   receiver), the even line preset three fine steps above its lock position and the odd
-   line three below its own, through the controller's force path, so that both loops
-   acquire (with both at +3 the odd difference started at its lock value and the odd loop
-   never moved). The supplies ramp up from 0 in 100 ps with the power-on reset low. Two
-   runs from the same preset, at once, on two cores:
-   - **closed**: lock, then the measurement window: WINDOW_CYCLES = 12 controller cycles
-     from LOCK_CYCLES = 26 after the reset's release (from these presets the closed run at
-     tt locked at the 20th CLK8 edge after the release; the controller decides every third
-     edge, so the window starts two decisions later; a later lock reads as locked = 0). 12 is the odd loop's shortest dither
-     cycle (a decision every 3 controller cycles, two votes a step, two steps a period),
-     and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 3, a setting: the window
-     is rounded up to whole sequences), so power is averaged over whole sequences.
-   - **closed_step**: the same deck up to the step, which comes at the same time as the
-     window's start; the input then moves 20 ps later and the run goes on POST_CYCLES = 12
-     controller cycles (96 input cycles: the 8-cycle average, the 64 cycles of final value
-     and the 64 of hold that the settling measurement needs).
-   One step count, 50 an input cycle, all through both runs and the calibration: the loop
+1. **Calibration** (benches/lib/calib.tcl; bench model runs the same step). One transient
+   of the whole analog top, the loop's own deck, in which a stepper in d_cosim drives both
+   lines' codes through the same bridges and kit inverters as the controller's: each
+   position is held for two edges at the line's output and the second is measured, so that
+   every coarse tap (0, 16, ..., 368) and fine points inside one segment are measured, on
+   the even line 0 to 304 and on the odd line 48 to 368. tadlo.loopcal reads from it the
+   whole delay from the input's rising crossing to FB's rise at each position (the first
+   edge after reset gives the whole periods), t_rd, t_rep, t_div4, t_cq, t_out and dm. The
+   detectors' nominal thresholds come from `pd_offset.tcl -nominal-only 1` and
+   `dd_offset.tcl -nominal-only 1` in sub-folders, run beside it. The even lock position
+   solves D(P_E) = N T for the smallest whole N; the odd one D(P_O) = D(P_E) + T/2.
+2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus, its
+   output delay 40 ps, a flip-flop's clock-to-output), 4.8 GHz, 20% input duty, input
+   edges of 12 ps from 10 to 90% through 100 ohm into the stated pin load (20 fF x cfac on
+   each of CKP and CKN: the wiring from the PHY's clock receiver), the logic's three input
+   gates loaded by a flip-flop pin each, the even line preset three fine steps above its
+   lock position and the odd line three below its own, through the controller's force
+   path, so that both loops acquire (with both at +3 the odd difference started at its
+   lock value and the odd loop never moved). The supplies ramp up from 0 in 100 ps with
+   the power-on reset low. One run (closed/), in three parts:
+   - **lock**: LOCK_CYCLES = 36 controller cycles from the reset's release (from these
+     presets the closed run locked at the 26th CLK8 edge at tt and the 30th at ss, the
+     controller around the model at tt at the 31st; a later lock reads as locked = 0);
+   - **window**: WINDOW_CYCLES = 12 controller cycles, the odd loop's shortest dither
+     cycle (a decision every 3 controller cycles, two votes a step, two steps a period)
+     and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 3), so power is averaged
+     over whole sequences;
+   - **step**: at the window's end the input moves 20 ps later and the run goes on
+     POST_CYCLES = 12 controller cycles (96 input cycles: the 8-cycle average, the 64
+     cycles of final value and the 64 of hold that the settling measurement needs).
+   The window and the step were once two runs from the same preset side by side; each
+   simulated the lock, 96 controller cycles of transistors a corner against 60 in one run,
+   for about 10 minutes less of wall time on 8 cores. The benches' sum of core-minutes is
+   CI's budget (README, Sign-off), so the bench runs them in one.
+   One step count, 50 an input cycle, all through the run and the calibration: the loop
    locks at the step at which it is measured (docs/failures/loop-step-size-phase.md);
    whether the window's figures hold at that step is the convergence record's question
    (docs/design/convergence.md, `make converge`). A run that stops ("Timestep too small"
    or any abort) fails the bench; it is never run again on another time grid
-   (docs/failures/loop-ff-timestep-bbpd.md). Each run writes waves.txt (pins, flags and
-   supplies), codes.txt (the code pins, PRE, INT, CMP) and bbpd.txt (the phase detector's
-   inner nodes); the closed run also writes window.txt (its times) and acquire.csv.
-3. **Figures** (tadlo.measure): locked is 1 only when, in both runs, LOCK is low after the
-   reset's release, rises before the window (closed) or the step (closed_step) and holds to
-   the run's end; lol_e and lol_o stay low from LOCK's rise to the end; err stays low; the
-   positions decoded from the code pins after each CLK8 edge stay within 2 steps of their
-   dither (their mean over the window) from the window (closed) or the step (closed_step)
-   to the end; and the phase error settles after the step. The wrapper's outputs are
-   inverted, so a controller that never reports leaves LOCK high from the supply ramp:
-   that reads as no lock. Each part is printed too (lock_held, lol_clear, err_clear,
-   codes_held, lock_ns, lock_edges, dither_even, dither_odd). Then duty_pct,
+   (docs/failures/loop-ff-timestep-bbpd.md). The run writes waves.txt (pins, flags and
+   supplies), codes.txt (the code pins, PRE, INT, CMP), bbpd.txt (the phase detector's
+   inner nodes), window.txt (its times) and acquire.csv.
+3. **Figures** (tadlo.measure, which takes the one run as both its run A, lock and window,
+   and its run B, lock and step): locked is 1 only when LOCK is low after the reset's
+   release, rises before the window and holds to the run's end; lol_e and lol_o stay low
+   from LOCK's rise to the end; err stays low; the positions decoded from the code pins
+   after each CLK8 edge stay within 2 steps of their dither (their mean over the window)
+   from the window to the end; and the phase error settles after the step. The wrapper's
+   outputs are inverted, so a controller that never reports leaves LOCK high from the
+   supply ramp: that reads as no lock. Each part is printed too (lock_held, lol_clear,
+   err_clear, codes_held, lock_ns, lock_edges, dither_even, dither_odd). Then duty_pct,
    phase_error_ps (magnitude of the mean), jitter_pp_ps (the larger of the rising and
    falling edges' peak-to-peak offsets from the input's rising crossings), power_mw
    (analog supply only; the logic's bridge inverters have a supply of their own), all in
-   the closed run's window; settle_ns (closed_step: from the step until the phase error,
-   averaged over 8 input cycles and dated by the last of them, stays within 2 ps of the
-   mean of the last 64 cycles, and holds there for 64 cycles at least);
+   the window; settle_ns (from the step until the phase error, averaged over 8 input
+   cycles and dated by the last of them, stays within 2 ps of the mean of the last 64
+   cycles, and holds there for 64 cycles at least);
    settle_model_error_pct (100 |model - transistors| / transistors on settle_ns);
    acquire_model_error_pct: the model's and the closed run's acquisitions from the same
    preset (closed/acquire.csv and the model's model/acquire.csv, one row a CLK8 edge from

@@ -1,0 +1,48 @@
+# Attempts at CI's budget (the benches' sum within 100 core-minutes)
+
+CI has 120 minutes, and a later machine of this kind may have only 2 cores, so the benches
+of `signoff run` must add up to 100 core-minutes or less. Every figure below is of the
+schematic benches as they stood at each attempt; none of the attempts weakened a check.
+
+## 1. Before the strict loop bench (the clean-clone CI run of the design review)
+About 210 core-minutes: loop 39, 31 and about 50 at ff (with a retry at another step, since
+removed), line 15 and 14, dd_offset 12 and 11, model 16, flow 16, pd_offset 6, logic 1. The
+loop bench's window was then 4 controller cycles long and its lock unchecked.
+
+## 2. The strict loop bench, two closed runs side by side (commit 8234ae0, clean-clone run)
+About 470 core-minutes (README, Run time, of that commit): at each corner the calibration
+(one staircase run of the whole top and the detectors' nominal cells, about 16 minutes) and
+two closed runs of 48 controller cycles each from the same preset, one through lock and the
+12-cycle window, one through lock and the 20 ps step (43 to 50 minutes of one core each);
+bench model's calibration again, about 16 a corner; pd_offset and dd_offset about 8 each a
+corner; line about 2 a temperature; flow about 40 (20 minutes on 2 cores); logic under 1.
+Line's bench had been cut from 14 to 2 core-minutes a temperature on the way (failure note
+"Bench line: 14 core-minutes for two short lines").
+
+## 3. One closed run a corner (this commit)
+The lock is the longer part of each closed run, and the two runs of attempt 2 each
+simulated it. One run now holds the lock (36 controller cycles), the window (12) and the
+step with its settling (12): 60 controller cycles a corner instead of 96, every check the
+same (tadlo.measure takes the one run as both its runs; tests/test_measure.py, one_run).
+Measured (`signoff sim signoff/tadlo.toml loop --corner tt` and `--corner ff` on copies of
+this tree, /tmp/w_tt and /tmp/w_ff, not kept, schematic): the closed run of 100.9 ns took
+3,531 s of analysis at tt and 3,924 s at ff, the staircase about 10 minutes of wall time at
+each, so bench loop costs about 72 to 78 core-minutes a corner against about 110 before,
+and every row it judges was met at both (README, Results). With bench model's calibration
+(about 12 a corner), the detectors (48), line (6), flow (about 40) and logic (1), the sum is
+about 350 core-minutes. On 8 cores the bench's wall time a corner is about 70 minutes (the
+calibration's three runs side by side, then the one closed run), against about 65 before.
+
+## Why 100 is out of reach with this circuit on this simulator
+One time point of the whole transistor top costs about 0.1 s of one core: about 1,570
+BSIM-CMG instances (1,150 of them in the two lines, whose 24 coarse stages all switch at
+every edge), about 5 Newton iterations a point at about 24 ms an iteration, and one point
+in five rejected by the truncation test (docs/failures/loop-simulation-cost.md, measured
+with `rusage all`; KLU is already in use, and trap, 20% cheaper, stopped at the phase
+detector's decision). At 50 steps an input cycle that is about 8 s an input cycle, about
+65 s a controller cycle. The least closed run the rows allow is the lock from a preset
+three steps off (the controller locks at the 26th to 31st edge, and the window may start
+only after it), the 12-cycle window and the 12 cycles of settling: about 55 minutes of one
+core a corner, 165 at three corners, before any calibration. The sum cannot come within 100
+core-minutes without a simulation several times cheaper a point than ngspice gives this
+circuit. It stays in signoff/pending with its figure.

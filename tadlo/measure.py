@@ -437,21 +437,28 @@ def settle_model_error_pct(model_ns, tran_ns):
     return 100.0 * abs(model_ns - tran_ns) / tran_ns
 
 
-def codes_within(rows, centre_e, centre_o, t0_ns, t1_ns, band=2.0):
-    """True when every row with t0 <= t_ns <= t1 has |pe - centre_e| <= band and |po - centre_o|
-    <= band. Raises when no row lies in the span."""
+def codes_within(rows, centre_e, centre_d, t0_ns, t1_ns, band=2.0):
+    """True when every row with t0 <= t_ns <= t1 has |pe - centre_e| <= band and
+    |(po - pe) - centre_d| <= band: each loop's own state within ``band`` steps of its dither.
+    The even loop's state is P_E; the odd loop's is the difference P_O - P_E, because the
+    controller applies every move of P_E to P_O as well and the duty loop trims only the
+    difference (rtl/tadlo_ctrl.sv, ODD), so P_O itself carries both loops' dithers. Raises
+    when no row lies in the span."""
     sel = [r for r in rows if t0_ns <= r["t_ns"] <= t1_ns]
     if not sel:
         raise MeasureError(f"no CLK8 edge between {t0_ns} and {t1_ns} ns")
-    return all(abs(r["pe"] - centre_e) <= band and abs(r["po"] - centre_o) <= band for r in sel)
+    return all(abs(r["pe"] - centre_e) <= band and abs((r["po"] - r["pe"]) - centre_d) <= band
+               for r in sel)
 
 
 def dither_centre(rows, t0_ns, t1_ns):
-    """Mean even and odd positions over the rows with t0 <= t_ns < t1 (the window's dither)."""
+    """Mean even position, mean odd position and mean odd difference P_O - P_E over the rows
+    with t0 <= t_ns < t1 (the window's dither)."""
     sel = [r for r in rows if t0_ns <= r["t_ns"] < t1_ns]
     if not sel:
         raise MeasureError(f"no CLK8 edge between {t0_ns} and {t1_ns} ns")
-    return float(np.mean([r["pe"] for r in sel])), float(np.mean([r["po"] for r in sel]))
+    return (float(np.mean([r["pe"] for r in sel])), float(np.mean([r["po"] for r in sel])),
+            float(np.mean([r["po"] - r["pe"] for r in sel])))
 
 
 def power_mw(t, i_supply, vdd, t0, t1):
@@ -518,8 +525,9 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
 
     'locked' is 1 only when all of these hold: in both runs LOCK is low after the release,
     rises before the window (run A) or the step (run B) and holds to the run's end; lol_e,
-    lol_o and err stay low from LOCK's rise to the end; the codes stay within
-    ``code_band`` steps of their dither (their mean over the window) at every CLK8 edge (read
+    lol_o and err stay low from LOCK's rise to the end; each loop's state (P_E, and the odd
+    difference P_O - P_E: :func:`codes_within`) stays within ``code_band`` steps of its
+    dither (its mean over the window) at every CLK8 edge (read
     ``read_delay`` s after it; default :data:`READ_DELAY_CYCLES` input periods) from
     the window (A) or the step (B) to the end; and the phase error settles after the step.
     When it does not settle, 'settle_ns' is absent and 'settle_failure' holds why.
@@ -548,11 +556,11 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     power = sum(power_mw(t, wa[s], vdd, t0, t1) for s in supplies)
 
     ka, rows_a = run_checks(wa, ca, vdd, period, release, t0, end_a, read_delay)
-    ce, co = dither_centre(rows_a, t0 * 1e9, t1 * 1e9)
-    codes_a = codes_within(rows_a, ce, co, t0 * 1e9, end_a * 1e9, code_band)
+    ce, co, cd = dither_centre(rows_a, t0 * 1e9, t1 * 1e9)
+    codes_a = codes_within(rows_a, ce, cd, t0 * 1e9, end_a * 1e9, code_band)
     common = {"lock_ns": ka["lock_ns"] if ka["lock_ns"] is not None else float("nan"),
               "lock_edges": edges_to_lock(rows_a) if any(r["lock"] for r in rows_a) else -1,
-              "dither_even": ce, "dither_odd": co, "duty_pct": duty,
+              "dither_even": ce, "dither_odd": co, "dither_diff": cd, "duty_pct": duty,
               "phase_error_ps": abs(signed), "phase_error_signed_ps": signed,
               "jitter_pp_ps": max(jr, jf), "jitter_rise_pp_ps": jr, "jitter_fall_pp_ps": jf,
               "power_mw": power}
@@ -563,7 +571,7 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
                "settle_failure": "no step run: locked and settle_ns need it"}
         return fig, rows_a
     kb, rows_b = run_checks(wb, cb, vdd, period, release, step, end_b, read_delay)
-    codes_b = codes_within(rows_b, ce, co, step * 1e9, end_b * 1e9, code_band)
+    codes_b = codes_within(rows_b, ce, cd, step * 1e9, end_b * 1e9, code_band)
 
     tb = wb["time"]
     ref_b = input_edges(tb, wb["v(ckp)"], wb["v(ckn)"], "rise")

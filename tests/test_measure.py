@@ -307,6 +307,30 @@ def test_lock_rise_time_and_flag_low():
         m.flag_low(t, lol, VDD, 5 * NS, 41 * NS)
 
 
+def _rows(pe, po, t0=0.0):
+    return [{"t_ns": t0 + k, "pe": e, "po": o} for k, (e, o) in enumerate(zip(pe, po))]
+
+
+def test_codes_within_judges_each_loops_state():
+    # P_E dithers 99/101 and the odd difference 99/101 with it: P_O swings 198..202 about a
+    # mean of 200.67, 2.67 steps from its low end, while each loop is within 1.33 of its own
+    pe = [99, 101, 101] * 4
+    po = [e + d for e, d in zip(pe, [99, 101, 101] * 4)]
+    rows = _rows(pe, po)
+    ce, co, cd = m.dither_centre(rows, 0, 12)
+    assert (ce, co, cd) == (pytest.approx(100 + 1 / 3), pytest.approx(200 + 2 / 3), pytest.approx(100 + 1 / 3))
+    assert m.codes_within(rows, ce, cd, 0, 11)
+    # the odd difference drifts 3 steps while P_E holds: the odd loop has left its dither
+    drift = _rows([100] * 12, [200] * 6 + [203] * 6)
+    assert not m.codes_within(drift, 100.0, 100.0, 0, 11)
+    # the even position drifts 3 and P_O follows it (the difference holds): the even loop has
+    assert not m.codes_within(_rows([100] * 6 + [103] * 6, [200] * 6 + [203] * 6), 100.0, 100.0, 0, 11)
+    # either sign of a drift fails
+    assert not m.codes_within(_rows([100] * 12, [200] * 6 + [197] * 6), 100.0, 100.0, 0, 11)
+    with pytest.raises(m.MeasureError, match="no CLK8 edge"):
+        m.codes_within(rows, ce, cd, 50, 60)
+
+
 def test_power_known_current():
     rng = np.random.default_rng(3)
     t = np.unique(np.concatenate([[0, 10 * NS], rng.uniform(0, 10 * NS, 5000)]))

@@ -90,11 +90,11 @@ cycles; logic 0 and 0; flow >= 600 MHz, slacks >= 0, no route violation).
 Bench `loop` (benches/loop.tcl; docs/design/benches.md) closes both loops on transistors
 with the controller's RTL in ngspice's d_cosim. A calibration at the corner
 (benches/lib/calib.tcl: one staircase run of the whole analog top and the detectors'
-nominal thresholds) finds the lock positions from the loop equation. Two closed-loop runs
-then start from the same preset through the controller's force path, the even line three
-fine steps above its lock position and the odd line three below its own, so that both loops
-acquire: run A locks and holds through a 12-cycle window, where duty, phase error, jitter and
-power are measured; run B locks, takes the 20 ps input step and runs until that has settled.
+nominal thresholds) finds the lock positions from the loop equation. One closed-loop run
+then starts from a preset through the controller's force path, the even line three fine
+steps above its lock position and the odd line three below its own, so that both loops
+acquire: it locks, holds through a 12-cycle window, where duty, phase error, jitter and power
+are measured, then takes the 20 ps input step and runs until that has settled.
 `locked` is strict: LOCK low after the reset's release, high before the window and to the
 end, both loss-of-lock bits and the error low from lock, both codes within two steps of their
 dither. The phase-domain model (bench `model`, docs/design/model.md) takes every parameter

@@ -115,3 +115,47 @@ What it shows:
   benches/loop.tcl): at 100 its two closed runs would cost twice the CPU. Its jitter at 50
   read high, not low, in the one window replayed with a code change; that is one window,
   not a bound.
+
+## The closed loop at 100 steps a cycle
+
+The replays above leave out the loop's feedback. The whole bench at 100 steps a cycle
+answers for it: calibration and closed run both at 100 steps, so the loop locks at the
+step at which it is measured, run by hand on the commit that brought the bench's one closed
+run (90dab9f, schematic):
+
+    tclsh benches/loop.tcl loop -corner tt -steps 100 -dir /tmp/s100/tt
+    tclsh benches/loop.tcl loop -corner ff -steps 100 -dir /tmp/s100/ff
+
+against the bench at its 50 steps on the same commit (`signoff sim signoff/tadlo.toml loop
+--corner tt` and `--corner ff` on copies of the tree, /tmp/w_tt and /tmp/w_ff). None of
+these folders is kept. The figures are the bench's own (tadlo.measure, the same window of
+12 controller cycles from the 36th after the release); diff is 100 steps less 50.
+
+| corner | steps | lock positions | lock edge | duty % | phase error ps (signed) | jitter pp ps | power mW | closed run's analysis, s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50 | 78, 138 | 26 | 49.591 | -2.536 | 8.187 | 0.4247 | 3,531 |
+| tt | 100 | 80, 140 | 26 | 49.555 | -2.100 | 4.876 | 0.4229 | 4,530 |
+| tt | diff | +2, +2 | 0 | -0.036 | +0.436 | -3.311 | -0.0018 | x 1.28 |
+| ff | 50 | 141, 213 | 30 | 49.559 | -1.744 | 4.997 | 0.4859 | 3,924 |
+| ff | 100 | 143, 216 | 26 | 49.927 | -1.372 | 5.267 | 0.4842 | 4,812 |
+| ff | diff | +2, +3 | -4 | +0.368 | +0.372 | +0.270 | -0.0017 | x 1.23 |
+
+What it shows:
+- Duty and phase error of the closed loop move with the step by 0.04 to 0.37 points and 0.37
+  to 0.44 ps: outside the record's tolerances (0.2 points, 0.3 ps), far inside the rows'
+  margins (duty 47.5 to 52.5 %, phase error 8 ps).
+- Jitter at tt reads 3.3 ps higher at 50 steps than at 100 (8.19 against 4.88 ps); at ff the
+  two agree within 0.27 ps. The 50-step figure errs high in this run, as in the replay with
+  a code change; it is one run a corner, not a bound.
+- The lock positions move by two to three fine steps: the whole path's delay moves with the
+  step (the replays' phase error at fixed codes), and the loop absorbs it.
+- The closed run at 100 steps costs 1.23 to 1.28 times the CPU of the run at 50, not
+  twice: the truncation test already cuts the step below T/50 at most edges. The
+  calibration's staircase costs about twice (about 20 minutes against 10). On 8 cores bench
+  loop would take about 100 minutes a corner, against CI's 120 for the whole of it, so the
+  bench stays at 50 steps (signoff/pending, loop-time-step).
+- At 100 steps the run at tt first read locked = 0: the odd position P_O strayed 2.09 steps
+  from its mean over the window. The controller moves P_O with every move of P_E, so P_O
+  carries both loops' dithers; the check now judges each loop's own state, P_E and the odd
+  difference P_O - P_E (failure note "The odd code carried the even loop's dither"). With
+  it both runs at 100 steps read locked = 1, as both runs at 50 do.

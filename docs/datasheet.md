@@ -108,7 +108,9 @@ cycles; logic 0 and 0; flow >= 600 MHz, slacks >= 0, no route violation).
   replays the locked codes at 50, 100 and 200 steps: jitter moved by 1.19 ps at 50 steps
   around a code change (0.18 at 100), and duty by up to 0.9 points at 50 steps with fixed
   codes; it justifies 100 steps for those figures, which the bench does not use
-  (signoff/pending, loop-time-step).
+  (signoff/pending, loop-time-step). The whole bench at 100 steps, by hand at tt and ff,
+  moved duty by 0.04 and 0.37 points, phase error by 0.44 and 0.37 ps and jitter by 3.3 ps
+  (lower at 100) and 0.27 ps: each less than its row's margin.
 - The controller's outputs reach the analog pins through d_cosim with an output delay of
   40 ps, a flip-flop's clock-to-output (the kit's DFFHQNx1_ASAP7_75t_L in its Liberty at
   typical: 37 to 48 ps), then a 10 ps bridge edge and a kit inverter; the model's t_cq is

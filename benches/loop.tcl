@@ -30,8 +30,8 @@
 #     stops ("Timestep too small", any abort) fails the bench: no retry.
 #  3. Figures, printed as 'name = value' from the measurement code (tadlo.measure): locked
 #     (strict: LOCK low after the release, up before the window and held to the run's end,
-#     lol_e and lol_o low from lock, err low, the codes within 2 steps of their dither from
-#     the window to the end, the step settled), duty, phase error, jitter, power, settling, and the model's errors
+#     lol_e and lol_o low from lock, err low, each loop's state (P_E, and P_O - P_E) within
+#     2 steps of its dither from the window to the end, the step settled), duty, phase error, jitter, power, settling, and the model's errors
 #     on settling (settle_model_error_pct) and on the acquisition (acquire_model_error_pct).
 # Every count here is of cycles; nothing is bounded by wall-clock time. The waveforms stay
 # in the run folder (waves.txt, codes.txt) for a reader to open.

@@ -29,9 +29,16 @@ this tree, /tmp/w_tt and /tmp/w_ff, not kept, schematic): the closed run of 100.
 3,531 s of analysis at tt and 3,924 s at ff, the staircase about 10 minutes of wall time at
 each, so bench loop costs about 72 to 78 core-minutes a corner against about 110 before,
 and every row it judges was met at both (README, Results). With bench model's calibration
-(about 12 a corner), the detectors (48), line (6), flow (about 40) and logic (1), the sum is
-about 350 core-minutes. On 8 cores the bench's wall time a corner is about 70 minutes (the
-calibration's three runs side by side, then the one closed run), against about 65 before.
+(about 12 a corner), the detectors (48), line (6), flow (about 40) and logic (1), the sum
+was estimated at about 350 core-minutes.
+
+## Result
+The clean-clone `.ci/run` of commit 10677b6 (SIGNOFF OPEN, 84 minutes on 8 cores, `signoff
+run` 79): the closed runs took 3,503 s (tt), 2,936 s (ss) and 3,901 s (ff) of analysis, 172
+core-minutes; bench loop 61 to 78 minutes of wall time a corner, bench model 8 to 10, pd_offset
+7, dd_offset 5 to 6, line about 1 a temperature, flow 12, logic under one. The sum is about
+320 core-minutes (the closed runs 172, six calibrations about 70, the detectors about 48,
+the rest about 30), against 470 at attempt 2: still above 100.
 
 ## Why 100 is out of reach with this circuit on this simulator
 One time point of the whole transistor top costs about 0.1 s of one core: about 1,570

@@ -54,8 +54,10 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    and its run B, lock and step): locked is 1 only when LOCK is low after the reset's
    release, rises before the window and holds to the run's end; lol_e and lol_o stay low
    from LOCK's rise to the end; err stays low; the positions decoded from the code pins
-   after each CLK8 edge stay within 2 steps of their dither (their mean over the window)
-   from the window to the end; and the phase error settles after the step. The wrapper's
+   after each CLK8 edge give each loop's state, the even position P_E and the odd loop's
+   difference P_O - P_E (the controller applies every even move to P_O as well), and each
+   stays within 2 steps of its dither (its mean over the window) from the window to the end
+   (failure note "The odd code carried the even loop's dither"); and the phase error settles after the step. The wrapper's
    outputs are inverted, so a controller that never reports leaves LOCK high from the
    supply ramp: that reads as no lock. Each part is printed too (lock_held, lol_clear,
    err_clear, codes_held, lock_ns, lock_edges, dither_even, dither_odd). Then duty_pct,

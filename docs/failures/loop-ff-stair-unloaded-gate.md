@@ -38,3 +38,7 @@ kept, schematic): ff ran through and printed the same window figures as the run 
 the jitter read 8.19 ps, against 6.50 ps without the three capacitors (the commit 8234ae0
 decks): a change of 1.7 ps from 1.6 fF on three nodes outside the clock path, which shows
 how far the time grid at 50 steps a cycle moves that figure (docs/design/convergence.md).
+
+In the clean-clone `.ci/run` of commit 10677b6 (README, Results) bench loop and bench model
+both ran through at ff with the bench's change: locked 1, duty 49.56 %, phase error 1.74 ps,
+jitter 5.00 ps, model agreement 10.50 %, even and odd lock 331 and 296 cycles.

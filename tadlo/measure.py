@@ -25,6 +25,7 @@ Run ``python3 -m tadlo.measure loop --help`` for the loop bench's command line.
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -728,8 +729,11 @@ def _cli(argv=None):
         elif any(x is None for x in step_args):
             raise MeasureError("the step run needs --step-waves, --step-codes, --step-ns and --step-end-ns")
         else:
-            wb = _waves.read(a.step_waves, require=names[:-len(a.supply)])
-            cb = _waves.read(a.step_codes, require=["time", *CODE_PINS])
+            # The bench's one closed run is both runs: its files are read once.
+            same_w = os.path.samefile(a.step_waves, a.waves) if os.path.exists(a.step_waves) else False
+            same_c = os.path.samefile(a.step_codes, a.codes) if os.path.exists(a.step_codes) else False
+            wb = wa if same_w else _waves.read(a.step_waves, require=names[:-len(a.supply)])
+            cb = ca if same_c else _waves.read(a.step_codes, require=["time", *CODE_PINS])
             step, end_b = a.step_ns * 1e-9, a.step_end_ns * 1e-9
         ns = 1e-9
         fig, rows = loop_figures(wa, ca, wb, cb, a.vdd, a.period_ps * 1e-12, a.release_ns * ns,

@@ -4,7 +4,7 @@
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: help deps netlist logic sim loop converge test plots clean
+.PHONY: help deps netlist logic sim loop converge wireload test plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -26,6 +26,9 @@ loop: deps netlist logic
 
 converge: deps netlist logic
 	@tclsh scripts/converge.tcl
+
+wireload: deps netlist logic
+	@tclsh scripts/wireload.tcl
 
 test: deps netlist logic
 	@tclsh scripts/test.tcl

@@ -3,6 +3,8 @@
 #
 #   under signoff:  tclsh benches/loop.tcl loop|model  (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/loop.tcl loop|model -corner tt ?-dir DIR? ?-behavioural rcv,div2? ?-lock PE,PO?
+#                   ?-cwire-out C? (the wire load of the XOR's, the replica's and the output
+#                   buffer's nets instead of the corner's, for the wire-load sweep: make wireload)
 #
 # Bench `model` runs step 1 and then the phase-domain model (benches/lib/model.tcl) with
 # the delays it measured; bench `loop` runs steps 1 to 3 and the model's case of step 2.
@@ -79,11 +81,11 @@ set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 set bench [lindex $argv 0]
 if {$bench ni {loop model}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
 if {[catch {circuit::context loop [lrange $argv 1 end] [dict create -behavioural {} -jobs 0 -lock "" \
-        -steps "" -cal-only 0 -positions "" -method ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
+        -steps "" -cal-only 0 -positions "" -method "" -cwire-out ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
 # By hand only: another step count, calibration alone, or other calibration positions.
-foreach {o v} {-steps "" -cal-only 0 -positions "" -method ""} {
+foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -cwire-out ""} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
@@ -91,6 +93,15 @@ foreach {o v} {-steps "" -cal-only 0 -positions "" -method ""} {
 if {[dict get $opts -steps] ne ""} { set STEPS [dict get $opts -steps] }
 if {[dict get $opts -method] ne ""} { set METHOD [dict get $opts -method] }
 if {[dict get $opts -positions] ne ""} { set CAL_POSITIONS [split [dict get $opts -positions] ,] }
+if {[dict get $opts -cwire-out] ne ""} {
+    # The corner's parameter cwire_out (its value in the locked corners, 0.15f) replaced in
+    # this run's header: every net of xor and obuf, in the output path and in the replica.
+    set cw [dict get $opts -cwire-out]
+    if {![regexp {^[0-9.]+(e-?[0-9]+)?[fp]?$} $cw]} { puts stderr "loop.tcl: -cwire-out '$cw' is not a capacitance"; exit 2 }
+    if {![dict exists $ctx corner params cwire_out]} { puts stderr "loop.tcl: corner $corner has no parameter cwire_out"; exit 2 }
+    dict set ctx corner params cwire_out $cw
+    puts "loop: cwire_out = $cw (corner's [dict get [corners::load [file join $root signoff tadlo.limits.toml]] $corner params cwire_out])"
+}
 if {$jobs <= 0} { set jobs [expr {min(8, [circuit::cores])}] }
 
 set T [expr {1.0 / $FIN}]

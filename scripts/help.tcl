@@ -5,6 +5,9 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             prints its figures and writes docs/plots/lock_transient_CORNER.png
   make converge             the loop bench's window replayed at 50, 100, 200 steps a cycle and
                             trap at 200, at tt and ff (docs/design/convergence.md)
+  make wireload             the closed loop at tt, ss and ff with the estimated wire loads and with
+                            those of the XOR, replica and output buffer doubled (about an hour of
+                            six cores; docs/design/wireload.md)
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt

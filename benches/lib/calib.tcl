@@ -265,11 +265,14 @@ if {[dict get $opts -lock] ne ""} {
     exit 0
 } else {
     calibrate
-    if {[dict get $opts -cal-only]} { exit 0 }
     set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
     puts $solved
-    regexp {pos_even = (\d+)} $solved -> PE
-    regexp {pos_odd = (\d+)} $solved -> PO
+    if {![regexp {pos_even = (\d+)} $solved -> PE] || ![regexp {pos_odd = (\d+)} $solved -> PO]} {
+        puts stderr "loop.tcl: no lock positions in: $solved"; exit 1
+    }
+    # By hand: the calibration and its lock positions alone (make wireload runs its closed
+    # runs from them with -lock).
+    if {[dict get $opts -cal-only]} { puts "loop: lock positions even $PE odd $PO"; exit 0 }
 }
 
 # The phase-domain model with this corner's measured parameters (benches/lib/model.tcl): the

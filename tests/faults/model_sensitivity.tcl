@@ -1,0 +1,67 @@
+# model_sensitivity.tcl -- how far a change of one calibrated parameter moves the model's lock
+# rows: the record behind "Not planted" in tests/faults/README.md.
+#
+#   tclsh tests/faults/model_sensitivity.tcl ?-dir DIR?     (default build/run/fault_model_sens)
+#
+# Takes the typed-in tt parameters (tests/cases/model_tt.txt), writes one variant file per case
+# into DIR (a threshold or delay set to a new value, or the delay table's slope scaled about
+# position 0), runs the phase-domain model on each (benches/model.tcl, no ngspice), and prints
+# each case's even_lock_cycles and odd_lock_cycles, or the model's failure. The variants are the
+# ends of what the calibration's own benches can report (dd_offset.tcl -nominal-only brackets
+# 2 % of duty either side of 50 % and moves out at most twice; pd_offset.tcl -nominal-only
+# brackets 16 ps either side; the model takes dm within 100 ps), and scaled slopes.
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set dir [file join $root build run fault_model_sens]
+foreach {k v} $argv {
+    if {$k ne "-dir"} { puts stderr "model_sensitivity.tcl: unknown option $k"; exit 2 }
+    set dir [file normalize $v]
+}
+file mkdir $dir
+set fh [open [file join $root tests cases model_tt.txt]]
+set src [split [read $fh] \n]
+close $fh
+
+# name, {key value ...} (parameters replaced), slope factor (1: the table as measured)
+set cases {
+    base   {}                     1.0
+    dd+2.5 {dd_offset_pct 2.5}    1.0
+    dd-2.5 {dd_offset_pct -2.5}   1.0
+    pd+16  {pd_offset_ps 16}      1.0
+    pd-16  {pd_offset_ps -16}     1.0
+    dm+100 {dm_ps 100}            1.0
+    dm-100 {dm_ps -100}           1.0
+    slope0.7 {}                   0.7
+    slope0.5 {}                   0.5
+    slope0.4 {}                   0.4
+    slope0.3 {}                   0.3
+}
+foreach {name repl k} $cases {
+    set out {}
+    set d0 ""
+    foreach line $src {
+        if {[regexp {^(\w+)\s*=} $line -> key] && [dict exists $repl $key]} {
+            lappend out "$key = [dict get $repl $key]"
+        } elseif {[regexp {^\s*(\d+)\s+([-0-9.eE+]+)} $line -> p d]} {
+            if {$d0 eq ""} { set d0 $d }
+            lappend out [format "%d %.4f" $p [expr {$d0 + $k * ($d - $d0)}]]
+        } else {
+            lappend out $line
+        }
+    }
+    set file [file join $dir $name.txt]
+    set fo [open $file w]
+    puts $fo "# Variant '$name' of tests/cases/model_tt.txt, written by tests/faults/model_sensitivity.tcl"
+    puts $fo [join $out \n]
+    close $fo
+    set rc [catch {exec tclsh [file join $root benches model.tcl] -corner tt -table $file \
+                       -dir [file join $dir run_$name] 2>@1} log]
+    set fig {}
+    foreach key {even_lock_cycles odd_lock_cycles} {
+        if {[regexp -line "^$key = (\\S+)" $log -> v]} { lappend fig "$key = $v" }
+    }
+    if {![llength $fig]} {
+        set why [lsearch -inline -regexp [split $log \n] {FAILED lock|error}]
+        set fig [list "no lock figures ([string trim $why])"]
+    }
+    puts "$name: [join $fig {, }]"
+}

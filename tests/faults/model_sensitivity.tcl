@@ -7,9 +7,11 @@
 # into DIR (a threshold or delay set to a new value, or the delay table's slope scaled about
 # position 0), runs the phase-domain model on each (benches/model.tcl, no ngspice), and prints
 # each case's even_lock_cycles and odd_lock_cycles, or the model's failure. The variants are the
-# ends of what the calibration's own benches can report (dd_offset.tcl -nominal-only brackets
-# 2 % of duty either side of 50 % and moves out at most twice; pd_offset.tcl -nominal-only
-# brackets 16 ps either side; the model takes dm within 100 ps), and scaled slopes.
+# ends of what the calibration's own benches can report (dd_offset.tcl -nominal-only starts
+# 2 % of source duty either side of 50 % and moves its bracket out by 4 % at most twice, 10 %
+# in all; pd_offset.tcl -nominal-only brackets 16 ps either side; the model takes dm within
+# 100 ps and n0 up to 7), a slower path from CLK8 to the detector's controls (t_cq), and the
+# delay table's slope scaled.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set dir [file join $root build run fault_model_sens]
 foreach {k v} $argv {
@@ -24,12 +26,15 @@ close $fh
 # name, {key value ...} (parameters replaced), slope factor (1: the table as measured)
 set cases {
     base   {}                     1.0
-    dd+2.5 {dd_offset_pct 2.5}    1.0
-    dd-2.5 {dd_offset_pct -2.5}   1.0
+    dd+10  {dd_offset_pct 10}     1.0
+    dd-10  {dd_offset_pct -10}    1.0
     pd+16  {pd_offset_ps 16}      1.0
     pd-16  {pd_offset_ps -16}     1.0
     dm+100 {dm_ps 100}            1.0
     dm-100 {dm_ps -100}           1.0
+    tcq1000 {t_cq_ps 1000}        1.0
+    tcq1600 {t_cq_ps 1600}        1.0
+    n0=7   {n0 7}                 1.0
     slope0.7 {}                   0.7
     slope0.5 {}                   0.5
     slope0.4 {}                   0.4

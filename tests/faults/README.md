@@ -37,7 +37,13 @@ it, `patch -p1 < tests/faults/coarse_stage12_input.patch`, `tclsh scripts/netlis
 | the same, ff 105 C | build/signoff/tadlo.sim.line/spec/line/ff_temp_105 | 146.06 / 418.28 | 272.11 | at least 345 |
 
 signoff sim's verdict on the row: "row line_span, missed on the schematic: 251.285 ps (at
-least 345) at ff temp=0; 2 values from 251.28 to 272.11, 2 outside". Without the fault the
+least 345) at ff temp=0; 2 values from 251.28 to 272.11, 2 outside". The row alone, run in the
+copy the way the faults check runs it (`signoff run signoff/tadlo.toml --only =spec
+--items=line_span -j 1 --out build/signoff/fault_check`), gave the item the status the check
+counts as a catch: "fail line_span: 251.285 ps (at least 345) at ff temp=0; 2 values from
+251.28 to 272.11, 2 outside" (2 min 49 s of wall time, 107.2 + 106.7 s of analysis at 0 C and
+58.1 + 59.6 s at 105 C on a more loaded machine). The patch applies to the tree without it
+(`git apply --check tests/faults/coarse_stage12_input.patch`). Without the fault the
 row reads 525.535 ps at 0 C and 569.061 ps at 105 C (the clean-clone CI run of commit
 10677b6 that the README's Results name), so the fault takes 274 and 297 ps off a row that
 it misses by 94 and 73 ps. Cost of the bench a temperature: two ngspice runs of the line
@@ -62,11 +68,11 @@ decision (one a duty sequence, 32 input cycles) to the first 0 -> 1 flip of the 
 detector, then bisects in 5. A slip therefore moves a lock row only by whole coarse
 decisions, and only as far as it moves the lock position in positions: the even one lies at
 most one input period (312.5 ps at 3.2 GHz, 180 positions at tt) from position 0, the odd
-one half a period from the even one. The detectors' thresholds enter the model only as the
-figures of their nominal-only benches, which report a threshold only within their brackets
-(benches/dd_offset.tcl: 2 % of duty either side of 50 %, moved out at most twice;
-benches/pd_offset.tcl: 16 ps either side); a threshold beyond stops that bench, and with it
-bench model (an error, no catch).
+one about half a period from the even one. The detectors' thresholds enter the model only as the
+figures of their nominal-only benches, which report a threshold only within their reach
+(benches/dd_offset.tcl: a bracket of 2 % of source duty either side of 50 % at CK, moved out
+by 4 % at most twice, so 10 %; benches/pd_offset.tcl: 16 ps either side); a threshold beyond
+stops that bench, and with it bench model (an error, no catch).
 
 **The model's answer at the ends of those ranges** (`tclsh tests/faults/model_sensitivity.tcl`,
 the tt parameters of tests/cases/model_tt.txt with one figure changed, run folder
@@ -75,9 +81,11 @@ build/run/fault_model_sens; the model, no transistor run):
 | Variant of the tt parameters | even_lock_cycles | odd_lock_cycles |
 |---|---|---|
 | as measured | 235 | 264 |
-| dd_offset +2.5 % / -2.5 % | 235 / 235 | 264 / 264 |
+| dd_offset +10 % / -10 % | 235 / 235 | 296 / 264 |
 | pd_offset +16 ps / -16 ps | 235 / 259 | 264 / 264 |
 | dm +100 ps / -100 ps (the model's range) | 235 / 235 | 232 / 328 |
+| t_cq 1000 ps / 1600 ps (measured: 51.9 ps) | 235 / 259 | 264 / 264 |
+| n0 7 (measured: 2; the model's range 0 to 7) | 240 | 264 |
 | delay table's slope x 0.7 | 283 | 328 |
 | slope x 0.5 | 355 | 360 |
 | slope x 0.4 | 427 | 424 |
@@ -94,4 +102,12 @@ spice/line.spice (`Xm TB TA ...`): inside each segment the line's delay then fal
 position rises (at P = 16 s + f it is tap s + 1 less f/16 of a stage), and the staircase of
 bench model measures that at positions 16 to 28. The phase-domain model takes only a delay
 table that rises strictly, so bench model stops without printing even_lock_cycles: to
-signoff's faults check that is an error of the bench, not a failing row, and no catch.
+signoff's faults check that is an error of the bench, not a failing row, and no catch. Run by
+hand at tt on a copy made as above with that one line changed (build/fault_mix/tadlo,
+`tclsh benches/loop.tcl model -corner tt -jobs 2 -dir build/run/model_tt`, run folder
+build/run/model_tt of the copy; schematic): the staircase read FB's delay 308.23 ps at 0,
+336.29 at 16, 330.14 at 20, 324.25 at 24, 317.28 at 28 and 364.38 at 32 (without the fault,
+tests/cases/model_tt.txt: 280.54, 308.01, 317.01, 323.93, 330.28, 336.52), the detectors'
+nominal thresholds were unchanged (-0.8251 ps, -0.1216 %), and the model stopped ("the delay
+does not rise from P = 16 (240.198 ps) to P = 20 (234.051 ps)"): the bench exited 1 after
+7 min 55 s of wall time. ss and ff were not run.

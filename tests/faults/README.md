@@ -4,8 +4,7 @@ Each `[[fault]]` of signoff/tadlo.toml is a patch in this folder: a designer's s
 in a copy of the project (`patch -p1`), whose first lines say that it is a deliberate test
 bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
 row at every corner it has; the fault is caught when that row goes from pass to fail. A
-bench that stops (exits non-zero, or prints no figure because it could not run) counts as
-an error there, never as a catch.
+bench that stops (exits non-zero) makes the row an error there, never a catch.
 
 | Patch | Slip | Row that fails |
 |---|---|---|

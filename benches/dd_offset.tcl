@@ -4,9 +4,11 @@
 #   under signoff:  tclsh benches/dd_offset.tcl     (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/dd_offset.tcl -corner tt ?-dir DIR? ?-jobs 2? ?-seeds 1-16?
 #                   ?-step-ps 2? ?-method trap? ?-nominal 1? ?-nominal-only 0? ?-variants FILE?
-#   -nominal-only 1: only the cell without mismatch; prints offset_nominal_pct (and its
-#   bracket). Allowed under signoff with -dir SUBFOLDER, for a bench that needs the nominal
-#   threshold (circuit::context honours the folder).
+#   -nominal-only 1: only the cell without mismatch; prints sense_nominal (1: HIGH = 1 above
+#   the threshold, the designed sense; -1: below it) from one compare at each end of the
+#   search's reach, then offset_nominal_pct (and its bracket) found in that sense. Allowed
+#   under signoff with -dir SUBFOLDER, for a bench that needs the nominal threshold
+#   (circuit::context honours the folder).
 #   -variants (by hand only): the cells to run instead of the seeds, a line 'KEY SEED ONLY
 #   FIXED_MV' each ('-' for none): ONLY, a regular expression of device names (e.g. MIA1)
 #   that keep their shift, the others getting 0; FIXED_MV, a shift for those devices in place
@@ -265,13 +267,41 @@ if {[catch {exec python3 -m tadlo.ddoffset ckduty --waves $cal/waves.txt --vdd $
 set centre [format %.4f [expr {100.0 - $d50}]]
 puts "dd_offset: CK duty $d50 % at 50 % source duty; the search starts at $centre +- $SRC_HALF % source duty"
 
-# ---- the search ------------------------------------------------------------------------------
-# tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
-set state [file join $dir search.json]
 proc py_dd {args} {
     if {[catch {exec python3 -m tadlo.ddoffset {*}$args} out]} { fail "tadlo.ddoffset [lindex $args 0]: $out" }
     return $out
 }
+
+# ---- the sense (-nominal-only) -----------------------------------------------------------------
+# Which level HIGH takes either side of the threshold: one compare at each end of the search's
+# reach (the first bracket moved out MAX_MOVES times: centre +- SRC_HALF (1 + 2 MAX_MOVES) of
+# source duty), both from HIGH = 0 held, so that a latch that never decides reads as no flip
+# (tadlo.ddoffset's sense). +1: HIGH = 0 below and 1 above, the designed sense; -1: the other
+# way, an inverted detector, whose threshold the search then finds in the designed sense's
+# terms (held states and decisions inverted at the cell's pins). Both ends deciding alike
+# (no flip within the reach) fails the bench, as a flip beyond the reach fails the search.
+set sense 1
+if {$nominal_only} {
+    set reach [expr {$SRC_HALF * (1 + 2 * $MAX_MOVES)}]
+    set ends [list [format %.6f [expr {$centre - $reach}]] [format %.6f [expr {$centre + $reach}]]]
+    set sargs {}
+    set said {}
+    foreach r [round [list [list nominal [lindex $ends 0] 0] [list nominal [lindex $ends 1] 0]]] {
+        lassign $r k src held duty dec
+        lappend sargs $duty:$held:$dec
+        lappend said "HIGH $dec at CK duty [format %.3f $duty] % (source $src %)"
+    }
+    set out [py_dd sense --result {*}$sargs]
+    if {![regexp {^sense = (-?1)$} $out -> sense]} { fail "unparsed sense: $out" }
+    puts "dd_offset: sense from HIGH = 0 held: [join $said {, }]"
+    puts "sense_nominal = $sense"
+}
+
+# ---- the search ------------------------------------------------------------------------------
+# tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
+# With the sense -1 (an inverted detector) the Search works in the designed sense's terms: the
+# held state it asks for and the decisions it is given are the cell's inverted.
+set state [file join $dir search.json]
 set out [py_dd search-init --state $state --keys [join $keys ,] --center $centre --half $SRC_HALF \
              --stop $STOP --max-moves $MAX_MOVES]
 set nround 0
@@ -280,11 +310,12 @@ while {$out ne "search = done"} {
     set trials {}
     foreach line [split $out \n] {
         if {![regexp {^trial = (\S+) (\S+) ([01])$} $line -> k src held]} { fail "unparsed search line '$line'" }
-        lappend trials [list $k $src $held]
+        lappend trials [list $k $src [expr {$sense > 0 ? $held : 1 - $held}]]
     }
     set res {}
     foreach r [round $trials] {
         lassign $r k src held duty dec
+        if {$sense < 0} { set held [expr {1 - $held}]; set dec [expr {1 - $dec}] }
         lappend res $k:$src:$held:$duty:$dec
     }
     set out [py_dd search-step --state $state --result {*}$res]

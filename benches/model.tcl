@@ -7,7 +7,7 @@
 #
 # The table file holds 'key = value' lines (corner, source, table_kind = line | fb,
 # cal_period_ps, and the parameters t_rd_ps, t_rep_ps, t_div4_ps, t_out_ps, t_cq_ps, dm_ps,
-# pd_offset_ps, dd_offset_pct, all required, and n0, optional), rows 'P delay_ps', and '#'
+# pd_offset_ps, dd_offset_pct, dd_sense, all required, and n0, optional), rows 'P delay_ps', and '#'
 # comments; -pd_offset_ps and -dd_offset_pct override the file's. Its corner must be the
 # one asked for. The file is read here and handed to model::run (benches/lib/model.tcl) as
 # the table, the fixed delays and the period, as the loop bench hands its calibration.
@@ -42,7 +42,7 @@ foreach raw [split $text \n] {
         if {[dict exists $info $k] || [dict exists $fixed $k]} { puts stderr "model.tcl: $path:$n: $k twice"; exit 2 }
         if {$k in {corner source table_kind cal_period_ps}} {
             dict set info $k $v
-        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct n0}} {
+        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct dd_sense n0}} {
             if {![string is double -strict $v]} { puts stderr "model.tcl: $path:$n: $k is not a number"; exit 2 }
             dict set fixed $k $v
         } else {

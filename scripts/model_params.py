@@ -14,7 +14,7 @@ import re
 import sys
 
 KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "n0", "t_cq_ps", "t_out_ps", "dm_ps",
-        "pd_offset_ps", "dd_offset_pct")
+        "pd_offset_ps", "dd_offset_pct", "dd_sense")
 WHAT = {
     "t_rd_ps": "input rising crossing to E's rise (receiver + divide-by-2)",
     "t_rep_ps": "DE's rise to FB's (replica)",
@@ -26,6 +26,8 @@ WHAT = {
     "dm_ps": "the odd path's extra delay at equal codes",
     "pd_offset_ps": "phase detector: minus benches/pd_offset.tcl -nominal-only's offset_nominal_ps",
     "dd_offset_pct": "duty detector: benches/dd_offset.tcl -nominal-only's offset_nominal_pct",
+    "dd_sense": "duty detector's sense: benches/dd_offset.tcl -nominal-only's sense_nominal "
+                "(1: HIGH = 1 above the threshold)",
 }
 
 
@@ -59,7 +61,7 @@ def write(par, rows, corner, run, out):
               "phase-domain model)\ntable_kind = fb\n\n" % (corner, corner))
     for k in KEYS:
         v = par[k]
-        out.write("# %s\n%s = %s\n" % (WHAT[k], k, ("%d" % v) if k == "n0" else ("%.4f" % v)))
+        out.write("# %s\n%s = %s\n" % (WHAT[k], k, ("%d" % v) if k in ("n0", "dd_sense") else ("%.4f" % v)))
     out.write("\n# Whole delay, input rising crossing to FB's rise, ps, at each position: the "
               "staircase's held\n# edges (one line or the other).\n")
     for p, d, note in rows:

@@ -57,6 +57,10 @@ def params_from_args(a):
     if missing:
         raise ModelError("with --table, give " + ", ".join("--" + k.replace("_", "-") for k in missing))
     fixed = {PARAM_KEYS[k]: v for k, v in opt.items()}
+    if "dd_sense" in fixed:
+        if fixed["dd_sense"] not in (1.0, -1.0):
+            raise ModelError(f"--dd-sense must be 1 or -1, got {fixed['dd_sense']}")
+        fixed["dd_sense"] = int(fixed["dd_sense"])
     if "n0" in fixed:
         if fixed["n0"] != int(fixed["n0"]):
             raise ModelError(f"--n0 must be a whole number, got {fixed['n0']}")
@@ -84,6 +88,8 @@ def main(argv=None):
         sp.add_argument("--dm-ps", type=float, help="the odd path's extra delay at equal codes")
         sp.add_argument("--pd-offset-ps", type=float, help="phase detector threshold (decides as if FB came this much later)")
         sp.add_argument("--dd-offset-pct", type=float, help="duty detector threshold above 50%% (%% of duty)")
+        sp.add_argument("--dd-sense", type=float, help="duty detector's sense: 1 (HIGH = 1 above the "
+                        "threshold, as designed) or -1 (HIGH = 1 below it), as measured")
         sp.add_argument("--n0", type=float, help="input edge whose E rise makes CLK8's first rise (default 2)")
         sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
 

@@ -62,7 +62,8 @@ position_of = loopcal.position_of
 def params_to_dict(p: Params):
     return {"table": [[int(a), float(b)] for a, b in zip(p.table.positions, p.table.delays)],
             "t_rd": p.t_rd, "t_rep": p.t_rep, "t_div4": p.t_div4, "t_cq": p.t_cq, "t_out": p.t_out,
-            "pd_offset": p.pd_offset, "dd_offset_pct": p.dd_offset_pct, "dm": p.dm, "n0": p.n0}
+            "pd_offset": p.pd_offset, "dd_offset_pct": p.dd_offset_pct, "dm": p.dm, "n0": p.n0,
+            "dd_sense": p.dd_sense}
 
 
 def params_from_dict(d):
@@ -230,6 +231,41 @@ def settle_of(rec, t_step, t_end):
     return measure.settle_ns(t_step * ps, ref, rise, rec["period"] * ps, t_end * ps, **SETTLE)
 
 
+def lock_figures(cases, records):
+    """The lock rows' figures over the lock cases: (even, odd, unlocked). even and odd are the
+    worst counts of input cycles (lock_cycles) over the cases. A loop that did not lock within
+    its case's run (``cycles`` input cycles, the whole of the case) counts as cycles + 1, one
+    more than any lock the run could have shown, so that the row reads a figure beyond the
+    run's bound rather than none; the odd loop of a case whose even loop never locked counts
+    so too. unlocked lists (case name, cycles) once for each loop that did not lock, with the
+    bound. Raises CosimError when cases and records do not pair up, a case has no count of
+    cycles, or a case stopped before its end (an invalid code: its run bounds no lock)."""
+    if len(cases) != len(records) or not records:
+        raise CosimError(f"{len(records)} records for {len(cases)} lock cases")
+    worst_e = worst_o = 0
+    unlocked = []
+    for case, rec in zip(cases, records):
+        if case["name"] != rec["name"]:
+            raise CosimError(f"record {rec['name']!r} for case {case['name']!r}")
+        n = int(case["cycles"])
+        if n < 1:
+            raise CosimError(f"case {case['name']!r} has no run length")
+        if rec.get("stopped"):
+            raise CosimError(f"case {case['name']!r} stopped: {rec['stopped']}")
+        ev, od = lock_cycles(rec)
+        ev_i, od_i = cycles_int(ev), cycles_int(od)
+        print(f"case {rec['name']}: even {ev_i if ev_i is not None else 'no lock'}, "
+              f"odd {od_i if od_i is not None else 'no lock'} input cycles")
+        if ev_i is None:
+            unlocked.append((f"{rec['name']}, even loop", n))
+            ev_i = n + 1
+        if od_i is None:
+            unlocked.append((f"{rec['name']}, odd loop", n))
+            od_i = n + 1
+        worst_e, worst_o = max(worst_e, ev_i), max(worst_o, od_i)
+    return worst_e, worst_o, unlocked
+
+
 def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
                 post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None):
     """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
@@ -247,23 +283,15 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
         print(f"{rec['name']}: {when}, last P_E = {last['pe']} "
               f"(loop equation: {pe}), err {st.get('err', '?')} cause {st.get('err_cause', '?')}")
     records = records[:len(cases)] + records[len(cases) + len(capture):]
-    worst_e = worst_o = 0
-    missing = []
-    for rec in records[:-1]:
-        ev, od = lock_cycles(rec)
-        ev_i, od_i = cycles_int(ev), cycles_int(od)
-        print(f"case {rec['name']}: even {ev_i if ev_i is not None else 'no lock'}, "
-              f"odd {od_i if od_i is not None else 'no lock'} input cycles")
-        if ev_i is None or od_i is None:
-            missing.append(rec["name"])
-        else:
-            worst_e, worst_o = max(worst_e, ev_i), max(worst_o, od_i)
     status = 0
-    if missing:
-        print(f"FAILED lock: no lock in {', '.join(missing)}: even_lock_cycles and odd_lock_cycles "
-              f"not printed")
+    try:
+        worst_e, worst_o, unlocked = lock_figures(cases, records[:-1])
+    except CosimError as exc:
+        print(f"FAILED lock: {str(exc).replace('=', ' ')}: even_lock_cycles and odd_lock_cycles not printed")
         status = 1
     else:
+        for name, n in unlocked:
+            print(f"not locked within {n} input cycles: {name} (its lock count reads {n + 1})")
         print(f"even_lock_cycles = {worst_e}")
         print(f"odd_lock_cycles = {worst_o}")
     rec = records[-1]

@@ -11,7 +11,9 @@ measures and computes:
 - :func:`flip`: from every trial of one seed, the duty at which HIGH flips (the midpoint of
   the highest duty read low and the lowest read high), with the check that the decisions are
   consistent (no duty read high below one read low, whatever state was held);
-- :func:`summary`: the worst over the seeds of the bracket end farther from 50 %.
+- :func:`summary`: the worst over the seeds of the bracket end farther from 50 %;
+- :func:`sense`: from two compares either side of the threshold, which way HIGH goes: +1
+  when HIGH = 1 above it (the designed sense), -1 when HIGH = 1 below it.
 
 Units: duty in % of the period, times in seconds, voltages in volts. Anything that cannot be
 measured raises :class:`DdError`; nothing is filled in.
@@ -145,6 +147,38 @@ def summary(offsets):
     bound = {s: abs(float(v)) + 0.5 * float(w) for s, (v, w) in offsets.items()}
     seed = max(sorted(offsets), key=lambda s: bound[s])
     return bound[seed], seed, float(offsets[seed][0])
+
+
+def sense(trials):
+    """The detector's sense from two compares either side of its threshold: ``trials`` is
+    [(duty_pct, held, decision), (duty_pct, held, decision)], one at a duty below the
+    threshold and one above, in either order, both with the same held state (so that a
+    latch that never decides, and so keeps what it held, reads as no flip).
+
+    Returns +1 when HIGH is 0 at the lower duty and 1 at the higher (the designed sense:
+    HIGH = 1 when the duty is above the threshold) and -1 when it is 1 at the lower and 0 at
+    the higher (an inverted detector). Raises when there are not exactly two trials, when
+    their duties are equal or not finite, their held states differ, a value is not 0 or 1,
+    or both decided alike (no flip between the two duties)."""
+    try:
+        rows = [(float(d), int(h), int(x)) for d, h, x in trials]
+    except (TypeError, ValueError):
+        raise DdError(f"a sense needs (duty, held, decision) trials, got {trials!r}") from None
+    if len(rows) != 2:
+        raise DdError(f"a sense needs two trials, one either side of the threshold, got {len(rows)}")
+    for d, h, x in rows:
+        if not np.isfinite(d):
+            raise DdError("a duty is not finite")
+        if h not in (0, 1) or x not in (0, 1):
+            raise DdError(f"decision and held state must be 0 or 1, got {h}, {x}")
+    (d0, h0, x0), (d1, h1, x1) = sorted(rows)
+    if not d1 > d0:
+        raise DdError(f"the two trials are at one duty ({d0:.4f} %)")
+    if h0 != h1:
+        raise DdError(f"the two trials held different states ({h0} at {d0:.4f} %, {h1} at {d1:.4f} %)")
+    if x0 == x1:
+        raise DdError(f"no flip between {d0:.4f} and {d1:.4f} %: HIGH decided {x0} at both")
+    return 1 if (x0, x1) == (0, 1) else -1
 
 
 class Search:
@@ -367,6 +401,8 @@ def _cli(argv=None):
     fl = sub.add_parser("flip", help="the flip of one seed from its trials file")
     fl.add_argument("--trials", required=True)
     fl.add_argument("--resolution", type=float, default=0.1)
+    se = sub.add_parser("sense", help="the sense from two compares either side of the threshold")
+    se.add_argument("--result", nargs="+", required=True, help="DUTY:HELD:DECISION, two of them")
     sm = sub.add_parser("summary", help="worst bound of SEED=OFFSET:WIDTH pairs")
     sm.add_argument("pairs", nargs="+")
     a = ap.parse_args(argv)
@@ -387,6 +423,17 @@ def _cli(argv=None):
                 lines.append(f"trial = {path} {r['duty_pct']:.6f} {r['held']} {r['decision']} "
                              f"{r['window_ps']:.3f}")
             print("\n".join(lines))
+        elif a.cmd == "sense":
+            rows = []
+            for r in a.result:
+                parts = r.split(":")
+                if len(parts) != 3:
+                    raise DdError(f"expected DUTY:HELD:DECISION, got {r!r}")
+                try:
+                    rows.append((float(parts[0]), int(parts[1]), int(parts[2])))
+                except ValueError:
+                    raise DdError(f"unparsed result {r!r}") from None
+            print(f"sense = {sense(rows)}")
         elif a.cmd == "flip":
             f_, wd = flip(read_trials_file(a.trials), a.resolution)
             print(f"flip_pct = {f_:.6f}")

@@ -29,8 +29,10 @@ Equations (n counts input rising edges after the reset, k counts CLK8 rising edg
   phase det.   at each FB rise, LATE = 1 if the input is high at t_FB(n) + pd_offset, held
                to the next compare. The controller reads it at t_8(k).
   duty det.    while INT is high (from t_c(k) to t_c(k + 1), 8 input cycles) it integrates
-               CKOUT's duty u; at CMP's rise HIGH = 1 if u > 50% + dd_offset, held; the
-               controller reads it at the edge that ends CMP.
+               CKOUT's duty u; at CMP's rise HIGH = 1 if u > 50% + dd_offset (dd_sense = +1,
+               the designed sense) or if u < 50% + dd_offset (dd_sense = -1, the sense
+               measured on an inverted detector), held; the controller reads it at the edge
+               that ends CMP.
   lock         even loop: t_rd + D(P_E) + t_rep = N T (the loop equation); odd loop:
                D(P_O) + dm - D(P_E) = T / 2.
 
@@ -173,6 +175,9 @@ class Params:
     t_cq       CLK8's rising edge to the new codes and PRE / INT / CMP at the analog pins
     pd_offset  the phase detector decides as if FB came this much later
     dd_offset_pct  the duty detector's threshold above 50% (% of duty)
+    dd_sense   the duty detector's sense, as measured (benches/dd_offset.tcl -nominal-only's
+               sense_nominal): +1 HIGH = 1 when the duty is above its threshold (the designed
+               sense), -1 HIGH = 1 when it is below (an inverted detector)
     dm         the odd line's extra delay at equal codes (mismatch)
     n0         input edge (counted from 0 after reset) whose E rise makes CLK8's first rise
     """
@@ -186,6 +191,7 @@ class Params:
     pd_offset: float = 0.0
     dd_offset_pct: float = 0.0
     dm: float = 0.0
+    dd_sense: int = 1
     n0: int = 2
 
     def __post_init__(self):
@@ -200,6 +206,13 @@ class Params:
         if int(self.n0) != self.n0 or not 0 <= self.n0 < 8:
             raise ModelError(f"n0 must be a whole number 0 .. 7, got {self.n0!r}")
         self.n0 = int(self.n0)
+        try:
+            ok = not isinstance(self.dd_sense, bool) and float(self.dd_sense) in (1.0, -1.0)
+        except (TypeError, ValueError):
+            ok = False
+        if not ok:
+            raise ModelError(f"dd_sense must be 1 or -1, got {self.dd_sense!r}")
+        self.dd_sense = int(float(self.dd_sense))
 
     def fb_delay(self, p):
         """The even loop's delay, input to FB: t_rd + D(P) + t_rep."""
@@ -400,7 +413,8 @@ class PhaseModel:
         if cmp and self._window is not None:
             a, b = self._window
             u = self.high_time(a, b) / (b - a)
-            high = int(u > 0.5 + self.p.dd_offset_pct / 100.0)
+            thr = 0.5 + self.p.dd_offset_pct / 100.0
+            high = int(u > thr) if self.p.dd_sense > 0 else int(u < thr)
             self._dd_times.append((t_c, high))
             self.dd_log.append((t_c, high, u))
             self._window = None
@@ -467,10 +481,10 @@ def odd_lock_position(params, period, pe):
 
 PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
               "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
-              "dm_ps": "dm", "n0": "n0"}
+              "dm_ps": "dm", "n0": "n0", "dd_sense": "dd_sense"}
 # Every parameter a file or a command line must give: the model assumes none of them.
 REQUIRED_KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps",
-                 "dd_offset_pct")
+                 "dd_offset_pct", "dd_sense")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 

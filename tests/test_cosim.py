@@ -119,3 +119,71 @@ def test_model_bench_prints_the_worst_of_the_six_lock_cases(monkeypatch, capsys,
     cosim.model_bench(p, lock=(100, 150))
     out = capsys.readouterr().out
     assert "even_lock_cycles = 450" in out and "odd_lock_cycles = 390" in out
+
+
+def _lock_rec(name, ev, od, T=cosim.F48, stopped=None):
+    """A record whose lock_e rises at input cycle ev and lock_o od cycles later (None: never)."""
+    edges = [{"t": 10 * T, "lock_e": "0", "lock_o": "0"}]
+    if ev is not None:
+        edges.append({"t": ev * T, "lock_e": "1", "lock_o": "0"})
+        if od is not None:
+            edges.append({"t": (ev + od) * T, "lock_e": "1", "lock_o": "1"})
+    rec = {"name": name, "period": T, "edges": edges}
+    if stopped:
+        rec["stopped"] = stopped
+    return rec
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_figures_count_an_unlocked_loop_past_its_run(order, capsys):
+    """A loop that never locks reads one more than its case's run (2400 + 1), in whichever
+    case it lies; locked cases give their worst; the bound is listed."""
+    cases = [{"name": f"c{i}", "cycles": 2400} for i in range(3)]
+    recs = [_lock_rec("c0", 235, 264), _lock_rec("c1", 163, None), _lock_rec("c2", 300, 232)]
+    if order < 0:
+        cases, recs = cases[::-1], recs[::-1]
+    e, o, unlocked = cosim.lock_figures(cases, recs)
+    assert (e, o) == (300, 2401)
+    assert unlocked == [("c1, odd loop", 2400)]
+    e, o, unlocked = cosim.lock_figures(cases[:1], recs[:1]) if order > 0 else cosim.lock_figures(cases[-1:], recs[-1:])
+    assert (e, o, unlocked) == (235, 264, [])
+
+
+def test_lock_figures_even_never_locked_counts_both():
+    cases = [{"name": "a", "cycles": 1200}, {"name": "b", "cycles": 1200}]
+    e, o, unlocked = cosim.lock_figures(cases, [_lock_rec("a", 200, 100), _lock_rec("b", None, None)])
+    assert (e, o) == (1201, 1201)
+    assert [n for n, _ in unlocked] == ["b, even loop", "b, odd loop"]
+
+
+@pytest.mark.parametrize("cases, recs, why", [
+    ([{"name": "a", "cycles": 2400}], [_lock_rec("a", 100, None, stopped="invalid code")], "stopped"),
+    ([{"name": "a", "cycles": 2400}], [_lock_rec("b", 100, 50)], "for case"),
+    ([{"name": "a", "cycles": 2400}], [], "records"),
+    ([{"name": "a", "cycles": 0}], [_lock_rec("a", 100, 50)], "run length"),
+])
+def test_lock_figures_fail_on_a_stop_or_a_mismatch(cases, recs, why):
+    with pytest.raises(cosim.CosimError, match=why):
+        cosim.lock_figures(cases, recs)
+
+
+def test_model_bench_prints_an_unlocked_loop_as_a_failing_figure(monkeypatch, capsys):
+    T = cosim.F48
+
+    def fake_run_cases(params, cases, build_dir=None, tag=""):
+        recs = []
+        for i, c in enumerate(cases):
+            e, o = (300, None) if i == 4 else (100, 50)
+            edges = [{"t": e * T, "lock_e": "1", "lock_o": "0", "pe": 1, "po": 1}]
+            if o is not None:
+                edges.append({"t": (e + o) * T, "lock_e": "1", "lock_o": "1", "pe": 1, "po": 1})
+            recs.append({"name": c["name"], "period": T, "edges": edges, "t_in": [], "rise": []})
+        return recs
+
+    monkeypatch.setattr(cosim, "run_cases", fake_run_cases)
+    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    cosim.model_bench(p, lock=(100, 150))
+    out = capsys.readouterr().out
+    assert "even_lock_cycles = 300" in out and "odd_lock_cycles = 2401" in out
+    assert "not locked within 2400 input cycles: lock from reset 3.2 GHz 50%, odd loop" in out
+    assert "FAILED lock" not in out

@@ -342,3 +342,43 @@ def test_cli_ckduty(tmp_path):
     p = run_cli("ckduty", "--waves", str(f), "--vdd", "0.7", "--t0", "0", "--t1", "1e-9",
                 "--period-ps", "208")
     assert p.returncode == 2
+
+
+# ---------------------------------------------------------------- sense
+@pytest.mark.parametrize("trials, want", [
+    ([(40.0, 0, 0), (60.0, 0, 1)], 1),      # designed: HIGH above the threshold
+    ([(60.0, 0, 1), (40.0, 0, 0)], 1),      # either order
+    ([(40.0, 0, 1), (60.0, 0, 0)], -1),     # inverted: HIGH below it
+    ([(60.0, 0, 0), (40.0, 0, 1)], -1),
+    ([(40.0, 1, 0), (60.0, 1, 1)], 1),
+])
+def test_sense_known(trials, want):
+    assert dd.sense(trials) == want
+
+
+@pytest.mark.parametrize("trials, why", [
+    ([(40.0, 0, 0), (60.0, 0, 0)], "no flip"),           # a latch that keeps what it held
+    ([(40.0, 0, 1), (60.0, 0, 1)], "no flip"),
+    ([(40.0, 0, 0)], "two trials"),
+    ([(40.0, 0, 0), (50.0, 0, 1), (60.0, 0, 1)], "two trials"),
+    ([(50.0, 0, 0), (50.0, 0, 1)], "one duty"),
+    ([(40.0, 1, 0), (60.0, 0, 1)], "different states"),
+    ([(40.0, 0, 2), (60.0, 0, 1)], "0 or 1"),
+    ([(float("nan"), 0, 0), (60.0, 0, 1)], "finite"),
+    ([("x", 0, 0), (60.0, 0, 1)], "trials"),
+])
+def test_sense_fails(trials, why):
+    with pytest.raises(dd.DdError, match=why):
+        dd.sense(trials)
+
+
+def test_cli_sense(capsys):
+    assert dd._cli(["sense", "--result", "40.0:0:1", "60.0:0:0"]) == 0
+    assert capsys.readouterr().out.strip() == "sense = -1"
+    assert dd._cli(["sense", "--result", "60.0:0:1", "40.0:0:0"]) == 0
+    assert capsys.readouterr().out.strip() == "sense = 1"
+
+
+@pytest.mark.parametrize("args", [["40.0:0", "60.0:0:1"], ["40.0:0:x", "60.0:0:1"], ["40:0:0", "60:0:0"]])
+def test_cli_sense_garbled_fails(args, capsys):
+    assert dd._cli(["sense", "--result", *args]) == 2

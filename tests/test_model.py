@@ -87,6 +87,8 @@ def test_fb_table_outside_one_period_fails():
 @pytest.mark.parametrize("kw, why", [
     (dict(t_rd=-1.0), "t_rd"), (dict(t_rep=float("inf")), "t_rep"), (dict(t_div4=0.0), "t_div4"),
     (dict(dd_offset_pct=60.0), "dd_offset_pct"), (dict(n0=9), "n0"), (dict(t_cq="x"), "t_cq"),
+    (dict(dd_sense=0), "dd_sense"), (dict(dd_sense=2), "dd_sense"), (dict(dd_sense="up"), "dd_sense"),
+    (dict(dd_sense=True), "dd_sense"),
 ])
 def test_garbled_parameters_fail(kw, why):
     with pytest.raises(ModelError, match=why):
@@ -204,6 +206,23 @@ def test_duty_detector_offset():
     assert m0.dd_log[-1][1] == 1 and m2.dd_log[-1][1] == 0
 
 
+@pytest.mark.parametrize("gap, high", [(72, 0), (66, 1)])
+def test_inverted_duty_detector_decides_below_half(gap, high):
+    # the measured sense -1: the same duties as above, the other decisions
+    p = params(dd_sense=-1)
+    m = open_loop(p, T48, 0.5, 100, 100 + gap, cycles=120)
+    assert m.dd_log and all(h == high for _, h, _ in m.dd_log[1:])
+    assert m.dd_log[-1][2] == pytest.approx(1.5 * gap / T48, abs=1e-9)
+
+
+def test_inverted_duty_detector_keeps_its_threshold():
+    # 51.8% duty against a +2% threshold: below it, so HIGH with the sense -1 (LOW with +1)
+    m = open_loop(params(dd_offset_pct=2.0, dd_sense=-1), T48, 0.5, 100, 172, cycles=120)
+    assert m.dd_log[-1][1] == 1
+    m = open_loop(params(dd_offset_pct=-2.0, dd_sense=-1), T48, 0.5, 100, 172, cycles=120)
+    assert m.dd_log[-1][1] == 0
+
+
 def test_clk8_and_code_timing():
     # A t_cq of 250 ps (longer than a period) puts the code change after the E edge that
     # follows CLK8's own: that edge must still take the old code, the one after the new.
@@ -246,7 +265,7 @@ def write(tmp_path, text):
     return f
 
 
-REST = "t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\n"
+REST = "t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\ndd_sense = -1\n"
 
 
 def test_params_file(tmp_path):
@@ -255,9 +274,10 @@ def test_params_file(tmp_path):
     p, info = read_params_file(f)
     assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+    assert p.dd_sense == -1
 
 
-@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct"])
+@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct", "dd_sense"])
 def test_params_file_without_a_parameter_fails(tmp_path, key):
     # the model assumes no parameter: a file that leaves one out fails
     rest = "".join(l + "\n" for l in REST.splitlines() if not l.startswith(key))
@@ -286,7 +306,7 @@ def test_missing_params_file_fails(tmp_path):
 
 def test_tt_case_file_reads():
     p, info = read_params_file(cosim.ROOT / "tests" / "cases" / "model_tt.txt")
-    assert info["corner"] == "tt"
+    assert info["corner"] == "tt" and p.dd_sense == 1
     assert 300.0 < p.table.span_ps < 800.0
 
 
@@ -322,7 +342,7 @@ def test_position_of_invalid_code(c, f):
 # ---------------------------------------------------------------------------- command line
 FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
         "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
-        "--dd-offset-pct", "-0.4"]
+        "--dd-offset-pct", "-0.4", "--dd-sense", "-1"]
 
 
 def test_cli_takes_every_parameter():
@@ -333,9 +353,11 @@ def test_cli_takes_every_parameter():
                                 [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2])}, n0=None)
     p = cli.params_from_args(ns)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
+    assert p.dd_sense == -1
 
 
-@pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct"])
+@pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct",
+                                  "--dd-sense"])
 def test_cli_without_a_parameter_fails(drop, capsys):
     from tadlo import cli
     i = FULL.index(drop)

@@ -23,6 +23,7 @@ model parameter n0 = 2
 model parameter t_cq_ps = 52.0
 model parameter pd_offset_ps = 0.75
 model parameter dd_offset_pct = -0.125
+model parameter dd_sense = -1
 """
 
 
@@ -37,6 +38,7 @@ def test_known_answer_reads_back(tmp_path):
     assert p.t_rd == pytest.approx(51.0) and p.t_rep == pytest.approx(45.0)
     assert p.pd_offset == pytest.approx(0.75) and p.dd_offset_pct == pytest.approx(-0.125)
     assert p.t_cq == pytest.approx(52.0) and p.dm == pytest.approx(0.125)
+    assert p.dd_sense == -1
     # the whole FB delay at both ends, less t_rd and t_rep, is the line's delay
     assert p.table(0) == pytest.approx(280.5 - 51.0 - 45.0, abs=1e-6)
     assert p.table(368) == pytest.approx(920.25 - 51.0 - 45.0, abs=1e-6)
@@ -45,6 +47,11 @@ def test_known_answer_reads_back(tmp_path):
 def test_missing_parameter_fails():
     with pytest.raises(ValueError, match="pd_offset_ps"):
         model_params.parse(LOG.replace("model parameter pd_offset_ps = 0.75\n", ""))
+
+
+def test_missing_sense_fails():
+    with pytest.raises(ValueError, match="dd_sense"):
+        model_params.parse(LOG.replace("model parameter dd_sense = -1\n", ""))
 
 
 def test_garbled_row_fails():

@@ -11,7 +11,8 @@
 #   table   flat list P D P D ...: whole delay (ps) from the input's rising crossing to FB's
 #           rise at each measured position (kind fb of benches/lib/model.tcl)
 #   FIXED   dict of the model's other parameters at the corner, ps unless named: t_rd_ps,
-#           t_rep_ps, t_div4_ps, t_cq_ps, t_out_ps, dm_ps, pd_offset_ps, dd_offset_pct
+#           t_rep_ps, t_div4_ps, t_cq_ps, t_out_ps, dm_ps, pd_offset_ps, dd_offset_pct,
+#           dd_sense (the duty detector's measured sense, 1 or -1)
 #   PE PO   the lock positions at 4.8 GHz (tadlo.loopcal solve on the table)
 #   CAL     dict of the run folders: stair, pd_offset, dd_offset
 # Procedure: run_model ?-preset {PE0 PO0}? (below).
@@ -31,7 +32,9 @@
 #  pd_offset/  benches/pd_offset.tcl -nominal-only 1: the phase detector's threshold without
 #              mismatch (offset_nominal_ps; the model's pd_offset is its negative: the model's
 #              detector decides as if FB came pd_offset later).
-#  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct).
+#  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct),
+#              and its sense (sense_nominal: 1 when HIGH = 1 above the threshold, as designed;
+#              -1 when below), from one compare either side.
 
 # ---- the staircase ---------------------------------------------------------------------------
 # The lines' positions, in the order they are stepped; both rise (a falling step would let an
@@ -249,6 +252,16 @@ proc calibrate {} {
         puts "$n: $fig = $v"
         dict set FIXED $key [expr {$sign * $v}]
     }
+    # The duty detector's sense, measured by the same nominal run: which level HIGH takes
+    # either side of its threshold (1 the designed sense, -1 inverted). The model takes it as
+    # it takes the threshold; the controller's RTL around it assumes the designed sense.
+    set log [circuit::slurp [file join $dir dd_offset.log]]
+    set v [figure $log sense_nominal]
+    if {$v ni {1 -1}} {
+        error "calibration: benches/dd_offset.tcl -nominal-only 1 gave no sense_nominal (log [file join $dir dd_offset.log])"
+    }
+    puts "dd_offset: sense_nominal = $v"
+    dict set FIXED dd_sense $v
     dict for {k v} $FIXED { puts "model parameter $k = $v" }
 }
 

@@ -13,9 +13,10 @@
 # fixed   a dict of the model's other parameters at the same corner, ps: t_rd_ps (receiver +
 #         divide-by-2), t_rep_ps (replica), t_div4_ps (E to CLK8), t_cq_ps (CLK8 to codes at
 #         the lines), t_out_ps (XOR + buffer), dm_ps (the odd path's extra delay at equal
-#         codes), pd_offset_ps, dd_offset_pct (the detectors' thresholds); optional n0 (the
-#         input edge whose E rise makes CLK8's first rise, default 2). Every one but n0 must be
-#         there: the model takes none as a default.
+#         codes), pd_offset_ps, dd_offset_pct (the detectors' thresholds), dd_sense (the duty
+#         detector's measured sense, 1 or -1); optional n0 (the input edge whose E rise makes
+#         CLK8's first rise, default 2). Every one but n0 must be there: the model takes none
+#         as a default.
 # period  ps: the calibration runs' input period (unwraps an fbmod table).
 # -pd_offset_ps, -dd_offset_pct: the detectors' thresholds, in place of fixed's.
 # -lock   the loop bench's lock positions for its case (default: solved by the model from
@@ -35,8 +36,10 @@
 # preset, a 20 ps input step, settling by tadlo.measure.settle_ns with band 2 ps, average 8,
 # final 64 cycles, hold 64, up to two periods before the run's end; its trajectory to
 # -acquire). Every line the model prints is printed here; the result is a dict of its
-# figures (even_lock_cycles, odd_lock_cycles, model_settle_ns). A figure that could not be
-# measured is absent, with a FAILED line printed. A model that cannot run at all (bad table,
+# figures (even_lock_cycles, odd_lock_cycles, model_settle_ns). A loop that did not lock
+# within its case's run reads one more than the run's input cycles, with a line that says so
+# (tadlo.cosim lock_figures). A figure that could not be measured is absent, with a FAILED
+# line printed. A model that cannot run at all (bad table,
 # a missing parameter, missing cocotb, a crash) raises an error.
 
 namespace eval model {
@@ -59,10 +62,10 @@ proc model::run {table fixed period args} {
     foreach key {pd_offset_ps dd_offset_pct} {
         if {[dict get $opts -$key] ne ""} { dict set fixed $key [dict get $opts -$key] }
     }
-    foreach key {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps pd_offset_ps dd_offset_pct} {
+    foreach key {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps pd_offset_ps dd_offset_pct dd_sense} {
         if {![dict exists $fixed $key]} { error "model::run: the parameters lack $key" }
     }
-    foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct n0} {
+    foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct dd_sense n0} {
         if {[dict exists $fixed $key]} { lappend cmd --[string map {_ -} $key] [dict get $fixed $key] }
     }
     foreach key {lock preset} {

@@ -10,8 +10,9 @@
 # ends of what the calibration's own benches can report (dd_offset.tcl -nominal-only starts
 # 2 % of source duty either side of 50 % and moves its bracket out by 4 % at most twice, 10 %
 # in all; pd_offset.tcl -nominal-only brackets 16 ps either side; the model takes dm within
-# 100 ps and n0 up to 7), a slower path from CLK8 to the detector's controls (t_cq), and the
-# delay table's slope scaled.
+# 100 ps and n0 up to 7), a slower path from CLK8 to the detector's controls (t_cq), the
+# duty detector's sense inverted (dd_sense -1, what its nominal bench measures on a detector
+# with a swapped input pair), and the delay table's slope scaled.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set dir [file join $root build run fault_model_sens]
 foreach {k v} $argv {
@@ -28,6 +29,7 @@ set cases {
     base   {}                     1.0
     dd+10  {dd_offset_pct 10}     1.0
     dd-10  {dd_offset_pct -10}    1.0
+    ddsense-1 {dd_sense -1}       1.0
     pd+16  {pd_offset_ps 16}      1.0
     pd-16  {pd_offset_ps -16}     1.0
     dm+100 {dm_ps 100}            1.0

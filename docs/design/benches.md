@@ -154,8 +154,19 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
    bracket), transistors, runs.
 
-`-nominal-only 1` runs only the cell without mismatch and prints offset_nominal_pct (a bench
-that needs the detector's nominal threshold calls it under signoff with `-dir SUBFOLDER`).
+`-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
+offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under
+signoff with `-dir SUBFOLDER`). The sense comes first: one compare at each end of the
+search's reach (the centre +- 10 % of source duty, as far as the bracket can move), both from
+HIGH = 0 held, read by tadlo.ddoffset's sense: 1 when HIGH is 0 at the low end and 1 at the
+high end (the designed sense), -1 the other way (a detector with an inverted sense, e.g. a
+swapped input pair); both ends alike (no flip in the reach, or a latch that keeps what it
+held) fails the run. With -1 the search runs unchanged on the inverted cell's held states and
+decisions, so its figures are the threshold of that detector. Two compares more than
+before: 7 against 5 at tt, besides the buffer's run (`tclsh benches/dd_offset.tcl -corner tt
+-nominal-only 1 -jobs 2 -dir build/run/ddsense_tt`, schematic: sense_nominal = 1,
+offset_nominal_pct = -0.1216, the figure of the parameter file of tests/cases).
+The full bench (the seeds) measures no sense and assumes the designed one.
 By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
 the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
 A positive delvtrand lowers the device's |Vt| (the mismatch tests' known-answer run on the

@@ -23,7 +23,7 @@ section Line codes.
 | XOR + buffer | CKOUT = not (DE xor DO), t_out later: each DE and DO edge toggles it (CKOUT = 0 in reset) |
 | replica | FB rises at t_DE(n) + t_rep, n even |
 | phase detector | at each FB rise, LATE = input high at t_FB + pd_offset; held to the next compare; read at t_8(k) |
-| duty detector | over INT (t_c(k) to t_c(k+1), 8 input cycles) the duty u of CKOUT; at CMP's rise HIGH = u > 50% + dd_offset; held; read at the edge that ends CMP |
+| duty detector | over INT (t_c(k) to t_c(k+1), 8 input cycles) the duty u of CKOUT; at CMP's rise HIGH = u > 50% + dd_offset with dd_sense = +1 (the designed sense), HIGH = u < 50% + dd_offset with dd_sense = -1 (an inverted detector); held; read at the edge that ends CMP |
 
 D(P) is interpolated (scipy.interpolate.PchipInterpolator, monotone) from a table of
 (position, delay) pairs that must include both ends and rise strictly. Lock: the even loop
@@ -32,8 +32,16 @@ solves t_rd + D(P_E) + t_rep = N T, the odd loop D(P_O) + dm - D(P_E) = T/2
 falling edge times, which tadlo.measure's settling code takes unchanged.
 
 The model takes no parameter as a default: a parameter file or command line that leaves
-one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset and dd_offset out is an error
-(`REQUIRED_KEYS`).
+one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset, dd_offset and dd_sense out is an
+error (`REQUIRED_KEYS`).
+
+The duty detector's sense is a measured parameter, as its threshold is: the controller's RTL
+around the model is unchanged and assumes the designed sense (dd_high = 1: the duty is above
+50%, shorten the odd line), so a detector whose sense is inverted (a swapped input pair)
+reaches the model's loop as it would reach the transistors'. The phase detector's sense is
+not measured: the model's phase detector has the designed sense only, and benches/pd_offset.tcl
+-nominal-only 1, whose searches assume it, stops on a detector of the other sense (no
+figure, the bench fails).
 
 ## Where each parameter is measured
 
@@ -52,6 +60,7 @@ of bench model before the model runs.
 | dm | staircase | the odd line's delay less the even line's at the positions both measured (48 and 80), plus DO's arc to CKOUT's fall less DE's arc to its rise |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
 | dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%) |
+| dd_sense | the same run | sense_nominal: one compare at each end of the search's reach (its centre +- 10% of source duty), both from HIGH = 0 held; 1 when HIGH is 0 below and 1 above (the designed sense), -1 when it is 1 below and 0 above; both ends alike (no flip in the reach) fails the run. With -1 the threshold is found in the same search, its held states and decisions inverted at the cell's pins |
 
 ### The staircase
 
@@ -211,7 +220,9 @@ tests/cases/model_tt.txt is written by scripts/model_params.py from bench model'
 on the present cells and controller, named in its header (`signoff sim signoff/tadlo.toml
 model --corner tt --out /tmp/mdl2`, schematic): t_rd 51.02, t_rep 45.11, t_div4 57.66, t_cq
 51.92 (with the loop deck's 40 ps d_cosim delay), t_out 44.60, dm 0.13 ps, pd_offset +0.83 ps,
-dd_offset -0.12 %; even_lock_cycles 235, odd_lock_cycles 264. The table below is of earlier
+dd_offset -0.12 %, dd_sense 1 (that run measured no sense; its duty search, which assumed
+the designed sense, found a consistent flip, which it can only for a sense of 1, and the
+file's line dd_sense says so); even_lock_cycles 235, odd_lock_cycles 264. The table below is of earlier
 runs of the same bench, made before the present phase detector, duty detector and
 divide-by-4 were netlisted into that run's build (their pd_offset is the earlier phase
 detector's, their t_cq carries d_cosim's default 1 ns, and the ss run's duty detector
@@ -241,7 +252,16 @@ the present design are those of the last `.ci/run` (README).
   the reset's release to the CLK8 edge that sets lock_e; odd: from that edge to the one that
   sets lock_o), the three capture cases, and the loop bench's case from its preset with its
   20 ps step. It prints even_lock_cycles, odd_lock_cycles (the worst case) and
-  model_settle_ns. By hand, from a parameter file:
+  model_settle_ns. A loop that does not lock within its case's run (2400 input cycles)
+  counts as one more than the run, 2401, with a line `not locked within 2400 input cycles:
+  CASE, odd loop (its lock count reads 2401)`: the row then reads a figure beyond its limit,
+  which fails it, where the bench once printed no figure and stopped (to signoff a bench
+  that stops is an error, not a failed row). An odd loop whose even loop never locked counts
+  so too. A case that stops (an invalid code) still gives no figure (FAILED lock). That a
+  printed figure above the row's max is judged a failing row was checked with signoff on a
+  stand-in bench that printed 2401 at tt and ff and 392 at ss (tests/faults/README.md):
+  "fail odd_lock: 2401 cycles (at most 400) at tt; 3 values from 392 to 2401, 2 outside".
+  By hand, from a parameter file:
   `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt`.
 - `logic` (benches/logic.tcl, no corners): the cases of tadlo/logicbench.py around the
   model with the tt file, and the Icarus reset test.

@@ -214,6 +214,18 @@ controller's calibration time-out (128 CLK8) ends it in its error state (err, ca
 The same holds for a disturbance larger than d T, and at 80% for an early one larger than
 (1 - d) T.
 
+## A duty detector of the other sense
+
+CKOUT's duty is a triangle in the odd path's delay over the even one's, Delta: Delta / T up
+to Delta = T, then (2T - Delta) / T, 50% again at 1.5 T. With dd_sense = -1 the odd search,
+which stops at the first 0 -> 1 flip of dd_high armed by a 0, passes the 50% point at T/2
+(dd_high reads 1 below it, then 0) and stops at 1.5 T, where the inverted detector and the
+controller make a stable loop: the odd loop locks one period later than designed, at 50%
+duty, after about T / (32 fine steps) more coarse decisions, or not at all where 1.5 T lies
+beyond the line's span. With the tt parameters and dd_sense = -1 (tests/faults/model_sensitivity.tcl)
+odd_lock_cycles reads 456 against 264 (even 235, unchanged). The planted fault of "Planted
+faults" (section ddet_steering_swapped) gives the figures of bench model at each corner.
+
 ## Parameters at tt (tests/cases/model_tt.txt)
 
 tests/cases/model_tt.txt is written by scripts/model_params.py from bench model's run at tt
@@ -259,7 +271,8 @@ the present design are those of the last `.ci/run` (README).
   that stops is an error, not a failed row). An odd loop whose even loop never locked counts
   so too. A case that stops (an invalid code) still gives no figure (FAILED lock). That a
   printed figure above the row's max is judged a failing row was checked with signoff on a
-  stand-in bench that printed 2401 at tt and ff and 392 at ss (tests/faults/README.md):
+  stand-in bench that printed 2401 at tt and ff and 392 at ss ("Planted faults", section
+  ddet_steering_swapped):
   "fail odd_lock: 2401 cycles (at most 400) at tt; 3 values from 392 to 2401, 2 outside".
   By hand, from a parameter file:
   `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt`.

@@ -10,6 +10,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 |---|---|---|
 | logic_reset_dropped.patch | three of the even loop's state flops (reversal flag, loss-of-lock run counter, last vote) moved into flops with no reset | spec:logic_reset (bench logic) |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
+| ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
 ## coarse_stage12_input: stage 12 fed from IN
 
@@ -51,13 +52,105 @@ it misses by 94 and 73 ps. Cost of the bench a temperature: two ngspice runs of 
 side, one temperature after the other); by hand at 0 C with one job, 1 min 25 s of wall
 time for 40.5 + 43.9 s of analysis.
 
-## Not planted: a circuit fault that moves a row of the model
+## ddet_steering_swapped: the duty detector's sense inverted
+
+**The slip.** In cells/ddet.sch the gates of the two steering inverters carry each other's
+input label: MAP/MAN, which make GA, read CKB instead of CKD, and MBP/MBN, which make GB, read
+CKD instead of CKB, as a swapped pair of labels would. The netlist is well formed and the
+cell is as symmetric as before (two identical inverters on a matched pair), but GA is now low
+while CK is low, so the shared current charges CA during CK's low phase and CB during its high
+phase: HIGH = 1 when CKOUT's duty is below the threshold. The detector's sense is inverted;
+its threshold is not moved (offset_nominal_pct -0.1216 % at tt with and without the slip).
+
+**What the calibration measures.** benches/dd_offset.tcl -nominal-only 1, the nominal run of
+the calibration, first runs one compare at each end of its search's reach (the centre +- 10 %
+of source duty), both from HIGH = 0 held, and prints sense_nominal (tadlo.ddoffset's sense):
+1 when HIGH is 0 below and 1 above, -1 the other way; both alike fails the run. With -1 it
+finds the threshold with its search on the inverted cell's held states and decisions. The
+calibration (benches/lib/calib.tcl) hands it to the model as dd_sense; the controller's RTL
+around the model is unchanged and assumes the designed sense, as on the transistors. Without
+the sense, the search assumes the designed sense; on this cell every compare it makes above
+the threshold decides 0 and it moves its bracket only upwards, so by its rules it ends with
+no compare decided 1 and fails ("no flip inside the trials"), and with it bench model: an
+error, no catch (worked out from the search's rules, not run).
+
+**Why odd_lock moves.** CKOUT is the XOR of the two half-rate line outputs, so its duty is a
+triangle in the odd line's delay over the even one's, Delta: Delta / T up to Delta = T (100 %),
+then (2T - Delta) / T, 50 % again at Delta = 1.5 T. The odd search (rtl/tadlo_ctrl.sv, header)
+starts from Delta near 0 and adds 32 positions a decision until a 0 -> 1 flip of dd_high,
+armed by a 0. With the designed sense that flip is at Delta = T/2, on the duty's rising side.
+With the sense inverted, dd_high reads 1 below T/2 (not armed), 0 from T/2 to 1.5 T, and 1
+past 1.5 T: the flip is at Delta = 1.5 T, on the falling side, where the inverted detector
+and the controller make a stable loop again. So the odd loop locks one input period later
+than designed, at 50 % duty, after T / (32 fine steps) more coarse decisions of 32 input
+cycles each: 6 more at tt (3.2 GHz: 456 against 264), 4 at ss (392 against 264), and at ff
+at 3.2 GHz 1.5 T lies beyond the line's span from the even lock position, so the odd search
+saturates (the controller's error, cause 2) and the odd loop never locks.
+
+**Measured by hand** (schematic; the copy made by `rsync -a --exclude build/ --exclude .git`
+of the worktree at commit eaa14f7 (its code; comments since) into build/fault_ddet/tadlo, with
+`shared` linked beside it, `patch -p1 < tests/faults/ddet_steering_swapped.patch`,
+`make netlist`; each run `tclsh benches/loop.tcl model -corner C -jobs 1 -dir
+build/run/model_C` in the copy, two of them side by side so that at most two ngspice runs
+ran at once; the lock counts are the model's, its parameters from the corner's transistor
+runs):
+
+| Corner | Run folder (in the copy) | sense_nominal | offset_nominal_pct | even_lock_cycles | odd_lock_cycles (at most 400) |
+|---|---|---|---|---|---|
+| tt | build/run/model_tt | -1 | -0.1216 | 235 | 456 (fail): 360 at 4.8 GHz, 456 at 3.2 GHz |
+| ss | build/run/model_ss | -1 | +0.3695 | 283 | 392 (pass): 328 at 4.8 GHz, 392 at 3.2 GHz |
+| ff | build/run/model_ff | -1 | -0.1198 | 331 | 2401 (fail): 392 at 4.8 GHz; at 3.2 GHz no lock within the cases' 2400 input cycles (the odd search reached P_O = 368 and the controller stopped in its error, cause 2) |
+
+Without the fault, the same bench at tt in the worktree (commit eaa14f7,
+`tclsh benches/loop.tcl model -corner tt -jobs 1 -dir build/run/model_tt_clean`, run folder
+build/run/model_tt_clean): sense_nominal = 1, offset_nominal_pct -0.1216, offset_nominal_ps
+-0.8251, lock positions 78 and 138 (the CI run's), even_lock_cycles = 235 and
+odd_lock_cycles = 264 (232 at 4.8 GHz, 264 at 3.2 GHz), model_settle_ns = 1.7908: the
+thresholds, lock counts and settling of the parameter file of tests/cases, unchanged; 14 min
+11 s of wall time (staircase 11 min 15 s, pd_offset 1 min 30 s, dd_offset 1 min 11 s). The CI run that the README names gave 235 / 283 / 331
+and 264 / 264 / 296 at tt / ss / ff. The nominal duty-detector run alone at tt
+(`tclsh benches/dd_offset.tcl -corner tt -nominal-only 1 -jobs 2 -dir build/run/ddsense_tt`)
+read sense_nominal = 1 and offset_nominal_pct = -0.1216 in the worktree and -1 and -0.1216 in
+the copy (its build/run/ddsense_tt). The model with the tt parameters of tests/cases and
+dd_sense -1 (tests/faults/model_sensitivity.tcl, below) gives 235 and 456, as the bench's
+calibration at tt does.
+
+**What the faults check makes of it.** The row odd_lock fails at tt and ff and holds at ss,
+so the row's item reads "fail" with a figure, which is what signoff's faults check counts as
+a catch. That a printed count above the row's max is judged so was checked on a stand-in: a
+copy of the project (build/toy/tadlo) whose benches/loop.tcl only read the header and netlist
+and printed odd_lock_cycles = 2401 at tt and ff and 392 at ss; `signoff run
+signoff/tadlo.toml --only =spec --items=odd_lock -j 1 --out build/signoff/toy` there (its run
+folder build/signoff/toy) gave
+"fail odd_lock: 2401 cycles (at most 400) at tt; 3 values from 392 to 2401, 2 outside". The
+faults check itself (`signoff run ... --only faults`) was not run here. The fault does not
+fail the row at every corner: at ss the false lock at 1.5 T comes 8 input cycles inside the
+limit, so the project's item fault-circuit-model stays in signoff/pending.
+
+**Cost of the fault's bench a corner** (bench model on the patched copy, -jobs 1, side by
+side with one other bench on a machine at a load average of 12 to 15): ss 15 min 57 s of wall
+time (staircase 13 min 23 s, pd_offset's nominal run 1 min 20 s, 28 runs, dd_offset's 1 min
+3 s, 7 compares and the buffer's run, the model 11 s), tt 16 min 49 s (14 min 37 s, 1 min
+8 s, 53 s, 11 s), ff 15 min 36 s (12 min 59 s, 1 min 31 s, 55 s, 11 s). The sense costs two compares of
+the nominal duty detector (7 against 5 at tt; about 4.6 s of one core each at tt by the
+figure of the design page on benches, not timed here).
+
+**The phase detector's sense is not measured.** A bbpd with INP and INN swapped (LATE = 1 when
+the input is low at FB's rise) would stop benches/pd_offset.tcl -nominal-only 1, whose search
+assumes the designed sense from its first run (at +16 ps LATE must read 1), and so bench
+model: no catch (by the search's rules; not run). It would not be one either: a version of
+tadlo.model changed by hand to invert LATE (not committed; `tclsh benches/model.tcl -corner tt` on the tt parameters, run
+folder build/run/sense_exp/run_v_-1_1) locks the even loop on the input's falling edge, where
+the inverted detector is stable, after 163 to 379 input cycles over the six cases (even_lock
+379 against 600) with the odd loop unchanged (264).
+
+## Slips in delays and offsets: why the model's rows hardly move
 
 The specification asks for one circuit fault that moves a row of the model (even_lock,
 odd_lock: bench model, at most 600 and 400 input cycles; 235 / 283 / 331 and 264 / 264 / 296
-at tt / ss / ff in the CI run that the README names). None is planted: no slip found here
-makes either row print a figure beyond its limit at every corner while the calibration still
-measures it.
+at tt / ss / ff in the CI run that the README names). Before the duty detector's sense was
+measured (above), no slip found here made either row print a figure beyond its limit at
+every corner while the calibration still measured it; what follows is that record.
 
 **Why the rows hardly move.** The controller's searches (rtl/tadlo_ctrl.sv, header) take a
 fixed number of decisions once they find their flip: the even search steps 16 positions a
@@ -75,12 +168,14 @@ stops that bench, and with it bench model (an error, no catch).
 
 **The model's answer at the ends of those ranges** (`tclsh tests/faults/model_sensitivity.tcl`,
 the tt parameters of tests/cases/model_tt.txt with one figure changed, run folder
-build/run/fault_model_sens; the model, no transistor run):
+build/run/fault_model_sens; the model, no transistor run; run again at commit eaa14f7 with
+the row dd_sense -1 added, every other row as before):
 
 | Variant of the tt parameters | even_lock_cycles | odd_lock_cycles |
 |---|---|---|
 | as measured | 235 | 264 |
 | dd_offset +10 % / -10 % | 235 / 235 | 296 / 264 |
+| dd_sense -1 (the duty detector's sense inverted) | 235 | 456 |
 | pd_offset +16 ps / -16 ps | 235 / 259 | 264 / 264 |
 | dm +100 ps / -100 ps (the model's range) | 235 / 235 | 232 / 328 |
 | t_cq 1000 ps / 1600 ps (measured: 51.9 ps) | 235 / 259 | 264 / 264 |

@@ -40,8 +40,8 @@ around the model is unchanged and assumes the designed sense (dd_high = 1: the d
 50%, shorten the odd line), so a detector whose sense is inverted (a swapped input pair)
 reaches the model's loop as it would reach the transistors'. The phase detector's sense is
 not measured: the model's phase detector has the designed sense only, and benches/pd_offset.tcl
--nominal-only 1, whose searches assume it, stops on a detector of the other sense (no
-figure, the bench fails).
+-nominal-only 1, whose searches assume it, would stop on a detector of the other sense (by
+its search's rules, not run: no figure, and bench model fails).
 
 ## Where each parameter is measured
 
@@ -224,7 +224,9 @@ controller make a stable loop: the odd loop locks one period later than designed
 duty, after about T / (32 fine steps) more coarse decisions, or not at all where 1.5 T lies
 beyond the line's span. With the tt parameters and dd_sense = -1 (tests/faults/model_sensitivity.tcl)
 odd_lock_cycles reads 456 against 264 (even 235, unchanged). The planted fault of "Planted
-faults" (section ddet_steering_swapped) gives the figures of bench model at each corner.
+faults" (section ddet_steering_swapped) gives bench model's figures with such a detector, its
+sense measured at each corner (schematic runs, the counts from the model): odd_lock_cycles
+456 at tt, 392 at ss (within the row's 400) and 2401 at ff (no odd lock at 3.2 GHz).
 
 ## Parameters at tt (tests/cases/model_tt.txt)
 

@@ -2,6 +2,7 @@
 #
 #   under signoff:  tclsh benches/line.tcl          (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions 0,16,...? ?-jobs N?
+#                       ?-skew 0|1? ?-lock PE,PO? ?-seeds 1,2,...? ?-alt-edges N?
 #   its tests:      tclsh benches/line.tcl -selftest
 #
 # One copy of the line for each controller position P (codes held by DC sources through
@@ -16,6 +17,24 @@
 # position (368) less that at the bottom (0), the smaller of the rising and falling spans.
 # With -positions the script also prints delay_ps_P (the mean of rising and falling) and
 # writes delays.csv for the delay-per-code plot.
+#
+# The lines' rise/fall skew under mismatch (skew_*): the whole analog top open loop at fixed
+# codes (benches/lib/pathdeck.tcl: the input pins through 100 ohm, div2 driving both lines,
+# the XOR, the replica and the buffer as their loads), one run for each seed 1 to 16 in
+# which the even and the odd line each carry their own mismatched coarse and pmix
+# (tadlo.lineskew lines: the project's convention, a 15 mV sigma threshold draw on every
+# transistor instance by tadlo.mismatch, each copy drawing with its instance path as scope;
+# every other block nominal), and one run without mismatch. A line's skew is the delay of
+# its rising input edge less that of its falling one (E to DE, O to DO; the second edge of
+# each sense, tadlo.lineskew). The positions: under signoff the bench finds the lock
+# positions at its corner itself, from one nominal run at a guessed pair (FB's offset from
+# the input's rising crossing and CKOUT's high time, with the delay per position from the
+# span runs: tadlo.lineskew lock_positions); by hand -lock PE,PO gives them. Prints
+# skew_e_seedN_ps, skew_o_seedN_ps, skew_e_nominal_ps, skew_o_nominal_ps, skew_worst_ps (the
+# skew of largest magnitude over the seeds and both lines, signed), skew_worst_seed,
+# skew_worst_line (0 even, 1 odd), skew_sigma_ps (the larger of the lines' sigmas over the
+# seeds), skew_e/o_sigma_ps, skew_e/o_mean_ps, and the nominal run's alternation of CKOUT's
+# edges by stage (alt_*). -skew 0 leaves it out; -seeds (by hand) chooses seeds.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
@@ -111,10 +130,39 @@ proc line_selftest {} {
 }
 if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
 
-set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0]]
+source [file join $here lib pathdeck.tcl]
+set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0 -skew 1 -lock "" \
+    -seeds "" -alt-edges 4 -reuse 0]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
 set dir [dict get $run dir]
+set vdd [dict get $run vdd]
+foreach {o v} {-lock "" -seeds "" -alt-edges 4 -reuse 0} {
+    if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
+        puts stderr "line: $o is for runs by hand, not for signoff"; exit 2
+    }
+}
+set SKEW [dict get $opts -skew]
+set SEEDS {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+if {[dict get $opts -seeds] ne ""} { set SEEDS [split [dict get $opts -seeds] ,] }
+# The guessed positions of the signoff run's first nominal path run (any pair will do: the
+# bench moves from it to the lock positions at its corner).
+set GUESS {144 216}
+set ALT_EDGES [dict get $opts -alt-edges]
+# By hand, -reuse 1 keeps the runs of an earlier call in the same folder that ended well (the
+# same deck, byte for byte) and runs only the others.
+proc run_new {dirs jobs} {
+    global opts
+    set todo {}
+    foreach d $dirs {
+        if {[dict get $opts -reuse] && [file exists $d/deck.sp.done]
+                && [circuit::slurp $d/deck.sp.done] eq [circuit::slurp $d/deck.sp] && [circuit::run_ok $d]} continue
+        lappend todo $d
+    }
+    set failed [circuit::run_all $todo $jobs]
+    foreach d $todo { if {$d ni $failed} { file copy -force $d/deck.sp $d/deck.sp.done } }
+    return $failed
+}
 set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
 
 # E's clock at its working rate, 2.4 GHz, with 15 ps edges from 50 ps. The driver's output
@@ -161,7 +209,26 @@ foreach P $positions {
 }
 set jobs [dict get $opts -jobs]
 if {$jobs <= 0} { set jobs [expr {min(8, [circuit::cores])}] }
-set failed [circuit::run_all $dirs $jobs]
+# The skew's first path run, beside the span runs: the nominal top at the given positions
+# (by hand) or at the guess (signoff), long enough for any position's delay.
+set Tin [pathdeck::period]
+if {$SKEW} {
+    if {[dict get $opts -lock] ne ""} {
+        lassign [split [dict get $opts -lock] ,] PE PO
+        set pos0 [list $PE $PO]
+    } else {
+        set pos0 $GUESS
+    }
+    set d0 [file join $dir skew_first]
+    circuit::prepare $d0 $ctx
+    # at least 4 edges: the alternation skips the first two (after the start)
+    set n0 [expr {max(4, $ALT_EDGES)}]
+    set DMAX0 900e-12
+    circuit::write $d0/deck.sp [pathdeck::deck "the top open loop at positions $pos0, nominal" {*}$pos0 \
+        [pathdeck::tstop $n0 $DMAX0]]
+    lappend dirs $d0
+}
+set failed [run_new $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }
 foreach P $positions {
     if {[catch {
@@ -184,3 +251,91 @@ set s [line_span $chk(0) $chk(368)]
 puts [format "span_rise_ps = %.3f" [dict get $s rise]]
 puts [format "span_fall_ps = %.3f" [dict get $s fall]]
 puts [format "span_ps = %.3f" [dict get $s span]]
+if {!$SKEW} { exit 0 }
+
+# ---- the lines' rise/fall skew under mismatch ----------------------------------------------
+# The delay per position (ps), the mean of the rising and falling spans, and each position's
+# delay estimate (which sets how long a run lasts and which of a line's output edges are the
+# start's settling).
+set slope [expr {([dict get $s rise] + [dict get $s fall]) / 2.0 / 368.0}]
+proc dest_ps {P} {
+    global del slope
+    return [expr {($del(r,0) + $del(f,0)) / 2.0 + $P * $slope}]
+}
+proc path_figs {d P_E P_O n dmax_ps args} {
+    global vdd Tin
+    set from [expr {([pathdeck::t_first] - $Tin / 4) * 1e9}]
+    if {[catch {exec python3 -m tadlo.lineskew path --waves [file join $d waves.txt] --vdd $vdd \
+            --period-ps [expr {$Tin * 1e12}] --from-ns $from --dmax-ps $dmax_ps --edges $n \
+            --dest-ps [format %.1f,%.1f [dest_ps $P_E] [dest_ps $P_O]] {*}$args} out]} {
+        puts stderr "line: [file tail $d]: $out"; exit 1
+    }
+    set f [dict create]
+    foreach line [split $out \n] { if {[regexp {^(\S+) = (\S+)$} $line -> k v]} { dict set f $k $v } }
+    return [list $f $out]
+}
+set d0 [file join $dir skew_first]
+if {[dict get $opts -lock] ne ""} {
+    set PE [lindex $pos0 0]; set PO [lindex $pos0 1]
+    lassign [path_figs $d0 $PE $PO $n0 [expr {$DMAX0 * 1e12}] --alternation] f0 out0
+} else {
+    lassign [path_figs $d0 {*}$GUESS $n0 [expr {$DMAX0 * 1e12}] --alternation \
+        --lock [format %d,%d,%.6f {*}$GUESS $slope]] f0 out0
+    set PE [dict get $f0 lock_e]; set PO [dict get $f0 lock_o]
+    puts [format "skew_guess = %d %d, FB offset %.2f ps, CKOUT high %.2f ps" {*}$GUESS \
+        [dict get $f0 fb_offset_ps] [dict get $f0 ckout_high_ps]]
+}
+puts "skew_lock_e = $PE"
+puts "skew_lock_o = $PO"
+# Every run from here: three edges of E and of O (the first after the start is not measured),
+# each line's delay bounded by its estimate and 80 ps (the mismatch moves it by a few ps).
+set dmax [expr {max([dest_ps $PE], [dest_ps $PO]) + 80.0}]
+set tstop [pathdeck::tstop 3 [expr {$dmax * 1e-12}]]
+set sdirs {}
+set nominal_again [expr {$pos0 ne [list $PE $PO]}]
+if {$nominal_again} {
+    set dn [file join $dir skew_nominal]
+    circuit::prepare $dn $ctx
+    circuit::write $dn/deck.sp [pathdeck::deck "the top open loop at the lock positions $PE $PO, nominal" $PE $PO \
+        [pathdeck::tstop $n0 [expr {$dmax * 1e-12}]]]
+    lappend sdirs $dn
+}
+set ndev_line [circuit::count_devices [list [circuit::slurp [file join $d0 cells.spice]] \
+    [circuit::slurp $root/spice/line.spice] \
+    {*}[expr {[dict get $ctx mode] eq "signoff" ? [list [circuit::slurp $env(SIGNOFF_NETLIST)]] : {}}]] line]
+foreach seed $SEEDS {
+    set ds [file join $dir skew_seed$seed]
+    circuit::prepare $ds $ctx
+    if {[catch {pathdeck::mismatched $ctx $ds $seed} mm]} { puts stderr "line: seed $seed: $mm"; exit 1 }
+    lassign $mm top extra ndev mout
+    # both lines, every transistor of each shifted
+    if {$ndev != 2 * $ndev_line} {
+        puts stderr "line: seed $seed: $ndev devices shifted, the two lines have [expr {2 * $ndev_line}] transistors"; exit 1
+    }
+    circuit::write $ds/deck.sp [pathdeck::deck "the top open loop at $PE $PO, lines of seed $seed" $PE $PO $tstop $top $extra]
+    lappend sdirs $ds
+}
+set failed [run_new $sdirs $jobs]
+if {[llength $failed]} { puts stderr "line: skew runs failed: [join $failed {, }]"; exit 1 }
+if {$nominal_again} {
+    lassign [path_figs [file join $dir skew_nominal] $PE $PO $n0 $dmax --alternation] fn outn
+} else {
+    lassign [path_figs $d0 $PE $PO $n0 [expr {$DMAX0 * 1e12}] --alternation] fn outn
+}
+foreach line [split $outn \n] { if {[string match alt_* $line] || [string match offsets_* $line]} { puts $line } }
+puts [format "skew_e_nominal_ps = %.4f" [dict get $fn skew_e_ps]]
+puts [format "skew_o_nominal_ps = %.4f" [dict get $fn skew_o_ps]]
+set args {}
+foreach seed $SEEDS {
+    lassign [path_figs [file join $dir skew_seed$seed] $PE $PO 3 $dmax] f out
+    foreach h {e o} {
+        puts [format "skew_%s_seed%d_ps = %.4f" $h $seed [dict get $f skew_${h}_ps]]
+        puts [format "delay_%s_seed%d_ps = %.4f %.4f" $h $seed [dict get $f rise_${h}_ps] [dict get $f fall_${h}_ps]]
+    }
+    lappend args --skew [format %d:%s:%s $seed [dict get $f skew_e_ps] [dict get $f skew_o_ps]]
+}
+if {[llength $SEEDS] >= 2} {
+    if {[catch {exec python3 -m tadlo.lineskew summary {*}$args} sum]} { puts stderr "line: $sum"; exit 1 }
+    puts $sum
+}
+puts "skew_devices_shifted = [expr {2 * $ndev_line}]"

@@ -3,6 +3,16 @@
 #
 #   under signoff:  tclsh benches/loop.tcl loop|model  (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/loop.tcl loop|model -corner tt ?-dir DIR? ?-behavioural rcv,div2? ?-lock PE,PO?
+#                       ?-line-seed N? ?-dry-run 1?
+#
+# By hand only, -line-seed N gives the even and the odd line each its own mismatched copy of
+# coarse and pmix, drawn as bench line draws them for seed N (tadlo.lineskew lines: a 15 mV
+# sigma threshold draw on every transistor instance, each copy with its instance path as
+# scope; the file lines.spice in the run folder, with the top's copy tadlo_sN); every other
+# block is nominal. Every deck of the bench that holds the analog top uses the copy: the
+# calibration's staircase (so the lock positions and the model's parameters are those of
+# the mismatched lines) and the closed run. -dry-run 1 writes the decks and stops before
+# running one: with -lock PE,PO the closed run's deck, without it the staircase's.
 #
 # Bench `model` runs step 1 and then the phase-domain model (benches/lib/model.tcl) with
 # the delays it measured; bench `loop` runs steps 1 to 3 and the model's case of step 2.
@@ -79,11 +89,11 @@ set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 set bench [lindex $argv 0]
 if {$bench ni {loop model}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
 if {[catch {circuit::context loop [lrange $argv 1 end] [dict create -behavioural {} -jobs 0 -lock "" \
-        -steps "" -cal-only 0 -positions "" -method ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
+        -steps "" -cal-only 0 -positions "" -method "" -line-seed "" -dry-run 0]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
 # By hand only: another step count, calibration alone, or other calibration positions.
-foreach {o v} {-steps "" -cal-only 0 -positions "" -method ""} {
+foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -line-seed "" -dry-run 0} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
@@ -98,6 +108,18 @@ set T8 [expr {8 * $T}]
 proc ps {x} { format %.4gp [expr {$x * 1e12}] }
 
 source [file join $here lib loopdeck.tcl]
+set DRY_RUN [dict get $opts -dry-run]
+if {[dict get $opts -line-seed] ne ""} {
+    # The top with the seed's mismatched lines, for every deck of this bench that holds it.
+    source [file join $here lib pathdeck.tcl]
+    set ls [dict get $opts -line-seed]
+    if {![string is integer -strict $ls] || $ls < 1} { puts stderr "loop.tcl: -line-seed is a seed of 1 or more"; exit 2 }
+    if {[catch {pathdeck::mismatched $ctx $dir $ls} mm]} { puts stderr "loop.tcl: -line-seed $ls: $mm"; exit 1 }
+    lassign $mm LINE_TOP inc ndev mout
+    set LINE_INCLUDE [file join $dir lines.spice]
+    puts "loop: lines of seed $ls ($LINE_TOP in $LINE_INCLUDE), $ndev devices shifted"
+    puts $mout
+}
 source [file join $here lib calib.tcl]
 
 set PE0 [expr {max(0, min($PE + $OFFSET_E, 368))}]
@@ -145,6 +167,7 @@ circuit::write $cl/window.txt [join [list "corner = $corner" "vdd = $vdd" "perio
     "release_ns = [expr {$t_rel * 1e9}]" "window_ns = [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}]" \
     "step_ns = [expr {$t_step * 1e9}]" \
     "clk8_ps = [expr {$T8 * 1e12}]" "steps = $STEPS" "method = $METHOD" "preset = $PE0 $PO0" ""] \n]
+if {$DRY_RUN} { puts "loop: dry run: wrote $cl/deck.sp, not run"; exit 0 }
 set failed [run_decks [list $cl] 1]
 if {[llength $failed]} { puts stderr "loop: closed-loop run failed: [join $failed {, }]"; exit 1 }
 

@@ -22,7 +22,7 @@ sign on a one-fin nmos_lvt and pmos_lvt through ngspice.
 Command line (the benches call it):
 
     python3 -m tadlo.mismatch copy --netlist FILE --cell CELL --seed N --name NEW --out FILE
-        [--sigma-mv 15] [--only REGEX] [--fixed-mv MV]
+        [--sigma-mv 15] [--only REGEX] [--fixed-mv MV] [--scope NAME]
 
 prints ``transistors = N`` (of the cell in the netlist), ``devices = N`` (lines of the written
 copy that carry a delvtrand) and ``rms_mv = X``; it fails (status 2) if the two counts differ.
@@ -54,17 +54,26 @@ def device_key(device):
     return d
 
 
-def draw(seed, device, sigma=SIGMA_V):
+def draw(seed, device, sigma=SIGMA_V, scope=None):
     """The threshold shift (V) of one device for one seed: Gaussian, standard deviation
-    ``sigma``, from the seed and the device's name alone (not from the netlist's order)."""
+    ``sigma``, from the seed and the device's name alone (not from the netlist's order).
+
+    ``scope`` (a non-empty string, e.g. an instance path ``xle.xc``) names the copy of a cell
+    that the device belongs to, where a deck holds more than one mismatched copy of the same
+    cell (the even and the odd line): the stream is then seeded by
+    'tadlo-mismatch:SEED:SCOPE:KEY', so each copy draws its own shifts. Without a scope the
+    draw is the one the offset benches have always made."""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise MismatchError(f"a seed is a whole number of 0 or more, got {seed!r}")
     if not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma > 0):
         raise MismatchError(f"sigma must be a positive number, got {sigma!r}")
     key = device_key(device)
+    if scope is not None and (not isinstance(scope, str) or not scope.strip() or ":" in scope):
+        raise MismatchError(f"a scope is a non-empty name without ':', got {scope!r}")
     if seed == 0:
         return 0.0
-    rng = random.Random(f"tadlo-mismatch:{seed}:{key}")
+    tag = key if scope is None else f"{scope.strip().lower()}:{key}"
+    rng = random.Random(f"tadlo-mismatch:{seed}:{tag}")
     u1 = 1.0 - rng.random()  # in (0, 1]
     u2 = rng.random()
     return sigma * math.sqrt(-2.0 * math.log(u1)) * math.cos(2.0 * math.pi * u2)
@@ -131,7 +140,7 @@ def count_shifted(text, cell):
     return n
 
 
-def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V, only=None, fixed=None):
+def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V, only=None, fixed=None, scope=None):
     """A copy of subcircuit ``cell`` of the SPICE ``text``, renamed ``name``, with
     ``delvtrand=<draw>`` on every transistor statement (M or N; an M line is renamed N for
     the OSDI model). Returns (subcircuit text, [(device as written, shift in V), ...]) in
@@ -139,7 +148,8 @@ def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V, only=None, fixed=None):
 
     For sensitivity runs: with ``only`` (a regular expression), devices whose key
     (:func:`device_key`) does not match it in full get 0; with ``fixed`` (V), the devices
-    that keep a shift get that value instead of their draw.
+    that keep a shift get that value instead of their draw. ``scope`` is passed to
+    :func:`draw` (one copy's own draws where a deck holds several copies of the cell).
 
     Raises :class:`MismatchError` when the cell is missing or defined twice, holds a
     subcircuit instance or a nested .subckt, holds no transistor, or a device already has a
@@ -163,7 +173,7 @@ def mismatch_copy(text, cell, seed, name, sigma=SIGMA_V, only=None, fixed=None):
             if c == "m":
                 st[0] = re.sub(r"^(\s*)", r"\g<1>N", st[0], count=1)
             dev = st[0].split()[0]
-            v = draw(seed, dev, sigma) if fixed is None else float(fixed)
+            v = draw(seed, dev, sigma, scope) if fixed is None else float(fixed)
             if pat is not None and not pat.fullmatch(device_key(dev)):
                 v = 0.0
             draws.append((dev, v))
@@ -187,13 +197,14 @@ def _cli(argv=None):
     cp.add_argument("--sigma-mv", type=float, default=SIGMA_V * 1e3)
     cp.add_argument("--only", default=None, help="regex of device keys (e.g. mia1) that keep a shift")
     cp.add_argument("--fixed-mv", type=float, default=None, help="shift of the devices that keep one, mV")
+    cp.add_argument("--scope", default=None, help="the copy's own name for its draws (e.g. xle.xc)")
     a = ap.parse_args(argv)
     try:
         with open(a.netlist) as f:
             text = f.read()
         ntr = count_transistors(text, a.cell)
         sub_text, draws = mismatch_copy(text, a.cell, a.seed, a.name, a.sigma_mv * 1e-3, a.only,
-                                        None if a.fixed_mv is None else a.fixed_mv * 1e-3)
+                                        None if a.fixed_mv is None else a.fixed_mv * 1e-3, a.scope)
         head = (f"* {a.cell} with mismatch: seed {a.seed}, sigma {a.sigma_mv} mV"
                 f"{'' if a.only is None else ', only ' + a.only}"
                 f"{'' if a.fixed_mv is None else f', fixed {a.fixed_mv} mV'}\n")

@@ -203,6 +203,7 @@ proc calibrate {} {
     set sd [file join $dir stair]
     circuit::prepare $sd $ctx
     stair_deck $sd
+    if {[info exists ::DRY_RUN] && $::DRY_RUN} { puts "loop: dry run: wrote $sd/deck.sp, not run"; exit 0 }
     set CAL [dict create stair $sd pd_offset [file join $dir pd_offset] dd_offset [file join $dir dd_offset]]
     # The staircase on one core while the two detector benches run one after the other on a
     # second (each with one job, a job being one ngspice run); with one job, all in turn.

@@ -26,9 +26,19 @@ proc input_src {t_step} {
     return $d
 }
 
-proc common_deck {title t_step {top tadlo}} {
+# top: the subcircuit of the device under test; by default the analog top, tadlo, or its
+# copy with mismatched lines when the bench set LINE_TOP and LINE_INCLUDE (loop.tcl
+# -line-seed, by hand only).
+proc common_deck {title t_step {top ""}} {
     global RSRC T RESET_CYCLES vdd METHOD
     set d "* $title\n.include header.spice\n.include cells.spice\n"
+    if {$top eq ""} {
+        set top tadlo
+        if {[info exists ::LINE_TOP]} {
+            set top $::LINE_TOP
+            append d ".include $::LINE_INCLUDE\n"
+        }
+    }
     # Integration METHOD (Gear: docs/failures/loop-trap-timestep.md) at STEPS a cycle.
     # KLU: the sparse solver that served 1,500 transistors and the kit cells' parasitics
     # 1.5 times faster in transient and 5 times faster at the operating point here.
@@ -56,7 +66,7 @@ proc common_deck {title t_step {top tadlo}} {
     # fringe or overlap capacitance) and the run at ff stopped at a CLK8 edge with "Timestep
     # too small" (docs/failures/loop-ff-stair-unloaded-gate.md).
     foreach {pin cpin} {CLK8 0.49f PD_LATE 0.59f DD_HIGH 0.59f} {
-        if {$pin eq "DD_HIGH" && $top ne "tadlo"} continue
+        if {$pin eq "DD_HIGH" && $top eq "tadlo_even"} continue
         append d "XL$pin VSS VDDL $pin nc_$pin INVx1_ASAP7_75t_L\n"
         append d "CL$pin nc_$pin VSS $cpin\n"
     }

@@ -316,3 +316,32 @@ def test_scope_checks():
         mm.draw(1, "MN1", scope="a:b")
     assert mm.draw(0, "MN1", scope="xle.xc") == 0.0
     assert mm.draw(3, "MN1") == mm.draw(3, "MN1", scope=None)     # unscoped draws unchanged
+
+
+def test_cli_missing_or_garbled_input_fails(tmp_path):
+    assert L._cli(["path", "--waves", str(tmp_path / "none.txt"), "--vdd", "0.7", "--period-ps", "208.3",
+                   "--from-ns", "0.3", "--dmax-ps", "900"]) == 2
+    g = tmp_path / "g.txt"
+    g.write_text("time v(ckp)\n0 0\n1e-12 nan\n")
+    assert L._cli(["path", "--waves", str(g), "--vdd", "0.7", "--period-ps", "208.3",
+                   "--from-ns", "0.3", "--dmax-ps", "900"]) == 2
+    assert L._cli(["codes", "--waves", str(g), "--vdd", "0.7", "--input", "v(in_b)", "--output", "v(out)",
+                   "--from-ns", "0", "--to-ns", "1", "--changes-ns", "0.5", "--step-ps", "1.7",
+                   "--dmax-ps", "900"]) == 2
+
+
+def test_cli_path_known_answer(tmp_path, capsys):
+    w = path_waves()
+    p = tmp_path / "w.txt"
+    names = list(w.keys())
+    cols = np.column_stack([w[n] for n in names])
+    with open(p, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in cols:
+            f.write(" ".join(f"{x:.15g}" for x in row) + "\n")
+    assert L._cli(["path", "--waves", str(p), "--vdd", str(VDD), "--period-ps", str(T * 1e12),
+                   "--from-ns", str(1.8 * T * 1e9), "--dmax-ps", "900", "--edges", "8",
+                   "--dest-ps", "300,400", "--alternation"]) == 0
+    out = capsys.readouterr().out
+    assert "skew_e_ps = 1.50" in out and "skew_o_ps = -1.20" in out
+    assert "alt_e_total_ps = 3.40" in out

@@ -103,6 +103,70 @@ on the same machine, 14 and 15 in CI (failure note "Bench line: 14 core-minutes 
 short lines", with the figures before and after: every delay about 1 ps shorter at ff and
 1.5 to 1.7 ps at tt, the span within 0.13 ps).
 
+**The lines' rise/fall skew under mismatch** (the same script, after the span; `-skew 0`
+leaves it out). Both edges of DE make CKOUT's rising edges and both edges of DO its falling
+ones, so a line's skew (the delay of its rising input edge less that of its falling one)
+alternates the output's edges cycle by cycle ("The lines' rise/fall skew and the
+alternation of CKOUT's edges", docs/design/line_skew.md).
+1. **The deck** (benches/lib/pathdeck.tcl): the whole analog top open loop at fixed codes,
+   driven and loaded as in the loop deck: 4.8 GHz input of 20% duty, 15 ps linear edges
+   through 100 ohm into the pin load, the power-on reset through kit inverters, every code
+   pin from a DC source through a kit inverter, PRE high and INT, CMP low, the logic's
+   input gates loaded, 20 fF on CKOUT. So each line is driven by div2 (with div4 or its copy
+   beside it) and loaded by the XOR and, for the even line, the replica. The supplies ramp
+   from 0 and the run starts from 0 V (the top's operating point fails: failure note "Loop
+   bench: the operating point that would not converge"). 1 ps maximum step, Gear, KLU.
+2. **Mismatch**: for each seed 1 to 16, a copy of the top whose even and odd lines each hold
+   their own copies of coarse and pmix with a 15 mV sigma threshold draw on every transistor
+   instance (tadlo.lineskew lines on tadlo.mismatch; each copy draws with its instance path
+   in the top, xle.xc, xle.xm, xlo.xc, xlo.xm, as scope, so the two lines differ); every
+   other block nominal. The bench fails unless each copy shifted as many devices as the two
+   lines have transistors (1,150), and runs the nominal top beside them.
+3. **Positions**: under signoff the bench finds the lock positions at its corner itself: one
+   nominal run at a guessed pair (144, 216), beside the span runs, gives FB's offset from
+   the input's rising crossing and CKOUT's high time; with the delay per position from the
+   span runs, the even position moves by the offset over the slope and then by whole periods
+   to the smallest at or above 0, the odd one by (T/2 - high time) / slope and the even
+   move, into the period above the even one (tadlo.lineskew lock_positions). By hand
+   `-lock PE,PO` gives them.
+4. **Measurement** (tadlo.lineskew path): E's, O's, DE's and DO's edges at vdd/2, paired by
+   count (the k-th output edge is the k-th input edge's, of the same sense) from the first
+   input edge, skipping the line outputs' settling edges after the start (those before 0.6
+   of the line's delay estimate after its first input edge). A line's skew is the last
+   rising edge's delay less the last falling edge's among three edges of E (or O), neither
+   the first after the start; every delay within a tenth of the period of their median.
+   Each run lasts the first input edge, two more edges and the line's delay estimate with
+   80 ps (a seed's run: 1.5 to 1.7 ns).
+5. **Figures**: skew_e_seedN_ps, skew_o_seedN_ps (and the delays), skew_e/o_nominal_ps,
+   skew_worst_ps (of largest magnitude over the seeds and both lines, signed),
+   skew_worst_seed, skew_worst_line (0 even, 1 odd), skew_sigma_ps (the larger of the two
+   lines' standard deviations over the seeds), skew_e/o_sigma_ps, skew_e/o_mean_ps,
+   skew_lock_e/o (the positions), and from the nominal run the alternation of CKOUT's
+   edges by stage (alt_e_*: input pins to CK, CK to E, E to DE, DE to CKOUT, and their sum;
+   alt_o_* for O, DO and CKOUT's falling edges), each the mean at edges made by E (or O)
+   rising less that at edges made by it falling. No row of the limits reads them.
+   `-alt-edges N` (by hand) lengthens the nominal run to N edges of E for the alternation.
+
+Cost of the skew part: 18 runs of the top (1,150 of its transistors in the two lines) at a
+1 ps step, about 60 to 90 s of CPU each (see docs/design/line_skew.md for the measured
+figures), against the span's two runs of one line: about 20 to 25 core-minutes a
+temperature at ff, not the few core-minutes that were aimed at.
+
+## line_codes (benches/line_codes.tcl, by hand; not a bench of signoff)
+A line whose code changes while edges are in flight: the line as bench line drives it
+(kit inverter, 2.4 GHz, 15 ps edges through 100 ohm, a copy of the XOR's input as load),
+each code pin from a PWL source with 10 ps edges through a kit inverter (as the loop decks'
+dac bridges and kit inverters drive them), every changing pin at one time. The code moves
+between P and P+1, up and down, at 8 phases of the line's clock (k/8 of its period after the
+rising input edge), each code held two periods; cases boundary (79 <-> 80: tap 4 leaves TA
+for tap 6 while F15 changes), inside (77 <-> 78: F13 alone) and boundary_odd (95 <-> 96: tap
+5 leaves TB for tap 7 while F0 changes). tadlo.lineskew code_change_check checks every output
+edge: the count and the senses of the output's edges match the input's one for one (no edge
+swallowed or doubled), and no edge's delay lies more than one fine step (1.7 ps, -step-ps)
+from the mean of its neighbours of the same sense. Prints, for each case, edges, changes,
+worst_disp_ps and displaced (the count over a step), and per change its phase and worst
+displacement; line_codes_cases_failed. Results: docs/design/line_codes.md.
+
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty
 at the worst of seeds 1 to 16, 15 mV sigma).

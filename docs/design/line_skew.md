@@ -1,0 +1,178 @@
+# The lines' rise/fall skew and the alternation of CKOUT's edges
+
+CKOUT = not (DE xor DO): both edges of DE make CKOUT's rising edges, both edges of DO its
+falling ones ("Signal path and polarities" of "Architecture and the contracts between
+blocks"). Whatever makes a rising edge of DE arrive at CKOUT at another time than a falling
+edge of DE alternates CKOUT's rising edges cycle by cycle: it is peak-to-peak jitter, and
+since the even loop's replica follows only DE's rising edges (the XOR copy with B tied high:
+the a_rise arc), the edges made by DE's falling edges carry all of it and the static phase
+error takes half of it. The odd line's does the same to the falling edges. This page
+measures that alternation stage by stage, with and without mismatch, and lists what would
+remove each part.
+
+Every figure here is from transistor schematics (pre-layout, junction areas and estimated
+wire loads), run by hand on this machine with the benches of this commit's tree; none comes
+from a layout or from the model.
+
+## How it was run
+`tclsh benches/line.tcl -corner C -dir build/run/line_skew_C -jobs 2 -lock PE,PO -alt-edges 8`,
+with the recorded lock positions of the clean-clone CI run of commit 10677b6 (bench loop's
+calibration, schematic): tt 78 / 138, ss 11 / 57, ff 141 / 213 (even / odd). Each run folder
+holds p0 and p368 (the span runs), skew_first (the nominal top at the lock positions, eight
+edges of E and of O) and skew_seed1 .. skew_seed16; the bench's log is build/run/line_skew_C.log
+beside it. The deck (benches/lib/pathdeck.tcl, docs/design/benches.md, line) is the whole
+analog top open loop at fixed codes: the input pins at 4.8 GHz, 20% duty, 12 ps edges
+through 100 ohm into the pin load, div2 driving both lines, the XOR, the replica, obuf and the
+duty detector's input as their loads, 20 fF on CKOUT, a 1 ps maximum step. Under mismatch
+each line's coarse and pmix carry a 15 mV sigma threshold draw on every transistor instance
+(the project's convention, tadlo.mismatch; the even and the odd line draw apart), every other
+block nominal. The folders are in build/ and are not committed.
+
+## The alternation by source, nominal cells
+Each stage's delay at the CKOUT edges made by E (or O) rising, less that at the edges made by
+it falling (tadlo.lineskew alternation, over the six edges after the first two of the
+skew_first run): input pins to CK's rise (rcv), CK to E or O (div2), E to DE or O to DO (the
+line), DE to CKOUT's rise or DO to CKOUT's fall (the XOR's arcs with obuf). The stages add up
+to the total, input crossing to CKOUT, exactly (each edge's delays telescope). ps.
+
+CKOUT's rising edges (E, the even line, the A arcs: a_rise with B high, a_fall with B low):
+
+| corner (positions) | rcv | div2 E rise - fall | even line rise - fall | XOR a_rise - a_fall | total | run |
+|---|---|---|---|---|---|---|
+| tt (78 / 138) | +0.00 | -0.03 | +1.84 | +1.41 | +3.22 | build/run/line_skew_tt/skew_first |
+| ss (11 / 57) | SS_E | | | | | build/run/line_skew_ss/skew_first |
+| ff (141 / 213) | FF_E | | | | | build/run/line_skew_ff/skew_first |
+
+CKOUT's falling edges (O, the odd line, the B arcs: b_rise with A low, b_fall with A high;
+the sign is O rising less O falling):
+
+| corner | rcv | div2 O rise - fall | odd line rise - fall | XOR b_rise - b_fall | total |
+|---|---|---|---|---|---|
+| tt | -0.00 | -0.03 | +1.36 | +0.12 | +1.45 |
+| ss | SS_O | | | | |
+| ff | FF_O | | | | |
+
+At tt the rising edges made by DE's rising edges come 3.22 ps later than those made by its
+falling edges, in the open path with nominal cells: 1.84 ps from the even line and 1.41 ps
+from the XOR's two A arcs; the receiver and the divider add nothing measurable (E's rise and
+fall agree within 0.03 ps here, at their real loads). In the closed loop that CI ran at tt
+(the clean-clone run of commit 10677b6) the rising-edge offsets alternate between about -1.9
+and -5.4 ps, 3.5 ps apart: the open path's 3.22 ps is most of it; the rest (0.3 ps) was not
+broken down (the loop runs at 50 steps a cycle, 4.17 ps, against 1 ps here, and its codes
+dither). The edges made by DE's rising edges are the ones the replica matches, so they sit
+near the detector's offset (-0.8 ps at tt) and the others 3.2 ps earlier.
+
+Neither part was visible in the cells' own benches: the coarse section's rising less falling
+from IN to TA was -0.19 to -0.34 ps at tt and the mixer's -0.29 to +0.13 ps (cells/coarse.md,
+cells/pmix.md), and the XOR's skew_a -0.0005 ps (cells/xor.md), each with bench drivers and
+loads. In the path, the line is driven by div2's output stage (nfin 4 / 3, edges of 3.6 / 4.3
+ps) rather than an nfin=3 inverter, and the XOR's input by the mixer's output stage (nfin 5 /
+6) with the replica beside it rather than an nfin=2 inverter; the XOR's a_fall arc, which
+passes its inner inverter, is the faster one there. Which device settles each part was not
+isolated.
+
+## Under mismatch
+A line's skew, the delay of its rising input edge less that of its falling one (E to DE, O
+to DO; tadlo.lineskew, the second edge of each sense), ps:
+
+| corner | nominal even / odd | worst (seed, line) | sigma even / odd | mean even / odd | run |
+|---|---|---|---|---|---|
+| tt (78 / 138) | +1.84 / +1.36 | +10.48 (seed 7, odd) | 4.42 / 5.45 | +1.23 / +2.48 | build/run/line_skew_tt |
+| ss (11 / 57) | SS_M | | | | build/run/line_skew_ss |
+| ff (141 / 213) | FF_M | | | | build/run/line_skew_ff |
+
+Per seed at tt (even / odd):
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| even | +7.08 | -3.79 | +4.73 | -1.82 | +4.60 | -0.64 | +1.98 | -0.06 |
+| odd | -1.13 | -1.98 | -6.86 | +4.62 | -0.31 | +4.87 | +10.48 | +9.25 |
+
+| seed | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|
+| even | -0.19 | +7.76 | -8.14 | +7.08 | +3.78 | +1.40 | -2.11 | -1.96 |
+| odd | +9.02 | +5.12 | +1.04 | +2.69 | +6.07 | +4.50 | -8.74 | +0.97 |
+
+SEEDS_SS_FF
+
+The sigma follows the estimate of a random walk of about 1.36 ps a coarse stage with about
+3.1 ps from the mixer (cells/pmix.md, its sensitivity table): at tt the even line sits
+between taps 4 and 5 (4.3 ps expected, 4.42 measured) and the odd line between taps 8 and 9
+(5.1 expected, 5.45 measured). The lock taps differ by corner, so the corners' sigmas differ
+mostly by tap.
+
+What a seed does to the loop, by this page's sums (an estimate from open-loop runs, not a
+closed-loop run): the rising edges' alternation is the nominal total plus the even line's
+skew less its nominal skew, the falling edges' likewise with the odd line. At tt seed 10
+gives +3.22 + (7.76 - 1.84) = +9.1 ps on the rising edges, and seed 7 +1.45 + (10.48 - 1.36) =
++10.6 ps on the falling edges; seed 15 -8.7 ps on the falling edges. The closed loop's
+jitter_pp_ps at tt (8.19 ps in CI, with 3.5 ps of alternation) would then rise by about 6
+to 7 ps, over the specification's 12 ps, and the static phase error by half the rising
+edges' alternation's change (seed 10: about 3 ps more, near the 8 ps row). Bench loop with
+`-line-seed N` (by hand, below) runs that case; it was not run here.
+
+## The closed loop with mismatched lines (by hand, not run here)
+`tclsh benches/loop.tcl loop -corner tt -line-seed 7 -dir build/run/loop_tt_seed7` runs
+bench loop with the even and the odd line of seed 7 (the worst seed at tt: the odd line's
++10.48 ps), drawn as bench line draws them (the same lines.spice, checked by a diff of the
+draws), every other block nominal, through the calibration (its staircase on the mismatched
+top, so its lock positions are those of these lines) and the closed run: about an hour of a
+core. `-line-seed 10` is the worst case for the rising edges. Checked here only by building
+the decks (`-dry-run 1`, with and without `-lock 78,138`: run folders
+build/run/loop_tt_seed7_dry and _drystair) and by a run of the closed deck for three
+controller cycles (LOOP_SHORT).
+
+## What would remove each part, and its cost
+Estimates, none of them built or simulated.
+
+1. **A rise/fall trim on DE and DO.** A signed trim of each line's output edge, e.g. in
+   the mixer's second slow node S2 (cells/pmix.md), where a switched pMOS-only or nMOS-only
+   branch moves one edge and not the other: 5 bits of about 0.5 ps (+-8 ps, two sigma at the
+   odd line's taps), about 20 transistors a line and 10 register bits. It trims every part
+   at once (line, XOR arcs, divider), nominal and mismatch, at one corner and temperature;
+   held over PVT only as well as the parts track. Setting it needs a measurement of the
+   alternation: a second replica, the XOR copy with B tied low (its arc is a_fall, so its FB
+   rises at DE's falling edges), switched into the phase detector in place of the first
+   (about 20 transistors, a mux on FB, and a calibration state of the controller that steps
+   the trim until both replicas lock at the same code). The falling edges need the same
+   with copies of the B arcs, or a detector of their own: the duty detector integrates and
+   cannot see an alternation. About 100 transistors and a few hundred controller cycles of
+   calibration in all.
+2. **Larger or split devices on the line's edges.** Under the project's mismatch model a
+   device draws 15 mV whatever its fins, so a larger device does nothing and only parallel
+   instances average (sigma / sqrt(k)); in silicon, area does the same (Pelgrom). The chain
+   inverters are nfin=1: two parallel instances each, with the gate-capacitor loads doubled
+   to keep 25 ps a stage, halve the chain's variance (-30% sigma) and double the coarse
+   section's devices on the chain (+174 transistors a line) and its power (about 61 uW a line
+   at tt, cells/coarse.md). The mixer's slow-node readers MP1/MN1/MP2/MN2 (nfin 4) as four
+   nfin=1 instances each halve their 3.1 ps to about 1.6 ps for 12 transistors a line and no
+   power. Neither touches the nominal 1.84 ps or the XOR's arcs.
+3. **A symmetric XOR.** The two A arcs differ because a_fall passes the XOR's inner
+   inverter and a_rise does not (cells/xor.md): the sizing that matched them with the cell
+   bench's nfin=2 drivers leaves 1.41 ps with the mixer's output stage and the replica. An
+   XOR fed true and complement from each line (the mixer's output stage doubled into a
+   matched OUT/OUTB pair, about 4 transistors a line) passes every arc through one
+   switching device of the same kind, 8 transistors instead of 12; the replica copies it.
+   It removes the nominal arc difference (and the B arcs' 0.12 ps) but not a line's skew,
+   and OUT/OUTB's own mismatch comes back as skew.
+4. **Dividing DCLK_E and DCLK_O first, combining rising edges only** (the edge combiner of
+   Section 3.2 of "A Design of a Dual Delay Line DLL with Wide Input Duty Cycle Range": a
+   frequency division of each line's output so that only its rising edges make output
+   edges, then the XOR). No falling edge of a line reaches CKOUT, so the lines' skew, nominal
+   and mismatch, and the line part of the alternation go; what is left is each divider's own
+   rise/fall difference (div2 here: 0.03 ps nominal at its real load) and the XOR's arcs. In
+   Tadlo's timing the two lines' rising edges alone give one edge a period: CKOUT's rising
+   edges only. The falling edges then need two more lines (or a quarter-rate divider with
+   four lines), or a doubler whose half-period delay is a third controlled line, as the
+   reference's "after edge synthesis, it was doubled" implies. Cost: one or two more lines
+   (575 transistors and about 110 uW each at tt), two toggle flops (32 transistors each), a
+   third loop for the added line, and the odd loop's duty control moves to it: an
+   architecture change, not a cell change.
+
+## Not run, or left open
+- Only the lines carry mismatch here; div2's, the XOR's and obuf's own mismatch, which would
+  add to both alternations, was not run.
+- The positions are the recorded ones at each corner; the lock positions of a mismatched
+  line move with its mean delay (a few ps), which moves its tap by a fraction of a stage.
+- Bench line under signoff runs the same at ff, 0 and 105 C, with the lock positions found
+  at its corner (SIGNOFF_COST).

@@ -132,12 +132,12 @@ if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
 
 source [file join $here lib pathdeck.tcl]
 set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0 -skew 1 -lock "" \
-    -seeds "" -alt-edges 4 -reuse 0]]
+    -seeds "" -alt-edges 4 -reuse 0 -slope-ps ""]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
 set dir [dict get $run dir]
 set vdd [dict get $run vdd]
-foreach {o v} {-lock "" -seeds "" -alt-edges 4 -reuse 0} {
+foreach {o v} {-lock "" -seeds "" -alt-edges 4 -reuse 0 -slope-ps ""} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "line: $o is for runs by hand, not for signoff"; exit 2
     }
@@ -164,6 +164,15 @@ proc run_new {dirs jobs} {
     return $failed
 }
 set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
+# By hand, -slope-ps S (with -lock) runs only the bottom position for the span part and takes
+# the delay per position as S: at ss the top position's delay (over 1 ns) is beyond what the
+# span run measures, and the skew part needs only the delay estimates.
+set SPAN 1
+if {[dict get $opts -slope-ps] ne ""} {
+    if {[dict get $opts -lock] eq ""} { puts stderr "line: -slope-ps needs -lock"; exit 2 }
+    set SPAN 0
+    set positions {0}
+}
 
 # E's clock at its working rate, 2.4 GHz, with 15 ps edges from 50 ps. The driver's output
 # falls at about t0, rises at t0 + T/2, falls at t0 + T and rises at t0 + 1.5 T; the run lasts
@@ -247,17 +256,24 @@ foreach P $positions {
 set csv "position,rise_ps,fall_ps\n"
 foreach P $positions { append csv [format "%d,%.4f,%.4f\n" $P $del(r,$P) $del(f,$P)] }
 circuit::write [file join $dir delays.csv] $csv
-set s [line_span $chk(0) $chk(368)]
-puts [format "span_rise_ps = %.3f" [dict get $s rise]]
-puts [format "span_fall_ps = %.3f" [dict get $s fall]]
-puts [format "span_ps = %.3f" [dict get $s span]]
+if {$SPAN} {
+    set s [line_span $chk(0) $chk(368)]
+    puts [format "span_rise_ps = %.3f" [dict get $s rise]]
+    puts [format "span_fall_ps = %.3f" [dict get $s fall]]
+    puts [format "span_ps = %.3f" [dict get $s span]]
+}
 if {!$SKEW} { exit 0 }
 
 # ---- the lines' rise/fall skew under mismatch ----------------------------------------------
 # The delay per position (ps), the mean of the rising and falling spans, and each position's
 # delay estimate (which sets how long a run lasts and which of a line's output edges are the
 # start's settling).
-set slope [expr {([dict get $s rise] + [dict get $s fall]) / 2.0 / 368.0}]
+if {$SPAN} {
+    set slope [expr {([dict get $s rise] + [dict get $s fall]) / 2.0 / 368.0}]
+} else {
+    set slope [dict get $opts -slope-ps]
+    puts "skew_slope_ps = $slope (given)"
+}
 proc dest_ps {P} {
     global del slope
     return [expr {($del(r,0) + $del(f,0)) / 2.0 + $P * $slope}]

@@ -445,6 +445,16 @@ def code_change_check(t_in, s_in, t_out, s_out, changes, step_ps, dmax):
     ok = np.isfinite(disp)
     if not ok.any():
         raise SkewError("no edge has a neighbour on each side")
+    # a swallowed pair of edges (or a doubled pair) keeps the counts and the senses but moves
+    # every later pairing by a period: the delays jump by a period, far beyond any code step
+    rises_ = t_in[s_in > 0]
+    if rises_.size > 1:
+        per_ = float(np.median(np.diff(rises_)))
+        big = ok & (np.abs(np.where(ok, disp, 0)) > 0.25 * per_ * 1e12)
+        if big.any():
+            k = int(np.argmax(big))
+            raise SkewError(f"edge {k}: delay {d[k] * 1e12:.2f} ps, {disp[k]:+.1f} ps from its neighbours' "
+                            "mean: the pairing slipped (a swallowed or a doubled edge)")
     j = int(np.nanargmax(np.abs(disp)))
     fails = [int(i) for i in np.flatnonzero(ok & (np.abs(np.where(ok, disp, 0)) > step_ps))]
     # each change: its phase after the last rising input edge before it, and the edges it can
@@ -590,18 +600,21 @@ def _cli(argv=None):
             ti, si = all_edges(t, w[a.input], a.vdd / 2.0)
             to, so = all_edges(t, w[a.output], a.vdd / 2.0)
             t0, t1 = a.from_ns * 1e-9, a.to_ns * 1e-9
-            ki = (ti >= t0) & (ti < t1)
+            # the run starts from its operating point, so the k-th output edge from the start
+            # is the k-th input edge's; the edges judged are those of the input edges in
+            # [t0, t1), every one of which must have its output edge in the run (output edges
+            # of later input edges are not judged)
+            ki = np.flatnonzero((ti >= t0) & (ti < t1))
+            if ki.size < 3:
+                raise SkewError(f"{ki.size} input edges from {a.from_ns} to {a.to_ns} ns")
+            if to.size < ki[-1] + 1:
+                raise SkewError(f"{to.size} output edges for the {ki[-1] + 1} input edges up to {a.to_ns} ns: "
+                                "an edge was swallowed, or the run is too short")
+            if (so[:ki[0]] != si[:ki[0]]).any():
+                raise SkewError("an output edge before the judged ones has the wrong sense (a swallowed or "
+                                "doubled edge)")
             ti, si = ti[ki], si[ki]
-            # the output edges of those input edges: from the first output edge after the first
-            # input edge, as many as there are (the rest must not be missing)
-            ko = to >= ti[0]
-            to, so = to[ko], so[ko]
-            # output edges of later input edges (beyond t1) are not judged; a swallowed or a
-            # doubled edge inside the span shifts every later pairing, which the senses and
-            # the delays' range catch
-            if to.size < ti.size:
-                raise SkewError(f"{to.size} output edges for {ti.size} input edges: an edge was swallowed")
-            to_j, so_j = to[:ti.size], so[:ti.size]
+            to_j, so_j = to[ki], so[ki]
             ch = [float(x) * 1e-9 for x in a.changes_ns.split(",") if x.strip()]
             r = code_change_check(ti, si, to_j, so_j, ch, a.step_ps, a.dmax_ps * 1e-12)
             tag = a.tag

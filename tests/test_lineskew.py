@@ -345,3 +345,40 @@ def test_cli_path_known_answer(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "skew_e_ps = 1.50" in out and "skew_o_ps = -1.20" in out
     assert "alt_e_total_ps = 3.40" in out
+
+
+def _write_waves(path, data):
+    names = list(data.keys())
+    cols = np.column_stack([data[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in cols:
+            f.write(" ".join(f"{x:.15g}" for x in row) + "\n")
+
+
+def test_cli_codes_pairs_from_the_start(tmp_path, capsys):
+    """A delay longer than half the period (318 ps at 416.7 ps): the output edge just after the
+    first judged input edge belongs to an earlier input edge; pairing from the run's start
+    gets it right. One edge 3 ps late is the one displaced edge."""
+    per = 416.667e-12
+    t = np.arange(0, 6e-9, 0.5e-12)
+    tin = 0.26e-9 + np.arange(26) * per / 2
+    d = np.full(tin.size, 318e-12)
+    d[15] += 3e-12
+    data = {"time": t, "v(in_b)": ramp_wave(t, tin, 1), "v(out)": ramp_wave(t, tin + d, 1)}
+    p = tmp_path / "w.txt"
+    _write_waves(p, data)
+    assert L._cli(["codes", "--waves", str(p), "--vdd", str(VDD), "--input", "v(in_b)", "--output", "v(out)",
+                   "--from-ns", "0.675", "--to-ns", "5.0", "--changes-ns", "3.3", "--step-ps", "1.7",
+                   "--dmax-ps", "900", "--tag", "x_"]) == 0
+    out = capsys.readouterr().out
+    assert "x_displaced = 1" in out
+    assert "x_worst_disp_ps = 3.0000" in out
+    # the same run with an output edge pair swallowed fails
+    keep = np.ones(tin.size, bool)
+    keep[[12, 13]] = False
+    data["v(out)"] = ramp_wave(t, (tin + d)[keep], 1)
+    _write_waves(p, data)
+    assert L._cli(["codes", "--waves", str(p), "--vdd", str(VDD), "--input", "v(in_b)", "--output", "v(out)",
+                   "--from-ns", "0.675", "--to-ns", "5.0", "--changes-ns", "3.3", "--step-ps", "1.7",
+                   "--dmax-ps", "900"]) == 2

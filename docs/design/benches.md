@@ -75,6 +75,15 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    (|dP_E| + |dP_O|) / 2 / 3, with dP = (P_model(k) - P_model(0)) - (P_tran(k) - P_tran(0));
    and transistors (counted through the hierarchy of the analog top).
 
+By hand only, `-line-seed N` runs the bench with the even and the odd line each carrying its
+own mismatched coarse and pmix, drawn as bench line draws them for seed N (tadlo.lineskew
+lines; the file lines.spice in the run folder, whose top is tadlo_sN), every other block
+nominal, in every deck that holds the top (the staircase, so the lock positions are those
+of the mismatched lines, and the closed run); `-dry-run 1` writes the decks and stops (the
+closed run's with `-lock PE,PO`, else the staircase's). The worst seed at tt in bench line's
+run by hand is seed 7 (docs/design/line_skew.md): `tclsh benches/loop.tcl loop -corner tt
+-line-seed 7 -dir build/run/loop_tt_seed7`, about an hour of a core; not run.
+
 The input source is a B-source of smooth tanh edges, which sets no breakpoints
 (docs/failures/loop-ci-time-out.md). Integration: Gear, KLU, rshunt = 1 Tohm
 (docs/failures: loop-trap-timestep, loop-simulation-cost, loop-operating-point,
@@ -148,9 +157,10 @@ alternation of CKOUT's edges", docs/design/line_skew.md).
    `-alt-edges N` (by hand) lengthens the nominal run to N edges of E for the alternation.
 
 Cost of the skew part: 18 runs of the top (1,150 of its transistors in the two lines) at a
-1 ps step, about 60 to 90 s of CPU each (see docs/design/line_skew.md for the measured
-figures), against the span's two runs of one line: about 20 to 25 core-minutes a
-temperature at ff, not the few core-minutes that were aimed at.
+1 ps step, about 1,560 time points each; by hand at tt on this machine, loaded to 13 to 16
+on 8 cores, 116 s a seed's run on average (docs/design/line_skew.md), against the span's two
+runs of one line: roughly 20 to 35 core-minutes a temperature at ff, not the few
+core-minutes that were aimed at. Not yet run through `signoff sim`.
 
 ## line_codes (benches/line_codes.tcl, by hand; not a bench of signoff)
 A line whose code changes while edges are in flight: the line as bench line drives it

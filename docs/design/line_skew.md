@@ -15,10 +15,11 @@ wire loads), run by hand on this machine with the benches of this commit's tree;
 from a layout or from the model.
 
 ## How it was run
-`tclsh benches/line.tcl -corner C -dir build/run/line_skew_C -jobs 2 -lock PE,PO -alt-edges 8`,
-with the recorded lock positions of the clean-clone CI run of commit 10677b6 (bench loop's
+`tclsh benches/line.tcl -corner C -dir build/run/line_skew_C -jobs 2 -lock PE,PO -alt-edges N`
+(N = 8 at tt, 6 at ss and ff; at ss with `-slope-ps 2.03 -reuse 1`, see below), with the
+recorded lock positions of the clean-clone CI run of commit 10677b6 (bench loop's
 calibration, schematic): tt 78 / 138, ss 11 / 57, ff 141 / 213 (even / odd). Each run folder
-holds p0 and p368 (the span runs), skew_first (the nominal top at the lock positions, eight
+holds p0 and p368 (the span runs), skew_first (the nominal top at the lock positions, N
 edges of E and of O) and skew_seed1 .. skew_seed16; the bench's log is build/run/line_skew_C.log
 beside it. The deck (benches/lib/pathdeck.tcl, docs/design/benches.md, line) is the whole
 analog top open loop at fixed codes: the input pins at 4.8 GHz, 20% duty, 12 ps edges
@@ -28,10 +29,17 @@ each line's coarse and pmix carry a 15 mV sigma threshold draw on every transist
 (the project's convention, tadlo.mismatch; the even and the odd line draw apart), every other
 block nominal. The folders are in build/ and are not committed.
 
+At ss the span run at position 368 cannot be measured by hand: its delay is beyond the
+1.03 ns that the span run's length leaves, and the bench stopped there (signoff runs bench
+line at ff only). The ss run was made again with `-slope-ps 2.03` (the coarse stage's
+32.44 ps at ss over 16, cells/coarse.md: it runs only position 0 for the span part and takes
+that slope for the delay estimates, which set each run's length and which output edges are
+the start's settling) and `-reuse 1` (which kept its finished nominal run).
+
 ## The alternation by source, nominal cells
 Each stage's delay at the CKOUT edges made by E (or O) rising, less that at the edges made by
-it falling (tadlo.lineskew alternation, over the six edges after the first two of the
-skew_first run): input pins to CK's rise (rcv), CK to E or O (div2), E to DE or O to DO (the
+it falling (tadlo.lineskew alternation, over the edges after the first two of the skew_first
+run: six at tt, four at ss and ff, where the run had six edges of E and of O): input pins to CK's rise (rcv), CK to E or O (div2), E to DE or O to DO (the
 line), DE to CKOUT's rise or DO to CKOUT's fall (the XOR's arcs with obuf). The stages add up
 to the total, input crossing to CKOUT, exactly (each edge's delays telescope). ps.
 
@@ -40,8 +48,8 @@ CKOUT's rising edges (E, the even line, the A arcs: a_rise with B high, a_fall w
 | corner (positions) | rcv | div2 E rise - fall | even line rise - fall | XOR a_rise - a_fall | total | run |
 |---|---|---|---|---|---|---|
 | tt (78 / 138) | +0.00 | -0.03 | +1.84 | +1.41 | +3.22 | build/run/line_skew_tt/skew_first |
-| ss (11 / 57) | SS_E | | | | | build/run/line_skew_ss/skew_first |
-| ff (141 / 213) | FF_E | | | | | build/run/line_skew_ff/skew_first |
+| ss (11 / 57) | +0.00 | -1.13 | -0.08 | +1.54 | +0.33 | build/run/line_skew_ss/skew_first |
+| ff (141 / 213) | +0.01 | +0.26 | +1.73 | +1.32 | +3.31 | build/run/line_skew_ff/skew_first |
 
 CKOUT's falling edges (O, the odd line, the B arcs: b_rise with A low, b_fall with A high;
 the sign is O rising less O falling):
@@ -49,8 +57,8 @@ the sign is O rising less O falling):
 | corner | rcv | div2 O rise - fall | odd line rise - fall | XOR b_rise - b_fall | total |
 |---|---|---|---|---|---|
 | tt | -0.00 | -0.03 | +1.36 | +0.12 | +1.45 |
-| ss | SS_O | | | | |
-| ff | FF_O | | | | |
+| ss | -0.00 | -1.13 | -0.48 | -0.34 | -1.94 |
+| ff | -0.01 | +0.26 | +1.25 | +0.37 | +1.88 |
 
 At tt the rising edges made by DE's rising edges come 3.22 ps later than those made by its
 falling edges, in the open path with nominal cells: 1.84 ps from the even line and 1.41 ps
@@ -118,9 +126,11 @@ bench loop with the even and the odd line of seed 7 (the worst seed at tt: the o
 draws), every other block nominal, through the calibration (its staircase on the mismatched
 top, so its lock positions are those of these lines) and the closed run: about an hour of a
 core. `-line-seed 10` is the worst case for the rising edges. Checked here only by building
-the decks (`-dry-run 1`, with and without `-lock 78,138`: run folders
-build/run/loop_tt_seed7_dry and _drystair) and by a run of the closed deck for three
-controller cycles (LOOP_SHORT).
+the decks, not by running them: `tclsh benches/loop.tcl loop -corner tt -line-seed 7 -lock
+78,138 -dry-run 1 -dir build/run/loop_tt_seed7_dry` (the closed run's deck, XDUT on
+tadlo_s7 with lines.spice included) and the same without `-lock` into
+build/run/loop_tt_seed7_drystair (the staircase's deck, on tadlo_s7); the draws in its
+lines.spice equal those of build/run/line_skew_tt/skew_seed7/lines.spice line for line.
 
 ## What would remove each part, and its cost
 Estimates, none of them built or simulated.
@@ -175,4 +185,13 @@ Estimates, none of them built or simulated.
 - The positions are the recorded ones at each corner; the lock positions of a mismatched
   line move with its mean delay (a few ps), which moves its tap by a fraction of a stage.
 - Bench line under signoff runs the same at ff, 0 and 105 C, with the lock positions found
-  at its corner (SIGNOFF_COST).
+  at its corner from one nominal run at a guessed pair. That was not run through `signoff
+  sim` here. Its finder was checked on the tt run's nominal waves: from the recorded 78 /
+  138 it moves to 81 / 140 (FB 4.4 ps before the input's crossing in the open path at those
+  codes, CKOUT high 105.05 ps), three and two fine steps away, a tenth of a stage. Its cost
+  is that of 18 runs of the top a temperature (the tt seeds' runs here took 116 s each on
+  average on this machine, loaded to 13 to 16 on 8 cores; their 1 ps steps over 1.5 to 1.7 ns
+  are about 1,560 time points), roughly 20 to 35 core-minutes a temperature against the
+  span's 2: far more than the few core-minutes aimed at. The only ways down found are fewer
+  seeds or one temperature, which the convention and the row's temperatures do not allow;
+  the run length is already the least that gives a settled edge of each sense.

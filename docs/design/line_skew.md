@@ -87,7 +87,7 @@ to DO; tadlo.lineskew, the second edge of each sense), ps:
 |---|---|---|---|---|---|
 | tt (78 / 138) | +1.84 / +1.36 | +10.48 (seed 7, odd) | 4.42 / 5.45 | +1.23 / +2.48 | build/run/line_skew_tt |
 | ss (11 / 57) | SS_M | | | | build/run/line_skew_ss |
-| ff (141 / 213) | FF_M | | | | build/run/line_skew_ff |
+| ff (141 / 213) | +1.72 / +1.25 | +9.05 (seed 1, even) | 4.36 / 3.64 | +2.11 / +2.09 | build/run/line_skew_ff |
 
 Per seed at tt (even / odd):
 
@@ -101,7 +101,19 @@ Per seed at tt (even / odd):
 | even | -0.19 | +7.76 | -8.14 | +7.08 | +3.78 | +1.40 | -2.11 | -1.96 |
 | odd | +9.02 | +5.12 | +1.04 | +2.69 | +6.07 | +4.50 | -8.74 | +0.97 |
 
-SEEDS_SS_FF
+Per seed at ff (even / odd):
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| even | +9.05 | -5.48 | +4.20 | +4.46 | +3.08 | -1.54 | +3.50 | -0.46 |
+| odd | +0.68 | +0.29 | -1.80 | +0.82 | -0.57 | +1.59 | +2.89 | +5.85 |
+
+| seed | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|
+| even | -0.96 | +7.06 | -4.60 | +6.99 | +2.61 | +6.91 | -2.36 | +1.36 |
+| odd | +3.38 | +6.09 | +1.85 | +2.70 | +5.74 | +8.34 | -7.07 | +2.70 |
+
+SEEDS_SS
 
 The sigma follows the estimate of a random walk of about 1.36 ps a coarse stage with about
 3.1 ps from the mixer (cells/pmix.md, its sensitivity table): at tt the even line sits

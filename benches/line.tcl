@@ -30,7 +30,8 @@
 # positions at its corner itself, from one nominal run at a guessed pair (FB's offset from
 # the input's rising crossing and CKOUT's high time, with the delay per position from the
 # span runs: tadlo.lineskew lock_positions); by hand -lock PE,PO gives them. Prints
-# skew_e_seedN_ps, skew_o_seedN_ps, skew_e_nominal_ps, skew_o_nominal_ps, skew_worst_ps (the
+# skew_e_seedN_ps, skew_o_seedN_ps, skew_e_nominal_ps, skew_o_nominal_ps, skew_nominal_ps (the
+# larger in magnitude), skew_worst_ps (the
 # skew of largest magnitude over the seeds and both lines, signed), skew_worst_seed,
 # skew_worst_line (0 even, 1 odd), skew_sigma_ps (the larger of the lines' sigmas over the
 # seeds), skew_e/o_sigma_ps, skew_e/o_mean_ps, and the nominal run's alternation of CKOUT's
@@ -341,6 +342,9 @@ if {$nominal_again} {
 foreach line [split $outn \n] { if {[string match alt_* $line] || [string match offsets_* $line]} { puts $line } }
 puts [format "skew_e_nominal_ps = %.4f" [dict get $fn skew_e_ps]]
 puts [format "skew_o_nominal_ps = %.4f" [dict get $fn skew_o_ps]]
+# the nominal lines' skew of larger magnitude, signed
+set sn [expr {abs([dict get $fn skew_e_ps]) >= abs([dict get $fn skew_o_ps]) ? [dict get $fn skew_e_ps] : [dict get $fn skew_o_ps]}]
+puts [format "skew_nominal_ps = %.4f" $sn]
 set args {}
 foreach seed $SEEDS {
     lassign [path_figs [file join $dir skew_seed$seed] $PE $PO 3 $dmax] f out

@@ -9,7 +9,7 @@ set pos {}
 for {set p 0} {$p <= 352} {incr p 32} { lappend pos $p }
 for {set p 130} {$p < 144} {incr p 4} { lappend pos $p }
 lappend pos 368
-exec tclsh benches/line.tcl -corner tt -dir build/run/plot_line_tt -positions [join $pos ,] >@ stdout 2>@ stderr
+exec tclsh benches/line.tcl -corner tt -dir build/run/plot_line_tt -positions [join $pos ,] -skew 0 >@ stdout 2>@ stderr
 exec python3 scripts/plot_delay.py build/run/plot_line_tt docs/plots/delay_per_code_tt.png >@ stdout 2>@ stderr
 set runs [glob -nocomplain -types d build/signoff/tadlo/spec/loop/tt build/signoff/tadlo/sim/loop/tt]
 if {[llength $runs]} {

@@ -147,7 +147,8 @@ alternation of CKOUT's edges", docs/design/line_skew.md).
    Each run lasts the first input edge, two more edges and the line's delay estimate with
    80 ps (a seed's run: 1.5 to 1.7 ns).
 5. **Figures**: skew_e_seedN_ps, skew_o_seedN_ps (and the delays), skew_e/o_nominal_ps,
-   skew_worst_ps (of largest magnitude over the seeds and both lines, signed),
+   skew_nominal_ps (the larger of the two in magnitude), skew_worst_ps (of largest magnitude
+   over the seeds and both lines, signed),
    skew_worst_seed, skew_worst_line (0 even, 1 odd), skew_sigma_ps (the larger of the two
    lines' standard deviations over the seeds), skew_e/o_sigma_ps, skew_e/o_mean_ps,
    skew_lock_e/o (the positions), and from the nominal run the alternation of CKOUT's

@@ -118,14 +118,18 @@ SEEDS_SS
 The sigma follows the estimate of a random walk of about 1.36 ps a coarse stage with about
 3.1 ps from the mixer (cells/pmix.md, its sensitivity table): at tt the even line sits
 between taps 4 and 5 (4.3 ps expected, 4.42 measured) and the odd line between taps 8 and 9
-(5.1 expected, 5.45 measured). The lock taps differ by corner, so the corners' sigmas differ
-mostly by tap.
+(5.1 expected, 5.45 measured). At ff the even line sits between taps 8 and 9 and the odd
+between 13 and 14, where the same estimate (its sensitivities were measured at tt) gives
+5.1 and 5.8 ps; measured 4.36 and 3.64. With 16 seeds a sigma is known to about 18% (one
+standard error), and the devices' sensitivities at ff were not measured.
 
 What a seed does to the loop, by this page's sums (an estimate from open-loop runs, not a
 closed-loop run): the rising edges' alternation is the nominal total plus the even line's
 skew less its nominal skew, the falling edges' likewise with the odd line. At tt seed 10
 gives +3.22 + (7.76 - 1.84) = +9.1 ps on the rising edges, and seed 7 +1.45 + (10.48 - 1.36) =
-+10.6 ps on the falling edges; seed 15 -8.7 ps on the falling edges. The closed loop's
++10.6 ps on the falling edges; seed 15 -8.7 ps on the falling edges. At ff seed 1 gives
++3.31 + (9.05 - 1.72) = +10.6 ps on the rising edges and seed 14 +1.88 + (8.34 - 1.25) =
++9.0 ps on the falling edges. The closed loop's
 jitter_pp_ps at tt (8.19 ps in CI, with 3.5 ps of alternation) would then rise by about 6
 to 7 ps, over the specification's 12 ps, and the static phase error by half the rising
 edges' alternation's change (seed 10: about 3 ps more, near the 8 ps row). Bench loop with

@@ -11,8 +11,10 @@ measures that alternation stage by stage, with and without mismatch, and lists w
 remove each part.
 
 Every figure here is from transistor schematics (pre-layout, junction areas and estimated
-wire loads), run by hand on this machine with the benches of this commit's tree; none comes
-from a layout or from the model.
+wire loads), run by hand on this machine with this branch's benches between commits 3d1892b
+and ede0132 (the skew part's decks and measurement are the same in both; the tt run's
+analysis, redone by the later script on the same runs with `-reuse 1`, printed the same
+figures); none comes from a layout or from the model.
 
 ## How it was run
 `tclsh benches/line.tcl -corner C -dir build/run/line_skew_C -jobs 2 -lock PE,PO -alt-edges N`
@@ -68,7 +70,11 @@ fall agree within 0.03 ps here, at their real loads). In the closed loop that CI
 and -5.4 ps, 3.5 ps apart: the open path's 3.22 ps is most of it; the rest (0.3 ps) was not
 broken down (the loop runs at 50 steps a cycle, 4.17 ps, against 1 ps here, and its codes
 dither). The edges made by DE's rising edges are the ones the replica matches, so they sit
-near the detector's offset (-0.8 ps at tt) and the others 3.2 ps earlier.
+near the detector's offset (-0.8 ps at tt) and the others 3.2 ps earlier. At ff the parts
+are those of tt (line +1.73, XOR +1.32) with div2's +0.26; at ss div2's E falls 1.13 ps later
+than it rises, which cancels most of the XOR's +1.54 ps, and the line adds -0.08 ps: +0.33
+ps in all. On the falling edges the odd line gives +1.36 / -0.48 / +1.25 ps (tt / ss / ff)
+and the B arcs at most 0.37 ps.
 
 Neither part was visible in the cells' own benches: the coarse section's rising less falling
 from IN to TA was -0.19 to -0.34 ps at tt and the mixer's -0.29 to +0.13 ps (cells/coarse.md,
@@ -86,7 +92,7 @@ to DO; tadlo.lineskew, the second edge of each sense), ps:
 | corner | nominal even / odd | worst (seed, line) | sigma even / odd | mean even / odd | run |
 |---|---|---|---|---|---|
 | tt (78 / 138) | +1.84 / +1.36 | +10.48 (seed 7, odd) | 4.42 / 5.45 | +1.23 / +2.48 | build/run/line_skew_tt |
-| ss (11 / 57) | SS_M | | | | build/run/line_skew_ss |
+| ss (11 / 57) | -0.09 / -0.47 | +19.52 (seed 12, even) | 7.85 / 7.62 | -3.53 / -0.25 | build/run/line_skew_ss |
 | ff (141 / 213) | +1.72 / +1.25 | +9.05 (seed 1, even) | 4.36 / 3.64 | +2.11 / +2.09 | build/run/line_skew_ff |
 
 Per seed at tt (even / odd):
@@ -113,7 +119,17 @@ Per seed at ff (even / odd):
 | even | -0.96 | +7.06 | -4.60 | +6.99 | +2.61 | +6.91 | -2.36 | +1.36 |
 | odd | +3.38 | +6.09 | +1.85 | +2.70 | +5.74 | +8.34 | -7.07 | +2.70 |
 
-SEEDS_SS
+Per seed at ss (even / odd):
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| even | -0.59 | -11.49 | -1.82 | -5.44 | +2.81 | -3.57 | -11.39 | -9.97 |
+| odd | -5.20 | -9.79 | -13.69 | +9.59 | -1.71 | -2.45 | +8.01 | +6.83 |
+
+| seed | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|
+| even | -6.68 | +3.66 | -12.67 | +19.52 | -2.34 | -2.73 | -7.57 | -6.19 |
+| odd | +3.93 | +5.93 | -2.72 | -5.44 | +6.25 | +6.73 | -13.06 | +2.74 |
 
 The sigma follows the estimate of a random walk of about 1.36 ps a coarse stage with about
 3.1 ps from the mixer (cells/pmix.md, its sensitivity table): at tt the even line sits
@@ -121,7 +137,12 @@ between taps 4 and 5 (4.3 ps expected, 4.42 measured) and the odd line between t
 (5.1 expected, 5.45 measured). At ff the even line sits between taps 8 and 9 and the odd
 between 13 and 14, where the same estimate (its sensitivities were measured at tt) gives
 5.1 and 5.8 ps; measured 4.36 and 3.64. With 16 seeds a sigma is known to about 18% (one
-standard error), and the devices' sensitivities at ff were not measured.
+standard error), and the devices' sensitivities at ff were not measured. At ss the lines sit
+low (the even between taps 0 and 1, the odd between 3 and 4), where that estimate gives 3.4
+and 4.1 ps; measured 7.85 and 7.62 ps, about twice: at ss (0.665 V, 105 C) the mixer's slow
+nodes move 1.6 to 1.8 times slower than at tt (MIX 93 to 108 ps from 10 to 90%, against 57
+to 61 ps; cells/pmix.md), so a threshold offset of the devices that read them moves an edge
+that much more. The mixer's part, not the chain's, sets the skew at ss.
 
 What a seed does to the loop, by this page's sums (an estimate from open-loop runs, not a
 closed-loop run): the rising edges' alternation is the nominal total plus the even line's
@@ -129,10 +150,15 @@ skew less its nominal skew, the falling edges' likewise with the odd line. At tt
 gives +3.22 + (7.76 - 1.84) = +9.1 ps on the rising edges, and seed 7 +1.45 + (10.48 - 1.36) =
 +10.6 ps on the falling edges; seed 15 -8.7 ps on the falling edges. At ff seed 1 gives
 +3.31 + (9.05 - 1.72) = +10.6 ps on the rising edges and seed 14 +1.88 + (8.34 - 1.25) =
-+9.0 ps on the falling edges. The closed loop's
-jitter_pp_ps at tt (8.19 ps in CI, with 3.5 ps of alternation) would then rise by about 6
-to 7 ps, over the specification's 12 ps, and the static phase error by half the rising
-edges' alternation's change (seed 10: about 3 ps more, near the 8 ps row). Bench loop with
++9.0 ps on the falling edges. At ss seed 12 gives +0.33 + (19.52 + 0.09) = +19.9 ps on the
+rising edges, and seed 3 -1.94 + (-13.69 + 0.47) = -15.2 ps on the falling edges. The closed
+loop's jitter_pp_ps at tt (8.19 ps in CI, of which
+3.5 ps is the rising edges' alternation) would then grow by about 6 ps on the rising edges
+with seed 10, and the falling edges' alternation by about 9 ps with seed 7, past the
+specification's 12 ps either way; the static phase error would move by half the rising
+edges' change (seed 10: about 3 ps, from 2.54 ps in CI, within the 8 ps row). At ss, seed 12's
+rising-edge alternation of about 20 ps would put the static phase error near 10 ps (2.93 ps in
+CI plus half of the change), over the 8 ps row, and the jitter far over 12 ps. Bench loop with
 `-line-seed N` (by hand, below) runs that case; it was not run here.
 
 ## The closed loop with mismatched lines (by hand, not run here)

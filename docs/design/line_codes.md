@@ -27,11 +27,18 @@ the bench runs was run on the same waves:
 1.091667,...,13.956250 --step-ps 1.7 --dmax-ps 900 --tag CASE_` (its output in
 build/run/line_codes_tt/CASE/edges.txt).
 
-## Result at tt
-| case | positions, pins that change | edges | swallowed or doubled | worst displacement | displaced over 1.7 ps |
-|---|---|---|---|---|---|
-| inside | 77 <-> 78, F13 | 68 | none | +0.92 ps | 0 |
-| boundary | 79 <-> 80, C4 C6 F15 | 68 | none | +2.96 ps | 3 (edges 5, 38, 40) |
+## Results
+| corner, case | positions, pins that change | edges | swallowed or doubled | worst displacement | displaced over 1.7 ps | run folder |
+|---|---|---|---|---|---|---|
+| tt, inside | 77 <-> 78, F13 | 68 | none | +0.92 ps | 0 | build/run/line_codes_tt/inside |
+| tt, boundary | 79 <-> 80, C4 C6 F15 | 68 | none | +2.96 ps | 3 (edges 5, 38, 40) | build/run/line_codes_tt/boundary |
+| tt, boundary_odd | 95 <-> 96, C5 C7 F0 | 68 | none | +2.02 ps | 1 (edge 13) | build/run/line_codes_tt_odd/boundary_odd |
+| ss, boundary | 79 <-> 80, C4 C6 F15 | 68 | none | +3.14 ps | 6 (edges 13, 15, 46, 48, 54, 63) | build/run/line_codes_ss/boundary |
+
+The two later rows were run after the fix of the pairing, by the bench itself:
+`tclsh benches/line_codes.tcl -corner tt -dir build/run/line_codes_tt_odd -cases boundary_odd
+-jobs 1` and `tclsh benches/line_codes.tcl -corner ss -dir build/run/line_codes_ss -cases
+boundary -jobs 1` (logs build/run/line_codes_tt_odd.log and line_codes_ss.log).
 
 Held delays in the boundary run: P = 79 rise 317.63 / fall 315.60 ps, P = 80 rise 318.89 /
 fall 316.93 ps (a step of 1.3 ps). A clean change leaves the edge on either side half a step
@@ -48,6 +55,15 @@ code has passed the selection gates, some 40 ps after tap 4's own edge, and the 
 1/16 of that late edge, about 2.5 ps. Edge 40's -1.77 ps is the trend of its neighbour
 edge 38, not a displacement of its own. Going up (79 -> 80: tap 4 leaves with its weight)
 no edge moved more than 0.95 ps. No edge was swallowed or doubled: the weight is 1/16.
+
+The other rows agree. At tt, boundary_odd: change 3 (96 -> 95, tap 5 back on TB while F0
+sets, 40 ps after a rising edge entered, i.e. 248 ps after a falling one, which was then
+between taps 5 and 7) left edge 13, a fall, at 345.70 ps, 2.0 ps from its neighbours' mean.
+At ss, boundary (a fine step of about 2 ps there; P = 79 rise 436.2 / fall 434.7 ps, P = 80
+rise 437.9 / fall 436.9 ps): every displaced edge is on a step down; edge 46 (change 11, a
+rise, 440.18 ps) is 2.3 ps beyond P = 80's delay, edges 13 and 54 about 1 ps beyond, and
+edges 15, 48 and 63 are their neighbours' trend or lie within 0.9 ps of the range. Steps up
+stayed within 1.3 ps at ss and 0.95 ps at tt.
 
 Where it bites in the loop: at tt the update lands about 110 ps after E's rise, when the
 line's edges in flight are near taps 2, 10 and 18 (58 ps to tap 0, 25.3 ps a stage); a
@@ -75,7 +91,7 @@ Moving the update's phase (a delay on CLK8 to the code flops) cannot avoid it: t
 flight stand at three taps at every phase, and the lock positions differ by corner.
 
 ## Not run
-ss, ff and the case boundary_odd (95 <-> 96, tap 5 leaving TB for tap 7 while F0 changes)
-were not run here (two runs of 14.8 ns a case, about 10 minutes of a core each on this
-loaded machine). The positions are near tt's even lock position; the phases are 52 ps
-apart, so the worst phase was sampled to within half a stage.
+ff, the inside and boundary_odd cases at ss, and every case at other positions (one run of
+14.8 ns a case, 10 to 12 minutes of a core on this loaded machine). The positions are near
+tt's even lock position; the phases are 52 ps apart, so the worst phase was sampled to
+within about two stages.

@@ -6,7 +6,9 @@
 and 3.6 ps later than 79's, beyond one fine step (1.3 ps there) from its neighbours' trend;
 twice in 16 changes (a rising and a falling edge), both on steps down. Steps up and the
 steps inside a segment (77 <-> 78) moved no edge beyond 0.95 ps. No edge was swallowed or
-doubled.
+doubled. The same at tt across 95 <-> 96 (one edge, 2.0 ps) and at ss across 79 <-> 80
+(worst edge 3.1 ps from its neighbours' mean, 2.3 ps beyond its code), every time on a step
+down.
 
 **Cause.** The decoder changes the coarse taps and F15 on one CLK8 edge. Going down across
 the boundary, tap 4 replaces tap 6 on TA and takes 1/16 of the mixer's weight on that same

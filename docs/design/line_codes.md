@@ -57,8 +57,8 @@ edge 38, not a displacement of its own. Going up (79 -> 80: tap 4 leaves with it
 no edge moved more than 0.95 ps. No edge was swallowed or doubled: the weight is 1/16.
 
 The other rows agree. At tt, boundary_odd: change 3 (96 -> 95, tap 5 back on TB while F0
-sets, 40 ps after a rising edge entered, i.e. 248 ps after a falling one, which was then
-between taps 5 and 7) left edge 13, a fall, at 345.70 ps, 2.0 ps from its neighbours' mean.
+sets, 40 ps after a rising edge entered and 249 ps after the falling edge 13 entered) left
+that fall at 345.70 ps, 2.0 ps from its neighbours' mean.
 At ss, boundary (a fine step of about 2 ps there; P = 79 rise 436.2 / fall 434.7 ps, P = 80
 rise 437.9 / fall 436.9 ps): every displaced edge is on a step down; edge 46 (change 11, a
 rise, 440.18 ps) is 2.3 ps beyond P = 80's delay, edges 13 and 54 about 1 ps beyond, and

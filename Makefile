@@ -4,7 +4,7 @@
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: help deps netlist logic sim loop converge wireload test plots clean
+.PHONY: help deps netlist logic sim loop converge wireload lineskew test plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -29,6 +29,9 @@ converge: deps netlist logic
 
 wireload: deps netlist logic
 	@tclsh scripts/wireload.tcl
+
+lineskew: deps netlist
+	@tclsh benches/line.tcl -corner $(CORNER) -dir build/run/lineskew_$(CORNER)
 
 test: deps netlist logic
 	@tclsh scripts/test.tcl

@@ -8,6 +8,9 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
   make wireload             the closed loop at tt, ss and ff with the estimated wire loads and with
                             those of the XOR, replica and output buffer doubled (about an hour of
                             six cores; docs/design/wireload.md)
+  make lineskew CORNER=tt   bench line by hand with its skew part: the lines' rise/fall skew over
+                            mismatch seeds 1 to 16 at the corner's lock positions, and the
+                            alternation of CKOUT's edges by stage (docs/design/line_skew.md)
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt

@@ -161,7 +161,9 @@ Cost of the skew part: 18 runs of the top (1,150 of its transistors in the two l
 1 ps step, about 1,560 time points each; by hand at tt on this machine, loaded to 13 to 16
 on 8 cores, 116 s a seed's run on average (docs/design/line_skew.md), against the span's two
 runs of one line: roughly 20 to 35 core-minutes a temperature at ff, not the few
-core-minutes that were aimed at. Not yet run through `signoff sim`.
+core-minutes that were aimed at. For that cost signoff runs bench line with `-skew 0`
+(signoff/tadlo.toml; CI's budget, signoff/pending ci-budget), and the skew part is run by hand
+with `make lineskew CORNER=C`; it has not been run through `signoff sim`.
 
 ## line_codes (benches/line_codes.tcl, by hand; not a bench of signoff)
 A line whose code changes while edges are in flight: the line as bench line drives it

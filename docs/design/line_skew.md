@@ -226,9 +226,10 @@ Estimates, none of them built or simulated.
   add to both alternations, was not run.
 - The positions are the recorded ones at each corner; the lock positions of a mismatched
   line move with its mean delay (a few ps), which moves its tap by a fraction of a stage.
-- Bench line under signoff runs the same at ff, 0 and 105 C, with the lock positions found
-  at its corner from one nominal run at a guessed pair. That was not run through `signoff
-  sim` here. Its finder was checked on the tt run's nominal waves: from the recorded 78 /
+- Bench line under signoff runs with `-skew 0`, without this part, for CI's budget
+  (signoff/pending, ci-budget); by hand (`make lineskew CORNER=C`) it finds the lock
+  positions at its corner from one nominal run at a guessed pair, as it would under signoff.
+  That finder was not run through `signoff sim` here. Its finder was checked on the tt run's nominal waves: from the recorded 78 /
   138 it moves to 81 / 140 (FB 4.4 ps before the input's crossing in the open path at those
   codes, CKOUT high 105.05 ps), three and two fine steps away, a tenth of a stage. Its cost
   is that of 18 runs of the top a temperature (the tt seeds' runs here took 116 s each on

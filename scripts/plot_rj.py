@@ -1,0 +1,61 @@
+"""Random jitter estimate by block and source, from one run of benches/rj.tcl.
+
+    python3 scripts/plot_rj.py RUN_FOLDER [RUN_FOLDER ...] OUT.png
+
+Reads each RUN_FOLDER/rj.json (written by `python3 -m tadlo.rj estimate`, the bench's last
+step) and draws, for the CKOUT edge kind that sets rms_estimate_ps in that run, each block's
+rms contribution split into thermal and flicker parts (each bar's length is the block's rms;
+the split is by variance). One panel a run folder; the titles name the folders. The figures
+are estimates from the transistor schematics (pre-layout), not a noise simulation.
+"""
+
+import json
+import math
+import os
+import sys
+
+BLOCKS = ["rcv", "div2", "line_e", "line_o", "xor", "obuf"]
+
+
+def main(args):
+    if len(args) < 2:
+        raise SystemExit("usage: plot_rj.py RUN_FOLDER [RUN_FOLDER ...] OUT.png")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    runs, out = args[:-1], args[-1]
+    fig, axs = plt.subplots(1, len(runs), figsize=(2.6 * len(runs) + 0.6, 2.6), dpi=80,
+                            sharex=True, squeeze=False)
+    for ax, run in zip(axs[0], runs):
+        path = os.path.join(run, "rj.json")
+        with open(path) as fh:
+            data = json.load(fh)
+        wk = data["worst_kind"]
+        kind = data["kinds"][wk]
+        figs = data["figures"]
+        ys = range(len(BLOCKS))
+        for y, b in zip(ys, BLOCKS):
+            tot = kind[b]
+            if tot < 0 or kind[b + "_thermal"] < 0 or kind[b + "_flicker"] < 0:
+                raise SystemExit(f"plot_rj: {path}: a negative variance for {b}")
+            rms = math.sqrt(tot) * 1e12
+            th = rms * (kind[b + "_thermal"] / tot if tot > 0 else 0.0)
+            ax.barh(y, th, color="tab:blue", label="thermal" if y == 0 else None)
+            ax.barh(y, rms - th, left=th, color="tab:orange", label="flicker" if y == 0 else None)
+        ax.set_yticks(list(ys))
+        ax.set_yticklabels(BLOCKS, fontsize=7)
+        ax.invert_yaxis()
+        ax.set_xlabel("rms, ps (estimate)", fontsize=7)
+        ax.tick_params(labelsize=7)
+        ax.set_title(f"{os.path.basename(os.path.normpath(run))}: {figs['rms_estimate_ps']:.3f} ps\n"
+                     f"edge kind {wk}", fontsize=7)
+        ax.grid(alpha=0.3, axis="x")
+    axs[0][0].legend(fontsize=6, loc="lower right")
+    fig.suptitle("Random jitter estimate by block (schematic; .noise and charge kicks)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

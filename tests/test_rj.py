@@ -1,0 +1,259 @@
+"""Tests of tadlo.rj (bench rj, the random jitter estimate) on inputs whose answers are known."""
+
+import math
+
+import numpy as np
+import pytest
+
+from tadlo import rj
+
+K_B = 1.380649e-23
+TEMP = 300.15
+
+
+# ---------------------------------------------------------------- the estimator's arithmetic
+
+
+def rc_case(R=1e3, C=1e-15, slew=0.7 / 10e-12, n=20001):
+    """An RC node (R's noise current 4kT/R one-sided into C) read by a threshold of slope
+    `slew`: a unit charge at tau before the reading moves the node by exp(tau / RC) / C and the
+    crossing by that over the slew. Its jitter is sqrt(kT/C) / slew."""
+    rc = R * C
+    tau = np.linspace(-30 * rc, 0.0, n)
+    h = np.exp(tau / rc) / C / slew
+    s = 4 * K_B * TEMP / R
+    return tau, h, s, math.sqrt(K_B * TEMP / C) / slew
+
+
+def test_thermal_known_answer_kt_over_c():
+    tau, h, s, want = rc_case()
+    got = math.sqrt(rj.thermal_variance(tau, h, s))
+    assert got == pytest.approx(want, rel=2e-3)
+    # a factor of 2 in the PSD convention would move it by sqrt(2): far outside
+    assert abs(got / want - 1) < 0.01
+
+
+def test_thermal_known_answer_other_values():
+    tau, h, s, want = rc_case(R=5e3, C=4e-15, slew=0.35 / 20e-12)
+    assert math.sqrt(rj.thermal_variance(tau, h, s)) == pytest.approx(want, rel=2e-3)
+    # the answer does not depend on R (kT/C)
+    tau2, h2, s2, want2 = rc_case(R=20e3, C=4e-15, slew=0.35 / 20e-12)
+    assert want2 == pytest.approx(want)
+    assert math.sqrt(rj.thermal_variance(tau2, h2, s2)) == pytest.approx(want, rel=2e-3)
+
+
+def test_thermal_per_sample_psd():
+    # a PSD that is on for half the window gives half the variance of a constant one
+    tau = np.linspace(0, 10e-12, 10001)
+    h = np.full_like(tau, 2e15)
+    s = np.where(tau < 5e-12, 1e-24, 0.0)
+    assert rj.thermal_variance(tau, h, s) == pytest.approx(0.5 * 1e-24 * 4e30 * 5e-12, rel=1e-3)
+
+
+def test_flicker_known_answer():
+    # h constant over W, K constant: (h W sqrt(K))^2 ln(f_hi / f_lo)
+    tau = np.linspace(0, 20e-12, 201)
+    h0, K = 3e15, 4e-17
+    got = rj.flicker_variance(tau, np.full_like(tau, h0), K, 1e4, 1.2e9)
+    want = (h0 * 20e-12 * math.sqrt(K)) ** 2 * math.log(1.2e9 / 1e4)
+    assert got == pytest.approx(want, rel=1e-9)
+    # a sign change of h inside the window cancels (the slow noise moves both halves alike)
+    hs = np.where(tau < 10e-12, h0, -h0)
+    assert rj.flicker_variance(tau, hs, K, 1e4, 1.2e9) < 1e-3 * want
+
+
+def test_bad_integrals_fail():
+    with pytest.raises(rj.RjError):
+        rj.thermal_variance([0, 1e-12], [1, 1], -1e-24)
+    with pytest.raises(rj.RjError):
+        rj.thermal_variance([0, 1e-12], [1, float("nan")], 1e-24)
+    with pytest.raises(rj.RjError):
+        rj.thermal_variance([1e-12, 0], [1, 1], 1e-24)
+    with pytest.raises(rj.RjError):
+        rj.flicker_variance([0, 1e-12], [1, 1], 1e-17, 1e6, 1e5)
+
+
+# ---------------------------------------------------------------- worst picks, both orders
+
+
+def test_worst_both_orders():
+    assert rj.worst({"rise": 0.3, "fall": 0.5}) == ("fall", 0.5)
+    assert rj.worst({"rise": 0.5, "fall": 0.3}) == ("rise", 0.5)
+    with pytest.raises(rj.RjError):
+        rj.worst({})
+    with pytest.raises(rj.RjError):
+        rj.worst({"rise": float("nan"), "fall": 0.1})
+
+
+def kinds(e0, e1, o0, o1):
+    res = {}
+    for k, v in (("E0", e0), ("E1", e1), ("O0", o0), ("O1", o1)):
+        d = {b: 0.0 for b in rj.BLOCKS}
+        d["line_e" if k[0] == "E" else "line_o"] = v * 0.75
+        d["obuf"] = v * 0.25
+        d.update(thermal=v * 0.6, flicker=v * 0.4, total=v)
+        res[k] = d
+    return res
+
+
+def test_summary_picks_worst_edge_and_kind():
+    ps2 = 1e-24
+    f, wk = rj.summary(kinds(0.04 * ps2, 0.09 * ps2, 0.16 * ps2, 0.01 * ps2))
+    assert wk == "O0"
+    assert f["rms_estimate_ps"] == pytest.approx(0.4)
+    assert f["rj_rise_ps"] == pytest.approx(0.3)
+    assert f["rj_fall_ps"] == pytest.approx(0.4)
+    assert f["rj_line_o_ps"] == pytest.approx(math.sqrt(0.75 * 0.16))
+    assert f["rj_thermal_ps"] == pytest.approx(math.sqrt(0.6 * 0.16))
+    # the other order: rising edges worse, and the other kind of each
+    f, wk = rj.summary(kinds(0.25 * ps2, 0.09 * ps2, 0.01 * ps2, 0.16 * ps2))
+    assert wk == "E0"
+    assert f["rms_estimate_ps"] == pytest.approx(0.5)
+    assert f["rj_fall_ps"] == pytest.approx(0.4)
+    assert f["rj_line_e_ps"] == pytest.approx(math.sqrt(0.75 * 0.25))
+
+
+# ---------------------------------------------------------------- noise table
+
+
+def table_text(drop=None, garble=None):
+    lines = ["noise run", "NT nmos 0.0 0.0 1.0E-13 1.0E-13"]
+    for kind in ("nmos", "pmos"):
+        for vg in ("0.0000", "0.7000"):
+            for vd in ("0.0000", "0.7000"):
+                # S = S_th + K / f with S_th = 4e-24 and K = 4e-18 (on) at 1 MHz and 1 GHz
+                on = vg == "0.7000"
+                sth, k = (4e-24, 4e-18) if on else (1e-28, 0.0)
+                a_lo = math.sqrt(sth + k / 1e6)
+                a_hi = math.sqrt(sth + k / 1e9)
+                line = f"NT {kind} {vg} {vd} {a_lo:.6E} {a_hi:.6E}"
+                if drop == (kind, vg, vd):
+                    continue
+                if garble == (kind, vg, vd):
+                    line = line.replace("E", "Q", 1)
+                lines.append(line)
+    return "\n".join(lines)
+
+
+def test_noise_table_known_answer():
+    t = rj.parse_noise_table(table_text(), 1e6, 1e9)
+    vg, vd, sth, k = t["nmos"]
+    assert sth[1, 1] == pytest.approx(4e-24, rel=1e-4)
+    assert k[1, 1] == pytest.approx(4e-18, rel=1e-4)
+    s, kk = rj.device_noise(t, "nmos", 3, np.array([0.7]), np.array([0.7]), np.array([0.0]))
+    assert s[0] == pytest.approx(3 * 4e-24, rel=1e-4)
+    # pmos: source at the higher terminal, gate low is on
+    s, kk = rj.device_noise(t, "pmos", 2, np.array([0.0]), np.array([0.0]), np.array([0.7]))
+    assert kk[0] == pytest.approx(2 * 4e-18, rel=1e-4)
+    s, kk = rj.device_noise(t, "pmos", 2, np.array([0.0]), np.array([0.7]), np.array([0.7]))
+    assert kk[0] == pytest.approx(0.0, abs=1e-25)
+
+
+def test_noise_table_missing_or_garbled_fails():
+    with pytest.raises(rj.RjError):
+        rj.parse_noise_table(table_text(drop=("pmos", "0.7000", "0.0000")), 1e6, 1e9)
+    with pytest.raises(rj.RjError):
+        rj.parse_noise_table(table_text(garble=("nmos", "0.7000", "0.7000")), 1e6, 1e9)
+    with pytest.raises(rj.RjError):
+        rj.parse_noise_table("no table here\n", 1e6, 1e9)
+
+
+# ---------------------------------------------------------------- codes, chains, crossings
+
+
+def test_line_taps_known_positions():
+    t = rj.line_taps(78)          # segment 4, fine 14: taps 4 (TA) and 5 (TB), 14 units on TB
+    assert (t["ta"], t["tb"], t["w_tb"]) == (4, 5, 14 / 16)
+    t = rj.line_taps(213)         # segment 13 (odd), fine 5: TA tap 14, TB tap 13, n = 11
+    assert (t["ta"], t["tb"], t["w_tb"]) == (14, 13, 11 / 16)
+    t = rj.line_taps(368)
+    assert (t["ta"], t["tb"], t["w_tb"]) == (22, 23, 1.0)
+    with pytest.raises(rj.RjError):
+        rj.line_taps(369)
+
+
+def test_line_chain_main_tap_and_regions():
+    li = rj.line_chain("xle", "de", 78)      # main: TB tap 5 (weight 14/16), later than TA's 4
+    names = [n for n, _, _ in li["chain"]]
+    assert names[:2] == ["xle.xc.m0", "xle.xc.t0"]
+    assert "xle.xc.t5" in names and "xle.xc.t6" not in names
+    regs = dict((n, r) for n, r, _ in li["chain"])
+    assert regs["xle.xc.t4"] == "common" and regs["xle.xc.m5"] == "branch"
+    assert names[-7:] == ["xle.tb", "xle.xm.mix", "xle.xm.m1", "xle.xm.m1b", "xle.xm.s2", "xle.xm.m2", "de"]
+    assert li["side_out"] == "xle.ta" and li["offchain"] == []
+    li = rj.line_chain("xlo", "do", 57)      # TA tap 4 weight 9/16 (main, later), TB tap 3
+    names = [n for n, _, _ in li["chain"]]
+    assert "xlo.xc.a4" in names and "xlo.xc.be0" in names and "xlo.ta" in names
+    assert li["w_main"] == pytest.approx(9 / 16)
+    li = rj.line_chain("xlo", "do", 213)     # main TB tap 13 (11/16) is the earlier: tap 14 off-chain
+    assert li["offchain"] == [14] and li["k_main"] == 13
+
+
+def test_crossings_both_directions():
+    t = np.linspace(0, 10, 11)
+    v = np.array([0, 0, 1, 1, 1, 0, 0, 0, 1, 1, 1], float)
+    tc, d = rj.crossings(t, v, 0.5)
+    assert list(tc) == pytest.approx([1.5, 4.5, 7.5])
+    assert list(d) == [1, -1, 1]
+
+
+def test_flatten_names_and_attribution():
+    text = """
+.subckt inv A Y VDD VSS
+NP Y A VDD VDD pmos_lvt l=20n nfin=2
+NN Y A S VSS nmos_lvt l=20n nfin=1
+NN2 S A VSS VSS nmos_lvt l=20n nfin=1
+.ends
+.subckt two IN OUT VDD VSS
+X1 IN MID VDD VSS inv
+X2 MID OUT VDD VSS inv
+.ends
+"""
+    devs = rj.flatten(rj.parse_subckts(text), [("xobuf", ["x", "ckout", "vdd", "vss"], "two")])
+    names = {d["name"]: d for d in devs}
+    assert names["xobuf.x1.np"]["d"] == "xobuf.mid"
+    assert names["xobuf.x2.nn"]["s"] == "xobuf.x2.s"
+    assert names["xobuf.x1.np"]["nfin"] == 2
+    with pytest.raises(rj.RjError):
+        rj.flatten(rj.parse_subckts(text), [("xobuf", ["x", "ckout"], "two")])
+    with pytest.raises(rj.RjError):
+        rj.flatten(rj.parse_subckts(text), [("xobuf", ["x", "ckout", "vdd", "vss"], "three")])
+
+
+def test_kick_sources_charge():
+    # the Gaussian pulse's integral is the kick's charge
+    line = rj.kick_sources([dict(node="xle.xc.m3", time=1e-9, q=0.02e-15)])
+    amp = float(line.split("I = ")[1].split("*")[0])
+    assert amp * 1e-12 * math.sqrt(2 * math.pi) == pytest.approx(0.02e-15, rel=1e-5)
+    assert line.startswith("BK0 0 xle.xc.m3 I = ")
+
+
+def test_cli_missing_input_fails(tmp_path, capsys):
+    rc = rj.main(["estimate", "--ref", str(tmp_path / "none.txt"), "--kick", str(tmp_path / "none.txt"),
+                  "--plan", str(tmp_path / "p.json"), "--noise-log", str(tmp_path / "n.log"),
+                  "--f-lo", "1e6", "--f-hi", "1e9", "--cells", "c", "--deck", "d", "--pe", "78",
+                  "--po", "138", "--vdd", "0.7", "--band-hi", "1.2e9", "--out-json", str(tmp_path / "o.json")])
+    assert rc == 1
+    assert "tadlo.rj" in capsys.readouterr().err
+
+
+def test_wave_crossings_follow_each_wave():
+    # a chain of ten nodes, each 0.3 ns after the one before, of a wave that toggles every ns:
+    # the last node's crossing for a wave comes three edges of the input later
+    t = np.linspace(0, 40e-9, 40001)
+    sq = lambda d: ((np.floor((t - d) / 1e-9) % 2) == 0).astype(float) * (t >= d)
+    names = [f"n{j}" for j in range(10)]
+    w = {"time": t}
+    for j, n in enumerate(names):
+        w[f"v({n})"] = sq(0.5e-9 + 0.3e-9 * j)
+    t_in = np.arange(0, 10) * 1e-9 + 0.2e-9
+    X, D = rj.wave_crossings(w, names, t_in, 0.5)
+    assert X[0, 0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert X[0, 9] == pytest.approx(3.2e-9, abs=2e-12)
+    assert X[4, 9] == pytest.approx(7.2e-9, abs=2e-12)
+    assert D[0, 9] == 1 and D[1, 9] == -1
+    # a run that ends before the last waves reach the end of the chain: nan there, never a guess
+    cut = {k: v[t < 11e-9] for k, v in w.items()}
+    X, D = rj.wave_crossings(cut, names, t_in, 0.5)
+    assert X[7, 9] == pytest.approx(10.2e-9, abs=2e-12)
+    assert np.isnan(X[9, 9]) and np.isnan(X[8, 9])

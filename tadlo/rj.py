@@ -568,10 +568,14 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
 
 def hash_node(n):
     """A fixed phase in [0, 1) for a node name, so that the nodes of one class (a line's coarse
-    stages) start their kicks at different u: a stage index j takes j times the golden ratio."""
-    m = re.search(r"\.xc\.[mt](\d+)$", n)
+    stages) start their kicks at different u: stage j takes j (sqrt(2) - 1), a step independent
+    of the golden ratio by which each node's own kicks then move (with a step of 1 - GOLD the
+    stages' phases would coincide, stage j's kick s with stage j + 1's kick s - 1)."""
+    m = re.search(r"^(xl[eo])\.xc\.([mt])(\d+)$", n)
     if m:
-        return (int(m.group(1)) * GOLD * GOLD) % 1.0
+        # the M and T nodes, and the two lines, start half and a quarter of the span apart
+        off = (0.5 if m.group(2) == "t" else 0.0) + (0.25 if m.group(1) == "xlo" else 0.0)
+        return (int(m.group(3)) * (math.sqrt(2) - 1) + off) % 1.0
     return (zlib.crc32(n.encode()) % 100003) / 100003.0
 
 
@@ -693,74 +697,87 @@ def samples_from_run(run, chains, plan, vdd):
 NB = 14  # bins of u over U_MIN..U_MAX for the pooled stage shape
 
 
-def stage_shape(samples):
-    """The normalised shape phi(u) of a coarse stage node's sensitivity, from the pooled samples
-    of every stage node (the stages are identical): each class (side, m/t, parity) binned over u
-    and scaled to a peak magnitude of 1, then the mean of the classes. Returns (u centres, phi)."""
-    edges = np.linspace(U_MIN, U_MAX, NB + 1)
-    mids = 0.5 * (edges[1:] + edges[:-1])
-    profs = []
-    classes = {}
+def _classes(samples):
+    out = {}
     for s in samples:
         if s["cls"]:
-            classes.setdefault((s["side"], s["cls"], s["par"]), []).append(s)
+            out.setdefault((s["side"], s["cls"], s["par"]), []).append(s)
+    return out
+
+
+def _binned(u, y):
+    edges = np.linspace(U_MIN, U_MAX, NB + 1)
+    mids = 0.5 * (edges[1:] + edges[:-1])
+    prof = np.full(NB, np.nan)
+    for b in range(NB):
+        sel = (u >= edges[b]) & (u < edges[b + 1])
+        if np.any(sel):
+            prof[b] = np.mean(y[sel])
+    return mids, prof
+
+
+def _lsq(u, y, mids, phi):
+    f = np.interp(u, mids, phi)
+    den = float(np.dot(f, f))
+    if den <= 0:
+        raise RjError("samples lie where the shape is zero")
+    return float(np.dot(f, y)) / den
+
+
+def stage_shape(samples):
+    """The normalised shape phi(u) of a coarse stage node's sensitivity (u = tau / W), from the
+    pooled samples of every coarse stage node (the stages are identical, and a line with few
+    stages in its path has few samples of its own): each class (side, m/t, parity) scaled by
+    its amplitude, all pooled and binned (NB bins over U_MIN..U_MAX), scaled to a peak of 1;
+    the amplitudes are first each class's largest sample, then twice the least-squares fit to
+    the shape. Returns (u centres, phi, number of classes). Fewer than half the bins filled is
+    an error."""
+    classes = _classes(samples)
+    if not classes:
+        raise RjError("no coarse stage node was kicked")
+    amp = {}
     for key, ss in classes.items():
-        u = np.array([s["u"] for s in ss])
         h = np.array([s["local"] for s in ss])
-        prof = np.full(NB, np.nan)
-        for b in range(NB):
-            sel = (u >= edges[b]) & (u < edges[b + 1])
-            if np.any(sel):
-                prof[b] = np.mean(h[sel])
-        if np.sum(np.isfinite(prof)) < NB // 2:
-            continue
-        prof = np.interp(mids, mids[np.isfinite(prof)], prof[np.isfinite(prof)])
-        pk = prof[np.argmax(np.abs(prof))]
-        if pk != 0:
-            profs.append(prof / pk)
-    if not profs:
-        raise RjError("no coarse stage class has samples enough for the shape")
-    return mids, np.mean(profs, axis=0), len(profs)
+        amp[key] = h[np.argmax(np.abs(h))]
+    mids = phi = None
+    for _ in range(3):
+        u = np.concatenate([[s["u"] for s in ss] for ss in classes.values()])
+        y = np.concatenate([[s["local"] / amp[k] for s in ss] for k, ss in classes.items()])
+        mids, prof = _binned(u, y)
+        ok = np.isfinite(prof)
+        if np.sum(ok) < NB // 2:
+            raise RjError(f"the coarse stages' kicks fill {int(np.sum(ok))} of {NB} bins of u, "
+                          "too few for the shape")
+        prof = np.interp(mids, mids[ok], prof[ok])
+        phi = prof / prof[np.argmax(np.abs(prof))]
+        for key, ss in classes.items():
+            amp[key] = _lsq(np.array([s["u"] for s in ss]), np.array([s["local"] for s in ss]), mids, phi)
+    return mids, phi, len(classes)
 
 
 def node_functions(samples, shape):
-    """h_n(u) for each (side, node, parity): a stage node takes its class's binned profile (with
-    its own gain to CKOUT); any other node the shape scaled by the least-squares fit of its own
-    samples. Returns dict (side, node, par) -> (u grid, h on it, W, number of samples)."""
+    """h_n(u) for each (side, node, parity): the shape scaled by a least-squares fit, for a
+    coarse stage node to its class's samples (all that class's stages together, times the
+    node's own gain to CKOUT), for any other node to its own kicks. Returns dict
+    (side, node, par) -> (u grid, h on it, W, number of samples)."""
     mids, phi = shape
+    cls_amp = {key: _lsq(np.array([s["u"] for s in ss]), np.array([s["local"] for s in ss]), mids, phi)
+               for key, ss in _classes(samples).items()}
     by = {}
     for s in samples:
         by.setdefault((s["side"], s["node"], s["par"]), []).append(s)
-    cls_prof = {}
-    edges = np.linspace(U_MIN, U_MAX, NB + 1)
-    for s in samples:
-        if s["cls"]:
-            cls_prof.setdefault((s["side"], s["cls"], s["par"]), []).append(s)
-    prof = {}
-    for key, ss in cls_prof.items():
-        u = np.array([s["u"] for s in ss])
-        h = np.array([s["local"] for s in ss])
-        p = np.full(NB, np.nan)
-        for b in range(NB):
-            sel = (u >= edges[b]) & (u < edges[b + 1])
-            if np.any(sel):
-                p[b] = np.mean(h[sel])
-        if np.sum(np.isfinite(p)) >= NB // 2:
-            prof[key] = np.interp(mids, mids[np.isfinite(p)], p[np.isfinite(p)])
     out = {}
     for key, ss in by.items():
         side, node, par = key
         W = ss[0]["W"]
-        if ss[0]["cls"] and (side, ss[0]["cls"], par) in prof:
-            h = prof[(side, ss[0]["cls"], par)] * ss[0]["gain"]
+        if ss[0]["cls"]:
+            h = phi * cls_amp[(side, ss[0]["cls"], par)] * ss[0]["gain"]
         else:
-            u = np.array([s["u"] for s in ss])
-            y = np.array([s["h"] for s in ss])
-            f = np.interp(u, mids, phi)
-            den = float(np.dot(f, f))
-            if den <= 0:
-                raise RjError(f"{node}: its samples lie where the shape is zero")
-            h = phi * float(np.dot(f, y)) / den
+            try:
+                a = _lsq(np.array([s["u"] for s in ss]), np.array([s["h"] for s in ss]), mids, phi)
+            except RjError:
+                raise RjError(f"{node}: its kicks lie where the shape is zero") from None
+            h = phi * a
         out[key] = (mids, h, W, len(ss))
     return out
 
@@ -950,9 +967,9 @@ def main(argv=None):
         # the bias points: the kick run's last whole waves, which are unkicked and settled
         res = estimate(run, chains, plan, funcs, att, table, args.vdd, bands, args.band_hi)
         figs, wk = summary(res)
-        cl = [abs(x["sum"] - x["ckout"]) / max(abs(x["ckout"]), 1e-15) for x in closure
-              if abs(x["ckout"]) > 0.05e-12]
-        figs["closure_worst_pct"] = 100 * max(cl) if cl else float("nan")
+        if not closure:
+            raise RjError("no kicked wave to check")
+        figs["closure_worst_ps"] = 1e12 * max(abs(x["sum"] - x["ckout"]) for x in closure)
         figs["kick_samples"] = len(samples)
         figs["devices"] = len(att)
         with open(args.out_json, "w") as fh:

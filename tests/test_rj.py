@@ -257,3 +257,149 @@ def test_wave_crossings_follow_each_wave():
     X, D = rj.wave_crossings(cut, names, t_in, 0.5)
     assert X[7, 9] == pytest.approx(10.2e-9, abs=2e-12)
     assert np.isnan(X[9, 9]) and np.isnan(X[8, 9])
+
+
+def test_shape_and_fit_recover_a_known_bump():
+    # stage samples of a known bump (two classes, scaled differently), and one other node with
+    # three kicks of the same bump at 3x: the fit must give 3x the shape
+    bump = lambda u: np.exp(-((u - 0.2) / 0.6) ** 2)
+    samples = []
+    for cls, a in (("m", 20e3), ("t", -25e3)):
+        for i in range(30):
+            u = rj.U_MIN + (rj.U_MAX - rj.U_MIN) * ((i * rj.GOLD) % 1.0)
+            samples.append(dict(side="E", node=f"xle.xc.{cls}{i % 5}", par=0, cls=cls, reg="common",
+                                u=u, W=12e-12, h=a * bump(u), local=a * bump(u), gain=1.0))
+    for u in (-0.5, 0.3, 1.2):
+        samples.append(dict(side="E", node="xrcv.y", par=0, cls="", reg="merged", u=u, W=8e-12,
+                            h=3 * bump(u), local=3 * bump(u), gain=1.0))
+    mids, phi, n = rj.stage_shape(samples)
+    assert n == 2
+    assert np.max(np.abs(phi - bump(mids) / np.max(bump(mids)))) < 0.15
+    f = rj.node_functions(samples, (mids, phi))
+    m, h, W, ns = f[("E", "xrcv.y", 0)]
+    assert ns == 3 and W == 8e-12
+    assert np.max(h) == pytest.approx(3 * np.max(bump(mids)), rel=0.1)
+    # a stage node takes its class's own profile, sign and size included
+    m, h, W, ns = f[("E", "xle.xc.t1", 0)]
+    assert np.min(h) == pytest.approx(-25e3 * np.max(bump(mids)), rel=0.1)
+    with pytest.raises(rj.RjError):
+        rj.stage_shape([s for s in samples if not s["cls"]])
+
+
+# ---------------------------------------------------------------- reading a kick run (synthetic)
+
+
+def edges(t, times):
+    """0/1 levels toggling at each of the given crossing times (rising first), 1 ps linear
+    edges centred on them."""
+    times = np.asarray(times)
+    v = (np.searchsorted(times, t) % 2).astype(float)
+    for m, tc in enumerate(times):
+        sel = np.abs(t - tc) <= 0.5e-12
+        frac = (t[sel] - tc) / 1e-12 + 0.5
+        v[sel] = frac if m % 2 == 0 else 1 - frac
+    return v
+
+
+def synthetic_waves(chains, contrib, t_in, T, step=5e-12):
+    """Crossings of the two chains' nodes: node j of a chain crosses step * (j + 1) after its
+    wave's input edge, plus the shifts of the kicks, propagated as tadlo.rj reads them: a kick's
+    shift enters at its node and passes on with gain 1, except from the main tap's branch into
+    the mixer (gain w_main, with the side tap's output, which carries the last common node's
+    shift, at w_side). contrib: {(wave, side, node): shift}. Returns {side: waves dict}."""
+    t = np.arange(0, t_in[-1] + 3 * T, 0.25e-12)
+    pins = np.sort(np.concatenate([t_in, t_in + T / 2]))
+    out = {}
+    for side, c in chains.items():
+        names = [n for n, _, _ in c["nodes"]]
+        regs = [r for _, r, _ in c["nodes"]]
+        li = c["line"]
+        last_common = max(i for i, r in enumerate(regs) if r == "common")
+        X = np.zeros((len(t_in), len(names)))
+        S = np.zeros(len(t_in))
+        for k in range(len(t_in)):
+            sh = sh_common = sh_branch = 0.0
+            prev = "merged"
+            for j, n in enumerate(names):
+                own = contrib.get((k, side, n), 0.0)
+                if regs[j] == "branch" and prev != "branch":
+                    sh_branch = sh
+                if regs[j] == "merged" and prev == "branch":
+                    sh = li["w_main"] * sh_branch + li["w_side"] * sh_common
+                if regs[j] == "branch":
+                    sh_branch += own
+                    x = sh_branch
+                else:
+                    sh += own
+                    x = sh
+                if j == last_common:
+                    sh_common = sh
+                prev = regs[j]
+                X[k, j] = t_in[k] + step * (j + 1) + x
+            S[k] = t_in[k] + step * (last_common + 1.5) + sh_common
+        w = {"time": t, "v(ckp)": edges(t, pins)}
+        w["v(ckn)"] = 1.0 - w["v(ckp)"]
+        for j, n in enumerate(names):
+            w[f"v({n})"] = edges(t, X[:, j])
+        w[f"v({li['side_out']})"] = edges(t, S)
+        out[side] = w
+    return out
+
+
+def test_reading_kicks_known_contributions():
+    pe, po = 78, 138
+    T = 1 / 4.8e9
+    chains = rj.path_chains(pe, po)
+    fw, npre, nk, npost = 4, 2, 6, 2
+    t_in = T / 4 + np.arange(fw + npre + nk + npost + 3) * T
+    # kicks placed as make_plan places them: every third position of each chain in a wave,
+    # the front shared; each with a known shift of its own
+    kicks, contrib = [], {}
+    rng = np.random.default_rng(1)
+    for e in range(nk):
+        k = fw + npre + e
+        done = set()
+        for side, c in chains.items():
+            for i, (n, reg, cls) in enumerate(c["nodes"]):
+                tag = "F" if n in rj.FRONT else side
+                if i % 3 != e % 3 or (tag, n) in done:
+                    continue
+                done.add((tag, n))
+                val = float(rng.uniform(-0.5, 0.5)) * 1e-12
+                kicks.append(dict(wave=k, node=n, side=tag, time=t_in[k], q=0.02e-15))
+                for s2 in ("E", "O"):
+                    if tag in (s2, "F"):
+                        contrib[(k, s2, n)] = val
+    runs = synthetic_waves(chains, contrib, t_in, T)
+    for side in ("E", "O"):
+        plan = dict(first_wave=fw, n_pre=npre, n_kick=nk, n_post=npost, kicks=kicks, rel={}, width={})
+        for j, (n, _, _) in enumerate(chains[side]["nodes"]):
+            for par in (0, 1):
+                plan["rel"][f"{side}|{par}|{n}"] = 5e-12 * (j + 1)
+                plan["width"][f"{side}|{par}|{n}"] = 10e-12
+        samples, closure = rj.samples_from_run(runs[side], {side: chains[side]}, plan, 1.0)
+        assert len(samples) == sum(1 for kk in kicks if kk["side"] in (side, "F"))
+        li = chains[side]["line"]
+        regs = {s["reg"] for s in samples}
+        assert regs == {"common", "branch", "merged"}
+        for s in samples:
+            want = contrib[(s["wave"], side, s["node"])]
+            gain = li["w_main"] if s["reg"] == "branch" else 1.0
+            assert s["h"] * 0.02e-15 == pytest.approx(want * gain, abs=3e-15), (s["node"], s["reg"])
+            # u: the kick's time (the wave's input edge here) against the node's crossing
+            assert s["u"] * 10e-12 == pytest.approx(-(plan["rel"][f"{side}|0|{s['node']}"]), abs=1e-15)
+        for c in closure:
+            assert c["sum"] == pytest.approx(c["ckout"], abs=5e-15)
+
+
+def test_reading_kicks_unsettled_run_fails():
+    pe, po = 78, 138
+    T = 1 / 4.8e9
+    chains = rj.path_chains(pe, po)
+    t_in = T / 4 + np.arange(4 + 2 + 3 + 2 + 3) * T
+    # no kicks, but the last waves come 0.1 ps later at every node: a drift, not settled
+    contrib = {(k, "E", "xrcv.x"): 0.1e-12 for k in range(9, len(t_in))}
+    runs = synthetic_waves({"E": chains["E"]}, contrib, t_in, T)
+    plan = dict(first_wave=4, n_pre=2, n_kick=3, n_post=2, kicks=[], rel={}, width={})
+    with pytest.raises(rj.RjError, match="not settled"):
+        rj.samples_from_run(runs["E"], {"E": chains["E"]}, plan, 1.0)

@@ -7,7 +7,8 @@ positions, code decoding), `model` (the phase-domain model's equations), `cosim`
 `logicbench` (the logic bench's cases and reset tests), `cli` (the model's command line);
 beside them `mismatch` (the one mismatch draw and device-shifting copy of both detector
 benches), `pdoffset` and `ddoffset` (the detector benches' searches and figures) and
-`flowreport` (the flow bench's report parsing). Each has its tests in tests/. The rest of
+`flowreport` (the flow bench's report parsing), and `rj` (bench rj's random jitter estimate: charge
+kicks, the device noise table and the formula; docs/design/rj.md). Each has its tests in tests/. The rest of
 this page is about `waves` and `measure`.
 
 Python 3 with NumPy. `tadlo.waves` reads ngspice `wrdata` files; `tadlo.measure` turns them into

@@ -95,7 +95,7 @@ proc codes_of {side P} {
     set d ""
     set c [circuit::codes $P]
     foreach pin [circuit::code_pins $side] b [concat [dict get $c C] [dict get $c F]] {
-        set lvl [expr {$b ? 0 : "{vdd}"}]
+        set lvl [expr {$b ? 0 : "PWL(0 0 100p {vdd})"}]
         append d "V$pin s$pin 0 $lvl\nXI$pin VSS VDD s$pin $pin INVx1_ASAP7_75t_L\n"
     }
     return $d
@@ -108,13 +108,17 @@ proc path_deck {title nwaves probes extra} {
     # rising crossings of CKP over CKN at T/4 + m T
     set u "((time - [num [expr {$T / 4}]]) / [num $T])"
     set x "($u - $d2 - floor($u - $d2 + 0.5))"
-    set vp "({vdd}/2) * (tanh(($x + $d2) * $k) - tanh(($x - $d2) * $k))"
+    set vp "({vdd}/2) * (tanh(($x + $d2) * $k) - tanh(($x - $d2) * $k)) * min(time / 100p, 1)"
     set t "* rj: $title\n.include header.spice\n.include cells.spice\n"
     # trap (the conventions' method for a delay); rshunt for the inner nodes of stacks and the
-    # gate-capacitor devices, as in the loop decks; KLU for the transient
+    # gate-capacitor devices, as in the loop decks; KLU for the transient. No operating point:
+    # the path's latches have no unique DC solution, and at ff it did not converge ("Transient
+    # op failed"; failure note "Loop bench: the operating point that would not converge"), so
+    # the supply, the input pins and the code sources ramp from 0 in 100 ps and the run starts
+    # from all nodes at 0 (uic) with the reset held low, as in the loop decks.
     append t ".options method=trap klu rshunt=1e12\n"
-    append t "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
-    append t "BCKP ckp_src 0 V = $vp\nBCKN ckn_src 0 V = {vdd} - $vp\n"
+    append t "VDD VDD 0 PWL(0 0 100p {vdd})\nVSS VSS 0 0\n"
+    append t "BCKP ckp_src 0 V = $vp\nBCKN ckn_src 0 V = {vdd} * min(time / 100p, 1) - $vp\n"
     append t "RCKP ckp_src CKP {100*rfac}\nRCKN ckn_src CKN {100*rfac}\n"
     append t "CPINP CKP 0 $circuit::CPIN\nCPINN CKN 0 $circuit::CPIN\n"
     set trel [expr {($RESET_CYCLES + 0.5) * $T}]
@@ -132,7 +136,7 @@ proc path_deck {title nwaves probes extra} {
     append t "XLD4 VSS VDD E nd4 INVx1_ASAP7_75t_L\nXLDD VSS VDD CKOUT ndd INVx1_ASAP7_75t_L\n"
     append t $extra
     set tstop [expr {($nwaves + 0.25) * $T}]
-    append t ".tran [num $STEP] [num $tstop] 0 [num $STEP]\n"
+    append t ".tran [num $STEP] [num $tstop] 0 [num $STEP] uic\n"
     append t ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
     # wrdata in pieces of 40 vectors to keep lines short, then one file
     append t "wrdata waves.txt $probes\nrusage everything\necho bench-done\n.endc\n.end\n"

@@ -373,9 +373,12 @@ def attribute(devs, chains):
 
     A device whose drain or source is a chain node takes that node (the drain's if both); a device
     of a stack's inner node takes the chain node reached through the stack's channels (the
-    nearest, through inner nodes only: a node that drives a gate ends the search); a side tap's node takes its main-branch counterpart with the scale w_side / w_main.
+    nearest, through inner nodes only: a node that drives a gate ends the search), counted
+    only while the devices between conduct (see conduction); a side tap's node takes its
+    main-branch counterpart with the scale w_side / w_main.
     Devices that reach no chain node (stages past the taps, unselected taps) carry no
-    sensitivity and are left out. Returns list of (dev, chain side, node, scale)."""
+    sensitivity and are left out. Returns list of (dev, chain side, node, scale, path): path
+    is the devices between an inner device and its node (empty for a device on the node)."""
     out = []
     for side, c in chains.items():
         nodes = {n for n, _, _ in c["nodes"]}
@@ -391,7 +394,7 @@ def attribute(devs, chains):
         gates = {d["g"] for d in devs}
         for d in devs:
             for a, b in ((d["d"], d["s"]), (d["s"], d["d"])):
-                adj.setdefault(a, set()).add(b)
+                adj.setdefault(a, []).append((b, d))
 
         def target(n):
             if n in nodes:
@@ -405,26 +408,31 @@ def attribute(devs, chains):
             if side == "E" and blk == "line_o" or side == "O" and blk == "line_e":
                 continue
             hit = None
+            path = []
             for n in (d["d"], d["s"]):
                 hit = hit or target(n)
             if hit is None:
-                # through the stack's inner nodes, breadth first, never through a rail
+                # through the stack's inner nodes, breadth first, never through a rail; the
+                # devices passed on the way are kept: the noise reaches the node only while
+                # they conduct
                 seen = {d["d"], d["s"]} | RAILS
-                frontier = [n for n in (d["d"], d["s"]) if n not in RAILS]
+                frontier = [(n, []) for n in (d["d"], d["s"]) if n not in RAILS]
                 while frontier and hit is None:
                     nxt = []
-                    for n in frontier:
-                        for m in sorted(adj.get(n, ())):
-                            if m in seen:
+                    for n, p in frontier:
+                        for m, via in sorted(adj.get(n, ()), key=lambda x: (x[0], x[1]["name"])):
+                            if m in seen or via is d:
                                 continue
                             seen.add(m)
-                            hit = hit or target(m)
+                            if hit is None and target(m) is not None:
+                                hit = target(m)
+                                path = p + [via]
                             if m not in gates:
                                 # only a stack's inner node (no gate on it) leads further
-                                nxt.append(m)
+                                nxt.append((m, p + [via]))
                     frontier = nxt
             if hit is not None:
-                out.append((d, side, hit[0], hit[1]))
+                out.append((d, side, hit[0], hit[1], path))
     return out
 
 
@@ -542,7 +550,7 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
     for e in range(n_kick):
         k = start + e
         par = k % 2
-        tk = t0 + k * T
+        tk = t_in[-1] + (k - (len(t_in) - 1)) * T   # the source is periodic after its ramp
         done = set()
         for side, c in chains.items():
             for i, (n, reg, cls) in enumerate(c["nodes"]):
@@ -785,6 +793,20 @@ def node_functions(samples, shape):
 # ---------------------------------------------------------------- the estimate
 
 
+V_OFF = 0.15   # |Vgs| (V) below which a series device passes none of a stacked device's noise
+
+
+def conduction(dev, v, vdd):
+    """0..1: how far a series device conducts, from its gate drive: 0 at |Vgs| <= V_OFF, 1 at
+    |Vgs| >= vdd / 2, linear between (the source the terminal nearer its rail). A stacked
+    device's noise reaches the output node through it in that proportion at most."""
+    if dev["kind"] == "nmos":
+        vgs = v["g"] - np.minimum(v["d"], v["s"])
+    else:
+        vgs = np.maximum(v["d"], v["s"]) - v["g"]
+    return np.clip((vgs - V_OFF) / (vdd / 2 - V_OFF), 0.0, 1.0)
+
+
 def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dtau=0.25e-12):
     """Variances (s^2) per CKOUT edge kind (side E/O x parity) and per block and source.
 
@@ -805,7 +827,7 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
                 acc[b] = 0.0
                 acc[f"{b}_thermal"] = 0.0
                 acc[f"{b}_flicker"] = 0.0
-            for d, dside, node, scale in attributions:
+            for d, dside, node, scale, path in attributions:
                 if dside != side:
                     continue
                 key = (side, node, par)
@@ -816,15 +838,21 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
                 tau = np.arange(U_MIN * W, U_MAX * W + dtau / 2, dtau)
                 hh = np.interp(tau / W, mids, h, left=0.0, right=0.0) * scale
                 tt = tc + tau
-                v = {}
-                for p in ("d", "g", "s"):
-                    if d[p] == "vdd":
-                        v[p] = np.full_like(tt, vdd)
-                    elif d[p] in ("vss", "0"):
-                        v[p] = np.zeros_like(tt)
-                    else:
-                        v[p] = np.interp(tt, t, ref[f"v({d[p]})"])
+                def volt(n):
+                    if n == "vdd":
+                        return np.full_like(tt, vdd)
+                    if n in ("vss", "0"):
+                        return np.zeros_like(tt)
+                    return np.interp(tt, t, ref[f"v({n})"])
+
+                v = {p: volt(d[p]) for p in ("d", "g", "s")}
                 sth, kfl = device_noise(table, d["kind"], d["nfin"], v["d"], v["g"], v["s"])
+                if path:
+                    on = np.ones_like(tt)
+                    for p in path:
+                        on = on * conduction(p, {q: volt(p[q]) for q in ("d", "g", "s")}, vdd)
+                    sth = sth * on
+                    kfl = kfl * on
                 blk = block_of(d["inst"][0])
                 vt = thermal_variance(tau, hh, sth)
                 vf = flicker_variance(tau, hh, kfl, bands[blk], f_hi)
@@ -929,8 +957,10 @@ def main(argv=None):
             for ch in chains.values():
                 nodes |= {n for n, _, _ in ch["nodes"]}
                 nodes.add(ch["line"]["side_out"])
-            for d, _, _, _ in att:
+            for d, _, _, _, path in att:
                 nodes |= {d["d"], d["g"], d["s"]}
+                for p in path:
+                    nodes |= {p["d"], p["g"], p["s"]}
             nodes -= RAILS
             print(" ".join(f"v({n})" for n in sorted(nodes)))
             return 0

@@ -3,7 +3,7 @@
 # estimate: ngspice has no periodic noise analysis and its devices are silent in transient).
 #
 #   under signoff:  tclsh benches/rj.tcl          (SIGNOFF_* set by `signoff sim/run`)
-#   by hand:        tclsh benches/rj.tcl -corner tt ?-dir DIR? ?-positions PE,PO?
+#   by hand:        tclsh benches/rj.tcl -corner tt ?-dir DIR? ?-positions PE,PO? ?-jobs 1?
 #
 # The clock path from the input pins to CKOUT: CKP/CKN from a source with real edges (tanh,
 # 12 ps 10-90%) through 100 ohm x rfac into the stated pin load (20 fF x cfac), rcv, div2
@@ -21,9 +21,10 @@
 # Three runs (tadlo.rj has the method and the formula):
 #   ref/    the path without kicks, REF_WAVES input cycles: each chain node's crossing and
 #           20-80% time in the last whole waves, for placing the kicks;
-#   noise/  .noise of one nfin=1 nmos_lvt and pmos_lvt at every point of a (Vgs, Vds) grid, at
+#   noise/  (after ref/; beside it with -jobs 2) .noise of one nfin=1 nmos_lvt and pmos_lvt
+#           at every point of a (Vgs, Vds) grid, at
 #           F_LO and F_HI (the white and 1/f parts of the drain-current noise); the default
-#           sparse solver (KLU breaks .noise). Run beside ref/.
+#           sparse solver (KLU breaks .noise); under a second.
 #   kick/   the same path with small charge kicks (Gaussian current pulses, sigma 1 ps, about
 #           10 mV on the node): FIRST_WAVE cycles to settle, N_PRE unkicked, N_KICK kicked,
 #           N_POST unkicked and LAT cycles for the last kicked edge to reach CKOUT. In each
@@ -60,7 +61,7 @@ set F_OBS 1e4           ;# xor and obuf, which no loop sees: a record of 100 us
 set RECORDED {tt {78 138} ss {11 57} ff {141 213}}
 set COVER {141 213}
 
-if {[catch {circuit::context rj $argv [dict create -positions "" -jobs 2]} c]} { puts stderr "rj.tcl: $c"; exit 2 }
+if {[catch {circuit::context rj $argv [dict create -positions "" -jobs 1]} c]} { puts stderr "rj.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "rj.tcl: -jobs takes a whole number"; exit 2 }

@@ -48,11 +48,12 @@ def main(args):
         ax.invert_yaxis()
         ax.set_xlabel("rms, ps (estimate)", fontsize=7)
         ax.tick_params(labelsize=7)
+        edge = "rising" if wk.startswith("E") else "falling"
         ax.set_title(f"{os.path.basename(os.path.normpath(run))}: {figs['rms_estimate_ps']:.3f} ps\n"
-                     f"edge kind {wk}", fontsize=7)
+                     f"CKOUT {edge} edges ({wk})", fontsize=7)
         ax.grid(alpha=0.3, axis="x")
     axs[0][0].legend(fontsize=6, loc="lower right")
-    fig.suptitle("Random jitter estimate by block (schematic; .noise and charge kicks)", fontsize=8)
+    fig.suptitle("Random jitter estimate by block, schematic", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -103,6 +103,31 @@ on the same machine, 14 and 15 in CI (failure note "Bench line: 14 core-minutes 
 short lines", with the figures before and after: every delay about 1 ps shorter at ff and
 1.5 to 1.7 ps at tt, the span within 0.13 ps).
 
+## rj (benches/rj.tcl)
+The clock path's added random jitter, **an estimate** (not a noise simulation; the method,
+the formula, the band and the known-answer test are in "Random jitter: an estimate from
+.noise and edge sensitivities"). Cells: rcv, div2, coarse, pmix, xor, obuf and the kit
+inverter. The path from the input pins (the loop's source: tanh edges of 12 ps through
+100 ohm x rfac into 20 fF x cfac a pin, 4.8 GHz, 20% duty) to CKOUT into 20 fF, each block
+loaded by its next stage, both lines at fixed codes: by hand the recorded lock positions of
+the clean-clone run of commit 10677b6 (tt 78 / 138, ss 11 / 57, ff 141 / 213; `-positions
+PE,PO` for others), under signoff their cover (even 141, odd 213: the most stages any
+corner's lock puts in each line). Three runs: ref/ (11 input cycles, no kicks: each chain
+node's crossing and 20-80% time), noise/ beside it (`.noise` of one nfin=1 nmos_lvt and
+pmos_lvt on a 9 x 9 grid of |Vgs| and |Vds| at 1 MHz and 1 GHz, the default sparse solver),
+then kick/ (27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2 unkicked, 5 for the last
+wave to reach CKOUT; every third chain node of each wave kicked with a Gaussian pulse of
+about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
+transients. A stopped run, a chain that a wave does not reach, unkicked waves that differ by
+more than 0.05 ps (not settled), a missing or garbled noise table or waveform fail the
+bench. Figures: rms_estimate_ps (the worse of CKOUT's rising and falling edges), rj_rcv_ps,
+rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj_flicker_ps
+(the worst edge kind's breakdown), rj_rise_ps, rj_fall_ps, rj_kind_*_ps, closure_worst_ps,
+kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
+shape and each kind's variances (scripts/plot_rj.py draws them).
+
+Cost: RESULTS_COST
+
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty
 at the worst of seeds 1 to 16, 15 mV sigma).

@@ -22,9 +22,9 @@
 #   ref/    the path without kicks, REF_WAVES input cycles: each chain node's crossing and
 #           20-80% time in the last whole waves, for placing the kicks;
 #   noise/  (after ref/; beside it with -jobs 2) .noise of one nfin=1 nmos_lvt and pmos_lvt
-#           at every point of a (Vgs, Vds) grid, at
-#           F_LO and F_HI (the white and 1/f parts of the drain-current noise); the default
-#           sparse solver (KLU breaks .noise); under a second.
+#           at every point of a (Vgs, Vds) grid, at F_LO and F_HI (the white and 1/f parts
+#           of the drain-current noise); the default sparse solver (KLU breaks .noise);
+#           under a second.
 #   kick/   the same path with small charge kicks (Gaussian current pulses, sigma 1 ps, about
 #           10 mV on the node): FIRST_WAVE cycles to settle, N_PRE unkicked, N_KICK kicked,
 #           N_POST unkicked and LAT cycles for the last kicked edge to reach CKOUT. In each
@@ -139,7 +139,7 @@ proc path_deck {title nwaves probes extra} {
     set tstop [expr {($nwaves + 0.25) * $T}]
     append t ".tran [num $STEP] [num $tstop] 0 [num $STEP] uic\n"
     append t ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
-    # wrdata in pieces of 40 vectors to keep lines short, then one file
+    # every probed node in one wrdata line (ngspice took the 350 or so vectors on one line here)
     append t "wrdata waves.txt $probes\nrusage everything\necho bench-done\n.endc\n.end\n"
     return $t
 }

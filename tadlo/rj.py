@@ -1008,7 +1008,7 @@ def main(argv=None):
                            samples=samples), fh, indent=1)
         for k, v in figs.items():
             print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-        print(f"worst_kind = {wk}")
+        print(f"tadlo.rj: the worst edge kind is {wk} (E rising, O falling; the digit the parity)")
         return 0
     except (RjError, waves.WaveError) as e:
         print(f"tadlo.rj: {e}", file=sys.stderr)

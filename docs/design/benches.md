@@ -126,7 +126,18 @@ rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj
 kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
 shape and each kind's variances (scripts/plot_rj.py draws them).
 
-Cost: RESULTS_COST
+Cost, by hand with one ngspice run at a time (`/usr/bin/time`, the whole bench) on a machine
+that other runs kept loaded (load average about 14 on 8 cores): tt 510 s of CPU (8.9 minutes
+of wall time), ss 505 s, ff 601 s; under `signoff sim` at tt 492 s. The reference's 11 input
+cycles and the kick run's 27 hold about 1,400 BSIM-CMG instances at a 1 ps step (about 5,700
+time points for the kick run; in the first run at tt ngspice's analysis of it took 402 s); the noise table takes under a second. That is 8.2 to 10 core-minutes a
+corner, above the 8 aimed at; 12 kicked waves are the fewest that give every chain node two
+kicks of each parity.
+
+Figures (schematic, estimates; "Random jitter: an estimate from .noise and edge
+sensitivities" has the table): rms_estimate_ps 0.860 at tt, 1.276 at ss (the row's 1 ps
+missed; signoff/pending), 0.671 at ff, by hand at the recorded lock positions; 0.960 at tt
+through `signoff sim` at the cover.
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

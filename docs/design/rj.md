@@ -19,7 +19,10 @@ kit inverter from a DC source as the logic drives it; xor and obuf into the user
 Each block carries its next stage: DE also drives the replica (xor and obuf copies into
 20 fF x cfac), E a kit inverter in place of div4's clock input, CKOUT a kit inverter in place
 of the duty detector's input. The phase detector, the duty detector, div4 and the logic are
-not in the deck: the loops are open, with the lines at fixed codes.
+not in the deck: the loops are open, with the lines at fixed codes. The runs start from all nodes
+at 0 with the supply, the input pins and the code sources ramped in 100 ps and the reset
+low (no operating point: failure note "rj: the operating point at ff did not converge");
+trapezoidal rule, 1 ps maximum step, KLU, rshunt = 1 Tohm.
 
 **Codes.** By hand, the lock positions recorded by the loop bench's calibration in the
 clean-clone CI run of commit 10677b6 (even / odd: tt 78 / 138, ss 11 / 57, ff 141 / 213).
@@ -44,16 +47,17 @@ Three ngspice runs (the run folder's ref/, noise/ and kick/):
    edges).
 2. **kick/**, the same deck for 27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2
    unkicked and 5 for the last kicked wave to reach CKOUT. In each kicked wave every third
-   node of each chain (positions i = k mod 3; the front, from rcv to PH, is shared by both
+   node of each chain (positions i = e mod 3 in the e-th kicked wave; the front, from rcv to PH, is shared by both
    chains and kicked once) takes a Gaussian current pulse (sigma 1 ps, from a B-source, which
    sets no breakpoint) of about 10 mV on its capacitance (0.02 fC; 0.05 fC on S2, X and
    obuf's inner nodes; 0.25 fC on MIX and CKOUT) at tau = u W after its own crossing, u in
    -1.5 .. 2.0: each node's kicks step through that span by the golden ratio from a phase of
    its own (a coarse stage j starts at j (sqrt(2) - 1), its T node half the span and the odd
    line a quarter of it further, so that a class's stages sample different u; failure note
-   "rj: every stage of a class kicked at the same phase"). 12 kicked waves give each of the
-   68 chain nodes (at tt) four kicks, two of each parity; the coarse stages' classes gather
-   4 to 20.
+   "rj: every stage of a class kicked at the same phase"). 12 kicked waves give each chain
+   node (72 at tt, 54 at ss, 88 at ff and under signoff, counting the XOR's and obuf's nodes once for each chain) four kicks,
+   two of each parity; the coarse stages' classes gather 4 (the even line at ss, two
+   stages) to 20 kicks, 56 (ss) to 128 (tt) over all classes, which the shape pools.
 3. **Reading.** A node's shift in a wave is its crossing less the wave's input edge less the
    same in the unkicked waves of that parity (the mean of those before and after the kicks;
    if they differ by more than 0.05 ps the run has not settled and the bench fails). A kick's
@@ -151,10 +155,10 @@ devices, analysis_seconds. `scripts/plot_rj.py RUN ... OUT.png` draws the breakd
 worst kind by block and source from runs' rj.json.
 
 ## Results (schematic, by hand)
-Bench rj as committed (its deck starting from all nodes at 0 with the supply ramped),
-`tclsh benches/rj.tcl -corner C -dir build/run/rj_C -jobs 1` on commit 747dd4d's bench
-and measurement code (the bench's -jobs default and comments changed after), 20 December
-2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
+Bench rj (its deck starting from all nodes at 0 with the supply ramped),
+`tclsh benches/rj.tcl -corner C -dir build/run/rj_C -jobs 1` with the bench and
+measurement code of commit 747dd4d (later commits changed the bench's -jobs default, its
+comments and one line of the printout, not a figure), 20 December 2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
 recorded lock positions. ps rms, estimates. Per block, thermal / flicker, of the edge kind
 that sets rms_estimate_ps (E: CKOUT's rising edges, from DE; O: falling, from DO; the digit
 the parity, from DE's or DO's rising or falling edge); a block's rms is the root of the sum
@@ -162,18 +166,24 @@ of its devices' variances, so the blocks add in squares.
 
 | corner (positions) | rms_estimate_ps | rising / falling | worst kind | rcv | div2 | even line | odd line | xor | obuf | thermal | flicker | CPU of the bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-TT_ROW
+| tt (78 / 138) | **0.860** (met) | 0.856 / 0.860 | O1 | 0.200 / 0.004 | 0.178 / 0.005 | - | 0.723 / 0.038 | 0.368 / 0.013 | 0.083 / 0.004 | 0.859 | 0.041 | 510 s |
 | ss (11 / 57) | **1.276** (missed) | 1.276 / 1.247 | E1 | 0.294 / 0.006 | 0.484 / 0.011 | 1.000 / 0.041 | - | 0.541 / 0.020 | 0.116 / 0.005 | 1.275 | 0.048 | 505 s |
 | ff (141 / 213) | 0.671 | 0.653 / 0.671 | O1 | 0.137 / 0.003 | 0.122 / 0.003 | - | 0.592 / 0.030 | 0.250 / 0.009 | 0.055 / 0.002 | 0.670 | 0.032 | 601 s |
 
 Run folders build/run/rj_tt, rj_ss and rj_ff (each holds rj.json with the samples, the
 shape and every kind's variances). CPU: /usr/bin/time's user and system time of the whole
 bench (three ngspice runs and the Python steps), one ngspice run at a time.
-SIGNOFF_ROW
+Through signoff: `signoff sim signoff/tadlo.toml rj --corner tt` on this tree (run folder
+build/signoff/tadlo.sim.rj/spec/rj/tt; positions at the cover, 141 / 213): **0.960 ps**,
+"row random_jitter, met on the schematic" at tt; rising / falling 0.947 / 0.960, worst kind
+O1, rcv 0.200, div2 0.178, odd line 0.834, xor 0.381, obuf 0.076, thermal 0.958, flicker
+0.047; 492 s of CPU. The cover reads 0.10 ps above the tt lock codes (0.860 ps), as the
+argument for it expects. ss and ff were not run through signoff: there the cover puts 141 /
+213 in the lines, and at ss that is more stages than its lock (11 / 57).
 
 At ss the largest terms of the rising edges (each node's devices, rms): the mixer's S2
-node 0.68 ps (28% of the variance; S2 carries 2.8 fF x cfac and is slow on purpose,
-cells/pmix.md), the XOR's output X 0.54 ps (18%), the even tap's NAND2 output A1 0.43 ps,
+node 0.68 ps (28% of the variance; S2 carries 2.8 fF x cfac and is slow on purpose:
+the phase mixer's page), the XOR's output X 0.54 ps (18%), the even tap's NAND2 output A1 0.43 ps,
 div2's SB 0.43 ps; the coarse stages about 0.2 ps a node. Flicker is under 0.05 ps at every
 corner: the edges are short, so the integral of h sqrt(K) over one is small, and the bands
 are wide (ln(1.2e9 / f_lo) from 7 to 12). The figure is therefore set by white noise on
@@ -186,11 +196,12 @@ docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
 
 ## Open problems
 - The nodes other than the coarse stages have two kicks a parity, fitted to the stage's
-  shape. Their figures move with the fit: the first run at tt read 0.81 or 0.96 ps from the
-  same kicks with two fits (docs/attempts/random_jitter.md), and a fit that also shifted
-  the shape in u gave 2.6 ps (its two-point fits put a kick at the shape's tail and blew up),
-  so that fit was dropped. More kicked waves would settle it at about 1.3 times the cost.
-- The bench costs 8.4 to 10 core-minutes a corner here, above the 8 aimed at; most of it is
+  shape, and their figures move with the fit: two early runs at tt, whose stage kicks had
+  clustered at a few values of u, read 0.81 and 0.96 ps with two fits, and on the second a
+  fit that also shifted the shape in u gave 2.59 ps (its two-point fits put a kick on the
+  shape's tail and blew up), so that fit was dropped ("Attempts at the row random_jitter").
+  More kicked waves would settle it at about 1.3 times the cost for 18.
+- The bench costs 8.2 to 10 core-minutes a corner here, above the 8 aimed at; most of it is
   the kick run's 27 input cycles of about 1,400 BSIM-CMG instances.
 - Under signoff the lines sit at the cover (141 / 213) at every corner, by the argument that
   more stages add noise; at ss that puts more stages in the path than the ss lock (11 / 57),

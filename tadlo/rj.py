@@ -526,8 +526,8 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
     are shared and kicked once), each at tau = u W after its own crossing, W its 20-80% time, u
     stepping through U_MIN..U_MAX by the golden ratio for each node and parity."""
     t_in = input_edges(ref, vdd)
-    if len(t_in) < first_wave + 2:
-        raise RjError(f"the reference run has {len(t_in)} input edges, fewer than {first_wave + 2}")
+    if len(t_in) < 4:
+        raise RjError(f"the reference run has {len(t_in)} input edges, fewer than 4")
     # reference crossings relative to each wave's input edge, for both parities, from the last
     # two whole waves of the reference
     rel = {}

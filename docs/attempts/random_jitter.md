@@ -26,7 +26,9 @@ operating point at ff did not converge").
 Run folders build/run/rj_tt, rj_ss and rj_ff (commit 747dd4d's bench): tt 0.860 ps
 (met), ss **1.276 ps (missed)**, ff 0.671 ps (met); under `signoff sim` at tt, with the lines
 at the cover of every corner's lock positions (141 / 213), 0.960 ps (met). The table by
-block and source is on the method's page.
+block and source is on the method's page. At ss with the lines at the cover (141 / 213,
+where signoff puts them) the bench gives no figure: its unkicked waves differ by 0.195 ps
+(failure note "rj: at ss with the lines at the cover, the kick run had not settled").
 
 ## What sets the figure
 White noise: flicker is under 0.05 ps at every corner. At ss, on CKOUT's rising edges (the

@@ -158,7 +158,7 @@ worst kind by block and source from runs' rj.json.
 Bench rj (its deck starting from all nodes at 0 with the supply ramped),
 `tclsh benches/rj.tcl -corner C -dir build/run/rj_C -jobs 1` with the bench and
 measurement code of commit 747dd4d (later commits changed the bench's -jobs default, its
-comments and one line of the printout, not a figure), 20 December 2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
+comments, one line of the printout and the reference's length check, not a figure), 20 December 2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
 recorded lock positions. ps rms, estimates. Per block, thermal / flicker, of the edge kind
 that sets rms_estimate_ps (E: CKOUT's rising edges, from DE; O: falling, from DO; the digit
 the parity, from DE's or DO's rising or falling edge); a block's rms is the root of the sum
@@ -173,8 +173,9 @@ of its devices' variances, so the blocks add in squares.
 Run folders build/run/rj_tt, rj_ss and rj_ff (each holds rj.json with the samples, the
 shape and every kind's variances). CPU: /usr/bin/time's user and system time of the whole
 bench (three ngspice runs and the Python steps), one ngspice run at a time.
-Through signoff: `signoff sim signoff/tadlo.toml rj --corner tt` on this tree (run folder
-build/signoff/tadlo.sim.rj/spec/rj/tt; positions at the cover, 141 / 213): **0.960 ps**,
+Through signoff: `signoff sim signoff/tadlo.toml rj --corner tt` on this tree with the same
+bench (its run folder build/signoff/tadlo.sim.rj/spec/rj/tt, kept as build/run/rj_signoff_tt_fw6
+before a later trial emptied it; positions at the cover, 141 / 213): **0.960 ps**,
 "row random_jitter, met on the schematic" at tt; rising / falling 0.947 / 0.960, worst kind
 O1, rcv 0.200, div2 0.178, odd line 0.834, xor 0.381, obuf 0.076, thermal 0.958, flicker
 0.047; 492 s of CPU. The cover reads 0.10 ps above the tt lock codes (0.860 ps), as the
@@ -203,10 +204,11 @@ docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
   More kicked waves would settle it at about 1.3 times the cost for 18.
 - The bench costs 8.2 to 10 core-minutes a corner here, above the 8 aimed at; most of it is
   the kick run's 27 input cycles of about 1,400 BSIM-CMG instances.
-- Under signoff the lines sit at the cover (141 / 213) at every corner, by the argument that
-  more stages add noise; at ss that puts more stages in the path than the ss lock (11 / 57),
-  so signoff's ss figure will be higher than the one above. Only tt was run through
-  `signoff sim`.
+- Under signoff the lines sit at the cover (141 / 213) at every corner. At ss there the bench
+  fails: its unkicked waves before and after the kicks differ by 0.195 ps, above the 0.05 ps
+  allowed (by hand, `-positions 141,213`, run folder build/run/rj_ss_cover; failure note "rj:
+  at ss with the lines at the cover, the kick run had not settled"), so signoff's ss run of
+  bench rj gives no figure. Only tt was run through `signoff sim`.
 - Not included: the code drivers', the replica's and the phase detector's noise (the last two
   reach the output through the even loop below its bandwidth), the supply's noise, and the
   body effect of stacked devices in the noise table.

@@ -180,6 +180,44 @@ from the mean of its neighbours of the same sense. Prints, for each case, edges,
 worst_disp_ps and displaced (the count over a step), and per change its phase and worst
 displacement; line_codes_cases_failed. Results: docs/design/line_codes.md.
 
+## rj (benches/rj.tcl)
+The clock path's added random jitter, **an estimate** (not a noise simulation; the method,
+the formula, the band and the known-answer test are in "Random jitter: an estimate from
+.noise and edge sensitivities"). Cells: rcv, div2, coarse, pmix, xor, obuf and the kit
+inverter. The path from the input pins (the loop's source: tanh edges of 12 ps through
+100 ohm x rfac into 20 fF x cfac a pin, 4.8 GHz, 20% duty) to CKOUT into 20 fF, each block
+loaded by its next stage, both lines at fixed codes: by hand the recorded lock positions of
+the clean-clone run of commit 10677b6 (tt 78 / 138, ss 11 / 57, ff 141 / 213; `-positions
+PE,PO` for others), under signoff their cover (even 141, odd 213: the most stages any
+corner's lock puts in each line). Three runs: ref/ (11 input cycles, no kicks: each chain
+node's crossing and 20-80% time), noise/ beside it (`.noise` of one nfin=1 nmos_lvt and
+pmos_lvt on a 9 x 9 grid of |Vgs| and |Vds| at 1 MHz and 1 GHz, the default sparse solver),
+then kick/ (27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2 unkicked, 5 for the last
+wave to reach CKOUT; at ss with the lines at the cover the unkicked waves do not agree and
+the bench fails: failure note "rj: at ss with the lines at the cover, the kick run had not
+settled"; every third chain node of each wave kicked with a Gaussian pulse of
+about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
+transients. A stopped run, a chain that a wave does not reach, unkicked waves that differ by
+more than 0.05 ps (not settled), a missing or garbled noise table or waveform fail the
+bench. Figures: rms_estimate_ps (the worse of CKOUT's rising and falling edges), rj_rcv_ps,
+rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj_flicker_ps
+(the worst edge kind's breakdown), rj_rise_ps, rj_fall_ps, rj_kind_*_ps, closure_worst_ps,
+kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
+shape and each kind's variances (scripts/plot_rj.py draws them).
+
+Cost, by hand with one ngspice run at a time (`/usr/bin/time`, the whole bench) on a machine
+that other runs kept loaded (load average about 14 on 8 cores): tt 510 s of CPU (8.9 minutes
+of wall time), ss 505 s, ff 601 s; under `signoff sim` at tt 492 s. The reference's 11 input
+cycles and the kick run's 27 hold about 1,400 BSIM-CMG instances at a 1 ps step (about 5,700
+time points for the kick run; in the first run at tt ngspice's analysis of it took 402 s); the noise table takes under a second. That is 8.2 to 10 core-minutes a
+corner, above the 8 aimed at; 12 kicked waves are the fewest that give every chain node two
+kicks of each parity.
+
+Figures (schematic, estimates; "Random jitter: an estimate from .noise and edge
+sensitivities" has the table): rms_estimate_ps 0.860 at tt, 1.276 at ss (the row's 1 ps
+missed; signoff/pending), 0.671 at ff, by hand at the recorded lock positions; 0.960 at tt
+through `signoff sim` at the cover.
+
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty
 at the worst of seeds 1 to 16, 15 mV sigma).

@@ -1,10 +1,16 @@
 * coarse_tb -- bench of the coarse section of a Tadlo delay line (cell coarse).
 *
-* Drive: IN comes from a copy of div2's output stage, an nfin=3 inverter, driven from a
-* 15 ps-edge source through 100 ohm at 2.4 GHz (the half-rate clock of a 4.8 GHz input).
+* Drive: IN is O of the real divider (cell div2), whose CK comes from a 4.8 GHz source with
+* 15 ps edges through 100 ohm x rfac, so IN is the half-rate clock of a 4.8 GHz input with
+* div2's own output edges (its output stage is nfin 4/3). div2's E drives the real div4 (Q
+* into a kit inverter) and the even line's input, here a second real coarse section with
+* static codes (C0 = C1 = 1); RSTB is released at 20 ps, before CK's first edge. CK's
+* edges are placed tdiv earlier than the source's edges of the earlier bench (tdiv about
+* div2's delay at the corner), so that IN's edges fall where they did.
 * Each code input C0..C23 is driven by a kit inverter INVx1_ASAP7_75t_L (run with -kit).
 * Load: TA and TB drive the real phase mixer (cell pmix, netlisted from cells/pmix.sch),
-* whose 16 units put 16 NMOS and 16 PMOS nfin=1 gates on each of them. The cell has its
+* whose 16 units put 16 NMOS and 16 PMOS nfin=1 gates on each of them; pmix's OUT drives the
+* real xor (B held at VDD) into obuf and 20 fF, and the real replica (spice/replica.spice). The cell has its
 * own supply source VDDC, so its power is its own.
 *
 * Codes follow the controller's zig-zag ("Architecture and the contracts between blocks",
@@ -36,16 +42,30 @@
 * half a period.
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 .param tper=416.6667p
 VDD VDD 0 {vdd}
 VDDC VDDC 0 {vdd}
 VSS VSS 0 0
-VS S 0 PULSE(0 {vdd} 50p 15p 15p {tper/2-15p} {tper})
-RS S SD 100
-NMDP IN SD VDD VDD pmos_lvt l=20n nfin=3
-NMDN IN SD VSS VSS nmos_lvt l=20n nfin=3
-CWIN IN VSS {cwire}
+.param tdiv={vdd>0.72 ? 16.5p : vdd<0.68 ? 26p : 20p}
+VS S 0 PULSE(0 {vdd} {62.5p-tdiv-7.5p} 15p 15p {tper/4-15p} {tper/2})
+RS S CK {100*rfac}
+VR SR 0 PWL(0 0 10p 0 20p {vdd})
+RR SR RSTB {200*rfac}
+XDIV CK RSTB EN IN VDD VSS div2
+XD4 EN RSTB Q VDD VSS div4
+XQ VSS VDD Q QB INVx1_ASAP7_75t_L
+* E's other load, the even line's input: a copy of the coarse section's stage 0 (an nfin=1
+* inverter into its loaded mid node and the stage's second inverter), for the run's cost
+NEP1 EM EN VDD VDD pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+NEN1 EM EN VSS VSS nmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+NEP2 ET EM VDD VDD pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+NEN2 ET EM VSS VSS nmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+NECM VSS EM VSS VSS nmos_lvt l=20n nfin=10 asej={2.2e-16*10} adej={2.2e-16*10} psej={8.1e-8*10} pdej={8.1e-8*10}
+NEDM VDD EM VDD VDD pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+NECT VSS ET VSS VSS nmos_lvt l=20n nfin=9 asej={2.2e-16*9} adej={2.2e-16*9} psej={8.1e-8*9} pdej={8.1e-8*9}
+CEM EM VSS {cwire}
+CET ET VSS {cwire}
 * code drivers; VCBk is the complement of Ck
 VCB0 CB0 0 PWL(0 0 1510.42p 0 1530.42p {vdd})
 XK0 VSS VDD CB0 C0 INVx1_ASAP7_75t_L
@@ -99,15 +119,20 @@ XC IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 
 + TA TB VDDC VSS coarse
 * load: the real phase mixer (cell pmix), code n = 8 (F0..F7 = 1), so that each of TA and TB
 * drives 16 units' input devices with half of them enabled; pmix's OUT drives a kit inverter
-* (the size of the XOR's input). pmix runs from VDD, not VDDC.
+* (changed: the real xor and replica, as DE drives them). pmix runs from VDD, not VDDC.
 XM TA TB VDD VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS VSS VSS VSS VSS VSS OUT VDD VSS pmix
-XKL VSS VDD OUT OUTB INVx1_ASAP7_75t_L
-* operating-point guess for the chain: from all-zero, Newton needs gmin stepping
-.nodeset v(xc.m0)=0 v(xc.t0)={vdd} v(xc.m1)={vdd} v(xc.t1)=0 v(xc.m2)=0 v(xc.t2)={vdd} v(xc.m3)={vdd} v(xc.t3)=0 v(xc.m4)=0 v(xc.t4)={vdd}
-.nodeset v(xc.m5)={vdd} v(xc.t5)=0 v(xc.m6)=0 v(xc.t6)={vdd} v(xc.m7)={vdd} v(xc.t7)=0 v(xc.m8)=0 v(xc.t8)={vdd} v(xc.m9)={vdd} v(xc.t9)=0
-.nodeset v(xc.m10)=0 v(xc.t10)={vdd} v(xc.m11)={vdd} v(xc.t11)=0 v(xc.m12)=0 v(xc.t12)={vdd} v(xc.m13)={vdd} v(xc.t13)=0 v(xc.m14)=0 v(xc.t14)={vdd}
-.nodeset v(xc.m15)={vdd} v(xc.t15)=0 v(xc.m16)=0 v(xc.t16)={vdd} v(xc.m17)={vdd} v(xc.t17)=0 v(xc.m18)=0 v(xc.t18)={vdd} v(xc.m19)={vdd} v(xc.t19)=0
-.nodeset v(xc.m20)=0 v(xc.t20)={vdd} v(xc.m21)={vdd} v(xc.t21)=0 v(xc.m22)=0 v(xc.t22)={vdd} v(xc.m23)={vdd} v(xc.t23)=0 v(xc.m24)=0 v(xc.t24)={vdd}
+XX OUT VDD XY VDD VSS xor
+XO XY CKO VDD VSS obuf
+CLO CKO VSS 20f
+XREP OUT FB VDD VSS replica
+* operating-point guess for the chains: from all-zero, Newton needs gmin stepping. Every
+* stage is two inverters, so each M node is the complement of the line's input and each T
+* node equals it (div2 starts in reset: O = IN high)
+.nodeset v(xc.m0)=0 v(xc.t0)={vdd} v(xc.m1)=0 v(xc.t1)={vdd} v(xc.m2)=0 v(xc.t2)={vdd} v(xc.m3)=0 v(xc.t3)={vdd} v(xc.m4)=0 v(xc.t4)={vdd}
+.nodeset v(xc.m5)=0 v(xc.t5)={vdd} v(xc.m6)=0 v(xc.t6)={vdd} v(xc.m7)=0 v(xc.t7)={vdd} v(xc.m8)=0 v(xc.t8)={vdd} v(xc.m9)=0 v(xc.t9)={vdd}
+.nodeset v(xc.m10)=0 v(xc.t10)={vdd} v(xc.m11)=0 v(xc.t11)={vdd} v(xc.m12)=0 v(xc.t12)={vdd} v(xc.m13)=0 v(xc.t13)={vdd} v(xc.m14)=0 v(xc.t14)={vdd}
+.nodeset v(xc.m15)=0 v(xc.t15)={vdd} v(xc.m16)=0 v(xc.t16)={vdd} v(xc.m17)=0 v(xc.t17)={vdd} v(xc.m18)=0 v(xc.t18)={vdd} v(xc.m19)=0 v(xc.t19)={vdd}
+.nodeset v(xc.m20)=0 v(xc.t20)={vdd} v(xc.m21)=0 v(xc.t21)={vdd} v(xc.m22)=0 v(xc.t22)={vdd} v(xc.m23)=0 v(xc.t23)={vdd} v(xc.m24)=0 v(xc.t24)={vdd}
 * time step T/800, so that the linearized outputs repeat every 800 points; max step 0.5 ps
 .tran 0.5208333p 18093p 0 0.5p
 .control

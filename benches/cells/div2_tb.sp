@@ -1,49 +1,85 @@
-* div2_tb: divide-by-2 bench (schematic, pre-layout). Needs -kit (div4's load).
+* div2_tb: divide-by-2 bench (schematic, pre-layout). Needs -kit (div4's and LATE's loads).
+* Run: tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/div2_tb_CORNER benches/cells/div2_tb.sp
 * Four copies driven by the real receiver, full-swing differential input (15 ps edges,
-* 100 ohm each side, scaled by rfac), the phase detector's input devices on the pins:
+* 100 ohm each side, scaled by rfac), with what the design puts on the input pins: the
+* stated pin load (20 fF x cfac each) and the real phase detector (bbpd), whose FB comes from
+* the real replica driven by a copy of the phase mixer's last two stages, FB rising at every
+* other rising input crossing as at lock (the same FB path as rcv_tb.sp):
 *   a 4.8 GHz 20% duty   b 4.8 GHz 80%   c 3.2 GHz 20%   d 3.2 GHz 80%
-* Loads as in the design: E drives a copy of a line's first NAND2 input (nfin=3) and the
-* real div4 (whose Q drives a kit INVx1), O drives a copy of a line's NAND2 input.
+* Loads as in the design: in copies a and b, E drives the real coarse section of a line
+* (cell coarse, codes C0 = C1 = 1: taps 0 and 1, its TA/TB unloaded) and the real div4
+* (whose Q drives a kit INVx1), O drives another real coarse section; in copies c and d, E
+* and O drive copies of a line's input devices (the coarse section's stage 0, as below) and
+* E the real div4, for the cost of the run (a coarse section is 402 transistors).
 * div2 has its own supply in each copy for its power.
 * RSTB (200 ohm source, 20 ps edges) is low to 0.5 ns with the clock running, high to
 * 3.2 ns, then low again (asynchronous reset with the clock running).
-* Twelve more copies take CK straight from a pulse source (6 ps edges, 100 ohm) at
+* Twelve more copies take CK straight from a pulse source (6 ps edges, 100 ohm x rfac) at
 * 4.8 GHz with CK high for 9 to 20 ps (toggle_wN) or low for 10 to 25 ps (toggle_lN),
 * at the vdd/2 crossings, to find the narrowest pulse that still toggles div2: each
-* prints 1 when E made exactly 4 rising edges in 8 input cycles, else 0.
+* prints 1 when E made exactly 4 rising edges in 8 input cycles, else 0. These copies load
+* E and O with copies of a line's input devices (the coarse section's stage 0) and E with
+* the real div4, for the cost of the run (a coarse section is 402 transistors).
 * Each driven copy also prints the bump and dip on resting E and O (mV) when the master
 * opens at CK's falling edge.
 * Delays are from CK's rising vdd/2 crossing (the receiver's output, at div2's pin) to
 * E's or O's vdd/2 crossing.
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 .param tr=15p td0=100p vh={vdd/2} trst=3.2n tend=3.6n
 .subckt lineload a vdd vss
-* copy of a line's first NAND2 (nfin=3), other input high
-Np1 y a vdd vdd pmos_lvt l=20n nfin=3
-Np2 y vdd vdd vdd pmos_lvt l=20n nfin=3
-Nn1 y a n1 vss nmos_lvt l=20n nfin=3
-Nn2 n1 vdd vss vss nmos_lvt l=20n nfin=3
-C1 y vss {cwire}
-C2 n1 vss {cwire}
+* copy of a line's input devices: the coarse section's stage 0 (cells/coarse.sch, MP1_0 to
+* MCT_0), an nfin=1 inverter into M0 (the second inverter, MCM nfin=10, MDM), then T0 (MCT
+* nfin=9), with the cell's junction areas and wire loads
+Np1 m a vdd vdd pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+Nn1 m a vss vss nmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+Np2 t m vdd vdd pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+Nn2 t m vss vss nmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+Ncm vss m vss vss nmos_lvt l=20n nfin=10 asej={2.2e-16*10} adej={2.2e-16*10} psej={8.1e-8*10} pdej={8.1e-8*10}
+Ndm vdd m vdd vdd pmos_lvt l=20n nfin=1 asej={2.2e-16} adej={2.2e-16} psej={8.1e-8} pdej={8.1e-8}
+Nct vss t vss vss nmos_lvt l=20n nfin=9 asej={2.2e-16*9} adej={2.2e-16*9} psej={8.1e-8*9} pdej={8.1e-8*9}
+C1 m vss {cwire}
+C2 t vss {cwire}
 .ends
-.subckt d4load a vdd vss
-* copy of div4's clock input (its first inverter, nfin=1)
-Np y a vdd vdd pmos_lvt l=20n nfin=1
-Nn y a vss vss nmos_lvt l=20n nfin=1
-C1 y vss {cwire}
-.ends
-.subckt pdload a vss
-* copy of the phase detector's input devices on one input pin
-Nn1 vss a vss vss nmos_lvt l=20n nfin=4
-Nn2 vss a vss vss nmos_lvt l=20n nfin=4
-.ends
-.subckt front sp sn ck e o q rstb vd vdd vss
+.subckt drv in out vdd vss
+* the phase mixer's last two stages (MP2/MN2 4/4, MP3/MN3 5/6), non-inverting
+Np1 m in vdd vdd pmos_lvt l=20n nfin=4
+Nn1 m in vss vss nmos_lvt l=20n nfin=4
+Cm m vss {cwire}
+Np out m vdd vdd pmos_lvt l=20n nfin=5
+Nn out m vss vss nmos_lvt l=20n nfin=6
+Cw out vss {cwire}
+.ends drv
+.subckt front sp sn ck e o q rstb sfb vd vdd vss
 Rp sp inp {100*rfac}
 Rn sn inn {100*rfac}
-Xlp inp vss pdload
-Xln inn vss pdload
+Cpp inp vss {20f*cfac}
+Cpn inn vss {20f*cfac}
+Rf sfb gf {100*rfac}
+Xdf gf de vdd vss drv
+Xrep de fb vdd vss replica
+Xpd inp inn fb late vdd vss bbpd
+Xll vss vdd late lateb INVx1_ASAP7_75t_L
+Cll lateb vss 0.59f
+Xr inp inn ck vdd vss rcv
+Xd ck rstb e o vd vss div2
+Xle e vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss tae tbe vdd vss coarse
+Xlo o vdd vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss tao tbo vdd vss coarse
+X4 e rstb q vdd vss div4
+Xq vss vdd q qy INVx1_ASAP7_75t_L
+.ends
+.subckt frontc sp sn ck e o q rstb sfb vd vdd vss
+Rp sp inp {100*rfac}
+Rn sn inn {100*rfac}
+Cpp inp vss {20f*cfac}
+Cpn inn vss {20f*cfac}
+Rf sfb gf {100*rfac}
+Xdf gf de vdd vss drv
+Xrep de fb vdd vss replica
+Xpd inp inn fb late vdd vss bbpd
+Xll vss vdd late lateb INVx1_ASAP7_75t_L
+Cll lateb vss 0.59f
 Xr inp inn ck vdd vss rcv
 Xd ck rstb e o vd vss div2
 Xle e vdd vss lineload
@@ -55,28 +91,34 @@ Xq vss vdd q qy INVx1_ASAP7_75t_L
 Xd ck rstb e o vdd vss div2
 Xle e vdd vss lineload
 Xlo o vdd vss lineload
-Xl4 e vdd vss d4load
+X4 e rstb q vdd vss div4
+Xq vss vdd q qy INVx1_ASAP7_75t_L
 .ends
 VDD vdd 0 {vdd}
 Vrst rs 0 PWL(0 0 0.5n 0 0.52n {vdd} {trst} {vdd} {trst+20p} 0)
 Rrst rs rstb {200*rfac}
+* FB's sources (4.8 and 3.2 GHz): FB rises at every other rising input crossing from the
+* second on; the driver and the replica take about tfb from the source's mid-swing to FB's
+.param tfb={vdd>0.72 ? 37p : vdd<0.68 ? 62p : 46p}
+Vfb48 sfb48 0 PULSE(0 {vdd} {td0+tr/2+2*208.333p-tfb-6p} 12p 12p {208.333p-12p} {2*208.333p})
+Vfb32 sfb32 0 PULSE(0 {vdd} {td0+tr/2+2*312.5p-tfb-6p} 12p 12p {312.5p-12p} {2*312.5p})
 
 Vpa spa 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.2*208.333p-tr} 208.333p)
 Vna sna 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.2*208.333p-tr} 208.333p)
 VSa vsa 0 {vdd}
-Xa spa sna cka ea oa qa rstb vsa vdd 0 front
+Xa spa sna cka ea oa qa rstb sfb48 vsa vdd 0 front
 Vpb spb 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.8*208.333p-tr} 208.333p)
 Vnb snb 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.8*208.333p-tr} 208.333p)
 VSb vsb 0 {vdd}
-Xb spb snb ckb eb ob qb rstb vsb vdd 0 front
+Xb spb snb ckb eb ob qb rstb sfb48 vsb vdd 0 front
 Vpc spc 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.2*312.5p-tr} 312.5p)
 Vnc snc 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.2*312.5p-tr} 312.5p)
 VSc vsc 0 {vdd}
-Xc spc snc ckc ec oc qc rstb vsc vdd 0 front
+Xc spc snc ckc ec oc qc rstb sfb32 vsc vdd 0 frontc
 Vpd spd 0 PULSE(0 {vdd} {td0} {tr} {tr} {0.8*312.5p-tr} 312.5p)
 Vnd snd 0 PULSE({vdd} 0 {td0} {tr} {tr} {0.8*312.5p-tr} 312.5p)
 VSd vsd 0 {vdd}
-Xd spd snd ckd ed od qd rstb vsd vdd 0 front
+Xd spd snd ckd ed od qd rstb sfb32 vsd vdd 0 frontc
 Vw9 sw9 0 PULSE(0 {vdd} {td0} 6p 6p {9p-6p} 208.333p)
 Rw9 sw9 ckw9 {100*rfac}
 Xw9 ckw9 ew9 ow9 rstb vdd 0 direct
@@ -113,6 +155,28 @@ Xl18 ckl18 el18 ol18 rstb vdd 0 direct
 Vl25 sl25 0 PULSE({vdd} 0 {td0} 6p 6p {25p-6p} 208.333p)
 Rl25 sl25 ckl25 {100*rfac}
 Xl25 ckl25 el25 ol25 rstb vdd 0 direct
+* the coarse chains at the reset state (E = 0, O = 1): every stage is non-inverting, so each
+* M node is the complement of the input and each T node equals it
+.nodeset v(xa.xle.m0)={vdd} v(xa.xle.t0)=0 v(xa.xle.m1)={vdd} v(xa.xle.t1)=0 v(xa.xle.m2)={vdd} v(xa.xle.t2)=0 v(xa.xle.m3)={vdd} v(xa.xle.t3)=0 v(xa.xle.m4)={vdd} v(xa.xle.t4)=0
+.nodeset v(xa.xle.m5)={vdd} v(xa.xle.t5)=0 v(xa.xle.m6)={vdd} v(xa.xle.t6)=0 v(xa.xle.m7)={vdd} v(xa.xle.t7)=0 v(xa.xle.m8)={vdd} v(xa.xle.t8)=0 v(xa.xle.m9)={vdd} v(xa.xle.t9)=0
+.nodeset v(xa.xle.m10)={vdd} v(xa.xle.t10)=0 v(xa.xle.m11)={vdd} v(xa.xle.t11)=0 v(xa.xle.m12)={vdd} v(xa.xle.t12)=0 v(xa.xle.m13)={vdd} v(xa.xle.t13)=0 v(xa.xle.m14)={vdd} v(xa.xle.t14)=0
+.nodeset v(xa.xle.m15)={vdd} v(xa.xle.t15)=0 v(xa.xle.m16)={vdd} v(xa.xle.t16)=0 v(xa.xle.m17)={vdd} v(xa.xle.t17)=0 v(xa.xle.m18)={vdd} v(xa.xle.t18)=0 v(xa.xle.m19)={vdd} v(xa.xle.t19)=0
+.nodeset v(xa.xle.m20)={vdd} v(xa.xle.t20)=0 v(xa.xle.m21)={vdd} v(xa.xle.t21)=0 v(xa.xle.m22)={vdd} v(xa.xle.t22)=0 v(xa.xle.m23)={vdd} v(xa.xle.t23)=0 v(xa.xle.m24)={vdd}
+.nodeset v(xa.xlo.m0)=0 v(xa.xlo.t0)={vdd} v(xa.xlo.m1)=0 v(xa.xlo.t1)={vdd} v(xa.xlo.m2)=0 v(xa.xlo.t2)={vdd} v(xa.xlo.m3)=0 v(xa.xlo.t3)={vdd} v(xa.xlo.m4)=0 v(xa.xlo.t4)={vdd}
+.nodeset v(xa.xlo.m5)=0 v(xa.xlo.t5)={vdd} v(xa.xlo.m6)=0 v(xa.xlo.t6)={vdd} v(xa.xlo.m7)=0 v(xa.xlo.t7)={vdd} v(xa.xlo.m8)=0 v(xa.xlo.t8)={vdd} v(xa.xlo.m9)=0 v(xa.xlo.t9)={vdd}
+.nodeset v(xa.xlo.m10)=0 v(xa.xlo.t10)={vdd} v(xa.xlo.m11)=0 v(xa.xlo.t11)={vdd} v(xa.xlo.m12)=0 v(xa.xlo.t12)={vdd} v(xa.xlo.m13)=0 v(xa.xlo.t13)={vdd} v(xa.xlo.m14)=0 v(xa.xlo.t14)={vdd}
+.nodeset v(xa.xlo.m15)=0 v(xa.xlo.t15)={vdd} v(xa.xlo.m16)=0 v(xa.xlo.t16)={vdd} v(xa.xlo.m17)=0 v(xa.xlo.t17)={vdd} v(xa.xlo.m18)=0 v(xa.xlo.t18)={vdd} v(xa.xlo.m19)=0 v(xa.xlo.t19)={vdd}
+.nodeset v(xa.xlo.m20)=0 v(xa.xlo.t20)={vdd} v(xa.xlo.m21)=0 v(xa.xlo.t21)={vdd} v(xa.xlo.m22)=0 v(xa.xlo.t22)={vdd} v(xa.xlo.m23)=0 v(xa.xlo.t23)={vdd} v(xa.xlo.m24)=0
+.nodeset v(xb.xle.m0)={vdd} v(xb.xle.t0)=0 v(xb.xle.m1)={vdd} v(xb.xle.t1)=0 v(xb.xle.m2)={vdd} v(xb.xle.t2)=0 v(xb.xle.m3)={vdd} v(xb.xle.t3)=0 v(xb.xle.m4)={vdd} v(xb.xle.t4)=0
+.nodeset v(xb.xle.m5)={vdd} v(xb.xle.t5)=0 v(xb.xle.m6)={vdd} v(xb.xle.t6)=0 v(xb.xle.m7)={vdd} v(xb.xle.t7)=0 v(xb.xle.m8)={vdd} v(xb.xle.t8)=0 v(xb.xle.m9)={vdd} v(xb.xle.t9)=0
+.nodeset v(xb.xle.m10)={vdd} v(xb.xle.t10)=0 v(xb.xle.m11)={vdd} v(xb.xle.t11)=0 v(xb.xle.m12)={vdd} v(xb.xle.t12)=0 v(xb.xle.m13)={vdd} v(xb.xle.t13)=0 v(xb.xle.m14)={vdd} v(xb.xle.t14)=0
+.nodeset v(xb.xle.m15)={vdd} v(xb.xle.t15)=0 v(xb.xle.m16)={vdd} v(xb.xle.t16)=0 v(xb.xle.m17)={vdd} v(xb.xle.t17)=0 v(xb.xle.m18)={vdd} v(xb.xle.t18)=0 v(xb.xle.m19)={vdd} v(xb.xle.t19)=0
+.nodeset v(xb.xle.m20)={vdd} v(xb.xle.t20)=0 v(xb.xle.m21)={vdd} v(xb.xle.t21)=0 v(xb.xle.m22)={vdd} v(xb.xle.t22)=0 v(xb.xle.m23)={vdd} v(xb.xle.t23)=0 v(xb.xle.m24)={vdd}
+.nodeset v(xb.xlo.m0)=0 v(xb.xlo.t0)={vdd} v(xb.xlo.m1)=0 v(xb.xlo.t1)={vdd} v(xb.xlo.m2)=0 v(xb.xlo.t2)={vdd} v(xb.xlo.m3)=0 v(xb.xlo.t3)={vdd} v(xb.xlo.m4)=0 v(xb.xlo.t4)={vdd}
+.nodeset v(xb.xlo.m5)=0 v(xb.xlo.t5)={vdd} v(xb.xlo.m6)=0 v(xb.xlo.t6)={vdd} v(xb.xlo.m7)=0 v(xb.xlo.t7)={vdd} v(xb.xlo.m8)=0 v(xb.xlo.t8)={vdd} v(xb.xlo.m9)=0 v(xb.xlo.t9)={vdd}
+.nodeset v(xb.xlo.m10)=0 v(xb.xlo.t10)={vdd} v(xb.xlo.m11)=0 v(xb.xlo.t11)={vdd} v(xb.xlo.m12)=0 v(xb.xlo.t12)={vdd} v(xb.xlo.m13)=0 v(xb.xlo.t13)={vdd} v(xb.xlo.m14)=0 v(xb.xlo.t14)={vdd}
+.nodeset v(xb.xlo.m15)=0 v(xb.xlo.t15)={vdd} v(xb.xlo.m16)=0 v(xb.xlo.t16)={vdd} v(xb.xlo.m17)=0 v(xb.xlo.t17)={vdd} v(xb.xlo.m18)=0 v(xb.xlo.t18)={vdd} v(xb.xlo.m19)=0 v(xb.xlo.t19)={vdd}
+.nodeset v(xb.xlo.m20)=0 v(xb.xlo.t20)={vdd} v(xb.xlo.m21)=0 v(xb.xlo.t21)={vdd} v(xb.xlo.m22)=0 v(xb.xlo.t22)={vdd} v(xb.xlo.m23)=0 v(xb.xlo.t23)={vdd} v(xb.xlo.m24)=0
 .tran 0.5p {tend} 0 0.5p
 .control
 run

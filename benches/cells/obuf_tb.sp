@@ -1,12 +1,16 @@
 * obuf_tb -- delays, edges and power of the output buffer (obuf) into the user's 20 fF.
+* Run: tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/obuf_tb_CORNER benches/cells/obuf_tb.sp
 *
-* What drives it: the edge combiner itself (xor), whose inputs A and B come from inverters
-* of nfin=2 (copies of the phase mixer's output stage) driven by 12 ps edges through
-* 100 ohm, at 2.4 GHz with B the complement of A delayed by half a 4.8 GHz period. So the
-* buffer's input X is the real 4.8 GHz, 50% XOR output with the XOR's own edges: X falls
-* at every edge of A and rises at every edge of B.
-* What it drives: 20 fF, an ideal capacitor (the user's load, not scaled by cfac).
-* The buffer has its own supply source, for power.
+* What drives it: the edge combiner itself (xor), whose inputs A and B come from copies of
+* the phase mixer's last two stages (pmix: MP2/MN2, nfin 4/4, then the output inverter
+* MP3/MN3, nfin 5/6), driven by 12 ps edges through 100 ohm x rfac, at 2.4 GHz with B the
+* complement of A delayed by half a 4.8 GHz period. So the buffer's input X is the real
+* 4.8 GHz, 50% XOR output with the XOR's own edges: X falls at every edge of A and rises at
+* every edge of B.
+* What it drives: 20 fF, an ideal capacitor (the user's load, not scaled by cfac), and the
+* duty detector's CK input (the real ddet, PRE held high: the precharge phase; PRE, INT and
+* CMP from kit inverters, HIGH into a kit inverter).
+* The buffer has its own supply source, for power (the detector's input gates included).
 *
 * Figures (edges at VDD/2; CKOUT = obuf output):
 *   tpd_rise1_ps, tpd_rise2_ps  X falling to CKOUT rising (after A falls; after A rises)
@@ -22,23 +26,37 @@
 .param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
 .param t0={td0+3*per}
 
+* the phase mixer's last two stages (MP2/MN2 4/4, MP3/MN3 5/6), non-inverting, with wire loads
 .subckt drv in out vdd vss
-Np out in vdd vdd pmos_lvt l=20n nfin=2
-Nn out in vss vss nmos_lvt l=20n nfin=2
+Np1 m in vdd vdd pmos_lvt l=20n nfin=4
+Nn1 m in vss vss nmos_lvt l=20n nfin=4
+Cm m vss {cwire}
+Np out m vdd vdd pmos_lvt l=20n nfin=5
+Nn out m vss vss nmos_lvt l=20n nfin=6
 Cw out vss {cwire}
 .ends drv
 
 Vdd vdd 0 {vdd}
 Vdo vdo 0 {vdd}
-Vsa sa 0 PULSE(0 {vdd} {td0} {tr} {tr} {tin-tr} {per})
-Vsb sb 0 PULSE({vdd} 0 {td0+lag} {tr} {tr} {tin-tr} {per})
-Ra sa ga 100
-Rb sb gb 100
+Vsa sa 0 PULSE({vdd} 0 {td0} {tr} {tr} {tin-tr} {per})
+Vsb sb 0 PULSE(0 {vdd} {td0+lag} {tr} {tr} {tin-tr} {per})
+Ra sa ga {100*rfac}
+Rb sb gb {100*rfac}
 Xda ga a vdd 0 drv
 Xdb gb b vdd 0 drv
 Xx a b x vdd 0 xor
 Xo x ck vdo 0 obuf
 Cl ck 0 20f
+* the duty detector on CKOUT (PRE high: precharge), its phase pins from kit inverters
+VPRE spre 0 0
+XIPRE 0 vdd spre pre INVx1_ASAP7_75t_L
+VINT sint 0 {vdd}
+XIINT 0 vdd sint int INVx1_ASAP7_75t_L
+VCMP scmp 0 {vdd}
+XICMP 0 vdd scmp cmp INVx1_ASAP7_75t_L
+Xdd ck pre int cmp high vdd 0 ddet
+XLH 0 vdd high highb INVx1_ASAP7_75t_L
+CLH highb 0 0.59f
 
 .nodeset v(a)={vdd} v(b)=0 v(x)={vdd} v(ck)=0 v(xx.ac)=0 v(xx.bc)={vdd} v(xo.x1)=0 v(xo.x2)={vdd}
 .tran 0.5p {t0+per+80p} 0 0.5p

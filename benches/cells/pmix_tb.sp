@@ -1,101 +1,111 @@
 * pmix_tb: bench of the phase mixer (schematic, pre-layout)
+* Run: tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/pmix_tb_CORNER benches/cells/pmix_tb.sp
 *
-* One pmix, driven as in a line. TA and TB come from two copies of a coarse tap: a pulse
-* source with 8 ps edges through 200 ohm, an nfin=2 inverter, then a NAND2 of nfin=ntap (3, the
-* size of the coarse section's output NAND2) with its other input high. The taps are spaced
-* by dsp: 25 ps at tt, 32 ps at ss, 20 ps at ff (chosen from vdd, which tells the corners
-* apart), one coarse stage. F0..F15 come from the kit's INVx1_ASAP7_75t_L, each fed from a
-* PWL source through 1 kohm. OUT carries a copy of the XOR's input devices (two nmos and two
-* pmos of nfin=2) and cwire.
+* One pmix, driven as in a line: TA and TB come from the real coarse section (cell coarse),
+* whose output NAND2s (symmetric, PMOS 5 / NMOS 3 stacks) drive the mixer. Its IN comes from a
+* copy of div2's output stage (nfin 4/3) fed from a pulse source with 8 ps edges through
+* 100 ohm x rfac; the source is advanced by tco (about the coarse section's delay to tap 0 at
+* the corner) so that TA's edges fall where the earlier bench's did. Steps 0..16 select taps 0
+* (TA) and 1 (TB, one coarse stage later: even segment); steps 17..19 select taps 1 (TB, now
+* the early one) and 2 (TA: odd segment), the code changing with the F bits' change before
+* step 17. The tap spacing is the coarse section's own stage. C0..C23 and F0..F15 come from
+* the kit's INVx1_ASAP7_75t_L, each fed from a PWL source (F through 1 kohm). OUT drives
+* what DE drives in the IP: the real xor (B held at VDD) into obuf and 20 fF, and the real
+* replica (spice/replica.spice).
 *
 * The clock is 2.4 GHz (half of 4.8 GHz, the rate of E and O). Each of steps 0..19 holds one code for
 * two periods: the code changes 40 ps before the first rising edge, while MIX is at a rail
 * (a quiet point), the first period settles, and the second period's rising and falling
 * edges are measured. Steps 0..16 are codes n = 0..16 with TB later than TA (even segment).
-* Steps 17..19 swap the taps (TB earlier by dsp, odd segment) at codes 4, 8, 12; with TB
-* early, code n must give the delay of code 16-n measured from the early tap, so
-* swp_r(n) = (TB edge to OUT at code n) - dr(16-n) must be near zero.
+* Steps 17..19 swap the taps (TB earlier by one stage, odd segment) at codes 4, 8, 12; with
+* TB early, code n must give the delay of code 16-n measured from the early tap, so
+* swp_r(n) = (TB edge to OUT at code n) - dr(16-n) must be near zero (the stage from tap 1
+* to tap 2 differs from the one from tap 0 to tap 1 by a few tenths of a ps, which enters
+* swp as well).
 *
 * Prints, in seconds: dr<n>, df<n> (TA edge to OUT edge at vdd/2, rising and falling), and
 * mm<n> = dr<n> - df<n>; step_r/step_f (mean step, (d16-d0)/16), dnl_r<k>/dnl_f<k> (step k
 * from code k-1 to k, in steps, minus 1), inl_r<n>/inl_f<n> (in steps, endpoint line),
-* their worst magnitudes, the tap spacing and edges, MIX and S2 transition times, OUT's
-* edges; p_pmix (W) is the cell's own supply at code 8 over two periods, p_taps the two tap
-* copies' supply (pre-driver inverters included).
+* their worst magnitudes, the tap spacing and edges (10-90 and 20-80), MIX and S2
+* transition times, OUT's edges; p_pmix (W) is the cell's own supply at code 8 over two
+* periods, p_taps the coarse section's with its input driver.
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 .param per=416.667p t0=100p tr=8p
-.param dsp={vdd>0.72 ? 20p : vdd<0.68 ? 32p : 25p}
 .param tq=40p
-* tap NAND2 size (nfin); 3 is the coarse section's output NAND2
-.param ntap=3
 
 VDD VDD 0 {vdd}
 VDDP VDDP 0 {vdd}
 VDDT VDDT 0 {vdd}
 VSS VSS 0 0
 
-* tap drivers: source, 200 ohm, nfin=2 inverter, NAND2 of nfin=ntap (other input high)
-.subckt tapdrv s y vdd vss
-R1 s r 200
-Np1 b r vdd vdd pmos_lvt l=20n nfin=2
-Nn1 b r vss vss nmos_lvt l=20n nfin=2
-Np2 y b vdd vdd pmos_lvt l=20n nfin={ntap}
-Np3 y vdd vdd vdd pmos_lvt l=20n nfin={ntap}
-Nn2 y b m vss nmos_lvt l=20n nfin={ntap}
-Nn3 m vdd vss vss nmos_lvt l=20n nfin={ntap}
-Cb b vss {cwire}
-Cm m vss {cwire}
-Cy y vss {cwire}
-.ends tapdrv
-
-* TA: a plain pulse. TB: the same, dsp later for steps 0..16 and dsp earlier for steps 17..19
-VTA SA 0 PULSE(0 {vdd} {t0} {tr} {tr} {per/2-tr} {per})
-VTB SB 0 PWL(0 0
-+ {t0+0*per+dsp} 0 {t0+0*per+dsp+tr} {vdd} {t0+0*per+per/2+dsp} {vdd} {t0+0*per+per/2+dsp+tr} 0
-+ {t0+1*per+dsp} 0 {t0+1*per+dsp+tr} {vdd} {t0+1*per+per/2+dsp} {vdd} {t0+1*per+per/2+dsp+tr} 0
-+ {t0+2*per+dsp} 0 {t0+2*per+dsp+tr} {vdd} {t0+2*per+per/2+dsp} {vdd} {t0+2*per+per/2+dsp+tr} 0
-+ {t0+3*per+dsp} 0 {t0+3*per+dsp+tr} {vdd} {t0+3*per+per/2+dsp} {vdd} {t0+3*per+per/2+dsp+tr} 0
-+ {t0+4*per+dsp} 0 {t0+4*per+dsp+tr} {vdd} {t0+4*per+per/2+dsp} {vdd} {t0+4*per+per/2+dsp+tr} 0
-+ {t0+5*per+dsp} 0 {t0+5*per+dsp+tr} {vdd} {t0+5*per+per/2+dsp} {vdd} {t0+5*per+per/2+dsp+tr} 0
-+ {t0+6*per+dsp} 0 {t0+6*per+dsp+tr} {vdd} {t0+6*per+per/2+dsp} {vdd} {t0+6*per+per/2+dsp+tr} 0
-+ {t0+7*per+dsp} 0 {t0+7*per+dsp+tr} {vdd} {t0+7*per+per/2+dsp} {vdd} {t0+7*per+per/2+dsp+tr} 0
-+ {t0+8*per+dsp} 0 {t0+8*per+dsp+tr} {vdd} {t0+8*per+per/2+dsp} {vdd} {t0+8*per+per/2+dsp+tr} 0
-+ {t0+9*per+dsp} 0 {t0+9*per+dsp+tr} {vdd} {t0+9*per+per/2+dsp} {vdd} {t0+9*per+per/2+dsp+tr} 0
-+ {t0+10*per+dsp} 0 {t0+10*per+dsp+tr} {vdd} {t0+10*per+per/2+dsp} {vdd} {t0+10*per+per/2+dsp+tr} 0
-+ {t0+11*per+dsp} 0 {t0+11*per+dsp+tr} {vdd} {t0+11*per+per/2+dsp} {vdd} {t0+11*per+per/2+dsp+tr} 0
-+ {t0+12*per+dsp} 0 {t0+12*per+dsp+tr} {vdd} {t0+12*per+per/2+dsp} {vdd} {t0+12*per+per/2+dsp+tr} 0
-+ {t0+13*per+dsp} 0 {t0+13*per+dsp+tr} {vdd} {t0+13*per+per/2+dsp} {vdd} {t0+13*per+per/2+dsp+tr} 0
-+ {t0+14*per+dsp} 0 {t0+14*per+dsp+tr} {vdd} {t0+14*per+per/2+dsp} {vdd} {t0+14*per+per/2+dsp+tr} 0
-+ {t0+15*per+dsp} 0 {t0+15*per+dsp+tr} {vdd} {t0+15*per+per/2+dsp} {vdd} {t0+15*per+per/2+dsp+tr} 0
-+ {t0+16*per+dsp} 0 {t0+16*per+dsp+tr} {vdd} {t0+16*per+per/2+dsp} {vdd} {t0+16*per+per/2+dsp+tr} 0
-+ {t0+17*per+dsp} 0 {t0+17*per+dsp+tr} {vdd} {t0+17*per+per/2+dsp} {vdd} {t0+17*per+per/2+dsp+tr} 0
-+ {t0+18*per+dsp} 0 {t0+18*per+dsp+tr} {vdd} {t0+18*per+per/2+dsp} {vdd} {t0+18*per+per/2+dsp+tr} 0
-+ {t0+19*per+dsp} 0 {t0+19*per+dsp+tr} {vdd} {t0+19*per+per/2+dsp} {vdd} {t0+19*per+per/2+dsp+tr} 0
-+ {t0+20*per+dsp} 0 {t0+20*per+dsp+tr} {vdd} {t0+20*per+per/2+dsp} {vdd} {t0+20*per+per/2+dsp+tr} 0
-+ {t0+21*per+dsp} 0 {t0+21*per+dsp+tr} {vdd} {t0+21*per+per/2+dsp} {vdd} {t0+21*per+per/2+dsp+tr} 0
-+ {t0+22*per+dsp} 0 {t0+22*per+dsp+tr} {vdd} {t0+22*per+per/2+dsp} {vdd} {t0+22*per+per/2+dsp+tr} 0
-+ {t0+23*per+dsp} 0 {t0+23*per+dsp+tr} {vdd} {t0+23*per+per/2+dsp} {vdd} {t0+23*per+per/2+dsp+tr} 0
-+ {t0+24*per+dsp} 0 {t0+24*per+dsp+tr} {vdd} {t0+24*per+per/2+dsp} {vdd} {t0+24*per+per/2+dsp+tr} 0
-+ {t0+25*per+dsp} 0 {t0+25*per+dsp+tr} {vdd} {t0+25*per+per/2+dsp} {vdd} {t0+25*per+per/2+dsp+tr} 0
-+ {t0+26*per+dsp} 0 {t0+26*per+dsp+tr} {vdd} {t0+26*per+per/2+dsp} {vdd} {t0+26*per+per/2+dsp+tr} 0
-+ {t0+27*per+dsp} 0 {t0+27*per+dsp+tr} {vdd} {t0+27*per+per/2+dsp} {vdd} {t0+27*per+per/2+dsp+tr} 0
-+ {t0+28*per+dsp} 0 {t0+28*per+dsp+tr} {vdd} {t0+28*per+per/2+dsp} {vdd} {t0+28*per+per/2+dsp+tr} 0
-+ {t0+29*per+dsp} 0 {t0+29*per+dsp+tr} {vdd} {t0+29*per+per/2+dsp} {vdd} {t0+29*per+per/2+dsp+tr} 0
-+ {t0+30*per+dsp} 0 {t0+30*per+dsp+tr} {vdd} {t0+30*per+per/2+dsp} {vdd} {t0+30*per+per/2+dsp+tr} 0
-+ {t0+31*per+dsp} 0 {t0+31*per+dsp+tr} {vdd} {t0+31*per+per/2+dsp} {vdd} {t0+31*per+per/2+dsp+tr} 0
-+ {t0+32*per+dsp} 0 {t0+32*per+dsp+tr} {vdd} {t0+32*per+per/2+dsp} {vdd} {t0+32*per+per/2+dsp+tr} 0
-+ {t0+33*per+dsp} 0 {t0+33*per+dsp+tr} {vdd} {t0+33*per+per/2+dsp} {vdd} {t0+33*per+per/2+dsp+tr} 0
-+ {t0+34*per-dsp} 0 {t0+34*per-dsp+tr} {vdd} {t0+34*per+per/2-dsp} {vdd} {t0+34*per+per/2-dsp+tr} 0
-+ {t0+35*per-dsp} 0 {t0+35*per-dsp+tr} {vdd} {t0+35*per+per/2-dsp} {vdd} {t0+35*per+per/2-dsp+tr} 0
-+ {t0+36*per-dsp} 0 {t0+36*per-dsp+tr} {vdd} {t0+36*per+per/2-dsp} {vdd} {t0+36*per+per/2-dsp+tr} 0
-+ {t0+37*per-dsp} 0 {t0+37*per-dsp+tr} {vdd} {t0+37*per+per/2-dsp} {vdd} {t0+37*per+per/2-dsp+tr} 0
-+ {t0+38*per-dsp} 0 {t0+38*per-dsp+tr} {vdd} {t0+38*per+per/2-dsp} {vdd} {t0+38*per+per/2-dsp+tr} 0
-+ {t0+39*per-dsp} 0 {t0+39*per-dsp+tr} {vdd} {t0+39*per+per/2-dsp} {vdd} {t0+39*per+per/2-dsp+tr} 0
-+ )
-XDA SA TA VDDT VSS tapdrv
-XDB SB TB VDDT VSS tapdrv
+* the coarse section and its input: a copy of div2's output stage (4/3) from the source
+.param tco={vdd>0.72 ? 36p : vdd<0.68 ? 60p : 45p}
+VIN SIN 0 PULSE({vdd} 0 {t0-tco} {tr} {tr} {per/2-tr} {per})
+RIN SIN GIN {100*rfac}
+NIP IN GIN VDDT VDDT pmos_lvt l=20n nfin=4
+NIN IN GIN VSS VSS nmos_lvt l=20n nfin=3
+CIN IN VSS {cwire}
+* codes (complements through kit inverters): taps 0 and 1, then 1 and 2 from step 17
+VC0 CS0 0 PWL(0 0 {t0+34*per-tq} 0 {t0+34*per-tq+10p} {vdd})
+XC0 VSS VDD CS0 C0 INVx1_ASAP7_75t_L
+VC1 CS1 0 0
+XC1 VSS VDD CS1 C1 INVx1_ASAP7_75t_L
+VC2 CS2 0 PWL(0 {vdd} {t0+34*per-tq} {vdd} {t0+34*per-tq+10p} 0)
+XC2 VSS VDD CS2 C2 INVx1_ASAP7_75t_L
+VC3 CS3 0 {vdd}
+XC3 VSS VDD CS3 C3 INVx1_ASAP7_75t_L
+VC4 CS4 0 {vdd}
+XC4 VSS VDD CS4 C4 INVx1_ASAP7_75t_L
+VC5 CS5 0 {vdd}
+XC5 VSS VDD CS5 C5 INVx1_ASAP7_75t_L
+VC6 CS6 0 {vdd}
+XC6 VSS VDD CS6 C6 INVx1_ASAP7_75t_L
+VC7 CS7 0 {vdd}
+XC7 VSS VDD CS7 C7 INVx1_ASAP7_75t_L
+VC8 CS8 0 {vdd}
+XC8 VSS VDD CS8 C8 INVx1_ASAP7_75t_L
+VC9 CS9 0 {vdd}
+XC9 VSS VDD CS9 C9 INVx1_ASAP7_75t_L
+VC10 CS10 0 {vdd}
+XC10 VSS VDD CS10 C10 INVx1_ASAP7_75t_L
+VC11 CS11 0 {vdd}
+XC11 VSS VDD CS11 C11 INVx1_ASAP7_75t_L
+VC12 CS12 0 {vdd}
+XC12 VSS VDD CS12 C12 INVx1_ASAP7_75t_L
+VC13 CS13 0 {vdd}
+XC13 VSS VDD CS13 C13 INVx1_ASAP7_75t_L
+VC14 CS14 0 {vdd}
+XC14 VSS VDD CS14 C14 INVx1_ASAP7_75t_L
+VC15 CS15 0 {vdd}
+XC15 VSS VDD CS15 C15 INVx1_ASAP7_75t_L
+VC16 CS16 0 {vdd}
+XC16 VSS VDD CS16 C16 INVx1_ASAP7_75t_L
+VC17 CS17 0 {vdd}
+XC17 VSS VDD CS17 C17 INVx1_ASAP7_75t_L
+VC18 CS18 0 {vdd}
+XC18 VSS VDD CS18 C18 INVx1_ASAP7_75t_L
+VC19 CS19 0 {vdd}
+XC19 VSS VDD CS19 C19 INVx1_ASAP7_75t_L
+VC20 CS20 0 {vdd}
+XC20 VSS VDD CS20 C20 INVx1_ASAP7_75t_L
+VC21 CS21 0 {vdd}
+XC21 VSS VDD CS21 C21 INVx1_ASAP7_75t_L
+VC22 CS22 0 {vdd}
+XC22 VSS VDD CS22 C22 INVx1_ASAP7_75t_L
+VC23 CS23 0 {vdd}
+XC23 VSS VDD CS23 C23 INVx1_ASAP7_75t_L
+XCO IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23
++ TA TB VDDT VSS coarse
+* the coarse chain at the start (IN low): M nodes high, T nodes low
+.nodeset v(xco.m0)={vdd} v(xco.t0)=0 v(xco.m1)={vdd} v(xco.t1)=0 v(xco.m2)={vdd} v(xco.t2)=0 v(xco.m3)={vdd} v(xco.t3)=0
+.nodeset v(xco.m4)={vdd} v(xco.t4)=0 v(xco.m5)={vdd} v(xco.t5)=0 v(xco.m6)={vdd} v(xco.t6)=0 v(xco.m7)={vdd} v(xco.t7)=0
+.nodeset v(xco.m8)={vdd} v(xco.t8)=0 v(xco.m9)={vdd} v(xco.t9)=0 v(xco.m10)={vdd} v(xco.t10)=0 v(xco.m11)={vdd} v(xco.t11)=0
+.nodeset v(xco.m12)={vdd} v(xco.t12)=0 v(xco.m13)={vdd} v(xco.t13)=0 v(xco.m14)={vdd} v(xco.t14)=0 v(xco.m15)={vdd} v(xco.t15)=0
+.nodeset v(xco.m16)={vdd} v(xco.t16)=0 v(xco.m17)={vdd} v(xco.t17)=0 v(xco.m18)={vdd} v(xco.t18)=0 v(xco.m19)={vdd} v(xco.t19)=0
+.nodeset v(xco.m20)={vdd} v(xco.t20)=0 v(xco.m21)={vdd} v(xco.t21)=0 v(xco.m22)={vdd} v(xco.t22)=0 v(xco.m23)={vdd} v(xco.t23)=0
+.nodeset v(xco.m24)={vdd}
 
 * F bits: PWL (the complement of the bit) through 1 kohm into the kit inverter
 VF0 FS0 0 PWL(0 {vdd} {t0+2*per-tq} {vdd} {t0+2*per-tq+10p} 0)
@@ -149,18 +159,11 @@ XF15 VSS VDD FR15 F15 INVx1_ASAP7_75t_L
 
 XM TA TB F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15 OUT VDDP VSS pmix
 
-* load: the XOR input, two nmos and two pmos gates of nfin=2, and cwire
-* (each drain returns to its source rail through 10 kohm, so no device has all its other
-* terminals on one node)
-NLN1 LN1 OUT VSS VSS nmos_lvt l=20n nfin=2
-RLN1 LN1 VSS 10k
-NLP1 LP1 OUT VDD VDD pmos_lvt l=20n nfin=2
-RLP1 LP1 VDD 10k
-NLN2 LN2 OUT VSS VSS nmos_lvt l=20n nfin=2
-RLN2 LN2 VSS 10k
-NLP2 LP2 OUT VDD VDD pmos_lvt l=20n nfin=2
-RLP2 LP2 VDD 10k
-CLW OUT VSS {cwire}
+* load: what DE drives, the real xor (B held at VDD) into obuf and 20 fF, and the replica
+XX OUT VDD XY VDD VSS xor
+XO XY CKO VDD VSS obuf
+CLO CKO VSS 20f
+XREP OUT FB VDD VSS replica
 
 .tran 0.5p {t0+40*per+60p}
 
@@ -311,6 +314,8 @@ CLW OUT VSS {cwire}
 .meas tran ta_tf TRIG v(TA) VAL={0.9*vdd} FALL=18 TARG v(TA) VAL={0.1*vdd} FALL=18
 .meas tran tb_tr TRIG v(TB) VAL={0.1*vdd} RISE=18 TARG v(TB) VAL={0.9*vdd} RISE=18
 .meas tran tb_tf TRIG v(TB) VAL={0.9*vdd} FALL=18 TARG v(TB) VAL={0.1*vdd} FALL=18
+.meas tran ta_tr2080 TRIG v(TA) VAL={0.2*vdd} RISE=18 TARG v(TA) VAL={0.8*vdd} RISE=18
+.meas tran ta_tf8020 TRIG v(TA) VAL={0.8*vdd} FALL=18 TARG v(TA) VAL={0.2*vdd} FALL=18
 .meas tran out_tr TRIG v(OUT) VAL={0.1*vdd} RISE=18 TARG v(OUT) VAL={0.9*vdd} RISE=18
 .meas tran out_tf TRIG v(OUT) VAL={0.9*vdd} FALL=18 TARG v(OUT) VAL={0.1*vdd} FALL=18
 .meas tran mix_tf0 TRIG v(xm.mix) VAL={0.9*vdd} FALL=2 TARG v(xm.mix) VAL={0.1*vdd} FALL=2

@@ -22,7 +22,7 @@
 *   p_load_uw                   20 fF * VDD^2 * 4.8 GHz (computed, for comparison)
 .include header.spice
 .include cells.spice
-.options method=trap itl1=500
+.options method=trap klu itl1=500
 .param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
 .param t0={td0+3*per}
 

@@ -23,7 +23,7 @@
 * A last copy has both inputs held at vdd/2 (no clock) for the worst standing current.
 .include header.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 .param per=208.333p tr=15p td0=100p
 .param vh={vdd/2} lo={vdd/2-0.15} hi={vdd/2+0.15}
 * measurement window: the input's rising crossing of cycle 10

@@ -35,6 +35,8 @@
 #                (CKOUT late when positive), before the phase detector's own offset
 #   diff_spread_ps  largest minus smallest of the three differences
 #   fb_skew_ps   FB rising minus the input's nearest rising crossing (INP over INN), mean
+#   fb_rise_ps, ck_rise_ps  FB's and CKOUT's 20-80% rise after the second DE edge (the phase
+#                detector's offset depends on FB's edge at its switches)
 #   p_rep_uw     the replica's own supply over the two whole DE periods after the first edge
 #   i_rep_ua     the same as a current
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -145,6 +147,10 @@ foreach k {1 2 3} {
     append d "let dif$k = tck$k - tfb$k\n"
 }
 append d "meas tran iav avg i(vddr) from=\$&tde1 to=\$&tde3\n"
+append d "let v20 = [expr {0.2 * $vdd}]\nlet v80 = [expr {0.8 * $vdd}]\n"
+append d "meas tran fbr20 when v(fb)=\$&v20 rise=1 td=\$&tde2\nmeas tran fbr80 when v(fb)=\$&v80 rise=1 td=\$&tde2\n"
+append d "meas tran ckr20 when v(ckout)=\$&v20 rise=1 td=\$&tde2\nmeas tran ckr80 when v(ckout)=\$&v80 rise=1 td=\$&tde2\n"
+append d "let fb_rise_ps = 1e12*(fbr80 - fbr20)\nlet ck_rise_ps = 1e12*(ckr80 - ckr20)\n"
 append d "let path_ps = 1e12*((tck1-tde1)+(tck2-tde2)+(tck3-tde3))/3\n"
 append d "let rep_ps = 1e12*((tfb1-tde1)+(tfb2-tde2)+(tfb3-tde3))/3\n"
 append d "let diff_ps = path_ps - rep_ps\n"
@@ -154,7 +160,7 @@ append d "let fb_skew_ps = 1e12*((tfb1-tcx1)+(tfb2-tcx2)+(tfb3-tcx3))/3\n"
 append d "let do_min_v = min(min(tdo1, tdo2), tdo3)\n"
 append d "let i_rep_ua = -1e6*iav\nlet p_rep_uw = i_rep_ua*[expr {$vdd}]\n"
 append d "if do_min_v < [expr {0.9 * $vdd}]\n  echo \"Error: DO not high at a DE rising edge\"\nend\n"
-foreach v {path_ps rep_ps diff_ps diff_spread_ps fb_skew_ps p_rep_uw i_rep_ua do_min_v} {
+foreach v {path_ps rep_ps diff_ps diff_spread_ps fb_skew_ps fb_rise_ps ck_rise_ps p_rep_uw i_rep_ua do_min_v} {
     append d "echo \"$v = \$&$v\"\n"
 }
 append d "echo \"p_e = $pe\"\necho \"p_o = $po\"\n.endc\n.end\n"

@@ -42,7 +42,7 @@
 *   detectors' input gates are charged from the buffers, so they are included too)
 .include header.spice
 .include cells.spice
-.options method=trap itl1=500
+.options method=trap klu itl1=500
 .param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
 .param t0={td0+3*per}
 

@@ -3,7 +3,8 @@
 *
 * What drives it: the edge combiner itself (xor), whose inputs A and B come from copies of
 * the phase mixer's last two stages (pmix: MP2/MN2, nfin 4/4, then the output inverter
-* MP3/MN3, nfin 5/6), driven by 12 ps edges through 100 ohm x rfac, at 2.4 GHz with B the
+* MP3/MN3, nfin 5/6), driven through 100 ohm x rfac by sources with the edges of the
+* mixer's S2 node (75 ps 0-100% at tt, 125 ps at ss, 50 ps at ff), at 2.4 GHz with B the
 * complement of A delayed by half a 4.8 GHz period. So the buffer's input X is the real
 * 4.8 GHz, 50% XOR output with the XOR's own edges: X falls at every edge of A and rises at
 * every edge of B.
@@ -23,7 +24,11 @@
 .include header.spice
 .include cells.spice
 .options method=trap klu itl1=500
-.param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
+* tr: the edge (0-100%) of the sources that feed the drivers' first stage, the mixer's slow node
+* S2 (cells/pmix.md: 10-90% about 60 ps at tt, 100 ps at ss, 40 ps at ff)
+.param tin=208.333p per={2*tin} tr={vdd>0.72 ? 50p : vdd<0.68 ? 125p : 75p} lag={tin/2} td0=100p
+* the sources start tsh early, so that their mid-swing comes where a 12 ps edge's did
+.param tsh={tr/2-6p}
 .param t0={td0+3*per}
 
 * the phase mixer's last two stages (MP2/MN2 4/4, MP3/MN3 5/6), non-inverting, with wire loads
@@ -38,8 +43,8 @@ Cw out vss {cwire}
 
 Vdd vdd 0 {vdd}
 Vdo vdo 0 {vdd}
-Vsa sa 0 PULSE({vdd} 0 {td0} {tr} {tr} {tin-tr} {per})
-Vsb sb 0 PULSE(0 {vdd} {td0+lag} {tr} {tr} {tin-tr} {per})
+Vsa sa 0 PULSE({vdd} 0 {td0-tsh} {tr} {tr} {tin-tr} {per})
+Vsb sb 0 PULSE(0 {vdd} {td0+lag-tsh} {tr} {tr} {tin-tr} {per})
 Ra sa ga {100*rfac}
 Rb sb gb {100*rfac}
 Xda ga a vdd 0 drv

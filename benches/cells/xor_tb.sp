@@ -3,7 +3,8 @@
 *
 * What drives it: A and B each come from a copy of the phase mixer's last two stages (pmix:
 * MP2/MN2, nfin 4/4, then the output inverter MP3/MN3, nfin 5/6), each net with cwire, whose
-* input is driven by a source with 12 ps edges through 100 ohm x rfac. A is DE and B is DO
+* input is driven through 100 ohm x rfac by a source with the edges of the mixer's S2 node
+* (75 ps 0-100% at tt, 125 ps at ss, 50 ps at ff), as the mixer's M2 stage sees them. A is DE and B is DO
 * at 2.4 GHz (half of a 4.8 GHz input). DO is the complement of DE delayed by half an
 * input period (the odd line's edges lag the even line's by T/2 = 104.17 ps, and O is the
 * complement of E), so A rises while B is high and falls while B is low.
@@ -43,7 +44,11 @@
 .include header.spice
 .include cells.spice
 .options method=trap klu itl1=500
-.param tin=208.333p per={2*tin} tr=12p lag={tin/2} td0=100p
+* tr: the edge (0-100%) of the sources that feed the drivers' first stage, the mixer's slow node
+* S2 (cells/pmix.md: 10-90% about 60 ps at tt, 100 ps at ss, 40 ps at ff)
+.param tin=208.333p per={2*tin} tr={vdd>0.72 ? 50p : vdd<0.68 ? 125p : 75p} lag={tin/2} td0=100p
+* the sources start tsh early, so that their mid-swing comes where a 12 ps edge's did
+.param tsh={tr/2-6p}
 .param t0={td0+3*per}
 
 * the phase mixer's last two stages (MP2/MN2 4/4, MP3/MN3 5/6), non-inverting, with wire loads
@@ -58,8 +63,8 @@ Cw out vss {cwire}
 
 * one lane: sources, drivers, xor, obuf and the 20 fF; B lags by dlag
 .subckt lane ck pre int cmp vdd vss dlag=0 np=5 nn=6
-Vsa sa vss PULSE({vdd} 0 {td0} {tr} {tr} {tin-tr} {per})
-Vsb sb vss PULSE(0 {vdd} {td0+lag+dlag} {tr} {tr} {tin-tr} {per})
+Vsa sa vss PULSE({vdd} 0 {td0-tsh} {tr} {tr} {tin-tr} {per})
+Vsb sb vss PULSE(0 {vdd} {td0+lag+dlag-tsh} {tr} {tr} {tin-tr} {per})
 Ra sa ga {100*rfac}
 Rb sb gb {100*rfac}
 Xda ga a vdd vss drv np={np} nn={nn}
@@ -85,8 +90,8 @@ VCMP scmp 0 {vdd}
 XICMP 0 vdd scmp cmp INVx1_ASAP7_75t_L
 
 * the measured lane
-Vsa sa 0 PULSE({vdd} 0 {td0} {tr} {tr} {tin-tr} {per})
-Vsb sb 0 PULSE(0 {vdd} {td0+lag} {tr} {tr} {tin-tr} {per})
+Vsa sa 0 PULSE({vdd} 0 {td0-tsh} {tr} {tr} {tin-tr} {per})
+Vsb sb 0 PULSE(0 {vdd} {td0+lag-tsh} {tr} {tr} {tin-tr} {per})
 Ra sa ga {100*rfac}
 Rb sb gb {100*rfac}
 Xda ga a vdd 0 drv
@@ -99,10 +104,11 @@ XLH 0 vdd high highb INVx1_ASAP7_75t_L
 CLH highb 0 0.59f
 Xrep a fb vdr 0 replica
 * the phase detector on FB; its input pins' rising crossings at about FB's rise
-* (A rises at td0+tin+k*per; the driver and the replica take about tfb more)
-.param tfb={vdd>0.72 ? 37p : vdd<0.68 ? 62p : 46p}
-Vip sip 0 PULSE(0 {vdd} {td0+tin+tfb-7.5p-2*tin} 15p 15p {0.2*tin-15p} {tin})
-Vin sin 0 PULSE({vdd} 0 {td0+tin+tfb-7.5p-2*tin} 15p 15p {0.2*tin-15p} {tin})
+* (A's source crosses mid-swing at td0+tin+6p+k*per; the driver and the replica take about
+* tfb more)
+.param tfb={vdd>0.72 ? 43p : vdd<0.68 ? 75p : 54p}
+Vip sip 0 PULSE(0 {vdd} {td0+tin+6p+tfb-7.5p-2*tin} 15p 15p {0.2*tin-15p} {tin})
+Vin sin 0 PULSE({vdd} 0 {td0+tin+6p+tfb-7.5p-2*tin} 15p 15p {0.2*tin-15p} {tin})
 Rip sip inp {100*rfac}
 Rin sin inn {100*rfac}
 Cip inp 0 {20f*cfac}

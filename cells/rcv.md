@@ -27,10 +27,10 @@ input pins themselves, so the loop absorbs the receiver's delay and its drift wi
 ## Sizes and why
 | Devices | nfin | Reason |
 |---|---|---|
-| MN1, MN2, MP1, MP2 (pairs) | 3 | Each input pin then carries 6 fins of gate, next to the phase detector's two nfin=4 gates: the source sees less than twice the detector's own load. |
+| MN1, MN2, MP1, MP2 (pairs) | 3 | Each input pin then carries 6 fins of gate, beside the phase detector's nfin=32 input device and the stated 20 fF pin load: a small part of what the source drives. (The sizes were set when the detector's input was modelled as two nfin=4 gates a pin.) |
 | MNT, MPT (tails) | 5 | The tails set the current at the crossing, which is what moves Y. A run of this bench at ss with the first draft (pairs and tails nfin=2, inverters nfin=1 and 2, and the div2 of that time as load) gave 29.8 ps (full swing) and 32.3 ps (small swing) to OUT rising and did not toggle div2 with a 20 ps input pulse; the final sizes give 22.5 and 25.2 ps and do. |
 | MP3, MN3 | 2 | Y is a high-impedance node: a small first inverter keeps its load low. |
-| MP4, MN4 | 3 | Drives div2's clock NAND (3 + 4 fins of gate) with 3.2 ps edges at tt. |
+| MP4, MN4 | 3 | Drives div2's clock NAND (3 + 4 fins of gate) with edges of about 4.5 ps (20-80%) at tt (table). |
 
 Away from the crossings one of the two tails is cut off (X sits near a rail), so with the
 input switched there is no standing current: the receiver's power is the charging of its own
@@ -38,36 +38,101 @@ nodes and of div2's clock input.
 
 ## Measured figures (schematic, pre-layout)
 Deck `benches/cells/rcv_tb.sp`, run as
-`tclsh scripts/run_deck.tcl -corner CORNER -dir build/run/rcv_tb_CORNER benches/cells/rcv_tb.sp`
-for CORNER = tt, ss, ff. All at 4.8 GHz. Bench: each side from a pulse source with 15 ps
-edges (0-100%) through 100 ohm x rfac, INP and INN complementary; each pin loaded with a copy
-of the phase detector's input devices (two nmos nfin=4 gates); OUT drives the real div2, whose
-E and O carry copies of a line's NAND2 input (nfin=3) and E a copy of div4's clock inverter.
-Delays run from the crossing of INP over INN at the pins to OUT's vdd/2 crossing.
+`tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/rcv_tb_CORNER benches/cells/rcv_tb.sp`
+for CORNER = tt (20 December 2026, the cells as committed, junction areas included; the
+deck at ss and ff was not run in the time the run had, so those columns read "not run").
+All at 4.8 GHz. Bench: each side from a pulse source with 15 ps edges (0-100%) through
+100 ohm x rfac, INP and INN complementary. Each pin carries what the design puts on it: the
+stated pin load (20 fF x cfac, as in the loop bench) and the real phase detector (bbpd, its
+nfin=32 input device and its kickback), whose FB comes from the real replica driven by a
+copy of the mixer's last two stages, rising at every other rising crossing as at lock
+(fb_skew_ps is FB's rise less that crossing, in the 50% copy). OUT drives the real div2,
+whose E and O carry copies of a line's input devices (the coarse section's stage 0) and E the
+real div4. Delays run from the crossing of INP over INN at the pins to OUT's vdd/2 crossing.
 
-| Figure (rcv_tb.sp name) | tt | ss | ff |
+| Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| Delay to OUT rising, full swing, 20% duty (dr_full_20) | 17.8 ps | 22.5 ps | 14.5 ps |
-| Delay to OUT rising, full swing, 50% / 80% (dr_full_50, dr_full_80) | 17.7 / 17.5 ps | 22.4 / 22.0 ps | 14.4 / 14.2 ps |
-| Delay to OUT rising, vdd/2 +-150 mV, 20% duty (dr_small_20) | 19.8 ps | 25.2 ps | 15.5 ps |
-| Delay to OUT rising, vdd/2 +-150 mV, 50% / 80% (dr_small_50, dr_small_80) | 19.7 / 19.5 ps | 25.2 / 24.8 ps | 15.5 / 15.4 ps |
-| Delay to OUT falling, full swing, 20% / 80% (df_full_20, df_full_80) | 17.3 / 17.8 ps | 21.5 / 22.3 ps | 14.2 / 14.6 ps |
-| Delay to OUT falling, small swing, 20% / 80% (df_small_20, df_small_80) | 18.6 / 18.9 ps | 23.0 / 23.2 ps | 15.0 / 15.2 ps |
-| OUT high time at 20% duty (input high 41.7 ps), full / small swing (out_high_*_20) | 41.1 / 40.5 ps | 40.7 / 39.5 ps | 41.4 / 41.2 ps |
-| OUT low time at 80% duty (input low 41.7 ps), full / small swing (out_low_*_80) | 41.4 / 42.3 ps | 41.5 / 43.3 ps | 41.2 / 41.9 ps |
-| OUT 20-80% rise / 80-20% fall, full swing, 50% (out_tr20_80_full_50, out_tf80_20_full_50) | 3.2 / 3.0 ps | 4.5 / 4.0 ps | 2.6 / 2.6 ps |
-| div2 toggles from OUT: E period over 4 cycles, every channel (e_per8_*) | 1666.7 ps (8 input periods) | same | same |
-| Receiver power, full swing 20% / 50% / 80% (p_uw_full_*) | 5.27 / 5.31 / 5.26 uW | 4.53 / 4.58 / 4.52 uW | 6.54 / 6.59 / 6.53 uW |
-| Receiver power, small swing 20% / 50% / 80% (p_uw_small_*) | 5.27 / 5.30 / 5.28 uW | 4.65 / 4.73 / 4.78 uW | 6.71 / 6.68 / 6.63 uW |
-| Standing current, both inputs held at vdd/2, no clock (quiescent_ua_inputs_at_vdd2) | 20.5 uA | 17.8 uA | 30.4 uA |
-| Narrowest full-swing input high time that still toggles div2 (toggle_h16 ... toggle_h32) | 16 ps | 20 ps (16 ps fails) | 16 ps |
+| Delay to OUT rising, full swing, 20% duty (dr_full_20) | 22.24 | not run | not run |
+| same, 50% duty (dr_full_50) | 22.22 | not run | not run |
+| same, 80% duty (dr_full_80) | 22.10 | not run | not run |
+| Delay to OUT rising, vdd/2 +-150 mV, 20% duty (dr_small_20) | 27.02 | not run | not run |
+| same, 50% (dr_small_50) | 27.00 | not run | not run |
+| same, 80% (dr_small_80) | 26.92 | not run | not run |
+| Delay to OUT falling, full swing, 20% (df_full_20) | 21.48 | not run | not run |
+| same, 80% (df_full_80) | 21.79 | not run | not run |
+| Delay to OUT falling, small swing, 20% (df_small_20) | 25.53 | not run | not run |
+| same, 80% (df_small_80) | 25.52 | not run | not run |
+| OUT high time at 20% duty (input high 41.7 ps), full swing (out_high_full_20) | 40.90 | not run | not run |
+| same, small swing (out_high_small_20) | 40.18 | not run | not run |
+| OUT low time at 80% duty (input low 41.7 ps), full swing (out_low_full_80) | 41.97 | not run | not run |
+| same, small swing (out_low_small_80) | 43.07 | not run | not run |
+| OUT 20-80% rise, full swing, 50% (out_tr20_80_full_50) | 4.47 | not run | not run |
+| OUT 80-20% fall, full swing, 50% (out_tf80_20_full_50) | 4.10 | not run | not run |
+| div2 E period over 4 cycles (8 input periods = 1666.7 ps) (e_per8_full_20) | 1666.7 | not run | not run |
+| Receiver power, full swing, 20% (uW) (p_uw_full_20) | 6.88 | not run | not run |
+| same, 50% (uW) (p_uw_full_50) | 6.92 | not run | not run |
+| same, 80% (uW) (p_uw_full_80) | 6.87 | not run | not run |
+| Receiver power, small swing, 20% (uW) (p_uw_small_20) | 6.91 | not run | not run |
+| same, 50% (uW) (p_uw_small_50) | 6.93 | not run | not run |
+| same, 80% (uW) (p_uw_small_80) | 6.92 | not run | not run |
+| Standing current, both inputs at vdd/2, no clock (uA) (quiescent_ua_inputs_at_vdd2) | 20.5 | not run | not run |
+| Input high 16 ps toggles div2 (1 = yes) (toggle_h16) | 0 | not run | not run |
+| same, 20 ps (toggle_h20) | 1 | not run | not run |
+| same, 24 ps (toggle_h24) | 1 | not run | not run |
+| same, 28 ps (toggle_h28) | 1 | not run | not run |
+| same, 32 ps (toggle_h32) | 1 | not run | not run |
+| FB rise less the input crossing (the bench's FB timing) (fb_skew_ps) | 2.12 | not run | not run |
 
-The small swing costs 2.0 ps of delay at tt (2.8 ps at ss, 1.0 ps at ff) on the timing edge.
-That difference is common to every rising edge, so the loop takes it up; it is not jitter.
-The OUT high time at 20% duty stays within 2.2 ps of the input's 41.7 ps at every corner and
-swing, about three times the 12 ps that div2 needs at ss (see div2's page).
+The small swing costs 4.8 ps of delay at tt on the timing edge (table). That
+difference is common to every rising edge, so the loop takes it up; it is not jitter.
+
+What the real neighbours moved (the deck as it was before the change, with two nfin=4 gates
+a pin and no pin capacitor, a line's input modelled as an nfin=3 NAND2 and div4's as an
+inverter, run at tt by `tclsh scripts/run_deck.tcl -corner tt -dir
+build/before/run/rcv_tb_tt` on a copy of it, against build/run/rcv_tb_tt): every delay
+from the pins' crossing is 0.11 to 0.15 ps longer and nothing else moves by more than
+0.04 ps. No cell change follows from it.
+
+| Figure (bench name) | tt before / after (change) | ss | ff |
+|---|---|---|---|
+| Delay to OUT rising, full swing, 20% duty (dr_full_20) | 22.13 / 22.24 (+0.12) | not run / not run | not run / not run |
+| same, 50% duty (dr_full_50) | 22.11 / 22.22 (+0.11) | not run / not run | not run / not run |
+| same, 80% duty (dr_full_80) | 22.00 / 22.10 (+0.11) | not run / not run | not run / not run |
+| Delay to OUT rising, vdd/2 +-150 mV, 20% duty (dr_small_20) | 26.90 / 27.02 (+0.12) | not run / not run | not run / not run |
+| same, 50% (dr_small_50) | 26.87 / 27.00 (+0.12) | not run / not run | not run / not run |
+| same, 80% (dr_small_80) | 26.79 / 26.92 (+0.13) | not run / not run | not run / not run |
+| Delay to OUT falling, full swing, 20% (df_full_20) | 21.35 / 21.48 (+0.13) | not run / not run | not run / not run |
+| same, 80% (df_full_80) | 21.66 / 21.79 (+0.13) | not run / not run | not run / not run |
+| Delay to OUT falling, small swing, 20% (df_small_20) | 25.37 / 25.53 (+0.15) | not run / not run | not run / not run |
+| same, 80% (df_small_80) | 25.38 / 25.52 (+0.14) | not run / not run | not run / not run |
+| OUT high time at 20% duty (input high 41.7 ps), full swing (out_high_full_20) | 40.89 / 40.90 (+0.01) | not run / not run | not run / not run |
+| same, small swing (out_high_small_20) | 40.14 / 40.18 (+0.03) | not run / not run | not run / not run |
+| OUT low time at 80% duty (input low 41.7 ps), full swing (out_low_full_80) | 42.00 / 41.97 (-0.03) | not run / not run | not run / not run |
+| same, small swing (out_low_small_80) | 43.08 / 43.07 (-0.00) | not run / not run | not run / not run |
+| OUT 20-80% rise, full swing, 50% (out_tr20_80_full_50) | 4.47 / 4.47 (+0.00) | not run / not run | not run / not run |
+| OUT 80-20% fall, full swing, 50% (out_tf80_20_full_50) | 4.09 / 4.10 (+0.01) | not run / not run | not run / not run |
+| div2 E period over 4 cycles (8 input periods = 1666.7 ps) (e_per8_full_20) | 1666.7 / 1666.7 (+0.0) | not run / not run | not run / not run |
+| Receiver power, full swing, 20% (uW) (p_uw_full_20) | 6.89 / 6.88 (-0.01) | not run / not run | not run / not run |
+| same, 50% (uW) (p_uw_full_50) | 6.93 / 6.92 (-0.01) | not run / not run | not run / not run |
+| same, 80% (uW) (p_uw_full_80) | 6.88 / 6.87 (-0.01) | not run / not run | not run / not run |
+| Receiver power, small swing, 20% (uW) (p_uw_small_20) | 6.91 / 6.91 (+0.00) | not run / not run | not run / not run |
+| same, 50% (uW) (p_uw_small_50) | 6.93 / 6.93 (-0.00) | not run / not run | not run / not run |
+| same, 80% (uW) (p_uw_small_80) | 6.92 / 6.92 (+0.00) | not run / not run | not run / not run |
+| Standing current, both inputs at vdd/2, no clock (uA) (quiescent_ua_inputs_at_vdd2) | 20.5 / 20.5 (+0.0) | not run / not run | not run / not run |
+| Input high 16 ps toggles div2 (1 = yes) (toggle_h16) | 0 / 0 (+0) | not run / not run | not run / not run |
+| same, 20 ps (toggle_h20) | 1 / 1 (+0) | not run / not run | not run / not run |
+| same, 24 ps (toggle_h24) | 1 / 1 (+0) | not run / not run | not run / not run |
+| same, 28 ps (toggle_h28) | 1 / 1 (+0) | not run / not run | not run / not run |
+| same, 32 ps (toggle_h32) | 1 / 1 (+0) | not run / not run | not run / not run |
+| FB rise less the input crossing (the bench's FB timing) (fb_skew_ps) | not run / 2.12 | not run / not run | not run / not run |
+
+The earlier figures on this page (17.8 ps to OUT rising at tt, 16 ps narrowest pulse) were
+measured before the junction areas; with them the delays are about 4 ps longer at tt and the
+narrowest full-swing pulse that toggles div2 at tt is 20 ps (16 ps does not).
 
 ## Limits and open points
+- The bench's FB timing comes from an estimate of the replica path's delay at each corner
+  (`.param tfb`); fb_skew_ps shows how far from the crossing it landed.
 - The standing current of about 20 uA at tt flows only when both inputs sit at the same
   level with no clock (both tails and the first inverter conduct). With a clock the receiver
   takes about 5 uW at 4.8 GHz.

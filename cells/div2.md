@@ -49,49 +49,97 @@ A differential master-slave toggle flip-flop in which the slave is written throu
 | MPH1 / MNF1 (writer header / footer) | 3 / 7 | The footer's gate PH comes one inverter after PHB; a wide footer makes the slave's falling node as fast as its rising one, so E and O rise and fall with equal delay. |
 | MPW3, MPW4 / MNW3, MNW4 (writers) | 3 / 2 | Set with the footer for equal rising and falling delays at tt, ss and ff. |
 | MPH2, MNF2 / keeper pair | 2 / 1 | The keeper only holds; it is off while the writers act. |
-| MPE, MPO / MNE, MNO (outputs) | 4 / 3 | Each drives a line's NAND2 input (nfin=3) and wire, E also div4's clock inverter; 4 / 3 balances rise and fall with that load. |
+| MPE, MPO / MNE, MNO (outputs) | 4 / 3 | Each drives a line's input (the coarse section's nfin=1 inverter) and wire, E also div4's clock input. 4 / 3 balanced rise and fall with the load first planned, a line's NAND2 input of nfin=3; with the real load see the open points. |
 | MPR, MPRD | 2 | At nfin=1, E was still 0.46 V 100 ps after RSTB fell at ss: the reset pmos fights the keeper's nmos and footer in series. nfin=2 wins within that time. |
 | MPD, MND | 1 | A copy of div4's clock inverter: equal loads on E and O. |
 
 ## Measured figures (schematic, pre-layout)
 Deck `benches/cells/div2_tb.sp`, run as
 `tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/div2_tb_CORNER benches/cells/div2_tb.sp`
-for CORNER = tt, ss, ff. CK comes from the real receiver (full-swing differential input, 15 ps
-edges, 100 ohm x rfac a side, the phase detector's input devices on the pins). E drives a copy
-of a line's NAND2 input (nfin=3) and the real div4 (whose Q drives a kit INVx1); O drives a
-copy of a line's NAND2 input. Delays run from CK's rising vdd/2 crossing at div2's pin to E's
-or O's vdd/2 crossing. E rises and O falls at one CK edge; E falls and O rises at the next.
+for CORNER = tt (20 December 2026, the cells as committed, junction areas included; 21
+minutes on one thread, most of it in the four coarse sections' 1,608 transistors; the deck
+at ss and ff was not run in the time the run had, so those columns read "not run").
+CK comes from the real receiver (full-swing differential input, 15 ps edges, 100 ohm x rfac a
+side), whose pins carry the stated 20 fF x cfac and the real phase detector with its FB
+from the real replica, as in rcv_tb.sp. In copies a and b (4.8 GHz, 20% and 80% duty) E
+drives the real coarse section of a line and the real div4 (whose Q drives a kit INVx1) and
+O another real coarse section; in copies c and d (3.2 GHz) and in the narrow-pulse copies,
+E and O drive copies of a line's input devices (the coarse section's stage 0) and E the
+real div4. Delays run from CK's rising vdd/2 crossing at div2's pin to E's or O's vdd/2
+crossing. E rises and O falls at one CK edge; E falls and O rises at the next.
 
-| Figure (div2_tb.sp name, 4.8 GHz 20% duty unless stated) | tt | ss | ff |
+| Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| CK to E rising (ck_e_rise_ps_48_20) | 20.39 ps | 26.40 ps | 16.81 ps |
-| CK to E falling (ck_e_fall_ps_48_20) | 20.03 ps | 26.64 ps | 16.35 ps |
-| CK to O rising (ck_o_rise_ps_48_20) | 20.38 ps | 26.39 ps | 16.81 ps |
-| CK to O falling (ck_o_fall_ps_48_20) | 20.03 ps | 26.65 ps | 16.35 ps |
-| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | +0.36 ps | -0.25 ps | +0.47 ps |
-| Skew E falling - O rising, same CK edge (skew_efall_orise_ps_48_20) | -0.35 ps | +0.26 ps | -0.46 ps |
-| E duty / O duty (e_duty_pct_48_20, o_duty_pct_48_20) | 49.91 / 49.92 % | 50.06 / 50.06 % | 49.89 / 49.89 % |
-| Same at 80% duty: CK to E rising / falling (ck_e_*_ps_48_80) | 20.11 / 19.70 ps | 25.62 / 25.74 ps | 16.66 / 16.17 ps |
-| E duty at 80% input duty (e_duty_pct_48_80) | 49.90 % | 50.03 % | 49.88 % |
-| 3.2 GHz, 20% duty: CK to E rising / falling (ck_e_*_ps_32_20) | 20.42 / 20.07 ps | 26.45 / 26.71 ps | 16.84 / 16.37 ps |
-| 3.2 GHz, 80% duty: CK to E rising / falling (ck_e_*_ps_32_80) | 20.26 / 19.88 ps | 26.09 / 26.29 ps | 16.74 / 16.25 ps |
-| E duty at 3.2 GHz, 20% / 80% (e_duty_pct_32_*) | 49.95 / 49.94 % | 50.04 / 50.03 % | 49.93 / 49.92 % |
-| E period error over one E cycle, every case (e_period_err_ps_*) | within 0.005 ps | same | same |
-| E 20-80% rise / 80-20% fall (e_tr20_80_48_20, e_tf80_20_48_20) | 3.6 / 4.3 ps | 5.0 / 5.8 ps | 3.0 / 3.6 ps |
-| O 20-80% rise / 80-20% fall (o_tr20_80_48_20, o_tf80_20_48_20) | 3.7 / 4.4 ps | 5.1 / 5.8 ps | 3.0 / 3.7 ps |
-| Bump on resting E (low) / dip on resting E (high) when the master opens (e_bump_low_mv, e_dip_high_mv, 48_20) | 88 / 59 mV | 82 / 58 mV | 98 / 64 mV |
-| Power at 4.8 GHz, 20% / 80% duty (div2_power_uw_48_*) | 12.2 / 12.1 uW | 10.3 / 10.1 uW | 15.2 / 15.1 uW |
-| Reset with the clock running: max E / min O, both reset windows, all four copies (e_max_rst*, o_min_rst*) | 1.1 mV / 0.6996 V | 0.9 mV / 0.6644 V | 1.5 mV / 0.7346 V |
-| Narrowest CK high time that toggles, 4.8 GHz, 6 ps edges (toggle_w9 ... toggle_w20) | 10 ps (9 fails) | 12 ps (11 fails) | 9 ps or less |
-| Narrowest CK low time that toggles (toggle_l10 ... toggle_l25) | 14 ps (10 fails) | 14 ps (10 fails) | 10 ps or less |
+| CK to E rising, 4.8 GHz 20% (ck_e_rise_ps_48_20) | 27.73 | not run | not run |
+| CK to E falling (ck_e_fall_ps_48_20) | 27.79 | not run | not run |
+| CK to O rising (ck_o_rise_ps_48_20) | 27.72 | not run | not run |
+| CK to O falling (ck_o_fall_ps_48_20) | 27.79 | not run | not run |
+| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | -0.07 | not run | not run |
+| Skew E falling - O rising (skew_efall_orise_ps_48_20) | 0.07 | not run | not run |
+| E duty (%) (e_duty_pct_48_20) | 50.01 | not run | not run |
+| O duty (%) (o_duty_pct_48_20) | 50.02 | not run | not run |
+| 4.8 GHz 80%: CK to E rising (ck_e_rise_ps_48_80) | 26.42 | not run | not run |
+| 4.8 GHz 80%: CK to E falling (ck_e_fall_ps_48_80) | 26.42 | not run | not run |
+| E duty at 80% input duty (%) (e_duty_pct_48_80) | 50.00 | not run | not run |
+| 3.2 GHz 20%: CK to E rising (ck_e_rise_ps_32_20) | 27.80 | not run | not run |
+| 3.2 GHz 20%: CK to E falling (ck_e_fall_ps_32_20) | 27.89 | not run | not run |
+| 3.2 GHz 80%: CK to E rising (ck_e_rise_ps_32_80) | 27.26 | not run | not run |
+| 3.2 GHz 80%: CK to E falling (ck_e_fall_ps_32_80) | 27.26 | not run | not run |
+| E period error over one E cycle (e_period_err_ps_48_20) | -0.000 | not run | not run |
+| Bump on resting E, low (mV) (e_bump_low_mv_48_20) | 91 | not run | not run |
+| Dip on resting E, high (mV) (e_dip_high_mv_48_20) | 59 | not run | not run |
+| Power at 4.8 GHz, 20% (uW) (div2_power_uw_48_20) | 16.67 | not run | not run |
+| Power at 4.8 GHz, 80% (uW) (div2_power_uw_48_80) | 16.07 | not run | not run |
+| Reset with the clock running: max E, second window (mV) (e_max_rst1_48_20) | 0.57 | not run | not run |
+| min O, second window (V) (o_min_rst1_48_20) | 0.6971 | not run | not run |
+| CK high 9 ps toggles (toggle_w9) | 0 | not run | not run |
+| CK high 10 ps (toggle_w10) | 0 | not run | not run |
+| CK high 11 ps (toggle_w11) | 0 | not run | not run |
+| CK high 12 ps (toggle_w12) | 0 | not run | not run |
+| CK high 13 ps (toggle_w13) | 1 | not run | not run |
+| CK high 14 ps (toggle_w14) | 1 | not run | not run |
+| CK low 10 ps toggles (toggle_l10) | 0 | not run | not run |
+| CK low 14 ps (toggle_l14) | 1 | not run | not run |
+| CK low 18 ps (toggle_l18) | 1 | not run | not run |
 
-The receiver's output in the same runs is high for 41.1 ps (tt), 40.7 ps (ss) and 41.4 ps (ff)
-at 20% duty and low for 41.4, 41.5 and 41.2 ps at 80% duty (rcv_tb.sp): about three times the
-narrowest pulse div2 needs at ss. The second reset window starts 100 ps after RSTB falls, so
-E = 0 and O = 1 are reached within 100 ps of RSTB at every corner.
+The figures earlier on this page (20.4 ps CK to E at tt) were measured before the junction
+areas. What the real neighbours moved (the deck as it was before the change: a line's input
+modelled as an nfin=3 NAND2 on E and O, two nfin=4 gates a pin and no pin capacitor, run at
+tt on a copy of it into build/before/run/div2_tb_tt, against build/run/div2_tb_tt):
 
-Worst rising-falling mismatch of one output is 0.47 ps (ff), i.e. a duty error of 0.11% of
-E's period; E and O track each other within 0.01 ps on like edges.
+| Figure (bench name) | tt before / after (change) | ss | ff |
+|---|---|---|---|
+| CK to E rising, 4.8 GHz 20% (ck_e_rise_ps_48_20) | 28.35 / 27.73 (-0.62) | not run / not run | not run / not run |
+| CK to E falling (ck_e_fall_ps_48_20) | 28.55 / 27.79 (-0.76) | not run / not run | not run / not run |
+| CK to O rising (ck_o_rise_ps_48_20) | 28.34 / 27.72 (-0.62) | not run / not run | not run / not run |
+| CK to O falling (ck_o_fall_ps_48_20) | 28.56 / 27.79 (-0.76) | not run / not run | not run / not run |
+| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | -0.21 / -0.07 (+0.14) | not run / not run | not run / not run |
+| Skew E falling - O rising (skew_efall_orise_ps_48_20) | 0.21 / 0.07 (-0.14) | not run / not run | not run / not run |
+| E duty (%) (e_duty_pct_48_20) | 50.05 / 50.01 (-0.03) | not run / not run | not run / not run |
+| O duty (%) (o_duty_pct_48_20) | 50.05 / 50.02 (-0.03) | not run / not run | not run / not run |
+| 4.8 GHz 80%: CK to E rising (ck_e_rise_ps_48_80) | 27.04 / 26.42 (-0.62) | not run / not run | not run / not run |
+| 4.8 GHz 80%: CK to E falling (ck_e_fall_ps_48_80) | 27.18 / 26.42 (-0.76) | not run / not run | not run / not run |
+| E duty at 80% input duty (%) (e_duty_pct_48_80) | 50.03 / 50.00 (-0.04) | not run / not run | not run / not run |
+| 3.2 GHz 20%: CK to E rising (ck_e_rise_ps_32_20) | 28.42 / 27.80 (-0.62) | not run / not run | not run / not run |
+| 3.2 GHz 20%: CK to E falling (ck_e_fall_ps_32_20) | 28.66 / 27.89 (-0.76) | not run / not run | not run / not run |
+| 3.2 GHz 80%: CK to E rising (ck_e_rise_ps_32_80) | 27.88 / 27.26 (-0.62) | not run / not run | not run / not run |
+| 3.2 GHz 80%: CK to E falling (ck_e_fall_ps_32_80) | 28.02 / 27.26 (-0.76) | not run / not run | not run / not run |
+| E period error over one E cycle (e_period_err_ps_48_20) | -0.000 / -0.000 (+0.000) | not run / not run | not run / not run |
+| Bump on resting E, low (mV) (e_bump_low_mv_48_20) | 90 / 91 (+1) | not run / not run | not run / not run |
+| Dip on resting E, high (mV) (e_dip_high_mv_48_20) | 57 / 59 (+2) | not run / not run | not run / not run |
+| Power at 4.8 GHz, 20% (uW) (div2_power_uw_48_20) | 17.21 / 16.67 (-0.55) | not run / not run | not run / not run |
+| Power at 4.8 GHz, 80% (uW) (div2_power_uw_48_80) | 16.61 / 16.07 (-0.55) | not run / not run | not run / not run |
+| Reset with the clock running: max E, second window (mV) (e_max_rst1_48_20) | 0.55 / 0.57 (+0.02) | not run / not run | not run / not run |
+| min O, second window (V) (o_min_rst1_48_20) | 0.6984 / 0.6971 (-0.0013) | not run / not run | not run / not run |
+| CK high 9 ps toggles (toggle_w9) | 0 / 0 (+0) | not run / not run | not run / not run |
+| CK high 10 ps (toggle_w10) | 0 / 0 (+0) | not run / not run | not run / not run |
+| CK high 11 ps (toggle_w11) | 0 / 0 (+0) | not run / not run | not run / not run |
+| CK high 12 ps (toggle_w12) | 0 / 0 (+0) | not run / not run | not run / not run |
+| CK high 13 ps (toggle_w13) | 1 / 1 (+0) | not run / not run | not run / not run |
+| CK high 14 ps (toggle_w14) | 1 / 1 (+0) | not run / not run | not run / not run |
+| CK low 10 ps toggles (toggle_l10) | 0 / 0 (+0) | not run / not run | not run / not run |
+| CK low 14 ps (toggle_l14) | 1 / 1 (+0) | not run / not run | not run / not run |
+| CK low 18 ps (toggle_l18) | 1 / 1 (+0) | not run / not run | not run / not run |
 
 ## Limits and open points
 - When the master opens (CK falling), its nodes share charge with E and O through the passes:
@@ -103,10 +151,15 @@ E's period; E and O track each other within 0.01 ps on like edges.
   edge follows RSTB instead of a CK edge; a release within a few ps of a CK edge can make a
   short PH pulse. The loop does not care which input edge E starts on, but the logic should
   release RSTB and then wait a few CLK8 cycles before it trusts the detectors.
-- The bench loads E and O with a NAND2 input of nfin=3, the line's first stage as first
-  planned. The coarse cell as it now stands presents an nfin=1 inverter instead. One run of a
-  copy of div2_tb.sp with that lighter load (copies a and b only, build/run/div2_lightload_*,
-  not kept as a bench) gave CK to E rising / falling of 19.74 / 19.27 ps (tt), 25.58 / 25.66 ps
-  (ss) and 16.26 / 15.68 ps (ff): the rising-falling mismatch grows to 0.58 ps at ff. If the
-  line's input stays that light, the output inverters can be re-balanced.
+- **The real line load (open point, no change proposed from tt).** A line presents the coarse
+  section's nfin=1 inverter, not the nfin=3 NAND2 that the outputs were sized on. With the
+  real coarse sections on E and O at tt every CK-to-output delay is 0.62 ps (rising) and 0.76
+  ps (falling) shorter than with the NAND2 copies in the same deck, and rise - fall of E moves
+  from -0.20 to -0.06 ps (4.8 GHz, 20% duty): closer to balance, so tt asks for no change.
+  Copies c and d, whose loads are copies of the line's stage 0 rather than whole coarse
+  sections, moved by the same 0.62 / 0.76 ps, so the copy stands for the line's input. The
+  earlier run with a lighter load (copies a and b only, before this bench, build/run/
+  div2_lightload_*) put the mismatch at 0.58 ps at ff; ss and ff with this bench were not run,
+  and if ff confirms it, MPE/MPO 4 -> 3 fins (against MNE/MNO 3) is the change to try.
+
 - Random jitter of E and O is not estimated here (bench rj).

@@ -72,96 +72,155 @@ Every net the cell drives (FBi, the 64 branch inner nodes, MIX, M1, M1B, M1BN, S
 M2, OUT) carries `{cwire}` to VSS.
 
 ## Measured figures (schematic, pre-layout)
-Deck `benches/cells/pmix_tb.sp`, run by `tclsh scripts/run_deck.tcl -corner C -kit -dir
-build/run/pmix_tb_C benches/cells/pmix_tb.sp` for C = tt, ss, ff, with 0.5 ps maximum step.
-- TA and TB come from two copies of a coarse tap: a pulse source (8 ps edges) through
-  200 ohm, an nfin=2 inverter, then a NAND2 of nfin=3 with its other input high, the size of
-  the coarse section's output NAND2. The taps are 25 ps apart at tt, 32 ps at ss and 20 ps at
-  ff.
+Deck `benches/cells/pmix_tb.sp`, run by `tclsh scripts/run_deck.tcl -kit -corner C -dir
+build/run/pmix_tb_C benches/cells/pmix_tb.sp` for C = tt, ss, ff, with 0.5 ps maximum step
+(20 December 2026, the cells as committed, junction areas included; the run at tt took
+19 minutes on one thread; ss and ff where the table says so).
+- TA and TB come from the real coarse section (cell coarse): its symmetric output NAND2s
+  (PMOS 5 / NMOS 3 stacks) drive the mixer, as in a line. Its IN comes from a copy of div2's
+  output stage (nfin 4/3) fed with 8 ps edges through 100 ohm x rfac. Steps 0..16 select taps
+  0 (TA) and 1 (TB); steps 17..19 taps 1 (TB, early) and 2 (TA). The tap spacing is the coarse
+  section's own stage.
 - The clock is 2.4 GHz, the rate of E and O at a 4.8 GHz input.
-- F0..F15 come from the kit's INVx1_ASAP7_75t_L.
-- OUT carries a copy of the XOR's input devices (two nmos and two pmos gates of nfin=2) and
-  cwire.
+- F0..F15 and C0..C23 come from the kit's INVx1_ASAP7_75t_L.
+- OUT drives what DE drives in the IP: the real xor (B held at VDD) into obuf and 20 fF, and
+  the real replica.
 - Each code is held for two periods and measured in the second one. Delays run from TA's
   vdd/2 crossing to OUT's.
 
-| Figure | tt | ss | ff |
+| Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| TA to OUT, code 0 / code 16, rising (ps) | 90.34 / 115.11 | 137.77 / 169.46 | 62.02 / 81.83 |
-| step_r / step_f, mean step (ps) | 1.548 / 1.565 | 1.981 / 2.002 | 1.238 / 1.253 |
-| dnl_r_max / dnl_f_max (steps) | 0.24 / 0.21 | 0.18 / 0.16 | 0.30 / 0.26 |
-| inl_r_max / inl_f_max (steps, endpoint line) | 1.00 / 0.84 | 0.71 / 0.67 | 1.27 / 1.02 |
-| rise - fall over n = 0..16 (ps) | -0.29 .. +0.13 | -0.29 .. +0.05 | -0.42 .. +0.08 |
-| mm_max, worst abs(rise - fall) (ps) | 0.29 | 0.29 | 0.42 |
-| tap spacing rise / fall at code 0, 8, 16 (ps) | 25.04 25.09 24.96 / 25.10 25.13 24.90 | 32.05 32.12 31.95 / 32.16 32.14 31.84 | 20.04 20.08 19.96 / 20.06 20.14 19.94 |
-| TA edges rise / fall, 10-90 (ps) | 13.94 / 19.50 | 18.75 / 24.46 | 11.83 / 17.54 |
-| MIX fall / rise, 10-90, code 0 (ps) | 57.53 / 60.79 | 93.35 / 104.58 | 37.80 / 38.57 |
-| MIX fall / rise, 10-90, code 16 (ps) | 57.42 / 60.90 | 93.15 / 107.83 | 37.74 / 38.65 |
-| S2 rise / fall, 10-90 (ps) | 61.62 / 59.57 | 104.13 / 93.87 | 40.04 / 40.67 |
-| OUT rise / fall, 10-90 (ps) | 5.67 / 4.95 | 8.64 / 7.28 | 4.37 / 3.86 |
-| swapped taps, swp_r / swp_f at n = 4 (ps) | +0.09 / -0.06 | +0.14 / -0.09 | +0.07 / -0.05 |
-| swapped taps, swp_r / swp_f at n = 8 (ps) | -0.01 / +0.01 | -0.01 / 0.00 | -0.01 / +0.01 |
-| swapped taps, swp_r / swp_f at n = 12 (ps) | -0.10 / +0.07 | -0.15 / +0.09 | -0.09 / +0.07 |
-| p_pmix, the cell's supply, 2.4 GHz, code 8 (uW) | 49.1 | 49.4 | 49.3 |
-| p_taps, the two tap copies with their pre-drivers (uW) | 6.1 | 5.0 | 7.8 |
+| TA to OUT, code 0, rising (dr0) | 108.96 | not run | not run |
+| TA to OUT, code 16, rising (dr16) | 136.23 | not run | not run |
+| TA to OUT, code 0, falling (df0) | 106.60 | not run | not run |
+| TA to OUT, code 16, falling (df16) | 134.13 | not run | not run |
+| step_r, mean step (step_r) | 1.705 | not run | not run |
+| step_f, mean step (step_f) | 1.721 | not run | not run |
+| dnl_r_max (steps) (dnl_r_max) | 0.22 | not run | not run |
+| dnl_f_max (steps) (dnl_f_max) | 0.22 | not run | not run |
+| inl_r_max (steps) (inl_r_max) | 0.94 | not run | not run |
+| inl_f_max (steps) (inl_f_max) | 0.92 | not run | not run |
+| mm_max, worst abs(rise - fall) (mm_max) | 2.36 | not run | not run |
+| rise - fall, code 0 (mm0) | 2.36 | not run | not run |
+| rise - fall, code 8 (mm8) | 2.24 | not run | not run |
+| rise - fall, code 16 (mm16) | 2.10 | not run | not run |
+| tap spacing, rise, code 0 (sp_r0) | 27.59 | not run | not run |
+| tap spacing, fall, code 0 (sp_f0) | 27.59 | not run | not run |
+| TA 10-90% rise (ta_tr) | 14.80 | not run | not run |
+| TA 90-10% fall (ta_tf) | 15.73 | not run | not run |
+| TA 20-80% rise (ta_tr2080) | 9.99 | not run | not run |
+| TA 80-20% fall (ta_tf8020) | 10.22 | not run | not run |
+| MIX fall 10-90, code 0 (mix_tf0) | 67.01 | not run | not run |
+| MIX rise 10-90, code 0 (mix_tr0) | 69.83 | not run | not run |
+| S2 rise 10-90 (s2_tr0) | 68.03 | not run | not run |
+| S2 fall 10-90 (s2_tf0) | 65.91 | not run | not run |
+| OUT rise 10-90 (out_tr) | 7.36 | not run | not run |
+| OUT fall 10-90 (out_tf) | 6.40 | not run | not run |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.12 | not run | not run |
+| swp_f, n = 4 (swp_f4) | -0.12 | not run | not run |
+| swp_r, n = 8 (swp_r8) | 0.01 | not run | not run |
+| swp_r, n = 12 (swp_r12) | -0.10 | not run | not run |
+| swp_f, n = 12 (swp_f12) | 0.05 | not run | not run |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 | not run | not run |
+| p_taps, the tap source (uW) (p_taps) | 70.3 | not run | not run |
 
-The mixer is monotonic at every corner. The rising-edge steps run from 1.18 to 1.89 ps at tt,
-1.63 to 2.28 ps at ss and 0.87 to 1.58 ps at ff: larger near TA and smaller near TB (the
-bow). The
-swapped-tap rows compare a delay measured from the early tap TB, at code n, with code
-16-n's delay from TA; they agree within 0.15 ps. p_pmix includes the crowbar current of
-MP1/MN1 and MP2/MN2, which read slow nodes. It is well inside the specification's 2 mW for
-the whole analog part.
+Rise - fall stands at +2.1 to +2.4 ps at tt over every code, against +0.7 to +1.0 ps with the
+earlier taps in the same run conditions and the 0.29 ps that this page quoted before the
+junction areas: a line's rise - fall becomes an alternating error of CKOUT's rising edges
+(deterministic jitter), so this is an open point (below). The mixer stays monotonic; the
+swapped-tap check agrees within 0.12 ps. p_taps is now the whole coarse section with its
+input driver, not two NAND2 copies.
+
+What the real neighbours moved (the same deck before the change: taps from a plain nfin=3
+NAND2 behind an nfin=2 inverter, 200 ohm, and a copy of the XOR's input devices on OUT; run
+folders build/before/run/pmix_tb_C against build/run/pmix_tb_C):
+
+| Figure (bench name) | tt before / after (change) | ss | ff |
+|---|---|---|---|
+| TA to OUT, code 0, rising (dr0) | 109.18 / 108.96 (-0.22) | not run / not run | not run / not run |
+| TA to OUT, code 16, rising (dr16) | 133.91 / 136.23 (+2.33) | not run / not run | not run / not run |
+| TA to OUT, code 0, falling (df0) | 108.25 / 106.60 (-1.65) | not run / not run | not run / not run |
+| TA to OUT, code 16, falling (df16) | 133.22 / 134.13 (+0.92) | not run / not run | not run / not run |
+| step_r, mean step (step_r) | 1.545 / 1.705 (+0.160) | not run / not run | not run / not run |
+| step_f, mean step (step_f) | 1.561 / 1.721 (+0.160) | not run / not run | not run / not run |
+| dnl_r_max (steps) (dnl_r_max) | 0.19 / 0.22 (+0.03) | not run / not run | not run / not run |
+| dnl_f_max (steps) (dnl_f_max) | 0.16 / 0.22 (+0.05) | not run / not run | not run / not run |
+| inl_r_max (steps) (inl_r_max) | 0.81 / 0.94 (+0.14) | not run / not run | not run / not run |
+| inl_f_max (steps) (inl_f_max) | 0.66 / 0.92 (+0.26) | not run / not run | not run / not run |
+| mm_max, worst abs(rise - fall) (mm_max) | 1.05 / 2.36 (+1.31) | not run / not run | not run / not run |
+| rise - fall, code 0 (mm0) | 0.94 / 2.36 (+1.42) | not run / not run | not run / not run |
+| rise - fall, code 8 (mm8) | 1.02 / 2.24 (+1.23) | not run / not run | not run / not run |
+| rise - fall, code 16 (mm16) | 0.69 / 2.10 (+1.41) | not run / not run | not run / not run |
+| tap spacing, rise, code 0 (sp_r0) | 25.08 / 27.59 (+2.51) | not run / not run | not run / not run |
+| tap spacing, fall, code 0 (sp_f0) | 25.18 / 27.59 (+2.42) | not run / not run | not run / not run |
+| TA 10-90% rise (ta_tr) | 13.93 / 14.80 (+0.87) | not run / not run | not run / not run |
+| TA 90-10% fall (ta_tf) | 19.48 / 15.73 (-3.75) | not run / not run | not run / not run |
+| TA 20-80% rise (ta_tr2080) | not run / 9.99 | not run / not run | not run / not run |
+| TA 80-20% fall (ta_tf8020) | not run / 10.22 | not run / not run | not run / not run |
+| MIX fall 10-90, code 0 (mix_tf0) | 67.10 / 67.01 (-0.09) | not run / not run | not run / not run |
+| MIX rise 10-90, code 0 (mix_tr0) | 70.49 / 69.83 (-0.66) | not run / not run | not run / not run |
+| S2 rise 10-90 (s2_tr0) | 68.03 / 68.03 (-0.00) | not run / not run | not run / not run |
+| S2 fall 10-90 (s2_tf0) | 65.91 / 65.91 (+0.00) | not run / not run | not run / not run |
+| OUT rise 10-90 (out_tr) | 7.69 / 7.36 (-0.33) | not run / not run | not run / not run |
+| OUT fall 10-90 (out_tf) | 6.49 / 6.40 (-0.09) | not run / not run | not run / not run |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.10 / 0.12 (+0.02) | not run / not run | not run / not run |
+| swp_f, n = 4 (swp_f4) | -0.07 / -0.12 (-0.05) | not run / not run | not run / not run |
+| swp_r, n = 8 (swp_r8) | -0.01 / 0.01 (+0.01) | not run / not run | not run / not run |
+| swp_r, n = 12 (swp_r12) | -0.11 / -0.10 (+0.01) | not run / not run | not run / not run |
+| swp_f, n = 12 (swp_f12) | 0.08 / 0.05 (-0.02) | not run / not run | not run / not run |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 57.6 / 58.2 (+0.6) | not run / not run | not run / not run |
+| p_taps, the tap source (uW) (p_taps) | 6.1 / 70.3 (+64.2) | not run / not run | not run / not run |
 
 ### Delay per code (TA edge to OUT edge, ps; rise - fall in ps)
 Same deck and runs (build/run/pmix_tb_tt, _ss, _ff).
 
-| n | tt rise | tt fall | tt rise-fall | ss rise | ss fall | ss rise-fall | ff rise | ff fall | ff rise-fall |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 90.34 | 90.37 | -0.03 | 137.77 | 137.72 | +0.05 | 62.02 | 62.20 | -0.18 |
-| 1 | 92.23 | 92.19 | +0.04 | 140.05 | 140.01 | +0.04 | 63.60 | 63.64 | -0.05 |
-| 2 | 94.08 | 94.00 | +0.08 | 142.31 | 142.27 | +0.04 | 65.14 | 65.11 | +0.03 |
-| 3 | 95.90 | 95.78 | +0.11 | 144.52 | 144.49 | +0.03 | 66.65 | 66.58 | +0.07 |
-| 4 | 97.66 | 97.54 | +0.12 | 146.70 | 146.68 | +0.02 | 68.12 | 68.03 | +0.08 |
-| 5 | 99.39 | 99.26 | +0.13 | 148.85 | 148.84 | +0.00 | 69.53 | 69.45 | +0.08 |
-| 6 | 101.07 | 100.95 | +0.12 | 150.95 | 150.96 | -0.01 | 70.90 | 70.84 | +0.06 |
-| 7 | 102.70 | 102.59 | +0.10 | 153.01 | 153.04 | -0.03 | 72.22 | 72.19 | +0.03 |
-| 8 | 104.28 | 104.20 | +0.08 | 155.03 | 155.07 | -0.05 | 73.49 | 73.49 | -0.00 |
-| 9 | 105.81 | 105.76 | +0.05 | 157.00 | 157.06 | -0.06 | 74.71 | 74.75 | -0.04 |
-| 10 | 107.29 | 107.27 | +0.02 | 158.93 | 159.01 | -0.08 | 75.88 | 75.97 | -0.09 |
-| 11 | 108.72 | 108.74 | -0.02 | 160.81 | 160.92 | -0.11 | 77.00 | 77.14 | -0.14 |
-| 12 | 110.10 | 110.17 | -0.06 | 162.64 | 162.78 | -0.14 | 78.07 | 78.26 | -0.19 |
-| 13 | 111.43 | 111.54 | -0.11 | 164.42 | 164.59 | -0.17 | 79.08 | 79.33 | -0.24 |
-| 14 | 112.71 | 112.88 | -0.17 | 166.15 | 166.36 | -0.20 | 80.05 | 80.35 | -0.30 |
-| 15 | 113.94 | 114.16 | -0.22 | 167.84 | 168.08 | -0.24 | 80.96 | 81.32 | -0.36 |
-| 16 | 115.11 | 115.40 | -0.29 | 169.46 | 169.76 | -0.29 | 81.83 | 82.25 | -0.42 |
+| n | tt rise | tt fall | tt rise-fall |
+|---|---|---|---|
+| 0 | 108.96 | 106.60 | +2.36 |
+| 1 | 111.02 | 108.67 | +2.35 |
+| 2 | 113.05 | 110.71 | +2.34 |
+| 3 | 115.02 | 112.70 | +2.32 |
+| 4 | 116.96 | 114.65 | +2.30 |
+| 5 | 118.84 | 116.55 | +2.29 |
+| 6 | 120.68 | 118.40 | +2.27 |
+| 7 | 122.46 | 120.21 | +2.26 |
+| 8 | 124.20 | 121.96 | +2.24 |
+| 9 | 125.89 | 123.66 | +2.23 |
+| 10 | 127.52 | 125.31 | +2.22 |
+| 11 | 129.10 | 126.90 | +2.20 |
+| 12 | 130.63 | 128.45 | +2.19 |
+| 13 | 132.11 | 129.94 | +2.17 |
+| 14 | 133.54 | 131.39 | +2.15 |
+| 15 | 134.91 | 132.79 | +2.13 |
+| 16 | 136.23 | 134.13 | +2.10 |
 
-### INL per code (steps, endpoint line; DNL is its difference)
-| n | tt rise | tt fall | ss rise | ss fall | ff rise | ff fall |
-|---|---|---|---|---|---|---|
-| 1 | +0.22 | +0.16 | +0.15 | +0.14 | +0.27 | +0.15 |
-| 2 | +0.42 | +0.32 | +0.29 | +0.27 | +0.52 | +0.33 |
-| 3 | +0.59 | +0.46 | +0.41 | +0.38 | +0.74 | +0.50 |
-| 4 | +0.73 | +0.58 | +0.51 | +0.48 | +0.92 | +0.66 |
-| 5 | +0.85 | +0.68 | +0.59 | +0.55 | +1.07 | +0.79 |
-| 6 | +0.93 | +0.76 | +0.65 | +0.61 | +1.17 | +0.90 |
-| 7 | +0.98 | +0.81 | +0.69 | +0.65 | +1.24 | +0.97 |
-| 8 | +1.00 | +0.84 | +0.71 | +0.67 | +1.27 | +1.02 |
-| 9 | +0.99 | +0.84 | +0.71 | +0.66 | +1.25 | +1.02 |
-| 10 | +0.95 | +0.80 | +0.68 | +0.63 | +1.20 | +0.99 |
-| 11 | +0.87 | +0.74 | +0.63 | +0.58 | +1.10 | +0.92 |
-| 12 | +0.77 | +0.65 | +0.56 | +0.51 | +0.96 | +0.82 |
-| 13 | +0.62 | +0.53 | +0.46 | +0.42 | +0.78 | +0.67 |
-| 14 | +0.45 | +0.39 | +0.33 | +0.30 | +0.56 | +0.49 |
-| 15 | +0.24 | +0.21 | +0.18 | +0.16 | +0.30 | +0.26 |
+INL per code (steps, endpoint line; DNL is its difference):
+
+| n | tt rise | tt fall |
+|---|---|---|
+| 1 | +0.21 | +0.20 |
+| 2 | +0.40 | +0.39 |
+| 3 | +0.56 | +0.55 |
+| 4 | +0.69 | +0.68 |
+| 5 | +0.80 | +0.78 |
+| 6 | +0.87 | +0.86 |
+| 7 | +0.92 | +0.91 |
+| 8 | +0.94 | +0.92 |
+| 9 | +0.93 | +0.91 |
+| 10 | +0.89 | +0.87 |
+| 11 | +0.82 | +0.80 |
+| 12 | +0.72 | +0.70 |
+| 13 | +0.58 | +0.56 |
+| 14 | +0.42 | +0.41 |
+| 15 | +0.22 | +0.22 |
 
 In the line the zig-zag of "Line codes" runs through this curve forward in even segments
 and backward in odd ones. Since the curve depends only on how many units follow the late
 tap, the delay still rises by one (uneven) step for each step of the controller's position.
 
 ### Sensitivity to the tap edges
-Same deck, tt, with `.param ntap` (the tap NAND2's fins) changed from 3. Run folders:
-build/run/pmix_tb_tt_ntap2 and _ntap4.
+The earlier deck (taps from a plain NAND2 of `ntap` fins, before the junction areas), tt,
+with `.param ntap` changed from 3. Run folders: build/run/pmix_tb_tt_ntap2 and _ntap4.
 
 | ntap | TA edges rise / fall, 10-90 (ps) | rise - fall over n (ps) | inl_r_max / inl_f_max |
 |---|---|---|---|
@@ -174,7 +233,7 @@ NAND2 into this load gives 20 / 28 ps edges rather than 12 to 15 ps, and moves r
 about -1 ps.
 
 ### Threshold-offset sensitivity (tt)
-One device at a time was given `delvtrand=15m`. Each run used a copy of pmix_tb.sp with the
+With the earlier deck (before the junction areas), one device at a time was given `delvtrand=15m`. Each run used a copy of pmix_tb.sp with the
 netlisted cell pasted in, that device line changed, and a 1 ps step; the unchanged copy gives
 the same rise - fall as the deck within 0.01 ps. Run folders: build/run/pmix_v_s_DEVICE.
 Here is how much rise - fall moved (ps, the same at codes 0, 8 and 16 within 0.02 ps):
@@ -195,8 +254,17 @@ Larger fins do not lower it under the project's mismatch model. The 16 units har
   less and monotonic steps. No specification row reads INL, since both loops close around
   the line by bang-bang steps. A larger CMIX would flatten it at the cost of delay (169.8 ps
   TA to OUT at ss, code 16, already).
-- The rise/fall skew is 0.42 ps or less at the three corners only for taps like the bench's
-  (nfin=3 NAND2, about 14 / 19.5 ps at tt). It moves by about 1 ps for nfin=2 taps.
+- **Rise - fall with the real taps (open point, cell unchanged).** With the coarse section's
+  own output NAND2s as taps (20-80% edges 9.99 / 10.22 ps at tt, 10-90% 14.80 / 15.73 ps,
+  against 13.93 / 19.48 ps from the earlier plain nfin=3 NAND2) rise - fall is +2.10 to
+  +2.36 ps at tt (mm_max 2.36 ps; build/run/pmix_tb_tt), where it was balanced to 0.29 ps on
+  the earlier taps before the junction areas. The cell needs rebalancing towards a slower falling (or faster rising) edge at OUT. The
+  sizing notes above give about +0.8 ps of rise - fall for one more nMOS fin on the output
+  inverter (3/3 against 3/4), and the threshold sensitivities (earlier deck) -1.47 ps for
+  15 mV more drive on MN2 and -1.23 ps on MP1. So the first candidates are one nMOS fin less
+  on the output inverter (MN3 6 -> 5, about -0.8 ps) with MN2 or MP1 one fin stronger.
+  Not run: a sizing sweep with this bench at the
+  three corners, then the line bench and the loop's jitter row.
 - Under 15 mV threshold offsets, the estimate above gives about 3 ps of rise/fall skew; no
   mismatch run was made.
 - MIX and S2 are slow nodes. Their random-jitter share (S2 is the smaller one, 2.8 fF plus

@@ -46,8 +46,10 @@ path = DE rising (vdd/2) to CKOUT rising; rep = DE rising to FB rising; diff = p
 (positive: CKOUT later than FB, so the locked output lags the input by that much before the
 detector's offset); p_rep = the replica's own supply over two DE periods (its load
 included); fb_skew = FB's rise less the input's nearest rising crossing in this open-loop
-run (the recorded positions hold FB within a few ps of the crossing, so the detector sees
-FB as it does at lock).
+run: at the recorded positions FB lands within 7 ps of the crossing with the locked wire
+loads (within a few fine steps of 1.7 ps: the positions were found by the loop's own
+calibration, at its own time step and input source), so the detector is in the state it is
+in at lock; with the doubled wires FB moves with the replica's delay, up to 9.7 ps.
 
 | corner | replica | cwire_out | path (ps) | rep (ps) | diff (ps) | p_rep (uW) | i_rep (uA) | FB 20-80% rise (ps) | fb_skew (ps) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -93,97 +93,108 @@ inverter.
 ## The bench
 `benches/cells/coarse_tb.sp`, run with
 `tclsh scripts/run_deck.tcl -kit -corner C -dir build/run/coarse_tb_C benches/cells/coarse_tb.sp`.
-IN comes from an nfin=3 inverter (the divider's output stage) driven from a 15 ps-edge
-source through 100 ohm at 2.4 GHz, the half-rate clock of a 4.8 GHz input. Every code
-input is driven by a kit inverter INVx1_ASAP7_75t_L. TA and TB drive the real phase mixer,
-cell pmix as netlisted from cells/pmix.sch at the time of the runs, at code n = 8; its OUT
-drives a kit inverter. The cell has its own supply source, so its power is its own.
-method=trap, maximum step 0.5 ps. The codes run the controller's zig-zag: segment s = 0 ..
-22 selects taps s and s+1 for 1.625 clock periods, so the 22 code changes fall at eight
-phases of the clock. Each output edge is matched to its IN edge by walking back along the
-cell's tap nodes. Late in the run the measured times resolve to 0.01 ps (seven
-significant digits). The bench adds 24 kit code inverters and pmix's 173 devices, and sets
-`.nodeset` on the chain's nodes for the start state.
+IN is O of the real divider (cell div2), whose CK comes from a 4.8 GHz source with 15 ps
+edges through 100 ohm x rfac, so IN is the half-rate clock of a 4.8 GHz input with div2's
+own output edges (nfin 4/3); div2's E drives the real div4 and a copy of the even line's
+input devices (this cell's stage 0). Every code input is driven by a kit inverter
+INVx1_ASAP7_75t_L. TA and TB drive the real phase mixer at code n = 8, whose OUT drives the
+real xor (B at VDD) into obuf and 20 fF, and the real replica. The cell has its own supply
+source, so its power is its own. method=trap, KLU, maximum step 0.5 ps. The codes run the
+controller's zig-zag: segment s = 0 .. 22 selects taps s and s+1 for 1.625 clock periods, so
+the 22 code changes fall at eight phases of the clock. Each output edge is matched to its IN
+edge by walking back along the cell's tap nodes. Late in the run the measured times resolve
+to 0.01 ps (seven significant digits). The bench sets `.nodeset` on the chain's nodes for
+the start state (every stage is non-inverting, so each M node is the complement of IN and
+each T node equals it; the deck of before 20 December 2026 set alternate nodes the wrong
+way, which the operating point's gmin stepping absorbed).
 
-ff at 105 C: the corner header sets `.temp 0`, and ngspice takes the last `.temp` of a
+ff at 105 C (run with the earlier deck only): the corner header sets `.temp 0`, and ngspice takes the last `.temp` of a
 deck. The deck was copied to build/coarse_gen/coarse_tb_ff105.sp with a comment line and
 `.temp 105` added right after `.include header.spice`, and that copy was run with
 `-corner ff -dir build/run/coarse_tb_ff105`; its log reads "Doing analysis at TEMP =
 105". tt, ss and ff ran the deck unchanged (folders build/run/coarse_tb_tt, _ss, _ff).
 
 ## Measured (schematic, coarse_tb.sp)
-Times in ps. Step = tap k+1 minus tap k through TA/TB, 23 steps, rising and falling
-edges; spread = (max - min) / mean. Span = tap 23 minus tap 0 through the outputs.
-| Figure | tt 0.7 V 25 C | ss 0.665 V 105 C | ff 0.735 V 0 C | ff 0.735 V 105 C |
-|---|---|---|---|---|
-| Step mean | 25.29 | 32.44 | 21.24 | 23.03 |
-| Step min / max | 25.11 / 25.36 | 32.10 / 32.56 | 21.12 / 21.28 | 22.92 / 23.10 |
-| Step spread | 1.0% | 1.4% | 0.75% | 0.79% |
-| Span, rising / falling | 579.45 / 579.36 | 742.97 / 742.71 | 486.92 / 486.90 | 527.63 / 527.51 |
-| IN to TA, tap 0, rising / falling | 58.01 / 58.29 | 75.50 / 76.54 | 47.97 / 47.99 | 52.45 / 52.69 |
-| IN to TB, tap 23, rising / falling | 637.46 / 637.65 | 818.47 / 819.25 | 534.89 / 534.89 | 580.08 / 580.20 |
-| Largest rising - falling, IN to TA/TB, any tap | 0.34 | 1.09 | 0.11 | 0.24 |
-| Chain stage on the cell nodes, min / max | 25.16 / 25.29 | 32.25 / 32.45 | 21.15 / 21.23 | 22.91 / 23.02 |
-| Largest per-stage rising - falling (cell nodes) | 0.06 | 0.09 | 0.04 | 0.07 |
-| Tap 23 - tap 0, rising minus falling (cell nodes) | -0.02 | 0.03 | -0.02 | 0.09 |
-| A tap's delay, partner tap k-1 against k+1 | 0.25 | 0.39 | 0.18 | 0.24 |
-| Held output across the other side's code change: edge shift | 0.15 | 0.23 | 0.10 | 0.14 |
-| Held output: largest bump, mV | 5.0 | 4.0 | 5.0 | 4.8 |
-| TA 20-80% rise / fall | 7.44 / 7.80 | 10.17 / 10.02 | 6.27 / 6.90 | 7.52 / 8.09 |
-| Power of the cell at 2.4 GHz IN, uW | 60.9 | 50.1 | 77.6 | 80.4 |
+`tclsh scripts/run_deck.tcl -kit -corner C -dir build/run/coarse_tb_C benches/cells/coarse_tb.sp`
+(20 December 2026, the cells as committed, junction areas included; run at tt only, in the
+time the run had: ss and ff read "not run", as does ff at 105 C). Times in ps. Step =
+tap k+1 minus tap k through TA/TB, 23 steps, rising and falling edges; spread = (max -
+min) / mean. Span = tap 23 minus tap 0 through the outputs.
 
-The span of the coarse section at ff is 486.9 ps at 0 C and 527.6 ps at 105 C, above
-the 460 ps that the line needs (23 stages of at least 20 ps); the step at ff 0 C is at
-least 21.12 ps. Two lines' coarse sections take about 0.12 mW of the 2 mW at tt.
+| Figure (bench name) | tt | ss | ff |
+|---|---|---|---|
+| Step mean (step_mean) | 27.55 | not run | not run |
+| Step min (step_min) | 27.34 | not run | not run |
+| Step max (step_max) | 27.62 | not run | not run |
+| Step spread (%) (step_spread_pct) | 1.02 | not run | not run |
+| Span, rising (span_rise) | 632.05 | not run | not run |
+| Span, falling (span_fall) | 631.87 | not run | not run |
+| IN to TA, tap 0, rising (tap0_rise) | 73.64 | not run | not run |
+| IN to TA, tap 0, falling (tap0_fall) | 74.10 | not run | not run |
+| IN to TB, tap 23, rising (tap23_rise) | 705.69 | not run | not run |
+| IN to TB, tap 23, falling (tap23_fall) | 705.97 | not run | not run |
+| Largest rising - falling, IN to TA/TB, any tap (rf_max) | 0.55 | not run | not run |
+| Largest per-stage rising - falling (cell nodes) (chain_rf_max) | 0.04 | not run | not run |
+| Tap 23 - tap 0, rising minus falling (cell nodes) (chain_rf_cum) | -0.02 | not run | not run |
+| A tap's delay, partner tap k-1 against k+1 (partner_max) | 0.21 | not run | not run |
+| Held output across the other side's code change: edge shift (held_shift_max) | 0.12 | not run | not run |
+| Held output: largest bump (mV) (glitch_max_mv) | 2.6 | not run | not run |
+| TA 20-80% rise (slew_ta_rise) | 9.99 | not run | not run |
+| TA 80-20% fall (slew_ta_fall) | 10.22 | not run | not run |
+| Power of the cell at 2.4 GHz IN (uW) (power_uw) | 69.8 | not run | not run |
 
-Glitch-free: the held output's edges move by at most 0.23 ps across all 22 code changes
-(the other side's tap changes the load of one tap node before it), and no bump on its
-rails exceeds 5 mV (0.7% of VDD). The bump figure compares each point where the output
-sat within 10 mV of a rail one period earlier, so it also takes in the tails of edges
-that moved by those 0.1 to 0.2 ps. An unselected tap's NAND2 output is held high by its
-code, so its switching tap never reaches TA or TB.
+What the real neighbours moved (the deck as it was before the change: IN from an nfin=3
+inverter fed through 100 ohm not scaled by rfac, a kit inverter on the mixer's OUT; run at tt
+on a copy of it into build/before/run/coarse_tb_tt, against build/run/coarse_tb_tt):
 
-IN to TA/TB at tt, every tap (the tap k+1 - tap k columns are measured in segment k):
+| Figure (bench name) | tt before / after (change) | ss | ff |
+|---|---|---|---|
+| Step mean (step_mean) | 27.55 / 27.55 (+0.00) | not run / not run | not run / not run |
+| Step min (step_min) | 27.39 / 27.34 (-0.05) | not run / not run | not run / not run |
+| Step max (step_max) | 27.61 / 27.62 (+0.01) | not run / not run | not run / not run |
+| Step spread (%) (step_spread_pct) | 0.82 / 1.02 (+0.20) | not run / not run | not run / not run |
+| Span, rising (span_rise) | 632.04 / 632.05 (+0.01) | not run / not run | not run / not run |
+| Span, falling (span_fall) | 631.87 / 631.87 (+0.00) | not run / not run | not run / not run |
+| IN to TA, tap 0, rising (tap0_rise) | 72.87 / 73.64 (+0.77) | not run / not run | not run / not run |
+| IN to TA, tap 0, falling (tap0_fall) | 73.02 / 74.10 (+1.08) | not run / not run | not run / not run |
+| IN to TB, tap 23, rising (tap23_rise) | 704.91 / 705.69 (+0.78) | not run / not run | not run / not run |
+| IN to TB, tap 23, falling (tap23_fall) | 704.89 / 705.97 (+1.08) | not run / not run | not run / not run |
+| Largest rising - falling, IN to TA/TB, any tap (rf_max) | 0.26 / 0.55 (+0.29) | not run / not run | not run / not run |
+| Largest per-stage rising - falling (cell nodes) (chain_rf_max) | 0.05 / 0.04 (-0.01) | not run / not run | not run / not run |
+| Tap 23 - tap 0, rising minus falling (cell nodes) (chain_rf_cum) | -0.01 / -0.02 (-0.01) | not run / not run | not run / not run |
+| A tap's delay, partner tap k-1 against k+1 (partner_max) | 0.21 / 0.21 (-0.00) | not run / not run | not run / not run |
+| Held output across the other side's code change: edge shift (held_shift_max) | 0.13 / 0.12 (-0.02) | not run / not run | not run / not run |
+| Held output: largest bump (mV) (glitch_max_mv) | 2.6 / 2.6 (+0.0) | not run / not run | not run / not run |
+| TA 20-80% rise (slew_ta_rise) | 9.99 / 9.99 (+0.00) | not run / not run | not run / not run |
+| TA 80-20% fall (slew_ta_fall) | 10.21 / 10.22 (+0.01) | not run / not run | not run / not run |
+| Power of the cell at 2.4 GHz IN (uW) (power_uw) | 69.8 / 69.8 (-0.0) | not run / not run | not run / not run |
 
-| tap k | output | IN to output, rising | falling | rising - falling | tap k+1 - tap k, rising | falling |
-|---|---|---|---|---|---|---|
-| 0 | TA | 58.01 | 58.29 | -0.28 | 25.32 | 25.28 |
-| 1 | TB | 83.19 | 83.48 | -0.29 | 25.34 | 25.24 |
-| 2 | TA | 108.43 | 108.62 | -0.19 | 25.33 | 25.28 |
-| 3 | TB | 133.57 | 133.81 | -0.24 | 25.35 | 25.29 |
-| 4 | TA | 158.89 | 159.00 | -0.11 | 25.32 | 25.28 |
-| 5 | TB | 183.97 | 184.18 | -0.21 | 25.28 | 25.27 |
-| 6 | TA | 209.22 | 209.41 | -0.19 | 25.27 | 25.28 |
-| 7 | TB | 234.30 | 234.60 | -0.31 | 25.34 | 25.11 |
-| 8 | TA | 259.49 | 259.74 | -0.25 | 25.32 | 25.28 |
-| 9 | TB | 284.68 | 284.94 | -0.26 | 25.35 | 25.28 |
-| 10 | TA | 309.89 | 310.12 | -0.23 | 25.32 | 25.28 |
-| 11 | TB | 335.18 | 335.31 | -0.13 | 25.30 | 25.33 |
-| 12 | TA | 360.22 | 360.55 | -0.33 | 25.33 | 25.25 |
-| 13 | TB | 385.51 | 385.74 | -0.22 | 25.30 | 25.23 |
-| 14 | TA | 410.60 | 410.88 | -0.28 | 25.32 | 25.20 |
-| 15 | TB | 435.79 | 436.06 | -0.27 | 25.35 | 25.28 |
-| 16 | TA | 460.99 | 461.25 | -0.26 | 25.33 | 25.28 |
-| 17 | TB | 486.18 | 486.43 | -0.25 | 25.29 | 25.33 |
-| 18 | TA | 511.42 | 511.67 | -0.25 | 25.33 | 25.28 |
-| 19 | TB | 536.51 | 536.85 | -0.34 | 25.34 | 25.27 |
-| 20 | TA | 561.81 | 562.00 | -0.19 | 25.31 | 25.28 |
-| 21 | TB | 586.89 | 587.18 | -0.29 | 25.36 | 25.24 |
-| 22 | TA | 612.21 | 612.38 | -0.17 | 25.25 | 25.27 |
-| 23 | TB | 637.46 | 637.65 | -0.19 | - | - |
+The figures on this page before 20 December 2026 (25.29 ps a stage at tt, 58.0 ps IN to
+tap 0, TA edges of 7.44 / 7.80 ps) were measured before the junction areas; with them the
+stage is about 27.6 ps at tt and TA's 20-80% edges about 10 ps.
 
 ## Not done, or marginal
-- Rising against falling, IN to TA/TB, is 1.09 ps at ss (0.34 ps at tt). The chain
+- **The divider as driver (open point, no change proposed).** With the real div2 driving IN
+  (its output stage 4/3, through 100 ohm x rfac) every IN-to-tap delay is 0.77 ps (rising)
+  and 1.08 ps (falling) longer at tt than from the earlier nfin=3 inverter, and the largest
+  rise - fall, IN to TA/TB, grows from 0.26 to 0.55 ps (falling slower, tap 0 -0.46 ps); the
+  chain and the steps do not move (build/run/coarse_tb_tt against build/before/run/
+  coarse_tb_tt). It is the input stage's reading of div2's edges, a fifth of the mixer's
+  rise - fall with its real taps (+2.4 ps, "pmix", open points) and of the other sign: a
+  line's rise - fall is the sum, so the mixer's rebalancing should be judged on the whole line
+  (bench line, or this bench with div2 in front). ss and ff were not run with this bench.
+- Rising against falling, IN to TA/TB, was 1.09 ps at ss (0.34 ps at tt) with the earlier
+  deck before the junction areas. The chain
   adds nothing (below 0.1 ps). The rest is the input stage, whose first gate sees the sharp
   IN edge, against the selection path's fixed +1.7 ps. The mismatch depends on the real
   divider's edge, and the line bench with div2 in front is where to check it.
 - Mismatch was not simulated. With nfin=1 chain devices, a 15 mV threshold offset should
   move a stage by a few percent (an estimate, not a run): the coarse steps, and so the
   mixer's segments, will be less even than the 1% shown here.
-- The load is the real pmix at one code (n = 8). Its shared node couples a few mV back
+- The load is the real pmix at one code (n = 8), its OUT loaded as DE is. Its shared node couples a few mV back
   onto TA/TB: with a copy of the mixer's input devices as load (an earlier version of the
   bench) the bump figure stayed below 3 mV, against 5 mV with pmix.
-- The bench runs 18 ns (7 to 10 minutes a corner), longer than the few-ns benches.
+- The bench runs 18 ns (17 minutes at tt on one thread with div2, the mixer, the xor and the replica around it), longer than the few-ns benches.
 - Operating point: from ngspice's default guess the long chain needs gmin stepping, and
   at ff it fell back to source stepping. The bench sets `.nodeset` on every chain node;
   dynamic gmin stepping then completes at every corner, with one or two singular-matrix

@@ -74,8 +74,9 @@ M2, OUT) carries `{cwire}` to VSS.
 ## Measured figures (schematic, pre-layout)
 Deck `benches/cells/pmix_tb.sp`, run by `tclsh scripts/run_deck.tcl -kit -corner C -dir
 build/run/pmix_tb_C benches/cells/pmix_tb.sp` for C = tt, ss, ff, with 0.5 ps maximum step
-(20 December 2026, the cells as committed, junction areas included; the run at tt took
-19 minutes on one thread; ss and ff where the table says so).
+(20 December 2026, the cells as committed, junction areas included; the runs took 19
+minutes at tt and 14 at ss on one thread; ff was not run in the time the run had, and the
+earlier deck was run at tt only).
 - TA and TB come from the real coarse section (cell coarse): its symmetric output NAND2s
   (PMOS 5 / NMOS 3 stacks) drive the mixer, as in a line. Its IN comes from a copy of div2's
   output stage (nfin 4/3) fed with 8 ps edges through 100 ohm x rfac. Steps 0..16 select taps
@@ -90,41 +91,41 @@ build/run/pmix_tb_C benches/cells/pmix_tb.sp` for C = tt, ss, ff, with 0.5 ps ma
 
 | Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| TA to OUT, code 0, rising (dr0) | 108.96 | not run | not run |
-| TA to OUT, code 16, rising (dr16) | 136.23 | not run | not run |
-| TA to OUT, code 0, falling (df0) | 106.60 | not run | not run |
-| TA to OUT, code 16, falling (df16) | 134.13 | not run | not run |
-| step_r, mean step (step_r) | 1.705 | not run | not run |
-| step_f, mean step (step_f) | 1.721 | not run | not run |
-| dnl_r_max (steps) (dnl_r_max) | 0.22 | not run | not run |
-| dnl_f_max (steps) (dnl_f_max) | 0.22 | not run | not run |
-| inl_r_max (steps) (inl_r_max) | 0.94 | not run | not run |
-| inl_f_max (steps) (inl_f_max) | 0.92 | not run | not run |
-| mm_max, worst abs(rise - fall) (mm_max) | 2.36 | not run | not run |
-| rise - fall, code 0 (mm0) | 2.36 | not run | not run |
-| rise - fall, code 8 (mm8) | 2.24 | not run | not run |
-| rise - fall, code 16 (mm16) | 2.10 | not run | not run |
-| tap spacing, rise, code 0 (sp_r0) | 27.59 | not run | not run |
-| tap spacing, fall, code 0 (sp_f0) | 27.59 | not run | not run |
-| TA 10-90% rise (ta_tr) | 14.80 | not run | not run |
-| TA 90-10% fall (ta_tf) | 15.73 | not run | not run |
-| TA 20-80% rise (ta_tr2080) | 9.99 | not run | not run |
-| TA 80-20% fall (ta_tf8020) | 10.22 | not run | not run |
-| MIX fall 10-90, code 0 (mix_tf0) | 67.01 | not run | not run |
-| MIX rise 10-90, code 0 (mix_tr0) | 69.83 | not run | not run |
-| S2 rise 10-90 (s2_tr0) | 68.03 | not run | not run |
-| S2 fall 10-90 (s2_tf0) | 65.91 | not run | not run |
-| OUT rise 10-90 (out_tr) | 7.36 | not run | not run |
-| OUT fall 10-90 (out_tf) | 6.40 | not run | not run |
-| swapped taps, swp_r, n = 4 (swp_r4) | 0.12 | not run | not run |
-| swp_f, n = 4 (swp_f4) | -0.12 | not run | not run |
-| swp_r, n = 8 (swp_r8) | 0.01 | not run | not run |
-| swp_r, n = 12 (swp_r12) | -0.10 | not run | not run |
-| swp_f, n = 12 (swp_f12) | 0.05 | not run | not run |
-| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 | not run | not run |
-| p_taps, the tap source (uW) (p_taps) | 70.3 | not run | not run |
+| TA to OUT, code 0, rising (dr0) | 108.96 | 163.75 | not run |
+| TA to OUT, code 16, rising (dr16) | 136.23 | 199.06 | not run |
+| TA to OUT, code 0, falling (df0) | 106.60 | 161.13 | not run |
+| TA to OUT, code 16, falling (df16) | 134.13 | 196.80 | not run |
+| step_r, mean step (step_r) | 1.705 | 2.207 | not run |
+| step_f, mean step (step_f) | 1.721 | 2.229 | not run |
+| dnl_r_max (steps) (dnl_r_max) | 0.22 | 0.16 | not run |
+| dnl_f_max (steps) (dnl_f_max) | 0.22 | 0.17 | not run |
+| inl_r_max (steps) (inl_r_max) | 0.94 | 0.65 | not run |
+| inl_f_max (steps) (inl_f_max) | 0.92 | 0.73 | not run |
+| mm_max, worst abs(rise - fall) (mm_max) | 2.36 | 2.62 | not run |
+| rise - fall, code 0 (mm0) | 2.36 | 2.62 | not run |
+| rise - fall, code 8 (mm8) | 2.24 | 2.25 | not run |
+| rise - fall, code 16 (mm16) | 2.10 | 2.26 | not run |
+| tap spacing, rise, code 0 (sp_r0) | 27.59 | 35.77 | not run |
+| tap spacing, fall, code 0 (sp_f0) | 27.59 | 35.79 | not run |
+| TA 10-90% rise (ta_tr) | 14.80 | 20.85 | not run |
+| TA 90-10% fall (ta_tf) | 15.73 | 20.73 | not run |
+| TA 20-80% rise (ta_tr2080) | 9.99 | 14.00 | not run |
+| TA 80-20% fall (ta_tf8020) | 10.22 | 13.46 | not run |
+| MIX fall 10-90, code 0 (mix_tf0) | 67.01 | 107.08 | not run |
+| MIX rise 10-90, code 0 (mix_tr0) | 69.83 | 119.34 | not run |
+| S2 rise 10-90 (s2_tr0) | 68.03 | 113.93 | not run |
+| S2 fall 10-90 (s2_tf0) | 65.91 | 103.17 | not run |
+| OUT rise 10-90 (out_tr) | 7.36 | 11.29 | not run |
+| OUT fall 10-90 (out_tf) | 6.40 | 9.44 | not run |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.12 | 0.19 | not run |
+| swp_f, n = 4 (swp_f4) | -0.12 | 0.57 | not run |
+| swp_r, n = 8 (swp_r8) | 0.01 | 0.02 | not run |
+| swp_r, n = 12 (swp_r12) | -0.10 | -0.15 | not run |
+| swp_f, n = 12 (swp_f12) | 0.05 | 0.08 | not run |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 | 56.9 | not run |
+| p_taps, the tap source (uW) (p_taps) | 70.3 | 58.7 | not run |
 
-Rise - fall stands at +2.1 to +2.4 ps at tt over every code, against +0.7 to +1.0 ps with the
+Rise - fall stands at +2.1 to +2.4 ps at tt and +2.2 to +2.6 ps at ss over every code, against +0.7 to +1.0 ps with the
 earlier taps in the same run conditions and the 0.29 ps that this page quoted before the
 junction areas: a line's rise - fall becomes an alternating error of CKOUT's rising edges
 (deterministic jitter), so this is an open point (below). The mixer stays monotonic; the
@@ -137,82 +138,82 @@ folders build/before/run/pmix_tb_C against build/run/pmix_tb_C):
 
 | Figure (bench name) | tt before / after (change) | ss | ff |
 |---|---|---|---|
-| TA to OUT, code 0, rising (dr0) | 109.18 / 108.96 (-0.22) | not run / not run | not run / not run |
-| TA to OUT, code 16, rising (dr16) | 133.91 / 136.23 (+2.33) | not run / not run | not run / not run |
-| TA to OUT, code 0, falling (df0) | 108.25 / 106.60 (-1.65) | not run / not run | not run / not run |
-| TA to OUT, code 16, falling (df16) | 133.22 / 134.13 (+0.92) | not run / not run | not run / not run |
-| step_r, mean step (step_r) | 1.545 / 1.705 (+0.160) | not run / not run | not run / not run |
-| step_f, mean step (step_f) | 1.561 / 1.721 (+0.160) | not run / not run | not run / not run |
-| dnl_r_max (steps) (dnl_r_max) | 0.19 / 0.22 (+0.03) | not run / not run | not run / not run |
-| dnl_f_max (steps) (dnl_f_max) | 0.16 / 0.22 (+0.05) | not run / not run | not run / not run |
-| inl_r_max (steps) (inl_r_max) | 0.81 / 0.94 (+0.14) | not run / not run | not run / not run |
-| inl_f_max (steps) (inl_f_max) | 0.66 / 0.92 (+0.26) | not run / not run | not run / not run |
-| mm_max, worst abs(rise - fall) (mm_max) | 1.05 / 2.36 (+1.31) | not run / not run | not run / not run |
-| rise - fall, code 0 (mm0) | 0.94 / 2.36 (+1.42) | not run / not run | not run / not run |
-| rise - fall, code 8 (mm8) | 1.02 / 2.24 (+1.23) | not run / not run | not run / not run |
-| rise - fall, code 16 (mm16) | 0.69 / 2.10 (+1.41) | not run / not run | not run / not run |
-| tap spacing, rise, code 0 (sp_r0) | 25.08 / 27.59 (+2.51) | not run / not run | not run / not run |
-| tap spacing, fall, code 0 (sp_f0) | 25.18 / 27.59 (+2.42) | not run / not run | not run / not run |
-| TA 10-90% rise (ta_tr) | 13.93 / 14.80 (+0.87) | not run / not run | not run / not run |
-| TA 90-10% fall (ta_tf) | 19.48 / 15.73 (-3.75) | not run / not run | not run / not run |
-| TA 20-80% rise (ta_tr2080) | not run / 9.99 | not run / not run | not run / not run |
-| TA 80-20% fall (ta_tf8020) | not run / 10.22 | not run / not run | not run / not run |
-| MIX fall 10-90, code 0 (mix_tf0) | 67.10 / 67.01 (-0.09) | not run / not run | not run / not run |
-| MIX rise 10-90, code 0 (mix_tr0) | 70.49 / 69.83 (-0.66) | not run / not run | not run / not run |
-| S2 rise 10-90 (s2_tr0) | 68.03 / 68.03 (-0.00) | not run / not run | not run / not run |
-| S2 fall 10-90 (s2_tf0) | 65.91 / 65.91 (+0.00) | not run / not run | not run / not run |
-| OUT rise 10-90 (out_tr) | 7.69 / 7.36 (-0.33) | not run / not run | not run / not run |
-| OUT fall 10-90 (out_tf) | 6.49 / 6.40 (-0.09) | not run / not run | not run / not run |
-| swapped taps, swp_r, n = 4 (swp_r4) | 0.10 / 0.12 (+0.02) | not run / not run | not run / not run |
-| swp_f, n = 4 (swp_f4) | -0.07 / -0.12 (-0.05) | not run / not run | not run / not run |
-| swp_r, n = 8 (swp_r8) | -0.01 / 0.01 (+0.01) | not run / not run | not run / not run |
-| swp_r, n = 12 (swp_r12) | -0.11 / -0.10 (+0.01) | not run / not run | not run / not run |
-| swp_f, n = 12 (swp_f12) | 0.08 / 0.05 (-0.02) | not run / not run | not run / not run |
-| p_pmix, the cell at code 8 (uW) (p_pmix) | 57.6 / 58.2 (+0.6) | not run / not run | not run / not run |
-| p_taps, the tap source (uW) (p_taps) | 6.1 / 70.3 (+64.2) | not run / not run | not run / not run |
+| TA to OUT, code 0, rising (dr0) | 109.18 / 108.96 (-0.22) | not run / 163.75 | not run / not run |
+| TA to OUT, code 16, rising (dr16) | 133.91 / 136.23 (+2.33) | not run / 199.06 | not run / not run |
+| TA to OUT, code 0, falling (df0) | 108.25 / 106.60 (-1.65) | not run / 161.13 | not run / not run |
+| TA to OUT, code 16, falling (df16) | 133.22 / 134.13 (+0.92) | not run / 196.80 | not run / not run |
+| step_r, mean step (step_r) | 1.545 / 1.705 (+0.160) | not run / 2.207 | not run / not run |
+| step_f, mean step (step_f) | 1.561 / 1.721 (+0.160) | not run / 2.229 | not run / not run |
+| dnl_r_max (steps) (dnl_r_max) | 0.19 / 0.22 (+0.03) | not run / 0.16 | not run / not run |
+| dnl_f_max (steps) (dnl_f_max) | 0.16 / 0.22 (+0.05) | not run / 0.17 | not run / not run |
+| inl_r_max (steps) (inl_r_max) | 0.81 / 0.94 (+0.14) | not run / 0.65 | not run / not run |
+| inl_f_max (steps) (inl_f_max) | 0.66 / 0.92 (+0.26) | not run / 0.73 | not run / not run |
+| mm_max, worst abs(rise - fall) (mm_max) | 1.05 / 2.36 (+1.31) | not run / 2.62 | not run / not run |
+| rise - fall, code 0 (mm0) | 0.94 / 2.36 (+1.42) | not run / 2.62 | not run / not run |
+| rise - fall, code 8 (mm8) | 1.02 / 2.24 (+1.23) | not run / 2.25 | not run / not run |
+| rise - fall, code 16 (mm16) | 0.69 / 2.10 (+1.41) | not run / 2.26 | not run / not run |
+| tap spacing, rise, code 0 (sp_r0) | 25.08 / 27.59 (+2.51) | not run / 35.77 | not run / not run |
+| tap spacing, fall, code 0 (sp_f0) | 25.18 / 27.59 (+2.42) | not run / 35.79 | not run / not run |
+| TA 10-90% rise (ta_tr) | 13.93 / 14.80 (+0.87) | not run / 20.85 | not run / not run |
+| TA 90-10% fall (ta_tf) | 19.48 / 15.73 (-3.75) | not run / 20.73 | not run / not run |
+| TA 20-80% rise (ta_tr2080) | not run / 9.99 | not run / 14.00 | not run / not run |
+| TA 80-20% fall (ta_tf8020) | not run / 10.22 | not run / 13.46 | not run / not run |
+| MIX fall 10-90, code 0 (mix_tf0) | 67.10 / 67.01 (-0.09) | not run / 107.08 | not run / not run |
+| MIX rise 10-90, code 0 (mix_tr0) | 70.49 / 69.83 (-0.66) | not run / 119.34 | not run / not run |
+| S2 rise 10-90 (s2_tr0) | 68.03 / 68.03 (-0.00) | not run / 113.93 | not run / not run |
+| S2 fall 10-90 (s2_tf0) | 65.91 / 65.91 (+0.00) | not run / 103.17 | not run / not run |
+| OUT rise 10-90 (out_tr) | 7.69 / 7.36 (-0.33) | not run / 11.29 | not run / not run |
+| OUT fall 10-90 (out_tf) | 6.49 / 6.40 (-0.09) | not run / 9.44 | not run / not run |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.10 / 0.12 (+0.02) | not run / 0.19 | not run / not run |
+| swp_f, n = 4 (swp_f4) | -0.07 / -0.12 (-0.05) | not run / 0.57 | not run / not run |
+| swp_r, n = 8 (swp_r8) | -0.01 / 0.01 (+0.01) | not run / 0.02 | not run / not run |
+| swp_r, n = 12 (swp_r12) | -0.11 / -0.10 (+0.01) | not run / -0.15 | not run / not run |
+| swp_f, n = 12 (swp_f12) | 0.08 / 0.05 (-0.02) | not run / 0.08 | not run / not run |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 57.6 / 58.2 (+0.6) | not run / 56.9 | not run / not run |
+| p_taps, the tap source (uW) (p_taps) | 6.1 / 70.3 (+64.2) | not run / 58.7 | not run / not run |
 
 ### Delay per code (TA edge to OUT edge, ps; rise - fall in ps)
 Same deck and runs (build/run/pmix_tb_tt, _ss, _ff).
 
-| n | tt rise | tt fall | tt rise-fall |
-|---|---|---|---|
-| 0 | 108.96 | 106.60 | +2.36 |
-| 1 | 111.02 | 108.67 | +2.35 |
-| 2 | 113.05 | 110.71 | +2.34 |
-| 3 | 115.02 | 112.70 | +2.32 |
-| 4 | 116.96 | 114.65 | +2.30 |
-| 5 | 118.84 | 116.55 | +2.29 |
-| 6 | 120.68 | 118.40 | +2.27 |
-| 7 | 122.46 | 120.21 | +2.26 |
-| 8 | 124.20 | 121.96 | +2.24 |
-| 9 | 125.89 | 123.66 | +2.23 |
-| 10 | 127.52 | 125.31 | +2.22 |
-| 11 | 129.10 | 126.90 | +2.20 |
-| 12 | 130.63 | 128.45 | +2.19 |
-| 13 | 132.11 | 129.94 | +2.17 |
-| 14 | 133.54 | 131.39 | +2.15 |
-| 15 | 134.91 | 132.79 | +2.13 |
-| 16 | 136.23 | 134.13 | +2.10 |
+| n | tt rise | tt fall | tt rise-fall | ss rise | ss fall | ss rise-fall |
+|---|---|---|---|---|---|---|
+| 0 | 108.96 | 106.60 | +2.36 | 163.75 | 161.13 | +2.62 |
+| 1 | 111.02 | 108.67 | +2.35 | 166.26 | 163.73 | +2.53 |
+| 2 | 113.05 | 110.71 | +2.34 | 168.75 | 166.29 | +2.46 |
+| 3 | 115.02 | 112.70 | +2.32 | 171.20 | 168.80 | +2.40 |
+| 4 | 116.96 | 114.65 | +2.30 | 173.61 | 171.26 | +2.36 |
+| 5 | 118.84 | 116.55 | +2.29 | 175.98 | 173.67 | +2.32 |
+| 6 | 120.68 | 118.40 | +2.27 | 178.31 | 176.03 | +2.29 |
+| 7 | 122.46 | 120.21 | +2.26 | 180.60 | 178.34 | +2.27 |
+| 8 | 124.20 | 121.96 | +2.24 | 182.84 | 180.60 | +2.25 |
+| 9 | 125.89 | 123.66 | +2.23 | 185.04 | 182.80 | +2.24 |
+| 10 | 127.52 | 125.31 | +2.22 | 187.19 | 184.96 | +2.24 |
+| 11 | 129.10 | 126.90 | +2.20 | 189.30 | 187.06 | +2.24 |
+| 12 | 130.63 | 128.45 | +2.19 | 191.35 | 189.11 | +2.24 |
+| 13 | 132.11 | 129.94 | +2.17 | 193.35 | 191.11 | +2.25 |
+| 14 | 133.54 | 131.39 | +2.15 | 195.31 | 193.06 | +2.25 |
+| 15 | 134.91 | 132.79 | +2.13 | 197.21 | 194.95 | +2.26 |
+| 16 | 136.23 | 134.13 | +2.10 | 199.06 | 196.80 | +2.26 |
 
 INL per code (steps, endpoint line; DNL is its difference):
 
-| n | tt rise | tt fall |
-|---|---|---|
-| 1 | +0.21 | +0.20 |
-| 2 | +0.40 | +0.39 |
-| 3 | +0.56 | +0.55 |
-| 4 | +0.69 | +0.68 |
-| 5 | +0.80 | +0.78 |
-| 6 | +0.87 | +0.86 |
-| 7 | +0.92 | +0.91 |
-| 8 | +0.94 | +0.92 |
-| 9 | +0.93 | +0.91 |
-| 10 | +0.89 | +0.87 |
-| 11 | +0.82 | +0.80 |
-| 12 | +0.72 | +0.70 |
-| 13 | +0.58 | +0.56 |
-| 14 | +0.42 | +0.41 |
-| 15 | +0.22 | +0.22 |
+| n | tt rise | tt fall | ss rise | ss fall |
+|---|---|---|---|---|
+| 1 | +0.21 | +0.20 | +0.14 | +0.17 |
+| 2 | +0.40 | +0.39 | +0.27 | +0.31 |
+| 3 | +0.56 | +0.55 | +0.38 | +0.44 |
+| 4 | +0.69 | +0.68 | +0.47 | +0.54 |
+| 5 | +0.80 | +0.78 | +0.54 | +0.62 |
+| 6 | +0.87 | +0.86 | +0.60 | +0.68 |
+| 7 | +0.92 | +0.91 | +0.64 | +0.72 |
+| 8 | +0.94 | +0.92 | +0.65 | +0.73 |
+| 9 | +0.93 | +0.91 | +0.65 | +0.72 |
+| 10 | +0.89 | +0.87 | +0.62 | +0.69 |
+| 11 | +0.82 | +0.80 | +0.58 | +0.63 |
+| 12 | +0.72 | +0.70 | +0.51 | +0.55 |
+| 13 | +0.58 | +0.56 | +0.42 | +0.45 |
+| 14 | +0.42 | +0.41 | +0.30 | +0.32 |
+| 15 | +0.22 | +0.22 | +0.16 | +0.17 |
 
 In the line the zig-zag of "Line codes" runs through this curve forward in even segments
 and backward in odd ones. Since the curve depends only on how many units follow the late
@@ -257,7 +258,7 @@ Larger fins do not lower it under the project's mismatch model. The 16 units har
 - **Rise - fall with the real taps (open point, cell unchanged).** With the coarse section's
   own output NAND2s as taps (20-80% edges 9.99 / 10.22 ps at tt, 10-90% 14.80 / 15.73 ps,
   against 13.93 / 19.48 ps from the earlier plain nfin=3 NAND2) rise - fall is +2.10 to
-  +2.36 ps at tt (mm_max 2.36 ps; build/run/pmix_tb_tt), where it was balanced to 0.29 ps on
+  +2.36 ps at tt and up to +2.62 ps at ss (build/run/pmix_tb_tt, _ss), where it was balanced to 0.29 ps on
   the earlier taps before the junction areas. The cell needs rebalancing towards a slower falling (or faster rising) edge at OUT. The
   sizing notes above give about +0.8 ps of rise - fall for one more nMOS fin on the output
   inverter (3/3 against 3/4), and the threshold sensitivities (earlier deck) -1.47 ps for

@@ -126,7 +126,8 @@ CKOUT carries a ddet. The weaker and stronger drivers (drvw, drvs) have output s
 
 What the real neighbours moved (the same deck before the change: nfin=2 inverters as
 drivers, 20 fF alone on CKOUT and the replica's FB unloaded by the detector; run folders
-build/before/run/xor_tb_C against build/run/xor_tb_C; drv1/drv3 there, drvw/drvs here):
+build/before/run/xor_tb_C against build/run/xor_tb_C; the earlier deck's driver lanes were drv1/drv3, nfin=1 and nfin=3 inverters, so
+the drvw/drvs rows and fb_skew read "not run" before):
 
 | Figure (bench name) | tt before / after (change) | ss | ff |
 |---|---|---|---|

@@ -153,6 +153,10 @@ packages the project imports, netlist the cells and build the logic from source)
                   # `signoff run signoff/tadlo.toml`, whole
     make converge # the loop's window replayed at 50, 100 and 200 steps a cycle (a record,
                   # docs/design/convergence.md; too long for CI)
+    make wireload # the closed loop at tt, ss and ff with the estimated and the doubled wire
+                  # loads of the XOR, replica and buffer (a record, docs/design/wireload.md)
+    make lineskew # bench line with its skew part: the lines' rise/fall skew over mismatch
+                  # seeds 1 to 16 (CORNER=tt|ss|ff; a record, docs/design/line_skew.md)
 
 `make` alone prints every target. `make sim BENCH=loop CORNER=tt` runs one bench at one
 corner through `signoff sim`.
@@ -174,7 +178,7 @@ names every row, cell and fault of the specification not built yet.
 | spice/ | the levels above them in SPICE: line, replica, tadlo (the analog top) |
 | rtl/ | the controller in SystemVerilog, and its d_cosim wrapper |
 | tb/ | the controller's Icarus bench |
-| benches/ | the sign-off benches (loop and model, line, pd_offset, dd_offset, logic, flow) and each cell's own bench (benches/cells) |
+| benches/ | the sign-off benches (loop and model, line, rj, pd_offset, dd_offset, logic, flow), the by-hand line_codes, and each cell's own bench (benches/cells) |
 | tadlo/ | the measurement code and the phase-domain model (Python), with tests in tests/ |
 | flow/ | the logic's OpenROAD-flow-scripts configuration and constraints (bench flow) |
 | behavioural/ | behavioural views of the cells, for bisecting the loop; never signed off |

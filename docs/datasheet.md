@@ -136,8 +136,69 @@ meets the row's limit.
   the loop's latency; acquire_model_error_pct compares the two acquisitions from the preset
   code by code and on cycles to lock, which tests the loop's dynamics.
 
+## Random jitter (an estimate, not a noise simulation)
+Bench rj (benches/rj.tcl; method, formula, band and known-answer test in "Random jitter: an
+estimate from sensitivities", docs/design/rj.md). ngspice has no periodic noise analysis and
+its devices are silent in transient, so the figure combines each device's drain-current noise
+from `.noise` at the bias points of the cycle with each node's edge sensitivity from small
+charge kicks in one transient. Band: thermal noise over all frequencies; flicker up to
+1.2 GHz, from 1 MHz for rcv, div2 and the even line (inside the even loop), 100 kHz for the
+odd line and 10 kHz for xor and obuf, which no loop corrects. The jitter of the noiseless
+closed run is deterministic and is not added in. Schematic, by hand at the lock positions of
+the clean-clone run of 10677b6 (`tclsh benches/rj.tcl -corner C -dir build/run/rj_C`, the
+bench of commit 747dd4d); ps rms, the worse of CKOUT's rising and falling edges, each block's
+part as thermal / flicker:
+
+| corner | rms estimate | rcv | div2 | even line | odd line | xor | obuf | thermal | flicker |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (78 / 138) | 0.860 | 0.200 / 0.004 | 0.178 / 0.005 | - | 0.723 / 0.038 | 0.368 / 0.013 | 0.083 / 0.004 | 0.859 | 0.041 |
+| ss (11 / 57) | **1.276** (row: 1 ps, not met) | 0.294 / 0.006 | 0.484 / 0.011 | 1.000 / 0.041 | - | 0.541 / 0.020 | 0.116 / 0.005 | 1.275 | 0.048 |
+| ff (141 / 213) | 0.671 | 0.137 / 0.003 | 0.122 / 0.003 | - | 0.592 / 0.030 | 0.250 / 0.009 | 0.055 / 0.002 | 0.670 | 0.032 |
+
+A dash: that line does not make the worse edge at that corner. Under `signoff sim` at tt,
+with both lines at the cover of every corner's lock positions (141 / 213), the estimate
+read 0.960 ps; at ss that cover fails the bench's settling check, so under signoff ss gives
+no figure (signoff/pending, random_jitter). At ss the mixer's slow S2 node alone is 0.68 ps.
+
+![jitter by source](plots/jitter_by_source.png)
+
+## The lines' rise/fall skew, and CKOUT's alternation
+Both edges of DE make CKOUT's rising edges, so a line's rise/fall skew alternates the
+output's edges cycle by cycle ("The lines' rise/fall skew and the alternation of CKOUT's
+edges", docs/design/line_skew.md; schematic, by hand with `make lineskew`, open loop at the
+lock positions of the clean-clone run of 10677b6). Without mismatch, CKOUT's rising edges
+alternate by 3.22 / 0.33 / 3.31 ps at tt / ss / ff, of which the even line gives 1.84 /
+-0.08 / 1.73 and the XOR's two A arcs 1.41 / 1.54 / 1.32 (only one arc has a copy in the
+replica). Under the mismatch convention (seeds 1 to 16) the worst seed's line skew is 10.5 /
+19.5 / 9.1 ps at tt / ss / ff (sigma up to 5.5 / 7.9 / 4.4 ps): by the page's open-loop sums
+that threatens jitter_pp and, at ss, phase error. No design answer is built yet, and no
+closed loop has run with mismatched lines (signoff/pending, line-skew-mismatch).
+
+## Code changes in flight
+The line bench line_codes (by hand, docs/design/line_codes.md) changes a line's code through
+real gates at 8 phases of the line's clock, both ways: no output edge was swallowed or
+doubled; inside a segment the worst edge moved 0.92 ps from its neighbours' trend, but a
+step down across a segment boundary moved one edge by up to 2.96 ps at tt and 3.14 ps at ss,
+more than a fine step (signoff/pending, line-code-boundary).
+
+## The replica's load
+The replica stays a full-size copy of xor and obuf into 20 fF x cfac ("The replica",
+spice/replica.md; open-loop bench benches/cells/replica_tb.tcl, schematic, by hand): doubling
+the wire loads moves the full replica's tracking by at most 0.18 ps, a quarter-size one into
+5 fF by 2.7 to 5.5 ps; the quarter one saves 28 uW (the full replica takes 40 to 42 uW) and
+tracks the corners no better.
+
+## Faults planted
+Each a patch applied to a copy (tests/faults/README.md): the controller's reset with flops
+dropped (row logic_reset); the coarse section's stage 12 fed from IN (row line_span at ff:
+251.3 / 272.1 ps at 0 / 105 C against 345); the duty detector's steering inverters swapped,
+which inverts its sense (row odd_lock: 456 and 2401 cycles at tt and ff against 400, but 392
+at ss, where the inverted loop's false lock one period late comes within the limit:
+signoff/pending, fault-circuit-model).
+
 ## What is not in this release
-Everything listed in `signoff/pending`, with its reason: random jitter (bench rj), the C
-bring-up library, the logic's register block, the wire-load sweep, the two circuit faults
-and the layout fault, and the area of the analog blocks (the logic's standard-cell area is
-bench flow's figure), and every row that the last run missed.
+Everything listed in `signoff/pending`, with its reason: the random jitter estimate at ss,
+the lines' skew under mismatch and the code change at a segment boundary, the circuit fault
+of the model's rows at ss, the C bring-up library, the logic's register block, the layout
+fault, the area of the analog blocks (the logic's standard-cell area is bench flow's
+figure), CI's budget and the loop bench's time step, and every row that the last run missed.

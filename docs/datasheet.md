@@ -181,6 +181,22 @@ doubled; inside a segment the worst edge moved 0.92 ps from its neighbours' tren
 step down across a segment boundary moved one edge by up to 2.96 ps at tt and 3.14 ps at ss,
 more than a fine step (signoff/pending, line-code-boundary).
 
+## The wire-load sweep
+`make wireload` at commit 336c5e6 (the circuits of the clean-clone run of 10677b6; schematic):
+the loop bench's closed run at each corner with the estimated wire loads and with every wire
+load on the XOR, the replica and the output buffer doubled (cwire_out 0.3 fF). Double minus
+nominal ("The wire-load sweep", docs/design/wireload.md; the generated table in
+docs/design/wireload_results.md):
+
+| corner | locked | duty | phase error | jitter p-p |
+|---|---|---|---|---|
+| tt | 1 / 1 | 49.59 -> 50.03 % (+0.44) | -2.54 -> -1.23 ps (+1.31) | 8.19 -> 4.90 ps |
+| ss | 1 / 1 | 49.77 -> 49.88 % (+0.11) | -2.93 -> -2.03 ps (+0.90) | 6.27 -> 7.28 ps |
+| ff | 1 / 1 | 49.56 -> 50.06 % (+0.50) | -1.74 -> -1.49 ps (+0.25) | 5.00 -> 4.99 ps |
+
+Every phase-error move is less than one fine step (1.7 ps): the replica carries the same
+loads, and the even loop re-centred about three steps lower.
+
 ## The replica's load
 The replica stays a full-size copy of xor and obuf into 20 fF x cfac ("The replica",
 spice/replica.md; open-loop bench benches/cells/replica_tb.tcl, schematic, by hand): doubling

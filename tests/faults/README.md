@@ -1,6 +1,7 @@
 # Planted faults
 
-Each `[[fault]]` of signoff/tadlo.toml is a patch in this folder: a designer's slip, planted
+Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped and coarse_stage12_input) is a
+patch in this folder, and so is ddet_steering_swapped, which is run by hand only (below): a designer's slip, planted
 in a copy of the project (`patch -p1`), whose first lines say that it is a deliberate test
 bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
 row at every corner it has; the fault is caught when that row goes from pass to fail. A
@@ -123,9 +124,13 @@ and printed odd_lock_cycles = 2401 at tt and ff and 392 at ss; `signoff run
 signoff/tadlo.toml --only =spec --items=odd_lock -j 1 --out build/signoff/toy` there (its run
 folder build/signoff/toy) gave
 "fail odd_lock: 2401 cycles (at most 400) at tt; 3 values from 392 to 2401, 2 outside". The
-faults check itself (`signoff run ... --only faults`) was not run here. The fault does not
-fail the row at every corner: at ss the false lock at 1.5 T comes 8 input cycles inside the
-limit, so the project's item fault-circuit-model stays in signoff/pending.
+faults check then ran it in the clean-clone CI run of dfb2b86 (as a `[[fault]]` with fails =
+"spec:odd_lock" and build = "make netlist"): it counted it caught, and the three faults took
+1,339 s there, most of it this fault's three model runs, in a CI run of 109 minutes against
+CI's 120. The fault does not fail the row at every corner: at ss the false lock at 1.5 T comes
+8 input cycles inside the limit, so the project's item fault-circuit-model stays in
+signoff/pending, and the entry was taken out of signoff/tadlo.toml after that run: a fault not
+caught at every corner is not worth a fifth of CI's time limit. It is run by hand as above.
 
 **Cost of the fault's bench a corner** (bench model on the patched copy, -jobs 1, side by
 side with one other bench on a machine at a load average of 12 to 15): ss 15 min 57 s of wall

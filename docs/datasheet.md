@@ -213,7 +213,8 @@ which inverts its sense (row odd_lock: 456 and 2401 cycles at tt and ff against 
 at ss, where the inverted loop's false lock one period late comes within the limit:
 signoff/pending, fault-circuit-model). The first two are faults of signoff/tadlo.toml; the
 third is run by hand on a patched copy (tests/faults/README.md), not in CI: as a fault of
-signoff it took 22 minutes of the clean-clone CI run of dfb2b86 (109 minutes in all).
+signoff it made most of the faults check's 22 minutes in the clean-clone CI run of dfb2b86
+(109 minutes in all).
 
 ## What is not in this release
 Everything listed in `signoff/pending`, with its reason: the random jitter estimate at ss,

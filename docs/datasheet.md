@@ -172,8 +172,10 @@ alternate by 3.22 / 0.33 / 3.31 ps at tt / ss / ff, of which the even line gives
 -0.08 / 1.73 and the XOR's two A arcs 1.41 / 1.54 / 1.32 (only one arc has a copy in the
 replica). Under the mismatch convention (seeds 1 to 16) the worst seed's line skew is 10.5 /
 19.5 / 9.1 ps at tt / ss / ff (sigma up to 5.5 / 7.9 / 4.4 ps): by the page's open-loop sums
-that threatens jitter_pp and, at ss, phase error. No design answer is built yet, and no
-closed loop has run with mismatched lines (signoff/pending, line-skew-mismatch).
+that threatens jitter_pp and, at ss, phase error. The closed loop at tt with seed 7's lines (by hand,
+`benches/loop.tcl -line-seed 7`) locked with duty 50.18 % and phase error 2.55 ps, but its
+falling edges' jitter reached 14.90 ps p-p against the row's 12: no design answer is built
+yet (signoff/pending, line-skew-mismatch).
 
 ## Code changes in flight
 The line bench line_codes (by hand, docs/design/line_codes.md) changes a line's code through

@@ -161,18 +161,34 @@ rising-edge alternation of about 20 ps would put the static phase error near 10 
 CI plus half of the change), over the 8 ps row, and the jitter far over 12 ps. Bench loop with
 `-line-seed N` (by hand, below) runs that case; it was not run here.
 
-## The closed loop with mismatched lines (by hand, not run here)
-`tclsh benches/loop.tcl loop -corner tt -line-seed 7 -dir build/run/loop_tt_seed7` runs
-bench loop with the even and the odd line of seed 7 (the worst seed at tt: the odd line's
-+10.48 ps), drawn as bench line draws them (the same lines.spice, checked by a diff of the
-draws), every other block nominal, through the calibration (its staircase on the mismatched
-top, so its lock positions are those of these lines) and the closed run: about an hour of a
-core. `-line-seed 10` is the worst case for the rising edges. Checked here only by building
-the decks, not by running them: `tclsh benches/loop.tcl loop -corner tt -line-seed 7 -lock
-78,138 -dry-run 1 -dir build/run/loop_tt_seed7_dry` (the closed run's deck, XDUT on
-tadlo_s7 with lines.spice included) and the same without `-lock` into
-build/run/loop_tt_seed7_drystair (the staircase's deck, on tadlo_s7); the draws in its
-lines.spice equal those of build/run/line_skew_tt/skew_seed7/lines.spice line for line.
+## The closed loop with mismatched lines (seed 7 at tt, by hand)
+`tclsh benches/loop.tcl loop -corner tt -line-seed 7 -jobs 3 -dir build/run/loop_tt_seed7`,
+at commit 6a56904, in a worktree of it; schematic. It runs bench loop with the even and the
+odd line of seed 7 (the worst seed at tt: the odd line's +10.48 ps), drawn as bench line
+draws them (1,150 of 1,150 line devices shifted, 15.1 to 15.9 mV rms a copy), every other
+block nominal, through the calibration (its staircase on the mismatched top, so its lock
+positions, even 77 and odd 136 against 78 and 138 without mismatch, are those of these lines)
+and the closed run (4,212 s of analysis). Beside the same bench without mismatch (the
+clean-clone CI run of dfb2b86 at tt):
+
+| figure | seed 7 | without mismatch | row |
+|---|---|---|---|
+| locked (strict) | 1 (34th CLK8 edge) | 1 (26th) | >= 1 |
+| duty | 50.18 % | 49.59 % | 47.5 to 52.5 % |
+| phase error | 2.55 ps | 2.54 ps | <= 8 ps |
+| jitter p-p, rising / falling edges | 4.99 / **14.90** ps | 6.16 / 8.19 ps | <= 12 ps: **missed** |
+| power | 0.4245 mW | 0.4247 mW | <= 2 mW |
+| settle_model_error_pct | 11.5 % | 0.12 % | <= 20 % |
+
+The odd line's skew under this seed's mismatch goes into CKOUT's falling edges, as the sums
+above said: the falling edges' p-p jitter grows by 6.7 ps, and the jitter_pp row is missed at
+tt with a seed that is one of sixteen. The rising edges and the phase error, made by the even
+line (whose skew under seed 7 is smaller), barely move; the duty loop corrects the average of
+the two falling-edge positions, not their alternation. So the lines' rise/fall skew under the
+stated mismatch is out of the row today: one of the design answers below must be built
+(signoff/pending, line-skew-mismatch). `-line-seed 10`, the worst seed for the rising edges,
+was not run. The decks were first checked by building them alone (`-dry-run 1`): the draws in
+their lines.spice equal those of bench line's seed 7 line for line.
 
 ## What would remove each part, and its cost
 Estimates, none of them built or simulated.

@@ -69,13 +69,7 @@ def _renamed(text, name, new, subs):
     Every key must be instantiated exactly once."""
     k0, k1, lines = _subckt(text, name)
     body = lines[k0:k1 + 1]
-    # statements: a line and its '+' continuations
-    sts = []
-    for l in body:
-        if l.lstrip().startswith("+") and sts:
-            sts[-1].append(l)
-        else:
-            sts.append([l])
+    sts = _mm._statements(body)  # a line and its '+' continuations
     seen = {}
     out = []
     for st in sts:

@@ -37,6 +37,19 @@ def positions(codes, side, vdd):
     return p
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run_name(run):
+    """The run folder as the title names it: relative to the repository's root. A folder
+    outside the repository has no such name, and is an error (a title never holds a
+    machine path)."""
+    rel = os.path.relpath(os.path.abspath(run), ROOT)
+    if rel == os.pardir or rel.startswith(os.pardir + os.sep) or os.path.isabs(rel):
+        raise SystemExit("plot_lock: the run folder %s is not inside the repository" % run)
+    return rel
+
+
 def main(run, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -101,7 +114,7 @@ def main(run, out):
     ax[2].set_xlabel("time (ns)")
     ax[2].legend(loc="best", fontsize=8)
     ax[2].grid(alpha=0.3)
-    fig.suptitle("Closed loop on transistors (schematic): %s" % os.path.abspath(run), fontsize=9)
+    fig.suptitle("Closed loop on transistors (schematic): %s" % run_name(run), fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     print("plot: %s" % out)

@@ -83,7 +83,8 @@ falling decision takes longer because it goes through LATEB.
 **Power.** At tt, 4.8 GHz input at 50% duty, FB at 2.4 GHz: 2.75 uW with LATE static and
 3.89 uW with LATE toggling at every compare, from the cell's own supply; FB's charge at
 each rise is that of 0.99 fF (benches/cells/bbpd_tb.sp, `tclsh scripts/run_deck.tcl -kit
--corner tt -dir /tmp/pdo/bbpd_tb_tt benches/cells/bbpd_tb.sp`, schematic). In that run the
+-corner tt -dir DIR benches/cells/bbpd_tb.sp`, DIR a scratch folder outside the repository,
+not kept; recorded with commit 1d5bd22; schematic). In that run the
 threshold sweeps read -0.77 ps and the bisection -0.80 ps, with 0.013 ps of hysteresis;
 its sweeps at 20% and 80% duty reached only +27.9 ps at the pins with the 20 fF pin load
 (two errors of its span checks), so they start 2 ps later now (not rerun).

@@ -25,7 +25,7 @@ simulated it. One run now holds the lock (36 controller cycles), the window (12)
 step with its settling (12): 60 controller cycles a corner instead of 96, every check the
 same (tadlo.measure takes the one run as both its runs; tests/test_measure.py, one_run).
 Measured (`signoff sim signoff/tadlo.toml loop --corner tt` and `--corner ff` on copies of
-this tree, /tmp/w_tt and /tmp/w_ff, not kept, schematic): the closed run of 100.9 ns took
+this tree outside the repository, not kept, recorded with commit 90dab9f; schematic): the closed run of 100.9 ns took
 3,531 s of analysis at tt and 3,924 s at ff, the staircase about 10 minutes of wall time at
 each, so bench loop costs about 72 to 78 core-minutes a corner against about 110 before,
 and every row it judges was met at both (README, Results). With bench model's calibration

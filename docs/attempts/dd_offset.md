@@ -13,10 +13,11 @@ window at ss (the comparator's tail and the time it is given), then the ss figur
 ## 3. PMOS-input StrongARM, both inputs moved down at the compare (by hand, schematic)
 The comparator of attempt 2 did not decide at ss ("ddet: the NMOS-input comparator did not decide at the slow corner").
 A PMOS-input StrongARM on the same capacitors decided at ss but not at ff (inconsistent
-decisions at 53.4 %, no figure; `-nominal-only 1`, run folder /tmp/dd/n_ff, not kept). With a
+decisions at 53.4 %, no figure; `-nominal-only 1`, a scratch run folder outside the repository, not kept; recorded with commit dc74b8f). With a
 fifth of each capacitor on BP = not CMP (30 fF of 120 fF, BP driven by an nfin=16 inverter),
 the tail gated by INT's complement and the compare phase, and a NOR latch, 103 transistors:
-`tclsh benches/dd_offset.tcl -corner ss -dir /tmp/dd/s1_ss -jobs 1` (run folder not kept;
+`tclsh benches/dd_offset.tcl -corner ss -dir DIR -jobs 1` (DIR a scratch folder outside the
+repository, not kept;
 the bench then bisected from a 46 to 54 % source bracket, 6 halvings, 0.125 %): worst 1.15 %
 at seed 4 (bracket end 1.22 %), nominal +0.15 %, 118 runs. ss met; tt and ff not run with
 that version (the shift driver was then made faster: "ddet: the shift driver and the hold latch were slow

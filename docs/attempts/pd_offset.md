@@ -15,7 +15,9 @@ and INN, `tclsh benches/pd_offset.tcl -corner C -dir DIR -jobs 1`, with `-nomina
 for the cell without mismatch, `-seeds 1-8 -duties 0.2` for a first look at the spread),
 on netlists of trial versions written for the purpose (schematic level, not committed;
 the committed cell is the last one). With that pin load the cell of attempt 1 decides at
--2.40 ps at tt (run folder /tmp/pdo/nom_tt, both duties).
+-2.40 ps at tt (run nom_tt, both duties). Every run of attempts 2 to 4 is named here by its
+scratch folder's name (nom_tt, c8_tt, o5_ss, ...): the folders were outside the repository and
+not kept; the runs are those recorded with commit b0105db.
 
 ## 2. Local buffers: two inverters on FB and on each input (35 transistors)
 A sharp local FB edge at the switches (two inverters, 2/2 then 4/4 fins), and the same
@@ -23,35 +25,36 @@ two-inverter delay on INP and INN (1/1 then 2/2 fins) so that the buffers' delay
 Y1 and Y2 reset to VSS during precharge by FB's complement; a device from DP to DN (gate at
 VDD) so that the latch does not stall when a buffered input falls (docs/failures:
 bbpd-buffered-input-stall); SR latch of 2-fin devices. With an input pair of 16 fins the
-nominal threshold was -0.18 ps at tt (/tmp/pdo/x/c8_tt), -2.33 ps at ss (/tmp/pdo/x/c8_ss)
-and +1.35 ps at ff (/tmp/pdo/x/c6_ff, 1-fin SR latch): the FB path's delay (13.3 ps at tt,
+nominal threshold was -0.18 ps at tt (c8_tt), -2.33 ps at ss (c8_ss)
+and +1.35 ps at ff (c6_ff, 1-fin SR latch): the FB path's delay (13.3 ps at tt,
 18.6 ps at ss, pin to FBL) does not track the inputs' (14.2 / 17.9 ps at tt for INPL / INNL,
 18.2 / 22.6 ps at ss), since FB's edge at the pin is slower and changes with the corner.
 The buffers also add their own mismatch: 8 seeds at ss spread with a sigma of 1.44 ps and
-the worst was 4.11 ps (/tmp/pdo/x/c8_ss_s). Dropped.
+the worst was 4.11 ps (c8_ss_s). Dropped.
 
 ## 3. The cell of attempt 1, Y1 tied to Y2, switches and latch NMOS as parallel instances
 An always-on 1-fin device from Y1 to Y2 (no floating drain, no clock needed): -1.87 ps at
-20% and -1.91 ps at 80% duty at tt (/tmp/pdo/x/o1_tt), against -2.40 ps without it. Then
+20% and -1.91 ps at 80% duty at tt (o1_tt), against -2.40 ps without it. Then
 each switch as parallel instances, which the mismatch convention lets average: 4 x 2 fins a
 side and each latch NMOS 2 x 2 fins, 8 seeds at ss at 20% duty: worst 3.43 ps, sigma
-0.74 ps, nominal -2.25 ps (/tmp/pdo/x/o2_ss_s); 8 x 1 and 4 x 1 fins: worst 3.12 ps, sigma
-0.59 ps (/tmp/pdo/x/o3_ss_s). The spread is halved; the systematic part is now the miss of
+0.74 ps, nominal -2.25 ps (o2_ss_s); 8 x 1 and 4 x 1 fins: worst 3.12 ps, sigma
+0.59 ps (o3_ss_s). The spread is halved; the systematic part is now the miss of
 margin. Sizes tried at ss for the nominal threshold alone: switches of 2 fins an instance
--2.00 ps (/tmp/pdo/x/o4_ss), PMOS latch of 2 fins -1.87 ps (o6_ss), latch NMOS of 2 fins an
+-2.00 ps (o4_ss), PMOS latch of 2 fins -1.87 ps (o6_ss), latch NMOS of 2 fins an
 instance -3.43 ps (o7_ss).
 
 ## 4. As 3, without precharge devices on DP and DN (39 transistors, committed)
 DP and DN start each compare near VDD - Vt, where the latch NMOS conduct as soon as the
 switches do: the nominal threshold -0.53 ps at ss, -0.81 ps at tt, -0.59 ps at ff at 20%
-duty (/tmp/pdo/x/o5_ss, o5_tt, o5_ff; -0.84 and -0.59 ps at 80% at tt and ff). 8 seeds at
-ss, 20% duty: worst 1.44 ps, sigma 0.68 ps (/tmp/pdo/x/o5_ss_s). With 4 x 2-fin switches
+duty (o5_ss, o5_tt, o5_ff; -0.84 and -0.59 ps at 80% at tt and ff). 8 seeds at
+ss, 20% duty: worst 1.44 ps, sigma 0.68 ps (o5_ss_s). With 4 x 2-fin switches
 and 2 x 2-fin latch NMOS instead (27 transistors): worst 2.06 ps, sigma 0.92 ps
-(/tmp/pdo/x/o8_ss_s); the 39-transistor version was kept for the margin.
+(o8_ss_s); the 39-transistor version was kept for the margin.
 
 Full bench on the committed cell (16 seeds, 20% and 80% duty), schematic, by hand, with
 the mismatch draws of that time (tadlo.pdoffset's, before tadlo.mismatch):
-`tclsh benches/pd_offset.tcl -corner ss -dir /tmp/pdo/full_ss -jobs 1`: offset_ps 2.087 ps
+`tclsh benches/pd_offset.tcl -corner ss -dir DIR -jobs 1` (DIR a scratch folder outside the
+repository, not kept; recorded with commit 4936ed1): offset_ps 2.087 ps
 (80% duty, seed 11), 1.921 ps at 20%; nominal -0.526 ps (20%) and -0.661 ps (80%).
 
 With the bench as committed (tadlo.mismatch's draws, the seeds bracketed +-5 ps around

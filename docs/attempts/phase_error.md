@@ -10,7 +10,7 @@ FB's crossing (its sampling point), so locking FB to the input leaves CKOUT earl
 much plus the replica's mismatch. Next: a replica shorter by that sampling delay, and a
 measured window in which the loop has re-settled.
 
-## 2. A phase detector that decides at FB's crossing (runs by hand in /tmp/lx/build/run/j_*, schematic, not kept)
+## 2. A phase detector that decides at FB's crossing (runs by hand in build/run/j_* of a copy of the tree outside the repository, schematic, not kept; recorded with commit 1e78afe)
 The phase detector with clocked switches above a 32-fin input pair (threshold -0.58 ps at
 tt in bench pd_offset), junction areas on every device, one step count (50 a cycle) all
 through the run. `tclsh benches/loop.tcl loop -corner C` at tt and ss: locked (locked = 1),
@@ -19,7 +19,7 @@ its 64 to free a core, with no figure. An open-loop deck at tt then showed the r
 path from DE: the bench had no 20 fF on CKOUT (docs/failures/loop-output-load-missing.md).
 Next: the same runs with the output loaded.
 
-## 3. The output loaded with its 20 fF (runs by hand in build/exp/f_tt, f_ss and /tmp/ddc/build/run/d_tt, schematic, not kept)
+## 3. The output loaded with its 20 fF (runs by hand in build/exp/f_tt, f_ss and, in a copy of the tree outside the repository, build/run/d_tt, schematic, not kept; recorded with commit c7964aa)
 The same design with the bench's missing 20 fF on CKOUT. `tclsh benches/loop.tcl loop
 -corner C`: the output led by 4.48 ps at tt and 5.16 ps at ss (limit 8), locked at both; with
 the 96-transistor duty detector at tt, 4.52 ps. The remainder is the phase detector's

@@ -46,14 +46,18 @@ Run here by hand, on the schematic (transistor) netlists of the cells at commit 
 (the last commit that changed cells/), scripts at commit c03d92c, one controller cycle of the
 window (-cycles 1, 8 input cycles: the session's CPU did not allow the window's 12), the
 replay decks taken from the loop bench's closed runs at tt and ff (by hand,
-/tmp/lp/tt4/closed and /tmp/lp/ff4/closed, window from 62.19 ns) and, because the ff closed
+LP/tt4/closed and LP/ff4/closed, window from 62.19 ns) and, because the ff closed
 run could not end within the session, the codes from the phase-domain model's trajectory
 from the same presets (-codes-from, its rows 37 and 38: both lines hold their codes there,
 so the replayed window has no code change):
 
-    tclsh scripts/converge.tcl -corners tt,ff -runs /tmp/lp/tt4,/tmp/lp/ff4 \
-        -codes-from /tmp/lp/model_tt/acquire.csv,/tmp/lp/model_ff/acquire.csv \
+    tclsh scripts/converge.tcl -corners tt,ff -runs LP/tt4,LP/ff4 \
+        -codes-from LP/model_tt/acquire.csv,LP/model_ff/acquire.csv \
         -dir build/run/converge -cycles 1 -jobs 2
+
+LP is a scratch folder outside the repository that held the loop bench's runs by hand (tt4,
+ff4: `benches/loop.tcl loop -lock`; model_tt, model_ff: the model's trajectories), not kept;
+they are recorded with commit efa8f3d.
 
 Run folders build/run/converge/{tt,ff}_{g50,g100,g200,t200}; records
 build/run/converge/record_{tt,ff}.txt. Differences are from trap at 200 steps; **out** marks a
@@ -80,10 +84,10 @@ the replica's FB edge that it copies (tadlo.measure out_minus_fb_ps).
 
 ### tt: the closed run's own codes, two controller cycles (a code change in the window)
 
-    tclsh scripts/converge.tcl -corners tt -runs /tmp/lp/tt4 -dir build/run/converge_tran -cycles 2 -jobs 3
+    tclsh scripts/converge.tcl -corners tt -runs LP/tt4 -dir build/run/converge_tran -cycles 2 -jobs 3
 
 Run folders build/run/converge_tran/tt_{g50,g100,g200,t200}, record build/run/converge_tran/record_tt.txt
-(scripts at commit efa8f3d, cells at 1e78afe; codes from /tmp/lp/tt4/closed/codes.txt, window
+(scripts at commit efa8f3d, cells at 1e78afe; codes from LP/tt4/closed/codes.txt, window
 62.19 to 65.52 ns, 25 pin edges replayed).
 
 | run | duty % (diff) | phase error ps (diff) | jitter pp ps (diff) | output - FB ps (diff) | CPU s |
@@ -123,12 +127,12 @@ answers for it: calibration and closed run both at 100 steps, so the loop locks 
 step at which it is measured, run by hand on the commit that brought the bench's one closed
 run (90dab9f, schematic):
 
-    tclsh benches/loop.tcl loop -corner tt -steps 100 -dir /tmp/s100/tt
-    tclsh benches/loop.tcl loop -corner ff -steps 100 -dir /tmp/s100/ff
+    tclsh benches/loop.tcl loop -corner tt -steps 100 -dir S100/tt
+    tclsh benches/loop.tcl loop -corner ff -steps 100 -dir S100/ff
 
 against the bench at its 50 steps on the same commit (`signoff sim signoff/tadlo.toml loop
---corner tt` and `--corner ff` on copies of the tree, /tmp/w_tt and /tmp/w_ff). None of
-these folders is kept. The figures are the bench's own (tadlo.measure, the same window of
+--corner tt` and `--corner ff` on copies of the tree). S100 and the copies were scratch
+folders outside the repository; none of these folders is kept (recorded with commit 95dd8a4). The figures are the bench's own (tadlo.measure, the same window of
 12 controller cycles from the 36th after the release); diff is 100 steps less 50.
 
 | corner | steps | lock positions | lock edge | duty % | phase error ps (signed) | jitter pp ps | power mW | closed run's analysis, s |

@@ -107,7 +107,8 @@ budget asks for; bench loop repeats it.
 
 **Agreement with the per-position runs at tt** (the even path alone, static codes through
 kit inverters: `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run
-folders /tmp/mrun/ref_tt and /tmp/mrun/ref2_tt; the staircase of bench model's run at tt,
+folders ref_tt and ref2_tt in a scratch folder outside the repository, not kept, recorded
+with commit 36789e8; the staircase of bench model's run at tt,
 build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic):
 
 | P | per-position, ps | staircase, ps | staircase - per-position, ps | staircase line |
@@ -124,7 +125,7 @@ build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic):
 
 The staircase lies +0.38 to -1.35 ps from the per-position runs. Most of it is not the
 method: the same whole top with its codes held at P_E = 304, P_O = 352 for 16 input cycles
-(/tmp/mrun/fix304, the staircase's deck with constant lists, stepper delay 1 ps) gave
+(scratch folder fix304, not kept, recorded with commit f159f17; the staircase's deck with constant lists, stepper delay 1 ps) gave
 810.13 ps on its steady edges (809.80 to 810.63; 813.42 ps on its first edge), against the
 staircase's 810.01 ps at 304 (-0.12 ps). The rest is the per-position runs' surroundings:
 their deck is the even path alone (no odd line on O, no output XOR on DE, no duty detector),
@@ -290,9 +291,9 @@ Times are user times of one core on this 8-core machine, shared with other runs.
 | `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt | the tt parameters above; even_lock_cycles = 235, odd_lock_cycles = 264, model_settle_ns = 1.7908; lock positions 78 and 138, loop case preset 81 135, lock_e 187 input cycles after the release and lock_o 56 later; 9 min 18 s in all, of which the staircase about 7 min 15 s, the detectors' nominal cells about 1 min 45 s and the model 15 s (model) |
 | `signoff sim signoff/tadlo.toml model --corner ss --out build/signoff/tadlo.sim.model.ss` | build/signoff/tadlo.sim.model.ss/spec/model/ss | the ss column above (34 of 63 edges clean, every position measured); 7 min 30 s in all; pd_offset -3.09 ps; no lock figures: benches/dd_offset.tcl -nominal-only 1 stops at ss ("HIGH is 0.268 V, not at a rail"), and bench model fails, as it must, without the duty detector's threshold (an earlier run of the same, before pd_offset.tcl read LATE later, also lost pd_offset: "LATE is 0.152 V at the end of the run") |
 | `signoff sim signoff/tadlo.toml model --corner ff` | build/signoff/tadlo.sim.model/spec/model/ff | the ff column above (37 of 66 edges clean); even_lock_cycles = 331, odd_lock_cycles = 296, model_settle_ns = 1.7908; lock positions 141 and 213; 10 min 54 s in all (model) |
-| `tclsh benches/model.tcl -corner ss -table FILE`, FILE the ss staircase of an earlier run (each position stepped once, /tmp/mrun/st_ss), ss's pd_offset of that run (+3.10 ps) and, for want of an ss figure, tt's dd_offset | /tmp/mrun/model_ss | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
-| `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | /tmp/mrun/ref_tt, /tmp/mrun/ref2_tt | the per-position column above (schematic) |
-| the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | /tmp/mrun/fix304 | 810.13 ps at 304 (schematic) |
+| `tclsh benches/model.tcl -corner ss -table FILE`, FILE the ss staircase of an earlier run (each position stepped once, scratch folder st_ss), ss's pd_offset of that run (+3.10 ps) and, for want of an ss figure, tt's dd_offset | scratch folder model_ss outside the repository, not kept (commit f159f17) | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
+| `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | scratch folders ref_tt, ref2_tt outside the repository, not kept (commit 36789e8) | the per-position column above (schematic) |
+| the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | scratch folder fix304 outside the repository, not kept (commit 36789e8) | 810.13 ps at 304 (schematic) |
 
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd
 232 and 264), for the reason given under "Where the input's duty acts".

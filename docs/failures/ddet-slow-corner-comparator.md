@@ -5,7 +5,7 @@ reset to VSS and charged up, 120 fF): CA and CB ended the window near 0.2 V; the
 took 164 ps from CMP to HIGH with a 49 mV input, and seed 7 ended one compare with HIGH at
 0.156 V, between the rails, so the bench stopped without a figure (the `.ci/run` that the
 README names). A PMOS-input StrongARM on the same capacitors (`-nominal-only 1`, by hand,
-schematic, run folder /tmp/dd/n_ff, not kept) failed the other way at ff: the capacitors
+schematic, a scratch run folder outside the repository, not kept; recorded with commit 5fc9a4a) failed the other way at ff: the capacitors
 ended at 0.56 to 0.61 V with VDD 0.735 V, the inputs' source-gate voltage was 0.17 V, the
 outputs moved 65 mV in the 100 ps after the tail turned on, HIGH stayed at the state it held
 to the end of the run, and the search read 0 with 0 held and 1 with 1 held at 53.44 % of

@@ -3,7 +3,8 @@
 **Seen.** The loop bench's calibration of the analog top by a staircase (benches/lib/calib.tcl,
 one transient of the whole top with a stepper in d_cosim at a 1 ps output delay, the loop
 deck's stated pin load on CKP and CKN) did not run to its end in either of two runs by hand
-(`tclsh benches/loop.tcl loop -corner tt|ff -dir /tmp/lp/tt2|ff2`, not kept):
+(`tclsh benches/loop.tcl loop -corner tt|ff -dir DIR`, DIR a scratch folder outside the repository,
+not kept; recorded with commit ed390ee):
 - at ff it stopped with "Timestep too small" at 2.788 ns, after ngspice had warned of a
   singular matrix at the odd line's coarse section (node xdut.xlo.xc.nmcm_0#di), at ckp and
   at the receiver (xdut.xrcv.nmp2#di);
@@ -15,7 +16,7 @@ deck's stated pin load on CKP and CKN) did not run to its end in either of two r
 
 **Cause.** Not found here. The closed-loop decks run the same analog top with the
 controller's d_cosim at ngspice's default output delay and did not show either stop at tt in
-10 ns (the earlier run /tmp/lp/tt1); the stepper changes the codes 1 ps after a line's output
+10 ns (an earlier run by hand in a scratch folder, not kept); the stepper changes the codes 1 ps after a line's output
 edge, which puts a code change and the edge that it must miss within one time step.
 
 **Fix.** Open. The closed-loop runs of this session took their lock positions by -lock from

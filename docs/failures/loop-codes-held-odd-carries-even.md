@@ -1,7 +1,8 @@
 # The odd code carried the even loop's dither
 
 **Seen.** The loop bench run by hand at 100 time steps a cycle at tt (`tclsh benches/loop.tcl
-loop -corner tt -steps 100 -dir /tmp/s100/tt`, schematic, not kept) locked at the 26th CLK8
+loop -corner tt -steps 100 -dir DIR`, DIR a scratch folder outside the repository, schematic,
+not kept; recorded with commit 95dd8a4) locked at the 26th CLK8
 edge, held LOCK, kept both loss-of-lock bits and the error low, and still printed locked = 0,
 from codes_held = 0. In the window the even position dithered 79/80 (mean 79.45) and the odd
 one 137 to 139 (mean 137.91); after the step the odd position read 140 for two edges, 2.09

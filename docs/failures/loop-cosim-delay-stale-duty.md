@@ -1,7 +1,8 @@
 # The duty decision read the compare before last: d_cosim's default 1 ns output delay
 
 **Seen.** In a closed run by hand at tt on the sequenced controller (benches/loop.tcl -corner
-tt, -lock 77,137, run folder /tmp/lp/tt4, not kept), the odd line's first move from its
+tt, -lock 77,137, a scratch run folder outside the repository,
+not kept; recorded with commit e0f705f), the odd line's first move from its
 preset (three steps below its lock position, duty near 47.5%) went down, the wrong way; the
 next decision went up, and that first reversal set lock_o at about 19 ns. Tracking then
 walked the odd line up one step every 8 controller cycles, and in the 12-cycle window the
@@ -23,7 +24,7 @@ the calibration adds the same to the model's t_cq. A delay longer than the loop'
 (failure note "d_cosim: an output event inside the step of its input").
 
 **Checked.** A 16 ns copy of the window run's deck at tt with the 40 ps delay (by hand:
-benches/loop.tcl -corner tt -lock 77,137 -runs closed, its deck cut to 16 ns, run folder
-/tmp/dly/closed, not kept): DD_HIGH is high from power-up until the first compare (about
+benches/loop.tcl -corner tt -lock 77,137 -runs closed, its deck cut to 16 ns, a scratch
+run folder outside the repository, not kept; recorded with commit f14de05): DD_HIGH is high from power-up until the first compare (about
 9 ns) and low from then on; the odd line's first move of its own is up, one step, at the
 6th CLK8 edge after the release, the right way from three steps below its lock position.

@@ -18,11 +18,11 @@ within one step; a different time grid (51 steps) missed the instant, which is w
 retry ran through and why it fixed nothing.
 
 **What was run here to confirm it (by hand, not kept).** The bench of that commit (no pin
-load, both presets +3) at ff with the phase detector's inner nodes saved (/tmp/lp/diag_ff)
+load, both presets +3) at ff with the phase detector's inner nodes saved (a scratch folder outside the repository)
 was stopped at 9.1 ns to free its core, before it reached 35.5 ns. Eighteen decks of the
 phase detector alone at ff (the loop's input source through 100 ohm, FB from a 10 ps edge
 through 100 ohm at the input's crossing -2 to +2 ps, 60 input cycles, Gear at 50 steps a
-cycle; /tmp/lp/bd) all ran through, with the pin load and without it. So the cause above is
+cycle; a scratch folder) all ran through, with the pin load and without it. So the cause above is
 the reading of the review and of pd_offset's stop, not yet confirmed by a run here: the
 stop needs the whole top's conditions at that instant.
 
@@ -34,7 +34,8 @@ it gives the pins a time constant of 2 ps (1.3 ps at ff), so the kickback lands 
 node. The phase detector cell carries {cwire} on every inner node. The retry at one step
 more a cycle (run_with_retry) is gone: a run that stops fails the bench, and the bench
 prints which run stopped and where its log is. With the pin load, the closed run at ff on the
-sequenced controller ran clear to 28.4 ns (/tmp/lp/ff4/closed, stopped there by hand to free
+sequenced controller ran clear to 28.4 ns (a scratch run folder outside the repository, not kept, recorded with commit efa8f3d;
+stopped there by hand to free
 its core), and the convergence replays of the whole top at ff (Gear at 50, 100 and 200 steps,
 trap at 200) ran through (docs/design/convergence.md); whether the ff closed run passes
 35.5 ns is CI's to show. The calibration staircase at ff stopped in a deck that has the pin

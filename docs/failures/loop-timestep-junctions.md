@@ -23,7 +23,7 @@ the decision is accepted with an overshoot from which no smaller step converges.
 specification asks of the schematics (conventions: 2.2e-16 m2 and 8.1e-8 m a fin, about
 0.037 fF a fin on each junction). With them the ff calibration deck that stopped at
 125.6 ps ran through, and closed-loop runs at tt and ss ran to their end (by hand,
-/tmp/lx/build/run/j_*). One open-loop run at ff still stopped, at 2.79 ns (build/exp/f_ff,
+build/run/j_* of a copy of the tree outside the repository, not kept; recorded with commit c7964aa). One open-loop run at ff still stopped, at 2.79 ns (build/exp/f_ff,
 P = 131), and ran through at 51 steps a cycle, at a tighter truncation tolerance (trtol = 1)
 or at first order. So every run of the loop bench that stops with "Timestep too small" is
 run once more at one step a cycle more, which moves the time grid, and the bench prints

@@ -28,12 +28,14 @@ and at 3.9 ps (26.74 ns), both times on node inp at a compare, with the same pat
 last accepted steps 2.9 and 3.2 ps long, across which DP fell from 0.60 to 0.33 V and DN
 from 0.57 to 0.30 V, then no step down to 5e-24 s converged. The bench's own check
 (`tclsh benches/pd_offset.tcl -corner ff -nominal-only 1 -sweep-check 1`, the same sweep
-at T/50 = 4.1667 ps, run folder /tmp/pdo/sweep_ff) passed for both cells at both duties.
+at T/50 = 4.1667 ps, a scratch run folder outside the
+repository, not kept; recorded with commit b0105db) passed for both cells at both duties.
 
 **The input pair's part.** The committed cell with its input pair at 16 fins instead of 32
 (a netlist made for the trial) ran the same sweep to its end at all five maximum steps
-(/tmp/pdo/long/p16_*). It moves the nominal threshold to -2.11 ps at tt and -2.57 ps at ss
-(`-nominal-only 1 -duties 0.2`, /tmp/pdo/x/p16_tt, p16_ss), against -0.83 and -0.53 ps, so
+(scratch folders outside the repository, not kept;
+recorded with commit de2b9a8). It moves the nominal threshold to -2.11 ps at tt and -2.57 ps at ss
+(`-nominal-only 1 -duties 0.2`, scratch folders p16_tt, p16_ss), against -0.83 and -0.53 ps, so
 it was not taken.
 
 **Cause, as far as was run.** Each stop is at a compare, on the input pin, after a step of

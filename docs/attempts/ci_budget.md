@@ -4,7 +4,7 @@ CI has 120 minutes, and a later machine of this kind may have only 2 cores, so t
 of `signoff run` must add up to 100 core-minutes or less. Every figure below is of the
 schematic benches as they stood at each attempt; none of the attempts weakened a check.
 
-## 1. Before the strict loop bench (the clean-clone CI run of the design review)
+## 1. Before the strict loop bench (the clean-clone CI run of commit 1e78afe)
 About 210 core-minutes: loop 39, 31 and about 50 at ff (with a retry at another step, since
 removed), line 15 and 14, dd_offset 12 and 11, model 16, flow 16, pd_offset 6, logic 1. The
 loop bench's window was then 4 controller cycles long and its lock unchecked.

@@ -44,10 +44,12 @@ controller cycle at 50 steps at tt). The replay is the cheap form:
 
 Run here by hand, on the schematic (transistor) netlists of the cells at commit 1e78afe
 (the last commit that changed cells/), scripts at commit c03d92c, one controller cycle of the
-window (-cycles 1, 8 input cycles: the session's CPU did not allow the window's 12), the
-replay decks taken from the loop bench's closed runs at tt and ff (by hand,
-LP/tt4/closed and LP/ff4/closed, window from 62.19 ns) and, because the ff closed
-run could not end within the session, the codes from the phase-domain model's trajectory
+window (-cycles 1, 8 input cycles; the window's 12 were not replayed, for the CPU time: a
+replay's time grows with its cycles, and 12 would have taken about twelve times the CPU
+column below), the replay decks taken from the loop bench's closed runs at tt and ff (by
+hand, run folders LP/tt4/closed and LP/ff4/closed, window from 62.19 ns) and, because the
+ff closed run was stopped by hand at 28.4 ns to free its core
+(docs/failures/loop-ff-timestep-bbpd.md), the codes from the phase-domain model's trajectory
 from the same presets (-codes-from, its rows 37 and 38: both lines hold their codes there,
 so the replayed window has no code change):
 

@@ -19,7 +19,7 @@ controller's d_cosim at ngspice's default output delay and did not show either s
 10 ns (an earlier run by hand in a scratch folder, not kept); the stepper changes the codes 1 ps after a line's output
 edge, which puts a code change and the edge that it must miss within one time step.
 
-**Fix.** Open. The closed-loop runs of this session took their lock positions by -lock from
+**Fix.** Open. The closed-loop runs by hand recorded with this note took their lock positions by -lock from
 the per-position calibration of the bench before the staircase (tt: 77 and 137, with the
 stated pin load; ff: 139 and 210, without it), so that their figures do not wait for it; the
 model's comparisons (settle_model_error_pct, acquire_model_error_pct) need the staircase and

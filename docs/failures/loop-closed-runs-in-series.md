@@ -1,7 +1,7 @@
 # The two closed-loop runs ran one after the other under signoff
 
-**Seen.** In the clean-clone `.ci/run` of commit 8234ae0 (started 14:42, stopped by hand at
-the end of the session), bench loop at tt and at ss started its window run (`closed`) about
+**Seen.** In the clean-clone `.ci/run` of commit 8234ae0 (started 14:42, stopped by hand before
+it finished), bench loop at tt and at ss started its window run (`closed`) about
 16 minutes in, and its step run (`closed_step`) not at all: each bench ran one ngspice at a
 time, so each corner's two runs of about 50 minutes' CPU would have taken twice that, past
 the bench's 115 minutes and CI's 120.

@@ -23,7 +23,8 @@ was stopped at 9.1 ns to free its core, before it reached 35.5 ns. Eighteen deck
 phase detector alone at ff (the loop's input source through 100 ohm, FB from a 10 ps edge
 through 100 ohm at the input's crossing -2 to +2 ps, 60 input cycles, Gear at 50 steps a
 cycle; a scratch folder) all ran through, with the pin load and without it. So the cause above is
-the reading of the review and of pd_offset's stop, not yet confirmed by a run here: the
+inferred from the circuit (the pin node's time constant, the latch's kick) and from
+pd_offset's stop, not yet confirmed by a run here: the
 stop needs the whole top's conditions at that instant.
 
 **Fix.** The deck now carries the stated input pin load, circuit::CPIN = 20 fF x cfac on

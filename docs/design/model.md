@@ -231,15 +231,18 @@ sense measured at each corner (schematic runs, the counts from the model): odd_l
 
 ## Parameters at tt (tests/cases/model_tt.txt)
 
-tests/cases/model_tt.txt is written by scripts/model_params.py from bench model's run at tt
-on the present cells and controller, named in its header (`signoff sim signoff/tadlo.toml
-model --corner tt --out /tmp/mdl2`, schematic): t_rd 51.02, t_rep 45.11, t_div4 57.66, t_cq
-51.92 (with the loop deck's 40 ps d_cosim delay), t_out 44.60, dm 0.13 ps, pd_offset +0.83 ps,
-dd_offset -0.12 %, dd_sense 1 (that run measured no sense; its duty search, which assumed
-the designed sense, found a consistent flip, which it can only for a sense of 1, and the
-file's line dd_sense says so); even_lock_cycles 235, odd_lock_cycles 264. The table below is of earlier
+tests/cases/model_tt.txt is written by scripts/model_params.py, wholly, from the calibration of
+bench model at tt alone, named in its header (`tclsh benches/loop.tcl model -corner tt -dir
+build/run/cal_tt -cal-only 1 -jobs 2` at commit 62633ce, schematic): t_rd 51.03, t_rep 45.11,
+t_div4 57.49, t_cq 52.12 (with the loop deck's 40 ps d_cosim delay), t_out 44.61, dm 0.12 ps,
+pd_offset +0.83 ps, dd_offset -0.12 %, dd_sense 1 (measured by the detector's nominal run),
+lock positions 78 and 138. That run stops after the calibration, so it gives no lock counts;
+those of bench model at tt are in the last `.ci/run` (README). The file it replaces, from an
+earlier `signoff sim` run of bench model at tt, differed by at most 0.21 ps a parameter
+(t_cq; t_div4 0.17 ps) and 0.12 ps a row, with the same pd_offset and dd_offset; its dd_sense line had been
+typed in, since that run printed no sense. The table below is of earlier
 runs of the same bench, made before the present phase detector, duty detector and
-divide-by-4 were netlisted into that run's build (their pd_offset is the earlier phase
+divide-by-4 were netlisted into the build of the run named above (their pd_offset is the earlier phase
 detector's, their t_cq carries d_cosim's default 1 ns, and the ss run's duty detector
 netlist had 96 transistors where the present one has 103, which is why its nominal-only run
 stopped); they are kept as the record of those runs. The bench's figures at every corner on

@@ -205,7 +205,7 @@ rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj
 kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
 shape and each kind's variances (scripts/plot_rj.py draws them).
 
-Cost, by hand with one ngspice run at a time (`/usr/bin/time`, the whole bench) on a machine
+Cost, by hand with one ngspice run at a time (GNU `time`, the whole bench) on a machine
 that other runs kept loaded (load average about 14 on 8 cores): tt 510 s of CPU (8.9 minutes
 of wall time), ss 505 s, ff 601 s; under `signoff sim` at tt 492 s. The reference's 11 input
 cycles and the kick run's 27 hold about 1,400 BSIM-CMG instances at a 1 ps step (about 5,700

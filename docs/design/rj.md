@@ -171,7 +171,7 @@ of its devices' variances, so the blocks add in squares.
 | ff (141 / 213) | 0.671 | 0.653 / 0.671 | O1 | 0.137 / 0.003 | 0.122 / 0.003 | - | 0.592 / 0.030 | 0.250 / 0.009 | 0.055 / 0.002 | 0.670 | 0.032 | 601 s |
 
 Run folders build/run/rj_tt, rj_ss and rj_ff (each holds rj.json with the samples, the
-shape and every kind's variances). CPU: /usr/bin/time's user and system time of the whole
+shape and every kind's variances). CPU: GNU time's user and system time of the whole
 bench (three ngspice runs and the Python steps), one ngspice run at a time.
 Through signoff: `signoff sim signoff/tadlo.toml rj --corner tt` on this tree with the same
 bench (its run folder build/signoff/tadlo.sim.rj/spec/rj/tt, kept as build/run/rj_signoff_tt_fw6

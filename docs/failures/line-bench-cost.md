@@ -9,7 +9,7 @@ build/run/line_before_ff, `rusage everything` added after `run`), each run's log
   statistics and `bench-done`, then "Doing analysis" again and a second, identical
   transient. ngspice's own analysis time (wall clock, on a shared machine): 200 s for the
   first transient of position 0, 217 s for the first of position 368, 430 s for both of
-  position 368; /usr/bin/time gave 381 s of CPU for the script and the runs it had reaped;
+  position 368; GNU time gave 381 s of CPU for the script and the runs it had reaped;
 - 6,301 time points a transient (6.25 ns at the 1 ps maximum step, never longer), none
   rejected, 3 Newton iterations a point (18,555);
 - of the 200 s, 175 s loading the matrix (evaluating the devices), 8.4 s factoring and
@@ -54,7 +54,7 @@ build/run/line_final_ff`) and under `signoff sim signoff/tadlo.toml line --corne
 (build/signoff/tadlo.sim.line/spec/line/ff_temp_0 and ff_temp_105, a run of 1.59 ns that
 the last change lengthened to four periods; the same figures at 0 C to the last digit):
 one transient a run, 1,774 time points, about 6,070 Newton iterations, none rejected.
-/usr/bin/time on position 368's deck: 61.5 s of CPU, so about 2.0 core-minutes for the
+GNU time on position 368's deck: 61.5 s of CPU, so about 2.0 core-minutes for the
 bench at one temperature. Before: 187 and 196 s of CPU for one transient of positions 368
 and 0 (the earlier decks at tt with the measurements moved after `run`, so run once), that
 is about 13 core-minutes for the two positions run twice.
@@ -70,7 +70,7 @@ is about 13 core-minutes for the two positions run twice.
 | tt, span rising / falling | 632.604 / 632.823 ps | 632.584 / 632.823 ps |
 
 Before at ff 0 C: build/run/line_before_ff; at tt: the earlier decks run by hand with
-/usr/bin/time (run folders in /tmp, not kept). After at tt: `make plots`' command by hand
+GNU time (run folders outside the repository, not kept). After at tt: `make plots`' command by hand
 with `-jobs 1` (build/run/plot_line_tt, 17 positions, 848 s of CPU).
 
 Every delay moves by 0.9 to 1.0 ps at ff and 1.5 to 1.7 ps at tt, the same at both ends

@@ -16,7 +16,7 @@ chosen from the controller's Icarus bench (lock from a preset three steps off, s
 of a 20 ps step within about 22 controller cycles).
 
 **Measured again on the closed deck with the stated pin load** (1.5 ns slices of the
-closed run at tt, 50 steps a cycle, ngspice `rusage all`; by hand in /tmp, not kept):
+closed run at tt, 50 steps a cycle, ngspice `rusage all`; by hand in a scratch folder outside the repository, not kept):
 
 | deck | equations | accepted / rejected points | Newton iterations | CPU (s) | matrix load |
 |---|---|---|---|---|---|

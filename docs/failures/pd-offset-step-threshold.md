@@ -9,7 +9,7 @@ both directions, with the presetting compare one or two input periods into the r
   crossings, 2 ps outside: nominal -1.2937 / -1.2317 ps, seed 1 -1.7305 ps;
 - the same from 25 ps before to 40 ps after: nominal -1.2778 ps, seed 1 -1.7155 ps.
 Each was a full search (bisection to 0.0625 ps) of `benches/pd_offset.tcl -seeds 1-1`,
-schematic, run folders under /tmp (not kept).
+schematic, run folders outside the repository (not kept).
 
 **Cause.** Near the threshold the decision rests on a few mV of imbalance in the first
 picoseconds of the compare; a step error there acts as an offset. The window must take in

@@ -1,12 +1,16 @@
 # loop.tcl -- `make loop`: the closed loop on transistors at one corner through
-# `signoff sim`, its figures, and the lock-transient plot from that run's waveforms.
+# `signoff sim`, its figures, and the lock-transient plot from that run's waveforms, drawn
+# into build/plots/lock_transient_CORNER.png (never into docs/plots: `make docs-plots`).
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PYTHONPATH) $root
-exec signoff sim signoff/tadlo.toml loop --corner $corner >@ stdout 2>@ stderr
-set runs [glob -nocomplain -types d build/signoff/tadlo/spec/loop/$corner build/signoff/tadlo/sim/loop/$corner]
-if {![llength $runs]} { puts stderr "loop: no run folder of bench loop at $corner"; exit 1 }
-set run [lindex $runs 0]
-file mkdir docs/plots
-exec python3 scripts/plot_lock.py $run/closed docs/plots/lock_transient_$corner.png >@ stdout 2>@ stderr
+# The commit the run is made on, for the plot's title.
+if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "loop: no git commit: $commit"; exit 1 }
+if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty ne ""} { append commit " with uncommitted changes" }
+if {[catch {exec signoff sim signoff/tadlo.toml loop --corner $corner >@ stdout 2>@ stderr}]} {
+    puts stderr "loop: signoff sim of bench loop at $corner failed"; exit 1
+}
+# `signoff sim ... loop` writes the bench's run folder to build/signoff/tadlo.sim.loop/spec/loop/CORNER.
+if {[catch {exec tclsh scripts/lock_plot.tcl -from build/signoff/tadlo.sim.loop -corner $corner -commit $commit \
+        -out build/plots/lock_transient_$corner.png >@ stdout 2>@ stderr}]} { exit 1 }

@@ -3,8 +3,11 @@
 
 BENCH  ?= loop
 CORNER ?= tt
+PLOT   ?= lock
+RUN    ?=
+COMMIT ?=
 
-.PHONY: help deps netlist logic sim loop converge wireload lineskew test plots clean
+.PHONY: help deps netlist logic sim loop converge wireload lineskew test plots docs-plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -36,8 +39,11 @@ lineskew: deps netlist
 test: deps netlist logic
 	@tclsh scripts/test.tcl
 
-plots: deps
+plots: deps netlist
 	@tclsh scripts/plots.tcl
+
+docs-plots: deps
+	@tclsh scripts/docs_plots.tcl "$(PLOT)" "$(RUN)" "$(COMMIT)"
 
 clean:
 	@tclsh scripts/clean.tcl

@@ -2,7 +2,7 @@
 puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
 
   make loop                 the closed loop on transistors at tt (CORNER=ss|ff for others):
-                            prints its figures and writes docs/plots/lock_transient_CORNER.png
+                            prints its figures and writes build/plots/lock_transient_CORNER.png
   make converge             the loop bench's window replayed at 50, 100, 200 steps a cycle and
                             trap at 200, at tt and ff (docs/design/convergence.md)
   make wireload             the closed loop at tt, ss and ff with the estimated wire loads and with
@@ -17,6 +17,11 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             one bench at one corner through `signoff sim`
   make netlist              netlists the xschem leaf cells into build/netlist/
   make logic                builds the controller for d_cosim and runs its Icarus bench
-  make plots                the delay-per-code and lock-transient plots from the last runs
+  make plots                the line bench at tt over 17 positions and its delay-per-code plot,
+                            build/plots/delay_per_code_tt.png
+  make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=C
+                            a figure of the docs into docs/plots/ from the run folder RUN (bench
+                            loop's at a corner, or a line bench run) made on commit C, both named
+                            in its title
   make deps                 installs the Python packages the project imports, if missing
   make clean                removes build/}

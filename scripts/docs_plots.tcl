@@ -1,0 +1,56 @@
+# docs_plots.tcl -- `make docs-plots`: draw one figure of the docs into docs/plots/ from a
+# run that the command names, with the run folder and its commit in the figure's title.
+#
+#   tclsh scripts/docs_plots.tcl lock RUN COMMIT    RUN: bench loop's run folder at a corner
+#       (build/signoff/tadlo/spec/loop/tt of `signoff run`, build/signoff/tadlo.sim.loop/spec/loop/tt
+#       of `signoff sim` or `make loop`): docs/plots/lock_transient_CORNER.png, CORNER from
+#       RUN/closed/window.txt
+#   tclsh scripts/docs_plots.tcl delay RUN COMMIT   RUN: a run folder of benches/line.tcl with
+#       -positions (build/run/plot_line_tt of `make plots`): docs/plots/delay_per_code_CORNER.png,
+#       CORNER from the first line of a position's header.spice (RUN/pP/header.spice, '* tt', as the
+#       line bench by hand writes it)
+#
+# COMMIT is the commit the run was made on: it must name a commit of this repository (the
+# caller knows it; nothing in a run folder records it). RUN must lie inside the repository.
+# A missing argument, run, file or commit is an error; nothing is drawn then.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set ::env(PYTHONPATH) $root
+proc fail {msg} { puts stderr "docs-plots: $msg"; exit 1 }
+proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=COMMIT" }
+lassign $argv plot run commit
+if {$run eq ""} { fail "RUN= names the run folder" }
+if {$commit eq ""} { fail "COMMIT= names the commit the run was made on" }
+if {[catch {exec git rev-parse --verify --quiet "$commit^{commit}"} full]} { fail "$commit is not a commit of this repository" }
+set commit [exec git rev-parse --short $full]
+if {![file isdirectory $run]} { fail "no run folder $run" }
+switch -- $plot {
+    lock {
+        set closed [file join $run closed]
+        set wf [file join $closed window.txt]
+        if {![file isfile $wf] || ![regexp -line {^corner = (\S+)$} [slurp $wf] -> corner]} {
+            fail "$run is not a run folder of bench loop ($wf names no corner)"
+        }
+        set out docs/plots/lock_transient_$corner.png
+        set cmd [list python3 scripts/plot_lock.py $closed $out $commit]
+    }
+    delay {
+        set hf [lindex [lsort [glob -nocomplain -types f [file join $run p* header.spice]]] 0]
+        if {$hf eq "" || ![regexp {^\* (\S+)\n} [slurp $hf] -> corner]} {
+            fail "$run names no corner in a position's header.spice (its first line)"
+        }
+        set out docs/plots/delay_per_code_$corner.png
+        set cmd [list python3 scripts/plot_delay.py $run $out $commit]
+    }
+    default { fail "PLOT= is lock or delay, not '$plot'" }
+}
+# Drawn to build/ first, so that a failed plot leaves the committed figure as it was.
+file mkdir build/plots
+set tmp build/plots/docs-[file tail $out]
+file delete -force $tmp
+if {[catch {exec {*}[lreplace $cmd 3 3 $tmp] >@ stdout 2>@ stderr}] || ![file isfile $tmp]} {
+    fail "the plot of $run failed; $out not changed"
+}
+file rename -force $tmp $out
+puts "docs-plots: $out from run folder $run, commit $commit"

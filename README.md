@@ -109,7 +109,9 @@ initial states under Verilator and on yosys's synthesis (every flop reset).
 
 The lock transient at tt, drawn by scripts/plot_lock.py from the closed run of the
 clean-clone run named under Results (run folder build/signoff/tadlo/spec/loop/tt/closed of
-that clone, which the title names): from the preset (even line three steps above its lock
+that clone; the title, drawn by the plot script of that commit, gives the clone's absolute
+place instead, where `make docs-plots` now writes the run folder relative to the repository
+and the commit): from the preset (even line three steps above its lock
 position, odd three below) the even loop walks down four to five steps and the odd loop's
 own moves (the dashed line, the difference of the two positions) rise by five; lock_e at
 34.5 ns, LOCK at 44.5 ns (the 26th CLK8 edge after the release), held through the 12-cycle
@@ -151,18 +153,29 @@ Two commands do all the set-up on a fresh machine of this kind (they install the
 packages the project imports, netlist the cells and build the logic from source):
 
     make loop     # the closed loop on transistors at tt: prints its figures and writes
-                  # docs/plots/lock_transient_tt.png (CORNER=ss or ff for the others)
+                  # build/plots/lock_transient_tt.png (CORNER=ss or ff for the others)
     make test     # the measurement code's tests, the logic's bench, then
                   # `signoff run signoff/tadlo.toml`, whole
+
+### Other targets
+
+Records and runs by hand, each too long for CI or outside sign-off:
+
     make converge # the loop's window replayed at 50, 100 and 200 steps a cycle (a record,
                   # docs/design/convergence.md; too long for CI)
     make wireload # the closed loop at tt, ss and ff with the estimated and the doubled wire
                   # loads of the XOR, replica and buffer (a record, docs/design/wireload.md)
     make lineskew # bench line with its skew part: the lines' rise/fall skew over mismatch
                   # seeds 1 to 16 (CORNER=tt|ss|ff; a record, docs/design/line_skew.md)
+    make plots    # bench line at tt over 17 positions and its delay-per-code plot,
+                  # build/plots/delay_per_code_tt.png
+    make sim BENCH=loop CORNER=tt   # one bench at one corner through `signoff sim`
 
-`make` alone prints every target. `make sim BENCH=loop CORNER=tt` runs one bench at one
-corner through `signoff sim`.
+`make loop` and `make plots` write only under build/. A figure of the docs goes into
+docs/plots/ only from `make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=C`, which names the
+run folder and the commit it was made on in the figure's title (e.g. `make docs-plots
+PLOT=lock RUN=build/signoff/tadlo/spec/loop/tt COMMIT=dfb2b86` in a clone of that commit after
+its `.ci/run`). `make` alone prints every target.
 
 ## Sign-off
 

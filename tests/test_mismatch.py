@@ -199,9 +199,12 @@ def test_cli_missing_file_and_cell_fail(tmp_path):
 
 
 def test_delvtrand_sign_on_the_kit(tmp_path):
-    """A positive delvtrand lowers |Vt|: a one-fin nmos_lvt and pmos_lvt, each biased at
-    |Vgs| = 0.35 V and |Vds| = 0.7 V (tt, 25 C), conduct more with +15 mV than without and
-    less with -15 mV. Needs ngspice and the kit: their absence fails the test."""
+    """delvtrand is a shift of the gate voltage that lowers |Vt| when positive: on a one-fin
+    nmos_lvt and pmos_lvt (tt, 25 C, |Vds| = 0.7 V), Id with delvtrand = +15 mV at |Vgs| =
+    0.35 V equals Id without it at |Vgs| = 0.365 V within 1 %, and -15 mV equals 0.335 V; for
+    the PMOS |Vgs| + 15 mV is its gate 15 mV lower. Each is also far (over 10 %) from the
+    other sign's bias, so a swapped sign fails. Needs ngspice and the kit: their absence
+    fails the test."""
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set"
     osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
@@ -209,13 +212,17 @@ def test_delvtrand_sign_on_the_kit(tmp_path):
     assert osdi.is_file() and model.is_file()
     assert shutil.which("ngspice"), "ngspice not found"
     (tmp_path / ".spiceinit").write_text(f"osdi {osdi}\nset num_threads=1\nset ng_nomodcheck\n")
-    shifts = {"z": 0.0, "p": 0.015, "m": -0.015}
-    deck = [f"* sign of delvtrand\n.include {model}\n.temp 25",
-            "VG g 0 0.35", "VS s 0 0.7"]
-    for k, v in shifts.items():
-        deck += [f"VN{k} dn{k} 0 0.7", f"NN{k} dn{k} g 0 0 nmos_lvt l=20n nfin=1 delvtrand={v}",
-                 f"VP{k} dp{k} 0 0", f"NP{k} dp{k} g s s pmos_lvt l=20n nfin=1 delvtrand={v}"]
-    names = [f"i(v{t}{k})" for t in "np" for k in shifts]
+    vdd, vgs, dv = 0.7, 0.35, 0.015
+    # device key (ngspice names are case-blind): (delvtrand, |Vgs|); z the nominal, dp/dm
+    # shifted by delvtrand, gp/gm by |Vgs|
+    cases = {"z": (0.0, vgs), "dp": (dv, vgs), "dm": (-dv, vgs), "gp": (0.0, vgs + dv), "gm": (0.0, vgs - dv)}
+    deck = [f"* delvtrand against a gate-voltage shift\n.include {model}\n.temp 25", f"VS s 0 {vdd}"]
+    for k, (d, g) in cases.items():
+        deck += [f"VGN{k} gn{k} 0 {g}", f"VN{k} dn{k} 0 {vdd}",
+                 f"NN{k} dn{k} gn{k} 0 0 nmos_lvt l=20n nfin=1 delvtrand={d}",
+                 f"VGP{k} gp{k} 0 {vdd - g}", f"VP{k} dp{k} 0 0",
+                 f"NP{k} dp{k} gp{k} s s pmos_lvt l=20n nfin=1 delvtrand={d}"]
+    names = [f"i(v{t}{k})" for t in "np" for k in cases]
     deck += [".control", "op", "print " + " ".join(names), ".endc", ".end"]
     (tmp_path / "d.sp").write_text("\n".join(deck) + "\n")
     p = subprocess.run(["ngspice", "-b", "d.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -223,10 +230,12 @@ def test_delvtrand_sign_on_the_kit(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     got = {}
     for name in names:
-        m = re.search(rf"^{re.escape(name)} = (\S+)$", p.stdout, re.M)
+        m = re.search(rf"^{re.escape(name)} = (\S+)$", p.stdout, re.M | re.I)
         assert m, f"no {name} in the output"
         got[name] = abs(float(m.group(1)))
     for t in "np":
-        z, pl, mi = (got[f"i(v{t}{k})"] for k in "zpm")
-        assert z > 1e-7
-        assert pl > 1.1 * z and mi < z / 1.1, (t, mi, z, pl)   # about 20 % a 15 mV in weak inversion
+        i = {k: got[f"i(v{t}{k})"] for k in cases}
+        assert i["z"] > 1e-7, (t, i)
+        assert i["dp"] == pytest.approx(i["gp"], rel=0.01), (t, i)   # +15 mV: |Vgs| + 15 mV
+        assert i["dm"] == pytest.approx(i["gm"], rel=0.01), (t, i)   # -15 mV: |Vgs| - 15 mV
+        assert i["dp"] > 1.1 * i["gm"] and i["dm"] < i["gp"] / 1.1, (t, i)   # the other sign is far

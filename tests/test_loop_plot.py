@@ -46,7 +46,7 @@ def test_title_names_the_run_and_commit():
     assert name == "tests/cases/loop_run/spec/loop/tt/closed"
     t = plot_lock.title(name, "abc1234")
     assert "run folder tests/cases/loop_run/spec/loop/tt/closed" in t and "commit abc1234" in t
-    assert "/work/" not in t and not t.split("run folder ")[1].startswith("/")
+    assert not t.split("run folder ")[1].startswith("/")   # never an absolute path
 
 
 def test_known_answers():

@@ -8,8 +8,9 @@
 //            lol_e, lol_o, err}
 //   {dout_hi, dout_mid, dout_lo} = dout[88:0]
 // lol_e, lol_o are the controller's sticky loss-of-lock bits and err is 1 when its error is
-// set. The controller's enable is tied on and its lol_clr off; its other status ports
-// (state, err_cause, sat_e, sat_o, lol, the positions) stay inside the wrapper.
+// set. The controller's enable is tied on and its clears off; its other status ports
+// (state, err_cause, sat_e, sat_o, the sticky copies, lol, the positions) stay inside the
+// wrapper.
 //
 // Every output bit is inverted because each reaches the analog blocks through one kit
 // inverter. d_cosim maps an instance's port list MSB first, port after port in
@@ -20,8 +21,9 @@
 // ngspice at its first output event. Split this way, the node list the deck sees is
 // the same 89 nodes, dout[88] first.
 //
-// Presets: FORCE = 1 ties force_en high and loads PRESET_E / PRESET_O at the first CLK8
-// edge after reset. Being parameters of the top module, they are set per build with
+// Presets: FORCE = 1 ties force_en high and loads PRESET_E / PRESET_O at the edge that
+// enters DIV, the fifth CLK8 edge after the reset's release (two edges of the reset's
+// synchroniser, two of the enable's, then the edge that leaves RESET). Being parameters of the top module, they are set per build with
 // iverilog -P (e.g. -Ptadlo_cosim.FORCE=1 -Ptadlo_cosim.PRESET_E=120), so one .vvp file
 // is one preset; no plusarg, file or initial block is read at run time.
 //
@@ -35,7 +37,7 @@
 //   1 ps to 3 ps, a real falling edge while every always block is already waiting,
 //   whatever level the deck gives rst_n at time 0; from 3 ps on, reset follows din[2].
 //   A deck that starts with rst_n high still gets the reset word (and the presets at the
-//   first CLK8 edge).
+//   fifth CLK8 edge).
 // - An input bit is used only when it is a strong 1 (=== 1): an unknown from the
 //   adc_bridge's band between in_low and in_high reads as 0. Verilog counts 0 -> x and
 //   x -> 1 as two rising edges, so an unfiltered CLK8 that passes through the band is
@@ -70,7 +72,8 @@ module tadlo_cosim #(
     logic [23:0] ce, co;
     logic [15:0] fe, fo;
     logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, err;
-    logic        sat_e, sat_o;
+    logic        sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky;
+    logic [1:0]  err_sticky_cause;
     logic [2:0]  state;
     logic [1:0]  err_cause;
     logic [8:0]  pos_e, pos_o;
@@ -81,7 +84,11 @@ module tadlo_cosim #(
         .en          (1'b1),
         .pd_late     (din_k[1]),
         .dd_high     (din_k[0]),
-        .lol_clr     (1'b0),
+        .lol_e_clr   (1'b0),
+        .lol_o_clr   (1'b0),
+        .sat_e_clr   (1'b0),
+        .sat_o_clr   (1'b0),
+        .err_clr     (1'b0),
         .force_en    (FORCE != 0),
         .force_pos_e (9'(PRESET_E)),
         .force_pos_o (9'(PRESET_O)),
@@ -89,7 +96,9 @@ module tadlo_cosim #(
         .pre (pre), .intg (intg), .cmp (cmp),
         .state (state), .lock_e (lock_e), .lock_o (lock_o), .lock (lock),
         .lol_e (lol_e), .lol_o (lol_o), .lol (lol), .sat_e (sat_e), .sat_o (sat_o),
-        .err (err), .err_cause (err_cause), .pos_e (pos_e), .pos_o (pos_o)
+        .sat_e_sticky (sat_e_sticky), .sat_o_sticky (sat_o_sticky),
+        .err (err), .err_cause (err_cause), .err_sticky (err_sticky),
+        .err_sticky_cause (err_sticky_cause), .pos_e (pos_e), .pos_o (pos_o)
     );
 
     logic [88:0] dout;

@@ -7,7 +7,17 @@
 // same on the duty detector. Polarities and codes are those of the architecture page:
 //   pd_late = 1: CKOUT (FB) is late, the even line must be shortened (P_E down).
 //   dd_high = 1: CKOUT's duty is above 50%, the odd line must be shortened (P_O down).
-// Each line's state is a position P = 0 .. 16 (NC-1); tadlo_dec turns it into C and F.
+// Each line's state is a position P = 0 .. 16 (NC-1); its code registers (tadlo_codes, one
+// a line) turn the next position into C and F through tadlo_dec, and load a +-1 step that
+// crosses a segment boundary in two halves on two edges (up: F, then C; down: C, then F),
+// so that the tap swapped never carries weight. Going down, the delay therefore changes one
+// edge after the position; tadlo_codes' flag `half` says that a second half lands at the
+// next edge, and the cadence below is kept true with it.
+//
+// ---------------------------------------------------------------- reset
+// rst_n is asserted asynchronously and released synchronously: it clears the two flops of
+// the reset synchroniser (rs) at once, whose output rst_i resets every other flop; rst_i
+// rises at the second CLK8 rising edge after rst_n rises.
 //
 // ---------------------------------------------------------------- synchronisers
 // pd_late changes at FB's rising edges, whose phase to CLK8 depends on the code (at
@@ -19,28 +29,53 @@
 //   dd_high: dd_s1 at CLK8's falling edge in the middle of CMP, dd_s2 at the rising edge
 //            that ends CMP. The comparator decides at CMP's rise (t_cq after the edge), so
 //            it has half a CLK8 period to answer and dd_s1 half a period to resolve.
-//   en, lol_clr (from a register block on another clock, later): two rising-edge flops.
+//   en and the five clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr; from a
+//            register block on its own bus clock): two rising-edge flops each. A clear is a
+//            level: it acts at every edge at which its synchronised copy is high, so the
+//            register block holds it for at least two CLK8 periods.
+// Each first flop's input is its port alone, and its output drives the second flop alone.
+// force_en and force_pos_e / _o are static configuration, not synchronised: they are read at
+// one edge, the one that leaves RESET, which comes two CLK8 edges after en's rise has
+// reached the enable's synchroniser (en qualifies them), and force_en is captured there into
+// the state (frc); the sequencer uses that copy from then on. The register block holds them
+// while en is high.
 // The decision cadence matches that latency, so no decision acts on a stale value:
 //   even loop: one decision every 3 CLK8 edges (eph = 2). A move at edge k reaches the
 //            line t_cq after k; the compare sampled at k + 1 comes from an input edge that
 //            entered the line at least 8T - 2T - t_rep - D(P) after the change, which is
 //            after it while D(P) + t_rep + t_cq < 6T (1250 ps at 4.8 GHz); the decision at
-//            k + 3 reads that sample. Tracking votes at the same cadence.
+//            k + 3 reads that sample. Tracking votes at the same cadence. A step down across
+//            a segment boundary reaches the delay at k + 1 (its second half): eph holds at
+//            that edge, so the next decision is at k + 4 and reads the sample of k + 2, taken
+//            one edge after the delay changed, as above. (A step up gives its delay at k; the
+//            hold is kept for it too, one rule for both.) The even line moves only at its
+//            decisions, so it never moves at the edge where its second half lands.
 //   odd loop: one decision per duty sequence PRE, PRE, INT, CMP (4 CLK8; INT is exactly
 //            one CLK8 period). With INT from edge a to a + 1 and CMP from a + 1 to a + 2,
 //            dd_s1 samples at a + 1.5, dd_s2 at a + 2, and the decision is taken at a + 3;
 //            its move reaches the odd line t_cq after a + 3, one CLK8 period before the
 //            next INT begins at a + 4, so every edge that leaves the line inside that INT
-//            entered it after the move while D(P) + t_out < 8T - t_cq.
-// force_en and force_pos_e / _o are static configuration: read at the edge that leaves
-// RESET, at least two CLK8 edges after en has risen, and held while en is high.
+//            entered it after the move while D(P) + t_out < 8T - t_cq. INT never begins at
+//            an edge where the odd line's delay is still changing: at the edge where its
+//            second half lands (a step down decided at a + 3 reaches the delay at a + 4) or
+//            where a deferred move is applied (below), PRE2 is held one more edge, so INT
+//            begins one CLK8 after the delay's last change, as for any other move.
+//   no line moves at the edge where its second half lands: a move of P_O there (the odd
+//            loop's own decision, or the common move of an even decision) is deferred to the
+//            next edge (the register pa carries the odd line's applied position, P_O but for
+//            that edge; pos_o is pa). Decisions are at least 3 edges apart, so a deferral
+//            lasts one edge and two never follow each other; a deferred odd decision reaches
+//            the line at the edge where INT would have begun, which is then held as above.
+//            The large moves (RESET, the force load, the transfer, the error's safe code) are
+//            loaded whole, both halves at once, whatever is due.
 //
 // ---------------------------------------------------------------- sequencer (state)
-//   RESET (0)  rst_n low, or en low: both lines at P = 0, PRE high, every flag clear.
-//   DIV   (1)  the dividers run (CLK8 ticks): the start positions are loaded (0, or the
-//              force positions) and held 3 CLK8 periods, until the phase detector's
-//              answer to them has passed its synchroniser; the first even decision is the
-//              edge that leaves DIV.
+//   RESET (0)  rst_n low, or en low: both lines at P = 0, PRE high, every live flag clear
+//              (the sticky status is kept).
+//   DIV   (1)  the dividers run (CLK8 ticks): force_en is captured and the start positions
+//              are loaded (0, or the force positions) and held 3 CLK8 periods, until the
+//              phase detector's answer to them has passed its synchroniser; the first even
+//              decision is the edge that leaves DIV.
 //   EVEN  (2)  the even search: COARSE, P_E += 16 per decision until a 0 -> 1 flip of
 //              pd_late (a 1 read before any 0 is not the flip: the search is armed by a 0),
 //              then HALF, a bisection of that step: -8 at the flip, then +-4, +-2, and
@@ -55,19 +90,24 @@
 //              after the transfer. Every move of P_E is applied to P_O as well: both lines
 //              follow an input phase change and the duty loop trims only their difference.
 //   TRACK (5)  both loops track: each has an up/down vote counter (+1 for 0, -1 for 1)
-//              that moves its line one step at +K or -K and clears.
+//              that moves its line one step at +K or -K and clears (one function, track,
+//              for both loops).
 //   ERROR (6)  a calibration that can't succeed: err set, err_cause says why, and the
 //              search stops on the safe code, both lines at P = 0 (the reset code: taps 0
 //              and 1, no mixer unit), with PRE held high. Held until rst_n or en falls.
-//   FORCE (7)  force path (force_en high): P_E = force_pos_e and P_O = force_pos_o from the
-//              edge that enters DIV; both loops search linearly, one fine step a decision;
-//              lock_e at the second reversal of the even loop's direction, lock_o at the
-//              first of the odd loop's (the reversal that sets a flag takes no step); then
-//              TRACK.
-// Errors (err_cause):
-//   1 CAUSE_SAT_E   the even search asked to move beyond an end (0 or 16 (NC-1)): no
-//                   rising input edge within the line's span, or a detector stuck;
-//   2 CAUSE_SAT_O   the same for the odd search (the duty's 50% point beyond the span);
+//   FORCE (7)  force path (force_en high at the edge that entered DIV): P_E = force_pos_e
+//              and P_O = force_pos_o from the edge that enters DIV; both loops search
+//              linearly, one fine step a decision; lock_e at the second reversal of the even
+//              loop's direction, lock_o at the first of the odd loop's (the reversal that sets
+//              a flag takes no step); then TRACK.
+// A search's step that would pass an end is clamped to it and the search goes on from there
+// (a coarse step of P_O clipped at the top end, e.g. 338 + 32 -> 368, is then bisected from
+// the end). Errors (err_cause):
+//   1 CAUSE_SAT_E   the even search stands at an end (0 or 16 (NC-1)) and asks to move
+//                   beyond it: no rising input edge within the line's span, or a detector
+//                   stuck;
+//   2 CAUSE_SAT_O   the same for the odd search's own request (the duty's 50% point beyond
+//                   the span);
 //   3 CAUSE_TIMEOUT no lock (TRACK) within NTO CLK8 cycles of entering DIV.
 //
 // ---------------------------------------------------------------- status
@@ -76,19 +116,26 @@
 //           ends a run of at most 2 KE (2 KO) equal votes: the loop dithers again (the
 //           reversal that ends the long run, a loop arriving from afar, does not count).
 //           lock = lock_e & lock_o.
-//   lol_e, lol_o  sticky loss of lock: set with the clearing of lock_e / lock_o, held until
-//           lol_clr, en or rst_n clears them. lol = lol_e | lol_o.
+//   sat_e, sat_o  live: the line's own loop asked to move beyond an end and the clamp held
+//           it; set by a clipped request, cleared by the loop's next request that is not
+//           clipped (for P_O the odd loop's own request, judged after the common move).
+//   err, err_cause  live: the ERROR state and its cause; cleared in RESET.
+//   sticky (kept through RESET, so en falling does not wipe them; reset by rst_n):
+//     lol_e, lol_o     set when lock_e / lock_o is cleared by a loss of lock; lol = lol_e | lol_o.
+//     sat_e_sticky, sat_o_sticky  set at every clipped request (the edges that set sat_e /
+//                      sat_o).
+//     err_sticky, err_sticky_cause  set with the cause at the edge that enters ERROR.
+//     Each is cleared by its own clear (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr,
+//     err_clr; the cause with err_sticky), through its synchroniser; a set wins over a clear
+//     on the same edge.
 //           A locked bang-bang loop with the vote filter gives runs of about K (2) equal
 //           votes. A lasting 20 ps change of the even loop's delay gives a run of about 25
 //           at 1.6 ps a step (43 at the span row's least step, 0.94 ps), under LRE = 64.
-//   sat_e, sat_o  the line's own loop asked to move beyond an end and the clamp held it; set
-//           by a clipped request, cleared by the loop's next request that is not clipped
-//           (for P_O the odd loop's own request, judged after the common move).
-//   state, err, err_cause, pos_e, pos_o: as above (pos_* are the positions P_E, P_O).
+//   state, pos_e, pos_o: as above (pos_e is P_E; pos_o the odd line's applied position).
 //
 // Timing structure: every move the loops can ask for is computed from the registers alone
-// and a decision only selects one; the codes are decoded from the next position and
-// registered, so the lines' inputs change once, just after the edge. (Before the
+// and a decision only selects one; the codes are registered in tadlo_codes from the next
+// position, so the lines' inputs change once, just after the edge. (Before the
 // synchronisers, pd_late arrived late in the period and the whole next state was computed
 // four times, once for each value of {pd_late, dd_high}; now both bits leave flops.)
 // Every flip-flop has an asynchronous active-low reset, and the state's reset value is
@@ -110,7 +157,11 @@ module tadlo_ctrl #(
     input  logic          en,
     input  logic          pd_late,
     input  logic          dd_high,
-    input  logic          lol_clr,
+    input  logic          lol_e_clr,
+    input  logic          lol_o_clr,
+    input  logic          sat_e_clr,
+    input  logic          sat_o_clr,
+    input  logic          err_clr,
     input  logic          force_en,
     input  logic [8:0]    force_pos_e,
     input  logic [8:0]    force_pos_o,
@@ -130,8 +181,12 @@ module tadlo_ctrl #(
     output logic          lol,
     output logic          sat_e,
     output logic          sat_o,
+    output logic          sat_e_sticky,
+    output logic          sat_o_sticky,
     output logic          err,
     output logic [1:0]    err_cause,
+    output logic          err_sticky,
+    output logic [1:0]    err_sticky_cause,
     output logic [8:0]    pos_e,
     output logic [8:0]    pos_o
 );
@@ -164,23 +219,24 @@ module tadlo_ctrl #(
     // Duty sequence: PRE, PRE, INT, CMP.
     localparam logic [1:0] D_PRE1 = 2'd0, D_PRE2 = 2'd1, D_INT = 2'd2, D_CMP = 2'd3;
     localparam logic [1:0] C_NONE = 2'd0, C_SAT_E = 2'd1, C_SAT_O = 2'd2, C_TIMEOUT = 2'd3;
+    // The clears, in their synchroniser's bit order.
+    localparam int X_LOLE = 0, X_LOLO = 1, X_SATE = 2, X_SATO = 3, X_ERR = 4, NX = 5;
 
     localparam int VW  = $clog2((KE > KO ? KE : KO) + 1) + 2;   // vote counters, signed
-    localparam int REW = $clog2(LRE + 1);                       // run counters 0 .. LR
-    localparam int ROW = $clog2(LRO + 1);
+    localparam int RW  = $clog2((LRE > LRO ? LRE : LRO) + 1);   // run counters 0 .. LR
     localparam int HW  = $clog2(OS);                            // HALF step, up to OS/2
     localparam int TW  = $clog2(NTO + 1);                       // time-out counter
     localparam logic [HW-1:0] HS_E0 = HW'(8);                   // even HALF starts at -8
     localparam logic [HW-1:0] HS_O0 = HW'(OS / 2);              // odd HALF starts at -OS/2
-    localparam logic signed [VW-1:0] V1  = VW'(1);
-    localparam logic signed [VW-1:0] VKE = VW'(KE);
-    localparam logic signed [VW-1:0] VKO = VW'(KO);
 
     // ---------------------------------------------------------------- state
     typedef struct packed {
         logic [2:0]           seq;      // sequencer state (S_*)
+        logic                 frc;      // force_en as read at the edge that left RESET
         logic [8:0]           pe;       // even position P_E
-        logic [8:0]           po;       // odd position P_O
+        logic [8:0]           po;       // odd position P_O, as the loops have moved it
+        logic [8:0]           pa;       // odd position on the line's code registers (P_O but
+                                        // for one edge after a move deferred at a landing)
         logic [2:0]           em;       // even loop mode (M_*)
         logic [2:0]           om;       // odd loop mode
         logic                 e_arm;    // COARSE: a 0 has been read
@@ -197,30 +253,39 @@ module tadlo_ctrl #(
         logic                 o_fresh;  // the INT behind the next duty decision began after the transfer
         logic signed [VW-1:0] ve;       // TRACK vote counters
         logic signed [VW-1:0] vo;
-        logic [REW-1:0]       re;       // TRACK: equal votes in a row
-        logic [ROW-1:0]       ro;
+        logic [RW-1:0]        re;       // TRACK: equal votes in a row
+        logic [RW-1:0]        ro;
         logic                 e_lv;     // TRACK: the last vote
         logic                 o_lv;
         logic                 lock_e;
         logic                 lock_o;
-        logic                 lol_e;
-        logic                 lol_o;
-        logic                 sat_e;
+        logic                 sat_e;    // live saturation flags
         logic                 sat_o;
         logic                 e_pend;   // an error found at the last edge: ERROR at this one
-        logic                 err;
+        logic                 err;      // live error (the ERROR state)
         logic [1:0]           cause;
         logic [TW-1:0]        tcnt;     // CLK8 cycles since DIV was entered
+        // Sticky status: kept through RESET (en low), cleared by its clear or rst_n only.
+        logic                 lol_e;
+        logic                 lol_o;
+        logic                 sat_e_st;
+        logic                 sat_o_st;
+        logic                 err_st;
+        logic [1:0]           err_st_cause;
     } state_t;
 
     // Synchronisers (header): the first flop of each is the only one that sees its input.
     typedef struct packed {
-        logic pd_s1, pd_s2, dd_s2, en_s1, en_s2, clr_s1, clr_s2;
+        logic          pd_s1, pd_s2, dd_s2, en_s1, en_s2;
+        logic [NX-1:0] clr_s1, clr_s2;
     } sync_t;
 
-    state_t s;           // registers
-    sync_t  y;
-    logic   dd_s1;       // at CLK8's falling edge
+    logic [1:0] rs;      // reset synchroniser: rs[0], then rs[1]
+    logic       rst_i;   // the synchronised reset, active low: resets every other flop
+    state_t     s;       // registers
+    sync_t      y;
+    logic       dd_s1;   // at CLK8's falling edge
+    logic       half_e, half_o;   // a line's second half lands at the next edge
 
     // ---------------------------------------------------------------- next state
     function automatic logic [8:0] limitp(input logic [8:0] x);
@@ -241,22 +306,26 @@ module tadlo_ctrl #(
     endfunction
 
     // The moves the loops can ask for, computed from the registers alone, so that a decision
-    // only selects one (index MV_*): P_E + d clamped, whether d was clipped, and the move left
-    // after the clamp; P_O + d for the odd loop's own moves, before the common move.
+    // only selects one (index MV_*): P_E + d clamped, whether d was clipped, the move left
+    // after the clamp, and whether the line already stands at the end that d points beyond
+    // (the searches' error); P_O + d for the odd loop's own moves, before the common move,
+    // and the same end flag for P_O.
     localparam int NMV = 6;
     localparam logic [2:0] MV_HOLD = 3'd0, MV_UP1 = 3'd1, MV_DN1 = 3'd2, MV_UPC = 3'd3,
                            MV_UPHS = 3'd4, MV_DNHS = 3'd5;   // UPC: +16 (even), +OS (odd)
     typedef struct packed {
         logic [NMV-1:0][8:0]  mv;       // clampp(P_E + d)
         logic [NMV-1:0]       clip;     // P_E + d outside 0 .. PMAX
+        logic [NMV-1:0]       eend;     // P_E at the end d points beyond
         logic [NMV-1:0][11:0] eff;      // clampp(P_E + d) - P_E
         logic [NMV-1:0][11:0] rq;       // P_O + d (odd moves)
+        logic [NMV-1:0]       oend;     // P_O at the end d points beyond
     } moves_t;
 
     function automatic moves_t moves(input logic [8:0] pe, input logic [8:0] po,
                                      input logic [HW-1:0] ehs, input logic [HW-1:0] ohs);
         logic [NMV-1:0][8:0]  mv;
-        logic [NMV-1:0]       clip;
+        logic [NMV-1:0]       clip, eend, oend;
         logic [NMV-1:0][11:0] eff, rq;
         logic signed [11:0]   d;
         logic [9:0]           m;
@@ -266,46 +335,93 @@ module tadlo_ctrl #(
             m = movep(pe, d);
             mv[i]   = m[8:0];
             clip[i] = m[9];
+            eend[i] = (d > 0 && pe == 9'(PMAX)) || (d < 0 && pe == 9'd0);
             eff[i]  = $signed({3'b000, m[8:0]}) - $signed({3'b000, pe});
             d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd0 + 12'(OS) :
                 (i == 4) ? hs12(ohs) : (i == 5) ? -hs12(ohs) : 12'sd0;
             rq[i]   = $signed({3'b000, po}) + d;
+            oend[i] = (d > 0 && po == 9'(PMAX)) || (d < 0 && po == 9'd0);
         end
-        return {mv, clip, eff, rq};
+        return {mv, clip, eend, eff, rq, oend};
     endfunction
 
     moves_t mvs;
     assign mvs = moves(s.pe, s.po, s.e_hs, s.o_hs);
 
-    // One CLK8 edge for synchronised detector values pl, dh.
+    // One tracking vote of either loop (written once, used by both): the vote b (1: the
+    // detector says shorten) on the counter v; a step at +-K, which clears it. Loss of lock:
+    // LR equal votes in a row (run counter r, last vote lv) clear lock, and set the sticky
+    // loss of lock if lock was set; lock is set again at a vote of the other sign that ends a
+    // run of at most 2 K (the loop dithers again; the reversal that ends a long run does not).
+    typedef struct packed {
+        logic                 up, dn;   // step the line one position
+        logic signed [VW-1:0] v;
+        logic [RW-1:0]        r;
+        logic                 lv;
+        logic                 lock;
+        logic                 lol;      // lock lost at this vote
+    } trk_t;
+
+    function automatic trk_t track(input logic signed [VW-1:0] v, input logic [RW-1:0] r,
+                                   input logic lv, input logic lk, input logic b,
+                                   input logic signed [VW-1:0] k, input logic [RW-1:0] lr,
+                                   input logic [RW-1:0] k2);
+        trk_t               t;
+        logic signed [VW-1:0] vs;
+        vs     = b ? v - VW'(1) : v + VW'(1);
+        t.up   = (vs >= k);
+        t.dn   = (vs <= -k);
+        t.v    = (t.up || t.dn) ? '0 : vs;
+        if (r != '0 && lv == b) t.r = (r == lr) ? r : r + 1'b1;
+        else                    t.r = RW'(1);
+        t.lv   = b;
+        t.lock = lk;
+        t.lol  = 1'b0;
+        if (t.r == lr) begin
+            t.lol  = lk;
+            t.lock = 1'b0;
+        end else if (t.r == RW'(1) && r <= k2) begin
+            t.lock = 1'b1;
+        end
+        return t;
+    endfunction
+
+    // One CLK8 edge for synchronised detector values pl, dh, the synchronised enable go and
+    // clears clr; he / ho: the even / odd line's second half of a boundary step lands at this
+    // edge (tadlo_codes' flags).
     function automatic state_t step(input state_t c, input logic pl, input logic dh,
-                                    input logic go, input logic clr, input logic frc,
+                                    input logic go, input logic [NX-1:0] clr, input logic frc,
                                     input logic [8:0] fpe, input logic [8:0] fpo,
+                                    input logic he, input logic ho,
                                     input logic [NMV-1:0][8:0] mv, input logic [NMV-1:0] clip,
-                                    input logic [NMV-1:0][11:0] eff,
-                                    input logic [NMV-1:0][11:0] rq);
+                                    input logic [NMV-1:0] eend, input logic [NMV-1:0][11:0] eff,
+                                    input logic [NMV-1:0][11:0] rq, input logic [NMV-1:0] oend);
         state_t             n;
+        trk_t               t;
         logic [2:0]         de;        // requested even move (MV_*)
         logic [2:0]         dodd;      // requested odd move, its own (MV_*)
-        logic               req_e, req_o, search_e, search_o, dec_e, dec_o;
-        logic               to_err;
+        logic               req_e, req_o, search_e, search_o, dec_e, dec_o, hold_int;
+        logic               to_err, set_lole, set_lolo, set_sate, set_sato, set_err;
         logic [1:0]         why;
         logic signed [11:0] de_eff, por;
-        logic signed [VW-1:0] vs;
 
         n = c;
         de = MV_HOLD;  dodd = MV_HOLD;  req_e = 1'b0;  req_o = 1'b0;  to_err = 1'b0;  why = C_NONE;
-        search_e = 1'b0;  search_o = 1'b0;  vs = '0;  de_eff = '0;  por = '0;
-        dec_e = 1'b0;  dec_o = 1'b0;
+        search_e = 1'b0;  search_o = 1'b0;  de_eff = '0;  por = '0;  hold_int = 1'b0;
+        dec_e = 1'b0;  dec_o = 1'b0;  t = '0;
+        set_lole = 1'b0;  set_lolo = 1'b0;  set_sate = 1'b0;  set_sato = 1'b0;  set_err = 1'b0;
 
         if (!go) begin
-            n = '0;                                   // RESET: the reset state
+            n = '0;                                   // RESET (sticky status below)
         end else if (c.seq == S_RESET) begin
-            // Enter DIV: load the start positions; INT begins at the next edge.
+            // Enter DIV: read force_en once, load the start positions; INT begins at the
+            // next edge.
             n = '0;
             n.seq  = S_DIV;
+            n.frc  = frc;
             n.pe   = frc ? limitp(fpe) : 9'd0;
             n.po   = frc ? limitp(fpo) : 9'd0;
+            n.pa   = n.po;
             n.em   = frc ? M_FINE : M_COARSE;
             n.om   = frc ? M_FINE : M_IDLE;
             n.e_hs = HS_E0;
@@ -314,13 +430,18 @@ module tadlo_ctrl #(
         end else if (c.seq == S_ERROR) begin
             n = c;                                    // held until rst_n or en falls
         end else begin
-            n.dph = c.dph + 2'd1;                     // PRE1 -> PRE2 -> INT -> CMP -> PRE1
-            n.eph = (c.eph == 2'd2) ? 2'd0 : c.eph + 2'd1;
+            // INT does not begin at an edge where the odd line's delay is still changing: its
+            // second half lands here, or a move deferred at the last edge is applied here.
+            hold_int = (c.dph == D_PRE2) && (ho || (c.pa != c.po));
+            n.dph = hold_int ? c.dph : c.dph + 2'd1;  // PRE1 -> PRE2 (-> PRE2) -> INT -> CMP -> PRE1
+            // The even slot holds while the even line's second half lands (a step down
+            // reaches the delay one edge late; the next decision reads a sample after it).
+            n.eph = he ? c.eph : (c.eph == 2'd2) ? 2'd0 : c.eph + 2'd1;
             if (c.seq != S_TRACK) n.tcnt = c.tcnt + 1'b1;
-            if (c.seq == S_DIV && c.eph == 2'd2) n.seq = frc ? S_FORCE : S_EVEN;
+            if (c.seq == S_DIV && c.eph == 2'd2) n.seq = c.frc ? S_FORCE : S_EVEN;
 
             // ------------------------------------------------ even loop, every third edge
-            dec_e = (c.eph == 2'd2);
+            dec_e = (c.eph == 2'd2) && !he;
             if (dec_e) begin
                 case (c.em)
                     M_COARSE: begin
@@ -356,21 +477,11 @@ module tadlo_ctrl #(
                         end
                     end
                     M_TRACK: begin
-                        vs = pl ? c.ve - V1 : c.ve + V1;
-                        if (vs >= VKE)       begin de = MV_UP1;  req_e = 1'b1;  n.ve = '0; end
-                        else if (vs <= -VKE) begin de = MV_DN1;  req_e = 1'b1;  n.ve = '0; end
-                        else                            n.ve = vs;
-                        // Loss of lock: LRE equal votes in a row; regained at a vote of the
-                        // other sign that ends a run of at most 2 KE (the loop dithers again).
-                        if (c.re != '0 && c.e_lv == pl) n.re = (c.re == REW'(LRE)) ? c.re : c.re + 1'b1;
-                        else                            n.re = REW'(1);
-                        n.e_lv = pl;
-                        if (n.re == REW'(LRE)) begin
-                            if (c.lock_e) n.lol_e = 1'b1;
-                            n.lock_e = 1'b0;
-                        end else if (n.re == REW'(1) && c.re <= REW'(2 * KE)) begin
-                            n.lock_e = 1'b1;      // a reversal after a short run: dithering
-                        end
+                        t = track(c.ve, c.re, c.e_lv, c.lock_e, pl, VW'(KE), RW'(LRE), RW'(2 * KE));
+                        de = t.up ? MV_UP1 : t.dn ? MV_DN1 : MV_HOLD;
+                        req_e = t.up || t.dn;
+                        n.ve = t.v;  n.re = t.r;  n.e_lv = t.lv;  n.lock_e = t.lock;
+                        set_lole = t.lol;
                     end
                     default: ;
                 endcase
@@ -378,7 +489,11 @@ module tadlo_ctrl #(
             n.pe   = mv[de];
             de_eff = eff[de];
             if (req_e) n.sat_e = clip[de];
-            if (req_e && search_e && clip[de]) begin to_err = 1'b1;  why = C_SAT_E; end
+            set_sate = req_e && clip[de];
+            // A search stops in error only when the line already stands at the end that its
+            // request points beyond; a request clipped on its way there is clamped and the
+            // search goes on from the end.
+            if (req_e && search_e && eend[de]) begin to_err = 1'b1;  why = C_SAT_E; end
 
             // ------------------------------------------------ odd loop, one per sequence
             if (c.seq == S_XFER) begin
@@ -389,7 +504,7 @@ module tadlo_ctrl #(
                 n.po = c.pe;  n.om = M_COARSE;  n.o_arm = 1'b0;  n.o_hs = HS_O0;
                 n.o_fresh = 1'b0;  n.seq = S_ODD;  n.dph = D_PRE2;
             end else if (c.om != M_IDLE) begin
-                if (c.dph == D_PRE2) n.o_fresh = 1'b1;      // INT begins at this edge
+                if (c.dph == D_PRE2 && !hold_int) n.o_fresh = 1'b1;   // INT begins at this edge
                 dec_o = (c.dph == D_PRE1) && c.o_fresh;
                 if (dec_o) begin
                     case (c.om)
@@ -421,19 +536,11 @@ module tadlo_ctrl #(
                             end
                         end
                         M_TRACK: begin
-                            vs = dh ? c.vo - V1 : c.vo + V1;
-                            if (vs >= VKO)       begin dodd = MV_UP1;  req_o = 1'b1;  n.vo = '0; end
-                            else if (vs <= -VKO) begin dodd = MV_DN1;  req_o = 1'b1;  n.vo = '0; end
-                            else                            n.vo = vs;
-                            if (c.ro != '0 && c.o_lv == dh) n.ro = (c.ro == ROW'(LRO)) ? c.ro : c.ro + 1'b1;
-                            else                            n.ro = ROW'(1);
-                            n.o_lv = dh;
-                            if (n.ro == ROW'(LRO)) begin
-                                if (c.lock_o) n.lol_o = 1'b1;
-                                n.lock_o = 1'b0;
-                            end else if (n.ro == ROW'(1) && c.ro <= ROW'(2 * KO)) begin
-                                n.lock_o = 1'b1;
-                            end
+                            t = track(c.vo, c.ro, c.o_lv, c.lock_o, dh, VW'(KO), RW'(LRO), RW'(2 * KO));
+                            dodd = t.up ? MV_UP1 : t.dn ? MV_DN1 : MV_HOLD;
+                            req_o = t.up || t.dn;
+                            n.vo = t.v;  n.ro = t.r;  n.o_lv = t.lv;  n.lock_o = t.lock;
+                            set_lolo = t.lol;
                         end
                         default: ;
                     endcase
@@ -442,10 +549,15 @@ module tadlo_ctrl #(
                 por  = $signed(rq[dodd]) + de_eff;
                 n.po = (por < 0) ? 9'd0 : (por > 12'sd0 + 12'(PMAX)) ? 9'(PMAX) : por[8:0];
                 if (req_o) n.sat_o = (por < 0) || (por > 12'sd0 + 12'(PMAX));
-                if (req_o && search_o && n.sat_o && !to_err) begin to_err = 1'b1;  why = C_SAT_O; end
+                set_sato = req_o && ((por < 0) || (por > 12'sd0 + 12'(PMAX)));
+                if (req_o && search_o && oend[dodd] && !to_err) begin to_err = 1'b1;  why = C_SAT_O; end
             end else begin
                 n.po = c.po;                          // odd idle: P_O holds (P = 0 in the normal flow)
             end
+            // The odd line's code follows P_O, except at the edge where its second half
+            // lands: a move of P_O there (an odd decision or the common move) reaches the
+            // line one edge later.
+            n.pa = ho ? c.pa : n.po;
 
             // ------------------------------------------------ sequencer
             if ((c.seq == S_ODD || c.seq == S_FORCE) && n.lock_o && n.em == M_TRACK)
@@ -460,48 +572,65 @@ module tadlo_ctrl #(
             if (c.e_pend) begin
                 // Error: stop on the safe code (both lines at P = 0), PRE held high.
                 n.seq = S_ERROR;  n.err = 1'b1;  n.cause = c.cause;  n.e_pend = 1'b0;
-                n.pe = 9'd0;  n.po = 9'd0;  n.em = M_IDLE;  n.om = M_IDLE;
+                n.pe = 9'd0;  n.po = 9'd0;  n.pa = 9'd0;  n.em = M_IDLE;  n.om = M_IDLE;
                 n.dph = D_PRE1;  n.lock_e = 1'b0;  n.lock_o = 1'b0;
+                set_err = 1'b1;
             end
-            if (clr) begin n.lol_e = 1'b0;  n.lol_o = 1'b0; end
         end
+
+        // ------------------------------------------------ sticky status
+        // Set by its event, cleared by its clear; a set wins over a clear on the same edge.
+        // RESET (en low) keeps them; only rst_n resets them.
+        n.lol_e    = set_lole || (c.lol_e    && !clr[X_LOLE]);
+        n.lol_o    = set_lolo || (c.lol_o    && !clr[X_LOLO]);
+        n.sat_e_st = set_sate || (c.sat_e_st && !clr[X_SATE]);
+        n.sat_o_st = set_sato || (c.sat_o_st && !clr[X_SATO]);
+        n.err_st   = set_err  || (c.err_st   && !clr[X_ERR]);
+        n.err_st_cause = set_err ? c.cause : clr[X_ERR] ? C_NONE : c.err_st_cause;
         return n;
     endfunction
 
-    // The next state and the codes it decodes to. The detectors' bits come from the
-    // synchronisers' second flops, early in the period, so they enter the next-state logic
-    // as any register does.
-    state_t        s_n;
-    logic [NC-1:0] ce_n, co_n;
-    logic [15:0]   fe_n, fo_n;
+    // The next state. The detectors' bits come from the synchronisers' second flops, early
+    // in the period, so they enter the next-state logic as any register does.
+    state_t s_n;
     assign s_n = step(s, y.pd_s2, y.dd_s2, y.en_s2, y.clr_s2, force_en, force_pos_e, force_pos_o,
-                      mvs.mv, mvs.clip, mvs.eff, mvs.rq);
-    tadlo_dec #(.NC(NC)) u_dec_e (.p(s_n.pe), .c(ce_n), .f(fe_n));
-    tadlo_dec #(.NC(NC)) u_dec_o (.p(s_n.po), .c(co_n), .f(fo_n));
+                      half_e, half_o, mvs.mv, mvs.clip, mvs.eend, mvs.eff, mvs.rq, mvs.oend);
+
+    // The lines' code registers, one tadlo_codes a line: the even line follows P_E, the odd
+    // line its applied position.
+    tadlo_codes #(.NC(NC)) u_code_e (.clk8(clk8), .rst_n(rst_i), .p(s_n.pe), .c(ce), .f(fe),
+                                     .half(half_e));
+    tadlo_codes #(.NC(NC)) u_code_o (.clk8(clk8), .rst_n(rst_i), .p(s_n.pa), .c(co), .f(fo),
+                                     .half(half_o));
 
     // ---------------------------------------------------------------- registers
-    always_ff @(negedge clk8 or negedge rst_n)
-        if (!rst_n) dd_s1 <= 1'b0;
+    // Reset: asserted at once by rst_n (it clears both flops of rs), released two CLK8 edges
+    // after rst_n rises; rst_i resets every other flop.
+    always_ff @(posedge clk8 or negedge rst_n)
+        if (!rst_n) rs <= 2'b00;
+        else        rs <= {rs[0], 1'b1};
+    assign rst_i = rs[1];
+
+    always_ff @(negedge clk8 or negedge rst_i)
+        if (!rst_i) dd_s1 <= 1'b0;
         else        dd_s1 <= dd_high;
 
-    always_ff @(posedge clk8 or negedge rst_n)
-        if (!rst_n) y <= '0;
-        else        y <= {pd_late, y.pd_s1, dd_s1, en, y.en_s1, lol_clr, y.clr_s1};  // field order
+    always_ff @(posedge clk8 or negedge rst_i)
+        if (!rst_i) y <= '0;
+        else        y <= {pd_late, y.pd_s1, dd_s1, en, y.en_s1,                    // field order
+                          {err_clr, sat_o_clr, sat_e_clr, lol_o_clr, lol_e_clr}, y.clr_s1};
 
-    always_ff @(posedge clk8 or negedge rst_n)
-        if (!rst_n) s <= '0;
+    always_ff @(posedge clk8 or negedge rst_i)
+        if (!rst_i) s <= '0;
         else        s <= s_n;
 
-    // Registered outputs: the codes decoded from the next position, PRE / INT / CMP from
-    // the next phase, and the flags; reset values those of state zero (P = 0: taps 0 and 1).
-    localparam logic [NC-1:0] C_RST = NC'(3);
-    always_ff @(posedge clk8 or negedge rst_n)
-        if (!rst_n) begin
-            ce <= C_RST;  fe <= '0;  co <= C_RST;  fo <= '0;
+    // Registered outputs: PRE / INT / CMP from the next phase, lock and lol from the next
+    // flags; reset values those of state zero.
+    always_ff @(posedge clk8 or negedge rst_i)
+        if (!rst_i) begin
             pre <= 1'b1;  intg <= 1'b0;  cmp <= 1'b0;
             lock <= 1'b0;  lol <= 1'b0;
         end else begin
-            ce <= ce_n;  fe <= fe_n;  co <= co_n;  fo <= fo_n;
             pre  <= (s_n.dph == D_PRE1) || (s_n.dph == D_PRE2);
             intg <= (s_n.dph == D_INT);
             cmp  <= (s_n.dph == D_CMP);
@@ -509,15 +638,19 @@ module tadlo_ctrl #(
             lol  <= s_n.lol_e | s_n.lol_o;
         end
 
-    assign state     = s.seq;
-    assign lock_e    = s.lock_e;
-    assign lock_o    = s.lock_o;
-    assign lol_e     = s.lol_e;
-    assign lol_o     = s.lol_o;
-    assign sat_e     = s.sat_e;
-    assign sat_o     = s.sat_o;
-    assign err       = s.err;
-    assign err_cause = s.err ? s.cause : C_NONE;   // the cause is kept from the edge before
-    assign pos_e     = s.pe;
-    assign pos_o     = s.po;
+    assign state            = s.seq;
+    assign lock_e           = s.lock_e;
+    assign lock_o           = s.lock_o;
+    assign lol_e            = s.lol_e;
+    assign lol_o            = s.lol_o;
+    assign sat_e            = s.sat_e;
+    assign sat_o            = s.sat_o;
+    assign sat_e_sticky     = s.sat_e_st;
+    assign sat_o_sticky     = s.sat_o_st;
+    assign err              = s.err;
+    assign err_cause        = s.err ? s.cause : C_NONE;   // the cause is kept from the edge before
+    assign err_sticky       = s.err_st;
+    assign err_sticky_cause = s.err_st_cause;
+    assign pos_e            = s.pe;
+    assign pos_o            = s.pa;
 endmodule

@@ -23,7 +23,10 @@ from tadlo.model import NC, PhaseModel
 
 OUTPUTS = ("ce", "fe", "co", "fo", "pre", "intg", "cmp", "lock_e", "lock_o", "lock")
 # Status outputs (saturation, loss of lock), read when the controller has them; 0 in reset.
-STATUS = ("sat_e", "sat_o", "lol_e", "lol_o", "lol", "state", "err", "err_cause")
+STATUS = ("sat_e", "sat_o", "lol_e", "lol_o", "lol", "state", "err", "err_cause", "sat_e_sticky",
+          "sat_o_sticky", "err_sticky", "err_sticky_cause")
+# The clears of the sticky status (level inputs, synchronised in the controller).
+CLEARS = ("lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr")
 # Reset word (both lines at P = 0, PRE high, flags low), MSB first as cocotb prints it.
 RESET_WORD = {"ce": format(3, f"0{NC}b"), "fe": "0" * 16, "co": format(3, f"0{NC}b"), "fo": "0" * 16,
               "pre": "1", "intg": "0", "cmp": "0", "lock_e": "0", "lock_o": "0", "lock": "0"}
@@ -54,11 +57,18 @@ async def run_case(dut, params, case):
     # Reset, with the detectors' outputs unknown while the analog blocks are in reset.
     dut.clk8.value = 0
     has_en = hasattr(dut, "en")
+    clears = [n for n in CLEARS if hasattr(dut, n)]
     if has_en:
         dut.en.value = 1
-        dut.lol_clr.value = 0
+    for n in clears:
+        getattr(dut, n).value = 0
     en_low = case.get("en_low")
-    clr = case.get("clr")
+    clr = case.get("clears", {})       # clear name: [first, last] CLK8 edge it is high
+    unknown_clears = [n for n in clr if n not in clears]
+    if unknown_clears:
+        raise RuntimeError(f"cosim: the controller has no clear {unknown_clears}")
+    force_off = case.get("force_off")  # force_en falls after this CLK8 edge
+    dd_from = case.get("dd_stuck_from")   # [edge, value]: dd_high held from this edge on
     dut.force_en.value = 1 if force else 0
     dut.force_pos_e.value = int(force[0]) if force else 0
     dut.force_pos_o.value = int(force[1]) if force else 0
@@ -107,10 +117,13 @@ async def run_case(dut, params, case):
             break
         await Timer(quarter, unit="ps")
         dut.pd_late.value = int(out[0])
-        dut.dd_high.value = int(out[1])
+        dut.dd_high.value = int(out[1]) if not (dd_from and k + 1 >= dd_from[0]) else int(dd_from[1])
         if has_en:
             dut.en.value = 0 if (en_low and en_low[0] <= k + 1 <= en_low[1]) else 1
-            dut.lol_clr.value = 1 if (clr and clr[0] <= k + 1 <= clr[1]) else 0
+        for n, (a, b) in clr.items():
+            getattr(dut, n).value = 1 if a <= k + 1 <= b else 0
+        if force and force_off is not None and k >= force_off:
+            dut.force_en.value = 0
         await Timer(half - quarter, unit="ps")
         dut.clk8.value = 0
     t_last = rec["edges"][-1]["t"] if rec["edges"] else 0.0

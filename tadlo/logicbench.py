@@ -58,6 +58,7 @@ S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK, S_ERROR, S_FORCE = range(8)
 NORMAL_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK]
 FORCE_ORDER = [S_RESET, S_DIV, S_FORCE, S_TRACK]
 VL_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+CTRL_SOURCES = ("tadlo_ctrl.sv", "tadlo_codes.sv", "tadlo_dec.sv")   # the controller, top tadlo_ctrl
 
 
 class Checks:
@@ -214,7 +215,7 @@ def cases_for(params: Params):
            "duty": 0.5, "cycles": 8 * 1300, "force": [pe32 + 3, po32 - 3],
            "delay_steps": ramp + [[t_off, -140.0]], "t_on": t_step32, "t_off": t_off}
     k_clr = 1220
-    lol["clr"] = [k_clr, k_clr + 4]
+    lol["clears"] = {"lol_e_clr": [k_clr, k_clr + 4]}
     restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
                "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
     nocal = [
@@ -514,9 +515,13 @@ def verilator_reset_test(build, seeds=VL_SEEDS):
     mdir = pathlib.Path(build) / "vl"
     if mdir.exists():
         shutil.rmtree(mdir)
-    srcs = [str(ROOT / "rtl" / "tadlo_ctrl.sv"), str(ROOT / "rtl" / "tadlo_dec.sv"),
-            str(ROOT / "tb" / "tb_reset_vl.sv")]
+    srcs = [str(ROOT / "rtl" / f) for f in CTRL_SOURCES] + [str(ROOT / "tb" / "tb_reset_vl.sv")]
+    # --x-initial-edge: a flop's move from its random start value counts as an edge, as in an
+    # event-driven simulator. The controller's flops are reset by the reset synchroniser's
+    # output, a level that may start low: without it a flop whose reset starts (and stays)
+    # asserted would never see the edge that the level-sensitive reset of the hardware needs.
     cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--x-initial", "unique", "--x-assign", "unique",
+           "--x-initial-edge",
            "--top-module", "tb_reset_vl", "-Mdir", str(mdir), "-o", "vtb", "-j", "1",
            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
     log = pathlib.Path(build) / "vl_build.log"
@@ -570,7 +575,7 @@ def yosys_reset_check(build):
     exe = shutil.which("yosys")
     if exe is None:
         raise RuntimeError("yosys is not on PATH")
-    srcs = " ".join(str(ROOT / "rtl" / f) for f in ("tadlo_ctrl.sv", "tadlo_dec.sv"))
+    srcs = " ".join(str(ROOT / "rtl" / f) for f in CTRL_SOURCES)
     stat = pathlib.Path(build) / "yosys_stat.txt"
     if stat.exists():
         stat.unlink()

@@ -22,34 +22,41 @@
 
 module tb_reset_vl;
     localparam int NC = 24;
-    logic          clk8 = 1'b0, rst_n = 1'b1, en = 1'b1, lol_clr = 1'b0;
+    logic          clk8 = 1'b0, rst_n = 1'b1, en = 1'b1, lol_clr = 1'b0, err_clr = 1'b0;
     logic          pd_late, dd_high, stuck = 1'b0;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky;
     logic [2:0]    state;
-    logic [1:0]    err_cause;
+    logic [1:0]    err_cause, err_sticky_cause;
     logic [8:0]    pos_e, pos_o;
 
     tadlo_ctrl #(.NC(NC)) dut (
-        .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_clr, .force_en (1'b0),
+        .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_e_clr (lol_clr), .lol_o_clr (lol_clr),
+        .sat_e_clr (lol_clr), .sat_o_clr (lol_clr), .err_clr, .force_en (1'b0),
         .force_pos_e (9'd0), .force_pos_o (9'd0),
         .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
-        .lol_e, .lol_o, .lol, .sat_e, .sat_o, .err, .err_cause, .pos_e, .pos_o);
+        .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
+        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
 
     // The model: answers from the registered positions (the synchronisers add the latency).
     assign pd_late = stuck ? 1'b0 : (pos_e >= 9'd150);
     assign dd_high = ($signed({1'b0, pos_o}) - $signed({1'b0, pos_e})) >= 10'sd66;
 
     // Every flip-flop of the controller, by name.
-    wire [$bits(dut.s) + $bits(dut.y) + 1 - 1:0] flops = {dut.s, dut.y, dut.dd_s1};
-    wire [NC + 16 + NC + 16 + 5 - 1:0] outregs = {ce, fe, co, fo, pre, intg, cmp, lock, lol};
-    wire [127:0] outs = 128'({ce, fe, co, fo, pre, intg, cmp, state, lock_e, lock_o, lock,
-                              lol_e, lol_o, lol, sat_e, sat_o, err, err_cause, pos_e, pos_o});
+    wire [$bits(dut.s) + $bits(dut.y) + 2 + 1 - 1:0] flops = {dut.s, dut.y, dut.rs, dut.dd_s1};
+    // The output registers, the code modules' among them (their position and half flag).
+    wire [NC + 16 + NC + 16 + 5 + 20 - 1:0] outregs = {ce, fe, co, fo, pre, intg, cmp, lock, lol,
+                                                      dut.u_code_e.pq, dut.u_code_e.half,
+                                                      dut.u_code_o.pq, dut.u_code_o.half};
+    wire [135:0] outs = 136'({ce, fe, co, fo, pre, intg, cmp, state, lock_e, lock_o, lock,
+                              lol_e, lol_o, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err,
+                              err_cause, err_sticky, err_sticky_cause, pos_e, pos_o});
 
     logic [63:0] h = 64'hcbf29ce484222325;
     task automatic mix(input logic [127:0] w);
-        for (int i = 0; i < 16; i++) begin
+        for (int i = 0; i < 17; i++) begin
             h = h ^ 64'(w[8 * i +: 8]);
             h = h * 64'h100000001b3;
         end

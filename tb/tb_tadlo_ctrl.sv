@@ -60,23 +60,28 @@ module tb_tadlo_ctrl;
     endfunction
 
     // ------------------------------------------------------------------ DUT
-    logic          clk8 = 1'b0, rst_n, en = 1'b1, pd_late, dd_high, lol_clr = 1'b0;
+    logic          clk8 = 1'b0, rst_n, en = 1'b1, pd_late, dd_high;
+    logic          lol_e_clr = 1'b0, lol_o_clr = 1'b0, sat_e_clr = 1'b0, sat_o_clr = 1'b0, err_clr = 1'b0;
     logic          force_en = 1'b0;
     logic [8:0]    force_pos_e = '0, force_pos_o = '0;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky;
     logic [2:0]    state;
-    logic [1:0]    err_cause;
+    logic [1:0]    err_cause, err_sticky_cause;
     logic [8:0]    pos_e, pos_o;
 
     tadlo_ctrl #(.NC(NC), .NTO(16)) dut (
-        .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_clr, .force_en, .force_pos_e, .force_pos_o,
+        .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_e_clr, .lol_o_clr, .sat_e_clr, .sat_o_clr,
+        .err_clr, .force_en, .force_pos_e, .force_pos_o,
         .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
-        .lol_e, .lol_o, .lol, .sat_e, .sat_o, .err, .err_cause, .pos_e, .pos_o);
+        .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
+        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
 
     wire [88:0] outs = {ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
-    wire [25:0] stat = {state, lol, sat_e, sat_o, err_cause, pos_e, pos_o};
+    wire [31:0] stat = {state, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky,
+                        err_sticky_cause, err_cause, pos_e, pos_o};
     localparam logic [88:0] RESET_WORD = {24'h000003, 16'h0000, 24'h000003, 16'h0000,
                                           1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
 
@@ -162,7 +167,10 @@ module tb_tadlo_ctrl;
         for (int i = 0; i < $bits(dut.s); i++) if ($isunknown(dut.s[i])) unk++;
         for (int i = 0; i < $bits(dut.y); i++) if ($isunknown(dut.y[i])) unk++;
         if ($isunknown(dut.dd_s1)) unk++;
-        check(unk == 0 && dut.s === '0 && dut.y === '0 && dut.dd_s1 === 1'b0,
+        if ($isunknown(dut.rs)) unk++;
+        if ($isunknown({dut.u_code_e.pq, dut.u_code_e.half, dut.u_code_o.pq, dut.u_code_o.half})) unk++;
+        check(unk == 0 && dut.s === '0 && dut.y === '0 && dut.dd_s1 === 1'b0 && dut.rs === 2'b00 &&
+              {dut.u_code_e.pq, dut.u_code_e.half, dut.u_code_o.pq, dut.u_code_o.half} === '0,
               "reset: every flip-flop of the controller known and at its reset value",
               $sformatf("(%0d unknown bits; state %h, synchronisers %h)", unk, dut.s, dut.y));
     endtask
@@ -237,8 +245,9 @@ module tb_tadlo_ctrl;
     logic [NC-1:0] rce, rco;
     logic [15:0]   rfe, rfo;
     logic          rpre, rintg, rcmp, rle, rlo, rl, rlole, rlolo, rlol, rsate, rsato, rerr;
+    logic          rsates, rsatos, rerrs;
     logic [2:0]    rstate;
-    logic [1:0]    rcause;
+    logic [1:0]    rcause, rcauses;
     logic [8:0]    rpe, rpo;
 
     // FORCE = 1 wrapper with presets, its CLK8 passing through x at every rise.
@@ -247,10 +256,12 @@ module tb_tadlo_ctrl;
     // Reference controller on the clean clock.
     tadlo_ctrl #(.NC(NC)) u_ref (
         .clk8 (wclk), .rst_n (wrst), .en (1'b1), .pd_late (wlate), .dd_high (whigh),
-        .lol_clr (1'b0), .force_en (1'b1), .force_pos_e (9'd71), .force_pos_o (9'd130),
+        .lol_e_clr (1'b0), .lol_o_clr (1'b0), .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0),
+        .force_en (1'b1), .force_pos_e (9'd71), .force_pos_o (9'd130),
         .ce (rce), .fe (rfe), .co (rco), .fo (rfo), .pre (rpre), .intg (rintg), .cmp (rcmp),
         .state (rstate), .lock_e (rle), .lock_o (rlo), .lock (rl), .lol_e (rlole), .lol_o (rlolo),
-        .lol (rlol), .sat_e (rsate), .sat_o (rsato), .err (rerr), .err_cause (rcause),
+        .lol (rlol), .sat_e (rsate), .sat_o (rsato), .sat_e_sticky (rsates), .sat_o_sticky (rsatos),
+        .err (rerr), .err_cause (rcause), .err_sticky (rerrs), .err_sticky_cause (rcauses),
         .pos_e (rpe), .pos_o (rpo));
     // FORCE = 0 wrapper whose rst_n input is high from time 0 and never clocked.
     tadlo_cosim u_w0 (.din (4'b0100), .dout_hi (w0_hi), .dout_mid (w0_mid), .dout_lo (w0_lo));
@@ -282,11 +293,11 @@ module tb_tadlo_ctrl;
                                              rlole, rlolo, rerr})
                 mism++;
             if ({w1_hi, w1_mid, w1_lo} !== prevw) moves++;
-            if (i == 2) begin
+            if (i == 4) begin
                 logic [88:0] w;
                 w = ~{w1_hi, w1_mid, w1_lo};
                 check(pos_of(w[88:65], w[64:49]) == 71.0 && pos_of(w[48:25], w[24:9]) == 130.0,
-                      "wrapper: FORCE and PRESET_E/O load at the 3rd CLK8 edge (enable tied on)",
+                      "wrapper: FORCE and PRESET_E/O load at the 5th CLK8 edge (reset and enable synchronisers)",
                       $sformatf("(decoded from dout: P_E %.0f, P_O %.0f)",
                                 pos_of(w[88:65], w[64:49]), pos_of(w[48:25], w[24:9])));
             end

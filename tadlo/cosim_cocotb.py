@@ -117,7 +117,8 @@ async def run_case(dut, params, case):
             break
         await Timer(quarter, unit="ps")
         dut.pd_late.value = int(out[0])
-        dut.dd_high.value = int(out[1]) if not (dd_from and k + 1 >= dd_from[0]) else int(dd_from[1])
+        stuck = dd_from and k + 1 >= dd_from[0] and k + 1 < case.get("dd_release", 10 ** 9)
+        dut.dd_high.value = int(dd_from[1]) if stuck else int(out[1])
         if has_en:
             dut.en.value = 0 if (en_low and en_low[0] <= k + 1 <= en_low[1]) else 1
         for n, (a, b) in clr.items():

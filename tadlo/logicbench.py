@@ -53,6 +53,9 @@ SPEC_EVEN = 600
 SPEC_ODD = 400
 HOLD_EDGES = 64          # CLK8 edges after lock over which a lock is held and close
 FORCE_LOCK_MAX = 36      # CLK8 cycles from the reset's release to lock in the force path
+FORCE_OFF_EDGE = 5       # force_en falls after this CLK8 edge (DIV entered at 4, left at 7)
+DD_STUCK = (120, 250)    # the duty detector held high from this CLK8 edge to this one
+DD_CLR = 300             # lol_o_clr high from this CLK8 edge for 5 edges
 # Sequencer states (tadlo_ctrl's header).
 S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK, S_ERROR, S_FORCE = range(8)
 NORMAL_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK]
@@ -218,6 +221,17 @@ def cases_for(params: Params):
     lol["clears"] = {"lol_e_clr": [k_clr, k_clr + 4]}
     restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
                "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
+    # force_en read once: high at the edge that leaves RESET (the 4th after the release, index
+    # 4 enters DIV), low from the edge after it, while the sequencer is still in DIV (it leaves
+    # DIV at index 7). The run must follow the force path it captured.
+    force_off = {"name": "force_en falls between RESET's exit and DIV's", "period": T48, "duty": 0.5,
+                 "cycles": 1200, "force": [pe + 3, po - 3], "force_off": FORCE_OFF_EDGE}
+    # The duty detector stuck high after lock (4.8 GHz, lock near CLK8 edge 65): the odd loop
+    # walks down one step every 2 votes; after LRO = 16 equal votes lock_o falls and lol_o
+    # sets; the detector is released at edge 250 and lol_o_clr rises at edge 300.
+    ddstuck = {"name": "duty detector stuck high after lock, then released; lol_o_clr", "period": T48,
+               "duty": 0.5, "cycles": 8 * 450, "dd_stuck_from": [DD_STUCK[0], 1],
+               "dd_release": DD_STUCK[1], "clears": {"lol_o_clr": [DD_CLR, DD_CLR + 4]}}
     nocal = [
         {"name": f"no calibration: period {long_T:.0f} ps beyond the span", "period": long_T,
          "duty": 0.5, "cycles": 2400, "cause": 1},
@@ -226,7 +240,7 @@ def cases_for(params: Params):
         {"name": "no calibration: phase detector stuck high", "period": T48, "duty": 0.5,
          "cycles": 2400, "pd_stuck": 1, "cause": 1},
     ]
-    return cases, force, steps, [lol, restart], nocal, (pe, po), (t_step, k_clr)
+    return cases, force, steps, [lol, restart, force_off, ddstuck], nocal, (pe, po), (t_step, k_clr)
 
 
 def lock_case_checks(chk, params, cases, recs):
@@ -401,6 +415,38 @@ def restart_checks(chk, case, rec):
             f"(states entered: {order}; RESET at CLK8 {None if k_r is None else k_r - k0} after en fell)")
 
 
+def force_off_checks(chk, case, rec):
+    e = rec["edges"]
+    order = state_order(rec)
+    k_div = next((i for i, x in enumerate(e) if st(x) == S_DIV), None)
+    k_lock = cosim.first_edge(rec, "lock")
+    k_exit = next((i for i in range(k_div or 0, len(e)) if st(e[i]) != S_DIV), None) if k_div is not None else None
+    fell_inside = k_div is not None and k_exit is not None and k_div <= case["force_off"] < k_exit
+    chk.add(fell_inside and order == FORCE_ORDER and k_lock is not None and
+            not any(flag(x, "err") or flag(x, "err_sticky") for x in e),
+            case["name"] + ": the force path it captured (RESET, DIV, FORCE, TRACK), lock, no error",
+            f"(DIV at edges {k_div} to {None if k_exit is None else k_exit - 1}, force_en low after edge "
+            f"{case['force_off']}; states entered: {order}; lock at edge {k_lock})")
+
+
+def ddstuck_checks(chk, case, rec):
+    e = rec["edges"]
+    k0, k1 = case["dd_stuck_from"][0], case["dd_release"]
+    kc = case["clears"]["lol_o_clr"][0]
+    locked = len(e) > k0 and all(x["lock"] == "1" and not flag(x, "lol_o") for x in e[k0 - 8:k0])
+    k_lol = next((i for i in range(k0, min(k1, len(e))) if flag(e[i], "lol_o")), None)
+    fell = k_lol is not None and e[k_lol]["lock_o"] == "0" and e[k_lol]["lock"] == "0" and flag(e[k_lol], "lol")
+    chk.add(locked and fell, case["name"] + ": lock_o falls and lol_o sets while the detector is stuck",
+            f"(locked before edge {k0}: {locked}; lol_o at edge {k_lol}, lock_o "
+            f"{e[k_lol]['lock_o'] if k_lol is not None else None})")
+    held = k_lol is not None and len(e) > kc and all(flag(x, "lol_o") for x in e[k_lol:kc])
+    k_c = next((i for i in range(kc, len(e)) if not flag(e[i], "lol_o")), None)
+    cleared = k_c is not None and k_c <= kc + 4 and all(not flag(x, "lol_o") for x in e[k_c:])
+    chk.add(held and cleared and not any(flag(x, "lol_e") or flag(x, "err") for x in e),
+            case["name"] + ": lol_o held until lol_o_clr, which clears it; lol_e never set, no error",
+            f"(lol_o clear at CLK8 {None if k_c is None else k_c - kc} after lol_o_clr rose)")
+
+
 def nocal_checks(chk, nocal, recs):
     for case, rec in zip(nocal, recs):
         e = rec["edges"]
@@ -427,8 +473,10 @@ def evaluate(params, records, groups, marks):
     step_checks(chk, params, steps, r_steps, t_step)
     lol_checks(chk, extra[0], r_extra[0], k_clr)
     restart_checks(chk, extra[1], r_extra[1])
+    force_off_checks(chk, extra[2], r_extra[2])
+    ddstuck_checks(chk, extra[3], r_extra[3])
     nocal_checks(chk, nocal, r_nocal)
-    calm = r_cases + r_force + r_steps + [r_extra[1]]
+    calm = r_cases + r_force + r_steps + [r_extra[1], r_extra[2]]
     bad = [r["name"] for r in calm if any(flag(x, f) for x in r["edges"] for f in ("lol_e", "lol_o", "lol"))]
     chk.add(not bad, "loss of lock never flagged in the runs that lock and track",
             f"({len(bad)} runs flag it: {', '.join(bad) or 'none'})")
@@ -545,6 +593,96 @@ def verilator_reset_test(build, seeds=VL_SEEDS):
     return vl_figures(runs)
 
 
+SWEEP_IN_RUNS = 2836     # tb/tb_sweep.sv: the even targets' sum of (368 - TE)
+SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
+SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
+                  "invalid_codes")
+
+
+def parse_sweep(text):
+    """The figures of tb/tb_sweep.sv's output: {'in': (runs, ok), 'out': (runs, ok), 'monitor':
+    {name: count}, 'edges': N, 'bad': [lines]}. Raises ValueError when a figure is missing or
+    repeated, or the run did not print 'done'."""
+    got, bad = {}, []
+    for ln in text.splitlines():
+        ln = ln.strip()
+        m = re.match(r"^sweep_(in|out) runs = (\d+) ok = (\d+)$", ln)
+        if m:
+            if m.group(1) in got:
+                raise ValueError(f"sweep_{m.group(1)} printed twice")
+            got[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+            continue
+        if ln.startswith("monitor "):
+            if "monitor" in got:
+                raise ValueError("the monitors printed twice")
+            pairs = dict(re.findall(r"(\w+) = (\d+)", ln))
+            missing = [k for k in SWEEP_MONITORS if k not in pairs]
+            if missing:
+                raise ValueError(f"monitor line without {', '.join(missing)}")
+            got["monitor"] = {k: int(pairs[k]) for k in SWEEP_MONITORS}
+            continue
+        m = re.match(r"^edges = (\d+)$", ln)
+        if m:
+            got["edges"] = int(m.group(1))
+            continue
+        if ln.startswith("bad_"):
+            bad.append(ln)
+    missing = [k for k in ("in", "out", "monitor", "edges") if k not in got]
+    if missing or not re.search(r"^done$", text, re.M):
+        raise ValueError(f"missing {', '.join(missing) or 'done'}")
+    got["bad"] = bad
+    return got
+
+
+def sweep_test(build):
+    """tb/tb_sweep.sv under Verilator: the searches over every even / odd target of the sweep
+    with ideal detectors, one simulation with a reset before each run (its header)."""
+    exe = shutil.which("verilator")
+    if exe is None:
+        raise RuntimeError("verilator is not on PATH")
+    mdir = pathlib.Path(build) / "vl_sweep"
+    if mdir.exists():
+        shutil.rmtree(mdir)
+    srcs = [str(ROOT / "rtl" / f) for f in CTRL_SOURCES] + [str(ROOT / "tb" / "tb_sweep.sv")]
+    cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--top-module", "tb_sweep", "-Mdir", str(mdir),
+           "-o", "vsweep", "-j", "1", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
+    log = pathlib.Path(build) / "sweep_build.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, timeout=1200,
+                           env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0:
+        raise RuntimeError(f"the Verilator build of the sweep failed (log {log})")
+    out = subprocess.run([str(mdir / "vsweep")], capture_output=True, text=True, timeout=600)
+    with open(pathlib.Path(build) / "sweep.log", "w") as fh:
+        fh.write(out.stdout + out.stderr)
+    if out.returncode != 0:
+        raise RuntimeError("the sweep's run failed")
+    try:
+        return parse_sweep(out.stdout)
+    except ValueError as exc:
+        raise RuntimeError(f"the sweep's output: {exc}") from None
+
+
+def sweep_checks(chk, sw):
+    (n_in, ok_in), (n_out, ok_out) = sw["in"], sw["out"]
+    bad = "; ".join(sw["bad"][:3])
+    chk.add(n_in == SWEEP_IN_RUNS and ok_in == n_in,
+            "sweep, ideal detectors: every even / odd target inside the span locks, no error",
+            f"({ok_in} of {n_in} runs (want {SWEEP_IN_RUNS}) locked at the target{'; ' + bad if bad else ''})")
+    chk.add(n_out == SWEEP_OUT_RUNS and ok_out == n_out,
+            "sweep, ideal detectors: every target outside the span ends in ERROR with its cause",
+            f"({ok_out} of {n_out} runs (want {SWEEP_OUT_RUNS}) with the right cause on the safe code)")
+    mon = sw["monitor"]
+    chk.add(mon["even_moves_off_slot"] == 0 and mon["even_stale_reads"] == 0,
+            "sweep: even decisions on the cadence, each on a sample of its own position's delay",
+            f"({mon['even_moves_off_slot']} moves off the slots, {mon['even_stale_reads']} stale reads)")
+    chk.add(mon["int_at_landing"] == 0 and mon["moves_at_landing"] == 0,
+            "sweep: no INT begins, and no line moves, where a second half lands",
+            f"({mon['int_at_landing']} INT starts, {mon['moves_at_landing']} moves at a landing)")
+    chk.add(mon["invalid_codes"] == 0, "sweep: every code on the pins valid at every edge",
+            f"({mon['invalid_codes']} invalid; {sw['edges']} CLK8 edges)")
+
+
 FLOP_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_[A-Z0-9]*_$")
 RESET_FLOP_RE = re.compile(r"^\$_(DFF_[PN][PN][01]|DFFE_[PN][PN][01][PN])_$")
 
@@ -612,6 +750,7 @@ def main(params: Params, build_dir=None):
             chk.add(ev is not None and od is not None and ev <= SPEC_EVEN and od <= SPEC_ODD,
                     f"{rec['name']}, line step {LEAST_STEP_PS} ps (the span row's least): within 600 / 400",
                     f"(even {ev}, odd {od} input cycles)")
+        sw = sweep_test(build)
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
         vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
         y_total, y_unreset = yosys_reset_check(build)
@@ -619,6 +758,7 @@ def main(params: Params, build_dir=None):
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
         return 2
+    sweep_checks(chk, sw)
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
     for ln in ic_lines:
         print("  " + ln)

@@ -237,6 +237,223 @@ module tb_tadlo_ctrl;
               $sformatf("(err %b, cause %0d, state %0d)", err, err_cause, state));
         en = 1'b1;
     endtask
+    // ------------------------------------------------------------------ code registers
+    // tadlo_codes alone, every +-1 step from every position and a few large moves: the word
+    // after each edge, the order of a boundary step's halves, the flag.
+    logic [8:0]    kp = 9'd0;
+    logic          krst_n = 1'b1;
+    logic [NC-1:0] kc;
+    logic [15:0]   kf;
+    logic          khalf;
+    tadlo_codes #(.NC(NC)) u_codes (.clk8 (clk8), .rst_n (krst_n), .p (kp), .c (kc), .f (kf),
+                                    .half (khalf));
+
+    task automatic codes_test();
+        int bad_word = 0, bad_up = 0, bad_dn = 0, bad_inside = 0, bad_large = 0, n_x = 0;
+        int a, b;
+        bit xb;
+        logic [NC-1:0] c0;
+        logic [15:0]   f0;
+        krst_n = 1'b0;  #(1.0);  krst_n = 1'b1;
+        for (int q = 0; q < PMAX; q++) begin
+            xb = ((q + 1) % 16 == 0) && (q + 1 != PMAX);
+            kp = 9'(q);  edges(2);
+            c0 = kc;  f0 = kf;
+            kp = 9'(q + 1);  edges(1);
+            if (!code_valid(kc, kf)) bad_word++;
+            if (xb) begin
+                n_x++;
+                // Up: C held, F of the new position: the new position's delay at once.
+                if (!(khalf && kc == c0 && pos_of(kc, kf) == real'(q + 1))) bad_up++;
+                edges(1);
+                if (!(!khalf && pos_of(kc, kf) == real'(q + 1) && code_valid(kc, kf) && kf != f0))
+                    bad_up++;
+            end else if (khalf || pos_of(kc, kf) != real'(q + 1)) bad_inside++;
+            c0 = kc;  f0 = kf;
+            kp = 9'(q);  edges(1);
+            if (!code_valid(kc, kf)) bad_word++;
+            if (xb) begin
+                // Down: C of the new position, F held: the old position's delay still.
+                if (!(khalf && kf == f0 && kc != c0 && pos_of(kc, kf) == real'(q + 1))) bad_dn++;
+                edges(1);
+                if (!(!khalf && pos_of(kc, kf) == real'(q) && code_valid(kc, kf))) bad_dn++;
+            end else if (khalf || pos_of(kc, kf) != real'(q)) bad_inside++;
+        end
+        // Large moves across boundaries: both halves at once.
+        for (int i = 0; i < 6; i++) begin
+            a = (i == 0) ? 79 : (i == 1) ? 96 : (i == 2) ? 0 : (i == 3) ? 200 : (i == 4) ? 95 : 368;
+            b = (i == 0) ? 96 : (i == 1) ? 79 : (i == 2) ? 16 : (i == 3) ? 0 : (i == 4) ? 97 : 352;
+            kp = 9'(a);  edges(2);
+            kp = 9'(b);  edges(1);
+            if (khalf || pos_of(kc, kf) != real'(b)) bad_large++;
+        end
+        check(bad_word == 0, "code registers: every word valid after every edge",
+              $sformatf("(%0d invalid)", bad_word));
+        check(n_x == 22 && bad_up == 0,
+              "code registers: boundary step up: F first (new delay), then C; flag between",
+              $sformatf("(%0d boundaries, %0d wrong)", n_x, bad_up));
+        check(bad_dn == 0, "code registers: boundary step down: C first (old delay), then F",
+              $sformatf("(%0d wrong)", bad_dn));
+        check(bad_inside == 0 && bad_large == 0,
+              "code registers: steps inside a segment and large moves load at once",
+              $sformatf("(%0d inside, %0d large wrong)", bad_inside, bad_large));
+    endtask
+
+    // ------------------------------------------------------------------ status
+    // A second controller (default NTO) closed around a simple model: pd_late = P_E at or
+    // above 150 (from its pins), dd_high = P_O - P_E at or above 66; each detector can be
+    // held at a value.
+    logic          srst_n = 1'b1, sen = 1'b1, sfe = 1'b0;
+    logic [8:0]    sfpe = '0, sfpo = '0;
+    logic          spd_hold = 1'b0, spd_val = 1'b0, sdd_hold = 1'b0, sdd_val = 1'b0;
+    logic          c_lole = 1'b0, c_lolo = 1'b0, c_sate = 1'b0, c_sato = 1'b0, c_err = 1'b0;
+    logic [NC-1:0] sce, sco;
+    logic [15:0]   sfe_w, sfo;
+    logic          spre, sintg, scmp, sle, slo, sl, slole, slolo, slol, ssate, ssato, serr;
+    logic          ssates, ssatos, serrs;
+    logic [2:0]    sstate;
+    logic [1:0]    scause, scauses;
+    logic [8:0]    spe, spo;
+    wire           spd = spd_hold ? spd_val : (pos_of(sce, sfe_w) >= 150.0);
+    wire           sdd = sdd_hold ? sdd_val : ((pos_of(sco, sfo) - pos_of(sce, sfe_w)) >= 66.0);
+
+    tadlo_ctrl #(.NC(NC)) u_st (
+        .clk8 (clk8), .rst_n (srst_n), .en (sen), .pd_late (spd), .dd_high (sdd),
+        .lol_e_clr (c_lole), .lol_o_clr (c_lolo), .sat_e_clr (c_sate), .sat_o_clr (c_sato),
+        .err_clr (c_err), .force_en (sfe), .force_pos_e (sfpe), .force_pos_o (sfpo),
+        .ce (sce), .fe (sfe_w), .co (sco), .fo (sfo), .pre (spre), .intg (sintg), .cmp (scmp),
+        .state (sstate), .lock_e (sle), .lock_o (slo), .lock (sl), .lol_e (slole), .lol_o (slolo),
+        .lol (slol), .sat_e (ssate), .sat_o (ssato), .sat_e_sticky (ssates), .sat_o_sticky (ssatos),
+        .err (serr), .err_cause (scause), .err_sticky (serrs), .err_sticky_cause (scauses),
+        .pos_e (spe), .pos_o (spo));
+
+    wire [8:0] sticky = {slole, slolo, ssates, ssatos, serrs, scauses, ssate, ssato};
+
+    // Edges until lock is set (at most n); returns the count, or -1.
+    task automatic until_lock(input int n, output int k);
+        k = -1;
+        for (int i = 1; i <= n && k < 0; i++) begin
+            edges(1);  #(1.0);
+            if (sl === 1'b1) k = i;
+        end
+    endtask
+
+    task automatic status_test();
+        int  k_rel, k, k1;
+        bit  ok, held;
+        int  k_sat;
+        // -- rst_n: asserted at once, released at the 2nd edge (the synchroniser), DIV at the 5th
+        srst_n = 1'b0;  #(1.0);
+        ok = (u_st.rst_i === 1'b0) && (spre === 1'b1) && (sstate === 3'd0);
+        edges(2);  #(100.0);  srst_n = 1'b1;
+        k_rel = -1;  k = -1;
+        for (int i = 1; i <= 8; i++) begin
+            edges(1);  #(1.0);
+            if (u_st.rst_i === 1'b1 && k_rel < 0) k_rel = i;
+            if (sstate === 3'd1 && k < 0) k = i;
+        end
+        check(ok && k_rel == 2 && k == 5,
+              "rst_n: reset at once; released at the 2nd CLK8 edge, DIV at the 5th",
+              $sformatf("(reset asserted %b; released at edge %0d, DIV at edge %0d)", ok, k_rel, k));
+        until_lock(400, k);
+        check(k > 0 && sticky === '0, "status bench: the model's loops lock from reset",
+              $sformatf("(lock at edge %0d after DIV, sticky %b)", k, sticky));
+        // -- loss of lock of each loop: lock_e / lock_o fall, lol_e / lol_o set
+        spd_hold = 1'b1;  spd_val = 1'b0;
+        k = -1;
+        for (int i = 1; i <= 400 && k < 0; i++) begin edges(1);  #(1.0);  if (slole === 1'b1) k = i; end
+        check(k > 0 && sle === 1'b0 && sl === 1'b0 && slolo === 1'b0 && slol === 1'b1,
+              "status: phase detector held low: lock_e falls and lol_e sets (lol_o not)",
+              $sformatf("(lol_e at edge %0d, lock_e %b)", k, sle));
+        spd_hold = 1'b0;
+        until_lock(600, k);
+        sdd_hold = 1'b1;  sdd_val = 1'b1;
+        k = -1;
+        for (int i = 1; i <= 200 && k < 0; i++) begin edges(1);  #(1.0);  if (slolo === 1'b1) k = i; end
+        check(k > 0 && slo === 1'b0 && slole === 1'b1,
+              "status: duty detector held high: lock_o falls and lol_o sets",
+              $sformatf("(lol_o at edge %0d, lock_o %b)", k, slo));
+        sdd_hold = 1'b0;
+        until_lock(400, k);
+        // -- en low keeps the sticky bits
+        sen = 1'b0;  edges(6);  #(1.0);
+        check(sstate === 3'd0 && sl === 1'b0 && slole === 1'b1 && slolo === 1'b1 && slol === 1'b1,
+              "status: en low (RESET) keeps lol_e and lol_o",
+              $sformatf("(state %0d, lol_e %b, lol_o %b)", sstate, slole, slolo));
+        sen = 1'b1;
+        until_lock(400, k);
+        // -- each clear clears its own bit, through its synchroniser (2 flops, then the state)
+        c_lole = 1'b1;  k = -1;
+        for (int i = 1; i <= 4; i++) begin
+            edges(1);  #(1.0);
+            if (slole === 1'b0 && k < 0) k = i;
+        end
+        c_lole = 1'b0;
+        check(k == 3 && slolo === 1'b1, "status: lol_e_clr clears lol_e at the 3rd edge, lol_o kept",
+              $sformatf("(lol_e clear at edge %0d, lol_o %b)", k, slolo));
+        c_lolo = 1'b1;  k = -1;
+        for (int i = 1; i <= 4; i++) begin
+            edges(1);  #(1.0);
+            if (slolo === 1'b0 && k < 0) k = i;
+        end
+        check(k == 3 && slol === 1'b0, "status: lol_o_clr clears lol_o at the 3rd edge, lol low",
+              $sformatf("(lol_o clear at edge %0d, lol %b)", k, slol));
+        // -- a set wins over a clear on the same edge: lol_o_clr held high through a loss of lock
+        edges(2);
+        sdd_hold = 1'b1;  sdd_val = 1'b1;
+        k = -1;  k1 = 0;
+        for (int i = 1; i <= 200; i++) begin
+            edges(1);  #(1.0);
+            if (slolo === 1'b1) begin k1++;  if (k < 0) k = i; end
+        end
+        c_lolo = 1'b0;  sdd_hold = 1'b0;
+        check(k > 0 && k1 == 1, "status: set wins over a clear on one edge (lol_o with lol_o_clr high)",
+              $sformatf("(lol_o set at edge %0d, high for %0d edge(s) with the clear held)", k, k1));
+        // -- saturation and error, even: the force path at 366 with the phase detector held low
+        sen = 1'b0;  edges(4);
+        sfe = 1'b1;  sfpe = 9'd366;  sfpo = 9'd368;  spd_hold = 1'b1;  spd_val = 1'b0;
+        sdd_hold = 1'b1;  sdd_val = 1'b1;
+        sen = 1'b1;
+        k = -1;
+        for (int i = 1; i <= 60 && k < 0; i++) begin edges(1);  #(1.0);  if (serr === 1'b1) k = i; end
+        check(k > 0 && scause === 2'd1 && serrs === 1'b1 && scauses === 2'd1 && ssates === 1'b1 && ssatos === 1'b0,
+              "status: the even search asks beyond the top end: error 1, err_sticky and sat_e_sticky set",
+              $sformatf("(error at edge %0d, cause %0d, sticky %b / cause %0d, sat_e_sticky %b)", k, scause,
+                        serrs, scauses, ssates));
+        sen = 1'b0;  edges(5);  #(1.0);
+        check(sstate === 3'd0 && serr === 1'b0 && ssate === 1'b0 && serrs === 1'b1 && scauses === 2'd1 &&
+              ssates === 1'b1,
+              "status: en low clears the live err and sat_e, keeps err_sticky (cause 1) and sat_e_sticky",
+              $sformatf("(err %b sat_e %b; err_sticky %b cause %0d, sat_e_sticky %b)", serr, ssate, serrs,
+                        scauses, ssates));
+        c_sate = 1'b1;  edges(3);  #(1.0);  c_sate = 1'b0;
+        ok = (ssates === 1'b0) && (serrs === 1'b1);
+        c_err = 1'b1;  edges(3);  #(1.0);  c_err = 1'b0;
+        check(ok && serrs === 1'b0 && scauses === 2'd0, "status: sat_e_clr clears sat_e_sticky, err_clr err_sticky and its cause",
+              $sformatf("(sat_e_sticky %b, err_sticky %b cause %0d)", ssates, serrs, scauses));
+        // -- odd: the force path with P_O at the top end and the duty detector asking up;
+        //    err_clr and sat_o_clr held high throughout: each set wins on its edge
+        sdd_val = 1'b0;  spd_hold = 1'b0;  sfpe = 9'd150;  sfpo = 9'd368;
+        c_err = 1'b1;  c_sato = 1'b1;
+        edges(3);
+        sen = 1'b1;
+        k = -1;  k1 = 0;  held = 1'b0;  k_sat = 0;
+        for (int i = 1; i <= 60; i++) begin
+            edges(1);  #(1.0);
+            if (serr === 1'b1 && k < 0) begin k = i;  held = (serrs === 1'b1) && (scauses === 2'd2); end
+            if (serrs === 1'b1) k1++;
+            if (ssatos === 1'b1) k_sat = i;
+        end
+        check(k > 0 && scause === 2'd2 && held && k1 == 1,
+              "status: odd search beyond the top end: error 2; with err_clr high err_sticky set for one edge",
+              $sformatf("(error at edge %0d, cause %0d; err_sticky high %0d edge(s))", k, scause, k1));
+        check(k_sat > 0 && ssatos === 1'b0 && ssato === 1'b1,
+              "status: sat_o_sticky set at the clipped request despite sat_o_clr high, then cleared",
+              $sformatf("(sat_o_sticky last high at edge %0d; live sat_o %b)", k_sat, ssato));
+        c_err = 1'b0;  c_sato = 1'b0;  sen = 1'b0;  sfe = 1'b0;  sdd_hold = 1'b0;
+        edges(4);
+    endtask
+
     // ------------------------------------------------------------------ wrapper
     logic       wclk = 1'b0, wclk_x = 1'b0, wlate = 1'b0, whigh = 1'b0;
     logic       wrst;      // unknown until the wrapper test drives it low (a real edge)
@@ -317,6 +534,8 @@ module tb_tadlo_ctrl;
         decoder_test();
         enable_test();
         timeout_test();
+        codes_test();
+        status_test();
         wrapper_test();
         check(reset_unknown == 0, "no unknown output from reset on (every run)",
               $sformatf("(%0d unknown samples)", reset_unknown));

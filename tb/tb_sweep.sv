@@ -1,0 +1,202 @@
+// tb_sweep: tadlo_ctrl's searches over every even / odd target of a sweep, with ideal
+// detectors, in one Icarus simulation with a reset before each run.
+//
+// The detectors answer from the lines' code pins (the delay the line gives, not the
+// controller's position registers): the phase detector pd_late = 1 while the even line's
+// pins decode to a position at or above the even target TE (the ideal line is late from
+// there on), the duty detector dd_high = 1 when the odd line's pins stood at or above the
+// even line's by DT (the duty's 50% point lies DT positions above P_E) over the INT period
+// just ended; that answer is held until the next INT ends, as the comparator's is.
+// Runs (each from a reset: rst_n low 2 CLK8 periods, en high, normal flow, NC = 24):
+//   inside the span: TE in TE_LIST, DT from 1 to 368 - TE: the even loop must lock at TE - 1
+//       or TE, the odd loop with P_O - P_E at DT - 1 or DT, both locked (TRACK, lock) and
+//       never in error;
+//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span): ERROR with
+//       cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at or below P_E) and
+//       DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
+// Cadence monitors, over every run until it ends:
+//   even: the tb keeps the even decision slots by the cadence's rule (a decision at the edge
+//       that leaves DIV, then every 3rd edge, one edge later for each edge at which the even
+//       line's second half lands, tadlo_codes' flag u_code_e.half); P_E must move only at
+//       those edges, and the sample each one reads (pd_late as sampled two edges before it,
+//       i.e. the pins after the edge three before it) must come from pins that gave P_E's
+//       position at the decision;
+//   odd: INT never begins at an edge where the odd line's second half lands;
+//   both: no line's position moves at an edge where its second half lands (RESET and the
+//       error's safe code excepted: no run reaches them with a second half due).
+// Prints one line a result:
+//   sweep_in runs = N ok = N  (and up to 10 lines "bad_in TE DT ..." for the runs that fail)
+//   sweep_out runs = N ok = N (and "bad_out ...")
+//   monitor even_moves_off_slot = N even_stale_reads = N int_at_landing = N moves_at_landing = N
+//   edges = N
+//   done
+//
+//   iverilog -g2012 -o build/logic/sweep.vvp rtl/tadlo_ctrl.sv rtl/tadlo_codes.sv \
+//       rtl/tadlo_dec.sv tb/tb_sweep.sv && vvp -n build/logic/sweep.vvp
+
+`timescale 1ps/1ps
+
+module tb_sweep;
+    localparam int NC   = 24;
+    localparam int PMAX = 16 * (NC - 1);
+    localparam int NTE  = 11;
+    // The even targets: both ends, the boundaries 16, 80 and 96 and their neighbours, the
+    // example of the odd search's clipped coarse step (18: 338 -> 370), and three inside.
+    function automatic int te_list(input int i);
+        case (i)
+            0: return 1;    1: return 16;   2: return 17;   3: return 18;   4: return 79;
+            5: return 80;   6: return 95;   7: return 96;   8: return 150;  9: return 300;
+            default: return 360;
+        endcase
+    endfunction
+    localparam int MAXE = 420;      // CLK8 edges a run at most (the time-out ends it before)
+    localparam int HOLD = 24;       // edges run on after both loops are locked
+
+    logic          clk8 = 1'b0, rst_n = 1'b1;
+    logic          pd_late = 1'b0, dd_high = 1'b0;
+    logic [NC-1:0] ce, co;
+    logic [15:0]   fe, fo;
+    logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky;
+    logic [2:0]    state;
+    logic [1:0]    err_cause, err_sticky_cause;
+    logic [8:0]    pos_e, pos_o;
+
+    tadlo_ctrl #(.NC(NC)) dut (
+        .clk8, .rst_n, .en (1'b1), .pd_late, .dd_high, .lol_e_clr (1'b0), .lol_o_clr (1'b0),
+        .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0), .force_en (1'b0),
+        .force_pos_e (9'd0), .force_pos_o (9'd0),
+        .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
+        .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
+        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
+
+    // A line's position from its pins (TA = the even tap, TB = the odd tap); -1000 when the
+    // code is not a valid one.
+    function automatic int pin_pos(input logic [NC-1:0] c, input logic [15:0] f);
+        int ne, no, ke, ko, n;
+        ne = 0;  no = 0;  ke = 0;  ko = 0;  n = 0;
+        if ($isunknown(c) || $isunknown(f)) return -1000;
+        for (int k = 0; k < NC; k++) if (c[k]) begin
+            if (k % 2 == 0) begin ne++;  ke = k; end else begin no++;  ko = k; end
+        end
+        for (int i = 0; i < 16; i++) if (f[i]) n++;
+        for (int i = 1; i < 16; i++) if (f[i] && !f[i-1]) return -1000;
+        if (ne != 1 || no != 1 || (ke - ko != 1 && ko - ke != 1)) return -1000;
+        return 16 * ke + n * (ko - ke);
+    endfunction
+
+    int te, dt;
+    int pe_pin, po_pin;
+    assign pe_pin = pin_pos(ce, fe);
+    assign po_pin = pin_pos(co, fo);
+    always_comb pd_late = (pe_pin >= te);
+
+    int n_in = 0, ok_in = 0, n_out = 0, ok_out = 0, n_bad_print = 0, edges_all = 0;
+    int m_off_slot = 0, m_stale = 0, m_int_landing = 0, m_move_landing = 0, bad_code = 0;
+
+    // One run from reset; returns (through the outputs) its end.
+    task automatic run(input int t_e, input int d_t, output int f_pe, output int f_po,
+                       output bit ever_err, output int cause, output bit locked);
+        int pins_e [0:MAXE];   // the even line's pin position after edge j
+        int k_lock, eph, k_div;
+        bit slots;
+        logic pre_intg, pre_cmp;
+        te = t_e;  dt = d_t;
+        #(1);
+        rst_n = 1'b0;  dd_high = 1'b0;
+        #(2000);
+        rst_n = 1'b1;
+        #(1000);
+        k_lock = -1;  ever_err = 1'b0;  cause = 0;  slots = 1'b0;  eph = 0;  k_div = -1;
+        for (int j = 0; j < MAXE; j++) begin
+            // ---- before edge j: the registers' values of the period now ending
+            int   pe_b, po_b, st_b;
+            bit   he_b, ho_b, dec_slot;
+            pe_b = pos_e;  po_b = pos_o;  st_b = state;
+            he_b = dut.u_code_e.half;  ho_b = dut.u_code_o.half;
+            pre_intg = intg;  pre_cmp = cmp;
+            // The duty detector: its answer for the INT period that this edge ends.
+            if (intg) dd_high = ((po_pin - pe_pin) >= dt);
+            // The even slots by the cadence's rule.
+            dec_slot = slots && (eph == 2) && !he_b;
+            if (dec_slot && j >= 3 && pins_e[j - 3] != pe_b) m_stale++;
+            clk8 = 1'b1;
+            #(1);
+            edges_all++;
+            // ---- after edge j
+            pins_e[j] = pe_pin;
+            if (pe_pin < 0 || po_pin < 0) bad_code++;
+            if (pos_e != pe_b && !dec_slot && state != 3'd6 && st_b != 3'd0) m_off_slot++;
+            if (he_b && pos_e != pe_b && state != 3'd6) m_move_landing++;
+            if (ho_b && pos_o != po_b && state != 3'd6) m_move_landing++;
+            if (ho_b && intg && !pre_intg) m_int_landing++;
+            if (st_b == 0 && state == 3'd1) begin slots = 1'b1;  eph = 0;  k_div = j; end
+            else if (slots) eph = he_b ? eph : (eph == 2) ? 0 : eph + 1;
+            if (state == 3'd6) slots = 1'b0;
+            if (err) begin ever_err = 1'b1;  cause = err_cause; end
+            if (lock && state == 3'd5 && k_lock < 0) k_lock = j;
+            #(832);
+            clk8 = 1'b0;
+            #(833);
+            if (k_lock >= 0 && j - k_lock >= HOLD) break;
+            if (ever_err && state == 3'd6 && j > k_div + 8) break;
+        end
+        f_pe = pos_e;  f_po = pos_o;  locked = (k_lock >= 0) && lock;
+    endtask
+
+    initial begin
+        int f_pe, f_po, cause;
+        bit ever_err, locked, ok;
+        // ---- inside the span
+        for (int i = 0; i < NTE; i++) begin
+            for (int d = 1; d <= PMAX - te_list(i); d++) begin
+                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked);
+                ok = !ever_err && locked && (f_pe == te_list(i) || f_pe == te_list(i) - 1) &&
+                     (f_po - f_pe == d || f_po - f_pe == d - 1);
+                n_in++;
+                if (ok) ok_in++;
+                else if (n_bad_print < 10) begin
+                    n_bad_print++;
+                    $display("bad_in TE %0d DT %0d: P_E %0d P_O %0d, error %0b cause %0d, locked %0b",
+                             te_list(i), d, f_pe, f_po, ever_err, cause, locked);
+                end
+            end
+        end
+        // ---- outside it
+        n_bad_print = 0;
+        for (int i = 0; i < 3; i++) begin
+            int t;
+            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : 420;
+            run(t, 100, f_pe, f_po, ever_err, cause, locked);
+            ok = ever_err && cause == 1 && f_pe == 0 && f_po == 0;
+            n_out++;
+            if (ok) ok_out++;
+            else if (n_bad_print < 10) begin
+                n_bad_print++;
+                $display("bad_out TE %0d DT 100: error %0b cause %0d (want 1)", t, ever_err, cause);
+            end
+        end
+        for (int i = 0; i < NTE; i++) begin
+            for (int v = 0; v < 4; v++) begin
+                int d;
+                d = (v == 0) ? 0 : (v == 1) ? -5 : (v == 2) ? PMAX + 2 - te_list(i) : 420 - te_list(i);
+                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked);
+                ok = ever_err && cause == 2 && f_pe == 0 && f_po == 0;
+                n_out++;
+                if (ok) ok_out++;
+                else if (n_bad_print < 10) begin
+                    n_bad_print++;
+                    $display("bad_out TE %0d DT %0d: error %0b cause %0d (want 2)", te_list(i), d,
+                             ever_err, cause);
+                end
+            end
+        end
+        $display("sweep_in runs = %0d ok = %0d", n_in, ok_in);
+        $display("sweep_out runs = %0d ok = %0d", n_out, ok_out);
+        $display("monitor even_moves_off_slot = %0d even_stale_reads = %0d int_at_landing = %0d moves_at_landing = %0d invalid_codes = %0d",
+                 m_off_slot, m_stale, m_int_landing, m_move_landing, bad_code);
+        $display("edges = %0d", edges_all);
+        $display("done");
+        $finish;
+    end
+endmodule

@@ -35,6 +35,7 @@ could not run (no figure is printed then).
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -707,6 +708,63 @@ def classify_flops(stat_text):
     return total, unreset
 
 
+ASYNC_INPUTS = ("pd_late", "dd_high", "en", "lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr")
+FLOP_CELL_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE)_[A-Z0-9]*_$")
+
+
+def sync_structure(netlist, inputs=ASYNC_INPUTS, reset="rst_n", top="tadlo_ctrl"):
+    """Structural check of the synchronisers on yosys's JSON netlist (write_json after a flat
+    synthesis): each asynchronous input drives exactly one cell pin, a flop's D, and that
+    flop's Q drives exactly one cell pin, another flop's D, and no port; the reset input
+    drives only the reset pins of two flops, the reset synchroniser: the first with D tied to
+    1, the second with D from the first's Q. Returns a list of problems (empty: the structure
+    holds); raises ValueError when the netlist has no such module or port."""
+    mods = netlist.get("modules", {})
+    if top not in mods:
+        raise ValueError(f"no module {top} in the netlist")
+    m = mods[top]
+    ports = m.get("ports", {})
+    out_bits = {b for p in ports.values() if p.get("direction") == "output" for b in p["bits"]}
+    loads, cells = {}, m.get("cells", {})
+    for name, c in cells.items():
+        dirs = c.get("port_directions", {})
+        for pin, bits in c.get("connections", {}).items():
+            if dirs.get(pin) != "input":
+                continue
+            for b in bits:
+                loads.setdefault(b, []).append((name, pin))
+    is_flop = lambda n: bool(FLOP_CELL_RE.match(cells[n]["type"]))
+    problems = []
+
+    def one_flop_d(bit, what):
+        ld = loads.get(bit, [])
+        if len(ld) != 1 or not is_flop(ld[0][0]) or ld[0][1] != "D" or bit in out_bits:
+            problems.append(f"{what} drives {[f'{n}.{p}' for n, p in ld]}"
+                            f"{' and an output port' if bit in out_bits else ''}, not one flop's D alone")
+            return None
+        return ld[0][0]
+
+    for name in inputs:
+        if name not in ports or len(ports[name]["bits"]) != 1:
+            raise ValueError(f"no one-bit input {name} in the netlist")
+        f1 = one_flop_d(ports[name]["bits"][0], name)
+        if f1 is not None:
+            one_flop_d(cells[f1]["connections"]["Q"][0], f"{name}'s first flop ({f1})")
+    if reset not in ports:
+        raise ValueError(f"no input {reset} in the netlist")
+    ld = loads.get(ports[reset]["bits"][0], [])
+    bad = [f"{n}.{p}" for n, p in ld if not (is_flop(n) and p == "R")]
+    if bad or len(ld) != 2:
+        problems.append(f"{reset} drives {[f'{n}.{p}' for n, p in ld]}, not the resets of two flops alone")
+    else:
+        a, b = (n for n, _ in ld)
+        if cells[b]["connections"]["D"] == ["1"]:
+            a, b = b, a
+        if cells[a]["connections"]["D"] != ["1"] or cells[b]["connections"]["D"] != cells[a]["connections"]["Q"]:
+            problems.append(f"{reset}'s two flops ({a}, {b}) are not a synchroniser (D = 1, then the first's Q)")
+    return problems
+
+
 def yosys_reset_check(build):
     """yosys: read_slang, generic synthesis of tadlo_ctrl, flattened; counts its flip-flops and
     those without an asynchronous reset to a constant."""
@@ -715,10 +773,12 @@ def yosys_reset_check(build):
         raise RuntimeError("yosys is not on PATH")
     srcs = " ".join(str(ROOT / "rtl" / f) for f in CTRL_SOURCES)
     stat = pathlib.Path(build) / "yosys_stat.txt"
-    if stat.exists():
-        stat.unlink()
+    js = pathlib.Path(build) / "yosys_netlist.json"
+    for f in (stat, js):
+        if f.exists():
+            f.unlink()
     script = (f"read_slang {srcs}; hierarchy -top tadlo_ctrl; proc; check -assert; "
-              f"synth -top tadlo_ctrl -flatten; tee -q -o {stat} stat")
+              f"synth -top tadlo_ctrl -flatten; tee -q -o {stat} stat; write_json {js}")
     log = pathlib.Path(build) / "yosys.log"
     with open(log, "w") as fh:
         r = subprocess.run([exe, "-p", script], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT,
@@ -731,7 +791,14 @@ def yosys_reset_check(build):
         raise RuntimeError(f"yosys statistics {stat}: {exc}") from None
     if total == 0:
         raise RuntimeError(f"yosys statistics {stat}: no flip-flop found")
-    return total, unreset
+    if not js.exists():
+        raise RuntimeError(f"yosys wrote no netlist {js}")
+    try:
+        with open(js) as fh:
+            problems = sync_structure(json.load(fh))
+    except (ValueError, KeyError) as exc:
+        raise RuntimeError(f"yosys netlist {js}: {exc}") from None
+    return total, unreset, problems
 
 
 def main(params: Params, build_dir=None):
@@ -753,7 +820,7 @@ def main(params: Params, build_dir=None):
         sw = sweep_test(build)
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
         vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
-        y_total, y_unreset = yosys_reset_check(build)
+        y_total, y_unreset, y_sync = yosys_reset_check(build)
     except (cosim.CosimError, ModelError, RuntimeError, subprocess.SubprocessError, OSError,
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
@@ -774,6 +841,10 @@ def main(params: Params, build_dir=None):
             f"{'differ' if vl_trace else 'identical'})")
     chk.add(y_unreset == 0, "yosys synthesis: every flip-flop has an asynchronous reset to a constant",
             f"({y_unreset} of {y_total} flip-flops without one)")
+    chk.add(not y_sync, "yosys netlist: each asynchronous input into one flop whose output feeds one "
+            "flop alone; rst_n into the reset synchroniser's two flops alone",
+            f"({len(y_sync)} problems{': ' + '; '.join(y_sync[:4]) if y_sync else ''}; inputs "
+            f"{', '.join(ASYNC_INPUTS)})")
     n = len(chk.failed)
     print(f"lock from reset, worst (input cycles): even {max(worst['4.8'][0], worst['3.2'][0])}, "
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")

@@ -9,12 +9,16 @@
 # tests/cases/model_tt.txt (tadlo.logicbench): lock from reset at 3.2 and 4.8 GHz x 20, 50,
 # 80% input duty with the sequencer's order and the transfer, the force path from the loop
 # bench's presets and two others, +-20 ps input phase steps and path delay steps, loss of
-# lock from a delay ramp beyond the line's reach with its clearing, the enable, and three
-# cases where calibration can't succeed, each ending in its error and cause; the
-# specification's lock-time rows are checks of their own, listed by name when missed. Then
-# the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv, tb/tb_reset_vl.sv under Verilator
-# from random initial states (8 fixed seeds), and yosys's synthesis checked for flops
-# without a reset. Prints one line a check, then failures = N and reset_unknown_outputs = N
+# lock from a delay ramp beyond the line's reach with its clearing, the enable, force_en
+# falling between RESET's exit and DIV's, the duty detector stuck after lock (lol_o and its
+# clear), and three cases where calibration can't succeed, each ending in its error and
+# cause; the specification's lock-time rows are checks of their own, listed by name when
+# missed. Then the searches' sweep with ideal detectors (tb/tb_sweep.sv under Verilator:
+# every even / odd target inside the span locks, those outside end in their error, with
+# cadence monitors), and the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (with the code
+# registers' and the status cases), tb/tb_reset_vl.sv under Verilator from random initial
+# states (8 fixed seeds), and yosys's synthesis checked for flops without a reset and for the
+# synchronisers' structure. Prints one line a check, then failures = N and reset_unknown_outputs = N
 # (Icarus's unknown outputs plus the flop bits whose reset value depends on the seed).
 # Exits 2 (no figure) when a case or a reset test could not run. Needs iverilog, cocotb,
 # verilator and yosys.

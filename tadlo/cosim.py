@@ -12,7 +12,10 @@ A case is a dict: name, period (ps), duty, cycles (input cycles to simulate at m
 optionally force = [pe, po] (the force path's presets), steps = [[time_ps, step_ps], ...]
 (input phase steps), delay_steps (steps of the receiver and divider's delay, a drift),
 pd_stuck / dd_stuck (0 or 1: that detector's output held), after_lock (CLK8 edges to run after
-lock is set, then stop).
+lock is set, then stop), en_low = [first, last] (CLK8 edges with en low), clears = {name:
+[first, last]} (a clear input of the controller high over those edges), force_off (force_en
+low from the edge after this one), dd_stuck_from = [edge, value] and dd_release (dd_high held
+at value from that edge until the release edge).
 """
 
 from __future__ import annotations

@@ -10,20 +10,27 @@ Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
   path's lock;
   loss of lock: a ramp of the path's delay that takes the even line to its bottom end and
   beyond (3.2 GHz) clears lock and sets the sticky lol_e, its removal brings lock back with
-  lol_e still set, lol_clr clears it;
+  lol_e still set, lol_e_clr clears it;
   the enable: low for a few CLK8 after lock, then a new calibration in the same order;
+  force_en falling between the edge that leaves RESET and the one that leaves DIV: the force
+  path captured at RESET's exit, lock, no error;
+  the duty detector stuck high after lock: lock_o falls, lol_o sets, lol_o_clr clears it;
   calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
   lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
   the even search saturated), the duty detector stuck high (cause 2, the odd search).
 Checks on every case: codes valid at every CLK8 edge, no unknown output from the reset on, the
 reset word in reset.
 
-Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, reset word and every flop
-known in reset, enable, time-out, the d_cosim wrapper), compiled from its source and run as it
-is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
+Then the searches' sweep, tb/tb_sweep.sv under Verilator (ideal detectors from the code pins:
+every even / odd target inside the span locks with no error, every one outside ends in its
+error with the right cause; monitors of the cadence at the code registers' second halves).
+Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, code registers, reset word
+and every flop known in reset, rst_n's release, enable, time-out, the status with its clears,
+the d_cosim wrapper), compiled from its source and run as it is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
 --x-assign unique, fixed seeds), whose printed flop states and output trace must not depend on
 the seed; and yosys's synthesis of the controller (read_slang), every flip-flop of which must
-have an asynchronous reset to a constant.
+have an asynchronous reset to a constant, and whose netlist must show each asynchronous input
+entering one flop that feeds one flop alone, and rst_n only the reset synchroniser.
 
 Prints one line per check (PASS or FAIL, with figures), one per coverage case (COVERED, or
 MISS: the stimulus did not exercise what it claims; listed at the end, not a failure), then

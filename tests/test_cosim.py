@@ -46,10 +46,11 @@ def test_lock_from_reset_at_the_loop_equations_positions(records):
 def test_force_path_loads_presets_and_locks(records):
     _, (pe, po), rec = records
     e = rec[1]["edges"]
-    # the start positions load within the first CLK8 edges after the reset (sequencer DIV)
-    assert any((x["pe"], x["po"]) == (pe + 3, po + 3) for x in e[:4])
+    # the start positions load at the edge that enters DIV, the 5th after the reset's release
+    # (edge index 4: two edges of the reset's synchroniser, two of the enable's)
+    assert (e[4]["pe"], e[4]["po"]) == (pe + 3, po + 3) and (e[3]["pe"], e[3]["po"]) == (0, 0)
     k = cosim.first_edge(rec[1], "lock")
-    assert k is not None and k < 30
+    assert k is not None and k < 32
     assert len(rec[1]["rise"]) > 300 and len(rec[1]["t_in"]) > 300
 
 

@@ -20,3 +20,84 @@ def params(pd_offset, t_out, t_rep=40.0):
 ])
 def test_static_phase_known_answer(pd, t_out, want):
     assert logicbench.static_phase_ps(params(pd, t_out)) == pytest.approx(want, abs=1e-12)
+
+
+# ---- the sweep's output
+
+SWEEP_OK = """sweep_in runs = 2836 ok = 2836
+sweep_out runs = 47 ok = 47
+monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
+edges = 276589
+done
+"""
+
+
+def test_parse_sweep_known_answer():
+    got = logicbench.parse_sweep("bad_in TE 1 DT 5: ...\n" + SWEEP_OK.replace("ok = 2836", "ok = 2835"))
+    assert got["in"] == (2836, 2835) and got["out"] == (47, 47) and got["edges"] == 276589
+    assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 1 DT 5: ..."]
+
+
+@pytest.mark.parametrize("text", [
+    SWEEP_OK.replace("done\n", ""),                                   # not finished
+    SWEEP_OK.replace("sweep_out runs = 47 ok = 47\n", ""),            # a figure missing
+    SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
+    SWEEP_OK + "sweep_in runs = 1 ok = 1\n",                          # repeated
+    "",
+])
+def test_parse_sweep_fails_on_a_missing_or_repeated_figure(text):
+    with pytest.raises(ValueError):
+        logicbench.parse_sweep(text)
+
+
+def test_sweep_checks_fail_on_a_miss_and_a_monitor():
+    for mod, failed in ((lambda g: g, 0),
+                        (lambda g: dict(g, **{"in": (2836, 2835)}), 1),
+                        (lambda g: dict(g, monitor=dict(g["monitor"], even_stale_reads=1)), 1),
+                        (lambda g: dict(g, out=(46, 46)), 1)):
+        chk = logicbench.Checks()
+        logicbench.sweep_checks(chk, mod(logicbench.parse_sweep(SWEEP_OK)))
+        assert len(chk.failed) == failed
+
+
+# ---- the synchronisers' structure on a yosys JSON netlist
+
+def _flop(d, q, r="9"):
+    return {"type": "$_DFF_PN0_", "port_directions": {"C": "input", "D": "input", "R": "input", "Q": "output"},
+            "connections": {"C": [2], "D": [d], "R": [r], "Q": [q]}}
+
+
+def _netlist(extra_load=False, reset_extra=False, one_flop=False):
+    # bits: 2 clk8, 3 rst_n, 4 pd_late, 5 s1.Q, 6 s2.Q, 7 rs0.Q, 8 rs1.Q = rst_i, 10 logic out
+    cells = {
+        "rs0": _flop("1", 7, r=3), "rs1": _flop(7, 8, r=3),
+        "s1": _flop(4, 5, r=8), "s2": _flop(5, 6, r=8),
+        "g": {"type": "$_AND_", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+              "connections": {"A": [6], "B": [6], "Y": [10]}},
+    }
+    if one_flop:                       # pd_late straight into the flop that feeds the logic
+        del cells["s1"]
+        cells["s2"] = _flop(4, 6, r=8)
+    if extra_load:                     # the first flop's output also feeds logic
+        cells["g"]["connections"]["B"] = [5]
+    if reset_extra:                    # rst_n resets a third flop
+        cells["x"] = _flop(6, 11, r=3)
+    ports = {"clk8": {"direction": "input", "bits": [2]}, "rst_n": {"direction": "input", "bits": [3]},
+             "pd_late": {"direction": "input", "bits": [4]}, "y": {"direction": "output", "bits": [10]}}
+    return {"modules": {"tadlo_ctrl": {"ports": ports, "cells": cells}}}
+
+
+def test_sync_structure_holds_on_a_two_flop_synchroniser():
+    assert logicbench.sync_structure(_netlist(), inputs=("pd_late",)) == []
+
+
+@pytest.mark.parametrize("kw", [dict(one_flop=True), dict(extra_load=True), dict(reset_extra=True)])
+def test_sync_structure_finds_each_slip(kw):
+    assert len(logicbench.sync_structure(_netlist(**kw), inputs=("pd_late",))) == 1
+
+
+def test_sync_structure_fails_on_a_missing_port_or_module():
+    with pytest.raises(ValueError):
+        logicbench.sync_structure(_netlist(), inputs=("dd_high",))
+    with pytest.raises(ValueError):
+        logicbench.sync_structure({"modules": {}})

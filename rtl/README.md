@@ -2,22 +2,28 @@
 
 | File | What it is | Synthesised |
 |---|---|---|
-| tadlo_ctrl.sv | `tadlo_ctrl`: the detectors' synchronisers, the start-up sequencer with its enable, the even and odd searches, the code transfer, the tracking filters, the duty detector's PRE / INT / CMP phases, lock, loss of lock, saturation and the error with its cause, all on CLK8 | yes |
-| tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_ctrl) |
+| tadlo_ctrl.sv | `tadlo_ctrl`: the reset's and the asynchronous inputs' synchronisers, the start-up sequencer with its enable, the even and odd searches, the code transfer, the tracking filters (one function for both loops), the duty detector's PRE / INT / CMP phases, lock, loss of lock, saturation and the error with its cause, the sticky status with its clears, all on CLK8 | yes |
+| tadlo_codes.sv | `tadlo_codes`: one line's code registers (C and F from its next position through tadlo_dec), a +-1 step across a segment boundary loaded in two halves, and the flag of the second half | yes (two instances inside tadlo_ctrl) |
+| tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_codes) |
 | tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
-The flow reads tadlo_ctrl.sv and tadlo_dec.sv with top `tadlo_ctrl`; it must not read the
-wrapper. Every flip-flop has an asynchronous active-low reset to a constant (bench logic
-checks it in yosys's synthesis and from random initial states in Verilator); there is no
-latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
-rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv --top-module tadlo_ctrl` gives no warning. A generic yosys
-synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) gives 177 flip-flops (171
-at CLK8's rising edge with reset to 0, 60 of them with an enable, 5 with reset to 1, one at
-the falling edge) and 1736 generic cells.
+The flow reads tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv with top `tadlo_ctrl`; it must
+not read the wrapper. Every flip-flop has an asynchronous active-low reset to a constant (bench
+logic checks it in yosys's synthesis and from random initial states in Verilator): the two
+flops of the reset synchroniser are reset by rst_n, every other flop by their output. There is
+no latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
+rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv --top-module tadlo_ctrl` gives no
+warning. A generic yosys synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`,
+as bench logic runs it) gives 206 flip-flops (200 at CLK8's rising edge with reset to 0, 150
+of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2130 generic cells.
+
+The ASAP7 flow figures below were measured on the controller before tadlo_codes, the
+reset's synchroniser and the sticky status came in (177 flip-flops, 1736 generic cells); the
+flow has not been run on this version.
 
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
-parasitics) on this RTL: clock_mhz 600.24, setup slack +0.0788 ns at the slow corner (+0.340
+parasitics) on that RTL: clock_mhz 600.24, setup slack +0.0788 ns at the slow corner (+0.340
 fast), hold slack +0.0187 ns at the fast corner (+0.057 slow), 0 route violations, power
 0.477 mW (typical, vectorless), 293.18 um2 of standard cells. About 20 minutes of wall time on
 2 cores, 11 of them in detailed routing (1150 s of CPU). A run with CORE_UTILIZATION 30 and
@@ -28,37 +34,83 @@ PLACE_DENSITY 0.50 (same folder, since overwritten) routed with the same CPU tim
 
     module tadlo_ctrl #(parameter int NC = 24, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,
                         NTO = 128) (
-        input  clk8, rst_n, en, pd_late, dd_high, lol_clr, force_en,
-        input  [8:0] force_pos_e, force_pos_o,
+        input  clk8, rst_n, en, pd_late, dd_high,
+        input  lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr,
+        input  force_en, input [8:0] force_pos_e, force_pos_o,
         output [NC-1:0] ce, output [15:0] fe, output [NC-1:0] co, output [15:0] fo,
         output pre, intg, cmp,
         output [2:0] state,
-        output lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o,
-        output err, output [1:0] err_cause,
+        output lock_e, lock_o, lock, lol_e, lol_o, lol,
+        output sat_e, sat_o, sat_e_sticky, sat_o_sticky,
+        output err, output [1:0] err_cause, output err_sticky, output [1:0] err_sticky_cause,
         output [8:0] pos_e, pos_o);
 
-Every flag, state, error and code is a port, for the register block to come. Parameter
-checks (elaboration errors): 3 <= NC <= 32 (P has 9 bits), OS a power of two from 4 to 64,
-KE and KO in 1 .. 7, LRE > 2 KE + 1 and LRO > 2 KO + 1 (and under 256), NTO in 16 .. 1023;
-every counter's width is computed from its parameter, and the state is one packed struct
+Every flag, state, error and code is a port, for the register block. Parameter checks
+(elaboration errors): 3 <= NC <= 32 (P has 9 bits), OS a power of two from 4 to 64, KE and KO
+in 1 .. 7, LRE > 2 KE + 1 and LRO > 2 KO + 1 (and under 256), NTO in 16 .. 1023; every
+counter's width is computed from its parameter, and the state is one packed struct
 (`state_t`) whose reset value is all zeros.
 
 Positions P_E, P_O run from 0 to 16 (NC-1) = 368 and clamp there; tadlo_dec maps them as the
-architecture page's "Line codes" says. The codes are decoded from the next position and
-registered, so they change once, just after CLK8's rising edge.
+architecture page's "Line codes" says. Each line's codes are registered in its tadlo_codes
+from the next position, so they change once, just after CLK8's rising edge.
+
+### The code registers (tadlo_codes)
+
+    module tadlo_codes #(parameter int NC = 24) (input clk8, rst_n, input [8:0] p,
+        output [NC-1:0] c, output [15:0] f, output half);
+
+One instance a line: p is the line's next position (P_E; for the odd line its applied
+position, below), c and f the registered codes (reset to P = 0's: taps 0 and 1, no mixer
+unit), half = 1 when a second half lands at the next edge. A +-1 step across a segment
+boundary (16 s - 1 <-> 16 s, s = 1 .. NC-2) is loaded in two halves on two edges, so that the
+swapped tap never has weight:
+
+| step | first edge | second edge | delay |
+|---|---|---|---|
+| up, 16 s - 1 -> 16 s | C held, F(16 s) | C(16 s) | new at the first edge |
+| down, 16 s -> 16 s - 1 | C(16 s - 1), F held | F(16 s - 1) | new at the second edge |
+
+E.g. 79 -> 80: C(79) (taps 4, 5) with F(80) (16 units on tap 5) is P = 80's delay, then C(80)
+swaps tap 4 for tap 6 at zero weight; 80 -> 79: C(79) with F(80), then F(79); 95 <-> 96 alike
+(taps 5, 6 with no unit is P = 96). Every intermediate word is a valid code. Steps inside a
+segment, the top end's step (367 <-> 368 share C) and every move of more than one position
+(the searches' coarse and half steps, the force load, the transfer, the error's safe code,
+RESET) load both halves at once. The module keeps its last position (9 flops) and the flag.
 
 ### Synchronisers and the decision cadence
 
+- rst_n: asserted asynchronously, released synchronously. It clears the two flops of the
+  reset synchroniser (rs) at once; their output rst_i resets every other flop and rises at
+  the second CLK8 edge after rst_n rises. With en high, DIV begins at the fifth edge after
+  the release (2 of rs, 2 of en's synchroniser, then the edge that leaves RESET).
 - pd_late: two flops at CLK8's rising edge (pd_s1, pd_s2). The even loop decides every third
   edge, so each decision reads a sample taken after its previous move had reached FB: a move
-  at edge k is sampled at k + 1 (pd_s1), passed at k + 2 (pd_s2) and acted on at k + 3.
+  at edge k is sampled at k + 1 (pd_s1), passed at k + 2 (pd_s2) and acted on at k + 3. A step
+  down across a boundary reaches the delay at k + 1 (its second half): the even slot (eph)
+  holds at the edge where the second half lands, so the next decision is at k + 4 and reads
+  the sample of k + 2 (the hold is kept for a step up as well).
 - dd_high: dd_s1 at CLK8's falling edge in the middle of CMP, dd_s2 at the rising edge that
   ends CMP. The duty sequence is PRE, PRE, INT, CMP (4 CLK8; INT exactly one CLK8 period);
   the duty decision is taken at the edge that ends the first PRE, one CLK8 period before the
-  next INT begins.
-- en and lol_clr (from a register block on another clock later): two rising-edge flops each.
-  force_en and the force positions are static configuration, read at the edge that leaves
-  RESET.
+  next INT begins. PRE2 is held one more edge (INT begins one edge later) where the odd line's
+  second half lands (a step down decided at a + 3 reaches the delay at a + 4) or where a
+  deferred move of P_O is applied.
+- No line moves at the edge where its second half lands. The even line moves only at its
+  decisions, at least 3 edges apart. A move of P_O there (the odd loop's own decision or the
+  common move of an even decision) is deferred one edge: the register pa (the odd line's
+  applied position, port pos_o) holds while P_O moves, and follows it at the next edge.
+- en and the five clears: two rising-edge flops each. A clear is a level, acting at every edge
+  at which its synchronised copy is high (the register block holds it at least two CLK8
+  periods).
+- force_en and the force positions are static configuration, not synchronised: they are read
+  at the edge that leaves RESET, two edges after en's rise has passed its synchroniser (en
+  qualifies them); force_en is captured there in the state (frc) and only that copy is used
+  afterwards (it chooses FORCE or EVEN when DIV ends). The register block holds them while en
+  is high.
+- Structure (checked by bench logic on yosys's netlist): each of pd_late, dd_high, en and the
+  five clears drives one flop's D alone, and that flop's output drives one flop alone; rst_n
+  drives only the resets of the reset synchroniser's two flops.
 
 Timing at each corner, 4.8 GHz (8T = 1666.7 ps), with the loop calibration's fixed delays and
 line span (`tclsh benches/loop.tcl model -corner C -dir /tmp/cal_C -cal-only 1 -jobs 1`, the
@@ -80,54 +132,71 @@ asynchronous to CLK8 (its compares follow FB, whose phase follows the code), so 
 not time its path into pd_s1 (flow/constraint.sdc: input delay 0 to 1666 ps, false path);
 dd_high is timed against the falling edge (input delay 20 to 500 ps).
 
+What the cadence leaves as before: a common move (an even decision's move applied to P_O) may
+still come at the edge where INT begins, and when the even line's step there is a step down
+across a boundary its delay changes one edge after the odd line's, for that one INT.
+
 ### The sequencer (port `state`)
 
 | state | code | what happens |
 |---|---|---|
-| RESET | 0 | rst_n low, or en low (synchronised): both lines at P = 0, PRE high, every flag clear |
-| DIV | 1 | the dividers run (CLK8 ticks): start positions loaded (0, or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
+| RESET | 0 | rst_n low, or en low (synchronised): both lines at P = 0, PRE high, every live flag clear; the sticky status is kept |
+| DIV | 1 | the dividers run (CLK8 ticks): force_en captured, start positions loaded (0, or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
 | EVEN | 2 | even search: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
 | XFER | 3 | one CLK8: P_O := P_E; the duty sequence restarts with one PRE |
 | ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too |
 | TRACK | 5 | both loops track: vote counters (+1 for 0, -1 for 1), a step at +-K (2), then clear |
 | ERROR | 6 | err set, err_cause the reason, both lines on the safe code P = 0 (the reset code: taps 0 and 1, no mixer unit), PRE held high; held until rst_n or en falls |
-| FORCE | 7 | force path: both loops search linearly from the force positions, one fine step a decision; lock_e at the second reversal of the even loop's direction, lock_o at the first of the odd loop's (no step on the reversal that sets a flag); then TRACK |
+| FORCE | 7 | force path (force_en as captured): both loops search linearly from the force positions, one fine step a decision; lock_e at the second reversal of the even loop's direction, lock_o at the first of the odd loop's (no step on the reversal that sets a flag); then TRACK |
 
-With en tied on (the wrapper), DIV begins at the third CLK8 edge after the reset's release.
-
-Error causes (err_cause): 1 the even search asked to move beyond an end (no rising input edge
-within the line's span, or a stuck detector); 2 the odd search did (the duty's 50% point
+A search's step that would pass an end is clamped to the end and the search goes on (an odd
+coarse step 338 + 32 is 368, and the bisection runs from there). Error causes (err_cause): 1
+the even search stands at an end and asks to move beyond it (no rising input edge within the
+line's span, or a stuck detector); 2 the odd search's own request does (the duty's 50% point
 beyond the span); 3 no lock (TRACK) within NTO = 128 CLK8 cycles of entering DIV (1024 input
 cycles, above the sum of the two lock-time rows, 600 + 400). The time-out is tested with NTO
-= 16 in the Icarus bench, since the searches end in a bounded number of decisions and a
-model case cannot reach it.
+= 16 in the Icarus bench, since the searches end in a bounded number of decisions and a model
+case cannot reach it.
 
-Status: lock_e / lock_o set at the lock decision, cleared on loss of lock (LRE = 64 equal even
-votes, LRO = 16 equal duty votes in a row), set again at a vote of the other sign that ends a
-run of at most 2K votes (the reversal that ends a long run does not count); lock = lock_e &
-lock_o. lol_e / lol_o: sticky, set when lock_e / lock_o is cleared by a loss of lock, cleared
-by lol_clr, en or rst_n; lol = lol_e | lol_o. sat_e / sat_o: a request clipped at an end (set),
-the next unclipped request (clear). pos_e, pos_o: the positions.
+### Status
+
+| port | kind | set | cleared |
+|---|---|---|---|
+| lock_e, lock_o | live | the loop's lock decision; again at a vote of the other sign ending a run of at most 2K | loss of lock (LRE = 64 equal even votes, LRO = 16 equal duty votes in a row), RESET, ERROR |
+| lock | live | lock_e & lock_o | |
+| sat_e, sat_o | live | a request clipped at an end | the loop's next unclipped request, RESET |
+| err, err_cause | live | ERROR | RESET |
+| lol_e, lol_o | sticky | lock_e / lock_o cleared by a loss of lock | lol_e_clr / lol_o_clr |
+| lol | sticky | lol_e \| lol_o | |
+| sat_e_sticky, sat_o_sticky | sticky | every clipped request | sat_e_clr / sat_o_clr |
+| err_sticky, err_sticky_cause | sticky | the edge that enters ERROR (with its cause) | err_clr (the cause with it) |
+| pos_e, pos_o | live | P_E; the odd line's applied position | |
+
+The sticky bits are kept through RESET (en low) and reset by rst_n only; a set wins over a
+clear on the same edge; a clear acts at the third CLK8 edge after it rises (two synchroniser
+flops, then the state).
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Even line 211 (3.2 GHz) to 307 (4.8 GHz) input cycles from the reset's release (the
-specification's 600); odd line 264 (4.8 GHz) to 296 (3.2 GHz) input cycles after the transfer
+Bench logic (`tclsh benches/logic.tcl -dir build/run/logic2`, commit 5fbe82c; model, the tt
+figures of tests/cases/model_tt.txt): even line 179 (3.2 GHz) to 251 (4.8 GHz) input cycles
+from the reset's release (the specification's 600; two CLK8, 16 input cycles, of them are the
+reset's synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles after the transfer
 (its 400); the same at 20, 50 and 80% input duty. Force path from the loop bench's presets
-(4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 31st CLK8 edge after the
-reset's release (243 input cycles); 21 and 24 CLK8 from presets 4 steps short and 4 long.
-With the line's delay scaled to the span row's least mean step (0.94 ps), the odd search's
-longest case: even 427 and 283, odd 296 and 360 input cycles (4.8, 3.2 GHz): 10% under the
-400 row. Bench model at tt (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
+(4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 33rd CLK8 edge after the
+reset's release; the 20th and 30th from presets 4 steps short and 4 long. With the line's
+delay scaled to the span row's least mean step (0.94 ps), the odd search's longest case: even
+347 and 203, odd 304 and 360 input cycles (4.8, 3.2 GHz): 10% under the 400 row. Bench model
+at tt on the earlier version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
-even_lock_cycles 235, odd_lock_cycles 264. Run of the figures above: `signoff sim
-signoff/tadlo.toml logic` (build/signoff/tadlo.sim.logic/spec/logic/tt; model; the bench's
-other results are in tb/README.md).
+even_lock_cycles 235, odd_lock_cycles 264; not run on this version. The bench's other results
+are in tb/README.md.
 
-In the force path the even loop's first decision is the 6th CLK8 edge (en's synchroniser 2,
-DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the second reversal); the odd
-loop's first decision is the 7th edge and it needs 7 from -3 relative to P_E, since the even
-loop's moves are applied to P_O as well (6 up, then the reversal): 7 + 6 x 4 = the 31st edge.
+In the force path the even loop's first decision is the 8th CLK8 edge (the reset's
+synchroniser 2, en's 2, DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the
+second reversal); the odd loop's first decision is the 9th edge and it needs 7 from -3
+relative to P_E, since the even loop's moves are applied to P_O as well (6 up, then the
+reversal): 9 + 6 x 4 = the 33rd edge.
 
 Structure for timing: pd_late and dd_high now leave flops early in the period, so the next
 state is computed once (the four copies, one per value of {pd_late, dd_high}, that the
@@ -148,7 +217,14 @@ registers and a decision selects one; an error is registered and acts at the nex
   dithers.
 - The safe code is the reset code, P = 0 on both lines.
 - force_en and the force positions are read at the edge that leaves RESET; they are not
-  synchronised (static configuration, held while en is high).
+  synchronised (static configuration qualified by en's synchroniser, held while en is high);
+  force_en is captured in the state there.
+- A search's clipped step is clamped and the search goes on; the error is raised only when
+  the line already stands at the end its request points beyond.
+- The even slot holds at a boundary step's second half in both directions (a step up would
+  not need it).
+- Sticky status set by events, with a clear each; the sticky error keeps the cause of the
+  last error entered.
 
 ### Not built yet
 
@@ -165,8 +241,8 @@ registers and a decision selects one; an error is registered and acts at the nex
         = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
             lol_e, lol_o, err}
 
-en is tied on and lol_clr off; lol_e and lol_o are the sticky loss-of-lock bits, err is 1 when
-the error is set. Every output bit is inverted: each reaches the analog blocks through one kit
+en is tied on and the five clears off; lol_e and lol_o are the sticky loss-of-lock bits, err
+is 1 when the error is set. Every output bit is inverted: each reaches the analog blocks through one kit
 inverter (`X VSS VDD A Y INVx1_ASAP7_75t_L`). dout leaves in three ports because the Icarus
 shim of d_cosim hangs on a port wider than 32 bits (failure note "d_cosim hangs on an Icarus
 port wider than 32 bits"); d_cosim lays ports out in order, MSB first, so the deck sees 89
@@ -181,8 +257,9 @@ Build (from the project root; one .vvp per preset, -P sets the top module's para
     iverilog -g2012 -s tadlo_cosim -o build/logic/tadlo_cosim_f.vvp -Ptadlo_cosim.FORCE=1 \
         -Ptadlo_cosim.PRESET_E=120 -Ptadlo_cosim.PRESET_O=185 rtl/*.sv
 
-With FORCE = 1 the presets load at the edge that enters DIV (the third CLK8 edge after the
-reset's release) and both loops search linearly from there.
+With FORCE = 1 the presets load at the edge that enters DIV (the fifth CLK8 edge after the
+reset's release: two edges of the reset's synchroniser, two of the enable's) and both loops
+search linearly from there.
 
 Start-up facts (measured; failure notes "d_cosim's start word" and "A clock through the
 adc_bridge's unknown band counts twice"):

@@ -1,7 +1,7 @@
 # tb: the logic's benches
 
-Two benches of the controller live here; bench logic (benches/logic.tcl, tadlo.logicbench)
-runs both, after its closed-loop cases around the phase-domain model.
+Three benches of the controller live here; bench logic (benches/logic.tcl, tadlo.logicbench)
+runs all three, after its closed-loop cases around the phase-domain model.
 
 ## tb_tadlo_ctrl.sv (Icarus)
 
@@ -19,15 +19,18 @@ phase-domain model). It prints one line per check (PASS or FAIL, with its figure
 | enable low: RESET held, P = 0, PRE high; en rising: DIV at the third CLK8 edge (two synchroniser flops) with the force positions loaded; en falling: RESET at the third edge | exact |
 | time-out (an instance with NTO = 16, the phase detector never answering 1): ERROR, cause 3, 16 CLK8 after DIV, on the safe code P = 0 with PRE high, held 20 CLK8 whatever the detectors do, cleared when en falls | exact |
 | wrapper: the reset word at 10 ps with rst_n high from time 0; dout = ~reset word in reset (89 bits, ce[23] first, err last); FORCE / PRESET_E / PRESET_O at the third CLK8 edge; 120 edges of seeded random detector outputs against a reference controller, the wrapper's clock passing through x at every rise | exact |
+| code registers (tadlo_codes alone): every +-1 step up and down from every P = 0 .. 367 and six large moves; every word valid; a boundary step up loads F first (the new position's delay, C held, half set) then C; down loads C first (F held, the old delay) then F; steps inside a segment and large moves at once | exact |
+| rst_n: reset asserted at once; rst_i rises at the 2nd CLK8 edge after the release, DIV at the 5th | exact |
+| status, on a second controller around a simple model (pd_late = P_E >= 150 from its pins, dd_high = P_O - P_E >= 66, either detector holdable): lock; phase detector held low: lock_e falls, lol_e sets; duty detector held high: lock_o falls, lol_o sets; en low keeps lol_e and lol_o; lol_e_clr and lol_o_clr each clear their bit alone at the 3rd edge; lol_o_clr held high through a loss of lock: lol_o high for exactly one edge (the set wins); the force path at 366 with the phase detector low: error 1 with err_sticky (cause 1) and sat_e_sticky; en low clears err and sat_e and keeps both sticky bits; sat_e_clr and err_clr clear them; the odd force path at 368 asking up with err_clr and sat_o_clr held high: error 2, err_sticky and sat_o_sticky each high for one edge | exact |
 | no unknown output (status included) from the first reset on, sampled 0.5 ps after every change and every 50 ps | 0 samples |
 
 ## tb_reset_vl.sv (Verilator, random initial states)
 
 Built by bench logic with `verilator --binary --timing --x-initial unique --x-assign unique
--O0` and run with `+verilator+seed+N +verilator+rand+reset+2` for N = 1 .. 8: every flip-flop
+--x-initial-edge -O0` and run with `+verilator+seed+N +verilator+rand+reset+2` for N = 1 .. 8: every flip-flop
 starts from a seeded random value, rst_n is high at time 0 with CLK8 stopped, then falls,
 rises, and CLK8 starts; a simple model closes the loops (pd_late = P_E >= 150, dd_high = P_O
-- P_E >= 66), forces a loss of lock at edge 300 and pulses lol_clr at edge 560. Each run prints
+- P_E >= 66), forces a loss of lock at edge 300 and pulses the clears at edge 560. Each run prints
 every flop of the controller in reset (`reset_state`) and 6 edges after the release
 (`release_state`), and a hash of every output at every one of 600 CLK8 edges (`trace`).
 Bench logic counts the flop bits whose value depends on the seed (added to
@@ -37,7 +40,57 @@ in RESET hide from the outputs: with the resets of e_rev, re and e_lv removed (t
 fault tests/faults/logic_reset_dropped.patch) the 8 seeds' reset states differ while their
 output traces stay identical.
 
+`--x-initial-edge` makes a flop's move from its random start value an edge, as in an
+event-driven simulator: every flop but the reset synchroniser's is reset by rs[1], a level
+that may start low, and without the option a flop whose reset starts (and stays) asserted
+never sees the edge that the hardware's level-sensitive reset does not need (failure note
+"A synchronised reset that starts low in Verilator"). The flop list includes the reset
+synchroniser rs and the code registers' last positions and flags.
+
+## tb_sweep.sv (Verilator, the searches' sweep)
+
+Built by bench logic with `verilator --binary --timing -O0` and run once (about 8 s of build
+and 3 s of run). One simulation, a reset (rst_n) before each run, ideal detectors answering
+from the code pins: pd_late = the even line's pin position >= TE, dd_high = (odd pins - even
+pins over the INT just ended) >= DT. Inside the span: TE in {1, 16, 17, 18, 79, 80, 95, 96,
+150, 300, 360} and every DT from 1 to 368 - TE (2836 runs): both loops must lock (TRACK,
+lock) with no error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or DT. Outside it (47 runs):
+TE = 0, 369, 420 end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in
+ERROR cause 2, on the safe code. Monitors over every edge: P_E moves only at the even slots of
+the cadence (every 3rd edge from the edge that leaves DIV, one later for each second half of
+the even line that lands), each slot's sample (the pins after the edge three before it) gives
+P_E's position at the decision; no INT begins where the odd line's second half lands; no
+line moves where its second half lands; every code valid. Under Icarus the same bench took 8
+minutes (276,589 edges), so bench logic runs it under Verilator.
+
+On the controller before this version (rtl/tadlo_ctrl.sv of commit 837b839 with its own
+ports; the bench copied with them, build/swold), the sweep read 2719 of 2836 runs inside the
+span locked: the other 117 ended in error 2 after a clipped odd coarse step (e.g. TE 1, DT
+353 to 362).
+
 ## Results (this version)
+
+`tclsh benches/logic.tcl -dir build/run/logic2` at commit 5fbe82c (model,
+tests/cases/model_tt.txt), with the structural check added at commit 5e6a43c (`tclsh
+benches/logic.tcl -dir build/run/logic3`): see the last run's figures below; failures = 0,
+reset_unknown_outputs = 0.
+
+- Lock from reset: even line 251 input cycles at 4.8 GHz and 179 at 3.2 GHz; odd line 232 and
+  264 after the transfer; the sequencer's order and the transfer as before.
+- Force path: lock at the 33rd, 20th and 30th CLK8 edge after the release.
+- force_en falling after the edge that enters DIV (edge 5; DIV at edges 4 to 6): RESET, DIV,
+  FORCE, TRACK, lock at edge 32, no error.
+- Duty detector stuck high from edge 120 to 250 after lock: lol_o set at edge 180 with lock_o
+  low; lol_o_clr at edge 300 cleared it 2 edges later; lol_e never set.
+- Sweep: 2836 of 2836 runs inside the span locked at their targets, 47 of 47 outside ended in
+  their cause; 0 on every monitor.
+- Icarus bench: 37 passed, 0 failed. Verilator: 0 seed-dependent bits. yosys: 206 flip-flops,
+  each with an asynchronous reset; the synchronisers' structure holds.
+- The mutants of tests/faults (their README): each fails bench logic.
+
+## Results of the earlier version
+
+
 
 `signoff sim signoff/tadlo.toml logic` (run folder build/signoff/tadlo.sim.logic/spec/logic/tt;
 model, tests/cases/model_tt.txt): 68 passed, 0 failed; failures = 0, reset_unknown_outputs = 0.

@@ -10,6 +10,8 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | Patch | Slip | Row that fails |
 |---|---|---|
 | logic_reset_dropped.patch | three of the even loop's state flops (reversal flag, loss-of-lock run counter, last vote) moved into flops with no reset | spec:logic_reset (bench logic) |
+| mutant_pd_one_flop.patch | (not a `[[fault]]`; run by hand, below) the phase detector's synchroniser cut to one flop | bench logic: the synchronisers' structure on yosys's netlist |
+| mutant_lol_o_set.patch | (not a `[[fault]]`; run by hand, below) the set of the sticky lol_o deleted | bench logic: the duty detector stuck after lock, the Icarus bench's status cases |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
 | ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
@@ -210,3 +212,28 @@ tests/cases/model_tt.txt: 280.54, 308.01, 317.01, 323.93, 330.28, 336.52), the d
 nominal thresholds were unchanged (-0.8251 ps, -0.1216 %), and the model stopped ("the delay
 does not rise from P = 16 (240.198 ps) to P = 20 (234.051 ps)"): the bench exited 1 after
 7 min 55 s of wall time. ss and ff were not run.
+
+## The controller's mutants: mutant_pd_one_flop and mutant_lol_o_set
+
+Two slips of rtl/tadlo_ctrl.sv that passed every case of bench logic before its structural
+check and its case of the duty loop's loss of lock were added (failure note "Two planted
+slips passed bench logic"). They are no `[[fault]]` of signoff/tadlo.toml: each is run by hand.
+
+- **mutant_pd_one_flop.patch**: pd_s2 takes pd_late from the port instead of from pd_s1, a
+  one-flop synchroniser (pd_s1 is left without a load, and yosys removes it).
+- **mutant_lol_o_set.patch**: the set of lol_o is deleted (it keeps its value or is cleared,
+  so it never rises).
+
+**Run** (model, tests/cases/model_tt.txt; commit 5e6a43c): each patch applied to a copy of
+the committed tree (`git archive HEAD | tar -x -C build/faults/NAME`, then `patch -p1 <
+tests/faults/NAME.patch`), and `tclsh benches/logic.tcl -dir build/run/logic` in the copy
+(its log build/faults/NAME.log in the worktree). The same was done for logic_reset_dropped,
+whose patch was made again on this version's state register (the same slip):
+
+| Patch | failures | reset_unknown_outputs | Checks that failed |
+|---|---|---|---|
+| mutant_pd_one_flop.patch | 1 | 0 | yosys netlist: pd_late's first flop (pd_s2 now) drives 12 cells of the next-state logic, not one flop's D alone |
+| mutant_lol_o_set.patch | 3 | 0 | the duty detector stuck high after lock: lock_o falls and lol_o sets (lol_o never set); lol_o held until lol_o_clr, which clears it; the Icarus bench (5 of its checks: lol_o sets, en low keeps lol_o, lol_e_clr leaves lol_o set, lol_o_clr clears it, set over clear) |
+| logic_reset_dropped.patch | 3 | 7 | the Icarus bench (9 unknown flop bits in reset); Verilator, 8 random initial states (7 seed-dependent bits); yosys, 9 of 206 flip-flops without a reset |
+
+Without a patch the same bench reads failures = 0 and reset_unknown_outputs = 0 (tb/README.md).

@@ -215,7 +215,7 @@ def cases_for(params: Params):
     # tracking's top rate, one 1.6 ps step per 6 CLK8) for 700 CLK8, 140 ps in all. The even
     # loop follows down to P = 0, then can't: every vote is the same, lock_e falls and lol_e
     # is set. At 800 CLK8 the delay steps back by 140 ps; the loop climbs back (about 57
-    # steps, 342 CLK8) and locks again with lol_e still set; lol_clr at 1220 CLK8 clears it.
+    # steps, 342 CLK8) and locks again with lol_e still set; lol_e_clr at 1220 CLK8 clears it.
     T32 = cosim.F32
     pe32, _ = even_lock_position(params, T32)
     po32 = odd_lock_position(params, T32, pe32)
@@ -403,8 +403,8 @@ def lol_checks(chk, case, rec, k_clr):
     cleared = (k_c is not None and k_c <= k_clr + 4 and all(not flag(x, "lol_e") and not flag(x, "lol")
                                                              for x in e[k_c:])
                and all(x["lock"] == "1" for x in e[k_c:]))
-    chk.add(cleared, case["name"] + ": lol_clr clears lol_e, lock stays",
-            f"(lol_e clear at CLK8 {None if k_c is None else k_c - k_clr} after lol_clr rose)")
+    chk.add(cleared, case["name"] + ": lol_e_clr clears lol_e, lock stays",
+            f"(lol_e clear at CLK8 {None if k_c is None else k_c - k_clr} after lol_e_clr rose)")
     chk.add(not any(flag(x, "lol_o") for x in e) and not any(flag(x, "err") for x in e),
             case["name"] + ": the odd loop keeps lock (lol_o never set), no error", "")
 

@@ -12,7 +12,7 @@
 //   trace = H           a 64-bit FNV-1a hash of every output at every one of 600 CLK8 edges,
 //                       the loops closed around a simple model (pd_late = P_E at or above
 //                       150, dd_high = P_O - P_E at or above 66), a loss of lock forced at
-//                       edge 300 (the even detector stuck low for 240 edges), lol_clr at
+//                       edge 300 (the even detector stuck low for 240 edges), the clears at
 //                       edge 560;
 //   done
 // The caller compares the seeds: any difference is a flop whose reset is missing (or an

@@ -609,7 +609,8 @@ SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "
 
 def parse_sweep(text):
     """The figures of tb/tb_sweep.sv's output: {'in': (runs, ok), 'out': (runs, ok), 'monitor':
-    {name: count}, 'edges': N, 'bad': [lines]}. Raises ValueError when a figure is missing or
+    {name: count}, 'edges': N, 'coverage': (even landings, odd landings, deferred moves),
+    'bad': [lines]}. Raises ValueError when a figure is missing or
     repeated, or the run did not print 'done'."""
     got, bad = {}, []
     for ln in text.splitlines():
@@ -629,13 +630,17 @@ def parse_sweep(text):
                 raise ValueError(f"monitor line without {', '.join(missing)}")
             got["monitor"] = {k: int(pairs[k]) for k in SWEEP_MONITORS}
             continue
+        m = re.match(r"^coverage landings_e = (\d+) landings_o = (\d+) deferred = (\d+)$", ln)
+        if m:
+            got["coverage"] = tuple(int(x) for x in m.groups())
+            continue
         m = re.match(r"^edges = (\d+)$", ln)
         if m:
             got["edges"] = int(m.group(1))
             continue
         if ln.startswith("bad_"):
             bad.append(ln)
-    missing = [k for k in ("in", "out", "monitor", "edges") if k not in got]
+    missing = [k for k in ("in", "out", "monitor", "edges", "coverage") if k not in got]
     if missing or not re.search(r"^done$", text, re.M):
         raise ValueError(f"missing {', '.join(missing) or 'done'}")
     got["bad"] = bad
@@ -689,6 +694,10 @@ def sweep_checks(chk, sw):
             f"({mon['int_at_landing']} INT starts, {mon['moves_at_landing']} moves at a landing)")
     chk.add(mon["invalid_codes"] == 0, "sweep: every code on the pins valid at every edge",
             f"({mon['invalid_codes']} invalid; {sw['edges']} CLK8 edges)")
+    le, lo, dfr = sw["coverage"]
+    chk.cover(le > 0 and lo > 0 and dfr > 0,
+              "sweep: second halves landed on both lines and moves of P_O were deferred",
+              f"({le} even and {lo} odd landings, {dfr} deferred moves)")
 
 
 FLOP_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_[A-Z0-9]*_$")

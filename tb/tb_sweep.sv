@@ -29,6 +29,9 @@
 //   sweep_out runs = N ok = N (and "bad_out ...")
 //   monitor even_moves_off_slot = N even_stale_reads = N int_at_landing = N moves_at_landing = N
 //   edges = N
+//   coverage landings_e = N landings_o = N deferred = N  (edges at which a second half landed
+//       on each line, and at which a move of P_O was deferred: the paths the cadence's rules
+//       guard were taken)
 //   done
 //
 //   iverilog -g2012 -o build/logic/sweep.vvp rtl/tadlo_ctrl.sv rtl/tadlo_codes.sv \
@@ -93,6 +96,7 @@ module tb_sweep;
 
     int n_in = 0, ok_in = 0, n_out = 0, ok_out = 0, n_bad_print = 0, edges_all = 0;
     int m_off_slot = 0, m_stale = 0, m_int_landing = 0, m_move_landing = 0, bad_code = 0;
+    int n_land_e = 0, n_land_o = 0, n_defer = 0;     // coverage: second halves, deferred moves
 
     // One run from reset; returns (through the outputs) its end.
     task automatic run(input int t_e, input int d_t, output int f_pe, output int f_po,
@@ -130,6 +134,9 @@ module tb_sweep;
             if (he_b && pos_e != pe_b && state != 3'd6) m_move_landing++;
             if (ho_b && pos_o != po_b && state != 3'd6) m_move_landing++;
             if (ho_b && intg && !pre_intg) m_int_landing++;
+            if (he_b && st_b != 0) n_land_e++;
+            if (ho_b && st_b != 0) n_land_o++;
+            if (dut.s.po != dut.s.pa && state != 3'd6) n_defer++;
             if (st_b == 0 && state == 3'd1) begin slots = 1'b1;  eph = 0;  k_div = j; end
             else if (slots) eph = he_b ? eph : (eph == 2) ? 0 : eph + 1;
             if (state == 3'd6) slots = 1'b0;
@@ -196,6 +203,7 @@ module tb_sweep;
         $display("monitor even_moves_off_slot = %0d even_stale_reads = %0d int_at_landing = %0d moves_at_landing = %0d invalid_codes = %0d",
                  m_off_slot, m_stale, m_int_landing, m_move_landing, bad_code);
         $display("edges = %0d", edges_all);
+        $display("coverage landings_e = %0d landings_o = %0d deferred = %0d", n_land_e, n_land_o, n_defer);
         $display("done");
         $finish;
     end

@@ -28,6 +28,7 @@ SWEEP_OK = """sweep_in runs = 2836 ok = 2836
 sweep_out runs = 47 ok = 47
 monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
 edges = 276589
+coverage landings_e = 10 landings_o = 20 deferred = 3
 done
 """
 
@@ -36,6 +37,7 @@ def test_parse_sweep_known_answer():
     got = logicbench.parse_sweep("bad_in TE 1 DT 5: ...\n" + SWEEP_OK.replace("ok = 2836", "ok = 2835"))
     assert got["in"] == (2836, 2835) and got["out"] == (47, 47) and got["edges"] == 276589
     assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 1 DT 5: ..."]
+    assert got["coverage"] == (10, 20, 3)
 
 
 @pytest.mark.parametrize("text", [
@@ -43,6 +45,7 @@ def test_parse_sweep_known_answer():
     SWEEP_OK.replace("sweep_out runs = 47 ok = 47\n", ""),            # a figure missing
     SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
     SWEEP_OK + "sweep_in runs = 1 ok = 1\n",                          # repeated
+    SWEEP_OK.replace("coverage landings_e = 10 landings_o = 20 deferred = 3\n", ""),
     "",
 ])
 def test_parse_sweep_fails_on_a_missing_or_repeated_figure(text):

@@ -60,7 +60,12 @@ ERROR cause 2, on the safe code. Monitors over every edge: P_E moves only at the
 the cadence (every 3rd edge from the edge that leaves DIV, one later for each second half of
 the even line that lands), each slot's sample (the pins after the edge three before it) gives
 P_E's position at the decision; no INT begins where the odd line's second half lands; no
-line moves where its second half lands; every code valid. Under Icarus the same bench took 8
+line moves where its second half lands; every code valid. A coverage line counts the edges
+at which a second half landed on each line and the deferred moves of P_O (8476, 3666 and 1203
+at commit d88cdad with the count added). On a copy of rtl/ with the even slot's hold and the
+PRE2 hold both taken out (by hand, build/mq; not a patch of tests/faults) every run still
+locked at its target, and the monitors read 4260 moves off the slots, 3096 stale reads and
+311 INT starts at an odd landing. Under Icarus the same bench took 8
 minutes (276,589 edges), so bench logic runs it under Verilator.
 
 On the controller before this version (rtl/tadlo_ctrl.sv of commit 837b839 with its own

@@ -75,9 +75,11 @@ span locked: the other 117 ended in error 2 after a clipped odd coarse step (e.g
 
 ## Results (this version)
 
-`tclsh benches/logic.tcl -dir build/run/logic3` at commit 1f853a1 (model,
-tests/cases/model_tt.txt): 77 passed, 0 failed; failures = 0, reset_unknown_outputs = 0; 46 s
-of wall time on this machine (the sweep's Verilator build and run about 11 s of it).
+`tclsh benches/logic.tcl -dir build/run/logic4` at commit 371daa9 (model,
+tests/cases/model_tt.txt): 77 passed, 0 failed; failures = 0, reset_unknown_outputs = 0; 45 s
+of wall time on this machine (the sweep's Verilator build and run about 11 s of it). The one
+listed miss, "duty: 3.2 GHz, 20/50/80% give different detector reads", was listed before this
+version too.
 
 - Lock from reset: even line 251 input cycles at 4.8 GHz and 179 at 3.2 GHz; odd line 232 and
   264 after the transfer; the sequencer's order and the transfer as before.

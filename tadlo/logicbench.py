@@ -10,20 +10,27 @@ Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
   path's lock;
   loss of lock: a ramp of the path's delay that takes the even line to its bottom end and
   beyond (3.2 GHz) clears lock and sets the sticky lol_e, its removal brings lock back with
-  lol_e still set, lol_clr clears it;
+  lol_e still set, lol_e_clr clears it;
   the enable: low for a few CLK8 after lock, then a new calibration in the same order;
+  force_en falling between the edge that leaves RESET and the one that leaves DIV: the force
+  path captured at RESET's exit, lock, no error;
+  the duty detector stuck high after lock: lock_o falls, lol_o sets, lol_o_clr clears it;
   calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
   lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
   the even search saturated), the duty detector stuck high (cause 2, the odd search).
 Checks on every case: codes valid at every CLK8 edge, no unknown output from the reset on, the
 reset word in reset.
 
-Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, reset word and every flop
-known in reset, enable, time-out, the d_cosim wrapper), compiled from its source and run as it
-is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
+Then the searches' sweep, tb/tb_sweep.sv under Verilator (ideal detectors from the code pins:
+every even / odd target inside the span locks with no error, every one outside ends in its
+error with the right cause; monitors of the cadence at the code registers' second halves).
+Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, code registers, reset word
+and every flop known in reset, rst_n's release, enable, time-out, the status with its clears,
+the d_cosim wrapper), compiled from its source and run as it is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
 --x-assign unique, fixed seeds), whose printed flop states and output trace must not depend on
 the seed; and yosys's synthesis of the controller (read_slang), every flip-flop of which must
-have an asynchronous reset to a constant.
+have an asynchronous reset to a constant, and whose netlist must show each asynchronous input
+entering one flop that feeds one flop alone, and rst_n only the reset synchroniser.
 
 Prints one line per check (PASS or FAIL, with figures), one per coverage case (COVERED, or
 MISS: the stimulus did not exercise what it claims; listed at the end, not a failure), then
@@ -35,6 +42,7 @@ could not run (no figure is printed then).
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -53,11 +61,15 @@ SPEC_EVEN = 600
 SPEC_ODD = 400
 HOLD_EDGES = 64          # CLK8 edges after lock over which a lock is held and close
 FORCE_LOCK_MAX = 36      # CLK8 cycles from the reset's release to lock in the force path
+FORCE_OFF_EDGE = 5       # force_en falls after this CLK8 edge (DIV entered at 4, left at 7)
+DD_STUCK = (120, 250)    # the duty detector held high from this CLK8 edge to this one
+DD_CLR = 300             # lol_o_clr high from this CLK8 edge for 5 edges
 # Sequencer states (tadlo_ctrl's header).
 S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK, S_ERROR, S_FORCE = range(8)
 NORMAL_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_TRACK]
 FORCE_ORDER = [S_RESET, S_DIV, S_FORCE, S_TRACK]
 VL_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+CTRL_SOURCES = ("tadlo_ctrl.sv", "tadlo_codes.sv", "tadlo_dec.sv")   # the controller, top tadlo_ctrl
 
 
 class Checks:
@@ -203,7 +215,7 @@ def cases_for(params: Params):
     # tracking's top rate, one 1.6 ps step per 6 CLK8) for 700 CLK8, 140 ps in all. The even
     # loop follows down to P = 0, then can't: every vote is the same, lock_e falls and lol_e
     # is set. At 800 CLK8 the delay steps back by 140 ps; the loop climbs back (about 57
-    # steps, 342 CLK8) and locks again with lol_e still set; lol_clr at 1220 CLK8 clears it.
+    # steps, 342 CLK8) and locks again with lol_e still set; lol_e_clr at 1220 CLK8 clears it.
     T32 = cosim.F32
     pe32, _ = even_lock_position(params, T32)
     po32 = odd_lock_position(params, T32, pe32)
@@ -214,9 +226,20 @@ def cases_for(params: Params):
            "duty": 0.5, "cycles": 8 * 1300, "force": [pe32 + 3, po32 - 3],
            "delay_steps": ramp + [[t_off, -140.0]], "t_on": t_step32, "t_off": t_off}
     k_clr = 1220
-    lol["clr"] = [k_clr, k_clr + 4]
+    lol["clears"] = {"lol_e_clr": [k_clr, k_clr + 4]}
     restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
                "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
+    # force_en read once: high at the edge that leaves RESET (the 4th after the release, index
+    # 4 enters DIV), low from the edge after it, while the sequencer is still in DIV (it leaves
+    # DIV at index 7). The run must follow the force path it captured.
+    force_off = {"name": "force_en falls between RESET's exit and DIV's", "period": T48, "duty": 0.5,
+                 "cycles": 1200, "force": [pe + 3, po - 3], "force_off": FORCE_OFF_EDGE}
+    # The duty detector stuck high after lock (4.8 GHz, lock near CLK8 edge 65): the odd loop
+    # walks down one step every 2 votes; after LRO = 16 equal votes lock_o falls and lol_o
+    # sets; the detector is released at edge 250 and lol_o_clr rises at edge 300.
+    ddstuck = {"name": "duty detector stuck high after lock, then released; lol_o_clr", "period": T48,
+               "duty": 0.5, "cycles": 8 * 450, "dd_stuck_from": [DD_STUCK[0], 1],
+               "dd_release": DD_STUCK[1], "clears": {"lol_o_clr": [DD_CLR, DD_CLR + 4]}}
     nocal = [
         {"name": f"no calibration: period {long_T:.0f} ps beyond the span", "period": long_T,
          "duty": 0.5, "cycles": 2400, "cause": 1},
@@ -225,7 +248,7 @@ def cases_for(params: Params):
         {"name": "no calibration: phase detector stuck high", "period": T48, "duty": 0.5,
          "cycles": 2400, "pd_stuck": 1, "cause": 1},
     ]
-    return cases, force, steps, [lol, restart], nocal, (pe, po), (t_step, k_clr)
+    return cases, force, steps, [lol, restart, force_off, ddstuck], nocal, (pe, po), (t_step, k_clr)
 
 
 def lock_case_checks(chk, params, cases, recs):
@@ -380,8 +403,8 @@ def lol_checks(chk, case, rec, k_clr):
     cleared = (k_c is not None and k_c <= k_clr + 4 and all(not flag(x, "lol_e") and not flag(x, "lol")
                                                              for x in e[k_c:])
                and all(x["lock"] == "1" for x in e[k_c:]))
-    chk.add(cleared, case["name"] + ": lol_clr clears lol_e, lock stays",
-            f"(lol_e clear at CLK8 {None if k_c is None else k_c - k_clr} after lol_clr rose)")
+    chk.add(cleared, case["name"] + ": lol_e_clr clears lol_e, lock stays",
+            f"(lol_e clear at CLK8 {None if k_c is None else k_c - k_clr} after lol_e_clr rose)")
     chk.add(not any(flag(x, "lol_o") for x in e) and not any(flag(x, "err") for x in e),
             case["name"] + ": the odd loop keeps lock (lol_o never set), no error", "")
 
@@ -398,6 +421,38 @@ def restart_checks(chk, case, rec):
             e[k_r]["pe"] == 0 and e[k_r]["po"] == 0 and e[k_r]["lock"] == "0",
             case["name"] + ": RESET within 3 CLK8 of en falling (P = 0, flags clear), then the whole order again",
             f"(states entered: {order}; RESET at CLK8 {None if k_r is None else k_r - k0} after en fell)")
+
+
+def force_off_checks(chk, case, rec):
+    e = rec["edges"]
+    order = state_order(rec)
+    k_div = next((i for i, x in enumerate(e) if st(x) == S_DIV), None)
+    k_lock = cosim.first_edge(rec, "lock")
+    k_exit = next((i for i in range(k_div or 0, len(e)) if st(e[i]) != S_DIV), None) if k_div is not None else None
+    fell_inside = k_div is not None and k_exit is not None and k_div <= case["force_off"] < k_exit
+    chk.add(fell_inside and order == FORCE_ORDER and k_lock is not None and
+            not any(flag(x, "err") or flag(x, "err_sticky") for x in e),
+            case["name"] + ": the force path it captured (RESET, DIV, FORCE, TRACK), lock, no error",
+            f"(DIV at edges {k_div} to {None if k_exit is None else k_exit - 1}, force_en low after edge "
+            f"{case['force_off']}; states entered: {order}; lock at edge {k_lock})")
+
+
+def ddstuck_checks(chk, case, rec):
+    e = rec["edges"]
+    k0, k1 = case["dd_stuck_from"][0], case["dd_release"]
+    kc = case["clears"]["lol_o_clr"][0]
+    locked = len(e) > k0 and all(x["lock"] == "1" and not flag(x, "lol_o") for x in e[k0 - 8:k0])
+    k_lol = next((i for i in range(k0, min(k1, len(e))) if flag(e[i], "lol_o")), None)
+    fell = k_lol is not None and e[k_lol]["lock_o"] == "0" and e[k_lol]["lock"] == "0" and flag(e[k_lol], "lol")
+    chk.add(locked and fell, case["name"] + ": lock_o falls and lol_o sets while the detector is stuck",
+            f"(locked before edge {k0}: {locked}; lol_o at edge {k_lol}, lock_o "
+            f"{e[k_lol]['lock_o'] if k_lol is not None else None})")
+    held = k_lol is not None and len(e) > kc and all(flag(x, "lol_o") for x in e[k_lol:kc])
+    k_c = next((i for i in range(kc, len(e)) if not flag(e[i], "lol_o")), None)
+    cleared = k_c is not None and k_c <= kc + 4 and all(not flag(x, "lol_o") for x in e[k_c:])
+    chk.add(held and cleared and not any(flag(x, "lol_e") or flag(x, "err") for x in e),
+            case["name"] + ": lol_o held until lol_o_clr, which clears it; lol_e never set, no error",
+            f"(lol_o clear at CLK8 {None if k_c is None else k_c - kc} after lol_o_clr rose)")
 
 
 def nocal_checks(chk, nocal, recs):
@@ -426,8 +481,10 @@ def evaluate(params, records, groups, marks):
     step_checks(chk, params, steps, r_steps, t_step)
     lol_checks(chk, extra[0], r_extra[0], k_clr)
     restart_checks(chk, extra[1], r_extra[1])
+    force_off_checks(chk, extra[2], r_extra[2])
+    ddstuck_checks(chk, extra[3], r_extra[3])
     nocal_checks(chk, nocal, r_nocal)
-    calm = r_cases + r_force + r_steps + [r_extra[1]]
+    calm = r_cases + r_force + r_steps + [r_extra[1], r_extra[2]]
     bad = [r["name"] for r in calm if any(flag(x, f) for x in r["edges"] for f in ("lol_e", "lol_o", "lol"))]
     chk.add(not bad, "loss of lock never flagged in the runs that lock and track",
             f"({len(bad)} runs flag it: {', '.join(bad) or 'none'})")
@@ -514,9 +571,13 @@ def verilator_reset_test(build, seeds=VL_SEEDS):
     mdir = pathlib.Path(build) / "vl"
     if mdir.exists():
         shutil.rmtree(mdir)
-    srcs = [str(ROOT / "rtl" / "tadlo_ctrl.sv"), str(ROOT / "rtl" / "tadlo_dec.sv"),
-            str(ROOT / "tb" / "tb_reset_vl.sv")]
+    srcs = [str(ROOT / "rtl" / f) for f in CTRL_SOURCES] + [str(ROOT / "tb" / "tb_reset_vl.sv")]
+    # --x-initial-edge: a flop's move from its random start value counts as an edge, as in an
+    # event-driven simulator. The controller's flops are reset by the reset synchroniser's
+    # output, a level that may start low: without it a flop whose reset starts (and stays)
+    # asserted would never see the edge that the level-sensitive reset of the hardware needs.
     cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--x-initial", "unique", "--x-assign", "unique",
+           "--x-initial-edge",
            "--top-module", "tb_reset_vl", "-Mdir", str(mdir), "-o", "vtb", "-j", "1",
            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
     log = pathlib.Path(build) / "vl_build.log"
@@ -538,6 +599,105 @@ def verilator_reset_test(build, seeds=VL_SEEDS):
             except ValueError as exc:
                 raise RuntimeError(f"the Verilator run of seed {sd}: {exc}") from None
     return vl_figures(runs)
+
+
+SWEEP_IN_RUNS = 2836     # tb/tb_sweep.sv: the even targets' sum of (368 - TE)
+SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
+SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
+                  "invalid_codes")
+
+
+def parse_sweep(text):
+    """The figures of tb/tb_sweep.sv's output: {'in': (runs, ok), 'out': (runs, ok), 'monitor':
+    {name: count}, 'edges': N, 'coverage': (even landings, odd landings, deferred moves),
+    'bad': [lines]}. Raises ValueError when a figure is missing or
+    repeated, or the run did not print 'done'."""
+    got, bad = {}, []
+    for ln in text.splitlines():
+        ln = ln.strip()
+        m = re.match(r"^sweep_(in|out) runs = (\d+) ok = (\d+)$", ln)
+        if m:
+            if m.group(1) in got:
+                raise ValueError(f"sweep_{m.group(1)} printed twice")
+            got[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+            continue
+        if ln.startswith("monitor "):
+            if "monitor" in got:
+                raise ValueError("the monitors printed twice")
+            pairs = dict(re.findall(r"(\w+) = (\d+)", ln))
+            missing = [k for k in SWEEP_MONITORS if k not in pairs]
+            if missing:
+                raise ValueError(f"monitor line without {', '.join(missing)}")
+            got["monitor"] = {k: int(pairs[k]) for k in SWEEP_MONITORS}
+            continue
+        m = re.match(r"^coverage landings_e = (\d+) landings_o = (\d+) deferred = (\d+)$", ln)
+        if m:
+            got["coverage"] = tuple(int(x) for x in m.groups())
+            continue
+        m = re.match(r"^edges = (\d+)$", ln)
+        if m:
+            got["edges"] = int(m.group(1))
+            continue
+        if ln.startswith("bad_"):
+            bad.append(ln)
+    missing = [k for k in ("in", "out", "monitor", "edges", "coverage") if k not in got]
+    if missing or not re.search(r"^done$", text, re.M):
+        raise ValueError(f"missing {', '.join(missing) or 'done'}")
+    got["bad"] = bad
+    return got
+
+
+def sweep_test(build):
+    """tb/tb_sweep.sv under Verilator: the searches over every even / odd target of the sweep
+    with ideal detectors, one simulation with a reset before each run (its header)."""
+    exe = shutil.which("verilator")
+    if exe is None:
+        raise RuntimeError("verilator is not on PATH")
+    mdir = pathlib.Path(build) / "vl_sweep"
+    if mdir.exists():
+        shutil.rmtree(mdir)
+    srcs = [str(ROOT / "rtl" / f) for f in CTRL_SOURCES] + [str(ROOT / "tb" / "tb_sweep.sv")]
+    cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--top-module", "tb_sweep", "-Mdir", str(mdir),
+           "-o", "vsweep", "-j", "1", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
+    log = pathlib.Path(build) / "sweep_build.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, timeout=1200,
+                           env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0:
+        raise RuntimeError(f"the Verilator build of the sweep failed (log {log})")
+    out = subprocess.run([str(mdir / "vsweep")], capture_output=True, text=True, timeout=600)
+    with open(pathlib.Path(build) / "sweep.log", "w") as fh:
+        fh.write(out.stdout + out.stderr)
+    if out.returncode != 0:
+        raise RuntimeError("the sweep's run failed")
+    try:
+        return parse_sweep(out.stdout)
+    except ValueError as exc:
+        raise RuntimeError(f"the sweep's output: {exc}") from None
+
+
+def sweep_checks(chk, sw):
+    (n_in, ok_in), (n_out, ok_out) = sw["in"], sw["out"]
+    bad = "; ".join(sw["bad"][:3])
+    chk.add(n_in == SWEEP_IN_RUNS and ok_in == n_in,
+            "sweep, ideal detectors: every even / odd target inside the span locks, no error",
+            f"({ok_in} of {n_in} runs (want {SWEEP_IN_RUNS}) locked at the target{'; ' + bad if bad else ''})")
+    chk.add(n_out == SWEEP_OUT_RUNS and ok_out == n_out,
+            "sweep, ideal detectors: every target outside the span ends in ERROR with its cause",
+            f"({ok_out} of {n_out} runs (want {SWEEP_OUT_RUNS}) with the right cause on the safe code)")
+    mon = sw["monitor"]
+    chk.add(mon["even_moves_off_slot"] == 0 and mon["even_stale_reads"] == 0,
+            "sweep: even decisions on the cadence, each on a sample of its own position's delay",
+            f"({mon['even_moves_off_slot']} moves off the slots, {mon['even_stale_reads']} stale reads)")
+    chk.add(mon["int_at_landing"] == 0 and mon["moves_at_landing"] == 0,
+            "sweep: no INT begins, and no line moves, where a second half lands",
+            f"({mon['int_at_landing']} INT starts, {mon['moves_at_landing']} moves at a landing)")
+    chk.add(mon["invalid_codes"] == 0, "sweep: every code on the pins valid at every edge",
+            f"({mon['invalid_codes']} invalid; {sw['edges']} CLK8 edges)")
+    le, lo, dfr = sw["coverage"]
+    chk.cover(le > 0 and lo > 0 and dfr > 0,
+              "sweep: second halves landed on both lines and moves of P_O were deferred",
+              f"({le} even and {lo} odd landings, {dfr} deferred moves)")
 
 
 FLOP_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE|DLATCH|DLATCHSR|SR)_[A-Z0-9]*_$")
@@ -564,18 +724,77 @@ def classify_flops(stat_text):
     return total, unreset
 
 
+ASYNC_INPUTS = ("pd_late", "dd_high", "en", "lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr")
+FLOP_CELL_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE)_[A-Z0-9]*_$")
+
+
+def sync_structure(netlist, inputs=ASYNC_INPUTS, reset="rst_n", top="tadlo_ctrl"):
+    """Structural check of the synchronisers on yosys's JSON netlist (write_json after a flat
+    synthesis): each asynchronous input drives exactly one cell pin, a flop's D, and that
+    flop's Q drives exactly one cell pin, another flop's D, and no port; the reset input
+    drives only the reset pins of two flops, the reset synchroniser: the first with D tied to
+    1, the second with D from the first's Q. Returns a list of problems (empty: the structure
+    holds); raises ValueError when the netlist has no such module or port."""
+    mods = netlist.get("modules", {})
+    if top not in mods:
+        raise ValueError(f"no module {top} in the netlist")
+    m = mods[top]
+    ports = m.get("ports", {})
+    out_bits = {b for p in ports.values() if p.get("direction") == "output" for b in p["bits"]}
+    loads, cells = {}, m.get("cells", {})
+    for name, c in cells.items():
+        dirs = c.get("port_directions", {})
+        for pin, bits in c.get("connections", {}).items():
+            if dirs.get(pin) != "input":
+                continue
+            for b in bits:
+                loads.setdefault(b, []).append((name, pin))
+    is_flop = lambda n: bool(FLOP_CELL_RE.match(cells[n]["type"]))
+    problems = []
+
+    def one_flop_d(bit, what):
+        ld = loads.get(bit, [])
+        if len(ld) != 1 or not is_flop(ld[0][0]) or ld[0][1] != "D" or bit in out_bits:
+            problems.append(f"{what} drives {[f'{n}.{p}' for n, p in ld]}"
+                            f"{' and an output port' if bit in out_bits else ''}, not one flop's D alone")
+            return None
+        return ld[0][0]
+
+    for name in inputs:
+        if name not in ports or len(ports[name]["bits"]) != 1:
+            raise ValueError(f"no one-bit input {name} in the netlist")
+        f1 = one_flop_d(ports[name]["bits"][0], name)
+        if f1 is not None:
+            one_flop_d(cells[f1]["connections"]["Q"][0], f"{name}'s first flop ({f1})")
+    if reset not in ports:
+        raise ValueError(f"no input {reset} in the netlist")
+    ld = loads.get(ports[reset]["bits"][0], [])
+    bad = [f"{n}.{p}" for n, p in ld if not (is_flop(n) and p == "R")]
+    if bad or len(ld) != 2:
+        problems.append(f"{reset} drives {[f'{n}.{p}' for n, p in ld]}, not the resets of two flops alone")
+    else:
+        a, b = (n for n, _ in ld)
+        if cells[b]["connections"]["D"] == ["1"]:
+            a, b = b, a
+        if cells[a]["connections"]["D"] != ["1"] or cells[b]["connections"]["D"] != cells[a]["connections"]["Q"]:
+            problems.append(f"{reset}'s two flops ({a}, {b}) are not a synchroniser (D = 1, then the first's Q)")
+    return problems
+
+
 def yosys_reset_check(build):
     """yosys: read_slang, generic synthesis of tadlo_ctrl, flattened; counts its flip-flops and
     those without an asynchronous reset to a constant."""
     exe = shutil.which("yosys")
     if exe is None:
         raise RuntimeError("yosys is not on PATH")
-    srcs = " ".join(str(ROOT / "rtl" / f) for f in ("tadlo_ctrl.sv", "tadlo_dec.sv"))
+    srcs = " ".join(str(ROOT / "rtl" / f) for f in CTRL_SOURCES)
     stat = pathlib.Path(build) / "yosys_stat.txt"
-    if stat.exists():
-        stat.unlink()
+    js = pathlib.Path(build) / "yosys_netlist.json"
+    for f in (stat, js):
+        if f.exists():
+            f.unlink()
     script = (f"read_slang {srcs}; hierarchy -top tadlo_ctrl; proc; check -assert; "
-              f"synth -top tadlo_ctrl -flatten; tee -q -o {stat} stat")
+              f"synth -top tadlo_ctrl -flatten; tee -q -o {stat} stat; write_json {js}")
     log = pathlib.Path(build) / "yosys.log"
     with open(log, "w") as fh:
         r = subprocess.run([exe, "-p", script], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT,
@@ -588,7 +807,14 @@ def yosys_reset_check(build):
         raise RuntimeError(f"yosys statistics {stat}: {exc}") from None
     if total == 0:
         raise RuntimeError(f"yosys statistics {stat}: no flip-flop found")
-    return total, unreset
+    if not js.exists():
+        raise RuntimeError(f"yosys wrote no netlist {js}")
+    try:
+        with open(js) as fh:
+            problems = sync_structure(json.load(fh))
+    except (ValueError, KeyError) as exc:
+        raise RuntimeError(f"yosys netlist {js}: {exc}") from None
+    return total, unreset, problems
 
 
 def main(params: Params, build_dir=None):
@@ -607,13 +833,15 @@ def main(params: Params, build_dir=None):
             chk.add(ev is not None and od is not None and ev <= SPEC_EVEN and od <= SPEC_ODD,
                     f"{rec['name']}, line step {LEAST_STEP_PS} ps (the span row's least): within 600 / 400",
                     f"(even {ev}, odd {od} input cycles)")
+        sw = sweep_test(build)
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
         vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
-        y_total, y_unreset = yosys_reset_check(build)
+        y_total, y_unreset, y_sync = yosys_reset_check(build)
     except (cosim.CosimError, ModelError, RuntimeError, subprocess.SubprocessError, OSError,
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
         return 2
+    sweep_checks(chk, sw)
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
     for ln in ic_lines:
         print("  " + ln)
@@ -629,6 +857,10 @@ def main(params: Params, build_dir=None):
             f"{'differ' if vl_trace else 'identical'})")
     chk.add(y_unreset == 0, "yosys synthesis: every flip-flop has an asynchronous reset to a constant",
             f"({y_unreset} of {y_total} flip-flops without one)")
+    chk.add(not y_sync, "yosys netlist: each asynchronous input into one flop whose output feeds one "
+            "flop alone; rst_n into the reset synchroniser's two flops alone",
+            f"({len(y_sync)} problems{': ' + '; '.join(y_sync[:4]) if y_sync else ''}; inputs "
+            f"{', '.join(ASYNC_INPUTS)})")
     n = len(chk.failed)
     print(f"lock from reset, worst (input cycles): even {max(worst['4.8'][0], worst['3.2'][0])}, "
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")

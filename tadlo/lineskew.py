@@ -411,12 +411,28 @@ def code_change_check(t_in, s_in, t_out, s_out, changes, step_ps, dmax):
     t_in, s_in: the line input's edges (times, senses); t_out, s_out: its output's. The line
     is non-inverting and the k-th output edge is the k-th input edge's, so the counts and
     senses must match one for one (a swallowed or a doubled edge breaks the match: an error).
-    changes: the times of the code changes. For each sense apart, each edge's delay is compared
-    with its neighbours' trend, the mean of the previous and the next edge of that sense; the
-    displacement is the difference. Returns a dict: delays (s), senses, disp (ps, nan at the ends
-    of each sense's list), worst_disp_ps, worst_edge_ns, n_edges, fails (edges displaced by
-    more than ``step_ps``)."""
+    changes: the times at which some code pin changes, in increasing order, at least one, each
+    between the first input edge and the last output edge (a step that the controller makes on
+    two CLK8 edges, its coarse taps and its mixer apart, gives two times; each is reported on
+    its own). For each sense apart, each edge's delay is compared with its neighbours' trend,
+    the mean of the previous and the next edge of that sense; the displacement is the
+    difference. Returns a dict: delays (s), senses, disp (ps, nan at the ends of each sense's
+    list), worst_disp_ps, worst_edge_ns, n_edges, fails (edges displaced by more than
+    ``step_ps``), n_changes, per_change (time, phase after the last input rise in ps, the worst
+    displacement among the edges it can move and that edge's index, -1 if none)."""
     t_in, s_in, t_out, s_out = (np.asarray(x, float) for x in (t_in, s_in, t_out, s_out))
+    ch = np.asarray(changes, float).ravel()
+    if ch.size == 0:
+        raise SkewError("no code change given")
+    if not np.isfinite(ch).all():
+        raise SkewError("a code change time is not a number")
+    if ch.size > 1 and (np.diff(ch) <= 0).any():
+        k = int(np.argmax(np.diff(ch) <= 0))
+        raise SkewError(f"code changes out of order: {ch[k] * 1e9:.4f} ns then {ch[k + 1] * 1e9:.4f} ns")
+    if t_in.size and t_out.size and ((ch < t_in[0]) | (ch > t_out[-1])).any():
+        k = int(np.argmax((ch < t_in[0]) | (ch > t_out[-1])))
+        raise SkewError(f"code change at {ch[k] * 1e9:.4f} ns outside the judged edges "
+                        f"({t_in[0] * 1e9:.4f} to {t_out[-1] * 1e9:.4f} ns)")
     if t_in.size < 3:
         raise SkewError(f"{t_in.size} input edges; at least 3 are needed")
     if t_out.size != t_in.size:
@@ -456,7 +472,7 @@ def code_change_check(t_in, s_in, t_out, s_out, changes, step_ps, dmax):
     rises = t_in[s_in > 0]
     per = float(np.median(np.diff(rises))) if rises.size > 1 else float("nan")
     per_change = []
-    for c in changes:
+    for c in ch:
         before = rises[rises <= c]
         phase = float((c - before[-1]) * 1e12) if before.size else float("nan")
         k = np.flatnonzero((t_out > c) & (t_in < c + per / 2.0) & ok)
@@ -467,7 +483,7 @@ def code_change_check(t_in, s_in, t_out, s_out, changes, step_ps, dmax):
             per_change.append((float(c), phase, float("nan"), -1))
     return {"delays": d, "senses": s_in, "disp": disp, "worst_disp_ps": float(disp[j]),
             "worst_edge_ns": float(t_out[j] * 1e9), "n_edges": int(d.size), "fails": fails,
-            "n_changes": len(changes), "per_change": per_change}
+            "n_changes": int(ch.size), "per_change": per_change}
 
 
 # --------------------------------------------------------------------------------------------

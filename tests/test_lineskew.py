@@ -230,19 +230,75 @@ def test_code_change_displaced_edge_fails_either_sign():
 def test_code_change_swallowed_and_doubled_fail():
     t_in, s_in, t_out, s_out = _edges(24, lambda k: 300e-12)
     with pytest.raises(L.SkewError):      # an output pair swallowed
-        L.code_change_check(t_in, s_in, np.delete(t_out, [5, 6]), np.delete(s_out, [5, 6]), [], 1.7, 900e-12)
+        L.code_change_check(t_in, s_in, np.delete(t_out, [5, 6]), np.delete(s_out, [5, 6]), [t_in[5]], 1.7,
+                            900e-12)
     with pytest.raises(L.SkewError):      # one swallowed: the counts differ
-        L.code_change_check(t_in, s_in, np.delete(t_out, [5]), np.delete(s_out, [5]), [], 1.7, 900e-12)
+        L.code_change_check(t_in, s_in, np.delete(t_out, [5]), np.delete(s_out, [5]), [t_in[5]], 1.7, 900e-12)
     # a doubled edge (a glitch pair) and a dropped last pair: the counts agree, senses too,
     # but the delays jump by a period: caught by the range or the trend
     to = np.sort(np.concatenate([t_out[:-2], [t_out[5] + 20e-12, t_out[5] + 30e-12]]))
     so = np.where(np.arange(24) % 2 == 0, 1.0, -1.0)
     r = None
     try:
-        r = L.code_change_check(t_in, s_in, to, so, [], 1.7, 900e-12)
+        r = L.code_change_check(t_in, s_in, to, so, [t_in[5]], 1.7, 900e-12)
     except L.SkewError:
         pass
     assert r is None or r["fails"]
+
+
+def test_code_change_two_edge_steps_known_answers_both_orders():
+    """Steps made on two CLK8 edges 1666.7 ps apart: up (the delay moves at the first edge,
+    the second swaps a weightless tap) and down (the first swaps, the second moves the delay).
+    A clean pair of steps passes with every edge within half a step; one edge bumped by the
+    second half of the down step is attributed to that half, not to the first; with two bumps
+    of unequal size the worst is the larger in either order."""
+    per, t8 = 416.667e-12, 1666.667e-12
+    n = 60
+    t_in = 1e-9 + np.arange(n) * per / 2
+    s_in = np.where(np.arange(n) % 2 == 0, 1.0, -1.0)
+    up1 = t_in[6] + 50e-12
+    dn1 = up1 + t8 + 2 * per
+    ch = [up1, up1 + t8, dn1, dn1 + t8]
+    base = np.where((t_in > up1) & (t_in < dn1 + t8), 301.3e-12, 300e-12)
+
+    def run(bumps):
+        d = base.copy()
+        for k, b in bumps.items():
+            d[k] += b
+        return L.code_change_check(t_in, s_in, t_in + d, s_in.copy(), ch, 1.7, 900e-12)
+
+    r = run({})
+    assert r["fails"] == [] and r["n_changes"] == 4
+    assert abs(r["worst_disp_ps"]) == pytest.approx(0.65, abs=1e-6)
+
+    def in_flight(c):
+        k = int(np.flatnonzero(t_in < c)[-1])
+        assert c - t_in[k] < per / 2
+        return k
+
+    # the edges in flight at the up step's second half and at the down step's first half,
+    # where the delay does not move: a bump there is the edge's displacement, exactly
+    ka, kb = in_flight(up1 + t8), in_flight(dn1)
+    r = run({ka: 2.5e-12})
+    assert r["fails"] == [ka]
+    assert r["worst_disp_ps"] == pytest.approx(2.5, abs=1e-6)
+    assert r["per_change"][1][2] == pytest.approx(2.5, abs=1e-6) and r["per_change"][1][3] == ka
+    assert abs(r["per_change"][0][2]) < 1.0 and abs(r["per_change"][2][2]) < 1.3
+    # two bumps, unequal, both orders: the larger is the worst, each change names its own
+    for a, b in ((2.0e-12, -3.0e-12), (-3.0e-12, 2.0e-12)):
+        r = run({ka: a, kb: b})
+        assert r["worst_disp_ps"] == pytest.approx(-3.0, abs=1e-6)
+        assert sorted(r["fails"]) == [ka, kb]
+        assert r["per_change"][1][2] == pytest.approx(a * 1e12, abs=1e-6)
+        assert r["per_change"][2][2] == pytest.approx(b * 1e12, abs=1e-6)
+
+
+def test_code_change_garbled_change_list_fails():
+    t_in, s_in, t_out, s_out = _edges(24, lambda k: 300e-12)
+    for bad in ([], [t_in[12], t_in[10]], [t_in[10], t_in[10]], [t_in[0] - 1e-9], [t_out[-1] + 1e-12],
+                [float("nan")]):
+        with pytest.raises(L.SkewError):
+            L.code_change_check(t_in, s_in, t_out, s_out, bad, 1.7, 900e-12)
 
 
 # ---------------------------------------------------------------- mismatched copies
@@ -374,6 +430,11 @@ def test_cli_codes_pairs_from_the_start(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "x_displaced = 1" in out
     assert "x_worst_disp_ps = 3.0000" in out
+    # a change list that is empty, out of order or not numbers fails
+    for bad in ("", "3.3,2.0", "3.3,x"):
+        assert L._cli(["codes", "--waves", str(p), "--vdd", str(VDD), "--input", "v(in_b)", "--output", "v(out)",
+                       "--from-ns", "0.675", "--to-ns", "5.0", "--changes-ns", bad, "--step-ps", "1.7",
+                       "--dmax-ps", "900"]) == 2
     # the same run with an output edge pair swallowed fails
     keep = np.ones(tin.size, bool)
     keep[[12, 13]] = False

@@ -113,7 +113,7 @@ RESET) load both halves at once. The module keeps its last position (9 flops) an
   drives only the resets of the reset synchroniser's two flops.
 
 Timing at each corner, 4.8 GHz (8T = 1666.7 ps), with the loop calibration's fixed delays and
-line span (`tclsh benches/loop.tcl model -corner C -dir /tmp/cal_C -cal-only 1 -jobs 1`, the
+line span (`tclsh benches/loop.tcl model -corner C -dir build/run/cal_C -cal-only 1 -jobs 1`, the
 fixed delays read from its P = 0 and P = 368 runs with `python3 -m tadlo.loopcal fb-delay
 --fixed`; schematic) and the model's t_cq of 20 ps:
 
@@ -204,7 +204,7 @@ unsynchronised inputs needed are gone); every move a loop can ask for is compute
 registers and a decision selects one; an error is registered and acts at the next edge
 (failure note "Setup missed after the synchronisers came in").
 
-### Choices made here (review them)
+### Design choices and their reasons
 
 - Two rising-edge flops for pd_late, and a decision every third CLK8 edge. The even search
   therefore bisects after its coarse flip (-8, +-4, +-2, +-1): a linear fine search at one
@@ -228,7 +228,8 @@ registers and a decision selects one; an error is registered and acts at the nex
 
 ### Not built yet
 
-- The register block (APB3 on its own bus clock) and the C library: a later issue.
+- The register block (APB3 on its own bus clock) and the C bring-up library (signoff/pending,
+  register-block and c-library).
 
 ## tadlo_cosim (ngspice d_cosim)
 

@@ -1,6 +1,6 @@
 # force_en read at two edges
 
-**Seen.** On review of rtl/tadlo_ctrl.sv: force_en chose the loops' modes at the edge that
+**Seen.** In rtl/tadlo_ctrl.sv at commit 837b839: force_en chose the loops' modes at the edge that
 leaves RESET (FINE for the force path) and the next state at the edge that leaves DIV (FORCE
 or EVEN). With force_en falling between the two, both loops searched as in the force path and
 locked, but the sequencer stayed in EVEN (only ODD and FORCE pass to TRACK) and ended in the

@@ -5,7 +5,12 @@
 #   by hand:        tclsh benches/loop.tcl loop|model -corner tt ?-dir DIR? ?-behavioural rcv,div2? ?-lock PE,PO?
 #                   ?-cwire-out C? (the wire load of the XOR's, the replica's and the output
 #                   buffer's nets instead of the corner's, for the wire-load sweep: make wireload)
-#                   ?-line-seed N? ?-dry-run 1?
+#                   ?-line-seed N? ?-dry-run 1? ?-duty D?
+#
+# By hand only, -duty D sets the input's duty (a fraction, 0.2 to 0.8, the specification's
+# range; default DUTY below, 0.2, which signoff uses) for every deck of the bench: the
+# calibration's staircase and the closed run. The detectors' benches of the calibration
+# (pd_offset, dd_offset) and the phase-domain model's loop case keep their own stimulus.
 #
 # By hand only, -line-seed N gives the even and the odd line each its own mismatched copy of
 # coarse and pmix, drawn as bench line draws them for seed N (tadlo.lineskew lines: a 15 mV
@@ -23,7 +28,7 @@
 #  1. Calibration (benches/lib/calib.tcl): the lock positions and the phase-domain model's
 #     parameters at the corner, from runs of the analog top and the detectors' benches.
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
-#     4.8 GHz, 20% input duty, the even line preset OFFSET_E fine steps from its lock
+#     4.8 GHz, 20% input duty (DUTY, or -duty by hand), the even line preset OFFSET_E fine steps from its lock
 #     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),
 #     through the controller's force path. One run (closed/), in three parts:
 #       lock         LOCK_CYCLES controller cycles from the release;
@@ -91,16 +96,24 @@ set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 set bench [lindex $argv 0]
 if {$bench ni {loop model}} { puts stderr "loop.tcl: unknown bench '$bench'"; exit 2 }
 if {[catch {circuit::context loop [lrange $argv 1 end] [dict create -behavioural {} -jobs 0 -lock "" \
-        -steps "" -cal-only 0 -positions "" -method "" -cwire-out "" -line-seed "" -dry-run 0]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
+        -steps "" -cal-only 0 -positions "" -method "" -cwire-out "" -line-seed "" -dry-run 0 -duty ""]} c]} { puts stderr "loop.tcl: $c"; exit 2 }
 dict with c {}
 set jobs [dict get $opts -jobs]
 # By hand only: another step count, calibration alone, or other calibration positions.
-foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -cwire-out "" -line-seed "" -dry-run 0} {
+foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -cwire-out "" -line-seed "" -dry-run 0 -duty ""} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
 }
 if {[dict get $opts -steps] ne ""} { set STEPS [dict get $opts -steps] }
+if {[dict get $opts -duty] ne ""} {
+    set du [dict get $opts -duty]
+    if {![string is double -strict $du] || $du < 0.2 - 1e-9 || $du > 0.8 + 1e-9} {
+        puts stderr "loop.tcl: -duty '$du' is not an input duty from 0.2 to 0.8"; exit 2
+    }
+    set DUTY [expr {double($du)}]
+    puts "loop: input duty $DUTY"
+}
 if {[dict get $opts -method] ne ""} { set METHOD [dict get $opts -method] }
 if {[dict get $opts -positions] ne ""} { set CAL_POSITIONS [split [dict get $opts -positions] ,] }
 if {[dict get $opts -cwire-out] ne ""} {
@@ -142,7 +155,7 @@ set t_rel [expr {($RESET_CYCLES + 0.5) * $T}]
 set t_win [expr {$t_rel + $LOCK_CYCLES * $T8}]
 set t_win1 [expr {$t_win + $WINDOW_CYCLES * $T8}]
 # The step at the window's end: like the release it falls half an input cycle after a
-# rising edge, in the middle of a low phase. The output edges paired with the window's
+# rising edge, in the middle of a flat phase of the input (low at 20% duty, high at 80%). The output edges paired with the window's
 # input edges leave the line before the first moved input edge enters it.
 set t_step $t_win1
 set t_end_step [expr {$t_step + $POST_CYCLES * $T8}]
@@ -154,7 +167,7 @@ circuit::prepare $cl $ctx
 set vvp [file join $cl ctrl.vvp]
 exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
     -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
-set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, 20% duty, preset $PE0 $PO0, 20 ps step [ps [expr {$t_step - $t_rel}]] after the release" $t_step]
+set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, [format %.4g [expr {$DUTY * 100}]]% duty, preset $PE0 $PO0, 20 ps step [ps [expr {$t_step - $t_rel}]] after the release" $t_step]
 append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
 append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
 append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"

@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PHB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sym/pfet.sym} 240 0 0 0 {name=MPC2 model=pmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 240 0 0 0 {name=MPC2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=PHB}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=RSTB}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=RF}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=VDD}
 C {sym/nfet.sym} 480 0 0 0 {name=MNC1 model=nmos_lvt l=20n nfin=4}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l11 lab=NC}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l12 lab=VSS}
 C {sym/nfet.sym} 720 0 0 0 {name=MNC2 model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l13 lab=NC}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=RSTB}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=RF}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l16 lab=VSS}
 C {sym/pfet.sym} 960 0 0 0 {name=MPC3 model=pmos_lvt l=20n nfin=3}
@@ -229,3 +229,113 @@ C {devices/lab_pin.sym} 240 990 0 0 {name=l154 lab=VSS}
 C {devices/capa.sym} 360 960 0 0 {name=CW14 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 360 930 0 0 {name=l155 lab=OD}
 C {devices/lab_pin.sym} 360 990 0 0 {name=l156 lab=VSS}
+C {sym/pfet.sym} 0 560 0 0 {name=MPA1 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l201 lab=B}
+C {devices/lab_pin.sym} -20 560 0 0 {name=l202 lab=RSTB}
+C {devices/lab_pin.sym} 20 590 0 1 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 20 560 0 1 {name=l204 lab=VDD}
+C {sym/pfet.sym} 240 560 0 0 {name=MPA3 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 260 530 0 1 {name=l205 lab=B}
+C {devices/lab_pin.sym} 220 560 0 0 {name=l206 lab=BN}
+C {devices/lab_pin.sym} 260 560 0 1 {name=l207 lab=VDD}
+C {sym/pfet.sym} 240 680 0 0 {name=MPA2 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 220 680 0 0 {name=l208 lab=CK}
+C {devices/lab_pin.sym} 260 710 0 1 {name=l209 lab=VDD}
+C {devices/lab_pin.sym} 260 680 0 1 {name=l210 lab=VDD}
+N 260 590 260 620 {lab=YA}
+N 260 620 260 650 {lab=YA}
+C {devices/lab_pin.sym} 260 620 0 0 {name=l211 lab=YA}
+C {sym/nfet.sym} 480 560 0 0 {name=MNA1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 500 530 0 1 {name=l212 lab=B}
+C {devices/lab_pin.sym} 460 560 0 0 {name=l213 lab=RSTB}
+C {devices/lab_pin.sym} 500 560 0 1 {name=l214 lab=VSS}
+C {sym/nfet.sym} 480 680 0 0 {name=MNA2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 460 680 0 0 {name=l215 lab=CK}
+C {devices/lab_pin.sym} 500 710 0 1 {name=l216 lab=VSS}
+C {devices/lab_pin.sym} 500 680 0 1 {name=l217 lab=VSS}
+C {sym/nfet.sym} 720 680 0 0 {name=MNA3 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 700 680 0 0 {name=l218 lab=BN}
+C {devices/lab_pin.sym} 740 710 0 1 {name=l219 lab=VSS}
+C {devices/lab_pin.sym} 740 680 0 1 {name=l220 lab=VSS}
+N 500 590 500 620 {lab=XA}
+N 500 620 500 650 {lab=XA}
+N 500 620 740 620 {lab=XA}
+N 740 620 740 650 {lab=XA}
+C {devices/lab_pin.sym} 500 620 0 0 {name=l221 lab=XA}
+C {sym/pfet.sym} 960 560 0 0 {name=MPA4 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 980 530 0 1 {name=l222 lab=BN}
+C {devices/lab_pin.sym} 940 560 0 0 {name=l223 lab=B}
+C {devices/lab_pin.sym} 980 590 0 1 {name=l224 lab=VDD}
+C {devices/lab_pin.sym} 980 560 0 1 {name=l225 lab=VDD}
+C {sym/nfet.sym} 1200 560 0 0 {name=MNA4 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=l226 lab=BN}
+C {devices/lab_pin.sym} 1180 560 0 0 {name=l227 lab=B}
+C {devices/lab_pin.sym} 1220 590 0 1 {name=l228 lab=VSS}
+C {devices/lab_pin.sym} 1220 560 0 1 {name=l229 lab=VSS}
+C {sym/pfet.sym} 1440 560 0 0 {name=MPB2 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1460 530 0 1 {name=l230 lab=RF}
+C {devices/lab_pin.sym} 1420 560 0 0 {name=l231 lab=CK}
+C {devices/lab_pin.sym} 1460 560 0 1 {name=l232 lab=VDD}
+C {sym/pfet.sym} 1440 680 0 0 {name=MPB1 model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1420 680 0 0 {name=l233 lab=B}
+C {devices/lab_pin.sym} 1460 710 0 1 {name=l234 lab=VDD}
+C {devices/lab_pin.sym} 1460 680 0 1 {name=l235 lab=VDD}
+C {sym/pfet.sym} 1680 560 0 0 {name=MPB3 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1700 530 0 1 {name=l236 lab=RF}
+C {devices/lab_pin.sym} 1660 560 0 0 {name=l237 lab=RFB}
+C {devices/lab_pin.sym} 1700 560 0 1 {name=l238 lab=VDD}
+N 1460 590 1460 620 {lab=YB}
+N 1460 620 1460 650 {lab=YB}
+N 1460 620 1700 620 {lab=YB}
+N 1700 620 1700 590 {lab=YB}
+C {devices/lab_pin.sym} 1460 620 0 0 {name=l239 lab=YB}
+C {sym/nfet.sym} 1920 560 0 0 {name=MNB1 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 1940 530 0 1 {name=l240 lab=RF}
+C {devices/lab_pin.sym} 1900 560 0 0 {name=l241 lab=B}
+C {devices/lab_pin.sym} 1940 590 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 1940 560 0 1 {name=l243 lab=VSS}
+C {sym/nfet.sym} 2160 560 0 0 {name=MNB2 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2180 530 0 1 {name=l244 lab=RF}
+C {devices/lab_pin.sym} 2140 560 0 0 {name=l245 lab=CK}
+C {devices/lab_pin.sym} 2180 560 0 1 {name=l246 lab=VSS}
+C {sym/nfet.sym} 2160 680 0 0 {name=MNB3 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2140 680 0 0 {name=l247 lab=RFB}
+C {devices/lab_pin.sym} 2180 710 0 1 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} 2180 680 0 1 {name=l249 lab=VSS}
+N 2180 590 2180 620 {lab=XB}
+N 2180 620 2180 650 {lab=XB}
+C {devices/lab_pin.sym} 2180 620 0 0 {name=l250 lab=XB}
+C {sym/pfet.sym} 2400 560 0 0 {name=MPB4 model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2420 530 0 1 {name=l251 lab=RFB}
+C {devices/lab_pin.sym} 2380 560 0 0 {name=l252 lab=RF}
+C {devices/lab_pin.sym} 2420 590 0 1 {name=l253 lab=VDD}
+C {devices/lab_pin.sym} 2420 560 0 1 {name=l254 lab=VDD}
+C {sym/nfet.sym} 2640 560 0 0 {name=MNB4 model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 2660 530 0 1 {name=l255 lab=RFB}
+C {devices/lab_pin.sym} 2620 560 0 0 {name=l256 lab=RF}
+C {devices/lab_pin.sym} 2660 590 0 1 {name=l257 lab=VSS}
+C {devices/lab_pin.sym} 2660 560 0 1 {name=l258 lab=VSS}
+C {devices/capa.sym} 480 1080 0 0 {name=CW15 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 480 1050 0 0 {name=l259 lab=B}
+C {devices/lab_pin.sym} 480 1110 0 0 {name=l260 lab=VSS}
+C {devices/capa.sym} 600 1080 0 0 {name=CW16 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 600 1050 0 0 {name=l261 lab=BN}
+C {devices/lab_pin.sym} 600 1110 0 0 {name=l262 lab=VSS}
+C {devices/capa.sym} 720 1080 0 0 {name=CW17 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 720 1050 0 0 {name=l263 lab=YA}
+C {devices/lab_pin.sym} 720 1110 0 0 {name=l264 lab=VSS}
+C {devices/capa.sym} 840 1080 0 0 {name=CW18 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 840 1050 0 0 {name=l265 lab=XA}
+C {devices/lab_pin.sym} 840 1110 0 0 {name=l266 lab=VSS}
+C {devices/capa.sym} 960 1080 0 0 {name=CW19 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 960 1050 0 0 {name=l267 lab=RF}
+C {devices/lab_pin.sym} 960 1110 0 0 {name=l268 lab=VSS}
+C {devices/capa.sym} 1080 1080 0 0 {name=CW20 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1080 1050 0 0 {name=l269 lab=RFB}
+C {devices/lab_pin.sym} 1080 1110 0 0 {name=l270 lab=VSS}
+C {devices/capa.sym} 1200 1080 0 0 {name=CW21 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1200 1050 0 0 {name=l271 lab=YB}
+C {devices/lab_pin.sym} 1200 1110 0 0 {name=l272 lab=VSS}
+C {devices/capa.sym} 1320 1080 0 0 {name=CW22 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1320 1050 0 0 {name=l273 lab=XB}
+C {devices/lab_pin.sym} 1320 1110 0 0 {name=l274 lab=VSS}

@@ -13,12 +13,29 @@ at every edge of DO, so what matters here is:
 - E and O should match each other; a fixed E-to-O skew is taken up by the odd loop, but it
   eats line range.
 
-RSTB low (asynchronous, with the clock running) gives E = 0, O = 1.
+RSTB low (asynchronous, with the clock running) gives E = 0, O = 1. Its release takes
+effect at a falling edge of CK, so the first edge of E and O after it is a whole clock-to-output
+delay after a rising edge of CK, at any phase of the release and any input duty.
 
-## Topology (32 transistors)
+## Topology (48 transistors)
 A differential master-slave toggle flip-flop in which the slave is written through gates only:
-- Clock: PHB = NAND(CK, RSTB), PH = not PHB. RSTB low holds PH low, i.e. master open and slave
-  holding, so the reset needs no fight with a running clock.
+- Clock: PHB = NAND(CK, RF), PH = not PHB. RF low (reset) holds PH low, i.e. master open and
+  slave holding, so the reset needs no fight with a running clock.
+- Reset synchroniser (RF, RSTB taken at a falling edge of CK), two static complex gates
+  with their own inverters, both cleared by RSTB without the clock:
+  - stage A, B = not(RSTB and (CK or BN)), BN = not B (MNA1 to MNA3, MPA1 to MPA3, MPA4/MNA4):
+    RSTB low sets B = 1 at once; with RSTB high, B falls while CK is high and then holds 0
+    (BN in both networks) until RSTB falls; while CK is low B holds its level.
+  - stage R, RF = not(B or (CK and RFB)), RFB = not RF (MNB1 to MNB3, MPB1 to MPB3,
+    MPB4/MNB4): B = 1 clears RF at once; with B = 0, RF rises while CK is low, one gate
+    after CK's fall, and holds while CK is high.
+  So RF rises only while CK is low, in the low phase after the high phase in which B saw
+  RSTB high, and PHB = NAND(CK, RF) first falls at a rising edge of CK. A release while CK
+  is high can no longer open PH in mid-cycle (failure note "div2: a release from reset
+  while CK was high made a short pulse on E and O"). A release near CK's falling
+  edge leaves B's loop to settle during the low phase that follows: the synchroniser's
+  one window, away from the rising edges that carry the timing. RSTB falling sets B, clears
+  RF and raises PHB three gates later (MPR acts at once).
 - Master, open while PH is low: nmos passes MNW1 (O to M) and MNW2 (E to MB), gate PHB, write
   a plain, always-on cross-coupled pair MPK1/MNK1/MPK2/MNK2. The write is differential: the
   side pulled low through a pass and an output inverter's nmos overcomes an nfin=1 pmos, and
@@ -42,7 +59,8 @@ A differential master-slave toggle flip-flop in which the slave is written throu
 ## Sizes and why
 | Devices | nfin | Reason |
 |---|---|---|
-| MPC1, MPC2 / MNC1, MNC2 (NAND) | 3 / 4 | PHB drives the passes, the writer header, the keeper footer and the PH inverter (15 fins of gate). With 2 / 3 a 15 ps CK low time at ss gave PHB only 0.5 V and no toggle; 3 / 4 brings the narrowest CK high and low times at ss to 12 and 14 ps. |
+| MPC1 / MNC1, MNC2 (NAND) | 3 / 4 | PHB drives the passes, the writer header, the keeper footer and the PH inverter (15 fins of gate). With 2 / 3 a 15 ps CK low time at ss gave PHB only 0.5 V and no toggle; 3 / 4 brings the narrowest CK high and low times at ss to 12 and 14 ps. |
+| MPC2 (NAND, gate RF) | 1 | On only in reset, where it holds PHB high while CK is high (MNC2 off); nfin=1 takes 2 fins off RF's load and PHB's drain. |
 | MPC3, MNC3 (PH) | 3 | A fast PH narrows the time between PHB and PH, which sets how much the slave's pull-down (footer on PH) starts after its pull-up (header on PHB). |
 | MNW1, MNW2 (master passes) | 2 | With nfin=3 the master's charge, dumped into E and O when it opens, made a 145 mV bump on the resting output at tt; nfin=2 with stronger output inverters brings it under 100 mV, and the master still writes in a 14 ps CK low at ss. |
 | MPK1, MNK1, MPK2, MNK2 (master pair) | 1 | The weakest keeper, so that the passes overwrite it. |
@@ -141,16 +159,55 @@ tt on a copy of it into build/before/run/div2_tb_tt, against build/run/div2_tb_t
 | CK low 14 ps (toggle_l14) | 1 / 1 (+0) | not run / not run | not run / not run |
 | CK low 18 ps (toggle_l18) | 1 / 1 (+0) | not run / not run | not run / not run |
 
+## Release from reset (schematic, pre-layout)
+Deck `benches/cells/div2_reset_tb.sp`, run as
+`tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/div2_reset_CORNER benches/cells/div2_reset_tb.sp`
+for CORNER = tt, ss, ff (the cells of commit 4c3c33e; about 7 minutes of one core at tt).
+Sixteen copies, each the real receiver from a full-swing differential 4.8 GHz input (15 ps
+edges, 100 ohm x rfac, 20 fF x cfac a pin), div2 with copies of a line's input devices on E
+and O, div4 on E with its kit INVx1 on Q, one RSTB (200 ohm, 20 ps edges) for div2 and div4
+rising at k/8 of a period after CK's rising crossing (k = 0..7, the phases within 0.03 of
+k/8: rel_phase_*), at 20% and 80% input duty. Shortest pulse after the release over the 7
+high and 6 low pulses of E (O likewise) and the first three of Q; the same at all eight
+phases within 0.005 ps at each corner and duty (ps):
+
+| Figure (bench names) | tt | ss | ff |
+|---|---|---|---|
+| E, 20% duty (min_e_pulse_ps_d20) | 207.69 | 207.16 | 207.58 |
+| E, 80% duty (min_e_pulse_ps_d80) | 206.35 | 204.85 | 206.95 |
+| O, 20% duty (min_o_pulse_ps_d20) | 207.36 | 206.20 | 207.91 |
+| O, 80% duty (min_o_pulse_ps_d80) | 206.08 | 202.70 | 207.34 |
+| Q (CLK8), 20% / 80% duty (min_q_pulse_ps_d20, _d80) | 821.67 / 821.66 | 818.86 / 818.86 | 823.84 / 823.84 |
+| Largest move of E, O or Q before its first clock edge, mV (*_runt_mv_*) | 2.6 | 1.9 | 3.0 |
+| Checks failed of 96 (release_fails; limits T - 2 ps for E and O, 750 ps for Q, vdd/4) | 8 | 24 | 0 |
+
+The failed checks are all the first pulse after the release (the open point below). The
+earlier cell on the same deck at tt (build/run/div2_reset_before_tt, the cells of 837b839)
+gave 77.0 ps on E and 76.8 ps on O at 80% duty (k = 5) and 181.8 / 175.5 ps at 20% (k = 1):
+failure note "div2: a release from reset while CK was high made a short pulse on E and O".
+Cell timing of the synchroniser at ss, 80% duty (`benches/cells/div2_reset_rf_tb.sp`,
+build/run/div2_reset_rf_ss): RF crosses mid-swing 11.7 ps and 90% 32.1 ps after CK's falling
+crossing in a 42.9 ps low phase; the first PHB fall after the release comes 9.32 ps after
+CK's rise, the next 9.16 ps.
+
 ## Limits and open points
 - When the master opens (CK falling), its nodes share charge with E and O through the passes:
   a resting output moves by up to 98 mV (ff). The bump comes after CK's falling edge, about 14 ps
   or more after E's crossing at 20% input duty (ss, the closest case) and later at any wider duty,
   so it does not touch E's or O's timing edges, and it stays far from a NAND input's threshold.
   A line's first stage should still be checked with it.
-- RSTB is asynchronous to CK. If it rises while CK is high, PH rises with RSTB and the first E
-  edge follows RSTB instead of a CK edge; a release within a few ps of a CK edge can make a
-  short PH pulse. The loop does not care which input edge E starts on, but the logic should
-  release RSTB and then wait a few CLK8 cycles before it trusts the detectors.
+- RSTB is asynchronous to CK; the synchroniser takes it at a falling edge of CK. A release
+  within stage A's settling time of a falling edge leaves B's loop to resolve during the low
+  phase that follows; RF then has the rest of that phase to rise (42.9 ps at ss, 80% input
+  duty, of which RF's rise takes 32 ps to 90%). Not checked: releases between the eight phases
+  of the reset bench, nearer a falling edge than 1/8 of a period.
+- The first edge of E and O after a release is late by up to 5.6 ps (O at ss, 80% input
+  duty): in reset PH is low, the master open holds the toggled value, and the slave writers
+  it turns on let the shared header and footer nodes (HW, FW) drift to the levels of the
+  nodes those writers must flip. The first pulse after the release is thus short of T by
+  that much (table below); every later pulse is T within the rise/fall mismatch. The earlier
+  cell did the same. A reset that leaves PH high, the master held at the reset state and RF
+  taken at a rising edge would make the first low phase an ordinary one; not made.
 - **The real line load (open point, no change proposed from tt).** A line presents the coarse
   section's nfin=1 inverter, not the nfin=3 NAND2 that the outputs were sized on. With the
   real coarse sections on E and O at tt every CK-to-output delay is 0.62 ps (rising) and 0.76

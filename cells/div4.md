@@ -77,6 +77,18 @@ came one clock edge early, after an 87 mV bump at k = 4. The consistent reset co
 rising edge 13 ps at tt and 4% of the power (3.83 against 3.68 uW), with the same 46
 transistors.
 
+Released together with div2 (deck `benches/cells/div2_reset_tb.sp`, the cells of commit
+4c3c33e, run folders build/run/div2_reset_tt, _ss, _ff; the cell page of div2, "Release from
+reset"): one RSTB for div2 and div4 rising at eight phases of the 4.8 GHz input at 20% and 80%
+duty, div4 clocked by the real E. Q's shortest pulse over its first high, low and high
+pulses after the release is 821.7 ps at tt, 818.9 ps at ss and 823.8 ps at ff at every
+phase and both duties (min_q_pulse_ps_*; 8 T = 1,666.7 ps), and Q moves at most 0.84 mV
+before the edge of E that makes its first rise (q_runt_mv_*). div2 takes RSTB at a falling
+edge of CK and its first E edge comes at a rising edge after that, so E's first rise comes after
+a CK low phase and a clock-to-output delay at least: at the eight phases, 111 ps (tt), 122 ps
+(ss) and 104 ps (ff) after RSTB at the earliest (80% input duty, k = 5; from the run logs'
+first E crossings). div4's release thus falls well away from the edge of E that it sees first.
+
 ## Limits and open points
 - Q's delay from E (57 ps rising at tt) is not matched to anything; the logic samples the
   detectors at CLK8's rise, long after they settle. The logic's timing of CLK8 against

@@ -84,6 +84,15 @@ closed run's with `-lock PE,PO`, else the staircase's). The worst seed at tt in 
 run by hand is seed 7 (docs/design/line_skew.md): `tclsh benches/loop.tcl loop -corner tt
 -line-seed 7 -dir build/run/loop_tt_seed7`, about an hour of a core; not run.
 
+By hand only, `-duty D` sets the input's duty (0.2 to 0.8; DUTY, 0.2, is what signoff runs)
+in every deck of the bench that holds the top: the staircase and the closed run. The
+detectors' benches of the calibration (pd_offset, dd_offset) and the phase-domain model's
+loop case keep their own stimulus, so at another duty the model's errors
+(settle_model_error_pct, acquire_model_error_pct) compare with the model's case at 20%.
+The closed loop at 80% would run as `tclsh benches/loop.tcl loop -corner tt -duty 0.8 -dir
+build/run/loop_tt_d80` (about 80 minutes of a core; not run); `-dry-run 1` with it writes
+the staircase's deck (or with `-lock PE,PO` the closed run's) at that duty.
+
 The input source is a B-source of smooth tanh edges, which sets no breakpoints
 (docs/failures/loop-ci-time-out.md). Integration: Gear, KLU, rshunt = 1 Tohm
 (docs/failures: loop-trap-timestep, loop-simulation-cost, loop-operating-point,

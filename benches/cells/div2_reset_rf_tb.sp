@@ -8,7 +8,10 @@
 * RF's vdd/2 and 90% crossings after CK's falling crossing (d_rf, d_rf9, ps), and the delay
 * from CK's rising crossing to PHB's falling and PH's rising crossings at the first rising
 * edge after RF rose and at the next one (d_phb1, d_phb2, d_ph1, d_ph2, ps): the first edge
-* after a release must come as the next.
+* after a release must come as the next. Then the slave writers' shared header and footer
+* nodes at those two rising crossings of CK (hw1, fw1 and hw2, fw2, mV), and the delays from
+* CK's rising crossing to E's rise and O's fall at the first edge and at the edge after
+* next, where they rise and fall again (d_e1, d_e3, d_o1, d_o3, ps).
 .include header.spice
 .include cells.spice
 .options method=trap klu
@@ -77,6 +80,23 @@ let d_phb1 = (tphb - tckr)*1e12
 let d_phb2 = (tphb2 - tckr2)*1e12
 let d_ph1 = (tph - tckr)*1e12
 let d_ph2 = (tph2 - tckr2)*1e12
-print cklow ckhigh d_rf d_rf9 d_phb1 d_phb2 d_ph1 d_ph2
+meas tran hw1 find v(xd80_k2.xd.hw) at=$&tckr
+meas tran fw1 find v(xd80_k2.xd.fw) at=$&tckr
+meas tran hw2 find v(xd80_k2.xd.hw) at=$&tckr2
+meas tran fw2 find v(xd80_k2.xd.fw) at=$&tckr2
+meas tran tckr3 when v(ck_d80_k2)=$&vh rise=3 td=$&trel
+meas tran te1 when v(e_d80_k2)=$&vh rise=1 td=$&tckr
+meas tran to1 when v(o_d80_k2)=$&vh fall=1 td=$&tckr
+meas tran te3 when v(e_d80_k2)=$&vh rise=1 td=$&tckr3
+meas tran to3 when v(o_d80_k2)=$&vh fall=1 td=$&tckr3
+let d_e1 = (te1 - tckr)*1e12
+let d_e3 = (te3 - tckr3)*1e12
+let d_o1 = (to1 - tckr)*1e12
+let d_o3 = (to3 - tckr3)*1e12
+let hw1 = hw1*1e3
+let fw1 = fw1*1e3
+let hw2 = hw2*1e3
+let fw2 = fw2*1e3
+print cklow ckhigh d_rf d_rf9 d_phb1 d_phb2 d_ph1 d_ph2 hw1 fw1 hw2 fw2 d_e1 d_e3 d_o1 d_o3
 .endc
 .end

@@ -204,7 +204,9 @@ CK's rise, the next 9.16 ps.
 - The first edge of E and O after a release is late by up to 5.6 ps (O at ss, 80% input
   duty): in reset PH is low, the master open holds the toggled value, and the slave writers
   it turns on let the shared header and footer nodes (HW, FW) drift to the levels of the
-  nodes those writers must flip. The first pulse after the release is thus short of T by
+  nodes those writers must flip (ss, 80% duty, div2_reset_rf_tb: HW 50 mV and FW 598 mV at
+  the first rising edge against 266 and 289 mV at the next; CK to E's rise 37.4 against
+  33.0 ps, CK to O's fall 38.7 against 33.9 ps). The first pulse after the release is thus short of T by
   that much (table below); every later pulse is T within the rise/fall mismatch. The earlier
   cell did the same. A reset that leaves PH high, the master held at the reset state and RF
   taken at a rising edge would make the first low phase an ordinary one; not made.

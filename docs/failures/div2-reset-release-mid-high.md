@@ -67,7 +67,11 @@ it is short of T because the first edge is late: after the long reset, with PH l
 slave writers' shared header and footer nodes (HW, FW) have drifted through the writers that
 the open master has turned on, to the levels of the nodes those writers must flip, and the
 first edge after the release starts from there, as every edge at a wide low phase partly
-does (CK to E 27.73 ps at 20% input duty against 26.42 ps at 80% in the cell bench). The
+does (CK to E 27.73 ps at 20% input duty against 26.42 ps at 80% in the cell bench). In
+div2_reset_rf_tb at ss (80% duty, build/run/div2_reset_rf_ss) HW stands at 50 mV and FW at
+598 mV at the first rising edge after the release, against 266 and 289 mV at the next one,
+and CK to E's rise takes 37.4 ps at the first edge against 33.0 ps two edges later, CK to O's
+fall 38.7 against 33.9 ps. The
 earlier cell showed the same where its release was clean (tt, 80% duty, k = 7: 206.5 /
 206.2 ps). The deck's limit, T - 2 ps, counts it: release_fails is 8 at tt (O at 80% duty),
 24 at ss (O at 20%, E and O at 80%) and 0 at ff. It is an edge a few ps late, once, not a

@@ -4,9 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {div2: static divide-by-2, a differential master-slave toggle flip-flop, 32 transistors.
-Clock: PHB = NAND(CK, RSTB) (MPC1/MPC2 nfin=3, MNC1/MNC2 nfin=4), PH = not PHB (MPC3/MNC3
-nfin=3). RSTB low holds PH low: master open, slave holding.
+T {div2: static divide-by-2, a differential master-slave toggle flip-flop, 48 transistors.
+Clock: PHB = NAND(CK, RF) (MPC1 nfin=3, MPC2 nfin=1, MNC1/MNC2 nfin=4), PH = not PHB (MPC3/MNC3
+nfin=3). RF low (reset) holds PH low: master open, slave holding.
+Reset synchroniser: RSTB acts on the clock only through RF, taken at a falling edge of CK.
+Stage A: B = not(RSTB and (CK or BN)), BN = not B (MNA1-3, MPA1-3, MPA4/MNA4, nfin=1): RSTB low
+sets B = 1 at once; with RSTB high B falls while CK is high and holds.
+Stage R: RF = not(B or (CK and RFB)), RFB = not RF (MNB1-3, MPB3, MPB4/MNB4 nfin=1; MPB1/MPB2
+nfin=2): B = 1 clears RF at once; with B = 0 RF rises while CK is low, one gate after CK's
+fall, sized to be high within the 42 ps low phase of an 80% input at ss. So a release
+while CK is high cannot open PH in mid-cycle: PHB first falls at a rising edge of CK.
+MPC2 is nfin=1: it only holds PHB high in reset.
 Master, open while PH is low: nmos passes MNW1 (O to M) and MNW2 (E to MB), nfin=2, gate PHB,
 write a plain cross-coupled pair MPK1/MNK1/MPK2/MNK2 (nfin=1): the pull-down through a pass
 wins over an nfin=1 pmos, and the pair restores the high side to vdd.
@@ -17,8 +25,8 @@ Slave keeper, on while PH is low: cross-coupled MPK3/MNK3/MPK4/MNK4 (nfin=1), he
 footer MNF2 (nfin=2).
 Outputs E = not SB (MPE/MNE) and O = not S (MPO/MNO), pmos nfin=4, nmos nfin=3, switch
 together at every rising edge of CK. Toggle feedback: M from O, MB from E.
-Reset: MPR (nfin=2, gate RSTB) pulls SB high: S = 0, E = 0, O = 1. MPRD (always off) puts the
-same drain on S. MPD/MND (nfin=1) on O copy div4's clock input on E: equal loads on E and O.
+Reset: MPR (nfin=2, gate RSTB) pulls SB high at once: S = 0, E = 0, O = 1. MPRD (always off)
+puts the same drain on S. MPD/MND (nfin=1) on O copy div4's clock input on E: equal loads on E and O.
 Sizes: the nfin=7 footer (its gate PH comes one inverter after PHB) and the output pmos/nmos
 ratio set E's and O's rising and falling delays equal within 0.5 ps at tt, ss and ff.} -1500 -300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}

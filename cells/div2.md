@@ -74,9 +74,10 @@ A differential master-slave toggle flip-flop in which the slave is written throu
 ## Measured figures (schematic, pre-layout)
 Deck `benches/cells/div2_tb.sp`, run as
 `tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/div2_tb_CORNER benches/cells/div2_tb.sp`
-for CORNER = tt (20 December 2026, the cells as committed, junction areas included; 21
-minutes on one thread, most of it in the four coarse sections' 1,608 transistors; the deck
-at ss and ff was not run in the time the run had, so those columns read "not run").
+for CORNER = tt (the cells of commit 4c3c33e, with the reset synchroniser, junction areas
+included; about 19 minutes on one thread, most of it in the four coarse sections' 1,608
+transistors; the deck at ss and ff was not run in the time the run had, so those columns
+read "not run").
 CK comes from the real receiver (full-swing differential input, 15 ps edges, 100 ohm x rfac a
 side), whose pins carry the stated 20 fF x cfac and the real phase detector with its FB
 from the real replica, as in rcv_tb.sp. In copies a and b (4.8 GHz, 20% and 80% duty) E
@@ -88,40 +89,85 @@ crossing. E rises and O falls at one CK edge; E falls and O rises at the next.
 
 | Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| CK to E rising, 4.8 GHz 20% (ck_e_rise_ps_48_20) | 27.73 | not run | not run |
-| CK to E falling (ck_e_fall_ps_48_20) | 27.79 | not run | not run |
-| CK to O rising (ck_o_rise_ps_48_20) | 27.72 | not run | not run |
-| CK to O falling (ck_o_fall_ps_48_20) | 27.79 | not run | not run |
-| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | -0.07 | not run | not run |
-| Skew E falling - O rising (skew_efall_orise_ps_48_20) | 0.07 | not run | not run |
+| CK to E rising, 4.8 GHz 20% (ck_e_rise_ps_48_20) | 27.43 | not run | not run |
+| CK to E falling (ck_e_fall_ps_48_20) | 27.49 | not run | not run |
+| CK to O rising (ck_o_rise_ps_48_20) | 27.43 | not run | not run |
+| CK to O falling (ck_o_fall_ps_48_20) | 27.49 | not run | not run |
+| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | -0.06 | not run | not run |
+| Skew E falling - O rising (skew_efall_orise_ps_48_20) | 0.06 | not run | not run |
 | E duty (%) (e_duty_pct_48_20) | 50.01 | not run | not run |
-| O duty (%) (o_duty_pct_48_20) | 50.02 | not run | not run |
-| 4.8 GHz 80%: CK to E rising (ck_e_rise_ps_48_80) | 26.42 | not run | not run |
-| 4.8 GHz 80%: CK to E falling (ck_e_fall_ps_48_80) | 26.42 | not run | not run |
+| O duty (%) (o_duty_pct_48_20) | 50.01 | not run | not run |
+| 4.8 GHz 80%: CK to E rising (ck_e_rise_ps_48_80) | 26.15 | not run | not run |
+| 4.8 GHz 80%: CK to E falling (ck_e_fall_ps_48_80) | 26.15 | not run | not run |
 | E duty at 80% input duty (%) (e_duty_pct_48_80) | 50.00 | not run | not run |
-| 3.2 GHz 20%: CK to E rising (ck_e_rise_ps_32_20) | 27.80 | not run | not run |
-| 3.2 GHz 20%: CK to E falling (ck_e_fall_ps_32_20) | 27.89 | not run | not run |
-| 3.2 GHz 80%: CK to E rising (ck_e_rise_ps_32_80) | 27.26 | not run | not run |
-| 3.2 GHz 80%: CK to E falling (ck_e_fall_ps_32_80) | 27.26 | not run | not run |
-| E period error over one E cycle (e_period_err_ps_48_20) | -0.000 | not run | not run |
-| Bump on resting E, low (mV) (e_bump_low_mv_48_20) | 91 | not run | not run |
-| Dip on resting E, high (mV) (e_dip_high_mv_48_20) | 59 | not run | not run |
-| Power at 4.8 GHz, 20% (uW) (div2_power_uw_48_20) | 16.67 | not run | not run |
-| Power at 4.8 GHz, 80% (uW) (div2_power_uw_48_80) | 16.07 | not run | not run |
-| Reset with the clock running: max E, second window (mV) (e_max_rst1_48_20) | 0.57 | not run | not run |
-| min O, second window (V) (o_min_rst1_48_20) | 0.6971 | not run | not run |
+| 3.2 GHz 20%: CK to E rising (ck_e_rise_ps_32_20) | 27.50 | not run | not run |
+| 3.2 GHz 20%: CK to E falling (ck_e_fall_ps_32_20) | 27.59 | not run | not run |
+| 3.2 GHz 80%: CK to E rising (ck_e_rise_ps_32_80) | 26.97 | not run | not run |
+| 3.2 GHz 80%: CK to E falling (ck_e_fall_ps_32_80) | 26.97 | not run | not run |
+| E period error over one E cycle (e_period_err_ps_48_20) | 0.000 | not run | not run |
+| Bump on resting E, low (mV) (e_bump_low_mv_48_20) | 92 | not run | not run |
+| Dip on resting E, high (mV) (e_dip_high_mv_48_20) | 61 | not run | not run |
+| Power at 4.8 GHz, 20% (uW) (div2_power_uw_48_20) | 16.41 | not run | not run |
+| Power at 4.8 GHz, 80% (uW) (div2_power_uw_48_80) | 15.82 | not run | not run |
+| Reset with the clock running: max E, second window (mV) (e_max_rst1_48_20) | 0.70 | not run | not run |
+| min O, second window (V) (o_min_rst1_48_20) | 0.6998 | not run | not run |
 | CK high 9 ps toggles (toggle_w9) | 0 | not run | not run |
 | CK high 10 ps (toggle_w10) | 0 | not run | not run |
 | CK high 11 ps (toggle_w11) | 0 | not run | not run |
 | CK high 12 ps (toggle_w12) | 0 | not run | not run |
-| CK high 13 ps (toggle_w13) | 1 | not run | not run |
-| CK high 14 ps (toggle_w14) | 1 | not run | not run |
+| CK high 13 ps (toggle_w13) | 0 | not run | not run |
+| CK high 14 ps (toggle_w14) | 0 | not run | not run |
 | CK low 10 ps toggles (toggle_l10) | 0 | not run | not run |
 | CK low 14 ps (toggle_l14) | 1 | not run | not run |
 | CK low 18 ps (toggle_l18) | 1 | not run | not run |
 
+What the reset synchroniser moved at tt (before: the cell of commit 837b839, 32 transistors,
+the figures this page gave for it, in the same deck; after: build/run/div2_tb_tt on the
+cells of 4c3c33e). Every CK-to-output delay is about 0.3 ps shorter: MPC2, the NAND's pmos
+on RF, went from nfin=3 to nfin=1 and took its drain off PHB; rise - fall and the skews moved
+by 0.01 ps at most. The narrowest CK high that toggles moved from 13 to 16 ps in this deck;
+the 12 direct copies alone (a copy of the deck without copies a to d, run by hand into
+build/run/toggle_new_tt and, on the earlier cell, build/run/toggle_old_tt; not kept) put it
+at 14 against 13 ps, so the figure sits on the edge of a 1 ps step. Either is far below CK's
+high time at 20% input duty (40.7 ps at tt, ck_high_ps_48_20). The reset with the clock
+running still holds E under 1 mV and O within 3 mV of vdd.
+
+| Figure (bench name) | tt before / after (change) |
+|---|---|
+| CK to E rising, 4.8 GHz 20% (ck_e_rise_ps_48_20) | 27.73 / 27.43 (-0.30) |
+| CK to E falling (ck_e_fall_ps_48_20) | 27.79 / 27.49 (-0.30) |
+| CK to O rising (ck_o_rise_ps_48_20) | 27.72 / 27.43 (-0.29) |
+| CK to O falling (ck_o_fall_ps_48_20) | 27.79 / 27.49 (-0.30) |
+| Skew E rising - O falling, same CK edge (skew_erise_ofall_ps_48_20) | -0.07 / -0.06 (+0.01) |
+| Skew E falling - O rising (skew_efall_orise_ps_48_20) | 0.07 / 0.06 (-0.01) |
+| E duty (%) (e_duty_pct_48_20) | 50.01 / 50.01 (+0.00) |
+| O duty (%) (o_duty_pct_48_20) | 50.02 / 50.01 (-0.01) |
+| 4.8 GHz 80%: CK to E rising (ck_e_rise_ps_48_80) | 26.42 / 26.15 (-0.27) |
+| 4.8 GHz 80%: CK to E falling (ck_e_fall_ps_48_80) | 26.42 / 26.15 (-0.27) |
+| E duty at 80% input duty (%) (e_duty_pct_48_80) | 50.00 / 50.00 (+0.00) |
+| 3.2 GHz 20%: CK to E rising (ck_e_rise_ps_32_20) | 27.80 / 27.50 (-0.30) |
+| 3.2 GHz 20%: CK to E falling (ck_e_fall_ps_32_20) | 27.89 / 27.59 (-0.30) |
+| 3.2 GHz 80%: CK to E rising (ck_e_rise_ps_32_80) | 27.26 / 26.97 (-0.29) |
+| 3.2 GHz 80%: CK to E falling (ck_e_fall_ps_32_80) | 27.26 / 26.97 (-0.29) |
+| E period error over one E cycle (e_period_err_ps_48_20) | -0.000 / 0.000 (+0.000) |
+| Bump on resting E, low (mV) (e_bump_low_mv_48_20) | 91 / 92 (+1) |
+| Dip on resting E, high (mV) (e_dip_high_mv_48_20) | 59 / 61 (+2) |
+| Power at 4.8 GHz, 20% (uW) (div2_power_uw_48_20) | 16.67 / 16.41 (-0.26) |
+| Power at 4.8 GHz, 80% (uW) (div2_power_uw_48_80) | 16.07 / 15.82 (-0.25) |
+| Reset with the clock running: max E, second window (mV) (e_max_rst1_48_20) | 0.57 / 0.70 (+0.13) |
+| min O, second window (V) (o_min_rst1_48_20) | 0.6971 / 0.6998 (+0.0027) |
+| CK high 9 ps toggles (toggle_w9) | 0 / 0 (+0) |
+| CK high 10 ps (toggle_w10) | 0 / 0 (+0) |
+| CK high 11 ps (toggle_w11) | 0 / 0 (+0) |
+| CK high 12 ps (toggle_w12) | 0 / 0 (+0) |
+| CK high 13 ps (toggle_w13) | 1 / 0 (-1) |
+| CK high 14 ps (toggle_w14) | 1 / 0 (-1) |
+| CK low 10 ps toggles (toggle_l10) | 0 / 0 (+0) |
+| CK low 14 ps (toggle_l14) | 1 / 1 (+0) |
+| CK low 18 ps (toggle_l18) | 1 / 1 (+0) |
+
 The figures earlier on this page (20.4 ps CK to E at tt) were measured before the junction
-areas. What the real neighbours moved (the deck as it was before the change: a line's input
+areas. What the real neighbours moved, on the earlier cell (the deck as it was before the change: a line's input
 modelled as an nfin=3 NAND2 on E and O, two nfin=4 gates a pin and no pin capacitor, run at
 tt on a copy of it into build/before/run/div2_tb_tt, against build/run/div2_tb_tt):
 
@@ -221,4 +267,9 @@ CK's rise, the next 9.16 ps.
   div2_lightload_*) put the mismatch at 0.58 ps at ff; ss and ff with this bench were not run,
   and if ff confirms it, MPE/MPO 4 -> 3 fins (against MNE/MNO 3) is the change to try.
 
+- E's rise and fall at ss: in the reset bench (copies of a line's input devices on E and O)
+  E's high and low pulses alternate 207.16 and 209.50 ps at 20% input duty and 207.44 and
+  209.23 ps at 80% (a rising-to-falling delay difference of 1.2 and 0.9 ps), more than the
+  0.5 ps the sizes were set for; at tt they alternate within 0.11 ps and at ff within 0.63 ps.
+  The earlier cell was not run at ss on this bench, and div2_tb at ss was not run.
 - Random jitter of E and O is not estimated here (bench rj).

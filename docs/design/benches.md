@@ -91,7 +91,14 @@ loop case keep their own stimulus, so at another duty the model's errors
 (settle_model_error_pct, acquire_model_error_pct) compare with the model's case at 20%.
 The closed loop at 80% would run as `tclsh benches/loop.tcl loop -corner tt -duty 0.8 -dir
 build/run/loop_tt_d80` (about 80 minutes of a core; not run); `-dry-run 1` with it writes
-the staircase's deck (or with `-lock PE,PO` the closed run's) at that duty.
+the staircase's deck (or with `-lock PE,PO` the closed run's) at that duty. The calibration
+alone at tt at 80% (`tclsh benches/loop.tcl model -corner tt -duty 0.8 -cal-only 1 -jobs 2
+-dir build/run/loop80_cal`, the cells of commit 4c3c33e, about 7 minutes) ran through, 36 of
+65 staircase edges clean, and put the lock positions at 79 (even) and 139 (odd), t_rd at
+50.38 ps; the same command at 20% (no -duty, build/run/loop20_cal) gives 78 and 138 and
+51.62 ps. Before div2's reset synchroniser the staircase at 80% stopped on a short pulse at
+the reset's release (failure note "div2: a release from reset while CK was high made a short
+pulse on E and O").
 
 The input source is a B-source of smooth tanh edges, which sets no breakpoints
 (docs/failures/loop-ci-time-out.md). Integration: Gear, KLU, rshunt = 1 Tohm

@@ -228,8 +228,10 @@ phases within 0.005 ps at each corner and duty (ps):
 | Checks failed of 96 (release_fails; limits T - 2 ps for E and O, 750 ps for Q, vdd/4) | 8 | 24 | 0 |
 
 The failed checks are all the first pulse after the release (the open point below). The
-earlier cell on the same deck at tt (build/run/div2_reset_before_tt, the cells of 837b839)
-gave 77.0 ps on E and 76.8 ps on O at 80% duty (k = 5) and 181.8 / 175.5 ps at 20% (k = 1):
+earlier cell on the same deck (build/run/div2_reset_before_tt, _ss, _ff, the cells of
+837b839) gave 77.0 / 76.8 ps on E / O at tt, 76.8 / 74.4 ps at ss and 76.7 / 77.1 ps at ff at
+80% duty (k = 5), and 181.8 / 175.5 ps at tt and 181.3 / 181.6 ps at ff at 20% (k = 1);
+release_fails 21, 23 and 18:
 failure note "div2: a release from reset while CK was high made a short pulse on E and O".
 Cell timing of the synchroniser at ss, 80% duty (`benches/cells/div2_reset_rf_tb.sp`,
 build/run/div2_reset_rf_ss): RF crosses mid-swing 11.7 ps and 90% 32.1 ps after CK's falling

@@ -8,26 +8,29 @@ after a rising edge, which at 80% duty is in the middle of CK's high phase.
 
 Deck `benches/cells/div2_reset_tb.sp` (sixteen copies: the real receiver, div2 with a line's
 input devices on E and O, div4 on E with its kit INVx1, RSTB rising at k/8 of a period after
-CK's rising crossing, 20% and 80% input duty at 4.8 GHz) on the earlier schematic, at tt
-(`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/div2_reset_before_tt
+CK's rising crossing, 20% and 80% input duty at 4.8 GHz) on the earlier schematic, at tt, ss
+and ff (`tclsh scripts/run_deck.tcl -kit -corner CORNER -dir build/run/div2_reset_before_CORNER
 benches/cells/div2_reset_tb.sp`, the deck of commit 1a16e05 on the cells of 837b839). The
-shortest E and O pulses after the release (min_e_pulse_ps_*, min_o_pulse_ps_*, ps; T = 208.3):
+shortest E and O pulses after the release (min_e_pulse_ps_*, min_o_pulse_ps_*, ps; T = 208.3;
+the release phases, rel_phase_*, lie within 0.03 of k/8, k = 0 a little before CK's rise):
 
-| Release phase (rel_phase) | 80% duty E / O | 20% duty E / O |
-|---|---|---|
-| k = 0 (0.98: 4 ps before CK's rise) | 205.3 / 205.1 | 206.8 / 206.5 |
-| k = 1 (0.11) | 181.2 / 180.9 | 181.8 / 175.5 |
-| k = 2 (0.23) | 155.1 / 154.9 | 207.8 / 207.5 |
-| k = 3 (0.36) | 129.1 / 128.8 | 207.8 / 207.5 |
-| k = 4 (0.48) | 103.0 / 102.8 | 207.8 / 207.5 |
-| k = 5 (0.61) | 77.0 / 76.8 | 207.8 / 207.5 |
-| k = 6 (0.73) | 206.7 / 207.3 | 207.8 / 207.5 |
-| k = 7 (0.86) | 206.5 / 206.2 | 207.8 / 207.5 |
+| k | tt 80% E / O | tt 20% E / O | ss 80% E / O | ss 20% E / O | ff 80% E / O | ff 20% E / O |
+|---|---|---|---|---|---|---|
+| 0 | 205.3 / 205.1 | 206.8 / 206.5 | 203.7 / 201.7 | 207.2 / 205.4 | 205.7 / 206.1 | 206.5 / 206.8 |
+| 1 | 181.2 / 180.9 | 181.8 / 175.5 | 180.7 / 178.7 | 207.2 / 207.1 | 180.8 / 181.3 | 181.3 / 181.6 |
+| 2 | 155.1 / 154.9 | 207.8 / 207.5 | 154.7 / 152.6 | 207.2 / 206.4 | 154.8 / 155.2 | 207.7 / 208.0 |
+| 3 | 129.1 / 128.8 | 207.8 / 207.5 | 128.6 / 126.6 | 207.2 / 206.4 | 128.7 / 129.2 | 207.7 / 208.0 |
+| 4 | 103.0 / 102.8 | 207.8 / 207.5 | 102.6 / 100.5 | 207.2 / 206.4 | 102.7 / 103.1 | 207.7 / 208.0 |
+| 5 | 77.0 / 76.8 | 207.8 / 207.5 | 76.8 / 74.4 | 207.2 / 206.4 | 76.7 / 77.1 | 207.7 / 208.0 |
+| 6 | 206.7 / 207.3 | 207.8 / 207.5 | 205.0 / 203.8 | 207.2 / 206.4 | 207.8 / 208.0 | 207.7 / 208.0 |
+| 7 | 206.5 / 206.2 | 207.8 / 207.5 | 205.0 / 202.8 | 207.2 / 206.4 | 207.0 / 207.4 | 207.7 / 208.0 |
 
-Every release inside CK's high phase (k = 1 to 5 at 80%, whose high phase ends at 0.8; k = 1
-at 20%, whose high phase ends at 0.2) gave a first pulse T less the time from CK's rise to
-the release: the k = 4 figure is the calibration's 103 ps. Q (CLK8) kept its pulses (821.7 ps
-and more) at every phase: div4 counts E's rising edges, and the short pulse moved no rising
+release_fails: 21 (tt), 23 (ss), 18 (ff).
+
+Every release inside CK's high phase (k = 1 to 5 at 80%, whose high phase ends near 0.8; k = 1
+at 20% at tt and ff, whose high phase ends near 0.2) gave a first pulse T less the time from
+CK's rise to the release: the k = 4 figure is the calibration's 103 ps. Q (CLK8) kept its
+pulses (818.9 ps and more) at every phase and corner: div4 counts E's rising edges, and the short pulse moved no rising
 edge closer than T to the next.
 
 **Cause.** PHB = NAND(CK, RSTB). With CK high, RSTB's rise dropped PHB at once, PH rose, the
@@ -72,8 +75,8 @@ div2_reset_rf_tb at ss (80% duty, build/run/div2_reset_rf_ss) HW stands at 50 mV
 598 mV at the first rising edge after the release, against 266 and 289 mV at the next one,
 and CK to E's rise takes 37.4 ps at the first edge against 33.0 ps two edges later, CK to O's
 fall 38.7 against 33.9 ps. The
-earlier cell showed the same where its release was clean (tt, 80% duty, k = 7: 206.5 /
-206.2 ps). The deck's limit, T - 2 ps, counts it: release_fails is 8 at tt (O at 80% duty),
+earlier cell showed the same where its release was clean (80% duty, k = 7: 206.5 / 206.2 ps
+at tt, 205.0 / 202.8 ps at ss). The deck's limit, T - 2 ps, counts it: release_fails is 8 at tt (O at 80% duty),
 24 at ss (O at 20%, E and O at 80%) and 0 at ff. It is an edge a few ps late, once, not a
 glitch; the change that would remove it is a reset that leaves the slave writing (PH high,
 the master held at the reset state, RF taken at a rising edge of CK so that the first low

@@ -70,10 +70,11 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 36       ;# controller cycles from the release to the window:
-                         ;# from these presets the controller around the model at tt locks at the 31st CLK8
-                         ;# edge after the release (bench logic, force path); the odd loop decides once in 4
-                         ;# edges, so a little over one odd decision's margin; a later lock fails 'locked'
+set LOCK_CYCLES 38       ;# controller cycles from the release to the window:
+                         ;# from these presets the controller around the model at tt locks at the 33rd CLK8
+                         ;# edge after the release (bench logic, force path; the 31st before the reset's
+                         ;# two-flop synchroniser, which delays every lock by two edges); the odd loop decides
+                         ;# once in 4 edges, so a little over one odd decision's margin; a later lock fails 'locked'
                          ;# (the window would not be locked). The 20th edge seen once in a closed run by hand
                          ;# came with d_cosim's default 1 ns output delay, whose stale duty decisions set
                          ;# lock_o early (docs/failures/loop-cosim-delay-stale-duty.md).

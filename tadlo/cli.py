@@ -102,6 +102,8 @@ def main(argv=None):
                    help="loop case: CLK8 cycles from the reset's release to the step (loop bench's PRE_CYCLES)")
     b.add_argument("--post-cycles", type=int, default=cosim.LOOP_POST_CYCLES,
                    help="loop case: CLK8 cycles after the step (loop bench's POST_CYCLES)")
+    b.add_argument("--loop-duty", type=float, default=cosim.LOOP_DUTY,
+                   help="loop case: the input's duty, 0.2 to 0.8 (the loop bench's DUTY)")
     lg = sub.add_parser("logic", help="bench logic: the self-checking cases and the Icarus reset test")
     common(lg)
     lg.add_argument("--tb-vvp", help="the built Icarus bench (default build/logic/tb.vvp)")
@@ -113,7 +115,7 @@ def main(argv=None):
                 raise ModelError("--pre-cycles must be >= 1 and --post-cycles >= 10 (64 + 64 cycles)")
             return cosim.model_bench(params, a.build_dir, _pair_ints("lock", a.lock), a.pre_cycles,
                                      a.post_cycles, preset=_pair_ints("preset", a.preset),
-                                     acquire=a.acquire)
+                                     acquire=a.acquire, duty=a.loop_duty)
         return logicbench.main(params, a.build_dir, a.tb_vvp)
     except ModelError as exc:
         print(f"tadlo.cli: error: {exc}", file=sys.stderr)

@@ -42,6 +42,7 @@ LOOP_PRE_CYCLES = 24
 LOOP_POST_CYCLES = 14
 LOOP_OFFSET = 3
 LOOP_STEP_PS = 20.0
+LOOP_DUTY = 0.2          # the loop bench's input duty (its DUTY; by hand -duty)
 SETTLE = dict(band_ps=2.0, average=8, final_cycles=64, min_hold=64)
 
 
@@ -160,7 +161,7 @@ def lock_cases():
 
 
 def loop_case(params: Params, lock=None, pre_cycles=LOOP_PRE_CYCLES, post_cycles=LOOP_POST_CYCLES,
-              preset=None):
+              preset=None, duty=None):
     """The loop bench's case, and its step time and end (ps from the reset's release), the lock
     positions and the presets (default: even LOOP_OFFSET above lock, odd LOOP_OFFSET below)."""
     T = F48
@@ -180,7 +181,11 @@ def loop_case(params: Params, lock=None, pre_cycles=LOOP_PRE_CYCLES, post_cycles
     t_step = pre_cycles * 8 * T
     t_end = t_step + post_cycles * 8 * T
     cycles = int(math.ceil(t_end / T)) + 16
-    case = {"name": f"loop case 4.8 GHz 20% preset {pe0} {po0}, 20 ps step", "period": T, "duty": 0.2,
+    duty = LOOP_DUTY if duty is None else float(duty)
+    if not 0.2 <= duty <= 0.8:
+        raise ModelError(f"the loop case's input duty {duty} is outside 0.2 .. 0.8")
+    case = {"name": f"loop case 4.8 GHz {duty * 100:.4g}% preset {pe0} {po0}, 20 ps step", "period": T,
+            "duty": duty,
             "cycles": cycles, "force": [pe0, po0], "steps": [[t_step, LOOP_STEP_PS]]}
     return case, t_step, t_end - 2 * T, (pe, po)
 
@@ -270,12 +275,12 @@ def lock_figures(cases, records):
 
 
 def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
-                post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None):
+                post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None, duty=None):
     """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
     model_settle_ns (the loop's case), and writes the loop case's trajectory to ``acquire``
     when given. Returns the exit status (0 when all were measured)."""
     cases = lock_cases()
-    lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles, preset)
+    lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles, preset, duty)
     capture = capture_cases(params, (pe, po))
     records = run_cases(params, cases + capture + [lcase], build_dir, tag="model")
     for rec in records[len(cases):len(cases) + len(capture)]:

@@ -97,6 +97,17 @@ def test_loop_case_presets_even_above_odd_below():
         cosim.loop_case(p, lock=(100, 170), preset=(90, 400))
 
 
+def test_loop_case_takes_the_bench_duty():
+    p = params()
+    case, *_ = cosim.loop_case(p, lock=(100, 170))
+    assert case["duty"] == 0.2
+    case, *_ = cosim.loop_case(p, lock=(100, 170), duty=0.8)
+    assert case["duty"] == 0.8 and "80%" in case["name"]
+    for bad in (0.1, 0.9):
+        with pytest.raises(Exception, match="duty"):
+            cosim.loop_case(p, lock=(100, 170), duty=bad)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_model_bench_prints_the_worst_of_the_six_lock_cases(monkeypatch, capsys, order):
     """Six lock cases with unequal even and odd lock times, in both orders: the bench prints

@@ -309,7 +309,7 @@ proc run_model {args} {
     if {![info exists table] || ![llength $table]} { error "the model needs this run's calibration (not -lock)" }
     set acq [file join $dir model acquire.csv]
     set fig [model::run $table $FIXED [expr {$T * 1e12}] -kind fb -lock [list $PE $PO] \
-                 -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES \
+                 -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES -duty $DUTY \
                  -dir [file join $dir model] -acquire $acq]
     if {![file exists $acq]} { error "run_model: the model wrote no $acq" }
     dict set fig acquire $acq

@@ -49,7 +49,7 @@ namespace eval model {
 proc model::run {table fixed period args} {
     variable root
     set opts [dict create -kind line -pd_offset_ps "" -dd_offset_pct "" -lock "" -preset "" -dir "" \
-                  -pre_cycles 24 -post_cycles 14 -acquire ""]
+                  -pre_cycles 24 -post_cycles 14 -acquire "" -duty 0.2]
     foreach {k v} $args {
         if {![dict exists $opts $k]} { error "model::run: unknown option $k" }
         dict set opts $k $v
@@ -73,6 +73,7 @@ proc model::run {table fixed period args} {
     }
     if {[dict get $opts -acquire] ne ""} { lappend cmd --acquire [file normalize [dict get $opts -acquire]] }
     lappend cmd --pre-cycles [dict get $opts -pre_cycles] --post-cycles [dict get $opts -post_cycles]
+    lappend cmd --loop-duty [dict get $opts -duty]
     set dir [dict get $opts -dir]
     if {$dir eq ""} { set dir [file join $root build cosim] }
     lappend cmd --build-dir [file normalize $dir]

@@ -28,9 +28,12 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    path, so that both loops acquire (with both at +3 the odd difference started at its
    lock value and the odd loop never moved). The supplies ramp up from 0 in 100 ps with
    the power-on reset low. One run (closed/), in three parts:
-   - **lock**: LOCK_CYCLES = 36 controller cycles from the reset's release (from these
-     presets the closed run locked at the 26th CLK8 edge at tt and the 30th at ss, the
-     controller around the model at tt at the 31st; a later lock reads as locked = 0);
+   - **lock**: LOCK_CYCLES = 38 controller cycles from the reset's release (from these
+     presets the closed run of the clean-clone CI run of dfb2b86 locked at the 26th CLK8
+     edge at tt and the 30th at ss, and the controller around the model at tt at the 31st;
+     the reset's two-flop synchroniser, added since, delays every lock by two edges (the
+     model's at tt now the 33rd), and LOCK_CYCLES grew by the same two; a later lock reads
+     as locked = 0);
    - **window**: WINDOW_CYCLES = 12 controller cycles, the odd loop's shortest dither
      cycle (a decision every 3 controller cycles, two votes a step, two steps a period)
      and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 3), so power is averaged

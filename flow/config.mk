@@ -15,7 +15,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TADLO_FLOW_DIR)/constraint.sdc
 
 # Synthesis maps to the slow (WC) library; timing repair and the reports see both of the
-# kit's library corners, slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C).
+# kit's library corners, slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C: the operating
+# conditions and nom_temperature in the headers of the kit's FF Liberty files).
 export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
@@ -33,6 +34,13 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
+
+# No port buffers: each timed output leaves its register through the register's own
+# inverter straight to the port (a buffer there added 23 ps at the slow corner to a path
+# that the cadence holds to tens of ps: flow/constraint.sdc), and pd_late reaches pd_s1 by
+# its wire alone. The ports' loads are one kit inverter each; the flow's repair of
+# fanout and slew buffers the inputs that need it (rst_n).
+export DONT_BUFFER_PORTS = 1
 
 # Repair hold with a margin (ps), so that the fast corner keeps it after routing.
 export HOLD_SLACK_MARGIN  = 20

@@ -7,13 +7,36 @@
 # REPORTS_DIR/7_tadlo.rpt:
 #   clock clk8 period_ps P
 #   slack setup|hold slow|fast S        (ps, the worst path of each check at each corner)
+#   arrival code|duty slow|fast max|min A PORT N
+#                                       (ps, see below)
 #   power corner typical                (then OpenSTA's report_power at the typical corner)
+# Arrivals: the latest (max, the setup paths, late derate) and the earliest (min, the hold
+# paths, early derate) arrival at the output ports of a group, after CLK8's edge at the clk8
+# port (the clock tree's insertion delay included: propagated clock), at each corner; PORT
+# is the port where it occurs and N the number of the group's ports that have a timed path.
+# Groups: code = ce, fe, co, fo (the lines' codes); duty = pre, intg, cmp (the duty
+# detector's controls).
 # The flow itself reports power only at its CORNERS (slow, fast); the typical library
 # corner is read here for the logic's power. Activity is OpenSTA's default (no vectors).
+# Paths in the report are relative to the project's root (TADLO_ROOT, set by flow/config.mk),
+# or to the run folder (WORK_HOME) where that lies outside the project.
 
 set results $::env(RESULTS_DIR)
 set out [file join $::env(REPORTS_DIR) 7_tadlo.rpt]
 file delete -force $out
+
+# A path relative to the project's root, or to the run folder when outside it.
+proc rel_path {p} {
+    set p [file split [file normalize $p]]
+    foreach {base tag} [list $::env(TADLO_ROOT) "" $::env(WORK_HOME) "run folder "] {
+        set b [file split [file normalize $base]]
+        set n [llength $b]
+        if {[lrange $p 0 [expr {$n - 1}]] eq $b && [llength $p] > $n} {
+            return "$tag[file join {*}[lrange $p $n end]]"
+        }
+    }
+    error "report.tcl: $p lies outside the project and the run folder"
+}
 
 read_db [file join $results 6_final.odb]
 define_corners slow fast typical
@@ -24,14 +47,46 @@ read_sdc $::env(SDC_FILE)
 read_spef [file join $results 6_final.spef]
 set_propagated_clock [all_clocks]
 
+# The latest or earliest arrival at a list of ports at one corner: {arrival port count}.
+# Each port's worst path of the check (setup for max, hold for min) ends at the port; its
+# last point's arrival is the data's arrival there.
+proc port_arrival {ports corner kind} {
+    set best ""; set where ""; set n 0
+    foreach port $ports {
+        set pes [find_timing_paths -to $port -path_delay $kind -corner $corner \
+                     -group_path_count 1 -endpoint_path_count 1]
+        if {[llength $pes] == 0} { continue }
+        set a [get_property [lindex [get_property [lindex $pes 0] points] end] arrival]
+        incr n
+        if {$best eq "" || ($kind eq "max" && $a > $best) || ($kind eq "min" && $a < $best)} {
+            set best $a; set where [get_full_name $port]
+        }
+    }
+    if {$n == 0} { error "report.tcl: no timed path to any of [llength $ports] ports at $corner ($kind)" }
+    return [list $best $where $n]
+}
+
+set groups [dict create \
+    code [get_ports {ce[*] fe[*] co[*] fo[*]}] \
+    duty [get_ports {pre intg cmp}]]
+
 set fh [open $out w]
-puts $fh "# Tadlo flow report: 6_final.odb, 6_final.spef, $::env(SDC_FILE)"
+puts $fh "# Tadlo flow report: [rel_path [file join $results 6_final.odb]],\
+          [rel_path [file join $results 6_final.spef]], [rel_path $::env(SDC_FILE)]"
 foreach clk [get_clocks *] {
     puts $fh [format "clock %s period_ps %.4f" [get_name $clk] [get_property $clk period]]
 }
 foreach corner {slow fast} {
     puts $fh [format "slack setup %s %.4f" $corner [worst_slack -max -corner $corner]]
     puts $fh [format "slack hold %s %.4f" $corner [worst_slack -min -corner $corner]]
+}
+foreach corner {slow fast} {
+    dict for {g ports} $groups {
+        foreach kind {max min} {
+            lassign [port_arrival $ports $corner $kind] a where n
+            puts $fh [format "arrival %s %s %s %.4f %s %d" $g $corner $kind $a $where $n]
+        }
+    }
 }
 puts $fh "power corner typical"
 close $fh

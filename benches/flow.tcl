@@ -12,7 +12,12 @@
 # corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. Then tadlo.flowreport
 # prints, parsed from the flow's reports: clock_mhz, setup_slack_ns and hold_slack_ns (the
 # worse of slow and fast), route_violations, power_mw (typical corner, vectorless) and
-# cell_area_um2. A flow that fails, or a report that is missing or can't be parsed, fails
+# cell_area_um2; then, from the final design's own timing at slow and fast, the latest and
+# earliest arrival of the codes and PRE / INT / CMP at the ports after CLK8's edge at the
+# clk8 port (out_arrival_max_slow_ps and so on), the skew between the code bits
+# (code_skew_slow_ps, code_skew_fast_ps, code_skew_ps), the clock's latency to pd_s1 and the
+# latest arrival after it (pd_s1_latency_*_ps, out_after_pd_s1_*_ps: what the SDC holds to
+# its required arrival). A flow that fails, or a report that is missing or can't be parsed, fails
 # the bench (exit 1). The flow uses NUM_CORES = 2 and TMPDIR = /tmp (yosys-abc).
 
 set root [file normalize [file join [file dirname [info script]] ..]]

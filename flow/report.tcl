@@ -9,11 +9,15 @@
 #   slack setup|hold slow|fast S        (ps, the worst path of each check at each corner)
 #   arrival code|duty slow|fast max|min A PORT N
 #                                       (ps, see below)
+#   latency pd_s1 slow|fast L           (ps, CLK8's rising edge at pd_s1's clock pin)
 #   power corner typical                (then OpenSTA's report_power at the typical corner)
-# Arrivals: the latest (max, the setup paths, late derate) and the earliest (min, the hold
-# paths, early derate) arrival at the output ports of a group, after CLK8's edge at the clk8
-# port (the clock tree's insertion delay included: propagated clock), at each corner; PORT
-# is the port where it occurs and N the number of the group's ports that have a timed path.
+# Arrivals: the latest (max, late derate) and the earliest (min, early derate; the SDC sets
+# no minimum on these ports, so the paths are read unconstrained) arrival at the output ports
+# of a group, after CLK8's edge at the clk8 port (the clock tree's insertion delay included:
+# propagated clock), at each corner; PORT is the port where it occurs and N the number of
+# the group's ports that have a path from a register. pd_s1, the register that the SDC's
+# output constraint counts from, is found as the SDC finds it (first_flop_pins, defined
+# there); its latency is the late one at each corner.
 # Groups: code = ce, fe, co, fo (the lines' codes); duty = pre, intg, cmp (the duty
 # detector's controls).
 # The flow itself reports power only at its CORNERS (slow, fast); the typical library
@@ -54,7 +58,7 @@ proc port_arrival {ports corner kind} {
     set best ""; set where ""; set n 0
     foreach port $ports {
         set pes [find_timing_paths -to $port -path_delay $kind -corner $corner \
-                     -group_path_count 1 -endpoint_path_count 1]
+                     -group_path_count 1 -endpoint_path_count 1 -unconstrained]
         if {[llength $pes] == 0} { continue }
         set a [get_property [lindex [get_property [lindex $pes 0] points] end] arrival]
         incr n
@@ -87,6 +91,15 @@ foreach corner {slow fast} {
             puts $fh [format "arrival %s %s %s %.4f %s %d" $g $corner $kind $a $where $n]
         }
     }
+}
+set pd_s1_d [first_flop_pins [get_nets pd_late]]
+if {[llength $pd_s1_d] != 1} { error "report.tcl: pd_late feeds [llength $pd_s1_d] flip-flops" }
+set ck [get_pins [get_full_name [get_cells -of_objects $pd_s1_d]]/CLK]
+foreach corner {slow fast} {
+    set pes [find_timing_paths -rise_to $ck -path_delay max -corner $corner -unconstrained]
+    if {[llength $pes] != 1} { error "report.tcl: no clock path to [get_full_name $ck] at $corner" }
+    set l [get_property [lindex [get_property [lindex $pes 0] points] end] arrival]
+    puts $fh [format "latency pd_s1 %s %.4f" $corner $l]
 }
 puts $fh "power corner typical"
 close $fh

@@ -5,7 +5,11 @@ The run folder is the flow's WORK_HOME: its reports and logs lie under
 
 - ``reports/.../7_tadlo.rpt``, written by flow/report.tcl on the final design: the clock's
   period, the worst setup and hold slack at the slow and fast library corners (ps, with the
-  SDC's 5% derates) and OpenSTA's ``report_power`` at the typical corner (W);
+  SDC's 5% derates), the latest and earliest arrival at the output ports of the codes (ce,
+  fe, co, fo) and of the duty detector's controls (pre, intg, cmp) after CLK8's edge at the
+  clk8 port at each of those corners (ps, the clock tree included), the clock's latency to
+  pd_s1 (the register that the output constraint counts from) at each, and OpenSTA's
+  ``report_power`` at the typical corner (W);
 - ``logs/.../6_report.json``, the flow's own final metrics: the standard-cell area
   (``finish__design__instance__area__stdcell``, um2, fill cells not counted) and the worst
   setup and hold slack over its corners, which must agree with 7_tadlo.rpt within 1 ps;
@@ -13,7 +17,16 @@ The run folder is the flow's WORK_HOME: its reports and logs lie under
   (``detailedroute__route__drc_errors``).
 
 Figures (``name = value``): clock_mhz, setup_slack_ns, hold_slack_ns (the worse of slow and
-fast), route_violations, power_mw (typical corner) and cell_area_um2. Anything missing,
+fast), route_violations, power_mw (typical corner) and cell_area_um2; then the outputs'
+clock-to-output at each corner, over the codes and PRE / INT / CMP together,
+out_arrival_max_slow_ps, out_arrival_min_slow_ps, out_arrival_max_fast_ps and
+out_arrival_min_fast_ps (the latest on the setup paths with the late derate, the earliest on
+the hold paths with the early one); and the skew between the code bits, code_skew_slow_ps and
+code_skew_fast_ps (the codes' latest arrival less their earliest at that corner, so rise,
+fall and the derate's spread are all in it) and code_skew_ps, the larger of the two; and
+pd_s1_latency_slow_ps, pd_s1_latency_fast_ps with out_after_pd_s1_slow_ps and
+out_after_pd_s1_fast_ps, the latest output arrival less that latency (what flow/constraint.sdc
+holds to its required arrival). Anything missing,
 garbled, duplicated or out of range raises :class:`FlowReportError`; no figure is made up.
 
 Run ``python3 -m tadlo.flowreport RUN_DIR`` (exit status 2 on any error, nothing on stdout).
@@ -29,6 +42,11 @@ import sys
 
 DESIGN_PATH = ("asap7", "tadlo_ctrl", "base")
 CORNERS = ("slow", "fast")
+GROUPS = ("code", "duty")     # output groups of the arrival lines
+KINDS = ("max", "min")
+# The ports each group may name: the codes ce, fe, co, fo (bits) and pre, intg, cmp.
+GROUP_PORT = {"code": re.compile(r"^(ce|fe|co|fo)\[\d+\]$"),
+              "duty": re.compile(r"^(pre|intg|cmp)$")}
 AGREE_PS = 1.0          # the flow's own worst slack and 7_tadlo.rpt's, at most this apart
 UNCONSTRAINED_PS = 1e6  # a slack this large means no path was timed
 
@@ -52,8 +70,10 @@ _POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
 
 def parse_tadlo_report(text: str) -> dict:
     """7_tadlo.rpt -> {'period_ps': {clock: ps}, 'setup': {corner: ps}, 'hold': {corner: ps},
-    'power_w': W at the typical corner}."""
+    'arrival': {(group, corner, kind): ps}, 'power_w': W at the typical corner}."""
     period, slack = {}, {"setup": {}, "hold": {}}
+    arrival = {}
+    latency = {}
     power = None
     in_power = False
     for n, raw in enumerate(text.splitlines(), 1):
@@ -86,6 +106,22 @@ def parse_tadlo_report(text: str) -> dict:
             if abs(s) >= UNCONSTRAINED_PS:
                 raise FlowReportError(f"line {n}: {f[1]} slack {s} ps: no path timed")
             slack[f[1]][f[2]] = s
+        elif f[0] == "arrival":
+            if (len(f) != 7 or f[1] not in GROUPS or f[2] not in CORNERS or f[3] not in KINDS
+                    or not GROUP_PORT[f[1]].match(f[5]) or not f[6].isdigit()):
+                raise FlowReportError(f"line {n}: garbled arrival line: {line!r}")
+            key = (f[1], f[2], f[3])
+            if key in arrival:
+                raise FlowReportError(f"line {n}: {f[1]} {f[3]} arrival at {f[2]} twice")
+            if int(f[6]) < 1:
+                raise FlowReportError(f"line {n}: no timed port: {line!r}")
+            arrival[key] = _number(f[4], f"line {n}: arrival")
+        elif f[0] == "latency":
+            if len(f) != 4 or f[1] != "pd_s1" or f[2] not in CORNERS:
+                raise FlowReportError(f"line {n}: garbled latency line: {line!r}")
+            if f[2] in latency:
+                raise FlowReportError(f"line {n}: pd_s1 latency at {f[2]} twice")
+            latency[f[2]] = _number(f[3], f"line {n}: latency")
         elif line == "power corner typical":
             in_power = True
         else:
@@ -96,6 +132,19 @@ def parse_tadlo_report(text: str) -> dict:
         missing = [c for c in CORNERS if c not in slack[kind]]
         if missing:
             raise FlowReportError(f"no {kind} slack at {', '.join(missing)}")
+    for g in GROUPS:
+        for c in CORNERS:
+            for k in KINDS:
+                if (g, c, k) not in arrival:
+                    raise FlowReportError(f"no {g} {k} arrival at {c}")
+            lo, hi = arrival[(g, c, "min")], arrival[(g, c, "max")]
+            if not 0 < lo <= hi:
+                raise FlowReportError(f"{g} arrivals at {c}: min {lo} ps, max {hi} ps")
+    for c in CORNERS:
+        if c not in latency:
+            raise FlowReportError(f"no pd_s1 latency at {c}")
+        if latency[c] <= 0:
+            raise FlowReportError(f"pd_s1 latency at {c} is {latency[c]} ps")
     if power is None:
         raise FlowReportError("no Total row of the typical corner's power report")
     if power <= 0:
@@ -103,7 +152,11 @@ def parse_tadlo_report(text: str) -> dict:
     (p,) = period.values()
     if p <= 0:
         raise FlowReportError(f"clock period {p} ps is not positive")
-    return {"period_ps": period, "setup": slack["setup"], "hold": slack["hold"], "power_w": power}
+    for key, a in list(arrival.items()) + [(("latency", c), l) for c, l in latency.items()]:
+        if a >= p:
+            raise FlowReportError(f"{' '.join(key)} arrival {a} ps is beyond the period {p} ps")
+    return {"period_ps": period, "setup": slack["setup"], "hold": slack["hold"],
+            "arrival": arrival, "latency": latency, "power_w": power}
 
 
 def _metric(metrics: dict, key: str, where: str) -> float:
@@ -145,7 +198,8 @@ def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
     viol = _metric(route_metrics, "detailedroute__route__drc_errors", "5_2_route.json")
     if viol < 0 or viol != int(viol):
         raise FlowReportError(f"route violations {viol} is not a count")
-    return {
+    a = r["arrival"]
+    out = {
         "clock_mhz": 1e6 / period_ps,
         "setup_slack_ns": setup_ps / 1000.0,
         "hold_slack_ns": hold_ps / 1000.0,
@@ -153,6 +207,17 @@ def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
         "power_mw": r["power_w"] * 1000.0,
         "cell_area_um2": area,
     }
+    for c in CORNERS:
+        out[f"out_arrival_max_{c}_ps"] = max(a[(g, c, "max")] for g in GROUPS)
+        out[f"out_arrival_min_{c}_ps"] = min(a[(g, c, "min")] for g in GROUPS)
+    for c in CORNERS:
+        out[f"code_skew_{c}_ps"] = a[("code", c, "max")] - a[("code", c, "min")]
+    out["code_skew_ps"] = max(out[f"code_skew_{c}_ps"] for c in CORNERS)
+    for c in CORNERS:
+        out[f"pd_s1_latency_{c}_ps"] = r["latency"][c]
+    for c in CORNERS:
+        out[f"out_after_pd_s1_{c}_ps"] = out[f"out_arrival_max_{c}_ps"] - r["latency"][c]
+    return out
 
 
 def run_figures(run_dir) -> dict:
@@ -175,6 +240,17 @@ FORMATS = {
     "route_violations": "{:d}",
     "power_mw": "{:.4f}",
     "cell_area_um2": "{:.3f}",
+    "out_arrival_max_slow_ps": "{:.2f}",
+    "out_arrival_min_slow_ps": "{:.2f}",
+    "out_arrival_max_fast_ps": "{:.2f}",
+    "out_arrival_min_fast_ps": "{:.2f}",
+    "code_skew_slow_ps": "{:.2f}",
+    "code_skew_fast_ps": "{:.2f}",
+    "code_skew_ps": "{:.2f}",
+    "pd_s1_latency_slow_ps": "{:.2f}",
+    "pd_s1_latency_fast_ps": "{:.2f}",
+    "out_after_pd_s1_slow_ps": "{:.2f}",
+    "out_after_pd_s1_fast_ps": "{:.2f}",
 }
 
 

@@ -1,7 +1,9 @@
 """Tests of tadlo.flowreport on report snippets with known answers (tests/cases/flow_*).
 
 The snippets are those of a flow run of the controller here: 7_tadlo.rpt as flow/report.tcl
-writes it, and the keys of the flow's 6_report.json and 5_2_route.json that are read.
+writes it, and the keys of the flow's 6_report.json and 5_2_route.json that are read. The
+arrival and latency lines of 7_tadlo.rpt come from another run: flow/report.tcl on a scratch
+run's clock-tree stage (4_cts.odb with placement parasitics, on the current RTL).
 """
 
 import json
@@ -37,6 +39,36 @@ def test_known_answer():
     assert f["route_violations"] == 0
     assert f["power_mw"] == pytest.approx(1.17, abs=1e-9)                  # W -> mW
     assert f["cell_area_um2"] == pytest.approx(176.389, abs=1e-9)
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(183.8049, abs=1e-9)   # code's, above duty's
+    assert f["out_arrival_min_slow_ps"] == pytest.approx(145.8514, abs=1e-9)   # code's, below duty's
+    assert f["out_arrival_max_fast_ps"] == pytest.approx(98.9107, abs=1e-9)
+    assert f["out_arrival_min_fast_ps"] == pytest.approx(80.3139, abs=1e-9)
+    assert f["code_skew_slow_ps"] == pytest.approx(183.8049 - 145.8514, abs=1e-9)
+    assert f["code_skew_fast_ps"] == pytest.approx(98.9107 - 80.3139, abs=1e-9)
+    assert f["code_skew_ps"] == pytest.approx(37.9535, abs=1e-9)               # slow's
+    assert f["pd_s1_latency_slow_ps"] == pytest.approx(81.4637, abs=1e-9)
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(183.8049 - 81.4637, abs=1e-9)
+    assert f["out_after_pd_s1_fast_ps"] == pytest.approx(98.9107 - 46.5172, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_arrival_worst_group_and_corner_either_order(order):
+    # The duty group made the latest and the earliest at slow, and the fast corner's code
+    # skew made the larger, in both orders of the lines: each figure follows the values.
+    text = RPT.replace("arrival duty slow max 178.1265 cmp 3", "arrival duty slow max 190.5000 cmp 3")
+    text = text.replace("arrival duty slow min 146.2434 intg 3", "arrival duty slow min 140.2500 intg 3")
+    text = text.replace("arrival code fast min 80.3139 fe[9] 80", "arrival code fast min 30.0000 fe[9] 80")
+    if order == "swapped":
+        text = swap(text, "arrival code slow max 183.8049 co[6] 80", "arrival duty slow max 190.5000 cmp 3")
+        text = swap(text, "arrival code slow min 145.8514 fo[2] 80", "arrival duty slow min 140.2500 intg 3")
+        text = swap(text, "arrival code slow max 183.8049 co[6] 80", "arrival code fast min 30.0000 fe[9] 80")
+    f = fr.figures(text, FINAL, ROUTE)
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(190.5, abs=1e-9)
+    assert f["out_arrival_min_slow_ps"] == pytest.approx(140.25, abs=1e-9)
+    assert f["code_skew_slow_ps"] == pytest.approx(183.8049 - 145.8514, abs=1e-9)  # codes only
+    assert f["code_skew_fast_ps"] == pytest.approx(98.9107 - 30.0, abs=1e-9)
+    assert f["code_skew_ps"] == pytest.approx(68.9107, abs=1e-9)                   # fast's now
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(190.5 - 81.4637, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
@@ -76,6 +108,25 @@ def test_positive_slacks_and_violations():
     ("Total                  6.79e-04   4.94e-04   1.33e-07   1.17e-03 100.0%\n", ""),
     ("power corner typical\n", ""),                                      # no power section
     ("# Tadlo flow report", "Tadlo flow report"),                        # stray line
+    ("arrival code slow max 183.8049 co[6] 80\n", ""),                   # an arrival missing
+    ("arrival duty fast min 80.5511 intg 3\n", ""),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8x co[6] 80"),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max nan co[6] 80"),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 co[6]"),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 cmp 80"),   # wrong group
+    ("arrival duty slow max 178.1265 cmp 3", "arrival duty slow max 178.1265 ce[0] 3"),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 co[6] 0"),  # none timed
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow latest 183.8049 co[6] 80"),
+    ("arrival code slow max 183.8049 co[6] 80", "arrival codes slow max 183.8049 co[6] 80"),
+    ("arrival code fast min 80.3139 fe[9] 80", "arrival code slow min 80.3139 fe[9] 80"),   # twice
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 140.0000 co[6] 80"),  # max < min
+    ("arrival code fast min 80.3139 fe[9] 80", "arrival code fast min -5.0000 fe[9] 80"),   # negative
+    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 1700.0000 co[6] 80"),  # > period
+    ("latency pd_s1 slow 81.4637\n", ""),                                # a latency missing
+    ("latency pd_s1 slow 81.4637", "latency pd_s1 slow 81.4x"),
+    ("latency pd_s1 slow 81.4637", "latency pd_s2 slow 81.4637"),
+    ("latency pd_s1 fast 46.5172", "latency pd_s1 slow 46.5172"),        # twice
+    ("latency pd_s1 fast 46.5172", "latency pd_s1 fast 0"),
 ])
 def test_garbled_report_fails(old, new):
     assert old in RPT
@@ -136,7 +187,13 @@ def test_cli_prints_figures(tmp_path):
     assert p.returncode == 0, p.stderr
     lines = dict(l.split(" = ") for l in p.stdout.splitlines())
     assert lines == {"clock_mhz": "600.24", "setup_slack_ns": "-0.5448", "hold_slack_ns": "0.0218",
-                     "route_violations": "0", "power_mw": "1.1700", "cell_area_um2": "176.389"}
+                     "route_violations": "0", "power_mw": "1.1700", "cell_area_um2": "176.389",
+                     "out_arrival_max_slow_ps": "183.80", "out_arrival_min_slow_ps": "145.85",
+                     "out_arrival_max_fast_ps": "98.91", "out_arrival_min_fast_ps": "80.31",
+                     "code_skew_slow_ps": "37.95", "code_skew_fast_ps": "18.60",
+                     "code_skew_ps": "37.95", "pd_s1_latency_slow_ps": "81.46",
+                     "pd_s1_latency_fast_ps": "46.52", "out_after_pd_s1_slow_ps": "102.34",
+                     "out_after_pd_s1_fast_ps": "52.39"}
 
 
 @pytest.mark.parametrize("missing", ["rpt", "final", "route"])

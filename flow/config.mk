@@ -1,5 +1,5 @@
-# Tadlo's controller logic (tadlo_ctrl with its decoder tadlo_dec) through the stock ASAP7
-# OpenROAD-flow-scripts flow. Run from a run folder as
+# Tadlo's controller logic (tadlo_ctrl with its code registers tadlo_codes and its decoder
+# tadlo_dec) through the stock ASAP7 OpenROAD-flow-scripts flow. Run from a run folder as
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<project>/flow/config.mk
 # (benches/flow.tcl does this). The d_cosim wrapper is simulation only and is not read.
 
@@ -10,7 +10,8 @@ export TADLO_ROOT     := $(abspath $(TADLO_FLOW_DIR)/..)
 export PLATFORM    = asap7
 export DESIGN_NAME = tadlo_ctrl
 
-export VERILOG_FILES      = $(TADLO_ROOT)/rtl/tadlo_ctrl.sv $(TADLO_ROOT)/rtl/tadlo_dec.sv
+export VERILOG_FILES      = $(TADLO_ROOT)/rtl/tadlo_ctrl.sv $(TADLO_ROOT)/rtl/tadlo_codes.sv \
+                            $(TADLO_ROOT)/rtl/tadlo_dec.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TADLO_FLOW_DIR)/constraint.sdc
 

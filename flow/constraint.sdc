@@ -27,15 +27,18 @@
 #   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
 #   833 ps after the launch; the hold check, against the falling edge before the launch, is
 #   met by most of a period whatever the min.
-# - en, lol_clr: from a register block on its own bus clock: asynchronous, each into the
-#   first flop of a two-flop synchroniser; not timed (false path).
+# - en and the clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr): from a register
+#   block on its own bus clock: asynchronous, each into the first flop of a two-flop
+#   synchroniser; not timed (false path).
 # - force_en, force_pos_e, force_pos_o: static configuration (read at the edge that leaves
-#   RESET, two synchronised CLK8 edges after en rises), and rst_n (released while CLK8 is
-#   stopped, since it also resets the dividers): 20% of the period, as a margin.
+#   RESET, two synchronised CLK8 edges after en rises), and rst_n (into the reset
+#   synchroniser's two flops alone; released while CLK8 is stopped, since it also resets the
+#   dividers): 20% of the period, as a margin.
 # Outputs: the codes, PRE, INT, CMP and the flags reach the analog blocks through one kit
 # inverter each (INVx1_ASAP7_75t_L). The codes and PRE / INT / CMP are held to the arrival
-# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, pos_*) are
-# read only by a register block on its own bus clock and keep 20% of the period.
+# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, pos_*, the
+# sticky ones included) are read only by a register block on its own bus clock and keep
+# 20% of the period.
 #
 # The required arrival t_req of the codes and PRE / INT / CMP. Its bound is the even loop's
 # cadence at the slow corner, the worst (the controller's header, "synchronisers", and the
@@ -84,13 +87,15 @@ set_clock_uncertainty 20 [get_clocks clk8]
 
 set io_delay [expr {0.2 * $clk_period}]
 set inputs [delete_from_list [all_inputs] [get_ports clk8]]
-set static [delete_from_list $inputs [get_ports {pd_late dd_high en lol_clr}]]
+set async [get_ports {en lol_e_clr lol_o_clr sat_e_clr sat_o_clr err_clr}]
+set static [delete_from_list [delete_from_list $inputs [get_ports {pd_late dd_high}]] $async]
 set_input_delay  $io_delay -clock clk8 $static
 set_input_delay  -max $clk_period -clock clk8 [get_ports pd_late]
 set_input_delay  -min 0.0         -clock clk8 [get_ports pd_late]
-set_input_delay  -max $clk_period -clock clk8 [get_ports {en lol_clr}]
-set_input_delay  -min 0.0         -clock clk8 [get_ports {en lol_clr}]
-set_false_path -from [get_ports {pd_late en lol_clr}]
+set_input_delay  -max $clk_period -clock clk8 $async
+set_input_delay  -min 0.0         -clock clk8 $async
+set_false_path -from [get_ports pd_late]
+set_false_path -from $async
 
 # pd_s1: the first flip-flop on pd_late's net (through any buffers); its clock pin is the
 # reference of the timed outputs and of dd_high.

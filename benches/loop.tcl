@@ -78,13 +78,18 @@ set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
 set STEPS 50             ;# time steps an input cycle, calibration and closed loop alike
-# The controller's output delay in d_cosim: a flip-flop's clock-to-output, 40 ps (the kit's
-# DFFHQNx1_ASAP7_75t_L, clock to QN at typical into 0.7 to 2.9 fF from a 5 to 20 ps clock
-# edge: 37 to 48 ps in its Liberty table). Left out, ngspice applies 1 ns, after which the
-# duty detector's answer reached the controller's first synchroniser flop only after the
-# CLK8 falling edge that samples it (docs/failures/loop-cosim-delay-stale-duty.md). The
-# calibration (benches/lib/calib.tcl) adds it to the model's t_cq.
-set COSIM_DELAY 40e-12
+# The controller's output delay in d_cosim: the routed logic's worst clock-to-output at the
+# slow corner, 91 ps (90.6 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
+# build/signoff/tadlo.sim.flow/spec/flow/tt, commit ff9b6f7: the controller with tadlo_codes; figure
+# out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock at
+# pd_s1, the logic's first flop on PD_LATE, as the flow's output constraint does: d_cosim
+# samples its inputs at CLK8 itself, and the logic's clock tree (101 ps at ss, 191.8 ps from
+# the clk8 port to the latest code) delays its sampling as much as its outputs. The same
+# figure serves every corner (the fast corner's is 45.7 ps). Left out, ngspice applies 1 ns,
+# after which the duty detector's answer reached the controller's first synchroniser flop
+# only after the CLK8 falling edge that samples it (docs/failures/loop-cosim-delay-stale-duty.md).
+# The calibration (benches/lib/calib.tcl) adds it to the model's t_cq.
+set COSIM_DELAY 91e-12
 set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 
 # ---- arguments ---------------------------------------------------------------------------

@@ -80,8 +80,8 @@ set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets t
 set STEPS 50             ;# time steps an input cycle, calibration and closed loop alike
 # The controller's output delay in d_cosim: the routed logic's worst clock-to-output at the
 # slow corner, 91 ps (90.6 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
-# build/signoff/tadlo.sim.flow/spec/flow/tt, commit ff9b6f7: the controller with tadlo_codes; figure
-# out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock at
+# build/signoff/tadlo.sim.flow/spec/flow/tt, commit ff9b6f7, the controller with
+# tadlo_codes; figure out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock at
 # pd_s1, the logic's first flop on PD_LATE, as the flow's output constraint does: d_cosim
 # samples its inputs at CLK8 itself, and the logic's clock tree (101 ps at ss, 191.8 ps from
 # the clk8 port to the latest code) delays its sampling as much as its outputs. The same

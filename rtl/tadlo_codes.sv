@@ -53,16 +53,23 @@ module tadlo_codes #(
     logic [8:0]    pq;        // the position whose code was last asked for
     logic [NC-1:0] c_n;
     logic [15:0]   f_n;
-    logic [8:0]    pq_inc;
+    logic [8:0]    pq_inc, pq_dec;
+    logic          up_b, dn_b;    // from pq alone: a step up / down from pq crosses a boundary
     logic          up_x, dn_x;
 
     tadlo_dec #(.NC(NC)) u_dec (.p(p), .c(c_n), .f(f_n));
 
     // A step across a boundary: up, P = 16 s from pq = 16 s - 1 (pq's low bits 15, P's 0);
     // down, P = 16 s - 1 from pq = 16 s. The top end and P = 0 are no boundary.
+    // p comes late in the period (the controller's next state); pq is a register. So
+    // everything but p's match with pq + 1 or pq - 1 is formed from pq alone, and p meets
+    // only two equality compares with register values, beside the decoder.
     assign pq_inc = pq + 9'd1;
-    assign up_x = (p == pq_inc) && (p[3:0] == 4'd0) && (p != 9'(PMAX));
-    assign dn_x = (pq == p + 9'd1) && (pq[3:0] == 4'd0) && (pq != 9'(PMAX));
+    assign pq_dec = pq - 9'd1;
+    assign up_b = (pq_inc[3:0] == 4'd0) && (pq_inc != 9'(PMAX));
+    assign dn_b = (pq[3:0] == 4'd0) && (pq != 9'(PMAX));
+    assign up_x = up_b && (p == pq_inc);
+    assign dn_x = dn_b && (p == pq_dec);
 
     always_ff @(posedge clk8 or negedge rst_n)
         if (!rst_n) begin

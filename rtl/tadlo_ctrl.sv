@@ -306,10 +306,14 @@ module tadlo_ctrl #(
     endfunction
 
     // The moves the loops can ask for, computed from the registers alone, so that a decision
-    // only selects one (index MV_*): P_E + d clamped, whether d was clipped, the move left
-    // after the clamp, and whether the line already stands at the end that d points beyond
-    // (the searches' error); P_O + d for the odd loop's own moves, before the common move,
-    // and the same end flag for P_O.
+    // only selects one (index MV_*): P_E + d clamped, whether d was clipped, and whether the
+    // line already stands at the end that d points beyond (the searches' error); for P_O the
+    // same end flag, and P_O + d + e clamped with its clip flag for each common move e that
+    // the even loop can add while the odd loop runs. The odd loop runs (its mode not IDLE)
+    // only once the even loop is in FINE or TRACK (the force path, or after the transfer), so
+    // the even move is then MV_HOLD, MV_UP1 or MV_DN1 and its effect after the clamp e is 0,
+    // +1 (0 at the top end) or -1 (0 at P_E = 0). With every sum formed here, the odd line's
+    // next position is a selection too, not an adder and a clamp after the decisions.
     localparam int NMV = 6;
     localparam logic [2:0] MV_HOLD = 3'd0, MV_UP1 = 3'd1, MV_DN1 = 3'd2, MV_UPC = 3'd3,
                            MV_UPHS = 3'd4, MV_DNHS = 3'd5;   // UPC: +16 (even), +OS (odd)
@@ -317,16 +321,17 @@ module tadlo_ctrl #(
         logic [NMV-1:0][8:0]  mv;       // clampp(P_E + d)
         logic [NMV-1:0]       clip;     // P_E + d outside 0 .. PMAX
         logic [NMV-1:0]       eend;     // P_E at the end d points beyond
-        logic [NMV-1:0][11:0] eff;      // clampp(P_E + d) - P_E
-        logic [NMV-1:0][11:0] rq;       // P_O + d (odd moves)
         logic [NMV-1:0]       oend;     // P_O at the end d points beyond
+        logic [NMV-1:0][8:0]  omd, omz, omu;  // clampp(P_O + d + e), e = -1, 0, +1
+        logic [NMV-1:0]       ocd, ocz, ocu;  // P_O + d + e outside 0 .. PMAX
     } moves_t;
 
     function automatic moves_t moves(input logic [8:0] pe, input logic [8:0] po,
                                      input logic [HW-1:0] ehs, input logic [HW-1:0] ohs);
         logic [NMV-1:0][8:0]  mv;
         logic [NMV-1:0]       clip, eend, oend;
-        logic [NMV-1:0][11:0] eff, rq;
+        logic [NMV-1:0][8:0]  omd, omz, omu;
+        logic [NMV-1:0]       ocd, ocz, ocu;
         logic signed [11:0]   d;
         logic [9:0]           m;
         for (int i = 0; i < NMV; i++) begin
@@ -336,13 +341,14 @@ module tadlo_ctrl #(
             mv[i]   = m[8:0];
             clip[i] = m[9];
             eend[i] = (d > 0 && pe == 9'(PMAX)) || (d < 0 && pe == 9'd0);
-            eff[i]  = $signed({3'b000, m[8:0]}) - $signed({3'b000, pe});
             d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd0 + 12'(OS) :
                 (i == 4) ? hs12(ohs) : (i == 5) ? -hs12(ohs) : 12'sd0;
-            rq[i]   = $signed({3'b000, po}) + d;
             oend[i] = (d > 0 && po == 9'(PMAX)) || (d < 0 && po == 9'd0);
+            m = movep(po, d - 12'sd1);  omd[i] = m[8:0];  ocd[i] = m[9];
+            m = movep(po, d);           omz[i] = m[8:0];  ocz[i] = m[9];
+            m = movep(po, d + 12'sd1);  omu[i] = m[8:0];  ocu[i] = m[9];
         end
-        return {mv, clip, eend, eff, rq, oend};
+        return {mv, clip, eend, oend, omd, omz, omu, ocd, ocz, ocu};
     endfunction
 
     moves_t mvs;
@@ -394,8 +400,10 @@ module tadlo_ctrl #(
                                     input logic [8:0] fpe, input logic [8:0] fpo,
                                     input logic he, input logic ho,
                                     input logic [NMV-1:0][8:0] mv, input logic [NMV-1:0] clip,
-                                    input logic [NMV-1:0] eend, input logic [NMV-1:0][11:0] eff,
-                                    input logic [NMV-1:0][11:0] rq, input logic [NMV-1:0] oend);
+                                    input logic [NMV-1:0] eend, input logic [NMV-1:0] oend,
+                                    input logic [NMV-1:0][8:0] omd, input logic [NMV-1:0][8:0] omz,
+                                    input logic [NMV-1:0][8:0] omu, input logic [NMV-1:0] ocd,
+                                    input logic [NMV-1:0] ocz, input logic [NMV-1:0] ocu);
         state_t             n;
         trk_t               t;
         logic [2:0]         de;        // requested even move (MV_*)
@@ -403,11 +411,11 @@ module tadlo_ctrl #(
         logic               req_e, req_o, search_e, search_o, dec_e, dec_o, hold_int;
         logic               to_err, set_lole, set_lolo, set_sate, set_sato, set_err;
         logic [1:0]         why;
-        logic signed [11:0] de_eff, por;
+        logic               ecu, ecd;  // the common move after its clamp: +1, -1 (else 0)
 
         n = c;
         de = MV_HOLD;  dodd = MV_HOLD;  req_e = 1'b0;  req_o = 1'b0;  to_err = 1'b0;  why = C_NONE;
-        search_e = 1'b0;  search_o = 1'b0;  de_eff = '0;  por = '0;  hold_int = 1'b0;
+        search_e = 1'b0;  search_o = 1'b0;  ecu = 1'b0;  ecd = 1'b0;  hold_int = 1'b0;
         dec_e = 1'b0;  dec_o = 1'b0;  t = '0;
         set_lole = 1'b0;  set_lolo = 1'b0;  set_sate = 1'b0;  set_sato = 1'b0;  set_err = 1'b0;
 
@@ -487,7 +495,9 @@ module tadlo_ctrl #(
                 endcase
             end
             n.pe   = mv[de];
-            de_eff = eff[de];
+            // The common move's effect on P_O: the even move after its clamp.
+            ecu = (de == MV_UP1) && !clip[MV_UP1];
+            ecd = (de == MV_DN1) && !clip[MV_DN1];
             if (req_e) n.sat_e = clip[de];
             set_sate = req_e && clip[de];
             // A search stops in error only when the line already stands at the end that its
@@ -545,11 +555,11 @@ module tadlo_ctrl #(
                         default: ;
                     endcase
                 end
-                // P_O + its own move + the common move (the even one's, after its clamp).
-                por  = $signed(rq[dodd]) + de_eff;
-                n.po = (por < 0) ? 9'd0 : (por > 12'sd0 + 12'(PMAX)) ? 9'(PMAX) : por[8:0];
-                if (req_o) n.sat_o = (por < 0) || (por > 12'sd0 + 12'(PMAX));
-                set_sato = req_o && ((por < 0) || (por > 12'sd0 + 12'(PMAX)));
+                // P_O + its own move + the common move (the even one's, after its clamp),
+                // clamped: one of the sums formed from the registers (moves).
+                n.po = ecu ? omu[dodd] : ecd ? omd[dodd] : omz[dodd];
+                if (req_o) n.sat_o = ecu ? ocu[dodd] : ecd ? ocd[dodd] : ocz[dodd];
+                set_sato = req_o && (ecu ? ocu[dodd] : ecd ? ocd[dodd] : ocz[dodd]);
                 if (req_o && search_o && oend[dodd] && !to_err) begin to_err = 1'b1;  why = C_SAT_O; end
             end else begin
                 n.po = c.po;                          // odd idle: P_O holds (P = 0 in the normal flow)
@@ -594,7 +604,8 @@ module tadlo_ctrl #(
     // in the period, so they enter the next-state logic as any register does.
     state_t s_n;
     assign s_n = step(s, y.pd_s2, y.dd_s2, y.en_s2, y.clr_s2, force_en, force_pos_e, force_pos_o,
-                      half_e, half_o, mvs.mv, mvs.clip, mvs.eend, mvs.eff, mvs.rq, mvs.oend);
+                      half_e, half_o, mvs.mv, mvs.clip, mvs.eend, mvs.oend, mvs.omd, mvs.omz, mvs.omu,
+                      mvs.ocd, mvs.ocz, mvs.ocu);
 
     // The lines' code registers, one tadlo_codes a line: the even line follows P_E, the odd
     // line its applied position.

@@ -18,10 +18,10 @@
 #   PRE and INT (the duty detector's page, "What it does"); dd_s1 samples it at CLK8's
 #   falling edge, half a period after CMP rose. Both figures count from the same clock
 #   arrival as the outputs below (pd_s1's clock pin), since CMP's own constraint does:
-#   max: CMP's latest arrival, t_out = 56 ps (the output constraint's, below), plus the
-#   slowest CMP-to-HIGH of the detector's cell bench, 120 ps (ss, HIGH rising, a 5% duty
-#   input: the duty detector's page, "Measured figures (schematic)"): 176 ps. Nearer balance the comparator is slower
-#   (about 200 ps, the same page), which the synchroniser's half period covers.
+#   max: CMP's latest arrival at its port, t_out (below), the kit inverter to the detector,
+#   t_inv, and the detector's bound on CMP-to-HIGH, 200 ps ("HIGH changes only within about
+#   200 ps after CMP rises", the duty detector's page, "What it does"; its cell bench's
+#   slowest, 120 ps at ss with a 5% duty input, "Measured figures (schematic)").
 #   min: CMP's earliest arrival, 0 ps (CMP leaves its register after the edge; the flow
 #   prints CMP's earliest arrival and pd_s1's clock latency), plus the fastest CMP-to-HIGH
 #   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
@@ -40,17 +40,41 @@
 # sticky ones included) are read only by a register block on its own bus clock and keep
 # 20% of the period.
 #
-# The required arrival t_req of the codes and PRE / INT / CMP. Its bound is the even loop's
-# cadence at the slow corner, the worst (the controller's header, "synchronisers", and the
-# margins table of "Synchronisers and the decision cadence" in the logic's README): a move
-# at edge k must reach the line before the input edge that the sample at k + 1 reads
-# enters it, D(368) + t_rep + t_cq < 6T, with D(368) = 1091 ps and t_rep = 62 ps at ss (the
-# loop calibration's figures, schematic): t_cq < 1250 - 1091 - 62 = 97 ps (the table's
-# 77 ps margin over its t_cq of 20 ps). t_cq runs to the line's code input, so the kit
-# inverter between the port and the line comes off: 16 ps (INVx1_ASAP7_75t_L at SS in the
-# kit's Liberty, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling). t_req = 97 - 16
-# = 81 ps. The odd loop's cadence (493 ps of margin at ss) and CMP's (HIGH answers within
-# half a period, dd_high above) bind less; PRE / INT / CMP get the same t_req.
+# The required arrival t_out of the codes and PRE / INT / CMP at their ports, after pd_s1's
+# clock (where it counts from: below). A move leaves at CLK8's edge k and reaches the line's
+# code input t_arr later (the port's arrival plus the kit inverter, t_inv). The cadence
+# ("Synchronisers and the decision cadence" in the logic's README, its margins table) asks,
+# with the loop calibration's figures at ss, the slowest corner (schematic; the table's
+# run): D(0) = 263 ps, D(368) = 1091 ps, t_rep = 62 ps; 4.8 GHz, T = 208.3 ps:
+# - even: a sample at k + 1 must come from an input edge that entered the line after the
+#   move. pd_s1 holds the compare that was on its D pin a setup time t_su before its clock
+#   (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L at ss as the flow times it; pd_late's wire,
+#   3 ps, with it), compares come every 2T, and the edge behind one entered D(P) + t_rep
+#   before it: D(P) + t_rep + t_arr + t_su <= 6T, over the positions P the even loop holds.
+#   Its search starts at P = 0 and stops at the first rising edge (a 0 -> 1 flip of
+#   pd_late), so during the search D(P_E) <= D(0) + T + one coarse step (16 positions, a
+#   tap: (1091 - 263) / 23 = 36 ps); the bisection then stays below that. Allowed on top
+#   for tracking: one more period (a lock one period later, should the search miss its
+#   first flip) and 100 ps of drift (three times the 32 ps by which the loop's fixed delays,
+#   t_rd + t_rep, differ between the calibration's tt and ss figures; no bench measures the
+#   drift over supply and temperature at one corner). D_reach = 263 + 2 x 208.3 + 36 + 100
+#   = 816 ps, and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 816 - 24 = 348 ps.
+#   At lower rates the room grows by 4 ps a ps of T (6T against the reach's 2T); at 3.2 GHz
+#   6T = 1875 ps covers even D(368): t_arr <= 1875 - 1091 - 62 - 24 = 698 ps. The top of
+#   the line at 4.8 GHz (D(368) + t_rep + t_su = 1177 ps, 73 ps short of 6T) is outside the
+#   reach: only a forced position can put the even line there.
+# - odd: every edge that leaves the odd line inside the next INT entered it after the move,
+#   D(368) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1091 - 62
+#   = 514 ps.
+# - CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge, 833 ps
+#   after CMP's edge: t_arr + 200 + 24 < 833 less the clock's 20 ps uncertainty: 589 ps
+#   (dd_high's input delay below holds the flow to it).
+# The even condition binds: t_arr <= 348 ps at the line, t_inv = 16 ps off it (the kit's
+# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 332 ps
+# at the ports. t_out = 200 ps keeps 132 ps of that in hand, and the check keeps the
+# clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a move to
+# the sample after it, which the cadence's figures leave out): the flow holds the ports to
+# 180 ps after pd_s1's clock. PRE / INT / CMP get the same t_out.
 #
 # Where it counts from. The arrival at the ports is OpenSTA's with the propagated clock:
 # CLK8's edge at the clk8 port, the logic's own clock tree, the register's clock to output
@@ -63,18 +87,9 @@
 # registers, all on one tree. The flow prints both the arrivals from the clk8 port and
 # pd_s1's clock latency.
 #
-# The sample's own side. pd_s1 holds the compare that is on its D pin a setup time before its
-# clock, and the compare reaches D through pd_late's port and wire: a compare that arrives
-# later is missed and the one before it, older, is read. So t_pd_in = pd_s1's setup time at
-# the slow corner (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L as the flow times it) plus
-# pd_late's wire (3 ps): 25 ps, and the ports' required arrival after pd_s1's clock is
-# t_out = t_req - t_pd_in = 56 ps.
-#
 # Written as set_output_delay -max (period - t_out) against that reference: the ports stay
 # ordinary endpoints of CLK8, which the flow's timing repair works on, and the check is
-# arrival + 1610 ps <= 1666 ps + pd_s1's clock arrival - the clock's 20 ps uncertainty, i.e.
-# at most 36 ps after pd_s1's clock: the uncertainty is kept, a margin for CLK8's jitter
-# over the 8T from a move to the sample after it, which the cadence's figures leave out.
+# arrival + 1466 ps <= 1666 ps + pd_s1's clock arrival - the clock's 20 ps uncertainty.
 # No minimum: nothing on the analog side samples these outputs, and the input edge that a
 # move could disturb is compared at least D(0) + t_rep (over 170 ps) after the move, well
 # after the sample at k.
@@ -119,14 +134,29 @@ if {[llength $pd_s1_d] != 1} {
 }
 set pd_s1_ck [get_pins [get_full_name [get_cells -of_objects $pd_s1_d]]/CLK]
 
-# The required arrival (ps; the header) and the duty detector's CMP-to-HIGH.
-set t_req 81.0              ;# at the ports, after the sample's clock, from the even cadence
-set t_pd_in 25.0            ;# pd_s1's setup time and pd_late's wire
-set t_out [expr {$t_req - $t_pd_in}]
-set cmp_to_high_max 120.0   ;# ss, the duty detector's cell bench
-set cmp_to_high_min 78.0    ;# tt, the same bench
+# The required arrival (ps; the header), from the cadence's figures at ss, 4.8 GHz.
+set t_in      208.33        ;# T, the input period at 4.8 GHz
+set d0        263.0         ;# D(0), the loop calibration at ss
+set d368      1091.0        ;# D(368)
+set t_rep     62.0          ;# the replica's delay
+set d_coarse  [expr {($d368 - $d0) / 23.0}]   ;# one coarse step, 16 positions
+set drift     100.0         ;# tracking's allowance for drift (the header)
+set d_reach   [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift}]
+set t_su      24.0          ;# pd_s1's setup at ss and pd_late's wire
+set t_inv     16.0          ;# the kit inverter from each port to its analog pin
+set cmp_to_high_max 200.0   ;# the duty detector's bound on CMP-to-HIGH
+set cmp_to_high_min 78.0    ;# tt, its cell bench
+set dd_su     24.0          ;# dd_s1's setup at ss
+set t_even [expr {6.0 * $t_in - $t_rep - $d_reach - $t_su - $t_inv}]
+set t_odd  [expr {8.0 * $t_in - $d368 - $t_rep - $t_inv}]
+set t_cmp  [expr {$clk_period / 2.0 - 20.0 - $dd_su - $cmp_to_high_max - $t_inv}]
+set t_bound [expr {min($t_even, $t_odd, $t_cmp)}]
+set t_out 200.0             ;# at the ports, after the sample's clock
+if {$t_out > $t_bound} {
+    error "constraint.sdc: t_out $t_out ps exceeds the cadence's bound $t_bound ps"
+}
 set cmp_min 0.0             ;# CMP's earliest arrival
-set_input_delay -max [expr {$t_out + $cmp_to_high_max}] -clock clk8 -reference_pin $pd_s1_ck \
+set_input_delay -max [expr {$t_out + $t_inv + $cmp_to_high_max}] -clock clk8 -reference_pin $pd_s1_ck \
     [get_ports dd_high]
 set_input_delay -min [expr {$cmp_min + $cmp_to_high_min}] -clock clk8 -reference_pin $pd_s1_ck \
     [get_ports dd_high]

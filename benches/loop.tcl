@@ -79,17 +79,19 @@ set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
 set STEPS 50             ;# time steps an input cycle, calibration and closed loop alike
 # The controller's output delay in d_cosim: the routed logic's worst clock-to-output at the
-# slow corner, 91 ps (90.6 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
-# build/signoff/tadlo.sim.flow/spec/flow/tt, commit ff9b6f7, the controller with
-# tadlo_codes; figure out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock at
-# pd_s1, the logic's first flop on PD_LATE, as the flow's output constraint does: d_cosim
-# samples its inputs at CLK8 itself, and the logic's clock tree (101 ps at ss, 191.8 ps from
+# slow corner, 108 ps (107.4 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
+# build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6, the controller with the odd
+# line's sums formed from the registers and the outputs held to 200 ps after pd_s1's clock;
+# figure out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock
+# at pd_s1, the logic's first flop on PD_LATE, as the flow's output constraint does: d_cosim
+# samples its inputs at CLK8 itself, and the logic's clock tree (99.1 ps at ss, 206.4 ps from
 # the clk8 port to the latest code) delays its sampling as much as its outputs. The same
-# figure serves every corner (the fast corner's is 45.7 ps). Left out, ngspice applies 1 ns,
+# figure serves every corner (the fast corner's is 54.6 ps). Left out, ngspice applies 1 ns,
 # after which the duty detector's answer reached the controller's first synchroniser flop
-# only after the CLK8 falling edge that samples it (docs/failures/loop-cosim-delay-stale-duty.md).
-# The calibration (benches/lib/calib.tcl) adds it to the model's t_cq.
-set COSIM_DELAY 91e-12
+# only after the CLK8 falling edge that samples it (failure note "The duty decision read the
+# compare before last: d_cosim's default 1 ns output delay"). The calibration
+# (benches/lib/calib.tcl) adds it to the model's t_cq.
+set COSIM_DELAY 108e-12
 set METHOD gear          ;# integration (docs/failures/loop-trap-timestep.md)
 
 # ---- arguments ---------------------------------------------------------------------------

@@ -15,20 +15,20 @@ no latch, no initial block and no delay outside the wrapper. `verilator --lint-o
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv --top-module tadlo_ctrl` gives no
 warning. A generic yosys synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`,
 as bench logic runs it) gives 206 flip-flops (200 at CLK8's rising edge with reset to 0, 150
-of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2130 generic cells.
-
-The ASAP7 flow figures below were measured on the controller before tadlo_codes, the
-reset's synchroniser and the sticky status came in (177 flip-flops, 1736 generic cells); the
-flow has not been run on this version.
+of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2493 generic cells.
 
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
-build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
-parasitics) on that RTL: clock_mhz 600.24, setup slack +0.0788 ns at the slow corner (+0.340
-fast), hold slack +0.0187 ns at the fast corner (+0.057 slow), 0 route violations, power
-0.477 mW (typical, vectorless), 293.18 um2 of standard cells. About 20 minutes of wall time on
-2 cores, 11 of them in detailed routing (1150 s of CPU). A run with CORE_UTILIZATION 30 and
-PLACE_DENSITY 0.50 (same folder, since overwritten) routed with the same CPU time (1104 s) and
-+0.0671 ns of setup slack, so the flow keeps 40 and 0.60.
+build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6; layout, the routed design with its
+extracted parasitics): clock_mhz 600.24, setup slack +0.0726 ns at the slow corner (+0.125
+fast), hold slack +0.0180 ns at the fast corner (+0.055 slow), 0 route violations, power
+0.483 mW (typical, vectorless), 390.28 um2 of standard cells. The worst setup path is an output
+(ce[20], 206.4 ps from the clk8 port, 107.4 ps after pd_s1's clock against the SDC's 180 ps);
+the worst register path has +0.364 ns at the slow corner (s[52] to u_code_o.c[16]). The
+outputs at the ports, from the clk8 port: 149.4 to 206.4 ps at the slow corner, 82.9 to 111.3
+ps at the fast; after pd_s1's clock (99.1 ps slow, 56.7 ps fast) at most 107.4 and 54.6 ps;
+the code bits' skew 55.7 ps slow, 27.7 ps fast. About 10 minutes of wall time on 2 cores.
+Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
+CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 
 ## tadlo_ctrl
 
@@ -112,25 +112,58 @@ RESET) load both halves at once. The module keeps its last position (9 flops) an
   five clears drives one flop's D alone, and that flop's output drives one flop alone; rst_n
   drives only the resets of the reset synchroniser's two flops.
 
-Timing at each corner, 4.8 GHz (8T = 1666.7 ps), with the loop calibration's fixed delays and
-line span (`tclsh benches/loop.tcl model -corner C -dir build/run/cal_C -cal-only 1 -jobs 1`, the
-fixed delays read from its P = 0 and P = 368 runs with `python3 -m tadlo.loopcal fb-delay
---fixed`; schematic) and the model's t_cq of 20 ps:
+Timing at each corner, 4.8 GHz (T = 208.3 ps, 8T = 1666.7 ps), with the loop calibration's
+fixed delays and line span (`tclsh benches/loop.tcl model -corner C -dir build/run/cal_C
+-cal-only 1 -jobs 1`, the fixed delays read from its P = 0 and P = 368 runs with `python3 -m
+tadlo.loopcal fb-delay --fixed`; schematic) and t_arr, the codes' and PRE / INT / CMP's
+arrival at the analog pins after pd_s1's clock: the routed design's latest arrival at the
+ports after pd_s1's clock (bench flow, run below; layout with extracted parasitics: 107.4 ps at
+the slow corner, used for tt as well, 54.6 ps at the fast) plus the kit inverter to the pin
+(16 ps, INVx1_ASAP7_75t_L at SS rising into 1.44 fF, used at every corner). pd_s1's setup
+and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow times it):
 
 | | tt | ss | ff |
 |---|---|---|---|
 | t_rd + t_div4 (compare before CLK8 at lock), ps | 50.8 + 44.8 = 95.6 | 66.6 + 59.4 = 126.0 | 40.1 + 35.8 = 75.9 |
 | t_rep, ps | 45.4 | 62.0 | 35.7 |
 | line D(0) .. D(368), ps | 184 .. 827 | 263 .. 1091 | 136 .. 673 |
-| even: D(368) + t_rep + t_cq against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 358 | 77 | 521 |
-| odd: D(368) + t_out + t_cq against 8T = 1667 ps (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 775 | 493 | 959 |
-| dd_high: CMP to HIGH against half a CLK8 period (833 ps) less t_cq | "a few tens of ps" (the detector's page); 164 ps at ss on an earlier comparator | | |
+| one coarse step (16 positions, (D(368) - D(0)) / 23), ps | 28.0 | 36.0 | 23.3 |
+| t_arr (routed, after pd_s1's clock, with the inverter), ps | 123.4 | 123.4 | 70.6 |
+| even reach D_reach = D(0) + 2T + one coarse step + 100 ps (at most D(368)), ps | 729 | 816 | 673 |
+| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 329 | 225 | 447 |
+| even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position only), margin | 230 | -50 (missed) | 447 |
+| even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
+| odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
+| dd_high: CMP's t_arr + CMP to HIGH (200 ps, the detector's bound) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 466 | 466 | 518 |
 
-The worst case of the even condition is at the top end of the line, which the lock at 4.8 GHz
-never reaches (its lock positions are near 124 at tt); at 3.2 GHz 6T is 1875 ps. pd_late is
-asynchronous to CLK8 (its compares follow FB, whose phase follows the code), so the flow does
-not time its path into pd_s1 (flow/constraint.sdc: input delay 0 to 1666 ps, false path);
-dd_high is timed against the falling edge (input delay 20 to 500 ps).
+The reach. The even condition must hold over the positions the even loop holds, not over the
+whole line. Its search starts at P = 0 and stops at the first 0 -> 1 flip of pd_late, the
+first rising input edge that FB passes; the flip lies within one period of D(0) and the
+coarse step that finds it at most one coarse step beyond, and the bisection after it stays
+below that position: during the search D(P_E) <= D(0) + T + one coarse step. Tracking then
+follows the lock point; the table allows one more period on top (a lock one period later,
+should the search miss its first flip) and 100 ps of drift, three times the 32 ps by which the
+loop's fixed delays (t_rd + t_rep) differ between the calibration's tt and ss figures. That
+allowance is a choice: no bench has measured the drift over supply and temperature at one
+corner. At lower rates the room grows (6T against the reach's 2T: 4 ps a ps of T), and at
+3.2 GHz the whole line meets the condition. The top end at 4.8 GHz (the row "at the top end")
+misses at ss: there D(P) + t_rep + 24 + t_arr <= 6T holds only up to D(P) = 1041 ps, about
+P = 345 with the line's mean step of 2.25 ps, so only a forced position can put the even
+line beyond the reach (the lock positions at 4.8 GHz are near 124 at tt). What a forced
+position above that does: a sample at k + 1 may then come from an input edge that entered the
+line before the move, and the decision at k + 3 would read the compare of the position before
+it. Neither bench logic (its force cases start from the loop bench's presets, a few steps from
+lock) nor an argument here shows how the force path's search behaves then; it is not claimed
+to converge.
+
+flow/constraint.sdc holds the ports to t_out = 200 ps after pd_s1's clock (the check keeps the
+clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 132 ps inside the
+even condition's bound of 332 ps at the ports at ss (348 ps at the pin, less the inverter);
+its header gives the derivation with the same figures. pd_late is asynchronous to CLK8 (its
+compares follow FB, whose phase follows the code), so the flow does not time its path into
+pd_s1 (input delay 0 to 1666 ps, false path); dd_high is timed against the falling edge, input
+delay 78 to 416 ps after pd_s1's clock (CMP's earliest arrival, 0, plus the detector bench's
+fastest CMP-to-HIGH, 78 ps; t_out + the inverter + the 200 ps bound).
 
 What the cadence leaves as before: a common move (an even decision's move applied to P_O) may
 still come at the edge where INT begins, and when the even line's step there is a step down
@@ -202,7 +235,12 @@ Structure for timing: pd_late and dd_high now leave flops early in the period, s
 state is computed once (the four copies, one per value of {pd_late, dd_high}, that the
 unsynchronised inputs needed are gone); every move a loop can ask for is computed from the
 registers and a decision selects one; an error is registered and acts at the next edge
-(failure note "Setup missed after the synchronisers came in").
+(failure note "Setup missed after the synchronisers came in"). The odd line's next position is
+a selection too: for each of its own moves the sums P_O + d + e with the common move e = -1, 0
+or +1 are formed and clamped from the registers (while the odd loop runs, the even loop is in
+FINE or TRACK, so its move is +-1 or none), and tadlo_codes' boundary flags are formed from its
+register pq alone, the late p meeting only two equality compares with pq + 1 and pq - 1 beside
+the decoder (failure note "Register paths missed setup on the controller with tadlo_codes").
 
 ### Design choices and their reasons
 

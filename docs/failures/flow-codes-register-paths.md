@@ -23,6 +23,20 @@ repair's effort).
 and the decoder into tadlo_codes's registers, is longer than a CLK8 period at the slow
 corner with the 5% derate.
 
-**Fix.** Open: it is the RTL's (as "Register paths missed setup once pd_late only selected"
-found for the earlier chain: moves computed from the registers alone, the decoder in
-two-level terms). The flow's settings were left as they were.
+**Fix.** In the RTL, with the behaviour kept (bench logic, the sweep and every case, as
+before; `tclsh benches/logic.tcl -dir build/run/logic`: failures = 0,
+reset_unknown_outputs = 0, the same lock figures). Three things lay on the path after the
+decisions: the even move's effect after its clamp (a subtraction, clampp(P_E + d) - P_E), the
+odd line's sum P_O + d + that effect, and the clamp of that sum. While the odd loop runs the
+even loop is in FINE or TRACK, so the common move is -1, 0 or +1; the controller now forms
+P_O + d + e, clamped, with its clip flag, for each odd move d and each e from the registers,
+and the decisions only select one. tadlo_codes' boundary flags come from its register pq
+alone (pq + 1 and pq - 1, and the low bits' tests on them), so the late p meets only two
+equality compares beside the decoder. The decoder was left as it was. On the synthesised
+netlist at the slow corner before placement (ideal clock, wire-load estimate after
+repair_design; scratch runs of the flow's synthesis), the longest register path went from
+1918 ps (u_code_e.pq[0], a copy of P_E, to u_code_o.f[0]) to 981 ps (s[52] to u_code_o.c[11]); the generic cells from 2130
+to 2493. Routed: `signoff sim signoff/tadlo.toml flow` at commit faf7ca6 (same run folder;
+layout): the worst register path has +363.5 ps at the slow corner (s[52] to u_code_o.c[16],
+1348.6 ps from the clk8 port); setup_slack_ns +0.0726 (an output, ce[20]), hold_slack_ns
++0.018, route_violations 0, cell_area_um2 390.28.

@@ -41,8 +41,17 @@ the flow's port buffers).
 (DONT_BUFFER_PORTS = 1: the output buffer added 23 ps at ss); the timing repair found no
 move on these paths (one register, one inverter). The requirement was not eased.
 
-**Open.** What remains is the design's: the outputs from the registers' QN (the inverter's
-17 ps; the analog pins' polarity changes with it), or a cadence with more time than the
-table's worst case (that case is the top of the line at 4.8 GHz, which the lock there
-never reaches, or a decision every fourth edge). The flow bench's setup row stays missed
-until then.
+**Fix.** The requirement was wrong, not the flow: it took the even cadence's condition at the
+top end of the line, D(368), at 4.8 GHz, where the even loop never stands. The condition
+D(P) + t_rep + t_arr + pd_s1's setup <= 6T need hold only over the positions the loop holds:
+its search from P = 0 stops at the first rising edge, within D(0) + T + one coarse step, and
+tracking is allowed one more period and 100 ps of drift (816 ps at ss, 4.8 GHz). That gives
+348 ps at the line, 332 ps at the ports; the odd cadence (498 ps at the ports) and CMP's
+window (573 ps) bind less. flow/constraint.sdc now holds the ports to 200 ps after pd_s1's
+clock (180 ps with the clock's uncertainty), its header giving the derivation, and
+dd_high's input delay follows from it. The logic's README, "Synchronisers and the decision
+cadence", has the margins with the routed clock-to-output, the reach argument, and what is
+not covered (a forced position near the top end at 4.8 GHz). Routed: `signoff sim
+signoff/tadlo.toml flow` at commit faf7ca6 (same run folder; layout): the outputs' worst, ce[20], is 107.4 ps after pd_s1's clock at the slow corner (54.6
+ps fast), +72.6 ps of slack, and setup_slack_ns +0.0726, hold_slack_ns +0.018,
+route_violations 0.

@@ -21,9 +21,9 @@
 //
 // ---------------------------------------------------------------- synchronisers
 // pd_late changes at FB's rising edges, whose phase to CLK8 depends on the code (at
-// 4.8 GHz lock its compare falls t_rd + t_div4, about 73 ps, before CLK8's edge), and
-// dd_high comes from a comparator that resolves slowly near balance, which is where the
-// duty loop locks. Each passes two flip-flops before any decision reads it:
+// 4.8 GHz lock its compare falls t_rd + t_div4, 95.6 ps at tt and 126 ps at ss, before
+// CLK8's edge), and dd_high comes from a comparator that resolves slowly near balance,
+// which is where the duty loop locks. Each passes two flip-flops before any decision reads it:
 //   pd_late: pd_s1 and pd_s2, both at CLK8's rising edge. The decision at edge m reads
 //            pd_late as sampled at edge m - 2.
 //   dd_high: dd_s1 at CLK8's falling edge in the middle of CMP, dd_s2 at the rising edge

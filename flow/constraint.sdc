@@ -14,20 +14,85 @@
 #   the whole period: min 0, max 1666 ps. Its only load is pd_s1, the first flop of its
 #   two-flop synchroniser (tadlo_ctrl's header), which may go metastable and has a whole
 #   period to resolve before pd_s2 reads it: the path is not timed (false path).
-# - dd_high: the duty detector changes only just after CMP rises (CLK8's rising edge plus
-#   the CMP register's output path) and holds through the next PRE and INT (the detector's
-#   page); dd_s1 samples it at CLK8's falling edge, half a period after CMP rose. Max 500 ps:
-#   the 333 ps that the output constraint below allows CMP to reach the detector, plus 164 ps
-#   from CMP to HIGH, the slowest figure measured (ss, on an earlier comparator, whose answer
-#   near balance is slower still: the synchroniser's reason). Min 20 ps: HIGH never changes
-#   before CMP has risen. Timed: setup against the falling edge, 833 ps after the launch.
-# - en, lol_clr: from a register block on its own bus clock: asynchronous, each into the
-#   first flop of a two-flop synchroniser; not timed (false path).
+# - dd_high: the duty detector changes only just after CMP rises and holds through the next
+#   PRE and INT (the duty detector's page, "What it does"); dd_s1 samples it at CLK8's
+#   falling edge, half a period after CMP rose. Both figures count from the same clock
+#   arrival as the outputs below (pd_s1's clock pin), since CMP's own constraint does:
+#   max: CMP's latest arrival at its port, t_out (below), the kit inverter to the detector,
+#   t_inv, and the detector's bound on CMP-to-HIGH, 200 ps ("HIGH changes only within about
+#   200 ps after CMP rises", the duty detector's page, "What it does"; its cell bench's
+#   slowest, 120 ps at ss with a 5% duty input, "Measured figures (schematic)").
+#   min: CMP's earliest arrival, 0 ps (CMP leaves its register after the edge; the flow
+#   prints CMP's earliest arrival and pd_s1's clock latency), plus the fastest CMP-to-HIGH
+#   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
+#   833 ps after the launch; the hold check, against the falling edge before the launch, is
+#   met by most of a period whatever the min.
+# - en and the clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr): from a register
+#   block on its own bus clock: asynchronous, each into the first flop of a two-flop
+#   synchroniser; not timed (false path).
 # - force_en, force_pos_e, force_pos_o: static configuration (read at the edge that leaves
-#   RESET, two synchronised CLK8 edges after en rises), and rst_n (released while CLK8 is
-#   stopped, since it also resets the dividers): 20% of the period, as a margin.
+#   RESET, two synchronised CLK8 edges after en rises), and rst_n (into the reset
+#   synchroniser's two flops alone; released while CLK8 is stopped, since it also resets the
+#   dividers): 20% of the period, as a margin.
 # Outputs: the codes, PRE, INT, CMP and the flags reach the analog blocks through one kit
-# inverter each, given 20% of the period.
+# inverter each (INVx1_ASAP7_75t_L). The codes and PRE / INT / CMP are held to the arrival
+# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, pos_*, the
+# sticky ones included) are read only by a register block on its own bus clock and keep
+# 20% of the period.
+#
+# The required arrival t_out of the codes and PRE / INT / CMP at their ports, after pd_s1's
+# clock (where it counts from: below). A move leaves at CLK8's edge k and reaches the line's
+# code input t_arr later (the port's arrival plus the kit inverter, t_inv). The cadence
+# ("Synchronisers and the decision cadence" in the logic's README, its margins table) asks,
+# with the loop calibration's figures at ss, the slowest corner (schematic; the table's
+# run): D(0) = 263 ps, D(368) = 1091 ps, t_rep = 62 ps; 4.8 GHz, T = 208.3 ps:
+# - even: a sample at k + 1 must come from an input edge that entered the line after the
+#   move. pd_s1 holds the compare that was on its D pin a setup time t_su before its clock
+#   (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L at ss as the flow times it; pd_late's wire,
+#   3 ps, with it), compares come every 2T, and the edge behind one entered D(P) + t_rep
+#   before it: D(P) + t_rep + t_arr + t_su <= 6T, over the positions P the even loop holds.
+#   Its search starts at P = 0 and stops at the first rising edge (a 0 -> 1 flip of
+#   pd_late), so during the search D(P_E) <= D(0) + T + one coarse step (16 positions, a
+#   tap: (1091 - 263) / 23 = 36 ps); the bisection then stays below that. Allowed on top
+#   for tracking: one more period (a lock one period later, should the search miss its
+#   first flip) and 100 ps of drift (three times the 32 ps by which the loop's fixed delays,
+#   t_rd + t_rep, differ between the calibration's tt and ss figures; no bench measures the
+#   drift over supply and temperature at one corner). D_reach = 263 + 2 x 208.3 + 36 + 100
+#   = 816 ps, and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 816 - 24 = 348 ps.
+#   At lower rates the room grows by 4 ps a ps of T (6T against the reach's 2T); at 3.2 GHz
+#   6T = 1875 ps covers even D(368): t_arr <= 1875 - 1091 - 62 - 24 = 698 ps. The top of
+#   the line at 4.8 GHz (D(368) + t_rep + t_su = 1177 ps, 73 ps short of 6T) is outside the
+#   reach: only a forced position can put the even line there.
+# - odd: every edge that leaves the odd line inside the next INT entered it after the move,
+#   D(368) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1091 - 62
+#   = 514 ps.
+# - CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge, 833 ps
+#   after CMP's edge: t_arr + 200 + 24 < 833 less the clock's 20 ps uncertainty: 589 ps
+#   (dd_high's input delay below holds the flow to it).
+# The even condition binds: t_arr <= 348 ps at the line, t_inv = 16 ps off it (the kit's
+# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 332 ps
+# at the ports. t_out = 200 ps keeps 132 ps of that in hand, and the check keeps the
+# clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a move to
+# the sample after it, which the cadence's figures leave out): the flow holds the ports to
+# 180 ps after pd_s1's clock. PRE / INT / CMP get the same t_out.
+#
+# Where it counts from. The arrival at the ports is OpenSTA's with the propagated clock:
+# CLK8's edge at the clk8 port, the logic's own clock tree, the register's clock to output
+# and the wire. The sample at k + 1 is taken by pd_s1 (the flip-flop that pd_late feeds),
+# at CLK8's edge plus that same tree's delay to pd_s1's clock pin: a code that leaves late
+# because the tree is slow is sampled against just as late. So the requirement is the
+# ports' arrival less pd_s1's clock arrival, and the output delay takes pd_s1's clock pin as
+# its reference (-reference_pin, found from pd_late's net so that no register name is
+# written here). The same holds for PRE / INT / CMP against dd_s1 and the odd loop's
+# registers, all on one tree. The flow prints both the arrivals from the clk8 port and
+# pd_s1's clock latency.
+#
+# Written as set_output_delay -max (period - t_out) against that reference: the ports stay
+# ordinary endpoints of CLK8, which the flow's timing repair works on, and the check is
+# arrival + 1466 ps <= 1666 ps + pd_s1's clock arrival - the clock's 20 ps uncertainty.
+# No minimum: nothing on the analog side samples these outputs, and the input edge that a
+# move could disturb is compared at least D(0) + t_rep (over 170 ps) after the move, well
+# after the sample at k.
 
 current_design tadlo_ctrl
 
@@ -37,16 +102,69 @@ set_clock_uncertainty 20 [get_clocks clk8]
 
 set io_delay [expr {0.2 * $clk_period}]
 set inputs [delete_from_list [all_inputs] [get_ports clk8]]
-set static [delete_from_list $inputs [get_ports {pd_late dd_high en lol_clr}]]
+set async [get_ports {en lol_e_clr lol_o_clr sat_e_clr sat_o_clr err_clr}]
+set static [delete_from_list [delete_from_list $inputs [get_ports {pd_late dd_high}]] $async]
 set_input_delay  $io_delay -clock clk8 $static
 set_input_delay  -max $clk_period -clock clk8 [get_ports pd_late]
 set_input_delay  -min 0.0         -clock clk8 [get_ports pd_late]
-set_input_delay  -max 500.0       -clock clk8 [get_ports dd_high]
-set_input_delay  -min 20.0        -clock clk8 [get_ports dd_high]
-set_input_delay  -max $clk_period -clock clk8 [get_ports {en lol_clr}]
-set_input_delay  -min 0.0         -clock clk8 [get_ports {en lol_clr}]
-set_false_path -from [get_ports {pd_late en lol_clr}]
-set_output_delay $io_delay -clock clk8 [all_outputs]
+set_input_delay  -max $clk_period -clock clk8 $async
+set_input_delay  -min 0.0         -clock clk8 $async
+set_false_path -from [get_ports pd_late]
+set_false_path -from $async
+
+# pd_s1: the first flip-flop on pd_late's net (through any buffers); its clock pin is the
+# reference of the timed outputs and of dd_high.
+proc first_flop_pins {net} {
+    set out {}
+    foreach l [get_pins -quiet -of_objects $net -filter "direction==input"] {
+        set c [get_cells -of_objects $l]
+        if {[llength [get_pins -quiet [get_full_name $c]/CLK]]} {
+            lappend out $l
+        } else {
+            foreach o [get_pins -of_objects $c -filter "direction==output"] {
+                set out [concat $out [first_flop_pins [get_nets -of_objects $o]]]
+            }
+        }
+    }
+    return $out
+}
+set pd_s1_d [first_flop_pins [get_nets pd_late]]
+if {[llength $pd_s1_d] != 1} {
+    error "constraint.sdc: pd_late must feed one flip-flop (pd_s1), found [llength $pd_s1_d]"
+}
+set pd_s1_ck [get_pins [get_full_name [get_cells -of_objects $pd_s1_d]]/CLK]
+
+# The required arrival (ps; the header), from the cadence's figures at ss, 4.8 GHz.
+set t_in      208.33        ;# T, the input period at 4.8 GHz
+set d0        263.0         ;# D(0), the loop calibration at ss
+set d368      1091.0        ;# D(368)
+set t_rep     62.0          ;# the replica's delay
+set d_coarse  [expr {($d368 - $d0) / 23.0}]   ;# one coarse step, 16 positions
+set drift     100.0         ;# tracking's allowance for drift (the header)
+set d_reach   [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift}]
+set t_su      24.0          ;# pd_s1's setup at ss and pd_late's wire
+set t_inv     16.0          ;# the kit inverter from each port to its analog pin
+set cmp_to_high_max 200.0   ;# the duty detector's bound on CMP-to-HIGH
+set cmp_to_high_min 78.0    ;# tt, its cell bench
+set dd_su     24.0          ;# dd_s1's setup at ss
+set t_even [expr {6.0 * $t_in - $t_rep - $d_reach - $t_su - $t_inv}]
+set t_odd  [expr {8.0 * $t_in - $d368 - $t_rep - $t_inv}]
+set t_cmp  [expr {$clk_period / 2.0 - 20.0 - $dd_su - $cmp_to_high_max - $t_inv}]
+set t_bound [expr {min($t_even, $t_odd, $t_cmp)}]
+set t_out 200.0             ;# at the ports, after the sample's clock
+if {$t_out > $t_bound} {
+    error "constraint.sdc: t_out $t_out ps exceeds the cadence's bound $t_bound ps"
+}
+set cmp_min 0.0             ;# CMP's earliest arrival
+set_input_delay -max [expr {$t_out + $t_inv + $cmp_to_high_max}] -clock clk8 -reference_pin $pd_s1_ck \
+    [get_ports dd_high]
+set_input_delay -min [expr {$cmp_min + $cmp_to_high_min}] -clock clk8 -reference_pin $pd_s1_ck \
+    [get_ports dd_high]
+
+set timed_out [get_ports {ce[*] fe[*] co[*] fo[*] pre intg cmp}]
+set flags [delete_from_list [all_outputs] $timed_out]
+set_output_delay -max [expr {$clk_period - $t_out}] -clock clk8 -reference_pin $pd_s1_ck $timed_out
+set_output_delay $io_delay -clock clk8 $flags
 # Every input comes from a kit buffer; every output drives one kit inverter (INVx1)
 # with a little wire.
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $inputs

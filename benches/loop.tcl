@@ -212,7 +212,8 @@ set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --codes $cl/c
     --vdd $vdd --period-ps [expr {$T * 1e12}] \
     --release-ns [expr {$t_rel * 1e9}] --window-ns [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}] \
     --end-ns [expr {$t_win1 * 1e9}] \
-    --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv]
+    --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv \
+    --acquire-phase-out $cl/acquire_phase.csv]
 puts $meas
 if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $cl/run.log] -> sec]} {
     puts "loop: closed analysis time $sec s"
@@ -228,11 +229,13 @@ if {[dict get $opts -lock] eq ""} {
         } else {
             puts "FAILED settle_model_error_pct not computed: no settle_ns from the transistors or no model_settle_ns from the model"
         }
-        if {[dict exists $mfig acquire] && ![catch {exec python3 -m tadlo.measure acquire-error \
-                --model [dict get $mfig acquire] --tran $cl/acquire.csv} ae]} {
+        # The output's phase error at each controller edge, the model's against the closed
+        # run's, from the release to the window's end (row model_acquire).
+        if {[dict exists $mfig acquire_phase] && [file exists $cl/acquire_phase.csv] && ![catch {exec python3 -m tadlo.measure acquire-error \
+                --model [dict get $mfig acquire_phase] --tran $cl/acquire_phase.csv} ae]} {
             puts $ae
         } else {
-            puts "FAILED acquire_model_error_pct not computed: no model trajectory, or [string map {= { }} [expr {[info exists ae] ? $ae : {}}]]"
+            puts "FAILED acquire_model_error_pct not computed: no phase error per controller edge from the model or the closed run, or [string map {= { }} [expr {[info exists ae] ? $ae : {}}]]"
         }
     }
 }

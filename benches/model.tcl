@@ -7,8 +7,9 @@
 #
 # The table file holds 'key = value' lines (corner, source, table_kind = line | fb,
 # cal_period_ps, and the parameters t_rd_ps, t_rep_ps, t_div4_ps, t_out_ps, t_cq_ps, dm_ps,
-# pd_offset_ps, dd_offset_pct, dd_sense, all required, and n0, optional), rows 'P delay_ps', and '#'
-# comments; -pd_offset_ps and -dd_offset_pct override the file's. Its corner must be the
+# pd_offset_ps, dd_offset_pct, dd_sense, clk8_cycles, pd_latency_ps, dd_latency_ps, all
+# required, and n0, optional), rows 'P delay_ps', rows 'odd P delay_ps' (the odd line's own
+# table, required), and '#' comments; -pd_offset_ps and -dd_offset_pct override the file's. Its corner must be the
 # one asked for. The file is read here and handed to model::run (benches/lib/model.tcl) as
 # the table, the fixed delays and the period, as the loop bench hands its calibration.
 # Prints even_lock_cycles, odd_lock_cycles and model_settle_ns; exits 1 when one of them
@@ -33,7 +34,7 @@ if {[file pathtype $path] ne "absolute" && ![file exists $path]} { set path [fil
 if {![file readable $path]} { puts stderr "model.tcl: cannot read $path"; exit 2 }
 set fh [open $path r]; set text [read $fh]; close $fh
 
-set info [dict create]; set fixed [dict create]; set table {}; set n 0
+set info [dict create]; set fixed [dict create]; set table {}; set odd {}; set n 0
 foreach raw [split $text \n] {
     incr n
     set line [string trim [lindex [split $raw #] 0]]
@@ -42,7 +43,8 @@ foreach raw [split $text \n] {
         if {[dict exists $info $k] || [dict exists $fixed $k]} { puts stderr "model.tcl: $path:$n: $k twice"; exit 2 }
         if {$k in {corner source table_kind cal_period_ps}} {
             dict set info $k $v
-        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct dd_sense n0}} {
+        } elseif {$k in {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct dd_sense n0
+                         clk8_cycles pd_latency_ps dd_latency_ps}} {
             if {![string is double -strict $v]} { puts stderr "model.tcl: $path:$n: $k is not a number"; exit 2 }
             dict set fixed $k $v
         } else {
@@ -51,8 +53,11 @@ foreach raw [split $text \n] {
     } elseif {[llength $line] == 2 && [string is double -strict [lindex $line 0]] \
                   && [string is double -strict [lindex $line 1]]} {
         lappend table {*}$line
+    } elseif {[llength $line] == 3 && [lindex $line 0] eq "odd" && [string is double -strict [lindex $line 1]] \
+                  && [string is double -strict [lindex $line 2]]} {
+        lappend odd {*}[lrange $line 1 2]
     } else {
-        puts stderr "model.tcl: $path:$n: not 'key = value' nor 'P delay_ps': $raw"; exit 2
+        puts stderr "model.tcl: $path:$n: not 'key = value', 'P delay_ps' nor 'odd P delay_ps': $raw"; exit 2
     }
 }
 if {![dict exists $info corner] || [dict get $info corner] ne [dict get $opts -corner]} {
@@ -68,7 +73,8 @@ foreach k {pd_offset_ps dd_offset_pct} {
 }
 set dir [dict get $opts -dir]
 if {$dir eq ""} { set dir [file join $root build run model_[dict get $opts -corner]] }
-lappend args -dir $dir -acquire [file join $dir acquire.csv]
+lappend args -dir $dir -acquire [file join $dir acquire.csv] -acquire_phase [file join $dir acquire_phase.csv] \
+    -odd_table $odd
 puts "model: corner [dict get $opts -corner], table $path\
     ([expr {[dict exists $info source] ? [dict get $info source] : {no source given}}])"
 if {[catch {model::run $table $fixed $period {*}$args} fig]} {

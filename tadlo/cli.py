@@ -47,7 +47,7 @@ def params_from_args(a):
     options; every key of REQUIRED_KEYS must come from one of them."""
     opt = {k: getattr(a, k) for k in PARAM_KEYS if getattr(a, k, None) is not None}
     if a.params:
-        if a.table:
+        if a.table or a.odd_table:
             raise ModelError("give either --params FILE or --table, not both")
         p, _ = read_params_file(a.params, **{PARAM_KEYS[k]: v for k, v in opt.items()})
         return p
@@ -65,7 +65,14 @@ def params_from_args(a):
         if fixed["n0"] != int(fixed["n0"]):
             raise ModelError(f"--n0 must be a whole number, got {fixed['n0']}")
         fixed["n0"] = int(fixed["n0"])
-    return make_params(_pairs(a.table), a.table_kind, a.cal_period_ps, fixed)
+    if "clk8_cycles" in fixed:
+        if fixed["clk8_cycles"] != int(fixed["clk8_cycles"]):
+            raise ModelError(f"--clk8-cycles must be a whole number, got {fixed['clk8_cycles']}")
+        fixed["clk8_cycles"] = int(fixed["clk8_cycles"])
+    if not a.odd_table:
+        raise ModelError("with --table, give --odd-table (the odd line's own delays)")
+    return make_params(_pairs(a.table), a.table_kind, a.cal_period_ps, fixed,
+                       odd_rows=_pairs(a.odd_table))
 
 
 def main(argv=None):
@@ -91,6 +98,11 @@ def main(argv=None):
         sp.add_argument("--dd-sense", type=float, help="duty detector's sense: 1 (HIGH = 1 above the "
                         "threshold, as designed) or -1 (HIGH = 1 below it), as measured")
         sp.add_argument("--n0", type=float, help="input edge whose E rise makes CLK8's first rise (default 2)")
+        sp.add_argument("--odd-table", help="'P delay_ps ...': the odd line's own delays (kind line: "
+                        "the line's; kind fb: whole, input rising crossing to DO's rise)")
+        sp.add_argument("--clk8-cycles", type=float, help="input periods in a CLK8 period, as counted")
+        sp.add_argument("--pd-latency-ps", type=float, help="FB's rise to PD_LATE's change")
+        sp.add_argument("--dd-latency-ps", type=float, help="CMP's rise to DD_HIGH's change")
         sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
 
     b = sub.add_parser("bench", help="bench model: lock times, the loop case's settling and trajectory")
@@ -98,6 +110,8 @@ def main(argv=None):
     b.add_argument("--lock", help="PE,PO: the loop bench's lock positions (default: solved here)")
     b.add_argument("--preset", help="PE0,PO0: the loop case's presets (default: PE + 3, PO - 3)")
     b.add_argument("--acquire", help="CSV file for the loop case's trajectory, one row a CLK8 edge")
+    b.add_argument("--acquire-phase", help="CSV file for the loop case's output phase error at each "
+                   "CLK8 edge to the step (tadlo.measure PHASE_HEADER)")
     b.add_argument("--pre-cycles", type=int, default=cosim.LOOP_PRE_CYCLES,
                    help="loop case: CLK8 cycles from the reset's release to the step (loop bench's PRE_CYCLES)")
     b.add_argument("--post-cycles", type=int, default=cosim.LOOP_POST_CYCLES,
@@ -115,7 +129,8 @@ def main(argv=None):
                 raise ModelError("--pre-cycles must be >= 1 and --post-cycles >= 10 (64 + 64 cycles)")
             return cosim.model_bench(params, a.build_dir, _pair_ints("lock", a.lock), a.pre_cycles,
                                      a.post_cycles, preset=_pair_ints("preset", a.preset),
-                                     acquire=a.acquire, duty=a.loop_duty)
+                                     acquire=a.acquire, duty=a.loop_duty,
+                                     acquire_phase=a.acquire_phase)
         return logicbench.main(params, a.build_dir, a.tb_vvp)
     except ModelError as exc:
         print(f"tadlo.cli: error: {exc}", file=sys.stderr)

@@ -65,15 +65,18 @@ position_of = loopcal.position_of
 
 def params_to_dict(p: Params):
     return {"table": [[int(a), float(b)] for a, b in zip(p.table.positions, p.table.delays)],
+            "odd_table": [[int(a), float(b)] for a, b in zip(p.odd_table.positions, p.odd_table.delays)],
             "t_rd": p.t_rd, "t_rep": p.t_rep, "t_div4": p.t_div4, "t_cq": p.t_cq, "t_out": p.t_out,
             "pd_offset": p.pd_offset, "dd_offset_pct": p.dd_offset_pct, "dm": p.dm, "n0": p.n0,
-            "dd_sense": p.dd_sense}
+            "dd_sense": p.dd_sense, "clk8_cycles": p.clk8_cycles, "pd_latency": p.pd_latency,
+            "dd_latency": p.dd_latency}
 
 
 def params_from_dict(d):
     d = dict(d)
     table = DelayTable(d.pop("table"))
-    return Params(table=table, **d)
+    odd = DelayTable(d.pop("odd_table"))
+    return Params(table=table, odd_table=odd, **d)
 
 
 def stimulus_of(case):
@@ -212,6 +215,17 @@ def write_acquire(rec, path):
         fh.write("\n".join(rows) + "\n")
 
 
+def phase_rows(rec, t_end):
+    """The loop case's output phase error at each CLK8 edge from the reset's release to
+    t_end (ps from the release; the loop bench's step): tadlo.measure.edge_phase_errors on
+    the model's own edge times, as the loop bench computes the transistors'."""
+    ps = 1e-12
+    c8 = np.array([e["t"] for e in rec["edges"]]) * ps
+    lock = [int(e["lock"] == "1") for e in rec["edges"]]
+    return measure.edge_phase_errors(c8, np.asarray(rec["t_in"]) * ps, np.asarray(rec["rise"]) * ps,
+                                     np.asarray(rec["fall"]) * ps, rec["period"] * ps, t_end * ps, lock)
+
+
 def capture_cases(params: Params, lock, late_frac=0.25):
     """Where the input's duty acts: the force path with both lines preset late by late_frac of
     a period (FB inside the input's high phase at 50 and 80% duty, after it at 20%), at each
@@ -275,10 +289,11 @@ def lock_figures(cases, records):
 
 
 def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
-                post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None, duty=None):
+                post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None, duty=None, acquire_phase=None):
     """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
     model_settle_ns (the loop's case), and writes the loop case's trajectory to ``acquire``
-    when given. Returns the exit status (0 when all were measured)."""
+    and its output phase error at each CLK8 edge to the step (:func:`phase_rows`) to
+    ``acquire_phase`` when given. Returns the exit status (0 when all were measured)."""
     cases = lock_cases()
     lcase, t_step, t_end, (pe, po) = loop_case(params, lock, pre_cycles, post_cycles, preset, duty)
     capture = capture_cases(params, (pe, po))
@@ -315,6 +330,14 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
             print(f"loop case: trajectory in {acquire}")
         except CosimError as exc:
             print(f"FAILED loop case trajectory: {exc}")
+            status = 1
+    if acquire_phase:
+        try:
+            pathlib.Path(acquire_phase).parent.mkdir(parents=True, exist_ok=True)
+            measure.write_phase(acquire_phase, phase_rows(rec, t_step))
+            print(f"loop case: phase error per controller edge in {acquire_phase}")
+        except measure.MeasureError as exc:
+            print(f"FAILED loop case phase error per controller edge: {str(exc).replace('=', ' ')}")
             status = 1
     try:
         print(f"model_settle_ns = {settle_of(rec, t_step, t_end):.4f}")

@@ -90,8 +90,8 @@ async def run_case(dut, params, case):
     after_lock = case.get("after_lock")     # edges to run after lock, or None: run them all
     k_lock = None
     nk = model.t_clk8.size
-    half = int(round(4 * stim.period))
-    quarter = int(round(2 * stim.period))
+    half = int(round(params.clk8_cycles / 2 * stim.period))      # half a CLK8 period
+    quarter = int(round(params.clk8_cycles / 4 * stim.period))
     for k in range(nk):
         await _wait_until(t0 + int(round(model.t_clk8[k])))
         pd_in, dd_in = _bits(dut, "pd_late"), _bits(dut, "dd_high")   # read at this edge

@@ -170,27 +170,89 @@ def unwrap(table, period_ps):
     return np.array(pos, float), np.array(dl, float)
 
 
-def solve(table, period_ps):
-    """Return (P_E, P_O, N): the even and odd lock positions, and the even's N."""
-    pos, dl = unwrap(table, period_ps)
-    if np.any(np.diff(dl) <= 0):
-        raise ValueError("solve: the delay does not rise with the position")
-    n = int(np.ceil(dl[0] / period_ps - 1e-9))
-    if n < 1:
-        n = 1
-    while True:
-        target = n * period_ps
-        if target > dl[-1]:
-            raise ValueError("solve: no even lock position in range (needs %.1f ps, top %.1f ps)"
-                             % (target, dl[-1]))
-        pe = float(np.interp(target, dl, pos))
-        target_o = target + period_ps / 2.0
-        if target_o <= dl[-1]:
-            po = float(np.interp(target_o, dl, pos))
-            return int(round(pe)), int(round(po)), n
-        raise ValueError("solve: the odd lock position lies beyond the line's span "
-                         "(needs %.1f ps, top %.1f ps)" % (target_o, dl[-1]))
+def position_values(table):
+    """A line's delay (ps) at every position 0 .. TOP from measured (P, delay_ps) pairs: the
+    one interpolation of the project (scipy.interpolate.PchipInterpolator, which keeps a
+    measured bow, never overshoots and takes a table that does not rise as it is). The pairs
+    must hold distinct whole positions, both ends 0 and TOP among them. Raises ValueError."""
+    from scipy.interpolate import PchipInterpolator
+    pts = sorted((float(p), float(d)) for p, d in table)
+    if len(pts) < 2:
+        raise ValueError("a delay table needs at least 2 pairs, got %d" % len(pts))
+    pos = np.array([p for p, _ in pts])
+    dl = np.array([d for _, d in pts])
+    if not (np.isfinite(pos).all() and np.isfinite(dl).all()):
+        raise ValueError("a delay table holds a value that is not finite")
+    if np.any(pos != np.round(pos)):
+        raise ValueError("a delay table holds a position that is not whole")
+    if np.any(np.diff(pos) == 0):
+        raise ValueError("a delay table holds a position twice")
+    if pos[0] != 0 or pos[-1] != TOP:
+        raise ValueError("a delay table must cover 0 to %d, got %g to %g" % (TOP, pos[0], pos[-1]))
+    return PchipInterpolator(pos, dl)(np.arange(TOP + 1))
 
+
+def lock_positions(fb_even, fb_odd, period_ps):
+    """The lock positions of both loops, the one solver of the project (the calibration's
+    ``solve`` and tadlo.model's even_lock_position and odd_lock_position call it).
+
+    fb_even[P]: the even loop's whole delay, input rising crossing to FB's rise, at every
+    position P = 0 .. TOP; fb_odd[P]: the odd path's delay in the same frame (its output's
+    edge less the even output's, plus fb_even, at equal input edges). The even loop locks at
+    the smallest P whose delay reaches N T, N the smallest whole number >= 1 that the line
+    reaches (the bang-bang detector's stable point: early below, late at it); the odd loop at
+    the smallest P whose delay reaches fb_even[P_E] + T / 2. Neither array need rise.
+    Returns (P_E, P_O, N); raises ValueError where no position reaches its target."""
+    fe = np.asarray(fb_even, float)
+    fo = np.asarray(fb_odd, float)
+    if fe.shape != (TOP + 1,) or fo.shape != (TOP + 1,):
+        raise ValueError("lock_positions needs delays at every position 0 .. %d" % TOP)
+    if not (np.isfinite(fe).all() and np.isfinite(fo).all()):
+        raise ValueError("lock_positions: a delay that is not finite")
+    if not period_ps > 0:
+        raise ValueError("lock_positions: the period must be positive")
+    n = max(1, int(np.ceil(fe[0] / period_ps - 1e-9)))
+    top = float(np.max(fe))
+    while n * period_ps <= top:
+        above = np.flatnonzero(fe >= n * period_ps)
+        if above.size:
+            pe = int(above[0])
+            return pe, odd_lock(fe[pe], fo, period_ps), n
+        n += 1
+    raise ValueError("solve: no even lock position in range (needs %.1f ps, top %.1f ps)"
+                     % (n * period_ps, top))
+
+
+def odd_lock(fb_even_pe, fb_odd, period_ps):
+    """The odd lock position: the smallest P whose odd delay (FB's frame, every position)
+    reaches the even loop's delay at its position, fb_even_pe, plus T / 2."""
+    fo = np.asarray(fb_odd, float)
+    target = float(fb_even_pe) + period_ps / 2.0
+    ao = np.flatnonzero(fo >= target)
+    if not ao.size:
+        raise ValueError("solve: the odd lock position lies beyond the line's span "
+                         "(needs %.1f ps, top %.1f ps)" % (target, float(np.max(fo))))
+    return int(ao[0])
+
+
+def solve(table, period_ps, odd_table=None, odd_offset_ps=0.0, whole=False):
+    """Return (P_E, P_O, N) from a table of FB delays (P, delay ps) by :func:`lock_positions`.
+
+    table: the even loop's FB delays, whole (``whole``) or known modulo T (whole periods are
+    then added so that the delay rises: :func:`unwrap`). odd_table: the odd line's own delays
+    (P, ps, input rising crossing to its output's rise, whole), to which odd_offset_ps is
+    added to put them in FB's frame (t_rep plus the odd arc's excess through the XOR); without
+    it the odd loop is solved on the even table (the two lines alike)."""
+    if whole:
+        pts = sorted(table)
+        if len(pts) < 2:
+            raise ValueError("solve: need two positions at least")
+    else:
+        pos, dl = unwrap(table, period_ps)
+        pts = list(zip(pos, dl))
+    fe = position_values(pts)
+    fo = fe if odd_table is None else position_values(odd_table) + float(odd_offset_ps)
+    return lock_positions(fe, fo, period_ps)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -431,6 +493,35 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
         raise ValueError("stair: CLK8's lag behind E spreads %.2f ps" % np.ptp(lags))
     out["t_div4_ps"] = float(np.mean(lags))
     out["n0"] = 2 * first
+    # CLK8's period, counted: the input rising crossings in each CLK8 period after the
+    # release (every period must hold the same whole number of them).
+    if c8.size < 3:
+        raise ValueError("stair: fewer than 3 CLK8 rises after the release: its period is not measured")
+    per = [int(np.count_nonzero((ref >= a) & (ref < b))) for a, b in zip(c8[:-1], c8[1:])]
+    if min(per) != max(per) or per[0] < 2:
+        raise ValueError("stair: CLK8's periods hold %d to %d input periods" % (min(per), max(per)))
+    out["clk8_cycles"] = per[0]
+    out["clk8_periods_n"] = len(per)
+    # The detectors' latencies: FB's rise to each crossing of PD_LATE (the phase detector
+    # compares at FB's rise and holds), and CMP's rise at the duty detector's pin to each
+    # crossing of DD_HIGH (it compares at CMP's rise and holds); the median over the changes
+    # (a compare near the threshold resolves more slowly).
+    cmp_r = measure.crossings(t, w["v(cmp)"], lvl, "rise")
+    for key, pin, src, span, name in (("pd_latency", "v(pd_late)", edges["fb"][0], T, "PD_LATE"),
+                                      ("dd_latency", "v(dd_high)", cmp_r, per[0] * T, "DD_HIGH")):
+        lg = []
+        for e in ("rise", "fall"):
+            for c in measure.crossings(t, w[pin], lvl, e):
+                if c <= t_release:
+                    continue
+                b = _latest_before(src, c)
+                if b is not None and c - b < span:
+                    lg.append((c - b) * 1e12)
+        if not lg:
+            raise ValueError("stair: %s did not change after the release: its latency is not measured" % name)
+        out[key + "_ps"] = float(np.median(lg))
+        out[key + "_max_ps"] = float(np.max(lg))
+        out[key + "_n"] = len(lg)
     # t_cq: CLK8's rise to PRE and INT at the analog pins, whose kit inverters drive light
     # loads as the code pins' do. CMP's inverter drives the duty detector's compare driver,
     # a heavier load, so its lag is a figure of its own (t_cmp_ps), held to the same spread.
@@ -517,6 +608,30 @@ def stair_table(res, max_spread_ps=1.5):
     return table, dm, spread
 
 
+def odd_line_table(res):
+    """The odd line's own delays (ps, input rising crossing to DO's rise) at every position it
+    measured (the mean of its clean edges), and below its lowest one the even line's delays
+    plus the odd line's excess at the lowest position both measured (the staircase keeps the
+    odd line above the even one). Returns ({P: delay}, {P: source}). Raises ValueError when
+    a position below the odd line's first is missing from the even line or no position is
+    common."""
+    ev, od = res["even"], res["odd"]
+    if not od:
+        raise ValueError("stair: no clean edge of the odd line")
+    common = sorted(set(ev) & set(od))
+    if not common:
+        raise ValueError("stair: no position measured by both lines")
+    table = {p: float(np.mean(v)) for p, v in od.items()}
+    src = {p: "odd line, %d clean edges" % len(v) for p, v in od.items()}
+    q = common[0]
+    exc = float(np.mean(od[q]) - np.mean(ev[q]))
+    for p in sorted(ev):
+        if p < min(od):
+            table[p] = float(np.mean(ev[p])) + exc
+            src[p] = "even line + the odd line's excess at %d (%.3f ps)" % (q, exc)
+    return table, src
+
+
 def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     """Prints a staircase run's figures as 'name = value' lines (see stair_analysis)."""
     res = stair_analysis(w, period_ps, t_release, vdd)
@@ -536,8 +651,17 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
         print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
     # its arc through the XOR and buffer against the even line's).
-    print("dm_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))
+    print("dm_equal_codes_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))
+    # The odd line's own table, measured (the model's D_O), and with it the model's dm: only
+    # the odd arc's excess through the XOR and buffer (DO to CKOUT's fall less DE to its rise).
+    odd, src = odd_line_table(res)
+    for p in sorted(odd):
+        print("odd_delay_ps(%d) = %.4f   # %s" % (p, odd[p], src[p]))
+    print("dm_ps = %.4f" % (res["t_out_odd_ps"] - res["t_out_ps"]))
     print("n0 = %d" % res["n0"])
+    print("clk8_cycles = %d   # input periods in each of %d CLK8 periods" % (res["clk8_cycles"], res["clk8_periods_n"]))
+    for k in ("pd_latency", "dd_latency"):
+        print("%s_ps = %.4f   # median of %d changes, longest %.3f ps" % (k, res[k + "_ps"], res[k + "_n"], res[k + "_max_ps"]))
     print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
     return res, table
 
@@ -563,7 +687,11 @@ def _cli(argv=None):
                     help="largest spread of the clean edges of one position (the first edge after a step against the held ones)")
     b = sub.add_parser("solve")
     b.add_argument("--period-ps", type=float, required=True)
-    b.add_argument("--table", required=True)
+    b.add_argument("--table", required=True, help="P,D,P,D,...: the even loop's FB delays")
+    b.add_argument("--whole", action="store_true", help="the table's delays are whole (not modulo T)")
+    b.add_argument("--odd-table", default=None, help="P,D,...: the odd line's own delays, input to its output")
+    b.add_argument("--odd-offset-ps", type=float, default=0.0,
+                   help="added to the odd table to put it in FB's frame (t_rep + the odd arc's excess)")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "fb-delay":
@@ -606,7 +734,13 @@ def _cli(argv=None):
             if len(vals) % 2 or not vals:
                 raise ValueError("solve: the table needs pairs P,D")
             table = [(int(vals[i]), vals[i + 1]) for i in range(0, len(vals), 2)]
-            pe, po, n = solve(table, args.period_ps)
+            odd = None
+            if args.odd_table is not None:
+                ov = [float(x) for x in args.odd_table.split(",")]
+                if len(ov) % 2 or not ov:
+                    raise ValueError("solve: the odd table needs pairs P,D")
+                odd = [(int(ov[i]), ov[i + 1]) for i in range(0, len(ov), 2)]
+            pe, po, n = solve(table, args.period_ps, odd, args.odd_offset_ps, args.whole)
             print("pos_even = %d\npos_odd = %d\nperiods = %d" % (pe, po, n))
     except (ValueError, OSError, KeyError, measure.MeasureError) as e:
         print("tadlo.loopcal: %s" % e, file=sys.stderr)

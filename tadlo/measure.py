@@ -400,29 +400,135 @@ def edges_to_lock(rows):
     raise MeasureError("lock never rises in the trajectory")
 
 
-def acquire_model_error_pct(model, tran, swing=3.0):
-    """The model's acquisition against the transistors' from the same preset (%): the larger of
-    (i) 100 |n_model - n_tran| / n_tran, n the CLK8 edges from the release to LOCK high, and
-    (ii) 100 x the mean over edges 0 .. max(n) of (|dPE| + |dPO|) / 2 / ``swing``, where
-    dP(k) = (P_model(k) - P_model(0)) - (P_tran(k) - P_tran(0)) and ``swing`` is the preset's
-    distance from lock (3 steps). ``model`` and ``tran`` are trajectories (lists of rows).
-    Raises :class:`MeasureError` when a trajectory never locks or ends before edge max(n)."""
-    if not swing > 0:
-        raise MeasureError("swing must be positive")
-    n_m, n_t = edges_to_lock(model), edges_to_lock(tran)
-    if n_t < 1:
-        raise MeasureError("the transistors' LOCK is high at the first edge: no acquisition to compare")
-    n = max(n_m, n_t)
-    if len(model) <= n or len(tran) <= n:
-        raise MeasureError(f"trajectories of {len(model)} and {len(tran)} edges; edge {n} is needed")
-    cyc = 100.0 * abs(n_m - n_t) / n_t
-    d = []
-    for k in range(n + 1):
-        de = (model[k]["pe"] - model[0]["pe"]) - (tran[k]["pe"] - tran[0]["pe"])
-        do = (model[k]["po"] - model[0]["po"]) - (tran[k]["po"] - tran[0]["po"])
-        d.append((abs(de) + abs(do)) / 2.0)
-    code = 100.0 * float(np.mean(d)) / swing
-    return max(cyc, code), cyc, code, n_m, n_t
+PHASE_HEADER = ["edge", "t_ns", "lock", "n", "rise_err_ps", "fall_err_ps"]
+
+
+def edge_phase_errors(clk8, ref, rise, fall, period, t_end, lock=None):
+    """The output's phase error at each controller edge (s in, ps out): for each CLK8 rising
+    edge k (``clk8``, from the reset's release) whose cycle [clk8[k], clk8[k+1]) ends by
+    ``t_end``, the mean over the input rising edges ``ref`` in that cycle of
+
+      rise_err = the output rising edge within half a period of the input edge - the input
+                 edge (the pairing of :func:`phase_error_ps`: the even loop's error), and
+      fall_err = the output falling edge within (r, r + T] - r - T / 2 (the odd loop's: the
+                 falling edge's error against half a period).
+
+    The mean over a whole controller cycle (an even number of input edges) cancels the lines'
+    alternation from one input edge to the next (a DE rise makes one output rise, a DE fall
+    the next, through unlike arcs), which the model does not carry. ``lock``: the LOCK flag
+    after each edge (one a CLK8 edge; default 0). Returns rows (dicts of PHASE_HEADER).
+    Raises :class:`MeasureError` for a cycle with no input edge, or an input edge without
+    exactly one output edge of each kind."""
+    clk8 = np.asarray(clk8, dtype=float)
+    ref = np.asarray(ref, dtype=float)
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if clk8.size < 2:
+        raise MeasureError("fewer than 2 CLK8 edges: no controller cycle")
+    if np.any(np.diff(clk8) <= 0):
+        raise MeasureError("CLK8 edges do not strictly increase")
+    rows = []
+    for k in range(clk8.size - 1):
+        a, b = clk8[k], clk8[k + 1]
+        if b > t_end:
+            break
+        r = ref[(ref >= a) & (ref < b)]
+        if r.size == 0:
+            raise MeasureError(f"no input rising edge in the controller cycle from {a * 1e9:.4f} ns")
+        er = pair_edges(r, rise, period)
+        ef = pair_edges(r, fall, period, center=period / 2.0) - period / 2.0
+        rows.append(dict(edge=k, t_ns=float(a * 1e9), lock=int(lock[k]) if lock is not None else 0,
+                         n=int(r.size), rise_err_ps=float(er.mean() * 1e12),
+                         fall_err_ps=float(ef.mean() * 1e12)))
+    if not rows:
+        raise MeasureError("no whole controller cycle before the end")
+    return rows
+
+
+def write_phase(path, rows):
+    """Write per-edge phase errors (:func:`edge_phase_errors`) as CSV with :data:`PHASE_HEADER`."""
+    with open(path, "w") as fh:
+        fh.write(",".join(PHASE_HEADER) + "\n")
+        for r in rows:
+            fh.write(",".join(f"{r[k]:.6f}" if k in ("t_ns", "rise_err_ps", "fall_err_ps") else str(r[k])
+                              for k in PHASE_HEADER) + "\n")
+
+
+def read_phase(path):
+    """Read a per-edge phase error CSV (:data:`PHASE_HEADER`, edges 0, 1, 2 ...). Raises
+    :class:`MeasureError` for a missing file, another header, a short, non-numeric or
+    non-finite row, edges out of sequence, or no rows."""
+    try:
+        with open(path) as fh:
+            lines = [ln.strip() for ln in fh.read().splitlines() if ln.strip()]
+    except OSError as exc:
+        raise MeasureError(f"{path}: cannot read phase errors: {exc}") from exc
+    if not lines or [h.strip() for h in lines[0].split(",")] != PHASE_HEADER:
+        raise MeasureError(f"{path}: header must be {','.join(PHASE_HEADER)}")
+    rows = []
+    for n, ln in enumerate(lines[1:], start=2):
+        f = ln.split(",")
+        if len(f) != len(PHASE_HEADER):
+            raise MeasureError(f"{path}:{n}: {len(f)} fields, expected {len(PHASE_HEADER)}")
+        try:
+            r = {k: (float(x) if k in ("t_ns", "rise_err_ps", "fall_err_ps") else int(x))
+                 for k, x in zip(PHASE_HEADER, f)}
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{n}: not a number: {exc}") from exc
+        if not all(np.isfinite(r[k]) for k in ("t_ns", "rise_err_ps", "fall_err_ps")):
+            raise MeasureError(f"{path}:{n}: a value that is not finite")
+        if r["edge"] != len(rows):
+            raise MeasureError(f"{path}:{n}: edge {r['edge']}, expected {len(rows)}")
+        if r["lock"] not in (0, 1) or r["n"] < 1:
+            raise MeasureError(f"{path}:{n}: lock must be 0 or 1 and n at least 1")
+        rows.append(r)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
+
+
+MIN_ACQUIRE_EDGES = 8     # controller edges both acquisitions must hold at least
+MIN_INITIAL_PS = 0.5      # an initial phase error below this is no acquisition to compare
+
+
+def acquire_model_error_pct(model, tran):
+    """The model's acquisition against the transistors' from the same preset (%), the row
+    model_acquire: 100 x RMS(model - transistors) / (the preset's initial phase error).
+
+    ``model`` and ``tran`` are per-edge phase errors (:func:`edge_phase_errors`, read by
+    :func:`read_phase`), edge 0 the first CLK8 edge after the reset's release, to the end of
+    the measured window. The difference is taken at every edge both hold, on the rising
+    edges' error (the even loop) and on the falling edges' error against half a period (the
+    odd loop, which moves only the falling edges), one RMS over both. The preset's initial
+    phase error is the transistors' distance at edge 0 from where their loops settle (the
+    mean of each error over the edges with LOCK high), as an RMS over the two errors alike.
+    Returns (figure, rms_ps, initial_ps, edges compared). Raises :class:`MeasureError` when
+    the two hold different numbers of edges (more than one apart), fewer than
+    :data:`MIN_ACQUIRE_EDGES`, the transistors never lock, or the initial error is under
+    :data:`MIN_INITIAL_PS`."""
+    if abs(len(model) - len(tran)) > 1:
+        raise MeasureError(f"the model's acquisition holds {len(model)} controller edges and the "
+                           f"transistors' {len(tran)}: not the same window")
+    n = min(len(model), len(tran))
+    if n < MIN_ACQUIRE_EDGES:
+        raise MeasureError(f"{n} controller edges to compare; at least {MIN_ACQUIRE_EDGES} are needed")
+    for rows in (model, tran):
+        if [r["edge"] for r in rows[:n]] != list(range(n)):
+            raise MeasureError("the controller edges are not numbered 0, 1, 2 ...")
+    rm = np.array([r["rise_err_ps"] for r in model[:n]])
+    fm = np.array([r["fall_err_ps"] for r in model[:n]])
+    rt = np.array([r["rise_err_ps"] for r in tran[:n]])
+    ft = np.array([r["fall_err_ps"] for r in tran[:n]])
+    locked = np.array([bool(r["lock"]) for r in tran[:n]])
+    if not locked.any():
+        raise MeasureError("the transistors' LOCK never rises within the compared edges")
+    d = np.concatenate((rm - rt, fm - ft))
+    rms = float(np.sqrt(np.mean(d ** 2)))
+    initial = float(np.sqrt(((rt[0] - rt[locked].mean()) ** 2 + (ft[0] - ft[locked].mean()) ** 2) / 2.0))
+    if not initial >= MIN_INITIAL_PS:
+        raise MeasureError(f"the preset's initial phase error is {initial:.3f} ps (under "
+                           f"{MIN_INITIAL_PS} ps): no acquisition to compare")
+    return 100.0 * rms / initial, rms, initial, n
 
 
 def settle_model_error_pct(model_ns, tran_ns):
@@ -596,6 +702,24 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     return fig, rows_a
 
 
+def acquire_phase(w, vdd, period, release, t_end, read_delay=None):
+    """A closed run's per-edge phase errors (:func:`edge_phase_errors`) from the reset's
+    release to ``t_end`` (s; the measured window's end): CLK8's, the input's and CKOUT's
+    edges from the waves ``w``, LOCK read ``read_delay`` s after each CLK8 edge (default
+    :data:`READ_DELAY_CYCLES` input periods), as :func:`trajectory` reads it."""
+    if read_delay is None:
+        read_delay = READ_DELAY_CYCLES * period
+    t = w["time"]
+    c8 = clk8_edges(t, w["v(clk8)"], vdd, release, t_end)
+    if c8[-1] + read_delay > t[-1]:
+        raise MeasureError("a CLK8 edge's LOCK reading lies outside the run")
+    lock = np.interp(c8 + read_delay, t, w["v(lock)"]) > vdd / 2.0
+    ref = input_edges(t, w["v(ckp)"], w["v(ckn)"], "rise")
+    rise = output_edges(t, w["v(ckout)"], vdd, "rise")
+    fall = output_edges(t, w["v(ckout)"], vdd, "fall")
+    return edge_phase_errors(c8, ref, rise, fall, period, t_end, lock.astype(int))
+
+
 def window_figures(w, vdd, period, t0, t1):
     """Duty (%), signed phase error (ps) and jitter (ps, the larger of rise and fall) of one run
     over the window [t0, t1) (s), as in :func:`loop_figures`."""
@@ -676,9 +800,13 @@ def _cli(argv=None):
     lp.add_argument("--supply", nargs="+", default=["i(vdda)"],
                     help="current vector(s) of the analog supply sources; their powers are added")
     lp.add_argument("--acquire-out", default=None, help="write run A's trajectory here (CSV)")
-    ae = sub.add_parser("acquire-error", help="acquire_model_error_pct of two trajectory CSV files")
-    ae.add_argument("--model", required=True)
-    ae.add_argument("--tran", required=True)
+    lp.add_argument("--acquire-phase-out", default=None,
+                    help="write run A's phase error at each CLK8 edge from the release to --end-ns "
+                         "here (CSV, PHASE_HEADER)")
+    ae = sub.add_parser("acquire-error", help="acquire_model_error_pct of two per-edge phase error "
+                        "CSV files (PHASE_HEADER)")
+    ae.add_argument("--model", required=True, help="the model's (tadlo.cli bench --acquire-phase)")
+    ae.add_argument("--tran", required=True, help="the closed run's (loop --acquire-phase-out)")
     se = sub.add_parser("settle-error", help="settle_model_error_pct of two settling times")
     se.add_argument("--model-ns", type=float, required=True)
     se.add_argument("--tran-ns", type=float, required=True)
@@ -709,11 +837,10 @@ def _cli(argv=None):
                 print(f"{name}.within = {int(row['all'])}")
             return 0
         if a.cmd == "acquire-error":
-            err, cyc, code, n_m, n_t = acquire_model_error_pct(read_acquire(a.model), read_acquire(a.tran))
-            print(f"acquire_lock_edges_model = {n_m}")
-            print(f"acquire_lock_edges_tran = {n_t}")
-            print(f"acquire_cycles_error_pct = {cyc:.4f}")
-            print(f"acquire_code_error_pct = {code:.4f}")
+            err, rms, initial, n = acquire_model_error_pct(read_phase(a.model), read_phase(a.tran))
+            print(f"acquire_edges = {n}")
+            print(f"acquire_rms_ps = {rms:.4f}")
+            print(f"acquire_initial_ps = {initial:.4f}")
             print(f"acquire_model_error_pct = {err:.4f}")
             return 0
         if a.cmd == "settle-error":
@@ -742,6 +869,17 @@ def _cli(argv=None):
                                  a.average, a.min_hold_cycles)
         if a.acquire_out:
             write_acquire(a.acquire_out, rows)
+        phase_failure = None
+        if a.acquire_phase_out:
+            # A run whose per-edge phase error cannot be measured still gives its other
+            # figures; acquire_model_error_pct then has no transistors' file and fails.
+            if os.path.exists(a.acquire_phase_out):
+                os.remove(a.acquire_phase_out)
+            try:
+                write_phase(a.acquire_phase_out, acquire_phase(wa, a.vdd, a.period_ps * 1e-12,
+                                                               a.release_ns * ns, a.end_ns * ns))
+            except MeasureError as exc:
+                phase_failure = str(exc)
     except (_waves.WaveError, MeasureError) as exc:
         print(f"tadlo.measure: error: {exc}", file=sys.stderr)
         return 2
@@ -752,6 +890,9 @@ def _cli(argv=None):
     if "settle_failure" in fig:
         msg = fig["settle_failure"].replace("=", " ")
         print(f"FAILED settle_ns not measured: {msg}")
+    if phase_failure is not None:
+        print(f"FAILED the closed run's phase error per controller edge not measured: "
+              f"{phase_failure.replace('=', ' ')}")
     return 0
 
 

@@ -55,7 +55,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 from tadlo import loopcal
 
@@ -88,10 +87,11 @@ def _finite(name, x, lo=None, hi=None, lo_open=False):
 class DelayTable:
     """D(P) of one line, ps, at every position 0 .. 368, from measured (P, delay_ps) pairs.
 
-    The pairs must include both ends (0 and 368), hold whole, distinct positions, and rise
-    strictly with P (a line's delay grows by one fine step a position). Between the pairs the
-    delay is interpolated by a monotone cubic (scipy.interpolate.PchipInterpolator), which keeps
-    a measured bow and never overshoots.
+    The pairs must include both ends (0 and 368) and hold whole, distinct positions. Between
+    the pairs the delay is interpolated by tadlo.loopcal.position_values (a shape-preserving
+    cubic, scipy.interpolate.PchipInterpolator), which keeps a measured bow and never
+    overshoots. A table that does not rise everywhere (a faulty or mismatched line) is taken
+    as measured; ``falls`` lists the pairs of neighbouring positions where it does not rise.
     """
 
     def __init__(self, pairs):
@@ -111,17 +111,17 @@ class DelayTable:
         order = np.argsort(pos)
         pos = np.array(pos)[order]
         dl = np.array(dl)[order]
-        if np.any(np.diff(pos) == 0):
-            raise ModelError("a delay table holds a position twice")
-        if pos[0] != 0 or pos[-1] != TOP:
-            raise ModelError(f"a delay table must cover 0 to {TOP}, got {pos[0]} to {pos[-1]}")
-        if np.any(np.diff(dl) <= 0):
-            k = int(np.argmax(np.diff(dl) <= 0))
-            raise ModelError(f"the delay does not rise from P = {pos[k]} ({dl[k]} ps) to "
-                             f"P = {pos[k + 1]} ({dl[k + 1]} ps)")
+        try:
+            values = loopcal.position_values(list(zip(pos, dl)))
+        except ValueError as exc:
+            raise ModelError(str(exc)) from None
         self.positions = pos
         self.delays = dl
-        self.values = PchipInterpolator(pos, dl)(np.arange(TOP + 1))
+        self.values = values
+        # A measured table need not rise (a mismatched line, a faulty stage): the model runs
+        # it as it is, and says where it falls.
+        fall = np.flatnonzero(np.diff(dl) <= 0)
+        self.falls = [(int(pos[k]), int(pos[k + 1])) for k in fall]
 
     def __call__(self, p):
         if not (0 <= p <= TOP) or int(p) != p:
@@ -178,8 +178,14 @@ class Params:
     dd_sense   the duty detector's sense, as measured (benches/dd_offset.tcl -nominal-only's
                sense_nominal): +1 HIGH = 1 when the duty is above its threshold (the designed
                sense), -1 HIGH = 1 when it is below (an inverted detector)
-    dm         the odd line's extra delay at equal codes (mismatch)
+    dm         the odd path's extra delay: with odd_table, only the odd arc's excess through
+               the XOR and buffer; without it, the odd line's at equal codes as well
     n0         input edge (counted from 0 after reset) whose E rise makes CLK8's first rise
+    odd_table  DelayTable of the odd line's own delay (from E's edge), measured; None: the
+               even line's table (the two lines alike)
+    clk8_cycles  input periods in a CLK8 period (measured by counting: 8 by design)
+    pd_latency   FB's rise to PD_LATE's change (the phase detector's compare)
+    dd_latency   CMP's rise at the pin to DD_HIGH's change (the duty detector's compare)
     """
 
     table: DelayTable
@@ -193,10 +199,24 @@ class Params:
     dm: float = 0.0
     dd_sense: int = 1
     n0: int = 2
+    odd_table: DelayTable | None = None
+    clk8_cycles: int = 8
+    pd_latency: float = 0.0
+    dd_latency: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.table, DelayTable):
             raise ModelError("Params.table must be a DelayTable")
+        if self.odd_table is None:
+            self.odd_table = self.table
+        if not isinstance(self.odd_table, DelayTable):
+            raise ModelError("Params.odd_table must be a DelayTable")
+        if int(self.clk8_cycles) != self.clk8_cycles or not 2 <= self.clk8_cycles <= 64 \
+                or int(self.clk8_cycles) % 2:
+            raise ModelError(f"clk8_cycles must be an even whole number 2 .. 64, got {self.clk8_cycles!r}")
+        self.clk8_cycles = int(self.clk8_cycles)
+        self.pd_latency = _finite("pd_latency", self.pd_latency, 0.0, 1000.0)
+        self.dd_latency = _finite("dd_latency", self.dd_latency, 0.0, 1000.0)
         for name in ("t_rd", "t_rep", "t_div4", "t_cq"):
             setattr(self, name, _finite(name, getattr(self, name), 0.0, lo_open=True))
         self.t_out = self.t_rep if self.t_out is None else _finite("t_out", self.t_out, 0.0, lo_open=True)
@@ -217,6 +237,11 @@ class Params:
     def fb_delay(self, p):
         """The even loop's delay, input to FB: t_rd + D(P) + t_rep."""
         return self.t_rd + self.table(p) + self.t_rep
+
+    def odd_fb_delay(self, p):
+        """The odd path in FB's frame: t_rd + D_O(P) + dm + t_rep (its output edge less the
+        even output's, plus the even loop's delay, at equal input edges)."""
+        return self.t_rd + self.odd_table(p) + self.dm + self.t_rep
 
 
 @dataclass
@@ -292,7 +317,8 @@ class PhaseModel:
         self.T = stim.period
         self.t_in = stim.rising()
         self.t_e = self.t_in + params.t_rd + stim.path_shift()
-        idx = params.n0 + 8 * np.arange((stim.cycles - params.n0 + 7) // 8)
+        div = params.clk8_cycles
+        idx = params.n0 + div * np.arange((stim.cycles - params.n0 + div - 1) // div)
         idx = idx[idx < stim.cycles]
         self.t_clk8 = self.t_e[idx] + params.t_div4
         self.pd_stuck = pd_stuck
@@ -330,7 +356,7 @@ class PhaseModel:
         while n < self.s.cycles and self.t_e[n] < t:
             pe, po = self._code_at(self.t_e[n])
             self._de.append(self.t_e[n] + self.p.table(pe))
-            self._do.append(self.t_e[n] + self.p.table(po) + self.p.dm)
+            self._do.append(self.t_e[n] + self.p.odd_table(po) + self.p.dm)
             n += 1
 
     def input_high(self, x):
@@ -350,7 +376,7 @@ class PhaseModel:
             if t_fb >= t:
                 return
             late = self.input_high(t_fb + self.p.pd_offset)
-            self._pd_times.append(t_fb)
+            self._pd_times.append(t_fb + self.p.pd_latency)   # LATE changes this much later
             self._pd_vals.append(int(late))
             self.pd_log.append((t_fb, int(late)))
             self._pd_n = n + 2
@@ -415,7 +441,7 @@ class PhaseModel:
             u = self.high_time(a, b) / (b - a)
             thr = 0.5 + self.p.dd_offset_pct / 100.0
             high = int(u > thr) if self.p.dd_sense > 0 else int(u < thr)
-            self._dd_times.append((t_c, high))
+            self._dd_times.append((t_c + self.p.dd_latency, high))
             self.dd_log.append((t_c, high, u))
             self._window = None
         if k + 1 >= self.t_clk8.size:
@@ -453,26 +479,30 @@ def open_loop(params, period, duty, pe, po, cycles=64):
     return m
 
 
+def _lock(params, period):
+    fe = np.array([params.fb_delay(p) for p in range(TOP + 1)])
+    fo = np.array([params.odd_fb_delay(p) for p in range(TOP + 1)])
+    try:
+        return loopcal.lock_positions(fe, fo, period)
+    except ValueError as exc:
+        raise ModelError(str(exc)) from None
+
+
 def even_lock_position(params, period):
-    """The smallest P at which the loop equation's error FB - N T changes from early to late
-    (the bang-bang detector's stable point), with its N: solves t_rd + D(P) + t_rep = N T."""
-    d = np.array([params.fb_delay(p) for p in range(TOP + 1)])
-    n_lo = int(math.ceil(d[0] / period))
-    for n in range(max(n_lo, 1), int(d[-1] // period) + 1):
-        above = np.flatnonzero(d >= n * period)
-        if above.size:
-            return int(above[0]), n
-    raise ModelError(f"no even lock position: the FB delay spans {d[0]:.1f} to {d[-1]:.1f} ps "
-                     f"and holds no whole number of {period:.3f} ps periods")
+    """The even lock position and its N (tadlo.loopcal.lock_positions, the project's one
+    solver): the smallest P whose FB delay t_rd + D(P) + t_rep reaches N T."""
+    pe, _, n = _lock(params, period)
+    return pe, n
 
 
 def odd_lock_position(params, period, pe):
-    """The P at which D(P) + dm - D(pe) first reaches T / 2."""
-    target = params.table(pe) + period / 2.0 - params.dm
-    above = np.flatnonzero(params.table.values >= target)
-    if not above.size:
-        raise ModelError("no odd lock position within the line's span")
-    return int(above[0])
+    """The smallest P at which the odd path reaches the even one's (at pe) plus T / 2:
+    D_O(P) + dm - D(pe) >= T / 2 (the rule of tadlo.loopcal.lock_positions)."""
+    fo = np.array([params.odd_fb_delay(p) for p in range(TOP + 1)])
+    try:
+        return loopcal.odd_lock(params.fb_delay(int(pe)), fo, period)
+    except ValueError as exc:
+        raise ModelError(str(exc)) from None
 
 
 # ---------------------------------------------------------------------------------------------
@@ -481,10 +511,11 @@ def odd_lock_position(params, period, pe):
 
 PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
               "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
-              "dm_ps": "dm", "n0": "n0", "dd_sense": "dd_sense"}
+              "dm_ps": "dm", "n0": "n0", "dd_sense": "dd_sense", "clk8_cycles": "clk8_cycles",
+              "pd_latency_ps": "pd_latency", "dd_latency_ps": "dd_latency"}
 # Every parameter a file or a command line must give: the model assumes none of them.
 REQUIRED_KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps",
-                 "dd_offset_pct", "dd_sense")
+                 "dd_offset_pct", "dd_sense", "clk8_cycles", "pd_latency_ps", "dd_latency_ps")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 
@@ -498,7 +529,7 @@ def read_params_file(path, **override):
             text = fh.read()
     except OSError as exc:
         raise ModelError(f"cannot read {path}: {exc}") from None
-    vals, info, rows = {}, {}, []
+    vals, info, rows, odd = {}, {}, [], []
     for i, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -515,29 +546,48 @@ def read_params_file(path, **override):
                 raise ModelError(f"{path}:{i}: unknown key {key!r}")
             continue
         f = line.split()
+        if len(f) == 3 and f[0] == "odd":
+            odd.append((_finite(f"{path}:{i} position", f[1]), _finite(f"{path}:{i} delay", f[2])))
+            continue
         if len(f) != 2:
-            raise ModelError(f"{path}:{i}: not a 'P delay_ps' row nor 'key = value': {raw!r}")
+            raise ModelError(f"{path}:{i}: not a 'P delay_ps' row, an 'odd P delay_ps' row nor "
+                             f"'key = value': {raw!r}")
         rows.append((_finite(f"{path}:{i} position", f[0]), _finite(f"{path}:{i} delay", f[1])))
     for key in REQUIRED_KEYS:
         if key not in vals:
             raise ModelError(f"{path}: missing {key}")
+    if not odd:
+        raise ModelError(f"{path}: no 'odd P delay_ps' rows (the odd line's own table)")
     info["given"] = sorted(PARAM_KEYS[k] for k in vals)
     return make_params(rows, info.get("table_kind", "line"), info.get("cal_period_ps"),
-                       {PARAM_KEYS[k]: v for k, v in vals.items()}, override), info
+                       {PARAM_KEYS[k]: v for k, v in vals.items()}, override, odd), info
 
 
-def make_params(rows, kind, cal_period, fixed, override=None):
+def make_params(rows, kind, cal_period, fixed, override=None, odd_rows=None):
+    """Params from table rows of one kind (line: one line's delay; fb: whole FB delays, input
+    to FB; fbmod: FB delays modulo cal_period) and the fixed parameters. odd_rows: the odd
+    line's own delays, as one line's delay (kind line) or whole from the input's rising
+    crossing to DO's rise (kind fb); None: the even line's table for both lines."""
     kw = dict(fixed)
     kw.update({k: v for k, v in (override or {}).items() if v is not None})
+    for k in ("clk8_cycles", "n0", "dd_sense"):
+        if k in kw and float(kw[k]) == int(float(kw[k])):
+            kw[k] = int(float(kw[k]))
     if kind == "line":
         table = DelayTable(rows)
+        odd = None if odd_rows is None else DelayTable(odd_rows)
     elif kind == "fb":
         # Whole FB delays (the loop calibration's, periods included): less the fixed delays.
         table = DelayTable([(p, _finite("FB delay", d) - kw["t_rd"] - kw["t_rep"]) for p, d in rows])
+        odd = None if odd_rows is None else \
+            DelayTable([(p, _finite("odd delay", d) - kw["t_rd"]) for p, d in odd_rows])
     elif kind == "fbmod":
         if cal_period is None:
             raise ModelError("an FB table modulo the period needs cal_period_ps")
+        if odd_rows is not None:
+            raise ModelError("an FB table modulo the period takes no odd rows")
         table = DelayTable.from_fb_delays(rows, float(cal_period), kw["t_rd"], kw["t_rep"])
+        odd = None
     else:
         raise ModelError(f"table_kind must be line, fb or fbmod, got {kind!r}")
-    return Params(table=table, **kw)
+    return Params(table=table, odd_table=odd, **kw)

@@ -51,7 +51,8 @@ def test_solve_known_line():
     # lies half a period later, at P = 132.8
     table = [(p, (100 + 1.6 * p) % T_PS) for p in (0, 64, 128, 192, 256, 320, 368)]
     pe, po, n = loopcal.solve(table, T_PS)
-    assert (pe, po, n) == (68, 133, 1)
+    # the first positions at or past the targets: N T at 67.7, D(68) + T/2 at 133.1
+    assert (pe, po, n) == (68, 134, 1)
 
 
 def test_solve_order_does_not_matter():
@@ -120,10 +121,12 @@ def test_whole_delay_rounds_to_the_steady_value(steady, first, whole):
 
 
 def test_solve_with_whole_delays_far_apart():
-    # positions 184 steps apart, whole delays: D(P) = 150 + 1.6 P, N = 1 at P = 36.5
+    # positions 184 steps apart, whole delays: D(P) = 150 + 1.6 P, N = 1 at P = 36.5, the
+    # odd at D(37) + T/2 = 102.1
     table = [(p, 150 + 1.6 * p) for p in (0, 184, 368)]
     pe, po, n = loopcal.solve(table, T_PS)
-    assert (pe, po, n) == (36, 102, 1)
+    assert (pe, po, n) == (37, 103, 1)
+    assert loopcal.solve(table, T_PS, whole=True) == (37, 103, 1)
 
 
 def test_fb_delay_after_leaves_out_earlier_edges():
@@ -210,7 +213,7 @@ def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
 
 def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
                 t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None,
-                kick=0.0, t_cmp=None, int_extra=0.0):
+                kick=0.0, t_cmp=None, int_extra=0.0, pd_lat=25.0, dd_lat=40.0, c8_div=8):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
     line steps to the next entry of its list t_cqc after each rise at its output."""
@@ -273,8 +276,8 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
     ck = np.sort(np.concatenate((lines["e"] + t_out * ps, lines["o"] + t_out_o * ps)))
     w["v(ckout)"] = _level(ck, t, 0)
     e_r = togg[0::2]
-    c8 = e_r[1::4] + t_div4 * ps
-    c8t = np.sort(np.concatenate((c8, c8 + 4 * T)))
+    c8 = e_r[1::c8_div // 2] + t_div4 * ps
+    c8t = np.sort(np.concatenate((c8, c8 + c8_div / 2 * T)))
     w["v(clk8)"] = _level(c8t, t, 0)
     seq = {"pre": [], "int": [], "cmp": []}
     lv = {"pre": 1, "int": 0, "cmp": 0}
@@ -288,6 +291,11 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
             seq[pin].append(x + lag * ps)
     for k in seq:
         w["v(%s)" % k] = _level(sorted(seq[k]), t, lv[k])
+    # The detectors: LATE changes pd_lat after FB's 3rd and 5th rises, HIGH dd_lat after
+    # CMP's 1st and 2nd rises.
+    w["v(pd_late)"] = _level([fbt[4] + pd_lat * ps, fbt[8] + pd_lat * ps], t, 0)
+    cmp_r = [x + (t_cq if t_cmp is None else t_cmp) * ps for m, x in enumerate(c8) if m % 3 == 1]
+    w["v(dd_high)"] = _level([cmp_r[0] + dd_lat * ps, cmp_r[1] + dd_lat * ps], t, 0)
     return w, rel
 
 
@@ -308,6 +316,42 @@ def test_stair_known_answer():
     assert res["t_out_ps"] == pytest.approx(30.0, abs=0.05)
     assert res["t_out_odd_ps"] == pytest.approx(33.0, abs=0.05)
     assert res["first_fb_ps"] == pytest.approx(38.0 + 150.0 + 36.0, abs=0.05)
+
+
+def test_stair_measures_clk8_period_odd_table_and_latencies():
+    # CLK8 every 8 input periods, counted; the odd line's own delays (d_e + dm from E's edge,
+    # so t_rd + d_e + dm from the input), and below its first position the even line's plus
+    # its excess there; the detectors' latencies
+    w, rel = stair_waves(dm=2.0)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["clk8_cycles"] == 8
+    assert res["pd_latency_ps"] == pytest.approx(25.0, abs=0.05)
+    assert res["dd_latency_ps"] == pytest.approx(40.0, abs=0.05)
+    odd, src = loopcal.odd_line_table(res)
+    for p in set(LIST_O[1:]):
+        assert odd[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0, abs=0.05), p
+    assert odd[0] == pytest.approx(38.0 + 150.0 + 2.0, abs=0.05)
+    assert "even line" in src[0] and "odd line" in src[64]
+
+
+def test_stair_factor_two_in_clk8_period_and_latencies():
+    # CLK8 every 4 input periods, latencies doubled: each figure follows
+    w, rel = stair_waves(pd_lat=50.0, dd_lat=80.0, c8_div=4)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["clk8_cycles"] == 4
+    assert res["pd_latency_ps"] == pytest.approx(50.0, abs=0.05)
+    assert res["dd_latency_ps"] == pytest.approx(80.0, abs=0.05)
+
+
+def test_stair_detector_that_never_changes_fails():
+    w, rel = stair_waves()
+    w["v(pd_late)"] = np.zeros_like(w["time"])
+    with pytest.raises(ValueError, match="PD_LATE"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    w, rel = stair_waves()
+    w["v(dd_high)"] = np.zeros_like(w["time"])
+    with pytest.raises(ValueError, match="DD_HIGH"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
 
 
 def test_stair_factor_two_and_sign():

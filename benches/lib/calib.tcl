@@ -12,7 +12,12 @@
 #           rise at each measured position (kind fb of benches/lib/model.tcl)
 #   FIXED   dict of the model's other parameters at the corner, ps unless named: t_rd_ps,
 #           t_rep_ps, t_div4_ps, t_cq_ps, t_out_ps, dm_ps, pd_offset_ps, dd_offset_pct,
-#           dd_sense (the duty detector's measured sense, 1 or -1)
+#           dd_sense (the duty detector's measured sense, 1 or -1), clk8_cycles (input
+#           periods in a CLK8 period, counted in the staircase), pd_latency_ps and
+#           dd_latency_ps (FB's rise to PD_LATE's change, CMP's rise to DD_HIGH's)
+#   ODD_TABLE flat list P D ...: the odd line's own delay (ps, input rising crossing to DO's
+#           rise) at each position it measured, below its first the even line's plus its
+#           excess there
 #   PE PO   the lock positions at 4.8 GHz (tadlo.loopcal solve on the table)
 #   CAL     dict of the run folders: stair, pd_offset, dd_offset
 # Procedure: run_model ?-preset {PE0 PO0}? (below).
@@ -136,6 +141,8 @@ proc stair_deck {d} {
     append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n" $drivers
     append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
     set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
+    # The detectors' outputs: their latencies (FB's rise to LATE's change, CMP's to HIGH's).
+    append v " v(PD_LATE) v(DD_HIGH)"
     foreach p $pins { append v " v($p)" }
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\nwrdata waves.txt $v\necho bench-done\n.endc\n.end\n"
     circuit::write $d/deck.sp $deck
@@ -229,11 +236,14 @@ proc calibrate {} {
     circuit::write $sd/figures.txt $out\n
     puts $out
     set table {}
+    set ODD_TABLE {}
     foreach line [split $out \n] {
         if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend table $P $d }
+        if {[regexp {^odd_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend ODD_TABLE $P $d }
     }
+    if {[llength $ODD_TABLE] < 4} { error "calibration: the staircase gave no odd line's table" }
     set FIXED [dict create]
-    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0} {
+    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0 clk8_cycles pd_latency_ps dd_latency_ps} {
         set v [figure $out $k]
         if {$v eq ""} { error "calibration: the staircase gave no $k" }
         dict set FIXED $k $v
@@ -264,6 +274,7 @@ proc calibrate {} {
     puts "dd_offset: sense_nominal = $v"
     dict set FIXED dd_sense $v
     dict for {k v} $FIXED { puts "model parameter $k = $v" }
+    foreach {P d} $ODD_TABLE { puts "model odd table $P = $d" }
 }
 
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
@@ -279,7 +290,11 @@ if {[dict get $opts -lock] ne ""} {
     exit 0
 } else {
     calibrate
-    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,]]
+    # The project's one lock solver (tadlo.loopcal lock_positions, as the model's): the even
+    # table whole, the odd line's own table put in FB's frame by t_rep and the odd arc's dm.
+    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,] \
+        --whole --odd-table [join $ODD_TABLE ,] \
+        --odd-offset-ps [expr {[dict get $FIXED t_rep_ps] + [dict get $FIXED dm_ps]}]]
     puts $solved
     if {![regexp {pos_even = (\d+)} $solved -> PE] || ![regexp {pos_odd = (\d+)} $solved -> PO]} {
         puts stderr "loop.tcl: no lock positions in: $solved"; exit 1
@@ -294,10 +309,13 @@ if {[dict get $opts -lock] ne ""} {
 # OFFSET_E and PO + OFFSET_O, as benches/loop.tcl presets them), with its 20 ps step
 # PRE_CYCLES controller cycles after the reset's release and POST_CYCLES more. Writes
 # model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o: one row per CLK8 rising
-# edge of that case from the reset's release) in the run folder. Returns the model's figures
-# (even_lock_cycles, odd_lock_cycles, model_settle_ns, as measured) and acquire, the file's path.
+# edge of that case from the reset's release) and model/acquire_phase.csv (the output's phase
+# error at each CLK8 edge from the release to the step: edge,t_ns,lock,n,rise_err_ps,
+# fall_err_ps) in the run folder. Returns the model's figures (even_lock_cycles,
+# odd_lock_cycles, model_settle_ns, as measured), acquire and acquire_phase, the files' paths
+# (acquire_phase absent when the model could not measure it: its FAILED line is printed).
 proc run_model {args} {
-    global table FIXED T PE PO PRE_CYCLES POST_CYCLES dir
+    global table ODD_TABLE FIXED T PE PO PRE_CYCLES POST_CYCLES DUTY dir
     # The loop bench's offsets: OFFSET_E and OFFSET_O (+3, -3), or one OFFSET above and below.
     set oe [expr {[info exists ::OFFSET_E] ? $::OFFSET_E : $::OFFSET}]
     set oo [expr {[info exists ::OFFSET_O] ? $::OFFSET_O : -$::OFFSET}]
@@ -308,11 +326,14 @@ proc run_model {args} {
     }
     if {![info exists table] || ![llength $table]} { error "the model needs this run's calibration (not -lock)" }
     set acq [file join $dir model acquire.csv]
+    set aph [file join $dir model acquire_phase.csv]
+    file delete -force $acq $aph
     set fig [model::run $table $FIXED [expr {$T * 1e12}] -kind fb -lock [list $PE $PO] \
                  -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES -duty $DUTY \
-                 -dir [file join $dir model] -acquire $acq]
+                 -dir [file join $dir model] -acquire $acq -acquire_phase $aph -odd_table $ODD_TABLE]
     if {![file exists $acq]} { error "run_model: the model wrote no $acq" }
     dict set fig acquire $acq
+    if {[file exists $aph]} { dict set fig acquire_phase $aph }
     return $fig
 }
 if {$bench eq "model"} {

@@ -222,8 +222,10 @@ def phase_rows(rec, t_end):
     ps = 1e-12
     c8 = np.array([e["t"] for e in rec["edges"]]) * ps
     lock = [int(e["lock"] == "1") for e in rec["edges"]]
+    start = measure.preset_start([e["pe"] for e in rec["edges"]], [e["po"] for e in rec["edges"]])
     return measure.edge_phase_errors(c8, np.asarray(rec["t_in"]) * ps, np.asarray(rec["rise"]) * ps,
-                                     np.asarray(rec["fall"]) * ps, rec["period"] * ps, t_end * ps, lock)
+                                     np.asarray(rec["fall"]) * ps, rec["period"] * ps, t_end * ps, lock,
+                                     start)
 
 
 def capture_cases(params: Params, lock, late_frac=0.25):

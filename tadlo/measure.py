@@ -403,7 +403,20 @@ def edges_to_lock(rows):
 PHASE_HEADER = ["edge", "t_ns", "lock", "n", "rise_err_ps", "fall_err_ps"]
 
 
-def edge_phase_errors(clk8, ref, rise, fall, period, t_end, lock=None):
+def preset_start(pe, po):
+    """The first controller edge of the acquisition: the edge after the one at which the
+    codes first leave their value at edge 0 (the reset's), which is the preset's arrival
+    through the force path. Every output edge paired in that edge's cycle and after has
+    come through the lines with the preset or a later code. Raises when the codes never
+    change."""
+    pe, po = list(pe), list(po)
+    for k in range(1, min(len(pe), len(po))):
+        if pe[k] != pe[0] or po[k] != po[0]:
+            return k + 1
+    raise MeasureError("the codes never leave their reset value: no preset, no acquisition")
+
+
+def edge_phase_errors(clk8, ref, rise, fall, period, t_end, lock=None, start=0):
     """The output's phase error at each controller edge (s in, ps out): for each CLK8 rising
     edge k (``clk8``, from the reset's release) whose cycle [clk8[k], clk8[k+1]) ends by
     ``t_end``, the mean over the input rising edges ``ref`` in that cycle of
@@ -416,7 +429,8 @@ def edge_phase_errors(clk8, ref, rise, fall, period, t_end, lock=None):
     The mean over a whole controller cycle (an even number of input edges) cancels the lines'
     alternation from one input edge to the next (a DE rise makes one output rise, a DE fall
     the next, through unlike arcs), which the model does not carry. ``lock``: the LOCK flag
-    after each edge (one a CLK8 edge; default 0). Returns rows (dicts of PHASE_HEADER).
+    after each edge (one a CLK8 edge; default 0). Rows start at edge ``start`` (numbered from
+    the release; :func:`preset_start`). Returns rows (dicts of PHASE_HEADER).
     Raises :class:`MeasureError` for a cycle with no input edge, or an input edge without
     exactly one output edge of each kind."""
     clk8 = np.asarray(clk8, dtype=float)
@@ -428,7 +442,7 @@ def edge_phase_errors(clk8, ref, rise, fall, period, t_end, lock=None):
     if np.any(np.diff(clk8) <= 0):
         raise MeasureError("CLK8 edges do not strictly increase")
     rows = []
-    for k in range(clk8.size - 1):
+    for k in range(int(start), clk8.size - 1):
         a, b = clk8[k], clk8[k + 1]
         if b > t_end:
             break
@@ -455,7 +469,8 @@ def write_phase(path, rows):
 
 
 def read_phase(path):
-    """Read a per-edge phase error CSV (:data:`PHASE_HEADER`, edges 0, 1, 2 ...). Raises
+    """Read a per-edge phase error CSV (:data:`PHASE_HEADER`, edges numbered from the release,
+    consecutive from the first row's). Raises
     :class:`MeasureError` for a missing file, another header, a short, non-numeric or
     non-finite row, edges out of sequence, or no rows."""
     try:
@@ -477,8 +492,10 @@ def read_phase(path):
             raise MeasureError(f"{path}:{n}: not a number: {exc}") from exc
         if not all(np.isfinite(r[k]) for k in ("t_ns", "rise_err_ps", "fall_err_ps")):
             raise MeasureError(f"{path}:{n}: a value that is not finite")
-        if r["edge"] != len(rows):
-            raise MeasureError(f"{path}:{n}: edge {r['edge']}, expected {len(rows)}")
+        if rows and r["edge"] != rows[-1]["edge"] + 1:
+            raise MeasureError(f"{path}:{n}: edge {r['edge']}, expected {rows[-1]['edge'] + 1}")
+        if r["edge"] < 0:
+            raise MeasureError(f"{path}:{n}: a negative edge number")
         if r["lock"] not in (0, 1) or r["n"] < 1:
             raise MeasureError(f"{path}:{n}: lock must be 0 or 1 and n at least 1")
         rows.append(r)
@@ -496,8 +513,10 @@ def acquire_model_error_pct(model, tran):
     model_acquire: 100 x RMS(model - transistors) / (the preset's initial phase error).
 
     ``model`` and ``tran`` are per-edge phase errors (:func:`edge_phase_errors`, read by
-    :func:`read_phase`), edge 0 the first CLK8 edge after the reset's release, to the end of
-    the measured window. The difference is taken at every edge both hold, on the rising
+    :func:`read_phase`), edges numbered from the reset's release, from the edge after the
+    preset's arrival (:func:`preset_start`) to the end of the measured window. The difference
+    is taken at every edge both hold (from the later of the two first edges, at most one
+    apart), on the rising
     edges' error (the even loop) and on the falling edges' error against half a period (the
     odd loop, which moves only the falling edges), one RMS over both. The preset's initial
     phase error is the transistors' distance at edge 0 from where their loops settle (the
@@ -506,15 +525,18 @@ def acquire_model_error_pct(model, tran):
     the two hold different numbers of edges (more than one apart), fewer than
     :data:`MIN_ACQUIRE_EDGES`, the transistors never lock, or the initial error is under
     :data:`MIN_INITIAL_PS`."""
+    k0 = max(model[0]["edge"], tran[0]["edge"])
+    if abs(model[0]["edge"] - tran[0]["edge"]) > 1:
+        raise MeasureError(f"the model's acquisition starts at controller edge {model[0]['edge']} and "
+                           f"the transistors' at {tran[0]['edge']}: not the same preset's arrival")
+    model = [r for r in model if r["edge"] >= k0]
+    tran = [r for r in tran if r["edge"] >= k0]
     if abs(len(model) - len(tran)) > 1:
         raise MeasureError(f"the model's acquisition holds {len(model)} controller edges and the "
                            f"transistors' {len(tran)}: not the same window")
     n = min(len(model), len(tran))
     if n < MIN_ACQUIRE_EDGES:
         raise MeasureError(f"{n} controller edges to compare; at least {MIN_ACQUIRE_EDGES} are needed")
-    for rows in (model, tran):
-        if [r["edge"] for r in rows[:n]] != list(range(n)):
-            raise MeasureError("the controller edges are not numbered 0, 1, 2 ...")
     rm = np.array([r["rise_err_ps"] for r in model[:n]])
     fm = np.array([r["fall_err_ps"] for r in model[:n]])
     rt = np.array([r["rise_err_ps"] for r in tran[:n]])
@@ -702,11 +724,12 @@ def loop_figures(wa, ca, wb, cb, vdd, period, release, window, step, end_a, end_
     return fig, rows_a
 
 
-def acquire_phase(w, vdd, period, release, t_end, read_delay=None):
+def acquire_phase(w, rows, vdd, period, release, t_end, read_delay=None):
     """A closed run's per-edge phase errors (:func:`edge_phase_errors`) from the reset's
     release to ``t_end`` (s; the measured window's end): CLK8's, the input's and CKOUT's
     edges from the waves ``w``, LOCK read ``read_delay`` s after each CLK8 edge (default
-    :data:`READ_DELAY_CYCLES` input periods), as :func:`trajectory` reads it."""
+    :data:`READ_DELAY_CYCLES` input periods), as :func:`trajectory` reads it; ``rows``, the
+    run's trajectory, gives the preset's arrival (:func:`preset_start`)."""
     if read_delay is None:
         read_delay = READ_DELAY_CYCLES * period
     t = w["time"]
@@ -714,10 +737,11 @@ def acquire_phase(w, vdd, period, release, t_end, read_delay=None):
     if c8[-1] + read_delay > t[-1]:
         raise MeasureError("a CLK8 edge's LOCK reading lies outside the run")
     lock = np.interp(c8 + read_delay, t, w["v(lock)"]) > vdd / 2.0
+    start = preset_start([r["pe"] for r in rows], [r["po"] for r in rows])
     ref = input_edges(t, w["v(ckp)"], w["v(ckn)"], "rise")
     rise = output_edges(t, w["v(ckout)"], vdd, "rise")
     fall = output_edges(t, w["v(ckout)"], vdd, "fall")
-    return edge_phase_errors(c8, ref, rise, fall, period, t_end, lock.astype(int))
+    return edge_phase_errors(c8, ref, rise, fall, period, t_end, lock.astype(int), start)
 
 
 def window_figures(w, vdd, period, t0, t1):
@@ -876,7 +900,7 @@ def _cli(argv=None):
             if os.path.exists(a.acquire_phase_out):
                 os.remove(a.acquire_phase_out)
             try:
-                write_phase(a.acquire_phase_out, acquire_phase(wa, a.vdd, a.period_ps * 1e-12,
+                write_phase(a.acquire_phase_out, acquire_phase(wa, rows, a.vdd, a.period_ps * 1e-12,
                                                                a.release_ns * ns, a.end_ns * ns))
             except MeasureError as exc:
                 phase_failure = str(exc)

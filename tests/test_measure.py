@@ -375,42 +375,114 @@ def traj(pe, po, lock_at):
                  lock=int(k >= lock_at), lol_e=0, lol_o=0) for k, (a, b) in enumerate(zip(pe, po))]
 
 
+def phase_rows(rise, fall, lock_at, start=5):
+    return [dict(edge=start + k, t_ns=1.0 + k, lock=int(k >= lock_at), n=8, rise_err_ps=float(r),
+                 fall_err_ps=float(f)) for k, (r, f) in enumerate(zip(rise, fall))]
+
+
+def test_edge_phase_errors_known_answer():
+    """Input rising edges every T; CLK8 every 8 T. Cycle k's output rises come e_k ps late,
+    with +-1.5 ps alternating from one input edge to the next (the lines' rise/fall arcs);
+    the falls come T/2 + f_k with +-0.7 ps: each cycle's mean is e_k and f_k exactly, and
+    the LOCK flags and the start edge pass through."""
+    n8 = 6
+    ref = np.arange(8 * n8 + 4) * T + 3 * T
+    c8 = ref[::8][: n8 + 1] - 0.3 * T
+    e = [5.0, 4.0, 2.5, 1.0, -1.0, 0.5]
+    f = [-5.0, -3.0, -1.0, 0.0, 0.5, 0.0]
+    k = np.minimum(np.arange(ref.size) // 8, n8 - 1)
+    alt = np.where(np.arange(ref.size) % 2 == 0, 1.0, -1.0)
+    rise = ref + (np.array(e)[k] + 1.5 * alt) * PS
+    fall = ref + T / 2 + (np.array(f)[k] + 0.7 * alt) * PS
+    rows = m.edge_phase_errors(c8, ref, rise, fall, T, c8[-1], lock=[0, 0, 0, 1, 1, 1, 1], start=1)
+    assert [r["edge"] for r in rows] == [1, 2, 3, 4, 5]
+    assert [r["n"] for r in rows] == [8] * 5
+    assert [r["rise_err_ps"] for r in rows] == pytest.approx(e[1:], abs=1e-6)
+    assert [r["fall_err_ps"] for r in rows] == pytest.approx(f[1:], abs=1e-6)
+    assert [r["lock"] for r in rows] == [0, 0, 1, 1, 1]
+    # an output edge missing in a cycle fails; so does a cycle without input edges
+    with pytest.raises(m.MeasureError, match="expected exactly 1"):
+        m.edge_phase_errors(c8, ref, np.delete(rise, 20), fall, T, c8[-1])
+    with pytest.raises(m.MeasureError, match="no input rising edge"):
+        m.edge_phase_errors(c8, ref[ref < c8[3]], rise, fall, T, c8[-1])
+
+
+def test_preset_start():
+    assert m.preset_start([0, 0, 0, 82, 82], [0, 0, 0, 136, 136]) == 4
+    assert m.preset_start([0, 0, 0, 0, 0], [0, 0, 5, 5, 5]) == 3
+    with pytest.raises(m.MeasureError, match="never leave"):
+        m.preset_start([0] * 5, [0] * 5)
+
+
 def test_acquire_model_error_known_answers():
-    tran = traj([103, 102, 101, 100, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200, 201, 200], 4)
-    # the same moves from another start (the comparison is of moves) and the same lock edge: 0
-    same = traj([113, 112, 111, 110, 111, 110, 111, 110], [187, 188, 189, 190, 191, 190, 191, 190], 4)
-    assert m.acquire_model_error_pct(same, tran)[0] == pytest.approx(0.0)
-    # locks at edge 6 instead of 4: cycles 50%; its codes lag one edge (|dPE| = 1 at edges 1..3, ...)
-    late = traj([103, 103, 102, 101, 100, 101, 100, 101], [197, 197, 198, 199, 200, 201, 200, 201], 6)
-    err, cyc, code, n_m, n_t = m.acquire_model_error_pct(late, tran)
-    assert (n_m, n_t) == (6, 4)
-    assert cyc == pytest.approx(50.0)
-    d = [0, 1, 1, 1, 1, 1, 1]   # |dPE| = |dPO| at edges 0..6
-    assert code == pytest.approx(100 * np.mean(d) / 3)
-    assert err == pytest.approx(max(cyc, code))
-    # the larger of the two, in both orders: codes far off with the same lock edge
-    far = traj([103, 99, 95, 91, 91, 91, 91, 91], [197, 197, 197, 197, 197, 197, 197, 197], 4)
-    err2, cyc2, code2, _, _ = m.acquire_model_error_pct(far, tran)
-    assert cyc2 == 0.0 and err2 == pytest.approx(code2) and code2 > 100
-    # relative to the transistors' count, not the model's
-    assert m.acquire_model_error_pct(tran, late)[1] == pytest.approx(100 * 2 / 6)
+    # the transistors: from 6 ps late (rise) and 6 ps early (fall) to 0, lock from edge 4
+    rt = [6, 4, 2, 0, 0, 0, 0, 0, 0, 0]
+    ft = [-6, -4, -2, 0, 0, 0, 0, 0, 0, 0]
+    tran = phase_rows(rt, ft, 4)
+    assert m.acquire_model_error_pct(tran, tran) == (0.0, 0.0, pytest.approx(6.0), 10)
+    # the model 1 ps later on every rise and fall: RMS 1 ps over an initial 6 ps
+    late = phase_rows([x + 1 for x in rt], [x + 1 for x in ft], 4)
+    err, rms, initial, n = m.acquire_model_error_pct(late, tran)
+    assert (rms, initial, n) == (pytest.approx(1.0), pytest.approx(6.0), 10)
+    assert err == pytest.approx(100 / 6)
+    # 2 ps on the falls alone (the odd loop): RMS over both kinds, sqrt(4 / 2)
+    odd = phase_rows(rt, [x + 2 for x in ft], 4)
+    assert m.acquire_model_error_pct(odd, tran)[1] == pytest.approx(np.sqrt(2.0))
+    # twice the step: 12, 8, 4 ps where the transistors have 6, 4, 2: the rise errors differ by
+    # 6, 4, 2 and the falls alike: RMS sqrt(2 (36 + 16 + 4) / 20) = sqrt(5.6)
+    x2 = phase_rows([2 * x for x in rt], [2 * x for x in ft], 4)
+    err2, rms2, _, _ = m.acquire_model_error_pct(x2, tran)
+    assert rms2 == pytest.approx(np.sqrt(5.6)) and err2 == pytest.approx(100 * np.sqrt(5.6) / 6)
+    # the denominator is the transistors': the other order divides by the model's preset, 12 ps
+    assert m.acquire_model_error_pct(tran, x2)[2] == pytest.approx(12.0)
+    # a settled offset counts from where the loop settles: +3 ps everywhere leaves 6 ps
+    off = phase_rows([x + 3 for x in rt], [x + 3 for x in ft], 4)
+    assert m.acquire_model_error_pct(tran, off)[2] == pytest.approx(6.0)
+    # starts one edge apart: compared from the later
+    err3, _, _, n3 = m.acquire_model_error_pct(phase_rows(rt[1:], ft[1:], 3, start=6), tran)
+    assert n3 == 9 and err3 == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("case, why", [
     ("never", "never rises"),
-    ("short", "edge 3 is needed"),
-    ("at0", "first edge"),
+    ("short", "at least 8"),
+    ("window", "not the same window"),
+    ("start", "not the same preset"),
+    ("flat", "initial phase error"),
 ])
 def test_acquire_model_error_fails(case, why):
-    tran = traj([103, 102, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200], 3)
+    rt = [6, 4, 2, 0, 0, 0, 0, 0, 0, 0]
+    ft = [-6, -4, -2, 0, 0, 0, 0, 0, 0, 0]
+    model, tran = phase_rows(rt, ft, 4), phase_rows(rt, ft, 4)
     if case == "never":
-        model = traj([103] * 6, [197] * 6, 99)
+        tran = phase_rows(rt, ft, 99)
     elif case == "short":
-        model = traj([103, 102, 101], [197, 198, 199], 2)   # ends at edge 2; the transistors lock at 3
+        model, tran = phase_rows(rt[:6], ft[:6], 4), phase_rows(rt[:6], ft[:6], 4)
+    elif case == "window":
+        model = phase_rows(rt[:7], ft[:7], 4)
+    elif case == "start":
+        model = phase_rows(rt, ft, 4, start=8)
     else:
-        model, tran = tran, traj([103] * 6, [197] * 6, 0)
+        tran = phase_rows([0.2] * 10, [0.1] * 10, 0)
     with pytest.raises(m.MeasureError, match=why):
         m.acquire_model_error_pct(model, tran)
+
+
+def test_phase_csv_round_trip_and_garbled(tmp_path):
+    rows = phase_rows([6, 4, 2], [-6, -4, -2], 2)
+    p = tmp_path / "acquire_phase.csv"
+    m.write_phase(p, rows)
+    assert p.read_text().splitlines()[0] == "edge,t_ns,lock,n,rise_err_ps,fall_err_ps"
+    assert m.read_phase(p) == rows
+    text = p.read_text()
+    for bad, why in [(text.replace("fall_err_ps", "fall"), "header"), (text.replace("4.000000", "4.o"), "not a number"),
+                     (text.replace("\n6,", "\n7,"), "expected 6"), (text + "8,1.0,1\n", "fields"),
+                     (text.replace("4.000000", "nan"), "not finite"), (text.splitlines()[0] + "\n", "no rows")]:
+        p.write_text(bad)
+        with pytest.raises(m.MeasureError, match=why):
+            m.read_phase(p)
+    with pytest.raises(m.MeasureError, match="cannot read"):
+        m.read_phase(tmp_path / "none.csv")
 
 
 def test_acquire_csv_round_trip_and_garbled(tmp_path):
@@ -663,14 +735,18 @@ def test_cli_model_errors(tmp_path):
     p, fig = run_cli("--model-ns", 11.0, "--tran-ns", 0.0, cmd="settle-error")
     assert p.returncode != 0 and not fig
     a, b = tmp_path / "m.csv", tmp_path / "t.csv"
-    m.write_acquire(a, traj([103, 103, 102, 101, 100, 101, 100, 101], [197, 197, 198, 199, 200, 201, 200, 201], 6))
-    m.write_acquire(b, traj([103, 102, 101, 100, 101, 100, 101, 100], [197, 198, 199, 200, 201, 200, 201, 200], 4))
+    rt = [6, 4, 2, 0, 0, 0, 0, 0, 0, 0]
+    ft = [-6, -4, -2, 0, 0, 0, 0, 0, 0, 0]
+    m.write_phase(a, phase_rows([x + 1 for x in rt], [x + 1 for x in ft], 4))
+    m.write_phase(b, phase_rows(rt, ft, 4))
     p, fig = run_cli("--model", a, "--tran", b, cmd="acquire-error")
     assert p.returncode == 0, p.stderr
-    assert fig["acquire_model_error_pct"] == pytest.approx(50.0)
-    assert (fig["acquire_lock_edges_model"], fig["acquire_lock_edges_tran"]) == (6, 4)
+    assert fig["acquire_model_error_pct"] == pytest.approx(100 / 6, abs=1e-3)
+    assert fig["acquire_rms_ps"] == pytest.approx(1.0, abs=1e-3) and fig["acquire_edges"] == 10
     b.write_text("edge,t_ns\n")
     p, fig = run_cli("--model", a, "--tran", b, cmd="acquire-error")
+    assert p.returncode != 0 and not fig
+    p, fig = run_cli("--model", a, "--tran", tmp_path / "missing.csv", cmd="acquire-error")
     assert p.returncode != 0 and not fig
 
 

@@ -18,7 +18,9 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    edge after reset gives the whole periods), t_rd, t_rep, t_div4, t_cq, t_out and dm. The
    detectors' nominal thresholds come from `pd_offset.tcl -nominal-only 1` and
    `dd_offset.tcl -nominal-only 1` in sub-folders, run beside it. The even lock position
-   solves D(P_E) = N T for the smallest whole N; the odd one D(P_O) = D(P_E) + T/2.
+   is the smallest P with D(P_E) >= N T for the smallest whole N; the odd one the smallest
+   with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table (tadlo.loopcal
+   lock_positions, the solver the model uses too).
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus, its
    output delay 40 ps, a flip-flop's clock-to-output), 4.8 GHz, 20% input duty, input
    edges of 12 ps from 10 to 90% through 100 ohm into the stated pin load (20 fF x cfac on
@@ -71,11 +73,14 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    cycles and dated by the last of them, stays within 2 ps of the mean of the last 64
    cycles, and holds there for 64 cycles at least);
    settle_model_error_pct (100 |model - transistors| / transistors on settle_ns);
-   acquire_model_error_pct: the model's and the closed run's acquisitions from the same
-   preset (closed/acquire.csv and the model's model/acquire.csv, one row a CLK8 edge from
-   the release: positions and flags), the larger of 100 |n_model - n_tran| / n_tran (n:
-   CLK8 edges from the release to LOCK high) and 100 x the mean over edges 0 .. max(n) of
-   (|dP_E| + |dP_O|) / 2 / 3, with dP = (P_model(k) - P_model(0)) - (P_tran(k) - P_tran(0));
+   acquire_model_error_pct (row model_acquire, at most 20%): the model's and the closed run's
+   acquisitions from the same preset, as the output's phase error at each CLK8 edge from the
+   edge after the preset's arrival to the window's end (closed/acquire_phase.csv, written by
+   tadlo.measure loop from closed/waves.txt, and the model's model/acquire_phase.csv): each
+   edge's mean over its cycle's input edges of the rising edge's error and of the falling
+   edge's error against half a period, 100 x RMS(model - transistors, both errors) / the
+   transistors' initial distance from their settled error (the page on the phase-domain
+   model, section What the agreement figures test; closed/acquire.csv keeps the codes);
    and transistors (counted through the hierarchy of the analog top).
 
 By hand only, `-line-seed N` runs the bench with the even and the odd line each carrying its

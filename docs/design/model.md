@@ -17,23 +17,31 @@ section Line codes.
 |---|---|
 | input | t_in(n) = t_first + n T + s(n), s(n) the phase steps at or before the edge; high on [t_in(n), t_in(n) + d T) |
 | receiver + div2 | E and O toggle at t_E(n) = t_in(n) + t_rd (+ any step of the path's delay); E rises at even n |
-| div4 | CLK8 rises at t_8(k) = t_E(n0 + 8 k) + t_div4 (n0 = 2: Q rises at E's second rising edge after reset) |
+| div4 | CLK8 rises at t_8(k) = t_E(n0 + M k) + t_div4 (n0 = 2: Q rises at E's second rising edge after reset; M = clk8_cycles, the input periods of a CLK8 period, counted in the staircase: 8 by design) |
 | controller | the RTL itself; its outputs (codes, PRE, INT, CMP) reach the analog pins at t_c(k) = t_8(k) + t_cq |
-| lines | an edge takes the code in force when it enters: t_DE(n) = t_E(n) + D(P_E(t_E(n))), t_DO(n) = t_E(n) + D(P_O(t_E(n))) + dm |
+| lines | an edge takes the code in force when it enters: t_DE(n) = t_E(n) + D(P_E(t_E(n))), t_DO(n) = t_E(n) + D_O(P_O(t_E(n))) + dm, D_O the odd line's own table, dm the odd arc's excess through the XOR and buffer |
 | XOR + buffer | CKOUT = not (DE xor DO), t_out later: each DE and DO edge toggles it (CKOUT = 0 in reset) |
 | replica | FB rises at t_DE(n) + t_rep, n even |
-| phase detector | at each FB rise, LATE = input high at t_FB + pd_offset; held to the next compare; read at t_8(k) |
-| duty detector | over INT (t_c(k) to t_c(k+1), 8 input cycles) the duty u of CKOUT; at CMP's rise HIGH = u > 50% + dd_offset with dd_sense = +1 (the designed sense), HIGH = u < 50% + dd_offset with dd_sense = -1 (an inverted detector); held; read at the edge that ends CMP |
+| phase detector | at each FB rise, LATE = input high at t_FB + pd_offset; it changes pd_latency after FB's rise and is held to the next compare; read at t_8(k) |
+| duty detector | over INT (t_c(k) to t_c(k+1), one CLK8 period) the duty u of CKOUT; at CMP's rise HIGH = u > 50% + dd_offset with dd_sense = +1 (the designed sense), HIGH = u < 50% + dd_offset with dd_sense = -1 (an inverted detector), changed dd_latency after CMP's rise; held; read at the edge that ends CMP |
 
-D(P) is interpolated (scipy.interpolate.PchipInterpolator, monotone) from a table of
-(position, delay) pairs that must include both ends and rise strictly. Lock: the even loop
-solves t_rd + D(P_E) + t_rep = N T, the odd loop D(P_O) + dm - D(P_E) = T/2
-(`even_lock_position`, `odd_lock_position`). The model's output is CKOUT's rising and
+D(P) and D_O(P) are interpolated (tadlo.loopcal `position_values`: scipy.interpolate.PchipInterpolator,
+shape-preserving) from tables of (position, delay) pairs that must include both ends and hold
+distinct whole positions. A table that does not rise everywhere (a faulty stage, a mismatched
+line) is simulated as measured, never refused; `DelayTable.falls` names where it falls.
+Lock: one solver, tadlo.loopcal `lock_positions`, which the calibration's `solve` command and
+the model's `even_lock_position` and `odd_lock_position` both call on delays at every position:
+the even loop locks at the smallest P with t_rd + D(P_E) + t_rep >= N T (N the smallest whole
+number the line reaches), the odd loop at the smallest P with D_O(P_O) + dm - D(P_E) >= T/2.
+The two solvers this replaced (linear interpolation and rounding in the calibration, PCHIP
+and the first position at or past the target in the model) put the lock one position apart
+at tt (78/138 against 79/139). The model's output is CKOUT's rising and
 falling edge times, which tadlo.measure's settling code takes unchanged.
 
 The model takes no parameter as a default: a parameter file or command line that leaves
-one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset, dd_offset and dd_sense out is an
-error (`REQUIRED_KEYS`).
+one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset, dd_offset, dd_sense, clk8_cycles,
+pd_latency and dd_latency out, or the odd line's table (rows `odd P delay_ps`), is an error
+(`REQUIRED_KEYS`).
 
 The duty detector's sense is a measured parameter, as its threshold is: the controller's RTL
 around the model is unchanged and assumes the designed sense (dd_high = 1: the duty is above
@@ -57,7 +65,11 @@ of bench model before the model runs.
 | t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
 | t_cq | staircase | CLK8's rise to each crossing of PRE and INT at the pins (CMP's kit inverter drives the duty detector's compare driver, a heavier load, and its lag is printed apart as t_cmp_ps), through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
 | t_out | staircase | DE's edges to the CKOUT rises they make, where no DO edge lies within 60 ps |
-| dm | staircase | the odd line's delay less the even line's at the positions both measured (48 and 80), plus DO's arc to CKOUT's fall less DE's arc to its rise |
+| D_O(P) (rows `odd P delay_ps`: input rising crossing to DO's rise) | staircase | the odd line's own held edges at 48, 64, 80, 96, 128, ..., 368; below 48 the even line's delays plus the odd line's excess at 48. The model's D_O is that less t_rd. (Before, the odd line was the even table shifted by one dm.) |
+| dm | staircase | DO's arc to CKOUT's fall less DE's arc to its rise (the odd line's own delay is in D_O); the figure of the shifted table, the lines' difference at 48 and 80 plus the arcs', is printed as dm_equal_codes_ps |
+| clk8_cycles | staircase | input rising crossings in each CLK8 period after the release, counted (every period must hold the same number) |
+| pd_latency | staircase (PD_LATE written with the waves) | FB's rise to each crossing of PD_LATE after it within a period: the median over the run's changes (a compare near the threshold resolves more slowly; the longest is printed) |
+| dd_latency | staircase (DD_HIGH written with the waves) | CMP's rise at the duty detector's pin to each crossing of DD_HIGH within a CLK8 period: the median |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
 | dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%) |
 | dd_sense | the same run | sense_nominal: one compare at each end of the search's reach (its centre +- 10% of source duty), both from HIGH = 0 held; 1 when HIGH is 0 below and 1 above (the designed sense), -1 when it is 1 below and 0 above; both ends alike (no flip in the reach) fails the run. With -1 the threshold is found in the same search, its held states and decisions inverted at the cell's pins |
@@ -179,15 +191,45 @@ tadlo.model has none of its own.
   averages of the settling code; it tests the model's whole-period count and nothing of the
   loop's dynamics. Its possible values are near 0%, near one period in N (11.6% at tt in CI)
   or two and more.
-- **acquire_model_error_pct** (tadlo.measure, the loop bench): the acquisition of both loops
-  from the loop bench's preset (even line 3 fine steps above its lock position, odd line 3
-  below), compared code by code: P_E(k) and P_O(k) at every CLK8 edge from the reset's
-  release, and the edges at which lock_e and lock_o rise. `run_model -preset {PE0 PO0}`
-  (benches/lib/calib.tcl) runs the model's case from the same preset and writes
-  model/acquire.csv in the run folder, one row per CLK8 rising edge (edge 0 the first after
-  the release; header `edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o`; pe and po after that
-  edge's update). This is the figure that exercises the loop: the search's decisions, the
-  detectors' thresholds, the code latency t_cq and the vote filters all show in it.
+- **acquire_model_error_pct** (the row model_acquire, at most 20% at every corner;
+  tadlo.measure `acquire_model_error_pct`, the loop bench): the model's and the transistors'
+  acquisition from the same preset, compared as the output's phase error in ps at each
+  controller edge. For each CLK8 rising edge k, from the edge after the preset's arrival
+  (the codes leave their reset value at the fourth edge after the release, through the force
+  path; the cycle in which they change holds output edges of both codes, and the comparison
+  starts at the next one: `preset_start`) to the end of the measured window (the step), and
+  for the input rising edges in that edge's cycle [t_8(k), t_8(k+1)):
+  rise error = the output rising edge within half a period of the input edge less the input
+  edge (the pairing of phase_error_ps), and fall error = the output falling edge within
+  (r, r + T] less r + T/2. Each is the mean over the cycle's 8 input edges
+  (`edge_phase_errors`): CKOUT's rises come alternately from DE's rising and falling edges,
+  whose arcs through the lines differ, and the model carries one delay for both; a whole
+  cycle holds as many of each, so the alternation cancels and the model is compared with what
+  it models. The fall error is the odd loop's: its code moves only CKOUT's falling edges, so
+  without them a wrong odd step, dd_offset or odd latency would not show. The figure is
+  100 x RMS over the edges of both differences (model - transistors, rise and fall in one
+  RMS) / the preset's initial phase error, which is the transistors' distance at the first
+  compared edge from where their loops settle (each error's mean over the edges with LOCK
+  high), the RMS of the rise's and the fall's: a static phase offset common to both runs is
+  not counted as acquisition. The model writes its errors (model/acquire_phase.csv, header
+  `edge,t_ns,lock,n,rise_err_ps,fall_err_ps`, from its own edge times: tadlo.cosim
+  `phase_rows`); the loop bench computes the closed run's from closed/waves.txt
+  (`tadlo.measure loop --acquire-phase-out closed/acquire_phase.csv`) and the figure with
+  `tadlo.measure acquire-error`. It fails (no figure) when a file is missing or garbled, an
+  input edge has no output edge, the two start more than one edge apart, hold windows of
+  different lengths, fewer than 8 edges, the transistors never lock, or the initial error is
+  under 0.5 ps. model/acquire.csv, the code trajectory, is still written for a reader.
+
+  What it tests: the model against itself from the same preset
+  (tests/test_acquire_model.py: the real model and the controller's RTL under cocotb, the
+  loop case with the tt parameters of tests/cases/model_tt.txt, PRE_CYCLES 50, POST_CYCLES
+  12) reads 0.00%; with both lines' fine step doubled within 48 positions of lock it reads
+  56.94% (the doubled model as the model) and 33.00% (as the transistors); with pd_offset 3 ps
+  larger, 48.92% and 35.87% (measured with the parameters of bench model's calibration at tt
+  before the odd table and latencies were added, with the odd table set to the even's less
+  0.5 ps and latencies of 20 and 30 ps; the test asserts only that each is above 20%). The
+  figure it replaces compared codes (position moves and lock edges) and read 0.00% for a loop
+  gain halved or doubled and for dm + 2 ps, since neither changes the code sequence.
 
 ## Where the input's duty acts
 

@@ -55,6 +55,22 @@ it misses by 94 and 73 ps. Cost of the bench a temperature: two ngspice runs of 
 side, one temperature after the other); by hand at 0 C with one job, 1 min 25 s of wall
 time for 40.5 + 43.9 s of analysis.
 
+**Which stages it catches.** A slip at stage k feeds taps k to 23 through 1 to 24 - k
+stages, so the top tap lies max(k - 1, 23 - k) stages after the bottom one's and the line
+spans about that many stages. At stage 12 that is 11 (caught at ff); at a stage k <= 7 the
+span keeps 16 or more stages, at least 366 ps at ff where the row asks for 345, and
+line_span passes: the fault is caught only for slips at the middle stages. The lock rows
+then see a delay table that falls by (k - 1) stages at tap k and rises again, which the
+model simulates as measured. With the slip at stage 3 and at stage 16, bench model at tt
+(copies of the worktree at the commit named in the page on the phase-domain model with the
+gates of MP1_k and MN1_k relabelled IN, `tclsh benches/loop.tcl model -corner tt -jobs 1
+-dir build/run/model_tt` in each): see the table below.
+
+| Slip at stage | even_lock_cycles | odd_lock_cycles |
+|---|---|---|
+| 3 | not run to the end | not run to the end |
+| 16 | not run | not run |
+
 ## ddet_steering_swapped: the duty detector's sense inverted
 
 **The slip.** In cells/ddet.sch the gates of the two steering inverters carry each other's

@@ -46,7 +46,6 @@ def test_table_interpolates_and_keeps_the_ends():
     ([(0, 148.0)], "at least 2"),
     ([(0, 148.0), (200, 400.0)], "cover"),                       # top end missing
     ([(0, 148.0), (0, 150.0), (368, 700.0)], "twice"),
-    ([(0, 148.0), (100, 140.0), (368, 700.0)], "does not rise"),
     ([(0, float("nan")), (368, 700.0)], "finite"),
     ([(0, -5.0), (368, 700.0)], "below"),
     ([(0, 148.0), (12.5, 160.0), (368, 700.0)], "whole"),
@@ -54,6 +53,7 @@ def test_table_interpolates_and_keeps_the_ends():
     ([(0, "abc"), (368, 700.0)], "number"),
 ])
 def test_garbled_table_fails(pairs, why):
+    # (a table that does not rise is not garbled: the model takes it, tests/test_lock_solver.py)
     with pytest.raises(ModelError, match=why):
         DelayTable(pairs)
 
@@ -265,7 +265,8 @@ def write(tmp_path, text):
     return f
 
 
-REST = "t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\ndd_sense = -1\n"
+REST = ("t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\ndd_sense = -1\n"
+        "clk8_cycles = 8\npd_latency_ps = 20\ndd_latency_ps = 30\nodd 0 150\nodd 368 705\n")
 
 
 def test_params_file(tmp_path):
@@ -275,9 +276,12 @@ def test_params_file(tmp_path):
     assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
     assert p.dd_sense == -1
+    assert p.odd_table(368) == pytest.approx(705.0) and p.clk8_cycles == 8
+    assert (p.pd_latency, p.dd_latency) == (20.0, 30.0)
 
 
-@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct", "dd_sense"])
+@pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct", "dd_sense",
+                                 "clk8_cycles", "pd_latency_ps", "dd_latency_ps"])
 def test_params_file_without_a_parameter_fails(tmp_path, key):
     # the model assumes no parameter: a file that leaves one out fails
     rest = "".join(l + "\n" for l in REST.splitlines() if not l.startswith(key))
@@ -293,6 +297,8 @@ def test_params_file_without_a_parameter_fails(tmp_path, key):
     ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n" + REST + "0 148\n368 700\n", "unknown key"),
     ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "number"),
     ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n", "at least 2"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST.replace("odd 0 150\nodd 368 705\n", "")
+     + "0 148\n368 700\n", "odd P delay_ps"),
 ])
 def test_garbled_params_file_fails(tmp_path, text, why):
     with pytest.raises(ModelError, match=why):
@@ -342,22 +348,26 @@ def test_position_of_invalid_code(c, f):
 # ---------------------------------------------------------------------------- command line
 FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
         "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
-        "--dd-offset-pct", "-0.4", "--dd-sense", "-1"]
+        "--dd-offset-pct", "-0.4", "--dd-sense", "-1", "--clk8-cycles", "8", "--pd-latency-ps", "20",
+        "--dd-latency-ps", "30", "--odd-table", "0,150,368,705"]
 
 
 def test_cli_takes_every_parameter():
     import argparse
     from tadlo import cli
     ns = argparse.Namespace(params=None, table="0,148,368,700", table_kind="line", cal_period_ps=None,
+                            odd_table="0,150,368,705",
                             **{k: float(v) for k, v in zip(
-                                [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2])}, n0=None)
+                                [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2]) if k != "odd_table"},
+                            n0=None)
     p = cli.params_from_args(ns)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
     assert p.dd_sense == -1
 
 
 @pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct",
-                                  "--dd-sense"])
+                                  "--dd-sense", "--clk8-cycles", "--pd-latency-ps", "--dd-latency-ps",
+                                  "--odd-table"])
 def test_cli_without_a_parameter_fails(drop, capsys):
     from tadlo import cli
     i = FULL.index(drop)

@@ -209,7 +209,7 @@ proc figure {text name} {
 }
 
 proc calibrate {} {
-    global dir ctx jobs T RESET_CYCLES vdd CAL FIXED table
+    global dir ctx jobs T RESET_CYCLES vdd CAL FIXED table ODD_TABLE
     set sd [file join $dir stair]
     circuit::prepare $sd $ctx
     stair_deck $sd

@@ -224,10 +224,9 @@ tadlo.model has none of its own.
   (tests/test_acquire_model.py: the real model and the controller's RTL under cocotb, the
   loop case with the tt parameters of tests/cases/model_tt.txt, PRE_CYCLES 50, POST_CYCLES
   12) reads 0.00%; with both lines' fine step doubled within 48 positions of lock it reads
-  56.94% (the doubled model as the model) and 33.00% (as the transistors); with pd_offset 3 ps
-  larger, 48.92% and 35.87% (measured with the parameters of bench model's calibration at tt
-  before the odd table and latencies were added, with the odd table set to the even's less
-  0.5 ps and latencies of 20 and 30 ps; the test asserts only that each is above 20%). The
+  68.62% (the doubled model as the model) and 31.51% (as the transistors); with pd_offset 3 ps
+  larger, 65.12% and 44.22% (`python3 -m pytest -s tests/test_acquire_model.py`; the test
+  asserts that each is above 20%). The
   figure it replaces compared codes (position moves and lock edges) and read 0.00% for a loop
   gain halved or doubled and for dm + 2 ps, since neither changes the code sequence.
 
@@ -272,6 +271,22 @@ sense measured at each corner (schematic runs, the counts from the model): odd_l
 456 at tt, 392 at ss (within the row's 400) and 2401 at ff (no odd lock at 3.2 GHz).
 
 ## Parameters at tt (tests/cases/model_tt.txt)
+
+The file now holds the odd line's own table (rows `odd P delay_ps`), clk8_cycles and the
+detectors' latencies, from the calibration of `signoff sim signoff/tadlo.toml model --corner
+tt` (run folder build/signoff/tadlo.sim.model/spec/model/tt, the branch's commits of this
+change, schematic): t_rd 51.62, t_rep 45.11, t_div4 57.54, t_cq 119.91 ps (with the loop
+deck's d_cosim delay, now 108 ps), t_out 44.59, dm 1.23 ps (the odd arc's excess alone; the
+shifted-table figure of before, dm_equal_codes_ps, reads 0.38 ps), clk8_cycles 8 (counted over
+8 CLK8 periods), pd_latency 29.53 ps (median of 4 changes of PD_LATE, longest 35.24 ps),
+dd_latency 75.26 ps (one change of DD_HIGH in the staircase), pd_offset +0.83 ps, dd_offset
+-0.12 %, dd_sense 1; the odd line's own delay lies 0.85 ps under the even line's at 48. That
+run's model step stopped on a fault of benches/lib/calib.tcl since fixed (the odd table did not
+reach the solver). From the file, `tclsh benches/model.tcl -corner tt -table
+tests/cases/model_tt.txt -dir build/run/model_tt_hand` (model) prints even_lock_cycles = 251,
+odd_lock_cycles = 264, model_settle_ns = 1.7908, lock positions 78 and 139 (one solver), loop
+case preset 81 136, lock_e 187 input cycles after the release and lock_o 40 later. The
+paragraphs below describe the file it replaces.
 
 tests/cases/model_tt.txt is written by scripts/model_params.py, wholly, from the calibration of
 bench model at tt alone, named in its header (`tclsh benches/loop.tcl model -corner tt -dir

@@ -61,15 +61,25 @@ spans about that many stages. At stage 12 that is 11 (caught at ff); at a stage 
 span keeps 16 or more stages, at least 366 ps at ff where the row asks for 345, and
 line_span passes: the fault is caught only for slips at the middle stages. The lock rows
 then see a delay table that falls by (k - 1) stages at tap k and rises again, which the
-model simulates as measured. With the slip at stage 3 and at stage 16, bench model at tt
-(copies of the worktree at the commit named in the page on the phase-domain model with the
-gates of MP1_k and MN1_k relabelled IN, `tclsh benches/loop.tcl model -corner tt -jobs 1
--dir build/run/model_tt` in each): see the table below.
+model simulates as measured. With the slip at stage 3, bench model's procedure at tt
+(schematic; a copy made by `rsync -a --exclude build/ --exclude .git` of the worktree at
+commit e128536 into a scratch folder, the gates of MP1_3 and MN1_3 in cells/coarse.sch
+relabelled IN, `make netlist logic`; `tclsh benches/loop.tcl model -corner tt -jobs 1 -dir
+build/run/model_tt` in the copy ran the calibration and stopped before the model on the fault
+of benches/lib/calib.tcl fixed in commit 86ab0a5; the model then ran from that calibration,
+`python3 scripts/model_params.py model_tt.log tt ... > build/p3.txt` and `tclsh
+benches/model.tcl -corner tt -table build/p3.txt -dir build/run/model3` in the copy): the FB
+delay falls from 336.38 ps at 32 to 281.18 ps at 48 and rises again, and
 
-| Slip at stage | even_lock_cycles | odd_lock_cycles |
-|---|---|---|
-| 3 | not run to the end | not run to the end |
-| 16 | not run | not run |
+| Slip at stage | even_lock_cycles | odd_lock_cycles | lock positions (even, odd) |
+|---|---|---|---|
+| none (tests/cases/model_tt.txt) | 251 | 264 | 78, 139 |
+| 3 | 323 (4.8 GHz, 20 and 80%; 203 at 50%) | 328 (3.2 GHz) | 126, 186 |
+| 16 | not run | not run | |
+
+Both stage-3 figures lie within the lock rows' limits (600 even, 400 odd): that slip is caught by
+neither line_span nor the lock rows at tt. Stage 16 was not run (its copy was made and
+stopped at the start of its calibration to keep within the cores of the run).
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

@@ -150,7 +150,8 @@ module tadlo_ctrl #(
     parameter int OS  = 32,    // odd coarse step (positions), a power of two
     parameter int LRE = 64,    // even loss of lock: equal tracking votes in a row
     parameter int LRO = 16,    // odd loss of lock: equal tracking votes in a row
-    parameter int NTO = 128    // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int NTO = 128,   // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int ESTART = 32  // the even search's start position, a multiple of 16
 ) (
     input  logic          clk8,
     input  logic          rst_n,
@@ -208,6 +209,9 @@ module tadlo_ctrl #(
     end
     if (NTO < 16 || NTO > 1023) begin : g_bad_nto
         $error("tadlo_ctrl: NTO = %0d must lie in 16 .. 1023", NTO);
+    end
+    if (ESTART < 0 || ESTART % 16 != 0 || ESTART > PMAX - 32) begin : g_bad_estart
+        $error("tadlo_ctrl: ESTART = %0d must be a multiple of 16 from 0 to 16 (NC - 3)", ESTART);
     end
 
     // ---------------------------------------------------------------- encodings
@@ -427,7 +431,7 @@ module tadlo_ctrl #(
             n = '0;
             n.seq  = S_DIV;
             n.frc  = frc;
-            n.pe   = frc ? limitp(fpe) : 9'd0;
+            n.pe   = frc ? limitp(fpe) : 9'(ESTART);
             n.po   = frc ? limitp(fpo) : 9'd0;
             n.pa   = n.po;
             n.em   = frc ? M_FINE : M_COARSE;

@@ -1,0 +1,149 @@
+# drift.tcl -- the drift of the even loop's path at fixed codes over the operating range, by
+# hand: the design page "Drift of the loop's path after lock" gives the figures and the runs.
+#
+#   tclsh benches/drift.tcl -corner tt|ss|ff [-dir DIR] [-pe 128] [-po 368] [-jobs 2] [-dmax-ps D]
+#
+# At one corner (its process and parameters from the locked limits file) the analog top runs
+# open loop at fixed codes (benches/lib/pathdeck.tcl: the input pins from 4.8 GHz clocks
+# through 100 ohm into the pin load, div2 driving both lines, the replica into the XOR and
+# buffer, every other block nominal) at the corner's own temperature and supply and then at
+# the other ends of the operating range one at a time: the temperature at 0 and 105 C at the
+# corner's supply, the supply at 0.665 and 0.735 V (0.7 V +-5%) at the corner's temperature
+# (a condition equal to the corner's own is not run twice). One ngspice run a condition, one
+# thread each.
+#
+# The even line holds P_E = pe, the odd line P_O = po. Measured in each run (ngspice's meas,
+# rising crossings of vdd / 2, read after the start as said below): FB (the loop's path: the
+# receiver, div2, the even line at pe, the replica's XOR and buffer, i.e. t_rd + D(pe) + t_rep
+# of the loop equation), DE (the same without the replica) and DO (the receiver, div2 and the
+# odd line at po; at po = 368 the line's top end). Each of FB, DE and DO rises once every two
+# input periods, at a fixed phase in steady state; its drift from the corner's own run is the
+# change of that phase, taken modulo 2T into (-T, T] (a drift beyond half an input period
+# would be ambiguous and stops the script). The replica's own drift is FB's less DE's.
+# The path at the top end (the most a lock position can hold) is DO's drift plus the
+# replica's: the odd line is the same circuit as the even one, with the XOR's input as load.
+#
+# Output: one line a condition and measured node, and the extremes of each, both signs:
+#   drift COND NODE = +X.XX ps   (positive: the path is slower than at the corner's own run)
+# The script fails (exit 1) on a failed run, a missing measurement, a crossing train that is
+# not periodic (two successive rises not 2T apart within 0.5 ps) or a drift beyond T / 2.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib circuit.tcl]
+source [file join $here lib pathdeck.tcl]
+
+set run [circuit::context drift $argv [dict create -pe 128 -po 368 -jobs 2 -dmax-ps ""]]
+set opts [dict get $run opts]
+set ctx [dict get $run ctx]
+set dir [dict get $run dir]
+if {[dict get $ctx mode] ne "hand"} { puts stderr "drift: a by-hand script (-corner)"; exit 1 }
+set PE [dict get $opts -pe]
+set PO [dict get $opts -po]
+set jobs [dict get $opts -jobs]
+foreach v [list $PE $PO $jobs] {
+    if {![string is integer -strict $v] || $v < 0} { puts stderr "drift: bad option value $v"; exit 1 }
+}
+if {$PE > 368 || $PO > 368 || $jobs < 1} { puts stderr "drift: position beyond 368 or no jobs"; exit 1 }
+
+set corner [dict get $ctx corner]
+set T0 [dict get $corner temp]
+set V0 [dict get $corner vdd]
+# The operating range (the specification's): 0.7 V +-5%, 0 to 105 C.
+set conds [list [list own $T0 $V0]]
+foreach t {0 105} { if {$t != $T0} { lappend conds [list t$t $t $V0] } }
+foreach v {0.665 0.735} { if {abs($v - $V0) > 1e-9} { lappend conds [list v$v $T0 $v] } }
+
+# The longest of the measured paths (the receiver, div2 and a line at the top end; the loop
+# calibration's t_rd + D(368) with 70 ps to spare): the crossings are read only from one input
+# period after the first measured input edge plus this, so that every one comes from an input
+# edge after the reset's release (the supplies' ramp makes a rise of DO earlier), then three of
+# each node in three times 2T.
+set DMAX [dict create tt 950 ss 1250 ff 800]
+set dmax [dict get $opts -dmax-ps]
+if {$dmax eq ""} {
+    if {![dict exists $DMAX [dict get $corner name]]} { puts stderr "drift: give -dmax-ps for this corner"; exit 1 }
+    set dmax [dict get $DMAX [dict get $corner name]]
+}
+if {![string is double -strict $dmax] || $dmax <= 0} { puts stderr "drift: bad -dmax-ps $dmax"; exit 1 }
+set T [pathdeck::period]
+set td0 [expr {[pathdeck::t_first] + $T + $dmax * 1e-12}]
+set NR 3
+set tstop [expr {$td0 + 2 * $NR * $T + 20e-12}]
+set nodes {fb xdut.fb de xdut.de do xdut.do}
+set dirs {}
+foreach c $conds {
+    lassign $c name t v
+    set d [file join $dir $name]
+    set cc $corner
+    dict set cc temp $t
+    dict set cc vdd $v
+    circuit::prepare $d [dict replace $ctx corner $cc]
+    set deck [pathdeck::deck "drift: the top open loop at P_E $PE, P_O $PO, $t C, $v V" $PE $PO $tstop]
+    set meas ""
+    foreach {tag node} $nodes {
+        for {set k 1} {$k <= $NR} {incr k} {
+            append meas [format "meas tran %s%d when v(%s)=%.6f rise=%d td=%.6e\n" $tag $k $node [expr {$v / 2}] $k $td0]
+        }
+    }
+    # the deck's own waveform dump is not needed here: the meas lines replace it
+    if {![regsub {wrdata waves\.txt[^\n]*\n} $deck $meas deck]} { puts stderr "drift: pathdeck's control block changed"; exit 1 }
+    circuit::write $d/deck.sp $deck
+    lappend dirs $d
+}
+set failed [circuit::run_all $dirs $jobs]
+if {[llength $failed]} { puts stderr "drift: failed runs: $failed"; exit 1 }
+
+# The phase (s, in [0, 2T)) of each node's rising train in each run.
+proc phase {d tag} {
+    global NR T
+    set log [circuit::slurp $d/run.log]
+    set ts {}
+    for {set k 1} {$k <= $NR} {incr k} {
+        if {![regexp -line "^${tag}${k}\\s*=\\s*(\\S+)" $log -> x] || ![string is double -strict $x]} {
+            error "drift: no measurement $tag$k in $d/run.log"
+        }
+        lappend ts $x
+    }
+    for {set k 1} {$k < $NR} {incr k} {
+        set p [expr {[lindex $ts $k] - [lindex $ts [expr {$k - 1}]]}]
+        if {abs($p - 2 * $T) > 0.5e-12} { error "drift: $tag in $d: rises $k and [expr {$k + 1}] are [expr {$p * 1e12}] ps apart, not 2T" }
+    }
+    set t [lindex $ts end]
+    return [expr {$t - 2 * $T * floor($t / (2 * $T))}]
+}
+if {[catch {
+    set ph [dict create]
+    foreach c $conds d $dirs {
+        foreach {tag node} $nodes { dict set ph [lindex $c 0] $tag [phase $d $tag] }
+    }
+    puts "drift_corner = [dict get $corner name] (process [dict get $corner process], own $T0 C $V0 V), P_E $PE, P_O $PO"
+    foreach {tag node} $nodes {
+        set x [expr {fmod([dict get $ph own $tag] - [pathdeck::t_first], 2 * $T)}]
+        if {$x < 0} { set x [expr {$x + 2 * $T}] }
+        puts [format "phase own %s = %.2f ps after an input edge of E's sense (modulo 2T = %.2f ps)" $tag [expr {$x * 1e12}] [expr {2 * $T * 1e12}]]
+    }
+    set ext [dict create]
+    foreach c [lrange $conds 1 end] {
+        set name [lindex $c 0]
+        set dd [dict create]
+        foreach {tag node} $nodes {
+            set x [expr {[dict get $ph $name $tag] - [dict get $ph own $tag]}]
+            set x [expr {$x - 2 * $T * round($x / (2 * $T))}]
+            if {abs($x) > $T / 2} { error "drift: $tag at $name moved [expr {$x * 1e12}] ps, beyond T / 2" }
+            dict set dd $tag [expr {$x * 1e12}]
+        }
+        dict set dd rep [expr {[dict get $dd fb] - [dict get $dd de]}]
+        dict set dd top [expr {[dict get $dd do] + [dict get $dd rep]}]
+        foreach tag {fb de do rep top} {
+            puts [format "drift %s %s = %+.2f ps" $name $tag [dict get $dd $tag]]
+            set x [dict get $dd $tag]
+            if {![dict exists $ext $tag]} { dict set ext $tag [list 0.0 0.0] }
+            lassign [dict get $ext $tag] lo hi
+            dict set ext $tag [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        }
+    }
+    foreach tag {fb de do rep top} {
+        lassign [dict get $ext $tag] lo hi
+        puts [format "drift_%s_slower_ps = %.2f\ndrift_%s_faster_ps = %.2f" $tag $hi $tag [expr {-$lo}]]
+    }
+} msg]} { puts stderr $msg; exit 1 }

@@ -1,16 +1,17 @@
 # drift.tcl -- the drift of the even loop's path at fixed codes over the operating range, by
 # hand: the design page "Drift of the loop's path after lock" gives the figures and the runs.
 #
-#   tclsh benches/drift.tcl -corner tt|ss|ff [-dir DIR] [-pe 128] [-po 368] [-jobs 2] [-dmax-ps D]
+#   tclsh benches/drift.tcl -corner tt|ss|ff [-dir DIR] [-pe 128] [-po 368] [-jobs 2] [-dmax-ps D] [-fin-ghz 4.8]
 #
 # At one corner (its process and parameters from the locked limits file) the analog top runs
-# open loop at fixed codes (benches/lib/pathdeck.tcl: the input pins from 4.8 GHz clocks
+# open loop at fixed codes (benches/lib/pathdeck.tcl: the input pins from 4.8 GHz clocks (or -fin-ghz)
 # through 100 ohm into the pin load, div2 driving both lines, the replica into the XOR and
 # buffer, every other block nominal) at the corner's own temperature and supply and then at
 # the other ends of the operating range one at a time: the temperature at 0 and 105 C at the
 # corner's supply, the supply at 0.665 and 0.735 V (0.7 V +-5%) at the corner's temperature
-# (a condition equal to the corner's own is not run twice). One ngspice run a condition, one
-# thread each.
+# (a condition equal to the corner's own is not run twice), and both at once at the other end
+# of the range. One ngspice run a condition, one thread each; a run folder that already holds
+# a clean run of the same deck text is kept, not run again.
 #
 # The even line holds P_E = pe, the odd line P_O = po. Measured in each run (ngspice's meas,
 # rising crossings of vdd / 2, read after the start as said below): FB (the loop's path: the
@@ -18,8 +19,8 @@
 # of the loop equation), DE (the same without the replica) and DO (the receiver, div2 and the
 # odd line at po; at po = 368 the line's top end). Each of FB, DE and DO rises once every two
 # input periods, at a fixed phase in steady state; its drift from the corner's own run is the
-# change of that phase, taken modulo 2T into (-T, T] (a drift beyond half an input period
-# would be ambiguous and stops the script). The replica's own drift is FB's less DE's.
+# change of that phase, taken modulo 2T into (-T, T] (a drift beyond 0.75 T, near where that
+# would be ambiguous, stops the script: take a lower input rate, -fin-ghz, down to 3.2). The replica's own drift is FB's less DE's.
 # The path at the top end (the most a lock position can hold) is DO's drift plus the
 # replica's: the odd line is the same circuit as the even one, with the XOR's input as load.
 #
@@ -32,7 +33,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
 source [file join $here lib pathdeck.tcl]
 
-set run [circuit::context drift $argv [dict create -pe 128 -po 368 -jobs 2 -dmax-ps ""]]
+set run [circuit::context drift $argv [dict create -pe 128 -po 368 -jobs 2 -dmax-ps "" -fin-ghz 4.8]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
 set dir [dict get $run dir]
@@ -52,6 +53,12 @@ set V0 [dict get $corner vdd]
 set conds [list [list own $T0 $V0]]
 foreach t {0 105} { if {$t != $T0} { lappend conds [list t$t $t $V0] } }
 foreach v {0.665 0.735} { if {abs($v - $V0) > 1e-9} { lappend conds [list v$v $T0 $v] } }
+# and both at once, the other end of the range from the corner's own (both ends at tt): the
+# slowest condition (105 C, 0.665 V) and the fastest (0 C, 0.735 V), to check that the two
+# one-at-a-time drifts add
+foreach {t v} {105 0.665 0 0.735} {
+    if {$t != $T0 && abs($v - $V0) > 1e-9} { lappend conds [list t${t}v$v $t $v] }
+}
 
 # The longest of the measured paths (the receiver, div2 and a line at the top end; the loop
 # calibration's t_rd + D(368) with 70 ps to spare): the crossings are read only from one input
@@ -65,12 +72,16 @@ if {$dmax eq ""} {
     set dmax [dict get $DMAX [dict get $corner name]]
 }
 if {![string is double -strict $dmax] || $dmax <= 0} { puts stderr "drift: bad -dmax-ps $dmax"; exit 1 }
+set fin [dict get $opts -fin-ghz]
+if {![string is double -strict $fin] || $fin < 3.2 || $fin > 4.8} { puts stderr "drift: -fin-ghz $fin is not in 3.2 .. 4.8"; exit 1 }
+set pathdeck::FIN [expr {$fin * 1e9}]
 set T [pathdeck::period]
 set td0 [expr {[pathdeck::t_first] + $T + $dmax * 1e-12}]
 set NR 3
 set tstop [expr {$td0 + 2 * $NR * $T + 20e-12}]
 set nodes {fb xdut.fb de xdut.de do xdut.do}
 set dirs {}
+set kept {}
 foreach c $conds {
     lassign $c name t v
     set d [file join $dir $name]
@@ -87,10 +98,19 @@ foreach c $conds {
     }
     # the deck's own waveform dump is not needed here: the meas lines replace it
     if {![regsub {wrdata waves\.txt[^\n]*\n} $deck $meas deck]} { puts stderr "drift: pathdeck's control block changed"; exit 1 }
+    # a run already made from the same deck (the same text) with a clean end is kept
+    if {[file exists $d/deck.sp] && [circuit::slurp $d/deck.sp] eq $deck && [file exists $d/rc]
+        && [circuit::run_ok $d]} {
+        puts "drift: $name: the run in [file tail $dir]/$name is of this deck, kept"
+        lappend kept $d
+        continue
+    }
     circuit::write $d/deck.sp $deck
     lappend dirs $d
 }
 set failed [circuit::run_all $dirs $jobs]
+set dirs {}
+foreach c $conds { lappend dirs [file join $dir [lindex $c 0]] }
 if {[llength $failed]} { puts stderr "drift: failed runs: $failed"; exit 1 }
 
 # The phase (s, in [0, 2T)) of each node's rising train in each run.
@@ -129,7 +149,7 @@ if {[catch {
         foreach {tag node} $nodes {
             set x [expr {[dict get $ph $name $tag] - [dict get $ph own $tag]}]
             set x [expr {$x - 2 * $T * round($x / (2 * $T))}]
-            if {abs($x) > $T / 2} { error "drift: $tag at $name moved [expr {$x * 1e12}] ps, beyond T / 2" }
+            if {abs($x) > 0.75 * $T} { error "drift: $tag at $name moved [expr {$x * 1e12}] ps, beyond 0.75 T (take a lower -fin-ghz)" }
             dict set dd $tag [expr {$x * 1e12}]
         }
         dict set dd rep [expr {[dict get $dd fb] - [dict get $dd de]}]

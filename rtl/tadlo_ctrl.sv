@@ -73,10 +73,11 @@
 //   RESET (0)  rst_n low, or en low: both lines at P = 0, PRE high, every live flag clear
 //              (the sticky status is kept).
 //   DIV   (1)  the dividers run (CLK8 ticks): force_en is captured and the start positions
-//              are loaded (0, or the force positions) and held 3 CLK8 periods, until the
+//              are loaded (P_E = ESTART and P_O = 0, or the force positions) and held 3 CLK8
+//              periods, until the
 //              phase detector's answer to them has passed its synchroniser; the first even
 //              decision is the edge that leaves DIV.
-//   EVEN  (2)  the even search: COARSE, P_E += 16 per decision until a 0 -> 1 flip of
+//   EVEN  (2)  the even search from ESTART: COARSE, P_E += 16 per decision until a 0 -> 1 flip of
 //              pd_late (a 1 read before any 0 is not the flip: the search is armed by a 0),
 //              then HALF, a bisection of that step: -8 at the flip, then +-4, +-2, and
 //              +-1 with lock_e set (down while pd_late = 1, up while 0). Every position
@@ -151,7 +152,7 @@ module tadlo_ctrl #(
     parameter int LRE = 64,    // even loss of lock: equal tracking votes in a row
     parameter int LRO = 16,    // odd loss of lock: equal tracking votes in a row
     parameter int NTO = 128,   // calibration time-out, CLK8 cycles from DIV to TRACK
-    parameter int ESTART = 32  // the even search's start position, a multiple of 16
+    parameter int ESTART = 48  // the even search's start position, a multiple of 16
 ) (
     input  logic          clk8,
     input  logic          rst_n,

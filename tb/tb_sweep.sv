@@ -7,13 +7,22 @@
 // there on), the duty detector dd_high = 1 when the odd line's pins stood at or above the
 // even line's by DT (the duty's 50% point lies DT positions above P_E) over the INT period
 // just ended; that answer is held until the next INT ends, as the comparator's is.
+// The even search starts at the controller's ESTART (read from the instance, es below), not
+// at 0, so the targets that hold a lock sit above it.
 // Runs (each from a reset: rst_n low 2 CLK8 periods, en high, normal flow, NC = 24):
-//   inside the span: TE in TE_LIST, DT from 1 to 368 - TE: the even loop must lock at TE - 1
-//       or TE, the odd loop with P_O - P_E at DT - 1 or DT, both locked (TRACK, lock) and
-//       never in error;
-//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span): ERROR with
-//       cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at or below P_E) and
-//       DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
+//   inside the span: TE in TE_LIST (es + 1, es + 16, es + 17, es + 18, then 79 .. 360), DT
+//       from 1 to 368 - TE: the even loop must lock at TE - 1 or TE, the odd loop with
+//       P_O - P_E at DT - 1 or DT, both locked (TRACK, lock) and never in error;
+//   below the start, a periodic input (pd_late = 1 over the first half of every PER = 100
+//       positions from TE, as a real input's high phase repeats each period): TE = 1, 16,
+//       es - 1 and es with DT = 40: the search must pass the edge below es and lock at the
+//       next one, the least TE + k PER above es (at it or one below), P_O - P_E at 39 or 40,
+//       no error (the edge one period later);
+//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span), and with the
+//       single edge of the ideal line TE = 16, es - 1 and es (at or below the search's start:
+//       read late from the first decision, the search is never armed and climbs to the top
+//       end): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at
+//       or below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
 // Cadence monitors, over every run until it ends:
 //   even: the tb keeps the even decision slots by the cadence's rule (a decision at the edge
 //       that leaves DIV, then every 3rd edge, one edge later for each edge at which the even
@@ -26,6 +35,7 @@
 //       error's safe code excepted: no run reaches them with a second half due).
 // Prints one line a result:
 //   sweep_in runs = N ok = N  (and up to 10 lines "bad_in TE DT ..." for the runs that fail)
+//   sweep_below runs = N ok = N (and "bad_below ...")
 //   sweep_out runs = N ok = N (and "bad_out ...")
 //   monitor even_moves_off_slot = N even_stale_reads = N int_at_landing = N moves_at_landing = N
 //   edges = N
@@ -43,11 +53,15 @@ module tb_sweep;
     localparam int NC   = 24;
     localparam int PMAX = 16 * (NC - 1);
     localparam int NTE  = 11;
-    // The even targets: both ends, the boundaries 16, 80 and 96 and their neighbours, the
-    // example of the odd search's clipped coarse step (18: 338 -> 370), and three inside.
+    localparam int PER  = 100;      // the periodic input's period, positions
+    int            es;              // the controller's ESTART
+    // The even targets: the least above the search's start, the boundary 16 above it and its
+    // neighbours, the boundaries 80 and 96 and theirs, three inside; es + 18 gives the odd
+    // search's clipped coarse step (e.g. es = 32: 50 + 9 x 32 = 338 -> 370).
     function automatic int te_list(input int i);
         case (i)
-            0: return 1;    1: return 16;   2: return 17;   3: return 18;   4: return 79;
+            0: return es + 1;   1: return es + 16;  2: return es + 17;  3: return es + 18;
+            4: return 79;
             5: return 80;   6: return 95;   7: return 96;   8: return 150;  9: return 300;
             default: return 360;
         endcase
@@ -92,7 +106,8 @@ module tb_sweep;
     int pe_pin, po_pin;
     assign pe_pin = pin_pos(ce, fe);
     assign po_pin = pin_pos(co, fo);
-    always_comb pd_late = (pe_pin >= te);
+    bit periodic = 1'b0;
+    always_comb pd_late = periodic ? ((((pe_pin - te) % PER) + PER) % PER < PER / 2) : (pe_pin >= te);
 
     int n_in = 0, ok_in = 0, n_out = 0, ok_out = 0, n_bad_print = 0, edges_all = 0;
     int m_off_slot = 0, m_stale = 0, m_int_landing = 0, m_move_landing = 0, bad_code = 0;
@@ -152,8 +167,14 @@ module tb_sweep;
     endtask
 
     initial begin
-        int f_pe, f_po, cause;
+        int f_pe, f_po, cause, n_bl, ok_bl;
         bit ever_err, locked, ok;
+        es = dut.ESTART;
+        if (es < 17 || es + 18 >= 79) begin
+            $display("tb_sweep: ESTART = %0d; the target list needs 17 <= ESTART < 61", es);
+            $finish;
+        end
+        $display("sweep estart = %0d", es);
         // ---- inside the span
         for (int i = 0; i < NTE; i++) begin
             for (int d = 1; d <= PMAX - te_list(i); d++) begin
@@ -169,11 +190,31 @@ module tb_sweep;
                 end
             end
         end
+        // ---- below the search's start, a periodic input: the next edge above es
+        n_bad_print = 0;  n_bl = 0;  ok_bl = 0;
+        periodic = 1'b1;
+        for (int i = 0; i < 4; i++) begin
+            int t, want;
+            t = (i == 0) ? 1 : (i == 1) ? 16 : (i == 2) ? es - 1 : es;
+            want = t;
+            while (want <= es) want += PER;
+            run(t, 40, f_pe, f_po, ever_err, cause, locked);
+            ok = !ever_err && locked && (f_pe == want || f_pe == want - 1) &&
+                 (f_po - f_pe == 40 || f_po - f_pe == 39);
+            n_bl++;
+            if (ok) ok_bl++;
+            else if (n_bad_print < 10) begin
+                n_bad_print++;
+                $display("bad_below TE %0d DT 40: P_E %0d (want %0d or %0d) P_O %0d, error %0b cause %0d, locked %0b",
+                         t, f_pe, want - 1, want, f_po, ever_err, cause, locked);
+            end
+        end
+        periodic = 1'b0;
         // ---- outside it
         n_bad_print = 0;
-        for (int i = 0; i < 3; i++) begin
+        for (int i = 0; i < 6; i++) begin
             int t;
-            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : 420;
+            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : (i == 2) ? 420 : (i == 3) ? 16 : (i == 4) ? es - 1 : es;
             run(t, 100, f_pe, f_po, ever_err, cause, locked);
             ok = ever_err && cause == 1 && f_pe == 0 && f_po == 0;
             n_out++;
@@ -199,6 +240,7 @@ module tb_sweep;
             end
         end
         $display("sweep_in runs = %0d ok = %0d", n_in, ok_in);
+        $display("sweep_below runs = %0d ok = %0d", n_bl, ok_bl);
         $display("sweep_out runs = %0d ok = %0d", n_out, ok_out);
         $display("monitor even_moves_off_slot = %0d even_stale_reads = %0d int_at_landing = %0d moves_at_landing = %0d invalid_codes = %0d",
                  m_off_slot, m_stale, m_int_landing, m_move_landing, bad_code);

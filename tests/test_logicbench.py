@@ -24,8 +24,10 @@ def test_static_phase_known_answer(pd, t_out, want):
 
 # ---- the sweep's output
 
-SWEEP_OK = """sweep_in runs = 2836 ok = 2836
-sweep_out runs = 47 ok = 47
+SWEEP_OK = """sweep estart = 32
+sweep_in runs = 2708 ok = 2708
+sweep_below runs = 4 ok = 4
+sweep_out runs = 50 ok = 50
 monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
 edges = 276589
 coverage landings_e = 10 landings_o = 20 deferred = 3
@@ -33,16 +35,37 @@ done
 """
 
 
+def test_sweep_in_runs_known_answer():
+    # ESTART = 0 is the list of the search from the bottom: 1, 16, 17, 18, 79 .. 360, 2836 runs
+    assert logicbench.sweep_in_runs(0) == 2836
+    assert logicbench.sweep_in_runs(32) == 2836 - 4 * 32
+
+
+def test_rtl_estart_reads_the_parameter(tmp_path):
+    f = tmp_path / "c.sv"
+    f.write_text("module m #(\n    parameter int NTO = 128,   // x\n    parameter int ESTART = 48  // y\n) ();\n")
+    assert logicbench.rtl_estart(f) == 48
+    assert logicbench.rtl_estart() % 16 == 0         # the product's own
+    for bad in ("parameter int ESTART = 4x8\n", "module m;\n",
+                "parameter int ESTART = 16,\nparameter int ESTART = 32\n"):
+        f.write_text(bad)
+        with pytest.raises(ValueError):
+            logicbench.rtl_estart(f)
+
+
 def test_parse_sweep_known_answer():
-    got = logicbench.parse_sweep("bad_in TE 1 DT 5: ...\n" + SWEEP_OK.replace("ok = 2836", "ok = 2835"))
-    assert got["in"] == (2836, 2835) and got["out"] == (47, 47) and got["edges"] == 276589
-    assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 1 DT 5: ..."]
+    got = logicbench.parse_sweep("bad_in TE 33 DT 5: ...\n" + SWEEP_OK.replace("ok = 2708", "ok = 2707"))
+    assert got["in"] == (2708, 2707) and got["out"] == (50, 50) and got["edges"] == 276589
+    assert got["below"] == (4, 4) and got["estart"] == 32
+    assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 33 DT 5: ..."]
     assert got["coverage"] == (10, 20, 3)
 
 
 @pytest.mark.parametrize("text", [
     SWEEP_OK.replace("done\n", ""),                                   # not finished
-    SWEEP_OK.replace("sweep_out runs = 47 ok = 47\n", ""),            # a figure missing
+    SWEEP_OK.replace("sweep_out runs = 50 ok = 50\n", ""),            # a figure missing
+    SWEEP_OK.replace("sweep_below runs = 4 ok = 4\n", ""),
+    SWEEP_OK.replace("sweep estart = 32\n", ""),
     SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
     SWEEP_OK + "sweep_in runs = 1 ok = 1\n",                          # repeated
     SWEEP_OK.replace("coverage landings_e = 10 landings_o = 20 deferred = 3\n", ""),
@@ -55,11 +78,13 @@ def test_parse_sweep_fails_on_a_missing_or_repeated_figure(text):
 
 def test_sweep_checks_fail_on_a_miss_and_a_monitor():
     for mod, failed in ((lambda g: g, 0),
-                        (lambda g: dict(g, **{"in": (2836, 2835)}), 1),
+                        (lambda g: dict(g, **{"in": (2708, 2707)}), 1),
                         (lambda g: dict(g, monitor=dict(g["monitor"], even_stale_reads=1)), 1),
-                        (lambda g: dict(g, out=(46, 46)), 1)):
+                        (lambda g: dict(g, out=(49, 49)), 1),
+                        (lambda g: dict(g, below=(4, 3)), 1),
+                        (lambda g: dict(g, estart=0), 1)):
         chk = logicbench.Checks()
-        logicbench.sweep_checks(chk, mod(logicbench.parse_sweep(SWEEP_OK)))
+        logicbench.sweep_checks(chk, mod(logicbench.parse_sweep(SWEEP_OK)), estart=32)
         assert len(chk.failed) == failed
 
 

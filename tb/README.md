@@ -52,11 +52,18 @@ synchroniser rs and the code registers' last positions and flags.
 Built by bench logic with `verilator --binary --timing -O0` and run once (about 8 s of build
 and 3 s of run). One simulation, a reset (rst_n) before each run, ideal detectors answering
 from the code pins: pd_late = the even line's pin position >= TE, dd_high = (odd pins - even
-pins over the INT just ended) >= DT. Inside the span: TE in {1, 16, 17, 18, 79, 80, 95, 96,
-150, 300, 360} and every DT from 1 to 368 - TE (2836 runs): both loops must lock (TRACK,
-lock) with no error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or DT. Outside it (47 runs):
-TE = 0, 369, 420 end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in
-ERROR cause 2, on the safe code. Monitors over every edge: P_E moves only at the even slots of
+pins over the INT just ended) >= DT. The even search starts at the controller's ESTART (es,
+read from the instance and printed; bench logic checks it against the parameter list). Inside
+the span: TE in {es + 1, es + 16, es + 17, es + 18, 79, 80, 95, 96, 150, 300, 360} and every
+DT from 1 to 368 - TE (2644 runs at es = 48): both loops must lock (TRACK, lock) with no
+error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or DT. Below the start, a periodic input
+(pd_late = 1 over the first 50 of every 100 positions from TE, a real input's high phase
+repeating each period; 4 runs): TE = 1, 16, es - 1 and es with DT = 40 must lock at the next
+edge above es (TE + 100, at it or one below) with no error: the lock one period later.
+Outside it (50 runs): TE = 0, 369, 420, and with the single edge TE = 16, es - 1 and es (read
+late from the first decision, so the search is never armed and climbs to the top end) end in
+ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in ERROR cause 2, on the
+safe code. Monitors over every edge: P_E moves only at the even slots of
 the cadence (every 3rd edge from the edge that leaves DIV, one later for each second half of
 the even line that lands), each slot's sample (the pins after the edge three before it) gives
 P_E's position at the decision; no INT begins where the odd line's second half lands; no

@@ -101,6 +101,16 @@
 //              linearly, one fine step a decision; lock_e at the second reversal of the even
 //              loop's direction, lock_o at the first of the odd loop's (the reversal that sets
 //              a flag takes no step); then TRACK.
+// ESTART (48): where the even search starts. A lock must keep room below it: after lock a
+// slower path (a temperature rise, a supply droop) is taken out by shortening the even line,
+// and the line can shorten only by D(P_E) - D(0). Starting at ESTART, the first rising edge the
+// search finds lies at least D(ESTART) - D(0) above the bottom end; an edge below it is passed
+// and the loop locks one period later. The drift of the loop's path at P = 0 over the whole
+// operating range (0 .. 105 C, 0.7 V +-5%; design page "Drift of the loop's path after lock",
+// schematic) is 43.6 ps at ff, where a position is shortest (1.46 ps): 48 gives 70.0 ps there
+// (32 would give 46.7, 3.1 ps over the drift). Above, the lock lies within one period and one
+// coarse step above D(ESTART), which leaves at least 206.7 ps at ff and 3.2 GHz for a drift
+// of 135.1 ps at the top end (a larger ESTART takes from that room what it gives below).
 // A search's step that would pass an end is clamped to it and the search goes on from there
 // (a coarse step of P_O clipped at the top end, e.g. 338 + 32 -> 368, is then bisected from
 // the end). Errors (err_cause):

@@ -33,7 +33,7 @@ CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 
 ## tadlo_ctrl
 
     module tadlo_ctrl #(parameter int NC = 24, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,
-                        NTO = 128) (
+                        NTO = 128, ESTART = 48) (
         input  clk8, rst_n, en, pd_late, dd_high,
         input  lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr,
         input  force_en, input [8:0] force_pos_e, force_pos_o,
@@ -47,7 +47,8 @@ CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 
 
 Every flag, state, error and code is a port, for the register block. Parameter checks
 (elaboration errors): 3 <= NC <= 32 (P has 9 bits), OS a power of two from 4 to 64, KE and KO
-in 1 .. 7, LRE > 2 KE + 1 and LRO > 2 KO + 1 (and under 256), NTO in 16 .. 1023; every
+in 1 .. 7, LRE > 2 KE + 1 and LRO > 2 KO + 1 (and under 256), NTO in 16 .. 1023, ESTART a
+multiple of 16 from 0 to 16 (NC - 3); every
 counter's width is computed from its parameter, and the state is one packed struct
 (`state_t`) whose reset value is all zeros.
 
@@ -129,23 +130,27 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 | line D(0) .. D(368), ps | 184 .. 827 | 263 .. 1091 | 136 .. 673 |
 | one coarse step (16 positions, (D(368) - D(0)) / 23), ps | 28.0 | 36.0 | 23.3 |
 | t_arr (routed, after pd_s1's clock, with the inverter), ps | 123.4 | 123.4 | 70.6 |
-| even reach D_reach = D(0) + 2T + one coarse step + 100 ps (at most D(368)), ps | 729 | 816 | 673 |
-| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 329 | 225 | 447 |
+| D(ESTART) - D(0), ESTART = 48 (3 coarse steps), ps | 84 | 108 | 70 |
+| drift of the path at P = 0, fastest to slowest point (the drift page), ps | 55.6 | 73.0 | 43.6 |
+| even reach D_reach = D(48) + 2T + one coarse step + the drift at P = 0 (at most D(368)), ps | 768 | 897 | 673 |
+| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 289 | 144 | 447 |
 | even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position only), margin | 230 | -50 (missed) | 447 |
 | even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
 | odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
 | dd_high: CMP's t_arr + CMP to HIGH (200 ps, the detector's bound) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 466 | 466 | 518 |
 
 The reach. The even condition must hold over the positions the even loop holds, not over the
-whole line. Its search starts at P = 0 and stops at the first 0 -> 1 flip of pd_late, the
-first rising input edge that FB passes; the flip lies within one period of D(0) and the
-coarse step that finds it at most one coarse step beyond, and the bisection after it stays
-below that position: during the search D(P_E) <= D(0) + T + one coarse step. Tracking then
-follows the lock point; the table allows one more period on top (a lock one period later,
-should the search miss its first flip) and 100 ps of drift, three times the 32 ps by which the
-loop's fixed delays (t_rd + t_rep) differ between the calibration's tt and ss figures. That
-allowance is a choice: no bench has measured the drift over supply and temperature at one
-corner. At lower rates the room grows (6T against the reach's 2T: 4 ps a ps of T), and at
+whole line. Its search starts at P = ESTART and stops at the first 0 -> 1 flip of pd_late,
+the first rising input edge that FB passes above it; the flip lies within one period of
+D(ESTART) and the coarse step that finds it at most one coarse step beyond, and the bisection
+after it stays below that position: during the search D(P_E) <= D(ESTART) + T + one coarse
+step. Tracking then follows the lock point; the table allows one more period on top (a lock
+one period later, should the search miss its first flip) and the drift of the path at P = 0
+over the whole operating range (design page "Drift of the loop's path after lock",
+schematic): a lock made at the slowest point lengthens the line, as the path speeds up, by the
+drift of its fixed part t_rd + t_rep, which the path's drift at P = 0 bounds (it adds D(0)'s
+own), while t_rep and t_arr shrink with it. The 100 ps that the table allowed before this
+measurement is replaced by it. At lower rates the room grows (6T against the reach's 2T: 4 ps a ps of T), and at
 3.2 GHz the whole line meets the condition. The top end at 4.8 GHz (the row "at the top end")
 misses at ss: there D(P) + t_rep + 24 + t_arr <= 6T holds only up to D(P) = 1041 ps, about
 P = 345 with the line's mean step of 2.25 ps, so only a forced position can put the even
@@ -174,8 +179,8 @@ across a boundary its delay changes one edge after the odd line's, for that one 
 | state | code | what happens |
 |---|---|---|
 | RESET | 0 | rst_n low, or en low (synchronised): both lines at P = 0, PRE high, every live flag clear; the sticky status is kept |
-| DIV | 1 | the dividers run (CLK8 ticks): force_en captured, start positions loaded (0, or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
-| EVEN | 2 | even search: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
+| DIV | 1 | the dividers run (CLK8 ticks): force_en captured, start positions loaded (P_E = ESTART, P_O = 0; or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
+| EVEN | 2 | even search from ESTART: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
 | XFER | 3 | one CLK8: P_O := P_E; the duty sequence restarts with one PRE |
 | ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too |
 | TRACK | 5 | both loops track: vote counters (+1 for 0, -1 for 1), a step at +-K (2), then clear |
@@ -211,16 +216,26 @@ flops, then the state).
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Bench logic (`tclsh benches/logic.tcl -dir build/run/logic2`, commit 5fbe82c; model, the tt
-figures of tests/cases/model_tt.txt): even line 179 (3.2 GHz) to 251 (4.8 GHz) input cycles
-from the reset's release (the specification's 600; two CLK8, 16 input cycles, of them are the
-reset's synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles after the transfer
-(its 400); the same at 20, 50 and 80% input duty. Force path from the loop bench's presets
+Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, commit LOGIC_COMMIT; model, the tt
+figures of tests/cases/model_tt.txt), with the even search from ESTART = 48: even line 179
+(4.8 GHz) to 371 (3.2 GHz) input cycles from the reset's release (the specification's 600;
+two CLK8, 16 input cycles, of them are the reset's synchroniser); odd line 232 (4.8 GHz) to
+264 (3.2 GHz) input cycles after the transfer (its 400); the same at 20, 50 and 80% input
+duty. From 0 the even line took 251 and 179: at 4.8 GHz the lock (P_E 77) is now 2 coarse
+decisions away instead of 5; at 3.2 GHz the first edge (P_E near 19) lies below ESTART, so
+the search passes it and locks one period later, at P_E 197, 10 coarse decisions from 48
+(8 more than the 2 from 0, 24 input cycles each). Force path from the loop bench's presets
 (4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 33rd CLK8 edge after the
 reset's release; the 20th and 30th from presets 4 steps short and 4 long. With the line's
-delay scaled to the span row's least mean step (0.94 ps), the odd search's longest case: even
-347 and 203, odd 304 and 360 input cycles (4.8, 3.2 GHz): 10% under the 400 row. Bench model
-at tt on the earlier version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
+delay scaled to the span row's least mean step (0.94 ps): at 4.8 GHz even 275, odd 304 input
+cycles; at 3.2 GHz the even lock took 611 input cycles (at P_E near 367, the edge at 2T) and
+the odd loop found no 50% point within the span: a line of the span row's least span (345
+ps) holds one 3.2 GHz period and 33 ps more, less than D(48) - D(0) + one coarse step (60 ps
+at that step), so bench logic lists this case as a miss (design page "Drift of the loop's
+path after lock", "What is not covered"). The time-out NTO = 128 CLK8 (1024 input cycles)
+holds: the even search ends in at most (368 - 48) / 16 = 20 coarse decisions and 4 of the
+bisection, 24 decisions of 3 CLK8, against 23 + 4 from 0. Bench model at tt on the earlier
+version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
 even_lock_cycles 235, odd_lock_cycles 264; not run on this version. The bench's other results
 are in tb/README.md.
@@ -254,6 +269,19 @@ the decoder (failure note "Register paths missed setup on the controller with ta
 - Lock regained only after a short run: a loop back from a long slew is not "locked" until it
   dithers.
 - The safe code is the reset code, P = 0 on both lines.
+- The even search starts at ESTART = 48, not 0, so that the lock keeps room below it for the
+  path to slow after lock. The first rising edge found lies at least D(48) - D(0) above the
+  bottom end: 70.0 ps at ff (the smallest step, 537 ps over 368 positions), 84 at tt, 108 at
+  ss. The drift of the loop's path at P = 0 from the operating range's fastest point to its
+  slowest (0 C 0.735 V to 105 C 0.665 V) is 43.6 ps at ff (design page "Drift of the loop's
+  path after lock", schematic), 55.6 ps at tt and 73.0 ps at ss (drawn from P = 128 and
+  368): 48 leaves 26.4 ps (61%) at ff and at least 23.3 ps at the other corners (24.8 at tt, 23.3 at ss, each at its fastest point), where 32
+  (46.7 ps at ff) would leave 3.1 ps. Above, the lock lies within one period and one coarse
+  step above D(48): with a lock made at the slowest point, at least 206.7 ps at ff and 3.2
+  GHz (256.6 at tt, 371.5 at ss) against the drift of the path at the top end, 135.1 ps at ff
+  (166.8 at tt, 210.8 at ss); 64 would leave 43 ps of margin there at ff, 48
+  leaves 71.6. An input edge below D(48) is passed and the loop locks one period later. Only
+  the search from reset starts there; the force path loads its positions as before.
 - force_en and the force positions are read at the edge that leaves RESET; they are not
   synchronised (static configuration qualified by en's synchroniser, held while en is high);
   force_en is captured in the state there.

@@ -15,6 +15,9 @@ Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
   force_en falling between the edge that leaves RESET and the one that leaves DIV: the force
   path captured at RESET's exit, lock, no error;
   the duty detector stuck high after lock: lock_o falls, lol_o sets, lol_o_clr clears it;
+  the drift after lock (4.8 GHz from reset): the path's delay ramps +DRIFT_PS, then
+  -2 DRIFT_PS, slowly; no saturation (sat_e, sat_o and their sticky bits stay 0), no loss of
+  lock, and the even line at the loop equation's delay at the end of each ramp;
   calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
   lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
   the even search saturated), the duty detector stuck high (cause 2, the odd search).
@@ -22,7 +25,8 @@ Checks on every case: codes valid at every CLK8 edge, no unknown output from the
 reset word in reset.
 
 Then the searches' sweep, tb/tb_sweep.sv under Verilator (ideal detectors from the code pins:
-every even / odd target inside the span locks with no error, every one outside ends in its
+the even search from the controller's ESTART; every even / odd target above it locks with no
+error, those at or below it lock one period later with a periodic input, every one outside ends in its
 error with the right cause; monitors of the cadence at the code registers' second halves).
 Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, code registers, reset word
 and every flop known in reset, rst_n's release, enable, time-out, the status with its clears,

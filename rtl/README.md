@@ -216,7 +216,7 @@ flops, then the state).
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, commit LOGIC_COMMIT; model, the tt
+Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, commit 6432abe; model, the tt
 figures of tests/cases/model_tt.txt), with the even search from ESTART = 48: even line 179
 (4.8 GHz) to 371 (3.2 GHz) input cycles from the reset's release (the specification's 600;
 two CLK8, 16 input cycles, of them are the reset's synchroniser); odd line 232 (4.8 GHz) to
@@ -239,6 +239,12 @@ version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
 even_lock_cycles 235, odd_lock_cycles 264; not run on this version. The bench's other results
 are in tb/README.md.
+
+The drift after lock (the same run; the drift page, "Bench logic's drift case"): from the lock
+at 4.8 GHz (P_E 77, CLK8 edge 51) the path's delay ramped +80 ps and then -160 ps at 0.125
+ps a CLK8: P_E went down to 31 (54.4 ps above the bottom end left) and up to 125, P_O up to
+185; sat_e and sat_o stayed 0 and lock held at every edge; the even line ended the ramps
+within 0.2 and 2.8 ps of the loop equation's delay (band 5.4 ps).
 
 In the force path the even loop's first decision is the 8th CLK8 edge (the reset's
 synchroniser 2, en's 2, DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the

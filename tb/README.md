@@ -82,26 +82,31 @@ span locked: the other 117 ended in error 2 after a clipped odd coarse step (e.g
 
 ## Results (this version)
 
-`tclsh benches/logic.tcl -dir build/run/logic4` at commit 371daa9 (model,
-tests/cases/model_tt.txt): 77 passed, 0 failed; failures = 0, reset_unknown_outputs = 0; 45 s
-of wall time on this machine (the sweep's Verilator build and run about 11 s of it). The one
-listed miss, "duty: 3.2 GHz, 20/50/80% give different detector reads", was listed before this
-version too.
+`tclsh benches/logic.tcl -dir build/run/logic` at commit 6432abe (model,
+tests/cases/model_tt.txt; the even search from ESTART = 48): 80 passed, 0 failed; failures = 0,
+reset_unknown_outputs = 0; 40 s of wall time on this machine. One listed miss: "lock from reset
+3.2 GHz 20%, line step 0.94 ps (the span row's least): within 600 / 400" (even 611 input
+cycles, no odd lock: a line of the span row's least span holds one 3.2 GHz period and 33 ps
+more, less than D(48) - D(0) + one coarse step; the controller's page, "The lock times").
 
-- Lock from reset: even line 251 input cycles at 4.8 GHz and 179 at 3.2 GHz; odd line 232 and
-  264 after the transfer; the sequencer's order and the transfer as before.
+- Lock from reset: even line 179 input cycles at 4.8 GHz and 371 at 3.2 GHz (P_E 77 and 197);
+  odd line 232 and 264 after the transfer; the sequencer's order and the transfer as before.
 - Force path: lock at the 33rd, 20th and 30th CLK8 edge after the release.
-- force_en falling after the edge that enters DIV (edge 5; DIV at edges 4 to 6): RESET, DIV,
-  FORCE, TRACK, lock at edge 32, no error.
-- Duty detector stuck high from edge 120 to 250 after lock: lol_o set at edge 180 with lock_o
-  low; lol_o_clr at edge 300 cleared it 2 edges later; lol_e never set.
-- Sweep: 2836 of 2836 runs inside the span locked at their targets, 47 of 47 outside ended in
-  their cause; 0 on every monitor.
-- Icarus bench: 37 passed, 0 failed. Verilator: 0 seed-dependent bits. yosys: 206 flip-flops,
+- Drift after lock (+80 ps, then -160 ps, 0.125 ps a CLK8, 4.8 GHz): no saturation, lock held,
+  P_E from 77 down to 31 and up to 125.
+- Sweep: 2644 of 2644 runs above the search's start locked at their targets, 4 of 4 below it
+  (periodic input) one period later, 50 of 50 outside ended in their cause; 0 on every
+  monitor; 7864 even and 3397 odd landings, 1146 deferred moves.
+- Icarus bench: every check passed. Verilator: 0 seed-dependent bits. yosys: 206 flip-flops,
   each with an asynchronous reset; the synchronisers' structure holds.
-- The mutants of tests/faults (their README): each fails bench logic.
+- The mutants of tests/faults were not run on this version.
 
-## Results of the earlier version
+## Results of the earlier version (the search from P = 0)
+
+`tclsh benches/logic.tcl -dir build/run/logic4` at commit 371daa9: 77 passed, 0 failed; even
+251 / 179 input cycles (4.8 / 3.2 GHz), sweep 2836 and 47 runs.
+
+## Results of an older version
 
 
 

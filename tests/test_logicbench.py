@@ -129,3 +129,35 @@ def test_sync_structure_fails_on_a_missing_port_or_module():
         logicbench.sync_structure(_netlist(), inputs=("dd_high",))
     with pytest.raises(ValueError):
         logicbench.sync_structure({"modules": {}})
+
+
+# ---- the drift case's checks on a made-up record
+
+def _drift_rec(pe_hi, pe_lo, sat_at=None, lost_at=None, n=200):
+    # line 100 + 2 P ps; lock at edge 5, P_E 60 until edge 30, pe_hi until 120, then pe_lo
+    edges = []
+    for k in range(n):
+        pe = 60 if k < 30 else pe_hi if k < 120 else pe_lo
+        st = {"sat_e": "0", "sat_o": "0", "sat_e_sticky": "0", "sat_o_sticky": "0",
+              "lol_e": "0", "lol_o": "0", "err": "0"}
+        if sat_at is not None and k >= sat_at:
+            st["sat_e"] = st["sat_e_sticky"] = "1"
+        lock = "1" if k >= 5 and (lost_at is None or k != lost_at) else "0"
+        edges.append({"k": k, "t": 1000.0 * k, "pe": pe, "po": pe + 50, "lock": lock, "lock_e": lock,
+                      "lock_o": lock, "status": st})
+    return {"edges": edges, "period": 208.33, "name": "drift"}
+
+
+def test_drift_checks_known_answer_and_each_slip():
+    p = Params(table=DelayTable([(0, 100.0), (368, 836.0)]), t_rd=40.0, t_rep=40.0, t_div4=35.0,
+               t_cq=20.0, t_out=40.0, pd_offset=0.0)
+    case = {"name": "drift", "marks": (30, 60, 120, 121)}
+    d = int(logicbench.DRIFT_PS / 2)            # positions for DRIFT_PS at 2 ps a position
+    for rec, failed in ((_drift_rec(60 - d, 60 + d), 0),
+                        (_drift_rec(60 + d, 60 - d), 1),          # the wrong way round
+                        (_drift_rec(60 - d // 2, 60 + d), 1),     # half the drift followed
+                        (_drift_rec(60 - d, 60 + d, sat_at=150), 1),
+                        (_drift_rec(60 - d, 60 + d, lost_at=90), 1)):
+        chk = logicbench.Checks()
+        logicbench.drift_checks(chk, p, case, rec)
+        assert len(chk.failed) == failed

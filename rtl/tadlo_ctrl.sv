@@ -73,10 +73,11 @@
 //   RESET (0)  rst_n low, or en low: both lines at P = 0, PRE high, every live flag clear
 //              (the sticky status is kept).
 //   DIV   (1)  the dividers run (CLK8 ticks): force_en is captured and the start positions
-//              are loaded (0, or the force positions) and held 3 CLK8 periods, until the
+//              are loaded (P_E = ESTART and P_O = 0, or the force positions) and held 3 CLK8
+//              periods, until the
 //              phase detector's answer to them has passed its synchroniser; the first even
 //              decision is the edge that leaves DIV.
-//   EVEN  (2)  the even search: COARSE, P_E += 16 per decision until a 0 -> 1 flip of
+//   EVEN  (2)  the even search from ESTART: COARSE, P_E += 16 per decision until a 0 -> 1 flip of
 //              pd_late (a 1 read before any 0 is not the flip: the search is armed by a 0),
 //              then HALF, a bisection of that step: -8 at the flip, then +-4, +-2, and
 //              +-1 with lock_e set (down while pd_late = 1, up while 0). Every position
@@ -100,6 +101,16 @@
 //              linearly, one fine step a decision; lock_e at the second reversal of the even
 //              loop's direction, lock_o at the first of the odd loop's (the reversal that sets
 //              a flag takes no step); then TRACK.
+// ESTART (48): where the even search starts. A lock must keep room below it: after lock a
+// slower path (a temperature rise, a supply droop) is taken out by shortening the even line,
+// and the line can shorten only by D(P_E) - D(0). Starting at ESTART, the first rising edge the
+// search finds lies at least D(ESTART) - D(0) above the bottom end; an edge below it is passed
+// and the loop locks one period later. The drift of the loop's path at P = 0 over the whole
+// operating range (0 .. 105 C, 0.7 V +-5%; design page "Drift of the loop's path after lock",
+// schematic) is 43.6 ps at ff, where a position is shortest (1.46 ps): 48 gives 70.0 ps there
+// (32 would give 46.7, 3.1 ps over the drift). Above, the lock lies within one period and one
+// coarse step above D(ESTART), which leaves at least 206.7 ps at ff and 3.2 GHz for a drift
+// of 135.1 ps at the top end (a larger ESTART takes from that room what it gives below).
 // A search's step that would pass an end is clamped to it and the search goes on from there
 // (a coarse step of P_O clipped at the top end, e.g. 338 + 32 -> 368, is then bisected from
 // the end). Errors (err_cause):
@@ -150,7 +161,8 @@ module tadlo_ctrl #(
     parameter int OS  = 32,    // odd coarse step (positions), a power of two
     parameter int LRE = 64,    // even loss of lock: equal tracking votes in a row
     parameter int LRO = 16,    // odd loss of lock: equal tracking votes in a row
-    parameter int NTO = 128    // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int NTO = 128,   // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int ESTART = 48  // the even search's start position, a multiple of 16
 ) (
     input  logic          clk8,
     input  logic          rst_n,
@@ -208,6 +220,9 @@ module tadlo_ctrl #(
     end
     if (NTO < 16 || NTO > 1023) begin : g_bad_nto
         $error("tadlo_ctrl: NTO = %0d must lie in 16 .. 1023", NTO);
+    end
+    if (ESTART < 0 || ESTART % 16 != 0 || ESTART > PMAX - 32) begin : g_bad_estart
+        $error("tadlo_ctrl: ESTART = %0d must be a multiple of 16 from 0 to 16 (NC - 3)", ESTART);
     end
 
     // ---------------------------------------------------------------- encodings
@@ -427,7 +442,7 @@ module tadlo_ctrl #(
             n = '0;
             n.seq  = S_DIV;
             n.frc  = frc;
-            n.pe   = frc ? limitp(fpe) : 9'd0;
+            n.pe   = frc ? limitp(fpe) : 9'(ESTART);
             n.po   = frc ? limitp(fpo) : 9'd0;
             n.pa   = n.po;
             n.em   = frc ? M_FINE : M_COARSE;

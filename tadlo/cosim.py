@@ -28,6 +28,7 @@ import sys
 
 import numpy as np
 
+from tadlo import headroom as hroom
 from tadlo import loopcal, measure
 from tadlo.model import TOP, DelayTable, ModelError, Params, Stimulus, even_lock_position, \
     odd_lock_position
@@ -290,6 +291,34 @@ def lock_figures(cases, records):
     return worst_e, worst_o, unlocked
 
 
+def headroom_figures(params: Params, cases, records):
+    """Each line's headroom after lock (tadlo.headroom: D(P) - D(0) below, D(top) - D(P)
+    above, in ps of the line's own delay table) at the positions where the controller locked
+    in the lock cases from reset, the least over the input duties at each rate: a dict
+    {(line, side, rate): ps}, line 'even' or 'odd', side 'below' or 'above', rate '48' or '32'
+    (GHz x 10). Raises CosimError when a case did not lock or a table gives no headroom."""
+    tables = {"even": {p: params.table(p) for p in range(TOP + 1)},
+              "odd": {p: params.odd_table(p) for p in range(TOP + 1)}}
+    out = {}
+    for case, rec in zip(cases, records):
+        rate = "48" if abs(case["period"] - F48) < 1e-6 else "32" if abs(case["period"] - F32) < 1e-6 else None
+        if rate is None:
+            raise CosimError(f"headroom: case {case['name']} is at neither 3.2 nor 4.8 GHz")
+        ev, od = lock_cycles(rec)
+        if ev is None or od is None:
+            raise CosimError(f"headroom: case {case['name']} did not lock both loops")
+        last = rec["edges"][-1]
+        for line, pos in (("even", last["pe"]), ("odd", last["po"])):
+            try:
+                below, above = hroom.headroom(tables[line], int(pos))
+            except hroom.HeadroomError as exc:
+                raise CosimError(f"headroom of the {line} line: {exc}") from None
+            for side, v in (("below", below), ("above", above)):
+                key = (line, side, rate)
+                out[key] = min(out.get(key, v), v)
+    return out
+
+
 def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_CYCLES,
                 post_cycles=LOOP_POST_CYCLES, preset=None, acquire=None, duty=None, acquire_phase=None):
     """Bench model: prints even_lock_cycles, odd_lock_cycles (worst of the six cases) and
@@ -319,6 +348,15 @@ def model_bench(params: Params, build_dir=None, lock=None, pre_cycles=LOOP_PRE_C
             print(f"not locked within {n} input cycles: {name} (its lock count reads {n + 1})")
         print(f"even_lock_cycles = {worst_e}")
         print(f"odd_lock_cycles = {worst_o}")
+    try:
+        hr = headroom_figures(params, cases, records[:len(cases)])
+    except CosimError as exc:
+        print(f"FAILED headroom: {str(exc).replace('=', ' ')}: the headroom figures not printed")
+        status = 1
+    else:
+        for (line, side, rate), v in sorted(hr.items()):
+            print(f"headroom_{line}_{side}_f{rate}_ps = {v:.4g}")
+        print(f"headroom_min_ps = {min(hr.values()):.4g}")
     rec = records[-1]
     print(f"loop case: lock positions even {pe} odd {po}, preset {lcase['force'][0]} {lcase['force'][1]}")
     if rec.get("stopped"):

@@ -30,6 +30,11 @@ import numpy as np
 from tadlo import measure, waves
 
 TOP = 368
+# Where the controller's even search starts (rtl/tadlo_ctrl.sv, parameter ESTART): a lock keeps
+# at least D(ESTART) - D(0) of room below it for the drift the operating range brings
+# (docs/design/drift.md). Where no lock position lies at or above it, the search starts again
+# from 0. tests/test_lock_solver.py checks that this equals the RTL's default.
+ESTART = 48
 
 
 def fb_delay_ps(t, ckp, ckn, fb, period_ps, skip_cycles=0, vdd=None, after=None):
@@ -192,16 +197,19 @@ def position_values(table):
     return PchipInterpolator(pos, dl)(np.arange(TOP + 1))
 
 
-def lock_positions(fb_even, fb_odd, period_ps):
+def lock_positions(fb_even, fb_odd, period_ps, start=ESTART):
     """The lock positions of both loops, the one solver of the project (the calibration's
     ``solve`` and tadlo.model's even_lock_position and odd_lock_position call it).
 
     fb_even[P]: the even loop's whole delay, input rising crossing to FB's rise, at every
     position P = 0 .. TOP; fb_odd[P]: the odd path's delay in the same frame (its output's
     edge less the even output's, plus fb_even, at equal input edges). The even loop locks at
-    the smallest P whose delay reaches N T, N the smallest whole number >= 1 that the line
-    reaches (the bang-bang detector's stable point: early below, late at it); the odd loop at
-    the smallest P whose delay reaches fb_even[P_E] + T / 2. Neither array need rise.
+    the smallest P >= start whose delay reaches N T, N the smallest whole number >= 1 with
+    N T >= fb_even[start] that the line reaches (the bang-bang detector's stable point: early
+    below, late at it; the controller's search starts at ESTART); where no such position
+    exists, as the search from 0 (the controller's fallback) does: the smallest P whose delay
+    reaches N T, N from fb_even[0]. The odd loop locks at the smallest P whose delay reaches
+    fb_even[P_E] + T / 2. Neither array need rise.
     Returns (P_E, P_O, N); raises ValueError where no position reaches its target."""
     fe = np.asarray(fb_even, float)
     fo = np.asarray(fb_odd, float)
@@ -211,16 +219,21 @@ def lock_positions(fb_even, fb_odd, period_ps):
         raise ValueError("lock_positions: a delay that is not finite")
     if not period_ps > 0:
         raise ValueError("lock_positions: the period must be positive")
-    n = max(1, int(np.ceil(fe[0] / period_ps - 1e-9)))
-    top = float(np.max(fe))
-    while n * period_ps <= top:
-        above = np.flatnonzero(fe >= n * period_ps)
-        if above.size:
-            pe = int(above[0])
-            return pe, odd_lock(fe[pe], fo, period_ps), n
-        n += 1
-    raise ValueError("solve: no even lock position in range (needs %.1f ps, top %.1f ps)"
-                     % (n * period_ps, top))
+    if isinstance(start, bool) or int(start) != start or not 0 <= start <= TOP:
+        raise ValueError("lock_positions: the search's start %r is not a position" % (start,))
+    need = None
+    for s0 in ((int(start), 0) if start else (0,)):
+        n = max(1, int(np.ceil(fe[s0] / period_ps - 1e-9)))
+        top = float(np.max(fe[s0:]))
+        while n * period_ps <= top:
+            above = np.flatnonzero(fe[s0:] >= n * period_ps)
+            if above.size:
+                pe = s0 + int(above[0])
+                return pe, odd_lock(fe[pe], fo, period_ps), n
+            n += 1
+        if need is None:
+            need = (n * period_ps, top)
+    raise ValueError("solve: no even lock position in range (needs %.1f ps, top %.1f ps)" % need)
 
 
 def odd_lock(fb_even_pe, fb_odd, period_ps):

@@ -199,3 +199,38 @@ def test_model_bench_prints_an_unlocked_loop_as_a_failing_figure(monkeypatch, ca
     assert "even_lock_cycles = 300" in out and "odd_lock_cycles = 2401" in out
     assert "not locked within 2400 input cycles: lock from reset 3.2 GHz 50%, odd loop" in out
     assert "FAILED lock" not in out
+
+
+def _locked_rec(period, pe, po):
+    edges = [{"t": 100.0 * period, "pe": pe, "po": po, "lock_e": "1", "lock_o": "0"},
+             {"t": 200.0 * period, "pe": pe, "po": po, "lock_e": "1", "lock_o": "1"}]
+    return {"period": period, "edges": edges}
+
+
+def test_headroom_figures_known_answer_and_worst_of_duties():
+    # even line 148 + 1.5 P ps; odd line 1 ps slower at every position
+    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), odd_table=DelayTable([(0, 149.0), (368, 701.0)]),
+               t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    cases = [{"name": "a", "period": cosim.F48}, {"name": "b", "period": cosim.F48},
+             {"name": "c", "period": cosim.F32}]
+    for order in (1, -1):
+        recs = [_locked_rec(cosim.F48, 80, 150), _locked_rec(cosim.F48, 90, 140), _locked_rec(cosim.F32, 200, 300)]
+        hr = cosim.headroom_figures(p, cases[::order], recs[::order])
+        assert hr[("even", "below", "48")] == pytest.approx(1.5 * 80)       # the lower of 80 and 90
+        assert hr[("even", "above", "48")] == pytest.approx(1.5 * (368 - 90))
+        assert hr[("odd", "below", "48")] == pytest.approx(1.5 * 140)
+        assert hr[("odd", "above", "48")] == pytest.approx(1.5 * (368 - 150))
+        assert hr[("even", "below", "32")] == pytest.approx(300.0)
+        assert hr[("odd", "above", "32")] == pytest.approx(1.5 * 68)
+
+
+def test_headroom_figures_fail_without_lock_or_rate():
+    p = params()
+    rec = _locked_rec(cosim.F48, 80, 150)
+    rec["edges"] = [dict(e, lock_o="0") for e in rec["edges"]]
+    with pytest.raises(cosim.CosimError, match="did not lock"):
+        cosim.headroom_figures(p, [{"name": "a", "period": cosim.F48}], [rec])
+    with pytest.raises(cosim.CosimError, match="neither"):
+        cosim.headroom_figures(p, [{"name": "a", "period": 400.0}], [_locked_rec(400.0, 80, 150)])
+    with pytest.raises(cosim.CosimError, match="headroom of the even"):
+        cosim.headroom_figures(p, [{"name": "a", "period": cosim.F48}], [_locked_rec(cosim.F48, 400, 150)])

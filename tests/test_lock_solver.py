@@ -1,6 +1,9 @@
 """The project's one lock solver (tadlo.loopcal.lock_positions) as the calibration and the
 model call it, and the model's tables that do not rise."""
 
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -95,3 +98,26 @@ def test_clk8_period_and_latencies_enter_the_model():
     ml.step(0, 100, 160, False, False)
     ml._pd_until(ml.t_clk8[1])
     assert ml._pd_times[-1] == pytest.approx(t_fb + pl.pd_latency)
+
+
+def test_search_start_is_the_rtl_one():
+    sv = (pathlib.Path(__file__).resolve().parents[1] / "rtl" / "tadlo_ctrl.sv").read_text()
+    m = re.search(r"parameter\s+int\s+ESTART\s*=\s*(\d+)", sv)
+    assert m, "rtl/tadlo_ctrl.sv has no parameter ESTART"
+    assert int(m.group(1)) == loopcal.ESTART
+
+
+def test_search_from_start_and_its_fallback():
+    # FB delay 180 + 1.74 P: from 0 the first period (208.3 ps) is reached at P = 17; from
+    # ESTART = 48 (FB 263.5 ps) the next, 416.7 ps, at P = 137
+    fe = 180.0 + 1.74 * np.arange(369)
+    assert loopcal.lock_positions(fe, fe, T48, start=0)[::2] == (17, 1)
+    pe, po, n = loopcal.lock_positions(fe, fe, T48)
+    assert (pe, n) == (137, 2) and pe >= loopcal.ESTART
+    # no lock at or above the start: the fallback from 0
+    short = 180.0 + 0.30 * np.arange(369)     # top 290.4 ps: only N = 1, at P = 95
+    assert loopcal.lock_positions(short, short + 104.2, T48, start=112)[::2] == (95, 1)
+    # a start that is not a position fails
+    for bad in (400, -1, 2.5):
+        with pytest.raises(ValueError, match="start"):
+            loopcal.lock_positions(fe, fe, T48, start=bad)

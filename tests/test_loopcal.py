@@ -123,10 +123,14 @@ def test_whole_delay_rounds_to_the_steady_value(steady, first, whole):
 def test_solve_with_whole_delays_far_apart():
     # positions 184 steps apart, whole delays: D(P) = 150 + 1.6 P, N = 1 at P = 36.5, the
     # odd at D(37) + T/2 = 102.1
+    # (the search from 0); from ESTART = 48 (D 226.8 ps) the next, N = 2 at P = 166.7, the odd
+    # at D(167) + T/2 = 232.1
     table = [(p, 150 + 1.6 * p) for p in (0, 184, 368)]
     pe, po, n = loopcal.solve(table, T_PS)
-    assert (pe, po, n) == (37, 103, 1)
-    assert loopcal.solve(table, T_PS, whole=True) == (37, 103, 1)
+    assert (pe, po, n) == (167, 233, 2)
+    assert loopcal.solve(table, T_PS, whole=True) == (167, 233, 2)
+    fe = loopcal.position_values(sorted(table))
+    assert loopcal.lock_positions(fe, fe, T_PS, start=0) == (37, 103, 1)
 
 
 def test_fb_delay_after_leaves_out_earlier_edges():

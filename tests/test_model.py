@@ -111,10 +111,11 @@ def test_garbled_stimulus_fails(kw, why):
 def test_even_lock_position_solves_the_loop_equation(period):
     p = params()
     pe, n = even_lock_position(p, period)
-    # 248 + 1.5 P = N T: the first P at or past it.
+    # 248 + 1.5 P = N T: the first P at or past it, from the search's start ESTART = 48
+    # (FB 320 ps there: N = 2 at both rates).
     exact = (n * period - 248.0) / 1.5
     assert pe == math.ceil(exact)
-    assert n == (2 if period == T48 else 1)
+    assert n == 2
     # loopcal's solver on the same FB delays (modulo T, so its N counts from the delay at
     # P = 0) agrees within one step.
     table = [(q, p.fb_delay(q) % period) for q in range(0, 369, 16)]

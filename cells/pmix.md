@@ -18,7 +18,7 @@ earlier (odd segment): with the taps swapped, code n gives code 16-n's delay, me
 the early tap. The bench checks this (table below).
 
 ## Topology and why
-**Unit i, 16 of them (10 transistors each).** Bit inverter MPFi/MNFi (nfin=1) makes FBi. Two
+**Unit i, 16 of them (10 transistors each).** Bit inverter MPFi/MNFi (nfin=3) makes FBi. Two
 tri-state inverters drive the shared node MIX: one from TA (MPIAi MPEAi MNEAi MNIAi), on when
 Fi = 0, and one from TB (MPIBi MPEBi MNEBi MNIBi), on when Fi = 1.
 - The input devices (gate TA or TB) sit at the rails and the enable devices at MIX, so a
@@ -30,8 +30,20 @@ Fi = 0, and one from TB (MPIBi MPEBi MNEBi MNIBi), on when Fi = 1.
 - Enable pmos nfin=2, enable nmos nfin=1. With nfin=1 for both (before S2 was added), OUT's
   falling edge came 9.6 to 9.9 ps after its rising edge at tt, because the pmos stack was the
   weaker one.
-- Each F bit loads the controller's driver with 3 pmos fins (MPFi, MPEAi) and 2 nmos fins
-  (MNFi, MNEBi).
+- Fi drives one enable of each branch (MPEAi, MNEBi) and FBi the other (MNEAi, MPEBi). For
+  the bit inverter's delay after Fi changes, one side of the unit has neither enable on: the
+  nmos side when Fi clears (MNEBi off at once, MNEAi on one inverter later), the pmos side
+  when it sets. A bit that changes while MIX moves therefore leaves that unit's current out
+  for that time, and the edge comes late (section "A bit that changes while MIX moves"
+  below; failure note line-code-mixer-bit-in-transition). The other side meanwhile has both
+  enables on, which is harmless while that side's input devices are off.
+- Bit inverter nfin=3 (nfin=1 before). It drives 3 enable fins (MNEAi 1, MPEBi 2) and
+  {cwire}; with 1 fin its half-supply crossing came 7.7 ps after Fi's at ss, with 3 fins 5.1
+  ps, and the late edge went from +0.87 to +0.61 ps in the run below. 2 fins gave 5.7 ps and
+  +0.66 ps, 4 fins 4.9 ps and +0.59 ps: past 3 fins the inverter's own drains and the slower
+  F edge (more gate on the pin) take back most of what the width gives.
+- Each F bit loads the controller's INVx1 with 5 pmos fins (MPFi 3, MPEAi 2) and 4 nmos
+  fins (MNFi 3, MNEBi 1), 9 fins (5 with the nfin=1 inverter).
 
 **CMIX, 24 fF (scaled by cfac), on MIX.** This is the integrating capacitor. MIX's 10-90
 transition is 57 to 61 ps at tt, 93 to 108 ps at ss and 38 to 39 ps at ff, against tap
@@ -218,6 +230,53 @@ INL per code (steps, endpoint line; DNL is its difference):
 In the line the zig-zag of "Line codes" runs through this curve forward in even segments
 and backward in odd ones. Since the curve depends only on how many units follow the late
 tap, the delay still rises by one (uneven) step for each step of the controller's position.
+
+### A bit that changes while MIX moves (ss)
+A deck of its own, not committed (run folders build/scratch/r_clr_ss, r_clr2_ss, r_clr3_ss,
+r_clr4_ss, r_setx_ss, run by `tclsh scripts/run_deck.tcl -kit -corner ss`; schematic, the
+cell of af83cf8 and variants of its netlist): several mixers side by side on the same
+ideal taps (16 ps edges, TB 36 ps after TA, the coarse stage at ss), each F pin from an
+INVx1 fed through 1 kohm as in the deck above, 1 fF on OUT. One mixer holds the old code,
+one the new, and the others change one bit at a chosen time in the second period; the
+table gives OUT's edge after the change against the old code's (the later of the two, so
+an edge between the codes is at or below zero), and the half-supply crossing of FBi after
+Fi's. An ideal bit change mid-transition leaves the edge between the two codes' edges.
+
+Code 16 -> 15 (F15 clears) while TA and TB rise (MIX falls, OUT rises): code 16's rise is
+1.81 ps after code 15's. The time t is the F source's edge after the start of TA's rising
+edge; F15's pin crosses half supply about 10 ps after the source's edge, and at t = 60 ps
+MIX crosses 30 ps after the pin.
+
+| bit inverter | FB after F (ps) | OUT late by (ps), t = 30 / 45 / 60 / 75 / 90 ps |
+|---|---|---|
+| nfin=1 (af83cf8) | 7.7 | +0.01 / - / +0.87 / - / +0.64 |
+| ideal complement (FBi = VDD - Fi, no delay) | 0 | -0.76 / +0.05 / +0.14 / +0.26 / +0.28 |
+| nfin=2 | 5.7 | -0.20 / - / +0.66 / - / +0.57 |
+| nfin=3 (this cell) | 5.1 | -0.24 / - / +0.61 / - / +0.53 |
+| nfin=4 | 4.9 | - / +0.50 / +0.59 / +0.70 / - |
+| two inverters a unit, 2/1 fins for MNEAi, 1/2 for MPEBi | 4.5 | -0.26 / - / +0.59 / - / +0.51 |
+| the same, 3/1 and 1/3 | 3.9 | -0.29 / - / +0.55 / - / +0.47 |
+| nfin=2 inverter, MPEAi and MNEBi from Fi through an always-on 1-fin transmission gate | 2.6 (FB after the gate's output) | - / - / +0.56 / - / - (code 16 itself 0.48 ps later) |
+
+Code 0 -> 1 (F0 sets) with the taps swapped (TB 36 ps before TA, odd segment) while they
+fall (MIX rises, OUT falls): the bit's pmos side has the gap. Code 0's fall is 1.77 ps after
+code 1's. Nfin=1: +0.67 / +0.39 ps late at t = 30 / 60 ps (FB 6.5 ps after F); ideal
+complement +0.14 / +0.18; nfin=3 +0.52 / +0.32 (4.8 ps); 3/1 and 1/3 +0.49 / +0.29.
+
+What this shows: the late edge is the inverter's gap (MIX itself crosses 0.85 ps late with
+nfin=1 at t = 60 ps; with FBi ideal it is +0.14 ps). The gap's cost is about 0.09 ps of edge
+a ps of gap, but a faster inverter only shortens it to about 5 ps: the inverter cannot start
+before Fi reaches its threshold, and a wider one loads Fi and itself. Even the ideal
+complement leaves up to +0.28 ps: at the crossing both enables of a side are at half supply,
+near the threshold at ss, so the unit's current still dips. The cell takes nfin=3: no more
+devices and 4 more fins a pin, for 0.26 ps of the 0.73 ps that separates nfin=1 from the
+ideal complement at t = 60 ps (0.15 ps of 0.53 in the set case). The split pair gains 0.06
+ps more for 32 more transistors and 2 more fins a pin; the transmission gate moves the
+static delay (the enable gates bounce through it). A true make-before-break (the enable that
+turns on leading in both directions, on both sides) needs each enable from its own shaped
+edge: by the count here four inverters a unit instead of one, 96 more transistors (not
+simulated). And an overlap costs about as much as a gap of the same length, the other way
+(an early edge), so it would have to be short as well. Not done.
 
 ### Sensitivity to the tap edges
 The earlier deck (taps from a plain NAND2 of `ntap` fins, before the junction areas), tt,

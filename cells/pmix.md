@@ -86,9 +86,12 @@ M2, OUT) carries `{cwire}` to VSS.
 ## Measured figures (schematic, pre-layout)
 Deck `benches/cells/pmix_tb.sp`, run by `tclsh scripts/run_deck.tcl -kit -corner C -dir
 build/run/pmix_tb_C benches/cells/pmix_tb.sp` for C = tt, ss, ff, with 0.5 ps maximum step
-(20 December 2026, the cells as committed, junction areas included; the runs took 19
-minutes at tt and 14 at ss on one thread; ff was not run in the time the run had, and the
-earlier deck was run at tt only).
+(20 December 2026, the cells at 1881009, bit inverters nfin=3, junction areas included;
+run folders build/run/pmix_tb_tt and _ss; the runs took 19 minutes at tt and 14 at ss on one
+thread; ff was not run in the time the run had, and the earlier deck was run at tt only).
+At tt the run's log holds two operating-point warnings (gmin stepping failed, source stepping
+then converged), so run_deck reports the run as failed although every measurement is in it;
+see below and failure note pmix-tb-operating-point-gmin.
 - TA and TB come from the real coarse section (cell coarse): its symmetric output NAND2s
   (PMOS 5 / NMOS 3 stacks) drive the mixer, as in a line. Its IN comes from a copy of div2's
   output stage (nfin 4/3) fed with 8 ps edges through 100 ohm x rfac. Steps 0..16 select taps
@@ -103,50 +106,95 @@ earlier deck was run at tt only).
 
 | Figure (bench name) | tt | ss | ff |
 |---|---|---|---|
-| TA to OUT, code 0, rising (dr0) | 108.96 | 163.75 | not run |
-| TA to OUT, code 16, rising (dr16) | 136.23 | 199.06 | not run |
-| TA to OUT, code 0, falling (df0) | 106.60 | 161.13 | not run |
-| TA to OUT, code 16, falling (df16) | 134.13 | 196.80 | not run |
-| step_r, mean step (step_r) | 1.705 | 2.207 | not run |
-| step_f, mean step (step_f) | 1.721 | 2.229 | not run |
+| TA to OUT, code 0, rising (dr0) | 108.76 | 163.48 | not run |
+| TA to OUT, code 16, rising (dr16) | 136.24 | 199.09 | not run |
+| TA to OUT, code 0, falling (df0) | 106.60 | 161.15 | not run |
+| TA to OUT, code 16, falling (df16) | 133.99 | 196.60 | not run |
+| step_r, mean step (step_r) | 1.717 | 2.226 | not run |
+| step_f, mean step (step_f) | 1.712 | 2.216 | not run |
 | dnl_r_max (steps) (dnl_r_max) | 0.22 | 0.16 | not run |
 | dnl_f_max (steps) (dnl_f_max) | 0.22 | 0.17 | not run |
 | inl_r_max (steps) (inl_r_max) | 0.94 | 0.65 | not run |
-| inl_f_max (steps) (inl_f_max) | 0.92 | 0.73 | not run |
-| mm_max, worst abs(rise - fall) (mm_max) | 2.36 | 2.62 | not run |
-| rise - fall, code 0 (mm0) | 2.36 | 2.62 | not run |
-| rise - fall, code 8 (mm8) | 2.24 | 2.25 | not run |
-| rise - fall, code 16 (mm16) | 2.10 | 2.26 | not run |
+| inl_f_max (steps) (inl_f_max) | 0.94 | 0.74 | not run |
+| mm_max, worst abs(rise - fall) (mm_max) | 2.26 | 2.48 | not run |
+| rise - fall, code 0 (mm0) | 2.16 | 2.32 | not run |
+| rise - fall, code 8 (mm8) | 2.22 | 2.21 | not run |
+| rise - fall, code 16 (mm16) | 2.25 | 2.48 | not run |
 | tap spacing, rise, code 0 (sp_r0) | 27.59 | 35.77 | not run |
 | tap spacing, fall, code 0 (sp_f0) | 27.59 | 35.79 | not run |
-| TA 10-90% rise (ta_tr) | 14.80 | 20.85 | not run |
+| TA 10-90% rise (ta_tr) | 14.79 | 20.85 | not run |
 | TA 90-10% fall (ta_tf) | 15.73 | 20.73 | not run |
-| TA 20-80% rise (ta_tr2080) | 9.99 | 14.00 | not run |
+| TA 20-80% rise (ta_tr2080) | 9.98 | 13.99 | not run |
 | TA 80-20% fall (ta_tf8020) | 10.22 | 13.46 | not run |
-| MIX fall 10-90, code 0 (mix_tf0) | 67.01 | 107.08 | not run |
-| MIX rise 10-90, code 0 (mix_tr0) | 69.83 | 119.34 | not run |
+| MIX fall 10-90, code 0 (mix_tf0) | 66.84 | 106.82 | not run |
+| MIX rise 10-90, code 0 (mix_tr0) | 69.80 | 118.97 | not run |
 | S2 rise 10-90 (s2_tr0) | 68.03 | 113.93 | not run |
 | S2 fall 10-90 (s2_tf0) | 65.91 | 103.17 | not run |
-| OUT rise 10-90 (out_tr) | 7.36 | 11.29 | not run |
+| OUT rise 10-90 (out_tr) | 7.35 | 11.29 | not run |
 | OUT fall 10-90 (out_tf) | 6.40 | 9.44 | not run |
-| swapped taps, swp_r, n = 4 (swp_r4) | 0.12 | 0.19 | not run |
-| swp_f, n = 4 (swp_f4) | -0.12 | 0.57 | not run |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.02 | 0.04 | not run |
+| swp_f, n = 4 (swp_f4) | -0.05 | 0.49 | not run |
 | swp_r, n = 8 (swp_r8) | 0.01 | 0.02 | not run |
-| swp_r, n = 12 (swp_r12) | -0.10 | -0.15 | not run |
-| swp_f, n = 12 (swp_f12) | 0.05 | 0.08 | not run |
-| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 | 56.9 | not run |
+| swp_r, n = 12 (swp_r12) | 0.01 | 0.01 | not run |
+| swp_f, n = 12 (swp_f12) | -0.02 | -0.03 | not run |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 | 57.0 | not run |
 | p_taps, the tap source (uW) (p_taps) | 70.3 | 58.7 | not run |
 
-Rise - fall stands at +2.1 to +2.4 ps at tt and +2.2 to +2.6 ps at ss over every code, against +0.7 to +1.0 ps with the
+Rise - fall stands at +2.16 to +2.26 ps at tt and +2.18 to +2.48 ps at ss over every code (+2.1 to +2.4
+and +2.2 to +2.6 ps with the nfin=1 bit inverter), against +0.7 to +1.0 ps with the
 earlier taps in the same run conditions and the 0.29 ps that this page quoted before the
 junction areas: a line's rise - fall becomes an alternating error of CKOUT's rising edges
 (deterministic jitter), so this is an open point (below). The mixer stays monotonic; the
-swapped-tap check agrees within 0.12 ps. p_taps is now the whole coarse section with its
+swapped-tap check agrees within 0.05 ps at tt and 0.49 ps at ss (swp_f4). p_taps is now the whole coarse section with its
 input driver, not two NAND2 copies.
+
+**The bit inverter, nfin=1 against nfin=3** (the same deck and corners; nfin=1 is the cell of
+af83cf8, run folders build/before/pmix_tb_tt and _ss, the same figures as this page gave
+before; nfin=3 the cell of 1881009, build/run/pmix_tb_tt and _ss). Nothing moves by more than
+0.3 ps: the F bits are static while a code is measured, and only the FBi nodes' stiffness
+against MIX's coupling through the enables' gates changes. The codes stay monotonic (the
+smallest DNL is -0.22 step at tt and -0.17 at ss).
+
+| Figure (bench name) | tt nfin=1 / nfin=3 (change) | ss nfin=1 / nfin=3 (change) |
+|---|---|---|
+| TA to OUT, code 0, rising (dr0) | 108.96 / 108.76 (-0.20) | 163.75 / 163.48 (-0.27) |
+| TA to OUT, code 16, rising (dr16) | 136.23 / 136.24 (+0.01) | 199.06 / 199.09 (+0.03) |
+| TA to OUT, code 0, falling (df0) | 106.60 / 106.60 (+0.00) | 161.13 / 161.15 (+0.02) |
+| TA to OUT, code 16, falling (df16) | 134.13 / 133.99 (-0.15) | 196.80 / 196.60 (-0.19) |
+| step_r, mean step (step_r) | 1.705 / 1.717 (+0.013) | 2.207 / 2.226 (+0.019) |
+| step_f, mean step (step_f) | 1.721 / 1.712 (-0.009) | 2.229 / 2.216 (-0.013) |
+| dnl_r_max (steps) (dnl_r_max) | 0.22 / 0.22 (-0.00) | 0.16 / 0.16 (-0.00) |
+| dnl_f_max (steps) (dnl_f_max) | 0.22 / 0.22 (+0.00) | 0.17 / 0.17 (+0.00) |
+| inl_r_max (steps) (inl_r_max) | 0.94 / 0.94 (-0.00) | 0.65 / 0.65 (-0.00) |
+| inl_f_max (steps) (inl_f_max) | 0.92 / 0.94 (+0.01) | 0.73 / 0.74 (+0.01) |
+| mm_max, worst abs(rise - fall) (mm_max) | 2.36 / 2.26 (-0.10) | 2.62 / 2.48 (-0.13) |
+| rise - fall, code 0 (mm0) | 2.36 / 2.16 (-0.20) | 2.62 / 2.32 (-0.29) |
+| rise - fall, code 8 (mm8) | 2.24 / 2.22 (-0.02) | 2.25 / 2.21 (-0.04) |
+| rise - fall, code 16 (mm16) | 2.10 / 2.25 (+0.15) | 2.26 / 2.48 (+0.22) |
+| tap spacing, rise, code 0 (sp_r0) | 27.59 / 27.59 (-0.00) | 35.77 / 35.77 (+0.00) |
+| tap spacing, fall, code 0 (sp_f0) | 27.59 / 27.59 (-0.00) | 35.79 / 35.79 (-0.00) |
+| TA 10-90% rise (ta_tr) | 14.80 / 14.79 (-0.01) | 20.85 / 20.85 (-0.01) |
+| TA 90-10% fall (ta_tf) | 15.73 / 15.73 (+0.00) | 20.73 / 20.73 (+0.00) |
+| TA 20-80% rise (ta_tr2080) | 9.99 / 9.98 (-0.01) | 14.00 / 13.99 (-0.00) |
+| TA 80-20% fall (ta_tf8020) | 10.22 / 10.22 (-0.00) | 13.46 / 13.46 (-0.00) |
+| MIX fall 10-90, code 0 (mix_tf0) | 67.01 / 66.84 (-0.17) | 107.08 / 106.82 (-0.25) |
+| MIX rise 10-90, code 0 (mix_tr0) | 69.83 / 69.80 (-0.03) | 119.34 / 118.97 (-0.37) |
+| S2 rise 10-90 (s2_tr0) | 68.03 / 68.03 (+0.00) | 113.93 / 113.93 (+0.00) |
+| S2 fall 10-90 (s2_tf0) | 65.91 / 65.91 (-0.00) | 103.17 / 103.17 (-0.00) |
+| OUT rise 10-90 (out_tr) | 7.36 / 7.35 (-0.00) | 11.29 / 11.29 (+0.00) |
+| OUT fall 10-90 (out_tf) | 6.40 / 6.40 (+0.00) | 9.44 / 9.44 (+0.01) |
+| swapped taps, swp_r, n = 4 (swp_r4) | 0.12 / 0.02 (-0.10) | 0.19 / 0.04 (-0.15) |
+| swp_f, n = 4 (swp_f4) | -0.12 / -0.05 (+0.08) | 0.57 / 0.49 (-0.08) |
+| swp_r, n = 8 (swp_r8) | 0.01 / 0.01 (+0.01) | 0.02 / 0.02 (+0.01) |
+| swp_r, n = 12 (swp_r12) | -0.10 / 0.01 (+0.11) | -0.15 / 0.01 (+0.16) |
+| swp_f, n = 12 (swp_f12) | 0.05 / -0.02 (-0.08) | 0.08 / -0.03 (-0.11) |
+| p_pmix, the cell at code 8 (uW) (p_pmix) | 58.2 / 58.2 (+0.0) | 56.9 / 57.0 (+0.1) |
+| p_taps, the tap source (uW) (p_taps) | 70.3 / 70.3 (+0.0) | 58.7 / 58.7 (+0.0) |
 
 What the real neighbours moved (the same deck before the change: taps from a plain nfin=3
 NAND2 behind an nfin=2 inverter, 200 ohm, and a copy of the XOR's input devices on OUT; run
-folders build/before/run/pmix_tb_C against build/run/pmix_tb_C):
+folders build/before/run/pmix_tb_C against build/run/pmix_tb_C, both with the nfin=1 bit
+inverter; those folders now hold the runs of the tables above):
 
 | Figure (bench name) | tt before / after (change) | ss | ff |
 |---|---|---|---|
@@ -185,46 +233,46 @@ folders build/before/run/pmix_tb_C against build/run/pmix_tb_C):
 | p_taps, the tap source (uW) (p_taps) | 6.1 / 70.3 (+64.2) | not run / 58.7 | not run / not run |
 
 ### Delay per code (TA edge to OUT edge, ps; rise - fall in ps)
-Same deck and runs (build/run/pmix_tb_tt, _ss, _ff).
+Same deck and runs (build/run/pmix_tb_tt, _ss; 1881009).
 
 | n | tt rise | tt fall | tt rise-fall | ss rise | ss fall | ss rise-fall |
 |---|---|---|---|---|---|---|
-| 0 | 108.96 | 106.60 | +2.36 | 163.75 | 161.13 | +2.62 |
-| 1 | 111.02 | 108.67 | +2.35 | 166.26 | 163.73 | +2.53 |
-| 2 | 113.05 | 110.71 | +2.34 | 168.75 | 166.29 | +2.46 |
-| 3 | 115.02 | 112.70 | +2.32 | 171.20 | 168.80 | +2.40 |
-| 4 | 116.96 | 114.65 | +2.30 | 173.61 | 171.26 | +2.36 |
-| 5 | 118.84 | 116.55 | +2.29 | 175.98 | 173.67 | +2.32 |
-| 6 | 120.68 | 118.40 | +2.27 | 178.31 | 176.03 | +2.29 |
-| 7 | 122.46 | 120.21 | +2.26 | 180.60 | 178.34 | +2.27 |
-| 8 | 124.20 | 121.96 | +2.24 | 182.84 | 180.60 | +2.25 |
-| 9 | 125.89 | 123.66 | +2.23 | 185.04 | 182.80 | +2.24 |
-| 10 | 127.52 | 125.31 | +2.22 | 187.19 | 184.96 | +2.24 |
-| 11 | 129.10 | 126.90 | +2.20 | 189.30 | 187.06 | +2.24 |
-| 12 | 130.63 | 128.45 | +2.19 | 191.35 | 189.11 | +2.24 |
-| 13 | 132.11 | 129.94 | +2.17 | 193.35 | 191.11 | +2.25 |
-| 14 | 133.54 | 131.39 | +2.15 | 195.31 | 193.06 | +2.25 |
-| 15 | 134.91 | 132.79 | +2.13 | 197.21 | 194.95 | +2.26 |
-| 16 | 136.23 | 134.13 | +2.10 | 199.06 | 196.80 | +2.26 |
+| 0 | 108.76 | 106.60 | +2.16 | 163.48 | 161.15 | +2.32 |
+| 1 | 110.84 | 108.67 | +2.17 | 166.01 | 163.74 | +2.26 |
+| 2 | 112.88 | 110.70 | +2.18 | 168.52 | 166.29 | +2.23 |
+| 3 | 114.87 | 112.69 | +2.18 | 170.99 | 168.79 | +2.20 |
+| 4 | 116.82 | 114.63 | +2.19 | 173.42 | 171.23 | +2.19 |
+| 5 | 118.72 | 116.52 | +2.20 | 175.81 | 173.63 | +2.18 |
+| 6 | 120.56 | 118.36 | +2.20 | 178.16 | 175.98 | +2.18 |
+| 7 | 122.37 | 120.16 | +2.21 | 180.47 | 178.28 | +2.19 |
+| 8 | 124.12 | 121.90 | +2.22 | 182.73 | 180.52 | +2.21 |
+| 9 | 125.81 | 123.59 | +2.23 | 184.95 | 182.71 | +2.24 |
+| 10 | 127.46 | 125.22 | +2.24 | 187.12 | 184.85 | +2.26 |
+| 11 | 129.05 | 126.81 | +2.24 | 189.24 | 186.94 | +2.30 |
+| 12 | 130.60 | 128.34 | +2.25 | 191.31 | 188.98 | +2.33 |
+| 13 | 132.08 | 129.83 | +2.26 | 193.33 | 190.96 | +2.37 |
+| 14 | 133.52 | 131.26 | +2.26 | 195.30 | 192.89 | +2.41 |
+| 15 | 134.91 | 132.65 | +2.26 | 197.22 | 194.77 | +2.45 |
+| 16 | 136.24 | 133.99 | +2.25 | 199.09 | 196.60 | +2.48 |
 
 INL per code (steps, endpoint line; DNL is its difference):
 
 | n | tt rise | tt fall | ss rise | ss fall |
 |---|---|---|---|---|
-| 1 | +0.21 | +0.20 | +0.14 | +0.17 |
-| 2 | +0.40 | +0.39 | +0.27 | +0.31 |
-| 3 | +0.56 | +0.55 | +0.38 | +0.44 |
-| 4 | +0.69 | +0.68 | +0.47 | +0.54 |
-| 5 | +0.80 | +0.78 | +0.54 | +0.62 |
-| 6 | +0.87 | +0.86 | +0.60 | +0.68 |
-| 7 | +0.92 | +0.91 | +0.64 | +0.72 |
-| 8 | +0.94 | +0.92 | +0.65 | +0.73 |
-| 9 | +0.93 | +0.91 | +0.65 | +0.72 |
-| 10 | +0.89 | +0.87 | +0.62 | +0.69 |
-| 11 | +0.82 | +0.80 | +0.58 | +0.63 |
-| 12 | +0.72 | +0.70 | +0.51 | +0.55 |
-| 13 | +0.58 | +0.56 | +0.42 | +0.45 |
-| 14 | +0.42 | +0.41 | +0.30 | +0.32 |
+| 1 | +0.21 | +0.21 | +0.14 | +0.17 |
+| 2 | +0.40 | +0.39 | +0.27 | +0.32 |
+| 3 | +0.56 | +0.55 | +0.38 | +0.45 |
+| 4 | +0.69 | +0.69 | +0.47 | +0.55 |
+| 5 | +0.80 | +0.79 | +0.54 | +0.63 |
+| 6 | +0.87 | +0.87 | +0.60 | +0.69 |
+| 7 | +0.92 | +0.92 | +0.64 | +0.73 |
+| 8 | +0.94 | +0.94 | +0.65 | +0.74 |
+| 9 | +0.93 | +0.92 | +0.65 | +0.73 |
+| 10 | +0.89 | +0.88 | +0.62 | +0.70 |
+| 11 | +0.82 | +0.81 | +0.58 | +0.64 |
+| 12 | +0.71 | +0.70 | +0.51 | +0.56 |
+| 13 | +0.58 | +0.57 | +0.42 | +0.45 |
+| 14 | +0.42 | +0.41 | +0.30 | +0.33 |
 | 15 | +0.22 | +0.22 | +0.16 | +0.17 |
 
 In the line the zig-zag of "Line codes" runs through this curve forward in even segments
@@ -310,14 +358,28 @@ Larger fins do not lower it under the project's mismatch model. The 16 units har
 (+0.01 ps for all 8 devices of one unit).
 
 ## What is marginal or not done
+- **A bit that changes while MIX moves** still makes the edge late, by up to +0.61 ps at ss
+  in the runs of "A bit that changes while MIX moves" (+0.87 ps with the nfin=1 inverter, and
+  up to +0.70 ps at a time not run for nfin=3, judging by nfin=4). Bench line_codes passes at
+  ss with 0.08 ps to spare in its inside case (the page "A line's codes changed while its
+  edges are in flight"). A hand-over without the gap needs true and complement bits from the
+  controller or shaped enables per unit; not done.
+- **pmix_tb at tt: the operating point.** Newton from zero fails, dynamic and true gmin
+  stepping fail with singular-matrix warnings at internal nodes of the coarse section's MOS
+  capacitors (NMCM_*, drain = source = bulk = VSS), and source stepping converges; the log's
+  "failed" warnings make run_deck report the run as failed. With the nfin=1 bit inverter
+  dynamic gmin stepping completed. The state reached is the same (the tap figures agree to
+  0.01 ps); the cause in the solver's path was not found (failure note
+  pmix-tb-operating-point-gmin).
 - The bow: worst INL is 1.27 steps at ff, 1.00 at tt and 0.71 at ss, with DNL 0.30 steps or
   less and monotonic steps. No specification row reads INL, since both loops close around
   the line by bang-bang steps. A larger CMIX would flatten it at the cost of delay (169.8 ps
   TA to OUT at ss, code 16, already).
 - **Rise - fall with the real taps (open point, cell unchanged).** With the coarse section's
   own output NAND2s as taps (20-80% edges 9.99 / 10.22 ps at tt, 10-90% 14.80 / 15.73 ps,
-  against 13.93 / 19.48 ps from the earlier plain nfin=3 NAND2) rise - fall is +2.10 to
-  +2.36 ps at tt and up to +2.62 ps at ss (build/run/pmix_tb_tt, _ss), where it was balanced to 0.29 ps on
+  against 13.93 / 19.48 ps from the earlier plain nfin=3 NAND2) rise - fall is +2.16 to
+  +2.26 ps at tt and up to +2.48 ps at ss (build/run/pmix_tb_tt, _ss; +2.10 to +2.36 and up to
+  +2.62 ps with the nfin=1 bit inverter), where it was balanced to 0.29 ps on
   the earlier taps before the junction areas. The cell needs rebalancing towards a slower falling (or faster rising) edge at OUT. The
   sizing notes above give about +0.8 ps of rise - fall for one more nMOS fin on the output
   inverter (3/3 against 3/4), and the threshold sensitivities (earlier deck) -1.47 ps for

@@ -92,7 +92,44 @@ The check is unchanged: `tadlo.lineskew codes` judges every output edge, none sw
 doubled, none more than one fine step (1.7 ps) from the mean of its neighbours of the same
 sense. A clean step leaves the edges on either side about half a step from that mean.
 
-## Results with the two-edge order
+## Results with the two-edge order and the mixer's faster bit inverter
+Commands as below: `tclsh benches/line_codes.tcl -corner C -dir build/run/line_codes_C -cases
+CASE -jobs 1` for C = tt and ss and each case, one ngspice thread a run, three runs side by
+side on three cores (logs build/run/line_codes_C_CASE.log). Schematic. The tree at 1881009:
+the bench and rtl/tadlo_codes.sv as below, the phase mixer with its bit inverters at nfin=3
+(nfin=1 in the runs below; the cell's page, "Unit i" and "A bit that changes while MIX
+moves"). Run time: ngspice's analysis time of one core.
+
+| corner, case | positions; pins at a step's first / second CLK8 edge | edges judged | swallowed or doubled | worst displacement (edge, step) | displaced over 1.7 ps | run folder | run time |
+|---|---|---|---|---|---|---|---|
+| tt, boundary | 79 <-> 80; up F15 / C4 C6, down C4 C6 / F15 | 196 | none | +0.94 ps (142, 80 -> 79, second edge) | 0 | build/run/line_codes_tt/boundary | 783 s |
+| tt, boundary_odd | 95 <-> 96; up F0 / C5 C7, down C5 C7 / F0 | 196 | none | +1.00 ps (45, 96 -> 95, second edge) | 0 | build/run/line_codes_tt/boundary_odd | 736 s |
+| tt, inside | 77 <-> 78; F13 / none | 196 | none | +0.85 ps (134, 78 -> 77) | 0 | build/run/line_codes_tt/inside | 750 s |
+| ss, boundary | 79 <-> 80; as at tt | 196 | none | +1.54 ps (166, 80 -> 79, second edge) | 0 | build/run/line_codes_ss/boundary | 1044 s |
+| ss, boundary_odd | 95 <-> 96; as at tt | 196 | none | +1.50 ps (93, 96 -> 95, second edge) | 0 | build/run/line_codes_ss/boundary_odd | 756 s |
+| ss, inside | 77 <-> 78; as at tt | 196 | none | +1.62 ps (158, 78 -> 77) | 0 | build/run/line_codes_ss/inside | 1032 s |
+
+No edge was swallowed or doubled and none is displaced more than 1.7 ps at either corner; the
+worst of each case is, as before, the edge where the mixer's bit changes (at tt boundary
++0.99 -> +0.94, boundary_odd +1.12 -> +1.00, inside +0.88 -> +0.85 ps). Held delays (rise /
+fall, ps; edges displaced less than 0.05 ps): tt, P = 77 314.79 / 312.63, 80 318.95 /
+316.80, 96 346.41 / 344.37; ss, P = 77 432.28 / 430.64, 78 434.25 / 432.59, 80 438.05 /
+436.33, 96 473.59 / 472.05.
+
+The worst edge of each ss case is still the one where the mixer's bit changes while MIX
+moves, 300 ps after a rising edge entered, as below, now inside the limit:
+- ss, boundary: step 80 -> 79, second edge (F15 clears), edge 166: that rise left at 438.67
+  ps, 0.61 ps later than P = 80's rise (438.05 ps; 0.87 ps with the nfin=1 inverter):
+  +1.54 ps from its neighbours' mean (+1.79 ps before);
+- ss, inside: step 78 -> 77 (F13 clears), edge 158: that rise left at 434.89 ps, 0.64 ps
+  later than P = 78's rise (434.26 ps; 0.89 ps before): +1.62 ps (+1.86 ps before).
+- ss, boundary_odd: step 96 -> 95, second edge (F0 sets), edge 93: the fall left 0.58 ps
+  later than P = 96's fall (0.72 ps before): +1.50 ps (+1.63 ps before).
+The margin left at ss is small (0.08 ps in inside): the faster inverter shortens the unit's
+gap, it does not close it (failure note line-code-mixer-bit-in-transition). The runs below
+are the record of the nfin=1 inverter; their folders were reused by the runs above.
+
+## Results with the two-edge order (bit inverter nfin=1)
 Commands: `tclsh benches/line_codes.tcl -corner C -dir build/run/line_codes_C -cases CASE
 -jobs 1` for C = tt and ss and each case, one ngspice thread a run, the two corners side by
 side on two cores (logs build/run/line_codes_C_CASE.log). Schematic. The tree at 1cf51f5,
@@ -137,8 +174,8 @@ MIX was in its transition (at ss MIX moves in about 100 ps), and MIX crossed 0.7
 late. A bit that clears made a rise late, a bit that sets a fall; the mixer's unit drives one
 enable of each branch straight from the bit and the other through its bit inverter, so for
 that inverter's delay the unit pulls on one side through neither branch (failure note line-
-code-mixer-bit-in-transition; the cause is read from the topology and the senses, not isolated
-by a run). It is the same inside a segment, where a step has one edge and swaps no tap (ss
+code-mixer-bit-in-transition; read at first from the topology and the senses, since measured
+on the mixer alone: the mixer's page, "A bit that changes while MIX moves"). It is the same inside a segment, where a step has one edge and swaps no tap (ss
 inside, a case not run before), so it is no effect of the two-edge order. Its fix is in the
 mixer (the enables of a unit switching together or making before they break); the logic cannot
 time the codes away from it, since a code lands at a fixed phase of E and the edges' place at

@@ -178,11 +178,18 @@ falling edges' jitter reached 14.90 ps p-p against the row's 12: no design answe
 yet (signoff/pending, line-skew-mismatch).
 
 ## Code changes in flight
-The line bench line_codes (by hand, docs/design/line_codes.md) changes a line's code through
-real gates at 8 phases of the line's clock, both ways: no output edge was swallowed or
-doubled; inside a segment the worst edge moved 0.92 ps from its neighbours' trend, but a
-step down across a segment boundary moved one edge by up to 2.96 ps at tt and 3.14 ps at ss,
-more than a fine step (signoff/pending, line-code-boundary).
+A step of a line's position that crosses a segment boundary is loaded on two CLK8 edges
+(rtl/tadlo_codes.sv: up, the mixer's code first and then the taps; down, the taps first and
+then the mixer's code), so the tap that is swapped carries no weight at its swap; it costs one
+more CLK8 on those steps only (the loop's next decision waits one edge) and about 10 flip-flops
+and 74 gates a line. The line bench line_codes (by hand, docs/design/line_codes.md; schematic,
+commit 1881009) changes a line's code through real gates at 8 phases of the line's clock, both
+ways, with the code words from those registers: at tt and ss, in the boundary, boundary_odd
+and inside cases, no output edge was swallowed or doubled and none moved more than one fine
+step (1.7 ps) from its neighbours' trend; the worst was +1.62 ps at ss (inside, a mixer bit
+changing while the mixer's node moves), 0.08 ps inside the limit, and +1.00 ps at tt. With
+both halves on one edge (the record of the fault) a step down across a boundary had moved an
+edge by 2.96 ps at tt and 3.14 ps at ss. ff was not run.
 
 ## The wire-load sweep
 `make wireload` at commit 336c5e6 (the circuits of the clean-clone run of 10677b6; schematic):

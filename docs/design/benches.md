@@ -193,16 +193,22 @@ with `make lineskew CORNER=C`; it has not been run through `signoff sim`.
 A line whose code changes while edges are in flight: the line as bench line drives it
 (kit inverter, 2.4 GHz, 15 ps edges through 100 ohm, a copy of the XOR's input as load),
 each code pin from a PWL source with 10 ps edges through a kit inverter (as the loop decks'
-dac bridges and kit inverters drive them), every changing pin at one time. The code moves
-between P and P+1, up and down, at 8 phases of the line's clock (k/8 of its period after the
-rising input edge), each code held two periods; cases boundary (79 <-> 80: tap 4 leaves TA
-for tap 6 while F15 changes), inside (77 <-> 78: F13 alone) and boundary_odd (95 <-> 96: tap
-5 leaves TB for tap 7 while F0 changes). tadlo.lineskew code_change_check checks every output
-edge: the count and the senses of the output's edges match the input's one for one (no edge
-swallowed or doubled), and no edge's delay lies more than one fine step (1.7 ps, -step-ps)
-from the mean of its neighbours of the same sense. Prints, for each case, edges, changes,
-worst_disp_ps and displaced (the count over a step), and per change its phase and worst
-displacement; line_codes_cases_failed. Results: docs/design/line_codes.md.
+dac bridges and kit inverters drive them). The code words come from the product's own code
+registers: benches/line_codes_tb.sv runs rtl/tadlo_codes.sv and rtl/tadlo_dec.sv under
+Icarus on a CLK8-like clock whose edges fall at the bench's 8 phases of the line's clock
+(k/8 of its period after the rising input edge), and the registered words of each edge
+become the PWL sources, so the two halves of a step across a segment boundary land on two
+CLK8 edges one CLK8 period (1666.7 ps) apart, as in the controller (up: F, then C; down: C,
+then F). The code moves between P and P+1, up and down, at each of the 8 phases; cases
+boundary (79 <-> 80: tap 4 leaves TA for tap 6, F15), inside (77 <-> 78: F13 alone) and
+boundary_odd (95 <-> 96: tap 5 leaves TB for tap 7, F0). tadlo.lineskew code_change_check
+checks every output edge: the count and the senses of the output's edges match the input's
+one for one (no edge swallowed or doubled), and no edge's delay lies more than one fine
+step (1.7 ps, -step-ps) from the mean of its neighbours of the same sense. Prints, for each
+case, edges, changes, worst_disp_ps and displaced (the count over a step), and per change its
+phase and worst displacement; line_codes_cases_failed. The bench fails when Icarus fails or a
+code word is missing or garbled. 42.8 ns a case, 196 judged edges, 736 to 1,044 s of one core
+a case at tt and ss (docs/design/line_codes.md, with the results).
 
 ## rj (benches/rj.tcl)
 The clock path's added random jitter, **an estimate** (not a noise simulation; the method,

@@ -188,12 +188,16 @@ LEAST_STEP_PS = 0.94     # the span row's least mean step (345 ps over 368 posit
 
 
 def least_step_params(params: Params):
-    """The same figures with the line's delay above P = 0 scaled so that its mean step is the
+    """The same figures with each line's delay above P = 0 scaled so that its mean step is the
     span row's least, LEAST_STEP_PS: the odd search's longest case (most coarse decisions)."""
-    d0 = float(params.table(0))
-    k = LEAST_STEP_PS * TOP / (float(params.table(TOP)) - d0)
-    pairs = [[int(a), d0 + k * (float(b) - d0)] for a, b in zip(params.table.positions, params.table.delays)]
-    return cosim.params_from_dict(dict(cosim.params_to_dict(params), table=pairs))
+    def scaled(table):
+        d0 = float(table(0))
+        k = LEAST_STEP_PS * TOP / (float(table(TOP)) - d0)
+        return [[int(a), d0 + k * (float(b) - d0)] for a, b in zip(table.positions, table.delays)]
+    # Both lines: the odd line is the same circuit (its own measured table, scaled alike), so
+    # the duty's 50% point keeps its place half a period above the even line's lock.
+    return cosim.params_from_dict(dict(cosim.params_to_dict(params), table=scaled(params.table),
+                                       odd_table=scaled(params.odd_table)))
 
 
 def cases_for(params: Params):

@@ -27,7 +27,7 @@
 #   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
 #   833 ps after the launch; the hold check, against the falling edge before the launch, is
 #   met by most of a period whatever the min.
-# - en and the clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr): from a register
+# - en and the clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr, low_room_clr): from a register
 #   block on its own bus clock: asynchronous, each into the first flop of a two-flop
 #   synchroniser; not timed (false path).
 # - force_en, force_pos_e, force_pos_o: static configuration (read at the edge that leaves
@@ -36,8 +36,8 @@
 #   dividers): 20% of the period, as a margin.
 # Outputs: the codes, PRE, INT, CMP and the flags reach the analog blocks through one kit
 # inverter each (INVx1_ASAP7_75t_L). The codes and PRE / INT / CMP are held to the arrival
-# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, pos_*, the
-# sticky ones included) are read only by a register block on its own bus clock and keep
+# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, low_room,
+# pos_*, the sticky ones included) are read only by a register block on its own bus clock and keep
 # 20% of the period.
 #
 # The required arrival t_out of the codes and PRE / INT / CMP at their ports, after pd_s1's
@@ -51,27 +51,36 @@
 #   (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L at ss as the flow times it; pd_late's wire,
 #   3 ps, with it), compares come every 2T, and the edge behind one entered D(P) + t_rep
 #   before it: D(P) + t_rep + t_arr + t_su <= 6T, over the positions P the even loop holds.
-#   Its search starts at P = 0 and stops at the first rising edge (a 0 -> 1 flip of
-#   pd_late), so during the search D(P_E) <= D(0) + T + one coarse step (16 positions, a
-#   tap: (1091 - 263) / 23 = 36 ps); the bisection then stays below that. Allowed on top
-#   for tracking: one more period (a lock one period later, should the search miss its
-#   first flip) and 100 ps of drift (three times the 32 ps by which the loop's fixed delays,
-#   t_rd + t_rep, differ between the calibration's tt and ss figures; no bench measures the
-#   drift over supply and temperature at one corner). D_reach = 263 + 2 x 208.3 + 36 + 100
-#   = 816 ps, and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 816 - 24 = 348 ps.
-#   At lower rates the room grows by 4 ps a ps of T (6T against the reach's 2T); at 3.2 GHz
-#   6T = 1875 ps covers even D(368): t_arr <= 1875 - 1091 - 62 - 24 = 698 ps. The top of
-#   the line at 4.8 GHz (D(368) + t_rep + t_su = 1177 ps, 73 ps short of 6T) is outside the
-#   reach: only a forced position can put the even line there.
+#   Its search starts at P = ESTART = 48 and stops at the first rising edge (a 0 -> 1 flip of
+#   pd_late), so during the search D(P_E) <= D(48) + T + one coarse step (16 positions, a
+#   tap: (1091 - 263) / 23 = 36 ps; D(48) = D(0) + 3 coarse steps = 371 ps); the bisection
+#   then stays below that. Allowed on top for tracking: one more period (a lock one period
+#   later, should the search miss its first flip) and the drift of the loop's path over the
+#   operating range (the design page "Drift of the loop's path after lock", schematic). Of
+#   its two figures at ss, 73.0 ps at P = 0 and 210.8 ps at the top end, the one at P = 0
+#   bears: the lock holds t_rd + D + t_rep = N T, so when the path speeds up (a lock made at
+#   the slowest point) D + t_rep, the sum in the condition, grows only by t_rd's drift, which
+#   the path's drift at P = 0 bounds; the top end's is the room above that the line must keep
+#   in positions, not a delay of the condition. D_reach = 371 + 2 x 208.3 + 36 + 73 = 897 ps,
+#   and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 897 - 24 = 267 ps.
+#   The fallback: where the search from ESTART would pass the top end it restarts once from
+#   P = 0, and its reach is D(0) + 2T + a coarse step + the drift = 263 + 416.7 + 36 + 73 =
+#   789 ps (t_arr <= 375 ps), lower. The climb from ESTART to the top end itself happens only
+#   with no rising edge between D(48) and D(368), which at 4.8 GHz (the span, 828 ps, is
+#   four periods) no periodic input gives: only a detector stuck, which ends in the restart
+#   or the error. At lower rates the room grows by 4 ps a ps of T (6T against the reach's
+#   2T); at 3.2 GHz 6T = 1875 ps covers even D(368): t_arr <= 1875 - 1091 - 62 - 24 = 698
+#   ps. The top of the line at 4.8 GHz (D(368) + t_rep + t_su = 1177 ps, 73 ps short of 6T)
+#   is otherwise reached only by a forced position.
 # - odd: every edge that leaves the odd line inside the next INT entered it after the move,
 #   D(368) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1091 - 62
 #   = 514 ps.
 # - CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge, 833 ps
 #   after CMP's edge: t_arr + 200 + 24 < 833 less the clock's 20 ps uncertainty: 589 ps
 #   (dd_high's input delay below holds the flow to it).
-# The even condition binds: t_arr <= 348 ps at the line, t_inv = 16 ps off it (the kit's
-# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 332 ps
-# at the ports. t_out = 200 ps keeps 132 ps of that in hand, and the check keeps the
+# The even condition binds: t_arr <= 267 ps at the line, t_inv = 16 ps off it (the kit's
+# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 251 ps
+# at the ports. t_out = 200 ps keeps 51 ps of that in hand, and the check keeps the
 # clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a move to
 # the sample after it, which the cadence's figures leave out): the flow holds the ports to
 # 180 ps after pd_s1's clock. PRE / INT / CMP get the same t_out.
@@ -102,7 +111,7 @@ set_clock_uncertainty 20 [get_clocks clk8]
 
 set io_delay [expr {0.2 * $clk_period}]
 set inputs [delete_from_list [all_inputs] [get_ports clk8]]
-set async [get_ports {en lol_e_clr lol_o_clr sat_e_clr sat_o_clr err_clr}]
+set async [get_ports {en lol_e_clr lol_o_clr sat_e_clr sat_o_clr err_clr low_room_clr}]
 set static [delete_from_list [delete_from_list $inputs [get_ports {pd_late dd_high}]] $async]
 set_input_delay  $io_delay -clock clk8 $static
 set_input_delay  -max $clk_period -clock clk8 [get_ports pd_late]
@@ -140,17 +149,22 @@ set d0        263.0         ;# D(0), the loop calibration at ss
 set d368      1091.0        ;# D(368)
 set t_rep     62.0          ;# the replica's delay
 set d_coarse  [expr {($d368 - $d0) / 23.0}]   ;# one coarse step, 16 positions
-set drift     100.0         ;# tracking's allowance for drift (the header)
-set d_reach   [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift}]
+set estart    48            ;# the even search's start (tadlo_ctrl's ESTART), 3 coarse steps
+set d_estart  [expr {$d0 + $estart / 16.0 * $d_coarse}]   ;# D(ESTART)
+set drift_p0  73.0          ;# the path's drift at P = 0, ss, fastest to slowest (the drift page)
+set drift_top 210.8         ;# at the top end: room above in positions; does not bear (the header)
+set d_reach   [expr {$d_estart + 2.0 * $t_in + $d_coarse + $drift_p0}]   ;# the search from ESTART
+set d_reach0  [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift_p0}]         ;# the fallback from 0
 set t_su      24.0          ;# pd_s1's setup at ss and pd_late's wire
 set t_inv     16.0          ;# the kit inverter from each port to its analog pin
 set cmp_to_high_max 200.0   ;# the duty detector's bound on CMP-to-HIGH
 set cmp_to_high_min 78.0    ;# tt, its cell bench
 set dd_su     24.0          ;# dd_s1's setup at ss
 set t_even [expr {6.0 * $t_in - $t_rep - $d_reach - $t_su - $t_inv}]
+set t_even0 [expr {6.0 * $t_in - $t_rep - $d_reach0 - $t_su - $t_inv}]
 set t_odd  [expr {8.0 * $t_in - $d368 - $t_rep - $t_inv}]
 set t_cmp  [expr {$clk_period / 2.0 - 20.0 - $dd_su - $cmp_to_high_max - $t_inv}]
-set t_bound [expr {min($t_even, $t_odd, $t_cmp)}]
+set t_bound [expr {min($t_even, $t_even0, $t_odd, $t_cmp)}]
 set t_out 200.0             ;# at the ports, after the sample's clock
 if {$t_out > $t_bound} {
     error "constraint.sdc: t_out $t_out ps exceeds the cadence's bound $t_bound ps"

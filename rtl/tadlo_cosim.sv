@@ -89,6 +89,7 @@ module tadlo_cosim #(
         .sat_e_clr   (1'b0),
         .sat_o_clr   (1'b0),
         .err_clr     (1'b0),
+        .low_room_clr (1'b0),
         .force_en    (FORCE != 0),
         .force_pos_e (9'(PRESET_E)),
         .force_pos_o (9'(PRESET_O)),
@@ -98,7 +99,7 @@ module tadlo_cosim #(
         .lol_e (lol_e), .lol_o (lol_o), .lol (lol), .sat_e (sat_e), .sat_o (sat_o),
         .sat_e_sticky (sat_e_sticky), .sat_o_sticky (sat_o_sticky),
         .err (err), .err_cause (err_cause), .err_sticky (err_sticky),
-        .err_sticky_cause (err_sticky_cause), .pos_e (pos_e), .pos_o (pos_o)
+        .err_sticky_cause (err_sticky_cause), .low_room (), .pos_e (pos_e), .pos_o (pos_o)
     );
 
     logic [88:0] dout;

@@ -161,7 +161,7 @@ module tadlo_ctrl #(
     parameter int OS  = 32,    // odd coarse step (positions), a power of two
     parameter int LRE = 64,    // even loss of lock: equal tracking votes in a row
     parameter int LRO = 16,    // odd loss of lock: equal tracking votes in a row
-    parameter int NTO = 128,   // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int NTO = 192,   // calibration time-out, CLK8 cycles from DIV to TRACK
     parameter int ESTART = 48  // the even search's start position, a multiple of 16
 ) (
     input  logic          clk8,
@@ -174,6 +174,7 @@ module tadlo_ctrl #(
     input  logic          sat_e_clr,
     input  logic          sat_o_clr,
     input  logic          err_clr,
+    input  logic          low_room_clr,
     input  logic          force_en,
     input  logic [8:0]    force_pos_e,
     input  logic [8:0]    force_pos_o,
@@ -199,6 +200,7 @@ module tadlo_ctrl #(
     output logic [1:0]    err_cause,
     output logic          err_sticky,
     output logic [1:0]    err_sticky_cause,
+    output logic          low_room,
     output logic [8:0]    pos_e,
     output logic [8:0]    pos_o
 );
@@ -235,7 +237,7 @@ module tadlo_ctrl #(
     localparam logic [1:0] D_PRE1 = 2'd0, D_PRE2 = 2'd1, D_INT = 2'd2, D_CMP = 2'd3;
     localparam logic [1:0] C_NONE = 2'd0, C_SAT_E = 2'd1, C_SAT_O = 2'd2, C_TIMEOUT = 2'd3;
     // The clears, in their synchroniser's bit order.
-    localparam int X_LOLE = 0, X_LOLO = 1, X_SATE = 2, X_SATO = 3, X_ERR = 4, NX = 5;
+    localparam int X_LOLE = 0, X_LOLO = 1, X_SATE = 2, X_SATO = 3, X_ERR = 4, X_LOWR = 5, NX = 6;
 
     localparam int VW  = $clog2((KE > KO ? KE : KO) + 1) + 2;   // vote counters, signed
     localparam int RW  = $clog2((LRE > LRO ? LRE : LRO) + 1);   // run counters 0 .. LR
@@ -261,6 +263,7 @@ module tadlo_ctrl #(
         logic                 e_up;     // FINE: the last move was up
         logic                 o_up;
         logic                 e_rev;    // FINE: one reversal seen (the even loop needs two)
+        logic                 e_rst;    // COARSE: the search restarted from P = 0 (once)
         logic [HW-1:0]        e_hs;     // HALF: size of the next move
         logic [HW-1:0]        o_hs;
         logic [1:0]           eph;      // even decision slot: 0, 1, 2 (decision at 2)
@@ -287,6 +290,7 @@ module tadlo_ctrl #(
         logic                 sat_o_st;
         logic                 err_st;
         logic [1:0]           err_st_cause;
+        logic                 low_room; // the even lock found by the search restarted from 0
     } state_t;
 
     // Synchronisers (header): the first flop of each is the only one that sees its input.
@@ -329,9 +333,10 @@ module tadlo_ctrl #(
     // the even move is then MV_HOLD, MV_UP1 or MV_DN1 and its effect after the clamp e is 0,
     // +1 (0 at the top end) or -1 (0 at P_E = 0). With every sum formed here, the odd line's
     // next position is a selection too, not an adder and a clamp after the decisions.
-    localparam int NMV = 6;
+    localparam int NMV = 7;
     localparam logic [2:0] MV_HOLD = 3'd0, MV_UP1 = 3'd1, MV_DN1 = 3'd2, MV_UPC = 3'd3,
-                           MV_UPHS = 3'd4, MV_DNHS = 3'd5;   // UPC: +16 (even), +OS (odd)
+                           MV_UPHS = 3'd4, MV_DNHS = 3'd5,   // UPC: +16 (even), +OS (odd)
+                           MV_ZERO = 3'd6;   // the even search's restart: P_E := 0 (a constant)
     typedef struct packed {
         logic [NMV-1:0][8:0]  mv;       // clampp(P_E + d)
         logic [NMV-1:0]       clip;     // P_E + d outside 0 .. PMAX
@@ -353,9 +358,9 @@ module tadlo_ctrl #(
             d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd16 :
                 (i == 4) ? hs12(ehs) : (i == 5) ? -hs12(ehs) : 12'sd0;
             m = movep(pe, d);
-            mv[i]   = m[8:0];
-            clip[i] = m[9];
-            eend[i] = (d > 0 && pe == 9'(PMAX)) || (d < 0 && pe == 9'd0);
+            mv[i]   = (i == 6) ? 9'd0 : m[8:0];
+            clip[i] = (i == 6) ? 1'b0 : m[9];
+            eend[i] = (i != 6) && ((d > 0 && pe == 9'(PMAX)) || (d < 0 && pe == 9'd0));
             d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd0 + 12'(OS) :
                 (i == 4) ? hs12(ohs) : (i == 5) ? -hs12(ohs) : 12'sd0;
             oend[i] = (d > 0 && po == 9'(PMAX)) || (d < 0 && po == 9'd0);
@@ -424,7 +429,7 @@ module tadlo_ctrl #(
         logic [2:0]         de;        // requested even move (MV_*)
         logic [2:0]         dodd;      // requested odd move, its own (MV_*)
         logic               req_e, req_o, search_e, search_o, dec_e, dec_o, hold_int;
-        logic               to_err, set_lole, set_lolo, set_sate, set_sato, set_err;
+        logic               to_err, set_lole, set_lolo, set_sate, set_sato, set_err, set_lowr;
         logic [1:0]         why;
         logic               ecu, ecd;  // the common move after its clamp: +1, -1 (else 0)
 
@@ -433,6 +438,7 @@ module tadlo_ctrl #(
         search_e = 1'b0;  search_o = 1'b0;  ecu = 1'b0;  ecd = 1'b0;  hold_int = 1'b0;
         dec_e = 1'b0;  dec_o = 1'b0;  t = '0;
         set_lole = 1'b0;  set_lolo = 1'b0;  set_sate = 1'b0;  set_sato = 1'b0;  set_err = 1'b0;
+        set_lowr = 1'b0;
 
         if (!go) begin
             n = '0;                                   // RESET (sticky status below)
@@ -471,6 +477,11 @@ module tadlo_ctrl #(
                         search_e = 1'b1;
                         if (pl && c.e_arm) begin
                             de = MV_DNHS;  n.e_hs = c.e_hs >> 1;  n.em = M_HALF;
+                        end else if (eend[MV_UPC] && !c.e_rst) begin
+                            // The search from ESTART would pass the top end: no rising edge
+                            // at or above ESTART. Restart once from P = 0 (a lock with less
+                            // room below is better than none), armed afresh.
+                            de = MV_ZERO;  n.e_rst = 1'b1;  n.e_arm = 1'b0;
                         end else begin
                             de = MV_UPC;
                             if (!pl) n.e_arm = 1'b1;
@@ -485,6 +496,7 @@ module tadlo_ctrl #(
                         if (c.e_hs == HW'(1)) begin
                             n.em = M_TRACK;  n.lock_e = 1'b1;  n.ve = '0;  n.re = '0;
                             n.seq = S_XFER;
+                            set_lowr = c.e_rst;        // locked by the search from 0
                         end
                     end
                     M_FINE: begin
@@ -612,6 +624,7 @@ module tadlo_ctrl #(
         n.sat_o_st = set_sato || (c.sat_o_st && !clr[X_SATO]);
         n.err_st   = set_err  || (c.err_st   && !clr[X_ERR]);
         n.err_st_cause = set_err ? c.cause : clr[X_ERR] ? C_NONE : c.err_st_cause;
+        n.low_room = set_lowr || (c.low_room && !clr[X_LOWR]);
         return n;
     endfunction
 
@@ -644,7 +657,7 @@ module tadlo_ctrl #(
     always_ff @(posedge clk8 or negedge rst_i)
         if (!rst_i) y <= '0;
         else        y <= {pd_late, y.pd_s1, dd_s1, en, y.en_s1,                    // field order
-                          {err_clr, sat_o_clr, sat_e_clr, lol_o_clr, lol_e_clr}, y.clr_s1};
+                          {low_room_clr, err_clr, sat_o_clr, sat_e_clr, lol_o_clr, lol_e_clr}, y.clr_s1};
 
     always_ff @(posedge clk8 or negedge rst_i)
         if (!rst_i) s <= '0;
@@ -677,6 +690,7 @@ module tadlo_ctrl #(
     assign err_cause        = s.err ? s.cause : C_NONE;   // the cause is kept from the edge before
     assign err_sticky       = s.err_st;
     assign err_sticky_cause = s.err_st_cause;
+    assign low_room         = s.low_room;
     assign pos_e            = s.pe;
     assign pos_o            = s.pa;
 endmodule

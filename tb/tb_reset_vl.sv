@@ -27,18 +27,18 @@ module tb_reset_vl;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
-    logic          sat_e_sticky, sat_o_sticky, err_sticky;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky, low_room;
     logic [2:0]    state;
     logic [1:0]    err_cause, err_sticky_cause;
     logic [8:0]    pos_e, pos_o;
 
     tadlo_ctrl #(.NC(NC)) dut (
         .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_e_clr (lol_clr), .lol_o_clr (lol_clr),
-        .sat_e_clr (lol_clr), .sat_o_clr (lol_clr), .err_clr, .force_en (1'b0),
+        .sat_e_clr (lol_clr), .sat_o_clr (lol_clr), .err_clr, .low_room_clr (lol_clr), .force_en (1'b0),
         .force_pos_e (9'd0), .force_pos_o (9'd0),
         .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
         .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
-        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
+        .err_sticky, .err_sticky_cause, .low_room, .pos_e, .pos_o);
 
     // The model: answers from the registered positions (the synchronisers add the latency).
     assign pd_late = stuck ? 1'b0 : (pos_e >= 9'd150);
@@ -52,7 +52,7 @@ module tb_reset_vl;
                                                       dut.u_code_o.pq, dut.u_code_o.half};
     wire [135:0] outs = 136'({ce, fe, co, fo, pre, intg, cmp, state, lock_e, lock_o, lock,
                               lol_e, lol_o, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err,
-                              err_cause, err_sticky, err_sticky_cause, pos_e, pos_o});
+                              err_cause, err_sticky, err_sticky_cause, low_room, pos_e, pos_o});
 
     logic [63:0] h = 64'hcbf29ce484222325;
     task automatic mix(input logic [127:0] w);

@@ -18,11 +18,17 @@
 //       es - 1 and es with DT = 40: the search must pass the edge below es and lock at the
 //       next one, the least TE + k PER above es (at it or one below), P_O - P_E at 39 or 40,
 //       no error (the edge one period later);
-//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span), and with the
-//       single edge of the ideal line TE = 16, es - 1 and es (at or below the search's start:
-//       read late from the first decision, the search is never armed and climbs to the top
-//       end): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at
-//       or below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
+//   the only edge below the start (the search from es passes the top end and restarts once
+//       from P = 0): the single edge of the ideal line at TE = 1, 16, 17, es - 1 and es (read
+//       late from es up, never armed), DT from 1 to 368 - TE; and a periodic input whose next
+//       edge lies beyond the top end (PER2 = 340 positions) at TE = 29, 30, 40, es - 1 and es
+//       with DT = 40: the even loop must lock at TE - 1 or TE, the odd loop as above, no error,
+//       and low_room set (0 in every run with a lock at or above the start). After the first
+//       of these runs low_room_clr is raised: low_room must still be set after the 2nd edge
+//       and clear after the 3rd (two synchroniser flops, then the state);
+//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span, from es nor from
+//       0): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at or
+//       below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
 // Cadence monitors, over every run until it ends:
 //   even: the tb keeps the even decision slots by the cadence's rule (a decision at the edge
 //       that leaves DIV, then every 3rd edge, one edge later for each edge at which the even
@@ -36,6 +42,8 @@
 // Prints one line a result:
 //   sweep_in runs = N ok = N  (and up to 10 lines "bad_in TE DT ..." for the runs that fail)
 //   sweep_below runs = N ok = N (and "bad_below ...")
+//   sweep_low runs = N ok = N (and "bad_low ...")
+//   low_room_clr ok = B  (1: set after the 2nd edge of the clear, clear after the 3rd)
 //   sweep_out runs = N ok = N (and "bad_out ...")
 //   monitor even_moves_off_slot = N even_stale_reads = N int_at_landing = N moves_at_landing = N
 //   edges = N
@@ -54,6 +62,7 @@ module tb_sweep;
     localparam int PMAX = 16 * (NC - 1);
     localparam int NTE  = 11;
     localparam int PER  = 100;      // the periodic input's period, positions
+    localparam int PER2 = 340;      // a period whose next edge above the start lies beyond the top
     int            es;              // the controller's ESTART
     // The even targets: the least above the search's start, the boundary 16 above it and its
     // neighbours, the boundaries 80 and 96 and theirs, three inside; es + 18 gives the odd
@@ -66,7 +75,7 @@ module tb_sweep;
             default: return 360;
         endcase
     endfunction
-    localparam int MAXE = 420;      // CLK8 edges a run at most (the time-out ends it before)
+    localparam int MAXE = 420;      // CLK8 edges a run at most (the time-out, NTO, ends it before)
     localparam int HOLD = 24;       // edges run on after both loops are locked
 
     logic          clk8 = 1'b0, rst_n = 1'b1;
@@ -74,18 +83,18 @@ module tb_sweep;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
-    logic          sat_e_sticky, sat_o_sticky, err_sticky;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky, low_room, low_room_clr = 1'b0;
     logic [2:0]    state;
     logic [1:0]    err_cause, err_sticky_cause;
     logic [8:0]    pos_e, pos_o;
 
     tadlo_ctrl #(.NC(NC)) dut (
         .clk8, .rst_n, .en (1'b1), .pd_late, .dd_high, .lol_e_clr (1'b0), .lol_o_clr (1'b0),
-        .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0), .force_en (1'b0),
+        .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0), .low_room_clr, .force_en (1'b0),
         .force_pos_e (9'd0), .force_pos_o (9'd0),
         .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
         .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
-        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
+        .err_sticky, .err_sticky_cause, .low_room, .pos_e, .pos_o);
 
     // A line's position from its pins (TA = the even tap, TB = the odd tap); -1000 when the
     // code is not a valid one.
@@ -107,7 +116,8 @@ module tb_sweep;
     assign pe_pin = pin_pos(ce, fe);
     assign po_pin = pin_pos(co, fo);
     bit periodic = 1'b0;
-    always_comb pd_late = periodic ? ((((pe_pin - te) % PER) + PER) % PER < PER / 2) : (pe_pin >= te);
+    int per = PER;
+    always_comb pd_late = periodic ? ((((pe_pin - te) % per) + per) % per < per / 2) : (pe_pin >= te);
 
     int n_in = 0, ok_in = 0, n_out = 0, ok_out = 0, n_bad_print = 0, edges_all = 0;
     int m_off_slot = 0, m_stale = 0, m_int_landing = 0, m_move_landing = 0, bad_code = 0;
@@ -115,7 +125,7 @@ module tb_sweep;
 
     // One run from reset; returns (through the outputs) its end.
     task automatic run(input int t_e, input int d_t, output int f_pe, output int f_po,
-                       output bit ever_err, output int cause, output bit locked);
+                       output bit ever_err, output int cause, output bit locked, output bit lowr);
         int pins_e [0:MAXE];   // the even line's pin position after edge j
         int k_lock, eph, k_div;
         bit slots;
@@ -163,12 +173,20 @@ module tb_sweep;
             if (k_lock >= 0 && j - k_lock >= HOLD) break;
             if (ever_err && state == 3'd6 && j > k_div + 8) break;
         end
-        f_pe = pos_e;  f_po = pos_o;  locked = (k_lock >= 0) && lock;
+        f_pe = pos_e;  f_po = pos_o;  locked = (k_lock >= 0) && lock;  lowr = low_room;
+    endtask
+
+    // One CLK8 period after a run (the detectors as they are).
+    task automatic tick();
+        clk8 = 1'b1;
+        #(833);
+        clk8 = 1'b0;
+        #(833);
     endtask
 
     initial begin
-        int f_pe, f_po, cause, n_bl, ok_bl;
-        bit ever_err, locked, ok;
+        int f_pe, f_po, cause, n_bl, ok_bl, n_lo, ok_lo;
+        bit ever_err, locked, ok, lowr, clr_ok;
         es = dut.ESTART;
         if (es < 17 || es + 18 >= 79) begin
             $display("tb_sweep: ESTART = %0d; the target list needs 17 <= ESTART < 61", es);
@@ -178,9 +196,9 @@ module tb_sweep;
         // ---- inside the span
         for (int i = 0; i < NTE; i++) begin
             for (int d = 1; d <= PMAX - te_list(i); d++) begin
-                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked);
+                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked, lowr);
                 ok = !ever_err && locked && (f_pe == te_list(i) || f_pe == te_list(i) - 1) &&
-                     (f_po - f_pe == d || f_po - f_pe == d - 1);
+                     (f_po - f_pe == d || f_po - f_pe == d - 1) && !lowr;
                 n_in++;
                 if (ok) ok_in++;
                 else if (n_bad_print < 10) begin
@@ -198,9 +216,9 @@ module tb_sweep;
             t = (i == 0) ? 1 : (i == 1) ? 16 : (i == 2) ? es - 1 : es;
             want = t;
             while (want <= es) want += PER;
-            run(t, 40, f_pe, f_po, ever_err, cause, locked);
+            run(t, 40, f_pe, f_po, ever_err, cause, locked, lowr);
             ok = !ever_err && locked && (f_pe == want || f_pe == want - 1) &&
-                 (f_po - f_pe == 40 || f_po - f_pe == 39);
+                 (f_po - f_pe == 40 || f_po - f_pe == 39) && !lowr;
             n_bl++;
             if (ok) ok_bl++;
             else if (n_bad_print < 10) begin
@@ -210,12 +228,58 @@ module tb_sweep;
             end
         end
         periodic = 1'b0;
+        // ---- the only edge below the start: the search restarts from P = 0, low_room set
+        n_bad_print = 0;  n_lo = 0;  ok_lo = 0;  clr_ok = 1'b0;
+        for (int i = 0; i < 5; i++) begin
+            int t;
+            t = (i == 0) ? 1 : (i == 1) ? 16 : (i == 2) ? 17 : (i == 3) ? es - 1 : es;
+            for (int d = 1; d <= PMAX - t; d++) begin
+                run(t, d, f_pe, f_po, ever_err, cause, locked, lowr);
+                ok = !ever_err && locked && (f_pe == t || f_pe == t - 1) &&
+                     (f_po - f_pe == d || f_po - f_pe == d - 1) && lowr;
+                n_lo++;
+                if (ok) ok_lo++;
+                else if (n_bad_print < 10) begin
+                    n_bad_print++;
+                    $display("bad_low TE %0d DT %0d: P_E %0d P_O %0d, error %0b cause %0d, locked %0b, low_room %0b",
+                             t, d, f_pe, f_po, ever_err, cause, locked, lowr);
+                end
+                if (i == 0 && d == 1) begin
+                    // The clear: two synchroniser flops, then the state.
+                    bit s2, s3;
+                    low_room_clr = 1'b1;
+                    tick();  tick();
+                    s2 = low_room;
+                    tick();
+                    s3 = low_room;
+                    low_room_clr = 1'b0;
+                    tick();  tick();
+                    clr_ok = ok && s2 && !s3 && !low_room;
+                end
+            end
+        end
+        periodic = 1'b1;  per = PER2;
+        for (int i = 0; i < 5; i++) begin
+            int t;
+            t = (i == 0) ? 29 : (i == 1) ? 30 : (i == 2) ? 40 : (i == 3) ? es - 1 : es;
+            run(t, 40, f_pe, f_po, ever_err, cause, locked, lowr);
+            ok = !ever_err && locked && (f_pe == t || f_pe == t - 1) &&
+                 (f_po - f_pe == 40 || f_po - f_pe == 39) && lowr;
+            n_lo++;
+            if (ok) ok_lo++;
+            else if (n_bad_print < 10) begin
+                n_bad_print++;
+                $display("bad_low TE %0d DT 40 PER %0d: P_E %0d P_O %0d, error %0b cause %0d, locked %0b, low_room %0b",
+                         t, PER2, f_pe, f_po, ever_err, cause, locked, lowr);
+            end
+        end
+        periodic = 1'b0;  per = PER;
         // ---- outside it
         n_bad_print = 0;
-        for (int i = 0; i < 6; i++) begin
+        for (int i = 0; i < 3; i++) begin
             int t;
-            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : (i == 2) ? 420 : (i == 3) ? 16 : (i == 4) ? es - 1 : es;
-            run(t, 100, f_pe, f_po, ever_err, cause, locked);
+            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : 420;
+            run(t, 100, f_pe, f_po, ever_err, cause, locked, lowr);
             ok = ever_err && cause == 1 && f_pe == 0 && f_po == 0;
             n_out++;
             if (ok) ok_out++;
@@ -228,7 +292,7 @@ module tb_sweep;
             for (int v = 0; v < 4; v++) begin
                 int d;
                 d = (v == 0) ? 0 : (v == 1) ? -5 : (v == 2) ? PMAX + 2 - te_list(i) : 420 - te_list(i);
-                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked);
+                run(te_list(i), d, f_pe, f_po, ever_err, cause, locked, lowr);
                 ok = ever_err && cause == 2 && f_pe == 0 && f_po == 0;
                 n_out++;
                 if (ok) ok_out++;
@@ -241,6 +305,8 @@ module tb_sweep;
         end
         $display("sweep_in runs = %0d ok = %0d", n_in, ok_in);
         $display("sweep_below runs = %0d ok = %0d", n_bl, ok_bl);
+        $display("sweep_low runs = %0d ok = %0d", n_lo, ok_lo);
+        $display("low_room_clr ok = %0d", clr_ok);
         $display("sweep_out runs = %0d ok = %0d", n_out, ok_out);
         $display("monitor even_moves_off_slot = %0d even_stale_reads = %0d int_at_landing = %0d moves_at_landing = %0d invalid_codes = %0d",
                  m_off_slot, m_stale, m_int_landing, m_move_landing, bad_code);

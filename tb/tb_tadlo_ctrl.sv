@@ -67,20 +67,20 @@ module tb_tadlo_ctrl;
     logic [NC-1:0] ce, co;
     logic [15:0]   fe, fo;
     logic          pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o, err;
-    logic          sat_e_sticky, sat_o_sticky, err_sticky;
+    logic          sat_e_sticky, sat_o_sticky, err_sticky, low_room;
     logic [2:0]    state;
     logic [1:0]    err_cause, err_sticky_cause;
     logic [8:0]    pos_e, pos_o;
 
     tadlo_ctrl #(.NC(NC), .NTO(16)) dut (
         .clk8, .rst_n, .en, .pd_late, .dd_high, .lol_e_clr, .lol_o_clr, .sat_e_clr, .sat_o_clr,
-        .err_clr, .force_en, .force_pos_e, .force_pos_o,
+        .err_clr, .low_room_clr (1'b0), .force_en, .force_pos_e, .force_pos_o,
         .ce, .fe, .co, .fo, .pre, .intg, .cmp, .state, .lock_e, .lock_o, .lock,
         .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
-        .err_sticky, .err_sticky_cause, .pos_e, .pos_o);
+        .err_sticky, .err_sticky_cause, .low_room, .pos_e, .pos_o);
 
     wire [88:0] outs = {ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
-    wire [31:0] stat = {state, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky,
+    wire [31:0] stat = {state, low_room, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky,
                         err_sticky_cause, err_cause, pos_e, pos_o};
     localparam logic [88:0] RESET_WORD = {24'h000003, 16'h0000, 24'h000003, 16'h0000,
                                           1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
@@ -310,7 +310,7 @@ module tb_tadlo_ctrl;
     logic [NC-1:0] sce, sco;
     logic [15:0]   sfe_w, sfo;
     logic          spre, sintg, scmp, sle, slo, sl, slole, slolo, slol, ssate, ssato, serr;
-    logic          ssates, ssatos, serrs;
+    logic          ssates, ssatos, serrs, slowr;
     logic [2:0]    sstate;
     logic [1:0]    scause, scauses;
     logic [8:0]    spe, spo;
@@ -320,12 +320,12 @@ module tb_tadlo_ctrl;
     tadlo_ctrl #(.NC(NC)) u_st (
         .clk8 (clk8), .rst_n (srst_n), .en (sen), .pd_late (spd), .dd_high (sdd),
         .lol_e_clr (c_lole), .lol_o_clr (c_lolo), .sat_e_clr (c_sate), .sat_o_clr (c_sato),
-        .err_clr (c_err), .force_en (sfe), .force_pos_e (sfpe), .force_pos_o (sfpo),
+        .err_clr (c_err), .low_room_clr (1'b0), .force_en (sfe), .force_pos_e (sfpe), .force_pos_o (sfpo),
         .ce (sce), .fe (sfe_w), .co (sco), .fo (sfo), .pre (spre), .intg (sintg), .cmp (scmp),
         .state (sstate), .lock_e (sle), .lock_o (slo), .lock (sl), .lol_e (slole), .lol_o (slolo),
         .lol (slol), .sat_e (ssate), .sat_o (ssato), .sat_e_sticky (ssates), .sat_o_sticky (ssatos),
         .err (serr), .err_cause (scause), .err_sticky (serrs), .err_sticky_cause (scauses),
-        .pos_e (spe), .pos_o (spo));
+        .low_room (slowr), .pos_e (spe), .pos_o (spo));
 
     wire [8:0] sticky = {slole, slolo, ssates, ssatos, serrs, scauses, ssate, ssato};
 
@@ -474,12 +474,12 @@ module tb_tadlo_ctrl;
     tadlo_ctrl #(.NC(NC)) u_ref (
         .clk8 (wclk), .rst_n (wrst), .en (1'b1), .pd_late (wlate), .dd_high (whigh),
         .lol_e_clr (1'b0), .lol_o_clr (1'b0), .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0),
-        .force_en (1'b1), .force_pos_e (9'd71), .force_pos_o (9'd130),
+        .low_room_clr (1'b0), .force_en (1'b1), .force_pos_e (9'd71), .force_pos_o (9'd130),
         .ce (rce), .fe (rfe), .co (rco), .fo (rfo), .pre (rpre), .intg (rintg), .cmp (rcmp),
         .state (rstate), .lock_e (rle), .lock_o (rlo), .lock (rl), .lol_e (rlole), .lol_o (rlolo),
         .lol (rlol), .sat_e (rsate), .sat_o (rsato), .sat_e_sticky (rsates), .sat_o_sticky (rsatos),
         .err (rerr), .err_cause (rcause), .err_sticky (rerrs), .err_sticky_cause (rcauses),
-        .pos_e (rpe), .pos_o (rpo));
+        .low_room (), .pos_e (rpe), .pos_o (rpo));
     // FORCE = 0 wrapper whose rst_n input is high from time 0 and never clocked.
     tadlo_cosim u_w0 (.din (4'b0100), .dout_hi (w0_hi), .dout_mid (w0_mid), .dout_lo (w0_lo));
 

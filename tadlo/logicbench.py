@@ -202,6 +202,7 @@ def least_step_params(params: Params):
 
 def cases_for(params: Params):
     T48 = cosim.F48
+    n8 = params.clk8_cycles          # input periods in a CLK8 period, from the parameters
     pe, _ = even_lock_position(params, T48)
     po = odd_lock_position(params, T48, pe)
     long_T = 1.25 * params.fb_delay(TOP)
@@ -214,7 +215,7 @@ def cases_for(params: Params):
         {"name": "force path: presets 4 steps long", "period": T48, "duty": 0.8, "cycles": 1200,
          "force": [pe + 4, po + 4]},
     ]
-    t_step = 60 * 8 * T48
+    t_step = 60 * n8 * T48
     steps = [
         {"name": f"phase step {sgn}20 ps at 4.8 GHz", "period": T48, "duty": 0.5,
          "cycles": int(t_step / T48) + 1100, "force": [pe + 3, po - 3],
@@ -235,11 +236,11 @@ def cases_for(params: Params):
     T32 = cosim.F32
     pe32, _ = even_lock_position(params, T32)
     po32 = odd_lock_position(params, T32, pe32)
-    t_step32 = 60 * 8 * T32
-    t_off = 800 * 8 * T32
-    ramp = [[t_step32 + i * 8 * T32, 0.2] for i in range(700)]
+    t_step32 = 60 * n8 * T32
+    t_off = 800 * n8 * T32
+    ramp = [[t_step32 + i * n8 * T32, 0.2] for i in range(700)]
     lol = {"name": "loss of lock: path delay ramp beyond the line's reach, then removed", "period": T32,
-           "duty": 0.5, "cycles": 8 * 1300, "force": [pe32 + 3, po32 - 3],
+           "duty": 0.5, "cycles": n8 * 1300, "force": [pe32 + 3, po32 - 3],
            "delay_steps": ramp + [[t_off, -140.0]], "t_on": t_step32, "t_off": t_off}
     k_clr = 1220
     lol["clears"] = {"lol_e_clr": [k_clr, k_clr + 4]}
@@ -248,14 +249,14 @@ def cases_for(params: Params):
     n_up = int(round(DRIFT_PS / DRIFT_RATE_PS))
     k1 = DRIFT_START + n_up + DRIFT_HOLD                  # the second ramp begins
     k2 = k1 + 2 * n_up + DRIFT_HOLD                       # the run ends
-    ramp_d = ([[(DRIFT_START + i) * 8 * T48, DRIFT_RATE_PS] for i in range(n_up)] +
-              [[(k1 + i) * 8 * T48, -DRIFT_RATE_PS] for i in range(2 * n_up)])
+    ramp_d = ([[(DRIFT_START + i) * n8 * T48, DRIFT_RATE_PS] for i in range(n_up)] +
+              [[(k1 + i) * n8 * T48, -DRIFT_RATE_PS] for i in range(2 * n_up)])
     drift_case = {"name": f"drift after lock: path delay +{DRIFT_PS:.0f} ps, then -{DRIFT_PS:.0f} ps from "
                           f"the lock's, {DRIFT_RATE_PS} ps a CLK8, 4.8 GHz from reset",
-                  "period": T48, "duty": 0.5, "cycles": 8 * k2, "delay_steps": ramp_d,
+                  "period": T48, "duty": 0.5, "cycles": n8 * k2, "delay_steps": ramp_d,
                   "marks": (DRIFT_START, DRIFT_START + n_up, k1, k1 + 2 * n_up)}
     restart = {"name": "enable low for 6 CLK8 after lock, then a new calibration", "period": T48,
-               "duty": 0.5, "cycles": 8 * 260, "en_low": [110, 115]}
+               "duty": 0.5, "cycles": n8 * 260, "en_low": [110, 115]}
     # force_en read once: high at the edge that leaves RESET (the 4th after the release, index
     # 4 enters DIV), low from the edge after it, while the sequencer is still in DIV (it leaves
     # DIV at index 7). The run must follow the force path it captured.
@@ -265,7 +266,7 @@ def cases_for(params: Params):
     # walks down one step every 2 votes; after LRO = 16 equal votes lock_o falls and lol_o
     # sets; the detector is released at edge 250 and lol_o_clr rises at edge 300.
     ddstuck = {"name": "duty detector stuck high after lock, then released; lol_o_clr", "period": T48,
-               "duty": 0.5, "cycles": 8 * 450, "dd_stuck_from": [DD_STUCK[0], 1],
+               "duty": 0.5, "cycles": n8 * 450, "dd_stuck_from": [DD_STUCK[0], 1],
                "dd_release": DD_STUCK[1], "clears": {"lol_o_clr": [DD_CLR, DD_CLR + 4]}}
     nocal = [
         {"name": f"no calibration: period {long_T:.0f} ps beyond the span", "period": long_T,
@@ -378,7 +379,7 @@ def step_checks(chk, params, steps, recs, t_step):
         try:
             s_ns = cosim.settle_of(rec, t_step, t_end)
             settled = f"settles in {s_ns:.2f} ns"
-            ok_s = s_ns <= limit * 8 * T * 1e-3
+            ok_s = s_ns <= limit * params.clk8_cycles * T * 1e-3
         except measure.MeasureError as exc:
             settled, ok_s = f"not settled: {exc}", False
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
@@ -662,7 +663,7 @@ def verilator_reset_test(build, seeds=VL_SEEDS):
     return vl_figures(runs)
 
 
-SWEEP_OUT_RUNS = 50      # 6 even targets outside the span or at / below ESTART, 4 odd ones for each of 11 even
+SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
 SWEEP_BELOW_RUNS = 4     # the periodic input's targets below the even search's start
 SWEEP_INSIDE_FIXED = (79, 80, 95, 96, 150, 300, 360)    # tb/tb_sweep.sv's te_list above es + 18
 
@@ -681,6 +682,16 @@ def sweep_in_runs(estart, pmax=368):
     """tb/tb_sweep.sv's runs inside the span: the even targets' sum of (368 - TE)."""
     tes = [estart + 1, estart + 16, estart + 17, estart + 18, *SWEEP_INSIDE_FIXED]
     return sum(pmax - t for t in tes)
+
+
+SWEEP_LOW_PERIODIC = 5   # the periodic input whose next edge above ESTART lies beyond the top
+
+
+def sweep_low_runs(estart, pmax=368):
+    """tb/tb_sweep.sv's runs whose only edge lies below ESTART (the restart from P = 0): the
+    single edge at 1, 16, 17, ESTART - 1 and ESTART with every DT of the span, and the
+    periodic ones."""
+    return sum(pmax - t for t in (1, 16, 17, estart - 1, estart)) + SWEEP_LOW_PERIODIC
 SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
                   "invalid_codes")
 
@@ -694,7 +705,7 @@ def parse_sweep(text):
     got, bad = {}, []
     for ln in text.splitlines():
         ln = ln.strip()
-        m = re.match(r"^sweep_(in|out|below) runs = (\d+) ok = (\d+)$", ln)
+        m = re.match(r"^sweep_(in|out|below|low) runs = (\d+) ok = (\d+)$", ln)
         if m:
             if m.group(1) in got:
                 raise ValueError(f"sweep_{m.group(1)} printed twice")
@@ -713,6 +724,12 @@ def parse_sweep(text):
         if m:
             got["coverage"] = tuple(int(x) for x in m.groups())
             continue
+        m = re.match(r"^low_room_clr ok = ([01])$", ln)
+        if m:
+            if "low_clr" in got:
+                raise ValueError("low_room_clr printed twice")
+            got["low_clr"] = int(m.group(1))
+            continue
         m = re.match(r"^sweep estart = (\d+)$", ln)
         if m:
             got["estart"] = int(m.group(1))
@@ -723,7 +740,8 @@ def parse_sweep(text):
             continue
         if ln.startswith("bad_"):
             bad.append(ln)
-    missing = [k for k in ("estart", "in", "below", "out", "monitor", "edges", "coverage") if k not in got]
+    missing = [k for k in ("estart", "in", "below", "low", "low_clr", "out", "monitor", "edges", "coverage")
+               if k not in got]
     if missing or not re.search(r"^done$", text, re.M):
         raise ValueError(f"missing {', '.join(missing) or 'done'}")
     got["bad"] = bad
@@ -761,17 +779,27 @@ def sweep_test(build):
 
 def sweep_checks(chk, sw, estart=None):
     (n_in, ok_in), (n_out, ok_out), (n_bl, ok_bl) = sw["in"], sw["out"], sw["below"]
+    n_lo, ok_lo = sw["low"]
     bad = "; ".join(sw["bad"][:3])
     es = rtl_estart() if estart is None else estart
     want_in = sweep_in_runs(es)
     chk.add(sw["estart"] == es, "sweep: the bench's even search starts at the controller's ESTART",
             f"(the sweep read ESTART = {sw['estart']}, the RTL's parameter list {es})")
     chk.add(n_in == want_in and ok_in == n_in,
-            "sweep, ideal detectors: every even / odd target above the search's start locks, no error",
+            "sweep, ideal detectors: every even / odd target above the search's start locks, no error, "
+            "low_room clear",
             f"({ok_in} of {n_in} runs (want {want_in}) locked at the target{'; ' + bad if bad else ''})")
     chk.add(n_bl == SWEEP_BELOW_RUNS and ok_bl == n_bl,
-            "sweep, periodic input: a target at or below ESTART locks at the next edge above it, no error",
+            "sweep, periodic input: a target at or below ESTART locks at the next edge above it, no error, "
+            "low_room clear",
             f"({ok_bl} of {n_bl} runs (want {SWEEP_BELOW_RUNS}) locked one period later)")
+    want_lo = sweep_low_runs(es)
+    chk.add(n_lo == want_lo and ok_lo == n_lo,
+            "sweep: a target whose only edge lies below ESTART (the search from ESTART would pass the "
+            "top end) locks at it after the restart from P = 0, no error, low_room set",
+            f"({ok_lo} of {n_lo} runs (want {want_lo}) locked at the target with low_room)")
+    chk.add(sw["low_clr"] == 1, "sweep: low_room_clr clears low_room at the 3rd edge (set after the 2nd)",
+            f"(low_room_clr ok = {sw['low_clr']})")
     chk.add(n_out == SWEEP_OUT_RUNS and ok_out == n_out,
             "sweep, ideal detectors: every target outside the span ends in ERROR with its cause",
             f"({ok_out} of {n_out} runs (want {SWEEP_OUT_RUNS}) with the right cause on the safe code)")
@@ -814,7 +842,8 @@ def classify_flops(stat_text):
     return total, unreset
 
 
-ASYNC_INPUTS = ("pd_late", "dd_high", "en", "lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr")
+ASYNC_INPUTS = ("pd_late", "dd_high", "en", "lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr",
+                "low_room_clr")
 FLOP_CELL_RE = re.compile(r"^\$_(DFF|DFFE|SDFF|SDFFE|SDFFCE|ALDFF|ALDFFE|DFFSR|DFFSRE)_[A-Z0-9]*_$")
 
 
@@ -924,11 +953,14 @@ def main(params: Params, build_dir=None):
             name = f"{rec['name']}, line step {LEAST_STEP_PS} ps (the span row's least): within 600 / 400"
             if abs(rec["period"] - cosim.F32) < 1:
                 # A listed miss: a line of the span row's least span (345 ps) holds one 3.2 GHz
-                # period (312.5 ps) and 33 ps more, less than D(ESTART) - D(0) + one coarse step
-                # (45 + 15 ps at this step): the first edge above ESTART can lie beyond the top
-                # end (here the edge at 2T, near P = 367, and the odd line's T/2 beyond it).
-                chk.cover(ok, name + " (the search from ESTART needs D(ESTART) - D(0) + T + a coarse "
-                          "step of span)", f"(even {ev}, odd {od} input cycles)")
+                # period (312.5 ps) and 33 ps more. With the tt figures the edge at 2T lies just
+                # inside the top end (P_E near 366, reached after 20 coarse decisions from
+                # ESTART: about 611 input cycles, over the 600 row) and the odd line's 50% point
+                # half a period above it lies beyond the top end (error 2); the lock at the edge
+                # at T lies below ESTART. The restart from P = 0 acts only where the even search
+                # itself would pass the top end, so it does not reach this case.
+                chk.cover(ok, name + " (the even lock at 2T inside the top end, the odd point beyond it; "
+                          "the lock at T below ESTART)", f"(even {ev}, odd {od} input cycles)")
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
         sw = sweep_test(build)

@@ -27,7 +27,9 @@ def test_static_phase_known_answer(pd, t_out, want):
 SWEEP_OK = """sweep estart = 32
 sweep_in runs = 2708 ok = 2708
 sweep_below runs = 4 ok = 4
-sweep_out runs = 50 ok = 50
+sweep_low runs = 1748 ok = 1748
+low_room_clr ok = 1
+sweep_out runs = 47 ok = 47
 monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
 edges = 276589
 coverage landings_e = 10 landings_o = 20 deferred = 3
@@ -39,6 +41,12 @@ def test_sweep_in_runs_known_answer():
     # ESTART = 0 is the list of the search from the bottom: 1, 16, 17, 18, 79 .. 360, 2836 runs
     assert logicbench.sweep_in_runs(0) == 2836
     assert logicbench.sweep_in_runs(32) == 2836 - 4 * 32
+
+
+def test_sweep_low_runs_known_answer():
+    # ESTART = 48: TE 1, 16, 17, 47, 48 over every DT of the span, and the 5 periodic runs
+    assert logicbench.sweep_low_runs(48) == 367 + 352 + 351 + 321 + 320 + 5
+    assert logicbench.sweep_low_runs(32) == 1748
 
 
 def test_rtl_estart_reads_the_parameter(tmp_path):
@@ -55,15 +63,19 @@ def test_rtl_estart_reads_the_parameter(tmp_path):
 
 def test_parse_sweep_known_answer():
     got = logicbench.parse_sweep("bad_in TE 33 DT 5: ...\n" + SWEEP_OK.replace("ok = 2708", "ok = 2707"))
-    assert got["in"] == (2708, 2707) and got["out"] == (50, 50) and got["edges"] == 276589
+    assert got["in"] == (2708, 2707) and got["out"] == (47, 47) and got["edges"] == 276589
     assert got["below"] == (4, 4) and got["estart"] == 32
+    assert got["low"] == (1748, 1748) and got["low_clr"] == 1
     assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 33 DT 5: ..."]
     assert got["coverage"] == (10, 20, 3)
 
 
 @pytest.mark.parametrize("text", [
     SWEEP_OK.replace("done\n", ""),                                   # not finished
-    SWEEP_OK.replace("sweep_out runs = 50 ok = 50\n", ""),            # a figure missing
+    SWEEP_OK.replace("sweep_out runs = 47 ok = 47\n", ""),            # a figure missing
+    SWEEP_OK.replace("sweep_low runs = 1748 ok = 1748\n", ""),
+    SWEEP_OK.replace("low_room_clr ok = 1\n", ""),
+    SWEEP_OK + "low_room_clr ok = 1\n",                              # repeated
     SWEEP_OK.replace("sweep_below runs = 4 ok = 4\n", ""),
     SWEEP_OK.replace("sweep estart = 32\n", ""),
     SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
@@ -80,7 +92,10 @@ def test_sweep_checks_fail_on_a_miss_and_a_monitor():
     for mod, failed in ((lambda g: g, 0),
                         (lambda g: dict(g, **{"in": (2708, 2707)}), 1),
                         (lambda g: dict(g, monitor=dict(g["monitor"], even_stale_reads=1)), 1),
-                        (lambda g: dict(g, out=(49, 49)), 1),
+                        (lambda g: dict(g, out=(46, 46)), 1),
+                        (lambda g: dict(g, low=(1748, 1747)), 1),
+                        (lambda g: dict(g, low=(1747, 1747)), 1),     # a run short
+                        (lambda g: dict(g, low_clr=0), 1),
                         (lambda g: dict(g, below=(4, 3)), 1),
                         (lambda g: dict(g, estart=0), 1)):
         chk = logicbench.Checks()
@@ -161,3 +176,15 @@ def test_drift_checks_known_answer_and_each_slip():
         chk = logicbench.Checks()
         logicbench.drift_checks(chk, p, case, rec)
         assert len(chk.failed) == failed
+
+
+# ---- the CLK8 period from the parameters
+
+def test_cases_take_clk8_cycles_from_the_parameters():
+    p8 = params(0.0, 40.0)
+    p4 = Params(table=p8.table, t_rd=40.0, t_rep=40.0, t_div4=35.0, t_cq=20.0, t_out=40.0, clk8_cycles=4)
+    for p, n in ((p8, 8), (p4, 4)):
+        *_, (t_step, _k) = logicbench.cases_for(p)
+        assert t_step == pytest.approx(60 * n * 1e6 / 4800.0)
+        extra = logicbench.cases_for(p)[3]
+        assert extra[1]["cycles"] == n * 260          # the enable case, 260 CLK8

@@ -14,8 +14,9 @@ flops of the reset synchroniser are reset by rst_n, every other flop by their ou
 no latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv --top-module tadlo_ctrl` gives no
 warning. A generic yosys synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`,
-as bench logic runs it) gives 206 flip-flops (200 at CLK8's rising edge with reset to 0, 150
-of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2493 generic cells.
+as bench logic runs it) gives 210 flip-flops (204 at CLK8's rising edge with reset to 0, 151
+of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2509 generic cells
+(bench logic's run folder build/run/logic, the version with the restart from P = 0).
 
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6; layout, the routed design with its
@@ -33,9 +34,9 @@ CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 
 ## tadlo_ctrl
 
     module tadlo_ctrl #(parameter int NC = 24, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,
-                        NTO = 128, ESTART = 48) (
+                        NTO = 192, ESTART = 48) (
         input  clk8, rst_n, en, pd_late, dd_high,
-        input  lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr,
+        input  lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr, low_room_clr,
         input  force_en, input [8:0] force_pos_e, force_pos_o,
         output [NC-1:0] ce, output [15:0] fe, output [NC-1:0] co, output [15:0] fo,
         output pre, intg, cmp,
@@ -43,6 +44,7 @@ CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 
         output lock_e, lock_o, lock, lol_e, lol_o, lol,
         output sat_e, sat_o, sat_e_sticky, sat_o_sticky,
         output err, output [1:0] err_cause, output err_sticky, output [1:0] err_sticky_cause,
+        output low_room,
         output [8:0] pos_e, pos_o);
 
 Every flag, state, error and code is a port, for the register block. Parameter checks
@@ -134,12 +136,17 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 | drift of the path at P = 0, fastest to slowest point (the drift page), ps | 55.6 | 73.0 | 43.6 |
 | even reach D_reach = D(48) + 2T + one coarse step + the drift at P = 0 (at most D(368)), ps | 768 | 897 | 673 |
 | even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 289 | 144 | 447 |
-| even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position only), margin | 230 | -50 (missed) | 447 |
+| fallback (the search restarted from P = 0): D_reach0 = D(0) + 2T + one coarse step + the drift at P = 0, ps | 684 | 789 | 620 |
+| fallback: D_reach0 + t_rep + 24 + t_arr against 6T, margin | 373 | 252 | 500 |
+| even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 230 | -50 (missed) | 447 |
 | even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
 | odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
 | dd_high: CMP's t_arr + CMP to HIGH (200 ps, the detector's bound) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 466 | 466 | 518 |
 
-The reach. The even condition must hold over the positions the even loop holds, not over the
+The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
+step, lower, rows "fallback"; the climb from ESTART to the top end that precedes it happens
+only where no rising edge lies between D(48) and D(368), which at 4.8 GHz no periodic input
+gives). The even condition must hold over the positions the even loop holds, not over the
 whole line. Its search starts at P = ESTART and stops at the first 0 -> 1 flip of pd_late,
 the first rising input edge that FB passes above it; the flip lies within one period of
 D(ESTART) and the coarse step that finds it at most one coarse step beyond, and the bisection
@@ -162,8 +169,9 @@ lock) nor an argument here shows how the force path's search behaves then; it is
 to converge.
 
 flow/constraint.sdc holds the ports to t_out = 200 ps after pd_s1's clock (the check keeps the
-clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 132 ps inside the
-even condition's bound of 332 ps at the ports at ss (348 ps at the pin, less the inverter);
+clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 51 ps inside the
+even condition's bound of 251 ps at the ports at ss (267 ps at the pin, less the inverter;
+the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 359 ps);
 its header gives the derivation with the same figures. pd_late is asynchronous to CLK8 (its
 compares follow FB, whose phase follows the code), so the flow does not time its path into
 pd_s1 (input delay 0 to 1666 ps, false path); dd_high is timed against the falling edge, input
@@ -180,7 +188,7 @@ across a boundary its delay changes one edge after the odd line's, for that one 
 |---|---|---|
 | RESET | 0 | rst_n low, or en low (synchronised): both lines at P = 0, PRE high, every live flag clear; the sticky status is kept |
 | DIV | 1 | the dividers run (CLK8 ticks): force_en captured, start positions loaded (P_E = ESTART, P_O = 0; or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
-| EVEN | 2 | even search from ESTART: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
+| EVEN | 2 | even search from ESTART: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip; at the top end with no flip, once, a restart from P = 0, armed afresh); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
 | XFER | 3 | one CLK8: P_O := P_E; the duty sequence restarts with one PRE |
 | ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too |
 | TRACK | 5 | both loops track: vote counters (+1 for 0, -1 for 1), a step at +-K (2), then clear |
@@ -191,8 +199,11 @@ A search's step that would pass an end is clamped to the end and the search goes
 coarse step 338 + 32 is 368, and the bisection runs from there). Error causes (err_cause): 1
 the even search stands at an end and asks to move beyond it (no rising input edge within the
 line's span, or a stuck detector); 2 the odd search's own request does (the duty's 50% point
-beyond the span); 3 no lock (TRACK) within NTO = 128 CLK8 cycles of entering DIV (1024 input
-cycles, above the sum of the two lock-time rows, 600 + 400). The time-out is tested with NTO
+beyond the span); 3 no lock (TRACK) within NTO = 192 CLK8 cycles of entering DIV (1536 input
+cycles: above the longest calibration, which with the restart from P = 0 is 20 coarse
+decisions from ESTART to the top end, up to 4 from 0 and 4 of the bisection, then the odd
+search; and above the 45 decisions, 135 CLK8, after which a search that finds no edge from
+ESTART nor from 0 raises error 1, which at 128 the time-out would have pre-empted). The time-out is tested with NTO
 = 16 in the Icarus bench, since the searches end in a bounded number of decisions and a model
 case cannot reach it.
 
@@ -208,6 +219,7 @@ case cannot reach it.
 | lol | sticky | lol_e \| lol_o | |
 | sat_e_sticky, sat_o_sticky | sticky | every clipped request | sat_e_clr / sat_o_clr |
 | err_sticky, err_sticky_cause | sticky | the edge that enters ERROR (with its cause) | err_clr (the cause with it) |
+| low_room | sticky | the even lock made by the search restarted from P = 0 (no rising edge at or above ESTART): less room below for drift than ESTART gives | low_room_clr |
 | pos_e, pos_o | live | P_E; the odd line's applied position | |
 
 The sticky bits are kept through RESET (en low) and reset by rst_n only; a set wins over a
@@ -216,25 +228,30 @@ flops, then the state).
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, commit 6432abe; model, the tt
-figures of tests/cases/model_tt.txt), with the even search from ESTART = 48: even line 179
-(4.8 GHz) to 371 (3.2 GHz) input cycles from the reset's release (the specification's 600;
-two CLK8, 16 input cycles, of them are the reset's synchroniser); odd line 232 (4.8 GHz) to
-264 (3.2 GHz) input cycles after the transfer (its 400); the same at 20, 50 and 80% input
-duty. From 0 the even line took 251 and 179: at 4.8 GHz the lock (P_E 77) is now 2 coarse
-decisions away instead of 5; at 3.2 GHz the first edge (P_E near 19) lies below ESTART, so
-the search passes it and locks one period later, at P_E 197, 10 coarse decisions from 48
-(8 more than the 2 from 0, 24 input cycles each). Force path from the loop bench's presets
-(4.8 GHz, even 3 steps above its lock, odd 3 below): lock set at the 33rd CLK8 edge after the
-reset's release; the 20th and 30th from presets 4 steps short and 4 long. With the line's
-delay scaled to the span row's least mean step (0.94 ps): at 4.8 GHz even 275, odd 304 input
-cycles; at 3.2 GHz the even lock took 611 input cycles (at P_E near 367, the edge at 2T) and
-the odd loop found no 50% point within the span: a line of the span row's least span (345
-ps) holds one 3.2 GHz period and 33 ps more, less than D(48) - D(0) + one coarse step (60 ps
-at that step), so bench logic lists this case as a miss (design page "Drift of the loop's
-path after lock", "What is not covered"). The time-out NTO = 128 CLK8 (1024 input cycles)
-holds: the even search ends in at most (368 - 48) / 16 = 20 coarse decisions and 4 of the
-bisection, 24 decisions of 3 CLK8, against 23 + 4 from 0. Bench model at tt on the earlier
+Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, the commit that adds the
+restart from P = 0; model, the tt figures of tests/cases/model_tt.txt, with the odd line's
+own table), with the even search from ESTART = 48: even line 179 (4.8 GHz) to 371 (3.2 GHz)
+input cycles from the reset's release (the specification's 600; two CLK8, 16 input cycles,
+of them are the reset's synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles
+after the transfer (its 400); the same at 20, 50 and 80% input duty; 82 checks passed, 0
+failed, reset_unknown_outputs = 0. At 3.2 GHz the first edge (P_E near 19) lies below
+ESTART, so the search passes it and locks one period later, at P_E 197, 10 coarse decisions
+from 48; the restart from 0 is not used there (an edge exists above ESTART) and low_room
+stays clear. Force path from the loop bench's presets (4.8 GHz, even 3 steps above its lock,
+odd 3 below): lock 29 CLK8 cycles after the reset's release; 23 and 27 from presets 4 steps
+short and 4 long. With each line's delay scaled to the span row's least mean step (0.94 ps):
+at 4.8 GHz even 275, odd 304 input cycles; at 3.2 GHz the even lock took 611 input cycles (at
+P_E near 366, the edge at 2T, just inside the top end) and the odd loop found no 50% point
+within the span (error 2): a line of the span row's least span (345 ps) holds one 3.2 GHz
+period and 33 ps more, and the lock at the edge at T lies below ESTART. The restart acts only
+where the even search would pass the top end, which it does not here, so bench logic lists
+this case as a miss (design page "Drift of the loop's path after lock", "What is not
+covered"). Where the even search does pass the top end (tb_sweep's runs with the only edge
+below ESTART, 1716 of them) the restart locks at that edge with low_room set. The time-out
+NTO = 192 CLK8 holds the longest calibration: the no-calibration cases of bench logic with
+no edge in the span end in error 1 at CLK8 edge 140 (20 coarse decisions from 48 to the
+top end, the restart, 23 from 0 and the request beyond the top end), before the time-out.
+Bench model at tt on the earlier
 version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
 even_lock_cycles 235, odd_lock_cycles 264; not run on this version. The bench's other results
@@ -286,7 +303,10 @@ the decoder (failure note "Register paths missed setup on the controller with ta
   step above D(48): with a lock made at the slowest point, at least 206.7 ps at ff and 3.2
   GHz (256.6 at tt, 371.5 at ss) against the drift of the path at the top end, 135.1 ps at ff
   (166.8 at tt, 210.8 at ss); 64 would leave 43 ps of margin there at ff, 48
-  leaves 71.6. An input edge below D(48) is passed and the loop locks one period later. Only
+  leaves 71.6. An input edge below D(48) is passed and the loop locks one period later; where
+  no rising edge lies at or above ESTART (the search from ESTART would pass the top end) the
+  search restarts once from P = 0 and sets the sticky low_room: a lock with less room below is
+  better than none, and error 1 stands only if the search from 0 passes the top end too. Only
   the search from reset starts there; the force path loads its positions as before.
 - force_en and the force positions are read at the edge that leaves RESET; they are not
   synchronised (static configuration qualified by en's synchroniser, held while en is high);

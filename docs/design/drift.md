@@ -152,6 +152,9 @@ the run at P = 128 (94.25). The results are in the controller's page.
 
 - The spec's least line (345 ps at the fast corner; bench logic's case with the line's step
   scaled to 0.94 ps) cannot hold one 3.2 GHz period above D(48) - D(0) = 45 ps: the first
-  edge above ESTART may lie beyond the top end. Bench logic lists that case as a miss.
+  edge above ESTART may lie beyond the top end. Where it does, the controller restarts the
+  search once from P = 0 and sets low_room (the controller's page, "Design choices"); in bench
+  logic's case the edge at 2T lies just inside the top end and the odd line's 50% point beyond
+  it, so that case stays a listed miss (the controller's page, "The lock times").
 - No run combines a drift with a mismatch draw, and the drift is of the schematic; the
   model's parameters (tests/cases/model_tt.txt) come from the calibration at the own points.

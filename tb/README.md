@@ -60,9 +60,13 @@ error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or DT. Below the start, a per
 (pd_late = 1 over the first 50 of every 100 positions from TE, a real input's high phase
 repeating each period; 4 runs): TE = 1, 16, es - 1 and es with DT = 40 must lock at the next
 edge above es (TE + 100, at it or one below) with no error: the lock one period later.
-Outside it (50 runs): TE = 0, 369, 420, and with the single edge TE = 16, es - 1 and es (read
-late from the first decision, so the search is never armed and climbs to the top end) end in
-ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in ERROR cause 2, on the
+The only edge below the start (1716 runs at es = 48): the single edge at TE = 1, 16, 17,
+es - 1 and es with every DT of the span, and a periodic input whose next edge lies beyond the
+top end (340 positions) at TE = 29, 30, 40, es - 1 and es with DT = 40: the search from es
+passes the top end and restarts once from P = 0; both loops must lock at the target with no
+error and low_room set (and low_room clear in every run above); after the first of them
+low_room_clr is raised and low_room must clear at its third edge. Outside it (47 runs): TE =
+0, 369 and 420 (no edge from es nor from 0) end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in ERROR cause 2, on the
 safe code. Monitors over every edge: P_E moves only at the even slots of
 the cadence (every 3rd edge from the edge that leaves DIV, one later for each second half of
 the even line that lands), each slot's sample (the pins after the edge three before it) gives

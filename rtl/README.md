@@ -19,15 +19,16 @@ of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2509 g
 (bench logic's run folder build/run/logic, the version with the restart from P = 0).
 
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
-build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6; layout, the routed design with its
-extracted parasitics): clock_mhz 600.24, setup slack +0.0726 ns at the slow corner (+0.125
-fast), hold slack +0.0180 ns at the fast corner (+0.055 slow), 0 route violations, power
-0.483 mW (typical, vectorless), 390.28 um2 of standard cells. The worst setup path is an output
-(ce[20], 206.4 ps from the clk8 port, 107.4 ps after pd_s1's clock against the SDC's 180 ps);
-the worst register path has +0.364 ns at the slow corner (s[52] to u_code_o.c[16]). The
-outputs at the ports, from the clk8 port: 149.4 to 206.4 ps at the slow corner, 82.9 to 111.3
-ps at the fast; after pd_s1's clock (99.1 ps slow, 56.7 ps fast) at most 107.4 and 54.6 ps;
-the code bits' skew 55.7 ps slow, 27.7 ps fast. About 10 minutes of wall time on 2 cores.
+build/signoff/tadlo.sim.flow/spec/flow/tt, commit 9c474e1, the restart from P = 0 and the SDC
+with the reach from ESTART; layout, the routed design with its extracted parasitics):
+clock_mhz 600.24, setup slack +0.0754 ns at the slow corner (+0.129 fast), hold slack
++0.0175 ns at the fast corner (+0.056 slow), 0 route violations, power 0.527 mW (typical,
+vectorless), 398.94 um2 of standard cells. The outputs at the ports, from the clk8 port:
+149.8 to 202.7 ps at the slow corner, 83.1 to 108.8 ps at the fast (the latest fe[15]); after
+pd_s1's clock (98.1 ps slow, 57.6 ps fast) at most 104.6 and 51.2 ps, against the SDC's 180
+ps; the code bits' skew 52.9 ps slow, 25.7 ps fast. The margins table below keeps the earlier
+run's 107.4 and 54.6 ps (commit faf7ca6), 2.8 and 3.4 ps above these. About 10 minutes of
+wall time on 2 cores.
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 

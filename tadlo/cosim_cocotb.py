@@ -24,9 +24,9 @@ from tadlo.model import NC, PhaseModel
 OUTPUTS = ("ce", "fe", "co", "fo", "pre", "intg", "cmp", "lock_e", "lock_o", "lock")
 # Status outputs (saturation, loss of lock), read when the controller has them; 0 in reset.
 STATUS = ("sat_e", "sat_o", "lol_e", "lol_o", "lol", "state", "err", "err_cause", "sat_e_sticky",
-          "sat_o_sticky", "err_sticky", "err_sticky_cause")
+          "sat_o_sticky", "err_sticky", "err_sticky_cause", "low_room")
 # The clears of the sticky status (level inputs, synchronised in the controller).
-CLEARS = ("lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr")
+CLEARS = ("lol_e_clr", "lol_o_clr", "sat_e_clr", "sat_o_clr", "err_clr", "low_room_clr")
 # Reset word (both lines at P = 0, PRE high, flags low), MSB first as cocotb prints it.
 RESET_WORD = {"ce": format(3, f"0{NC}b"), "fe": "0" * 16, "co": format(3, f"0{NC}b"), "fo": "0" * 16,
               "pre": "1", "intg": "0", "cmp": "0", "lock_e": "0", "lock_o": "0", "lock": "0"}

@@ -227,14 +227,15 @@ def cases_for(params: Params):
          "delay_steps": [[t_step, 20.0 if sgn == "+" else -20.0]]} for sgn in "+-"
     ]
     steps = steps + drift
-    # Loss of lock, at 3.2 GHz (lock near P = 57 at tt, about 90 ps above the line's bottom
-    # end): the receiver and divider's delay ramps up by 0.2 ps a CLK8 (three quarters of the
+    # Loss of lock, at 3.2 GHz, the loops preset through the force path at the lock that a
+    # search from the bottom finds (near P = 57 at tt, about 90 ps above the line's bottom end,
+    # one period below the lock that the search from ESTART finds): the receiver and divider's delay ramps up by 0.2 ps a CLK8 (three quarters of the
     # tracking's top rate, one 1.6 ps step per 6 CLK8) for 700 CLK8, 140 ps in all. The even
     # loop follows down to P = 0, then can't: every vote is the same, lock_e falls and lol_e
     # is set. At 800 CLK8 the delay steps back by 140 ps; the loop climbs back (about 57
     # steps, 342 CLK8) and locks again with lol_e still set; lol_e_clr at 1220 CLK8 clears it.
     T32 = cosim.F32
-    pe32, _ = even_lock_position(params, T32)
+    pe32, _ = even_lock_position(params, T32, start=0)
     po32 = odd_lock_position(params, T32, pe32)
     t_step32 = 60 * n8 * T32
     t_off = 800 * n8 * T32

@@ -479,19 +479,21 @@ def open_loop(params, period, duty, pe, po, cycles=64):
     return m
 
 
-def _lock(params, period):
+def _lock(params, period, start=loopcal.ESTART):
     fe = np.array([params.fb_delay(p) for p in range(TOP + 1)])
     fo = np.array([params.odd_fb_delay(p) for p in range(TOP + 1)])
     try:
-        return loopcal.lock_positions(fe, fo, period)
+        return loopcal.lock_positions(fe, fo, period, start)
     except ValueError as exc:
         raise ModelError(str(exc)) from None
 
 
-def even_lock_position(params, period):
+def even_lock_position(params, period, start=loopcal.ESTART):
     """The even lock position and its N (tadlo.loopcal.lock_positions, the project's one
-    solver): the smallest P whose FB delay t_rd + D(P) + t_rep reaches N T."""
-    pe, _, n = _lock(params, period)
+    solver): the smallest P at or above the search's start (the controller's ESTART; 0 for
+    the lock that a search from the bottom finds) whose FB delay t_rd + D(P) + t_rep reaches
+    N T."""
+    pe, _, n = _lock(params, period, start)
     return pe, n
 
 

@@ -263,3 +263,16 @@ whose patch was made again on this version's state register (the same slip):
 | logic_reset_dropped.patch | 3 | 7 | the Icarus bench (9 unknown flop bits in reset); Verilator, 8 random initial states (7 seed-dependent bits); yosys, 9 of 206 flip-flops without a reset |
 
 Without a patch the same bench reads failures = 0 and reset_unknown_outputs = 0 (tb/README.md).
+
+**Run again** on the controller with the search's start ESTART, its fallback and the sticky
+low_room bit (commit 274dcc3, where logic_reset_dropped.patch and
+mutant_pd_one_flop.patch were made again for the moved lines, the same slips): each patch
+applied with `git apply` to a detached git worktree of that commit outside the repository
+(not kept), `make logic`, then `tclsh benches/logic.tcl -dir build/run/logic` there; the clean
+tree read failures = 0, reset_unknown_outputs = 0 (82 checks passed, one listed miss):
+
+| Patch | failures | reset_unknown_outputs | Checks that failed |
+|---|---|---|---|
+| mutant_pd_one_flop.patch | 1 | 0 | yosys netlist: each asynchronous input into one flop whose output feeds one flop alone |
+| mutant_lol_o_set.patch | 3 | 0 | the duty detector stuck high after lock (lock_o falls and lol_o sets; lol_o held until lol_o_clr); the Icarus bench |
+| logic_reset_dropped.patch | 3 | 6 | the Icarus bench; Verilator, 8 random initial states; yosys, every flip-flop with an asynchronous reset |

@@ -57,7 +57,6 @@ source [file join $here lib circuit.tcl]
 set root $circuit::root
 
 # ---- settings ----------------------------------------------------------------------------
-set FIN 4.8e9            ;# CK rate, Hz
 set TEDGE 10e-12         ;# CK source edge, 0 to 100%
 set TCTL 20e-12          ;# PRE/INT/CMP source edges
 set RSRC 100             ;# source resistance, ohm
@@ -75,7 +74,7 @@ set SIGMA_MV 15.0
 
 # ---- arguments and context ---------------------------------------------------------------
 if {[catch {circuit::context dd_offset $argv {-jobs 2 -seeds 1-16 -step-ps 2 -nominal 1
-        -nominal-only 0 -method trap -variants ""}} c]} {
+        -nominal-only 0 -method trap -variants "" -freqs 3.2,4.8}} c]} {
     puts stderr $c; exit 2
 }
 set opts [dict get $c opts]
@@ -120,21 +119,40 @@ set jobs [dict get $opts -jobs]
 if {![string is integer -strict $jobs] || $jobs < 1} { usage "bad -jobs" }
 set step [dict get $opts -step-ps]
 if {![string is double -strict $step] || $step <= 0} { usage "bad -step-ps" }
+# The input frequencies, GHz (the specification's range is 3.2 to 4.8 GHz): each its own
+# search, in the folder fNN (f32, f48) of each cell's, tagged so in the figures.
+set freqs {}
+foreach x [split [dict get $opts -freqs] ,] {
+    if {![string is double -strict $x] || $x < 1.0 || $x > 10.0} { usage "-freqs takes GHz between 1 and 10, comma-separated" }
+    set tg f[format %02d [expr {round($x * 10)}]]
+    if {$tg in [lmap f $freqs {lindex $f 1}]} { usage "-freqs: $x is repeated" }
+    lappend freqs [list [expr {$x * 1e9}] $tg]
+}
+if {![llength $freqs]} { usage "-freqs: no frequency" }
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 
-set T [expr {1.0 / $FIN}]
-set T8 [expr {8 * $T}]
-set t0 [expr {$LEAD_PERIODS * $T + 100e-12}]   ;# INT rises (source edge centre)
-set t1 [expr {$t0 + $T8}]                       ;# INT falls, CMP rises
-set tend [expr {$t1 + $SETTLE}]
+# The times of one frequency's trials; FTAG names its folders and figures.
+proc set_freq {fin tag} {
+    global FIN FTAG T T8 t0 t1 tend LEAD_PERIODS SETTLE
+    set FIN $fin
+    set FTAG $tag
+    set T [expr {1.0 / $FIN}]
+    set T8 [expr {8 * $T}]
+    set t0 [expr {$LEAD_PERIODS * $T + 100e-12}]   ;# INT rises (source edge centre)
+    set t1 [expr {$t0 + $T8}]                       ;# INT falls, CMP rises
+    set tend [expr {$t1 + $SETTLE}]
+}
 proc f6 {x} { format %.6e $x }
 
-puts "dd_offset: corner $corner, run folder $dir, cell $CELL, [llength $keys] cells, $SIGMA_MV mV sigma, max step $step ps"
+puts "dd_offset: corner $corner, run folder $dir, cell $CELL, [llength $keys] cells, $SIGMA_MV mV sigma, max step $step ps, [join [lmap f $freqs {format %.1f [expr {[lindex $f 0] / 1e9}]}] { and }] GHz"
 
 # ---- the mismatch copies -------------------------------------------------------------------
 if {[catch {circuit::count_devices [list [circuit::slurp $netlist]] $CELL} ndev]} { fail $ndev }
 if {$ndev < 1} { fail "no transistor in $CELL of $netlist" }
-foreach k $keys {
+# The nominal cell is copied whatever the keys: the sense is measured on it first.
+set copies $keys
+if {"nominal" ni $copies} { lappend copies nominal; set seed(nominal) 0; set only(nominal) -; set fixed(nominal) - }
+foreach k $copies {
     file mkdir $dir/$k
     set extra {}
     if {$only($k) ne "-"} { lappend extra --only $only($k) }
@@ -185,10 +203,10 @@ proc pwl_lines {name a b pts} {
     return "$out+ )\n"
 }
 proc write_trial {d k n src held} {
-    global ctx CELL RSRC CLOAD t0 t1 tend step vdd opts
+    global ctx CELL RSRC CLOAD t0 t1 tend step vdd opts dir FIN
     circuit::prepare $d $ctx
-    set x "* dd_offset: $k, trial $n, source duty $src %, HIGH held $held\n"
-    append x ".include header.spice\n.include cells.spice\n.include [file join [file dirname $d] ${CELL}_$k.spice]\n"
+    set x "* dd_offset: $k, trial $n, [format %.1f [expr {$FIN / 1e9}]] GHz, source duty $src %, HIGH held $held\n"
+    append x ".include header.spice\n.include cells.spice\n.include [file join $dir $k ${CELL}_$k.spice]\n"
     append x ".options method=[dict get $opts -method]\n"
     append x "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
     append x [pwl_lines VCK ck_src 0 [ck_pwl [expr {$src / 100.0}]]]
@@ -207,21 +225,23 @@ proc write_trial {d k n src held} {
     append x ".ic v(HIGH)=$vh v(xdut.highb)=$vl\n"
     append x ".tran ${step}p [f6 $tend] 0 ${step}p\n"
     append x ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
-    append x "wrdata waves.txt v(CK) v(INT) v(CMP) v(HIGH)\necho bench-done\n.endc\n.end\n"
+    append x "wrdata waves.txt v(CK) v(INT) v(CMP) v(HIGH) v(xdut.ca) v(xdut.cb)\necho bench-done\n.endc\n.end\n"
     circuit::write $d/deck.sp $x
 }
 
-# Runs one round: trials is a list of {key src held}; returns a list of {key src held duty dec}.
+# Runs one round at the current frequency: trials is a list of {key src held}; returns a list
+# of {key src held duty dec}. The nominal cell's CA and CB at the window's end go to
+# window($FTAG) as {duty CA CB} items.
 # A run that fails (exit status, an error or abort in its log, no bench-done, or a process gone
 # without its status: circuit::run_all) fails the bench.
 set ntrial 0
 proc round {trials} {
-    global dir jobs T ntrial vdd SETTLE_CHECK
+    global dir jobs T ntrial vdd SETTLE_CHECK FTAG window
     set dirs {}
     foreach tr $trials {
         lassign $tr k src held
         incr ntrial
-        set d $dir/$k/t$ntrial
+        set d $dir/$k/$FTAG/t$ntrial
         write_trial $d $k $ntrial $src $held
         lappend dirs $d
     }
@@ -241,110 +261,172 @@ proc round {trials} {
         lassign $tr k src held
         if {$h != $held} { fail "$d held $h, set $held" }
         lappend res [list $k $src $held $duty $dec]
+        if {$k eq "nominal"} {
+            if {[catch {exec python3 -m tadlo.ddoffset window --vdd $vdd --waves $d/waves.txt} wo] ||
+                ![regexp {^window = \S+ (\S+) (\S+)$} $wo -> va vb]} {
+                fail "CA and CB at the window's end of $d: $wo"
+            }
+            lappend window($FTAG) [list $duty $va $vb]
+        }
     }
     return $res
 }
 
 # ---- where the search starts ---------------------------------------------------------------
 # The buffer moves CK's duty from its source's by a few tenths of a per cent (its rise and
-# fall differ), so the bracket is centred on the source duty that gives 50 % at CK: one run
-# of the buffer alone into its load at 50 % source duty (no detector; the detector's CK pin
-# adds about 1 % to the load, which the figure does not depend on: it reads CK's own duty).
-set cal [file join $dir centre]
-circuit::prepare $cal $ctx
-set x "* dd_offset: the buffer alone at 50 % source duty\n.include header.spice\n.include cells.spice\n"
-append x ".options method=[dict get $opts -method]\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
-append x [pwl_lines VCK ck_src 0 [ck_pwl 0.5]]
-append x "RCK ck_src ck_in $RSRC\nXB ck_in CK VDD VSS obuf\nCL CK VSS [f6 $CLOAD]\n"
-append x ".tran ${step}p [f6 $tend] 0 ${step}p\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
-append x "wrdata waves.txt v(CK)\necho bench-done\n.endc\n.end\n"
-circuit::write $cal/deck.sp $x
-if {[llength [circuit::run_all [list $cal] 1]]} { fail "the buffer's run failed (see $cal/run.log)" }
-if {[catch {exec python3 -m tadlo.ddoffset ckduty --waves $cal/waves.txt --vdd $vdd --t0 [f6 $t0] \
-        --t1 [f6 $t1] --period-ps [expr {$T * 1e12}]} out] || ![regexp {duty_pct = (\S+)} $out -> d50]} {
-    fail "CK's duty at 50 % source duty: $out"
-}
-set centre [format %.4f [expr {100.0 - $d50}]]
-puts "dd_offset: CK duty $d50 % at 50 % source duty; the search starts at $centre +- $SRC_HALF % source duty"
-
+# fall differ), so the bracket is centred on the source duty that gives 50 % at CK: at each
+# frequency one run of the buffer alone into its load at 50 % source duty (no detector; the
+# detector's CK pin adds about 1 % to the load, which the figure does not depend on: it reads
+# CK's own duty).
 proc py_dd {args} {
     if {[catch {exec python3 -m tadlo.ddoffset {*}$args} out]} { fail "tadlo.ddoffset [lindex $args 0]: $out" }
     return $out
 }
+foreach f $freqs {
+    set_freq {*}$f
+    set cal [file join $dir $FTAG centre]
+    circuit::prepare $cal $ctx
+    set x "* dd_offset: the buffer alone at 50 % source duty, [format %.1f [expr {$FIN / 1e9}]] GHz\n.include header.spice\n.include cells.spice\n"
+    append x ".options method=[dict get $opts -method]\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+    append x [pwl_lines VCK ck_src 0 [ck_pwl 0.5]]
+    append x "RCK ck_src ck_in $RSRC\nXB ck_in CK VDD VSS obuf\nCL CK VSS [f6 $CLOAD]\n"
+    append x ".tran ${step}p [f6 $tend] 0 ${step}p\n.control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
+    append x "wrdata waves.txt v(CK)\necho bench-done\n.endc\n.end\n"
+    circuit::write $cal/deck.sp $x
+    if {[llength [circuit::run_all [list $cal] 1]]} { fail "the buffer's run failed (see $cal/run.log)" }
+    if {[catch {exec python3 -m tadlo.ddoffset ckduty --waves $cal/waves.txt --vdd $vdd --t0 [f6 $t0] \
+            --t1 [f6 $t1] --period-ps [expr {$T * 1e12}]} out] || ![regexp {duty_pct = (\S+)} $out -> d50]} {
+        fail "CK's duty at 50 % source duty, $FTAG: $out"
+    }
+    set centre($FTAG) [format %.4f [expr {100.0 - $d50}]]
+    puts "dd_offset: $FTAG: CK duty $d50 % at 50 % source duty; the search starts at $centre($FTAG) +- $SRC_HALF % source duty"
+}
 
-# ---- the sense (-nominal-only) -----------------------------------------------------------------
-# Which level HIGH takes either side of the threshold: one compare at each end of the search's
-# reach (the first bracket moved out MAX_MOVES times: centre +- SRC_HALF (1 + 2 MAX_MOVES) of
-# source duty), both from HIGH = 0 held, so that a latch that never decides reads as no flip
-# (tadlo.ddoffset's sense). +1: HIGH = 0 below and 1 above, the designed sense; -1: the other
-# way, an inverted detector, whose threshold the search then finds in the designed sense's
-# terms (held states and decisions inverted at the cell's pins). Both ends deciding alike
-# (no flip within the reach) fails the bench, as a flip beyond the reach fails the search.
-set sense 1
-if {$nominal_only} {
+# ---- the sense, first ------------------------------------------------------------------------
+# Which level HIGH takes either side of the threshold, at each frequency: one compare of the
+# nominal cell at each end of the search's reach (the first bracket moved out MAX_MOVES times:
+# centre +- SRC_HALF (1 + 2 MAX_MOVES) of source duty, +- 10 %), both from HIGH = 0 held, so
+# that a latch that never decides reads as no flip (tadlo.ddoffset's sense). +1: HIGH = 0
+# below and 1 above, the designed sense; -1: the other way, an inverted detector. Both ends
+# deciding alike (no flip within the reach) fails the bench, as a flip beyond the reach fails
+# the search.
+# The controller requires the designed sense (dd_high = 1 when CKOUT's duty is above 50 %):
+# the bench (seeds) fails at once when the nominal cell's sense is -1 at a frequency, before
+# any seed runs. With -nominal-only 1 (the calibration, which hands the sense to the model)
+# it prints sense_nominal and finds the threshold in that sense, the held states and
+# decisions inverted at the cell's pins; a sense that differs between the frequencies fails.
+set sense 0
+set said {}
+foreach f $freqs {
+    set_freq {*}$f
     set reach [expr {$SRC_HALF * (1 + 2 * $MAX_MOVES)}]
-    set ends [list [format %.6f [expr {$centre - $reach}]] [format %.6f [expr {$centre + $reach}]]]
+    set ends [list [format %.6f [expr {$centre($FTAG) - $reach}]] [format %.6f [expr {$centre($FTAG) + $reach}]]]
     set sargs {}
-    set said {}
+    set sd {}
     foreach r [round [list [list nominal [lindex $ends 0] 0] [list nominal [lindex $ends 1] 0]]] {
         lassign $r k src held duty dec
         lappend sargs $duty:$held:$dec
-        lappend said "HIGH $dec at CK duty [format %.3f $duty] % (source $src %)"
+        lappend sd "HIGH $dec at CK duty [format %.3f $duty] % (source $src %)"
     }
     set out [py_dd sense --result {*}$sargs]
-    if {![regexp {^sense = (-?1)$} $out -> sense]} { fail "unparsed sense: $out" }
-    puts "dd_offset: sense from HIGH = 0 held: [join $said {, }]"
-    puts "sense_nominal = $sense"
+    if {![regexp {^sense = (-?1)$} $out -> s]} { fail "unparsed sense: $out" }
+    puts "dd_offset: $FTAG: sense from HIGH = 0 held: [join $sd {, }]"
+    foreach w $window($FTAG) {
+        lassign $w duty va vb
+        puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: CA [format %.4f $va] V, CB [format %.4f $vb] V at INT's fall"
+    }
+    puts "${FTAG}_sense_nominal = $s"
+    if {!$nominal_only && $s != 1} {
+        fail "the nominal cell's sense is inverted at $FTAG: HIGH = 1 when CK's duty is below its threshold\
+              ([join $sd {, }]); the controller requires HIGH = 1 above it. No seed run."
+    }
+    if {$sense != 0 && $s != $sense} { fail "the nominal cell's sense differs between the frequencies" }
+    set sense $s
 }
+puts "sense_nominal = $sense"
 
-# ---- the search ------------------------------------------------------------------------------
+# ---- the search, at each frequency -------------------------------------------------------------
 # tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
-# With the sense -1 (an inverted detector) the Search works in the designed sense's terms: the
-# held state it asks for and the decisions it is given are the cell's inverted.
-set state [file join $dir search.json]
-set out [py_dd search-init --state $state --keys [join $keys ,] --center $centre --half $SRC_HALF \
-             --stop $STOP --max-moves $MAX_MOVES]
-set nround 0
-while {$out ne "search = done"} {
-    if {[incr nround] > $MAX_ROUNDS} { fail "the search did not end within $MAX_ROUNDS rounds" }
-    set trials {}
-    foreach line [split $out \n] {
-        if {![regexp {^trial = (\S+) (\S+) ([01])$} $line -> k src held]} { fail "unparsed search line '$line'" }
-        lappend trials [list $k $src [expr {$sense > 0 ? $held : 1 - $held}]]
-    }
-    set res {}
-    foreach r [round $trials] {
-        lassign $r k src held duty dec
-        if {$sense < 0} { set held [expr {1 - $held}]; set dec [expr {1 - $dec}] }
-        lappend res $k:$src:$held:$duty:$dec
-    }
-    set out [py_dd search-step --state $state --result {*}$res]
-}
-foreach k $keys { py_dd search-trials --state $state --key $k --out $dir/$k/trials.txt }
-
-# ---- figures -----------------------------------------------------------------------------------
-set pairs {}
-set bad 0
+# With the sense -1 (an inverted detector, -nominal-only only) the Search works in the
+# designed sense's terms: the held state it asks for and the decisions it is given are the
+# cell's inverted.
+set figfiles {}
 set width 0
-foreach k $keys {
-    if {[catch {exec python3 -m tadlo.ddoffset flip --trials $dir/$k/trials.txt --resolution $RESOLUTION} out]} {
-        puts stderr "dd_offset: $k: $out"; incr bad; continue
+foreach f $freqs {
+    set_freq {*}$f
+    set window($FTAG) {}
+    set state [file join $dir $FTAG search.json]
+    set out [py_dd search-init --state $state --keys [join $keys ,] --center $centre($FTAG) --half $SRC_HALF \
+                 --stop $STOP --max-moves $MAX_MOVES]
+    set nround 0
+    while {$out ne "search = done"} {
+        if {[incr nround] > $MAX_ROUNDS} { fail "$FTAG: the search did not end within $MAX_ROUNDS rounds" }
+        set trials {}
+        foreach line [split $out \n] {
+            if {![regexp {^trial = (\S+) (\S+) ([01])$} $line -> k src held]} { fail "unparsed search line '$line'" }
+            lappend trials [list $k $src [expr {$sense > 0 ? $held : 1 - $held}]]
+        }
+        set res {}
+        foreach r [round $trials] {
+            lassign $r k src held duty dec
+            if {$sense < 0} { set held [expr {1 - $held}]; set dec [expr {1 - $dec}] }
+            lappend res $k:$src:$held:$duty:$dec
+        }
+        set out [py_dd search-step --state $state --result {*}$res]
     }
-    if {![regexp {flip_pct = (\S+)} $out -> fl] || ![regexp {width_pct = (\S+)} $out -> wd]} {
-        puts stderr "dd_offset: $k: unparsed flip: $out"; incr bad; continue
+    foreach k $keys { py_dd search-trials --state $state --key $k --out $dir/$k/$FTAG/trials.txt }
+
+    # ---- this frequency's figures, tagged ----
+    set figs {}
+    set pairs {}
+    set bad 0
+    set fw 0
+    foreach k $keys {
+        if {[catch {exec python3 -m tadlo.ddoffset flip --trials $dir/$k/$FTAG/trials.txt --resolution $RESOLUTION} out]} {
+            puts stderr "dd_offset: $FTAG: $k: $out"; incr bad; continue
+        }
+        if {![regexp {flip_pct = (\S+)} $out -> fl] || ![regexp {width_pct = (\S+)} $out -> wd]} {
+            puts stderr "dd_offset: $FTAG: $k: unparsed flip: $out"; incr bad; continue
+        }
+        set off [expr {$fl - 50.0}]
+        lappend figs "offset_${k}_pct = [format %.4f $off]" "flip_${k}_pct = [format %.4f $fl]" \
+            "width_${k}_pct = [format %.4f $wd]"
+        if {$wd > $fw} { set fw $wd }
+        if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off:$wd }
+        if {$k eq "nominal"} { set nflip $fl }
     }
-    set off [expr {$fl - 50.0}]
-    puts "offset_${k}_pct = [format %.4f $off]"
-    puts "flip_${k}_pct = [format %.4f $fl]"
-    puts "width_${k}_pct = [format %.4f $wd]"
-    if {$wd > $width} { set width $wd }
-    if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off:$wd }
+    if {$bad} { fail "$FTAG: $bad cells without a flip; no offset_pct" }
+    if {[llength $pairs]} {
+        if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { fail $out }
+        lappend figs {*}[split $out \n]
+    }
+    lappend figs "resolution_pct = [format %.4f $fw]"
+    if {$fw > $width} { set width $fw }
+    # The nominal cell's integrator at this frequency: CA and CB at the window's end in the
+    # trial nearest its flip, and CA - CB per % of CK duty over its trials within 2 % of it.
+    if {[info exists nflip]} {
+        set pts {}
+        set near {}
+        foreach w $window($FTAG) {
+            lassign $w duty va vb
+            if {abs($duty - $nflip) <= 2.0} { lappend pts $duty:[expr {$va - $vb}] }
+            if {$near eq "" || abs($duty - $nflip) < abs([lindex $near 0] - $nflip)} { set near $w }
+        }
+        lappend figs "ca_end_nominal_v = [format %.4f [lindex $near 1]]" "cb_end_nominal_v = [format %.4f [lindex $near 2]]"
+        if {[catch {exec python3 -m tadlo.ddoffset gain {*}$pts} out] || ![regexp {gain_mv_per_pct = (\S+)} $out -> g]} {
+            fail "$FTAG: the nominal cell's gain: $out"
+        }
+        lappend figs "gain_nominal_mv_per_pct = $g"
+        unset nflip
+    }
+    set ff [file join $dir $FTAG figures.txt]
+    circuit::write $ff "[join $figs \n]\n"
+    foreach line $figs { puts "${FTAG}_$line" }
+    lappend figfiles --figures $FTAG=$ff
 }
-if {$bad} { fail "$bad cells without a flip; no offset_pct" }
-if {[llength $pairs]} {
-    if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { fail $out }
-    puts $out
-}
-puts "resolution_pct = [format %.4f $width]"
+
+# ---- figures: the worst over the frequencies -----------------------------------------------------
+if {[catch {exec python3 -m tadlo.ddoffset combine-freqs {*}$figfiles} out]} { fail $out }
+puts $out
 puts "transistors = $ndev"
 puts "runs = $ntrial"

@@ -66,7 +66,7 @@ source [file join $here lib circuit.tcl]
 set root $circuit::root
 
 # ---- settings ----------------------------------------------------------------------------
-set FIN 4.8e9            ;# input clock, Hz
+set FIN 4.8e9            ;# input clock of the run being written, Hz (set by set_freq)
 set DUTY 0.20            ;# input duty of the run being written (set by search_duty)
 set TEDGE 15e-12         ;# input edge, 0 to 100%
 set TFB 12e-12           ;# edge of FB's source (the replica's XOR)
@@ -84,7 +84,7 @@ set SIGMA_MV 15.0
 # circuit::context: signoff's environment (a -dir given there is a nested run's folder), or
 # -corner and -dir by hand.
 if {[catch {circuit::context pd_offset $argv [dict create -jobs 2 -seeds 1-16 -fine-ps 1.25 \
-        -coarse-ps 2 -nominal-only 0 -duties 0.20,0.80 -method trap -sweep-check 0]} c]} { puts stderr "pd_offset.tcl: $c"; exit 2 }
+        -coarse-ps 2 -nominal-only 0 -duties 0.20,0.80 -method trap -sweep-check 0 -freqs 3.2,4.8]} c]} { puts stderr "pd_offset.tcl: $c"; exit 2 }
 dict with c {}
 set nominal_only [dict get $opts -nominal-only]
 if {$nominal_only ni {0 1}} { puts stderr "pd_offset.tcl: -nominal-only takes 0 or 1"; exit 2 }
@@ -96,6 +96,17 @@ foreach x [split [dict get $opts -duties] ,] {
     lappend duties $x
 }
 if {![llength $duties]} { puts stderr "pd_offset.tcl: no duty"; exit 2 }
+# the input frequencies, GHz: each duty's search at each, in the folder fNN/dMM
+set freqs {}
+foreach x [split [dict get $opts -freqs] ,] {
+    if {![string is double -strict $x] || $x < 1.0 || $x > 10.0} {
+        puts stderr "pd_offset.tcl: -freqs takes GHz between 1 and 10, comma-separated"; exit 2
+    }
+    set tg f[format %02d [expr {round($x * 10)}]]
+    if {$tg in [lmap f $freqs {lindex $f 1}]} { puts stderr "pd_offset.tcl: -freqs: $x is repeated"; exit 2 }
+    lappend freqs [list [expr {$x * 1e9}] $tg]
+}
+if {![llength $freqs]} { puts stderr "pd_offset.tcl: no frequency"; exit 2 }
 # -method gear: by hand only, for the check that a coarse step (the loop's) does not stop a run
 set METHOD [dict get $opts -method]
 if {$METHOD ni {trap gear}} { puts stderr "pd_offset.tcl: -method takes trap or gear"; exit 2 }
@@ -116,6 +127,7 @@ set keys [concat nominal $seeds]
 
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 set T [expr {1.0 / $FIN}]
+proc set_freq {fin} { global FIN T; set FIN $fin; set T [expr {1.0 / $FIN}] }
 proc num {x} { format %.6e $x }
 proc fail {msg} { puts stderr "pd_offset: $msg"; exit 1 }
 proc py {args} {
@@ -123,9 +135,9 @@ proc py {args} {
     return $out
 }
 if {$nominal_only} {
-    puts "pd_offset: corner $corner, run folder $dir, cell $CELL without mismatch only, input duty $duties"
+    puts "pd_offset: corner $corner, run folder $dir, cell $CELL without mismatch only, input duty $duties, [join [lmap f $freqs {format %.1f [expr {[lindex $f 0] / 1e9}]}] { and }] GHz"
 } else {
-    puts "pd_offset: corner $corner, run folder $dir, cell $CELL, seeds [lindex $seeds 0] to [lindex $seeds end], $SIGMA_MV mV sigma, input duty $duties"
+    puts "pd_offset: corner $corner, run folder $dir, cell $CELL, seeds [lindex $seeds 0] to [lindex $seeds end], $SIGMA_MV mV sigma, input duty $duties, [join [lmap f $freqs {format %.1f [expr {[lindex $f 0] / 1e9}]}] { and }] GHz"
 }
 
 # ---- the mismatch copies -------------------------------------------------------------------
@@ -249,8 +261,8 @@ proc write_run {d key chans} {
 # T/50 = 4.17 ps, as the loop runs. The run must end without a stop, and LATE must rise once
 # (the sweep crossed the threshold).
 if {$sweep_check} {
-    foreach duty $duties {
-        set d [file join $dir sweep_d[format %02d [expr {round($duty * 100)}]]]
+    foreach f $freqs { set_freq [lindex $f 0]; foreach duty $duties {
+        set d [file join $dir sweep_[lindex $f 1]_d[format %02d [expr {round($duty * 100)}]]]
         file mkdir $d
         foreach f {.spiceinit header.spice cells.spice} { file copy -force [file join $mm $f] [file join $d $f] }
         set st [num [expr {$T / 50}]]
@@ -274,8 +286,8 @@ if {$sweep_check} {
         if {![regexp {sweep_flip_s = (\S+)} $log -> tf] || ![string is double -strict $tf]} {
             fail "sweep check at duty $duty: LATE never rose (log $d/run.log)"
         }
-        puts "sweep_check_d[format %02d [expr {round($duty * 100)}]] = passed, LATE rose at [format %.3f [expr {$tf * 1e9}]] ns"
-    }
+        puts "sweep_check_[lindex $f 1]_d[format %02d [expr {round($duty * 100)}]] = passed, LATE rose at [format %.3f [expr {$tf * 1e9}]] ns"
+    } }
     exit 0
 }
 
@@ -297,7 +309,7 @@ proc search_duty {duty sub} {
                  --keys [join $keys ,] --bracket-ps $BRACKET_PS --halvings $HALVINGS --max-step-ps [expr {$step * 1e12}] \
                  {*}[expr {[llength $keys] > 1 ? [list --seed-bracket-ps $SEED_BRACKET_PS --seed-halvings $SEED_HALVINGS] : {}}]]
     if {![regexp {src_to_pin_ps = (\S+)} $out -> c_ps]} { fail "no src_to_pin_ps in '$out'" }
-    puts "pd_offset: duty $duty, source-to-pin skew [format %.3f $c_ps] ps (calibration)"
+    puts "pd_offset: [format %.1f [expr {1e-9 / $T}]] GHz, duty $duty, source-to-pin skew [format %.3f $c_ps] ps (calibration)"
     set src2pin [expr {$c_ps * 1e-12}]
     set round 0
     while {1} {
@@ -325,19 +337,33 @@ proc search_duty {duty sub} {
         set out [py step --state $state {*}$args]
         incr round
     }
-    puts "pd_offset: duty $duty, $round rounds"
+    puts "pd_offset: [format %.1f [expr {1e-9 / $T}]] GHz, duty $duty, $round rounds"
     return $state
 }
 
 set nruns 0
-set states {}
-foreach duty $duties {
-    set tag d[format %02d [expr {round($duty * 100)}]]
-    lappend states --state $tag=[search_duty $duty [file join $dir $tag]]
+set figfiles {}
+foreach f $freqs {
+    lassign $f fin ftag
+    set_freq $fin
+    set states {}
+    foreach duty $duties {
+        set tag d[format %02d [expr {round($duty * 100)}]]
+        lappend states --state $tag=[search_duty $duty [file join $dir $ftag $tag]]
+    }
+    # tadlo.pdoffset combine: this frequency's figures of each duty with its tag
+    # (d20_offset_ps, ...) and the worst over the duties (offset_ps, offset_nominal_ps: the
+    # nominal threshold of largest magnitude), printed with the frequency's tag in front
+    # (f32_d20_offset_ps, f32_offset_ps)
+    set out [py combine {*}$states {*}[expr {$nominal_only ? {--nominal-only} : {}}]]
+    set ff [file join $dir $ftag figures.txt]
+    circuit::write $ff $out\n
+    foreach line [split $out \n] { puts "${ftag}_$line" }
+    lappend figfiles --figures $ftag=$ff
 }
 
 # ---- figures ------------------------------------------------------------------------------
-# tadlo.pdoffset combine: each duty's figures with its tag (d20_offset_ps, ...), and the worst
-# over the duties (offset_ps, offset_nominal_ps: the nominal threshold of largest magnitude).
-puts [py combine {*}$states {*}[expr {$nominal_only ? {--nominal-only} : {}}]]
+# tadlo.pdoffset combine-freqs: the worst over the frequencies (offset_ps, with its frequency,
+# duty and seed; offset_nominal_ps of largest magnitude; each seed's of largest magnitude).
+puts [py combine-freqs {*}$figfiles]
 puts "pd_offset_runs = $nruns"

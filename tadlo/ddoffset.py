@@ -101,6 +101,90 @@ def ck_duty(w, vdd, period, t0, t1, ck="v(ck)"):
         raise DdError(f"CK duty: {e}") from None
 
 
+def window_end(w, vdd, int_="v(int)", ca="v(xdut.ca)", cb="v(xdut.cb)"):
+    """The integrating capacitors at the end of the window: (CA, CB) in volts at INT's
+    falling VDD/2 crossing (the window's end at the cell's pin), interpolated. INT must fall
+    once."""
+    t = w["time"]
+    iff = _m.crossings(t, w[int_], vdd / 2, "fall")
+    if iff.size != 1:
+        raise DdError(f"INT must fall once, got {iff.size}")
+    te = float(iff[0])
+    return float(np.interp(te, t, w[ca])), float(np.interp(te, t, w[cb]))
+
+
+def gain(points):
+    """The integrator's gain, mV of CA - CB per % of CK duty: the least-squares slope of
+    ``points`` [(duty_pct, ca_minus_cb_volts), ...]. Needs two distinct duties at least, and
+    the duties must span 0.1 % or more."""
+    try:
+        d = np.array([float(x) for x, _ in points])
+        v = np.array([float(y) for _, y in points])
+    except (TypeError, ValueError):
+        raise DdError(f"a gain needs (duty, difference) points, got {points!r}") from None
+    if d.size < 2 or not (np.all(np.isfinite(d)) and np.all(np.isfinite(v))):
+        raise DdError("a gain needs two finite points at least")
+    if d.max() - d.min() < 0.1:
+        raise DdError(f"the duties span {d.max() - d.min():.4f} %, less than 0.1 %")
+    dm = d - d.mean()
+    return float(np.dot(dm, v - v.mean()) / np.dot(dm, dm)) * 1e3
+
+
+def combine_freqs(per_freq):
+    """The figures of several input frequencies: ``per_freq`` is [(tag, figures), ...], each
+    figures a dict name -> value (a float, or a string for worst_seed) from one frequency's
+    search, the tags distinct (f32, f48).
+
+    Returns [(name, value), ...], the worst over the frequencies: offset_pct (largest, with
+    offset_worst_freq and worst_seed where it is; only where the frequencies have seeds),
+    offset_nominal_pct (largest magnitude, with offset_nominal_freq), each offset_seedN_pct
+    of largest magnitude and resolution_pct (largest). Raises when a frequency lacks a figure
+    that another has, or has no offset_nominal_pct."""
+    if not per_freq:
+        raise DdError("no frequency to combine")
+    tags = [t for t, _ in per_freq]
+    if len(set(tags)) != len(tags):
+        raise DdError(f"a frequency is repeated in {tags}")
+    names = set(per_freq[0][1])
+    for t, f in per_freq[1:]:
+        if set(f) != names:
+            raise DdError(f"frequency {t} has other figures than {tags[0]}: {sorted(set(f) ^ names)}")
+    if "offset_nominal_pct" not in names:
+        raise DdError("no offset_nominal_pct to combine")
+    out = []
+    if "offset_pct" in names:
+        t, f = max(per_freq, key=lambda tf: tf[1]["offset_pct"])
+        out += [("offset_pct", f["offset_pct"]), ("offset_worst_freq", t), ("worst_seed", f["worst_seed"])]
+    t, f = max(per_freq, key=lambda tf: abs(tf[1]["offset_nominal_pct"]))
+    out += [("offset_nominal_pct", f["offset_nominal_pct"]), ("offset_nominal_freq", t)]
+    for n in sorted(names, key=lambda n: (len(n), n)):
+        if re.fullmatch(r"offset_seed\d+_pct", n):
+            out.append((n, max((f[n] for _, f in per_freq), key=abs)))
+    if "resolution_pct" in names:
+        out.append(("resolution_pct", max(f["resolution_pct"] for _, f in per_freq)))
+    return out
+
+
+def read_figures(path):
+    """'name = value' lines of a figures file: a dict, values float where they parse. Any
+    other non-blank line raises."""
+    figs = {}
+    with open(path) as fh:
+        for line in fh:
+            if not line.strip():
+                continue
+            m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
+            if not m:
+                raise DdError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                figs[m.group(1)] = m.group(2)
+    if not figs:
+        raise DdError(f"{path}: no figures")
+    return figs
+
+
 # ---------------------------------------------------------------- flip of one seed
 
 
@@ -403,6 +487,13 @@ def _cli(argv=None):
     fl.add_argument("--resolution", type=float, default=0.1)
     se = sub.add_parser("sense", help="the sense from two compares either side of the threshold")
     se.add_argument("--result", nargs="+", required=True, help="DUTY:HELD:DECISION, two of them")
+    we = sub.add_parser("window", help="CA and CB at INT's fall: 'window = FILE CA CB' each")
+    we.add_argument("--waves", required=True, nargs="+")
+    we.add_argument("--vdd", type=float, required=True)
+    ga = sub.add_parser("gain", help="mV of CA - CB per %% of duty from DUTY:DIFF_V points")
+    ga.add_argument("points", nargs="+")
+    cf = sub.add_parser("combine-freqs", help="the worst over frequencies' figure files")
+    cf.add_argument("--figures", action="append", required=True, help="TAG=FILE, one per frequency")
     sm = sub.add_parser("summary", help="worst bound of SEED=OFFSET:WIDTH pairs")
     sm.add_argument("pairs", nargs="+")
     a = ap.parse_args(argv)
@@ -434,6 +525,34 @@ def _cli(argv=None):
                 except ValueError:
                     raise DdError(f"unparsed result {r!r}") from None
             print(f"sense = {sense(rows)}")
+        elif a.cmd == "window":
+            lines = []
+            for path in a.waves:
+                w = _waves.read(path, require=("v(int)", "v(xdut.ca)", "v(xdut.cb)"))
+                try:
+                    va, vb = window_end(w, a.vdd)
+                except DdError as e:
+                    raise DdError(f"{path}: {e}") from None
+                lines.append(f"window = {path} {va:.6f} {vb:.6f}")
+            print("\n".join(lines))
+        elif a.cmd == "gain":
+            pts = []
+            for p in a.points:
+                x, colon, y = p.partition(":")
+                try:
+                    pts.append((float(x), float(y)))
+                except ValueError:
+                    raise DdError(f"expected DUTY:DIFF_V, got {p!r}") from None
+            print(f"gain_mv_per_pct = {gain(pts):.4f}")
+        elif a.cmd == "combine-freqs":
+            per = []
+            for item in a.figures:
+                tag, eq, path = item.partition("=")
+                if not eq or not re.fullmatch(r"[a-z][a-z0-9]*", tag):
+                    raise DdError(f"--figures takes TAG=FILE, got {item!r}")
+                per.append((tag, read_figures(path)))
+            for n, v in combine_freqs(per):
+                print(f"{n} = {v}" if isinstance(v, str) else f"{n} = {v:.4f}")
         elif a.cmd == "flip":
             f_, wd = flip(read_trials_file(a.trials), a.resolution)
             print(f"flip_pct = {f_:.6f}")

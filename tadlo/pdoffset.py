@@ -26,6 +26,7 @@ ever made up.
     python3 -m tadlo.pdoffset step --state FILE --run KEY=WAVES ...
     python3 -m tadlo.pdoffset summary --state FILE [--nominal-only]
     python3 -m tadlo.pdoffset combine --state d20=FILE --state d80=FILE [--nominal-only]
+    python3 -m tadlo.pdoffset combine-freqs --figures f32=FILE --figures f48=FILE
 """
 
 from __future__ import annotations
@@ -499,6 +500,61 @@ def combine(per_duty):
     return out
 
 
+def read_figures(path):
+    """'name = value' lines of a figures file (what ``combine`` prints): a dict, values float
+    where they parse, else strings. Any other non-blank line raises."""
+    figs = {}
+    with open(path) as fh:
+        for line in fh:
+            if not line.strip():
+                continue
+            m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
+            if not m:
+                raise PdOffsetError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                figs[m.group(1)] = m.group(2)
+    if not figs:
+        raise PdOffsetError(f"{path}: no figures")
+    return figs
+
+
+def combine_freqs(per_freq):
+    """The worst over several input frequencies: ``per_freq`` is [(tag, figures), ...], each
+    figures a dict of what :func:`combine` gives for one frequency (its duties combined), the
+    tags distinct (f32, f48).
+
+    Returns offset_ps (largest) with offset_worst_freq, offset_worst_duty and
+    offset_worst_seed where it is (only where the frequencies have seeds); offset_nominal_ps
+    (largest magnitude) with offset_nominal_freq and offset_nominal_duty; each
+    offset_seedN_ps of largest magnitude. Raises when a frequency lacks a figure that another
+    has, or has no offset_nominal_ps."""
+    if not per_freq:
+        raise PdOffsetError("no frequency to combine")
+    tags = [t for t, _ in per_freq]
+    if len(set(tags)) != len(tags):
+        raise PdOffsetError(f"a frequency is repeated in {tags}")
+    names = set(per_freq[0][1])
+    for t, f in per_freq[1:]:
+        if set(f) != names:
+            raise PdOffsetError(f"frequency {t} has other figures than {tags[0]}: {sorted(set(f) ^ names)}")
+    if "offset_nominal_ps" not in names:
+        raise PdOffsetError("no offset_nominal_ps to combine")
+    out = []
+    if "offset_ps" in names:
+        t, f = max(per_freq, key=lambda tf: tf[1]["offset_ps"])
+        out += [("offset_ps", f["offset_ps"]), ("offset_worst_freq", t),
+                ("offset_worst_duty", f["offset_worst_duty"]), ("offset_worst_seed", f["offset_worst_seed"])]
+    t, f = max(per_freq, key=lambda tf: abs(tf[1]["offset_nominal_ps"]))
+    out += [("offset_nominal_ps", f["offset_nominal_ps"]), ("offset_nominal_freq", t),
+            ("offset_nominal_duty", f["offset_nominal_duty"])]
+    for n in sorted(names, key=lambda n: (len(n), n)):
+        if re.fullmatch(r"offset_seed\d+_ps", n):
+            out.append((n, max((f[n] for _, f in per_freq), key=abs)))
+    return out
+
+
 # ---------------------------------------------------------------- command line
 
 
@@ -541,6 +597,8 @@ def _cli(argv=None):
     cb.add_argument("--state", action="append", default=[], required=True, help="TAG=FILE, one per duty")
     cb.add_argument("--max-width-ps", type=float, default=0.1)
     cb.add_argument("--nominal-only", action="store_true", help="each search holds the nominal cell alone")
+    cf = sub.add_parser("combine-freqs", help="the worst over the figure files of several input frequencies")
+    cf.add_argument("--figures", action="append", default=[], required=True, help="TAG=FILE, one per frequency")
     a = p.parse_args(argv)
     try:
         if a.cmd == "init":
@@ -592,8 +650,17 @@ def _cli(argv=None):
                                          nominal_only=a.nominal_only)))
             for name, v in combine(per):
                 print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
+        elif a.cmd == "combine-freqs":
+            per = []
+            for item in a.figures:
+                tag, eq, path = item.partition("=")
+                if not eq or not re.fullmatch(r"[a-z][a-z0-9]*", tag):
+                    raise PdOffsetError(f"--figures takes TAG=FILE, got {item!r}")
+                per.append((tag, read_figures(path)))
+            for name, v in combine_freqs(per):
+                print(f"{name} = {v}" if isinstance(v, str) else f"{name} = {v:.4f}")
         return 0
-    except (PdOffsetError, waves.WaveError, measure.MeasureError) as exc:
+    except (PdOffsetError, waves.WaveError, measure.MeasureError, OSError) as exc:
         print(f"pdoffset: {exc}", file=sys.stderr)
         return 2
 

@@ -382,3 +382,103 @@ def test_cli_sense(capsys):
 @pytest.mark.parametrize("args", [["40.0:0", "60.0:0:1"], ["40.0:0:x", "60.0:0:1"], ["40:0:0", "60:0:0"]])
 def test_cli_sense_garbled_fails(args, capsys):
     assert dd._cli(["sense", "--result", *args]) == 2
+
+
+# ---------------------------------------------------------------- window end, gain, frequencies
+
+
+def window_waves(ca_end, cb_end, t0=725 * PS, window=8 * T, settle=350 * PS):
+    """INT high for ``window`` from t0; CA and CB ramp from 0 at t0 to their ends at INT's
+    fall and then hold."""
+    t1 = t0 + window
+    t = np.arange(0.0, t1 + settle, 0.5 * PS)
+    bt, bv = ramp_wave([t0, t1], t1 + settle, 0, tr=20 * PS)
+    ramp = np.clip((t - t0) / window, 0.0, 1.0)
+    return {"time": t, "v(int)": np.interp(t, bt, bv), "v(xdut.ca)": ca_end * ramp,
+            "v(xdut.cb)": cb_end * ramp}
+
+
+def test_window_end_known_and_not_swapped():
+    va, vb = dd.window_end(window_waves(0.41, 0.37), VDD)
+    assert va == pytest.approx(0.41, abs=1e-3) and vb == pytest.approx(0.37, abs=1e-3)
+    va, vb = dd.window_end(window_waves(0.37, 0.41), VDD)
+    assert va == pytest.approx(0.37, abs=1e-3) and vb == pytest.approx(0.41, abs=1e-3)
+
+
+def test_window_end_int_never_falls_fails():
+    w = window_waves(0.4, 0.4)
+    w["v(int)"] = np.zeros_like(w["time"])
+    with pytest.raises(dd.DdError):
+        dd.window_end(w, VDD)
+
+
+def test_gain_known_slope_and_sign():
+    pts = [(48.0, -0.0276), (50.0, 0.0), (52.0, 0.0276)]
+    assert dd.gain(pts) == pytest.approx(13.8, rel=1e-6)
+    assert dd.gain(list(reversed(pts))) == pytest.approx(13.8, rel=1e-6)
+    assert dd.gain([(d, -v) for d, v in pts]) == pytest.approx(-13.8, rel=1e-6)
+
+
+def test_gain_needs_two_duties():
+    with pytest.raises(dd.DdError):
+        dd.gain([(50.0, 0.01)])
+    with pytest.raises(dd.DdError):
+        dd.gain([(50.0, 0.01), (50.0, 0.02)])
+    with pytest.raises(dd.DdError):
+        dd.gain([(49.0, "x"), (51.0, 0.02)])
+
+
+def _figs(off, nom, s1, s2, res):
+    return {"offset_pct": off, "worst_seed": "2" if abs(s2) > abs(s1) else "1", "offset_nominal_pct": nom,
+            "offset_seed1_pct": s1, "offset_seed2_pct": s2, "resolution_pct": res}
+
+
+def test_combine_freqs_worst_in_both_orders():
+    a = ("f32", _figs(1.6, -0.30, 1.4, -0.2, 0.25))
+    b = ("f48", _figs(1.0, 0.12, -0.5, 0.9, 0.27))
+    for per in ([a, b], [b, a]):
+        out = dict(dd.combine_freqs(per))
+        assert out["offset_pct"] == 1.6 and out["offset_worst_freq"] == "f32" and out["worst_seed"] == "1"
+        assert out["offset_nominal_pct"] == -0.30 and out["offset_nominal_freq"] == "f32"
+        assert out["offset_seed1_pct"] == 1.4 and out["offset_seed2_pct"] == 0.9
+        assert out["resolution_pct"] == 0.27
+
+
+def test_combine_freqs_mismatched_or_missing_fails():
+    a = ("f32", _figs(1.6, -0.30, 1.4, -0.2, 0.25))
+    b = dict(a[1])
+    del b["offset_seed2_pct"]
+    with pytest.raises(dd.DdError):
+        dd.combine_freqs([a, ("f48", b)])
+    with pytest.raises(dd.DdError):
+        dd.combine_freqs([a, a])
+    with pytest.raises(dd.DdError):
+        dd.combine_freqs([])
+    with pytest.raises(dd.DdError):
+        dd.combine_freqs([("f32", {"offset_pct": 1.0})])
+
+
+def test_cli_combine_freqs_and_garbled_file(tmp_path):
+    fa, fb = tmp_path / "a.txt", tmp_path / "b.txt"
+    fa.write_text("offset_nominal_pct = -0.1200\nresolution_pct = 0.25\n")
+    fb.write_text("offset_nominal_pct = 0.3700\nresolution_pct = 0.26\n")
+    p = run_cli("combine-freqs", "--figures", f"f32={fa}", "--figures", f"f48={fb}")
+    assert p.returncode == 0, p.stderr
+    assert "offset_nominal_pct = 0.3700" in p.stdout and "offset_nominal_freq = f48" in p.stdout
+    assert "offset_pct" not in p.stdout.replace("offset_nominal_pct", "")
+    fb.write_text("offset_nominal_pct = 0.37\nthis is not a figure\n")
+    p = run_cli("combine-freqs", "--figures", f"f32={fa}", "--figures", f"f48={fb}")
+    assert p.returncode != 0 and "unparsed" in p.stderr
+    p = run_cli("combine-freqs", "--figures", f"f32={fa}", "--figures", f"f48={tmp_path / 'none.txt'}")
+    assert p.returncode != 0
+
+
+def test_cli_window(tmp_path):
+    a = tmp_path / "a.txt"
+    write_wrdata(a, window_waves(0.52, 0.50), ["v(int)", "v(xdut.ca)", "v(xdut.cb)"])
+    p = run_cli("window", "--vdd", "0.7", "--waves", str(a))
+    assert p.returncode == 0, p.stderr
+    f = p.stdout.split()
+    assert f[2] == str(a) and float(f[3]) == pytest.approx(0.52, abs=1e-3) and float(f[4]) == pytest.approx(0.50, abs=1e-3)
+    write_wrdata(a, window_waves(0.52, 0.50), ["v(int)", "v(xdut.ca)"])
+    assert run_cli("window", "--vdd", "0.7", "--waves", str(a)).returncode != 0

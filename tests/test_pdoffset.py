@@ -441,3 +441,58 @@ def test_after1_within_its_span_costs_three_runs_and_beyond_it_gallops(hyst):
     else:
         assert runs > (1 + 9 + 3) + (7 + 3)
     assert dict(pd.summary(s))["hysteresis_nominal_ps"] == pytest.approx(hyst / PS, abs=0.07)
+
+
+# ---------------------------------------------------------------- over the input frequencies
+
+
+def _ffigs(off, duty, seed, nom, s1, s2):
+    return {"offset_ps": off, "offset_worst_duty": duty, "offset_worst_seed": seed,
+            "offset_nominal_ps": nom, "offset_nominal_duty": duty,
+            "offset_seed1_ps": s1, "offset_seed2_ps": s2}
+
+
+def test_combine_freqs_worst_in_both_orders():
+    from tadlo import pdoffset as pdo
+    a = ("f32", _ffigs(3.1, "d20", "1", -0.9, 3.1, -1.0))
+    b = ("f48", _ffigs(2.2, "d80", "2", 1.4, 0.5, -2.2))
+    for per in ([a, b], [b, a]):
+        out = dict(pdo.combine_freqs(per))
+        assert out["offset_ps"] == 3.1 and out["offset_worst_freq"] == "f32"
+        assert out["offset_worst_duty"] == "d20" and out["offset_worst_seed"] == "1"
+        assert out["offset_nominal_ps"] == 1.4 and out["offset_nominal_freq"] == "f48"
+        assert out["offset_nominal_duty"] == "d80"
+        assert out["offset_seed1_ps"] == 3.1 and out["offset_seed2_ps"] == -2.2
+
+
+def test_combine_freqs_mismatch_missing_fail():
+    from tadlo import pdoffset as pdo
+    a = ("f32", _ffigs(3.1, "d20", "1", -0.9, 3.1, -1.0))
+    b = dict(a[1])
+    del b["offset_seed2_ps"]
+    for bad in ([a, ("f48", b)], [a, a], [], [("f32", {"offset_ps": 1.0})]):
+        with pytest.raises(pdo.PdOffsetError):
+            pdo.combine_freqs(bad)
+
+
+def test_cli_combine_freqs_nominal_only_and_garbled(tmp_path):
+    import subprocess
+    import sys
+    root = __import__("pathlib").Path(__file__).parents[1]
+    fa, fb = tmp_path / "a.txt", tmp_path / "b.txt"
+    fa.write_text("d20_offset_nominal_ps = -0.8\noffset_nominal_ps = -0.8251\noffset_nominal_duty = d20\n")
+    fb.write_text("d20_offset_nominal_ps = 1.1\noffset_nominal_ps = 1.1000\noffset_nominal_duty = d80\n")
+
+    def run(*args):
+        return subprocess.run([sys.executable, "-m", "tadlo.pdoffset", "combine-freqs", *args], cwd=root,
+                              capture_output=True, text=True)
+    p = run("--figures", f"f32={fa}", "--figures", f"f48={fb}")
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert "offset_nominal_ps = 1.1000" in lines and "offset_nominal_freq = f48" in lines
+    assert not any(ln.startswith("offset_ps") for ln in lines)
+    fb.write_text("offset_nominal_ps = 1.1\ngarbage here\n")
+    p = run("--figures", f"f32={fa}", "--figures", f"f48={fb}")
+    assert p.returncode != 0 and "unparsed" in p.stderr
+    p = run("--figures", f"f32={fa}", "--figures", f"f48={tmp_path / 'missing.txt'}")
+    assert p.returncode != 0

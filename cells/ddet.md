@@ -139,3 +139,12 @@ build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1
   dependence of the integrator (the charge left on node T when the window ends goes to
   whichever capacitor is selected then) enters the nominal offset and was not measured
   at other phases for this version.
+- **At 3.2 GHz at ff the detector does not decide.** The window is 8 input periods, 1.5
+  times as long at 3.2 GHz as at 4.8 GHz; at ff the integrator (a PMOS switch from VDD, not a
+  current source) takes CA and CB to 0.69 to 0.71 V (VDD 0.735 V), CA - CB falls to 6.3 mV
+  per % of duty, and after the shift the PMOS inputs hardly conduct: bench dd_offset at ff
+  stops on the nominal cell's sense at 3.2 GHz, and the cell bench at 3.2 GHz misses a toggle
+  ("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). At tt at
+  3.2 GHz: 0.50 to 0.52 V and 14.6 mV per %. Capacitors 1.5 times as large decide at ff at
+  both frequencies with the nominal cell; their offset over the seeds and their 4.8 GHz gain
+  at ss are not measured (the attempts at dd_offset, attempt 6).

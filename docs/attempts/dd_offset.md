@@ -39,3 +39,29 @@ build/run/dd_offset_so_C):
 Met at all three corners, 0.5 % or more under the row's 2 %. By hand before the signoff runs
 (`tclsh benches/dd_offset.tcl -corner tt -dir build/run/dd_offset_tt_a3 -jobs 1`, one CK period
 more before the window): tt 0.9969 % (seed 8, -0.8717 %), nominal -0.1216 %, 87 runs.
+
+## 5. The same cell, the bench at 3.2 and 4.8 GHz (signoff sim, schematic)
+The bench now runs each cell at both ends of the input's range and takes the worse
+(benches/dd_offset.tcl at commit cccf289, "The sign-off benches", section dd_offset). At ff
+it stops on the nominal cell's sense at 3.2 GHz (`signoff sim signoff/tadlo.toml dd_offset
+--corner ff`, run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/ff): at CK duty
+60.001 % HIGH decided 0, CA 0.714 V and CB 0.642 V at the window's end with VDD 0.735 V
+("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). Not met at
+ff. The nominal cell at tt decides at both frequencies (`tclsh benches/dd_offset.tcl -corner
+tt -nominal-only 1 -jobs 2 -dir build/run/ddnom_tt`): 3.2 GHz CA/CB 0.512/0.510 V near the
+flip, 14.57 mV per % of duty, offset_nominal_pct -0.1229; 4.8 GHz 0.364/0.359 V, 13.77 mV
+per %, -0.1216. The cell bench at 3.2 GHz (benches/cells/ddet_tb.sp with its period 312.5 ps,
+`tclsh scripts/run_deck.tcl -kit -corner C`, a scratch copy under build/hand): ff 6.26 mV per
+%, CA/CB 0.685 to 0.695 V, no toggle at 45 % after 55 %; tt 14.63 mV per %, 0.50 to 0.52 V,
+toggles correct.
+
+## 6. Capacitors 1.5 times as large, 144 + 36 fF a side (by hand, schematic, nominal cell only)
+So that the 3.2 GHz window at ff ends where the 4.8 GHz one did (the same VDD/5 shift), on a
+copy of the worktree with CA1/CB1 144 fF and CA2/CB2 36 fF (not committed; build/att1/tadlo),
+`tclsh benches/dd_offset.tcl -corner C -nominal-only 1 -jobs 1 -dir build/run/ddnom_C`: ff
+sense 1 at both frequencies, at 3.2 GHz CA/CB 0.592/0.587 V near the flip, 13.51 mV per %,
+offset_nominal_pct -0.1241; ss at 3.2 GHz 0.205/0.202 V, 8.25 mV per %, +0.1213 (the gain of
+today's cell at ss at 4.8 GHz); ss at 4.8 GHz not finished (expected near 0.14 V and two
+thirds of today's 8.2 mV per %, by the charge's scaling, not run). The seeds were not run with this version, so
+its offset is not known; the shift of a fifth of VDD brings ss at 4.8 GHz to about 0 V, where
+the reset NMOS's junctions are near forward bias. Open.

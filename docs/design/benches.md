@@ -248,7 +248,9 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    unless every copy shifted exactly that many devices. Only ddet carries mismatch: CK's
    duty is measured at CK itself, so the buffer's mismatch would not enter the figure.
 2. **One run, one compare.** The copy is driven as in the loop: CK from a copy of obuf into
-   its 20 fF, fed through 100 ohm from a 4.8 GHz source with 10 ps edges; PRE, INT and CMP
+   its 20 fF, fed through 100 ohm from a source with 10 ps edges at 3.2 and at 4.8 GHz (the
+   ends of the input's range, each its own search, folders fNN; the integration window is 8
+   input periods, 1.5 times as long at 3.2 GHz); PRE, INT and CMP
    each from a kit INVx1_ASAP7_75t_L fed through 100 ohm with 20 ps edges, in the logic's
    order (PRE up to a CLK8 edge, INT for exactly one CLK8 period, then CMP); HIGH into a
    kit inverter. The run starts from its operating point with PRE high (what PRE leaves:
@@ -286,7 +288,16 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    bracket can only raise. offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
    minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
    worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
-   bracket), transistors, runs.
+   bracket), transistors, runs: the worse of the two frequencies (offset_worst_freq,
+   offset_nominal_freq), and each frequency's tagged (f32_offset_pct, f48_offset_pct, ...),
+   with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
+   (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
+   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope).
+5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below):
+   the bench fails at once unless it is the designed one (HIGH = 1 above the threshold,
+   which the controller requires), within about 20 s (the fault ddet_steering_swapped).
+   Cost: two frequencies, so about twice the one-frequency figures above, some 16 CPU
+   minutes a corner at two jobs (not yet timed at every corner with both).
 
 `-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
 offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under
@@ -300,7 +311,7 @@ decisions, so its figures are the threshold of that detector. Two compares more 
 before: 7 against 5 at tt, besides the buffer's run (`tclsh benches/dd_offset.tcl -corner tt
 -nominal-only 1 -jobs 2 -dir build/run/ddsense_tt`, schematic: sense_nominal = 1,
 offset_nominal_pct = -0.1216, the figure of the parameter file of tests/cases).
-The full bench (the seeds) measures no sense and assumes the designed one.
+The full bench (the seeds) measures the same sense first and stops on -1.
 By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
 the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
 A positive delvtrand lowers the device's |Vt| (the mismatch tests' known-answer run on the
@@ -371,7 +382,9 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    draws anew, so two channels of one cell would not share its mismatch; the explicit
    numbers avoid both.
 2. **Surroundings**, in each channel of a run: INP/INN complementary 0..vdd clocks at
-   4.8 GHz, at 20% and at 80% duty (the ends of the input's range; each duty has its own
+   3.2 and at 4.8 GHz, each at 20% and at 80% duty (four searches, folders fNN/dMM; the
+   figures are the worst of the four, offset_worst_freq and offset_worst_duty say where,
+   and each frequency's are printed tagged, f32_offset_ps, f32_d20_offset_ps, ...) (the ends of the input's range; each duty has its own
    calibration and search, and the figures are the worse), with 15 ps edges, each through
    100 ohm x rfac, loaded by a copy of rcv (its output into a kit inverter) and by the
    stated pin load circuit::CPIN, 20 fF x cfac; FB from a copy of

@@ -151,6 +151,36 @@ folder build/run/sense_exp/run_v_-1_1) locks the even loop on the input's fallin
 the inverted detector is stable, after 163 to 379 input cycles over the six cases (even_lock
 379 against 600) with the odd loop unchanged (264).
 
+**Caught by bench dd_offset.** The controller requires the designed sense, so the bench
+(the seeds) now measures the nominal cell's sense first, at 3.2 and at 4.8 GHz, one compare at
+CK duty 40 % and one at 60 % from HIGH = 0 held, and exits non-zero before any seed runs
+unless HIGH = 1 above the threshold (benches/dd_offset.tcl at commit cccf289). Run by hand on a
+copy: `rsync -a --exclude build/ --exclude .git` of the worktree at cccf289 into
+build/faultcopy/tadlo, `patch -p1 < tests/faults/ddet_steering_swapped.patch`, `make netlist`,
+then `signoff sim signoff/tadlo.toml dd_offset --corner C` there (run folders
+build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C in the copy; schematic):
+
+| Corner | Exit | Wall time | Message |
+|---|---|---|---|
+| tt | 1 | 16 s | the nominal cell's sense is inverted at f32: HIGH 1 at CK duty 40.002 %, HIGH 0 at 60.002 %; no seed run |
+| ss | 1 | 19 s | the same at f32 |
+| ff | 1 | 21 s | no flip between 40.0008 and 60.0008 % at f32: HIGH decided 0 at both |
+
+At ff the run stops on the sense as well, but not on the inversion: at 3.2 GHz the cell
+without the fault does not decide either (below), so at ff the clean tree fails too and the
+fault is no catch there until the detector decides at 3.2 GHz at ff. Without the fault, at tt
+the sense reads 1 at both frequencies (`tclsh benches/dd_offset.tcl -corner tt -nominal-only
+1 -jobs 2 -dir build/run/ddnom_tt`, commit cccf289: HIGH 0 at 40.002 % and 1 at 60.002 % at
+3.2 GHz, offset_nominal_pct -0.1229 at 3.2 GHz and -0.1216 at 4.8 GHz). The fault still moves
+the model's odd_lock as recorded above (bench model on a copy at eaa14f7: 456, 392 and 2401 at
+tt, ss and ff); that was not run again.
+
+**The clean tree at ff, 3.2 GHz.** `signoff sim signoff/tadlo.toml dd_offset --corner ff` in
+the worktree at cccf289 stopped on the sense: at CK duty 60.001 % the nominal cell's CA and CB
+ended the window at 0.714 V and 0.642 V (VDD 0.735 V), and after the compare's shift of a
+fifth of VDD the PMOS inputs were too far off to decide within the run (HIGH stayed 0 from 0
+held); see "ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail".
+
 ## Slips in delays and offsets: why the model's rows hardly move
 
 The specification asks for one circuit fault that moves a row of the model (even_lock,

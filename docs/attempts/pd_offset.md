@@ -66,3 +66,9 @@ Met at every corner. On the way, two runs at ss stopped on the bench's own check
 notes pd-offset-late-unresolved, pd-offset-seed-bracket-width; folders
 build/run/pd_offset_ss_120ps and build/run/pd_offset_ss_b6, whose 20% duty read 3.187 ps,
 seed 6). The table is in the section pd_offset of the design page on benches.
+
+The bench now runs each duty at 3.2 and at 4.8 GHz and takes the worst of the four (commit
+cccf289). The nominal cell at tt (`tclsh benches/pd_offset.tcl -corner tt -nominal-only 1
+-jobs 1 -dir build/run/pdnom_tt`, schematic, 56 runs): offset_nominal_ps -0.8872 at 3.2 GHz
+(20% duty), -0.8251 at 4.8 GHz (80%, the figure before); source-to-pin skew -0.49 ps at both.
+The seeds at 3.2 GHz were not finished at any corner when this was written.

@@ -61,7 +61,9 @@ copy of the worktree with CA1/CB1 144 fF and CA2/CB2 36 fF (not committed; build
 `tclsh benches/dd_offset.tcl -corner C -nominal-only 1 -jobs 1 -dir build/run/ddnom_C`: ff
 sense 1 at both frequencies, at 3.2 GHz CA/CB 0.592/0.587 V near the flip, 13.51 mV per %,
 offset_nominal_pct -0.1241; ss at 3.2 GHz 0.205/0.202 V, 8.25 mV per %, +0.1213 (the gain of
-today's cell at ss at 4.8 GHz); ss at 4.8 GHz not finished (expected near 0.14 V and two
-thirds of today's 8.2 mV per %, by the charge's scaling, not run). The seeds were not run with this version, so
+today's cell at ss at 4.8 GHz); ss at 4.8 GHz 0.136/0.133 V, 5.61 mV per % (8.2 with
+today's capacitors), offset_nominal_pct +0.3695 (as today's). The 4.8 GHz gain at ss is
+lost by a third, which raises the comparator's share of the offset at ss, today's worst
+corner (1.49 % of the row's 2 %). The seeds were not run with this version, so
 its offset is not known; the shift of a fifth of VDD brings ss at 4.8 GHz to about 0 V, where
 the reset NMOS's junctions are near forward bias. Open.

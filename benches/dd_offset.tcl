@@ -328,7 +328,10 @@ foreach f $freqs {
         lappend sargs $duty:$held:$dec
         lappend sd "HIGH $dec at CK duty [format %.3f $duty] % (source $src %)"
     }
-    set out [py_dd sense --result {*}$sargs]
+    if {[catch {exec python3 -m tadlo.ddoffset sense --result {*}$sargs} out]} {
+        fail "the nominal cell has no sense at $FTAG, the same decision at both ends of the reach\
+              ([join $sd {, }]): $out"
+    }
     if {![regexp {^sense = (-?1)$} $out -> s]} { fail "unparsed sense: $out" }
     puts "dd_offset: $FTAG: sense from HIGH = 0 held: [join $sd {, }]"
     foreach w $window($FTAG) {

@@ -10,7 +10,7 @@ T {CMP high: BP (= not CMP, MCP/MCN) falls and pulls CA and CB down together thr
 T {HIGH = 1 when CA > CB, i.e. when the CK duty is above 50 %: CB's input side then wins and OY rises. The NOR latch holds HIGH through the next PRE and INT.} -700 -895 0 0 0.25 0.25 {}
 T {Why one steered current: the same device charges both capacitors, so its own mismatch cancels. The window is the low time of INTB: both of its edges pass the same inverter.} -700 -860 0 0 0.25 0.25 {}
 T {Why this steering drive: GA and GB come from identical inverters MAP/MAN, MBP/MBN fed by CKD (CK through the always-on gate MGN/MGP) and CKB (CK through MKP/MKN) of matched delay.} -700 -825 0 0 0.25 0.25 {}
-T {Why PMOS inputs and a shift: CA and CB end a window near 0.20 V (ss, 4.8 GHz) to 0.69 V (ff, 3.2 GHz: the window is 8 input periods). CA2/CB2 (a third of each capacitor, 40 of 120 fF) on BP move both down by a third of VDD at the compare, so the PMOS inputs see 0.0 to 0.45 V and are on at every corner and input rate; the difference is kept, and the 120 fF keep the gain at ss at 4.8 GHz.} -700 -790 0 0 0.25 0.25 {}
+T {Why PMOS inputs and a shift: CA and CB end a window near 0.20 V (ss) to 0.59 V (ff). CA2/CB2 (a fifth of each capacitor) on BP move both down by a fifth of VDD at the compare, so the PMOS inputs see 0.0 to 0.45 V and are on at every corner; the difference is kept.} -700 -790 0 0 0.25 0.25 {}
 T {Why the tail waits for INTD and BP: the compare starts only once MT is off (INT's complement, through one more inverter) and the shift has begun; the resets MQX/MQY/MQO/MQP hold X, Y, OX, OY at VSS while BP is high.} -700 -755 0 0 0.25 0.25 {}
 T {Sizes: CA = CA1 + CA2 = 120 fF*cfac (96 + 24 fF); MT nfin=2; MSA1-8/MSB1-8 eight nfin=1 instances a side (each instance draws its own threshold, T follows their mean); MRA/MRB nfin=3 reset within one CLK8 period.} -700 -720 0 0 0.25 0.25 {}
 T {Comparator: MIA1-16/MIB1-16 sixteen nfin=1 input instances a side; MPX1-8/MPY1-8 PMOS cross pair (in series with the inputs) eight a side; MNX1-4/MNY1-4 NMOS cross pair four a side; MS1, MS0 nfin=8 tail.} -700 -685 0 0 0.25 0.25 {}
@@ -538,10 +538,10 @@ C {devices/lab_pin.sym} 1100 2070 0 1 {name=l409 lab=HIGHB}
 C {devices/lab_pin.sym} 1060 2100 0 0 {name=l410 lab=HIGH}
 C {devices/lab_pin.sym} 1100 2130 0 1 {name=l411 lab=VSS}
 C {devices/lab_pin.sym} 1100 2100 0 1 {name=l412 lab=VSS}
-C {devices/capa.sym} 0 2550 0 0 {name=CA1 value=\{80f*cfac\} m=1}
+C {devices/capa.sym} 0 2550 0 0 {name=CA1 value=\{96f*cfac\} m=1}
 C {devices/lab_pin.sym} 0 2520 0 0 {name=l413 lab=CA}
 C {devices/lab_pin.sym} 0 2580 0 0 {name=l414 lab=VSS}
-C {devices/capa.sym} 150 2550 0 0 {name=CB1 value=\{80f*cfac\} m=1}
+C {devices/capa.sym} 150 2550 0 0 {name=CB1 value=\{96f*cfac\} m=1}
 C {devices/lab_pin.sym} 150 2520 0 0 {name=l415 lab=CB}
 C {devices/lab_pin.sym} 150 2580 0 0 {name=l416 lab=VSS}
 C {devices/capa.sym} 300 2550 0 0 {name=CW1 value=\{cwire\} m=1}
@@ -604,9 +604,9 @@ C {devices/lab_pin.sym} 0 2880 0 0 {name=l454 lab=VSS}
 C {devices/capa.sym} 150 2850 0 0 {name=CW20 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 150 2820 0 0 {name=l455 lab=PB}
 C {devices/lab_pin.sym} 150 2880 0 0 {name=l456 lab=VSS}
-C {devices/capa.sym} 0 2400 0 0 {name=CA2 value=\{40f*cfac\} m=1}
+C {devices/capa.sym} 0 2400 0 0 {name=CA2 value=\{24f*cfac\} m=1}
 C {devices/lab_pin.sym} 0 2370 0 0 {name=l457 lab=CA}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l458 lab=BP}
-C {devices/capa.sym} 150 2400 0 0 {name=CB2 value=\{40f*cfac\} m=1}
+C {devices/capa.sym} 150 2400 0 0 {name=CB2 value=\{24f*cfac\} m=1}
 C {devices/lab_pin.sym} 150 2370 0 0 {name=l459 lab=CB}
 C {devices/lab_pin.sym} 150 2430 0 0 {name=l460 lab=BP}

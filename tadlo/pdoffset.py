@@ -511,6 +511,10 @@ def read_figures(path):
             m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
             if not m:
                 raise PdOffsetError(f"{path}: unparsed line {line.strip()!r}")
+            # a whole number is a name (a seed's), kept as written; figures carry a point
+            if re.fullmatch(r"-?\d+", m.group(2)):
+                figs[m.group(1)] = m.group(2)
+                continue
             try:
                 figs[m.group(1)] = float(m.group(2))
             except ValueError:

@@ -482,3 +482,13 @@ def test_cli_window(tmp_path):
     assert f[2] == str(a) and float(f[3]) == pytest.approx(0.52, abs=1e-3) and float(f[4]) == pytest.approx(0.50, abs=1e-3)
     write_wrdata(a, window_waves(0.52, 0.50), ["v(int)", "v(xdut.ca)"])
     assert run_cli("window", "--vdd", "0.7", "--waves", str(a)).returncode != 0
+
+
+def test_cli_combine_freqs_keeps_the_seed_name(tmp_path):
+    fa, fb = tmp_path / "a.txt", tmp_path / "b.txt"
+    fa.write_text("offset_nominal_pct = 0.1213\noffset_pct = 1.0032\nworst_seed = 8\nresolution_pct = 0.2501\n")
+    fb.write_text("offset_nominal_pct = 0.3695\noffset_pct = 1.4947\nworst_seed = 4\nresolution_pct = 0.2504\n")
+    p = run_cli("combine-freqs", "--figures", f"f32={fa}", "--figures", f"f48={fb}")
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert "offset_pct = 1.4947" in lines and "worst_seed = 4" in lines and "offset_worst_freq = f48" in lines

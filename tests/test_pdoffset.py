@@ -496,3 +496,10 @@ def test_cli_combine_freqs_nominal_only_and_garbled(tmp_path):
     assert p.returncode != 0 and "unparsed" in p.stderr
     p = run("--figures", f"f32={fa}", "--figures", f"f48={tmp_path / 'missing.txt'}")
     assert p.returncode != 0
+
+
+def test_read_figures_keeps_seed_names(tmp_path):
+    f = tmp_path / "f.txt"
+    f.write_text("offset_ps = 3.1870\noffset_worst_seed = 6\noffset_worst_duty = d20\n")
+    figs = pd.read_figures(f)
+    assert figs == {"offset_ps": 3.187, "offset_worst_seed": "6", "offset_worst_duty": "d20"}

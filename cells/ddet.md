@@ -146,5 +146,8 @@ build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1
   stops on the nominal cell's sense at 3.2 GHz, and the cell bench at 3.2 GHz misses a toggle
   ("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). At tt at
   3.2 GHz: 0.50 to 0.52 V and 14.6 mV per %. Capacitors 1.5 times as large decide at ff at
-  both frequencies with the nominal cell; their offset over the seeds and their 4.8 GHz gain
-  at ss are not measured (the attempts at dd_offset, attempt 6).
+  both frequencies with the nominal cell but take the gain at ss at 4.8 GHz from 8.2 to 5.6
+  mV per %; a third of each capacitor on the shift node decides at ff at 3.2 GHz but misses
+  the row there (2.0007 %) and takes ss at 4.8 GHz to 1.9947 % (the attempts at dd_offset,
+  attempts 6 and 7). Open: the charge spreads 4.5 times between ss at 4.8 GHz and ff at
+  3.2 GHz, more than one capacitor and one shift serve.

@@ -67,3 +67,24 @@ lost by a third, which raises the comparator's share of the offset at ss, today'
 corner (1.49 % of the row's 2 %). The seeds were not run with this version, so
 its offset is not known; the shift of a fifth of VDD brings ss at 4.8 GHz to about 0 V, where
 the reset NMOS's junctions are near forward bias. Open.
+
+## 7. A third of each capacitor on the shift node, 80 + 40 fF a side (by hand, schematic)
+120 fF a side as before, so the gain at ss at 4.8 GHz is kept, and a shift of VDD/3 at the
+compare (commit 4de0139). `tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir
+build/run/dd_offset_C` at 4de0139, the 3.2 GHz part (the 4.8 GHz part at ff and tt was
+stopped):
+
+| Corner, 3.2 GHz | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+|---|---|---|---|---|---|
+| tt | 0.7520 % | seed 14, +0.6270 % | -0.1228 % | 0.514 / 0.509 V | 14.55 mV per % |
+| ss | 1.0032 % | seed 8, -0.8784 % | +0.1213 % | 0.302 / 0.300 V | 11.58 mV per % |
+| ff | 2.0007 % | seed 2, +1.8757 % | +0.1259 % | 0.694 / 0.689 V | 6.21 mV per % |
+
+At ss at 4.8 GHz (the same run, the 4.8 GHz part): 1.9947 % (seed 4, +1.8696 %), nominal
++0.3695 %, CA / CB 0.202 / 0.199 V, 8.24 mV per %, 167 runs over both frequencies in 763 s
+of wall time at one job. The detector now decides at ff at 3.2 GHz, but the worst seed's
+bracket end there is 2.0007 %, over the row's 2 %, the integrator still near the rail, and
+the inputs shifted to about 0 V at ss at 4.8 GHz took that corner from 1.4947 % to 1.9947 %.
+Not met; taken back (the cell is again the one of attempt 4). A third variant, 92 + 46 fF a
+side with the same third on the shift node, was started at ff and tt and stopped before any
+figure, for the cores.

@@ -15,8 +15,13 @@ for the rail, where the tail loses its drain voltage and the difference compress
 compare's shift of VDD/5 then leaves the PMOS comparator's inputs near 0.55 V, within 0.2 V
 of VDD, where they hardly conduct.
 
-**Fix.** Not made yet. Tried by hand (docs on the attempts at dd_offset, attempt 6): the
-capacitors 1.5 times as large (144 + 36 fF a side), so that the 3.2 GHz window at ff ends
-where the 4.8 GHz one did: at ff the nominal cell then decides at both frequencies. Its cost
-at 4.8 GHz at ss (the window's end near 0.13 V, a third less gain) and its offset over the
-seeds are not measured.
+**Fix.** Not found yet; the cell is as before (a fifth of each 120 fF capacitor on the shift
+node). Tried (the attempts at dd_offset, attempts 6 and 7): capacitors 1.5 times as large
+decide at ff at 3.2 GHz but take a third of the gain at ss at 4.8 GHz; a third of each
+capacitor on the shift node (commit 4de0139, taken back in the next commit) decides at ff
+at 3.2 GHz, but the worst seed's bracket end there was 2.0007 % (the integrator still near
+the rail, 6.2 mV per %) and at ss at 4.8 GHz, with the inputs shifted to about 0 V, 1.9947 %
+against 1.4947 % with a fifth. The two ends want opposite things of one fixed capacitor and
+shift: the charge spreads 4.5 times from ss at 4.8 GHz to ff at 3.2 GHz. What is left to
+try: an integrating current set by a bias rather than by a switch's strength, or a
+comparator whose inputs work near either rail.

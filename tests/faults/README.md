@@ -175,6 +175,10 @@ the sense reads 1 at both frequencies (`tclsh benches/dd_offset.tcl -corner tt -
 the model's odd_lock as recorded above (bench model on a copy at eaa14f7: 456, 392 and 2401 at
 tt, ss and ff); that was not run again.
 
+With a third of each capacitor on the shift node (commit 4de0139, taken back in the next
+commit; a copy made and run the same way) the copy failed at each corner on the inversion
+itself, HIGH 1 at CK duty 40 % and 0 at 60 % at 3.2 GHz: tt 26 s, ss 24 s, ff 22 s.
+
 **The clean tree at ff, 3.2 GHz.** `signoff sim signoff/tadlo.toml dd_offset --corner ff` in
 the worktree at cccf289 stopped on the sense: at CK duty 60.001 % the nominal cell's CA and CB
 ended the window at 0.714 V and 0.642 V (VDD 0.735 V), and after the compare's shift of a

@@ -23,6 +23,8 @@
 *
 * Run from the project root:
 *   tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp
+* At 3.2 GHz (the low end of the input's range; the window is then 2.5 ns): a copy under
+* build/ with per, pp and the control block's `let per` set to 312.5p, run the same way.
 .include header.spice
 .include cells.spice
 .options method=trap

@@ -132,6 +132,19 @@ build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1
 | CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps | 109 ps, 120 ps | 94 ps, 101 ps |
 | Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW | 16.2 uW | 25.8 uW |
 
+The same deck at 3.2 GHz (its `per` and the sources' `pp` set to 312.5 ps, a copy run by
+`tclsh scripts/run_deck.tcl -kit -corner C -dir DIR COPY` with DIR and COPY under build/, at
+commit cccf289; one CLK8 period = 2.5 ns):
+
+| Figure, 3.2 GHz | tt | ss | ff |
+|---|---|---|---|
+| CA, CB at the end of the first window, d49 and d51 | 0.503 to 0.518 V | not printed | 0.685 to 0.695 V (VDD 0.735 V) |
+| CA - CB per % of duty | 14.6 mV | 11.6 mV | 6.3 mV |
+| Decisions at source duty 49 % and 51 %, both compares | 0 and 1 | 0 and 1 | 0 and 1 |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | no: HIGH stayed 1 at 45 % after 55 % (0.714 V), and stayed 0 at 55 % after 45 % |
+| CMP to HIGH (falling, rising) | 100 ps, 108 ps | 110 ps, 120 ps | none (no toggle) |
+| Power of one detector | 17.4 uW | 13.4 uW | 19.5 uW |
+
 ## Limits and open points
 
 - The closed loop (bench loop) has not been run with this version.

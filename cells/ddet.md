@@ -120,6 +120,23 @@ worst seed's bracket end farther from 50 %:
 | ss | 1.495 % | seed 4 (+1.370 %) | +0.370 % | 0.250 % |
 | ff | 0.998 % | seed 8 (-0.873 %) | -0.120 % | 0.256 % |
 
+At 3.2 GHz and 4.8 GHz with the bench as it now runs (both frequencies, the worse as the
+figure; `tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` at commit
+9526415, the cell of the table above; CA and CB are the nominal cell's at INT's fall in its
+trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip):
+
+| Corner, rate | offset_pct | Worst seed (midpoint) | Nominal cell | CA / CB | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 0.9977 % | seed 8 (-0.8727 %) | -0.1229 % | 0.512 / 0.510 V | 14.57 mV per % |
+| tt, 4.8 GHz | 0.9970 % | seed 8 (-0.8718 %) | -0.1216 % | 0.364 / 0.359 V | 13.77 mV per % |
+| ss, 3.2 GHz | 1.0032 % | seed 8 (-0.8784 %) | +0.1213 % | 0.301 / 0.299 V | 11.59 mV per % |
+| ss, 4.8 GHz | 1.4947 % | seed 4 (+1.3698 %) | +0.3695 % | 0.202 / 0.197 V | 8.24 mV per % |
+| ff, 3.2 GHz | none: the nominal cell decided 0 at CK duty 60 % (CA 0.714 V, CB 0.642 V), the bench stops on its sense | | | | |
+
+tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job, with other runs loading
+the machine. At ff the bench under signoff (`signoff sim signoff/tadlo.toml dd_offset
+--corner ff`, commit cccf289) stopped within a minute on the sense at 3.2 GHz.
+
 Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner C -dir
 build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step):
 

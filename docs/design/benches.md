@@ -296,8 +296,11 @@ at the worst of seeds 1 to 16, 15 mV sigma).
 5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below):
    the bench fails at once unless it is the designed one (HIGH = 1 above the threshold,
    which the controller requires), within about 20 s (the fault ddet_steering_swapped).
-   Cost: two frequencies, so about twice the one-frequency figures above, some 16 CPU
-   minutes a corner at two jobs (not yet timed at every corner with both).
+   Cost at both frequencies (`tclsh benches/dd_offset.tcl -corner C -jobs 1`, commit
+   9526415): tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job with the
+   machine loaded by other runs, so about 6 minutes a corner at signoff's two jobs, well
+   under bench loop's 80; at ff the bench stops on the sense at 3.2 GHz within a minute
+   (the detector's page).
 
 `-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
 offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under

@@ -168,7 +168,11 @@ build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C in the copy; schematic):
 
 At ff the run stops on the sense as well, but not on the inversion: at 3.2 GHz the cell
 without the fault does not decide either (below), so at ff the clean tree fails too and the
-fault is no catch there until the detector decides at 3.2 GHz at ff. Without the fault, at tt
+fault is no catch there until the detector decides at 3.2 GHz at ff. The clean tree passes
+at tt and ss (`tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` in the
+worktree at commit 9526415, the same cell as at cccf289): offset_pct 0.9977 % at tt (3.2 GHz;
+0.9970 % at 4.8 GHz) and 1.4947 % at ss (4.8 GHz; 1.0032 % at 3.2 GHz), sense 1 at both
+frequencies, 653 s and 614 s of wall time at one job. Without the fault, at tt
 the sense reads 1 at both frequencies (`tclsh benches/dd_offset.tcl -corner tt -nominal-only
 1 -jobs 2 -dir build/run/ddnom_tt`, commit cccf289: HIGH 0 at 40.002 % and 1 at 60.002 % at
 3.2 GHz, offset_nominal_pct -0.1229 at 3.2 GHz and -0.1216 at 4.8 GHz). The fault still moves

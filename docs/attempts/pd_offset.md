@@ -71,4 +71,7 @@ The bench now runs each duty at 3.2 and at 4.8 GHz and takes the worst of the fo
 cccf289). The nominal cell at tt (`tclsh benches/pd_offset.tcl -corner tt -nominal-only 1
 -jobs 1 -dir build/run/pdnom_tt`, schematic, 56 runs): offset_nominal_ps -0.8872 at 3.2 GHz
 (20% duty), -0.8251 at 4.8 GHz (80%, the figure before); source-to-pin skew -0.49 ps at both.
-The seeds at 3.2 GHz were not finished at any corner when this was written.
+The seeds at 3.2 GHz, `tclsh benches/pd_offset.tcl -corner C -jobs 1 -freqs 3.2 -dir
+build/run/pd_offset_C_f32` (commit 9526415): tt 1.215 ps (80%, seed 14), ss 2.861 ps (80%,
+seed 6), ff 0.968 ps (80%, seed 8); with the 4.8 GHz figures above the row reads 1.351,
+3.187 and 0.968 ps. Met at both rates.

@@ -466,6 +466,11 @@ decision delays in ps at 20% duty, FB's crossing to LATE's):
 | ss | 3.187 (20%, 6) | -0.510 / -0.676 | 1.01 / 1.04 | 0.094 / 0.193 | 31.4 / 47.2 | 51.3 / 75.7, 86.5 | 348 |
 | ff | 0.968 (80%, 6) | -0.579 / -0.578 | 0.44 / 0.44 | 0.031 / 0.040 | 17.5 / 27.1 | 27.7 / 40.5, 48.1 | 348 |
 
+offset_ps is within the specification's 4 ps at each corner with at least 0.81 ps to
+spare; seed 6 is the worst at every corner (its switches' and latch NMOS's draws, cells/
+bbpd.md). The nominal threshold differs by at most 0.17 ps between the duties. The earlier cell (20
+transistors) read 3.92, 5.25 and 2.78 ps at tt, ss and ff in the CI run, at 20% duty only.
+
 At 3.2 GHz (`tclsh benches/pd_offset.tcl -corner C -jobs 1 -freqs 3.2 -dir
 build/run/pd_offset_C_f32`, commit 9526415, the same bbpd; 348 runs a corner, 368 to 382 s of
 wall time at one job on a loaded machine):
@@ -478,8 +483,3 @@ wall time at one job on a loaded machine):
 
 So 4.8 GHz stays the worse rate for the phase detector. The bench now runs both rates (four
 searches, 2 x 348 runs a corner), about twice the cost above.
-
-offset_ps is within the specification's 4 ps at each corner with at least 0.81 ps to
-spare; seed 6 is the worst at every corner (its switches' and latch NMOS's draws, cells/
-bbpd.md). The nominal threshold differs by at most 0.17 ps between the duties. The earlier cell (20
-transistors) read 3.92, 5.25 and 2.78 ps at tt, ss and ff in the CI run, at 20% duty only.

@@ -482,4 +482,8 @@ wall time at one job on a loaded machine):
 | ff | 0.968 (80%, 8) | -0.640 / -0.641 | 0.040 / 0.040 | 0.968 (both) |
 
 So 4.8 GHz stays the worse rate for the phase detector. The bench now runs both rates (four
-searches, 2 x 348 runs a corner), about twice the cost above.
+searches, 2 x 348 runs a corner), about twice the cost above: `signoff sim
+signoff/tadlo.toml pd_offset --corner ss` (commit 9526415, run folder
+build/signoff/tadlo.sim.pd_offset/spec/pd_offset/ss) took 421 s of wall time for 696 runs
+at two jobs and read offset_ps 3.1868 (4.8 GHz, 20%, seed 6; met), offset_nominal_ps
+-0.7610 (3.2 GHz, 80%).

@@ -298,8 +298,9 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    which the controller requires), within about 20 s (the fault ddet_steering_swapped).
    Cost at both frequencies (`tclsh benches/dd_offset.tcl -corner C -jobs 1`, commit
    9526415): tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job with the
-   machine loaded by other runs, so about 6 minutes a corner at signoff's two jobs, well
-   under bench loop's 80; at ff the bench stops on the sense at 3.2 GHz within a minute
+   machine loaded by other runs; `signoff sim signoff/tadlo.toml dd_offset --corner tt`
+   (run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/tt) took 386 s at two jobs
+   and read 0.9977 % (met), well under bench loop's 80; at ff the bench stops on the sense at 3.2 GHz within a minute
    (the detector's page).
 
 `-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and

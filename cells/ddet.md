@@ -120,6 +120,23 @@ worst seed's bracket end farther from 50 %:
 | ss | 1.495 % | seed 4 (+1.370 %) | +0.370 % | 0.250 % |
 | ff | 0.998 % | seed 8 (-0.873 %) | -0.120 % | 0.256 % |
 
+At 3.2 GHz and 4.8 GHz with the bench as it now runs (both frequencies, the worse as the
+figure; `tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` at commit
+9526415, the cell of the table above; CA and CB are the nominal cell's at INT's fall in its
+trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip):
+
+| Corner, rate | offset_pct | Worst seed (midpoint) | Nominal cell | CA / CB | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 0.9977 % | seed 8 (-0.8727 %) | -0.1229 % | 0.512 / 0.510 V | 14.57 mV per % |
+| tt, 4.8 GHz | 0.9970 % | seed 8 (-0.8718 %) | -0.1216 % | 0.364 / 0.359 V | 13.77 mV per % |
+| ss, 3.2 GHz | 1.0032 % | seed 8 (-0.8784 %) | +0.1213 % | 0.301 / 0.299 V | 11.59 mV per % |
+| ss, 4.8 GHz | 1.4947 % | seed 4 (+1.3698 %) | +0.3695 % | 0.202 / 0.197 V | 8.24 mV per % |
+| ff, 3.2 GHz | none: the nominal cell decided 0 at CK duty 60 % (CA 0.714 V, CB 0.642 V), the bench stops on its sense | | | | |
+
+tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job, with other runs loading
+the machine. At ff the bench under signoff (`signoff sim signoff/tadlo.toml dd_offset
+--corner ff`, commit cccf289) stopped within a minute on the sense at 3.2 GHz.
+
 Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner C -dir
 build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step):
 
@@ -132,6 +149,19 @@ build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1
 | CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps | 109 ps, 120 ps | 94 ps, 101 ps |
 | Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW | 16.2 uW | 25.8 uW |
 
+The same deck at 3.2 GHz (its `per` and the sources' `pp` set to 312.5 ps, a copy run by
+`tclsh scripts/run_deck.tcl -kit -corner C -dir DIR COPY` with DIR and COPY under build/, at
+commit cccf289; one CLK8 period = 2.5 ns):
+
+| Figure, 3.2 GHz | tt | ss | ff |
+|---|---|---|---|
+| CA, CB at the end of the first window, d49 and d51 | 0.503 to 0.518 V | not printed | 0.685 to 0.695 V (VDD 0.735 V) |
+| CA - CB per % of duty | 14.6 mV | 11.6 mV | 6.3 mV |
+| Decisions at source duty 49 % and 51 %, both compares | 0 and 1 | 0 and 1 | 0 and 1 |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | no: HIGH stayed 1 at 45 % after 55 % (0.714 V), and stayed 0 at 55 % after 45 % |
+| CMP to HIGH (falling, rising) | 100 ps, 108 ps | 110 ps, 120 ps | none (no toggle) |
+| Power of one detector | 17.4 uW | 13.4 uW | 19.5 uW |
+
 ## Limits and open points
 
 - The closed loop (bench loop) has not been run with this version.
@@ -139,3 +169,15 @@ build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1
   dependence of the integrator (the charge left on node T when the window ends goes to
   whichever capacitor is selected then) enters the nominal offset and was not measured
   at other phases for this version.
+- **At 3.2 GHz at ff the detector does not decide.** The window is 8 input periods, 1.5
+  times as long at 3.2 GHz as at 4.8 GHz; at ff the integrator (a PMOS switch from VDD, not a
+  current source) takes CA and CB to 0.69 to 0.71 V (VDD 0.735 V), CA - CB falls to 6.3 mV
+  per % of duty, and after the shift the PMOS inputs hardly conduct: bench dd_offset at ff
+  stops on the nominal cell's sense at 3.2 GHz, and the cell bench at 3.2 GHz misses a toggle
+  ("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). At tt at
+  3.2 GHz: 0.50 to 0.52 V and 14.6 mV per %. Capacitors 1.5 times as large decide at ff at
+  both frequencies with the nominal cell but take the gain at ss at 4.8 GHz from 8.2 to 5.6
+  mV per %; a third of each capacitor on the shift node decides at ff at 3.2 GHz but misses
+  the row there (2.0007 %) and takes ss at 4.8 GHz to 1.9947 % (the attempts at dd_offset,
+  attempts 6 and 7). Open: the charge spreads 4.5 times between ss at 4.8 GHz and ff at
+  3.2 GHz, more than one capacitor and one shift serve.

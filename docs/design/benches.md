@@ -259,7 +259,9 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    unless every copy shifted exactly that many devices. Only ddet carries mismatch: CK's
    duty is measured at CK itself, so the buffer's mismatch would not enter the figure.
 2. **One run, one compare.** The copy is driven as in the loop: CK from a copy of obuf into
-   its 20 fF, fed through 100 ohm from a 4.8 GHz source with 10 ps edges; PRE, INT and CMP
+   its 20 fF, fed through 100 ohm from a source with 10 ps edges at 3.2 and at 4.8 GHz (the
+   ends of the input's range, each its own search, folders fNN; the integration window is 8
+   input periods, 1.5 times as long at 3.2 GHz); PRE, INT and CMP
    each from a kit INVx1_ASAP7_75t_L fed through 100 ohm with 20 ps edges, in the logic's
    order (PRE up to a CLK8 edge, INT for exactly one CLK8 period, then CMP); HIGH into a
    kit inverter. The run starts from its operating point with PRE high (what PRE leaves:
@@ -297,7 +299,20 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    bracket can only raise. offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
    minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
    worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
-   bracket), transistors, runs.
+   bracket), transistors, runs: the worse of the two frequencies (offset_worst_freq,
+   offset_nominal_freq), and each frequency's tagged (f32_offset_pct, f48_offset_pct, ...),
+   with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
+   (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
+   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope).
+5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below):
+   the bench fails at once unless it is the designed one (HIGH = 1 above the threshold,
+   which the controller requires), within about 20 s (the fault ddet_steering_swapped).
+   Cost at both frequencies (`tclsh benches/dd_offset.tcl -corner C -jobs 1`, commit
+   9526415): tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job with the
+   machine loaded by other runs; `signoff sim signoff/tadlo.toml dd_offset --corner tt`
+   (run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/tt) took 386 s at two jobs
+   and read 0.9977 % (met), well under bench loop's 80; at ff the bench stops on the sense at 3.2 GHz within a minute
+   (the detector's page).
 
 `-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
 offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under
@@ -311,7 +326,7 @@ decisions, so its figures are the threshold of that detector. Two compares more 
 before: 7 against 5 at tt, besides the buffer's run (`tclsh benches/dd_offset.tcl -corner tt
 -nominal-only 1 -jobs 2 -dir build/run/ddsense_tt`, schematic: sense_nominal = 1,
 offset_nominal_pct = -0.1216, the figure of the parameter file of tests/cases).
-The full bench (the seeds) measures no sense and assumes the designed one.
+The full bench (the seeds) measures the same sense first and stops on -1.
 By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
 the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
 A positive delvtrand lowers the device's |Vt| (the mismatch tests' known-answer run on the
@@ -382,7 +397,9 @@ in the loop: rcv (the load on the input pins), obuf (FB's driver) and the kit in
    draws anew, so two channels of one cell would not share its mismatch; the explicit
    numbers avoid both.
 2. **Surroundings**, in each channel of a run: INP/INN complementary 0..vdd clocks at
-   4.8 GHz, at 20% and at 80% duty (the ends of the input's range; each duty has its own
+   3.2 and at 4.8 GHz, each at 20% and at 80% duty (four searches, folders fNN/dMM; the
+   figures are the worst of the four, offset_worst_freq and offset_worst_duty say where,
+   and each frequency's are printed tagged, f32_offset_ps, f32_d20_offset_ps, ...) (the ends of the input's range; each duty has its own
    calibration and search, and the figures are the worse), with 15 ps edges, each through
    100 ohm x rfac, loaded by a copy of rcv (its output into a kit inverter) and by the
    stated pin load circuit::CPIN, 20 fF x cfac; FB from a copy of
@@ -465,3 +482,20 @@ offset_ps is within the specification's 4 ps at each corner with at least 0.81 p
 spare; seed 6 is the worst at every corner (its switches' and latch NMOS's draws, cells/
 bbpd.md). The nominal threshold differs by at most 0.17 ps between the duties. The earlier cell (20
 transistors) read 3.92, 5.25 and 2.78 ps at tt, ss and ff in the CI run, at 20% duty only.
+
+At 3.2 GHz (`tclsh benches/pd_offset.tcl -corner C -jobs 1 -freqs 3.2 -dir
+build/run/pd_offset_C_f32`, commit 9526415, the same bbpd; 348 runs a corner, 368 to 382 s of
+wall time at one job on a loaded machine):
+
+| corner | offset_ps at 3.2 GHz (duty, seed) | offset_nominal_ps 20% / 80% | hysteresis max 20% / 80% | the row's figure, the worse of 3.2 and 4.8 GHz |
+|---|---|---|---|---|
+| tt | 1.215 (80%, 14) | -0.887 / -0.887 | 0.040 / 0.040 | 1.351 (4.8 GHz) |
+| ss | 2.861 (80%, 6) | -0.729 / -0.761 | 0.117 / 0.117 | 3.187 (4.8 GHz) |
+| ff | 0.968 (80%, 8) | -0.640 / -0.641 | 0.040 / 0.040 | 0.968 (both) |
+
+So 4.8 GHz stays the worse rate for the phase detector. The bench now runs both rates (four
+searches, 2 x 348 runs a corner), about twice the cost above: `signoff sim
+signoff/tadlo.toml pd_offset --corner ss` (commit 9526415, run folder
+build/signoff/tadlo.sim.pd_offset/spec/pd_offset/ss) took 421 s of wall time for 696 runs
+at two jobs and read offset_ps 3.1868 (4.8 GHz, 20%, seed 6; met), offset_nominal_ps
+-0.7610 (3.2 GHz, 80%).

@@ -151,8 +151,11 @@ proc stair_deck {d} {
 # The detectors' nominal thresholds: their own benches, nominal cell only, in a sub-folder.
 # Returns the command (a list) for one detector.
 proc detector_cmd {name} {
-    global root dir ctx corner
-    set cmd [list tclsh [file join $root benches $name.tcl] -nominal-only 1 -dir [file join $dir $name]]
+    global root dir ctx corner FIN
+    # At the loop's own rate (FIN, 4.8 GHz): the closed loop and its model's case run there, and
+    # the detectors' offset rows take the worse of 3.2 and 4.8 GHz in their own benches.
+    set cmd [list tclsh [file join $root benches $name.tcl] -nominal-only 1 -freqs [format %g [expr {$FIN / 1e9}]] \
+                 -dir [file join $dir $name]]
     if {[dict get $ctx mode] ne "signoff"} { lappend cmd -corner $corner }
     return $cmd
 }

@@ -12,9 +12,29 @@ CORNER=tt` on a fresh clone of that commit) ran through and found the lock posit
 139; at 80% on commit 4c3c33e (before the mixer's bit inverters went to nfin=3) it had run
 through with 79 and 139.
 
-**Cause.** Not found. One of four edges is early by about 1 ps at the odd line's longest
-delay (875 ps, over four input periods in flight), at 80% duty only; a code change of the
-even line or a late first edge after the reset's release (div2's first edge is up to 5.6 ps
-late, signoff/pending div2-first-edge-late) may reach it, neither shown by a run.
+**Cause (read from the waves of both runs; no run of its own yet).** An integration error
+of the simulation, not a disturbance of the circuit. The early edge is the odd line's 28th
+after the release: input crossing to DO 872.81 ps against 873.99, 874.37 and 874.30 ps for
+the next three; of the 1.18 ps, 0.64 ps is already in the receiver and divide-by-2 (input
+to O 49.79 ps against 50.36 to 50.46 ps), a block that no code pin reaches (the supplies are
+ideal sources, and the code pins drive only their own line). The odd line's F0..F15 had set
+(352 -> 368) 15.0 ps before that edge entered the line, and the events of that change cut
+the time steps around O's rise to 3.1 ps or less, where at 80% duty E's and O's rises
+otherwise sit in runs of the bench's largest step, 4.167 ps (50 an input cycle). Over the
+run, the receiver and divider's delay dips by 0.54 ps on average at the rises that follow a
+code pin's crossing by 16 ps or less, against -0.05 ps at the other 58. At 20% duty the
+input's fall, 41.7 ps into each period, keeps the steps at 2.9 ps or less around every rise
+of E and O, and the same coincidence costs 0.26 ps (P = 368's spread 0.48 ps). The
+staircase's stepper changes a line's codes 22.5 ps after that line's output rise, so where
+a position's delay is a whole number of periods plus 10 to 30 ps, the next edge enters the
+line just after a code change (here D_odd(352) = 4T + 12.3 ps). The edge counted as clean
+rightly: its code had settled before it entered the line. In the closed loop the
+controller's codes land about 80 ps after a rise of E, away from the line's entries, so the
+coincidence does not arise there; the edge moves P = 368's mean by 0.27 ps, against a fine
+step of 1.76 ps there.
 
-**Fix.** Open: the closed loop at 80% duty has not run (signoff/pending, loop-duty-80).
+**Fix.** Open (signoff/pending, loop-duty-80): neither the circuit nor the 1.5 ps bound of
+the staircase changes. The staircase's stepping should land its code changes at a fixed
+phase away from the lines' entries, as the controller's do (for example on CLK8, holding a
+position a CLK8 period, about twice the run), and the same deck with the stepper's output
+delay moved by about 50 ps would confirm the cause (one run, about 7 minutes, not made).

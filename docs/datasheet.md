@@ -111,9 +111,13 @@ meets the row's limit.
   moved duty by 0.04 and 0.37 points, phase error by 0.44 and 0.37 ps and jitter by 3.3 ps
   (lower at 100) and 0.27 ps: each less than its row's margin.
 - The controller's outputs reach the analog pins through d_cosim with an output delay of
-  40 ps, a flip-flop's clock-to-output (the kit's DFFHQNx1_ASAP7_75t_L in its Liberty at
-  typical: 37 to 48 ps), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
+  108 ps, the routed logic's latest output after its first synchroniser flop's clock at the
+  slow library corner (107.4 ps in bench flow's run of commit faf7ca6; 54.6 ps at the fast
+  corner; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
   measured through the same path at the corner (docs/failures/loop-cosim-delay-stale-duty.md).
+  The flow holds the codes and PRE, INT and CMP to 200 ps after that clock, inside the
+  decision cadence's bound at ss and 4.8 GHz over the positions the even loop holds
+  (flow/constraint.sdc, rtl/README.md).
 - Mismatch (detector benches pd_offset and dd_offset): every transistor instance of the
   detector under test draws its own threshold shift, a Gaussian of 15 mV sigma made from a
   fixed seed (1 to 16) and the instance's name, whatever its fin count. It is written on the
@@ -124,18 +128,33 @@ meets the row's limit.
   matters. Each bench checks that it shifted every transistor of the cell. The detector's
   drivers and loads carry no mismatch. The row's figure is the worst of the 16 seeds (for
   dd_offset, the end of that seed's final bracket farther from 50 %; for pd_offset, the
-  worse of 20% and 80% input duty).
+  worse of 20% and 80% input duty), the worse of 3.2 and 4.8 GHz for both. dd_offset
+  measures its nominal cell's sense first and fails at once where it is not the designed
+  one. At ff at 3.2 GHz the duty detector does not decide (signoff/pending, dd_offset).
 - The controller synchronises PD_LATE with two flip-flops at CLK8 and decides the even loop
   every third edge; DD_HIGH is sampled at CLK8's falling edge in the middle of CMP and again
   at the rising edge, and the duty decision lands before the next INT (rtl/README.md, with
-  the timing at each corner).
+  the timing at each corner). The enable and every sticky bit's clear pass two flops, and
+  the reset's release two more (assertion asynchronous). A step of a line across a segment
+  boundary is loaded on two edges, and the loop's next decision waits one edge after it.
+- The even search starts at position ESTART = 48, so that a lock keeps at least D(48) -
+  D(0) of line below it (70 ps at ff) for the drift that 0 to 105 C and the supply's +-5%
+  bring after lock (up to 73 ps of the loop's path at P = 0, by hand at each corner,
+  docs/design/drift.md); where no lock lies above it the search starts again from 0 and a
+  sticky bit says so. Bench model prints each line's headroom below and above its lock, the
+  least over the input duties, at 3.2 and 4.8 GHz (headroom_*_ps).
 - The phase-domain model takes every parameter from runs at the corner inside its bench:
-  the delay per code from one staircase run of the whole analog top (every coarse tap and
-  fine points), the fixed delays, t_cq, dm, t_out, and both detectors' nominal thresholds
+  the delay per code of each line from one staircase run of the whole analog top (every
+  coarse tap and fine points), the fixed delays, t_cq, dm, t_out, CLK8's period counted in
+  that run, the detectors' latencies, and both detectors' nominal thresholds at 4.8 GHz
   (docs/design/model.md). settle_model_error_pct (the specification's model_agreement row)
   compares settling after the 20 ps step, which a DLL passes straight through, so it tests
-  the loop's latency; acquire_model_error_pct compares the two acquisitions from the preset
-  code by code and on cycles to lock, which tests the loop's dynamics.
+  the loop's latency; acquire_model_error_pct (row model_acquire) compares the two
+  acquisitions from the preset as the output's phase error in ps at each controller edge
+  (rising and falling edges, each averaged over the controller cycle), RMS of the difference
+  over the preset's initial error, which a wrong step size, offset or latency moves (a model
+  with its step doubled read 31.5 to 68.6 %, one with its phase detector 3 ps off 44.2 to
+  65.1 %, tests/test_acquire_model.py).
 
 ## Random jitter (an estimate, not a noise simulation)
 Bench rj (benches/rj.tcl; method, formula, band and known-answer test in "Random jitter: an
@@ -217,17 +236,20 @@ tracks the corners no better.
 ## Faults planted
 Each a patch applied to a copy (tests/faults/README.md): the controller's reset with flops
 dropped (row logic_reset); the coarse section's stage 12 fed from IN (row line_span at ff:
-251.3 / 272.1 ps at 0 / 105 C against 345); the duty detector's steering inverters swapped,
-which inverts its sense (row odd_lock: 456 and 2401 cycles at tt and ff against 400, but 392
-at ss, where the inverted loop's false lock one period late comes within the limit:
-signoff/pending, fault-circuit-model). The first two are faults of signoff/tadlo.toml; the
-third is run by hand on a patched copy (tests/faults/README.md), not in CI: as a fault of
-signoff it made most of the faults check's 22 minutes in the clean-clone CI run of dfb2b86
-(109 minutes in all).
+251.3 / 272.1 ps at 0 / 105 C against 345; a slip at stage 7 or below leaves 366 ps and
+passes); the duty detector's steering inverters swapped, which inverts its sense (row
+odd_lock: 456 and 2401 cycles at tt and ff against 400, but 392 at ss; bench dd_offset's
+sense check catches it in seconds at tt and ss by hand; not yet a fault of signoff:
+signoff/pending, fault-circuit-model). The first two are faults of signoff/tadlo.toml. Two
+mutants of the controller, run by hand on patched copies, are caught by bench logic: a
+one-flop synchroniser on PD_LATE (its structural check on yosys's netlist) and the set of
+lol_o deleted (the duty detector stuck after lock).
 
 ## What is not in this release
 Everything listed in `signoff/pending`, with its reason: the random jitter estimate at ss,
-the lines' skew under mismatch and the code change at a segment boundary, the circuit fault
-of the model's rows at ss, the C bring-up library, the logic's register block, the layout
-fault, the area of the analog blocks (the logic's standard-cell area is bench flow's
-figure), CI's budget and the loop bench's time step, and every row that the last run missed.
+the duty detector at 3.2 GHz at ff, the lines' skew under mismatch, the circuit fault of the
+model's rows as a fault of signoff, the closed loop at 80% input duty (its calibration
+stops), div2's late first edge after the reset, the least-span case with the search from
+ESTART, the C bring-up library, the logic's register block, the layout fault, the area of
+the analog blocks (the logic's standard-cell area is bench flow's figure), CI's budget and
+the loop bench's time step, and every row that the last run missed.

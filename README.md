@@ -101,11 +101,24 @@ loop bench compares its settling with the transistors' (settle_model_error_pct, 
 pass-through of the step makes a test of latency) and its acquisition from the preset, code
 by code (acquire_model_error_pct, the test of the loop's dynamics).
 
-The controller (rtl/README.md) synchronises both detector inputs, runs a start-up sequencer
-with an enable (reset, dividers running, even search, code transfer, odd search, tracking),
-sets an error with its cause when a calibration can't succeed and parks on a safe code, and
-clears lock on a loss of lock with a sticky bit beside it. Its reset is tested from random
-initial states under Verilator and on yosys's synthesis (every flop reset).
+The controller (rtl/README.md) synchronises every asynchronous input (both detector bits,
+the enable and each sticky bit's clear through two flops; the reset's release through a
+two-flop synchroniser of its own), runs a start-up sequencer with an enable (reset, dividers
+running, even search, code transfer, odd search, tracking), and starts the even search at
+position 48 (ESTART), so that a lock keeps room below it for the drift that temperature and
+supply bring after lock (docs/design/drift.md); where no lock lies above it, it searches again
+from the bottom and says so in a sticky bit. A search that meets a line's end is clamped and
+goes on; the error, with its cause, stands only where the line already stands at the end it
+would pass, and parks both lines on a safe code. A step of a line across a segment boundary
+is loaded on two controller edges (rtl/tadlo_codes.sv), so the tap that is swapped carries no
+weight (docs/design/line_codes.md). Loss of lock clears lock; loss of lock, saturation, the
+error with its cause and the lock below ESTART are kept in sticky bits, each with its own
+clear (a set wins over a clear on the same edge; the enable does not wipe them). Bench logic
+closes its loops around the model (a sweep of 4,411 targets with ideal detectors among its
+cases), checks the synchronisers' structure on yosys's netlist, and tests the reset from
+random initial states under Verilator and on yosys's synthesis (every flop reset); a one-flop
+synchroniser and a deleted set of lol_o, planted as patches on copies, are caught
+(tests/faults/README.md).
 
 The lock transient at tt, drawn by scripts/plot_lock.py from the closed run of the
 clean-clone run named under Results (run folder build/signoff/tadlo/spec/loop/tt/closed of

@@ -118,7 +118,7 @@ proc stair_sv {} {
 
 # The staircase's deck in folder d.
 proc stair_deck {d} {
-    global T STEPS STAIR_E STAIR_TAIL_CYCLES RESET_CYCLES corner
+    global T STAIR_STEPS STAIR_E STAIR_TAIL_CYCLES RESET_CYCLES corner
     set vvp [file join $d stair.vvp]
     circuit::write $d/stair.sv [stair_sv]
     exec iverilog -g2012 -o $vvp -s stair $d/stair.sv
@@ -139,7 +139,7 @@ proc stair_deck {d} {
     lappend order PRE INT CMP
     set drivers [logic_drivers $order dn]
     append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n" $drivers
-    append deck ".tran [ps [expr {$T / $STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STEPS}]] uic\n"
+    append deck ".tran [ps [expr {$T / $STAIR_STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STAIR_STEPS}]] uic\n"
     set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
     # The detectors' outputs: their latencies (FB's rise to LATE's change, CMP's to HIGH's).
     append v " v(PD_LATE) v(DD_HIGH)"

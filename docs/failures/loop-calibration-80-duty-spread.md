@@ -33,8 +33,16 @@ controller's codes land about 80 ps after a rise of E, away from the line's entr
 coincidence does not arise there; the edge moves P = 368's mean by 0.27 ps, against a fine
 step of 1.76 ps there.
 
-**Fix.** Open (signoff/pending, loop-duty-80): neither the circuit nor the 1.5 ps bound of
-the staircase changes. The staircase's stepping should land its code changes at a fixed
-phase away from the lines' entries, as the controller's do (for example on CLK8, holding a
-position a CLK8 period, about twice the run), and the same deck with the stepper's output
-delay moved by about 50 ps would confirm the cause (one run, about 7 minutes, not made).
+**The same at ff, 20% duty.** The clean-clone CI run of commit 5dff3b9 stopped bench loop's
+calibration at ff the same way: "the clean edges at P = 368 spread 1.52 ps", the odd line's
+first clean edge there 1.4 ps off the other three (708.46 ps against 709.82 to 709.98 ps),
+an edge in whose flight the even line's code changed. The staircase of that corner run by
+hand at 100 time steps an input cycle (`tclsh benches/loop.tcl model -corner ff -cal-only 1
+-steps 100 -jobs 2` on a clone of that commit outside the repository, not kept) held the
+same position's four clean edges within 0.158 ps, and every other position within 0.09 ps.
+
+**Fix.** The staircase runs at STAIR_STEPS = 100 time steps an input cycle (benches/loop.tcl;
+the closed run stays at STEPS = 50, signoff/pending loop-time-step); its 1.5 ps bound on a
+position's clean edges is unchanged. The calibration at 80% duty has not been run again with
+it (signoff/pending, loop-duty-80). The staircase's cost about doubles (about 8 more minutes
+a corner).

@@ -15,14 +15,19 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    every coarse tap (0, 16, ..., 368) and fine points inside one segment are measured, on
    the even line 0 to 304 and on the odd line 48 to 368. tadlo.loopcal reads from it the
    whole delay from the input's rising crossing to FB's rise at each position (the first
-   edge after reset gives the whole periods), t_rd, t_rep, t_div4, t_cq, t_out and dm. The
-   detectors' nominal thresholds come from `pd_offset.tcl -nominal-only 1` and
-   `dd_offset.tcl -nominal-only 1` in sub-folders, run beside it. The even lock position
-   is the smallest P with D(P_E) >= N T for the smallest whole N; the odd one the smallest
-   with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table (tadlo.loopcal
-   lock_positions, the solver the model uses too).
+   edge after reset gives the whole periods), t_rd, t_rep, t_div4, t_cq, t_out, dm, CLK8's
+   period and the detectors' latencies. The staircase runs at 100 time steps an input cycle
+   (STAIR_STEPS; at 50 an edge whose flight met a code change's events came out up to 1.4 ps
+   off: docs/failures/loop-calibration-80-duty-spread.md). The detectors' nominal thresholds
+   come from `pd_offset.tcl -nominal-only 1 -freqs 4.8` and `dd_offset.tcl -nominal-only 1
+   -freqs 4.8` in sub-folders, run beside it. The even lock position is the smallest P at or
+   above the search's start ESTART = 48 with D(P_E) >= N T for the smallest whole N with
+   N T >= D(48), and where none exists the smallest from 0, as the controller searches; the
+   odd one the smallest with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table
+   (tadlo.loopcal lock_positions, the solver the model uses too).
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus, its
-   output delay 40 ps, a flip-flop's clock-to-output), 4.8 GHz, 20% input duty, input
+   output delay 108 ps, the routed logic's latest output after its first synchroniser flop's
+   clock at the slow corner), 4.8 GHz, 20% input duty (-duty by hand), input
    edges of 12 ps from 10 to 90% through 100 ohm into the stated pin load (20 fF x cfac on
    each of CKP and CKN: the wiring from the PHY's clock receiver), the logic's three input
    gates loaded by a flip-flop pin each, the even line preset three fine steps above its

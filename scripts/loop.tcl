@@ -8,9 +8,16 @@ set ::env(PYTHONPATH) $root
 # The commit the run is made on, for the plot's title.
 if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "loop: no git commit: $commit"; exit 1 }
 if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty ne ""} { append commit " with uncommitted changes" }
-if {[catch {exec signoff sim signoff/tadlo.toml loop --corner $corner >@ stdout 2>@ stderr}]} {
-    puts stderr "loop: signoff sim of bench loop at $corner failed"; exit 1
-}
+# signoff sim exits non-zero when a row is missed as well as when the bench did not run: the
+# plot is drawn whenever the closed run is there, and the exit status stays signoff sim's.
+set sim_failed [catch {exec signoff sim signoff/tadlo.toml loop --corner $corner >@ stdout 2>@ stderr}]
 # `signoff sim ... loop` writes the bench's run folder to build/signoff/tadlo.sim.loop/spec/loop/CORNER.
+if {$sim_failed && ![file exists build/signoff/tadlo.sim.loop/spec/loop/$corner/closed/window.txt]} {
+    puts stderr "loop: signoff sim of bench loop at $corner failed before the closed run ended"; exit 1
+}
 if {[catch {exec tclsh scripts/lock_plot.tcl -from build/signoff/tadlo.sim.loop -corner $corner -commit $commit \
         -out build/plots/lock_transient_$corner.png >@ stdout 2>@ stderr}]} { exit 1 }
+if {$sim_failed} {
+    puts stderr "loop: the closed run ended and its plot is drawn, but signoff sim reported a row missed or a figure not measured at $corner (its lines above)"
+    exit 1
+}

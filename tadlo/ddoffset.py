@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from tadlo import measure as _m
+from tadlo import figfile, measure as _m
 from tadlo import waves as _waves
 
 
@@ -166,27 +166,8 @@ def combine_freqs(per_freq):
 
 
 def read_figures(path):
-    """'name = value' lines of a figures file: a dict, values float where they parse. Any
-    other non-blank line raises."""
-    figs = {}
-    with open(path) as fh:
-        for line in fh:
-            if not line.strip():
-                continue
-            m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
-            if not m:
-                raise DdError(f"{path}: unparsed line {line.strip()!r}")
-            # a whole number is a name (a seed's), kept as written; figures carry a point
-            if re.fullmatch(r"-?\d+", m.group(2)):
-                figs[m.group(1)] = m.group(2)
-                continue
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                figs[m.group(1)] = m.group(2)
-    if not figs:
-        raise DdError(f"{path}: no figures")
-    return figs
+    """'name = value' lines of a figures file (tadlo.figfile.read_figures), raising DdError."""
+    return figfile.read_figures(path, DdError)
 
 
 # ---------------------------------------------------------------- flip of one seed

@@ -39,7 +39,7 @@ import sys
 
 import numpy as np
 
-from tadlo import measure, waves
+from tadlo import figfile, measure, waves
 
 GALLOP_WIDTHS = 8  # the first step beyond after1's span, in widths of the final bracket
 AFTER1_SPAN = 8    # after1's bisection spans this many widths of after0's final bracket (3 halvings)
@@ -501,27 +501,8 @@ def combine(per_duty):
 
 
 def read_figures(path):
-    """'name = value' lines of a figures file (what ``combine`` prints): a dict, values float
-    where they parse, else strings. Any other non-blank line raises."""
-    figs = {}
-    with open(path) as fh:
-        for line in fh:
-            if not line.strip():
-                continue
-            m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
-            if not m:
-                raise PdOffsetError(f"{path}: unparsed line {line.strip()!r}")
-            # a whole number is a name (a seed's), kept as written; figures carry a point
-            if re.fullmatch(r"-?\d+", m.group(2)):
-                figs[m.group(1)] = m.group(2)
-                continue
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                figs[m.group(1)] = m.group(2)
-    if not figs:
-        raise PdOffsetError(f"{path}: no figures")
-    return figs
+    """'name = value' lines of a figures file (tadlo.figfile.read_figures), raising PdOffsetError."""
+    return figfile.read_figures(path, PdOffsetError)
 
 
 def combine_freqs(per_freq):

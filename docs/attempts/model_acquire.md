@@ -25,3 +25,25 @@ compares the dither's mean and amplitude rather than its phase after lock, or a 
 further from lock within the specification's "a few fine steps", and the model's static
 offsets against the transistors' at the corner. Bench loop at ss and ff with this figure
 has not run to its end (signoff/pending).
+
+## Analysis of attempt 1 (read from that run's files; no run of its own)
+Of the 1.588 ps RMS, 1.09 ps (21.3 % of the initial error) is static (the mean difference)
+and 1.16 ps (22.7 %) dynamic; after lock the dynamic part is all the two dithers' relative
+phase (the same amplitude and period in both runs). Up to edge 19 both runs take the same
+codes at every controller edge, so the loop's latency and step agree; at edge 20 they part
+(the transistors step 77 -> 76, the model 77 -> 78) on the even table, which the staircase
+interpolates between taps 64 and 80 and which reads 0.8 to 1.6 ps short there. The locked
+rising-edge offset, +1.44 ps, is +1.14 ps from the lines' rise/fall arcs (the model's line
+delays are the rising arc's, so half of the line's own 2.2 ps arc difference stays in the
+cycle's mean) and +0.30 ps from the integer positions over that short table. The falling
+edges' -0.47 ps is the rising offset less 1.90 ps of duty: the model holds 49.67 %, the
+transistors 50.58 %, where the closed run's duty detector read 0 at 49.96 to 50.14 % and 1 at
+50.80 to 50.98 % of CKOUT's duty over INT, against the 49.88 % that bench dd_offset gives at
+the detector's own CK pin. The phase detector's offset (-0.825 ps on the bench; LATE in the
+closed run changed between FB errors of -1.77 and -0.76 ps), t_rep and t_out agree with the
+closed run. A comparison that takes each run's dither centre after lock in place of its
+dithering edges would read 26.8 % on the same run.
+
+**What would close it.** The model to carry each line's rise and fall arcs; the duty
+detector's threshold measured as CKOUT's duty over INT, as the loop sees it; more measured
+positions between the coarse taps in the staircase near the lock positions. None is built.

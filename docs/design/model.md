@@ -204,8 +204,10 @@ tadlo.model has none of its own.
   (r, r + T] less r + T/2. Each is the mean over the cycle's 8 input edges
   (`edge_phase_errors`): CKOUT's rises come alternately from DE's rising and falling edges,
   whose arcs through the lines differ, and the model carries one delay for both; a whole
-  cycle holds as many of each, so the alternation cancels and the model is compared with what
-  it models. The fall error is the odd loop's: its code moves only CKOUT's falling edges, so
+  cycle holds as many of each, so the alternation's swing averages out, but not its mean: the
+  model's line delays are measured on the rising arc (through FB), so half of the rise/fall
+  difference of the line's arcs stays in the mean (about 1.1 ps on the rising edges at tt in
+  the closed run of docs/attempts/model_acquire.md). The fall error is the odd loop's: its code moves only CKOUT's falling edges, so
   without them a wrong odd step, dd_offset or odd latency would not show. The figure is
   100 x RMS over the edges of both differences (model - transistors, rise and fall in one
   RMS) / the preset's initial phase error, which is the transistors' distance at the first

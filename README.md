@@ -156,22 +156,20 @@ present line bench, which drives the line from E's clock at its working rate, re
 
 ![delay per code at tt](docs/plots/delay_per_code_tt.png)
 
-**Run time.** The clean-clone `.ci/run` named under Results took 109 minutes on 8 cores:
-`signoff run`'s spec check 85 of them (every bench and corner side by side) and its faults
-check 22, of which most went to the duty detector's fault (three runs of bench model); that
-entry was taken out of signoff/tadlo.toml after the run, since it is not caught at ss
-(tests/faults/README.md), which leaves about 87 minutes. Bench loop took 67 to 84 minutes of
-wall time a corner (ss, tt 77, ff): its calibration about 10, then its one closed run of
-100.9 ns (36 controller cycles to the window, 12 in it, 12 after the step), 3,250 to 4,151 s
-of analysis. Bench model took 9 to 11 minutes a corner, rj 9 to 10, pd_offset 8, dd_offset
-5 to 7, line about 1 a temperature (without its skew part, `make lineskew`), flow 14, logic
-under one. In the earlier clean-clone run of 10677b6 (84 minutes, no bench rj) the benches
-added up to about 320 core-minutes, against the 100 that CI's budget allows: that budget is
-not met, and on a 2-core machine this CI would not finish in its 120 minutes
-(signoff/pending, ci-budget; docs/attempts/ci_budget.md). The closed loop's cost a time point
-(about 1,570 BSIM-CMG instances, about 5 Newton iterations a point, 20% of points rejected:
-docs/failures/loop-simulation-cost.md) and the force path's lock at the 26th to 30th
-controller edge set most of it.
+**Run time.** The clean-clone `.ci/run` of commit 5e10bfa took 65 minutes on 8 cores
+(3,926 s): `signoff run`'s spec check 63 of them (3,775 s, every bench and corner side by
+side) and its faults check 52 s. Bench loop took 54 to 63 minutes of wall time a corner
+(3,243 s at ss, 3,578 at tt, 3,774 at ff): its calibration (the staircase at 100 time steps
+an input cycle) about 13, then its one closed run of 104 ns (38 controller cycles to the
+window, 12 in it, 12 after the step), 2,460 to 2,893 s of analysis. Bench model took 8.5 to
+10 minutes a corner, pd_offset 12, dd_offset 10 to 11 (both at 3.2 and 4.8 GHz; 17 s at ff,
+where the duty detector does not decide at 3.2 GHz), rj 8 to 9, line about 1 a temperature, flow
+under 12 and 2. The benches' sum of core-minutes was not counted for this run; its three
+closed runs alone took 135, against the 100 that CI's budget allows: that budget is not met, and on a 2-core machine this CI would not
+finish in its 120 minutes (signoff/pending, ci-budget; docs/attempts/ci_budget.md). The
+closed loop's cost a time point (about 1,570 BSIM-CMG instances, about 5 Newton iterations
+a point, 20% of points rejected: docs/failures/loop-simulation-cost.md) and the force path's
+lock at the 32nd to 36th controller edge set most of it.
 
 ## Using it
 

@@ -163,8 +163,8 @@ side) and its faults check 52 s. Bench loop took 54 to 63 minutes of wall time a
 an input cycle) about 13, then its one closed run of 104 ns (38 controller cycles to the
 window, 12 in it, 12 after the step), 2,460 to 2,893 s of analysis. Bench model took 8.5 to
 10 minutes a corner, pd_offset 12, dd_offset 10 to 11 (both at 3.2 and 4.8 GHz; 17 s at ff,
-where the duty detector does not decide at 3.2 GHz), rj 8 to 9, line about 1 a temperature, flow
-under 12 and 2. The benches' sum of core-minutes was not counted for this run; its three
+where the duty detector does not decide at 3.2 GHz), rj 8 to 9, line about 1 a temperature, flow 11 and logic
+about 1. The benches' sum of core-minutes was not counted for this run; its three
 closed runs alone took 135, against the 100 that CI's budget allows: that budget is not met, and on a 2-core machine this CI would not
 finish in its 120 minutes (signoff/pending, ci-budget; docs/attempts/ci_budget.md). The
 closed loop's cost a time point (about 1,570 BSIM-CMG instances, about 5 Newton iterations

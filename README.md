@@ -133,17 +133,19 @@ random initial states under Verilator and on yosys's synthesis (every flop reset
 synchroniser and a deleted set of lol_o, planted as patches on copies, are caught
 (tests/faults/README.md).
 
-The lock transient at tt, drawn by scripts/plot_lock.py from the closed run of the
-clean-clone run named under Results (run folder build/signoff/tadlo/spec/loop/tt/closed of
-that clone; the title, drawn by the plot script of that commit, gives the clone's absolute
-place instead, where `make docs-plots` now writes the run folder relative to the repository
-and the commit): from the preset (even line three steps above its lock
-position, odd three below) the even loop walks down four to five steps and the odd loop's
-own moves (the dashed line, the difference of the two positions) rise by five; lock_e at
-34.5 ns, LOCK at 44.5 ns (the 26th CLK8 edge after the release), held through the 12-cycle
-window (shaded) with both lines dithering, through the 20 ps input step at its end (the
-two output edges 20 ps early, while the step passes through the line) and to the run's end,
-with no loss of lock.
+The lock transient at tt, drawn by `make docs-plots PLOT=lock` (scripts/plot_lock.py) from
+the closed run of the clean-clone CI run of commit 5e10bfa (its run folder
+build/signoff/tadlo/spec/loop/tt/closed, copied under build/ for the plot; schematic): from
+the preset (even line three steps above the lock position that the calibration computed, 80,
+odd three below its own, 140) the even loop walks down six to seven steps, three or four
+below the computed position, and the odd loop's own moves (the dashed line, the difference
+of the two positions) rise by five to six; LOCK at the 32nd CLK8 edge after the release
+(about 55 ns), held through the 12-cycle window (shaded) with both lines dithering, through
+the 20 ps input step at its end (the two output edges 20 ps early, while the step passes
+through the line) and to the run's end, with no loss of lock. The calibration's staircase
+runs at 100 time steps an input cycle and the closed run at 50; at 50 the staircase had put
+the even lock at 78 (make loop on a fresh clone of 3a3c4b0), nearer where the closed run
+dithers.
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 

@@ -47,3 +47,10 @@ dithering edges would read 26.8 % on the same run.
 **What would close it.** The model to carry each line's rise and fall arcs; the duty
 detector's threshold measured as CKOUT's duty over INT, as the loop sees it; more measured
 positions between the coarse taps in the staircase near the lock positions. None is built.
+
+**In the clean-clone CI run of commit 5e10bfa** (the staircase at 100 time steps, the closed
+run at 50): 35.74 / 49.00 / 39.35 % at tt / ss / ff. At tt the calibration computed the even
+lock at 80 (78 with the staircase at 50), while the closed run dithered at 76 to 77 (its lock
+transient, docs/plots/lock_transient_tt.png), so the model, which takes the staircase's
+table, starts from a table that disagrees with the closed run's own by three to four
+positions: a further cause, not yet measured apart.

@@ -140,17 +140,7 @@ def combine_freqs(per_freq):
     offset_nominal_pct (largest magnitude, with offset_nominal_freq), each offset_seedN_pct
     of largest magnitude and resolution_pct (largest). Raises when a frequency lacks a figure
     that another has, or has no offset_nominal_pct."""
-    if not per_freq:
-        raise DdError("no frequency to combine")
-    tags = [t for t, _ in per_freq]
-    if len(set(tags)) != len(tags):
-        raise DdError(f"a frequency is repeated in {tags}")
-    names = set(per_freq[0][1])
-    for t, f in per_freq[1:]:
-        if set(f) != names:
-            raise DdError(f"frequency {t} has other figures than {tags[0]}: {sorted(set(f) ^ names)}")
-    if "offset_nominal_pct" not in names:
-        raise DdError("no offset_nominal_pct to combine")
+    names = figfile.check_per_rate(per_freq, "offset_nominal_pct", DdError)
     out = []
     if "offset_pct" in names:
         t, f = max(per_freq, key=lambda tf: tf[1]["offset_pct"])

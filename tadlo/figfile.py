@@ -28,3 +28,21 @@ def read_figures(path, error=ValueError):
     if not figs:
         raise error(f"{path}: no figures")
     return figs
+
+
+def check_per_rate(per_freq, nominal, error=ValueError):
+    """The per-rate figures that a detector bench combines: ``per_freq`` is [(tag, figures),
+    ...], the tags distinct, every rate with the same figure names and the nominal cell's
+    figure ``nominal`` among them. Returns the set of names; raises ``error`` otherwise."""
+    if not per_freq:
+        raise error("no frequency to combine")
+    tags = [t for t, _ in per_freq]
+    if len(set(tags)) != len(tags):
+        raise error(f"a frequency is repeated in {tags}")
+    names = set(per_freq[0][1])
+    for t, f in per_freq[1:]:
+        if set(f) != names:
+            raise error(f"frequency {t} has other figures than {tags[0]}: {sorted(set(f) ^ names)}")
+    if nominal not in names:
+        raise error(f"no {nominal} to combine")
+    return names

@@ -515,17 +515,7 @@ def combine_freqs(per_freq):
     (largest magnitude) with offset_nominal_freq and offset_nominal_duty; each
     offset_seedN_ps of largest magnitude. Raises when a frequency lacks a figure that another
     has, or has no offset_nominal_ps."""
-    if not per_freq:
-        raise PdOffsetError("no frequency to combine")
-    tags = [t for t, _ in per_freq]
-    if len(set(tags)) != len(tags):
-        raise PdOffsetError(f"a frequency is repeated in {tags}")
-    names = set(per_freq[0][1])
-    for t, f in per_freq[1:]:
-        if set(f) != names:
-            raise PdOffsetError(f"frequency {t} has other figures than {tags[0]}: {sorted(set(f) ^ names)}")
-    if "offset_nominal_ps" not in names:
-        raise PdOffsetError("no offset_nominal_ps to combine")
+    names = figfile.check_per_rate(per_freq, "offset_nominal_ps", PdOffsetError)
     out = []
     if "offset_ps" in names:
         t, f = max(per_freq, key=lambda tf: tf[1]["offset_ps"])

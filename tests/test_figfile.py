@@ -25,3 +25,13 @@ def test_garbled_or_empty_fails_with_the_given_error(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         figfile.read_figures(tmp_path / "none.txt")
+
+
+def test_check_per_rate():
+    good = [("f32", {"offset_nominal_ps": 1.0, "offset_ps": 2.0}), ("f48", {"offset_nominal_ps": -1.5, "offset_ps": 3.0})]
+    assert figfile.check_per_rate(good, "offset_nominal_ps") == {"offset_nominal_ps", "offset_ps"}
+    for bad, match in (([], "no frequency"), (good[:1] * 2, "repeated"),
+                       ([good[0], ("f48", {"offset_nominal_ps": 1.0})], "other figures"),
+                       ([("f32", {"offset_ps": 2.0})], "no offset_nominal_ps")):
+        with pytest.raises(pdoffset.PdOffsetError, match=match):
+            figfile.check_per_rate(bad, "offset_nominal_ps", pdoffset.PdOffsetError)

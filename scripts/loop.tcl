@@ -10,7 +10,12 @@ if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "loop: no gi
 if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty ne ""} { append commit " with uncommitted changes" }
 # signoff sim exits non-zero when a row is missed as well as when the bench did not run: the
 # plot is drawn whenever the closed run is there, and the exit status stays signoff sim's.
-set sim_failed [catch {exec signoff sim signoff/tadlo.toml loop --corner $corner >@ stdout 2>@ stderr}]
+# signoff sim holds the bench's output to its end: scripts/progress.tcl prints a progress line
+# from the bench's run folder at least once a minute meanwhile (each calibration run as it
+# ends, the closed run's simulated time against its stop time, the time left in it).
+source [file join $root scripts progress.tcl]
+set sim_failed [expr {[progress::run build/signoff/tadlo.sim.loop/spec/loop "bench loop at $corner" \
+    [list signoff sim signoff/tadlo.toml loop --corner $corner]] != 0}]
 # `signoff sim ... loop` writes the bench's run folder to build/signoff/tadlo.sim.loop/spec/loop/CORNER.
 if {$sim_failed && ![file exists build/signoff/tadlo.sim.loop/spec/loop/$corner/closed/window.txt]} {
     puts stderr "loop: signoff sim of bench loop at $corner failed before the closed run ended"; exit 1

@@ -9,6 +9,10 @@
 #       -positions (build/run/plot_line_tt of `make plots`): docs/plots/delay_per_code_CORNER.png,
 #       CORNER from the first line of a position's header.spice (RUN/pP/header.spice, '* tt', as the
 #       line bench by hand writes it)
+#   tclsh scripts/docs_plots.tcl stair RUN COMMIT   RUN: bench loop's or bench model's run folder
+#       at a corner (its calibration's staircase, RUN/stair/figures.txt):
+#       docs/plots/delay_per_code_stair_CORNER.png, both lines' delay per code as the model
+#       takes it, CORNER from the first line of RUN/header.spice ('* tt')
 #
 # COMMIT is the commit the run was made on: it must name a commit of this repository (the
 # caller knows it; nothing in a run folder records it). RUN must lie inside the repository.
@@ -18,7 +22,7 @@ cd $root
 set ::env(PYTHONPATH) $root
 proc fail {msg} { puts stderr "docs-plots: $msg"; exit 1 }
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
-if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=COMMIT" }
+if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay|stair RUN=FOLDER COMMIT=COMMIT" }
 lassign $argv plot run commit
 if {$run eq ""} { fail "RUN= names the run folder" }
 if {$commit eq ""} { fail "COMMIT= names the commit the run was made on" }
@@ -43,7 +47,16 @@ switch -- $plot {
         set out docs/plots/delay_per_code_$corner.png
         set cmd [list python3 scripts/plot_delay.py $run $out $commit]
     }
-    default { fail "PLOT= is lock or delay, not '$plot'" }
+    stair {
+        set hf [file join $run header.spice]
+        if {![file isfile [file join $run stair figures.txt]]} { fail "$run has no stair/figures.txt (a staircase's figures)" }
+        if {![file isfile $hf] || ![regexp {^\* (\S+)\n} [slurp $hf] -> corner]} {
+            fail "$run names no corner in header.spice (its first line)"
+        }
+        set out docs/plots/delay_per_code_stair_$corner.png
+        set cmd [list python3 scripts/plot_stair.py $run $out $commit]
+    }
+    default { fail "PLOT= is lock, delay or stair, not '$plot'" }
 }
 # Drawn to build/ first, so that a failed plot leaves the committed figure as it was.
 file mkdir build/plots

@@ -14,14 +14,16 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt
-                            one bench at one corner through `signoff sim`
+                            one bench at one corner through `signoff sim`, with a progress
+                            line from its run folder every 30 s
   make netlist              netlists the xschem leaf cells into build/netlist/
   make logic                builds the controller for d_cosim and runs its Icarus bench
   make plots                the line bench at tt over 17 positions and its delay-per-code plot,
                             build/plots/delay_per_code_tt.png
-  make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=C
+  make docs-plots PLOT=lock|delay|stair RUN=FOLDER COMMIT=C
                             a figure of the docs into docs/plots/ from the run folder RUN (bench
-                            loop's at a corner, or a line bench run) made on commit C, both named
-                            in its title
+                            loop's at a corner, or a line bench run; stair: bench loop's or
+                            model's calibration staircase at a corner) made on commit C, both
+                            named in its title
   make deps                 installs the Python packages the project imports, if missing
   make clean                removes build/}

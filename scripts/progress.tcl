@@ -18,6 +18,8 @@
 #  Each run or nested bench two levels or fewer below FOLDER (CORNER/stair, CORNER/closed,
 #  CORNER/pd_offset) gets a line of its own as it ends; deeper ones (the detectors' own runs)
 #  are counted under their first folder.
+#  The status line ends with the folder's newest file and its age (a bench without ngspice
+#  runs, such as logic or flow, shows its life that way).
 # Files written before SINCE are left out: signoff empties the folder as it starts, and the
 # folder of an earlier run must not read as this one's. A missing folder is reported as such.
 
@@ -55,12 +57,21 @@ proc progress::tran_stop {deck} {
 
 # Every run and nested bench below FOLDER written at or after SINCE: a list of dicts with
 # name (relative to FOLDER), depth, ended (0/1), rc, and for a running run t, stop, started.
-proc progress::scan {folder since} {
+# In the caller's variable named by LATEST: the newest file's path (relative) and time.
+proc progress::scan {folder since {latest ""}} {
+    if {$latest ne ""} { upvar 1 $latest newest }
+    set newest [list "" 0]
     set out {}
     set todo [list $folder]
     while {[llength $todo]} {
         set d [lindex $todo 0]; set todo [lrange $todo 1 end]
         foreach sub [lsort [glob -nocomplain -types d -directory $d *]] { lappend todo $sub }
+        foreach f [glob -nocomplain -types f -directory $d *] {
+            if {[catch {file mtime $f} mt]} continue
+            if {$mt > [lindex $newest 1]} {
+                set newest [list [string trimleft [string range $f [string length $folder] end] /] $mt]
+            }
+        }
         set rel [string trimleft [string range $d [string length $folder] end] /]
         set depth [expr {$rel eq "" ? 0 : [llength [file split $rel]]}]
         if {[file isfile $d/deck.sp] && [file mtime $d/deck.sp] >= $since} {
@@ -110,7 +121,7 @@ proc progress::report {folder since now {label ""}} {
     set ended 0
     set deep [dict create]
     set running {}
-    foreach u [scan $folder $since] {
+    foreach u [scan $folder $since newest] {
         set name [dict get $u name]
         if {[dict get $u ended]} {
             incr ended
@@ -148,7 +159,11 @@ proc progress::report {folder since now {label ""}} {
         }
         lappend parts $s
     }
-    if {![llength $running]} { lappend parts "no run in progress" }
+    if {![llength $running]} { lappend parts "no ngspice run in progress" }
+    lassign $newest nf nt
+    if {$nf ne "" && $nt >= $since} {
+        lappend parts "latest file written [span [expr {$now - $nt}]] ago: $nf"
+    }
     lappend lines "$head: $label: [join $parts {; }]"
     return $lines
 }

@@ -50,13 +50,14 @@ def test_known_state(tmp_path):
     assert "4 runs ended" in last and "tt/pd_offset: 2 of its own runs ended" in last
     # 26.07 ns of 104.27 is 25 %; 10 minutes for a quarter leaves 30
     assert "running: tt/closed at 26.07 of 104.27 ns simulated (25.0 %), about 30 min left in it" in last
+    assert re.search(r"; latest file written \d+ s ago: tt/\S+$", last)
 
 
 def test_since_leaves_out_an_earlier_run(tmp_path):
     top = fake_loop(tmp_path)
     rc, lines, _ = report(top, int(time.time()) + 5)
     assert rc == 0 and len(lines) == 1
-    assert "0 runs ended; no run in progress" in lines[0] and "min in)" in lines[0]
+    assert lines[0].endswith("0 runs ended; no ngspice run in progress") and "min in)" in lines[0]
 
 
 def test_missing_folder_is_reported(tmp_path):
@@ -91,7 +92,7 @@ def test_runner_keeps_the_exit_status_and_reports(tmp_path):
     assert r.returncode == 3
     assert r.stdout.startswith("out\n") and r.stderr == "err\n"
     # the runner reports only what was written after it started: the fake folder is older
-    assert re.search(r"^progress \S+ \(0 min in\): bench: 0 runs ended; no run in progress$", r.stdout, re.M)
+    assert re.search(r"^progress \S+ \(0 min in\): bench: 0 runs ended; no ngspice run in progress$", r.stdout, re.M)
     t.write_text("source %s\nset progress::PERIOD_MS 300\n"
                  "exit [progress::run %s bench [list sh -c {exit 0}]]\n" % (SCRIPT, tmp_path / "none"))
     assert subprocess.run(["tclsh", str(t)], capture_output=True, timeout=60).returncode == 0

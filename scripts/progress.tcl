@@ -115,7 +115,7 @@ proc progress::report {folder since now {label ""}} {
     variable seen
     if {$label eq ""} { set label $folder }
     set head "progress [clock format $now -format %H:%M:%S]"
-    if {$since > 0} { append head " ([minutes [expr {$now - $since}]] min in)" }
+    if {$since > 0} { append head " ([minutes [expr {max(0, $now - $since)}]] min in)" }
     if {![file isdirectory $folder]} { return [list "$head: $label: no run folder $folder yet"] }
     set lines {}
     set ended 0

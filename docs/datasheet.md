@@ -175,12 +175,14 @@ routed). The analog blocks have no layout, so their area below is an ESTIMATE fr
 devices: each ASAP7 transistor is one 20 nm gate across nfin fins, and one fin under one gate
 takes one gate pitch by one fin pitch, 54 nm x 27 nm (rules GATE.S.1, "Exact horizontal GATE
 pitch", in table 3.4.1, GATE design rules, and FIN.S.1, "Exact vertical FIN pitch", in table
-3.3.1, FIN design rules, of the kit's ASAP7 PDK Design Rule Manual; the kit's standard-cell
-site is 54 nm wide, one gate pitch). A block's estimate is its fin area over a stated
+3.3.1, FIN design rules, of the kit's ASAP7 PDK Design Rule Manual; the standard-cell site
+of the kit's cell LEF, asap7sc7p5t, is 54 nm wide, one gate pitch). A block's estimate is its fin area over a stated
 utilisation of 0.20: the share of the kit's own INVx1 and DFFHQNx1 cells (L library) that
 their fins fill, cells whose devices have 1 to 3 fins like these blocks'; over all 208 cells
-of that library the median share is 0.37 (`python3 scripts/area.py --kit-cells` on the kit's
-CDL netlist and its cell LEF), which would make every estimate 0.54 times as large. Ideal
+of that library the median share is 0.37 (`python3 scripts/area.py --kit-cells CDL LEF` on
+the kit's netlist asap7sc7p5t_28_L.cdl and the L library's cell LEF of the OpenROAD flow's
+ASAP7 platform, asap7sc7p5t_28_L_1x_220121a.lef), which would make every estimate 0.54 times
+as large. Ideal
 elements take no area here: the estimated wire loads and the replica's 20 fF load (a real
 capacitor of that size would add to the replica's area). Wells, taps, guard rings, the
 blocks' wiring between one another and the supply grid are not in it.

@@ -1,0 +1,107 @@
+# Tadlo's registers
+
+The controller's configuration port is an APB3 slave (PCLK, PRESETn, PSEL, PENABLE, PWRITE,
+PADDR, PWDATA, PRDATA, PREADY, PSLVERR) on its own clock, PCLK. This page is the register map,
+the single source of it: bench logic reads the table below and checks the RTL against it, and
+the C bring-up library takes its offsets and fields from it.
+
+## The bus
+
+- PCLK: 100 MHz (10 ns), the rate the flow constrains. The port is a PHY's configuration bus:
+  its traffic is bring-up, configuration and the polling of lock and status, a few accesses a
+  microsecond at most, so nothing gains from a faster bus; 100 MHz is a common rate of a
+  system's peripheral (APB) bus, from which a PHY's configuration port is usually fed, and
+  the block meets it with room on ASAP7 (the controller alone closes at 600 MHz). Nothing in
+  the crossings depends on the ratio of PCLK to CLK8 (they are handshakes); only the CLK8
+  activity detector's threshold is counted in PCLK cycles (below).
+- Data width 32 bits; PADDR is 8 bits (the system decodes PSEL from its own upper address
+  bits); registers sit at word addresses 0x00 to 0x18.
+- PREADY is always 1: every transfer ends in its first access cycle (no wait state), whatever
+  CLK8 does. No register access waits on CLK8, and every register stays readable while CLK8
+  is absent.
+- PSLVERR is 1 (in the access cycle) for
+  - a read or write of an address that is not in the map (0x1C to 0xFC, and any address with
+    PADDR[1:0] not 0);
+  - a write to a read-only register (ID, POS, STATUS);
+  - a write made while CONTROL.ENABLE reads 1 that would change the force configuration: a
+    write to FORCE_POS, or a write to CONTROL whose FORCE bit differs from FORCE's value.
+  A transfer with PSLVERR changes nothing, and a read with PSLVERR returns 0. Both cases are
+  flagged, not only one: a write that does not take, or an address that is not there, is a
+  bring-up software bug, and an error response tells the software at once instead of leaving
+  it to poll a value that never comes.
+- Reserved bits (every bit not in the table) read 0 and ignore writes.
+- PRESETn resets the register block (both its PCLK side and its CLK8 side, each through its own
+  reset synchroniser). The controller has its own reset, the pin rst_n, combined with
+  CONTROL.SOFT_RESET; PRESETn alone clears CONTROL.ENABLE, which holds the controller in its
+  RESET state (sticky status kept).
+
+## Register map
+
+Access: RW read and write; RO read only (a write to a register whose every field is RO is
+refused with PSLVERR; an RO field in a writable register ignores the write); W1C read, and a 1
+written clears the bit in the controller (0 written does nothing). Reset values are those after
+PRESETn (with the controller in reset, or its status not yet sampled: every status field 0).
+
+| Address | Register | Bits | Field | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | ID | 31:0 | ID | RO | 0x54444C01 | Identifies the block: "TDL" in ASCII and the map's version, 1 |
+| 0x04 | CONTROL | 0 | ENABLE | RW | 0 | 1 runs the controller (a calibration from its RESET state); 0 holds it in RESET: both lines at P = 0, live flags clear, sticky status kept |
+| 0x04 | CONTROL | 1 | SOFT_RESET | RW | 0 | 1 holds the controller in reset as the pin rst_n low does (every flop, sticky status included); 0 releases it; the pin reset and this bit are combined |
+| 0x04 | CONTROL | 2 | FORCE | RW | 0 | 1: the next calibration takes the force path from FORCE_POS's positions (linear searches from there); 0: the normal calibration. Changes only in a write made while ENABLE reads 0 (including the write that sets ENABLE) |
+| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 368 (the controller clamps a larger value to 368). Writable only while ENABLE reads 0 |
+| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 368, as FORCE_POS_E |
+| 0x0C | POS | 8:0 | POS_E | RO | 0 | Even line's position P_E (its code: coarse taps and mixer units follow from it, architecture page "Line codes") |
+| 0x0C | POS | 24:16 | POS_O | RO | 0 | Odd line's applied position (the position on its code registers) |
+| 0x10 | STATUS | 0 | LOCK | RO | 0 | Both loops locked (LOCK_E and LOCK_O) |
+| 0x10 | STATUS | 1 | LOCK_E | RO | 0 | Even loop locked (live) |
+| 0x10 | STATUS | 2 | LOCK_O | RO | 0 | Odd loop locked (live) |
+| 0x10 | STATUS | 3 | SAT_E | RO | 0 | Even loop's last request clipped at an end of the line (live) |
+| 0x10 | STATUS | 4 | SAT_O | RO | 0 | Odd loop's last request clipped at an end of the line (live) |
+| 0x10 | STATUS | 10:8 | STATE | RO | 0 | Sequencer state: 0 RESET, 1 DIV, 2 EVEN, 3 XFER, 4 ODD, 5 TRACK, 6 ERROR, 7 FORCE |
+| 0x10 | STATUS | 16 | CLK8_RUN | RO | 0 | 1 while CLK8 runs: a change of CLK8's activity toggle seen within the last 64 PCLK cycles; 0 after reset until CLK8 has run, and 64 PCLK cycles after CLK8 stops. While it reads 0 every other status field holds its last sampled value |
+| 0x10 | STATUS | 17 | CLR_BUSY | RO | 0 | 1 from a write of 1 to a W1C bit until that clear has acted in the controller and a status sample taken after it has arrived; a clear asked while CLK8 is stopped stays busy until CLK8 runs |
+| 0x14 | STICKY | 0 | LOL_E | W1C | 0 | Even loop lost lock (sticky; clears the controller's lol_e) |
+| 0x14 | STICKY | 1 | LOL_O | W1C | 0 | Odd loop lost lock (sticky; clears lol_o) |
+| 0x14 | STICKY | 2 | SAT_E_STICKY | W1C | 0 | An even request was clipped at an end since the last clear |
+| 0x14 | STICKY | 3 | SAT_O_STICKY | W1C | 0 | An odd request was clipped at an end since the last clear |
+| 0x14 | STICKY | 4 | LOW_ROOM | W1C | 0 | The even lock was made by the search restarted from P = 0 (no rising edge at or above the search's start): less room below the lock for drift |
+| 0x18 | ERROR | 0 | ERR | RO | 0 | The controller is in ERROR (live; cleared by ENABLE low or a reset) |
+| 0x18 | ERROR | 2:1 | ERR_CAUSE | RO | 0 | Live cause: 1 the even search beyond an end (no rising input edge in the span, or a stuck detector), 2 the odd search beyond an end (the duty's 50% point beyond the span), 3 no lock within the time-out |
+| 0x18 | ERROR | 8 | ERR_STICKY | W1C | 0 | An error was entered since the last clear (sticky; a 1 written clears it with its cause) |
+| 0x18 | ERROR | 10:9 | ERR_STICKY_CAUSE | RO | 0 | The cause of the last error entered, coded as ERR_CAUSE; cleared with ERR_STICKY |
+
+## How the fields follow the controller
+
+- The controller runs on CLK8 (the input clock / 8: 400 to 600 MHz). POS, STATUS (but
+  CLK8_RUN and CLR_BUSY), STICKY and ERROR are one snapshot of the controller's ports, all taken
+  at the same CLK8 edge and passed to PCLK by a handshake; the register block asks for a new
+  one as soon as the last has arrived (a four-phase handshake: about 6 PCLK and 6 CLK8 cycles a
+  round), so a read returns the controller's state of at most about 10 PCLK and 6 CLK8 cycles
+  before (under 120 ns at 100 MHz and 400 MHz). A live
+  flag that is set and cleared between two snapshots is not seen; its sticky copy is.
+- A 1 written to a W1C bit asks the controller for that clear; the request is passed by a
+  handshake and held in the CLK8 domain until the controller has acted on it (at least two
+  CLK8 periods, as the controller needs). A clear asked while another is in flight joins the
+  next round. A set wins over a clear at the same CLK8 edge (the controller's rule), so a flag
+  whose cause persists reads 1 again after the clear.
+- ENABLE reaches the controller through a two-flop synchroniser; FORCE and FORCE_POS are held
+  while ENABLE is 1 and copied into the CLK8 domain at the CLK8 edge where the synchronised
+  ENABLE rises, so the controller reads a stable copy when it leaves RESET.
+- SOFT_RESET asserts the controller's reset at once (asynchronously, through its own reset
+  synchroniser) and its release takes effect at the second CLK8 edge after it, as rst_n's.
+- CLK8_RUN: the CLK8 domain toggles a bit every 16 CLK8 edges; the PCLK domain synchronises it
+  and counts PCLK cycles since its last change. CLK8_RUN is 0 after 64 PCLK cycles (640 ns at
+  100 MHz) without a change, so a CLK8 below 16 / 64 of PCLK (25 MHz at 100 MHz) reads as not
+  running; at 400 to 600 MHz the toggle changes every 2.7 to 4 PCLK cycles.
+
+## Bring-up sequence
+
+1. After PRESETn: read ID (0x54444C01). CLK8_RUN tells whether the input clock reaches the
+   controller (CLK8 runs while the DLL's input clock runs).
+2. Optionally write FORCE_POS and set CONTROL.FORCE (with ENABLE 0).
+3. Write CONTROL.ENABLE = 1 (with FORCE as chosen).
+4. Poll STATUS until LOCK = 1, or ERROR.ERR = 1 (ERR_CAUSE says why), or a time-out of the
+   software's own. The controller's own time-out is 192 CLK8 cycles from the start of the
+   calibration (ERR_CAUSE 3).
+5. Read POS for both lines' codes; read STICKY and ERROR, and write 1s to clear them.
+6. To recalibrate: ENABLE = 0, then 1. To reset the controller: SOFT_RESET = 1, then 0.

@@ -1,0 +1,332 @@
+// tadlo_regs: the controller's register block, an APB3 slave on its own bus clock PCLK, with
+// its half in the CLK8 domain that meets the controller (tadlo_ctrl) and the crossings
+// between the two. The register map is the project's register page (docs/registers.md), its
+// single source; this header says how the block implements it.
+//
+// ---------------------------------------------------------------- the bus (PCLK)
+// PREADY is always 1: every transfer ends in its first access cycle, and nothing on the bus
+// waits on CLK8, so every register stays readable and writable while CLK8 is absent. PRDATA
+// and PSLVERR are decoded from PADDR in the access cycle (PSEL and PENABLE high); a write
+// takes effect at the PCLK edge that ends it. PSLVERR: an address not in the map (above 0x18,
+// or PADDR[1:0] not 0), a write to a read-only register (ID, POS, STATUS), and, while ENABLE
+// is 1, a write to FORCE_POS or a write to CONTROL that would change FORCE. A transfer with
+// PSLVERR changes nothing and reads 0.
+//
+// ---------------------------------------------------------------- resets
+// PRESETn is asserted asynchronously and released synchronously, in each domain through its
+// own two-flop reset synchroniser: rp (PCLK) gives prst_i, which resets every PCLK flop; r8
+// (CLK8) gives rst8_i, which resets every CLK8 flop of this block. The controller keeps its
+// own reset (the pin rst_n combined with SOFT_RESET in the top, through its own synchroniser).
+//
+// ---------------------------------------------------------------- crossings
+// Every crossing leaves a flop of one domain and enters a flop of the other with no logic
+// between them (bench logic checks that on yosys's netlist):
+//   en        PCLK -> CLK8, a level: en_s (two flops), then en8 (a third flop), which drives
+//             the controller's en (its own synchroniser re-times a synchronous signal).
+//   force     PCLK -> CLK8, quasi-static and qualified: FORCE and FORCE_POS do not change
+//             while ENABLE is 1 (the bus refuses such writes), and they change at the latest
+//             at the PCLK edge that sets ENABLE; the CLK8 copies (frc8, fpe8, fpo8) load them
+//             once, at the CLK8 edge where en8 rises (en_s[1] high, en8 low), which is at least
+//             two CLK8 edges after ENABLE rose: their sources have been still for two CLK8
+//             periods and stay still while the copy holds them. The controller reads the copy
+//             when it leaves RESET, after its own synchroniser has seen en8's rise.
+//   snapshot  CLK8 -> PCLK, the controller's status and positions (SW bits) by a four-phase
+//             handshake: sreq (PCLK) -> sreq_s (two CLK8 flops); at the edge where sreq_s[1]
+//             is high and sack low, snap8 loads the controller's ports and sack rises;
+//             sack -> sack_s (two PCLK flops); with sreq and sack_s[1] high, snap_q loads
+//             snap8 and sreq falls; sack falls when sreq_s[1] does; sreq rises again when
+//             sack_s[1] is low. snap8 changes only at a request's first CLK8 edge, and the PCLK
+//             side copies it only after the ack has passed two flops and before its next
+//             request, so every bit it copies is still.
+//   clears    PCLK -> CLK8, the six write-1-to-clear requests by a four-phase handshake: a 1
+//             written to a W1C bit sets its bit of cpend; when no round is in flight (creq and
+//             cack_s[1] low) chold loads cpend, cpend is emptied and creq rises; creq ->
+//             creq_s (two CLK8 flops); while creq_s[1] is high clr8 holds chold (still since
+//             before creq rose) and drives the controller's clear inputs; cack rises at the
+//             fourth CLK8 edge of the round, after the controller's clear has acted (its two
+//             synchroniser flops and the state: the third edge); cack -> cack_s (two PCLK
+//             flops); creq falls, clr8 and cack fall when creq_s[1] does. clr8 is high for at
+//             least four CLK8 periods, the controller needs two.
+//   activity  CLK8 -> PCLK, a level: act8 (bit 4 of a CLK8 counter, so it changes every 16
+//             CLK8 edges) -> act_s (two PCLK flops, a third for the change); rcnt counts PCLK
+//             cycles since the last change and CLK8_RUN is rcnt below NRUN. The slow toggle
+//             cannot alias to a still one at any ratio of CLK8 above 16 / NRUN of PCLK.
+//   soft      PCLK -> the controller's reset (in the top): soft_q, a flop, combined with the
+//             pin rst_n into the controller's rst_n, which asserts its reset synchroniser at
+//             once and is released at CLK8 edges.
+// CLR_BUSY is high from the write that asks a clear until a snapshot requested after the
+// controller acted on it has arrived (w1: acted, no request since; w2: that request in
+// flight).
+//
+// Every flip-flop has an asynchronous active-low reset to a constant; there is no latch.
+
+`timescale 1ps/1ps
+
+module tadlo_regs #(
+    parameter int NRUN = 64          // PCLK cycles without a CLK8 toggle: CLK8 not running
+) (
+    // APB3 slave, PCLK domain
+    input  logic        PCLK,
+    input  logic        PRESETn,
+    input  logic        PSEL,
+    input  logic        PENABLE,
+    input  logic        PWRITE,
+    input  logic [7:0]  PADDR,
+    input  logic [31:0] PWDATA,
+    output logic [31:0] PRDATA,
+    output logic        PREADY,
+    output logic        PSLVERR,
+    // To the controller's reset (PCLK domain, combined with the pin reset in the top)
+    output logic        soft_reset,
+    // The controller's side, CLK8 domain
+    input  logic        clk8,
+    output logic        en,
+    output logic        force_en,
+    output logic [8:0]  force_pos_e,
+    output logic [8:0]  force_pos_o,
+    output logic        lol_e_clr,
+    output logic        lol_o_clr,
+    output logic        sat_e_clr,
+    output logic        sat_o_clr,
+    output logic        err_clr,
+    output logic        low_room_clr,
+    input  logic [2:0]  state,
+    input  logic        lock_e,
+    input  logic        lock_o,
+    input  logic        lock,
+    input  logic        lol_e,
+    input  logic        lol_o,
+    input  logic        sat_e,
+    input  logic        sat_o,
+    input  logic        sat_e_sticky,
+    input  logic        sat_o_sticky,
+    input  logic        err,
+    input  logic [1:0]  err_cause,
+    input  logic        err_sticky,
+    input  logic [1:0]  err_sticky_cause,
+    input  logic        low_room,
+    input  logic [8:0]  pos_e,
+    input  logic [8:0]  pos_o
+);
+    if (NRUN < 8 || NRUN > 127) begin : g_bad_nrun
+        $error("tadlo_regs: NRUN = %0d must lie in 8 .. 127", NRUN);
+    end
+
+    // ---------------------------------------------------------------- the map
+    localparam logic [7:0] A_ID = 8'h00, A_CONTROL = 8'h04, A_FORCE_POS = 8'h08, A_POS = 8'h0C,
+                           A_STATUS = 8'h10, A_STICKY = 8'h14, A_ERROR = 8'h18;
+    localparam logic [31:0] ID_VALUE = 32'h5444_4C01;     // "TDL", map version 1
+    // The snapshot's bits (the controller's ports, all from one CLK8 edge).
+    localparam int B_LOCK = 0, B_LOCK_E = 1, B_LOCK_O = 2, B_SAT_E = 3, B_SAT_O = 4, B_LOL_E = 5,
+                   B_LOL_O = 6, B_SAT_E_ST = 7, B_SAT_O_ST = 8, B_LOW_ROOM = 9, B_ERR = 10,
+                   B_CAUSE = 11, B_ERR_ST = 13, B_ST_CAUSE = 14, B_STATE = 16, B_POS_E = 19,
+                   B_POS_O = 28, SW = 37;
+    // The clears, in the controller's order: lol_e, lol_o, sat_e, sat_o, err, low_room.
+    localparam int NX = 6;
+
+    // ---------------------------------------------------------------- flops, PCLK domain
+    logic [1:0]    rp;              // PRESETn's reset synchroniser
+    logic          prst_i;          // PCLK domain's reset, active low
+    logic          en_q, soft_q, frc_q;
+    logic [8:0]    fpe_q, fpo_q;
+    logic          sreq;            // snapshot request
+    logic [1:0]    sack_s;          // snapshot ack, synchronised
+    logic [SW-1:0] snap_q;          // the snapshot, PCLK copy
+    logic [NX-1:0] cpend, chold;    // clears asked, and the round in flight
+    logic          creq;
+    logic [1:0]    cack_s;
+    logic          w1, w2;          // a clear acted: awaiting a snapshot request / its arrival
+    logic [2:0]    act_s;           // CLK8 activity toggle, synchronised, then its last value
+    logic [6:0]    rcnt;            // PCLK cycles since act_s last changed, up to NRUN
+
+    // ---------------------------------------------------------------- flops, CLK8 domain
+    logic [1:0]    r8;              // PRESETn's reset synchroniser
+    logic          rst8_i;          // CLK8 domain's reset, active low
+    logic [1:0]    en_s;
+    logic          en8;
+    logic          frc8;
+    logic [8:0]    fpe8, fpo8;
+    logic [1:0]    sreq_s;
+    logic          sack;
+    logic [SW-1:0] snap8;
+    logic [1:0]    creq_s;
+    logic [NX-1:0] hold8, clr8;    // the round's clears; clr8 = hold8 while the round lasts
+    logic          cact;
+    logic [1:0]    ccnt;
+    logic          cack;
+    logic [4:0]    acnt;            // activity counter; bit 4 is the toggle
+
+    // ---------------------------------------------------------------- bus decode
+    logic        acc, wr, bad, ro_reg, frc_lock;
+    logic [31:0] rdata;
+    logic [NX-1:0] w1c;             // clears asked by this write
+    logic        run, busy;
+
+    assign acc = PSEL & PENABLE;
+    assign run = (rcnt != 7'(NRUN));
+    assign busy = creq | (|cpend) | w1 | w2;
+
+    always_comb begin
+        rdata = 32'd0;
+        bad = 1'b0;
+        ro_reg = 1'b0;
+        unique case (PADDR)
+            A_ID:        begin rdata = ID_VALUE; ro_reg = 1'b1; end
+            A_CONTROL:   rdata = {29'd0, frc_q, soft_q, en_q};
+            A_FORCE_POS: rdata = {7'd0, fpo_q, 7'd0, fpe_q};
+            A_POS:       begin
+                             rdata = {7'd0, snap_q[B_POS_O +: 9], 7'd0, snap_q[B_POS_E +: 9]};
+                             ro_reg = 1'b1;
+                         end
+            A_STATUS:    begin
+                             rdata = {14'd0, busy, run, 5'd0, snap_q[B_STATE +: 3], 3'd0,
+                                      snap_q[B_SAT_O], snap_q[B_SAT_E], snap_q[B_LOCK_O],
+                                      snap_q[B_LOCK_E], snap_q[B_LOCK]};
+                             ro_reg = 1'b1;
+                         end
+            A_STICKY:    rdata = {27'd0, snap_q[B_LOW_ROOM], snap_q[B_SAT_O_ST], snap_q[B_SAT_E_ST],
+                                  snap_q[B_LOL_O], snap_q[B_LOL_E]};
+            A_ERROR:     rdata = {21'd0, snap_q[B_ST_CAUSE +: 2], snap_q[B_ERR_ST], 5'd0,
+                                  snap_q[B_CAUSE +: 2], snap_q[B_ERR]};
+            default:     bad = 1'b1;
+        endcase
+    end
+
+    // A force change while enabled: FORCE_POS written, or CONTROL.FORCE changed.
+    assign frc_lock = en_q & ((PADDR == A_FORCE_POS) | ((PADDR == A_CONTROL) & (PWDATA[2] != frc_q)));
+    assign PREADY  = 1'b1;
+    assign PSLVERR = acc & (bad | (PWRITE & (ro_reg | frc_lock)));
+    assign PRDATA  = (acc & ~PWRITE & ~bad) ? rdata : 32'd0;
+    assign wr      = acc & PWRITE & ~bad & ~ro_reg & ~frc_lock;
+    assign w1c     = !wr ? '0 :
+                     (PADDR == A_STICKY) ? {PWDATA[4], 1'b0, PWDATA[3], PWDATA[2], PWDATA[1], PWDATA[0]} :
+                     (PADDR == A_ERROR)  ? {1'b0, PWDATA[8], 4'd0} : '0;
+
+    // Reserved bits of PWDATA: ignored (the map's rule).
+    logic unused_pwdata;
+    assign unused_pwdata = ^{PWDATA[31:25], PWDATA[15:9]};
+
+    // ---------------------------------------------------------------- PCLK domain
+    always_ff @(posedge PCLK or negedge PRESETn)
+        if (!PRESETn) rp <= 2'b00;
+        else          rp <= {rp[0], 1'b1};
+    assign prst_i = rp[1];
+
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            en_q <= 1'b0;  soft_q <= 1'b0;  frc_q <= 1'b0;  fpe_q <= 9'd0;  fpo_q <= 9'd0;
+        end else if (wr && PADDR == A_CONTROL) begin
+            en_q <= PWDATA[0];  soft_q <= PWDATA[1];  frc_q <= PWDATA[2];
+        end else if (wr && PADDR == A_FORCE_POS) begin
+            fpe_q <= PWDATA[8:0];  fpo_q <= PWDATA[24:16];
+        end
+
+    // Snapshot handshake, PCLK half.
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            sreq <= 1'b0;  sack_s <= 2'b00;  snap_q <= '0;
+        end else begin
+            sack_s <= {sack_s[0], sack};
+            if (sreq && sack_s[1]) begin
+                snap_q <= snap8;
+                sreq <= 1'b0;
+            end else if (!sreq && !sack_s[1]) begin
+                sreq <= 1'b1;
+            end
+        end
+
+    // Clear handshake, PCLK half, and CLR_BUSY's two flags.
+    logic start, acted, sreq_rise, snap_cap;
+    assign start     = !creq && !cack_s[1] && (|cpend);
+    assign acted     = creq && cack_s[1];
+    assign sreq_rise = !sreq && !sack_s[1];
+    assign snap_cap  = sreq && sack_s[1];
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            cpend <= '0;  chold <= '0;  creq <= 1'b0;  cack_s <= 2'b00;  w1 <= 1'b0;  w2 <= 1'b0;
+        end else begin
+            cack_s <= {cack_s[0], cack};
+            if (start) begin
+                chold <= cpend;
+                cpend <= w1c;
+                creq <= 1'b1;
+            end else begin
+                cpend <= cpend | w1c;
+                if (acted) creq <= 1'b0;
+            end
+            w1 <= (w1 & ~sreq_rise) | acted;
+            w2 <= (w2 & ~snap_cap) | (w1 & sreq_rise);
+        end
+
+    // CLK8 activity, PCLK half.
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            act_s <= 3'b000;  rcnt <= 7'(NRUN);
+        end else begin
+            act_s <= {act_s[1], act_s[0], acnt[4]};
+            if (act_s[2] != act_s[1])  rcnt <= 7'd0;
+            else if (rcnt != 7'(NRUN)) rcnt <= rcnt + 7'd1;
+        end
+
+    assign soft_reset = soft_q;
+
+    // ---------------------------------------------------------------- CLK8 domain
+    always_ff @(posedge clk8 or negedge PRESETn)
+        if (!PRESETn) r8 <= 2'b00;
+        else          r8 <= {r8[0], 1'b1};
+    assign rst8_i = r8[1];
+
+    // Enable and the force copy.
+    always_ff @(posedge clk8 or negedge rst8_i)
+        if (!rst8_i) begin
+            en_s <= 2'b00;  en8 <= 1'b0;  frc8 <= 1'b0;  fpe8 <= 9'd0;  fpo8 <= 9'd0;
+        end else begin
+            en_s <= {en_s[0], en_q};
+            en8 <= en_s[1];
+            if (en_s[1] && !en8) begin
+                frc8 <= frc_q;  fpe8 <= fpe_q;  fpo8 <= fpo_q;
+            end
+        end
+
+    // Snapshot handshake, CLK8 half: the controller's ports, packed as B_*.
+    logic [SW-1:0] snap_in;
+    assign snap_in = {pos_o, pos_e, state, err_sticky_cause, err_sticky, err_cause, err, low_room,
+                      sat_o_sticky, sat_e_sticky, lol_o, lol_e, sat_o, sat_e, lock_o, lock_e, lock};
+    always_ff @(posedge clk8 or negedge rst8_i)
+        if (!rst8_i) begin
+            sreq_s <= 2'b00;  sack <= 1'b0;  snap8 <= '0;
+        end else begin
+            sreq_s <= {sreq_s[0], sreq};
+            if (sreq_s[1] && !sack) snap8 <= snap_in;
+            sack <= sreq_s[1];
+        end
+
+    // Clear handshake, CLK8 half: hold8 copies chold at the round's first edge (no logic
+    // between the PCLK flop and it, only an enable), cact marks the round, clr8 is both.
+    always_ff @(posedge clk8 or negedge rst8_i)
+        if (!rst8_i) begin
+            creq_s <= 2'b00;  hold8 <= '0;  cact <= 1'b0;  ccnt <= 2'd0;  cack <= 1'b0;
+        end else begin
+            creq_s <= {creq_s[0], creq};
+            if (creq_s[1] && !cact) hold8 <= chold;
+            cact <= creq_s[1];
+            if (creq_s[1]) begin
+                if (ccnt != 2'd3) ccnt <= ccnt + 2'd1;
+                cack <= (ccnt == 2'd3);
+            end else begin
+                ccnt <= 2'd0;  cack <= 1'b0;
+            end
+        end
+    assign clr8 = cact ? hold8 : '0;
+
+    // CLK8 activity, CLK8 half.
+    always_ff @(posedge clk8 or negedge rst8_i)
+        if (!rst8_i) acnt <= 5'd0;
+        else         acnt <= acnt + 5'd1;
+
+    assign en = en8;
+    assign force_en = frc8;
+    assign force_pos_e = fpe8;
+    assign force_pos_o = fpo8;
+    assign {low_room_clr, err_clr, sat_o_clr, sat_e_clr, lol_o_clr, lol_e_clr} = clr8;
+endmodule

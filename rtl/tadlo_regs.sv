@@ -129,6 +129,10 @@ module tadlo_regs #(
     logic          prst_i;          // PCLK domain's reset, active low
     logic          en_q, soft_q, frc_q;
     logic [8:0]    fpe_q, fpo_q;
+    logic          en_r;            // ENABLE's request to the CLK8 domain
+    logic [1:0]    eack_s;          // its echo (en8), synchronised
+    logic          frc_a;           // the force configuration as the CLK8 side loads it
+    logic [8:0]    fpe_a, fpo_a;
     logic          sreq;            // snapshot request
     logic [1:0]    sack_s;          // snapshot ack, synchronised
     logic [SW-1:0] snap_q;          // the snapshot, PCLK copy
@@ -268,6 +272,22 @@ module tadlo_regs #(
             else if (rcnt != 7'(NRUN)) rcnt <= rcnt + 7'd1;
         end
 
+    // ENABLE's four-phase handshake and the force configuration it carries: en_r rises
+    // while ENABLE is 1 and the echo is low, falls while ENABLE is 0 and the echo is high;
+    // the applied copy follows the registers only while both are low (no load can be
+    // pending in the CLK8 domain then), so it is still from en_r's rise until its echo.
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            en_r <= 1'b0;  eack_s <= 2'b00;  frc_a <= 1'b0;  fpe_a <= 9'd0;  fpo_a <= 9'd0;
+        end else begin
+            eack_s <= {eack_s[0], en8};
+            if (en_q && !en_r && !eack_s[1])      en_r <= 1'b1;
+            else if (!en_q && en_r && eack_s[1])  en_r <= 1'b0;
+            if (!en_r && !eack_s[1]) begin
+                frc_a <= frc_q;  fpe_a <= fpe_q;  fpo_a <= fpo_q;
+            end
+        end
+
     assign soft_reset = soft_q;
 
     // ---------------------------------------------------------------- CLK8 domain
@@ -281,10 +301,10 @@ module tadlo_regs #(
         if (!rst8_i) begin
             en_s <= 2'b00;  en8 <= 1'b0;  frc8 <= 1'b0;  fpe8 <= 9'd0;  fpo8 <= 9'd0;
         end else begin
-            en_s <= {en_s[0], en_q};
+            en_s <= {en_s[0], en_r};
             en8 <= en_s[1];
             if (en_s[1] && !en8) begin
-                frc8 <= frc_q;  fpe8 <= fpe_q;  fpo8 <= fpo_q;
+                frc8 <= frc_a;  fpe8 <= fpe_a;  fpo8 <= fpo_a;
             end
         end
 

@@ -56,7 +56,7 @@ import sys
 
 import numpy as np
 
-from tadlo import cosim, measure
+from tadlo import cdc, cosim, measure, regbench
 from tadlo.model import TOP, ModelError, Params, even_lock_position, odd_lock_position, \
     read_params_file
 
@@ -626,42 +626,77 @@ def vl_figures(runs):
     return reset_bits, release_bits, trace_differs, nonzero
 
 
-def verilator_reset_test(build, seeds=VL_SEEDS):
-    """tb/tb_reset_vl.sv under Verilator from random initial states, one run a seed."""
+def _verilator_seeds(build, tb, sources, sub, seeds):
+    """Build tb (a module of tb/NAME.sv) with sources under Verilator from random initial
+    states and run it once a seed; the parsed runs (parse_vl)."""
     exe = shutil.which("verilator")
     if exe is None:
         raise RuntimeError("verilator is not on PATH")
-    mdir = pathlib.Path(build) / "vl"
+    mdir = pathlib.Path(build) / sub
     if mdir.exists():
         shutil.rmtree(mdir)
-    srcs = [str(ROOT / "rtl" / f) for f in CTRL_SOURCES] + [str(ROOT / "tb" / "tb_reset_vl.sv")]
+    srcs = [str(ROOT / "rtl" / f) for f in sources] + [str(ROOT / "tb" / f"{tb}.sv")]
     # --x-initial-edge: a flop's move from its random start value counts as an edge, as in an
     # event-driven simulator. The controller's flops are reset by the reset synchroniser's
     # output, a level that may start low: without it a flop whose reset starts (and stays)
     # asserted would never see the edge that the level-sensitive reset of the hardware needs.
     cmd = [exe, "--binary", "--timing", "-Wno-fatal", "--x-initial", "unique", "--x-assign", "unique",
            "--x-initial-edge",
-           "--top-module", "tb_reset_vl", "-Mdir", str(mdir), "-o", "vtb", "-j", "1",
+           "--top-module", tb, "-Mdir", str(mdir), "-o", "vtb", "-j", "1",
            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", *srcs]
-    log = pathlib.Path(build) / "vl_build.log"
+    log = pathlib.Path(build) / f"{sub}_build.log"
     with open(log, "w") as fh:
         r = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT, timeout=1200,
                            env=dict(os.environ, TMPDIR="/tmp"))
     if r.returncode != 0:
-        raise RuntimeError(f"the Verilator build failed (log {log})")
+        raise RuntimeError(f"the Verilator build of {tb} failed (log {log})")
     runs = []
-    with open(pathlib.Path(build) / "vl_runs.log", "w") as fh:
+    with open(pathlib.Path(build) / f"{sub}_runs.log", "w") as fh:
         for sd in seeds:
             out = subprocess.run([str(mdir / "vtb"), f"+verilator+seed+{sd}", "+verilator+rand+reset+2"],
                                  capture_output=True, text=True, timeout=300)
             fh.write(f"# seed {sd}\n{out.stdout}{out.stderr}")
             if out.returncode != 0:
-                raise RuntimeError(f"the Verilator run of seed {sd} failed")
+                raise RuntimeError(f"the Verilator run of {tb}, seed {sd}, failed")
             try:
                 runs.append(parse_vl(out.stdout))
             except ValueError as exc:
-                raise RuntimeError(f"the Verilator run of seed {sd}: {exc}") from None
-    return vl_figures(runs)
+                raise RuntimeError(f"the Verilator run of {tb}, seed {sd}: {exc}") from None
+    return runs
+
+
+def verilator_reset_test(build, seeds=VL_SEEDS):
+    """tb/tb_reset_vl.sv under Verilator from random initial states, one run a seed."""
+    return vl_figures(_verilator_seeds(build, "tb_reset_vl", CTRL_SOURCES, "vl", seeds))
+
+
+LOGIC_SOURCES = CTRL_SOURCES + ("tadlo_regs.sv", "tadlo_logic.sv")   # top tadlo_logic
+# tb_logic_vl's reset_state: the register block's PCLK flops (one word, rcnt, at NRUN = 64,
+# in its last 7 bits), its CLK8 flops (all 0), then the controller's.
+LOGIC_RESET_WORDS = (0x40, 0x0)
+
+
+def logic_vl_figures(runs):
+    """From tb_logic_vl's runs: (reset_bits, release_bits, trace_differs, wrong_reset_words):
+    the bits of the three words that depend on the seed in reset and after the release,
+    whether the output traces differ, and how many of the register block's two words differ
+    from their reset value (LOGIC_RESET_WORDS) in the first run."""
+    if len(runs) < 2:
+        raise ValueError("the random-state test needs at least two seeds")
+    for r in runs:
+        if len(r["reset_state"]) != 3 or len(r["release_state"]) != 3:
+            raise ValueError("tb_logic_vl printed a state of other than three words")
+    reset_bits = sum(seed_dependent_bits([r["reset_state"][i] for r in runs]) for i in range(3))
+    release_bits = sum(seed_dependent_bits([r["release_state"][i] for r in runs]) for i in range(3))
+    trace_differs = len({r["trace"] for r in runs}) > 1
+    wrong = sum(int(runs[0]["reset_state"][i], 16) != LOGIC_RESET_WORDS[i] for i in range(2))
+    return reset_bits, release_bits, trace_differs, wrong
+
+
+def verilator_logic_test(build, seeds=VL_SEEDS):
+    """tb/tb_logic_vl.sv (tadlo_logic: the controller and the register block) under Verilator
+    from random initial states, one run a seed."""
+    return logic_vl_figures(_verilator_seeds(build, "tb_logic_vl", LOGIC_SOURCES, "vl_logic", seeds))
 
 
 SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
@@ -937,6 +972,84 @@ def yosys_reset_check(build):
     return total, unreset, problems
 
 
+# The top's clocks and the domain of each other input read by a flop (None: asynchronous).
+LOGIC_CLOCKS = ("clk8", "PCLK")
+LOGIC_PORT_DOMAINS = {"PSEL": "PCLK", "PENABLE": "PCLK", "PWRITE": "PCLK", "PADDR": "PCLK", "PWDATA": "PCLK",
+                      "pd_late": None, "dd_high": None}
+# Every synchroniser the top must have, by its first flop's name (a prefix of its label).
+LOGIC_SYNCS = ("u_ctrl.y", "u_ctrl.dd_s1", "u_regs.en_s", "u_regs.eack_s", "u_regs.sreq_s", "u_regs.sack_s",
+               "u_regs.creq_s", "u_regs.cack_s", "u_regs.act_s")
+LOGIC_RESET_SYNCS = ("u_ctrl.rs", "u_regs.prst_i", "u_regs.r8")
+
+
+def yosys_logic_check(build):
+    """yosys: read_slang, generic synthesis of tadlo_logic (the controller and the register
+    block), flattened. Returns (flops, flops without an asynchronous reset, crossing problems,
+    crossings found, reset problems, reset synchronisers found)."""
+    exe = shutil.which("yosys")
+    if exe is None:
+        raise RuntimeError("yosys is not on PATH")
+    srcs = " ".join(str(ROOT / "rtl" / f) for f in LOGIC_SOURCES)
+    stat = pathlib.Path(build) / "yosys_logic_stat.txt"
+    js = pathlib.Path(build) / "yosys_logic.json"
+    for f in (stat, js):
+        if f.exists():
+            f.unlink()
+    script = (f"read_slang {srcs}; hierarchy -top tadlo_logic; proc; check -assert; "
+              f"synth -top tadlo_logic -flatten; tee -q -o {stat} stat; write_json {js}")
+    log = pathlib.Path(build) / "yosys_logic.log"
+    with open(log, "w") as fh:
+        r = subprocess.run([exe, "-p", script], stdout=fh, stderr=subprocess.STDOUT, cwd=ROOT,
+                           timeout=1200, env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0 or not stat.exists() or not js.exists():
+        raise RuntimeError(f"the yosys synthesis of tadlo_logic failed (log {log})")
+    try:
+        total, unreset = classify_flops(stat.read_text())
+        with open(js) as fh:
+            net = json.load(fh)
+        x_prob, x_found = cdc.crossings(net, LOGIC_CLOCKS, LOGIC_PORT_DOMAINS, "tadlo_logic")
+        r_prob, r_syncs = cdc.reset_structure(net, "tadlo_logic")
+    except (ValueError, KeyError) as exc:
+        raise RuntimeError(f"yosys netlist {js}: {exc}") from None
+    if total == 0:
+        raise RuntimeError(f"yosys statistics {stat}: no flip-flop found")
+    return total, unreset, x_prob, x_found, r_prob, r_syncs
+
+
+def logic_checks(chk, regs, vl, ys):
+    """The checks of the register block and the top: the register bench's, Verilator's from
+    random initial states, and yosys's structure of the crossings and resets."""
+    for ok, name, detail in regs:
+        chk.add(ok, "registers: " + name, detail)
+    vl_reset, vl_release, vl_trace, vl_wrong = vl
+    chk.add(vl_reset == 0 and vl_wrong == 0,
+            f"Verilator, tadlo_logic, {len(VL_SEEDS)} random initial states: every flop (register block "
+            f"and controller) at its reset value in reset",
+            f"({vl_reset} flop bits depend on the seed; {vl_wrong} of the register block's two words off "
+            f"their reset value)")
+    chk.add(vl_release == 0 and not vl_trace,
+            f"Verilator, tadlo_logic, {len(VL_SEEDS)} random initial states: the same state after the release "
+            f"and the same bus and outputs over the run (CLK8 stopped and restarted, soft reset)",
+            f"({vl_release} flop bits differ 2 us after the release; traces {'differ' if vl_trace else 'identical'})")
+    total, unreset, x_prob, x_found, r_prob, r_syncs = ys
+    chk.add(unreset == 0, "yosys synthesis of tadlo_logic: every flip-flop has an asynchronous reset to a constant",
+            f"({unreset} of {total} flip-flops without one)")
+    syncs = [n for n, k in x_found if k == "synchroniser"]
+    caps = [n for n, k in x_found if k == "qualified capture"]
+    missing = [p for p in LOGIC_SYNCS if not any(n.startswith(p) for n in syncs)]
+    chk.add(not x_prob and not missing,
+            "yosys netlist of tadlo_logic: every crossing (clk8 <-> PCLK, pd_late, dd_high) enters a two-flop "
+            "synchroniser or a qualified capture, with no logic between",
+            f"({len(x_prob)} problems{': ' + '; '.join(x_prob[:4]) if x_prob else ''}; "
+            f"{len(syncs)} synchronisers, {len(caps)} captured bits; missing {missing or 'none'})")
+    missing_r = [p for p in LOGIC_RESET_SYNCS if not any(n.startswith(p) for n in r_syncs)]
+    chk.add(not r_prob and not missing_r,
+            "yosys netlist of tadlo_logic: every flop reset by a reset synchroniser on its own clock; the raw "
+            "resets (rst_n with SOFT_RESET, PRESETn) only into the synchronisers' flops",
+            f"({len(r_prob)} problems{': ' + '; '.join(r_prob[:4]) if r_prob else ''}; synchronisers "
+            f"{', '.join(r_syncs)}; missing {missing_r or 'none'})")
+
+
 def main(params: Params, build_dir=None):
     build = pathlib.Path(build_dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     build.mkdir(parents=True, exist_ok=True)
@@ -968,7 +1081,10 @@ def main(params: Params, build_dir=None):
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
         vl_reset, vl_release, vl_trace, vl_nonzero = verilator_reset_test(build)
         y_total, y_unreset, y_sync = yosys_reset_check(build)
-    except (cosim.CosimError, ModelError, RuntimeError, subprocess.SubprocessError, OSError,
+        regs = regbench.run(build)
+        vl_logic = verilator_logic_test(build)
+        ys_logic = yosys_logic_check(build)
+    except (regbench.RegbenchError, cosim.CosimError, ModelError, RuntimeError, subprocess.SubprocessError, OSError,
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
         return 2
@@ -992,6 +1108,8 @@ def main(params: Params, build_dir=None):
             "flop alone; rst_n into the reset synchroniser's two flops alone",
             f"({len(y_sync)} problems{': ' + '; '.join(y_sync[:4]) if y_sync else ''}; inputs "
             f"{', '.join(ASYNC_INPUTS)})")
+    print("Register block and top (tadlo_regs, tadlo_logic; the map from docs/registers.md):")
+    logic_checks(chk, regs, vl_logic, ys_logic)
     n = len(chk.failed)
     print(f"lock from reset, worst (input cycles): even {max(worst['4.8'][0], worst['3.2'][0])}, "
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")
@@ -1003,7 +1121,7 @@ def main(params: Params, build_dir=None):
     if chk.misses:
         print("listed misses (coverage, not failures): " + "; ".join(chk.misses))
     print(f"failures = {n}")
-    print(f"reset_unknown_outputs = {ic_unknown + vl_reset}")
+    print(f"reset_unknown_outputs = {ic_unknown + vl_reset + vl_logic[0]}")
     return 0
 
 

@@ -188,3 +188,29 @@ def test_cases_take_clk8_cycles_from_the_parameters():
         assert t_step == pytest.approx(60 * n * 1e6 / 4800.0)
         extra = logicbench.cases_for(p)[3]
         assert extra[1]["cycles"] == n * 260          # the enable case, 260 CLK8
+
+
+# ---- tb_logic_vl's figures
+
+def logic_run(reset, release, trace):
+    return {"reset_state": tuple(reset), "release_state": tuple(release), "trace": (trace,)}
+
+
+def test_logic_vl_figures_known_answers():
+    good = logic_run(("40", "00", "f3"), ("12", "34", "56"), "aa")
+    assert logicbench.logic_vl_figures([good, good]) == (0, 0, False, 0)
+    # one bit of the CLK8 word and two of the controller's depend on the seed, the trace too
+    other = logic_run(("40", "01", "f0"), ("12", "34", "56"), "ab")
+    assert logicbench.logic_vl_figures([good, other]) == (3, 0, True, 0)
+    # the PCLK word off its reset value (rcnt not at NRUN) in the first run
+    off = logic_run(("00", "00", "f3"), ("12", "34", "56"), "aa")
+    assert logicbench.logic_vl_figures([off, good])[3] == 1
+
+
+def test_logic_vl_figures_garbled():
+    good = logic_run(("40", "00", "f3"), ("12", "34", "56"), "aa")
+    short = logic_run(("40", "00"), ("12", "34"), "aa")
+    with pytest.raises(ValueError):
+        logicbench.logic_vl_figures([good, short])
+    with pytest.raises(ValueError):
+        logicbench.logic_vl_figures([good])

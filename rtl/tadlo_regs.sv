@@ -21,15 +21,20 @@
 // ---------------------------------------------------------------- crossings
 // Every crossing leaves a flop of one domain and enters a flop of the other with no logic
 // between them (bench logic checks that on yosys's netlist):
-//   en        PCLK -> CLK8, a level: en_s (two flops), then en8 (a third flop), which drives
-//             the controller's en (its own synchroniser re-times a synchronous signal).
-//   force     PCLK -> CLK8, quasi-static and qualified: FORCE and FORCE_POS do not change
-//             while ENABLE is 1 (the bus refuses such writes), and they change at the latest
-//             at the PCLK edge that sets ENABLE; the CLK8 copies (frc8, fpe8, fpo8) load them
-//             once, at the CLK8 edge where en8 rises (en_s[1] high, en8 low), which is at least
-//             two CLK8 edges after ENABLE rose: their sources have been still for two CLK8
-//             periods and stay still while the copy holds them. The controller reads the copy
-//             when it leaves RESET, after its own synchroniser has seen en8's rise.
+//   enable    PCLK -> CLK8, a four-phase handshake: en_r (PCLK) rises while ENABLE is 1 and
+//             its echo is low, and falls while ENABLE is 0 and its echo is high; en_r -> en_s
+//             (two CLK8 flops) -> en8 (a third flop), which drives the controller's en (whose
+//             own synchroniser re-times a synchronous signal); en8 -> eack_s (two PCLK flops),
+//             the echo. While CLK8 is stopped the bus keeps taking ENABLE; en_r follows it
+//             once the echo allows.
+//   force     PCLK -> CLK8, carried by the enable's handshake: the applied copy (frc_a,
+//             fpe_a, fpo_a) follows FORCE and FORCE_POS only while en_r and its echo are both
+//             low, so it is still from en_r's rise until en_r has fallen and its echo with it;
+//             the CLK8 copy (frc8, fpe8, fpo8) loads it once, at the CLK8 edge where en8 rises
+//             (en_s[1] high, en8 low), at least two CLK8 edges after en_r rose, with no logic
+//             between (an enable only). The controller reads the CLK8 copy when it leaves
+//             RESET, after its own synchroniser has seen en8's rise; the copy changes only at
+//             en8's rises. The bus also refuses a force change while ENABLE is 1 (the map).
 //   snapshot  CLK8 -> PCLK, the controller's status and positions (SW bits) by a four-phase
 //             handshake: sreq (PCLK) -> sreq_s (two CLK8 flops); at the edge where sreq_s[1]
 //             is high and sack low, snap8 loads the controller's ports and sack rises;
@@ -41,16 +46,20 @@
 //   clears    PCLK -> CLK8, the six write-1-to-clear requests by a four-phase handshake: a 1
 //             written to a W1C bit sets its bit of cpend; when no round is in flight (creq and
 //             cack_s[1] low) chold loads cpend, cpend is emptied and creq rises; creq ->
-//             creq_s (two CLK8 flops); while creq_s[1] is high clr8 holds chold (still since
-//             before creq rose) and drives the controller's clear inputs; cack rises at the
-//             fourth CLK8 edge of the round, after the controller's clear has acted (its two
-//             synchroniser flops and the state: the third edge); cack -> cack_s (two PCLK
-//             flops); creq falls, clr8 and cack fall when creq_s[1] does. clr8 is high for at
-//             least four CLK8 periods, the controller needs two.
-//   activity  CLK8 -> PCLK, a level: act8 (bit 4 of a CLK8 counter, so it changes every 16
-//             CLK8 edges) -> act_s (two PCLK flops, a third for the change); rcnt counts PCLK
-//             cycles since the last change and CLK8_RUN is rcnt below NRUN. The slow toggle
-//             cannot alias to a still one at any ratio of CLK8 above 16 / NRUN of PCLK.
+//             creq_s (two CLK8 flops); at the round's first CLK8 edge (creq_s[1] high, cact
+//             low) hold8 loads chold (still since before creq rose; an enable, no logic
+//             between), and cact rises; clr8 = hold8 while cact is high drives the
+//             controller's clear inputs; cack rises at the fourth CLK8 edge of the round,
+//             after the controller's clear has acted (its two synchroniser flops and the
+//             state: the third edge); cack -> cack_s (two PCLK flops); creq falls, cact and
+//             cack fall when creq_s[1] does. clr8 is high for at least four CLK8 periods, the
+//             controller needs two.
+//   activity  CLK8 -> PCLK, a level: acnt[4] (bit 4 of a CLK8 counter, so it changes every
+//             16 CLK8 edges) -> act_s (two PCLK flops, a third for the change); rcnt counts
+//             PCLK cycles since the last change and CLK8_RUN is rcnt below NRUN. Each level
+//             lasts 16 CLK8 periods, longer than a PCLK period while CLK8 is under 16 times
+//             PCLK (1.6 GHz at 100 MHz), so PCLK samples every level and the toggle cannot
+//             alias to a still one; a CLK8 under 16 / NRUN of PCLK reads as not running.
 //   soft      PCLK -> the controller's reset (in the top): soft_q, a flop, combined with the
 //             pin rst_n into the controller's rst_n, which asserts its reset synchroniser at
 //             once and is released at CLK8 edges.

@@ -75,18 +75,21 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 - The controller runs on CLK8 (the input clock / 8: 400 to 600 MHz). POS, STATUS (but
   CLK8_RUN and CLR_BUSY), STICKY and ERROR are one snapshot of the controller's ports, all taken
   at the same CLK8 edge and passed to PCLK by a handshake; the register block asks for a new
-  one as soon as the last has arrived (a four-phase handshake: about 6 PCLK and 6 CLK8 cycles a
-  round), so a read returns the controller's state of at most about 10 PCLK and 6 CLK8 cycles
-  before (under 120 ns at 100 MHz and 400 MHz). A live
+  one as soon as the last has arrived (a four-phase handshake: at most 6 PCLK and 6 CLK8
+  cycles a round), so a read returns the controller's state of at most about 9 PCLK and 6 CLK8
+  cycles before (about 105 ns at 100 MHz and 400 MHz). A live
   flag that is set and cleared between two snapshots is not seen; its sticky copy is.
 - A 1 written to a W1C bit asks the controller for that clear; the request is passed by a
   handshake and held in the CLK8 domain until the controller has acted on it (at least two
   CLK8 periods, as the controller needs). A clear asked while another is in flight joins the
   next round. A set wins over a clear at the same CLK8 edge (the controller's rule), so a flag
   whose cause persists reads 1 again after the clear.
-- ENABLE reaches the controller through a two-flop synchroniser; FORCE and FORCE_POS are held
-  while ENABLE is 1 and copied into the CLK8 domain at the CLK8 edge where the synchronised
-  ENABLE rises, so the controller reads a stable copy when it leaves RESET.
+- ENABLE reaches the controller by a handshake (two flops each way); FORCE and FORCE_POS are
+  copied into the CLK8 domain at the CLK8 edge where the synchronised ENABLE rises, from a copy
+  that holds still through the handshake, so the controller reads a stable copy when it leaves
+  RESET: a calibration uses the force configuration written before the ENABLE that started
+  it. A write to ENABLE made while CLK8 is stopped completes on the bus and reaches the
+  controller when CLK8 runs.
 - SOFT_RESET asserts the controller's reset at once (asynchronously, through its own reset
   synchroniser) and its release takes effect at the second CLK8 edge after it, as rst_n's.
 - CLK8_RUN: the CLK8 domain toggles a bit every 16 CLK8 edges; the PCLK domain synchronises it

@@ -18,7 +18,10 @@
 # cadence monitors), and the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (with the code
 # registers' and the status cases), tb/tb_reset_vl.sv under Verilator from random initial
 # states (8 fixed seeds), and yosys's synthesis checked for flops without a reset and for the
-# synchronisers' structure. Prints one line a check, then failures = N and reset_unknown_outputs = N
+# synchronisers' structure; then the register block on its APB3 port (top tadlo_logic: the
+# map read from docs/registers.md and checked register by register under Icarus, CLK8 stopped
+# and restarted; tb/tb_logic_vl.sv under Verilator from random initial states; yosys's
+# structure of the crossings between PCLK and CLK8 and of the resets). Prints one line a check, then failures = N and reset_unknown_outputs = N
 # (Icarus's unknown outputs plus the flop bits whose reset value depends on the seed).
 # Exits 2 (no figure) when a case or a reset test could not run. Needs iverilog, cocotb,
 # verilator and yosys.

@@ -49,9 +49,10 @@
 //             creq_s (two CLK8 flops); at the round's first CLK8 edge (creq_s[1] high, cact
 //             low) hold8 loads chold (still since before creq rose; an enable, no logic
 //             between), and cact rises; clr8 = hold8 while cact is high drives the
-//             controller's clear inputs; cack rises at the fourth CLK8 edge of the round,
-//             after the controller's clear has acted (its two synchroniser flops and the
-//             state: the third edge); cack -> cack_s (two PCLK flops); creq falls, cact and
+//             controller's clear inputs; cack rises at the round's fourth CLK8 edge, the
+//             one at which the controller's clear acts (its two synchroniser flops at the
+//             second and third, its state at the fourth), so a snapshot asked after cack's
+//             echo shows it; cack -> cack_s (two PCLK flops); creq falls, cact and
 //             cack fall when creq_s[1] does. clr8 is high for at least four CLK8 periods, the
 //             controller needs two.
 //   activity  CLK8 -> PCLK, a level: acnt[4] (bit 4 of a CLK8 counter, so it changes every

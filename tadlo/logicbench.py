@@ -35,6 +35,13 @@ the d_cosim wrapper), compiled from its source and run as it is; tb/tb_reset_vl.
 the seed; and yosys's synthesis of the controller (read_slang), every flip-flop of which must
 have an asynchronous reset to a constant, and whose netlist must show each asynchronous input
 entering one flop that feeds one flop alone, and rst_n only the reset synchroniser.
+Then the register block and the top tadlo_logic (tadlo_ctrl with tadlo_regs, two clocks): the
+register bench (tadlo.regbench: the map parsed from docs/registers.md, every register's reset
+value, reads and writes, PSLVERR, W1C, force, loss of lock and error through the registers,
+the soft reset, CLK8 stopped and restarted, at two ratios of PCLK to CLK8), tb/tb_logic_vl.sv
+under Verilator from random initial states, and yosys's synthesis of tadlo_logic, every flop
+with an asynchronous reset, every crossing into a two-flop synchroniser or a qualified capture
+and every flop reset by a reset synchroniser of its own clock (tadlo.cdc).
 
 Prints one line per check (PASS or FAIL, with figures), one per coverage case (COVERED, or
 MISS: the stimulus did not exercise what it claims; listed at the end, not a failure), then

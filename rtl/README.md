@@ -5,6 +5,8 @@
 | tadlo_ctrl.sv | `tadlo_ctrl`: the reset's and the asynchronous inputs' synchronisers, the start-up sequencer with its enable, the even and odd searches, the code transfer, the tracking filters (one function for both loops), the duty detector's PRE / INT / CMP phases, lock, loss of lock, saturation and the error with its cause, the sticky status with its clears, all on CLK8 | yes |
 | tadlo_codes.sv | `tadlo_codes`: one line's code registers (C and F from its next position through tadlo_dec), a +-1 step across a segment boundary loaded in two halves, and the flag of the second half | yes (two instances inside tadlo_ctrl) |
 | tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_codes) |
+| tadlo_regs.sv | `tadlo_regs`: the register block, an APB3 slave on PCLK (the register page's map) with its half on CLK8 and every crossing between the two | yes (inside tadlo_logic) |
+| tadlo_logic.sv | `tadlo_logic`: the logic as one block, tadlo_ctrl and tadlo_regs, the controller's reset combined from rst_n and SOFT_RESET | yes (bench logic's yosys run; not yet read by the flow) |
 | tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
 The flow reads tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv with top `tadlo_ctrl`; it must
@@ -321,8 +323,81 @@ the decoder (failure note "Register paths missed setup on the controller with ta
 
 ### Not built yet
 
-- The register block (APB3 on its own bus clock) and the C bring-up library (signoff/pending,
-  register-block and c-library).
+- The C bring-up library (signoff/pending, c-library).
+
+## tadlo_logic and tadlo_regs: the register block
+
+    module tadlo_logic #(parameter int NC = 24) (
+        input  clk8, rst_n, pd_late, dd_high,
+        output [NC-1:0] ce, output [15:0] fe, output [NC-1:0] co, output [15:0] fo,
+        output pre, intg, cmp,
+        input  PCLK, PRESETn, PSEL, PENABLE, PWRITE, input [7:0] PADDR, input [31:0] PWDATA,
+        output [31:0] PRDATA, output PREADY, PSLVERR);
+
+    module tadlo_regs #(parameter int NRUN = 64) (APB3 on PCLK; soft_reset; clk8; to the
+        controller en, force_en, force_pos_e, force_pos_o and the six clears; from it every
+        status port and pos_e, pos_o)
+
+tadlo_logic instantiates tadlo_ctrl as it is and tadlo_regs; the d_cosim wrapper and the
+closed loop on transistors keep driving tadlo_ctrl directly. The register map (addresses,
+fields, access, reset values, PSLVERR's cases, PCLK at 100 MHz) is the register page's and is
+written only there (docs/registers.md); bench logic reads its table and checks the RTL
+against it.
+
+The bus: PREADY is always 1, so a transfer ends in its first access cycle whatever CLK8 does;
+PRDATA and PSLVERR are decoded from PADDR in the access cycle and a write takes effect at the
+PCLK edge that ends it. PSLVERR (a transfer with it changes nothing and reads 0): an address
+not in the map (above 0x18 or not word-aligned), a write to a read-only register (ID, POS,
+STATUS), and while ENABLE is 1 a write to FORCE_POS or one that would change CONTROL.FORCE.
+Both of the first two cases are flagged because each is a bring-up software bug that a silent
+bus would leave to be found by polling a value that never comes; the third keeps the force
+configuration still while the controller may read it, as tadlo_ctrl's header asks.
+
+Resets: PRESETn resets the register block in each domain through its own two-flop reset
+synchroniser (rp on PCLK, r8 on CLK8), asserted at once and released at that clock's second
+edge; it clears ENABLE, which holds the controller in RESET (sticky status kept). The
+controller's rst_n is the pin rst_n AND NOT SOFT_RESET (a PCLK flop) into its own reset
+synchroniser rs: SOFT_RESET resets every flop of the controller, sticky status included, and
+the register block not.
+
+Status reaches PCLK as one snapshot of the controller's ports, all from one CLK8 edge, a new
+one asked as soon as the last has arrived: a round is at most 6 PCLK + 6 CLK8 periods (bench
+logic measures 60 ns at 100 / 600 MHz and 100 ns at 100 / 80 MHz against bounds of 70 and 135
+ns), so a read is at most about 9 PCLK and 6 CLK8 periods old. A live flag that rises and
+falls between two snapshots is not seen; its sticky copy is. When CLK8 stops, the last
+snapshot stays readable and CLK8_RUN falls after NRUN = 64 PCLK cycles with no change of CLK8's
+activity toggle; a clear asked then stays pending (CLR_BUSY) until CLK8 runs again.
+
+### Crossings
+
+Every crossing leaves a flop of one domain and enters a flop of the other with no logic
+between them; bench logic checks that on yosys's flat netlist of tadlo_logic (tadlo.cdc:
+each flop whose D or enable depends on another clock's flop or on pd_late / dd_high must be a
+synchroniser's first flop, with its output loading one second flop alone, or a capture whose
+D comes straight from the other domain and whose enable from its own), and that each flop is
+reset by a reset synchroniser on its own clock.
+
+| Signal | From | To | How | Why it is safe |
+|---|---|---|---|---|
+| PRESETn | pin | the register block's PCLK flops; its CLK8 flops | a reset synchroniser in each domain (rp, r8) | asserted at once; the release meets a clock edge only at a first flop whose D is the constant 1, and the second flop's output resets the domain |
+| rst_n AND NOT SOFT_RESET | pin; soft_q, a PCLK flop | the controller's flops (CLK8) | the controller's reset synchroniser rs | as above; the only logic is one AND of the pin and a flop's output, so a change of either asserts at once and the release is re-timed to CLK8 |
+| ENABLE (en_r) | PCLK | CLK8 (en8, the controller's en) | two flops en_s, then en8; a four-phase handshake with its echo en8 -> eack_s (two PCLK flops) | a level that changes only after its echo has followed the last change; en8 is synchronous to CLK8, and the controller's own two flops re-time it again |
+| FORCE, FORCE_POS (19 bits: frc_a, fpe_a, fpo_a) | PCLK | CLK8 (frc8, fpe8, fpo8, the controller's force inputs) | a capture at en8's rise, enabled by the synchronised en_r (en_s[1] and not en8), D straight from the PCLK flops | the applied copy follows the registers only while en_r and its echo are both low, so it is still from at least two CLK8 edges before the capture until after it; all bits land at one edge, and the controller reads them when it leaves RESET, after en8's rise |
+| the snapshot (37 bits: pos_e, pos_o, state, lock_e, lock_o, lock, sat_e, sat_o, lol_e, lol_o, the sticky saturations, low_room, err, err_cause, err_sticky and its cause) | CLK8 (snap8) | PCLK (snap_q) | four-phase handshake: sreq -> sreq_s (two CLK8 flops), sack -> sack_s (two PCLK flops); snap_q captures snap8 with the synchronised ack as its enable | snap8 loads at the request's first CLK8 edge and holds until the next request, which comes only after the copy: every bit is still while PCLK copies it, and all come from one CLK8 edge |
+| the six clears (chold) | PCLK | CLK8 (hold8; clr8 to the controller's lol_e_clr .. low_room_clr) | four-phase handshake: creq -> creq_s (two CLK8 flops), cack -> cack_s (two PCLK flops); hold8 captures chold at the round's first CLK8 edge | chold is still from before creq rises until the round's echo is back; clr8 is synchronous to CLK8 and high for at least four CLK8 periods (the controller needs two); cack rises at the CLK8 edge where the controller's clear acts, so CLR_BUSY ends only after a snapshot asked after that edge |
+| CLK8 activity (acnt[4]) | CLK8 | PCLK | two flops act_s, a third for its change; rcnt counts PCLK cycles since the last change | a level that changes every 16 CLK8 edges: each level outlasts a PCLK period while CLK8 is under 16 times PCLK, so it cannot alias to a still toggle |
+| pd_late, dd_high | the detectors (asynchronous) | CLK8 | the controller's own (pd_s1, pd_s2; dd_s1 at the falling edge, dd_s2) | "Synchronisers and the decision cadence" above |
+| PSEL, PENABLE, PWRITE, PADDR, PWDATA | the bus (PCLK) | PCLK | none: synchronous to PCLK | |
+
+Checked by bench logic (tb/README.md, "Register block and top"): `verilator --lint-only -Wall
+rtl/tadlo_logic.sv rtl/tadlo_regs.sv rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv
+--top-module tadlo_logic` and the same for tadlo_regs alone give no warning; a generic yosys
+synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) of tadlo_regs alone gives
+193 flip-flops (192 with reset to 0, one, rcnt's top bit, to 1) and 458 generic cells, and
+of tadlo_logic 402 flip-flops and 2982 cells, every flop with an asynchronous reset (bench
+logic's run folder build/run/logic). The flow (`signoff sim signoff/tadlo.toml flow`) still
+reads tadlo_ctrl alone with top tadlo_ctrl: the register block and PCLK are not placed,
+routed or timed yet (signoff/pending, logic-top-flow).
 
 ## tadlo_cosim (ngspice d_cosim)
 

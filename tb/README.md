@@ -84,6 +84,64 @@ ports; the bench copied with them, build/swold), the sweep read 2719 of 2836 run
 span locked: the other 117 ended in error 2 after a clipped odd coarse step (e.g. TE 1, DT
 353 to 362).
 
+## The register block and the top (bench logic, "Register block and top")
+
+Three more parts of bench logic cover tadlo_regs and tadlo_logic (rtl/README.md, "tadlo_logic
+and tadlo_regs"); their checks are printed after the controller's.
+
+**The register bench** (tadlo.regbench, the cocotb module tadlo.regs_cocotb under Icarus, top
+tadlo_logic; about 4 s). The map is read from the register page's table by tadlo.regmap: a
+table that does not parse (a cell missing, an unknown access, overlapping fields, a reset that
+does not fit, two registers at one address) stops the bench with no figure. The expected
+values of every check come from the parsed map (addresses, fields, access, reset values); the
+page's prose gives the rules the bench encodes besides (PSLVERR's cases, FORCE and FORCE_POS
+held while ENABLE is 1). Run at two clock pairs, each from PRESETn and rst_n low with CLK8
+stopped: PCLK 100 MHz with CLK8 600 MHz (1.666 ns, the 4.8 GHz input's), and with CLK8 80 MHz
+(12.5 ns, slower than PCLK). A simple model closes the loops (pd_late = P_E >= 150, dd_high =
+P_O - P_E >= 66, either holdable), and a monitor records the states the controller enters.
+
+| Check (at each clock pair) | Held to |
+|---|---|
+| reset values of every register, CLK8 never run | the map's reset values, exact |
+| unmapped addresses (0x1C, 0x20, 0x40, 0x80, 0xFC and unaligned 0x01, 0x02, 0x03, 0x05, 0x13, 0x1A), read and write | PSLVERR 1, PRDATA 0, every register unchanged |
+| each read-only register (every field RO in the map) written with three patterns | PSLVERR 1, the value unchanged |
+| each RW register written with ten patterns (all ones, zeros, 0xA5A5A5A5, 0x5A5A5A5A, six seeded) | reads back the pattern's RW bits, reserved bits 0; a force change while ENABLE is 1 refused (PSLVERR, unchanged), at least once |
+| W1C written with CLK8 never run | STICKY and ERROR read 0, CLR_BUSY 1 and still 1 100 PCLK later, CLK8_RUN 0 |
+| CLK8 started | CLK8_RUN high, the pending clear done (CLR_BUSY low) within their limits |
+| the snapshot round (time between two copies into PCLK, 100 PCLK observed) | at most 6 PCLK + 6 CLK8 |
+| ENABLE: the normal calibration | lock read in STATUS, the states read a subsequence of those entered, entered RESET, DIV, EVEN, XFER, ODD, TRACK; POS at the model's targets (P_E within 1.5 of 149.5, P_O - P_E of 65.5); STICKY and ERROR 0 |
+| FORCE with FORCE_POS (153, 213) | the controller's force inputs equal the written values after DIV; entered RESET, DIV, FORCE, TRACK; lock at the targets; while enabled a FORCE_POS write and a change of FORCE refused, both unchanged |
+| loss of lock (phase detector held low, then the duty detector held high) | LOL_E and LOL_O set; a 1 written to LOL_E clears it alone, a 0 clears nothing, then LOL_O |
+| error: the force path at 366 with the phase detector low | ERR, ERR_CAUSE 1, ERR_STICKY, ERR_STICKY_CAUSE 1, STATE 6, SAT_E_STICKY; ERROR written with all ones clears ERR_STICKY and its cause and leaves ERR and ERR_CAUSE; SAT_E_STICKY's W1C clears it; ENABLE 0 clears ERR |
+| LOW_ROOM (the only edge at P_E 16, below the search's start) | set at lock, cleared by its W1C bit |
+| SOFT_RESET with LOW_ROOM set | STATE 0, LOCK 0, STICKY 0, CONTROL and FORCE_POS kept; released, a new calibration locks |
+| CLK8 stopped (held low after a falling edge) | CLK8_RUN 0; POS and STATUS read the controller's positions, lock and state at one of its last edges before the stop; nothing changes over 100 PCLK; CONTROL and FORCE_POS writes take; a clear stays pending (CLR_BUSY 1) |
+| CLK8 restarted | CLK8_RUN high, the pending clear done, RESET (ENABLE 0 written while stopped), then a new calibration locks |
+| every transfer | PREADY 1 in its first access cycle (no wait state) and PRDATA, PREADY, PSLVERR known |
+
+**tb_logic_vl.sv** (Verilator, random initial states, top tadlo_logic), built and run as
+tb_reset_vl (same options, seeds 1 .. 8): PRESETn and rst_n high at time 0 with both clocks
+stopped, then both fall, rise, and PCLK (10 ns) and CLK8 (1.666 ns) start; ENABLE, reads of
+STATUS, POS, STICKY and ERROR, a loss of lock, a W1C of every sticky bit, CLK8 stopped for 20
+transfers and restarted, a soft reset. It prints every flop of the register block (a PCLK
+word, whose reset value is rcnt = NRUN = 64 alone, and a CLK8 word, all 0) and of the
+controller in reset and 2 us after the release, and a hash of PRDATA, PSLVERR, PREADY and the
+controller's outputs at every PCLK edge. Bench logic fails a check when a bit depends on the
+seed or the register block's words are off their reset values, and adds the seed-dependent
+bits to reset_unknown_outputs. With rcnt's reset taken out of a copy of rtl/tadlo_regs.sv (by
+hand, build/dbg2, not a patch of tests/faults) the reset states of seeds 1 .. 3 differed.
+
+**yosys on tadlo_logic** (read_slang, proc, check -assert, synth -flatten, write_json; checks in
+tadlo.cdc): every flip-flop with an asynchronous reset to a constant; every flop whose D or
+enable depends on the other clock or on pd_late / dd_high is a synchroniser's first flop
+(straight from the other domain, its output loading one second flop alone) or a capture
+(straight from the other domain, enabled from its own), and the nine synchronisers (the
+controller's pd_late and dd_high; en_s, eack_s, sreq_s, sack_s, creq_s, cack_s, act_s) are all
+found; every flop is reset by a reset synchroniser on its own clock, and the raw resets
+(rst_n with SOFT_RESET, PRESETn) reach only the synchronisers (rs, rp, r8). The planted mutant
+tests/faults/mutant_regs_ack_one_flop.patch (the snapshot's ack read from its synchroniser's
+first flop) is caught by this check (tests/faults/README.md).
+
 ## Results (this version)
 
 `tclsh benches/logic.tcl -dir build/run/logic` at commit 6432abe (model,

@@ -314,3 +314,25 @@ tree read failures = 0, reset_unknown_outputs = 0 (82 checks passed, one listed 
 | mutant_pd_one_flop.patch | 1 | 0 | yosys netlist: each asynchronous input into one flop whose output feeds one flop alone |
 | mutant_lol_o_set.patch | 3 | 0 | the duty detector stuck high after lock (lock_o falls and lol_o sets; lol_o held until lol_o_clr); the Icarus bench |
 | logic_reset_dropped.patch | 3 | 6 | the Icarus bench; Verilator, 8 random initial states; yosys, every flip-flop with an asynchronous reset |
+
+
+### The register block's mutant: mutant_regs_ack_one_flop
+
+- **mutant_regs_ack_one_flop.patch** (not a `[[fault]]`; run by hand): the PCLK side of the
+  register block's snapshot handshake reads sack_s[0], the flop that samples the CLK8
+  domain's ack, instead of sack_s[1]: a one-flop synchroniser (sack_s[1] is left without a
+  load, and yosys removes it). In an RTL simulation a flop never resolves late, so the slip
+  changes nothing that a functional case can see; only the structure shows it.
+
+**Run** (model, tests/cases/model_tt.txt; commit 217df49): the patch applied to a copy of the
+committed tree (`git archive HEAD | tar -x -C build/faults/mutant_regs_ack_one_flop`, then
+`patch -p1 < tests/faults/mutant_regs_ack_one_flop.patch`), and `tclsh benches/logic.tcl -dir
+build/run/logic` in the copy (its log build/faults/mutant_regs_ack_one_flop.log in the
+worktree):
+
+| Patch | failures | reset_unknown_outputs | Checks that failed |
+|---|---|---|---|
+| mutant_regs_ack_one_flop.patch | 1 | 0 | yosys netlist of tadlo_logic: every crossing enters a two-flop synchroniser or a qualified capture ("u_regs.sack_s[0]: a first synchroniser flop whose output drives" two cells of the handshake's logic, "not one second flop alone"; 8 synchronisers found, u_regs.sack_s missing) |
+
+Every other check passed, the register bench's 44 among them (130 passed). Without the patch
+the same bench at the same commit read 131 passed, failures = 0, reset_unknown_outputs = 0.

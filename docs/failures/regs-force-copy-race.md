@@ -6,8 +6,10 @@ values qualified by ENABLE: the CLK8 copy loaded the PCLK registers at the CLK8 
 the synchronised ENABLE rose, and the bus refused a force change while ENABLE read 1. Worked
 through by hand while writing the crossings' table: a write that sets ENABLE, one that clears
 it two PCLK cycles later and one that changes FORCE_POS two more later are all allowed, and
-with a CLK8 slower than about a quarter of PCLK (or stopped and restarted in between) the
-synchronised rise of the first write reaches the CLK8 side after the third write, so the
+with a CLK8 slower than PCLK (about a half to three quarters of its rate for these spacings:
+the load comes two to three CLK8 periods after the first write, the third write four PCLK
+periods after it) the synchronised rise of the first write reaches the CLK8 side as the third
+write lands, so the
 copy samples FORCE_POS while it changes: bits from two writes, or a flop caught resolving.
 
 **Cause.** The qualifier (ENABLE) told the CLK8 side when to load but nothing told the PCLK

@@ -335,4 +335,5 @@ worktree):
 | mutant_regs_ack_one_flop.patch | 1 | 0 | yosys netlist of tadlo_logic: every crossing enters a two-flop synchroniser or a qualified capture ("u_regs.sack_s[0]: a first synchroniser flop whose output drives" two cells of the handshake's logic, "not one second flop alone"; 8 synchronisers found, u_regs.sack_s missing) |
 
 Every other check passed, the register bench's 44 among them (130 passed). Without the patch
-the same bench at the same commit read 131 passed, failures = 0, reset_unknown_outputs = 0.
+(`signoff sim signoff/tadlo.toml logic --corner tt` at commit bab6a9d, whose RTL differs from
+217df49's in comments only) the bench read 131 passed, failures = 0, reset_unknown_outputs = 0.

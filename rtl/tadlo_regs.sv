@@ -180,28 +180,30 @@ module tadlo_regs #(
     assign run = (rcnt != 7'(NRUN));
     assign busy = creq | (|cpend) | w1 | w2;
 
+    // Each register's read value (continuous, so that the decode below selects whole words).
+    logic [31:0] r_control, r_force_pos, r_pos, r_status, r_sticky, r_error;
+    assign r_control   = {29'd0, frc_q, soft_q, en_q};
+    assign r_force_pos = {7'd0, fpo_q, 7'd0, fpe_q};
+    assign r_pos       = {7'd0, snap_q[B_POS_O +: 9], 7'd0, snap_q[B_POS_E +: 9]};
+    assign r_status    = {14'd0, busy, run, 5'd0, snap_q[B_STATE +: 3], 3'd0, snap_q[B_SAT_O],
+                          snap_q[B_SAT_E], snap_q[B_LOCK_O], snap_q[B_LOCK_E], snap_q[B_LOCK]};
+    assign r_sticky    = {27'd0, snap_q[B_LOW_ROOM], snap_q[B_SAT_O_ST], snap_q[B_SAT_E_ST],
+                          snap_q[B_LOL_O], snap_q[B_LOL_E]};
+    assign r_error     = {21'd0, snap_q[B_ST_CAUSE +: 2], snap_q[B_ERR_ST], 5'd0,
+                          snap_q[B_CAUSE +: 2], snap_q[B_ERR]};
+
     always_comb begin
         rdata = 32'd0;
         bad = 1'b0;
         ro_reg = 1'b0;
-        unique case (PADDR)
-            A_ID:        begin rdata = ID_VALUE; ro_reg = 1'b1; end
-            A_CONTROL:   rdata = {29'd0, frc_q, soft_q, en_q};
-            A_FORCE_POS: rdata = {7'd0, fpo_q, 7'd0, fpe_q};
-            A_POS:       begin
-                             rdata = {7'd0, snap_q[B_POS_O +: 9], 7'd0, snap_q[B_POS_E +: 9]};
-                             ro_reg = 1'b1;
-                         end
-            A_STATUS:    begin
-                             rdata = {14'd0, busy, run, 5'd0, snap_q[B_STATE +: 3], 3'd0,
-                                      snap_q[B_SAT_O], snap_q[B_SAT_E], snap_q[B_LOCK_O],
-                                      snap_q[B_LOCK_E], snap_q[B_LOCK]};
-                             ro_reg = 1'b1;
-                         end
-            A_STICKY:    rdata = {27'd0, snap_q[B_LOW_ROOM], snap_q[B_SAT_O_ST], snap_q[B_SAT_E_ST],
-                                  snap_q[B_LOL_O], snap_q[B_LOL_E]};
-            A_ERROR:     rdata = {21'd0, snap_q[B_ST_CAUSE +: 2], snap_q[B_ERR_ST], 5'd0,
-                                  snap_q[B_CAUSE +: 2], snap_q[B_ERR]};
+        case (PADDR)
+            A_ID:        begin rdata = ID_VALUE;  ro_reg = 1'b1; end
+            A_CONTROL:   rdata = r_control;
+            A_FORCE_POS: rdata = r_force_pos;
+            A_POS:       begin rdata = r_pos;     ro_reg = 1'b1; end
+            A_STATUS:    begin rdata = r_status;  ro_reg = 1'b1; end
+            A_STICKY:    rdata = r_sticky;
+            A_ERROR:     rdata = r_error;
             default:     bad = 1'b1;
         endcase
     end

@@ -393,9 +393,11 @@ Checked by bench logic (tb/README.md, "Register block and top"): `verilator --li
 rtl/tadlo_logic.sv rtl/tadlo_regs.sv rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv
 --top-module tadlo_logic` and the same for tadlo_regs alone give no warning; a generic yosys
 synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`) of tadlo_regs alone gives
-193 flip-flops (192 with reset to 0, one, rcnt's top bit, to 1) and 458 generic cells, and
-of tadlo_logic 402 flip-flops and 2982 cells, every flop with an asynchronous reset (bench
-logic's run folder build/run/logic). The flow (`signoff sim signoff/tadlo.toml flow`) still
+193 flip-flops (192 with reset to 0, one, rcnt's top bit, to 1) and 457 generic cells, and
+of tadlo_logic 402 flip-flops and 3013 cells, every flop with an asynchronous reset
+(tadlo_logic: bench logic under `signoff sim signoff/tadlo.toml logic --corner tt`, run folder
+build/signoff/tadlo.sim.logic/spec/logic/tt, commit b2afb7b; tadlo_regs alone: the same yosys
+commands by hand on that commit). The flow (`signoff sim signoff/tadlo.toml flow`) still
 reads tadlo_ctrl alone with top tadlo_ctrl: the register block and PCLK are not placed,
 routed or timed yet (signoff/pending, logic-top-flow).
 

@@ -144,16 +144,17 @@ first flop) is caught by this check (tests/faults/README.md).
 
 ## Results (this version, with the register block)
 
-`signoff sim signoff/tadlo.toml logic --corner tt` at commit bab6a9d (run folder
+`signoff sim signoff/tadlo.toml logic --corner tt` at commit b2afb7b (run folder
 build/signoff/tadlo.sim.logic/spec/logic/tt; model, tests/cases/model_tt.txt): failures = 0,
 reset_unknown_outputs = 0 (rows logic_bench and logic_reset met); 131 passed, 0 failed, the
-same listed miss as below; 73 s of wall time on one core. The controller's checks read as
+same listed miss as below; 73 s of wall time when run alone (the same bench at bab6a9d, whose
+RTL differs in the register decode's form only). The controller's checks read as
 below (even 371 input cycles at worst, odd 232 / 264; force path 29, 23, 27 CLK8). The
 register block's: the register bench's 44 checks (22 at each clock pair) passed: 319 and 727
 transfers with no wait state and no unknown sample; the snapshot round at most 60 ns (PCLK 100
 / CLK8 600 MHz, bound 70) and 100 ns (100 / 80 MHz, bound 135); CLK8_RUN high 54 and 22 CLK8
 periods after CLK8's first start. Verilator, tadlo_logic, 8 seeds: 0 seed-dependent bits,
-traces identical. yosys, tadlo_logic: 402 flip-flops, each with an asynchronous reset; 0
+traces identical. yosys, tadlo_logic: 402 flip-flops (3013 generic cells), each with an asynchronous reset; 0
 crossing problems (9 synchronisers, 62 captured bits); 0 reset problems (reset synchronisers
 u_ctrl.rs[1], u_regs.prst_i (rp[1]), u_regs.r8[1]).
 

@@ -324,7 +324,7 @@ tree read failures = 0, reset_unknown_outputs = 0 (82 checks passed, one listed 
   load, and yosys removes it). In an RTL simulation a flop never resolves late, so the slip
   changes nothing that a functional case can see; only the structure shows it.
 
-**Run** (model, tests/cases/model_tt.txt; commit 217df49): the patch applied to a copy of the
+**Run** (model, tests/cases/model_tt.txt; commit b2afb7b): the patch applied to a copy of the
 committed tree (`git archive HEAD | tar -x -C build/faults/mutant_regs_ack_one_flop`, then
 `patch -p1 < tests/faults/mutant_regs_ack_one_flop.patch`), and `tclsh benches/logic.tcl -dir
 build/run/logic` in the copy (its log build/faults/mutant_regs_ack_one_flop.log in the
@@ -335,5 +335,6 @@ worktree):
 | mutant_regs_ack_one_flop.patch | 1 | 0 | yosys netlist of tadlo_logic: every crossing enters a two-flop synchroniser or a qualified capture ("u_regs.sack_s[0]: a first synchroniser flop whose output drives" two cells of the handshake's logic, "not one second flop alone"; 8 synchronisers found, u_regs.sack_s missing) |
 
 Every other check passed, the register bench's 44 among them (130 passed). Without the patch
-(`signoff sim signoff/tadlo.toml logic --corner tt` at commit bab6a9d, whose RTL differs from
-217df49's in comments only) the bench read 131 passed, failures = 0, reset_unknown_outputs = 0.
+(`signoff sim signoff/tadlo.toml logic --corner tt` at the same commit) the bench read 131
+passed, failures = 0, reset_unknown_outputs = 0. The same mutant on commit 217df49 (the same
+RTL but for the register decode's form) gave the same result.

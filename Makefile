@@ -7,7 +7,7 @@ PLOT   ?= lock
 RUN    ?=
 COMMIT ?=
 
-.PHONY: help deps netlist logic sim loop converge wireload lineskew test plots docs-plots clean
+.PHONY: help deps netlist logic clib sim loop converge wireload lineskew test plots docs-plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -20,6 +20,9 @@ netlist:
 
 logic:
 	@tclsh scripts/logic.tcl
+
+clib:
+	@tclsh scripts/clib.tcl
 
 sim: deps netlist logic
 	@tclsh scripts/sim.tcl $(BENCH) $(CORNER)
@@ -36,7 +39,7 @@ wireload: deps netlist logic
 lineskew: deps netlist
 	@tclsh benches/line.tcl -corner $(CORNER) -dir build/run/lineskew_$(CORNER)
 
-test: deps netlist logic
+test: deps netlist logic clib
 	@tclsh scripts/test.tcl
 
 plots: deps netlist

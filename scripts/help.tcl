@@ -17,6 +17,8 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             one bench at one corner through `signoff sim`
   make netlist              netlists the xschem leaf cells into build/netlist/
   make logic                builds the controller for d_cosim and runs its Icarus bench
+  make clib                 builds the C bring-up library (c/README.md) into build/clib/:
+                            a static library and the shared object its tests load
   make plots                the line bench at tt over 17 positions and its delay-per-code plot,
                             build/plots/delay_per_code_tt.png
   make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=C

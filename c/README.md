@@ -1,0 +1,102 @@
+# Tadlo's C bring-up library
+
+`tadlo.h` and `tadlo.c`: reset the controller, enable it, poll lock with a time-out, read both
+lines' codes, the status and the error, through the APB3 register block of Tadlo's registers
+("Register map"; the offsets and fields are the `TADLO_REG_*`, `TADLO_STATUS_*`, ... macros of
+the header). C11, no allocation, no global state, no clock of its own.
+
+Build: `make clib` (scripts/clib.tcl) compiles it with `gcc -std=c11 -O2 -Wall -Wextra -Werror
+-fPIC` into build/clib/libtadlo.a and build/clib/libtadlo.so (the shared object is what the
+tests load through ctypes). `make test` builds it before the tests.
+
+## The HAL
+
+The library reaches the registers only through a `tadlo_hal` struct of three callbacks and a
+context pointer passed to each:
+
+```c
+typedef struct tadlo_hal {
+    int (*read)(void *ctx, uint32_t addr, uint32_t *value);   /* 0: done; else failed */
+    int (*write)(void *ctx, uint32_t addr, uint32_t value);   /* 0: done; else failed */
+    int (*delay)(void *ctx, uint32_t units);                  /* 0: done; else failed */
+    void *ctx;
+} tadlo_hal;
+```
+
+`addr` is the register's byte offset (0x00 to 0x18). A read or write that fails (PSLVERR, no
+answer) returns non-zero and the library returns `TADLO_ERR_BUS`; a failed delay gives
+`TADLO_ERR_DELAY`. The delay unit is the platform's (a microsecond, a bus cycle): every
+time-out of the library counts calls of `delay(ctx, 1)`, never wall-clock time.
+
+## Functions
+
+Every function returns `TADLO_OK` (0) or a negative `enum tadlo_rc`; no failure returns
+`TADLO_OK`. Arguments are checked before any register is touched.
+
+| Function | Does | Returns besides TADLO_OK |
+|---|---|---|
+| `tadlo_check(hal)` | checks the HAL, reads ID (0x54444C01) | NULL, BUS, ID |
+| `tadlo_reset(hal, timeout, &used)` | CONTROL = SOFT_RESET (ENABLE 0, FORCE kept as the bus requires), waits for a status sample taken in reset (STATE RESET, no LOCK, CLK8_RUN 1), then CONTROL = 0; the release is written whatever the wait gave | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK |
+| `tadlo_set_force(hal, pe, po)` | FORCE_POS = pe, po and CONTROL.FORCE = 1, with ENABLE 0 | NULL, RANGE (outside 0 .. 368), ENABLED, BUS |
+| `tadlo_clear_force(hal)` | CONTROL.FORCE = 0, with ENABLE 0 | NULL, ENABLED, BUS |
+| `tadlo_enable(hal)`, `tadlo_disable(hal)` | CONTROL.ENABLE = 1 / 0, FORCE kept | NULL, BUS |
+| `tadlo_wait_lock(hal, timeout, &used, &last)` | polls STATUS and ERROR, one delay unit between polls, until LOCK in TRACK, ERR, or `timeout` units spent | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK, SAT_E, SAT_O, CTRL_TIMEOUT, CAUSE |
+| `tadlo_read_codes(hal, &codes)` | POS: `pos_e`, `pos_o` (0 .. 368) | NULL, BUS, CODE |
+| `tadlo_read_status(hal, &st)` | STATUS and STICKY into `tadlo_status` | NULL, BUS |
+| `tadlo_read_error(hal, &er)` | ERROR into `tadlo_error` (live ERR and cause, sticky and its cause) | NULL, BUS |
+| `tadlo_clear_sticky(hal, bits, err_sticky, timeout, &used)` | W1C writes to STICKY (and ERROR.ERR_STICKY), then waits until CLR_BUSY reads 0 | NULL, TIMEOUT_ARG, RANGE (bits beyond STICKY's five), BUS, DELAY, TIMEOUT, NO_CLOCK |
+| `tadlo_bring_up(hal, force, timeout, &used, &codes)` | check, reset, force (NULL: the normal calibration) or its clear, enable, wait for lock, read codes; one time-out for both waits | any of the above |
+| `tadlo_cause_rc(cause)` | the code of a controller's error cause | |
+| `tadlo_rc_name(rc)`, `tadlo_strerror(rc)` | the enum's name (NULL if none), a sentence | |
+
+`used` and `last` may be NULL; the outputs `codes`, `st`, `er` of the read functions may not
+(`TADLO_ERR_NULL`). Time-out semantics: a wait polls, and while its condition is unmet and
+fewer than `timeout` units are spent it calls `delay(ctx, 1)`; so `timeout` = N makes at most
+N delay calls and N + 1 polls, and `used` says how many units it spent. A time-out of zero or
+less is `TADLO_ERR_TIMEOUT_ARG`.
+
+## Return codes
+
+| Code | Value | Meaning |
+|---|---|---|
+| TADLO_OK | 0 | success |
+| TADLO_ERR_NULL | -1 | a NULL HAL, callback or output |
+| TADLO_ERR_TIMEOUT_ARG | -2 | a time-out of zero or less |
+| TADLO_ERR_RANGE | -3 | a position outside 0 .. 368, a mask beyond its register's fields |
+| TADLO_ERR_BUS | -4 | a read or write callback failed |
+| TADLO_ERR_DELAY | -5 | the delay callback failed |
+| TADLO_ERR_ID | -6 | ID is not 0x54444C01 |
+| TADLO_ERR_ENABLED | -7 | the force configuration asked to change while ENABLE reads 1 |
+| TADLO_ERR_TIMEOUT | -8 | the time-out ran out with CLK8 running |
+| TADLO_ERR_NO_CLOCK | -9 | the time-out ran out with STATUS.CLK8_RUN 0: no input clock reaches the controller |
+| TADLO_ERR_SAT_E | -10 | the controller's error, cause 1: the even search beyond an end of the line (no rising input edge within its span, as with a period beyond it) |
+| TADLO_ERR_SAT_O | -11 | cause 2: the odd search beyond an end |
+| TADLO_ERR_CTRL_TIMEOUT | -12 | cause 3: no lock within the controller's own time-out (192 CLK8 cycles) |
+| TADLO_ERR_CAUSE | -13 | ERR with cause 0, or STATE ERROR with ERR 0 |
+| TADLO_ERR_CODE | -14 | POS reads a position above 368 |
+
+## A bring-up
+
+```c
+tadlo_hal hal = { my_read, my_write, my_delay_us, &my_bus };
+tadlo_codes codes;
+long used;
+int rc = tadlo_bring_up(&hal, NULL, 1000, &used, &codes);   /* 1000 units of my_delay_us */
+if (rc != TADLO_OK) {
+    tadlo_error er;
+    printf("tadlo: %s\n", tadlo_strerror(rc));            /* e.g. cause 1 with no edge in the span */
+    if (tadlo_read_error(&hal, &er) == TADLO_OK) { /* er.cause, er.sticky_cause */ }
+}
+```
+
+A status sample reaches the bus a little after the controller's edge (the register map's "How
+the fields follow the controller"): `tadlo_reset` waits for a sample taken in reset so that
+no sample from before it is read as lock; a `tadlo_wait_lock` after `tadlo_disable` and
+`tadlo_enable` without that reset may read one sample of the run before.
+
+## Tests
+
+tests/test_clib.py runs the library through ctypes against a register file in Python with
+known answers (every argument check, the counting of the time-out, every field, the write
+sequence); tests/test_clib_cosim.py runs it against the register block and the controller's
+RTL under Icarus with cocotb, closed around the phase-domain model at tt, ss and ff.

@@ -224,6 +224,7 @@ int tadlo_reset(const tadlo_hal *hal, long timeout, long *used)
 {
     long spent = 0;
     int rc = hal_ok(hal);
+    done(0, 0, used);
     if (rc != TADLO_OK)
         return rc;
     if (timeout <= 0)
@@ -264,6 +265,7 @@ int tadlo_wait_lock(const tadlo_hal *hal, long timeout, long *used, tadlo_status
 {
     long spent = 0;
     int rc = hal_ok(hal);
+    done(0, 0, used);
     if (rc != TADLO_OK)
         return rc;
     if (timeout <= 0)
@@ -278,6 +280,7 @@ int tadlo_clear_sticky(const tadlo_hal *hal, uint32_t sticky, int err_sticky, lo
     uint32_t s;
     long spent = 0;
     int rc = hal_ok(hal);
+    done(0, 0, used);
     if (rc != TADLO_OK)
         return rc;
     if (timeout <= 0)
@@ -308,6 +311,7 @@ int tadlo_bring_up(const tadlo_hal *hal, const tadlo_codes *force, long timeout,
 {
     long spent = 0;
     int rc = hal_ok(hal);
+    done(0, 0, used);
     if (rc != TADLO_OK)
         return rc;
     if (timeout <= 0)

@@ -8,7 +8,8 @@
  * Every function returns TADLO_OK (0) or one negative error code (enum tadlo_rc); no failure
  * returns TADLO_OK. Arguments are checked before any register access: a NULL pointer gives
  * TADLO_ERR_NULL, a time-out of zero or less TADLO_ERR_TIMEOUT_ARG, a position outside
- * 0 .. TADLO_POS_MAX TADLO_ERR_RANGE. Time-outs count units of the HAL's delay callback
+ * 0 .. TADLO_POS_MAX TADLO_ERR_RANGE; a function with a `used` output sets it to 0 before
+ * any check, so it is never left stale. Time-outs count units of the HAL's delay callback
  * (the library calls delay(ctx, 1) between two polls and counts each call as one unit),
  * never wall-clock time. Build: c/README.md.
  */

@@ -252,8 +252,10 @@ def run_cases(params, cases, build_dir=None, tag="clib"):
     cocotb (tadlo.clib_cocotb); returns the list of records."""
     try:
         from cocotb_tools.runner import get_runner
+        from cocotb.task import bridge, resume  # noqa: F401  (cocotb 2.1's blocking-code bridge)
     except ImportError as exc:
-        raise ClibError(f"cocotb is not installed (pip package cocotb): {exc}") from None
+        raise ClibError(f"cocotb 2.1 or later is needed (pip package cocotb; its cocotb.task.bridge "
+                        f"and resume): {exc}") from None
     lib = build()
     build_root = pathlib.Path(build_dir or ROOT / "build" / "clib_cosim").resolve()
     build_root.mkdir(parents=True, exist_ok=True)

@@ -182,6 +182,17 @@ def test_zero_or_negative_timeout_gives_its_own_code(lib, name, timeout):
     assert r.log == []
 
 
+@pytest.mark.parametrize("name", TIMED)
+def test_used_is_zero_after_an_argument_error(lib, name):
+    r = Regs(lock_at=0)
+    f = {"reset": lambda h: lib.reset(h, 0), "wait_lock": lambda h: lib.wait_lock(h, -3),
+         "clear_sticky": lambda h: lib.clear_sticky(h, 1, 0, 0), "bring_up": lambda h: lib.bring_up(h, 0)}[name]
+    out = f(r.hal())
+    assert out[0] == "TADLO_ERR_TIMEOUT_ARG" and out[1] == 0     # the wrapper starts it at -1
+    out = f(None)
+    assert out[0] == "TADLO_ERR_NULL" and out[1] == 0
+
+
 @pytest.mark.parametrize("fn", ["tadlo_read_codes", "tadlo_read_status", "tadlo_read_error"])
 def test_null_output_gives_err_null(lib, fn):
     r = Regs(lock_at=0)

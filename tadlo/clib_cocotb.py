@@ -13,7 +13,8 @@ DLL's dividers start from):
   a CLK8 period later. Every edge records the controller's own state (the instance u_ctrl of
   tadlo_logic: pos_e, pos_o, state, lock, err, err_cause) and the positions decoded from its
   code outputs ce/fe, co/fo. With clock = 'none' CLK8 never runs; with stop_in_state =
-  [state, n] it stops n edges after the controller first enters that state.
+  [state, n] it stops n edges after the controller first enters that state; pd_stuck or
+  dd_stuck (0 or 1) holds that detector's answer, as in tadlo.cosim's cases.
 - The library runs in a thread (cocotb.task.bridge): its HAL's read and write callbacks are
   APB3 transfers on the bus (cocotb.task.resume), its delay callback waits unit_ps of
   simulated time a unit. Every transfer is logged (time, read or write, address, value,
@@ -134,7 +135,7 @@ async def clk8_task(dut, params, case, stop, rec):
         rec["clk8_edges"] = 0
         return
     stim = cosim.stimulus_of(case)
-    model = PhaseModel(params, stim)
+    model = PhaseModel(params, stim, pd_stuck=case.get("pd_stuck"), dd_stuck=case.get("dd_stuck"))
     ctrl = dut.u_ctrl
     sis = case.get("stop_in_state")
     k_state = None

@@ -60,7 +60,8 @@ def cases_for(params):
         dict(u, name="lock 4.8 GHz 20%", period=T48, duty=0.2, cycles=8 * 700,
              ops=lock_ops + BAD_ARGS + [["set_force", {"pos_e": 10, "pos_o": 20}], ["clear_force"],
                                         ["read_status"]]),
-        dict(u, name="lock 3.2 GHz 50%", period=T32, duty=0.5, cycles=8 * 600, ops=lock_ops),
+        dict(u, name="lock 3.2 GHz 50%", period=T32, duty=0.5, cycles=8 * 900,
+             ops=lock_ops + [["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_codes"]]),
         dict(u, name="force 4.8 GHz 20%", period=T48, duty=0.2, cycles=8 * 700, force=force,
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT, "force": force}], ["read_codes"], ["read_status"]]),
         dict(u, name="no input clock", period=T48, duty=0.5, cycles=800, clock="none",
@@ -73,6 +74,8 @@ def cases_for(params):
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"], ["read_status"],
                   ["clear_sticky", {"sticky": 0x1F, "err_sticky": 1, "timeout": LOCK_TIMEOUT}],
                   ["read_error"]]),
+        dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 500, dd_stuck=1,
+             ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"]]),
     ]
 
 
@@ -180,6 +183,44 @@ def test_bad_arguments_give_their_codes_and_touch_no_register(corner):
     # the controller kept its lock through them (no reset, no write)
     st = op(rec, "read_status", 1)["status"]
     assert st["lock"] == 1 and st["state"] == 5
+
+
+def test_second_bring_up_resets_and_locks_again(corner):
+    """A bring-up on a locked controller: its reset waits out the locked samples still on the
+    bus, the controller passes through RESET and calibrates again, and the codes are read."""
+    cname, params, recs = corner
+    case, rec = recs["lock 3.2 GHz 50%"]
+    clean_run(case, rec)
+    first, second = op(rec, "bring_up", 0), op(rec, "bring_up", 1)
+    assert first["rc"] == second["rc"] == "TADLO_OK", (cname, first, second)
+    rows = ctrl_rows(rec)
+    t1 = rec["bus"][second["log"][0]][0]
+    after = [r for r in rows if r["t"] >= t1]
+    assert after and after[0]["lock"] == 1                    # locked when it began
+    i_reset = next(i for i, r in enumerate(after) if r["state"] == 0)
+    assert any(r["state"] == 2 for r in after[i_reset:])      # a new even search
+    # lock was read only once the new calibration had locked
+    t_lock = next(r["t"] for r in after[i_reset:] if r["lock"] == 1)
+    polls = [(t, v) for t, kind, addr, v, _ in rec["bus"][second["log"][0]:second["log"][1]]
+             if kind == "r" and addr == 0x10]
+    # the reset's first poll read the old lock (a sample taken before SOFT_RESET: the case
+    # exercises the stale sample), and the poll that returned lock came after the new lock
+    assert polls[0][1] & 1 and polls[0][0] < t_lock
+    assert polls[-1][1] & 1 and polls[-1][0] > t_lock
+    assert rec["bus"][second["log"][0]][1:3] == ["r", 0x00]   # ID first
+    assert_codes_are_the_controllers(case, rec, second)
+    assert_codes_are_the_controllers(case, rec, op(rec, "read_codes", 2))
+
+
+def test_stuck_duty_detector_returns_the_odd_cause(corner):
+    cname, _, recs = corner
+    case, rec = recs["duty detector stuck high"]
+    clean_run(case, rec)
+    last = ctrl_rows(rec)[-1]
+    b, er = op(rec, "bring_up"), op(rec, "read_error")["error"]
+    assert last["state"] == 6 and last["err_cause"] == 2
+    assert er["err"] == 1 and er["cause"] == 2
+    assert b["rc"] == clib_cause_rc(2) == "TADLO_ERR_SAT_O", (cname, b)
 
 
 def test_force_configuration_refused_while_enabled(corner):

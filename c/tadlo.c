@@ -240,6 +240,9 @@ static int wait_in(const tadlo_hal *hal, long timeout, long *spent, tadlo_status
     tadlo_error er;
     int rc;
     for (;;) {
+        /* STATUS before ERROR: the two reads may return two status samples, and ERROR's is then
+         * the later; a STATE of ERROR in STATUS's sample still reads ERR in ERROR's (the error is
+         * held until ENABLE falls or a reset), so a contradiction is never made up. */
         if ((rc = rd(hal, TADLO_REG_STATUS, &s)) != TADLO_OK)
             return rc;
         if ((rc = rd(hal, TADLO_REG_ERROR, &e)) != TADLO_OK)

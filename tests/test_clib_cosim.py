@@ -76,6 +76,10 @@ def cases_for(params):
                   ["read_error"]]),
         dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 500, dd_stuck=1,
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"]]),
+        # the harness's own guard: past budget_ps every HAL call fails, so a wait longer than
+        # the budget ends on a bus error instead of running on
+        dict(u, name="harness budget", period=T48, duty=0.5, cycles=800, clock="none", budget_ps=3_000_000,
+             ops=[["bring_up", {"timeout": 1000}]]),
     ]
 
 
@@ -348,3 +352,13 @@ def clib_cause_rc(cause):
     if _LIB is None:
         _LIB = clib.load()
     return _LIB.cause_rc(cause)
+
+
+def test_harness_budget_ends_a_long_wait_on_bus_errors(corner):
+    _, _, recs = corner
+    case, rec = recs["harness budget"]
+    assert rec["over_budget"]
+    b = op(rec, "bring_up")
+    assert b["rc"] == "TADLO_ERR_BUS" and b["hal_errors"] and "budget" in b["hal_errors"][0]
+    assert 0 < b["used"] < 1000
+    assert rec["t_end"] - rec["t0"] < case["budget_ps"] + 10 * (DELAY_UNIT_PS + 20 * PCLK_PS)

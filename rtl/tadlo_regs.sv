@@ -21,15 +21,20 @@
 // ---------------------------------------------------------------- crossings
 // Every crossing leaves a flop of one domain and enters a flop of the other with no logic
 // between them (bench logic checks that on yosys's netlist):
-//   en        PCLK -> CLK8, a level: en_s (two flops), then en8 (a third flop), which drives
-//             the controller's en (its own synchroniser re-times a synchronous signal).
-//   force     PCLK -> CLK8, quasi-static and qualified: FORCE and FORCE_POS do not change
-//             while ENABLE is 1 (the bus refuses such writes), and they change at the latest
-//             at the PCLK edge that sets ENABLE; the CLK8 copies (frc8, fpe8, fpo8) load them
-//             once, at the CLK8 edge where en8 rises (en_s[1] high, en8 low), which is at least
-//             two CLK8 edges after ENABLE rose: their sources have been still for two CLK8
-//             periods and stay still while the copy holds them. The controller reads the copy
-//             when it leaves RESET, after its own synchroniser has seen en8's rise.
+//   enable    PCLK -> CLK8, a four-phase handshake: en_r (PCLK) rises while ENABLE is 1 and
+//             its echo is low, and falls while ENABLE is 0 and its echo is high; en_r -> en_s
+//             (two CLK8 flops) -> en8 (a third flop), which drives the controller's en (whose
+//             own synchroniser re-times a synchronous signal); en8 -> eack_s (two PCLK flops),
+//             the echo. While CLK8 is stopped the bus keeps taking ENABLE; en_r follows it
+//             once the echo allows.
+//   force     PCLK -> CLK8, carried by the enable's handshake: the applied copy (frc_a,
+//             fpe_a, fpo_a) follows FORCE and FORCE_POS only while en_r and its echo are both
+//             low, so it is still from en_r's rise until en_r has fallen and its echo with it;
+//             the CLK8 copy (frc8, fpe8, fpo8) loads it once, at the CLK8 edge where en8 rises
+//             (en_s[1] high, en8 low), at least two CLK8 edges after en_r rose, with no logic
+//             between (an enable only). The controller reads the CLK8 copy when it leaves
+//             RESET, after its own synchroniser has seen en8's rise; the copy changes only at
+//             en8's rises. The bus also refuses a force change while ENABLE is 1 (the map).
 //   snapshot  CLK8 -> PCLK, the controller's status and positions (SW bits) by a four-phase
 //             handshake: sreq (PCLK) -> sreq_s (two CLK8 flops); at the edge where sreq_s[1]
 //             is high and sack low, snap8 loads the controller's ports and sack rises;
@@ -41,16 +46,21 @@
 //   clears    PCLK -> CLK8, the six write-1-to-clear requests by a four-phase handshake: a 1
 //             written to a W1C bit sets its bit of cpend; when no round is in flight (creq and
 //             cack_s[1] low) chold loads cpend, cpend is emptied and creq rises; creq ->
-//             creq_s (two CLK8 flops); while creq_s[1] is high clr8 holds chold (still since
-//             before creq rose) and drives the controller's clear inputs; cack rises at the
-//             fourth CLK8 edge of the round, after the controller's clear has acted (its two
-//             synchroniser flops and the state: the third edge); cack -> cack_s (two PCLK
-//             flops); creq falls, clr8 and cack fall when creq_s[1] does. clr8 is high for at
-//             least four CLK8 periods, the controller needs two.
-//   activity  CLK8 -> PCLK, a level: act8 (bit 4 of a CLK8 counter, so it changes every 16
-//             CLK8 edges) -> act_s (two PCLK flops, a third for the change); rcnt counts PCLK
-//             cycles since the last change and CLK8_RUN is rcnt below NRUN. The slow toggle
-//             cannot alias to a still one at any ratio of CLK8 above 16 / NRUN of PCLK.
+//             creq_s (two CLK8 flops); at the round's first CLK8 edge (creq_s[1] high, cact
+//             low) hold8 loads chold (still since before creq rose; an enable, no logic
+//             between), and cact rises; clr8 = hold8 while cact is high drives the
+//             controller's clear inputs; cack rises at the round's fourth CLK8 edge, the
+//             one at which the controller's clear acts (its two synchroniser flops at the
+//             second and third, its state at the fourth), so a snapshot asked after cack's
+//             echo shows it; cack -> cack_s (two PCLK flops); creq falls, cact and
+//             cack fall when creq_s[1] does. clr8 is high for at least four CLK8 periods, the
+//             controller needs two.
+//   activity  CLK8 -> PCLK, a level: acnt[4] (bit 4 of a CLK8 counter, so it changes every
+//             16 CLK8 edges) -> act_s (two PCLK flops, a third for the change); rcnt counts
+//             PCLK cycles since the last change and CLK8_RUN is rcnt below NRUN. Each level
+//             lasts 16 CLK8 periods, longer than a PCLK period while CLK8 is under 16 times
+//             PCLK (1.6 GHz at 100 MHz), so PCLK samples every level and the toggle cannot
+//             alias to a still one; a CLK8 under 16 / NRUN of PCLK reads as not running.
 //   soft      PCLK -> the controller's reset (in the top): soft_q, a flop, combined with the
 //             pin rst_n into the controller's rst_n, which asserts its reset synchroniser at
 //             once and is released at CLK8 edges.
@@ -129,6 +139,10 @@ module tadlo_regs #(
     logic          prst_i;          // PCLK domain's reset, active low
     logic          en_q, soft_q, frc_q;
     logic [8:0]    fpe_q, fpo_q;
+    logic          en_r;            // ENABLE's request to the CLK8 domain
+    logic [1:0]    eack_s;          // its echo (en8), synchronised
+    logic          frc_a;           // the force configuration as the CLK8 side loads it
+    logic [8:0]    fpe_a, fpo_a;
     logic          sreq;            // snapshot request
     logic [1:0]    sack_s;          // snapshot ack, synchronised
     logic [SW-1:0] snap_q;          // the snapshot, PCLK copy
@@ -268,6 +282,22 @@ module tadlo_regs #(
             else if (rcnt != 7'(NRUN)) rcnt <= rcnt + 7'd1;
         end
 
+    // ENABLE's four-phase handshake and the force configuration it carries: en_r rises
+    // while ENABLE is 1 and the echo is low, falls while ENABLE is 0 and the echo is high;
+    // the applied copy follows the registers only while both are low (no load can be
+    // pending in the CLK8 domain then), so it is still from en_r's rise until its echo.
+    always_ff @(posedge PCLK or negedge prst_i)
+        if (!prst_i) begin
+            en_r <= 1'b0;  eack_s <= 2'b00;  frc_a <= 1'b0;  fpe_a <= 9'd0;  fpo_a <= 9'd0;
+        end else begin
+            eack_s <= {eack_s[0], en8};
+            if (en_q && !en_r && !eack_s[1])      en_r <= 1'b1;
+            else if (!en_q && en_r && eack_s[1])  en_r <= 1'b0;
+            if (!en_r && !eack_s[1]) begin
+                frc_a <= frc_q;  fpe_a <= fpe_q;  fpo_a <= fpo_q;
+            end
+        end
+
     assign soft_reset = soft_q;
 
     // ---------------------------------------------------------------- CLK8 domain
@@ -281,10 +311,10 @@ module tadlo_regs #(
         if (!rst8_i) begin
             en_s <= 2'b00;  en8 <= 1'b0;  frc8 <= 1'b0;  fpe8 <= 9'd0;  fpo8 <= 9'd0;
         end else begin
-            en_s <= {en_s[0], en_q};
+            en_s <= {en_s[0], en_r};
             en8 <= en_s[1];
             if (en_s[1] && !en8) begin
-                frc8 <= frc_q;  fpe8 <= fpe_q;  fpo8 <= fpo_q;
+                frc8 <= frc_a;  fpe8 <= fpe_a;  fpo8 <= fpo_a;
             end
         end
 

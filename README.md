@@ -183,6 +183,30 @@ packages the project imports, netlist the cells and build the logic from source)
     make test     # the measurement code's tests, the logic's bench, then
                   # `signoff run signoff/tadlo.toml`, whole
 
+### The C bring-up library
+
+c/tadlo.h and c/tadlo.c (c/README.md, the API) reset the controller, enable it (on the
+normal calibration or the force path), poll lock with a time-out counted in units of the
+platform's delay callback, and read both lines' codes, the status and the error, through
+the APB3 register block (docs/registers.md) and only through a HAL of read, write and delay
+callbacks. Every failure has its own return code: a bad argument (NULL, a time-out of zero or
+less, a position beyond 368), a failed transfer, no lock in the time-out, no CLK8 (the input
+clock absent), and the controller's error by its cause. `make clib` builds it with gcc
+(`-std=c11 -O2 -Wall -Wextra -Werror`) into build/clib/ as a static library and the shared
+object that the tests load through ctypes. Its tests are part of `make test`'s pytest:
+tests/test_clib.py against a register file in Python, and tests/test_clib_cosim.py at tt,
+ss and ff, where the library runs in a cocotb bridge thread and its HAL performs APB3
+transfers on the logic's RTL (tadlo_logic: the controller with its register block) under
+Icarus, with the phase-domain model closing both loops on the parameters of bench model's
+block runs at that corner (tests/cases/model_tt.txt, model_ss.txt, model_ff.txt): lock from
+reset at 3.2 and 4.8 GHz with the codes read back against the controller's, a second
+bring-up on a locked controller, the force path through the registers, no input clock and a
+clock that stops in the even search (TADLO_ERR_NO_CLOCK after the whole time-out), a period
+10% above the longest FB delay at that corner, so that no lock position exists (the even
+search's error, cause 1, read from the register block and returned as TADLO_ERR_SAT_E), a
+stuck duty detector (cause 2) and bad arguments. All of them pass at the three corners;
+they cost about 7 s of one core a corner (one Icarus run of every case).
+
 ### Other targets
 
 Records and runs by hand, each too long for CI or outside sign-off:
@@ -219,6 +243,7 @@ names every row, cell and fault of the specification not built yet.
 | cells/ | the analog leaf cells, xschem schematics, each with a page on its topology and sizes |
 | spice/ | the levels above them in SPICE: line, replica, tadlo (the analog top) |
 | rtl/ | the controller in SystemVerilog, and its d_cosim wrapper |
+| c/ | the C bring-up library (c/README.md) |
 | tb/ | the controller's Icarus bench |
 | benches/ | the sign-off benches (loop and model, line, rj, pd_offset, dd_offset, logic, flow), the by-hand line_codes, and each cell's own bench (benches/cells) |
 | tadlo/ | the measurement code and the phase-domain model (Python), with tests in tests/ |
@@ -230,6 +255,7 @@ names every row, cell and fault of the specification not built yet.
 
 ## Packages
 
-NumPy, SciPy, pytest, matplotlib and cocotb from PyPI; Tcl and make from Debian; ngspice 45
+NumPy, SciPy, pytest, matplotlib and cocotb (2.1 or later: its cocotb.task bridge and resume
+run the C library's blocking calls in the simulation) from PyPI; Tcl, make and gcc from Debian; ngspice 45
 (with its d_cosim and Icarus shim), xschem, Icarus Verilog, OpenROAD-flow-scripts
 ($FLOW_HOME) and the ASAP7 kit as the machine has them.

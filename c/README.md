@@ -50,7 +50,8 @@ Every function returns `TADLO_OK` (0) or a negative `enum tadlo_rc`; no failure 
 | `tadlo_rc_name(rc)`, `tadlo_strerror(rc)` | the enum's name (NULL if none), a sentence | |
 
 `used` and `last` may be NULL; the outputs `codes`, `st`, `er` of the read functions may not
-(`TADLO_ERR_NULL`). Time-out semantics: a wait polls, and while its condition is unmet and
+(`TADLO_ERR_NULL`). A function with `used` sets it to 0 before any check, so it is never left
+stale after an argument error. Time-out semantics: a wait polls, and while its condition is unmet and
 fewer than `timeout` units are spent it calls `delay(ctx, 1)`; so `timeout` = N makes at most
 N delay calls and N + 1 polls, and `used` says how many units it spent. A time-out of zero or
 less is `TADLO_ERR_TIMEOUT_ARG`.
@@ -94,9 +95,26 @@ the fields follow the controller"): `tadlo_reset` waits for a sample taken in re
 no sample from before it is read as lock; a `tadlo_wait_lock` after `tadlo_disable` and
 `tadlo_enable` without that reset may read one sample of the run before.
 
+A status sample can be older than the read by up to about 9 PCLK and 6 CLK8 cycles (the map):
+in the tests, the first poll of a second bring-up's reset read the lock of the run before,
+which the reset's wait passes over.
+
 ## Tests
 
-tests/test_clib.py runs the library through ctypes against a register file in Python with
-known answers (every argument check, the counting of the time-out, every field, the write
-sequence); tests/test_clib_cosim.py runs it against the register block and the controller's
-RTL under Icarus with cocotb, closed around the phase-domain model at tt, ss and ff.
+tests/test_clib.py runs the library through ctypes (tadlo.clib) against a register file in
+Python with known answers: every argument check with its own code and no register touched,
+the counting of the time-out (N units: N delay calls, N + 1 polls), every field one bit at a
+time, each cause, failed reads, writes and delays, and the write sequence of a bring-up.
+
+tests/test_clib_cosim.py runs it against tadlo_logic's RTL (the controller and its register
+block) under Icarus, closed around the phase-domain model, at tt, ss and ff
+(tadlo.clib_cocotb; the library in a cocotb bridge thread, its HAL's read and write APB3
+transfers at 100 MHz, its delay unit 100 ns of simulated time). Its cases: lock from reset at
+4.8 GHz (20% duty) and 3.2 GHz (50%), the codes read back against the controller's positions
+and line codes at the edges of the snapshot's reach, and a second bring-up on the locked
+controller; the force path (the loop bench's presets, even +3 and odd -3 of the loop
+equation's lock); no input clock and a clock that stops in the even search (each
+TADLO_ERR_NO_CLOCK after exactly its time-out); a period 10% above the corner's longest FB
+delay (no lock position: TADLO_ERR_SAT_E, with the cause 1 that ERROR and the controller
+report, and the sticky error cleared by tadlo_clear_sticky); the duty detector stuck high
+(TADLO_ERR_SAT_O); bad arguments after lock; and the harness's own budget.

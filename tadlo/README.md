@@ -4,7 +4,9 @@ The modules, each importing only those before it: `waves` (ngspice wrdata files)
 (the loop bench's figures), `loopcal` (the calibration: the staircase's delays, lock
 positions, code decoding), `model` (the phase-domain model's equations), `cosim` with
 `cosim_cocotb` (the model around the controller's RTL under cocotb; docs/design/model.md),
-`logicbench` (the logic bench's cases and reset tests), `cli` (the model's command line);
+`logicbench` (the logic bench's cases and reset tests), `cli` (the model's command line),
+`clib` with `clib_cocotb` (the C bring-up library through ctypes, and its runs against the
+register block and the controller around the model; c/README.md);
 beside them `mismatch` (the one mismatch draw and device-shifting copy of both detector
 benches), `pdoffset` and `ddoffset` (the detector benches' searches and figures) and
 `flowreport` (the flow bench's report parsing), and `rj` (bench rj's random jitter estimate: charge

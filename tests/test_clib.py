@@ -28,7 +28,7 @@ class Regs:
     or a raw POS word; clr_busy_for: units CLR_BUSY stays 1 after a W1C write."""
 
     def __init__(self, lock_at=None, err_at=None, clk8=True, pos=(85, 140), ident=ID, clr_busy_for=0,
-                 fail_reads=(), fail_delay_at=None):
+                 fail_reads=(), fail_delay_at=None, stale_reads=0):
         self.t = 0
         self.control = 0
         self.force_pos = 0
@@ -40,6 +40,8 @@ class Regs:
         self.err_sticky = 1
         self.fail_reads = set(fail_reads)
         self.fail_delay_at = fail_delay_at
+        self.stale_reads = stale_reads   # STATUS reads after SOFT_RESET that return the old lock
+        self.stale_left = 0
         self.log = []          # (t, 'r'|'w'|'d', addr, value)
 
     def since_enable(self):
@@ -62,6 +64,9 @@ class Regs:
         if addr == A_POS:
             return self.pos if isinstance(self.pos, int) else self.pos[0] | (self.pos[1] << 16)
         s = self.since_enable()
+        if addr == A_STATUS and self.stale_left > 0:
+            self.stale_left -= 1                 # a sample taken before the reset: locked in TRACK
+            return (1 << 16) | 0b111 | (5 << 8)
         if addr == A_STATUS:
             v = (1 << 16) if self.clk8 else 0
             if self.t <= self.clr_until:
@@ -91,6 +96,8 @@ class Regs:
                 self.enabled_at = self.t
             if not value & ENABLE:
                 self.enabled_at = None
+            if value & SOFT_RESET and not self.control & SOFT_RESET:
+                self.stale_left = self.stale_reads
             self.control = value & 7
         elif addr == A_FORCE_POS:
             if self.control & ENABLE:
@@ -378,6 +385,28 @@ def test_bring_up_write_sequence_with_force(lib):
                       (A_FORCE_POS, 83 | (137 << 16)),
                       (A_CONTROL, FORCE),
                       (A_CONTROL, FORCE | ENABLE)]
+
+
+@pytest.mark.parametrize("stale", [1, 3])
+def test_reset_waits_out_samples_of_the_old_lock(lib, stale):
+    """A bring-up on a locked controller: the first STATUS reads after SOFT_RESET are samples
+    taken before it (locked, TRACK). The reset's wait passes over them (one delay unit each)
+    and the lock is read only from the new calibration, 4 units after ENABLE."""
+    r = Regs(lock_at=4, stale_reads=stale)
+    r.control = ENABLE
+    r.enabled_at = -100
+    rc, used, _ = lib.bring_up(r.hal(), 50)
+    assert (rc, used) == ("TADLO_OK", stale + 4)
+    i_en = max(i for i, e in enumerate(r.log) if e[1] == "w" and e[2] == A_CONTROL)
+    assert r.log[i_en][3] == ENABLE
+    polls = [e for e in r.log[i_en:] if e[1] == "r" and e[2] == A_STATUS]
+    assert [e[3] & 1 for e in polls] == [0, 0, 0, 0, 1]
+
+
+def test_lock_read_outside_track_is_not_taken(lib):
+    r = enabled()
+    r._read = lambda a: (1 << 16) | 0b111 | (7 << 8) if a == A_STATUS else 0   # LOCK in FORCE
+    assert lib.wait_lock(r.hal(), 3)[:2] == ("TADLO_ERR_TIMEOUT", 3)
 
 
 def test_bring_up_without_force_clears_it(lib):

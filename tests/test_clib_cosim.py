@@ -190,8 +190,12 @@ def test_bad_arguments_give_their_codes_and_touch_no_register(corner):
 
 
 def test_second_bring_up_resets_and_locks_again(corner):
-    """A bring-up on a locked controller: its reset waits out the locked samples still on the
-    bus, the controller passes through RESET and calibrates again, and the codes are read."""
+    """A bring-up on a locked controller: the controller passes through RESET and calibrates
+    again, and the codes are read. The reset's first poll reads a sample of the old lock; on
+    this bus the transfers after the reset's wait (release, force, enable) take longer than a
+    sample's age, so here they too would keep that sample out of the lock's poll: the wait
+    itself is checked against a register file in tests/test_clib.py
+    (test_reset_waits_out_samples_of_the_old_lock)."""
     cname, params, recs = corner
     case, rec = recs["lock 3.2 GHz 50%"]
     clean_run(case, rec)

@@ -96,8 +96,9 @@ no sample from before it is read as lock; a `tadlo_wait_lock` after `tadlo_disab
 `tadlo_enable` without that reset may read one sample of the run before.
 
 A status sample can be older than the read by up to about 9 PCLK and 6 CLK8 cycles (the map):
-in the tests, the first poll of a second bring-up's reset read the lock of the run before,
-which the reset's wait passes over.
+in the cosimulation, the first poll of a second bring-up's reset read the lock of the run
+before, which the reset's wait passes over (on that bus the transfers that follow the wait
+would outlast the sample too; tests/test_clib.py checks the wait itself).
 
 ## Tests
 

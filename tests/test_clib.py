@@ -7,6 +7,9 @@ field and its write sequence have known answers. The library against the real re
 and controller around the model is tests/test_clib_cosim.py.
 """
 
+import pathlib
+import subprocess
+
 import pytest
 
 from tadlo import clib
@@ -437,3 +440,17 @@ def test_return_codes_are_distinct_and_named(lib):
     assert lib.so.tadlo_rc_name(-999) is None and lib.strerror(-999) == "unknown return code"
     with pytest.raises(clib.ClibError):
         lib.name(-999)
+
+
+def test_the_static_library_from_c(lib, tmp_path):
+    """tests/cases/clib_demo.c, compiled with the library's flags and linked with
+    build/clib/libtadlo.a (made by the same build as the shared object), prints its known
+    answers."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    exe = tmp_path / "clib_demo"
+    subprocess.run(["gcc", "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-I", str(root / "c"),
+                    str(root / "tests" / "cases" / "clib_demo.c"), str(root / "build" / "clib" / "libtadlo.a"),
+                    "-o", str(exe)], check=True, capture_output=True, text=True)
+    out = subprocess.run([str(exe)], check=True, capture_output=True, text=True).stdout.splitlines()
+    assert out == ["bring_up TADLO_OK used 3 codes 85 140", "wait_lock TADLO_ERR_TIMEOUT used 5",
+                   "null TADLO_ERR_NULL"]

@@ -205,7 +205,8 @@ clock that stops in the even search (TADLO_ERR_NO_CLOCK after the whole time-out
 10% above the longest FB delay at that corner, so that no lock position exists (the even
 search's error, cause 1, read from the register block and returned as TADLO_ERR_SAT_E), a
 stuck duty detector (cause 2) and bad arguments. All of them pass at the three corners;
-they cost about 7 s of one core a corner (one Icarus run of every case).
+they cost 7 to 9 s of one core a corner (one Icarus build and run of every case; measured
+with pytest --durations on this machine), tests/test_clib.py about 1 s.
 
 ### Other targets
 

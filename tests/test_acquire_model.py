@@ -33,8 +33,8 @@ def scaled(table, p0, k, reach=48):
 
 @pytest.fixture(scope="module")
 def phases(tmp_path_factory):
-    cocotb = pytest.importorskip("cocotb_tools.runner", reason="cocotb is a dependency (scripts/deps.tcl)")
-    assert cocotb
+    # cocotb is a dependency (scripts/deps.tcl): a missing one fails here, never skips.
+    import cocotb_tools.runner  # noqa: F401
     base, _ = read_params_file(pathlib.Path(__import__("os").environ.get("TADLO_TT", TT)))
     case, t_step, _, lock = cosim.loop_case(base, None, PRE, POST)
     pe, po = lock

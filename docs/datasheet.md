@@ -40,8 +40,8 @@ and, with their tests, one shared reader of the detector benches' figures files
 source from the analog supply, for the power by block, and a check that the groups add up to
 power_mw) and the progress lines of `make sim` and `make loop`; no clean-clone run of them
 has ended. By hand: the closed loop at tt at
-80% input duty (docs/design/loop_duty80.md) locked, with duty 49.95 %, phase error 3.12 ps
-and jitter p-p 5.24 ps. In that run bench loop locked at the 32nd CLK8 edge at tt and ff and
+80% input duty (docs/design/loop_duty80.md, its calibration and closed run, commit 1fc67d4)
+locked at the 32nd CLK8 edge, with duty 50.22 %, phase error 3.14 ps and jitter p-p 5.23 ps. In that run bench loop locked at the 32nd CLK8 edge at tt and ff and
 the 36th at ss, two edges inside LOCK_CYCLES (38).
 
 <!-- results:begin -->

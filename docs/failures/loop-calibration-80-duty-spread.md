@@ -43,6 +43,6 @@ same position's four clean edges within 0.158 ps, and every other position withi
 
 **Fix.** The staircase runs at STAIR_STEPS = 100 time steps an input cycle (benches/loop.tcl;
 the closed run stays at STEPS = 50, signoff/pending loop-time-step); its 1.5 ps bound on a
-position's clean edges is unchanged. The calibration at 80% duty has not been run again with
-it (signoff/pending, loop-duty-80). The staircase's cost about doubles (about 8 more minutes
+position's clean edges is unchanged. With it, the calibration at 80% duty at tt ran to its end
+(every clean edge within 0.240 ps; docs/design/loop_duty80.md, commit 1fc67d4). The staircase's cost about doubles (about 8 more minutes
 a corner).

@@ -82,7 +82,9 @@
 //              then HALF, a bisection of that step: -8 at the flip, then +-4, +-2, and
 //              +-1 with lock_e set (down while pd_late = 1, up while 0). Every position
 //              read stays on its side of the flip, so the +-1 move ends next to a read of
-//              the other sign.
+//              the other sign. The search restarts once from P = 0 (e_rst; its lock sets
+//              low_room) where the search from ESTART would pass the top end, or where the
+//              odd search from the lock it found fails (below: ODD's end).
 //   XFER  (3)  one CLK8 period: P_O := P_E, and the duty sequence restarts with one PRE;
 //              the even loop tracks from here on.
 //   ODD   (4)  the odd search on dd_high: COARSE, P_O += OS per decision until a 0 -> 1
@@ -90,6 +92,13 @@
 //              +-1 with lock_o set. A decision is taken only if the INT behind it began
 //              after the transfer. Every move of P_E is applied to P_O as well: both lines
 //              follow an input phase change and the duty loop trims only their difference.
+//              Where the odd search stands at an end and asks beyond it (no 50% point within
+//              the span from this even lock) and the even search has not restarted yet, the
+//              edge after it (where the error would be entered) goes back to EVEN instead:
+//              both lines load P = 0 whole, the even search starts again from 0, armed
+//              afresh, and its first decision is the third edge from there, as after DIV; a
+//              lock one period lower, below ESTART, then gives the odd point half a period
+//              lower too. Error 2 stands when the odd search from that lock fails as well.
 //   TRACK (5)  both loops track: each has an up/down vote counter (+1 for 0, -1 for 1)
 //              that moves its line one step at +K or -K and clears (one function, track,
 //              for both loops).
@@ -118,8 +127,21 @@
 //                   beyond it: no rising input edge within the line's span, or a detector
 //                   stuck;
 //   2 CAUSE_SAT_O   the same for the odd search's own request (the duty's 50% point beyond
-//                   the span);
-//   3 CAUSE_TIMEOUT no lock (TRACK) within NTO CLK8 cycles of entering DIV.
+//                   the span), from the even lock of the search restarted from 0 (or in the
+//                   force path);
+//   3 CAUSE_TIMEOUT no lock (TRACK) within NTO CLK8 cycles of entering DIV, restarts included.
+//                   The longest calibration that locks is the search from ESTART to the top
+//                   end (24 decisions), the odd search's failure there, the search from 0 to
+//                   a lock below ESTART (7 decisions) and the odd search from it (17 decisions
+//                   at most): 172 CLK8 edges from DIV to TRACK in the searches' sweep (ideal
+//                   detectors), and at most 14 more where the odd line's second halves land or
+//                   its moves are deferred (PRE2 held one edge each: one a common move, at most
+//                   one every 6 edges, 11 in an odd search of 17 decisions, 2 in the failed
+//                   one, and the odd loop's own last +-1), 186 in all; the longest that ends in
+//                   error 1 or 2 enters ERROR 173 edges after DIV in the sweep (the climb from
+//                   0 to the top end after the restart; at most 4 more held edges). A lock
+//                   must reach TRACK by edge NTO - 1 and the time-out's ERROR comes NTO = 192
+//                   edges after DIV: 5 edges above the bound, 19 above the sweep's longest.
 //
 // ---------------------------------------------------------------- status
 //   lock_e, lock_o  set at the loop's lock decision; cleared when the loop loses lock (a run
@@ -606,7 +628,20 @@ module tadlo_ctrl #(
             // finding and the safe code keeps the clamp's compare off the codes' paths;
             // neither loop decides at two edges in a row, so nothing moves in between).
             if (to_err && !c.e_pend) begin n.e_pend = 1'b1;  n.cause = why; end
-            if (c.e_pend) begin
+            if (c.e_pend && c.cause == C_SAT_O && !c.frc && !c.e_rst) begin
+                // The odd search from the lock that the search from ESTART found stands at
+                // its end with no 50% point: a lock one period lower, below ESTART, may hold
+                // it. Restart the even search once from P = 0, armed afresh, as its own
+                // restart does (e_rst: low_room at its lock, error 1 at the top end); error 2
+                // stands only if the odd search from that lock fails too. Both lines load
+                // P = 0 whole, as for the error's safe code, and the first decision is the
+                // third edge from here, as after DIV. A time-out found at this edge stays
+                // pending.
+                n.seq = S_EVEN;  n.e_pend = to_err;  n.cause = why;
+                n.pe = 9'd0;  n.po = 9'd0;  n.pa = 9'd0;  n.eph = 2'd0;
+                n.em = M_COARSE;  n.e_arm = 1'b0;  n.e_rst = 1'b1;  n.e_hs = HS_E0;
+                n.om = M_IDLE;  n.lock_e = 1'b0;  n.lock_o = 1'b0;
+            end else if (c.e_pend) begin
                 // Error: stop on the safe code (both lines at P = 0), PRE held high.
                 n.seq = S_ERROR;  n.err = 1'b1;  n.cause = c.cause;  n.e_pend = 1'b0;
                 n.pe = 9'd0;  n.po = 9'd0;  n.pa = 9'd0;  n.em = M_IDLE;  n.om = M_IDLE;

@@ -20,14 +20,18 @@ Cases (each from its own reset, run by tadlo.cosim under Icarus with cocotb):
   lock, and the even line at the loop equation's delay at the end of each ramp;
   calibration that can't succeed, each ending in ERROR with its cause on the safe code (both
   lines at P = 0): a period beyond the line's span, the phase detector stuck high (cause 1,
-  the even search saturated), the duty detector stuck high (cause 2, the odd search).
+  the even search saturated), the duty detector stuck high (cause 2, the odd search, after the
+  even search's restart from P = 0 and a second odd search).
 Checks on every case: codes valid at every CLK8 edge, no unknown output from the reset on, the
 reset word in reset.
 
 Then the searches' sweep, tb/tb_sweep.sv under Verilator (ideal detectors from the code pins:
 the even search from the controller's ESTART; every even / odd target above it locks with no
-error, those at or below it lock one period later with a periodic input, every one outside ends in its
-error with the right cause; monitors of the cadence at the code registers' second halves).
+error, those at or below it lock one period later with a periodic input, those whose only edge lies
+below it lock there after the restart from P = 0, those whose odd point lies beyond the top end
+from the lock above it lock one period lower after the restart that the odd search's failure
+starts, every one outside ends in its error with the right cause; monitors of the cadence at the
+code registers' second halves; the longest calibration against the time-out NTO).
 Then the reset tests: the Icarus bench tb/tb_tadlo_ctrl.sv (decoder, code registers, reset word
 and every flop known in reset, rst_n's release, enable, time-out, the status with its clears,
 the d_cosim wrapper), compiled from its source and run as it is; tb/tb_reset_vl.sv under Verilator from random initial states (--x-initial unique
@@ -113,6 +117,25 @@ class Checks:
     @property
     def failed(self):
         return [n for ok, n, _ in self.items if not ok]
+
+
+def lock_cycles(rec):
+    """(even, odd) input cycles of the lock that holds: from the reset's release to the CLK8
+    edge that last set lock_e before lock_o was first set (the code transfer that the odd lock
+    follows), and from that edge to the one that set lock_o; None where a flag was never set.
+    Where lock_e rises once this is tadlo.cosim.lock_cycles; where the even search restarted
+    after the odd search's failure (lock_e set, cleared by the restart, set again) it counts
+    the second lock, not the one given up."""
+    edges, T = rec["edges"], rec["period"]
+    io = cosim.first_edge(rec, "lock_o")
+    end = len(edges) if io is None else io + 1
+    ie = None
+    for i in range(end):
+        if edges[i]["lock_e"] == "1" and (i == 0 or edges[i - 1]["lock_e"] != "1"):
+            ie = i
+    even = None if ie is None else edges[ie]["t"] / T
+    odd = None if (ie is None or io is None) else (edges[io]["t"] - edges[ie]["t"]) / T
+    return even, odd
 
 
 def per_cycle_errors(rec, t0, t1):
@@ -291,7 +314,7 @@ def lock_case_checks(chk, params, cases, recs):
     worst = {"4.8": [0, 0], "3.2": [0, 0]}
     traj = {}
     for case, rec in zip(cases, recs):
-        ev, od = cosim.lock_cycles(rec)
+        ev, od = lock_cycles(rec)
         ev_i, od_i = cosim.cycles_int(ev), cosim.cycles_int(od)
         k = cosim.first_edge(rec, "lock")
         held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
@@ -524,6 +547,38 @@ def drift_checks(chk, params, case, rec):
           f"P_O up to {hi_o}; headroom left below {float(params.table(lo_e)) - float(params.table(0)):.1f} ps")
 
 
+RESTART_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_EVEN, S_XFER, S_ODD, S_TRACK]
+
+
+def new_path_checks(chk, params, rec, estart=None):
+    """The restart after the odd search's failure, on the case that takes it (a line of the
+    span row's least step at 3.2 GHz): the states RESET, DIV, EVEN, XFER, ODD, EVEN, XFER, ODD,
+    TRACK; never an error; the lock below ESTART, held over HOLD_EDGES CLK8 within the
+    dither bands; low_room clear until the restart and set from the lock on."""
+    es = rtl_estart() if estart is None else estart
+    e = rec["edges"]
+    order = state_order(rec)
+    k = cosim.first_edge(rec, "lock")
+    held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
+    last = e[-1]
+    tol_e, tol_o = tolerance(params, last["pe"]), tolerance(params, last["po"])
+    any_err = any(flag(x, "err") or flag(x, "err_sticky") for x in e)
+    ie = next((i for i in range(1, len(e)) if st(e[i]) == S_EVEN and st(e[i - 1]) not in (S_DIV, S_EVEN)), None)
+    lowr_before = ie is None or any(flag(x, "low_room") for x in e[:ie + 1])
+    lowr_after = k is not None and all(flag(x, "low_room") for x in e[k:])
+    ev, od = (cosim.cycles_int(x) for x in lock_cycles(rec))
+    first = cosim.first_edge(rec, "lock_e")
+    ok = (order == RESTART_ORDER and not any_err and k is not None and held and we <= tol_e and wd <= tol_o
+          and last["pe"] < es and not lowr_before and lowr_after)
+    chk.add(ok, f"{rec['name']}, line step {LEAST_STEP_PS} ps: the odd search's failure restarts the even "
+                f"search once from P = 0: lock below ESTART, no error, low_room set",
+            f"(states {order}; first even lock at CLK8 edge {first}, restart at {ie}, lock at {k}: P_E "
+            f"{last['pe']}, P_O {last['po']}; even {ev}, odd {od} input cycles; over {HOLD_EDGES} CLK8 "
+            f"|phase error - static| {we if we is None else round(we, 2)} ps (band {tol_e:.2f}), "
+            f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}); "
+            f"error {'seen' if any_err else 'never'}; low_room {int(not lowr_before and lowr_after)})")
+
+
 def nocal_checks(chk, nocal, recs):
     for case, rec in zip(nocal, recs):
         e = rec["edges"]
@@ -711,14 +766,20 @@ SWEEP_BELOW_RUNS = 4     # the periodic input's targets below the even search's 
 SWEEP_INSIDE_FIXED = (79, 80, 95, 96, 150, 300, 360)    # tb/tb_sweep.sv's te_list above es + 18
 
 
-def rtl_estart(path=None):
-    """The even search's start, ESTART, as rtl/tadlo_ctrl.sv's parameter list sets it. Raises
-    ValueError when the line is missing, repeated or not a number."""
+def rtl_param(name, path=None):
+    """A parameter's default as rtl/tadlo_ctrl.sv's parameter list sets it. Raises ValueError
+    when the line is missing, repeated or not a number."""
     text = pathlib.Path(path or ROOT / "rtl" / "tadlo_ctrl.sv").read_text()
-    found = re.findall(r"^\s*parameter\s+int\s+ESTART\s*=\s*(\S+?)\s*(?:,|\)|//|$)", text, re.M)
+    found = re.findall(r"^\s*parameter\s+int\s+" + re.escape(name) + r"\s*=\s*(\S+?)\s*(?:,|\)|//|$)",
+                       text, re.M)
     if len(found) != 1 or not found[0].isdigit():
-        raise ValueError(f"ESTART in the controller's parameters: {found}")
+        raise ValueError(f"{name} in the controller's parameters: {found}")
     return int(found[0])
+
+
+def rtl_estart(path=None):
+    """The even search's start, ESTART, as rtl/tadlo_ctrl.sv's parameter list sets it."""
+    return rtl_param("ESTART", path)
 
 
 def sweep_in_runs(estart, pmax=368):
@@ -735,20 +796,27 @@ def sweep_low_runs(estart, pmax=368):
     single edge at 1, 16, 17, ESTART - 1 and ESTART with every DT of the span, and the
     periodic ones."""
     return sum(pmax - t for t in (1, 16, 17, estart - 1, estart)) + SWEEP_LOW_PERIODIC
+
+
+def sweep_odd_runs(estart, pmax=368):
+    """tb/tb_sweep.sv's runs of the odd search's failure (the restart after it): a periodic
+    input with its edges at TE and TE + PER3, PER3 = 368 - ESTART for TE = 1, 16, 17,
+    ESTART - 1 and ESTART, and PER3 = 367 for TE = 1, each with every DT from 1 to 368 - TE."""
+    return sum(pmax - t for t in (1, 16, 17, estart - 1, estart, 1))
 SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
                   "invalid_codes")
 
 
 def parse_sweep(text):
-    """The figures of tb/tb_sweep.sv's output: {'estart': N, 'in': (runs, ok), 'below': (runs, ok),
-    'out': (runs, ok), 'monitor':
-    {name: count}, 'edges': N, 'coverage': (even landings, odd landings, deferred moves),
-    'bad': [lines]}. Raises ValueError when a figure is missing or
+    """The figures of tb/tb_sweep.sv's output: {'estart': N, 'in', 'below', 'low', 'odd', 'out':
+    (runs, ok), 'low_clr': 0 or 1, 'odd_restart': (locked at the upper edge, locked at the lower
+    one, restarts), 'monitor': {name: count}, 'edges': N, 'longest': (CLK8 edges from DIV to
+    TRACK, to ERROR), 'coverage': (even landings, odd landings, deferred moves), 'bad': [lines]}. Raises ValueError when a figure is missing or
     repeated, or the run did not print 'done'."""
     got, bad = {}, []
     for ln in text.splitlines():
         ln = ln.strip()
-        m = re.match(r"^sweep_(in|out|below|low) runs = (\d+) ok = (\d+)$", ln)
+        m = re.match(r"^sweep_(in|out|below|low|odd) runs = (\d+) ok = (\d+)$", ln)
         if m:
             if m.group(1) in got:
                 raise ValueError(f"sweep_{m.group(1)} printed twice")
@@ -767,6 +835,18 @@ def parse_sweep(text):
         if m:
             got["coverage"] = tuple(int(x) for x in m.groups())
             continue
+        m = re.match(r"^odd_restart locked_upper = (\d+) locked_lower = (\d+) restarts = (\d+)$", ln)
+        if m:
+            if "odd_restart" in got:
+                raise ValueError("odd_restart printed twice")
+            got["odd_restart"] = tuple(int(x) for x in m.groups())
+            continue
+        m = re.match(r"^longest lock_edges = (\d+) error_edges = (\d+)$", ln)
+        if m:
+            if "longest" in got:
+                raise ValueError("longest printed twice")
+            got["longest"] = tuple(int(x) for x in m.groups())
+            continue
         m = re.match(r"^low_room_clr ok = ([01])$", ln)
         if m:
             if "low_clr" in got:
@@ -783,7 +863,8 @@ def parse_sweep(text):
             continue
         if ln.startswith("bad_"):
             bad.append(ln)
-    missing = [k for k in ("estart", "in", "below", "low", "low_clr", "out", "monitor", "edges", "coverage")
+    missing = [k for k in ("estart", "in", "below", "low", "low_clr", "odd", "odd_restart", "out", "monitor",
+                           "edges", "longest", "coverage")
                if k not in got]
     if missing or not re.search(r"^done$", text, re.M):
         raise ValueError(f"missing {', '.join(missing) or 'done'}")
@@ -820,11 +901,13 @@ def sweep_test(build):
         raise RuntimeError(f"the sweep's output: {exc}") from None
 
 
-def sweep_checks(chk, sw, estart=None):
+def sweep_checks(chk, sw, estart=None, nto=None):
     (n_in, ok_in), (n_out, ok_out), (n_bl, ok_bl) = sw["in"], sw["out"], sw["below"]
     n_lo, ok_lo = sw["low"]
+    n_od, ok_od = sw["odd"]
     bad = "; ".join(sw["bad"][:3])
     es = rtl_estart() if estart is None else estart
+    nto = rtl_param("NTO") if nto is None else nto
     want_in = sweep_in_runs(es)
     chk.add(sw["estart"] == es, "sweep: the bench's even search starts at the controller's ESTART",
             f"(the sweep read ESTART = {sw['estart']}, the RTL's parameter list {es})")
@@ -843,6 +926,24 @@ def sweep_checks(chk, sw, estart=None):
             f"({ok_lo} of {n_lo} runs (want {want_lo}) locked at the target with low_room)")
     chk.add(sw["low_clr"] == 1, "sweep: low_room_clr clears low_room at the 3rd edge (set after the 2nd)",
             f"(low_room_clr ok = {sw['low_clr']})")
+    want_od = sweep_odd_runs(es)
+    bad_od = "; ".join(x for x in sw["bad"] if x.startswith("bad_odd"))[:300]
+    chk.add(n_od == want_od and ok_od == n_od,
+            "sweep: the odd search's 50% point beyond the top end from the lock above ESTART: the even "
+            "search restarts once from P = 0 and both loops lock at the edge below ESTART, no error, "
+            "low_room set; where the point lies inside, the upper lock holds with low_room clear",
+            f"({ok_od} of {n_od} runs (want {want_od}) locked where they should{'; ' + bad_od if bad_od else ''})")
+    up, lo, nr = sw["odd_restart"]
+    chk.cover(up > 0 and lo > 0 and nr >= lo,
+              "sweep: the odd-failure runs lock at the upper edge and, after the restart, at the lower one",
+              f"({up} at the upper edge, {lo} at the lower one; {nr} restarts after an odd failure in the "
+              f"whole sweep)")
+    l_max, e_max = sw["longest"]
+    chk.add(l_max <= nto - 1 and e_max <= nto,
+            f"sweep: the time-out NTO = {nto} CLK8 lies beyond the longest calibration to TRACK and to an "
+            f"error of cause 1 or 2",
+            f"(longest {l_max} CLK8 edges from DIV to TRACK, {e_max} to ERROR; the time-out's ERROR at "
+            f"{nto})")
     chk.add(n_out == SWEEP_OUT_RUNS and ok_out == n_out,
             "sweep, ideal detectors: every target outside the span ends in ERROR with its cause",
             f"({ok_out} of {n_out} runs (want {SWEEP_OUT_RUNS}) with the right cause on the safe code)")
@@ -1069,19 +1170,21 @@ def main(params: Params, build_dir=None):
         slow = least_step_params(params)
         r_slow = cosim.run_cases(slow, cosim.lock_cases()[::3], build, tag="logic_step")
         for rec in r_slow:
-            ev, od = (cosim.cycles_int(x) for x in cosim.lock_cycles(rec))
+            ev, od = (cosim.cycles_int(x) for x in lock_cycles(rec))
             ok = ev is not None and od is not None and ev <= SPEC_EVEN and od <= SPEC_ODD
             name = f"{rec['name']}, line step {LEAST_STEP_PS} ps (the span row's least): within 600 / 400"
             if abs(rec["period"] - cosim.F32) < 1:
                 # A listed miss: a line of the span row's least span (345 ps) holds one 3.2 GHz
                 # period (312.5 ps) and 33 ps more. With the tt figures the edge at 2T lies just
                 # inside the top end (P_E near 366, reached after 20 coarse decisions from
-                # ESTART: about 611 input cycles, over the 600 row) and the odd line's 50% point
-                # half a period above it lies beyond the top end (error 2); the lock at the edge
-                # at T lies below ESTART. The restart from P = 0 acts only where the even search
-                # itself would pass the top end, so it does not reach this case.
-                chk.cover(ok, name + " (the even lock at 2T inside the top end, the odd point beyond it; "
-                          "the lock at T below ESTART)", f"(even {ev}, odd {od} input cycles)")
+                # ESTART: about 611 input cycles, over the 600 row by itself) and the odd line's
+                # 50% point half a period above it lies beyond the top end. The odd search's
+                # failure restarts the even search from P = 0, which locks at the edge at T,
+                # below ESTART (new_path_checks); the even lock then comes about 250 input
+                # cycles after the one given up, further over the row.
+                chk.cover(ok, name + " (the odd point beyond the top end from the lock at 2T; the lock at T, "
+                          "below ESTART, after the restart from 0)", f"(even {ev}, odd {od} input cycles)")
+                new_path_checks(chk, slow, rec)
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
         sw = sweep_test(build)

@@ -26,9 +26,17 @@
 //       and low_room set (0 in every run with a lock at or above the start). After the first
 //       of these runs low_room_clr is raised: low_room must still be set after the 2nd edge
 //       and clear after the 3rd (two synchroniser flops, then the state);
+//   the odd search's failure (the restart after it): a periodic input with its edges at TE and
+//       TE + PER3 (PER3 = 368 - es for TE = 1, 16, 17, es - 1 and es; PER3 = 367 for TE = 1),
+//       DT from 1 to 368 - TE: the search from es locks at the upper edge; where its 50% point
+//       lies beyond the top end (TE + PER3 + DT >= 370) the odd search fails there, the even
+//       search restarts once from P = 0 and both loops must lock at TE - 1 or TE with
+//       low_room set; where it lies inside (TE + PER3 + DT <= 367) they must lock at the upper
+//       edge with low_room clear (368 and 369: either); no error;
 //   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span, from es nor from
 //       0): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at or
-//       below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2.
+//       below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2
+//       (after the restart from P = 0, whose lock is at TE again and whose odd search fails too).
 // Cadence monitors, over every run until it ends:
 //   even: the tb keeps the even decision slots by the cadence's rule (a decision at the edge
 //       that leaves DIV, then every 3rd edge, one edge later for each edge at which the even
@@ -37,16 +45,24 @@
 //       i.e. the pins after the edge three before it) must come from pins that gave P_E's
 //       position at the decision;
 //   odd: INT never begins at an edge where the odd line's second half lands;
-//   both: no line's position moves at an edge where its second half lands (RESET and the
-//       error's safe code excepted: no run reaches them with a second half due).
+//   both: no line's position moves at an edge where its second half lands (RESET, the
+//       error's safe code and the restart's load of P = 0 excepted: large moves, loaded whole).
+//   The restart's edge (EVEN entered from ODD or TRACK) loads P = 0 off the even slots; the
+//   slots restart there, as at DIV: the first decision is the third edge after it.
 // Prints one line a result:
 //   sweep_in runs = N ok = N  (and up to 10 lines "bad_in TE DT ..." for the runs that fail)
 //   sweep_below runs = N ok = N (and "bad_below ...")
 //   sweep_low runs = N ok = N (and "bad_low ...")
 //   low_room_clr ok = B  (1: set after the 2nd edge of the clear, clear after the 3rd)
+//   sweep_odd runs = N ok = N (and "bad_odd ...")
+//   odd_restart locked_upper = N locked_lower = N restarts = N  (the odd-failure runs that locked
+//       at the upper edge and at the lower one; the restarts after an odd failure in the whole
+//       sweep, the cause-2 runs outside the span included)
 //   sweep_out runs = N ok = N (and "bad_out ...")
 //   monitor even_moves_off_slot = N even_stale_reads = N int_at_landing = N moves_at_landing = N
 //   edges = N
+//   longest lock_edges = N error_edges = N  (the most CLK8 edges from the edge that entered DIV
+//       to the one that entered TRACK with lock, and to the one that entered ERROR, over all runs)
 //   coverage landings_e = N landings_o = N deferred = N  (edges at which a second half landed
 //       on each line, and at which a move of P_O was deferred: the paths the cadence's rules
 //       guard were taken)
@@ -122,13 +138,15 @@ module tb_sweep;
     int n_in = 0, ok_in = 0, n_out = 0, ok_out = 0, n_bad_print = 0, edges_all = 0;
     int m_off_slot = 0, m_stale = 0, m_int_landing = 0, m_move_landing = 0, bad_code = 0;
     int n_land_e = 0, n_land_o = 0, n_defer = 0;     // coverage: second halves, deferred moves
+    int n_restart_o = 0;                             // restarts after the odd search's failure
+    int lock_edges_max = 0, err_edges_max = 0;       // CLK8 edges from DIV to TRACK / to ERROR
 
     // One run from reset; returns (through the outputs) its end.
     task automatic run(input int t_e, input int d_t, output int f_pe, output int f_po,
                        output bit ever_err, output int cause, output bit locked, output bit lowr);
         int pins_e [0:MAXE];   // the even line's pin position after edge j
         int k_lock, eph, k_div;
-        bit slots;
+        bit slots, restart;
         logic pre_intg, pre_cmp;
         te = t_e;  dt = d_t;
         #(1);
@@ -155,18 +173,27 @@ module tb_sweep;
             // ---- after edge j
             pins_e[j] = pe_pin;
             if (pe_pin < 0 || po_pin < 0) bad_code++;
-            if (pos_e != pe_b && !dec_slot && state != 3'd6 && st_b != 3'd0) m_off_slot++;
-            if (he_b && pos_e != pe_b && state != 3'd6) m_move_landing++;
-            if (ho_b && pos_o != po_b && state != 3'd6) m_move_landing++;
+            // The even search's restart after the odd search's failure: EVEN entered from
+            // ODD (or TRACK), both lines loaded with P = 0 whole, as for the error's safe code.
+            restart = (state == 3'd2) && (st_b != 3'd1) && (st_b != 3'd2);
+            if (restart) n_restart_o++;
+            if (pos_e != pe_b && !dec_slot && state != 3'd6 && st_b != 3'd0 && !restart) m_off_slot++;
+            if (he_b && pos_e != pe_b && state != 3'd6 && !restart) m_move_landing++;
+            if (ho_b && pos_o != po_b && state != 3'd6 && !restart) m_move_landing++;
             if (ho_b && intg && !pre_intg) m_int_landing++;
             if (he_b && st_b != 0) n_land_e++;
             if (ho_b && st_b != 0) n_land_o++;
             if (dut.s.po != dut.s.pa && state != 3'd6) n_defer++;
             if (st_b == 0 && state == 3'd1) begin slots = 1'b1;  eph = 0;  k_div = j; end
+            else if (restart) eph = 0;    // the first decision of the restarted search: 3 edges on
             else if (slots) eph = he_b ? eph : (eph == 2) ? 0 : eph + 1;
             if (state == 3'd6) slots = 1'b0;
+            if (err && !ever_err && k_div >= 0 && j - k_div > err_edges_max) err_edges_max = j - k_div;
             if (err) begin ever_err = 1'b1;  cause = err_cause; end
-            if (lock && state == 3'd5 && k_lock < 0) k_lock = j;
+            if (lock && state == 3'd5 && k_lock < 0) begin
+                k_lock = j;
+                if (k_div >= 0 && j - k_div > lock_edges_max) lock_edges_max = j - k_div;
+            end
             #(832);
             clk8 = 1'b0;
             #(833);
@@ -185,7 +212,7 @@ module tb_sweep;
     endtask
 
     initial begin
-        int f_pe, f_po, cause, n_bl, ok_bl, n_lo, ok_lo;
+        int f_pe, f_po, cause, n_bl, ok_bl, n_lo, ok_lo, n_od, ok_od, n_od_up, n_od_lo;
         bit ever_err, locked, ok, lowr, clr_ok;
         es = dut.ESTART;
         if (es < 17 || es + 18 >= 79) begin
@@ -274,6 +301,41 @@ module tb_sweep;
             end
         end
         periodic = 1'b0;  per = PER;
+        // ---- the odd search's failure: a periodic input (PER3 = 368 - es) whose edge above the
+        // start lies at TE + PER3, inside the span, and one below it at TE; the duty's 50%
+        // point DT above P_E. Where it lies beyond the top end from the upper lock, the odd
+        // search fails there, the even search restarts once from P = 0 and both loops lock
+        // at TE with low_room set; where it lies inside, the upper lock holds, low_room clear.
+        n_bad_print = 0;  n_od = 0;  ok_od = 0;  n_od_up = 0;  n_od_lo = 0;
+        periodic = 1'b1;
+        for (int i = 0; i < 6; i++) begin
+            int t, up;
+            bit want_lo, amb;
+            t = (i == 0) ? 1 : (i == 1) ? 16 : (i == 2) ? 17 : (i == 3) ? es - 1 : (i == 4) ? es : 1;
+            per = (i == 5) ? PMAX - 1 : PMAX - es;
+            up = t + per;
+            for (int d = 1; d <= PMAX - t; d++) begin
+                // The upper lock at up - 1 or up, the odd one at P_E + DT - 1 or + DT: the odd
+                // search from there reaches its point for sure while up + DT <= PMAX - 1 and
+                // surely fails from PMAX + 2 on; in between either end is right.
+                want_lo = (up + d >= PMAX + 2);
+                amb = (up + d == PMAX) || (up + d == PMAX + 1);
+                run(t, d, f_pe, f_po, ever_err, cause, locked, lowr);
+                ok = !ever_err && locked && (f_po - f_pe == d || f_po - f_pe == d - 1) &&
+                     (((want_lo || amb) && (f_pe == t || f_pe == t - 1) && lowr) ||
+                      ((!want_lo || amb) && (f_pe == up || f_pe == up - 1) && !lowr));
+                n_od++;
+                if (ok) begin
+                    ok_od++;
+                    if (lowr) n_od_lo++; else n_od_up++;
+                end else if (n_bad_print < 10) begin
+                    n_bad_print++;
+                    $display("bad_odd TE %0d PER %0d DT %0d: P_E %0d P_O %0d, error %0b cause %0d, locked %0b, low_room %0b",
+                             t, per, d, f_pe, f_po, ever_err, cause, locked, lowr);
+                end
+            end
+        end
+        periodic = 1'b0;  per = PER;
         // ---- outside it
         n_bad_print = 0;
         for (int i = 0; i < 3; i++) begin
@@ -307,10 +369,13 @@ module tb_sweep;
         $display("sweep_below runs = %0d ok = %0d", n_bl, ok_bl);
         $display("sweep_low runs = %0d ok = %0d", n_lo, ok_lo);
         $display("low_room_clr ok = %0d", clr_ok);
+        $display("sweep_odd runs = %0d ok = %0d", n_od, ok_od);
+        $display("odd_restart locked_upper = %0d locked_lower = %0d restarts = %0d", n_od_up, n_od_lo, n_restart_o);
         $display("sweep_out runs = %0d ok = %0d", n_out, ok_out);
         $display("monitor even_moves_off_slot = %0d even_stale_reads = %0d int_at_landing = %0d moves_at_landing = %0d invalid_codes = %0d",
                  m_off_slot, m_stale, m_int_landing, m_move_landing, bad_code);
         $display("edges = %0d", edges_all);
+        $display("longest lock_edges = %0d error_edges = %0d", lock_edges_max, err_edges_max);
         $display("coverage landings_e = %0d landings_o = %0d deferred = %0d", n_land_e, n_land_o, n_defer);
         $display("done");
         $finish;

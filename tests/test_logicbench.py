@@ -29,9 +29,12 @@ sweep_in runs = 2708 ok = 2708
 sweep_below runs = 4 ok = 4
 sweep_low runs = 1748 ok = 1748
 low_room_clr ok = 1
+sweep_odd runs = 2110 ok = 2110
+odd_restart locked_upper = 114 locked_lower = 1996 restarts = 2040
 sweep_out runs = 47 ok = 47
 monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
 edges = 276589
+longest lock_edges = 172 error_edges = 173
 coverage landings_e = 10 landings_o = 20 deferred = 3
 done
 """
@@ -47,6 +50,21 @@ def test_sweep_low_runs_known_answer():
     # ESTART = 48: TE 1, 16, 17, 47, 48 over every DT of the span, and the 5 periodic runs
     assert logicbench.sweep_low_runs(48) == 367 + 352 + 351 + 321 + 320 + 5
     assert logicbench.sweep_low_runs(32) == 1748
+
+
+def test_sweep_odd_runs_known_answer():
+    # TE 1, 16, 17, ESTART - 1, ESTART and 1 again (the other period), every DT of the span
+    assert logicbench.sweep_odd_runs(48) == 367 + 352 + 351 + 321 + 320 + 367
+    assert logicbench.sweep_odd_runs(32) == 2110
+
+
+def test_rtl_param_reads_nto(tmp_path):
+    f = tmp_path / "c.sv"
+    f.write_text("module m #(\n    parameter int NTO = 128,   // x\n    parameter int ESTART = 48  // y\n) ();\n")
+    assert logicbench.rtl_param("NTO", f) == 128
+    assert logicbench.rtl_param("NTO") >= 16          # the product's own
+    with pytest.raises(ValueError):
+        logicbench.rtl_param("NT", f)
 
 
 def test_rtl_estart_reads_the_parameter(tmp_path):
@@ -68,6 +86,8 @@ def test_parse_sweep_known_answer():
     assert got["low"] == (1748, 1748) and got["low_clr"] == 1
     assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 33 DT 5: ..."]
     assert got["coverage"] == (10, 20, 3)
+    assert got["odd"] == (2110, 2110) and got["odd_restart"] == (114, 1996, 2040)
+    assert got["longest"] == (172, 173)
 
 
 @pytest.mark.parametrize("text", [
@@ -81,6 +101,12 @@ def test_parse_sweep_known_answer():
     SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
     SWEEP_OK + "sweep_in runs = 1 ok = 1\n",                          # repeated
     SWEEP_OK.replace("coverage landings_e = 10 landings_o = 20 deferred = 3\n", ""),
+    SWEEP_OK.replace("sweep_odd runs = 2110 ok = 2110\n", ""),
+    SWEEP_OK.replace("odd_restart locked_upper = 114 locked_lower = 1996 restarts = 2040\n", ""),
+    SWEEP_OK + "odd_restart locked_upper = 1 locked_lower = 1 restarts = 1\n",
+    SWEEP_OK.replace("longest lock_edges = 172 error_edges = 173\n", ""),
+    SWEEP_OK + "longest lock_edges = 1 error_edges = 1\n",
+    SWEEP_OK + "sweep_odd runs = 1 ok = 1\n",
     "",
 ])
 def test_parse_sweep_fails_on_a_missing_or_repeated_figure(text):
@@ -97,10 +123,77 @@ def test_sweep_checks_fail_on_a_miss_and_a_monitor():
                         (lambda g: dict(g, low=(1747, 1747)), 1),     # a run short
                         (lambda g: dict(g, low_clr=0), 1),
                         (lambda g: dict(g, below=(4, 3)), 1),
-                        (lambda g: dict(g, estart=0), 1)):
+                        (lambda g: dict(g, estart=0), 1),
+                        (lambda g: dict(g, odd=(2110, 2109)), 1),
+                        (lambda g: dict(g, odd=(2109, 2109)), 1),     # a run short
+                        (lambda g: dict(g, longest=(191, 192)), 0),   # at the time-out's limits
+                        (lambda g: dict(g, longest=(192, 150)), 1),   # TRACK at the time-out's edge
+                        (lambda g: dict(g, longest=(150, 193)), 1)):  # an error after it
         chk = logicbench.Checks()
-        logicbench.sweep_checks(chk, mod(logicbench.parse_sweep(SWEEP_OK)), estart=32)
+        logicbench.sweep_checks(chk, mod(logicbench.parse_sweep(SWEEP_OK)), estart=32, nto=192)
         assert len(chk.failed) == failed
+
+
+def test_sweep_checks_list_a_missing_outcome_as_a_miss():
+    for up, lo in ((0, 2110), (2110, 0)):
+        chk = logicbench.Checks()
+        g = dict(logicbench.parse_sweep(SWEEP_OK), odd_restart=(up, lo, 2040))
+        logicbench.sweep_checks(chk, g, estart=32, nto=192)
+        assert not chk.failed and len(chk.misses) == 1
+
+
+# ---- the lock that holds, and the restart after the odd search's failure
+
+def _lock_rec(lock_e, lock_o, states=None, low_room=None, pe=None, T=100.0):
+    edges = []
+    for k, (a, b) in enumerate(zip(lock_e, lock_o)):
+        stt = {"state": format(states[k] if states else 2, "03b"), "err": "0", "err_sticky": "0",
+               "low_room": str(low_room[k]) if low_room else "0"}
+        edges.append({"k": k, "t": 8 * T * k, "lock_e": str(a), "lock_o": str(b), "lock": str(a & b),
+                      "pe": pe[k] if pe else 30, "po": 200, "status": stt})
+    return {"edges": edges, "period": T, "name": "r"}
+
+
+def test_lock_cycles_known_answers():
+    # lock_e set once at edge 3, lock_o at edge 6: 24 and 24 input cycles (8 a CLK8)
+    ev, od = logicbench.lock_cycles(_lock_rec([0, 0, 0, 1, 1, 1, 1, 1], [0, 0, 0, 0, 0, 0, 1, 1]))
+    assert (ev, od) == (24.0, 24.0)
+    # lock_e given up at edge 5 and set again at edge 7: the second lock counts
+    ev, od = logicbench.lock_cycles(_lock_rec([0, 0, 1, 1, 0, 0, 0, 1, 1, 1], [0] * 9 + [1]))
+    assert (ev, od) == (56.0, 16.0)
+    # no odd lock: the last even lock, no odd figure
+    assert logicbench.lock_cycles(_lock_rec([0, 1, 0, 1], [0, 0, 0, 0])) == (24.0, None)
+    assert logicbench.lock_cycles(_lock_rec([0, 0], [0, 0])) == (None, None)
+
+
+def _restart_rec(order_ok=True, err=False, lowr_early=False, lowr_late=True, pe_end=30):
+    # RESET, DIV, EVEN, XFER, ODD, EVEN (restart at 6), XFER, ODD, TRACK (lock at 10), 80 edges
+    st = [0, 1, 2, 3, 4, 4, 2, 3, 4, 4] + [5] * 70
+    if not order_ok:
+        st[6] = 4
+    n = len(st)
+    lock_e = [0, 0, 0, 1, 1, 1, 0, 1, 1, 1] + [1] * 70
+    lock_o = [0] * 10 + [1] * 70
+    lowr = [1 if (lowr_early and k >= 4) or (lowr_late and k >= 7) else 0 for k in range(n)]
+    rec = _lock_rec(lock_e, lock_o, states=st, low_room=lowr, pe=[360] * 6 + [pe_end] * 74)
+    if err:
+        rec["edges"][8]["status"]["err"] = "1"
+    return rec
+
+
+@pytest.mark.parametrize("kw, failed", [
+    ({}, 0),
+    (dict(order_ok=False), 1),        # no restart
+    (dict(err=True), 1),              # an error on the way
+    (dict(lowr_early=True), 1),       # low_room before the restart
+    (dict(lowr_late=False), 1),       # low_room not set at the lock
+    (dict(pe_end=48), 1),             # the lock not below ESTART
+])
+def test_new_path_checks_known_answer_and_each_slip(monkeypatch, kw, failed):
+    monkeypatch.setattr(logicbench, "hold_figures", lambda rec, k, e_ref=0.0: (True, 0.5, 0.5))
+    chk = logicbench.Checks()
+    logicbench.new_path_checks(chk, params(0.0, 40.0), _restart_rec(**kw), estart=48)
+    assert len(chk.failed) == failed
 
 
 # ---- the synchronisers' structure on a yosys JSON netlist

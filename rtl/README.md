@@ -17,8 +17,9 @@ no latch, no initial block and no delay outside the wrapper. `verilator --lint-o
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv --top-module tadlo_ctrl` gives no
 warning. A generic yosys synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`,
 as bench logic runs it) gives 210 flip-flops (204 at CLK8's rising edge with reset to 0, 151
-of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2509 generic cells
-(bench logic's run folder build/run/logic, the version with the restart from P = 0).
+of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2512 generic cells
+(bench logic's run folder build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50, the
+version with the restart after the odd search's failure; 2509 before it, the same flops).
 
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt, commit 9c474e1, the restart from P = 0 and the SDC
@@ -149,7 +150,9 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
 step, lower, rows "fallback"; the climb from ESTART to the top end that precedes it happens
 only where no rising edge lies between D(48) and D(368), which at 4.8 GHz no periodic input
-gives). The even condition must hold over the positions the even loop holds, not over the
+gives. The restart after the odd search's failure is the same search from 0, rows "fallback";
+the lock above ESTART that precedes it lies within the reach from ESTART; the odd line's own
+condition is the row "odd", over the whole line). The even condition must hold over the positions the even loop holds, not over the
 whole line. Its search starts at P = ESTART and stops at the first 0 -> 1 flip of pd_late,
 the first rising input edge that FB passes above it; the flip lies within one period of
 D(ESTART) and the coarse step that finds it at most one coarse step beyond, and the bisection
@@ -191,9 +194,9 @@ across a boundary its delay changes one edge after the odd line's, for that one 
 |---|---|---|
 | RESET | 0 | rst_n low, or en low (synchronised): both lines at P = 0, PRE high, every live flag clear; the sticky status is kept |
 | DIV | 1 | the dividers run (CLK8 ticks): force_en captured, start positions loaded (P_E = ESTART, P_O = 0; or the force positions), held 3 CLK8 until the phase detector's answer to them has passed its synchroniser |
-| EVEN | 2 | even search from ESTART: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip; at the top end with no flip, once, a restart from P = 0, armed afresh); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1) |
+| EVEN | 2 | even search from ESTART: COARSE +16 a decision until a 0 -> 1 flip of pd_late (armed by a 0: a 1 read before any 0 is not the flip; at the top end with no flip, once, a restart from P = 0, armed afresh); HALF: -8 at the flip, then +-4, +-2 and +-1 with lock_e set (down while pd_late = 1); entered again from ODD for the restart after the odd search's failure |
 | XFER | 3 | one CLK8: P_O := P_E; the duty sequence restarts with one PRE |
-| ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too |
+| ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too. Where it stands at an end and asks beyond it and the even search has not restarted yet: at the next edge (where ERROR would be entered) back to EVEN, both lines loaded with P = 0 whole, lock_e cleared, the even search from 0 armed afresh (its first decision the third edge on, as after DIV) and low_room set at its lock |
 | TRACK | 5 | both loops track: vote counters (+1 for 0, -1 for 1), a step at +-K (2), then clear |
 | ERROR | 6 | err set, err_cause the reason, both lines on the safe code P = 0 (the reset code: taps 0 and 1, no mixer unit), PRE held high; held until rst_n or en falls |
 | FORCE | 7 | force path (force_en as captured): both loops search linearly from the force positions, one fine step a decision; lock_e at the second reversal of the even loop's direction, lock_o at the first of the odd loop's (no step on the reversal that sets a flag); then TRACK |
@@ -202,13 +205,25 @@ A search's step that would pass an end is clamped to the end and the search goes
 coarse step 338 + 32 is 368, and the bisection runs from there). Error causes (err_cause): 1
 the even search stands at an end and asks to move beyond it (no rising input edge within the
 line's span, or a stuck detector); 2 the odd search's own request does (the duty's 50% point
-beyond the span); 3 no lock (TRACK) within NTO = 192 CLK8 cycles of entering DIV (1536 input
-cycles: above the longest calibration, which with the restart from P = 0 is 20 coarse
-decisions from ESTART to the top end, up to 4 from 0 and 4 of the bisection, then the odd
-search; and above the 45 decisions, 135 CLK8, after which a search that finds no edge from
-ESTART nor from 0 raises error 1, which at 128 the time-out would have pre-empted). The time-out is tested with NTO
-= 16 in the Icarus bench, since the searches end in a bounded number of decisions and a model
-case cannot reach it.
+beyond the span) from the even lock of a search restarted from 0 (or in the force path): from
+the lock that the search from ESTART found, the odd search's failure restarts the even search
+from 0 first (above), so error 2 stands only where no lock one period lower holds the odd
+point either; 3 no lock (TRACK) within NTO = 192 CLK8 cycles of entering DIV (1536 input
+cycles), restarts included. NTO is sized for the longest calibration that ends honestly. The
+longest that locks is the search from ESTART to the top end (24 decisions, 3 CLK8 apart), the
+odd search's failure there (1 or 2 duty decisions), the search from 0 to a lock below ESTART
+(at most 7 decisions) and the odd search from there (at most 13 coarse decisions and 4 of the
+bisection, 4 CLK8 apart): bench logic's sweep (ideal detectors) reads 172 CLK8 edges from DIV
+to TRACK at most; each edge where the odd line's second half lands or a move of P_O is
+deferred holds PRE2 one edge more, at most one a common move (one every 6 edges, 11 in an
+odd search of 17 decisions, 2 in the failed one) and the odd loop's own last +-1, so at most
+186. A lock must reach TRACK by edge NTO - 1 = 191. The longest that ends in error 1 or 2 is
+the search from ESTART to the top end, the odd search's failure, the search from 0 to the top
+end again (27 decisions) and its odd search's failure: ERROR 173 edges after DIV in the sweep,
+at most 4 more with held edges, before the time-out's ERROR at 192. (The climb from ESTART and
+from 0 with no edge at all ends in error 1 at CLK8 edge 140 from the reset's release, 136
+after DIV.) The time-out is tested with NTO = 16 in the Icarus bench, since the searches end
+in a bounded number of decisions and a model case cannot reach it.
 
 ### Status
 
@@ -222,7 +237,7 @@ case cannot reach it.
 | lol | sticky | lol_e \| lol_o | |
 | sat_e_sticky, sat_o_sticky | sticky | every clipped request | sat_e_clr / sat_o_clr |
 | err_sticky, err_sticky_cause | sticky | the edge that enters ERROR (with its cause) | err_clr (the cause with it) |
-| low_room | sticky | the even lock made by the search restarted from P = 0 (no rising edge at or above ESTART): less room below for drift than ESTART gives | low_room_clr |
+| low_room | sticky | the even lock made by the search restarted from P = 0 (no rising edge at or above ESTART, or no 50% point within the span from the lock above it): less room below for drift than ESTART gives | low_room_clr |
 | pos_e, pos_o | live | P_E; the odd line's applied position | |
 
 The sticky bits are kept through RESET (en low) and reset by rst_n only; a set wins over a
@@ -231,29 +246,56 @@ flops, then the state).
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-Bench logic (`tclsh benches/logic.tcl -dir build/run/logic`, the commit that adds the
-restart from P = 0; model, the tt figures of tests/cases/model_tt.txt, with the odd line's
+Bench logic (`signoff sim signoff/tadlo.toml logic --corner tt`, run folder
+build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50, the restart after the odd
+search's failure; model, the tt figures of tests/cases/model_tt.txt, with the odd line's
 own table), with the even search from ESTART = 48: even line 179 (4.8 GHz) to 371 (3.2 GHz)
 input cycles from the reset's release (the specification's 600; two CLK8, 16 input cycles,
 of them are the reset's synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles
-after the transfer (its 400); the same at 20, 50 and 80% input duty; 82 checks passed, 0
-failed, reset_unknown_outputs = 0. At 3.2 GHz the first edge (P_E near 19) lies below
+after the transfer (its 400); the same at 20, 50 and 80% input duty; 134 checks passed, 0
+failed, reset_unknown_outputs = 0 (the register block's checks among them). At 3.2 GHz the first edge (P_E near 19) lies below
 ESTART, so the search passes it and locks one period later, at P_E 197, 10 coarse decisions
 from 48; the restart from 0 is not used there (an edge exists above ESTART) and low_room
 stays clear. Force path from the loop bench's presets (4.8 GHz, even 3 steps above its lock,
 odd 3 below): lock 29 CLK8 cycles after the reset's release; 23 and 27 from presets 4 steps
 short and 4 long. With each line's delay scaled to the span row's least mean step (0.94 ps):
-at 4.8 GHz even 275, odd 304 input cycles; at 3.2 GHz the even lock took 611 input cycles (at
-P_E near 366, the edge at 2T, just inside the top end) and the odd loop found no 50% point
-within the span (error 2): a line of the span row's least span (345 ps) holds one 3.2 GHz
-period and 33 ps more, and the lock at the edge at T lies below ESTART. The restart acts only
-where the even search would pass the top end, which it does not here, so bench logic lists
-this case as a miss (design page "Drift of the loop's path after lock", "What is not
-covered"). Where the even search does pass the top end (tb_sweep's runs with the only edge
-below ESTART, 1716 of them) the restart locks at that edge with low_room set. The time-out
-NTO = 192 CLK8 holds the longest calibration: the no-calibration cases of bench logic with
-no edge in the span end in error 1 at CLK8 edge 140 (20 coarse decisions from 48 to the
-top end, the restart, 23 from 0 and the request beyond the top end), before the time-out.
+at 4.8 GHz even 275, odd 296 input cycles (no restart there). At 3.2 GHz a line of the span row's least span (345
+ps) holds one period and 33 ps more: the search from ESTART finds the edge at 2T just inside
+the top end (lock_e at CLK8 edge 76, 611 input cycles, P_E near 366) and the odd line's 50%
+point half a period above it lies beyond the top end. The odd search fails there (two duty
+decisions), the even search restarts from P = 0 at edge 86 and locks at the edge at T, below
+ESTART (lock_e again at edge 107; P_E 33, low_room set), and the odd search from there locks
+at edge 152 (P_O 198): even 859 input cycles from the reset's release, odd 360 after the
+second transfer, no error, and over 64 CLK8 after lock |phase error - static| 0.69 ps and
+|high time - T/2| 0.64 ps. The case now locks, but over the even_lock row (600), so bench
+logic still lists it as a miss, with these figures (design page "Drift of the loop's path
+after lock", "What is not covered"; `signoff sim signoff/tadlo.toml logic --corner tt`, run
+folder build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50; model).
+
+What the restart after the odd search's failure costs: from the edge that set the first
+lock_e, one edge to the transfer, 4 CLK8 a duty decision until the odd search stands at the
+top end and asks beyond it (1 or 2 decisions from a lock near the top end), one edge to the
+restart, then the search from 0 to a lock below ESTART (its first decision 3 edges on, at
+most 4 coarse decisions and 3 of the bisection, 3 CLK8 apart: 21 CLK8): at most 31 CLK8, 248
+input cycles, added to the even lock given up (here exactly 31, 611 to 859); the odd lock
+then takes its usual time after the new transfer (360 here, under the 400 of odd_lock). With
+a line near even in P the even_lock row cannot be met on this path: the odd search fails from a lock at P_E only if
+P_E + T/2 lies beyond the top end while P_E - T lies above 0, so P_E lies above about 2/3
+of the span (about 245 positions with an even line), which the search from ESTART reaches no
+sooner than its 17th decision, CLK8 edge 55 (about 443 input cycles), and the restart adds at
+least 21 CLK8 (the odd failure at its first decision and a lock from 0 at 16): at least 76
+CLK8, about 611 input cycles. Every path that locked before the restart was built locks at
+the same edges (the main lock cases, the force path and the drift read the same figures as
+before); an error 2 from the search from ESTART now comes after the restart and a second
+odd search (bench logic's duty detector stuck high: error at CLK8 edge 141, against 68
+before). Where the even search passes the top end (tb_sweep's runs with the only edge below
+ESTART, 1716 of them) the first restart locks at that edge with low_room set; tb_sweep's 2078
+runs of the odd search's failure lock at the lower edge after the second kind of restart (1964)
+or, where the odd point lies inside from the upper lock, there (114). The time-out NTO = 192
+CLK8 holds the longest calibration (the error causes, above): the sweep's longest lock
+reaches TRACK 172 CLK8 edges after DIV and its longest error 173; the no-calibration cases
+of bench logic with no edge in the span end in error 1 at CLK8 edge 140 (20 coarse decisions
+from 48 to the top end, the restart, 23 from 0 and the request beyond the top end).
 Bench model at tt on the earlier
 version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
 build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
@@ -262,9 +304,12 @@ are in tb/README.md.
 
 The drift after lock (the same run; the drift page, "Bench logic's drift case"): from the lock
 at 4.8 GHz (P_E 77, CLK8 edge 51) the path's delay ramped +80 ps and then -160 ps at 0.125
-ps a CLK8: P_E went down to 31 (54.4 ps above the bottom end left) and up to 125, P_O up to
-185; sat_e and sat_o stayed 0 and lock held at every edge; the even line ended the ramps
-within 0.2 and 2.8 ps of the loop equation's delay (band 5.4 ps).
+ps a CLK8: P_E went down to 31 (54.1 ps above the bottom end left) and up to 124, P_O up to
+184; sat_e and sat_o stayed 0 and lock held at every edge; the even line ended the ramps
+within 0.0 and 1.2 ps of the loop equation's delay (band 5.4 ps). The same case on the tree
+of commit f5e5735 (before the restart after the odd search's failure; by hand, build/h/old)
+gave the same figures; an earlier version of this page gave 125, 185, 54.4 ps, 0.2 and 2.8
+ps.
 
 In the force path the even loop's first decision is the 8th CLK8 edge (the reset's
 synchroniser 2, en's 2, DIV 3) and it needs 6 decisions from +3 (4 down, the reversal, the
@@ -309,8 +354,15 @@ the decoder (failure note "Register paths missed setup on the controller with ta
   leaves 71.6. An input edge below D(48) is passed and the loop locks one period later; where
   no rising edge lies at or above ESTART (the search from ESTART would pass the top end) the
   search restarts once from P = 0 and sets the sticky low_room: a lock with less room below is
-  better than none, and error 1 stands only if the search from 0 passes the top end too. Only
-  the search from reset starts there; the force path loads its positions as before.
+  better than none, and error 1 stands only if the search from 0 passes the top end too.
+  Where the search from ESTART does find an edge but the odd search from that lock finds no
+  50% point within the span (the point lies half a period above, beyond the top end), the
+  even search likewise restarts once from P = 0 at the edge where error 2 would be entered: a
+  lock one period lower puts the odd point half a period lower too. The restart is taken
+  only on that failure (the edge where the odd search's error would have acted) and acts only
+  on the registers the searches start from, so every path that locked before locks at the
+  same edges; it costs lock time (the lock times, below). Only the search from reset starts
+  there; the force path loads its positions as before, and its errors stand.
 - force_en and the force positions are read at the edge that leaves RESET; they are not
   synchronised (static configuration qualified by en's synchroniser, held while en is high);
   force_en is captured in the state there.

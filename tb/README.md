@@ -65,13 +65,25 @@ es - 1 and es with every DT of the span, and a periodic input whose next edge li
 top end (340 positions) at TE = 29, 30, 40, es - 1 and es with DT = 40: the search from es
 passes the top end and restarts once from P = 0; both loops must lock at the target with no
 error and low_room set (and low_room clear in every run above); after the first of them
-low_room_clr is raised and low_room must clear at its third edge. Outside it (47 runs): TE =
-0, 369 and 420 (no edge from es nor from 0) end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE for each TE end in ERROR cause 2, on the
-safe code. Monitors over every edge: P_E moves only at the even slots of
-the cadence (every 3rd edge from the edge that leaves DIV, one later for each second half of
-the even line that lands), each slot's sample (the pins after the edge three before it) gives
-P_E's position at the decision; no INT begins where the odd line's second half lands; no
-line moves where its second half lands; every code valid. A coverage line counts the edges
+low_room_clr is raised and low_room must clear at its third edge. The odd search's failure
+(2078 runs at es = 48): a periodic input with edges at TE and TE + PER3 (PER3 = 368 - es for
+TE = 1, 16, 17, es - 1 and es; PER3 = 367 for TE = 1, the upper edge at the top end and the
+longest odd search after it), every DT from 1 to 368 - TE: the search from es locks at the
+upper edge; where the 50% point lies beyond the top end from there (TE + PER3 + DT >= 370)
+the odd search fails, the even search restarts once from P = 0, and both loops must lock at
+TE - 1 or TE with low_room set; where it lies inside (TE + PER3 + DT <= 367) at the upper
+edge with low_room clear (368 and 369: either); no error. Outside it (47 runs): TE = 0, 369
+and 420 (no edge from es nor from 0) end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE
+for each TE end in ERROR cause 2, on the safe code (the 44 runs of cause 2 after the restart
+from P = 0 and a second odd search from the same edge). The sweep prints the most CLK8 edges
+from DIV to TRACK and to ERROR over all runs, which bench logic holds under the time-out
+(TRACK by edge NTO - 1, ERROR by NTO). Monitors over every edge: P_E moves only at the even
+slots of the cadence (every 3rd edge from the edge that leaves DIV or the restart's edge,
+EVEN entered from ODD, one later for each second half of the even line that lands), each
+slot's sample (the pins after the edge three before it) gives P_E's position at the
+decision; no INT begins where the odd line's second half lands; no
+line moves where its second half lands (but at RESET, the error's safe code and the restart's
+load of P = 0, large moves loaded whole); every code valid. A coverage line counts the edges
 at which a second half landed on each line and the deferred moves of P_O (8476, 3666 and 1203
 at commit d88cdad with the count added). On a copy of rtl/ with the even slot's hold and the
 PRE2 hold both taken out (by hand, build/mq; not a patch of tests/faults) every run still
@@ -142,7 +154,32 @@ found; every flop is reset by a reset synchroniser on its own clock, and the raw
 tests/faults/mutant_regs_ack_one_flop.patch (the snapshot's ack read from its synchroniser's
 first flop) is caught by this check (tests/faults/README.md).
 
-## Results (this version, with the register block)
+## Results (this version: the restart after the odd search's failure)
+
+`signoff sim signoff/tadlo.toml logic --corner tt` at commit 7ecbd50 (run folder
+build/signoff/tadlo.sim.logic/spec/logic/tt; model, tests/cases/model_tt.txt): failures = 0,
+reset_unknown_outputs = 0 (rows logic_bench and logic_reset met); 134 passed, 0 failed; about
+90 s of wall time. The figures of every case that locked before are unchanged (even 179 / 371,
+odd 232 / 264 input cycles; force path 29, 23, 27 CLK8; the drift case as in the controller's
+page). New or changed:
+
+- The span row's least-step line at 3.2 GHz: the odd search fails from the lock at 2T (CLK8
+  edge 76), the even search restarts from P = 0 at edge 86 and both loops lock at edge 152
+  (P_E 33 below ESTART, P_O 198, low_room set, no error; |phase error - static| 0.69 ps,
+  |high time - T/2| 0.64 ps over 64 CLK8): a new check, passed. Its lock-time case stays the
+  listed miss "lock from reset 3.2 GHz 20%, line step 0.94 ps (the span row's least): within
+  600 / 400": even 859, odd 360 input cycles (the even lock over the 600 of even_lock).
+- Sweep: 2078 of 2078 runs of the odd search's failure where they should be (1964 locked at
+  the lower edge after the restart, 114 at the upper one), 2008 restarts after an odd failure
+  in the whole sweep; the other parts as before (2644, 4, 1716 and 47 runs, all right); 0 on
+  every monitor; 867,874 CLK8 edges; 20999 even and 8714 odd landings, 2967 deferred moves;
+  longest 172 CLK8 edges from DIV to TRACK and 173 to ERROR, against the time-out's 192.
+- No calibration with the duty detector stuck high: error 2 at CLK8 edge 141 (68 before: the
+  restart and a second odd search come first).
+- yosys, tadlo_ctrl: 210 flip-flops as before, 2512 generic cells (2509 before); tadlo_logic
+  402 flip-flops, each with an asynchronous reset, 0 crossing and 0 reset problems.
+
+## Results (the version with the register block)
 
 `signoff sim signoff/tadlo.toml logic --corner tt` at commit b2afb7b (run folder
 build/signoff/tadlo.sim.logic/spec/logic/tt; model, tests/cases/model_tt.txt): failures = 0,

@@ -155,6 +155,8 @@ the run at P = 128 (94.25). The results are in the controller's page.
   edge above ESTART may lie beyond the top end. Where it does, the controller restarts the
   search once from P = 0 and sets low_room (the controller's page, "Design choices"); in bench
   logic's case the edge at 2T lies just inside the top end and the odd line's 50% point beyond
-  it, so that case stays a listed miss (the controller's page, "The lock times").
+  it, so the odd search fails there and the even search restarts from P = 0 as well: it locks
+  at the edge at T with low_room set, but 859 input cycles from reset, over the 600 of
+  even_lock, so that case stays a listed miss (the controller's page, "The lock times").
 - No run combines a drift with a mismatch draw, and the drift is of the schematic; the
   model's parameters (tests/cases/model_tt.txt) come from the calibration at the own points.

@@ -32,6 +32,15 @@ pd_s1's clock (98.1 ps slow, 57.6 ps fast) at most 104.6 and 51.2 ps, against th
 ps; the code bits' skew 52.9 ps slow, 25.7 ps fast. The margins table below keeps the earlier
 run's 107.4 and 54.6 ps (commit faf7ca6), 2.8 and 3.4 ps above these. About 10 minutes of
 wall time on 2 cores.
+The same flow at commit 957c13f (the restart after the odd search's failure; run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout): clock_mhz 600.24, setup slack +0.0715 ns
+at the slow corner, hold slack +0.0182 ns at the fast corner, 0 route violations, power 0.536
+mW, 399.13 um2; the outputs from the clk8 port 149.3 to 208.3 ps slow, 82.7 to 111.2 ps fast;
+after pd_s1's clock at most 108.5 ps slow and 53.6 ps fast (the SDC's 180 ps); the code
+bits' skew 57.7 ps slow, 27.9 ps fast. The slow arrival after pd_s1 is 1.1 ps above the
+margins table's 107.4 ps, so every margin of the table that uses t_arr at tt and ss is 1.1
+ps smaller on this layout (the even reach's at ss 143 ps; the top end's at ss -51 ps, missed
+as before).
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 

@@ -53,3 +53,21 @@ only after it), the 12-cycle window and the 12 cycles of settling: about 55 minu
 core a corner, 165 at three corners, before any calibration. The sum cannot come within 100
 core-minutes without a simulation several times cheaper a point than ngspice gives this
 circuit. It stays in signoff/pending with its figure.
+
+## 4. The wall time on 8 cores against the 30-minute aim (analysis of the clean-clone CI run of 5e10bfa; no change built)
+The aim for wall time is 30 minutes on this 8-core machine. In the clean-clone `.ci/run` of
+commit 5e10bfa (65 minutes; README, Run time) the longest chain was bench loop at ff, read
+from its run folder's file times: the detectors' nominal runs side by side (about 2
+minutes), then the calibration's staircase (one ngspice run of the whole top, 14.4 minutes
+at 100 time steps an input cycle), then the one closed run (104.3 ns, 48.2 minutes of
+analysis). The closed run alone is past 30 minutes. Of its 104.3 ns, 63.9 ns (38 controller
+cycles) come before the window, 20 ns are the window and 20.4 ns the step and its settling.
+Running the step in a second closed run beside the first (from a preset at the lock
+positions) would save at most the last fifth of the closed run (about 10 minutes at ff),
+at the cost of a second lock in core-minutes (attempt 2 went the other way for that
+reason); splitting the staircase into runs side by side would save up to about 10 more.
+That leaves about 40 minutes of chain: the lock from a preset three fine steps off (LOCK at
+the 32nd to 36th controller edge, set by the controller's lock detector) and the 12-cycle
+window cannot be simulated in under about 30 minutes at 50 time steps an input cycle with
+this circuit on this simulator (about 0.1 s of one core a time point). The 30-minute aim
+is not met; it stays in signoff/pending (ci-budget) with this analysis.

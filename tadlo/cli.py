@@ -17,7 +17,7 @@ import argparse
 import sys
 
 from tadlo import cosim, logicbench
-from tadlo.model import PARAM_KEYS, REQUIRED_KEYS, ModelError, make_params, read_params_file
+from tadlo.model import ARC_KEYS, PARAM_KEYS, REQUIRED_KEYS, ModelError, make_params, read_params_file
 
 
 def _pairs(text):
@@ -44,16 +44,18 @@ def _pair_ints(name, text):
 
 def params_from_args(a):
     """Params from --params FILE (options may override its values) or from --table and the
-    options; every key of REQUIRED_KEYS must come from one of them."""
+    options; every key of REQUIRED_KEYS must come from one of them, and with --table the arcs'
+    skews (ARC_KEYS) too."""
     opt = {k: getattr(a, k) for k in PARAM_KEYS if getattr(a, k, None) is not None}
     if a.params:
         if a.table or a.odd_table:
             raise ModelError("give either --params FILE or --table, not both")
-        p, _ = read_params_file(a.params, **{PARAM_KEYS[k]: v for k, v in opt.items()})
+        p, info = read_params_file(a.params, **{PARAM_KEYS[k]: v for k, v in opt.items()})
+        print(f"parameter file {a.params}: arcs {info['arcs']}")
         return p
     if not a.table:
         raise ModelError("give --params FILE or --table 'P D P D ...'")
-    missing = [k for k in REQUIRED_KEYS if k not in opt]
+    missing = [k for k in REQUIRED_KEYS + ARC_KEYS if k not in opt]
     if missing:
         raise ModelError("with --table, give " + ", ".join("--" + k.replace("_", "-") for k in missing))
     fixed = {PARAM_KEYS[k]: v for k, v in opt.items()}
@@ -103,6 +105,10 @@ def main(argv=None):
         sp.add_argument("--clk8-cycles", type=float, help="input periods in a CLK8 period, as counted")
         sp.add_argument("--pd-latency-ps", type=float, help="FB's rise to PD_LATE's change")
         sp.add_argument("--dd-latency-ps", type=float, help="CMP's rise to DD_HIGH's change")
+        sp.add_argument("--skew-e-ps", type=float, help="the even path's falling arc less its rising "
+                        "arc, input to CKOUT's rise (DE's fall against DE's rise)")
+        sp.add_argument("--skew-o-ps", type=float, help="the odd path's falling arc less its rising "
+                        "arc, input to CKOUT's fall (DO's fall against DO's rise)")
         sp.add_argument("--build-dir", help="folder for the Icarus build and the run's records")
 
     b = sub.add_parser("bench", help="bench model: lock times, the loop case's settling and trajectory")

@@ -70,7 +70,7 @@ def params_to_dict(p: Params):
             "t_rd": p.t_rd, "t_rep": p.t_rep, "t_div4": p.t_div4, "t_cq": p.t_cq, "t_out": p.t_out,
             "pd_offset": p.pd_offset, "dd_offset_pct": p.dd_offset_pct, "dm": p.dm, "n0": p.n0,
             "dd_sense": p.dd_sense, "clk8_cycles": p.clk8_cycles, "pd_latency": p.pd_latency,
-            "dd_latency": p.dd_latency}
+            "dd_latency": p.dd_latency, "skew_e": p.skew_e, "skew_o": p.skew_o}
 
 
 def params_from_dict(d):

@@ -186,6 +186,12 @@ class Params:
     clk8_cycles  input periods in a CLK8 period (measured by counting: 8 by design)
     pd_latency   FB's rise to PD_LATE's change (the phase detector's compare)
     dd_latency   CMP's rise at the pin to DD_HIGH's change (the duty detector's compare)
+    skew_e     the even path's falling arc less its rising arc: the CKOUT rise that DE's falling
+               edge makes (odd n) comes this much later than the one its rising edge makes
+               (even n) at the same code (divide-by-2, line, XOR and buffer together; t_out is
+               the rising arc's)
+    skew_o     the odd path's likewise: the CKOUT fall that DO's falling edge makes (even n)
+               against the one its rising edge makes (odd n; D_O, dm and t_out are those arcs')
     """
 
     table: DelayTable
@@ -203,6 +209,8 @@ class Params:
     clk8_cycles: int = 8
     pd_latency: float = 0.0
     dd_latency: float = 0.0
+    skew_e: float = 0.0
+    skew_o: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.table, DelayTable):
@@ -223,6 +231,8 @@ class Params:
         self.pd_offset = _finite("pd_offset", self.pd_offset, -100.0, 100.0)
         self.dd_offset_pct = _finite("dd_offset_pct", self.dd_offset_pct, -25.0, 25.0)
         self.dm = _finite("dm", self.dm, -100.0, 100.0)
+        self.skew_e = _finite("skew_e", self.skew_e, -50.0, 50.0)
+        self.skew_o = _finite("skew_o", self.skew_o, -50.0, 50.0)
         if int(self.n0) != self.n0 or not 0 <= self.n0 < 8:
             raise ModelError(f"n0 must be a whole number 0 .. 7, got {self.n0!r}")
         self.n0 = int(self.n0)
@@ -389,9 +399,15 @@ class PhaseModel:
         return self._pd_vals[i] if i >= 0 else 0
 
     def ckout_toggles(self, t):
-        """CKOUT's edges before t: (times, levels after each), sorted; CKOUT = 0 in reset."""
+        """CKOUT's edges before t: (times, levels after each), sorted; CKOUT = 0 in reset.
+        DE's edges make CKOUT's rises t_out later, its falling edges (odd n) skew_e later still;
+        DO's make its falls, its falling edges (even n) skew_o later than its rising ones."""
         self._edges_until(t - self.p.t_out)
-        ev = np.concatenate((np.asarray(self._de), np.asarray(self._do))) + self.p.t_out
+        de = np.asarray(self._de, dtype=float)
+        do = np.asarray(self._do, dtype=float)
+        de = de + self.p.t_out + self.p.skew_e * (np.arange(de.size) % 2 == 1)
+        do = do + self.p.t_out + self.p.skew_o * (np.arange(do.size) % 2 == 0)
+        ev = np.concatenate((de, do))
         ev = np.sort(ev[ev < t])
         levels = (np.arange(ev.size) + 1) % 2
         return ev, levels
@@ -514,10 +530,16 @@ def odd_lock_position(params, period, pe):
 PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
               "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
               "dm_ps": "dm", "n0": "n0", "dd_sense": "dd_sense", "clk8_cycles": "clk8_cycles",
-              "pd_latency_ps": "pd_latency", "dd_latency_ps": "dd_latency"}
+              "pd_latency_ps": "pd_latency", "dd_latency_ps": "dd_latency",
+              "skew_e_ps": "skew_e", "skew_o_ps": "skew_o"}
 # Every parameter a file or a command line must give: the model assumes none of them.
 REQUIRED_KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps",
                  "dd_offset_pct", "dd_sense", "clk8_cycles", "pd_latency_ps", "dd_latency_ps")
+# Each path's falling arc against its rising one: required of the calibration's command line
+# (benches/lib/model.tcl, tadlo.cli --table); a parameter file gives both or neither, and one
+# that gives neither (written before the staircase measured them, as tests/cases/model_tt.txt)
+# runs with both arcs alike (skew 0), which read_params_file reports in its info ("arcs").
+ARC_KEYS = ("skew_e_ps", "skew_o_ps")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 
@@ -558,6 +580,11 @@ def read_params_file(path, **override):
     for key in REQUIRED_KEYS:
         if key not in vals:
             raise ModelError(f"{path}: missing {key}")
+    arcs = [k for k in ARC_KEYS if k in vals]
+    if len(arcs) == 1:
+        raise ModelError(f"{path}: gives {arcs[0]} without the other path's skew")
+    info["arcs"] = ("rising and falling (skew_e_ps, skew_o_ps)" if arcs else
+                    "one: the file gives no skew_e_ps, skew_o_ps (each path's falling arc taken as its rising one)")
     if not odd:
         raise ModelError(f"{path}: no 'odd P delay_ps' rows (the odd line's own table)")
     info["given"] = sorted(PARAM_KEYS[k] for k in vals)

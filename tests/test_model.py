@@ -176,6 +176,32 @@ def test_duty_from_known_delays(gap):
     assert np.allclose(offf - off, 1.5 * gap, atol=1e-6)
 
 
+@pytest.mark.parametrize("se, so", [(3.0, -2.0), (-2.0, 3.0)])
+def test_arc_skews_move_alternate_edges(se, so):
+    # skew_e moves the CKOUT rises that DE's falling edges make (every other one), skew_o the
+    # falls that DO's falling edges make; FB (DE's rises) and the other edges stay where they were.
+    pe, po = 100, 160
+    m0 = open_loop(params(), T48, 0.2, pe, po, cycles=200)
+    m = open_loop(params(skew_e=se, skew_o=so), T48, 0.2, pe, po, cycles=200)
+    assert m.pd_log == m0.pd_log
+    # edges after the codes are in force (from the 40th input edge), paired one for one
+    t0 = m0.input_rising()[40]
+    r0, f0 = (x[x > t0] for x in m0.output_edges())
+    r, f = (x[x > t0 - 5.0] for x in m.output_edges())
+    n = 2 * ((min(r.size, r0.size, f.size, f0.size) - 2) // 2)
+    r, r0, f, f0 = r[:n], r0[:n], f[:n], f0[:n]
+    dr, df = r - r0, f - f0
+    assert np.allclose(np.sort(np.unique(np.round(dr, 6))), sorted((0.0, se)))
+    assert np.allclose(np.sort(np.unique(np.round(df, 6))), sorted((0.0, so)))
+    # alternate: one edge of each kind in every pair
+    assert np.allclose(dr[0::2] + dr[1::2], se) and np.allclose(df[0::2] + df[1::2], so)
+    # the rises that DE's rising edges make are FB's, less t_rep, plus t_out: unmoved
+    fb_rises = np.array([t for t, _ in m.pd_log]) - m.p.t_rep + m.p.t_out
+    unmoved = r[np.isclose(dr, 0.0) & (r < fb_rises.max() + 1.0)]
+    assert unmoved.size > 20
+    assert np.all(np.min(np.abs(unmoved[:, None] - fb_rises[None, :]), axis=1) < 1e-6)
+
+
 def test_swapped_lines_show_in_the_edges():
     # P_O below P_E: Delta < 0, so the output now rises at DO's edges, not at DE's.
     p = params()
@@ -279,6 +305,23 @@ def test_params_file(tmp_path):
     assert p.dd_sense == -1
     assert p.odd_table(368) == pytest.approx(705.0) and p.clk8_cycles == 8
     assert (p.pd_latency, p.dd_latency) == (20.0, 30.0)
+    # a file without the arcs' skews says so, and runs with both arcs alike
+    assert (p.skew_e, p.skew_o) == (0.0, 0.0) and info["arcs"].startswith("one")
+
+
+def test_params_file_with_arc_skews(tmp_path):
+    # unequal values, both signs: each lands on its own path
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nskew_e_ps = -3.0\nskew_o_ps = 1.5\n"
+                        + REST + "0 148\n368 700\n")
+    p, info = read_params_file(f)
+    assert (p.skew_e, p.skew_o) == (-3.0, 1.5) and info["arcs"].startswith("rising and falling")
+
+
+@pytest.mark.parametrize("key", ["skew_e_ps", "skew_o_ps"])
+def test_params_file_with_one_skew_fails(tmp_path, key):
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n%s = 1.0\n" % key + REST + "0 148\n368 700\n")
+    with pytest.raises(ModelError, match="without the other"):
+        read_params_file(f)
 
 
 @pytest.mark.parametrize("key", ["t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps", "dd_offset_pct", "dd_sense",
@@ -350,7 +393,7 @@ def test_position_of_invalid_code(c, f):
 FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
         "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
         "--dd-offset-pct", "-0.4", "--dd-sense", "-1", "--clk8-cycles", "8", "--pd-latency-ps", "20",
-        "--dd-latency-ps", "30", "--odd-table", "0,150,368,705"]
+        "--dd-latency-ps", "30", "--skew-e-ps", "-3.0", "--skew-o-ps", "1.5", "--odd-table", "0,150,368,705"]
 
 
 def test_cli_takes_every_parameter():
@@ -364,11 +407,12 @@ def test_cli_takes_every_parameter():
     p = cli.params_from_args(ns)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
     assert p.dd_sense == -1
+    assert (p.skew_e, p.skew_o) == (-3.0, 1.5)
 
 
 @pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct",
                                   "--dd-sense", "--clk8-cycles", "--pd-latency-ps", "--dd-latency-ps",
-                                  "--odd-table"])
+                                  "--skew-e-ps", "--skew-o-ps", "--odd-table"])
 def test_cli_without_a_parameter_fails(drop, capsys):
     from tadlo import cli
     i = FULL.index(drop)

@@ -348,7 +348,7 @@ def _decode(w, side, x, vdd):
     return position_of(c, f)
 
 
-def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
+def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
     """The figures of one staircase run of the analog top (benches/lib/calib.tcl).
 
     w: waveforms (tadlo.waves) with time, v(ckp), v(ckn), v(xdut.e), v(xdut.o), v(xdut.de),
@@ -365,9 +365,15 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
     tap after it). The odd line likewise with O, DO. The first edge after the release (from
     lines that were still in reset) is kept apart.
 
+    figures=False: the delays per position (even, odd, their falls, fb), t_rd and t_rep only
+    (a lock staircase, whose positions lie near the lock: rows for the table, every other figure
+    from the main staircase).
+
     Returns a dict:
       even, odd: {P: [delays ps]}, input rising crossing to the line's output rise (DE, DO),
           clean edges after the first
+      even_fall, odd_fall: {P: [delays ps]}, input rising crossing to the line's output fall
+          (the falling arc: E's, O's falls), clean edges
       fb: {P: [delays ps]}, input rising crossing to FB's rise, clean even edges after the first
       first_even_ps, first_fb_ps: the first edge's delays (input to DE, to FB)
       t_rd_ps: input crossing to E's rise; t_rd_odd_ps: to O's rise
@@ -462,6 +468,37 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
             table.setdefault(p, []).append(d)
         out["even" if side == "e" else "odd"] = table
     out["clean"], out["edges"] = clean_n, total
+    # The falling arc: each falling edge of E (O) after the release enters its line, the k-th
+    # fall of DE (DO) after it is that edge. Its delay counts from the input rising crossing
+    # that made it; it is clean when no code pin of its line crossed from the earlier of its
+    # entry and the exit of the rising edge ahead of it to 5 ps after its own exit.
+    for side, inp, outp in (("e", "e", "de"), ("o", "o", "do")):
+        ef = edges[inp][1]
+        ef = ef[ef > lines[side][0][0]]
+        xf = edges[outp][1]
+        xf = xf[xf > (ef[0] if ef.size else np.inf)]
+        n = min(ef.size, xf.size)
+        if n < 2:
+            raise ValueError("stair: fewer than 2 falling edges through the %s line" % ("even" if side == "e" else "odd"))
+        ef, xf = ef[:n], xf[:n]
+        if np.any(xf <= ef) or np.any(np.diff(xf) < 0.5 * T):
+            raise ValueError("stair: %s's falls do not follow %s's one for one" % (outp.upper(), inp.upper()))
+        rise_exit = lines[side][1]
+        ch = changes[side]
+        table = {}
+        for k in range(n):
+            b = _latest_before(ref, ef[k])
+            if b is None or ef[k] - b > T:
+                raise ValueError("stair: no input crossing within a period before a fall of %s" % inp.upper())
+            ahead = _latest_before(rise_exit, xf[k])
+            start = ef[k] if ahead is None else min(ef[k], ahead)
+            if np.any((ch > start) & (ch < xf[k] + 5e-12)):
+                continue
+            pf = _decode(w, side, xf[k], vdd)
+            if pf is None:
+                raise ValueError("stair: the %s code pins hold no valid code at %.4g s" % (side.upper(), xf[k]))
+            table.setdefault(pf, []).append((xf[k] - b) * 1e12)
+        out["even_fall" if side == "e" else "odd_fall"] = table
     # FB: the k-th rise after the first E rise is the k-th even edge.
     er, xr, tin = lines["e"]
     fbr = edges["fb"][0]
@@ -488,6 +525,8 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
     out["t_rep_ps"] = float(np.mean(rep))
     out["t_rd_ps"] = float(np.mean(lines["e"][0] - lines["e"][2])) * 1e12
     out["t_rd_odd_ps"] = float(np.mean(lines["o"][0] - lines["o"][2])) * 1e12
+    if not figures:
+        return out
     # CLK8: each rise after the release from the latest E rise.
     e_all = edges["e"][0]
     e_all = e_all[e_all > t_release]
@@ -568,12 +607,17 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0):
     if not cq_codes:
         raise ValueError("stair: no code pin crossed after a line's output rise")
     out["t_cq_codes_ps"] = float(np.mean(cq_codes))
-    # t_out: a line's edge to the CKOUT edge it makes, edges clear of the other line's.
+    # t_out: a line's edge to the CKOUT edge it makes, edges clear of the other line's; each
+    # arc apart: DE's rise (t_out_ps) and fall (t_out_fall_ps) to CKOUT's rises, DO's rise
+    # (t_out_odd_ps) and fall (t_out_odd_fall_ps) to CKOUT's falls.
     ck_r, ck_f = edges["ckout"]
     de_all = np.sort(np.concatenate(edges["de"]))
     do_all = np.sort(np.concatenate(edges["do"]))
     sep = sep_ps * 1e-12
-    for key, own, other, ck in (("t_out_ps", de_all, do_all, ck_r), ("t_out_odd_ps", do_all, de_all, ck_f)):
+    for key, own, other, ck in (("t_out_ps", edges["de"][0], do_all, ck_r),
+                                ("t_out_fall_ps", edges["de"][1], do_all, ck_r),
+                                ("t_out_odd_ps", edges["do"][0], de_all, ck_f),
+                                ("t_out_odd_fall_ps", edges["do"][1], de_all, ck_f)):
         lags = []
         ck_all = np.sort(np.concatenate((ck_r, ck_f)))
         for x in own[own > er[0]]:
@@ -645,6 +689,29 @@ def odd_line_table(res):
     return table, src
 
 
+def arc_skews(res):
+    """Each path's falling arc less its rising arc, from stair_analysis's result (ps): the
+    line's (input rising crossing to the line's falling output less to its rising output, at
+    the positions where both arcs have clean edges: their mean) plus the XOR and buffer's
+    (the falling edge's arc to CKOUT less the rising edge's). Returns {'e': ..., 'o': ...},
+    each a dict with skew_ps (the model's skew_e / skew_o), line_ps, line_spread_ps (over the
+    positions), xor_ps and positions (how many). Raises ValueError when a line has no position
+    with both arcs clean."""
+    out = {}
+    for side, rk, fk, tr, tf in (("e", "even", "even_fall", "t_out_ps", "t_out_fall_ps"),
+                                 ("o", "odd", "odd_fall", "t_out_odd_ps", "t_out_odd_fall_ps")):
+        rise, fall = res[rk], res[fk]
+        common = sorted(set(rise) & set(fall))
+        if not common:
+            raise ValueError("stair: no position of the %s line with clean rising and falling edges: "
+                             "its arcs' skew unknown" % rk)
+        d = np.array([np.mean(fall[p]) - np.mean(rise[p]) for p in common])
+        xor = res[tf] - res[tr]
+        out[side] = {"skew_ps": float(d.mean() + xor), "line_ps": float(d.mean()),
+                     "line_spread_ps": float(np.ptp(d)), "xor_ps": float(xor), "positions": len(common)}
+    return out
+
+
 def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     """Prints a staircase run's figures as 'name = value' lines (see stair_analysis)."""
     res = stair_analysis(w, period_ps, t_release, vdd)
@@ -659,7 +726,8 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     print("dm_line_ps = %.4f" % dm_line)
     print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
     for k in ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_cq_spread_ps",
-              "t_cmp_ps", "t_cq_codes_ps", "t_out_ps", "t_out_odd_ps", "first_fb_ps", "dmin_ps"):
+              "t_cmp_ps", "t_cq_codes_ps", "t_out_ps", "t_out_fall_ps", "t_out_odd_ps",
+              "t_out_odd_fall_ps", "first_fb_ps", "dmin_ps"):
         # t_cq: this run's CLK8 to PRE/INT, at the stepper's own d_cosim delay
         print("%s = %.4f" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k]))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
@@ -671,12 +739,55 @@ def print_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
     for p in sorted(odd):
         print("odd_delay_ps(%d) = %.4f   # %s" % (p, odd[p], src[p]))
     print("dm_ps = %.4f" % (res["t_out_odd_ps"] - res["t_out_ps"]))
+    # Each path's falling arc against its rising one (the model's skew_e, skew_o): CKOUT's
+    # edges alternate between the two arcs from one input edge to the next.
+    for side, sk in sorted(arc_skews(res).items()):
+        print("skew_%s_ps = %.4f   # line %.3f ps (spread %.3f ps over %d positions), XOR and buffer %.3f ps"
+              % (side, sk["skew_ps"], sk["line_ps"], sk["line_spread_ps"], sk["positions"], sk["xor_ps"]))
     print("n0 = %d" % res["n0"])
     print("clk8_cycles = %d   # input periods in each of %d CLK8 periods" % (res["clk8_cycles"], res["clk8_periods_n"]))
     for k in ("pd_latency", "dd_latency"):
         print("%s_ps = %.4f   # median of %d changes, longest %.3f ps" % (k, res[k + "_ps"], res[k + "_n"], res[k + "_max_ps"]))
     print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
     return res, table
+
+
+def lock_stair_rows(res, max_spread_ps=1.5):
+    """From stair_analysis's result on a lock staircase (each line stepped through positions
+    near its own lock, the two lines far apart): the even line's whole FB delays per position
+    (from FB) and the odd line's own delays (input rising crossing to DO's rise), each line's
+    positions only. Returns (fb {P: ps}, odd {P: ps}, spread {(line, P): ps}). Raises
+    ValueError when a line has no clean edge or a position's clean edges spread by more than
+    max_spread_ps."""
+    spread = {}
+    for name, src in (("even", res["even"]), ("odd", res["odd"])):
+        if not src:
+            raise ValueError("stair: no clean edge of the %s line" % name)
+        for p, v in src.items():
+            sp = float(np.ptp(v)) if len(v) > 1 else 0.0
+            if sp > max_spread_ps:
+                raise ValueError("stair: the clean edges at P = %d (%s line) spread %.2f ps" % (p, name, sp))
+            spread[(name, p)] = sp
+    if not res["fb"]:
+        raise ValueError("stair: no clean FB edge")
+    fb = {p: float(np.mean(v)) for p, v in res["fb"].items()}
+    odd = {p: float(np.mean(v)) for p, v in res["odd"].items()}
+    return fb, odd, spread
+
+
+def print_lock_stair(w, period_ps, t_release, vdd, max_spread_ps=1.5):
+    """Prints a lock staircase's rows (lock_stair_rows) as 'fb_delay_ps(P) = ...' and
+    'odd_delay_ps(P) = ...' lines, and its clean edges."""
+    res = stair_analysis(w, period_ps, t_release, vdd, figures=False)
+    fb, odd, spread = lock_stair_rows(res, max_spread_ps)
+    for p in sorted(fb):
+        print("fb_delay_ps(%d) = %.4f   # even line, %d clean edges, spread %.3f ps"
+              % (p, fb[p], len(res["fb"][p]), spread[("even", p)]))
+    for p in sorted(odd):
+        print("odd_delay_ps(%d) = %.4f   # odd line, %d clean edges, spread %.3f ps"
+              % (p, odd[p], len(res["odd"][p]), spread[("odd", p)]))
+    print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
+    return fb, odd
 
 
 def _cli(argv=None):
@@ -698,6 +809,12 @@ def _cli(argv=None):
     st.add_argument("--vdd", type=float, required=True)
     st.add_argument("--max-spread-ps", type=float, default=1.5,
                     help="largest spread of the clean edges of one position (the first edge after a step against the held ones)")
+    sl = sub.add_parser("stair-lock", help="the rows of a lock staircase (benches/lib/calib.tcl)")
+    sl.add_argument("--waves", required=True)
+    sl.add_argument("--period-ps", type=float, required=True)
+    sl.add_argument("--release-ns", type=float, required=True, help="the reset's release")
+    sl.add_argument("--vdd", type=float, required=True)
+    sl.add_argument("--max-spread-ps", type=float, default=1.5)
     b = sub.add_parser("solve")
     b.add_argument("--period-ps", type=float, required=True)
     b.add_argument("--table", required=True, help="P,D,P,D,...: the even loop's FB delays")
@@ -742,6 +859,9 @@ def _cli(argv=None):
         elif args.cmd == "stair":
             print_stair(waves.read(args.waves), args.period_ps, args.release_ns * 1e-9, args.vdd,
                         args.max_spread_ps)
+        elif args.cmd == "stair-lock":
+            print_lock_stair(waves.read(args.waves), args.period_ps, args.release_ns * 1e-9, args.vdd,
+                             args.max_spread_ps)
         else:
             vals = [float(x) for x in args.table.split(",")]
             if len(vals) % 2 or not vals:

@@ -217,10 +217,13 @@ def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
 
 def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
                 t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None,
-                kick=0.0, t_cmp=None, int_extra=0.0, pd_lat=25.0, dd_lat=40.0, c8_div=8):
+                kick=0.0, t_cmp=None, int_extra=0.0, pd_lat=25.0, dd_lat=40.0, c8_div=8,
+                fall_e=0.0, fall_o=0.0, t_out_f=None, t_out_of=None):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
-    line steps to the next entry of its list t_cqc after each rise at its output."""
+    line steps to the next entry of its list t_cqc after each rise at its output. fall_e,
+    fall_o: each line's falling arc less its rising one; t_out_f, t_out_of: the XOR's arcs from
+    DE's and DO's falling edges (default: the rising ones')."""
     T = T_PS * 1e-12
     ps = 1e-12
     n_e = len(LIST_E)
@@ -243,13 +246,13 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
             # the first edge after a step comes `kick` ps late (the codes' change disturbs it)
             stepped = 0 < k < len(lst) and lst[k] != lst[k - 1]
             d = (d_e(p) + extra + (kick if stepped else 0.0)) * ps
-            tg += [x + d, x + T + d]
+            tg += [x + d, x + T + d + (fall_e if side == "e" else fall_o) * ps]
             pos_at.append(p)
         tg = np.array(tg)
         tg = tg[tg < t[-1] - 20 * ps]
         if side == "o":
             # O falls at the first toggle: DO falls then too, before its first rise
-            tg = np.concatenate(([togg[0] + (d_e(lst[0]) + dm) * ps], tg))
+            tg = np.concatenate(([togg[0] + (d_e(lst[0]) + dm + fall_o) * ps], tg))
         lines[side] = tg
         w["v(xdut.d%s)" % side] = _level(np.sort(tg), t, first if side == "o" else 0)
         rises = tg[0::2] if side == "e" else tg[1::2]
@@ -277,7 +280,11 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
     if glitch:
         fbt = np.sort(np.concatenate((fbt, [fbt[6] + 0.3 * T, fbt[6] + 0.35 * T])))
     w["v(xdut.fb)"] = _level(fbt, t, 0)
-    ck = np.sort(np.concatenate((lines["e"] + t_out * ps, lines["o"] + t_out_o * ps)))
+    tof = t_out if t_out_f is None else t_out_f
+    toof = t_out_o if t_out_of is None else t_out_of
+    arc_e = np.where(np.arange(lines["e"].size) % 2 == 0, t_out, tof)       # rise, fall, ...
+    arc_o = np.where(np.arange(lines["o"].size) % 2 == 0, toof, t_out_o)    # fall, rise, ...
+    ck = np.sort(np.concatenate((lines["e"] + arc_e * ps, lines["o"] + arc_o * ps)))
     w["v(ckout)"] = _level(ck, t, 0)
     e_r = togg[0::2]
     c8 = e_r[1::c8_div // 2] + t_div4 * ps
@@ -375,6 +382,66 @@ def test_stair_step_inside_an_edge_is_left_out():
     assert res["clean"] < res["edges"] - 2
     for p, v in table.items():
         assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+
+
+@pytest.mark.parametrize("fe, fo, tof, toof", [(-2.0, 1.0, 28.5, 33.5), (1.5, -2.5, 31.0, 32.0)])
+def test_stair_falling_arcs_and_skews(fe, fo, tof, toof):
+    # each line's falling arc and each XOR arc apart, unequal values in both orders: the
+    # rising arcs' figures are unchanged, the skews are the line's plus the XOR's
+    w, rel = stair_waves(fall_e=fe, fall_o=fo, t_out_f=tof, t_out_of=toof)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["t_out_ps"] == pytest.approx(30.0, abs=0.05)
+    assert res["t_out_fall_ps"] == pytest.approx(tof, abs=0.05)
+    assert res["t_out_odd_ps"] == pytest.approx(33.0, abs=0.05)
+    assert res["t_out_odd_fall_ps"] == pytest.approx(toof, abs=0.05)
+    for p, v in res["even_fall"].items():
+        assert np.mean(v) == pytest.approx(38.0 + 150.0 + 1.7 * p + fe, abs=0.05), p
+    for p, v in res["odd_fall"].items():
+        assert np.mean(v) == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0 + fo, abs=0.05), p
+    table, _, _ = loopcal.stair_table(res)
+    for p in set(LIST_E[1:]) | set(LIST_O[1:]):
+        assert table[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+    sk = loopcal.arc_skews(res)
+    assert sk["e"]["skew_ps"] == pytest.approx(fe + tof - 30.0, abs=0.05)
+    assert sk["o"]["skew_ps"] == pytest.approx(fo + toof - 33.0, abs=0.05)
+    assert sk["e"]["positions"] >= 3 and sk["o"]["positions"] >= 3
+
+
+def test_stair_falls_with_a_step_inside_are_left_out():
+    # the odd line's fourth step comes late, inside the next edges' flight: the falls it
+    # disturbs are not clean, and the others still give the falling arc
+    w, rel = stair_waves(late_step=300.0, fall_o=1.0)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    for p, v in res["odd_fall"].items():
+        assert np.mean(v) == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0 + 1.0, abs=0.05), p
+
+
+def test_arc_skews_without_clean_falls_fail():
+    w, rel = stair_waves()
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    res["odd_fall"] = {}
+    with pytest.raises(ValueError, match="odd line"):
+        loopcal.arc_skews(res)
+
+
+def test_lock_stair_rows():
+    # the lock staircase's rows: each line's own positions, no cross-line table; a spread over
+    # the bound fails, and so does a line without a clean edge
+    w, rel = stair_waves(dm=2.0)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7, figures=False)
+    assert "t_out_ps" not in res and "clk8_cycles" not in res
+    fb, odd, _ = loopcal.lock_stair_rows(res)
+    assert set(fb) == set(LIST_E) and set(odd) == set(LIST_O)
+    for p in fb:
+        assert fb[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+    for p in odd:
+        assert odd[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0, abs=0.05), p
+    res["odd"][64] = [300.0, 302.0]
+    with pytest.raises(ValueError, match="spread"):
+        loopcal.lock_stair_rows(res)
+    res["odd"] = {}
+    with pytest.raises(ValueError, match="no clean edge of the odd line"):
+        loopcal.lock_stair_rows(res)
 
 
 def test_stair_glitch_fails():

@@ -82,10 +82,10 @@ if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_c
 # Verilog event scheduled ahead of ngspice's time runs Icarus ahead of a time step that
 # ngspice may then reject ("time reversal in Icarus Shim VPI", seen with 1 ps input
 # delays and a 1 ps output delay).
-proc stair_sv {} {
-    global STAIR_E STAIR_O
-    set n [llength $STAIR_E]
-    if {[llength $STAIR_O] != $n} { error "calib: the two staircase lists differ in length" }
+proc stair_sv {le lo} {
+    set n [llength $le]
+    if {[llength $lo] != $n} { error "calib: the two staircase lists differ in length" }
+    if {$n > 64} { error "calib: a staircase list of $n entries (the stepper counts to 63)" }
     set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
     append sv "module stair (input logic \[3:0\] din, output logic \[18:0\] dout_hi,\n"
     append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
@@ -101,7 +101,7 @@ proc stair_sv {} {
     }
     append sv "    always @(posedge din_k\[3\] or negedge rst_k)\n"
     append sv "        if (!rst_k) ph <= 2'd0; else ph <= (ph == 2'd2) ? 2'd0 : ph + 2'd1;\n"
-    foreach {v w lst} [list ie we $STAIR_E io wo $STAIR_O] {
+    foreach {v w lst} [list ie we $le io wo $lo] {
         append sv "    logic \[39:0\] $w;\n    always_comb\n        case ($v)\n"
         set i 0
         foreach P $lst {
@@ -116,16 +116,17 @@ proc stair_sv {} {
     return $sv
 }
 
-# The staircase's deck in folder d.
-proc stair_deck {d} {
-    global T STAIR_STEPS STAIR_E STAIR_TAIL_CYCLES RESET_CYCLES corner
+# A staircase's deck in folder d: the lists le and lo (stair_list's), steps time steps an
+# input cycle.
+proc stair_deck {d le lo steps {what "both lines stepped by position"}} {
+    global T STAIR_TAIL_CYCLES RESET_CYCLES corner
     set vvp [file join $d stair.vvp]
-    circuit::write $d/stair.sv [stair_sv]
+    circuit::write $d/stair.sv [stair_sv $le $lo]
     exec iverilog -g2012 -o $vvp -s stair $d/stair.sv
-    set n [llength $STAIR_E]
+    set n [llength $le]
     # The first edge enters about a period after the release; one input period pair a step.
     set tstop [expr {($RESET_CYCLES + 1.5 + 2 * $n + $STAIR_TAIL_CYCLES) * $T}]
-    set deck [common_deck "calibration staircase at $corner: the analog top, both lines stepped by position" 1e9]
+    set deck [common_deck "calibration staircase at $corner: the analog top, $what" 1e9]
     append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
     append deck "Aadc \[CLK8 RSTB xdut.de xdut.do\] \[d_clk8 d_rst d_de d_do\] adcb\n"
     append deck ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $::STAIR_COSIM_DELAY]\n"
@@ -139,7 +140,7 @@ proc stair_deck {d} {
     lappend order PRE INT CMP
     set drivers [logic_drivers $order dn]
     append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n" $drivers
-    append deck ".tran [ps [expr {$T / $STAIR_STEPS}]] [format %.6e $tstop] 0 [ps [expr {$T / $STAIR_STEPS}]] uic\n"
+    append deck ".tran [ps [expr {$T / $steps}]] [format %.6e $tstop] 0 [ps [expr {$T / $steps}]] uic\n"
     set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
     # The detectors' outputs: their latencies (FB's rise to LATE's change, CMP's to HIGH's).
     append v " v(PD_LATE) v(DD_HIGH)"
@@ -215,7 +216,7 @@ proc calibrate {} {
     global dir ctx jobs T RESET_CYCLES vdd CAL FIXED table ODD_TABLE
     set sd [file join $dir stair]
     circuit::prepare $sd $ctx
-    stair_deck $sd
+    stair_deck $sd $::STAIR_E $::STAIR_O $::STAIR_STEPS
     if {[info exists ::DRY_RUN] && $::DRY_RUN} { puts "loop: dry run: wrote $sd/deck.sp, not run"; exit 0 }
     set CAL [dict create stair $sd pd_offset [file join $dir pd_offset] dd_offset [file join $dir dd_offset]]
     # The staircase on one core while the two detector benches run one after the other on a
@@ -246,7 +247,8 @@ proc calibrate {} {
     }
     if {[llength $ODD_TABLE] < 4} { error "calibration: the staircase gave no odd line's table" }
     set FIXED [dict create]
-    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0 clk8_cycles pd_latency_ps dd_latency_ps} {
+    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0 clk8_cycles pd_latency_ps dd_latency_ps
+               skew_e_ps skew_o_ps} {
         set v [figure $out $k]
         if {$v eq ""} { error "calibration: the staircase gave no $k" }
         dict set FIXED $k $v
@@ -280,6 +282,83 @@ proc calibrate {} {
     foreach {P d} $ODD_TABLE { puts "model odd table $P = $d" }
 }
 
+# ---- the lock staircase (bench loop) -----------------------------------------------------------
+# The closed run integrates at STEPS time steps an input cycle and the staircase at STAIR_STEPS,
+# and the path's delay moves with the step (docs/design/convergence.md: the loop absorbs it by
+# moving its code): at tt the staircase at 50 steps read FB's delay at P = 80 3.0 ps longer than
+# at 100, and the closed run of the clean-clone CI run of 5e10bfa read its own 0.07 ps from the
+# 50-step staircase's (docs/attempts/model_acquire.md, attempt 2). Bench loop therefore measures
+# the lines again near their lock positions at the closed run's step: a second staircase, the
+# same deck and stepper at STEPS, each line through every position from LOCK_BELOW below the
+# staircase's lock position to LOCK_ABOVE above it (the loop walks from its preset, OFFSET above
+# or below the lock, to where it locks at STEPS, 2 to 4 positions lower in the CI run of
+# 5e10bfa), each held for two edges. Its rows replace the staircase's within those windows in
+# the tables of the model that bench loop compares with the closed run, and the lock positions
+# (the closed run's preset) are solved again on them. Its other figures are not used: every other
+# parameter is the staircase's. Bench model, which has no closed run, does not run it.
+set LOCK_BELOW 7
+set LOCK_ABOVE 4
+proc lock_window {P} {
+    list [expr {max(0, $P - $::LOCK_BELOW)}] [expr {min(368, $P + $::LOCK_ABOVE)}]
+}
+proc calibrate_lock {} {
+    global dir ctx T RESET_CYCLES vdd PE PO STEPS table ODD_TABLE FIXED CAL
+    lassign [lock_window $PE] e0 e1
+    lassign [lock_window $PO] o0 o1
+    set pe {}; for {set p $e0} {$p <= $e1} {incr p} { lappend pe $p }
+    set po {}; for {set p $o0} {$p <= $o1} {incr p} { lappend po $p }
+    # The first entry is the first edge out of the reset, kept apart; then each position twice.
+    set n [expr {1 + 2 * max([llength $pe], [llength $po])}]
+    set le [stair_list [concat [lindex $pe 0] $pe] $n]
+    set lo [stair_list [concat [lindex $po 0] $po] $n]
+    set sd [file join $dir stair_lock]
+    circuit::prepare $sd $ctx
+    stair_deck $sd $le $lo $STEPS "the lock staircase: each line through the positions near its lock"
+    dict set CAL stair_lock $sd
+    set failed [run_decks [list $sd] 1]
+    if {[llength $failed]} { error "the lock staircase run failed (log $sd/run.log)" }
+    set out [exec python3 -m tadlo.loopcal stair-lock --waves $sd/waves.txt --period-ps [expr {$T * 1e12}] \
+                 --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd]
+    circuit::write $sd/figures.txt $out\n
+    puts $out
+    set fb {}; set od {}
+    foreach line [split $out \n] {
+        if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { dict set fb $P $d }
+        if {[regexp {^odd_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { dict set od $P $d }
+    }
+    foreach {name want got} [list even $pe $fb odd $po $od] {
+        foreach P $want {
+            if {![dict exists $got $P]} { error "calibration: the lock staircase measured no clean edge of the $name line at P = $P" }
+        }
+        foreach P [dict keys $got] {
+            if {$P ni $want} { error "calibration: the lock staircase's $name line held P = $P, outside its list" }
+        }
+    }
+    # The tables: the staircase's rows outside the windows, the lock staircase's within.
+    set t2 {}
+    foreach {P d} $table { if {$P < $e0 || $P > $e1} { lappend t2 $P $d } }
+    dict for {P d} $fb { lappend t2 $P $d }
+    set o2 {}
+    foreach {P d} $ODD_TABLE { if {$P < $o0 || $P > $o1} { lappend o2 $P $d } }
+    dict for {P d} $od { lappend o2 $P $d }
+    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $t2 ,] \
+        --whole --odd-table [join $o2 ,] \
+        --odd-offset-ps [expr {[dict get $FIXED t_rep_ps] + [dict get $FIXED dm_ps]}]]
+    if {![regexp {pos_even = (\d+)} $solved -> pe2] || ![regexp {pos_odd = (\d+)} $solved -> po2]} {
+        error "calibration: no lock positions on the lock staircase's tables: $solved"
+    }
+    if {$pe2 < $e0 || $pe2 > $e1 || $po2 < $o0 || $po2 > $o1} {
+        error "calibration: the lock positions at $STEPS steps ($pe2, $po2) lie outside the lock staircase ($e0..$e1, $o0..$o1)"
+    }
+    puts "loop: lock positions at the staircase's step even $PE odd $PO; at the closed run's $STEPS steps (lock staircase) even $pe2 odd $po2"
+    foreach {P d} [lsort -stride 2 -integer $t2] { puts "model table $P = $d" }
+    foreach {P d} [lsort -stride 2 -integer $o2] { puts "model odd table $P = $d" }
+    set table [lsort -stride 2 -integer $t2]
+    set ODD_TABLE [lsort -stride 2 -integer $o2]
+    set PE $pe2
+    set PO $po2
+}
+
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 puts "loop: corner $corner, run folder $dir"
 if {[dict get $opts -lock] ne ""} {
@@ -301,6 +380,10 @@ if {[dict get $opts -lock] ne ""} {
     puts $solved
     if {![regexp {pos_even = (\d+)} $solved -> PE] || ![regexp {pos_odd = (\d+)} $solved -> PO]} {
         puts stderr "loop.tcl: no lock positions in: $solved"; exit 1
+    }
+    # Bench loop: the tables near the lock at the closed run's time step (the lock staircase).
+    if {$bench eq "loop"} {
+        if {[catch calibrate_lock msg]} { puts stderr "loop.tcl: $msg"; exit 1 }
     }
     # By hand: the calibration and its lock positions alone (make wireload runs its closed
     # runs from them with -lock).

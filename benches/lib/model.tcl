@@ -17,7 +17,8 @@
 #         pd_offset_ps, dd_offset_pct (the detectors' thresholds), dd_sense (the duty
 #         detector's measured sense, 1 or -1), clk8_cycles (input periods in a CLK8 period, as
 #         counted), pd_latency_ps (FB's rise to PD_LATE's change), dd_latency_ps (CMP's rise to
-#         DD_HIGH's change); optional n0 (the input edge whose E rise makes CLK8's first rise,
+#         DD_HIGH's change), skew_e_ps and skew_o_ps (each path's falling arc less its rising
+#         arc, input to CKOUT's edge); optional n0 (the input edge whose E rise makes CLK8's first rise,
 #         default 2). Every one but n0 must be there: the model takes none as a default.
 # -odd_table the odd line's own delays, flat P D ... (kind fb: whole, the input's rising
 #         crossing to DO's rise; kind line: the line's delay): required.
@@ -70,7 +71,7 @@ proc model::run {table fixed period args} {
         if {[dict get $opts -$key] ne ""} { dict set fixed $key [dict get $opts -$key] }
     }
     foreach key {t_rd_ps t_rep_ps t_div4_ps t_cq_ps t_out_ps dm_ps pd_offset_ps dd_offset_pct dd_sense
-                 clk8_cycles pd_latency_ps dd_latency_ps} {
+                 clk8_cycles pd_latency_ps dd_latency_ps skew_e_ps skew_o_ps} {
         if {![dict exists $fixed $key]} { error "model::run: the parameters lack $key" }
     }
     set odd [dict get $opts -odd_table]
@@ -79,7 +80,7 @@ proc model::run {table fixed period args} {
     }
     lappend cmd --odd-table [join $odd ,]
     foreach key {t_rd_ps t_rep_ps t_div4_ps t_out_ps t_cq_ps dm_ps pd_offset_ps dd_offset_pct dd_sense n0
-                 clk8_cycles pd_latency_ps dd_latency_ps} {
+                 clk8_cycles pd_latency_ps dd_latency_ps skew_e_ps skew_o_ps} {
         if {[dict exists $fixed $key]} { lappend cmd --[string map {_ -} $key] [dict get $fixed $key] }
     }
     foreach key {lock preset} {

@@ -469,12 +469,14 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
         out["even" if side == "e" else "odd"] = table
     out["clean"], out["edges"] = clean_n, total
     # The falling arc: each falling edge of E (O) after the release enters its line, the k-th
-    # fall of DE (DO) after it is that edge. Its delay counts from the input rising crossing
-    # that made it; it is clean when no code pin of its line crossed from the earlier of its
-    # entry and the exit of the rising edge ahead of it to 5 ps after its own exit.
+    # fall of DE (DO) after the first is that edge (O falls first, at the first input edge after
+    # the release, E second). Its delay counts from the input rising crossing that made it; it
+    # is clean when no code pin of its line crossed from the earlier of its entry and the exit
+    # of the rising edge ahead of it to 5 ps after its own exit. The first fall after the
+    # release (out of a line that was in reset until then, for O) is left out.
     for side, inp, outp in (("e", "e", "de"), ("o", "o", "do")):
         ef = edges[inp][1]
-        ef = ef[ef > lines[side][0][0]]
+        ef = ef[ef > t_release]
         xf = edges[outp][1]
         xf = xf[xf > (ef[0] if ef.size else np.inf)]
         n = min(ef.size, xf.size)
@@ -486,7 +488,7 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
         rise_exit = lines[side][1]
         ch = changes[side]
         table = {}
-        for k in range(n):
+        for k in range(1, n):
             b = _latest_before(ref, ef[k])
             if b is None or ef[k] - b > T:
                 raise ValueError("stair: no input crossing within a period before a fall of %s" % inp.upper())

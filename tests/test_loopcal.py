@@ -416,6 +416,18 @@ def test_stair_falls_with_a_step_inside_are_left_out():
         assert np.mean(v) == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0 + 1.0, abs=0.05), p
 
 
+def test_stair_falls_of_lines_longer_than_two_periods():
+    # lines over two periods long: O's first fall (at the release) leaves the odd line after
+    # O's second fall has entered it; the falls still pair one for one with their own edges
+    w, rel = stair_waves(d_e=lambda p: 430.0 + 1.7 * p, fall_e=-1.0, fall_o=2.0)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["odd_fall"] and res["even_fall"]
+    for p, v in res["odd_fall"].items():
+        assert np.mean(v) == pytest.approx(38.0 + 430.0 + 1.7 * p + 2.0 + 2.0, abs=0.05), p
+    for p, v in res["even_fall"].items():
+        assert np.mean(v) == pytest.approx(38.0 + 430.0 + 1.7 * p - 1.0, abs=0.05), p
+
+
 def test_arc_skews_without_clean_falls_fail():
     w, rel = stair_waves()
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)

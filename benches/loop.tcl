@@ -26,7 +26,9 @@
 #
 # What it does, at one corner, in its run folder:
 #  1. Calibration (benches/lib/calib.tcl): the lock positions and the phase-domain model's
-#     parameters at the corner, from runs of the analog top and the detectors' benches.
+#     parameters at the corner, from runs of the analog top and the detectors' benches; bench
+#     loop then measures both lines again near their lock positions at the closed run's time
+#     step STEPS (the lock staircase: one more run of the top) and solves the lock there.
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
 #     4.8 GHz, 20% input duty (DUTY, or -duty by hand), the even line preset OFFSET_E fine steps from its lock
 #     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),

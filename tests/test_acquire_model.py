@@ -1,8 +1,10 @@
 """acquire_model_error_pct (row model_acquire) against the model itself: the real model and
 the controller's RTL under Icarus with cocotb (tadlo.cosim), the loop bench's case from its
-preset, the unmodified tt parameters (tests/cases/model_tt.txt) against the same with the
-fine step doubled and with the phase detector's offset 3 ps off. Each must read above the
-row's 20%; the model against itself reads 0."""
+preset, the unmodified tt parameters (tests/cases/model_tt.txt, one arc a path) and the same
+with each path's falling arc apart (skews), each against the same with the fine step
+doubled, the phase detector's offset 3 ps off, the codes a controller cycle late and the duty
+detector's threshold 2 points off. Each must read above the row's 20%; the model against
+itself reads 0."""
 
 import dataclasses
 import pathlib
@@ -38,30 +40,55 @@ def phases(tmp_path_factory):
     base, _ = read_params_file(pathlib.Path(__import__("os").environ.get("TADLO_TT", TT)))
     case, t_step, _, lock = cosim.loop_case(base, None, PRE, POST)
     pe, po = lock
-    variants = {
-        "base": base,
-        "step_x2": dataclasses.replace(base, table=scaled(base.table, pe, 2.0),
-                                       odd_table=scaled(base.odd_table, po, 2.0)),
-        "pd_offset_plus3": dataclasses.replace(base, pd_offset=base.pd_offset + 3.0),
-    }
+    # the same with each path's falling arc apart (skews of the size the staircase reads at tt)
+    arcs = dataclasses.replace(base, skew_e=-3.0, skew_o=-1.5)
+    variants = {"base": base, "arcs": arcs}
+    for tag, b in (("", base), ("arcs_", arcs)):
+        variants.update({
+            tag + "step_x2": dataclasses.replace(b, table=scaled(b.table, pe, 2.0),
+                                                 odd_table=scaled(b.odd_table, po, 2.0)),
+            tag + "pd_offset_plus3": dataclasses.replace(b, pd_offset=b.pd_offset + 3.0),
+            tag + "dd_offset_plus2": dataclasses.replace(b, dd_offset_pct=b.dd_offset_pct + 2.0),
+        })
+    # the codes a whole controller cycle later (a latency one cycle long): kept as the record
+    variants["latency_plus_cycle"] = dataclasses.replace(base, t_cq=base.t_cq + 8 * case["period"])
     out = {}
     for name, p in variants.items():
         rec = cosim.run_cases(p, [case], tmp_path_factory.mktemp(name), tag=name)[0]
         assert not rec.get("stopped"), rec.get("stopped")
-        out[name] = cosim.phase_rows(rec, t_step)
+        out[name] = rec if name == "latency_plus_cycle" else cosim.phase_rows(rec, t_step)
+    out["t_step"] = t_step
     return out
 
 
-def test_model_against_itself_reads_zero(phases):
-    err, rms, initial, n = measure.acquire_model_error_pct(phases["base"], phases["base"])
+@pytest.mark.parametrize("base", ["base", "arcs"])
+def test_model_against_itself_reads_zero(phases, base):
+    err, rms, initial, n = measure.acquire_model_error_pct(phases[base], phases[base])
     assert err == 0.0 and rms == 0.0 and n >= 40 and initial > 1.0
 
 
-@pytest.mark.parametrize("name", ["step_x2", "pd_offset_plus3"])
-def test_a_wrong_model_fails_the_row(phases, name):
+@pytest.mark.parametrize("base", ["base", "arcs"])
+@pytest.mark.parametrize("name", ["step_x2", "pd_offset_plus3", "dd_offset_plus2"])
+def test_a_wrong_model_fails_the_row(phases, base, name):
     # both orders: the variant as the model against the unmodified one as the transistors,
-    # and the other way round
-    a, *_ = measure.acquire_model_error_pct(phases[name], phases["base"])
-    b, *_ = measure.acquire_model_error_pct(phases["base"], phases[name])
-    print(f"{name}: {a:.2f}% and {b:.2f}%")
+    # and the other way round; with one arc and with the arcs apart
+    v = name if base == "base" else "arcs_" + name
+    a, *_ = measure.acquire_model_error_pct(phases[v], phases[base])
+    b, *_ = measure.acquire_model_error_pct(phases[base], phases[v])
+    print(f"{v}: {a:.2f}% and {b:.2f}%")
     assert a > LIMIT_PCT and b > LIMIT_PCT
+
+
+def test_the_arcs_show_in_the_figure(phases):
+    # a model without the arcs' skews against one with them: the mean moves by half the skew
+    a, *_ = measure.acquire_model_error_pct(phases["base"], phases["arcs"])
+    print(f"one arc against two: {a:.2f}%")
+    assert a > 5.0
+
+
+def test_codes_a_cycle_late_give_no_figure(phases):
+    # codes that reach the lines a whole controller cycle late leave the cycle after the
+    # preset's arrival with output edges missing (P jumps from 0 to the preset inside it): the
+    # per-edge errors cannot be taken, and the bench prints no figure (the row fails)
+    with pytest.raises(measure.MeasureError, match="edges within half a period"):
+        cosim.phase_rows(phases["latency_plus_cycle"], phases["t_step"])

@@ -307,10 +307,12 @@ proc calibrate_lock {} {
     lassign [lock_window $PO] o0 o1
     set pe {}; for {set p $e0} {$p <= $e1} {incr p} { lappend pe $p }
     set po {}; for {set p $o0} {$p <= $o1} {incr p} { lappend po $p }
-    # The first entry is the first edge out of the reset, kept apart; then each position twice.
     set n [expr {1 + 2 * max([llength $pe], [llength $po])}]
-    set le [stair_list [concat [lindex $pe 0] $pe] $n]
-    set lo [stair_list [concat [lindex $po 0] $po] $n]
+    # The first entry is the first edge out of the reset, kept apart, at the staircase's own
+    # first positions (a short line: the reset's level reaches the output before the release);
+    # then each position of the window twice.
+    set le [stair_list [concat [lindex $::STAIR_POS_E 0] $pe] $n]
+    set lo [stair_list [concat [lindex $::STAIR_POS_O 0] $po] $n]
     set sd [file join $dir stair_lock]
     circuit::prepare $sd $ctx
     stair_deck $sd $le $lo $STEPS "the lock staircase: each line through the positions near its lock"

@@ -24,7 +24,13 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    above the search's start ESTART = 48 with D(P_E) >= N T for the smallest whole N with
    N T >= D(48), and where none exists the smallest from 0, as the controller searches; the
    odd one the smallest with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table
-   (tadlo.loopcal lock_positions, the solver the model uses too).
+   (tadlo.loopcal lock_positions, the solver the model uses too). Bench loop then runs the
+   lock staircase: the same deck at the closed run's 50 steps, each line through every
+   position from 7 below its lock position to 4 above; its rows replace the staircase's
+   there in the model's tables and the lock positions are solved again on them (the path's
+   delay moves with the time step: 3 to 5 ps at the lock in the clean-clone CI run of
+   5e10bfa; the page on the phase-domain model, section The lock staircase). The staircase
+   also gives each path's falling arc against its rising one (skew_e, skew_o).
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus, its
    output delay 108 ps, the routed logic's latest output after its first synchroniser flop's
    clock at the slow corner), 4.8 GHz, 20% input duty (-duty by hand), input

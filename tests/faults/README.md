@@ -57,29 +57,46 @@ time for 40.5 + 43.9 s of analysis.
 
 **Which stages it catches.** A slip at stage k feeds taps k to 23 through 1 to 24 - k
 stages, so the top tap lies max(k - 1, 23 - k) stages after the bottom one's and the line
-spans about that many stages. At stage 12 that is 11 (caught at ff); at a stage k <= 7 the
-span keeps 16 or more stages, at least 366 ps at ff where the row asks for 345, and
-line_span passes: the fault is caught only for slips at the middle stages. The lock rows
-then see a delay table that falls by (k - 1) stages at tap k and rises again, which the
-model simulates as measured. With the slip at stage 3, bench model's procedure at tt
-(schematic; a copy made by `rsync -a --exclude build/ --exclude .git` of the worktree at
-commit e128536 into a scratch folder, the gates of MP1_3 and MN1_3 in cells/coarse.sch
-relabelled IN, `make netlist logic`; `tclsh benches/loop.tcl model -corner tt -jobs 1 -dir
-build/run/model_tt` in the copy ran the calibration and stopped before the model on the fault
-of benches/lib/calib.tcl fixed in commit 86ab0a5; the model then ran from that calibration,
-`python3 scripts/model_params.py model_tt.log tt ... > build/p3.txt` and `tclsh
-benches/model.tcl -corner tt -table build/p3.txt -dir build/run/model3` in the copy): the FB
-delay falls from 336.38 ps at 32 to 281.18 ps at 48 and rises again, and
+spans about that many stages. At stage 12 that is 11 (caught at ff). By that count, with the
+clean line's span at ff and 0 C (525.535 ps over 23 stages, 22.85 ps a stage), the same slip
+at a stage k <= 7 leaves 23 - k >= 16 stages between the bottom and the top tap, at least
+16 x 22.85 = 366 ps of span where the row asks for 345, and line_span passes; so it does at
+k >= 17 (k - 1 >= 16); at 8 <= k <= 16 it leaves 15 stages or fewer (343 ps or less) and the
+row fails. These spans are that count, not runs of bench line on those slips. The fault is
+caught only for slips at the middle stages. The lock rows then see a delay table that falls
+by (k - 1) stages at tap k and rises again, which the model simulates as measured.
 
-| Slip at stage | even_lock_cycles | odd_lock_cycles | lock positions (even, odd) |
-|---|---|---|---|
-| none (tests/cases/model_tt.txt) | 251 | 264 | 78, 139 |
-| 3 | 323 (4.8 GHz, 20 and 80%; 203 at 50%) | 328 (3.2 GHz) | 126, 186 |
-| 16 | not run | not run | |
+With the slip at stage 3 and at stage 16, bench model at tt on a patched copy (schematic;
+each copy made by `rsync -a --exclude build/ --exclude .git` of the worktree at commit
+f98907c into a scratch folder under build/, the gates of MP1_k and MN1_k in cells/coarse.sch
+relabelled IN, `make netlist logic`, then `tclsh benches/loop.tcl model -corner tt -jobs 1
+-dir build/run/model_tt` in the copy; model), against the clean tree's bench model at tt in
+the clean-clone CI run of 5e10bfa:
 
-Both stage-3 figures lie within the lock rows' limits (600 even, 400 odd): that slip is caught by
-neither line_span nor the lock rows at tt. Stage 16 was not run (its copy was made and
-stopped at the start of its calibration to keep within the cores of the run).
+| Slip at stage | FB delay around the slip (staircase) | even_lock_cycles | odd_lock_cycles | headroom_min_ps | lock positions (even, odd) |
+|---|---|---|---|---|---|
+| none (CI run of 5e10bfa) | rises everywhere | 371 | 272 | 138.2 | 80, 140 |
+| 3 | 333.61 ps at 32, 279.73 ps at 48, then rising (307.26 at 64, 335.00 at 80) | 251 (4.8 GHz, every duty) | 264 (3.2 GHz) | not printed: "FAILED headroom: headroom of the even line: the delay falls from position 32 (237.23 ps) to 33 (236.63 ps)" | 128, 189 |
+| 16 | 692.67 ps at 240, then 696.42 at 256 and 724.03 at 272: two periods (416.67 ps) above what the slip gives (tap 16 as late as tap 0: 696.42 - 416.67 = 279.75 ps against 279.69 at 0; 724.03 - 416.67 = 307.37 against 307.36 at 16), see below | 371 (3.2 GHz, every duty) | 296 (3.2 GHz) | 112.4 (the odd line above its lock at 3.2 GHz) | 80, 141 |
+
+Both lock figures of both slips lie within the lock rows' limits (600 even, 400 odd): neither
+slip is caught by the lock rows at tt, and line_span passes the slip at stage 3 by the count
+above. The headroom figures, which no row takes, are not printed where the table falls
+(tadlo.headroom refuses a table that does not rise); bench model printed both lock figures
+and that FAILED line. An earlier run of the stage-3 slip at tt (commit e128536, before the headroom
+figures; the model run from its calibration by hand) read 323 / 328 cycles and lock
+positions 126, 186, on the model of that commit.
+
+With the slip at stage 16 the staircase reads the line two periods too long from 256 up: when
+the stepper moves the code from tap 15 to tap 16, the output follows a tap one stage after IN
+and the edges in flight deep in the chain never reach it, so the line loses edges, and
+tadlo.loopcal's staircase analysis, which pairs the k-th edge out with the k-th edge in (a
+line is first-in first-out), then pairs each later edge with one that entered a period pair
+earlier. No check of the analysis catches it (no pulse is short, every edge out follows an
+edge in). Bench model's lock positions (80, 141) and its figures at 4.8 GHz lie below the
+slip; the figures at 3.2 GHz (odd 296) and the headroom come from that table, wrong by two
+periods above 256. The staircase's pairing is left as it is (failure note "The staircase
+misreads a line that loses edges").
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

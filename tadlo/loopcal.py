@@ -17,6 +17,8 @@ the odd line must lag the even one by half an input period.
 
     python3 -m tadlo.loopcal fb-delay --waves FILE --period-ps T [--skip-cycles N] [--after-ns T0]
                                       [--fixed]
+    python3 -m tadlo.loopcal stair --waves FILE --period-ps T --release-ns T0 --vdd V
+    python3 -m tadlo.loopcal stair-lock --waves FILE --period-ps T --release-ns T0 --vdd V
     python3 -m tadlo.loopcal solve --period-ps T --table P1,D1,P2,D2,...
 
 Units: ps for delays and periods, positions are controller steps (0..368).

@@ -301,18 +301,33 @@ set LOCK_ABOVE 4
 proc lock_window {P} {
     list [expr {max(0, $P - $::LOCK_BELOW)}] [expr {min(368, $P + $::LOCK_ABOVE)}]
 }
+# A line's list in the lock staircase: the first entry is the first edge out of the reset,
+# kept apart, at the staircase's own first position (a short line: at ss the odd line at 144
+# is longer than the time from the supplies' ramp to the release, and the reset's level left
+# it after the release); then up to the window by at most 32 positions an edge, as the
+# staircase's own lists step (at ff a jump from 0 to 136 switched the output to a tap that the
+# edge just out had not reached yet, a pulse under T/2 on DE); then each position of the
+# window twice (a window that starts below the first position starts the list itself). Only
+# the window's held edges are measured.
+proc lock_list {first window} {
+    set first [expr {min($first, [lindex $window 0])}]
+    set l [list $first]
+    set p $first
+    while {$p + 32 < [lindex $window 0]} { incr p 32; lappend l $p }
+    foreach q $window { lappend l $q $q }
+    return $l
+}
 proc calibrate_lock {} {
     global dir ctx T RESET_CYCLES vdd PE PO STEPS table ODD_TABLE FIXED CAL
     lassign [lock_window $PE] e0 e1
     lassign [lock_window $PO] o0 o1
     set pe {}; for {set p $e0} {$p <= $e1} {incr p} { lappend pe $p }
     set po {}; for {set p $o0} {$p <= $o1} {incr p} { lappend po $p }
-    set n [expr {1 + 2 * max([llength $pe], [llength $po])}]
-    # The first entry is the first edge out of the reset, kept apart, at the staircase's own
-    # first positions (a short line: the reset's level reaches the output before the release);
-    # then each position of the window twice.
-    set le [stair_list [concat [lindex $::STAIR_POS_E 0] $pe] $n]
-    set lo [stair_list [concat [lindex $::STAIR_POS_O 0] $po] $n]
+    set le [lock_list [lindex $::STAIR_POS_E 0] $pe]
+    set lo [lock_list [lindex $::STAIR_POS_O 0] $po]
+    set n [expr {max([llength $le], [llength $lo])}]
+    while {[llength $le] < $n} { lappend le [lindex $le end] }
+    while {[llength $lo] < $n} { lappend lo [lindex $lo end] }
     set sd [file join $dir stair_lock]
     circuit::prepare $sd $ctx
     stair_deck $sd $le $lo $STEPS "the lock staircase: each line through the positions near its lock"

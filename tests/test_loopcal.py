@@ -513,3 +513,13 @@ def test_stair_pre_int_spread_fails():
     w, rel = stair_waves(int_extra=12.0)
     with pytest.raises(ValueError, match="PRE/INT spreads"):
         loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+def test_stair_lock_cli_missing_or_garbled_waves_fail(tmp_path, capsys):
+    # the lock staircase's command: a missing file and a file that is not waves both fail
+    args = ["stair-lock", "--period-ps", str(T_PS), "--release-ns", "0.52", "--vdd", "0.7"]
+    assert loopcal._cli(args + ["--waves", str(tmp_path / "none.txt")]) == 1
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(ckp)\n0 0\nnot numbers\n")
+    assert loopcal._cli(args + ["--waves", str(bad)]) == 1
+    assert "tadlo.loopcal" in capsys.readouterr().err

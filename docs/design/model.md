@@ -20,7 +20,7 @@ section Line codes.
 | div4 | CLK8 rises at t_8(k) = t_E(n0 + M k) + t_div4 (n0 = 2: Q rises at E's second rising edge after reset; M = clk8_cycles, the input periods of a CLK8 period, counted in the staircase: 8 by design) |
 | controller | the RTL itself; its outputs (codes, PRE, INT, CMP) reach the analog pins at t_c(k) = t_8(k) + t_cq |
 | lines | an edge takes the code in force when it enters: t_DE(n) = t_E(n) + D(P_E(t_E(n))), t_DO(n) = t_E(n) + D_O(P_O(t_E(n))) + dm, D_O the odd line's own table, dm the odd arc's excess through the XOR and buffer |
-| XOR + buffer | CKOUT = not (DE xor DO), t_out later: each DE and DO edge toggles it (CKOUT = 0 in reset) |
+| XOR + buffer | CKOUT = not (DE xor DO), t_out later: each DE and DO edge toggles it (CKOUT = 0 in reset); the rises that DE's falling edges make (odd n) come skew_e later still, the falls that DO's falling edges make (even n) skew_o later (each path's falling arc less its rising one, divide-by-2, line, XOR and buffer together); FB and t_out are the rising arcs' |
 | replica | FB rises at t_DE(n) + t_rep, n even |
 | phase detector | at each FB rise, LATE = input high at t_FB + pd_offset; it changes pd_latency after FB's rise and is held to the next compare; read at t_8(k) |
 | duty detector | over INT (t_c(k) to t_c(k+1), one CLK8 period) the duty u of CKOUT; at CMP's rise HIGH = u > 50% + dd_offset with dd_sense = +1 (the designed sense), HIGH = u < 50% + dd_offset with dd_sense = -1 (an inverted detector), changed dd_latency after CMP's rise; held; read at the edge that ends CMP |
@@ -41,7 +41,12 @@ falling edge times, which tadlo.measure's settling code takes unchanged.
 The model takes no parameter as a default: a parameter file or command line that leaves
 one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset, dd_offset, dd_sense, clk8_cycles,
 pd_latency and dd_latency out, or the odd line's table (rows `odd P delay_ps`), is an error
-(`REQUIRED_KEYS`).
+(`REQUIRED_KEYS`). The arcs' skews, skew_e and skew_o (`ARC_KEYS`), are required on the
+command line (the calibration's, benches/lib/model.tcl); a parameter file gives both or
+neither, and one that gives neither (written before the staircase measured them:
+tests/cases/model_tt.txt, whose t_out is the mean over DE's edges of both kinds) runs with
+both arcs alike, which `python3 -m tadlo.cli` prints ("arcs one: the file gives no
+skew_e_ps, skew_o_ps").
 
 The duty detector's sense is a measured parameter, as its threshold is: the controller's RTL
 around the model is unchanged and assumes the designed sense (dd_high = 1: the duty is above
@@ -64,9 +69,11 @@ of bench model before the model runs.
 | t_rep | staircase | DE's rise to FB's, clean edges |
 | t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
 | t_cq | staircase | CLK8's rise to each crossing of PRE and INT at the pins (CMP's kit inverter drives the duty detector's compare driver, a heavier load, and its lag is printed apart as t_cmp_ps), through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
-| t_out | staircase | DE's edges to the CKOUT rises they make, where no DO edge lies within 60 ps |
+| t_out | staircase | DE's rising edges to the CKOUT rises they make, where no DO edge lies within 60 ps (before the arcs were apart: DE's edges of both kinds; t_out_fall_ps, DE's falling edges', is printed) |
+| skew_e, skew_o | staircase | each path's falling arc less its rising arc: the line's (the input's rising crossing to the line's falling output less to its rising output, at each position where both have clean edges, the mean; the spread over the positions is printed) plus the XOR and buffer's (t_out_fall_ps - t_out_ps for the even path, t_out_odd_fall_ps - t_out_odd_ps for the odd); a falling edge is clean when no code pin of its line crossed from the earlier of its entry and the exit of the rising edge ahead of it to 5 ps after its exit (tadlo.loopcal `arc_skews`) |
 | D_O(P) (rows `odd P delay_ps`: input rising crossing to DO's rise) | staircase | the odd line's own held edges at 48, 64, 80, 96, 128, ..., 368; below 48 the even line's delays plus the odd line's excess at 48. The model's D_O is that less t_rd. (Before, the odd line was the even table shifted by one dm.) |
-| dm | staircase | DO's arc to CKOUT's fall less DE's arc to its rise (the odd line's own delay is in D_O); the figure of the shifted table, the lines' difference at 48 and 80 plus the arcs', is printed as dm_equal_codes_ps |
+| dm | staircase | DO's rising arc to CKOUT's fall less DE's rising arc to its rise (the odd line's own delay is in D_O); the figure of the shifted table, the lines' difference at 48 and 80 plus the arcs', is printed as dm_equal_codes_ps |
+| D(P), D_O(P) near the lock (bench loop only) | the lock staircase (below), `stair_lock/` | every position from 7 below the staircase's lock positions to 4 above, at the closed run's time step: they replace the staircase's rows there, and the lock positions are solved again on them |
 | clk8_cycles | staircase | input rising crossings in each CLK8 period after the release, counted (every period must hold the same number) |
 | pd_latency | staircase (PD_LATE written with the waves) | FB's rise to each crossing of PD_LATE after it within a period: the median over the run's changes (a compare near the threshold resolves more slowly; the longest is printed) |
 | dd_latency | staircase (DD_HIGH written with the waves) | CMP's rise at the duty detector's pin to each crossing of DD_HIGH within a CLK8 period: the median |
@@ -147,6 +154,48 @@ steps and CKOUT's edges going on around them; tadlo.loopcal fails a position who
 edges spread by more than 1.5 ps. The loop bench's closed loop runs the whole top, as the
 staircase does.
 
+### The lock staircase (bench loop)
+
+The closed run integrates at 50 time steps an input cycle (STEPS), the staircase at 100
+(STAIR_STEPS), and the path's delay moves with the step (docs/design/convergence.md: the loop
+absorbs it by moving its code). In the clean-clone CI run of commit 5e10bfa the closed run's
+own FB delays (input rising crossing to FB's rise at held codes, read from its
+closed/bbpd.txt) lay 3.1 to 4.3 ps above the staircase's at P = 76 to 83 at tt, 4.9 to 5.5 ps
+at ss (102 to 108) and 2.3 to 4.4 ps at ff (139 to 145); the same staircase deck at 50 steps
+(by hand, scratch) read 420.33 ps at P = 80 at tt, where the closed run read 420.40 and the
+staircase at 100 steps 417.34. The model, which took the staircase's table, so placed the
+even lock 3 to 4 positions above the closed run's dither (80 against 76 to 77 at tt), and
+its acquisition walked 3 to 4 steps where the closed run's walked 7.
+
+Bench loop therefore runs a second staircase after the solve: the same deck and stepper at
+STEPS, each line through every position from LOCK_BELOW = 7 below the staircase's lock
+position to LOCK_ABOVE = 4 above (the loop walks from its preset, three fine steps above the
+even lock and below the odd one, to where it locks at STEPS, 2 to 4 positions lower in that
+CI run), each held for two edges, after a first edge at the staircase's own first positions
+(0 and 48) and a ramp up to the window by at most 32 positions an edge, as the staircase's
+own lists step (`lock_list`: at ss the odd line at 144 is longer than the time from the
+supplies' ramp to the release, and the reset's level left it after the release, which the
+analysis refuses; at ff a jump from 0 straight to 136 switched the output to a tap that the
+edge just out had not reached, a pulse under T/2 on DE, which it refuses too); `tadlo.loopcal stair-lock` reads each line's rows from it
+alone (the lines stand about T/2 apart there: no position is common to both, so no row of
+one line enters the other's table). Its rows replace the staircase's within the two windows,
+every position of a window must have a clean edge, and the lock positions are solved again
+on the joined tables and must lie inside the windows; the closed run's preset and the
+model's loop case take them. Every other parameter is the staircase's (at 100 steps the
+arcs' skews, t_out and dm agree with the 50-step figures within 0.1 to 0.5 ps at tt). Bench
+model, which has no closed run, does not run it, and its lock rows keep the staircase's
+table at 100 steps.
+
+Cost: one more ngspice run a corner in bench loop, after the staircase and not beside it
+(it needs the lock positions): 27 to 30 stepper entries (12 positions a line, the first edge
+and the ramp) and 63.5 to 69.5 input cycles at 50 steps (tt 63.5, ss 65.5, ff 69.5 from the CI
+run's lock positions), against the staircase's 31 entries and 71.5 cycles at 100. By hand on
+this shared machine (load 9 to 13 on 8 cores; wall time, the runs' CPU not recorded) the
+lock staircase took LOCKTIMES, where the staircase at 100 steps took 10.5 and 15.4 minutes at
+tt and the whole staircase at 50 steps 8 minutes: about two thirds to three quarters of a
+staircase a corner (the step count falls by half, the time less: the truncation test already
+cuts most steps near the edges below T/50, docs/design/convergence.md).
+
 ### t_cq and d_cosim's output delay
 
 The loop deck's controller instance (benches/loop.tcl) sets its d_cosim model's `delay` to
@@ -203,11 +252,11 @@ tadlo.model has none of its own.
   edge (the pairing of phase_error_ps), and fall error = the output falling edge within
   (r, r + T] less r + T/2. Each is the mean over the cycle's 8 input edges
   (`edge_phase_errors`): CKOUT's rises come alternately from DE's rising and falling edges,
-  whose arcs through the lines differ, and the model carries one delay for both; a whole
-  cycle holds as many of each, so the alternation's swing averages out, but not its mean: the
-  model's line delays are measured on the rising arc (through FB), so half of the rise/fall
-  difference of the line's arcs stays in the mean (about 1.1 ps on the rising edges at tt in
-  the closed run of docs/attempts/model_acquire.md). The fall error is the odd loop's: its code moves only CKOUT's falling edges, so
+  whose arcs through the lines differ; a whole cycle holds as many of each, so the
+  alternation's swing averages out and its mean stays: the model carries both arcs (skew_e,
+  skew_o, measured by the staircase), and a model without them (a parameter file that gives
+  none) keeps half of the difference in the mean (1.5 ps on the rising edges at tt in the
+  clean-clone CI run of 5e10bfa). The fall error is the odd loop's: its code moves only CKOUT's falling edges, so
   without them a wrong odd step, dd_offset or odd latency would not show. The figure is
   100 x RMS over the edges of both differences (model - transistors, rise and fall in one
   RMS) / the preset's initial phase error, which is the transistors' distance at the first
@@ -226,9 +275,16 @@ tadlo.model has none of its own.
   (tests/test_acquire_model.py: the real model and the controller's RTL under cocotb, the
   loop case with the tt parameters of tests/cases/model_tt.txt, PRE_CYCLES 50, POST_CYCLES
   12) reads 0.00%; with both lines' fine step doubled within 48 positions of lock it reads
-  68.62% (the doubled model as the model) and 31.51% (as the transistors); with pd_offset 3 ps
-  larger, 65.12% and 44.22% (`python3 -m pytest -s tests/test_acquire_model.py`; the test
-  asserts that each is above 20%). The
+  68.72% (the doubled model as the model) and 31.55% (as the transistors); with pd_offset 3 ps
+  larger, 65.33% and 44.29%; with dd_offset 2 points larger, 54.28% and 36.30%; the same with
+  the arcs apart (skew_e -3, skew_o -1.5 ps, as the staircase reads them at tt) 68.72 / 31.55,
+  65.33 / 44.29 and 38.93 / 31.07%, and the one-arc model against the two-arc one 25.53%
+  (`python3 -m pytest -s tests/test_acquire_model.py`, this branch; the test asserts that each
+  is above 20%). Codes that reach the lines a whole controller cycle late (t_cq + 8 T) leave
+  the cycle after the preset's arrival without an output edge for some input edge, and the
+  figure is not computed (the row fails); half a cycle late (t_cq + 833 ps) reads 10.45%, under
+  the limit: a latency shorter than a controller cycle moves only the edges of the cycles in
+  which a code changes, and the row does not catch it (by hand, the same case). The
   figure it replaces compared codes (position moves and lock edges) and read 0.00% for a loop
   gain halved or doubled and for dm + 2 ps, since neither changes the code sequence.
 
@@ -356,11 +412,24 @@ Times are user times of one core on this 8-core machine, shared with other runs.
 | `tclsh benches/model.tcl -corner ss -table FILE`, FILE the ss staircase of an earlier run (each position stepped once, scratch folder st_ss), ss's pd_offset of that run (+3.10 ps) and, for want of an ss figure, tt's dd_offset | scratch folder model_ss outside the repository, not kept (commit f159f17) | a check of the lock counts only: even 283 (3.2 GHz; 139 at 4.8 GHz), odd 264 input cycles; lock positions 12 and 57 (model) |
 | `tclsh benches/loop.tcl model -corner tt -positions 0,16,30,124,192,368 -jobs 2` and `... -positions 28,80,128,304,352 -jobs 1` | scratch folders ref_tt, ref2_tt outside the repository, not kept (commit 36789e8) | the per-position column above (schematic) |
 | the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | scratch folder fix304 outside the repository, not kept (commit 36789e8) | 810.13 ps at 304 (schematic) |
+| the staircase decks of `tclsh benches/loop.tcl model -corner C -dry-run 1` with their .tran step set to T/50, ngspice by hand, at tt and ff | scratch folders under build/, not kept (commit 1fc67d4) | FB's delay 420.33 ps at P = 80 at tt (the staircase at 100 steps: 417.34; the closed run of the CI run of 5e10bfa: 420.40); at ff the analysis stopped on P = 368's spread, 1.52 ps (schematic) |
+| the lock staircase's deck (the procedures of benches/lib/calib.tcl, from the CI run of 5e10bfa's lock positions 80 140, 105 151, 143 216), ngspice by hand | scratch folders under build/, not kept (commit a4b8c13) | the rows of docs/attempts/model_acquire.md, attempt 4 (schematic) |
+| the model's loop case recomputed from those tables and the CI run's staircase re-read, against the CI run's closed runs | scratch, not kept (commit a4b8c13) | acquire_model_error_pct of docs/attempts/model_acquire.md, attempts 2 to 4 (model against schematic) |
 
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd
 232 and 264), for the reason given under "Where the input's duty acts".
 
 ## Not done
+
+- The duty detector's threshold as the loop sees it (CKOUT's duty from its own output buffer,
+  over INT) is not measured: the model takes bench dd_offset's, measured at the detector's CK
+  pin from the bench's source. In the closed run of the CI run of 5e10bfa at tt the detector
+  flipped between 50.14 and 50.80 % of CKOUT's duty against the bench's 49.88 %, and at ss the
+  model's odd dither sits a position below the closed run's for it (docs/attempts/
+  model_acquire.md, attempt 4).
+- Row model_acquire compares the two dithers after lock edge for edge; where they run out of
+  step the difference keeps about a fine step whatever the model's accuracy (attempt 1). No
+  other comparison of the locked part is built.
 
 - The wire-load sweep and the C bring-up library (both use this model) are not built.
 - Bench model has no figures at ss: the duty detector's nominal cell does not decide at ss

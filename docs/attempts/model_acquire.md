@@ -54,3 +54,140 @@ lock at 80 (78 with the staircase at 50), while the closed run dithered at 76 to
 transient, docs/plots/lock_transient_tt.png), so the model, which takes the staircase's
 table, starts from a table that disagrees with the closed run's own by three to four
 positions: a further cause, not yet measured apart.
+
+## How attempts 2 to 4 were measured
+
+None of them is a new closed run: each is the model recomputed against the transistor runs of
+the clean-clone CI run of 5e10bfa (its run folders of bench loop at tt, ss and ff, copied
+into a scratch folder under build/; closed/acquire_phase.csv of each is the transistors'
+side, unchanged). The model's loop case runs from the closed run's own preset (83 137 at tt,
+108 148 at ss, 146 213 at ff) with PRE_CYCLES 50 and POST_CYCLES 12, and the figure is
+`tadlo.measure acquire_model_error_pct` on its per-edge errors against the closed run's.
+Recomputed so with that run's own model parameters (model/model_config.json), the figure
+reads the CI run's 35.74 / 49.00 / 39.35 % at tt / ss / ff exactly. The new staircase figures
+come from re-reading that run's stair/waves.txt with tadlo.loopcal stair of this branch
+(`python3 -m tadlo.loopcal stair --waves .../stair/waves.txt --period-ps 208.333
+--release-ns 0.5208 --vdd V`); the detectors' figures (pd_offset, dd_offset, dd_sense) stay
+the run's. Every figure below: model recomputed against the transistor runs of the CI run of
+5e10bfa (schematic).
+
+**What the closed runs show at held codes** (read from closed/bbpd.txt and closed/waves.txt:
+the input's rising crossing to FB's rise for the FB edges whose code held from their entry to
+their exit, per position): the closed run's FB delay lies above the staircase's by 3.06 to
+4.26 ps at P = 76 to 83 at tt, 4.94 to 5.53 ps at 102 to 108 at ss and 2.32 to 4.43 ps at
+139 to 145 at ff. That is the whole of the 3 to 4 positions between the calibration's lock
+and the closed run's dither (80 against 76.5 at tt, 105 against 102.5 at ss, 143 against
+139.5 at ff).
+
+## 2. Each path's rising and falling arcs in the model
+
+The staircase now measures each line's falling edges (held, clean by the same rule as the
+rising ones) and each XOR arc apart (tadlo.loopcal `arc_skews`), and the model moves the
+CKOUT rises that DE's falling edges make by skew_e and the falls that DO's falling edges make
+by skew_o; t_out and dm are now the rising arcs' (before, t_out was the mean over DE's edges
+of both kinds). From the CI run's staircase: skew_e -3.07 / -0.37 / -3.26 ps and skew_o
+-1.52 / +1.76 / -2.10 ps at tt / ss / ff (the line's part -1.85 / +0.91 / -2.12 ps on the
+even line, spread 0.27 to 0.37 ps over 12 to 15 positions; the XOR's -1.22 / -1.28 / -1.14
+ps). At tt the closed run's output rises alternate by 3.1 to 3.4 ps from one input edge to
+the next at held codes (76 to 83), against skew_e -3.07.
+
+| corner | tt | ss | ff |
+|---|---|---|---|
+| rising-arc t_out and dm, no skew | 39.16 % | 42.28 % | 38.86 % |
+| with skew_e, skew_o | 39.05 % | 43.95 % | 45.72 % |
+
+**What it shows.** The arcs are real and the model now carries them (row 2), but alone they
+do not close the row: the model still takes the staircase's table, which lies 3 to 5 ps
+under the closed run's own near the lock, and that gap, not the arcs, sets the figure.
+
+## 3. The whole staircase at the closed run's time step (cause d measured apart)
+
+The staircase's deck of this branch (`tclsh benches/loop.tcl model -corner C -dry-run 1`,
+the stair deck's .tran step changed from T/100 to T/50 by hand; ngspice in scratch folders
+under build/) at tt and ff:
+
+- tt: FB's delay at P = 80 420.33 ps at 50 steps, 417.34 at 100, and 420.40 ps in the
+  closed run at 50 steps. The 50-step table lies 1.7 ps above the 100-step one at 0, 3.0 at
+  80 and 6.0 at 368 (the error grows with the stages passed). With it and the arcs the figure
+  reads **22.94 %** at tt; the lock solved on it is 78 / 139. What remains: the even table
+  between the measured positions 64 and 80 reads 0.4 to 0.8 ps short of the closed run's at 76
+  to 79 (the dither then sits one position high, 77 to 78 against 76 to 77) and the odd table,
+  measured at 128 and 160 only, 1.5 to 3 ps short at 135 to 137.
+- ff: the analysis stopped, "the clean edges at P = 368 spread 1.52 ps", the failure that
+  made the staircase go to 100 steps (docs/failures/loop-calibration-80-duty-spread.md):
+  the whole staircase cannot return to 50 steps.
+- ss: not run.
+
+## 4. A lock staircase at the closed run's time step, with the arcs
+
+Built in benches/lib/calib.tcl (`calibrate_lock`, bench loop only; the page on the
+phase-domain model, section The lock staircase): after the staircase and the solve, a second
+run of the same deck and stepper at STEPS = 50, each line through every position from 7 below
+the staircase's lock position to 4 above, each held for two edges, after a first edge at the
+staircase's own first positions and a ramp of at most 32 positions an edge (27 to 30 stepper
+entries, 63.5 to 69.5 input cycles); `tadlo.loopcal stair-lock` reads each line's rows; they replace the
+staircase's rows in the model's tables there, and the lock positions (the closed run's
+preset, the model's loop case) are solved again on them. Run here by hand from the CI run's
+lock positions (decks written with the procedures of calib.tcl, scratch folders under
+build/), and joined with the CI run's staircase re-read as in attempt 2:
+
+| corner | tt | ss | ff |
+|---|---|---|---|
+| lock positions solved at 50 steps (at 100) | 78, 138 (80, 140) | 103, 150 (105, 151) | 140, 213 (143, 216) |
+| the closed run's dither (its window) | 76.5, 135.7 | 102.5, 149.1 | 139.5, 210.9 |
+| acquire_model_error_pct | **6.48 %** | **12.93 %** | **7.02 %** |
+| RMS difference / initial error, ps | 0.506 / 7.813 | 1.100 / 8.506 | 0.429 / 6.112 |
+
+Three versions of its lists were run; the table's figures are the last one's, the one built.
+(i) First entry the window's own first position (73, 133 at tt): 5.56 % at tt (RMS 0.434 ps;
+the model's codes follow the closed run's at every compared edge, 83 down to 76, the dither
+76 to 77, the odd code 135 to 137, the rising edges' errors within 0.5 ps and the falling
+edges' 0.4 ps low through the dither); at ss the analysis stopped, "DO rose before the first
+edge entered its line": the odd line at 144 is longer than the time from the supplies' ramp
+to the release, and the reset's level left it after the release. (ii) First entry at the
+staircase's own first positions (0 and 48), then straight into the window: 5.95 % at tt (RMS
+0.465 / 7.813 ps; rows within 0.44 ps of (i)'s, the spread of one clean edge at 50 steps) and
+12.96 % at ss (RMS 1.103 / 8.506 ps, lock 103, 149); at ff the analysis stopped, "a glitch (a
+pulse under T/2) on DE": the jump from 0 to 136 switched the output to a tap that the edge
+just out had not reached yet. (iii) As (ii) with a ramp up to the window by at most 32
+positions an edge, as the staircase's own lists step: the table (rows within 0.44 ps of (ii)'s
+at tt). At tt and ff the model's codes follow the closed run's at every compared edge (ff: 146
+down to 139, the dither 139 to 140, the odd code 210 to 213; the errors within 0.4 ps). At ss
+the even codes follow the closed run's (108 down to 102, the dither 102 to 103); the odd loop
+dithers at 148 to 149 where the closed run's falling-edge errors show it a position higher at
+edges 32 to 45 (+2.3 to +2.6 ps against -0.1), the residual.
+
+**What it shows.** With the table near the lock measured at the closed run's step and both
+arcs in the model, the model's and the transistors' acquisitions take the same codes edge
+for edge at tt and ss. At ss what is left is the duty detector's threshold in the loop (cause
+b): the same recomputation with dd_offset 0.3 or 0.5 points above the bench's 0.37 % reads
+4.48 % (the odd dither then in step), 18.17 % with it 0.5 below; at tt 0.5 below reads 16.56 %
+and at ff 0.5 below and above 15.30 and 13.51 %: the row is that sensitive to the duty
+detector's threshold, a tenth of a fine step of the odd line's. The threshold as the loop sees
+it (CKOUT's duty from its obuf, over INT) is not measured by any bench: bench dd_offset
+drives the detector's CK pin from its own source, and in the loop it flipped between 50.14
+and 50.80 % of CKOUT's duty at tt (attempt 1's analysis) against the bench's 49.88 %.
+
+Not measured here: the new closed run. With the lock solved at 50 steps the closed run's
+preset moves (at tt to 81 135, at ss to 106 147, at ff to 143 210: three fine steps from
+where it locks, as the bench means it), its initial error falls from 7.8 / 8.5 / 6.1 ps to
+about 5.2 / 6.8 / 4.4 ps (three fine steps of each line), and the same RMS difference would
+read about 1.25 to 1.5 times the figures above (ss about 16 %, near the limit, where the duty
+threshold's residual sits).
+Only bench loop's own run, which CI makes, judges the row; the pending row is removed on
+these recomputed figures, all three under 20 %, and comes back if CI's run misses it.
+
+## Where it stands
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| the CI run of 5e10bfa, as run | 35.74 % | 49.00 % | 39.35 % |
+| 2. both arcs in the model | 39.05 % | 43.95 % | 45.72 % |
+| 3. the whole staircase at 50 steps, both arcs | 22.94 % | not run | no table (P = 368's spread) |
+| 4. the lock staircase at 50 steps, both arcs (built) | 6.48 % | 12.93 % | 7.02 % |
+
+Attempts 2 to 4: the model recomputed against the transistor runs of the CI run of 5e10bfa.
+Open: the duty detector's threshold as the loop sees it (the ss residual); the figure of a new
+closed run from the presets that the lock staircase gives, which only CI's bench loop makes;
+the row does not catch a latency under a controller cycle (the page on the phase-domain model,
+What the agreement figures test).

@@ -191,7 +191,7 @@ Cost: one more ngspice run a corner in bench loop, after the staircase and not b
 and the ramp) and 63.5 to 69.5 input cycles at 50 steps (tt 63.5, ss 65.5, ff 69.5 from the CI
 run's lock positions), against the staircase's 31 entries and 71.5 cycles at 100. By hand on
 this shared machine (load 9 to 13 on 8 cores; wall time, the runs' CPU not recorded) the
-lock staircase took LOCKTIMES, where the staircase at 100 steps took 10.5 and 15.4 minutes at
+lock staircase took 7.0 minutes at tt, 6.1 at ss and 8.2 at ff (the lists of the first edge and the ramp; 7.5 and 13.5 minutes at tt with earlier lists), where the staircase at 100 steps took 10.5 and 15.4 minutes at
 tt and the whole staircase at 50 steps 8 minutes: about two thirds to three quarters of a
 staircase a corner (the step count falls by half, the time less: the truncation test already
 cuts most steps near the edges below T/50, docs/design/convergence.md).

@@ -71,7 +71,8 @@ each copy made by `rsync -a --exclude build/ --exclude .git` of the worktree at 
 f98907c into a scratch folder under build/, the gates of MP1_k and MN1_k in cells/coarse.sch
 relabelled IN, `make netlist logic`, then `tclsh benches/loop.tcl model -corner tt -jobs 1
 -dir build/run/model_tt` in the copy; model), against the clean tree's bench model at tt in
-the clean-clone CI run of 5e10bfa:
+the clean-clone CI run of 5e10bfa (whose model had no arcs' skews; the copies' has them, which
+move CKOUT's edges only and so the odd loop's figures, not the even one's):
 
 | Slip at stage | FB delay around the slip (staircase) | even_lock_cycles | odd_lock_cycles | headroom_min_ps | lock positions (even, odd) |
 |---|---|---|---|---|---|

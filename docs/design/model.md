@@ -181,8 +181,10 @@ alone (the lines stand about T/2 apart there: no position is common to both, so 
 one line enters the other's table). Its rows replace the staircase's within the two windows,
 every position of a window must have a clean edge, and the lock positions are solved again
 on the joined tables and must lie inside the windows; the closed run's preset and the
-model's loop case take them. Every other parameter is the staircase's (at 100 steps the
-arcs' skews, t_out and dm agree with the 50-step figures within 0.1 to 0.5 ps at tt). Bench
+model's loop case take them. Every other parameter is the staircase's: at tt its figures at
+100 steps lie within 0.35 ps of the same deck's at 50 (t_rd, t_rep and t_out 0.34 to 0.35 ps
+lower together, so that CKOUT's place behind FB moves by 0.01 ps; dm 0.14, skew_e 0.03,
+skew_o 0.11 ps). Bench
 model, which has no closed run, does not run it, and its lock rows keep the staircase's
 table at 100 steps.
 

@@ -165,8 +165,12 @@ b): the same recomputation with dd_offset 0.3 or 0.5 points above the bench's 0.
 and at ff 0.5 below and above 15.30 and 13.51 %: the row is that sensitive to the duty
 detector's threshold, a tenth of a fine step of the odd line's. The threshold as the loop sees
 it (CKOUT's duty from its obuf, over INT) is not measured by any bench: bench dd_offset
-drives the detector's CK pin from its own source, and in the loop it flipped between 50.14
-and 50.80 % of CKOUT's duty at tt (attempt 1's analysis) against the bench's 49.88 %.
+drives the detector's CK pin from its own source. Read from the CI run's closed runs (CKOUT's
+duty from its crossings over each INT window, codes.txt's INT and CMP, and DD_HIGH after each
+compare; a reading of those runs, not a model parameter), the detector in the loop read 0 up
+to and 1 from: 50.15 and 50.29 % at tt, 50.40 and 51.35 % at ss, 49.65 and 50.00 % at ff,
+against the bench's thresholds 49.88, 50.37 and 49.88 %: at tt the loop's lies 0.27 to 0.41
+points above the bench's, at ss up to 1 point above, at ff within the bracket.
 
 Not measured here: the new closed run. With the lock solved at 50 steps the closed run's
 preset moves (at tt to 81 135, at ss to 106 147, at ff to 143 210: three fine steps from

@@ -25,23 +25,34 @@ foreach name {lock_window lock_list} {
     foreach line [split [string range $txt $i end] \\n] { append body $line \\n; if {[info complete $body]} break }
     eval $body
 }
-set LOCK_BELOW 7
-set LOCK_ABOVE 4
 """ % CALIB
     out = subprocess.run(["tclsh"], input=pre + script, capture_output=True, text=True, timeout=60)
     assert out.returncode == 0, out.stderr
     return out.stdout.split()
 
 
-def window(p):
-    lo, hi = (int(x) for x in tcl("puts [lock_window %d]" % p))
+def window(p, below=7, above=4):
+    lo, hi = (int(x) for x in tcl("puts [lock_window %d %d %d]" % (p, below, above)))
     return list(range(lo, hi + 1))
 
 
 def test_lock_window_known_and_clipped():
     assert window(80) == list(range(73, 85))
+    assert window(140, 10, 1) == list(range(130, 142))
     assert window(3) == list(range(0, 8))
     assert window(366) == list(range(359, 369))
+
+
+def test_lock_windows_of_the_bench():
+    # the bench's windows: 12 positions a line, the odd one lower (it falls with P_E first)
+    got = tcl(r"""
+set txt [read [open {%s}]]
+foreach v {LOCK_BELOW_E LOCK_ABOVE_E LOCK_BELOW_O LOCK_ABOVE_O} {
+    if {![regexp -line [format {^set %%s (\d+)} $v] $txt -> x]} { error "no $v" }
+    puts $x
+}""" % CALIB)
+    be, ae, bo, ao = (int(x) for x in got)
+    assert (be, ae, bo, ao) == (7, 4, 10, 1)
 
 
 @pytest.mark.parametrize("first, p", [(0, 80), (48, 140), (0, 143), (48, 216), (0, 5), (48, 50)])

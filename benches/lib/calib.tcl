@@ -287,19 +287,26 @@ proc calibrate {} {
 # and the path's delay moves with the step (docs/design/convergence.md: the loop absorbs it by
 # moving its code): at tt the staircase at 50 steps read FB's delay at P = 80 3.0 ps longer than
 # at 100, and the closed run of the clean-clone CI run of 5e10bfa read its own 0.07 ps from the
-# 50-step staircase's (docs/attempts/model_acquire.md, attempt 2). Bench loop therefore measures
-# the lines again near their lock positions at the closed run's step: a second staircase, the
-# same deck and stepper at STEPS, each line through every position from LOCK_BELOW below the
-# staircase's lock position to LOCK_ABOVE above it (the loop walks from its preset, OFFSET above
-# or below the lock, to where it locks at STEPS, 2 to 4 positions lower in the CI run of
-# 5e10bfa), each held for two edges. Its rows replace the staircase's within those windows in
-# the tables of the model that bench loop compares with the closed run, and the lock positions
-# (the closed run's preset) are solved again on them. Its other figures are not used: every other
-# parameter is the staircase's. Bench model, which has no closed run, does not run it.
-set LOCK_BELOW 7
-set LOCK_ABOVE 4
-proc lock_window {P} {
-    list [expr {max(0, $P - $::LOCK_BELOW)}] [expr {min(368, $P + $::LOCK_ABOVE)}]
+# 50-step staircase's (docs/attempts/model_acquire.md, attempts 3 and 4). Bench loop therefore
+# measures the lines again near their lock positions at the closed run's step: a second
+# staircase, the same deck and stepper at STEPS, each line through every position of a window
+# around the staircase's lock position, each held for two edges. The windows hold the positions
+# the loop walks through from its preset to where it locks at STEPS (2 to 3 positions below the
+# staircase's in the CI run of 5e10bfa): the even line from its preset, OFFSET above, down to a
+# position below the lock (LOCK_BELOW_E 7 below the staircase's, LOCK_ABOVE_E 4 above); the odd
+# line from its preset, OFFSET below, which first falls further, since the controller moves P_O
+# with every move of P_E while the odd loop steps once in four decisions (3 below its preset in
+# the CI run's closed run at ff), up to its lock (LOCK_BELOW_O 10, LOCK_ABOVE_O 1). Its rows
+# replace the staircase's within those windows in the tables of the model that bench loop
+# compares with the closed run, and the lock positions (the closed run's preset) are solved
+# again on them. Its other figures are not used: every other parameter is the staircase's.
+# Bench model, which has no closed run, does not run it.
+set LOCK_BELOW_E 7
+set LOCK_ABOVE_E 4
+set LOCK_BELOW_O 10
+set LOCK_ABOVE_O 1
+proc lock_window {P below above} {
+    list [expr {max(0, $P - $below)}] [expr {min(368, $P + $above)}]
 }
 # A line's list in the lock staircase: the first entry is the first edge out of the reset,
 # kept apart, at the staircase's own first position (a short line: at ss the odd line at 144
@@ -319,8 +326,8 @@ proc lock_list {first window} {
 }
 proc calibrate_lock {} {
     global dir ctx T RESET_CYCLES vdd PE PO STEPS table ODD_TABLE FIXED CAL
-    lassign [lock_window $PE] e0 e1
-    lassign [lock_window $PO] o0 o1
+    lassign [lock_window $PE $::LOCK_BELOW_E $::LOCK_ABOVE_E] e0 e1
+    lassign [lock_window $PO $::LOCK_BELOW_O $::LOCK_ABOVE_O] o0 o1
     set pe {}; for {set p $e0} {$p <= $e1} {incr p} { lappend pe $p }
     set po {}; for {set p $o0} {$p <= $o1} {incr p} { lappend po $p }
     set le [lock_list [lindex $::STAIR_POS_E 0] $pe]

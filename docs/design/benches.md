@@ -25,8 +25,8 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    N T >= D(48), and where none exists the smallest from 0, as the controller searches; the
    odd one the smallest with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table
    (tadlo.loopcal lock_positions, the solver the model uses too). Bench loop then runs the
-   lock staircase: the same deck at the closed run's 50 steps, each line through every
-   position from 7 below its lock position to 4 above; its rows replace the staircase's
+   lock staircase: the same deck at the closed run's 50 steps, each line through 12
+   positions around its lock position (even 7 below to 4 above, odd 10 below to 1 above); its rows replace the staircase's
    there in the model's tables and the lock positions are solved again on them (the path's
    delay moves with the time step: 3 to 5 ps at the lock in the clean-clone CI run of
    5e10bfa; the page on the phase-domain model, section The lock staircase). The staircase

@@ -73,7 +73,7 @@ of bench model before the model runs.
 | skew_e, skew_o | staircase | each path's falling arc less its rising arc: the line's (the input's rising crossing to the line's falling output less to its rising output, at each position where both have clean edges, the mean; the spread over the positions is printed) plus the XOR and buffer's (t_out_fall_ps - t_out_ps for the even path, t_out_odd_fall_ps - t_out_odd_ps for the odd); a falling edge is clean when no code pin of its line crossed from the earlier of its entry and the exit of the rising edge ahead of it to 5 ps after its exit (tadlo.loopcal `arc_skews`) |
 | D_O(P) (rows `odd P delay_ps`: input rising crossing to DO's rise) | staircase | the odd line's own held edges at 48, 64, 80, 96, 128, ..., 368; below 48 the even line's delays plus the odd line's excess at 48. The model's D_O is that less t_rd. (Before, the odd line was the even table shifted by one dm.) |
 | dm | staircase | DO's rising arc to CKOUT's fall less DE's rising arc to its rise (the odd line's own delay is in D_O); the figure of the shifted table, the lines' difference at 48 and 80 plus the arcs', is printed as dm_equal_codes_ps |
-| D(P), D_O(P) near the lock (bench loop only) | the lock staircase (below), `stair_lock/` | every position from 7 below the staircase's lock positions to 4 above, at the closed run's time step: they replace the staircase's rows there, and the lock positions are solved again on them |
+| D(P), D_O(P) near the lock (bench loop only) | the lock staircase (below), `stair_lock/` | every position from 7 below the staircase's even lock position to 4 above and from 10 below its odd one to 1 above, at the closed run's time step: they replace the staircase's rows there, and the lock positions are solved again on them |
 | clk8_cycles | staircase | input rising crossings in each CLK8 period after the release, counted (every period must hold the same number) |
 | pd_latency | staircase (PD_LATE written with the waves) | FB's rise to each crossing of PD_LATE after it within a period: the median over the run's changes (a compare near the threshold resolves more slowly; the longest is printed) |
 | dd_latency | staircase (DD_HIGH written with the waves) | CMP's rise at the duty detector's pin to each crossing of DD_HIGH within a CLK8 period: the median |
@@ -168,10 +168,12 @@ even lock 3 to 4 positions above the closed run's dither (80 against 76 to 77 at
 its acquisition walked 3 to 4 steps where the closed run's walked 7.
 
 Bench loop therefore runs a second staircase after the solve: the same deck and stepper at
-STEPS, each line through every position from LOCK_BELOW = 7 below the staircase's lock
-position to LOCK_ABOVE = 4 above (the loop walks from its preset, three fine steps above the
-even lock and below the odd one, to where it locks at STEPS, 2 to 4 positions lower in that
-CI run), each held for two edges, after a first edge at the staircase's own first positions
+STEPS, each line through every position of a window of 12 around the staircase's lock
+position, each held for two edges: the even line from 7 below to 4 above, the odd line from
+10 below to 1 above (the loop walks from its preset, three fine steps above the even lock and
+below the odd one, to where it locks at STEPS, 2 to 3 positions lower in that CI run, and the
+odd code first falls further, since the controller moves P_O with every move of P_E while the
+odd loop steps once in four decisions: 3 below its preset in that CI run's closed run at ff), after a first edge at the staircase's own first positions
 (0 and 48) and a ramp up to the window by at most 32 positions an edge, as the staircase's
 own lists step (`lock_list`: at ss the odd line at 144 is longer than the time from the
 supplies' ramp to the release, and the reset's level left it after the release, which the
@@ -189,8 +191,8 @@ model, which has no closed run, does not run it, and its lock rows keep the stai
 table at 100 steps.
 
 Cost: one more ngspice run a corner in bench loop, after the staircase and not beside it
-(it needs the lock positions): 27 to 30 stepper entries (12 positions a line, the first edge
-and the ramp) and 63.5 to 69.5 input cycles at 50 steps (tt 63.5, ss 65.5, ff 69.5 from the CI
+(it needs the lock positions): 27 to 29 stepper entries (12 positions a line, the first edge
+and the ramp) and 63.5 to 67.5 input cycles at 50 steps (tt 63.5, ss 65.5, ff 67.5 from the CI
 run's lock positions), against the staircase's 31 entries and 71.5 cycles at 100. By hand on
 this shared machine (load 9 to 13 on 8 cores; wall time, the runs' CPU not recorded) the
 lock staircase took 7.0 minutes at tt, 6.1 at ss and 8.2 at ff (the lists of the first edge and the ramp; 7.5 and 13.5 minutes at tt with earlier lists), where the staircase at 100 steps took 10.5 and 15.4 minutes at
@@ -416,6 +418,7 @@ Times are user times of one core on this 8-core machine, shared with other runs.
 | the staircase's deck with constant lists (P_E = 304, P_O = 352), ngspice by hand | scratch folder fix304 outside the repository, not kept (commit 36789e8) | 810.13 ps at 304 (schematic) |
 | the staircase decks of `tclsh benches/loop.tcl model -corner C -dry-run 1` with their .tran step set to T/50, ngspice by hand, at tt and ff | scratch folders under build/, not kept (commit 1fc67d4) | FB's delay 420.33 ps at P = 80 at tt (the staircase at 100 steps: 417.34; the closed run of the CI run of 5e10bfa: 420.40); at ff the analysis stopped on P = 368's spread, 1.52 ps (schematic) |
 | the lock staircase's deck (the procedures of benches/lib/calib.tcl, from the CI run of 5e10bfa's lock positions 80 140, 105 151, 143 216), ngspice by hand | scratch folders under build/, not kept (commit a4b8c13) | the rows of docs/attempts/model_acquire.md, attempt 4 (schematic) |
+| `tclsh benches/loop.tcl loop -corner tt -cal-only 1 -jobs 1` (the odd window of the lock staircase then 7 below to 4 above) | build/run/cal_tt, not kept (commit a4b8c13) | the calibration with the lock staircase ran through: the staircase's figures equal the CI run of 5e10bfa's re-read (skew_e -3.0739, skew_o -1.5235 ps), lock positions 80, 141 at 100 steps and 78, 138 at 50 (the lock staircase); 16.6 minutes of wall time in all, the staircase 8.4, the detectors 1.4, the lock staircase 6.7 (load 7 to 8 on 8 cores) (schematic) |
 | the model's loop case recomputed from those tables and the CI run's staircase re-read, against the CI run's closed runs | scratch, not kept (commit a4b8c13) | acquire_model_error_pct of docs/attempts/model_acquire.md, attempts 2 to 4 (model against schematic) |
 
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd

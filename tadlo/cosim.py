@@ -138,13 +138,20 @@ def first_edge(rec, flag):
 
 
 def lock_cycles(rec):
-    """(even, odd): input cycles from the reset's release to the CLK8 edge that set lock_e,
-    and from that edge (the code transfer) to the one that set lock_o; None where a flag was
-    never set."""
-    T = rec["period"]
-    ie, io = first_edge(rec, "lock_e"), first_edge(rec, "lock_o")
-    even = None if ie is None else rec["edges"][ie]["t"] / T
-    odd = None if (ie is None or io is None) else (rec["edges"][io]["t"] - rec["edges"][ie]["t"]) / T
+    """(even, odd) input cycles of the lock that holds: from the reset's release to the CLK8
+    edge that last set lock_e before lock_o was first set (the code transfer that the odd lock
+    follows), and from that edge to the one that set lock_o; None where a flag was never set.
+    Where the even search restarted after the odd search's failure (lock_e set, cleared by
+    the restart, set again) it counts the second lock, not the one given up."""
+    edges, T = rec["edges"], rec["period"]
+    io = first_edge(rec, "lock_o")
+    end = len(edges) if io is None else io + 1
+    ie = None
+    for i in range(end):
+        if edges[i]["lock_e"] == "1" and (i == 0 or edges[i - 1]["lock_e"] != "1"):
+            ie = i
+    even = None if ie is None else edges[ie]["t"] / T
+    odd = None if (ie is None or io is None) else (edges[io]["t"] - edges[ie]["t"]) / T
     return even, odd
 
 

@@ -119,23 +119,9 @@ class Checks:
         return [n for ok, n, _ in self.items if not ok]
 
 
-def lock_cycles(rec):
-    """(even, odd) input cycles of the lock that holds: from the reset's release to the CLK8
-    edge that last set lock_e before lock_o was first set (the code transfer that the odd lock
-    follows), and from that edge to the one that set lock_o; None where a flag was never set.
-    Where lock_e rises once this is tadlo.cosim.lock_cycles; where the even search restarted
-    after the odd search's failure (lock_e set, cleared by the restart, set again) it counts
-    the second lock, not the one given up."""
-    edges, T = rec["edges"], rec["period"]
-    io = cosim.first_edge(rec, "lock_o")
-    end = len(edges) if io is None else io + 1
-    ie = None
-    for i in range(end):
-        if edges[i]["lock_e"] == "1" and (i == 0 or edges[i - 1]["lock_e"] != "1"):
-            ie = i
-    even = None if ie is None else edges[ie]["t"] / T
-    odd = None if (ie is None or io is None) else (edges[io]["t"] - edges[ie]["t"]) / T
-    return even, odd
+# The lock that holds, the restart after the odd search's failure included: written once,
+# in tadlo.cosim.
+lock_cycles = cosim.lock_cycles
 
 
 def per_cycle_errors(rec, t0, t1):

@@ -209,8 +209,9 @@ def lock_positions(fb_even, fb_odd, period_ps, start=ESTART):
     the smallest P >= start whose delay reaches N T, N the smallest whole number >= 1 with
     N T >= fb_even[start] that the line reaches (the bang-bang detector's stable point: early
     below, late at it; the controller's search starts at ESTART); where no such position
-    exists, as the search from 0 (the controller's fallback) does: the smallest P whose delay
-    reaches N T, N from fb_even[0]. The odd loop locks at the smallest P whose delay reaches
+    exists, or where the odd loop's position from that even lock lies beyond the span, as the
+    search from 0 (the controller's one restart) does: the smallest P whose delay reaches N T,
+    N from fb_even[0]. The odd loop locks at the smallest P whose delay reaches
     fb_even[P_E] + T / 2. Neither array need rise.
     Returns (P_E, P_O, N); raises ValueError where no position reaches its target."""
     fe = np.asarray(fb_even, float)
@@ -224,17 +225,28 @@ def lock_positions(fb_even, fb_odd, period_ps, start=ESTART):
     if isinstance(start, bool) or int(start) != start or not 0 <= start <= TOP:
         raise ValueError("lock_positions: the search's start %r is not a position" % (start,))
     need = None
-    for s0 in ((int(start), 0) if start else (0,)):
+    starts = (int(start), 0) if start else (0,)
+    for k, s0 in enumerate(starts):
         n = max(1, int(np.ceil(fe[s0] / period_ps - 1e-9)))
         top = float(np.max(fe[s0:]))
+        pe = None
         while n * period_ps <= top:
             above = np.flatnonzero(fe[s0:] >= n * period_ps)
             if above.size:
                 pe = s0 + int(above[0])
-                return pe, odd_lock(fe[pe], fo, period_ps), n
+                break
             n += 1
-        if need is None:
-            need = (n * period_ps, top)
+        if pe is None:
+            if need is None:
+                need = (n * period_ps, top)
+            continue
+        try:
+            return pe, odd_lock(fe[pe], fo, period_ps), n
+        except ValueError:
+            # The controller restarts the even search from 0 once where the odd search from
+            # the lock that the search from ESTART found fails; a second failure is its error.
+            if k + 1 == len(starts):
+                raise
     raise ValueError("solve: no even lock position in range (needs %.1f ps, top %.1f ps)" % need)
 
 

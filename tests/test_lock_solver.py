@@ -117,6 +117,15 @@ def test_search_from_start_and_its_fallback():
     # no lock at or above the start: the fallback from 0
     short = 180.0 + 0.30 * np.arange(369)     # top 290.4 ps: only N = 1, at P = 95
     assert loopcal.lock_positions(short, short + 104.2, T48, start=112)[::2] == (95, 1)
+    # the odd search fails from the even lock that the search from ESTART found: the one
+    # restart from 0 (the controller's, after its odd search's failure). FB 300 + 1.0 P at
+    # 3.2 GHz (T 312.5 ps): from 48 (348 ps) N = 2, 625 ps at P = 325, whose odd target
+    # 781.25 ps lies above the top (668 ps); from 0 N = 1, 312.5 ps at P = 13 (312.0 -> 13),
+    # the odd at 313 + 156.25 = 469.25 ps -> P = 170
+    t32 = 1e6 / 3200.0
+    line = 300.0 + 1.0 * np.arange(369)
+    assert loopcal.lock_positions(line, line, t32) == (13, 170, 1)
+    assert loopcal.lock_positions(line, line, t32, start=0) == (13, 170, 1)
     # a start that is not a position fails
     for bad in (400, -1, 2.5):
         with pytest.raises(ValueError, match="start"):

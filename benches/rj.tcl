@@ -27,7 +27,9 @@
 #           under a second.
 #   kick/   the same path with small charge kicks (Gaussian current pulses, sigma 1 ps, about
 #           10 mV on the node): FIRST_WAVE cycles to settle, N_PRE unkicked, N_KICK kicked,
-#           N_POST unkicked and LAT cycles for the last kicked edge to reach CKOUT. In each
+#           N_POST unkicked (with unread waves between, so that no unkicked wave has a kicked
+#           one's edge next to its own at any node) and LAT cycles for the last unkicked wave
+#           to reach CKOUT. In each
 #           kicked cycle every third node of each chain is kicked at its own time; a kick's
 #           contribution is read from the crossings of the unkicked nodes around it.
 # Figures (python3 -m tadlo.rj estimate): rms_estimate_ps (the worse of CKOUT's rising and
@@ -42,7 +44,7 @@ set FIN 4.8e9
 set DUTY 0.20
 set TEDGE 12e-12
 set RESET_CYCLES 2      ;# RSTB low for this many input cycles
-set FIRST_WAVE 6        ;# input edges before the kick run's first measured wave
+set FIRST_WAVE 6        ;# waves before this one have not settled from the start: none is read or next to a read one
 set N_PRE 2             ;# unkicked waves before the kicks (one of each parity)
 set N_KICK 12           ;# kicked waves: every node of each chain kicked in a third of them
 set N_POST 2            ;# unkicked waves after the kicks
@@ -187,11 +189,17 @@ set failed [circuit::run_all [list $refd $noised] $jobs]
 if {[llength $failed]} { fail "runs failed: [join $failed {, }] (run.log there)" }
 
 # ---- the kick run ------------------------------------------------------------------------------
-set KICK_WAVES [expr {$FIRST_WAVE + $N_PRE + $N_KICK + $N_POST + $LAT}]
+# The plan lays out the waves (tadlo.rj wave_layout): N_PRE unkicked from FIRST_WAVE on, then
+# N_KICK kicked, then N_POST unkicked, each unkicked wave apart from every kicked one by the
+# waves whose edges lie next to its own at some node; it prints the count of input edges up
+# to the last unkicked wave, and the run lasts LAT cycles more.
 set out [py plan --ref $refd/waves.txt --pe $PE --po $PO --vdd $vdd --period $T \
     --first-wave $FIRST_WAVE --n-pre $N_PRE --n-kick $N_KICK --n-post $N_POST \
     --out-plan $kickd/plan.json --out-spice $kickd/kicks.inc]
-puts "rj: $out"
+puts "rj: [join [split $out \n] {; }]"
+if {![regexp {(?:^|\n)waves = ([0-9]+)(?:\n|$)} $out -> nw]} { fail "the plan gave no count of waves" }
+set KICK_WAVES [expr {$nw + $LAT}]
+puts "rj: the kick run lasts $KICK_WAVES input cycles"
 circuit::write $kickd/deck.sp [path_deck "charge kicks" $KICK_WAVES $probes ".include kicks.inc\n"]
 set failed [circuit::run_all [list $kickd] 1]
 if {[llength $failed]} { fail "the kick run failed (log $kickd/run.log)" }

@@ -517,14 +517,89 @@ def kick_charge(node):
     return 0.02e-15
 
 
+def edge_neighbours(rel, chains, T, side, m, span=8):
+    """The edges next to chain `side`'s wave m in time, at each node of that chain: the set of
+    (chain, wave) whose crossing of the node comes immediately before or after wave m's there.
+
+    rel: {(chain, parity, node): crossing after the wave's input edge} from the reference, so
+    that wave j of chain B crosses node n at j T + rel[(B, j % 2, n)]. A node of both chains
+    (the XOR's output and the buffer's nodes) carries both chains' edges, and the next edge
+    there may be the other chain's; the front (rcv to div2's PH) carries one edge a wave for
+    both. The waves of both chains are numbered by their input edge."""
+    out = set()
+    for n, _, _ in chains[side]["nodes"]:
+        if (side, m % 2, n) not in rel:
+            raise RjError(f"no reference crossing of {n} for chain {side}, parity {m % 2}")
+        t_m = m * T + rel[(side, m % 2, n)]
+        before = after = None
+        for other, c in chains.items():
+            if other != side and (n in FRONT or n not in {x for x, _, _ in c["nodes"]}):
+                continue
+            for j in range(m - span, m + span + 1):
+                if other == side and j == m:
+                    continue
+                if (other, j % 2, n) not in rel:
+                    raise RjError(f"no reference crossing of {n} for chain {other}, parity {j % 2}")
+                t = j * T + rel[(other, j % 2, n)]
+                if t < t_m and (before is None or t > before[0]):
+                    before = (t, other, j)
+                if t > t_m and (after is None or t < after[0]):
+                    after = (t, other, j)
+        for x in (before, after):
+            if x is not None:
+                out.add((x[1], x[2]))
+    return out
+
+
+def wave_layout(rel, chains, T, first_wave, n_pre, n_kick, n_post):
+    """Which waves of the kick run are read unkicked and which are kicked, by count of waves.
+
+    A measured unkicked wave (n_pre before the kicks, n_post after) must not touch a kicked one:
+    at every node of its chain, the edges immediately before and after its own (its chain's
+    previous and next waves, and at a node of both chains the other chain's nearest edges) are
+    of waves that are not kicked and not before first_wave (the waves before it have not
+    settled from the start). A kick moves the node's next edge too while the node has not
+    settled (at ss the XOR's output still moves when the other chain's edge follows 50 ps
+    later), so a wave next to a kicked one is not a reference. Returns dict pre, kick, post
+    (lists of wave numbers) and waves (the number of input edges up to the last post wave)."""
+    if min(first_wave, n_pre, n_kick, n_post) < 1 or n_pre < 2 or n_post < 2:
+        raise RjError("a layout needs first_wave >= 1, n_kick >= 1 and two or more unkicked waves "
+                      "before and after")
+
+    def nbrs(waves):
+        out = set()
+        for m in waves:
+            for side in chains:
+                out |= {j for _, j in edge_neighbours(rel, chains, T, side, m)}
+        return out
+
+    p = first_wave
+    while min(nbrs(range(p, p + n_pre))) < first_wave:
+        p += 1
+    pre = list(range(p, p + n_pre))
+    near_pre = nbrs(pre)
+    k = p + n_pre
+    while any(j in near_pre for j in range(k, k + n_kick)):
+        k += 1
+    kick = list(range(k, k + n_kick))
+    q = k + n_kick
+    while any(j in kick for j in nbrs(range(q, q + n_post))):
+        q += 1
+    post = list(range(q, q + n_post))
+    return dict(pre=pre, kick=kick, post=post, waves=q + n_post)
+
+
 def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
     """The kick schedule. ref: the reference run's waves. The kick run has the same source and
-    start, so wave k's input edge and every node's crossing there are the reference's (waves
-    before first_wave and the n_pre before the kicks and n_post after them are not kicked).
+    start, so wave k's input edge and every node's crossing there are the reference's. The
+    layout (wave_layout) places n_pre unkicked waves after first_wave, then n_kick kicked
+    ones, then n_post unkicked, each set apart from the kicked ones by the waves that share a
+    node's neighbouring edges with them; the others are not read.
 
-    Each kicked wave kicks, on both chains, the positions i with i = k mod 3 (front positions
-    are shared and kicked once), each at tau = u W after its own crossing, W its 20-80% time, u
-    stepping through U_MIN..U_MAX by the golden ratio for each node and parity."""
+    Each kicked wave kicks, on both chains, the positions i with i = e mod 3 (e the kicked
+    wave's count; front positions are shared and kicked once), each at tau = u W after its own
+    crossing, W its 20-80% time, u stepping through U_MIN..U_MAX by the golden ratio for each
+    node and parity."""
     t_in = input_edges(ref, vdd)
     if len(t_in) < 4:
         raise RjError(f"the reference run has {len(t_in)} input edges, fewer than 4")
@@ -543,12 +618,11 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
             for j, n in enumerate(names):
                 rel[(side, par, n)] = X[k, j] - t_in[k]
                 width[(side, par, n)] = transition_time(ref, n, X[k, j], vdd)
+    lay = wave_layout(rel, chains, T, first_wave, n_pre, n_kick, n_post)
     t0 = t_in[0]
     kicks = []
     count = {}
-    start = first_wave + n_pre
-    for e in range(n_kick):
-        k = start + e
+    for e, k in enumerate(lay["kick"]):
         par = k % 2
         tk = t_in[-1] + (k - (len(t_in) - 1)) * T   # the source is periodic after its ramp
         done = set()
@@ -571,7 +645,8 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
                                   q=kick_charge(n)))
     return dict(kicks=kicks, rel={f"{a}|{b}|{c}": v for (a, b, c), v in rel.items()},
                 width={f"{a}|{b}|{c}": v for (a, b, c), v in width.items()},
-                first_wave=first_wave, n_pre=n_pre, n_kick=n_kick, n_post=n_post, T=T, t0=t0)
+                pre_waves=lay["pre"], kick_waves=lay["kick"], post_waves=lay["post"],
+                waves=lay["waves"], first_wave=first_wave, T=T, t0=t0)
 
 
 def hash_node(n):
@@ -618,8 +693,13 @@ def samples_from_run(run, chains, plan, vdd):
     that span crosses the mixer from the main branch, the expected shift is w_main of the node
     before plus w_side of the side tap's output."""
     t_in = input_edges(run, vdd)
-    fw, npre, nk, npost = plan["first_wave"], plan["n_pre"], plan["n_kick"], plan["n_post"]
-    need = fw + npre + nk + npost
+    try:
+        pre, kw, post = (list(map(int, plan[k])) for k in ("pre_waves", "kick_waves", "post_waves"))
+    except (KeyError, TypeError, ValueError):
+        raise RjError("the plan holds no layout of pre, kicked and post waves") from None
+    if not kw or max(pre) >= min(kw) or max(kw) >= min(post):
+        raise RjError(f"the plan's layout is not pre < kicked < post: {pre}, {kw}, {post}")
+    need = max(post) + 1
     if len(t_in) < need:
         raise RjError(f"the kick run has {len(t_in)} input edges, {need} needed")
     kicked = {}
@@ -627,8 +707,6 @@ def samples_from_run(run, chains, plan, vdd):
         for side in ("E", "O"):
             if k["side"] in (side, "F"):
                 kicked.setdefault((k["wave"], side), {})[k["node"]] = k
-    pre = list(range(fw, fw + npre))
-    post = list(range(fw + npre + nk, need))
     samples = []
     closure = []
     for side, c in chains.items():
@@ -664,7 +742,7 @@ def samples_from_run(run, chains, plan, vdd):
             base[par] = ((ra + rb) / 2, (np.nanmean(Rs[a]) + np.nanmean(Rs[b])) / 2)
         li = c["line"]
         regs = [reg for _, reg, _ in c["nodes"]]
-        for k in range(fw + npre, fw + npre + nk):
+        for k in kw:
             par = k % 2
             if not np.all(np.isfinite(R[k])) or not np.isfinite(Rs[k]):
                 raise RjError(f"chain {side}: kicked wave {k} did not reach the end of the chain")
@@ -973,6 +1051,9 @@ def main(argv=None):
             with open(args.out_spice, "w") as fh:
                 fh.write(kick_sources(plan["kicks"]))
             print(f"kicks = {len(plan['kicks'])}")
+            print(f"waves = {plan['waves']}")
+            print(f"layout = pre {plan['pre_waves']} kicked {plan['kick_waves'][0]}.."
+                  f"{plan['kick_waves'][-1]} post {plan['post_waves']}")
             return 0
         ref = waves.read(args.ref)
         run = waves.read(args.kick)

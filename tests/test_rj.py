@@ -372,7 +372,9 @@ def test_reading_kicks_known_contributions():
                         contrib[(k, s2, n)] = val
     runs = synthetic_waves(chains, contrib, t_in, T)
     for side in ("E", "O"):
-        plan = dict(first_wave=fw, n_pre=npre, n_kick=nk, n_post=npost, kicks=kicks, rel={}, width={})
+        plan = dict(pre_waves=list(range(fw, fw + npre)), kick_waves=list(range(fw + npre, fw + npre + nk)),
+                    post_waves=list(range(fw + npre + nk, fw + npre + nk + npost)), kicks=kicks,
+                    rel={}, width={})
         for j, (n, _, _) in enumerate(chains[side]["nodes"]):
             for par in (0, 1):
                 plan["rel"][f"{side}|{par}|{n}"] = 5e-12 * (j + 1)
@@ -400,6 +402,76 @@ def test_reading_kicks_unsettled_run_fails():
     # no kicks, but the last waves come 0.1 ps later at every node: a drift, not settled
     contrib = {(k, "E", "xrcv.x"): 0.1e-12 for k in range(9, len(t_in))}
     runs = synthetic_waves({"E": chains["E"]}, contrib, t_in, T)
-    plan = dict(first_wave=4, n_pre=2, n_kick=3, n_post=2, kicks=[], rel={}, width={})
+    plan = dict(pre_waves=[4, 5], kick_waves=[6, 7, 8], post_waves=[9, 10], kicks=[], rel={}, width={})
     with pytest.raises(rj.RjError, match="not settled"):
         rj.samples_from_run(runs["E"], {"E": chains["E"]}, plan, 1.0)
+    # the same run read with the drift starting after the post waves: settled
+    contrib = {(k, "E", "xrcv.x"): 0.1e-12 for k in range(11, len(t_in))}
+    runs = synthetic_waves({"E": chains["E"]}, contrib, t_in, T)
+    samples, closure = rj.samples_from_run(runs["E"], {"E": chains["E"]}, plan, 1.0)
+    assert samples == [] and len(closure) == 3
+
+
+def test_reading_kicks_garbled_layout_fails():
+    pe, po = 78, 138
+    T = 1 / 4.8e9
+    chains = rj.path_chains(pe, po)
+    t_in = T / 4 + np.arange(14) * T
+    runs = synthetic_waves({"E": chains["E"]}, {}, t_in, T)
+    for plan in (dict(kicks=[], rel={}, width={}),                        # no layout
+                 dict(pre_waves=[4, 5], kick_waves=[5, 6], post_waves=[9, 10], kicks=[]),   # overlap
+                 dict(pre_waves=[4, 5], kick_waves=[], post_waves=[9, 10], kicks=[]),
+                 dict(pre_waves=[4, 5], kick_waves=[6], post_waves=[12, 14], kicks=[]),     # past the run
+                 dict(pre_waves=["a"], kick_waves=[6], post_waves=[9, 10], kicks=[])):
+        with pytest.raises(rj.RjError):
+            rj.samples_from_run(runs["E"], {"E": chains["E"]}, plan, 1.0)
+
+
+def layout_rel(chains, T, shift_o=0.0):
+    """Reference crossings for wave_layout: node j of a chain 5 ps after node j - 1 (the same in
+    both parities); at the nodes of both chains (XOR output and buffer) chain O's edge comes
+    shift_o after chain E's."""
+    rel = {}
+    shared = {n for n, _, _ in chains["E"]["nodes"]} & {n for n, _, _ in chains["O"]["nodes"]}
+    for side, c in chains.items():
+        for j, (n, _, _) in enumerate(c["nodes"]):
+            for par in (0, 1):
+                rel[(side, par, n)] = 5e-12 * (j + 1)
+    for n in shared - set(rj.FRONT):
+        for par in (0, 1):
+            rel[("O", par, n)] = rel[("E", par, n)] + shift_o
+    return rel
+
+
+def test_wave_layout_known_answers():
+    T = 1 / 4.8e9
+    chains = rj.path_chains(78, 138)
+    # chain O's edge at the shared nodes half a period after E's: each unkicked wave needs only
+    # its own chain's neighbours (and the other chain's of the same and the next wave) unkicked
+    lay = rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 2, 12, 2)
+    assert lay["pre"] == [7, 8] and lay["kick"] == list(range(10, 22)) and lay["post"] == [23, 24]
+    assert lay["waves"] == 25
+    # O's edge there 0.25 T before E's wave three later (a much longer odd path): E's wave q
+    # then lies between O's waves q - 3 and q - 2 at the XOR, so the first read wave is 9 (O 6
+    # before E 9), the kicks start after E 13 (next to O 10) and the post waves after O 25
+    # (next to E 28)
+    lay = rj.wave_layout(layout_rel(chains, T, 2.75 * T), chains, T, 6, 2, 12, 2)
+    assert lay["pre"] == [9, 10] and lay["kick"] == list(range(14, 26)) and lay["post"] == [29, 30]
+    n = rj.edge_neighbours(layout_rel(chains, T, 2.75 * T), chains, T, "E", 29)
+    assert ("O", 26) in n and ("O", 27) in n and ("E", 28) in n and ("E", 30) in n
+    assert ("O", 25) not in n and ("O", 28) not in n
+    n = rj.edge_neighbours(layout_rel(chains, T, 2.75 * T), chains, T, "O", 10)
+    assert ("E", 12) in n and ("E", 13) in n and ("E", 14) not in n
+
+
+def test_wave_layout_garbled_fails():
+    T = 1 / 4.8e9
+    chains = rj.path_chains(78, 138)
+    rel = layout_rel(chains, T, 0.5 * T)
+    del rel[("O", 1, "x")]
+    with pytest.raises(rj.RjError, match="no reference crossing"):
+        rj.wave_layout(rel, chains, T, 6, 2, 12, 2)
+    with pytest.raises(rj.RjError):
+        rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 1, 12, 2)
+    with pytest.raises(rj.RjError):
+        rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 2, 0, 2)

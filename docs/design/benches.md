@@ -227,11 +227,13 @@ PE,PO` for others), under signoff their cover (even 141, odd 213: the most stage
 corner's lock puts in each line). Three runs: ref/ (11 input cycles, no kicks: each chain
 node's crossing and 20-80% time), noise/ beside it (`.noise` of one nfin=1 nmos_lvt and
 pmos_lvt on a 9 x 9 grid of |Vgs| and |Vds| at 1 MHz and 1 GHz, the default sparse solver),
-then kick/ (27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2 unkicked, 5 for the last
-wave to reach CKOUT; at ss with the lines at the cover the unkicked waves do not agree and
-the bench fails: failure note "rj: at ss with the lines at the cover, the kick run had not
-settled"; every third chain node of each wave kicked with a Gaussian pulse of
-about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
+then kick/ (30 input cycles at every corner and code run so far: 2 unkicked waves (7 and 8),
+12 kicked (10 to 21), 2 unkicked (23 and 24) and 5 cycles for the last to reach CKOUT, laid out
+by count from the reference's crossings so that no read unkicked wave has an edge of a kicked
+wave, or of the first 6, next to its own at any node, the other chain's edges at the XOR's
+output and the buffer included: failure note "rj: at ss with the lines at the cover, the kick
+run had not settled"; every third chain node of each kicked wave kicked with a Gaussian pulse
+of about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
 transients. A stopped run, a chain that a wave does not reach, unkicked waves that differ by
 more than 0.05 ps (not settled), a missing or garbled noise table or waveform fail the
 bench. Figures: rms_estimate_ps (the worse of CKOUT's rising and falling edges), rj_rcv_ps,

@@ -45,8 +45,15 @@ Three ngspice runs (the run folder's ref/, noise/ and kick/):
    crossing relative to the wave's input edge and its 20-80% time W (on its own swing) are
    read from the last two whole waves, one of each parity (DE's or DO's rising and falling
    edges).
-2. **kick/**, the same deck for 27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2
-   unkicked and 5 for the last kicked wave to reach CKOUT. In each kicked wave every third
+2. **kick/**, the same deck, its waves laid out by count from the reference's crossings
+   (tadlo.rj wave_layout): 2 unkicked waves, 12 kicked and 2 unkicked, where no read
+   unkicked wave may have, at any node of its chain, an edge of a kicked wave or of one of the
+   first 6 (not settled) immediately before or after its own: its chain's previous and next
+   waves, and at a node of both chains (the XOR's output and the buffer) the other chain's
+   nearest edges (failure note "rj: at ss with the lines at the cover, the kick run had not
+   settled"). Waves between are run and not read. At every corner and code run so far the
+   layout is waves 7 and 8 unkicked, 10 to 21 kicked, 23 and 24 unkicked, and the run lasts 5
+   cycles more for the last of them to reach CKOUT: 30 input cycles. In each kicked wave every third
    node of each chain (positions i = e mod 3 in the e-th kicked wave; the front, from rcv to PH, is shared by both
    chains and kicked once) takes a Gaussian current pulse (sigma 1 ps, from a B-source, which
    sets no breakpoint) of about 10 mV on its capacitance (0.02 fC; 0.05 fC on S2, X and

@@ -890,7 +890,8 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
 
     ref: the reference run's waves (the bias points: each device's terminal voltages around its
     node's crossing in the last whole wave of each parity). bands: block -> f_lo of flicker.
-    Returns dict kind -> dict with 'total', 'thermal', 'flicker', and per block."""
+    Returns dict kind -> dict with 'total', 'thermal', 'flicker', per block, and 'nodes': the
+    variance of the devices whose noise enters each chain node (they add up to the total)."""
     t_in = input_edges(ref, vdd)
     res = {}
     t = ref["time"]
@@ -900,7 +901,7 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
         full = [k for k in range(len(t_in)) if np.all(np.isfinite(X[k]))]
         for k in full[-2:]:
             par = k % 2
-            acc = {"thermal": 0.0, "flicker": 0.0}
+            acc = {"thermal": 0.0, "flicker": 0.0, "nodes": {}}
             for b in BLOCKS:
                 acc[b] = 0.0
                 acc[f"{b}_thermal"] = 0.0
@@ -939,6 +940,7 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
                 acc[blk] += vt + vf
                 acc[f"{blk}_thermal"] += vt
                 acc[f"{blk}_flicker"] += vf
+                acc["nodes"][node] = acc["nodes"].get(node, 0.0) + vt + vf
             acc["total"] = acc["thermal"] + acc["flicker"]
             res[f"{side}{par}"] = acc
     if len(res) != 4:

@@ -475,3 +475,47 @@ def test_wave_layout_garbled_fails():
         rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 1, 12, 2)
     with pytest.raises(rj.RjError):
         rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 2, 0, 2)
+
+
+def test_estimate_splits_by_node_known_answer():
+    # every device's noise is white and constant (a 2 x 2 table of one amplitude), every node's
+    # sensitivity a constant h0 over the whole span of u: a device of nfin fins on a node adds
+    # 1/2 nfin S h0^2 (U_MAX - U_MIN) W, and the nodes' shares add up to the kind's total
+    T = 1 / 4.8e9
+    chains = rj.path_chains(78, 138)
+    t_in = T / 4 + np.arange(8) * T
+    runs = synthetic_waves(chains, {}, t_in, T)
+    ref = dict(runs["E"])
+    for k, v in runs["O"].items():
+        ref.setdefault(k, v)
+    a = 2e-12                       # A/sqrt(Hz) at both frequencies: S = 4e-24, K = 0
+    lines = [f"NT {kind} {vg} {vd} {a} {a}" for kind in ("nmos", "pmos") for vg in (0.0, 1.0)
+             for vd in (0.0, 1.0)]
+    table = rj.parse_noise_table("\n".join(lines), 1e6, 1e9)
+    W, h0 = 10e-12, 3e15
+    mids = np.linspace(rj.U_MIN, rj.U_MAX, 15)
+    funcs = {}
+    for side in ("E", "O"):
+        for n, _, _ in chains[side]["nodes"]:
+            for par in (0, 1):
+                funcs[(side, n, par)] = (mids, np.full_like(mids, h0), W, 4)
+    dev = lambda name, inst, nfin, node: dict(name=name, kind="nmos", nfin=nfin, d=node, g=node,
+                                              s="vss", b="vss", inst=[inst])
+    att = [(dev("a", "xrcv", 1, "xrcv.y"), "E", "xrcv.y", 1.0, []),
+           (dev("b", "xrcv", 2, "xrcv.y"), "E", "xrcv.y", 1.0, []),
+           (dev("c", "xle", 5, "xle.xc.m1"), "E", "xle.xc.m1", 1.0, [])]
+    bands = {b: 1e6 for b in rj.BLOCKS}
+    res = rj.estimate(ref, chains, {}, funcs, att, table, 1.0, bands, 1.2e9)
+    unit = 0.5 * 4e-24 * h0 ** 2 * (rj.U_MAX - rj.U_MIN) * W
+    for kind in ("E0", "E1"):
+        nodes = res[kind]["nodes"]
+        assert nodes["xrcv.y"] == pytest.approx(3 * unit, rel=1e-6)
+        assert nodes["xle.xc.m1"] == pytest.approx(5 * unit, rel=1e-6)
+        assert sum(nodes.values()) == pytest.approx(res[kind]["total"], rel=1e-12)
+        assert res[kind]["rcv"] == pytest.approx(3 * unit, rel=1e-6)
+        assert res[kind]["line_e"] == pytest.approx(5 * unit, rel=1e-6)
+    assert res["O0"]["total"] == 0 and res["O0"]["nodes"] == {}
+    # a device on a node with no sensitivity: an error, never a zero
+    del funcs[("E", "xle.xc.m1", 0)]
+    with pytest.raises(rj.RjError, match="no sensitivity"):
+        rj.estimate(ref, chains, {}, funcs, att, table, 1.0, bands, 1.2e9)

@@ -158,7 +158,9 @@ each the worse of its two kinds (from DE's or DO's rising and falling edges). Th
 is that of the worst kind: rj_rcv_ps, rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps,
 rj_obuf_ps (the rms of each block's devices), rj_thermal_ps and rj_flicker_ps; also
 rj_rise_ps, rj_fall_ps, rj_kind_E0_ps .. rj_kind_O1_ps, closure_worst_ps, kick_samples,
-devices, analysis_seconds. `scripts/plot_rj.py RUN ... OUT.png` draws the breakdown of the
+devices, analysis_seconds. rj.json holds, for each kind, each block's and each chain node's
+variance (a node's: the devices whose noise enters it; they add up to the kind's total).
+`scripts/plot_rj.py RUN ... OUT.png` draws the breakdown of the
 worst kind by block and source from runs' rj.json.
 
 ## Results (schematic, by hand)

@@ -242,18 +242,20 @@ rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj
 kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
 shape and each kind's variances (scripts/plot_rj.py draws them).
 
-Cost, by hand with one ngspice run at a time (GNU `time`, the whole bench) on a machine
-that other runs kept loaded (load average about 14 on 8 cores): tt 510 s of CPU (8.9 minutes
-of wall time), ss 505 s, ff 601 s; under `signoff sim` at tt 492 s. The reference's 11 input
-cycles and the kick run's 27 hold about 1,400 BSIM-CMG instances at a 1 ps step (about 5,700
-time points for the kick run; in the first run at tt ngspice's analysis of it took 402 s); the noise table takes under a second. That is 8.2 to 10 core-minutes a
-corner, above the 8 aimed at; 12 kicked waves are the fewest that give every chain node two
-kicks of each parity.
+Cost: the three ngspice runs' own analysis time (analysis_seconds) under `signoff sim` with
+the bench of commit 781594d, 489 s at ss (8 minutes 19 s of wall time for the whole `signoff
+sim`, beside one other run of this bench), 782 s at tt and 798 s at ff (13 and a half
+minutes of wall time each, side by side at a load average of about 11 on 8 cores). The
+reference's 11 input cycles and the kick run's 30 (27 before the layout by count) hold about
+1,400 BSIM-CMG instances at a 1 ps step; the noise table takes under a second. Earlier, with
+the 27-cycle kick run, by hand with GNU `time` of the whole bench at a load average of about
+14: tt 510 s of CPU, ss 505 s, ff 601 s. 12 kicked waves are the fewest that give every
+chain node two kicks of each parity.
 
 Figures (schematic, estimates; "Random jitter: an estimate from .noise and edge
-sensitivities" has the table): rms_estimate_ps 0.860 at tt, 1.276 at ss (the row's 1 ps
-missed; signoff/pending), 0.671 at ff, by hand at the recorded lock positions; 0.960 at tt
-through `signoff sim` at the cover.
+sensitivities" has the tables): under `signoff sim` at the cover (141 / 213), commit
+781594d, rms_estimate_ps 1.611 at ss (the row's 1 ps missed; signoff/pending), 0.957 at tt,
+0.670 at ff; by hand at the recorded ss lock positions (11 / 57) 1.289.
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

@@ -163,8 +163,33 @@ variance (a node's: the devices whose noise enters it; they add up to the kind's
 `scripts/plot_rj.py RUN ... OUT.png` draws the breakdown of the
 worst kind by block and source from runs' rj.json.
 
-## Results (schematic, by hand)
-Bench rj (its deck starting from all nodes at 0 with the supply ramped),
+## Results (schematic)
+**Through signoff**, the bench of commit 781594d (the kick run laid out by count, 30 input
+cycles), `signoff sim signoff/tadlo.toml rj --corner C --out build/signoff/tadlo.sim.rj.C`
+for C = ss, tt, ff, run folders build/signoff/tadlo.sim.rj.C/spec/rj/C, 20 December 2026;
+both lines at the cover (141 / 213). ps rms, estimates; per block thermal / flicker of the
+worst kind (as in the table below); closure the worst kicked wave's.
+
+| corner | rms_estimate_ps | rising / falling | worst kind | rcv | div2 | even line | odd line | xor | obuf | thermal | flicker | closure | analysis / wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | **1.611** (missed) | 1.611 / 1.553 | E0 | 0.289 / 0.006 | 0.484 / 0.011 | 1.312 / 0.056 | - | 0.732 / 0.026 | 0.127 / 0.005 | 1.610 | 0.063 | 0.069 | 489 s / 8 min 19 s |
+| tt | **0.957** (met) | 0.943 / 0.957 | O0 | 0.203 / 0.004 | 0.174 / 0.005 | - | 0.831 / 0.044 | 0.381 / 0.014 | 0.075 / 0.003 | 0.956 | 0.047 | 0.042 | 782 s / 13 min 18 s |
+| ff | **0.670** (met) | 0.656 / 0.670 | O0 | 0.142 / 0.003 | 0.125 / 0.003 | - | 0.588 / 0.030 | 0.251 / 0.009 | 0.054 / 0.002 | 0.669 | 0.032 | 0.034 | 798 s / 13 min 32 s |
+
+analysis: the three ngspice runs' own analysis time (the bench's analysis_seconds); wall: the
+whole `signoff sim`. tt and ff ran side by side on a machine at a load average of about 11 on
+8 cores, ss beside one other run of this bench. The largest nodes (rj.json's split of the
+worst kind): ss X 0.73 ps (21% of the variance), the even mixer's S2 0.67 (17%), div2's SB
+0.43, the tap's NAND2 A9 0.42, and the even line's 18 coarse stage nodes about 0.21 each
+(0.89 ps together); tt X 0.38 (16%), the odd mixer's S2 0.28 (8%); ff X 0.25, S2 0.20. At ss
+the cover puts nine coarse stages in the even line and thirteen in the odd, where the
+recorded lock has none and three: by hand at the recorded positions (11 / 57, run folder
+build/run/rj_ss, the same bench) ss reads **1.289 ps** (rising, E0; falling 1.244; rcv
+0.299, div2 0.499, even line 1.009, xor 0.540, obuf 0.115; analysis 426 s), within 0.013 ps of
+the earlier bench's 1.276 below. At tt and ff the figures agree with the earlier bench's
+within 0.004 ps (tt through signoff 0.960, ff by hand at 141 / 213 0.671).
+
+**Earlier, by hand.** Bench rj (its deck starting from all nodes at 0 with the supply ramped),
 `tclsh benches/rj.tcl -corner C -dir build/run/rj_C -jobs 1` with the bench and
 measurement code of commit 747dd4d (later commits changed the bench's -jobs default, its
 comments, one line of the printout and the reference's length check, not a figure), 20 December 2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
@@ -188,8 +213,8 @@ before a later trial emptied it; positions at the cover, 141 / 213): **0.960 ps*
 "row random_jitter, met on the schematic" at tt; rising / falling 0.947 / 0.960, worst kind
 O1, rcv 0.200, div2 0.178, odd line 0.834, xor 0.381, obuf 0.076, thermal 0.958, flicker
 0.047; 492 s of CPU. The cover reads 0.10 ps above the tt lock codes (0.860 ps), as the
-argument for it expects. ss and ff were not run through signoff: there the cover puts 141 /
-213 in the lines, and at ss that is more stages than its lock (11 / 57).
+argument for it expects. At ss that bench with the lines at the cover gave no figure (failure
+note "rj: at ss with the lines at the cover, the kick run had not settled").
 
 At ss the largest terms of the rising edges (each node's devices, rms): the mixer's S2
 node 0.68 ps (28% of the variance; S2 carries 2.8 fF x cfac and is slow on purpose:
@@ -202,7 +227,11 @@ slow or lightly loaded nodes; the band's ends hardly matter.
 ![random jitter estimate by block and source](../plots/jitter_by_source.png)
 
 Drawn by `python3 scripts/plot_rj.py build/run/rj_tt build/run/rj_ss build/run/rj_ff
-docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
+docs/plots/jitter_by_source.png` from the earlier runs by hand above (estimates, schematic).
+The same script draws the signoff runs of commit 781594d (`python3 scripts/plot_rj.py
+build/signoff/tadlo.sim.rj.tt/spec/rj/tt build/signoff/tadlo.sim.rj.ss/spec/rj/ss
+build/signoff/tadlo.sim.rj.ff/spec/rj/ff build/plots/jitter_by_source.png`); the docs'
+figure is not replaced by it, since make docs-plots has no target for this plot yet.
 
 ## Open problems
 - The nodes other than the coarse stages have two kicks a parity, fitted to the stage's
@@ -211,13 +240,19 @@ docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
   fit that also shifted the shape in u gave 2.59 ps (its two-point fits put a kick on the
   shape's tail and blew up), so that fit was dropped ("Attempts at the row random_jitter").
   More kicked waves would settle it at about 1.3 times the cost for 18.
-- The bench costs 8.2 to 10 core-minutes a corner here, above the 8 aimed at; most of it is
-  the kick run's 27 input cycles of about 1,400 BSIM-CMG instances.
-- Under signoff the lines sit at the cover (141 / 213) at every corner. At ss there the bench
-  fails: its unkicked waves before and after the kicks differ by 0.195 ps, above the 0.05 ps
-  allowed (by hand, `-positions 141,213`, run folder build/run/rj_ss_cover; failure note "rj:
-  at ss with the lines at the cover, the kick run had not settled"), so signoff's ss run of
-  bench rj gives no figure. Only tt was run through `signoff sim`.
+- The bench's three ngspice runs take 426 to 489 s of analysis at ss on a lightly loaded
+  machine and about 790 s at tt and ff at a load average of 11 (the table above); most of it is
+  the kick run's 30 input cycles of about 1,400 BSIM-CMG instances (27 before the layout).
+- Under signoff the lines sit at the cover (141 / 213) at every corner, and at ss that is
+  nine and thirteen coarse stages where the recorded lock has none and three: 1.611 ps
+  against 1.289 ps at the recorded positions. A bound per corner (the bench finding its own
+  corner's lock positions, as bench line does for its skew part) would read lower at ss, but
+  depends on which period the even search locks at; not built. At the lock positions the ss
+  figure still misses (design attempts in "Attempts at the row random_jitter").
+- In a kicked wave a kick on a node of both chains (the XOR's output and the buffer) may lie
+  inside the other chain's edge there and be read into that chain's samples (at ss with the
+  cover, chain O's kicks on X up to 2 W after its crossing reach chain E's next edge 50 ps
+  later); the layout keeps this out of the unkicked references only.
 - Not included: the code drivers', the replica's and the phase detector's noise (the last two
   reach the output through the even loop below its bandwidth), the supply's noise, and the
   body effect of stacked devices in the noise table.

@@ -5,6 +5,10 @@
 #       (build/signoff/tadlo/spec/loop/tt of `signoff run`, build/signoff/tadlo.sim.loop/spec/loop/tt
 #       of `signoff sim` or `make loop`): docs/plots/lock_transient_CORNER.png, CORNER from
 #       RUN/closed/window.txt
+#   tclsh scripts/docs_plots.tcl rj "RUN ..." COMMIT   RUN: one or more run folders of bench rj,
+#       each holding rj.json (build/signoff/tadlo.sim.rj.C/spec/rj/C of `signoff sim ... rj
+#       --corner C --out build/signoff/tadlo.sim.rj.C`), one panel each, in the order given:
+#       docs/plots/jitter_by_source.png
 #   tclsh scripts/docs_plots.tcl delay RUN COMMIT   RUN: a run folder of benches/line.tcl with
 #       -positions (build/run/plot_line_tt of `make plots`): docs/plots/delay_per_code_CORNER.png,
 #       CORNER from the first line of a position's header.spice (RUN/pP/header.spice, '* tt', as the
@@ -18,14 +22,22 @@ cd $root
 set ::env(PYTHONPATH) $root
 proc fail {msg} { puts stderr "docs-plots: $msg"; exit 1 }
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
-if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay RUN=FOLDER COMMIT=COMMIT" }
+if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay|rj RUN=FOLDER COMMIT=COMMIT (PLOT=rj: RUN=\"FOLDER ...\")" }
 lassign $argv plot run commit
 if {$run eq ""} { fail "RUN= names the run folder" }
 if {$commit eq ""} { fail "COMMIT= names the commit the run was made on" }
 if {[catch {exec git rev-parse --verify --quiet "$commit^{commit}"} full]} { fail "$commit is not a commit of this repository" }
 set commit [exec git rev-parse --short $full]
-if {![file isdirectory $run]} { fail "no run folder $run" }
+foreach r $run { if {![file isdirectory $r]} { fail "no run folder $r" } }
+if {$plot ne "rj" && [llength $run] != 1} { fail "PLOT=$plot takes one run folder" }
 switch -- $plot {
+    rj {
+        foreach r $run {
+            if {![file isfile [file join $r rj.json]]} { fail "$r is not a run folder of bench rj (no rj.json)" }
+        }
+        set out docs/plots/jitter_by_source.png
+        set cmd [list python3 scripts/plot_rj.py --commit $commit {*}$run OUT]
+    }
     lock {
         set closed [file join $run closed]
         set wf [file join $closed window.txt]
@@ -33,7 +45,7 @@ switch -- $plot {
             fail "$run is not a run folder of bench loop ($wf names no corner)"
         }
         set out docs/plots/lock_transient_$corner.png
-        set cmd [list python3 scripts/plot_lock.py $closed $out $commit]
+        set cmd [list python3 scripts/plot_lock.py $closed OUT $commit]
     }
     delay {
         set hf [lindex [lsort [glob -nocomplain -types f [file join $run p* header.spice]]] 0]
@@ -41,15 +53,16 @@ switch -- $plot {
             fail "$run names no corner in a position's header.spice (its first line)"
         }
         set out docs/plots/delay_per_code_$corner.png
-        set cmd [list python3 scripts/plot_delay.py $run $out $commit]
+        set cmd [list python3 scripts/plot_delay.py $run OUT $commit]
     }
-    default { fail "PLOT= is lock or delay, not '$plot'" }
+    default { fail "PLOT= is lock, delay or rj, not '$plot'" }
 }
 # Drawn to build/ first, so that a failed plot leaves the committed figure as it was.
 file mkdir build/plots
 set tmp build/plots/docs-[file tail $out]
 file delete -force $tmp
-if {[catch {exec {*}[lreplace $cmd 3 3 $tmp] >@ stdout 2>@ stderr}] || ![file isfile $tmp]} {
+set at [lsearch -exact $cmd OUT]
+if {[catch {exec {*}[lreplace $cmd $at $at $tmp] >@ stdout 2>@ stderr}] || ![file isfile $tmp]} {
     fail "the plot of $run failed; $out not changed"
 }
 file rename -force $tmp $out

@@ -1,6 +1,9 @@
 """Random jitter estimate by block and source, from one run of benches/rj.tcl.
 
-    python3 scripts/plot_rj.py RUN_FOLDER [RUN_FOLDER ...] OUT.png
+    python3 scripts/plot_rj.py [--commit COMMIT] RUN_FOLDER [RUN_FOLDER ...] OUT.png
+
+With --commit (as `make docs-plots PLOT=rj` calls it) the figure's title names the run
+folders and the commit the runs were made on.
 
 Reads each RUN_FOLDER/rj.json (written by `python3 -m tadlo.rj estimate`, the bench's last
 step) and draws, for the CKOUT edge kind that sets rms_estimate_ps in that run, each block's
@@ -17,9 +20,24 @@ import sys
 BLOCKS = ["rcv", "div2", "line_e", "line_o", "xor", "obuf"]
 
 
+def title(runs, commit=None):
+    """The figure's title: with a commit, the run folders and the commit."""
+    t = "Random jitter estimate by block, schematic"
+    if commit:
+        t += f"\nruns {', '.join(os.path.normpath(r) for r in runs)}, commit {commit}"
+    return t
+
+
 def main(args):
+    args = list(args)
+    commit = None
+    if args[:1] == ["--commit"]:
+        if len(args) < 2 or not args[1] or args[1].startswith("-"):
+            raise SystemExit("plot_rj: --commit needs a commit")
+        commit = args[1]
+        args = args[2:]
     if len(args) < 2:
-        raise SystemExit("usage: plot_rj.py RUN_FOLDER [RUN_FOLDER ...] OUT.png")
+        raise SystemExit("usage: plot_rj.py [--commit COMMIT] RUN_FOLDER [RUN_FOLDER ...] OUT.png")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -53,7 +71,7 @@ def main(args):
                      f"CKOUT {edge} edges ({wk})", fontsize=7)
         ax.grid(alpha=0.3, axis="x")
     axs[0][0].legend(fontsize=6, loc="lower right")
-    fig.suptitle("Random jitter estimate by block, schematic", fontsize=8)
+    fig.suptitle(title(runs, commit), fontsize=7 if commit else 8)
     fig.tight_layout()
     fig.savefig(out)
 

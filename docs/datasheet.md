@@ -188,10 +188,13 @@ part as thermal / flicker:
 | ss (11 / 57) | **1.276** (row: 1 ps, not met) | 0.294 / 0.006 | 0.484 / 0.011 | 1.000 / 0.041 | - | 0.541 / 0.020 | 0.116 / 0.005 | 1.275 | 0.048 |
 | ff (141 / 213) | 0.671 | 0.137 / 0.003 | 0.122 / 0.003 | - | 0.592 / 0.030 | 0.250 / 0.009 | 0.055 / 0.002 | 0.670 | 0.032 |
 
-A dash: that line does not make the worse edge at that corner. Under `signoff sim` at tt,
-with both lines at the cover of every corner's lock positions (141 / 213), the estimate
-read 0.960 ps; at ss that cover fails the bench's settling check, so under signoff ss gives
-no figure (signoff/pending, random_jitter). At ss the mixer's slow S2 node alone is 0.68 ps.
+A dash: that line does not make the worse edge at that corner. Under `signoff sim` with
+both lines at the cover of every corner's lock positions (141 / 213) and the bench of commit
+781594d (its kick run laid out by count, which settles at ss), the estimate reads **1.611
+ps at ss** (row not met; signoff/pending, random_jitter), 0.957 ps at tt and 0.670 ps at ff;
+by hand at the ss lock positions the same bench reads 1.289 ps. At ss the mixer's slow S2
+node alone is 0.68 ps, the XOR's output 0.54 ps (0.73 ps at the cover). The figure below is
+of the signoff runs.
 
 ![jitter by source](plots/jitter_by_source.png)
 

@@ -226,12 +226,11 @@ slow or lightly loaded nodes; the band's ends hardly matter.
 
 ![random jitter estimate by block and source](../plots/jitter_by_source.png)
 
-Drawn by `python3 scripts/plot_rj.py build/run/rj_tt build/run/rj_ss build/run/rj_ff
-docs/plots/jitter_by_source.png` from the earlier runs by hand above (estimates, schematic).
-The same script draws the signoff runs of commit 781594d (`python3 scripts/plot_rj.py
-build/signoff/tadlo.sim.rj.tt/spec/rj/tt build/signoff/tadlo.sim.rj.ss/spec/rj/ss
-build/signoff/tadlo.sim.rj.ff/spec/rj/ff build/plots/jitter_by_source.png`); the docs'
-figure is not replaced by it, since make docs-plots has no target for this plot yet.
+Drawn by `make docs-plots PLOT=rj RUN="build/signoff/tadlo.sim.rj.tt/spec/rj/tt
+build/signoff/tadlo.sim.rj.ss/spec/rj/ss build/signoff/tadlo.sim.rj.ff/spec/rj/ff"
+COMMIT=781594d` (scripts/plot_rj.py) from the signoff runs of the first table (estimates,
+schematic, the lines at the cover). The figure drawn before it was of the earlier runs by
+hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
 
 ## Open problems
 - The nodes other than the coarse stages have two kicks a parity, fitted to the stage's

@@ -481,6 +481,40 @@ def wave_crossings(w, chain_nodes, t_in, level, cache=None):
     return T, D
 
 
+def chain_crossings(w, chains, t_in, level):
+    """wave_crossings for every chain: dict side -> (names, X, D)."""
+    out = {}
+    cache = {}
+    for side, c in chains.items():
+        names = [n for n, _, _ in c["nodes"]]
+        X, D = wave_crossings(w, names, t_in, level, cache)
+        out[side] = (names, X, D)
+    return out
+
+
+def check_own_edges(cx, read):
+    """At a node of two chains (the XOR's output and the buffer: not the front, whose one edge
+    a wave serves both) each chain's edge is its own. A crossing that a chain reads in one of
+    its read waves (read: side -> wave numbers) and that the other chain also reads as its own
+    in any wave is the other chain's edge (their edges there came within MARGIN of each other
+    and the search cannot tell them apart): an error, never a reading."""
+    sides = list(cx)
+    for a in sides:
+        for b in sides:
+            if a == b:
+                continue
+            na, Xa, _ = cx[a]
+            nb, Xb, _ = cx[b]
+            for n in sorted(set(na) & set(nb) - set(FRONT)):
+                ta = Xa[list(read[a]), na.index(n)]
+                tb = Xb[:, nb.index(n)]
+                both = np.intersect1d(ta[np.isfinite(ta)], tb[np.isfinite(tb)])
+                if both.size:
+                    raise RjError(f"chains {a} and {b} read the same crossing of {n} at "
+                                  f"{both[0] * 1e9:.4f} ns: their edges there come within "
+                                  f"{MARGIN * 1e12:.0f} ps of each other and cannot be told apart")
+
+
 def transition_time(w, node, t_cross, vdd, lo=0.2, hi=0.8, span=60e-12):
     """20-80% time of node's transition through t_cross, the levels taken on the node's own
     swing within +-span (a node such as the receiver's self-biased X swings less than vdd)."""
@@ -607,13 +641,17 @@ def make_plan(ref, chains, vdd, T, first_wave, n_kick, n_pre, n_post):
     # two whole waves of the reference
     rel = {}
     width = {}
-    for side, c in chains.items():
-        names = [n for n, _, _ in c["nodes"]]
-        X, D = wave_crossings(ref, names, t_in, vdd / 2)
+    cx = chain_crossings(ref, chains, t_in, vdd / 2)
+    last = {}
+    for side, (names, X, D) in cx.items():
         full = [k for k in range(len(t_in)) if np.all(np.isfinite(X[k]))]
         if len(full) < 2:
             raise RjError(f"chain {side}: the reference run holds fewer than two whole waves")
-        for k in full[-2:]:
+        last[side] = full[-2:]
+    check_own_edges(cx, last)
+    for side, c in chains.items():
+        names, X, D = cx[side]
+        for k in last[side]:
             par = k % 2
             for j, n in enumerate(names):
                 rel[(side, par, n)] = X[k, j] - t_in[k]
@@ -709,10 +747,11 @@ def samples_from_run(run, chains, plan, vdd):
                 kicked.setdefault((k["wave"], side), {})[k["node"]] = k
     samples = []
     closure = []
+    cx = chain_crossings(run, chains, t_in, vdd / 2)
+    check_own_edges(cx, {side: pre + kw + post for side in cx})
     for side, c in chains.items():
-        names = [n for n, _, _ in c["nodes"]]
+        names, X, D = cx[side]
         extra = [c["line"]["side_out"]]
-        X, D = wave_crossings(run, names, t_in, vdd / 2)
         # the side tap's output: its crossing after the main chain's last common node
         Xs = np.full(len(t_in), np.nan)
         st, _ = crossings(run["time"], run[f"v({extra[0]})"], vdd / 2)
@@ -895,9 +934,12 @@ def estimate(ref, chains, plan, funcs, attributions, table, vdd, bands, f_hi, dt
     t_in = input_edges(ref, vdd)
     res = {}
     t = ref["time"]
+    cx = chain_crossings(ref, chains, t_in, vdd / 2)
+    last = {side: [k for k in range(len(t_in)) if np.all(np.isfinite(X[k]))][-2:]
+            for side, (_, X, _) in cx.items()}
+    check_own_edges(cx, last)
     for side, c in chains.items():
-        names = [n for n, _, _ in c["nodes"]]
-        X, _ = wave_crossings(ref, names, t_in, vdd / 2)
+        names, X, _ = cx[side]
         full = [k for k in range(len(t_in)) if np.all(np.isfinite(X[k]))]
         for k in full[-2:]:
             par = k % 2

@@ -477,6 +477,49 @@ def test_wave_layout_garbled_fails():
         rj.wave_layout(layout_rel(chains, T, 0.5 * T), chains, T, 6, 2, 0, 2)
 
 
+def merged_waves(chains, t_in, T, same_tail=False):
+    """Both chains' synthetic waves in one run: a node of both chains past the front carries
+    both chains' edges (with same_tail, chain E's edges only, which both chains would then
+    read as their own)."""
+    runs = synthetic_waves(chains, {}, t_in, T)
+    ref = dict(runs["E"])
+    t = ref["time"]
+    shared = ({n for n, _, _ in chains["E"]["nodes"]} & {n for n, _, _ in chains["O"]["nodes"]}) \
+        - set(rj.FRONT)
+    for k, v in runs["O"].items():
+        if k.startswith("v(") and k[2:-1] in shared and not same_tail:
+            times = []
+            for side in ("E", "O"):
+                tc, _ = rj.crossings(t, runs[side][k], 0.5)
+                times += list(tc)
+            ref[k] = edges(t, sorted(times))
+        ref.setdefault(k, v)
+    return ref
+
+
+def test_chains_reading_one_crossing_fail():
+    T = 1 / 4.8e9
+    chains = rj.path_chains(78, 138)
+    t_in = T / 4 + np.arange(8) * T
+    cx = rj.chain_crossings(merged_waves(chains, t_in, T), chains, t_in, 0.5)
+    rj.check_own_edges(cx, {"E": [4, 5], "O": [4, 5]})
+    nE, XE, DE = cx["E"]
+    nO, XO, DO = cx["O"]
+    # each chain reads its own edge at the XOR's output: 5 ps a node after its wave's input edge
+    k = 5
+    assert XE[k, nE.index("x")] - t_in[k] == pytest.approx(5e-12 * (nE.index("x") + 1), abs=0.3e-12)
+    assert XO[k, nO.index("x")] - t_in[k] == pytest.approx(5e-12 * (nO.index("x") + 1), abs=0.3e-12)
+    # a run whose XOR output carries one edge for both chains: both read it, which must fail
+    cx = rj.chain_crossings(merged_waves(chains, t_in, T, same_tail=True), chains, t_in, 0.5)
+    for read in ({"E": [4, 5], "O": [4, 5]}, {"E": [5], "O": []}, {"E": [], "O": [5]}):
+        with pytest.raises(rj.RjError, match="read the same crossing of (x|xobuf.x1|xobuf.x2|ckout) "):
+            rj.check_own_edges(cx, read)
+    # the estimate and the reading of a kick run refuse it too
+    with pytest.raises(rj.RjError, match="read the same crossing"):
+        rj.estimate(merged_waves(chains, t_in, T, same_tail=True), chains, {}, {}, [], None, 0.5,
+                    {}, 1.2e9)
+
+
 def test_estimate_splits_by_node_known_answer():
     # every device's noise is white and constant (a 2 x 2 table of one amplitude), every node's
     # sensitivity a constant h0 over the whole span of u: a device of nfin fins on a node adds
@@ -484,10 +527,7 @@ def test_estimate_splits_by_node_known_answer():
     T = 1 / 4.8e9
     chains = rj.path_chains(78, 138)
     t_in = T / 4 + np.arange(8) * T
-    runs = synthetic_waves(chains, {}, t_in, T)
-    ref = dict(runs["E"])
-    for k, v in runs["O"].items():
-        ref.setdefault(k, v)
+    ref = merged_waves(chains, t_in, T)
     a = 2e-12                       # A/sqrt(Hz) at both frequencies: S = 4e-24, K = 0
     lines = [f"NT {kind} {vg} {vd} {a} {a}" for kind in ("nmos", "pmos") for vg in (0.0, 1.0)
              for vd in (0.0, 1.0)]

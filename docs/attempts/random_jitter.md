@@ -93,6 +93,9 @@ build/try/combo/build/run/rj_ss.
 - Cost: the lines' rise - fall at ss -2.43 ps (even) and -3.56 ps (odd), from -0.08 and
   -0.57: the S2 imbalance of attempt 5 and the heavier taps add up; every stage's delay and so
   the line's span and step change (the line benches were not run).
+- At the cover (141 / 213) the same copy read 8.99 ps: chain E had read chain O's edge at the
+  XOR's output, 18 ps before DE's (failure note "rj: both chains read one edge at the XOR's
+  output"); the bench now fails such a run instead, and the copy has no figure at the cover.
 - Not kept: even all three together leave the ss figure at the limit at the lock positions,
   and at the cover (where signoff sets the lines, nine and thirteen stages at ss) the coarse
   stages alone hold about 0.9 ps of the rising edges; the skew cost is not paid for.

@@ -65,7 +65,11 @@ Three ngspice runs (the run folder's ref/, noise/ and kick/):
    node (72 at tt, 54 at ss, 88 at ff and under signoff, counting the XOR's and obuf's nodes once for each chain) four kicks,
    two of each parity; the coarse stages' classes gather 4 (the even line at ss, two
    stages) to 20 kicks, 56 (ss) to 128 (tt) over all classes, which the shape pools.
-3. **Reading.** A node's shift in a wave is its crossing less the wave's input edge less the
+3. **Reading.** At a node of both chains (the XOR's output and the buffer) each chain's
+   crossing must be its own: one that the other chain also reads (their edges there within
+   25 ps, as with lines at fixed codes that leave CKOUT's duty far from half) fails the bench
+   (failure note "rj: both chains read one edge at the XOR's output"). A node's shift in a
+   wave is its crossing less the wave's input edge less the
    same in the unkicked waves of that parity (the mean of those before and after the kicks;
    if they differ by more than 0.05 ps the run has not settled and the bench fails). A kick's
    contribution is the shift of the unkicked node two positions after it less that of the
@@ -248,6 +252,11 @@ hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
   corner's lock positions, as bench line does for its skew part) would read lower at ss, but
   depends on which period the even search locks at; not built. At the lock positions the ss
   figure still misses (design attempts in "Attempts at the row random_jitter").
+- The cover bounds the coarse stages in the path, not CKOUT's duty: at ss, 141 / 213 leave
+  a low time of about 50 ps of 208, so the XOR's output is still moving when the next edge
+  comes (0.73 ps there against 0.54 ps at the ss lock positions, where the odd line's edge
+  comes 112 ps after the even one's). A cover that keeps the odd line half a period after the
+  even one at the bench's own corner is not built.
 - In a kicked wave a kick on a node of both chains (the XOR's output and the buffer) may lie
   inside the other chain's edge there and be read into that chain's samples (at ss with the
   cover, chain O's kicks on X up to 2 W after its crossing reach chain E's next edge 50 ps

@@ -190,7 +190,7 @@ part as thermal / flicker:
 
 A dash: that line does not make the worse edge at that corner. Under `signoff sim` with
 both lines at the cover of every corner's lock positions (141 / 213) and the bench of commit
-781594d (its kick run laid out by count, which settles at ss), the estimate reads **1.611
+e259878 (its kick run laid out by count, which settles at ss), the estimate reads **1.611
 ps at ss** (row not met; signoff/pending, random_jitter), 0.957 ps at tt and 0.670 ps at ff;
 by hand at the ss lock positions the same bench reads 1.289 ps. At ss the mixer's slow S2
 node alone is 0.68 ps, the XOR's output 0.54 ps (0.73 ps at the cover). The figure below is

@@ -23,7 +23,7 @@ read again from its own runs with the stacked devices' conduction counted: 1.409
 before). The run at ff could not start from an operating point (failure note "rj: the
 operating point at ff did not converge").
 
-## 3. From all nodes at 0 with the supply ramped (the bench as committed)
+## 3. From all nodes at 0 with the supply ramped (commit 747dd4d's bench)
 Run folders build/run/rj_tt, rj_ss and rj_ff (commit 747dd4d's bench): tt 0.860 ps
 (met), ss **1.276 ps (missed)**, ff 0.671 ps (met); under `signoff sim` at tt, with the lines
 at the cover of every corner's lock positions (141 / 213), 0.960 ps (met). The table by
@@ -31,7 +31,8 @@ block and source is on the method's page. At ss with the lines at the cover (141
 where signoff puts them) the bench gives no figure: its unkicked waves differ by 0.195 ps
 (failure note "rj: at ss with the lines at the cover, the kick run had not settled").
 
-## 4. The kick run laid out by count (the bench as committed)
+## 4. The kick run laid out by count (the bench as committed, since e259878 with the check of
+failure note "rj: both chains read one edge at the XOR's output")
 The kick run's waves laid out from the reference's crossings so that no read unkicked wave
 touches a kicked or unsettled one (failure note "rj: at ss with the lines at the cover, the
 kick run had not settled"; 30 input cycles instead of 27). Commit 51b39cc's bench:
@@ -41,9 +42,9 @@ kick run had not settled"; 30 input cycles instead of 27). Commit 51b39cc's benc
   (the split of rj.json, E0): the even mixer's S2 0.68 ps (28% of the variance), the XOR's X
   0.54 (18%), div2's SB 0.45 (12%), the tap's NAND2 output A1 0.44 (12%), MIX 0.28.
 - ss at the cover (141 / 213), where signoff puts the lines, now settles: **1.611 ps**
-  (`signoff sim signoff/tadlo.toml rj --corner ss`, commit 781594d, same figure by hand in
-  build/run/rj_ss_cover2): rising 1.611 (E0), falling 1.553; the even line 1.313 with nine
-  coarse stages (each stage node about 0.21 ps, 18 of them 0.89 ps together), X 0.73, S2 0.67,
+  (`signoff sim signoff/tadlo.toml rj --corner ss`, commits 781594d and e259878, same figure by hand in
+  build/run/rj_ss_cover2): rising 1.611 (E0), falling 1.553; the even line 1.313 with ten
+  coarse stages in the path (each stage node about 0.21 ps, 20 of them 0.90 ps together), X 0.73, S2 0.67,
   SB 0.43, A9 0.42.
 
 The design attempts below compare with the first of these (1.289 ps).
@@ -66,6 +67,12 @@ driver MP1B / MN1BT / MN1B nfin 8 (from 2) and the readers MP1 / MN1 and MP2 / M
   rebalancing (CS2 or the S2 stage's P/N ratio) before the line benches and the loop's jitter
   and phase-error rows could take it; the path is 9 ps shorter at ss. 12 more fins of gate on
   M1 and 64 more fins in the cell.
+- The imbalance is the readers' and the stage's ratio: in the same copy's reference deck at ss
+  (build/try/s2tune, only ref/, ngspice by hand), S2's nmos MNS2E / MNS2I at 10 fins instead
+  of 8 moved the even line's rise - fall to +10.57 ps (about 6 ps a fin), and the reader MP2 at
+  9 fins instead of 8 to +0.72 ps (even) and +0.22 ps (odd), 2.0 ps for the fin; half a fin
+  (MP2 / MN2 at 17 / 16) would come near the unchanged cell's -0.08 / -0.57 at ss, but the
+  cancellation over the corners (what S2 is for) needs tt and ff, not run.
 - Not kept: the row stays missed at ss even at the lock positions, and the skew change needs
   the mixer's bench, bench line, line_codes and the loop, not run.
 
@@ -97,7 +104,7 @@ build/try/combo/build/run/rj_ss.
   XOR's output, 18 ps before DE's (failure note "rj: both chains read one edge at the XOR's
   output"); the bench now fails such a run instead, and the copy has no figure at the cover.
 - Not kept: even all three together leave the ss figure at the limit at the lock positions,
-  and at the cover (where signoff sets the lines, nine and thirteen stages at ss) the coarse
+  and at the cover (where signoff sets the lines, ten and fourteen stages in the paths at ss) the coarse
   stages alone hold about 0.9 ps of the rising edges; the skew cost is not paid for.
 
 ## What sets the figure

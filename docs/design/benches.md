@@ -243,9 +243,9 @@ kick_samples, devices, analysis_seconds; rj.json in the run folder holds the sam
 shape and each kind's variances (scripts/plot_rj.py draws them).
 
 Cost: the three ngspice runs' own analysis time (analysis_seconds) under `signoff sim` with
-the bench of commit 781594d, 489 s at ss (8 minutes 19 s of wall time for the whole `signoff
-sim`, beside one other run of this bench), 782 s at tt and 798 s at ff (13 and a half
-minutes of wall time each, side by side at a load average of about 11 on 8 cores). The
+the bench of commit e259878, two runs side by side at a load average of 7 to 8 on 8 cores:
+449 s at ss, 479 s at tt, 472 s at ff (7 min 38 s to 8 min 9 s of wall time for the whole
+`signoff sim`; about 790 s at tt and ff on commit 781594d at a load average of 11). The
 reference's 11 input cycles and the kick run's 30 (27 before the layout by count) hold about
 1,400 BSIM-CMG instances at a 1 ps step; the noise table takes under a second. Earlier, with
 the 27-cycle kick run, by hand with GNU `time` of the whole bench at a load average of about
@@ -254,7 +254,7 @@ chain node two kicks of each parity.
 
 Figures (schematic, estimates; "Random jitter: an estimate from .noise and edge
 sensitivities" has the tables): under `signoff sim` at the cover (141 / 213), commit
-781594d, rms_estimate_ps 1.611 at ss (the row's 1 ps missed; signoff/pending), 0.957 at tt,
+e259878, rms_estimate_ps 1.611 at ss (the row's 1 ps missed; signoff/pending), 0.957 at tt,
 0.670 at ff; by hand at the recorded ss lock positions (11 / 57) 1.289.
 
 ## dd_offset (benches/dd_offset.tcl)

@@ -168,26 +168,28 @@ variance (a node's: the devices whose noise enters it; they add up to the kind's
 worst kind by block and source from runs' rj.json.
 
 ## Results (schematic)
-**Through signoff**, the bench of commit 781594d (the kick run laid out by count, 30 input
-cycles), `signoff sim signoff/tadlo.toml rj --corner C --out build/signoff/tadlo.sim.rj.C`
+**Through signoff**, the bench of commit e259878 (the kick run laid out by count, 30 input
+cycles; the check that each chain reads its own edges), `signoff sim signoff/tadlo.toml rj
+--corner C --out build/signoff/tadlo.sim.rj.C`
 for C = ss, tt, ff, run folders build/signoff/tadlo.sim.rj.C/spec/rj/C, 20 December 2026;
 both lines at the cover (141 / 213). ps rms, estimates; per block thermal / flicker of the
 worst kind (as in the table below); closure the worst kicked wave's.
 
 | corner | rms_estimate_ps | rising / falling | worst kind | rcv | div2 | even line | odd line | xor | obuf | thermal | flicker | closure | analysis / wall |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | **1.611** (missed) | 1.611 / 1.553 | E0 | 0.289 / 0.006 | 0.484 / 0.011 | 1.312 / 0.056 | - | 0.732 / 0.026 | 0.127 / 0.005 | 1.610 | 0.063 | 0.069 | 489 s / 8 min 19 s |
-| tt | **0.957** (met) | 0.943 / 0.957 | O0 | 0.203 / 0.004 | 0.174 / 0.005 | - | 0.831 / 0.044 | 0.381 / 0.014 | 0.075 / 0.003 | 0.956 | 0.047 | 0.042 | 782 s / 13 min 18 s |
-| ff | **0.670** (met) | 0.656 / 0.670 | O0 | 0.142 / 0.003 | 0.125 / 0.003 | - | 0.588 / 0.030 | 0.251 / 0.009 | 0.054 / 0.002 | 0.669 | 0.032 | 0.034 | 798 s / 13 min 32 s |
+| ss | **1.611** (missed) | 1.611 / 1.553 | E0 | 0.289 / 0.006 | 0.484 / 0.011 | 1.312 / 0.056 | - | 0.732 / 0.026 | 0.127 / 0.005 | 1.610 | 0.063 | 0.069 | 449 s / 7 min 38 s |
+| tt | **0.957** (met) | 0.943 / 0.957 | O0 | 0.203 / 0.004 | 0.174 / 0.005 | - | 0.831 / 0.044 | 0.381 / 0.014 | 0.075 / 0.003 | 0.956 | 0.047 | 0.042 | 479 s / 8 min 9 s |
+| ff | **0.670** (met) | 0.656 / 0.670 | O0 | 0.142 / 0.003 | 0.125 / 0.003 | - | 0.588 / 0.030 | 0.251 / 0.009 | 0.054 / 0.002 | 0.669 | 0.032 | 0.034 | 472 s / 8 min 3 s |
 
 analysis: the three ngspice runs' own analysis time (the bench's analysis_seconds); wall: the
-whole `signoff sim`. tt and ff ran side by side on a machine at a load average of about 11 on
-8 cores, ss beside one other run of this bench. The largest nodes (rj.json's split of the
+whole `signoff sim`, two runs side by side on a machine at a load average of 7 to 8 on 8
+cores. The same runs on commit 781594d (the bench without that check) gave the same figures
+to the last digit printed, at 489, 782 and 798 s of analysis on a machine loaded to 11. The largest nodes (rj.json's split of the
 worst kind): ss X 0.73 ps (21% of the variance), the even mixer's S2 0.67 (17%), div2's SB
-0.43, the tap's NAND2 A9 0.42, and the even line's 18 coarse stage nodes about 0.21 each
-(0.89 ps together); tt X 0.38 (16%), the odd mixer's S2 0.28 (8%); ff X 0.25, S2 0.20. At ss
-the cover puts nine coarse stages in the even line and thirteen in the odd, where the
-recorded lock has none and three: by hand at the recorded positions (11 / 57, run folder
+0.43, the tap's NAND2 A9 0.42, and the even line's 20 coarse stage nodes about 0.21 each
+(0.90 ps together); tt X 0.38 (16%), the odd mixer's S2 0.28 (8%); ff X 0.25, S2 0.20. At ss
+the cover puts ten coarse stages in the even line's path and fourteen in the odd's
+(stage 0 to the main tap), where the recorded lock has two and five: by hand at the recorded positions (11 / 57, run folder
 build/run/rj_ss, the same bench) ss reads **1.289 ps** (rising, E0; falling 1.244; rcv
 0.299, div2 0.499, even line 1.009, xor 0.540, obuf 0.115; analysis 426 s), within 0.013 ps of
 the earlier bench's 1.276 below. At tt and ff the figures agree with the earlier bench's
@@ -232,7 +234,7 @@ slow or lightly loaded nodes; the band's ends hardly matter.
 
 Drawn by `make docs-plots PLOT=rj RUN="build/signoff/tadlo.sim.rj.tt/spec/rj/tt
 build/signoff/tadlo.sim.rj.ss/spec/rj/ss build/signoff/tadlo.sim.rj.ff/spec/rj/ff"
-COMMIT=781594d` (scripts/plot_rj.py) from the signoff runs of the first table (estimates,
+COMMIT=e259878` (scripts/plot_rj.py) from the signoff runs of the first table (estimates,
 schematic, the lines at the cover). The figure drawn before it was of the earlier runs by
 hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
 
@@ -243,11 +245,11 @@ hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
   fit that also shifted the shape in u gave 2.59 ps (its two-point fits put a kick on the
   shape's tail and blew up), so that fit was dropped ("Attempts at the row random_jitter").
   More kicked waves would settle it at about 1.3 times the cost for 18.
-- The bench's three ngspice runs take 426 to 489 s of analysis at ss on a lightly loaded
-  machine and about 790 s at tt and ff at a load average of 11 (the table above); most of it is
-  the kick run's 30 input cycles of about 1,400 BSIM-CMG instances (27 before the layout).
+- The bench's three ngspice runs take 449 to 479 s of analysis a corner (7.5 to 8 core-minutes;
+  about 790 s at a load average of 11), most of it the kick run's 30 input cycles of about
+  1,400 BSIM-CMG instances (27 before the layout).
 - Under signoff the lines sit at the cover (141 / 213) at every corner, and at ss that is
-  nine and thirteen coarse stages where the recorded lock has none and three: 1.611 ps
+  ten and fourteen coarse stages in the paths where the recorded lock has two and five: 1.611 ps
   against 1.289 ps at the recorded positions. A bound per corner (the bench finding its own
   corner's lock positions, as bench line does for its skew part) would read lower at ss, but
   depends on which period the even search locks at; not built. At the lock positions the ss

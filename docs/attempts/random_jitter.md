@@ -3,7 +3,7 @@
 The row is judged on rj.rms_estimate_ps of bench rj ("Random jitter: an estimate from
 .noise and edge sensitivities", which has the method and its assumptions). Every figure
 here is an estimate from the transistor schematics (pre-layout), not a noise simulation.
-Attempts 1 to 4 are the bench's own versions, attempts 5 to 7 changes to the design, each
+Attempts 1 to 4 are the bench's own versions, attempts 5 to 8 changes to the design, each
 tried in a copy of the tree and none kept. Each was run by hand with `tclsh benches/rj.tcl
 -corner C -dir DIR -jobs 1`, at the recorded lock positions unless said.
 
@@ -70,9 +70,9 @@ driver MP1B / MN1BT / MN1B nfin 8 (from 2) and the readers MP1 / MN1 and MP2 / M
 - The imbalance is the readers' and the stage's ratio: in the same copy's reference deck at ss
   (build/try/s2tune, only ref/, ngspice by hand), S2's nmos MNS2E / MNS2I at 10 fins instead
   of 8 moved the even line's rise - fall to +10.57 ps (about 6 ps a fin), and the reader MP2 at
-  9 fins instead of 8 to +0.72 ps (even) and +0.22 ps (odd), 2.0 ps for the fin; half a fin
-  (MP2 / MN2 at 17 / 16) would come near the unchanged cell's -0.08 / -0.57 at ss, but the
-  cancellation over the corners (what S2 is for) needs tt and ff, not run.
+  9 fins instead of 8 to +0.72 ps (even) and +0.22 ps (odd), 2.0 ps for the fin; attempt 8
+  takes half a fin. At tt (the same decks with the tt header) attempt 5 moved rise - fall from
+  +1.72 / +1.39 ps to +1.07 / +0.77, half its move at ss.
 - Not kept: the row stays missed at ss even at the lock positions, and the skew change needs
   the mixer's bench, bench line, line_codes and the loop, not run.
 
@@ -106,6 +106,24 @@ build/try/combo/build/run/rj_ss.
 - Not kept: even all three together leave the ss figure at the limit at the lock positions,
   and at the cover (where signoff sets the lines, ten and fourteen stages in the paths at ss) the coarse
   stages alone hold about 0.9 ps of the rising edges; the skew cost is not paid for.
+
+## 8. Attempt 5 with its readers rebalanced (design, in a copy; not kept)
+Attempt 5's netlist with the S2 reader MP2 / MN2 at 17 / 16 fins (from 8 / 8 there, 4 / 4 in
+the cell), half a fin of pmos more than nmos at twice the width. The lines' rise - fall from
+the reference decks at positions 11 / 57 (build/try/s2tune, ngspice by hand): ss -0.11 /
+-0.59 ps (even / odd; the unchanged cell -0.08 / -0.57), tt +1.59 / +1.28 ps (unchanged
++1.72 / +1.39): within 0.13 ps of the cell at both corners; the path is 8 ps shorter at ss
+and 6 ps at tt. ff not run. Bench rj on that copy (build/try/s2bal/build/run/rj_C, at the
+recorded positions):
+- ss at 11 / 57: **1.119 ps** (falling, O0; rising 1.115), from 1.289: S2 0.34 ps on the
+  rising edges; the largest terms X 0.54 / 0.64 (rising / falling), SB 0.45, A1 0.44, the odd
+  side's BE0 0.33. Analysis 364 s.
+- ss at the cover (141 / 213, where signoff sets the lines): **1.460 ps** (rising, E0), from
+  1.611: even line 1.138, xor 0.709.
+- tt at 78 / 138: 0.794 ps (falling, O0; the earlier bench read 0.860 on the unchanged cell);
+  ff at 141 / 213: 0.633 ps (falling, O0; 0.670 under signoff on the unchanged cell).
+- Not kept: the row stays missed at ss; bench line, line_codes (six cases of 12 to 17
+  core-minutes at tt and ss), the mixer's bench and the loop were not run on it.
 
 ## What sets the figure
 White noise: flicker is under 0.05 ps at every corner. At ss, on CKOUT's rising edges (the

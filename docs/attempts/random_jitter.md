@@ -113,7 +113,7 @@ the cell), half a fin of pmos more than nmos at twice the width. The lines' rise
 the reference decks at positions 11 / 57 (build/try/s2tune, ngspice by hand): ss -0.11 /
 -0.59 ps (even / odd; the unchanged cell -0.08 / -0.57), tt +1.59 / +1.28 ps (unchanged
 +1.72 / +1.39): within 0.13 ps of the cell at both corners; the path is 8 ps shorter at ss
-and 6 ps at tt. ff not run. Bench rj on that copy (build/try/s2bal/build/run/rj_C, at the
+and 6 ps at tt; the skew at ff was not run. Bench rj on that copy (build/try/s2bal/build/run/rj_C, at the
 recorded positions):
 - ss at 11 / 57: **1.119 ps** (falling, O0; rising 1.115), from 1.289: S2 0.34 ps on the
   rising edges; the largest terms X 0.54 / 0.64 (rising / falling), SB 0.45, A1 0.44, the odd
@@ -142,8 +142,9 @@ cover, where the coarse stages hold a third of it (attempt 4).
 - Quieter coarse stages: at the cover each stage node holds about 0.21 ps at ss; their
   capacitors set the stage's delay on purpose (the coarse section's page), and a stage of
   wider devices into larger capacitors keeps the delay at more power and area.
-- Rebalancing the mixer after attempt 5 (CS2 or the S2 stage's P/N ratio), then the mixer's
-  bench, bench line and line_codes and the loop.
+- Attempt 8's cell through the mixer's bench, bench line and line_codes at tt and ss, its
+  rise - fall at ff, and the loop; and with it attempts 6 and 7's XOR and NAND2 (whose own
+  skew cost would need the same rebalancing).
 - More kicks for the nodes other than the coarse stages (two a parity now); with 24 kicked
   waves the bench would cost about 12 core-minutes a corner instead of about 9.
 - The noise of the code drivers, the replica and the phase detector (left out, stated in the

@@ -237,11 +237,13 @@ PE,PO` for others), under signoff their cover (even 141, odd 213: the most stage
 corner's lock puts in each line). Three runs: ref/ (11 input cycles, no kicks: each chain
 node's crossing and 20-80% time), noise/ beside it (`.noise` of one nfin=1 nmos_lvt and
 pmos_lvt on a 9 x 9 grid of |Vgs| and |Vds| at 1 MHz and 1 GHz, the default sparse solver),
-then kick/ (27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2 unkicked, 5 for the last
-wave to reach CKOUT; at ss with the lines at the cover the unkicked waves do not agree and
-the bench fails: failure note "rj: at ss with the lines at the cover, the kick run had not
-settled"; every third chain node of each wave kicked with a Gaussian pulse of
-about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
+then kick/ (30 input cycles at every corner and code run so far: 2 unkicked waves (7 and 8),
+12 kicked (10 to 21), 2 unkicked (23 and 24) and 5 cycles for the last to reach CKOUT, laid out
+by count from the reference's crossings so that no read unkicked wave has an edge of a kicked
+wave, or of the first 6, next to its own at any node, the other chain's edges at the XOR's
+output and the buffer included: failure note "rj: at ss with the lines at the cover, the kick
+run had not settled"; every third chain node of each kicked wave kicked with a Gaussian pulse
+of about 10 mV). Trapezoidal rule, 1 ps maximum step, KLU and rshunt = 1 Tohm in the two
 transients. A stopped run, a chain that a wave does not reach, unkicked waves that differ by
 more than 0.05 ps (not settled), a missing or garbled noise table or waveform fail the
 bench. Figures: rms_estimate_ps (the worse of CKOUT's rising and falling edges), rj_rcv_ps,
@@ -250,18 +252,20 @@ rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps, rj_obuf_ps, rj_thermal_ps, rj
 kick_samples, devices, analysis_seconds; rj.json in the run folder holds the samples, the
 shape and each kind's variances (scripts/plot_rj.py draws them).
 
-Cost, by hand with one ngspice run at a time (GNU `time`, the whole bench) on a machine
-that other runs kept loaded (load average about 14 on 8 cores): tt 510 s of CPU (8.9 minutes
-of wall time), ss 505 s, ff 601 s; under `signoff sim` at tt 492 s. The reference's 11 input
-cycles and the kick run's 27 hold about 1,400 BSIM-CMG instances at a 1 ps step (about 5,700
-time points for the kick run; in the first run at tt ngspice's analysis of it took 402 s); the noise table takes under a second. That is 8.2 to 10 core-minutes a
-corner, above the 8 aimed at; 12 kicked waves are the fewest that give every chain node two
-kicks of each parity.
+Cost: the three ngspice runs' own analysis time (analysis_seconds) under `signoff sim` with
+the bench of commit e259878, two runs side by side at a load average of 7 to 8 on 8 cores:
+449 s at ss, 479 s at tt, 472 s at ff (7 min 38 s to 8 min 9 s of wall time for the whole
+`signoff sim`; about 790 s at tt and ff on commit 781594d at a load average of 11). The
+reference's 11 input cycles and the kick run's 30 (27 before the layout by count) hold about
+1,400 BSIM-CMG instances at a 1 ps step; the noise table takes under a second. Earlier, with
+the 27-cycle kick run, by hand with GNU `time` of the whole bench at a load average of about
+14: tt 510 s of CPU, ss 505 s, ff 601 s. 12 kicked waves are the fewest that give every
+chain node two kicks of each parity.
 
 Figures (schematic, estimates; "Random jitter: an estimate from .noise and edge
-sensitivities" has the table): rms_estimate_ps 0.860 at tt, 1.276 at ss (the row's 1 ps
-missed; signoff/pending), 0.671 at ff, by hand at the recorded lock positions; 0.960 at tt
-through `signoff sim` at the cover.
+sensitivities" has the tables): under `signoff sim` at the cover (141 / 213), commit
+e259878, rms_estimate_ps 1.611 at ss (the row's 1 ps missed; signoff/pending), 0.957 at tt,
+0.670 at ff; by hand at the recorded ss lock positions (11 / 57) 1.289.
 
 ## dd_offset (benches/dd_offset.tcl)
 The duty detector's offset under mismatch, before trim (the specification's row: 2 % of duty

@@ -45,8 +45,15 @@ Three ngspice runs (the run folder's ref/, noise/ and kick/):
    crossing relative to the wave's input edge and its 20-80% time W (on its own swing) are
    read from the last two whole waves, one of each parity (DE's or DO's rising and falling
    edges).
-2. **kick/**, the same deck for 27 input cycles: 6 to settle, 2 unkicked, 12 kicked, 2
-   unkicked and 5 for the last kicked wave to reach CKOUT. In each kicked wave every third
+2. **kick/**, the same deck, its waves laid out by count from the reference's crossings
+   (tadlo.rj wave_layout): 2 unkicked waves, 12 kicked and 2 unkicked, where no read
+   unkicked wave may have, at any node of its chain, an edge of a kicked wave or of one of the
+   first 6 (not settled) immediately before or after its own: its chain's previous and next
+   waves, and at a node of both chains (the XOR's output and the buffer) the other chain's
+   nearest edges (failure note "rj: at ss with the lines at the cover, the kick run had not
+   settled"). Waves between are run and not read. At every corner and code run so far the
+   layout is waves 7 and 8 unkicked, 10 to 21 kicked, 23 and 24 unkicked, and the run lasts 5
+   cycles more for the last of them to reach CKOUT: 30 input cycles. In each kicked wave every third
    node of each chain (positions i = e mod 3 in the e-th kicked wave; the front, from rcv to PH, is shared by both
    chains and kicked once) takes a Gaussian current pulse (sigma 1 ps, from a B-source, which
    sets no breakpoint) of about 10 mV on its capacitance (0.02 fC; 0.05 fC on S2, X and
@@ -58,7 +65,11 @@ Three ngspice runs (the run folder's ref/, noise/ and kick/):
    node (72 at tt, 54 at ss, 88 at ff and under signoff, counting the XOR's and obuf's nodes once for each chain) four kicks,
    two of each parity; the coarse stages' classes gather 4 (the even line at ss, two
    stages) to 20 kicks, 56 (ss) to 128 (tt) over all classes, which the shape pools.
-3. **Reading.** A node's shift in a wave is its crossing less the wave's input edge less the
+3. **Reading.** At a node of both chains (the XOR's output and the buffer) each chain's
+   crossing must be its own: one that the other chain also reads (their edges there within
+   25 ps, as with lines at fixed codes that leave CKOUT's duty far from half) fails the bench
+   (failure note "rj: both chains read one edge at the XOR's output"). A node's shift in a
+   wave is its crossing less the wave's input edge less the
    same in the unkicked waves of that parity (the mean of those before and after the kicks;
    if they differ by more than 0.05 ps the run has not settled and the bench fails). A kick's
    contribution is the shift of the unkicked node two positions after it less that of the
@@ -151,11 +162,40 @@ each the worse of its two kinds (from DE's or DO's rising and falling edges). Th
 is that of the worst kind: rj_rcv_ps, rj_div2_ps, rj_line_e_ps, rj_line_o_ps, rj_xor_ps,
 rj_obuf_ps (the rms of each block's devices), rj_thermal_ps and rj_flicker_ps; also
 rj_rise_ps, rj_fall_ps, rj_kind_E0_ps .. rj_kind_O1_ps, closure_worst_ps, kick_samples,
-devices, analysis_seconds. `scripts/plot_rj.py RUN ... OUT.png` draws the breakdown of the
+devices, analysis_seconds. rj.json holds, for each kind, each block's and each chain node's
+variance (a node's: the devices whose noise enters it; they add up to the kind's total).
+`scripts/plot_rj.py RUN ... OUT.png` draws the breakdown of the
 worst kind by block and source from runs' rj.json.
 
-## Results (schematic, by hand)
-Bench rj (its deck starting from all nodes at 0 with the supply ramped),
+## Results (schematic)
+**Through signoff**, the bench of commit e259878 (the kick run laid out by count, 30 input
+cycles; the check that each chain reads its own edges), `signoff sim signoff/tadlo.toml rj
+--corner C --out build/signoff/tadlo.sim.rj.C`
+for C = ss, tt, ff, run folders build/signoff/tadlo.sim.rj.C/spec/rj/C, 20 December 2026;
+both lines at the cover (141 / 213). ps rms, estimates; per block thermal / flicker of the
+worst kind (as in the table below); closure the worst kicked wave's.
+
+| corner | rms_estimate_ps | rising / falling | worst kind | rcv | div2 | even line | odd line | xor | obuf | thermal | flicker | closure | analysis / wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | **1.611** (missed) | 1.611 / 1.553 | E0 | 0.289 / 0.006 | 0.484 / 0.011 | 1.312 / 0.056 | - | 0.732 / 0.026 | 0.127 / 0.005 | 1.610 | 0.063 | 0.069 | 449 s / 7 min 38 s |
+| tt | **0.957** (met) | 0.943 / 0.957 | O0 | 0.203 / 0.004 | 0.174 / 0.005 | - | 0.831 / 0.044 | 0.381 / 0.014 | 0.075 / 0.003 | 0.956 | 0.047 | 0.042 | 479 s / 8 min 9 s |
+| ff | **0.670** (met) | 0.656 / 0.670 | O0 | 0.142 / 0.003 | 0.125 / 0.003 | - | 0.588 / 0.030 | 0.251 / 0.009 | 0.054 / 0.002 | 0.669 | 0.032 | 0.034 | 472 s / 8 min 3 s |
+
+analysis: the three ngspice runs' own analysis time (the bench's analysis_seconds); wall: the
+whole `signoff sim`, two runs side by side on a machine at a load average of 7 to 8 on 8
+cores. The same runs on commit 781594d (the bench without that check) gave the same figures
+to the last digit printed, at 489, 782 and 798 s of analysis on a machine loaded to 11. The largest nodes (rj.json's split of the
+worst kind): ss X 0.73 ps (21% of the variance), the even mixer's S2 0.67 (17%), div2's SB
+0.43, the tap's NAND2 A9 0.42, and the even line's 20 coarse stage nodes about 0.21 each
+(0.90 ps together); tt X 0.38 (16%), the odd mixer's S2 0.28 (8%); ff X 0.25, S2 0.20. At ss
+the cover puts ten coarse stages in the even line's path and fourteen in the odd's
+(stage 0 to the main tap), where the recorded lock has two and five: by hand at the recorded positions (11 / 57, run folder
+build/run/rj_ss, the same bench) ss reads **1.289 ps** (rising, E0; falling 1.244; rcv
+0.299, div2 0.499, even line 1.009, xor 0.540, obuf 0.115; analysis 426 s), within 0.013 ps of
+the earlier bench's 1.276 below. At tt and ff the figures agree with the earlier bench's
+within 0.004 ps (tt through signoff 0.960, ff by hand at 141 / 213 0.671).
+
+**Earlier, by hand.** Bench rj (its deck starting from all nodes at 0 with the supply ramped),
 `tclsh benches/rj.tcl -corner C -dir build/run/rj_C -jobs 1` with the bench and
 measurement code of commit 747dd4d (later commits changed the bench's -jobs default, its
 comments, one line of the printout and the reference's length check, not a figure), 20 December 2026, on a machine that other runs kept loaded (load average about 14 on 8 cores), at the
@@ -179,8 +219,8 @@ before a later trial emptied it; positions at the cover, 141 / 213): **0.960 ps*
 "row random_jitter, met on the schematic" at tt; rising / falling 0.947 / 0.960, worst kind
 O1, rcv 0.200, div2 0.178, odd line 0.834, xor 0.381, obuf 0.076, thermal 0.958, flicker
 0.047; 492 s of CPU. The cover reads 0.10 ps above the tt lock codes (0.860 ps), as the
-argument for it expects. ss and ff were not run through signoff: there the cover puts 141 /
-213 in the lines, and at ss that is more stages than its lock (11 / 57).
+argument for it expects. At ss that bench with the lines at the cover gave no figure (failure
+note "rj: at ss with the lines at the cover, the kick run had not settled").
 
 At ss the largest terms of the rising edges (each node's devices, rms): the mixer's S2
 node 0.68 ps (28% of the variance; S2 carries 2.8 fF x cfac and is slow on purpose:
@@ -192,8 +232,11 @@ slow or lightly loaded nodes; the band's ends hardly matter.
 
 ![random jitter estimate by block and source](../plots/jitter_by_source.png)
 
-Drawn by `python3 scripts/plot_rj.py build/run/rj_tt build/run/rj_ss build/run/rj_ff
-docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
+Drawn by `make docs-plots PLOT=rj RUN="build/signoff/tadlo.sim.rj.tt/spec/rj/tt
+build/signoff/tadlo.sim.rj.ss/spec/rj/ss build/signoff/tadlo.sim.rj.ff/spec/rj/ff"
+COMMIT=e259878` (scripts/plot_rj.py) from the signoff runs of the first table (estimates,
+schematic, the lines at the cover). The figure drawn before it was of the earlier runs by
+hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
 
 ## Open problems
 - The nodes other than the coarse stages have two kicks a parity, fitted to the stage's
@@ -202,13 +245,24 @@ docs/plots/jitter_by_source.png` from the runs above (estimates, schematic).
   fit that also shifted the shape in u gave 2.59 ps (its two-point fits put a kick on the
   shape's tail and blew up), so that fit was dropped ("Attempts at the row random_jitter").
   More kicked waves would settle it at about 1.3 times the cost for 18.
-- The bench costs 8.2 to 10 core-minutes a corner here, above the 8 aimed at; most of it is
-  the kick run's 27 input cycles of about 1,400 BSIM-CMG instances.
-- Under signoff the lines sit at the cover (141 / 213) at every corner. At ss there the bench
-  fails: its unkicked waves before and after the kicks differ by 0.195 ps, above the 0.05 ps
-  allowed (by hand, `-positions 141,213`, run folder build/run/rj_ss_cover; failure note "rj:
-  at ss with the lines at the cover, the kick run had not settled"), so signoff's ss run of
-  bench rj gives no figure. Only tt was run through `signoff sim`.
+- The bench's three ngspice runs take 449 to 479 s of analysis a corner (7.5 to 8 core-minutes;
+  about 790 s at a load average of 11), most of it the kick run's 30 input cycles of about
+  1,400 BSIM-CMG instances (27 before the layout).
+- Under signoff the lines sit at the cover (141 / 213) at every corner, and at ss that is
+  ten and fourteen coarse stages in the paths where the recorded lock has two and five: 1.611 ps
+  against 1.289 ps at the recorded positions. A bound per corner (the bench finding its own
+  corner's lock positions, as bench line does for its skew part) would read lower at ss, but
+  depends on which period the even search locks at; not built. At the lock positions the ss
+  figure still misses (design attempts in "Attempts at the row random_jitter").
+- The cover bounds the coarse stages in the path, not CKOUT's duty: at ss, 141 / 213 leave
+  a low time of about 50 ps of 208, so the XOR's output is still moving when the next edge
+  comes (0.73 ps there against 0.54 ps at the ss lock positions, where the odd line's edge
+  comes 112 ps after the even one's). A cover that keeps the odd line half a period after the
+  even one at the bench's own corner is not built.
+- In a kicked wave a kick on a node of both chains (the XOR's output and the buffer) may lie
+  inside the other chain's edge there and be read into that chain's samples (at ss with the
+  cover, chain O's kicks on X up to 2 W after its crossing reach chain E's next edge 50 ps
+  later); the layout keeps this out of the unkicked references only.
 - Not included: the code drivers', the replica's and the phase detector's noise (the last two
   reach the output through the even loop below its bandwidth), the supply's noise, and the
   body effect of stacked devices in the noise table.

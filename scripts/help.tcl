@@ -22,7 +22,7 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             a static library and the shared object its tests load
   make plots                the line bench at tt over 17 positions and its delay-per-code plot,
                             build/plots/delay_per_code_tt.png
-  make docs-plots PLOT=lock|delay|stair RUN=FOLDER COMMIT=C
+  make docs-plots PLOT=lock|delay|stair|rj RUN=FOLDER COMMIT=C
                             a figure of the docs into docs/plots/ from the run folder RUN (bench
                             loop's at a corner, or a line bench run; stair: bench loop's or
                             model's calibration staircase at a corner) made on commit C, both

@@ -262,7 +262,7 @@ running runs' simulated time against their stop time from ngspice's log, and the
 each, estimated from the wall time so far. Their exit status stays signoff's.
 
 `make loop` and `make plots` write only under build/. A figure of the docs goes into
-docs/plots/ only from `make docs-plots PLOT=lock|delay|stair RUN=FOLDER COMMIT=C`, which names the
+docs/plots/ only from `make docs-plots PLOT=lock|delay|stair|rj RUN=FOLDER COMMIT=C`, which names the
 run folder and the commit it was made on in the figure's title (e.g. `make docs-plots
 PLOT=lock RUN=build/signoff/tadlo/spec/loop/tt COMMIT=dfb2b86` in a clone of that commit after
 its `.ci/run`). `make` alone prints every target.

@@ -4,17 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {div2: static divide-by-2, a differential master-slave toggle flip-flop, 48 transistors.
-Clock: PHB = NAND(CK, RF) (MPC1 nfin=3, MPC2 nfin=1, MNC1/MNC2 nfin=4), PH = not PHB (MPC3/MNC3
-nfin=3). RF low (reset) holds PH low: master open, slave holding.
-Reset synchroniser: RSTB acts on the clock only through RF, taken at a falling edge of CK.
-Stage A: B = not(RSTB and (CK or BN)), BN = not B (MNA1-3, MPA1-3, MPA4/MNA4, nfin=1): RSTB low
-sets B = 1 at once; with RSTB high B falls while CK is high and holds.
-Stage R: RF = not(B or (CK and RFB)), RFB = not RF (MNB1-3, MPB3, MPB4/MNB4 nfin=1; MPB1/MPB2
-nfin=2): B = 1 clears RF at once; with B = 0 RF rises while CK is low, one gate after CK's
-fall, sized to be high within the 42 ps low phase of an 80% input at ss. So a release
-while CK is high cannot open PH in mid-cycle: PHB first falls at a rising edge of CK.
-MPC2 is nfin=1: it only holds PHB high in reset.
+T {div2: static divide-by-2, a differential master-slave toggle flip-flop, 53 transistors.
+Clock: PHB = not(RFB or (CK and RF)): pull-down MNC1 (CK) / MNC2 (RF) in series (nfin=4) and
+MNR (RFB, nfin=1); pull-up MPS (RFB, nfin=6) in series with MPC1 (CK, nfin=3). PH = not PHB
+(MPC3/MNC3 nfin=3). With RF = 1 PHB = not CK; RF low (reset) holds PHB low and PH high:
+master closed, slave writing the master.
+Reset synchroniser on CKB = not CK (MPI/MNI nfin=1): RSTB acts on the clock only through
+RF, taken at a rising edge of CK.
+Stage A: B = not(RSTB and (CKB or BN)), BN = not B (MNA1-3, MPA1-3, MPA4/MNA4, nfin=1): RSTB
+low sets B = 1 at once; with RSTB high B falls while CK is low and holds while CK is high.
+Stage R: RF = not(B or (CKB and RFB)), RFB = not RF (MNB1-3, MPB3, MPB4 nfin=1; MPB1/MPB2
+nfin=3, MNB4 nfin=2): B = 1 clears RF at once; with B = 0 RF rises and RFB falls while CK is
+high, sized to be done within the 41 ps high phase of a 20% input at ss. So the reset's
+release lets PHB first rise at a falling edge of CK: the first low phase is an ordinary one.
+Master force: MPM (nfin=2, gate RSTB) pulls MB high in reset, so M = 0 and the writers
+write SB = 1, S = 0 (E = 0, O = 1); MPMD (always off) puts the same drain on M. With the
+master at the reset state, no writer joins the header or footer node to a node it must flip.
 Master, open while PH is low: nmos passes MNW1 (O to M) and MNW2 (E to MB), nfin=2, gate PHB,
 write a plain cross-coupled pair MPK1/MNK1/MPK2/MNK2 (nfin=1): the pull-down through a pass
 wins over an nfin=1 pmos, and the pair restores the high side to vdd.
@@ -28,7 +33,7 @@ together at every rising edge of CK. Toggle feedback: M from O, MB from E.
 Reset: MPR (nfin=2, gate RSTB) pulls SB high at once: S = 0, E = 0, O = 1. MPRD (always off)
 puts the same drain on S. MPD/MND (nfin=1) on O copy div4's clock input on E: equal loads on E and O.
 Sizes: the nfin=7 footer (its gate PH comes one inverter after PHB) and the output pmos/nmos
-ratio set E's and O's rising and falling delays equal within 0.5 ps at tt, ss and ff.} -1500 -300 0 0 0.3 0.3 {}
+ratio set E's and O's rising and falling delays equal within 0.5 ps at tt and ff.} -1500 -300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=RSTB}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=E}
@@ -38,11 +43,11 @@ C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
 C {sym/pfet.sym} 0 0 0 0 {name=MPC1 model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=PHB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=CK}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=NP}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sym/pfet.sym} 240 0 0 0 {name=MPC2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=PHB}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=RF}
+C {sym/pfet.sym} 240 0 0 0 {name=MPS model=pmos_lvt l=20n nfin=6}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l5 lab=NP}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l6 lab=RFB}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l8 lab=VDD}
 C {sym/nfet.sym} 480 0 0 0 {name=MNC1 model=nmos_lvt l=20n nfin=4}
@@ -247,7 +252,7 @@ C {devices/lab_pin.sym} 260 530 0 1 {name=l205 lab=B}
 C {devices/lab_pin.sym} 220 560 0 0 {name=l206 lab=BN}
 C {devices/lab_pin.sym} 260 560 0 1 {name=l207 lab=VDD}
 C {sym/pfet.sym} 240 680 0 0 {name=MPA2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 220 680 0 0 {name=l208 lab=CK}
+C {devices/lab_pin.sym} 220 680 0 0 {name=l208 lab=CKB}
 C {devices/lab_pin.sym} 260 710 0 1 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 260 680 0 1 {name=l210 lab=VDD}
 N 260 590 260 620 {lab=YA}
@@ -258,7 +263,7 @@ C {devices/lab_pin.sym} 500 530 0 1 {name=l212 lab=B}
 C {devices/lab_pin.sym} 460 560 0 0 {name=l213 lab=RSTB}
 C {devices/lab_pin.sym} 500 560 0 1 {name=l214 lab=VSS}
 C {sym/nfet.sym} 480 680 0 0 {name=MNA2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 460 680 0 0 {name=l215 lab=CK}
+C {devices/lab_pin.sym} 460 680 0 0 {name=l215 lab=CKB}
 C {devices/lab_pin.sym} 500 710 0 1 {name=l216 lab=VSS}
 C {devices/lab_pin.sym} 500 680 0 1 {name=l217 lab=VSS}
 C {sym/nfet.sym} 720 680 0 0 {name=MNA3 model=nmos_lvt l=20n nfin=1}
@@ -280,11 +285,11 @@ C {devices/lab_pin.sym} 1220 530 0 1 {name=l226 lab=BN}
 C {devices/lab_pin.sym} 1180 560 0 0 {name=l227 lab=B}
 C {devices/lab_pin.sym} 1220 590 0 1 {name=l228 lab=VSS}
 C {devices/lab_pin.sym} 1220 560 0 1 {name=l229 lab=VSS}
-C {sym/pfet.sym} 1440 560 0 0 {name=MPB2 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1440 560 0 0 {name=MPB2 model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1460 530 0 1 {name=l230 lab=RF}
-C {devices/lab_pin.sym} 1420 560 0 0 {name=l231 lab=CK}
+C {devices/lab_pin.sym} 1420 560 0 0 {name=l231 lab=CKB}
 C {devices/lab_pin.sym} 1460 560 0 1 {name=l232 lab=VDD}
-C {sym/pfet.sym} 1440 680 0 0 {name=MPB1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1440 680 0 0 {name=MPB1 model=pmos_lvt l=20n nfin=3}
 C {devices/lab_pin.sym} 1420 680 0 0 {name=l233 lab=B}
 C {devices/lab_pin.sym} 1460 710 0 1 {name=l234 lab=VDD}
 C {devices/lab_pin.sym} 1460 680 0 1 {name=l235 lab=VDD}
@@ -304,7 +309,7 @@ C {devices/lab_pin.sym} 1940 590 0 1 {name=l242 lab=VSS}
 C {devices/lab_pin.sym} 1940 560 0 1 {name=l243 lab=VSS}
 C {sym/nfet.sym} 2160 560 0 0 {name=MNB2 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2180 530 0 1 {name=l244 lab=RF}
-C {devices/lab_pin.sym} 2140 560 0 0 {name=l245 lab=CK}
+C {devices/lab_pin.sym} 2140 560 0 0 {name=l245 lab=CKB}
 C {devices/lab_pin.sym} 2180 560 0 1 {name=l246 lab=VSS}
 C {sym/nfet.sym} 2160 680 0 0 {name=MNB3 model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2140 680 0 0 {name=l247 lab=RFB}
@@ -318,7 +323,7 @@ C {devices/lab_pin.sym} 2420 530 0 1 {name=l251 lab=RFB}
 C {devices/lab_pin.sym} 2380 560 0 0 {name=l252 lab=RF}
 C {devices/lab_pin.sym} 2420 590 0 1 {name=l253 lab=VDD}
 C {devices/lab_pin.sym} 2420 560 0 1 {name=l254 lab=VDD}
-C {sym/nfet.sym} 2640 560 0 0 {name=MNB4 model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 2640 560 0 0 {name=MNB4 model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 2660 530 0 1 {name=l255 lab=RFB}
 C {devices/lab_pin.sym} 2620 560 0 0 {name=l256 lab=RF}
 C {devices/lab_pin.sym} 2660 590 0 1 {name=l257 lab=VSS}
@@ -347,3 +352,34 @@ C {devices/lab_pin.sym} 1200 1110 0 0 {name=l272 lab=VSS}
 C {devices/capa.sym} 1320 1080 0 0 {name=CW22 value=\{cwire\} m=1}
 C {devices/lab_pin.sym} 1320 1050 0 0 {name=l273 lab=XB}
 C {devices/lab_pin.sym} 1320 1110 0 0 {name=l274 lab=VSS}
+C {sym/nfet.sym} 0 1320 0 0 {name=MNR model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l275 lab=PHB}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l276 lab=RFB}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l277 lab=VSS}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l278 lab=VSS}
+C {sym/pfet.sym} 240 1320 0 0 {name=MPI model=pmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 260 1290 0 1 {name=l279 lab=CKB}
+C {devices/lab_pin.sym} 220 1320 0 0 {name=l280 lab=CK}
+C {devices/lab_pin.sym} 260 1350 0 1 {name=l281 lab=VDD}
+C {devices/lab_pin.sym} 260 1320 0 1 {name=l282 lab=VDD}
+C {sym/nfet.sym} 480 1320 0 0 {name=MNI model=nmos_lvt l=20n nfin=1}
+C {devices/lab_pin.sym} 500 1290 0 1 {name=l283 lab=CKB}
+C {devices/lab_pin.sym} 460 1320 0 0 {name=l284 lab=CK}
+C {devices/lab_pin.sym} 500 1350 0 1 {name=l285 lab=VSS}
+C {devices/lab_pin.sym} 500 1320 0 1 {name=l286 lab=VSS}
+C {sym/pfet.sym} 720 1320 0 0 {name=MPM model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 740 1290 0 1 {name=l287 lab=MB}
+C {devices/lab_pin.sym} 700 1320 0 0 {name=l288 lab=RSTB}
+C {devices/lab_pin.sym} 740 1350 0 1 {name=l289 lab=VDD}
+C {devices/lab_pin.sym} 740 1320 0 1 {name=l290 lab=VDD}
+C {sym/pfet.sym} 960 1320 0 0 {name=MPMD model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 980 1290 0 1 {name=l291 lab=M}
+C {devices/lab_pin.sym} 940 1320 0 0 {name=l292 lab=VDD}
+C {devices/lab_pin.sym} 980 1350 0 1 {name=l293 lab=VDD}
+C {devices/lab_pin.sym} 980 1320 0 1 {name=l294 lab=VDD}
+C {devices/capa.sym} 1200 1320 0 0 {name=CW23 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1200 1290 0 0 {name=l295 lab=NP}
+C {devices/lab_pin.sym} 1200 1350 0 0 {name=l296 lab=VSS}
+C {devices/capa.sym} 1320 1320 0 0 {name=CW24 value=\{cwire\} m=1}
+C {devices/lab_pin.sym} 1320 1290 0 0 {name=l297 lab=CKB}
+C {devices/lab_pin.sym} 1320 1350 0 0 {name=l298 lab=VSS}

@@ -81,3 +81,8 @@ at tt, 205.0 / 202.8 ps at ss). The deck's limit, T - 2 ps, counts it: release_f
 glitch; the change that would remove it is a reset that leaves the slave writing (PH high,
 the master held at the reset state, RF taken at a rising edge of CK so that the first low
 phase after the release is an ordinary one), not made here.
+
+Since fixed: the reset now leaves the slave writing a master held at the reset state, and RF
+is taken at a rising edge of CK (failure note "div2: the first edge after the reset's release
+came up to 5.6 ps late"); the release still cannot open PH in mid-cycle: PHB first rises at a
+falling edge of CK and first falls at the rising edge after it.

@@ -83,11 +83,13 @@ reset"): one RSTB for div2 and div4 rising at eight phases of the 4.8 GHz input 
 duty, div4 clocked by the real E. Q's shortest pulse over its first high, low and high
 pulses after the release is 821.7 ps at tt, 818.9 ps at ss and 823.8 ps at ff at every
 phase and both duties (min_q_pulse_ps_*; 8 T = 1,666.7 ps), and Q moves at most 0.84 mV
-before the edge of E that makes its first rise (q_runt_mv_*). div2 takes RSTB at a falling
-edge of CK and its first E edge comes at a rising edge after that, so E's first rise comes after
-a CK low phase and a clock-to-output delay at least: at the eight phases, 111 ps (tt), 122 ps
-(ss) and 104 ps (ff) after RSTB at the earliest (80% input duty, k = 5; from the run logs'
-first E crossings). div4's release thus falls well away from the edge of E that it sees first.
+before the edge of E that makes its first rise (q_runt_mv_*). Those figures are of the cells
+of 4c3c33e. div2 now takes RSTB through a synchroniser on CKB, so its master first opens at a
+falling edge of CK after the release and E's first rise comes at the rising edge after that:
+on div2's cells of commit c783ef9 E's first edge comes 264 ps (tt), 272 ps (ss) and 258 ps
+(ff) after RSTB at the earliest (div2's page, "Release from reset"), and Q's pulses in the
+same deck are unchanged (821.66 / 818.85 / 823.84 ps). div4's release thus falls well away
+from the edge of E that it sees first.
 
 ## Limits and open points
 - Q's delay from E (57 ps rising at tt) is not matched to anything; the logic samples the

@@ -6,13 +6,21 @@
 #
 # In its run folder (the flow's WORK_HOME) it runs, from a clean start,
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk         (synthesis to GDS)
+#   python3 -m tadlo.flowpower RUN_DIR LIB...                         (the activity's VCD)
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk run RUN_SCRIPT=flow/report.tcl
 # on tadlo_ctrl with tadlo_dec (rtl/; the d_cosim wrapper is not read), 600 MHz, synthesis
 # at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
-# corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. Then tadlo.flowreport
-# prints, parsed from the flow's reports: clock_mhz, setup_slack_ns and hold_slack_ns (the
-# worse of slow and fast), route_violations, power_mw (typical corner, vectorless) and
-# cell_area_um2; then, from the final design's own timing at slow and fast, the latest and
+# corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. tadlo.flowpower
+# replays a locked, tracking run of the RTL (bench logic's lock case at 4.8 GHz and 50% duty,
+# run on 512 CLK8 edges after lock) on the final netlist under Icarus, checks the netlist's
+# outputs against the RTL's at every edge, and writes the VCD of its tracking window; LIB...
+# are the flow's typical Liberty files (TC_NLDM_LIB_FILES, from the flow's make). Then
+# tadlo.flowreport prints, parsed from the flow's reports: clock_mhz, setup_slack_ns and
+# hold_slack_ns (the worse of slow and fast), route_violations (the detailed router's own,
+# route_drc_violations, plus the router's checker run afresh on the final design with the
+# filler cells, final_drc_violations, plus check_antennas's, antenna_violations), power_mw
+# (typical corner, from the VCD's activity) beside power_vectorless_mw (the same corner,
+# OpenSTA's default activity), cell_area_um2 and flip_flops; then, from the final design's own timing at slow and fast, the latest and
 # earliest arrival of the codes and PRE / INT / CMP at the ports after CLK8's edge at the
 # clk8 port (out_arrival_max_slow_ps and so on), the skew between the code bits
 # (code_skew_slow_ps, code_skew_fast_ps, code_skew_ps), the clock's latency to pd_s1 and the
@@ -57,6 +65,14 @@ proc step {name cmd log} {
     }
 }
 step "synthesis to GDS" $make [file join $dir flow.log]
+# The typical Liberty files, as the flow lists them.
+if {[catch {exec {*}$make print-TC_NLDM_LIB_FILES 2>@1} vars]
+        || ![regexp -line {^TC_NLDM_LIB_FILES: (.+)$} $vars -> libs]} {
+    puts stderr "flow: the flow's TC_NLDM_LIB_FILES could not be read"
+    exit 1
+}
+step "switching activity" [concat [list python3 -m tadlo.flowpower $dir] $libs] \
+    [file join $dir activity.log]
 step "final report" [concat $make run RUN_SCRIPT=[file join $root flow report.tcl]] \
     [file join $dir report.log]
 

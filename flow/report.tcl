@@ -101,7 +101,84 @@ foreach corner {slow fast} {
     set l [get_property [lindex [get_property [lindex $pes 0] points] end] arrival]
     puts $fh [format "latency pd_s1 %s %.4f" $corner $l]
 }
+# The routed layout's checks on the final design, after the filler and decap cells went in
+# (the kit sets no density fill, so 6_final.odb is the routed design with those cells): the
+# router's checker run afresh on the whole die, and check_antennas by the technology LEF's
+# rules. The checker works in tiles of 7 GCells and also reports markers at its tiles' edges
+# that are not there: each marker of the whole-die run is checked again in a box of
+# DRC_BOX_UM centred on it, which puts it inside a tile, and counts when that run reports a
+# marker of the same type on the same layer touching it. The line gives both counts; a
+# report that can't be written or read fails.
+set DRC_BOX_UM 4.0
+proc drc_markers {file} {
+    if {![file exists $file]} { error "report.tcl: the router's checker wrote no $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set out {}
+    set type ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*violation type:\s*(.+?)\s*$} $line -> type]} { continue }
+        if {[regexp {^\s*srcs:} $line] || [string trim $line] eq ""} { continue }
+        if {[regexp {^\s*bbox = \(([-0-9.]+), ([-0-9.]+)\) - \(([-0-9.]+), ([-0-9.]+)\) on Layer (\S+)\s*$} \
+                 $line -> x1 y1 x2 y2 layer]} {
+            if {$type eq ""} { error "report.tcl: $file: a bbox with no violation type" }
+            lappend out [list $type $layer $x1 $y1 $x2 $y2]
+            set type ""
+            continue
+        }
+        error "report.tcl: $file: unparsed line '$line'"
+    }
+    if {$type ne ""} { error "report.tcl: $file: a violation with no bbox" }
+    return $out
+}
+set drc_rpt [file join $::env(REPORTS_DIR) 7_drc_final.rpt]
+file delete -force $drc_rpt
+drt::check_drc -output_file $drc_rpt
+set raw [drc_markers $drc_rpt]
+set dbu [[ord::get_db_block] getDefUnits]
+set n_conf 0
+set i 0
+foreach m $raw {
+    lassign $m type layer x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+    set h [expr {$DRC_BOX_UM / 2.0}]
+    set box [list [expr {round(($cx - $h) * $dbu)}] [expr {round(($cy - $h) * $dbu)}] \
+                  [expr {round(($cx + $h) * $dbu)}] [expr {round(($cy + $h) * $dbu)}]]
+    set again [file join $::env(REPORTS_DIR) 7_drc_final_marker[incr i].rpt]
+    file delete -force $again
+    drt::check_drc -output_file $again -box $box
+    foreach n [drc_markers $again] {
+        lassign $n t2 l2 a1 b1 a2 b2
+        if {$t2 eq $type && $l2 eq $layer && $a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} {
+            incr n_conf
+            break
+        }
+    }
+}
+puts $fh "drc final $n_conf of [llength $raw] [rel_path $drc_rpt]"
+puts $fh "registers [llength [all_registers -cells]]"
+set ant_rpt [file join $::env(REPORTS_DIR) 7_antennas.log]
+set n_ant [check_antennas -report_file $ant_rpt]
+if {![string is integer -strict $n_ant]} { error "report.tcl: check_antennas returned '$n_ant'" }
+puts $fh "antenna nets $n_ant [rel_path $ant_rpt]"
 puts $fh "power corner typical"
+close $fh
+report_power -corner typical >> $out
+
+# Power from switching activity: the VCD of the routed netlist replaying a locked, tracking
+# run of the RTL (tadlo.flowpower, run by benches/flow.tcl before this script; its
+# description in activity/activity.json). Every pin it names is annotated; the rest are
+# propagated. The annotation's coverage is reported for the parser to judge.
+set act_dir [file join $::env(WORK_HOME) activity]
+set vcd [file join $act_dir activity.vcd]
+if {![file exists $vcd]} { error "report.tcl: no activity VCD $vcd" }
+read_vcd -scope tb_activity/dut $vcd
+set fh [open $out a]
+puts $fh "activity vcd [rel_path $vcd]"
+puts $fh "activity annotation"
+close $fh
+report_activity_annotation >> $out
+set fh [open $out a]
+puts $fh "power activity corner typical"
 close $fh
 report_power -corner typical >> $out
 puts "report.tcl: wrote $out"

@@ -66,30 +66,72 @@ def _number(text: str, what: str) -> float:
 
 
 _POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
+# Section heads of 7_tadlo.rpt: each begins a block that runs to the next head.
+SECTIONS = {"power corner typical": "power", "activity annotation": "annotation",
+            "power activity corner typical": "power_activity"}
+MIN_ANNOTATED = 0.95    # the VCD must set the activity of this share of the pins, at least
+_DRC = re.compile(r"^drc final (\d+) of (\d+) (\S+)$")
+_ANTENNA = re.compile(r"^antenna nets (\d+) (\S+)$")
+_VCD = re.compile(r"^activity vcd (\S+)$")
+_ANNOT = re.compile(r"^([a-z_]+)\s+(\d+)$")
+
+
+def _total_power(line: str, n: int, what: str):
+    """The total (W) of a power table's Total row, or None when the line is not one."""
+    m = _POWER_TOTAL.match(line)
+    if m:
+        cols = [_number(m.group(i), f"line {n}: {what}") for i in range(1, 5)]
+        return cols[3]
+    if line.split()[0] == "Total":
+        raise FlowReportError(f"line {n}: garbled Total row: {line!r}")
+    return None
 
 
 def parse_tadlo_report(text: str) -> dict:
     """7_tadlo.rpt -> {'period_ps': {clock: ps}, 'setup': {corner: ps}, 'hold': {corner: ps},
-    'arrival': {(group, corner, kind): ps}, 'power_w': W at the typical corner}."""
+    'arrival': {(group, corner, kind): ps}, 'latency': {corner: ps}, 'drc': (confirmed, raw),
+    'antenna': nets, 'power_w': W at the typical corner (vectorless), 'power_activity_w': W
+    there from the VCD, 'annotation': {origin: pins}, 'vcd': path}."""
     period, slack = {}, {"setup": {}, "hold": {}}
     arrival = {}
     latency = {}
-    power = None
-    in_power = False
+    power = {"power": None, "power_activity": None}
+    annotation = {}
+    drc = antenna = vcd = registers = None
+    section = None
+    seen = set()
     for n, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
         f = line.split()
-        if in_power:
-            m = _POWER_TOTAL.match(line)
-            if m:
-                if power is not None:
+        if line in SECTIONS:
+            section = SECTIONS[line]
+            if section in seen:
+                raise FlowReportError(f"line {n}: section {line!r} twice")
+            seen.add(section)
+            continue
+        m = _VCD.match(line)
+        if m:
+            if vcd is not None:
+                raise FlowReportError(f"line {n}: a second activity vcd line")
+            vcd = m.group(1)
+            section = None
+            continue
+        if section in ("power", "power_activity"):
+            t = _total_power(line, n, "total power")
+            if t is not None:
+                if power[section] is not None:
                     raise FlowReportError(f"line {n}: a second Total row")
-                cols = [_number(m.group(i), f"line {n}: total power") for i in range(1, 5)]
-                power = cols[3]
-            elif f[0] == "Total":
-                raise FlowReportError(f"line {n}: garbled Total row: {line!r}")
+                power[section] = t
+            continue
+        if section == "annotation":
+            m = _ANNOT.match(line)
+            if not m:
+                raise FlowReportError(f"line {n}: garbled annotation line: {line!r}")
+            if m.group(1) in annotation:
+                raise FlowReportError(f"line {n}: annotation {m.group(1)} twice")
+            annotation[m.group(1)] = int(m.group(2))
             continue
         if f[0] == "clock":
             if len(f) != 4 or f[2] != "period_ps":
@@ -122,8 +164,30 @@ def parse_tadlo_report(text: str) -> dict:
             if f[2] in latency:
                 raise FlowReportError(f"line {n}: pd_s1 latency at {f[2]} twice")
             latency[f[2]] = _number(f[3], f"line {n}: latency")
-        elif line == "power corner typical":
-            in_power = True
+        elif f[0] == "drc":
+            m = _DRC.match(line)
+            if not m:
+                raise FlowReportError(f"line {n}: garbled drc line: {line!r}")
+            if drc is not None:
+                raise FlowReportError(f"line {n}: a second drc line")
+            drc = (int(m.group(1)), int(m.group(2)))
+            if drc[0] > drc[1]:
+                raise FlowReportError(f"line {n}: {drc[0]} markers confirmed of {drc[1]}")
+        elif f[0] == "registers":
+            if len(f) != 2 or not f[1].isdigit():
+                raise FlowReportError(f"line {n}: garbled registers line: {line!r}")
+            if registers is not None:
+                raise FlowReportError(f"line {n}: a second registers line")
+            registers = int(f[1])
+            if registers < 1:
+                raise FlowReportError(f"line {n}: no register in the design")
+        elif f[0] == "antenna":
+            m = _ANTENNA.match(line)
+            if not m:
+                raise FlowReportError(f"line {n}: garbled antenna line: {line!r}")
+            if antenna is not None:
+                raise FlowReportError(f"line {n}: a second antenna line")
+            antenna = int(m.group(1))
         else:
             raise FlowReportError(f"line {n}: unknown line: {line!r}")
     if len(period) != 1:
@@ -145,10 +209,26 @@ def parse_tadlo_report(text: str) -> dict:
             raise FlowReportError(f"no pd_s1 latency at {c}")
         if latency[c] <= 0:
             raise FlowReportError(f"pd_s1 latency at {c} is {latency[c]} ps")
-    if power is None:
-        raise FlowReportError("no Total row of the typical corner's power report")
-    if power <= 0:
-        raise FlowReportError(f"typical power {power} W is not positive")
+    if drc is None:
+        raise FlowReportError("no drc line (the router's checker on the final design)")
+    if antenna is None:
+        raise FlowReportError("no antenna line (check_antennas on the final design)")
+    if registers is None:
+        raise FlowReportError("no registers line")
+    for sec, what in (("power", "the typical corner's vectorless"),
+                      ("power_activity", "the typical corner's activity")):
+        if power[sec] is None:
+            raise FlowReportError(f"no Total row of {what} power report")
+        if power[sec] <= 0:
+            raise FlowReportError(f"{what} power {power[sec]} W is not positive")
+    if vcd is None:
+        raise FlowReportError("no activity vcd line")
+    if "vcd" not in annotation or "unannotated" not in annotation:
+        raise FlowReportError(f"the activity annotation has no vcd or unannotated count: {annotation}")
+    pins = sum(annotation.values())
+    if pins <= 0 or annotation["vcd"] < MIN_ANNOTATED * pins:
+        raise FlowReportError(f"the VCD annotated {annotation['vcd']} of {pins} pins, under "
+                              f"{MIN_ANNOTATED:.0%}")
     (p,) = period.values()
     if p <= 0:
         raise FlowReportError(f"clock period {p} ps is not positive")
@@ -156,7 +236,10 @@ def parse_tadlo_report(text: str) -> dict:
         if a >= p:
             raise FlowReportError(f"{' '.join(key)} arrival {a} ps is beyond the period {p} ps")
     return {"period_ps": period, "setup": slack["setup"], "hold": slack["hold"],
-            "arrival": arrival, "latency": latency, "power_w": power}
+            "arrival": arrival, "latency": latency, "drc": drc, "antenna": antenna,
+            "registers": registers,
+            "power_w": power["power"], "power_activity_w": power["power_activity"],
+            "annotation": annotation, "vcd": vcd}
 
 
 def _metric(metrics: dict, key: str, where: str) -> float:
@@ -198,14 +281,22 @@ def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
     viol = _metric(route_metrics, "detailedroute__route__drc_errors", "5_2_route.json")
     if viol < 0 or viol != int(viol):
         raise FlowReportError(f"route violations {viol} is not a count")
+    pins = sum(r["annotation"].values())
     a = r["arrival"]
     out = {
         "clock_mhz": 1e6 / period_ps,
         "setup_slack_ns": setup_ps / 1000.0,
         "hold_slack_ns": hold_ps / 1000.0,
-        "route_violations": int(viol),
-        "power_mw": r["power_w"] * 1000.0,
+        "route_violations": int(viol) + r["drc"][0] + r["antenna"],
+        "route_drc_violations": int(viol),
+        "final_drc_violations": r["drc"][0],
+        "final_drc_markers": r["drc"][1],
+        "antenna_violations": r["antenna"],
+        "power_mw": r["power_activity_w"] * 1000.0,
+        "power_vectorless_mw": r["power_w"] * 1000.0,
+        "activity_annotated_pct": 100.0 * r["annotation"]["vcd"] / pins,
         "cell_area_um2": area,
+        "flip_flops": r["registers"],
     }
     for c in CORNERS:
         out[f"out_arrival_max_{c}_ps"] = max(a[(g, c, "max")] for g in GROUPS)
@@ -230,7 +321,19 @@ def run_figures(run_dir) -> dict:
         text = rpt.read_text()
     except FileNotFoundError:
         raise FlowReportError(f"missing {rpt}") from None
-    return figures(text, _load_json(logs / "6_report.json"), _load_json(logs / "5_2_route.json"))
+    out = figures(text, _load_json(logs / "6_report.json"), _load_json(logs / "5_2_route.json"))
+    act = _load_json(run / "activity" / "activity.json")
+    win = _metric(act, "window_ns", "activity.json")
+    if win <= 0:
+        raise FlowReportError(f"activity.json: window {win} ns is not positive")
+    if not isinstance(act.get("vcd"), str) or not _vcd_path(text).endswith(act["vcd"]):
+        raise FlowReportError(f"activity.json names the VCD {act.get('vcd')!r}, the report another")
+    out["activity_window_ns"] = win
+    return out
+
+
+def _vcd_path(text: str) -> str:
+    return parse_tadlo_report(text)["vcd"]
 
 
 FORMATS = {
@@ -238,8 +341,16 @@ FORMATS = {
     "setup_slack_ns": "{:.4f}",
     "hold_slack_ns": "{:.4f}",
     "route_violations": "{:d}",
+    "route_drc_violations": "{:d}",
+    "final_drc_violations": "{:d}",
+    "final_drc_markers": "{:d}",
+    "antenna_violations": "{:d}",
     "power_mw": "{:.4f}",
+    "power_vectorless_mw": "{:.4f}",
+    "activity_annotated_pct": "{:.2f}",
     "cell_area_um2": "{:.3f}",
+    "flip_flops": "{:d}",
+    "activity_window_ns": "{:.3f}",
     "out_arrival_max_slow_ps": "{:.2f}",
     "out_arrival_min_slow_ps": "{:.2f}",
     "out_arrival_max_fast_ps": "{:.2f}",

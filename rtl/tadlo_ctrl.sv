@@ -239,11 +239,18 @@ module tadlo_ctrl #(
     // The clears, in their synchroniser's bit order.
     localparam int X_LOLE = 0, X_LOLO = 1, X_SATE = 2, X_SATO = 3, X_ERR = 4, X_LOWR = 5, NX = 6;
 
-    localparam int VW  = $clog2((KE > KO ? KE : KO) + 1) + 2;   // vote counters, signed
-    localparam int RW  = $clog2((LRE > LRO ? LRE : LRO) + 1);   // run counters 0 .. LR
-    localparam int HW  = $clog2(OS);                            // HALF step, up to OS/2
+    // Each register is as wide as its values need; the vote's function (track) works in the
+    // wider VW and RW, and its results are kept in these widths.
+    localparam int VW  = $clog2((KE > KO ? KE : KO) + 1) + 2;   // a vote's sum, signed, -K .. K
+    localparam int VWE = $clog2(KE) + 1;    // the even vote counter as kept: -(KE-1) .. KE-1
+    localparam int VWO = $clog2(KO) + 1;    // the odd one: -(KO-1) .. KO-1
+    localparam int RW  = $clog2((LRE > LRO ? LRE : LRO) + 1);   // a run count, 0 .. LR
+    localparam int RWE = $clog2(LRE + 1);   // the even run counter as kept, 0 .. LRE
+    localparam int RWO = $clog2(LRO + 1);   // the odd one, 0 .. LRO
+    localparam int HW  = $clog2(OS);        // the odd HALF step, OS/2 down to 1
+    localparam int HWE = 4;                 // the even HALF step, 8 down to 1
     localparam int TW  = $clog2(NTO + 1);                       // time-out counter
-    localparam logic [HW-1:0] HS_E0 = HW'(8);                   // even HALF starts at -8
+    localparam logic [HWE-1:0] HS_E0 = HWE'(8);                 // even HALF starts at -8
     localparam logic [HW-1:0] HS_O0 = HW'(OS / 2);              // odd HALF starts at -OS/2
 
     // ---------------------------------------------------------------- state
@@ -264,15 +271,15 @@ module tadlo_ctrl #(
         logic                 o_up;
         logic                 e_rev;    // FINE: one reversal seen (the even loop needs two)
         logic                 e_rst;    // COARSE: the search restarted from P = 0 (once)
-        logic [HW-1:0]        e_hs;     // HALF: size of the next move
+        logic [HWE-1:0]       e_hs;     // HALF: size of the next move
         logic [HW-1:0]        o_hs;
         logic [1:0]           eph;      // even decision slot: 0, 1, 2 (decision at 2)
         logic [1:0]           dph;      // duty sequence phase (D_*)
         logic                 o_fresh;  // the INT behind the next duty decision began after the transfer
-        logic signed [VW-1:0] ve;       // TRACK vote counters
-        logic signed [VW-1:0] vo;
-        logic [RW-1:0]        re;       // TRACK: equal votes in a row
-        logic [RW-1:0]        ro;
+        logic signed [VWE-1:0] ve;      // TRACK vote counters
+        logic signed [VWO-1:0] vo;
+        logic [RWE-1:0]       re;       // TRACK: equal votes in a row
+        logic [RWO-1:0]       ro;
         logic                 e_lv;     // TRACK: the last vote
         logic                 o_lv;
         logic                 lock_e;
@@ -347,7 +354,7 @@ module tadlo_ctrl #(
     } moves_t;
 
     function automatic moves_t moves(input logic [8:0] pe, input logic [8:0] po,
-                                     input logic [HW-1:0] ehs, input logic [HW-1:0] ohs);
+                                     input logic [HWE-1:0] ehs, input logic [HW-1:0] ohs);
         logic [NMV-1:0][8:0]  mv;
         logic [NMV-1:0]       clip, eend, oend;
         logic [NMV-1:0][8:0]  omd, omz, omu;
@@ -356,7 +363,7 @@ module tadlo_ctrl #(
         logic [9:0]           m;
         for (int i = 0; i < NMV; i++) begin
             d = (i == 1) ? 12'sd1 : (i == 2) ? -12'sd1 : (i == 3) ? 12'sd16 :
-                (i == 4) ? hs12(ehs) : (i == 5) ? -hs12(ehs) : 12'sd0;
+                (i == 4) ? $signed(12'(ehs)) : (i == 5) ? -$signed(12'(ehs)) : 12'sd0;
             m = movep(pe, d);
             mv[i]   = (i == 6) ? 9'd0 : m[8:0];
             clip[i] = (i == 6) ? 1'b0 : m[9];
@@ -493,7 +500,7 @@ module tadlo_ctrl #(
                         de = pl ? MV_DNHS : MV_UPHS;
                         req_e = 1'b1;
                         n.e_hs = c.e_hs >> 1;
-                        if (c.e_hs == HW'(1)) begin
+                        if (c.e_hs == HWE'(1)) begin
                             n.em = M_TRACK;  n.lock_e = 1'b1;  n.ve = '0;  n.re = '0;
                             n.seq = S_XFER;
                             set_lowr = c.e_rst;        // locked by the search from 0
@@ -512,10 +519,11 @@ module tadlo_ctrl #(
                         end
                     end
                     M_TRACK: begin
-                        t = track(c.ve, c.re, c.e_lv, c.lock_e, pl, VW'(KE), RW'(LRE), RW'(2 * KE));
+                        t = track(VW'($signed(c.ve)), RW'(c.re), c.e_lv, c.lock_e, pl, VW'(KE), RW'(LRE),
+                                  RW'(2 * KE));
                         de = t.up ? MV_UP1 : t.dn ? MV_DN1 : MV_HOLD;
                         req_e = t.up || t.dn;
-                        n.ve = t.v;  n.re = t.r;  n.e_lv = t.lv;  n.lock_e = t.lock;
+                        n.ve = VWE'(t.v);  n.re = RWE'(t.r);  n.e_lv = t.lv;  n.lock_e = t.lock;
                         set_lole = t.lol;
                     end
                     default: ;
@@ -573,10 +581,11 @@ module tadlo_ctrl #(
                             end
                         end
                         M_TRACK: begin
-                            t = track(c.vo, c.ro, c.o_lv, c.lock_o, dh, VW'(KO), RW'(LRO), RW'(2 * KO));
+                            t = track(VW'($signed(c.vo)), RW'(c.ro), c.o_lv, c.lock_o, dh, VW'(KO), RW'(LRO),
+                                      RW'(2 * KO));
                             dodd = t.up ? MV_UP1 : t.dn ? MV_DN1 : MV_HOLD;
                             req_o = t.up || t.dn;
-                            n.vo = t.v;  n.ro = t.r;  n.o_lv = t.lv;  n.lock_o = t.lock;
+                            n.vo = VWO'(t.v);  n.ro = RWO'(t.r);  n.o_lv = t.lv;  n.lock_o = t.lock;
                             set_lolo = t.lol;
                         end
                         default: ;

@@ -1,9 +1,9 @@
 """Tests of tadlo.flowreport on report snippets with known answers (tests/cases/flow_*).
 
-The snippets are those of a flow run of the controller here: 7_tadlo.rpt as flow/report.tcl
-writes it, and the keys of the flow's 6_report.json and 5_2_route.json that are read. The
-arrival and latency lines of 7_tadlo.rpt come from another run: flow/report.tcl on a scratch
-run's clock-tree stage (4_cts.odb with placement parasitics, on the current RTL).
+The snippets are those of bench flow's run `signoff sim signoff/tadlo.toml flow --corner tt` on
+commit 470d6e8 (run folder build/signoff/tadlo.sim.flow/spec/flow/tt): 7_tadlo.rpt as
+flow/report.tcl wrote it, the keys of the flow's 6_report.json and 5_2_route.json that are read,
+and tadlo.flowpower's activity.json.
 """
 
 import json
@@ -21,6 +21,7 @@ ROOT = pathlib.Path(__file__).parents[1]
 RPT = (CASES / "flow_7_tadlo.rpt").read_text()
 FINAL = json.loads((CASES / "flow_6_report.json").read_text())
 ROUTE = json.loads((CASES / "flow_5_2_route.json").read_text())
+ACT = json.loads((CASES / "flow_activity.json").read_text())
 
 
 def swap(text, a, b):
@@ -34,104 +35,156 @@ def swap(text, a, b):
 def test_known_answer():
     f = fr.figures(RPT, FINAL, ROUTE)
     assert f["clock_mhz"] == pytest.approx(1e6 / 1666.0, abs=1e-9)        # 600.24 MHz
-    assert f["setup_slack_ns"] == pytest.approx(-0.5447728, abs=1e-9)      # ps -> ns
-    assert f["hold_slack_ns"] == pytest.approx(0.0217766, abs=1e-9)
+    assert f["setup_slack_ns"] == pytest.approx(0.0754050, abs=1e-9)       # ps -> ns, slow's
+    assert f["hold_slack_ns"] == pytest.approx(0.0175236, abs=1e-9)        # fast's
     assert f["route_violations"] == 0
-    assert f["power_mw"] == pytest.approx(1.17, abs=1e-9)                  # W -> mW
-    assert f["cell_area_um2"] == pytest.approx(176.389, abs=1e-9)
-    assert f["out_arrival_max_slow_ps"] == pytest.approx(183.8049, abs=1e-9)   # code's, above duty's
-    assert f["out_arrival_min_slow_ps"] == pytest.approx(145.8514, abs=1e-9)   # code's, below duty's
-    assert f["out_arrival_max_fast_ps"] == pytest.approx(98.9107, abs=1e-9)
-    assert f["out_arrival_min_fast_ps"] == pytest.approx(80.3139, abs=1e-9)
-    assert f["code_skew_slow_ps"] == pytest.approx(183.8049 - 145.8514, abs=1e-9)
-    assert f["code_skew_fast_ps"] == pytest.approx(98.9107 - 80.3139, abs=1e-9)
-    assert f["code_skew_ps"] == pytest.approx(37.9535, abs=1e-9)               # slow's
-    assert f["pd_s1_latency_slow_ps"] == pytest.approx(81.4637, abs=1e-9)
-    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(183.8049 - 81.4637, abs=1e-9)
-    assert f["out_after_pd_s1_fast_ps"] == pytest.approx(98.9107 - 46.5172, abs=1e-9)
+    assert f["route_drc_violations"] == 0
+    assert f["final_drc_violations"] == 0
+    assert f["final_drc_markers"] == 18
+    assert f["antenna_violations"] == 0
+    assert f["power_mw"] == pytest.approx(0.380, abs=1e-9)                 # from the VCD, W -> mW
+    assert f["power_vectorless_mw"] == pytest.approx(0.527, abs=1e-9)
+    assert f["activity_annotated_pct"] == pytest.approx(100.0, abs=1e-9)
+    assert f["cell_area_um2"] == pytest.approx(398.938, abs=1e-9)
+    assert f["flip_flops"] == 215
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(202.7436, abs=1e-9)   # code's, above duty's
+    assert f["out_arrival_min_slow_ps"] == pytest.approx(149.8219, abs=1e-9)   # code's, below duty's
+    assert f["out_arrival_max_fast_ps"] == pytest.approx(108.8404, abs=1e-9)
+    assert f["out_arrival_min_fast_ps"] == pytest.approx(83.1212, abs=1e-9)
+    assert f["code_skew_slow_ps"] == pytest.approx(202.7436 - 149.8219, abs=1e-9)
+    assert f["code_skew_fast_ps"] == pytest.approx(108.8404 - 83.1212, abs=1e-9)
+    assert f["code_skew_ps"] == pytest.approx(52.9217, abs=1e-9)               # slow's
+    assert f["pd_s1_latency_slow_ps"] == pytest.approx(98.1485, abs=1e-9)
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(202.7436 - 98.1485, abs=1e-9)
+    assert f["out_after_pd_s1_fast_ps"] == pytest.approx(108.8404 - 57.6114, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
 def test_arrival_worst_group_and_corner_either_order(order):
     # The duty group made the latest and the earliest at slow, and the fast corner's code
     # skew made the larger, in both orders of the lines: each figure follows the values.
-    text = RPT.replace("arrival duty slow max 178.1265 cmp 3", "arrival duty slow max 190.5000 cmp 3")
-    text = text.replace("arrival duty slow min 146.2434 intg 3", "arrival duty slow min 140.2500 intg 3")
-    text = text.replace("arrival code fast min 80.3139 fe[9] 80", "arrival code fast min 30.0000 fe[9] 80")
+    text = RPT.replace("arrival duty slow max 182.4069 cmp 3", "arrival duty slow max 210.5000 cmp 3")
+    text = text.replace("arrival duty slow min 150.8405 pre 3", "arrival duty slow min 140.2500 pre 3")
+    text = text.replace("arrival code fast min 83.1212 ce[20] 80", "arrival code fast min 30.0000 ce[20] 80")
     if order == "swapped":
-        text = swap(text, "arrival code slow max 183.8049 co[6] 80", "arrival duty slow max 190.5000 cmp 3")
-        text = swap(text, "arrival code slow min 145.8514 fo[2] 80", "arrival duty slow min 140.2500 intg 3")
-        text = swap(text, "arrival code slow max 183.8049 co[6] 80", "arrival code fast min 30.0000 fe[9] 80")
+        text = swap(text, "arrival code slow max 202.7436 fe[15] 80", "arrival duty slow max 210.5000 cmp 3")
+        text = swap(text, "arrival code slow min 149.8219 ce[9] 80", "arrival duty slow min 140.2500 pre 3")
+        text = swap(text, "arrival code slow max 202.7436 fe[15] 80", "arrival code fast min 30.0000 ce[20] 80")
     f = fr.figures(text, FINAL, ROUTE)
-    assert f["out_arrival_max_slow_ps"] == pytest.approx(190.5, abs=1e-9)
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(210.5, abs=1e-9)
     assert f["out_arrival_min_slow_ps"] == pytest.approx(140.25, abs=1e-9)
-    assert f["code_skew_slow_ps"] == pytest.approx(183.8049 - 145.8514, abs=1e-9)  # codes only
-    assert f["code_skew_fast_ps"] == pytest.approx(98.9107 - 30.0, abs=1e-9)
-    assert f["code_skew_ps"] == pytest.approx(68.9107, abs=1e-9)                   # fast's now
-    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(190.5 - 81.4637, abs=1e-9)
+    assert f["code_skew_slow_ps"] == pytest.approx(202.7436 - 149.8219, abs=1e-9)  # codes only
+    assert f["code_skew_fast_ps"] == pytest.approx(108.8404 - 30.0, abs=1e-9)
+    assert f["code_skew_ps"] == pytest.approx(78.8404, abs=1e-9)                   # fast's now
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(210.5 - 98.1485, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
 def test_worst_corner_either_order(order):
     # Setup is worst at slow and hold at fast here; give the other corner the worse value
     # too, in both orders of the lines, and the minimum must follow the values.
-    text = RPT.replace("slack setup fast 467.3092", "slack setup fast -600.0000")
-    text = text.replace("slack hold slow 71.5663", "slack hold slow 10.0000")
+    text = RPT.replace("slack setup fast 128.7711", "slack setup fast -600.0000")
+    text = text.replace("slack hold slow 55.8448", "slack hold slow 10.0000")
     final = dict(FINAL, finish__timing__setup__ws=-600.0, finish__timing__hold__ws=10.0)
     if order == "swapped":
-        text = swap(text, "slack setup slow -544.7728", "slack setup fast -600.0000")
-        text = swap(text, "slack hold slow 10.0000", "slack hold fast 21.7766")
+        text = swap(text, "slack setup slow 75.4050", "slack setup fast -600.0000")
+        text = swap(text, "slack hold slow 10.0000", "slack hold fast 17.5236")
     f = fr.figures(text, final, ROUTE)
     assert f["setup_slack_ns"] == pytest.approx(-0.6, abs=1e-9)
     assert f["hold_slack_ns"] == pytest.approx(0.010, abs=1e-9)
 
 
-def test_positive_slacks_and_violations():
-    text = RPT.replace("-544.7728", "12.5000")
+def test_violations_of_every_kind_add_up():
+    # 3 left by the router, 2 of the checker's markers confirmed, 4 antenna nets: 9, each
+    # kind reported beside the sum (unequal counts, so a swapped field shows).
+    text = RPT.replace("drc final 0 of 18", "drc final 2 of 18")
+    text = text.replace("antenna nets 0 ", "antenna nets 4 ")
+    f = fr.figures(text, FINAL, dict(ROUTE, detailedroute__route__drc_errors=3))
+    assert f["route_violations"] == 9
+    assert (f["route_drc_violations"], f["final_drc_violations"], f["antenna_violations"]) == (3, 2, 4)
+    assert f["final_drc_markers"] == 18
+
+
+def test_positive_slacks():
+    text = RPT.replace("slack setup slow 75.4050", "slack setup slow 12.5000")
     final = dict(FINAL, finish__timing__setup__ws=12.5)
-    f = fr.figures(text, final, dict(ROUTE, detailedroute__route__drc_errors=3))
+    f = fr.figures(text, final, ROUTE)
     assert f["setup_slack_ns"] == pytest.approx(0.0125, abs=1e-9)
-    assert f["route_violations"] == 3
+
+
+def test_power_sections_not_swapped():
+    # The two power tables differ: power_mw is the activity's (the second), the vectorless
+    # figure the first; with the totals changed each figure follows its own section.
+    text = RPT.replace("Total                  3.17e-04   2.07e-04   3.14e-06   5.27e-04 100.0%",
+                       "Total                  3.17e-04   2.07e-04   3.14e-06   9.00e-04 100.0%")
+    f = fr.figures(text, FINAL, ROUTE)
+    assert f["power_vectorless_mw"] == pytest.approx(0.9, abs=1e-9)
+    assert f["power_mw"] == pytest.approx(0.380, abs=1e-9)
 
 
 @pytest.mark.parametrize("old,new", [
-    ("slack hold fast 21.7766\n", ""),                                   # a corner missing
-    ("slack setup slow -544.7728", "slack setup slow"),                  # value missing
-    ("slack setup slow -544.7728", "slack setup slow -544.7x"),          # garbled number
-    ("slack setup slow -544.7728", "slack setup slow nan"),              # not finite
-    ("slack setup slow -544.7728", "slack setup typical -544.7728"),     # unknown corner
-    ("slack hold fast 21.7766", "slack hold fast 1e30"),                 # nothing timed
-    ("slack hold fast 21.7766", "slack hold slow 21.7766"),              # a corner twice
+    ("slack hold fast 17.5236\n", ""),                                   # a corner missing
+    ("slack setup slow 75.4050", "slack setup slow"),                    # value missing
+    ("slack setup slow 75.4050", "slack setup slow 75.4x"),              # garbled number
+    ("slack setup slow 75.4050", "slack setup slow nan"),                # not finite
+    ("slack setup slow 75.4050", "slack setup typical 75.4050"),         # unknown corner
+    ("slack hold fast 17.5236", "slack hold fast 1e30"),                 # nothing timed
+    ("slack hold fast 17.5236", "slack hold slow 17.5236"),              # a corner twice
     ("clock clk8 period_ps 1666.0000\n", ""),                            # no clock
     ("clock clk8 period_ps 1666.0000", "clock clk8 period_ps 0"),        # zero period
-    ("Total                  6.79e-04", "Total                  x"),      # garbled total
-    ("Total                  6.79e-04   4.94e-04   1.33e-07   1.17e-03 100.0%\n", ""),
-    ("power corner typical\n", ""),                                      # no power section
+    ("Total                  3.17e-04", "Total                  x"),      # garbled total
+    ("Total                  3.17e-04   2.07e-04   3.14e-06   5.27e-04 100.0%\n", ""),
+    ("Total                  2.77e-04   9.86e-05   4.03e-06   3.80e-04 100.0%\n", ""),
+    ("power corner typical\n", ""),                                      # no vectorless section
+    ("power activity corner typical\n", ""),                             # no activity section
     ("# Tadlo flow report", "Tadlo flow report"),                        # stray line
-    ("arrival code slow max 183.8049 co[6] 80\n", ""),                   # an arrival missing
-    ("arrival duty fast min 80.5511 intg 3\n", ""),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8x co[6] 80"),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max nan co[6] 80"),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 co[6]"),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 cmp 80"),   # wrong group
-    ("arrival duty slow max 178.1265 cmp 3", "arrival duty slow max 178.1265 ce[0] 3"),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 183.8049 co[6] 0"),  # none timed
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow latest 183.8049 co[6] 80"),
-    ("arrival code slow max 183.8049 co[6] 80", "arrival codes slow max 183.8049 co[6] 80"),
-    ("arrival code fast min 80.3139 fe[9] 80", "arrival code slow min 80.3139 fe[9] 80"),   # twice
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 140.0000 co[6] 80"),  # max < min
-    ("arrival code fast min 80.3139 fe[9] 80", "arrival code fast min -5.0000 fe[9] 80"),   # negative
-    ("arrival code slow max 183.8049 co[6] 80", "arrival code slow max 1700.0000 co[6] 80"),  # > period
-    ("latency pd_s1 slow 81.4637\n", ""),                                # a latency missing
-    ("latency pd_s1 slow 81.4637", "latency pd_s1 slow 81.4x"),
-    ("latency pd_s1 slow 81.4637", "latency pd_s2 slow 81.4637"),
-    ("latency pd_s1 fast 46.5172", "latency pd_s1 slow 46.5172"),        # twice
-    ("latency pd_s1 fast 46.5172", "latency pd_s1 fast 0"),
+    ("arrival code slow max 202.7436 fe[15] 80\n", ""),                  # an arrival missing
+    ("arrival duty fast min 84.6108 intg 3\n", ""),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7x fe[15] 80"),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max nan fe[15] 80"),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 fe[15]"),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 cmp 80"),   # wrong group
+    ("arrival duty slow max 182.4069 cmp 3", "arrival duty slow max 182.4069 ce[0] 3"),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 fe[15] 0"),  # none timed
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow latest 202.7436 fe[15] 80"),
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival codes slow max 202.7436 fe[15] 80"),
+    ("arrival code fast min 83.1212 ce[20] 80", "arrival code slow min 83.1212 ce[20] 80"),    # twice
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 140.0000 fe[15] 80"),  # max < min
+    ("arrival code fast min 83.1212 ce[20] 80", "arrival code fast min -5.0000 ce[20] 80"),    # negative
+    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 1700.0000 fe[15] 80"), # > period
+    ("latency pd_s1 slow 98.1485\n", ""),                                # a latency missing
+    ("latency pd_s1 slow 98.1485", "latency pd_s1 slow 98.1x"),
+    ("latency pd_s1 slow 98.1485", "latency pd_s2 slow 98.1485"),
+    ("latency pd_s1 fast 57.6114", "latency pd_s1 slow 57.6114"),        # twice
+    ("latency pd_s1 fast 57.6114", "latency pd_s1 fast 0"),
+    ("drc final 0 of 18", "drc final 0"),                                # the raw count missing
+    ("drc final 0 of 18", "drc final x of 18"),
+    ("drc final 0 of 18", "drc final 19 of 18"),                         # more confirmed than found
+    ("drc final 0 of 18 build", "drc final 0 of 18\ndrc final 0 of 18 build"),   # twice
+    ("registers 215\n", ""),                                             # no register count
+    ("registers 215", "registers 0"),
+    ("registers 215", "registers 2x5"),
+    ("antenna nets 0 ", "antenna nets x "),
+    ("activity vcd build", "activity vcd"),                              # no path
+    ("activity vcd build/signoff/tadlo.sim.flow/spec/flow/tt/activity/activity.vcd\n", ""),
+    ("vcd         12311", "vcd         12x11"),                         # garbled annotation
+    ("vcd         12311", "user        12311"),                         # no vcd count
+    ("unannotated     0", "unannotated   700"),                         # under 95% annotated
+    ("unannotated     0\n", ""),                                         # no unannotated count
+    ("unannotated     0", "unannotated     0\nvcd 3"),                   # a count twice
 ])
 def test_garbled_report_fails(old, new):
     assert old in RPT
     with pytest.raises(fr.FlowReportError):
-        fr.figures(RPT.replace(old, new), FINAL, ROUTE)
+        fr.figures(RPT.replace(old, new, 1), FINAL, ROUTE)
+
+
+def test_missing_checks_fail():
+    # Each check of the routed layout is needed: a report without the drc or antenna line.
+    for prefix in ("drc final", "antenna nets"):
+        text = "\n".join(l for l in RPT.splitlines() if not l.startswith(prefix)) + "\n"
+        with pytest.raises(fr.FlowReportError):
+            fr.figures(text, FINAL, ROUTE)
 
 
 def test_empty_report_fails():
@@ -158,22 +211,25 @@ def test_bad_route_metric_fails(route):
 def test_disagreement_with_flow_fails():
     # A report that timed something else (no derate, another SDC) than the flow did.
     with pytest.raises(fr.FlowReportError):
-        fr.figures(RPT, dict(FINAL, finish__timing__setup__ws=-445.9), ROUTE)
+        fr.figures(RPT, dict(FINAL, finish__timing__setup__ws=65.4), ROUTE)
     with pytest.raises(fr.FlowReportError):
         fr.figures(RPT, dict(FINAL, finish__timing__hold__ws=25.15), ROUTE)
 
 
-def make_run(tmp_path, rpt=True, final=True, route=True):
+def make_run(tmp_path, rpt=True, final=True, route=True, act=True):
     rep = tmp_path.joinpath("reports", *fr.DESIGN_PATH)
     log = tmp_path.joinpath("logs", *fr.DESIGN_PATH)
     rep.mkdir(parents=True)
     log.mkdir(parents=True)
+    tmp_path.joinpath("activity").mkdir()
     if rpt:
         shutil.copy(CASES / "flow_7_tadlo.rpt", rep / "7_tadlo.rpt")
     if final:
         shutil.copy(CASES / "flow_6_report.json", log / "6_report.json")
     if route:
         shutil.copy(CASES / "flow_5_2_route.json", log / "5_2_route.json")
+    if act:
+        shutil.copy(CASES / "flow_activity.json", tmp_path / "activity" / "activity.json")
     return tmp_path
 
 
@@ -186,17 +242,22 @@ def test_cli_prints_figures(tmp_path):
     p = cli(make_run(tmp_path))
     assert p.returncode == 0, p.stderr
     lines = dict(l.split(" = ") for l in p.stdout.splitlines())
-    assert lines == {"clock_mhz": "600.24", "setup_slack_ns": "-0.5448", "hold_slack_ns": "0.0218",
-                     "route_violations": "0", "power_mw": "1.1700", "cell_area_um2": "176.389",
-                     "out_arrival_max_slow_ps": "183.80", "out_arrival_min_slow_ps": "145.85",
-                     "out_arrival_max_fast_ps": "98.91", "out_arrival_min_fast_ps": "80.31",
-                     "code_skew_slow_ps": "37.95", "code_skew_fast_ps": "18.60",
-                     "code_skew_ps": "37.95", "pd_s1_latency_slow_ps": "81.46",
-                     "pd_s1_latency_fast_ps": "46.52", "out_after_pd_s1_slow_ps": "102.34",
-                     "out_after_pd_s1_fast_ps": "52.39"}
+    assert lines == {"clock_mhz": "600.24", "setup_slack_ns": "0.0754", "hold_slack_ns": "0.0175",
+                     "route_violations": "0", "route_drc_violations": "0",
+                     "final_drc_violations": "0", "final_drc_markers": "18",
+                     "antenna_violations": "0", "power_mw": "0.3800",
+                     "power_vectorless_mw": "0.5270", "activity_annotated_pct": "100.00",
+                     "cell_area_um2": "398.938", "flip_flops": "215",
+                     "activity_window_ns": "826.666",
+                     "out_arrival_max_slow_ps": "202.74", "out_arrival_min_slow_ps": "149.82",
+                     "out_arrival_max_fast_ps": "108.84", "out_arrival_min_fast_ps": "83.12",
+                     "code_skew_slow_ps": "52.92", "code_skew_fast_ps": "25.72",
+                     "code_skew_ps": "52.92", "pd_s1_latency_slow_ps": "98.15",
+                     "pd_s1_latency_fast_ps": "57.61", "out_after_pd_s1_slow_ps": "104.60",
+                     "out_after_pd_s1_fast_ps": "51.23"}
 
 
-@pytest.mark.parametrize("missing", ["rpt", "final", "route"])
+@pytest.mark.parametrize("missing", ["rpt", "final", "route", "act"])
 def test_cli_missing_file_fails(tmp_path, missing):
     p = cli(make_run(tmp_path, **{missing: False}))
     assert p.returncode == 2
@@ -207,5 +268,17 @@ def test_cli_missing_file_fails(tmp_path, missing):
 def test_cli_garbled_json_fails(tmp_path):
     run = make_run(tmp_path)
     run.joinpath("logs", *fr.DESIGN_PATH, "6_report.json").write_text("{ not json")
+    p = cli(run)
+    assert p.returncode == 2 and p.stdout == ""
+
+
+@pytest.mark.parametrize("change", [{"window_ns": 0}, {"window_ns": "826"}, {"vcd": "other/a.vcd"},
+                                    {"vcd": None}])
+def test_cli_bad_activity_description_fails(tmp_path, change):
+    run = make_run(tmp_path)
+    act = dict(ACT, **change)
+    if change.get("vcd", 1) is None:
+        del act["vcd"]
+    run.joinpath("activity", "activity.json").write_text(json.dumps(act))
     p = cli(run)
     assert p.returncode == 2 and p.stdout == ""

@@ -14,21 +14,40 @@ flops of the reset synchroniser are reset by rst_n, every other flop by their ou
 no latch, no initial block and no delay outside the wrapper. `verilator --lint-only -Wall
 rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv --top-module tadlo_ctrl` gives no
 warning. A generic yosys synthesis (`read_slang`, `proc`, `check -assert`, `synth -flatten`,
-as bench logic runs it) gives 210 flip-flops (204 at CLK8's rising edge with reset to 0, 151
-of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2509 generic cells
-(bench logic's run folder build/run/logic, the version with the restart from P = 0).
+as bench logic runs it) gives 208 flip-flops (202 at CLK8's rising edge with reset to 0, 149
+of them with an enable; 5 with reset to 1; dd_s1 at the falling edge) and 2505 generic cells
+(`signoff sim signoff/tadlo.toml logic --corner tt` on commit d79f3ce, run folder
+build/signoff/tadlo.sim.logic/spec/logic/tt; 210 flip-flops and 2509 cells before the registers
+were trimmed to their values' widths, below).
 
-The ASAP7 flow (`signoff sim signoff/tadlo.toml flow`, run folder
-build/signoff/tadlo.sim.flow/spec/flow/tt, commit 9c474e1, the restart from P = 0 and the SDC
-with the reach from ESTART; layout, the routed design with its extracted parasitics):
-clock_mhz 600.24, setup slack +0.0754 ns at the slow corner (+0.129 fast), hold slack
-+0.0175 ns at the fast corner (+0.056 slow), 0 route violations, power 0.527 mW (typical,
-vectorless), 398.94 um2 of standard cells. The outputs at the ports, from the clk8 port:
-149.8 to 202.7 ps at the slow corner, 83.1 to 108.8 ps at the fast (the latest fe[15]); after
-pd_s1's clock (98.1 ps slow, 57.6 ps fast) at most 104.6 and 51.2 ps, against the SDC's 180
-ps; the code bits' skew 52.9 ps slow, 25.7 ps fast. The margins table below keeps the earlier
-run's 107.4 and 54.6 ps (commit faf7ca6), 2.8 and 3.4 ps above these. About 10 minutes of
-wall time on 2 cores.
+The ASAP7 flow (`signoff sim signoff/tadlo.toml flow --corner tt`, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
+parasitics; the bench and its figures: the benches page, "flow"), on the controller alone
+(top tadlo_ctrl):
+
+| | commit 470d6e8 | commit d79f3ce (registers trimmed) |
+|---|---|---|
+| clock | 600.24 MHz | 600.24 MHz |
+| setup slack, slow / fast | +75.4 / +128.8 ps | +71.1 / +125.7 ps |
+| hold slack, fast / slow | +17.5 / +55.8 ps | +17.0 / +55.1 ps |
+| violations: router / final checker (its markers, none confirmed) / antenna | 0 / 0 (18) / 0 | 0 / 0 (38) / 0 |
+| power at typical, from the VCD of a locked, tracking run | 0.380 mW | 0.380 mW |
+| power at typical, vectorless (OpenSTA's default activity) | 0.527 mW | 0.559 mW |
+| standard-cell area | 398.938 um2 | 388.994 um2 |
+| flip-flops | 215 | 208 |
+| outputs after pd_s1's clock, slow / fast (SDC: 180 ps) | 104.6 / 51.2 ps | 108.9 / 54.3 ps |
+| code bits' skew, slow / fast | 52.9 / 25.7 ps | 57.5 / 28.5 ps |
+
+The VCD is the routed netlist's replay of bench logic's case "lock from reset 4.8 GHz 50%" run
+on 512 CLK8 edges after lock, over its last 496 periods in tracking; the netlist's outputs
+equal the RTL's at every edge (tadlo.flowpower). The run of d79f3ce's outputs after pd_s1's
+clock lie 1.5 ps above the margins table's 107.4 ps at slow (commit faf7ca6) and 0.3 ps below
+its 54.6 at fast: the table's margins at ss and tt are 1.5 ps smaller than it shows. 16 and
+21 minutes of wall time on 2 cores of a loaded machine. docs/plots/logic_layout.png is the
+routed layout of d79f3ce's run (`signoff sim`'s run folder, moved to
+build/run/flow_after_d79f3ce/spec/flow/tt, the name its caption gives), drawn from the run's
+6_final.gds by `$PYTHON_EXE scripts/plot_layout.py build/run/flow_after_d79f3ce/spec/flow/tt
+d79f3ce docs/plots/logic_layout.png` (M2 to M6 and the die's boundary).
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 
@@ -318,6 +337,53 @@ the decoder (failure note "Register paths missed setup on the controller with ta
   not need it).
 - Sticky status set by events, with a clear each; the sticky error keeps the cause of the
   last error entered.
+
+### Flip-flops: what they hold, and what was cut
+
+The routed controller of commit 470d6e8 had 215 flip-flops (bench flow): the state (108 bits
+in the RTL), the synchronisers (20: rs, dd_s1 and y's 17), the registered PRE / INT / CMP,
+lock and lol (5), and the two code registers (tadlo_codes, 50 each: C 24, F 16, the position
+pq 9, half 1). The flow's synthesis merges each code register's pq with the state's copy of
+the same position (P_E and pa: both load the same next position at every edge and reset to
+0), so the RTL's 233 bits are 215 flops and the positions are not held twice in the layout.
+
+- **The 80 code bits stay registered.** C and F are a function of the position and the flag
+  half (the half steps' first words follow from pq's low bits), so they could be decoded from
+  pq after the flops; the codes would then be combinational outputs of a decoder whose inputs
+  change together at the edge, and the lines' code inputs would see its hazards. The codes
+  stay registered (tadlo_codes' header), so they change once, just after the edge.
+- **The next state is computed once.** Both detector bits leave the synchronisers' second
+  flops, early in the period, and enter the next-state logic as any register does; the four
+  copies of the next state, one for each value of {pd_late, dd_high}, belonged to the version
+  that read the detectors unsynchronised ("Structure for timing", above) and are gone.
+- **Cut (commit d79f3ce): 7 flops, each a bit no value needs.** The vote counters ve and vo
+  hold -(K-1) .. K-1 between votes (a vote at +-K steps the line and clears the counter), 2
+  bits each for K = 2 instead of 4 (the vote's sum is formed 4 bits wide as before); the odd
+  loop's run counter counts to LRO = 16, 5 bits instead of the 7 that LRE = 64 needs; the even
+  half step runs 8, 4, 2, 1, 4 bits instead of the odd one's 5. The ports' behaviour is
+  unchanged: bench logic at d79f3ce (`signoff sim signoff/tadlo.toml logic --corner tt`, run
+  folder build/signoff/tadlo.sim.logic/spec/logic/tt) read failures = 0 and
+  reset_unknown_outputs = 0 (82 checks passed, the one listed miss as before), and a cycle
+  compare against 470d6e8 under Verilator on random stimulus (`tclsh scripts/equiv_compare.tcl
+  -ref 470d6e8 -seeds 1,2,3,4,5,6,7,8 -segs 40`, tb/tb_equiv_vl.sv: detectors random, ideal
+  with flips, or stuck; the enable dropped and the clears pulsed at random; force
+  configurations at random; 120,000 edges, rising and falling, a seed) found every output
+  equal at 960,000 edges (a seed's rising edges: about 22,000 to 30,000 with lock, 14,000 to 22,000
+  in ERROR, 600 to 3,600 with lol_e set); the same compare (seed 1, 4 segments) with
+  mutant_lol_o_set.patch applied to the tree
+  found 604 mismatches in 12,000 edges. The even half step's own width also removes a slip
+  that a smaller OS would have made: with OS below 16 the shared width could not hold its
+  start of 8.
+
+Bench flow at d79f3ce against 470d6e8 (the table above): 7 flip-flops fewer, 9.94 um2 less
+standard-cell area (2.5%; the flops' own 81.50 to 78.85 um2), and power from the VCD unchanged
+at 0.380 mW: the flops' share fell from 0.179 to 0.174 mW, and the clock tree, built afresh,
+rose from 0.125 to 0.136 mW. The flops' share is almost all their clock pins' internal power,
+0.78 uW a flop at 600 MHz whether or not D changes; the two code registers' 100 flops drew
+0.079 mW of the 0.380 in the run of 470d6e8 while their codes hardly changed in tracking. Only
+gating their clock (a load is needed only at a move, a landing second half, RESET's exit or
+an error) would take that share: not built (it puts a clock gate in front of the registers
+the SDC's output constraint counts from).
 
 ### Not built yet
 

@@ -342,42 +342,76 @@ A command bench with no corners (the flow times the logic at the kit's own slow 
 library corners). In its run folder, the flow's WORK_HOME (`$SIGNOFF_DIR`, by hand
 build/run/flow or `-dir`), from a clean start:
 1. **The stock flow.** `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`:
-   OpenROAD-flow-scripts on asap7, tadlo_ctrl with tadlo_dec from rtl/ (read_slang; the
-   d_cosim wrapper is not read), synthesis with `-noabc` at the slow library corner
-   (CORNER = WC), timing repair and reports at the slow (SS, 0.63 V, 100 C) and fast (FF,
-   0.77 V, 25 C) corners (CORNERS = slow fast), the kit's low-threshold cells (the flavour
-   of the rest of Tadlo), NUM_CORES = 2, TMPDIR = /tmp, OR_SEED = 1.
-2. **Constraints** (flow/constraint.sdc, ps and fF): CLK8 at 600 MHz (1666 ps) with 20 ps
-   uncertainty; pd_late arrives 625 ps after CLK8's edge (the bang-bang detector answers 3
-   input periods after a code change, as the logic bench's model has it); the other inputs
-   and every output are given 20% of the period; inputs driven by a kit BUFx2, outputs
-   loaded with 1 fF (one kit inverter); 5% derate, early and late, on cells and nets.
-3. **Final report** (flow/report.tcl, through the flow's `make run`): 6_final.odb and
-   6_final.spef with the same SDC at the slow, fast and typical (TT, 0.7 V) library corners;
-   the worst setup and hold slack at slow and fast, and OpenSTA's vectorless report_power at
-   typical, into reports/asap7/tadlo_ctrl/base/7_tadlo.rpt.
-4. **Figures** (tadlo.flowreport): clock_mhz from the clock's period; setup_slack_ns and
+   OpenROAD-flow-scripts on asap7, tadlo_ctrl with tadlo_codes and tadlo_dec from rtl/
+   (read_slang; the d_cosim wrapper is not read), synthesis with `-noabc` at the slow library
+   corner (CORNER = WC), timing repair and reports at the slow (SS, 0.63 V, 100 C) and fast
+   (FF, 0.77 V, 0 C: the operating conditions and nom_temperature of the kit's FF Liberty
+   files, e.g. asap7sc7p5t_AO_LVT_FF_nldm_211120, `operating_conditions (PVT_0P77V_0C)`,
+   `nom_temperature : 0`) corners (CORNERS = slow fast), the kit's low-threshold cells (the
+   flavour of the rest of Tadlo), NUM_CORES = 2, TMPDIR = /tmp, OR_SEED = 1. The kit sets no
+   density fill (no FILL_CONFIG), so the flow's fill step copies the routed design; its filler
+   and decap cells go in after detailed routing (5_3_fillcell).
+2. **Constraints** (flow/constraint.sdc, ps and fF; its header gives every figure's source):
+   CLK8 at 600 MHz (1666 ps) with 20 ps uncertainty; the codes and PRE / INT / CMP held to the
+   decision cadence's arrival after pd_s1's clock; dd_high from CMP's constraint and the duty
+   detector's CMP-to-HIGH; pd_late and the register block's inputs asynchronous; 5% derate,
+   early and late, on cells and nets.
+3. **Switching activity** (tadlo.flowpower): bench logic's case "lock from reset 4.8 GHz 50%"
+   (the RTL under Icarus with cocotb, its loops closed around the phase-domain model with the
+   tt figures of tests/cases/model_tt.txt) run on 512 CLK8 edges after lock; the final netlist
+   (6_final.v, the kit's cells modelled by yosys from the typical Liberty's functions) is
+   driven with the inputs the RTL read at each edge, at the same times, by tb/tb_activity.sv
+   under Icarus (zero delay: glitches are not counted); its outputs (positions decoded from
+   the codes, PRE / INT / CMP, the lock flags) must equal the RTL's at every edge of the run,
+   or the bench fails. The VCD covers the tracking window, 16 edges after lock to the last
+   edge (496 CLK8 periods, 826.7 ns).
+4. **Final report** (flow/report.tcl, through the flow's `make run`): 6_final.odb and
+   6_final.spef with the same SDC at the slow, fast and typical (TT, 0.7 V, 25 C) library
+   corners; the worst setup and hold slack at slow and fast; the arrivals at the ports and
+   pd_s1's latency; the routed layout's checks on the final design (the filler cells in): the
+   router's checker run afresh on the whole die (drt::check_drc), each marker of which is
+   checked again in a 4 um box centred on it and counted when that run finds a marker of the
+   same type on the same layer touching it (the checker works in tiles of 7 GCells, 3.99 um
+   here, and also reports markers at its tiles' edges that are not there), and check_antennas
+   by the technology LEF's rules (the kit's LEF has no antenna rule, so this count is 0 by
+   construction on ASAP7); the count of registers; OpenSTA's report_power at typical twice,
+   vectorless (its default activity) and from the VCD (read_vcd, with
+   report_activity_annotation), into reports/asap7/tadlo_ctrl/base/7_tadlo.rpt.
+5. **Figures** (tadlo.flowreport): clock_mhz from the clock's period; setup_slack_ns and
    hold_slack_ns, the worse of slow and fast (each must agree within 1 ps with the flow's own
-   worst slack in 6_report.json); route_violations from the detailed router's metrics
-   (5_2_route.json); power_mw at typical; cell_area_um2, the standard-cell area without fill
-   (6_report.json). A failed make, a missing report or an unparsed line fails the bench.
+   worst slack in 6_report.json); route_violations, the sum of route_drc_violations (the
+   detailed router's metric in 5_2_route.json), final_drc_violations (the checker's confirmed
+   markers; final_drc_markers is its whole-die count) and antenna_violations; power_mw at
+   typical from the VCD, beside power_vectorless_mw; activity_annotated_pct (the VCD must set
+   at least 95% of the pins' activity) and activity_window_ns; cell_area_um2, the
+   standard-cell area without fill (6_report.json); flip_flops; the outputs' arrivals, skews
+   and pd_s1's latency. A failed make, a replay that differs from the RTL, a missing report
+   or an unparsed line fails the bench.
 
-Run here: `signoff sim signoff/tadlo.toml flow` (run folder
-build/signoff/tadlo.sim.flow/spec/flow/tt), the RTL as committed (odd search +16 with a
-linear fine search; no status outputs): clock_mhz 600.24, setup_slack_ns -0.352 (slow
-corner; fast +0.316), hold_slack_ns 0.0186 (fast; slow 0.0557), route_violations 0, power_mw
-1.27 (typical, vectorless), cell_area_um2 176.0; the flow took 570 s on 2 cores. The setup
-miss is on the paths from pd_late (failure note "Setup missed on the paths from pd_late");
-the worst path between registers has +0.091 ns at the slow corner.
+Runs here, `signoff sim signoff/tadlo.toml flow --corner tt` (run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasitics):
 
-The RTL that selects among next states computed for each value of pd_late and dd_high
-(header of tadlo_ctrl, "Structure for timing"), run by hand (`tclsh benches/flow.tcl -dir
-DIR` in a scratch copy of the project with the same flow/ files; layout, routed with
-extracted parasitics): clock_mhz 600.24, setup_slack_ns +0.2985 (slow corner, between
-registers; fast +0.868; from pd_late +0.71 and from dd_high +1.02 in OpenSTA on the same
-design), hold_slack_ns +0.0185 (fast; slow +0.057), route_violations 0, power_mw 0.981
-(typical, vectorless), cell_area_um2 327.4. Not yet run through `signoff sim` on the
-committed tree.
+| Commit | RTL | clock_mhz | setup / hold slack, ns | route / final DRC (markers) / antenna | power_mw (VCD) | power_vectorless_mw | cell_area_um2 | flip_flops | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| 470d6e8 | the controller before its registers were trimmed | 600.24 | +0.0754 (slow) / +0.0175 (fast) | 0 / 0 (18) / 0 | 0.380 | 0.527 | 398.938 | 215 | 16 min |
+| d79f3ce | its registers trimmed to their values' widths (7 flip-flops fewer) | 600.24 | +0.0711 (slow) / +0.0170 (fast) | 0 / 0 (38) / 0 | 0.380 | 0.559 | 388.994 | 208 | 21 min |
+
+Of the VCD's 0.380 mW (report_power at typical), 0.179 mW is the flip-flops' own (almost all
+their clock pins' internal power: a flop whose D holds draws 0.78 uW at 600 MHz), 0.125 mW the
+clock tree and 0.076 mW the rest of the logic (run of 470d6e8); at d79f3ce 0.174, 0.136 and
+0.070 mW (the 7 flops fewer take 5 uW off the flops' share; the clock tree, built afresh for
+the new placement, takes 11 uW more; the vectorless figure, 0.559 mW against 0.527, follows
+OpenSTA's default activity through the changed logic, not a workload). The 100 flops of the two code
+registers (tadlo_codes: 80 code bits, the two 9-bit positions and the two half flags) draw
+0.079 mW of it, while in tracking their codes change a few times in 496 periods.
+The router's checker on the whole die reported 18 markers in that run (13 Lef58EolKeepOut, 2
+Metal Spacing, 1 Corner Spacing, 1 Lef58SpacingEndOfLine, 1 Min Width, on M2 to M4), each
+within 0.04 um of a multiple of 3.99 um in x or y, the edges of its tiles; none was found
+again in its own box, and the detailed router itself had ended with 0. The confirmation was
+tried on a damaged copy of that design (by hand: one logic cell moved by one placement site,
+54 nm, onto its neighbour, in OpenROAD, not saved): the whole die gave 22 markers, the same
+18 kinds and 4 more (2 Metal Spacing, 2 Min Area), and 4 of the 22 were found again in their
+boxes (`drc final 4 of 22`).
 
 ## pd_offset (benches/pd_offset.tcl)
 The phase detector's offset under mismatch, row pd_offset of the specification (worst

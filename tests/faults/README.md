@@ -1,6 +1,7 @@
 # Planted faults
 
-Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped and coarse_stage12_input) is a
+Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, coarse_stage12_input and
+flow_clock_slowest_rate) is a
 patch in this folder, and so is ddet_steering_swapped, which is run by hand only (below): a designer's slip, planted
 in a copy of the project (`patch -p1`), whose first lines say that it is a deliberate test
 bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
@@ -13,6 +14,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_pd_one_flop.patch | (not a `[[fault]]`; run by hand, below) the phase detector's synchroniser cut to one flop | bench logic: the synchronisers' structure on yosys's netlist |
 | mutant_lol_o_set.patch | (not a `[[fault]]`; run by hand, below) the set of the sticky lol_o deleted | bench logic: the duty detector stuck after lock, the Icarus bench's status cases |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
+| flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
 ## coarse_stage12_input: stage 12 fed from IN
@@ -80,6 +82,32 @@ delay falls from 336.38 ps at 32 to 281.18 ps at 48 and rises again, and
 Both stage-3 figures lie within the lock rows' limits (600 even, 400 odd): that slip is caught by
 neither line_span nor the lock rows at tt. Stage 16 was not run (its copy was made and
 stopped at the start of its calibration to keep within the cores of the run).
+
+## flow_clock_slowest_rate: CLK8 constrained at the slowest input rate
+
+**The slip.** flow/constraint.sdc sets `clk_period` to 2500 ps, 8 periods of the input at
+3.2 GHz, instead of 1666 ps, 8 periods at 4.8 GHz. CLK8 is the input clock divided by 8 and the
+input's rate spans 3.2 to 4.8 GHz, so either end reads as "the input period times 8"; the
+logic must close at the fastest. Everything else of the SDC is computed from figures that do
+not move with the period (the cadence's bound on t_out is met either way), so the flow runs
+through and closes, with more room.
+
+**Why bench flow catches it.** clock_mhz is read from the clock's period in the final report
+(tadlo.flowreport), so it reads 400 against row flow_clock's 600 MHz. No other row moves past
+its limit: the slacks stay positive (the binding path is the codes' output constraint, which
+counts from pd_s1's clock and not from the period) and the layout's checks stay clean.
+
+**Measured by hand** (layout; the copy made by `git archive` of commit 487e396 into
+build/faults/flow_clock, `patch -p1 < tests/faults/flow_clock_slowest_rate.patch`, `make deps
+netlist logic`, then `signoff sim signoff/tadlo.toml flow --corner tt` in the copy, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt of the copy): clock_mhz 400, setup slack +0.0706 ns,
+hold slack +0.0142 ns, route_violations 0 (the checker's 24 markers, none confirmed),
+power_mw 0.271 (the VCD's activity at 600 MHz against the SDC's slower clock tree), 387.945
+um2, 208 flip-flops; signoff sim's verdict "row flow_clock, missed: 400 MHz (at least 600) at
+tt", every other row of the bench met or measured. 15 min 46 s of wall time on 2 cores (a
+loaded machine). Without the fault the same bench reads clock_mhz 600.24 (run of d79f3ce, the
+logic's README). The patch applies to the tree without it (`git apply --check
+tests/faults/flow_clock_slowest_rate.patch`).
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# flow.tcl -- bench `flow`: the controller logic through the stock ASAP7 OpenROAD flow.
+# flow.tcl -- bench `flow`: the logic (tadlo_logic: the controller and its register block)
+# through the stock ASAP7 OpenROAD flow.
 #
 #   under signoff:  tclsh benches/flow.tcl            (in $SIGNOFF_DIR)
 #   by hand:        tclsh benches/flow.tcl ?-dir DIR?  (default build/run/flow)
@@ -8,8 +9,9 @@
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk         (synthesis to GDS)
 #   python3 -m tadlo.flowpower RUN_DIR LIB...                         (the activity's VCD)
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk run RUN_SCRIPT=flow/report.tcl
-# on tadlo_ctrl with tadlo_dec (rtl/; the d_cosim wrapper is not read), 600 MHz, synthesis
-# at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
+# on tadlo_logic (tadlo_ctrl, tadlo_codes, tadlo_dec and tadlo_regs from rtl/; the d_cosim
+# wrapper is not read), CLK8 at 600 MHz and PCLK at 100 MHz as asynchronous clock groups,
+# every port with a delay (flow/constraint.sdc), synthesis at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
 # corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. tadlo.flowpower
 # replays a locked, tracking run of the RTL (bench logic's lock case at 4.8 GHz and 50% duty,
 # run on 512 CLK8 edges after lock) on the final netlist under Icarus, checks the netlist's
@@ -20,7 +22,9 @@
 # route_drc_violations, plus the router's checker run afresh on the final design with the
 # filler cells, final_drc_violations, plus check_antennas's, antenna_violations), power_mw
 # (typical corner, from the VCD's activity) beside power_vectorless_mw (the same corner,
-# OpenSTA's default activity), cell_area_um2 and flip_flops; then, from the final design's own timing at slow and fast, the latest and
+# OpenSTA's default activity), cell_area_um2 and flip_flops, with pclk_mhz; a check_setup
+# warning of the final design's timing (an unconstrained endpoint, a port without a delay, a
+# register without a clock) fails the bench; then, from the final design's own timing at slow and fast, the latest and
 # earliest arrival of the codes and PRE / INT / CMP at the ports after CLK8's edge at the
 # clk8 port (out_arrival_max_slow_ps and so on), the skew between the code bits
 # (code_skew_slow_ps, code_skew_fast_ps, code_skew_ps), the clock's latency to pd_s1 and the

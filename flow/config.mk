@@ -1,5 +1,6 @@
-# Tadlo's controller logic (tadlo_ctrl with its code registers tadlo_codes and its decoder
-# tadlo_dec) through the stock ASAP7 OpenROAD-flow-scripts flow. Run from a run folder as
+# Tadlo's logic (tadlo_logic: the controller tadlo_ctrl with its code registers tadlo_codes
+# and its decoder tadlo_dec, and its register block tadlo_regs, an APB3 slave on its own
+# clock PCLK) through the stock ASAP7 OpenROAD-flow-scripts flow. Run from a run folder as
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<project>/flow/config.mk
 # (benches/flow.tcl does this). The d_cosim wrapper is simulation only and is not read.
 
@@ -8,9 +9,10 @@ export TADLO_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export TADLO_ROOT     := $(abspath $(TADLO_FLOW_DIR)/..)
 
 export PLATFORM    = asap7
-export DESIGN_NAME = tadlo_ctrl
+export DESIGN_NAME = tadlo_logic
 
-export VERILOG_FILES      = $(TADLO_ROOT)/rtl/tadlo_ctrl.sv $(TADLO_ROOT)/rtl/tadlo_codes.sv \
+export VERILOG_FILES      = $(TADLO_ROOT)/rtl/tadlo_logic.sv $(TADLO_ROOT)/rtl/tadlo_regs.sv \
+                            $(TADLO_ROOT)/rtl/tadlo_ctrl.sv $(TADLO_ROOT)/rtl/tadlo_codes.sv \
                             $(TADLO_ROOT)/rtl/tadlo_dec.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(TADLO_FLOW_DIR)/constraint.sdc
@@ -36,8 +38,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
-# No port buffers: each timed output leaves its register through the register's own
-# inverter straight to the port (a buffer there added 23 ps at the slow corner to a path
+# No port buffers: each timed output of the controller leaves its register through the
+# register's own inverter straight to the port (a buffer there added 23 ps at the slow corner to a path
 # that the cadence holds to tens of ps: flow/constraint.sdc), and pd_late reaches pd_s1 by
 # its wire alone. The ports' loads are one kit inverter each; the flow's repair of
 # fanout and slew buffers the inputs that need it (rst_n).

@@ -1,7 +1,14 @@
-# Tadlo's controller logic at 600 MHz on ASAP7. The kit's Liberty is in ps and fF; the
-# cells are the kit's low-threshold (_L) flavour (flow/config.mk).
+# Tadlo's logic (tadlo_logic: the controller on CLK8 and its register block, an APB3 slave on
+# PCLK) on ASAP7. The kit's Liberty is in ps and fF; the cells are the kit's low-threshold
+# (_L) flavour (flow/config.mk).
 #
-# CLK8 is the input clock / 8: 600 MHz at 4.8 GHz input (T = 208.3 ps, 8T = 1666.7 ps).
+# Clocks. CLK8 is the input clock / 8: 600 MHz at 4.8 GHz input (T = 208.3 ps, 8T = 1666.7
+# ps). PCLK, the bus's own clock: 100 MHz, 10 ns (the register page, "The bus"). FB, the
+# clock of the phase detector that drives pd_late: its rising edges every 2T, 416.7 ps at 4.8
+# GHz (below), a virtual clock here. The three are not related (the register block's header
+# lists its crossings, each a handshake or a level between flops of the two domains; pd_late
+# enters its own synchroniser): asynchronous clock groups, so no path between two of them is
+# timed, and every register still has its clock's checks.
 # Fixed delays below: the loop bench's calibration at P = 0 (benches/loop.tcl model -corner C
 # -cal-only 1, its first run's fixed delays; schematic): t_rd (receiver + divide-by-2) and
 # t_div4 (E to CLK8) are 50.8 and 44.8 ps at tt, 66.6 and 59.4 ps at ss.
@@ -10,10 +17,13 @@
 # - pd_late: the phase detector's latch changes after FB's rising edges, every 2T, and FB's
 #   phase to CLK8 follows the code: during the searches any phase in the period is met, and
 #   at 4.8 GHz lock the compare falls t_rd + t_div4 (95.6 ps at tt, 126.0 ps at ss) before
-#   CLK8's edge, with later compares 2T (416.7 ps) apart before it. So its input delay spans
-#   the whole period: min 0, max 1666 ps. Its only load is pd_s1, the first flop of its
-#   two-flop synchroniser (tadlo_ctrl's header), which may go metastable and has a whole
-#   period to resolve before pd_s2 reads it: the path is not timed (false path).
+#   CLK8's edge, with later compares 2T (416.7 ps) apart before it. So it is launched by FB,
+#   a clock of its own (virtual, 2T), asynchronous to CLK8; its delay after FB's edge is the
+#   detector's decision time, FB's crossing to LATE's (the phase detector's page, "Decision
+#   time", schematic): at most 86 ps over every run at ss, at least 17.5 ps (ff, LATE
+#   rising). Its only load is pd_s1, the first flop of its two-flop synchroniser
+#   (tadlo_ctrl's header), which may go metastable and has a whole period to resolve before
+#   pd_s2 reads it.
 # - dd_high: the duty detector changes only just after CMP rises and holds through the next
 #   PRE and INT (the duty detector's page, "What it does"); dd_s1 samples it at CLK8's
 #   falling edge, half a period after CMP rose. Both figures count from the same clock
@@ -27,18 +37,23 @@
 #   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
 #   833 ps after the launch; the hold check, against the falling edge before the launch, is
 #   met by most of a period whatever the min.
-# - en and the clears (lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr, low_room_clr): from a register
-#   block on its own bus clock: asynchronous, each into the first flop of a two-flop
-#   synchroniser; not timed (false path).
-# - force_en, force_pos_e, force_pos_o: static configuration (read at the edge that leaves
-#   RESET, two synchronised CLK8 edges after en rises), and rst_n (into the reset
-#   synchroniser's two flops alone; released while CLK8 is stopped, since it also resets the
-#   dividers): 20% of the period, as a margin.
-# Outputs: the codes, PRE, INT, CMP and the flags reach the analog blocks through one kit
-# inverter each (INVx1_ASAP7_75t_L). The codes and PRE / INT / CMP are held to the arrival
-# the decision cadence needs (below); the flags (state, lock*, lol*, sat*, err*, low_room,
-# pos_*, the sticky ones included) are read only by a register block on its own bus clock and keep
-# 20% of the period.
+# - rst_n: the DLL's pin reset, combined with SOFT_RESET into the controller's reset
+#   synchroniser (tadlo_logic's header). It is released while CLK8 is stopped (it also resets
+#   the dividers), so no CLK8 edge meets its release: 20% of CLK8's period is a margin, not a
+#   figure of its source.
+# - The bus's inputs (PSEL, PENABLE, PWRITE, PADDR, PWDATA) and PRESETn: launched by the
+#   system's APB master from its PCLK flops. No document of the project gives the master's
+#   clock-to-output or the bus's wires: the SDC gives them 30% of PCLK's period (3 ns), a
+#   budget, and 0 as the earliest (hold against the same edge). PRESETn is released through
+#   a reset synchroniser in each domain (the register block's header), so its path into the
+#   CLK8 one crosses domains and is not timed; into the PCLK one it has the same budget.
+# Outputs: the codes, PRE, INT and CMP reach the analog blocks through one kit inverter each
+# (INVx1_ASAP7_75t_L), held to the arrival the decision cadence needs (below). PRDATA,
+# PREADY and PSLVERR go to the APB master, which samples them at the PCLK edge that ends the
+# access: the master's setup and the bus's wires get 30% of the period (3 ns), a budget as
+# above, and no minimum is asked (0). PRDATA and PSLVERR are decoded from the bus's inputs
+# in the access cycle (the register block's header), so those paths through the block keep
+# the 40% between the two budgets, 4 ns.
 #
 # The required arrival t_out of the codes and PRE / INT / CMP at their ports, after pd_s1's
 # clock (where it counts from: below). A move leaves at CLK8's edge k and reaches the line's
@@ -103,23 +118,31 @@
 # move could disturb is compared at least D(0) + t_rep (over 170 ps) after the move, well
 # after the sample at k.
 
-current_design tadlo_ctrl
+current_design tadlo_logic
 
 set clk_period 1666.0
 create_clock -name clk8 -period $clk_period [get_ports clk8]
 set_clock_uncertainty 20 [get_clocks clk8]
+set pclk_period 10000.0       ;# 100 MHz, the register page ("The bus")
+create_clock -name pclk -period $pclk_period [get_ports PCLK]
+set_clock_uncertainty 20 [get_clocks pclk]
+set fb_period [expr {2.0 * 208.33}]   ;# FB's rising edges every 2T at 4.8 GHz
+create_clock -name fb -period $fb_period
+set_clock_groups -asynchronous -group [get_clocks clk8] -group [get_clocks pclk] \
+    -group [get_clocks fb]
 
 set io_delay [expr {0.2 * $clk_period}]
-set inputs [delete_from_list [all_inputs] [get_ports clk8]]
-set async [get_ports {en lol_e_clr lol_o_clr sat_e_clr sat_o_clr err_clr low_room_clr}]
-set static [delete_from_list [delete_from_list $inputs [get_ports {pd_late dd_high}]] $async]
-set_input_delay  $io_delay -clock clk8 $static
-set_input_delay  -max $clk_period -clock clk8 [get_ports pd_late]
-set_input_delay  -min 0.0         -clock clk8 [get_ports pd_late]
-set_input_delay  -max $clk_period -clock clk8 $async
-set_input_delay  -min 0.0         -clock clk8 $async
-set_false_path -from [get_ports pd_late]
-set_false_path -from $async
+set inputs [delete_from_list [all_inputs] [get_ports {clk8 PCLK}]]
+set bus_in [get_ports {PSEL PENABLE PWRITE PADDR[*] PWDATA[*] PRESETn}]
+set bus_out [get_ports {PRDATA[*] PREADY PSLVERR}]
+set bus_budget [expr {0.3 * $pclk_period}]
+set_input_delay  $io_delay -clock clk8 [get_ports rst_n]
+set_input_delay  -max 86.0 -clock fb [get_ports pd_late]    ;# the detector's decision time
+set_input_delay  -min 17.5 -clock fb [get_ports pd_late]
+set_input_delay  -max $bus_budget -clock pclk $bus_in
+set_input_delay  -min 0.0         -clock pclk $bus_in
+set_output_delay -max $bus_budget -clock pclk $bus_out
+set_output_delay -min 0.0         -clock pclk $bus_out
 
 # pd_s1: the first flip-flop on pd_late's net (through any buffers); its clock pin is the
 # reference of the timed outputs and of dd_high.
@@ -176,11 +199,9 @@ set_input_delay -min [expr {$cmp_min + $cmp_to_high_min}] -clock clk8 -reference
     [get_ports dd_high]
 
 set timed_out [get_ports {ce[*] fe[*] co[*] fo[*] pre intg cmp}]
-set flags [delete_from_list [all_outputs] $timed_out]
 set_output_delay -max [expr {$clk_period - $t_out}] -clock clk8 -reference_pin $pd_s1_ck $timed_out
-set_output_delay $io_delay -clock clk8 $flags
 # Every input comes from a kit buffer; every output drives one kit inverter (INVx1)
-# with a little wire.
+# with a little wire (the bus's outputs too: the master's input pins and a little wire).
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $inputs
 set_load 1.0 [all_outputs]
 

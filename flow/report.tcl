@@ -74,6 +74,18 @@ set groups [dict create \
     code [get_ports {ce[*] fe[*] co[*] fo[*]}] \
     duty [get_ports {pre intg cmp}]]
 
+# The SDC's own checks (OpenSTA's check_setup, every kind): an input or output without a
+# delay, an unconstrained endpoint, a register without a clock, a loop, a clock problem. Each
+# warning is counted; the parser fails the bench on any.
+set cs_rpt [file join $::env(REPORTS_DIR) 7_check_setup.rpt]
+file delete -force $cs_rpt
+check_setup -verbose > $cs_rpt
+if {![file exists $cs_rpt]} { error "report.tcl: check_setup wrote no $cs_rpt" }
+set f [open $cs_rpt]; set cs_text [read $f]; close $f
+set n_warn [regexp -all -line {^Warning:} $cs_text]
+set n_unc 0
+regexp {There (?:is|are) (\d+) unconstrained endpoints?} $cs_text -> n_unc
+
 set fh [open $out w]
 puts $fh "# Tadlo flow report: [rel_path [file join $results 6_final.odb]],\
           [rel_path [file join $results 6_final.spef]], [rel_path $::env(SDC_FILE)]"
@@ -156,6 +168,7 @@ foreach m $raw {
 }
 puts $fh "drc final $n_conf of [llength $raw] [rel_path $drc_rpt]"
 puts $fh "registers [llength [all_registers -cells]]"
+puts $fh "check_setup warnings $n_warn unconstrained $n_unc [rel_path $cs_rpt]"
 set ant_rpt [file join $::env(REPORTS_DIR) 7_antennas.log]
 set n_ant [check_antennas -report_file $ant_rpt]
 if {![string is integer -strict $n_ant]} { error "report.tcl: check_antennas returned '$n_ant'" }
@@ -171,7 +184,8 @@ report_power -corner typical >> $out
 set act_dir [file join $::env(WORK_HOME) activity]
 set vcd [file join $act_dir activity.vcd]
 if {![file exists $vcd]} { error "report.tcl: no activity VCD $vcd" }
-read_vcd -scope tb_activity/dut $vcd
+set f [open [file join $act_dir scope.txt]]; set scope [string trim [read $f]]; close $f
+read_vcd -scope $scope $vcd
 set fh [open $out a]
 puts $fh "activity vcd [rel_path $vcd]"
 puts $fh "activity annotation"

@@ -40,7 +40,9 @@ import pathlib
 import re
 import sys
 
-DESIGN_PATH = ("asap7", "tadlo_ctrl", "base")
+DESIGN_PATH = ("asap7", "tadlo_logic", "base")   # flow/config.mk's DESIGN_NAME
+CLOCK = "clk8"          # the controller's clock, of clock_mhz
+BUS_CLOCK = "pclk"      # the register block's, of pclk_mhz
 CORNERS = ("slow", "fast")
 GROUPS = ("code", "duty")     # output groups of the arrival lines
 KINDS = ("max", "min")
@@ -74,6 +76,7 @@ _DRC = re.compile(r"^drc final (\d+) of (\d+) (\S+)$")
 _ANTENNA = re.compile(r"^antenna nets (\d+) (\S+)$")
 _VCD = re.compile(r"^activity vcd (\S+)$")
 _ANNOT = re.compile(r"^([a-z_]+)\s+(\d+)$")
+_CHECK = re.compile(r"^check_setup warnings (\d+) unconstrained (\d+) (\S+)$")
 
 
 def _total_power(line: str, n: int, what: str):
@@ -97,7 +100,7 @@ def parse_tadlo_report(text: str) -> dict:
     latency = {}
     power = {"power": None, "power_activity": None}
     annotation = {}
-    drc = antenna = vcd = registers = None
+    drc = antenna = vcd = registers = check = None
     section = None
     seen = set()
     for n, raw in enumerate(text.splitlines(), 1):
@@ -181,6 +184,13 @@ def parse_tadlo_report(text: str) -> dict:
             registers = int(f[1])
             if registers < 1:
                 raise FlowReportError(f"line {n}: no register in the design")
+        elif f[0] == "check_setup":
+            m = _CHECK.match(line)
+            if not m:
+                raise FlowReportError(f"line {n}: garbled check_setup line: {line!r}")
+            if check is not None:
+                raise FlowReportError(f"line {n}: a second check_setup line")
+            check = (int(m.group(1)), int(m.group(2)), m.group(3))
         elif f[0] == "antenna":
             m = _ANTENNA.match(line)
             if not m:
@@ -190,8 +200,13 @@ def parse_tadlo_report(text: str) -> dict:
             antenna = int(m.group(1))
         else:
             raise FlowReportError(f"line {n}: unknown line: {line!r}")
-    if len(period) != 1:
-        raise FlowReportError(f"expected one clock, found {sorted(period)}")
+    if CLOCK not in period:
+        raise FlowReportError(f"no clock {CLOCK}, found {sorted(period)}")
+    if check is None:
+        raise FlowReportError("no check_setup line")
+    if check[0] or check[1]:
+        raise FlowReportError(f"check_setup: {check[0]} warnings, {check[1]} unconstrained "
+                              f"endpoints (listed in {check[2]})")
     for kind in slack:
         missing = [c for c in CORNERS if c not in slack[kind]]
         if missing:
@@ -229,9 +244,10 @@ def parse_tadlo_report(text: str) -> dict:
     if pins <= 0 or annotation["vcd"] < MIN_ANNOTATED * pins:
         raise FlowReportError(f"the VCD annotated {annotation['vcd']} of {pins} pins, under "
                               f"{MIN_ANNOTATED:.0%}")
-    (p,) = period.values()
-    if p <= 0:
-        raise FlowReportError(f"clock period {p} ps is not positive")
+    for name, q in period.items():
+        if q <= 0:
+            raise FlowReportError(f"clock {name}'s period {q} ps is not positive")
+    p = period[CLOCK]
     for key, a in list(arrival.items()) + [(("latency", c), l) for c, l in latency.items()]:
         if a >= p:
             raise FlowReportError(f"{' '.join(key)} arrival {a} ps is beyond the period {p} ps")
@@ -266,7 +282,7 @@ def _load_json(path: pathlib.Path) -> dict:
 def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
     """The bench's figures from the three inputs (text, and the two JSON objects)."""
     r = parse_tadlo_report(tadlo_rpt)
-    (period_ps,) = r["period_ps"].values()
+    period_ps = r["period_ps"][CLOCK]
     setup_ps = min(r["setup"].values())
     hold_ps = min(r["hold"].values())
     flow_setup = _metric(final_metrics, "finish__timing__setup__ws", "6_report.json")
@@ -285,6 +301,7 @@ def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
     a = r["arrival"]
     out = {
         "clock_mhz": 1e6 / period_ps,
+        **({"pclk_mhz": 1e6 / r["period_ps"][BUS_CLOCK]} if BUS_CLOCK in r["period_ps"] else {}),
         "setup_slack_ns": setup_ps / 1000.0,
         "hold_slack_ns": hold_ps / 1000.0,
         "route_violations": int(viol) + r["drc"][0] + r["antenna"],
@@ -338,6 +355,7 @@ def _vcd_path(text: str) -> str:
 
 FORMATS = {
     "clock_mhz": "{:.2f}",
+    "pclk_mhz": "{:.2f}",
     "setup_slack_ns": "{:.4f}",
     "hold_slack_ns": "{:.4f}",
     "route_violations": "{:d}",
@@ -376,7 +394,8 @@ def main(argv=None) -> int:
         print(f"flowreport: {e}", file=sys.stderr)
         return 2
     for k, fmt in FORMATS.items():
-        print(f"{k} = {fmt.format(f[k])}")
+        if k in f:
+            print(f"{k} = {fmt.format(f[k])}")
     return 0
 
 

@@ -91,3 +91,52 @@ def test_activity_case_is_bench_logics_lock_case_run_on():
     assert c["period"] == pytest.approx(1e6 / 4800.0)
     assert c["duty"] == 0.5 and c["after_lock"] == fp.AFTER_LOCK
     assert "force" not in c and "clears" not in c and "en_low" not in c
+
+
+def test_div_edge_and_logic_stimulus():
+    # The edge that leaves RESET is the first whose even position is not 0: edge 1 here, when
+    # the first edge still reads P = 0; the logic bench's header carries it last.
+    rec = record()
+    rec["edges"][0]["pe"] = 0
+    assert fp.div_edge(rec) == 1
+    text = fp.stimulus_text(rec, 833, 417, 2, 3, k_div=1)
+    assert text.splitlines()[0] == "4 833 417 2 3 1"
+    with pytest.raises(fp.ActivityError):
+        fp.stimulus_text(rec, 833, 417, 2, 3, k_div=2)          # not before the window
+    for e in rec["edges"]:
+        e["pe"] = 0
+    with pytest.raises(fp.ActivityError):
+        fp.div_edge(rec)
+
+
+def logic_line(j, pe, po):
+    ce, fe = code_bits(pe)
+    co, fo = code_bits(po)
+    return f"{j} {ce} {fe} {co} {fo} 1 0 0"
+
+
+def test_logic_replay_aligned_from_div_edge():
+    # tadlo_logic's replay numbers the run's edges from the alignment edge (2 here) on and
+    # has no lock columns; equal, then one position off.
+    text = logic_line(2, 49, 0) + "\n" + logic_line(3, 49, 3) + "\n"
+    replay = fp.parse_outputs(text, "tadlo_logic", 2)
+    assert fp.compare(record(), replay, 3, "tadlo_logic", 2) == []
+    text = logic_line(2, 49, 0) + "\n" + logic_line(3, 50, 3) + "\n"
+    bad = fp.compare(record(), fp.parse_outputs(text, "tadlo_logic", 2), 3, "tadlo_logic", 2)
+    assert len(bad) == 1 and bad[0].startswith("edge 3: pe 50")
+    with pytest.raises(fp.ActivityError):          # numbered from the wrong edge
+        fp.parse_outputs(text, "tadlo_logic", 0)
+    with pytest.raises(fp.ActivityError):          # the controller's 11 columns
+        fp.parse_outputs(out_line(2, 49, 0) + "\n", "tadlo_logic", 2)
+
+
+def test_netlist_top(tmp_path):
+    v = tmp_path / "6_final.v"
+    v.write_text("module tadlo_logic (clk8);\n input clk8;\nendmodule\n")
+    assert fp.netlist_top(v) == "tadlo_logic"
+    v.write_text("module other (a);\nendmodule\n")
+    with pytest.raises(fp.ActivityError):
+        fp.netlist_top(v)
+    v.write_text("module tadlo_logic (a);\nendmodule\nmodule tadlo_ctrl (a);\nendmodule\n")
+    with pytest.raises(fp.ActivityError):
+        fp.netlist_top(v)

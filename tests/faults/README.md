@@ -106,8 +106,10 @@ power_mw 0.271 (the VCD's activity at 600 MHz against the SDC's slower clock tre
 um2, 208 flip-flops; signoff sim's verdict "row flow_clock, missed: 400 MHz (at least 600) at
 tt", every other row of the bench met or measured. 15 min 46 s of wall time on 2 cores (a
 loaded machine). Without the fault the same bench reads clock_mhz 600.24 (run of d79f3ce, the
-logic's README). The patch applies to the tree without it (`git apply --check
-tests/faults/flow_clock_slowest_rate.patch`).
+logic's README). That run was on the controller alone (top tadlo_ctrl); the patch was made
+again for the SDC of the completed logic (top tadlo_logic with the register block, the same
+line changed) and applies to the tree without it (`git apply --check
+tests/faults/flow_clock_slowest_rate.patch`); it has not been run again on that SDC.
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

@@ -20,8 +20,9 @@
 #   CLK8's edge, with later compares 2T (416.7 ps) apart before it. So it is launched by FB,
 #   a clock of its own (virtual, 2T), asynchronous to CLK8; its delay after FB's edge is the
 #   detector's decision time, FB's crossing to LATE's (the phase detector's page, "Decision
-#   time", schematic): at most 86 ps over every run at ss, at least 17.5 ps (ff, LATE
-#   rising). Its only load is pd_s1, the first flop of its two-flop synchroniser
+#   time", schematic): at most 86 ps over every run at ss; 17.5 ps at ff (LATE rising, a
+#   compare 20 ps from the input's crossing), the fastest figure the page gives, as the
+#   earliest. The clock groups leave its path to pd_s1 untimed. Its only load is pd_s1, the first flop of its two-flop synchroniser
 #   (tadlo_ctrl's header), which may go metastable and has a whole period to resolve before
 #   pd_s2 reads it.
 # - dd_high: the duty detector changes only just after CMP rises and holds through the next

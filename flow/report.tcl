@@ -5,12 +5,19 @@
 # It reads 6_final.odb and 6_final.spef with the project's SDC (the 5% derates included),
 # loads the kit's three library corners (slow SS, fast FF and typical TT), and writes
 # REPORTS_DIR/7_tadlo.rpt:
-#   clock clk8 period_ps P
+#   clock NAME period_ps P              (each clock of the SDC: clk8, pclk, fb)
 #   slack setup|hold slow|fast S        (ps, the worst path of each check at each corner)
 #   arrival code|duty slow|fast max|min A PORT N
 #                                       (ps, see below)
 #   latency pd_s1 slow|fast L           (ps, CLK8's rising edge at pd_s1's clock pin)
+#   drc final N of M FILE               (the router's checker on the final design: M markers,
+#                                        N confirmed, below)
+#   registers N
+#   check_setup warnings N unconstrained M FILE
+#   antenna nets N FILE
 #   power corner typical                (then OpenSTA's report_power at the typical corner)
+#   activity vcd FILE, activity annotation (report_activity_annotation),
+#   power activity corner typical       (report_power from the VCD)
 # Arrivals: the latest (max, late derate) and the earliest (min, early derate; the SDC sets
 # no minimum on these ports, so the paths are read unconstrained) arrival at the output ports
 # of a group, after CLK8's edge at the clk8 port (the clock tree's insertion delay included:
@@ -21,7 +28,8 @@
 # Groups: code = ce, fe, co, fo (the lines' codes); duty = pre, intg, cmp (the duty
 # detector's controls).
 # The flow itself reports power only at its CORNERS (slow, fast); the typical library
-# corner is read here for the logic's power. Activity is OpenSTA's default (no vectors).
+# corner is read here for the logic's power, first with OpenSTA's default activity (no
+# vectors), then with the VCD's.
 # Paths in the report are relative to the project's root (TADLO_ROOT, set by flow/config.mk),
 # or to the run folder (WORK_HOME) where that lies outside the project.
 

@@ -4,7 +4,7 @@
 
 RUN is bench flow's run folder (the flow's WORK_HOME, e.g. build/signoff/tadlo.sim.flow/spec/flow/tt
 of `signoff sim signoff/tadlo.toml flow`), COMMIT the commit the run was made on. The layout is
-RUN/results/asap7/tadlo_ctrl/base/6_final.gds (the flow's final stream, cells merged), drawn by
+RUN/results/asap7/tadlo_logic/base/6_final.gds (the flow's final stream, cells merged), drawn by
 klayout's own renderer, every level of the hierarchy shown, with only the layers that show the
 routing: M1 to M6 drawing (19/0, 20/0, 30/0, 40/0, 50/0, 60/0, the numbers of the kit's KLayout
 layer properties, $FLOW_HOME/platforms/asap7/KLayout/asap7.lyp) and the die's boundary (235/0);
@@ -21,7 +21,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-DESIGN_PATH = ("asap7", "tadlo_ctrl", "base")
+DESIGN_PATH = ("asap7", "tadlo_logic", "base")   # flow/config.mk's DESIGN_NAME
 WIDTH_PX = 700
 CAPTION_LAYER = (255, 0)
 # (layer, datatype, name, colour, dither pattern index): drawn bottom first.

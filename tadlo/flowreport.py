@@ -1,23 +1,32 @@
 """The flow bench's figures, parsed from the reports of an OpenROAD-flow-scripts run.
 
 The run folder is the flow's WORK_HOME: its reports and logs lie under
-``reports/asap7/tadlo_ctrl/base`` and ``logs/asap7/tadlo_ctrl/base``. Three files are read:
+``reports/asap7/DESIGN/base`` and ``logs/asap7/DESIGN/base`` (DESIGN: flow/config.mk's
+DESIGN_NAME, tadlo_logic). Four files are read:
 
-- ``reports/.../7_tadlo.rpt``, written by flow/report.tcl on the final design: the clock's
-  period, the worst setup and hold slack at the slow and fast library corners (ps, with the
-  SDC's 5% derates), the latest and earliest arrival at the output ports of the codes (ce,
-  fe, co, fo) and of the duty detector's controls (pre, intg, cmp) after CLK8's edge at the
-  clk8 port at each of those corners (ps, the clock tree included), the clock's latency to
-  pd_s1 (the register that the output constraint counts from) at each, and OpenSTA's
-  ``report_power`` at the typical corner (W);
+- ``reports/.../7_tadlo.rpt``, written by flow/report.tcl on the final design: the clocks'
+  periods (clk8, whose rate is clock_mhz, and pclk, the bus's, where the design has it), the
+  worst setup and hold slack at the slow and fast library corners (ps, with the SDC's 5%
+  derates), the latest and earliest arrival at the output ports of the codes (ce, fe, co, fo)
+  and of the duty detector's controls (pre, intg, cmp) after CLK8's edge at the clk8 port at
+  each of those corners (ps, the clock tree included), the clock's latency to pd_s1 (the
+  register that the output constraint counts from) at each; the routed layout's checks (the
+  router's checker on the final design, its markers and those confirmed; check_antennas), the
+  count of registers, check_setup's warnings and unconstrained endpoints (any of either
+  fails); OpenSTA's ``report_power`` at the typical corner (W), vectorless and from the VCD
+  of a locked, tracking run, with the VCD's annotation of the pins (at least 95% by the VCD);
 - ``logs/.../6_report.json``, the flow's own final metrics: the standard-cell area
   (``finish__design__instance__area__stdcell``, um2, fill cells not counted) and the worst
   setup and hold slack over its corners, which must agree with 7_tadlo.rpt within 1 ps;
 - ``logs/.../5_2_route.json``, the detailed router's metrics: the violations left
-  (``detailedroute__route__drc_errors``).
+  (``detailedroute__route__drc_errors``);
+- ``activity/activity.json``, tadlo.flowpower's description of the replay (its window).
 
-Figures (``name = value``): clock_mhz, setup_slack_ns, hold_slack_ns (the worse of slow and
-fast), route_violations, power_mw (typical corner) and cell_area_um2; then the outputs'
+Figures (``name = value``): clock_mhz, pclk_mhz (where there is a pclk), setup_slack_ns,
+hold_slack_ns (the worse of slow and fast), route_violations (the sum of
+route_drc_violations, final_drc_violations and antenna_violations; final_drc_markers beside),
+power_mw (typical corner, from the VCD), power_vectorless_mw, activity_annotated_pct,
+cell_area_um2, flip_flops and activity_window_ns; then the outputs'
 clock-to-output at each corner, over the codes and PRE / INT / CMP together,
 out_arrival_max_slow_ps, out_arrival_min_slow_ps, out_arrival_max_fast_ps and
 out_arrival_min_fast_ps (the latest on the setup paths with the late derate, the earliest on

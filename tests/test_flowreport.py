@@ -1,7 +1,7 @@
 """Tests of tadlo.flowreport on report snippets with known answers (tests/cases/flow_*).
 
 The snippets are those of bench flow's run `signoff sim signoff/tadlo.toml flow --corner tt` on
-commit 470d6e8 (run folder build/signoff/tadlo.sim.flow/spec/flow/tt): 7_tadlo.rpt as
+commit b3ad7ad, top tadlo_logic (run folder build/signoff/tadlo.sim.flow/spec/flow/tt): 7_tadlo.rpt as
 flow/report.tcl wrote it, the keys of the flow's 6_report.json and 5_2_route.json that are read,
 and tadlo.flowpower's activity.json.
 """
@@ -22,6 +22,7 @@ RPT = (CASES / "flow_7_tadlo.rpt").read_text()
 FINAL = json.loads((CASES / "flow_6_report.json").read_text())
 ROUTE = json.loads((CASES / "flow_5_2_route.json").read_text())
 ACT = json.loads((CASES / "flow_activity.json").read_text())
+ACT_WINDOW = f"{ACT['window_ns']:.3f}"
 
 
 def swap(text, a, b):
@@ -34,61 +35,62 @@ def swap(text, a, b):
 
 def test_known_answer():
     f = fr.figures(RPT, FINAL, ROUTE)
-    assert f["clock_mhz"] == pytest.approx(1e6 / 1666.0, abs=1e-9)        # 600.24 MHz
-    assert f["setup_slack_ns"] == pytest.approx(0.0754050, abs=1e-9)       # ps -> ns, slow's
-    assert f["hold_slack_ns"] == pytest.approx(0.0175236, abs=1e-9)        # fast's
+    assert f["clock_mhz"] == pytest.approx(1e6 / 1666.0, abs=1e-9)        # 600.24 MHz, clk8's
+    assert f["pclk_mhz"] == pytest.approx(100.0, abs=1e-9)                # pclk's, not fb's
+    assert f["setup_slack_ns"] == pytest.approx(0.0738483, abs=1e-9)       # ps -> ns, slow's
+    assert f["hold_slack_ns"] == pytest.approx(0.0153212, abs=1e-9)        # fast's
     assert f["route_violations"] == 0
     assert f["route_drc_violations"] == 0
     assert f["final_drc_violations"] == 0
-    assert f["final_drc_markers"] == 18
+    assert f["final_drc_markers"] == 55
     assert f["antenna_violations"] == 0
-    assert f["power_mw"] == pytest.approx(0.380, abs=1e-9)                 # from the VCD, W -> mW
-    assert f["power_vectorless_mw"] == pytest.approx(0.527, abs=1e-9)
+    assert f["power_mw"] == pytest.approx(0.523, abs=1e-9)                 # from the VCD, W -> mW
+    assert f["power_vectorless_mw"] == pytest.approx(2.35, abs=1e-9)
     assert f["activity_annotated_pct"] == pytest.approx(100.0, abs=1e-9)
-    assert f["cell_area_um2"] == pytest.approx(398.938, abs=1e-9)
-    assert f["flip_flops"] == 215
-    assert f["out_arrival_max_slow_ps"] == pytest.approx(202.7436, abs=1e-9)   # code's, above duty's
-    assert f["out_arrival_min_slow_ps"] == pytest.approx(149.8219, abs=1e-9)   # code's, below duty's
-    assert f["out_arrival_max_fast_ps"] == pytest.approx(108.8404, abs=1e-9)
-    assert f["out_arrival_min_fast_ps"] == pytest.approx(83.1212, abs=1e-9)
-    assert f["code_skew_slow_ps"] == pytest.approx(202.7436 - 149.8219, abs=1e-9)
-    assert f["code_skew_fast_ps"] == pytest.approx(108.8404 - 83.1212, abs=1e-9)
-    assert f["code_skew_ps"] == pytest.approx(52.9217, abs=1e-9)               # slow's
-    assert f["pd_s1_latency_slow_ps"] == pytest.approx(98.1485, abs=1e-9)
-    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(202.7436 - 98.1485, abs=1e-9)
-    assert f["out_after_pd_s1_fast_ps"] == pytest.approx(108.8404 - 57.6114, abs=1e-9)
+    assert f["cell_area_um2"] == pytest.approx(556.067, abs=1e-9)
+    assert f["flip_flops"] == 400
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(212.2723, abs=1e-9)   # code's, above duty's
+    assert f["out_arrival_min_slow_ps"] == pytest.approx(158.7409, abs=1e-9)   # code's, below duty's
+    assert f["out_arrival_max_fast_ps"] == pytest.approx(112.5791, abs=1e-9)
+    assert f["out_arrival_min_fast_ps"] == pytest.approx(85.4188, abs=1e-9)    # duty's, below code's
+    assert f["code_skew_slow_ps"] == pytest.approx(212.2723 - 158.7409, abs=1e-9)
+    assert f["code_skew_fast_ps"] == pytest.approx(112.5791 - 87.4024, abs=1e-9)   # codes only
+    assert f["code_skew_ps"] == pytest.approx(53.5314, abs=1e-9)               # slow's
+    assert f["pd_s1_latency_slow_ps"] == pytest.approx(106.1205, abs=1e-9)
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(212.2723 - 106.1205, abs=1e-9)
+    assert f["out_after_pd_s1_fast_ps"] == pytest.approx(112.5791 - 58.4977, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
 def test_arrival_worst_group_and_corner_either_order(order):
     # The duty group made the latest and the earliest at slow, and the fast corner's code
     # skew made the larger, in both orders of the lines: each figure follows the values.
-    text = RPT.replace("arrival duty slow max 182.4069 cmp 3", "arrival duty slow max 210.5000 cmp 3")
-    text = text.replace("arrival duty slow min 150.8405 pre 3", "arrival duty slow min 140.2500 pre 3")
-    text = text.replace("arrival code fast min 83.1212 ce[20] 80", "arrival code fast min 30.0000 ce[20] 80")
+    text = RPT.replace("arrival duty slow max 196.1186 cmp 3", "arrival duty slow max 220.5000 cmp 3")
+    text = text.replace("arrival duty slow min 159.1968 pre 3", "arrival duty slow min 140.2500 pre 3")
+    text = text.replace("arrival code fast min 87.4024 fo[0] 80", "arrival code fast min 30.0000 fo[0] 80")
     if order == "swapped":
-        text = swap(text, "arrival code slow max 202.7436 fe[15] 80", "arrival duty slow max 210.5000 cmp 3")
-        text = swap(text, "arrival code slow min 149.8219 ce[9] 80", "arrival duty slow min 140.2500 pre 3")
-        text = swap(text, "arrival code slow max 202.7436 fe[15] 80", "arrival code fast min 30.0000 ce[20] 80")
+        text = swap(text, "arrival code slow max 212.2723 ce[22] 80", "arrival duty slow max 220.5000 cmp 3")
+        text = swap(text, "arrival code slow min 158.7409 co[7] 80", "arrival duty slow min 140.2500 pre 3")
+        text = swap(text, "arrival code slow max 212.2723 ce[22] 80", "arrival code fast min 30.0000 fo[0] 80")
     f = fr.figures(text, FINAL, ROUTE)
-    assert f["out_arrival_max_slow_ps"] == pytest.approx(210.5, abs=1e-9)
+    assert f["out_arrival_max_slow_ps"] == pytest.approx(220.5, abs=1e-9)
     assert f["out_arrival_min_slow_ps"] == pytest.approx(140.25, abs=1e-9)
-    assert f["code_skew_slow_ps"] == pytest.approx(202.7436 - 149.8219, abs=1e-9)  # codes only
-    assert f["code_skew_fast_ps"] == pytest.approx(108.8404 - 30.0, abs=1e-9)
-    assert f["code_skew_ps"] == pytest.approx(78.8404, abs=1e-9)                   # fast's now
-    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(210.5 - 98.1485, abs=1e-9)
+    assert f["code_skew_slow_ps"] == pytest.approx(212.2723 - 158.7409, abs=1e-9)  # codes only
+    assert f["code_skew_fast_ps"] == pytest.approx(112.5791 - 30.0, abs=1e-9)
+    assert f["code_skew_ps"] == pytest.approx(82.5791, abs=1e-9)                   # fast's now
+    assert f["out_after_pd_s1_slow_ps"] == pytest.approx(220.5 - 106.1205, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
 def test_worst_corner_either_order(order):
     # Setup is worst at slow and hold at fast here; give the other corner the worse value
     # too, in both orders of the lines, and the minimum must follow the values.
-    text = RPT.replace("slack setup fast 128.7711", "slack setup fast -600.0000")
-    text = text.replace("slack hold slow 55.8448", "slack hold slow 10.0000")
+    text = RPT.replace("slack setup fast 125.9186", "slack setup fast -600.0000")
+    text = text.replace("slack hold slow 51.7916", "slack hold slow 10.0000")
     final = dict(FINAL, finish__timing__setup__ws=-600.0, finish__timing__hold__ws=10.0)
     if order == "swapped":
-        text = swap(text, "slack setup slow 75.4050", "slack setup fast -600.0000")
-        text = swap(text, "slack hold slow 10.0000", "slack hold fast 17.5236")
+        text = swap(text, "slack setup slow 73.8483", "slack setup fast -600.0000")
+        text = swap(text, "slack hold slow 10.0000", "slack hold fast 15.3212")
     f = fr.figures(text, final, ROUTE)
     assert f["setup_slack_ns"] == pytest.approx(-0.6, abs=1e-9)
     assert f["hold_slack_ns"] == pytest.approx(0.010, abs=1e-9)
@@ -97,16 +99,16 @@ def test_worst_corner_either_order(order):
 def test_violations_of_every_kind_add_up():
     # 3 left by the router, 2 of the checker's markers confirmed, 4 antenna nets: 9, each
     # kind reported beside the sum (unequal counts, so a swapped field shows).
-    text = RPT.replace("drc final 0 of 18", "drc final 2 of 18")
+    text = RPT.replace("drc final 0 of 55", "drc final 2 of 55")
     text = text.replace("antenna nets 0 ", "antenna nets 4 ")
     f = fr.figures(text, FINAL, dict(ROUTE, detailedroute__route__drc_errors=3))
     assert f["route_violations"] == 9
     assert (f["route_drc_violations"], f["final_drc_violations"], f["antenna_violations"]) == (3, 2, 4)
-    assert f["final_drc_markers"] == 18
+    assert f["final_drc_markers"] == 55
 
 
 def test_positive_slacks():
-    text = RPT.replace("slack setup slow 75.4050", "slack setup slow 12.5000")
+    text = RPT.replace("slack setup slow 73.8483", "slack setup slow 12.5000")
     final = dict(FINAL, finish__timing__setup__ws=12.5)
     f = fr.figures(text, final, ROUTE)
     assert f["setup_slack_ns"] == pytest.approx(0.0125, abs=1e-9)
@@ -115,61 +117,61 @@ def test_positive_slacks():
 def test_power_sections_not_swapped():
     # The two power tables differ: power_mw is the activity's (the second), the vectorless
     # figure the first; with the totals changed each figure follows its own section.
-    text = RPT.replace("Total                  3.17e-04   2.07e-04   3.14e-06   5.27e-04 100.0%",
-                       "Total                  3.17e-04   2.07e-04   3.14e-06   9.00e-04 100.0%")
+    text = RPT.replace("Total                  1.27e-03   1.08e-03   4.27e-06   2.35e-03 100.0%",
+                       "Total                  1.27e-03   1.08e-03   4.27e-06   9.00e-04 100.0%")
     f = fr.figures(text, FINAL, ROUTE)
     assert f["power_vectorless_mw"] == pytest.approx(0.9, abs=1e-9)
-    assert f["power_mw"] == pytest.approx(0.380, abs=1e-9)
+    assert f["power_mw"] == pytest.approx(0.523, abs=1e-9)
 
 
 @pytest.mark.parametrize("old,new", [
-    ("slack hold fast 17.5236\n", ""),                                   # a corner missing
-    ("slack setup slow 75.4050", "slack setup slow"),                    # value missing
-    ("slack setup slow 75.4050", "slack setup slow 75.4x"),              # garbled number
-    ("slack setup slow 75.4050", "slack setup slow nan"),                # not finite
-    ("slack setup slow 75.4050", "slack setup typical 75.4050"),         # unknown corner
-    ("slack hold fast 17.5236", "slack hold fast 1e30"),                 # nothing timed
-    ("slack hold fast 17.5236", "slack hold slow 17.5236"),              # a corner twice
+    ("slack hold fast 15.3212\n", ""),                                   # a corner missing
+    ("slack setup slow 73.8483", "slack setup slow"),                    # value missing
+    ("slack setup slow 73.8483", "slack setup slow 75.4x"),              # garbled number
+    ("slack setup slow 73.8483", "slack setup slow nan"),                # not finite
+    ("slack setup slow 73.8483", "slack setup typical 75.4050"),         # unknown corner
+    ("slack hold fast 15.3212", "slack hold fast 1e30"),                 # nothing timed
+    ("slack hold fast 15.3212", "slack hold slow 17.5236"),              # a corner twice
     ("clock clk8 period_ps 1666.0000\n", ""),                            # no clock
     ("clock clk8 period_ps 1666.0000", "clock clk8 period_ps 0"),        # zero period
-    ("Total                  3.17e-04", "Total                  x"),      # garbled total
-    ("Total                  3.17e-04   2.07e-04   3.14e-06   5.27e-04 100.0%\n", ""),
-    ("Total                  2.77e-04   9.86e-05   4.03e-06   3.80e-04 100.0%\n", ""),
+    ("Total                  1.27e-03", "Total                  x"),      # garbled total
+    ("Total                  1.27e-03   1.08e-03   4.27e-06   2.35e-03 100.0%\n", ""),
+    ("Total                  3.88e-04   1.30e-04   5.65e-06   5.23e-04 100.0%\n", ""),
     ("power corner typical\n", ""),                                      # no vectorless section
     ("power activity corner typical\n", ""),                             # no activity section
     ("# Tadlo flow report", "Tadlo flow report"),                        # stray line
-    ("arrival code slow max 202.7436 fe[15] 80\n", ""),                  # an arrival missing
-    ("arrival duty fast min 84.6108 intg 3\n", ""),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7x fe[15] 80"),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max nan fe[15] 80"),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 fe[15]"),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 cmp 80"),   # wrong group
-    ("arrival duty slow max 182.4069 cmp 3", "arrival duty slow max 182.4069 ce[0] 3"),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 202.7436 fe[15] 0"),  # none timed
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow latest 202.7436 fe[15] 80"),
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival codes slow max 202.7436 fe[15] 80"),
-    ("arrival code fast min 83.1212 ce[20] 80", "arrival code slow min 83.1212 ce[20] 80"),    # twice
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 140.0000 fe[15] 80"),  # max < min
-    ("arrival code fast min 83.1212 ce[20] 80", "arrival code fast min -5.0000 ce[20] 80"),    # negative
-    ("arrival code slow max 202.7436 fe[15] 80", "arrival code slow max 1700.0000 fe[15] 80"), # > period
-    ("latency pd_s1 slow 98.1485\n", ""),                                # a latency missing
-    ("latency pd_s1 slow 98.1485", "latency pd_s1 slow 98.1x"),
-    ("latency pd_s1 slow 98.1485", "latency pd_s2 slow 98.1485"),
-    ("latency pd_s1 fast 57.6114", "latency pd_s1 slow 57.6114"),        # twice
-    ("latency pd_s1 fast 57.6114", "latency pd_s1 fast 0"),
-    ("drc final 0 of 18", "drc final 0"),                                # the raw count missing
-    ("drc final 0 of 18", "drc final x of 18"),
-    ("drc final 0 of 18", "drc final 19 of 18"),                         # more confirmed than found
-    ("drc final 0 of 18 build", "drc final 0 of 18\ndrc final 0 of 18 build"),   # twice
-    ("registers 215\n", ""),                                             # no register count
-    ("registers 215", "registers 0"),
-    ("registers 215", "registers 2x5"),
+    ("arrival code slow max 212.2723 ce[22] 80\n", ""),                  # an arrival missing
+    ("arrival duty fast min 85.4188 pre 3\n", ""),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 212.2x ce[22] 80"),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max nan ce[22] 80"),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 212.2723 ce[22]"),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 212.2723 cmp 80"),   # wrong group
+    ("arrival duty slow max 196.1186 cmp 3", "arrival duty slow max 196.1186 ce[0] 3"),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 212.2723 ce[22] 0"),  # none timed
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow latest 212.2723 ce[22] 80"),
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival codes slow max 212.2723 ce[22] 80"),
+    ("arrival code fast min 87.4024 fo[0] 80", "arrival code slow min 87.4024 fo[0] 80"),    # twice
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 140.0000 ce[22] 80"),  # max < min
+    ("arrival code fast min 87.4024 fo[0] 80", "arrival code fast min -5.0000 fo[0] 80"),    # negative
+    ("arrival code slow max 212.2723 ce[22] 80", "arrival code slow max 1700.0000 ce[22] 80"), # > period
+    ("latency pd_s1 slow 106.1205\n", ""),                                # a latency missing
+    ("latency pd_s1 slow 106.1205", "latency pd_s1 slow 106.1x"),
+    ("latency pd_s1 slow 106.1205", "latency pd_s2 slow 98.1485"),
+    ("latency pd_s1 fast 58.4977", "latency pd_s1 slow 58.4977"),        # twice
+    ("latency pd_s1 fast 58.4977", "latency pd_s1 fast 0"),
+    ("drc final 0 of 55", "drc final 0"),                                # the raw count missing
+    ("drc final 0 of 55", "drc final x of 55"),
+    ("drc final 0 of 55", "drc final 56 of 55"),                         # more confirmed than found
+    ("drc final 0 of 55 build", "drc final 0 of 55\ndrc final 0 of 55 build"),   # twice
+    ("registers 400\n", ""),                                             # no register count
+    ("registers 400", "registers 0"),
+    ("registers 400", "registers 4x0"),
     ("antenna nets 0 ", "antenna nets x "),
     ("activity vcd build", "activity vcd"),                              # no path
     ("activity vcd build/signoff/tadlo.sim.flow/spec/flow/tt/activity/activity.vcd\n", ""),
-    ("vcd         12311", "vcd         12x11"),                         # garbled annotation
-    ("vcd         12311", "user        12311"),                         # no vcd count
-    ("unannotated     0", "unannotated   700"),                         # under 95% annotated
+    ("vcd         15785", "vcd         15x85"),                         # garbled annotation
+    ("vcd         15785", "user        15785"),                         # no vcd count
+    ("unannotated     0", "unannotated   900"),                         # under 95% annotated
     ("unannotated     0\n", ""),                                         # no unannotated count
     ("unannotated     0", "unannotated     0\nvcd 3"),                   # a count twice
 ])
@@ -179,9 +181,32 @@ def test_garbled_report_fails(old, new):
         fr.figures(RPT.replace(old, new, 1), FINAL, ROUTE)
 
 
+@pytest.mark.parametrize("old,new", [
+    ("check_setup warnings 0 unconstrained 0", "check_setup warnings 0 unconstrained 2"),
+    ("check_setup warnings 0 unconstrained 0", "check_setup warnings 1 unconstrained 0"),
+    ("check_setup warnings 0 unconstrained 0", "check_setup warnings 0"),
+    ("check_setup warnings 0 unconstrained 0", "check_setup warnings x unconstrained 0"),
+    ("clock clk8 period_ps 1666.0000\n", ""),                           # the controller's clock
+    ("clock pclk period_ps 10000.0000", "clock pclk period_ps 0"),
+    ("clock fb period_ps 416.6600", "clock fb period_ps -1"),
+])
+def test_unconstrained_or_clock_problem_fails(old, new):
+    assert old in RPT
+    with pytest.raises(fr.FlowReportError):
+        fr.figures(RPT.replace(old, new, 1), FINAL, ROUTE)
+
+
+def test_no_bus_clock_no_figure():
+    # A design without PCLK (the controller alone) has no pclk_mhz; clock_mhz stays clk8's.
+    text = RPT.replace("clock pclk period_ps 10000.0000\n", "")
+    f = fr.figures(text, FINAL, ROUTE)
+    assert "pclk_mhz" not in f
+    assert f["clock_mhz"] == pytest.approx(1e6 / 1666.0, abs=1e-9)
+
+
 def test_missing_checks_fail():
     # Each check of the routed layout is needed: a report without the drc or antenna line.
-    for prefix in ("drc final", "antenna nets"):
+    for prefix in ("drc final", "antenna nets", "check_setup"):
         text = "\n".join(l for l in RPT.splitlines() if not l.startswith(prefix)) + "\n"
         with pytest.raises(fr.FlowReportError):
             fr.figures(text, FINAL, ROUTE)
@@ -211,7 +236,7 @@ def test_bad_route_metric_fails(route):
 def test_disagreement_with_flow_fails():
     # A report that timed something else (no derate, another SDC) than the flow did.
     with pytest.raises(fr.FlowReportError):
-        fr.figures(RPT, dict(FINAL, finish__timing__setup__ws=65.4), ROUTE)
+        fr.figures(RPT, dict(FINAL, finish__timing__setup__ws=63.8), ROUTE)
     with pytest.raises(fr.FlowReportError):
         fr.figures(RPT, dict(FINAL, finish__timing__hold__ws=25.15), ROUTE)
 
@@ -242,19 +267,20 @@ def test_cli_prints_figures(tmp_path):
     p = cli(make_run(tmp_path))
     assert p.returncode == 0, p.stderr
     lines = dict(l.split(" = ") for l in p.stdout.splitlines())
-    assert lines == {"clock_mhz": "600.24", "setup_slack_ns": "0.0754", "hold_slack_ns": "0.0175",
+    assert lines == {"clock_mhz": "600.24", "pclk_mhz": "100.00", "setup_slack_ns": "0.0738",
+                     "hold_slack_ns": "0.0153",
                      "route_violations": "0", "route_drc_violations": "0",
-                     "final_drc_violations": "0", "final_drc_markers": "18",
-                     "antenna_violations": "0", "power_mw": "0.3800",
-                     "power_vectorless_mw": "0.5270", "activity_annotated_pct": "100.00",
-                     "cell_area_um2": "398.938", "flip_flops": "215",
-                     "activity_window_ns": "826.666",
-                     "out_arrival_max_slow_ps": "202.74", "out_arrival_min_slow_ps": "149.82",
-                     "out_arrival_max_fast_ps": "108.84", "out_arrival_min_fast_ps": "83.12",
-                     "code_skew_slow_ps": "52.92", "code_skew_fast_ps": "25.72",
-                     "code_skew_ps": "52.92", "pd_s1_latency_slow_ps": "98.15",
-                     "pd_s1_latency_fast_ps": "57.61", "out_after_pd_s1_slow_ps": "104.60",
-                     "out_after_pd_s1_fast_ps": "51.23"}
+                     "final_drc_violations": "0", "final_drc_markers": "55",
+                     "antenna_violations": "0", "power_mw": "0.5230",
+                     "power_vectorless_mw": "2.3500", "activity_annotated_pct": "100.00",
+                     "cell_area_um2": "556.067", "flip_flops": "400",
+                     "activity_window_ns": ACT_WINDOW,
+                     "out_arrival_max_slow_ps": "212.27", "out_arrival_min_slow_ps": "158.74",
+                     "out_arrival_max_fast_ps": "112.58", "out_arrival_min_fast_ps": "85.42",
+                     "code_skew_slow_ps": "53.53", "code_skew_fast_ps": "25.18",
+                     "code_skew_ps": "53.53", "pd_s1_latency_slow_ps": "106.12",
+                     "pd_s1_latency_fast_ps": "58.50", "out_after_pd_s1_slow_ps": "106.15",
+                     "out_after_pd_s1_fast_ps": "54.08"}
 
 
 @pytest.mark.parametrize("missing", ["rpt", "final", "route", "act"])

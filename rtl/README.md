@@ -6,10 +6,11 @@
 | tadlo_codes.sv | `tadlo_codes`: one line's code registers (C and F from its next position through tadlo_dec), a +-1 step across a segment boundary loaded in two halves, and the flag of the second half | yes (two instances inside tadlo_ctrl) |
 | tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_codes) |
 | tadlo_regs.sv | `tadlo_regs`: the register block, an APB3 slave on PCLK (the register page's map) with its half on CLK8 and every crossing between the two | yes (inside tadlo_logic) |
-| tadlo_logic.sv | `tadlo_logic`: the logic as one block, tadlo_ctrl and tadlo_regs, the controller's reset combined from rst_n and SOFT_RESET | yes (bench logic's yosys run; not yet read by the flow) |
+| tadlo_logic.sv | `tadlo_logic`: the logic as one block, tadlo_ctrl and tadlo_regs, the controller's reset combined from rst_n and SOFT_RESET | yes (the flow's top; bench logic's yosys run) |
 | tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
-The flow reads tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv with top `tadlo_ctrl`; it must
+The flow reads tadlo_logic.sv, tadlo_regs.sv, tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv
+with top `tadlo_logic` (up to commit b9d0233 the last three with top `tadlo_ctrl`); it must
 not read the wrapper. Every flip-flop has an asynchronous active-low reset to a constant (bench
 logic checks it in yosys's synthesis and from random initial states in Verilator): the two
 flops of the reset synchroniser are reset by rst_n, every other flop by their output. There is
@@ -25,31 +26,42 @@ were trimmed to their values' widths, below).
 The ASAP7 flow (`signoff sim signoff/tadlo.toml flow --corner tt`, run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt; layout, the routed design with its extracted
 parasitics; the bench and its figures: the benches page, "flow"), on the controller alone
-(top tadlo_ctrl):
+(top tadlo_ctrl) at 470d6e8 and d79f3ce, on the completed logic (top tadlo_logic, the register
+block merged; CLK8 and PCLK asynchronous; flow/constraint.sdc) at b3ad7ad:
 
-| | commit 470d6e8 | commit d79f3ce (registers trimmed) |
-|---|---|---|
-| clock | 600.24 MHz | 600.24 MHz |
-| setup slack, slow / fast | +75.4 / +128.8 ps | +71.1 / +125.7 ps |
-| hold slack, fast / slow | +17.5 / +55.8 ps | +17.0 / +55.1 ps |
-| violations: router / final checker (its markers, none confirmed) / antenna | 0 / 0 (18) / 0 | 0 / 0 (38) / 0 |
-| power at typical, from the VCD of a locked, tracking run | 0.380 mW | 0.380 mW |
-| power at typical, vectorless (OpenSTA's default activity) | 0.527 mW | 0.559 mW |
-| standard-cell area | 398.938 um2 | 388.994 um2 |
-| flip-flops | 215 | 208 |
-| outputs after pd_s1's clock, slow / fast (SDC: 180 ps) | 104.6 / 51.2 ps | 108.9 / 54.3 ps |
-| code bits' skew, slow / fast | 52.9 / 25.7 ps | 57.5 / 28.5 ps |
+| | commit 470d6e8 | commit d79f3ce (registers trimmed) | commit b3ad7ad (tadlo_logic) |
+|---|---|---|---|
+| clocks | CLK8 600.24 MHz | CLK8 600.24 MHz | CLK8 600.24 MHz, PCLK 100 MHz |
+| setup slack, slow / fast | +75.4 / +128.8 ps | +71.1 / +125.7 ps | +73.8 / +125.9 ps |
+| hold slack, fast / slow | +17.5 / +55.8 ps | +17.0 / +55.1 ps | +15.3 / +51.8 ps |
+| violations: router / final checker (its markers, none confirmed) / antenna | 0 / 0 (18) / 0 | 0 / 0 (38) / 0 | 0 / 0 (55) / 0 |
+| check_setup's warnings (unconstrained endpoints among them) | (not run: 8 endpoints unconstrained, the synchronisers' first flops behind false paths, by hand) | (not run) | 0 (0 unconstrained) |
+| power at typical, from the VCD of a locked, tracking run | 0.380 mW | 0.380 mW | 0.523 mW |
+| power at typical, vectorless (OpenSTA's default activity) | 0.527 mW | 0.559 mW | 2.35 mW |
+| standard-cell area | 398.938 um2 | 388.994 um2 | 556.067 um2 |
+| flip-flops | 215 | 208 | 400 |
+| outputs after pd_s1's clock, slow / fast (SDC: 180 ps) | 104.6 / 51.2 ps | 108.9 / 54.3 ps | 106.2 / 54.1 ps |
+| code bits' skew, slow / fast | 52.9 / 25.7 ps | 57.5 / 28.5 ps | 53.5 / 25.2 ps |
 
 The VCD is the routed netlist's replay of bench logic's case "lock from reset 4.8 GHz 50%" run
 on 512 CLK8 edges after lock, over its last 496 periods in tracking; the netlist's outputs
-equal the RTL's at every edge (tadlo.flowpower). The run of d79f3ce's outputs after pd_s1's
-clock lie 1.5 ps above the margins table's 107.4 ps at slow (commit faf7ca6) and 0.3 ps below
-its 54.6 at fast: the table's margins at ss and tt are 1.5 ps smaller than it shows. 16 and
-21 minutes of wall time on 2 cores of a loaded machine. docs/plots/logic_layout.png is the
-routed layout of d79f3ce's run (`signoff sim`'s run folder, moved to
-build/run/flow_after_d79f3ce/spec/flow/tt, the name its caption gives), drawn from the run's
-6_final.gds by `$PYTHON_EXE scripts/plot_layout.py build/run/flow_after_d79f3ce/spec/flow/tt
-d79f3ce docs/plots/logic_layout.png` (M2 to M6 and the die's boundary).
+equal the RTL's at every edge (tadlo.flowpower; on tadlo_logic the controller is enabled over
+the APB bus first and the run aligned on the edge that leaves RESET, and 560 edges are
+compared). The slacks are the worst over both clocks; the bus's own paths keep more (PCLK's
+worst setup +3.61 ns to PSLVERR and hold +57.2 ps at slow, report_checks by hand on b3ad7ad's
+run with its SDC). Of b3ad7ad's 0.523 mW from the VCD, 0.254 mW is the flip-flops', 0.191 mW
+the two clock trees' and 0.078 mW the rest; the vectorless 2.35 mW gives the bus's 44 inputs
+OpenSTA's default toggling, which an idle bus does not do. The run of d79f3ce's outputs after
+pd_s1's clock lay 1.5 ps above the margins table's 107.4 ps at slow (commit faf7ca6); b3ad7ad's,
+106.2 and 54.1 ps, lie within the table's 107.4 and 54.6. At 470d6e8, check_setup on the
+final design with that SDC (by hand) found 8 unconstrained endpoints, the first flops of the
+synchronisers of pd_late, en and the clears, whose inputs had false paths; the completed
+logic's SDC gives each asynchronous source a clock of its own in an asynchronous group
+instead, and the bench now fails on any such warning. 16, 21 and 16 minutes of wall time on
+2 cores of a loaded machine. docs/plots/logic_layout.png is the routed layout of b3ad7ad's
+run, drawn from its 6_final.gds by `$PYTHON_EXE scripts/plot_layout.py
+build/signoff/tadlo.sim.flow/spec/flow/tt b3ad7ad docs/plots/logic_layout.png` (M2 to M6 and
+the die's boundary; the caption names the run and the commit).
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 

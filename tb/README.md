@@ -223,3 +223,19 @@ The checks that the previous Icarus bench made around its own behavioural loop (
 search's worst start with dm = +1 and +2 ps, a 0.4 ps/CLK8 drift) are not carried over: bench
 logic's cases run around the phase-domain model with the tt table instead (the 0.94 ps step
 case is).
+
+## Benches of the flow and of a change (not run by bench logic)
+
+- **tb_activity.sv, tb_activity_logic.sv (Icarus):** the flow's final netlist replaying a locked,
+  tracking run of the RTL for its switching activity; bench flow builds and runs them
+  (tadlo.flowpower, the benches page, "flow"): tb_activity for the controller alone (top
+  tadlo_ctrl), tb_activity_logic for the completed logic (top tadlo_logic: it enables the
+  controller over the APB bus and aligns the run on the edge that leaves RESET). Each writes
+  the netlist's outputs at every edge, which tadlo.flowpower compares with the run's, and a VCD
+  of the tracking window.
+- **tb_equiv_vl.sv (Verilator):** a cycle compare of the controller against an earlier commit's
+  RTL on random stimulus (detectors random, ideal with flips or stuck; the enable dropped and
+  the clears pulsed at random; force configurations at random; every output compared after
+  each edge, rising and falling). Run by `tclsh scripts/equiv_compare.tcl -ref COMMIT ?-seeds
+  1,2,3,4? ?-segs 40?`, which makes the reference's modules (*_ref) from the commit; exits 1 on
+  a mismatch. Its run for the registers' trim is in the logic's README ("Flip-flops").

@@ -342,8 +342,9 @@ A command bench with no corners (the flow times the logic at the kit's own slow 
 library corners). In its run folder, the flow's WORK_HOME (`$SIGNOFF_DIR`, by hand
 build/run/flow or `-dir`), from a clean start:
 1. **The stock flow.** `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`:
-   OpenROAD-flow-scripts on asap7, tadlo_ctrl with tadlo_codes and tadlo_dec from rtl/
-   (read_slang; the d_cosim wrapper is not read), synthesis with `-noabc` at the slow library
+   OpenROAD-flow-scripts on asap7, top tadlo_logic: tadlo_ctrl with tadlo_codes and tadlo_dec,
+   and the register block tadlo_regs, from rtl/ (read_slang; the d_cosim wrapper is not read;
+   up to commit b9d0233 the top was tadlo_ctrl alone), synthesis with `-noabc` at the slow library
    corner (CORNER = WC), timing repair and reports at the slow (SS, 0.63 V, 100 C) and fast
    (FF, 0.77 V, 0 C: the operating conditions and nom_temperature of the kit's FF Liberty
    files, e.g. asap7sc7p5t_AO_LVT_FF_nldm_211120, `operating_conditions (PVT_0P77V_0C)`,
@@ -352,16 +353,21 @@ build/run/flow or `-dir`), from a clean start:
    density fill (no FILL_CONFIG), so the flow's fill step copies the routed design; its filler
    and decap cells go in after detailed routing (5_3_fillcell).
 2. **Constraints** (flow/constraint.sdc, ps and fF; its header gives every figure's source):
-   CLK8 at 600 MHz (1666 ps) with 20 ps uncertainty; the codes and PRE / INT / CMP held to the
-   decision cadence's arrival after pd_s1's clock; dd_high from CMP's constraint and the duty
-   detector's CMP-to-HIGH; pd_late and the register block's inputs asynchronous; 5% derate,
-   early and late, on cells and nets.
+   CLK8 at 600 MHz (1666 ps), PCLK at 100 MHz (the register page, "The bus") and FB, the phase
+   detector's clock (virtual, 2T), as asynchronous clock groups, 20 ps uncertainty on CLK8 and
+   PCLK; the codes and PRE / INT / CMP held to the decision cadence's arrival after pd_s1's
+   clock; dd_high from CMP's constraint and the duty detector's CMP-to-HIGH; pd_late from FB
+   with the detector's decision time (the phase detector's page); the bus's inputs and
+   outputs 30% of PCLK's period each, a budget (no document gives the master's timing);
+   rst_n 20% of CLK8's, a margin; 5% derate, early and late, on cells and nets.
 3. **Switching activity** (tadlo.flowpower): bench logic's case "lock from reset 4.8 GHz 50%"
    (the RTL under Icarus with cocotb, its loops closed around the phase-domain model with the
    tt figures of tests/cases/model_tt.txt) run on 512 CLK8 edges after lock; the final netlist
    (6_final.v, the kit's cells modelled by yosys from the typical Liberty's functions) is
-   driven with the inputs the RTL read at each edge, at the same times, by tb/tb_activity.sv
-   under Icarus (zero delay: glitches are not counted); its outputs (positions decoded from
+   driven with the inputs the RTL read at each edge under Icarus (zero delay: glitches are not
+   counted): tadlo_ctrl by tb/tb_activity.sv at the run's times; tadlo_logic by
+   tb/tb_activity_logic.sv, which writes CONTROL = 1 (ENABLE) over the APB bus at 100 MHz and
+   aligns the run on the edge at which the controller leaves RESET; its outputs (positions decoded from
    the codes, PRE / INT / CMP, the lock flags) must equal the RTL's at every edge of the run,
    or the bench fails. The VCD covers the tracking window, 16 edges after lock to the last
    edge (496 CLK8 periods, 826.7 ns).
@@ -374,9 +380,11 @@ build/run/flow or `-dir`), from a clean start:
    same type on the same layer touching it (the checker works in tiles of 7 GCells, 3.99 um
    here, and also reports markers at its tiles' edges that are not there), and check_antennas
    by the technology LEF's rules (the kit's LEF has no antenna rule, so this count is 0 by
-   construction on ASAP7); the count of registers; OpenSTA's report_power at typical twice,
+   construction on ASAP7); the count of registers; OpenSTA's check_setup (every kind: an
+   unconstrained endpoint, an input or output without a delay, a register without a clock, a
+   loop), its warnings counted; OpenSTA's report_power at typical twice,
    vectorless (its default activity) and from the VCD (read_vcd, with
-   report_activity_annotation), into reports/asap7/tadlo_ctrl/base/7_tadlo.rpt.
+   report_activity_annotation), into reports/asap7/DESIGN/base/7_tadlo.rpt (DESIGN the top).
 5. **Figures** (tadlo.flowreport): clock_mhz from the clock's period; setup_slack_ns and
    hold_slack_ns, the worse of slow and fast (each must agree within 1 ps with the flow's own
    worst slack in 6_report.json); route_violations, the sum of route_drc_violations (the
@@ -386,7 +394,8 @@ build/run/flow or `-dir`), from a clean start:
    at least 95% of the pins' activity) and activity_window_ns; cell_area_um2, the
    standard-cell area without fill (6_report.json); flip_flops; the outputs' arrivals, skews
    and pd_s1's latency. A failed make, a replay that differs from the RTL, a missing report
-   or an unparsed line fails the bench.
+   or an unparsed line fails the bench, and so does any warning of check_setup; pclk_mhz is
+   PCLK's rate where the design has it.
 
 Runs here, `signoff sim signoff/tadlo.toml flow --corner tt` (run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasitics):
@@ -395,6 +404,7 @@ build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasit
 |---|---|---|---|---|---|---|---|---|---|
 | 470d6e8 | the controller before its registers were trimmed | 600.24 | +0.0754 (slow) / +0.0175 (fast) | 0 / 0 (18) / 0 | 0.380 | 0.527 | 398.938 | 215 | 16 min |
 | d79f3ce | its registers trimmed to their values' widths (7 flip-flops fewer) | 600.24 | +0.0711 (slow) / +0.0170 (fast) | 0 / 0 (38) / 0 | 0.380 | 0.559 | 388.994 | 208 | 21 min |
+| b3ad7ad | the completed logic, top tadlo_logic (the register block merged; PCLK 100 MHz) | 600.24 (PCLK 100) | +0.0738 (slow) / +0.0153 (fast) | 0 / 0 (55) / 0 | 0.523 | 2.35 | 556.067 | 400 | 16 min |
 
 Of the VCD's 0.380 mW (report_power at typical), 0.179 mW is the flip-flops' own (almost all
 their clock pins' internal power: a flop whose D holds draws 0.78 uW at 600 MHz), 0.125 mW the
@@ -404,7 +414,10 @@ the new placement, takes 11 uW more; the vectorless figure, 0.559 mW against 0.5
 OpenSTA's default activity through the changed logic, not a workload). The 100 flops of the two code
 registers (tadlo_codes: 80 code bits, the two 9-bit positions and the two half flags) draw
 0.079 mW of it, while in tracking their codes change a few times in 496 periods.
-The router's checker on the whole die reported 18 markers in that run (13 Lef58EolKeepOut, 2
+At b3ad7ad (the completed logic) check_setup gave no warning, and of the VCD's 0.523 mW 0.254
+is the flip-flops', 0.191 the clock trees' (CLK8 and PCLK) and 0.078 the rest; the vectorless
+2.35 mW gives the idle bus's inputs OpenSTA's default toggling.
+The router's checker on the whole die reported 18 markers in the run of 470d6e8 (13 Lef58EolKeepOut, 2
 Metal Spacing, 1 Corner Spacing, 1 Lef58SpacingEndOfLine, 1 Min Width, on M2 to M4), each
 within 0.04 um of a multiple of 3.99 um in x or y, the edges of its tiles; none was found
 again in its own box, and the detailed router itself had ended with 0. The confirmation was

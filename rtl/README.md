@@ -10,7 +10,8 @@
 | tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
 The flow reads tadlo_logic.sv, tadlo_regs.sv, tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv
-with top `tadlo_logic` (up to commit b9d0233 the last three with top `tadlo_ctrl`); it must
+with top `tadlo_logic` (up to commit 8e86792, the merge of the register block, the last three with top
+`tadlo_ctrl`); it must
 not read the wrapper. Every flip-flop has an asynchronous active-low reset to a constant (bench
 logic checks it in yosys's synthesis and from random initial states in Verilator): the two
 flops of the reset synchroniser are reset by rst_n, every other flop by their output. There is

@@ -344,7 +344,7 @@ build/run/flow or `-dir`), from a clean start:
 1. **The stock flow.** `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk`:
    OpenROAD-flow-scripts on asap7, top tadlo_logic: tadlo_ctrl with tadlo_codes and tadlo_dec,
    and the register block tadlo_regs, from rtl/ (read_slang; the d_cosim wrapper is not read;
-   up to commit b9d0233 the top was tadlo_ctrl alone), synthesis with `-noabc` at the slow library
+   up to commit 8e86792, the merge of the register block, the top was tadlo_ctrl alone), synthesis with `-noabc` at the slow library
    corner (CORNER = WC), timing repair and reports at the slow (SS, 0.63 V, 100 C) and fast
    (FF, 0.77 V, 0 C: the operating conditions and nom_temperature of the kit's FF Liberty
    files, e.g. asap7sc7p5t_AO_LVT_FF_nldm_211120, `operating_conditions (PVT_0P77V_0C)`,

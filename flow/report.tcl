@@ -5,12 +5,19 @@
 # It reads 6_final.odb and 6_final.spef with the project's SDC (the 5% derates included),
 # loads the kit's three library corners (slow SS, fast FF and typical TT), and writes
 # REPORTS_DIR/7_tadlo.rpt:
-#   clock clk8 period_ps P
+#   clock NAME period_ps P              (each clock of the SDC: clk8, pclk, fb)
 #   slack setup|hold slow|fast S        (ps, the worst path of each check at each corner)
 #   arrival code|duty slow|fast max|min A PORT N
 #                                       (ps, see below)
 #   latency pd_s1 slow|fast L           (ps, CLK8's rising edge at pd_s1's clock pin)
+#   drc final N of M FILE               (the router's checker on the final design: M markers,
+#                                        N confirmed, below)
+#   registers N
+#   check_setup warnings N unconstrained M FILE
+#   antenna nets N FILE
 #   power corner typical                (then OpenSTA's report_power at the typical corner)
+#   activity vcd FILE, activity annotation (report_activity_annotation),
+#   power activity corner typical       (report_power from the VCD)
 # Arrivals: the latest (max, late derate) and the earliest (min, early derate; the SDC sets
 # no minimum on these ports, so the paths are read unconstrained) arrival at the output ports
 # of a group, after CLK8's edge at the clk8 port (the clock tree's insertion delay included:
@@ -21,7 +28,8 @@
 # Groups: code = ce, fe, co, fo (the lines' codes); duty = pre, intg, cmp (the duty
 # detector's controls).
 # The flow itself reports power only at its CORNERS (slow, fast); the typical library
-# corner is read here for the logic's power. Activity is OpenSTA's default (no vectors).
+# corner is read here for the logic's power, first with OpenSTA's default activity (no
+# vectors), then with the VCD's.
 # Paths in the report are relative to the project's root (TADLO_ROOT, set by flow/config.mk),
 # or to the run folder (WORK_HOME) where that lies outside the project.
 
@@ -74,6 +82,18 @@ set groups [dict create \
     code [get_ports {ce[*] fe[*] co[*] fo[*]}] \
     duty [get_ports {pre intg cmp}]]
 
+# The SDC's own checks (OpenSTA's check_setup, every kind): an input or output without a
+# delay, an unconstrained endpoint, a register without a clock, a loop, a clock problem. Each
+# warning is counted; the parser fails the bench on any.
+set cs_rpt [file join $::env(REPORTS_DIR) 7_check_setup.rpt]
+file delete -force $cs_rpt
+check_setup -verbose > $cs_rpt
+if {![file exists $cs_rpt]} { error "report.tcl: check_setup wrote no $cs_rpt" }
+set f [open $cs_rpt]; set cs_text [read $f]; close $f
+set n_warn [regexp -all -line {^Warning:} $cs_text]
+set n_unc 0
+regexp {There (?:is|are) (\d+) unconstrained endpoints?} $cs_text -> n_unc
+
 set fh [open $out w]
 puts $fh "# Tadlo flow report: [rel_path [file join $results 6_final.odb]],\
           [rel_path [file join $results 6_final.spef]], [rel_path $::env(SDC_FILE)]"
@@ -101,7 +121,86 @@ foreach corner {slow fast} {
     set l [get_property [lindex [get_property [lindex $pes 0] points] end] arrival]
     puts $fh [format "latency pd_s1 %s %.4f" $corner $l]
 }
+# The routed layout's checks on the final design, after the filler and decap cells went in
+# (the kit sets no density fill, so 6_final.odb is the routed design with those cells): the
+# router's checker run afresh on the whole die, and check_antennas by the technology LEF's
+# rules. The checker works in tiles of 7 GCells and also reports markers at its tiles' edges
+# that are not there: each marker of the whole-die run is checked again in a box of
+# DRC_BOX_UM centred on it, which puts it inside a tile, and counts when that run reports a
+# marker of the same type on the same layer touching it. The line gives both counts; a
+# report that can't be written or read fails.
+set DRC_BOX_UM 4.0
+proc drc_markers {file} {
+    if {![file exists $file]} { error "report.tcl: the router's checker wrote no $file" }
+    set f [open $file]; set text [read $f]; close $f
+    set out {}
+    set type ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*violation type:\s*(.+?)\s*$} $line -> type]} { continue }
+        if {[regexp {^\s*srcs:} $line] || [string trim $line] eq ""} { continue }
+        if {[regexp {^\s*bbox = \(([-0-9.]+), ([-0-9.]+)\) - \(([-0-9.]+), ([-0-9.]+)\) on Layer (\S+)\s*$} \
+                 $line -> x1 y1 x2 y2 layer]} {
+            if {$type eq ""} { error "report.tcl: $file: a bbox with no violation type" }
+            lappend out [list $type $layer $x1 $y1 $x2 $y2]
+            set type ""
+            continue
+        }
+        error "report.tcl: $file: unparsed line '$line'"
+    }
+    if {$type ne ""} { error "report.tcl: $file: a violation with no bbox" }
+    return $out
+}
+set drc_rpt [file join $::env(REPORTS_DIR) 7_drc_final.rpt]
+file delete -force $drc_rpt
+drt::check_drc -output_file $drc_rpt
+set raw [drc_markers $drc_rpt]
+set dbu [[ord::get_db_block] getDefUnits]
+set n_conf 0
+set i 0
+foreach m $raw {
+    lassign $m type layer x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+    set h [expr {$DRC_BOX_UM / 2.0}]
+    set box [list [expr {round(($cx - $h) * $dbu)}] [expr {round(($cy - $h) * $dbu)}] \
+                  [expr {round(($cx + $h) * $dbu)}] [expr {round(($cy + $h) * $dbu)}]]
+    set again [file join $::env(REPORTS_DIR) 7_drc_final_marker[incr i].rpt]
+    file delete -force $again
+    drt::check_drc -output_file $again -box $box
+    foreach n [drc_markers $again] {
+        lassign $n t2 l2 a1 b1 a2 b2
+        if {$t2 eq $type && $l2 eq $layer && $a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} {
+            incr n_conf
+            break
+        }
+    }
+}
+puts $fh "drc final $n_conf of [llength $raw] [rel_path $drc_rpt]"
+puts $fh "registers [llength [all_registers -cells]]"
+puts $fh "check_setup warnings $n_warn unconstrained $n_unc [rel_path $cs_rpt]"
+set ant_rpt [file join $::env(REPORTS_DIR) 7_antennas.log]
+set n_ant [check_antennas -report_file $ant_rpt]
+if {![string is integer -strict $n_ant]} { error "report.tcl: check_antennas returned '$n_ant'" }
+puts $fh "antenna nets $n_ant [rel_path $ant_rpt]"
 puts $fh "power corner typical"
+close $fh
+report_power -corner typical >> $out
+
+# Power from switching activity: the VCD of the routed netlist replaying a locked, tracking
+# run of the RTL (tadlo.flowpower, run by benches/flow.tcl before this script; its
+# description in activity/activity.json). Every pin it names is annotated; the rest are
+# propagated. The annotation's coverage is reported for the parser to judge.
+set act_dir [file join $::env(WORK_HOME) activity]
+set vcd [file join $act_dir activity.vcd]
+if {![file exists $vcd]} { error "report.tcl: no activity VCD $vcd" }
+set f [open [file join $act_dir scope.txt]]; set scope [string trim [read $f]]; close $f
+read_vcd -scope $scope $vcd
+set fh [open $out a]
+puts $fh "activity vcd [rel_path $vcd]"
+puts $fh "activity annotation"
+close $fh
+report_activity_annotation >> $out
+set fh [open $out a]
+puts $fh "power activity corner typical"
 close $fh
 report_power -corner typical >> $out
 puts "report.tcl: wrote $out"

@@ -384,6 +384,75 @@ def test_cli_sense_garbled_fails(args, capsys):
     assert dd._cli(["sense", "--result", *args]) == 2
 
 
+# ---------------------------------------------------------------- designed-sense search on an inverted cell
+
+
+def one_cell_search(thr, inverted, center=50.0, half=2.0, stop=0.25, max_moves=2):
+    """The bench's Search on one cell whose HIGH flips at ``thr`` % (the CK duty read equal to
+    the source duty), in the designed sense or inverted; returns the cell's trials."""
+    srch = dd.Search(["c"], center, half, stop, max_moves)
+    for _ in range(40):
+        tr = srch.trials()
+        if not tr:
+            break
+        res = []
+        for k, src, held in tr:
+            above = src > thr
+            dec = int(above != inverted)
+            res.append((k, src, held, src, dec))
+        srch.update(res)
+    assert srch.done()
+    return srch.cell_trials("c")
+
+
+@pytest.mark.parametrize("thr, side", [(49.9, "above"), (50.1, "below")])
+def test_designed_end_inverted_runs_to_the_reach(thr, side):
+    # Either way from the first midpoint, the designed-sense bisection on an inverted cell runs
+    # to an end of its reach, centre +- 2 (1 + 2 * 2) = +- 10 %: the bound is 10 %, far above
+    # the row's 2 %, on the side where it went.
+    b, s = dd.designed_end(one_cell_search(thr, inverted=True))
+    assert s == side
+    assert b == pytest.approx(10.0, abs=1e-6)
+
+
+def test_designed_end_from_an_off_centre_search():
+    # Centre 50.6 (the buffer's shift): the high end is 60.6 %, the low end 40.6 %.
+    assert dd.designed_end(one_cell_search(50.5, True, center=50.6)) == (pytest.approx(10.6), "above")
+    assert dd.designed_end(one_cell_search(50.7, True, center=50.6)) == (pytest.approx(9.4), "below")
+
+
+def test_designed_end_refuses_a_cell_with_a_flip():
+    tr = one_cell_search(50.3, inverted=False)
+    f, w = dd.flip(tr, resolution=0.3)
+    assert abs(f - 50.3) < w
+    with pytest.raises(dd.DdError, match="mixed"):
+        dd.designed_end(tr)
+
+
+@pytest.mark.parametrize("trials, why", [
+    ([], "none"),
+    ([(45.0, 0, 0), (48.0, 0, 0)], "do not pass 50"),   # all 0, but never above 50 %
+    ([(55.0, 0, 1), (52.0, 0, 1)], "do not pass 50"),
+    ([(55.0, 0, 2)], "0 or 1"),
+    ([(float("nan"), 0, 0)], "finite"),
+    ([("x", 0, 0)], "trials"),
+])
+def test_designed_end_fails(trials, why):
+    with pytest.raises(dd.DdError, match=why):
+        dd.designed_end(trials)
+
+
+def test_cli_designed_end_and_garbled_file(tmp_path):
+    f = tmp_path / "trials.txt"
+    f.write_text("".join(f"{d:.6f} {h} {x}\n" for d, h, x in one_cell_search(49.9, True)))
+    p = run_cli("designed-end", "--trials", str(f))
+    assert p.returncode == 0
+    assert p.stdout.split() == ["bound_pct", "=", "10.000000", "side", "=", "above"]
+    f.write_text("50.1 0 0\n60.1 0 zero\n")
+    assert run_cli("designed-end", "--trials", str(f)).returncode == 2
+    assert run_cli("designed-end", "--trials", str(tmp_path / "none.txt")).returncode == 2
+
+
 # ---------------------------------------------------------------- window end, gain, frequencies
 
 

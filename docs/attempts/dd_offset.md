@@ -88,3 +88,87 @@ the inputs shifted to about 0 V at ss at 4.8 GHz took that corner from 1.4947 % 
 Not met; taken back (the cell is again the one of attempt 4). A third variant, 92 + 46 fF a
 side with the same third on the shift node, was started at ff and tt and stopped before any
 figure, for the cores.
+
+## 8. A bias-defined integrating current that never stops (signoff sim, schematic)
+The integrator's current from a current source instead of a switch from VDD (cells/ddet.md,
+"Why this topology"): MCS, PMOS from VDD with its gate on VBP, which a stack of diodes (two
+PMOS levels and one NMOS level, eight instances each) sets near threshold, where the current
+is higher at the hot slow corner than at the cold fast one; the current never stops, and
+NAND2s of CK and INT steer it to CA or CB during INT and a dump MSD takes it to VSS outside.
+In steps:
+
+- **8a (not committed).** The source MCS1-16 (nfin=2) below a window switch MT (nfin=4, gate
+  INTB) from VDD, the inverter drive as before, 96 + 24 fF. The nominal cell decided at ff at
+  3.2 GHz, but its threshold sat 1.1 % off at 4.8 GHz at ff and ss (`tclsh benches/dd_offset.tcl
+  -corner C -nominal-only 1 -jobs 1 -dir build/run/a8nom_C`): node T, held near VSS through
+  PRE, took about 40 ps of the window's start from the selected capacitor ("ddet: a window
+  switch above the integrator's current source lost the window's start").
+- **8b (commit 537ef41, 151 transistors).** The source MCS1-16 always on, the NAND2 steering
+  drive and the dump, 96 + 24 fF. `signoff sim signoff/tadlo.toml dd_offset --corner C` (tt at
+  537ef41; ss and ff with the bench of ef565bd, whose search on a cell of the designed sense is
+  that of 537ef41), run folders build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in
+  build/run/dd_offset_so_C:
+
+| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.2520 % | seed 14, +1.1270 % | +0.1271 % | 0.278 / 0.278 V | 10.74 mV per % |
+| tt, 4.8 GHz | 2.2457 % | seed 8, -2.1206 % | -0.1216 % | 0.185 / 0.184 V | 8.10 mV per % |
+| ss, 3.2 GHz | 0.9958 % | seed 14, +0.8709 % | +0.1212 % | 0.320 / 0.317 V | 12.28 mV per % |
+| ss, 4.8 GHz | 1.5053 % | seed 8, -1.3802 % | +0.1193 % | 0.213 / 0.209 V | 9.17 mV per % |
+| ff, 3.2 GHz | 0.7490 % | seed 8, -0.6241 % | +0.1259 % | 0.445 / 0.439 V | 14.41 mV per % |
+| ff, 4.8 GHz | 1.4971 % | seed 8, -1.3727 % | -0.1199 % | 0.301 / 0.297 V | 12.42 mV per % |
+
+  ff now decides and meets the row at both rates, ss meets it, tt misses it at 4.8 GHz
+  (2.2457 %). Seed 8 at tt at 4.8 GHz with one group of devices mismatched at a time (`tclsh
+  benches/dd_offset.tcl -corner tt -jobs 2 -freqs 4.8 -variants FILE -dir build/run/var8_tt`,
+  FILE a list of five groups of seed 8's draws, 2 min 35 s): the comparator (inputs, cross
+  pairs, tail, resets) alone -1.1217 %, the steering drive alone -0.3721 %, the switches alone
+  -0.3721 %, the bias, source and dump alone -0.1216 % (the nominal), the rest -0.1216 %. The
+  comparator's part is about 8 mV over a gain of 8.1 mV per %, with its inputs shifted by a
+  fifth of VDD to 0.045 V, where the old cell's ss at 0.07 V had its largest offset too.
+- **8c (commit ac2ea41, 155 transistors, the committed cell).** 20 source instances (40 fins,
+  1.25 times the current) and 0.15 of each capacitor on the shift node (102 + 18 fF), for more
+  gain and a higher common mode at tt at 4.8 GHz. `signoff sim signoff/tadlo.toml dd_offset
+  --corner C` at ac2ea41 (the bench of ef565bd), run folders as above, copies in
+  build/run/dd_offset_so2_C:
+
+| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.0021 % | seed 14, +0.8770 % | +0.1271 % | 0.342 / 0.341 V | 12.58 mV per % |
+| tt, 4.8 GHz | 1.7461 % | seed 8, -1.6211 % | -0.1216 % | 0.228 / 0.227 V | 9.84 mV per % |
+| ss, 3.2 GHz | 0.7537 % | seed 8, -0.6287 % | +0.1212 % | 0.388 / 0.383 V | 14.38 mV per % |
+| ss, 4.8 GHz | 1.2551 % | seed 8, -1.1304 % | +0.1193 % | 0.259 / 0.254 V | 11.02 mV per % |
+| ff, 3.2 GHz | none: the bench stopped on seed 2, trial 58 (source duty 50.54 %, HIGH = 1 held), HIGH at 0.387 V at the run's end; CA / CB 0.591 / 0.577 V | | +0.1259 % (by hand) | 0.537 / 0.529 V (by hand) | 15.55 mV per % (by hand) |
+
+  tt and ss met (1.7461 % and 1.2551 %, 172 and 171 runs, 613 s and 537 s of wall time);
+  ff stopped after 226 s ("ddet: at ff at 3.2 GHz the comparator did not decide within the
+  bench's run"). The nominal figures at ff are from `tclsh benches/dd_offset.tcl -corner ff
+  -nominal-only 1 -jobs 1` on a copy of the project holding this cell (under build/): at 4.8
+  GHz 0.368 / 0.364 V and 14.17 mV per %, nominal -0.1199 %.
+- **8d (commit 9fb7fef, 155 transistors, the committed cell).** As 8c, with the comparator's
+  inputs and PMOS cross pair at two fins an instance and its tail at 16 (the same number of
+  instances, so the same mismatch), and a fifth of each capacitor on the shift node again
+  (96 + 24 fF). Seed 2 alone at ff and seed 8 alone at tt on a copy (`-seeds 2-2`, `-seeds
+  8-8`, one job each): ff's seed 2 decided 123 to 131 ps after CMP (180 ps with 8c's shift and
+  the doubled comparator, over 200 ps in 8c), +0.3758 % at 3.2 GHz; tt's seed 8 -1.6211 % at
+  4.8 GHz, as in 8c. `signoff sim signoff/tadlo.toml dd_offset --corner C` at 9fb7fef (the
+  bench of ef565bd), run folders as above, copies in build/run/dd_offset_so3_C:
+
+| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.0021 % | seed 14, +0.8770 % | +0.1271 % | 0.341 / 0.340 V | 12.55 mV per % |
+| tt, 4.8 GHz | 1.7461 % | seed 8, -1.6211 % | -0.1216 % | 0.229 / 0.226 V | 9.81 mV per % |
+| ss, 3.2 GHz | 0.7537 % | seed 8, -0.6287 % | +0.1212 % | 0.388 / 0.382 V | 14.35 mV per % |
+| ss, 4.8 GHz | 1.2551 % | seed 8, -1.1304 % | +0.1193 % | 0.259 / 0.254 V | 10.99 mV per % |
+| ff, 3.2 GHz | none: the bench stopped on seed 15, trial 71 (source duty 50.04 %, HIGH = 0 held), HIGH at 0.581 V at the run's end; its CA and CB near 0.62 V | | | nominal cell 0.530 V (mean of its trials) | |
+
+  tt 1.7461 % (173 runs, 460 s of wall time) and ss 1.2551 % (171 runs, 426 s) met; at ff the
+  bench stopped after 201 s. The seeds' CA and CB at ff at 3.2 GHz (the mean over each seed's
+  trials at INT's fall, from the run folder's waves) range from 0.435 V (seed 8) to 0.673 V
+  (seed 7), the nominal cell 0.530 V: the bias, near threshold, turns the seeds' threshold
+  draws into about a fifth more or less current, and above about 0.6 V the comparator took
+  up to 200 ps to decide near the flip (seed 9 168 ps, seed 15 199.5 ps), against the run's
+  220 ps. Not met at ff; the cell is kept (it meets tt and ss with more margin than 537ef41's
+  meets ss and ff, and decides at ff for most seeds). Next: more parallel instances in MBA
+  and MCS, or a bias nearer strong inversion, so that the current's spread by seed falls
+  ("ddet: at ff at 3.2 GHz the comparator did not decide within the bench's run").

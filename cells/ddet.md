@@ -191,7 +191,24 @@ ff and gave 2.2457 % at tt at 4.8 GHz; that of ac2ea41 met it at tt and ss and s
 as this one does). The cell before it (a switch from VDD as the integrator, 103 transistors)
 gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff at 3.2 GHz.
 
-CELLBENCH
+Cell bench `benches/cells/ddet_tb.sp` at tt (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
+build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 9fb7fef; four copies, two compares each,
+4.8 GHz, 1 ps step): CA - CB 5 ps before INT's source edge falls -10.66 mV at CK duty 48.43 %
+and +8.46 mV at 50.44 %, 9.55 mV per % (13.8 with the earlier cell); decisions 0 and 1 at both
+compares; HIGH held through the next PRE and INT; both toggles at the second compare (55 to
+45 %, 45 to 55 %); CMP at VDD/2 to HIGH at VDD/2 71.9 ps falling and 78.7 ps rising (78 and 85
+ps before); power of one detector over one PRE, INT, CMP sequence 36.1 uW (20.9 uW before: the
+current and the bias flow at all times). ss, ff and the 3.2 GHz copy of the deck were not run
+for this version.
+
+The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
+CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
+`benches/cells/xor_tb.sp` at tt (every lane's CKOUT carries a ddet held in PRE), run by
+`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/xor_tb_tt benches/cells/xor_tb.sp`
+at 9fb7fef and the same in a copy of commit 1fc67d4 (the 103-transistor cell) under
+build/xorold: CKOUT's edges 10.392 / 10.228 ps (rise / fall) against 10.394 / 10.237 ps, the B
+arcs 0.004 ps shorter, the A arcs and the replica's unchanged to 0.0001 ps, duty_pct 50.5301
+against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not grow.
 
 ## Limits and open points
 

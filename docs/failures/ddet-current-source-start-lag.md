@@ -25,7 +25,7 @@ the window, is taken from whichever capacitor is selected when INT rises, and no
 back at the end. At 4.8 GHz that charge is 1.1 % of duty (CA - CB is about 1 fC per % there);
 at 3.2 GHz the phase of CK at INT's rise differs, and so does the share.
 
-**Fix.** The current source never stops (committed cell, commit 537ef41): MCS1-16 from VDD
+**Fix.** The current source never stops (commit 537ef41, kept in the cells since): MCS1-16 from VDD
 straight to T, and outside INT the current flows through a dump switch MSD (PMOS, nfin=8, as a
 side's switches, drain at VSS), so T stays at the level that a switch into a capacitor at VSS
 sets; the steering gates are NAND2s of CK and INT, so both switches are off outside INT, and

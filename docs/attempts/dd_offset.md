@@ -172,3 +172,13 @@ In steps:
   meets ss and ff, and decides at ff for most seeds). Next: more parallel instances in MBA
   and MCS, or a bias nearer strong inversion, so that the current's spread by seed falls
   ("ddet: at ff at 3.2 GHz the comparator did not decide within the bench's run").
+- **8e (by hand, ff only, not kept).** 8d with three times the bias's instances (MBA, MBB
+  and MBC 24 each, so that their current density stays) and the source as 40 one-fin
+  instances, 223 transistors, on a copy of the project (`tclsh benches/dd_offset.tcl -corner
+  ff -jobs 2 -dir build/run/dd_ff`, under build/; the seeds' draws on the devices that 8d has
+  are 8d's): the nominal cell as 8d's (CA / CB 0.611 / 0.448 V at 60 % duty at 3.2 GHz), the
+  seeds' window charge at 3.2 GHz from 0.450 V (seed 8) to 0.646 V (seed 15), mean over the
+  seeds about 0.57 V, above the nominal's 0.530 V (near threshold the current is convex in
+  the threshold draw); seed 15 again left HIGH off a rail (0.262 V) at the end of its trial
+  71, and the bench stopped after about 7 minutes. More averaging narrows the spread by seed
+  (0.435 to 0.673 V in 8d) but not enough; the ff row is still open.

@@ -109,7 +109,14 @@ loaded machine). Without the fault the same bench reads clock_mhz 600.24 (run of
 logic's README). That run was on the controller alone (top tadlo_ctrl); the patch was made
 again for the SDC of the completed logic (top tadlo_logic with the register block, the same
 line changed) and applies to the tree without it (`git apply --check
-tests/faults/flow_clock_slowest_rate.patch`); it has not been run again on that SDC.
+tests/faults/flow_clock_slowest_rate.patch`). Run again the same way on the completed logic
+(the copy of commit 4bea7d3 in build/faults/flow_clock2, the patch applied with the same hunk
+one line lower than at 2669cad, where it was made again on the SDC's present line numbers):
+clock_mhz 400 (PCLK 100 MHz), setup slack +0.0715 ns, hold slack +0.0128 ns,
+route_violations 0 (37 markers, none confirmed), check_setup clean, power_mw 0.389, 555.44
+um2, 400 flip-flops; "row flow_clock, missed: 400 MHz (at least 600) at tt", every other row
+met or measured; 17 min 16 s of wall time on 2 cores. Without the fault the completed logic
+reads clock_mhz 600.24 (run of b3ad7ad, the logic's README).
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

@@ -378,7 +378,9 @@ the same position (P_E and pa: both load the same next position at every edge an
   half step runs 8, 4, 2, 1, 4 bits instead of the odd one's 5. The ports' behaviour is
   unchanged: bench logic at d79f3ce (`signoff sim signoff/tadlo.toml logic --corner tt`, run
   folder build/signoff/tadlo.sim.logic/spec/logic/tt) read failures = 0 and
-  reset_unknown_outputs = 0 (82 checks passed, the one listed miss as before), and a cycle
+  reset_unknown_outputs = 0 (82 checks passed, the one listed miss as before; with the
+  register block merged, at commit 5fcb1f8, 131 passed and failures = 0, its yosys run of
+  tadlo_logic 400 flip-flops, as many as the flow's), and a cycle
   compare against 470d6e8 under Verilator on random stimulus (`tclsh scripts/equiv_compare.tcl
   -ref 470d6e8 -seeds 1,2,3,4,5,6,7,8 -segs 40`, tb/tb_equiv_vl.sv: detectors random, ideal
   with flips, or stuck; the enable dropped and the clears pulsed at random; force

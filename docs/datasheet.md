@@ -332,10 +332,13 @@ one-flop synchroniser on PD_LATE (its structural check on yosys's netlist) and t
 lol_o deleted (the duty detector stuck after lock).
 
 ## What is not in this release
-Everything listed in `signoff/pending`, with its reason: the random jitter estimate at ss,
-the duty detector at 3.2 GHz at ff, the lines' skew under mismatch, the circuit fault of the
-model's rows as a fault of signoff, the closed loop at 80% input duty (its calibration
-stops), div2's late first edge after the reset, the least-span case with the search from
-ESTART, the C bring-up library, the logic's register block, the layout fault, CI's budget and
-the loop bench's time step, and every row that the last run missed. The analog blocks' area
-is an estimate from their devices (above), not a layout's.
+Everything listed in `signoff/pending`, with its reason: the random jitter estimate at ss
+(1.611 ps against 1 ps, eight attempts), the duty detector's offset at ff at 3.2 GHz (no
+figure: one mismatch seed's comparator does not decide within the bench's run, eight
+attempts), the model's acquisition against the transistors (met on the recorded runs, to be
+judged by the next run of bench loop), the circuit fault of the model's rows as a fault of
+signoff (it fails bench dd_offset at every corner, but the clean tree gives no figure at ff),
+CI's budget (core-minutes and the 30-minute aim), the loop bench's time step, the lines'
+skew under the mismatch convention (no rise/fall trim yet), the least-span case's lock time
+after the restart, and every row that the last run missed. The analog blocks' area is an
+estimate from their devices (above), not a layout's.

@@ -149,7 +149,6 @@ set T8 [expr {8 * $T}]
 proc ps {x} { format %.4gp [expr {$x * 1e12}] }
 
 source [file join $here lib loopdeck.tcl]
-source [file join $here lib supplies.tcl]
 set DRY_RUN [dict get $opts -dry-run]
 if {[dict get $opts -line-seed] ne ""} {
     # The top with the seed's mismatched lines, for every deck of this bench that holds it.
@@ -186,14 +185,6 @@ set vvp [file join $cl ctrl.vvp]
 exec iverilog -g2012 -o $vvp -s tadlo_cosim -P tadlo_cosim.FORCE=1 -P tadlo_cosim.PRESET_E=$PE0 \
     -P tadlo_cosim.PRESET_O=$PO0 {*}[lsort [glob $root/rtl/*.sv]]
 set deck [common_deck "Tadlo closed loop at $corner: 4.8 GHz, [format %.4g [expr {$DUTY * 100}]]% duty, preset $PE0 $PO0, 20 ps step [ps [expr {$t_step - $t_rel}]] after the release" $t_step]
-# The supply by block (benches/lib/supplies.tcl): the top's copy with one supply pin a block
-# group, each fed from VDDA through its own zero-volt source; i(VDDA) stays the total.
-if {[info exists LINE_TOP]} {
-    set top_name $LINE_TOP; set top_text [circuit::slurp $LINE_INCLUDE]
-} else {
-    set top_name tadlo; set top_text [circuit::slurp [file join $root spice tadlo.spice]]
-}
-if {[catch {supplies::split_deck $deck $top_text $top_name} deck]} { puts stderr "loop: $deck"; exit 1 }
 append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
 append deck "Aadc \[CLK8 RSTB PD_LATE DD_HIGH\] \[d_clk8 d_rst d_late d_high\] adcb\n"
 append deck ".model ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $COSIM_DELAY]\n"
@@ -206,9 +197,6 @@ append deck "wrdata waves.txt v(CKP) v(CKN) v(CKOUT) v(CLK8) v(LOCK) v(LOCKE) v(
 set cv {}
 foreach p [concat [circuit::code_pins E] [circuit::code_pins O] {PRE INT CMP}] { lappend cv "v($p)" }
 append deck "wrdata codes.txt [join $cv { }]\n"
-set sv {i(VDDA)}
-foreach g [supplies::groups] { lappend sv [supplies::vector $g] }
-append deck "wrdata supplies.txt [join $sv { }]\n"
 # The phase detector's inner nodes, for a reader (the fast corner's stop was there).
 set bv {v(CKP) v(CKN) v(xdut.fb)}
 foreach n {y1 y2 dp dn a b lateb x1 x2} { lappend bv v(xdut.xpd.$n) }   ;# LATE is the pin PD_LATE
@@ -236,18 +224,6 @@ set meas [exec python3 -m tadlo.measure loop --waves $cl/waves.txt --codes $cl/c
     --supply i(vdda) --average 8 --final-cycles 64 --min-hold-cycles 64 --acquire-out $cl/acquire.csv \
     --acquire-phase-out $cl/acquire_phase.csv]
 puts $meas
-# The power of each block group over the same window, from the split supplies; their sum
-# must be the total (i(VDDA), power_mw): a failed check fails the bench at its end.
-set power_failed 0
-set bp [list python3 -m tadlo.blockpower --waves $cl/supplies.txt --vdd $vdd \
-    --window-ns [expr {$t_win * 1e9}] [expr {$t_win1 * 1e9}] --total i(vdda)]
-foreach g [supplies::groups] { lappend bp --block $g=[supplies::vector $g] }
-if {[regexp -line {^power_mw = ([-0-9.eE+]+)} $meas -> pmw]} { lappend bp --power-mw $pmw }
-if {[catch {exec {*}$bp} bout]} {
-    set power_failed 1
-    regsub {\n?child process exited abnormally$} $bout {} bout
-}
-puts $bout
 if {[regexp -line {^Total analysis time \(seconds\) = ([0-9.]+)} [circuit::slurp $cl/run.log] -> sec]} {
     puts "loop: closed analysis time $sec s"
 }
@@ -276,4 +252,3 @@ set texts [list [circuit::slurp $cl/cells.spice]]
 foreach f {line replica tadlo} { lappend texts [circuit::slurp $root/spice/$f.spice] }
 if {[dict get $ctx mode] eq "signoff"} { lappend texts [circuit::slurp $env(SIGNOFF_NETLIST)] }
 puts "transistors = [circuit::count_devices $texts tadlo]"
-if {$power_failed} { puts stderr "loop: the power by block failed its check (above)"; exit 1 }

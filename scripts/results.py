@@ -141,7 +141,7 @@ def build_table(report_dir, run_name, note=""):
 
 POWER_BEGIN, POWER_END = "<!-- power:begin -->", "<!-- power:end -->"
 TIMES_BEGIN, TIMES_END = "<!-- bench-times:begin -->", "<!-- bench-times:end -->"
-# The closed run's supply groups (benches/lib/supplies.tcl) and the blocks of each.
+# The supply groups of a closed run that prints power by block, and the blocks of each.
 GROUP_BLOCKS = {"rcv": "rcv", "div": "div2, div4", "even": "even line (coarse, mixer)",
                 "odd": "odd line (coarse, mixer)", "xor": "xor", "obuf": "obuf (into 20 fF)",
                 "replica": "replica (xor, obuf, 20 fF x cfac)", "det": "bbpd, ddet"}

@@ -31,10 +31,8 @@ whose pending row (signoff/pending; docs/attempts/model_acquire.md) came in a la
 its other failed items, dd_offset at ff and random_jitter at ss, were pending, and its faults
 check passed. The commits after it change the pending list, the docs, `make loop`'s last step
 and, with their tests, one shared reader of the detector benches' figures files
-(tadlo/figfile.py), bench loop's closed deck (each block group on its own zero-volt supply
-source from the analog supply, for the power by block, and a check that the groups add up to
-power_mw) and the progress lines of `make sim` and `make loop`; no clean-clone run of them
-has ended. By hand: the closed loop at tt at
+(tadlo/figfile.py) and the progress lines of `make sim` and `make loop`; no clean-clone run
+of them has ended. By hand: the closed loop at tt at
 80% input duty (docs/design/loop_duty80.md, its calibration and closed run, commit 1fc67d4)
 locked at the 32nd CLK8 edge, with duty 50.22 %, phase error 3.14 ps and jitter p-p 5.23 ps. In that run bench loop locked at the 32nd CLK8 edge at tt and ff and
 the 36th at ss, two edges inside LOCK_CYCLES (38).

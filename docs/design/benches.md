@@ -80,11 +80,8 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    phase_error_ps (magnitude of the mean), jitter_pp_ps (the larger of the rising and
    falling edges' peak-to-peak offsets from the input's rising crossings), power_mw
    (analog supply only; the logic's bridge inverters have a supply of their own), all in
-   the window; power_block_GROUP_mw for each block group (rcv, div: div2 and div4, even and
-   odd lines, xor, obuf, replica, det: bbpd and ddet), each fed from the analog supply
-   through its own zero-volt source in the closed deck (benches/lib/supplies.tcl), over the
-   same window (tadlo.blockpower), with power_blocks_sum_mw; the bench fails at its end when
-   the groups' sum misses the supply's total by more than 0.1 %; settle_ns (from the step until the phase error, averaged over 8 input
+   the window (no power by block: the closed deck with a supply source a block group stopped
+   at start-up, docs/failures/loop-split-supplies-start-up.md); settle_ns (from the step until the phase error, averaged over 8 input
    cycles and dated by the last of them, stays within 2 ps of the mean of the last 64
    cycles, and holds there for 64 cycles at least);
    settle_model_error_pct (100 |model - transistors| / transistors on settle_ns);

@@ -51,11 +51,6 @@
 # of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
 # 50 %; positive means HIGH flips only above 50 %), offset_nominal_pct, worst_seed,
 # resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs.
-# For a nominal cell whose sense is inverted (HIGH = 1 below its threshold) no seed runs: the
-# nominal cell is searched in the designed sense, as the controller would, and offset_pct (and
-# offset_nominal_pct, signed) is the offset that search reports at least, where it ended: the
-# highest duty tried minus 50 % when every decision was 0, 50 % minus the lowest when every
-# decision was 1 (about 10 %, the search's reach). worst_seed is then 'nominal'.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
@@ -315,15 +310,11 @@ foreach f $freqs {
 # below and 1 above, the designed sense; -1: the other way, an inverted detector. Both ends
 # deciding alike (no flip within the reach) fails the bench, as a flip beyond the reach fails
 # the search.
-# The controller requires the designed sense (dd_high = 1 when CKOUT's duty is above 50 %).
-# When the nominal cell's sense is -1, the bench (seeds) does what the controller would: it
-# runs the nominal cell's search in the designed sense, which an inverted detector sends away
-# from its threshold to an end of the search's reach, and reports that end as the offset
-# (tadlo.ddoffset's designed_end: the offset such a search reports at least, about 10 %); no
-# seed runs, since every copy of an inverted cell is inverted too. With -nominal-only 1 (the
-# calibration, which hands the sense to the model) it prints sense_nominal and finds the
-# threshold in that sense, the held states and decisions inverted at the cell's pins. A sense
-# that differs between the frequencies fails the bench, in both modes.
+# The controller requires the designed sense (dd_high = 1 when CKOUT's duty is above 50 %):
+# the bench (seeds) fails at once when the nominal cell's sense is -1 at a frequency, before
+# any seed runs. With -nominal-only 1 (the calibration, which hands the sense to the model)
+# it prints sense_nominal and finds the threshold in that sense, the held states and
+# decisions inverted at the cell's pins; a sense that differs between the frequencies fails.
 set sense 0
 set said {}
 foreach f $freqs {
@@ -349,9 +340,8 @@ foreach f $freqs {
     }
     puts "${FTAG}_sense_nominal = $s"
     if {!$nominal_only && $s != 1} {
-        puts "dd_offset: $FTAG: the nominal cell's sense is inverted: HIGH = 1 when CK's duty is below its\
-              threshold ([join $sd {, }]); the controller requires HIGH = 1 above it. No seed runs: the\
-              nominal cell's search in the designed sense gives the figure."
+        fail "the nominal cell's sense is inverted at $FTAG: HIGH = 1 when CK's duty is below its threshold\
+              ([join $sd {, }]); the controller requires HIGH = 1 above it. No seed run."
     }
     if {$sense != 0 && $s != $sense} { fail "the nominal cell's sense differs between the frequencies" }
     set sense $s
@@ -360,20 +350,16 @@ puts "sense_nominal = $sense"
 
 # ---- the search, at each frequency -------------------------------------------------------------
 # tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
-# With the sense -1 and -nominal-only 1 the Search works in the designed sense's terms: the
-# held state it asks for and the decisions it is given are the cell's inverted. With the sense
-# -1 and the seeds, only the nominal cell is searched, in the designed sense (nothing
-# inverted), as the controller would; its figure is where that search ends.
-set inverted [expr {$sense < 0 && !$nominal_only}]
-set flip_sense [expr {$nominal_only ? $sense : 1}]
-set search_keys [expr {$inverted ? {nominal} : $keys}]
+# With the sense -1 (an inverted detector, -nominal-only only) the Search works in the
+# designed sense's terms: the held state it asks for and the decisions it is given are the
+# cell's inverted.
 set figfiles {}
 set width 0
 foreach f $freqs {
     set_freq {*}$f
     set window($FTAG) {}
     set state [file join $dir $FTAG search.json]
-    set out [py_dd search-init --state $state --keys [join $search_keys ,] --center $centre($FTAG) --half $SRC_HALF \
+    set out [py_dd search-init --state $state --keys [join $keys ,] --center $centre($FTAG) --half $SRC_HALF \
                  --stop $STOP --max-moves $MAX_MOVES]
     set nround 0
     while {$out ne "search = done"} {
@@ -381,35 +367,17 @@ foreach f $freqs {
         set trials {}
         foreach line [split $out \n] {
             if {![regexp {^trial = (\S+) (\S+) ([01])$} $line -> k src held]} { fail "unparsed search line '$line'" }
-            lappend trials [list $k $src [expr {$flip_sense > 0 ? $held : 1 - $held}]]
+            lappend trials [list $k $src [expr {$sense > 0 ? $held : 1 - $held}]]
         }
         set res {}
         foreach r [round $trials] {
             lassign $r k src held duty dec
-            if {$flip_sense < 0} { set held [expr {1 - $held}]; set dec [expr {1 - $dec}] }
+            if {$sense < 0} { set held [expr {1 - $held}]; set dec [expr {1 - $dec}] }
             lappend res $k:$src:$held:$duty:$dec
         }
         set out [py_dd search-step --state $state --result {*}$res]
     }
-    foreach k $search_keys { py_dd search-trials --state $state --key $k --out $dir/$k/$FTAG/trials.txt }
-
-    # ---- an inverted cell: where the designed-sense search ended is the figure ----
-    if {$inverted} {
-        if {[catch {exec python3 -m tadlo.ddoffset designed-end --trials $dir/nominal/$FTAG/trials.txt} out] ||
-            ![regexp {bound_pct = (\S+)} $out -> bd] || ![regexp {side = (above|below)} $out -> side]} {
-            fail "$FTAG: where the designed-sense search on the inverted nominal cell ended: $out"
-        }
-        set signed [expr {$side eq "above" ? $bd : -$bd}]
-        puts "dd_offset: $FTAG: the designed-sense search on the inverted nominal cell ran to the $side end of its\
-              reach (every decision alike); the offset it reports is at least [format %.4f $bd] %"
-        set figs [list "offset_nominal_pct = [format %.4f $signed]" "offset_pct = [format %.4f $bd]" \
-                      "worst_seed = nominal" "offset_worst_mid_pct = [format %.4f $signed]"]
-        set ff [file join $dir $FTAG figures.txt]
-        circuit::write $ff "[join $figs \n]\n"
-        foreach line $figs { puts "${FTAG}_$line" }
-        lappend figfiles --figures $FTAG=$ff
-        continue
-    }
+    foreach k $keys { py_dd search-trials --state $state --key $k --out $dir/$k/$FTAG/trials.txt }
 
     # ---- this frequency's figures, tagged ----
     set figs {}

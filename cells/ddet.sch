@@ -4,21 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {ddet: duty detector of the odd loop, 155 transistors (schematic, pre-layout). Ports CK PRE INT CMP HIGH VDD VSS.} -700 -1250 0 0 0.25 0.25 {}
-T {PRE high: MRA/MRB hold CA and CB at VSS. INT high (one CLK8 period = 8 CK periods): the bias-defined current of MCS1-20 charges CA while CK is high and CB while CK is low; outside INT it flows through the dump MSD to VSS.} -700 -1215 0 0 0.25 0.25 {}
-T {CMP high: BP (= not CMP, MCP/MCN) falls and pulls CA and CB down together through CA2/CB2; the PMOS-input StrongARM (tail MS1 on once INTD = not INTB is low, MS0 on once BP is low) compares them.} -700 -1180 0 0 0.25 0.25 {}
-T {HIGH = 1 when CA > CB, i.e. when the CK duty is above 50 %: CB's input side then wins and OY rises. The NOR latch holds HIGH through the next PRE and INT.} -700 -1145 0 0 0.25 0.25 {}
-T {Why one steered current source: the same devices charge both capacitors, so their mismatch cancels; a current source (not a switch from VDD) keeps the charge linear in time up to about VDD - 0.15 V, so the gain holds at 3.2 GHz at ff.} -700 -1110 0 0 0.25 0.25 {}
-T {Why this steering drive: GA = NAND(CKD, INT) and GB = NAND(CKB, INT) are identical NAND2s (MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2) fed by CKD (CK through the always-on gate MGN/MGP) and CKB (CK through MKP/MKN) of matched delay; GD = NAND(INTB, VDD) (MEP1/MEP2/MEN1/MEN2) turns the dump MSD off during INT.} -700 -1075 0 0 0.25 0.25 {}
-T {Why a dump and no window switch: MCS never stops, so T stays at the level a switch into a capacitor at VSS sets and VBP is not kicked; both window edges are edges of INT through NAND2s.} -700 -1040 0 0 0.25 0.25 {}
-T {Bias (replica of the integrator's device): VDD - MBA1-8 (PMOS diodes, gate VBP) - MBB1-8 (PMOS diodes) - MBC1-8 (NMOS diodes, nfin=8) - VSS, near threshold; MCS1-20 (nfin=2, 40 fins against MBA's 8) mirror it 5:1. CBP 20 fF*cfac holds VBP to VDD.} -700 -1005 0 0 0.25 0.25 {}
-T {Why this bias: near threshold the current is higher hot than cold, which offsets the fast corner's higher drive and its smaller capacitors: CA and CB end a window at about 0.23 V (tt, 4.8 GHz) to 0.53 V (ff, 3.2 GHz).} -700 -970 0 0 0.25 0.25 {}
-T {Why PMOS inputs and a shift: CA2/CB2 (a fifth of each capacitor) on BP move both down by a fifth of VDD at the compare, so the PMOS inputs see about 0.09 to 0.39 V and are on at every corner; the difference is kept.} -700 -935 0 0 0.25 0.25 {}
-T {Why the tail waits for INTD and BP: the compare starts only once the switches are off (INT's complement, through one more inverter) and the shift has begun; the resets MQX/MQY/MQO/MQP hold X, Y, OX, OY at VSS while BP is high.} -700 -900 0 0 0.25 0.25 {}
-T {Sizes: CA = CA1 + CA2 = 120 fF*cfac (96 + 24 fF); MSA1-8/MSB1-8 eight nfin=1 instances a side; MSD nfin=8 (a side's fins, so T keeps its level); MRA/MRB nfin=3 reset within one CLK8 period.} -700 -865 0 0 0.25 0.25 {}
-T {Comparator: MIA1-16/MIB1-16 sixteen nfin=2 input instances a side; MPX1-8/MPY1-8 PMOS cross pair (nfin=2, in series with the inputs) eight a side; MNX1-4/MNY1-4 NMOS cross pair four a side; MS1, MS0 nfin=16 tail. Two fins an instance give the inputs the drive to decide at ff at 3.2 GHz (inputs near 0.43 V) at the same mismatch (one threshold an instance).} -700 -830 0 0 0.25 0.25 {}
-T {MCP/MCN nfin=32: BP drives 48 fF of shift capacitors within tens of ps at ss. Latch: two NOR2 (ML1-ML8), PMOS nfin=3 in series (HIGH rises through two of them); OX and OY on the PMOS next to VDD and on one NMOS each.} -700 -795 0 0 0.25 0.25 {}
-T {Every driven net carries {cwire} to VSS (CW1-CW26).} -700 -760 0 0 0.25 0.25 {}
+T {ddet: duty detector of the odd loop, 103 transistors (schematic, pre-layout). Ports CK PRE INT CMP HIGH VDD VSS.} -700 -1000 0 0 0.25 0.25 {}
+T {PRE high: MRA/MRB hold CA and CB at VSS. INT high (one CLK8 period = 8 CK periods): one shared current (MT, on while INTB is low) charges CA while CK is high and CB while CK is low.} -700 -965 0 0 0.25 0.25 {}
+T {CMP high: BP (= not CMP, MCP/MCN) falls and pulls CA and CB down together through CA2/CB2; the PMOS-input StrongARM (tail MS1 on once INTD = not INTB is low, MS0 on once BP is low) compares them.} -700 -930 0 0 0.25 0.25 {}
+T {HIGH = 1 when CA > CB, i.e. when the CK duty is above 50 %: CB's input side then wins and OY rises. The NOR latch holds HIGH through the next PRE and INT.} -700 -895 0 0 0.25 0.25 {}
+T {Why one steered current: the same device charges both capacitors, so its own mismatch cancels. The window is the low time of INTB: both of its edges pass the same inverter.} -700 -860 0 0 0.25 0.25 {}
+T {Why this steering drive: GA and GB come from identical inverters MAP/MAN, MBP/MBN fed by CKD (CK through the always-on gate MGN/MGP) and CKB (CK through MKP/MKN) of matched delay.} -700 -825 0 0 0.25 0.25 {}
+T {Why PMOS inputs and a shift: CA and CB end a window near 0.20 V (ss) to 0.59 V (ff). CA2/CB2 (a fifth of each capacitor) on BP move both down by a fifth of VDD at the compare, so the PMOS inputs see 0.0 to 0.45 V and are on at every corner; the difference is kept.} -700 -790 0 0 0.25 0.25 {}
+T {Why the tail waits for INTD and BP: the compare starts only once MT is off (INT's complement, through one more inverter) and the shift has begun; the resets MQX/MQY/MQO/MQP hold X, Y, OX, OY at VSS while BP is high.} -700 -755 0 0 0.25 0.25 {}
+T {Sizes: CA = CA1 + CA2 = 120 fF*cfac (96 + 24 fF); MT nfin=2; MSA1-8/MSB1-8 eight nfin=1 instances a side (each instance draws its own threshold, T follows their mean); MRA/MRB nfin=3 reset within one CLK8 period.} -700 -720 0 0 0.25 0.25 {}
+T {Comparator: MIA1-16/MIB1-16 sixteen nfin=1 input instances a side; MPX1-8/MPY1-8 PMOS cross pair (in series with the inputs) eight a side; MNX1-4/MNY1-4 NMOS cross pair four a side; MS1, MS0 nfin=8 tail.} -700 -685 0 0 0.25 0.25 {}
+T {MCP/MCN nfin=32: BP drives 48 fF of shift capacitors within tens of ps at ss. Latch: two NOR2 (ML1-ML8), PMOS nfin=3 in series (HIGH rises through two of them); OX and OY on the PMOS next to VDD and on one NMOS each.} -700 -650 0 0 0.25 0.25 {}
+T {Every driven net carries {cwire} to VSS (CW1-CW20).} -700 -615 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -500 0 0 {name=p1 lab=CK}
 C {devices/ipin.sym} -600 -460 0 0 {name=p2 lab=PRE}
 C {devices/ipin.sym} -600 -420 0 0 {name=p3 lab=INT}
@@ -54,7 +51,7 @@ C {devices/lab_pin.sym} 740 0 0 1 {name=l20 lab=VDD}
 C {sym/nfet.sym} 900 0 0 0 {name=MAN model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l21 lab=GA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=CKD}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=NA}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l24 lab=VSS}
 C {sym/pfet.sym} 1080 0 0 0 {name=MBP model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1100 -30 0 1 {name=l25 lab=GB}
@@ -64,7 +61,7 @@ C {devices/lab_pin.sym} 1100 0 0 1 {name=l28 lab=VDD}
 C {sym/nfet.sym} 1260 0 0 0 {name=MBN model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l29 lab=GB}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l30 lab=CKB}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l31 lab=NB}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l32 lab=VSS}
 C {sym/pfet.sym} 1440 0 0 0 {name=MIP model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l33 lab=INTB}
@@ -76,6 +73,11 @@ C {devices/lab_pin.sym} 1640 -30 0 1 {name=l37 lab=INTB}
 C {devices/lab_pin.sym} 1600 0 0 0 {name=l38 lab=INT}
 C {devices/lab_pin.sym} 1640 30 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1640 0 0 1 {name=l40 lab=VSS}
+C {sym/pfet.sym} 1800 0 0 0 {name=MT model=pmos_lvt l=20n nfin=2}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l41 lab=T}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l42 lab=INTB}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l44 lab=VDD}
 C {sym/pfet.sym} 1980 0 0 0 {name=MSA1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l45 lab=CA}
 C {devices/lab_pin.sym} 1960 0 0 0 {name=l46 lab=GA}
@@ -186,252 +188,252 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l129 lab=INTD}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l130 lab=INTB}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l132 lab=VSS}
-C {sym/pfet.sym} 180 700 0 0 {name=MS1 model=pmos_lvt l=20n nfin=16}
+C {sym/pfet.sym} 180 700 0 0 {name=MS1 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 200 670 0 1 {name=l133 lab=S1}
 C {devices/lab_pin.sym} 160 700 0 0 {name=l134 lab=INTD}
 C {devices/lab_pin.sym} 200 730 0 1 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 200 700 0 1 {name=l136 lab=VDD}
-C {sym/pfet.sym} 360 700 0 0 {name=MS0 model=pmos_lvt l=20n nfin=16}
+C {sym/pfet.sym} 360 700 0 0 {name=MS0 model=pmos_lvt l=20n nfin=8}
 C {devices/lab_pin.sym} 380 670 0 1 {name=l137 lab=S}
 C {devices/lab_pin.sym} 340 700 0 0 {name=l138 lab=BP}
 C {devices/lab_pin.sym} 380 730 0 1 {name=l139 lab=S1}
 C {devices/lab_pin.sym} 380 700 0 1 {name=l140 lab=VDD}
-C {sym/pfet.sym} 540 700 0 0 {name=MIA1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 540 700 0 0 {name=MIA1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 560 670 0 1 {name=l141 lab=X}
 C {devices/lab_pin.sym} 520 700 0 0 {name=l142 lab=CA}
 C {devices/lab_pin.sym} 560 730 0 1 {name=l143 lab=S}
 C {devices/lab_pin.sym} 560 700 0 1 {name=l144 lab=VDD}
-C {sym/pfet.sym} 720 700 0 0 {name=MIA2 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 720 700 0 0 {name=MIA2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l145 lab=X}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l146 lab=CA}
 C {devices/lab_pin.sym} 740 730 0 1 {name=l147 lab=S}
 C {devices/lab_pin.sym} 740 700 0 1 {name=l148 lab=VDD}
-C {sym/pfet.sym} 900 700 0 0 {name=MIA3 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 900 700 0 0 {name=MIA3 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 920 670 0 1 {name=l149 lab=X}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l150 lab=CA}
 C {devices/lab_pin.sym} 920 730 0 1 {name=l151 lab=S}
 C {devices/lab_pin.sym} 920 700 0 1 {name=l152 lab=VDD}
-C {sym/pfet.sym} 1080 700 0 0 {name=MIA4 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1080 700 0 0 {name=MIA4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1100 670 0 1 {name=l153 lab=X}
 C {devices/lab_pin.sym} 1060 700 0 0 {name=l154 lab=CA}
 C {devices/lab_pin.sym} 1100 730 0 1 {name=l155 lab=S}
 C {devices/lab_pin.sym} 1100 700 0 1 {name=l156 lab=VDD}
-C {sym/pfet.sym} 1260 700 0 0 {name=MIA5 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1260 700 0 0 {name=MIA5 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 670 0 1 {name=l157 lab=X}
 C {devices/lab_pin.sym} 1240 700 0 0 {name=l158 lab=CA}
 C {devices/lab_pin.sym} 1280 730 0 1 {name=l159 lab=S}
 C {devices/lab_pin.sym} 1280 700 0 1 {name=l160 lab=VDD}
-C {sym/pfet.sym} 1440 700 0 0 {name=MIA6 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1440 700 0 0 {name=MIA6 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1460 670 0 1 {name=l161 lab=X}
 C {devices/lab_pin.sym} 1420 700 0 0 {name=l162 lab=CA}
 C {devices/lab_pin.sym} 1460 730 0 1 {name=l163 lab=S}
 C {devices/lab_pin.sym} 1460 700 0 1 {name=l164 lab=VDD}
-C {sym/pfet.sym} 1620 700 0 0 {name=MIA7 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1620 700 0 0 {name=MIA7 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1640 670 0 1 {name=l165 lab=X}
 C {devices/lab_pin.sym} 1600 700 0 0 {name=l166 lab=CA}
 C {devices/lab_pin.sym} 1640 730 0 1 {name=l167 lab=S}
 C {devices/lab_pin.sym} 1640 700 0 1 {name=l168 lab=VDD}
-C {sym/pfet.sym} 1800 700 0 0 {name=MIA8 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1800 700 0 0 {name=MIA8 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l169 lab=X}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l170 lab=CA}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l171 lab=S}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l172 lab=VDD}
-C {sym/pfet.sym} 1980 700 0 0 {name=MIA9 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1980 700 0 0 {name=MIA9 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2000 670 0 1 {name=l173 lab=X}
 C {devices/lab_pin.sym} 1960 700 0 0 {name=l174 lab=CA}
 C {devices/lab_pin.sym} 2000 730 0 1 {name=l175 lab=S}
 C {devices/lab_pin.sym} 2000 700 0 1 {name=l176 lab=VDD}
-C {sym/pfet.sym} 2160 700 0 0 {name=MIA10 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2160 700 0 0 {name=MIA10 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2180 670 0 1 {name=l177 lab=X}
 C {devices/lab_pin.sym} 2140 700 0 0 {name=l178 lab=CA}
 C {devices/lab_pin.sym} 2180 730 0 1 {name=l179 lab=S}
 C {devices/lab_pin.sym} 2180 700 0 1 {name=l180 lab=VDD}
-C {sym/pfet.sym} 2340 700 0 0 {name=MIA11 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2340 700 0 0 {name=MIA11 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2360 670 0 1 {name=l181 lab=X}
 C {devices/lab_pin.sym} 2320 700 0 0 {name=l182 lab=CA}
 C {devices/lab_pin.sym} 2360 730 0 1 {name=l183 lab=S}
 C {devices/lab_pin.sym} 2360 700 0 1 {name=l184 lab=VDD}
-C {sym/pfet.sym} 2520 700 0 0 {name=MIA12 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2520 700 0 0 {name=MIA12 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2540 670 0 1 {name=l185 lab=X}
 C {devices/lab_pin.sym} 2500 700 0 0 {name=l186 lab=CA}
 C {devices/lab_pin.sym} 2540 730 0 1 {name=l187 lab=S}
 C {devices/lab_pin.sym} 2540 700 0 1 {name=l188 lab=VDD}
-C {sym/pfet.sym} 2700 700 0 0 {name=MIA13 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2700 700 0 0 {name=MIA13 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2720 670 0 1 {name=l189 lab=X}
 C {devices/lab_pin.sym} 2680 700 0 0 {name=l190 lab=CA}
 C {devices/lab_pin.sym} 2720 730 0 1 {name=l191 lab=S}
 C {devices/lab_pin.sym} 2720 700 0 1 {name=l192 lab=VDD}
-C {sym/pfet.sym} 0 1050 0 0 {name=MIA14 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 0 1050 0 0 {name=MIA14 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 1020 0 1 {name=l193 lab=X}
 C {devices/lab_pin.sym} -20 1050 0 0 {name=l194 lab=CA}
 C {devices/lab_pin.sym} 20 1080 0 1 {name=l195 lab=S}
 C {devices/lab_pin.sym} 20 1050 0 1 {name=l196 lab=VDD}
-C {sym/pfet.sym} 180 1050 0 0 {name=MIA15 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 180 1050 0 0 {name=MIA15 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 200 1020 0 1 {name=l197 lab=X}
 C {devices/lab_pin.sym} 160 1050 0 0 {name=l198 lab=CA}
 C {devices/lab_pin.sym} 200 1080 0 1 {name=l199 lab=S}
 C {devices/lab_pin.sym} 200 1050 0 1 {name=l200 lab=VDD}
-C {sym/pfet.sym} 360 1050 0 0 {name=MIA16 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 360 1050 0 0 {name=MIA16 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 380 1020 0 1 {name=l201 lab=X}
 C {devices/lab_pin.sym} 340 1050 0 0 {name=l202 lab=CA}
 C {devices/lab_pin.sym} 380 1080 0 1 {name=l203 lab=S}
 C {devices/lab_pin.sym} 380 1050 0 1 {name=l204 lab=VDD}
-C {sym/pfet.sym} 540 1050 0 0 {name=MIB1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 540 1050 0 0 {name=MIB1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 560 1020 0 1 {name=l205 lab=Y}
 C {devices/lab_pin.sym} 520 1050 0 0 {name=l206 lab=CB}
 C {devices/lab_pin.sym} 560 1080 0 1 {name=l207 lab=S}
 C {devices/lab_pin.sym} 560 1050 0 1 {name=l208 lab=VDD}
-C {sym/pfet.sym} 720 1050 0 0 {name=MIB2 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 720 1050 0 0 {name=MIB2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 740 1020 0 1 {name=l209 lab=Y}
 C {devices/lab_pin.sym} 700 1050 0 0 {name=l210 lab=CB}
 C {devices/lab_pin.sym} 740 1080 0 1 {name=l211 lab=S}
 C {devices/lab_pin.sym} 740 1050 0 1 {name=l212 lab=VDD}
-C {sym/pfet.sym} 900 1050 0 0 {name=MIB3 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 900 1050 0 0 {name=MIB3 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 920 1020 0 1 {name=l213 lab=Y}
 C {devices/lab_pin.sym} 880 1050 0 0 {name=l214 lab=CB}
 C {devices/lab_pin.sym} 920 1080 0 1 {name=l215 lab=S}
 C {devices/lab_pin.sym} 920 1050 0 1 {name=l216 lab=VDD}
-C {sym/pfet.sym} 1080 1050 0 0 {name=MIB4 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1080 1050 0 0 {name=MIB4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1100 1020 0 1 {name=l217 lab=Y}
 C {devices/lab_pin.sym} 1060 1050 0 0 {name=l218 lab=CB}
 C {devices/lab_pin.sym} 1100 1080 0 1 {name=l219 lab=S}
 C {devices/lab_pin.sym} 1100 1050 0 1 {name=l220 lab=VDD}
-C {sym/pfet.sym} 1260 1050 0 0 {name=MIB5 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1260 1050 0 0 {name=MIB5 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 1020 0 1 {name=l221 lab=Y}
 C {devices/lab_pin.sym} 1240 1050 0 0 {name=l222 lab=CB}
 C {devices/lab_pin.sym} 1280 1080 0 1 {name=l223 lab=S}
 C {devices/lab_pin.sym} 1280 1050 0 1 {name=l224 lab=VDD}
-C {sym/pfet.sym} 1440 1050 0 0 {name=MIB6 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1440 1050 0 0 {name=MIB6 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1460 1020 0 1 {name=l225 lab=Y}
 C {devices/lab_pin.sym} 1420 1050 0 0 {name=l226 lab=CB}
 C {devices/lab_pin.sym} 1460 1080 0 1 {name=l227 lab=S}
 C {devices/lab_pin.sym} 1460 1050 0 1 {name=l228 lab=VDD}
-C {sym/pfet.sym} 1620 1050 0 0 {name=MIB7 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1620 1050 0 0 {name=MIB7 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1640 1020 0 1 {name=l229 lab=Y}
 C {devices/lab_pin.sym} 1600 1050 0 0 {name=l230 lab=CB}
 C {devices/lab_pin.sym} 1640 1080 0 1 {name=l231 lab=S}
 C {devices/lab_pin.sym} 1640 1050 0 1 {name=l232 lab=VDD}
-C {sym/pfet.sym} 1800 1050 0 0 {name=MIB8 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1800 1050 0 0 {name=MIB8 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 1020 0 1 {name=l233 lab=Y}
 C {devices/lab_pin.sym} 1780 1050 0 0 {name=l234 lab=CB}
 C {devices/lab_pin.sym} 1820 1080 0 1 {name=l235 lab=S}
 C {devices/lab_pin.sym} 1820 1050 0 1 {name=l236 lab=VDD}
-C {sym/pfet.sym} 1980 1050 0 0 {name=MIB9 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1980 1050 0 0 {name=MIB9 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2000 1020 0 1 {name=l237 lab=Y}
 C {devices/lab_pin.sym} 1960 1050 0 0 {name=l238 lab=CB}
 C {devices/lab_pin.sym} 2000 1080 0 1 {name=l239 lab=S}
 C {devices/lab_pin.sym} 2000 1050 0 1 {name=l240 lab=VDD}
-C {sym/pfet.sym} 2160 1050 0 0 {name=MIB10 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2160 1050 0 0 {name=MIB10 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2180 1020 0 1 {name=l241 lab=Y}
 C {devices/lab_pin.sym} 2140 1050 0 0 {name=l242 lab=CB}
 C {devices/lab_pin.sym} 2180 1080 0 1 {name=l243 lab=S}
 C {devices/lab_pin.sym} 2180 1050 0 1 {name=l244 lab=VDD}
-C {sym/pfet.sym} 2340 1050 0 0 {name=MIB11 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2340 1050 0 0 {name=MIB11 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2360 1020 0 1 {name=l245 lab=Y}
 C {devices/lab_pin.sym} 2320 1050 0 0 {name=l246 lab=CB}
 C {devices/lab_pin.sym} 2360 1080 0 1 {name=l247 lab=S}
 C {devices/lab_pin.sym} 2360 1050 0 1 {name=l248 lab=VDD}
-C {sym/pfet.sym} 2520 1050 0 0 {name=MIB12 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2520 1050 0 0 {name=MIB12 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2540 1020 0 1 {name=l249 lab=Y}
 C {devices/lab_pin.sym} 2500 1050 0 0 {name=l250 lab=CB}
 C {devices/lab_pin.sym} 2540 1080 0 1 {name=l251 lab=S}
 C {devices/lab_pin.sym} 2540 1050 0 1 {name=l252 lab=VDD}
-C {sym/pfet.sym} 2700 1050 0 0 {name=MIB13 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2700 1050 0 0 {name=MIB13 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2720 1020 0 1 {name=l253 lab=Y}
 C {devices/lab_pin.sym} 2680 1050 0 0 {name=l254 lab=CB}
 C {devices/lab_pin.sym} 2720 1080 0 1 {name=l255 lab=S}
 C {devices/lab_pin.sym} 2720 1050 0 1 {name=l256 lab=VDD}
-C {sym/pfet.sym} 0 1400 0 0 {name=MIB14 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 0 1400 0 0 {name=MIB14 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l257 lab=Y}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l258 lab=CB}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l259 lab=S}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l260 lab=VDD}
-C {sym/pfet.sym} 180 1400 0 0 {name=MIB15 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 180 1400 0 0 {name=MIB15 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 200 1370 0 1 {name=l261 lab=Y}
 C {devices/lab_pin.sym} 160 1400 0 0 {name=l262 lab=CB}
 C {devices/lab_pin.sym} 200 1430 0 1 {name=l263 lab=S}
 C {devices/lab_pin.sym} 200 1400 0 1 {name=l264 lab=VDD}
-C {sym/pfet.sym} 360 1400 0 0 {name=MIB16 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 360 1400 0 0 {name=MIB16 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 380 1370 0 1 {name=l265 lab=Y}
 C {devices/lab_pin.sym} 340 1400 0 0 {name=l266 lab=CB}
 C {devices/lab_pin.sym} 380 1430 0 1 {name=l267 lab=S}
 C {devices/lab_pin.sym} 380 1400 0 1 {name=l268 lab=VDD}
-C {sym/pfet.sym} 540 1400 0 0 {name=MPX1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 540 1400 0 0 {name=MPX1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 560 1370 0 1 {name=l269 lab=OX}
 C {devices/lab_pin.sym} 520 1400 0 0 {name=l270 lab=OY}
 C {devices/lab_pin.sym} 560 1430 0 1 {name=l271 lab=X}
 C {devices/lab_pin.sym} 560 1400 0 1 {name=l272 lab=VDD}
-C {sym/pfet.sym} 720 1400 0 0 {name=MPX2 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 720 1400 0 0 {name=MPX2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 740 1370 0 1 {name=l273 lab=OX}
 C {devices/lab_pin.sym} 700 1400 0 0 {name=l274 lab=OY}
 C {devices/lab_pin.sym} 740 1430 0 1 {name=l275 lab=X}
 C {devices/lab_pin.sym} 740 1400 0 1 {name=l276 lab=VDD}
-C {sym/pfet.sym} 900 1400 0 0 {name=MPX3 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 900 1400 0 0 {name=MPX3 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 920 1370 0 1 {name=l277 lab=OX}
 C {devices/lab_pin.sym} 880 1400 0 0 {name=l278 lab=OY}
 C {devices/lab_pin.sym} 920 1430 0 1 {name=l279 lab=X}
 C {devices/lab_pin.sym} 920 1400 0 1 {name=l280 lab=VDD}
-C {sym/pfet.sym} 1080 1400 0 0 {name=MPX4 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1080 1400 0 0 {name=MPX4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l281 lab=OX}
 C {devices/lab_pin.sym} 1060 1400 0 0 {name=l282 lab=OY}
 C {devices/lab_pin.sym} 1100 1430 0 1 {name=l283 lab=X}
 C {devices/lab_pin.sym} 1100 1400 0 1 {name=l284 lab=VDD}
-C {sym/pfet.sym} 1260 1400 0 0 {name=MPX5 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1260 1400 0 0 {name=MPX5 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1280 1370 0 1 {name=l285 lab=OX}
 C {devices/lab_pin.sym} 1240 1400 0 0 {name=l286 lab=OY}
 C {devices/lab_pin.sym} 1280 1430 0 1 {name=l287 lab=X}
 C {devices/lab_pin.sym} 1280 1400 0 1 {name=l288 lab=VDD}
-C {sym/pfet.sym} 1440 1400 0 0 {name=MPX6 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1440 1400 0 0 {name=MPX6 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1460 1370 0 1 {name=l289 lab=OX}
 C {devices/lab_pin.sym} 1420 1400 0 0 {name=l290 lab=OY}
 C {devices/lab_pin.sym} 1460 1430 0 1 {name=l291 lab=X}
 C {devices/lab_pin.sym} 1460 1400 0 1 {name=l292 lab=VDD}
-C {sym/pfet.sym} 1620 1400 0 0 {name=MPX7 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1620 1400 0 0 {name=MPX7 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1640 1370 0 1 {name=l293 lab=OX}
 C {devices/lab_pin.sym} 1600 1400 0 0 {name=l294 lab=OY}
 C {devices/lab_pin.sym} 1640 1430 0 1 {name=l295 lab=X}
 C {devices/lab_pin.sym} 1640 1400 0 1 {name=l296 lab=VDD}
-C {sym/pfet.sym} 1800 1400 0 0 {name=MPX8 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1800 1400 0 0 {name=MPX8 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1820 1370 0 1 {name=l297 lab=OX}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l298 lab=OY}
 C {devices/lab_pin.sym} 1820 1430 0 1 {name=l299 lab=X}
 C {devices/lab_pin.sym} 1820 1400 0 1 {name=l300 lab=VDD}
-C {sym/pfet.sym} 1980 1400 0 0 {name=MPY1 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 1980 1400 0 0 {name=MPY1 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2000 1370 0 1 {name=l301 lab=OY}
 C {devices/lab_pin.sym} 1960 1400 0 0 {name=l302 lab=OX}
 C {devices/lab_pin.sym} 2000 1430 0 1 {name=l303 lab=Y}
 C {devices/lab_pin.sym} 2000 1400 0 1 {name=l304 lab=VDD}
-C {sym/pfet.sym} 2160 1400 0 0 {name=MPY2 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2160 1400 0 0 {name=MPY2 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2180 1370 0 1 {name=l305 lab=OY}
 C {devices/lab_pin.sym} 2140 1400 0 0 {name=l306 lab=OX}
 C {devices/lab_pin.sym} 2180 1430 0 1 {name=l307 lab=Y}
 C {devices/lab_pin.sym} 2180 1400 0 1 {name=l308 lab=VDD}
-C {sym/pfet.sym} 2340 1400 0 0 {name=MPY3 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2340 1400 0 0 {name=MPY3 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2360 1370 0 1 {name=l309 lab=OY}
 C {devices/lab_pin.sym} 2320 1400 0 0 {name=l310 lab=OX}
 C {devices/lab_pin.sym} 2360 1430 0 1 {name=l311 lab=Y}
 C {devices/lab_pin.sym} 2360 1400 0 1 {name=l312 lab=VDD}
-C {sym/pfet.sym} 2520 1400 0 0 {name=MPY4 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2520 1400 0 0 {name=MPY4 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2540 1370 0 1 {name=l313 lab=OY}
 C {devices/lab_pin.sym} 2500 1400 0 0 {name=l314 lab=OX}
 C {devices/lab_pin.sym} 2540 1430 0 1 {name=l315 lab=Y}
 C {devices/lab_pin.sym} 2540 1400 0 1 {name=l316 lab=VDD}
-C {sym/pfet.sym} 2700 1400 0 0 {name=MPY5 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 2700 1400 0 0 {name=MPY5 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 2720 1370 0 1 {name=l317 lab=OY}
 C {devices/lab_pin.sym} 2680 1400 0 0 {name=l318 lab=OX}
 C {devices/lab_pin.sym} 2720 1430 0 1 {name=l319 lab=Y}
 C {devices/lab_pin.sym} 2720 1400 0 1 {name=l320 lab=VDD}
-C {sym/pfet.sym} 0 1750 0 0 {name=MPY6 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 0 1750 0 0 {name=MPY6 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 20 1720 0 1 {name=l321 lab=OY}
 C {devices/lab_pin.sym} -20 1750 0 0 {name=l322 lab=OX}
 C {devices/lab_pin.sym} 20 1780 0 1 {name=l323 lab=Y}
 C {devices/lab_pin.sym} 20 1750 0 1 {name=l324 lab=VDD}
-C {sym/pfet.sym} 180 1750 0 0 {name=MPY7 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 180 1750 0 0 {name=MPY7 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 200 1720 0 1 {name=l325 lab=OY}
 C {devices/lab_pin.sym} 160 1750 0 0 {name=l326 lab=OX}
 C {devices/lab_pin.sym} 200 1780 0 1 {name=l327 lab=Y}
 C {devices/lab_pin.sym} 200 1750 0 1 {name=l328 lab=VDD}
-C {sym/pfet.sym} 360 1750 0 0 {name=MPY8 model=pmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 360 1750 0 0 {name=MPY8 model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 380 1720 0 1 {name=l329 lab=OY}
 C {devices/lab_pin.sym} 340 1750 0 0 {name=l330 lab=OX}
 C {devices/lab_pin.sym} 380 1780 0 1 {name=l331 lab=Y}
@@ -608,290 +610,3 @@ C {devices/lab_pin.sym} 0 2430 0 0 {name=l458 lab=BP}
 C {devices/capa.sym} 150 2400 0 0 {name=CB2 value=\{24f*cfac\} m=1}
 C {devices/lab_pin.sym} 150 2370 0 0 {name=l459 lab=CB}
 C {devices/lab_pin.sym} 150 2430 0 0 {name=l460 lab=BP}
-C {sym/pfet.sym} 0 3100 0 0 {name=MAP2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 3070 0 1 {name=l461 lab=GA}
-C {devices/lab_pin.sym} -20 3100 0 0 {name=l462 lab=INT}
-C {devices/lab_pin.sym} 20 3130 0 1 {name=l463 lab=VDD}
-C {devices/lab_pin.sym} 20 3100 0 1 {name=l464 lab=VDD}
-C {sym/nfet.sym} 180 3100 0 0 {name=MAN2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 200 3070 0 1 {name=l465 lab=NA}
-C {devices/lab_pin.sym} 160 3100 0 0 {name=l466 lab=INT}
-C {devices/lab_pin.sym} 200 3130 0 1 {name=l467 lab=VSS}
-C {devices/lab_pin.sym} 200 3100 0 1 {name=l468 lab=VSS}
-C {sym/pfet.sym} 360 3100 0 0 {name=MBP2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 380 3070 0 1 {name=l469 lab=GB}
-C {devices/lab_pin.sym} 340 3100 0 0 {name=l470 lab=INT}
-C {devices/lab_pin.sym} 380 3130 0 1 {name=l471 lab=VDD}
-C {devices/lab_pin.sym} 380 3100 0 1 {name=l472 lab=VDD}
-C {sym/nfet.sym} 540 3100 0 0 {name=MBN2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 560 3070 0 1 {name=l473 lab=NB}
-C {devices/lab_pin.sym} 520 3100 0 0 {name=l474 lab=INT}
-C {devices/lab_pin.sym} 560 3130 0 1 {name=l475 lab=VSS}
-C {devices/lab_pin.sym} 560 3100 0 1 {name=l476 lab=VSS}
-C {sym/pfet.sym} 720 3100 0 0 {name=MEP1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 740 3070 0 1 {name=l477 lab=GD}
-C {devices/lab_pin.sym} 700 3100 0 0 {name=l478 lab=INTB}
-C {devices/lab_pin.sym} 740 3130 0 1 {name=l479 lab=VDD}
-C {devices/lab_pin.sym} 740 3100 0 1 {name=l480 lab=VDD}
-C {sym/pfet.sym} 900 3100 0 0 {name=MEP2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 920 3070 0 1 {name=l481 lab=GD}
-C {devices/lab_pin.sym} 880 3100 0 0 {name=l482 lab=VDD}
-C {devices/lab_pin.sym} 920 3130 0 1 {name=l483 lab=VDD}
-C {devices/lab_pin.sym} 920 3100 0 1 {name=l484 lab=VDD}
-C {sym/nfet.sym} 1080 3100 0 0 {name=MEN1 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1100 3070 0 1 {name=l485 lab=GD}
-C {devices/lab_pin.sym} 1060 3100 0 0 {name=l486 lab=INTB}
-C {devices/lab_pin.sym} 1100 3130 0 1 {name=l487 lab=NE}
-C {devices/lab_pin.sym} 1100 3100 0 1 {name=l488 lab=VSS}
-C {sym/nfet.sym} 1260 3100 0 0 {name=MEN2 model=nmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 3070 0 1 {name=l489 lab=NE}
-C {devices/lab_pin.sym} 1240 3100 0 0 {name=l490 lab=VDD}
-C {devices/lab_pin.sym} 1280 3130 0 1 {name=l491 lab=VSS}
-C {devices/lab_pin.sym} 1280 3100 0 1 {name=l492 lab=VSS}
-C {sym/pfet.sym} 1440 3100 0 0 {name=MSD model=pmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 1460 3070 0 1 {name=l493 lab=VSS}
-C {devices/lab_pin.sym} 1420 3100 0 0 {name=l494 lab=GD}
-C {devices/lab_pin.sym} 1460 3130 0 1 {name=l495 lab=T}
-C {devices/lab_pin.sym} 1460 3100 0 1 {name=l496 lab=VDD}
-C {sym/pfet.sym} 1620 3100 0 0 {name=MBA1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1640 3070 0 1 {name=l497 lab=VBP}
-C {devices/lab_pin.sym} 1600 3100 0 0 {name=l498 lab=VBP}
-C {devices/lab_pin.sym} 1640 3130 0 1 {name=l499 lab=VDD}
-C {devices/lab_pin.sym} 1640 3100 0 1 {name=l500 lab=VDD}
-C {sym/pfet.sym} 1800 3100 0 0 {name=MBA2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1820 3070 0 1 {name=l501 lab=VBP}
-C {devices/lab_pin.sym} 1780 3100 0 0 {name=l502 lab=VBP}
-C {devices/lab_pin.sym} 1820 3130 0 1 {name=l503 lab=VDD}
-C {devices/lab_pin.sym} 1820 3100 0 1 {name=l504 lab=VDD}
-C {sym/pfet.sym} 1980 3100 0 0 {name=MBA3 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2000 3070 0 1 {name=l505 lab=VBP}
-C {devices/lab_pin.sym} 1960 3100 0 0 {name=l506 lab=VBP}
-C {devices/lab_pin.sym} 2000 3130 0 1 {name=l507 lab=VDD}
-C {devices/lab_pin.sym} 2000 3100 0 1 {name=l508 lab=VDD}
-C {sym/pfet.sym} 2160 3100 0 0 {name=MBA4 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2180 3070 0 1 {name=l509 lab=VBP}
-C {devices/lab_pin.sym} 2140 3100 0 0 {name=l510 lab=VBP}
-C {devices/lab_pin.sym} 2180 3130 0 1 {name=l511 lab=VDD}
-C {devices/lab_pin.sym} 2180 3100 0 1 {name=l512 lab=VDD}
-C {sym/pfet.sym} 2340 3100 0 0 {name=MBA5 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2360 3070 0 1 {name=l513 lab=VBP}
-C {devices/lab_pin.sym} 2320 3100 0 0 {name=l514 lab=VBP}
-C {devices/lab_pin.sym} 2360 3130 0 1 {name=l515 lab=VDD}
-C {devices/lab_pin.sym} 2360 3100 0 1 {name=l516 lab=VDD}
-C {sym/pfet.sym} 2520 3100 0 0 {name=MBA6 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2540 3070 0 1 {name=l517 lab=VBP}
-C {devices/lab_pin.sym} 2500 3100 0 0 {name=l518 lab=VBP}
-C {devices/lab_pin.sym} 2540 3130 0 1 {name=l519 lab=VDD}
-C {devices/lab_pin.sym} 2540 3100 0 1 {name=l520 lab=VDD}
-C {sym/pfet.sym} 2700 3100 0 0 {name=MBA7 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 2720 3070 0 1 {name=l521 lab=VBP}
-C {devices/lab_pin.sym} 2680 3100 0 0 {name=l522 lab=VBP}
-C {devices/lab_pin.sym} 2720 3130 0 1 {name=l523 lab=VDD}
-C {devices/lab_pin.sym} 2720 3100 0 1 {name=l524 lab=VDD}
-C {sym/pfet.sym} 0 3450 0 0 {name=MBA8 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 20 3420 0 1 {name=l525 lab=VBP}
-C {devices/lab_pin.sym} -20 3450 0 0 {name=l526 lab=VBP}
-C {devices/lab_pin.sym} 20 3480 0 1 {name=l527 lab=VDD}
-C {devices/lab_pin.sym} 20 3450 0 1 {name=l528 lab=VDD}
-C {sym/pfet.sym} 180 3450 0 0 {name=MBB1 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 200 3420 0 1 {name=l529 lab=VBM}
-C {devices/lab_pin.sym} 160 3450 0 0 {name=l530 lab=VBM}
-C {devices/lab_pin.sym} 200 3480 0 1 {name=l531 lab=VBP}
-C {devices/lab_pin.sym} 200 3450 0 1 {name=l532 lab=VDD}
-C {sym/pfet.sym} 360 3450 0 0 {name=MBB2 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 380 3420 0 1 {name=l533 lab=VBM}
-C {devices/lab_pin.sym} 340 3450 0 0 {name=l534 lab=VBM}
-C {devices/lab_pin.sym} 380 3480 0 1 {name=l535 lab=VBP}
-C {devices/lab_pin.sym} 380 3450 0 1 {name=l536 lab=VDD}
-C {sym/pfet.sym} 540 3450 0 0 {name=MBB3 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 560 3420 0 1 {name=l537 lab=VBM}
-C {devices/lab_pin.sym} 520 3450 0 0 {name=l538 lab=VBM}
-C {devices/lab_pin.sym} 560 3480 0 1 {name=l539 lab=VBP}
-C {devices/lab_pin.sym} 560 3450 0 1 {name=l540 lab=VDD}
-C {sym/pfet.sym} 720 3450 0 0 {name=MBB4 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 740 3420 0 1 {name=l541 lab=VBM}
-C {devices/lab_pin.sym} 700 3450 0 0 {name=l542 lab=VBM}
-C {devices/lab_pin.sym} 740 3480 0 1 {name=l543 lab=VBP}
-C {devices/lab_pin.sym} 740 3450 0 1 {name=l544 lab=VDD}
-C {sym/pfet.sym} 900 3450 0 0 {name=MBB5 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 920 3420 0 1 {name=l545 lab=VBM}
-C {devices/lab_pin.sym} 880 3450 0 0 {name=l546 lab=VBM}
-C {devices/lab_pin.sym} 920 3480 0 1 {name=l547 lab=VBP}
-C {devices/lab_pin.sym} 920 3450 0 1 {name=l548 lab=VDD}
-C {sym/pfet.sym} 1080 3450 0 0 {name=MBB6 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1100 3420 0 1 {name=l549 lab=VBM}
-C {devices/lab_pin.sym} 1060 3450 0 0 {name=l550 lab=VBM}
-C {devices/lab_pin.sym} 1100 3480 0 1 {name=l551 lab=VBP}
-C {devices/lab_pin.sym} 1100 3450 0 1 {name=l552 lab=VDD}
-C {sym/pfet.sym} 1260 3450 0 0 {name=MBB7 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1280 3420 0 1 {name=l553 lab=VBM}
-C {devices/lab_pin.sym} 1240 3450 0 0 {name=l554 lab=VBM}
-C {devices/lab_pin.sym} 1280 3480 0 1 {name=l555 lab=VBP}
-C {devices/lab_pin.sym} 1280 3450 0 1 {name=l556 lab=VDD}
-C {sym/pfet.sym} 1440 3450 0 0 {name=MBB8 model=pmos_lvt l=20n nfin=1}
-C {devices/lab_pin.sym} 1460 3420 0 1 {name=l557 lab=VBM}
-C {devices/lab_pin.sym} 1420 3450 0 0 {name=l558 lab=VBM}
-C {devices/lab_pin.sym} 1460 3480 0 1 {name=l559 lab=VBP}
-C {devices/lab_pin.sym} 1460 3450 0 1 {name=l560 lab=VDD}
-C {sym/nfet.sym} 1620 3450 0 0 {name=MBC1 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 1640 3420 0 1 {name=l561 lab=VBM}
-C {devices/lab_pin.sym} 1600 3450 0 0 {name=l562 lab=VBM}
-C {devices/lab_pin.sym} 1640 3480 0 1 {name=l563 lab=VSS}
-C {devices/lab_pin.sym} 1640 3450 0 1 {name=l564 lab=VSS}
-C {sym/nfet.sym} 1800 3450 0 0 {name=MBC2 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 1820 3420 0 1 {name=l565 lab=VBM}
-C {devices/lab_pin.sym} 1780 3450 0 0 {name=l566 lab=VBM}
-C {devices/lab_pin.sym} 1820 3480 0 1 {name=l567 lab=VSS}
-C {devices/lab_pin.sym} 1820 3450 0 1 {name=l568 lab=VSS}
-C {sym/nfet.sym} 1980 3450 0 0 {name=MBC3 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 2000 3420 0 1 {name=l569 lab=VBM}
-C {devices/lab_pin.sym} 1960 3450 0 0 {name=l570 lab=VBM}
-C {devices/lab_pin.sym} 2000 3480 0 1 {name=l571 lab=VSS}
-C {devices/lab_pin.sym} 2000 3450 0 1 {name=l572 lab=VSS}
-C {sym/nfet.sym} 2160 3450 0 0 {name=MBC4 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 2180 3420 0 1 {name=l573 lab=VBM}
-C {devices/lab_pin.sym} 2140 3450 0 0 {name=l574 lab=VBM}
-C {devices/lab_pin.sym} 2180 3480 0 1 {name=l575 lab=VSS}
-C {devices/lab_pin.sym} 2180 3450 0 1 {name=l576 lab=VSS}
-C {sym/nfet.sym} 2340 3450 0 0 {name=MBC5 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 2360 3420 0 1 {name=l577 lab=VBM}
-C {devices/lab_pin.sym} 2320 3450 0 0 {name=l578 lab=VBM}
-C {devices/lab_pin.sym} 2360 3480 0 1 {name=l579 lab=VSS}
-C {devices/lab_pin.sym} 2360 3450 0 1 {name=l580 lab=VSS}
-C {sym/nfet.sym} 2520 3450 0 0 {name=MBC6 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 2540 3420 0 1 {name=l581 lab=VBM}
-C {devices/lab_pin.sym} 2500 3450 0 0 {name=l582 lab=VBM}
-C {devices/lab_pin.sym} 2540 3480 0 1 {name=l583 lab=VSS}
-C {devices/lab_pin.sym} 2540 3450 0 1 {name=l584 lab=VSS}
-C {sym/nfet.sym} 2700 3450 0 0 {name=MBC7 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 2720 3420 0 1 {name=l585 lab=VBM}
-C {devices/lab_pin.sym} 2680 3450 0 0 {name=l586 lab=VBM}
-C {devices/lab_pin.sym} 2720 3480 0 1 {name=l587 lab=VSS}
-C {devices/lab_pin.sym} 2720 3450 0 1 {name=l588 lab=VSS}
-C {sym/nfet.sym} 0 3800 0 0 {name=MBC8 model=nmos_lvt l=20n nfin=8}
-C {devices/lab_pin.sym} 20 3770 0 1 {name=l589 lab=VBM}
-C {devices/lab_pin.sym} -20 3800 0 0 {name=l590 lab=VBM}
-C {devices/lab_pin.sym} 20 3830 0 1 {name=l591 lab=VSS}
-C {devices/lab_pin.sym} 20 3800 0 1 {name=l592 lab=VSS}
-C {sym/pfet.sym} 180 3800 0 0 {name=MCS1 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 200 3770 0 1 {name=l593 lab=T}
-C {devices/lab_pin.sym} 160 3800 0 0 {name=l594 lab=VBP}
-C {devices/lab_pin.sym} 200 3830 0 1 {name=l595 lab=VDD}
-C {devices/lab_pin.sym} 200 3800 0 1 {name=l596 lab=VDD}
-C {sym/pfet.sym} 360 3800 0 0 {name=MCS2 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 380 3770 0 1 {name=l597 lab=T}
-C {devices/lab_pin.sym} 340 3800 0 0 {name=l598 lab=VBP}
-C {devices/lab_pin.sym} 380 3830 0 1 {name=l599 lab=VDD}
-C {devices/lab_pin.sym} 380 3800 0 1 {name=l600 lab=VDD}
-C {sym/pfet.sym} 540 3800 0 0 {name=MCS3 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 560 3770 0 1 {name=l601 lab=T}
-C {devices/lab_pin.sym} 520 3800 0 0 {name=l602 lab=VBP}
-C {devices/lab_pin.sym} 560 3830 0 1 {name=l603 lab=VDD}
-C {devices/lab_pin.sym} 560 3800 0 1 {name=l604 lab=VDD}
-C {sym/pfet.sym} 720 3800 0 0 {name=MCS4 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 740 3770 0 1 {name=l605 lab=T}
-C {devices/lab_pin.sym} 700 3800 0 0 {name=l606 lab=VBP}
-C {devices/lab_pin.sym} 740 3830 0 1 {name=l607 lab=VDD}
-C {devices/lab_pin.sym} 740 3800 0 1 {name=l608 lab=VDD}
-C {sym/pfet.sym} 900 3800 0 0 {name=MCS5 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 920 3770 0 1 {name=l609 lab=T}
-C {devices/lab_pin.sym} 880 3800 0 0 {name=l610 lab=VBP}
-C {devices/lab_pin.sym} 920 3830 0 1 {name=l611 lab=VDD}
-C {devices/lab_pin.sym} 920 3800 0 1 {name=l612 lab=VDD}
-C {sym/pfet.sym} 1080 3800 0 0 {name=MCS6 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1100 3770 0 1 {name=l613 lab=T}
-C {devices/lab_pin.sym} 1060 3800 0 0 {name=l614 lab=VBP}
-C {devices/lab_pin.sym} 1100 3830 0 1 {name=l615 lab=VDD}
-C {devices/lab_pin.sym} 1100 3800 0 1 {name=l616 lab=VDD}
-C {sym/pfet.sym} 1260 3800 0 0 {name=MCS7 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1280 3770 0 1 {name=l617 lab=T}
-C {devices/lab_pin.sym} 1240 3800 0 0 {name=l618 lab=VBP}
-C {devices/lab_pin.sym} 1280 3830 0 1 {name=l619 lab=VDD}
-C {devices/lab_pin.sym} 1280 3800 0 1 {name=l620 lab=VDD}
-C {sym/pfet.sym} 1440 3800 0 0 {name=MCS8 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1460 3770 0 1 {name=l621 lab=T}
-C {devices/lab_pin.sym} 1420 3800 0 0 {name=l622 lab=VBP}
-C {devices/lab_pin.sym} 1460 3830 0 1 {name=l623 lab=VDD}
-C {devices/lab_pin.sym} 1460 3800 0 1 {name=l624 lab=VDD}
-C {sym/pfet.sym} 1620 3800 0 0 {name=MCS9 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1640 3770 0 1 {name=l625 lab=T}
-C {devices/lab_pin.sym} 1600 3800 0 0 {name=l626 lab=VBP}
-C {devices/lab_pin.sym} 1640 3830 0 1 {name=l627 lab=VDD}
-C {devices/lab_pin.sym} 1640 3800 0 1 {name=l628 lab=VDD}
-C {sym/pfet.sym} 1800 3800 0 0 {name=MCS10 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 1820 3770 0 1 {name=l629 lab=T}
-C {devices/lab_pin.sym} 1780 3800 0 0 {name=l630 lab=VBP}
-C {devices/lab_pin.sym} 1820 3830 0 1 {name=l631 lab=VDD}
-C {devices/lab_pin.sym} 1820 3800 0 1 {name=l632 lab=VDD}
-C {sym/pfet.sym} 1980 3800 0 0 {name=MCS11 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2000 3770 0 1 {name=l633 lab=T}
-C {devices/lab_pin.sym} 1960 3800 0 0 {name=l634 lab=VBP}
-C {devices/lab_pin.sym} 2000 3830 0 1 {name=l635 lab=VDD}
-C {devices/lab_pin.sym} 2000 3800 0 1 {name=l636 lab=VDD}
-C {sym/pfet.sym} 2160 3800 0 0 {name=MCS12 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2180 3770 0 1 {name=l637 lab=T}
-C {devices/lab_pin.sym} 2140 3800 0 0 {name=l638 lab=VBP}
-C {devices/lab_pin.sym} 2180 3830 0 1 {name=l639 lab=VDD}
-C {devices/lab_pin.sym} 2180 3800 0 1 {name=l640 lab=VDD}
-C {sym/pfet.sym} 2340 3800 0 0 {name=MCS13 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2360 3770 0 1 {name=l641 lab=T}
-C {devices/lab_pin.sym} 2320 3800 0 0 {name=l642 lab=VBP}
-C {devices/lab_pin.sym} 2360 3830 0 1 {name=l643 lab=VDD}
-C {devices/lab_pin.sym} 2360 3800 0 1 {name=l644 lab=VDD}
-C {sym/pfet.sym} 2520 3800 0 0 {name=MCS14 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2540 3770 0 1 {name=l645 lab=T}
-C {devices/lab_pin.sym} 2500 3800 0 0 {name=l646 lab=VBP}
-C {devices/lab_pin.sym} 2540 3830 0 1 {name=l647 lab=VDD}
-C {devices/lab_pin.sym} 2540 3800 0 1 {name=l648 lab=VDD}
-C {sym/pfet.sym} 2700 3800 0 0 {name=MCS15 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 2720 3770 0 1 {name=l649 lab=T}
-C {devices/lab_pin.sym} 2680 3800 0 0 {name=l650 lab=VBP}
-C {devices/lab_pin.sym} 2720 3830 0 1 {name=l651 lab=VDD}
-C {devices/lab_pin.sym} 2720 3800 0 1 {name=l652 lab=VDD}
-C {sym/pfet.sym} 0 4150 0 0 {name=MCS16 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 20 4120 0 1 {name=l653 lab=T}
-C {devices/lab_pin.sym} -20 4150 0 0 {name=l654 lab=VBP}
-C {devices/lab_pin.sym} 20 4180 0 1 {name=l655 lab=VDD}
-C {devices/lab_pin.sym} 20 4150 0 1 {name=l656 lab=VDD}
-C {sym/pfet.sym} 180 4500 0 0 {name=MCS17 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 200 4470 0 1 {name=l671 lab=T}
-C {devices/lab_pin.sym} 160 4500 0 0 {name=l672 lab=VBP}
-C {devices/lab_pin.sym} 200 4530 0 1 {name=l673 lab=VDD}
-C {devices/lab_pin.sym} 200 4500 0 1 {name=l674 lab=VDD}
-C {sym/pfet.sym} 360 4500 0 0 {name=MCS18 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 380 4470 0 1 {name=l675 lab=T}
-C {devices/lab_pin.sym} 340 4500 0 0 {name=l676 lab=VBP}
-C {devices/lab_pin.sym} 380 4530 0 1 {name=l677 lab=VDD}
-C {devices/lab_pin.sym} 380 4500 0 1 {name=l678 lab=VDD}
-C {sym/pfet.sym} 540 4500 0 0 {name=MCS19 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 560 4470 0 1 {name=l679 lab=T}
-C {devices/lab_pin.sym} 520 4500 0 0 {name=l680 lab=VBP}
-C {devices/lab_pin.sym} 560 4530 0 1 {name=l681 lab=VDD}
-C {devices/lab_pin.sym} 560 4500 0 1 {name=l682 lab=VDD}
-C {sym/pfet.sym} 720 4500 0 0 {name=MCS20 model=pmos_lvt l=20n nfin=2}
-C {devices/lab_pin.sym} 740 4470 0 1 {name=l683 lab=T}
-C {devices/lab_pin.sym} 700 4500 0 0 {name=l684 lab=VBP}
-C {devices/lab_pin.sym} 740 4530 0 1 {name=l685 lab=VDD}
-C {devices/lab_pin.sym} 740 4500 0 1 {name=l686 lab=VDD}
-C {devices/capa.sym} 0 4800 0 0 {name=CBP value=\{20f*cfac\} m=1}
-C {devices/lab_pin.sym} 0 4770 0 0 {name=l657 lab=VBP}
-C {devices/lab_pin.sym} 0 4830 0 0 {name=l658 lab=VDD}
-C {devices/capa.sym} 150 4800 0 0 {name=CW21 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 150 4770 0 0 {name=l659 lab=NA}
-C {devices/lab_pin.sym} 150 4830 0 0 {name=l660 lab=VSS}
-C {devices/capa.sym} 300 4800 0 0 {name=CW22 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 300 4770 0 0 {name=l661 lab=NB}
-C {devices/lab_pin.sym} 300 4830 0 0 {name=l662 lab=VSS}
-C {devices/capa.sym} 450 4800 0 0 {name=CW23 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 450 4770 0 0 {name=l663 lab=NE}
-C {devices/lab_pin.sym} 450 4830 0 0 {name=l664 lab=VSS}
-C {devices/capa.sym} 600 4800 0 0 {name=CW24 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 600 4770 0 0 {name=l665 lab=GD}
-C {devices/lab_pin.sym} 600 4830 0 0 {name=l666 lab=VSS}
-C {devices/capa.sym} 750 4800 0 0 {name=CW25 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 750 4770 0 0 {name=l667 lab=VBP}
-C {devices/lab_pin.sym} 750 4830 0 0 {name=l668 lab=VSS}
-C {devices/capa.sym} 900 4800 0 0 {name=CW26 value=\{cwire\} m=1}
-C {devices/lab_pin.sym} 900 4770 0 0 {name=l669 lab=VBM}
-C {devices/lab_pin.sym} 900 4830 0 0 {name=l670 lab=VSS}
-

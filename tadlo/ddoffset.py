@@ -13,9 +13,7 @@ measures and computes:
   consistent (no duty read high below one read low, whatever state was held);
 - :func:`summary`: the worst over the seeds of the bracket end farther from 50 %;
 - :func:`sense`: from two compares either side of the threshold, which way HIGH goes: +1
-  when HIGH = 1 above it (the designed sense), -1 when HIGH = 1 below it;
-- :func:`designed_end`: where a search that assumes the designed sense ends on a cell that
-  gives it no flip (an inverted detector): the offset it reports at least.
+  when HIGH = 1 above it (the designed sense), -1 when HIGH = 1 below it.
 
 Units: duty in % of the period, times in seconds, voltages in volts. Anything that cannot be
 measured raises :class:`DdError`; nothing is filled in.
@@ -242,44 +240,6 @@ def sense(trials):
     return 1 if (x0, x1) == (0, 1) else -1
 
 
-def designed_end(trials):
-    """Where a search that assumes the designed sense ends on a cell that gives it no flip:
-    ``trials`` [(duty_pct, held, decision), ...] are every run of that search on one cell.
-
-    On an inverted detector (HIGH = 1 below its threshold) each decision sends a bisection in
-    the designed sense away from the threshold, so it runs to an end of its reach with every
-    decision alike: all 0 (the designed-sense flip would lie above every duty tried) or all 1
-    (below every one). Returns (bound_pct, side): the offset that search reports at least,
-    the highest duty tried minus 50 (side 'above') or 50 minus the lowest (side 'below'),
-    always positive. Raises when the decisions are mixed (the cell has a flip or is
-    inconsistent: :func:`flip` is the reading then), when a value is not 0 or 1 or not
-    finite, when there are no trials, or when the duties tried do not pass 50 % on the side
-    the search went to."""
-    try:
-        rows = [(float(d), int(h), int(x)) for d, h, x in trials]
-    except (TypeError, ValueError):
-        raise DdError(f"the search's end needs (duty, held, decision) trials, got {trials!r}") from None
-    if not rows:
-        raise DdError("the search's end needs trials, got none")
-    for d, h, x in rows:
-        if not np.isfinite(d):
-            raise DdError("a duty is not finite")
-        if h not in (0, 1) or x not in (0, 1):
-            raise DdError(f"decision and held state must be 0 or 1, got {h}, {x}")
-    decs = {x for _, _, x in rows}
-    if len(decs) != 1:
-        raise DdError("the decisions are mixed: the search found a flip or inconsistent decisions")
-    duties = [d for d, _, _ in rows]
-    if decs == {0}:
-        bound, side = max(duties) - 50.0, "above"
-    else:
-        bound, side = 50.0 - min(duties), "below"
-    if not bound > 0:
-        raise DdError(f"every decision {decs.pop()}, but the duties tried ({min(duties):.4f} to "
-                      f"{max(duties):.4f} %) do not pass 50 % on the side the search went to")
-    return bound, side
-
-
 class Search:
     """The count-limited bisection of every cell's flip, in source duty (%), all cells a round.
 
@@ -500,8 +460,6 @@ def _cli(argv=None):
     fl = sub.add_parser("flip", help="the flip of one seed from its trials file")
     fl.add_argument("--trials", required=True)
     fl.add_argument("--resolution", type=float, default=0.1)
-    de = sub.add_parser("designed-end", help="where a designed-sense search ends on a cell without a flip")
-    de.add_argument("--trials", required=True)
     se = sub.add_parser("sense", help="the sense from two compares either side of the threshold")
     se.add_argument("--result", nargs="+", required=True, help="DUTY:HELD:DECISION, two of them")
     we = sub.add_parser("window", help="CA and CB at INT's fall: 'window = FILE CA CB' each")
@@ -570,10 +528,6 @@ def _cli(argv=None):
                 per.append((tag, read_figures(path)))
             for n, v in combine_freqs(per):
                 print(f"{n} = {v}" if isinstance(v, str) else f"{n} = {v:.4f}")
-        elif a.cmd == "designed-end":
-            b, side = designed_end(read_trials_file(a.trials))
-            print(f"bound_pct = {b:.6f}")
-            print(f"side = {side}")
         elif a.cmd == "flip":
             f_, wd = flip(read_trials_file(a.trials), a.resolution)
             print(f"flip_pct = {f_:.6f}")

@@ -1,10 +1,9 @@
 # ddet: the duty detector of the odd loop
 
 Ports, in order: `CK PRE INT CMP HIGH VDD VSS` ("Tadlo: blocks, ports and benches").
-155 transistors (nmos_lvt / pmos_lvt, l=20n), five ideal capacitors scaled by {cfac} (two
-integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, and 20 fF from
-the bias node VBP to VDD), and {cwire} on each of its 26 driven nets. All figures here are
-schematic (pre-layout) figures.
+103 transistors (nmos_lvt / pmos_lvt, l=20n), four ideal capacitors scaled by {cfac} (two
+integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP), and {cwire} on
+each of its 20 driven nets. All figures here are schematic (pre-layout) figures.
 
 ## What it does
 
@@ -13,9 +12,8 @@ turn ("Architecture and the contracts between blocks", the `ddet` entry and "The
 timing"):
 
 - **PRE high**: the two capacitors CA and CB are held at VSS.
-- **INT high** (exactly one CLK8 period = 8 CK periods): one shared, bias-defined current
-  charges CA while CK is high and CB while CK is low. At 50 % duty both end equal; above
-  50 %, CA ends higher. Outside INT the same current flows to VSS through a dump switch.
+- **INT high** (exactly one CLK8 period = 8 CK periods): one shared current charges CA while
+  CK is high and CB while CK is low. At 50 % duty both end equal; above 50 %, CA ends higher.
 - **CMP high**: CA and CB are moved down together by a fifth of VDD, and a PMOS-input
   StrongARM comparator compares them; a NOR latch holds the result.
   **HIGH = 1 when CA > CB, i.e. when the duty of CK is above 50 %** (the odd line must be
@@ -27,10 +25,9 @@ timing"):
 
 | Part | Devices | What they do |
 |---|---|---|
-| Steering drive | MKP/MKN, MGN/MGP, MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2 | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical NAND2s make GA = nand(CKD, INT) (low while CK and INT are high) and GB = nand(CKB, INT) (low while CK is low and INT high); the CK input drives the PMOS MAP (MBP) and the NMOS MAN (MBN) next to the output, INT the other two |
-| Window and dump | MIP/MIN, MEP1/MEP2/MEN1/MEN2, MSD | INTB = not INT; GD = nand(INTB, VDD), a NAND2 like the steering ones (MEP2 off, MEN2 on): high during INT; the dump MSD (PMOS, gate GD) takes the current from T to VSS outside INT |
-| Bias | MBA1-8, MBB1-8, MBC1-8, CBP | a diode stack from VDD to VSS: PMOS diodes MBA (gate and drain VBP), PMOS diodes MBB (to VBM), NMOS diodes MBC (nfin=8); it sets VBP near threshold; CBP holds VBP to VDD |
-| Integrator | MCS1-20, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | current source MCS1-20 (PMOS from VDD, gate VBP, a 5:1 mirror of MBA) feeds node T at all times; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
+| Steering drive | MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical inverters make GA = not CKD (low while CK is high) and GB = not CKB (low while CK is low) |
+| Window | MIP/MIN | INTB = not INT; the integration window is the low time of INTB |
+| Integrator | MT, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | PMOS tail MT (gate INTB) feeds node T; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
 | Reset | MRA, MRB | NMOS, gate PRE: CA and CB to VSS |
 | Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
 | Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
@@ -42,77 +39,35 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 ## Why this topology
 
 - **One current for both capacitors.** A separate current source per capacitor would turn its
-  threshold mismatch straight into a current, and so a duty, offset. Here MCS1-20 charge both,
-  so their mismatch (and the bias's) cancels; only the switches differ between the two paths.
-- **A current source, not a switch from VDD.** The earlier integrator was a PMOS switch from
-  VDD (MT, gate INTB): its current fell as the capacitors charged, and at ff at 3.2 GHz, whose
-  window is 1.5 times as long as at 4.8 GHz, CA and CB ran to 0.69 to 0.71 V of 0.735 V, the
-  difference compressed to 6.3 mV per % of duty and the cell stopped deciding ("ddet: at 3.2
-  GHz the fast corner's window charges the capacitors to the rail"). MCS works near threshold
-  and stays in saturation down to about 0.1 V across it, so the charge rises linearly to about
-  VDD - 0.15 V and is set by the bias, not by how far the capacitors have charged. Because
-  the current no longer follows node T, a steering switch's threshold no longer sets its
-  side's current ("ddet: steering switch mismatch moves the zero by about half a percent").
-- **A bias whose current is higher hot than cold.** The charge of a window is I x 8 T / C: C
-  spreads by cfac (0.8 at ff, 1.2 at ss) and 8 T by 1.5 between the ends of the input's
-  range, so a current that is the same at every corner still leaves 2.25 between ss at 4.8
-  GHz and ff at 3.2 GHz, and a current set by a resistor (1 / rfac, rfac moving with cfac)
-  makes that 4 or more. Near threshold the hot corner's lower thresholds outweigh the fast
-  corner's process: a DC sweep of stacks of diode-connected devices from VDD to VSS (a scratch
-  deck, not kept; current of a one-fin PMOS mirror at a drain of 0.35 V) gave, per output fin,
-  0.85 uA at tt, 1.21 uA at ss and 1.12 uA at ff for PMOS, PMOS, NMOS (nfin 1, 1, 8), against
-  9.8, 7.2 and 15.3 uA for PMOS, NMOS (ff/ss 2.1) and 1.64, 2.04 and 2.35 uA for PMOS, NMOS,
-  NMOS. With C and the window that is a spread of 2.5 from the least charge (tt, 4.8 GHz) to
-  the most (ff, 3.2 GHz), against 4.5 from ss at 4.8 GHz to ff at 3.2 GHz before; 1.5 of it is
-  the window's, which no fixed current removes. The stack is a replica of the integrator's
-  device: VBP is the gate of a PMOS from VDD, as MCS's is.
-- **The current never stops, and is steered off outside the window.** A first version kept a
-  window switch (MT, gate INTB) between VDD and the current source: node T, held near VSS
-  through PRE, then had to charge to a switch's threshold from the source's 30 uA at each
-  window's start, which took about 40 ps of charge from whichever capacitor CK selected then,
-  1.1 % of duty at 4.8 GHz ("ddet: a window switch above the integrator's current source lost
-  the window's start"). Now MCS always conducts: during INT into CA or CB, outside it through
-  the dump MSD, a PMOS of a side's eight fins with its drain at VSS, so T stays at the level
-  that a side's switches set when they pass the current into a capacitor at VSS, which is
-  where the window starts. The steering gates are NAND2s of CK and INT, so both switches are
-  off outside INT (CA and CB hold through the compare) and on in turn during it; GD, from a
-  third NAND2 of the same size on INTB, turns the dump off during INT.
-- **The window's edges.** The window opens when a steering gate falls with INT and closes
-  when it rises with INT's fall, both through the same NAND2s; the dump turns off one
-  inverter later than the steering gate opens (a short overlap, in which the current splits)
-  and on one inverter later than it closes (a short gap, whose charge stays on T). What is
-  left is a fraction of an inverter delay at each end, against the window's 1.67 to 2.5 ns.
+  threshold mismatch straight into a current, and so a duty, offset. Here MT charges both, so
+  its own mismatch cancels; only the switches differ between the two paths.
+- **The window has two edges of one signal.** Both edges of the window are edges of INTB,
+  made by one inverter from INT, so the window is one CLK8 period at any phase of CK.
 - **Steering drive.** The switches do not hand the current over at the crossing of their
   gates: each turns off when its gate rises through a level set by T, and the charge of the
   short gap goes to the other side. So each interval is bounded by a rising edge of GA and a
-  rising edge of GB. Both come from identical NAND2s with identical loads (the rising edge
-  through the CK input's PMOS alone, the INT input's PMOS being off during INT), fed by a
+  rising edge of GB. Both come from identical inverters with identical loads, fed by a
   complementary pair of matched delay (inverter and transmission gate), so that level
   cancels and the shape of the CK edges matters little ("ddet: steering switches driven by CK
-  and an inverter read the duty wrongly"). The load on CK is that of the earlier cell: CKD and
-  CKB each drive one PMOS and one NMOS gate, as the inverters' inputs did.
+  and an inverter read the duty wrongly").
 - **PMOS inputs, and both inputs moved down at the compare.** The charge of one window
-  spreads by about 2.3 times over the corners and rates: at 50 % duty CA and CB end a window
-  near 0.23 V at tt at 4.8 GHz and 0.53 V at ff at 3.2 GHz. NMOS inputs are below threshold at
+  spreads by about three times between ss and ff: at 4.8 GHz and 50 % duty CA and CB end a
+  window near 0.20 V at ss, 0.36 V at tt and 0.59 V at ff. NMOS inputs are below threshold at
   ss (the previous comparator took 164 ps to decide a 49 mV input there, and one seed did
   not decide at all: "ddet: the NMOS-input comparator did not decide at the slow corner");
   PMOS inputs alone are below threshold at ff (with VDD 0.735 V and inputs at 0.58 V, a
-  version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each capacitor
-  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls to VSS
-  when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
-  at tt at 4.8 GHz and 0.39 V at ff at 3.2 GHz (0.44 V for the seed with the most current),
-  where the PMOS inputs are on. A shift of 0.15 VDD kept tt's inputs higher but left ff's so
-  far off that a seed did not decide within the bench's run ("ddet: at ff at 3.2 GHz the
-  comparator did not decide within the bench's run"); the inputs and the PMOS cross pair have
-  two fins an instance for the same reason. Their
+  version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each
+  capacitor (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls
+  to VSS when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about
+  0.07 V at ss and 0.44 V at ff, where the PMOS inputs are on at every corner. Their
   difference is kept: the two capacitors and their shift capacitors are equal and ideal, and
   one node moves both. BP is VDD while the capacitors integrate, so the integrator sees 120 fF
-  to a quiet node.
+  to a quiet node as before.
 - **The compare starts only after the window.** The tail is two PMOS in series: MS1, whose
   gate INTD is INT's complement through one more inverter (so it turns on only once INTB has
-  risen and the steering switches are off), and MS0 on BP (so it turns on only as the shift has begun). A
-  comparator fired by CMP alone decided while the integrator still charged CB (an earlier
-  version's CB gained 1.7 mV after CMP rose, about 0.2 % of duty).
+  risen and MT is off), and MS0 on BP (so it turns on only as the shift has begun). A
+  comparator fired by CMP alone decided while MT still charged CB (the previous version's CB
+  gained 1.7 mV after CMP rose, about 0.2 % of duty).
 - **Resets, not equalisers.** While BP is high, MQX, MQY, MQO and MQP hold X, Y, OX and OY
   at VSS, so nothing is carried from one compare to the next and nothing floats; the NOR latch
   holds its state while both OX and OY are low.
@@ -123,31 +78,24 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   every transistor instance draws its own 15 mV threshold, whatever its nfin, so a threshold
   is averaged only over parallel instances. The devices that set the offset are therefore
   made of nfin=1 instances: the steering switches (8 a side), the comparator's inputs (16 a
-  side) and its cross pairs (8 PMOS and 4 NMOS a side); the bias's diodes (8 instances each)
-  and the current source (20 instances), whose shifts move the current by seed and with it
-  how far the capacitors charge.
+  side) and its cross pairs (8 PMOS and 4 NMOS a side).
 
 ## Sizes and why
 
 | Device | nfin | Reason |
 |---|---|---|
-| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side, as before, so the switches, comparator and reset keep their sizes; the current is sized to it |
-| CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.53 V at 3.2 GHz to about 0.39 V (PMOS inputs on) and keeps tt at 4.8 GHz at about 0.09 V (the reset NMOS's junctions are not forward biased) |
-| MCS1-20 | 2 each | 40 fins from a 5:1 mirror of MBA's 8: about 45 uA at ff by the DC sweep, so that the window at 3.2 GHz ends near 0.53 V (0.61 V on CA at 60 % duty), where the source still has about 0.1 V to stay saturated, while tt at 4.8 GHz ends near 0.23 V; 20 instances average the source's thresholds, which move the current (not the offset) by seed; 16 instances (32 fins) left tt at 4.8 GHz at 0.185 V and 8.1 mV per % |
-| MBA1-8, MBB1-8 | 1 each | Two PMOS diodes in series take the larger part of VDD, which puts MBA near threshold, where the current is higher hot than cold; 8 instances each average the thresholds that set VBP |
-| MBC1-8 | 8 each | The NMOS diode of the stack: 64 fins against the PMOS's 8 a level, so that the stack's current, about 7 uA at tt, sets MBA at about 0.85 uA a fin |
-| CBP | 20 fF x cfac | VBP to VDD: holds the bias against what the source's gate couples from T and VDD; about 0.2 ns with the diodes' resistance |
-| MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
-| MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
+| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side: the window's charge at ff stays below the rail (0.59 V at 0.735 V), while ss keeps 8.2 mV of difference per % of duty (cell bench) |
+| CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.59 V to 0.44 V (PMOS inputs on) and keeps ss above about 0.05 V (the reset NMOS's junctions are not forward biased) |
+| MT | 2 | One shared tail for both capacitors |
+| MSA1-8, MSB1-8 | 1 each | The conducting switch sets node T, so its threshold sets MT's current; eight instances average that threshold, and their 8 fins keep the drop above T small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; CK's load is these four gates, as before |
-| MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2, MEP1/MEP2/MEN1/MEN2 | 1 each | Three identical NAND2s: the two steering gates, and GD for the dump, so that its edges follow the steering gates' (MEP2's gate at VDD, MEN2's at VDD) |
-| MIP/MIN | 2/2 | INTB for GD's NAND2 and for MS1's inverter |
-| MCP/MCN | 32/32 | BP drives the 36 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
+| MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | 2/2, 1/1, 1/1, 1/1 | Matched delays of CKB and CKD into identical inverters |
+| MIP/MIN | 2/2 | Drives MT with equal edges |
+| MCP/MCN | 32/32 | BP drives the 48 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
 | MDP/MDN | 1/1 | Drives only MS1's gate |
-| MS1, MS0 | 16, 16 | Tail in two series devices against 32 input fins a side |
-| MIA1-16, MIB1-16 | 2 each | The input pair's offset falls with the square root of the number of instances: 16 a side; two fins an instance double the drive, for a decision within about 130 ps at ff at 3.2 GHz, where the inputs sit about 0.3 V below VDD (one fin took about 200 ps for the seed with the most current) |
-| MPX1-8/MPY1-8 | 2 each | In series with the inputs, this pair decides much of the compare when the inputs are strongly on (ss after the shift); 8 instances a side average its thresholds; two fins, as the inputs |
+| MS1, MS0 | 8, 8 | Tail in two series devices against 16 input fins a side |
+| MIA1-16, MIB1-16 | 1 each | The input pair's offset falls with the square root of the number of instances: 16 a side |
+| MPX1-8/MPY1-8 | 1 each | In series with the inputs, this pair decides much of the compare when the inputs are strongly on (ss after the shift); 8 instances a side average its thresholds |
 | MNX1-4/MNY1-4 | 1 each | Regenerates once the outputs pass its threshold; 4 instances a side |
 | MQX, MQY, MQO, MQP | 1 | Resets of the comparator's inner nodes and outputs |
 | ML1, ML2, ML5, ML6 | 3 | The NOR's series PMOS: HIGH rises through two of them into the controller's input gate; with 2 fins it took about 50 ps at ss |
@@ -155,82 +103,81 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 
 ## Transistor count
 
-155: steering drive 12 (CK's inverter and gate 4, two NAND2 8), window and dump 7 (INTB's
-inverter 2, GD's NAND2 4, MSD), bias 24, integrator 36 (source 20, switches 16), reset 2,
-compare phase 4, comparator 62 (tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4),
-latch 8.
+103: steering drive 8, window 2, integrator 17, reset 2, compare phase 4, comparator 62
+(tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4), latch 8.
 
 ## Measured figures (schematic)
 
-Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C`
-at commit 9fb7fef, the bench of ef565bd; run folder
-build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in build/run/dd_offset_so3_C; 16
-seeds, 15 mV sigma on every transistor instance of ddet, bisection to 0.25 % at 3.2 and at 4.8
-GHz, the worse as the figure, trapezoidal at a 2 ps step; the row's limit is 2 %). offset_pct
-is the worst seed's bracket end farther from 50 %; CA and CB are the nominal cell's at INT's
-fall in its trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip:
+Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C`,
+run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in
+build/run/dd_offset_so_C; 16 seeds, 15 mV sigma on every transistor instance of ddet,
+bisection to 0.25 %, trapezoidal at a 2 ps step; the row's limit is 2 %). offset_pct is the
+worst seed's bracket end farther from 50 %:
 
-| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+| Corner | offset_pct | Worst seed (midpoint) | Nominal cell | Resolution |
+|---|---|---|---|---|
+| tt | 0.997 % | seed 8 (-0.872 %) | -0.122 % | 0.251 % |
+| ss | 1.495 % | seed 4 (+1.370 %) | +0.370 % | 0.250 % |
+| ff | 0.998 % | seed 8 (-0.873 %) | -0.120 % | 0.256 % |
+
+At 3.2 GHz and 4.8 GHz with the bench as it now runs (both frequencies, the worse as the
+figure; `tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` at commit
+9526415, the cell of the table above; CA and CB are the nominal cell's at INT's fall in its
+trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip):
+
+| Corner, rate | offset_pct | Worst seed (midpoint) | Nominal cell | CA / CB | Gain |
 |---|---|---|---|---|---|
-| tt, 3.2 GHz | 1.0021 % | seed 14, +0.8770 % | +0.1271 % | 0.341 / 0.340 V | 12.55 mV per % |
-| tt, 4.8 GHz | 1.7461 % | seed 8, -1.6211 % | -0.1216 % | 0.229 / 0.226 V | 9.81 mV per % |
-| ss, 3.2 GHz | 0.7537 % | seed 8, -0.6287 % | +0.1212 % | 0.388 / 0.382 V | 14.35 mV per % |
-| ss, 4.8 GHz | 1.2551 % | seed 8, -1.1304 % | +0.1193 % | 0.259 / 0.254 V | 10.99 mV per % |
-| ff, 3.2 GHz | none: the bench stopped on seed 15, trial 71 (source duty 50.04 %, HIGH = 0 held), HIGH at 0.581 V at the run's end; its CA and CB near 0.62 V | | | nominal cell 0.530 V (mean of its trials) | |
+| tt, 3.2 GHz | 0.9977 % | seed 8 (-0.8727 %) | -0.1229 % | 0.512 / 0.510 V | 14.57 mV per % |
+| tt, 4.8 GHz | 0.9970 % | seed 8 (-0.8718 %) | -0.1216 % | 0.364 / 0.359 V | 13.77 mV per % |
+| ss, 3.2 GHz | 1.0032 % | seed 8 (-0.8784 %) | +0.1213 % | 0.301 / 0.299 V | 11.59 mV per % |
+| ss, 4.8 GHz | 1.4947 % | seed 4 (+1.3698 %) | +0.3695 % | 0.202 / 0.197 V | 8.24 mV per % |
+| ff, 3.2 GHz | none: the nominal cell decided 0 at CK duty 60 % (CA 0.714 V, CB 0.642 V), the bench stops on its sense | | | | |
 
-tt 173 runs in 460 s and ss 171 runs in 426 s of wall time with the bench's two jobs, on a
-machine loaded by other runs; at ff the bench stopped after 201 s (Limits and open points).
-At ff the nominal cell alone (`tclsh benches/dd_offset.tcl -corner ff -nominal-only 1 -jobs 1`
-on a copy of the project holding the cell of commit ac2ea41, whose integrator is this one's):
-offset_nominal_pct +0.1259 % at 3.2 GHz and -0.1199 % at 4.8 GHz, CA / CB 0.537 / 0.529 V and
-0.368 / 0.364 V, 15.55 and 14.17 mV per %.
+tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job, with other runs loading
+the machine. At ff the bench under signoff (`signoff sim signoff/tadlo.toml dd_offset
+--corner ff`, commit cccf289) stopped within a minute on the sense at 3.2 GHz.
 
-The versions of this integrator on the way, with their figures at every corner and rate,
-are the attempts at dd_offset, attempt 8 (the cell of commit 537ef41 met the row at ss and
-ff and gave 2.2457 % at tt at 4.8 GHz; that of ac2ea41 met it at tt and ss and stopped at ff
-as this one does). The cell before it (a switch from VDD as the integrator, 103 transistors)
-gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff at 3.2 GHz.
+Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner C -dir
+build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step):
 
-Cell bench `benches/cells/ddet_tb.sp` at tt (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
-build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 9fb7fef; four copies, two compares each,
-4.8 GHz, 1 ps step): CA - CB 5 ps before INT's source edge falls -10.66 mV at CK duty 48.43 %
-and +8.46 mV at 50.44 %, 9.55 mV per % (13.8 with the earlier cell); decisions 0 and 1 at both
-compares; HIGH held through the next PRE and INT; both toggles at the second compare (55 to
-45 %, 45 to 55 %); CMP at VDD/2 to HIGH at VDD/2 71.9 ps falling and 78.7 ps rising (78 and 85
-ps before); power of one detector over one PRE, INT, CMP sequence 36.1 uW (20.9 uW before: the
-current and the bias flow at all times). ss, ff and the 3.2 GHz copy of the deck were not run
-for this version.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CA - CB 5 ps before INT's source edge falls, per % of duty | 13.8 mV | 8.2 mV | 14.0 mV |
+| Decisions at source duty 49 % and 51 % (CK 48.43/50.44 % at tt, 48.09/50.09 % at ss, 48.58/50.58 % at ff), both compares | 0 and 1 | 0 and 0 (the nominal flip at ss is at 50.37 %) | 48.58/50.58 %EC |
+| HIGH held through the next PRE and INT | yes | yes | yes |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | yes, both |
+| CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps | 109 ps, 120 ps | 94 ps, 101 ps |
+| Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW | 16.2 uW | 25.8 uW |
 
-The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
-CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
-`benches/cells/xor_tb.sp` at tt (every lane's CKOUT carries a ddet held in PRE), run by
-`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/xor_tb_tt benches/cells/xor_tb.sp`
-at 9fb7fef and the same in a copy of commit 1fc67d4 (the 103-transistor cell) under
-build/xorold: CKOUT's edges 10.392 / 10.228 ps (rise / fall) against 10.394 / 10.237 ps, the B
-arcs 0.004 ps shorter, the A arcs and the replica's unchanged to 0.0001 ps, duty_pct 50.5301
-against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not grow.
+The same deck at 3.2 GHz (its `per` and the sources' `pp` set to 312.5 ps, a copy run by
+`tclsh scripts/run_deck.tcl -kit -corner C -dir DIR COPY` with DIR and COPY under build/, at
+commit cccf289; one CLK8 period = 2.5 ns):
+
+| Figure, 3.2 GHz | tt | ss | ff |
+|---|---|---|---|
+| CA, CB at the end of the first window, d49 and d51 | 0.503 to 0.518 V | not printed | 0.685 to 0.695 V (VDD 0.735 V) |
+| CA - CB per % of duty | 14.6 mV | 11.6 mV | 6.3 mV |
+| Decisions at source duty 49 % and 51 %, both compares | 0 and 1 | 0 and 1 | 0 and 1 |
+| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | no: HIGH stayed 1 at 45 % after 55 % (0.714 V), and stayed 0 at 55 % after 45 % |
+| CMP to HIGH (falling, rising) | 100 ps, 108 ps | 110 ps, 120 ps | none (no toggle) |
+| Power of one detector | 17.4 uW | 13.4 uW | 19.5 uW |
 
 ## Limits and open points
 
-- The closed loop (bench loop) has not been run with this version, nor bench model's
-  calibration (its nominal duty-detector run is bench dd_offset's -nominal-only 1).
-- **At ff at 3.2 GHz the seeds with the most integrating current do not decide within the
-  bench's run.** The bias works near threshold, where a threshold shift moves the current by
-  roughly 3 % a mV (an estimate from the slope of the current near threshold); with 8 instances of MBA and 20 of MCS the draws move the current by seed
-  by about a fifth either way: at ff at 3.2 GHz the seeds' CA and CB (mean over each seed's
-  trials at INT's fall) range from 0.435 V (seed 8) to 0.673 V (seed 7), against the nominal
-  cell's 0.530 V. Above about 0.6 V the comparator's inputs, shifted by a fifth of VDD, sit
-  within 0.27 V of VDD and a compare near the flip took up to 200 ps; seed 15 (0.622 V) left
-  HIGH at 0.581 V at the end of the run's 220 ps after CMP, and the bench stopped ("ddet: at
-  ff at 3.2 GHz the comparator did not decide within the bench's run"). Open; what is left to
-  try: more parallel instances in MBA and MCS (the current's spread by seed falls with the
-  square root of their number), a bias nearer strong inversion for a lower sensitivity (at the
-  cost of more spread over the corners), or a comparator that decides with its inputs near
-  VDD.
+- The closed loop (bench loop) has not been run with this version.
 - The detector is read at one phase of CK against the controls in dd_offset; the phase
-  dependence of the window's edges (a fraction of an inverter delay at each end) enters the
-  nominal offset and was not measured at other phases for this version.
-- The integrating current flows at all times (into the dump outside INT), and so does the
-  bias's: by the DC sweep of the stack, about 34 uA at tt and 45 uA at ff through MCS and
-  7 uA through the stack, some tens of uW more static power than the earlier cell (not
-  measured here).
+  dependence of the integrator (the charge left on node T when the window ends goes to
+  whichever capacitor is selected then) enters the nominal offset and was not measured
+  at other phases for this version.
+- **At 3.2 GHz at ff the detector does not decide.** The window is 8 input periods, 1.5
+  times as long at 3.2 GHz as at 4.8 GHz; at ff the integrator (a PMOS switch from VDD, not a
+  current source) takes CA and CB to 0.69 to 0.71 V (VDD 0.735 V), CA - CB falls to 6.3 mV
+  per % of duty, and after the shift the PMOS inputs hardly conduct: bench dd_offset at ff
+  stops on the nominal cell's sense at 3.2 GHz, and the cell bench at 3.2 GHz misses a toggle
+  ("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). At tt at
+  3.2 GHz: 0.50 to 0.52 V and 14.6 mV per %. Capacitors 1.5 times as large decide at ff at
+  both frequencies with the nominal cell but take the gain at ss at 4.8 GHz from 8.2 to 5.6
+  mV per %; a third of each capacitor on the shift node decides at ff at 3.2 GHz but misses
+  the row there (2.0007 %) and takes ss at 4.8 GHz to 1.9947 % (the attempts at dd_offset,
+  attempts 6 and 7). Open: the charge spreads 4.5 times between ss at 4.8 GHz and ff at
+  3.2 GHz, more than one capacitor and one shift serve.

@@ -182,3 +182,13 @@ In steps:
   the threshold draw); seed 15 again left HIGH off a rail (0.262 V) at the end of its trial
   71, and the bench stopped after about 7 minutes. More averaging narrows the spread by seed
   (0.435 to 0.673 V in 8d) but not enough; the ff row is still open.
+
+**Taken out again.** In the clean-clone CI run of the tree that merged this cell (8d), bench
+loop's and bench model's calibrations at ss stopped: "stair: DD_HIGH did not change after the
+release: its latency is not measured" (the staircase of the whole top at ss, the closed
+run not reached; build/signoff/tadlo/spec/loop/ss and model/ss of that run, schematic).
+Inside the top at ss the cell's output did not change over the staircase's run, where its
+own bench at ss decides at both rates; the cause is not found (the bias stack's start-up
+near threshold at the slow corner, "ddet: the current source's start lagged the window", is
+the first suspect). The design keeps the gated-switch cell of attempt 7's baseline; this
+attempt's cell is in the project's history at its merge.

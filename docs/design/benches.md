@@ -320,17 +320,15 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
    (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
    within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope).
-5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below).
-   When it is inverted (HIGH = 1 below the threshold; the controller requires HIGH = 1
-   above it) no seed runs: the bench searches the nominal cell in the designed sense, as the
-   controller would, and that search, every decision alike, runs to an end of its reach;
-   offset_pct (and offset_nominal_pct, signed) is then the offset it reports at least
-   (tadlo.ddoffset's designed_end, about 10 %; worst_seed reads nominal), which fails the row
-   (the fault ddet_steering_swapped, about 3.5 minutes a corner: tests/faults/README.md).
-   Cost at both frequencies with the 155-transistor cell (`signoff sim signoff/tadlo.toml
-   dd_offset --corner C`, commit 9fb7fef, two jobs, the machine loaded by other runs): tt
-   173 runs in 460 s, ss 171 runs in 426 s; at ff it stopped after 201 s on a seed that did
-   not decide (the detector's page), well under bench loop's 80.
+5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below):
+   the bench fails at once unless it is the designed one (HIGH = 1 above the threshold,
+   which the controller requires), within about 20 s (the fault ddet_steering_swapped).
+   Cost at both frequencies (`tclsh benches/dd_offset.tcl -corner C -jobs 1`, commit
+   9526415): tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job with the
+   machine loaded by other runs; `signoff sim signoff/tadlo.toml dd_offset --corner tt`
+   (run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/tt) took 386 s at two jobs
+   and read 0.9977 % (met), well under bench loop's 80; at ff the bench stops on the sense at 3.2 GHz within a minute
+   (the detector's page).
 
 `-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
 offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under
@@ -344,8 +342,7 @@ decisions, so its figures are the threshold of that detector. Two compares more 
 before: 7 against 5 at tt, besides the buffer's run (`tclsh benches/dd_offset.tcl -corner tt
 -nominal-only 1 -jobs 2 -dir build/run/ddsense_tt`, schematic: sense_nominal = 1,
 offset_nominal_pct = -0.1216, the figure of the parameter file of tests/cases).
-The full bench (the seeds) measures the same sense first; on -1 it gives the figure of the
-designed-sense search described in step 5.
+The full bench (the seeds) measures the same sense first and stops on -1.
 By hand, `-variants FILE` runs chosen cells instead of the seeds: a seed's draws on a subset of
 the devices, or a fixed shift on one device, for sensitivity runs; signoff never passes it.
 A positive delvtrand lowers the device's |Vt| (the mismatch tests' known-answer run on the

@@ -15,21 +15,13 @@ for the rail, where the tail loses its drain voltage and the difference compress
 compare's shift of VDD/5 then leaves the PMOS comparator's inputs near 0.55 V, within 0.2 V
 of VDD, where they hardly conduct.
 
-**Fix, partial.** An integrating current set by a bias, not by a switch's strength (commit 9fb7fef;
-cells/ddet.md; the attempts at dd_offset, attempt 8): a PMOS current source MCS1-20 from
-VDD, its gate on VBP from a near-threshold stack of diodes (two PMOS levels and one NMOS
-level), which never stops (outside INT it flows to VSS through a dump switch) and which NAND2s
-of CK and INT steer to CA or CB. Its current is higher at the hot slow corner than at the
-cold fast one, which takes the spread of a window's charge from 4.5 (ss at 4.8 GHz to ff at
-3.2 GHz) to about 2.3 (tt at 4.8 GHz to ff at 3.2 GHz), and it stays linear to about VDD -
-0.15 V. Sized for ff at 3.2 GHz: the nominal cell's CA and CB end that window near 0.53 V
-with 15.5 mV per % of duty (6.3 mV before), and the comparator, with two fins an input
-instance, decides there. Bench dd_offset under signoff sim at 9fb7fef: 1.7461 % at tt and
-1.2551 % at ss (met), and at ff at 3.2 GHz the seeds with the most current (their draws give
-the near-threshold bias up to a fifth more) still end the window above 0.6 V, and one of them
-did not decide within the bench's run ("ddet: at ff at 3.2 GHz the comparator did not decide
-within the bench's run"), so ff has no figure yet.
-Tried before (the attempts at dd_offset, attempts 6 and 7): capacitors 1.5 times as large
+**Fix.** Not found yet; the cell is as before (a fifth of each 120 fF capacitor on the shift
+node). Tried (the attempts at dd_offset, attempts 6 and 7): capacitors 1.5 times as large
 decide at ff at 3.2 GHz but take a third of the gain at ss at 4.8 GHz; a third of each
-capacitor on the shift node (commit 4de0139, taken back in the next commit) gave 2.0007 % at
-ff at 3.2 GHz and 1.9947 % at ss at 4.8 GHz.
+capacitor on the shift node (commit 4de0139, taken back in the next commit) decides at ff
+at 3.2 GHz, but the worst seed's bracket end there was 2.0007 % (the integrator still near
+the rail, 6.2 mV per %) and at ss at 4.8 GHz, with the inputs shifted to about 0 V, 1.9947 %
+against 1.4947 % with a fifth. The two ends want opposite things of one fixed capacitor and
+shift: the charge spreads 4.5 times from ss at 4.8 GHz to ff at 3.2 GHz. What is left to
+try: an integrating current set by a bias rather than by a switch's strength, or a
+comparator whose inputs work near either rail.

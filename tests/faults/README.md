@@ -16,7 +16,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_regs_ack_one_flop.patch | (not a `[[fault]]`; run by hand, below) the register block's snapshot acknowledge read from the first flop of its synchroniser | bench logic: the crossings' structure on yosys's netlist |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
 | flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
-| ddet_steering_swapped.patch | the duty detector's two steering gates take each other's CK input (CKB for CKD, CKD for CKB), which inverts its sense | (not a `[[fault]]` yet; run by hand, below) spec:dd_offset (bench dd_offset): about 10 % against 2 % at tt, ss and ff, while the clean tree passes at tt and ss and gives no figure at ff; it also moves spec:odd_lock (bench model), beyond its limit at tt and ff, within it at ss (an earlier cell) |
+| ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
 ## coarse_stage12_input: stage 12 fed from IN
 
@@ -139,16 +139,13 @@ reads clock_mhz 600.24 (run of b3ad7ad, the logic's README).
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 
-**The slip.** In cells/ddet.sch the CK inputs of the two steering gates carry each other's
-label: MAP/MAN, which make GA = nand(CKD, INT), read CKB instead of CKD, and MBP/MBN, which
-make GB = nand(CKB, INT), read CKD instead of CKB, as a swapped pair of labels would. The
-netlist is well formed and the cell is as symmetric as before (two identical NAND2s on a
-matched pair), but GA is now low while CK is low, so the shared current charges CA during CK's
-low phase and CB during its high phase: HIGH = 1 when CKOUT's duty is below the threshold.
-The detector's sense is inverted. (The patch was first made on an earlier cell whose steering
-gates were inverters, the same slip on the same four devices; the bench model figures below
-are of that cell, at commit eaa14f7, whose threshold the slip did not move: offset_nominal_pct
--0.1216 % at tt with and without it.)
+**The slip.** In cells/ddet.sch the gates of the two steering inverters carry each other's
+input label: MAP/MAN, which make GA, read CKB instead of CKD, and MBP/MBN, which make GB, read
+CKD instead of CKB, as a swapped pair of labels would. The netlist is well formed and the
+cell is as symmetric as before (two identical inverters on a matched pair), but GA is now low
+while CK is low, so the shared current charges CA during CK's low phase and CB during its high
+phase: HIGH = 1 when CKOUT's duty is below the threshold. The detector's sense is inverted;
+its threshold is not moved (offset_nominal_pct -0.1216 % at tt with and without the slip).
 
 **What the calibration measures.** benches/dd_offset.tcl -nominal-only 1, the nominal run of
 the calibration, first runs one compare at each end of its search's reach (the centre +- 10 %
@@ -236,43 +233,43 @@ folder build/run/sense_exp/run_v_-1_1) locks the even loop on the input's fallin
 the inverted detector is stable, after 163 to 379 input cycles over the six cases (even_lock
 379 against 600) with the odd loop unchanged (264).
 
-**Read by bench dd_offset.** The controller requires the designed sense. Bench dd_offset (the
-seeds) measures the nominal cell's sense first, at 3.2 and at 4.8 GHz, one compare at CK duty
-40 % and one at 60 % from HIGH = 0 held. It used to exit non-zero there when the sense was
-inverted, which signoff judges an error, not a failing figure. Now (benches/dd_offset.tcl at
-commit ef565bd) it does what the controller would: it runs the nominal cell's search in the
-designed sense, which an inverted cell sends away from its threshold, every decision alike,
-to an end of its reach (the centre +- 10 % of source duty), and prints as offset_pct the
-offset that search reports at least (tadlo.ddoffset's designed_end: the highest CK duty tried
-minus 50 %, or 50 % minus the lowest); no seed runs, since each seed's copy is inverted too.
-A cell that decides alike at both ends of the reach, or a trial that cannot be read, still
-stops the bench.
-
-Run by hand on a copy of the committed tree with the cell of commit 9fb7fef (`git archive
-HEAD` into build/faultcopy/tadlo, `shared` linked beside it, `patch -p1 <
-tests/faults/ddet_steering_swapped.patch`, `make deps netlist logic`), then `signoff sim
-signoff/tadlo.toml dd_offset --corner C` there (run folders
+**Caught by bench dd_offset.** The controller requires the designed sense, so the bench
+(the seeds) now measures the nominal cell's sense first, at 3.2 and at 4.8 GHz, one compare at
+CK duty 40 % and one at 60 % from HIGH = 0 held, and exits non-zero before any seed runs
+unless HIGH = 1 above the threshold (benches/dd_offset.tcl at commit cccf289). Run by hand on a
+copy: `rsync -a --exclude build/ --exclude .git` of the worktree at cccf289 into
+build/faultcopy/tadlo, `patch -p1 < tests/faults/ddet_steering_swapped.patch`, `make netlist`,
+then `signoff sim signoff/tadlo.toml dd_offset --corner C` there (run folders
 build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C in the copy; schematic):
 
-| Corner | Exit | Wall time | sense_nominal | offset_pct (signoff sim's verdict) | 3.2 GHz / 4.8 GHz | Runs |
-|---|---|---|---|---|---|---|
-| tt | 0 (the sim's own exit 1: the row missed) | 208 s | -1 at both rates | 10.0033 %, "missed ... (at most 2)" | -9.9977 (below) / +10.0033 (above) | 40 |
-| ss | the same | 206 s | -1 at both rates | 10.0075 %, "missed" | -10.0037 / -10.0075 (both below) | 40 |
-| ff | the same | 218 s | -1 at both rates | 10.0023 %, "missed" | -9.9992 (below) / +10.0023 (above) | 40 |
+| Corner | Exit | Wall time | Message |
+|---|---|---|---|
+| tt | 1 | 16 s | the nominal cell's sense is inverted at f32: HIGH 1 at CK duty 40.002 %, HIGH 0 at 60.002 %; no seed run |
+| ss | 1 | 19 s | the same at f32 |
+| ff | 1 | 21 s | no flip between 40.0008 and 60.0008 % at f32: HIGH decided 0 at both |
 
-"Exit" is the bench's: it printed its figures and ended normally, and signoff sim reported the
-row missed with the figure (its own exit 1 says a row was missed). The sign of each rate's
-figure is the side to which the designed-sense search went, which its first compare near
-the threshold decides; at every corner and rate the search ended at its reach, about 10 %.
-Each corner costs the buffer's run and 18 to 20 compares of the nominal cell a rate.
+At ff the run stops on the sense as well, but not on the inversion: at 3.2 GHz the cell
+without the fault does not decide either (below), so at ff the clean tree fails too and the
+fault is no catch there until the detector decides at 3.2 GHz at ff. The clean tree passes
+at tt and ss (`tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` in the
+worktree at commit 9526415, the same cell as at cccf289): offset_pct 0.9977 % at tt (3.2 GHz;
+0.9970 % at 4.8 GHz) and 1.4947 % at ss (4.8 GHz; 1.0032 % at 3.2 GHz), sense 1 at both
+frequencies, 653 s and 614 s of wall time at one job. Without the fault, at tt
+the sense reads 1 at both frequencies (`tclsh benches/dd_offset.tcl -corner tt -nominal-only
+1 -jobs 2 -dir build/run/ddnom_tt`, commit cccf289: HIGH 0 at 40.002 % and 1 at 60.002 % at
+3.2 GHz, offset_nominal_pct -0.1229 at 3.2 GHz and -0.1216 at 4.8 GHz). The fault still moves
+the model's odd_lock as recorded above (bench model on a copy at eaa14f7: 456, 392 and 2401 at
+tt, ss and ff); that was not run again.
 
-The clean tree (the same cell, the worktree, `signoff sim signoff/tadlo.toml dd_offset
---corner C`, cells/ddet.md and the attempts at dd_offset, attempt 8): 1.7461 % at tt and 1.2551 % at ss (both met, at 4.8 GHz), and at ff no figure. So the
-fault is caught at tt and ss; at ff the clean tree gives no figure (seeds with the most
-integrating current do not decide within the bench's run at 3.2 GHz: "ddet: at ff at 3.2 GHz
-the comparator did not decide within the bench's run"), and the fault turns no passing item
-there into a failing one. It stays out of signoff/tadlo.toml until the clean tree passes at
-ff (signoff/pending, fault-circuit-model).
+With a third of each capacitor on the shift node (commit 4de0139, taken back in the next
+commit; a copy made and run the same way) the copy failed at each corner on the inversion
+itself, HIGH 1 at CK duty 40 % and 0 at 60 % at 3.2 GHz: tt 26 s, ss 24 s, ff 22 s.
+
+**The clean tree at ff, 3.2 GHz.** `signoff sim signoff/tadlo.toml dd_offset --corner ff` in
+the worktree at cccf289 stopped on the sense: at CK duty 60.001 % the nominal cell's CA and CB
+ended the window at 0.714 V and 0.642 V (VDD 0.735 V), and after the compare's shift of a
+fifth of VDD the PMOS inputs were too far off to decide within the run (HIGH stayed 0 from 0
+held); see "ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail".
 
 ## Slips in delays and offsets: why the model's rows hardly move
 

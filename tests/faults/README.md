@@ -15,7 +15,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_lol_o_set.patch | (not a `[[fault]]`; run by hand, below) the set of the sticky lol_o deleted | bench logic: the duty detector stuck after lock, the Icarus bench's status cases |
 | mutant_regs_ack_one_flop.patch | (not a `[[fault]]`; run by hand, below) the register block's snapshot acknowledge read from the first flop of its synchroniser | bench logic: the crossings' structure on yosys's netlist |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
-| flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
+| flow_clock_slowest_rate.patch | (not a `[[fault]]` entry: in the clean-clone CI run of e03cc47 its patched bench flow stopped on the report parser; signoff/pending, fault-layout) the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
 ## coarse_stage12_input: stage 12 fed from IN

@@ -40,7 +40,7 @@ file delete -force $out
 # A path relative to the project's root, or to the run folder when outside it.
 proc rel_path {p} {
     set p [file split [file normalize $p]]
-    foreach {base tag} [list $::env(TADLO_ROOT) "" $::env(WORK_HOME) "run folder "] {
+    foreach {base tag} [list $::env(TADLO_ROOT) "" $::env(WORK_HOME) "run_folder:"] {
         set b [file split [file normalize $base]]
         set n [llength $b]
         if {[lrange $p 0 [expr {$n - 1}]] eq $b && [llength $p] > $n} {

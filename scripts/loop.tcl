@@ -14,6 +14,8 @@ if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty n
 # from the bench's run folder at least once a minute meanwhile (each calibration run as it
 # ends, the closed run's simulated time against its stop time, the time left in it).
 source [file join $root scripts progress.tcl]
+# A table from an earlier run must not speak for this one.
+file delete -force build/signoff/tadlo.sim.loop/spec/table.md
 set sim_failed [expr {[progress::run build/signoff/tadlo.sim.loop/spec/loop "bench loop at $corner" \
     [list signoff sim signoff/tadlo.toml loop --corner $corner]] != 0}]
 # `signoff sim ... loop` writes the bench's run folder to build/signoff/tadlo.sim.loop/spec/loop/CORNER.
@@ -22,7 +24,18 @@ if {$sim_failed && ![file exists build/signoff/tadlo.sim.loop/spec/loop/$corner/
 }
 if {[catch {exec tclsh scripts/lock_plot.tcl -from build/signoff/tadlo.sim.loop -corner $corner -commit $commit \
         -out build/plots/lock_transient_$corner.png >@ stdout 2>@ stderr}]} { exit 1 }
+# signoff sim exits non-zero for a missed row as for a bench that did not run. Its verdicts
+# (build/signoff/tadlo.sim.loop/spec/table.md) say which rows; tadlo.simtable reads them and
+# says which of those stand on signoff/pending, the list of open items: when every one does,
+# the target ends as `signoff run` ends an OPEN run (exit 0, not signed off); a row missed and
+# not pending, or a table that cannot be read, exits 1.
 if {$sim_failed} {
-    puts stderr "loop: the closed run ended and its plot is drawn, but signoff sim reported a row missed or a figure not measured at $corner (its lines above)"
-    exit 1
+    set table build/signoff/tadlo.sim.loop/spec/table.md
+    if {[catch {exec python3 -m tadlo.simtable $table signoff/tadlo.limits.toml signoff/pending signoff/tadlo.toml} out]} {
+        puts stderr $out
+        puts stderr "loop: the closed run ended and its plot is drawn, but signoff sim reported a row missed or a figure not measured at $corner that is not on the pending list, or its table could not be read (lines above)"
+        exit 1
+    }
+    puts $out
+    puts "loop: OPEN at $corner, not signed off: the closed run ended and its plot is drawn; every row that signoff sim reported missed or not measured is on the pending list (signoff/pending), as listed above"
 }

@@ -7,6 +7,7 @@ and tadlo.flowpower's activity.json.
 """
 
 import json
+import os
 import pathlib
 import shutil
 import subprocess
@@ -308,3 +309,64 @@ def test_cli_bad_activity_description_fails(tmp_path, change):
     run.joinpath("activity", "activity.json").write_text(json.dumps(act))
     p = cli(run)
     assert p.returncode == 2 and p.stdout == ""
+
+
+# A run folder outside the repository (as in the faults check, where bench flow runs on a
+# copy of the tree): flow/report.tcl writes each of its paths as one token,
+# 'run_folder:PATH', PATH relative to the run folder.
+RUN_IN_REPO = "build/signoff/tadlo.sim.flow/spec/flow/tt/"
+RPT_OUTSIDE = RPT.replace(RUN_IN_REPO, "run_folder:")
+
+
+def test_run_folder_outside_repository():
+    assert RPT_OUTSIDE.count("run_folder:") == 6      # odb, spef, drc, check_setup, antenna, vcd
+    assert "drc final 0 of 55 run_folder:reports/asap7/tadlo_logic/base/7_drc_final.rpt" in RPT_OUTSIDE
+    assert fr.figures(RPT_OUTSIDE, FINAL, ROUTE) == fr.figures(RPT, FINAL, ROUTE)
+    assert fr.parse_tadlo_report(RPT_OUTSIDE)["vcd"] == "run_folder:activity/activity.vcd"
+
+
+def test_cli_run_folder_outside_repository(tmp_path):
+    run = make_run(tmp_path)
+    run.joinpath("reports", *fr.DESIGN_PATH, "7_tadlo.rpt").write_text(RPT_OUTSIDE)
+    p = cli(run)
+    assert p.returncode == 0, p.stderr
+    assert "clock_mhz = 600.24" in p.stdout.splitlines()
+
+
+@pytest.mark.parametrize("line", ["drc final", "check_setup", "antenna nets", "activity vcd"])
+def test_run_folder_with_a_space_fails(line):
+    # The form the report once wrote for a run folder outside the repository, 'run folder
+    # PATH' (two tokens), is garbled on every line that carries a path.
+    text = "\n".join(l.replace(RUN_IN_REPO, "run folder ") if l.startswith(line) else l
+                     for l in RPT.splitlines()) + "\n"
+    assert "run folder " in text
+    with pytest.raises(fr.FlowReportError):
+        fr.figures(text, FINAL, ROUTE)
+
+
+def report_rel_path(tmp_path, path):
+    """flow/report.tcl's rel_path under tclsh, with TADLO_ROOT and WORK_HOME set."""
+    src = (ROOT / "flow" / "report.tcl").read_text()
+    start = src.index("proc rel_path")
+    end = src.index("\n}\n", start) + 3
+    script = tmp_path / "rel_path.tcl"
+    script.write_text(src[start:end] + f"puts [rel_path {{{path}}}]\n")
+    env = dict(os.environ, TADLO_ROOT=str(tmp_path / "repo"),
+               WORK_HOME=str(tmp_path / "run"))
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, env=env)
+
+
+def test_report_writes_the_form_the_parser_reads(tmp_path):
+    # The writer's rel_path: a run folder outside the repository gives one token.
+    (tmp_path / "repo" / "build" / "r").mkdir(parents=True)
+    (tmp_path / "run").mkdir()
+    p = report_rel_path(tmp_path, tmp_path / "run" / "reports" / "7_drc_final.rpt")
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == "run_folder:reports/7_drc_final.rpt"
+    f = fr.figures(RPT.replace(f"{RUN_IN_REPO}reports/asap7/tadlo_logic/base/7_drc_final.rpt",
+                               p.stdout.strip()), FINAL, ROUTE)
+    assert f["final_drc_markers"] == 55
+    p = report_rel_path(tmp_path, tmp_path / "repo" / "build" / "r" / "x.rpt")
+    assert p.returncode == 0 and p.stdout.strip() == "build/r/x.rpt"
+    p = report_rel_path(tmp_path, tmp_path / "elsewhere" / "x.rpt")     # outside both: an error
+    assert p.returncode != 0

@@ -15,7 +15,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_lol_o_set.patch | (not a `[[fault]]`; run by hand, below) the set of the sticky lol_o deleted | bench logic: the duty detector stuck after lock, the Icarus bench's status cases |
 | mutant_regs_ack_one_flop.patch | (not a `[[fault]]`; run by hand, below) the register block's snapshot acknowledge read from the first flop of its synchroniser | bench logic: the crossings' structure on yosys's netlist |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
-| flow_clock_slowest_rate.patch | (not a `[[fault]]` entry: in the clean-clone CI run of e03cc47 its patched bench flow stopped on the report parser; signoff/pending, fault-layout) the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
+| flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering inverters take each other's input (CKB for CKD, CKD for CKB), which inverts its sense | spec:odd_lock (bench model): beyond its limit at tt and ff, within it at ss |
 
 ## coarse_stage12_input: stage 12 fed from IN
@@ -136,6 +136,26 @@ route_violations 0 (37 markers, none confirmed), check_setup clean, power_mw 0.3
 um2, 400 flip-flops; "row flow_clock, missed: 400 MHz (at least 600) at tt", every other row
 met or measured; 17 min 16 s of wall time on 2 cores. Without the fault the completed logic
 reads clock_mhz 600.24 (run of b3ad7ad, the logic's README).
+
+**As a `[[fault]]` entry.** The faults check runs the patched bench in a run folder outside
+the copy's root, and flow/report.tcl then writes each path of its report relative to the run
+folder. In the clean-clone CI run of e03cc47 it wrote them as `run folder PATH`, two tokens,
+and the parser (tadlo.flowreport) stopped on the final DRC's line ("garbled drc line"): an
+error, not a catch, so the entry was taken out for a while. The report now writes
+`run_folder:PATH`, one token (commit 26b730b), which the parser's tests read on every line
+that carries a path, beside the old form, which must fail (tests/test_flowreport.py). Run
+that way (layout; a copy of the tree outside the repository made by `git archive` of commit
+26b730b, its build/ a link to a folder outside the copy, so that the run folder lay outside
+the copy's root as in the faults check; `patch -p1 <
+tests/faults/flow_clock_slowest_rate.patch`, `make deps netlist logic`, then `signoff sim
+signoff/tadlo.toml flow --corner tt` in the copy, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt of the copy): the report's paths read
+`run_folder:reports/...` and `run_folder:activity/activity.vcd`, the parser printed every
+figure, clock_mhz 400 (PCLK 100 MHz), setup slack +0.0739 ns, hold slack +0.0130 ns,
+route_violations 0 (34 markers, none confirmed), check_setup clean, power_mw 0.393, 567.88
+um2, 400 flip-flops; "row flow_clock, missed: 400 MHz (at least 600) at tt", every other row
+met or measured; 18 min 17 s of wall time on 2 cores. The entry is back in
+signoff/tadlo.toml; no `signoff run` of it has been made since.
 
 ## ddet_steering_swapped: the duty detector's sense inverted
 

@@ -6,8 +6,9 @@ CORNER ?= tt
 PLOT   ?= lock
 RUN    ?=
 COMMIT ?=
+POSITIONS ?=
 
-.PHONY: help deps netlist logic clib sim loop converge wireload lineskew test plots docs-plots clean
+.PHONY: help deps netlist logic clib sim loop converge wireload lineskew powerblocks test plots docs-plots clean
 
 help:
 	@tclsh scripts/help.tcl
@@ -38,6 +39,11 @@ wireload: deps netlist logic
 
 lineskew: deps netlist
 	@tclsh benches/line.tcl -corner $(CORNER) -dir build/run/lineskew_$(CORNER)
+
+# The power by block at fixed codes (a record, not part of the sign-off run); POSITIONS=PE,PO
+# overrides the corner's recorded lock positions.
+powerblocks: deps netlist logic
+	@tclsh benches/powerblocks.tcl -corner $(CORNER) -dir build/run/powerblocks_$(CORNER) $(if $(POSITIONS),-positions $(POSITIONS))
 
 test: deps netlist logic clib
 	@tclsh scripts/test.tcl

@@ -11,6 +11,11 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
   make lineskew CORNER=tt   bench line by hand with its skew part: the lines' rise/fall skew over
                             mismatch seeds 1 to 16 at the corner's lock positions, and the
                             alternation of CKOUT's edges by stage (docs/design/line_skew.md)
+  make powerblocks CORNER=tt
+                            the analog top's power by block at fixed codes (its lock positions;
+                            POSITIONS=PE,PO for others), each block fed through 0.1 ohm: a record
+                            in build/run/powerblocks_CORNER, not part of the sign-off run (about
+                            12 minutes of one core at tt; docs/datasheet.md, Power by block)
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt

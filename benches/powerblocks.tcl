@@ -28,7 +28,8 @@
 # Positions: by hand, the recorded lock positions at the corner (RECORDED below), or
 # -positions. The run checks them: the positions its own FB and CKOUT put the lock at
 # (tadlo.lineskew lock_positions, with the line's delay a position SLOPE_PS) must lie
-# within LOCK_BAND fine steps of the ones simulated, or the record fails.
+# within LOCK_BAND fine steps of the ones simulated, or the record fails: a run at other
+# positions prints the lock positions it reads, to run again at them.
 #
 # Timing, counts of input cycles: the reset is released at 2.5; the window starts at
 # WIN_START (after CLK8 has run about 4 controller cycles and every output has settled) and
@@ -57,11 +58,14 @@ set COSIM_DELAY 108e-12  ;# the closed run's d_cosim output delay (benches/loop.
 set SEQ_CYCLES 32        ;# input cycles of one duty sequence: PRE, PRE, INT, CMP of 8 each
 set WIN_START 40         ;# input cycles from 0 to the window's start
 set WIN_SEQS 3           ;# duty sequences in the window
-set LOCK_BAND 4          ;# fine steps: the bench loop's dither (2) and two more
-# Lock positions recorded at a corner, with the line's delay a position there.
-#   tt: the closed run of the clean-clone CI run of 5e10bfa dithered at 73 / 74 (even) and
-#       about 139 (odd) at 50 steps; 1.73 ps a step from its calibration's staircase.
-set RECORDED {tt {74 139}}
+set LOCK_BAND 2          ;# fine steps: as bench loop's 'locked', each loop within two steps
+# Lock positions recorded at a corner, found as bench line finds them (tadlo.lineskew
+# lock_positions: FB's offset from the input and CKOUT's high time in a run of this deck at
+# guessed positions, with the line's delay a position), and the delay a position (ps).
+#   tt: from this deck at 74 / 139 (where the closed run of the clean-clone CI run of 5e10bfa
+#       dithered at 50 steps), which read FB 6.21 ps early and CKOUT 55.04 % high: 78 / 137,
+#       with 1.73 ps a step (the staircase of that run's calibration).
+set RECORDED {tt {78 137}}
 set SLOPES {tt 1.73 ss 2.23 ff 1.44}
 
 if {[catch {circuit::context powerblocks $argv [dict create -positions "" -slope-ps "" -dry-run 0 -measure-only 0]} c]} {
@@ -174,7 +178,7 @@ set bp [list python3 -m tadlo.blockpower --supplies $run/supplies.txt --waves $r
     --vdd $vdd --rsup $supplies::RSUP --period-ps [expr {$T * 1e12}] \
     --window-ns [expr {$t0 * 1e9}] [expr {$t1 * 1e9}] --sequences $WIN_SEQS \
     --positions $PE,$PO --slope-ps $slope --lock-band $LOCK_BAND --table $dir/powerblocks.md --source $source]
-foreach g [supplies::groups] { lappend bp --block $g=[supplies::node $g] }
+foreach g [supplies::groups] { lappend bp --block "$g=v([supplies::node $g])" }
 set rc [catch {exec {*}$bp 2>@1} out]
 regsub {\n?child process exited abnormally$} $out {} out
 puts $out

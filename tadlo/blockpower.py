@@ -219,10 +219,15 @@ def _cli(argv=None):
         t0, t1 = a.window_ns[0] * 1e-9, a.window_ns[1] * 1e-9
         period = a.period_ps * 1e-12
         res = block_powers(sw, a.block, a.vdd, a.rsup, t0, t1, period, a.sequences, a.total, a.vdda)
-        le, lo, phi, h, de, do = lock_check(ww, a.vdd, period, t0, pe, po, a.slope_ps, a.lock_band)
     except (_waves.WaveError, BlockPowerError) as exc:
         print(f"FAILED power by block: {str(exc).replace('=', ' ')}")
         return 1
+    # The lock check comes after the figures: a run off lock prints them (for a reader) and
+    # then fails, with no table.
+    try:
+        lock = lock_check(ww, a.vdd, period, t0, pe, po, a.slope_ps, a.lock_band)
+    except BlockPowerError as exc:
+        lock = exc
     for g, p in res["per"].items():
         print(f"power_block_{g}_mw = {p:.5f}")
     print(f"power_blocks_sum_mw = {res['sum']:.5f}")
@@ -237,6 +242,10 @@ def _cli(argv=None):
     print(f"resistor_loss_mw = {ls:.3e} ({ls / res['total'] * 100:.5f} % of the total)")
     for k, p in enumerate(res["parts"]):
         print(f"power_part{k + 1}_mw = {p['total']:.5f}")
+    if isinstance(lock, BlockPowerError):
+        print(f"FAILED power by block: {str(lock).replace('=', ' ')}")
+        return 1
+    le, lo, phi, h, de, do = lock
     print(f"lock_positions_run = {le} {lo} (simulated {pe} {po}; {de:.1f} and {do:.1f} fine steps)")
     print(f"fb_offset_ps = {phi:+.3f}")
     print(f"ckout_duty_pct = {h / a.period_ps * 100:.3f}")

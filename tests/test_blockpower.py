@@ -167,3 +167,18 @@ def test_cli_prints_figures_or_fails(tmp_path, capsys):
     bad[bad.index("74,139")] = "74"
     assert blockpower._cli(bad) == 1
     assert "FAILED power by block: --positions" in capsys.readouterr().out
+
+
+def test_cli_off_lock_prints_the_figures_then_fails(tmp_path, capsys):
+    s = supplies(tmp_path / "s.txt")
+    wv = clocks(tmp_path / "w.txt", phi_ps=10.0, n=int(4 * PART / T) + 2)
+    tab = tmp_path / "t.md"
+    args = ["--supplies", str(s), "--waves", str(wv), "--vdd", "0.7", "--rsup", "0.1",
+            "--period-ps", "%.3f" % (T * 1e12), "--window-ns", "%.9f" % (T0 * 1e9), "%.9f" % (T1 * 1e9),
+            "--sequences", "3", "--block", "a=v(vdd_a)", "--block", "b=v(vdd_b)",
+            "--positions", "74,139", "--slope-ps", "1.73", "--lock-band", "2", "--table", str(tab)]
+    assert blockpower._cli(args) == 1
+    out = capsys.readouterr().out
+    assert "power_block_a_mw = 0.70000\n" in out
+    assert out.rstrip().splitlines()[-1].startswith("FAILED power by block: the run's lock positions are 68,")
+    assert not tab.exists()

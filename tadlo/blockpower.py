@@ -232,7 +232,7 @@ def _cli(argv=None):
         print(f"power_block_{g}_mw = {p:.5f}")
     print(f"power_blocks_sum_mw = {res['sum']:.5f}")
     print(f"power_total_mw = {res['total']:.5f}")
-    print(f"power_blocks_diff_pct = {res['diff_pct']:+.6f}")
+    print(f"power_blocks_diff_pct = {res['diff_pct']:+.3e}")
     print(f"power_blocks_sum_tol_pct = {SUM_TOL * 100:g}")
     g = max(res["drop_peak"], key=res["drop_peak"].get)
     print(f"drop_peak_uv = {res['drop_peak'][g] * 1e6:.2f} ({g}; {res['drop_peak'][g] / a.vdd * 100:.4f} % of VDD)")

@@ -81,7 +81,8 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    falling edges' peak-to-peak offsets from the input's rising crossings), power_mw
    (analog supply only; the logic's bridge inverters have a supply of their own), all in
    the window (no power by block: the closed deck with a supply source a block group stopped
-   at start-up, docs/failures/loop-split-supplies-start-up.md); settle_ns (from the step until the phase error, averaged over 8 input
+   at start-up, docs/failures/loop-split-supplies-start-up.md; the power by block is the
+   record of `make powerblocks`, below); settle_ns (from the step until the phase error, averaged over 8 input
    cycles and dated by the last of them, stays within 2 ps of the mean of the last 64
    cycles, and holds there for 64 cycles at least);
    settle_model_error_pct (100 |model - transistors| / transistors on settle_ns);
@@ -221,6 +222,29 @@ case, edges, changes, worst_disp_ps and displaced (the count over a step), and p
 phase and worst displacement; line_codes_cases_failed. The bench fails when Icarus fails or a
 code word is missing or garbled. 42.8 ns a case, 196 judged edges, 736 to 1,044 s of one core
 a case at tt and ss (docs/design/line_codes.md, with the results).
+
+## powerblocks (benches/powerblocks.tcl, `make powerblocks CORNER=tt`; a record, not a bench of signoff)
+The analog top's power by block. The deck is bench loop's closed deck (benches/lib/loopdeck.tcl's
+common part: the same cells and netlist, supplies ramped from 0 in 100 ps from all nodes at 0,
+the 4.8 GHz, 20 % duty input through 100 ohm into the pin loads, the power-on reset, the
+logic's input gates, CKOUT into 20 fF; Gear at 50 steps an input cycle, KLU, rshunt 1 Tohm;
+no input step) without the controller: both lines' codes held at the lock positions by DC
+sources through kit inverters, and PRE, INT and CMP in the controller's tracking sequence
+(PRE, PRE, INT, CMP, a CLK8 period each) from a two-bit counter of XSPICE flip-flops on CLK8,
+108 ps after its rise, through the closed run's bridges and kit inverters. The top is a copy
+with one supply pin a block (benches/lib/supplies.tcl: rcv, div2, div4, each line, xor, obuf,
+replica, bbpd, ddet), each fed from VDDA through its own 0.1 ohm, a block's share of a real
+supply network (no ideal source in series with a block's supply:
+docs/failures/loop-split-supplies-start-up.md). One run of 136 input cycles (28.4 ns);
+tadlo.blockpower reads each block's current from its resistor's drop and averages VDD x it
+over the 96 input cycles (three duty sequences) from the 40th; the figures fail unless the
+blocks' sum meets VDDA's own source within 0.1 %, every drop stays under 0.1 % of VDD, each
+block's power in each of the three sequences lies within 1 % of the total from the others,
+and the positions that the run's own FB and CKOUT put the lock at (tadlo.lineskew
+lock_positions, as bench line finds them) lie within two fine steps of the simulated ones.
+Positions: recorded at tt (78 / 137), `POSITIONS=PE,PO` for others. It writes
+build/run/powerblocks_CORNER/powerblocks.md, the table of the datasheet's Power by block.
+Cost at tt: about 15 minutes of one core (analysis 885 to 905 s a run, by hand).
 
 ## rj (benches/rj.tcl)
 The clock path's added random jitter, **an estimate** (not a noise simulation; the method,

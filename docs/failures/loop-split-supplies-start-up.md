@@ -23,6 +23,14 @@ it; what in the new cells' start-up makes the solve fragile there is not found.
 
 **Fix.** The closed deck has one supply for the analog top again, as before the power by
 block (the split deck, its measurement and their tests are taken out). The power by block
-of the datasheet stays open (signoff/pending, power-by-block); a measurement that needs no
-source in series with a block's supply (each device's own current summed by the bench, or
-a supply network with its real resistance) is not built.
+is measured in a deck of its own with no source in series with a block's supply
+(`make powerblocks`, benches/powerblocks.tcl; the datasheet, Power by block): the analog top
+at fixed codes at its lock positions, on bench loop's stimulus, time step and integration,
+each block fed from VDDA through 0.1 ohm, a block's share of a real supply network. At tt
+that deck ran through its start-up and its whole 28.4 ns in each of its three runs (positions
+74 / 139, 77 / 143 and 78 / 137, on commits b1598e3 and bd620f8, by hand). A copy of it
+with the ten resistors replaced by zero-volt sources from VDDA, stopped by `stop when` at
+0.6 ns on the same grid (by hand, tt, commit 92b9691), ran through the supplies' ramp too:
+at fixed codes without the controller the sources alone do not bring the stop, so its cause
+in the closed deck (with d_cosim and the controller's bridges) stays unfound, and bench
+loop's closed deck keeps its one supply.

@@ -13,9 +13,9 @@
 # A resistor, not a zero-volt source: a source in series with each block's supply adds a
 # branch equation a block and a supply network of no resistance, and the closed deck built so
 # stopped at start-up (failure note "Bench loop: the closed run with a supply source a block
-# group stopped at start-up"). 0.1 ohm is the size of a block's share of a real supply
-# network (a few squares of a wide upper-metal strap and its vias); its drop is printed by the
-# measurement (tadlo.blockpower) and stays under a millivolt.
+# group stopped at start-up"). 0.1 ohm is of the order of a block's share of a real supply
+# network's resistance; its drop is printed by the measurement (tadlo.blockpower), which
+# fails when it exceeds 0.1 % of VDD at any time point of its window.
 #
 # VDDA's current i(VDDA) stays the whole analog supply's, and each block's current is its
 # resistor's drop over RSUP. Their sum equals i(VDDA) only when every device of the top hangs

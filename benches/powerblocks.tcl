@@ -12,8 +12,8 @@
 # common part: the same cells and netlist, supplies ramped from 0 in 100 ps, input pins from
 # the same 4.8 GHz, 20 % duty source through 100 ohm into the pin load, power-on reset through
 # kit inverters, the logic's input gates loaded by a flip-flop pin each, the user's 20 fF on
-# CKOUT), Gear at STEPS = 50 time steps an input cycle as the closed run (docs/design/
-# convergence.md), KLU, rshunt 1 Tohm, no input step. In place of the controller:
+# CKOUT), Gear at STEPS = 50 time steps an input cycle as the closed run ("Convergence of
+# the loop bench's window figures with the time step"), KLU, rshunt 1 Tohm, no input step. In place of the controller:
 #   - both lines' codes held at the lock positions, each pin from a DC source through a kit
 #     inverter, as the logic's bridges drive them (bench rj, bench line);
 #   - PRE, INT and CMP in the controller's tracking sequence PRE, PRE, INT, CMP, one CLK8

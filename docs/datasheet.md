@@ -211,16 +211,17 @@ Fin area = fins x 54 nm (gate pitch) x 27 nm (fin pitch); estimated area = fin a
 <!-- area:end -->
 
 ## Power by block
-Measured at tt by `make powerblocks CORNER=tt` (benches/powerblocks.tcl; the benches page,
-powerblocks), a record by hand and not part of the sign-off run: the analog top of bench loop
+Measured at tt by `make powerblocks CORNER=tt` (benches/powerblocks.tcl; "The sign-off benches",
+section powerblocks), a record by hand and not part of the sign-off run: the analog top of bench loop
 (the same cells and netlist, on the schematic, pre-layout) at fixed codes at its lock
 positions, 4.8 GHz, 20 % input duty, into CKOUT's 20 fF, Gear at 50 steps an input cycle as
 bench loop's closed run, with PRE, INT and CMP in the controller's tracking sequence (PRE,
 PRE, INT, CMP) from a counter on CLK8. Each block's supply pin is fed from VDDA through its
 own 0.1 ohm, of the order of a block's share of a real supply network's resistance, and its
 current is read from the resistor's drop; no ideal source sits in series
-with a block's supply (the closed deck built that way stopped at start-up:
-docs/failures/loop-split-supplies-start-up.md; this deck ran through). Run folder
+with a block's supply (the closed deck built that way stopped at start-up: failure note
+"Bench loop: the closed run with a supply source a block group stopped at start-up"; this
+deck ran through). Run folder
 build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at e03cc47), measured by tadlo.blockpower on commit 43258e7.
 
 - **Sum against the whole top.** The blocks' sum, 0.42601 mW, meets the same deck's VDDA

@@ -234,8 +234,7 @@ sources through kit inverters, and PRE, INT and CMP in the controller's tracking
 108 ps after its rise, through the closed run's bridges and kit inverters. The top is a copy
 with one supply pin a block (benches/lib/supplies.tcl: rcv, div2, div4, each line, xor, obuf,
 replica, bbpd, ddet), each fed from VDDA through its own 0.1 ohm, a block's share of a real
-supply network (no ideal source in series with a block's supply:
-docs/failures/loop-split-supplies-start-up.md). One run of 136 input cycles (28.4 ns);
+supply network's resistance (no ideal source in series with a block's supply: failure note "Bench loop: the closed run with a supply source a block group stopped at start-up"). One run of 136 input cycles (28.4 ns);
 tadlo.blockpower reads each block's current from its resistor's drop and averages VDD x it
 over the 96 input cycles (three duty sequences) from the 40th; the figures fail unless the
 blocks' sum meets VDDA's own source within 0.1 %, every drop stays under 0.1 % of VDD, each

@@ -244,8 +244,8 @@ build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at e03cc47)
   with the controller's codes dithering, was 0.4253 mW in the clean-clone CI run of 5e10bfa
   (its cells differ from these in div2 alone: div2's reset came after it); here 0.4260 mW.
   The same deck at 74 / 139 read 0.4268 mW and at 77 / 143 0.4246 mW (run folders
-  build/run/powerblocks_tt_74_139 and build/run/powerblocks_tt_77_143, commit b1598e3,
-  measured on commit 43258e7; 77 / 143 fails the record's lock check, 6 steps off): the
+  build/run/powerblocks_tt_74_139 and build/run/powerblocks_tt_77_143, the deck of commit
+  b1598e3, measured on commit 43258e7; 77 / 143 fails the record's lock check, 6 steps off): the
   codes move the total by about 0.5 %, mostly in the lines.
 - **Cost.** One ngspice run of 136 input cycles (28.4 ns) on one core: 656 s of analysis
   and 657 s of wall time for the run at 78 / 137 at a load average of about 6 on 8 cores

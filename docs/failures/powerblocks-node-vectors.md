@@ -1,7 +1,8 @@
 # Power by block: the first record's measurement read the block nodes by the wrong names
 
-**Seen.** The first run of `make powerblocks CORNER=tt` (commit b1598e3, positions 74 / 139)
-and the run beside it at 77 / 143 simulated to their ends (905 and 885 s of analysis), and
+**Seen.** The first run of `make powerblocks CORNER=tt` (positions 74 / 139, started from the
+tree just before commit b1598e3, whose deck is byte for byte the one that commit writes) and
+the run beside it at 77 / 143 (commit b1598e3) simulated to their ends (905 and 885 s of analysis), and
 then both failed in tadlo.blockpower: "no vector 'vdd_rcv'; the file holds time, i(vdda),
 v(vdda), v(vdd_rcv), ...". No figure was printed.
 

@@ -245,8 +245,9 @@ build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at e03cc47)
   (its cells differ from these in div2 alone: div2's reset came after it); here 0.4260 mW.
   The same deck at 74 / 139 read 0.4268 mW and at 77 / 143 0.4246 mW (run folders
   build/run/powerblocks_tt_74_139 and build/run/powerblocks_tt_77_143, the deck of commit
-  b1598e3, measured on commit 43258e7; 77 / 143 fails the record's lock check, 6 steps off): the
-  codes move the total by about 0.5 %, mostly in the lines.
+  b1598e3, measured on commit a2585d0 with `-measure-only 1`; both fail the record's lock
+  check, 74 / 139 by 4 steps on the even line and 77 / 143 by 6 on the odd): codes a few
+  steps from lock move the total by about 0.5 %, mostly in the lines.
 - **Cost.** One ngspice run of 136 input cycles (28.4 ns) on one core: 656 s of analysis
   and 657 s of wall time for the run at 78 / 137 at a load average of about 6 on 8 cores
   (885 and 905 s for the two others beside each other), plus about 20 s for `make deps

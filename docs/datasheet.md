@@ -232,7 +232,11 @@ build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at e03cc47)
   0.0026 % of VDD. A supply that low by that much changes a gate's delay and current by a
   few thousandths of a percent, and the resistors' own loss, which the blocks' figures
   include, is 2.0e-5 mW (0.0047 % of the total): negligible against the table's four
-  decimals.
+  decimals. By hand, the record's deck with the top on VDDA directly (no resistors, the
+  split copy of the top and its wrdata of the block nodes taken out of a copy of the deck of
+  commit bd620f8; run folder build/run/pb_onesupply, 581 s of analysis) reads 0.42603 mW
+  over the same window: the resistors move the whole top's power by -0.00002 mW
+  (-0.005 %).
 - **Settled and locked.** Each of the window's three duty sequences (32 input cycles each,
   from the 40th input cycle) reads 0.42601, 0.42600 and 0.42602 mW. The positions 78 / 137
   were read from a run of the same deck at 74 / 139 (where the closed loop of the clean-clone

@@ -15,7 +15,7 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             the analog top's power by block at fixed codes (its lock positions;
                             POSITIONS=PE,PO for others), each block fed through 0.1 ohm: a record
                             in build/run/powerblocks_CORNER, not part of the sign-off run (about
-                            12 minutes of one core at tt; docs/datasheet.md, Power by block)
+                            11 to 15 minutes of one core at tt; the datasheet, Power by block)
   make test                 builds everything from source, runs the measurement code's
                             tests and the logic's bench, then `signoff run signoff/tadlo.toml`
   make sim BENCH=loop CORNER=tt

@@ -211,28 +211,27 @@ Fin area = fins x 54 nm (gate pitch) x 27 nm (fin pitch); estimated area = fin a
 <!-- area:end -->
 
 ## Power by block
-Measured at tt by `make powerblocks CORNER=tt` (benches/powerblocks.tcl; "The sign-off benches",
-section powerblocks), a record by hand and not part of the sign-off run: the analog top of bench loop
-(the same cells and netlist, on the schematic, pre-layout) at fixed codes at its lock
+Measured at tt by `make powerblocks CORNER=tt` (benches/powerblocks.tcl; "The sign-off
+benches", section powerblocks), a record by hand and not part of the sign-off run: the
+analog top of bench loop (the same cells and netlist, on the schematic, pre-layout) at fixed
+codes at its lock
 positions, 4.8 GHz, 20 % input duty, into CKOUT's 20 fF, Gear at 50 steps an input cycle as
 bench loop's closed run, with PRE, INT and CMP in the controller's tracking sequence (PRE,
 PRE, INT, CMP) from a counter on CLK8. Each block's supply pin is fed from VDDA through its
 own 0.1 ohm, of the order of a block's share of a real supply network's resistance, and its
-current is read from the resistor's drop; no ideal source sits in series
-with a block's supply (the closed deck built that way stopped at start-up: failure note
-"Bench loop: the closed run with a supply source a block group stopped at start-up"; this
-deck ran through). Run folder
-build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at e03cc47), measured by tadlo.blockpower on commit 43258e7.
+current is read from the resistor's drop; no ideal source sits in series with a block's
+supply (the closed deck built that way stopped at start-up: failure note "Bench loop: the
+closed run with a supply source a block group stopped at start-up"; this deck ran through).
+Run folder build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at
+e03cc47), measured by tadlo.blockpower on commit 43258e7.
 
 - **Sum against the whole top.** The blocks' sum, 0.42601 mW, meets the same deck's VDDA
   source, 0.42601 mW, to -1.1e-7 % (the record's tolerance: 0.1 %; a device left on VDDA
   directly or a block read twice would move it by that block's share).
 - **The resistors.** The largest drop at any time point of the window is 111 uV (obuf's),
   0.016 % of VDD; the mean drops are 0.4 to 18 uV (the lines'), at most
-  0.0026 % of VDD. A supply that low by that much changes a gate's delay and current by a
-  few thousandths of a percent, and the resistors' own loss, which the blocks' figures
-  include, is 2.0e-5 mW (0.0047 % of the total): negligible against the table's four
-  decimals. By hand, the record's deck with the top on VDDA directly (no resistors, the
+  0.0026 % of VDD; the resistors' own loss, which the blocks' figures include, is 2.0e-5 mW
+  (0.0047 % of the total): both negligible against the table's four decimals. By hand, the record's deck with the top on VDDA directly (no resistors, the
   split copy of the top and its wrdata of the block nodes taken out of a copy of the deck of
   commit bd620f8; run folder build/run/pb_onesupply, 581 s of analysis) reads 0.42603 mW
   over the same window: the resistors move the whole top's power by -0.00002 mW

@@ -249,6 +249,9 @@ Records and runs by hand, each too long for CI or outside sign-off:
                   # loads of the XOR, replica and buffer (a record, docs/design/wireload.md)
     make lineskew # bench line with its skew part: the lines' rise/fall skew over mismatch
                   # seeds 1 to 16 (CORNER=tt|ss|ff; a record, docs/design/line_skew.md)
+    make powerblocks # the analog top's power by block at fixed codes at the lock positions,
+                  # each block fed from VDDA through 0.1 ohm (CORNER=tt; a record, the
+                  # datasheet's Power by block; 11 to 15 minutes of one core)
     make plots    # bench line at tt over 17 positions and its delay-per-code plot,
                   # build/plots/delay_per_code_tt.png
     make sim BENCH=loop CORNER=tt   # one bench at one corner through `signoff sim`

@@ -10,7 +10,9 @@ register block and the controller around the model; c/README.md);
 beside them `mismatch` (the one mismatch draw and device-shifting copy of both detector
 benches), `pdoffset` and `ddoffset` (the detector benches' searches and figures) and
 `flowreport` (the flow bench's report parsing), and `rj` (bench rj's random jitter estimate: charge
-kicks, the device noise table and the formula; docs/design/rj.md). Each has its tests in tests/. The rest of
+kicks, the device noise table and the formula; docs/design/rj.md), and `blockpower` (the power
+by block of `make powerblocks`: each block's supply resistor, the sum against the supply's own
+source, the drop, settling and lock checks). Each has its tests in tests/. The rest of
 this page is about `waves` and `measure`.
 
 Python 3 with NumPy. `tadlo.waves` reads ngspice `wrdata` files; `tadlo.measure` turns them into

@@ -30,7 +30,7 @@ each block fed from VDDA through 0.1 ohm, a block's share of a real supply netwo
 that deck ran through its start-up and its whole 28.4 ns in each of its three runs (positions
 74 / 139, 77 / 143 and 78 / 137, on commits b1598e3 and bd620f8, by hand). A copy of it
 with the ten resistors replaced by zero-volt sources from VDDA, stopped by `stop when` at
-0.6 ns on the same grid (by hand, tt, commit 92b9691), ran through the supplies' ramp too:
+0.6 ns on the same grid (by hand, tt, a copy of the deck of commit bd620f8 at 78 / 137), ran through the supplies' ramp too:
 at fixed codes without the controller the sources alone do not bring the stop, so its cause
 in the closed deck (with d_cosim and the controller's bridges) stays unfound, and bench
 loop's closed deck keeps its one supply.

@@ -69,7 +69,7 @@ set STEP 20e-12          ;# input phase step, s (the input moves later)
 set OFFSET 3             ;# preset distance from the computed lock positions, fine steps
 set OFFSET_E $OFFSET     ;# the even line starts above its lock position
 set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must acquire too
-set SEQ_CYCLES 3         ;# controller cycles of one PRE/INT/CMP sequence of the controller
+set SEQ_CYCLES 4         ;# controller cycles of one duty sequence of the controller: PRE, PRE, INT, CMP
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
 set LOCK_CYCLES 38       ;# controller cycles from the release to the window:

@@ -260,7 +260,7 @@ Records and runs by hand, each too long for CI or outside sign-off:
 holds the bench's own output to its end; scripts/progress.tcl): each run in the bench's run
 folder as it ends (the calibration's staircase, pd_offset and dd_offset, the closed run), the
 running runs' simulated time against their stop time from ngspice's log, and the time left in
-each, estimated from the wall time so far. `make sim`'s exit status stays signoff's. `make loop` exits 0 when signoff sim met every row, and also when each row it reported missed or not measured stands on the pending list (signoff/pending), which it prints: the same "OPEN, not signed off" as `signoff run`'s (signoff's own verdicts, from its table, read by tadlo/simtable.py); a row missed and not pending exits 1.
+each, estimated from the wall time so far. `make sim`'s exit status stays signoff's. `make loop` exits 0 when signoff sim met every row, and also when each row it reported missed or not measured stands on the pending list (signoff/pending), which it prints: the same "OPEN, not signed off" as `signoff run`'s (signoff's own verdicts, from its table, read by tadlo/simtable.py); a row missed and not pending exits 1. On a fresh clone of commit e6c8697 with an empty HOME, `make loop CORNER=tt` (set-up included) ran to its end in 3218 s on one core for the closed run, printed every row of bench loop (model_acquire missed, 33.82 %, on the pending list; the others met), wrote build/plots/lock_transient_tt.png and exited 0 (OPEN).
 
 `make loop` and `make plots` write only under build/. A figure of the docs goes into
 docs/plots/ only from `make docs-plots PLOT=lock|delay|stair|rj RUN=FOLDER COMMIT=C`, which names the

@@ -3,7 +3,8 @@
 Ports, in order: `CK PRE INT CMP HIGH VDD VSS` ("Tadlo: blocks, ports and benches").
 155 transistors (nmos_lvt / pmos_lvt, l=20n), five ideal capacitors scaled by {cfac} (two
 integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, and 20 fF from
-the bias node VBP to VDD), and {cwire} on each of its 26 driven nets. All figures here are
+the bias node VBP to VDD), two ideal resistors scaled by {rfac} (3.75 kohm and 1.5 kohm, the
+bias mirror's degeneration), and {cwire} on each of its 28 driven nets. All figures here are
 schematic (pre-layout) figures.
 
 ## What it does
@@ -29,8 +30,8 @@ timing"):
 |---|---|---|
 | Steering drive | MKP/MKN, MGN/MGP, MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2 | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical NAND2s make GA = nand(CKD, INT) (low while CK and INT are high) and GB = nand(CKB, INT) (low while CK is low and INT high); the CK input drives the PMOS MAP (MBP) and the NMOS MAN (MBN) next to the output, INT the other two |
 | Window and dump | MIP/MIN, MEP1/MEP2/MEN1/MEN2, MSD | INTB = not INT; GD = nand(INTB, VDD), a NAND2 like the steering ones (MEP2 off, MEN2 on): high during INT; the dump MSD (PMOS, gate GD) takes the current from T to VSS outside INT |
-| Bias | MBA1-8, MBB1-8, MBC1-8, CBP | a diode stack from VDD to VSS: PMOS diodes MBA (gate and drain VBP), PMOS diodes MBB (to VBM), NMOS diodes MBC (nfin=8); it sets VBP near threshold; CBP holds VBP to VDD |
-| Integrator | MCS1-20, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | current source MCS1-20 (PMOS from VDD, gate VBP, a 5:1 mirror of MBA) feeds node T at all times; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
+| Bias | RA, MBA1-8, MBB1-8, MBC1-8, CBP | a diode stack from VDD to VSS: the resistor RA to SA, PMOS diodes MBA (source SA, gate and drain VBP), PMOS diodes MBB (to VBM), NMOS diodes MBC (nfin=16); it sets VBP near threshold; CBP holds VBP to VDD |
+| Integrator | RS, MCS1-20, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | current source MCS1-20 (PMOS, source SS, from VDD through the resistor RS, gate VBP, a 5:1 mirror of MBA by fins) feeds node T at all times; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
 | Reset | MRA, MRB | NMOS, gate PRE: CA and CB to VSS |
 | Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
 | Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
@@ -66,6 +67,25 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   the most (ff, 3.2 GHz), against 4.5 from ss at 4.8 GHz to ff at 3.2 GHz before; 1.5 of it is
   the window's, which no fixed current removes. The stack is a replica of the integrator's
   device: VBP is the gate of a PMOS from VDD, as MCS's is.
+- **A degenerated mirror, so that the seeds' current spreads less.** Near threshold a
+  threshold shift moves a device's current by about 3 % a mV, so the mirror from MBA to MCS
+  turned the seeds' draws (15 mV an instance, averaged over 8 and 20 instances) into about a
+  fifth more or less current, and at ff at 3.2 GHz the seeds with the most current charged
+  CA and CB to 0.67 V, where the comparator did not decide within the bench's run ("ddet: at
+  ff at 3.2 GHz the comparator did not decide within the bench's run"). The resistors RS
+  (under MCS) and RA (under MBA) are ideal and draw no mismatch; with about 50 mV across RS,
+  a threshold draw moves the current by about a third as much. RA is 2.5 times RS, against
+  the mirror's 5:1 of fins, so its drop is about half of RS's: the mirror then gives less
+  than 5 times the stack's current, and the fins were doubled (bias and source) to bring
+  the current back to about that of the cell without the resistors. A DC operating point of
+  the bias and source alone over the 16 seeds (a scratch deck, not kept, drain at 0.35 V, the
+  draws of tadlo.mismatch): at ff the current spread from 35.4 to 61.9 uA (13.8 % sigma)
+  without the resistors and from 37.5 to 48.2 uA (6.3 %) with them; at tt 27.3 to 46.2 uA
+  against 30.1 to 38.4 uA. The cost is headroom: MCS's source sits about 50 mV below VDD, so
+  the highest seeds at ff at 3.2 GHz are compressed near the end of the window, which also
+  keeps their inputs in the comparator's range. Over the seeds the mean current is a few
+  percent above the nominal cell's (near threshold the current of parallel instances is
+  convex in their draws).
 - **The current never stops, and is steered off outside the window.** A first version kept a
   window switch (MT, gate INTB) between VDD and the current source: node T, held near VSS
   through PRE, then had to charge to a switch's threshold from the source's 30 uA at each
@@ -125,7 +145,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   made of nfin=1 instances: the steering switches (8 a side), the comparator's inputs (16 a
   side) and its cross pairs (8 PMOS and 4 NMOS a side); the bias's diodes (8 instances each)
   and the current source (20 instances), whose shifts move the current by seed and with it
-  how far the capacitors charge.
+  how far the capacitors charge (the resistors RA and RS reduce that).
 
 ## Sizes and why
 
@@ -133,9 +153,11 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 |---|---|---|
 | CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side, as before, so the switches, comparator and reset keep their sizes; the current is sized to it |
 | CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.53 V at 3.2 GHz to about 0.39 V (PMOS inputs on) and keeps tt at 4.8 GHz at about 0.09 V (the reset NMOS's junctions are not forward biased) |
-| MCS1-20 | 2 each | 40 fins from a 5:1 mirror of MBA's 8: about 45 uA at ff by the DC sweep, so that the window at 3.2 GHz ends near 0.53 V (0.61 V on CA at 60 % duty), where the source still has about 0.1 V to stay saturated, while tt at 4.8 GHz ends near 0.23 V; 20 instances average the source's thresholds, which move the current (not the offset) by seed; 16 instances (32 fins) left tt at 4.8 GHz at 0.185 V and 8.1 mV per % |
-| MBA1-8, MBB1-8 | 1 each | Two PMOS diodes in series take the larger part of VDD, which puts MBA near threshold, where the current is higher hot than cold; 8 instances each average the thresholds that set VBP |
-| MBC1-8 | 8 each | The NMOS diode of the stack: 64 fins against the PMOS's 8 a level, so that the stack's current, about 7 uA at tt, sets MBA at about 0.85 uA a fin |
+| RS | 1.5 kohm x rfac | About 50 mV at the source's current (33 uA at tt, 41 uA at ff by the scratch operating point): the mirror's sensitivity to the draws falls to about a third, which leaves the source about 0.1 V to stay saturated with T up to about 0.58 V at ff (an estimate from VDD 0.735 V) |
+| RA | 3.75 kohm x rfac | The reference side's degeneration, 2.5 times RS (its drop about half of RS's); the current at tt then stays near the earlier cell's with twice the fins |
+| MCS1-20 | 4 each | 80 fins from a 5:1 mirror of MBA's 16: about 41 uA at ff and 33 uA at tt by the scratch operating point, so that the window at 3.2 GHz at ff ends near 0.50 V (0.57 V on CA at 60 % duty) and tt at 4.8 GHz near 0.22 V; 20 instances average the source's thresholds, which move the current (not the offset) by seed; the resistors with the earlier fins gave 26.1 uA at tt (RS 1 kohm, RA 5 kohm, the scratch operating point), hence the doubled fins |
+| MBA1-8, MBB1-8 | 2 each | Two PMOS diodes in series take the larger part of VDD, which puts MBA near threshold, where the current is higher hot than cold; 8 instances each average the thresholds that set VBP; two fins an instance (and MBC's 16) keep the stack's current density as before at twice the current |
+| MBC1-8 | 16 each | The NMOS diode of the stack: 128 fins against the PMOS's 16 a level, as before 8 to 1 |
 | CBP | 20 fF x cfac | VBP to VDD: holds the bias against what the source's gate couples from T and VDD; about 0.2 ns with the diodes' resistance |
 | MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
 | MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
@@ -162,34 +184,38 @@ latch 8.
 
 ## Measured figures (schematic)
 
-Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C`
-at commit 9fb7fef, the bench of ef565bd; run folder
-build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in build/run/dd_offset_so3_C; 16
-seeds, 15 mV sigma on every transistor instance of ddet, bisection to 0.25 % at 3.2 and at 4.8
-GHz, the worse as the figure, trapezoidal at a 2 ps step; the row's limit is 2 %). offset_pct
-is the worst seed's bracket end farther from 50 %; CA and CB are the nominal cell's at INT's
-fall in its trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip:
+Offset under mismatch, bench dd_offset by hand, one rate a run (`nice -n 15 tclsh
+benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF`, F 3.2 or 4.8, at
+commit 08bd134, whose cell is this one; the bench of ef565bd; 16 seeds, 15 mV sigma on every
+transistor instance of ddet, bisection to 0.25 %, trapezoidal at a 2 ps step; the row's
+figure is the worse of the two rates, its limit 2 %). offset_pct is the worst seed's bracket
+end farther from 50 %; CA and CB are the nominal cell's at INT's fall in its trial nearest
+the flip, the gain its CA - CB per % of duty within 2 % of the flip:
 
 | Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
 |---|---|---|---|---|---|
-| tt, 3.2 GHz | 1.0021 % | seed 14, +0.8770 % | +0.1271 % | 0.341 / 0.340 V | 12.55 mV per % |
-| tt, 4.8 GHz | 1.7461 % | seed 8, -1.6211 % | -0.1216 % | 0.229 / 0.226 V | 9.81 mV per % |
-| ss, 3.2 GHz | 0.7537 % | seed 8, -0.6287 % | +0.1212 % | 0.388 / 0.382 V | 14.35 mV per % |
-| ss, 4.8 GHz | 1.2551 % | seed 8, -1.1304 % | +0.1193 % | 0.259 / 0.254 V | 10.99 mV per % |
-| ff, 3.2 GHz | none: the bench stopped on seed 15, trial 71 (source duty 50.04 %, HIGH = 0 held), HIGH at 0.581 V at the run's end; its CA and CB near 0.62 V | | | nominal cell 0.530 V (mean of its trials) | |
+| tt, 3.2 GHz | 1.2520 % | seed 14, +1.1270 % | +0.1271 % | 0.333 / 0.330 V | 11.85 mV per % |
+| tt, 4.8 GHz | 1.9955 % | seed 8, -1.8708 % | -0.3721 % | 0.221 / 0.221 V | 9.30 mV per % |
+| ss, 3.2 GHz | 0.9958 % | seed 14, +0.8709 % | +0.1212 % | 0.357 / 0.357 V | 12.97 mV per % |
+| ss, 4.8 GHz | 1.5053 % | seed 8, -1.3802 % | -0.1307 % | 0.240 / 0.237 V | 9.95 mV per % |
+| ff, 3.2 GHz | 1.0005 % | seed 14, +0.8721 % | +0.1259 % | 0.503 / 0.501 V | 14.23 mV per % |
+| ff, 4.8 GHz | 1.4971 % | seed 8, -1.3726 % | -0.3732 % | 0.340 / 0.341 V | 12.88 mV per % |
 
-tt 173 runs in 460 s and ss 171 runs in 426 s of wall time with the bench's two jobs, on a
-machine loaded by other runs; at ff the bench stopped after 201 s (Limits and open points).
-At ff the nominal cell alone (`tclsh benches/dd_offset.tcl -corner ff -nominal-only 1 -jobs 1`
-on a copy of the project holding the cell of commit ac2ea41, whose integrator is this one's):
-offset_nominal_pct +0.1259 % at 3.2 GHz and -0.1199 % at 4.8 GHz, CA / CB 0.537 / 0.529 V and
-0.368 / 0.364 V, 15.55 and 14.17 mV per %.
+The row is met at every corner: tt 1.9955 % (by 0.005 %, at 4.8 GHz), ss 1.5053 %, ff 1.4971
+%. 84 to 94 runs a rate, about 7 to 8 minutes each at one job. At ff at 3.2 GHz the seeds' CA
+and CB at INT's fall (mean over each seed's trials) range from 0.465 V (seed 8) to 0.584 V
+(seed 3), the nominal cell 0.502 V, and in the slowest run HIGH stayed within 10 % of a rail
+from 139 ps after CMP's crossing on (seed 3), against the run's 220 ps. These are the
+bench's own figures by hand; `signoff sim` runs the bench with two jobs and was not run for
+this version.
 
 The versions of this integrator on the way, with their figures at every corner and rate,
-are the attempts at dd_offset, attempt 8 (the cell of commit 537ef41 met the row at ss and
-ff and gave 2.2457 % at tt at 4.8 GHz; that of ac2ea41 met it at tt and ss and stopped at ff
-as this one does). The cell before it (a switch from VDD as the integrator, 103 transistors)
-gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff at 3.2 GHz.
+are the attempts at dd_offset, attempts 8 and 9 (the cell of commit 9fb7fef, without the
+resistors, gave 1.7461 % at tt and 1.2551 % at ss and stopped at ff at 3.2 GHz, seeds with
+the most current not deciding within the bench's run; that of 537ef41 met the row at ss and
+ff and gave 2.2457 % at tt at 4.8 GHz). The cell before them (a switch from VDD as the
+integrator, 103 transistors) gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff
+at 3.2 GHz.
 
 Cell bench `benches/cells/ddet_tb.sp` at tt (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
 build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 9fb7fef; four copies, two compares each,
@@ -214,19 +240,18 @@ against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not g
 
 - The closed loop (bench loop) has not been run with this version, nor bench model's
   calibration (its nominal duty-detector run is bench dd_offset's -nominal-only 1).
-- **At ff at 3.2 GHz the seeds with the most integrating current do not decide within the
-  bench's run.** The bias works near threshold, where a threshold shift moves the current by
-  roughly 3 % a mV (an estimate from the slope of the current near threshold); with 8 instances of MBA and 20 of MCS the draws move the current by seed
-  by about a fifth either way: at ff at 3.2 GHz the seeds' CA and CB (mean over each seed's
-  trials at INT's fall) range from 0.435 V (seed 8) to 0.673 V (seed 7), against the nominal
-  cell's 0.530 V. Above about 0.6 V the comparator's inputs, shifted by a fifth of VDD, sit
-  within 0.27 V of VDD and a compare near the flip took up to 200 ps; seed 15 (0.622 V) left
-  HIGH at 0.581 V at the end of the run's 220 ps after CMP, and the bench stopped ("ddet: at
-  ff at 3.2 GHz the comparator did not decide within the bench's run"). Open; what is left to
-  try: more parallel instances in MBA and MCS (the current's spread by seed falls with the
-  square root of their number), a bias nearer strong inversion for a lower sensitivity (at the
-  cost of more spread over the corners), or a comparator that decides with its inputs near
-  VDD.
+- **The margin at tt at 4.8 GHz is small.** The row is met there by 0.005 % (1.9955 %, seed 8;
+  the current there is 4 % below the cell without the resistors, and the inputs sit at about
+  0.08 V after the shift; in the cell of attempt 8b, at a lower common mode, most of seed 8's
+  offset there was its comparator's, by a run with one group of devices mismatched at a
+  time; not run for this cell). More current at tt would raise the gain and the common mode there, but also
+  the window charge of the seeds with the most current at ff at 3.2 GHz (0.584 V now), where
+  the comparator slows above about 0.6 V. What is left to try: a comparator whose
+  regeneration does not go through its inputs (a double-tail latch), which would decide at a
+  higher common mode and let the current rise.
+- The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
+  no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
+  source's spread by seed.
 - The detector is read at one phase of CK against the controls in dd_offset; the phase
   dependence of the window's edges (a fraction of an inverter delay at each end) enters the
   nominal offset and was not measured at other phases for this version.

@@ -75,9 +75,10 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   ff at 3.2 GHz the comparator did not decide within the bench's run"). The resistors RS
   (under MCS) and RA (under MBA) are ideal and draw no mismatch; with about 50 mV across RS,
   a threshold draw moves the current by about a third as much. RA is 2.5 times RS, against
-  the mirror's 5:1 of fins, so its drop is about half of RS's: the mirror then gives less
-  than 5 times the stack's current, and the fins were doubled (bias and source) to bring
-  the current back to about that of the cell without the resistors. A DC operating point of
+  the mirror's 5:1 of fins, so it drops less than RS (at tt by the scratch operating point
+  below: 35 mV at the stack's 9.2 uA against 49 mV at the source's 32.8 uA) and the mirror
+  gives 3.6 times the stack's current rather than 5; the fins were doubled (bias and source)
+  to bring the current back to about that of the cell without the resistors. A DC operating point of
   the bias and source alone over the 16 seeds (a scratch deck, not kept, drain at 0.35 V, the
   draws of tadlo.mismatch): at ff the current spread from 35.4 to 61.9 uA (13.8 % sigma)
   without the resistors and from 37.5 to 48.2 uA (6.3 %) with them; at tt 27.3 to 46.2 uA
@@ -154,7 +155,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side, as before, so the switches, comparator and reset keep their sizes; the current is sized to it |
 | CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.53 V at 3.2 GHz to about 0.39 V (PMOS inputs on) and keeps tt at 4.8 GHz at about 0.09 V (the reset NMOS's junctions are not forward biased) |
 | RS | 1.5 kohm x rfac | About 50 mV at the source's current (33 uA at tt, 41 uA at ff by the scratch operating point): the mirror's sensitivity to the draws falls to about a third, which leaves the source about 0.1 V to stay saturated with T up to about 0.58 V at ff (an estimate from VDD 0.735 V) |
-| RA | 3.75 kohm x rfac | The reference side's degeneration, 2.5 times RS (its drop about half of RS's); the current at tt then stays near the earlier cell's with twice the fins |
+| RA | 3.75 kohm x rfac | The reference side's degeneration, 2.5 times RS (35 mV at the stack's 9.2 uA at tt, by the scratch operating point); the current at tt then stays near the earlier cell's with twice the fins |
 | MCS1-20 | 4 each | 80 fins from a 5:1 mirror of MBA's 16: about 41 uA at ff and 33 uA at tt by the scratch operating point, so that the window at 3.2 GHz at ff ends near 0.50 V (0.57 V on CA at 60 % duty) and tt at 4.8 GHz near 0.22 V; 20 instances average the source's thresholds, which move the current (not the offset) by seed; the resistors with the earlier fins gave 26.1 uA at tt (RS 1 kohm, RA 5 kohm, the scratch operating point), hence the doubled fins |
 | MBA1-8, MBB1-8 | 2 each | Two PMOS diodes in series take the larger part of VDD, which puts MBA near threshold, where the current is higher hot than cold; 8 instances each average the thresholds that set VBP; two fins an instance (and MBC's 16) keep the stack's current density as before at twice the current |
 | MBC1-8 | 16 each | The NMOS diode of the stack: 128 fins against the PMOS's 16 a level, as before 8 to 1 |
@@ -217,15 +218,16 @@ ff and gave 2.2457 % at tt at 4.8 GHz). The cell before them (a switch from VDD 
 integrator, 103 transistors) gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff
 at 3.2 GHz.
 
-Cell bench `benches/cells/ddet_tb.sp` at tt (`tclsh scripts/run_deck.tcl -kit -corner tt -dir
-build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 9fb7fef; four copies, two compares each,
-4.8 GHz, 1 ps step): CA - CB 5 ps before INT's source edge falls -10.66 mV at CK duty 48.43 %
-and +8.46 mV at 50.44 %, 9.55 mV per % (13.8 with the earlier cell); decisions 0 and 1 at both
-compares; HIGH held through the next PRE and INT; both toggles at the second compare (55 to
-45 %, 45 to 55 %); CMP at VDD/2 to HIGH at VDD/2 71.9 ps falling and 78.7 ps rising (78 and 85
-ps before); power of one detector over one PRE, INT, CMP sequence 36.1 uW (20.9 uW before: the
-current and the bias flow at all times). ss, ff and the 3.2 GHz copy of the deck were not run
-for this version.
+Cell bench `benches/cells/ddet_tb.sp` at tt (`nice -n 15 tclsh scripts/run_deck.tcl -kit
+-corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 25169d3, the cell of
+08bd134; four copies, two compares each, 4.8 GHz, 1 ps step): CA - CB 5 ps before INT's
+source edge falls -8.82 mV at CK duty 48.43 % and +9.67 mV at 50.44 %, 9.23 mV per % (9.55
+without the resistors, 13.8 with the switch from VDD); decisions 0 and 1 at both compares;
+HIGH held through the next PRE and INT; both toggles at the second compare (55 to 45 %, 45
+to 55 %); CMP at VDD/2 to HIGH at VDD/2 72.0 ps falling and 78.7 ps rising; power of one
+detector over one PRE, INT, CMP sequence 37.3 uW (36.1 uW without the resistors, 20.9 uW
+with the switch from VDD: the current and the bias flow at all times). ss, ff and the 3.2
+GHz copy of the deck were not run for this version.
 
 The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
 CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
@@ -256,6 +258,6 @@ against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not g
   dependence of the window's edges (a fraction of an inverter delay at each end) enters the
   nominal offset and was not measured at other phases for this version.
 - The integrating current flows at all times (into the dump outside INT), and so does the
-  bias's: by the DC sweep of the stack, about 34 uA at tt and 45 uA at ff through MCS and
-  7 uA through the stack, some tens of uW more static power than the earlier cell (not
-  measured here).
+  bias's: by the scratch operating point, 32.8 uA at tt and 40.8 uA at ff through MCS and
+  9.2 uA at tt through the stack, about 29 uW of the 37.3 uW that the cell bench gives at tt
+  (20.9 uW for the cell with the switch from VDD).

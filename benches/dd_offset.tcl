@@ -12,7 +12,9 @@
 #   -variants (by hand only): the cells to run instead of the seeds, a line 'KEY SEED ONLY
 #   FIXED_MV' each ('-' for none): ONLY, a regular expression of device names (e.g. MIA1)
 #   that keep their shift, the others getting 0; FIXED_MV, a shift for those devices in place
-#   of their draw. For sensitivity runs (one device or one group at a time).
+#   of their draw. For sensitivity runs (one device or one group at a time). A line is read
+#   as a Tcl list, so a backslash in ONLY is lost: write [0-9], not \d. The nominal cell is
+#   searched as well, whether or not the file names it.
 #
 # For each seed, a copy of the duty detector (ddet) in which every transistor instance has
 # its own threshold shift, a Gaussian draw of 15 mV sigma (delvtrand, a number on each device
@@ -111,6 +113,11 @@ if {[dict get $opts -variants] ne ""} {
         lassign $line k sd on fx
         lappend keys $k
         set seed($k) $sd; set only($k) $on; set fixed($k) $fx
+    }
+    # The nominal cell is searched too: its flip is what each variant is read against, and
+    # the figures of every rate must carry it (tadlo.ddoffset combine-freqs).
+    if {"nominal" ni $keys} {
+        lappend keys nominal; set seed(nominal) 0; set only(nominal) -; set fixed(nominal) -
     }
 } elseif {$nominal_only} {
     lappend keys nominal; set seed(nominal) 0

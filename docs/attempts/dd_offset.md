@@ -227,3 +227,17 @@ the resistors).
   0.229 V, 9.30 against 9.81 mV per %), the nominal's bracket is one step lower (-0.3721 %
   against -0.1216 %), and seed 8, the seed with the least current at ff and at tt, moves
   with it (-1.8708 % against -1.6211 %). Met at all three corners.
+- **9b (by hand, tt at 4.8 GHz, no change to the cell).** Where seed 8's offset at tt at 4.8
+  GHz sits in 9a's cell, one group of its draws at a time (`nice -n 15 tclsh
+  benches/dd_offset.tcl -corner tt -freqs 4.8 -jobs 1 -variants FILE -dir build/run/var9_tt`,
+  FILE under build/scratch, not kept, five lines 'KEY 8 REGEX -'; 31 runs): the comparator
+  (tail, inputs, cross pairs, resets) alone -1.1217 %, the steering drive alone -0.6219 %,
+  the switches alone -0.6219 %, the bias, source and dump alone -0.3721 %, the rest -0.3721
+  %, the nominal cell -0.3721 % (each a midpoint of a 0.25 % bracket). Against the nominal
+  the comparator moves seed 8 by about -0.75 %, the steering drive and the switches by about
+  -0.25 % each, and the bias's draws not at all (they move the current, so the gain and the
+  common mode, not the threshold). So at tt at 4.8 GHz the margin is the comparator's and the
+  nominal's: the nominal cell sits one bracket lower than without the resistors (-0.3721 %
+  against -0.1216 %), and its cause was not looked for. The first try of this run stopped at
+  its end ("ddet: bench dd_offset's sensitivity runs (-variants) stopped at the end"); the
+  bench was fixed and the run made again.

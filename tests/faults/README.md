@@ -1,8 +1,8 @@
 # Planted faults
 
-Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, coarse_stage12_input,
-flow_clock_slowest_rate and ddet_steering_swapped) is a
-patch in this folder: a designer's slip, planted
+Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, coarse_stage12_input and
+ddet_steering_swapped) is a patch in this folder, and so is flow_clock_slowest_rate, which is
+not an entry for now (signoff/pending, fault-layout): a designer's slip, planted
 in a copy of the project (`patch -p1`), whose first lines say that it is a deliberate test
 bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
 row at every corner it has; the fault is caught when that row goes from pass to fail. A
@@ -15,7 +15,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_lol_o_set.patch | (not a `[[fault]]`; run by hand, below) the set of the sticky lol_o deleted | bench logic: the duty detector stuck after lock, the Icarus bench's status cases |
 | mutant_regs_ack_one_flop.patch | (not a `[[fault]]`; run by hand, below) the register block's snapshot acknowledge read from the first flop of its synchroniser | bench logic: the crossings' structure on yosys's netlist |
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
-| flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
+| flow_clock_slowest_rate.patch | (not a `[[fault]]` entry: in the clean-clone CI run of e03cc47 its patched bench flow stopped on the report parser; signoff/pending, fault-layout) the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering gates take each other's CK input (CKB for CKD, CKD for CKB), which inverts its sense | spec:dd_offset (bench dd_offset): about 10 % against 2 % at tt, ss and ff, where the clean tree meets the row (by hand, below); it also moves spec:odd_lock (bench model), beyond its limit at tt and ff, within it at ss (an earlier cell) |
 
 ## coarse_stage12_input: stage 12 fed from IN

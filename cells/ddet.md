@@ -1,9 +1,10 @@
 # ddet: the duty detector of the odd loop
 
 Ports, in order: `CK PRE INT CMP HIGH VDD VSS` ("Tadlo: blocks, ports and benches").
-155 transistors (nmos_lvt / pmos_lvt, l=20n), five ideal capacitors scaled by {cfac} (two
-integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, and 20 fF from
-the bias node VBP to VDD), two ideal resistors scaled by {rfac} (3.75 kohm and 1.5 kohm, the
+155 transistors (nmos_lvt / pmos_lvt, l=20n), seven ideal capacitors scaled by {cfac} (two
+integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, 20 fF from
+the bias node VBP to VDD, and 0.25 fF from each comparator output, OX to VDD and OY to VSS),
+two ideal resistors scaled by {rfac} (3.75 kohm and 1.5 kohm, the
 bias mirror's degeneration), and {cwire} on each of its 28 driven nets. All figures here are
 schematic (pre-layout) figures.
 
@@ -23,6 +24,8 @@ timing"):
   shortened). HIGH changes only within about 200 ps after CMP rises (78 to 120 ps with a 5 %
   input) and holds through the
   next PRE and INT.
+- **Power-up**: HIGH comes up at 0 (with the benches' 100 ps supply ramp) and holds until the
+  first compare.
 
 ## Topology
 
@@ -36,6 +39,7 @@ timing"):
 | Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
 | Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
 | Hold | ML1-ML8 | two NOR2: HIGH = nor(OX, HIGHB), HIGHB = nor(OY, HIGH); OX and OY on the PMOS next to VDD and on one NMOS of each gate |
+| Power-up | COX, COY | OX to VDD and OY to VSS, equal: at power-up the supply's ramp lifts OX, so HIGH comes up at 0 |
 
 When CA > CB, the input devices on CB conduct more, Y and then OY rise first, OY wins and
 OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH falls.
@@ -137,6 +141,21 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 - **Resets, not equalisers.** While BP is high, MQX, MQY, MQO and MQP hold X, Y, OX and OY
   at VSS, so nothing is carried from one compare to the next and nothing floats; the NOR latch
   holds its state while both OX and OY are low.
+- **A defined state at power-up.** Without COX and COY the latch came up in whatever state
+  a race gave. As the supply ramps, BP lags it (MCP charges the 48 fF of shift capacitors),
+  so the comparator's tail is on for a moment and it fires with CA = CB. In a scratch deck of
+  the cell alone through the benches' 100 ps ramp, 10, 8 and 11 of 17 copies (the nominal
+  cell and seeds 1 to 16) came up with HIGH = 1 at tt, ss and ff, the nominal one among them
+  at each corner. Inside the top at ss the latch came up at 1, and every compare of the
+  calibration's staircase at ss kept it there, since that staircase has no window below the
+  threshold. Bench model's and bench loop's calibrations then stopped, with no change of
+  DD_HIGH to measure its latency by ("ddet: HIGH came up at 1, and the calibration's
+  staircase at ss never changed it"). COX (OX to VDD) and COY (OY to VSS) act where the race
+  is decided: the ramp lifts OX and not OY, so OX wins and HIGH comes up at 0. Once VDD is
+  up, each is a capacitor to a quiet supply, the same load on both outputs, so the compares
+  are not tilted; bench dd_offset's decisions are those of the cell without them (below). A
+  capacitor on the latch instead (2 fF from HIGHB to VDD) also set the state, but it slowed
+  HIGH's rise by more than 30 ps at ss, and a seed did not decide within bench dd_offset's run.
 - **Latch loads that do not depend on the held state.** OX and OY each drive one NMOS and the
   PMOS next to VDD of their NOR gate, whatever the state held ("ddet: the hold latch loaded
   the comparator outputs unequally").
@@ -175,6 +194,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | MQX, MQY, MQO, MQP | 1 | Resets of the comparator's inner nodes and outputs |
 | ML1, ML2, ML5, ML6 | 3 | The NOR's series PMOS: HIGH rises through two of them into the controller's input gate; with 2 fins it took about 50 ps at ss |
 | ML3, ML4, ML7, ML8 | 1 | NOR pull-downs |
+| COX, COY | 0.25 fF x cfac | OX to VDD, OY to VSS: HIGH = 0 at power-up. In the scratch deck (17 copies at each corner, CK held low or high, the 100 ps ramp), 0.05 fF x cfac left 1 to 3 of 17 at 1 at each corner and 0.1 fF x cfac none, so 0.25 leaves a margin of 2.5. The load on OX and OY is small: in the slowest trial known at ss (seed 13 at 4.8 GHz, CA - CB 3 mV), HIGH reached 0.8 VDD 167 ps after CMP against 165 ps without them. With ramps of 1 and 10 ns some copies come up at 1 (below) |
 
 ## Transistor count
 
@@ -207,8 +227,16 @@ The row is met at every corner: tt 1.9955 % (by 0.005 %, at 4.8 GHz), ss 1.5053 
 and CB at INT's fall (mean over each seed's trials) range from 0.465 V (seed 8) to 0.584 V
 (seed 3), the nominal cell 0.502 V, and in the slowest run HIGH stayed within 10 % of a rail
 from 139 ps after CMP's crossing on (seed 3), against the run's 220 ps. These are the
-bench's own figures by hand; `signoff sim` runs the bench with two jobs and was not run for
-this version.
+bench's own figures by hand.
+
+With COX and COY (commit db11993, the cell on this page) the bench gave the same figures to the
+fourth digit: 1.9955 % at tt (`signoff sim signoff/tadlo.toml dd_offset --corner tt`),
+1.5053 % at ss (`tclsh benches/dd_offset.tcl -corner ss -jobs 2 -dir build/run/a9d_ss`) and
+1.4971 % at ff (the same with `-corner ff -jobs 1`, build/run/a9d_ff). Bench model ran to its
+end at ss and tt with this cell (`signoff sim signoff/tadlo.toml model --corner C`; at ss
+even_lock 227 and odd_lock 264 cycles, dd_latency 122.1 ps from HIGH's one change in the
+staircase; at tt 371, 264 and 74.9 ps). The attempts at dd_offset, attempt 9d, list every run with its
+folder and wall time.
 
 The versions of this integrator on the way, with their figures at every corner and rate,
 are the attempts at dd_offset, attempts 8 and 9 (the cell of commit 9fb7fef, without the
@@ -240,8 +268,14 @@ against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not g
 
 ## Limits and open points
 
-- The closed loop (bench loop) has not been run with this version, nor bench model's
-  calibration (its nominal duty-detector run is bench dd_offset's -nominal-only 1).
+- Bench loop has not been run with this version. Its closed deck's start-up was run to
+  2.5 ns at ss and ff (the attempts at dd_offset, attempt 9d), and bench model's calibration
+  (the staircase of the whole top) ran at tt and ss.
+- **The power-up state holds for fast supply ramps only.** COX and COY set HIGH = 0 for every
+  copy at every corner with the benches' 100 ps ramp. With a 1 ns ramp 4 of 17 copies came up
+  at 1 at ff, and with a 10 ns ramp 2, 2 and 6 at tt, ss and ff. A supply that rises over
+  microseconds would need a power-on reset, and none is built. The controller reads HIGH only
+  after many compares, so this matters to the staircase's latency reading, not to the loop.
 - **The margin at tt at 4.8 GHz is small.** The row is met there by 0.005 % (1.9955 %, seed 8;
   the current there is 4 % below the cell without the resistors, and the inputs sit at about
   0.08 V after the shift; in the cell of attempt 8b, at a lower common mode, most of seed 8's

@@ -251,3 +251,45 @@ the resistors).
   against -0.1216 %), and its cause was not looked for. The first try of this run stopped at
   its end ("ddet: bench dd_offset's sensitivity runs (-variants) stopped at the end"); the
   bench was fixed and the run made again.
+- **9c (commit 683bbfe, not kept: 9a's cell with CPU, 2 fF x cfac from HIGHB to VDD).**
+  Attempt 8's cell had been taken out because, in the clean-clone CI run of its merge, the
+  staircases of bench loop and bench model at ss read DD_HIGH unchanged after the release.
+  9a's cell does the same on the staircase deck at ss. The cause is neither the bias's
+  start-up (settled by 0.5 ns, the first window at 1.416 ns) nor a wrong compare. The hold
+  latch came up at 1 by a race during the supply's ramp, and every window of that staircase
+  at ss is above the threshold ("ddet: HIGH came up at 1, and the calibration's staircase at
+  ss never changed it"). CPU made the latch come up with HIGH = 0. Runs at 683bbfe,
+  schematic: bench model at ss and at tt (`signoff sim signoff/tadlo.toml model --corner C`)
+  ran to their ends, ss in 393 s (even_lock 227, odd_lock 264 cycles, dd_latency 158.4 ps)
+  and tt in 391 s (371, 264, 100.2 ps); copies of the run folders are in
+  build/run/model_ss_so and build/run/model_tt_so. Bench dd_offset met the row at tt
+  (`signoff sim signoff/tadlo.toml dd_offset --corner tt`, 394 s, 1.9955 %; copy in
+  build/run/dd_offset_so9c_tt) and at ff (`nice -n 5 tclsh benches/dd_offset.tcl -corner ff
+  -jobs 1 -dir build/run/a9c_ff`, 799 s, 1.4971 %), 9a's figures to the fourth digit. At ss
+  (the same with `-corner ss`, build/run/a9c_ss) it stopped after 725 s, at seed 13 trial
+  165 at 4.8 GHz: "HIGH is 0.427 V, not at a rail" at the run's end (3.2 GHz had given
+  0.9958 %, as in 9a). CPU's load slowed HIGHB's fall, which comes before HIGH's rise.
+- **9d (commit db11993: the power-up state set on the comparator's outputs, the cell of this
+  branch).** 9a's cell with COX (0.25 fF x cfac, OX to VDD) and COY (the same, OY to VSS).
+  The supply's ramp lifts OX while the comparator fires at power-up, so HIGH comes up at 0.
+  Once VDD is up the two are the same load on both outputs. In the slowest trial known (9c's
+  stop, run again alone), HIGH reached 0.8 VDD 167 ps after CMP, against 165 ps without a
+  preference and 187 ps with CPU at 1 fF x cfac. Runs at db11993, schematic:
+
+| Run | Command | Run folder (copy kept) | Figure | Wall time |
+|---|---|---|---|---|
+| dd_offset, tt | `signoff sim signoff/tadlo.toml dd_offset --corner tt` (two jobs) | build/signoff/tadlo.sim.dd_offset/spec/dd_offset/tt (build/run/dd_offset_so9d_tt) | 1.9955 % (4.8 GHz, seed 8, -1.8708 %; 3.2 GHz 1.2520 %, seed 14), met; 180 runs | 534 s |
+| dd_offset, ss | `nice -n 5 tclsh benches/dd_offset.tcl -corner ss -jobs 2 -dir build/run/a9d_ss` | build/run/a9d_ss | 1.5053 % (4.8 GHz, seed 8, -1.3802 %; 3.2 GHz 0.9958 %, seed 14), met; 169 runs | 454 s |
+| dd_offset, ff | `nice -n 5 tclsh benches/dd_offset.tcl -corner ff -jobs 1 -dir build/run/a9d_ff` | build/run/a9d_ff | 1.4971 % (4.8 GHz, seed 8, -1.3726 %; 3.2 GHz 1.0005 %, seed 14), met; 172 runs | 854 s |
+| model, ss | `signoff sim signoff/tadlo.toml model --corner ss` | build/signoff/tadlo.sim.model/spec/model/ss (build/run/model_ss_so9d) | ran to its end: even_lock 227, odd_lock 264 cycles (met); dd_latency 122.1 ps (one change) | 451 s |
+| model, tt | `signoff sim signoff/tadlo.toml model --corner tt` | build/signoff/tadlo.sim.model/spec/model/tt (build/run/model_tt_so9d) | ran to its end: even_lock 371, odd_lock 264 cycles (met); dd_latency 74.9 ps (one change) | 443 s |
+| closed deck's start-up, ss | `tclsh benches/loop.tcl loop -corner ss -lock 103,150 -dry-run 1 -dir build/run/closed_ss`; closed/ copied to build/run/closed25_ss with `stop when time > 2.5e-9` before `run` (its .tran unchanged: 4.167 ps steps to 104.3 ns); `ngspice -b deck.sp` there | build/run/closed25_ss | reached 2.5 ns with no "Timestep too small"; DD_HIGH at 0 from the ramp on | 56.0 s (55.5 s of analysis) |
+| closed deck's start-up, ff | the same with `-corner ff -lock 140,213` | build/run/closed25_ff | reached 2.5 ns with no "Timestep too small"; DD_HIGH at 0 | 67.3 s (66.8 s of analysis) |
+
+  Bench dd_offset's figures at every corner are 9a's to the fourth digit (CA and CB near
+  the flip, the gains and the nominal brackets as in 9a's table), so COX and COY move no
+  decision. The row is met at tt, ss and ff, tt by 0.005 % as before. The closed decks' lock
+  positions are those of the clean-clone CI run of e03cc47 at ss and ff (the gated-switch
+  cell); a start-up deck needs only plausible codes. With 9c's cell the same decks had
+  reached 2.5 ns as well (51.5 s at ss, 57.4 s at ff). Bench loop itself (its calibration,
+  the lock staircase and the closed run) was not run with this cell.

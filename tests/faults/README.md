@@ -281,10 +281,30 @@ copy; schematic):
 
 About 4 minutes of wall time a corner at one job; against the row's 2 % every corner fails.
 
-The clean tree with the same cell (the worktree, bench dd_offset by hand, one rate a run, the
-attempts at dd_offset, attempt 9a): 1.9955 % at tt, 1.5053 % at ss and 1.4971 % at ff, the
-worse of 3.2 and 4.8 GHz, all met. So the fault turns a passing row into a failing one at
-every corner, and it is a `[[fault]]` of signoff/tadlo.toml (fails = "spec:dd_offset").
+With the cell of commit db11993 (08bd134's with COX and COY, which set the hold latch's
+state at power-up; the patch applies unchanged), the same way on a copy of that commit
+(build/fault9d; `nice -n 5 tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir
+build/run/fault_C` in the copy; schematic):
+
+| Corner | Exit | sense_nominal | offset_pct | 3.2 GHz / 4.8 GHz | Runs | Wall time |
+|---|---|---|---|---|---|---|
+| tt | 0 | -1 at both rates | 10.0034 % | -9.9977 (below) / +10.0034 (above) | 40 | 285 s |
+| ss | 0 | -1 at both rates | 10.0037 % | -10.0037 (below) / +9.9954 (above) | 40 | 237 s |
+| ff | 0 | -1 at both rates | 10.0023 % | -9.9992 (below) / +10.0023 (above) | 40 | 256 s |
+
+The same figures came from the copy of 683bbfe (the cell with CPU; 213, 210 and 221 s).
+
+The clean tree with the same cell (the worktree at db11993, the attempts at dd_offset,
+attempt 9d): 1.9955 % at tt (`signoff sim signoff/tadlo.toml dd_offset --corner tt`),
+1.5053 % at ss and 1.4971 % at ff (bench dd_offset by hand), the worse of 3.2 and 4.8 GHz,
+all met. So the fault turns a passing row into a failing one at every corner, and it is a
+`[[fault]]` of signoff/tadlo.toml (fails = "spec:dd_offset"). signoff's faults check has not
+run it yet.
+
+Bench model on a patched copy of commit 683bbfe (the cell with CPU, 2 fF from HIGHB to VDD,
+in place of COX and COY; build/fault, `signoff sim signoff/tadlo.toml model --corner tt` there,
+502 s; schematic): sense_nominal = -1, dd_latency 84.9 ps (two changes), even_lock 755 and
+odd_lock 456 cycles, both rows missed (600 and 400). ss and ff were not run with this cell.
 
 ## Slips in delays and offsets: why the model's rows hardly move
 

@@ -207,7 +207,7 @@ latch 8.
 
 Offset under mismatch, bench dd_offset by hand, one rate a run (`nice -n 15 tclsh
 benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF`, F 3.2 or 4.8, at
-commit 08bd134, whose cell is this one; the bench of ef565bd; 16 seeds, 15 mV sigma on every
+commit 08bd134, whose cell is this one without COX and COY; the bench of ef565bd; 16 seeds, 15 mV sigma on every
 transistor instance of ddet, bisection to 0.25 %, trapezoidal at a 2 ps step; the row's
 figure is the worse of the two rates, its limit 2 %). offset_pct is the worst seed's bracket
 end farther from 50 %; CA and CB are the nominal cell's at INT's fall in its trial nearest

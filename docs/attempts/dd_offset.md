@@ -215,7 +215,7 @@ is convex in their draws, so the stack's draws mostly raise the current; the spr
 mirror's (MBA and MCS alone: 24.5 to 31.8 uA, 5.9 %, against 34.3 to 61.7 uA, 13.3 %, without
 the resistors).
 
-- **9a (commits 08bd134 and the next, the cell committed on this branch).** `nice -n 15
+- **9a (commits 08bd134 and the next).** `nice -n 15
   tclsh benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF` (one rate a
   run; the bench's figure for a corner is the worse of its two rates), schematic:
 
@@ -269,8 +269,8 @@ the resistors).
   (the same with `-corner ss`, build/run/a9c_ss) it stopped after 725 s, at seed 13 trial
   165 at 4.8 GHz: "HIGH is 0.427 V, not at a rail" at the run's end (3.2 GHz had given
   0.9958 %, as in 9a). CPU's load slowed HIGHB's fall, which comes before HIGH's rise.
-- **9d (commit db11993: the power-up state set on the comparator's outputs, the cell of this
-  branch).** 9a's cell with COX (0.25 fF x cfac, OX to VDD) and COY (the same, OY to VSS).
+- **9d (commit db11993: the power-up state set on the comparator's outputs, the committed
+  cell).** 9a's cell with COX (0.25 fF x cfac, OX to VDD) and COY (the same, OY to VSS).
   The supply's ramp lifts OX while the comparator fires at power-up, so HIGH comes up at 0.
   Once VDD is up the two are the same load on both outputs. In the slowest trial known (9c's
   stop, run again alone), HIGH reached 0.8 VDD 167 ps after CMP, against 165 ps without a

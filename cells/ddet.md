@@ -1,9 +1,12 @@
 # ddet: the duty detector of the odd loop
 
 Ports, in order: `CK PRE INT CMP HIGH VDD VSS` ("Tadlo: blocks, ports and benches").
-103 transistors (nmos_lvt / pmos_lvt, l=20n), four ideal capacitors scaled by {cfac} (two
-integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP), and {cwire} on
-each of its 20 driven nets. All figures here are schematic (pre-layout) figures.
+155 transistors (nmos_lvt / pmos_lvt, l=20n), seven ideal capacitors scaled by {cfac} (two
+integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, 20 fF from
+the bias node VBP to VDD, and 0.25 fF from each comparator output, OX to VDD and OY to VSS),
+two ideal resistors scaled by {rfac} (3.75 kohm and 1.5 kohm, the
+bias mirror's degeneration), and {cwire} on each of its 28 driven nets. All figures here are
+schematic (pre-layout) figures.
 
 ## What it does
 
@@ -12,26 +15,31 @@ turn ("Architecture and the contracts between blocks", the `ddet` entry and "The
 timing"):
 
 - **PRE high**: the two capacitors CA and CB are held at VSS.
-- **INT high** (exactly one CLK8 period = 8 CK periods): one shared current charges CA while
-  CK is high and CB while CK is low. At 50 % duty both end equal; above 50 %, CA ends higher.
+- **INT high** (exactly one CLK8 period = 8 CK periods): one shared, bias-defined current
+  charges CA while CK is high and CB while CK is low. At 50 % duty both end equal; above
+  50 %, CA ends higher. Outside INT the same current flows to VSS through a dump switch.
 - **CMP high**: CA and CB are moved down together by a fifth of VDD, and a PMOS-input
   StrongARM comparator compares them; a NOR latch holds the result.
   **HIGH = 1 when CA > CB, i.e. when the duty of CK is above 50 %** (the odd line must be
   shortened). HIGH changes only within about 200 ps after CMP rises (78 to 120 ps with a 5 %
   input) and holds through the
   next PRE and INT.
+- **Power-up**: HIGH comes up at 0 (with the benches' 100 ps supply ramp) and holds until the
+  first compare.
 
 ## Topology
 
 | Part | Devices | What they do |
 |---|---|---|
-| Steering drive | MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical inverters make GA = not CKD (low while CK is high) and GB = not CKB (low while CK is low) |
-| Window | MIP/MIN | INTB = not INT; the integration window is the low time of INTB |
-| Integrator | MT, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | PMOS tail MT (gate INTB) feeds node T; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
+| Steering drive | MKP/MKN, MGN/MGP, MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2 | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical NAND2s make GA = nand(CKD, INT) (low while CK and INT are high) and GB = nand(CKB, INT) (low while CK is low and INT high); the CK input drives the PMOS MAP (MBP) and the NMOS MAN (MBN) next to the output, INT the other two |
+| Window and dump | MIP/MIN, MEP1/MEP2/MEN1/MEN2, MSD | INTB = not INT; GD = nand(INTB, VDD), a NAND2 like the steering ones (MEP2 off, MEN2 on): high during INT; the dump MSD (PMOS, gate GD) takes the current from T to VSS outside INT |
+| Bias | RA, MBA1-8, MBB1-8, MBC1-8, CBP | a diode stack from VDD to VSS: the resistor RA to SA, PMOS diodes MBA (source SA, gate and drain VBP), PMOS diodes MBB (to VBM), NMOS diodes MBC (nfin=16); it sets VBP near threshold; CBP holds VBP to VDD |
+| Integrator | RS, MCS1-20, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | current source MCS1-20 (PMOS, source SS, from VDD through the resistor RS, gate VBP, a 5:1 mirror of MBA by fins) feeds node T at all times; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
 | Reset | MRA, MRB | NMOS, gate PRE: CA and CB to VSS |
 | Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
 | Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
 | Hold | ML1-ML8 | two NOR2: HIGH = nor(OX, HIGHB), HIGHB = nor(OY, HIGH); OX and OY on the PMOS next to VDD and on one NMOS of each gate |
+| Power-up | COX, COY | OX to VDD and OY to VSS, equal: at power-up the supply's ramp lifts OX, so HIGH comes up at 0 |
 
 When CA > CB, the input devices on CB conduct more, Y and then OY rise first, OY wins and
 OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH falls.
@@ -39,38 +47,115 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 ## Why this topology
 
 - **One current for both capacitors.** A separate current source per capacitor would turn its
-  threshold mismatch straight into a current, and so a duty, offset. Here MT charges both, so
-  its own mismatch cancels; only the switches differ between the two paths.
-- **The window has two edges of one signal.** Both edges of the window are edges of INTB,
-  made by one inverter from INT, so the window is one CLK8 period at any phase of CK.
+  threshold mismatch straight into a current, and so a duty, offset. Here MCS1-20 charge both,
+  so their mismatch (and the bias's) cancels; only the switches differ between the two paths.
+- **A current source, not a switch from VDD.** The earlier integrator was a PMOS switch from
+  VDD (MT, gate INTB): its current fell as the capacitors charged, and at ff at 3.2 GHz, whose
+  window is 1.5 times as long as at 4.8 GHz, CA and CB ran to 0.69 to 0.71 V of 0.735 V, the
+  difference compressed to 6.3 mV per % of duty and the cell stopped deciding ("ddet: at 3.2
+  GHz the fast corner's window charges the capacitors to the rail"). MCS works near threshold
+  and stays in saturation down to about 0.1 V across it, so the charge rises linearly to about
+  VDD - 0.15 V and is set by the bias, not by how far the capacitors have charged. Because
+  the current no longer follows node T, a steering switch's threshold no longer sets its
+  side's current ("ddet: steering switch mismatch moves the zero by about half a percent").
+- **A bias whose current is higher hot than cold.** The charge of a window is I x 8 T / C: C
+  spreads by cfac (0.8 at ff, 1.2 at ss) and 8 T by 1.5 between the ends of the input's
+  range, so a current that is the same at every corner still leaves 2.25 between ss at 4.8
+  GHz and ff at 3.2 GHz, and a current set by a resistor (1 / rfac, rfac moving with cfac)
+  makes that 4 or more. Near threshold the hot corner's lower thresholds outweigh the fast
+  corner's process: a DC sweep of stacks of diode-connected devices from VDD to VSS (a scratch
+  deck, not kept; current of a one-fin PMOS mirror at a drain of 0.35 V) gave, per output fin,
+  0.85 uA at tt, 1.21 uA at ss and 1.12 uA at ff for PMOS, PMOS, NMOS (nfin 1, 1, 8), against
+  9.8, 7.2 and 15.3 uA for PMOS, NMOS (ff/ss 2.1) and 1.64, 2.04 and 2.35 uA for PMOS, NMOS,
+  NMOS. With C and the window that is a spread of 2.5 from the least charge (tt, 4.8 GHz) to
+  the most (ff, 3.2 GHz), against 4.5 from ss at 4.8 GHz to ff at 3.2 GHz before; 1.5 of it is
+  the window's, which no fixed current removes. The stack is a replica of the integrator's
+  device: VBP is the gate of a PMOS from VDD, as MCS's is.
+- **A degenerated mirror, so that the seeds' current spreads less.** Near threshold a
+  threshold shift moves a device's current by about 3 % a mV, so the mirror from MBA to MCS
+  turned the seeds' draws (15 mV an instance, averaged over 8 and 20 instances) into about a
+  fifth more or less current, and at ff at 3.2 GHz the seeds with the most current charged
+  CA and CB to 0.67 V, where the comparator did not decide within the bench's run ("ddet: at
+  ff at 3.2 GHz the comparator did not decide within the bench's run"). The resistors RS
+  (under MCS) and RA (under MBA) are ideal and draw no mismatch; with about 50 mV across RS,
+  a threshold draw moves the current by about a third as much. RA is 2.5 times RS, against
+  the mirror's 5:1 of fins, so it drops less than RS (at tt by the scratch operating point
+  below: 35 mV at the stack's 9.2 uA against 49 mV at the source's 32.8 uA) and the mirror
+  gives 3.6 times the stack's current rather than 5; the fins were doubled (bias and source)
+  to bring the current back to about that of the cell without the resistors. A DC operating point of
+  the bias and source alone over the 16 seeds (a scratch deck, not kept, drain at 0.35 V, the
+  draws of tadlo.mismatch): at ff the current spread from 35.4 to 61.9 uA (13.8 % sigma)
+  without the resistors and from 37.5 to 48.2 uA (6.3 %) with them; at tt 27.3 to 46.2 uA
+  against 30.1 to 38.4 uA. The cost is headroom: MCS's source sits about 50 mV below VDD, so
+  the highest seeds at ff at 3.2 GHz are compressed near the end of the window, which also
+  keeps their inputs in the comparator's range. Over the seeds the mean current is a few
+  percent above the nominal cell's (near threshold the current of parallel instances is
+  convex in their draws).
+- **The current never stops, and is steered off outside the window.** A first version kept a
+  window switch (MT, gate INTB) between VDD and the current source: node T, held near VSS
+  through PRE, then had to charge to a switch's threshold from the source's 30 uA at each
+  window's start, which took about 40 ps of charge from whichever capacitor CK selected then,
+  1.1 % of duty at 4.8 GHz ("ddet: a window switch above the integrator's current source lost
+  the window's start"). Now MCS always conducts: during INT into CA or CB, outside it through
+  the dump MSD, a PMOS of a side's eight fins with its drain at VSS, so T stays at the level
+  that a side's switches set when they pass the current into a capacitor at VSS, which is
+  where the window starts. The steering gates are NAND2s of CK and INT, so both switches are
+  off outside INT (CA and CB hold through the compare) and on in turn during it; GD, from a
+  third NAND2 of the same size on INTB, turns the dump off during INT.
+- **The window's edges.** The window opens when a steering gate falls with INT and closes
+  when it rises with INT's fall, both through the same NAND2s; the dump turns off one
+  inverter later than the steering gate opens (a short overlap, in which the current splits)
+  and on one inverter later than it closes (a short gap, whose charge stays on T). What is
+  left is a fraction of an inverter delay at each end, against the window's 1.67 to 2.5 ns.
 - **Steering drive.** The switches do not hand the current over at the crossing of their
   gates: each turns off when its gate rises through a level set by T, and the charge of the
   short gap goes to the other side. So each interval is bounded by a rising edge of GA and a
-  rising edge of GB. Both come from identical inverters with identical loads, fed by a
+  rising edge of GB. Both come from identical NAND2s with identical loads (the rising edge
+  through the CK input's PMOS alone, the INT input's PMOS being off during INT), fed by a
   complementary pair of matched delay (inverter and transmission gate), so that level
   cancels and the shape of the CK edges matters little ("ddet: steering switches driven by CK
-  and an inverter read the duty wrongly").
+  and an inverter read the duty wrongly"). The load on CK is that of the earlier cell: CKD and
+  CKB each drive one PMOS and one NMOS gate, as the inverters' inputs did.
 - **PMOS inputs, and both inputs moved down at the compare.** The charge of one window
-  spreads by about three times between ss and ff: at 4.8 GHz and 50 % duty CA and CB end a
-  window near 0.20 V at ss, 0.36 V at tt and 0.59 V at ff. NMOS inputs are below threshold at
+  spreads by about 2.3 times over the corners and rates: at 50 % duty CA and CB end a window
+  near 0.23 V at tt at 4.8 GHz and 0.53 V at ff at 3.2 GHz. NMOS inputs are below threshold at
   ss (the previous comparator took 164 ps to decide a 49 mV input there, and one seed did
   not decide at all: "ddet: the NMOS-input comparator did not decide at the slow corner");
   PMOS inputs alone are below threshold at ff (with VDD 0.735 V and inputs at 0.58 V, a
-  version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each
-  capacitor (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls
-  to VSS when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about
-  0.07 V at ss and 0.44 V at ff, where the PMOS inputs are on at every corner. Their
+  version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each capacitor
+  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls to VSS
+  when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
+  at tt at 4.8 GHz and 0.39 V at ff at 3.2 GHz (0.44 V for the seed with the most current),
+  where the PMOS inputs are on. A shift of 0.15 VDD kept tt's inputs higher but left ff's so
+  far off that a seed did not decide within the bench's run ("ddet: at ff at 3.2 GHz the
+  comparator did not decide within the bench's run"); the inputs and the PMOS cross pair have
+  two fins an instance for the same reason. Their
   difference is kept: the two capacitors and their shift capacitors are equal and ideal, and
   one node moves both. BP is VDD while the capacitors integrate, so the integrator sees 120 fF
-  to a quiet node as before.
+  to a quiet node.
 - **The compare starts only after the window.** The tail is two PMOS in series: MS1, whose
   gate INTD is INT's complement through one more inverter (so it turns on only once INTB has
-  risen and MT is off), and MS0 on BP (so it turns on only as the shift has begun). A
-  comparator fired by CMP alone decided while MT still charged CB (the previous version's CB
-  gained 1.7 mV after CMP rose, about 0.2 % of duty).
+  risen and the steering switches are off), and MS0 on BP (so it turns on only as the shift has begun). A
+  comparator fired by CMP alone decided while the integrator still charged CB (an earlier
+  version's CB gained 1.7 mV after CMP rose, about 0.2 % of duty).
 - **Resets, not equalisers.** While BP is high, MQX, MQY, MQO and MQP hold X, Y, OX and OY
   at VSS, so nothing is carried from one compare to the next and nothing floats; the NOR latch
   holds its state while both OX and OY are low.
+- **A defined state at power-up.** Without COX and COY the latch came up in whatever state
+  a race gave. As the supply ramps, BP lags it (MCP charges the 48 fF of shift capacitors),
+  so the comparator's tail is on for a moment and it fires with CA = CB. In a scratch deck of
+  the cell alone through the benches' 100 ps ramp, 10, 8 and 11 of 17 copies (the nominal
+  cell and seeds 1 to 16) came up with HIGH = 1 at tt, ss and ff, the nominal one among them
+  at each corner. Inside the top at ss the latch came up at 1, and every compare of the
+  calibration's staircase at ss kept it there, since that staircase has no window below the
+  threshold. Bench model's and bench loop's calibrations then stopped, with no change of
+  DD_HIGH to measure its latency by ("ddet: HIGH came up at 1, and the calibration's
+  staircase at ss never changed it"). COX (OX to VDD) and COY (OY to VSS) act where the race
+  is decided: the ramp lifts OX and not OY, so OX wins and HIGH comes up at 0. Once VDD is
+  up, each is a capacitor to a quiet supply, the same load on both outputs, so the compares
+  are not tilted; bench dd_offset's decisions are those of the cell without them (below). A
+  capacitor on the latch instead (2 fF from HIGHB to VDD) also set the state, but it slowed
+  HIGH's rise by more than 30 ps at ss, and a seed did not decide within bench dd_offset's run.
 - **Latch loads that do not depend on the held state.** OX and OY each drive one NMOS and the
   PMOS next to VDD of their NOR gate, whatever the state held ("ddet: the hold latch loaded
   the comparator outputs unequally").
@@ -78,106 +163,135 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   every transistor instance draws its own 15 mV threshold, whatever its nfin, so a threshold
   is averaged only over parallel instances. The devices that set the offset are therefore
   made of nfin=1 instances: the steering switches (8 a side), the comparator's inputs (16 a
-  side) and its cross pairs (8 PMOS and 4 NMOS a side).
+  side) and its cross pairs (8 PMOS and 4 NMOS a side); the bias's diodes (8 instances each)
+  and the current source (20 instances), whose shifts move the current by seed and with it
+  how far the capacitors charge (the resistors RA and RS reduce that).
 
 ## Sizes and why
 
 | Device | nfin | Reason |
 |---|---|---|
-| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side: the window's charge at ff stays below the rail (0.59 V at 0.735 V), while ss keeps 8.2 mV of difference per % of duty (cell bench) |
-| CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.59 V to 0.44 V (PMOS inputs on) and keeps ss above about 0.05 V (the reset NMOS's junctions are not forward biased) |
-| MT | 2 | One shared tail for both capacitors |
-| MSA1-8, MSB1-8 | 1 each | The conducting switch sets node T, so its threshold sets MT's current; eight instances average that threshold, and their 8 fins keep the drop above T small |
+| CA1, CB1 | 96 fF x cfac | With CA2/CB2, 120 fF a side, as before, so the switches, comparator and reset keep their sizes; the current is sized to it |
+| CA2, CB2 | 24 fF x cfac | A fifth of each side: a shift of VDD/5 brings ff's 0.53 V at 3.2 GHz to about 0.39 V (PMOS inputs on) and keeps tt at 4.8 GHz at about 0.09 V (the reset NMOS's junctions are not forward biased) |
+| RS | 1.5 kohm x rfac | About 50 mV at the source's current (33 uA at tt, 41 uA at ff by the scratch operating point): the mirror's sensitivity to the draws falls to about a third, which leaves the source about 0.1 V to stay saturated with T up to about 0.58 V at ff (an estimate from VDD 0.735 V) |
+| RA | 3.75 kohm x rfac | The reference side's degeneration, 2.5 times RS (35 mV at the stack's 9.2 uA at tt, by the scratch operating point); the current at tt then stays near the earlier cell's with twice the fins |
+| MCS1-20 | 4 each | 80 fins from a 5:1 mirror of MBA's 16: about 41 uA at ff and 33 uA at tt by the scratch operating point, so that the window at 3.2 GHz at ff ends near 0.50 V (0.57 V on CA at 60 % duty) and tt at 4.8 GHz near 0.22 V; 20 instances average the source's thresholds, which move the current (not the offset) by seed; the resistors with the earlier fins gave 26.1 uA at tt (RS 1 kohm, RA 5 kohm, the scratch operating point), hence the doubled fins |
+| MBA1-8, MBB1-8 | 2 each | Two PMOS diodes in series take the larger part of VDD, which puts MBA near threshold, where the current is higher hot than cold; 8 instances each average the thresholds that set VBP; two fins an instance (and MBC's 16) keep the stack's current density as before at twice the current |
+| MBC1-8 | 16 each | The NMOS diode of the stack: 128 fins against the PMOS's 16 a level, as before 8 to 1 |
+| CBP | 20 fF x cfac | VBP to VDD: holds the bias against what the source's gate couples from T and VDD; about 0.2 ns with the diodes' resistance |
+| MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
+| MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MKP/MKN, MGN/MGP, MAP/MAN, MBP/MBN | 2/2, 1/1, 1/1, 1/1 | Matched delays of CKB and CKD into identical inverters |
-| MIP/MIN | 2/2 | Drives MT with equal edges |
-| MCP/MCN | 32/32 | BP drives the 48 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
+| MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; CK's load is these four gates, as before |
+| MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2, MEP1/MEP2/MEN1/MEN2 | 1 each | Three identical NAND2s: the two steering gates, and GD for the dump, so that its edges follow the steering gates' (MEP2's gate at VDD, MEN2's at VDD) |
+| MIP/MIN | 2/2 | INTB for GD's NAND2 and for MS1's inverter |
+| MCP/MCN | 32/32 | BP drives the 36 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
 | MDP/MDN | 1/1 | Drives only MS1's gate |
-| MS1, MS0 | 8, 8 | Tail in two series devices against 16 input fins a side |
-| MIA1-16, MIB1-16 | 1 each | The input pair's offset falls with the square root of the number of instances: 16 a side |
-| MPX1-8/MPY1-8 | 1 each | In series with the inputs, this pair decides much of the compare when the inputs are strongly on (ss after the shift); 8 instances a side average its thresholds |
+| MS1, MS0 | 16, 16 | Tail in two series devices against 32 input fins a side |
+| MIA1-16, MIB1-16 | 2 each | The input pair's offset falls with the square root of the number of instances: 16 a side; two fins an instance double the drive, for a decision within about 130 ps at ff at 3.2 GHz, where the inputs sit about 0.3 V below VDD (one fin took about 200 ps for the seed with the most current) |
+| MPX1-8/MPY1-8 | 2 each | In series with the inputs, this pair decides much of the compare when the inputs are strongly on (ss after the shift); 8 instances a side average its thresholds; two fins, as the inputs |
 | MNX1-4/MNY1-4 | 1 each | Regenerates once the outputs pass its threshold; 4 instances a side |
 | MQX, MQY, MQO, MQP | 1 | Resets of the comparator's inner nodes and outputs |
 | ML1, ML2, ML5, ML6 | 3 | The NOR's series PMOS: HIGH rises through two of them into the controller's input gate; with 2 fins it took about 50 ps at ss |
 | ML3, ML4, ML7, ML8 | 1 | NOR pull-downs |
+| COX, COY | 0.25 fF x cfac | OX to VDD, OY to VSS: HIGH = 0 at power-up. In the scratch deck (17 copies at each corner, CK held low or high, the 100 ps ramp), 0.05 fF x cfac left 1 to 3 of 17 at 1 at each corner and 0.1 fF x cfac none, so 0.25 leaves a margin of 2.5. The load on OX and OY is small: in the slowest trial known at ss (seed 13 at 4.8 GHz, CA - CB 3 mV), HIGH reached 0.8 VDD 167 ps after CMP against 165 ps without them. With ramps of 1 and 10 ns some copies come up at 1 (below) |
 
 ## Transistor count
 
-103: steering drive 8, window 2, integrator 17, reset 2, compare phase 4, comparator 62
-(tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4), latch 8.
+155: steering drive 12 (CK's inverter and gate 4, two NAND2 8), window and dump 7 (INTB's
+inverter 2, GD's NAND2 4, MSD), bias 24, integrator 36 (source 20, switches 16), reset 2,
+compare phase 4, comparator 62 (tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4),
+latch 8.
 
 ## Measured figures (schematic)
 
-Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C`,
-run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C, copies in
-build/run/dd_offset_so_C; 16 seeds, 15 mV sigma on every transistor instance of ddet,
-bisection to 0.25 %, trapezoidal at a 2 ps step; the row's limit is 2 %). offset_pct is the
-worst seed's bracket end farther from 50 %:
+Offset under mismatch, bench dd_offset by hand, one rate a run (`nice -n 15 tclsh
+benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF`, F 3.2 or 4.8, at
+commit 08bd134, whose cell is this one without COX and COY; the bench of ef565bd; 16 seeds, 15 mV sigma on every
+transistor instance of ddet, bisection to 0.25 %, trapezoidal at a 2 ps step; the row's
+figure is the worse of the two rates, its limit 2 %). offset_pct is the worst seed's bracket
+end farther from 50 %; CA and CB are the nominal cell's at INT's fall in its trial nearest
+the flip, the gain its CA - CB per % of duty within 2 % of the flip:
 
-| Corner | offset_pct | Worst seed (midpoint) | Nominal cell | Resolution |
-|---|---|---|---|---|
-| tt | 0.997 % | seed 8 (-0.872 %) | -0.122 % | 0.251 % |
-| ss | 1.495 % | seed 4 (+1.370 %) | +0.370 % | 0.250 % |
-| ff | 0.998 % | seed 8 (-0.873 %) | -0.120 % | 0.256 % |
-
-At 3.2 GHz and 4.8 GHz with the bench as it now runs (both frequencies, the worse as the
-figure; `tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir build/run/dd_orig_C` at commit
-9526415, the cell of the table above; CA and CB are the nominal cell's at INT's fall in its
-trial nearest the flip, the gain its CA - CB per % of duty within 2 % of the flip):
-
-| Corner, rate | offset_pct | Worst seed (midpoint) | Nominal cell | CA / CB | Gain |
+| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
 |---|---|---|---|---|---|
-| tt, 3.2 GHz | 0.9977 % | seed 8 (-0.8727 %) | -0.1229 % | 0.512 / 0.510 V | 14.57 mV per % |
-| tt, 4.8 GHz | 0.9970 % | seed 8 (-0.8718 %) | -0.1216 % | 0.364 / 0.359 V | 13.77 mV per % |
-| ss, 3.2 GHz | 1.0032 % | seed 8 (-0.8784 %) | +0.1213 % | 0.301 / 0.299 V | 11.59 mV per % |
-| ss, 4.8 GHz | 1.4947 % | seed 4 (+1.3698 %) | +0.3695 % | 0.202 / 0.197 V | 8.24 mV per % |
-| ff, 3.2 GHz | none: the nominal cell decided 0 at CK duty 60 % (CA 0.714 V, CB 0.642 V), the bench stops on its sense | | | | |
+| tt, 3.2 GHz | 1.2520 % | seed 14, +1.1270 % | +0.1271 % | 0.333 / 0.330 V | 11.85 mV per % |
+| tt, 4.8 GHz | 1.9955 % | seed 8, -1.8708 % | -0.3721 % | 0.221 / 0.221 V | 9.30 mV per % |
+| ss, 3.2 GHz | 0.9958 % | seed 14, +0.8709 % | +0.1212 % | 0.357 / 0.357 V | 12.97 mV per % |
+| ss, 4.8 GHz | 1.5053 % | seed 8, -1.3802 % | -0.1307 % | 0.240 / 0.237 V | 9.95 mV per % |
+| ff, 3.2 GHz | 1.0005 % | seed 14, +0.8721 % | +0.1259 % | 0.503 / 0.501 V | 14.23 mV per % |
+| ff, 4.8 GHz | 1.4971 % | seed 8, -1.3726 % | -0.3732 % | 0.340 / 0.341 V | 12.88 mV per % |
 
-tt 181 runs in 653 s, ss 166 runs in 614 s of wall time at one job, with other runs loading
-the machine. At ff the bench under signoff (`signoff sim signoff/tadlo.toml dd_offset
---corner ff`, commit cccf289) stopped within a minute on the sense at 3.2 GHz.
+The row is met at every corner: tt 1.9955 % (by 0.005 %, at 4.8 GHz), ss 1.5053 %, ff 1.4971
+%. 84 to 94 runs a rate, about 7 to 8 minutes each at one job. At ff at 3.2 GHz the seeds' CA
+and CB at INT's fall (mean over each seed's trials) range from 0.465 V (seed 8) to 0.584 V
+(seed 3), the nominal cell 0.502 V, and in the slowest run HIGH stayed within 10 % of a rail
+from 139 ps after CMP's crossing on (seed 3), against the run's 220 ps. These are the
+bench's own figures by hand.
 
-Cell bench `benches/cells/ddet_tb.sp` (`tclsh scripts/run_deck.tcl -kit -corner C -dir
-build/run/ddet_tb_C benches/cells/ddet_tb.sp`; four copies, two compares each, 1 ps step):
+With COX and COY (commit db11993, the cell on this page) the bench gave the same figures to the
+fourth digit: 1.9955 % at tt (`signoff sim signoff/tadlo.toml dd_offset --corner tt`),
+1.5053 % at ss (`tclsh benches/dd_offset.tcl -corner ss -jobs 2 -dir build/run/a9d_ss`) and
+1.4971 % at ff (the same with `-corner ff -jobs 1`, build/run/a9d_ff). Bench model ran to its
+end at ss and tt with this cell (`signoff sim signoff/tadlo.toml model --corner C`; at ss
+even_lock 227 and odd_lock 264 cycles, dd_latency 122.1 ps from HIGH's one change in the
+staircase; at tt 371, 264 and 74.9 ps). The attempts at dd_offset, attempt 9d, list every run with its
+folder and wall time.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| CA - CB 5 ps before INT's source edge falls, per % of duty | 13.8 mV | 8.2 mV | 14.0 mV |
-| Decisions at source duty 49 % and 51 % (CK 48.43/50.44 % at tt, 48.09/50.09 % at ss, 48.58/50.58 % at ff), both compares | 0 and 1 | 0 and 0 (the nominal flip at ss is at 50.37 %) | 48.58/50.58 %EC |
-| HIGH held through the next PRE and INT | yes | yes | yes |
-| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | yes, both |
-| CMP at VDD/2 to HIGH at VDD/2 (falling, rising; 5 % of duty input) | 78 ps, 85 ps | 109 ps, 120 ps | 94 ps, 101 ps |
-| Power of one detector, over one PRE, INT, CMP sequence at 4.8 GHz | 20.9 uW | 16.2 uW | 25.8 uW |
+The versions of this integrator on the way, with their figures at every corner and rate,
+are the attempts at dd_offset, attempts 8 and 9 (the cell of commit 9fb7fef, without the
+resistors, gave 1.7461 % at tt and 1.2551 % at ss and stopped at ff at 3.2 GHz, seeds with
+the most current not deciding within the bench's run; that of 537ef41 met the row at ss and
+ff and gave 2.2457 % at tt at 4.8 GHz). The cell before them (a switch from VDD as the
+integrator, 103 transistors) gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff
+at 3.2 GHz.
 
-The same deck at 3.2 GHz (its `per` and the sources' `pp` set to 312.5 ps, a copy run by
-`tclsh scripts/run_deck.tcl -kit -corner C -dir DIR COPY` with DIR and COPY under build/, at
-commit cccf289; one CLK8 period = 2.5 ns):
+Cell bench `benches/cells/ddet_tb.sp` at tt (`nice -n 15 tclsh scripts/run_deck.tcl -kit
+-corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 25169d3, the cell of
+08bd134; four copies, two compares each, 4.8 GHz, 1 ps step): CA - CB 5 ps before INT's
+source edge falls -8.82 mV at CK duty 48.43 % and +9.67 mV at 50.44 %, 9.23 mV per % (9.55
+without the resistors, 13.8 with the switch from VDD); decisions 0 and 1 at both compares;
+HIGH held through the next PRE and INT; both toggles at the second compare (55 to 45 %, 45
+to 55 %); CMP at VDD/2 to HIGH at VDD/2 72.0 ps falling and 78.7 ps rising; power of one
+detector over one PRE, INT, CMP sequence 37.3 uW (36.1 uW without the resistors, 20.9 uW
+with the switch from VDD: the current and the bias flow at all times). ss, ff and the 3.2
+GHz copy of the deck were not run for this version.
 
-| Figure, 3.2 GHz | tt | ss | ff |
-|---|---|---|---|
-| CA, CB at the end of the first window, d49 and d51 | 0.503 to 0.518 V | not printed | 0.685 to 0.695 V (VDD 0.735 V) |
-| CA - CB per % of duty | 14.6 mV | 11.6 mV | 6.3 mV |
-| Decisions at source duty 49 % and 51 %, both compares | 0 and 1 | 0 and 1 | 0 and 1 |
-| Toggle at the second compare (55 to 45 %, 45 to 55 %) | yes, both | yes, both | no: HIGH stayed 1 at 45 % after 55 % (0.714 V), and stayed 0 at 55 % after 45 % |
-| CMP to HIGH (falling, rising) | 100 ps, 108 ps | 110 ps, 120 ps | none (no toggle) |
-| Power of one detector | 17.4 uW | 13.4 uW | 19.5 uW |
+The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
+CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
+`benches/cells/xor_tb.sp` at tt (every lane's CKOUT carries a ddet held in PRE), run by
+`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/xor_tb_tt benches/cells/xor_tb.sp`
+at 9fb7fef and the same in a copy of commit 1fc67d4 (the 103-transistor cell) under
+build/xorold: CKOUT's edges 10.392 / 10.228 ps (rise / fall) against 10.394 / 10.237 ps, the B
+arcs 0.004 ps shorter, the A arcs and the replica's unchanged to 0.0001 ps, duty_pct 50.5301
+against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not grow.
 
 ## Limits and open points
 
-- The closed loop (bench loop) has not been run with this version.
+- Bench loop has not been run with this version. Its closed deck's start-up was run to
+  2.5 ns at ss and ff (the attempts at dd_offset, attempt 9d), and bench model's calibration
+  (the staircase of the whole top) ran at tt and ss.
+- **The power-up state holds for fast supply ramps only.** COX and COY set HIGH = 0 for every
+  copy at every corner with the benches' 100 ps ramp. With a 1 ns ramp 4 of 17 copies came up
+  at 1 at ff, and with a 10 ns ramp 2, 2 and 6 at tt, ss and ff. A supply that rises over
+  microseconds would need a power-on reset, and none is built. The controller reads HIGH only
+  after many compares, so this matters to the staircase's latency reading, not to the loop.
+- **The margin at tt at 4.8 GHz is small.** The row is met there by 0.005 % (1.9955 %, seed 8;
+  the current there is 4 % below the cell without the resistors, and the inputs sit at about
+  0.08 V after the shift; in the cell of attempt 8b, at a lower common mode, most of seed 8's
+  offset there was its comparator's, by a run with one group of devices mismatched at a
+  time; not run for this cell). More current at tt would raise the gain and the common mode there, but also
+  the window charge of the seeds with the most current at ff at 3.2 GHz (0.584 V now), where
+  the comparator slows above about 0.6 V. What is left to try: a comparator whose
+  regeneration does not go through its inputs (a double-tail latch), which would decide at a
+  higher common mode and let the current rise.
+- The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
+  no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
+  source's spread by seed.
 - The detector is read at one phase of CK against the controls in dd_offset; the phase
-  dependence of the integrator (the charge left on node T when the window ends goes to
-  whichever capacitor is selected then) enters the nominal offset and was not measured
-  at other phases for this version.
-- **At 3.2 GHz at ff the detector does not decide.** The window is 8 input periods, 1.5
-  times as long at 3.2 GHz as at 4.8 GHz; at ff the integrator (a PMOS switch from VDD, not a
-  current source) takes CA and CB to 0.69 to 0.71 V (VDD 0.735 V), CA - CB falls to 6.3 mV
-  per % of duty, and after the shift the PMOS inputs hardly conduct: bench dd_offset at ff
-  stops on the nominal cell's sense at 3.2 GHz, and the cell bench at 3.2 GHz misses a toggle
-  ("ddet: at 3.2 GHz the fast corner's window charges the capacitors to the rail"). At tt at
-  3.2 GHz: 0.50 to 0.52 V and 14.6 mV per %. Capacitors 1.5 times as large decide at ff at
-  both frequencies with the nominal cell but take the gain at ss at 4.8 GHz from 8.2 to 5.6
-  mV per %; a third of each capacitor on the shift node decides at ff at 3.2 GHz but misses
-  the row there (2.0007 %) and takes ss at 4.8 GHz to 1.9947 % (the attempts at dd_offset,
-  attempts 6 and 7). Open: the charge spreads 4.5 times between ss at 4.8 GHz and ff at
-  3.2 GHz, more than one capacitor and one shift serve.
+  dependence of the window's edges (a fraction of an inverter delay at each end) enters the
+  nominal offset and was not measured at other phases for this version.
+- The integrating current flows at all times (into the dump outside INT), and so does the
+  bias's: by the scratch operating point, 32.8 uA at tt and 40.8 uA at ff through MCS and
+  9.2 uA at tt through the stack, about 29 uW of the 37.3 uW that the cell bench gives at tt
+  (20.9 uW for the cell with the switch from VDD).

@@ -222,57 +222,54 @@ own 0.1 ohm, of the order of a block's share of a real supply network's resistan
 current is read from the resistor's drop; no ideal source sits in series with a block's
 supply (the closed deck built that way stopped at start-up: failure note "Bench loop: the
 closed run with a supply source a block group stopped at start-up"; this deck ran through).
-Run folder build/run/powerblocks_tt/run, simulated on commit bd620f8 (cells/ as at
-e03cc47), measured by tadlo.blockpower on commit 43258e7.
+Run folder build/run/powerblocks_tt/run of a clone of commit 10b5e11 (the duty detector's
+bias-current cell), simulated and measured there.
 
-- **Sum against the whole top.** The blocks' sum, 0.42601 mW, meets the same deck's VDDA
-  source, 0.42601 mW, to -1.1e-7 % (the record's tolerance: 0.1 %; a device left on VDDA
+- **Sum against the whole top.** The blocks' sum, 0.44499 mW, meets the same deck's VDDA
+  source, 0.44499 mW, to -1.1e-7 % (the record's tolerance: 0.1 %; a device left on VDDA
   directly or a block read twice would move it by that block's share).
 - **The resistors.** The largest drop at any time point of the window is 111 uV (obuf's),
-  0.016 % of VDD; the mean drops are 0.4 to 18 uV (the lines'), at most
-  0.0026 % of VDD; the resistors' own loss, which the blocks' figures include, is 2.0e-5 mW
-  (0.0047 % of the total): both negligible against the table's four decimals. By hand, the record's deck with the top on VDDA directly (no resistors, the
-  split copy of the top and its wrdata of the block nodes taken out of a copy of the deck of
-  commit bd620f8; run folder build/run/pb_onesupply, 581 s of analysis) reads 0.42603 mW
-  over the same window: the resistors move the whole top's power by -0.00002 mW
-  (-0.005 %).
+  0.016 % of VDD; the mean drops are 0.4 to 18 uV (the lines'); the resistors' own loss,
+  which the blocks' figures include, is 2.0e-5 mW (0.0046 % of the total): both negligible
+  against the table's four decimals.
 - **Settled and locked.** Each of the window's three duty sequences (32 input cycles each,
-  from the 40th input cycle) reads 0.42601, 0.42600 and 0.42602 mW. The positions 78 / 137
-  were read from a run of the same deck at 74 / 139 (where the closed loop of the clean-clone
-  CI run of 5e10bfa dithered), as bench line finds lock positions (tadlo.lineskew: FB's
-  offset from the input and CKOUT's high time, 1.73 ps a step); at 78 / 137 FB lies +0.32 ps
-  from the input's rising crossing and CKOUT is high 50.28 % of the period, so the run's own
-  lock positions are 78 / 136 (the record requires two steps at most).
-- **Against the closed loop.** Bench loop's row power at tt, the closed loop in its window
-  with the controller's codes dithering, was 0.4253 mW in the clean-clone CI run of 5e10bfa
-  (its cells differ from these in div2 alone: div2's reset came after it); here 0.4260 mW.
-  The same deck at 74 / 139 read 0.4268 mW and at 77 / 143 0.4246 mW (run folders
-  build/run/powerblocks_tt_74_139 and build/run/powerblocks_tt_77_143, the deck of commit
-  b1598e3, measured on commit a2585d0 with `-measure-only 1`; both fail the record's lock
-  check, 74 / 139 by 4 steps on the even line and 77 / 143 by 6 on the odd): codes a few
-  steps from lock move the total by about 0.5 %, mostly in the lines.
-- **Cost.** One ngspice run of 136 input cycles (28.4 ns) on one core: 656 s of analysis
-  and 657 s of wall time for the run at 78 / 137 at a load average of about 6 on 8 cores
-  (885 and 905 s for the two others beside each other), plus about 20 s for `make deps
-  netlist logic`.
+  from the 40th input cycle) reads 0.44499 mW. At 78 / 137 FB lies +0.32 ps from the input's
+  rising crossing and CKOUT is high 50.28 % of the period, so the run's own lock positions
+  are 78 / 136 (the record requires two steps at most).
+- **Cost.** One ngspice run of 136 input cycles (28.4 ns) on one core: 1,100 s of analysis
+  at a load average of about 10 on 8 cores (a clean-clone CI run beside it), plus about 20 s
+  for `make deps netlist logic`.
+
+The same record on commit bd620f8, with the duty detector's earlier gated-switch cell (run
+folder build/run/powerblocks_tt/run, measured on commit 43258e7), read 0.42601 mW in all,
+ddet 0.0165 mW, the other blocks as in the table within 0.0001 mW. On that commit, by hand:
+the deck with the top on VDDA directly (no resistors; run folder build/run/pb_onesupply, 581
+s of analysis) read 0.42603 mW over the same window, so the resistors move the whole top's
+power by -0.005 %; the same deck at 74 / 139 read 0.4268 mW and at 77 / 143 0.4246 mW (run
+folders build/run/powerblocks_tt_74_139 and build/run/powerblocks_tt_77_143, the deck of
+commit b1598e3, measured on commit a2585d0 with `-measure-only 1`; both fail the record's
+lock check, by 4 steps on the even line and by 6 on the odd): codes a few steps from lock
+move the total by about 0.5 %, mostly in the lines. Bench loop's row power at tt, the closed
+loop in its window with the controller's codes dithering, was 0.4253 mW in the clean-clone
+CI run of 5e10bfa (the earlier duty detector).
 
 <!-- powerblocks:begin -->
-Generated by `python3 -m tadlo.blockpower` (benches/powerblocks.tcl, `make powerblocks CORNER=tt`) from the run in build/run/powerblocks_tt/run, commit bd620f8, measured on commit 43258e7 (schematic, pre-layout): the analog top at tt, 4.8 GHz, 20 % input duty, fixed codes 78 / 137 (recorded lock positions at tt), 50 steps an input cycle (gear), mean over 96 input cycles (3 duty sequences) from 8.333 ns; each block fed from VDDA through 0.1 ohm.
+Generated by `python3 -m tadlo.blockpower` (benches/powerblocks.tcl, `make powerblocks CORNER=tt`) from the run in build/run/powerblocks_tt/run, commit 10b5e11 (schematic, pre-layout): the analog top at tt, 4.8 GHz, 20 % input duty, fixed codes 78 / 137 (recorded lock positions at tt), 50 steps an input cycle (gear), mean over 96 input cycles (3 duty sequences) from 8.333 ns; each block fed from VDDA through 0.1 ohm.
 
 | Block | Power, mW | Share of the top | Peak drop on its 0.1 ohm, uV |
 |---|---|---|---|
-| rcv | 0.0073 | 1.7 % | 8.5 |
-| div2 | 0.0183 | 4.3 % | 12.5 |
+| rcv | 0.0073 | 1.6 % | 8.5 |
+| div2 | 0.0183 | 4.1 % | 12.5 |
 | div4 | 0.0036 | 0.8 % | 4.3 |
-| line_e | 0.1272 | 29.8 % | 47.2 |
-| line_o | 0.1281 | 30.1 % | 44.2 |
-| xor | 0.0045 | 1.1 % | 5.0 |
-| obuf | 0.0769 | 18.0 % | 111.4 |
-| replica | 0.0406 | 9.5 % | 111.3 |
+| line_e | 0.1272 | 28.6 % | 47.2 |
+| line_o | 0.1281 | 28.8 % | 44.2 |
+| xor | 0.0045 | 1.0 % | 5.0 |
+| obuf | 0.0768 | 17.3 % | 111.4 |
+| replica | 0.0406 | 9.1 % | 111.3 |
 | bbpd | 0.0031 | 0.7 % | 5.3 |
-| ddet | 0.0165 | 3.9 % | 92.2 |
-| sum of the blocks | 0.4260 | 100.00 % | |
-| whole top (VDDA's own source) | 0.4260 | 100 % | |
+| ddet | 0.0356 | 8.0 % | 94.5 |
+| sum of the blocks | 0.4450 | 100.00 % | |
+| whole top (VDDA's own source) | 0.4450 | 100 % | |
 <!-- powerblocks:end -->
 
 Bench loop's own closed run has one supply for the analog top, and prints no power by

@@ -293,3 +293,18 @@ the resistors).
   cell); a start-up deck needs only plausible codes. With 9c's cell the same decks had
   reached 2.5 ns as well (51.5 s at ss, 57.4 s at ff). Bench loop itself (its calibration,
   the lock staircase and the closed run) was not run with this cell.
+
+**9d in the closed loop (the clean-clone `.ci/run` of commit 10b5e11, bench loop under
+`signoff run`, run folders build/signoff/tadlo/spec/loop/C of that clone; schematic).** Every
+corner locked (LOCK at the 32nd / 32nd / 36th CLK8 edge at tt / ss / ff, two edges inside
+the bench's LOCK_CYCLES of 38 at ff), with duty 51.64 / 50.69 / 50.38 %, phase error 2.13 /
+2.82 / 1.59 ps, jitter p-p 4.89 / 7.45 / 5.34 ps and power 0.445 / 0.414 / 0.513 mW: the
+rows are met. With the gated-switch cell (the clean-clone run of e03cc47) the same runs
+read 49.81 / 50.70 / 49.64 % and locked at the 28th / 32nd / 28th edge. Bench dd_offset
+puts the nominal cell's threshold at -0.37 / -0.13 / -0.37 % of CK duty (its own obuf into
+20 fF) at tt / ss / ff, so in the loop at tt the detector holds CKOUT 2.0 points above
+where the bench puts its threshold (0.3 to 0.4 points with the gated-switch cell): the
+stretch row duty_stretch (48.5 to 51.5 %, gates nothing) reads 51.64 % there. The cause is
+not measured: the INT window as the controller drives it (its kit inverters and CLK8's
+clock-to-output) is not the bench's, and a current-steering integrator turns any difference
+between the window's length and eight input periods into a duty offset. Open.

@@ -249,6 +249,11 @@ def bench_times(spec_dir):
                 sec = os.path.getmtime(log) - os.path.getmtime(cmd)
                 if sec < 0:
                     raise ResultsError("%s ends before it starts" % d)
+                if sec == 0:
+                    # a copy that did not keep the files' times (cp without -a) reads 0 for
+                    # every bench: no time, never a zero
+                    raise ResultsError("%s: its two logs have the same time (a copy that did not "
+                                       "keep the files' times?): no run time" % d)
                 out[(bench, where)] = sec
     if not out:
         raise ResultsError("no bench run folders with command.log.cmd and command.log in %s" % spec_dir)

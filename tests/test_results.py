@@ -78,3 +78,6 @@ def test_bench_times(tmp_path):
     os.utime(tmp_path / "spec" / "loop" / "tt" / "command.log", (10, 10))
     with pytest.raises(results.ResultsError, match="ends before it starts"):
         results.bench_times(str(tmp_path / "spec"))
+    os.utime(tmp_path / "spec" / "loop" / "tt" / "command.log", (1000, 1000))
+    with pytest.raises(results.ResultsError, match="same time"):
+        results.bench_times(str(tmp_path / "spec"))

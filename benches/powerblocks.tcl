@@ -125,9 +125,7 @@ append deck "\n"
 # Codes: each pin from a DC source through a kit inverter on the logic's supply.
 foreach {side P} [list E $PE O $PO] {
     set cb [circuit::codes $P]
-    foreach pin [circuit::code_pins $side] b [concat [dict get $cb C] [dict get $cb F]] {
-        append deck "V$pin s$pin 0 [expr {$b ? 0 : "{vdd}"}]\nXI$pin VSS VDDL s$pin $pin INVx1_ASAP7_75t_L\n"
-    }
+    append deck [circuit::dc_drivers [circuit::code_pins $side] [concat [dict get $cb C] [dict get $cb F]] VDDL]
 }
 # The duty sequence: q1 q0 counts CLK8's rising edges (00 PRE, 01 PRE, 10 INT, 11 CMP). The
 # bridges carry the logic's inverted outputs, as tadlo_cosim packs them, and the kit

@@ -24,6 +24,8 @@ import sys
 import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+from tadlo.simtable import pending_rows  # noqa: E402
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 
 
@@ -40,16 +42,12 @@ def limit_text(spec):
 
 
 def pending_keys(path):
-    keys = {}
+    """{key: reason} of the pending list at path ({} when there is none): tadlo.simtable's
+    reading of it."""
     if not os.path.exists(path):
-        return keys
-    for line in open(path):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        keys[parts[0]] = parts[1] if len(parts) > 1 else ""
-    return keys
+        return {}
+    with open(path) as fh:
+        return pending_rows(fh.read())
 
 
 def command_figures(report_dir, spec):

@@ -71,13 +71,22 @@ def row_names(*tomls):
     return out
 
 
-def pending_keys(text):
-    """The keys of signoff/pending (first word of each line that is not a comment)."""
-    keys = set()
+def pending_rows(text):
+    """{key: reason} of signoff/pending: each line that is neither blank nor a comment is a
+    key (its first word) and its reason (the rest)."""
+    rows = {}
     for ln in text.splitlines():
-        if ln.strip() and not ln.lstrip().startswith("#"):
-            keys.add(ln.split()[0])
-    return keys
+        ln = ln.strip()
+        if not ln or ln.startswith("#"):
+            continue
+        parts = ln.split(None, 1)
+        rows[parts[0]] = parts[1] if len(parts) > 1 else ""
+    return rows
+
+
+def pending_keys(text):
+    """The keys of signoff/pending (:func:`pending_rows`)."""
+    return set(pending_rows(text))
 
 
 def open_rows(table_text, names, pending, config="tadlo"):

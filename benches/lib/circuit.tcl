@@ -116,6 +116,16 @@ proc circuit::codes {P} {
     return [dict create C $C F $F]
 }
 
+# Static logic levels on analog pins, as the logic drives them: each pin from a DC source
+# through a kit inverter on the given supply (bit 1: the source at 0, the pin high).
+proc circuit::dc_drivers {pins bits supply} {
+    set d ""
+    foreach pin $pins b $bits {
+        append d "V$pin s$pin 0 [expr {$b ? 0 : "{vdd}"}]\nXI$pin VSS $supply s$pin $pin INVx1_ASAP7_75t_L\n"
+    }
+    return $d
+}
+
 # Transistors below a subcircuit, counted through the hierarchy of the given SPICE texts.
 proc circuit::count_devices {texts top} {
     set defs [dict create]

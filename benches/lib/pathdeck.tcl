@@ -57,13 +57,9 @@ proc pathdeck::deck {title PE PO tstop {top tadlo} {extra ""}} {
     # Codes and PRE/INT/CMP: each pin from a DC source through a kit inverter.
     foreach {side P} [list E $PE O $PO] {
         set c [circuit::codes $P]
-        foreach pin [circuit::code_pins $side] b [concat [dict get $c C] [dict get $c F]] {
-            append d "V$pin s$pin 0 [expr {$b ? 0 : "{vdd}"}]\nXI$pin VSS VDDL s$pin $pin INVx1_ASAP7_75t_L\n"
-        }
+        append d [circuit::dc_drivers [circuit::code_pins $side] [concat [dict get $c C] [dict get $c F]] VDDL]
     }
-    foreach {pin b} {PRE 1 INT 0 CMP 0} {
-        append d "V$pin s$pin 0 [expr {$b ? 0 : "{vdd}"}]\nXI$pin VSS VDDL s$pin $pin INVx1_ASAP7_75t_L\n"
-    }
+    append d [circuit::dc_drivers {PRE INT CMP} {1 0 0} VDDL]
     append d "XDUT [circuit::top_pins] $top\n"
     append d "CLOAD CKOUT 0 20f\n"
     append d [format ".tran 1p %.6e 0 1p uic\n" $tstop]

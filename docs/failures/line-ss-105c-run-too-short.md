@@ -10,7 +10,7 @@ attempt 9); there, with the faster scaled line, the same bench read 659.6 / 716.
 
 **Cause.** The run's length is a fixed count of E's periods at 2.4 GHz, chosen for the fast
 corner, where the row line_span is judged; at ss and 105 C the longest code's delay
-(about 1.1 ns) passes it.
+(more than 1.079 ns) passes it.
 
 **Fix.** None made: row line_span is judged at ff alone, where the run is long enough, and
 signoff runs bench line at ff only. A run of bench line at ss or tt by hand must lengthen

@@ -182,8 +182,8 @@ meets the row's limit.
   65.1 %, tests/test_acquire_model.py).
 
 ## Area (an estimate: no layout exists)
-The logic's standard-cell area is bench flow's figure (row logic_area above: 398.9 um2,
-routed). The analog blocks have no layout, so their area below is an ESTIMATE from their
+The logic's standard-cell area is bench flow's figure (row logic_area in the results table
+above, from the routed layout of the logic; the table names its run). The analog blocks have no layout, so their area below is an ESTIMATE from their
 devices: each ASAP7 transistor is one 20 nm gate across nfin fins, and one fin under one gate
 takes one gate pitch by one fin pitch, 54 nm x 27 nm (rules GATE.S.1, "Exact horizontal GATE
 pitch", in table 3.4.1, GATE design rules, and FIN.S.1, "Exact vertical FIN pitch", in table
@@ -319,7 +319,8 @@ e259878 (its kick run laid out by count, which settles at ss), the estimate read
 ps at ss** (row not met; signoff/pending, random_jitter), 0.957 ps at tt and 0.670 ps at ff;
 by hand at the ss lock positions the same bench reads 1.289 ps. At ss the mixer's slow S2
 node alone is 0.68 ps, the XOR's output 0.54 ps (0.73 ps at the cover). The figure below is
-of the signoff runs.
+of bench rj's runs in the clean-clone CI run of commit 44e6e9a (0.960 / 1.601 / 0.675 ps at
+tt / ss / ff, the results table; the page on random jitter says how it was drawn).
 
 ![jitter by source](plots/jitter_by_source.png)
 

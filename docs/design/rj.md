@@ -232,11 +232,13 @@ slow or lightly loaded nodes; the band's ends hardly matter.
 
 ![random jitter estimate by block and source](../plots/jitter_by_source.png)
 
-Drawn by `make docs-plots PLOT=rj RUN="build/signoff/tadlo.sim.rj.tt/spec/rj/tt
-build/signoff/tadlo.sim.rj.ss/spec/rj/ss build/signoff/tadlo.sim.rj.ff/spec/rj/ff"
-COMMIT=e259878` (scripts/plot_rj.py) from the signoff runs of the first table (estimates,
-schematic, the lines at the cover). The figure drawn before it was of the earlier runs by
-hand (build/run/rj_tt, rj_ss and rj_ff, at the recorded lock positions).
+Drawn by `make docs-plots PLOT=rj RUN="build/ci44/rj/tt build/ci44/rj/ss build/ci44/rj/ff"
+COMMIT=44e6e9a` (scripts/plot_rj.py) from bench rj's three run folders of the clean-clone CI
+run of commit 44e6e9a (build/signoff/tadlo/spec/rj/C of that clone, copied into build/ci44/rj/
+to draw them; estimates, schematic, the lines at the cover 141 / 213): 0.960 / 1.601 / 0.675
+ps at tt / ss / ff, the README's results table. The figures drawn before it were of the bench
+of commit e259878 under `signoff sim`, and before that of runs by hand at the recorded lock
+positions.
 
 ## Open problems
 - The nodes other than the coarse stages have two kicks a parity, fitted to the stage's

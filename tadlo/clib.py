@@ -274,7 +274,8 @@ def run_cases(params, cases, build_dir=None, tag="clib"):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="tadlo_logic", build_dir=str(build_root / "sim"),
                  always=True, timescale=("1ps", "1ps"), log_file=str(build_root / f"{tag}_build.log"))
-    runner.test(test_module="tadlo.clib_cocotb", hdl_toplevel="tadlo_logic",
+    # cocotb's own seed fixed (the benches draw from their own seeded generators).
+    runner.test(test_module="tadlo.clib_cocotb", seed=1, hdl_toplevel="tadlo_logic",
                 build_dir=str(build_root / "sim"), test_dir=str(build_root),
                 extra_env={"TADLO_CLIB_CONFIG": str(cfg_path), "PYTHONPATH": env_path},
                 results_xml=str(build_root / f"{tag}_results.xml"),

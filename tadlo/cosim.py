@@ -112,7 +112,8 @@ def run_cases(params: Params, cases, build_dir=None, tag="cosim"):
     log = build / f"{tag}_build.log"
     runner.build(sources=sources, hdl_toplevel="tadlo_ctrl", build_dir=str(build / "sim"),
                  always=True, timescale=("1ps", "1ps"), log_file=str(log))
-    runner.test(test_module="tadlo.cosim_cocotb", hdl_toplevel="tadlo_ctrl",
+    # cocotb's own seed fixed (the benches draw from their own seeded generators).
+    runner.test(test_module="tadlo.cosim_cocotb", seed=1, hdl_toplevel="tadlo_ctrl",
                 build_dir=str(build / "sim"), test_dir=str(build),
                 extra_env={"TADLO_COSIM_CONFIG": str(cfg_path), "PYTHONPATH": env_path},
                 results_xml=str(build / f"{tag}_results.xml"), log_file=str(build / f"{tag}_run.log"))

@@ -50,7 +50,8 @@ def run(build_dir, page=regmap.PAGE, clocks=CLOCKS):
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="tadlo_logic", build_dir=str(build / "regs_sim"),
                  always=True, timescale=("1ps", "1ps"), log_file=str(build / "regs_build.log"))
-    runner.test(test_module="tadlo.regs_cocotb", hdl_toplevel="tadlo_logic",
+    # cocotb's own seed fixed (the benches draw from their own seeded generators).
+    runner.test(test_module="tadlo.regs_cocotb", seed=1, hdl_toplevel="tadlo_logic",
                 build_dir=str(build / "regs_sim"), test_dir=str(build),
                 extra_env={"TADLO_REGS_CONFIG": str(cfg_path), "PYTHONPATH": env_path},
                 results_xml=str(build / "regs_results.xml"), log_file=str(build / "regs_run.log"))

@@ -73,6 +73,11 @@ set SETTLE 220e-12       ;# run length after CMP rises
 set SETTLE_CHECK 150     ;# ps after CMP's crossing that a run must reach (tadlo.ddoffset)
 set SRC_HALF 2.0         ;# the search's first bracket: +- 2 % source duty around 50 % at CK
 set STOP 0.25            ;# bisect until the bracket is this wide (% source duty): 4 halvings
+set STOP_NOMINAL_ONLY 0.03125  ;# with -nominal-only 1 (the calibration's threshold for the
+                         ;# phase-domain model): 7 halvings. The closed loop's odd loop dithers
+                         ;# on a code whose duty can lie within 0.1 % of the threshold, and the
+                         ;# model takes the loop's decisions there only when its threshold is
+                         ;# as close (row model_dynamics; docs/attempts/model_dynamics/)
 set MAX_MOVES 2          ;# moves of a bracket one width outwards (a flip beyond +- 2 %)
 set MAX_ROUNDS 20        ;# rounds of the whole search
 set RESOLUTION 0.3       ;# widest bracket allowed, % of measured duty
@@ -381,7 +386,7 @@ foreach f $freqs {
     set window($FTAG) {}
     set state [file join $dir $FTAG search.json]
     set out [py_dd search-init --state $state --keys [join $search_keys ,] --center $centre($FTAG) --half $SRC_HALF \
-                 --stop $STOP --max-moves $MAX_MOVES]
+                 --stop [expr {$nominal_only ? $STOP_NOMINAL_ONLY : $STOP}] --max-moves $MAX_MOVES]
     set nround 0
     while {$out ne "search = done"} {
         if {[incr nround] > $MAX_ROUNDS} { fail "$FTAG: the search did not end within $MAX_ROUNDS rounds" }

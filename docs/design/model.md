@@ -78,7 +78,7 @@ of bench model before the model runs.
 | pd_latency | staircase (PD_LATE written with the waves) | FB's rise to each crossing of PD_LATE after it within a period: the median over the pieces' changes at held entries, not in a ramp (a compare near the threshold resolves more slowly; the longest is printed) |
 | dd_latency | staircase (DD_HIGH written with the waves) | CMP's rise at the duty detector's pin to each crossing of DD_HIGH within a CLK8 period, where the compare integrated held entries only: the median |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
-| dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%) |
+| dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%), bisected to a 0.03 % bracket (the row's search stops at 0.25 %): the closed loop's odd decisions turn on it within 0.1 % (docs/attempts/model_dynamics/) |
 | dd_sense | the same run | sense_nominal: one compare at each end of the search's reach (its centre +- 10% of source duty), both from HIGH = 0 held; 1 when HIGH is 0 below and 1 above (the designed sense), -1 when it is 1 below and 0 above; both ends alike (no flip in the reach) fails the run. With -1 the threshold is found in the same search, its held states and decisions inverted at the cell's pins |
 
 ### The staircase

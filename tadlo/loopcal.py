@@ -28,6 +28,7 @@ Units: ps for delays and periods, positions are controller steps (0..368).
 """
 
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -992,28 +993,57 @@ def _print_by_piece(by_piece, n):
             print("piece %d: %s = %s" % (i, k, ("%d" % v) if k in COUNT_FIGURES else ("%.4f" % v)))
 
 
-def print_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5):
+class StairRecord:
+    """What print_stair and print_lock_stair printed, as numbers: every value exactly as its
+    line shows it (the printed digits read back), so that a calibration record made from it
+    holds what the bench printed. rows {P: (ps, note, pieces, line)} of the FB table, odd
+    {P: (ps, note, pieces, line)} of the odd line's own table (line: the line whose edges gave
+    the row, even or odd; pieces: those that hold them), fixed {name: value} of every other
+    figure printed once (counts as int), given {name: pieces} for the fixed figures that
+    pieces give; pieces are counted from 1 in the order of the waves."""
+
+    def __init__(self):
+        self.rows, self.odd, self.fixed, self.given = {}, {}, {}, {}
+
+    def fig(self, name, text):
+        self.fixed[name] = int(text) if re.fullmatch(r"-?\d+", text) else float(text)
+        return text
+
+
+def _row_pieces(sources, lines, p):
+    return sorted({i for line in lines for i in sources.get((line, p), [])})
+
+
+def print_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5, rec=None):
     """Prints the figures of a staircase, one run or its pieces (a list of waves, each a
     piece; merge_pieces), as 'name = value' lines. With pieces, each row notes the piece its
     edges come from, each fixed figure notes the pieces that give it and their spread, and
-    each piece's own values follow as 'piece N: name = value' lines."""
+    each piece's own values follow as 'piece N: name = value' lines. rec: a StairRecord to
+    fill with the printed figures."""
     if isinstance(ws, dict):
         ws = [ws]
     n = len(ws)
+    rec = StairRecord() if rec is None else rec
+    fig = rec.fig
     res, by_piece, sources = merge_pieces(_pieces_edges(ws, period_ps, t_release, vdd, True), max_spread_ps)
     table, dm, spread = stair_table(res, max_spread_ps)
     for p in sorted(table):
         src = "even" if p in res["fb"] else "odd"
-        print("fb_delay_ps(%d) = %.4f   # %s line, %d clean edges, spread %.3f ps%s"
-              % (p, table[p], src, len((res["fb"] if src == "even" else res["odd"])[p]), spread[p],
-                 _note(sources, ("fb",) if src == "even" else ("odd",), p, n)))
+        lines = ("fb",) if src == "even" else ("odd",)
+        note = "%s line, %d clean edges, spread %.3f ps%s" % (
+            src, len((res["fb"] if src == "even" else res["odd"])[p]), spread[p], _note(sources, lines, p, n))
+        v = "%.4f" % table[p]
+        print("fb_delay_ps(%d) = %s   # %s" % (p, v, note))
+        rec.rows[p] = (float(v), note, _row_pieces(sources, lines, p), src)
     for p in sorted(dm):
         print("dm_line_ps(%d) = %.4f%s" % (p, dm[p], ("   #" + _note(sources, ("even", "odd"), p, n)[1:]) if n > 1 else ""))
     dm_line = float(np.mean(list(dm.values())))
-    print("dm_line_ps = %.4f" % dm_line)
-    print("dm_line_spread_ps = %.4f" % float(np.ptp(list(dm.values()))))
+    print("dm_line_ps = %s" % fig("dm_line_ps", "%.4f" % dm_line))
+    print("dm_line_spread_ps = %s" % fig("dm_line_spread_ps", "%.4f" % float(np.ptp(list(dm.values())))))
 
     def given(k):
+        if k in by_piece:
+            rec.given[k if k != "t_cq_ps" else "t_cq_stair_ps"] = [i for i, _ in by_piece[k]]
         if n < 2 or k not in by_piece:
             return ""
         v = [x for _, x in by_piece[k]]
@@ -1024,33 +1054,48 @@ def print_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5):
               "t_cmp_ps", "t_cq_codes_ps", "t_out_ps", "t_out_fall_ps", "t_out_odd_ps",
               "t_out_odd_fall_ps", "first_fb_ps", "dmin_ps"):
         # t_cq: this run's CLK8 to PRE/INT, at the stepper's own d_cosim delay
-        print("%s = %.4f%s" % ("t_cq_stair_ps" if k == "t_cq_ps" else k, res[k], given(k)))
+        name = "t_cq_stair_ps" if k == "t_cq_ps" else k
+        print("%s = %s%s" % (name, fig(name, "%.4f" % res[k]), given(k)))
     # The model's dm: the odd path's extra delay to CKOUT at equal codes (its line's, and
     # its arc through the XOR and buffer against the even line's).
-    print("dm_equal_codes_ps = %.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"]))
+    print("dm_equal_codes_ps = %s" % fig("dm_equal_codes_ps", "%.4f" % (dm_line + res["t_out_odd_ps"] - res["t_out_ps"])))
     # The odd line's own table, measured (the model's D_O), and with it the model's dm: only
     # the odd arc's excess through the XOR and buffer (DO to CKOUT's fall less DE to its rise).
     odd, src = odd_line_table(res)
     for p in sorted(odd):
         own = p in res["odd"]
-        print("odd_delay_ps(%d) = %.4f   # %s%s" % (p, odd[p], src[p], _note(sources, ("odd",), p, n) if own else ""))
-    print("dm_ps = %.4f" % (res["t_out_odd_ps"] - res["t_out_ps"]))
+        v = "%.4f" % odd[p]
+        print("odd_delay_ps(%d) = %s   # %s%s" % (p, v, src[p], _note(sources, ("odd",), p, n) if own else ""))
+        rec.odd[p] = (float(v), src[p] + (_note(sources, ("odd",), p, n) if own else ""),
+                      _row_pieces(sources, ("odd",) if own else ("even",), p), "odd" if own else "even")
+    print("dm_ps = %s" % fig("dm_ps", "%.4f" % (res["t_out_odd_ps"] - res["t_out_ps"])))
+    for k in OUT_KEYS:
+        given(k)
+    rec.given["dm_ps"] = sorted(set(rec.given["t_out_ps"]) | set(rec.given["t_out_odd_ps"]))
     # Each path's falling arc against its rising one (the model's skew_e, skew_o): CKOUT's
     # edges alternate between the two arcs from one input edge to the next.
     for side, sk in sorted(arc_skews(res).items()):
-        print("skew_%s_ps = %.4f   # line %.3f ps (spread %.3f ps over %d positions), XOR and buffer %.3f ps"
-              % (side, sk["skew_ps"], sk["line_ps"], sk["line_spread_ps"], sk["positions"], sk["xor_ps"]))
-    print("n0 = %d%s" % (res["n0"], given("n0")))
-    print("clk8_cycles = %d   # input periods in each of %d CLK8 periods%s"
-          % (res["clk8_cycles"], res["clk8_periods_n"], (", pieces %s" % " ".join(str(i) for i, _ in by_piece["clk8_cycles"])) if n > 1 else ""))
+        name = "skew_%s_ps" % side
+        print("%s = %s   # line %.3f ps (spread %.3f ps over %d positions), XOR and buffer %.3f ps"
+              % (name, fig(name, "%.4f" % sk["skew_ps"]), sk["line_ps"], sk["line_spread_ps"], sk["positions"], sk["xor_ps"]))
+        rk, fk, tr, tf = (("even", "even_fall", "t_out_ps", "t_out_fall_ps") if side == "e" else
+                          ("odd", "odd_fall", "t_out_odd_ps", "t_out_odd_fall_ps"))
+        rec.given[name] = sorted({i for p in set(res[rk]) & set(res[fk]) for line in (rk, fk)
+                                  for i in sources.get((line, p), [])} | set(rec.given[tr]) | set(rec.given[tf]))
+    print("n0 = %s%s" % (fig("n0", "%d" % res["n0"]), given("n0")))
+    given("clk8_cycles")
+    print("clk8_cycles = %s   # input periods in each of %d CLK8 periods%s"
+          % (fig("clk8_cycles", "%d" % res["clk8_cycles"]), res["clk8_periods_n"],
+             (", pieces %s" % " ".join(str(i) for i, _ in by_piece["clk8_cycles"])) if n > 1 else ""))
     for k in ("pd_latency", "dd_latency"):
         note = ""
+        given(k + "_ps")
         if n > 1:
             v = [x for _, x in by_piece[k + "_ps"]]
             note = ", pieces %s (their medians %.3f to %.3f ps, compares of their own)" % (
                 " ".join(str(i) for i, _ in by_piece[k + "_ps"]), min(v), max(v))
-        print("%s_ps = %.4f   # median of %d changes, longest %.3f ps%s"
-              % (k, res[k + "_ps"], res[k + "_n"], res[k + "_max_ps"], note))
+        print("%s_ps = %s   # median of %d changes, longest %.3f ps%s"
+              % (k, fig(k + "_ps", "%.4f" % res[k + "_ps"]), res[k + "_n"], res[k + "_max_ps"], note))
     print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
     if n > 1:
         print("pieces = %d" % n)
@@ -1081,13 +1126,15 @@ def lock_stair_rows(res, max_spread_ps=1.5):
     return fb, odd, spread
 
 
-def print_lock_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5):
+def print_lock_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5, rec=None):
     """Prints a lock staircase's rows (lock_stair_rows), of one run or of its pieces (a list of
     waves; merge_pieces, and lock_stair_rows on each piece too), as 'fb_delay_ps(P) = ...' and
-    'odd_delay_ps(P) = ...' lines, and its clean edges."""
+    'odd_delay_ps(P) = ...' lines, and its clean edges. rec: a StairRecord to fill with the
+    printed rows."""
     if isinstance(ws, dict):
         ws = [ws]
     n = len(ws)
+    rec = StairRecord() if rec is None else rec
     raws = _pieces_edges(ws, period_ps, t_release, vdd, False)
     for i, r in enumerate(raws, 1):
         try:
@@ -1097,11 +1144,17 @@ def print_lock_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5):
     res, by_piece, sources = merge_pieces(raws, max_spread_ps)
     fb, odd, spread = lock_stair_rows(res, max_spread_ps)
     for p in sorted(fb):
-        print("fb_delay_ps(%d) = %.4f   # even line, %d clean edges, spread %.3f ps%s"
-              % (p, fb[p], len(res["fb"][p]), spread[("even", p)], _note(sources, ("fb",), p, n)))
+        v = "%.4f" % fb[p]
+        note = "even line, %d clean edges, spread %.3f ps%s" % (
+            len(res["fb"][p]), spread[("even", p)], _note(sources, ("fb",), p, n))
+        print("fb_delay_ps(%d) = %s   # %s" % (p, v, note))
+        rec.rows[p] = (float(v), note, _row_pieces(sources, ("fb",), p), "even")
     for p in sorted(odd):
-        print("odd_delay_ps(%d) = %.4f   # odd line, %d clean edges, spread %.3f ps%s"
-              % (p, odd[p], len(res["odd"][p]), spread[("odd", p)], _note(sources, ("odd",), p, n)))
+        v = "%.4f" % odd[p]
+        note = "odd line, %d clean edges, spread %.3f ps%s" % (
+            len(res["odd"][p]), spread[("odd", p)], _note(sources, ("odd",), p, n))
+        print("odd_delay_ps(%d) = %s   # %s" % (p, v, note))
+        rec.odd[p] = (float(v), note, _row_pieces(sources, ("odd",), p), "odd")
     print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
     if n > 1:
         print("pieces = %d" % n)

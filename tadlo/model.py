@@ -531,19 +531,42 @@ def odd_lock_position(params, period, pe):
 # Parameter files (tests/cases): 'name = value' lines and 'P delay_ps' rows
 
 
-PARAM_KEYS = {"t_rd_ps": "t_rd", "t_rep_ps": "t_rep", "t_out_ps": "t_out", "t_div4_ps": "t_div4",
-              "t_cq_ps": "t_cq", "pd_offset_ps": "pd_offset", "dd_offset_pct": "dd_offset_pct",
-              "dm_ps": "dm", "n0": "n0", "dd_sense": "dd_sense", "clk8_cycles": "clk8_cycles",
-              "pd_latency_ps": "pd_latency", "dd_latency_ps": "dd_latency",
-              "skew_e_ps": "skew_e", "skew_o_ps": "skew_o"}
-# Every parameter a file or a command line must give: the model assumes none of them.
-REQUIRED_KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "t_cq_ps", "t_out_ps", "dm_ps", "pd_offset_ps",
-                 "dd_offset_pct", "dd_sense", "clk8_cycles", "pd_latency_ps", "dd_latency_ps")
-# Each path's falling arc against its rising one: required of the calibration's command line
-# (benches/lib/model.tcl, tadlo.cli --table); a parameter file gives both or neither, and one
-# that gives neither (written before the staircase measured them, as tests/cases/model_tt.txt)
-# runs with both arcs alike (skew 0), which read_params_file reports in its info ("arcs").
+# The model's parameters, the one list of them: (key, the Params field it sets, what it is).
+# The key is the name in a parameter file (tests/cases/model_*.txt), in a calibration record
+# (tadlo.calrec: its "params"), and after --set on the command line (tadlo.cli); every file
+# that names the parameters takes them from here. The order is that in which the
+# calibration prints them (the staircase's, then t_cq, then the detectors').
+PARAMS = (
+    ("t_rd_ps", "t_rd", "input rising crossing to E's rise (receiver + divide-by-2)"),
+    ("t_rep_ps", "t_rep", "DE's rise to FB's (replica)"),
+    ("t_div4_ps", "t_div4", "E's rise to CLK8's (divide-by-4)"),
+    ("t_out_ps", "t_out", "DE's edges to the CKOUT rises they make (XOR + buffer)"),
+    ("dm_ps", "dm", "the odd arc's excess through the XOR and buffer (DO to CKOUT's fall less DE "
+                    "to its rise); the odd line's own delays are its own table"),
+    ("n0", "n0", "the input edge whose E rise makes CLK8's first rise"),
+    ("clk8_cycles", "clk8_cycles", "input periods in a CLK8 period, counted"),
+    ("pd_latency_ps", "pd_latency", "phase detector: FB's rise to PD_LATE's change"),
+    ("dd_latency_ps", "dd_latency", "duty detector: CMP's rise to DD_HIGH's change"),
+    ("skew_e_ps", "skew_e", "the even path's falling arc less its rising arc, input to CKOUT's rise"),
+    ("skew_o_ps", "skew_o", "the odd path's falling arc less its rising arc, input to CKOUT's fall"),
+    ("t_cq_ps", "t_cq", "CLK8 to the codes and PRE, INT, CMP at the analog pins"),
+    ("pd_offset_ps", "pd_offset", "phase detector: it decides as if FB came this much later"),
+    ("dd_offset_pct", "dd_offset_pct", "duty detector: its threshold above 50 % (% of duty)"),
+    ("dd_sense", "dd_sense", "duty detector's sense (1: HIGH = 1 above the threshold, as designed; -1 below)"),
+)
+PARAM_KEYS = {k: f for k, f, _ in PARAMS}
+PARAM_WHAT = {k: w for k, _, w in PARAMS}
+# Each path's falling arc against its rising one: a parameter file gives both or neither, and
+# one that gives neither (written before the staircase measured them, as
+# tests/cases/model_tt.txt) runs with both arcs alike (skew 0), which read_params_file reports
+# in its info ("arcs"). A calibration record gives both (tadlo.calrec).
 ARC_KEYS = ("skew_e_ps", "skew_o_ps")
+# Every other parameter a file or a record must give: the model assumes none of them (n0 alone
+# may be left out of a file, at 2).
+OPTIONAL_KEYS = ("n0",)
+REQUIRED_KEYS = tuple(k for k in PARAM_KEYS if k not in ARC_KEYS + OPTIONAL_KEYS)
+# The parameters that are whole numbers.
+INT_KEYS = ("n0", "clk8_cycles", "dd_sense")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 

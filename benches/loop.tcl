@@ -25,16 +25,28 @@
 # the mismatched lines) and the closed run. -dry-run 1 writes the decks and stops before
 # running one: with -lock PE,PO the closed run's deck, without it the staircase's pieces'.
 #
-# Bench `model` runs step 1 and then the phase-domain model (benches/lib/model.tcl) with
-# the delays it measured; bench `loop` runs steps 1 to 3 and the model's case of step 2.
+# Bench `model` runs step 1 and then the phase-domain model (benches/lib/model.tcl) on the
+# calibration record it wrote; bench `loop` runs steps 1 to 3 and the model's case of step 2.
+# -cal-only 1 (by hand) stops after step 1 and prints the record's lock positions; -lock PE,PO
+# (by hand, bench loop only) skips step 1 and writes a record of those positions alone, from
+# which the closed run is preset (no model case then); -positions P,... (by hand) runs the
+# per-position runs of the even path alone. -dry-run 1 writes the decks of the first step that
+# would run a simulation (the staircase's pieces, the per-position runs or, with -lock, the
+# closed run) and stops.
 #
 # What it does, at one corner, in its run folder:
-#  1. Calibration (benches/lib/calib.tcl): the lock positions and the phase-domain model's
-#     parameters at the corner, from runs of the analog top (the staircase, in three pieces
-#     side by side) and the detectors' benches beside them (four runs at once, or as many as
-#     -jobs by hand and the machine's cores allow); bench loop then measures both lines again near
-#     their lock positions at the closed run's time step STEPS (the lock staircase: three more
-#     runs of the top side by side) and solves the lock there.
+#  1. Calibration (the procedures of benches/lib/calib.tcl, called below): the lock positions
+#     and the phase-domain model's parameters at the corner, from runs of the analog top (the
+#     staircase, in three pieces side by side) and the detectors' benches beside them (four
+#     runs at once, or as many as -jobs by hand and the machine's cores allow); bench loop then
+#     measures both lines again near their lock positions at the closed run's time step STEPS
+#     (the lock staircase: three more runs of the top side by side) and solves the lock there.
+#     Everything it measured goes into one record, calibration.json in the run folder
+#     (tadlo.calrec: the delay tables, the odd line's table, every parameter of the model and
+#     the lock positions, each with the run folder, piece and analysis it came from), written
+#     by the calibration's Python steps; every later step reads it there (the closed run's
+#     preset, the model, the fine step of row model_dynamics). A record left in the folder by
+#     an earlier run is deleted first.
 #  2. The closed loop: the whole transistor deck with the controller in d_cosim (Icarus),
 #     4.8 GHz, 20% input duty (DUTY, or -duty by hand), the even line preset OFFSET_E fine steps from its lock
 #     position and the odd line OFFSET_O from its own (+3 and -3: both loops acquire),
@@ -112,7 +124,7 @@ set STAIR_STEPS 100      ;# time steps an input cycle in the calibration's stair
 # after which the duty detector's answer reached the controller's first synchroniser flop
 # only after the CLK8 falling edge that samples it (failure note "The duty decision read the
 # compare before last: d_cosim's default 1 ns output delay"). The calibration
-# (benches/lib/calib.tcl) adds it to the model's t_cq.
+# (benches/lib/calib.tcl, through tadlo.calrec stair) adds it to the model's t_cq.
 set COSIM_DELAY 108e-12
 set METHOD trap          ;# integration: the trapezoidal rule, which the whole closed run at tt
                          ;# now runs through (its earlier stop at the phase detector's decision
@@ -156,19 +168,6 @@ if {[dict get $opts -cwire-out] ne ""} {
 }
 if {$jobs <= 0} { set jobs [expr {min(8, [circuit::cores])}] }
 
-# One fine step at position P (ps) from a flat table P D P D ...: D(P + 1) - D(P), as the
-# model's DelayTable.step_ps takes it; both positions must be measured rows (bench loop's lock
-# staircase holds every position near the lock).
-proc fine_step_ps {table P} {
-    set d [dict create {*}$table]
-    foreach q [list $P [expr {$P + 1}]] {
-        if {![dict exists $d $q]} { error "no measured delay at P = $q" }
-    }
-    set s [expr {[dict get $d [expr {$P + 1}]] - [dict get $d $P]}]
-    if {!($s > 0)} { error "the step at P = $P is $s ps, not positive" }
-    return [format %.4f $s]
-}
-
 set T [expr {1.0 / $FIN}]
 set T8 [expr {8 * $T}]
 proc ps {x} { format %.4gp [expr {$x * 1e12}] }
@@ -187,12 +186,62 @@ if {[dict get $opts -line-seed] ne ""} {
     puts $mout
 }
 source [file join $here lib calib.tcl]
+set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 
+# ---- 1. the calibration: its record, calibration.json in the run folder ----------------------
+# Every later step reads the lock positions (and the model its every parameter) from it; a
+# record of an earlier run in the same folder is deleted first, so that nothing of it is read.
+set RECORD [file join $dir calibration.json]
+file delete -force $RECORD
+if {[catch {stair_arrangement [expr {[dict get $opts -stair-whole] || $bench eq "model"}] [dict get $opts -stair-whole]} msg]} {
+    puts stderr "loop.tcl: $msg"; exit 1
+}
+puts "loop: corner $corner, run folder $dir"
+if {[dict get $opts -lock] ne ""} {
+    # By hand only: lock positions from an earlier calibration at this corner.
+    if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
+    if {$bench eq "model"} { puts stderr "loop.tcl: bench model needs this run's calibration (not -lock)"; exit 1 }
+    if {[catch {record_lock_given {*}[split [dict get $opts -lock] ,]} msg]} { puts stderr "loop.tcl: -lock: $msg"; exit 2 }
+} elseif {[dict get $opts -positions] ne ""} {
+    # By hand: the per-position runs of the even path at the given positions, alone (to set
+    # against a staircase's table of the same corner).
+    if {$DRY_RUN} {
+        set ds [calibrate_static_decks $CAL_POSITIONS]
+        puts "loop: dry run: wrote [join [lmap d $ds {file join $d deck.sp}] {, }], not run"
+        exit 0
+    }
+    foreach {P d} [calibrate_static $CAL_POSITIONS] { puts "fb_delay_static_ps($P) = $d" }
+    exit 0
+} else {
+    if {$DRY_RUN} {
+        set sds [stair_piece_decks]
+        puts "loop: dry run: wrote [join [lmap d $sds {file join $d deck.sp}] {, }], not run"
+        exit 0
+    }
+    if {[catch calibrate msg]} { puts stderr "loop.tcl: $msg"; exit 1 }
+    # Bench loop: the tables near the lock at the closed run's time step (the lock staircase).
+    if {$bench eq "loop"} {
+        if {[catch calibrate_lock msg]} { puts stderr "loop.tcl: $msg"; exit 1 }
+    }
+    # By hand: the calibration and its lock positions alone (make wireload runs its closed
+    # runs from them with -lock).
+    if {[dict get $opts -cal-only]} { puts "loop: lock positions even [join [record_get lock] { odd }]"; exit 0 }
+}
+# Bench model: the phase-domain model on the record; the lock cases' figures are its rows.
+if {$bench eq "model"} {
+    if {[catch run_model mfig]} { puts stderr "loop.tcl: $mfig"; exit 1 }
+    foreach k {even_lock_cycles odd_lock_cycles} {
+        if {![dict exists $mfig $k]} { puts stderr "loop.tcl: the model printed no $k"; exit 1 }
+    }
+    exit 0
+}
+
+# ---- 2. the closed loop: one run from the preset, the record's lock positions --------------
+lassign [record_get lock] PE PO
 set PE0 [expr {max(0, min($PE + $OFFSET_E, 368))}]
 set PO0 [expr {max(0, min($PO + $OFFSET_O, 368))}]
 puts "loop: lock positions even $PE odd $PO; preset even $PE0 odd $PO0"
 
-# ---- 2. the closed loop: one run from the preset -------------------------------------------
 set t_rel [expr {($RESET_CYCLES + 0.5) * $T}]
 set t_win [expr {$t_rel + $LOCK_CYCLES * $T8}]
 set t_win1 [expr {$t_win + $WINDOW_CYCLES * $T8}]
@@ -273,10 +322,11 @@ if {[dict get $opts -lock] eq ""} {
         }
         # The same two acquisitions with one code of lock position allowed (row model_dynamics):
         # both runs' phase errors and trajectories, the closed run's window, and the fine step
-        # at the lock position from the model's own table (the lock staircase's rows there).
+        # at the lock position from the model's own table in the record (the lock staircase's
+        # rows there).
         set de ""
         if {[dict exists $mfig acquire_phase] && [file exists $cl/acquire_phase.csv] && [file exists $cl/acquire.csv]
-                && ![catch {fine_step_ps $table $PE} step_ps]
+                && ![catch {record_get fine-step} step_ps]
                 && ![catch {exec python3 -m tadlo.measure dynamics-error \
                     --model [dict get $mfig acquire_phase] --tran $cl/acquire_phase.csv \
                     --model-traj [dict get $mfig acquire] --tran-traj $cl/acquire.csv \

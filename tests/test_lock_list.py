@@ -15,18 +15,9 @@ CALIB = ROOT / "benches" / "lib" / "calib.tcl"
 def tcl(script):
     if shutil.which("tclsh") is None:
         pytest.fail("tclsh is not installed")
-    # The procedures alone, read out of calib.tcl (sourcing it runs the calibration).
-    pre = """
-set txt [read [open {%s}]]
-foreach name {lock_window lock_list} {
-    set i [string first "proc $name " $txt]
-    if {$i < 0} { error "no proc $name" }
-    set body ""
-    foreach line [split [string range $txt $i end] \\n] { append body $line \\n; if {[info complete $body]} break }
-    eval $body
-}
-""" % CALIB
-    out = subprocess.run(["tclsh"], input=pre + script, capture_output=True, text=True, timeout=60)
+    # calib.tcl is a library: sourcing it defines its procedures and settings only.
+    out = subprocess.run(["tclsh"], input="source {%s}\n" % CALIB + script, capture_output=True,
+                         text=True, timeout=60)
     assert out.returncode == 0, out.stderr
     return out.stdout.split()
 
@@ -45,12 +36,7 @@ def test_lock_window_known_and_clipped():
 
 def test_lock_windows_of_the_bench():
     # the bench's windows: 12 positions a line, the odd one lower (it falls with P_E first)
-    got = tcl(r"""
-set txt [read [open {%s}]]
-foreach v {LOCK_BELOW_E LOCK_ABOVE_E LOCK_BELOW_O LOCK_ABOVE_O} {
-    if {![regexp -line [format {^set %%s (\d+)} $v] $txt -> x]} { error "no $v" }
-    puts $x
-}""" % CALIB)
+    got = tcl("puts [list $LOCK_BELOW_E $LOCK_ABOVE_E $LOCK_BELOW_O $LOCK_ABOVE_O]")
     be, ae, bo, ao = (int(x) for x in got)
     assert (be, ae, bo, ao) == (7, 4, 10, 1)
 

@@ -390,35 +390,8 @@ def test_position_of_invalid_code(c, f):
 
 
 # ---------------------------------------------------------------------------- command line
-FULL = ["--table", "0,148,368,700", "--t-rd-ps", "40", "--t-rep-ps", "60", "--t-div4-ps", "35",
-        "--t-cq-ps", "21", "--t-out-ps", "33", "--dm-ps", "-1.5", "--pd-offset-ps", "2.5",
-        "--dd-offset-pct", "-0.4", "--dd-sense", "-1", "--clk8-cycles", "8", "--pd-latency-ps", "20",
-        "--dd-latency-ps", "30", "--skew-e-ps", "-3.0", "--skew-o-ps", "1.5", "--odd-table", "0,150,368,705"]
-
-
-def test_cli_takes_every_parameter():
-    import argparse
-    from tadlo import cli
-    ns = argparse.Namespace(params=None, table="0,148,368,700", table_kind="line", cal_period_ps=None,
-                            odd_table="0,150,368,705",
-                            **{k: float(v) for k, v in zip(
-                                [a[2:].replace("-", "_") for a in FULL[2::2]], FULL[3::2]) if k != "odd_table"},
-                            n0=None)
-    p = cli.params_from_args(ns)
-    assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
-    assert p.dd_sense == -1
-    assert (p.skew_e, p.skew_o) == (-3.0, 1.5)
-
-
-@pytest.mark.parametrize("drop", ["--t-cq-ps", "--t-out-ps", "--dm-ps", "--pd-offset-ps", "--dd-offset-pct",
-                                  "--dd-sense", "--clk8-cycles", "--pd-latency-ps", "--dd-latency-ps",
-                                  "--skew-e-ps", "--skew-o-ps", "--odd-table"])
-def test_cli_without_a_parameter_fails(drop, capsys):
-    from tadlo import cli
-    i = FULL.index(drop)
-    argv = ["bench"] + FULL[:i] + FULL[i + 2:]
-    assert cli.main(argv) == 2
-    assert drop in capsys.readouterr().err
+# tadlo.cli's parameters from a calibration record or a parameter file, each missing one
+# failing: tests/test_calrec.py.
 
 
 def test_the_command_line_is_tadlo_cli_above_the_model():

@@ -6,7 +6,6 @@ lock staircase's windows in parts; a pair out of order, a ramp that would hold a
 piece list that misses a pair fails."""
 
 import pathlib
-import re
 import shutil
 import subprocess
 
@@ -14,37 +13,37 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CALIB = ROOT / "benches" / "lib" / "calib.tcl"
-PROCS = ("stair_pairs", "piece_pairs", "ramp_entries", "piece_lists", "split_parts", "lock_list",
-         "lock_window", "lock_piece_lists")
 
 
 def tcl(script, check=True):
     if shutil.which("tclsh") is None:
         pytest.fail("tclsh is not installed")
-    # The settings and procedures alone, read out of calib.tcl (sourcing it runs the
-    # calibration).
-    text = CALIB.read_text()
-    pre = ""
-    for v in ("STAIR_POS_E", "STAIR_POS_O", "STAIR_PIECES"):
-        m = re.search(r"^set %s \{.*\}$" % v, text, re.M)
-        assert m, "no setting %s in calib.tcl" % v
-        pre += m.group(0) + "\n"
-    pre += """
-set txt [read [open {%s}]]
-foreach name {%s} {
-    set i [string first "proc $name " $txt]
-    if {$i < 0} { error "no proc $name" }
-    set body ""
-    foreach line [split [string range $txt $i end] \\n] { append body $line \\n; if {[info complete $body]} break }
-    eval $body
-}
-""" % (CALIB, " ".join(PROCS))
+    # calib.tcl is a library: sourcing it defines its procedures and settings and runs nothing
+    # (no global of the bench set, nothing printed, no file written).
+    pre = "source {%s}\n" % CALIB
     # A script on stdin runs to its end after an error; caught, it exits 1.
     body = pre + "if {[catch {\n%s\n} msg]} { puts stderr $msg; exit 1 }\n" % script
     out = subprocess.run(["tclsh"], input=body, capture_output=True, text=True, timeout=60)
     if check:
         assert out.returncode == 0, out.stderr
     return out
+
+
+def test_sourcing_the_library_runs_nothing(tmp_path):
+    out = subprocess.run(["tclsh"], input="source {%s}\nputs [lsort [info procs calibrate*]]\n" % CALIB,
+                         capture_output=True, text=True, timeout=60, cwd=tmp_path)
+    assert out.returncode == 0, out.stderr
+    assert out.stdout.split() == ["calibrate", "calibrate_lock", "calibrate_static", "calibrate_static_decks"]
+    assert not list(tmp_path.iterdir())
+
+
+def test_stair_arrangement():
+    # bench model and -stair-whole 1: the staircase as one run; -stair-whole 1: the lock's too
+    out = tcl("stair_arrangement 1 0\nputs [llength $STAIR_PIECES]\nputs $LOCK_PIECES").stdout.split()
+    assert out == ["1", "3"]
+    assert tcl("stair_arrangement 0 1\nputs [llength $STAIR_PIECES]\nputs $LOCK_PIECES").stdout.split() == ["3", "1"]
+    bad = tcl("set STAIR_PIECES {{0 20} {16}}\nstair_arrangement 0 0", check=False)
+    assert bad.returncode == 1 and "do not hold every pair once" in bad.stderr
 
 
 def lists(piece):

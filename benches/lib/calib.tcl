@@ -1,27 +1,34 @@
 # calib.tcl -- step 1 of the loop bench (benches/loop.tcl) and the whole of bench model: the
 # measurements at the corner that give the loop's lock positions and every parameter of the
-# phase-domain model, then (bench model) the model itself.
+# phase-domain model, and the model's run on them. A library: sourcing it defines procedures
+# and constants only; benches/loop.tcl calls them.
 #
-# Globals read (set by benches/loop.tcl before it sources this file): root dir ctx corner vdd
-# jobs opts bench T STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES, OFFSET_E and OFFSET_O (or OFFSET),
-# COSIM_DELAY (the loop deck's d_cosim output delay, s), and through
-# benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC METHOD. CAL_CYCLES and CAL_POSITIONS serve
-# the per-position runs of -positions (by hand).
-# Globals set:
-#   table   flat list P D P D ...: whole delay (ps) from the input's rising crossing to FB's
-#           rise at each measured position (kind fb of benches/lib/model.tcl)
-#   FIXED   dict of the model's other parameters at the corner, ps unless named: t_rd_ps,
-#           t_rep_ps, t_div4_ps, t_cq_ps, t_out_ps, dm_ps, pd_offset_ps, dd_offset_pct,
-#           dd_sense (the duty detector's measured sense, 1 or -1), clk8_cycles (input
-#           periods in a CLK8 period, counted in the staircase), pd_latency_ps and
-#           dd_latency_ps (FB's rise to PD_LATE's change, CMP's rise to DD_HIGH's)
-#   ODD_TABLE flat list P D ...: the odd line's own delay (ps, input rising crossing to DO's
-#           rise) at each position it measured, below its first the even line's plus its
-#           excess there
-#   PE PO   the lock positions at 4.8 GHz (tadlo.loopcal solve on the table)
-#   CAL     dict of the run folders: stair and (bench loop) stair_lock, each the list of its
-#           pieces' folders; pd_offset, dd_offset
-# Procedure: run_model ?-preset {PE0 PO0}? (below).
+# Globals read (set by benches/loop.tcl before it calls a procedure): root dir ctx corner vdd
+# jobs opts bench T STEPS STAIR_STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES FIN DUTY, OFFSET_E
+# and OFFSET_O (or OFFSET), COSIM_DELAY (the loop deck's d_cosim output delay, s), RECORD (the
+# calibration record's path), and through benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC
+# METHOD. CAL_CYCLES serves the per-position runs of -positions (by hand).
+#
+# The procedures, in the order benches/loop.tcl calls them:
+#   stair_arrangement WHOLE LOCK_WHOLE  the staircase's pieces (STAIR_PIECES: three, or one run
+#           with WHOLE) and the lock staircase's (LOCK_PIECES: three, or one with LOCK_WHOLE)
+#   stair_piece_decks    the staircase's decks alone (what -dry-run 1 writes); returns the folders
+#   calibrate            the staircase and the detectors' nominal runs, then `python3 -m
+#           tadlo.calrec stair`: the staircase's figures (stair/figures.txt), the model's
+#           parameters, the lock positions at the staircase's step, all into a new record
+#           RECORD (calibration.json in the run folder, tadlo.calrec)
+#   calibrate_lock       (bench loop) the lock staircase, then `python3 -m tadlo.calrec
+#           lock-stair`: its rows replace the staircase's near the lock in the record's tables,
+#           and the lock positions are solved again on them
+#   record_lock_given PE PO   (-lock by hand) a record of those lock positions alone
+#   record_get WHAT      an item of the record (tadlo.calrec get: lock, fine-step, ...)
+#   run_model ?-preset {PE0 PO0}?   the phase-domain model on the record (benches/lib/model.tcl)
+#   calibrate_static_decks POSITIONS, calibrate_static POSITIONS   (-positions by hand)
+# Every figure the calibration measures goes into the record, with where it came from, and
+# every later step of the bench reads it there: the closed run's preset (its lock positions),
+# the model (tadlo.cli bench --record), the fine step of row model_dynamics; nothing of it
+# passes through this file's variables. The record names only this run folder's files; the
+# bench deletes it when it starts.
 #
 # The measurements, in the run folder, all at once (at most $jobs runs; four with the pieces
 # below, when $jobs allows):
@@ -32,8 +39,8 @@
 #              inverters: after each rising edge at a line's output (DE, DO) that line's codes
 #              go to the next entry of its list, which holds each position for two edges, so
 #              every two input period pairs measure one position on each line; PRE, INT and
-#              CMP follow CLK8 as the controller drives them. tadlo.loopcal stair reads the
-#              pieces together (merge_pieces; figures in stair/figures.txt): the delays per
+#              CMP follow CLK8 as the controller drives them. tadlo.calrec stair reads the
+#              pieces together (tadlo.loopcal merge_pieces; figures in stair/figures.txt): the delays per
 #              position (held edges only: no code change since the edge ahead left the line),
 #              t_rd, t_rep, t_div4, t_cq (CLK8 to PRE and INT at the pins; CMP apart), t_out
 #              (DE's edges to CKOUT) and dm (the odd path's extra delay at equal codes), each
@@ -135,17 +142,15 @@ proc piece_lists {pairs} {
 # (each piece pays the reset, the first edge, a ramp and the tail: docs/design/stair_pieces.md),
 # and bench model's chain (the staircase, then the model's few minutes) is far shorter than
 # bench loop's, whose calibration comes before its closed run on CI's longest path; CI's
-# budget is CPU as well as wall time.
-if {([info exists opts] && [dict exists $opts -stair-whole] && [dict get $opts -stair-whole]) ||
-    ([info exists bench] && $bench eq "model")} {
-    set STAIR_PIECES [list [lmap pr [stair_pairs] {lindex $pr 0}]]
-}
-# Every pair in one piece and one only.
-apply {{} {
+# budget is CPU as well as wall time. The lock staircase likewise runs as one with
+# -stair-whole 1 (LOCK_PIECES below). Every pair must be in one piece and one only.
+proc stair_arrangement {whole lock_whole} {
+    if {$whole} { set ::STAIR_PIECES [list [lmap pr [stair_pairs] {lindex $pr 0}]] }
+    if {$lock_whole} { set ::LOCK_PIECES 1 }
     set all [lsort -integer [concat {*}$::STAIR_PIECES]]
     set want [lsort -integer [lmap pr [stair_pairs] {lindex $pr 0}]]
     if {$all ne $want} { error "calib: the staircase's pieces ($::STAIR_PIECES) do not hold every pair once ($want)" }
-}}
+}
 set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
 # The stepper's output delay in d_cosim: 10 ps, so that a line's codes change within a few
 # tens of ps of its output's edge, well before the next edge reaches the selection of its
@@ -157,7 +162,7 @@ set STAIR_COSIM_DELAY 10e-12
 # controller instance). The model's t_cq is the staircase's CLK8 to PRE and INT at the pins
 # less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every output event by that time,
 # and nothing else).
-if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_cosim output delay) is not set" }
+# calibrate checks that it is set and hands both delays to tadlo.calrec stair, which forms t_cq.
 
 # The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
 # {clk8, rst_n, de, do}, each used only when a strong 1; a reset edge at 1 ps whatever rst_n
@@ -264,8 +269,9 @@ proc even_top {} {
     return $d
 }
 
-proc calibrate_static {positions} {
-    global dir ctx jobs T CAL_CYCLES STEPS RESET_CYCLES
+# The per-position runs' decks, in folders cal_static_P of the run folder; returns the folders.
+proc calibrate_static_decks {positions} {
+    global dir ctx T CAL_CYCLES STEPS
     set dirs {}
     foreach P $positions {
         set d [file join $dir cal_static_$P]
@@ -279,6 +285,13 @@ proc calibrate_static {positions} {
         circuit::write $d/deck.sp $deck
         lappend dirs $d
     }
+    return $dirs
+}
+
+# The per-position runs: a flat list P D ... of the whole delay, input to FB, at each position.
+proc calibrate_static {positions} {
+    global jobs T RESET_CYCLES
+    set dirs [calibrate_static_decks $positions]
     set failed [circuit::run_all $dirs $jobs]
     if {[llength $failed]} { error "calibration run failed: [join $failed {, }]" }
     set result {}
@@ -292,11 +305,6 @@ proc calibrate_static {positions} {
 }
 
 # ---- running the measurements ----------------------------------------------------------------
-proc figure {text name} {
-    if {![regexp -line "^$name = (\[-0-9.eE+\]+)" $text -> v]} { return "" }
-    return $v
-}
-
 # The staircase's pieces' decks, in folders stair_1, stair_2, ... of the run folder; returns
 # the folders.
 proc stair_piece_decks {} {
@@ -315,13 +323,31 @@ proc stair_piece_decks {} {
     return $sds
 }
 
-proc calibrate {} {
-    global dir ctx jobs T RESET_CYCLES vdd CAL FIXED table ODD_TABLE
-    if {[info exists ::DRY_RUN] && $::DRY_RUN} {
-        set sds [stair_piece_decks]
-        puts "loop: dry run: wrote [join [lmap d $sds {file join $d deck.sp}] {, }], not run"
-        exit 0
+# A step of tadlo.calrec on the record: its output goes to the bench's own, as it comes; an
+# error (the step's message on the error output) is this procedure's error.
+proc calrec {cmd args} {
+    flush stdout
+    if {[catch {exec python3 -m tadlo.calrec $cmd --record $::RECORD {*}$args >@ stdout 2>@ stderr}]} {
+        error "calibration: tadlo.calrec $cmd failed (its message above)"
     }
+}
+
+# An item of the record (tadlo.calrec get): lock (PE PO), fine-step (D(PE + 1) - D(PE) on the
+# model's table, ps), table (P D ...), params (key value ...).
+proc record_get {what} {
+    exec python3 -m tadlo.calrec get --record $::RECORD $what
+}
+
+# By hand (-lock PE,PO): a record that holds those lock positions alone, no calibration.
+proc record_lock_given {pe po} {
+    global bench T corner
+    exec python3 -m tadlo.calrec lock-given --record $::RECORD --bench $bench --corner $corner \
+        --period-ps [expr {$T * 1e12}] --lock $pe,$po
+}
+
+proc calibrate {} {
+    global dir ctx jobs T RESET_CYCLES vdd bench corner
+    if {![info exists ::COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_cosim output delay) is not set" }
     # The detector benches one after the other (each with one job, a job being one ngspice
     # run), started at once beside the staircase's pieces when a core is left for them: the
     # pieces and the detectors make [llength $::STAIR_PIECES] + 1 runs at once. With fewer
@@ -336,7 +362,6 @@ proc calibrate {} {
     set beside [expr {$jobs > [llength $::STAIR_PIECES]}]
     if {$beside} { set pid [exec sh -c $sh &] }
     set sds [stair_piece_decks]
-    set CAL [dict create stair $sds pd_offset [file join $dir pd_offset] dd_offset [file join $dir dd_offset]]
     set failed [run_decks $sds [expr {min($jobs, [llength $sds])}]]
     if {$beside} {
         while {[circuit::alive $pid]} { after 500 }
@@ -345,56 +370,19 @@ proc calibrate {} {
     }
     if {[llength $failed]} { error "a run of the staircase failed (log [join [lmap d $failed {file join $d run.log}] {, }])" }
     # Every figure from the pieces together (tadlo.loopcal stair, merge_pieces), in the one
-    # folder stair/ that a reader of the staircase's figures opens.
-    set sd [file join $dir stair]
-    file mkdir $sd
+    # folder stair/ that a reader of the staircase's figures opens; the model's parameters
+    # from them and from the detectors' runs, and the lock positions at the staircase's step
+    # (the project's one lock solver, tadlo.loopcal lock_positions, as the model's: the even
+    # table whole, the odd line's own table put in FB's frame by t_rep and the odd arc's dm):
+    # all into a new record.
     set wv {}
     foreach d $sds { lappend wv --waves [file join $d waves.txt] }
-    set out [exec python3 -m tadlo.loopcal stair {*}$wv --period-ps [expr {$T * 1e12}] \
-                 --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd]
-    circuit::write $sd/figures.txt $out\n
-    puts $out
-    set table {}
-    set ODD_TABLE {}
-    foreach line [split $out \n] {
-        if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend table $P $d }
-        if {[regexp {^odd_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { lappend ODD_TABLE $P $d }
-    }
-    if {[llength $ODD_TABLE] < 4} { error "calibration: the staircase gave no odd line's table" }
-    set FIXED [dict create]
-    foreach k {t_rd_ps t_rep_ps t_div4_ps t_cq_stair_ps t_out_ps dm_ps n0 clk8_cycles pd_latency_ps dd_latency_ps
-               skew_e_ps skew_o_ps} {
-        set v [figure $out $k]
-        if {$v eq ""} { error "calibration: the staircase gave no $k" }
-        dict set FIXED $k $v
-    }
-    # The loop deck's controller answers with its own d_cosim output delay (see COSIM_DELAY).
-    dict set FIXED t_cq_ps [format %.4f [expr {[dict get $FIXED t_cq_stair_ps] + ($::COSIM_DELAY - $::STAIR_COSIM_DELAY) * 1e12}]]
-    dict unset FIXED t_cq_stair_ps
-    puts "t_cq_ps = [dict get $FIXED t_cq_ps]"
-    foreach {n key fig sign} {pd_offset pd_offset_ps offset_nominal_ps -1 dd_offset dd_offset_pct offset_nominal_pct 1} {
-        set rcf [file join $dir $n.rc]
-        set log [expr {[file exists [file join $dir $n.log]] ? [circuit::slurp [file join $dir $n.log]] : ""}]
-        set rc [expr {[file exists $rcf] ? [string trim [circuit::slurp $rcf]] : "none"}]
-        set v [figure $log $fig]
-        if {$rc ne "0" || $v eq ""} {
-            error "calibration: benches/$n.tcl -nominal-only 1 gave no $fig (status $rc, log [file join $dir $n.log])"
-        }
-        puts "$n: $fig = $v"
-        dict set FIXED $key [expr {$sign * $v}]
-    }
-    # The duty detector's sense, measured by the same nominal run: which level HIGH takes
-    # either side of its threshold (1 the designed sense, -1 inverted). The model takes it as
-    # it takes the threshold; the controller's RTL around it assumes the designed sense.
-    set log [circuit::slurp [file join $dir dd_offset.log]]
-    set v [figure $log sense_nominal]
-    if {$v ni {1 -1}} {
-        error "calibration: benches/dd_offset.tcl -nominal-only 1 gave no sense_nominal (log [file join $dir dd_offset.log])"
-    }
-    puts "dd_offset: sense_nominal = $v"
-    dict set FIXED dd_sense $v
-    dict for {k v} $FIXED { puts "model parameter $k = $v" }
-    foreach {P d} $ODD_TABLE { puts "model odd table $P = $d" }
+    set det {}
+    foreach n {pd_offset dd_offset} { lappend det --detector $n [file join $dir $n.log] [file join $dir $n.rc] }
+    calrec stair --bench $bench --corner $corner {*}$wv --period-ps [expr {$T * 1e12}] \
+        --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd \
+        --figures [file join $dir stair figures.txt] \
+        --cosim-delay-s $::COSIM_DELAY --stair-cosim-delay-s $::STAIR_COSIM_DELAY {*}$det
 }
 
 # ---- the lock staircase (bench loop) -----------------------------------------------------------
@@ -444,7 +432,6 @@ proc lock_list {first window} {
 # positions a piece (at tt 11 entries with the first edge and the ramp, 31.5 input cycles,
 # against one run's 27 entries and 63.5 cycles).
 set LOCK_PIECES 3
-if {[info exists opts] && [dict exists $opts -stair-whole] && [dict get $opts -stair-whole]} { set LOCK_PIECES 1 }
 # List l in k contiguous parts, in order, the first ones one longer where l does not divide
 # evenly; a part is never empty (k at most l's length).
 proc split_parts {l k} {
@@ -481,7 +468,8 @@ proc lock_piece_lists {pe po n} {
     return $out
 }
 proc calibrate_lock {} {
-    global dir ctx T RESET_CYCLES vdd PE PO STEPS table ODD_TABLE FIXED CAL
+    global dir ctx T RESET_CYCLES vdd STEPS
+    lassign [record_get lock] PE PO
     lassign [lock_window $PE $::LOCK_BELOW_E $::LOCK_ABOVE_E] e0 e1
     lassign [lock_window $PO $::LOCK_BELOW_O $::LOCK_ABOVE_O] o0 o1
     set pe {}; for {set p $e0} {$p <= $e1} {incr p} { lappend pe $p }
@@ -499,98 +487,32 @@ proc calibrate_lock {} {
             (even [lindex $ppe 0] to [lindex $ppe end], odd [lindex $ppo 0] to [lindex $ppo end])"
         lappend sds $sd
     }
-    dict set CAL stair_lock $sds
     set failed [run_decks $sds [expr {min($::jobs, [llength $sds])}]]
     if {[llength $failed]} { error "a run of the lock staircase failed (log [join [lmap d $failed {file join $d run.log}] {, }])" }
-    set sd [file join $dir stair_lock]
-    file mkdir $sd
+    # Its rows (merged in stair_lock/figures.txt) replace the staircase's within the windows
+    # in the record's tables, and the lock positions are solved again on them (tadlo.calrec
+    # lock-stair: every window position measured, none outside, the new lock inside).
     set wv {}
     foreach d $sds { lappend wv --waves [file join $d waves.txt] }
-    set out [exec python3 -m tadlo.loopcal stair-lock {*}$wv --period-ps [expr {$T * 1e12}] \
-                 --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd]
-    circuit::write $sd/figures.txt $out\n
-    puts $out
-    set fb {}; set od {}
-    foreach line [split $out \n] {
-        if {[regexp {^fb_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { dict set fb $P $d }
-        if {[regexp {^odd_delay_ps\((\d+)\) = ([-0-9.eE+]+)} $line -> P d]} { dict set od $P $d }
-    }
-    foreach {name want got} [list even $pe $fb odd $po $od] {
-        foreach P $want {
-            if {![dict exists $got $P]} { error "calibration: the lock staircase measured no clean edge of the $name line at P = $P" }
-        }
-        foreach P [dict keys $got] {
-            if {$P ni $want} { error "calibration: the lock staircase's $name line held P = $P, outside its list" }
-        }
-    }
-    # The tables: the staircase's rows outside the windows, the lock staircase's within.
-    set t2 {}
-    foreach {P d} $table { if {$P < $e0 || $P > $e1} { lappend t2 $P $d } }
-    dict for {P d} $fb { lappend t2 $P $d }
-    set o2 {}
-    foreach {P d} $ODD_TABLE { if {$P < $o0 || $P > $o1} { lappend o2 $P $d } }
-    dict for {P d} $od { lappend o2 $P $d }
-    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $t2 ,] \
-        --whole --odd-table [join $o2 ,] \
-        --odd-offset-ps [expr {[dict get $FIXED t_rep_ps] + [dict get $FIXED dm_ps]}]]
-    if {![regexp {pos_even = (\d+)} $solved -> pe2] || ![regexp {pos_odd = (\d+)} $solved -> po2]} {
-        error "calibration: no lock positions on the lock staircase's tables: $solved"
-    }
-    if {$pe2 < $e0 || $pe2 > $e1 || $po2 < $o0 || $po2 > $o1} {
-        error "calibration: the lock positions at $STEPS steps ($pe2, $po2) lie outside the lock staircase ($e0..$e1, $o0..$o1)"
-    }
-    puts "loop: lock positions at the staircase's step even $PE odd $PO; at the closed run's $STEPS steps (lock staircase) even $pe2 odd $po2"
-    foreach {P d} [lsort -stride 2 -integer $t2] { puts "model table $P = $d" }
-    foreach {P d} [lsort -stride 2 -integer $o2] { puts "model odd table $P = $d" }
-    set table [lsort -stride 2 -integer $t2]
-    set ODD_TABLE [lsort -stride 2 -integer $o2]
-    set PE $pe2
-    set PO $po2
+    calrec lock-stair {*}$wv --period-ps [expr {$T * 1e12}] \
+        --release-ns [expr {($RESET_CYCLES + 0.5) * $T * 1e9}] --vdd $vdd \
+        --figures [file join $dir stair_lock figures.txt] --window-e $e0 $e1 --window-o $o0 $o1 --steps $STEPS
 }
 
-set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
-puts "loop: corner $corner, run folder $dir"
-if {[dict get $opts -lock] ne ""} {
-    # By hand only: lock positions from an earlier calibration at this corner.
-    if {[dict get $ctx mode] eq "signoff"} { puts stderr "loop.tcl: -lock is not for signoff"; exit 2 }
-    lassign [split [dict get $opts -lock] ,] PE PO
-} elseif {[dict get $opts -positions] ne ""} {
-    # By hand: the per-position runs of the even path at the given positions, alone (to set
-    # against a staircase's table of the same corner).
-    foreach {P d} [calibrate_static $CAL_POSITIONS] { puts "fb_delay_static_ps($P) = $d" }
-    exit 0
-} else {
-    calibrate
-    # The project's one lock solver (tadlo.loopcal lock_positions, as the model's): the even
-    # table whole, the odd line's own table put in FB's frame by t_rep and the odd arc's dm.
-    set solved [exec python3 -m tadlo.loopcal solve --period-ps [expr {$T * 1e12}] --table [join $table ,] \
-        --whole --odd-table [join $ODD_TABLE ,] \
-        --odd-offset-ps [expr {[dict get $FIXED t_rep_ps] + [dict get $FIXED dm_ps]}]]
-    puts $solved
-    if {![regexp {pos_even = (\d+)} $solved -> PE] || ![regexp {pos_odd = (\d+)} $solved -> PO]} {
-        puts stderr "loop.tcl: no lock positions in: $solved"; exit 1
-    }
-    # Bench loop: the tables near the lock at the closed run's time step (the lock staircase).
-    if {$bench eq "loop"} {
-        if {[catch calibrate_lock msg]} { puts stderr "loop.tcl: $msg"; exit 1 }
-    }
-    # By hand: the calibration and its lock positions alone (make wireload runs its closed
-    # runs from them with -lock).
-    if {[dict get $opts -cal-only]} { puts "loop: lock positions even $PE odd $PO"; exit 0 }
-}
-
-# The phase-domain model with this corner's measured parameters (benches/lib/model.tcl): the
-# lock cases from reset, and the loop bench's case from the preset {PE0 PO0} (default: PE +
-# OFFSET_E and PO + OFFSET_O, as benches/loop.tcl presets them), with its 20 ps step
-# PRE_CYCLES controller cycles after the reset's release and POST_CYCLES more. Writes
-# model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o: one row per CLK8 rising
-# edge of that case from the reset's release) and model/acquire_phase.csv (the output's phase
-# error at each CLK8 edge from the release to the step: edge,t_ns,lock,n,rise_err_ps,
-# fall_err_ps) in the run folder. Returns the model's figures (even_lock_cycles,
-# odd_lock_cycles, model_settle_ns, as measured), acquire and acquire_phase, the files' paths
-# (acquire_phase absent when the model could not measure it: its FAILED line is printed).
+# The phase-domain model on this run's calibration record (benches/lib/model.tcl): its
+# tables, parameters and lock positions; the lock cases from reset, and the loop bench's case
+# from the preset {PE0 PO0} (default: PE + OFFSET_E and PO + OFFSET_O, as benches/loop.tcl
+# presets them), with its 20 ps step PRE_CYCLES controller cycles after the reset's release and
+# POST_CYCLES more. Writes model/acquire.csv (edge,t_ns,pe,po,lock_e,lock_o,lock,lol_e,lol_o:
+# one row per CLK8 rising edge of that case from the reset's release) and
+# model/acquire_phase.csv (the output's phase error at each CLK8 edge from the release to the
+# step: edge,t_ns,lock,n,rise_err_ps, fall_err_ps) in the run folder. Returns the model's
+# figures (even_lock_cycles, odd_lock_cycles, model_settle_ns, as measured), acquire and
+# acquire_phase, the files' paths (acquire_phase absent when the model could not measure it:
+# its FAILED line is printed).
 proc run_model {args} {
-    global table ODD_TABLE FIXED T PE PO PRE_CYCLES POST_CYCLES DUTY dir
+    global PRE_CYCLES POST_CYCLES DUTY dir
+    lassign [record_get lock] PE PO
     # The loop bench's offsets: OFFSET_E and OFFSET_O (+3, -3), or one OFFSET above and below.
     set oe [expr {[info exists ::OFFSET_E] ? $::OFFSET_E : $::OFFSET}]
     set oo [expr {[info exists ::OFFSET_O] ? $::OFFSET_O : -$::OFFSET}]
@@ -599,22 +521,13 @@ proc run_model {args} {
         if {![dict exists $o $k]} { error "run_model: unknown option $k" }
         dict set o $k $v
     }
-    if {![info exists table] || ![llength $table]} { error "the model needs this run's calibration (not -lock)" }
     set acq [file join $dir model acquire.csv]
     set aph [file join $dir model acquire_phase.csv]
     file delete -force $acq $aph
-    set fig [model::run $table $FIXED [expr {$T * 1e12}] -kind fb -lock [list $PE $PO] \
-                 -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES -post_cycles $POST_CYCLES -duty $DUTY \
-                 -dir [file join $dir model] -acquire $acq -acquire_phase $aph -odd_table $ODD_TABLE]
+    set fig [model::run -record $::RECORD -preset [dict get $o -preset] -pre_cycles $PRE_CYCLES \
+                 -post_cycles $POST_CYCLES -duty $DUTY -dir [file join $dir model] -acquire $acq -acquire_phase $aph]
     if {![file exists $acq]} { error "run_model: the model wrote no $acq" }
     dict set fig acquire $acq
     if {[file exists $aph]} { dict set fig acquire_phase $aph }
     return $fig
-}
-if {$bench eq "model"} {
-    set mfig [run_model]
-    foreach k {even_lock_cycles odd_lock_cycles} {
-        if {![dict exists $mfig $k]} { puts stderr "loop.tcl: the model printed no $k"; exit 1 }
-    }
-    exit 0
 }

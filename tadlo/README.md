@@ -2,7 +2,8 @@
 
 The modules, each importing only those before it: `waves` (ngspice wrdata files), `measure`
 (the loop bench's figures), `loopcal` (the calibration: the staircase's delays, its pieces
-merged, lock positions, code decoding), `model` (the phase-domain model's equations), `cosim` with
+merged, lock positions, code decoding), `model` (the phase-domain model's equations and the one
+list of its parameters, `PARAMS`), `calrec` (the calibration record: below), `cosim` with
 `cosim_cocotb` (the model around the controller's RTL under cocotb; docs/design/model.md),
 `logicbench` (the logic bench's cases and reset tests), `cli` (the model's command line),
 `clib` with `clib_cocotb` (the C bring-up library through ctypes, and its runs against the
@@ -13,7 +14,29 @@ benches), `pdoffset` and `ddoffset` (the detector benches' searches and figures)
 kicks, the device noise table and the formula; docs/design/rj.md), and `blockpower` (the power
 by block of `make powerblocks`: each block's supply resistor, the sum against the supply's own
 source, the drop, settling and lock checks). Each has its tests in tests/. The rest of
-this page is about `waves` and `measure`.
+this page is about the calibration record, `waves` and `measure`.
+
+## The calibration record (`calrec`)
+
+Bench loop and bench model calibrate at their corner (benches/lib/calib.tcl) and hand what
+they measured to every later step through one file in their own run folder,
+calibration.json, which `python3 -m tadlo.calrec` writes and reads (its module text gives the
+format):
+
+| Step | Writes or reads |
+|---|---|
+| `calrec stair` (calib.tcl `calibrate`) | the staircase's pieces' waves and the detectors' nominal runs' outputs in; prints the staircase's figures (also into stair/figures.txt), the model's parameters and the lock positions; writes a new record: the staircase's own tables, the model's table and odd table, every parameter of `tadlo.model.PARAMS` and the lock positions, each with its source (the run folder's piece, the analysis, the figure) |
+| `calrec lock-stair` (calib.tcl `calibrate_lock`, bench loop) | the lock staircase's waves in; its rows replace the staircase's near the lock in the model's tables, the lock positions are solved again; the record rewritten with both |
+| `calrec lock-given` (benches/loop.tcl -lock by hand) | a record of the given lock positions alone, no calibration |
+| `calrec get lock`, `get fine-step` (benches/loop.tcl) | the closed run's preset, the fine step of row model_dynamics |
+| `python3 -m tadlo.cli bench --record` (calib.tcl `run_model`) | the model: its tables, parameters and lock positions |
+| scripts/model_params.py, scripts/plot_stair.py | a parameter file of tests/cases, the staircase's delay-per-code plot |
+
+The model's parameter keys are spelled out once, in `tadlo.model.PARAMS`; the record, the
+parameter files, the command line's `--set` and the calibration (`calrec.STAIR_PARAMS`,
+`DETECTOR_PARAMS`, `DERIVED_PARAMS`) take them from there, and no Tcl file names them. A
+record names only files of its own run folder, and a bench deletes its record when it starts:
+no bench reads another's folder, and nothing is carried from one run to the next.
 
 Python 3 with NumPy. `tadlo.waves` reads ngspice `wrdata` files; `tadlo.measure` turns them into
 the figures that the loop bench prints (Tadlo: blocks, ports and benches, the table of benches).

@@ -37,7 +37,11 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    there in the model's tables and the lock positions are solved again on them (the path's
    delay moves with the time step: 3 to 5 ps at the lock in the clean-clone CI run of
    5e10bfa; the page on the phase-domain model, section The lock staircase). The staircase
-   also gives each path's falling arc against its rising one (skew_e, skew_o).
+   also gives each path's falling arc against its rising one (skew_e, skew_o). Everything
+   the calibration measured, with where each figure came from, goes into one record in the
+   run folder, calibration.json (tadlo.calrec), and every later step reads it there: the
+   closed run's preset, the model (bench model's, and bench loop's case), the fine step of
+   row model_dynamics (tadlo/README.md, "The calibration record").
 2. **Closed loop.** The whole top with the controller in ngspice's d_cosim (Icarus, its
    output delay 108 ps, the routed logic's latest output after its first synchroniser flop's
    clock at the slow corner), 4.8 GHz, 20% input duty (-duty by hand), input

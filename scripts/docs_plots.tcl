@@ -14,9 +14,9 @@
 #       CORNER from the first line of a position's header.spice (RUN/pP/header.spice, '* tt', as the
 #       line bench by hand writes it)
 #   tclsh scripts/docs_plots.tcl stair RUN COMMIT   RUN: bench loop's or bench model's run folder
-#       at a corner (its calibration's staircase, RUN/stair/figures.txt):
+#       at a corner (its calibration's staircase, from the calibration record RUN/calibration.json):
 #       docs/plots/delay_per_code_stair_CORNER.png, both lines' delay per code as the model
-#       takes it, CORNER from the first line of RUN/header.spice ('* tt')
+#       takes it, CORNER the record's
 #
 # COMMIT is the commit the run was made on: it must name a commit of this repository (the
 # caller knows it; nothing in a run folder records it). RUN must lie inside the repository.
@@ -60,11 +60,9 @@ switch -- $plot {
         set cmd [list python3 scripts/plot_delay.py $run OUT $commit]
     }
     stair {
-        set hf [file join $run header.spice]
-        if {![file isfile [file join $run stair figures.txt]]} { fail "$run has no stair/figures.txt (a staircase's figures)" }
-        if {![file isfile $hf] || ![regexp {^\* (\S+)\n} [slurp $hf] -> corner]} {
-            fail "$run names no corner in header.spice (its first line)"
-        }
+        set rf [file join $run calibration.json]
+        if {![file isfile $rf]} { fail "$run has no calibration.json (a bench loop's or bench model's calibration record)" }
+        if {[catch {exec python3 -m tadlo.calrec get --record $rf corner} corner]} { fail "$rf: $corner" }
         set out docs/plots/delay_per_code_stair_$corner.png
         set cmd [list python3 scripts/plot_stair.py $run OUT $commit]
     }

@@ -1,82 +1,54 @@
-"""Write the phase-domain model's parameter file of one corner from what bench model printed.
+"""Write the phase-domain model's parameter file of one corner from a bench's calibration record.
 
-    python3 scripts/model_params.py LOG CORNER "RUN" > tests/cases/model_CORNER.txt
+    python3 scripts/model_params.py RUN_FOLDER "RUN" > tests/cases/model_CORNER.txt
 
-LOG is the bench's output (command.log in its run folder under signoff, or its stdout run by
-hand); RUN names the run in the file's header. The file is what tadlo.model.read_params_file
-reads (corner, source, table_kind, every parameter, and rows 'P delay_ps'); benches/logic.tcl
-takes tests/cases/model_tt.txt as its typed-in figures. Every figure is copied from a line the
-bench printed ('model parameter NAME = VALUE', 'fb_delay_ps(P) = VALUE   # ...' and
-'odd_delay_ps(P) = VALUE   # ...'); a missing
-parameter, no row, or a line of those forms that does not parse is an error, never a default.
+RUN_FOLDER is a loop or model bench's run folder (build/signoff/tadlo.sim.model/spec/model/tt
+under signoff, or the -dir of a run by hand); its calibration record, calibration.json
+(tadlo.calrec), holds every figure the file gets: the corner, each parameter of
+tadlo.model.PARAMS with where it came from, the model's delay table and the odd line's own
+table, each row with its source. RUN names the run in the file's header. The file is what
+tadlo.model.read_params_file reads (corner, source, table_kind, every parameter, rows
+'P delay_ps' and 'odd P delay_ps'); benches/logic.tcl takes tests/cases/model_tt.txt as its
+typed-in figures. A missing or garbled record, a missing parameter, or fewer than two rows of
+a table is an error, never a default.
 """
 
-import re
+import os
 import sys
 
-KEYS = ("t_rd_ps", "t_rep_ps", "t_div4_ps", "n0", "clk8_cycles", "t_cq_ps", "t_out_ps", "dm_ps",
-        "pd_offset_ps", "dd_offset_pct", "dd_sense", "pd_latency_ps", "dd_latency_ps")
-WHAT = {
-    "t_rd_ps": "input rising crossing to E's rise (receiver + divide-by-2)",
-    "t_rep_ps": "DE's rise to FB's (replica)",
-    "t_div4_ps": "E's rise to CLK8's (divide-by-4)",
-    "n0": "the input edge whose E rise makes CLK8's first rise",
-    "t_cq_ps": "CLK8 to PRE and INT at the pins through the bridges and kit inverters, with the "
-               "loop deck's d_cosim output delay",
-    "t_out_ps": "DE's edges to the CKOUT rises they make (XOR + buffer)",
-    "dm_ps": "the odd arc's excess through the XOR and buffer (DO to CKOUT's fall less DE to its rise); "
-             "the odd line's own delays are its rows below",
-    "clk8_cycles": "input periods in a CLK8 period, counted in the staircase",
-    "pd_latency_ps": "phase detector: FB's rise to PD_LATE's change (median over the staircase's changes)",
-    "dd_latency_ps": "duty detector: CMP's rise to DD_HIGH's change (median over the staircase's changes)",
-    "pd_offset_ps": "phase detector: minus benches/pd_offset.tcl -nominal-only's offset_nominal_ps",
-    "dd_offset_pct": "duty detector: benches/dd_offset.tcl -nominal-only's offset_nominal_pct",
-    "dd_sense": "duty detector's sense: benches/dd_offset.tcl -nominal-only's sense_nominal "
-                "(1: HIGH = 1 above the threshold)",
-}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from tadlo import calrec  # noqa: E402
+from tadlo.model import INT_KEYS, PARAM_KEYS, PARAM_WHAT  # noqa: E402
 
 
-def parse(text):
-    par, rows, odd = {}, [], []
-    for line in text.splitlines():
-        m = re.match(r"^model parameter (\w+) = (\S+)\s*$", line)
-        if m:
-            par[m.group(1)] = float(m.group(2))
-            continue
-        if line.startswith("fb_delay_ps("):
-            m = re.match(r"^fb_delay_ps\((\d+)\) = ([-+0-9.eE]+)\s*(#.*)?$", line)
-            if not m:
-                raise ValueError("unparsed row: %r" % line)
-            rows.append((int(m.group(1)), float(m.group(2)), (m.group(3) or "").lstrip("# ")))
-            continue
-        if line.startswith("odd_delay_ps("):
-            m = re.match(r"^odd_delay_ps\((\d+)\) = ([-+0-9.eE]+)\s*(#.*)?$", line)
-            if not m:
-                raise ValueError("unparsed row: %r" % line)
-            odd.append((int(m.group(1)), float(m.group(2)), (m.group(3) or "").lstrip("# ")))
-    missing = [k for k in KEYS if k not in par]
-    if missing:
-        raise ValueError("the log gives no model parameter " + ", ".join(missing))
-    if len(rows) < 2:
-        raise ValueError("the log gives fewer than two fb_delay_ps rows")
-    if len(odd) < 2:
-        raise ValueError("the log gives fewer than two odd_delay_ps rows")
-    return par, sorted(rows), sorted(odd)
+def read(run_folder):
+    """(corner, {key: (value, source)}, table rows, odd rows) from RUN_FOLDER's record; each row
+    (P, ps, source)."""
+    path = os.path.join(run_folder, calrec.RECORD_NAME)
+    rec = calrec.read_record(path)
+    calrec.record_fixed(rec, path)   # every parameter there, each a number
+    par = {k: (rec["params"][k]["value"], rec["params"][k].get("source", "")) for k in PARAM_KEYS}
+    rows = {}
+    for key in ("table", "odd_table"):
+        calrec.record_rows(rec, key, path)
+        rows[key] = [(int(r["P"]), float(r["ps"]), r.get("source", "")) for r in rec[key]]
+    return rec["corner"], rec["bench"], par, rows["table"], rows["odd_table"]
 
 
-def write(par, rows, odd, corner, run, out):
+def write(corner, bench, par, rows, odd, run, out):
     out.write("# Tadlo's phase-domain model at %s: every figure measured on the schematic by bench\n"
-              "# model's calibration (benches/lib/calib.tcl) in the run\n#   %s\n"
-              "# Generated by scripts/model_params.py from that run's output; not edited by hand.\n"
+              "# %s's calibration (benches/lib/calib.tcl) in the run\n#   %s\n"
+              "# Generated by scripts/model_params.py from that run's calibration record; not edited by hand.\n"
               "# Read by tadlo.model (read_params_file); tests/cases/README.md says which bench or test reads this file.\n"
-              % (corner, run))
-    out.write("corner = %s\nsource = bench model's calibration at %s, schematic (the page on the "
-              "phase-domain model)\ntable_kind = fb\n\n" % (corner, corner))
-    for k in KEYS:
-        v = par[k]
-        out.write("# %s\n%s = %s\n" % (WHAT[k], k, ("%d" % v) if k in ("n0", "dd_sense", "clk8_cycles") else ("%.4f" % v)))
-    out.write("\n# Whole delay, input rising crossing to FB's rise, ps, at each position: the "
-              "staircase's held\n# edges (one line or the other).\n")
+              % (corner, bench, run))
+    out.write("corner = %s\nsource = bench %s's calibration at %s, schematic (the page on the "
+              "phase-domain model)\ntable_kind = fb\n\n" % (corner, bench, corner))
+    for k in PARAM_KEYS:
+        v, src = par[k]
+        out.write("# %s; %s\n%s = %s\n" % (PARAM_WHAT[k], src, k, ("%d" % v) if k in INT_KEYS else ("%.4f" % v)))
+    out.write("\n# Whole delay, input rising crossing to FB's rise, ps, at each position: the model's table\n"
+              "# of the calibration (the staircase's held edges, one line or the other).\n")
     for p, d, note in rows:
         out.write("%3d   %.4f%s\n" % (p, d, ("    # " + note) if note else ""))
     out.write("\n# The odd line's own delay, input rising crossing to DO's rise, ps, at each position: the\n"
@@ -86,16 +58,15 @@ def write(par, rows, odd, corner, run, out):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 3:
         sys.stderr.write(__doc__)
         return 2
     try:
-        with open(argv[1]) as fh:
-            par, rows, odd = parse(fh.read())
+        corner, bench, par, rows, odd = read(argv[1])
     except (OSError, ValueError) as exc:
         sys.stderr.write("model_params: %s\n" % exc)
         return 2
-    write(par, rows, odd, argv[2], argv[3], sys.stdout)
+    write(corner, bench, par, rows, odd, argv[2], sys.stdout)
     return 0
 
 

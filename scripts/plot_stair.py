@@ -3,58 +3,49 @@ bench model run (its calibration: benches/lib/calib.tcl).
 
     python3 scripts/plot_stair.py RUN_FOLDER OUT.png COMMIT
 
-Reads RUN_FOLDER/stair/figures.txt, the 'name = value' lines that the calibration wrote from
-its one staircase run of the whole analog top (tadlo.loopcal stair), and draws each line's
-delay against the controller position P as the phase-domain model takes it
-(docs/design/model.md, "Parameters"): the even line's D(P) = fb_delay_ps(P) - t_rd_ps -
-t_rep_ps (input to FB, less the receiver and divider before the line and the replica after
-it) at every position of the table, and the odd line's own D_O(P) = odd_delay_ps(P) - t_rd_ps
-where the staircase held the odd line's own edges (rows marked 'odd line, N clean edges'; its
-rows below 48 are the even line's delays plus an excess, and are not drawn). The lower panel
-is the step between neighbouring positions, ps per position. The title names the run folder
-(relative to the repository; one outside it is an error) and COMMIT; the figures are from
-transistor schematics. A missing file, figure or unreadable line is an error.
+Reads RUN_FOLDER/calibration.json, the run's calibration record (tadlo.calrec): its
+staircase's own tables (the record's "staircase": the one staircase run of the whole analog
+top, or its pieces merged; not the lock staircase's rows that bench loop puts into the
+model's table) and the parameters t_rd_ps and t_rep_ps, and draws each line's delay against
+the controller position P as the phase-domain model takes it (docs/design/model.md,
+"Parameters"): the even line's D(P) = fb_delay(P) - t_rd_ps - t_rep_ps (input to FB, less the
+receiver and divider before the line and the replica after it) at every position of the
+table, and the odd line's own D_O(P) = odd_delay(P) - t_rd_ps where the staircase held the odd
+line's own edges (rows of line "odd"; its rows below 48 are the even line's delays plus an
+excess, and are not drawn). The lower panel is the step between neighbouring positions, ps
+per position. The title names the run folder (relative to the repository; one outside it is
+an error) and COMMIT; the figures are from transistor schematics. A missing record, figure or
+row is an error.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
-from plot_lock import run_name
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-ROW = re.compile(r"^(fb_delay_ps|odd_delay_ps)\((\d+)\)\s*=\s*([-+0-9.eE]+)\s*(?:#\s*(.*))?$")
+from plot_lock import run_name  # noqa: E402
+from tadlo import calrec  # noqa: E402
 
 
 def read_stair(path):
-    """(even [(P, ps)], odd [(P, ps)]) from a staircase's figures.txt: the lines' own delays."""
-    with open(path) as fh:
-        text = fh.read()
-    fb, odd, scalars = {}, {}, {}
-    for line in text.splitlines():
-        s = line.strip()
-        if not s:
-            continue
-        m = ROW.match(s)
-        if m:
-            kind, p, v, note = m.group(1), int(m.group(2)), float(m.group(3)), m.group(4) or ""
-            if kind == "fb_delay_ps":
-                fb[p] = v
-            elif re.match(r"odd line, \d+ clean edges", note):
-                odd[p] = v
-            continue
-        if s.startswith(("t_rd_ps", "t_rep_ps")):
-            name, _, value = s.partition("=")
-            try:
-                scalars[name.strip()] = float(value.split("#")[0])
-            except ValueError:
-                raise ValueError("unreadable line in %s: %r" % (path, s))
+    """(even [(P, ps)], odd [(P, ps)]) from a calibration record's staircase: the lines' own
+    delays."""
+    rec = calrec.read_record(path)
+    st = rec.get("staircase")
+    if not isinstance(st, dict):
+        raise ValueError("%s holds no staircase (its lock positions were given by hand)" % path)
+    par = rec.get("params", {})
+    scalars = {}
     for k in ("t_rd_ps", "t_rep_ps"):
-        if k not in scalars:
+        v = par.get(k, {}).get("value") if isinstance(par.get(k), dict) else None
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise ValueError("%s has no %s" % (path, k))
-    if len(fb) < 2:
-        raise ValueError("%s has fewer than two fb_delay_ps rows" % path)
+        scalars[k] = float(v)
+    fb = dict(calrec.record_rows(st, "table", path))
+    lines = {int(r["P"]): r.get("line") for r in st["odd_table"]}
+    odd = {p: d for p, d in calrec.record_rows(st, "odd_table", path) if lines[p] == "odd"}
     even = [(p, fb[p] - scalars["t_rd_ps"] - scalars["t_rep_ps"]) for p in sorted(fb)]
     oddl = [(p, odd[p] - scalars["t_rd_ps"]) for p in sorted(odd)]
     return even, oddl
@@ -65,7 +56,7 @@ def main(run, out, commit):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    path = os.path.join(run, "stair", "figures.txt")
+    path = os.path.join(run, calrec.RECORD_NAME)
     even, odd = read_stair(path)
     fig, ax = plt.subplots(2, 1, figsize=(8, 5.6), dpi=100, sharex=True)
     for rows, style, label in ((even, ".-", "even line D(P)"), (odd, "x--", "odd line's own D_O(P)")):

@@ -1,12 +1,16 @@
 # model_sensitivity.tcl -- how far a change of one calibrated parameter moves the model's lock
 # rows: the record behind "Not planted" in tests/faults/README.md.
 #
-#   tclsh tests/faults/model_sensitivity.tcl ?-dir DIR?     (default build/run/fault_model_sens)
+#   tclsh tests/faults/model_sensitivity.tcl ?-dir DIR? ?-cases NAME,...? ?-dry-run 1?
+#                                             (default build/run/fault_model_sens, every case)
 #
 # Takes the typed-in tt parameters (tests/cases/model_tt.txt), writes one variant file per case
 # into DIR (a threshold or delay set to a new value, or the delay table's slope scaled about
-# position 0), runs the phase-domain model on each (benches/model.tcl, no ngspice), and prints
-# each case's even_lock_cycles and odd_lock_cycles, or the model's failure. The variants are the
+# position 0), runs the phase-domain model on each (benches/model.tcl, no ngspice; about 15 s
+# of one core a case), and prints each case's even_lock_cycles and odd_lock_cycles, or the
+# model's failure. -cases runs those cases only; -dry-run 1 writes the variant files and prints
+# the command each case would run, and runs none. A variant whose key is not in the file fails
+# the script (exit 2): the variant would be the base case under another name. The variants are the
 # ends of what the calibration's own benches can report (dd_offset.tcl -nominal-only starts
 # 2 % of source duty either side of 50 % and moves its bracket out by 4 % at most twice, 10 %
 # in all; pd_offset.tcl -nominal-only brackets 16 ps either side; the model takes dm within
@@ -14,11 +18,14 @@
 # duty detector's sense inverted (dd_sense -1, what its nominal bench measures on a detector
 # with a swapped input pair), and the delay table's slope scaled.
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set dir [file join $root build run fault_model_sens]
+set opts [dict create -dir [file join $root build run fault_model_sens] -cases "" -dry-run 0]
+if {[llength $argv] % 2} { puts stderr "model_sensitivity.tcl: options come in pairs"; exit 2 }
 foreach {k v} $argv {
-    if {$k ne "-dir"} { puts stderr "model_sensitivity.tcl: unknown option $k"; exit 2 }
-    set dir [file normalize $v]
+    if {![dict exists $opts $k]} { puts stderr "model_sensitivity.tcl: unknown option $k"; exit 2 }
+    dict set opts $k $v
 }
+set dir [file normalize [dict get $opts -dir]]
+set dry [dict get $opts -dry-run]
 file mkdir $dir
 set fh [open [file join $root tests cases model_tt.txt]]
 set src [split [read $fh] \n]
@@ -42,12 +49,19 @@ set cases {
     slope0.4 {}                   0.4
     slope0.3 {}                   0.3
 }
+set want [split [dict get $opts -cases] ,]
+foreach name $want {
+    if {$name ni [lmap {n r k} $cases {set n}]} { puts stderr "model_sensitivity.tcl: no case $name"; exit 2 }
+}
 foreach {name repl k} $cases {
+    if {[llength $want] && $name ni $want} continue
     set out {}
     set d0 ""
+    set done {}
     foreach line $src {
         if {[regexp {^(\w+)\s*=} $line -> key] && [dict exists $repl $key]} {
             lappend out "$key = [dict get $repl $key]"
+            lappend done $key
         } elseif {[regexp {^\s*(\d+)\s+([-0-9.eE+]+)} $line -> p d]} {
             if {$d0 eq ""} { set d0 $d }
             lappend out [format "%d %.4f" $p [expr {$d0 + $k * ($d - $d0)}]]
@@ -55,13 +69,17 @@ foreach {name repl k} $cases {
             lappend out $line
         }
     }
+    foreach key [dict keys $repl] {
+        if {$key ni $done} { puts stderr "model_sensitivity.tcl: case $name: tests/cases/model_tt.txt has no $key"; exit 2 }
+    }
     set file [file join $dir $name.txt]
     set fo [open $file w]
     puts $fo "# Variant '$name' of tests/cases/model_tt.txt, written by tests/faults/model_sensitivity.tcl"
     puts $fo [join $out \n]
     close $fo
-    set rc [catch {exec tclsh [file join $root benches model.tcl] -corner tt -table $file \
-                       -dir [file join $dir run_$name] 2>@1} log]
+    set cmd [list tclsh [file join $root benches model.tcl] -corner tt -table $file -dir [file join $dir run_$name]]
+    if {$dry} { puts "$name: dry run: wrote $file; would run: $cmd"; continue }
+    set rc [catch {exec {*}$cmd 2>@1} log]
     set fig {}
     foreach key {even_lock_cycles odd_lock_cycles} {
         if {[regexp -line "^$key = (\\S+)" $log -> v]} { lappend fig "$key = $v" }

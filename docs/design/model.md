@@ -38,15 +38,17 @@ and the first position at or past the target in the model) put the lock one posi
 at tt (78/138 against 79/139). The model's output is CKOUT's rising and
 falling edge times, which tadlo.measure's settling code takes unchanged.
 
-The model takes no parameter as a default: a parameter file or command line that leaves
-one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset, dd_offset, dd_sense, clk8_cycles,
-pd_latency and dd_latency out, or the odd line's table (rows `odd P delay_ps`), is an error
-(`REQUIRED_KEYS`). The arcs' skews, skew_e and skew_o (`ARC_KEYS`), are required on the
-command line (the calibration's, benches/lib/model.tcl); a parameter file gives both or
-neither, and one that gives neither (written before the staircase measured them:
-tests/cases/model_tt.txt, whose t_out is the mean over DE's edges of both kinds) runs with
-both arcs alike, which `python3 -m tadlo.cli` prints ("arcs one: the file gives no
-skew_e_ps, skew_o_ps").
+The model's parameters are listed once, in tadlo/model.py (`PARAMS`: each key, the field it
+sets and what it is); the parameter files, the calibration record and the command line take
+their keys from there, and no bench script names them. The model takes no parameter as a
+default: a parameter file that leaves one of t_rd, t_rep, t_div4, t_cq, t_out, dm, pd_offset,
+dd_offset, dd_sense, clk8_cycles, pd_latency and dd_latency out, or the odd line's table (rows
+`odd P delay_ps`), is an error (`REQUIRED_KEYS`), and so is a calibration record that lacks
+any parameter of the list, the arcs' skews skew_e and skew_o (`ARC_KEYS`) and n0 among them.
+A parameter file gives both skews or neither, and one that gives neither (written before the
+staircase measured them: tests/cases/model_tt.txt, whose t_out is the mean over DE's edges of
+both kinds) runs with both arcs alike, which `python3 -m tadlo.cli` prints ("arcs one: the
+file gives no skew_e_ps, skew_o_ps").
 
 The duty detector's sense is a measured parameter, as its threshold is: the controller's RTL
 around the model is unchanged and assumes the designed sense (dd_high = 1: the duty is above
@@ -59,8 +61,17 @@ its search's rules, not run: no figure, and bench model fails).
 ## Where each parameter is measured
 
 Bench model and bench loop measure every parameter at their corner, in their own run folder
-(benches share no results): benches/lib/calib.tcl, step 1 of the loop bench and the whole
-of bench model before the model runs.
+(benches share no results): the procedures of benches/lib/calib.tcl, step 1 of the loop bench
+and the whole of bench model before the model runs. What they measure goes into one record in
+that folder, calibration.json (tadlo.calrec; tadlo/README.md, "The calibration record"): the
+staircase's own tables, the model's delay table and odd table, every parameter below and the
+lock positions, each with its source (the run folder's piece, the analysis, the figure). It
+is written by the calibration's Python steps (`tadlo.calrec stair`, then for bench loop
+`lock-stair`), which also print every figure as the bench printed it before the record, and
+every later step of the same bench reads it: the closed run's preset (its lock positions),
+the model (`python3 -m tadlo.cli bench --record`), the fine step of row model_dynamics,
+scripts/model_params.py and scripts/plot_stair.py. The bench deletes the record when it
+starts, so that no run reads an earlier one's.
 
 | Parameter | Measured by | What |
 |---|---|---|
@@ -241,7 +252,7 @@ dd_high half a CLK8 period before the next edge. The detectors' inputs are unkno
 each reset. An edge's delay is computed only once the code it enters with is known.
 
 Module order (each imports only those before it): waves -> measure -> loopcal -> model ->
-cosim -> logicbench -> cli. The command line is tadlo.cli (`python3 -m tadlo.cli bench|logic`);
+calrec -> cosim -> logicbench -> cli. The command line is tadlo.cli (`python3 -m tadlo.cli bench|logic`);
 tadlo.model has none of its own.
 
 ## What the agreement figures test
@@ -398,9 +409,11 @@ the present design are those of the last `.ci/run` (README).
 ## Benches
 
 - `model` (bench of the specification's lock rows, `tclsh benches/loop.tcl model`): the
-  calibration of benches/lib/calib.tcl, then `run_model`, which calls benches/lib/model.tcl's
-  `model::run table fixed period -kind fb -lock {PE PO} -preset {PE0 PO0} -pre_cycles N
-  -post_cycles N -dir DIR -acquire FILE`, which runs `python3 -m tadlo.cli bench`: the six
+  calibration of benches/lib/calib.tcl into the run folder's calibration.json, then
+  `run_model`, which calls benches/lib/model.tcl's `model::run -record calibration.json
+  -preset {PE0 PO0} -pre_cycles N -post_cycles N -duty D -dir DIR -acquire FILE
+  -acquire_phase FILE`, which runs `python3 -m tadlo.cli bench --record calibration.json`
+  (the record's tables, parameters and lock positions): the six
   lock cases from reset (3.2 and 4.8 GHz x 20, 50, 80% input duty; even: input cycles from
   the reset's release to the CLK8 edge that sets lock_e; odd: from that edge to the one that
   sets lock_o), the three capture cases, and the loop bench's case from its preset with its
@@ -416,7 +429,10 @@ the present design are those of the last `.ci/run` (README).
   ddet_steering_swapped):
   "fail odd_lock: 2401 cycles (at most 400) at tt; 3 values from 392 to 2401, 2 outside".
   By hand, from a parameter file:
-  `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt`.
+  `tclsh benches/model.tcl -corner tt -table tests/cases/model_tt.txt`, which hands the
+  file to `python3 -m tadlo.cli bench --params FILE --corner tt` (the file is read and checked
+  there, with its skews or without); tests/test_model_bench.py runs it on the tt file, and
+  tests/faults/model_sensitivity.tcl runs it on its variants of that file.
 - `logic` (benches/logic.tcl, no corners): the cases of tadlo/logicbench.py around the
   model with the tt file, and the Icarus reset test.
 

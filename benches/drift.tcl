@@ -2,6 +2,9 @@
 # hand: the design page "Drift of the loop's path after lock" gives the figures and the runs.
 #
 #   tclsh benches/drift.tcl -corner tt|ss|ff [-dir DIR] [-pe 128] [-po 368] [-jobs 2] [-dmax-ps D] [-fin-ghz 4.8]
+#       [-dry-run 1]
+#
+# -dry-run 1 writes every condition's deck (those it would keep too) and runs none.
 #
 # At one corner (its process and parameters from the locked limits file) the analog top runs
 # open loop at fixed codes (benches/lib/pathdeck.tcl: the input pins from 4.8 GHz clocks (or -fin-ghz)
@@ -33,7 +36,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib circuit.tcl]
 source [file join $here lib pathdeck.tcl]
 
-set run [circuit::context drift $argv [dict create -pe 128 -po 368 -jobs 2 -dmax-ps "" -fin-ghz 4.8]]
+set run [circuit::context drift $argv [dict create -pe 128 -po 368 -jobs 2 -dmax-ps "" -fin-ghz 4.8 -dry-run 0]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
 set dir [dict get $run dir]
@@ -98,6 +101,7 @@ foreach c $conds {
     }
     # the deck's own waveform dump is not needed here: the meas lines replace it
     if {![regsub {wrdata waves\.txt[^\n]*\n} $deck $meas deck]} { puts stderr "drift: pathdeck's control block changed"; exit 1 }
+    if {[dict get $opts -dry-run]} { circuit::write $d/deck.sp $deck; lappend dirs $d; continue }
     # a run already made from the same deck (the same text) with a clean end is kept
     if {[file exists $d/deck.sp] && [circuit::slurp $d/deck.sp] eq $deck && [file exists $d/rc]
         && [circuit::run_ok $d]} {
@@ -108,6 +112,7 @@ foreach c $conds {
     circuit::write $d/deck.sp $deck
     lappend dirs $d
 }
+if {[dict get $opts -dry-run]} { puts "drift: dry run: wrote [join [lmap d $dirs {file join $d deck.sp}] {, }], not run"; exit 0 }
 set failed [circuit::run_all $dirs $jobs]
 set dirs {}
 foreach c $conds { lappend dirs [file join $dir [lindex $c 0]] }

@@ -2,8 +2,12 @@
 #
 #   under signoff:  tclsh benches/line.tcl          (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/line.tcl -corner ff ?-dir DIR? ?-positions 0,16,...? ?-jobs N?
-#                       ?-skew 0|1? ?-lock PE,PO? ?-seeds 1,2,...? ?-alt-edges N?
+#                       ?-skew 0|1? ?-lock PE,PO? ?-seeds 1,2,...? ?-alt-edges N? ?-dry-run 1?
 #   its tests:      tclsh benches/line.tcl -selftest
+#
+# By hand, -dry-run 1 writes the first runs' decks (each position's, and the skew's first
+# nominal run) and runs none; it prints what would follow (the skew part's runs, whose
+# positions come from the first run).
 #
 # One copy of the line for each controller position P (codes held by DC sources through
 # kit inverters, as the logic's bridges drive them), each in its own run, takes E's clock
@@ -133,12 +137,12 @@ if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
 
 source [file join $here lib pathdeck.tcl]
 set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0 -skew 1 -lock "" \
-    -seeds "" -alt-edges 4 -reuse 0 -slope-ps ""]]
+    -seeds "" -alt-edges 4 -reuse 0 -slope-ps "" -dry-run 0]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
 set dir [dict get $run dir]
 set vdd [dict get $run vdd]
-foreach {o v} {-lock "" -seeds "" -alt-edges 4 -reuse 0 -slope-ps ""} {
+foreach {o v} {-lock "" -seeds "" -alt-edges 4 -reuse 0 -slope-ps "" -dry-run 0} {
     if {[dict get $opts $o] ne $v && [dict get $ctx mode] eq "signoff"} {
         puts stderr "line: $o is for runs by hand, not for signoff"; exit 2
     }
@@ -237,6 +241,14 @@ if {$SKEW} {
     circuit::write $d0/deck.sp [pathdeck::deck "the top open loop at positions $pos0, nominal" {*}$pos0 \
         [pathdeck::tstop $n0 $DMAX0]]
     lappend dirs $d0
+}
+if {[dict get $opts -dry-run]} {
+    puts "line: dry run: wrote [join [lmap d $dirs {file join $d deck.sp}] {, }], not run"
+    if {$SKEW} {
+        puts "line: then (not written): the skew part's nominal run and one run a seed ([join $SEEDS ,]) at the\
+            lock positions [expr {[dict get $opts -lock] ne "" ? "given, [dict get $opts -lock]" : "that the first run gives"}]"
+    }
+    exit 0
 }
 set failed [run_new $dirs $jobs]
 if {[llength $failed]} { puts stderr "line: runs failed: [join $failed {, }]"; exit 1 }

@@ -1,7 +1,7 @@
 # converge.tcl -- `make converge`: do the loop bench's window figures hold at its time step?
 #
 #   tclsh scripts/converge.tcl ?-corners tt,ff? ?-jobs 3? ?-dir build/run/converge? ?-runs DIR,DIR?
-#                              ?-cycles N? ?-decks-only 1? ?-codes-from CSV,CSV?
+#                              ?-cycles N? ?-decks-only 1? ?-codes-from CSV,CSV? ?-dry-run 1?
 #
 # For each corner it takes a run folder of the loop bench made by hand (build/run/loop_CORNER,
 # or the folders -runs names, one a corner; a missing one is made first with
@@ -17,6 +17,10 @@
 # positions reach the pins T_CQ after the edge's time, PRE, INT and CMP rotate one a CLK8
 # cycle, and the closed run's deck.sp and window.txt are all that is read of its folder
 # (so the replay can run before the closed run has ended; the record names the source).
+# -dry-run 1 (make converge DRY=1) runs no simulation: it writes the replay decks of each
+# corner whose loop run is there (into -dir, default build/run/converge_dry, so that a real
+# run's folder is left alone), says for a corner whose run is missing that bench loop would
+# run there first, and stops.
 #
 # The replay (cheap, and what it leaves out):
 # - The deck is the closed run's own deck (the whole transistor top, the same supplies,
@@ -43,12 +47,14 @@ cd $root
 set ::env(PYTHONPATH) $root
 source [file join $root benches lib circuit.tcl]
 
-set opts [dict create -corners tt,ff -jobs 3 -dir build/run/converge -runs "" -cycles "" -decks-only 0 -codes-from ""]
+set opts [dict create -corners tt,ff -jobs 3 -dir "" -runs "" -cycles "" -decks-only 0 -codes-from "" -dry-run 0]
 if {[llength $argv] % 2} { puts stderr "converge: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "converge: unknown option $k"; exit 2 }
     dict set opts $k $v
 }
+set DRY [dict get $opts -dry-run]
+if {[dict get $opts -dir] eq ""} { dict set opts -dir [expr {$DRY ? "build/run/converge_dry" : "build/run/converge"}] }
 set corners [split [dict get $opts -corners] ,]
 set jobs [dict get $opts -jobs]
 set out [file normalize [dict get $opts -dir]]
@@ -148,6 +154,12 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
         csv [lrange [concat $codes_from [lrepeat [llength $corners] ""]] 0 [expr {[llength $corners] - 1}]] {
     if {$run eq ""} { set run [file join $root build run loop_$corner] }
     set run [file normalize $run]
+    if {$DRY && (![file exists $run/closed/window.txt] || ![file exists $run/closed/deck.sp]
+                 || ($csv eq "" && ![file exists $run/closed/codes.txt]))} {
+        puts "converge: dry run: no loop run at $corner in $run; would run bench loop there\
+            (tclsh benches/loop.tcl loop -corner $corner -dir $run -jobs $jobs), then replay its window"
+        continue
+    }
     if {![file exists $run/closed/window.txt] && $csv eq ""} {
         puts "converge: no loop run at $corner in $run; running bench loop there"
         exec tclsh benches/loop.tcl loop -corner $corner -dir $run -jobs $jobs >@ stdout 2>@ stderr
@@ -249,7 +261,11 @@ foreach corner $corners run [lrange [concat $runs [lrepeat [llength $corners] ""
           replayed at [format %.4f [expr {$r0 * 1e9}]] to [format %.4f [expr {$r1 * 1e9}]] ns ($nedges pin edges)"
 }
 
-if {[dict get $opts -decks-only]} { puts "converge: decks written: [join $alldirs {, }]"; exit 0 }
+if {[dict get $opts -decks-only] || $DRY} {
+    puts "converge: [expr {$DRY ? {dry run: } : {}}]decks written: [join $alldirs {, }]"
+    if {$DRY} { puts "converge: dry run: would run them (at most $jobs at once), then tadlo.measure converge on each corner's four" }
+    exit 0
+}
 # the longest runs first
 set order {}
 foreach n {t200 g200 g100 g50} { foreach d $alldirs { if {[string match *_$n $d]} { lappend order $d } } }

@@ -5,6 +5,11 @@ set need {}
 foreach {module package} {numpy numpy scipy scipy pytest pytest matplotlib matplotlib cocotb cocotb} {
     if {[catch {exec python3 -c "import $module" 2>@1}]} { lappend need $package }
 }
+# -dry-run 1 says what it would install and installs nothing.
+if {$argv eq "-dry-run 1"} {
+    puts "deps: dry run: [expr {[llength $need] ? "would install [join $need {, }]" : "nothing missing"}]"
+    exit 0
+} elseif {[llength $argv]} { puts stderr "deps: unknown arguments $argv (-dry-run 1)"; exit 2 }
 if {[llength $need]} {
     puts "deps: installing [join $need {, }]"
     exec python3 -m pip install --quiet {*}$need >@ stdout 2>@ stderr

@@ -20,12 +20,16 @@
 #
 # COMMIT is the commit the run was made on: it must name a commit of this repository (the
 # caller knows it; nothing in a run folder records it). RUN must lie inside the repository.
-# A missing argument, run, file or commit is an error; nothing is drawn then.
+# A missing argument, run, file or commit is an error; nothing is drawn then. A fourth
+# argument, -dry-run (make docs-plots DRY=1), makes every check and prints the plot command,
+# and draws nothing.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PYTHONPATH) $root
 proc fail {msg} { puts stderr "docs-plots: $msg"; exit 1 }
 proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+set DRY 0
+if {[llength $argv] == 5 && [lindex $argv 3] eq "-dry-run"} { set DRY [lindex $argv 4]; set argv [lrange $argv 0 2] }
 if {[llength $argv] != 3} { fail "usage: make docs-plots PLOT=lock|delay|stair|rj RUN=FOLDER COMMIT=COMMIT (PLOT=rj: RUN=\"FOLDER ...\")" }
 lassign $argv plot run commit
 if {$run eq ""} { fail "RUN= names the run folder" }
@@ -67,6 +71,10 @@ switch -- $plot {
         set cmd [list python3 scripts/plot_stair.py $run OUT $commit]
     }
     default { fail "PLOT= is lock, delay, stair or rj, not '$plot'" }
+}
+if {$DRY} {
+    puts "docs-plots: dry run: would draw $out from run folder $run, commit $commit: [lreplace $cmd [lsearch -exact $cmd OUT] [lsearch -exact $cmd OUT] $out]"
+    exit 0
 }
 # Drawn to build/ first, so that a failed plot leaves the committed figure as it was.
 file mkdir build/plots

@@ -33,4 +33,9 @@ puts {Tadlo: a dual-loop, dual-delay-line DLL on ASAP7 (see README.md).
                             model's calibration staircase at a corner) made on commit C, both
                             named in its title
   make deps                 installs the Python packages the project imports, if missing
-  make clean                removes build/}
+  make clean                removes build/
+
+  DRY=1 with any target: every script it runs (its prerequisites' too) runs in dry run: it
+  writes its decks (into a folder of its own, *_dry, where a real run's folder would be
+  overwritten) or prints its plan, and simulates, builds, installs and removes nothing.
+  Each script takes -dry-run 1 by hand; tests/test_dry_runs.py runs each so.}

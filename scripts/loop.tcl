@@ -1,10 +1,33 @@
 # loop.tcl -- `make loop`: the closed loop on transistors at one corner through
 # `signoff sim`, its figures, and the lock-transient plot from that run's waveforms, drawn
 # into build/plots/lock_transient_CORNER.png (never into docs/plots: `make docs-plots`).
-set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
+#
+#   tclsh scripts/loop.tcl ?CORNER? ?-dry-run 1? ?-dir DIR?
+#
+# -dry-run 1 (make loop DRY=1) runs no simulation: it writes the bench's decks by hand in dry
+# run (tclsh benches/loop.tcl loop -corner CORNER -dry-run 1: the calibration's staircase, into
+# DIR, default build/run/make_loop_dry_CORNER) and prints the commands it would run.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PYTHONPATH) $root
+set corner tt
+set opts [dict create -dry-run 0 -dir ""]
+set args $argv
+if {[llength $args] % 2} { set corner [lindex $args 0]; set args [lrange $args 1 end] }
+foreach {k v} $args {
+    if {![dict exists $opts $k]} { puts stderr "loop: unknown option $k (tclsh scripts/loop.tcl ?CORNER? ?-dry-run 1? ?-dir DIR?)"; exit 2 }
+    dict set opts $k $v
+}
+if {[dict get $opts -dry-run]} {
+    set dir [expr {[dict get $opts -dir] ne "" ? [dict get $opts -dir] : "build/run/make_loop_dry_$corner"}]
+    if {[catch {exec tclsh benches/loop.tcl loop -corner $corner -dry-run 1 -dir $dir >@ stdout 2>@ stderr}]} {
+        puts stderr "loop: dry run: the bench's decks could not be written"; exit 1
+    }
+    puts "loop: dry run: would run signoff sim signoff/tadlo.toml loop --corner $corner (a progress line from\
+        build/signoff/tadlo.sim.loop/spec/loop), then tclsh scripts/lock_plot.tcl -from build/signoff/tadlo.sim.loop\
+        -corner $corner -commit COMMIT -out build/plots/lock_transient_$corner.png"
+    exit 0
+}
 # The commit the run is made on, for the plot's title.
 if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "loop: no git commit: $commit"; exit 1 }
 if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty ne ""} { append commit " with uncommitted changes" }

@@ -3,6 +3,7 @@
 #
 #   tclsh scripts/netlist.tcl            every cells/*.sch
 #   tclsh scripts/netlist.tcl rcv div2   the named cells
+#   tclsh scripts/netlist.tcl -dry-run 1 ?CELL ...?   the xschem command for each, none run
 #
 # Each cell becomes one .subckt whose ports are the schematic's pins in the order they
 # stand in the .sch file. A netlist is made from source on every run; a cell whose
@@ -16,6 +17,8 @@ file mkdir $out
 if {[info exists env(HOME)] && $env(HOME) ne ""} { file mkdir [file join $env(HOME) .xschem] }
 
 set cells $argv
+set DRY 0
+if {[lindex $cells 0] eq "-dry-run"} { set DRY [lindex $cells 1]; set cells [lrange $cells 2 end] }
 if {[llength $cells] == 0} {
     foreach f [lsort [glob -nocomplain cells/*.sch]] { lappend cells [file rootname [file tail $f]] }
 }
@@ -25,9 +28,10 @@ set failed 0
 foreach cell $cells {
     set sch cells/$cell.sch
     if {![file exists $sch]} { puts stderr "netlist: no $sch"; incr failed; continue }
-    file delete -force $out/$cell.spice
     set cmd [list xschem --rcfile $root/xschemrc -n -s -q -x \
         --tcl {set top_is_subckt 1; set undo_type memory} -o $out -N $cell.spice $sch]
+    if {$DRY} { puts "netlist: dry run: would run $cmd"; continue }
+    file delete -force $out/$cell.spice
     if {[catch {exec {*}$cmd 2>@1} msg]} { puts stderr "netlist: xschem failed on $cell: $msg" }
     if {![file exists $out/$cell.spice]} { puts stderr "netlist: no netlist for $cell"; incr failed; continue }
     set fh [open $out/$cell.spice r]; set text [read $fh]; close $fh

@@ -11,9 +11,29 @@
 # with their output held in build/test/ and printed whole as each ends. Their failure fails
 # `make test` as before; `make test` waits for signoff and exits with the worse status. Every
 # piece still runs whole: nothing is skipped.
+#
+#   tclsh scripts/test.tcl ?-dry-run 1?
+#
+# -dry-run 1 (make test DRY=1) runs nothing: it prints the pending list and the commands it
+# would run, and checks that the Icarus bench it runs is built.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PYTHONPATH) $root
+set opts [dict create -dry-run 0]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "test: unknown option $k"; exit 2 }
+    dict set opts $k $v
+}
+if {[dict get $opts -dry-run]} {
+    puts "== signoff/pending: every row not met and every part not built, with its reason"
+    set fh [open signoff/pending r]; puts [read $fh]; close $fh
+    foreach c {{signoff run signoff/tadlo.toml} {python3 -m pytest -q tests} {tclsh benches/line.tcl -selftest}
+               {vvp -n build/logic/tb.vvp}} {
+        puts "test: dry run: would run $c"
+    }
+    if {![file isfile build/logic/tb.vvp]} { puts stderr "test: dry run: build/logic/tb.vvp is not built (make logic)"; exit 1 }
+    exit 0
+}
 set status 0
 set logdir [file join $root build test]
 file mkdir $logdir

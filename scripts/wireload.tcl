@@ -2,7 +2,7 @@
 # loads and with every wire load on the XOR, the replica and the output buffer doubled.
 #
 #   tclsh scripts/wireload.tcl ?-corners tt,ss,ff? ?-jobs 2? ?-dir build/wireload? ?-double 0.3f?
-#                              ?-table docs/design/wireload_results.md?
+#                              ?-table docs/design/wireload_results.md? ?-dry-run 1?
 #
 # For each corner, side by side with the other corners:
 #  1. the loop bench's calibration at the estimated loads (benches/loop.tcl loop -cal-only 1,
@@ -21,18 +21,25 @@
 # skipped. The sweep takes about an hour of one core a closed run (six of them) and is
 # too long for CI: its result is a record (docs/design/wireload.md).
 # Every count is of cycles; nothing is bounded by wall-clock time.
+# -dry-run 1 (make wireload DRY=1) runs no simulation and writes no table: for each corner it
+# writes the calibration's decks (benches/loop.tcl loop -cal-only 1 -dry-run 1, into
+# DIR/CORNER/cal; DIR defaults to build/wireload_dry then, so that a real sweep's folder is
+# left alone) and prints the closed runs it would start from the lock positions the
+# calibration gives.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::env(PYTHONPATH) $root
 
-set opts [dict create -corners tt,ss,ff -jobs 2 -dir build/wireload -double 0.3f \
-              -table docs/design/wireload_results.md]
+set opts [dict create -corners tt,ss,ff -jobs 2 -dir "" -double 0.3f \
+              -table docs/design/wireload_results.md -dry-run 0]
 if {[llength $argv] % 2} { puts stderr "wireload: options come in pairs"; exit 2 }
 foreach {k v} $argv {
     if {![dict exists $opts $k]} { puts stderr "wireload: unknown option $k"; exit 2 }
     dict set opts $k $v
 }
+set DRY [dict get $opts -dry-run]
+if {[dict get $opts -dir] eq ""} { dict set opts -dir [expr {$DRY ? "build/wireload_dry" : "build/wireload"}] }
 set corners [split [dict get $opts -corners] ,]
 set jobs [dict get $opts -jobs]
 set out [file normalize [dict get $opts -dir]]
@@ -64,6 +71,20 @@ proc read_file {p} { set f [open $p]; set t [read $f]; close $f; return $t }
 proc figure {text name} {
     if {[regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> v]} { return $v }
     return ""
+}
+
+if {$DRY} {
+    foreach c $corners {
+        file mkdir $out/$c
+        if {[catch {exec tclsh benches/loop.tcl loop -corner $c -cal-only 1 -dry-run 1 -dir $out/$c/cal >@ stdout 2>@ stderr}]} {
+            puts stderr "wireload: dry run: the calibration's decks at $c could not be written"; exit 1
+        }
+        puts "wireload: dry run: would run at $c the calibration (tclsh benches/loop.tcl loop -corner $c -cal-only 1\
+            -jobs $jobs -dir $out/$c/cal), then from its lock positions PE,PO the closed runs nominal\
+            (-lock PE,PO -dir $out/$c/nominal) and double (-lock PE,PO -cwire-out $double -dir $out/$c/double)"
+    }
+    puts "wireload: dry run: would write the table to [dict get $opts -table]; nothing run, nothing written there"
+    exit 0
 }
 
 # 1. calibrations, all corners side by side

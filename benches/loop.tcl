@@ -5,7 +5,12 @@
 #   by hand:        tclsh benches/loop.tcl loop|model -corner tt ?-dir DIR? ?-behavioural rcv,div2? ?-lock PE,PO?
 #                   ?-cwire-out C? (the wire load of the XOR's, the replica's and the output
 #                   buffer's nets instead of the corner's, for the wire-load sweep: make wireload)
-#                   ?-line-seed N? ?-dry-run 1? ?-duty D? ?-stair-whole 1?
+#                   ?-line-seed N? ?-dry-run 1? ?-duty D? ?-stair-whole 1? ?-jobs N? ?-cal-only 1?
+#                   ?-positions P,P,...? ?-steps N? ?-method trap|gear?
+#
+# -jobs N runs at most N ngspice runs at once (default: the machine's cores, at most 8). By
+# hand only, -steps N sets the closed run's and the lock staircase's time steps an input cycle
+# (STEPS; the staircase's STAIR_STEPS at least as many) and -method the integration (METHOD).
 #
 # By hand only, -stair-whole 1 runs the calibration's staircase and lock staircase each as one
 # run (their former arrangement) instead of in pieces side by side, to set the two against

@@ -109,7 +109,9 @@ meets the row's limit.
 Bench `loop` (benches/loop.tcl; docs/design/benches.md) closes both loops on transistors
 with the controller's RTL in ngspice's d_cosim. A calibration at the corner
 (benches/lib/calib.tcl: the staircase, three runs of the whole analog top side by side, and
-the detectors' nominal thresholds beside them) finds the lock positions from the loop equation. One closed-loop run
+the detectors' nominal thresholds beside them) finds the lock positions from the loop equation
+and writes them, with every parameter of the model, into the run folder's calibration record
+(calibration.json), which the later steps read. One closed-loop run
 then starts from a preset through the controller's force path, the even line three fine
 steps above its lock position and the odd line three below its own, so that both loops
 acquire: it locks, holds through a 12-cycle window, where duty, phase error, jitter and power
@@ -283,7 +285,10 @@ each, estimated from the wall time so far. `make sim`'s exit status stays signof
 docs/plots/ only from `make docs-plots PLOT=lock|delay|stair|rj RUN=FOLDER COMMIT=C`, which names the
 run folder and the commit it was made on in the figure's title (e.g. `make docs-plots
 PLOT=lock RUN=build/signoff/tadlo/spec/loop/tt COMMIT=dfb2b86` in a clone of that commit after
-its `.ci/run`). `make` alone prints every target.
+its `.ci/run`). `make` alone prints every target. `DRY=1` with any of them runs each of its
+scripts in dry run: the simulation targets write their decks (into folders of their own,
+`*_dry`) or print their plan, and nothing is simulated, built, installed or removed; pytest
+runs every script so (tests/test_dry_runs.py), so that a broken one fails CI.
 
 ## Sign-off
 

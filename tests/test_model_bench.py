@@ -77,10 +77,11 @@ def test_model_sensitivity_writes_every_variant(tmp_path):
     assert read_params_file(str(tmp_path / "dd+10.txt"))[0].dd_offset_pct == 10.0
     assert read_params_file(str(tmp_path / "ddsense-1.txt"))[0].dd_sense == -1
     assert read_params_file(str(tmp_path / "n0=7.txt"))[0].n0 == 7
-    # the slope scaled about position 0: half the span at 0.5
+    # the slope scaled about position 0, both lines' tables alike: half the span at 0.5
     half = read_params_file(str(tmp_path / "slope0.5.txt"))[0]
-    assert half.table.span_ps == pytest.approx(0.5 * base.table.span_ps, abs=1e-3)
-    assert half.table(0) == pytest.approx(base.table(0), abs=1e-9)
+    for t in ("table", "odd_table"):
+        assert getattr(half, t).span_ps == pytest.approx(0.5 * getattr(base, t).span_ps, abs=1e-3), t
+        assert getattr(half, t)(0) == pytest.approx(getattr(base, t)(0), abs=1e-9), t
     # one case by name; an unknown one fails
     one = tclsh("tests/faults/model_sensitivity.tcl", "-dir", str(tmp_path / "one"), "-dry-run", "1",
                 "-cases", "pd+16", timeout=60)

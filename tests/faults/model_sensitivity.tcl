@@ -5,8 +5,8 @@
 #                                             (default build/run/fault_model_sens, every case)
 #
 # Takes the typed-in tt parameters (tests/cases/model_tt.txt), writes one variant file per case
-# into DIR (a threshold or delay set to a new value, or the delay table's slope scaled about
-# position 0), runs the phase-domain model on each (benches/model.tcl, no ngspice; about 15 s
+# into DIR (a threshold or delay set to a new value, or both lines' delay tables' slope scaled
+# about position 0: the FB table's rows and the odd line's own rows alike), runs the phase-domain model on each (benches/model.tcl, no ngspice; about 15 s
 # of one core a case), and prints each case's even_lock_cycles and odd_lock_cycles, or the
 # model's failure. -cases runs those cases only; -dry-run 1 writes the variant files and prints
 # the command each case would run, and runs none. A variant whose key is not in the file fails
@@ -57,6 +57,7 @@ foreach {name repl k} $cases {
     if {[llength $want] && $name ni $want} continue
     set out {}
     set d0 ""
+    set o0 ""
     set done {}
     foreach line $src {
         if {[regexp {^(\w+)\s*=} $line -> key] && [dict exists $repl $key]} {
@@ -65,6 +66,10 @@ foreach {name repl k} $cases {
         } elseif {[regexp {^\s*(\d+)\s+([-0-9.eE+]+)} $line -> p d]} {
             if {$d0 eq ""} { set d0 $d }
             lappend out [format "%d %.4f" $p [expr {$d0 + $k * ($d - $d0)}]]
+        } elseif {[regexp {^\s*odd\s+(\d+)\s+([-0-9.eE+]+)} $line -> p d]} {
+            # the odd line's own table, scaled the same about its own first row
+            if {$o0 eq ""} { set o0 $d }
+            lappend out [format "odd %d %.4f" $p [expr {$o0 + $k * ($d - $o0)}]]
         } else {
             lappend out $line
         }

@@ -447,6 +447,34 @@ the row dd_sense -1 added, every other row as before):
 | slope x 0.4 | 427 | 424 |
 | slope x 0.3 | no figure: no odd lock position within the line's span (an error) | |
 
+Run again on commit 1297e35 (`tclsh tests/faults/model_sensitivity.tcl`, run folder
+build/run/fault_model_sens, not committed; the model, no transistor run, about 3 minutes of one
+core). The script had stopped on every case since the parameter files' readers took the arcs'
+skews: benches/model.tcl parsed the file with a key list of its own and handed the model a
+set without skew_e_ps and skew_o_ps, which the model's procedure refused; it now hands the
+file to the model's command line. Its slope rows now scale the odd line's own table as well
+(the file gained it after the table above; scaled alone, the even table put the odd lock
+position below the even one's). The model on this commit also counts the lock at 3.2 GHz
+(even_lock_cycles is the worse of 3.2 and 4.8 GHz):
+
+| Variant of the tt parameters | even_lock_cycles | odd_lock_cycles |
+|---|---|---|
+| as measured | 371 | 264 |
+| dd_offset +10 % / -10 % | 371 / 371 | 296 / 264 |
+| dd_sense -1 | 755 | 456 |
+| pd_offset +16 ps / -16 ps | 347 / 371 | 264 / 272 |
+| dm +100 ps / -100 ps | 371 / 371 | 232 / 328 |
+| t_cq 1000 ps / 1600 ps | 371 / 371 | 264 / 272 |
+| n0 7 | 376 | 264 |
+| delay tables' slope x 0.7 | 779 | 328 |
+| slope x 0.5 | 707 | 360 |
+| slope x 0.4 | 707 | 392 |
+| slope x 0.3 | no figure: the odd lock position lies beyond the line's span (needs 521.2 ps, top 473.4 ps) | |
+
+In this run even_lock (at most 600) reads beyond its limit for dd_sense -1 and for the slope
+at 0.7, 0.5 and 0.4, and odd_lock (at most 400) for dd_sense -1: the paragraph below, written
+on the run above, no longer describes what the model gives; it is kept as that run's record.
+
 Only a line with 0.4 of its delay per code fails a row (odd_lock, 424 against 400, with 24
 cycles of margin), and 0.3 leaves the span too short to lock, which stops the bench. The
 delay per code is set by every one of the 24 coarse stages' own loads (cells/coarse.md), so

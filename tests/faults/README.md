@@ -454,8 +454,9 @@ skews: benches/model.tcl parsed the file with a key list of its own and handed t
 set without skew_e_ps and skew_o_ps, which the model's procedure refused; it now hands the
 file to the model's command line. Its slope rows now scale the odd line's own table as well
 (the file gained it after the table above; scaled alone, the even table put the odd lock
-position below the even one's). The model on this commit also counts the lock at 3.2 GHz
-(even_lock_cycles is the worse of 3.2 and 4.8 GHz):
+position below the even one's). In the base case on this commit the worst even lock is the
+3.2 GHz one (371 input cycles; 179 at 4.8 GHz); the controller and the model changed between
+the two runs:
 
 | Variant of the tt parameters | even_lock_cycles | odd_lock_cycles |
 |---|---|---|

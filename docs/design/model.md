@@ -374,7 +374,11 @@ run's model step stopped on a fault of benches/lib/calib.tcl since fixed (the od
 reach the solver). From the file, `tclsh benches/model.tcl -corner tt -table
 tests/cases/model_tt.txt -dir build/run/model_tt_hand` (model) prints even_lock_cycles = 251,
 odd_lock_cycles = 264, model_settle_ns = 1.7908, lock positions 78 and 139 (one solver), loop
-case preset 81 136, lock_e 187 input cycles after the release and lock_o 40 later. The
+case preset 81 136, lock_e 187 input cycles after the release and lock_o 40 later. Run again
+by hand on commit efdb294 (the same command, run folder build/run/model_hand_tt, not kept; the
+model): even_lock_cycles = 371 (3.2 GHz; 179 at 4.8 GHz), odd_lock_cycles = 264,
+model_settle_ns = 1.7908, lock positions 78 and 139, loop case preset 81 136, lock_o 8 input
+cycles after lock_e; tests/test_model_bench.py runs it and holds it to those counts. The
 paragraphs below describe the file it replaces.
 
 tests/cases/model_tt.txt is written by scripts/model_params.py, wholly, from the calibration of

@@ -4,10 +4,11 @@
 # and constants only; benches/loop.tcl calls them.
 #
 # Globals read (set by benches/loop.tcl before it calls a procedure): root dir ctx corner vdd
-# jobs opts bench T STEPS STAIR_STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES FIN DUTY, OFFSET_E
-# and OFFSET_O (or OFFSET), COSIM_DELAY (the loop deck's d_cosim output delay, s), RECORD (the
+# jobs bench T STEPS STAIR_STEPS RESET_CYCLES PRE_CYCLES POST_CYCLES FIN DUTY, OFFSET_E and
+# OFFSET_O (or OFFSET), COSIM_DELAY (the loop deck's d_cosim output delay, s), RECORD (the
 # calibration record's path), and through benches/lib/loopdeck.tcl T DUTY TEDGE STEP RSRC
-# METHOD. CAL_CYCLES serves the per-position runs of -positions (by hand).
+# METHOD. CAL_CYCLES serves the per-position runs of -positions (by hand). Set here:
+# STAIR_PIECES and LOCK_PIECES (stair_arrangement); the settings below.
 #
 # The procedures, in the order benches/loop.tcl calls them:
 #   stair_arrangement WHOLE LOCK_WHOLE  the staircase's pieces (STAIR_PIECES: three, or one run

@@ -374,7 +374,8 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
     w: waveforms (tadlo.waves) with time, v(ckp), v(ckn), v(xdut.e), v(xdut.o), v(xdut.de),
     v(xdut.do), v(xdut.fb), v(ckout), v(clk8), v(pre), v(int), v(cmp) and every code pin
     v(ce0) .. v(fo15). t_release (s): the reset's release. In the run each line's codes step
-    to the next position of its list just after each rising edge at its output.
+    to the next position of its list after each rising edge at its output, at the first rise
+    of E or O after it (the stepper's slots), all at one phase of the input period.
 
     Every rising edge of E after the release enters the even line; the k-th rise of DE and of
     FB after the first E rise is that edge (the line is first-in first-out; a glitch on DE,
@@ -409,7 +410,8 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
           DD_HIGH, of the compares of held entries (empty when the detector did not change
           there)
       cq, cmp: [ps] CLK8's rise to each crossing of PRE and INT, of CMP
-      cq_codes: [ps] a line's output rise to its code pins' crossings (the stepper's clock)
+      cq_codes: [ps] the latest rise of E or O (the stepper's slots) to each crossing of a
+          code pin
       out: {t_out_ps, t_out_fall_ps, t_out_odd_ps, t_out_odd_fall_ps: [ps]}: DE's rises and
           falls to the CKOUT rises they make, DO's rises and falls to the CKOUT falls they
           make (edges at least sep_ps from any edge of the other line, whose CKOUT edge comes
@@ -417,8 +419,8 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
     Raises ValueError when an edge or a pin is missing, a code is invalid, a glitch shows, or
     what every staircase run holds by its construction is not there (three rises through each
     line, a clean FB edge, three CLK8 rises with a steady lag behind E and equal periods, four
-    crossings of PRE and INT and two of CMP with steady lags, a code pin's crossing after a
-    line's output rise). What depends on the positions a run holds (a detector's change, edges
+    crossings of PRE and INT and two of CMP with steady lags, code pins' crossings at one lag
+    behind E's and O's rises, within 10 ps). What depends on the positions a run holds (a detector's change, edges
     of the two lines apart) may be missing: stair_figures decides."""
     t = np.asarray(w["time"], float)
     T = period_ps * 1e-12
@@ -459,9 +461,12 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
         dmin = float(np.min(xr - er))
         lw = dmin if lw is None else min(lw, dmin)
     out["dmin_ps"] = lw * 1e12
-    # Code changes of each side: every crossing of its pins after the release.
+    # Code changes of each side: every crossing of its pins after the release. The stepper
+    # sets both lines' codes at its slots, the rises of E and of O (one an input period): each
+    # crossing's lag behind the latest of them is its clock-to-pin delay (cq_codes).
     changes = {}
     cq_codes = []
+    slots = np.sort(np.concatenate((edges["e"][0], edges["o"][0])))
     for side, outp in (("e", "de"), ("o", "do")):
         ch = []
         for k in range(NC):
@@ -472,9 +477,8 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
                     ch.extend(c[c > t_release])
         ch = np.sort(np.array(ch))
         changes[side] = ch
-        xr = lines[side][1]
         for c in ch:
-            b = _latest_before(xr, c)
+            b = _latest_before(slots, c)
             if b is not None and c - b < T:
                 cq_codes.append((c - b) * 1e12)
     # Held entries: an edge whose code did not change since the edge ahead left the line, or
@@ -653,7 +657,12 @@ def stair_edges(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
     out["cq"] = cq
     out["cmp"] = cmp_lags
     if not cq_codes:
-        raise ValueError("stair: no code pin crossed after a line's output rise")
+        raise ValueError("stair: no code pin crossed after a rise of E or O")
+    # Every code change lands at one phase of the input period (the stepper's slots): a lag
+    # that spreads more than the pins' own (the bound of PRE's and INT's) is a code change
+    # elsewhere, near the receiver's and the divider's edges or a line's.
+    if np.ptp(cq_codes) > 10.0:
+        raise ValueError("stair: E's or O's rise to the code pins spreads %.2f ps" % np.ptp(cq_codes))
     out["cq_codes"] = cq_codes
     # t_out: a line's edge to the CKOUT edge it makes, edges clear of the other line's; each
     # arc apart: DE's rise (t_out_ps) and fall (t_out_fall_ps) to CKOUT's rises, DO's rise
@@ -746,7 +755,7 @@ def stair_figures(raw, strict=True):
     out["t_cq_spread_ps"] = float(np.ptp(cq))
     out["t_cmp_ps"] = float(np.mean(cmp_lags))
     if not raw["cq_codes"]:
-        raise ValueError("stair: no code pin crossed after a line's output rise")
+        raise ValueError("stair: no code pin crossed after a rise of E or O")
     out["t_cq_codes_ps"] = float(np.mean(raw["cq_codes"]))
     for key in OUT_KEYS:
         lags = raw["out"][key]
@@ -777,7 +786,7 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
 # from the pieces that hold what it needs, their lists pooled as one run's would be; a fixed
 # figure given by two pieces or more must agree across them as closely as one run holds that
 # figure's own edges: counts exactly; the lags of the pins the stepper drives through the
-# bridges and kit inverters (t_cq, t_cmp, t_cq_codes: CLK8 or a line's output to the pins)
+# bridges and kit inverters (t_cq, t_cmp, t_cq_codes: CLK8, or E's and O's rises, to the pins)
 # within the 10 ps their lags may spread in one run (at tt CMP's three lags in a piece spread
 # 2.6 ps, its load the duty detector's compare driver), CLK8's lag behind E (t_div4) within
 # its 5 ps; every other delay, through the receiver, the divider, the lines, the replica or the

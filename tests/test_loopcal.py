@@ -221,7 +221,9 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
                 fall_e=0.0, fall_o=0.0, t_out_f=None, t_out_of=None, lists=None, tail=0):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
-    line steps to the next entry of its list t_cqc after each rise at its output. fall_e,
+    line steps to the next entry of its list t_cqc after the first rise of E or O (the
+    stepper's slots) that follows each rise at its output; late_step (ps) puts the fourth
+    step of each line that much later still. fall_e,
     fall_o: each line's falling arc less its rising one; t_out_f, t_out_of: the XOR's arcs from
     DE's and DO's falling edges (default: the rising ones'). lists: (even list, odd list) of
     the stepper, of equal length (default LIST_E, LIST_O); tail: input periods added at the end,
@@ -260,12 +262,14 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
         lines[side] = tg
         w["v(xdut.d%s)" % side] = _level(np.sort(tg), t, first if side == "o" else 0)
         rises = tg[0::2] if side == "e" else tg[1::2]
-        # the code pins: lst[k + 1] from t_cqc after the k-th rise at the output
+        # the code pins: lst[k + 1] from t_cqc after the first slot (a rise of E or O) after
+        # the k-th rise at the output
         chg = [(-1.0, lst[0])]
         for k, x in enumerate(rises):
             if k + 1 < len(lst):
-                dt = (late_step if (late_step is not None and k == 3) else t_cqc) * ps
-                chg.append((x + dt, lst[k + 1]))
+                slot = togg[togg > x][0]
+                dt = (t_cqc + (late_step if (late_step is not None and k == 4) else 0.0)) * ps
+                chg.append((slot + dt, lst[k + 1]))
         for bit in range(24):
             for kind in ("c", "f"):
                 if kind == "f" and bit >= 16:
@@ -377,15 +381,36 @@ def test_stair_factor_two_and_sign():
     assert all(v == pytest.approx(-2.5, abs=0.05) for v in dm.values())
 
 
-def test_stair_step_inside_an_edge_is_left_out():
-    # the odd line's fourth step comes late, inside the next edge's window: that edge is not
-    # clean, and its position keeps only clean edges (the other edges stay)
-    w, rel = stair_waves(late_step=300.0)
+def test_stair_step_a_slot_late_keeps_the_pairs():
+    # both lines' third step lands a slot (an input period) late, as where the slot came in
+    # the output rise's own Icarus time: still before the next edge's exit, so every pair's
+    # second edge stays clean and the table is the same
+    w0, r0 = stair_waves()
+    base = loopcal.stair_analysis(w0, T_PS, r0, 0.7)
+    w, rel = stair_waves(late_step=T_PS)
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["clean"] == base["clean"] and res["edges"] == base["edges"]
     table, _, _ = loopcal.stair_table(res)
-    assert res["clean"] < res["edges"] - 2
+    assert set(table) == set(loopcal.stair_table(base)[0])
     for p, v in table.items():
         assert v == pytest.approx(38.0 + 150.0 + 1.7 * p + 36.0, abs=0.05), p
+
+
+def test_stair_code_change_off_the_slots_fails():
+    # a step that lands half an input period off the slots' phase (a code change near the
+    # receiver's and divider's edges): the stepper's clock-to-pin lag spreads, and it fails
+    w, rel = stair_waves(late_step=1.5 * T_PS)
+    with pytest.raises(ValueError, match="rise to the code pins spreads"):
+        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+@pytest.mark.parametrize("t_cqc", [20.0, 41.0])
+def test_stair_slot_to_pin_lag(t_cqc):
+    # the codes land t_cqc after a rise of E or O: the figure is that lag, not the line's
+    # output rise to the pins (which moves with the position)
+    w, rel = stair_waves(t_cqc=t_cqc)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert res["t_cq_codes_ps"] == pytest.approx(t_cqc, abs=0.05)
 
 
 @pytest.mark.parametrize("fe, fo, tof, toof", [(-2.0, 1.0, 28.5, 33.5), (1.5, -2.5, 31.0, 32.0)])
@@ -412,10 +437,15 @@ def test_stair_falling_arcs_and_skews(fe, fo, tof, toof):
 
 
 def test_stair_falls_with_a_step_inside_are_left_out():
-    # the odd line's fourth step comes late, inside the next edges' flight: the falls it
-    # disturbs are not clean, and the others still give the falling arc
-    w, rel = stair_waves(late_step=300.0, fall_o=1.0)
+    # the third step (64 -> 72 on the odd line) lands a slot late, inside the flight of the
+    # fall behind the first edge at 72: that fall is not clean (no clean fall at 72), the fall
+    # that left before it measures 64 (two at 64), and every clean fall gives the arc
+    w, rel = stair_waves(late_step=T_PS, fall_o=1.0)
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    w0, r0 = stair_waves(fall_o=1.0)
+    base = loopcal.stair_analysis(w0, T_PS, r0, 0.7)
+    assert 72 in base["odd_fall"] and 72 not in res["odd_fall"]
+    assert len(res["odd_fall"][64]) == len(base["odd_fall"][64]) + 1
     for p, v in res["odd_fall"].items():
         assert np.mean(v) == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0 + 1.0, abs=0.05), p
 

@@ -30,8 +30,10 @@
 #              from benches/lib/loopdeck.tcl) in which a stepper in d_cosim (stair.sv, written
 #              here) drives both lines' codes through the loop deck's bridges and kit
 #              inverters: after each rising edge at a line's output (DE, DO) that line's codes
-#              go to the next entry of its list, which holds each position for two edges, so
-#              every two input period pairs measure one position on each line; PRE, INT and
+#              go to the next entry of its list at the stepper's next slot (a rise of E or O,
+#              one phase of the input period: STAIR_SLOT_DELAY), and the list holds each
+#              position for two edges, so every two input period pairs measure one position
+#              on each line, at STAIR_STEPS time steps an input cycle; PRE, INT and
 #              CMP follow CLK8 as the controller drives them. tadlo.loopcal stair reads the
 #              pieces together (merge_pieces; figures in stair/figures.txt): the delays per
 #              position (held edges only: no code change since the edge ahead left the line),
@@ -147,12 +149,24 @@ apply {{} {
     if {$all ne $want} { error "calib: the staircase's pieces ($::STAIR_PIECES) do not hold every pair once ($want)" }
 }}
 set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
-# The stepper's output delay in d_cosim: 10 ps, so that a line's codes change within a few
-# tens of ps of its output's edge, well before the next edge reaches the selection of its
-# tap, and every output event lands after the time step (4.17 ps) in which the adc bridge
-# found the crossing behind it (at 1 ps the run at ff stopped with "Timestep too small" at
-# a CLK8 edge: failure note "d_cosim: an output event inside the step of its input").
+# The stepper's output delay in d_cosim: 10 ps, so that every output event lands after the
+# time step (4.17 ps) in which the adc bridge found the crossing behind it (at 1 ps the run at
+# ff stopped with "Timestep too small" at a CLK8 edge: failure note "d_cosim: an output event
+# inside the step of its input"). PRE, INT and CMP follow CLK8 by it (t_cq below).
 set STAIR_COSIM_DELAY 10e-12
+# The slots' delay: the bridge on E and O gives the stepper their edges this much later. A
+# line's new code then lands at the pins (STAIR_COSIM_DELAY, the dac bridge's 10 ps ramp and
+# the kit inverter after the slot: t_cq_codes_ps, 60 to 62 ps after E's or O's rise in all)
+# 107 to 115 ps after the input's rising crossing at tt and 99 to 103 ps at ff, 144 to 151 ps
+# before the next rise of E or O: clear of the input's edges, the receiver's and the
+# divider's, at 20% and at 80% duty alike (the input's fall at 80% comes 167 ps after its
+# rise). With the lines' own output rise as the stepper's clock (the codes 22 ps after it, at
+# a phase that moved with the position), a code change that landed up to 16 ps before E's or
+# O's rise cut ngspice's time steps there and took 0.3 ps on average, up to 1 ps, off the
+# receiver and divider's delay at 50 steps (failure note "The calibration at 80% input duty
+# stops on the staircase's spread check"; the page "The calibration's staircase in pieces",
+# section The staircase at 50 steps).
+set STAIR_SLOT_DELAY 40e-12
 # The loop deck's d_cosim output delay (COSIM_DELAY, set by benches/loop.tcl for its
 # controller instance). The model's t_cq is the staircase's CLK8 to PRE and INT at the pins
 # less STAIR_COSIM_DELAY plus this (d_cosim's delay shifts every output event by that time,
@@ -160,32 +174,47 @@ set STAIR_COSIM_DELAY 10e-12
 if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_cosim output delay) is not set" }
 
 # The stepper, simulation only, with the pin conventions of rtl/tadlo_cosim.sv: inputs
-# {clk8, rst_n, de, do}, each used only when a strong 1; a reset edge at 1 ps whatever rst_n
-# does, rst_n from 2 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first, in ports of at most
-# 32 bits), inverted for the kit inverters. Past 2 ps it holds no delay of its own: a
-# Verilog event scheduled ahead of ngspice's time runs Icarus ahead of a time step that
-# ngspice may then reject ("time reversal in Icarus Shim VPI", seen with 1 ps input
+# {clk8, rst_n, de, do, e, o}, each used only when a strong 1; a reset edge at 1 ps whatever
+# rst_n does, rst_n from 2 ps; outputs ~{ce, fe, co, fo, pre, intg, cmp} (83 bits, MSB first,
+# in ports of at most 32 bits), inverted for the kit inverters. Past 2 ps it holds no delay of
+# its own: a Verilog event scheduled ahead of ngspice's time runs Icarus ahead of a time step
+# that ngspice may then reject ("time reversal in Icarus Shim VPI", seen with 1 ps input
 # delays and a 1 ps output delay).
+#
+# Each line's entry counts its output's rises (ie at DE's, io at DO's), as before; the codes on
+# the pins take the entries at the slots, the rises of E and of O (one an input period) as the
+# bridge gives them STAIR_SLOT_DELAY later: a line's new code lands at the first slot after
+# its output's rise, at one phase of the input period for both lines, where the controller's
+# codes land at a phase of CLK8 (and so of E) too. A line's output rises every two input
+# periods, so its code changes once between two of its rises, as when it followed its own
+# output (every rule of the analysis holds: the first edge after a step is disturbed, the
+# second measured). A slot in the same Icarus time as the rise takes the entry before it, and
+# the code then lands one input period later: still before the line's next rise.
 proc stair_sv {le lo} {
     set n [llength $le]
     if {[llength $lo] != $n} { error "calib: the two staircase lists differ in length" }
     if {$n > 64} { error "calib: a staircase list of $n entries (the stepper counts to 63)" }
     set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
-    append sv "module stair (input logic \[3:0\] din, output logic \[18:0\] dout_hi,\n"
+    append sv "module stair (input logic \[5:0\] din, output logic \[18:0\] dout_hi,\n"
     append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
-    append sv "    wire \[3:0\] din_k;\n    wire rst_k;\n"
-    append sv "    assign din_k = {din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
+    append sv "    // din = {clk8, rst_n, de, do, e, o}: e and o are the slots (E's and O's rises, delayed by the bridge).\n"
+    append sv "    wire \[5:0\] din_k;\n    wire rst_k;\n"
+    append sv "    assign din_k = {din\[5\] === 1'b1, din\[4\] === 1'b1, din\[3\] === 1'b1, din\[2\] === 1'b1, din\[1\] === 1'b1, din\[0\] === 1'b1};\n"
     append sv "    // Reset: high to 1 ps, low from 1 ps (a falling edge every always block sees), rst_n from 2 ps.\n"
     append sv "    logic \[1:0\] por = 2'd0;\n    initial begin #1 por = 2'd1; #1 por = 2'd2; end\n"
-    append sv "    assign rst_k = (por == 2'd0) ? 1'b1 : (por == 2'd1) ? 1'b0 : din_k\[2\];\n"
-    append sv "    logic \[5:0\] ie, io;\n    logic \[1:0\] ph;\n"
-    foreach {v b} {ie 1 io 0} {
+    append sv "    assign rst_k = (por == 2'd0) ? 1'b1 : (por == 2'd1) ? 1'b0 : din_k\[4\];\n"
+    append sv "    logic \[5:0\] ie, io, se, so;\n    logic \[1:0\] ph;\n"
+    append sv "    // The entries: one a rise of the line's output.\n"
+    foreach {v b} {ie 3 io 2} {
         append sv "    always @(posedge din_k\[$b\] or negedge rst_k)\n"
         append sv "        if (!rst_k) $v <= 6'd0; else if ($v != 6'd[expr {$n - 1}]) $v <= $v + 6'd1;\n"
     }
-    append sv "    always @(posedge din_k\[3\] or negedge rst_k)\n"
+    append sv "    // The codes on the pins: the entries taken at each slot.\n"
+    append sv "    always @(posedge din_k\[1\] or posedge din_k\[0\] or negedge rst_k)\n"
+    append sv "        if (!rst_k) begin se <= 6'd0; so <= 6'd0; end else begin se <= ie; so <= io; end\n"
+    append sv "    always @(posedge din_k\[5\] or negedge rst_k)\n"
     append sv "        if (!rst_k) ph <= 2'd0; else ph <= (ph == 2'd2) ? 2'd0 : ph + 2'd1;\n"
-    foreach {v w lst} [list ie we $le io wo $lo] {
+    foreach {v w lst} [list se we $le so wo $lo] {
         append sv "    logic \[39:0\] $w;\n    always_comb\n        case ($v)\n"
         set i 0
         foreach P $lst {
@@ -213,6 +242,9 @@ proc stair_deck {d le lo steps {what "both lines stepped by position"}} {
     set deck [common_deck "calibration staircase at $corner: the analog top, $what" 1e9]
     append deck ".model adcb adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=1p fall_delay=1p)\n"
     append deck "Aadc \[CLK8 RSTB xdut.de xdut.do\] \[d_clk8 d_rst d_de d_do\] adcb\n"
+    # The slots: E's and O's edges, STAIR_SLOT_DELAY later (the stepper takes their rises).
+    append deck ".model adcs adc_bridge(in_low={vdd/2-1m} in_high={vdd/2+1m} rise_delay=[format %.4g $::STAIR_SLOT_DELAY] fall_delay=[format %.4g $::STAIR_SLOT_DELAY])\n"
+    append deck "Aslot \[xdut.e xdut.o\] \[d_e d_o\] adcs\n"
     append deck ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $::STAIR_COSIM_DELAY]\n"
     set pins [concat [circuit::code_pins E] [circuit::code_pins O]]
     # MSB first: C23 .. C0, F15 .. F0 of each line, then PRE INT CMP.
@@ -223,7 +255,7 @@ proc stair_deck {d le lo steps {what "both lines stepped by position"}} {
     }
     lappend order PRE INT CMP
     set drivers [logic_drivers $order dn]
-    append deck "Astep \[d_clk8 d_rst d_de d_do\] \[$dn\] stepper\n" $drivers
+    append deck "Astep \[d_clk8 d_rst d_de d_do d_e d_o\] \[$dn\] stepper\n" $drivers
     append deck ".tran [ps [expr {$T / $steps}]] [format %.6e $tstop] 0 [ps [expr {$T / $steps}]] uic\n"
     set v "v(CKP) v(CKN) v(xdut.e) v(xdut.o) v(xdut.de) v(xdut.do) v(xdut.fb) v(CKOUT) v(CLK8) v(PRE) v(INT) v(CMP)"
     # The detectors' outputs: their latencies (FB's rise to LATE's change, CMP's to HIGH's).

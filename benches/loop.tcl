@@ -51,7 +51,7 @@
 #     instead of 60 (the benches' sum of core-minutes is CI's budget; README, Sign-off).
 #     The run writes its code pins, and its trajectory (the positions and flags after each
 #     CLK8 edge) goes to closed/acquire.csv, to compare with the model's from the same
-#     preset. Time step: STEPS a cycle in the run and the lock staircase, STAIR_STEPS in the calibration's staircase. A run that
+#     preset. Time step: STEPS a cycle in the run and in both staircases (STAIR_STEPS = STEPS). A run that
 #     stops ("Timestep too small", any abort) fails the bench: no retry.
 #  3. Figures, printed as 'name = value' from the measurement code (tadlo.measure): locked
 #     (strict: LOCK low after the release, up before the window and held to the run's end,
@@ -93,13 +93,16 @@ set RESET_CYCLES 2       ;# input cycles of power-on reset
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
 set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
 set STEPS 50             ;# time steps an input cycle, the closed loop and the calibration's per-position runs
-set STAIR_STEPS 100      ;# time steps an input cycle in the calibration's staircase: at 50, where the
-                         ;# events of a code change cut the step just before an edge, one edge's delay
-                         ;# came out 1.1 to 1.4 ps off its neighbours (the odd line at P = 368, at ff
-                         ;# with 20% input duty in the clean-clone CI run of 5dff3b9 and at tt with 80%
-                         ;# by hand), against the staircase's own 1.5 ps bound on a position's clean
-                         ;# edges; at 100 the same position at ff held within 0.16 ps (by hand,
-                         ;# docs/failures/loop-calibration-80-duty-spread.md)
+set STAIR_STEPS $STEPS    ;# time steps an input cycle in the calibration's staircase: the closed run's.
+                         ;# With the stepper's codes landing at the lines' own output rises, an edge
+                         ;# that entered just after a code change came out 1.1 to 1.4 ps off its
+                         ;# neighbours at 50 (the odd line at P = 368, ff at 20% duty and tt at 80%),
+                         ;# against the 1.5 ps bound on a position's clean edges, and the staircase
+                         ;# ran at 100; its codes now land at one phase of the input period, 60 ps
+                         ;# after E's or O's rise (benches/lib/calib.tcl, STAIR_SLOT_DELAY), and at 50
+                         ;# every position's clean edges held within 1.01 ps at tt, ss and ff (20%)
+                         ;# and at tt 80% (by hand: the page "The calibration's staircase in pieces",
+                         ;# section The staircase at 50 steps)
 # The controller's output delay in d_cosim: the routed logic's worst clock-to-output at the
 # slow corner, 108 ps (107.4 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
 # build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6, the controller with the odd
@@ -134,7 +137,7 @@ foreach {o v} {-steps "" -cal-only 0 -positions "" -method "" -cwire-out "" -lin
         puts stderr "loop.tcl: $o is not for signoff"; exit 2
     }
 }
-if {[dict get $opts -steps] ne ""} { set STEPS [dict get $opts -steps]; set STAIR_STEPS [expr {max($STAIR_STEPS, $STEPS)}] }
+if {[dict get $opts -steps] ne ""} { set STEPS [dict get $opts -steps]; set STAIR_STEPS $STEPS }
 if {[dict get $opts -duty] ne ""} {
     set du [dict get $opts -duty]
     if {![string is double -strict $du] || $du < 0.2 - 1e-9 || $du > 0.8 + 1e-9} {

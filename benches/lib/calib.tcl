@@ -430,12 +430,17 @@ proc calibrate {} {
 }
 
 # ---- the lock staircase (bench loop) -----------------------------------------------------------
-# The closed run integrates at STEPS time steps an input cycle and the staircase at STAIR_STEPS,
-# and the path's delay moves with the step (docs/design/convergence.md: the loop absorbs it by
-# moving its code): at tt the staircase at 50 steps read FB's delay at P = 80 3.0 ps longer than
-# at 100, and the closed run of the clean-clone CI run of 5e10bfa read its own 0.07 ps from the
-# 50-step staircase's (docs/attempts/model_acquire/, attempts 3 and 4). Bench loop therefore
-# measures the lines again near their lock positions at the closed run's step: a second
+# The closed run integrates at STEPS time steps an input cycle, and the path's delay moves with
+# the step (docs/design/convergence.md: the loop absorbs it by moving its code): at tt the
+# staircase at 50 steps read FB's delay at P = 80 2.4 ps longer than the clean-clone CI run of
+# 44e6e9a's at 100 (4.2 ps at 368),
+# and the closed run of the clean-clone CI run of 5e10bfa read its own 0.07 ps from a 50-step
+# staircase's (docs/attempts/model_acquire/, attempts 3 and 4). The staircase ran at 100 steps
+# until its stepper's codes were moved off the lines' own edges, and now runs at STEPS too
+# (STAIR_STEPS); it holds each line's coarse taps and a few fine points only, and its tables,
+# interpolated, lay 0.3 to 1.8 ps on average below the rows of every position near the lock at
+# 50 steps (the page "The calibration's staircase in pieces", section The staircase at 50
+# steps). Bench loop therefore measures the lines again near their lock positions: a second
 # staircase, the same deck and stepper at STEPS, each line through every position of a window
 # around the staircase's lock position, each held for two edges. The windows hold the positions
 # the loop walks through from its preset to where it locks at STEPS (2 to 3 positions below the

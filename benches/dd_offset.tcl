@@ -6,7 +6,8 @@
 #                   ?-step-ps 2? ?-method trap? ?-nominal 1? ?-nominal-only 0? ?-variants FILE?
 #   -nominal-only 1: only the cell without mismatch; prints sense_nominal (1: HIGH = 1 above
 #   the threshold, the designed sense; -1: below it) from one compare at each end of the
-#   search's reach, then offset_nominal_pct (and its bracket) found in that sense. Allowed
+#   search's reach, then offset_nominal_pct (and its bracket) found in that sense, and
+#   latency_nominal_ps (below) over those compares. Allowed
 #   under signoff with -dir SUBFOLDER, for a bench that needs the nominal threshold
 #   (circuit::context honours the folder).
 #   -variants (by hand only): the cells to run instead of the seeds, a line 'KEY SEED ONLY
@@ -52,7 +53,15 @@
 # Figures: offset_pct (over the seeds, the worst bracket end's distance from 50 %: a bound
 # of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
 # 50 %; positive means HIGH flips only above 50 %), offset_nominal_pct, worst_seed,
-# resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs.
+# resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs, and the
+# nominal cell's latency: CMP's rise at its pin to HIGH's VDD/2 crossing in each of its
+# compares whose HIGH changed (the sense's two compares, from HIGH = 0 held, change it once
+# whenever the cell has a sense; the search's change it at each decision unlike the one
+# before), latency_nominal_ps their median (the phase-domain model's dd_latency, which the
+# calibration takes from this bench's -nominal-only run), with latency_nominal_n (how many
+# changed), latency_nominal_compares, latency_nominal_min_ps, _max_ps and _spread_ps (a
+# compare near the threshold resolves more slowly); each frequency's tagged f32_, f48_. A
+# cell whose compares never change HIGH fails the bench.
 # For a nominal cell whose sense is inverted (HIGH = 1 below its threshold) no seed runs: the
 # nominal cell is searched in the designed sense, as the controller would, and offset_pct (and
 # offset_nominal_pct, signed) is the offset that search reports at least, where it ended: the
@@ -248,12 +257,14 @@ proc write_trial {d k n src held} {
 
 # Runs one round at the current frequency: trials is a list of {key src held}; returns a list
 # of {key src held duty dec}. The nominal cell's CA and CB at the window's end go to
-# window($FTAG) as {duty CA CB} items.
+# window($FTAG) as {duty CA CB} items, and its latency (CMP's rise to HIGH's change, ps, or '-'
+# where HIGH kept what it held: tadlo.ddoffset's change_latency) to latency($FTAG) as
+# {duty held dec latency} items.
 # A run that fails (exit status, an error or abort in its log, no bench-done, or a process gone
 # without its status: circuit::run_all) fails the bench.
 set ntrial 0
 proc round {trials} {
-    global dir jobs T ntrial vdd SETTLE_CHECK FTAG window
+    global dir jobs T ntrial vdd SETTLE_CHECK FTAG window latency
     set dirs {}
     foreach tr $trials {
         lassign $tr k src held
@@ -272,13 +283,14 @@ proc round {trials} {
     }
     set res {}
     foreach tr $trials d $dirs {
-        if {![regexp -line "^trial = [string map {. \\.} $d]/waves.txt (\\S+) (\\d) (\\d) (\\S+)$" $out -> duty h dec win]} {
+        if {![regexp -line "^trial = [string map {. \\.} $d]/waves.txt (\\S+) (\\d) (\\d) (\\S+) (\\S+)$" $out -> duty h dec win lat]} {
             fail "no reading for $d in: $out"
         }
         lassign $tr k src held
         if {$h != $held} { fail "$d held $h, set $held" }
         lappend res [list $k $src $held $duty $dec]
         if {$k eq "nominal"} {
+            lappend latency($FTAG) [list $duty $h $dec $lat]
             if {[catch {exec python3 -m tadlo.ddoffset window --vdd $vdd --waves $d/waves.txt} wo] ||
                 ![regexp {^window = \S+ (\S+) (\S+)$} $wo -> va vb]} {
                 fail "CA and CB at the window's end of $d: $wo"
@@ -381,6 +393,7 @@ set flip_sense [expr {$nominal_only ? $sense : 1}]
 set search_keys [expr {$inverted ? {nominal} : $keys}]
 set figfiles {}
 set width 0
+set all_latency {}
 foreach f $freqs {
     set_freq {*}$f
     set window($FTAG) {}
@@ -404,6 +417,27 @@ foreach f $freqs {
         set out [py_dd search-step --state $state --result {*}$res]
     }
     foreach k $search_keys { py_dd search-trials --state $state --key $k --out $dir/$k/$FTAG/trials.txt }
+
+    # ---- the nominal cell's latency at this frequency ----
+    # CMP's rise at the cell's pin to HIGH's change, in each of its compares whose HIGH changed:
+    # the sense's two (one of them changes HIGH from 0 whenever the cell has a sense) and the
+    # search's (each decision unlike the one before). latency_nominal_ps, their median, is the
+    # phase-domain model's dd_latency (benches/lib/calib.tcl); a compare near the threshold
+    # resolves more slowly, so the spread is printed beside it. No change fails the bench.
+    foreach l $latency($FTAG) {
+        lassign $l duty h dec lat
+        if {$lat ne "-"} {
+            puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: HIGH $h -> $dec, $lat ps after CMP's rise"
+        }
+    }
+    if {[catch {exec python3 -m tadlo.ddoffset latency {*}[lmap l $latency($FTAG) {lindex $l 3}]} out]} {
+        fail "$FTAG: the nominal cell's latency: $out"
+    }
+    foreach line [split $out \n] {
+        if {![regexp {^latency_(\S+) = (\S+)$} $line -> nm v]} { fail "$FTAG: unparsed latency line '$line'" }
+        puts "${FTAG}_latency_nominal_$nm = $v"
+    }
+    lappend all_latency {*}[lmap l $latency($FTAG) {lindex $l 3}]
 
     # ---- an inverted cell: where the designed-sense search ended is the figure ----
     if {$inverted} {
@@ -475,5 +509,11 @@ foreach f $freqs {
 # ---- figures: the worst over the frequencies -----------------------------------------------------
 if {[catch {exec python3 -m tadlo.ddoffset combine-freqs {*}$figfiles} out]} { fail $out }
 puts $out
+# The nominal cell's latency over every frequency's compares (the calibration runs one).
+if {[catch {exec python3 -m tadlo.ddoffset latency {*}$all_latency} out]} { fail "the nominal cell's latency: $out" }
+foreach line [split $out \n] {
+    if {![regexp {^latency_(\S+) = (\S+)$} $line -> nm v]} { fail "unparsed latency line '$line'" }
+    puts "latency_nominal_$nm = $v"
+}
 puts "transistors = $ndev"
 puts "runs = $ntrial"

@@ -15,7 +15,9 @@ measures and computes:
 - :func:`sense`: from two compares either side of the threshold, which way HIGH goes: +1
   when HIGH = 1 above it (the designed sense), -1 when HIGH = 1 below it;
 - :func:`designed_end`: where a search that assumes the designed sense ends on a cell that
-  gives it no flip (an inverted detector): the offset it reports at least.
+  gives it no flip (an inverted detector): the offset it reports at least;
+- :func:`change_latency`, :func:`latency_summary`: CMP's rise to HIGH's change in each compare
+  whose HIGH changed, and their median (the phase-domain model's dd_latency).
 
 Units: duty in % of the period, times in seconds, voltages in volts. Anything that cannot be
 measured raises :class:`DdError`; nothing is filled in.
@@ -58,7 +60,10 @@ def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v
     - ``held``: HIGH (0/1) at CMP's rising VDD/2 crossing, what the previous compare left;
     - ``decision``: HIGH (0/1) at the end of the run, which must be at least ``settle`` after
       CMP's crossing;
-    - ``window_ps``: the window's length, which must be 8 periods within 5 ps.
+    - ``window_ps``: the window's length, which must be 8 periods within 5 ps;
+    - ``latency_ps``: where HIGH changed (``decision`` differs from ``held``), CMP's rising
+      VDD/2 crossing to HIGH's one VDD/2 crossing after it, ps (:func:`change_latency`);
+      None where HIGH kept what it held.
     """
     t = w["time"]
     ir = _m.crossings(t, w[int_], vdd / 2, "rise")
@@ -84,7 +89,53 @@ def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v
     hv = float(np.interp(tc, t, w[high]))
     held = _state(hv, vdd, "when CMP rises")
     dec = _state(float(w[high][-1]), vdd, "at the end of the run")
-    return {"duty_pct": duty, "held": held, "decision": dec, "window_ps": win * 1e12}
+    lat = change_latency(t, w[high], vdd, tc, held, dec)
+    return {"duty_pct": duty, "held": held, "decision": dec, "window_ps": win * 1e12, "latency_ps": lat}
+
+
+def change_latency(t, high, vdd, tc, held, decision):
+    """The duty detector's latency in one compare: CMP's rising VDD/2 crossing ``tc`` to
+    HIGH's VDD/2 crossing after it, in ps, when HIGH went from ``held`` to another
+    ``decision``; None when it kept what it held. HIGH must cross VDD/2 after ``tc`` exactly
+    once, in the decision's direction, where it changed, and never where it did not (a glitch
+    through VDD/2 and back is no decision's reading): anything else raises."""
+    t = np.asarray(t, float)
+    high = np.asarray(high, float)
+    up = _m.crossings(t, high, vdd / 2, "rise")
+    down = _m.crossings(t, high, vdd / 2, "fall")
+    up, down = up[up > tc], down[down > tc]
+    if held == decision:
+        if up.size or down.size:
+            raise DdError(f"HIGH crossed VDD/2 {up.size + down.size} times after CMP's rise and "
+                          f"ended where it was ({held})")
+        return None
+    want, other = (up, down) if decision == 1 else (down, up)
+    if want.size != 1 or other.size:
+        raise DdError(f"HIGH went from {held} to {decision} with {want.size} crossings that way and "
+                      f"{other.size} the other after CMP's rise; one expected")
+    return float(want[0] - tc) * 1e12
+
+
+def latency_summary(values):
+    """The duty detector's latency over compares: ``values`` is each compare's latency in ps,
+    or None where HIGH did not change. Returns a dict: latency_ps (the median over the
+    changes), n (how many changed), of (how many compares), min_ps, max_ps, spread_ps (max
+    less min). Raises when no compare changed HIGH (the latency is not measured), or a value
+    is not a positive finite number."""
+    vals = list(values)
+    got = []
+    for v in vals:
+        if v is None:
+            continue
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v) or v <= 0:
+            raise DdError(f"a latency must be a positive number of ps, got {v!r}")
+        got.append(float(v))
+    if not got:
+        raise DdError(f"no compare of the {len(vals)} changed HIGH: the duty detector's latency "
+                      "is not measured")
+    a = np.array(got)
+    return {"latency_ps": float(np.median(a)), "n": len(got), "of": len(vals),
+            "min_ps": float(a.min()), "max_ps": float(a.max()), "spread_ps": float(np.ptp(a))}
 
 
 def ck_duty(w, vdd, period, t0, t1, ck="v(ck)"):
@@ -472,7 +523,8 @@ def _search_cli(a):
 def _cli(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m tadlo.ddoffset", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    tr = sub.add_parser("trial", help="read compares: 'trial = FILE duty_pct held decision' each")
+    tr = sub.add_parser("trial", help="read compares: 'trial = FILE duty_pct held decision window_ps "
+                        "latency_ps' each (latency '-' where HIGH kept what it held)")
     tr.add_argument("--waves", required=True, nargs="+")
     tr.add_argument("--vdd", type=float, required=True)
     tr.add_argument("--period-ps", type=float, required=True)
@@ -500,6 +552,8 @@ def _cli(argv=None):
     fl = sub.add_parser("flip", help="the flip of one seed from its trials file")
     fl.add_argument("--trials", required=True)
     fl.add_argument("--resolution", type=float, default=0.1)
+    la = sub.add_parser("latency", help="the median latency over compares, each in ps or '-' (no change)")
+    la.add_argument("ps", nargs="+")
     de = sub.add_parser("designed-end", help="where a designed-sense search ends on a cell without a flip")
     de.add_argument("--trials", required=True)
     se = sub.add_parser("sense", help="the sense from two compares either side of the threshold")
@@ -528,8 +582,9 @@ def _cli(argv=None):
                     r = read_trial(w, a.vdd, a.period_ps * 1e-12, settle=a.settle_ps * 1e-12)
                 except DdError as e:
                     raise DdError(f"{path}: {e}") from None
+                lat = "-" if r["latency_ps"] is None else f"{r['latency_ps']:.4f}"
                 lines.append(f"trial = {path} {r['duty_pct']:.6f} {r['held']} {r['decision']} "
-                             f"{r['window_ps']:.3f}")
+                             f"{r['window_ps']:.3f} {lat}")
             print("\n".join(lines))
         elif a.cmd == "sense":
             rows = []
@@ -570,6 +625,23 @@ def _cli(argv=None):
                 per.append((tag, read_figures(path)))
             for n, v in combine_freqs(per):
                 print(f"{n} = {v}" if isinstance(v, str) else f"{n} = {v:.4f}")
+        elif a.cmd == "latency":
+            vals = []
+            for x in a.ps:
+                if x == "-":
+                    vals.append(None)
+                    continue
+                try:
+                    vals.append(float(x))
+                except ValueError:
+                    raise DdError(f"a latency is a number of ps or '-', got {x!r}") from None
+            r = latency_summary(vals)
+            print(f"latency_ps = {r['latency_ps']:.4f}")
+            print(f"latency_n = {r['n']}")
+            print(f"latency_compares = {r['of']}")
+            print(f"latency_min_ps = {r['min_ps']:.4f}")
+            print(f"latency_max_ps = {r['max_ps']:.4f}")
+            print(f"latency_spread_ps = {r['spread_ps']:.4f}")
         elif a.cmd == "designed-end":
             b, side = designed_end(read_trials_file(a.trials))
             print(f"bound_pct = {b:.6f}")

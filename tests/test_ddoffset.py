@@ -34,9 +34,10 @@ def ramp_wave(edges, t_stop, start, tr=10 * PS, hi=VDD):
 
 
 def compare_waves(duty, held, decision, t0=725 * PS, settle=350 * PS, window=8 * T,
-                  high_end=None):
+                  high_end=None, latency=40 * PS):
     """Waves of one trial: CK of the given duty (%), INT high for ``window`` from t0, CMP
-    rising at its end, HIGH at ``held`` until 40 ps after CMP, then at ``decision``."""
+    rising at its end (its VDD/2 crossing there), HIGH at ``held`` until ``latency`` after
+    CMP, then at ``decision``."""
     t1 = t0 + window
     t_stop = t1 + settle
     ck = []
@@ -49,7 +50,7 @@ def compare_waves(duty, held, decision, t0=725 * PS, settle=350 * PS, window=8 *
         "v(ck)": ramp_wave(ck, t_stop, 0),
         "v(int)": ramp_wave([t0, t1], t_stop, 0, tr=20 * PS),
         "v(cmp)": ramp_wave([t1], t_stop, 0, tr=20 * PS),
-        "v(high)": ramp_wave([t1 + 40 * PS] if held != decision else [], t_stop, held),
+        "v(high)": ramp_wave([t1 + latency] if held != decision else [], t_stop, held),
     }
     corners = np.unique(np.concatenate([s[0] for s in sigs.values()]))
     near = np.abs(grid[:, None] - corners[None, :]).min(axis=1) < 1e-15
@@ -123,6 +124,8 @@ def test_cli_trial(tmp_path):
     fa, fb = (ln.split() for ln in lines)
     assert fa[2] == str(a) and float(fa[3]) == pytest.approx(48.2, abs=0.01) and fa[4:6] == ["0", "0"]
     assert fb[2] == str(b) and float(fb[3]) == pytest.approx(51.6, abs=0.01) and fb[4:6] == ["0", "1"]
+    # the latency, last: '-' where HIGH kept what it held, CMP's rise to HIGH's change else
+    assert len(fa) == len(fb) == 8 and fa[7] == "-" and float(fb[7]) == pytest.approx(40.0, abs=0.05)
 
 
 def test_cli_trial_missing_vector_and_file_fail(tmp_path):
@@ -561,3 +564,67 @@ def test_cli_combine_freqs_keeps_the_seed_name(tmp_path):
     assert p.returncode == 0, p.stderr
     lines = p.stdout.splitlines()
     assert "offset_pct = 1.4947" in lines and "worst_seed = 4" in lines and "offset_worst_freq = f48" in lines
+
+
+# ---------------------------------------------------------------- the latency of a compare
+
+
+@pytest.mark.parametrize("held,decision,lat", [(0, 1, 40.0), (1, 0, 40.0), (0, 1, 85.0), (1, 0, 85.0)])
+def test_read_trial_latency_known(held, decision, lat):
+    # CMP's VDD/2 crossing to HIGH's, whichever way HIGH goes: 85 ps reads 85, not 40 or 170
+    r = dd.read_trial(compare_waves(50.3, held, decision, latency=lat * PS), VDD, T)
+    assert r["latency_ps"] == pytest.approx(lat, abs=0.05)
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_read_trial_no_change_has_no_latency(held):
+    assert dd.read_trial(compare_waves(49.0, held, held), VDD, T)["latency_ps"] is None
+
+
+def test_latency_glitch_fails():
+    # HIGH through VDD/2 and back after CMP, ending where it was: no decision's reading
+    w = compare_waves(49.0, 0, 0)
+    t = w["time"]
+    tc = 725 * PS + 8 * T
+    w["v(high)"] = np.where((t > tc + 30 * PS) & (t < tc + 60 * PS), VDD, 0.0)
+    with pytest.raises(dd.DdError, match="ended where it was"):
+        dd.read_trial(w, VDD, T)
+    # a change that goes back and forth twice after CMP
+    w = compare_waves(50.3, 0, 1)
+    t = w["time"]
+    w["v(high)"] = np.where(((t > tc + 30 * PS) & (t < tc + 50 * PS)) | (t > tc + 80 * PS), VDD, 0.0)
+    with pytest.raises(dd.DdError, match="one expected"):
+        dd.read_trial(w, VDD, T)
+
+
+@pytest.mark.parametrize("vals", [[79.2, None, 100.6, 88.9, None], [None, 88.9, 100.6, None, 79.2]])
+def test_latency_summary_known_in_either_order(vals):
+    r = dd.latency_summary(vals)
+    assert r["latency_ps"] == pytest.approx(88.9) and r["n"] == 3 and r["of"] == 5
+    assert (r["min_ps"], r["max_ps"]) == (pytest.approx(79.2), pytest.approx(100.6))
+    assert r["spread_ps"] == pytest.approx(21.4)
+
+
+@pytest.mark.parametrize("vals, match", [
+    ([None, None], "no compare of the 2 changed HIGH"),
+    ([], "no compare of the 0"),
+    ([80.0, -3.0], "positive"),
+    ([80.0, float("nan")], "positive"),
+    ([80.0, "80"], "positive"),
+])
+def test_latency_summary_fails(vals, match):
+    with pytest.raises(dd.DdError, match=match):
+        dd.latency_summary(vals)
+
+
+def test_cli_latency_known_and_garbled():
+    p = run_cli("latency", "-", "92.5", "-", "80.0")
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.splitlines() == ["latency_ps = 86.2500", "latency_n = 2", "latency_compares = 4",
+                                     "latency_min_ps = 80.0000", "latency_max_ps = 92.5000",
+                                     "latency_spread_ps = 12.5000"]
+    # no change: the latency is not measured, and the command fails
+    p = run_cli("latency", "-", "-")
+    assert p.returncode == 2 and p.stdout == "" and "not measured" in p.stderr
+    assert run_cli("latency", "80.0", "abc").returncode == 2
+    assert run_cli("latency", "80.0", "0").returncode == 2

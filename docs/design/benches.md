@@ -359,7 +359,16 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    offset_nominal_freq), and each frequency's tagged (f32_offset_pct, f48_offset_pct, ...),
    with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
    (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
-   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope).
+   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope). The nominal
+   cell's latency: in each of its compares whose HIGH changed (decision unlike the held
+   state), CMP's rising VDD/2 crossing at the cell's pin to HIGH's one VDD/2 crossing after
+   it (tadlo.ddoffset's change_latency; a HIGH that crosses more than once, or crosses and
+   comes back, fails), each printed with its duty; latency_nominal_ps, their median, with
+   latency_nominal_n (how many changed), latency_nominal_compares, latency_nominal_min_ps,
+   _max_ps and _spread_ps (a compare near the threshold resolves more slowly), over every
+   frequency and each frequency's tagged. The sense's two compares, both from HIGH = 0 held,
+   change HIGH once whenever the cell has a sense, and the bisection changes it at each
+   decision unlike the one before; a cell whose compares never change HIGH fails the bench.
 5. **Sense first.** Before any seed runs, the nominal cell's sense at each frequency (below).
    When it is inverted (HIGH = 1 below the threshold; the controller requires HIGH = 1
    above it) no seed runs: the bench searches the nominal cell in the designed sense, as the
@@ -372,9 +381,10 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    173 runs in 460 s, ss 171 runs in 426 s; at ff it stopped after 201 s on a seed that did
    not decide (the detector's page), well under bench loop's 80.
 
-`-nominal-only 1` runs only the cell without mismatch and prints sense_nominal and
-offset_nominal_pct (a bench that needs the detector's nominal threshold calls it under
-signoff with `-dir SUBFOLDER`). The sense comes first: one compare at each end of the
+`-nominal-only 1` runs only the cell without mismatch and prints sense_nominal,
+offset_nominal_pct and latency_nominal_ps (a bench that needs the detector's nominal threshold
+calls it under signoff with `-dir SUBFOLDER`; the calibration takes all three for the
+phase-domain model). The sense comes first: one compare at each end of the
 search's reach (the centre +- 10 % of source duty, as far as the bracket can move), both from
 HIGH = 0 held, read by tadlo.ddoffset's sense: 1 when HIGH is 0 at the low end and 1 at the
 high end (the designed sense), -1 the other way (a detector with an inverted sense, e.g. a

@@ -24,7 +24,7 @@ FIG = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)(\s*#.*)?$")
 FIGURES = ("t_rd_ps", "t_rd_odd_ps", "t_rep_ps", "t_div4_ps", "t_cq_stair_ps", "t_cq_spread_ps",
            "t_cmp_ps", "t_cq_codes_ps", "t_out_ps", "t_out_fall_ps", "t_out_odd_ps",
            "t_out_odd_fall_ps", "first_fb_ps", "dmin_ps", "dm_line_ps", "dm_equal_codes_ps",
-           "dm_ps", "skew_e_ps", "skew_o_ps", "n0", "clk8_cycles", "pd_latency_ps", "dd_latency_ps")
+           "dm_ps", "skew_e_ps", "skew_o_ps", "n0", "clk8_cycles", "pd_latency_ps", "dd_latency_stair_ps")
 
 
 def read_figures(path):

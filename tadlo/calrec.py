@@ -23,11 +23,12 @@ with both. lock-given: a record that holds only lock positions given by hand (be
 'params': key value ...; 'corner', 'bench').
 
 The record (format "tadlo calibration record", version 1): bench, corner, period_ps,
-table_kind (fb); staircase (its pieces' folders, the analysis, its figures' file and its own
-tables); lock_staircase (bench loop: its pieces, windows, time step and rows); params (every
-key of tadlo.model.PARAMS, each {value, source}); table and odd_table (the model's: rows {P,
-ps, source}); lock ({pe, po, periods, source}) and, after the lock staircase,
-lock_at_stair_step. Folders in it are relative to the record's own folder: a record names
+table_kind (fb); staircase (its pieces' folders, the analysis, its figures' file, its own
+tables and dd_latency_stair_ps, DD_HIGH's latency in it where it changed, else null: a
+cross-check of params' dd_latency_ps); lock_staircase (bench loop: its pieces, windows, time
+step and rows); params (every key of tadlo.model.PARAMS, each {value, source}); table and
+odd_table (the model's: rows {P, ps, source}); lock ({pe, po, periods, source}) and, after the
+lock staircase, lock_at_stair_step. Folders in it are relative to the record's own folder: a record names
 nothing outside its bench's run folder. A bench deletes its record when it starts, so no run
 reads an earlier run's.
 
@@ -53,12 +54,17 @@ VERSION = 1
 RECORD_NAME = "calibration.json"
 
 # Where the calibration takes each of the model's parameters (tadlo.model.PARAMS) from: the
-# detectors' nominal runs give three, t_cq is the staircase's with the loop deck's d_cosim
+# detectors' nominal runs give four, t_cq is the staircase's with the loop deck's d_cosim
 # output delay in place of the stepper's, and every other key is the staircase's figure of
-# the same name.
+# the same name. dd_latency comes from the duty detector's nominal run, whose compares are
+# chosen to decide both ways (its sense at both ends of its reach, then its bisection), and
+# not from the staircase, where DD_HIGH changes only if the duties it happens to hold make it
+# (at ff, with CLK8 at 16 input periods, its one compare did not): the staircase's own
+# reading, where it has one (dd_latency_stair_ps), is printed beside it as a cross-check.
 DETECTOR_PARAMS = {"pd_offset_ps": ("pd_offset", "offset_nominal_ps", -1),
                    "dd_offset_pct": ("dd_offset", "offset_nominal_pct", 1),
-                   "dd_sense": ("dd_offset", "sense_nominal", 1)}
+                   "dd_sense": ("dd_offset", "sense_nominal", 1),
+                   "dd_latency_ps": ("dd_offset", "latency_nominal_ps", 1)}
 DERIVED_PARAMS = {"t_cq_ps": "t_cq_stair_ps"}
 STAIR_PARAMS = tuple(k for k in PARAM_KEYS if k not in DETECTOR_PARAMS and k not in DERIVED_PARAMS)
 DETECTOR_BENCH = {"pd_offset": "benches/pd_offset.tcl -nominal-only 1",
@@ -278,12 +284,28 @@ def calibrate_stair(a):
             rc = open(rcf).read().strip() if os.path.isfile(rcf) else "none"
             if rc != "0" or v is None:
                 raise RecordError(f"calibration: {DETECTOR_BENCH[name]} gave no {fig} (status {rc}, log {log})")
+        note = ""
+        if k == "dd_latency_ps":
+            # CMP's rise to HIGH's change, the median over the run's compares whose HIGH
+            # changed: how many, and their range, from the same output.
+            cnt, lo, hi = (_figure(logs[name], "latency_nominal_%s" % x) for x in ("n", "min_ps", "max_ps"))
+            if cnt is None or not re.fullmatch(r"[1-9]\d*", cnt) or lo is None or hi is None:
+                raise RecordError(f"calibration: {DETECTOR_BENCH[name]} gave {fig} without latency_nominal_n, "
+                                  f"_min_ps and _max_ps (log {log})")
+            note = " (the median of %s compares whose HIGH changed, %s to %s ps)" % (cnt, lo, hi)
         print(f"{name}: {fig} = {v}")
         val = _tcl_number(sign, v)
         shown[k] = _num_text(val)
-        par[k] = {"value": val, "source": "%s/ (%s, its output %s): %s%s" % (
+        par[k] = {"value": val, "source": "%s/ (%s, its output %s): %s%s%s" % (
             name, DETECTOR_BENCH[name], os.path.relpath(os.path.abspath(log), base),
-            "minus " if sign < 0 else "", fig)}
+            "minus " if sign < 0 else "", fig, note)}
+    # The staircase's DD_HIGH latency, a cross-check only, where it has one.
+    cross = sr.fixed.get("dd_latency_stair_ps")
+    if cross is None:
+        print("dd_latency_ps: no cross-check in the staircase (DD_HIGH did not change there at held entries)")
+    else:
+        print("dd_latency_ps: the staircase's cross-check dd_latency_stair_ps = %.4f against %s from %s"
+              % (cross, shown["dd_latency_ps"], DETECTOR_PARAMS["dd_latency_ps"][0]))
     for k in PARAM_KEYS:
         print(f"model parameter {k} = {shown[k]}")
     for p, (v, _, _, _) in sorted(sr.odd.items()):
@@ -295,7 +317,7 @@ def calibrate_stair(a):
     rec = {"record": FORMAT, "version": VERSION, "bench": a.bench, "corner": a.corner,
            "period_ps": a.period_ps, "table_kind": "fb",
            "staircase": {"pieces": folders, "analysis": analysis + " (merge_pieces)", "figures": figs,
-                         "table": table, "odd_table": odd},
+                         "table": table, "odd_table": odd, "dd_latency_stair_ps": cross},
            "params": par, "table": table, "odd_table": odd,
            "lock": {"pe": pe, "po": po, "periods": n,
                     "source": "tadlo.loopcal solve (lock_positions) on the staircase's tables, the odd table "

@@ -699,7 +699,7 @@ def stair_figures(raw, strict=True):
 
     A figure that needs what the lists may lack (a detector's change for its latency, three
     clear edges for each t_out arc): strict raises ValueError without it, else it is left out
-    of the result. Every bound of stair_edges applies again (the lists may be pooled): CLK8's
+    of the result; dd_latency_ps is left out either way (CROSS_CHECK_LATENCY). Every bound of stair_edges applies again (the lists may be pooled): CLK8's
     lag and periods, PRE's and INT's and CMP's lags."""
     out = {k: raw[k] for k in ("even", "odd", "even_fall", "odd_fall", "fb", "first_even_ps",
                                "first_odd_ps", "first_fb_ps", "dmin_ps", "clean", "edges")}
@@ -728,7 +728,7 @@ def stair_figures(raw, strict=True):
         lg = raw[key]
         fig = key.replace("_lat", "_latency")
         if not lg:
-            if strict:
+            if strict and fig + "_ps" not in CROSS_CHECK_LATENCY:
                 raise ValueError("stair: %s did not change after the release: its latency is not measured" % name)
             continue
         out[fig + "_ps"] = float(np.median(lg))
@@ -765,8 +765,8 @@ def stair_analysis(w, period_ps, t_release, vdd, sep_ps=60.0, figures=True):
     and stair_figures (strict: every figure or ValueError). Returns stair_figures's dict: the
     per-position dicts even, odd, even_fall, odd_fall, fb ({P: [delays ps]}), first_even_ps,
     first_odd_ps, first_fb_ps, t_rd_ps, t_rd_odd_ps, t_rep_ps, dmin_ps, clean, edges, and with
-    figures t_div4_ps, n0, clk8_cycles, clk8_periods_n, pd_latency_ps, dd_latency_ps (with
-    _max_ps, _n), t_cq_ps, t_cq_spread_ps, t_cmp_ps, t_cq_codes_ps, t_out_ps, t_out_fall_ps,
+    figures t_div4_ps, n0, clk8_cycles, clk8_periods_n, pd_latency_ps, dd_latency_ps (where
+    DD_HIGH changed: CROSS_CHECK_LATENCY; with _max_ps, _n), t_cq_ps, t_cq_spread_ps, t_cmp_ps, t_cq_codes_ps, t_out_ps, t_out_fall_ps,
     t_out_odd_ps, t_out_odd_fall_ps (with _n). Raises ValueError when an edge, a pin or a
     figure is missing, a code is invalid, a glitch shows."""
     return stair_figures(stair_edges(w, period_ps, t_release, vdd, sep_ps, figures), strict=True)
@@ -796,6 +796,13 @@ COUNT_FIGURES = ("n0", "clk8_cycles")
 # The agreement bounds (ps) that are one run's own spread bounds, not a position's.
 AGREE_PS = {"t_cq_ps": 10.0, "t_cmp_ps": 10.0, "t_cq_codes_ps": 10.0, "t_div4_ps": 5.0}
 LATENCY_FIGURES = ("pd_latency_ps", "dd_latency_ps")
+# DD_HIGH's latency in the staircase is a cross-check only: whether DD_HIGH changes there at
+# all depends on the duties the staircase happens to hold (at ff with CLK8 at 16 input periods
+# its one compare left it as it was). The model's dd_latency comes from the duty detector's own
+# nominal run (benches/dd_offset.tcl -nominal-only 1, tadlo.calrec), whose compares decide
+# both ways; the staircase gives it where a piece has a change (printed as
+# dd_latency_stair_ps), and its absence is no error.
+CROSS_CHECK_LATENCY = ("dd_latency_ps",)
 
 
 def position_spreads(res, max_spread_ps=1.5):
@@ -861,6 +868,8 @@ def merge_pieces(raws, max_spread_ps=1.5):
                                      "t_rd_odd_ps", "t_rep_ps"):
             continue
         vals = [(i, f[k]) for i, f in enumerate(own, 1) if k in f]
+        if not vals and k in CROSS_CHECK_LATENCY:
+            continue
         if not vals:
             raise ValueError("stair: no piece gives %s" % k)
         by_piece[k] = vals
@@ -887,7 +896,7 @@ def merge_pieces(raws, max_spread_ps=1.5):
         merged["n0"] = raws[0]["n0"]
         # The figures that need what a piece may lack: the lists of the pieces that give them.
         for key, fig in (("pd_lat", "pd_latency_ps"), ("dd_lat", "dd_latency_ps")):
-            give = {i for i, _ in by_piece[fig]}
+            give = {i for i, _ in by_piece.get(fig, [])}
             merged[key] = [x for i, r in enumerate(raws, 1) if i in give for x in r[key]]
         merged["out"] = {}
         for key in OUT_KEYS:
@@ -1088,14 +1097,21 @@ def print_stair(ws, period_ps, t_release, vdd, max_spread_ps=1.5, rec=None):
           % (fig("clk8_cycles", "%d" % res["clk8_cycles"]), res["clk8_periods_n"],
              (", pieces %s" % " ".join(str(i) for i, _ in by_piece["clk8_cycles"])) if n > 1 else ""))
     for k in ("pd_latency", "dd_latency"):
+        # DD_HIGH's, a cross-check (CROSS_CHECK_LATENCY), is printed as dd_latency_stair_ps
+        # where the staircase has a change, and noted where it has none.
+        name = k + ("_stair_ps" if k + "_ps" in CROSS_CHECK_LATENCY else "_ps")
+        if k + "_ps" not in res:
+            print("# %s: not measured, DD_HIGH did not change after the release at held entries "
+                  "(the model's dd_latency_ps comes from the duty detector's nominal run)" % name)
+            continue
         note = ""
         given(k + "_ps")
         if n > 1:
             v = [x for _, x in by_piece[k + "_ps"]]
             note = ", pieces %s (their medians %.3f to %.3f ps, compares of their own)" % (
                 " ".join(str(i) for i, _ in by_piece[k + "_ps"]), min(v), max(v))
-        print("%s_ps = %s   # median of %d changes, longest %.3f ps%s"
-              % (k, fig(k + "_ps", "%.4f" % res[k + "_ps"]), res[k + "_n"], res[k + "_max_ps"], note))
+        print("%s = %s   # median of %d changes, longest %.3f ps%s"
+              % (name, fig(name, "%.4f" % res[k + "_ps"]), res[k + "_n"], res[k + "_max_ps"], note))
     print("clean_edges = %d of %d" % (res["clean"], res["edges"]))
     if n > 1:
         print("pieces = %d" % n)

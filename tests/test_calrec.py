@@ -33,10 +33,14 @@ def write_waves(path, w):
     np.savetxt(path, np.column_stack([w[k] for k in names]), header=" ".join(names), comments="")
 
 
-def detectors(d, pd="-0.8251", dd="-0.1229", sense="1", pd_rc="0", dd_rc="0"):
+DD_LATENCY = ("latency_nominal_ps = 88.8878\nlatency_nominal_n = 7\nlatency_nominal_compares = 9\n"
+              "latency_nominal_min_ps = 79.2246\nlatency_nominal_max_ps = 100.6217\n")
+
+
+def detectors(d, pd="-0.8251", dd="-0.1229", sense="1", pd_rc="0", dd_rc="0", dd_lat=DD_LATENCY):
     (d / "pd_offset.log").write_text("pd_offset: some line\noffset_nominal_ps = %s\n" % pd)
     (d / "pd_offset.rc").write_text(pd_rc + "\n")
-    (d / "dd_offset.log").write_text("offset_nominal_pct = %s\nsense_nominal = %s\n" % (dd, sense))
+    (d / "dd_offset.log").write_text("offset_nominal_pct = %s\nsense_nominal = %s\n%s" % (dd, sense, dd_lat))
     (d / "dd_offset.rc").write_text(dd_rc + "\n")
     return ["--detector", "pd_offset", str(d / "pd_offset.log"), str(d / "pd_offset.rc"),
             "--detector", "dd_offset", str(d / "dd_offset.log"), str(d / "dd_offset.rc")]
@@ -91,7 +95,14 @@ def test_stair_record_known_answer(stair_run):
     assert v["t_div4_ps"] == pytest.approx(35.0, abs=0.05) and v["t_out_ps"] == pytest.approx(30.0, abs=0.05)
     assert v["dm_ps"] == pytest.approx(3.0, abs=0.05)
     assert v["t_cq_ps"] == pytest.approx(22.0 + 98.0, abs=0.05)
-    assert v["pd_latency_ps"] == pytest.approx(25.0, abs=0.05) and v["dd_latency_ps"] == pytest.approx(40.0, abs=0.05)
+    # pd_latency the staircase's (25 ps); dd_latency the duty detector's nominal run's, not the
+    # staircase's 40 ps, which is kept beside it as a cross-check
+    assert v["pd_latency_ps"] == pytest.approx(25.0, abs=0.05) and v["dd_latency_ps"] == 88.8878
+    assert p["dd_latency_ps"]["source"].startswith("dd_offset/ (benches/dd_offset.tcl -nominal-only 1")
+    assert "latency_nominal_ps (the median of 7 compares whose HIGH changed, 79.2246 to 100.6217 ps)" \
+        in p["dd_latency_ps"]["source"]
+    assert "staircase" in p["pd_latency_ps"]["source"]
+    assert rec["staircase"]["dd_latency_stair_ps"] == pytest.approx(40.0, abs=0.05)
     assert (v["n0"], v["clk8_cycles"], v["dd_sense"]) == (2, 8, 1)
     # the detectors' signs: the model's pd_offset is minus the bench's, dd_offset as the bench's
     assert v["pd_offset_ps"] == 0.8251 and v["dd_offset_pct"] == -0.1229
@@ -141,6 +152,10 @@ def test_stair_record_pieces_in_either_order(stair_run, tmp_path, capsys):
     ({"pd_rc": "1"}, "pd_offset.tcl -nominal-only 1 gave no offset_nominal_ps .status 1"),
     ({"dd": "none"}, "dd_offset.tcl -nominal-only 1 gave no offset_nominal_pct"),
     ({"sense": "0"}, "gave no sense_nominal"),
+    ({"dd_lat": ""}, "dd_offset.tcl -nominal-only 1 gave no latency_nominal_ps"),
+    ({"dd_lat": "latency_nominal_ps = none\n"}, "gave no latency_nominal_ps"),
+    ({"dd_lat": DD_LATENCY, "dd_rc": "1"}, "gave no offset_nominal_pct .status 1"),
+    ({"dd_lat": "latency_nominal_ps = 88.9\nlatency_nominal_n = 0\n"}, "without latency_nominal_n"),
 ])
 def test_stair_record_detector_missing_fails(stair_run, tmp_path, capsys, det, match):
     # one piece: the detectors are read before the lock is solved (which needs the whole range)
@@ -148,6 +163,26 @@ def test_stair_record_detector_missing_fails(stair_run, tmp_path, capsys, det, m
     err = capsys.readouterr().err
     assert __import__("re").search(match, err), err
     assert not (tmp_path / "calibration.json").exists()
+
+
+def test_stair_record_without_dd_high_change(tmp_path, capsys):
+    # a staircase whose compares never change DD_HIGH (bench model at ff with CLK8 at 16 input
+    # periods): the record is made, dd_latency from the duty detector's nominal run, no cross-check
+    pieces = {"a": PIECE_A, "b": PIECE_B, "c": PIECE_C}
+    for name, lists in pieces.items():
+        w = waves_of(lists, d_e=d_e)[0]
+        w["v(dd_high)"] = np.zeros_like(w["time"])
+        write_waves(str(tmp_path / ("stair_" + name) / "waves.txt"), w)
+    assert calrec._cli(stair_args(tmp_path)) == 0
+    out = capsys.readouterr().out
+    rec = json.loads((tmp_path / "calibration.json").read_text())
+    assert rec["params"]["dd_latency_ps"]["value"] == 88.8878
+    assert rec["staircase"]["dd_latency_stair_ps"] is None
+    assert "dd_latency_ps: no cross-check in the staircase" in out
+    assert "# dd_latency_stair_ps: not measured" in (tmp_path / "stair" / "figures.txt").read_text()
+    # the same staircase with the nominal run giving no latency: the calibration fails
+    assert calrec._cli(stair_args(tmp_path, dd_lat="")) == 1
+    assert "gave no latency_nominal_ps" in capsys.readouterr().err
 
 
 def test_stair_record_missing_piece_fails(stair_run, tmp_path, capsys):

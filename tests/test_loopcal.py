@@ -363,10 +363,26 @@ def test_stair_detector_that_never_changes_fails():
     w["v(pd_late)"] = np.zeros_like(w["time"])
     with pytest.raises(ValueError, match="PD_LATE"):
         loopcal.stair_analysis(w, T_PS, rel, 0.7)
+
+
+def test_stair_without_dd_high_change_leaves_its_cross_check_out(capsys):
+    # DD_HIGH's latency is the duty detector's nominal run's (tadlo.calrec): a staircase whose
+    # compares leave DD_HIGH as it was still gives every other figure
     w, rel = stair_waves()
     w["v(dd_high)"] = np.zeros_like(w["time"])
-    with pytest.raises(ValueError, match="DD_HIGH"):
-        loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
+    assert "dd_latency_ps" not in res and res["pd_latency_ps"] == pytest.approx(25.0, abs=0.05)
+    rec = loopcal.StairRecord()
+    loopcal.print_stair(w, T_PS, rel, 0.7, rec=rec)
+    out = capsys.readouterr().out
+    assert "# dd_latency_stair_ps: not measured" in out and "dd_latency_ps = " not in out
+    assert "dd_latency_stair_ps" not in rec.fixed and "dd_latency_ps" not in rec.fixed
+    # with its changes, it is printed under its own name, 40 ps
+    w, rel = stair_waves()
+    rec = loopcal.StairRecord()
+    loopcal.print_stair(w, T_PS, rel, 0.7, rec=rec)
+    assert rec.fixed["dd_latency_stair_ps"] == pytest.approx(40.0, abs=0.05)
+    assert "dd_latency_stair_ps = 40.0" in capsys.readouterr().out
 
 
 def test_stair_factor_two_and_sign():

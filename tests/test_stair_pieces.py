@@ -148,16 +148,29 @@ def test_a_figure_from_the_pieces_that_give_it():
     assert res["t_out_n"] == len(b["out"]["t_out_ps"])
 
 
-@pytest.mark.parametrize("key, name", [("pd_lat", "pd_latency_ps"), ("dd_lat", "dd_latency_ps")])
-def test_a_figure_no_piece_gives_fails(key, name):
+def test_a_figure_no_piece_gives_fails():
     a, b = edges(PIECE_A), edges(PIECE_B)
-    a[key], b[key] = [], []
-    with pytest.raises(ValueError, match="no piece gives %s" % name):
+    a["pd_lat"], b["pd_lat"] = [], []
+    with pytest.raises(ValueError, match="no piece gives pd_latency_ps"):
         loopcal.merge_pieces([a, b])
     a, b = edges(PIECE_A), edges(PIECE_B)
     a["out"]["t_out_odd_ps"], b["out"]["t_out_odd_ps"] = [], []
     with pytest.raises(ValueError, match="no piece gives t_out_odd_ps"):
         loopcal.merge_pieces([a, b])
+
+
+def test_dd_high_latency_is_a_cross_check_only():
+    # DD_HIGH's latency in the staircase (the model's comes from the duty detector's nominal
+    # run): a piece without a change gives none, and no piece with one leaves it out, no error
+    a, b = edges(PIECE_A, dd_lat=70.0), edges(PIECE_B)
+    b["dd_lat"] = []
+    res, by_piece, _ = loopcal.merge_pieces([a, b])
+    assert [i for i, _ in by_piece["dd_latency_ps"]] == [1]
+    assert res["dd_latency_ps"] == pytest.approx(70.0, abs=0.05) and res["dd_latency_n"] == len(a["dd_lat"])
+    a["dd_lat"] = []
+    res, by_piece, _ = loopcal.merge_pieces([a, b])
+    assert "dd_latency_ps" not in res and "dd_latency_ps" not in by_piece
+    assert res["pd_latency_ps"] == pytest.approx(25.0, abs=0.05)
 
 
 def test_no_piece_fails():

@@ -51,8 +51,11 @@
 #              mismatch (offset_nominal_ps; the model's pd_offset is its negative: the model's
 #              detector decides as if FB came pd_offset later).
 #  dd_offset/  benches/dd_offset.tcl -nominal-only 1: the duty detector's (offset_nominal_pct),
-#              and its sense (sense_nominal: 1 when HIGH = 1 above the threshold, as designed;
-#              -1 when below), from one compare either side.
+#              its sense (sense_nominal: 1 when HIGH = 1 above the threshold, as designed;
+#              -1 when below), from one compare either side, and its latency (latency_nominal_ps:
+#              CMP's rise to HIGH's change, the median over its compares whose HIGH changed; the
+#              model's dd_latency). The staircase's DD_HIGH, whose change depends on the duties
+#              it happens to hold, gives that latency as a cross-check only, where it changed.
 
 # ---- the staircase ---------------------------------------------------------------------------
 # The lines' positions, in the order they are stepped; both rise (a falling step would let an

@@ -87,7 +87,7 @@ starts, so that no run reads an earlier one's.
 | D(P), D_O(P) near the lock (bench loop only) | the lock staircase (below): three runs side by side, `stair_lock_1/` to `stair_lock_3/`, merged in `stair_lock/figures.txt` | every position from 7 below the staircase's even lock position to 4 above and from 10 below its odd one to 1 above, at the closed run's time step: they replace the staircase's rows there, and the lock positions are solved again on them |
 | clk8_cycles | staircase | input rising crossings in each CLK8 period after the release, counted (every period of every piece must hold the same number) |
 | pd_latency | staircase (PD_LATE written with the waves) | FB's rise to each crossing of PD_LATE after it within a period: the median over the pieces' changes at held entries, not in a ramp (a compare near the threshold resolves more slowly; the longest is printed) |
-| dd_latency | staircase (DD_HIGH written with the waves) | CMP's rise at the duty detector's pin to each crossing of DD_HIGH within a CLK8 period, where the compare integrated held entries only: the median |
+| dd_latency | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` (the run that gives dd_offset) | latency_nominal_ps: CMP's rise at the duty detector's pin to HIGH's VDD/2 crossing in each of that run's compares whose HIGH changed (the sense's two at the ends of its reach, one of which changes it, then the bisection's, each decision unlike the one before): the median, its count and range in the record's source; no change fails the calibration. The staircase's DD_HIGH, which changes only where the duties it happens to hold make it (at ff with div4 dividing by 8 its one compare left it as it was), gives dd_latency_stair_ps beside it as a cross-check where it changed, and nothing where it did not |
 | pd_offset | benches/pd_offset.tcl -nominal-only 1, `pd_offset/` | minus offset_nominal_ps (the bench's sign: positive when LATE flips only with FB that much after the input; the model's: the detector decides as if FB came pd_offset later) |
 | dd_offset | benches/dd_offset.tcl -nominal-only 1, `dd_offset/` | offset_nominal_pct (positive: HIGH flips only above 50%), bisected to a 0.03 % bracket (the row's search stops at 0.25 %): the closed loop's odd decisions turn on it within 0.1 % (docs/attempts/model_dynamics/) |
 | dd_sense | the same run | sense_nominal: one compare at each end of the search's reach (its centre +- 10% of source duty), both from HIGH = 0 held; 1 when HIGH is 0 below and 1 above (the designed sense), -1 when it is 1 below and 0 above; both ends alike (no flip in the reach) fails the run. With -1 the threshold is found in the same search, its held states and decisions inverted at the cell's pins |

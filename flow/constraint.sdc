@@ -7,8 +7,10 @@
 # clock of the phase detector that drives pd_late: its rising edges every 2T, 416.7 ps at 4.8
 # GHz (below), a virtual clock here. The three are not related (the register block's header
 # lists its crossings, each a handshake or a level between flops of the two domains; pd_late
-# enters its own synchroniser): asynchronous clock groups, so no path between two of them is
-# timed, and every register still has its clock's checks.
+# enters its own synchroniser). FB is an asynchronous clock group of its own, so its one path,
+# pd_late to pd_s1, is not timed. CLK8 and PCLK are one group, and every path between them is
+# a crossing with its own bound (below, "Crossings"), so that each is timed against its
+# figure and none against a clock edge; every register still has its clock's checks.
 # Fixed delays below: the loop bench's calibration at P = 0 (benches/loop.tcl model -corner C
 # -cal-only 1, its first run's fixed delays; schematic): t_rd (receiver + divide-by-2) and
 # t_div4 (E to CLK8) are 50.8 and 44.8 ps at tt, 66.6 and 59.4 ps at ss.
@@ -46,8 +48,9 @@
 #   system's APB master from its PCLK flops. No document of the project gives the master's
 #   clock-to-output or the bus's wires: the SDC gives them 30% of PCLK's period (3 ns), a
 #   budget, and 0 as the earliest (hold against the same edge). PRESETn is released through
-#   a reset synchroniser in each domain (the register block's header), so its path into the
-#   CLK8 one crosses domains and is not timed; into the PCLK one it has the same budget.
+#   a reset synchroniser in each domain (the register block's header): into the PCLK one it
+#   has this budget; its path into the CLK8 one crosses domains and has a bound of its own
+#   ("Crossings", below).
 # Outputs: the codes, PRE, INT and CMP reach the analog blocks through one kit inverter each
 # (INVx1_ASAP7_75t_L), held to the arrival the decision cadence needs (below). PRDATA,
 # PREADY and PSLVERR go to the APB master, which samples them at the PCLK edge that ends the
@@ -129,8 +132,9 @@ create_clock -name pclk -period $pclk_period [get_ports PCLK]
 set_clock_uncertainty 20 [get_clocks pclk]
 set fb_period [expr {2.0 * 208.33}]   ;# FB's rising edges every 2T at 4.8 GHz
 create_clock -name fb -period $fb_period
-set_clock_groups -asynchronous -group [get_clocks clk8] -group [get_clocks pclk] \
-    -group [get_clocks fb]
+# FB is asynchronous to both others (the header); CLK8 and PCLK are bounded crossing by
+# crossing below.
+set_clock_groups -asynchronous -group [get_clocks {clk8 pclk}] -group [get_clocks fb]
 
 set io_delay [expr {0.2 * $clk_period}]
 set inputs [delete_from_list [all_inputs] [get_ports {clk8 PCLK}]]
@@ -144,6 +148,133 @@ set_input_delay  -max $bus_budget -clock pclk $bus_in
 set_input_delay  -min 0.0         -clock pclk $bus_in
 set_output_delay -max $bus_budget -clock pclk $bus_out
 set_output_delay -min 0.0         -clock pclk $bus_out
+
+# Crossings. Every path between CLK8 and PCLK leaves a flop (or, for PRESETn, the pin) of one
+# domain and enters a flop of the other (the register block's header, "crossings"; bench
+# logic checks the structure on yosys's netlist). Each is bounded by a maximum delay that
+# counts the data path alone, from the launching flop's clock pin to the capturing flop's
+# pin (-ignore_clock_latency: neither clock tree's latency, so no clock edge relates the two
+# domains), and has no hold check (set_false_path -hold): what keeps the data still while
+# it is captured is the handshake, not a clock relation. The bounds, from the handshakes (ps;
+# T8 = clk_period, CLK8's shortest period, at 4.8 GHz input: the settle time only grows at
+# lower rates; TP = pclk_period, the rate the flow constrains):
+# - a bundle (a word captured with an enable): its launching flops load at the same edge as
+#   the request (the configuration's applied copy with ureq, chold with creq) or the ack (snap8
+#   with sack) that announces it; that signal passes two flops of the capturing clock, and the
+#   capture's enable acts at the capturing edge after the second: the earliest capture comes
+#   two capturing periods after the first edge that can take the request (one just after its
+#   arrival, even one that leaves the first flop metastable and resolving to 1). The data may
+#   take those two periods plus the request's own path, counted here as zero: 2 x T8 into
+#   CLK8, 2 x TP into PCLK.
+# - a synchroniser's input (a single bit into a two-flop synchroniser): one period of the
+#   synchroniser's clock, so that the bit lands at the first or second edge after it left;
+#   the handshakes' edge counts take that (the register block's header: ok_s[0] takes ok_q
+#   at the first or second CLK8 edge after the load, and a round's copy reaches frc8 at most
+#   four edges after it, ureq's two flops and the capture edge).
+# - the resets into a reset synchroniser of the other domain, whose release it re-times:
+#   soft_q to the controller's (rs), as a synchroniser's input, T8; PRESETn to the register
+#   block's CLK8 one (r8), the pin's own budget (its input delay, which the path counts from)
+#   and T8 after it.
+# The flops are found by their RTL names (yosys names frc8, fpe8, fpo8 and soft_q after the
+# ports they drive: force_en, force_pos_e, force_pos_o, soft_reset), flip-flops only (cells
+# with a clock pin); each list must hold the count written beside it. tadlo_crossings keeps each bound for flow/report.tcl, which reports
+# each one's worst slack and checks that no other path between the two clocks is timed.
+proc crossing_cells {what n patterns} {
+    set cells {}
+    foreach p $patterns {
+        foreach c [get_cells -quiet $p] {
+            # Flip-flops only: the flow names the tie cell of a flop's unused set pin after it.
+            if {[llength [get_pins -quiet [get_full_name $c]/CLK]]} { lappend cells $c }
+        }
+    }
+    if {[llength $cells] != $n} {
+        error "constraint.sdc: $what: $n flops expected, found [llength $cells] ($patterns)"
+    }
+    return $cells
+}
+set tadlo_crossings {}
+
+# The configuration (PCLK -> CLK8, 19 bits): the applied copy frc_a, fpe_a, fpo_a, loaded with
+# ureq's rise, to frc8, fpe8, fpo8, enabled by ureq_s[1] and not uact: 2 x T8.
+set x_from [crossing_cells "configuration, launch" 19 {u_regs.frc_a* u_regs.fpe_a* u_regs.fpo_a*}]
+set x_to   [crossing_cells "configuration, capture" 19 {u_regs.frc8* u_regs.fpe8* u_regs.fpo8* \
+                u_regs.force_en* u_regs.force_pos_e* u_regs.force_pos_o*}]
+set x_max  [expr {2.0 * $clk_period}]
+# The configuration's bound: two CLK8 periods, ureq's two flops (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# Its data is still from before ureq rises until the round's echo (no hold relation).
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list bundle config $x_from $x_to $x_max]
+
+# The clears (PCLK -> CLK8, 6 bits): chold, loaded with creq's rise, to hold8, enabled by
+# creq_s[1] and not cact: 2 x T8.
+set x_from [crossing_cells "clears, launch" 6 {u_regs.chold*}]
+set x_to   [crossing_cells "clears, capture" 6 {u_regs.hold8*}]
+set x_max  [expr {2.0 * $clk_period}]
+# The clears' bound: two CLK8 periods, creq's two flops (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# chold is still from before creq rises until the round's echo (no hold relation).
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list bundle clears $x_from $x_to $x_max]
+
+# The snapshot (CLK8 -> PCLK, 37 bits): snap8, loaded with sack's rise, to snap_q, enabled by
+# sreq and sack_s[1]: 2 x TP.
+set x_from [crossing_cells "snapshot, launch" 37 {u_regs.snap8*}]
+set x_to   [crossing_cells "snapshot, capture" 37 {u_regs.snap_q*}]
+set x_max  [expr {2.0 * $pclk_period}]
+# The snapshot's bound: two PCLK periods, sack's two flops (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# snap8 is still from sack's rise until the next request, after the copy (no hold relation).
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list bundle snapshot $x_from $x_to $x_max]
+
+# The synchronisers' inputs into CLK8 (4 bits): ok_q, ureq, creq, sreq to the first flop of
+# ok_s, ureq_s, creq_s, sreq_s: T8.
+set x_from [crossing_cells "synchronisers into CLK8, launch" 4 \
+                {u_regs.ok_q* u_regs.ureq$* u_regs.creq$* u_regs.sreq$*}]
+set x_to   [crossing_cells "synchronisers into CLK8, first flops" 4 \
+                {u_regs.ok_s\[0\]* u_regs.ureq_s\[0\]* u_regs.creq_s\[0\]* u_regs.sreq_s\[0\]*}]
+set x_max  $clk_period
+# One CLK8 period to each first flop (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# A synchroniser's input has no hold relation to its clock.
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list sync to_clk8 $x_from $x_to $x_max]
+
+# The synchronisers' inputs into PCLK (4 bits): uack, sack, cack and the activity toggle
+# acnt[4] to the first flop of uack_s, sack_s, cack_s, act_s: TP.
+set x_from [crossing_cells "synchronisers into PCLK, launch" 4 \
+                {u_regs.uack$* u_regs.sack$* u_regs.cack$* u_regs.acnt\[4\]*}]
+set x_to   [crossing_cells "synchronisers into PCLK, first flops" 4 \
+                {u_regs.uack_s\[0\]* u_regs.sack_s\[0\]* u_regs.cack_s\[0\]* u_regs.act_s\[0\]*}]
+set x_max  $pclk_period
+# One PCLK period to each first flop (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# A synchroniser's input has no hold relation to its clock.
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list sync to_pclk $x_from $x_to $x_max]
+
+# SOFT_RESET (PCLK) into the controller's reset synchroniser rs (CLK8; the AND with the pin
+# rst_n on the way, the top's header): both flops' asynchronous resets, T8.
+set x_from [crossing_cells "soft reset, launch" 1 {u_regs.soft_q* u_regs.soft_reset*}]
+set x_to   [crossing_cells "soft reset, the controller's reset synchroniser" 2 {u_ctrl.rs\[*}]
+set x_max  $clk_period
+# One CLK8 period to the reset synchroniser (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# Its assertion is asynchronous and its release re-timed by rs (no removal relation).
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list sync soft_reset $x_from $x_to $x_max]
+
+# PRESETn (the pin, PCLK's budget) into the register block's CLK8 reset synchroniser r8:
+# both flops' asynchronous resets, the bus's budget and T8.
+set x_from [get_ports PRESETn]
+set x_to   [crossing_cells "PRESETn, the CLK8 reset synchroniser" 2 {u_regs.r8\[*}]
+set x_max  [expr {$bus_budget + $clk_period}]
+# The pin's budget and one CLK8 period to r8 (above).
+set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
+# Its assertion is asynchronous and its release re-timed by r8 (no removal relation).
+set_false_path -hold -from $x_from -to $x_to
+lappend tadlo_crossings [list sync presetn $x_from $x_to $x_max]
 
 # pd_s1: the first flip-flop on pd_late's net (through any buffers); its clock pin is the
 # reference of the timed outputs and of dd_high.

@@ -7,6 +7,9 @@
 # REPORTS_DIR/7_tadlo.rpt:
 #   clock NAME period_ps P              (each clock of the SDC: clk8, pclk, fb)
 #   slack setup|hold slow|fast S        (ps, the worst path of each check at each corner)
+#   crossing bundle|sync NAME slow|fast slack_ps S ends N bound_ps B
+#                                       (each crossing bound of the SDC, below)
+#   crossing paths slow|fast bounded N clock_edge M
 #   arrival code|duty slow|fast max|min A PORT N
 #                                       (ps, see below)
 #   latency pd_s1 slow|fast L           (ps, CLK8's rising edge at pd_s1's clock pin)
@@ -103,6 +106,55 @@ foreach clk [get_clocks *] {
 foreach corner {slow fast} {
     puts $fh [format "slack setup %s %.4f" $corner [worst_slack -max -corner $corner]]
     puts $fh [format "slack hold %s %.4f" $corner [worst_slack -min -corner $corner]]
+}
+# The crossings between CLK8 and PCLK (the SDC's "Crossings"): for each bound that the SDC
+# kept in tadlo_crossings, {bundle|sync NAME FROM TO BOUND}, the worst slack of its paths and
+# the number of their endpoints at each corner, every one of them a maximum-delay end. Then
+# every path between the two clocks, either way, at setup and at hold (each path to each
+# endpoint, not only the worst): each must be a maximum-delay path (bounded: the number of
+# their endpoints); one timed against a clock edge, or a hold check between the two
+# (clock_edge: the number of such paths), would be a crossing that the SDC relates to the
+# other clock's edges.
+# A bound whose paths can't be found, or that ends elsewhere, fails here; the parser fails the
+# bench on any clock_edge path and on bounded ends that the bounds' own do not account for.
+if {![info exists ::tadlo_crossings] || [llength $::tadlo_crossings] == 0} {
+    error "report.tcl: the SDC kept no crossing bounds (tadlo_crossings)"
+}
+foreach x $::tadlo_crossings {
+    lassign $x kind name from to bound
+    foreach corner {slow fast} {
+        set pes [find_timing_paths -from $from -to $to -path_delay max -corner $corner \
+                     -group_path_count 100000 -endpoint_path_count 1 -unique_paths_to_endpoint]
+        if {[llength $pes] == 0} { error "report.tcl: crossing $name: no path at $corner" }
+        set worst ""
+        foreach pe $pes {
+            if {![$pe is_path_delay]} {
+                error "report.tcl: crossing $name: [get_full_name [get_property $pe endpoint]]\
+                       is not timed by its maximum delay at $corner"
+            }
+            set sl [get_property $pe slack]
+            if {$worst eq "" || $sl < $worst} { set worst $sl }
+        }
+        puts $fh [format "crossing %s %s %s slack_ps %.4f ends %d bound_ps %.4f" \
+                      $kind $name $corner $worst [llength $pes] $bound]
+    }
+}
+foreach corner {slow fast} {
+    set bounded [dict create]; set edge 0
+    foreach {a b} {pclk clk8 clk8 pclk} {
+        foreach kind {max min} {
+            foreach pe [find_timing_paths -from [get_clocks $a] -to [get_clocks $b] \
+                            -path_delay $kind -corner $corner -group_path_count 100000 \
+                            -endpoint_path_count 100000 -unique_paths_to_endpoint] {
+                if {$kind eq "max" && [$pe is_path_delay]} {
+                    dict set bounded [get_full_name [get_property $pe endpoint]] 1
+                } else {
+                    incr edge
+                }
+            }
+        }
+    }
+    puts $fh "crossing paths $corner bounded [dict size $bounded] clock_edge $edge"
 }
 foreach corner {slow fast} {
     dict for {g ports} $groups {

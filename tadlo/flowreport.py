@@ -15,6 +15,12 @@ DESIGN_NAME, tadlo_logic). Four files are read:
   count of registers, check_setup's warnings and unconstrained endpoints (any of either
   fails); OpenSTA's ``report_power`` at the typical corner (W), vectorless and from the VCD
   of a locked, tracking run, with the VCD's annotation of the pins (at least 95% by the VCD);
+  and the crossings between CLK8 and PCLK (flow/constraint.sdc, "Crossings"): each bound's
+  worst slack at each corner (ps), the count of its endpoints and its bound, for the bundles
+  (config, clears, snapshot) and the synchronisers' and resets' inputs (to_clk8, to_pclk,
+  soft_reset, presetn), and at each corner the count of endpoints between the two clocks
+  timed by a maximum delay, which must be the bounds' own, and of paths between them timed
+  against a clock edge or by a hold check, which must be none;
 - ``logs/.../6_report.json``, the flow's own final metrics: the standard-cell area
   (``finish__design__instance__area__stdcell``, um2, fill cells not counted) and the worst
   setup and hold slack over its corners, which must agree with 7_tadlo.rpt within 1 ps;
@@ -35,7 +41,10 @@ code_skew_fast_ps (the codes' latest arrival less their earliest at that corner,
 fall and the derate's spread are all in it) and code_skew_ps, the larger of the two; and
 pd_s1_latency_slow_ps, pd_s1_latency_fast_ps with out_after_pd_s1_slow_ps and
 out_after_pd_s1_fast_ps, the latest output arrival less that latency (what flow/constraint.sdc
-holds to its required arrival). Anything missing,
+holds to its required arrival); crossing_max_delay_slack_ns, the worst slack of the bundles'
+maximum delays over both corners, crossing_sync_max_delay_slack_ns, that of the
+synchronisers' and resets' inputs, and crossing_bounded_paths, the endpoints that the bounds
+time. Anything missing,
 garbled, duplicated or out of range raises :class:`FlowReportError`; no figure is made up.
 
 Run ``python3 -m tadlo.flowreport RUN_DIR`` (exit status 2 on any error, nothing on stdout).
@@ -86,6 +95,13 @@ _ANTENNA = re.compile(r"^antenna nets (\d+) (\S+)$")
 _VCD = re.compile(r"^activity vcd (\S+)$")
 _ANNOT = re.compile(r"^([a-z_]+)\s+(\d+)$")
 _CHECK = re.compile(r"^check_setup warnings (\d+) unconstrained (\d+) (\S+)$")
+# The SDC's crossing bounds, by kind: the bundles' (the figure) and the single bits' into
+# synchronisers (the handshakes' requests and acks, the activity toggle, the two resets).
+CROSSINGS = {"bundle": ("config", "clears", "snapshot"),
+             "sync": ("to_clk8", "to_pclk", "soft_reset", "presetn")}
+_CROSSING = re.compile(r"^crossing (bundle|sync) (\S+) (\S+) slack_ps (\S+) ends (\d+) "
+                       r"bound_ps (\S+)$")
+_CROSSING_PATHS = re.compile(r"^crossing paths (\S+) bounded (\d+) clock_edge (\d+)$")
 
 
 def _total_power(line: str, n: int, what: str):
@@ -103,8 +119,11 @@ def parse_tadlo_report(text: str) -> dict:
     """7_tadlo.rpt -> {'period_ps': {clock: ps}, 'setup': {corner: ps}, 'hold': {corner: ps},
     'arrival': {(group, corner, kind): ps}, 'latency': {corner: ps}, 'drc': (confirmed, raw),
     'antenna': nets, 'power_w': W at the typical corner (vectorless), 'power_activity_w': W
-    there from the VCD, 'annotation': {origin: pins}, 'vcd': path}."""
+    there from the VCD, 'annotation': {origin: pins}, 'vcd': path,
+    'crossing': {(kind, name, corner): (slack ps, ends, bound ps)},
+    'crossing_paths': {corner: (bounded endpoints, clock-edge paths)}}."""
     period, slack = {}, {"setup": {}, "hold": {}}
+    crossing, crossing_paths = {}, {}
     arrival = {}
     latency = {}
     power = {"power": None, "power_activity": None}
@@ -200,6 +219,28 @@ def parse_tadlo_report(text: str) -> dict:
             if check is not None:
                 raise FlowReportError(f"line {n}: a second check_setup line")
             check = (int(m.group(1)), int(m.group(2)), m.group(3))
+        elif f[0] == "crossing" and len(f) > 1 and f[1] == "paths":
+            m = _CROSSING_PATHS.match(line)
+            if not m or m.group(1) not in CORNERS:
+                raise FlowReportError(f"line {n}: garbled crossing paths line: {line!r}")
+            if m.group(1) in crossing_paths:
+                raise FlowReportError(f"line {n}: crossing paths at {m.group(1)} twice")
+            crossing_paths[m.group(1)] = (int(m.group(2)), int(m.group(3)))
+        elif f[0] == "crossing":
+            m = _CROSSING.match(line)
+            if not m or m.group(2) not in CROSSINGS[m.group(1)] or m.group(3) not in CORNERS:
+                raise FlowReportError(f"line {n}: garbled crossing line: {line!r}")
+            key = (m.group(1), m.group(2), m.group(3))
+            if key in crossing:
+                raise FlowReportError(f"line {n}: crossing {key[1]} at {key[2]} twice")
+            s = _number(m.group(4), f"line {n}: crossing slack")
+            bound = _number(m.group(6), f"line {n}: crossing bound")
+            ends = int(m.group(5))
+            if abs(s) >= UNCONSTRAINED_PS:
+                raise FlowReportError(f"line {n}: crossing slack {s} ps: no path timed")
+            if ends < 1 or bound <= 0:
+                raise FlowReportError(f"line {n}: crossing {key[1]}: {ends} ends, bound {bound} ps")
+            crossing[key] = (s, ends, bound)
         elif f[0] == "antenna":
             m = _ANTENNA.match(line)
             if not m:
@@ -253,6 +294,25 @@ def parse_tadlo_report(text: str) -> dict:
     if pins <= 0 or annotation["vcd"] < MIN_ANNOTATED * pins:
         raise FlowReportError(f"the VCD annotated {annotation['vcd']} of {pins} pins, under "
                               f"{MIN_ANNOTATED:.0%}")
+    for kind, names in CROSSINGS.items():
+        for name in names:
+            got = [crossing.get((kind, name, c)) for c in CORNERS]
+            if None in got:
+                raise FlowReportError(f"no crossing {kind} {name} at "
+                                      f"{', '.join(c for c, g in zip(CORNERS, got) if g is None)}")
+            if len({g[1:] for g in got}) != 1:
+                raise FlowReportError(f"crossing {name}: ends and bound differ between corners: {got}")
+    for c in CORNERS:
+        if c not in crossing_paths:
+            raise FlowReportError(f"no crossing paths line at {c}")
+        bounded, edge = crossing_paths[c]
+        if edge:
+            raise FlowReportError(f"{edge} paths between CLK8 and PCLK at {c} are timed against "
+                                  f"a clock edge or by a hold check")
+        ends = sum(v[1] for k, v in crossing.items() if k[2] == c)
+        if bounded != ends:
+            raise FlowReportError(f"{bounded} crossing endpoints at {c} are timed by a maximum "
+                                  f"delay, the bounds account for {ends}")
     for name, q in period.items():
         if q <= 0:
             raise FlowReportError(f"clock {name}'s period {q} ps is not positive")
@@ -264,7 +324,8 @@ def parse_tadlo_report(text: str) -> dict:
             "arrival": arrival, "latency": latency, "drc": drc, "antenna": antenna,
             "registers": registers,
             "power_w": power["power"], "power_activity_w": power["power_activity"],
-            "annotation": annotation, "vcd": vcd}
+            "annotation": annotation, "vcd": vcd,
+            "crossing": crossing, "crossing_paths": crossing_paths}
 
 
 def _metric(metrics: dict, key: str, where: str) -> float:
@@ -334,6 +395,10 @@ def figures(tadlo_rpt: str, final_metrics: dict, route_metrics: dict) -> dict:
         out[f"pd_s1_latency_{c}_ps"] = r["latency"][c]
     for c in CORNERS:
         out[f"out_after_pd_s1_{c}_ps"] = out[f"out_arrival_max_{c}_ps"] - r["latency"][c]
+    x = r["crossing"]
+    out["crossing_max_delay_slack_ns"] = min(v[0] for k, v in x.items() if k[0] == "bundle") / 1000.0
+    out["crossing_sync_max_delay_slack_ns"] = min(v[0] for k, v in x.items() if k[0] == "sync") / 1000.0
+    out["crossing_bounded_paths"] = r["crossing_paths"][CORNERS[0]][0]
     return out
 
 
@@ -389,6 +454,9 @@ FORMATS = {
     "pd_s1_latency_fast_ps": "{:.2f}",
     "out_after_pd_s1_slow_ps": "{:.2f}",
     "out_after_pd_s1_fast_ps": "{:.2f}",
+    "crossing_max_delay_slack_ns": "{:.4f}",
+    "crossing_sync_max_delay_slack_ns": "{:.4f}",
+    "crossing_bounded_paths": "{:d}",
 }
 
 

@@ -3,7 +3,9 @@
 The snippets are those of bench flow's run `signoff sim signoff/tadlo.toml flow --corner tt` on
 commit b3ad7ad, top tadlo_logic (run folder build/signoff/tadlo.sim.flow/spec/flow/tt): 7_tadlo.rpt as
 flow/report.tcl wrote it, the keys of the flow's 6_report.json and 5_2_route.json that are read,
-and tadlo.flowpower's activity.json.
+and tadlo.flowpower's activity.json. Its crossing lines are flow/report.tcl's on the final
+design of bench flow's run of commit 37ea036 by hand (`tclsh benches/flow.tcl -dir
+build/run/base_nc2`), with the SDC's crossing bounds of the next commits.
 """
 
 import json
@@ -60,6 +62,11 @@ def test_known_answer():
     assert f["pd_s1_latency_slow_ps"] == pytest.approx(106.1205, abs=1e-9)
     assert f["out_after_pd_s1_slow_ps"] == pytest.approx(212.2723 - 106.1205, abs=1e-9)
     assert f["out_after_pd_s1_fast_ps"] == pytest.approx(112.5791 - 58.4977, abs=1e-9)
+    # The bundles' worst (the clears at slow) in ns; the synchronisers' own (to_clk8 at slow,
+    # lower than every bundle's) apart from it.
+    assert f["crossing_max_delay_slack_ns"] == pytest.approx(3.1661582, abs=1e-12)
+    assert f["crossing_sync_max_delay_slack_ns"] == pytest.approx(1.5228245, abs=1e-12)
+    assert f["crossing_bounded_paths"] == 74
 
 
 @pytest.mark.parametrize("order", ["as written", "swapped"])
@@ -123,6 +130,67 @@ def test_power_sections_not_swapped():
     f = fr.figures(text, FINAL, ROUTE)
     assert f["power_vectorless_mw"] == pytest.approx(0.9, abs=1e-9)
     assert f["power_mw"] == pytest.approx(0.523, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_crossing_worst_either_order(order):
+    # The snapshot at fast made the bundles' worst and PRESETn's at fast the synchronisers',
+    # each below the clears' and to_clk8's at slow, in both orders of the lines.
+    text = RPT.replace("crossing bundle snapshot fast slack_ps 19938.4141",
+                       "crossing bundle snapshot fast slack_ps 2500.0000")
+    text = text.replace("crossing sync presetn fast slack_ps 1673.1288",
+                        "crossing sync presetn fast slack_ps 900.0000")
+    if order == "swapped":
+        text = swap(text, "crossing bundle clears slow slack_ps 3166.1582 ends 6 bound_ps 3332.0000",
+                    "crossing bundle snapshot fast slack_ps 2500.0000 ends 37 bound_ps 20000.0000")
+        text = swap(text, "crossing sync to_clk8 slow slack_ps 1522.8245 ends 4 bound_ps 1666.0000",
+                    "crossing sync presetn fast slack_ps 900.0000 ends 2 bound_ps 4666.0000")
+    f = fr.figures(text, FINAL, ROUTE)
+    assert f["crossing_max_delay_slack_ns"] == pytest.approx(2.5, abs=1e-12)
+    assert f["crossing_sync_max_delay_slack_ns"] == pytest.approx(0.9, abs=1e-12)
+
+
+def test_crossing_negative_slack_is_a_figure():
+    # A bound missed is a figure (negative), not a parse failure; the setup slack carries it
+    # to the row.
+    text = RPT.replace("crossing bundle config slow slack_ps 3195.2131",
+                       "crossing bundle config slow slack_ps -12.5000")
+    f = fr.figures(text, FINAL, ROUTE)
+    assert f["crossing_max_delay_slack_ns"] == pytest.approx(-0.0125, abs=1e-12)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("crossing bundle config fast slack_ps 3264.4475 ends 19 bound_ps 3332.0000\n", ""),  # a corner
+    ("crossing bundle snapshot slow slack_ps 19870.5488 ends 37 bound_ps 20000.0000\n", ""),
+    ("crossing sync presetn slow slack_ps 1677.3638 ends 2 bound_ps 4666.0000\n", ""),  # a sync
+    ("crossing paths fast bounded 74 clock_edge 0\n", ""),              # no whole-crossing count
+    ("crossing paths slow bounded 74 clock_edge 0", "crossing paths slow bounded 74 clock_edge 1"),
+    ("crossing paths slow bounded 74 clock_edge 0", "crossing paths slow bounded 75 clock_edge 0"),
+    ("crossing paths slow bounded 74 clock_edge 0", "crossing paths slow bounded 73 clock_edge 0"),
+    ("crossing paths slow bounded 74 clock_edge 0", "crossing paths slow bounded x clock_edge 0"),
+    ("crossing paths slow bounded 74 clock_edge 0", "crossing paths slow bounded 74"),
+    ("crossing paths fast bounded 74", "crossing paths slow bounded 74"),   # a corner twice
+    ("crossing paths fast bounded 74", "crossing paths typical bounded 74"),
+    ("crossing bundle config slow slack_ps 3195.2131", "crossing bundle config slow slack_ps 31x5"),
+    ("crossing bundle config slow slack_ps 3195.2131", "crossing bundle config slow slack_ps nan"),
+    ("crossing bundle config slow slack_ps 3195.2131", "crossing bundle config slow slack_ps 1e30"),
+    ("crossing bundle config slow slack_ps 3195.2131 ends 19", "crossing bundle config slow slack_ps 3195.2131"),
+    ("crossing bundle config slow", "crossing bundle configs slow"),    # an unknown bound
+    ("crossing bundle config slow", "crossing sync config slow"),       # the wrong kind
+    ("crossing sync to_clk8 slow", "crossing bundle to_clk8 slow"),
+    ("crossing bundle config slow", "crossing bundle config typical"),
+    ("crossing bundle config fast", "crossing bundle config slow"),     # twice
+    ("crossing bundle config slow slack_ps 3195.2131 ends 19", "crossing bundle config slow slack_ps 3195.2131 ends 0"),
+    ("ends 19 bound_ps 3332.0000", "ends 19 bound_ps 0"),
+    ("crossing bundle config fast slack_ps 3264.4475 ends 19 bound_ps 3332.0000",
+     "crossing bundle config fast slack_ps 3264.4475 ends 19 bound_ps 3000.0000"),   # corners differ
+    ("crossing bundle clears fast slack_ps 3249.8289 ends 6",
+     "crossing bundle clears fast slack_ps 3249.8289 ends 5"),
+])
+def test_garbled_crossing_fails(old, new):
+    assert old in RPT
+    with pytest.raises(fr.FlowReportError):
+        fr.figures(RPT.replace(old, new, 1), FINAL, ROUTE)
 
 
 @pytest.mark.parametrize("old,new", [
@@ -281,7 +349,10 @@ def test_cli_prints_figures(tmp_path):
                      "code_skew_slow_ps": "53.53", "code_skew_fast_ps": "25.18",
                      "code_skew_ps": "53.53", "pd_s1_latency_slow_ps": "106.12",
                      "pd_s1_latency_fast_ps": "58.50", "out_after_pd_s1_slow_ps": "106.15",
-                     "out_after_pd_s1_fast_ps": "54.08"}
+                     "out_after_pd_s1_fast_ps": "54.08",
+                     "crossing_max_delay_slack_ns": "3.1662",
+                     "crossing_sync_max_delay_slack_ns": "1.5228",
+                     "crossing_bounded_paths": "74"}
 
 
 @pytest.mark.parametrize("missing", ["rpt", "final", "route", "act"])

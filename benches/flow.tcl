@@ -10,8 +10,8 @@
 #   python3 -m tadlo.flowpower RUN_DIR LIB...                         (the activity's VCD)
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk run RUN_SCRIPT=flow/report.tcl
 # on tadlo_logic (tadlo_ctrl, tadlo_codes, tadlo_dec and tadlo_regs from rtl/; the d_cosim
-# wrapper is not read), CLK8 at 600 MHz and PCLK at 100 MHz as asynchronous clock groups,
-# every port with a delay (flow/constraint.sdc), synthesis at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
+# wrapper is not read), CLK8 at 600 MHz and PCLK at 100 MHz, every crossing between them
+# bounded by a maximum delay from its handshake, every port with a delay (flow/constraint.sdc), synthesis at the slow library corner (CORNER = WC), timing repair and reports at the slow and fast
 # corners (CORNERS = slow fast), the SDC's 5% derate on cells and nets. tadlo.flowpower
 # replays a locked, tracking run of the RTL (bench logic's lock case at 4.8 GHz and 50% duty,
 # run on 512 CLK8 edges after lock) on the final netlist under Icarus, checks the netlist's
@@ -29,11 +29,15 @@
 # clk8 port (out_arrival_max_slow_ps and so on), the skew between the code bits
 # (code_skew_slow_ps, code_skew_fast_ps, code_skew_ps), the clock's latency to pd_s1 and the
 # latest arrival after it (pd_s1_latency_*_ps, out_after_pd_s1_*_ps: what the SDC holds to
-# its required arrival). A flow that fails, or a report that is missing or can't be parsed, fails
-# the bench (exit 1). The flow uses NUM_CORES = 2 and TMPDIR = /tmp (yosys-abc).
-# Its time (the benches page, "flow", "Where the time goes"): about 23 minutes of wall time
-# on 2 cores of a loaded machine, two thirds of it the detailed router's four iterations,
-# then the global router's pin access, placement and the final report. The flow skips what
+# its required arrival); the crossings' worst slack against their bounds, the bundles'
+# (crossing_max_delay_slack_ns) and the single bits' and resets'
+# (crossing_sync_max_delay_slack_ns), and the endpoints they bound (crossing_bounded_paths);
+# a crossing path timed against a clock edge or by a hold check fails the bench. A flow that fails, or a report that is missing or can't be parsed, fails
+# the bench (exit 1). The flow uses NUM_CORES = 4 and TMPDIR = /tmp (yosys-abc).
+# Its time (the benches page, "flow", "Where the time goes"): 20.5 minutes of wall time on 4
+# cores of a loaded machine (32 on 2, every figure, the netlist and the layout the same),
+# 12 of them the detailed router's seven iterations (3.2 of its 4 threads busy), then the
+# final report, placement and the global router's pin access. The flow skips what
 # it would do twice or for no figure (flow/config.mk: the detailed router's own pin access,
 # the stages' timing reports before the final one, the IR-drop analysis), and report.tcl
 # checks the checker's clustered markers in shared boxes.
@@ -65,7 +69,7 @@ set dir [file normalize $dir]
 foreach sub {logs objects reports results} { file delete -force [file join $dir $sub] }
 
 set env(TMPDIR) /tmp
-set env(NUM_CORES) 2
+set env(NUM_CORES) 4
 set env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 set make [list make -C $dir -f [file join $env(FLOW_HOME) Makefile] \
               DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$dir]

@@ -53,8 +53,9 @@ export SETUP_SLACK_MARGIN = 0
 export OR_SEED = 1
 
 # What the flow would do twice, or does for no figure of bench flow (the costs are those of
-# the runs of 8735c95 on 2 cores of a loaded machine; the benches page, "flow", "Where the
-# time goes"):
+# the runs of 8735c95 on 2 cores of a loaded machine; on 4 cores, NUM_CORES in
+# benches/flow.tcl, the pin access took 53 s in the run of b16773e, 106 s on 2; the benches
+# page, "flow", "Where the time goes"):
 # - Pin access. The global-routing stage runs the router's pin_access (85 to 110 s) and keeps
 #   the access points in 5_1_grt.odb; the detailed router would compute them all again (as
 #   long again). -no_pin_access makes detailed_route take them from the database. The other

@@ -3,9 +3,8 @@
 The snippets are those of bench flow's run `signoff sim signoff/tadlo.toml flow --corner tt` on
 commit b3ad7ad, top tadlo_logic (run folder build/signoff/tadlo.sim.flow/spec/flow/tt): 7_tadlo.rpt as
 flow/report.tcl wrote it, the keys of the flow's 6_report.json and 5_2_route.json that are read,
-and tadlo.flowpower's activity.json. Its crossing lines are flow/report.tcl's on the final
-design of bench flow's run of commit 37ea036 by hand (`tclsh benches/flow.tcl -dir
-build/run/base_nc2`), with the SDC's crossing bounds of the next commits.
+and tadlo.flowpower's activity.json. Its crossing lines are those of the same bench's run of
+commit b16773e (the same command and run folder), whose other lines are not used here.
 """
 
 import json

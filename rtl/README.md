@@ -687,6 +687,47 @@ reset by a reset synchroniser on its own clock.
 | pd_late, dd_high | the detectors (asynchronous) | CLK8 | the controller's own (pd_s1, pd_s2; dd_s1 at the falling edge, dd_s2) | "Synchronisers and the decision cadence" above |
 | PSEL, PENABLE, PWRITE, PADDR, PWDATA | the bus (PCLK) | PCLK | none: synchronous to PCLK | |
 
+The flow's constraints bound each of these crossings between PCLK and CLK8 (flow/constraint.sdc,
+"Crossings"): a maximum delay on the data path alone, from the launching flop's clock pin to
+the capturing flop's pin (`set_max_delay -ignore_clock_latency`: neither clock tree's latency
+and no edge of the other clock), with no hold check (`set_false_path -hold`: what keeps the
+data still while it is captured is the handshake, not a clock relation). CLK8 and PCLK are
+therefore one clock group of the SDC, and FB alone an asynchronous one: OpenSTA turns an
+asynchronous clock group into false paths between its clocks, which override any maximum
+delay on the same paths, so under the groups that the SDC had before, none of these paths was
+timed at all. The bounds (T8 = 1666 ps, CLK8's shortest period, at 4.8 GHz input: the settle
+time only grows at lower rates; TP = 10 ns, PCLK at the rate the flow constrains):
+
+| Crossing | From | To | Bound | Where the bound comes from |
+|---|---|---|---|---|
+| the configuration (19 bits) | frc_a, fpe_a, fpo_a (PCLK) | frc8, fpe8, fpo8 (CLK8) | 2 x T8 = 3332 ps | the applied copy loads at the PCLK edge where ureq rises; ureq passes ureq_s's two CLK8 flops, and the capture's enable (ureq_s[1] and not uact) acts at the CLK8 edge after the second: the earliest capture is two CLK8 periods after the first edge that can take ureq (one just after its arrival, even one that leaves ureq_s[0] metastable and resolving to 1) |
+| the clears (6 bits) | chold (PCLK) | hold8 (CLK8) | 2 x T8 = 3332 ps | the same with creq and creq_s (enable creq_s[1] and not cact) |
+| the snapshot (37 bits) | snap8 (CLK8) | snap_q (PCLK) | 2 x TP = 20 ns | snap8 loads at the CLK8 edge where sack rises; sack passes sack_s's two PCLK flops, and snap_q's enable (sreq and sack_s[1]) acts at the PCLK edge after the second |
+| the requests and the enable | ok_q, ureq, creq, sreq (PCLK) | the first flop of ok_s, ureq_s, creq_s, sreq_s (CLK8) | T8 | a bit lands at the first or second CLK8 edge after it left, as the handshakes' edge counts take (a round's copy at frc8 at most four edges after the load; ok_s[0] at the first or second) |
+| the acks and the activity toggle | uack, sack, cack, acnt[4] (CLK8) | the first flop of uack_s, sack_s, cack_s, act_s (PCLK) | TP | the same in PCLK periods |
+| SOFT_RESET | soft_q (PCLK) | the controller's reset synchroniser rs, both flops' resets (CLK8) | T8 | as a synchroniser's input: its release is re-timed by rs |
+| PRESETn | the pin (PCLK's budget, 3 ns) | the register block's CLK8 reset synchroniser r8, both flops' resets | 3 ns + T8 = 4666 ps | the pin's budget (its input delay, which the path counts from) and one CLK8 period |
+
+A bundle's bound counts the request's (or the ack's) own path as zero; that path is longer
+than the skew between the flops of one handshake that -ignore_clock_latency leaves out: the
+request's flop's clock-to-output alone is about 86 ps at the slow corner, and the clock's
+arrival at a handshake's launching flops, and at its first synchroniser flop and the capturing
+flops, lie within 21 ps of each other, derates included (find_timing_paths by hand on the final design of the run below). flow/report.tcl reports
+each bound's worst slack at slow and fast and checks that every path between the two clocks,
+either way, is timed by one of these maximum delays (74 endpoints) and none against a clock
+edge or by a hold check; bench flow prints crossing_max_delay_slack_ns (the bundles' worst),
+crossing_sync_max_delay_slack_ns (the single bits' and resets') and crossing_bounded_paths,
+and fails on any crossing path timed otherwise. In bench flow's run of commit b16773e
+(`signoff sim signoff/tadlo.toml flow --corner tt`, run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasitics) the
+bundles' worst slack is +3.166 ns (the clears at slow, against 3332 ps; the configuration
++3.195 ns, the snapshot +19.87 ns) and the single bits' +1.523 ns (the requests into CLK8 at
+slow, against 1666 ps); all 74 endpoints are bounded, none is timed against a clock edge.
+Every other figure of that run equals the same flow's with the clock groups of before (the
+run of commit 37ea036 by hand, `tclsh benches/flow.tcl -dir build/run/base_nc2`), and its
+final netlist and layout (6_final.v, 6_final.def) are the same files: no crossing path was
+near a bound that the flow's repair would act on.
+
 Checked by bench logic (tb/README.md, "Register block and top"): `verilator --lint-only -Wall
 rtl/tadlo_logic.sv rtl/tadlo_regs.sv rtl/tadlo_ctrl.sv rtl/tadlo_dec.sv rtl/tadlo_codes.sv
 --top-module tadlo_logic` and the same for tadlo_regs alone give no warning; a generic yosys

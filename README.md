@@ -151,9 +151,10 @@ of the two positions) rise by five to six; LOCK at the 32nd CLK8 edge after the 
 (about 55 ns), held through the 12-cycle window (shaded) with both lines dithering, through
 the 20 ps input step at its end (the two output edges 20 ps early, while the step passes
 through the line) and to the run's end, with no loss of lock. The calibration's staircase
-runs at 100 time steps an input cycle and the closed run at 50; at 50 the staircase had put
-the even lock at 78 (make loop on a fresh clone of 3a3c4b0), nearer where the closed run
-dithers.
+ran at 100 time steps an input cycle in that run, the closed run at 50; both now run at 50, the
+stepper's code changes kept off the receiver's and divider's edges (docs/design/stair_pieces.md,
+section The staircase at 50 steps: by hand at tt the staircase's even lock moved to 80, the lock
+staircase's stayed at 80).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 

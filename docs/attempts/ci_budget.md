@@ -98,3 +98,13 @@ What it gives: in the pre-runs above each bench loop took 61 to 73 minutes of wa
 which its calibration 18 to 20 and its closed run (104.3 ns, LOCK_CYCLES 38) 43 to 52 minutes
 of analysis, with the other two corners' benches and other runs beside it; bench_cpu_min
 70 to 84. The clean-clone CI run of these changes is in the README (Run time) with its times.
+
+## 6. The calibration's staircase at 50 steps (this attempt)
+The staircase's stepper now sets both lines' codes at one phase of the input period, 60 to 63
+ps after a rise of E or O, clear of the receiver's and divider's edges, and the staircase runs
+at the closed run's 50 time steps an input cycle instead of 100, the 1.5 ps bound on a
+position's clean edges unchanged (every position within 1.01 ps at tt, ss and ff and at tt 80%
+duty by hand). Its Newton iterations fall to 67 to 77 %: at the clean-clone CI run of 44e6e9a's
+own rates about 37 core-minutes less in bench loop and 9 in bench model over the three corners,
+and bench loop's longest staircase piece 3.5 to 4.7 minutes shorter (docs/design/stair_pieces.md,
+sections The staircase at 50 steps and Cost at 50 steps).

@@ -21,9 +21,12 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    positions). tadlo.loopcal reads from the pieces together (stair/figures.txt) the
    whole delay from the input's rising crossing to FB's rise at each position (the first
    edge after reset gives the whole periods), t_rd, t_rep, t_div4, t_cq, t_out, dm, CLK8's
-   period and the detectors' latencies. The staircase runs at 100 time steps an input cycle
-   (STAIR_STEPS; at 50 an edge whose flight met a code change's events came out up to 1.4 ps
-   off: docs/failures/loop-calibration-80-duty-spread.md). The detectors' nominal thresholds
+   period and the detectors' latencies. The staircase runs at the closed run's 50 time steps an input cycle
+   (STAIR_STEPS = STEPS), its stepper setting both lines' codes at its slots, about 60 ps after a
+   rise of E or O, clear of the receiver's and divider's edges (until then it ran at 100: at 50
+   an edge that entered its line just after a code change came out up to 1.4 ps off,
+   docs/failures/loop-calibration-80-duty-spread.md; the page "The calibration's staircase in
+   pieces", section The staircase at 50 steps). The detectors' nominal thresholds
    come from `pd_offset.tcl -nominal-only 1 -freqs 4.8` and `dd_offset.tcl -nominal-only 1
    -freqs 4.8` in sub-folders, run beside the pieces. The even lock position is the smallest P at or
    above the search's start ESTART = 48 with D(P_E) >= N T for the smallest whole N with

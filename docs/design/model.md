@@ -161,8 +161,10 @@ staircase does.
 
 ### The lock staircase (bench loop)
 
-The closed run integrates at 50 time steps an input cycle (STEPS), the staircase at 100
-(STAIR_STEPS), and the path's delay moves with the step (docs/design/convergence.md: the loop
+The closed run integrates at 50 time steps an input cycle (STEPS), the staircase did at 100
+(STAIR_STEPS) until its stepper's codes were moved off the receiver's and divider's edges (it
+now runs at STEPS too: the page "The calibration's staircase in pieces", section The staircase
+at 50 steps), and the path's delay moves with the step (docs/design/convergence.md: the loop
 absorbs it by moving its code). In the clean-clone CI run of commit 5e10bfa the closed run's
 own FB delays (input rising crossing to FB's rise at held codes, read from its
 closed/bbpd.txt) lay 3.1 to 4.3 ps above the staircase's at P = 76 to 83 at tt, 4.9 to 5.5 ps
@@ -189,12 +191,15 @@ alone (the lines stand about T/2 apart there: no position is common to both, so 
 one line enters the other's table). Its rows replace the staircase's within the two windows,
 every position of a window must have a clean edge, and the lock positions are solved again
 on the joined tables and must lie inside the windows; the closed run's preset and the
-model's loop case take them. Every other parameter is the staircase's: at tt its figures at
-100 steps lie within 0.35 ps of the same deck's at 50 (t_rd, t_rep and t_out 0.34 to 0.35 ps
+model's loop case take them. Every other parameter is the staircase's (at tt its figures at
+100 steps lay within 0.35 ps of the same deck's at 50: t_rd, t_rep and t_out 0.34 to 0.35 ps
 lower together, so that CKOUT's place behind FB moves by 0.01 ps; dm 0.14, skew_e 0.03,
-skew_o 0.11 ps). Bench
-model, which has no closed run, does not run it, and its lock rows keep the staircase's
-table at 100 steps.
+skew_o 0.11 ps). With both staircases at 50 steps the staircase's own tables, interpolated,
+lie 0.3 to 1.8 ps on average below the lock staircase's rows in its windows (3.1 to 5.0 ps at
+100 steps), and its lock solve lies 0 to 2 positions from the lock staircase's (1 to 4), but
+the lock staircase still measures every position the loop walks through, where the staircase
+holds coarse taps and a few fine points. Bench model, which has no closed run, does not run
+it, and its lock rows keep the staircase's table.
 
 Cost: one more ngspice run a corner in bench loop, after the staircase and not beside it
 (it needs the lock positions): 27 to 29 stepper entries (12 positions a line, the first edge
@@ -437,6 +442,7 @@ Times are user times of one core on this 8-core machine, shared with other runs.
 | `tclsh benches/loop.tcl loop -corner tt -cal-only 1 -jobs 1` (the odd window of the lock staircase then 7 below to 4 above) | build/run/cal_tt, not kept (commit a4b8c13) | the calibration with the lock staircase ran through: the staircase's figures equal the CI run of 5e10bfa's re-read (skew_e -3.0739, skew_o -1.5235 ps), lock positions 80, 141 at 100 steps and 78, 138 at 50 (the lock staircase); 16.6 minutes of wall time in all, the staircase 8.4, the detectors 1.4, the lock staircase 6.7 (load 7 to 8 on 8 cores) (schematic) |
 | `tclsh benches/loop.tcl loop -corner tt -cal-only 1 -jobs 2` and, in pieces, `... -jobs 3` (the page "The calibration's staircase in pieces") | build/run/old_cal_tt (commit 8735c95) and build/run/cal_pieces_tt (commit 5737504), not committed | the staircase and the lock staircase as one run each and as three pieces each: every row within 0.20 ps at 100 steps and 0.54 ps at 50, the same lock positions, 80 / 141 and 78 / 138 (schematic) |
 | `tclsh benches/loop.tcl model -corner tt -jobs 3 -dir build/run/model_tt` (the staircase in three pieces) | build/run/model_tt, not committed (commit 99da22f) | even_lock_cycles = 371 (3.2 GHz; 179 at 4.8 GHz), odd_lock_cycles = 264, model_settle_ns = 1.9992, lock positions 80 and 141; the same three from the one-run staircase's figures of build/run/old_cal_tt; 6 min 24 s in all at three jobs, the pieces 4 min 16 s, the detectors after them 1 min 51 s (model) |
+| `tclsh benches/loop.tcl model -corner C -jobs 2 -dir build/run/m50_C`, C = tt, ss, ff (the staircase, one run, at 50 time steps with the stepper's slots: the page "The calibration's staircase in pieces", section The staircase at 50 steps) | build/run/m50_tt, m50_ss, m50_ff, not committed (commit d4a24d5) | even_lock_cycles 371 / 227 / 275, odd_lock_cycles 272 / 264 / 296, model_settle_ns 1.7908 / 1.9992 / 1.7908, lock positions 80 141 / 106 152 / 143 217; every position's clean edges within 0.67 ps (schematic) |
 | the model's loop case recomputed from those tables and the CI run's staircase re-read, against the CI run's closed runs | scratch, not kept (commit a4b8c13) | acquire_model_error_pct of docs/attempts/model_acquire/, attempts 2 to 4 (model against schematic) |
 
 The lock times are the same at 20, 50 and 80% (even 235 at 4.8 GHz and 163 at 3.2 GHz, odd

@@ -2,15 +2,18 @@
 
 Bench loop and bench model calibrate at each corner before anything else (benches/lib/calib.tcl;
 the page on the phase-domain model, sections The staircase and The lock staircase): the
-detectors' nominal runs, the staircase of the whole analog top at STAIR_STEPS = 100 time steps
-an input cycle, the lock solve, then (bench loop only) the lock staircase at the closed run's
-50 steps around the lock positions, and the solve again. This chain stands before bench loop's
-closed run and bench model's model, on both benches' critical path. Each staircase was one
-ngspice run; each now runs as three pieces side by side, each its own ngspice run on its own
-core, and tadlo.loopcal merges their figures into one set. The whole staircase cannot go to 50
-steps instead: at ff its clean edges at P = 368 spread 1.52 ps against the 1.5 ps bound (failure
-note "The calibration at 80% input duty stops on the staircase's spread check"; attempt 3 at
-model_acquire).
+detectors' nominal runs, the staircase of the whole analog top at STAIR_STEPS time steps an
+input cycle, the lock solve, then (bench loop only) the lock staircase around the lock
+positions, and the solve again. This chain stands before bench loop's closed run and bench
+model's model, on both benches' critical path. Each staircase was one ngspice run; each now
+runs as three pieces side by side, each its own ngspice run on its own core, and tadlo.loopcal
+merges their figures into one set. STAIR_STEPS is the closed run's STEPS, 50, since the
+stepper's codes land at one phase of the input period (section The staircase at 50 steps);
+until then the staircase ran at 100, because at 50 a clean edge that entered its line just
+after a code change came out up to 1.4 ps off (at ff its clean edges at P = 368 spread
+1.52 ps against the 1.5 ps bound: failure note "The calibration at 80% input duty stops on the
+staircase's spread check"; attempt 3 at model_acquire). The sections The staircase in pieces
+against the one run, at tt, and Cost below were run at 100 steps.
 
 ## The split
 
@@ -300,3 +303,209 @@ and ff, commit 6ffd77c: the pieces one after another), the merge went through (t
 figures within 0.72 ps of each other at ss, t_cq, and 0.95 ps at ff, t_cmp; every other
 delay within 0.20 ps) and so did the model (ss: even_lock_cycles 227, odd 264; ff: 275 and 296;
 lock positions 106 / 152 and 144 / 217).
+
+## The staircase at 50 steps
+
+### The stepper's slots
+
+The stepper (benches/lib/calib.tcl, stair_sv and stair_deck) counts each line's entries at
+that line's output rises, as before, but its codes reach the pins only at its slots: the rises
+of E and of O, one an input period, which a bridge of their own gives it STAIR_SLOT_DELAY =
+40 ps later. A line's new code lands at the first slot after its output's rise, both lines at
+one phase of the input period: 60 to 63 ps after E's or O's rise (t_cq_codes_ps, the slot's
+40 ps, d_cosim's 10 ps, the dac bridge's ramp and the kit inverter). A line's output rises
+every two input periods, so its code still changes once between two of its rises (a slot in
+the rise's own Icarus time takes the entry before it, and the code lands one period later:
+still before the next rise), and every rule above holds: each position held for two edges,
+the clean ones measured, the pairs, pieces and ramps, the 1.5 ps bound. tadlo.loopcal reads
+t_cq_codes from the slots and fails a run whose code crossings spread more than 10 ps behind
+them (a code that landed elsewhere); tests/test_stair_stepper.py runs the stepper under Icarus
+(codes at the slots only, the slot in the rise's time), tests/test_loopcal.py the analysis.
+
+Where the codes land, read from the runs below (code pins' crossings after the input's rising
+crossing, every crossing of every piece): tt 109 to 115 ps at 20% duty and 107 to 113 ps at
+80%, ss 126 to 133 ps, ff 99 to 103 ps, each 142 to 151 ps before the next rise of E or O, which
+comes 41 (ff) to 67 (ss) ps after the input's crossing; the input falls 42 ps after its rise at
+20% duty and 167 ps at 80%. With the lines' own output rises as the clock (the codes 22 ps after
+them) the codes landed at any phase. The closed run's controller does not land them clear of
+those edges either: in the closed runs of the clean-clone CI run of 44e6e9a (their codes.txt)
+the code pins cross 19 to 31 ps after the input's crossing at tt (20 to 31 ps before E's or O's
+rise), 55 to 69 ps at ss (11 ps before to 3 ps after it) and from 4 ps before to 8 ps after the
+input's crossing at ff: COSIM_DELAY is one 108 ps at every corner, and CLK8 rises t_rd + t_div4
+after the input's crossing. The failure note's "about 80 ps after a rise of E" is not what those
+waves show. The slots put the staircase's codes where neither the receiver, the divider nor the
+input moves, at every corner and duty run here.
+
+### What the code changes did at 50 steps
+
+The receiver and divider's delay (the input's rising crossing to E's or O's rise) at every rise
+after the release, with the old stepper and with the slots, on the same decks at 50 steps
+(scratch scripts over the waves, not kept). The old stepper's decks are those of commit 37ea036
+with STAIR_STEPS set to 50 (`tclsh benches/loop.tcl loop|model -corner C -dry-run 1` on a copy of
+that tree under build/, ngspice by hand on each deck; run folders build/run/old50_tt80,
+build/run/old50_ff and build/run/old50_model_ff, the pieces of bench loop and bench model's one
+run, not committed); the slots' are those of the runs below.
+
+| Staircase (50 steps, schematic) | rises with a code crossing 0 to 16 ps before them | their delay, mean (min) | every other rise, mean (min to max) |
+|---|---|---|---|
+| old stepper, tt 80%, pieces | 3 | 49.00 ps (48.82) | 49.12 ps (48.64 to 49.67) |
+| old stepper, ff 20%, pieces | 9 | 40.78 ps (40.06) | 41.06 ps (40.45 to 41.66) |
+| old stepper, ff 20%, one run | 5 | 40.67 ps (39.92) | 41.01 ps (40.43 to 41.66) |
+| slots, tt 20% / tt 80% / ss / ff, pieces | 0 (none within 40 ps) | - | 51.06 / 49.09 / 66.54 / 41.04 ps (spread 0.77 / 0.93 / 0.24 / 1.28 ps) |
+
+A code change up to 16 ps before the divider's rise shortened that rise's delay by 0.1 to 0.35
+ps on average and by up to 1.1 ps, the cause that the failure note read from its waves; with the slots
+none lands there. The rises' own spread that remains at 50 steps (0.24 ps at ss to 1.28 ps at
+ff over a run) is not a code change's: the steps before the input's crossing follow the lines'
+own edges (DE, DO, FB and CKOUT within 40 ps before the crossing at some positions), a position's
+clean edges beside different partners or after different histories meet different steps, and
+at ff a position's clean edges differ by up to 1.0 ps so (1.25 ps in the lock staircase). On this design the old stepper's
+staircase at 50 steps would not have crossed the bound either (worst spreads 0.61 ps at tt 80%,
+0.73 ps in ff's pieces, 0.61 ps in ff's one run); the 1.52 and 1.56 ps of the failure note came
+from the staircases of earlier commits (5dff3b9, 3a3c4b0).
+
+### The calibration at 50 steps
+
+By hand, schematic, on the decks of commit d4a24d5 (run folders under build/run/, not
+committed; each command's output in build/run/NAME.log):
+
+- bench loop's calibration: `tclsh benches/loop.tcl loop -corner C -cal-only 1 -jobs 3 -dir
+  build/run/s50_C` for C = tt, ss, ff (20% duty) and `... -corner tt -duty 0.8 ... -dir
+  build/run/s50_tt80`;
+- bench model: `tclsh benches/loop.tcl model -corner C -jobs 2 -dir build/run/m50_C` (its
+  staircase one run, the detectors beside it).
+
+Against the staircase at 100 steps: the clean-clone CI run of 44e6e9a (the same circuit), its
+run folders build/signoff/tadlo/spec/loop/C and .../model/C (stair/figures.txt, stair_lock/,
+command.log), read in place. Full tables: `python3 scripts/stair_compare.py CI_RUN
+CI_RUN/command.log build/run/s50_C build/run/s50_C.log`.
+
+**The spread of a position's clean edges** (the largest, with its position; bound 1.5 ps):
+
+| Run | tt 20% | tt 80% | ss 20% | ff 20% |
+|---|---|---|---|---|
+| bench loop's staircase, pieces | 0.52 (even 304) | 0.61 (even 0) | 0.28 (even 0) | 1.01 (even 304) |
+| bench loop's lock staircase, pieces | 0.65 (odd 142) | 0.66 (even 81) | 0.22 (odd 145) | 1.25 (even 146) |
+| bench model's staircase, one run | 0.52 (odd 368) | - | 0.28 (even 0) | 0.67 (even 304) |
+| CI run, bench loop's staircase at 100 steps | 0.11 (odd 48) | - | 0.02 (odd 368) | 0.18 (odd 368) |
+| CI run, bench loop's lock staircase (50 steps, old stepper) | 0.60 (even 85) | - | 0.13 (even 111) | 0.73 (even 141) |
+| CI run, bench model's staircase at 100 steps | 0.11 (odd 48) | - | 0.02 (odd 368) | 0.08 (odd 48) |
+
+Every run passed every check of the analysis (no glitch, the pieces' fixed figures in
+agreement, t_cq_codes within 2.6 to 6.3 ps in a run). The odd line at P = 368, the
+position of the failure note, held within 0.18 (tt 80%), 0.39 (tt), 0.15 (ss) and 0.30 ps (ff).
+The largest spreads are at ff, where the receiver and divider's delay itself spreads 1.28 ps
+over the run (above).
+
+**The rows and figures against the staircase at 100 steps** (bench loop; old = the CI run at
+100 steps, new = 50 steps here, ps):
+
+| staircase | tt: 100 / 50 (new - old) | ss | ff |
+|---|---|---|---|
+| fb_delay_ps(0) | 277.48 / 279.14 (+1.66) | 388.92 / 390.31 (+1.38) | 209.79 / 211.84 (+2.05) |
+| fb_delay_ps(48) | 360.02 / 362.10 (+2.09) | 495.75 / 497.47 (+1.71) | 278.46 / 281.03 (+2.58) |
+| fb_delay_ps(80) | 415.04 / 417.42 (+2.37) | 567.04 / 568.98 (+1.94) | 324.16 / 326.62 (+2.46) |
+| fb_delay_ps(144) | 525.10 / 528.11 (+3.01) | 709.46 / 711.80 (+2.34) | 415.50 / 419.98 (+4.48) |
+| fb_delay_ps(224) | 662.76 / 665.90 (+3.14) | 887.72 / 890.25 (+2.53) | 529.79 / 533.63 (+3.84) |
+| fb_delay_ps(304) | 800.27 / 804.17 (+3.90) | 1065.67 / 1068.90 (+3.22) | 644.15 / 648.57 (+4.42) |
+| fb_delay_ps(368) | 910.42 / 914.59 (+4.17) | 1208.32 / 1211.81 (+3.49) | 735.68 / 740.67 (+4.98) |
+| odd_delay_ps(48) | 314.88 / 316.61 (+1.73) | 433.74 / 435.23 (+1.48) | 243.01 / 245.59 (+2.58) |
+| odd_delay_ps(128) | 452.47 / 454.83 (+2.36) | 611.85 / 613.81 (+1.96) | 357.33 / 360.53 (+3.19) |
+| odd_delay_ps(224) | 617.62 / 620.81 (+3.19) | 825.69 / 828.05 (+2.37) | 494.52 / 497.99 (+3.47) |
+| odd_delay_ps(368) | 865.29 / 869.51 (+4.22) | 1146.29 / 1149.62 (+3.32) | 700.42 / 705.03 (+4.61) |
+| every row (47) | +1.48 to +4.42 | +1.14 to +3.49 | +1.74 to +5.40 |
+| t_rd_ps | 50.42 / 51.03 (+0.60) | 65.96 / 66.55 (+0.59) | 40.24 / 41.04 (+0.80) |
+| t_rep_ps | 44.42 / 44.64 (+0.22) | 61.14 / 61.39 (+0.25) | 34.72 / 34.99 (+0.27) |
+| t_div4_ps | 56.19 / 56.72 (+0.53) | 75.40 / 75.80 (+0.41) | 44.22 / 44.59 (+0.37) |
+| t_cq_stair_ps | 21.91 / 22.67 (+0.75) | 22.57 / 23.80 (+1.23) | 21.11 / 22.15 (+1.05) |
+| t_out_ps | 44.40 / 44.65 (+0.25) | 59.38 / 59.64 (+0.27) | 35.49 / 35.74 (+0.24) |
+| dm_ps | 0.90 / 1.06 (+0.16) | 2.40 / 2.53 (+0.13) | 0.26 / 0.65 (+0.39) |
+| skew_e_ps | -3.18 / -3.22 (-0.04) | -0.64 / -0.72 (-0.09) | -3.34 / -3.48 (-0.14) |
+| skew_o_ps | -1.45 / -1.92 (-0.47) | 1.68 / 1.16 (-0.52) | -1.94 / -2.52 (-0.57) |
+| pd_latency_ps | 34.35 / 29.92 (-4.43) | 31.82 / 31.93 (+0.12) | 18.27 / 18.32 (+0.05) |
+| dd_latency_ps | 74.98 / 75.23 (+0.25) | 112.24 / 109.31 (-2.93) | 54.09 / 54.61 (+0.52) |
+
+At 50 steps every row reads 1.1 to 5.4 ps longer, more with the stages passed, as the deck at
+50 against 100 steps did before (attempt 3 at model_acquire: 1.7 ps at 0, 3.0 at 80 and 6.0 at
+368 at tt on an earlier design); the fixed delays through the receiver and divider move by 0.4
+to 0.8 ps, those through the replica and XOR by 0.1 to 0.4; t_cq_stair by 0.8 to 1.2 ps; the latencies are medians over other compares (at tt
+the phase detector's four changes). t_cq_codes_ps, now from the slots, reads 60.56 / 63.22 /
+60.48 ps (21.44 / 22.38 / 20.71 from the lines' rises before).
+
+**Against the lock staircase** (both at 50 steps now): the staircase's tables through
+tadlo.loopcal position_values (the model's interpolation) at each position of the lock
+staircase's windows, less its rows: on average -1.10 / -1.21 ps (even / odd line) at tt, -0.86
+/ -1.15 at tt 80%, -1.37 / -0.93 at ss, -0.30 / -1.78 at ff; at the positions both measure,
+-0.17 ps (even 80) at tt, +0.30 at tt 80% and +0.88 (even 144) at ff. At 100 steps the same
+differences were -3.32 / -3.68 (tt), -3.32 / -3.07 (ss) and -4.45 / -5.04 ps (ff). What remains
+is the interpolation between coarse taps (the mixer's bow) and the 50-step noise of one edge.
+The lock staircase itself, now with the slots too, reads within -0.44 to +0.83 ps of the CI
+run's (the old stepper at the same 50 steps; mean +0.09, -0.05, +0.10 ps at tt, ss, ff over the
+positions both hold).
+
+| lock positions (even, odd) | tt | tt 80% | ss | ff |
+|---|---|---|---|---|
+| solved on the staircase's tables, 100 steps (CI run) | 81, 142 | - | 107, 154 | 145, 219 |
+| solved on the staircase's tables, 50 steps | 80, 141 | 81, 142 | 106, 152 | 142, 216 |
+| solved on the lock staircase's tables, CI run (old stepper) | 80, 140 | - | 105, 152 | 142, 215 |
+| solved on the lock staircase's tables, 50 steps here | 80, 140 | 81, 141 | 105, 151 | 142, 214 |
+| bench model's staircase (one run), 100 / 50 steps | 81, 142 / 80, 141 | - | 107, 154 / 106, 152 | 145, 219 / 143, 217 |
+
+At 80% duty the calibration at 100 steps of commit 1fc67d4 had found 81 and 141 (the page "The
+closed loop at 80% input duty"). The staircase's own solve now lies within 0 to 2 positions of the lock staircase's (1 to 4 at
+100 steps). The lock staircase's solve, which sets the closed run's preset, is the CI run's at tt
+and one odd position lower at ss and ff (151 and 214 against 152 and 215).
+
+**Bench model's figures** (the model on the staircase's parameters; CI run at 100 steps / here
+at 50):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| even_lock_cycles (<= 600) | 371 / 371 | 227 / 227 | 299 / 275 |
+| odd_lock_cycles (<= 400) | 264 / 272 | 264 / 264 | 296 / 296 |
+| model_settle_ns | 1.9992 / 1.7908 | 1.9992 / 1.9992 | 1.9992 / 1.7908 |
+| headroom_min_ps | 134.3 / 138.0 | 233.7 / 232.1 | 101.6 / 99.04 |
+| loop case: lock positions, preset | 81, 142; 84, 139 / 80, 141; 83, 138 | 107, 154; 110, 151 / 106, 152; 109, 149 | 145, 219; 148, 216 / 143, 217; 146, 214 |
+| t_rd_ps | 50.42 / 51.06 | 65.97 / 66.55 | 40.23 / 41.00 |
+| t_cq_ps (with COSIM_DELAY) | 120.07 / 120.51 | 120.31 / 121.86 | 118.97 / 119.88 |
+| dm_ps | 0.90 / 1.11 | 2.48 / 2.61 | 0.28 / 0.66 |
+| skew_e_ps, skew_o_ps | -3.19, -1.48 / -3.20, -1.80 | -0.59, 1.67 / -0.73, 1.26 | -3.30, -1.98 / -3.39, -2.47 |
+
+Both lock rows stay met at every corner.
+
+### Cost at 50 steps
+
+ngspice's own counts (rusage in each run's log): the staircase's Newton iterations fall to 67 to
+77 % of the 100-step runs' (the lock staircase's are the same), and the CPU with them: the same
+piece (stair_2 at tt) of both, run by hand side by side on this machine (copies of
+build/run/b100_tt/stair_2 and build/run/s50_tt/stair_2 in build/run/pair_tt), took 394 s of CPU
+at 100 steps and 271 s at 50 (69 %; 408 and 284 s of wall time).
+
+| Staircase runs | tt | ss | ff |
+|---|---|---|---|
+| bench loop's three pieces, Newton iterations, 100 steps (CI run) / 50 steps | 48,964 / 33,719 (69 %) | 45,537 / 30,578 (67 %) | 49,542 / 37,898 (76 %) |
+| bench model's one run, the same | 28,687 / 19,827 (69 %) | 26,646 / 17,829 (67 %) | 28,977 / 22,247 (77 %) |
+| CI run's CPU of bench loop's pieces, and at 50 steps at its rate per iteration | 2,608 s / about 1,796 s | 2,501 / about 1,679 s | 2,638 / about 2,018 s |
+| CI run's CPU of bench model's staircase, the same | 713 / about 493 s | 563 / about 376 s | 604 / about 464 s |
+
+At the CI run's own rates (its runs' CPU per iteration, on its loaded machine) that is about 13.5,
+13.7 and 10.3 core-minutes a corner less in bench loop and 3.7, 3.1 and 2.3 in bench model, 47
+core-minutes in all, and the longest piece of bench loop's staircase, on CI's critical path,
+about 4.6, 4.7 and 3.5 minutes shorter (bench model's one run 3.7, 3.1 and 2.3).
+
+By hand, the whole calibration (wall; CPU of the command and its runs, /usr/bin/time, which
+bench_cpu_min prints in minutes), on this machine shared with other runs:
+
+| Command (tt, 20% duty) | Commit, run folder | Wall | CPU |
+|---|---|---|---|
+| `tclsh benches/loop.tcl loop -corner tt -cal-only 1 -jobs 3 -dir ...` at 100 steps | 37ea036 (a copy of its tree under build/), build/run/b100_tt | 17 min 22 s | 1,924 s (bench_cpu_min 32.07) |
+| the same at 50 steps with the slots | d4a24d5, build/run/s50_tt | 11 min 13 s | 1,579 s (26.32) |
+| `tclsh benches/loop.tcl model -corner tt -jobs 2 -dir ...` at 100 steps | 37ea036, build/run/b100_model_tt | 12 min 3 s | 799 s (13.32) |
+| the same at 50 steps with the slots | d4a24d5, build/run/m50_tt | 8 min 8 s | 605 s (10.08) |
+
+The machine's load moved between those runs: the lock staircase, the same work in both bench
+loop runs (8,418 to 8,697 iterations a piece), took 300 to 322 s a piece in the first and 202 to
+212 s in the second, so the first's wall and CPU overstate the difference; the paired piece
+above is the measure. At the other corners at 50 steps: bench loop's calibration 11 min 11 s and
+24.84 CPU-minutes at ss, 13 min 31 s and 31.12 at ff, 13 min 37 s and 26.05 at tt 80%; bench
+model 7 min 12 s and 9.25 at ss, 9 min 25 s and 11.70 at ff.

@@ -41,8 +41,21 @@ hand at 100 time steps an input cycle (`tclsh benches/loop.tcl model -corner ff 
 -steps 100 -jobs 2` on a clone of that commit outside the repository, not kept) held the
 same position's four clean edges within 0.158 ps, and every other position within 0.09 ps.
 
-**Fix.** The staircase runs at STAIR_STEPS = 100 time steps an input cycle (benches/loop.tcl;
-the closed run stays at STEPS = 50, signoff/pending loop-time-step); its 1.5 ps bound on a
-position's clean edges is unchanged. With it, the calibration at 80% duty at tt ran to its end
-(every clean edge within 0.240 ps; docs/design/loop_duty80.md, commit 1fc67d4). The staircase's cost about doubles (about 8 more minutes
-a corner).
+**Fix.** First the staircase ran at 100 time steps an input cycle (STAIR_STEPS; the closed run
+at STEPS = 50), its 1.5 ps bound on a position's clean edges unchanged: with it the
+calibration at 80% duty at tt ran to its end (every clean edge within 0.240 ps;
+docs/design/loop_duty80.md, commit 1fc67d4), at about 8 more minutes a corner. Now the cause
+itself is gone: the stepper sets both lines' codes at its slots, the rises of E and of O
+delayed 40 ps (benches/lib/calib.tcl, STAIR_SLOT_DELAY), so that every code change lands 60
+to 63 ps after E's or O's rise, 142 to 151 ps before the next, at every corner and duty, and no
+edge enters a line just after one; the staircase runs at the closed run's 50 steps
+(STAIR_STEPS = STEPS), the bound unchanged. By hand at 50 steps on commit d4a24d5 (the page
+"The calibration's staircase in pieces", section The staircase at 50 steps): no rise of E or O
+with a code change in the 40 ps before it (with the old stepper 3 to 9 a staircase within 16
+ps, their delay 0.1 to 0.35 ps short on average and up to 1.1 ps; on this design its staircases at 50
+steps stayed within 0.61 to 0.73 ps, since the coincidence missed the positions held for
+several edges), every position's clean edges within 1.01 ps in bench loop's staircase at tt, ss
+and ff and at tt 80% (the odd line at P = 368 within 0.39 ps), 1.25 ps in its lock staircase
+(ff), 0.67 ps in bench model's. The closed run's own controller does not land its codes 80 ps
+after a rise of E, as read above: its code pins cross from 20 ps before E's or O's rise (tt)
+to at it (ss) and at the input's own crossing (ff).

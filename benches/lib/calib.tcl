@@ -184,8 +184,9 @@ if {![info exists COSIM_DELAY]} { error "calib: COSIM_DELAY (the loop deck's d_c
 # Each line's entry counts its output's rises (ie at DE's, io at DO's), as before; the codes on
 # the pins take the entries at the slots, the rises of E and of O (one an input period) as the
 # bridge gives them STAIR_SLOT_DELAY later: a line's new code lands at the first slot after
-# its output's rise, at one phase of the input period for both lines, where the controller's
-# codes land at a phase of CLK8 (and so of E) too. A line's output rises every two input
+# its output's rise, at one phase of the input period for both lines (the controller's codes
+# too land at one phase, of CLK8, but it lies on or just before the receiver's and divider's edges at
+# every corner: the page "The calibration's staircase in pieces"). A line's output rises every two input
 # periods, so its code changes once between two of its rises, as when it followed its own
 # output (every rule of the analysis holds: the first edge after a step is disturbed, the
 # second measured). A slot in the same Icarus time as the rise takes the entry before it, and

@@ -42,8 +42,10 @@ build/run/loop80_tt_lock` on a clone of commit 5dff3b9 outside the repository (n
 schematic. The lock positions are those that the calibration at 20% duty found on the same
 design (`make loop CORNER=tt` on a fresh clone of commit 3a3c4b0, 78 and 139): the
 calibration at 80% stopped on its staircase's spread check at 50 time steps an input cycle
-(docs/failures/loop-calibration-80-duty-spread.md) and has not been run at the staircase's
-present 100 steps (signoff/pending, loop-duty-80). The loop's lock rests on the input's
+(docs/failures/loop-calibration-80-duty-spread.md) and had not then been run at 100 steps
+(signoff/pending, loop-duty-80; it was since, the section above, and at 50 steps with the
+stepper's slots: the page "The calibration's staircase in pieces", section The staircase at 50
+steps, lock positions 81 and 141). The loop's lock rests on the input's
 rising edges only, so the lock positions do not depend on the duty in the loop equation;
 the calibration at 80% on commit 4c3c33e had found 79 and 139. With -lock the bench skips
 the calibration, so it prints no model comparison. Preset even 81, odd 136 (three fine steps

@@ -1,11 +1,9 @@
 # Planted faults
 
-Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, coarse_stage12_input and
-ddet_steering_swapped) is a patch in this folder, and so are flow_clock_slowest_rate, which is
-not an entry for now (signoff/pending, fault-layout), and div4_divides_by_8, which is not one
-either (below): a designer's slip, planted
-in a copy of the project (`patch -p1`), whose first lines say that it is a deliberate test
-bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
+Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, flow_clock_slowest_rate,
+coarse_stage12_input, ddet_steering_swapped and div4_divides_by_8) is a patch in this folder:
+a designer's slip, planted in a copy of the project (`patch -p1`), whose first lines say that
+it is a deliberate test bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
 row at every corner it has; the fault is caught when that row goes from pass to fail. A
 bench that stops (exits non-zero) makes the row an error there, never a catch.
 
@@ -20,7 +18,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
 | flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering gates take each other's CK input (CKB for CKD, CKD for CKB), which inverts its sense | spec:dd_offset (bench dd_offset): about 10 % against 2 % at tt, ss and ff, where the clean tree meets the row (by hand, below); it also moves spec:odd_lock (bench model), beyond its limit at tt and ff, within it at ss (an earlier cell) |
-| div4_divides_by_8.patch | (not a `[[fault]]`; run by hand, below) div4 built as a Johnson counter of four flip-flops, E over 8: CLK8 at the input clock over 16 | spec:odd_lock (bench model): 528 / 528 at tt / ss against 400; at ff bench model stops in its calibration (one duty compare in the staircase, DD_HIGH unchanged), an error and no catch |
+| div4_divides_by_8.patch | div4 built as a Johnson counter of four flip-flops, E over 8: CLK8 at the input clock over 16 | spec:odd_lock (bench model): 528 / 528 / 592 at tt / ss / ff against 400, where the clean tree meets the row (by hand, below) |
 
 ## coarse_stage12_input: stage 12 fed from IN
 
@@ -239,9 +237,10 @@ faults check then ran it in the clean-clone CI run of dfb2b86 (as a `[[fault]]` 
 "spec:odd_lock" and build = "make netlist"): it counted it caught, and the three faults took
 1,339 s there, most of it this fault's three model runs, in a CI run of 109 minutes against
 CI's 120. The fault does not fail the row at every corner: at ss the false lock at 1.5 T comes
-8 input cycles inside the limit, so the project's item fault-circuit-model stays in
-signoff/pending, and the entry was taken out of signoff/tadlo.toml after that run: a fault not
-caught at every corner is not worth a fifth of CI's time limit. It is run by hand as above.
+8 input cycles inside the limit, so the project's item fault-circuit-model stayed in
+signoff/pending (until div4_divides_by_8, below, became an entry), and the entry was taken out
+of signoff/tadlo.toml after that run: a fault not caught at every corner is not worth a fifth
+of CI's time limit. It is run by hand as above.
 
 **Cost of the fault's bench a corner** (bench model on the patched copy, -jobs 1, side by
 side with one other bench on a machine at a load average of 12 to 15): ss 15 min 57 s of wall
@@ -332,9 +331,11 @@ odd_lock 456 cycles, both rows missed (600 and 400). ss and ff were not run with
 
 ## div4_divides_by_8: the controller's clock at the input clock over 16
 
-Not a `[[fault]]` of signoff/tadlo.toml: the slip moves odd_lock past its limit in the model at
-every corner, but at ff bench model stops in its calibration on the patched cell, and a bench
-that stops is no catch (below). It is run by hand.
+A `[[fault]]` of signoff/tadlo.toml (fails = "spec:odd_lock", build = "make netlist"): the slip
+moves odd_lock past its limit in the model at every corner. It became one when the calibration
+took the duty detector's latency from the detector's own nominal run: before, bench model
+stopped in its calibration at ff on the patched cell, and a bench that stops is no catch
+(below).
 
 **The slip.** The controller's clock is named CLK8, the input clock divided by 8 (the
 specification's architecture and the contracts between blocks, the logic's timing). A
@@ -353,10 +354,10 @@ each CLK8 period (clk8_cycles) and the first CLK8 rise (n0); the phase-domain mo
 controller's RTL on CLK8 edges that many input periods apart (the page on the phase-domain
 model, div4's row). The controller counts its decisions in CLK8 cycles, so every decision
 takes 16 input cycles instead of 8 and both lock counts double: odd_lock 528 / 528 / 592 at
-tt / ss / ff against the row's 400, even_lock 743 / 455 / 551 against its 600 (missed at tt
-only).
+tt / ss / ff against the row's 400, even_lock 743 / 455 / 599 against its 600 (missed at tt
+only; bench model's runs below).
 
-**Why bench model stops at ff.** The staircase run (benches/lib/calib.tcl) lasts 71.5 input
+**Why bench model stopped at ff.** The staircase run (benches/lib/calib.tcl) lasts 71.5 input
 cycles, set by the lines' positions and not by CLK8, and its stepper drives PRE, INT and CMP
 in turn at each CLK8 rise, as the controller does. With CLK8 at 8 input periods that is
 about eight CLK8 rises and two or three compares of the duty detector (counted from the run's
@@ -368,11 +369,64 @@ figure too (111.4 ps); at ff CKOUT was high 44.8 % of that INT window (the stair
 positions above the even one), the compare
 decided 0, DD_HIGH stayed at its reset value, and the analysis stopped: "stair: DD_HIGH did
 not change after the release: its latency is not measured". Bench model exited 1 and
-signoff sim read both lock rows "not measured" at ff. The analysis is right to stop (a
-figure that can't be measured fails); the fault would need a staircase with a second compare
-at ff, which is the bench's design, not this fault's.
+signoff sim read both lock rows "not measured" at ff. The analysis was right to stop (a
+figure that can't be measured fails), but whether DD_HIGH changes in the staircase at all
+depends on the duties it happens to hold.
 
-**Measured by hand** (schematic; the copy made by `rsync -a --exclude build --exclude .git`
+**What changed.** The calibration now takes the model's dd_latency from the duty detector's
+own nominal run, which it already made for dd_offset and dd_sense (benches/dd_offset.tcl
+-nominal-only 1, dd_offset/ of the run folder): latency_nominal_ps, the median over that run's
+compares whose HIGH changed of CMP's rise at the cell's pin to HIGH's VDD/2 crossing. Its
+compares are chosen to decide both ways: the sense's two, at CK duty 40 % and 60 %, both from
+HIGH = 0 held (one of them changes HIGH whenever the cell has a sense), then the bisection's,
+each of which changes HIGH when it decides unlike the one before. The record's source names
+that run with the count and range of the changes. The staircase's DD_HIGH latency is printed
+beside it as a cross-check (dd_latency_stair_ps) where it changed and noted where it did not;
+its absence no longer stops the calibration. A nominal run without a change still fails it.
+The phase detector's latency is the staircase's, as before (every FB edge of the staircase
+changes PD_LATE).
+
+**Measured by hand with the latency from the duty detector's nominal run** (schematic; the
+copy made by `rsync -a --exclude build --exclude .git` of the worktree at commit 7ba0cc8
+into /tmp/div4fault_copy/tadlo, `shared` beside it a link to the specification's folder,
+`patch -p1 < tests/faults/div4_divides_by_8.patch`, `make deps netlist logic clib`; each run
+`signoff sim signoff/tadlo.toml model --corner C -j J` in the copy, ff then tt then ss, run
+folder build/signoff/tadlo.sim.model/spec/model/C of the copy, each replaced by the next run's
+(their outputs kept outside it); tt with -j 1 beside the clean tree's run below, ff and ss
+with -j 2 alone; a machine at a load average of 6 to 11; the lock counts are the model's, its
+parameters from the corner's transistor runs):
+
+| Corner | clk8_cycles (n0) | dd_latency_ps (compares that changed HIGH, of all; their range) | dd_latency_stair_ps (cross-check) | even_lock_cycles (at most 600) | odd_lock_cycles (at most 400) | Wall time | CPU (user + system) |
+|---|---|---|---|---|---|---|---|
+| ff | 16 (6) | 64.94 (6 of 10; 58.33 to 76.51) | not measured: DD_HIGH unchanged in the staircase | 599 (pass): 599 at 4.8 GHz, 359 at 3.2 GHz | 592 (fail): 528 at 4.8 GHz, 592 at 3.2 GHz | 11 min 43 s (-j 2) | 817 + 12 s |
+| tt | 16 (6) | 88.89 (7 of 9; 79.22 to 100.62) | 90.83 (1 change) | 743 (fail): 407 at 4.8 GHz, 743 at 3.2 GHz | 528 (fail): 464 at 4.8 GHz, 528 at 3.2 GHz | 12 min 55 s (-j 1) | 843 + 12 s |
+| ss | 16 (6) | 132.92 (5 of 9; 112.89 to 144.28) | 111.42 (1 change) | 455 (pass): 455 at both rates | 528 (fail): 464 at 4.8 GHz, 528 at 3.2 GHz | 11 min 33 s (-j 2) | 763 + 11 s |
+
+signoff sim's verdicts: "row odd_lock, missed on the schematic: 592 cycles (at most 400) at
+ff", "... 528 cycles (at most 400) at tt", "... 528 cycles (at most 400) at ss"; "row
+even_lock, met on the schematic: 599 cycles (at most 600) at ff", "missed on the schematic: 743
+cycles (at most 600) at tt", "met ... 455 cycles (at most 600) at ss". Lock positions 145 and
+219 at ff, 81 and 142 at tt, 107 and 154 at ss. odd_lock fails at every corner: the fault is
+caught. The duty detector's nominal run does not see div4, and at tt it gave the clean tree's
+figures exactly (below).
+
+**The clean tree on the same commit** (`signoff sim signoff/tadlo.toml model --corner tt -j 1`
+in the worktree at commit 7ba0cc8, run folder build/signoff/tadlo.sim.model/spec/model/tt,
+beside the patched copy's tt run; schematic, the model): even_lock_cycles 371 (3.2 GHz; 203
+at 4.8 GHz), odd_lock_cycles 264 (3.2 GHz; 232 at 4.8 GHz), the README's Results at tt (371,
+264); both rows met. Lock positions 81 and 142, clk8_cycles 8 (n0 2), dd_latency_ps 88.89 from
+the nominal run (7 of 9 compares: 79.22 ps at 60.00 % and 79.62 at 49.00 %, far from the
+threshold at 49.68 %, 88.89 to 100.62 ps within 0.35 % of it), against the staircase's
+cross-check 74.82 ps (one change, a compare far from the threshold; tests/cases/model_tt.txt,
+from an earlier staircase, holds 75.28). 12 min 39 s of wall time, 827 + 11 s of CPU.
+
+**As a `[[fault]]` entry.** The faults check runs bench model at tt, ss and ff on the patched
+copy: by the runs above three calibrations and model runs, 11.5 to 13 minutes of wall time and
+774 to 855 s of CPU a corner, 36 min 11 s of wall time one corner after the other and 41
+minutes of CPU in all. No faults check has been run with the entry yet.
+
+**Measured by hand before that change** (the staircase's latency in the model):
+(schematic; the copy made by `rsync -a --exclude build --exclude .git`
 of the worktree at commit 4e9f173 with this patch into a scratch folder outside the tree,
 with `shared` linked beside it, `patch -p1 < tests/faults/div4_divides_by_8.patch`, `make deps
 netlist logic clib`; each run `signoff sim signoff/tadlo.toml model --corner C -j 2` in the
@@ -403,8 +457,9 @@ the files having no skews; `python3 -m tadlo.cli bench --params tests/cases/mode
 | 12 (4), three flip-flops | 557 / 341 / 413 | 396 / 396 / 444 |
 
 With 16 the model gives at tt and ss what bench model gave there from its own calibration, and
-592 at ff, where the bench could not measure it. The clean tree meets both rows (371 / 227 /
-275 and 264 / 264 / 296 in the last clean-clone CI run; not run again here).
+592 at ff, which bench model gave since from its own (above). The clean tree meets both rows
+(371 / 227 / 275 and 264 / 264 / 296 in the last clean-clone CI run before these runs; tt run
+again above).
 
 ## Slips in delays and offsets: why the model's rows hardly move
 

@@ -383,8 +383,11 @@ section's stage 12 fed from IN (row line_span at ff: 251.3 / 272.1 ps at 0 / 105
 345; a slip at stage 7 or below leaves 366 ps and passes); the duty detector's steering
 gates swapped, which inverts its sense (row dd_offset: about 10 % against 2 % at tt, ss and
 ff; it also moves row odd_lock of the model, to 456 cycles at tt against 400, by hand; at ss
-and ff not run with the present cell: signoff/pending, fault-circuit-model); the logic's
-flow constraining CLK8 at the slowest input rate (row flow_clock: 400 MHz against 600). Two
+and ff not run with the present cell); the logic's flow constraining CLK8 at the slowest
+input rate (row flow_clock: 400 MHz against 600). A fifth fault of signoff/tadlo.toml since,
+div4 built as a divide-by-8 of E (CLK8 at the input clock over 16), moves row odd_lock of the
+model to 528 / 528 / 592 cycles at tt / ss / ff against 400 (bench model on patched copies,
+by hand); no CI run has judged it yet. Two
 mutants of the controller, run by hand on patched copies, are caught by bench logic: a
 one-flop synchroniser on PD_LATE (its structural check on yosys's netlist) and the set of
 lol_o deleted (the duty detector stuck after lock).

@@ -418,7 +418,13 @@ at 4.8 GHz), odd_lock_cycles 264 (3.2 GHz; 232 at 4.8 GHz), the README's Results
 the nominal run (7 of 9 compares: 79.22 ps at 60.00 % and 79.62 at 49.00 %, far from the
 threshold at 49.68 %, 88.89 to 100.62 ps within 0.35 % of it), against the staircase's
 cross-check 74.82 ps (one change, a compare far from the threshold; tests/cases/model_tt.txt,
-from an earlier staircase, holds 75.28). 12 min 39 s of wall time, 827 + 11 s of CPU.
+from an earlier staircase, holds 75.28). 12 min 39 s of wall time, 827 + 11 s of CPU. At ff
+by hand (`tclsh benches/loop.tcl model -corner ff -jobs 1 -dir build/run/model_ff_clean` in the
+worktree at commit a0e6dbc, whose product files are 7ba0cc8's; the model): even_lock_cycles 299
+(4.8 GHz), odd_lock_cycles 296 (3.2 GHz), the README's Results at ff (299, 296); lock positions
+145 and 219, dd_latency_ps 64.94 (the patched copy's figure: the same cell), the staircase's
+cross-check 53.93 ps (one change); 15 min 1 s of wall time, 871 + 13 s of CPU. ss was not run
+on the clean tree.
 
 **As a `[[fault]]` entry.** The faults check runs bench model at tt, ss and ff on the patched
 copy: by the runs above three calibrations and model runs, 11.5 to 13 minutes of wall time and

@@ -746,9 +746,10 @@ commands on commit 8735c95, before them, gave 193 and 457, 208 and 2519, 400 and
 flow's top is tadlo_logic (flow/config.mk: DESIGN_NAME tadlo_logic, VERILOG_FILES the five
 files above): bench flow places, routes and times the register block and PCLK with the
 controller (the flow table's column b3ad7ad, above); the table's first two columns are of the
-controller alone, from before the register block was merged. The flow has not been run on the
-version with the configuration's rounds (18 flip-flops more in tadlo_logic); the next
-clean-clone CI run's bench flow gives it.
+controller alone, from before the register block was merged. On the version with the
+configuration's rounds (18 flip-flops more in tadlo_logic: 428 in the flow) bench flow's runs
+of 37ea036 and b16773e are in the benches page's table ("flow"), with the crossings' bounds
+above.
 
 ## tadlo_cosim (ngspice d_cosim)
 

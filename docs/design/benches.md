@@ -399,7 +399,7 @@ build/run/flow or `-dir`), from a clean start:
    (FF, 0.77 V, 0 C: the operating conditions and nom_temperature of the kit's FF Liberty
    files, e.g. asap7sc7p5t_AO_LVT_FF_nldm_211120, `operating_conditions (PVT_0P77V_0C)`,
    `nom_temperature : 0`) corners (CORNERS = slow fast), the kit's low-threshold cells (the
-   flavour of the rest of Tadlo), NUM_CORES = 2, TMPDIR = /tmp, OR_SEED = 1. The kit sets no
+   flavour of the rest of Tadlo), NUM_CORES = 4, TMPDIR = /tmp, OR_SEED = 1. The kit sets no
    density fill (no FILL_CONFIG), so the flow's fill step copies the routed design; its filler
    and decap cells go in after detailed routing (5_3_fillcell). Detailed routing takes the
    pins' access points that the global-routing stage computed (`-no_pin_access` in
@@ -409,8 +409,16 @@ build/run/flow or `-dir`), from a clean start:
    any of them ("Where the time goes", below).
 2. **Constraints** (flow/constraint.sdc, ps and fF; its header gives every figure's source):
    CLK8 at 600 MHz (1666 ps), PCLK at 100 MHz (the register page, "The bus") and FB, the phase
-   detector's clock (virtual, 2T), as asynchronous clock groups, 20 ps uncertainty on CLK8 and
-   PCLK; the codes and PRE / INT / CMP held to the decision cadence's arrival after pd_s1's
+   detector's clock (virtual, 2T), FB an asynchronous clock group of its own, 20 ps
+   uncertainty on CLK8 and PCLK; every path between CLK8 and PCLK a crossing with a maximum
+   delay on its data path alone (`set_max_delay -ignore_clock_latency`) and no hold check
+   (`set_false_path -hold`), its figure from the crossing's handshake: two periods of the
+   capturing clock for the bundles that a handshake carries (the configuration's 19 bits and
+   the clears' 6 into CLK8, 3332 ps; the snapshot's 37 into PCLK, 20 ns), one for the single
+   bits into the synchronisers and the soft reset, the bus's budget and one CLK8 period for
+   PRESETn into the CLK8 reset synchroniser (the logic's README, "Crossings"; an asynchronous
+   group between CLK8 and PCLK would make false paths of them, which OpenSTA lets override a
+   maximum delay); the codes and PRE / INT / CMP held to the decision cadence's arrival after pd_s1's
    clock; dd_high from CMP's constraint and the duty detector's CMP-to-HIGH; pd_late from FB
    with the detector's decision time (the phase detector's page); the bus's inputs and
    outputs 30% of PCLK's period each, a budget (no document gives the master's timing);
@@ -440,7 +448,10 @@ build/run/flow or `-dir`), from a clean start:
    by the technology LEF's rules (the kit's LEF has no antenna rule, so this count is 0 by
    construction on ASAP7); the count of registers; OpenSTA's check_setup (every kind: an
    unconstrained endpoint, an input or output without a delay, a register without a clock, a
-   loop), its warnings counted; OpenSTA's report_power at typical twice,
+   loop), its warnings counted; each crossing bound's worst slack and endpoints at slow and
+   fast, and every path between CLK8 and PCLK either way, setup and hold, each of which must
+   be one of those maximum delays (bounded endpoints; a path timed against a clock edge or by
+   a hold check is counted apart); OpenSTA's report_power at typical twice,
    vectorless (its default activity) and from the VCD (read_vcd, with
    report_activity_annotation), into reports/asap7/DESIGN/base/7_tadlo.rpt (DESIGN the top).
 5. **Figures** (tadlo.flowreport): clock_mhz from the clock's period; setup_slack_ns and
@@ -451,9 +462,15 @@ build/run/flow or `-dir`), from a clean start:
    typical from the VCD, beside power_vectorless_mw; activity_annotated_pct (the VCD must set
    at least 95% of the pins' activity) and activity_window_ns; cell_area_um2, the
    standard-cell area without fill (6_report.json); flip_flops; the outputs' arrivals, skews
-   and pd_s1's latency. A failed make, a replay that differs from the RTL, a missing report
-   or an unparsed line fails the bench, and so does any warning of check_setup; pclk_mhz is
-   PCLK's rate where the design has it.
+   and pd_s1's latency; crossing_max_delay_slack_ns, the worst slack of the bundles' maximum
+   delays over slow and fast, crossing_sync_max_delay_slack_ns, that of the single bits' and
+   the resets', and crossing_bounded_paths, the endpoints they time (each crossing's slack
+   also counts in setup_slack_ns, as OpenSTA's worst slack takes every maximum delay). A
+   failed make, a replay that differs from the RTL, a missing report or an unparsed line
+   fails the bench, and so does any warning of check_setup, a crossing bound missing from the
+   report, a crossing path timed against a clock edge or by a hold check, or a bounded
+   endpoint that the bounds do not account for; pclk_mhz is PCLK's rate where the design has
+   it.
 
 Runs here, `signoff sim signoff/tadlo.toml flow --corner tt` (run folder
 build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasitics):
@@ -465,6 +482,18 @@ build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasit
 | b3ad7ad | the completed logic, top tadlo_logic (the register block merged; PCLK 100 MHz) | 600.24 (PCLK 100) | +0.0738 (slow) / +0.0153 (fast) | 0 / 0 (55) / 0 | 0.523 | 2.35 | 556.067 | 400 | 16 min |
 | 8735c95 | the same logic as the clean-clone CI run of 10b5e11 | 600.24 (PCLK 100) | +0.0704 (slow) / +0.0136 (fast) | 0 / 0 (41) / 0 | 0.526 | 1.95 | 567.381 | 400 | 35.4 min (load 10 to 11) |
 | a8756d4 | the same; the flow's repeated and unused work cut (below) | 600.24 (PCLK 100) | +0.0704 (slow) / +0.0136 (fast) | 0 / 0 (41) / 0 | 0.526 | 1.95 | 567.381 | 400 | 23.1 min (load about 7) |
+| 37ea036 (by hand, `tclsh benches/flow.tcl -dir build/run/base_nc2`) | the configuration's rounds (the logic's README, "Crossings"); CLK8 and PCLK still asynchronous clock groups | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 29.4 min (load 7 to 8) |
+| b16773e | the same RTL; every crossing between CLK8 and PCLK bounded (the SDC's "Crossings") | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 31.9 min (load 7 to 10) |
+| b16773e, NUM_CORES = 4 | the same | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 20.5 min (load 4 to 8) |
+
+The run of 37ea036 is the flow with the clock groups of before (the flow's make takes its
+copy of the SDC at synthesis), its final report made again with the crossings' bounds (`make
+... run RUN_SCRIPT=flow/report.tcl` in its run folder); the runs of b16773e print
+crossing_max_delay_slack_ns = 3.1662 (the clears at slow; bound 3332 ps),
+crossing_sync_max_delay_slack_ns = 1.5228 (the requests into CLK8 at slow; bound 1666 ps) and
+crossing_bounded_paths = 74. The three runs' final netlists and layouts (6_final.v,
+6_final.def) are the same files, and the runs on 2 and 4 cores the same in every result file
+of the flow (6_final.odb included; 6_final.spef but for its date) and every printed figure.
 
 Of the VCD's 0.380 mW (report_power at typical), 0.179 mW is the flip-flops' own (almost all
 their clock pins' internal power: a flop whose D holds draws 0.78 uW at 600 MHz), 0.125 mW the
@@ -528,24 +557,75 @@ Every figure of the second run equals the first's, to the last digit printed, an
 netlist (6_final.v), layout (6_final.def) and parasitics (6_final.spef, but for its date) are
 the same files; only the IR-drop figures are gone from 6_report.json.
 
-What is left is mostly the detailed router's four iterations (891 s of 1389 s of wall time
-in the second run, 27.9 CPU-minutes). The router's fixed schedule rips up and reroutes every
-net in its first three iterations (RipUpMode ALL, iterations 0 to 2) and works only on the
-tiles with violations from the fourth: here 1141, 69, 83 and 0 violations after iterations 0
-to 3. The work of a pass follows the amount of routing (about 14,600 um of wire and 43,600
-vias for 4,825 nets on the 40 x 40 um die) and the violations in its tiles, nearly half of
-them the kit's end-of-line keep-outs on M2 between signal nets at the cells' pins (396 of the
-823 markers of a whole-die check of the routing after iteration 0; 766 of the 823 on M2 or
-M3). Three settings were tried, each in a whole run by hand (not kept): PLACE_DENSITY 0.45
-(976 violations after iteration 0, four iterations; the figures moved: power 0.537 mW, area
-571.9 um2, hold +12.0 ps), one site of padding in detailed placement
-(CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1: pin access about four times faster, 1055 violations,
-seven iterations with a stubborn tile at the end) and less of M2's and M3's capacity for the
-global router (adjustments 0.6 and 0.4 instead of the kit's 0.25: M4's share of the routing
-from 4% to 11%, 847 violations after iteration 0, one violation left after the fourth
-iteration, where the run was stopped). None saved a rip-up pass, and each changes the layout
-and its figures, so the flow keeps the kit's settings. The router kept 1.9 of its 2 threads
-busy, so the iterations' wall time goes down with NUM_CORES where the machine has the cores.
+What was left on 2 cores was mostly the detailed router's iterations (891 s of 1389 s of
+wall time in the run of a8756d4, 27.9 CPU-minutes). The router kept 1.9 of its 2 threads
+busy, so bench flow now runs the flow on 4 cores (NUM_CORES in benches/flow.tcl). Two runs
+of `signoff sim signoff/tadlo.toml flow --corner tt` on commit b16773e, one with NUM_CORES =
+2 and one with 4 (as commit 8705ae9 sets it; run folder
+build/signoff/tadlo.sim.flow/spec/flow/tt, each moved aside after its run), on a machine
+that other runs kept at a load of 7 to 10 in the first and 4 to 8 in the second:
+
+| Step | 2 cores | 4 cores |
+|---|---|---|
+| synthesis (yosys, 1_synth) | 48 s | 46 s |
+| floorplan (4 stages) | 42 s | 41 s |
+| placement (5 stages) | 82 s | 80 s |
+| clock tree (4_1_cts) | 38 s | 40 s |
+| global routing (5_1_grt) | 133 s, of it pin access 106 s | 79 s, of it pin access 53 s |
+| detailed routing (5_2_route) | 1300 s, 2303 s of CPU | 731 s, 2359 s of CPU |
+| its iterations 0 to 6 | 385, 401, 230, 120, 5, 3, 125 s | 213, 238, 116, 68, 5, 3, 63 s |
+| filler cells, fill, GDS | 24 s | 24 s |
+| final stage (6_report) | 36 s | 34 s |
+| the flow's stages together | 28.4 min | 17.9 min |
+| switching activity (tadlo.flowpower) | 17 s | 15 s |
+| final report (flow/report.tcl) | 150 s | 104 s |
+| bench flow, wall / CPU | 31.9 min / 3123 s | 20.5 min / 3178 s |
+
+Every printed figure of the two runs is the same, and so is every result file of the flow
+(1_2_yosys.v, 3_place.odb, 4_cts.odb, 5_1_grt.odb, 6_final.odb, 6_final.v, 6_final.def;
+6_final.spef but for its date): the router gives the same routing on 2 and on 4 threads. On
+4 cores the router keeps 3.2 of its 4 threads busy.
+
+The router's iterations. In these runs (and in the run of 37ea036 with the groups of before,
+whose routing is the same) the router needs seven iterations, with 1300, 184, 107, 9, 8, 8
+and 0 violations after each; iterations 0 to 2 take three quarters of its time. Its own
+table after iteration 0 (5_2_route.log), by rule and layer: 481 end-of-line keep-outs
+(LEF58 EOL keep-out: 426 on M2, 46 on M3, 9 on M4), 478 rechecks (286 on M2, 174 on M3, 18
+on M4: not a rule of the kit but the router's mark on the edges of tiles it must check again
+after a neighbour's changes), 139 metal spacings (64 on M3, 45 on M1 at the cells' pins, 27
+on M2), 118 shorts (92 on M2), 79 end-of-line spacings (66 on M2) and 5 cut spacings (V3,
+V4). The same after iteration 1: 184, of them 96 keep-outs on M2, 26 spacings on M3 and 22
+end-of-line spacings on M2, and one recheck. The markers of iteration 0 (the router run again by
+hand on that run's 5_1_grt.odb, `detailed_route ... -droute_end_iter 0`, the same 1300) are
+almost all between two signal nets (429 of the 481 keep-outs; 92 of the rechecks are on
+clock nets) and lie mostly in the middle of the die, where placement packs the cells: 696 of
+the 1300 in the band from x = 15 to 25 um of the 39.7 um die, a quarter of its width, and up
+to 73 in one 5 x 5 um tile there. The
+work of a pass follows the routing (about 14,650 um of wire and 43,150 vias for the
+design's 4,928 nets) and the violations in its tiles.
+
+Settings tried, each in a whole run of bench flow by hand on 4 cores (benches/flow.tcl of
+commit 8705ae9 with its DESIGN_CONFIG pointed at a file that includes flow/config.mk and
+changes one setting; run folders build/run/exp_la050 and build/run/exp_pd050; not kept):
+- The global router's layer adjustment 0.50 on M2 to M7 instead of the kit's 0.25 (the
+  flow's own default; FASTROUTE_TCL with the kit's fastroute.tcl otherwise): 1080, 122, 67,
+  1, 1 and 0 violations, six iterations; the router 769 s of wall time and 2215 s of CPU
+  (against 731 and 2359 s), bench flow 21.9 min at a load of 5 to 13. The layout changed:
+  setup +0.0719 ns, hold +0.0173 ns, power 0.563 mW, area 580.896 um2, 29 markers, rows met.
+- PLACE_DENSITY 0.50 instead of 0.60: 1056, 77, 13, 2, 2 and 0 violations, six iterations;
+  the router 747 s and 2047 s of CPU, placement 132 s (80), bench flow 22.7 min at a load of
+  9 to 13. Setup +0.0747 ns, hold +0.0172 ns, power 0.563 mW, area 580.707 um2, 15,516 um of
+  wire, 59 markers, rows met.
+Neither saved wall time in the router: fewer violations after iteration 0 end the cleanup a
+pass sooner, but their last pass took 190 and 168 s against 63 s.
+On 8735c95, on 2 cores, three more were tried the same way: PLACE_DENSITY 0.45 (976
+violations after iteration 0, four iterations; power 0.537 mW, area 571.9 um2, hold +12.0
+ps), one site of padding in detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT 1: pin
+access about four times faster, 1055 violations, seven iterations with a stubborn tile at
+the end) and less of M2's and M3's capacity for the global router (adjustments 0.6 and 0.4:
+M4's share of the routing from 4% to 11%, 847 violations after iteration 0, one violation
+left after the fourth iteration, where the run was stopped). None saved a rip-up pass, and
+each changes the layout and its figures, so the flow keeps the kit's settings.
 
 ## pd_offset (benches/pd_offset.tcl)
 The phase detector's offset under mismatch, row pd_offset of the specification (worst

@@ -165,7 +165,9 @@ set_output_delay -min 0.0         -clock pclk $bus_out
 #   two capturing periods after the first edge that can take the request (one just after its
 #   arrival, even one that leaves the first flop metastable and resolving to 1). The data may
 #   take those two periods plus the request's own path, counted here as zero: 2 x T8 into
-#   CLK8, 2 x TP into PCLK.
+#   CLK8, 2 x TP into PCLK. The request's path (its flop's clock-to-output alone some 86 ps at
+#   slow) is longer than the skew, within each clock tree, between a handshake's flops that
+#   -ignore_clock_latency leaves out (21 ps at most: the logic's README, "Crossings").
 # - a synchroniser's input (a single bit into a two-flop synchroniser): one period of the
 #   synchroniser's clock, so that the bit lands at the first or second edge after it left;
 #   the handshakes' edge counts take that (the register block's header: ok_s[0] takes ok_q
@@ -177,8 +179,9 @@ set_output_delay -min 0.0         -clock pclk $bus_out
 #   and T8 after it.
 # The flops are found by their RTL names (yosys names frc8, fpe8, fpo8 and soft_q after the
 # ports they drive: force_en, force_pos_e, force_pos_o, soft_reset), flip-flops only (cells
-# with a clock pin); each list must hold the count written beside it. tadlo_crossings keeps each bound for flow/report.tcl, which reports
-# each one's worst slack and checks that no other path between the two clocks is timed.
+# with a clock pin); each list must hold the count written beside it. tadlo_crossings keeps
+# each bound for flow/report.tcl, which reports each one's worst slack and checks that no path
+# between the two clocks is timed otherwise.
 proc crossing_cells {what n patterns} {
     set cells {}
     foreach p $patterns {

@@ -179,13 +179,13 @@ set_output_delay -min 0.0         -clock pclk $bus_out
 #   and T8 after it.
 # The flops are found by their RTL names (yosys names frc8, fpe8, fpo8 and soft_q after the
 # ports they drive: force_en, force_pos_e, force_pos_o, soft_reset), flip-flops only (cells
-# with a clock pin); each list must hold the count written beside it. tadlo_crossings keeps
+# with a clock pin); every name must match, and each list hold the count written beside it. tadlo_crossings keeps
 # each bound for flow/report.tcl, which reports each one's worst slack and checks that no path
 # between the two clocks is timed otherwise.
 proc crossing_cells {what n patterns} {
     set cells {}
     foreach p $patterns {
-        foreach c [get_cells -quiet $p] {
+        foreach c [get_cells $p] {
             # Flip-flops only: the flow names the tie cell of a flop's unused set pin after it.
             if {[llength [get_pins -quiet [get_full_name $c]/CLK]]} { lappend cells $c }
         }
@@ -200,8 +200,8 @@ set tadlo_crossings {}
 # The configuration (PCLK -> CLK8, 19 bits): the applied copy frc_a, fpe_a, fpo_a, loaded with
 # ureq's rise, to frc8, fpe8, fpo8, enabled by ureq_s[1] and not uact: 2 x T8.
 set x_from [crossing_cells "configuration, launch" 19 {u_regs.frc_a* u_regs.fpe_a* u_regs.fpo_a*}]
-set x_to   [crossing_cells "configuration, capture" 19 {u_regs.frc8* u_regs.fpe8* u_regs.fpo8* \
-                u_regs.force_en* u_regs.force_pos_e* u_regs.force_pos_o*}]
+set x_to   [crossing_cells "configuration, capture" 19 \
+                {u_regs.force_en* u_regs.force_pos_e* u_regs.force_pos_o*}]
 set x_max  [expr {2.0 * $clk_period}]
 # The configuration's bound: two CLK8 periods, ureq's two flops (above).
 set_max_delay -ignore_clock_latency -from $x_from -to $x_to $x_max
@@ -259,7 +259,7 @@ lappend tadlo_crossings [list sync to_pclk $x_from $x_to $x_max]
 
 # SOFT_RESET (PCLK) into the controller's reset synchroniser rs (CLK8; the AND with the pin
 # rst_n on the way, the top's header): both flops' asynchronous resets, T8.
-set x_from [crossing_cells "soft reset, launch" 1 {u_regs.soft_q* u_regs.soft_reset*}]
+set x_from [crossing_cells "soft reset, launch" 1 {u_regs.soft_reset*}]
 set x_to   [crossing_cells "soft reset, the controller's reset synchroniser" 2 {u_ctrl.rs\[*}]
 set x_max  $clk_period
 # One CLK8 period to the reset synchroniser (above).

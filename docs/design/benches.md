@@ -485,15 +485,17 @@ build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasit
 | 37ea036 (by hand, `tclsh benches/flow.tcl -dir build/run/base_nc2`) | the configuration's rounds (the logic's README, "Crossings"); CLK8 and PCLK still asynchronous clock groups | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 29.4 min (load 7 to 8) |
 | b16773e | the same RTL; every crossing between CLK8 and PCLK bounded (the SDC's "Crossings") | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 31.9 min (load 7 to 10) |
 | b16773e, NUM_CORES = 4 | the same | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 20.5 min (load 4 to 8) |
+| 1e36763 (NUM_CORES = 4) | the same; the crossing lists' names trimmed to those the flow has | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 19.8 min (load 5 to 10) |
 
 The run of 37ea036 is the flow with the clock groups of before (the flow's make takes its
 copy of the SDC at synthesis), its final report made again with the crossings' bounds (`make
 ... run RUN_SCRIPT=flow/report.tcl` in its run folder); the runs of b16773e print
 crossing_max_delay_slack_ns = 3.1662 (the clears at slow; bound 3332 ps),
 crossing_sync_max_delay_slack_ns = 1.5228 (the requests into CLK8 at slow; bound 1666 ps) and
-crossing_bounded_paths = 74. The three runs' final netlists and layouts (6_final.v,
-6_final.def) are the same files, and the runs on 2 and 4 cores the same in every result file
-of the flow (6_final.odb included; 6_final.spef but for its date) and every printed figure.
+crossing_bounded_paths = 74, and so does that of 1e36763. The four runs' final netlists and
+layouts (6_final.v, 6_final.def) are the same files, and the runs on 2 and 4 cores the same
+in every result file of the flow (6_final.odb included; 6_final.spef but for its date) and
+every printed figure.
 
 Of the VCD's 0.380 mW (report_power at typical), 0.179 mW is the flip-flops' own (almost all
 their clock pins' internal power: a flop whose D holds draws 0.78 uW at 600 MHz), 0.125 mW the

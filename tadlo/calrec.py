@@ -232,16 +232,23 @@ def _solve(table, odd, par, period_ps):
                          odd_offset_ps=par["t_rep_ps"]["value"] + par["dm_ps"]["value"], whole=True)
 
 
-def calibrate_stair(a):
-    """The stair command (see the module's text). Returns the record."""
+def _analysed(a, printer):
+    """One staircase's analysis (printer: tadlo.loopcal's print_stair or print_lock_stair) on
+    the pieces a.waves: its figures written to a.figures and printed. Returns the record's
+    folder, the pieces' folders relative to it, and the filled StairRecord."""
     base = os.path.dirname(os.path.abspath(a.record))
     folders = _folders(a.waves, base)
     sr = loopcal.StairRecord()
     ws = [waves.read(x) for x in a.waves]
-    _, text = _captured(loopcal.print_stair, ws, a.period_ps, a.release_ns * 1e-9, a.vdd,
-                        a.max_spread_ps, rec=sr)
+    _, text = _captured(printer, ws, a.period_ps, a.release_ns * 1e-9, a.vdd, a.max_spread_ps, rec=sr)
     _write_figures(a.figures, text)
     sys.stdout.write(text)
+    return base, folders, sr
+
+
+def calibrate_stair(a):
+    """The stair command (see the module's text). Returns the record."""
+    base, folders, sr = _analysed(a, loopcal.print_stair)
     if len(sr.odd) < 2:
         raise RecordError("calibration: the staircase gave no odd line's table")
     figs = os.path.relpath(os.path.abspath(a.figures), base)
@@ -333,14 +340,7 @@ def calibrate_lock_stair(a):
         raise RecordError(f"{a.record}: a lock staircase follows bench loop's staircase in the same run")
     if "lock_staircase" in rec:
         raise RecordError(f"{a.record} already holds a lock staircase")
-    base = os.path.dirname(os.path.abspath(a.record))
-    folders = _folders(a.waves, base)
-    sr = loopcal.StairRecord()
-    ws = [waves.read(x) for x in a.waves]
-    _, text = _captured(loopcal.print_lock_stair, ws, a.period_ps, a.release_ns * 1e-9, a.vdd,
-                        a.max_spread_ps, rec=sr)
-    _write_figures(a.figures, text)
-    sys.stdout.write(text)
+    base, folders, sr = _analysed(a, loopcal.print_lock_stair)
     (e0, e1), (o0, o1) = a.window_e, a.window_o
     for name, want, got in (("even", range(e0, e1 + 1), sr.rows), ("odd", range(o0, o1 + 1), sr.odd)):
         for p in want:

@@ -108,3 +108,21 @@ duty by hand). Its Newton iterations fall to 67 to 77 %: at the clean-clone CI r
 own rates about 37 core-minutes less in bench loop and 9 in bench model over the three corners,
 and bench loop's longest staircase piece 3.5 to 4.7 minutes shorter (docs/design/stair_pieces.md,
 sections The staircase at 50 steps and Cost at 50 steps).
+
+## 7. Priorities, bench flow on four cores, and what the new entries cost (this attempt)
+Built with attempt 6, each lever's effect measured where it could be measured alone (no check
+changed, no row eased, no corner or rate dropped):
+
+| Lever | Measured | Source |
+|---|---|---|
+| Priorities: bench loop and bench flow at the normal priority, every other bench under `nice -n 5`, the quick tests (pytest, bench line's self-tests, the Icarus bench) under `nice -n 10` (signoff/tadlo.toml, "Priorities"; scripts/test.tcl) | no figure moves (every bench is bounded by counts); its effect on wall time is the clean-clone CI run's alone (README, Run time) | |
+| Bench flow on 4 cores (NUM_CORES 4, was 2) | 20.5 min of wall time against 31.9 on a loaded machine, CPU 3,178 s against 3,123; every result file the same (6_final.v, .def, .odb) | the benches page, "flow" |
+| Bench flow: the global router's layer adjustment 0.50, or the placement density 0.50 (not kept) | one detailed-route iteration fewer each, its last iteration longer: 769 s and 747 s of routing against 731 | the same page |
+| The model-moving fault (div4 divides by 8: tests/faults/README.md) as a `[[fault]]` entry | bench model on the patched copy at three corners in the faults check: 11.5 to 13 minutes of wall time and about 14 CPU-minutes each by hand, beside bench flow's patched copy | tests/faults/README.md |
+| The duty detector's latency and its finer threshold from its own nominal run | three more runs of the cell a calibration (about 20 s of one core) | docs/attempts/model_dynamics/, attempt 2 |
+
+Not taken into this run: bench rj at both rates, each at the corner's own lock positions (the
+random-jitter page's new method, on its own branch): by hand under `signoff sim` its CPU was
+32.3 / 33.0 / 36.7 minutes of one core at tt / ss / ff, against 8.2 to 9.5 for the bench of
+one rate at the cover, about 75 core-minutes more over the three corners, which this budget
+does not hold yet (README, Run time, gives the sum that it would be added to).

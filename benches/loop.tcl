@@ -95,15 +95,18 @@ set OFFSET_O [expr {-$OFFSET}]  ;# the odd line below its own: the odd loop must
 set SEQ_CYCLES 4         ;# controller cycles of one duty sequence of the controller: PRE, PRE, INT, CMP
 set MIN_WINDOW 12        ;# controller cycles: the odd loop's shortest dither cycle
 set WINDOW_CYCLES [expr {$SEQ_CYCLES * int(ceil(double($MIN_WINDOW) / $SEQ_CYCLES))}]  ;# whole sequences
-set LOCK_CYCLES 28       ;# controller cycles from the release to the window: from these
-                         ;# presets the closed runs locked at the 24th CLK8 edge after the release
-                         ;# at tt, ss and ff (by hand, signoff sim loop at each corner with
-                         ;# LOCK_CYCLES 38 on commit a4636b8, trap; the controller around
-                         ;# the model at the 25th: bench logic, force path), so one odd decision
-                         ;# (4 edges) of margin; a later lock fails 'locked' (the window would not
-                         ;# be locked). The 20th edge seen once in a closed run by hand came with
-                         ;# d_cosim's default 1 ns output delay, whose stale duty decisions set
-                         ;# lock_o early (docs/failures/loop-cosim-delay-stale-duty.md).
+set LOCK_CYCLES 36       ;# controller cycles from the release to the window: from these
+                         ;# presets the closed runs of the clean-clone CI run of 3c5f92d locked
+                         ;# at the 24th CLK8 edge after the release at tt and ss and at the 32nd
+                         ;# at ff, where its odd preset was one code lower than before (the
+                         ;# staircase at 50 steps: 145 / 211 against 145 / 212) and the even loop
+                         ;# reversed once more near its lock code (docs/failures/loop-lock-late-at-ff.md);
+                         ;# all three locked at the 24th with LOCK_CYCLES 38 on commit a4636b8.
+                         ;# So one odd decision (4 edges) of margin over the latest lock seen; a
+                         ;# later lock fails 'locked' (the window would not be locked). The 20th
+                         ;# edge seen once in a closed run by hand came with d_cosim's default 1 ns
+                         ;# output delay, whose stale duty decisions set lock_o early
+                         ;# (docs/failures/loop-cosim-delay-stale-duty.md).
 set POST_CYCLES 12       ;# controller cycles after the step: 96 input cycles for the 8-cycle average, 64 final and 64 held
 set PRE_CYCLES [expr {$LOCK_CYCLES + $WINDOW_CYCLES}]  ;# the model's case (run_model): its step where the closed run's is
 set RESET_CYCLES 2       ;# input cycles of power-on reset

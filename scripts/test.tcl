@@ -56,9 +56,8 @@ proc quick {title log args} {
     flush stdout
     if {$rc} { set status 1; puts "== $title: FAILED" }
 }
-# The quick tests run under `nice -n 10`, below signoff's benches (signoff/tadlo.toml,
-# "Priorities"): they are off CI's longest path, which is bench loop's chain, and take the
-# cores it leaves. Priority changes no result.
+# The quick tests run under `nice -n 10`, below signoff's benches: they are off CI's longest
+# path, which is bench loop's chain, and take the cores it leaves. Priority changes no result.
 quick "measurement code: pytest" [file join $logdir pytest.log] nice -n 10 python3 -m pytest -q tests
 quick "bench line: its measurement procedures' own tests" [file join $logdir line_selftest.log] nice -n 10 tclsh benches/line.tcl -selftest
 quick "logic: Icarus bench around a behavioural loop" [file join $logdir logic_tb.log] nice -n 10 vvp -n build/logic/tb.vvp

@@ -55,14 +55,18 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    path, so that both loops acquire (with both at +3 the odd difference started at its
    lock value and the odd loop never moved). The supplies ramp up from 0 in 100 ps with
    the power-on reset low. One run (closed/), in three parts:
-   - **lock**: LOCK_CYCLES = 28 controller cycles from the reset's release. From these
+   - **lock**: LOCK_CYCLES = 36 controller cycles from the reset's release. From these
      presets the closed runs locked at the 24th CLK8 edge after the release at tt, ss and ff
      (`signoff sim signoff/tadlo.toml loop --corner C` with LOCK_CYCLES 38, by hand, on
      commit a4636b8 with the trapezoidal rule; schematic), and the controller around
      the model at the 25th (bench logic, force path): the force path keeps an even move off
      the odd line before the even lock unless it goes the odd loop's way (the controller's
-     page, "The force path's lock times"), where it locked at the 32nd to 36th before; 28
-     leaves one odd decision (4 edges) of margin, and a later lock reads as locked = 0;
+     page, "The force path's lock times"), where it locked at the 32nd to 36th before. In the
+     clean-clone CI run of 3c5f92d (the staircase at 50 steps) the run at ff locked at the
+     32nd, its odd preset one code lower and its even loop reversing once more near its lock
+     code, and with LOCK_CYCLES then 28 read locked = 0 (failure note "Bench loop at ff
+     locked after its window began"). 36 leaves one odd decision (4 edges) of margin over
+     the latest lock seen, and a later lock reads as locked = 0;
    - **window**: WINDOW_CYCLES = 12 controller cycles, the odd loop's shortest dither
      cycle (a decision every 3 controller cycles, two votes a step, two steps a period)
      and a whole number of PRE/INT/CMP sequences (SEQ_CYCLES = 4: PRE, PRE, INT, CMP), so power is averaged

@@ -126,3 +126,18 @@ random-jitter page's new method, on its own branch): by hand under `signoff sim`
 32.3 / 33.0 / 36.7 minutes of one core at tt / ss / ff, against 8.2 to 9.5 for the bench of
 one rate at the cover, about 75 core-minutes more over the three corners, which this budget
 does not hold yet (README, Run time, gives the sum that it would be added to).
+
+**Result (the clean-clone CI run of 3c5f92d, README, Run time).** 5,628 s (94 minutes): spec
+check 4,122 s, faults check 1,494 s. Bench loop's calibration took 13.5 to 16 minutes of wall
+time (21 to 24 in the run of 44e6e9a), but its closed runs then ran beside the niced benches,
+2,554 to 3,161 s of analysis against 2,190 to 2,424, so bench loop took 56 to 69 minutes a
+corner against 59 to 66. The niced detector benches took longer (dd_offset 34 minutes at tt,
+pd_offset 29), bench flow started 47 minutes in, and the benches' CPU added up to 466
+core-minutes (bench flow's 55 on four cores counted for the first time; CPU time itself grows
+with the machine's load). The priorities moved time between the benches and did not shorten
+the run: they are taken out (commit after 3c5f92d). The faults check grew with the new entry
+(bench model on the divide-by-8 copy at ff, 19 minutes, the longest of it). The same run's
+bench loop at ff locked at the 32nd CLK8 edge, after its window's start at the 28th (failure
+note "Bench loop at ff locked after its window began"): LOCK_CYCLES is 36 since, 8 more
+controller cycles a closed run. What is left against 60 minutes is CPU: the closed runs (about
+40 core-minutes a corner), the detector benches (about 125 together) and bench flow twice.

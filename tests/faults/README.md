@@ -1,7 +1,8 @@
 # Planted faults
 
 Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, flow_clock_slowest_rate,
-coarse_stage12_input, ddet_steering_swapped and div4_divides_by_8) is a patch in this folder:
+coarse_stage12_input and ddet_steering_swapped) is a patch in this folder, and so is
+div4_divides_by_8, which is not an entry for now (below):
 a designer's slip, planted in a copy of the project (`patch -p1`), whose first lines say that
 it is a deliberate test bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
 row at every corner it has; the fault is caught when that row goes from pass to fail. A
@@ -18,7 +19,7 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
 | flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering gates take each other's CK input (CKB for CKD, CKD for CKB), which inverts its sense | spec:dd_offset (bench dd_offset): about 10 % against 2 % at tt, ss and ff, where the clean tree meets the row (by hand, below); it also moves spec:odd_lock (bench model), beyond its limit at tt and ff, within it at ss (an earlier cell) |
-| div4_divides_by_8.patch | div4 built as a Johnson counter of four flip-flops, E over 8: CLK8 at the input clock over 16 | spec:odd_lock (bench model): 528 / 528 / 592 at tt / ss / ff against 400, where the clean tree meets the row (by hand, below) |
+| div4_divides_by_8.patch | div4 built as a Johnson counter of four flip-flops, E over 8: CLK8 at the input clock over 16 | spec:odd_lock (bench model): 528 / 528 / 592 at tt / ss / ff against 400 by hand (below), and 544 / 528 / 592 in the faults check of the clean-clone CI run of 3c5f92d, where it was an entry; not an entry since, for CI's time: its three bench model runs made that check 25 minutes, the run at ff (19 minutes) its longest (signoff/pending, fault-circuit-model) |
 
 ## coarse_stage12_input: stage 12 fed from IN
 

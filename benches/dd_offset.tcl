@@ -393,6 +393,18 @@ set flip_sense [expr {$nominal_only ? $sense : 1}]
 set search_keys [expr {$inverted ? {nominal} : $keys}]
 set figfiles {}
 set width 0
+# The nominal cell's latency over the compares' latencies (ps, or '-' where HIGH kept what it
+# held): tadlo.ddoffset latency, its figures printed as TAGlatency_nominal_NAME; no change, an
+# error or an unparsed line fails the bench (WHERE names the frequency in the message).
+proc print_latency {tag where values} {
+    if {[catch {exec python3 -m tadlo.ddoffset latency {*}$values} out]} {
+        fail "${where}the nominal cell's latency: $out"
+    }
+    foreach line [split $out \n] {
+        if {![regexp {^latency_(\S+) = (\S+)$} $line -> nm v]} { fail "${where}unparsed latency line '$line'" }
+        puts "${tag}latency_nominal_$nm = $v"
+    }
+}
 set all_latency {}
 foreach f $freqs {
     set_freq {*}$f
@@ -430,13 +442,7 @@ foreach f $freqs {
             puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: HIGH $h -> $dec, $lat ps after CMP's rise"
         }
     }
-    if {[catch {exec python3 -m tadlo.ddoffset latency {*}[lmap l $latency($FTAG) {lindex $l 3}]} out]} {
-        fail "$FTAG: the nominal cell's latency: $out"
-    }
-    foreach line [split $out \n] {
-        if {![regexp {^latency_(\S+) = (\S+)$} $line -> nm v]} { fail "$FTAG: unparsed latency line '$line'" }
-        puts "${FTAG}_latency_nominal_$nm = $v"
-    }
+    print_latency ${FTAG}_ "$FTAG: " [lmap l $latency($FTAG) {lindex $l 3}]
     lappend all_latency {*}[lmap l $latency($FTAG) {lindex $l 3}]
 
     # ---- an inverted cell: where the designed-sense search ended is the figure ----
@@ -510,10 +516,6 @@ foreach f $freqs {
 if {[catch {exec python3 -m tadlo.ddoffset combine-freqs {*}$figfiles} out]} { fail $out }
 puts $out
 # The nominal cell's latency over every frequency's compares (the calibration runs one).
-if {[catch {exec python3 -m tadlo.ddoffset latency {*}$all_latency} out]} { fail "the nominal cell's latency: $out" }
-foreach line [split $out \n] {
-    if {![regexp {^latency_(\S+) = (\S+)$} $line -> nm v]} { fail "unparsed latency line '$line'" }
-    puts "latency_nominal_$nm = $v"
-}
+print_latency "" "" $all_latency
 puts "transistors = $ndev"
 puts "runs = $ntrial"

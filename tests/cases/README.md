@@ -19,3 +19,4 @@ written before that change, from the output, and carry no skews.
 | flow_5_2_route.json | The keys that tadlo.flowreport reads from a flow run's 5_2_route.json (DRC errors by iteration, antenna violations). Added with commit 1e78afe; the run it comes from is not recorded, and none of its figures ties it to the other two. | tests/test_flowreport.py |
 | loop_run/ | Synthetic, made by tests/cases/make_loop_run.py (no simulation): a small closed run of bench loop in the layout signoff writes (loop_run/spec/loop/tt/closed: waves.txt, codes.txt in ngspice's wrdata format, window.txt as benches/loop.tcl writes it), with the known answers its generator states. Not waveforms of a real run. | tests/test_loop_plot.py (which also checks that the generator still writes these files) |
 | make_loop_run.py | Typed in: the generator of loop_run/. | tests/test_loop_plot.py |
+| netlist_stages.spice | Typed in: a hierarchical netlist in the form xschem writes for a cell that draws a repeated stage as a symbol of its own (a stage nested in another, one device of the cell's own); its known answer (7 devices, their names and nodes) is in its header. | tests/test_netlist_flatten.py |

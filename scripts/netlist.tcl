@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # netlist.tcl -- netlist the xschem leaf cells into build/netlist/CELL.spice.
 #
-#   tclsh scripts/netlist.tcl            every cells/*.sch
+#   tclsh scripts/netlist.tcl            every cell: each cells/*.sch without a .sym beside it
 #   tclsh scripts/netlist.tcl rcv div2   the named cells
 #   tclsh scripts/netlist.tcl -dry-run 1 ?CELL ...?   the xschem command for each, none run
 #
@@ -20,7 +20,9 @@
 # MXF1_MN, so each instance draws its own mismatch), its inner nets INSTANCE + '_' + NET, its
 # ports the X line's nets; nested stages likewise. The stage definitions are then left out.
 # An X line whose subcircuit the file does not define, a subcircuit with parameters, a port
-# count that differs, or a definition without .ends fails the script.
+# count that differs, or a definition without .ends fails the script. A schematic with a .sym
+# beside it (cells/coarse_stage.sch and .sym) is such a part, not a cell: it is netlisted
+# inside the cells that use it, and never on its own.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -165,7 +167,10 @@ if {[lindex $cells 0] eq "-flatten"} {
 }
 if {[lindex $cells 0] eq "-dry-run"} { set DRY [lindex $cells 1]; set cells [lrange $cells 2 end] }
 if {[llength $cells] == 0} {
-    foreach f [lsort [glob -nocomplain cells/*.sch]] { lappend cells [file rootname [file tail $f]] }
+    foreach f [lsort [glob -nocomplain cells/*.sch]] {
+        if {[file exists [file rootname $f].sym]} continue
+        lappend cells [file rootname [file tail $f]]
+    }
 }
 if {[llength $cells] == 0} { puts stderr "netlist: no cells/*.sch"; exit 1 }
 

@@ -1,6 +1,6 @@
-* coarse (behavioural): 24 taps, 25 ps a stage; TA = OR of even (tap AND Ck), TB of odd.
-.subckt coarse IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 TA TB VDD VSS
-Aa [IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23] [t0 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 dc16 dc17 dc18 dc19 dc20 dc21 dc22 dc23] bv_adc
+* coarse (behavioural): 28 taps, 25 ps a stage; TA = OR of even (tap AND Ck), TB of odd.
+.subckt coarse IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27 TA TB VDD VSS
+Aa [IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27] [t0 dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dc10 dc11 dc12 dc13 dc14 dc15 dc16 dc17 dc18 dc19 dc20 dc21 dc22 dc23 dc24 dc25 dc26 dc27] bv_adc
 .model stage d_buffer(rise_delay=25p fall_delay=25p input_load=1e-16)
 .model sel d_and(rise_delay=1p fall_delay=1p input_load=1e-16)
 .model orr d_or(rise_delay=4p fall_delay=4p input_load=1e-16)
@@ -27,6 +27,10 @@ As20 t19 t20 stage
 As21 t20 t21 stage
 As22 t21 t22 stage
 As23 t22 t23 stage
+As24 t23 t24 stage
+As25 t24 t25 stage
+As26 t25 t26 stage
+As27 t26 t27 stage
 Ag0 [t0 dc0] g0 sel
 Ag1 [t1 dc1] g1 sel
 Ag2 [t2 dc2] g2 sel
@@ -51,7 +55,11 @@ Ag20 [t20 dc20] g20 sel
 Ag21 [t21 dc21] g21 sel
 Ag22 [t22 dc22] g22 sel
 Ag23 [t23 dc23] g23 sel
-Aoa [g0 g2 g4 g6 g8 g10 g12 g14 g16 g18 g20 g22 ] dta orr
-Aob [g1 g3 g5 g7 g9 g11 g13 g15 g17 g19 g21 g23 ] dtb orr
+Ag24 [t24 dc24] g24 sel
+Ag25 [t25 dc25] g25 sel
+Ag26 [t26 dc26] g26 sel
+Ag27 [t27 dc27] g27 sel
+Aoa [g0 g2 g4 g6 g8 g10 g12 g14 g16 g18 g20 g22 g24 g26 ] dta orr
+Aob [g1 g3 g5 g7 g9 g11 g13 g15 g17 g19 g21 g23 g25 g27 ] dtb orr
 Ao [dta dtb] [TA TB] bv_dac
 .ends coarse

@@ -18,7 +18,7 @@
 # count (the k-th edge of the line's output is the k-th of its input); the first edges'
 # delays must agree with the second ones', which catches a pairing slip. The delay is
 # measured at vdd/2 (ngspice meas, in the control block). span_ps is the delay at the top
-# position (368) less that at the bottom (0), the smaller of the rising and falling spans.
+# position (circuit::top, 432) less that at the bottom (0), the smaller of the rising and falling spans.
 # With -positions the script also prints delay_ps_P (the mean of rising and falling) and
 # writes delays.csv for the delay-per-code plot.
 #
@@ -136,7 +136,8 @@ proc line_selftest {} {
 if {[lindex $argv 0] eq "-selftest"} { exit [expr {[line_selftest] ? 1 : 0}] }
 
 source [file join $here lib pathdeck.tcl]
-set run [circuit::context line $argv [dict create -positions {0 368} -jobs 0 -skew 1 -lock "" \
+set TOP [circuit::top]
+set run [circuit::context line $argv [dict create -positions [list 0 $TOP] -jobs 0 -skew 1 -lock "" \
     -seeds "" -alt-edges 4 -reuse 0 -slope-ps "" -dry-run 0]]
 set opts [dict get $run opts]
 set ctx [dict get $run ctx]
@@ -168,7 +169,7 @@ proc run_new {dirs jobs} {
     foreach d $todo { if {$d ni $failed} { file copy -force $d/deck.sp $d/deck.sp.done } }
     return $failed
 }
-set positions [lsort -integer -unique [concat {0 368} [split [dict get $opts -positions] ", "]]]
+set positions [lsort -integer -unique [concat [list 0 $TOP] [split [dict get $opts -positions] ", "]]]
 # By hand, -slope-ps S (with -lock) runs only the bottom position for the span part and takes
 # the delay per position as S: at ss the top position's delay (over 1 ns) is beyond what the
 # span run measures, and the skew part needs only the delay estimates.
@@ -270,7 +271,7 @@ set csv "position,rise_ps,fall_ps\n"
 foreach P $positions { append csv [format "%d,%.4f,%.4f\n" $P $del(r,$P) $del(f,$P)] }
 circuit::write [file join $dir delays.csv] $csv
 if {$SPAN} {
-    set s [line_span $chk(0) $chk(368)]
+    set s [line_span $chk(0) $chk($TOP)]
     puts [format "span_rise_ps = %.3f" [dict get $s rise]]
     puts [format "span_fall_ps = %.3f" [dict get $s fall]]
     puts [format "span_ps = %.3f" [dict get $s span]]
@@ -282,7 +283,7 @@ if {!$SKEW} { exit 0 }
 # delay estimate (which sets how long a run lasts and which of a line's output edges are the
 # start's settling).
 if {$SPAN} {
-    set slope [expr {([dict get $s rise] + [dict get $s fall]) / 2.0 / 368.0}]
+    set slope [expr {([dict get $s rise] + [dict get $s fall]) / 2.0 / double($TOP)}]
 } else {
     set slope [dict get $opts -slope-ps]
     puts "skew_slope_ps = $slope (given)"

@@ -120,7 +120,7 @@ set PRE_CYCLES [expr {$LOCK_CYCLES + $WINDOW_CYCLES}]  ;# the model's case (run_
 set RESET_CYCLES 2       ;# input cycles of power-on reset
 set RAMP 100e-12         ;# s: the supplies' ramp from 0 at power-up (-ramp-ns by hand)
 set CAL_CYCLES 16        ;# input cycles of each calibration run: the first edge after reset and three steady FB edges at the slow corner's longest code
-set CAL_POSITIONS {0 184 368}  ;# first calibration round; the second brackets the estimates
+set CAL_POSITIONS [list 0 [expr {[circuit::top] / 2}] [circuit::top]]  ;# first calibration round; the second brackets the estimates
 set STEPS 50             ;# time steps an input cycle, the closed loop and the calibration's per-position runs
 set STAIR_STEPS $STEPS    ;# time steps an input cycle in the calibration's staircase: the closed run's.
                          ;# With the stepper's codes landing at the lines' own output rises, an edge
@@ -267,8 +267,8 @@ if {$bench eq "model"} {
 
 # ---- 2. the closed loop: one run from the preset, the record's lock positions --------------
 lassign [record_get lock] PE PO
-set PE0 [expr {max(0, min($PE + $OFFSET_E, 368))}]
-set PO0 [expr {max(0, min($PO + $OFFSET_O, 368))}]
+set PE0 [expr {max(0, min($PE + $OFFSET_E, [circuit::top]))}]
+set PO0 [expr {max(0, min($PO + $OFFSET_O, [circuit::top]))}]
 puts "loop: lock positions even $PE odd $PO; preset even $PE0 odd $PO0"
 
 set t_rel [expr {($RESET_CYCLES + 0.5) * $T}]

@@ -91,7 +91,7 @@ set pos [dict get $opts -positions]
 if {$pos ne ""} {
     set pos [split $pos ,]
     if {[llength $pos] != 2} { puts stderr "powerblocks.tcl: -positions takes PE,PO"; exit 2 }
-    foreach p $pos { if {![string is integer -strict $p] || $p < 0 || $p > 368} { puts stderr "powerblocks.tcl: position $p outside 0..368"; exit 2 } }
+    foreach p $pos { if {![string is integer -strict $p] || $p < 0 || $p > [circuit::top]} { puts stderr "powerblocks.tcl: position $p outside 0..[circuit::top]"; exit 2 } }
 }
 set slope [dict get $opts -slope-ps]
 if {$slope eq ""} {

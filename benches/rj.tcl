@@ -111,7 +111,7 @@ if {$pos ne ""} {
     if {$mode eq "signoff"} { puts stderr "rj.tcl: -positions is for runs by hand"; exit 2 }
     set pos [split $pos ,]
     if {[llength $pos] != 2} { puts stderr "rj.tcl: -positions takes PE,PO"; exit 2 }
-    foreach p $pos { if {![string is integer -strict $p] || $p < 0 || $p > 368} { puts stderr "rj.tcl: position $p outside 0..368"; exit 2 } }
+    foreach p $pos { if {![string is integer -strict $p] || $p < 0 || $p > [circuit::top]} { puts stderr "rj.tcl: position $p outside 0..[circuit::top]"; exit 2 } }
 }
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 proc num {x} { format %.6e $x }

@@ -21,7 +21,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from tadlo import measure, waves  # noqa: E402
 
-NC, NF = 24, 16
+NC, NF = 28, 16
 
 
 def positions(codes, side, vdd):

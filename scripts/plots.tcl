@@ -22,9 +22,10 @@ if {[catch {exec git rev-parse --short HEAD} commit]} { puts stderr "plots: no g
 if {[catch {exec git status --porcelain --untracked-files=no} dirty] || $dirty ne ""} { append commit " with uncommitted changes" }
 file mkdir build/plots
 set pos {}
-for {set p 0} {$p <= 352} {incr p 32} { lappend pos $p }
+# every second coarse tap, fine points inside one segment, and the top position (432)
+for {set p 0} {$p <= 416} {incr p 32} { lappend pos $p }
 for {set p 130} {$p < 144} {incr p 4} { lappend pos $p }
-lappend pos 368
+lappend pos 432
 if {[dict get $opts -dry-run]} {
     set dir [expr {[dict get $opts -dir] ne "" ? [dict get $opts -dir] : "build/run/plot_line_tt_dry"}]
     if {[catch {exec tclsh benches/line.tcl -corner tt -dir $dir -positions [join $pos ,] -skew 0 -dry-run 1 >@ stdout 2>@ stderr}]} {

@@ -311,7 +311,7 @@ def out_offsets_ps(ch, skip=2):
 # Lock positions from a run at guessed positions
 
 
-def lock_positions(w, vdd, period, t_from, guess_e, guess_o, slope_ps, top=368):
+def lock_positions(w, vdd, period, t_from, guess_e, guess_o, slope_ps, top=_m.TOP):
     """The lock positions (P_E, P_O) from a run of the top at fixed codes (guess_e, guess_o).
 
     slope_ps: the line's delay per position (ps), from bench line's runs at the bottom and the

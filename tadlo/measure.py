@@ -276,12 +276,12 @@ def flag_low(t, v, vdd, t0, t1):
 # ---------------------------------------------------------------------------------------------
 # Line codes and the loop's trajectory
 
-NC, NF = 24, 16
-TOP = NF * (NC - 1)
+NC, NF = 28, 16
+TOP = NF * (NC - 1)      # 432, the line's top position
 
 
 def line_code(p):
-    """The codes of controller position ``p`` (0 .. 368) as (C, F): NC and NF bits (0/1), as
+    """The codes of controller position ``p`` (0 .. TOP) as (C, F): NC and NF bits (0/1), as
     "Architecture and the contracts between blocks", section Line codes, defines them (two
     adjacent coarse taps, a thermometer of n fine bits; the zig-zag reverses n on odd segments)."""
     p = int(p)

@@ -295,25 +295,31 @@ def flatten(subs, instances):
 # ---------------------------------------------------------------- the clock path's chains
 
 
+NC, NF = 28, 16                 # the line's coarse taps and fine steps
+TOP = NF * (NC - 1)             # its top position, 432
+
+
 def line_taps(P):
     """The mixer's two taps and weights at controller position P (the Line codes of the
     architecture page): dict ta (even tap, on TA), tb (odd tap, on TB), w_ta, w_tb."""
-    if not (0 <= P <= 368):
-        raise RjError(f"position {P} outside 0..368")
-    if P == 368:
-        s, f = 22, 16
+    if not (0 <= P <= TOP):
+        raise RjError(f"position {P} outside 0..{TOP}")
+    if P == TOP:
+        s, f = NC - 2, NF
     else:
-        s, f = P // 16, P % 16
+        s, f = P // NF, P % NF
     if s % 2 == 0:
         ta, tb, n = s, s + 1, f
     else:
-        ta, tb, n = s + 1, s, 16 - f
-    return dict(ta=ta, tb=tb, w_ta=1 - n / 16, w_tb=n / 16)
+        ta, tb, n = s + 1, s, NF - f
+    return dict(ta=ta, tb=tb, w_ta=1 - n / NF, w_tb=n / NF)
 
 
 def _sel_nodes(prefix, k):
+    """Tap k's selection path in the coarse section: its NAND2's output A(k), its group's
+    NAND4 (four same-parity taps, k // 8), its NOR2 (two groups, k // 16) and TA or TB."""
     side = "e" if k % 2 == 0 else "o"
-    return [f"{prefix}.xc.a{k}", f"{prefix}.xc.b{side}{k // 6}", f"{prefix}.xc.d{side}{k // 12}",
+    return [f"{prefix}.xc.a{k}", f"{prefix}.xc.b{side}{k // 8}", f"{prefix}.xc.d{side}{k // 16}",
             f"{prefix}.t{'a' if k % 2 == 0 else 'b'}"]
 
 

@@ -129,7 +129,7 @@ def test_wireload(repo_dir):
 
 def test_lineskew(tmp_path):
     out = ok("tclsh", "benches/line.tcl", "-corner", "tt", "-dry-run", "1", "-dir", str(tmp_path))
-    decks(tmp_path, ["p0", "p368", "skew_first"])
+    decks(tmp_path, ["p0", "p432", "skew_first"])
     assert "one run a seed" in out
 
 
@@ -163,7 +163,7 @@ def test_make_test():
 
 def test_plots(tmp_path):
     out = ok("tclsh", "scripts/plots.tcl", "-dry-run", "1", "-dir", str(tmp_path))
-    decks(tmp_path, ["p0", "p32", "p130", "p368"])
+    decks(tmp_path, ["p0", "p32", "p130", "p432"])
     assert "scripts/plot_delay.py" in out
 
 

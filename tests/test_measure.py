@@ -356,8 +356,12 @@ def test_line_code_round_trip_and_zigzag():
     # segment 1 is odd: its fine count runs down (the zig-zag), P = 17 has 15 fine bits set
     c17, f17 = m.line_code(17)
     assert c17[1] == c17[2] == 1 and sum(c17) == 2 and sum(f17) == 15
+    assert m.TOP == 432 and len(c17) == 28
+    # the top: taps 26 and 27, every fine bit set (all on TB's tap 27)
+    ct, ft = m.line_code(432)
+    assert ct[26] == ct[27] == 1 and sum(ct) == 2 and sum(ft) == 16
     with pytest.raises(m.MeasureError):
-        m.line_code(369)
+        m.line_code(433)
     bad_c, bad_f = m.line_code(40)
     bad_c = list(bad_c)
     bad_c[10] = 1                       # a third tap

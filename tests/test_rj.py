@@ -166,10 +166,38 @@ def test_line_taps_known_positions():
     assert (t["ta"], t["tb"], t["w_tb"]) == (4, 5, 14 / 16)
     t = rj.line_taps(213)         # segment 13 (odd), fine 5: TA tap 14, TB tap 13, n = 11
     assert (t["ta"], t["tb"], t["w_tb"]) == (14, 13, 11 / 16)
-    t = rj.line_taps(368)
-    assert (t["ta"], t["tb"], t["w_tb"]) == (22, 23, 1.0)
+    t = rj.line_taps(432)         # the top: segment 26 at n = 16, all on TB's tap 27
+    assert (t["ta"], t["tb"], t["w_tb"]) == (26, 27, 1.0)
+    t = rj.line_taps(431)         # segment 26 (even), fine 15
+    assert (t["ta"], t["tb"], t["w_tb"]) == (26, 27, 15 / 16)
     with pytest.raises(rj.RjError):
-        rj.line_taps(369)
+        rj.line_taps(433)
+    with pytest.raises(rj.RjError):
+        rj.line_taps(-1)
+
+
+def test_selection_nodes_are_the_cells():
+    # tap k's NAND2 output, its NAND4 (four same-parity taps, k // 8), its NOR2 (k // 16)
+    assert rj._sel_nodes("xle", 26) == ["xle.xc.a26", "xle.xc.be3", "xle.xc.de1", "xle.ta"]
+    assert rj._sel_nodes("xlo", 27) == ["xlo.xc.a27", "xlo.xc.bo3", "xlo.xc.do1", "xlo.tb"]
+    assert rj._sel_nodes("xle", 8) == ["xle.xc.a8", "xle.xc.be1", "xle.xc.de0", "xle.ta"]
+    assert rj._sel_nodes("xlo", 17) == ["xlo.xc.a17", "xlo.xc.bo2", "xlo.xc.do1", "xlo.tb"]
+    # each is a net of the cell as cells/coarse_draw.py draws it: A(k) on its NAND4, whose
+    # output drives its NOR2
+    import pathlib
+    import sys
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "cells"))
+    import coarse_draw
+    nets = {}
+    for name, v in coarse_draw.expected().items():
+        if name.startswith("MXB") and "_MP" in name:
+            nets.setdefault(v[1], set()).add(v[0])
+        if name.startswith("MXD") and "_MN" in name and len(name.split("_MN")[1]) == 1:
+            nets.setdefault(v[1], set()).add(v[0])
+    for k in range(coarse_draw.NC):
+        a, b, d, _ = rj._sel_nodes("x", k)
+        assert nets[a.split(".")[-1].upper()] == {b.split(".")[-1].upper()}, k
+        assert nets[b.split(".")[-1].upper()] == {d.split(".")[-1].upper()}, k
 
 
 def test_line_chain_main_tap_and_regions():
@@ -183,7 +211,7 @@ def test_line_chain_main_tap_and_regions():
     assert li["side_out"] == "xle.ta" and li["offchain"] == []
     li = rj.line_chain("xlo", "do", 57)      # TA tap 4 weight 9/16 (main, later), TB tap 3
     names = [n for n, _, _ in li["chain"]]
-    assert "xlo.xc.a4" in names and "xlo.xc.be0" in names and "xlo.ta" in names
+    assert "xlo.xc.a4" in names and "xlo.xc.be0" in names and "xlo.xc.de0" in names and "xlo.ta" in names
     assert li["w_main"] == pytest.approx(9 / 16)
     li = rj.line_chain("xlo", "do", 213)     # main TB tap 13 (11/16) is the earlier: tap 14 off-chain
     assert li["offchain"] == [14] and li["k_main"] == 13

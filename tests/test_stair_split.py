@@ -6,6 +6,7 @@ lock staircase's windows in parts; a pair out of order, a ramp that would hold a
 piece list that misses a pair fails."""
 
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -13,6 +14,11 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CALIB = ROOT / "benches" / "lib" / "calib.tcl"
+CIRCUIT = ROOT / "benches" / "lib" / "circuit.tcl"
+# The line's size and its top position as benches/lib/circuit.tcl gives them (its text: sourcing
+# it would set up a bench).
+NC = int(re.search(r"variable NC (\d+)", CIRCUIT.read_text()).group(1))
+TOP = 16 * (NC - 1)
 
 
 def tcl(script, check=True):
@@ -20,7 +26,7 @@ def tcl(script, check=True):
         pytest.fail("tclsh is not installed")
     # calib.tcl is a library: sourcing it defines its procedures and settings and runs nothing
     # (no global of the bench set, nothing printed, no file written).
-    pre = "source {%s}\n" % CALIB
+    pre = "source {%s}\nnamespace eval circuit {}\nproc circuit::top {} { return %d }\n" % (CALIB, TOP)
     # A script on stdin runs to its end after an error; caught, it exits 1.
     body = pre + "if {[catch {\n%s\n} msg]} { puts stderr $msg; exit 1 }\n" % script
     out = subprocess.run(["tclsh"], input=body, capture_output=True, text=True, timeout=60)
@@ -63,22 +69,30 @@ def pieces():
 def test_pairs_known_answer():
     got = pairs()
     assert got[0] == (0, 48) and got[1] == (16, 64) and got[6] == (48, 192) and got[7] == (80, 224)
-    assert got[-2:] == [(272, 368), (304, 368)] and len(got) == 15
+    assert got[-3:] == [(304, 416), (336, 432), (368, 432)] and len(got) == 17
+
+
+def test_the_pairs_hold_every_coarse_tap_and_stay_apart():
+    got = pairs()
+    assert TOP == 432
+    taps = {p for pr in got for p in pr if p % 16 == 0}
+    assert taps == set(range(0, TOP + 1, 16))
+    assert all(48 <= o - e <= 144 for e, o in got), got
 
 
 def test_the_bench_pieces_known_answer():
-    assert pieces() == [[0, 20, 24, 28, 32, 48, 80], [16, 112, 144, 176, 208], [240, 272, 304]]
+    assert pieces() == [[0, 20, 24, 28, 32, 48, 80], [16, 112, 144, 176, 208, 240], [272, 304, 336, 368]]
     le, lo = lists("0 20 24 28 32 48 80")
     assert le == [0, 0, 0, 20, 20, 24, 24, 28, 28, 32, 32, 48, 48, 80, 80]
     assert lo == [48, 48, 48, 80, 80, 96, 96, 128, 128, 160, 160, 192, 192, 224, 224]
-    le, lo = lists("16 112 144 176 208")
-    assert le == [0, 16, 16, 32, 48, 64, 80, 96, 112, 112, 144, 144, 176, 176, 208, 208]
-    assert lo == [48, 64, 64, 96, 128, 160, 192, 224, 256, 256, 288, 288, 320, 320, 336, 336]
-    le, lo = lists("240 272 304")
-    assert le[:2] == [0, 24] and le[-6:] == [240, 240, 272, 272, 304, 304] and len(le) == 16
-    assert lo[0] == 48 and lo[-6:] == [352, 352, 368, 368, 368, 368] and len(lo) == 16
-    # the longest piece: 16 entries, against the one run's 31
-    assert max(len(lists(" ".join(map(str, p)))[0]) for p in pieces()) == 16
+    le, lo = lists("16 112 144 176 208 240")
+    assert le == [0, 16, 16, 32, 48, 64, 80, 96, 112, 112, 144, 144, 176, 176, 208, 208, 240, 240]
+    assert lo == [48, 64, 64, 96, 128, 160, 192, 224, 256, 256, 288, 288, 320, 320, 352, 352, 384, 384]
+    le, lo = lists("272 304 336 368")
+    assert le[:2] == [0, 25] and le[-8:] == [272, 272, 304, 304, 336, 336, 368, 368] and len(le) == 19
+    assert lo[0] == 48 and lo[-8:] == [400, 400, 416, 416, 432, 432, 432, 432] and len(lo) == 19
+    # the longest piece: 19 entries, against the one run's 35
+    assert max(len(lists(" ".join(map(str, p)))[0]) for p in pieces()) == 19
 
 
 def test_every_pair_in_one_piece_held_beside_its_partner():
@@ -96,7 +110,7 @@ def test_every_pair_in_one_piece_held_beside_its_partner():
         mine = [pr for pr in want if pr[0] in p]
         for k in range(1, len(le)):
             he, ho = le[k] == le[k - 1], lo[k] == lo[k - 1]
-            assert he == ho or (ho and lo[k] == 368), (k, le, lo)
+            assert he == ho or (ho and lo[k] == TOP), (k, le, lo)
             if he or ho:
                 assert (le[k], lo[k]) in mine, (k, le, lo)
         for pr in mine:
@@ -108,11 +122,13 @@ def test_every_pair_in_one_piece_held_beside_its_partner():
 
 def test_the_whole_staircase_is_the_piece_of_every_pair():
     # the one-run staircase of before the pieces: each position after the first entry twice,
-    # the odd list held at 368 to the even list's length, 31 entries
+    # the odd list held at 432 to the even list's length, 35 entries
     le, lo = lists(" ".join(str(e) for e, _ in pairs()))
-    assert le == [0] + [p for p in (0, 16, 20, 24, 28, 32, 48, 80, 112, 144, 176, 208, 240, 272, 304) for _ in (0, 1)]
-    assert lo == [48] + [p for p in (48, 64, 80, 96, 128, 160, 192, 224, 256, 288, 320, 336, 352, 368, 368) for _ in (0, 1)]
-    assert len(le) == 31
+    assert le == [0] + [p for p in (0, 16, 20, 24, 28, 32, 48, 80, 112, 144, 176, 208, 240, 272, 304, 336, 368)
+                        for _ in (0, 1)]
+    assert lo == [48] + [p for p in (48, 64, 80, 96, 128, 160, 192, 224, 256, 288, 320, 352, 384, 400, 416, 432, 432)
+                         for _ in (0, 1)]
+    assert len(le) == 35
 
 
 def test_ramp_rises_on_both_lines():
@@ -162,8 +178,8 @@ def test_entry_count_is_piece_lists():
 
 def test_no_split_into_three_has_a_shorter_longest_piece():
     # every assignment of the staircase's pairs to three pieces (each pair beside its partner,
-    # in the staircase's order within a piece): none has its longest piece under 16 entries,
-    # and the bench's pieces reach 16 with both lines' 48 and 80 in one piece
+    # in the staircase's order within a piece): none has its longest piece under 19 entries,
+    # and the bench's pieces reach 19 with both lines' 48 and 80 in one piece
     want = pairs()
     best = [None]
 
@@ -184,10 +200,10 @@ def test_no_split_into_three_has_a_shorter_longest_piece():
                 return True
         return False
 
-    assert not rec(0, [[], [], []], 15)
-    assert rec(0, [[], [], []], 16) and best[0] == 16
+    assert not rec(0, [[], [], []], 18)
+    assert rec(0, [[], [], []], 19) and best[0] == 19
     bench = [[pr for pr in want if pr[0] in p] for p in pieces()]
-    assert max(entries(g) for g in bench) == 16
+    assert max(entries(g) for g in bench) == 19
     dm = {(0, 48), (20, 80), (48, 192), (80, 224)}       # odd 48, odd 80, even 48, even 80
     assert any(dm <= set(g) for g in bench)
 
@@ -211,11 +227,11 @@ def test_lock_pieces_known_answer_tt():
     assert got[2] == ([0, 32, 64, 81, 81, 82, 82, 83, 83, 84, 84], [48, 80, 112, 139, 139, 140, 140, 141, 141, 142, 142])
 
 
-@pytest.mark.parametrize("pe, po", [(80, 141), (11, 57), (143, 216), (3, 20), (366, 368), (105, 151)])
+@pytest.mark.parametrize("pe, po", [(80, 141), (11, 57), (143, 216), (3, 20), (366, 368), (430, 432), (105, 151)])
 def test_lock_pieces_cover_the_windows(pe, po):
     got = lock_pieces(pe, po)
-    we = list(range(max(0, pe - 7), min(368, pe + 4) + 1))
-    wo = list(range(max(0, po - 10), min(368, po + 1) + 1))
+    we = list(range(max(0, pe - 7), min(TOP, pe + 4) + 1))
+    wo = list(range(max(0, po - 10), min(TOP, po + 1) + 1))
     # every piece starts at the same first edge, the line's own or its window's start below it
     assert {le[0] for le, _ in got} == {min(0, we[0])} and {lo[0] for _, lo in got} == {min(48, wo[0])}
     held_e, held_o = [], []

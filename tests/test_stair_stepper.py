@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from tadlo import loopcal
+from tadlo import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CALIB = ROOT / "benches" / "lib" / "calib.tcl"
@@ -23,10 +23,10 @@ TB = """
 `timescale 1ps/1ps
 module tb;
     logic [5:0] din = 6'b0;
-    wire [18:0] hi; wire [31:0] mid, lo;
+    wire [26:0] hi; wire [31:0] mid, lo;
     stair dut(.din(din), .dout_hi(hi), .dout_mid(mid), .dout_lo(lo));
-    wire [82:0] q = ~{hi, mid, lo};
-    always @(q[82:3]) $display("%0t %b %b", $time, q[82:43], q[42:3]);
+    wire [90:0] q = ~{hi, mid, lo};
+    always @(q[90:3]) $display("%0t %b %b", $time, q[90:47], q[46:3]);
     task automatic pulse(input int b); begin din[b] = 1'b1; #50 din[b] = 1'b0; end endtask
     initial begin
         #10 din[4] = 1'b1;
@@ -51,7 +51,7 @@ def stepper(le, lo):
     if shutil.which("tclsh") is None or shutil.which("iverilog") is None:
         pytest.fail("tclsh or iverilog is not installed")
     script = """
-namespace eval circuit { variable NC 24; variable NF 16 }
+namespace eval circuit { variable NC 28; variable NF 16 }
 foreach {f name} {%s circuit::codes %s stair_sv} {
     set txt [read [open $f]]
     set i [string first "proc $name " $txt]
@@ -78,7 +78,10 @@ def run(tmp_path):
     assert c.returncode == 0, c.stderr
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr
-    codes = {"".join(loopcal.code_bits(p)): p for p in range(369)}
+    codes = {}
+    for p in range(measure.TOP + 1):
+        c, f = measure.line_code(p)
+        codes["".join(map(str, c[::-1] + f[::-1]))] = p
     events = []
     for line in r.stdout.splitlines():
         parts = line.split()

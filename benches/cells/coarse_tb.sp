@@ -7,25 +7,25 @@
 * static codes (C0 = C1 = 1); RSTB is released at 20 ps, before CK's first edge. CK's
 * edges are placed tdiv earlier than the source's edges of the earlier bench (tdiv about
 * div2's delay at the corner), so that IN's edges fall where they did.
-* Each code input C0..C23 is driven by a kit inverter INVx1_ASAP7_75t_L (run with -kit).
+* Each code input C0..C27 is driven by a kit inverter INVx1_ASAP7_75t_L (run with -kit).
 * Load: TA and TB drive the real phase mixer (cell pmix, netlisted from cells/pmix.sch),
 * whose 16 units put 16 NMOS and 16 PMOS nfin=1 gates on each of them; pmix's OUT drives the
 * real xor (B held at VDD) into obuf and 20 fF, and the real replica (spice/replica.spice). The cell has its
 * own supply source VDDC, so its power is its own.
 *
 * Codes follow the controller's zig-zag ("Architecture and the contracts between blocks",
-* Line codes): segment s = 0..22 selects taps s and s+1 (the even one on TA, the odd one on
-* TB) for 677.08 ps = 1.625 clock periods, so that the 22 code changes fall at eight
+* Line codes): segment s = 0..26 selects taps s and s+1 (the even one on TA, the odd one on
+* TB) for 677.08 ps = 1.625 clock periods, so that the 26 code changes fall at eight
 * different phases of the clock. From segment s-1 to segment s tap s is held and the other
 * side moves from tap s-1 to tap s+1: the held output must not move.
 *
 * Prints (times in ps):
 *   tapK_rise, tapK_fall      IN to TA (K even) or TB (K odd), rising / falling edges,
-*                             measured in segment K (tap 23: segment 22)
+*                             measured in segment K (tap 27: segment 26)
 *   tapK_rise_b, tapK_fall_b  the same tap in the other segment that selects it (K-1)
 *   stepS_rise, stepS_fall    tap S+1 minus tap S, both measured in segment S
 *   step_mean, step_min, step_max, step_spread_pct = (max - min) / mean * 100
-*   span_rise, span_fall      tap 23 minus tap 0
+*   span_rise, span_fall      tap 27 minus tap 0
 *   rf_max                    largest |rise - fall| of IN to TA/TB over all taps
 *   partner_max               largest |tapK - tapK_b|: what the other side's tap and its
 *                             code change do to a selected tap
@@ -33,8 +33,8 @@
 *                             segment S: its edges after the change against one period earlier
 *   glitch_mv_S, glitch_max_mv  the same output's largest bump off the rail (mV) in the
 *                             period after the change, against one period earlier
-*   chain_stepK_rise/fall     cell node tap K minus tap K-1 (code of segment 22)
-*   chain_rf_max, chain_rf_cum  largest per-stage |rise - fall|; (tap 23 - tap 0) rise
+*   chain_stepK_rise/fall     cell node tap K minus tap K-1 (code of segment 26)
+*   chain_rf_max, chain_rf_cum  largest per-stage |rise - fall|; (tap 27 - tap 0) rise
 *                             minus fall on the cell nodes
 *   slew_ta_rise/fall         TA 20-80% transition times; power_uw: the cell, 4 periods
 * Each edge is matched to the IN edge that made it by walking back along the cell's tap
@@ -111,11 +111,19 @@ VCB20 CB20 0 PWL(0 {vdd} 13697.92p {vdd} 13717.92p 0 15052.08p 0 15072.08p {vdd}
 XK20 VSS VDD CB20 C20 INVx1_ASAP7_75t_L
 VCB21 CB21 0 PWL(0 {vdd} 14375.00p {vdd} 14395.00p 0 15729.17p 0 15749.17p {vdd})
 XK21 VSS VDD CB21 C21 INVx1_ASAP7_75t_L
-VCB22 CB22 0 PWL(0 {vdd} 15052.08p {vdd} 15072.08p 0)
+VCB22 CB22 0 PWL(0 {vdd} 15052.08p {vdd} 15072.08p 0 16406.25p 0 16426.25p {vdd})
 XK22 VSS VDD CB22 C22 INVx1_ASAP7_75t_L
-VCB23 CB23 0 PWL(0 {vdd} 15729.17p {vdd} 15749.17p 0)
+VCB23 CB23 0 PWL(0 {vdd} 15729.17p {vdd} 15749.17p 0 17083.33p 0 17103.33p {vdd})
 XK23 VSS VDD CB23 C23 INVx1_ASAP7_75t_L
-XC IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23
+VCB24 CB24 0 PWL(0 {vdd} 16406.25p {vdd} 16426.25p 0 17760.42p 0 17780.42p {vdd})
+XK24 VSS VDD CB24 C24 INVx1_ASAP7_75t_L
+VCB25 CB25 0 PWL(0 {vdd} 17083.33p {vdd} 17103.33p 0 18437.50p 0 18457.50p {vdd})
+XK25 VSS VDD CB25 C25 INVx1_ASAP7_75t_L
+VCB26 CB26 0 PWL(0 {vdd} 17760.42p {vdd} 17780.42p 0)
+XK26 VSS VDD CB26 C26 INVx1_ASAP7_75t_L
+VCB27 CB27 0 PWL(0 {vdd} 18437.50p {vdd} 18457.50p 0)
+XK27 VSS VDD CB27 C27 INVx1_ASAP7_75t_L
+XC IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27
 + TA TB VDDC VSS coarse
 * load: the real phase mixer (cell pmix), code n = 8 (F0..F7 = 1), so that each of TA and TB
 * drives 16 units' input devices with half of them enabled; pmix's OUT drives a kit inverter
@@ -133,8 +141,9 @@ XREP OUT FB VDD VSS replica
 .nodeset v(xc.m10)=0 v(xc.t10)={vdd} v(xc.m11)=0 v(xc.t11)={vdd} v(xc.m12)=0 v(xc.t12)={vdd} v(xc.m13)=0 v(xc.t13)={vdd} v(xc.m14)=0 v(xc.t14)={vdd}
 .nodeset v(xc.m15)=0 v(xc.t15)={vdd} v(xc.m16)=0 v(xc.t16)={vdd} v(xc.m17)=0 v(xc.t17)={vdd} v(xc.m18)=0 v(xc.t18)={vdd} v(xc.m19)=0 v(xc.t19)={vdd}
 .nodeset v(xc.m20)=0 v(xc.t20)={vdd} v(xc.m21)=0 v(xc.t21)={vdd} v(xc.m22)=0 v(xc.t22)={vdd} v(xc.m23)=0 v(xc.t23)={vdd} v(xc.m24)=0 v(xc.t24)={vdd}
+.nodeset v(xc.m25)=0 v(xc.t25)={vdd} v(xc.m26)=0 v(xc.t26)={vdd} v(xc.m27)=0 v(xc.t27)={vdd} v(xc.m28)=0 v(xc.t28)={vdd}
 * time step T/800, so that the linearized outputs repeat every 800 points; max step 0.5 ps
-.tran 0.5208333p 18093p 0 0.5p
+.tran 0.5208333p 20801p 0 0.5p
 .control
 run
 set numdgt=7
@@ -143,15 +152,15 @@ let tper = 416.6667e-12
 let th = tper/2
 let t0 = 833.3333e-12
 let w = 677.0833e-12
-let dr = vector(24)*0
-let df = vector(24)*0
-let drb = vector(24)*0
-let dfb = vector(24)*0
-let sr = vector(23)*0
-let sf = vector(23)*0
+let dr = vector(28)*0
+let df = vector(28)*0
+let drb = vector(28)*0
+let dfb = vector(28)*0
+let sr = vector(27)*0
+let sf = vector(27)*0
 let tq = vector(4)*0
 let s = 0
-while s < 23
+while s < 27
   let ws = t0 + s*w
   let tst = ws + 150e-12
   let q = 0
@@ -186,12 +195,12 @@ while s < 23
   end
   let dr[s] = tq[0]
   let df[s] = tq[1]
-  if s < 22
+  if s < 26
     let drb[s+1] = tq[2]
     let dfb[s+1] = tq[3]
   else
-    let dr[23] = tq[2]
-    let df[23] = tq[3]
+    let dr[27] = tq[2]
+    let df[27] = tq[3]
   end
   let sr[s] = tq[2] - tq[0]
   let sf[s] = tq[3] - tq[1]
@@ -200,7 +209,7 @@ end
 let k = 0
 let rfmax = 0
 let pmax = 0
-while k < 24
+while k < 28
   set kk = "$&k"
   let x = dr[k]
   let y = df[k]
@@ -211,7 +220,7 @@ while k < 24
     let rfmax = x
   end
   if k > 0
-    if k < 23
+    if k < 27
       let x = drb[k]
       let y = dfb[k]
       echo "tap{$kk}_rise_b = $&x"
@@ -233,7 +242,7 @@ while k < 24
   let k = k + 1
 end
 let k = 0
-while k < 23
+while k < 27
   set kk = "$&k"
   let x = sr[k]
   let y = sf[k]
@@ -253,8 +262,8 @@ if x > smax
   let smax = x
 end
 let sspread = (smax - smin)/smean*100
-let spanr = dr[23] - dr[0]
-let spanf = df[23] - df[0]
+let spanr = dr[27] - dr[0]
+let spanf = df[27] - df[0]
 echo "step_mean = $&smean"
 echo "step_min = $&smin"
 echo "step_max = $&smax"
@@ -263,10 +272,10 @@ echo "span_rise = $&spanr"
 echo "span_fall = $&spanf"
 echo "rf_max = $&rfmax"
 echo "partner_max = $&pmax"
-* cell nodes, with the code of segment 22 held
-let tp = t0 + 23*w
-let csr = vector(24)*0
-let csf = vector(24)*0
+* cell nodes, with the code of segment 26 held
+let tp = t0 + 27*w
+let csr = vector(28)*0
+let csf = vector(28)*0
 let ei = 0
 foreach edge rise fall
   meas tran zz when v(in)=$&hv $edge=1 td=$&tp
@@ -274,7 +283,7 @@ foreach edge rise fall
   let tw = zz
   let ta0 = zz
   let k = 1
-  while k < 24
+  while k < 28
     meas tran zz when v(xc.t$&k)=$&hv $edge=1 td=$&tw
     if ei = 0
       let csr[k] = (zz - tw)*1e12
@@ -293,7 +302,7 @@ foreach edge rise fall
 end
 let crf = 0
 let k = 1
-while k < 24
+while k < 28
   set kk = "$&k"
   let x = csr[k]
   let y = csf[k]
@@ -329,7 +338,7 @@ echo "power_uw = $&x"
 *   output one period earlier sat within 10 mV of a rail (a bump that crosses no threshold)
 let hmax = 0
 let s = 1
-while s < 23
+while s < 27
   set kk = "$&s"
   let kp = s - 2*floor(s/2)
   if kp = 0
@@ -364,7 +373,7 @@ let w = 677.0833e-12
 let vd = v(vdd)[0]
 let gmax = 0
 let s = 1
-while s < 23
+while s < 27
   set kk = "$&s"
   let i0 = floor((t0 + s*w - time[0])/0.5208333e-12)
   let i1 = i0 + 799

@@ -5,8 +5,9 @@
 *    Verilog reports its first change (the reset word, 1 ps after the wrapper's
 *    power-on reset, plus the model's 1 ps delay). At the DC point and the first time
 *    step the kit inverters therefore show every bit high: rst_bad_dc and
-*    rst_bad_step1 count the bits that differ from the reset word there (81 of 86: a
-*    known miss, see the failure note 'd_cosim's start word'). t_rst_word (every bit
+*    rst_bad_step1 count the bits that differ from the reset word there (all but the five
+*    it holds high: 89 of 94 with 28 taps a line; a known miss, see the failure note
+*    'd_cosim's start word'). t_rst_word (every bit
 *    past vdd/2) and t_rst_clean (no bit between 10% and 90% of vdd) say when the reset
 *    word is in place; from 50 ps to the end of reset no bit differs from it and none
 *    is at mid-level (rst_bad_after = rst_mid_after = 0); no bit ever shows the dac's
@@ -21,6 +22,9 @@
 *    both lines, odd tracking votes): pe_kNN / po_kNN are read 0.8 ns after CLK8 edge
 *    NN; the table below gives the expected values.
 *  cosim_errors counts every check that differs (0 = pass); cosim_checks must be 36.
+*  The pin lists are those of 28 taps a line (CE0..CE27, CO0..CO27); the expected
+*  positions of the table below are the controller's with the even search starting at 48,
+*  and were not run again with the controller of 28 taps.
 * Build the logic first:
 *   iverilog -g2012 -o build/logic/tadlo_cosim.vvp rtl/*.sv
 * Run from the project root:
@@ -58,14 +62,22 @@ Aadc [clk_a rst_a late_a high_a] [clk8 rst_n late high] adcm
 .model adcm adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
 
 * The logic. Port list MSB first: the first input node is din[3] = clk8, the first
-* output node is dout[85] = the inverse of ce[23]. delay = 1 ps (the least d_cosim takes).
-Actrl [clk8 rst_n late high] [d_ce23 d_ce22 d_ce21 d_ce20 d_ce19 d_ce18 d_ce17 d_ce16 d_ce15 d_ce14 d_ce13 d_ce12 d_ce11 d_ce10 d_ce9 d_ce8 d_ce7 d_ce6 d_ce5 d_ce4 d_ce3 d_ce2 d_ce1 d_ce0 d_fe15 d_fe14 d_fe13 d_fe12 d_fe11 d_fe10 d_fe9 d_fe8 d_fe7 d_fe6 d_fe5 d_fe4 d_fe3 d_fe2 d_fe1 d_fe0 d_co23 d_co22 d_co21 d_co20 d_co19 d_co18 d_co17 d_co16 d_co15 d_co14 d_co13 d_co12 d_co11 d_co10 d_co9 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_fo15 d_fo14 d_fo13 d_fo12 d_fo11 d_fo10 d_fo9 d_fo8 d_fo7 d_fo6 d_fo5 d_fo4 d_fo3 d_fo2 d_fo1 d_fo0 d_pre d_intg d_cmp d_locke d_locko d_lock] ctrl
+* output node is dout[93] = the inverse of ce[27]. delay = 1 ps (the least d_cosim takes).
+Actrl [clk8 rst_n late high] [d_ce27 d_ce26 d_ce25 d_ce24 d_ce23 d_ce22 d_ce21 d_ce20 d_ce19 d_ce18 d_ce17 d_ce16 d_ce15 d_ce14 d_ce13 d_ce12 d_ce11 d_ce10 d_ce9 d_ce8 d_ce7 d_ce6 d_ce5 d_ce4 d_ce3 d_ce2 d_ce1 d_ce0 d_fe15 d_fe14 d_fe13 d_fe12 d_fe11 d_fe10 d_fe9 d_fe8 d_fe7 d_fe6 d_fe5 d_fe4 d_fe3 d_fe2 d_fe1 d_fe0 d_co27 d_co26 d_co25 d_co24 d_co23 d_co22 d_co21 d_co20 d_co19 d_co18 d_co17 d_co16 d_co15 d_co14 d_co13 d_co12 d_co11 d_co10 d_co9 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_fo15 d_fo14 d_fo13 d_fo12 d_fo11 d_fo10 d_fo9 d_fo8 d_fo7 d_fo6 d_fo5 d_fo4 d_fo3 d_fo2 d_fo1 d_fo0 d_pre d_intg d_cmp d_locke d_locko d_lock] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["../../logic/tadlo_cosim.vvp"] delay=1e-12
 
 * Outputs: dac_bridge (10 ps edges, unknown at vdd/2) into one kit inverter each, loaded
 * by 0.5 fF (about two gate inputs of the line's code pins) plus the net's wire load.
-Adac [d_ce23 d_ce22 d_ce21 d_ce20 d_ce19 d_ce18 d_ce17 d_ce16 d_ce15 d_ce14 d_ce13 d_ce12 d_ce11 d_ce10 d_ce9 d_ce8 d_ce7 d_ce6 d_ce5 d_ce4 d_ce3 d_ce2 d_ce1 d_ce0 d_fe15 d_fe14 d_fe13 d_fe12 d_fe11 d_fe10 d_fe9 d_fe8 d_fe7 d_fe6 d_fe5 d_fe4 d_fe3 d_fe2 d_fe1 d_fe0 d_co23 d_co22 d_co21 d_co20 d_co19 d_co18 d_co17 d_co16 d_co15 d_co14 d_co13 d_co12 d_co11 d_co10 d_co9 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_fo15 d_fo14 d_fo13 d_fo12 d_fo11 d_fo10 d_fo9 d_fo8 d_fo7 d_fo6 d_fo5 d_fo4 d_fo3 d_fo2 d_fo1 d_fo0 d_pre d_intg d_cmp d_locke d_locko d_lock] [a_ce23 a_ce22 a_ce21 a_ce20 a_ce19 a_ce18 a_ce17 a_ce16 a_ce15 a_ce14 a_ce13 a_ce12 a_ce11 a_ce10 a_ce9 a_ce8 a_ce7 a_ce6 a_ce5 a_ce4 a_ce3 a_ce2 a_ce1 a_ce0 a_fe15 a_fe14 a_fe13 a_fe12 a_fe11 a_fe10 a_fe9 a_fe8 a_fe7 a_fe6 a_fe5 a_fe4 a_fe3 a_fe2 a_fe1 a_fe0 a_co23 a_co22 a_co21 a_co20 a_co19 a_co18 a_co17 a_co16 a_co15 a_co14 a_co13 a_co12 a_co11 a_co10 a_co9 a_co8 a_co7 a_co6 a_co5 a_co4 a_co3 a_co2 a_co1 a_co0 a_fo15 a_fo14 a_fo13 a_fo12 a_fo11 a_fo10 a_fo9 a_fo8 a_fo7 a_fo6 a_fo5 a_fo4 a_fo3 a_fo2 a_fo1 a_fo0 a_pre a_intg a_cmp a_locke a_locko a_lock] dacm
+Adac [d_ce27 d_ce26 d_ce25 d_ce24 d_ce23 d_ce22 d_ce21 d_ce20 d_ce19 d_ce18 d_ce17 d_ce16 d_ce15 d_ce14 d_ce13 d_ce12 d_ce11 d_ce10 d_ce9 d_ce8 d_ce7 d_ce6 d_ce5 d_ce4 d_ce3 d_ce2 d_ce1 d_ce0 d_fe15 d_fe14 d_fe13 d_fe12 d_fe11 d_fe10 d_fe9 d_fe8 d_fe7 d_fe6 d_fe5 d_fe4 d_fe3 d_fe2 d_fe1 d_fe0 d_co27 d_co26 d_co25 d_co24 d_co23 d_co22 d_co21 d_co20 d_co19 d_co18 d_co17 d_co16 d_co15 d_co14 d_co13 d_co12 d_co11 d_co10 d_co9 d_co8 d_co7 d_co6 d_co5 d_co4 d_co3 d_co2 d_co1 d_co0 d_fo15 d_fo14 d_fo13 d_fo12 d_fo11 d_fo10 d_fo9 d_fo8 d_fo7 d_fo6 d_fo5 d_fo4 d_fo3 d_fo2 d_fo1 d_fo0 d_pre d_intg d_cmp d_locke d_locko d_lock] [a_ce23 a_ce22 a_ce21 a_ce20 a_ce19 a_ce18 a_ce17 a_ce16 a_ce15 a_ce14 a_ce13 a_ce12 a_ce11 a_ce10 a_ce9 a_ce8 a_ce7 a_ce6 a_ce5 a_ce4 a_ce3 a_ce2 a_ce1 a_ce0 a_fe15 a_fe14 a_fe13 a_fe12 a_fe11 a_fe10 a_fe9 a_fe8 a_fe7 a_fe6 a_fe5 a_fe4 a_fe3 a_fe2 a_fe1 a_fe0 a_co23 a_co22 a_co21 a_co20 a_co19 a_co18 a_co17 a_co16 a_co15 a_co14 a_co13 a_co12 a_co11 a_co10 a_co9 a_co8 a_co7 a_co6 a_co5 a_co4 a_co3 a_co2 a_co1 a_co0 a_fo15 a_fo14 a_fo13 a_fo12 a_fo11 a_fo10 a_fo9 a_fo8 a_fo7 a_fo6 a_fo5 a_fo4 a_fo3 a_fo2 a_fo1 a_fo0 a_pre a_intg a_cmp a_locke a_locko a_lock] dacm
 .model dacm dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-16 t_rise=10e-12 t_fall=10e-12)
+Xi_ce27 vss vdd a_ce27 ce27 INVx1_ASAP7_75t_L
+Cl_ce27 ce27 0 {0.5f+cwire}
+Xi_ce26 vss vdd a_ce26 ce26 INVx1_ASAP7_75t_L
+Cl_ce26 ce26 0 {0.5f+cwire}
+Xi_ce25 vss vdd a_ce25 ce25 INVx1_ASAP7_75t_L
+Cl_ce25 ce25 0 {0.5f+cwire}
+Xi_ce24 vss vdd a_ce24 ce24 INVx1_ASAP7_75t_L
+Cl_ce24 ce24 0 {0.5f+cwire}
 Xi_ce23 vss vdd a_ce23 ce23 INVx1_ASAP7_75t_L
 Cl_ce23 ce23 0 {0.5f+cwire}
 Xi_ce22 vss vdd a_ce22 ce22 INVx1_ASAP7_75t_L
@@ -146,6 +158,14 @@ Xi_fe1 vss vdd a_fe1 fe1 INVx1_ASAP7_75t_L
 Cl_fe1 fe1 0 {0.5f+cwire}
 Xi_fe0 vss vdd a_fe0 fe0 INVx1_ASAP7_75t_L
 Cl_fe0 fe0 0 {0.5f+cwire}
+Xi_co27 vss vdd a_co27 co27 INVx1_ASAP7_75t_L
+Cl_co27 co27 0 {0.5f+cwire}
+Xi_co26 vss vdd a_co26 co26 INVx1_ASAP7_75t_L
+Cl_co26 co26 0 {0.5f+cwire}
+Xi_co25 vss vdd a_co25 co25 INVx1_ASAP7_75t_L
+Cl_co25 co25 0 {0.5f+cwire}
+Xi_co24 vss vdd a_co24 co24 INVx1_ASAP7_75t_L
+Cl_co24 co24 0 {0.5f+cwire}
 Xi_co23 vss vdd a_co23 co23 INVx1_ASAP7_75t_L
 Cl_co23 co23 0 {0.5f+cwire}
 Xi_co22 vss vdd a_co22 co22 INVx1_ASAP7_75t_L
@@ -284,10 +304,14 @@ Cl_lock lock 0 {0.5f+cwire}
 .control
 set noaskquit
 run
-* Logic levels of the 86 inverter outputs (threshold vdd/2), and mid-level bits
+* Logic levels of the 94 inverter outputs (threshold vdd/2), and mid-level bits
 * (between 10% and 90% of vdd).
 let vd = v(vdd)
 let th = 0.5*vd
+let b_ce27 = v(ce27) gt th
+let b_ce26 = v(ce26) gt th
+let b_ce25 = v(ce25) gt th
+let b_ce24 = v(ce24) gt th
 let b_ce23 = v(ce23) gt th
 let b_ce22 = v(ce22) gt th
 let b_ce21 = v(ce21) gt th
@@ -328,6 +352,10 @@ let b_fe3 = v(fe3) gt th
 let b_fe2 = v(fe2) gt th
 let b_fe1 = v(fe1) gt th
 let b_fe0 = v(fe0) gt th
+let b_co27 = v(co27) gt th
+let b_co26 = v(co26) gt th
+let b_co25 = v(co25) gt th
+let b_co24 = v(co24) gt th
 let b_co23 = v(co23) gt th
 let b_co22 = v(co22) gt th
 let b_co21 = v(co21) gt th
@@ -375,6 +403,10 @@ let b_locke = v(locke) gt th
 let b_locko = v(locko) gt th
 let b_lock = v(lock) gt th
 let mid = 0*vd
+let mid = mid + (v(ce27) gt 0.1*vd)*(v(ce27) lt 0.9*vd)
+let mid = mid + (v(ce26) gt 0.1*vd)*(v(ce26) lt 0.9*vd)
+let mid = mid + (v(ce25) gt 0.1*vd)*(v(ce25) lt 0.9*vd)
+let mid = mid + (v(ce24) gt 0.1*vd)*(v(ce24) lt 0.9*vd)
 let mid = mid + (v(ce23) gt 0.1*vd)*(v(ce23) lt 0.9*vd)
 let mid = mid + (v(ce22) gt 0.1*vd)*(v(ce22) lt 0.9*vd)
 let mid = mid + (v(ce21) gt 0.1*vd)*(v(ce21) lt 0.9*vd)
@@ -415,6 +447,10 @@ let mid = mid + (v(fe3) gt 0.1*vd)*(v(fe3) lt 0.9*vd)
 let mid = mid + (v(fe2) gt 0.1*vd)*(v(fe2) lt 0.9*vd)
 let mid = mid + (v(fe1) gt 0.1*vd)*(v(fe1) lt 0.9*vd)
 let mid = mid + (v(fe0) gt 0.1*vd)*(v(fe0) lt 0.9*vd)
+let mid = mid + (v(co27) gt 0.1*vd)*(v(co27) lt 0.9*vd)
+let mid = mid + (v(co26) gt 0.1*vd)*(v(co26) lt 0.9*vd)
+let mid = mid + (v(co25) gt 0.1*vd)*(v(co25) lt 0.9*vd)
+let mid = mid + (v(co24) gt 0.1*vd)*(v(co24) lt 0.9*vd)
 let mid = mid + (v(co23) gt 0.1*vd)*(v(co23) lt 0.9*vd)
 let mid = mid + (v(co22) gt 0.1*vd)*(v(co22) lt 0.9*vd)
 let mid = mid + (v(co21) gt 0.1*vd)*(v(co21) lt 0.9*vd)
@@ -462,10 +498,10 @@ let mid = mid + (v(locke) gt 0.1*vd)*(v(locke) lt 0.9*vd)
 let mid = mid + (v(locko) gt 0.1*vd)*(v(locko) lt 0.9*vd)
 let mid = mid + (v(lock) gt 0.1*vd)*(v(lock) lt 0.9*vd)
 * Line e: even tap index, odd tap index, counts, F units, decoded position.
-let ke_e = 0*b_ce0 + 2*b_ce2 + 4*b_ce4 + 6*b_ce6 + 8*b_ce8 + 10*b_ce10 + 12*b_ce12 + 14*b_ce14 + 16*b_ce16 + 18*b_ce18 + 20*b_ce20 + 22*b_ce22
-let ko_e = 1*b_ce1 + 3*b_ce3 + 5*b_ce5 + 7*b_ce7 + 9*b_ce9 + 11*b_ce11 + 13*b_ce13 + 15*b_ce15 + 17*b_ce17 + 19*b_ce19 + 21*b_ce21 + 23*b_ce23
-let ne_e = b_ce0 + b_ce2 + b_ce4 + b_ce6 + b_ce8 + b_ce10 + b_ce12 + b_ce14 + b_ce16 + b_ce18 + b_ce20 + b_ce22
-let no_e = b_ce1 + b_ce3 + b_ce5 + b_ce7 + b_ce9 + b_ce11 + b_ce13 + b_ce15 + b_ce17 + b_ce19 + b_ce21 + b_ce23
+let ke_e = 0*b_ce0 + 2*b_ce2 + 4*b_ce4 + 6*b_ce6 + 8*b_ce8 + 10*b_ce10 + 12*b_ce12 + 14*b_ce14 + 16*b_ce16 + 18*b_ce18 + 20*b_ce20 + 22*b_ce22 + 24*b_ce24 + 26*b_ce26
+let ko_e = 1*b_ce1 + 3*b_ce3 + 5*b_ce5 + 7*b_ce7 + 9*b_ce9 + 11*b_ce11 + 13*b_ce13 + 15*b_ce15 + 17*b_ce17 + 19*b_ce19 + 21*b_ce21 + 23*b_ce23 + 25*b_ce25 + 27*b_ce27
+let ne_e = b_ce0 + b_ce2 + b_ce4 + b_ce6 + b_ce8 + b_ce10 + b_ce12 + b_ce14 + b_ce16 + b_ce18 + b_ce20 + b_ce22 + b_ce24 + b_ce26
+let no_e = b_ce1 + b_ce3 + b_ce5 + b_ce7 + b_ce9 + b_ce11 + b_ce13 + b_ce15 + b_ce17 + b_ce19 + b_ce21 + b_ce23 + b_ce25 + b_ce27
 let nf_e = b_fe0 + b_fe1 + b_fe2 + b_fe3 + b_fe4 + b_fe5 + b_fe6 + b_fe7 + b_fe8 + b_fe9 + b_fe10 + b_fe11 + b_fe12 + b_fe13 + b_fe14 + b_fe15
 let th_e = b_fe1*(1-b_fe0) + b_fe2*(1-b_fe1) + b_fe3*(1-b_fe2) + b_fe4*(1-b_fe3) + b_fe5*(1-b_fe4) + b_fe6*(1-b_fe5) + b_fe7*(1-b_fe6) + b_fe8*(1-b_fe7) + b_fe9*(1-b_fe8) + b_fe10*(1-b_fe9) + b_fe11*(1-b_fe10) + b_fe12*(1-b_fe11) + b_fe13*(1-b_fe12) + b_fe14*(1-b_fe13) + b_fe15*(1-b_fe14)
 let sev_e = ke_e lt ko_e
@@ -473,10 +509,10 @@ let seg_e = sev_e*ke_e + (1-sev_e)*ko_e
 let pe = 16*seg_e + sev_e*nf_e + (1-sev_e)*(16-nf_e)
 let bad_e = (ne_e ne 1) + (no_e ne 1) + (abs(ke_e-ko_e) ne 1) + (th_e gt 0)
 * Line o: even tap index, odd tap index, counts, F units, decoded position.
-let ke_o = 0*b_co0 + 2*b_co2 + 4*b_co4 + 6*b_co6 + 8*b_co8 + 10*b_co10 + 12*b_co12 + 14*b_co14 + 16*b_co16 + 18*b_co18 + 20*b_co20 + 22*b_co22
-let ko_o = 1*b_co1 + 3*b_co3 + 5*b_co5 + 7*b_co7 + 9*b_co9 + 11*b_co11 + 13*b_co13 + 15*b_co15 + 17*b_co17 + 19*b_co19 + 21*b_co21 + 23*b_co23
-let ne_o = b_co0 + b_co2 + b_co4 + b_co6 + b_co8 + b_co10 + b_co12 + b_co14 + b_co16 + b_co18 + b_co20 + b_co22
-let no_o = b_co1 + b_co3 + b_co5 + b_co7 + b_co9 + b_co11 + b_co13 + b_co15 + b_co17 + b_co19 + b_co21 + b_co23
+let ke_o = 0*b_co0 + 2*b_co2 + 4*b_co4 + 6*b_co6 + 8*b_co8 + 10*b_co10 + 12*b_co12 + 14*b_co14 + 16*b_co16 + 18*b_co18 + 20*b_co20 + 22*b_co22 + 24*b_co24 + 26*b_co26
+let ko_o = 1*b_co1 + 3*b_co3 + 5*b_co5 + 7*b_co7 + 9*b_co9 + 11*b_co11 + 13*b_co13 + 15*b_co15 + 17*b_co17 + 19*b_co19 + 21*b_co21 + 23*b_co23 + 25*b_co25 + 27*b_co27
+let ne_o = b_co0 + b_co2 + b_co4 + b_co6 + b_co8 + b_co10 + b_co12 + b_co14 + b_co16 + b_co18 + b_co20 + b_co22 + b_co24 + b_co26
+let no_o = b_co1 + b_co3 + b_co5 + b_co7 + b_co9 + b_co11 + b_co13 + b_co15 + b_co17 + b_co19 + b_co21 + b_co23 + b_co25 + b_co27
 let nf_o = b_fo0 + b_fo1 + b_fo2 + b_fo3 + b_fo4 + b_fo5 + b_fo6 + b_fo7 + b_fo8 + b_fo9 + b_fo10 + b_fo11 + b_fo12 + b_fo13 + b_fo14 + b_fo15
 let th_o = b_fo1*(1-b_fo0) + b_fo2*(1-b_fo1) + b_fo3*(1-b_fo2) + b_fo4*(1-b_fo3) + b_fo5*(1-b_fo4) + b_fo6*(1-b_fo5) + b_fo7*(1-b_fo6) + b_fo8*(1-b_fo7) + b_fo9*(1-b_fo8) + b_fo10*(1-b_fo9) + b_fo11*(1-b_fo10) + b_fo12*(1-b_fo11) + b_fo13*(1-b_fo12) + b_fo14*(1-b_fo13) + b_fo15*(1-b_fo14)
 let sev_o = ke_o lt ko_o
@@ -484,7 +520,7 @@ let seg_o = sev_o*ke_o + (1-sev_o)*ko_o
 let po = 16*seg_o + sev_o*nf_o + (1-sev_o)*(16-nf_o)
 let bad_o = (ne_o ne 1) + (no_o ne 1) + (abs(ke_o-ko_o) ne 1) + (th_o gt 0)
 * Distance from the reset word (ce0 ce1 co0 co1 pre high, every other bit low).
-let err_rst = b_ce23 + b_ce22 + b_ce21 + b_ce20 + b_ce19 + b_ce18 + b_ce17 + b_ce16 + b_ce15 + b_ce14 + b_ce13 + b_ce12 + b_ce11 + b_ce10 + b_ce9 + b_ce8 + b_ce7 + b_ce6 + b_ce5 + b_ce4 + b_ce3 + b_ce2 + (1-b_ce1) + (1-b_ce0) + b_fe15 + b_fe14 + b_fe13 + b_fe12 + b_fe11 + b_fe10 + b_fe9 + b_fe8 + b_fe7 + b_fe6 + b_fe5 + b_fe4 + b_fe3 + b_fe2 + b_fe1 + b_fe0 + b_co23 + b_co22 + b_co21 + b_co20 + b_co19 + b_co18 + b_co17 + b_co16 + b_co15 + b_co14 + b_co13 + b_co12 + b_co11 + b_co10 + b_co9 + b_co8 + b_co7 + b_co6 + b_co5 + b_co4 + b_co3 + b_co2 + (1-b_co1) + (1-b_co0) + b_fo15 + b_fo14 + b_fo13 + b_fo12 + b_fo11 + b_fo10 + b_fo9 + b_fo8 + b_fo7 + b_fo6 + b_fo5 + b_fo4 + b_fo3 + b_fo2 + b_fo1 + b_fo0 + (1-b_pre) + b_intg + b_cmp + b_locke + b_locko + b_lock
+let err_rst = b_ce27 + b_ce26 + b_ce25 + b_ce24 + b_ce23 + b_ce22 + b_ce21 + b_ce20 + b_ce19 + b_ce18 + b_ce17 + b_ce16 + b_ce15 + b_ce14 + b_ce13 + b_ce12 + b_ce11 + b_ce10 + b_ce9 + b_ce8 + b_ce7 + b_ce6 + b_ce5 + b_ce4 + b_ce3 + b_ce2 + (1-b_ce1) + (1-b_ce0) + b_fe15 + b_fe14 + b_fe13 + b_fe12 + b_fe11 + b_fe10 + b_fe9 + b_fe8 + b_fe7 + b_fe6 + b_fe5 + b_fe4 + b_fe3 + b_fe2 + b_fe1 + b_fe0 + b_co27 + b_co26 + b_co25 + b_co24 + b_co23 + b_co22 + b_co21 + b_co20 + b_co19 + b_co18 + b_co17 + b_co16 + b_co15 + b_co14 + b_co13 + b_co12 + b_co11 + b_co10 + b_co9 + b_co8 + b_co7 + b_co6 + b_co5 + b_co4 + b_co3 + b_co2 + (1-b_co1) + (1-b_co0) + b_fo15 + b_fo14 + b_fo13 + b_fo12 + b_fo11 + b_fo10 + b_fo9 + b_fo8 + b_fo7 + b_fo6 + b_fo5 + b_fo4 + b_fo3 + b_fo2 + b_fo1 + b_fo0 + (1-b_pre) + b_intg + b_cmp + b_locke + b_locko + b_lock
 let rst_bad_dc = err_rst[0]
 let rst_bad_step1 = err_rst[1]
 let t_step1 = time[1]

@@ -8,7 +8,7 @@
 * the corner) so that TA's edges fall where the earlier bench's did. Steps 0..16 select taps 0
 * (TA) and 1 (TB, one coarse stage later: even segment); steps 17..19 select taps 1 (TB, now
 * the early one) and 2 (TA: odd segment), the code changing with the F bits' change before
-* step 17. The tap spacing is the coarse section's own stage. C0..C23 and F0..F15 come from
+* step 17. The tap spacing is the coarse section's own stage. C0..C27 and F0..F15 come from
 * the kit's INVx1_ASAP7_75t_L, each fed from a PWL source (F through 1 kohm). OUT drives
 * what DE drives in the IP: the real xor (B held at VDD) into obuf and 20 fF, and the real
 * replica (spice/replica.spice).
@@ -96,7 +96,15 @@ VC22 CS22 0 {vdd}
 XC22 VSS VDD CS22 C22 INVx1_ASAP7_75t_L
 VC23 CS23 0 {vdd}
 XC23 VSS VDD CS23 C23 INVx1_ASAP7_75t_L
-XCO IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23
+VC24 CS24 0 {vdd}
+XC24 VSS VDD CS24 C24 INVx1_ASAP7_75t_L
+VC25 CS25 0 {vdd}
+XC25 VSS VDD CS25 C25 INVx1_ASAP7_75t_L
+VC26 CS26 0 {vdd}
+XC26 VSS VDD CS26 C26 INVx1_ASAP7_75t_L
+VC27 CS27 0 {vdd}
+XC27 VSS VDD CS27 C27 INVx1_ASAP7_75t_L
+XCO IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20 C21 C22 C23 C24 C25 C26 C27
 + TA TB VDDT VSS coarse
 * the coarse chain at the start (IN low): M nodes high, T nodes low
 .nodeset v(xco.m0)={vdd} v(xco.t0)=0 v(xco.m1)={vdd} v(xco.t1)=0 v(xco.m2)={vdd} v(xco.t2)=0 v(xco.m3)={vdd} v(xco.t3)=0
@@ -105,7 +113,8 @@ XCO IN C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 C16 C17 C18 C19 C20
 .nodeset v(xco.m12)={vdd} v(xco.t12)=0 v(xco.m13)={vdd} v(xco.t13)=0 v(xco.m14)={vdd} v(xco.t14)=0 v(xco.m15)={vdd} v(xco.t15)=0
 .nodeset v(xco.m16)={vdd} v(xco.t16)=0 v(xco.m17)={vdd} v(xco.t17)=0 v(xco.m18)={vdd} v(xco.t18)=0 v(xco.m19)={vdd} v(xco.t19)=0
 .nodeset v(xco.m20)={vdd} v(xco.t20)=0 v(xco.m21)={vdd} v(xco.t21)=0 v(xco.m22)={vdd} v(xco.t22)=0 v(xco.m23)={vdd} v(xco.t23)=0
-.nodeset v(xco.m24)={vdd}
+.nodeset v(xco.m24)={vdd} v(xco.t24)=0 v(xco.m25)={vdd} v(xco.t25)=0 v(xco.m26)={vdd} v(xco.t26)=0 v(xco.m27)={vdd} v(xco.t27)=0
+.nodeset v(xco.m28)={vdd}
 
 * F bits: PWL (the complement of the bit) through 1 kohm into the kit inverter
 VF0 FS0 0 PWL(0 {vdd} {t0+2*per-tq} {vdd} {t0+2*per-tq+10p} 0)

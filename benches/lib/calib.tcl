@@ -62,12 +62,12 @@
 # ---- the staircase ---------------------------------------------------------------------------
 # The lines' positions, in the order they are stepped; both rise (a falling step would let an
 # edge out before the one ahead of it). The first entry is the first edge, out of a line that
-# was in reset, kept apart. Together they hold every coarse tap 0, 16, ..., 368, fine points
+# was in reset, kept apart. Together they hold every coarse tap 0, 16, ..., 432, fine points
 # in the segment 16..32 (even line), and 48 and 80 on both lines (dm). The odd line runs 48
 # to 144 positions above the even one, so that DE's and DO's edges stand apart at some steps
 # and CKOUT's edges give t_out.
-set STAIR_POS_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304}
-set STAIR_POS_O {48 48 64 80 96 128 160 192 224 256 288 320 336 352 368}
+set STAIR_POS_E {0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304 336 368}
+set STAIR_POS_O {48 48 64 80 96 128 160 192 224 256 288 320 352 384 400 416 432}
 # Every position after the first entry is held for two edges: the first edge after a step is
 # disturbed by the codes' change (while it is a few stages ahead of its tap: -0.5 ps at tt,
 # +2.8 ps at ss), the second is measured. Both lines step together, one entry an edge pair,
@@ -92,10 +92,11 @@ proc stair_pairs {} {
 # measured beside the other line's same position, the odd line 48 to 144 above the even as
 # the lists were chosen), and pairs 0, 20, 24, 28, 32, 48 and 80 go together so that the
 # lines' difference at 48 and 80 (dm) comes from one run. With those rules no split into three
-# has a shorter longest piece: 15, 16 and 16 entries (39.5, 41.5 and 41.5 input cycles,
-# against the one run's 31 entries and 71.5 cycles). Three pieces, and the detectors' nominal
-# runs beside them, make four runs at once (calibrate).
-set STAIR_PIECES {{0 20 24 28 32 48 80} {16 112 144 176 208} {240 272 304}}
+# has a shorter longest piece than 19 entries; this one, the dm piece, the middle and the top,
+# has 15, 18 and 19 entries (40.5, 46.5 and 48.5 input cycles, against the one run's 35
+# entries and 80.5 cycles), the least in all of the splits whose longest is 19. Three pieces,
+# and the detectors' nominal runs beside them, make four runs at once (calibrate).
+set STAIR_PIECES {{0 20 24 28 32 48 80} {16 112 144 176 208 240} {272 304 336 368}}
 # The pairs of a piece (its even positions), in the staircase's order; an even position that
 # is no pair's fails.
 proc piece_pairs {piece} {
@@ -157,7 +158,7 @@ proc stair_arrangement {whole lock_whole} {
     set want [lsort -integer [lmap pr [stair_pairs] {lindex $pr 0}]]
     if {$all ne $want} { error "calib: the staircase's pieces ($::STAIR_PIECES) do not hold every pair once ($want)" }
 }
-set STAIR_TAIL_CYCLES 6   ;# input cycles after the last edge enters: the longest FB delay at ss (5 periods), with margin
+set STAIR_TAIL_CYCLES 7   ;# input cycles after the last edge enters: the longest path at ss, O to DO at 432 (about 6.2 periods at 4.8 GHz), with margin
 # The stepper's output delay in d_cosim: 10 ps, so that every output event lands after the
 # time step (4.17 ps) in which the adc bridge found the crossing behind it (at 1 ps the run at
 # ff stopped with "Timestep too small" at a CLK8 edge: failure note "d_cosim: an output event
@@ -204,8 +205,12 @@ proc stair_sv {le lo} {
     set n [llength $le]
     if {[llength $lo] != $n} { error "calib: the two staircase lists differ in length" }
     if {$n > 64} { error "calib: a staircase list of $n entries (the stepper counts to 63)" }
+    # One line's code word is NC + NF bits; the outputs, both words and the three phases,
+    # go out in ports of at most 32 bits (dout_hi takes what is left over 64).
+    set W [expr {$circuit::NC + $circuit::NF}]
+    set hi [expr {2 * $W + 3 - 64}]
     set sv "`timescale 1ps/1ps\n// stair: the calibration's stepper (benches/lib/calib.tcl); written by the bench.\n"
-    append sv "module stair (input logic \[5:0\] din, output logic \[18:0\] dout_hi,\n"
+    append sv "module stair (input logic \[5:0\] din, output logic \[[expr {$hi - 1}]:0\] dout_hi,\n"
     append sv "              output logic \[31:0\] dout_mid, output logic \[31:0\] dout_lo);\n"
     append sv "    // din = {clk8, rst_n, de, do, e, o}: e and o are the slots (E's and O's rises, delayed by the bridge).\n"
     append sv "    wire \[5:0\] din_k;\n    wire rst_k;\n"
@@ -225,15 +230,15 @@ proc stair_sv {le lo} {
     append sv "    always @(posedge din_k\[5\] or negedge rst_k)\n"
     append sv "        if (!rst_k) ph <= 2'd0; else ph <= (ph == 2'd2) ? 2'd0 : ph + 2'd1;\n"
     foreach {v w lst} [list se we $le so wo $lo] {
-        append sv "    logic \[39:0\] $w;\n    always_comb\n        case ($v)\n"
+        append sv "    logic \[[expr {$W - 1}]:0\] $w;\n    always_comb\n        case ($v)\n"
         set i 0
         foreach P $lst {
             set c [circuit::codes $P]
             set bits [join [lreverse [dict get $c C]] ""][join [lreverse [dict get $c F]] ""]
-            append sv "            6'd$i: $w = 40'b$bits;   // P = $P\n"
+            append sv "            6'd$i: $w = $W'b$bits;   // P = $P\n"
             incr i
         }
-        append sv "            default: $w = 40'b$bits;\n        endcase\n"
+        append sv "            default: $w = $W'b$bits;\n        endcase\n"
     }
     append sv "    assign {dout_hi, dout_mid, dout_lo} = ~{we, wo, ph == 2'd0, ph == 2'd1, ph == 2'd2};\nendmodule\n"
     return $sv
@@ -257,10 +262,10 @@ proc stair_deck {d le lo steps {what "both lines stepped by position"}} {
     append deck "Aslot \[xdut.e xdut.o\] \[d_e d_o\] adcs\n"
     append deck ".model stepper d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[format %.4g $::STAIR_COSIM_DELAY]\n"
     set pins [concat [circuit::code_pins E] [circuit::code_pins O]]
-    # MSB first: C23 .. C0, F15 .. F0 of each line, then PRE INT CMP.
+    # MSB first: C27 .. C0, F15 .. F0 of each line, then PRE INT CMP.
     set order {}
     foreach p {E O} {
-        for {set k 23} {$k >= 0} {incr k -1} { lappend order C$p$k }
+        for {set k [expr {$circuit::NC - 1}]} {$k >= 0} {incr k -1} { lappend order C$p$k }
         for {set k 15} {$k >= 0} {incr k -1} { lappend order F$p$k }
     }
     lappend order PRE INT CMP
@@ -451,7 +456,7 @@ set LOCK_ABOVE_E 4
 set LOCK_BELOW_O 10
 set LOCK_ABOVE_O 1
 proc lock_window {P below above} {
-    list [expr {max(0, $P - $below)}] [expr {min(368, $P + $above)}]
+    list [expr {max(0, $P - $below)}] [expr {min([circuit::top], $P + $above)}]
 }
 # A line's list in the lock staircase: the first entry is the first edge out of the reset,
 # kept apart, at the staircase's own first position (a short line: at ss the odd line at 144
@@ -558,7 +563,7 @@ proc run_model {args} {
     # The loop bench's offsets: OFFSET_E and OFFSET_O (+3, -3), or one OFFSET above and below.
     set oe [expr {[info exists ::OFFSET_E] ? $::OFFSET_E : $::OFFSET}]
     set oo [expr {[info exists ::OFFSET_O] ? $::OFFSET_O : -$::OFFSET}]
-    set o [dict create -preset [list [expr {max(0, min($PE + $oe, 368))}] [expr {max(0, min($PO + $oo, 368))}]]]
+    set o [dict create -preset [list [expr {max(0, min($PE + $oe, [circuit::top]))}] [expr {max(0, min($PO + $oo, [circuit::top]))}]]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "run_model: unknown option $k" }
         dict set o $k $v

@@ -13,7 +13,8 @@ cpu::at_exit
 
 namespace eval circuit {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
-    variable NC 24
+    # The line's size: NC coarse taps, NF fine steps; its top position TOP = NF (NC - 1).
+    variable NC 28
     variable NF 16
     # The analog leaf cells, and the kit cell that the bridges drive through.
     variable leaves {rcv div2 coarse pmix xor obuf bbpd ddet div4}
@@ -88,6 +89,13 @@ proc circuit::kit_subckts {names} {
         if {![regexp -nocase "\\.subckt $n " $out]} { error "circuit: kit cell $n not found" }
     }
     return $out
+}
+
+# The line's top position, NF (NC - 1) (432): the one place the benches take it from.
+proc circuit::top {} {
+    variable NC
+    variable NF
+    return [expr {$NF * ($NC - 1)}]
 }
 
 # Pin lists of the analog top, in tadlo's port order.

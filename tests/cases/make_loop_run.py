@@ -25,7 +25,7 @@ RELEASE = 2.5 * T
 WINDOW = (40 * T, 56 * T)
 PE_SEQ = [81, 80, 79, 78, 79, 78, 79]   # at CLK8 rises 1 to 7 (rise 0 at t = T/8 is before the release)
 PO_SEQ = [135, 136, 137, 138, 137, 138, 137]
-NC, NF = 24, 16
+NC, NF = 28, 16
 
 
 def err_ps(m):

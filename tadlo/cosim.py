@@ -11,7 +11,9 @@ with the loop bench's settings, its trajectory written code by code (:func:`writ
 A case is a dict: name, period (ps), duty, cycles (input cycles to simulate at most), and
 optionally force = [pe, po] (the force path's presets), steps = [[time_ps, step_ps], ...]
 (input phase steps), delay_steps (steps of the receiver and divider's delay, a drift),
-pd_stuck / dd_stuck (0 or 1: that detector's output held), after_lock (CLK8 edges to run after
+pd_stuck / dd_stuck (0 or 1: that detector's output held), move = {to, t0, t1} (a move of the
+operating point: :func:`move_of`), params (the model's parameters for this case, in
+:func:`params_to_dict`'s form, in place of the run's), after_lock (CLK8 edges to run after
 lock is set, then stop), en_low = [first, last] (CLK8 edges with en low), clears = {name:
 [first, last]} (a clear input of the controller high over those edges), force_off (force_en
 low from the edge after this one), dd_stuck_from = [edge, value] and dd_release (dd_high held
@@ -30,7 +32,7 @@ import numpy as np
 
 from tadlo import headroom as hroom
 from tadlo import loopcal, measure
-from tadlo.model import TOP, DelayTable, ModelError, Params, Stimulus, even_lock_position, \
+from tadlo.model import TOP, DelayTable, ModelError, Move, Params, Stimulus, even_lock_position, \
     odd_lock_position
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -78,6 +80,18 @@ def params_from_dict(d):
     table = DelayTable(d.pop("table"))
     odd = DelayTable(d.pop("odd_table"))
     return Params(table=table, odd_table=odd, **d)
+
+
+def move_of(case):
+    """The case's move of the operating point (tadlo.model.Move), or None: case["move"] =
+    {"to": the parameters at the move's end (params_to_dict), "t0": ps, "t1": ps}."""
+    mv = case.get("move")
+    if mv is None:
+        return None
+    try:
+        return Move(params_from_dict(mv["to"]), mv["t0"], mv["t1"])
+    except (KeyError, TypeError) as exc:
+        raise ModelError(f"case {case.get('name')!r}: a move needs to, t0 and t1 ({exc})") from None
 
 
 def stimulus_of(case):

@@ -44,9 +44,13 @@ async def _wait_until(t_ps):
 
 
 async def run_case(dut, params, case):
-    """One case from reset; returns its record (a dict of lists)."""
+    """One case from reset; returns its record (a dict of lists). A case may carry parameters
+    of its own (case["params"], cosim.params_to_dict's form) in place of the run's."""
+    if case.get("params") is not None:
+        params = cosim.params_from_dict(case["params"])
     stim = cosim.stimulus_of(case)
-    model = PhaseModel(params, stim, pd_stuck=case.get("pd_stuck"), dd_stuck=case.get("dd_stuck"))
+    model = PhaseModel(params, stim, pd_stuck=case.get("pd_stuck"), dd_stuck=case.get("dd_stuck"),
+                       move=cosim.move_of(case))
     force = case.get("force")
     status = [n for n in STATUS if hasattr(dut, n)]
     outputs = OUTPUTS + tuple(status)

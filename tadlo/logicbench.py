@@ -70,6 +70,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -79,8 +80,9 @@ import sys
 
 import numpy as np
 
-from tadlo import cdc, cosim, measure, regbench
-from tadlo.model import TOP, ModelError, Params, even_lock_position, odd_lock_position, \
+from tadlo import cdc, cosim, loopcal, measure, regbench
+from tadlo import headroom as hroom
+from tadlo.model import TOP, DelayTable, ModelError, Params, even_lock_position, odd_lock_position, \
     read_params_file
 
 ROOT = cosim.ROOT
@@ -691,6 +693,142 @@ def drift_checks(chk, params, case, rec):
     hi_o = max(x["po"] for x in after)
     print(f"{case['name']}: P_E from {pe0} down to {lo_e} and up to {max(x['pe'] for x in after)}; "
           f"P_O up to {hi_o}; headroom left below {float(params.table(lo_e)) - float(params.table(0)):.1f} ps")
+
+
+# ---- the move of the operating point after lock (the drift page, "What the drift asks of the
+# lock"): a lock made at one end of the operating range, then every delay of the path, both
+# lines' D(P) among them, moved to the other end
+
+MOVE_ENDS_FILE = ROOT / "tests" / "cases" / "drift_ends.txt"
+MOVE_RATES_GHZ = tuple(round(3.2 + 0.08 * i, 2) for i in range(21))   # the sweep at ff: 3.2 .. 4.8 GHz
+MOVE_SWEEP_CORNER = "ff"
+MOVE_END_CORNERS = ("tt", "ss")      # at 3.2 and 4.8 GHz only
+MOVE_RATE_PS = 0.1       # the path's largest change a CLK8 during the move (under half the tracking's
+                         # top rate at ff, one 1.43 ps step per 6 CLK8)
+MOVE_START = 180         # CLK8 edge at which the move begins (every lock from reset is made by then)
+MOVE_HOLD = 100          # CLK8 edges after the move's end
+MOVE_DUTY = (47.5, 52.5)  # the duty row, %
+
+
+def move_params(base: Params, end, top):
+    """The model's parameters at one end of the operating range (tadlo.headroom.read_move_ends'
+    figures): each line a straight line in P through its figures at 0 and top, continued to
+    the model's TOP where top lies below it; t_rd and t_rep the fixed delay split as in base;
+    every other parameter base's."""
+    k = base.t_rd / (base.t_rd + base.t_rep)
+    fe, fo = hroom.straight_paths(end, top, max(top, TOP))
+    f = end["fixed_ps"]
+    return Params(table=DelayTable([(0, fe[0] - f), (TOP, fe[TOP] - f)]),
+                  odd_table=DelayTable([(0, fo[0] - f), (TOP, fo[TOP] - f)]),
+                  t_rd=f * k, t_rep=f * (1.0 - k), t_div4=base.t_div4, t_cq=base.t_cq, t_out=base.t_out,
+                  pd_offset=base.pd_offset, dd_offset_pct=base.dd_offset_pct, dm=base.dm,
+                  dd_sense=base.dd_sense, n0=base.n0, clk8_cycles=base.clk8_cycles,
+                  pd_latency=base.pd_latency, dd_latency=base.dd_latency, skew_e=base.skew_e,
+                  skew_o=base.skew_o)
+
+
+def move_room(pa: Params, pb: Params, period, estart=None):
+    """tadlo.headroom.move_room for the model's parameters at a and b (the odd path with dm)."""
+    es = rtl_estart() if estart is None else estart
+    paths = [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
+            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
+            [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)] + \
+            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)]
+    return hroom.move_room(*paths, period, es, loopcal.lock_positions)
+
+
+def move_cases(bases, path=None):
+    """The move cases: at MOVE_SWEEP_CORNER every rate of MOVE_RATES_GHZ, at MOVE_END_CORNERS 3.2
+    and 4.8 GHz, each both ways (slow to fast, fast to slow), 50% input duty, from reset. bases:
+    {corner: Params} for the parameters the ends' figures do not give. Each case carries its
+    expected room (move_room) in 'room'. Returns (cases, the ends file's top)."""
+    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    out = []
+    plan = [(MOVE_SWEEP_CORNER, MOVE_RATES_GHZ)] + [(c, (3.2, 4.8)) for c in MOVE_END_CORNERS]
+    for corner, rates in plan:
+        if corner not in ends or corner not in bases:
+            raise ModelError(f"the move cases need {corner}'s ends and model parameters")
+        for a, b in (("slow", "fast"), ("fast", "slow")):
+            pa, pb = move_params(bases[corner], ends[corner][a], top), move_params(bases[corner], ends[corner][b], top)
+            for f in rates:
+                T = 1e6 / (1000.0 * f)
+                room = move_room(pa, pb, T)
+                # The move's length: the larger change of either path at the lock's positions,
+                # at MOVE_RATE_PS a CLK8.
+                dmax = max(abs(pb.fb_delay(room["pe"]) - pa.fb_delay(room["pe"])),
+                           abs(pb.odd_fb_delay(room["po"]) - pa.odd_fb_delay(room["po"])))
+                n_move = int(math.ceil(dmax / MOVE_RATE_PS))
+                n8 = pa.clk8_cycles
+                t0 = MOVE_START * n8 * T
+                out.append({"name": f"move {corner} {a} to {b} at {f:.2f} GHz", "period": T, "duty": 0.5,
+                            "cycles": n8 * (MOVE_START + n_move + MOVE_HOLD),
+                            "move": {"to": cosim.params_to_dict(pb), "t0": t0, "t1": t0 + n_move * n8 * T},
+                            "params": cosim.params_to_dict(pa), "room": room, "corner": corner,
+                            "marks": (MOVE_START, MOVE_START + n_move)})
+    return out, top
+
+
+def move_checks(chk, case, rec):
+    """One move case: locked before the move; from the lock to the run's end both lines inside
+    their spans (0 < P < TOP), sat_e and sat_o (live and sticky) never set, lock held, no loss of
+    lock and no error, and the duty of every input cycle within the duty row. Returns
+    (ok, figures)."""
+    e = rec["edges"]
+    a0, a1 = case["marks"]
+    k = cosim.first_edge(rec, "lock")
+    ran = k is not None and k < a0 and len(e) > a1 + MOVE_HOLD // 2 and not rec.get("stopped")
+    after = e[k:] if k is not None else []
+    ends = [x["k"] for x in after if x["pe"] in (0, TOP) or x["po"] in (0, TOP)]
+    sat = [x["k"] for x in after if any(flag(x, f) for f in ("sat_e", "sat_o", "sat_e_sticky", "sat_o_sticky"))]
+    lost = [x["k"] for x in after if x["lock"] != "1" or any(flag(x, f) for f in ("lol_e", "lol_o", "err"))]
+    duty = (None, None)
+    if ran:
+        try:
+            _, d = per_cycle_errors(rec, e[k + 1]["t"], e[-1]["t"] - rec["period"])
+            u = 50.0 + 100.0 * d / rec["period"]
+            duty = (float(np.min(u)), float(np.max(u)))
+        except measure.MeasureError as exc:
+            print(f"note: {rec['name']}: the output's edges cannot be paired ({exc})")
+    ok_d = duty[0] is not None and MOVE_DUTY[0] <= duty[0] and duty[1] <= MOVE_DUTY[1]
+    ok = ran and not ends and not sat and not lost and ok_d
+    r = case["room"]
+    pe_hi = max((x["pe"] for x in after), default=None)
+    po_hi = max((x["po"] for x in after), default=None)
+    pe_lo = min((x["pe"] for x in after), default=None)
+    fig = {"ok": ok, "k_lock": k, "pe_lock": e[k]["pe"] if k is not None else None,
+           "po_lock": e[k]["po"] if k is not None else None, "pe_range": (pe_lo, pe_hi), "po_max": po_hi,
+           "duty": duty, "sat": sat[:1], "lost": lost[:1], "ends": ends[:1]}
+    detail = (f"(lock at CLK8 {k}: P_E {fig['pe_lock']}, P_O {fig['po_lock']}; move over CLK8 {a0} to {a1}; "
+              f"P_E {pe_lo} to {pe_hi}, P_O up to {po_hi} (top {TOP}); duty {duty[0] if duty[0] is None else round(duty[0], 2)} "
+              f"to {duty[1] if duty[1] is None else round(duty[1], 2)} %; line at an end at {ends[:1] or 'no edge'}, "
+              f"saturated at {sat[:1] or 'no edge'}, lock lost at {lost[:1] or 'no edge'}; the range analysis: "
+              f"lock {r['pe']}, {r['po']} at N = {r['n']}, least room {r['least']:.1f} ps ({r['where']}))")
+    chk.add(ok, f"{case['name']}: both lines inside their spans, sat_e and sat_o 0, lock held, duty within "
+                f"{MOVE_DUTY[0]} to {MOVE_DUTY[1]} %", detail)
+    return ok, fig
+
+
+def move_room_checks(chk, bases, path=None, rates=None, estart=None):
+    """The range analysis (tadlo.headroom.move_room) over every rate from 3.2 to 4.8 GHz in
+    20 MHz steps at every corner of the ends file, both ways: one check a corner and way, the
+    least room of both lines (>= 0 passes), with the rates where it is below 0."""
+    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    rates = rates or tuple(round(3.2 + 0.02 * i, 2) for i in range(81))
+    out = {}
+    for corner in sorted(ends):
+        if corner not in bases:
+            raise ModelError(f"the range analysis needs {corner}'s model parameters")
+        for a, b in (("slow", "fast"), ("fast", "slow")):
+            pa, pb = move_params(bases[corner], ends[corner][a], top), move_params(bases[corner], ends[corner][b], top)
+            rows = [(f, move_room(pa, pb, 1e6 / (1000.0 * f), estart)) for f in rates]
+            bad = [f for f, r in rows if r["least"] < 0]
+            f_w, r_w = min(rows, key=lambda x: x[1]["least"])
+            out[(corner, a, b)] = (r_w["least"], bad)
+            chk.add(not bad, f"range analysis {corner} {a} to {b}, {len(rates)} rates 3.2 to 4.8 GHz: both lines "
+                             f"keep room for the move",
+                    f"(least {r_w['least']:.1f} ps, {r_w['where']}, at {f_w:.2f} GHz from the lock {r_w['pe']}, "
+                    f"{r_w['po']}; below 0 at {len(bad)} rates{': ' + ', '.join(f'{x:.2f}' for x in bad) if bad else ''})")
+    return out
 
 
 RESTART_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_EVEN, S_XFER, S_ODD, S_TRACK]
@@ -1611,8 +1749,11 @@ def main(params: Params, build_dir=None):
                 new_path_checks(chk, slow, rec)
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
+        bases = {c: read_params_file(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in ("tt", "ss", "ff")}
+        m_cases, _ = move_cases(bases)
+        r_move = cosim.run_cases(params, m_cases, build, tag="logic_move")
         sw = sweep_test(build)
-        others = {c: read_params_file(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in FORCE_SWEEP_CORNERS}
+        others = {c: bases[c] for c in FORCE_SWEEP_CORNERS}
         f_cfgs = force_sweep_configs(params, others)
         fsw = force_sweep_test(build, f_cfgs)
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
@@ -1625,6 +1766,17 @@ def main(params: Params, build_dir=None):
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
         return 2
+    print("The move of the operating point after lock (tests/cases/drift_ends.txt; the range analysis, then "
+          "the cases around the model):")
+    move_room_checks(chk, bases)
+    m_ok = {}
+    for case, rec in zip(m_cases, r_move):
+        ok, _ = move_checks(chk, case, rec)
+        key = (case["corner"], case["name"].split(" at ")[0])
+        m_ok.setdefault(key, []).append((case["period"], ok))
+    for (corner, name), rows in sorted(m_ok.items()):
+        bad = [f"{1e6 / (1000.0 * T):.2f}" for T, ok in rows if not ok]
+        print(f"{name}: {len(rows) - len(bad)} of {len(rows)} rates held; failed at {', '.join(bad) or 'none'} GHz")
     sweep_checks(chk, sw)
     force_sweep_checks(chk, fsw, [n for n, _ in f_cfgs])
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")

@@ -35,6 +35,12 @@ Equations (n counts input rising edges after the reset, k counts CLK8 rising edg
                that ends CMP.
   lock         even loop: t_rd + D(P_E) + t_rep = N T (the loop equation); odd loop:
                D(P_O) + dm - D(P_E) = T / 2.
+  move         a change of operating point (:class:`Move`): from t0 to t1 every path delay
+               (t_rd, t_rep, t_out, t_div4, dm, the skews and both lines' D(P)) goes on a
+               straight line in time from its value in the run's parameters to its value in
+               the move's, a(n) = (t_in(n) - t0) / (t1 - t0) clipped to 0 .. 1, taken at each
+               input edge: x(n) = x_a + a(n) (x_b - x_a). The detectors' offsets, latencies
+               and senses, t_cq, n0 and clk8_cycles stay those of the run's parameters.
 
 The controller itself is not modelled here: tadlo.cosim runs the project's SystemVerilog
 under Icarus (cocotb), and this model answers pd_late and dd_high from the codes it
@@ -312,6 +318,30 @@ class Stimulus:
         return t
 
 
+
+@dataclass
+class Move:
+    """A move of the operating point during a run: the path's delays go from those of the
+    run's parameters to those of ``to`` (a Params) on a straight line in time from t0 to t1
+    (ps from the reset's release), and stay there after t1."""
+
+    to: "Params"
+    t0: float
+    t1: float
+
+    def __post_init__(self):
+        if not isinstance(self.to, Params):
+            raise ModelError("Move.to must be a Params")
+        self.t0 = _finite("move start", self.t0, 0.0)
+        self.t1 = _finite("move end", self.t1, 0.0)
+        if not self.t1 > self.t0:
+            raise ModelError(f"a move must end after it starts: {self.t0} to {self.t1} ps")
+
+    def fraction(self, t):
+        """a(t): 0 up to t0, 1 from t1, a straight line between (t, ps; an array)."""
+        return np.clip((np.asarray(t, dtype=float) - self.t0) / (self.t1 - self.t0), 0.0, 1.0)
+
+
 # ---------------------------------------------------------------------------------------------
 # The model
 
@@ -325,16 +355,25 @@ class PhaseModel:
     line at or after the next code change is never computed early.
     """
 
-    def __init__(self, params: Params, stim: Stimulus, pd_stuck=None, dd_stuck=None):
+    def __init__(self, params: Params, stim: Stimulus, pd_stuck=None, dd_stuck=None, move=None):
         self.p = params
         self.s = stim
         self.T = stim.period
         self.t_in = stim.rising()
-        self.t_e = self.t_in + params.t_rd + stim.path_shift()
+        if move is not None and not isinstance(move, Move):
+            raise ModelError("move must be a Move")
+        self.move = move
+        # a(n) at each input edge: 0 without a move (every delay the run's parameters').
+        self._a = np.zeros(self.t_in.size) if move is None else move.fraction(self.t_in)
+        self.t_e = self.t_in + self._path("t_rd") + stim.path_shift()
         div = params.clk8_cycles
         idx = params.n0 + div * np.arange((stim.cycles - params.n0 + div - 1) // div)
         idx = idx[idx < stim.cycles]
-        self.t_clk8 = self.t_e[idx] + params.t_div4
+        self.t_clk8 = self.t_e[idx] + self._path("t_div4")[idx]
+        if np.any(np.diff(self.t_clk8) <= 0):
+            raise ModelError("the move leaves CLK8's edges out of order")
+        self._rep, self._out, self._dm = self._path("t_rep"), self._path("t_out"), self._path("dm")
+        self._ske, self._sko = self._path("skew_e"), self._path("skew_o")
         self.pd_stuck = pd_stuck
         self.dd_stuck = dd_stuck
         # Code schedule: change times and positions (P = 0 from the reset).
@@ -356,6 +395,23 @@ class PhaseModel:
         self._pd_times = []
         self._pd_vals = []
 
+    # -- the path's delays at each input edge (the move) ------------------------------------
+    def _path(self, name):
+        """A fixed delay of the path (a Params field) at every input edge, as an array."""
+        a = getattr(self.p, name)
+        if self.move is None:
+            return np.full(self.t_in.size, float(a))
+        return a + self._a * (getattr(self.move.to, name) - a)
+
+    def _line(self, n, p, odd=False):
+        """D(p) (odd: D_O(p)) for input edge n."""
+        tab = self.p.odd_table if odd else self.p.table
+        d = tab(p)
+        a = self._a[n]
+        if a == 0.0:
+            return d
+        return d + a * ((self.move.to.odd_table if odd else self.move.to.table)(p) - d)
+
     # -- code schedule ---------------------------------------------------------------------
     def _code_at(self, t):
         i = bisect.bisect_right(self._ct, t) - 1
@@ -369,8 +425,8 @@ class PhaseModel:
         n = len(self._de)
         while n < self.s.cycles and self.t_e[n] < t:
             pe, po = self._code_at(self.t_e[n])
-            self._de.append(self.t_e[n] + self.p.table(pe))
-            self._do.append(self.t_e[n] + self.p.odd_table(po) + self.p.dm)
+            self._de.append(self.t_e[n] + self._line(n, pe))
+            self._do.append(self.t_e[n] + self._line(n, po, odd=True) + self._dm[n])
             n += 1
 
     def input_high(self, x):
@@ -386,7 +442,7 @@ class PhaseModel:
             n = self._pd_n
             if n >= len(self._de):
                 return
-            t_fb = self._de[n] + self.p.t_rep
+            t_fb = self._de[n] + self._rep[n]
             if t_fb >= t:
                 return
             late = self.input_high(t_fb + self.p.pd_offset)
@@ -406,11 +462,11 @@ class PhaseModel:
         """CKOUT's edges before t: (times, levels after each), sorted; CKOUT = 0 in reset.
         DE's edges make CKOUT's rises t_out later, its falling edges (odd n) skew_e later still;
         DO's make its falls, its falling edges (even n) skew_o later than its rising ones."""
-        self._edges_until(t - self.p.t_out)
+        self._edges_until(t - float(np.max(self._out)))
         de = np.asarray(self._de, dtype=float)
         do = np.asarray(self._do, dtype=float)
-        de = de + self.p.t_out + self.p.skew_e * (np.arange(de.size) % 2 == 1)
-        do = do + self.p.t_out + self.p.skew_o * (np.arange(do.size) % 2 == 0)
+        de = de + self._out[:de.size] + self._ske[:de.size] * (np.arange(de.size) % 2 == 1)
+        do = do + self._out[:do.size] + self._sko[:do.size] * (np.arange(do.size) % 2 == 0)
         ev = np.concatenate((de, do))
         ev = np.sort(ev[ev < t])
         levels = (np.arange(ev.size) + 1) % 2

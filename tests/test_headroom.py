@@ -51,3 +51,124 @@ def test_rows_and_uneven_steps():
 def test_bad_input_fails(table, pos):
     with pytest.raises(HeadroomError):
         headroom(table, pos)
+
+
+# ---- move_room: the room of both lines for a move of the operating point after lock
+
+from tadlo import loopcal
+from tadlo.headroom import move_room, read_move_ends, straight_paths
+
+
+def stub_solver(pe, po, n):
+    def solve(fe, fo, period, start):
+        return pe, po, n
+    return solve
+
+
+def paths(fixed, d0, step, top=10):
+    return [fixed + d0 + step * p for p in range(top + 1)]
+
+
+def test_move_room_known_answer():
+    # At b the even path is 200 + 2 P (0 .. 10: 200 .. 220) and the odd path 190 + 3 P
+    # (190 .. 220). A lock at N = 2 of T = 105: N T = 210, the odd target 262.5.
+    fe_b, fo_b = paths(100, 100, 2.0), paths(90, 100, 3.0)
+    r = move_room(paths(0, 1, 1.0), paths(0, 1, 1.0), fe_b, fo_b, 105.0, 0, stub_solver(4, 7, 2))
+    assert r["even_below"] == pytest.approx(10.0) and r["even_above"] == pytest.approx(10.0)
+    assert r["odd_below"] == pytest.approx(72.5) and r["odd_above"] == pytest.approx(-42.5)
+    assert r["least"] == pytest.approx(-42.5) and r["where"] == "odd_above"
+    assert (r["pe"], r["po"], r["n"]) == (4, 7, 2)
+
+
+def test_move_room_picks_the_worst_in_both_orders():
+    # The same two operating points, each way: the faster point's path is shorter, so a lock
+    # held from the slow point to the fast one runs out above, the other way below.
+    slow, fast = paths(100, 150, 2.0), paths(80, 120, 1.5)
+    s2f = move_room(slow, slow, fast, fast, 200.0, 0, stub_solver(5, 5, 1))   # N T = 200
+    f2s = move_room(fast, fast, slow, slow, 200.0, 0, stub_solver(5, 5, 1))
+    assert s2f["even_below"] == pytest.approx(0.0) and s2f["even_above"] == pytest.approx(15.0)
+    assert f2s["even_below"] == pytest.approx(-50.0) and f2s["even_above"] == pytest.approx(70.0)
+    assert s2f["where"] == "odd_above" and s2f["least"] == pytest.approx(215 - 300.0)
+    assert f2s["odd_above"] == pytest.approx(270 - 300.0)
+    assert f2s["where"] == "even_below" and f2s["least"] == pytest.approx(-50.0)
+    assert s2f["least"] < f2s["least"]
+
+
+def test_move_room_the_24_tap_fault_at_ff():
+    # The figures of tests/cases/drift_ends.txt at ff (a 24-tap line, given at 0 and 368), 3.2
+    # GHz, with the project's solver from ESTART = 48: the lock at 2T (P_E 222, P_O 316), then
+    # the odd path's top at the fast point, 74.8 + 134.6 + 525.3 TOP / 368 ps, against
+    # 625 + 156.25 ps: on a 24-tap line (TOP 368) 46.55 ps short; the same straight line
+    # continued to a 28-tap line's top (432) keeps 44.8 ps.
+    ends, top = read_move_ends("tests/cases/drift_ends.txt")
+    assert top == 368
+    fe_a, fo_a = straight_paths(ends["ff"]["slow"], top, loopcal.TOP)
+    fe_b, fo_b = straight_paths(ends["ff"]["fast"], top, loopcal.TOP)
+    r = move_room(fe_a, fo_a, fe_b, fo_b, 312.5, 48, loopcal.lock_positions)
+    assert (r["pe"], r["po"], r["n"]) == (222, 316, 2)
+    o_top = 74.8 + 134.6 + 525.3 * loopcal.TOP / 368
+    assert r["odd_above"] == pytest.approx(o_top - 781.25, abs=1e-9)
+    assert r["even_above"] == pytest.approx(o_top - 625.0, abs=1e-9)
+    if loopcal.TOP == 368:
+        assert r["odd_above"] == pytest.approx(-46.55, abs=1e-9) and r["where"] == "odd_above"
+
+
+@pytest.mark.parametrize("bad", ["short", "falls", "nan", "period", "nolock", "notalist"])
+def test_move_room_bad_input_fails(bad):
+    fe, fo = paths(100, 100, 2.0), paths(100, 100, 2.0)
+    args = [fe, fo, list(fe), list(fo), 105.0, 0, stub_solver(1, 2, 1)]
+    if bad == "short":
+        args[2] = fe[:-1]
+    elif bad == "falls":
+        args[3] = list(fo)
+        args[3][4] = 0.0
+    elif bad == "nan":
+        args[1] = list(fo)
+        args[1][2] = math.nan
+    elif bad == "period":
+        args[4] = 0.0
+    elif bad == "nolock":
+        def solver(*a):
+            raise ValueError("no edge")
+        args[6] = solver
+    elif bad == "notalist":
+        args[2] = [1.0] * 10 + ["x"]
+    with pytest.raises(HeadroomError):
+        move_room(*args)
+
+
+ENDS_OK = """top = 10
+ff slow 90 160 780 160 780
+ff fast 75 135 660 135 660
+"""
+
+
+def test_read_move_ends(tmp_path):
+    f = tmp_path / "ends.txt"
+    f.write_text("# a comment\n" + ENDS_OK)
+    ends, top = read_move_ends(f)
+    assert top == 10 and ends["ff"]["fast"]["detop_ps"] == 660.0 and ends["ff"]["slow"]["fixed_ps"] == 90.0
+    fe, fo = straight_paths(ends["ff"]["slow"], top, 20)
+    assert fe[0] == pytest.approx(250.0) and fe[10] == pytest.approx(870.0) and fe[20] == pytest.approx(1490.0)
+
+
+@pytest.mark.parametrize("text", [
+    ENDS_OK.replace("top = 10\n", ""),                       # no top
+    ENDS_OK + "top = 12\n",                                  # top twice
+    ENDS_OK.replace("ff fast", "ff slow"),                   # an end twice, the other missing
+    ENDS_OK.replace("660 135 660", "660 135"),               # a figure missing
+    ENDS_OK.replace("660 135 660", "660 135 x"),             # not a number
+    ENDS_OK.replace("780 160 780", "100 160 780"),           # the even line's top below its bottom
+    ENDS_OK.replace("fast", "cold"),                         # not an end
+    "top = 10\n",                                            # no rows
+])
+def test_read_move_ends_garbled_fails(tmp_path, text):
+    f = tmp_path / "ends.txt"
+    f.write_text(text)
+    with pytest.raises(HeadroomError):
+        read_move_ends(f)
+
+
+def test_read_move_ends_missing_file_fails(tmp_path):
+    with pytest.raises(HeadroomError):
+        read_move_ends(tmp_path / "none.txt")

@@ -592,3 +592,75 @@ def test_force_end_cases_name_the_starts_and_refuse_a_bad_one():
     for bad in ((("4.8", 0, 369),), (("4.0", 0, 0),)):
         with pytest.raises(logicbench.ModelError):
             logicbench.force_end_cases(starts=bad)
+
+
+# ---- the move of the operating point after lock
+
+from tadlo.model import TOP
+
+
+def _base():
+    return Params(table=DelayTable([(0, 150.0), (TOP, 700.0)]), t_rd=30.0, t_rep=10.0, t_div4=35.0,
+                  t_cq=20.0, t_out=12.0, dm=1.0)
+
+
+def test_move_params_known_answer():
+    # An end at top 100: the even line 100 .. 300 (2 ps a position), the odd one 90 .. 390;
+    # the fixed 80 ps split 3 : 1 as in the base (t_rd 30, t_rep 10); beyond 100 the lines go on.
+    end = {"fixed_ps": 80.0, "de0_ps": 100.0, "detop_ps": 300.0, "do0_ps": 90.0, "dotop_ps": 390.0}
+    p = logicbench.move_params(_base(), end, 100)
+    assert p.t_rd == pytest.approx(60.0) and p.t_rep == pytest.approx(20.0)
+    assert p.table(0) == pytest.approx(100.0) and p.table(50) == pytest.approx(200.0)
+    assert p.odd_table(100) == pytest.approx(390.0) and p.odd_table(TOP) == pytest.approx(90.0 + 3.0 * TOP)
+    assert p.fb_delay(10) == pytest.approx(80.0 + 120.0)
+    assert p.odd_fb_delay(0) == pytest.approx(80.0 + 90.0 + 1.0)
+    assert p.t_out == 12.0 and p.dm == 1.0 and p.t_div4 == 35.0
+
+
+def test_move_cases_plan_and_lengths():
+    bases = {c: _base() for c in ("tt", "ss", "ff")}
+    cases, top = logicbench.move_cases(bases)
+    n_sweep = len(logicbench.MOVE_RATES_GHZ)
+    assert top == 368 and len(cases) == 2 * n_sweep + 2 * 2 * len(logicbench.MOVE_END_CORNERS)
+    ff = [c for c in cases if c["corner"] == "ff"]
+    assert {c["name"].split(" at ")[0] for c in ff} == {"move ff slow to fast", "move ff fast to slow"}
+    for c in cases:
+        a0, a1 = c["marks"]
+        mv = c["move"]
+        n8 = 8 * c["period"]
+        assert a0 == logicbench.MOVE_START and mv["t0"] == pytest.approx(a0 * n8)
+        assert mv["t1"] == pytest.approx(a1 * n8) and a1 > a0
+        assert c["cycles"] == 8 * (a1 + logicbench.MOVE_HOLD)
+    # the ff fault at 3.2 GHz, slow to fast, on the ends' own figures: the odd line short above
+    c = next(x for x in ff if x["name"] == "move ff slow to fast at 3.20 GHz")
+    assert c["room"]["where"] == "odd_above" and (c["room"]["least"] < 0) == (TOP == 368)
+
+
+def _move_rec(duty=0.5, top_at=None, sat_at=None, lost_at=None, n=300, T=300.0):
+    # lock at edge 10; the move over edges 100 .. 200; CKOUT high duty T of every cycle
+    edges = []
+    for k in range(n):
+        st = {f: "0" for f in ("sat_e", "sat_o", "sat_e_sticky", "sat_o_sticky", "lol_e", "lol_o", "err")}
+        if sat_at is not None and k >= sat_at:
+            st["sat_o"] = st["sat_o_sticky"] = "1"
+        lock = "1" if k >= 10 and (lost_at is None or k < lost_at) else "0"
+        po = TOP if top_at is not None and k >= top_at else 250
+        edges.append({"k": k, "t": 8 * T * k, "pe": 150, "po": po, "lock": lock, "lock_e": lock,
+                      "lock_o": lock, "status": st})
+    t_in = [T * i for i in range(8 * n + 8)]
+    return {"edges": edges, "period": T, "name": "move", "t_in": t_in,
+            "rise": [t + 5.0 for t in t_in], "fall": [t + 5.0 + duty * T for t in t_in]}
+
+
+def test_move_checks_known_answer_and_each_slip():
+    case = {"name": "move", "marks": (100, 200), "room": {"pe": 150, "po": 250, "n": 2, "least": 10.0,
+                                                          "where": "odd_above"}}
+    for rec, ok in ((_move_rec(), True), (_move_rec(duty=0.45), False), (_move_rec(duty=0.56), False),
+                    (_move_rec(top_at=150), False), (_move_rec(sat_at=160), False),
+                    (_move_rec(lost_at=180), False), (_move_rec(n=150), False)):
+        chk = logicbench.Checks()
+        got, fig = logicbench.move_checks(chk, case, rec)
+        assert got == ok and len(chk.failed) == (0 if ok else 1)
+    chk = logicbench.Checks()
+    _, fig = logicbench.move_checks(chk, case, _move_rec(duty=0.51))
+    assert fig["duty"][0] == pytest.approx(51.0) and fig["duty"][1] == pytest.approx(51.0)

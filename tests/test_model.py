@@ -12,7 +12,7 @@ import os
 import pytest
 
 from tadlo import cosim, loopcal, measure
-from tadlo.model import (TOP, DelayTable, ModelError, Params, PhaseModel, Stimulus,
+from tadlo.model import (TOP, DelayTable, ModelError, Move, Params, PhaseModel, Stimulus,
                          even_lock_position, odd_lock_position, open_loop, read_params_file)
 
 T48 = 1e6 / 4800.0
@@ -283,6 +283,41 @@ def test_input_phase_step():
     s = Stimulus(T48, 0.5, 64, steps=[(10 * T48, 20.0)])
     t = s.rising()
     assert t[9] == pytest.approx(9.5 * T48) and t[10] == pytest.approx(10.5 * T48 + 20.0)
+
+
+def test_move_of_the_operating_point():
+    # From a (t_rd 40, t_rep 60, D = 148 + 1.5 P) to b (t_rd 30, t_rep 50, D = 120 + 1.2 P)
+    # between 20 T and 40 T: before, DE - t_in = 40 + D_a; after, 30 + D_b; half way, the mean.
+    # FB follows t_rep likewise; the odd line's own table moves the same way.
+    pa = params()
+    pb = params(table=DelayTable([(0, 120.0), (TOP, 120.0 + 1.2 * TOP)]), t_rd=30.0, t_rep=50.0)
+    s = Stimulus(T48, 0.5, 128)
+    mv = Move(pb, s.t_first + 20 * T48, s.t_first + 40 * T48)
+    m = PhaseModel(pa, s, move=mv)
+    for k in range(m.clk8_edges.size - 1):
+        m.step(k, 100, 100, False, False)
+    m.pd_late_at(m.clk8_edges[-1])
+    de = np.asarray(m._de) - m.t_in[:len(m._de)]
+    assert de[10] == pytest.approx(40.0 + 148.0 + 150.0)
+    assert de[30] == pytest.approx(0.5 * (40.0 + 148.0 + 150.0) + 0.5 * (30.0 + 120.0 + 120.0))
+    assert de[60] == pytest.approx(30.0 + 120.0 + 120.0)
+    fb = dict(m.pd_log)
+    t_fb = [t for t in fb if t > m.t_in[60]][0]
+    n = int(np.argmin(np.abs(np.asarray(m._de) + 50.0 - t_fb)))
+    assert t_fb == pytest.approx(m._de[n] + 50.0)
+    # Without the move, the same run keeps a's delays throughout.
+    m0 = PhaseModel(pa, s)
+    for k in range(m0.clk8_edges.size - 1):
+        m0.step(k, 100, 100, False, False)
+    m0.pd_late_at(m0.clk8_edges[-1])
+    assert (np.asarray(m0._de) - m0.t_in[:len(m0._de)])[60] == pytest.approx(338.0)
+
+
+@pytest.mark.parametrize("t0, t1, to", [(100.0, 100.0, "p"), (200.0, 100.0, "p"), (0.0, 100.0, None),
+                                        (float("nan"), 100.0, "p")])
+def test_garbled_move_fails(t0, t1, to):
+    with pytest.raises(ModelError):
+        Move(params() if to else to, t0, t1)
 
 
 # ---------------------------------------------------------------------------- parameter files

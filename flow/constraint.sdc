@@ -64,15 +64,18 @@
 # code input t_arr later (the port's arrival plus the kit inverter, t_inv). The cadence
 # ("Synchronisers and the decision cadence" in the logic's README, its margins table) asks,
 # with the loop calibration's figures at ss, the slowest corner (schematic; the table's
-# run): D(0) = 263 ps, D(368) = 1091 ps, t_rep = 62 ps; 4.8 GHz, T = 208.3 ps:
+# run, a 24-tap line): D(0) = 263 ps, D(368) = 1091 ps, t_rep = 62 ps; the line has 28 taps
+# (top P = 432), whose D(432) is taken as that line continued on a straight line in P,
+# 263 + (1091 - 263) x 432 / 368 = 1235 ps, until the 28-tap line's own calibration gives it;
+# 4.8 GHz, T = 208.3 ps:
 # - even: a sample at k + 1 must come from an input edge that entered the line after the
 #   move. pd_s1 holds the compare that was on its D pin a setup time t_su before its clock
 #   (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L at ss as the flow times it; pd_late's wire,
 #   3 ps, with it), compares come every 2T, and the edge behind one entered D(P) + t_rep
 #   before it: D(P) + t_rep + t_arr + t_su <= 6T, over the positions P the even loop holds.
-#   Its search starts at P = ESTART = 48 and stops at the first rising edge (a 0 -> 1 flip of
-#   pd_late), so during the search D(P_E) <= D(48) + T + one coarse step (16 positions, a
-#   tap: (1091 - 263) / 23 = 36 ps; D(48) = D(0) + 3 coarse steps = 371 ps); the bisection
+#   Its search starts at P = ESTART = 64 and stops at the first rising edge (a 0 -> 1 flip of
+#   pd_late), so during the search D(P_E) <= D(64) + T + one coarse step (16 positions, a
+#   tap: (1091 - 263) / 23 = 36 ps; D(64) = D(0) + 4 coarse steps = 407 ps); the bisection
 #   then stays below that. Allowed on top for tracking: one more period (a lock one period
 #   later, should the search miss its first flip) and the drift of the loop's path over the
 #   operating range (the design page "Drift of the loop's path after lock", schematic). Of
@@ -80,26 +83,26 @@
 #   bears: the lock holds t_rd + D + t_rep = N T, so when the path speeds up (a lock made at
 #   the slowest point) D + t_rep, the sum in the condition, grows only by t_rd's drift, which
 #   the path's drift at P = 0 bounds; the top end's is the room above that the line must keep
-#   in positions, not a delay of the condition. D_reach = 371 + 2 x 208.3 + 36 + 73 = 897 ps,
-#   and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 897 - 24 = 267 ps.
+#   in positions, not a delay of the condition. D_reach = 407 + 2 x 208.3 + 36 + 73 = 933 ps,
+#   and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 933 - 24 = 231 ps.
 #   The fallback: where the search from ESTART would pass the top end it restarts once from
 #   P = 0, and its reach is D(0) + 2T + a coarse step + the drift = 263 + 416.7 + 36 + 73 =
 #   789 ps (t_arr <= 375 ps), lower. The climb from ESTART to the top end itself happens only
-#   with no rising edge between D(48) and D(368), which at 4.8 GHz (the span, 828 ps, is
-#   four periods) no periodic input gives: only a detector stuck, which ends in the restart
-#   or the error. At lower rates the room grows by 4 ps a ps of T (6T against the reach's
-#   2T); at 3.2 GHz 6T = 1875 ps covers even D(368): t_arr <= 1875 - 1091 - 62 - 24 = 698
-#   ps. The top of the line at 4.8 GHz (D(368) + t_rep + t_su = 1177 ps, 73 ps short of 6T)
+#   with no rising edge between D(64) and D(432), which at 4.8 GHz (the span, 972 ps, is
+#   over four periods) no periodic input gives: only a detector stuck, which ends in the
+#   restart or the error. At lower rates the room grows by 4 ps a ps of T (6T against the
+#   reach's 2T); at 3.2 GHz 6T = 1875 ps covers even D(432): t_arr <= 1875 - 1235 - 62 - 24 =
+#   554 ps. The top of the line at 4.8 GHz (D(432) + t_rep + t_su = 1321 ps, 71 ps over 6T)
 #   is otherwise reached only by a forced position.
 # - odd: every edge that leaves the odd line inside the next INT entered it after the move,
-#   D(368) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1091 - 62
-#   = 514 ps.
+#   D(432) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1235 - 62
+#   = 370 ps.
 # - CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge, 833 ps
 #   after CMP's edge: t_arr + 200 + 24 < 833 less the clock's 20 ps uncertainty: 589 ps
 #   (dd_high's input delay below holds the flow to it).
-# The even condition binds: t_arr <= 267 ps at the line, t_inv = 16 ps off it (the kit's
-# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 251 ps
-# at the ports. t_out = 200 ps keeps 51 ps of that in hand, and the check keeps the
+# The even condition binds: t_arr <= 231 ps at the line, t_inv = 16 ps off it (the kit's
+# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 215 ps
+# at the ports. t_out = 200 ps keeps 15 ps of that in hand, and the check keeps the
 # clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a move to
 # the sample after it, which the cadence's figures leave out): the flow holds the ports to
 # 180 ps after pd_s1's clock. PRE / INT / CMP get the same t_out.
@@ -304,10 +307,11 @@ set pd_s1_ck [get_pins [get_full_name [get_cells -of_objects $pd_s1_d]]/CLK]
 # The required arrival (ps; the header), from the cadence's figures at ss, 4.8 GHz.
 set t_in      208.33        ;# T, the input period at 4.8 GHz
 set d0        263.0         ;# D(0), the loop calibration at ss
-set d368      1091.0        ;# D(368)
+set d368      1091.0        ;# D(368), the 24-tap line's top
+set dtop      [expr {$d0 + ($d368 - $d0) * 432.0 / 368.0}]   ;# D(432), the 28-tap line's top (the header)
 set t_rep     62.0          ;# the replica's delay
 set d_coarse  [expr {($d368 - $d0) / 23.0}]   ;# one coarse step, 16 positions
-set estart    48            ;# the even search's start (tadlo_ctrl's ESTART), 3 coarse steps
+set estart    64            ;# the even search's start (tadlo_ctrl's ESTART), 4 coarse steps
 set d_estart  [expr {$d0 + $estart / 16.0 * $d_coarse}]   ;# D(ESTART)
 set drift_p0  73.0          ;# the path's drift at P = 0, ss, fastest to slowest (the drift page)
 set drift_top 210.8         ;# at the top end: room above in positions; does not bear (the header)
@@ -320,7 +324,7 @@ set cmp_to_high_min 78.0    ;# tt, its cell bench
 set dd_su     24.0          ;# dd_s1's setup at ss
 set t_even [expr {6.0 * $t_in - $t_rep - $d_reach - $t_su - $t_inv}]
 set t_even0 [expr {6.0 * $t_in - $t_rep - $d_reach0 - $t_su - $t_inv}]
-set t_odd  [expr {8.0 * $t_in - $d368 - $t_rep - $t_inv}]
+set t_odd  [expr {8.0 * $t_in - $dtop - $t_rep - $t_inv}]
 set t_cmp  [expr {$clk_period / 2.0 - 20.0 - $dd_su - $cmp_to_high_max - $t_inv}]
 set t_bound [expr {min($t_even, $t_even0, $t_odd, $t_cmp)}]
 set t_out 200.0             ;# at the ports, after the sample's clock

@@ -38,7 +38,7 @@
 `timescale 1ps/1ps
 
 module tadlo_codes #(
-    parameter int NC = 24                 // coarse taps; P has 9 bits, so NC <= 32
+    parameter int NC = 28                 // coarse taps; P has 9 bits, so NC <= 32
 ) (
     input  logic          clk8,
     input  logic          rst_n,

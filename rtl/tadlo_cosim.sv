@@ -1,12 +1,12 @@
-// tadlo_cosim: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus Verilog.
+// tadlo_cosim: tadlo_ctrl (NC = 28) as one ngspice d_cosim instance under Icarus Verilog.
 //
 // Simulation only: the flow synthesises tadlo_ctrl and tadlo_dec, never this wrapper
 // (it holds delays and case-equality tests, which exist only to meet the simulator).
 //
 //   din  = {clk8, rst_n, pd_late, dd_high}
-//   dout = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
+//   dout = ~{ce[27:0], fe[15:0], co[27:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
 //            lol_e, lol_o, err}
-//   {dout_hi, dout_mid, dout_lo} = dout[88:0]
+//   {dout_top, dout_hi, dout_mid, dout_lo} = dout[96:0]
 // lol_e, lol_o are the controller's sticky loss-of-lock bits and err is 1 when its error is
 // set. The controller's enable is tied on and its clears off; its other status ports
 // (state, err_cause, sat_e, sat_o, the sticky copies, lol, the positions) stay inside the
@@ -14,12 +14,12 @@
 //
 // Every output bit is inverted because each reaches the analog blocks through one kit
 // inverter. d_cosim maps an instance's port list MSB first, port after port in
-// declaration order: in `a1 [clk8 rst_n late high] [o88 ... o0] model` the first input
-// node is din[3] (clk8) and the first output node is dout[88] (the inverse of ce[23]).
-// dout leaves in three ports of at most 32 bits because the Icarus shim of d_cosim
+// declaration order: in `a1 [clk8 rst_n late high] [o96 ... o0] model` the first input
+// node is din[3] (clk8) and the first output node is dout[96] (the inverse of ce[27]).
+// dout leaves in four ports of at most 32 bits because the Icarus shim of d_cosim
 // (ivlng, ngspice 45) keeps one 32-bit word per port: a wider output port hangs
-// ngspice at its first output event. Split this way, the node list the deck sees is
-// the same 89 nodes, dout[88] first.
+// ngspice at its first output event. Split this way (1, 32, 32 and 32 bits), the node list
+// the deck sees is the same 97 nodes, dout[96] first.
 //
 // Presets: FORCE = 1 ties force_en high and loads PRESET_E / PRESET_O at the edge that
 // enters DIV, the fifth CLK8 edge after the reset's release (two edges of the reset's
@@ -54,7 +54,8 @@ module tadlo_cosim #(
     parameter int PRESET_O = 0
 ) (
     input  logic [3:0]  din,
-    output logic [24:0] dout_hi,     // dout[88:64]
+    output logic [0:0]  dout_top,    // dout[96]
+    output logic [31:0] dout_hi,     // dout[95:64]
     output logic [31:0] dout_mid,    // dout[63:32]
     output logic [31:0] dout_lo      // dout[31:0]
 );
@@ -69,7 +70,7 @@ module tadlo_cosim #(
     // X before 1 ps, 0 from 1 ps (a falling edge that every always block sees), then rst_n.
     assign #1 rst_k   = (din[2] === 1'b1) && por_done;
 
-    logic [23:0] ce, co;
+    logic [27:0] ce, co;
     logic [15:0] fe, fo;
     logic        pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, err;
     logic        sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky;
@@ -78,7 +79,7 @@ module tadlo_cosim #(
     logic [1:0]  err_cause;
     logic [8:0]  pos_e, pos_o;
 
-    tadlo_ctrl #(.NC(24)) u_ctrl (
+    tadlo_ctrl #(.NC(28)) u_ctrl (
         .clk8        (din_k[3]),
         .rst_n       (rst_k),
         .en          (1'b1),
@@ -102,7 +103,7 @@ module tadlo_cosim #(
         .err_sticky_cause (err_sticky_cause), .low_room (), .pos_e (pos_e), .pos_o (pos_o)
     );
 
-    logic [88:0] dout;
+    logic [96:0] dout;
     assign dout = ~{ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
-    assign {dout_hi, dout_mid, dout_lo} = dout;
+    assign {dout_top, dout_hi, dout_mid, dout_lo} = dout;
 endmodule

@@ -117,7 +117,7 @@
 //              and 1, no mixer unit), with PRE held high. Held until rst_n or en falls.
 //   FORCE (7)  force path (force_en high at the edge that entered DIV): P_E = force_pos_e
 //              and P_O = force_pos_o from the edge that enters DIV; both loops search
-//              linearly, one fine step a decision, from any start 0 .. 368.
+//              linearly, one fine step a decision, from any start 0 .. 432.
 //              Even: lock_e at the second reversal of its direction (no step). At an end with
 //              a request beyond it, it escapes once: it moves away from the end while the
 //              answer still points back to it, then searches on from the flip; it meets the
@@ -136,18 +136,21 @@
 //              normal calibration's start (P_E = ESTART, P_O = 0, frc cleared), whose own
 //              search, restart from P = 0 and time-out NTO follow, as from reset; its error 2
 //              stands where the normal calibration has no lock either. Then TRACK.
-// ESTART (48): where the even search starts. A lock must keep room below it: after lock a
+// ESTART (64): where the even search starts. A lock must keep room below it: after lock a
 // slower path (a temperature rise, a supply droop) is taken out by shortening the even line,
 // and the line can shorten only by D(P_E) - D(0). Starting at ESTART, the first rising edge the
 // search finds lies at least D(ESTART) - D(0) above the bottom end; an edge below it is passed
-// and the loop locks one period later. The drift of the loop's path at P = 0 over the whole
-// operating range (0 .. 105 C, 0.7 V +-5%; design page "Drift of the loop's path after lock",
-// schematic) is 43.6 ps at ff, where a position is shortest (1.46 ps): 48 gives 70.0 ps there
-// (32 would give 46.7, 3.1 ps over the drift). Above, the lock lies within one period and one
-// coarse step above D(ESTART), which leaves at least 206.7 ps at ff and 3.2 GHz for a drift
-// of 135.1 ps at the top end (a larger ESTART takes from that room what it gives below).
+// and the loop locks one period later. Above, a faster path (a cooling, a supply rise) is
+// taken out by lengthening both lines, and the odd line sits half a period above the even
+// one: the lock must keep D_E + T/2 within the odd line's top after the path's largest
+// speed-up. On a 24-tap line (top 368, ESTART 48) no start served both: at ff and 3.2 GHz
+// the search from 48 takes the edge at 2T and a move from 105 C, 0.665 V to 0 C, 0.735 V
+// leaves the odd line 46 ps short of its top (failure note "The odd line's room above a
+// lock"). The line has 28 taps (top 432) and the search starts at 64 (a multiple of 16), which
+// keeps room below and above for both lines over the operating range (the controller's page,
+// "Design choices": the room of both lines, its figures and their runs).
 // A search's step that would pass an end is clamped to it and the search goes on from there
-// (a coarse step of P_O clipped at the top end, e.g. 338 + 32 -> 368, is then bisected from
+// (a coarse step of P_O clipped at the top end, e.g. 402 + 32 -> 432, is then bisected from
 // the end). Errors (err_cause):
 //   1 CAUSE_SAT_E   the even search stands at an end (0 or 16 (NC-1)) and asks to move
 //                   beyond it: no rising input edge within the line's span, or a detector
@@ -159,34 +162,38 @@
 //                   in the force path within NTF (below), the normal calibration it falls back
 //                   to counting NTO afresh from its own DIV.
 //                   The longest calibration that locks is the search from ESTART to the top
-//                   end (24 decisions), the odd search's failure there, the search from 0 to
-//                   a lock below ESTART (7 decisions) and the odd search from it (17 decisions
-//                   at most): 172 CLK8 edges from DIV to TRACK in the searches' sweep (ideal
-//                   detectors), and at most 14 more where the odd line's second halves land or
-//                   its moves are deferred (PRE2 held one edge each: one a common move, at most
-//                   one every 6 edges, 11 in an odd search of 17 decisions, 2 in the failed
-//                   one, and the odd loop's own last +-1), 186 in all; the longest that ends in
-//                   error 1 or 2 enters ERROR 173 edges after DIV in the sweep (the climb from
-//                   0 to the top end after the restart; at most 4 more held edges). A lock
-//                   must reach TRACK by edge NTO - 1 and the time-out's ERROR comes NTO = 192
-//                   edges after DIV: 5 edges above the bound, 19 above the sweep's longest.
+//                   end (23 coarse decisions from 64 to 432 and 4 of the bisection: 27), the
+//                   odd search's failure there (2 duty decisions at most), the search from 0 to
+//                   a lock below ESTART (4 coarse decisions and 4 of the bisection: 8) and the
+//                   odd search from it (15 coarse decisions, 432 / 32 and the flip's, and 4 of
+//                   the bisection: 19), counted from DIV: 3 x 27, the transfer 1, 4 x 2, the
+//                   restart 1, 3 x 8, the transfer 1, 4 x 19: 192 CLK8 edges with no edge held
+//                   (NC = 24, ESTART = 48 gave 172 this way, as the searches' sweep read). At
+//                   most 15 more where the odd line's second halves land or its moves are
+//                   deferred (PRE2 held one edge each: one a common move, at most one every 6
+//                   edges, 12 in an odd search of 19 decisions, 2 in the failed one, and the
+//                   odd loop's own last +-1): 207 in all. The longest that ends in error 1 or 2
+//                   enters ERROR 194 edges after DIV (the climb from 0 to the top end after the
+//                   restart, 31 decisions; at most 4 more held edges). A lock must reach TRACK
+//                   by edge NTO - 1 and the time-out's ERROR comes NTO = 216 edges after DIV:
+//                   8 edges (two duty decisions) above the bound.
 //                   NTF, the force path's (edges from the DIV that began it): the even search
-//                   makes at most 368 moves to an end, 368 back across the span to the step
+//                   makes at most 432 moves to an end, 432 back across the span to the step
 //                   beyond its edge (the escape's first move included) and the two decisions of
-//                   the reversals: 738 decisions from the edge that leaves DIV (edge 3), 3 edges
-//                   apart, one more at each of its landings (a +-1 step across one of the 22
-//                   segment boundaries: at most 22 a leg and one at the reversal, 45): lock_e
-//                   by edge 3 + 3 x 737 + 45 = 2259. From there the odd search stands still
-//                   and starts from wherever the even search left it: at most 737 decisions
-//                   (368 moves to an end, the escape and 367 more to the other end, then its
+//                   the reversals: 866 decisions from the edge that leaves DIV (edge 3), 3 edges
+//                   apart, one more at each of its landings (a +-1 step across one of the 26
+//                   segment boundaries: at most 26 a leg and one at the reversal, 53): lock_e
+//                   by edge 3 + 3 x 865 + 53 = 2651. From there the odd search stands still
+//                   and starts from wherever the even search left it: at most 865 decisions
+//                   (432 moves to an end, the escape and 431 more to the other end, then its
 //                   lock or its failure), 4 edges apart, plus the edges where PRE2 is held:
-//                   one at each of its own landings (45) and at most two for each common move
+//                   one at each of its own landings (53) and at most two for each common move
 //                   (its landing, a deferral), the even loop tracking at most one step every 6
-//                   edges: D <= 4 x 737 + 45 + 2 (D / 6 + 1), D <= 4492. The force path reaches
-//                   TRACK, or finds its odd failure, by edge 2259 + 4492 = 6751 and enters the
-//                   fallback's DIV at 6752 at most; NTF = 6784 leaves 32 edges above that. Bench
-//                   logic's force sweep (ideal detectors, 5385 starts) reads 2321 edges from DIV
-//                   to TRACK at most, 1693 to ERROR (error 1, a period beyond the span).
+//                   edges: D <= 4 x 865 + 53 + 2 (D / 6 + 1), D <= 5272. The force path reaches
+//                   TRACK, or finds its odd failure, by edge 2651 + 5272 = 7923 and enters the
+//                   fallback's DIV at 7924 at most; NTF = 7956 leaves 32 edges above that. Bench
+//                   logic's force sweep (ideal detectors) reads the longest force path from DIV
+//                   to TRACK and to ERROR against NTF (the controller's page gives its figures).
 //
 // ---------------------------------------------------------------- status
 //   lock_e, lock_o  set at the loop's lock decision; cleared when the loop loses lock (a run
@@ -223,15 +230,15 @@
 `timescale 1ps/1ps
 
 module tadlo_ctrl #(
-    parameter int NC  = 24,    // coarse taps of each line (P has 9 bits: NC <= 32)
+    parameter int NC  = 28,    // coarse taps of each line (P has 9 bits: NC <= 32)
     parameter int KE  = 2,     // even tracking filter: votes for one step
     parameter int KO  = 2,     // odd tracking filter: votes for one step
     parameter int OS  = 32,    // odd coarse step (positions), a power of two
     parameter int LRE = 64,    // even loss of lock: equal tracking votes in a row
     parameter int LRO = 16,    // odd loss of lock: equal tracking votes in a row
-    parameter int NTO = 192,   // calibration time-out, CLK8 cycles from DIV to TRACK
-    parameter int NTF = 6784,  // the force path's time-out, CLK8 cycles from DIV to TRACK
-    parameter int ESTART = 48  // the even search's start position, a multiple of 16
+    parameter int NTO = 216,   // calibration time-out, CLK8 cycles from DIV to TRACK
+    parameter int NTF = 7956,  // the force path's time-out, CLK8 cycles from DIV to TRACK
+    parameter int ESTART = 64  // the even search's start position, a multiple of 16
 ) (
     input  logic          clk8,
     input  logic          rst_n,
@@ -349,6 +356,8 @@ module tadlo_ctrl #(
         logic                 o_xu;     // FINE: the odd loop has escaped once since lock_e
         logic                 o_rev;    // FINE: the odd loop has reversed once (at its 50%
                                         // point): the common move applies from then on
+        logic [1:0]           o_sw;     // FINE: the odd loop's same-way decisions since its
+                                        // last reversal (0, 1, 2 or more)
         logic [HWE-1:0]       e_hs;     // HALF: size of the next move
         logic [HW-1:0]        o_hs;
         logic [1:0]           eph;      // even decision slot: 0, 1, 2 (decision at 2)
@@ -690,23 +699,31 @@ module tadlo_ctrl #(
                             if (o_back && (c.em == M_TRACK || !oend[o_away])) begin
                                 dodd = o_away;         // escaping: on, away from the end
                             end else if (!c.o_x && (c.em == M_TRACK || elock) &&
-                                         ((c.o_dv && (c.o_up == dh)) || (c.o_rev && !oend[o_ward]))) begin
+                                         ((c.o_dv && (c.o_up == dh)) ||
+                                          (c.o_rev && !oend[o_ward] && c.o_sw <= 2'd1))) begin
                                 // Locked, no step: at the first reversal on the still point,
                                 // or at the first decision from lock_e's edge on where the loop
                                 // has stood at its point since a reversal before it (o_rev: its
                                 // steps since went on around the point, every even move applied
                                 // to P_O as well, so the INT behind the decision saw one
-                                // difference P_O - P_E). The even lock takes no step, so the
-                                // point is still from its edge on.
+                                // difference P_O - P_E) with at most one same-way decision since
+                                // its last reversal (o_sw): a loop that has gone on the same way
+                                // for two decisions or more is following a point that moves away
+                                // from it, and its point is not bracketed (failure note "The force
+                                // path's odd lock at a line end"). The even lock takes no step, so
+                                // the point is still from its edge on.
                                 n.om = M_TRACK;  n.lock_o = 1'b1;  n.vo = '0;  n.ro = '0;
                                 req_o = 1'b0;
                             end else if (oend[o_ward] && (c.em != M_TRACK || !c.o_xu)) begin
                                 // At an end asking beyond it: escape (no clipped request).
                                 dodd = o_away;
                                 n.o_x = 1'b1;  n.o_xu = (c.em == M_TRACK);  n.o_rev = 1'b0;
-                                n.o_dv = 1'b1;  n.o_up = dh;
+                                n.o_dv = 1'b1;  n.o_up = dh;  n.o_sw = 2'd0;
                             end else begin
                                 if (!c.o_x && c.o_dv && (c.o_up == dh)) n.o_rev = 1'b1;
+                                // Same-way decisions since the last reversal, saturating at 2.
+                                n.o_sw = (c.o_dv && (c.o_up != dh) && c.o_sw != 2'd2) ? c.o_sw + 2'd1 :
+                                         (c.o_dv && (c.o_up != dh)) ? c.o_sw : 2'd0;
                                 dodd = o_ward;
                                 n.o_dv = 1'b1;  n.o_up = !dh;  n.o_x = 1'b0;
                             end

@@ -18,7 +18,7 @@
 `timescale 1ps/1ps
 
 module tadlo_dec #(
-    parameter int NC = 24                 // coarse taps; P needs 9 bits, so NC <= 32
+    parameter int NC = 28                 // coarse taps; P needs 9 bits, so NC <= 32
 ) (
     input  logic [8:0]    p,
     output logic [NC-1:0] c,

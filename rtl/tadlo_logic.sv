@@ -14,7 +14,7 @@
 `timescale 1ps/1ps
 
 module tadlo_logic #(
-    parameter int NC = 24
+    parameter int NC = 28
 ) (
     input  logic          clk8,
     input  logic          rst_n,

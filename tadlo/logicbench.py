@@ -770,16 +770,20 @@ def move_cases(bases, path=None):
 
 def move_checks(chk, case, rec):
     """One move case: locked before the move; from the lock to the run's end both lines inside
-    their spans (0 < P < TOP), sat_e and sat_o (live and sticky) never set, lock held, no loss of
-    lock and no error, and the duty of every input cycle within the duty row. Returns
-    (ok, figures)."""
+    their spans (0 < P < TOP), sat_e and sat_o never set (live, and their sticky bits not set
+    after the lock), lock held, no loss of lock and no error, and the duty of every input cycle
+    within the duty row. Returns (ok, figures)."""
     e = rec["edges"]
     a0, a1 = case["marks"]
     k = cosim.first_edge(rec, "lock")
     ran = k is not None and k < a0 and len(e) > a1 + MOVE_HOLD // 2 and not rec.get("stopped")
     after = e[k:] if k is not None else []
     ends = [x["k"] for x in after if x["pe"] in (0, TOP) or x["po"] in (0, TOP)]
-    sat = [x["k"] for x in after if any(flag(x, f) for f in ("sat_e", "sat_o", "sat_e_sticky", "sat_o_sticky"))]
+    # The live flags from the lock on, and the sticky ones set after it (a search's clipped
+    # coarse step before the lock may have set them already).
+    st0 = {f: flag(after[0], f) for f in ("sat_e_sticky", "sat_o_sticky")} if after else {}
+    sat = [x["k"] for x in after if flag(x, "sat_e") or flag(x, "sat_o") or
+           any(flag(x, f) and not st0[f] for f in st0)]
     lost = [x["k"] for x in after if x["lock"] != "1" or any(flag(x, f) for f in ("lol_e", "lol_o", "err"))]
     duty = (None, None)
     if ran:

@@ -12,10 +12,12 @@
 //   answers ends in ERROR with cause 3 (no lock within 16 CLK8) on the safe code (P = 0 on
 //   both lines), held, and cleared when en falls; in the normal flow (NTO) and in the force
 //   path (NTF);
-//   the wrapper: the reset word at 10 ps with rst_n high from time 0; the inverted 89-bit
-//   word (ce[23] first, err last) in reset; FORCE / PRESET_E / PRESET_O loaded at the edge
+//   the wrapper: the reset word at 10 ps with rst_n high from time 0; the inverted 97-bit
+//   word (ce[27] first, err last) in reset; FORCE / PRESET_E / PRESET_O loaded at the edge
 //   that leaves RESET; 120 edges of seeded random detector outputs against a reference
 //   controller with the wrapper's clock passing through x at every rise;
+//   the force path's odd lock: around a model whose odd point outruns the odd loop, lock_o
+//   only where the point is bracketed, none at the top end with the point beyond it;
 //   no unknown output (status included) from the first reset on, sampled 0.5 ps after every
 //   change and every 50 ps.
 // Ends with the figures reset_unknown_outputs and failures, and 'N passed, M failed'.
@@ -25,8 +27,9 @@
 `timescale 1ps/1fs
 
 module tb_tadlo_ctrl;
-    localparam int  NC    = 24;
+    localparam int  NC    = 28;
     localparam int  PMAX  = 16 * (NC - 1);
+    localparam int  NST   = 3200;    // CLK8 edges of the status bench's odd fallback run
 
     int n_pass = 0, n_fail = 0;
 
@@ -80,10 +83,10 @@ module tb_tadlo_ctrl;
         .lol_e, .lol_o, .lol, .sat_e, .sat_o, .sat_e_sticky, .sat_o_sticky, .err, .err_cause,
         .err_sticky, .err_sticky_cause, .low_room, .pos_e, .pos_o);
 
-    wire [88:0] outs = {ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
+    wire [2*NC+40:0] outs = {ce, fe, co, fo, pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, err};
     wire [31:0] stat = {state, low_room, lol, sat_e, sat_o, sat_e_sticky, sat_o_sticky, err_sticky,
                         err_sticky_cause, err_cause, pos_e, pos_o};
-    localparam logic [88:0] RESET_WORD = {24'h000003, 16'h0000, 24'h000003, 16'h0000,
+    localparam logic [2*NC+40:0] RESET_WORD = {NC'(3), 16'h0000, NC'(3), 16'h0000,
                                           1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0};
 
     bit x_armed = 1'b0;
@@ -139,7 +142,7 @@ module tb_tadlo_ctrl;
             #1;
             if (dc !== ctop || df !== ftop) bad_top++;
         end
-        check(bad_one == 0, "decoder: one even and one odd C bit, P = 0..368",
+        check(bad_one == 0, $sformatf("decoder: one even and one odd C bit, P = 0..%0d", PMAX),
               $sformatf("(%0d positions wrong)", bad_one));
         check(bad_adj == 0, "decoder: the two C bits on adjacent taps",
               $sformatf("(%0d positions wrong)", bad_adj));
@@ -150,8 +153,9 @@ module tb_tadlo_ctrl;
         check(bad_mono == 0, "decoder: delay strictly monotonic in P",
               $sformatf("(%0d non-increasing steps)", bad_mono));
         check(ctop[NC-1] && ctop[NC-2] && ftop == 16'hffff,
-              "decoder: top end P = 368 is taps 22/23, all F set (TB = tap 23)", "");
-        check(bad_top == 0, "decoder: P above 368 decodes as the top end",
+              $sformatf("decoder: top end P = %0d is taps %0d/%0d, all F set (TB = tap %0d)", PMAX, NC - 2,
+                        NC - 1, NC - 1), "");
+        check(bad_top == 0, $sformatf("decoder: P above %0d decodes as the top end", PMAX),
               $sformatf("(%0d words differ)", bad_top));
     endtask
 
@@ -298,15 +302,15 @@ module tb_tadlo_ctrl;
         end
         // Large moves across boundaries: both halves at once.
         for (int i = 0; i < 6; i++) begin
-            a = (i == 0) ? 79 : (i == 1) ? 96 : (i == 2) ? 0 : (i == 3) ? 200 : (i == 4) ? 95 : 368;
-            b = (i == 0) ? 96 : (i == 1) ? 79 : (i == 2) ? 16 : (i == 3) ? 0 : (i == 4) ? 97 : 352;
+            a = (i == 0) ? 79 : (i == 1) ? 96 : (i == 2) ? 0 : (i == 3) ? 200 : (i == 4) ? 95 : PMAX;
+            b = (i == 0) ? 96 : (i == 1) ? 79 : (i == 2) ? 16 : (i == 3) ? 0 : (i == 4) ? 97 : PMAX - 16;
             kp = 9'(a);  edges(2);
             kp = 9'(b);  edges(1);
             if (khalf || pos_of(kc, kf) != real'(b)) bad_large++;
         end
         check(bad_word == 0, "code registers: every word valid after every edge",
               $sformatf("(%0d invalid)", bad_word));
-        check(n_x == 22 && bad_up == 0,
+        check(n_x == NC - 2 && bad_up == 0,
               "code registers: boundary step up: F first (new delay), then C; flag between",
               $sformatf("(%0d boundaries, %0d wrong)", n_x, bad_up));
         check(bad_dn == 0, "code registers: boundary step down: C first (old delay), then F",
@@ -431,21 +435,24 @@ module tb_tadlo_ctrl;
                         201 - k));
         until_lock(400, k);
         c_lolo = 1'b1;  edges(4);  c_lolo = 1'b0;  edges(1);
-        // -- saturation and error, even: the force path at 366 with the phase detector held low.
-        //    The linear search climbs to the top end, escapes from it (no clipped request), walks
-        //    down the whole span and asks beyond the bottom end: error 1 about 1140 CLK8 later.
+        // -- saturation and error, even: the force path 2 below the top end with the phase
+        //    detector held low. The linear search climbs to the top end, escapes from it (no
+        //    clipped request), walks down the whole span and asks beyond the bottom end: error 1
+        //    about 1330 CLK8 later (432 steps, 3 CLK8 apart, and the landings).
         sen = 1'b0;  edges(4);
-        sfe = 1'b1;  sfpe = 9'd366;  sfpo = 9'd368;  spd_hold = 1'b1;  spd_val = 1'b0;
+        sfe = 1'b1;  sfpe = 9'(PMAX - 2);  sfpo = 9'(PMAX);  spd_hold = 1'b1;  spd_val = 1'b0;
         sdd_hold = 1'b1;  sdd_val = 1'b1;
         sen = 1'b1;
         k = -1;  k1 = -1;
-        for (int i = 1; i <= 1400 && k < 0; i++) begin
+        for (int i = 1; i <= 1800 && k < 0; i++) begin
             edges(1);  #(1.0);
             if (serr === 1'b1) k = i;
             if (ssates === 1'b1 && k1 < 0) k1 = i;
         end
+        // (sat_o_sticky is not judged here: the odd line, its detector held too, walks to the
+        // bottom end with the even line's common moves, and a common move there is clipped.)
         check(k > 1000 && scause === 2'd1 && serrs === 1'b1 && scauses === 2'd1 && ssates === 1'b1 &&
-              ssatos === 1'b0 && k1 == k - 1,
+              k1 == k - 1,
               "status: force path, even escapes the top end, asks beyond the bottom end: error 1, err_sticky; sat_e_sticky only at that request",
               $sformatf("(error at edge %0d, cause %0d, sticky %b / cause %0d, sat_e_sticky %b from edge %0d)", k,
                         scause, serrs, scauses, ssates, k1));
@@ -465,13 +472,13 @@ module tb_tadlo_ctrl;
         //    before the run, and each set is kept. The force path's odd search escapes from the
         //    top end, walks down the span and finds no 50% point from the even lock (P_E 149); it
         //    falls back to the normal calibration, whose odd search ends at the top end twice
-        //    (before and after its restart from P = 0): error 2, about 1800 CLK8 after the release.
-        sdd_val = 1'b0;  spd_hold = 1'b0;  sfpe = 9'd150;  sfpo = 9'd368;
+        //    (before and after its restart from P = 0): error 2, about 2100 CLK8 after the release.
+        sdd_val = 1'b0;  spd_hold = 1'b0;  sfpe = 9'd150;  sfpo = 9'(PMAX);
         c_err = 1'b1;  c_sato = 1'b1;
         edges(3);
         sen = 1'b1;
         k = -1;  k1 = 0;  held = 1'b0;  k_sat = 0;  k_fb = -1;  st_prev = sstate;
-        for (int i = 1; i <= 2400; i++) begin
+        for (int i = 1; i <= NST; i++) begin
             edges(1);  #(1.0);
             if (sstate === 3'd1 && st_prev === 3'd7 && k_fb < 0) k_fb = i;
             st_prev = sstate;
@@ -479,11 +486,11 @@ module tb_tadlo_ctrl;
             if (serrs === 1'b1) k1++;
             if (ssatos === 1'b1) k_sat = i;
         end
-        check(k > 0 && k_fb > 0 && k_fb < k && scause === 2'd2 && held && k1 == 2401 - k,
+        check(k > 0 && k_fb > 0 && k_fb < k && scause === 2'd2 && held && k1 == NST + 1 - k,
               "status: odd search beyond the top end: the force path falls back, error 2; err_clr held high acted before it, err_sticky kept",
               $sformatf("(fallback to DIV at edge %0d, error at edge %0d, cause %0d; err_sticky high %0d of the %0d edges from it)",
-                        k_fb, k, scause, k1, 2401 - k));
-        check(k_sat == 2400 && ssatos === 1'b1 && ssato === 1'b1,
+                        k_fb, k, scause, k1, NST + 1 - k));
+        check(k_sat == NST && ssatos === 1'b1 && ssato === 1'b1,
               "status: sat_o_sticky set at the clipped request after sat_o_clr acted, kept with sat_o_clr high",
               $sformatf("(sat_o_sticky high at the last edge: %b; live sat_o %b)", ssatos, ssato));
         c_err = 1'b0;  c_sato = 1'b0;
@@ -513,10 +520,71 @@ module tb_tadlo_ctrl;
         edges(4);
     endtask
 
+    // ------------------------------------------------------------------ force path: odd lock
+    // A controller in the force path around a model whose odd point moves twice as fast as
+    // P_E: pd_late = P_E >= 150 (the even lock near 149), dd_high = P_O >= 2 P_E + fc. From
+    // (100, fc + 200) the odd loop reverses at once (o_rev) and then, every even move applied
+    // to P_O as well, falls behind its point by a step every 12 CLK8 (its own step every 4,
+    // the point's extra every 3): at lock_e it has made many same-way decisions, its point not
+    // bracketed. fc = 142: the point ends at 440, beyond the top end (432), and the odd line
+    // near it; fc = 100: at 398, inside. lock_o may be set only where the point is bracketed
+    // (|P_O - point| <= 2, the point inside the span); beyond the span the force path falls
+    // back to the normal calibration (DIV again) with lock_o never set before it.
+    logic          frst_n = 1'b0;
+    int            fc = 142;
+    logic [NC-1:0] fce, fco;
+    logic [15:0]   ffe, ffo;
+    logic          fle, flo, fl, fsato, ferr;
+    logic [2:0]    fstate;
+    logic [8:0]    fpe, fpo;
+    wire           fpd = (fpe >= 9'd150);
+    wire           fdd = (int'(fpo) >= 2 * int'(fpe) + fc);
+    tadlo_ctrl #(.NC(NC)) u_fo (
+        .clk8 (clk8), .rst_n (frst_n), .en (1'b1), .pd_late (fpd), .dd_high (fdd),
+        .lol_e_clr (1'b0), .lol_o_clr (1'b0), .sat_e_clr (1'b0), .sat_o_clr (1'b0), .err_clr (1'b0),
+        .low_room_clr (1'b0), .force_en (1'b1), .force_pos_e (9'd100), .force_pos_o (9'(fc + 200)),
+        .ce (fce), .fe (ffe), .co (fco), .fo (ffo), .pre (), .intg (), .cmp (), .state (fstate),
+        .lock_e (fle), .lock_o (flo), .lock (fl), .lol_e (), .lol_o (), .lol (), .sat_e (), .sat_o (fsato),
+        .sat_e_sticky (), .sat_o_sticky (), .err (ferr), .err_cause (), .err_sticky (), .err_sticky_cause (),
+        .low_room (), .pos_e (fpe), .pos_o (fpo));
+
+    task automatic force_odd_lock_test();
+        int k_lo, k_fb, p_lo, pt_lo, n_unbr;
+        logic flo_p;
+        logic [2:0] st_p;
+        for (int r = 0; r < 2; r++) begin
+            fc = (r == 0) ? 142 : 100;
+            frst_n = 1'b0;  #(1.0);  edges(2);  frst_n = 1'b1;
+            k_lo = -1;  k_fb = -1;  n_unbr = 0;  p_lo = -1;  pt_lo = -1;  flo_p = 1'b0;  st_p = 3'd0;
+            for (int i = 1; i <= 2400; i++) begin
+                edges(1);  #(1.0);
+                if (flo === 1'b1 && flo_p !== 1'b1) begin
+                    if (k_lo < 0) begin k_lo = i;  p_lo = fpo;  pt_lo = 2 * fpe + fc; end
+                    if (2 * int'(fpe) + fc > PMAX || int'(fpo) - (2 * int'(fpe) + fc) > 2 ||
+                        (2 * int'(fpe) + fc) - int'(fpo) > 2) n_unbr++;
+                end
+                if (fstate === 3'd1 && st_p === 3'd7 && k_fb < 0) k_fb = i;
+                flo_p = flo;  st_p = fstate;
+            end
+            if (r == 0)
+                check(n_unbr == 0 && k_fb > 0 && (k_lo < 0 || k_lo > k_fb),
+                      "force path: odd point beyond the top end, odd line near it after same-way decisions: no lock_o, the fallback to DIV",
+                      $sformatf("(lock_o first at edge %0d, P_O %0d, its point %0d; fallback to DIV at edge %0d; %0d unbracketed lock_o)",
+                                k_lo, p_lo, pt_lo, k_fb, n_unbr));
+            else
+                check(n_unbr == 0 && k_lo > 0,
+                      "force path: odd point inside, the odd loop behind it at lock_e: lock_o only once it is bracketed",
+                      $sformatf("(lock_o first at edge %0d, P_O %0d, its point %0d; %0d unbracketed lock_o)",
+                                k_lo, p_lo, pt_lo, n_unbr));
+        end
+        frst_n = 1'b0;
+    endtask
+
     // ------------------------------------------------------------------ wrapper
     logic       wclk = 1'b0, wclk_x = 1'b0, wlate = 1'b0, whigh = 1'b0;
     logic       wrst;      // unknown until the wrapper test drives it low (a real edge)
-    logic [24:0] w1_hi, w0_hi;
+    logic [0:0]  w1_top, w0_top;
+    logic [31:0] w1_hi, w0_hi;
     logic [31:0] w1_mid, w1_lo, w0_mid, w0_lo;
     logic [NC-1:0] rce, rco;
     logic [15:0]   rfe, rfo;
@@ -528,7 +596,8 @@ module tb_tadlo_ctrl;
 
     // FORCE = 1 wrapper with presets, its CLK8 passing through x at every rise.
     tadlo_cosim #(.FORCE(1), .PRESET_E(71), .PRESET_O(130)) u_w1 (
-        .din ({wclk_x, wrst, wlate, whigh}), .dout_hi (w1_hi), .dout_mid (w1_mid), .dout_lo (w1_lo));
+        .din ({wclk_x, wrst, wlate, whigh}), .dout_top (w1_top), .dout_hi (w1_hi), .dout_mid (w1_mid),
+        .dout_lo (w1_lo));
     // Reference controller on the clean clock.
     tadlo_ctrl #(.NC(NC)) u_ref (
         .clk8 (wclk), .rst_n (wrst), .en (1'b1), .pd_late (wlate), .dd_high (whigh),
@@ -540,44 +609,45 @@ module tb_tadlo_ctrl;
         .err (rerr), .err_cause (rcause), .err_sticky (rerrs), .err_sticky_cause (rcauses),
         .low_room (), .pos_e (rpe), .pos_o (rpo));
     // FORCE = 0 wrapper whose rst_n input is high from time 0 and never clocked.
-    tadlo_cosim u_w0 (.din (4'b0100), .dout_hi (w0_hi), .dout_mid (w0_mid), .dout_lo (w0_lo));
+    tadlo_cosim u_w0 (.din (4'b0100), .dout_top (w0_top), .dout_hi (w0_hi), .dout_mid (w0_mid),
+                      .dout_lo (w0_lo));
 
     // u_w0: the reset word at 10 ps although its rst_n input was never low.
     initial begin
         #(10.0);
-        check({w0_hi, w0_mid, w0_lo} === ~RESET_WORD,
+        check({w0_top, w0_hi, w0_mid, w0_lo} === ~RESET_WORD,
               "wrapper: reset word at 10 ps with rst_n high from time 0",
-              $sformatf("(dout = %h)", {w0_hi, w0_mid, w0_lo}));
+              $sformatf("(dout = %h)", {w0_top, w0_hi, w0_mid, w0_lo}));
     end
 
     task automatic wrapper_test();
         int mism = 0, seed = 7, moves = 0;
-        logic [88:0] prevw;
+        logic [2*NC+40:0] prevw;
         // u_w1 against the reference, 120 CLK8 edges of seeded random detector outputs.
         wrst = 1'b0;
         #(2000.0);
-        check({w1_hi, w1_mid, w1_lo} === ~RESET_WORD,
-              "wrapper: dout = ~reset word in reset (inverted, ce[23] first)", "");
+        check({w1_top, w1_hi, w1_mid, w1_lo} === ~RESET_WORD,
+              "wrapper: dout = ~reset word in reset (inverted, ce[27] first)", "");
         wrst = 1'b1;
         #(500.0);
-        prevw = {w1_hi, w1_mid, w1_lo};
+        prevw = {w1_top, w1_hi, w1_mid, w1_lo};
         for (int i = 0; i < 120; i++) begin
             // 0 -> x -> 1 on the wrapper's clock, a clean rise on the reference's.
             wclk_x = 1'bx;  #(5.0);  wclk = 1'b1;  wclk_x = 1'b1;
             #(400.0);
-            if ({w1_hi, w1_mid, w1_lo} !== ~{rce, rfe, rco, rfo, rpre, rintg, rcmp, rle, rlo, rl,
-                                             rlole, rlolo, rerr})
+            if ({w1_top, w1_hi, w1_mid, w1_lo} !== ~{rce, rfe, rco, rfo, rpre, rintg, rcmp, rle, rlo, rl,
+                                                     rlole, rlolo, rerr})
                 mism++;
-            if ({w1_hi, w1_mid, w1_lo} !== prevw) moves++;
+            if ({w1_top, w1_hi, w1_mid, w1_lo} !== prevw) moves++;
             if (i == 4) begin
-                logic [88:0] w;
-                w = ~{w1_hi, w1_mid, w1_lo};
-                check(pos_of(w[88:65], w[64:49]) == 71.0 && pos_of(w[48:25], w[24:9]) == 130.0,
+                logic [2*NC+40:0] w;
+                w = ~{w1_top, w1_hi, w1_mid, w1_lo};
+                check(pos_of(w[96:69], w[68:53]) == 71.0 && pos_of(w[52:25], w[24:9]) == 130.0,
                       "wrapper: FORCE and PRESET_E/O load at the 5th CLK8 edge (reset and enable synchronisers)",
                       $sformatf("(decoded from dout: P_E %.0f, P_O %.0f)",
-                                pos_of(w[88:65], w[64:49]), pos_of(w[48:25], w[24:9])));
+                                pos_of(w[96:69], w[68:53]), pos_of(w[52:25], w[24:9])));
             end
-            prevw = {w1_hi, w1_mid, w1_lo};
+            prevw = {w1_top, w1_hi, w1_mid, w1_lo};
             wlate = $random(seed);  whigh = $random(seed);
             #(428.0);  wclk = 1'b0;  wclk_x = 1'b0;
             #(833.0);
@@ -595,6 +665,7 @@ module tb_tadlo_ctrl;
         timeout_test();
         codes_test();
         status_test();
+        force_odd_lock_test();
         wrapper_test();
         check(reset_unknown == 0, "no unknown output from reset on (every run)",
               $sformatf("(%0d unknown samples)", reset_unknown));

@@ -636,13 +636,15 @@ def test_move_cases_plan_and_lengths():
     assert c["room"]["where"] == "odd_above" and (c["room"]["least"] < 0) == (TOP == 368)
 
 
-def _move_rec(duty=0.5, top_at=None, sat_at=None, lost_at=None, n=300, T=300.0):
+def _move_rec(duty=0.5, top_at=None, sat_at=None, lost_at=None, n=300, T=300.0, sticky_before=False):
     # lock at edge 10; the move over edges 100 .. 200; CKOUT high duty T of every cycle
     edges = []
     for k in range(n):
         st = {f: "0" for f in ("sat_e", "sat_o", "sat_e_sticky", "sat_o_sticky", "lol_e", "lol_o", "err")}
         if sat_at is not None and k >= sat_at:
             st["sat_o"] = st["sat_o_sticky"] = "1"
+        if sticky_before and k >= 5:
+            st["sat_o_sticky"] = "1"          # set by the search before the lock, and kept
         lock = "1" if k >= 10 and (lost_at is None or k < lost_at) else "0"
         po = TOP if top_at is not None and k >= top_at else 250
         edges.append({"k": k, "t": 8 * T * k, "pe": 150, "po": po, "lock": lock, "lock_e": lock,
@@ -657,7 +659,8 @@ def test_move_checks_known_answer_and_each_slip():
                                                           "where": "odd_above"}}
     for rec, ok in ((_move_rec(), True), (_move_rec(duty=0.45), False), (_move_rec(duty=0.56), False),
                     (_move_rec(top_at=150), False), (_move_rec(sat_at=160), False),
-                    (_move_rec(lost_at=180), False), (_move_rec(n=150), False)):
+                    (_move_rec(lost_at=180), False), (_move_rec(n=150), False),
+                    (_move_rec(sticky_before=True), True), (_move_rec(sticky_before=True, sat_at=160), False)):
         chk = logicbench.Checks()
         got, fig = logicbench.move_checks(chk, case, rec)
         assert got == ok and len(chk.failed) == (0 if ok else 1)

@@ -89,11 +89,12 @@ proc common_deck {title t_step {top ""}} {
     return $d
 }
 
-# The logic's outputs in dout's order (MSB first), as tadlo_cosim packs them.
+# The logic's outputs in dout's order (MSB first), as tadlo_cosim packs them (its NC, 28:
+# the lines' taps, circuit::NC, must be as many).
 proc logic_out_pins {} {
     set l {}
     foreach p {E O} {
-        for {set k 23} {$k >= 0} {incr k -1} { lappend l C$p$k }
+        for {set k [expr {$circuit::NC - 1}]} {$k >= 0} {incr k -1} { lappend l C$p$k }
         for {set k 15} {$k >= 0} {incr k -1} { lappend l F$p$k }
     }
     return [concat $l {PRE INT CMP LOCKE LOCKO LOCK LOLE LOLO ERR}]

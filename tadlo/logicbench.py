@@ -110,12 +110,35 @@ VL_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 CTRL_SOURCES = ("tadlo_ctrl.sv", "tadlo_codes.sv", "tadlo_dec.sv")   # the controller, top tadlo_ctrl
 
 
+def bench_params(path):
+    """The model's parameters for bench logic from a parameter file (tests/cases/model_*.txt),
+    the one way the bench reads a table: a table at every position to the line's top (TOP)
+    as it is; one measured on a 24-tap line (to 368) continued to TOP on a straight line
+    (tadlo.model.read_params_file(extend=True)). Returns (Params, pending): pending is None for
+    a table of the line's own length, else the reason every check judged on it is pending."""
+    params, info = read_params_file(path, extend=True)
+    pend = None
+    if info.get("extended"):
+        pend = f"{pathlib.Path(path).name}: {info['extended']}; pending the 28-tap line's regenerated tables"
+    return params, pend
+
+
 class Checks:
-    def __init__(self):
+    """The bench's checks. While ``pending`` holds a reason (the checks judged on a table that
+    was continued, not measured), a check that passes is printed PENDING and listed apart, never
+    as a pass; one that fails is a failure as any other."""
+
+    def __init__(self, pending=None):
         self.items = []
         self.coverage = []
+        self.pending = pending
+        self.pended = []
 
     def add(self, ok, name, detail=""):
+        if ok and self.pending:
+            self.pended.append((name, self.pending))
+            print(f"PENDING  {name}  {detail}".rstrip())
+            return
         self.items.append((bool(ok), name, detail))
         print(f"{'PASS' if ok else 'FAIL'}  {name}  {detail}".rstrip())
 
@@ -215,7 +238,7 @@ def tolerance(params, p):
     return 2.0 * max(params.table.step_ps(p), params.table.step_ps(max(p - 1, 0)))
 
 
-LEAST_STEP_PS = 0.94     # the span row's least mean step (345 ps over 368 positions)
+LEAST_STEP_PS = 0.80     # the span row's least mean step (345 ps over the 432 positions, 0.7986 ps)
 
 
 def least_step_params(params: Params):
@@ -505,7 +528,7 @@ def lol_checks(chk, case, rec, k_clr):
 # ---- loss of lock: the edge at which it is declared, against the controller's count
 
 README = ROOT / "rtl" / "README.md"
-NC_LINE = 24             # coarse taps of each line (tadlo_ctrl's NC): boundaries 16 s - 1 <-> 16 s, s = 1 .. NC - 2
+NC_LINE = 28             # coarse taps of each line (tadlo_ctrl's NC): boundaries 16 s - 1 <-> 16 s, s = 1 .. NC - 2
 
 
 def lol_counts(path=None):
@@ -881,10 +904,10 @@ def nocal_checks(chk, nocal, recs):
                 f"lock {'seen' if any_lock else 'never set'})")
 
 
-def evaluate(params, records, groups, marks):
+def evaluate(params, records, groups, marks, pending=None):
     cases, force, steps, extra, nocal, ends = groups
     t_step, k_clr = marks
-    chk = Checks()
+    chk = Checks(pending)
     it = iter(records)
     take = lambda lst: [next(it) for _ in lst]
     r_cases, r_force, r_steps, r_extra, r_nocal, r_ends = (take(g) for g in groups)
@@ -1053,7 +1076,7 @@ def verilator_logic_test(build, seeds=VL_SEEDS):
 
 SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
 SWEEP_BELOW_RUNS = 4     # the periodic input's targets below the even search's start
-SWEEP_INSIDE_FIXED = (79, 80, 95, 96, 150, 300, 360)    # tb/tb_sweep.sv's te_list above es + 18
+SWEEP_INSIDE_FIXED = (95, 96, 111, 112, 150, 300, 424)  # tb/tb_sweep.sv's te_list above es + 18
 
 
 def rtl_param(name, path=None):
@@ -1072,8 +1095,8 @@ def rtl_estart(path=None):
     return rtl_param("ESTART", path)
 
 
-def sweep_in_runs(estart, pmax=368):
-    """tb/tb_sweep.sv's runs inside the span: the even targets' sum of (368 - TE)."""
+def sweep_in_runs(estart, pmax=TOP):
+    """tb/tb_sweep.sv's runs inside the span: the even targets' sum of (TOP - TE)."""
     tes = [estart + 1, estart + 16, estart + 17, estart + 18, *SWEEP_INSIDE_FIXED]
     return sum(pmax - t for t in tes)
 
@@ -1081,17 +1104,17 @@ def sweep_in_runs(estart, pmax=368):
 SWEEP_LOW_PERIODIC = 5   # the periodic input whose next edge above ESTART lies beyond the top
 
 
-def sweep_low_runs(estart, pmax=368):
+def sweep_low_runs(estart, pmax=TOP):
     """tb/tb_sweep.sv's runs whose only edge lies below ESTART (the restart from P = 0): the
     single edge at 1, 16, 17, ESTART - 1 and ESTART with every DT of the span, and the
     periodic ones."""
     return sum(pmax - t for t in (1, 16, 17, estart - 1, estart)) + SWEEP_LOW_PERIODIC
 
 
-def sweep_odd_runs(estart, pmax=368):
+def sweep_odd_runs(estart, pmax=TOP):
     """tb/tb_sweep.sv's runs of the odd search's failure (the restart after it): a periodic
-    input with its edges at TE and TE + PER3, PER3 = 368 - ESTART for TE = 1, 16, 17,
-    ESTART - 1 and ESTART, and PER3 = 367 for TE = 1, each with every DT from 1 to 368 - TE."""
+    input with its edges at TE and TE + PER3, PER3 = TOP - ESTART for TE = 1, 16, 17,
+    ESTART - 1 and ESTART, and PER3 = TOP - 1 for TE = 1, each with every DT from 1 to TOP - TE."""
     return sum(pmax - t for t in (1, 16, 17, estart - 1, estart, 1))
 SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
                   "invalid_codes")
@@ -1283,8 +1306,8 @@ def force_preset_cases(params: Params, presets=FORCE_PRESETS, duty=None):
 # the even line at the bottom end where the phase detector reads late there (4.8 GHz), with the
 # odd line at either end; both at the top end; starts that the search from a fixed time-out
 # could not finish (3.2 GHz: the odd line far from its point).
-FORCE_END_STARTS = (("4.8", 0, 0), ("4.8", 0, 368), ("4.8", 368, 0), ("4.8", 368, 368),
-                    ("3.2", 0, 180), ("3.2", 199, 368), ("3.2", 368, 368))
+FORCE_END_STARTS = (("4.8", 0, 0), ("4.8", 0, TOP), ("4.8", TOP, 0), ("4.8", TOP, TOP),
+                    ("3.2", 0, 180), ("3.2", 199, TOP), ("3.2", TOP, TOP))
 FORCE_END_CLK8 = 3200        # CLK8 periods a case runs at most (it stops HOLD_EDGES after lock)
 
 
@@ -1355,8 +1378,9 @@ def force_presets_main(params, build_dir=None):
 
 # The start positions of both lines: both ends and their neighbours, each side of the segment
 # boundaries 16 and 352, and the middle.
-FORCE_SWEEP_STARTS = (0, 1, 2, 15, 16, 17, 60, 120, 184, 250, 300, 351, 352, 366, 367, 368)
-FORCE_SWEEP_FEW = (0, 184, 368)          # the configuration with no lock: a few starts
+FORCE_SWEEP_STARTS = (0, 1, 2, 15, 16, 17, 60, 120, 184, 250, 300, 360, TOP - 17, TOP - 16, TOP - 2, TOP - 1,
+                      TOP)
+FORCE_SWEEP_FEW = (0, 184, TOP)          # the configuration with no lock: a few starts
 FORCE_SWEEP_DUTIES = (0.2, 0.5, 0.8)
 FORCE_SWEEP_CORNERS = ("ss", "ff")       # tables beside the bench's own (tests/cases/model_C.txt)
 
@@ -1724,7 +1748,7 @@ def logic_checks(chk, regs, vl, ys):
             f"{', '.join(r_syncs)}; missing {missing_r or 'none'})")
 
 
-def main(params: Params, build_dir=None):
+def main(params: Params, build_dir=None, pending=None):
     build = pathlib.Path(build_dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     build.mkdir(parents=True, exist_ok=True)
     try:
@@ -1732,7 +1756,7 @@ def main(params: Params, build_dir=None):
         groups = (cases, force, steps, extra, nocal, ends)
         allc = [c for g in groups for c in g]
         records = cosim.run_cases(params, allc, build, tag="logic")
-        chk, worst, counts = evaluate(params, records, groups, marks)
+        chk, worst, counts = evaluate(params, records, groups, marks, pending)
         slow = least_step_params(params)
         r_slow = cosim.run_cases(slow, cosim.lock_cases()[::3], build, tag="logic_step")
         for rec in r_slow:
@@ -1753,7 +1777,7 @@ def main(params: Params, build_dir=None):
                 new_path_checks(chk, slow, rec)
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
-        bases = {c: read_params_file(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in ("tt", "ss", "ff")}
+        bases = {c: bench_params(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in ("tt", "ss", "ff")}
         m_cases, _ = move_cases(bases)
         r_move = cosim.run_cases(params, m_cases, build, tag="logic_move")
         sw = sweep_test(build)
@@ -1772,6 +1796,10 @@ def main(params: Params, build_dir=None):
         return 2
     print("The move of the operating point after lock (tests/cases/drift_ends.txt; the range analysis, then "
           "the cases around the model):")
+    ends_top = hroom.read_move_ends(MOVE_ENDS_FILE)[1]
+    chk.pending = pending or (None if ends_top == TOP else
+                              f"{MOVE_ENDS_FILE.name}: a {ends_top}-position line's figures continued to {TOP} on a "
+                              f"straight line; pending the 28-tap line's figures")
     move_room_checks(chk, bases)
     m_ok = {}
     for case, rec in zip(m_cases, r_move):
@@ -1781,8 +1809,11 @@ def main(params: Params, build_dir=None):
     for (corner, name), rows in sorted(m_ok.items()):
         bad = [f"{1e6 / (1000.0 * T):.2f}" for T, ok in rows if not ok]
         print(f"{name}: {len(rows) - len(bad)} of {len(rows)} rates held; failed at {', '.join(bad) or 'none'} GHz")
+    chk.pending = None                 # the sweep: ideal detectors on the controller's own geometry
     sweep_checks(chk, sw)
+    chk.pending = pending              # the force sweep: the model tables' delays
     force_sweep_checks(chk, fsw, [n for n, _ in f_cfgs])
+    chk.pending = None                 # the reset tests, the register block: no model
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
     for ln in ic_lines:
         print("  " + ln)
@@ -1809,6 +1840,10 @@ def main(params: Params, build_dir=None):
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")
     for name, c in counts.items():
         print(f"{name}: lock {c} CLK8 cycles after the reset's release")
+    if chk.pended:
+        reasons = sorted({r for _, r in chk.pended})
+        print(f"pending (judged on tables that were continued, not measured; neither passes nor failures): "
+              f"{len(chk.pended)} checks; " + " / ".join(reasons))
     print(f"{len(chk.items) - n} passed, {n} failed")
     if n:
         print("failed checks: " + "; ".join(chk.failed))
@@ -1828,13 +1863,15 @@ def _cli(argv=None):
                     help="only print the force path's lock edges from presets around the lock (FORCE_PRESETS)")
     a = ap.parse_args(argv)
     try:
-        params, _ = read_params_file(a.params)
+        params, pend = bench_params(a.params)
     except ModelError as exc:
         print(f"tadlo.logicbench: error: {exc}", file=sys.stderr)
         return 2
     if a.force_presets:
+        if pend:
+            print(f"note: {pend}")
         return force_presets_main(params, a.build_dir)
-    return main(params, a.build_dir)
+    return main(params, a.build_dir, pend)
 
 
 if __name__ == "__main__":

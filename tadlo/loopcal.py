@@ -24,7 +24,7 @@ the odd line must lag the even one by half an input period.
 stair and stair-lock read one run, or the staircase's pieces run side by side (one --waves
 each), their figures merged as one run's (merge_pieces).
 
-Units: ps for delays and periods, positions are controller steps (0..368).
+Units: ps for delays and periods, positions are controller steps (0 .. TOP, 432 on a 28-tap line).
 """
 
 import argparse
@@ -35,12 +35,14 @@ import numpy as np
 
 from tadlo import measure, waves
 
-TOP = 368
+# The lines' coarse taps (the controller's NC, rtl/tadlo_ctrl.sv) and their top position.
+NC = 28
+TOP = 16 * (NC - 1)    # 432
 # Where the controller's even search starts (rtl/tadlo_ctrl.sv, parameter ESTART): a lock keeps
 # at least D(ESTART) - D(0) of room below it for the drift the operating range brings
 # (docs/design/drift.md). Where no lock position lies at or above it, the search starts again
 # from 0. tests/test_lock_solver.py checks that this equals the RTL's default.
-ESTART = 48
+ESTART = 64
 
 
 def fb_delay_ps(t, ckp, ckn, fb, period_ps, skip_cycles=0, vdd=None, after=None):
@@ -290,7 +292,6 @@ def solve(table, period_ps, odd_table=None, odd_offset_ps=0.0, whole=False):
 # The staircase: both lines of the analog top stepped through many positions in one run
 
 
-NC = 24
 NF = 16
 
 

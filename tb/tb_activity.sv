@@ -39,7 +39,7 @@ module tb_activity;
     logic clk8, rst_n, en, pd_late, dd_high;
     logic lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr, low_room_clr, force_en;
     logic [8:0] force_pos_e, force_pos_o;
-    wire [23:0] ce, co;
+    wire [27:0] ce, co;
     wire [15:0] fe, fo;
     wire pre, intg, cmp, lock_e, lock_o, lock, lol_e, lol_o, lol, sat_e, sat_o;
     wire sat_e_sticky, sat_o_sticky, err, err_sticky, low_room;

@@ -39,7 +39,7 @@ module tb_activity_logic;
     logic [31:0] PWDATA;
     wire [31:0] PRDATA;
     wire PREADY, PSLVERR;
-    wire [23:0] ce, co;
+    wire [27:0] ce, co;
     wire [15:0] fe, fo;
     wire pre, intg, cmp;
 
@@ -102,7 +102,7 @@ module tb_activity_logic;
         for (int e = 0; e < 2000 + n; e++) begin
             clk8 = 1'b1;
             #1;
-            if (m < 0 && {ce, fe} !== {24'd3, 16'd0}) m = e;       // the code leaves P = 0's
+            if (m < 0 && {ce, fe} !== {28'd3, 16'd0}) m = e;       // the code leaves P = 0's
             j = (m < 0) ? -1 : k_div + e - m;
             if (m < 0 && e >= 2000) $fatal(1, "tb_activity_logic: the controller never left RESET");
             if (j >= 0)

@@ -19,7 +19,7 @@
 `timescale 1ps/1ps
 
 module tb_equiv_vl;
-    localparam int NC = 24;
+    localparam int NC = 28;
     localparam int SEG = 1500;
     localparam int HALF = 833;
 

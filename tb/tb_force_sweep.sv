@@ -3,7 +3,7 @@
 //
 // The configurations come from a file (+cfg=PATH, written by tadlo.logicbench): each gives an
 // input period T and duty d, the fixed delay of the even loop t_fix = t_rd + t_rep, the odd
-// arc's extra delay dm, and both lines' delays D_E(P), D_O(P) at every position 0 .. 368 (fs,
+// arc's extra delay dm, and both lines' delays D_E(P), D_O(P) at every position 0 .. PMAX, 432 (fs,
 // whole numbers); then the list of start positions, used for both lines (grid of starts).
 // The detectors answer from the lines' code pins, as in tb_sweep:
 //   pd_late = 1 while the input is high at FB's edge: (t_fix + D_E(P_E)) mod T < d T (the
@@ -56,7 +56,7 @@
 `timescale 1ps/1ps
 
 module tb_force_sweep;
-    localparam int NC   = 24;
+    localparam int NC   = 28;
     localparam int PMAX = 16 * (NC - 1);
     localparam int MAXC = 64;        // configurations at most
     localparam int MAXS = 64;        // start positions at most
@@ -171,7 +171,7 @@ module tb_force_sweep;
     // One run from reset. Outputs: ok and the figures of the run.
     task automatic run(input int se, input int so, output bit ok, output bit locked, output int cause,
                        output bit fell_back, output bit err2_lock, output bit esc_e, output bit esc_o);
-        localparam int MAXE = 8000;      // beyond the force path's and the fallback's time-outs
+        localparam int MAXE = 8400;      // beyond the force path's and the fallback's time-outs (7956 + 216)
         int    pins_e [0:MAXE];
         int    k_div, k_div2, k_lock, k_err, eph, n_div, pe_first, want;
         int    lock_pos [0:7];

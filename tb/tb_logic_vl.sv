@@ -22,7 +22,7 @@
 `timescale 1ps/1ps
 
 module tb_logic_vl;
-    localparam int NC = 24;
+    localparam int NC = 28;
     logic          clk8 = 1'b0, rst_n = 1'b1, PCLK = 1'b0, PRESETn = 1'b1;
     logic          run8 = 1'b0, runp = 1'b0, stuck = 1'b0;
     logic          PSEL = 1'b0, PENABLE = 1'b0, PWRITE = 1'b0;

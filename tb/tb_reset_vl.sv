@@ -21,7 +21,7 @@
 `timescale 1ps/1ps
 
 module tb_reset_vl;
-    localparam int NC = 24;
+    localparam int NC = 28;
     logic          clk8 = 1'b0, rst_n = 1'b1, en = 1'b1, lol_clr = 1'b0, err_clr = 1'b0;
     logic          pd_late, dd_high, stuck = 1'b0;
     logic [NC-1:0] ce, co;

@@ -9,9 +9,9 @@
 // just ended; that answer is held until the next INT ends, as the comparator's is.
 // The even search starts at the controller's ESTART (read from the instance, es below), not
 // at 0, so the targets that hold a lock sit above it.
-// Runs (each from a reset: rst_n low 2 CLK8 periods, en high, normal flow, NC = 24):
-//   inside the span: TE in TE_LIST (es + 1, es + 16, es + 17, es + 18, then 79 .. 360), DT
-//       from 1 to 368 - TE: the even loop must lock at TE - 1 or TE, the odd loop with
+// Runs (each from a reset: rst_n low 2 CLK8 periods, en high, normal flow, NC = 28, PMAX = 432):
+//   inside the span: TE in TE_LIST (es + 1, es + 16, es + 17, es + 18, then 95 .. 424), DT
+//       from 1 to PMAX - TE: the even loop must lock at TE - 1 or TE, the odd loop with
 //       P_O - P_E at DT - 1 or DT, both locked (TRACK, lock) and never in error;
 //   below the start, a periodic input (pd_late = 1 over the first half of every PER = 100
 //       positions from TE, as a real input's high phase repeats each period): TE = 1, 16,
@@ -20,22 +20,22 @@
 //       no error (the edge one period later);
 //   the only edge below the start (the search from es passes the top end and restarts once
 //       from P = 0): the single edge of the ideal line at TE = 1, 16, 17, es - 1 and es (read
-//       late from es up, never armed), DT from 1 to 368 - TE; and a periodic input whose next
-//       edge lies beyond the top end (PER2 = 340 positions) at TE = 29, 30, 40, es - 1 and es
+//       late from es up, never armed), DT from 1 to PMAX - TE; and a periodic input whose next
+//       edge lies beyond the top end (PER2 = 404 positions) at TE = 29, 30, 40, es - 1 and es
 //       with DT = 40: the even loop must lock at TE - 1 or TE, the odd loop as above, no error,
 //       and low_room set (0 in every run with a lock at or above the start). After the first
 //       of these runs low_room_clr is raised: low_room must still be set after the 2nd edge
 //       and clear after the 3rd (two synchroniser flops, then the state);
 //   the odd search's failure (the restart after it): a periodic input with its edges at TE and
-//       TE + PER3 (PER3 = 368 - es for TE = 1, 16, 17, es - 1 and es; PER3 = 367 for TE = 1),
-//       DT from 1 to 368 - TE: the search from es locks at the upper edge; where its 50% point
-//       lies beyond the top end (TE + PER3 + DT >= 370) the odd search fails there, the even
-//       search restarts once from P = 0 and both loops must lock at TE - 1 or TE with
-//       low_room set; where it lies inside (TE + PER3 + DT <= 367) they must lock at the upper
-//       edge with low_room clear (368 and 369: either); no error;
-//   outside it: TE = 0 (late everywhere), 369 and 420 (no flip in the span, from es nor from
-//       0): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point at or
-//       below P_E) and DT = 370 - TE and 420 - TE (beyond the top end): ERROR with cause 2
+//       TE + PER3 (PER3 = PMAX - es for TE = 1, 16, 17, es - 1 and es; PER3 = PMAX - 1 for TE =
+//       1), DT from 1 to PMAX - TE: the search from es locks at the upper edge; where its 50%
+//       point lies beyond the top end (TE + PER3 + DT >= PMAX + 2) the odd search fails there,
+//       the even search restarts once from P = 0 and both loops must lock at TE - 1 or TE with
+//       low_room set; where it lies inside (TE + PER3 + DT <= PMAX - 1) they must lock at the
+//       upper edge with low_room clear (PMAX and PMAX + 1: either); no error;
+//   outside it: TE = 0 (late everywhere), PMAX + 1 and PMAX + 52 (no flip in the span, from es
+//       nor from 0): ERROR with cause 1; for each TE of TE_LIST, DT = 0 and -5 (the 50% point
+//       at or below P_E) and DT = PMAX + 2 - TE and PMAX + 52 - TE (beyond the top end): ERROR with cause 2
 //       (after the restart from P = 0, whose lock is at TE again and whose odd search fails too).
 // Cadence monitors, over every run until it ends:
 //   even: the tb keeps the even decision slots by the cadence's rule (a decision at the edge
@@ -74,21 +74,21 @@
 `timescale 1ps/1ps
 
 module tb_sweep;
-    localparam int NC   = 24;
+    localparam int NC   = 28;
     localparam int PMAX = 16 * (NC - 1);
     localparam int NTE  = 11;
     localparam int PER  = 100;      // the periodic input's period, positions
-    localparam int PER2 = 340;      // a period whose next edge above the start lies beyond the top
+    localparam int PER2 = 404;      // a period whose next edge above the start lies beyond the top
     int            es;              // the controller's ESTART
     // The even targets: the least above the search's start, the boundary 16 above it and its
-    // neighbours, the boundaries 80 and 96 and theirs, three inside; es + 18 gives the odd
-    // search's clipped coarse step (e.g. es = 32: 50 + 9 x 32 = 338 -> 370).
+    // neighbours, the boundaries 96 and 112 and theirs, three inside; es + 18 gives the odd
+    // search's clipped coarse step (e.g. es = 64: 82 + 11 x 32 = 434 -> 432).
     function automatic int te_list(input int i);
         case (i)
             0: return es + 1;   1: return es + 16;  2: return es + 17;  3: return es + 18;
-            4: return 79;
-            5: return 80;   6: return 95;   7: return 96;   8: return 150;  9: return 300;
-            default: return 360;
+            4: return 95;
+            5: return 96;   6: return 111;  7: return 112;  8: return 150;  9: return 300;
+            default: return 424;
         endcase
     endfunction
     localparam int MAXE = 420;      // CLK8 edges a run at most (the time-out, NTO, ends it before)
@@ -215,8 +215,8 @@ module tb_sweep;
         int f_pe, f_po, cause, n_bl, ok_bl, n_lo, ok_lo, n_od, ok_od, n_od_up, n_od_lo;
         bit ever_err, locked, ok, lowr, clr_ok;
         es = dut.ESTART;
-        if (es < 17 || es + 18 >= 79) begin
-            $display("tb_sweep: ESTART = %0d; the target list needs 17 <= ESTART < 61", es);
+        if (es < 17 || es + 18 >= 95) begin
+            $display("tb_sweep: ESTART = %0d; the target list needs 17 <= ESTART < 77", es);
             $finish;
         end
         $display("sweep estart = %0d", es);
@@ -301,7 +301,7 @@ module tb_sweep;
             end
         end
         periodic = 1'b0;  per = PER;
-        // ---- the odd search's failure: a periodic input (PER3 = 368 - es) whose edge above the
+        // ---- the odd search's failure: a periodic input (PER3 = PMAX - es) whose edge above the
         // start lies at TE + PER3, inside the span, and one below it at TE; the duty's 50%
         // point DT above P_E. Where it lies beyond the top end from the upper lock, the odd
         // search fails there, the even search restarts once from P = 0 and both loops lock
@@ -340,7 +340,7 @@ module tb_sweep;
         n_bad_print = 0;
         for (int i = 0; i < 3; i++) begin
             int t;
-            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : 420;
+            t = (i == 0) ? 0 : (i == 1) ? PMAX + 1 : PMAX + 52;
             run(t, 100, f_pe, f_po, ever_err, cause, locked, lowr);
             ok = ever_err && cause == 1 && f_pe == 0 && f_po == 0;
             n_out++;
@@ -353,7 +353,7 @@ module tb_sweep;
         for (int i = 0; i < NTE; i++) begin
             for (int v = 0; v < 4; v++) begin
                 int d;
-                d = (v == 0) ? 0 : (v == 1) ? -5 : (v == 2) ? PMAX + 2 - te_list(i) : 420 - te_list(i);
+                d = (v == 0) ? 0 : (v == 1) ? -5 : (v == 2) ? PMAX + 2 - te_list(i) : PMAX + 52 - te_list(i);
                 run(te_list(i), d, f_pe, f_po, ever_err, cause, locked, lowr);
                 ok = ever_err && cause == 2 && f_pe == 0 && f_po == 0;
                 n_out++;

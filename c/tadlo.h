@@ -39,7 +39,7 @@ extern "C" {
 
 #define TADLO_POS_MASK       0x1FFu        /* FORCE_POS and POS: bits 8:0 and 24:16 */
 #define TADLO_POS_O_SHIFT    16
-#define TADLO_POS_MAX        368           /* the top end of a line: 16 x 23 */
+#define TADLO_POS_MAX        432           /* the top end of a line: 16 x 27 */
 
 #define TADLO_STATUS_LOCK      (1u << 0)
 #define TADLO_STATUS_LOCK_E    (1u << 1)
@@ -118,7 +118,7 @@ typedef struct tadlo_hal {
     void *ctx;
 } tadlo_hal;
 
-/* Both lines' positions P = 0 .. 368 (POS): the even line's and the odd line's applied one. */
+/* Both lines' positions P = 0 .. 432 (POS): the even line's and the odd line's applied one. */
 typedef struct tadlo_codes {
     uint16_t pos_e;
     uint16_t pos_o;

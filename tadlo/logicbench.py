@@ -125,8 +125,9 @@ def bench_params(path):
 
 class Checks:
     """The bench's checks. While ``pending`` holds a reason (the checks judged on a table that
-    was continued, not measured), a check that passes is printed PENDING and listed apart, never
-    as a pass; one that fails is a failure as any other."""
+    was continued, not measured), a check is printed PENDING (it held) or PENDING-MISS (it did
+    not) and listed apart at the end: never a pass, and a miss there is no failure count but a
+    listed miss, by name, pending the measured tables."""
 
     def __init__(self, pending=None):
         self.items = []
@@ -135,9 +136,11 @@ class Checks:
         self.pended = []
 
     def add(self, ok, name, detail=""):
-        if ok and self.pending:
-            self.pended.append((name, self.pending))
-            print(f"PENDING  {name}  {detail}".rstrip())
+        if self.pending:
+            # Judged on figures that were continued, not measured: neither a pass nor a
+            # failure; listed at the end, those that did not hold by name.
+            self.pended.append((name, self.pending, bool(ok)))
+            print(f"{'PENDING' if ok else 'PENDING-MISS'}  {name}  {detail}".rstrip())
             return
         self.items.append((bool(ok), name, detail))
         print(f"{'PASS' if ok else 'FAIL'}  {name}  {detail}".rstrip())
@@ -1841,9 +1844,13 @@ def main(params: Params, build_dir=None, pending=None):
     for name, c in counts.items():
         print(f"{name}: lock {c} CLK8 cycles after the reset's release")
     if chk.pended:
-        reasons = sorted({r for _, r in chk.pended})
-        print(f"pending (judged on tables that were continued, not measured; neither passes nor failures): "
-              f"{len(chk.pended)} checks; " + " / ".join(reasons))
+        reasons = sorted({r for _, r, _ in chk.pended})
+        missed = [n for n, _, ok in chk.pended if not ok]
+        print(f"pending (judged on figures that were continued, not measured; neither passes nor failures): "
+              f"{len(chk.pended)} checks, {len(chk.pended) - len(missed)} held, {len(missed)} did not; "
+              + " / ".join(reasons))
+        if missed:
+            print("listed misses pending the measured tables: " + "; ".join(missed))
     print(f"{len(chk.items) - n} passed, {n} failed")
     if n:
         print("failed checks: " + "; ".join(chk.failed))

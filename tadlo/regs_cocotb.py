@@ -34,7 +34,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 TE, DT = 150, 66          # the model's targets (as tb_tadlo_ctrl's status model)
-ESTART = 48
+ESTART = 64
 
 
 class Fail(Exception):
@@ -413,15 +413,15 @@ class Bench:
         self.check(ok, "loss of lock: LOL_E and LOL_O set; a 1 written to LOL_E clears it alone, 0 clears nothing, "
                    "then LOL_O", f"(STICKY 0x{s0:02X}, 0x{s1:02X}, 0x{s2:02X}, 0x{s3:02X})")
 
-        # 10. The error: the force path at 366 with the phase detector low (the even search
-        # climbs to the top end, escapes from it, walks down the span and asks beyond the bottom
-        # end, about 1140 CLK8 after DIV: cause 1, SAT_E_STICKY).
+        # 10. The error: the force path at 430, 2 below the top end, with the phase detector low
+        # (the even search climbs to the top end, escapes from it, walks down the span and asks
+        # beyond the bottom end, about 1360 CLK8 after DIV: cause 1, SAT_E_STICKY).
         await self.disable()
-        await self.wr("FORCE_POS", self.bits("FORCE_POS", force_pos_e=366, force_pos_o=200))
+        await self.wr("FORCE_POS", self.bits("FORCE_POS", force_pos_e=430, force_pos_o=200))
         self.model["pd"] = 0
         self.model["dd"] = 1          # the odd loop walks down, away from its end
         await self.wr("CONTROL", self.bits("CONTROL", enable=1, force=1))
-        await self.poll("ERROR", lambda v: self.get("ERROR", "ERR", v), 1500, "ERR after the force path at 366")
+        await self.poll("ERROR", lambda v: self.get("ERROR", "ERR", v), 1800, "ERR after the force path at 430")
         await self.pclk(12)
         e0, s0, st0 = await self.rd("ERROR"), await self.rd("STICKY"), await self.rd("STATUS")
         await self.wr("ERROR", 0xFFFFFFFF)
@@ -472,7 +472,7 @@ class Bench:
         states, last = await self.states_until_lock(1200)
         ok = (self.get("STICKY", "LOW_ROOM", s0) == 1 and s1 == 0 and self.get("STATUS", "STATE", st1) == 0
               and self.get("STATUS", "LOCK", st1) == 0 and c1 == self.bits("CONTROL", enable=1, soft_reset=1)
-              and self.get("FORCE_POS", "FORCE_POS_E", fp1) == 366 and self.get("STATUS", "LOCK", last) == 1)
+              and self.get("FORCE_POS", "FORCE_POS_E", fp1) == 430 and self.get("STATUS", "LOCK", last) == 1)
         self.check(ok, "SOFT_RESET: the controller in reset (STATE 0, LOCK 0, LOW_ROOM cleared), the registers kept; "
                    "released: a new calibration locks", f"(STICKY 0x{s0:02X} -> 0x{s1:02X}, STATUS 0x{st1:08X}, "
                    f"CONTROL 0x{c1:08X}; after the release {states})")

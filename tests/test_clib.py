@@ -231,7 +231,7 @@ def test_optional_outputs_may_be_null(lib):
     assert lib.name(lib.so.tadlo_bring_up(r.hal().ref, None, 10, None, None)) == "TADLO_OK"
 
 
-@pytest.mark.parametrize("pe, po", [(-1, 0), (0, -1), (369, 0), (0, 369), (1000, 1000)])
+@pytest.mark.parametrize("pe, po", [(-1, 0), (0, -1), (433, 0), (0, 433), (1000, 1000)])
 def test_force_position_out_of_range(lib, pe, po):
     r = Regs()
     assert lib.set_force(r.hal(), pe, po) == "TADLO_ERR_RANGE"
@@ -240,16 +240,16 @@ def test_force_position_out_of_range(lib, pe, po):
 
 def test_force_positions_at_the_ends_are_taken(lib):
     r = Regs()
-    assert lib.set_force(r.hal(), 368, 0) == "TADLO_OK"
-    assert r.force_pos == 368 and r.control == FORCE
-    assert lib.set_force(r.hal(), 0, 368) == "TADLO_OK"
-    assert r.force_pos == 368 << 16
+    assert lib.set_force(r.hal(), 432, 0) == "TADLO_OK"
+    assert r.force_pos == 432 and r.control == FORCE
+    assert lib.set_force(r.hal(), 0, 432) == "TADLO_OK"
+    assert r.force_pos == 432 << 16
 
 
 def test_bring_up_force_out_of_range_and_sticky_mask(lib):
     r = Regs(lock_at=0)
-    assert lib.bring_up(r.hal(), 10, force=(369, 5))[0] == "TADLO_ERR_RANGE"
-    assert lib.bring_up(r.hal(), 10, force=(5, 369))[0] == "TADLO_ERR_RANGE"
+    assert lib.bring_up(r.hal(), 10, force=(433, 5))[0] == "TADLO_ERR_RANGE"
+    assert lib.bring_up(r.hal(), 10, force=(5, 433))[0] == "TADLO_ERR_RANGE"
     assert lib.clear_sticky(r.hal(), 0x20, 0, 10)[0] == "TADLO_ERR_RANGE"
     assert r.log == []
 
@@ -360,11 +360,11 @@ def test_wrong_id(lib):
 
 
 def test_read_codes_decodes_both_fields_and_rejects_beyond_the_top(lib):
-    for pe, po in ((85, 140), (140, 85), (368, 0), (0, 368)):
+    for pe, po in ((85, 140), (140, 85), (432, 0), (0, 432)):
         assert lib.read_codes(Regs(pos=(pe, po)).hal()) == ("TADLO_OK", (pe, po))
     # bits outside the fields are reserved and ignored
     assert lib.read_codes(Regs(pos=0xFE00FE00 | 85 | (140 << 16)).hal()) == ("TADLO_OK", (85, 140))
-    assert lib.read_codes(Regs(pos=(369, 5)).hal())[0] == "TADLO_ERR_CODE"
+    assert lib.read_codes(Regs(pos=(433, 5)).hal())[0] == "TADLO_ERR_CODE"
     assert lib.read_codes(Regs(pos=(5, 511)).hal())[0] == "TADLO_ERR_CODE"
 
 

@@ -35,8 +35,8 @@ STOP_IDLE = 150                # PCLK cycles waited after the bring-up: CLK8_RUN
 
 
 def long_period(params):
-    """A period with no lock position: above the longest FB delay t_rd + D(368) + t_rep, so no
-    whole number of periods N >= 1 falls within the line's reach [FB(0), FB(368)]."""
+    """A period with no lock position: above the longest FB delay t_rd + D(TOP) + t_rep, so no
+    whole number of periods N >= 1 falls within the line's reach [FB(0), FB(TOP)]."""
     return LONG_MARGIN * params.fb_delay(TOP)
 
 
@@ -119,7 +119,9 @@ def cases_for(params):
 @pytest.fixture(scope="module", params=CORNERS)
 def corner(request, tmp_path_factory):
     name = request.param
-    params, _ = read_params_file(CASES / f"model_{name}.txt")
+    # The 24-tap tables continued to the 28-tap line's top (extend=True): pending the regenerated
+    # tables; the library's bring-up is judged here, not their figures.
+    params, _ = read_params_file(CASES / f"model_{name}.txt", extend=True)
     cases = cases_for(params)
     records = clib.run_cases(params, cases, tmp_path_factory.mktemp(f"clib_{name}"), tag=f"clib_{name}")
     return name, params, {c["name"]: (c, r) for c, r in zip(cases, records)}
@@ -350,7 +352,7 @@ def test_long_period_has_no_lock_position(corner):
     fb = [params.fb_delay(p) for p in range(TOP + 1)]
     assert T > params.table.span_ps
     assert all(not (fb[0] <= n * T <= fb[-1]) for n in range(1, int(math.ceil(fb[-1] / T)) + 2))
-    for start in (0, 48):
+    for start in (0, 64):
         with pytest.raises(ModelError):
             even_lock_position(params, T, start=start)
 

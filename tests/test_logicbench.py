@@ -3,11 +3,11 @@
 import pytest
 
 from tadlo import logicbench
-from tadlo.model import DelayTable, Params
+from tadlo.model import TOP, DelayTable, Params
 
 
 def params(pd_offset, t_out, t_rep=40.0):
-    return Params(table=DelayTable([(0, 150.0), (368, 700.0)]), t_rd=40.0, t_rep=t_rep,
+    return Params(table=DelayTable([(0, 150.0), (TOP, 700.0)]), t_rd=40.0, t_rep=t_rep,
                   t_div4=35.0, t_cq=20.0, t_out=t_out, pd_offset=pd_offset)
 
 
@@ -25,11 +25,11 @@ def test_static_phase_known_answer(pd, t_out, want):
 # ---- the sweep's output
 
 SWEEP_OK = """sweep estart = 32
-sweep_in runs = 2708 ok = 2708
+sweep_in runs = 3284 ok = 3284
 sweep_below runs = 4 ok = 4
-sweep_low runs = 1748 ok = 1748
+sweep_low runs = 2068 ok = 2068
 low_room_clr ok = 1
-sweep_odd runs = 2110 ok = 2110
+sweep_odd runs = 2494 ok = 2494
 odd_restart locked_upper = 114 locked_lower = 1996 restarts = 2040
 sweep_out runs = 47 ok = 47
 monitor even_moves_off_slot = 0 even_stale_reads = 0 int_at_landing = 0 moves_at_landing = 0 invalid_codes = 0
@@ -41,21 +41,23 @@ done
 
 
 def test_sweep_in_runs_known_answer():
-    # ESTART = 0 is the list of the search from the bottom: 1, 16, 17, 18, 79 .. 360, 2836 runs
-    assert logicbench.sweep_in_runs(0) == 2836
-    assert logicbench.sweep_in_runs(32) == 2836 - 4 * 32
+    # ESTART = 0 is the list of the search from the bottom: 1, 16, 17, 18, 95 .. 424 (top 432)
+    assert logicbench.sweep_in_runs(0, 432) == 431 + 416 + 415 + 414 + 337 + 336 + 321 + 320 + 282 + 132 + 8
+    assert logicbench.sweep_in_runs(32, 432) == 3412 - 4 * 32
 
 
 def test_sweep_low_runs_known_answer():
-    # ESTART = 48: TE 1, 16, 17, 47, 48 over every DT of the span, and the 5 periodic runs
-    assert logicbench.sweep_low_runs(48) == 367 + 352 + 351 + 321 + 320 + 5
-    assert logicbench.sweep_low_runs(32) == 1748
+    # ESTART = 64: TE 1, 16, 17, 63, 64 over every DT of the span (top 432), and the 5 periodic runs
+    assert logicbench.sweep_low_runs(64, 432) == 431 + 416 + 415 + 369 + 368 + 5
+    assert logicbench.sweep_low_runs(32, 432) == 2068
+    assert logicbench.sweep_low_runs(48, 368) == 367 + 352 + 351 + 321 + 320 + 5
 
 
 def test_sweep_odd_runs_known_answer():
     # TE 1, 16, 17, ESTART - 1, ESTART and 1 again (the other period), every DT of the span
-    assert logicbench.sweep_odd_runs(48) == 367 + 352 + 351 + 321 + 320 + 367
-    assert logicbench.sweep_odd_runs(32) == 2110
+    assert logicbench.sweep_odd_runs(64, 432) == 431 + 416 + 415 + 369 + 368 + 431
+    assert logicbench.sweep_odd_runs(32, 432) == 2494
+    assert logicbench.sweep_odd_runs(48, 368) == 367 + 352 + 351 + 321 + 320 + 367
 
 
 def test_rtl_param_reads_nto(tmp_path):
@@ -80,20 +82,20 @@ def test_rtl_estart_reads_the_parameter(tmp_path):
 
 
 def test_parse_sweep_known_answer():
-    got = logicbench.parse_sweep("bad_in TE 33 DT 5: ...\n" + SWEEP_OK.replace("ok = 2708", "ok = 2707"))
-    assert got["in"] == (2708, 2707) and got["out"] == (47, 47) and got["edges"] == 276589
+    got = logicbench.parse_sweep("bad_in TE 33 DT 5: ...\n" + SWEEP_OK.replace("ok = 3284", "ok = 3283"))
+    assert got["in"] == (3284, 3283) and got["out"] == (47, 47) and got["edges"] == 276589
     assert got["below"] == (4, 4) and got["estart"] == 32
-    assert got["low"] == (1748, 1748) and got["low_clr"] == 1
+    assert got["low"] == (2068, 2068) and got["low_clr"] == 1
     assert got["monitor"]["even_stale_reads"] == 0 and got["bad"] == ["bad_in TE 33 DT 5: ..."]
     assert got["coverage"] == (10, 20, 3)
-    assert got["odd"] == (2110, 2110) and got["odd_restart"] == (114, 1996, 2040)
+    assert got["odd"] == (2494, 2494) and got["odd_restart"] == (114, 1996, 2040)
     assert got["longest"] == (172, 173)
 
 
 @pytest.mark.parametrize("text", [
     SWEEP_OK.replace("done\n", ""),                                   # not finished
     SWEEP_OK.replace("sweep_out runs = 47 ok = 47\n", ""),            # a figure missing
-    SWEEP_OK.replace("sweep_low runs = 1748 ok = 1748\n", ""),
+    SWEEP_OK.replace("sweep_low runs = 2068 ok = 2068\n", ""),
     SWEEP_OK.replace("low_room_clr ok = 1\n", ""),
     SWEEP_OK + "low_room_clr ok = 1\n",                              # repeated
     SWEEP_OK.replace("sweep_below runs = 4 ok = 4\n", ""),
@@ -101,7 +103,7 @@ def test_parse_sweep_known_answer():
     SWEEP_OK.replace(" invalid_codes = 0", ""),                       # a monitor missing
     SWEEP_OK + "sweep_in runs = 1 ok = 1\n",                          # repeated
     SWEEP_OK.replace("coverage landings_e = 10 landings_o = 20 deferred = 3\n", ""),
-    SWEEP_OK.replace("sweep_odd runs = 2110 ok = 2110\n", ""),
+    SWEEP_OK.replace("sweep_odd runs = 2494 ok = 2494\n", ""),
     SWEEP_OK.replace("odd_restart locked_upper = 114 locked_lower = 1996 restarts = 2040\n", ""),
     SWEEP_OK + "odd_restart locked_upper = 1 locked_lower = 1 restarts = 1\n",
     SWEEP_OK.replace("longest lock_edges = 172 error_edges = 173\n", ""),
@@ -116,16 +118,16 @@ def test_parse_sweep_fails_on_a_missing_or_repeated_figure(text):
 
 def test_sweep_checks_fail_on_a_miss_and_a_monitor():
     for mod, failed in ((lambda g: g, 0),
-                        (lambda g: dict(g, **{"in": (2708, 2707)}), 1),
+                        (lambda g: dict(g, **{"in": (3284, 3283)}), 1),
                         (lambda g: dict(g, monitor=dict(g["monitor"], even_stale_reads=1)), 1),
                         (lambda g: dict(g, out=(46, 46)), 1),
-                        (lambda g: dict(g, low=(1748, 1747)), 1),
-                        (lambda g: dict(g, low=(1747, 1747)), 1),     # a run short
+                        (lambda g: dict(g, low=(2068, 2067)), 1),
+                        (lambda g: dict(g, low=(2067, 2067)), 1),     # a run short
                         (lambda g: dict(g, low_clr=0), 1),
                         (lambda g: dict(g, below=(4, 3)), 1),
                         (lambda g: dict(g, estart=0), 1),
-                        (lambda g: dict(g, odd=(2110, 2109)), 1),
-                        (lambda g: dict(g, odd=(2109, 2109)), 1),     # a run short
+                        (lambda g: dict(g, odd=(2494, 2493)), 1),
+                        (lambda g: dict(g, odd=(2493, 2493)), 1),     # a run short
                         (lambda g: dict(g, longest=(191, 192)), 0),   # at the time-out's limits
                         (lambda g: dict(g, longest=(192, 150)), 1),   # TRACK at the time-out's edge
                         (lambda g: dict(g, longest=(150, 193)), 1)):  # an error after it
@@ -135,7 +137,7 @@ def test_sweep_checks_fail_on_a_miss_and_a_monitor():
 
 
 def test_sweep_checks_list_a_missing_outcome_as_a_miss():
-    for up, lo in ((0, 2110), (2110, 0)):
+    for up, lo in ((0, 2494), (2494, 0)):
         chk = logicbench.Checks()
         g = dict(logicbench.parse_sweep(SWEEP_OK), odd_restart=(up, lo, 2040))
         logicbench.sweep_checks(chk, g, estart=32, nto=192)
@@ -257,7 +259,7 @@ def _drift_rec(pe_hi, pe_lo, sat_at=None, lost_at=None, n=200):
 
 
 def test_drift_checks_known_answer_and_each_slip():
-    p = Params(table=DelayTable([(0, 100.0), (368, 836.0)]), t_rd=40.0, t_rep=40.0, t_div4=35.0,
+    p = Params(table=DelayTable([(0, 100.0), (TOP, 100.0 + 2.0 * TOP)]), t_rd=40.0, t_rep=40.0, t_div4=35.0,
                t_cq=20.0, t_out=40.0, pd_offset=0.0)
     case = {"name": "drift", "marks": (30, 60, 120, 121)}
     d = int(logicbench.DRIFT_PS / 2)            # positions for DRIFT_PS at 2 ps a position
@@ -314,9 +316,9 @@ def test_logic_vl_figures_garbled():
 
 def test_crosses_boundary_known_answers():
     assert logicbench.crosses_boundary(15, 16) and logicbench.crosses_boundary(16, 15)
-    assert logicbench.crosses_boundary(79, 80) and logicbench.crosses_boundary(352, 351)
+    assert logicbench.crosses_boundary(79, 80) and logicbench.crosses_boundary(TOP - 16, TOP - 17)
     assert not logicbench.crosses_boundary(16, 17) and not logicbench.crosses_boundary(0, 1)
-    assert not logicbench.crosses_boundary(367, 368)      # the top end's step shares C
+    assert not logicbench.crosses_boundary(TOP - 1, TOP)  # the top end's step shares C
     assert not logicbench.crosses_boundary(14, 16)        # not a +-1 step
 
 
@@ -488,18 +490,19 @@ def test_force_sweep_checks_list_missing_coverage_and_refuse_a_name_count():
 
 def test_force_sweep_config_known_answer():
     # a line 150 + 1.5 P ps (even) and 160 + 1.5 P (odd), t_rd + t_rep = 80 ps, dm 1.25 ps
-    p = Params(table=DelayTable([(0, 150.0), (368, 702.0)]), odd_table=DelayTable([(0, 160.0), (368, 712.0)]),
+    p = Params(table=DelayTable([(0, 150.0), (TOP, 150.0 + 1.5 * TOP)]),
+               odd_table=DelayTable([(0, 160.0), (TOP, 160.0 + 1.5 * TOP)]),
                t_rd=40.0, t_rep=40.0, t_div4=35.0, t_cq=20.0, t_out=40.0, dm=1.25)
-    name, text = logicbench.force_sweep_config("x", p, 312.5, 0.2, (0, 184, 368))
+    name, text = logicbench.force_sweep_config("x", p, 312.5, 0.2, (0, 184, TOP))
     lines = text.split("\n")
     assert name == "x" and len(lines) == 4
     assert lines[0] == "312500 200 80000 1250"
     de, do = [int(v) for v in lines[1].split()], [int(v) for v in lines[2].split()]
-    assert len(de) == len(do) == 369
-    assert (de[0], de[184], de[368]) == (150000, 426000, 702000)
-    assert (do[0], do[368]) == (160000, 712000)
-    assert lines[3] == "3 0 184 368"
-    for bad in (dict(duty=0.0), dict(duty=1.0), dict(period_ps=0.0), dict(starts=(0, 369)), dict(starts=())):
+    assert len(de) == len(do) == TOP + 1
+    assert (de[0], de[184], de[TOP]) == (150000, 426000, round(1000 * (150.0 + 1.5 * TOP)))
+    assert (do[0], do[TOP]) == (160000, round(1000 * (160.0 + 1.5 * TOP)))
+    assert lines[3] == f"3 0 184 {TOP}"
+    for bad in (dict(duty=0.0), dict(duty=1.0), dict(period_ps=0.0), dict(starts=(0, TOP + 1)), dict(starts=())):
         kw = dict(duty=0.5, period_ps=312.5, starts=(0, 184))
         kw.update(bad)
         with pytest.raises(ValueError):
@@ -507,7 +510,7 @@ def test_force_sweep_config_known_answer():
 
 
 def test_force_sweep_configs_cover_both_rates_the_duties_and_no_lock():
-    p = Params(table=DelayTable([(0, 150.0), (368, 702.0)]), t_rd=40.0, t_rep=40.0, t_div4=35.0,
+    p = Params(table=DelayTable([(0, 150.0), (TOP, 702.0)]), t_rd=40.0, t_rep=40.0, t_div4=35.0,
                t_cq=20.0, t_out=40.0)
     cfgs = logicbench.force_sweep_configs(p, {"ss": p})
     names = [n for n, _ in cfgs]
@@ -516,7 +519,7 @@ def test_force_sweep_configs_cover_both_rates_the_duties_and_no_lock():
     assert {h[0] for h in heads[:12]} == {"208333", "312500"}
     assert {h[1] for h in heads[:12]} == {"200", "500", "800"}
     # the period beyond the span: 1.25 of the longest FB delay, the few starts
-    assert int(heads[-1][0]) == round(1.25 * (40 + 702 + 40) * 1000) and cfgs[-1][1].endswith("3 0 184 368")
+    assert int(heads[-1][0]) == round(1.25 * (40 + 702 + 40) * 1000) and cfgs[-1][1].endswith(f"3 0 184 {TOP}")
 
 
 # ---- the force path's lock edges from presets
@@ -585,11 +588,11 @@ def test_force_end_checks_known_answer_and_each_slip(monkeypatch):
 
 
 def test_force_end_cases_name_the_starts_and_refuse_a_bad_one():
-    cases = logicbench.force_end_cases(starts=(("4.8", 0, 368), ("3.2", 199, 368)), n8=8)
-    assert [c["name"] for c in cases] == ["4.8 GHz from (0, 368)", "3.2 GHz from (199, 368)"]
-    assert cases[1]["force"] == [199, 368] and cases[1]["after_lock"] == logicbench.HOLD_EDGES
+    cases = logicbench.force_end_cases(starts=(("4.8", 0, TOP), ("3.2", 199, TOP)), n8=8)
+    assert [c["name"] for c in cases] == [f"4.8 GHz from (0, {TOP})", f"3.2 GHz from (199, {TOP})"]
+    assert cases[1]["force"] == [199, TOP] and cases[1]["after_lock"] == logicbench.HOLD_EDGES
     assert cases[0]["cycles"] == 8 * logicbench.FORCE_END_CLK8
-    for bad in ((("4.8", 0, 369),), (("4.0", 0, 0),)):
+    for bad in ((("4.8", 0, TOP + 1),), (("4.0", 0, 0),)):
         with pytest.raises(logicbench.ModelError):
             logicbench.force_end_cases(starts=bad)
 
@@ -667,3 +670,15 @@ def test_move_checks_known_answer_and_each_slip():
     chk = logicbench.Checks()
     _, fig = logicbench.move_checks(chk, case, _move_rec(duty=0.51))
     assert fig["duty"][0] == pytest.approx(51.0) and fig["duty"][1] == pytest.approx(51.0)
+
+
+def test_checks_pending_neither_pass_nor_fail():
+    chk = logicbench.Checks()
+    chk.add(True, "a")
+    chk.pending = "continued"
+    chk.add(True, "b")
+    chk.add(False, "c")
+    chk.pending = None
+    chk.add(False, "d")
+    assert [n for ok, n, _ in chk.items] == ["a", "d"] and chk.failed == ["d"]
+    assert chk.pended == [("b", "continued", True), ("c", "continued", False)]

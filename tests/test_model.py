@@ -17,7 +17,7 @@ from tadlo.model import (TOP, DelayTable, ModelError, Move, Params, PhaseModel, 
 
 T48 = 1e6 / 4800.0
 T32 = 1e6 / 3200.0
-LIN = [(0, 148.0), (368, 148.0 + 1.5 * 368)]
+LIN = [(0, 148.0), (TOP, 148.0 + 1.5 * TOP)]
 
 
 def params(**kw):
@@ -33,24 +33,24 @@ def last_pd(p, period, pe, po=None, duty=0.5):
 
 # ---------------------------------------------------------------------------- delay table
 def test_table_interpolates_and_keeps_the_ends():
-    t = DelayTable([(0, 100.0), (184, 300.0), (368, 400.0)])
+    t = DelayTable([(0, 100.0), (184, 300.0), (TOP, 400.0)])
     assert t(0) == pytest.approx(100.0)
     assert t(184) == pytest.approx(300.0)
-    assert t(368) == pytest.approx(400.0)
+    assert t(TOP) == pytest.approx(400.0)
     v = t.values
     assert np.all(np.diff(v) > 0)                 # monotone: PCHIP never overshoots
-    assert 100.0 < t(92) < 300.0 and 300.0 < t(276) < 400.0
+    assert 100.0 < t(92) < 300.0 and 300.0 < t((184 + TOP) // 2) < 400.0
 
 
 @pytest.mark.parametrize("pairs, why", [
     ([(0, 148.0)], "at least 2"),
     ([(0, 148.0), (200, 400.0)], "cover"),                       # top end missing
-    ([(0, 148.0), (0, 150.0), (368, 700.0)], "twice"),
-    ([(0, float("nan")), (368, 700.0)], "finite"),
-    ([(0, -5.0), (368, 700.0)], "below"),
-    ([(0, 148.0), (12.5, 160.0), (368, 700.0)], "whole"),
-    ([(0, 148.0), (369, 700.0)], "above"),
-    ([(0, "abc"), (368, 700.0)], "number"),
+    ([(0, 148.0), (0, 150.0), (TOP, 700.0)], "twice"),
+    ([(0, float("nan")), (TOP, 700.0)], "finite"),
+    ([(0, -5.0), (TOP, 700.0)], "below"),
+    ([(0, 148.0), (12.5, 160.0), (TOP, 700.0)], "whole"),
+    ([(0, 148.0), (TOP + 1, 700.0)], "above"),
+    ([(0, "abc"), (TOP, 700.0)], "number"),
 ])
 def test_garbled_table_fails(pairs, why):
     # (a table that does not rise is not garbled: the model takes it, tests/test_lock_solver.py)
@@ -61,7 +61,7 @@ def test_garbled_table_fails(pairs, why):
 def test_fb_table_recovers_the_line():
     # FB delays modulo 208.333 ps of the linear line; the unwrap must give the line back.
     p = params()
-    pos = [0, 64, 128, 192, 256, 320, 368]
+    pos = [0, 64, 128, 192, 256, 320, 384, TOP]
     fb = [(q, p.fb_delay(q) % T48) for q in pos]
     t = DelayTable.from_fb_delays(fb, T48, 40.0, 60.0)
     for q in pos:
@@ -71,17 +71,17 @@ def test_fb_table_recovers_the_line():
 def test_whole_fb_table_less_fixed_delays():
     from tadlo.model import make_params
     fixed = dict(t_rd=40.0, t_rep=60.0, t_div4=35.0)
-    p = make_params([(0, 248.0), (368, 248.0 + 552.0)], "fb", None, fixed)
-    assert p.table(0) == pytest.approx(148.0) and p.table(368) == pytest.approx(700.0)
+    p = make_params([(0, 248.0), (TOP, 248.0 + 552.0)], "fb", None, fixed)
+    assert p.table(0) == pytest.approx(148.0) and p.table(TOP) == pytest.approx(700.0)
     with pytest.raises(ModelError, match="table_kind"):
-        make_params([(0, 248.0), (368, 800.0)], "fbx", None, fixed)
+        make_params([(0, 248.0), (TOP, 800.0)], "fbx", None, fixed)
     with pytest.raises(ModelError, match="cal_period_ps"):
-        make_params([(0, 48.0), (368, 100.0)], "fbmod", None, fixed)
+        make_params([(0, 48.0), (TOP, 100.0)], "fbmod", None, fixed)
 
 
 def test_fb_table_outside_one_period_fails():
     with pytest.raises(ModelError, match="within one period"):
-        DelayTable.from_fb_delays([(0, 250.0), (368, 100.0)], T48, 40.0, 60.0)
+        DelayTable.from_fb_delays([(0, 250.0), (TOP, 100.0)], T48, 40.0, 60.0)
 
 
 @pytest.mark.parametrize("kw, why", [
@@ -118,7 +118,7 @@ def test_even_lock_position_solves_the_loop_equation(period):
     assert n == 2
     # loopcal's solver on the same FB delays (modulo T, so its N counts from the delay at
     # P = 0) agrees within one step.
-    table = [(q, p.fb_delay(q) % period) for q in range(0, 369, 16)]
+    table = [(q, p.fb_delay(q) % period) for q in range(0, TOP + 1, 16)]
     pe_cal, po_cal, _ = loopcal.solve(table, period)
     assert abs(pe_cal - pe) <= 1
     po = odd_lock_position(p, period, pe)
@@ -269,7 +269,7 @@ def test_clk8_and_code_timing():
     with pytest.raises(ModelError, match="in order"):
         m.step(5, 0, 0, False, False)
     with pytest.raises(ModelError, match="not a position"):
-        m.step(2, 400, 0, False, False)
+        m.step(2, TOP + 1, 0, False, False)
 
 
 def test_edges_are_not_computed_before_their_codes():
@@ -328,17 +328,17 @@ def write(tmp_path, text):
 
 
 REST = ("t_cq_ps = 21\nt_out_ps = 33\ndm_ps = -1.5\npd_offset_ps = 2.5\ndd_offset_pct = -0.4\ndd_sense = -1\n"
-        "clk8_cycles = 8\npd_latency_ps = 20\ndd_latency_ps = 30\nodd 0 150\nodd 368 705\n")
+        "clk8_cycles = 8\npd_latency_ps = 20\ndd_latency_ps = 30\nodd 0 150\nodd %d 705\n" % TOP + "")
 
 
 def test_params_file(tmp_path):
     f = write(tmp_path, "corner = tt\n# a comment\nt_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n"
-                        + REST + "0 148\n368 700\n")
+                        + REST + "0 148\n%d 700\n" % TOP)
     p, info = read_params_file(f)
-    assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(368) == pytest.approx(700.0)
+    assert info["corner"] == "tt" and p.t_rd == 40.0 and p.table(TOP) == pytest.approx(700.0)
     assert (p.t_cq, p.t_out, p.dm, p.pd_offset, p.dd_offset_pct) == (21.0, 33.0, -1.5, 2.5, -0.4)
     assert p.dd_sense == -1
-    assert p.odd_table(368) == pytest.approx(705.0) and p.clk8_cycles == 8
+    assert p.odd_table(TOP) == pytest.approx(705.0) and p.clk8_cycles == 8
     assert (p.pd_latency, p.dd_latency) == (20.0, 30.0)
     # a file without the arcs' skews says so, and runs with both arcs alike
     assert (p.skew_e, p.skew_o) == (0.0, 0.0) and info["arcs"].startswith("one")
@@ -347,14 +347,14 @@ def test_params_file(tmp_path):
 def test_params_file_with_arc_skews(tmp_path):
     # unequal values, both signs: each lands on its own path
     f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nskew_e_ps = -3.0\nskew_o_ps = 1.5\n"
-                        + REST + "0 148\n368 700\n")
+                        + REST + "0 148\n%d 700\n" % TOP)
     p, info = read_params_file(f)
     assert (p.skew_e, p.skew_o) == (-3.0, 1.5) and info["arcs"].startswith("rising and falling")
 
 
 @pytest.mark.parametrize("key", ["skew_e_ps", "skew_o_ps"])
 def test_params_file_with_one_skew_fails(tmp_path, key):
-    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n%s = 1.0\n" % key + REST + "0 148\n368 700\n")
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n%s = 1.0\n" % key + REST + "0 148\n%d 700\n" % TOP)
     with pytest.raises(ModelError, match="without the other"):
         read_params_file(f)
 
@@ -364,20 +364,20 @@ def test_params_file_with_one_skew_fails(tmp_path, key):
 def test_params_file_without_a_parameter_fails(tmp_path, key):
     # the model assumes no parameter: a file that leaves one out fails
     rest = "".join(l + "\n" for l in REST.splitlines() if not l.startswith(key))
-    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + rest + "0 148\n368 700\n")
+    f = write(tmp_path, "t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + rest + "0 148\n%d 700\n" % TOP)
     with pytest.raises(ModelError, match="missing " + key):
         read_params_file(f)
 
 
 @pytest.mark.parametrize("text, why", [
-    ("t_rd_ps = 40\nt_rep_ps = 60\n" + REST + "0 148\n368 700\n", "missing t_div4_ps"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148 3\n368 700\n", "not a 'P delay_ps' row"),
-    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "twice"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n" + REST + "0 148\n368 700\n", "unknown key"),
-    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n368 700\n", "number"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\n" + REST + "0 148\n%d 700\n" % TOP, "missing t_div4_ps"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148 3\n%d 700\n" % TOP, "not a 'P delay_ps' row"),
+    ("t_rd_ps = 40\nt_rd_ps = 41\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n%d 700\n" % TOP, "twice"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\nbogus = 1\n" + REST + "0 148\n%d 700\n" % TOP, "unknown key"),
+    ("t_rd_ps = forty\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n%d 700\n" % TOP, "number"),
     ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST + "0 148\n", "at least 2"),
-    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST.replace("odd 0 150\nodd 368 705\n", "")
-     + "0 148\n368 700\n", "odd P delay_ps"),
+    ("t_rd_ps = 40\nt_rep_ps = 60\nt_div4_ps = 35\n" + REST.replace("odd 0 150\nodd %d 705\n" % TOP + "", "")
+     + "0 148\n%d 700\n" % TOP, "odd P delay_ps"),
 ])
 def test_garbled_params_file_fails(tmp_path, text, why):
     with pytest.raises(ModelError, match=why):
@@ -389,15 +389,38 @@ def test_missing_params_file_fails(tmp_path):
         read_params_file(tmp_path / "none.txt")
 
 
-def test_tt_case_file_reads():
-    p, info = read_params_file(cosim.ROOT / "tests" / "cases" / "model_tt.txt")
+def test_tt_case_file_reads_through_the_continuation():
+    # model_tt.txt was measured on a 24-tap line (rows to 368): read as it is it fails on the
+    # 28-tap model; continued (extend=True, the benches' way until the regenerated tables come)
+    # it reads, says so, and keeps every measured position.
+    f = cosim.ROOT / "tests" / "cases" / "model_tt.txt"
+    if TOP != 368:
+        with pytest.raises(ModelError, match="cover"):
+            read_params_file(f)
+    p, info = read_params_file(f, extend=True)
     assert info["corner"] == "tt" and p.dd_sense == 1
-    assert 300.0 < p.table.span_ps < 800.0
+    assert ("extended" in info) == (TOP != 368)
+    assert 300.0 < p.table(368) - p.table(0) < 800.0
+
+
+def test_extend_rows_known_answer_and_refusals():
+    from tadlo.model import extend_rows
+    rows = [(0, 100.0), (200, 400.0), (368, 652.0)]       # mean step (652 - 100) / 368 = 1.5
+    out = extend_rows(rows, 368, 432)
+    assert out[:3] == [(0.0, 100.0), (200.0, 400.0), (368.0, 652.0)] and out[3] == (432.0, pytest.approx(748.0))
+    assert extend_rows(out, 368, 432) == out                # already at the top: as it is
+    with pytest.raises(ModelError):
+        extend_rows([(0, 100.0), (300, 400.0)], 368, 432)    # ends elsewhere
+    with pytest.raises(ModelError):
+        extend_rows([(16, 100.0), (368, 400.0)], 368, 432)   # no P = 0
+    with pytest.raises(ModelError):
+        extend_rows([], 368, 432)
 
 
 # ---------------------------------------------------------------------------- codes
-def encode(p, nc=24):
+def encode(p, nc=None):
     """The architecture page's Line codes, MSB-first strings (as the RTL prints them)."""
+    nc = loopcal.NC if nc is None else nc
     if p == 16 * (nc - 1):
         s, f = nc - 2, 16
     else:
@@ -414,11 +437,11 @@ def test_position_of_every_code():
 
 
 @pytest.mark.parametrize("c, f", [
-    ("0" * 21 + "111", "0" * 16),                 # three taps
-    ("0" * 20 + "1010", "0" * 16),                # two even taps
-    ("0" * 21 + "011", "0" * 15 + "x"),           # unknown bit
-    ("0" * 22 + "11", "0" * 14 + "10"),           # not a thermometer
-    ("0" * 22 + "11", "0" * 15),                  # short word
+    ("0" * (loopcal.NC - 3) + "111", "0" * 16),                 # three taps
+    ("0" * (loopcal.NC - 4) + "1010", "0" * 16),                # two even taps
+    ("0" * (loopcal.NC - 3) + "011", "0" * 15 + "x"),           # unknown bit
+    ("0" * (loopcal.NC - 2) + "11", "0" * 14 + "10"),           # not a thermometer
+    ("0" * (loopcal.NC - 2) + "11", "0" * 15),                  # short word
 ])
 def test_position_of_invalid_code(c, f):
     assert cosim.position_of(c, f) is None

@@ -37,11 +37,11 @@ Every function returns `TADLO_OK` (0) or a negative `enum tadlo_rc`; no failure 
 |---|---|---|
 | `tadlo_check(hal)` | checks the HAL, reads ID (0x54444C01) | NULL, BUS, ID |
 | `tadlo_reset(hal, timeout, &used)` | CONTROL = SOFT_RESET (ENABLE 0, FORCE kept as the bus requires), waits for a status sample taken in reset (CTL_BUSY 0, STATE RESET, no LOCK, CLK8_RUN 1), then CONTROL = 0; the release is written whatever the wait gave | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK |
-| `tadlo_set_force(hal, pe, po)` | FORCE_POS = pe, po and CONTROL.FORCE = 1, with ENABLE 0 | NULL, RANGE (outside 0 .. 368), ENABLED, BUS |
+| `tadlo_set_force(hal, pe, po)` | FORCE_POS = pe, po and CONTROL.FORCE = 1, with ENABLE 0 | NULL, RANGE (outside 0 .. 432), ENABLED, BUS |
 | `tadlo_clear_force(hal)` | CONTROL.FORCE = 0, with ENABLE 0 | NULL, ENABLED, BUS |
 | `tadlo_enable(hal)`, `tadlo_disable(hal)` | CONTROL.ENABLE = 1 / 0, FORCE kept | NULL, BUS |
 | `tadlo_wait_lock(hal, timeout, &used, &last)` | polls STATUS and ERROR, one delay unit between polls, until LOCK in TRACK with CLK8_RUN 1, ERR, or `timeout` units spent; a poll counts only when STATUS reads CTL_BUSY 0 | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK, SAT_E, SAT_O, CTRL_TIMEOUT, CAUSE |
-| `tadlo_read_codes(hal, &codes)` | POS: `pos_e`, `pos_o` (0 .. 368) | NULL, BUS, CODE |
+| `tadlo_read_codes(hal, &codes)` | POS: `pos_e`, `pos_o` (0 .. 432) | NULL, BUS, CODE |
 | `tadlo_read_status(hal, &st)` | STATUS and STICKY into `tadlo_status` | NULL, BUS |
 | `tadlo_read_error(hal, &er)` | ERROR into `tadlo_error` (live ERR and cause, sticky and its cause) | NULL, BUS |
 | `tadlo_clear_sticky(hal, bits, err_sticky, timeout, &used)` | W1C writes to STICKY (and ERROR.ERR_STICKY), then waits until CLR_BUSY reads 0 | NULL, TIMEOUT_ARG, RANGE (bits beyond STICKY's five), BUS, DELAY, TIMEOUT, NO_CLOCK |
@@ -63,7 +63,7 @@ less is `TADLO_ERR_TIMEOUT_ARG`.
 | TADLO_OK | 0 | success |
 | TADLO_ERR_NULL | -1 | a NULL HAL, callback or output |
 | TADLO_ERR_TIMEOUT_ARG | -2 | a time-out of zero or less |
-| TADLO_ERR_RANGE | -3 | a position outside 0 .. 368, a mask beyond its register's fields |
+| TADLO_ERR_RANGE | -3 | a position outside 0 .. 432, a mask beyond its register's fields |
 | TADLO_ERR_BUS | -4 | a read or write callback failed |
 | TADLO_ERR_DELAY | -5 | the delay callback failed |
 | TADLO_ERR_ID | -6 | ID is not 0x54444C01 |
@@ -74,7 +74,7 @@ less is `TADLO_ERR_TIMEOUT_ARG`.
 | TADLO_ERR_SAT_O | -11 | cause 2: the odd search beyond an end |
 | TADLO_ERR_CTRL_TIMEOUT | -12 | cause 3: no lock within the controller's own time-out (192 CLK8 cycles; 6784 in the force path, the register page's "What a force start does") |
 | TADLO_ERR_CAUSE | -13 | ERR with cause 0, or STATE ERROR with ERR 0 |
-| TADLO_ERR_CODE | -14 | POS reads a position above 368 |
+| TADLO_ERR_CODE | -14 | POS reads a position above 432 |
 
 ## A bring-up
 

@@ -48,8 +48,8 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 | 0x04 | CONTROL | 0 | ENABLE | RW | 0 | 1 runs the controller (a calibration from its RESET state); 0 holds it in RESET: both lines at P = 0, live flags clear, sticky status kept |
 | 0x04 | CONTROL | 1 | SOFT_RESET | RW | 0 | 1 holds the controller in reset as the pin rst_n low does (every flop, sticky status included); 0 releases it; the pin reset and this bit are combined |
 | 0x04 | CONTROL | 2 | FORCE | RW | 0 | 1: the next calibration takes the force path from FORCE_POS's positions (linear searches from there, below: "What a force start does"); 0: the normal calibration. Changes only in a write made while ENABLE reads 0 (including the write that sets ENABLE) |
-| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 368 (the controller clamps a larger value to 368); any of them is a legal start. Writable only while ENABLE reads 0 |
-| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 368, as FORCE_POS_E |
+| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 432 (the controller clamps a larger value to 432); any of them is a legal start. Writable only while ENABLE reads 0 |
+| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 432, as FORCE_POS_E |
 | 0x0C | POS | 8:0 | POS_E | RO | 0 | Even line's position P_E (its code: coarse taps and mixer units follow from it, architecture page "Line codes") |
 | 0x0C | POS | 24:16 | POS_O | RO | 0 | Odd line's applied position (the position on its code registers) |
 | 0x10 | STATUS | 0 | LOCK | RO | 0 | Both loops locked (LOCK_E and LOCK_O) |
@@ -119,7 +119,7 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 With CONTROL.FORCE = 1 the calibration loads FORCE_POS_E and FORCE_POS_O into the lines when it
 leaves RESET (STATE 1, DIV) and both loops search linearly from there, one fine step a
 decision (STATE 7, FORCE); then both track (STATE 5, TRACK, LOCK = 1). Any start from 0 to
-368 is legal:
+432 is legal:
 
 - The even line searches for a rising input edge in the direction its phase detector first
   asks. Where it reaches an end of the line still asking beyond it, it turns once and searches

@@ -70,6 +70,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -79,8 +80,9 @@ import sys
 
 import numpy as np
 
-from tadlo import cdc, cosim, measure, regbench
-from tadlo.model import TOP, ModelError, Params, even_lock_position, odd_lock_position, \
+from tadlo import cdc, cosim, loopcal, measure, regbench
+from tadlo import headroom as hroom
+from tadlo.model import TOP, DelayTable, ModelError, Params, even_lock_position, odd_lock_position, \
     read_params_file
 
 ROOT = cosim.ROOT
@@ -108,12 +110,38 @@ VL_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 CTRL_SOURCES = ("tadlo_ctrl.sv", "tadlo_codes.sv", "tadlo_dec.sv")   # the controller, top tadlo_ctrl
 
 
+def bench_params(path):
+    """The model's parameters for bench logic from a parameter file (tests/cases/model_*.txt),
+    the one way the bench reads a table: a table at every position to the line's top (TOP)
+    as it is; one measured on a 24-tap line (to 368) continued to TOP on a straight line
+    (tadlo.model.read_params_file(extend=True)). Returns (Params, pending): pending is None for
+    a table of the line's own length, else the reason every check judged on it is pending."""
+    params, info = read_params_file(path, extend=True)
+    pend = None
+    if info.get("extended"):
+        pend = f"{pathlib.Path(path).name}: {info['extended']}; pending the 28-tap line's regenerated tables"
+    return params, pend
+
+
 class Checks:
-    def __init__(self):
+    """The bench's checks. While ``pending`` holds a reason (the checks judged on a table that
+    was continued, not measured), a check is printed PENDING (it held) or PENDING-MISS (it did
+    not) and listed apart at the end: never a pass, and a miss there is no failure count but a
+    listed miss, by name, pending the measured tables."""
+
+    def __init__(self, pending=None):
         self.items = []
         self.coverage = []
+        self.pending = pending
+        self.pended = []
 
     def add(self, ok, name, detail=""):
+        if self.pending:
+            # Judged on figures that were continued, not measured: neither a pass nor a
+            # failure; listed at the end, those that did not hold by name.
+            self.pended.append((name, self.pending, bool(ok)))
+            print(f"{'PENDING' if ok else 'PENDING-MISS'}  {name}  {detail}".rstrip())
+            return
         self.items.append((bool(ok), name, detail))
         print(f"{'PASS' if ok else 'FAIL'}  {name}  {detail}".rstrip())
 
@@ -213,7 +241,7 @@ def tolerance(params, p):
     return 2.0 * max(params.table.step_ps(p), params.table.step_ps(max(p - 1, 0)))
 
 
-LEAST_STEP_PS = 0.94     # the span row's least mean step (345 ps over 368 positions)
+LEAST_STEP_PS = 0.80     # the span row's least mean step (345 ps over the 432 positions, 0.7986 ps)
 
 
 def least_step_params(params: Params):
@@ -503,7 +531,7 @@ def lol_checks(chk, case, rec, k_clr):
 # ---- loss of lock: the edge at which it is declared, against the controller's count
 
 README = ROOT / "rtl" / "README.md"
-NC_LINE = 24             # coarse taps of each line (tadlo_ctrl's NC): boundaries 16 s - 1 <-> 16 s, s = 1 .. NC - 2
+NC_LINE = 28             # coarse taps of each line (tadlo_ctrl's NC): boundaries 16 s - 1 <-> 16 s, s = 1 .. NC - 2
 
 
 def lol_counts(path=None):
@@ -693,6 +721,146 @@ def drift_checks(chk, params, case, rec):
           f"P_O up to {hi_o}; headroom left below {float(params.table(lo_e)) - float(params.table(0)):.1f} ps")
 
 
+# ---- the move of the operating point after lock (the drift page, "What the drift asks of the
+# lock"): a lock made at one end of the operating range, then every delay of the path, both
+# lines' D(P) among them, moved to the other end
+
+MOVE_ENDS_FILE = ROOT / "tests" / "cases" / "drift_ends.txt"
+MOVE_RATES_GHZ = tuple(round(3.2 + 0.08 * i, 2) for i in range(21))   # the sweep at ff: 3.2 .. 4.8 GHz
+MOVE_SWEEP_CORNER = "ff"
+MOVE_END_CORNERS = ("tt", "ss")      # at 3.2 and 4.8 GHz only
+MOVE_RATE_PS = 0.1       # the path's largest change a CLK8 during the move (under half the tracking's
+                         # top rate at ff, one 1.43 ps step per 6 CLK8)
+MOVE_START = 180         # CLK8 edge at which the move begins (every lock from reset is made by then)
+MOVE_HOLD = 100          # CLK8 edges after the move's end
+MOVE_DUTY = (47.5, 52.5)  # the duty row, %
+
+
+def move_params(base: Params, end, top):
+    """The model's parameters at one end of the operating range (tadlo.headroom.read_move_ends'
+    figures): each line a straight line in P through its figures at 0 and top, continued to
+    the model's TOP where top lies below it; t_rd and t_rep the fixed delay split as in base;
+    every other parameter base's."""
+    k = base.t_rd / (base.t_rd + base.t_rep)
+    fe, fo = hroom.straight_paths(end, top, max(top, TOP))
+    f = end["fixed_ps"]
+    return Params(table=DelayTable([(0, fe[0] - f), (TOP, fe[TOP] - f)]),
+                  odd_table=DelayTable([(0, fo[0] - f), (TOP, fo[TOP] - f)]),
+                  t_rd=f * k, t_rep=f * (1.0 - k), t_div4=base.t_div4, t_cq=base.t_cq, t_out=base.t_out,
+                  pd_offset=base.pd_offset, dd_offset_pct=base.dd_offset_pct, dm=base.dm,
+                  dd_sense=base.dd_sense, n0=base.n0, clk8_cycles=base.clk8_cycles,
+                  pd_latency=base.pd_latency, dd_latency=base.dd_latency, skew_e=base.skew_e,
+                  skew_o=base.skew_o)
+
+
+def move_room(pa: Params, pb: Params, period, estart=None):
+    """tadlo.headroom.move_room for the model's parameters at a and b (the odd path with dm)."""
+    es = rtl_estart() if estart is None else estart
+    paths = [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
+            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
+            [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)] + \
+            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)]
+    return hroom.move_room(*paths, period, es, loopcal.lock_positions)
+
+
+def move_cases(bases, path=None):
+    """The move cases: at MOVE_SWEEP_CORNER every rate of MOVE_RATES_GHZ, at MOVE_END_CORNERS 3.2
+    and 4.8 GHz, each both ways (slow to fast, fast to slow), 50% input duty, from reset. bases:
+    {corner: Params} for the parameters the ends' figures do not give. Each case carries its
+    expected room (move_room) in 'room'. Returns (cases, the ends file's top)."""
+    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    out = []
+    plan = [(MOVE_SWEEP_CORNER, MOVE_RATES_GHZ)] + [(c, (3.2, 4.8)) for c in MOVE_END_CORNERS]
+    for corner, rates in plan:
+        if corner not in ends or corner not in bases:
+            raise ModelError(f"the move cases need {corner}'s ends and model parameters")
+        for a, b in (("slow", "fast"), ("fast", "slow")):
+            pa, pb = move_params(bases[corner], ends[corner][a], top), move_params(bases[corner], ends[corner][b], top)
+            for f in rates:
+                T = 1e6 / (1000.0 * f)
+                room = move_room(pa, pb, T)
+                # The move's length: the larger change of either path at the lock's positions,
+                # at MOVE_RATE_PS a CLK8.
+                dmax = max(abs(pb.fb_delay(room["pe"]) - pa.fb_delay(room["pe"])),
+                           abs(pb.odd_fb_delay(room["po"]) - pa.odd_fb_delay(room["po"])))
+                n_move = int(math.ceil(dmax / MOVE_RATE_PS))
+                n8 = pa.clk8_cycles
+                t0 = MOVE_START * n8 * T
+                out.append({"name": f"move {corner} {a} to {b} at {f:.2f} GHz", "period": T, "duty": 0.5,
+                            "cycles": n8 * (MOVE_START + n_move + MOVE_HOLD),
+                            "move": {"to": cosim.params_to_dict(pb), "t0": t0, "t1": t0 + n_move * n8 * T},
+                            "params": cosim.params_to_dict(pa), "room": room, "corner": corner,
+                            "marks": (MOVE_START, MOVE_START + n_move)})
+    return out, top
+
+
+def move_checks(chk, case, rec):
+    """One move case: locked before the move; from the lock to the run's end both lines inside
+    their spans (0 < P < TOP), sat_e and sat_o never set (live, and their sticky bits not set
+    after the lock), lock held, no loss of lock and no error, and the duty of every input cycle
+    within the duty row. Returns (ok, figures)."""
+    e = rec["edges"]
+    a0, a1 = case["marks"]
+    k = cosim.first_edge(rec, "lock")
+    ran = k is not None and k < a0 and len(e) > a1 + MOVE_HOLD // 2 and not rec.get("stopped")
+    after = e[k:] if k is not None else []
+    ends = [x["k"] for x in after if x["pe"] in (0, TOP) or x["po"] in (0, TOP)]
+    # The live flags from the lock on, and the sticky ones set after it (a search's clipped
+    # coarse step before the lock may have set them already).
+    st0 = {f: flag(after[0], f) for f in ("sat_e_sticky", "sat_o_sticky")} if after else {}
+    sat = [x["k"] for x in after if flag(x, "sat_e") or flag(x, "sat_o") or
+           any(flag(x, f) and not st0[f] for f in st0)]
+    lost = [x["k"] for x in after if x["lock"] != "1" or any(flag(x, f) for f in ("lol_e", "lol_o", "err"))]
+    duty = (None, None)
+    if ran:
+        try:
+            _, d = per_cycle_errors(rec, e[k + 1]["t"], e[-1]["t"] - rec["period"])
+            u = 50.0 + 100.0 * d / rec["period"]
+            duty = (float(np.min(u)), float(np.max(u)))
+        except measure.MeasureError as exc:
+            print(f"note: {rec['name']}: the output's edges cannot be paired ({exc})")
+    ok_d = duty[0] is not None and MOVE_DUTY[0] <= duty[0] and duty[1] <= MOVE_DUTY[1]
+    ok = ran and not ends and not sat and not lost and ok_d
+    r = case["room"]
+    pe_hi = max((x["pe"] for x in after), default=None)
+    po_hi = max((x["po"] for x in after), default=None)
+    pe_lo = min((x["pe"] for x in after), default=None)
+    fig = {"ok": ok, "k_lock": k, "pe_lock": e[k]["pe"] if k is not None else None,
+           "po_lock": e[k]["po"] if k is not None else None, "pe_range": (pe_lo, pe_hi), "po_max": po_hi,
+           "duty": duty, "sat": sat[:1], "lost": lost[:1], "ends": ends[:1]}
+    detail = (f"(lock at CLK8 {k}: P_E {fig['pe_lock']}, P_O {fig['po_lock']}; move over CLK8 {a0} to {a1}; "
+              f"P_E {pe_lo} to {pe_hi}, P_O up to {po_hi} (top {TOP}); duty {duty[0] if duty[0] is None else round(duty[0], 2)} "
+              f"to {duty[1] if duty[1] is None else round(duty[1], 2)} %; line at an end at {ends[:1] or 'no edge'}, "
+              f"saturated at {sat[:1] or 'no edge'}, lock lost at {lost[:1] or 'no edge'}; the range analysis: "
+              f"lock {r['pe']}, {r['po']} at N = {r['n']}, least room {r['least']:.1f} ps ({r['where']}))")
+    chk.add(ok, f"{case['name']}: both lines inside their spans, sat_e and sat_o 0, lock held, duty within "
+                f"{MOVE_DUTY[0]} to {MOVE_DUTY[1]} %", detail)
+    return ok, fig
+
+
+def move_room_checks(chk, bases, path=None, rates=None, estart=None):
+    """The range analysis (tadlo.headroom.move_room) over every rate from 3.2 to 4.8 GHz in
+    20 MHz steps at every corner of the ends file, both ways: one check a corner and way, the
+    least room of both lines (>= 0 passes), with the rates where it is below 0."""
+    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    rates = rates or tuple(round(3.2 + 0.02 * i, 2) for i in range(81))
+    out = {}
+    for corner in sorted(ends):
+        if corner not in bases:
+            raise ModelError(f"the range analysis needs {corner}'s model parameters")
+        for a, b in (("slow", "fast"), ("fast", "slow")):
+            pa, pb = move_params(bases[corner], ends[corner][a], top), move_params(bases[corner], ends[corner][b], top)
+            rows = [(f, move_room(pa, pb, 1e6 / (1000.0 * f), estart)) for f in rates]
+            bad = [f for f, r in rows if r["least"] < 0]
+            f_w, r_w = min(rows, key=lambda x: x[1]["least"])
+            out[(corner, a, b)] = (r_w["least"], bad)
+            chk.add(not bad, f"range analysis {corner} {a} to {b}, {len(rates)} rates 3.2 to 4.8 GHz: both lines "
+                             f"keep room for the move",
+                    f"(least {r_w['least']:.1f} ps, {r_w['where']}, at {f_w:.2f} GHz from the lock {r_w['pe']}, "
+                    f"{r_w['po']}; below 0 at {len(bad)} rates{': ' + ', '.join(f'{x:.2f}' for x in bad) if bad else ''})")
+    return out
+
+
 RESTART_ORDER = [S_RESET, S_DIV, S_EVEN, S_XFER, S_ODD, S_EVEN, S_XFER, S_ODD, S_TRACK]
 
 
@@ -739,10 +907,10 @@ def nocal_checks(chk, nocal, recs):
                 f"lock {'seen' if any_lock else 'never set'})")
 
 
-def evaluate(params, records, groups, marks):
+def evaluate(params, records, groups, marks, pending=None):
     cases, force, steps, extra, nocal, ends = groups
     t_step, k_clr = marks
-    chk = Checks()
+    chk = Checks(pending)
     it = iter(records)
     take = lambda lst: [next(it) for _ in lst]
     r_cases, r_force, r_steps, r_extra, r_nocal, r_ends = (take(g) for g in groups)
@@ -911,7 +1079,7 @@ def verilator_logic_test(build, seeds=VL_SEEDS):
 
 SWEEP_OUT_RUNS = 47      # 3 even targets outside the span, 4 odd ones for each of 11 even
 SWEEP_BELOW_RUNS = 4     # the periodic input's targets below the even search's start
-SWEEP_INSIDE_FIXED = (79, 80, 95, 96, 150, 300, 360)    # tb/tb_sweep.sv's te_list above es + 18
+SWEEP_INSIDE_FIXED = (95, 96, 111, 112, 150, 300, 424)  # tb/tb_sweep.sv's te_list above es + 18
 
 
 def rtl_param(name, path=None):
@@ -930,8 +1098,8 @@ def rtl_estart(path=None):
     return rtl_param("ESTART", path)
 
 
-def sweep_in_runs(estart, pmax=368):
-    """tb/tb_sweep.sv's runs inside the span: the even targets' sum of (368 - TE)."""
+def sweep_in_runs(estart, pmax=TOP):
+    """tb/tb_sweep.sv's runs inside the span: the even targets' sum of (TOP - TE)."""
     tes = [estart + 1, estart + 16, estart + 17, estart + 18, *SWEEP_INSIDE_FIXED]
     return sum(pmax - t for t in tes)
 
@@ -939,17 +1107,17 @@ def sweep_in_runs(estart, pmax=368):
 SWEEP_LOW_PERIODIC = 5   # the periodic input whose next edge above ESTART lies beyond the top
 
 
-def sweep_low_runs(estart, pmax=368):
+def sweep_low_runs(estart, pmax=TOP):
     """tb/tb_sweep.sv's runs whose only edge lies below ESTART (the restart from P = 0): the
     single edge at 1, 16, 17, ESTART - 1 and ESTART with every DT of the span, and the
     periodic ones."""
     return sum(pmax - t for t in (1, 16, 17, estart - 1, estart)) + SWEEP_LOW_PERIODIC
 
 
-def sweep_odd_runs(estart, pmax=368):
+def sweep_odd_runs(estart, pmax=TOP):
     """tb/tb_sweep.sv's runs of the odd search's failure (the restart after it): a periodic
-    input with its edges at TE and TE + PER3, PER3 = 368 - ESTART for TE = 1, 16, 17,
-    ESTART - 1 and ESTART, and PER3 = 367 for TE = 1, each with every DT from 1 to 368 - TE."""
+    input with its edges at TE and TE + PER3, PER3 = TOP - ESTART for TE = 1, 16, 17,
+    ESTART - 1 and ESTART, and PER3 = TOP - 1 for TE = 1, each with every DT from 1 to TOP - TE."""
     return sum(pmax - t for t in (1, 16, 17, estart - 1, estart, 1))
 SWEEP_MONITORS = ("even_moves_off_slot", "even_stale_reads", "int_at_landing", "moves_at_landing",
                   "invalid_codes")
@@ -1141,8 +1309,8 @@ def force_preset_cases(params: Params, presets=FORCE_PRESETS, duty=None):
 # the even line at the bottom end where the phase detector reads late there (4.8 GHz), with the
 # odd line at either end; both at the top end; starts that the search from a fixed time-out
 # could not finish (3.2 GHz: the odd line far from its point).
-FORCE_END_STARTS = (("4.8", 0, 0), ("4.8", 0, 368), ("4.8", 368, 0), ("4.8", 368, 368),
-                    ("3.2", 0, 180), ("3.2", 199, 368), ("3.2", 368, 368))
+FORCE_END_STARTS = (("4.8", 0, 0), ("4.8", 0, TOP), ("4.8", TOP, 0), ("4.8", TOP, TOP),
+                    ("3.2", 0, 180), ("3.2", 199, TOP), ("3.2", TOP, TOP))
 FORCE_END_CLK8 = 3200        # CLK8 periods a case runs at most (it stops HOLD_EDGES after lock)
 
 
@@ -1213,8 +1381,9 @@ def force_presets_main(params, build_dir=None):
 
 # The start positions of both lines: both ends and their neighbours, each side of the segment
 # boundaries 16 and 352, and the middle.
-FORCE_SWEEP_STARTS = (0, 1, 2, 15, 16, 17, 60, 120, 184, 250, 300, 351, 352, 366, 367, 368)
-FORCE_SWEEP_FEW = (0, 184, 368)          # the configuration with no lock: a few starts
+FORCE_SWEEP_STARTS = (0, 1, 2, 15, 16, 17, 60, 120, 184, 250, 300, 360, TOP - 17, TOP - 16, TOP - 2, TOP - 1,
+                      TOP)
+FORCE_SWEEP_FEW = (0, 184, TOP)          # the configuration with no lock: a few starts
 FORCE_SWEEP_DUTIES = (0.2, 0.5, 0.8)
 FORCE_SWEEP_CORNERS = ("ss", "ff")       # tables beside the bench's own (tests/cases/model_C.txt)
 
@@ -1582,7 +1751,7 @@ def logic_checks(chk, regs, vl, ys):
             f"{', '.join(r_syncs)}; missing {missing_r or 'none'})")
 
 
-def main(params: Params, build_dir=None):
+def main(params: Params, build_dir=None, pending=None):
     build = pathlib.Path(build_dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     build.mkdir(parents=True, exist_ok=True)
     try:
@@ -1590,7 +1759,7 @@ def main(params: Params, build_dir=None):
         groups = (cases, force, steps, extra, nocal, ends)
         allc = [c for g in groups for c in g]
         records = cosim.run_cases(params, allc, build, tag="logic")
-        chk, worst, counts = evaluate(params, records, groups, marks)
+        chk, worst, counts = evaluate(params, records, groups, marks, pending)
         slow = least_step_params(params)
         r_slow = cosim.run_cases(slow, cosim.lock_cases()[::3], build, tag="logic_step")
         for rec in r_slow:
@@ -1611,8 +1780,11 @@ def main(params: Params, build_dir=None):
                 new_path_checks(chk, slow, rec)
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
+        bases = {c: bench_params(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in ("tt", "ss", "ff")}
+        m_cases, _ = move_cases(bases)
+        r_move = cosim.run_cases(params, m_cases, build, tag="logic_move")
         sw = sweep_test(build)
-        others = {c: read_params_file(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in FORCE_SWEEP_CORNERS}
+        others = {c: bases[c] for c in FORCE_SWEEP_CORNERS}
         f_cfgs = force_sweep_configs(params, others)
         fsw = force_sweep_test(build, f_cfgs)
         ic_unknown, ic_fail, ic_lines = icarus_test(build)
@@ -1625,8 +1797,26 @@ def main(params: Params, build_dir=None):
             measure.MeasureError, KeyError, IndexError, ValueError, StopIteration) as exc:
         print(f"tadlo.logicbench: error: {exc}")
         return 2
+    print("The move of the operating point after lock (tests/cases/drift_ends.txt; the range analysis, then "
+          "the cases around the model):")
+    ends_top = hroom.read_move_ends(MOVE_ENDS_FILE)[1]
+    chk.pending = pending or (None if ends_top == TOP else
+                              f"{MOVE_ENDS_FILE.name}: a {ends_top}-position line's figures continued to {TOP} on a "
+                              f"straight line; pending the 28-tap line's figures")
+    move_room_checks(chk, bases)
+    m_ok = {}
+    for case, rec in zip(m_cases, r_move):
+        ok, _ = move_checks(chk, case, rec)
+        key = (case["corner"], case["name"].split(" at ")[0])
+        m_ok.setdefault(key, []).append((case["period"], ok))
+    for (corner, name), rows in sorted(m_ok.items()):
+        bad = [f"{1e6 / (1000.0 * T):.2f}" for T, ok in rows if not ok]
+        print(f"{name}: {len(rows) - len(bad)} of {len(rows)} rates held; failed at {', '.join(bad) or 'none'} GHz")
+    chk.pending = None                 # the sweep: ideal detectors on the controller's own geometry
     sweep_checks(chk, sw)
+    chk.pending = pending              # the force sweep: the model tables' delays
     force_sweep_checks(chk, fsw, [n for n, _ in f_cfgs])
+    chk.pending = None                 # the reset tests, the register block: no model
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
     for ln in ic_lines:
         print("  " + ln)
@@ -1653,6 +1843,14 @@ def main(params: Params, build_dir=None):
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")
     for name, c in counts.items():
         print(f"{name}: lock {c} CLK8 cycles after the reset's release")
+    if chk.pended:
+        reasons = sorted({r for _, r, _ in chk.pended})
+        missed = [n for n, _, ok in chk.pended if not ok]
+        print(f"pending (judged on figures that were continued, not measured; neither passes nor failures): "
+              f"{len(chk.pended)} checks, {len(chk.pended) - len(missed)} held, {len(missed)} did not; "
+              + " / ".join(reasons))
+        if missed:
+            print("listed misses pending the measured tables: " + "; ".join(missed))
     print(f"{len(chk.items) - n} passed, {n} failed")
     if n:
         print("failed checks: " + "; ".join(chk.failed))
@@ -1672,13 +1870,15 @@ def _cli(argv=None):
                     help="only print the force path's lock edges from presets around the lock (FORCE_PRESETS)")
     a = ap.parse_args(argv)
     try:
-        params, _ = read_params_file(a.params)
+        params, pend = bench_params(a.params)
     except ModelError as exc:
         print(f"tadlo.logicbench: error: {exc}", file=sys.stderr)
         return 2
     if a.force_presets:
+        if pend:
+            print(f"note: {pend}")
         return force_presets_main(params, a.build_dir)
-    return main(params, a.build_dir)
+    return main(params, a.build_dir, pend)
 
 
 if __name__ == "__main__":

@@ -89,7 +89,8 @@ proc common_deck {title t_step {top ""}} {
     return $d
 }
 
-# The logic's outputs in dout's order (MSB first), as tadlo_cosim packs them.
+# The logic's outputs in dout's order (MSB first), as tadlo_cosim packs them (its NC, 28:
+# the lines' taps, circuit::NC, must be as many).
 proc logic_out_pins {} {
     set l {}
     foreach p {E O} {

@@ -7,13 +7,13 @@ a failure, never a skip.
 import pytest
 
 from tadlo import cosim
-from tadlo.model import DelayTable, Params, even_lock_position, odd_lock_position
+from tadlo.model import TOP, DelayTable, Params, even_lock_position, odd_lock_position
 
 T48 = 1e6 / 4800.0
 
 
 def params():
-    return Params(table=DelayTable([(0, 148.0), (368, 700.0)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    return Params(table=DelayTable([(0, 148.0), (TOP, 148.0 + 1.5 * TOP)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
 
 
 @pytest.fixture(scope="module")
@@ -94,7 +94,7 @@ def test_loop_case_presets_even_above_odd_below():
     case, *_ = cosim.loop_case(p, lock=(100, 170), preset=(90, 180))
     assert case["force"] == [90, 180]
     with pytest.raises(Exception, match="preset"):
-        cosim.loop_case(p, lock=(100, 170), preset=(90, 400))
+        cosim.loop_case(p, lock=(100, 170), preset=(90, TOP + 1))
 
 
 def test_loop_case_takes_the_bench_duty():
@@ -127,7 +127,7 @@ def test_model_bench_prints_the_worst_of_the_six_lock_cases(monkeypatch, capsys,
         return recs
 
     monkeypatch.setattr(cosim, "run_cases", fake_run_cases)
-    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    p = Params(table=DelayTable([(0, 148.0), (TOP, 148.0 + 1.5 * TOP)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
     cosim.model_bench(p, lock=(100, 150))
     out = capsys.readouterr().out
     assert "even_lock_cycles = 450" in out and "odd_lock_cycles = 390" in out
@@ -193,7 +193,7 @@ def test_model_bench_prints_an_unlocked_loop_as_a_failing_figure(monkeypatch, ca
         return recs
 
     monkeypatch.setattr(cosim, "run_cases", fake_run_cases)
-    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
+    p = Params(table=DelayTable([(0, 148.0), (TOP, 148.0 + 1.5 * TOP)]), t_rd=40.0, t_rep=60.0, t_div4=35.0)
     cosim.model_bench(p, lock=(100, 150))
     out = capsys.readouterr().out
     assert "even_lock_cycles = 300" in out and "odd_lock_cycles = 2401" in out
@@ -209,7 +209,7 @@ def _locked_rec(period, pe, po):
 
 def test_headroom_figures_known_answer_and_worst_of_duties():
     # even line 148 + 1.5 P ps; odd line 1 ps slower at every position
-    p = Params(table=DelayTable([(0, 148.0), (368, 700.0)]), odd_table=DelayTable([(0, 149.0), (368, 701.0)]),
+    p = Params(table=DelayTable([(0, 148.0), (TOP, 148.0 + 1.5 * TOP)]), odd_table=DelayTable([(0, 149.0), (TOP, 149.0 + 1.5 * TOP)]),
                t_rd=40.0, t_rep=60.0, t_div4=35.0)
     cases = [{"name": "a", "period": cosim.F48}, {"name": "b", "period": cosim.F48},
              {"name": "c", "period": cosim.F32}]
@@ -217,11 +217,11 @@ def test_headroom_figures_known_answer_and_worst_of_duties():
         recs = [_locked_rec(cosim.F48, 80, 150), _locked_rec(cosim.F48, 90, 140), _locked_rec(cosim.F32, 200, 300)]
         hr = cosim.headroom_figures(p, cases[::order], recs[::order])
         assert hr[("even", "below", "48")] == pytest.approx(1.5 * 80)       # the lower of 80 and 90
-        assert hr[("even", "above", "48")] == pytest.approx(1.5 * (368 - 90))
+        assert hr[("even", "above", "48")] == pytest.approx(1.5 * (TOP - 90))
         assert hr[("odd", "below", "48")] == pytest.approx(1.5 * 140)
-        assert hr[("odd", "above", "48")] == pytest.approx(1.5 * (368 - 150))
+        assert hr[("odd", "above", "48")] == pytest.approx(1.5 * (TOP - 150))
         assert hr[("even", "below", "32")] == pytest.approx(300.0)
-        assert hr[("odd", "above", "32")] == pytest.approx(1.5 * 68)
+        assert hr[("odd", "above", "32")] == pytest.approx(1.5 * (TOP - 300))
 
 
 def test_headroom_figures_fail_without_lock_or_rate():
@@ -233,4 +233,4 @@ def test_headroom_figures_fail_without_lock_or_rate():
     with pytest.raises(cosim.CosimError, match="neither"):
         cosim.headroom_figures(p, [{"name": "a", "period": 400.0}], [_locked_rec(400.0, 80, 150)])
     with pytest.raises(cosim.CosimError, match="headroom of the even"):
-        cosim.headroom_figures(p, [{"name": "a", "period": cosim.F48}], [_locked_rec(cosim.F48, 400, 150)])
+        cosim.headroom_figures(p, [{"name": "a", "period": cosim.F48}], [_locked_rec(cosim.F48, TOP + 1, 150)])

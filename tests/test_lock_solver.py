@@ -5,6 +5,8 @@ import pathlib
 import re
 
 import numpy as np
+
+from tadlo.model import TOP
 import pytest
 
 from tadlo import loopcal
@@ -23,7 +25,7 @@ def params(line, odd=None, dm=0.0):
 def test_known_answer():
     # FB delay 280 + 1.74 P: N = 2 at (416.67 - 280) / 1.74 = 78.5 -> 79; the odd at
     # FB(79) + T/2 = 521.46 -> (521.46 - 280) / 1.74 = 138.8 -> 139
-    fe = 280.0 + 1.74 * np.arange(369)
+    fe = 280.0 + 1.74 * np.arange(TOP + 1)
     assert loopcal.lock_positions(fe, fe, T48) == (79, 139, 2)
     # the odd line 3.48 ps slower (two steps): its lock two positions lower
     assert loopcal.lock_positions(fe, fe + 3.48, T48)[1] == 137
@@ -32,8 +34,8 @@ def test_known_answer():
 def test_calibration_and_model_agree():
     # the same measured rows through the calibration's command (whole FB delays, the odd
     # line's own table in FB's frame) and through the model's Params
-    rows = [(p, 280.0 + 1.74 * p + 0.002 * p * (368 - p) / 10) for p in (0, 16, 20, 24, 28, 32, 48, 80, 112, 144,
-                                                                          176, 208, 240, 272, 304, 336, 368)]
+    rows = [(p, 280.0 + 1.74 * p + 0.002 * p * (TOP - p) / 10) for p in (0, 16, 20, 24, 28, 32, 48, 80, 112, 144,
+                                                                          176, 208, 240, 272, 304, 336, 368, TOP)]
     odd = [(p, T_RD + d - T_RD - T_REP + 1.3 + T_RD) for p, d in rows]      # input to DO: 1.3 ps slower
     dm = 0.9
     pe_c, po_c, _ = loopcal.solve(rows, T48, odd_table=odd, odd_offset_ps=T_REP + dm, whole=True)
@@ -43,10 +45,10 @@ def test_calibration_and_model_agree():
 
 
 def test_no_position_fails():
-    fe = 100.0 + 0.2 * np.arange(369)         # never reaches a period
+    fe = 100.0 + 0.2 * np.arange(TOP + 1)         # never reaches a period
     with pytest.raises(ValueError, match="no even lock"):
         loopcal.lock_positions(fe, fe, T48)
-    fe = 150.0 + 0.2 * np.arange(369)         # reaches T, not T + T/2 on the odd line
+    fe = 150.0 + 0.2 * np.arange(TOP + 1)         # reaches T, not T + T/2 on the odd line
     with pytest.raises(ValueError, match="odd lock"):
         loopcal.lock_positions(fe, fe, T48)
     with pytest.raises(ValueError):
@@ -56,7 +58,7 @@ def test_no_position_fails():
 def test_table_that_does_not_rise_is_simulated():
     # a slipped stage: the delay falls by 60 ps from 192 to 208 and rises again; the model
     # takes it, names the fall, solves on it and runs a case on it (no refusal)
-    rows = [(p, 180.0 + 1.74 * p - (60.0 if p >= 208 else 0.0)) for p in range(0, 369, 16)] + [(368, 180 + 1.74 * 368 - 60)]
+    rows = [(p, 180.0 + 1.74 * p - (60.0 if p >= 208 else 0.0)) for p in range(0, TOP + 1, 16)] + [(368, 180 + 1.74 * 368 - 60)]
     rows = sorted(set(rows))
     t = DelayTable(rows)
     assert t.falls == [(192, 208)]
@@ -78,7 +80,7 @@ def test_garbled_table_fails():
 
 
 def test_clk8_period_and_latencies_enter_the_model():
-    rows = [(0, 180.0), (368, 820.0)]
+    rows = [(0, 180.0), (TOP, 820.0)]
     m8 = PhaseModel(params(rows), Stimulus(T48, 0.5, 200))
     p4 = params(rows)
     p4.clk8_cycles = 4
@@ -110,23 +112,23 @@ def test_search_start_is_the_rtl_one():
 def test_search_from_start_and_its_fallback():
     # FB delay 180 + 1.74 P: from 0 the first period (208.3 ps) is reached at P = 17; from
     # ESTART = 48 (FB 263.5 ps) the next, 416.7 ps, at P = 137
-    fe = 180.0 + 1.74 * np.arange(369)
+    fe = 180.0 + 1.74 * np.arange(TOP + 1)
     assert loopcal.lock_positions(fe, fe, T48, start=0)[::2] == (17, 1)
     pe, po, n = loopcal.lock_positions(fe, fe, T48)
     assert (pe, n) == (137, 2) and pe >= loopcal.ESTART
     # no lock at or above the start: the fallback from 0
-    short = 180.0 + 0.30 * np.arange(369)     # top 290.4 ps: only N = 1, at P = 95
+    short = 180.0 + 0.30 * np.arange(TOP + 1)     # top 290.4 ps: only N = 1, at P = 95
     assert loopcal.lock_positions(short, short + 104.2, T48, start=112)[::2] == (95, 1)
     # the odd search fails from the even lock that the search from ESTART found: the one
     # restart from 0 (the controller's, after its odd search's failure). FB 300 + 1.0 P at
     # 3.2 GHz (T 312.5 ps): from 48 (348 ps) N = 2, 625 ps at P = 325, whose odd target
-    # 781.25 ps lies above the top (668 ps); from 0 N = 1, 312.5 ps at P = 13 (312.0 -> 13),
+    # 781.25 ps lies above the top (300 + TOP ps); from 0 N = 1, 312.5 ps at P = 13 (312.0 -> 13),
     # the odd at 313 + 156.25 = 469.25 ps -> P = 170
     t32 = 1e6 / 3200.0
-    line = 300.0 + 1.0 * np.arange(369)
+    line = 300.0 + 1.0 * np.arange(TOP + 1)
     assert loopcal.lock_positions(line, line, t32) == (13, 170, 1)
     assert loopcal.lock_positions(line, line, t32, start=0) == (13, 170, 1)
     # a start that is not a position fails
-    for bad in (400, -1, 2.5):
+    for bad in (TOP + 1, -1, 2.5):
         with pytest.raises(ValueError, match="start"):
             loopcal.lock_positions(fe, fe, T48, start=bad)

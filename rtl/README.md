@@ -7,7 +7,7 @@
 | tadlo_dec.sv | `tadlo_dec`: a line's position P to its coarse bits C0..C(NC-1) and mixer thermometer F0..F15 | yes (inside tadlo_codes) |
 | tadlo_regs.sv | `tadlo_regs`: the register block, an APB3 slave on PCLK (the register page's map) with its half on CLK8 and every crossing between the two | yes (inside tadlo_logic) |
 | tadlo_logic.sv | `tadlo_logic`: the logic as one block, tadlo_ctrl and tadlo_regs, the controller's reset combined from rst_n and SOFT_RESET | yes (the flow's top; bench logic's yosys run) |
-| tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 24) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
+| tadlo_cosim.sv | `tadlo_cosim`: tadlo_ctrl (NC = 28) as one ngspice d_cosim instance under Icarus | no: simulation only (delays, `===`) |
 
 The flow reads tadlo_logic.sv, tadlo_regs.sv, tadlo_ctrl.sv, tadlo_codes.sv and tadlo_dec.sv
 with top `tadlo_logic` (up to commit 8e86792, the merge of the register block, the last three with top
@@ -78,13 +78,22 @@ at most 108.5 ps slow and 53.6 ps fast. The two changes together (the restart an
 trimmed registers, on tadlo_logic) had no flow run of their own; the run at 73bb5cd (the
 table's last column) has both, with the force path's escapes, its fallback and NTF (10
 flip-flops more, 8.9 um2 more than at b3ad7ad, the worst setup slack +74.7 ps at slow).
+With 28 taps (NC = 28, ESTART = 64, NTO = 216, NTF = 7956, the force path's same-way count
+o_sw; RTL of commit 99c66fb, flow/constraint.sdc of that commit: D(432) at ss continued, not
+measured), bench flow (`signoff sim signoff/tadlo.toml flow --out build/signoff/flow`, run
+folder build/signoff/flow/spec/flow/tt, from commit 3fd22aa; layout, routed with extracted
+parasitics): CLK8 600.24 MHz, PCLK 100 MHz; setup slack +69.1 ps, hold slack +15.0 ps; 0 route,
+0 final DRC (37 markers) and 0 antenna violations; 438 flip-flops, 603.014 um2; power 0.584 mW
+from the VCD (2.38 mW vectorless); outputs after pd_s1's clock 110.9 ps slow, 55.4 ps fast
+(within the SDC's 180); code bits' skew 58.6 / 29.8 ps; the crossings' bundles +3.170 ns, the
+single bits +1.517 ns, 74 endpoints bounded; 13.8 minutes of CPU.
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 
 ## tadlo_ctrl
 
-    module tadlo_ctrl #(parameter int NC = 24, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,
-                        NTO = 192, NTF = 6784, ESTART = 48) (
+    module tadlo_ctrl #(parameter int NC = 28, KE = 2, KO = 2, OS = 32, LRE = 64, LRO = 16,
+                        NTO = 216, NTF = 7956, ESTART = 64) (
         input  clk8, rst_n, en, pd_late, dd_high,
         input  lol_e_clr, lol_o_clr, sat_e_clr, sat_o_clr, err_clr, low_room_clr,
         input  force_en, input [8:0] force_pos_e, force_pos_o,
@@ -105,13 +114,13 @@ multiple of 16 from 0 to 16 (NC - 3); every
 counter's width is computed from its parameter, and the state is one packed struct
 (`state_t`) whose reset value is all zeros.
 
-Positions P_E, P_O run from 0 to 16 (NC-1) = 368 and clamp there; tadlo_dec maps them as the
+Positions P_E, P_O run from 0 to 16 (NC-1) = 432 and clamp there; tadlo_dec maps them as the
 architecture page's "Line codes" says. Each line's codes are registered in its tadlo_codes
 from the next position, so they change once, just after CLK8's rising edge.
 
 ### The code registers (tadlo_codes)
 
-    module tadlo_codes #(parameter int NC = 24) (input clk8, rst_n, input [8:0] p,
+    module tadlo_codes #(parameter int NC = 28) (input clk8, rst_n, input [8:0] p,
         output [NC-1:0] c, output [15:0] f, output half);
 
 One instance a line: p is the line's next position (P_E; for the odd line its applied
@@ -128,7 +137,7 @@ swapped tap never has weight:
 E.g. 79 -> 80: C(79) (taps 4, 5) with F(80) (16 units on tap 5) is P = 80's delay, then C(80)
 swaps tap 4 for tap 6 at zero weight; 80 -> 79: C(79) with F(80), then F(79); 95 <-> 96 alike
 (taps 5, 6 with no unit is P = 96). Every intermediate word is a valid code. Steps inside a
-segment, the top end's step (367 <-> 368 share C) and every move of more than one position
+segment, the top end's step (431 <-> 432 share C) and every move of more than one position
 (the searches' coarse and half steps, the force load, the transfer, the error's safe code,
 RESET) load both halves at once. The module keeps its last position (9 flops) and the flag.
 
@@ -195,18 +204,19 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 |---|---|---|---|
 | t_rd + t_div4 (compare before CLK8 at lock), ps | 50.8 + 44.8 = 95.6 | 66.6 + 59.4 = 126.0 | 40.1 + 35.8 = 75.9 |
 | t_rep, ps | 45.4 | 62.0 | 35.7 |
-| line D(0) .. D(368), ps | 184 .. 827 | 263 .. 1091 | 136 .. 673 |
+| line D(0) .. D(368), ps (the 24-tap line's calibration) | 184 .. 827 | 263 .. 1091 | 136 .. 673 |
+| D(432), the 28-tap line's top: the same line continued on a straight line in P (not measured, pending its calibration), ps | 939 | 1235 | 766 |
 | one coarse step (16 positions, (D(368) - D(0)) / 23), ps | 28.0 | 36.0 | 23.3 |
 | t_arr (routed, after pd_s1's clock, with the inverter), ps | 123.4 | 123.4 | 70.6 |
-| D(ESTART) - D(0), ESTART = 48 (3 coarse steps), ps | 84 | 108 | 70 |
+| D(ESTART) - D(0), ESTART = 64 (4 coarse steps), ps | 112 | 144 | 93 |
 | drift of the path at P = 0, fastest to slowest point (the drift page), ps | 55.6 | 73.0 | 43.6 |
-| even reach D_reach = D(48) + 2T + one coarse step + the drift at P = 0 (at most D(368)), ps | 768 | 897 | 673 |
-| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 289 | 144 | 447 |
+| even reach D_reach = D(64) + 2T + one coarse step + the drift at P = 0 (at most D(432)), ps | 796 | 933 | 713 |
+| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 261 | 108 | 407 |
 | fallback (the search restarted from P = 0): D_reach0 = D(0) + 2T + one coarse step + the drift at P = 0, ps | 684 | 789 | 620 |
 | fallback: D_reach0 + t_rep + 24 + t_arr against 6T, margin | 373 | 252 | 500 |
-| even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 230 | -50 (missed) | 447 |
-| even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
-| odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
+| even at the top end, D(432) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 118 | -194 (missed) | 354 |
+| even at 3.2 GHz, D(432) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 743 | 431 | 979 |
+| odd: D(432) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 559 | 246 | 794 |
 | dd_high: CMP's t_arr + CMP to HIGH (200 ps, the detector's bound) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 466 | 466 | 518 |
 
 The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
@@ -241,8 +251,8 @@ and from (368, 368) at 4.8 GHz locks, lock_e at CLK8 edge 246 (`python3 -m tadlo
 logic's force sweep has ideal detectors and no such latency.
 
 flow/constraint.sdc holds the ports to t_out = 200 ps after pd_s1's clock (the check keeps the
-clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 51 ps inside the
-even condition's bound of 251 ps at the ports at ss (267 ps at the pin, less the inverter;
+clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 15 ps inside the
+even condition's bound of 215 ps at the ports at ss (231 ps at the pin, less the inverter;
 the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 359 ps);
 its header gives the derivation with the same figures. pd_late is asynchronous to CLK8 (its
 compares follow FB, whose phase follows the code), so the flow does not time its path into
@@ -276,46 +286,49 @@ met both ends: no rising edge in the span); 2 the odd search's own request does 
 that the search from ESTART found, the odd search's failure restarts the even search from 0
 first (above), so error 2 stands only where no lock one period lower holds the odd point
 either (the force path's odd failure is no error: it falls back to the normal calibration,
-whose error 2 stands where it has no lock either); 3 no lock (TRACK) within NTO = 192 CLK8
-cycles of entering DIV (1536 input cycles), restarts included, or, in the force path, within
-NTF = 6784 (below; the fallback counts NTO afresh from its own DIV). NTO is sized for the
-longest calibration that ends honestly. The
-longest that locks is the search from ESTART to the top end (24 decisions, 3 CLK8 apart), the
-odd search's failure there (1 or 2 duty decisions), the search from 0 to a lock below ESTART
-(at most 7 decisions) and the odd search from there (at most 13 coarse decisions and 4 of the
-bisection, 4 CLK8 apart): bench logic's sweep (ideal detectors) reads 172 CLK8 edges from DIV
-to TRACK at most; each edge where the odd line's second half lands or a move of P_O is
-deferred holds PRE2 one edge more, at most one a common move (one every 6 edges, 11 in an
-odd search of 17 decisions, 2 in the failed one) and the odd loop's own last +-1, so at most
-186. A lock must reach TRACK by edge NTO - 1 = 191. The longest that ends in error 1 or 2 is
-the search from ESTART to the top end, the odd search's failure, the search from 0 to the top
-end again (27 decisions) and its odd search's failure: ERROR 173 edges after DIV in the sweep,
-at most 4 more with held edges, before the time-out's ERROR at 192. (The climb from ESTART and
-from 0 with no edge at all ends in error 1 at CLK8 edge 140 from the reset's release, 136
-after DIV.) The time-out is tested with NTO = 16 in the Icarus bench, since the searches end
-in a bounded number of decisions and a model case cannot reach it.
+whose error 2 stands where it has no lock either); 3 no lock (TRACK) within NTO = 216 CLK8
+cycles of entering DIV (1728 input cycles), restarts included, or, in the force path, within
+NTF = 7956 (below; the fallback counts NTO afresh from its own DIV). NTO is sized for the
+longest calibration that ends honestly (NC = 28, top 432, ESTART = 64). The longest that locks
+is the search from ESTART to the top end (23 coarse decisions and 4 of the bisection: 27, 3
+CLK8 apart), the odd search's failure there (1 or 2 duty decisions), the search from 0 to a
+lock below ESTART (at most 4 coarse decisions and 4 of the bisection: 8) and the odd search
+from there (at most 15 coarse decisions, 432 / 32 and the flip's, and 4 of the bisection, 4
+CLK8 apart): 3 x 27 + 1 (the transfer) + 4 x 2 + 1 (the restart) + 3 x 8 + 1 + 4 x 19 = 192
+CLK8 edges from DIV to TRACK with no edge held (the same count gives 172 for NC = 24 and
+ESTART = 48, the longest that bench logic's sweep read on that controller); each edge where the
+odd line's second half lands or a move of P_O is deferred holds PRE2 one edge more, at most one
+a common move (one every 6 edges, 12 in an odd search of 19 decisions, 2 in the failed one) and
+the odd loop's own last +-1, so at most 207. A lock must reach TRACK by edge NTO - 1 = 215: 8
+edges (two duty decisions) above the bound. The longest that ends in error 1 or 2 is the search
+from ESTART to the top end, the odd search's failure, the search from 0 to the top end again
+(31 decisions) and its odd search's failure: ERROR 194 edges after DIV, at most 4 more with held
+edges, before the time-out's ERROR at 216. (The climb from ESTART and from 0 with no edge at all
+ends in error 1 157 edges after DIV, 161 from the reset's release: 23 coarse decisions from 64
+to the top end, the restart, 27 from 0 and the request beyond the top end.) Bench logic's sweep
+reads its longest lock and error against NTO (the run's figures: "The lock times"). The
+time-out is tested with NTO = 16 in the Icarus bench, since the searches end in a bounded
+number of decisions and a model case cannot reach it.
 
 NTF, the force path's time-out, is sized from its own longest search, counted in CLK8 edges
 from the DIV that began it, as NTO's is. The even search is one static linear search: at
-most 368 moves to an end, 368 back across the span to the step beyond its rising edge (the
-escape's first move among them) and the two reversal decisions, 738 decisions from the edge
+most 432 moves to an end, 432 back across the span to the step beyond its rising edge (the
+escape's first move among them) and the two reversal decisions, 866 decisions from the edge
 that leaves DIV (edge 3), 3 edges apart and one more at each of its landings (a +-1 step
-across one of the 22 segment boundaries, at most 22 a leg and one at the reversal: 45):
-lock_e by edge 3 + 3 x 737 + 45 = 2259. Until then the odd search follows a point that moves
+across one of the 26 segment boundaries, at most 26 a leg and one at the reversal: 53):
+lock_e by edge 3 + 3 x 865 + 53 = 2651. Until then the odd search follows a point that moves
 with P_E, and may stand anywhere when the even lock comes; from there its point is still and
-it searches as the even loop does: at most 737 decisions (368 moves to an end, the escape and
-367 more to the other end, then its lock or its failure), 4 edges apart, plus the edges where
-PRE2 is held, one at each of its own landings (45) and at most two for each common move (its
-landing and a deferral), the even loop tracking at most one step every 6 edges: D <= 4 x 737 +
-45 + 2 (D / 6 + 1), so D <= 4492 edges after lock_e. The force path reaches TRACK, or finds
-its odd search's failure, by edge 2259 + 4492 = 6751 and enters the fallback's DIV by 6752;
-NTF = 6784 leaves 32 edges (8 odd decisions) above the bound. Bench logic's force sweep (ideal
-detectors, 5385 starts: the tables at tt, ss and ff, 4.8 and 3.2 GHz, 20 / 50 / 80% duty)
-reads 2321 edges from DIV to TRACK at most (tt's line at 3.2 GHz, 20% duty, from P_E 250, P_O
-184), 1693 to ERROR (error 1, a period beyond the span) and 152 from a fallback's DIV to
-TRACK, within NTO. These bounds are a linear search's: a force start far from the lock costs
-up to a few thousand CLK8 (4.8 GHz: 6784 CLK8 are 11.3 us), while a start a few steps from it
-locks in about 25 (below). The time-out is tested with NTF = 16 in the Icarus bench.
+it searches as the even loop does: at most 865 decisions (432 moves to an end, the escape and
+431 more to the other end, then its lock or its failure), 4 edges apart, plus the edges where
+PRE2 is held, one at each of its own landings (53) and at most two for each common move (its
+landing and a deferral), the even loop tracking at most one step every 6 edges: D <= 4 x 865 +
+53 + 2 (D / 6 + 1), so D <= 5272 edges after lock_e. The force path reaches TRACK, or finds
+its odd search's failure, by edge 2651 + 5272 = 7923 and enters the fallback's DIV by 7924;
+NTF = 7956 leaves 32 edges (8 odd decisions) above the bound. Bench logic's force sweep (ideal
+detectors, the model tables' delays) reads its longest force path against NTF ("The lock
+times"). These bounds are a linear search's: a force start far from the lock costs up to a
+few thousand CLK8 (4.8 GHz: 7956 CLK8 are 13.3 us), while a start a few steps from it locks in
+about 25 (below). The time-out is tested with NTF = 16 in the Icarus bench.
 
 ### Status
 
@@ -494,21 +507,52 @@ the decoder (failure note "Register paths missed setup on the controller with ta
 - Lock regained only after a short run: a loop back from a long slew is not "locked" until it
   dithers.
 - The safe code is the reset code, P = 0 on both lines.
-- The even search starts at ESTART = 48, not 0, so that the lock keeps room below it for the
-  path to slow after lock. The first rising edge found lies at least D(48) - D(0) above the
-  bottom end: 70.0 ps at ff (the smallest step, 537 ps over 368 positions), 84 at tt, 108 at
-  ss. The drift of the loop's path at P = 0 from the operating range's fastest point to its
-  slowest (0 C 0.735 V to 105 C 0.665 V) is 43.6 ps at ff (design page "Drift of the loop's
-  path after lock", schematic), 55.6 ps at tt and 73.0 ps at ss (drawn from P = 128 and
-  368): 48 leaves 26.4 ps (61%) at ff and at least 23.3 ps at the other corners (24.8 at tt, 23.3 at ss, each at its fastest point), where 32
-  (46.7 ps at ff) would leave 3.1 ps. Above, the lock lies within one period and one coarse
-  step above D(48): with a lock made at the slowest point, at least 206.7 ps at ff and 3.2
-  GHz (256.6 at tt, 371.5 at ss) against the drift of the path at the top end, 135.1 ps at ff
-  (166.8 at tt, 210.8 at ss); 64 would leave 43 ps of margin there at ff, 48
-  leaves 71.6. An input edge below D(48) is passed and the loop locks one period later; where
-  no rising edge lies at or above ESTART (the search from ESTART would pass the top end) the
-  search restarts once from P = 0 and sets the sticky low_room: a lock with less room below is
-  better than none, and error 1 stands only if the search from 0 passes the top end too.
+- The line has 28 taps (positions 0 .. 432) and the even search starts at ESTART = 64, not 0,
+  so that a lock keeps room for a move of the operating point after it, both ways and for both
+  lines. A lock can be made anywhere in the operating range and the operating point can then
+  move anywhere in it (design page "Drift of the loop's path after lock"): a slower path is
+  taken out by shortening the even line, which needs D_E above the bottom end; a faster one by
+  lengthening both lines, and the odd line sits T/2 above the even one, so it needs D_E' + T/2
+  within its own top. The first rising edge found lies at least D(64) - D(0) above the bottom
+  end (4 coarse steps, 91.4 ps at ff's fastest point on the 24-tap line's step, 1.43 ps a
+  position); an input edge below D(64) is passed and the loop locks one period later. On 24
+  taps with ESTART = 48 the odd line's room ran out: at ff, a lock made at 105 C, 0.665 V and
+  3.2 GHz is at 2T (D(48) = 244 ps lies above the edge at T, 223 ps), and a move to 0 C,
+  0.735 V leaves the odd line 46 ps short of its top (failure note "The odd line's room above
+  a lock (the controller)"); a start from the codes alone cannot serve every rate on 24 taps.
+  The room of both lines for the move between the range's ends at every rate from 3.2 to 4.8
+  GHz (20 MHz steps) is bench logic's range analysis (tadlo.headroom.move_room on the ends of
+  tests/cases/drift_ends.txt, each line a straight line in P between its figures at 0 and 368,
+  schematic; at 28 taps those lines continued to 432, not measured: pending), the least over
+  both lines and both sides of the lock, ps, with the worst rate and side:
+
+  | corner, move | 24 taps, ESTART 48 (measured ends) | 28 taps, ESTART 64 (ends continued to 432) |
+  |---|---|---|
+  | ff, slow to fast | -45.9 (odd above, 3.20 GHz; below 0 at 10 of 81 rates, 3.20 to 3.38) | 44.8 (odd above, 3.20 GHz) |
+  | ff, fast to slow | 26.9 (even below, 3.58 GHz) | 48.8 (even below, 3.32 GHz) |
+  | tt, slow to fast | 77.5 (odd above, 3.20 GHz) | 180.3 (odd above, 3.20 GHz) |
+  | tt, fast to slow | 101.4 (even below, 4.80 GHz) | 101.4 (even below, 4.80 GHz) |
+  | ss, slow to fast | 133.2 (odd above, 4.02 GHz) | 188.7 (odd above, 3.76 GHz) |
+  | ss, fast to slow | 25.7 (even below, 4.80 GHz) | 47.7 (even below, 4.56 GHz) |
+
+  (bench logic, `signoff sim signoff/tadlo.toml logic --out build/signoff/logic`: the 24-tap
+  column on the tree of commit 8db5d88, the 28-tap one from commit 3fd22aa on; model and typed-in
+  schematic ends.) Around the model, with the controller's RTL, the same ends as a move at 0.1
+  ps a CLK8 after a lock from reset: on 24 taps ff slow to fast failed at 3.20, 3.28 and 3.36 of
+  21 rates (the odd line at its top, sat_o, lock lost, the duty down to 35.4 %); on 28 taps
+  every case of the sweep (ff, 21 rates, both ways) and of tt and ss (3.2 and 4.8 GHz, both
+  ways) held, pending the 28-tap line's measured ends. The figures that come from the 28-tap
+  line's drift runs on transistors stand in this table:
+
+  | corner | D(64) - D(0) at the fastest point, ps | drift at P = 0, fastest to slowest, ps | room below | odd line's top at the fastest point less (D_E' + T/2) at 3.2 GHz, ps | room above, both lines |
+  |---|---|---|---|---|---|
+  | tt | not yet run | not yet run | not yet run | not yet run | not yet run |
+  | ss | not yet run | not yet run | not yet run | not yet run | not yet run |
+  | ff | not yet run | not yet run | not yet run | not yet run | not yet run |
+
+  Where no rising edge lies at or above ESTART (the search from ESTART would pass the top end)
+  the search restarts once from P = 0 and sets the sticky low_room: a lock with less room below
+  is better than none, and error 1 stands only if the search from 0 passes the top end too.
   Where the search from ESTART does find an edge but the odd search from that lock finds no
   50% point within the span (the point lies half a period above, beyond the top end), the
   even search likewise restarts once from P = 0 at the edge where error 2 would be entered: a
@@ -620,7 +664,7 @@ the SDC's output constraint counts from).
 
 ## tadlo_logic and tadlo_regs: the register block
 
-    module tadlo_logic #(parameter int NC = 24) (
+    module tadlo_logic #(parameter int NC = 28) (
         input  clk8, rst_n, pd_late, dd_high,
         output [NC-1:0] ce, output [15:0] fe, output [NC-1:0] co, output [15:0] fo,
         output pre, intg, cmp,
@@ -755,21 +799,24 @@ above.
 
     module tadlo_cosim #(parameter int FORCE = 0, parameter int PRESET_E = 0,
                          parameter int PRESET_O = 0)
-        (input [3:0] din, output [24:0] dout_hi, output [31:0] dout_mid, output [31:0] dout_lo);
+        (input [3:0] din, output [0:0] dout_top, output [31:0] dout_hi, output [31:0] dout_mid,
+         output [31:0] dout_lo);
 
     din = {clk8, rst_n, pd_late, dd_high}
-    {dout_hi, dout_mid, dout_lo} = dout[88:0]
-        = ~{ce[23:0], fe[15:0], co[23:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
+    {dout_top, dout_hi, dout_mid, dout_lo} = dout[96:0]
+        = ~{ce[27:0], fe[15:0], co[27:0], fo[15:0], pre, intg, cmp, lock_e, lock_o, lock,
             lol_e, lol_o, err}
 
 en is tied on and the six clears off; lol_e and lol_o are the sticky loss-of-lock bits, err
 is 1 when the error is set. Every output bit is inverted: each reaches the analog blocks through one kit
-inverter (`X VSS VDD A Y INVx1_ASAP7_75t_L`). dout leaves in three ports because the Icarus
-shim of d_cosim hangs on a port wider than 32 bits (failure note "d_cosim hangs on an Icarus
-port wider than 32 bits"); d_cosim lays ports out in order, MSB first, so the deck sees 89
-nodes with dout[88] (the inverse of ce[23]) first:
+inverter (`X VSS VDD A Y INVx1_ASAP7_75t_L`). dout leaves in four ports (1, 32, 32 and 32
+bits) because the Icarus shim of d_cosim hangs on a port wider than 32 bits (failure note
+"d_cosim hangs on an Icarus port wider than 32 bits"); d_cosim lays ports out in order, MSB
+first, so the deck sees 97 nodes with dout[96] (the inverse of ce[27]) first (the loop decks'
+pin list, benches/lib/loopdeck.tcl's logic_out_pins, takes the lines' taps from circuit::NC,
+which must be 28 with it):
 
-    Actrl [clk8 rst_n late high] [d88 d87 ... d0] ctrl
+    Actrl [clk8 rst_n late high] [d96 d95 ... d0] ctrl
     .model ctrl d_cosim simulation="ivlng" sim_args=["path/to/tadlo_cosim.vvp"] delay=1e-12
 
 Build (from the project root; one .vvp per preset, -P sets the top module's parameters):

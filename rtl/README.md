@@ -353,6 +353,19 @@ block still held it: failure note "A clear held as a level wiped a later set").
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
+At 28 taps (ESTART = 64; bench logic, `signoff sim signoff/tadlo.toml logic --out
+build/signoff/logic`, run folder build/signoff/logic/spec/logic/tt, commit 3fd22aa's tree with
+the pending marks of the next commits; model, tests/cases/model_tt.txt continued from 368 to
+432, not measured, so every figure here is pending the 28-tap line's tables): even line 155
+(4.8 GHz) to 347 (3.2 GHz) input cycles from the reset's release, odd line 232 and 264 after
+the transfer; failures = 0, reset_unknown_outputs = 0, 75 checks passed, 167 pending (166 held;
+the force path from (432, 432) at 3.2 GHz locks at P_E 378, P_O 107, the odd point 2T below,
+with |high time - T/2| 3.78 ps against its band of 3.56: a listed miss pending the tables);
+the searches' sweep (ideal detectors, no model) locks or errs right in all of its runs, its
+longest calibration 188 CLK8 edges from DIV to TRACK and 194 to ERROR (NTO 216), and the force
+sweep's longest 2916 to TRACK, 1889 to ERROR, 165 from a fallback's DIV (NTF 7956). The
+figures below are those of the 24-tap controller (ESTART = 48), of the commits they name.
+
 Bench logic (`signoff sim signoff/tadlo.toml logic --corner tt`, run folder
 build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50, the restart after the odd
 search's failure; model, the tt figures of tests/cases/model_tt.txt, with the odd line's

@@ -1,7 +1,7 @@
 # The staircase misreads a line that loses edges
 
-**Seen.** Bench model at tt on a copy with the coarse slip of tests/faults (section
-coarse_stage12_input) moved to stage 16 (`tclsh benches/loop.tcl model -corner tt -jobs 1
+**Seen.** Bench model at tt on a copy of the cell of 24 taps with the coarse slip of the
+planted fault of that cell (stage 12's input labelled IN) moved to stage 16 (`tclsh benches/loop.tcl model -corner tt -jobs 1
 -dir build/run/model_tt` in a scratch copy of commit f98907c, schematic): the staircase read
 FB's delay 696.42 ps at P = 256 and 724.03 ps at 272, where the slip makes tap 16 as late as
 tap 0 and tap 17 as tap 1: 279.75 and 307.37 ps once two periods (416.67 ps) are taken off,

@@ -1,7 +1,7 @@
 # Planted faults
 
 Each `[[fault]]` of signoff/tadlo.toml (logic_reset_dropped, flow_clock_slowest_rate,
-coarse_stage12_input and ddet_steering_swapped) is a patch in this folder, and so is
+coarse_stage16_input and ddet_steering_swapped) is a patch in this folder, and so is
 div4_divides_by_8, which is not an entry for now (below):
 a designer's slip, planted in a copy of the project (`patch -p1`), whose first lines say that
 it is a deliberate test bug. signoff's faults check applies it to a copy, runs the entry's build, then runs the named
@@ -16,94 +16,37 @@ bench that stops (exits non-zero) makes the row an error there, never a catch.
 | mutant_regs_ack_one_flop.patch | (not a `[[fault]]`; run by hand, below) the register block's snapshot acknowledge read from the first flop of its synchroniser | bench logic: the crossings' structure on yosys's netlist |
 | mutant_lol_count_short.patch | (not a `[[fault]]`; run by hand, below) the tracking filter's loss-of-lock count one vote short (both loops) | bench logic: the edge of each loss of lock against the controller's count (lol_e in the ramp case, lol_o with the duty detector stuck) |
 | mutant_regs_cfg_no_echo.patch | (not a `[[fault]]`; run by hand, below) the register block's configuration round request falling without waiting for its echo | bench logic: the register bench's fresh-status case (a read with CTL_BUSY low showing the old lock) at both clock pairs, its back-to-back disable and enable with FORCE and its force path at CLK8 80 MHz (FORCE lost) |
-| coarse_stage12_input.patch | the coarse section's chain stage 12 takes its input from IN instead of T11 | spec:line_span (bench line) |
+| coarse_stage16_input.patch | the coarse section's chain stage 16 takes its input from IN instead of T15 | spec:line_span (bench line) |
 | flow_clock_slowest_rate.patch | the logic's SDC constrains CLK8 at 8 periods of the slowest input rate, 3.2 GHz (2500 ps), instead of the fastest, 4.8 GHz (1666 ps) | spec:flow_clock (bench flow) |
 | ddet_steering_swapped.patch | the duty detector's two steering gates take each other's CK input (CKB for CKD, CKD for CKB), which inverts its sense | spec:dd_offset (bench dd_offset): about 10 % against 2 % at tt, ss and ff, where the clean tree meets the row (by hand, below); it also moves spec:odd_lock (bench model), beyond its limit at tt and ff, within it at ss (an earlier cell) |
 | div4_divides_by_8.patch | div4 built as a Johnson counter of four flip-flops, E over 8: CLK8 at the input clock over 16 | spec:odd_lock (bench model): 528 / 528 / 592 at tt / ss / ff against 400 by hand (below), and 544 / 528 / 592 in the faults check of the clean-clone CI run of 3c5f92d, where it was an entry; not an entry since, for CI's time: its three bench model runs made that check 25 minutes, the run at ff (19 minutes) its longest (signoff/pending, fault-circuit-model) |
 
-## coarse_stage12_input: stage 12 fed from IN
+## coarse_stage16_input: stage 16 fed from IN
 
-**The slip.** In cells/coarse.sch the row of chain stage 12 has the labels on the gates of
-MP1_12 and MN1_12 reading IN instead of T11, as a row copied from stage 0 and not renamed
-would. The netlist is well formed (IN drives two more nfin=1 gates, T11 two fewer) and
-every tap still reaches TA or TB, so nothing but a delay measurement shows it.
+**The slip.** In cells/coarse.sch (drawn by cells/coarse_draw.py) the wire from T15 to the
+input of chain stage 16 (instance XS16 of coarse_stage) is gone and that input carries a
+label IN instead, as a stage copied from stage 0, whose input is IN, and not rewired would.
+The netlist is well formed (IN drives two more nfin=1 gates, T15 two fewer) and every tap
+still reaches TA or TB, so nothing but a delay measurement shows it. The patch is on the
+generated schematic: the fault's build (`make netlist`) netlists it as it stands and does not
+draw it again.
 
-**Why bench line catches it.** Taps 12 to 23 now lie 1 to 12 stages after IN instead of 13
-to 24, so tap 23 comes out about when tap 11 does. The line's top position (368, tap 23) is
-then about 11 stages after its bottom (0, tap 0) instead of 23, and span_ps falls to about
-half, under the specification's 345 ps at the fast corner. The row runs at ff only, at 0
-and 105 C; the fault's build (`make netlist`) makes the netlist again from the patched
-schematic.
+**Why bench line catches it.** Taps 16 to 27 now lie 1 to 12 stages after IN instead of 17
+to 28, so tap 27 comes out about when tap 11 does. The line's top position (432, tap 27) is
+then about 11 stages after its bottom (0, tap 0) instead of 27, and span_ps falls to well
+under half, under the specification's 345 ps at the fast corner. The row runs at ff only, at
+0 and 105 C; the fault's build makes the netlist again from the patched schematic.
 
-**Measured by hand** (schematic; the copy made by `rsync -a --exclude build/ --exclude .git`
-of the worktree at commit 35e2693 into build/fault_coarse/tadlo, with `shared` linked beside
-it, `patch -p1 < tests/faults/coarse_stage12_input.patch`, `tclsh scripts/netlist.tcl`):
+**Measured by hand**: PENDING
 
-| Run | Run folder (in the copy) | delay at 0 / at 368, ps | span_ps | Limit |
-|---|---|---|---|---|
-| `tclsh benches/line.tcl -corner ff -jobs 1 -dir build/run/line_ff` (ff, 0 C) | build/run/line_ff | 133.13 / 384.52 | 251.285 | at least 345 |
-| `signoff sim signoff/tadlo.toml line -j 1`, ff 0 C | build/signoff/tadlo.sim.line/spec/line/ff_temp_0 | 133.13 / 384.52 | 251.285 | at least 345 |
-| the same, ff 105 C | build/signoff/tadlo.sim.line/spec/line/ff_temp_105 | 146.06 / 418.28 | 272.11 | at least 345 |
-
-signoff sim's verdict on the row: "row line_span, missed on the schematic: 251.285 ps (at
-least 345) at ff temp=0; 2 values from 251.28 to 272.11, 2 outside". The row alone, run in the
-copy the way the faults check runs it (`signoff run signoff/tadlo.toml --only =spec
---items=line_span -j 1 --out build/signoff/fault_check`), gave the item the status the check
-counts as a catch: "fail line_span: 251.285 ps (at least 345) at ff temp=0; 2 values from
-251.28 to 272.11, 2 outside" (2 min 49 s of wall time, 107.2 + 106.7 s of analysis at 0 C and
-58.1 + 59.6 s at 105 C on a more loaded machine). The patch applies to the tree without it
-(`git apply --check tests/faults/coarse_stage12_input.patch`). Without the fault the
-row reads 525.535 ps at 0 C and 569.061 ps at 105 C (the clean-clone CI run of commit
-10677b6 that the README's Results name), so the fault takes 274 and 297 ps off a row that
-it misses by 94 and 73 ps. Cost of the bench a temperature: two ngspice runs of the line
-(0 and 368), 44.2 + 48.6 s of analysis at 0 C and 32.0 + 33.7 s at 105 C under signoff sim,
-1 min 24 s of wall time for both temperatures (the two positions of a temperature side by
-side, one temperature after the other); by hand at 0 C with one job, 1 min 25 s of wall
-time for 40.5 + 43.9 s of analysis.
-
-**Which stages it catches.** A slip at stage k feeds taps k to 23 through 1 to 24 - k
-stages, so the top tap lies max(k - 1, 23 - k) stages after the bottom one's and the line
-spans about that many stages. At stage 12 that is 11 (caught at ff). By that count, with the
-clean line's span at ff and 0 C (525.535 ps over 23 stages, 22.85 ps a stage), the same slip
-at a stage k <= 7 leaves 23 - k >= 16 stages between the bottom and the top tap, at least
-16 x 22.85 = 366 ps of span where the row asks for 345, and line_span passes; so it does at
-k >= 17 (k - 1 >= 16); at 8 <= k <= 16 it leaves 15 stages or fewer (343 ps or less) and the
-row fails. These spans are that count, not runs of bench line on those slips. The fault is
-caught only for slips at the middle stages. The lock rows then see a delay table that falls
-by (k - 1) stages at tap k and rises again, which the model simulates as measured.
-
-With the slip at stage 3 and at stage 16, bench model at tt on a patched copy (schematic;
-each copy made by `rsync -a --exclude build/ --exclude .git` of the worktree at commit
-f98907c into a scratch folder under build/, the gates of MP1_k and MN1_k in cells/coarse.sch
-relabelled IN, `make netlist logic`, then `tclsh benches/loop.tcl model -corner tt -jobs 1
--dir build/run/model_tt` in the copy; model), against the clean tree's bench model at tt in
-the clean-clone CI run of 5e10bfa (whose model had no arcs' skews; the copies' has them, which
-move CKOUT's edges only and so the odd loop's figures, not the even one's):
-
-| Slip at stage | FB delay around the slip (staircase) | even_lock_cycles | odd_lock_cycles | headroom_min_ps | lock positions (even, odd) |
-|---|---|---|---|---|---|
-| none (CI run of 5e10bfa) | rises everywhere | 371 | 272 | 138.2 | 80, 140 |
-| 3 | 333.61 ps at 32, 279.73 ps at 48, then rising (307.26 at 64, 335.00 at 80) | 251 (4.8 GHz, every duty) | 264 (3.2 GHz) | not printed: "FAILED headroom: headroom of the even line: the delay falls from position 32 (237.23 ps) to 33 (236.63 ps)" | 128, 189 |
-| 16 | 692.67 ps at 240, then 696.42 at 256 and 724.03 at 272: two periods (416.67 ps) above what the slip gives (tap 16 as late as tap 0: 696.42 - 416.67 = 279.75 ps against 279.69 at 0; 724.03 - 416.67 = 307.37 against 307.36 at 16), see below | 371 (3.2 GHz, every duty) | 296 (3.2 GHz) | 112.4 (the odd line above its lock at 3.2 GHz) | 80, 141 |
-
-Both lock figures of both slips lie within the lock rows' limits (600 even, 400 odd): neither
-slip is caught by the lock rows at tt, and line_span passes the slip at stage 3 by the count
-above. The headroom figures, which no row takes, are not printed where the table falls
-(tadlo.headroom refuses a table that does not rise); bench model printed both lock figures
-and that FAILED line. An earlier run of the stage-3 slip at tt (commit e128536, before the headroom
-figures; the model run from its calibration by hand) read 323 / 328 cycles and lock
-positions 126, 186, on the model of that commit.
-
-With the slip at stage 16 the staircase reads the line two periods too long from 256 up: when
-the stepper moves the code from tap 15 to tap 16, the output follows a tap one stage after IN
-and the edges in flight deep in the chain never reach it, so the line loses edges, and
-tadlo.loopcal's staircase analysis, which pairs the k-th edge out with the k-th edge in (a
-line is first-in first-out), then pairs each later edge with one that entered a period pair
-earlier. No check of the analysis catches it (no pulse is short, every edge out follows an
-edge in). Bench model's lock positions (80, 141) and its figures at 4.8 GHz lie below the
-slip; the figures at 3.2 GHz (odd 296) and the headroom come from that table, wrong by two
-periods above 256. The staircase's pairing is left as it is (failure note "The staircase
-misreads a line that loses edges").
+**Which stages it catches.** Bench line reads the line at positions 0 and 432 only. A slip at
+stage k (1 <= k <= 27) feeds taps k to 27 through 1 to 28 - k stages, so tap 27 lies 27 - k
+stages after tap 0 and span_ps is about that many stages. By that count, with the clean line's
+span at ff and 0 C (617.0 ps over 27 stages, 22.85 ps a stage, the run above), the slip at
+k <= 11 leaves 16 stages or more (366 ps or more, where the row asks for 345) and passes; at
+k >= 12 it leaves 15 or fewer (343 ps or less) and fails. These spans are that count, not runs
+of bench line on those slips. Runs of bench model with the slip at other stages were made on
+the cell of 24 taps only (failure note "The staircase misreads a line that loses edges").
 
 ## flow_clock_slowest_rate: CLK8 constrained at the slowest input rate
 

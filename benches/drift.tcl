@@ -106,12 +106,14 @@ foreach {t v} {105 0.665 0 0.735} {
     if {$t != $T0 && abs($v - $V0) > 1e-9} { lappend conds [list t${t}v$v $t $v] }
 }
 
-# The longest of the measured paths (the receiver, div2 and a line at the top end; the loop
-# calibration's t_rd + D(432) with about 70 ps to spare): the crossings are read only from one input
+# The longest of the measured paths at any condition of the corner (the receiver, div2, a line
+# at the top end and the replica, at the corner's slowest condition, with about 70 ps to
+# spare; at ff a run with the even line at 432 read FB one picosecond off its period with 900):
+# the crossings are read only from one input
 # period after the first measured input edge plus this, so that every one comes from an input
 # edge after the reset's release (the supplies' ramp makes a rise of DO earlier), then three of
 # each node in three times 2T.
-set DMAX [dict create tt 1060 ss 1400 ff 900]
+set DMAX [dict create tt 1220 ss 1450 ff 1050]
 set dmax [dict get $opts -dmax-ps]
 if {$dmax eq ""} {
     if {![dict exists $DMAX [dict get $corner name]]} { puts stderr "drift: give -dmax-ps for this corner"; exit 1 }

@@ -420,9 +420,10 @@ def gate_files(out):
              "Y = NOR2(I0, I1) of two groups. Two nmos MN0, MN1 (nfin 2) in parallel to VSS; two pmos stacks\n"
              "(nfin 2) from VDD to Y, stack s holding input (s + p) mod 2 at position p (p = 0 at Y). The sizes\n"
              "balance the NOR's fall, which also discharges its stacks' inner nodes. {cwire} on every net.")
-    sym_gate(out, "coarse_nand2s", 2, True, 3, 5, G2_PINS, "symmetric NAND2",
+    sym_gate(out, "coarse_nand2s", 2, True, 3, 6, G2_PINS, "symmetric NAND2",
              "Y = NAND2(I0, I1): the side's output, TA or TB, which drives the 16 mixer units (16 + 16 nfin=1\n"
-             "gates). Two pmos (nfin 5) in parallel; two nmos stacks (nfin 3), stack s holding input (s + p)\n"
+             "gates). Two pmos (nfin 6: with the NAND4s' fourth input device on each tap's A, nfin 5 left the\n"
+             "rise slower than the fall) in parallel; two nmos stacks (nfin 3), stack s holding input (s + p)\n"
              "mod 2 at position p (p = 0 at Y). {cwire} on every net.")
 
 
@@ -645,7 +646,7 @@ def expected():
         for h in range(2):
             symgate(f"XD{pre}{h}", [f"B{pre}{2 * h}", f"B{pre}{2 * h + 1}"], f"D{pre}{h}", False, 2, 2, 2)
         t = "TA" if side == 0 else "TB"
-        symgate(f"X{t}", [f"D{pre}0", f"D{pre}1"], t, True, 2, 3, 5)
+        symgate(f"X{t}", [f"D{pre}0", f"D{pre}1"], t, True, 2, 3, 6)
     return dev
 
 

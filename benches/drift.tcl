@@ -24,7 +24,9 @@
 # odd line at po; at po = 432, circuit::top, the line's top end). Each of FB, DE and DO rises once every two
 # input periods, at a fixed phase in steady state; its drift from the corner's own run is the
 # change of that phase, taken modulo 2T into (-T, T] (a drift beyond 0.75 T, near where that
-# would be ambiguous, stops the script: take a lower input rate, -fin-ghz, down to 3.2). The replica's own drift is FB's less DE's.
+# would be ambiguous, stops the script: take a lower input rate, -fin-ghz, down to 3.2); DO's
+# drift, up to twice DE's with the odd line at the top end, is taken nearest the drift that
+# DE's predicts (scaled by the ratio of their paths at the own run), within T / 2 of it. The replica's own drift is FB's less DE's.
 # The path at the top end (the most a lock position can hold) is DO's drift plus the
 # replica's: the odd line is the same circuit as the even one, with the XOR's input as load.
 #
@@ -52,6 +54,12 @@ proc drift_delay {ph0 ph1 p est} {
     set x [drift_mod [expr {$ph1 - $ph0}] $p]
     return [expr {$x + $p * round(($est - $x) / $p)}]
 }
+# The odd path's move predicted from the even path's move x: scaled by the ratio of the two
+# paths, t_rd_o + D_O over t_rd + D_E.
+proc drift_scale {x trd de trd_o do} {
+    if {$trd + $de <= 0} { error "drift: the even path's delay is not positive" }
+    return [expr {$x * ($trd_o + $do) / ($trd + $de)}]
+}
 proc drift_selftest {} {
     set fails 0
     set p 625e-12
@@ -70,6 +78,10 @@ proc drift_selftest {} {
         puts "drift selftest: a swapped pair reads the same"; incr fails
     }
     if {abs([drift_mod -10e-12 $p] - 615e-12) > 1e-15} { puts "drift selftest: mod of a negative phase"; incr fails }
+    # an even path of 50 + 150 ps that moved -20 ps, an odd one of 50 + 750: -80 ps; swapped, -5
+    if {abs([drift_scale -20e-12 50e-12 150e-12 50e-12 750e-12] + 80e-12) > 1e-16} { puts "drift selftest: scale"; incr fails }
+    if {abs([drift_scale -20e-12 50e-12 750e-12 50e-12 150e-12] + 5e-12) > 1e-16} { puts "drift selftest: scale swapped"; incr fails }
+    if {![catch {drift_scale 1e-12 0 0 50e-12 150e-12}]} { puts "drift selftest: a zero path passed"; incr fails }
     puts [expr {$fails ? "drift selftest: $fails failed" : "drift selftest: all passed"}]
     return $fails
 }
@@ -204,7 +216,14 @@ if {[catch {
         dict set ph [lindex $c 0] ck [phase $d ck 1]
     }
     # The delays, the own run's first (its line delays from the estimate), then every other
-    # condition's from the own run's.
+    # condition's from the own run's; the odd line's from the own run's moved as the even
+    # line's path moved, scaled by the ratio of the two paths (t_rd + D) at the own run: the
+    # odd line at its top end drifts up to about twice as far as the even line at 128, past
+    # 0.75 T at ss and 3.2 GHz.
+    proc drift_predict {x} {
+        global dl
+        return [drift_scale $x [dict get $dl own trd] [dict get $dl own de] [dict get $dl own trd_o] [dict get $dl own do]]
+    }
     lassign $dest d0 sl
     set est [dict create de [expr {($d0 + $sl * $PE) * 1e-12}] do [expr {($d0 + $sl * $PO) * 1e-12}]]
     set dl [dict create]
@@ -214,7 +233,13 @@ if {[catch {
         dict set dl $name trd [drift_mod [expr {[dict get $q e] - [dict get $q ck]}] $T]
         dict set dl $name trd_o [drift_mod [expr {[dict get $q o] - [dict get $q ck]}] $T]
         foreach {tag from} {de e do o} {
-            dict set dl $name $tag [drift_delay [dict get $q $from] [dict get $q $tag] [expr {2 * $T}] [dict get $est $tag]]
+            set e0 [dict get $est $tag]
+            if {$tag eq "do" && $name ne "own"} {
+                # the odd line's delay at this condition from the even line's move, scaled by
+                # the two paths' lengths (drift_predict)
+                set e0 [expr {[dict get $dl own do] + [drift_predict [expr {[dict get $dl $name de] + [dict get $dl $name trd] - [dict get $dl own de] - [dict get $dl own trd]}]]}]
+            }
+            dict set dl $name $tag [drift_delay [dict get $q $from] [dict get $q $tag] [expr {2 * $T}] $e0]
         }
         dict set dl $name rep [drift_mod [expr {[dict get $q fb] - [dict get $q de]}] [expr {2 * $T}]]
         dict set dl $name path [expr {[dict get $dl $name trd] + [dict get $dl $name de] + [dict get $dl $name rep]}]
@@ -235,8 +260,14 @@ if {[catch {
         set dd [dict create]
         foreach {tag node} $nodes {
             set x [expr {[dict get $ph $name $tag] - [dict get $ph own $tag]}]
-            set x [expr {$x - 2 * $T * round($x / (2 * $T))}]
-            if {abs($x) > 0.75 * $T} { error "drift: $tag at $name moved [expr {$x * 1e12}] ps, beyond 0.75 T (take a lower -fin-ghz)" }
+            # DO's drift is taken nearest the one that DE's predicts (drift_predict), within
+            # T / 2 of it; every other node's nearest 0, within 0.75 T
+            set pred [expr {$tag eq "do" ? [drift_predict [expr {[dict get $dd de] * 1e-12}]] : 0.0}]
+            set x [expr {$x - 2 * $T * round(($x - $pred) / (2 * $T))}]
+            set lim [expr {$tag eq "do" ? 0.5 : 0.75}]
+            if {abs($x - $pred) > $lim * $T} {
+                error "drift: $tag at $name moved [expr {$x * 1e12}] ps, [expr {($x - $pred) * 1e12}] ps from [expr {$pred * 1e12}], beyond $lim T (take a lower -fin-ghz)"
+            }
             dict set dd $tag [expr {$x * 1e12}]
         }
         dict set dd rep [expr {[dict get $dd fb] - [dict get $dd de]}]

@@ -154,6 +154,9 @@ def test_powerblocks(tmp_path):
 def test_drift(tmp_path):
     ok("tclsh", "benches/drift.tcl", "-corner", "tt", "-dry-run", "1", "-dir", str(tmp_path))
     decks(tmp_path, ["own", "t0", "t105", "v0.665", "v0.735"])
+    # its arithmetic: the delays from phases, the odd path's predicted move
+    st = run("tclsh", "benches/drift.tcl", "-selftest")
+    assert st.returncode == 0 and "drift selftest: all passed" in st.stdout, st.stdout + st.stderr
 
 
 def test_make_test():

@@ -98,7 +98,7 @@ see below and failure note pmix-tb-operating-point-gmin.
   0 (TA) and 1 (TB); steps 17..19 taps 1 (TB, early) and 2 (TA). The tap spacing is the coarse
   section's own stage.
 - The clock is 2.4 GHz, the rate of E and O at a 4.8 GHz input.
-- F0..F15 and C0..C23 come from the kit's INVx1_ASAP7_75t_L.
+- F0..F15 and C0..C27 come from the kit's INVx1_ASAP7_75t_L.
 - OUT drives what DE drives in the IP: the real xor (B held at VDD) into obuf and 20 fF, and
   the real replica.
 - Each code is held for two periods and measured in the second one. Delays run from TA's

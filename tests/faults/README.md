@@ -37,7 +37,25 @@ then about 11 stages after its bottom (0, tap 0) instead of 27, and span_ps fall
 under half, under the specification's 345 ps at the fast corner. The row runs at ff only, at
 0 and 105 C; the fault's build makes the netlist again from the patched schematic.
 
-**Measured by hand**: PENDING
+**Measured by hand** (schematic; the copy made by `rsync -a --exclude build/ --exclude .git`
+of the worktree at commit 3c2ce97 into build/fault_coarse/tadlo, with `shared` linked beside
+it, `patch -p1 < tests/faults/coarse_stage16_input.patch`, `make netlist`, then `signoff sim
+signoff/tadlo.toml line --corner ff --out build/signoff/fault_line_ff -j 1` in the copy):
+
+| Run | Run folder (in the copy) | delay at 0 / at 432, ps | span_ps | Limit |
+|---|---|---|---|---|
+| ff, 0 C | build/signoff/fault_line_ff/spec/line/ff_temp_0 | 137.13 / 388.48 | 251.32 | at least 345 |
+| ff, 105 C | build/signoff/fault_line_ff/spec/line/ff_temp_105 | 150.56 / 422.74 | 272.11 | at least 345 |
+
+signoff sim's verdict on the row: "row line_span, missed on the schematic: 251.319 ps (at
+least 345) at ff temp=0; 2 values from 251.32 to 272.11, 2 outside". The patch applies to the
+tree without it (`git apply --check tests/faults/coarse_stage16_input.patch`). Without the
+fault the same bench on the same commit read 617.00 ps at 0 C and 668.08 ps at 105 C
+(`signoff sim signoff/tadlo.toml line --corner ff --out build/signoff/line_ff -j 1` in the
+worktree), so the fault takes 366 and 396 ps off a row that it misses by 94 and 73 ps. Cost of
+the bench a temperature: two ngspice runs of the line (0 and 432), 34.2 + 32.9 s of analysis
+at 0 C and 28.0 + 26.6 s at 105 C, about a minute of wall time for both temperatures beside
+two other ngspice runs.
 
 **Which stages it catches.** Bench line reads the line at positions 0 and 432 only. A slip at
 stage k (1 <= k <= 27) feeds taps k to 27 through 1 to 28 - k stages, so tap 27 lies 27 - k

@@ -29,6 +29,24 @@ that made it.
 | PRE, INT, CMP | in | the duty detector's precharge, integrate and compare phases |
 | VDD, VSS | supply | |
 
+## The delay lines
+Each line is the coarse section (cells/coarse.md: 28 taps, 510 transistors) and the 16-step
+phase mixer (cells/pmix.md), positions 0 to 432 of the controller (16 x 27). Bench line
+(`signoff sim signoff/tadlo.toml line --corner C --out build/signoff/line_C -j 1` on commit
+3c2ce97; schematic; the line alone from E's clock at 2.4 GHz into the XOR's input; the mean
+of rising and falling edges, span the smaller of the two):
+
+| Corner, temperature | delay at 0, ps | at 432, ps | span_ps | a coarse stage, ps | a fine step, ps |
+|---|---|---|---|---|---|
+| ff, 0 C | 137.00 | 754.01 | 617.00 | 22.85 | 1.43 |
+| ff, 105 C | 150.42 | 818.54 | 668.08 | 24.74 | 1.55 |
+| tt, 0 C | 180.80 | 906.28 | 725.44 | 26.87 | 1.68 |
+| tt, 105 C | 197.96 | 985.26 | 787.24 | 29.16 | 1.82 |
+
+Row line_span asks at least 345 ps at ff. The results table below is of a run on the cell of
+24 taps (402 transistors a coarse section, 1491 devices in the analog top; the area table
+below counts 1707 with 28 taps).
+
 ## Measured figures
 The table below is that of the clean-clone `.ci/run` of commit 719c638 (an empty HOME, the
 specification's folder beside the clone read-only, nothing else running). Its `signoff run`

@@ -88,6 +88,10 @@ set STOP_NOMINAL_ONLY 0.03125  ;# with -nominal-only 1 (the calibration's thresh
                          ;# model takes the loop's decisions there only when its threshold is
                          ;# as close (row model_dynamics; docs/attempts/model_dynamics/)
 set MAX_MOVES 2          ;# moves of a bracket one width outwards (a flip beyond +- 2 %)
+set VERIFY_HALF 0.5      ;# the other phases' searches, from a bracket found: a move is 1 % wide,
+set VERIFY_MOVES 4       ;# then two halvings; at most 4 moves (a flip moved up to 4 %)
+set RETIME_PERIODS 0     ;# CK periods the cell may take beyond CMP's pin before its compare
+                         ;# starts (0: the cell compares at CMP's rise)
 set MAX_ROUNDS 20        ;# rounds of the whole search
 set RESOLUTION 0.3       ;# widest bracket allowed, % of measured duty
 set CELL ddet
@@ -95,7 +99,7 @@ set SIGMA_MV 15.0
 
 # ---- arguments and context ---------------------------------------------------------------
 if {[catch {circuit::context dd_offset $argv {-jobs 2 -seeds 1-16 -step-ps 2 -nominal 1
-        -nominal-only 0 -method trap -variants "" -freqs 3.2,4.8}} c]} {
+        -nominal-only 0 -method trap -variants "" -freqs 3.2,4.8 -phases ""}} c]} {
     puts stderr $c; exit 2
 }
 set opts [dict get $c opts]
@@ -155,18 +159,39 @@ foreach x [split [dict get $opts -freqs] ,] {
     lappend freqs [list [expr {$x * 1e9}] $tg]
 }
 if {![llength $freqs]} { usage "-freqs: no frequency" }
+# The phases of the window against CK: NPH, the window's edges (PRE's fall, INT, CMP's rise)
+# moved together in steps of T / NPH over one input period; 8 by default, 1 (phase 0 alone,
+# INT just before CK's rise) with -nominal-only 1 unless -phases says otherwise.
+set NPH [dict get $opts -phases]
+if {$NPH eq ""} { set NPH [expr {$nominal_only ? 1 : 8}] }
+if {![string is integer -strict $NPH] || $NPH < 1 || $NPH > 16} { usage "-phases takes 1 to 16" }
+# With more than one phase the nominal cell is searched (its shift between the phases is
+# where the seeds' searches at the other phases start).
+if {$NPH > 1 && "nominal" ni $keys} {
+    lappend keys nominal; set seed(nominal) 0; set only(nominal) -; set fixed(nominal) -
+}
+set PHASES {}
+for {set p 0} {$p < $NPH} {incr p} { lappend PHASES $p }
 set ::env(PYTHONPATH) $root[expr {[info exists env(PYTHONPATH)] ? ":$env(PYTHONPATH)" : ""}]
 
 # The times of one frequency's trials; FTAG names its folders and figures.
 proc set_freq {fin tag} {
-    global FIN FTAG T T8 t0 t1 tend LEAD_PERIODS SETTLE
+    global FIN FTAG T T8 t0 t1 tend LEAD_PERIODS SETTLE RETIME_PERIODS NPH PHSTEP
     set FIN $fin
     set FTAG $tag
     set T [expr {1.0 / $FIN}]
     set T8 [expr {8 * $T}]
-    set t0 [expr {$LEAD_PERIODS * $T + 100e-12}]   ;# INT rises (source edge centre)
-    set t1 [expr {$t0 + $T8}]                       ;# INT falls, CMP rises
-    set tend [expr {$t1 + $SETTLE}]
+    set PHSTEP [expr {$T / $NPH}]                   ;# one phase step of the window
+    set t0 [expr {$LEAD_PERIODS * $T + 100e-12}]   ;# INT rises at phase 0 (source edge centre)
+    set t1 [expr {$t0 + $T8}]                       ;# INT falls, CMP rises (phase 0)
+    # the latest run's end (the last phase); CK's source is written to it
+    set tend [expr {$t1 + ($NPH - 1) * $PHSTEP + $SETTLE + $RETIME_PERIODS * $T}]
+}
+# A phase's shift of the window's edges and its run's end.
+proc phase_times {ph} {
+    global t0 t1 PHSTEP SETTLE RETIME_PERIODS T
+    set sh [expr {$ph * $PHSTEP}]
+    return [list [expr {$t0 + $sh}] [expr {$t1 + $sh}] [expr {$t1 + $sh + $SETTLE + $RETIME_PERIODS * $T}]]
 }
 proc f6 {x} { format %.6e $x }
 
@@ -228,10 +253,11 @@ proc pwl_lines {name a b pts} {
     foreach {t v} $pts { append out "+ $t $v\n" }
     return "$out+ )\n"
 }
-proc write_trial {d k n src held} {
-    global ctx CELL RSRC CLOAD t0 t1 tend step vdd opts dir FIN
+proc write_trial {d k n src held ph} {
+    global ctx CELL RSRC CLOAD step vdd opts dir FIN NPH
+    lassign [phase_times $ph] t0 t1 tend
     circuit::prepare $d $ctx
-    set x "* dd_offset: $k, trial $n, [format %.1f [expr {$FIN / 1e9}]] GHz, source duty $src %, HIGH held $held\n"
+    set x "* dd_offset: $k, trial $n, [format %.1f [expr {$FIN / 1e9}]] GHz, phase $ph of $NPH, source duty $src %, HIGH held $held\n"
     append x ".include header.spice\n.include cells.spice\n.include [file join $dir $k ${CELL}_$k.spice]\n"
     append x ".options method=[dict get $opts -method]\n"
     append x "VDD VDD 0 {vdd}\nVSS VSS 0 0\n"
@@ -251,26 +277,33 @@ proc write_trial {d k n src held} {
     append x ".ic v(HIGH)=$vh v(xdut.highb)=$vl\n"
     append x ".tran ${step}p [f6 $tend] 0 ${step}p\n"
     append x ".control\nset wr_singlescale\nset wr_vecnames\nset numdgt=15\nrun\n"
-    append x "wrdata waves.txt v(CK) v(INT) v(CMP) v(HIGH) v(xdut.ca) v(xdut.cb)\necho bench-done\n.endc\n.end\n"
+    append x "wrdata waves.txt v(CK) v(INT) v(CMP) v(HIGH) v(xdut.ca) v(xdut.cb) v(xdut.bp)\necho bench-done\n.endc\n.end\n"
     circuit::write $d/deck.sp $x
 }
 
-# Runs one round at the current frequency: trials is a list of {key src held}; returns a list
-# of {key src held duty dec}. The nominal cell's CA and CB at the window's end go to
-# window($FTAG) as {duty CA CB} items, and its latency (CMP's rise to HIGH's change, ps, or '-'
-# where HIGH kept what it held: tadlo.ddoffset's change_latency) to latency($FTAG) as
-# {duty held dec latency} items.
+# Runs one round at the current frequency: trials is a list of {key src held}, each key a
+# cell at a phase, CELL_pPH; returns a list of {key src held duty dec}. The nominal cell's CA
+# and CB at the window's end go to window($FTAG,PH) as {duty CA CB} items, and its latency
+# (CMP's rise to HIGH's change, ps, or '-' where HIGH kept what it held: tadlo.ddoffset's
+# change_latency) to latency($FTAG) as {duty held dec latency} items. The decision is read at
+# the run's end, which must lie SETTLE_CHECK after CMP's rise and after the fall of the cell's
+# BP (its comparator's start).
 # A run that fails (exit status, an error or abort in its log, no bench-done, or a process gone
 # without its status: circuit::run_all) fails the bench.
 set ntrial 0
+proc split_key {key} {
+    if {![regexp {^(.+)_p(\d+)$} $key -> k ph]} { fail "a search key without its phase: $key" }
+    return [list $k $ph]
+}
 proc round {trials} {
     global dir jobs T ntrial vdd SETTLE_CHECK FTAG window latency
     set dirs {}
     foreach tr $trials {
-        lassign $tr k src held
+        lassign $tr key src held
+        lassign [split_key $key] k ph
         incr ntrial
-        set d $dir/$k/$FTAG/t$ntrial
-        write_trial $d $k $ntrial $src $held
+        set d $dir/$k/$FTAG/p$ph/t$ntrial
+        write_trial $d $k $ntrial $src $held $ph
         lappend dirs $d
     }
     set failed [circuit::run_all $dirs $jobs]
@@ -278,7 +311,7 @@ proc round {trials} {
     set files {}
     foreach d $dirs { lappend files $d/waves.txt }
     if {[catch {exec python3 -m tadlo.ddoffset trial --vdd $vdd --period-ps [expr {$T * 1e12}] \
-            --settle-ps $SETTLE_CHECK --waves {*}$files} out]} {
+            --settle-ps $SETTLE_CHECK --start-wave v(xdut.bp) --waves {*}$files} out]} {
         fail "reading a trial failed: $out"
     }
     set res {}
@@ -286,16 +319,17 @@ proc round {trials} {
         if {![regexp -line "^trial = [string map {. \\.} $d]/waves.txt (\\S+) (\\d) (\\d) (\\S+) (\\S+)$" $out -> duty h dec win lat]} {
             fail "no reading for $d in: $out"
         }
-        lassign $tr k src held
+        lassign $tr key src held
+        lassign [split_key $key] k ph
         if {$h != $held} { fail "$d held $h, set $held" }
-        lappend res [list $k $src $held $duty $dec]
+        lappend res [list $key $src $held $duty $dec]
         if {$k eq "nominal"} {
             lappend latency($FTAG) [list $duty $h $dec $lat]
             if {[catch {exec python3 -m tadlo.ddoffset window --vdd $vdd --waves $d/waves.txt} wo] ||
                 ![regexp {^window = \S+ (\S+) (\S+)$} $wo -> va vb]} {
                 fail "CA and CB at the window's end of $d: $wo"
             }
-            lappend window($FTAG) [list $duty $va $vb]
+            lappend window($FTAG,$ph) [list $duty $va $vb]
         }
     }
     return $res
@@ -356,7 +390,7 @@ foreach f $freqs {
     set ends [list [format %.6f [expr {$centre($FTAG) - $reach}]] [format %.6f [expr {$centre($FTAG) + $reach}]]]
     set sargs {}
     set sd {}
-    foreach r [round [list [list nominal [lindex $ends 0] 0] [list nominal [lindex $ends 1] 0]]] {
+    foreach r [round [list [list nominal_p0 [lindex $ends 0] 0] [list nominal_p0 [lindex $ends 1] 0]]] {
         lassign $r k src held duty dec
         lappend sargs $duty:$held:$dec
         lappend sd "HIGH $dec at CK duty [format %.3f $duty] % (source $src %)"
@@ -367,7 +401,7 @@ foreach f $freqs {
     }
     if {![regexp {^sense = (-?1)$} $out -> s]} { fail "unparsed sense: $out" }
     puts "dd_offset: $FTAG: sense from HIGH = 0 held: [join $sd {, }]"
-    foreach w $window($FTAG) {
+    foreach w $window($FTAG,0) {
         lassign $w duty va vb
         puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: CA [format %.4f $va] V, CB [format %.4f $vb] V at INT's fall"
     }
@@ -386,11 +420,18 @@ puts "sense_nominal = $sense"
 # tadlo.ddoffset's Search: each round is the trials it asks for; the results go back to it.
 # With the sense -1 and -nominal-only 1 the Search works in the designed sense's terms: the
 # held state it asks for and the decisions it is given are the cell's inverted. With the sense
-# -1 and the seeds, only the nominal cell is searched, in the designed sense (nothing
-# inverted), as the controller would; its figure is where that search ends.
+# -1 and the seeds, only the nominal cell is searched, at phase 0, in the designed sense
+# (nothing inverted), as the controller would; its figure is where that search ends.
+# With NPH phases, at each frequency: (A) every cell at phase 0, a search from the centre;
+# (B) the nominal cell at each other phase, from its phase-0 bracket (ends checked, moved
+# where the flip lies beyond); (C) every other cell at each other phase, from its own phase-0
+# bracket moved by the nominal cell's shift between phase 0 and that phase (the midpoints of
+# its brackets), likewise. A cell whose flip does not move with the phase costs two runs a
+# phase; one that moves is followed by moves of 1 % and halvings to the same STOP.
 set inverted [expr {$sense < 0 && !$nominal_only}]
 set flip_sense [expr {$nominal_only ? $sense : 1}]
 set search_keys [expr {$inverted ? {nominal} : $keys}]
+set search_phases [expr {$inverted ? {0} : $PHASES}]
 set figfiles {}
 set width 0
 # The nominal cell's latency over the compares' latencies (ps, or '-' where HIGH kept what it
@@ -405,13 +446,15 @@ proc print_latency {tag where values} {
         puts "${tag}latency_nominal_$nm = $v"
     }
 }
-set all_latency {}
-foreach f $freqs {
-    set_freq {*}$f
-    set window($FTAG) {}
-    set state [file join $dir $FTAG search.json]
-    set out [py_dd search-init --state $state --keys [join $search_keys ,] --center $centre($FTAG) --half $SRC_HALF \
-                 --stop [expr {$nominal_only ? $STOP_NOMINAL_ONLY : $STOP}] --max-moves $MAX_MOVES]
+# One search to its end: STATE its file, SKEYS the cells at their phases, STARTS a list of
+# KEY:LO:HI brackets to start from (empty: all from the centre), HALF and MOVES its bracket's
+# half width and moves.
+proc run_search {state skeys starts half moves} {
+    global FTAG centre nominal_only STOP STOP_NOMINAL_ONLY MAX_ROUNDS flip_sense
+    set args [list search-init --state $state --keys [join $skeys ,] --center $centre($FTAG) --half $half \
+                  --stop [expr {$nominal_only ? $STOP_NOMINAL_ONLY : $STOP}] --max-moves $moves]
+    if {[llength $starts]} { lappend args --start {*}$starts }
+    set out [py_dd {*}$args]
     set nround 0
     while {$out ne "search = done"} {
         if {[incr nround] > $MAX_ROUNDS} { fail "$FTAG: the search did not end within $MAX_ROUNDS rounds" }
@@ -428,14 +471,56 @@ foreach f $freqs {
         }
         set out [py_dd search-step --state $state --result {*}$res]
     }
-    foreach k $search_keys { py_dd search-trials --state $state --key $k --out $dir/$k/$FTAG/trials.txt }
+    global dir
+    foreach key $skeys {
+        lassign [split_key $key] k ph
+        py_dd search-trials --state $state --key $key --out $dir/$k/$FTAG/p$ph/trials.txt
+        if {![regexp {^bracket = (\S+) (\S+)$} [py_dd search-bracket --state $state --key $key] -> lo hi]} {
+            fail "$FTAG: no bracket for $key"
+        }
+        set ::bracket($FTAG,$key) [list $lo $hi]
+    }
+}
+set all_latency {}
+foreach f $freqs {
+    set_freq {*}$f
+    foreach ph $search_phases { set window($FTAG,$ph) {} }
+    # (A) every cell at phase 0
+    run_search [file join $dir $FTAG search_p0.json] [lmap k $search_keys {string cat $k _p0}] {} $SRC_HALF $MAX_MOVES
+    set others [lrange $search_phases 1 end]
+    if {[llength $others]} {
+        # (B) the nominal cell at the other phases, from its phase-0 bracket
+        lassign $bracket($FTAG,nominal_p0) nlo nhi
+        run_search [file join $dir $FTAG search_nominal.json] [lmap ph $others {string cat nominal_p $ph}] \
+            [lmap ph $others {string cat nominal_p $ph : $nlo : $nhi}] $VERIFY_HALF $VERIFY_MOVES
+        set nmid0 [expr {0.5 * ($nlo + $nhi)}]
+        # (C) every other cell at the other phases, from its phase-0 bracket moved by the
+        # nominal cell's shift at that phase
+        set ckeys {}
+        set starts {}
+        foreach k $search_keys {
+            if {$k eq "nominal"} continue
+            lassign $bracket($FTAG,${k}_p0) lo hi
+            foreach ph $others {
+                lassign $bracket($FTAG,nominal_p$ph) plo phi
+                set sh [expr {0.5 * ($plo + $phi) - $nmid0}]
+                lappend ckeys ${k}_p$ph
+                lappend starts ${k}_p$ph:[format %.6f [expr {$lo + $sh}]]:[format %.6f [expr {$hi + $sh}]]
+            }
+        }
+        if {[llength $ckeys]} {
+            run_search [file join $dir $FTAG search_cells.json] $ckeys $starts $VERIFY_HALF $VERIFY_MOVES
+        }
+    }
 
     # ---- the nominal cell's latency at this frequency ----
     # CMP's rise at the cell's pin to HIGH's change, in each of its compares whose HIGH changed:
     # the sense's two (one of them changes HIGH from 0 whenever the cell has a sense) and the
-    # search's (each decision unlike the one before). latency_nominal_ps, their median, is the
-    # phase-domain model's dd_latency (benches/lib/calib.tcl); a compare near the threshold
-    # resolves more slowly, so the spread is printed beside it. No change fails the bench.
+    # searches' at every phase (each decision unlike the one before). latency_nominal_ps, their
+    # median, is the phase-domain model's dd_latency (benches/lib/calib.tcl); a compare near
+    # the threshold resolves more slowly, and a cell that retimes CMP to CK starts its compare
+    # at a phase-dependent time after CMP's pin, so the spread is printed beside it. No change
+    # fails the bench.
     foreach l $latency($FTAG) {
         lassign $l duty h dec lat
         if {$lat ne "-"} {
@@ -447,7 +532,7 @@ foreach f $freqs {
 
     # ---- an inverted cell: where the designed-sense search ended is the figure ----
     if {$inverted} {
-        if {[catch {exec python3 -m tadlo.ddoffset designed-end --trials $dir/nominal/$FTAG/trials.txt} out] ||
+        if {[catch {exec python3 -m tadlo.ddoffset designed-end --trials $dir/nominal/$FTAG/p0/trials.txt} out] ||
             ![regexp {bound_pct = (\S+)} $out -> bd] || ![regexp {side = (above|below)} $out -> side]} {
             fail "$FTAG: where the designed-sense search on the inverted nominal cell ended: $out"
         }
@@ -463,52 +548,70 @@ foreach f $freqs {
         continue
     }
 
-    # ---- this frequency's figures, tagged ----
-    set figs {}
-    set pairs {}
-    set bad 0
-    set fw 0
-    foreach k $keys {
-        if {[catch {exec python3 -m tadlo.ddoffset flip --trials $dir/$k/$FTAG/trials.txt --resolution $RESOLUTION} out]} {
-            puts stderr "dd_offset: $FTAG: $k: $out"; incr bad; continue
+    # ---- each phase's figures, tagged FTAG_phPH_ ----
+    set phfiles {}
+    foreach ph $search_phases {
+        set figs {}
+        set pairs {}
+        set bad 0
+        set fw 0
+        foreach k $keys {
+            if {[catch {exec python3 -m tadlo.ddoffset flip --trials $dir/$k/$FTAG/p$ph/trials.txt --resolution $RESOLUTION} out]} {
+                puts stderr "dd_offset: $FTAG: phase $ph: $k: $out"; incr bad; continue
+            }
+            if {![regexp {flip_pct = (\S+)} $out -> fl] || ![regexp {width_pct = (\S+)} $out -> wd]} {
+                puts stderr "dd_offset: $FTAG: phase $ph: $k: unparsed flip: $out"; incr bad; continue
+            }
+            set off [expr {$fl - 50.0}]
+            lappend figs "offset_${k}_pct = [format %.4f $off]" "flip_${k}_pct = [format %.4f $fl]" \
+                "width_${k}_pct = [format %.4f $wd]"
+            if {$wd > $fw} { set fw $wd }
+            if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off:$wd }
+            if {$k eq "nominal"} { set nflip $fl }
         }
-        if {![regexp {flip_pct = (\S+)} $out -> fl] || ![regexp {width_pct = (\S+)} $out -> wd]} {
-            puts stderr "dd_offset: $FTAG: $k: unparsed flip: $out"; incr bad; continue
+        if {$bad} { fail "$FTAG: phase $ph: $bad cells without a flip; no offset_pct" }
+        if {[llength $pairs]} {
+            if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { fail $out }
+            lappend figs {*}[split $out \n]
         }
-        set off [expr {$fl - 50.0}]
-        lappend figs "offset_${k}_pct = [format %.4f $off]" "flip_${k}_pct = [format %.4f $fl]" \
-            "width_${k}_pct = [format %.4f $wd]"
-        if {$wd > $fw} { set fw $wd }
-        if {[regexp {^seed(\d+)$} $k -> sn]} { lappend pairs $sn=$off:$wd }
-        if {$k eq "nominal"} { set nflip $fl }
+        lappend figs "resolution_pct = [format %.4f $fw]"
+        if {$fw > $width} { set width $fw }
+        # The nominal cell's integrator at this phase: CA and CB at the window's end in the
+        # trial nearest its flip, and CA - CB per % of CK duty over its trials within 2 % of it.
+        if {[info exists nflip]} {
+            set pts {}
+            set near {}
+            foreach w $window($FTAG,$ph) {
+                lassign $w duty va vb
+                if {abs($duty - $nflip) <= 2.0} { lappend pts $duty:[expr {$va - $vb}] }
+                if {$near eq "" || abs($duty - $nflip) < abs([lindex $near 0] - $nflip)} { set near $w }
+            }
+            lappend figs "ca_end_nominal_v = [format %.4f [lindex $near 1]]" "cb_end_nominal_v = [format %.4f [lindex $near 2]]"
+            if {[catch {exec python3 -m tadlo.ddoffset gain {*}$pts} out] || ![regexp {gain_mv_per_pct = (\S+)} $out -> g]} {
+                # two trials at least, 0.1 % apart, within 2 % of the flip: a phase searched
+                # from a bracket found may have only its two ends
+                set g none
+            }
+            lappend figs "gain_nominal_mv_per_pct = $g"
+            unset nflip
+        }
+        set pf [file join $dir $FTAG p$ph figures.txt]
+        file mkdir [file dirname $pf]
+        circuit::write $pf "[join $figs \n]\n"
+        # printed: the phase's summary and the seeds' offsets (each cell's flip and width stay
+        # in the phase's figures file)
+        foreach line $figs {
+            if {[regexp {^(flip|width)_} $line]} continue
+            puts "${FTAG}_ph${ph}_$line"
+        }
+        lappend phfiles --figures ph$ph=$pf
     }
-    if {$bad} { fail "$FTAG: $bad cells without a flip; no offset_pct" }
-    if {[llength $pairs]} {
-        if {[catch {exec python3 -m tadlo.ddoffset summary {*}$pairs} out]} { fail $out }
-        lappend figs {*}[split $out \n]
-    }
-    lappend figs "resolution_pct = [format %.4f $fw]"
-    if {$fw > $width} { set width $fw }
-    # The nominal cell's integrator at this frequency: CA and CB at the window's end in the
-    # trial nearest its flip, and CA - CB per % of CK duty over its trials within 2 % of it.
-    if {[info exists nflip]} {
-        set pts {}
-        set near {}
-        foreach w $window($FTAG) {
-            lassign $w duty va vb
-            if {abs($duty - $nflip) <= 2.0} { lappend pts $duty:[expr {$va - $vb}] }
-            if {$near eq "" || abs($duty - $nflip) < abs([lindex $near 0] - $nflip)} { set near $w }
-        }
-        lappend figs "ca_end_nominal_v = [format %.4f [lindex $near 1]]" "cb_end_nominal_v = [format %.4f [lindex $near 2]]"
-        if {[catch {exec python3 -m tadlo.ddoffset gain {*}$pts} out] || ![regexp {gain_mv_per_pct = (\S+)} $out -> g]} {
-            fail "$FTAG: the nominal cell's gain: $out"
-        }
-        lappend figs "gain_nominal_mv_per_pct = $g"
-        unset nflip
-    }
+
+    # ---- this frequency's figures: the worst over its phases, tagged ----
+    if {[catch {exec python3 -m tadlo.ddoffset combine-phases {*}$phfiles} out]} { fail "$FTAG: $out" }
     set ff [file join $dir $FTAG figures.txt]
-    circuit::write $ff "[join $figs \n]\n"
-    foreach line $figs { puts "${FTAG}_$line" }
+    circuit::write $ff "$out\n"
+    foreach line [split $out \n] { puts "${FTAG}_$line" }
     lappend figfiles --figures $FTAG=$ff
 }
 
@@ -517,5 +620,6 @@ if {[catch {exec python3 -m tadlo.ddoffset combine-freqs {*}$figfiles} out]} { f
 puts $out
 # The nominal cell's latency over every frequency's compares (the calibration runs one).
 print_latency "" "" $all_latency
+puts "phases = $NPH"
 puts "transistors = $ndev"
 puts "runs = $ntrial"

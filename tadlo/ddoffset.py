@@ -52,14 +52,16 @@ def _state(v, vdd, what):
 
 
 def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v(high)",
-               settle=150e-12):
+               settle=150e-12, start=None):
     """One compare of one run. ``w``: waves (name -> array, with ``time``). Returns a dict:
 
     - ``duty_pct``: CK's duty from its VDD/2 crossings over the whole CK periods whose rising
       edges lie inside the integration window (INT's rising to falling VDD/2 crossing);
     - ``held``: HIGH (0/1) at CMP's rising VDD/2 crossing, what the previous compare left;
     - ``decision``: HIGH (0/1) at the end of the run, which must be at least ``settle`` after
-      CMP's crossing;
+      CMP's crossing and, where ``start`` names a wave (the cell's own compare phase, BP, which
+      falls when its comparator starts: a cell that retimes CMP starts it later than CMP's
+      pin), also ``settle`` after that wave's one falling VDD/2 crossing after INT's rise;
     - ``window_ps``: the window's length, which must be 8 periods within 5 ps;
     - ``latency_ps``: where HIGH changed (``decision`` differs from ``held``), CMP's rising
       VDD/2 crossing to HIGH's one VDD/2 crossing after it, ps (:func:`change_latency`);
@@ -85,6 +87,14 @@ def read_trial(w, vdd, period, ck="v(ck)", int_="v(int)", cmp_="v(cmp)", high="v
     if t[-1] - tc < settle:
         raise DdError(f"the run ends {(t[-1] - tc) * 1e12:.1f} ps after CMP rises; "
                       f"{settle * 1e12:.0f} ps needed")
+    if start is not None:
+        sf = _m.crossings(t, w[start], vdd / 2, "fall")
+        sf = sf[sf > t0]
+        if sf.size != 1:
+            raise DdError(f"{start} must fall once after INT rises (the compare's start), got {sf.size}")
+        if t[-1] - float(sf[0]) < settle:
+            raise DdError(f"the run ends {(t[-1] - float(sf[0])) * 1e12:.1f} ps after {start} falls "
+                          f"(the compare's start); {settle * 1e12:.0f} ps needed")
     duty = ck_duty(w, vdd, period, t0, t1, ck)
     hv = float(np.interp(tc, t, w[high]))
     held = _state(hv, vdd, "when CMP rises")
@@ -183,29 +193,56 @@ def gain(points):
     return float(np.dot(dm, v - v.mean()) / np.dot(dm, dm)) * 1e3
 
 
-def combine_freqs(per_freq):
-    """The figures of several input frequencies: ``per_freq`` is [(tag, figures), ...], each
-    figures a dict name -> value (a float, or a string for worst_seed) from one frequency's
-    search, the tags distinct (f32, f48).
-
-    Returns [(name, value), ...], the worst over the frequencies: offset_pct (largest, with
-    offset_worst_freq and worst_seed where it is; only where the frequencies have seeds),
-    offset_nominal_pct (largest magnitude, with offset_nominal_freq), each offset_seedN_pct
-    of largest magnitude and resolution_pct (largest). Raises when a frequency lacks a figure
-    that another has, or has no offset_nominal_pct."""
-    names = figfile.check_per_rate(per_freq, "offset_nominal_pct", DdError)
+def _combine(per, label):
+    """The worst over several readings of one bench: ``per`` is [(tag, figures), ...] (rates
+    f32, f48 or phases ph0 .. ph7), each figures a dict name -> value. ``label`` names what
+    the tags are ('freq', 'phase') in the names it adds."""
+    names = figfile.check_per_rate(per, "offset_nominal_pct", DdError)
     out = []
     if "offset_pct" in names:
-        t, f = max(per_freq, key=lambda tf: tf[1]["offset_pct"])
-        out += [("offset_pct", f["offset_pct"]), ("offset_worst_freq", t), ("worst_seed", f["worst_seed"])]
-    t, f = max(per_freq, key=lambda tf: abs(tf[1]["offset_nominal_pct"]))
-    out += [("offset_nominal_pct", f["offset_nominal_pct"]), ("offset_nominal_freq", t)]
+        t, f = max(per, key=lambda tf: tf[1]["offset_pct"])
+        out += [("offset_pct", f["offset_pct"]), (f"offset_worst_{label}", t), ("worst_seed", f["worst_seed"])]
+        for n in ("offset_worst_phase", "offset_worst_mid_pct"):
+            if n in names and n != f"offset_worst_{label}":
+                out.append((n, f[n]))
+    t, f = max(per, key=lambda tf: abs(tf[1]["offset_nominal_pct"]))
+    out += [("offset_nominal_pct", f["offset_nominal_pct"]), (f"offset_nominal_{label}", t)]
+    if "offset_nominal_phase" in names and label != "phase":
+        out.append(("offset_nominal_phase", f["offset_nominal_phase"]))
     for n in sorted(names, key=lambda n: (len(n), n)):
         if re.fullmatch(r"offset_seed\d+_pct", n):
-            out.append((n, max((f[n] for _, f in per_freq), key=abs)))
+            out.append((n, max((f[n] for _, f in per), key=abs)))
     if "resolution_pct" in names:
-        out.append(("resolution_pct", max(f["resolution_pct"] for _, f in per_freq)))
+        out.append(("resolution_pct", max(f["resolution_pct"] for _, f in per)))
     return out
+
+
+def combine_freqs(per_freq):
+    """The figures of several input frequencies: ``per_freq`` is [(tag, figures), ...], each
+    figures a dict name -> value (a float, or a string for worst_seed and the phase tags)
+    from one frequency's search, the tags distinct (f32, f48).
+
+    Returns [(name, value), ...], the worst over the frequencies: offset_pct (largest, with
+    offset_worst_freq and worst_seed where it is, and that frequency's offset_worst_phase and
+    offset_worst_mid_pct where the frequencies have them; only where they have seeds),
+    offset_nominal_pct (largest magnitude, with offset_nominal_freq and that frequency's
+    offset_nominal_phase where present), each offset_seedN_pct of largest magnitude and
+    resolution_pct (largest). Raises when a frequency lacks a figure that another has, or has
+    no offset_nominal_pct."""
+    return _combine(per_freq, "freq")
+
+
+def combine_phases(per_phase):
+    """The figures of one frequency over the phases of the window against CK: ``per_phase``
+    is [(tag, figures), ...], the tags distinct (ph0 .. ph7), each figures one phase's, as
+    :func:`combine_freqs` takes a frequency's (offset_pct, worst_seed, offset_worst_mid_pct,
+    offset_nominal_pct, offset_seedN_pct, resolution_pct).
+
+    Returns [(name, value), ...], the worst over the phases: offset_pct (largest, with
+    offset_worst_phase, worst_seed and offset_worst_mid_pct of that phase), offset_nominal_pct
+    (largest magnitude, with offset_nominal_phase), each offset_seedN_pct of largest
+    magnitude and resolution_pct (largest). Raises as :func:`combine_freqs` does."""
+    return _combine(per_phase, "phase")
 
 
 def read_figures(path):
@@ -343,9 +380,15 @@ class Search:
     bracket moves one width (2 ``half``) that way and the bisection goes on, at most
     ``max_moves`` times a cell; a check that contradicts an earlier run at the same duty ends
     the cell (:func:`flip` then reports the inconsistency). The state is a dict that JSON
-    keeps, so the bench can hold it in a file between rounds."""
+    keeps, so the bench can hold it in a file between rounds.
 
-    def __init__(self, keys, center, half, stop, max_moves=2):
+    ``start`` {key: (lo, hi)} starts those cells from a bracket already found (another
+    phase's, moved by the nominal cell's shift between the phases) in the ends' checks, with
+    no run yet: where both ends decide as the bracket says (two runs), the cell is done; where
+    one does not, the bracket moves and the bisection goes on as above. Each such bracket
+    must be no wider than 2 ``half`` and its reach must fit in 0 to 100 %."""
+
+    def __init__(self, keys, center, half, stop, max_moves=2, start=None):
         if not keys or len(set(keys)) != len(keys):
             raise DdError(f"the cells must be distinct and at least one: {keys!r}")
         for name, v in (("center", center), ("half", half), ("stop", stop)):
@@ -361,6 +404,18 @@ class Search:
         self.max_moves = int(max_moves)
         self.cells = {k: {"lo": float(center) - half, "hi": float(center) + half, "last": 0,
                           "phase": "bisect", "moves": 0, "runs": []} for k in keys}
+        for k, br in (start or {}).items():
+            if k not in self.cells:
+                raise DdError(f"a start bracket for {k!r}, which is not a cell of the search")
+            try:
+                lo, hi = (float(x) for x in br)
+            except (TypeError, ValueError):
+                raise DdError(f"{k}: a start bracket is (lo, hi), got {br!r}") from None
+            if not (np.isfinite(lo) and np.isfinite(hi) and 0 < hi - lo <= 2 * half + 1e-9
+                    and lo - 2 * half * max_moves > 0 and hi + 2 * half * max_moves < 100):
+                raise DdError(f"{k}: start bracket {lo} to {hi} is empty, wider than {2 * half} "
+                              f"or its reach does not fit in 0 to 100 %")
+            self.cells[k].update(lo=lo, hi=hi, phase="ends")
 
     @classmethod
     def from_state(cls, st):
@@ -447,6 +502,16 @@ class Search:
             if not moved and c["phase"] == "ends":
                 c["phase"] = "done"
 
+    def bracket(self, key):
+        """A done cell's last bracket in source duty, (lo, hi): where a search at another
+        phase of the same cell starts (``start``)."""
+        c = self.cells.get(key)
+        if c is None:
+            raise DdError(f"no cell {key} in the search")
+        if c["phase"] != "done":
+            raise DdError(f"cell {key} is not done")
+        return float(c["lo"]), float(c["hi"])
+
     def cell_trials(self, key):
         """Every run of one cell as (duty_pct, held, decision), for :func:`flip`."""
         return [(r[2], r[1], r[3]) for r in self.cells[key]["runs"]]
@@ -491,13 +556,27 @@ def _search_cli(a):
     import json
     if a.cmd == "search-init":
         keys = [k for k in a.keys.split(",") if k]
-        srch = Search(keys, a.center, a.half, a.stop, a.max_moves)
+        start = {}
+        for item in a.start or []:
+            k, c1, rest = item.partition(":")
+            lo, c2, hi = rest.partition(":")
+            if not (c1 and c2 and k) or k in start:
+                raise DdError(f"--start takes distinct KEY:LO:HI, got {item!r}")
+            try:
+                start[k] = (float(lo), float(hi))
+            except ValueError:
+                raise DdError(f"unparsed start bracket {item!r}") from None
+        srch = Search(keys, a.center, a.half, a.stop, a.max_moves, start=start)
     else:
         try:
             with open(a.state) as f:
                 srch = Search.from_state(json.load(f))
         except (OSError, ValueError) as e:
             raise DdError(f"cannot read the search state {a.state}: {e}") from None
+        if a.cmd == "search-bracket":
+            lo, hi = srch.bracket(a.key)
+            print(f"bracket = {lo:.6f} {hi:.6f}")
+            return
         if a.cmd == "search-trials":
             if a.key not in srch.cells:
                 raise DdError(f"no cell {a.key} in the search")
@@ -529,6 +608,8 @@ def _cli(argv=None):
     tr.add_argument("--vdd", type=float, required=True)
     tr.add_argument("--period-ps", type=float, required=True)
     tr.add_argument("--settle-ps", type=float, default=150.0)
+    tr.add_argument("--start-wave", help="the cell's compare phase (e.g. v(xdut.bp)): the run must "
+                    "also reach --settle-ps after its fall")
     cd = sub.add_parser("ckduty", help="CK's duty between two times")
     cd.add_argument("--waves", required=True)
     cd.add_argument("--vdd", type=float, required=True)
@@ -542,6 +623,10 @@ def _cli(argv=None):
     si.add_argument("--half", type=float, required=True)
     si.add_argument("--stop", type=float, required=True)
     si.add_argument("--max-moves", type=int, default=2)
+    si.add_argument("--start", nargs="+", help="KEY:LO:HI each: cells that start from a bracket found")
+    sb = sub.add_parser("search-bracket", help="a done cell's last bracket: 'bracket = LO HI'")
+    sb.add_argument("--state", required=True)
+    sb.add_argument("--key", required=True)
     ss = sub.add_parser("search-step", help="enter a round's results; prints the next round")
     ss.add_argument("--state", required=True)
     ss.add_argument("--result", nargs="+", required=True, help="KEY:SRC:HELD:DUTY:DECISION each")
@@ -565,6 +650,8 @@ def _cli(argv=None):
     ga.add_argument("points", nargs="+")
     cf = sub.add_parser("combine-freqs", help="the worst over frequencies' figure files")
     cf.add_argument("--figures", action="append", required=True, help="TAG=FILE, one per frequency")
+    cp = sub.add_parser("combine-phases", help="the worst over one frequency's phases' figure files")
+    cp.add_argument("--figures", action="append", required=True, help="TAG=FILE, one per phase")
     sm = sub.add_parser("summary", help="worst bound of SEED=OFFSET:WIDTH pairs")
     sm.add_argument("pairs", nargs="+")
     a = ap.parse_args(argv)
@@ -577,9 +664,11 @@ def _cli(argv=None):
         elif a.cmd == "trial":
             lines = []
             for path in a.waves:
-                w = _waves.read(path, require=("v(ck)", "v(int)", "v(cmp)", "v(high)"))
+                req = ("v(ck)", "v(int)", "v(cmp)", "v(high)") + ((a.start_wave,) if a.start_wave else ())
+                w = _waves.read(path, require=req)
                 try:
-                    r = read_trial(w, a.vdd, a.period_ps * 1e-12, settle=a.settle_ps * 1e-12)
+                    r = read_trial(w, a.vdd, a.period_ps * 1e-12, settle=a.settle_ps * 1e-12,
+                                   start=a.start_wave)
                 except DdError as e:
                     raise DdError(f"{path}: {e}") from None
                 lat = "-" if r["latency_ps"] is None else f"{r['latency_ps']:.4f}"
@@ -616,14 +705,14 @@ def _cli(argv=None):
                 except ValueError:
                     raise DdError(f"expected DUTY:DIFF_V, got {p!r}") from None
             print(f"gain_mv_per_pct = {gain(pts):.4f}")
-        elif a.cmd == "combine-freqs":
+        elif a.cmd in ("combine-freqs", "combine-phases"):
             per = []
             for item in a.figures:
                 tag, eq, path = item.partition("=")
                 if not eq or not re.fullmatch(r"[a-z][a-z0-9]*", tag):
                     raise DdError(f"--figures takes TAG=FILE, got {item!r}")
                 per.append((tag, read_figures(path)))
-            for n, v in combine_freqs(per):
+            for n, v in (combine_freqs if a.cmd == "combine-freqs" else combine_phases)(per):
                 print(f"{n} = {v}" if isinstance(v, str) else f"{n} = {v:.4f}")
         elif a.cmd == "latency":
             vals = []

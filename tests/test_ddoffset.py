@@ -628,3 +628,172 @@ def test_cli_latency_known_and_garbled():
     assert p.returncode == 2 and p.stdout == "" and "not measured" in p.stderr
     assert run_cli("latency", "80.0", "abc").returncode == 2
     assert run_cli("latency", "80.0", "0").returncode == 2
+
+
+# ---------------------------------------------------------------- the window's phase against CK
+
+
+def with_start(w, t_fall):
+    """The waves with v(xdut.bp), the cell's compare phase: high, falling once at ``t_fall``."""
+    bt, bv = ramp_wave([t_fall], w["time"][-1], 1, tr=20 * PS)
+    w = dict(w)
+    w["v(xdut.bp)"] = np.interp(w["time"], bt, bv)
+    return w
+
+
+def test_read_trial_settle_counts_from_the_compare_start():
+    # CMP at the pin at t0 + 8T; a retiming cell starts its compare (BP falls) 300 ps later.
+    t1 = 725 * PS + 8 * T
+    w = with_start(compare_waves(51.0, 0, 1, settle=500 * PS), t1 + 300 * PS)
+    r = dd.read_trial(w, VDD, T, settle=150 * PS, start="v(xdut.bp)")
+    assert r["decision"] == 1 and r["duty_pct"] == pytest.approx(51.0, abs=0.01)
+    # 500 ps of run after CMP is enough from CMP, not from a start 400 ps after it
+    w = with_start(compare_waves(51.0, 0, 1, settle=500 * PS), t1 + 400 * PS)
+    assert dd.read_trial(w, VDD, T, settle=150 * PS)["decision"] == 1
+    with pytest.raises(dd.DdError, match="compare's start"):
+        dd.read_trial(w, VDD, T, settle=150 * PS, start="v(xdut.bp)")
+
+
+def test_read_trial_start_wave_never_or_twice_fails():
+    w = compare_waves(51.0, 0, 1, settle=500 * PS)
+    w["v(xdut.bp)"] = np.full_like(w["time"], VDD)
+    with pytest.raises(dd.DdError, match="must fall once"):
+        dd.read_trial(w, VDD, T, start="v(xdut.bp)")
+    t1 = 725 * PS + 8 * T
+    bt, bv = ramp_wave([t1 + 20 * PS, t1 + 60 * PS, t1 + 100 * PS], w["time"][-1], 1, tr=10 * PS)
+    w["v(xdut.bp)"] = np.interp(w["time"], bt, bv)
+    with pytest.raises(dd.DdError, match="must fall once"):
+        dd.read_trial(w, VDD, T, start="v(xdut.bp)")
+
+
+def test_cli_trial_start_wave(tmp_path):
+    t1 = 725 * PS + 8 * T
+    names = ["v(ck)", "v(int)", "v(cmp)", "v(high)", "v(xdut.bp)"]
+    a = tmp_path / "a.txt"
+    write_wrdata(a, with_start(compare_waves(48.2, 0, 0, settle=500 * PS), t1 + 300 * PS), names)
+    base = ["trial", "--vdd", "0.7", "--period-ps", str(T / PS), "--waves", str(a)]
+    args = base + ["--settle-ps", "150"]
+    p = run_cli(*args, "--start-wave", "v(xdut.bp)")
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.split()[4:6] == ["0", "0"]
+    p = run_cli(*base, "--settle-ps", "250", "--start-wave", "v(xdut.bp)")
+    assert p.returncode == 2 and "compare's start" in p.stderr
+    write_wrdata(a, compare_waves(48.2, 0, 0, settle=500 * PS), names[:-1])
+    assert run_cli(*args, "--start-wave", "v(xdut.bp)").returncode == 2     # no such wave
+
+
+def drive(s, flips, shift=-0.5, rounds=40):
+    """Runs a Search to its end on synthetic cells (measured = source + shift; 1 above the flip)."""
+    n = 0
+    while not s.done():
+        tr = s.trials()
+        assert tr and n < rounds
+        s.update([(k, src, h, src + shift, int(src + shift > flips[k])) for k, src, h in tr])
+        n += 1
+    return n
+
+
+def test_search_from_a_start_bracket_checks_its_ends_only():
+    # the flip (measured 50.13, source 50.63) lies inside the bracket 50.5 .. 50.75: two runs
+    s = dd.Search(["a"], 50.5, 0.5, 0.25, 4, start={"a": (50.5, 50.75)})
+    assert sorted(s.trials()) == [("a", 50.5, 1), ("a", 50.75, 0)]
+    n = drive(s, {"a": 50.13})
+    assert n == 1 and len(s.cell_trials("a")) == 2
+    assert s.bracket("a") == (50.5, 50.75)
+    mid, w = dd.flip(s.cell_trials("a"), 0.3)
+    assert mid == pytest.approx(50.125) and w == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("f", [51.37, 48.91])
+def test_search_from_a_start_bracket_moves_either_way(f):
+    s = dd.Search(["a", "b"], 50.5, 0.5, 0.25, 4, start={"a": (50.5, 50.75), "b": (50.5, 50.75)})
+    drive(s, {"a": f, "b": 50.13})
+    mid, w = dd.flip(s.cell_trials("a"), 0.3)
+    assert abs(mid - f) <= w / 2 + 1e-9 and w <= 0.25 + 1e-9
+    lo, hi = s.bracket("a")
+    assert lo - 0.5 <= f <= hi - 0.5                       # in source duty: measured + 0.5
+    assert len(s.cell_trials("b")) == 2
+
+
+def test_search_start_brackets_bad_fail():
+    for st in ({"z": (50.0, 50.25)}, {"a": (50.25, 50.0)}, {"a": (50.0, 52.0)},
+               {"a": (1.0, 1.25)}, {"a": ("x", 50.25)}, {"a": (50.0,)}):
+        with pytest.raises(dd.DdError):
+            dd.Search(["a"], 50.5, 0.5, 0.25, 4, start=st)
+    s = dd.Search(["a"], 50.5, 2.0, 0.25)
+    with pytest.raises(dd.DdError, match="not done"):
+        s.bracket("a")
+    with pytest.raises(dd.DdError, match="no cell"):
+        s.bracket("b")
+
+
+def test_cli_search_start_and_bracket(tmp_path):
+    st = tmp_path / "s.json"
+    p = run_cli("search-init", "--state", str(st), "--keys", "a,b", "--center", "50.5", "--half", "0.5",
+                "--stop", "0.25", "--max-moves", "4", "--start", "a:50.5:50.75", "b:50.25:50.5")
+    assert p.returncode == 0, p.stderr
+    assert sorted(p.stdout.splitlines()) == ["trial = a 50.500000 1", "trial = a 50.750000 0",
+                                             "trial = b 50.250000 1", "trial = b 50.500000 0"]
+    res = ["a:50.5:1:50.0:0", "a:50.75:0:50.25:1", "b:50.25:1:49.75:0", "b:50.5:0:50.0:1"]
+    p = run_cli("search-step", "--state", str(st), "--result", *res)
+    assert p.returncode == 0 and p.stdout.splitlines() == ["search = done"], p.stderr
+    p = run_cli("search-bracket", "--state", str(st), "--key", "b")
+    assert p.returncode == 0 and p.stdout.split() == ["bracket", "=", "50.250000", "50.500000"]
+    assert run_cli("search-bracket", "--state", str(st), "--key", "c").returncode == 2
+    for bad in ("a:50.5", "a:x:50.75", "zz:50.5:50.75"):
+        p = run_cli("search-init", "--state", str(st), "--keys", "a", "--center", "50.5", "--half", "0.5",
+                    "--stop", "0.25", "--start", bad)
+        assert p.returncode == 2, bad
+
+
+def _pfigs(off, seed, mid, nom, s1, s2, res):
+    return {"offset_pct": off, "worst_seed": seed, "offset_worst_mid_pct": mid, "offset_nominal_pct": nom,
+            "offset_seed1_pct": s1, "offset_seed2_pct": s2, "resolution_pct": res}
+
+
+def test_combine_phases_worst_in_both_orders():
+    a = ("ph0", _pfigs(1.37, "2", -1.25, -0.12, 0.4, -1.25, 0.25))
+    b = ("ph3", _pfigs(2.42, "1", 2.30, 1.05, 2.30, -0.3, 0.26))
+    c = ("ph5", _pfigs(0.88, "1", 0.75, 0.37, 0.75, 0.2, 0.25))
+    for per in ([a, b, c], [c, b, a], [b, a, c]):
+        out = dict(dd.combine_phases(per))
+        assert out["offset_pct"] == 2.42 and out["offset_worst_phase"] == "ph3"
+        assert out["worst_seed"] == "1" and out["offset_worst_mid_pct"] == 2.30
+        assert out["offset_nominal_pct"] == 1.05 and out["offset_nominal_phase"] == "ph3"
+        assert out["offset_seed1_pct"] == 2.30 and out["offset_seed2_pct"] == -1.25
+        assert out["resolution_pct"] == 0.26
+    # the rates' combination keeps the worst rate's phase
+    fa = dict(dd.combine_phases([a, c]))
+    fb = dict(dd.combine_phases([b, c]))
+    for per in ([("f32", fa), ("f48", fb)], [("f48", fb), ("f32", fa)]):
+        out = dict(dd.combine_freqs(per))
+        assert out["offset_pct"] == 2.42 and out["offset_worst_freq"] == "f48"
+        assert out["offset_worst_phase"] == "ph3" and out["offset_worst_mid_pct"] == 2.30
+        assert out["offset_nominal_pct"] == 1.05 and out["offset_nominal_phase"] == "ph3"
+
+
+def test_combine_phases_mismatched_fails():
+    a = ("ph0", _pfigs(1.37, "2", -1.25, -0.12, 0.4, -1.25, 0.25))
+    b = dict(a[1])
+    del b["offset_seed1_pct"]
+    with pytest.raises(dd.DdError):
+        dd.combine_phases([a, ("ph1", b)])
+    with pytest.raises(dd.DdError):
+        dd.combine_phases([a, a])
+
+
+def test_cli_combine_phases_and_garbled_file(tmp_path):
+    fa, fb = tmp_path / "a.txt", tmp_path / "b.txt"
+    fa.write_text("offset_pct = 1.0032\nworst_seed = 8\noffset_worst_mid_pct = -0.8782\n"
+                  "offset_nominal_pct = 0.1213\nresolution_pct = 0.2501\n")
+    fb.write_text("offset_pct = 2.4201\nworst_seed = 4\noffset_worst_mid_pct = 2.2950\n"
+                  "offset_nominal_pct = 1.1201\nresolution_pct = 0.2504\n")
+    p = run_cli("combine-phases", "--figures", f"ph0={fa}", "--figures", f"ph1={fb}")
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    for want in ("offset_pct = 2.4201", "offset_worst_phase = ph1", "worst_seed = 4",
+                 "offset_worst_mid_pct = 2.2950", "offset_nominal_pct = 1.1201", "offset_nominal_phase = ph1"):
+        assert want in lines
+    fb.write_text("offset_pct = 2.42\nnot a figure\n")
+    p = run_cli("combine-phases", "--figures", f"ph0={fa}", "--figures", f"ph1={fb}")
+    assert p.returncode != 0 and "unparsed" in p.stderr

@@ -78,8 +78,9 @@ set TCTL 20e-12          ;# PRE/INT/CMP source edges
 set RSRC 100             ;# source resistance, ohm
 set CLOAD 20e-15         ;# CKOUT's load (the specification's)
 set LEAD_PERIODS 0       ;# whole CK periods before INT rises (it rises 100 ps into the run)
-set SETTLE 220e-12       ;# run length after CMP rises
-set SETTLE_CHECK 150     ;# ps after CMP's crossing that a run must reach (tadlo.ddoffset)
+set SETTLE 350e-12       ;# run length after CMP rises, beyond RETIME_PERIODS
+set SETTLE_CHECK 170     ;# ps after CMP's crossing and after the cell's BP falls (its compare's
+                         ;# start) that a run must reach (tadlo.ddoffset)
 set SRC_HALF 2.0         ;# the search's first bracket: +- 2 % source duty around 50 % at CK
 set STOP 0.25            ;# bisect until the bracket is this wide (% source duty): 4 halvings
 set STOP_NOMINAL_ONLY 0.03125  ;# with -nominal-only 1 (the calibration's threshold for the
@@ -90,8 +91,10 @@ set STOP_NOMINAL_ONLY 0.03125  ;# with -nominal-only 1 (the calibration's thresh
 set MAX_MOVES 2          ;# moves of a bracket one width outwards (a flip beyond +- 2 %)
 set VERIFY_HALF 0.5      ;# the other phases' searches, from a bracket found: a move is 1 % wide,
 set VERIFY_MOVES 4       ;# then two halvings; at most 4 moves (a flip moved up to 4 %)
-set RETIME_PERIODS 0     ;# CK periods the cell may take beyond CMP's pin before its compare
-                         ;# starts (0: the cell compares at CMP's rise)
+set RETIME_PERIODS 1.5   ;# CK periods the cell may take beyond CMP's pin before its compare
+                         ;# starts: ddet retimes INT to CK, and INT's fall, which starts the
+                         ;# compare, comes at the first CK fall after the CK rise that captures
+                         ;# it, up to 1.5 periods after INT's pin
 set MAX_ROUNDS 20        ;# rounds of the whole search
 set RESOLUTION 0.3       ;# widest bracket allowed, % of measured duty
 set CELL ddet

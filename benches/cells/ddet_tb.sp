@@ -15,7 +15,7 @@
 *            at the second compare; these give the CMP-to-HIGH delays.
 *
 * Prints: duty_* (CK duty at VDD/2 in the first window, %), vdiff_mv_* (CA - CB at the end
-* of the first window, mV), dec1_*, dec2_* (HIGH after each compare), hold_* (HIGH stays at
+* of the first window, the cell's retimed INT (INTR) at VDD/2 falling, mV), dec1_*, dec2_* (HIGH after each compare), hold_* (HIGH stays at
 * its rail through the second PRE and INT), gain_mv_per_pct (between d49 and d51),
 * toggle_ok_s1/s2, cmp_to_high_fall_ps / cmp_to_high_rise_ps (CMP at VDD/2 to HIGH at VDD/2,
 * second compare), power_uw (one detector, averaged over one whole PRE, INT, CMP sequence;
@@ -76,8 +76,10 @@ XSs2b cs2b VSS cksrc d=0.55
 Bs2 cs2 0 V = time < tsw ? v(cs2a) : v(cs2b)
 Xs2 cs2 spre sint scmp Hs2 VDD VDUT VSS tbcell
 
-* 1 ps maximum step: the conventions' step where a delay is measured
-.tran 1p {t0+5*p8+400p} 0 1p
+* 1 ps maximum step: the conventions' step where a delay is measured. The run goes on 700 ps
+* after the second CMP: ddet retimes INT to CK, so its compare starts up to 1.5 CK periods
+* after CMP's pin (the duty detector's page, Topology).
+.tran 1p {t0+5*p8+700p} 0 1p
 .control
 set noaskquit
 run
@@ -85,9 +87,9 @@ let vh = 0.5*v(vdd)[0]
 let t0 = 100p
 let per = 208.333p
 let p8 = 8*per
-let tie = t0 + 2*p8 - 5p
+let tie0 = t0 + 2*p8 - 30p
 let td1 = t0 + 3*p8 - 50p
-let td2 = t0 + 5*p8 + 380p
+let td2 = t0 + 5*p8 + 680p
 let ck0 = t0 + p8 + 400p
 let hs = t0 + 3*p8
 let he = t0 + 5*p8
@@ -96,8 +98,9 @@ meas tran r_d49 WHEN v(xd49.ck)=$&vh RISE=1 TD=$&ck0
 meas tran f_d49 WHEN v(xd49.ck)=$&vh FALL=1 TD=$&r_d49
 meas tran q_d49 WHEN v(xd49.ck)=$&vh RISE=1 TD=$&f_d49
 let duty_d49 = 100*(f_d49-r_d49)/(q_d49-r_d49)
-meas tran va_d49 FIND v(xd49.xdut.ca) AT=$&tie
-meas tran vb_d49 FIND v(xd49.xdut.cb) AT=$&tie
+meas tran tie_d49 WHEN v(xd49.xdut.intr)=$&vh FALL=1 TD=$&tie0
+meas tran va_d49 FIND v(xd49.xdut.ca) AT=$&tie_d49
+meas tran vb_d49 FIND v(xd49.xdut.cb) AT=$&tie_d49
 let vdiff_mv_d49 = 1000*(va_d49-vb_d49)
 meas tran h1_d49 FIND v(hd49) AT=$&td1
 let dec1_d49 = h1_d49 gt vh
@@ -110,8 +113,9 @@ meas tran r_d51 WHEN v(xd51.ck)=$&vh RISE=1 TD=$&ck0
 meas tran f_d51 WHEN v(xd51.ck)=$&vh FALL=1 TD=$&r_d51
 meas tran q_d51 WHEN v(xd51.ck)=$&vh RISE=1 TD=$&f_d51
 let duty_d51 = 100*(f_d51-r_d51)/(q_d51-r_d51)
-meas tran va_d51 FIND v(xd51.xdut.ca) AT=$&tie
-meas tran vb_d51 FIND v(xd51.xdut.cb) AT=$&tie
+meas tran tie_d51 WHEN v(xd51.xdut.intr)=$&vh FALL=1 TD=$&tie0
+meas tran va_d51 FIND v(xd51.xdut.ca) AT=$&tie_d51
+meas tran vb_d51 FIND v(xd51.xdut.cb) AT=$&tie_d51
 let vdiff_mv_d51 = 1000*(va_d51-vb_d51)
 meas tran h1_d51 FIND v(hd51) AT=$&td1
 let dec1_d51 = h1_d51 gt vh

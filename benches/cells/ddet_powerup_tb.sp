@@ -7,9 +7,11 @@
 *  - PRE, INT, CMP from kit inverters (INVx1_ASAP7_75t_L), as the controller drives them in
 *    its reset: PRE high, INT and CMP low, until the release; then one duty sequence (PRE
 *    one more CLK8 period, INT one period, CMP one period) at 4.8 GHz's CLK8 (1.6667 ns);
-*  - CK from a kit inverter held at one level all the time: CK low (copies l) or CK high
-*    (copies h). With CK high the integrator charges CA alone, so the compare after the
-*    release decides HIGH = 1; with CK low it charges CB alone and decides 0;
+*  - CK from the output buffer (obuf, as CKOUT) into 20 fF, held at one level until the release, as CKOUT stands
+*    while the dividers are in reset: CK low (copies l) or CK high (copies h); from the
+*    release on a 4.8 GHz clock (10 ps edges at the inverter's input) of 30 % duty (l) or
+*    70 % (h). ddet retimes INT to CK, so the compare after the release needs CK running; with
+*    CK at 70 % the integrator charges CA more and the compare decides HIGH = 1, at 30 % 0;
 *  - RSTB: copies r get the power-on reset, low through two kit inverters on the domain's
 *    supply (as the loop bench's reset) until 1 ns after the ramp's end and high from then
 *    on; copies n have RSTB tied to the domain's supply (no reset: the state is the one that
@@ -41,8 +43,9 @@ VDDS VDDS 0 PWL(0 0 {tups} {vdd})
 VSS VSS 0 0
 
 * One copy: its supply VD, the release time trel (the controls' sequence starts there), CK's
-* inverter input ckin, RSTB's source rsrc (its two inverters' input).
-.subckt pucell VD VSS HIGH ckin rsrc trel=1n
+* inverter input ckin until the release and ckrun from then on, RSTB's source rsrc (its two
+* inverters' input).
+.subckt pucell VD VSS HIGH ckin ckrun rsrc trel=1n
 * controls: each source is the complement of its phase; a kit inverter follows
 VPRE spre 0 PWL(0 0 {trel+p8-10p} 0 {trel+p8+10p} {vdd})
 VINT sint 0 PWL(0 {vdd} {trel+p8-10p} {vdd} {trel+p8+10p} 0 {trel+2*p8-10p} 0 {trel+2*p8+10p} {vdd})
@@ -53,7 +56,8 @@ RI sint ir 100
 XI VSS VD ir INT INVx1_ASAP7_75t_L
 RC scmp cr 100
 XC VSS VD cr CMP INVx1_ASAP7_75t_L
-XK VSS VD ckin CK INVx1_ASAP7_75t_L
+BK ckx 0 V = time < {trel} ? v(ckin) : v(ckrun)
+XK ckx CK VD VSS obuf
 CCK CK VSS 20f
 XR1 VSS VD rsrc rstb_b INVx1_ASAP7_75t_L
 XR2 VSS VD rstb_b RSTB INVx1_ASAP7_75t_L
@@ -66,16 +70,25 @@ CL hl VSS 0.59f
 VRF rf 0 PWL(0 0 {trelf} 0 {trelf+20p} {vdd})
 VRS rs 0 PWL(0 0 {trels} 0 {trels+20p} {vdd})
 
-* fast ramp: r = reset, n = RSTB tied high; l = CK low (inverter input high), h = CK high
-Xfrl VDDF VSS Hfrl VDDF rf pucell trel={trelf}
-Xfrh VDDF VSS Hfrh VSS  rf pucell trel={trelf}
-Xfnl VDDF VSS Hfnl VDDF VDDF pucell trel={trelf}
-Xfnh VDDF VSS Hfnh VSS  VDDF pucell trel={trelf}
+* CK's inverter input from the release on: high for 70 % of the period (CK 30 %, copies l) or
+* 30 % (CK 70 %, copies h), first rising 50 ps after the release (low before it, so that the
+* h copies' switch makes no edge and the l copies' makes CK's first rise)
+VC3F c3f 0 PULSE(0 {vdd} {trelf+50p} 10p 10p 135.833p 208.333p)
+VC7F c7f 0 PULSE(0 {vdd} {trelf+50p} 10p 10p 52.5p 208.333p)
+VC3S c3s 0 PULSE(0 {vdd} {trels+50p} 10p 10p 135.833p 208.333p)
+VC7S c7s 0 PULSE(0 {vdd} {trels+50p} 10p 10p 52.5p 208.333p)
+
+* fast ramp: r = reset, n = RSTB tied high; l = CK low until the release (inverter input
+* high), h = CK high
+Xfrl VDDF VSS Hfrl VDDF c3f rf pucell trel={trelf}
+Xfrh VDDF VSS Hfrh VSS  c7f rf pucell trel={trelf}
+Xfnl VDDF VSS Hfnl VDDF c3f VDDF pucell trel={trelf}
+Xfnh VDDF VSS Hfnh VSS  c7f VDDF pucell trel={trelf}
 * slow ramp
-Xsrl VDDS VSS Hsrl VDDS rs pucell trel={trels}
-Xsrh VDDS VSS Hsrh VSS  rs pucell trel={trels}
-Xsnl VDDS VSS Hsnl VDDS VDDS pucell trel={trels}
-Xsnh VDDS VSS Hsnh VSS  VDDS pucell trel={trels}
+Xsrl VDDS VSS Hsrl VDDS c3s rs pucell trel={trels}
+Xsrh VDDS VSS Hsrh VSS  c7s rs pucell trel={trels}
+Xsnl VDDS VSS Hsnl VDDS c3s VDDS pucell trel={trels}
+Xsnh VDDS VSS Hsnh VSS  c7s VDDS pucell trel={trels}
 
 .control
 set noaskquit

@@ -4,6 +4,10 @@
 #   under signoff:  tclsh benches/dd_offset.tcl     (SIGNOFF_* set by `signoff sim/run`)
 #   by hand:        tclsh benches/dd_offset.tcl -corner tt ?-dir DIR? ?-jobs 2? ?-seeds 1-16?
 #                   ?-step-ps 2? ?-method trap? ?-nominal 1? ?-nominal-only 0? ?-variants FILE?
+#                   ?-freqs 3.2,4.8? ?-phases 8?
+#   -phases N: the phases of the window against CK, the edges of PRE, INT and CMP moved
+#   together in steps of T / N over one input period (8 by default; 1 with -nominal-only 1:
+#   phase 0 alone, the calibration's threshold, unless -phases says otherwise).
 #   -nominal-only 1: only the cell without mismatch; prints sense_nominal (1: HIGH = 1 above
 #   the threshold, the designed sense; -1: below it) from one compare at each end of the
 #   search's reach, then offset_nominal_pct (and its bracket) found in that sense, and
@@ -22,12 +26,15 @@
 # line; tadlo.mismatch draws it from the seed and the device's name), and the cell without
 # mismatch ('nominal'). The bench checks that each copy shifted as many devices as the cell
 # has transistors (counted here through the netlist, and by tadlo.mismatch in the copy).
-# Each run is one compare of one copy, driven as in the loop:
+# Each run is one compare of one copy at one phase, driven as in the loop:
 #   - CK: a copy of the output buffer (obuf) into its 20 fF; its input comes through 100 ohm
 #     from a 4.8 GHz source with 10 ps edges whose duty is the trial's (the buffer inverts);
 #   - PRE, INT, CMP: each from a kit INVx1_ASAP7_75t_L, whose input comes through 100 ohm from
 #     a source with 20 ps edges, in the logic's order: PRE high up to a CLK8 edge, INT high for
-#     exactly one CLK8 period (8 input periods), then CMP high;
+#     exactly one CLK8 period (8 input periods), then CMP high; at phase p (0 .. N-1) all three
+#     edges come p T / N later than at phase 0, where INT's edges reach the cell's pin just
+#     before a CK rise (in the analog top the phase of INT against CKOUT follows the lines'
+#     codes and the rate, and meets every phase);
 #   - HIGH: the input of a kit inverter (the controller's input gate).
 # The duty of a trial is CK's, measured at its VDD/2 crossings over the whole periods inside
 # the integration window (tadlo.ddoffset), never taken from the source's times.
@@ -39,7 +46,9 @@
 # trial (0 for the first): as successive compares of a bisection would carry it.
 #
 # The search (count-limited bisection, not a ramp; tadlo.ddoffset's Search), every cell a
-# round, at most -jobs runs at a time. A run of the buffer alone gives CK's duty at 50 %
+# round, at most -jobs runs at a time, at phase 0 first; each other phase is searched from
+# the phase-0 bracket (the seeds' moved by the nominal cell's shift at that phase), its ends
+# checked as below and the bracket moved 1 % and halved where the flip lies beyond it. A run of the buffer alone gives CK's duty at 50 %
 # source duty, and each cell's bracket starts +- SRC_HALF (2 %) of source duty around the
 # source duty that gives 50 % at CK. Four halvings narrow it to STOP (0.25 %, an eighth of
 # the row's 2 %). The ends of the last bracket are then checked with the held state that
@@ -50,8 +59,9 @@
 # lowest decided 1 over all its runs; the decisions must be consistent (none decided 1 at
 # or below a duty decided 0, whatever was held) and the bracket no wider than RESOLUTION
 # (0.3 % of measured duty), or the bench fails.
-# Figures: offset_pct (over the seeds, the worst bracket end's distance from 50 %: a bound
-# of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
+# Figures, first at each phase (tagged fNN_phP_), then the worst over the phases (fNN_, with
+# offset_worst_phase) and over the frequencies (untagged): offset_pct (over the seeds, the
+# worst bracket end's distance from 50 %: a bound of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
 # 50 %; positive means HIGH flips only above 50 %), offset_nominal_pct, worst_seed,
 # resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs, and the
 # nominal cell's latency: CMP's rise at its pin to HIGH's VDD/2 crossing in each of its

@@ -27,19 +27,23 @@
 #   earliest. The clock groups leave its path to pd_s1 untimed. Its only load is pd_s1, the first flop of its two-flop synchroniser
 #   (tadlo_ctrl's header), which may go metastable and has a whole period to resolve before
 #   pd_s2 reads it.
-# - dd_high: the duty detector changes only just after CMP rises and holds through the next
-#   PRE and INT (the duty detector's page, "What it does"); dd_s1 samples it at CLK8's
-#   falling edge, half a period after CMP rose. Both figures count from the same clock
-#   arrival as the outputs below (pd_s1's clock pin), since CMP's own constraint does:
-#   max: CMP's latest arrival at its port, t_out (below), the kit inverter to the detector,
-#   t_inv, and the detector's bound on CMP-to-HIGH, 200 ps ("HIGH changes only within about
-#   200 ps after CMP rises", the duty detector's page, "What it does"; its cell bench's
-#   slowest, 120 ps at ss with a 5% duty input, "Measured figures (schematic)").
+# - dd_high: the duty detector changes only after its compare, which starts at its own
+#   retimed INT's fall, and holds through the next PRE and INT (the duty detector's page,
+#   "What it does"); dd_s1 samples it at CLK8's falling edge, half a period after CMP rose.
+#   Both figures count from the same clock arrival as the outputs below (pd_s1's clock pin),
+#   since the detector's controls' own constraint does:
+#   max: INT's and CMP's latest arrival at their ports, t_out_dd (below), the kit inverter to
+#   the detector, t_inv, and the detector's bound on CMP-to-HIGH, 1.5 T + 280 ps at CKOUT's
+#   50 % duty (the duty detector's page, "What it does": INT's fall waits up to one CKOUT
+#   period for the rise that captures it and CKOUT's high half for the fall that launches
+#   it, then the compare and the latch; its slowest over every phase of bench dd_offset,
+#   1.5 T + 242 ps at ss at 4.8 GHz, "Measured figures (schematic)").
 #   min: CMP's earliest arrival, 0 ps (CMP leaves its register after the edge; the flow
-#   prints CMP's earliest arrival and pd_s1's clock latency), plus the fastest CMP-to-HIGH
-#   of that bench, 78 ps (tt, HIGH falling): 78 ps. Timed: setup against the falling edge,
-#   833 ps after the launch; the hold check, against the falling edge before the launch, is
-#   met by most of a period whatever the min.
+#   prints CMP's earliest arrival and pd_s1's clock latency), plus 200 ps, below the fastest
+#   CMP-to-HIGH of that bench over its phases, 240 ps (ff, 4.8 GHz), by 40 ps for a phase
+#   between the bench's steps of T / 8: 200 ps. Timed: setup against the
+#   falling edge, 833 ps after the launch; the hold check, against the falling edge before
+#   the launch, is met by most of a period whatever the min.
 # - rst_n: the DLL's pin reset, combined with SOFT_RESET into the controller's reset
 #   synchroniser (tadlo_logic's header). It is released while CLK8 is stopped (it also resets
 #   the dividers), so no CLK8 edge meets its release: 20% of CLK8's period is a margin, not a
@@ -94,15 +98,19 @@
 # - odd: every edge that leaves the odd line inside the next INT entered it after the move,
 #   D(368) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1091 - 62
 #   = 514 ps.
-# - CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge, 833 ps
-#   after CMP's edge: t_arr + 200 + 24 < 833 less the clock's 20 ps uncertainty: 589 ps
-#   (dd_high's input delay below holds the flow to it).
-# The even condition binds: t_arr <= 267 ps at the line, t_inv = 16 ps off it (the kit's
-# INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps falling): 251 ps
-# at the ports. t_out = 200 ps keeps 51 ps of that in hand, and the check keeps the
-# clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a move to
-# the sample after it, which the cadence's figures leave out): the flow holds the ports to
-# 180 ps after pd_s1's clock. PRE / INT / CMP get the same t_out.
+# - INT and CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge,
+#   833 ps after INT's and CMP's edge: t_arr + 1.5 T + 280 + 24 < 833 less the clock's 20
+#   ps uncertainty: t_arr < 196.5 ps (dd_high's input delay below holds the flow to it).
+# For the codes the even condition binds: t_arr <= 267 ps at the line, t_inv = 16 ps off it
+# (the kit's INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps
+# falling): 251 ps at the ports. t_out = 200 ps keeps 51 ps of that in hand, and the check
+# keeps the clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a
+# move to the sample after it, which the cadence's figures leave out): the flow holds the
+# code ports to 180 ps after pd_s1's clock. For PRE / INT / CMP the detector's condition
+# binds: 196.5 - 16 = 180.5 ps at the ports; t_out_dd = 160 ps keeps 20.5 ps of that in
+# hand, and the flow holds them to 140 ps after pd_s1's clock (the routed design's
+# arrival: 107.4 ps at the slow corner, "Synchronisers and the decision cadence" in the
+# logic's README, its margins table).
 #
 # Where it counts from. The arrival at the ports is OpenSTA's with the propagated clock:
 # CLK8's edge at the clk8 port, the logic's own clock tree, the register's clock to output
@@ -117,10 +125,12 @@
 #
 # Written as set_output_delay -max (period - t_out) against that reference: the ports stay
 # ordinary endpoints of CLK8, which the flow's timing repair works on, and the check is
-# arrival + 1466 ps <= 1666 ps + pd_s1's clock arrival - the clock's 20 ps uncertainty.
-# No minimum: nothing on the analog side samples these outputs, and the input edge that a
-# move could disturb is compared at least D(0) + t_rep (over 170 ps) after the move, well
-# after the sample at k.
+# arrival + 1466 ps <= 1666 ps + pd_s1's clock arrival - the clock's 20 ps uncertainty
+# (1506 ps for PRE / INT / CMP, t_out_dd).
+# No minimum: nothing on the analog side samples these outputs on CLK8 (the duty detector
+# samples INT on CKOUT's edges, whose phase to CLK8 follows the codes: any phase), and the
+# input edge that a move could disturb is compared at least D(0) + t_rep (over 170 ps) after
+# the move, well after the sample at k.
 
 current_design tadlo_logic
 
@@ -315,26 +325,34 @@ set d_reach   [expr {$d_estart + 2.0 * $t_in + $d_coarse + $drift_p0}]   ;# the 
 set d_reach0  [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift_p0}]         ;# the fallback from 0
 set t_su      24.0          ;# pd_s1's setup at ss and pd_late's wire
 set t_inv     16.0          ;# the kit inverter from each port to its analog pin
-set cmp_to_high_max 200.0   ;# the duty detector's bound on CMP-to-HIGH
-set cmp_to_high_min 78.0    ;# tt, its cell bench
+# the duty detector's bound on CMP-to-HIGH: INT's retiming to CKOUT (one period for the
+# capturing rise, the high half at 50 % duty for the launching fall) and 280 ps
+set cmp_to_high_max [expr {1.5 * $t_in + 280.0}]
+set cmp_to_high_min 200.0   ;# bench dd_offset's fastest over its phases, 240 ps at ff, less 40
 set dd_su     24.0          ;# dd_s1's setup at ss
 set t_even [expr {6.0 * $t_in - $t_rep - $d_reach - $t_su - $t_inv}]
 set t_even0 [expr {6.0 * $t_in - $t_rep - $d_reach0 - $t_su - $t_inv}]
 set t_odd  [expr {8.0 * $t_in - $d368 - $t_rep - $t_inv}]
 set t_cmp  [expr {$clk_period / 2.0 - 20.0 - $dd_su - $cmp_to_high_max - $t_inv}]
-set t_bound [expr {min($t_even, $t_even0, $t_odd, $t_cmp)}]
-set t_out 200.0             ;# at the ports, after the sample's clock
+set t_bound [expr {min($t_even, $t_even0, $t_odd)}]
+set t_out 200.0             ;# the codes, at the ports, after the sample's clock
 if {$t_out > $t_bound} {
     error "constraint.sdc: t_out $t_out ps exceeds the cadence's bound $t_bound ps"
 }
+set t_out_dd 160.0          ;# PRE / INT / CMP, at the ports, after the sample's clock
+if {$t_out_dd > $t_cmp} {
+    error "constraint.sdc: t_out_dd $t_out_dd ps exceeds the duty detector's bound $t_cmp ps"
+}
 set cmp_min 0.0             ;# CMP's earliest arrival
-set_input_delay -max [expr {$t_out + $t_inv + $cmp_to_high_max}] -clock clk8 -reference_pin $pd_s1_ck \
+set_input_delay -max [expr {$t_out_dd + $t_inv + $cmp_to_high_max}] -clock clk8 -reference_pin $pd_s1_ck \
     [get_ports dd_high]
 set_input_delay -min [expr {$cmp_min + $cmp_to_high_min}] -clock clk8 -reference_pin $pd_s1_ck \
     [get_ports dd_high]
 
-set timed_out [get_ports {ce[*] fe[*] co[*] fo[*] pre intg cmp}]
+set timed_out [get_ports {ce[*] fe[*] co[*] fo[*]}]
 set_output_delay -max [expr {$clk_period - $t_out}] -clock clk8 -reference_pin $pd_s1_ck $timed_out
+set dd_out [get_ports {pre intg cmp}]
+set_output_delay -max [expr {$clk_period - $t_out_dd}] -clock clk8 -reference_pin $pd_s1_ck $dd_out
 # Every input comes from a kit buffer; every output drives one kit inverter (INVx1)
 # with a little wire (the bus's outputs too: the master's input pins and a little wire).
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $inputs

@@ -207,7 +207,7 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 | even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 230 | -50 (missed) | 447 |
 | even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
 | odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
-| dd_high: CMP's t_arr + CMP to HIGH (200 ps, the detector's bound) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 466 | 466 | 518 |
+| dd_high: INT's and CMP's t_arr + CMP to HIGH (1.5 T + 280 ps = 592.5 ps, the detector's bound at CKOUT's 50 % duty: it retimes INT to CKOUT) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 73 | 73 | 126 |
 
 The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
 step, lower, rows "fallback"; the climb from ESTART to the top end that precedes it happens
@@ -240,15 +240,33 @@ and from (368, 368) at 4.8 GHz locks, lock_e at CLK8 edge 246 (`python3 -m tadlo
 --params tests/cases/model_ss.txt --force-presets`, the run below, "The lock times"); bench
 logic's force sweep has ideal detectors and no such latency.
 
-flow/constraint.sdc holds the ports to t_out = 200 ps after pd_s1's clock (the check keeps the
+flow/constraint.sdc holds the code ports to t_out = 200 ps after pd_s1's clock (the check keeps the
 clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 51 ps inside the
 even condition's bound of 251 ps at the ports at ss (267 ps at the pin, less the inverter;
-the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 359 ps);
-its header gives the derivation with the same figures. pd_late is asynchronous to CLK8 (its
+the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 359 ps),
+and PRE / INT / CMP to t_out_dd = 160 ps (routed within 140 ps), 20.5 ps inside the row
+dd_high's bound of 180.5 ps at the ports; its header gives the derivation with the same
+figures. pd_late is asynchronous to CLK8 (its
 compares follow FB, whose phase follows the code), so the flow does not time its path into
 pd_s1 (input delay 0 to 1666 ps, false path); dd_high is timed against the falling edge, input
-delay 78 to 416 ps after pd_s1's clock (CMP's earliest arrival, 0, plus the detector bench's
-fastest CMP-to-HIGH, 78 ps; t_out + the inverter + the 200 ps bound).
+delay 200 to 768.5 ps after pd_s1's clock (CMP's earliest arrival, 0, plus 200 ps, 40 ps
+below bench dd_offset's fastest CMP-to-HIGH over its phases, 240 ps at ff; t_out_dd + the
+inverter + the bound of 1.5 T + 280 ps).
+
+The duty detector's CMP-to-HIGH (the row dd_high). The detector retimes INT to CKOUT (the
+duty detector's page, "Retiming of INT"): INT's fall at its pin is captured at the next
+CKOUT rise (up to one CKOUT period later, where it comes just after a rise) and launched at
+the CKOUT fall after that (CKOUT's high half later), and the compare starts there; then the
+comparator and the hold latch. Bench dd_offset's nominal cell over its 8 phases at 4.8 GHz
+read up to 1.5 T + 175 ps at tt, 1.5 T + 242 ps at ss and 1.5 T + 135 ps at ff (CMP's
+crossing at the pin to HIGH's, schematic; "Measured figures" on the duty detector's page);
+the bound 1.5 T + 280 ps holds at CKOUT's 50 % duty, at lock. Where CKOUT's duty is D, the
+launching fall comes D T after the capturing rise, so the bound is (1 + D) T + 280 ps, and
+the row's margin at tt and ss (73 ps at 50 %) runs out at D = 85 % (at 4.8 GHz; at 3.2 GHz
+the half period of CLK8, 4 T, leaves room at any duty). The odd search's duties lie below
+that: it climbs from 0 % (P_O = P_E after XFER) in coarse steps of about 26 % of T at tt at
+4.8 GHz and turns at its first 0 -> 1 flip above 50 %. Where a compare's HIGH came after
+dd_s1's sample, that decision would read the compare before it (one decision late).
 
 What the cadence leaves as before: a common move (an even decision's move applied to P_O) may
 still come at the edge where INT begins, and when the even line's step there is a step down

@@ -45,9 +45,10 @@ def test_real_top_counts_every_device():
     if not os.path.isdir(nl):
         pytest.fail("no build/netlist: run make netlist")
     rows = area.blocks(area.parse(area.read_texts(nl, os.path.join(area.ROOT, "spice"))))
-    # the row 'devices' of the datasheet read 1489 transistors in the analog top; the duty
-    # detector's latch reset (MRP, MRN: 157 in ddet instead of 155) makes it 1491
-    assert sum(n for _, n, _ in rows) == 1491
+    # the row 'devices' of the datasheet read 1491 transistors in the analog top with the
+    # duty detector of 157; its retiming of INT (three ddlat stages of 12, their two clock
+    # inverters and the compare's start gate, 46 more: 203 in ddet) makes it 1537
+    assert sum(n for _, n, _ in rows) == 1537
 
 
 @pytest.mark.parametrize("bad, match", [

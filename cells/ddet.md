@@ -3,47 +3,55 @@
 Ports, in order: `CK PRE INT CMP RSTB HIGH VDD VSS`. "Tadlo: blocks, ports and benches"
 lists `CK PRE INT CMP HIGH`; RSTB, the analog top's power-on reset (active low, the pin
 that already resets div2 and div4), is the one port added to that list (below, Power-up).
-157 transistors (nmos_lvt / pmos_lvt, l=20n), seven ideal capacitors scaled by {cfac} (two
-integrating capacitors a side, 96 fF to VSS and 24 fF to the shift node BP, 20 fF from
-the bias node VBP to VDD, and 0.25 fF from each comparator output, OX to VDD and OY to VSS),
-two ideal resistors scaled by {rfac} (3.75 kohm and 1.5 kohm, the
-bias mirror's degeneration), and {cwire} on each of its 29 driven nets. All figures here are
-schematic (pre-layout) figures.
+203 transistors (nmos_lvt / pmos_lvt, l=20n; 36 of them in three latch stages drawn as the
+symbol ddlat, cells/ddlat.md, which scripts/netlist.tcl flattens into this cell's netlist),
+seven ideal capacitors scaled by {cfac} (two integrating capacitors a side, 96 fF to VSS and
+24 fF to the shift node BP, 20 fF from the bias node VBP to VDD, and 0.25 fF from each
+comparator output, OX to VDD and OY to VSS), two ideal resistors scaled by {rfac} (3.75 kohm
+and 1.5 kohm, the bias mirror's degeneration), and {cwire} on each of its 34 driven nets and
+on each of the latch stages' 5. All figures here are schematic (pre-layout) figures.
 
 ## What it does
 
 CK is CKOUT. The controller drives PRE, INT and CMP at CLK8, each high for one CLK8 period in
 turn ("Architecture and the contracts between blocks", the `ddet` entry and "The logic's
-timing"):
+timing"); their phase against CKOUT follows the lines' codes and the rate, so any phase
+occurs. The cell retimes INT to CK: INTR, the INT that the cell uses, changes only just after
+a CK fall (about 45 ps after it at tt), one to two CK periods after INT at the pin.
 
 - **PRE high**: the two capacitors CA and CB are held at VSS.
-- **INT high** (exactly one CLK8 period = 8 CK periods): one shared, bias-defined current
-  charges CA while CK is high and CB while CK is low. At 50 % duty both end equal; above
-  50 %, CA ends higher. Outside INT the same current flows to VSS through a dump switch.
-- **CMP high**: CA and CB are moved down together by a fifth of VDD, and a PMOS-input
-  StrongARM comparator compares them; a NOR latch holds the result.
+- **INTR high** (8 CK periods, from a CK fall to a CK fall, whatever INT's phase at the pin):
+  one shared, bias-defined current charges CA while CK is high and CB while CK is low. At
+  50 % duty both end equal; above 50 %, CA ends higher. Outside INTR the same current flows
+  to VSS through a dump switch.
+- **CMP high, once INTR has fallen**: CA and CB are moved down together by a fifth of VDD,
+  and a PMOS-input StrongARM comparator compares them; a NOR latch holds the result.
   **HIGH = 1 when CA > CB, i.e. when the duty of CK is above 50 %** (the odd line must be
-  shortened). HIGH changes only within about 200 ps after CMP rises (78 to 120 ps with a 5 %
-  input) and holds through the
-  next PRE and INT.
-- **Power-up**: RSTB low clears the hold latch: HIGH = 0 while RSTB is low, whatever the
-  supply's ramp, and it holds 0 from RSTB's rise until the first compare. The controller's
-  reset is the same pin, so RSTB is low only while the controller is itself in reset (its
-  reset synchroniser's output low, which also clears dd_s1, the flop that samples DD_HIGH),
-  and high whenever it runs duty sequences: the reset never clears a decision before the
-  controller has sampled it. Without the reset (RSTB held high), COX and COY set HIGH = 0
-  for the benches' 100 ps ramp only (below).
+  shortened). HIGH changes only after the compare starts at INTR's fall, within (1 + D) T +
+  280 ps after CMP rises at the pin, D being CK's duty and T its period (1.5 T + 280 ps at
+  50 %; bench dd_offset's nominal cell over 8 phases read 278 to 487 ps at tt, 342 to 555 ps
+  at ss and 240 to 448 ps at ff at 4.8 GHz, Measured figures), and holds through the next
+  PRE and INT.
+- **Power-up**: RSTB low clears the hold latch and the three retiming stages: HIGH = 0 and
+  INTR = 0 while RSTB is low, whatever the supply's ramp and whether CK runs (CKOUT stands
+  still while the dividers are held in reset), and HIGH holds 0 from RSTB's rise until the
+  first compare. The controller's reset is the same pin, so RSTB is low only while the
+  controller is itself in reset (its reset synchroniser's output low, which also clears
+  dd_s1, the flop that samples DD_HIGH), and high whenever it runs duty sequences: the reset
+  never clears a decision before the controller has sampled it. Without the reset (RSTB held
+  high), COX and COY set HIGH = 0 for the benches' 100 ps ramp only (below).
 
 ## Topology
 
 | Part | Devices | What they do |
 |---|---|---|
-| Steering drive | MKP/MKN, MGN/MGP, MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2 | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical NAND2s make GA = nand(CKD, INT) (low while CK and INT are high) and GB = nand(CKB, INT) (low while CK is low and INT high); the CK input drives the PMOS MAP (MBP) and the NMOS MAN (MBN) next to the output, INT the other two |
-| Window and dump | MIP/MIN, MEP1/MEP2/MEN1/MEN2, MSD | INTB = not INT; GD = nand(INTB, VDD), a NAND2 like the steering ones (MEP2 off, MEN2 on): high during INT; the dump MSD (PMOS, gate GD) takes the current from T to VSS outside INT |
+| Retiming of INT | MLP1/MLN1, MLP2/MLN2, XL1, XL2, XL3 (ddlat, 12 each) | CKL = not CK, CKH = not CKL: the latches' clocks. XL1 (EN = CKL: transparent while CK is low) takes INT at the pin and holds it from CK's rise; XL2 (EN = CKH: transparent while CK is high) and XL3 (EN = CKL) together are a flip-flop on CK's fall: INTR = XL3's output changes only just after a CK fall. Each stage reset to 0 by RSTB |
+| Steering drive | MKP/MKN, MGN/MGP, MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2 | CKB = not CK (inverter); CKD = CK through an always-on transmission gate of the same delay; two identical NAND2s make GA = nand(CKD, INTR) (low while CK and INTR are high) and GB = nand(CKB, INTR) (low while CK is low and INTR high); the CK input drives the PMOS MAP (MBP) and the NMOS MAN (MBN) next to the output, INTR the other two |
+| Window and dump | MIP/MIN, MEP1/MEP2/MEN1/MEN2, MSD | INTB = not INTR; GD = nand(INTB, VDD), a NAND2 like the steering ones (MEP2 off, MEN2 on): high during INTR; the dump MSD (PMOS, gate GD) takes the current from T to VSS outside INTR |
 | Bias | RA, MBA1-8, MBB1-8, MBC1-8, CBP | a diode stack from VDD to VSS: the resistor RA to SA, PMOS diodes MBA (source SA, gate and drain VBP), PMOS diodes MBB (to VBM), NMOS diodes MBC (nfin=16); it sets VBP near threshold; CBP holds VBP to VDD |
 | Integrator | RS, MCS1-20, MSA1-8, MSB1-8, CA1/CA2, CB1/CB2 | current source MCS1-20 (PMOS, source SS, from VDD through the resistor RS, gate VBP, a 5:1 mirror of MBA by fins) feeds node T at all times; PMOS switches MSA1-8 (gate GA) to CA and MSB1-8 (gate GB) to CB, eight parallel instances a side |
 | Reset | MRA, MRB | NMOS, gate PRE: CA and CB to VSS |
-| Compare phase | MCP/MCN, MDP/MDN | BP = not CMP: the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
+| Compare phase | MGCP1/MGCP2/MGCN1/MGCN2, MHP/MHN, MCP/MCN, MDP/MDN | CMPN = nand(CMP, INTB), CMPQ = not CMPN, BP = not CMPQ (MCP/MCN): BP falls when CMP is high and INTR has fallen, and rises with CMP's fall; BP is the bottom plate of CA2 and CB2, the gate of the tail MS0 and of the resets; INTD = not INTB: the gate of the tail MS1 |
 | Comparator | MS1, MS0, MIA1-16, MIB1-16, MPX1-8/MPY1-8, MNX1-4/MNY1-4, MQX, MQY, MQO, MQP | PMOS-input StrongARM: tail MS1 (gate INTD) in series with MS0 (gate BP) from VDD to S; sixteen parallel PMOS input instances a side (gates CA and CB, drains X and Y); PMOS cross pair MPX/MPY from X, Y to the outputs OX, OY; NMOS cross pair MNX/MNY from OX, OY to VSS; NMOS resets hold X, Y, OX and OY at VSS while BP is high |
 | Hold | ML1-ML8 | two NOR2: HIGH = nor(OX, HIGHB), HIGHB = nor(OY, HIGH); OX and OY on the PMOS next to VDD and on one NMOS of each gate |
 | Latch reset | MRP, MRN | RSTB low: MRP (PMOS, VDD to HIGHB, gate RSTB) pulls HIGHB up, and MRN (NMOS, gate RSTB, between ML8's source NR and VSS) opens ML8, the latch's hold of HIGHB low; so HIGHB = 1 and HIGH = 0. RSTB high: MRP off, MRN on, the latch as before |
@@ -54,6 +62,30 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 
 ## Why this topology
 
+- **The window retimed to CK.** The window's edges are not neutral to CK's level: where
+  they fall in CK's high half, the handover from the dump to CA at the start and from CA to
+  the dump at the end are not equal, and the part of a CK pulse that falls inside the window
+  depends on the phase. The cell of 157 transistors took INT's edges as they came from the
+  controller, whose phase against CKOUT moves through the whole period with the lines' codes
+  and the rate; bench dd_offset over 8 phases read its nominal threshold 0.5 to 1.4 % higher
+  with INT's edges in CK's high half than in its low half, and the worst seed at 2.44 % at tt
+  ("ddet: the threshold moved with the phase of the window against CK"). INTR now changes only
+  just after a CK fall, so both edges of the window fall at the same phase of CK, early in its
+  low half, whatever INT's phase: the nominal threshold is the same at all 8 phases to
+  0.001 % of duty (Measured figures). The window is a whole number of CK periods, from a CK
+  fall to a CK fall: 8, or 7 or 9 should INT's two edges meet the capturing rise on either
+  side of XL1's setup, which moves the gain by an eighth and not the threshold.
+- **Three latch stages, not one or two.** A flip-flop on CK's fall alone (XL2 and XL3)
+  would sample INT at CK's fall, and where INT comes just at that fall its master resolves
+  late and the window's edge comes late with it. XL1, transparent while CK is low, takes
+  INT first and holds it from CK's rise, so the flip-flop samples a node that has had CK's
+  high half to settle; the edge is always launched at a CK fall. A latch alone (XL1) would
+  pass INT straight through while CK is low, at INT's own phase.
+- **The compare starts at INTR's fall.** CMP is not retimed: BP falls only when CMP is high
+  and INTB is high (INTR low), so the compare begins just after the window ends, as the
+  window's end is retimed, and ends at CMP's fall, where PRE rises: the precharge never
+  meets a compare in progress. MHP/MHN (nfin 3, the drive of the kit inverter that drove CMP
+  before) buffer the NAND2 into MCP/MCN's 64 fins, so CMP and INTB see one fin each.
 - **One current for both capacitors.** A separate current source per capacitor would turn its
   threshold mismatch straight into a current, and so a duty, offset. Here MCS1-20 charge both,
   so their mismatch (and the bias's) cancels; only the switches differ between the two paths.
@@ -110,20 +142,24 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   where the window starts. The steering gates are NAND2s of CK and INT, so both switches are
   off outside INT (CA and CB hold through the compare) and on in turn during it; GD, from a
   third NAND2 of the same size on INTB, turns the dump off during INT.
-- **The window's edges.** The window opens when a steering gate falls with INT and closes
-  when it rises with INT's fall, both through the same NAND2s; the dump turns off one
+- **The window's edges.** The window opens when a steering gate falls with INTR and closes
+  when it rises with INTR's fall, both through the same NAND2s; the dump turns off one
   inverter later than the steering gate opens (a short overlap, in which the current splits)
-  and on one inverter later than it closes (a short gap, whose charge stays on T). What is
-  left is a fraction of an inverter delay at each end, against the window's 1.67 to 2.5 ns.
+  and on one inverter later than it closes (a short gap, whose charge stays on T). Both come
+  in CK's low half, so both hand the current between the dump and CB; what is left is a
+  fraction of an inverter delay at each end, against the window's 1.67 to 2.5 ns, and it is
+  the same at every phase of INT.
 - **Steering drive.** The switches do not hand the current over at the crossing of their
   gates: each turns off when its gate rises through a level set by T, and the charge of the
   short gap goes to the other side. So each interval is bounded by a rising edge of GA and a
   rising edge of GB. Both come from identical NAND2s with identical loads (the rising edge
-  through the CK input's PMOS alone, the INT input's PMOS being off during INT), fed by a
+  through the CK input's PMOS alone, the INTR input's PMOS being off during INTR), fed by a
   complementary pair of matched delay (inverter and transmission gate), so that level
   cancels and the shape of the CK edges matters little ("ddet: steering switches driven by CK
-  and an inverter read the duty wrongly"). The load on CK is that of the earlier cell: CKD and
-  CKB each drive one PMOS and one NMOS gate, as the inverters' inputs did.
+  and an inverter read the duty wrongly"). CKD and CKB each drive one PMOS and one NMOS gate,
+  as the inverters' inputs did; the latches' clocks come from an inverter of their own
+  (MLP1/MLN1), which adds 2 + 2 fins to CK's load (10 fins in all), so that the steering
+  drive's matched pair carries nothing else.
 - **PMOS inputs, and both inputs moved down at the compare.** The charge of one window
   spreads by about 2.3 times over the corners and rates: at 50 % duty CA and CB end a window
   near 0.23 V at tt at 4.8 GHz and 0.53 V at ff at 3.2 GHz. NMOS inputs are below threshold at
@@ -142,10 +178,11 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   one node moves both. BP is VDD while the capacitors integrate, so the integrator sees 120 fF
   to a quiet node.
 - **The compare starts only after the window.** The tail is two PMOS in series: MS1, whose
-  gate INTD is INT's complement through one more inverter (so it turns on only once INTB has
-  risen and the steering switches are off), and MS0 on BP (so it turns on only as the shift has begun). A
-  comparator fired by CMP alone decided while the integrator still charged CB (an earlier
-  version's CB gained 1.7 mV after CMP rose, about 0.2 % of duty).
+  gate INTD is INTR's complement through one more inverter (so it turns on only once INTB has
+  risen and the steering switches are off), and MS0 on BP (so it turns on only as the shift
+  has begun, and BP falls only after INTB rises). A comparator fired by CMP alone decided
+  while the integrator still charged CB (an earlier version's CB gained 1.7 mV after CMP
+  rose, about 0.2 % of duty).
 - **Resets, not equalisers.** While BP is high, MQX, MQY, MQO and MQP hold X, Y, OX and OY
   at VSS, so nothing is carried from one compare to the next and nothing floats; the NOR latch
   holds its state while both OX and OY are low.
@@ -217,10 +254,14 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
 | MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; CK's load is these four gates, as before |
+| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives the 12 one-fin gates of the three stages' transmission gates (and CKL the next inverter) with edges of a few ps; CK's load grows from 6 to 10 fins |
+| XL1, XL2, XL3 | 12 transistors each | cells/ddlat.md: one-fin storage and gates, the output inverter nfin 3 (the drive of the kit inverter that drove INT's pin before) |
+| MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; they drive the steering gates only |
+| MGCP1/MGCP2/MGCN1/MGCN2 | 1 each | CMPN = nand(CMP, INTB): one fin on CMP's pin and on INTB |
+| MHP/MHN | 3/3 | CMPQ, into MCP/MCN's 64 fins: the drive that the kit inverter on CMP's pin gave MCP/MCN before |
 | MAP/MAP2/MAN/MAN2, MBP/MBP2/MBN/MBN2, MEP1/MEP2/MEN1/MEN2 | 1 each | Three identical NAND2s: the two steering gates, and GD for the dump, so that its edges follow the steering gates' (MEP2's gate at VDD, MEN2's at VDD) |
 | MIP/MIN | 2/2 | INTB for GD's NAND2 and for MS1's inverter |
-| MCP/MCN | 32/32 | BP drives the 36 fF of CA2 and CB2 plus the tail and the resets: at ss it falls within about 45 ps of CMP, so the compare begins while CA and CB are moving down together; with 16 fins the fall took about 100 ps |
+| MCP/MCN | 32/32 | BP drives the 48 fF of CA2 and CB2 plus the tail and the resets, so that the compare begins while CA and CB are moving down together (with 16 fins the fall took about 100 ps at ss); BP falls about 90 ps after the CK fall that launches INTR's fall at tt at 4.8 GHz (INTR, INTB, CMPN, CMPQ, BP) |
 | MDP/MDN | 1/1 | Drives only MS1's gate |
 | MS1, MS0 | 16, 16 | Tail in two series devices against 32 input fins a side |
 | MIA1-16, MIB1-16 | 2 each | The input pair's offset falls with the square root of the number of instances: 16 a side; two fins an instance double the drive, for a decision within about 130 ps at ff at 3.2 GHz, where the inputs sit about 0.3 V below VDD (one fin took about 200 ps for the seed with the most current) |
@@ -235,10 +276,14 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 
 ## Transistor count
 
-157: steering drive 12 (CK's inverter and gate 4, two NAND2 8), window and dump 7 (INTB's
-inverter 2, GD's NAND2 4, MSD), bias 24, integrator 36 (source 20, switches 16), reset 2,
-compare phase 4, comparator 62 (tail 2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4),
-latch 10 (two NOR2 8, its reset MRP and MRN).
+203: retiming of INT 40 (the latches' clock inverters 4, three latch stages of 12), steering
+drive 12 (CK's inverter and gate 4, two NAND2 8), window and dump 7 (INTB's inverter 2, GD's
+NAND2 4, MSD), bias 24, integrator 36 (source 20, switches 16), reset 2, compare phase 10
+(CMPN's NAND2 4, CMPQ's inverter 2, BP's inverter 2, INTD's inverter 2), comparator 62 (tail
+2, inputs 32, PMOS cross 16, NMOS cross 8, resets 4), latch 10 (two NOR2 8, its reset MRP
+and MRN). The netlist (build/netlist/ddet.spice, flattened) holds 203 device lines, each
+stage's devices named by its instance (MXL1_MN1 ...), and bench dd_offset's mismatch copies
+shift 203 of 203 in every copy.
 
 ## Measured figures (schematic)
 

@@ -207,7 +207,7 @@ and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow
 | even at the top end, D(368) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 230 | -50 (missed) | 447 |
 | even at 3.2 GHz, D(368) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 855 | 575 | 1072 |
 | odd: D(368) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 671 | 390 | 887 |
-| dd_high: INT's and CMP's t_arr + CMP to HIGH (1.5 T + 280 ps = 592.5 ps, the detector's bound at CKOUT's 50 % duty: it retimes INT to CKOUT) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 73 | 73 | 126 |
+| dd_high: INT's and CMP's t_arr (the row t_arr above; the duty group's own in the run of bench flow below, 85.0 + 16 = 101.0 ps slow and 42.8 + 16 = 58.8 ps fast, leaves 22 and 12 ps more) + CMP to HIGH (1.5 T + 280 ps = 592.5 ps, the detector's bound at CKOUT's 50 % duty: it retimes INT to CKOUT) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 73 | 73 | 126 |
 
 The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
 step, lower, rows "fallback"; the climb from ESTART to the top end that precedes it happens
@@ -252,6 +252,15 @@ pd_s1 (input delay 0 to 1666 ps, false path); dd_high is timed against the falli
 delay 200 to 768.5 ps after pd_s1's clock (CMP's earliest arrival, 0, plus 200 ps, 40 ps
 below bench dd_offset's fastest CMP-to-HIGH over its phases, 240 ps at ff; t_out_dd + the
 inverter + the bound of 1.5 T + 280 ps).
+
+Bench flow with PRE / INT / CMP held to t_out_dd (`signoff sim signoff/tadlo.toml flow --out
+build/signoff/flow_ddet` on the tree of the retimed detector; routed logic, OpenROAD flow; 5
+min 46 s of wall time, 13.8 CPU-minutes): every row met, CLK8 600.24 MHz, setup slack +19.7
+ps (the worst over both clocks: dd_high's path into dd_s1, whose input delay, 768.5 ps, now
+takes all but the 20.5 ps that t_out_dd keeps in hand of the bound), hold +16.2 ps, no
+routing violation (58 markers of the final checker, none confirmed), 0.559 mW from the VCD,
+581.0 um2, 428 flip-flops; the duty group (pre, intg, cmp) arrives 85.0 / 42.8 ps after
+pd_s1's clock at slow / fast (SDC: 140 ps), the codes 105.5 / 51.9 ps (SDC: 180 ps).
 
 The duty detector's CMP-to-HIGH (the row dd_high). The detector retimes INT to CKOUT (the
 duty detector's page, "Retiming of INT"): INT's fall at its pin is captured at the next

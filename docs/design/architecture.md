@@ -24,9 +24,10 @@ each block promises the others; each cell's own page says how it keeps that prom
   holds the result until the next compare. LATE = 1 when the input was already high at
   FB's rising edge, i.e. FB (and so CKOUT) is late: the even line must be shortened.
   Only the rising crossing of the input is a stable lock point.
-- `ddet`: PRE high precharges its two capacitors; while INT is high it discharges one
-  while CKOUT is high and the other while CKOUT is low (CKOUT's complement is made inside);
-  at CMP's rise a sense amplifier compares them and holds HIGH until the next compare.
+- `ddet`: PRE high precharges its two capacitors; while INT, retimed to CKOUT inside the
+  cell, is high it charges one while CKOUT is high and the other while CKOUT is low (CKOUT's
+  complement is made inside); once CMP is high and the retimed INT has fallen, a sense
+  amplifier compares them and holds HIGH until the next compare.
   HIGH = 1 when CKOUT's duty is above 50%: the odd line must be shortened.
   RSTB low (the analog top's power-on reset, the dividers' and the controller's) clears the
   held decision, HIGH = 0, whatever the supply's ramp; RSTB is high whenever the controller
@@ -53,6 +54,10 @@ one with no weight in the mixer (the zig-zag of a seamless coarse-fine line).
 
 ## The logic's timing
 Everything runs on CLK8 (8 input cycles). Codes, PRE, INT and CMP change just after CLK8's
-rising edge. INT is high for exactly one CLK8 period, so the duty detector integrates
-exactly 8 input periods, whatever its phase. The logic reads PD_LATE and DD_HIGH at
+rising edge. INT is high for exactly one CLK8 period; the duty detector retimes it to CKOUT
+(INT captured at a CKOUT rise and launched at the CKOUT fall after it), so it integrates
+whole CKOUT periods, from a CKOUT fall to a CKOUT fall, with both edges of its window at the
+same phase of CKOUT whatever INT's phase at its pin: 8 periods (7 or 9 only where INT's two
+edges meet the capturing rise on either side of the latch's setup, which changes the gain,
+not the threshold), and its compare starts one to two CKOUT periods after CMP rises. The logic reads PD_LATE and DD_HIGH at
 CLK8's rising edge.

@@ -67,8 +67,9 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   the dump at the end are not equal, and the part of a CK pulse that falls inside the window
   depends on the phase. The cell of 157 transistors took INT's edges as they came from the
   controller, whose phase against CKOUT moves through the whole period with the lines' codes
-  and the rate; bench dd_offset over 8 phases read its nominal threshold 0.5 to 1.4 % higher
-  with INT's edges in CK's high half than in its low half, and the worst seed at 2.44 % at tt
+  and the rate; bench dd_offset over 8 phases moved its nominal threshold by up to 1.75 % of
+  duty at tt at 4.8 GHz (-0.37 % with INT's edges just before a CK rise, +1.38 % half a
+  period later, in CK's high half) and read the worst seed at 2.75 % against the row's 2 %
   ("ddet: the threshold moved with the phase of the window against CK"). INTR now changes only
   just after a CK fall, so both edges of the window fall at the same phase of CK, early in its
   low half, whatever INT's phase: the nominal threshold is the same at all 8 phases to
@@ -80,7 +81,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   late and the window's edge comes late with it. XL1, transparent while CK is low, takes
   INT first and holds it from CK's rise, so the flip-flop samples a node that has had CK's
   high half to settle; the edge is always launched at a CK fall. A latch alone (XL1) would
-  pass INT straight through while CK is low, at INT's own phase.
+  pass INT straight through while CK is low, at INT's own phase. (Reasons, not runs: neither
+  the flip-flop alone nor the latch alone was simulated here.)
 - **The compare starts at INTR's fall.** CMP is not retimed: BP falls only when CMP is high
   and INTB is high (INTR low), so the compare begins just after the window ends, as the
   window's end is retimed, and ends at CMP's fall, where PRE rises: the precharge never
@@ -287,158 +289,91 @@ shift 203 of 203 in every copy.
 
 ## Measured figures (schematic)
 
-Offset under mismatch, bench dd_offset by hand, one rate a run (`nice -n 15 tclsh
-benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF`, F 3.2 or 4.8, at
-commit 08bd134, whose cell is this one without COX and COY; the bench of ef565bd; 16 seeds, 15 mV sigma on every
-transistor instance of ddet, bisection to 0.25 %, trapezoidal at a 2 ps step; the row's
-figure is the worse of the two rates, its limit 2 %). offset_pct is the worst seed's bracket
-end farther from 50 %; CA and CB are the nominal cell's at INT's fall in its trial nearest
-the flip, the gain its CA - CB per % of duty within 2 % of the flip:
+Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C
+--out build/signoff/ddoff_C`, commit COMMIT_DDOFF, run folders
+build/signoff/ddoff_C/spec/dd_offset/C; 16 seeds, 15 mV sigma on every transistor instance
+of ddet, 203 of 203 shifted in every copy; 8 phases of PRE, INT and CMP against CK over one
+input period at 3.2 and 4.8 GHz; bisection to 0.25 % at phase 0, the other phases from that
+bracket; trapezoidal at a 2 ps step). offset_pct is the worst seed's bracket end farther
+from 50 % over the phases; the nominal cell's threshold, CA and CB near its flip and its
+gain at phase 0:
 
-| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
-|---|---|---|---|---|---|
-| tt, 3.2 GHz | 1.2520 % | seed 14, +1.1270 % | +0.1271 % | 0.333 / 0.330 V | 11.85 mV per % |
-| tt, 4.8 GHz | 1.9955 % | seed 8, -1.8708 % | -0.3721 % | 0.221 / 0.221 V | 9.30 mV per % |
-| ss, 3.2 GHz | 0.9958 % | seed 14, +0.8709 % | +0.1212 % | 0.357 / 0.357 V | 12.97 mV per % |
-| ss, 4.8 GHz | 1.5053 % | seed 8, -1.3802 % | -0.1307 % | 0.240 / 0.237 V | 9.95 mV per % |
-| ff, 3.2 GHz | 1.0005 % | seed 14, +0.8721 % | +0.1259 % | 0.503 / 0.501 V | 14.23 mV per % |
-| ff, 4.8 GHz | 1.4971 % | seed 8, -1.3726 % | -0.3732 % | 0.340 / 0.341 V | 12.88 mV per % |
+TABLE_DDOFF
 
-The row is met at every corner: tt 1.9955 % (by 0.005 %, at 4.8 GHz), ss 1.5053 %, ff 1.4971
-%. 84 to 94 runs a rate, about 7 to 8 minutes each at one job. At ff at 3.2 GHz the seeds' CA
-and CB at INT's fall (mean over each seed's trials) range from 0.465 V (seed 8) to 0.584 V
-(seed 3), the nominal cell 0.502 V, and in the slowest run HIGH stayed within 10 % of a rail
-from 139 ps after CMP's crossing on (seed 3), against the run's 220 ps. These are the
-bench's own figures by hand.
+Cell bench `benches/cells/ddet_tb.sp` (`nice -n 5 tclsh scripts/run_deck.tcl -kit -corner C
+-dir build/run/ddet_tb_C_new benches/cells/ddet_tb.sp`, commit f5f208b; four copies, two
+compares each, 4.8 GHz, 1 ps step; CA - CB at INTR's fall):
 
-With COX and COY (commit db11993, the cell on this page) the bench gave the same figures to the
-fourth digit: 1.9955 % at tt (`signoff sim signoff/tadlo.toml dd_offset --corner tt`),
-1.5053 % at ss (`tclsh benches/dd_offset.tcl -corner ss -jobs 2 -dir build/run/a9d_ss`) and
-1.4971 % at ff (the same with `-corner ff -jobs 1`, build/run/a9d_ff). Bench model ran to its
-end at ss and tt with this cell (`signoff sim signoff/tadlo.toml model --corner C`; at ss
-even_lock 227 and odd_lock 264 cycles, dd_latency 122.1 ps from HIGH's one change in the
-staircase; at tt 371, 264 and 74.9 ps). The attempts at dd_offset, attempt 9d, list every run with its
-folder and wall time.
+| Corner | CK duty d49 / d51 | CA - CB at INTR's fall | Gain | Decisions, hold, toggles | CMP to HIGH, falling / rising | Power |
+|---|---|---|---|---|---|---|
+| tt | 48.43 / 50.44 % | -9.35 / +8.07 mV | 8.70 mV per % | 0 and 1 at both compares; held; both toggles | 276.3 / 283.9 ps | 41.9 uW |
+| ss | 48.09 / 50.09 % | -13.49 / +5.54 mV | 9.52 mV per % | 0 and 1 at both compares; held; both toggles | 339.5 / 350.3 ps | 48.7 uW |
+| ff | 48.58 / 50.59 % | -9.93 / +14.21 mV | 12.06 mV per % | 0 and 1 at both compares; held; both toggles | 239.7 / 245.2 ps | 51.9 uW |
 
-The versions of this integrator on the way, with their figures at every corner and rate,
-are the attempts at dd_offset, attempts 8 and 9 (the cell of commit 9fb7fef, without the
-resistors, gave 1.7461 % at tt and 1.2551 % at ss and stopped at ff at 3.2 GHz, seeds with
-the most current not deciding within the bench's run; that of 537ef41 met the row at ss and
-ff and gave 2.2457 % at tt at 4.8 GHz). The cell before them (a switch from VDD as the
-integrator, 103 transistors) gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff
-at 3.2 GHz.
+CMP to HIGH here is one phase of INT against CK (the deck's); bench dd_offset's range over 8
+phases is above (What it does). The power is one detector's over one PRE, INT, CMP sequence
+(37.3 uW at tt and 44.8 uW at ss for the cell of 157 transistors: the three latch stages and
+their clock inverters switch with CK at all times). Where the cell of 157 read CA - CB 5 ps
+before INT's source edge fell (9.23 mV per % at tt), this reads it at INTR's fall, the
+retimed window's end.
 
-Cell bench `benches/cells/ddet_tb.sp` at tt (`nice -n 15 tclsh scripts/run_deck.tcl -kit
--corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 25169d3, the cell of
-08bd134; four copies, two compares each, 4.8 GHz, 1 ps step): CA - CB 5 ps before INT's
-source edge falls -8.82 mV at CK duty 48.43 % and +9.67 mV at 50.44 %, 9.23 mV per % (9.55
-without the resistors, 13.8 with the switch from VDD); decisions 0 and 1 at both compares;
-HIGH held through the next PRE and INT; both toggles at the second compare (55 to 45 %, 45
-to 55 %); CMP at VDD/2 to HIGH at VDD/2 72.0 ps falling and 78.7 ps rising; power of one
-detector over one PRE, INT, CMP sequence 37.3 uW (36.1 uW without the resistors, 20.9 uW
-with the switch from VDD: the current and the bias flow at all times). ss, ff and the 3.2
-GHz copy of the deck were not run for this version.
-
-The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
-CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
-`benches/cells/xor_tb.sp` at tt (every lane's CKOUT carries a ddet held in PRE), run by
-`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/xor_tb_tt benches/cells/xor_tb.sp`
-at 9fb7fef and the same in a copy of commit 1fc67d4 (the 103-transistor cell) under
-build/xorold: CKOUT's edges 10.392 / 10.228 ps (rise / fall) against 10.394 / 10.237 ps, the B
-arcs 0.004 ps shorter, the A arcs and the replica's unchanged to 0.0001 ps, duty_pct 50.5301
-against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not grow.
-
-### The reset of the hold latch (schematic, the cell of ed37582)
-
-Power-up, cell bench `benches/cells/ddet_powerup_tb.sp` (`tclsh scripts/run_deck.tcl -kit
--corner C -dir build/run/ddet_powerup_C benches/cells/ddet_powerup_tb.sp`, C tt and ss, the
-deck of 47beaaf, 1.9 and 2.0 minutes of one core): the nominal cell on a supply ramped from 0
-in 100 ps and in 10 ns (uic), PRE high and INT, CMP low as the controller's reset holds them,
-CK held low (l) or high (h); with the power-on reset (RSTB low through two kit inverters until
-1 ns after the ramp's end) and without it (RSTB tied to the supply). HIGH as a fraction of
-VDD at the ramp's end, at the release, its highest value from 80 % of the ramp to the
-release, and at the end of the compare after the release:
+Power-up, cell bench `benches/cells/ddet_powerup_tb.sp` (`nice -n 5 tclsh
+scripts/run_deck.tcl -kit -corner C -dir build/run/ddet_powerup_C_new
+benches/cells/ddet_powerup_tb.sp`, commit 8ad5b4d (its deck and the cell of f5f208b), 3.7 minutes
+at tt): the nominal cell on a supply ramped from 0 in 100 ps and in 10 ns (uic), PRE high
+and INT, CMP low as the controller's reset holds them, CK from obuf into 20 fF held low (l)
+or high (h) until the release and a 4.8 GHz clock of 30 % (l) or 70 % (h) duty from then on;
+with the power-on reset (RSTB low through two kit inverters until 1 ns after the ramp's end)
+and without it (RSTB tied to the supply). HIGH as a fraction of VDD at the ramp's end, at
+the release, its highest value from 80 % of the ramp to the release, and at the end of the
+compare after the release:
 
 | Corner, ramp | RSTB | At the ramp's end | At the release | Highest, 0.8 ramp to release | After the compare, h / l |
 |---|---|---|---|---|---|
-| ss, 100 ps | reset | 0.0437 | 0.0001 | 0.170 | 1.0000 / 0.0000 |
-| ss, 100 ps | tied high | 0.0758 | 0.0001 | 0.220 | 1.0000 / 0.0000 |
+| ss, 100 ps | reset | 0.0466 | 0.0001 | 0.178 | 1.0000 / 0.0000 |
+| ss, 100 ps | tied high | 0.0822 | 0.0001 | 0.223 | 1.0000 / 0.0000 |
 | ss, 10 ns | reset | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
 | ss, 10 ns | tied high | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
-| tt, 100 ps | reset | 0.0280 | 0.0000 | 0.137 | 1.0000 / 0.0000 |
-| tt, 100 ps | tied high | 0.0543 | 0.0000 | 0.228 | 1.0000 / 0.0000 |
+| tt, 100 ps | reset | 0.0275 | 0.0000 | 0.145 | 1.0000 / 0.0000 |
+| tt, 100 ps | tied high | 0.0553 | 0.0000 | 0.231 | 1.0000 / 0.0000 |
 | tt, 10 ns | reset | 0.0004 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
 | tt, 10 ns | tied high | 0.0004 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
 
 HIGH is 0 right after power-up with either ramp, and the first compare after the release
-decides as CK sets it (CK high charges CA alone: 1; CK low: 0), so the reset is released
-cleanly. With the 100 ps ramp HIGH passes through about a fifth of VDD while the supply ends
-its ramp (the comparator fires as BP lags it) and is back at 0 by the ramp's end. The
-nominal cell also came up at 0 without the reset, as it did before; what the reset adds is
-that the state no longer depends on that race (Why this topology; Limits).
+decides as CK's duty sets it, with INT's retiming stages released from their reset by the
+same pin. The figures of the cell of 157 transistors on the deck with CK held (attempts at
+dd_offset, "The cell of attempt 9 with its latch reset") were within 0.01 of these.
 
-Cell bench `benches/cells/ddet_tb.sp` at ss (`tclsh scripts/run_deck.tcl -kit -corner ss
--dir build/run/ddet_tb_ss_v3 benches/cells/ddet_tb.sp`, 3.3 minutes; RSTB tied to the
-detector's supply), the cell without the reset (c928502, build/run/ddet_tb_ss_before) against
-this one: CMP to HIGH rising 115.3 ps against 116.3 ps, falling 105.4 ps against 105.3 ps;
-decisions, hold and both toggles as before; gain 9.82 mV per % and power 44.76 uW, unchanged
-to four digits. The two forms not kept (MRN in series with ML7 and ML8, build/run/ddet_tb_ss_mrn2
-and _mrn4, scratch schematics): 122.7 ps (MRN nfin 2) and 119.5 ps (nfin 4). Within the
-controller's 200 ps bound for CMP to HIGH (rtl: the controller logic, the margins table's row
-"dd_high").
-
-Offset under mismatch with the reset, `signoff sim signoff/tadlo.toml dd_offset --corner C`
-at commit 0619f45 (the cell of ed37582; RSTB tied to VDD in the bench, the latch set by
-`.ic` as before), run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C (each run
-replaces the one before; the figures below from their printed output): the row's figure
-**1.9955 % at tt, 1.5053 % at ss, 1.4971 % at ff**, the same to the fourth digit as the cell
-without the reset (1.9955, 1.5053 and 1.4971 %, above). 157 of 157 devices shifted in every
-copy. At ff: 3.2 GHz 1.0005 % (seed 14), 4.8 GHz 1.4971 % (seed 8, midpoint -1.3726 %),
-nominal +0.1259 / -0.3732 %, gain 14.23 / 12.88 mV per %, the nominal latency 82.6 / 61.5 ps
-(median; at most 87.2 / 77.0 ps); at ss at 3.2 GHz 0.9958 % (seed 14), nominal latency 126.1
-ps (at most 146.2 ps). Wall time 10 min 25 s, 10 min 38 s and 8 min 58 s at tt, ss and ff (two
-jobs; 1,121, 1,156 and 964 s of CPU).
-
-The analog top through a slow supply ramp, bench loop's calibration at ss, at commit 0619f45
-(the cell of ed37582), one after the other at two jobs: `tclsh benches/loop.tcl loop -corner
-ss -cal-only 1 -jobs 2 -ramp-ns 10 -dir build/run/ss_slowramp` (the supplies ramped in 10 ns,
-the power-on reset released 2 input cycles after the ramp's end, at 10.52 ns; 21 min 30 s of
-wall time, 32 minutes of CPU) and the same without `-ramp-ns` (the 100 ps ramp, release at
-0.52 ns; build/run/ss_normalramp). DD_HIGH in the staircase's pieces (stair_1 to 3) and the
-lock staircase's (stair_lock_1 to 3), read from their waves.txt by tadlo.waves (a few lines
-of Python by hand, not kept): with the 10 ns ramp DD_HIGH is 0.0006 VDD at the ramp's end,
-at most 0.0006 VDD from 8 ns to the release and 0.0001 VDD at the release in all six; with
-the 100 ps ramp 0.047 VDD at the ramp's end, at most 0.18 VDD from 80 ps to the release (the
-supply's last 20 ps) and 0.0001 VDD at the release. In both, DD_HIGH then changes only at a
-compare: 0 to 1 118 ps after the first CMP's rise in stair_1, at the second compare in
-stair_2 and stair_3, and not at all in the lock staircase's one compare each; the first CMP
-rises 2.58 ns after the release in both (13.096 ns against 3.097 ns). The staircase's
-figures (stair/figures.txt, 129 in each, the same names): dd_latency_stair 110.489 against
-110.486 ps (median of 3 changes), pd_latency 31.933 ps in both, t_rd 66.545 against 66.549
-ps, t_rep 61.393 / 61.390, t_div4 75.786 / 75.794, t_out 59.638 / 59.641, dm 2.540 / 2.531,
-skew_e -0.680 / -0.698, skew_o 1.179 / 1.164 ps, clean edges 38 of 99 in both; the 27 delays
-of the even table within 0.34 ps and the 20 of the odd table within 0.31 ps; the largest
-difference, 0.75 ps, is the first edge out of the reset (first_even 334.54 against 333.79
-ps, first_fb 396.01 against 395.33), after a reset of 50 input cycles instead of 2. Lock positions: even 105, odd 151 with the slow ramp (106 / 152 at the
-staircase's step), the same with the usual ramp (12 min 4 s of wall time, 18 minutes of
-CPU). The slow ramp moves none of the calibration's figures by more than 0.75 ps, and the
-duty detector's bit is defined, at 0, from the supply's ramp on.
-
-The closed loop with the reset, bench loop at tt: `signoff sim signoff/tadlo.toml loop --corner
-tt` on a worktree of commit dab05d5 outside the repository (its run folder
-build/signoff/tadlo.sim.loop/spec/loop/tt there; schematic, the 100 ps ramp of the bench):
-locked 1, duty 51.21 %, phase error 2.95 ps, jitter p-p 5.32 ps, power 0.4445 mW,
-settle_model_error_pct 0.10 %, 1491 devices; the calibration's lock positions 80 / 141 at the
-staircase's step; model_acquire 41.03 % and model_dynamics 33.36 % (both on the pending list,
-as before the reset). The closed run of 100.9 ns took about 39 minutes on a machine at a load
-of 2 to 3.
+The fault tests/faults/ddet_steering_swapped.patch applies to this cell unchanged and is
+caught: on a copy of commit 8ad5b4d with the patch applied (build/fault_ddet, `make
+netlist` there), `nice -n 5 tclsh benches/dd_offset.tcl -corner tt -jobs 1 -dir
+build/run/fault_ddet_tt`: the nominal cell's sense is inverted at both rates, and the
+designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GHz; 10.0039
+% at 3.2 GHz), against 2 %; 40 runs, 5.6 CPU-minutes.
 
 ## Limits and open points
 
-- Bench loop's closed run has not been run with this version. Its calibration ran at ss
-  with the 100 ps and the 10 ns ramp (above); the closed deck's start-up was run to 2.5 ns at
-  ss and ff with the cell before the reset (the attempts at dd_offset, attempt 9d), and bench
-  model's calibration ran at tt and ss with that cell.
+- Bench loop and bench model have not been run with the retimed cell (the cell of 157
+  transistors ran through both; the attempts at dd_offset, attempt 9). In the loop the
+  retiming moves the compare one to two CKOUT periods after CMP (the controller's margin for
+  it: "Synchronisers and the decision cadence" in the logic's README, row dd_high) and puts
+  the window's edges in CKOUT's low half, where the threshold of the cell of 157 sat about 1
+  % lower than where the loop put them at tt (the attempts at dd_offset, attempt 10).
+- **CK must run for INT to pass.** XL2 is transparent only while CK is high and XL1, XL3
+  only while it is low: with CK stopped, or pulses narrower than the stages can pass, INTR
+  keeps its last value. CKOUT stands still while the dividers are in reset (INTR is then
+  held at 0 by RSTB) and where both lines' codes are equal (Delta = 0: the transfer that
+  starts the odd search, P_O = P_E); there a compare either does not start (INTR held at 1:
+  HIGH keeps the decision before) or starts at CMP with CA and CB as PRE left them (INTR held
+  at 0), and decides by the comparator's offset. The odd search reads its flip only after a
+  0 (rtl: the sequencer's ODD row, "armed by a 0"), and its first coarse step moves CKOUT's
+  duty to about 26 % at tt at 4.8 GHz, where CK runs; the narrowest pulse that the three
+  stages pass was not measured.
+- **The latency follows the phase and the duty.** HIGH changes (1 + D) T + 280 ps at most
+  after CMP's pin, against 200 ps for the cell of 157: bench dd_offset's nominal-only runs at
+  8 phases read 278 to 487 ps at tt at 4.8 GHz (What it does). The phase-domain model takes
+  the median of the bench's compares at one phase (dd_latency); the controller's margin for
+  the bound is the logic README's row dd_high.
 - **The power-up state without the reset.** With RSTB held high, COX and COY set HIGH = 0
   for every copy at every corner with the benches' 100 ps ramp; with a 1 ns ramp 4 of 17
   copies came up at 1 at ff, and with a 10 ns ramp 2, 2 and 6 at tt, ss and ff (the scratch
@@ -473,10 +408,8 @@ of 2 to 3.
 - The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
   no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
   source's spread by seed.
-- The detector is read at one phase of CK against the controls in dd_offset; the phase
-  dependence of the window's edges (a fraction of an inverter delay at each end) enters the
-  nominal offset and was not measured at other phases for this version.
 - The integrating current flows at all times (into the dump outside INT), and so does the
   bias's: by the scratch operating point, 32.8 uA at tt and 40.8 uA at ff through MCS and
-  9.2 uA at tt through the stack, about 29 uW of the 37.3 uW that the cell bench gives at tt
-  (20.9 uW for the cell with the switch from VDD).
+  9.2 uA at tt through the stack, about 29 uW of the 41.9 uW that the cell bench gives at tt;
+  the latch stages and their clocks, switching with CK, add about 4.6 uW (37.3 uW for the
+  cell of 157 transistors).

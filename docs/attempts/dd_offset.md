@@ -308,3 +308,197 @@ stretch row duty_stretch (48.5 to 51.5 %, gates nothing) reads 51.64 % there. Th
 not measured: the INT window as the controller drives it (its kit inverters and CLK8's
 clock-to-output) is not the bench's, and a current-steering integrator turns any difference
 between the window's length and eight input periods into a duty offset. Open.
+
+### The cell of attempt 9 with its latch reset (157 transistors): the figures its page held
+The duty detector's page held these figures of the cell of attempts 9a to 9d and of its
+latch reset (commit ed37582 and after) until INT was retimed (attempt 11); they are kept
+here as they stood (each names its run).
+
+Offset under mismatch, bench dd_offset by hand, one rate a run (`nice -n 15 tclsh
+benches/dd_offset.tcl -corner C -freqs F -jobs 1 -dir build/run/a9a_CFF`, F 3.2 or 4.8, at
+commit 08bd134, whose cell is this one without COX and COY; the bench of ef565bd; 16 seeds, 15 mV sigma on every
+transistor instance of ddet, bisection to 0.25 %, trapezoidal at a 2 ps step; the row's
+figure is the worse of the two rates, its limit 2 %). offset_pct is the worst seed's bracket
+end farther from 50 %; CA and CB are the nominal cell's at INT's fall in its trial nearest
+the flip, the gain its CA - CB per % of duty within 2 % of the flip:
+
+| Corner, rate | offset_pct | Worst seed, midpoint | Nominal | CA / CB near the flip | Gain |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.2520 % | seed 14, +1.1270 % | +0.1271 % | 0.333 / 0.330 V | 11.85 mV per % |
+| tt, 4.8 GHz | 1.9955 % | seed 8, -1.8708 % | -0.3721 % | 0.221 / 0.221 V | 9.30 mV per % |
+| ss, 3.2 GHz | 0.9958 % | seed 14, +0.8709 % | +0.1212 % | 0.357 / 0.357 V | 12.97 mV per % |
+| ss, 4.8 GHz | 1.5053 % | seed 8, -1.3802 % | -0.1307 % | 0.240 / 0.237 V | 9.95 mV per % |
+| ff, 3.2 GHz | 1.0005 % | seed 14, +0.8721 % | +0.1259 % | 0.503 / 0.501 V | 14.23 mV per % |
+| ff, 4.8 GHz | 1.4971 % | seed 8, -1.3726 % | -0.3732 % | 0.340 / 0.341 V | 12.88 mV per % |
+
+The row is met at every corner: tt 1.9955 % (by 0.005 %, at 4.8 GHz), ss 1.5053 %, ff 1.4971
+%. 84 to 94 runs a rate, about 7 to 8 minutes each at one job. At ff at 3.2 GHz the seeds' CA
+and CB at INT's fall (mean over each seed's trials) range from 0.465 V (seed 8) to 0.584 V
+(seed 3), the nominal cell 0.502 V, and in the slowest run HIGH stayed within 10 % of a rail
+from 139 ps after CMP's crossing on (seed 3), against the run's 220 ps. These are the
+bench's own figures by hand.
+
+With COX and COY (commit db11993, the cell on this page) the bench gave the same figures to the
+fourth digit: 1.9955 % at tt (`signoff sim signoff/tadlo.toml dd_offset --corner tt`),
+1.5053 % at ss (`tclsh benches/dd_offset.tcl -corner ss -jobs 2 -dir build/run/a9d_ss`) and
+1.4971 % at ff (the same with `-corner ff -jobs 1`, build/run/a9d_ff). Bench model ran to its
+end at ss and tt with this cell (`signoff sim signoff/tadlo.toml model --corner C`; at ss
+even_lock 227 and odd_lock 264 cycles, dd_latency 122.1 ps from HIGH's one change in the
+staircase; at tt 371, 264 and 74.9 ps). The attempts at dd_offset, attempt 9d, list every run with its
+folder and wall time.
+
+The versions of this integrator on the way, with their figures at every corner and rate,
+are the attempts at dd_offset, attempts 8 and 9 (the cell of commit 9fb7fef, without the
+resistors, gave 1.7461 % at tt and 1.2551 % at ss and stopped at ff at 3.2 GHz, seeds with
+the most current not deciding within the bench's run; that of 537ef41 met the row at ss and
+ff and gave 2.2457 % at tt at 4.8 GHz). The cell before them (a switch from VDD as the
+integrator, 103 transistors) gave 0.9977 % at tt and 1.4947 % at ss and did not decide at ff
+at 3.2 GHz.
+
+Cell bench `benches/cells/ddet_tb.sp` at tt (`nice -n 15 tclsh scripts/run_deck.tcl -kit
+-corner tt -dir build/run/ddet_tb_tt benches/cells/ddet_tb.sp` at 25169d3, the cell of
+08bd134; four copies, two compares each, 4.8 GHz, 1 ps step): CA - CB 5 ps before INT's
+source edge falls -8.82 mV at CK duty 48.43 % and +9.67 mV at 50.44 %, 9.23 mV per % (9.55
+without the resistors, 13.8 with the switch from VDD); decisions 0 and 1 at both compares;
+HIGH held through the next PRE and INT; both toggles at the second compare (55 to 45 %, 45
+to 55 %); CMP at VDD/2 to HIGH at VDD/2 72.0 ps falling and 78.7 ps rising; power of one
+detector over one PRE, INT, CMP sequence 37.3 uW (36.1 uW without the resistors, 20.9 uW
+with the switch from VDD: the current and the bias flow at all times). ss, ff and the 3.2
+GHz copy of the deck were not run for this version.
+
+The load on CKOUT. CK drives the same four gates as before (MKP/MKN, MGN/MGP), and CKD and
+CKB each drive one PMOS and one NMOS gate of a NAND2 as they drove an inverter's. Bench
+`benches/cells/xor_tb.sp` at tt (every lane's CKOUT carries a ddet held in PRE), run by
+`tclsh scripts/run_deck.tcl -kit -corner tt -dir build/run/xor_tb_tt benches/cells/xor_tb.sp`
+at 9fb7fef and the same in a copy of commit 1fc67d4 (the 103-transistor cell) under
+build/xorold: CKOUT's edges 10.392 / 10.228 ps (rise / fall) against 10.394 / 10.237 ps, the B
+arcs 0.004 ps shorter, the A arcs and the replica's unchanged to 0.0001 ps, duty_pct 50.5301
+against 50.5322 %, obuf's power 76.75 against 76.86 uW: the input load did not grow.
+
+#### The reset of the hold latch (schematic, the cell of ed37582)
+
+Power-up, cell bench `benches/cells/ddet_powerup_tb.sp` (`tclsh scripts/run_deck.tcl -kit
+-corner C -dir build/run/ddet_powerup_C benches/cells/ddet_powerup_tb.sp`, C tt and ss, the
+deck of 47beaaf, 1.9 and 2.0 minutes of one core): the nominal cell on a supply ramped from 0
+in 100 ps and in 10 ns (uic), PRE high and INT, CMP low as the controller's reset holds them,
+CK held low (l) or high (h); with the power-on reset (RSTB low through two kit inverters until
+1 ns after the ramp's end) and without it (RSTB tied to the supply). HIGH as a fraction of
+VDD at the ramp's end, at the release, its highest value from 80 % of the ramp to the
+release, and at the end of the compare after the release:
+
+| Corner, ramp | RSTB | At the ramp's end | At the release | Highest, 0.8 ramp to release | After the compare, h / l |
+|---|---|---|---|---|---|
+| ss, 100 ps | reset | 0.0437 | 0.0001 | 0.170 | 1.0000 / 0.0000 |
+| ss, 100 ps | tied high | 0.0758 | 0.0001 | 0.220 | 1.0000 / 0.0000 |
+| ss, 10 ns | reset | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
+| ss, 10 ns | tied high | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
+| tt, 100 ps | reset | 0.0280 | 0.0000 | 0.137 | 1.0000 / 0.0000 |
+| tt, 100 ps | tied high | 0.0543 | 0.0000 | 0.228 | 1.0000 / 0.0000 |
+| tt, 10 ns | reset | 0.0004 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
+| tt, 10 ns | tied high | 0.0004 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
+
+HIGH is 0 right after power-up with either ramp, and the first compare after the release
+decides as CK sets it (CK high charges CA alone: 1; CK low: 0), so the reset is released
+cleanly. With the 100 ps ramp HIGH passes through about a fifth of VDD while the supply ends
+its ramp (the comparator fires as BP lags it) and is back at 0 by the ramp's end. The
+nominal cell also came up at 0 without the reset, as it did before; what the reset adds is
+that the state no longer depends on that race (Why this topology; Limits).
+
+Cell bench `benches/cells/ddet_tb.sp` at ss (`tclsh scripts/run_deck.tcl -kit -corner ss
+-dir build/run/ddet_tb_ss_v3 benches/cells/ddet_tb.sp`, 3.3 minutes; RSTB tied to the
+detector's supply), the cell without the reset (c928502, build/run/ddet_tb_ss_before) against
+this one: CMP to HIGH rising 115.3 ps against 116.3 ps, falling 105.4 ps against 105.3 ps;
+decisions, hold and both toggles as before; gain 9.82 mV per % and power 44.76 uW, unchanged
+to four digits. The two forms not kept (MRN in series with ML7 and ML8, build/run/ddet_tb_ss_mrn2
+and _mrn4, scratch schematics): 122.7 ps (MRN nfin 2) and 119.5 ps (nfin 4). Within the
+controller's 200 ps bound for CMP to HIGH (rtl: the controller logic, the margins table's row
+"dd_high").
+
+Offset under mismatch with the reset, `signoff sim signoff/tadlo.toml dd_offset --corner C`
+at commit 0619f45 (the cell of ed37582; RSTB tied to VDD in the bench, the latch set by
+`.ic` as before), run folder build/signoff/tadlo.sim.dd_offset/spec/dd_offset/C (each run
+replaces the one before; the figures below from their printed output): the row's figure
+**1.9955 % at tt, 1.5053 % at ss, 1.4971 % at ff**, the same to the fourth digit as the cell
+without the reset (1.9955, 1.5053 and 1.4971 %, above). 157 of 157 devices shifted in every
+copy. At ff: 3.2 GHz 1.0005 % (seed 14), 4.8 GHz 1.4971 % (seed 8, midpoint -1.3726 %),
+nominal +0.1259 / -0.3732 %, gain 14.23 / 12.88 mV per %, the nominal latency 82.6 / 61.5 ps
+(median; at most 87.2 / 77.0 ps); at ss at 3.2 GHz 0.9958 % (seed 14), nominal latency 126.1
+ps (at most 146.2 ps). Wall time 10 min 25 s, 10 min 38 s and 8 min 58 s at tt, ss and ff (two
+jobs; 1,121, 1,156 and 964 s of CPU).
+
+The analog top through a slow supply ramp, bench loop's calibration at ss, at commit 0619f45
+(the cell of ed37582), one after the other at two jobs: `tclsh benches/loop.tcl loop -corner
+ss -cal-only 1 -jobs 2 -ramp-ns 10 -dir build/run/ss_slowramp` (the supplies ramped in 10 ns,
+the power-on reset released 2 input cycles after the ramp's end, at 10.52 ns; 21 min 30 s of
+wall time, 32 minutes of CPU) and the same without `-ramp-ns` (the 100 ps ramp, release at
+0.52 ns; build/run/ss_normalramp). DD_HIGH in the staircase's pieces (stair_1 to 3) and the
+lock staircase's (stair_lock_1 to 3), read from their waves.txt by tadlo.waves (a few lines
+of Python by hand, not kept): with the 10 ns ramp DD_HIGH is 0.0006 VDD at the ramp's end,
+at most 0.0006 VDD from 8 ns to the release and 0.0001 VDD at the release in all six; with
+the 100 ps ramp 0.047 VDD at the ramp's end, at most 0.18 VDD from 80 ps to the release (the
+supply's last 20 ps) and 0.0001 VDD at the release. In both, DD_HIGH then changes only at a
+compare: 0 to 1 118 ps after the first CMP's rise in stair_1, at the second compare in
+stair_2 and stair_3, and not at all in the lock staircase's one compare each; the first CMP
+rises 2.58 ns after the release in both (13.096 ns against 3.097 ns). The staircase's
+figures (stair/figures.txt, 129 in each, the same names): dd_latency_stair 110.489 against
+110.486 ps (median of 3 changes), pd_latency 31.933 ps in both, t_rd 66.545 against 66.549
+ps, t_rep 61.393 / 61.390, t_div4 75.786 / 75.794, t_out 59.638 / 59.641, dm 2.540 / 2.531,
+skew_e -0.680 / -0.698, skew_o 1.179 / 1.164 ps, clean edges 38 of 99 in both; the 27 delays
+of the even table within 0.34 ps and the 20 of the odd table within 0.31 ps; the largest
+difference, 0.75 ps, is the first edge out of the reset (first_even 334.54 against 333.79
+ps, first_fb 396.01 against 395.33), after a reset of 50 input cycles instead of 2. Lock positions: even 105, odd 151 with the slow ramp (106 / 152 at the
+staircase's step), the same with the usual ramp (12 min 4 s of wall time, 18 minutes of
+CPU). The slow ramp moves none of the calibration's figures by more than 0.75 ps, and the
+duty detector's bit is defined, at 0, from the supply's ramp on.
+
+The closed loop with the reset, bench loop at tt: `signoff sim signoff/tadlo.toml loop --corner
+tt` on a worktree of commit dab05d5 outside the repository (its run folder
+build/signoff/tadlo.sim.loop/spec/loop/tt there; schematic, the 100 ps ramp of the bench):
+locked 1, duty 51.21 %, phase error 2.95 ps, jitter p-p 5.32 ps, power 0.4445 mW,
+settle_model_error_pct 0.10 %, 1491 devices; the calibration's lock positions 80 / 141 at the
+staircase's step; model_acquire 41.03 % and model_dynamics 33.36 % (both on the pending list,
+as before the reset). The closed run of 100.9 ns took about 39 minutes on a machine at a load
+of 2 to 3.
+
+## 10. The bench at 8 phases of the window against CK (by hand, schematic): the cell of 157 transistors misses
+Bench dd_offset now reads every cell at 8 phases of PRE, INT and CMP against CK over one
+input period (commit 9368a8b; "The sign-off benches", section dd_offset), since in the
+analog top INT's phase against CKOUT follows the codes and the rate. On the cell of attempt
+9 with its latch reset (a copy of 9368a8b under build/oldcell; `nice -n 5 tclsh
+benches/dd_offset.tcl -corner tt -jobs 2 -dir build/run/ddph_old_tt`, 1116 runs, 46 min 22
+s of wall time, 82.1 CPU-minutes):
+
+| Rate, phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| 4.8 GHz, offset_pct | 1.9955 | 2.2542 | 2.5033 | 2.2534 | **2.7533** | 1.5033 | 1.7466 | 1.5033 |
+| 4.8 GHz, worst seed | 8 | 4 | 4 | 4 | 4 | 4 | 8 | 4 |
+| 4.8 GHz, nominal | -0.3721 | +0.6286 | +0.8784 | +0.8784 | +1.3783 | +0.3783 | -0.1217 | +0.1283 |
+| 3.2 GHz, offset_pct | 1.2520 | 1.0018 | 1.7528 | 1.5019 | 1.5019 | 1.5019 | 1.0020 | 1.0021 |
+| 3.2 GHz, nominal | +0.1271 | +0.1268 | +0.6272 | +0.6272 | +0.3772 | +0.3772 | +0.1271 | +0.1271 |
+
+The row's figure at tt is 2.7533 % (4.8 GHz, phase 4, seed 4, midpoint +2.6283 %), against
+2 %: not met. Phase 0 reproduces the bench's figures of one phase (1.9955 % and 1.2520 %).
+The nominal cell's threshold moves by 1.75 % of duty over the phases at 4.8 GHz and 0.50 %
+at 3.2 GHz ("ddet: the threshold moved with the phase of the window against CK"). ss and ff
+were not run with this cell at 8 phases. This also accounts for attempt 9d's open point in
+the closed loop: there INT reaches the detector about 10 ps after CKOUT's rise at tt, in CK's
+high half, where the bench now puts the threshold 0.6 to 1.4 % above the phase it read
+before (bench loop was not run to show it).
+
+## 11. INT retimed to CK inside ddet (203 transistors; schematic)
+Three static latch stages on INT (cells/ddlat.sch, drawn as a symbol, 12 transistors each):
+XL1 transparent while CK is low, then XL2 (high) and XL3 (low), a flip-flop on CK's fall,
+so that INTR, the window's INT, changes only just after a CK fall; the latches' clocks from
+an inverter pair of their own on CK; CMP not retimed, the compare started at INTR's fall
+(BP = not (CMP and not INTR), a NAND2 and an inverter before MCP/MCN); every stage reset by
+RSTB (cells/ddet.md, "The window retimed to CK"). 46 transistors more (commit f5f208b).
+
+- **11a. The nominal cell at 8 phases, 4.8 GHz** (`nice -n 5 tclsh benches/dd_offset.tcl
+  -corner C -nominal-only 1 -phases 8 -freqs 4.8 -jobs 1 -dir DIR`, 24 runs each, about 3
+  minutes; DIR build/run/dbg_new_nom at tt, build/run/ddnom8_ss, build/run/ddnom8_ff): the
+  threshold is the same at every phase to 0.001 %: -0.2600 to -0.2593 % at tt, -0.1460 to
+  -0.1454 % at ss, -0.3882 to -0.3875 % at ff (the cell of 157 at phase 0: -0.3721,
+  -0.1307 and -0.3732 %). CMP's rise at the pin to HIGH's change over those compares: 278 to
+  487 ps at tt, 342 to 555 ps at ss, 240 to 448 ps at ff (1.5 T + 175, 242 and 135 ps at
+  most), against 76 to 102 ps with the cell of 157 at tt; the compare starts (BP's fall)
+  about 91 ps after the CK fall that launches INTR's fall at tt, at every phase.

@@ -381,14 +381,21 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    input periods, 1.5 times as long at 3.2 GHz); PRE, INT and CMP
    each from a kit INVx1_ASAP7_75t_L fed through 100 ohm with 20 ps edges, in the logic's
    order (PRE up to a CLK8 edge, INT for exactly one CLK8 period, then CMP); HIGH into a
-   kit inverter. The run starts from its operating point with PRE high (what PRE leaves:
+   kit inverter. Every cell is read at 8 phases of the window against CK over one input
+   period (`-phases 8`): at phase p all three controls' edges come p T / 8 later than at
+   phase 0, where INT's edges reach the cell's pin just before a CK rise; in the analog top
+   INT's phase against CKOUT follows the lines' codes and the rate and meets every phase
+   ("ddet: the threshold moved with the phase of the window against CK"). The run starts
+   from its operating point with PRE high (what PRE leaves:
    capacitors at VSS, comparator reset) and the latch set by `.ic` to the decision the
    seed's previous trial took (0 before the first), which is what successive compares
    carry; the cell's RSTB is tied to VDD (the latch's reset released, as in the loop once the
-   controller runs). It lasts 100 ps before INT rises (the first CK edges come from the settled
-   buffer, so no whole period is run before the window), the 8-period window and 220 ps after
-   CMP rises (the reading needs HIGH at a rail 150 ps after CMP's crossing; near its flip the
-   cell's HIGH reached its rail within about 170 ps at ss). Trapezoidal rule at a 2 ps maximum step
+   controller runs). It lasts 100 ps and p T / 8 before INT rises (the first CK edges come
+   from the settled buffer, so no whole period is run before the window), the 8-period
+   window and 1.5 T + 350 ps after CMP rises: the cell retimes INT to CK and starts its
+   compare at the retimed INT's fall, up to 1.5 T after CMP's pin, and the reading needs
+   HIGH at a rail 170 ps after CMP's crossing and after the fall of the cell's BP (its
+   compare's start, read from the run; tadlo.ddoffset's read_trial with `--start-wave`). Trapezoidal rule at a 2 ps maximum step
    ("dd_offset: Gear at a 2 ps step moved the flip by about 0.08 % of duty"; trapezoidal
    at 4 ps moved the integrator's zero by 0.055 % against 2 ps, so the step stays 2 ps).
    Not checked: whether a full preceding PRE and CMP, which leave node T (the integrator's
@@ -405,16 +412,23 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    width outwards, at most twice. The flip is the midpoint between the highest measured
    duty decided 0 and the lowest decided 1 over all runs of the cell; the bench fails if any
    run fails, if a decision is inconsistent (1 at or below a duty decided 0, whatever was
-   held), or if the bracket is wider than 0.3 % of measured duty. About 5 runs a cell
-   (17 cells), against 10 runs from a 40 to 60 % bracket and 8 halvings before, and runs
-   two CK periods shorter (1.99 ns against 2.40 ns): 0.42 of the run time before.
-   `signoff sim signoff/tadlo.toml dd_offset --corner C` took 80 to 87 runs and 7.2 (ss),
-   7.7 (tt) and 8.3 (ff) CPU minutes on an 8-core machine that other runs kept loaded
-   (load average about 10), where one run of 1.99 ns costs about 4.6 s (1154 time points,
-   3126 Newton iterations over 117 BSIM-CMG instances, 88 % of it in device evaluation).
-4. **Figures.** offset_pct: over seeds 1 to 16, the end of each bracket farther from 50 %
-   (|midpoint - 50 %| + width / 2), the worst of them: a bound of the offset that a coarser
-   bracket can only raise. offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
+   held), or if the bracket is wider than 0.3 % of measured duty. That is the search at
+   phase 0. At each other phase the nominal cell starts from its own phase-0 bracket and
+   every other cell from its phase-0 bracket moved by the nominal cell's shift between
+   phase 0 and that phase (the midpoints): both ends are checked as above (two runs), and
+   where the flip lies beyond one the bracket moves 1 % that way and is halved twice, at
+   most four times. A cell whose threshold does not move with the phase costs two runs a
+   phase. About 5 runs a cell at phase 0
+   (17 cells), and 2 or more a cell at each of the 7 other phases.
+   COST_DDOFF
+4. **Figures.** offset_pct: over seeds 1 to 16 and the 8 phases, the end of each bracket
+   farther from 50 % (|midpoint - 50 %| + width / 2), the worst of them: a bound of the
+   offset that a coarser bracket can only raise. Each phase's figures are printed tagged
+   (f48_ph3_offset_pct, f48_ph3_offset_nominal_pct, f48_ph3_worst_seed, the seeds' offsets,
+   the nominal cell's CA, CB and gain at that phase; each cell's flip and width stay in the
+   phase's figures file), the worst over a rate's phases tagged by the rate with
+   offset_worst_phase and offset_nominal_phase (tadlo.ddoffset's combine-phases), and the
+   worst over the rates untagged (combine-freqs). offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
    minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
    worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
    bracket), transistors, runs: the worse of the two frequencies (offset_worst_freq,
@@ -438,12 +452,11 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    offset_pct (and offset_nominal_pct, signed) is then the offset it reports at least
    (tadlo.ddoffset's designed_end, about 10 %; worst_seed reads nominal), which fails the row
    (the fault ddet_steering_swapped, about 3.5 minutes a corner: tests/faults/README.md).
-   Cost at both frequencies with the 155-transistor cell (`signoff sim signoff/tadlo.toml
-   dd_offset --corner C`, commit 9fb7fef, two jobs, the machine loaded by other runs): tt
-   173 runs in 460 s, ss 171 runs in 426 s; at ff it stopped after 201 s on a seed that did
-   not decide (the detector's page), well under bench loop's 80.
+   The fault's run on the retimed cell at tt took 40 runs and 5.6 CPU-minutes (the attempts
+   at dd_offset, attempt 11).
 
-`-nominal-only 1` runs only the cell without mismatch and prints sense_nominal,
+`-nominal-only 1` runs only the cell without mismatch, at phase 0 alone unless `-phases`
+says otherwise, and prints sense_nominal,
 offset_nominal_pct and latency_nominal_ps (a bench that needs the detector's nominal threshold
 calls it under signoff with `-dir SUBFOLDER`; the calibration takes all three for the
 phase-domain model). The sense comes first: one compare at each end of the

@@ -330,6 +330,16 @@ in place of COX and COY; build/fault, `signoff sim signoff/tadlo.toml model --co
 502 s; schematic): sense_nominal = -1, dd_latency 84.9 ps (two changes), even_lock 755 and
 odd_lock 456 cycles, both rows missed (600 and 400). ss and ff were not run with this cell.
 
+With the cell of commit f5f208b (INT retimed to CK by three latch stages, 203 transistors;
+the steering gates are those of 08bd134, so the patch applies unchanged), on a copy of
+commit 8ad5b4d (`git archive HEAD` into build/fault_ddet, `patch -p1 <
+tests/faults/ddet_steering_swapped.patch`, `tclsh scripts/netlist.tcl`), bench dd_offset by
+hand (`nice -n 5 tclsh benches/dd_offset.tcl -corner tt -jobs 1 -dir build/run/fault_ddet_tt`;
+the bench at 8 phases, which on an inverted cell searches the nominal cell at phase 0 alone;
+schematic): exit 0, sense_nominal -1 at both rates, offset_pct 10.0056 % (3.2 GHz +10.0039,
+4.8 GHz +10.0056, both above), 40 runs, 5.6 CPU-minutes: caught at tt. ss and ff were not
+run with this cell.
+
 ## div4_divides_by_8: the controller's clock at the input clock over 16
 
 A `[[fault]]` of signoff/tadlo.toml (fails = "spec:odd_lock", build = "make netlist"): the slip

@@ -46,8 +46,11 @@ def test_real_top_counts_every_device():
         pytest.fail("no build/netlist: run make netlist")
     rows = area.blocks(area.parse(area.read_texts(nl, os.path.join(area.ROOT, "spice"))))
     # the row 'devices' of the datasheet read 1491 transistors in the analog top with coarse
-    # sections of 24 taps (402 each); at 28 taps each has 510 (cells/coarse.md): 1491 + 2 x 108
-    assert sum(n for _, n, _ in rows) == 1707
+    # sections of 24 taps (402 each) and the duty detector of 157; at 28 taps each coarse
+    # section has 510 (cells/coarse.md, 2 x 108 more), and the detector's retiming of INT
+    # (three ddlat stages of 12, their two clock inverters and the compare's start gate) 46
+    # more (203 in ddet): 1491 + 216 + 46
+    assert sum(n for _, n, _ in rows) == 1753
 
 
 @pytest.mark.parametrize("bad, match", [

@@ -155,8 +155,9 @@ meets the row's limit.
   slow library corner (107.4 ps in bench flow's run of commit faf7ca6; 54.6 ps at the fast
   corner; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
   measured through the same path at the corner (docs/failures/loop-cosim-delay-stale-duty.md).
-  The flow holds the codes and PRE, INT and CMP to 200 ps after that clock, inside the
-  decision cadence's bound at ss and 4.8 GHz over the positions the even loop holds
+  The flow holds the codes to 200 ps after that clock, inside the decision cadence's bound
+  at ss and 4.8 GHz over the positions the even loop holds, and PRE, INT and CMP to 160 ps,
+  inside the duty detector's bound on CMP-to-HIGH, 1.5 T + 280 ps at CKOUT's 50 % duty
   (flow/constraint.sdc, rtl/README.md).
 - Mismatch (detector benches pd_offset and dd_offset): every transistor instance of the
   detector under test draws its own threshold shift, a Gaussian of 15 mV sigma made from a
@@ -169,8 +170,13 @@ meets the row's limit.
   drivers and loads carry no mismatch. The row's figure is the worst of the 16 seeds (for
   dd_offset, the end of that seed's final bracket farther from 50 %; for pd_offset, the
   worse of 20% and 80% input duty), the worse of 3.2 and 4.8 GHz for both. dd_offset
-  measures its nominal cell's sense first and fails at once where it is not the designed
-  one.
+  reads every cell at 8 phases of PRE, INT and CMP against CKOUT over one input period (the
+  phase in the loop follows the codes and the rate) and takes the worst phase; it measures
+  its nominal cell's sense first and fails at once where it is not the designed one.
+- The duty detector retimes INT to CKOUT (cells/ddet.md), so its window runs from a CKOUT
+  fall to a CKOUT fall whatever INT's phase, and DD_HIGH changes (1 + D) T + 280 ps at most
+  after CMP rises at the pin, D being CKOUT's duty (1.5 T + 280 ps at lock); 203 of the
+  analog top's transistors are the detector's.
 - The controller synchronises PD_LATE with two flip-flops at CLK8 and decides the even loop
   every third edge; DD_HIGH is sampled at CLK8's falling edge in the middle of CMP and again
   at the rising edge, and the duty decision lands before the next INT (rtl/README.md, with
@@ -231,7 +237,7 @@ Fin area = fins x 54 nm (gate pitch) x 27 nm (fin pitch); estimated area = fin a
 | Xrep (replica): Xx (xor) | 12 | 20 | 0.029 | 0.15 |
 | Xrep (replica): Xb (obuf) | 6 | 96 | 0.140 | 0.70 |
 | Xpd (bbpd) | 39 | 107 | 0.156 | 0.78 |
-| Xdd (ddet) | 157 | 516 | 0.752 | 3.76 |
+| Xdd (ddet) | 203 | 582 | 0.849 | 4.24 |
 | Xdiv4 (div4) | 46 | 48 | 0.070 | 0.35 |
 | **analog blocks, total (estimate)** | 1707 | 3870 | 5.642 | **28.2** |
 <!-- area:end -->

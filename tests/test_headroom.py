@@ -95,15 +95,15 @@ def test_move_room_picks_the_worst_in_both_orders():
 
 
 def test_move_room_the_24_tap_fault_at_ff():
-    # The figures of tests/cases/drift_ends.txt at ff (a 24-tap line, given at 0 and 368), 3.2
-    # GHz, with the project's solver from ESTART = 48: the lock at 2T (P_E 222, P_O 316), then
-    # the odd path's top at the fast point, 74.8 + 134.6 + 525.3 TOP / 368 ps, against
-    # 625 + 156.25 ps: on a 24-tap line (TOP 368) 46.55 ps short; the same straight line
-    # continued to a 28-tap line's top (432) keeps 44.8 ps.
-    ends, top = read_move_ends("tests/cases/drift_ends.txt")
-    assert top == 368
-    fe_a, fo_a = straight_paths(ends["ff"]["slow"], top, loopcal.TOP)
-    fe_b, fo_b = straight_paths(ends["ff"]["fast"], top, loopcal.TOP)
+    # The ff figures of a 24-tap line (given at 0 and 368; the failure note "The odd line's
+    # room above a lock (the controller)"), 3.2 GHz, with the project's solver from ESTART = 48:
+    # the lock at 2T (P_E 222, P_O 316), then the odd path's top at the fast point, 74.8 + 134.6
+    # + 525.3 TOP / 368 ps, against 625 + 156.25 ps: on a 24-tap line (TOP 368) 46.55 ps short;
+    # the same straight line continued to a 28-tap line's top (432) keeps 44.8 ps.
+    slow = {"fixed_ps": 89.4, "de0_ps": 163.0, "detop_ps": 781.0, "do0_ps": 163.0, "dotop_ps": 781.0}
+    fast = {"fixed_ps": 74.8, "de0_ps": 134.6, "detop_ps": 659.9, "do0_ps": 134.6, "dotop_ps": 659.9}
+    fe_a, fo_a = straight_paths(slow, 368, loopcal.TOP)
+    fe_b, fo_b = straight_paths(fast, 368, loopcal.TOP)
     r = move_room(fe_a, fo_a, fe_b, fo_b, 312.5, 48, loopcal.lock_positions)
     assert (r["pe"], r["po"], r["n"]) == (222, 316, 2)
     o_top = 74.8 + 134.6 + 525.3 * loopcal.TOP / 368
@@ -111,6 +111,24 @@ def test_move_room_the_24_tap_fault_at_ff():
     assert r["even_above"] == pytest.approx(o_top - 625.0, abs=1e-9)
     if loopcal.TOP == 368:
         assert r["odd_above"] == pytest.approx(-46.55, abs=1e-9) and r["where"] == "odd_above"
+
+
+def test_move_room_the_28_tap_ends_at_ff():
+    # tests/cases/drift_ends.txt at ff (the 28-tap line's measured ends, top 432), 3.2 GHz, from
+    # ESTART = 64: slow to fast, the even path at 64 (89.44 + 169.06 + 724.65 x 64 / 432 = 365.9
+    # ps) lies above T, so the lock is at 2T (P_E 219, P_O 313); after the move the odd line
+    # keeps 74.76 + 755.66 - 781.25 = 49.17 ps, the even one 74.76 + 756.18 - 625 = 205.94.
+    # Fast to slow: the lock at T (P_E 70), and 312.5 - 89.44 - 169.06 = 54.0 ps left below.
+    ends, top = read_move_ends("tests/cases/drift_ends.txt")
+    assert top == 432
+    sl, fa = straight_paths(ends["ff"]["slow"], top), straight_paths(ends["ff"]["fast"], top)
+    r = move_room(*sl, *fa, 312.5, 64, loopcal.lock_positions)
+    assert (r["pe"], r["po"], r["n"]) == (219, 313, 2) and r["where"] == "odd_above"
+    assert r["odd_above"] == pytest.approx(49.17, abs=1e-9)
+    assert r["even_above"] == pytest.approx(205.94, abs=1e-9)
+    r = move_room(*fa, *sl, 312.5, 64, loopcal.lock_positions)
+    assert (r["pe"], r["n"]) == (70, 1) and r["where"] == "even_below"
+    assert r["even_below"] == pytest.approx(54.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("bad", ["short", "falls", "nan", "period", "nolock", "notalist"])

@@ -624,7 +624,7 @@ def test_move_cases_plan_and_lengths():
     bases = {c: _base() for c in ("tt", "ss", "ff")}
     cases, top = logicbench.move_cases(bases)
     n_sweep = len(logicbench.MOVE_RATES_GHZ)
-    assert top == 368 and len(cases) == 2 * n_sweep + 2 * 2 * len(logicbench.MOVE_END_CORNERS)
+    assert top == 432 and len(cases) == 2 * n_sweep + 2 * 2 * len(logicbench.MOVE_END_CORNERS)
     ff = [c for c in cases if c["corner"] == "ff"]
     assert {c["name"].split(" at ")[0] for c in ff} == {"move ff slow to fast", "move ff fast to slow"}
     for c in cases:
@@ -634,9 +634,10 @@ def test_move_cases_plan_and_lengths():
         assert a0 == logicbench.MOVE_START and mv["t0"] == pytest.approx(a0 * n8)
         assert mv["t1"] == pytest.approx(a1 * n8) and a1 > a0
         assert c["cycles"] == 8 * (a1 + logicbench.MOVE_HOLD)
-    # the ff fault at 3.2 GHz, slow to fast, on the ends' own figures: the odd line short above
+    # ff at 3.2 GHz, slow to fast, on the ends' own figures: the odd line's room above is the
+    # least, 74.76 + 755.66 + dm (1 ps here) - 2.5 T = 50.17 ps
     c = next(x for x in ff if x["name"] == "move ff slow to fast at 3.20 GHz")
-    assert c["room"]["where"] == "odd_above" and (c["room"]["least"] < 0) == (TOP == 368)
+    assert c["room"]["where"] == "odd_above" and c["room"]["least"] == pytest.approx(50.17, abs=1e-6)
 
 
 def _move_rec(duty=0.5, top_at=None, sat_at=None, lost_at=None, n=300, T=300.0, sticky_before=False):

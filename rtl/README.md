@@ -554,41 +554,52 @@ the decoder (failure note "Register paths missed setup on the controller with ta
   taken out by shortening the even line, which needs D_E above the bottom end; a faster one by
   lengthening both lines, and the odd line sits T/2 above the even one, so it needs D_E' + T/2
   within its own top. The first rising edge found lies at least D(64) - D(0) above the bottom
-  end (4 coarse steps, 91.4 ps at ff's fastest point on the 24-tap line's step, 1.43 ps a
-  position); an input edge below D(64) is passed and the loop locks one period later. On 24
-  taps with ESTART = 48 the odd line's room ran out: at ff, a lock made at 105 C, 0.665 V and
-  3.2 GHz is at 2T (D(48) = 244 ps lies above the edge at T, 223 ps), and a move to 0 C,
-  0.735 V leaves the odd line 46 ps short of its top (failure note "The odd line's room above
-  a lock (the controller)"); a start from the codes alone cannot serve every rate on 24 taps.
-  The room of both lines for the move between the range's ends at every rate from 3.2 to 4.8
-  GHz (20 MHz steps) is bench logic's range analysis (tadlo.headroom.move_room on the ends of
-  tests/cases/drift_ends.txt, each line a straight line in P between its figures at 0 and 368,
-  schematic; at 28 taps those lines continued to 432, not measured: pending), the least over
-  both lines and both sides of the lock, ps, with the worst rate and side:
+  end (4 coarse steps, 91.4 ps at ff's fastest point, where the line spans 617.0 ps over 432
+  positions: drift.tcl's runs, schematic); an input edge below D(64) is passed and the loop
+  locks one period later. On 24 taps with ESTART = 48 the odd line's room ran out at ff and
+  3.2 GHz (failure note "The odd line's room above a lock (the controller)"). The room of both
+  lines for the move between the range's ends at every rate from 3.2 to 4.8 GHz (20 MHz steps)
+  is bench logic's range analysis (tadlo.headroom.move_room on the ends of
+  tests/cases/drift_ends.txt: the 28-tap line's figures from the drift page's runs, each line a
+  straight line in P between its figures at 0 and 432, schematic; the odd path with the model's
+  dm), the least over both lines and both sides of the lock, ps, with the worst rate and side:
 
-  | corner, move | 24 taps, ESTART 48 (measured ends) | 28 taps, ESTART 64 (ends continued to 432) |
+  | corner, move | 24 taps, ESTART 48 (the 24-tap line's ends) | 28 taps, ESTART 64 (the 28-tap line's ends) |
   |---|---|---|
-  | ff, slow to fast | -45.9 (odd above, 3.20 GHz; below 0 at 10 of 81 rates, 3.20 to 3.38) | 44.8 (odd above, 3.20 GHz) |
-  | ff, fast to slow | 26.9 (even below, 3.58 GHz) | 48.8 (even below, 3.32 GHz) |
-  | tt, slow to fast | 77.5 (odd above, 3.20 GHz) | 180.3 (odd above, 3.20 GHz) |
-  | tt, fast to slow | 101.4 (even below, 4.80 GHz) | 101.4 (even below, 4.80 GHz) |
-  | ss, slow to fast | 133.2 (odd above, 4.02 GHz) | 188.7 (odd above, 3.76 GHz) |
-  | ss, fast to slow | 25.7 (even below, 4.80 GHz) | 47.7 (even below, 4.56 GHz) |
+  | ff, slow to fast | -45.9 (odd above, 3.20 GHz; below 0 at 10 of 81 rates, 3.20 to 3.38) | 49.9 (odd above, 3.20 GHz) |
+  | ff, fast to slow | 26.9 (even below, 3.58 GHz) | 48.2 (even below, 3.26 GHz) |
+  | tt, slow to fast | 77.5 (odd above, 3.20 GHz) | 174.7 (odd above, 3.20 GHz) |
+  | tt, fast to slow | 101.4 (even below, 4.80 GHz) | 98.9 (even below, 4.80 GHz) |
+  | ss, slow to fast | 133.2 (odd above, 4.02 GHz) | 181.3 (odd above, 3.70 GHz) |
+  | ss, fast to slow | 25.7 (even below, 4.80 GHz) | 44.7 (even below, 4.50 GHz) |
 
-  (bench logic, `signoff sim signoff/tadlo.toml logic --out build/signoff/logic`: the 24-tap
-  column on the tree of commit 8db5d88, the 28-tap one from commit 3fd22aa on; model and typed-in
-  schematic ends.) Around the model, with the controller's RTL, the same ends as a move at 0.1
-  ps a CLK8 after a lock from reset: on 24 taps ff slow to fast failed at 3.20, 3.28 and 3.36 of
-  21 rates (the odd line at its top, sat_o, lock lost, the duty down to 35.4 %); on 28 taps
-  every case of the sweep (ff, 21 rates, both ways) and of tt and ss (3.2 and 4.8 GHz, both
-  ways) held, pending the 28-tap line's measured ends. The figures that come from the 28-tap
-  line's drift runs on transistors stand in this table:
+  (bench logic, `signoff sim signoff/tadlo.toml logic --out build/signoff/logic`, on the tree
+  of commit 8db5d88 for the 24-tap column; `python3 -m tadlo.logicbench --params
+  tests/cases/model_tt.txt --build-dir build/logic`, as benches/logic.tcl calls it, for the
+  28-tap one, run folder build/logic; model and typed-in schematic ends.) Around the model, with
+  the controller's RTL, the same ends as a move at 0.1 ps a CLK8 after a lock from reset: on 24
+  taps ff slow to fast failed at 3.20, 3.28 and 3.36 of 21 rates (the odd line at its top,
+  sat_o, lock lost, the duty down to 35.4 %); on 28 taps every case held (ff, 21 rates from 3.20
+  to 4.80 GHz, both ways; tt and ss, 3.2 and 4.8 GHz, both ways): both lines inside their spans,
+  sat_e and sat_o 0, lock held, the duty of every cycle 48.45 to 51.96 %. The closest to an end
+  was ff slow to fast at 3.20 GHz, the lock at P_E 218, P_O 311 and the odd line up to 398 (34
+  positions below the top; the range analysis' 49.9 ps), and ff fast to slow at 3.20 GHz, the
+  even line down to 31 from its lock at 69. Those checks print PENDING in that run: bench logic
+  judges them while model_tt.txt, the main cases' table, is a 24-tap table continued to 432
+  (they take the lines' delays from drift_ends.txt alone; dm, the detectors' offsets and
+  latencies from tests/cases/model_*.txt). The figures from the 28-tap line's drift runs on
+  transistors (the drift page, "The margin allowed, and ESTART"; schematic), ps:
 
   | corner | D(64) - D(0) at the fastest point, ps | drift at P = 0, fastest to slowest, ps | room below | odd line's top at the fastest point less (D_E' + T/2) at 3.2 GHz, ps | room above, both lines |
   |---|---|---|---|---|---|
-  | tt | not yet run | not yet run | not yet run | not yet run | not yet run |
-  | ss | not yet run | not yet run | not yet run | not yet run | not yet run |
-  | ff | not yet run | not yet run | not yet run | not yet run | not yet run |
+  | tt | 102.7 (drawn) | 56.4 (drawn) | 46.3 | 173.5 | 174.7 (odd line, 3.20 GHz; even line 296.8, 4.56 GHz) |
+  | ss | 118.3 (drawn) | 74.4 (drawn) | 44.0 | 342.7 | 181.3 (odd line, 3.70 GHz, the lock at 3T; even line 313.2) |
+  | ff | 91.4 | 44.6 | 46.8 | 49.2 | 49.9 (odd line, 3.20 GHz; even line 205.9) |
+
+  (room below: D(64) - D(0) less the drift, the least for a lock made at the fastest point;
+  the range analysis' least below is 98.9 / 44.7 / 48.2 ps at tt / ss / ff. The odd line's top
+  less its need: the schematic ends alone, dm 0; room above: the range analysis' least over 81
+  rates, with the model's dm.)
 
   Where no rising edge lies at or above ESTART (the search from ESTART would pass the top end)
   the search restarts once from P = 0 and sets the sticky low_room: a lock with less room below

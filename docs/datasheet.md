@@ -183,12 +183,20 @@ meets the row's limit.
   the timing at each corner). The enable and every sticky bit's clear pass two flops, and
   the reset's release two more (assertion asynchronous). A step of a line across a segment
   boundary is loaded on two edges, and the loop's next decision waits one edge after it.
-- The even search starts at position ESTART = 48, so that a lock keeps at least D(48) -
-  D(0) of line below it (70 ps at ff) for the drift that 0 to 105 C and the supply's +-5%
-  bring after lock (up to 73 ps of the loop's path at P = 0, by hand at each corner,
-  docs/design/drift.md); where no lock lies above it the search starts again from 0 and a
-  sticky bit says so. Bench model prints each line's headroom below and above its lock, the
-  least over the input duties, at 3.2 and 4.8 GHz (headroom_*_ps).
+- The even search starts at position ESTART = 64, so that a lock keeps at least D(64) -
+  D(0) of line below it (91.4 ps at ff's fastest point, 0 C and 0.735 V, where the line spans
+  617.0 ps) for the drift that 0 to 105 C and the supply's +-5% bring after lock: up to 44.6 /
+  56.4 / 74.4 ps of the loop's path at P = 0 at ff / tt / ss, fastest to slowest point, and
+  152.0 / 187.3 / 236.2 ps at the top end (benches/drift.tcl of commit 5f51a1f on the cell of 3c2ce97,
+  by hand, schematic; at tt and ss the P = 0 figure drawn from P = 128 and 432; docs/design/drift.md).
+  The odd line, half a period above the even one, keeps room for a move to the fast end too:
+  over every rate from 3.2 to 4.8 GHz both lines keep at least 44.7 ps (ss, the even line
+  below) and the odd line 49.9 ps above (ff, 3.2 GHz: it needs 706.5 ps after the move,
+  against its top end's 755.7), by bench logic's range analysis on those figures (model;
+  `python3 -m tadlo.logicbench --params tests/cases/model_tt.txt --build-dir build/logic`).
+  Where no lock lies above ESTART the search starts again from 0 and a sticky bit says so.
+  Bench model prints each line's headroom below and above its lock, the least over the input
+  duties, at 3.2 and 4.8 GHz (headroom_*_ps).
 - The phase-domain model takes every parameter from runs at the corner inside its bench:
   the delay per code of each line from the staircase, three runs of the whole analog top
   side by side (every coarse tap and fine points), the fixed delays, t_cq, dm, t_out, CLK8's

@@ -209,8 +209,15 @@ ramp where the loop equation puts it. 80 ps is the tt path's full-range drift at
 position, drawn between P = 0 (56.4) and the run at P = 128 (95.2): 80.1 ps at P = 78. Its
 move cases put the whole path, both lines' D(P) among them, from one end of the range to the
 other after a lock (tests/cases/drift_ends.txt, at 0.1 ps a CLK8): at ff every rate from 3.2
-to 4.8 GHz in 80 MHz steps, at tt and ss 3.2 and 4.8 GHz, both ways. The results are in the
-controller's page ("Design choices" and "The lock times").
+to 4.8 GHz in 80 MHz steps, at tt and ss 3.2 and 4.8 GHz, both ways. On the 28-tap controller
+(`python3 -m tadlo.logicbench --params tests/cases/model_tt.txt --build-dir build/logic`,
+model) every move case held: both lines inside their spans, sat_e and sat_o 0, lock held,
+every cycle's duty 48.45 to 51.96 %; the nearest to an end, ff slow to fast at 3.20 GHz, took
+the odd line from 311 to 398, 34 positions below the top (the range analysis: 49.9 ps). The
+drift case: lock at P_E 78, the even line down to 31 (54.1 ps left below) and up to 124, the
+odd line up to 184, no saturation or loss of lock. Bench logic prints these checks PENDING
+while model_tt.txt is a 24-tap table continued to 432 (the lines' delays of the move cases
+come from drift_ends.txt alone). The controller's page ("Design choices") has them by corner.
 
 ## What is not covered
 
@@ -220,9 +227,11 @@ controller's page ("Design choices" and "The lock times").
   Where it does, the controller restarts the search once from P = 0 and sets low_room (the
   controller's page, "Design choices"); in bench logic's case the edge at 2T lies inside the
   top end and the odd line's 50% point beyond it, so the odd search fails there and the even
-  search restarts from P = 0 as well: it locks at the edge at T with low_room set, but over
-  the 600 input cycles of even_lock, so that case stays a listed miss (the controller's page,
-  "The lock times").
+  search restarts from P = 0 as well: it locks at the edge at T with low_room set (P_E 39,
+  P_O 232), but 931 input cycles from reset, over the 600 of even_lock (the odd line 392 after
+  its transfer; `python3 -m tadlo.logicbench --params tests/cases/model_tt.txt --build-dir
+  build/logic`, model, the line scaled from model_tt.txt's continued 24-tap table), so that
+  case stays a listed miss (the controller's page, "The lock times").
 - No run combines a drift with a mismatch draw, and the drift is of the schematic; the
   model's other parameters (dm, the detectors' offsets and latencies, tests/cases/model_*.txt)
   come from the calibration at the own points.

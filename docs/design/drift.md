@@ -167,7 +167,7 @@ end's figures above):
 | ss | 798.6 (drawn) | 118.3 | 74.4 | 44.0 | 44.7 (4.50 GHz, P_E 65) |
 | ff | 617.0 (measured) | 91.4 | 44.6 | 46.8 | 48.2 (3.26 GHz, P_E 65) |
 
-The margin (about 100% of the drift at ff and tt, 59% at ss) covers the drawn (not measured)
+The margin (105 / 82 / 59 % of the drift at ff / tt / ss) covers the drawn (not measured)
 P = 0 figures at tt and ss, a layout's wire load on the lines and the replica, and the
 receiver's input edge, which this deck holds at one slope.
 

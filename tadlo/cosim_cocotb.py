@@ -132,10 +132,13 @@ async def run_case(dut, params, case):
         await Timer(half - quarter, unit="ps")
         dut.clk8.value = 0
     t_last = rec["edges"][-1]["t"] if rec["edges"] else 0.0
-    rise, fall = model.output_edges(t_last)
+    rise, fall, rise_arc, fall_arc = model.output_edges(t_last, arcs=True)
     rec["t_in"] = [float(x) for x in model.input_rising() if x < t_last]
     rec["rise"] = [float(x) for x in rise]
     rec["fall"] = [float(x) for x in fall]
+    # each edge's arc term (the skew_e or skew_o its arc adds, or 0): bench logic's references
+    rec["rise_arc"] = [float(x) for x in rise_arc]
+    rec["fall_arc"] = [float(x) for x in fall_arc]
     rec["period"] = stim.period
     rec["pd_log"] = [[float(a), int(b)] for a, b in model.pd_log]
     rec["dd_log"] = [[float(a), int(b), float(u)] for a, b, u in model.dd_log]

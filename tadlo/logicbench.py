@@ -165,9 +165,15 @@ class Checks:
 lock_cycles = cosim.lock_cycles
 
 
-def per_cycle_errors(rec, t0, t1):
+def per_cycle_errors(rec, t0, t1, params=None):
     """Output rising edge - input rising edge (ps), and high time - T/2 (ps), for every input
-    cycle in [t0, t1): the loop's phase error and the duty loop's error, cycle by cycle."""
+    cycle in [t0, t1): the loop's phase error and the duty loop's error, cycle by cycle.
+
+    With params, each is taken from its own reference (arc_references): the model's CKOUT
+    alternates between its arcs (a rise from DE's falling edge skew_e later than one from its
+    rising edge, a fall from DO's falling edge skew_o later), so the loops hold the mean, not
+    each cycle. A record without its edges' arc terms ('rise_arc', 'fall_arc') is taken with
+    arc terms 0 only where the figures have no arc skews; otherwise it fails."""
     T = rec["period"]
     ref = np.asarray(rec["t_in"])
     ref = ref[(ref >= t0) & (ref < t1)]
@@ -179,7 +185,39 @@ def per_cycle_errors(rec, t0, t1):
     if np.any(lo >= fall.size):
         raise measure.MeasureError("an output rising edge has no falling edge after it")
     high = fall[lo] - r
-    return e, high - T / 2.0
+    d = high - T / 2.0
+    if params is None:
+        return e, d
+    if "rise_arc" in rec and "fall_arc" in rec:
+        ra, fa = np.asarray(rec["rise_arc"], dtype=float), np.asarray(rec["fall_arc"], dtype=float)
+        if ra.size != rise.size or fa.size != fall.size:
+            raise measure.MeasureError("the record's arc terms do not match its edges")
+        ri = np.searchsorted(rise, r - 1e-6)   # each cycle's rising edge, by its time
+        a_r, a_f = ra[ri], fa[lo]
+    elif params.skew_e == 0.0 and params.skew_o == 0.0:
+        a_r = a_f = np.zeros(e.size)
+    else:
+        raise measure.MeasureError("the record gives no arc terms, and the figures have arc skews")
+    e_ref, d_ref = arc_references(params, T, a_r, a_f)
+    return e - e_ref, d - d_ref
+
+
+def arc_references(params, period, a_r, a_f):
+    """Each cycle's references (ps), given the arc terms of its rising edge (a_r: skew_e or 0)
+    and of the falling edge after it (a_f: skew_o or 0):
+
+        phase:  static_phase_ps + a_r   (the phase detector aligns the rises of DE's rising
+                                         edges, whose arc term is 0)
+        high time - T/2:  off + (a_f - a_r) - (skew_o - skew_e) / 2
+
+    where off = dd_offset_pct / 100 x T: the duty loop holds the mean duty, over a pair of
+    cycles (one of each arc), at the detector's threshold, and each cycle's high time differs
+    from that mean by its own arcs' share."""
+    a_r, a_f = np.asarray(a_r, dtype=float), np.asarray(a_f, dtype=float)
+    off = params.dd_offset_pct / 100.0 * period
+    e_ref = static_phase_ps(params) + a_r
+    d_ref = off + (a_f - a_r) - (params.skew_o - params.skew_e) / 2.0
+    return e_ref, d_ref
 
 
 def static_phase_ps(params):
@@ -189,9 +227,9 @@ def static_phase_ps(params):
     return -params.pd_offset + (params.t_out - params.t_rep)
 
 
-def hold_figures(rec, k_from, n_edges=HOLD_EDGES, e_ref=0.0):
-    """Over n_edges CLK8 edges from edge index k_from: (lock held, worst |phase error -
-    e_ref|, worst |duty error| as high time - T/2, ps)."""
+def hold_figures(rec, k_from, params, n_edges=HOLD_EDGES):
+    """Over n_edges CLK8 edges from edge index k_from: (lock held, worst |phase error - its
+    reference|, worst |high time - T/2 - its reference|, ps; per_cycle_errors with params)."""
     edges = rec["edges"]
     if k_from is None or k_from + n_edges >= len(edges):
         return False, None, None
@@ -199,11 +237,11 @@ def hold_figures(rec, k_from, n_edges=HOLD_EDGES, e_ref=0.0):
     t1 = edges[k_from + n_edges]["t"] - rec["period"]
     held = all(edges[i]["lock"] == "1" for i in range(k_from, k_from + n_edges + 1))
     try:
-        e, d = per_cycle_errors(rec, t0, t1)
+        e, d = per_cycle_errors(rec, t0, t1, params)
     except measure.MeasureError as exc:
         print(f"note: {rec['name']}: the output's edges cannot be paired ({exc})")
         return False, None, None
-    return held, float(np.max(np.abs(e - e_ref))), float(np.max(np.abs(d)))
+    return held, float(np.max(np.abs(e))), float(np.max(np.abs(d)))
 
 
 def st(e):
@@ -352,15 +390,15 @@ def lock_case_checks(chk, params, cases, recs):
         ev, od = lock_cycles(rec)
         ev_i, od_i = cosim.cycles_int(ev), cosim.cycles_int(od)
         k = cosim.first_edge(rec, "lock")
-        held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
+        held, we, wd = hold_figures(rec, k, params)
         last = rec["edges"][-1]
         tol_e, tol_o = tolerance(params, last["pe"]), tolerance(params, last["po"])
         ok = k is not None and held and we <= tol_e and wd <= tol_o
         chk.add(ok, case["name"],
                 f"(even {ev_i}, odd {od_i} input cycles; over {HOLD_EDGES} CLK8 after lock "
-                f"|phase error - static {static_phase_ps(params):.2f}| "
+                f"|phase error - its arc's reference (static {static_phase_ps(params):.2f})| "
                 f"{we if we is None else round(we, 2)} ps (band {tol_e:.2f}), "
-                f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}), "
+                f"|high time - T/2 - its reference| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}), "
                 f"lock {'held' if held else 'not held'})")
         order = state_order(rec)
         chk.add(order == NORMAL_ORDER, f"sequencer order RESET, DIV, EVEN, XFER, ODD, TRACK ({case['name']})",
@@ -423,12 +461,12 @@ def force_checks(chk, params, force, recs):
         chk.add((max(moves) if moves else 0) <= 1 and gap > 16,
                 f"{case['name']}: linear search (one fine step a decision), no transfer",
                 f"(largest P_E step {max(moves) if moves else 0}, least P_O - P_E {gap})")
-        held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
+        held, we, wd = hold_figures(rec, k, params)
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
         chk.add(k is not None and held and we <= tol_e and wd <= tol_o,
                 f"{case['name']}: locked and close over {HOLD_EDGES} CLK8",
-                f"(|phase error - static {static_phase_ps(params):.2f}| {we if we is None else round(we, 2)} ps, "
-                f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps)")
+                f"(|phase error - its arc's reference (static {static_phase_ps(params):.2f})| {we if we is None else round(we, 2)} ps, "
+                f"|high time - T/2 - its reference| {wd if wd is None else round(wd, 2)} ps)")
     return counts
 
 
@@ -444,7 +482,7 @@ def force_end_checks(chk, params, ends, recs, ntf=None):
         k = cosim.first_edge(rec, "lock")
         order = state_order(rec)
         err = any(flag(x, "err") for x in e)
-        held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
+        held, we, wd = hold_figures(rec, k, params)
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
         n = None if k is None or k_div is None else k - k_div
         ok = (n is not None and n <= ntf - 1 and order == FORCE_ORDER and not err and held and we <= tol_e
@@ -452,8 +490,8 @@ def force_end_checks(chk, params, ends, recs, ntf=None):
         chk.add(ok, f"force path {case['name']}: lock within NTF = {ntf} CLK8 of DIV, RESET, DIV, FORCE, TRACK, "
                     f"no error, locked and close over {HOLD_EDGES} CLK8",
                 f"(lock {n} CLK8 after DIV, at CLK8 edge {None if k is None else k + 1}; P_E {e[-1]['pe']}, P_O "
-                f"{e[-1]['po']}; states {order}; error {'seen' if err else 'never'}; |phase error - static| "
-                f"{we if we is None else round(we, 2)} ps (band {tol_e:.2f}), |high time - T/2| "
+                f"{e[-1]['po']}; states {order}; error {'seen' if err else 'never'}; |phase error - its reference| "
+                f"{we if we is None else round(we, 2)} ps (band {tol_e:.2f}), |high time - T/2 - its reference| "
                 f"{wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}))")
 
 
@@ -475,14 +513,14 @@ def step_checks(chk, params, steps, recs, t_step):
             settled, ok_s = f"not settled: {exc}", False
         tol_e, tol_o = tolerance(params, e[-1]["pe"]), tolerance(params, e[-1]["po"])
         try:
-            ee, dd = per_cycle_errors(rec, t_step, t_end)
-            final = float(np.mean(ee[-64:]))
+            ee, dd = per_cycle_errors(rec, t_step, t_end, params)
+            final = float(np.mean(ee[-64:]))   # from each cycle's reference (arc_references)
         except measure.MeasureError as exc:
             ee, dd, final, ok_s = None, np.array([np.inf]), float("inf"), False
             settled = f"edges not paired: {exc}"
-        chk.add(ok_s and not lost and abs(final - static_phase_ps(params)) <= tol_e,
+        chk.add(ok_s and not lost and abs(final) <= tol_e,
                 f"{case['name']}: settles within {limit} CLK8, lock held",
-                f"({settled}; final phase error {final:.2f} ps (static {static_phase_ps(params):.2f}, "
+                f"({settled}; final phase error from its arc's reference {final:.2f} ps (static {static_phase_ps(params):.2f}, "
                 f"band {tol_e:.2f}); "
                 f"lock {'lost at ' + str(lost[:3]) if lost else 'held'})")
         if drift:
@@ -491,7 +529,7 @@ def step_checks(chk, params, steps, recs, t_step):
             chk.add(9 <= moves <= 10, f"{case['name']}: tracking filter, one step per 2 votes, a vote every 3 CLK8",
                     f"({moves} moves of P_E in the first 60 CLK8 after the step)")
         chk.add(float(np.max(np.abs(dd))) <= tol_o, f"{case['name']}: duty undisturbed",
-                f"(|high time - T/2| up to {np.max(np.abs(dd)):.2f} ps, band {tol_o:.2f})")
+                f"(|high time - T/2 - its reference| up to {np.max(np.abs(dd)):.2f} ps, band {tol_o:.2f})")
 
 
 def lol_checks(chk, case, rec, k_clr):
@@ -798,7 +836,8 @@ def move_checks(chk, case, rec):
     """One move case: locked before the move; from the lock to the run's end both lines inside
     their spans (0 < P < TOP), sat_e and sat_o never set (live, and their sticky bits not set
     after the lock), lock held, no loss of lock and no error, and the duty of every input cycle
-    within the duty row. Returns (ok, figures)."""
+    within the duty row (over each pair of successive cycles: CKOUT's arcs alternate). Returns
+    (ok, figures)."""
     e = rec["edges"]
     a0, a1 = case["marks"]
     k = cosim.first_edge(rec, "lock")
@@ -815,7 +854,11 @@ def move_checks(chk, case, rec):
     if ran:
         try:
             _, d = per_cycle_errors(rec, e[k + 1]["t"], e[-1]["t"] - rec["period"])
-            u = 50.0 + 100.0 * d / rec["period"]
+            # the duty over each pair of successive cycles (one of each of CKOUT's arcs, which
+            # alternate: the clock's own repeat), not of one cycle
+            if d.size < 2:
+                raise measure.MeasureError("fewer than two cycles after the lock")
+            u = 50.0 + 100.0 * (d[1:] + d[:-1]) / 2.0 / rec["period"]
             duty = (float(np.min(u)), float(np.max(u)))
         except measure.MeasureError as exc:
             print(f"note: {rec['name']}: the output's edges cannot be paired ({exc})")
@@ -873,7 +916,7 @@ def new_path_checks(chk, params, rec, estart=None):
     e = rec["edges"]
     order = state_order(rec)
     k = cosim.first_edge(rec, "lock")
-    held, we, wd = hold_figures(rec, k, e_ref=static_phase_ps(params))
+    held, we, wd = hold_figures(rec, k, params)
     last = e[-1]
     tol_e, tol_o = tolerance(params, last["pe"]), tolerance(params, last["po"])
     any_err = any(flag(x, "err") or flag(x, "err_sticky") for x in e)
@@ -888,8 +931,8 @@ def new_path_checks(chk, params, rec, estart=None):
                 f"search once from P = 0: lock below ESTART, no error, low_room set",
             f"(states {order}; first even lock at CLK8 edge {first}, restart at {ie}, lock at {k}: P_E "
             f"{last['pe']}, P_O {last['po']}; even {ev}, odd {od} input cycles; over {HOLD_EDGES} CLK8 "
-            f"|phase error - static| {we if we is None else round(we, 2)} ps (band {tol_e:.2f}), "
-            f"|high time - T/2| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}); "
+            f"|phase error - its reference| {we if we is None else round(we, 2)} ps (band {tol_e:.2f}), "
+            f"|high time - T/2 - its reference| {wd if wd is None else round(wd, 2)} ps (band {tol_o:.2f}); "
             f"error {'seen' if any_err else 'never'}; low_room {int(not lowr_before and lowr_after)})")
 
 

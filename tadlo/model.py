@@ -461,19 +461,24 @@ class PhaseModel:
         i = bisect.bisect_left(self._pd_times, t) - 1
         return self._pd_vals[i] if i >= 0 else 0
 
-    def ckout_toggles(self, t):
+    def ckout_toggles(self, t, arcs=False):
         """CKOUT's edges before t: (times, levels after each), sorted; CKOUT = 0 in reset.
         DE's edges make CKOUT's rises t_out later, its falling edges (odd n) skew_e later still;
-        DO's make its falls, its falling edges (even n) skew_o later than its rising ones."""
+        DO's make its falls, its falling edges (even n) skew_o later than its rising ones.
+        With arcs=True also each edge's arc term: the skew its arc adds (skew_e, skew_o or 0)."""
         self._edges_until(t - float(np.max(self._out)))
         de = np.asarray(self._de, dtype=float)
         do = np.asarray(self._do, dtype=float)
-        de = de + self._out[:de.size] + self._ske[:de.size] * (np.arange(de.size) % 2 == 1)
-        do = do + self._out[:do.size] + self._sko[:do.size] * (np.arange(do.size) % 2 == 0)
-        ev = np.concatenate((de, do))
-        ev = np.sort(ev[ev < t])
+        ae = self._ske[:de.size] * (np.arange(de.size) % 2 == 1)
+        ao = self._sko[:do.size] * (np.arange(do.size) % 2 == 0)
+        ev = np.concatenate((de + self._out[:de.size] + ae, do + self._out[:do.size] + ao))
+        arc = np.concatenate((ae, ao))
+        keep = ev < t
+        ev, arc = ev[keep], arc[keep]
+        order = np.argsort(ev, kind="stable")
+        ev, arc = ev[order], arc[order]
         levels = (np.arange(ev.size) + 1) % 2
-        return ev, levels
+        return (ev, levels, arc) if arcs else (ev, levels)
 
     def high_time(self, a, b):
         """CKOUT's high time (ps) within [a, b)."""
@@ -536,10 +541,13 @@ class PhaseModel:
     def input_rising(self):
         return self.t_in.copy()
 
-    def output_edges(self, t_end=None):
-        """CKOUT's rising and falling edge times (ps) computed so far (before t_end)."""
+    def output_edges(self, t_end=None, arcs=False):
+        """CKOUT's rising and falling edge times (ps) computed so far (before t_end); with
+        arcs=True also each edge's arc term (ps): (rise, fall, rise_arc, fall_arc)."""
         t_end = self._horizon if t_end is None else min(t_end, self._horizon)
-        ev, lv = self.ckout_toggles(t_end)
+        ev, lv, arc = self.ckout_toggles(t_end, arcs=True)
+        if arcs:
+            return ev[lv == 1], ev[lv == 0], arc[lv == 1], arc[lv == 0]
         return ev[lv == 1], ev[lv == 0]
 
 

@@ -22,6 +22,85 @@ def test_static_phase_known_answer(pd, t_out, want):
     assert logicbench.static_phase_ps(params(pd, t_out)) == pytest.approx(want, abs=1e-12)
 
 
+# ---- the references of each cycle's errors (CKOUT's arcs)
+
+def arc_params(skew_e, skew_o, dd_offset_pct=0.0):
+    return Params(table=DelayTable([(0, 150.0), (TOP, 700.0)]), t_rd=40.0, t_rep=40.0,
+                  t_div4=35.0, t_cq=20.0, t_out=41.0, pd_offset=0.0, skew_e=skew_e,
+                  skew_o=skew_o, dd_offset_pct=dd_offset_pct)
+
+
+def arc_record(T, n, static, skew_e, skew_o, high_mean, swap=False):
+    """A record whose output is exactly the model's at lock: rises at static (DE's rising
+    edges, even cycles) or static + skew_e (odd cycles); each fall at the rise + base high
+    time + its own arc term (skew_o on the falls of odd cycles), the base set so that a pair
+    of cycles has the mean high time high_mean. swap puts the rise arcs on the wrong cycles."""
+    t_in = [1000.0 + T * k for k in range(n)]
+    a_r = [(skew_e if (k % 2 == 1) != swap else 0.0) for k in range(n)]
+    a_f = [(skew_o if k % 2 == 1 else 0.0) for k in range(n)]
+    base = high_mean - (skew_o - skew_e) / 2.0
+    rise = [t + static + a for t, a in zip(t_in, a_r)]
+    fall = [r - a + base + f for r, a, f in zip(rise, a_r, a_f)]
+    return {"period": T, "t_in": t_in, "rise": rise, "fall": fall, "rise_arc": a_r, "fall_arc": a_f,
+            "name": "known"}
+
+
+@pytest.mark.parametrize("skew_e, skew_o", [(-3.8, -2.1), (-2.1, -3.8), (3.0, 0.0), (0.0, 2.5)])
+def test_arc_references_known_answer(skew_e, skew_o):
+    T = 208.3
+    p = arc_params(skew_e, skew_o, dd_offset_pct=-0.26)
+    rec = arc_record(T, 40, logicbench.static_phase_ps(p), skew_e, skew_o, T / 2 - 0.0026 * T)
+    e, d = logicbench.per_cycle_errors(rec, 0.0, 1e9, p)
+    assert max(abs(e)) < 1e-6 and max(abs(d)) < 1e-6
+    raw_e, raw_d = logicbench.per_cycle_errors(rec, 0.0, 1e9)
+    # the raw errors alternate by the arcs: skew_e on the rises, skew_o - skew_e on the highs
+    assert max(raw_e) - min(raw_e) == pytest.approx(abs(skew_e), abs=1e-6)
+
+
+def test_arc_references_catch_a_swapped_arc_and_a_doubled_skew():
+    T = 208.3
+    p = arc_params(-3.8, -2.1)
+    swapped = arc_record(T, 40, logicbench.static_phase_ps(p), -3.8, -2.1, T / 2, swap=True)
+    # the record's own arc terms follow the swap, so read it against unswapped terms
+    swapped["rise_arc"] = [(-3.8 if k % 2 == 1 else 0.0) for k in range(40)]
+    e, _ = logicbench.per_cycle_errors(swapped, 0.0, 1e9, p)
+    assert max(abs(e)) == pytest.approx(3.8, abs=1e-6)
+    # an output whose rises from DE's falling edges come twice skew_e early, read against the
+    # arc terms the figures give
+    doubled = arc_record(T, 40, logicbench.static_phase_ps(p), -7.6, -2.1, T / 2)
+    doubled["rise_arc"] = [(-3.8 if k % 2 == 1 else 0.0) for k in range(40)]
+    e, _ = logicbench.per_cycle_errors(doubled, 0.0, 1e9, p)
+    assert max(abs(e)) == pytest.approx(3.8, abs=1e-6)
+
+
+def test_arc_references_duty_offset_sign():
+    T = 312.5
+    p = arc_params(0.0, 0.0, dd_offset_pct=1.0)
+    rec = arc_record(T, 20, logicbench.static_phase_ps(p), 0.0, 0.0, T / 2 + 0.01 * T)
+    _, d = logicbench.per_cycle_errors(rec, 0.0, 1e9, p)
+    assert max(abs(d)) < 1e-6
+    flipped = arc_params(0.0, 0.0, dd_offset_pct=-1.0)
+    _, d = logicbench.per_cycle_errors(rec, 0.0, 1e9, flipped)
+    assert min(d) == pytest.approx(0.02 * T, abs=1e-6)
+
+
+def test_arc_references_without_arc_terms_fail_where_the_figures_have_skews():
+    T = 208.3
+    p = arc_params(-3.8, -2.1)
+    rec = arc_record(T, 20, logicbench.static_phase_ps(p), -3.8, -2.1, T / 2)
+    del rec["rise_arc"], rec["fall_arc"]
+    with pytest.raises(logicbench.measure.MeasureError):
+        logicbench.per_cycle_errors(rec, 0.0, 1e9, p)
+    rec0 = arc_record(T, 20, logicbench.static_phase_ps(arc_params(0.0, 0.0)), 0.0, 0.0, T / 2)
+    del rec0["rise_arc"], rec0["fall_arc"]
+    e, d = logicbench.per_cycle_errors(rec0, 0.0, 1e9, arc_params(0.0, 0.0))
+    assert max(abs(e)) < 1e-6 and max(abs(d)) < 1e-6
+    bad = arc_record(T, 20, logicbench.static_phase_ps(p), -3.8, -2.1, T / 2)
+    bad["rise_arc"] = bad["rise_arc"][:-1]
+    with pytest.raises(logicbench.measure.MeasureError):
+        logicbench.per_cycle_errors(bad, 0.0, 1e9, p)
+
+
 # ---- the sweep's output
 
 SWEEP_OK = """sweep estart = 32
@@ -192,7 +271,7 @@ def _restart_rec(order_ok=True, err=False, lowr_early=False, lowr_late=True, pe_
     (dict(pe_end=48), 1),             # the lock not below ESTART
 ])
 def test_new_path_checks_known_answer_and_each_slip(monkeypatch, kw, failed):
-    monkeypatch.setattr(logicbench, "hold_figures", lambda rec, k, e_ref=0.0: (True, 0.5, 0.5))
+    monkeypatch.setattr(logicbench, "hold_figures", lambda rec, k, params, n_edges=0: (True, 0.5, 0.5))
     chk = logicbench.Checks()
     logicbench.new_path_checks(chk, params(0.0, 40.0), _restart_rec(**kw), estart=48)
     assert len(chk.failed) == failed
@@ -572,7 +651,7 @@ def _end_rec(states, lock_from, err_at=None, n=None):
 
 
 def test_force_end_checks_known_answer_and_each_slip(monkeypatch):
-    monkeypatch.setattr(logicbench, "hold_figures", lambda rec, k, e_ref=0.0: (True, 0.5, 0.5))
+    monkeypatch.setattr(logicbench, "hold_figures", lambda rec, k, params, n_edges=0: (True, 0.5, 0.5))
     p = params(0.0, 40.0)
     # RESET 4 edges, DIV at edge 4, FORCE from 7, TRACK with lock from edge 20: 16 CLK8 after DIV
     good = [0] * 4 + [1] * 3 + [7] * 13 + [5] * 10

@@ -46,24 +46,37 @@ def test_fb_delay_no_edges_fails():
         loopcal.fb_delay_ps(t, p, n, np.zeros_like(fb), T_PS, 4)
 
 
+TABLE_POSITIONS = (0, 64, 128, 192, 256, 320, 384, loopcal.TOP)     # 0 .. 432
+
+
 def test_solve_known_line():
-    # D(P) = 100 + 1.6 P ps: the first reachable N is 1 (D(0) < T), at P = 67.7; the odd
-    # lies half a period later, at P = 132.8
-    table = [(p, (100 + 1.6 * p) % T_PS) for p in (0, 64, 128, 192, 256, 320, 368)]
+    # D(P) = 100 + 1.6 P ps: from ESTART = 64 (D 202.4 ps < T) the first reachable N is 1, at
+    # P = 67.7; the odd lies half a period later, at P = 132.8
+    assert loopcal.TOP == 432 and loopcal.ESTART == 64
+    table = [(p, (100 + 1.6 * p) % T_PS) for p in TABLE_POSITIONS]
     pe, po, n = loopcal.solve(table, T_PS)
     # the first positions at or past the targets: N T at 67.7, D(68) + T/2 at 133.1
     assert (pe, po, n) == (68, 134, 1)
 
 
 def test_solve_order_does_not_matter():
-    table = [(p, (100 + 1.6 * p) % T_PS) for p in (0, 64, 128, 192, 256, 320, 368)]
+    table = [(p, (100 + 1.6 * p) % T_PS) for p in TABLE_POSITIONS]
     assert loopcal.solve(list(reversed(table)), T_PS) == loopcal.solve(table, T_PS)
 
 
+def test_solve_table_short_of_the_top_fails():
+    # a table that ends at 368 (a 24-tap line's top) does not cover the line
+    table = [(p, 150 + 1.6 * p) for p in (0, 184, 368)]
+    with pytest.raises(ValueError, match="cover 0 to 432"):
+        loopcal.solve(table, T_PS, whole=True)
+
+
 def test_solve_out_of_range_fails():
-    # a line too short for the odd's half period beyond the even lock
-    table = [(p, 150 + 0.2 * p) for p in (0, 184, 368)]
-    with pytest.raises(ValueError):
+    # a line too short for the odd's half period beyond the even lock: D(P) = 150 + 0.2 P
+    # reaches T at P = 291.7, and the odd target D(292) + T/2 = 312.6 ps lies past the top's
+    # 236.4 ps, from ESTART and from 0 alike
+    table = [(p, 150 + 0.2 * p) for p in (0, 216, 432)]
+    with pytest.raises(ValueError, match="odd lock position lies beyond"):
         loopcal.solve(table, T_PS)
 
 
@@ -121,11 +134,11 @@ def test_whole_delay_rounds_to_the_steady_value(steady, first, whole):
 
 
 def test_solve_with_whole_delays_far_apart():
-    # positions 184 steps apart, whole delays: D(P) = 150 + 1.6 P, N = 1 at P = 36.5, the
+    # positions 216 steps apart, whole delays: D(P) = 150 + 1.6 P, N = 1 at P = 36.5, the
     # odd at D(37) + T/2 = 102.1
-    # (the search from 0); from ESTART = 48 (D 226.8 ps) the next, N = 2 at P = 166.7, the odd
+    # (the search from 0); from ESTART = 64 (D 252.4 ps) the next, N = 2 at P = 166.7, the odd
     # at D(167) + T/2 = 232.1
-    table = [(p, 150 + 1.6 * p) for p in (0, 184, 368)]
+    table = [(p, 150 + 1.6 * p) for p in (0, 216, 432)]
     pe, po, n = loopcal.solve(table, T_PS)
     assert (pe, po, n) == (167, 233, 2)
     assert loopcal.solve(table, T_PS, whole=True) == (167, 233, 2)
@@ -270,7 +283,7 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
                 slot = togg[togg > x][0]
                 dt = (t_cqc + (late_step if (late_step is not None and k == 4) else 0.0)) * ps
                 chg.append((slot + dt, lst[k + 1]))
-        for bit in range(24):
+        for bit in range(loopcal.NC):
             for kind in ("c", "f"):
                 if kind == "f" and bit >= 16:
                     continue
@@ -526,9 +539,22 @@ def test_stair_garbled_code_fails():
         loopcal.stair_analysis(w, T_PS, rel, 0.7)
 
 
-@pytest.mark.parametrize("p", [0, 1, 15, 16, 17, 31, 32, 100, 367, 368])
+@pytest.mark.parametrize("p", [0, 1, 15, 16, 17, 31, 32, 100, 367, 368, 415, 416, 417, 431, 432])
 def test_code_bits_round_trip(p):
     assert loopcal.position_of(*loopcal.code_bits(p)) == p
+
+
+def test_code_bits_known_at_the_ends():
+    # 28 coarse bits, MSB first: 0 is taps 0 and 1 with no fine bit; the top, 432, segment 26
+    # at n = 16 (taps 26 and 27, every fine bit); 417 segment 26 at n = 1; past the top fails
+    assert loopcal.code_bits(0) == ("0" * 26 + "11", "0" * 16)
+    assert loopcal.code_bits(432) == ("11" + "0" * 26, "1" * 16)
+    assert loopcal.code_bits(417) == ("11" + "0" * 26, "0" * 15 + "1")
+    assert loopcal.code_bits(400) == ("0110" + "0" * 24, "1" * 16)   # segment 25 (odd), n = 16
+    with pytest.raises(ValueError):
+        loopcal.code_bits(433)
+    assert loopcal.position_of("0" * 24 + "11", "0" * 16) is None        # 25 bits: a 24-tap word + 1
+    assert loopcal.position_of("0" * 22 + "11", "0" * 16) is None        # a 24-tap word
 
 
 def test_stair_slow_output_arcs():

@@ -682,22 +682,29 @@ LOCK_D = dict(d_e=400.0, d_o=460.0, t_rep=40.0, dm=2.0, stage_e=32.0, stage_o=32
 
 
 def test_lock_from_delays_known_answer():
-    # 2 ps a position; the even FB delay 440 ps at 100, so 336 ps at ESTART (48): N = 2 at
-    # T = 200, 400 ps at 80; the odd path in FB's frame 502 ps at 150, the target 400 + 100 at
-    # 149. The search's start lies 64 ps from 2 T.
+    # a run at (116, 166), 2 ps a position; the even FB delay 440 ps at 116, so 336 ps at
+    # ESTART (64): N = 2 at T = 200, 400 ps at 96; the odd path in FB's frame 502 ps at 166,
+    # the target 400 + 100 at 165. The search's start lies 64 ps from 2 T.
+    from tadlo import loopcal
+    assert loopcal.ESTART == 64
+    r = rj.lock_from_delays(116, 166, LOCK_D, 200.0)
+    assert (r["pe"], r["po"], r["n"]) == (96, 165, 2)
+    assert r["margin_ps"] == pytest.approx(64.0, abs=1e-6)
+    # a longer period: N = 1 would need 300 ps, below D(64), so N = 2: 600 ps at 196; the odd
+    # target 750 ps at 290
+    r = rj.lock_from_delays(116, 166, LOCK_D, 300.0)
+    assert (r["pe"], r["po"], r["n"]) == (196, 290, 2)
+    # the stage delays given override the run's: 1 ps a position moves the lock twice as far
+    # (FB 388 ps at 64, 400 ps at 76; the odd target 500 ps at 164)
+    r = rj.lock_from_delays(116, 166, LOCK_D, 200.0, stage_e=16.0, stage_o=16.0)
+    assert (r["pe"], r["po"]) == (76, 164)
+    # dm enters the odd loop's frame with its sign: 10 ps more puts the odd lock 4 codes lower
+    r = rj.lock_from_delays(116, 166, dict(LOCK_D, dm=10.0), 200.0)
+    assert r["po"] == 161
+    # a run at (100, 150): FB 368 ps at ESTART, 32 ps from 2 T, the lock at 80 and 149
     r = rj.lock_from_delays(100, 150, LOCK_D, 200.0)
     assert (r["pe"], r["po"], r["n"]) == (80, 149, 2)
-    assert r["margin_ps"] == pytest.approx(64.0, abs=1e-6)
-    # a longer period: N = 1 would need 300 ps, below D(48), so N = 2: 600 ps at 180; the odd
-    # target 750 ps at 274
-    r = rj.lock_from_delays(100, 150, LOCK_D, 300.0)
-    assert (r["pe"], r["po"], r["n"]) == (180, 274, 2)
-    # the stage delays given override the run's: 1 ps a position moves the lock twice as far
-    r = rj.lock_from_delays(100, 150, LOCK_D, 200.0, stage_e=16.0, stage_o=16.0)
-    assert (r["pe"], r["po"]) == (60, 148)
-    # dm enters the odd loop's frame with its sign: 10 ps more puts the odd lock 4 codes lower
-    r = rj.lock_from_delays(100, 150, dict(LOCK_D, dm=10.0), 200.0)
-    assert r["po"] == 145
+    assert r["margin_ps"] == pytest.approx(32.0, abs=1e-6)
 
 
 def test_lock_from_delays_garbled_fail():
@@ -706,7 +713,9 @@ def test_lock_from_delays_garbled_fail():
         with pytest.raises(rj.RjError):
             rj.lock_from_delays(100, 150, bad, 200.0)
     with pytest.raises(rj.RjError, match="position"):
-        rj.lock_from_delays(400, 150, LOCK_D, 200.0)
+        rj.lock_from_delays(433, 150, LOCK_D, 200.0)           # past the top, 432
+    with pytest.raises(rj.RjError, match="position"):
+        rj.lock_from_delays(100, -1, LOCK_D, 200.0)
     with pytest.raises(rj.RjError):
         rj.lock_from_delays(100, 150, LOCK_D, 0.0)
     # a line whose span cannot reach the odd target: the solver's error, never a position

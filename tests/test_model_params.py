@@ -26,10 +26,10 @@ def record(tmp_path, drop=(), table=None, odd=None):
                       for k, v in VALUES.items() if k not in drop},
            "table": table if table is not None else
            [{"P": 0, "ps": 280.5, "line": "even", "source": "even line, 2 clean edges, spread 0.243 ps"},
-            {"P": 368, "ps": 920.25, "line": "odd", "source": "odd line, 4 clean edges, spread 0.411 ps"}],
+            {"P": 432, "ps": 920.25, "line": "odd", "source": "odd line, 4 clean edges, spread 0.411 ps"}],
            "odd_table": odd if odd is not None else
            [{"P": 0, "ps": 236.0, "line": "even", "source": "even line + the odd line's excess at 48 (1.000 ps)"},
-            {"P": 368, "ps": 877.5, "line": "odd", "source": "odd line, 4 clean edges"}],
+            {"P": 432, "ps": 877.5, "line": "odd", "source": "odd line, 4 clean edges"}],
            "lock": {"pe": 78, "po": 138, "source": "solve"}}
     (tmp_path / "calibration.json").write_text(json.dumps(rec))
     return tmp_path
@@ -48,10 +48,10 @@ def test_known_answer_reads_back(tmp_path):
     assert (p.pd_offset, p.dd_offset_pct, p.dd_sense, p.n0) == (0.75, -0.125, -1, 2)
     assert (p.clk8_cycles, p.pd_latency, p.dd_latency, p.skew_e, p.skew_o) == (8, 21.5, 33.25, -3.0, 1.5)
     # the table is whole FB delays: D(P) = FB - t_rd - t_rep; the odd line's own, less t_rd
-    assert p.table(0) == pytest.approx(280.5 - 96.0) and p.table(368) == pytest.approx(920.25 - 96.0)
-    assert p.odd_table(368) == pytest.approx(877.5 - 51.0)
+    assert p.table(0) == pytest.approx(280.5 - 96.0) and p.table(432) == pytest.approx(920.25 - 96.0)
+    assert p.odd_table(432) == pytest.approx(877.5 - 51.0)
     text = out.getvalue()
-    assert "368   920.2500    # odd line, 4 clean edges" in text
+    assert "432   920.2500    # odd line, 4 clean edges" in text
     assert "the staircase, figure t_cq_ps" in text       # each parameter's source
     assert [ln.split(" = ")[0] for ln in text.splitlines()
             if " = " in ln and not ln.startswith("#") and ln.split(" = ")[0] in PARAM_KEYS] == list(PARAM_KEYS)

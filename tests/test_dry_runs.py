@@ -138,7 +138,8 @@ def test_powerblocks(tmp_path):
     # main deck at the finder's positions; no position is typed into the script
     out = ok("tclsh", "benches/powerblocks.tcl", "-corner", "tt", "-dry-run", "1", "-dir", str(tmp_path))
     decks(tmp_path, ["find", "run"])
-    assert "positions even 48 odd 112" in out
+    # the finder at the even search's start, ESTART = 64, the odd line 64 positions above
+    assert "positions even 64 odd 128" in out
     assert "v(xdut.fb)" in open(os.path.join(tmp_path, "find", "deck.sp")).read()
     src = open(os.path.join(ROOT, "benches", "powerblocks.tcl")).read()
     assert "RECORDED" not in src and "78 137" not in src

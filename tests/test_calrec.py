@@ -16,10 +16,10 @@ from test_loopcal import T_PS
 from test_stair_pieces import PIECE_A, PIECE_B, waves_of
 
 SLOPE = 2.0       # ps a position: FB(P) = 38 + 150 + 2 P + 36 (t_rd, d_e(0), t_rep of stair_waves)
-# A third piece, so that both lines' tables reach the top end (the lock solver's range): a
-# ramp of 32 positions an edge, the odd line 64 above the even one, to (304, 368), held.
-PIECE_C = ([0, 32, 64, 96, 128, 160, 192, 224, 256, 288, 304, 304, 304, 304],
-           [48, 96, 128, 160, 192, 224, 256, 288, 320, 352, 368, 368, 368, 368])
+# A third piece, so that both lines' tables reach the top end, 432 (the lock solver's range):
+# a ramp of 32 positions an edge, the odd line 64 above the even one, to (368, 432), held.
+PIECE_C = ([0, 32, 64, 96, 128, 160, 192, 224, 256, 288, 320, 352, 368, 368, 368, 368],
+           [48, 96, 128, 160, 192, 224, 256, 288, 320, 352, 384, 416, 432, 432, 432, 432])
 REL_NS = 2.5 * T_PS * 1e-3
 
 
@@ -288,7 +288,7 @@ def test_lock_given_and_get(tmp_path, capsys):
         calrec.record_params(rec)
     assert calrec._cli(["get", "--record", str(r), "fine-step"]) == 1
     assert calrec._cli(["lock-given", "--record", str(r), "--bench", "loop", "--corner", "ss",
-                        "--period-ps", "208.3", "--lock", "80,400"]) == 1
+                        "--period-ps", "208.3", "--lock", "80,433"]) == 1       # past the top, 432
     assert calrec._cli(["lock-given", "--record", str(r), "--bench", "loop", "--corner", "ss",
                         "--period-ps", "208.3", "--lock", "80"]) == 1
 

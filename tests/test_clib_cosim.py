@@ -48,7 +48,7 @@ BAD = [
     ("bring_up", {"timeout": 0}, "TADLO_ERR_TIMEOUT_ARG"),
     ("bring_up", {"timeout": 10, "null_hal": True}, "TADLO_ERR_NULL"),
     ("read_codes", {"null_hal": True}, "TADLO_ERR_NULL"),
-    ("set_force", {"pos_e": 369, "pos_o": 0}, "TADLO_ERR_RANGE"),
+    ("set_force", {"pos_e": 433, "pos_o": 0}, "TADLO_ERR_RANGE"),     # past the top, 432
     ("set_force", {"pos_e": 0, "pos_o": -1}, "TADLO_ERR_RANGE"),
     ("clear_sticky", {"sticky": 0x20, "err_sticky": 0, "timeout": 10}, "TADLO_ERR_RANGE"),
 ]
@@ -101,7 +101,10 @@ def cases_for(params):
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"], ["read_status"],
                   ["clear_sticky", {"sticky": 0x1F, "err_sticky": 1, "timeout": LOCK_TIMEOUT}],
                   ["read_error"]]),
-        dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 500, dd_stuck=1,
+        # the odd search walks to the top, 432, twice (from the even search's start and after
+        # its restart from 0) before its saturation: at ff the library's read of the error
+        # came at 975 ns, after the end of a run of 8 * 500 input cycles (892 ns)
+        dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 700, dd_stuck=1,
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"]]),
         dict(u, name="input clock stops after lock", period=T48, duty=0.5, cycles=8 * 700,
              stop_in_state=[5, STOP_AFTER],

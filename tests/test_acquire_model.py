@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from tadlo import cosim, measure
-from tadlo.model import DelayTable, read_params_file
+from tadlo.model import TOP, DelayTable, read_params_file
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TT = ROOT / "tests" / "cases" / "model_tt.txt"
@@ -24,13 +24,13 @@ PRE, POST = 50, 12     # the loop bench's PRE_CYCLES (lock + window) and POST_CY
 def scaled(table, p0, k, reach=48):
     """The table with its steps multiplied by k within ``reach`` positions of p0 (its delay
     at p0 kept; beyond, the table's own steps, joined on): the loop case stays in reach."""
-    lo, hi = max(0, p0 - reach), min(368, p0 + reach)
+    lo, hi = max(0, p0 - reach), min(TOP, p0 + reach)
     d0 = table(p0)
 
     def d(p):
         q = min(max(p, lo), hi)
         return d0 + k * (table(q) - d0) + (table(p) - table(q))
-    return DelayTable([(p, d(p)) for p in list(range(0, 368, 4)) + [368]])
+    return DelayTable([(p, d(p)) for p in list(range(0, TOP, 4)) + [TOP]])
 
 
 @pytest.fixture(scope="module")

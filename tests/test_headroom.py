@@ -7,14 +7,15 @@ import pytest
 from tadlo.headroom import HeadroomError, headroom
 
 
-def line(d0=100.0, step=2.0, top=368):
+def line(d0=100.0, step=2.0, top=432):
     return {p: d0 + step * p for p in range(top + 1)}
 
 
 def test_known_answer():
-    # D(P) = 100 + 2 P: at P = 40, 80 ps above the bottom and 2 (368 - 40) = 656 ps below the top
+    # D(P) = 100 + 2 P to the top, 432: at P = 40, 80 ps above the bottom and 2 (432 - 40) =
+    # 784 ps below the top
     below, above = headroom(line(), 40)
-    assert below == pytest.approx(80.0, abs=1e-12) and above == pytest.approx(656.0, abs=1e-12)
+    assert below == pytest.approx(80.0, abs=1e-12) and above == pytest.approx(784.0, abs=1e-12)
 
 
 def test_unequal_sides_in_both_orders():
@@ -96,21 +97,23 @@ def test_move_room_picks_the_worst_in_both_orders():
 
 def test_move_room_the_24_tap_fault_at_ff():
     # The figures of tests/cases/drift_ends.txt at ff (a 24-tap line, given at 0 and 368), 3.2
-    # GHz, with the project's solver from ESTART = 48: the lock at 2T (P_E 222, P_O 316), then
-    # the odd path's top at the fast point, 74.8 + 134.6 + 525.3 TOP / 368 ps, against
-    # 625 + 156.25 ps: on a 24-tap line (TOP 368) 46.55 ps short; the same straight line
-    # continued to a 28-tap line's top (432) keeps 44.8 ps.
+    # GHz: on the 24-tap line itself the odd path's top at the fast point, 74.8 + 134.6 + 525.3
+    # = 734.7 ps, lies 46.55 ps short of a lock at 2T's 625 + 156.25 ps. The same straight
+    # lines continued to the 28-tap line's top (432), with the project's solver from ESTART
+    # (64): the lock at 2T (P_E 222, P_O 316), and the odd path's top at the fast point,
+    # 74.8 + 134.6 + 525.3 x 432 / 368 ps, keeps 44.81 ps.
     ends, top = read_move_ends("tests/cases/drift_ends.txt")
-    assert top == 368
+    assert top == 368 and loopcal.TOP == 432 and loopcal.ESTART == 64
+    _, fo_24 = straight_paths(ends["ff"]["fast"], top, top)
+    assert fo_24[top] - 781.25 == pytest.approx(-46.55, abs=1e-9)
     fe_a, fo_a = straight_paths(ends["ff"]["slow"], top, loopcal.TOP)
     fe_b, fo_b = straight_paths(ends["ff"]["fast"], top, loopcal.TOP)
-    r = move_room(fe_a, fo_a, fe_b, fo_b, 312.5, 48, loopcal.lock_positions)
+    r = move_room(fe_a, fo_a, fe_b, fo_b, 312.5, loopcal.ESTART, loopcal.lock_positions)
     assert (r["pe"], r["po"], r["n"]) == (222, 316, 2)
-    o_top = 74.8 + 134.6 + 525.3 * loopcal.TOP / 368
+    o_top = 74.8 + 134.6 + 525.3 * 432 / 368
     assert r["odd_above"] == pytest.approx(o_top - 781.25, abs=1e-9)
+    assert r["odd_above"] == pytest.approx(44.81, abs=0.005) and r["where"] == "odd_above"
     assert r["even_above"] == pytest.approx(o_top - 625.0, abs=1e-9)
-    if loopcal.TOP == 368:
-        assert r["odd_above"] == pytest.approx(-46.55, abs=1e-9) and r["where"] == "odd_above"
 
 
 @pytest.mark.parametrize("bad", ["short", "falls", "nan", "period", "nolock", "notalist"])

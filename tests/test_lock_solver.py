@@ -58,8 +58,7 @@ def test_no_position_fails():
 def test_table_that_does_not_rise_is_simulated():
     # a slipped stage: the delay falls by 60 ps from 192 to 208 and rises again; the model
     # takes it, names the fall, solves on it and runs a case on it (no refusal)
-    rows = [(p, 180.0 + 1.74 * p - (60.0 if p >= 208 else 0.0)) for p in range(0, TOP + 1, 16)] + [(368, 180 + 1.74 * 368 - 60)]
-    rows = sorted(set(rows))
+    rows = [(p, 180.0 + 1.74 * p - (60.0 if p >= 208 else 0.0)) for p in range(0, TOP + 1, 16)]
     t = DelayTable(rows)
     assert t.falls == [(192, 208)]
     p = params(rows)
@@ -74,7 +73,7 @@ def test_table_that_does_not_rise_is_simulated():
 
 def test_garbled_table_fails():
     with pytest.raises(ModelError, match="twice"):
-        DelayTable([(0, 10.0), (0, 11.0), (368, 500.0)])
+        DelayTable([(0, 10.0), (0, 11.0), (TOP, 500.0)])
     with pytest.raises(ModelError, match="cover"):
         DelayTable([(0, 10.0), (300, 500.0)])
 
@@ -111,7 +110,7 @@ def test_search_start_is_the_rtl_one():
 
 def test_search_from_start_and_its_fallback():
     # FB delay 180 + 1.74 P: from 0 the first period (208.3 ps) is reached at P = 17; from
-    # ESTART = 48 (FB 263.5 ps) the next, 416.7 ps, at P = 137
+    # ESTART = 64 (FB 291.4 ps) the next, 416.7 ps, at P = 137
     fe = 180.0 + 1.74 * np.arange(TOP + 1)
     assert loopcal.lock_positions(fe, fe, T48, start=0)[::2] == (17, 1)
     pe, po, n = loopcal.lock_positions(fe, fe, T48)
@@ -121,8 +120,8 @@ def test_search_from_start_and_its_fallback():
     assert loopcal.lock_positions(short, short + 104.2, T48, start=112)[::2] == (95, 1)
     # the odd search fails from the even lock that the search from ESTART found: the one
     # restart from 0 (the controller's, after its odd search's failure). FB 300 + 1.0 P at
-    # 3.2 GHz (T 312.5 ps): from 48 (348 ps) N = 2, 625 ps at P = 325, whose odd target
-    # 781.25 ps lies above the top (300 + TOP ps); from 0 N = 1, 312.5 ps at P = 13 (312.0 -> 13),
+    # 3.2 GHz (T 312.5 ps): from 64 (364 ps) N = 2, 625 ps at P = 325, whose odd target
+    # 781.25 ps lies above the top (300 + TOP = 732 ps); from 0 N = 1, 312.5 ps at P = 13 (312.0 -> 13),
     # the odd at 313 + 156.25 = 469.25 ps -> P = 170
     t32 = 1e6 / 3200.0
     line = 300.0 + 1.0 * np.arange(TOP + 1)

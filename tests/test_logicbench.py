@@ -634,7 +634,8 @@ def test_move_cases_plan_and_lengths():
         assert a0 == logicbench.MOVE_START and mv["t0"] == pytest.approx(a0 * n8)
         assert mv["t1"] == pytest.approx(a1 * n8) and a1 > a0
         assert c["cycles"] == 8 * (a1 + logicbench.MOVE_HOLD)
-    # the ff fault at 3.2 GHz, slow to fast, on the ends' own figures: the odd line short above
+    # the ff fault at 3.2 GHz, slow to fast, on the ends' own figures (a 24-tap line's, continued
+    # to TOP): the odd line's room above is the least, short on a 24-tap line only
     c = next(x for x in ff if x["name"] == "move ff slow to fast at 3.20 GHz")
     assert c["room"]["where"] == "odd_above" and (c["room"]["least"] < 0) == (TOP == 368)
 

@@ -111,8 +111,9 @@ def test_garbled_stimulus_fails(kw, why):
 def test_even_lock_position_solves_the_loop_equation(period):
     p = params()
     pe, n = even_lock_position(p, period)
-    # 248 + 1.5 P = N T: the first P at or past it, from the search's start ESTART = 48
-    # (FB 320 ps there: N = 2 at both rates).
+    # 248 + 1.5 P = N T: the first P at or past it, from the search's start ESTART = 64
+    # (FB 344 ps there: N = 2 at both rates).
+    assert loopcal.ESTART == 64
     exact = (n * period - 248.0) / 1.5
     assert pe == math.ceil(exact)
     assert n == 2

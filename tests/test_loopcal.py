@@ -553,7 +553,7 @@ def test_code_bits_known_at_the_ends():
     assert loopcal.code_bits(400) == ("0110" + "0" * 24, "1" * 16)   # segment 25 (odd), n = 16
     with pytest.raises(ValueError):
         loopcal.code_bits(433)
-    assert loopcal.position_of("0" * 24 + "11", "0" * 16) is None        # 25 bits: a 24-tap word + 1
+    assert loopcal.position_of("0" * 24 + "11", "0" * 16) is None        # 26 bits
     assert loopcal.position_of("0" * 22 + "11", "0" * 16) is None        # a 24-tap word
 
 

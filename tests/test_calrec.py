@@ -33,8 +33,8 @@ def write_waves(path, w):
     np.savetxt(path, np.column_stack([w[k] for k in names]), header=" ".join(names), comments="")
 
 
-DD_LATENCY = ("latency_nominal_ps = 88.8878\nlatency_nominal_n = 7\nlatency_nominal_compares = 9\n"
-              "latency_nominal_min_ps = 79.2246\nlatency_nominal_max_ps = 100.6217\n")
+DD_LATENCY = ("latency_nominal_ps = 382.4417\nlatency_nominal_n = 7\nlatency_nominal_compares = 9\n"
+              "latency_nominal_min_ps = 278.3052\nlatency_nominal_max_ps = 487.1190\n")
 
 
 def detectors(d, pd="-0.8251", dd="-0.1229", sense="1", pd_rc="0", dd_rc="0", dd_lat=DD_LATENCY):
@@ -96,13 +96,13 @@ def test_stair_record_known_answer(stair_run):
     assert v["dm_ps"] == pytest.approx(3.0, abs=0.05)
     assert v["t_cq_ps"] == pytest.approx(22.0 + 98.0, abs=0.05)
     # pd_latency the staircase's (25 ps); dd_latency the duty detector's nominal run's, not the
-    # staircase's 40 ps, which is kept beside it as a cross-check
-    assert v["pd_latency_ps"] == pytest.approx(25.0, abs=0.05) and v["dd_latency_ps"] == 88.8878
+    # staircase's 400 ps, which is kept beside it as a cross-check
+    assert v["pd_latency_ps"] == pytest.approx(25.0, abs=0.05) and v["dd_latency_ps"] == 382.4417
     assert p["dd_latency_ps"]["source"].startswith("dd_offset/ (benches/dd_offset.tcl -nominal-only 1")
-    assert "latency_nominal_ps (the median of 7 compares whose HIGH changed, 79.2246 to 100.6217 ps)" \
+    assert "latency_nominal_ps (the median of 7 compares whose HIGH changed, 278.3052 to 487.1190 ps)" \
         in p["dd_latency_ps"]["source"]
     assert "staircase" in p["pd_latency_ps"]["source"]
-    assert rec["staircase"]["dd_latency_stair_ps"] == pytest.approx(40.0, abs=0.05)
+    assert rec["staircase"]["dd_latency_stair_ps"] == pytest.approx(400.0, abs=0.05)
     assert (v["n0"], v["clk8_cycles"], v["dd_sense"]) == (2, 8, 1)
     # the detectors' signs: the model's pd_offset is minus the bench's, dd_offset as the bench's
     assert v["pd_offset_ps"] == 0.8251 and v["dd_offset_pct"] == -0.1229
@@ -155,7 +155,7 @@ def test_stair_record_pieces_in_either_order(stair_run, tmp_path, capsys):
     ({"dd_lat": ""}, "dd_offset.tcl -nominal-only 1 gave no latency_nominal_ps"),
     ({"dd_lat": "latency_nominal_ps = none\n"}, "gave no latency_nominal_ps"),
     ({"dd_lat": DD_LATENCY, "dd_rc": "1"}, "gave no offset_nominal_pct .status 1"),
-    ({"dd_lat": "latency_nominal_ps = 88.9\nlatency_nominal_n = 0\n"}, "without latency_nominal_n"),
+    ({"dd_lat": "latency_nominal_ps = 382.4\nlatency_nominal_n = 0\n"}, "without latency_nominal_n"),
 ])
 def test_stair_record_detector_missing_fails(stair_run, tmp_path, capsys, det, match):
     # one piece: the detectors are read before the lock is solved (which needs the whole range)
@@ -176,7 +176,7 @@ def test_stair_record_without_dd_high_change(tmp_path, capsys):
     assert calrec._cli(stair_args(tmp_path)) == 0
     out = capsys.readouterr().out
     rec = json.loads((tmp_path / "calibration.json").read_text())
-    assert rec["params"]["dd_latency_ps"]["value"] == 88.8878
+    assert rec["params"]["dd_latency_ps"]["value"] == 382.4417
     assert rec["staircase"]["dd_latency_stair_ps"] is None
     assert "dd_latency_ps: no cross-check in the staircase" in out
     assert "# dd_latency_stair_ps: not measured" in (tmp_path / "stair" / "figures.txt").read_text()

@@ -230,7 +230,7 @@ def _level(toggles, t, first, vdd=0.7, ramp=10e-12):
 
 def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_div4=35.0,
                 t_cq=22.0, t_cqc=20.0, t_out=30.0, t_out_o=33.0, glitch=False, late_step=None,
-                kick=0.0, t_cmp=None, int_extra=0.0, pd_lat=25.0, dd_lat=40.0, c8_div=8,
+                kick=0.0, t_cmp=None, int_extra=0.0, pd_lat=25.0, dd_lat=400.0, c8_div=8,
                 fall_e=0.0, fall_o=0.0, t_out_f=None, t_out_of=None, lists=None, tail=0):
     """Synthetic waves of a staircase run with known delays (ps): input rising crossings at
     k T, the release at 2.5 T; E rises at each odd... every other input rise after it; each
@@ -324,7 +324,8 @@ def stair_waves(d_e=lambda p: 150.0 + 1.7 * p, dm=2.0, t_rd=38.0, t_rep=36.0, t_
     for k in seq:
         w["v(%s)" % k] = _level(sorted(seq[k]), t, lv[k])
     # The detectors: LATE changes pd_lat after FB's 3rd and 5th rises, HIGH dd_lat after
-    # CMP's 1st and 2nd rises.
+    # CMP's 1st and 2nd rises (400 ps: the duty detector retimes its window to CK and changes
+    # HIGH within 1.5 T + 280 ps of CMP's rise, longer than an input period).
     w["v(pd_late)"] = _level([fbt[4] + pd_lat * ps, fbt[8] + pd_lat * ps], t, 0)
     cmp_r = [x + (t_cq if t_cmp is None else t_cmp) * ps for m, x in enumerate(c8) if m % 3 == 1]
     w["v(dd_high)"] = _level([cmp_r[0] + dd_lat * ps, cmp_r[1] + dd_lat * ps], t, 0)
@@ -358,7 +359,7 @@ def test_stair_measures_clk8_period_odd_table_and_latencies():
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
     assert res["clk8_cycles"] == 8
     assert res["pd_latency_ps"] == pytest.approx(25.0, abs=0.05)
-    assert res["dd_latency_ps"] == pytest.approx(40.0, abs=0.05)
+    assert res["dd_latency_ps"] == pytest.approx(400.0, abs=0.05)
     odd, src = loopcal.odd_line_table(res)
     for p in set(LIST_O[1:]):
         assert odd[p] == pytest.approx(38.0 + 150.0 + 1.7 * p + 2.0, abs=0.05), p
@@ -368,11 +369,11 @@ def test_stair_measures_clk8_period_odd_table_and_latencies():
 
 def test_stair_factor_two_in_clk8_period_and_latencies():
     # CLK8 every 4 input periods, latencies doubled: each figure follows
-    w, rel = stair_waves(pd_lat=50.0, dd_lat=80.0, c8_div=4)
+    w, rel = stair_waves(pd_lat=50.0, dd_lat=800.0, c8_div=4)
     res = loopcal.stair_analysis(w, T_PS, rel, 0.7)
     assert res["clk8_cycles"] == 4
     assert res["pd_latency_ps"] == pytest.approx(50.0, abs=0.05)
-    assert res["dd_latency_ps"] == pytest.approx(80.0, abs=0.05)
+    assert res["dd_latency_ps"] == pytest.approx(800.0, abs=0.05)
 
 
 def test_stair_detector_that_never_changes_fails():
@@ -394,12 +395,12 @@ def test_stair_without_dd_high_change_leaves_its_cross_check_out(capsys):
     out = capsys.readouterr().out
     assert "# dd_latency_stair_ps: not measured" in out and "dd_latency_ps = " not in out
     assert "dd_latency_stair_ps" not in rec.fixed and "dd_latency_ps" not in rec.fixed
-    # with its changes, it is printed under its own name, 40 ps
+    # with its changes, it is printed under its own name, 400 ps
     w, rel = stair_waves()
     rec = loopcal.StairRecord()
     loopcal.print_stair(w, T_PS, rel, 0.7, rec=rec)
-    assert rec.fixed["dd_latency_stair_ps"] == pytest.approx(40.0, abs=0.05)
-    assert "dd_latency_stair_ps = 40.0" in capsys.readouterr().out
+    assert rec.fixed["dd_latency_stair_ps"] == pytest.approx(400.0, abs=0.05)
+    assert "dd_latency_stair_ps = 400.0" in capsys.readouterr().out
 
 
 def test_stair_factor_two_and_sign():

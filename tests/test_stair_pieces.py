@@ -47,7 +47,7 @@ def test_pieces_known_answer():
     assert sources[("fb", 48)] == [1] and sources[("odd", 48)] == [1]
     for k, v in (("t_rd_ps", 38.0), ("t_rep_ps", 36.0), ("t_div4_ps", 35.0), ("t_cq_ps", 22.0),
                  ("t_cq_codes_ps", 20.0), ("t_out_ps", 30.0), ("t_out_odd_ps", 33.0),
-                 ("pd_latency_ps", 25.0), ("dd_latency_ps", 40.0), ("first_fb_ps", WHOLE)):
+                 ("pd_latency_ps", 25.0), ("dd_latency_ps", 400.0), ("first_fb_ps", WHOLE)):
         assert res[k] == pytest.approx(v, abs=0.05), k
     assert res["n0"] == 2 and res["clk8_cycles"] == 8
     assert [i for i, _ in by_piece["t_rd_ps"]] == [1, 2]
@@ -162,11 +162,11 @@ def test_a_figure_no_piece_gives_fails():
 def test_dd_high_latency_is_a_cross_check_only():
     # DD_HIGH's latency in the staircase (the model's comes from the duty detector's nominal
     # run): a piece without a change gives none, and no piece with one leaves it out, no error
-    a, b = edges(PIECE_A, dd_lat=70.0), edges(PIECE_B)
+    a, b = edges(PIECE_A, dd_lat=430.0), edges(PIECE_B)
     b["dd_lat"] = []
     res, by_piece, _ = loopcal.merge_pieces([a, b])
     assert [i for i, _ in by_piece["dd_latency_ps"]] == [1]
-    assert res["dd_latency_ps"] == pytest.approx(70.0, abs=0.05) and res["dd_latency_n"] == len(a["dd_lat"])
+    assert res["dd_latency_ps"] == pytest.approx(430.0, abs=0.05) and res["dd_latency_n"] == len(a["dd_lat"])
     a["dd_lat"] = []
     res, by_piece, _ = loopcal.merge_pieces([a, b])
     assert "dd_latency_ps" not in res and "dd_latency_ps" not in by_piece
@@ -275,12 +275,12 @@ def test_latencies_of_held_entries_only():
 def test_latencies_pooled_not_held_to_each_other():
     # the pieces' detectors 6 ps apart (compares of their own): no disagreement, the median
     # over every change of both, in both orders
-    a, b = edges(PIECE_A, pd_lat=22.0, dd_lat=70.0), edges(PIECE_B, pd_lat=28.0, dd_lat=76.0)
+    a, b = edges(PIECE_A, pd_lat=22.0, dd_lat=430.0), edges(PIECE_B, pd_lat=28.0, dd_lat=436.0)
     for pieces in ([a, b], [b, a]):
         res, by_piece, _ = loopcal.merge_pieces(pieces)
         assert res["pd_latency_ps"] == pytest.approx(np.median(a["pd_lat"] + b["pd_lat"]), abs=1e-9)
         assert res["pd_latency_n"] == len(a["pd_lat"]) + len(b["pd_lat"]) == 3
         assert res["pd_latency_ps"] == pytest.approx(22.0, abs=0.05)     # A's two, B's one
-        assert res["dd_latency_ps"] == pytest.approx(70.0, abs=0.05)
+        assert res["dd_latency_ps"] == pytest.approx(430.0, abs=0.05)
         assert res["pd_latency_max_ps"] == pytest.approx(28.0, abs=0.05)
         assert sorted(v for _, v in by_piece["pd_latency_ps"]) == pytest.approx([22.0, 28.0], abs=0.05)

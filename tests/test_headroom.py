@@ -7,14 +7,15 @@ import pytest
 from tadlo.headroom import HeadroomError, headroom
 
 
-def line(d0=100.0, step=2.0, top=368):
+def line(d0=100.0, step=2.0, top=432):
     return {p: d0 + step * p for p in range(top + 1)}
 
 
 def test_known_answer():
-    # D(P) = 100 + 2 P: at P = 40, 80 ps above the bottom and 2 (368 - 40) = 656 ps below the top
+    # D(P) = 100 + 2 P to the top, 432: at P = 40, 80 ps above the bottom and 2 (432 - 40) =
+    # 784 ps below the top
     below, above = headroom(line(), 40)
-    assert below == pytest.approx(80.0, abs=1e-12) and above == pytest.approx(656.0, abs=1e-12)
+    assert below == pytest.approx(80.0, abs=1e-12) and above == pytest.approx(784.0, abs=1e-12)
 
 
 def test_unequal_sides_in_both_orders():
@@ -106,11 +107,10 @@ def test_move_room_the_24_tap_fault_at_ff():
     fe_b, fo_b = straight_paths(fast, 368, loopcal.TOP)
     r = move_room(fe_a, fo_a, fe_b, fo_b, 312.5, 48, loopcal.lock_positions)
     assert (r["pe"], r["po"], r["n"]) == (222, 316, 2)
-    o_top = 74.8 + 134.6 + 525.3 * loopcal.TOP / 368
+    o_top = 74.8 + 134.6 + 525.3 * 432 / 368
     assert r["odd_above"] == pytest.approx(o_top - 781.25, abs=1e-9)
+    assert r["odd_above"] == pytest.approx(44.81, abs=0.005) and r["where"] == "odd_above"
     assert r["even_above"] == pytest.approx(o_top - 625.0, abs=1e-9)
-    if loopcal.TOP == 368:
-        assert r["odd_above"] == pytest.approx(-46.55, abs=1e-9) and r["where"] == "odd_above"
 
 
 def test_move_room_the_28_tap_ends_at_ff():

@@ -17,9 +17,9 @@ from test_stair_pieces import PIECE_A, PIECE_B, waves_of
 
 SLOPE = 2.0       # ps a position: FB(P) = 38 + 150 + 2 P + 36 (t_rd, d_e(0), t_rep of stair_waves)
 # A third piece, so that both lines' tables reach the top end (the lock solver's range): a
-# ramp of 32 positions an edge, the odd line 64 above the even one, to (304, 368), held.
-PIECE_C = ([0, 32, 64, 96, 128, 160, 192, 224, 256, 288, 304, 304, 304, 304],
-           [48, 96, 128, 160, 192, 224, 256, 288, 320, 352, 368, 368, 368, 368])
+# ramp of 32 positions an edge, the odd line 64 above the even one, to (368, 432), held.
+PIECE_C = ([0, 32, 64, 96, 128, 160, 192, 224, 256, 288, 320, 352, 368, 368, 368, 368],
+           [48, 96, 128, 160, 192, 224, 256, 288, 320, 352, 384, 416, 432, 432, 432, 432])
 REL_NS = 2.5 * T_PS * 1e-3
 
 
@@ -287,8 +287,15 @@ def test_lock_given_and_get(tmp_path, capsys):
     with pytest.raises(calrec.RecordError, match="given by hand"):
         calrec.record_params(rec)
     assert calrec._cli(["get", "--record", str(r), "fine-step"]) == 1
+    # a position above the line's top end (TOP + 1) is refused; the top end itself is a position
     assert calrec._cli(["lock-given", "--record", str(r), "--bench", "loop", "--corner", "ss",
-                        "--period-ps", "208.3", "--lock", "80,400"]) == 1
+                        "--period-ps", "208.3", "--lock", "80,%d" % (loopcal.TOP + 1)]) == 1
+    assert "outside 0 .. %d" % loopcal.TOP in capsys.readouterr().err
+    r2 = tmp_path / "top.json"
+    assert calrec._cli(["lock-given", "--record", str(r2), "--bench", "loop", "--corner", "ss",
+                        "--period-ps", "208.3", "--lock", "80,%d" % loopcal.TOP]) == 0
+    assert calrec._cli(["get", "--record", str(r2), "lock"]) == 0
+    assert capsys.readouterr().out.strip() == "80 %d" % loopcal.TOP
     assert calrec._cli(["lock-given", "--record", str(r), "--bench", "loop", "--corner", "ss",
                         "--period-ps", "208.3", "--lock", "80"]) == 1
 
@@ -377,7 +384,8 @@ def test_cli_parameter_file_and_its_corner():
     root = os.path.join(os.path.dirname(__file__), "..")
     f = os.path.join(root, "tests", "cases", "model_tt.txt")
     p, lock = cli.params_from_args(cli_args({"params": f, "corner": "tt", "set": ["dd_offset_pct=1.5"]}))
-    assert lock is None and p.dd_offset_pct == 1.5 and p.t_rd == pytest.approx(51.6195)
+    # t_rd_ps as the file gives it (51.0365 ps, bench model's calibration at tt), the override applied
+    assert lock is None and p.dd_offset_pct == 1.5 and p.t_rd == pytest.approx(51.0365)
     with pytest.raises(model.ModelError, match="not ff"):
         cli.params_from_args(cli_args({"params": f, "corner": "ff"}))
 

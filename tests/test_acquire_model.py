@@ -1,8 +1,8 @@
 """acquire_model_error_pct (row model_acquire) against the model itself: the real model and
 the controller's RTL under Icarus with cocotb (tadlo.cosim), the loop bench's case from its
-preset, the unmodified tt parameters (tests/cases/model_tt.txt, one arc a path) and the same
-with each path's falling arc apart (skews), each against the same with the fine step
-doubled, the phase detector's offset 3 ps off, the codes a controller cycle late and the duty
+preset, the unmodified tt parameters (tests/cases/model_tt.txt, each path's falling arc apart
+from its rising one by the skews the staircase measured) and the same with one arc a path
+(skews 0), each against the same with the fine step doubled, the phase detector's offset 3 ps off, the codes a controller cycle late and the duty
 detector's threshold 2 points off. Each must read above the row's 20%; the model against
 itself reads 0."""
 
@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from tadlo import cosim, measure
-from tadlo.model import DelayTable, read_params_file
+from tadlo.model import TOP, DelayTable, read_params_file
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TT = ROOT / "tests" / "cases" / "model_tt.txt"
@@ -24,13 +24,13 @@ PRE, POST = 50, 12     # the loop bench's PRE_CYCLES (lock + window) and POST_CY
 def scaled(table, p0, k, reach=48):
     """The table with its steps multiplied by k within ``reach`` positions of p0 (its delay
     at p0 kept; beyond, the table's own steps, joined on): the loop case stays in reach."""
-    lo, hi = max(0, p0 - reach), min(368, p0 + reach)
+    lo, hi = max(0, p0 - reach), min(TOP, p0 + reach)
     d0 = table(p0)
 
     def d(p):
         q = min(max(p, lo), hi)
         return d0 + k * (table(q) - d0) + (table(p) - table(q))
-    return DelayTable([(p, d(p)) for p in list(range(0, 368, 4)) + [368]])
+    return DelayTable([(p, d(p)) for p in list(range(0, TOP, 4)) + [TOP]])
 
 
 @pytest.fixture(scope="module")
@@ -40,10 +40,12 @@ def phases(tmp_path_factory):
     base, _ = read_params_file(pathlib.Path(__import__("os").environ.get("TADLO_TT", TT)))
     case, t_step, _, lock = cosim.loop_case(base, None, PRE, POST)
     pe, po = lock
-    # the same with each path's falling arc apart (skews of the size the staircase reads at tt)
-    arcs = dataclasses.replace(base, skew_e=-3.0, skew_o=-1.5)
-    variants = {"base": base, "arcs": arcs}
-    for tag, b in (("", base), ("arcs_", arcs)):
+    # the file's arcs (skew_e_ps, skew_o_ps as the staircase measured them at tt: -3.79 and
+    # -2.07 ps), and the same with one arc a path
+    assert base.skew_e != 0.0 and base.skew_o != 0.0, "the parameter file gives no arcs' skews"
+    one = dataclasses.replace(base, skew_e=0.0, skew_o=0.0)
+    variants = {"base": base, "one_arc": one}
+    for tag, b in (("", base), ("one_arc_", one)):
         variants.update({
             tag + "step_x2": dataclasses.replace(b, table=scaled(b.table, pe, 2.0),
                                                  odd_table=scaled(b.odd_table, po, 2.0)),
@@ -61,18 +63,18 @@ def phases(tmp_path_factory):
     return out
 
 
-@pytest.mark.parametrize("base", ["base", "arcs"])
+@pytest.mark.parametrize("base", ["base", "one_arc"])
 def test_model_against_itself_reads_zero(phases, base):
     err, rms, initial, n = measure.acquire_model_error_pct(phases[base], phases[base])
     assert err == 0.0 and rms == 0.0 and n >= 40 and initial > 1.0
 
 
-@pytest.mark.parametrize("base", ["base", "arcs"])
+@pytest.mark.parametrize("base", ["base", "one_arc"])
 @pytest.mark.parametrize("name", ["step_x2", "pd_offset_plus3", "dd_offset_plus2"])
 def test_a_wrong_model_fails_the_row(phases, base, name):
     # both orders: the variant as the model against the unmodified one as the transistors,
-    # and the other way round; with one arc and with the arcs apart
-    v = name if base == "base" else "arcs_" + name
+    # and the other way round; with the arcs apart and with one arc
+    v = name if base == "base" else "one_arc_" + name
     a, *_ = measure.acquire_model_error_pct(phases[v], phases[base])
     b, *_ = measure.acquire_model_error_pct(phases[base], phases[v])
     print(f"{v}: {a:.2f}% and {b:.2f}%")
@@ -81,7 +83,7 @@ def test_a_wrong_model_fails_the_row(phases, base, name):
 
 def test_the_arcs_show_in_the_figure(phases):
     # a model without the arcs' skews against one with them: the mean moves by half the skew
-    a, *_ = measure.acquire_model_error_pct(phases["base"], phases["arcs"])
+    a, *_ = measure.acquire_model_error_pct(phases["one_arc"], phases["base"])
     print(f"one arc against two: {a:.2f}%")
     assert a > 5.0
 

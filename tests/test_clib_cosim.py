@@ -16,7 +16,8 @@ import pathlib
 import pytest
 
 from tadlo import clib, cosim
-from tadlo.model import TOP, ModelError, even_lock_position, odd_lock_position, read_params_file
+from tadlo.model import (TOP, ModelError, even_lock_position, odd_lock_position, open_loop,
+                         read_params_file)
 
 CORNERS = ("tt", "ss", "ff")
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -40,6 +41,33 @@ def long_period(params):
     return LONG_MARGIN * params.fb_delay(TOP)
 
 
+def detector_lock(params, T, duty, pe=None):
+    """The lock that the model's own detectors make at fixed codes (tadlo.model.open_loop, the
+    detectors' last decisions): the even line's smallest position, within 8 of the loop
+    equation's, at which the phase detector reads LATE with LATE 0 one position below (the
+    equation's lock moved by pd_offset); then, with the even line at pe (None: that position),
+    the odd line's smallest position, within 8 of the equation's odd lock from pe, at which the
+    duty detector reads the duty above its threshold with it below one position lower (the
+    equation's moved by dd_offset and the arcs' skews). Returns (pe, po); no such position fails."""
+    pe_eq, _ = even_lock_position(params, T)
+
+    def late(q):
+        return open_loop(params, T, duty, q, q + 60, cycles=160).pd_log[-1][1]
+
+    if pe is None:
+        pe = next((q for q in range(pe_eq - 8, pe_eq + 9) if late(q) == 1 and late(q - 1) == 0), None)
+        assert pe is not None, f"the phase detector turns LATE nowhere within 8 of P = {pe_eq}"
+    po_eq = odd_lock_position(params, T, pe)
+
+    def above(q):
+        high = open_loop(params, T, duty, pe, q, cycles=160).dd_log[-1][1]
+        return high if params.dd_sense > 0 else 1 - high
+
+    po = next((q for q in range(po_eq - 8, po_eq + 9) if above(q) == 1 and above(q - 1) == 0), None)
+    assert po is not None, f"the duty detector turns above its threshold nowhere within 8 of P = {po_eq}"
+    return pe, po
+
+
 # Bad arguments after lock, each with its own code: [op, arguments, the code]
 BAD = [
     ("wait_lock", {"timeout": 0}, "TADLO_ERR_TIMEOUT_ARG"),
@@ -48,7 +76,7 @@ BAD = [
     ("bring_up", {"timeout": 0}, "TADLO_ERR_TIMEOUT_ARG"),
     ("bring_up", {"timeout": 10, "null_hal": True}, "TADLO_ERR_NULL"),
     ("read_codes", {"null_hal": True}, "TADLO_ERR_NULL"),
-    ("set_force", {"pos_e": 369, "pos_o": 0}, "TADLO_ERR_RANGE"),
+    ("set_force", {"pos_e": TOP + 1, "pos_o": 0}, "TADLO_ERR_RANGE"),
     ("set_force", {"pos_e": 0, "pos_o": -1}, "TADLO_ERR_RANGE"),
     ("clear_sticky", {"sticky": 0x20, "err_sticky": 0, "timeout": 10}, "TADLO_ERR_RANGE"),
 ]
@@ -101,7 +129,10 @@ def cases_for(params):
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"], ["read_status"],
                   ["clear_sticky", {"sticky": 0x1F, "err_sticky": 1, "timeout": LOCK_TIMEOUT}],
                   ["read_error"]]),
-        dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 500, dd_stuck=1,
+        # two odd searches to the line's top end and a restarted even search before ERROR, then
+        # the library's poll and read: at ff ERROR at CLK8 edge 422 of the run (the first 256 in
+        # RESET) and the library's last call done at edge 557 of these 600 CLK8 periods
+        dict(u, name="duty detector stuck high", period=T48, duty=0.5, cycles=8 * 600, dd_stuck=1,
              ops=[["bring_up", {"timeout": LOCK_TIMEOUT}], ["read_error"]]),
         dict(u, name="input clock stops after lock", period=T48, duty=0.5, cycles=8 * 700,
              stop_in_state=[5, STOP_AFTER],
@@ -119,9 +150,7 @@ def cases_for(params):
 @pytest.fixture(scope="module", params=CORNERS)
 def corner(request, tmp_path_factory):
     name = request.param
-    # The 24-tap tables continued to the 28-tap line's top (extend=True): pending the regenerated
-    # tables; the library's bring-up is judged here, not their figures.
-    params, _ = read_params_file(CASES / f"model_{name}.txt", extend=True)
+    params, _ = read_params_file(CASES / f"model_{name}.txt")
     cases = cases_for(params)
     records = clib.run_cases(params, cases, tmp_path_factory.mktemp(f"clib_{name}"), tag=f"clib_{name}")
     return name, params, {c["name"]: (c, r) for c, r in zip(cases, records)}
@@ -194,10 +223,12 @@ def test_bring_up_locks_and_reads_the_controllers_codes(corner, name, T):
     rows = ctrl_rows(rec)
     # the controller locked in TRACK by the end, with no error
     assert rows[-1]["state"] == 5 and rows[-1]["lock"] == 1 and rows[-1]["err"] == 0
-    pe_eq, _ = even_lock_position(params, T)
-    po_eq = odd_lock_position(params, T, pe_eq)
+    # the lock the model's detectors make: the even line's, and the odd line's from the even
+    # position read (the odd loop's lock follows the even line's)
     pe, po = b["codes"]
-    assert abs(pe - pe_eq) <= 2 and abs(po - po_eq) <= 3, (cname, (pe, po), (pe_eq, po_eq))
+    pe_ref, _ = detector_lock(params, T, case["duty"])
+    _, po_ref = detector_lock(params, T, case["duty"], pe=pe)
+    assert abs(pe - pe_ref) <= 2 and abs(po - po_ref) <= 3, (cname, (pe, po), (pe_ref, po_ref))
     for o in (b, op(rec, "read_codes", 0), op(rec, "read_codes", 1)):
         assert o["rc"] == "TADLO_OK"
         assert_codes_are_the_controllers(case, rec, o)
@@ -298,8 +329,12 @@ def test_force_through_the_registers(corner):
     assert (rows[div[0] - 1]["pos_e"], rows[div[0] - 1]["pos_o"]) == (0, 0)
     assert any(r["state"] == 7 for r in rows[div[0]:]) and not any(r["state"] == 2 for r in rows)
     assert rows[-1]["lock"] == 1 and rows[-1]["state"] == 5
+    # the presets lie 3 codes off the loop equation's lock (cases_for); the loops end where the
+    # model's detectors lock, the odd line's from the even position read
     pe, po = b["codes"]
-    assert abs(pe - (fe - 3)) <= 3 and abs(po - (fo + 3)) <= 3
+    pe_ref, _ = detector_lock(params, case["period"], case["duty"])
+    _, po_ref = detector_lock(params, case["period"], case["duty"], pe=pe)
+    assert abs(pe - pe_ref) <= 3 and abs(po - po_ref) <= 3, (cname, (pe, po), (pe_ref, po_ref))
     assert_codes_are_the_controllers(case, rec, b)
     assert_codes_are_the_controllers(case, rec, op(rec, "read_codes"))
 

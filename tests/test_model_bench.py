@@ -1,5 +1,5 @@
 """benches/model.tcl by hand (the command the page on the phase-domain model gives) on the
-typed-in tt parameters, and tests/faults/model_sensitivity.tcl's variants of them: the model
+tt parameters (tests/cases/model_tt.txt), and tests/faults/model_sensitivity.tcl's variants of them: the model
 runs (the controller's RTL under Icarus with cocotb, about 15 s of one core), a file that
 lacks a parameter or is for another corner fails, and the sensitivity script writes every
 variant as it says."""
@@ -11,7 +11,8 @@ import subprocess
 
 import pytest
 
-from tadlo.model import read_params_file
+from tadlo import cosim
+from tadlo.model import even_lock_position, odd_lock_position, read_params_file
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT = os.path.join(ROOT, "tests", "cases", "model_tt.txt")
@@ -39,19 +40,30 @@ def test_model_by_hand_on_the_tt_parameters(tmp_path):
     out = tclsh("benches/model.tcl", "-corner", "tt", "-table", "tests/cases/model_tt.txt", "-dir", str(tmp_path))
     assert out.returncode == 0, out.stdout + out.stderr
     fig = figures(out.stdout)
-    # The model on the tt file (no skews: both arcs alike), as run on this commit's model:
-    # the worst lock counts over the six cases (even at 3.2 GHz), the loop case's settling.
-    assert fig["even_lock_cycles"] == "371" and fig["odd_lock_cycles"] == "264"
+    # The model on the tt file (its arcs' skews given), as run on this commit's model: the
+    # worst lock counts over the six cases (even at 3.2 GHz), the same as bench model's own
+    # run at tt on the calibration record the file was written from (even_lock 347, odd_lock
+    # 264; the file's header names the run), and the loop case's settling.
+    assert fig["even_lock_cycles"] == "347" and fig["odd_lock_cycles"] == "264"
     assert float(fig["model_settle_ns"]) == pytest.approx(1.7908, abs=1e-4)
-    assert "loop case: lock positions even 78 odd 139, preset 81 136" in out.stdout
-    assert "arcs one: the file gives no skew_e_ps" in out.stdout
+    # the loop case's lock, the loop equations on the file's tables at 4.8 GHz, and its
+    # presets 3 codes off (even above, odd below). By the rows: FB 395.17 ps at 64 and 422.62
+    # at 80 against 2T = 416.67 ps, P near 76.5 on a straight line; the odd line's rows 459.71
+    # at 128 and 515.10 at 160, plus dm 1.13 and t_rep 44.64, against FB(77) + T/2 = 521.1 ps,
+    # P near 137.1
+    p, _ = read_params_file(TT)
+    pe, _ = even_lock_position(p, cosim.F48)
+    po = odd_lock_position(p, cosim.F48, pe)
+    assert (pe, po) == (77, 138)
+    assert f"loop case: lock positions even {pe} odd {po}, preset {pe + 3} {po - 3}" in out.stdout
+    assert "arcs rising and falling (skew_e_ps, skew_o_ps)" in out.stdout
     assert (tmp_path / "acquire.csv").is_file() and (tmp_path / "acquire_phase.csv").is_file()
 
 
 @pytest.mark.parametrize("edit, match", [
     (lambda t: re.sub(r"(?m)^t_cq_ps = .*\n", "", t), "missing t_cq_ps"),
     (lambda t: t.replace("corner = tt", "corner = ss"), "is for corner ss, not tt"),
-    (lambda t: t.replace("dm_ps = ", "skew_e_ps = 1.0\ndm_ps = "), "skew_e_ps without the other"),
+    (lambda t: re.sub(r"(?m)^skew_o_ps = .*\n", "", t), "skew_e_ps without the other"),
     (lambda t: t.replace("dm_ps = ", "bogus_ps = 1.0\ndm_ps = "), "unknown key 'bogus_ps'"),
 ])
 def test_model_by_hand_on_a_bad_file_fails(tmp_path, edit, match):

@@ -187,11 +187,7 @@ def run(run_dir, libs):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     top = netlist_top(netlist)
-    # The tt table through the model's continuation to the line's top where it was measured on
-    # a 24-tap line (the activity's lock at 4.8 GHz stays far below the continued positions).
-    params, info = read_params_file(PARAMS, extend=True)
-    if info.get("extended"):
-        print(f"tadlo.flowpower: note: {PARAMS.name}: {info['extended']}")
+    params, _ = read_params_file(PARAMS)
     case = activity_case()
     (rec,) = cosim.run_cases(params, [case], work / "cosim", tag="activity")
     if rec.get("stopped"):

@@ -112,22 +112,17 @@ CTRL_SOURCES = ("tadlo_ctrl.sv", "tadlo_codes.sv", "tadlo_dec.sv")   # the contr
 
 def bench_params(path):
     """The model's parameters for bench logic from a parameter file (tests/cases/model_*.txt),
-    the one way the bench reads a table: a table at every position to the line's top (TOP)
-    as it is; one measured on a 24-tap line (to 368) continued to TOP on a straight line
-    (tadlo.model.read_params_file(extend=True)). Returns (Params, pending): pending is None for
-    a table of the line's own length, else the reason every check judged on it is pending."""
-    params, info = read_params_file(path, extend=True)
-    pend = None
-    if info.get("extended"):
-        pend = f"{pathlib.Path(path).name}: {info['extended']}; pending the 28-tap line's regenerated tables"
-    return params, pend
+    the one way the bench reads a table: as it is (tadlo.model.read_params_file), its rows to
+    the line's top end (TOP); a table that ends below it fails (ModelError)."""
+    return read_params_file(path)[0]
 
 
 class Checks:
-    """The bench's checks. While ``pending`` holds a reason (the checks judged on a table that
-    was continued, not measured), a check is printed PENDING (it held) or PENDING-MISS (it did
+    """The bench's checks. While ``pending`` holds a reason (the checks judged on figures that
+    were continued, not measured: the move cases on a file of the path's ends given at another
+    top end than the line's), a check is printed PENDING (it held) or PENDING-MISS (it did
     not) and listed apart at the end: never a pass, and a miss there is no failure count but a
-    listed miss, by name, pending the measured tables."""
+    listed miss, by name, pending the measured figures."""
 
     def __init__(self, pending=None):
         self.items = []
@@ -907,10 +902,10 @@ def nocal_checks(chk, nocal, recs):
                 f"lock {'seen' if any_lock else 'never set'})")
 
 
-def evaluate(params, records, groups, marks, pending=None):
+def evaluate(params, records, groups, marks):
     cases, force, steps, extra, nocal, ends = groups
     t_step, k_clr = marks
-    chk = Checks(pending)
+    chk = Checks()
     it = iter(records)
     take = lambda lst: [next(it) for _ in lst]
     r_cases, r_force, r_steps, r_extra, r_nocal, r_ends = (take(g) for g in groups)
@@ -1751,7 +1746,7 @@ def logic_checks(chk, regs, vl, ys):
             f"{', '.join(r_syncs)}; missing {missing_r or 'none'})")
 
 
-def main(params: Params, build_dir=None, pending=None):
+def main(params: Params, build_dir=None):
     build = pathlib.Path(build_dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     build.mkdir(parents=True, exist_ok=True)
     try:
@@ -1759,7 +1754,7 @@ def main(params: Params, build_dir=None, pending=None):
         groups = (cases, force, steps, extra, nocal, ends)
         allc = [c for g in groups for c in g]
         records = cosim.run_cases(params, allc, build, tag="logic")
-        chk, worst, counts = evaluate(params, records, groups, marks, pending)
+        chk, worst, counts = evaluate(params, records, groups, marks)
         slow = least_step_params(params)
         r_slow = cosim.run_cases(slow, cosim.lock_cases()[::3], build, tag="logic_step")
         for rec in r_slow:
@@ -1780,7 +1775,7 @@ def main(params: Params, build_dir=None, pending=None):
                 new_path_checks(chk, slow, rec)
             else:
                 chk.add(ok, name, f"(even {ev}, odd {od} input cycles)")
-        bases = {c: bench_params(ROOT / "tests" / "cases" / f"model_{c}.txt")[0] for c in ("tt", "ss", "ff")}
+        bases = {c: bench_params(ROOT / "tests" / "cases" / f"model_{c}.txt") for c in ("tt", "ss", "ff")}
         m_cases, _ = move_cases(bases)
         r_move = cosim.run_cases(params, m_cases, build, tag="logic_move")
         sw = sweep_test(build)
@@ -1800,9 +1795,9 @@ def main(params: Params, build_dir=None, pending=None):
     print("The move of the operating point after lock (tests/cases/drift_ends.txt; the range analysis, then "
           "the cases around the model):")
     ends_top = hroom.read_move_ends(MOVE_ENDS_FILE)[1]
-    chk.pending = pending or (None if ends_top == TOP else
-                              f"{MOVE_ENDS_FILE.name}: a {ends_top}-position line's figures continued to {TOP} on a "
-                              f"straight line; pending the 28-tap line's figures")
+    chk.pending = (None if ends_top == TOP else
+                   f"{MOVE_ENDS_FILE.name}: a {ends_top}-position line's figures continued to {TOP} on a "
+                   f"straight line; pending the 28-tap line's figures")
     move_room_checks(chk, bases)
     m_ok = {}
     for case, rec in zip(m_cases, r_move):
@@ -1812,11 +1807,9 @@ def main(params: Params, build_dir=None, pending=None):
     for (corner, name), rows in sorted(m_ok.items()):
         bad = [f"{1e6 / (1000.0 * T):.2f}" for T, ok in rows if not ok]
         print(f"{name}: {len(rows) - len(bad)} of {len(rows)} rates held; failed at {', '.join(bad) or 'none'} GHz")
-    chk.pending = None                 # the sweep: ideal detectors on the controller's own geometry
+    chk.pending = None                 # the sweep, the force sweep, the reset tests, the register block
     sweep_checks(chk, sw)
-    chk.pending = pending              # the force sweep: the model tables' delays
     force_sweep_checks(chk, fsw, [n for n, _ in f_cfgs])
-    chk.pending = None                 # the reset tests, the register block: no model
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
     for ln in ic_lines:
         print("  " + ln)
@@ -1870,15 +1863,13 @@ def _cli(argv=None):
                     help="only print the force path's lock edges from presets around the lock (FORCE_PRESETS)")
     a = ap.parse_args(argv)
     try:
-        params, pend = bench_params(a.params)
+        params = bench_params(a.params)
     except ModelError as exc:
         print(f"tadlo.logicbench: error: {exc}", file=sys.stderr)
         return 2
     if a.force_presets:
-        if pend:
-            print(f"note: {pend}")
         return force_presets_main(params, a.build_dir)
-    return main(params, a.build_dir, pend)
+    return main(params, a.build_dir)
 
 
 if __name__ == "__main__":

@@ -66,9 +66,6 @@ from tadlo import loopcal
 
 NC = loopcal.NC        # the lines' coarse taps, the controller's NC (28)
 TOP = loopcal.TOP      # 432: the top end of a line
-# The top end of a 24-tap line: the model tables measured on it (tests/cases/model_*.txt) end
-# there, and read_params_file(extend=True) continues them to TOP.
-TOP_24 = 368
 
 
 class ModelError(ValueError):
@@ -616,9 +613,9 @@ PARAMS = (
 PARAM_KEYS = {k: f for k, f, _ in PARAMS}
 PARAM_WHAT = {k: w for k, _, w in PARAMS}
 # Each path's falling arc against its rising one: a parameter file gives both or neither, and
-# one that gives neither (written before the staircase measured them, as
-# tests/cases/model_tt.txt) runs with both arcs alike (skew 0), which read_params_file reports
-# in its info ("arcs"). A calibration record gives both (tadlo.calrec).
+# one that gives neither (a file written before the staircase measured them) runs with both
+# arcs alike (skew 0), which read_params_file reports in its info ("arcs"). A calibration
+# record gives both (tadlo.calrec), and so do the files scripts/model_params.py writes from one.
 ARC_KEYS = ("skew_e_ps", "skew_o_ps")
 # Every other parameter a file or a record must give: the model assumes none of them (n0 alone
 # may be left out of a file, at 2).
@@ -629,34 +626,12 @@ INT_KEYS = ("n0", "clk8_cycles", "dd_sense")
 INFO_KEYS = ("corner", "source", "table_kind", "cal_period_ps")
 
 
-def extend_rows(rows, top_from=TOP_24, top_to=TOP):
-    """Rows (P, delay) whose last position is top_from, continued to top_to on a straight line
-    at the table's mean step (its delay at top_from less its delay at 0, over top_from): one row
-    at top_to added. Rows that already end at top_to come back as they are; any other end, or
-    rows without P = 0, raise ModelError."""
-    rows = [(float(p), float(d)) for p, d in rows]
-    if not rows:
-        raise ModelError("no rows to continue")
-    ps = {p: d for p, d in rows}
-    top = max(ps)
-    if top == top_to:
-        return rows
-    if top != top_from or 0 not in ps:
-        raise ModelError(f"a table from 0 to {top_from} can be continued to {top_to}, not one ending at {top:g}")
-    step = (ps[top_from] - ps[0]) / top_from
-    return rows + [(float(top_to), ps[top_from] + step * (top_to - top_from))]
-
-
-def read_params_file(path, extend=False, **override):
+def read_params_file(path, **override):
     """Params from a text file: '# ...' comments, 'key = value' lines (the keys of PARAM_KEYS,
     all of REQUIRED_KEYS among them, and corner, source, table_kind = line | fb | fbmod,
     cal_period_ps for an fbmod table) and rows of two numbers 'P delay_ps'. Anything else, a
-    repeated key or a missing one, raises ModelError.
-
-    extend: a table measured on a 24-tap line (its rows end at TOP_24, 368) is continued to TOP
-    (extend_rows, both lines) and info["extended"] says so; without it such a table fails, as
-    DelayTable asks for every position to TOP. Figures from a continued table are not measured:
-    the benches mark what they judge on one as pending the 28-tap line's tables."""
+    repeated key or a missing one, raises ModelError; so does a table whose rows do not reach
+    both ends 0 and TOP (DelayTable)."""
     try:
         with open(path) as fh:
             text = fh.read()
@@ -697,11 +672,6 @@ def read_params_file(path, extend=False, **override):
     if not odd:
         raise ModelError(f"{path}: no 'odd P delay_ps' rows (the odd line's own table)")
     info["given"] = sorted(PARAM_KEYS[k] for k in vals)
-    if extend and info.get("table_kind", "line") in ("line", "fb") and rows and \
-            max(p for p, _ in rows) == TOP_24 and TOP_24 < TOP:
-        rows, odd = extend_rows(rows), extend_rows(odd)
-        info["extended"] = (f"the tables end at P = {TOP_24} (a 24-tap line) and are continued to {TOP} "
-                            f"on a straight line at their mean step: not measured")
     return make_params(rows, info.get("table_kind", "line"), info.get("cal_period_ps"),
                        {PARAM_KEYS[k]: v for k, v in vals.items()}, override, odd), info
 

@@ -111,8 +111,8 @@ def test_garbled_stimulus_fails(kw, why):
 def test_even_lock_position_solves_the_loop_equation(period):
     p = params()
     pe, n = even_lock_position(p, period)
-    # 248 + 1.5 P = N T: the first P at or past it, from the search's start ESTART = 48
-    # (FB 320 ps there: N = 2 at both rates).
+    # 248 + 1.5 P = N T: the first P at or past it, from the search's start ESTART = 64
+    # (FB 344 ps there: N = 2 at both rates, P = 113 at 4.8 GHz, 252 at 3.2 GHz).
     exact = (n * period - 248.0) / 1.5
     assert pe == math.ceil(exact)
     assert n == 2
@@ -389,32 +389,50 @@ def test_missing_params_file_fails(tmp_path):
         read_params_file(tmp_path / "none.txt")
 
 
-def test_tt_case_file_reads_through_the_continuation():
-    # model_tt.txt was measured on a 24-tap line (rows to 368): read as it is it fails on the
-    # 28-tap model; continued (extend=True, the benches' way until the regenerated tables come)
-    # it reads, says so, and keeps every measured position.
-    f = cosim.ROOT / "tests" / "cases" / "model_tt.txt"
-    if TOP != 368:
-        with pytest.raises(ModelError, match="cover"):
-            read_params_file(f)
-    p, info = read_params_file(f, extend=True)
-    assert info["corner"] == "tt" and p.dd_sense == 1
-    assert ("extended" in info) == (TOP != 368)
-    assert 300.0 < p.table(368) - p.table(0) < 800.0
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_files_read_as_they_are(corner):
+    # model_CORNER.txt, from the 28-tap line's calibration: rows at 0 and TOP (432), read as they
+    # are (the tables are FB delays, input to FB, and the odd line's from the input to DO), with
+    # every measured row kept and both arcs' skews given
+    f = cosim.ROOT / "tests" / "cases" / f"model_{corner}.txt"
+    p, info = read_params_file(f)
+    assert info["corner"] == corner and p.dd_sense == 1
+    assert info["arcs"].startswith("rising and falling")
+    rows, odd = [], []
+    for ln in f.read_text().splitlines():
+        x = ln.split("#", 1)[0].split()
+        if len(x) == 2:
+            rows.append((int(x[0]), float(x[1])))
+        elif len(x) == 3 and x[0] == "odd":
+            odd.append((int(x[1]), float(x[2])))
+    assert rows[0][0] == 0 and rows[-1][0] == TOP and odd[0][0] == 0 and odd[-1][0] == TOP
+    for q, d in rows:
+        assert p.fb_delay(q) == pytest.approx(d, abs=1e-9), q
+    for q, d in odd:
+        assert p.t_rd + p.odd_table(q) == pytest.approx(d, abs=1e-9), q
+    # both lines' tables rise everywhere, and their spans (the FB rows' and the odd rows' at TOP
+    # less at 0) agree within 0.5 % (identical stages; 746.02 / 746.30, 964.19 / 964.14,
+    # 621.50 / 620.53 ps at tt / ss / ff)
+    assert p.table.falls == [] and p.odd_table.falls == []
+    assert p.table.span_ps == pytest.approx(rows[-1][1] - rows[0][1], abs=1e-9)
+    assert p.odd_table.span_ps == pytest.approx(odd[-1][1] - odd[0][1], abs=1e-9)
+    assert p.odd_table.span_ps == pytest.approx(p.table.span_ps, rel=0.005)
 
 
-def test_extend_rows_known_answer_and_refusals():
-    from tadlo.model import extend_rows
-    rows = [(0, 100.0), (200, 400.0), (368, 652.0)]       # mean step (652 - 100) / 368 = 1.5
-    out = extend_rows(rows, 368, 432)
-    assert out[:3] == [(0.0, 100.0), (200.0, 400.0), (368.0, 652.0)] and out[3] == (432.0, pytest.approx(748.0))
-    assert extend_rows(out, 368, 432) == out                # already at the top: as it is
-    with pytest.raises(ModelError):
-        extend_rows([(0, 100.0), (300, 400.0)], 368, 432)    # ends elsewhere
-    with pytest.raises(ModelError):
-        extend_rows([(16, 100.0), (368, 400.0)], 368, 432)   # no P = 0
-    with pytest.raises(ModelError):
-        extend_rows([], 368, 432)
+def test_table_of_a_shorter_line_fails(tmp_path):
+    # the tt file with its rows cut at 368 (a 24-tap line's top end): the model refuses it, as
+    # it refuses any table that does not reach TOP
+    text = (cosim.ROOT / "tests" / "cases" / "model_tt.txt").read_text()
+    keep = []
+    for ln in text.splitlines():
+        x = ln.split("#", 1)[0].split()
+        q = int(x[-2]) if len(x) in (2, 3) and x[-2].isdigit() else None
+        if q is None or q <= 368:
+            keep.append(ln)
+    f = tmp_path / "short.txt"
+    f.write_text("\n".join(keep) + "\n")
+    with pytest.raises(ModelError, match="cover 0 to %d, got 0 to 368" % TOP):
+        read_params_file(f)
 
 
 # ---------------------------------------------------------------------------- codes

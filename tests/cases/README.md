@@ -5,8 +5,8 @@ tests/fixtures/). For each: what made it, and which tests read it.
 
 scripts/model_params.py once read a bench's printed output ('model parameter' lines); it now
 reads the bench's calibration record (RUN_FOLDER/calibration.json) and writes every
-parameter of the model's list, the arcs' skews among them. The parameter files below were
-written before that change, from the output, and carry no skews.
+parameter of the model's list, the arcs' skews among them. The parameter files below are
+written from the record and give the skews.
 
 | File | Origin | Read by |
 |---|---|---|

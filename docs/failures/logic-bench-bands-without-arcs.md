@@ -24,6 +24,15 @@ ends, which miss the duty band without the arcs too (3.72 to 4.14 ps against 3.4
 locked at P_E 77 / 318 / 317 / 16 / 377, P_O 378 / 137 / 135 / 104 / 104): their cause is
 not found.
 
-**Fix.** Not made. Whether each cycle is judged against its own arc's static point and the
-duty row's per-cycle reading takes the alternation, or the arcs are to be brought closer in
-the cells, is open (signoff/pending, tadlo:spec:logic_bench).
+**Fix.** Each cycle is judged against its own arc's reference (tadlo.logicbench.arc_references,
+with the model giving each CKOUT edge's arc term in the record): the phase error against the
+static phase plus skew_e where the rise comes from DE's falling edge, the high time against
+T/2 plus the duty detector's threshold (dd_offset_pct of T, -0.26 % at tt: 0.54 ps at 4.8 GHz,
+which the earlier reference also left out, and which accounts for the five force paths' 0.3
+to 0.6 ps over their band) plus that cycle's arcs' share, (a_f - a_r) - (skew_o - skew_e) / 2;
+the move cases' duty over each pair of successive cycles (one of each arc: the clock's own
+repeat, as the duty row reads a mean). Known-answer tests in tests/test_logicbench.py (both
+orders of the skews, a swapped arc and a doubled skew caught, the offset's sign, a record
+without arc terms failing where the figures have skews). Bench logic on the same tables,
+`signoff sim signoff/tadlo.toml logic --out build/signoff/logic3` (model): failures = 0;
+the lock cases at 4.8 GHz 1.59 ps of phase and 0.94 ps of high time from their references.

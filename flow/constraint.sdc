@@ -11,14 +11,16 @@
 # pd_late to pd_s1, is not timed. CLK8 and PCLK are one group, and every path between them is
 # a crossing with its own bound (below, "Crossings"), so that each is timed against its
 # figure and none against a clock edge; every register still has its clock's checks.
-# Fixed delays below: the loop bench's calibration at P = 0 (benches/loop.tcl model -corner C
-# -cal-only 1, its first run's fixed delays; schematic): t_rd (receiver + divide-by-2) and
-# t_div4 (E to CLK8) are 50.8 and 44.8 ps at tt, 66.6 and 59.4 ps at ss.
+# Fixed delays below: bench model's calibration of the line of 28 taps (its tables
+# tests/cases/model_tt.txt and model_ss.txt, from the runs `signoff sim signoff/tadlo.toml
+# model --corner C --out build/signoff/model2_C` at commit 8b0fd0e; schematic): t_rd
+# (receiver + divide-by-2) and t_div4 (E to CLK8) are 51.0 and 56.7 ps at tt, 66.5 and 75.8
+# ps at ss.
 #
 # Inputs:
 # - pd_late: the phase detector's latch changes after FB's rising edges, every 2T, and FB's
 #   phase to CLK8 follows the code: during the searches any phase in the period is met, and
-#   at 4.8 GHz lock the compare falls t_rd + t_div4 (95.6 ps at tt, 126.0 ps at ss) before
+#   at 4.8 GHz lock the compare falls t_rd + t_div4 (107.8 ps at tt, 142.3 ps at ss) before
 #   CLK8's edge, with later compares 2T (416.7 ps) apart before it. So it is launched by FB,
 #   a clock of its own (virtual, 2T), asynchronous to CLK8; its delay after FB's edge is the
 #   detector's decision time, FB's crossing to LATE's (the phase detector's page, "Decision
@@ -67,11 +69,11 @@
 # clock (where it counts from: below). A move leaves at CLK8's edge k and reaches the line's
 # code input t_arr later (the port's arrival plus the kit inverter, t_inv). The cadence
 # ("Synchronisers and the decision cadence" in the logic's README, its margins table) asks,
-# with the loop calibration's figures at ss, the slowest corner (schematic; the table's
-# run, a 24-tap line): D(0) = 263 ps, D(368) = 1091 ps, t_rep = 62 ps; the line has 28 taps
-# (top P = 432), whose D(432) is taken as that line continued on a straight line in P,
-# 263 + (1091 - 263) x 432 / 368 = 1235 ps, until the 28-tap line's own calibration gives it;
-# 4.8 GHz, T = 208.3 ps:
+# with the calibration's figures at ss, the slowest corner (bench model's calibration of the
+# line of 28 taps, top P = 432: tests/cases/model_ss.txt, run build/signoff/model2_ss at
+# commit 8b0fd0e, schematic; D(P) is the table's whole delay, input to FB, less t_rd and
+# t_rep): D(0) = 398.0 - 66.5 - 61.4 = 270.1 ps, D(432) = 1362.2 - 66.5 - 61.4 = 1234.3 ps,
+# t_rep = 61.4 ps; 4.8 GHz, T = 208.3 ps:
 # - even: a sample at k + 1 must come from an input edge that entered the line after the
 #   move. pd_s1 holds the compare that was on its D pin a setup time t_su before its clock
 #   (21 ps for the kit's DFFASRHQNx1_ASAP7_75t_L at ss as the flow times it; pd_late's wire,
@@ -79,34 +81,35 @@
 #   before it: D(P) + t_rep + t_arr + t_su <= 6T, over the positions P the even loop holds.
 #   Its search starts at P = ESTART = 64 and stops at the first rising edge (a 0 -> 1 flip of
 #   pd_late), so during the search D(P_E) <= D(64) + T + one coarse step (16 positions, a
-#   tap: (1091 - 263) / 23 = 36 ps; D(64) = D(0) + 4 coarse steps = 407 ps); the bisection
-#   then stays below that. Allowed on top for tracking: one more period (a lock one period
-#   later, should the search miss its first flip) and the drift of the loop's path over the
-#   operating range (the design page "Drift of the loop's path after lock", schematic). Of
-#   its two figures at ss, 73.0 ps at P = 0 and 210.8 ps at the top end, the one at P = 0
-#   bears: the lock holds t_rd + D + t_rep = N T, so when the path speeds up (a lock made at
-#   the slowest point) D + t_rep, the sum in the condition, grows only by t_rd's drift, which
-#   the path's drift at P = 0 bounds; the top end's is the room above that the line must keep
-#   in positions, not a delay of the condition. D_reach = 407 + 2 x 208.3 + 36 + 73 = 933 ps,
-#   and t_arr <= 6T - t_rep - D_reach - t_su = 1250 - 62 - 933 - 24 = 231 ps.
+#   tap: (1234.3 - 270.1) / 27 = 35.7 ps; D(64) = D(0) + 4 coarse steps = 412.9 ps, the
+#   table's own 412.9); the bisection then stays below that. Allowed on top for tracking: one
+#   more period (a lock one period later, should the search miss its first flip) and the
+#   drift of the loop's path over the operating range (the design page "Drift of the loop's
+#   path after lock", schematic). Of its two figures at ss, 74.4 ps at P = 0 and 236.2 ps at
+#   the top end, the one at P = 0 bears: the lock holds t_rd + D + t_rep = N T, so when the
+#   path speeds up (a lock made at the slowest point) D + t_rep, the sum in the condition,
+#   grows only by t_rd's drift, which the path's drift at P = 0 bounds; the top end's is the
+#   room above that the line must keep in positions, not a delay of the condition. D_reach =
+#   412.9 + 2 x 208.3 + 35.7 + 74.4 = 939.7 ps, and t_arr <= 6T - t_rep - D_reach - t_su =
+#   1250 - 61.4 - 939.7 - 24 = 224.9 ps.
 #   The fallback: where the search from ESTART would pass the top end it restarts once from
-#   P = 0, and its reach is D(0) + 2T + a coarse step + the drift = 263 + 416.7 + 36 + 73 =
-#   789 ps (t_arr <= 375 ps), lower. The climb from ESTART to the top end itself happens only
-#   with no rising edge between D(64) and D(432), which at 4.8 GHz (the span, 972 ps, is
-#   over four periods) no periodic input gives: only a detector stuck, which ends in the
-#   restart or the error. At lower rates the room grows by 4 ps a ps of T (6T against the
-#   reach's 2T); at 3.2 GHz 6T = 1875 ps covers even D(432): t_arr <= 1875 - 1235 - 62 - 24 =
-#   554 ps. The top of the line at 4.8 GHz (D(432) + t_rep + t_su = 1321 ps, 71 ps over 6T)
-#   is otherwise reached only by a forced position.
+#   P = 0, and its reach is D(0) + 2T + a coarse step + the drift = 270.1 + 416.7 + 35.7 +
+#   74.4 = 796.9 ps (t_arr <= 367.7 ps), lower. The climb from ESTART to the top end itself
+#   happens only with no rising edge between D(64) and D(432), which at 4.8 GHz (the span,
+#   821.4 ps, is nearly four periods) no periodic input gives: only a detector stuck, which
+#   ends in the restart or the error. At lower rates the room grows by 4 ps a ps of T (6T
+#   against the reach's 2T); at 3.2 GHz 6T = 1875 ps covers even D(432): t_arr <= 1875 -
+#   1234.3 - 61.4 - 24 = 555.3 ps. The top of the line at 4.8 GHz (D(432) + t_rep + t_su =
+#   1319.7 ps, 69.7 ps over 6T) is otherwise reached only by a forced position.
 # - odd: every edge that leaves the odd line inside the next INT entered it after the move,
-#   D(432) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1667 - 1235 - 62
-#   = 370 ps.
+#   D(432) + t_rep + t_arr < 8T (the odd line may stand anywhere): t_arr < 1666.7 - 1234.3 -
+#   61.4 = 371.0 ps.
 # - INT and CMP: HIGH reaches dd_s1 a setup time (24 ps at ss) before CLK8's falling edge,
 #   833 ps after INT's and CMP's edge: t_arr + 1.5 T + 280 + 24 < 833 less the clock's 20
 #   ps uncertainty: t_arr < 196.5 ps (dd_high's input delay below holds the flow to it).
-# For the codes the even condition binds: t_arr <= 231 ps at the line, t_inv = 16 ps off it
+# For the codes the even condition binds: t_arr <= 224.9 ps at the line, t_inv = 16 ps off it
 # (the kit's INVx1_ASAP7_75t_L at SS, rising, a 20 ps input edge into 1.44 fF; 13.6 ps
-# falling): 215 ps at the ports. t_out = 200 ps keeps 15 ps of that in hand, and the check
+# falling): 208.9 ps at the ports. t_out = 200 ps keeps 8.9 ps of that in hand, and the check
 # keeps the clock's 20 ps uncertainty besides (a margin for CLK8's jitter over the 8T from a
 # move to the sample after it, which the cadence's figures leave out): the flow holds the
 # code ports to 180 ps after pd_s1's clock. For PRE / INT / CMP the detector's condition
@@ -316,15 +319,14 @@ set pd_s1_ck [get_pins [get_full_name [get_cells -of_objects $pd_s1_d]]/CLK]
 
 # The required arrival (ps; the header), from the cadence's figures at ss, 4.8 GHz.
 set t_in      208.33        ;# T, the input period at 4.8 GHz
-set d0        263.0         ;# D(0), the loop calibration at ss
-set d368      1091.0        ;# D(368), the 24-tap line's top
-set dtop      [expr {$d0 + ($d368 - $d0) * 432.0 / 368.0}]   ;# D(432), the 28-tap line's top (the header)
-set t_rep     62.0          ;# the replica's delay
-set d_coarse  [expr {($d368 - $d0) / 23.0}]   ;# one coarse step, 16 positions
+set d0        270.1         ;# D(0), bench model's calibration at ss (tests/cases/model_ss.txt; the header)
+set dtop      1234.3        ;# D(432), the line's top, the same calibration
+set t_rep     61.4          ;# the replica's delay, the same calibration
+set d_coarse  [expr {($dtop - $d0) / 27.0}]   ;# one coarse step, 16 positions (27 over the line)
 set estart    64            ;# the even search's start (tadlo_ctrl's ESTART), 4 coarse steps
 set d_estart  [expr {$d0 + $estart / 16.0 * $d_coarse}]   ;# D(ESTART)
-set drift_p0  73.0          ;# the path's drift at P = 0, ss, fastest to slowest (the drift page)
-set drift_top 210.8         ;# at the top end: room above in positions; does not bear (the header)
+set drift_p0  74.4          ;# the path's drift at P = 0, ss, fastest to slowest (the drift page)
+set drift_top 236.2         ;# at the top end: room above in positions; does not bear (the header)
 set d_reach   [expr {$d_estart + 2.0 * $t_in + $d_coarse + $drift_p0}]   ;# the search from ESTART
 set d_reach0  [expr {$d0 + 2.0 * $t_in + $d_coarse + $drift_p0}]         ;# the fallback from 0
 set t_su      24.0          ;# pd_s1's setup at ss and pd_late's wire

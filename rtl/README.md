@@ -302,10 +302,10 @@ across a boundary its delay changes one edge after the odd line's, for that one 
 | ODD | 4 | odd search on dd_high: COARSE +OS (32) a decision until a 0 -> 1 flip, armed likewise; HALF -16, +-8, +-4, +-2, +-1 with lock_o set; every move of P_E is applied to P_O too. Where it stands at an end and asks beyond it and the even search has not restarted yet: at the next edge (where ERROR would be entered) back to EVEN, both lines loaded with P = 0 whole, lock_e cleared, the even search from 0 armed afresh (its first decision the third edge on, as after DIV) and low_room set at its lock |
 | TRACK | 5 | both loops track: vote counters (+1 for 0, -1 for 1), a step at +-K (2), then clear |
 | ERROR | 6 | err set, err_cause the reason, both lines on the safe code P = 0 (the reset code: taps 0 and 1, no mixer unit), PRE held high; held until rst_n or en falls |
-| FORCE | 7 | force path (force_en as captured): both loops search linearly from the force positions (any of 0 .. 368), one fine step a decision. Even: lock_e at the second reversal of its direction (no step); at an end with a request beyond it one escape (moves away while the answer points back to the end, then searches on); the other end with a request beyond it is error 1. Odd: until lock_e an even move is applied to P_O only where it goes the odd loop's way (from the odd loop's first reversal on, every one); it escapes from every end and neither locks nor fails; from lock_e's edge on lock_o at the first decision where it has stood at its point since a reversal, or at its first reversal (no step); one escape; the other end with a request beyond it enters DIV again as the normal calibration (the fallback). Then TRACK |
+| FORCE | 7 | force path (force_en as captured): both loops search linearly from the force positions (any of 0 .. 432), one fine step a decision. Even: lock_e at the second reversal of its direction (no step); at an end with a request beyond it one escape (moves away while the answer points back to the end, then searches on); the other end with a request beyond it is error 1. Odd: until lock_e an even move is applied to P_O only where it goes the odd loop's way (from the odd loop's first reversal on, every one); it escapes from every end and neither locks nor fails; from lock_e's edge on lock_o at the first decision where it has stood at its point since a reversal with at most one same-way decision since that reversal (o_sw), or at its first reversal (no step); one escape; the other end with a request beyond it enters DIV again as the normal calibration (the fallback). Then TRACK |
 
 A search's step that would pass an end is clamped to the end and the search goes on (an odd
-coarse step 338 + 32 is 368, and the bisection runs from there). Error causes (err_cause): 1
+coarse step 416 + 32 stops at 432, and the bisection runs from there). Error causes (err_cause): 1
 the even search stands at an end and asks to move beyond it (no rising input edge within the
 line's span, or a stuck detector; in the force path where its linear search, escaping once,
 met both ends: no rising edge in the span); 2 the odd search's own request does (the duty's
@@ -380,81 +380,69 @@ block still held it: failure note "A clear held as a level wiped a later set").
 
 ### The lock times (bench logic around the model, tests/cases/model_tt.txt)
 
-At 28 taps (ESTART = 64; bench logic, `signoff sim signoff/tadlo.toml logic --out
-build/signoff/logic`, run folder build/signoff/logic/spec/logic/tt, commit 3fd22aa's tree with
-the pending marks of the next commits; model, tests/cases/model_tt.txt continued from 368 to
-432, not measured, so every figure here is pending the 28-tap line's tables): even line 155
-(4.8 GHz) to 347 (3.2 GHz) input cycles from the reset's release, odd line 232 and 264 after
-the transfer; failures = 0, reset_unknown_outputs = 0, 75 checks passed, 167 pending (166 held;
-the force path from (432, 432) at 3.2 GHz locks at P_E 378, P_O 107, the odd point 2T below,
-with |high time - T/2| 3.78 ps against its band of 3.56: a listed miss pending the tables);
-the searches' sweep (ideal detectors, no model) locks or errs right in all of its runs, its
-longest calibration 188 CLK8 edges from DIV to TRACK and 194 to ERROR (NTO 216), and the force
-sweep's longest 2916 to TRACK, 1889 to ERROR, 165 from a fallback's DIV (NTF 7956). The
-figures below are those of the 24-tap controller (ESTART = 48), of the commits they name.
+Bench logic (`signoff sim signoff/tadlo.toml logic --out build/signoff/logic2`, run folder
+build/signoff/logic2/spec/logic/tt: the RTL of commit 99c66fb, NC = 28, ESTART = 64, NTO =
+216, NTF = 7956; the bench of commit 36d459a; model, the tt figures of tests/cases/model_tt.txt
+as regenerated at commit fa026b3 from bench model's calibration of the line of 28 taps, with
+the odd line's own table): even line 155 (4.8 GHz) to 347 (3.2 GHz) input cycles from the
+reset's release (the specification's 600; two CLK8, 16 input cycles, of them are the reset's
+synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles after the transfer (its
+400); the same at 20, 50 and 80% input duty; over 64 CLK8 after lock |phase error - its arc's
+reference| 1.59 ps at 4.8 GHz and 0.91 ps at 3.2 GHz (bands 3.44 and 3.48), |high time - T/2 -
+its reference| 0.94 and 0.93 ps (bands 3.58 and 3.45); 242 checks passed, 0 failed,
+reset_unknown_outputs = 0 (the register block's checks among them), one listed miss (below).
+At 4.8 GHz the lock is at P_E 77 (the edge at 2T). At 3.2 GHz the first edge (P_E near 17)
+lies below ESTART, so the search passes it and locks one period later, at P_E 197, 9 coarse
+decisions from 64; the restart from 0 is not used there (an edge exists above ESTART) and
+low_room stays clear. The searches' sweep (ideal detectors, no model) locks or errs right in
+all of its runs (3156 targets above ESTART locked at the target, 4 at or below it one period
+later, 2004 whose only edge lies below ESTART after the restart from 0 with low_room, 2430 of
+the odd search's failure where they should: 162 at the upper edge, 2268 at the lower one; 47
+targets outside the span in ERROR with their cause); its longest calibration reaches TRACK 188
+CLK8 edges after DIV and its longest error 194 (NTO 216). The force sweep's longest search
+reaches TRACK 2896 CLK8 edges after DIV, its longest error 1889, and a fallback's lock 161
+edges after its own DIV (NTF 7956, NTO 216). Force path: see "The force path's lock times"
+below. Bench model on the same design (`signoff sim signoff/tadlo.toml model --corner C --out
+build/signoff/model2_C`, commit 8b0fd0e; the calibration's table, schematic): even_lock_cycles
+347 / 203 / 251 and odd_lock_cycles 264 / 264 / 296 at tt / ss / ff. The bench's other results
+are in tb/README.md.
 
-Bench logic (`signoff sim signoff/tadlo.toml logic --corner tt`, run folder
-build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50, the restart after the odd
-search's failure; model, the tt figures of tests/cases/model_tt.txt, with the odd line's
-own table), with the even search from ESTART = 48: even line 179 (4.8 GHz) to 371 (3.2 GHz)
-input cycles from the reset's release (the specification's 600; two CLK8, 16 input cycles,
-of them are the reset's synchroniser); odd line 232 (4.8 GHz) to 264 (3.2 GHz) input cycles
-after the transfer (its 400); the same at 20, 50 and 80% input duty; 134 checks passed, 0
-failed, reset_unknown_outputs = 0 (the register block's checks among them). At 3.2 GHz the first edge (P_E near 19) lies below
-ESTART, so the search passes it and locks one period later, at P_E 197, 10 coarse decisions
-from 48; the restart from 0 is not used there (an edge exists above ESTART) and low_room
-stays clear. Force path: see "The force path's lock times" below. With each line's delay scaled to the span row's least mean step (0.94 ps):
-at 4.8 GHz even 275, odd 296 input cycles (no restart there). At 3.2 GHz a line of the span row's least span (345
-ps) holds one period and 33 ps more: the search from ESTART finds the edge at 2T just inside
-the top end (lock_e at CLK8 edge 76, 611 input cycles, P_E near 366) and the odd line's 50%
-point half a period above it lies beyond the top end. The odd search fails there (two duty
-decisions), the even search restarts from P = 0 at edge 86 and locks at the edge at T, below
-ESTART (lock_e again at edge 107; P_E 33, low_room set), and the odd search from there locks
-at edge 152 (P_O 198): even 859 input cycles from the reset's release, odd 360 after the
-second transfer, no error, and over 64 CLK8 after lock |phase error - static| 0.69 ps and
-|high time - T/2| 0.64 ps. The case now locks, but over the even_lock row (600), so bench
-logic still lists it as a miss, with these figures (design page "Drift of the loop's path
-after lock", "What is not covered"; `signoff sim signoff/tadlo.toml logic --corner tt`, run
-folder build/signoff/tadlo.sim.logic/spec/logic/tt, commit 7ecbd50; model).
+With each line's delay scaled to the span row's least step (0.8 ps a position, a span of 345
+ps over 432 positions; the same run): at 4.8 GHz even 299, odd 328 input cycles (no restart
+there). At 3.2 GHz that line holds one period and 33 ps more: the search from ESTART finds the
+edge at 2T near the top end (lock_e at CLK8 edge 85) and the odd line's 50% point half a period
+above it lies beyond the top end. The odd search fails there, the even search restarts from P
+= 0 at edge 99 and locks at the edge at T, below ESTART (P_E 33, low_room set), and the odd
+search from there locks (P_O 226; lock at edge 169): even 963 input cycles from the reset's
+release, odd 392 after the second transfer, no error, and over 64 CLK8 after lock |phase error
+- its reference| 0.62 ps (band 1.51) and |high time - T/2 - its reference| 0.70 ps (band
+1.60). The case locks, but over the even_lock row (600), so bench logic lists it as a miss,
+with these figures (design page "Drift of the loop's path after lock", "What is not covered").
 
 What the restart after the odd search's failure costs: from the edge that set the first
 lock_e, one edge to the transfer, 4 CLK8 a duty decision until the odd search stands at the
-top end and asks beyond it (1 or 2 decisions from a lock near the top end), one edge to the
-restart, then the search from 0 to a lock below ESTART (its first decision 3 edges on, at
-most 4 coarse decisions and 3 of the bisection, 3 CLK8 apart: 21 CLK8): at most 31 CLK8, 248
-input cycles, added to the even lock given up (here exactly 31, 611 to 859); the odd lock
-then takes its usual time after the new transfer (360 here, under the 400 of odd_lock). With
-a line near even in P the even_lock row cannot be met on this path: the odd search fails from a lock at P_E only if
-P_E + T/2 lies beyond the top end while P_E - T lies above 0, so P_E lies above about 2/3
-of the span (about 245 positions with an even line), which the search from ESTART reaches no
-sooner than its 17th decision, CLK8 edge 55 (about 443 input cycles), and the restart adds at
-least 21 CLK8 (the odd failure at its first decision and a lock from 0 at 16): at least 76
-CLK8, about 611 input cycles. Every path that locked before the restart was built locks at
-the same edges (the main lock cases, the force path and the drift read the same figures as
-before); an error 2 from the search from ESTART now comes after the restart and a second
-odd search (bench logic's duty detector stuck high: error at CLK8 edge 141, against 68
-before). Where the even search passes the top end (tb_sweep's runs with the only edge below
-ESTART, 1716 of them) the first restart locks at that edge with low_room set; tb_sweep's 2078
-runs of the odd search's failure lock at the lower edge after the second kind of restart (1964)
-or, where the odd point lies inside from the upper lock, there (114). The time-out NTO = 192
-CLK8 holds the longest calibration (the error causes, above): the sweep's longest lock
-reaches TRACK 172 CLK8 edges after DIV and its longest error 173; the no-calibration cases
-of bench logic with no edge in the span end in error 1 at CLK8 edge 140 (20 coarse decisions
-from 48 to the top end, the restart, 23 from 0 and the request beyond the top end).
-Bench model at tt on the earlier
-version (`signoff sim signoff/tadlo.toml model --corner tt`, run folder
-build/signoff/tadlo.sim.model/spec/model/tt; the calibration's table, schematic):
-even_lock_cycles 235, odd_lock_cycles 264; not run on this version. The bench's other results
-are in tb/README.md.
+top end and asks beyond it, one edge to the restart, then the search from 0 to a lock below
+ESTART (its first decision 3 edges on, at most 4 coarse decisions and 3 of the bisection, 3
+CLK8 apart: 21 CLK8), added to the even lock given up (here 14 edges from the first lock_e to
+the restart: the transfer, three duty decisions and the restart); the odd lock then takes its
+usual time after the new transfer (392 input cycles here, under the 400 of odd_lock). With a
+line near even in P the even_lock row cannot be met on this path: the odd search fails from a
+lock at P_E only if P_E + T/2 lies beyond the top end while P_E - T lies above 0, so P_E lies
+above about 2/3 of the span (about 288 positions with an even line), which the search from
+ESTART reaches no sooner than its 18th decision (14 coarse, 4 of the bisection), CLK8 edge 58
+(about 464 input cycles), and the restart adds at least 21 CLK8 (the odd failure at its first
+decision and a lock from 0 at 16): at least 79 CLK8, about 632 input cycles. An error 2 from
+the search from ESTART comes after the restart and a second odd search (bench logic's duty
+detector stuck high: error at CLK8 edge 154). The no-calibration cases of bench logic with no
+edge in the span (a period of 1288 ps; the phase detector stuck high) end in error 1 at CLK8
+edge 161 (23 coarse decisions from 64 to the top end, the restart, 27 from 0 and the request
+beyond the top end: the time-outs' derivation, above).
 
 The drift after lock (the same run; the drift page, "Bench logic's drift case"): from the lock
-at 4.8 GHz (P_E 77, CLK8 edge 51) the path's delay ramped +80 ps and then -160 ps at 0.125
-ps a CLK8: P_E went down to 31 (54.1 ps above the bottom end left) and up to 124, P_O up to
-184; sat_e and sat_o stayed 0 and lock held at every edge; the even line ended the ramps
-within 0.0 and 1.2 ps of the loop equation's delay (band 5.4 ps). The same case on the tree
-of commit f5e5735 (before the restart after the odd search's failure; by hand, build/h/old)
-gave the same figures; an earlier version of this page gave 125, 185, 54.4 ps, 0.2 and 2.8
-ps.
+at 4.8 GHz (CLK8 edge 48; P_E 76 at the ramp's start) the path's delay ramped +80 ps and then
+-160 ps at 0.125 ps a CLK8: P_E went down to 29 (51.2 ps above the bottom end left) and up to
+123, P_O up to 183; sat_e and sat_o stayed 0 and lock held at every edge; the even line ended
+the ramps within 0.0 and 1.0 ps of the loop equation's delay (band 5.16 ps).
 
 ### The force path's lock times
 
@@ -462,65 +450,60 @@ How the force path locks from presets near lock (the loop bench's: the even line
 above its lock, the odd line 3 below). The even loop's first decision is the 8th CLK8 edge
 after the reset's release (the reset's synchroniser 2, en's 2, DIV 3), one every 3 edges; from
 +3 it needs 6 (4 down, the first reversal, the second, which locks with no step): lock_e at
-about the 24th edge. The odd loop decides every 4 edges from the 9th. Before this version
-every even move was applied to P_O as well, so the odd loop had to walk the whole difference
-P_O - P_E from its start to its point, 6 steps from (+3, -3), and lock came at the 29th
-(tt) to 33rd edge, after lock_e. Now, before lock_e, an even move is applied to P_O only where
-it carries P_O the way the odd loop's last answer asks: from (+3, -3) the even line walks down
-while the odd loop asks up, so P_O stays and the odd point, which moves with P_E, comes to it;
-the odd loop's own 3 steps and the even loop's 3 meet, its first reversal comes at about the
-21st edge (o_rev: from there every even move applies), and lock_o is taken at its first
-decision from lock_e's edge on, without a further reversal: LOCK at the 25th or 26th edge, the
-even lock plus at most one odd decision. Where the even moves go the odd loop's way (+3, +3)
-they are applied and the odd loop stands still, as before; no preset is slower than before by
-more than one odd decision (4 edges), and those whose odd loop had to walk back (-3, +3; +4,
--4; -4, +4) gain most. The lock edges, counted from the reset's release (the first CLK8
-edge after it is 1), before (the RTL of commit 8735c95) and after this version (commit
-291aeb6's RTL), from `python3 -m tadlo.logicbench --params tests/cases/model_C.txt
---force-presets` (model: tests/cases/model_tt.txt, model_ss.txt, model_ff.txt; the loop bench's
-20% input duty; run folders build/h/presets_before_C and build/h/presets_after2_C, the first in
-a copy of commit 8735c95 with tadlo/logicbench.py of commit 9592968, the second at commit
-ce5447e):
+about the 24th edge. The odd loop decides every 4 edges from the 9th. Before lock_e an even
+move is applied to P_O only where it carries P_O the way the odd loop's last answer asks: from
+(+3, -3) the even line walks down while the odd loop asks up, so P_O stays and the odd point,
+which moves with P_E, comes to it; the odd loop's own 3 steps and the even loop's 3 meet, its
+first reversal comes at about the 21st edge (o_rev: from there every even move applies), and
+lock_o is taken at its first decision from lock_e's edge on, with at most one same-way
+decision since that reversal (o_sw): LOCK at the 25th edge at tt and ss, the even lock plus at
+most one odd decision. Where the even moves go the odd loop's way (+3, +3) they are applied
+and the odd loop stands still. Where every even move was applied to P_O (the controller of
+commit 8735c95, 24 taps) the odd loop had to walk the whole difference P_O - P_E from its start
+to its point, and from the loop bench's presets lock came at the 29th to the 37th edge
+(`python3 -m tadlo.logicbench --force-presets` in a copy of commit 8735c95 with
+tadlo/logicbench.py of commit 9592968, run folders build/h/presets_before_C, on the 24-tap
+line's tables of that time). The lock edges,
+counted from the reset's release (the first CLK8 edge after it is 1), from `python3 -m
+tadlo.logicbench --params tests/cases/model_C.txt --force-presets --build-dir
+build/fp/presets_C` (the RTL of commit 99c66fb; model: tests/cases/model_tt.txt, model_ss.txt,
+model_ff.txt as regenerated at commit fa026b3 from the 28-tap line's calibration; the loop
+bench's 20% input duty; run at commit 5d44717):
 
 | preset (even, odd) | tt 4.8 GHz | tt 3.2 GHz | ss 4.8 GHz | ss 3.2 GHz | ff 4.8 GHz | ff 3.2 GHz |
 |---|---|---|---|---|---|---|
-| +3, -3 (the loop bench's) | 29 -> 25 | 34 -> 26 | 33 -> 25 | 37 -> 25 | 33 -> 25 | 33 -> 25 |
-| +3, +3 | 24 -> 25 | 26 -> 26 | 23 -> 25 | 23 -> 25 | 24 -> 25 | 23 -> 25 |
-| -3, +3 | 41 -> 29 | 37 -> 31 | 37 -> 25 | 34 -> 22 | 37 -> 25 | 37 -> 25 |
-| -3, -3 | 20 -> 21 | 17 -> 17 | 20 -> 21 | 20 -> 21 | 20 -> 21 | 20 -> 21 |
-| -4, -4 | 23 -> 25 | 20 -> 21 | 23 -> 25 | 23 -> 25 | 23 -> 25 | 23 -> 26 |
-| +4, +4 | 27 -> 29 | 29 -> 29 | 26 -> 29 | 26 -> 29 | 27 -> 29 | 26 -> 29 |
-| +4, -4 | 37 -> 29 | 41 -> 30 | 45 -> 29 | 45 -> 29 | 41 -> 29 | 46 -> 29 |
-| -4, +4 | 54 -> 33 | 48 -> 36 | 45 -> 29 | 42 -> 26 | 45 -> 29 | 45 -> 29 |
-| 0, 0 | 17 -> 17 | 17 -> 17 | 14 -> 17 | 14 -> 18 | 14 -> 17 | 14 -> 17 |
-| +6, -6 | 53 -> 33 | 57 -> 35 | 61 -> 33 | 61 -> 33 | 57 -> 33 | 60 -> 34 |
-| -6, +6 | 67 -> 38 | 63 -> 43 | 61 -> 37 | 59 -> 35 | 65 -> 37 | 61 -> 37 |
-| worst of the +-3 / +-4 presets | 54 -> 33 | 48 -> 36 | 45 -> 29 | 45 -> 29 | 45 -> 29 | 46 -> 29 |
+| +3, -3 (the loop bench's) | 25 | 25 | 25 | 25 | 29 | 27 |
+| +3, +3 | 25 | 25 | 25 | 25 | 29 | 29 |
+| -3, +3 | 29 | 29 | 25 | 29 | 33 | 35 |
+| -3, -3 | 21 | 21 | 21 | 21 | 17 | 17 |
+| -4, -4 | 25 | 25 | 26 | 25 | 21 | 21 |
+| +4, +4 | 29 | 29 | 29 | 26 | 33 | 29 |
+| +4, -4 | 29 | 29 | 29 | 29 | 33 | 32 |
+| -4, +4 | 33 | 34 | 29 | 34 | 37 | 40 |
+| 0, 0 | 17 | 18 | 17 | 17 | 17 | 17 |
+| +6, -6 | 33 | 33 | 34 | 33 | 37 | 35 |
+| -6, +6 | 42 | 42 | 37 | 42 | 45 | 46 |
+| worst of the +-3 / +-4 presets | 33 | 34 | 29 | 34 | 37 | 40 |
 
-Presets whose odd loop found its point before the even lock lose up to one odd decision (0, 0;
--3, -3; +4, +4: lock_o now waits for lock_e, then for the odd loop's next decision); where the
-odd loop has further to go than the even one (-4, +4; -6, +6) the lock still follows the odd
-loop's own steps, fewer now. The worst lock edge from the loop bench's presets is 26 (tt, 3.2
-GHz), 25 at 4.8 GHz at every corner.
+Presets whose odd loop finds its point before the even lock wait for lock_e and then for the
+odd loop's next decision (0, 0; -3, -3); where the odd loop has further to go than the even one
+(-4, +4; -6, +6) the lock follows the odd loop's own steps. The worst lock edge from the loop
+bench's presets is 29 (ff, 4.8 GHz), 25 at tt and ss at both rates; bench logic's presets at tt
+4.8 GHz (the same run as "The lock times") read 25 from (+3, -3), (+3, +3) and 4 steps short,
+29 from 4 steps long and (-3, +3), each within its 29 CLK8.
 
 From far starts (the same runs, 50% duty; the lock edge, with lock_e's): at tt 4.8 GHz from
-(0, 0) 252 (249), from (0, 368) 1227 (249), from (368, 0) 573 (167), from (368, 368) 1478
-(167); at 3.2 GHz from (0, 180) 304 (66), from (199, 368) 336 (17), from (368, 368) 1999
-(534); at ss 193, 601, 983, 585 and 334, 227, 869; at ff 448, 654, 293, 812 and 229, 1940,
-2398, where the last two fall back to the normal calibration (the even edge near P_E 283 that
-their search meets has no odd point within ff's span at 3.2 GHz, 537 ps against 2T = 625 ps).
-Before this version (the same command in the copy of commit 8735c95 with tadlo/logicbench.py
-of commit ce5447e, run folders build/h/ends_before_tt and build/h/ends_before_ff) every one of
-these starts ended in ERROR: from P_E = 0 at 4.8 GHz with cause 1 at the 9th edge, four after
-DIV (the phase detector reads late at P = 0 there), at tt and ff; (0, 180) at ff and (199, 368)
-at tt, both at 3.2 GHz, in the time-out (cause 3, the 197th edge) while still converging; (368,
-0) at tt 4.8 GHz with cause 2 at the 10th. Bench logic runs the seven far
-starts at tt (its cases "force path ... from (PE, PO)": lock within NTF of DIV, the states
-RESET, DIV, FORCE, TRACK, locked and close over 64 CLK8; the same lock edges). A far start
-can lock the odd line at a 50% point a whole 2T below the even line's (from (368, 0) at tt
-4.8 GHz: P_E 318, the edge at 4T, and P_O 139, D_O - D_E = -313 ps = T/2 - 2T): CKOUT = DE xnor
-DO has period T and both lines' edges repeat every 2T, so the output is the same waveform as
-at P_E + T/2 (bench logic's check there reads |high time - T/2| 2.92 ps, band 3.70).
+(0, 0) 252 (246), from (0, 432) 248 (246), from (432, 0) 590 (363), from (432, 432) 751
+(363); at 3.2 GHz from (0, 180) 318 (61), from (199, 432) 600 (20), from (432, 432) 1914
+(179); at ss 195, 41, 225, 517 and 326, 504, 1610; at ff 436, 1558, 912, 959 and 219, 272,
+2785. Every one locks through RESET, DIV, FORCE, TRACK with no error and no fallback. Bench
+logic runs the seven far starts at tt (its cases "force path ... from (PE, PO)": lock within
+NTF of DIV, the states RESET, DIV, FORCE, TRACK, locked and close over 64 CLK8; build/signoff/logic2,
+the same lock edges). A far start can lock the odd line at a 50% point a whole 2T below the
+even line's (from (432, 0) at tt 4.8 GHz: P_E 318, the edge at 4T, and P_O 137, D_O - D_E =
+-312.8 ps, T/2 - 2T): CKOUT = DE xnor DO has period T and both lines' edges repeat every 2T,
+so the output is the same waveform as at P_E + T/2 (bench logic's check there reads |high time
+- T/2 - its reference| 2.79 ps, band 3.58).
 
 ### Structure for timing
 
@@ -566,35 +549,35 @@ the decoder (failure note "Register paths missed setup on the controller with ta
 
   | corner, move | 24 taps, ESTART 48 (the 24-tap line's ends) | 28 taps, ESTART 64 (the 28-tap line's ends) |
   |---|---|---|
-  | ff, slow to fast | -45.9 (odd above, 3.20 GHz; below 0 at 10 of 81 rates, 3.20 to 3.38) | 49.9 (odd above, 3.20 GHz) |
+  | ff, slow to fast | -45.9 (odd above, 3.20 GHz; below 0 at 10 of 81 rates, 3.20 to 3.38) | 49.8 (odd above, 3.20 GHz) |
   | ff, fast to slow | 26.9 (even below, 3.58 GHz) | 48.2 (even below, 3.26 GHz) |
-  | tt, slow to fast | 77.5 (odd above, 3.20 GHz) | 174.7 (odd above, 3.20 GHz) |
+  | tt, slow to fast | 77.5 (odd above, 3.20 GHz) | 174.6 (odd above, 3.20 GHz) |
   | tt, fast to slow | 101.4 (even below, 4.80 GHz) | 98.9 (even below, 4.80 GHz) |
-  | ss, slow to fast | 133.2 (odd above, 4.02 GHz) | 181.3 (odd above, 3.70 GHz) |
+  | ss, slow to fast | 133.2 (odd above, 4.02 GHz) | 180.6 (odd above, 3.70 GHz) |
   | ss, fast to slow | 25.7 (even below, 4.80 GHz) | 44.7 (even below, 4.50 GHz) |
 
   (bench logic, `signoff sim signoff/tadlo.toml logic --out build/signoff/logic`, on the tree
-  of commit 8db5d88 for the 24-tap column; `python3 -m tadlo.logicbench --params
-  tests/cases/model_tt.txt --build-dir build/logic`, as benches/logic.tcl calls it, for the
-  28-tap one, run folder build/logic; model and typed-in schematic ends.) Around the model, with
-  the controller's RTL, the same ends as a move at 0.1 ps a CLK8 after a lock from reset: on 24
-  taps ff slow to fast failed at 3.20, 3.28 and 3.36 of 21 rates (the odd line at its top,
-  sat_o, lock lost, the duty down to 35.4 %); on 28 taps every case held (ff, 21 rates from 3.20
-  to 4.80 GHz, both ways; tt and ss, 3.2 and 4.8 GHz, both ways): both lines inside their spans,
-  sat_e and sat_o 0, lock held, the duty of every cycle 48.45 to 51.96 %. The closest to an end
-  was ff slow to fast at 3.20 GHz, the lock at P_E 218, P_O 311 and the odd line up to 398 (34
-  positions below the top; the range analysis' 49.9 ps), and ff fast to slow at 3.20 GHz, the
-  even line down to 31 from its lock at 69. Those checks print PENDING in that run: bench logic
-  judges them while model_tt.txt, the main cases' table, is a 24-tap table continued to 432
-  (they take the lines' delays from drift_ends.txt alone; dm, the detectors' offsets and
-  latencies from tests/cases/model_*.txt). The figures from the 28-tap line's drift runs on
+  of commit 8db5d88 for the 24-tap column, the 24-tap line's ends and the dm of its tables;
+  `signoff sim signoff/tadlo.toml logic --out build/signoff/logic2`, run folder
+  build/signoff/logic2/spec/logic/tt, for the 28-tap one, with the dm of the tables regenerated
+  from the 28-tap line's calibration (commit fa026b3); model and typed-in schematic ends.)
+  Around the model, with the controller's RTL, the same ends as a move at 0.1 ps a CLK8 after a
+  lock from reset: on 24 taps ff slow to fast failed at 3.20, 3.28 and 3.36 of 21 rates (the odd
+  line at its top, sat_o, lock lost, the duty down to 35.4 %); on 28 taps (the run
+  build/signoff/logic2) every case held (ff, 21 rates from 3.20 to 4.80 GHz, both ways; tt and
+  ss, 3.2 and 4.8 GHz, both ways; 50 cases): both lines inside their spans, sat_e and sat_o 0,
+  lock held, the duty of every cycle 48.07 to 51.68 %. The closest to an end was ff slow to fast
+  at 3.20 GHz, the lock at P_E 218, P_O 311 and the odd line up to 397 (35 positions below the
+  top; the range analysis' 49.8 ps), and ff fast to slow at 3.20 GHz, the even line down to 31
+  from its lock at 69 (the cases take the lines' delays from drift_ends.txt alone; dm, the
+  detectors' offsets and latencies from tests/cases/model_*.txt). The figures from the 28-tap line's drift runs on
   transistors (the drift page, "The margin allowed, and ESTART"; schematic), ps:
 
   | corner | D(64) - D(0) at the fastest point, ps | drift at P = 0, fastest to slowest, ps | room below | odd line's top at the fastest point less (D_E' + T/2) at 3.2 GHz, ps | room above, both lines |
   |---|---|---|---|---|---|
-  | tt | 102.7 (drawn) | 56.4 (drawn) | 46.3 | 173.5 | 174.7 (odd line, 3.20 GHz; even line 296.8, 4.56 GHz) |
-  | ss | 118.3 (drawn) | 74.4 (drawn) | 44.0 | 342.7 | 181.3 (odd line, 3.70 GHz, the lock at 3T; even line 313.2) |
-  | ff | 91.4 | 44.6 | 46.8 | 49.2 | 49.9 (odd line, 3.20 GHz; even line 205.9) |
+  | tt | 102.7 (drawn) | 56.4 (drawn) | 46.3 | 173.5 | 174.6 (odd line, 3.20 GHz; even line 296.8, 4.56 GHz) |
+  | ss | 118.3 (drawn) | 74.4 (drawn) | 44.0 | 342.7 | 180.6 (odd line, 3.70 GHz, the lock at 3T; even line 313.2) |
+  | ff | 91.4 | 44.6 | 46.8 | 49.2 | 49.8 (odd line, 3.20 GHz; even line 205.9) |
 
   (room below: D(64) - D(0) less the drift, the least for a lock made at the fastest point;
   the range analysis' least below is 98.9 / 44.7 / 48.2 ps at tt / ss / ff. The odd line's top
@@ -660,20 +643,20 @@ the decoder (failure note "Register paths missed setup on the controller with ta
   normal calibration finds no lock either. The fallback is a load of its start, the same
   branch as the edge that leaves RESET.
 - The force path's time-out NTF is its own (the derivation under the error causes): a linear
-  search from any legal start takes up to thousands of CLK8, which NTO = 192, sized for the
-  searches of the normal path, cut short (the time-outs at 3.2 GHz before this version). The
+  search from any legal start takes up to thousands of CLK8, which NTO, sized for the
+  searches of the normal path (192 on the 24-tap controller, 216 now), cut short (the time-outs at 3.2 GHz before this version). The
   time-out counter is 13 bits wide for it (8 before), 5 flops.
 
 ### Flip-flops: what they hold, and what was cut
 
 The routed controller of commit 470d6e8 had 215 flip-flops (bench flow): the state (108 bits
 in the RTL), the synchronisers (20: rs, dd_s1 and y's 17), the registered PRE / INT / CMP,
-lock and lol (5), and the two code registers (tadlo_codes, 50 each: C 24, F 16, the position
-pq 9, half 1). The flow's synthesis merges each code register's pq with the state's copy of
+lock and lol (5), and the two code registers (tadlo_codes, 50 each: C 24 on that 24-tap line, F 16,
+the position pq 9, half 1). The flow's synthesis merges each code register's pq with the state's copy of
 the same position (P_E and pa: both load the same next position at every edge and reset to
 0), so the RTL's 233 bits are 215 flops and the positions are not held twice in the layout.
 
-- **The 80 code bits stay registered.** C and F are a function of the position and the flag
+- **The code bits stay registered** (88: C 28 and F 16 a line). C and F are a function of the position and the flag
   half (the half steps' first words follow from pq's low bits), so they could be decoded from
   pq after the flops; the codes would then be combinational outputs of a decoder whose inputs
   change together at the edge, and the lines' code inputs would see its hazards. The codes

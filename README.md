@@ -129,7 +129,8 @@ The controller (rtl/README.md) synchronises every asynchronous input (both detec
 the enable and each sticky bit's clear through two flops; the reset's release through a
 two-flop synchroniser of its own), runs a start-up sequencer with an enable (reset, dividers
 running, even search, code transfer, odd search, tracking), and starts the even search at
-position 48 (ESTART), so that a lock keeps room below it for the drift that temperature and
+position 64 (ESTART, four coarse steps up the line of 28 taps, positions 0 .. 432), so that
+a lock keeps room below it for the drift that temperature and
 supply bring after lock (docs/design/drift.md); where no lock lies above it, it searches again
 from the bottom and says so in a sticky bit. A search that meets a line's end is clamped and
 goes on; the error, with its cause, stands only where the line already stands at the end it
@@ -138,7 +139,7 @@ is loaded on two controller edges (rtl/tadlo_codes.sv), so the tap that is swapp
 weight (docs/design/line_codes.md). Loss of lock clears lock; loss of lock, saturation, the
 error with its cause and the lock below ESTART are kept in sticky bits, each with its own
 clear (a set wins over a clear on the same edge; the enable does not wipe them). Bench logic
-closes its loops around the model (a sweep of 4,411 targets with ideal detectors among its
+closes its loops around the model (a sweep of 7,641 runs with ideal detectors among its
 cases), checks the synchronisers' structure on yosys's netlist, and tests the reset from
 random initial states under Verilator and on yosys's synthesis (every flop reset); a one-flop
 synchroniser and a deleted set of lol_o, planted as patches on copies, are caught
@@ -163,7 +164,8 @@ staircase's stayed at 80).
 
 The delay of one line per code at tt (`tclsh benches/line.tcl -corner tt -dir
 build/run/plot_line_tt -positions ...` over the 17 positions that `make plots` uses, run by
-hand with the line bench of that time; schematic with junction areas): 182 ps at the bottom,
+hand with the line bench of that time, on the line of 24 taps, positions 0 .. 368, that the
+design had then; schematic with junction areas): 182 ps at the bottom,
 815 ps at the top, 1.72 ps a fine step, with the phase mixer's bow inside a coarse stage. The
 present line bench, which drives the line from E's clock at its working rate, reads about
 1.5 ps less at every position (180.4 to 813.1 ps, docs/design/benches.md, line):
@@ -173,11 +175,16 @@ present line bench, which drives the line from E's clock at its working rate, re
 Both lines' delay per code at tt, ss and ff as the phase-domain model takes it, from the
 staircase of bench loop's calibration in the clean-clone CI run of commit 5e10bfa (its run
 folders build/signoff/tadlo/spec/loop/CORNER, copied under build/ for the plots; schematic),
-drawn by `make docs-plots PLOT=stair RUN=FOLDER COMMIT=5e10bfa` (scripts/plot_stair.py): the
+drawn by `make docs-plots PLOT=stair RUN=FOLDER COMMIT=5e10bfa` (scripts/plot_stair.py; the
+line of 24 taps, positions 0 .. 368, of that commit): the
 even line's D(P), FB's delay less the receiver and divider before the line and the replica
 after it, at every coarse tap and fine points; the odd line's own D_O(P) from 48 up. The even
 line runs from 183.1 to 818.6 ps at tt (1.73 ps a step), 262.4 to 1083.9 ps at ss (2.23) and
-135.4 to 664.1 ps at ff (1.44); the two lines agree within 1.0 ps at 368. Bench line in the
+135.4 to 664.1 ps at ff (1.44); the two lines agree within 1.0 ps at 368, that line's top.
+Bench model's calibration of the present line of 28 taps (`signoff sim signoff/tadlo.toml
+model --corner C --out build/signoff/model2_C`, commit 8b0fd0e; tests/cases/model_C.txt;
+schematic) reads the even line's D(P) from 188.8 to 934.9 ps at tt (1.73 ps a step), 270.1 to
+1234.3 ps at ss (2.23) and 140.2 to 761.8 ps at ff (1.44); not drawn yet. Bench line in the
 same run, at ff alone (row line_span, its two ends only), read 132.9 to 658.6 ps at 0 C and
 145.8 to 715.0 ps at 105 C.
 
@@ -234,7 +241,7 @@ normal calibration or the force path), poll lock with a time-out counted in unit
 platform's delay callback, and read both lines' codes, the status and the error, through
 the APB3 register block (docs/registers.md) and only through a HAL of read, write and delay
 callbacks. Every failure has its own return code: a bad argument (NULL, a time-out of zero or
-less, a position beyond 368), a failed transfer, no lock in the time-out, no CLK8 (the input
+less, a position beyond 432), a failed transfer, no lock in the time-out, no CLK8 (the input
 clock absent), and the controller's error by its cause. `make clib` builds it with gcc
 (`-std=c11 -O2 -Wall -Wextra -Werror`) into build/clib/ as a static library and the shared
 object that the tests load through ctypes. Its tests are part of `make test`'s pytest:

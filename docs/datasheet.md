@@ -44,8 +44,16 @@ of rising and falling edges, span the smaller of the two):
 | tt, 105 C | 197.96 | 985.26 | 787.24 | 29.16 | 1.82 |
 
 Row line_span asks at least 345 ps at ff. The results table below is of a run on the cell of
-24 taps (402 transistors a coarse section, 1491 devices in the analog top; the area table
-below counts 1707 with 28 taps).
+24 taps (positions 0 .. 368, 402 transistors a coarse section, 1491 devices in the analog top,
+the even search from ESTART = 48); the area table below counts 1753 devices in the present
+analog top (28 taps, the retimed duty detector). On the present design the controller starts
+its even search at ESTART = 64, and bench model's calibration and lock cases (`signoff sim
+signoff/tadlo.toml model --corner C --out build/signoff/model2_C`, commit 8b0fd0e; model,
+delays from schematic runs at the corner) read even_lock 347 / 203 / 251 and odd_lock 264 /
+264 / 296 input cycles at tt / ss / ff (rows even_lock, 600, and odd_lock, 400); bench logic
+around the model at tt (run build/signoff/logic2) reads the even line's lock 155 (4.8 GHz) to
+347 (3.2 GHz) input cycles from the reset's release, the odd line's 232 to 264 after the
+transfer.
 
 ## Measured figures
 The table below is that of the clean-clone `.ci/run` of commit 719c638 (an empty HOME, the
@@ -191,9 +199,9 @@ meets the row's limit.
   by hand, schematic; at tt and ss the P = 0 figure drawn from P = 128 and 432; docs/design/drift.md).
   The odd line, half a period above the even one, keeps room for a move to the fast end too:
   over every rate from 3.2 to 4.8 GHz both lines keep at least 44.7 ps (ss, the even line
-  below) and the odd line 49.9 ps above (ff, 3.2 GHz: it needs 706.5 ps after the move,
+  below) and the odd line 49.8 ps above (ff, 3.2 GHz: it needs 706.5 ps after the move,
   against its top end's 755.7), by bench logic's range analysis on those figures (model;
-  `python3 -m tadlo.logicbench --params tests/cases/model_tt.txt --build-dir build/logic`).
+  `signoff sim signoff/tadlo.toml logic --out build/signoff/logic2`).
   Where no lock lies above ESTART the search starts again from 0 and a sticky bit says so.
   Bench model prints each line's headroom below and above its lock, the least over the input
   duties, at 3.2 and 4.8 GHz (headroom_*_ps).

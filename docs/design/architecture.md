@@ -47,7 +47,7 @@ thermometer code: with n bits set (F0..F{n-1}), n of the 16 mixer units follow T
 rest follow TA, so the output lies n/16 of the way from TA to TB.
 
 The controller holds a position P = 16 s + f (segment s = 0 .. NC-2, f = 0 .. 15, and the
-top end P = 16 (NC-1)). In segment s the taps are s and s+1: for even s, TA = tap s, TB =
+top end P = 16 (NC-1); the design's lines have NC = 28 taps, so P runs from 0 to 432). In segment s the taps are s and s+1: for even s, TA = tap s, TB =
 tap s+1 and n = f; for odd s, TA = tap s+1, TB = tap s and n = 16 - f. So the delay rises
 by one fine step for each step of P, and at a segment boundary the tap that changes is the
 one with no weight in the mixer (the zig-zag of a seamless coarse-fine line).

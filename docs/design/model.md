@@ -10,7 +10,7 @@ duty acts, and what was run.
 ## The equations (tadlo/model.py)
 
 Times in ps from the release of the power-on reset; n counts input rising edges, k CLK8
-rising edges; positions P = 0 .. 368 as in "Architecture and the contracts between blocks",
+rising edges; positions P = 0 .. 432 (28 taps) as in "Architecture and the contracts between blocks",
 section Line codes.
 
 | Block | Equation |
@@ -75,14 +75,14 @@ starts, so that no run reads an earlier one's.
 
 | Parameter | Measured by | What |
 |---|---|---|
-| D(P) (table, kind fb: t_rd + D(P) + t_rep) | the staircase (below): three runs side by side, `stair_1/` to `stair_3/`, their figures merged in `stair/figures.txt` | input rising crossing to FB's rise, at every coarse tap 0, 16, ..., 368 and at 20, 24, 28 |
+| D(P) (table, kind fb: t_rd + D(P) + t_rep) | the staircase (below): three runs side by side, `stair_1/` to `stair_3/`, their figures merged in `stair/figures.txt` | input rising crossing to FB's rise, at every coarse tap 0, 16, ..., 432 and at 20, 24, 28 (31 positions) |
 | t_rd | staircase | input rising crossing to E's rise (O's agrees within 0.05 ps at tt) |
 | t_rep | staircase | DE's rise to FB's, clean edges |
 | t_div4, n0 | staircase | E's rise to CLK8's; the E rise that makes CLK8's first |
 | t_cq | staircase | CLK8's rise to each crossing of PRE and INT at the pins (CMP's kit inverter drives the duty detector's compare driver, a heavier load, and its lag is printed apart as t_cmp_ps), through the adc bridge, d_cosim, the dac bridge and a kit inverter (t_cq_stair_ps); plus the loop deck's d_cosim output delay less the stepper's (below) |
 | t_out | staircase | DE's rising edges to the CKOUT rises they make, where no DO edge lies within 60 ps (before the arcs were apart: DE's edges of both kinds; t_out_fall_ps, DE's falling edges', is printed) |
 | skew_e, skew_o | staircase | each path's falling arc less its rising arc: the line's (the input's rising crossing to the line's falling output less to its rising output, at each position where both have clean edges, the mean; the spread over the positions is printed) plus the XOR and buffer's (t_out_fall_ps - t_out_ps for the even path, t_out_odd_fall_ps - t_out_odd_ps for the odd); a falling edge is clean when no code pin of its line crossed from the earlier of its entry and the exit of the rising edge ahead of it to 5 ps after its exit (tadlo.loopcal `arc_skews`) |
-| D_O(P) (rows `odd P delay_ps`: input rising crossing to DO's rise) | staircase | the odd line's own held edges at 48, 64, 80, 96, 128, ..., 368; below 48 the even line's delays plus the odd line's excess at 48. The model's D_O is that less t_rd. (Before, the odd line was the even table shifted by one dm.) |
+| D_O(P) (rows `odd P delay_ps`: input rising crossing to DO's rise) | staircase | the odd line's own held edges at 48, 64, 80, 96, 128, ..., 352, 384, 400, 416, 432; below 48 the even line's delays plus the odd line's excess at 48. The model's D_O is that less t_rd. (Before, the odd line was the even table shifted by one dm.) |
 | dm | staircase | DO's rising arc to CKOUT's fall less DE's rising arc to its rise (the odd line's own delay is in D_O); the figure of the shifted table, the lines' difference at 48 and 80 plus the arcs', is printed as dm_equal_codes_ps |
 | D(P), D_O(P) near the lock (bench loop only) | the lock staircase (below): three runs side by side, `stair_lock_1/` to `stair_lock_3/`, merged in `stair_lock/figures.txt` | every position from 7 below the staircase's even lock position to 4 above and from 10 below its odd one to 1 above, at the closed run's time step: they replace the staircase's rows there, and the lock positions are solved again on them |
 | clk8_cycles | staircase | input rising crossings in each CLK8 period after the release, counted (every period of every piece must hold the same number) |
@@ -105,8 +105,13 @@ list; every position after the first entry is held for two edges, and only the s
 held edge, is measured. PRE, INT and CMP follow CLK8 as the controller drives them. The
 positions, in order:
 
-    even  0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304
-    odd   48 48 64 80 96 128 160 192 224 256 288 320 336 352 368
+    even  0 0 16 20 24 28 32 48 80 112 144 176 208 240 272 304 336 368
+    odd   48 48 64 80 96 128 160 192 224 256 288 320 352 384 400 416 432
+
+(benches/lib/calib.tcl, STAIR_POS_E and STAIR_POS_O; the even list is one longer and the odd
+line holds its last, 432, beside the even line's 368; bench loop splits the pairs into three
+pieces, {0 20 24 28 32 48 80}, {16 112 144 176 208 240} and {272 304 336 368}, STAIR_PIECES,
+and bench model runs them as one.)
 
 Both rise (a falling step would let an edge out before the one ahead of it); the odd line
 runs 48 to 144 positions above the even one so that DE's and DO's edges stand apart at
@@ -132,19 +137,20 @@ position is measured on an edge that saw no change at all.
 
 Why one run: the calibration before it took one run of the even path per position (16 input
 cycles, about 44 s of a core each at tt), 7 positions a corner; every coarse tap and fine
-points that way would take 27 runs, about 20 core-minutes a corner. The staircase measures
-27 positions and every other parameter in one run of 72 input cycles. Its cost, and that of
+points that way would take 31 runs, about 23 core-minutes a corner. The staircase measures
+31 positions and every other parameter in one run of 80.5 input cycles (35 entries). Its cost, and that of
 the detectors' nominal cells, are in "What was run": about twice the 7 per-position runs it
 replaces (5 core-minutes a corner), and three times the 3 core-minutes a corner that the CI
-budget asks for; bench loop repeats it. It now runs as three pieces side by side of at most
-41.5 input cycles each, 122.5 in all, against the one run's 71.5 (the page "The calibration's
-staircase in pieces", with their cost).
+budget asks for; bench loop repeats it. Bench loop runs it as three pieces side by side of
+40.5, 46.5 and 48.5 input cycles (135.5 in all) against the one run's 80.5 (benches/lib/calib.tcl;
+the page "The calibration's staircase in pieces", with their cost).
 
 **Agreement with the per-position runs at tt** (the even path alone, static codes through
 kit inverters: `tclsh benches/loop.tcl model -corner tt -positions P,... -jobs 2`, run
 folders ref_tt and ref2_tt in a scratch folder outside the repository, not kept, recorded
 with commit 36789e8; the staircase of bench model's run at tt,
-build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic):
+build/signoff/tadlo.sim.model/spec/model/tt/stair; schematic; the line of 24 taps that
+commit had, its top at 368):
 
 | P | per-position, ps | staircase, ps | staircase - per-position, ps | staircase line |
 |---|---|---|---|---|
@@ -364,12 +370,41 @@ faults" (section ddet_steering_swapped) gives bench model's figures with such a 
 sense measured at each corner (schematic runs, the counts from the model): odd_lock_cycles
 456 at tt, 392 at ss (within the row's 400) and 2401 at ff (no odd lock at 3.2 GHz).
 
-## Parameters at tt (tests/cases/model_tt.txt)
+## Parameters at tt, ss and ff (tests/cases/model_tt.txt, model_ss.txt, model_ff.txt)
 
-The file now holds the odd line's own table (rows `odd P delay_ps`), clk8_cycles and the
+The three files are written by scripts/model_params.py, wholly, from the calibration records
+of bench model's runs of the line of 28 taps and the duty detector that retimes its window to
+CK (`signoff sim signoff/tadlo.toml model --corner C --out build/signoff/model2_C`, run
+folders build/signoff/model2_C/spec/model/C, commit 8b0fd0e; schematic; each file's header
+names its run). The calibration's figures, as the runs printed them (command.log) and their
+records hold them (calibration.json):
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| D_FB(P) = t_rd + D(P) + t_rep | 284.52 ps at 0 to 1030.54 ps at 432 (31 positions), 1.73 ps a step | 398.04 to 1362.24 ps, 2.23 ps a step | 216.20 to 837.70 ps, 1.44 ps a step |
+| t_rd | 51.04 ps (O's 50.98) | 66.55 ps (O's 66.52) | 40.98 ps (O's 41.13) |
+| t_rep | 44.64 ps | 61.39 ps | 34.98 ps |
+| t_div4 | 56.71 ps, n0 = 2 | 75.79 ps, n0 = 2 | 44.65 ps, n0 = 2 |
+| t_cq (t_cq_stair_ps + the loop deck's d_cosim delay less the stepper's, 98 ps) | 22.22 + 98 = 120.22 ps | 24.18 + 98 = 122.18 ps | 22.09 + 98 = 120.09 ps |
+| t_out | 44.68 ps (DO to CKOUT's fall: 45.81 ps) | 59.63 ps (62.23 ps) | 35.76 ps (36.37 ps) |
+| dm | 1.13 ps (the odd line's own: -1.15 ps at 48, -0.89 ps at 80) | 2.59 ps (-0.80, -0.93 ps) | 0.60 ps (-0.26, -1.23 ps) |
+| skew_e / skew_o | -3.79 / -2.07 ps | -1.87 / +0.18 ps | -3.75 / -2.52 ps |
+| pd_latency | 28.96 ps | 39.79 ps | 22.43 ps |
+| dd_latency (bench dd_offset's nominal run) | 291.47 ps | 359.67 ps | 249.40 ps |
+| pd_offset | +0.83 ps | +0.68 ps | +0.58 ps |
+| dd_offset, dd_sense | -0.260 %, 1 | -0.146 %, 1 | -0.388 %, 1 |
+| lock positions (the solver on the tables, 4.8 GHz) | 77 and 138 (N = 2) | 102 and 148 (N = 3) | 140 and 214 (N = 2) |
+| even_lock_cycles / odd_lock_cycles (the model's lock cases) | 347 / 264 | 203 / 264 | 251 / 296 |
+| bench_cpu_min | 6.51 | 5.86 | 7.40 |
+
+The files that these replaced were of the line of 24 taps (positions 0 .. 368) and the duty
+detector before its retiming; the paragraphs below are the record of those files and their
+runs.
+
+The file before held the odd line's own table (rows `odd P delay_ps`), clk8_cycles and the
 detectors' latencies, from the calibration of `signoff sim signoff/tadlo.toml model --corner
-tt` (run folder build/signoff/tadlo.sim.model/spec/model/tt, the branch's commits of this
-change, schematic): t_rd 51.62, t_rep 45.11, t_div4 57.54, t_cq 119.91 ps (with the loop
+tt` (run folder build/signoff/tadlo.sim.model/spec/model/tt, the branch's commits of that
+change, schematic, the 24-tap line): t_rd 51.62, t_rep 45.11, t_div4 57.54, t_cq 119.91 ps (with the loop
 deck's d_cosim delay, now 108 ps), t_out 44.59, dm 1.23 ps (the odd arc's excess alone; the
 shifted-table figure of before, dm_equal_codes_ps, reads 0.38 ps), clk8_cycles 8 (counted over
 8 CLK8 periods), pd_latency 29.53 ps (median of 4 changes of PD_LATE, longest 35.24 ps),
@@ -377,14 +412,13 @@ dd_latency 75.26 ps (one change of DD_HIGH in the staircase), pd_offset +0.83 ps
 -0.12 %, dd_sense 1; the odd line's own delay lies 0.85 ps under the even line's at 48. That
 run's model step stopped on a fault of benches/lib/calib.tcl since fixed (the odd table did not
 reach the solver). From the file, `tclsh benches/model.tcl -corner tt -table
-tests/cases/model_tt.txt -dir build/run/model_tt_hand` (model) prints even_lock_cycles = 251,
+tests/cases/model_tt.txt -dir build/run/model_tt_hand` (model) printed even_lock_cycles = 251,
 odd_lock_cycles = 264, model_settle_ns = 1.7908, lock positions 78 and 139 (one solver), loop
 case preset 81 136, lock_e 187 input cycles after the release and lock_o 40 later. Run again
 by hand on commit efdb294 (the same command, run folder build/run/model_hand_tt, not kept; the
 model): even_lock_cycles = 371 (3.2 GHz; 179 at 4.8 GHz), odd_lock_cycles = 264,
 model_settle_ns = 1.7908, lock positions 78 and 139, loop case preset 81 136, lock_o 8 input
-cycles after lock_e; tests/test_model_bench.py runs it and holds it to those counts. The
-paragraphs below describe the file it replaces.
+cycles after lock_e. The paragraphs below describe the file that one replaced.
 
 tests/cases/model_tt.txt is written by scripts/model_params.py, wholly, from the calibration of
 bench model at tt alone, named in its header (`tclsh benches/loop.tcl model -corner tt -dir

@@ -184,7 +184,7 @@ line runs from 183.1 to 818.6 ps at tt (1.73 ps a step), 262.4 to 1083.9 ps at s
 Bench model's calibration of the present line of 28 taps (`signoff sim signoff/tadlo.toml
 model --corner C --out build/signoff/model2_C`, commit 8b0fd0e; tests/cases/model_C.txt;
 schematic) reads the even line's D(P) from 188.8 to 934.9 ps at tt (1.73 ps a step), 270.1 to
-1234.3 ps at ss (2.23) and 140.2 to 761.8 ps at ff (1.44); not drawn yet. Bench line in the
+1234.3 ps at ss (2.23) and 140.2 to 761.7 ps at ff (1.44); not drawn yet. Bench line in the
 same run, at ff alone (row line_span, its two ends only), read 132.9 to 658.6 ps at 0 C and
 145.8 to 715.0 ps at 105 C.
 

@@ -161,7 +161,8 @@ meets the row's limit.
 - The controller's outputs reach the analog pins through d_cosim with an output delay of
   108 ps, the routed logic's latest output after its first synchroniser flop's clock at the
   slow library corner (107.4 ps in bench flow's run of commit faf7ca6; 54.6 ps at the fast
-  corner; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
+  corner; the run on the 28-tap line's constraint, commit 5d44717, reads 108.8 and 53.8 ps,
+  0.8 ps above the deck's 108 at slow; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
   measured through the same path at the corner (docs/failures/loop-cosim-delay-stale-duty.md).
   The flow holds the codes to 200 ps after that clock, inside the decision cadence's bound
   at ss and 4.8 GHz over the positions the even loop holds, and PRE, INT and CMP to 160 ps,

@@ -57,8 +57,9 @@ worst setup +3.61 ns to PSLVERR and hold +57.2 ps at slow, report_checks by hand
 run with its SDC). Of b3ad7ad's 0.523 mW from the VCD, 0.254 mW is the flip-flops', 0.191 mW
 the two clock trees' and 0.078 mW the rest; the vectorless 2.35 mW gives the bus's 44 inputs
 OpenSTA's default toggling, which an idle bus does not do. The run of d79f3ce's outputs after
-pd_s1's clock lay 1.5 ps above the margins table's 107.4 ps at slow (commit faf7ca6); b3ad7ad's,
-106.2 and 54.1 ps, lie within the table's 107.4 and 54.6. At 470d6e8, check_setup on the
+pd_s1's clock lay 1.5 ps above the 107.4 ps at slow of the margins table of that time (commit
+faf7ca6); b3ad7ad's, 106.2 and 54.1 ps, lay within it; the table now takes the 28-tap run's
+108.8 and 53.8 ps (below). At 470d6e8, check_setup on the
 final design with that SDC (by hand) found 8 unconstrained endpoints, the first flops of the
 synchronisers of pd_late, en and the clears, whose inputs had false paths; the completed
 logic's SDC gives each asynchronous source a clock of its own in an asynchronous group
@@ -79,14 +80,21 @@ trimmed registers, on tadlo_logic) had no flow run of their own; the run at 73bb
 table's last column) has both, with the force path's escapes, its fallback and NTF (10
 flip-flops more, 8.9 um2 more than at b3ad7ad, the worst setup slack +74.7 ps at slow).
 With 28 taps (NC = 28, ESTART = 64, NTO = 216, NTF = 7956, the force path's same-way count
-o_sw; RTL of commit 99c66fb, flow/constraint.sdc of that commit: D(432) at ss continued, not
-measured), bench flow (`signoff sim signoff/tadlo.toml flow --out build/signoff/flow`, run
-folder build/signoff/flow/spec/flow/tt, from commit 3fd22aa; layout, routed with extracted
-parasitics): CLK8 600.24 MHz, PCLK 100 MHz; setup slack +69.1 ps, hold slack +15.0 ps; 0 route,
-0 final DRC (37 markers) and 0 antenna violations; 438 flip-flops, 603.014 um2; power 0.584 mW
-from the VCD (2.38 mW vectorless); outputs after pd_s1's clock 110.9 ps slow, 55.4 ps fast
-(within the SDC's 180); code bits' skew 58.6 / 29.8 ps; the crossings' bundles +3.170 ns, the
-single bits +1.517 ns, 74 endpoints bounded; 13.8 minutes of CPU.
+o_sw; RTL of commit 99c66fb; flow/constraint.sdc of commit 5d44717, its cadence figures from
+bench model's calibration of the 28-tap line at ss), bench flow (`signoff sim
+signoff/tadlo.toml flow --out build/signoff/flow`, run folder build/signoff/flow/spec/flow/tt,
+at commit 5d44717; layout, routed with extracted parasitics; 6 min 56 s of wall time, 14.1
+CPU-minutes): CLK8 600.24 MHz, PCLK 100 MHz; setup slack +18.1 ps at slow (the worst over both
+clocks: dd_high's path into dd_s1, whose input delay, 768.5 ps, takes all but the 20.5 ps that
+t_out_dd keeps in hand of the bound), +28.5 ps at fast; hold slack +16.3 ps at fast, +51.9 ps
+at slow; 0 route, 0 final DRC (72 markers of the final checker, none confirmed) and 0 antenna
+violations; check_setup 0 warnings (0 unconstrained endpoints); 438 flip-flops, 603.306 um2;
+power 0.597 mW from the VCD (0.281 mW the flip-flops', 0.218 mW the two clock trees', 0.098 mW
+the rest; 2.37 mW vectorless); the codes arrive 108.8 ps after pd_s1's clock at slow and 53.8
+ps at fast (SDC: 180 ps), PRE / INT / CMP 86.2 and 40.5 ps (SDC: 140 ps; from the clk8 port
+221.3 / 119.1 ps and 198.7 / 105.7 ps, pd_s1's clock latency 112.5 / 65.3 ps); code bits' skew
+58.0 / 28.9 ps; the crossings' bundles +3.173 ns, the single bits +1.528 ns, 74 endpoints
+bounded, none timed against a clock edge. These are the margins table's t_arr (below).
 Earlier runs on the controller before tadlo_codes (+0.0788 ns, 293.18 um2) found that
 CORE_UTILIZATION 30 and PLACE_DENSITY 0.50 gained nothing, so the flow keeps 40 and 0.60.
 
@@ -167,7 +175,7 @@ RESET) load both halves at once. The module keeps its last position (9 flops) an
   next rising edge (a + 2), the decision in the state register at the rising edge after it
   (a + 3), and the move through the odd line before the next INT begins (a + 4). A cadence of
   3 would begin the next INT at a + 3, at the decision's own edge: the edges that leave the
-  odd line early in that INT entered it before the move (D(P) + t_out up to 1153 ps at ss
+  odd line early in that INT entered it before the move (D(P) + t_out up to 1294 ps at ss
   against the period's 1667), so the next decision would read a mix of the old and the new
   position, a stale value. Taking the decision at a + 2 would read dd_s1 directly (one flop
   between the comparator and the logic), and a second flop at the falling edge a + 2.5
@@ -190,38 +198,39 @@ RESET) load both halves at once. The module keeps its last position (9 flops) an
   six clears drives one flop's D alone, and that flop's output drives one flop alone; rst_n
   drives only the resets of the reset synchroniser's two flops.
 
-Timing at each corner, 4.8 GHz (T = 208.3 ps, 8T = 1666.7 ps), with the loop calibration's
-fixed delays and line span (`tclsh benches/loop.tcl model -corner C -dir build/run/cal_C
--cal-only 1 -jobs 1`, the fixed delays read from its P = 0 and P = 368 runs with `python3 -m
-tadlo.loopcal fb-delay --fixed`; schematic) and t_arr, the codes' and PRE / INT / CMP's
-arrival at the analog pins after pd_s1's clock: the routed design's latest arrival at the
-ports after pd_s1's clock (bench flow, run below; layout with extracted parasitics: 107.4 ps at
-the slow corner, used for tt as well, 54.6 ps at the fast) plus the kit inverter to the pin
-(16 ps, INVx1_ASAP7_75t_L at SS rising into 1.44 fF, used at every corner). pd_s1's setup
+Timing at each corner, 4.8 GHz (T = 208.3 ps, 8T = 1666.7 ps), with the calibration's fixed
+delays and line of bench model's runs of the 28-tap line (`signoff sim signoff/tadlo.toml
+model --corner C --out build/signoff/model2_C`, commit 8b0fd0e; tests/cases/model_tt.txt,
+model_ss.txt, model_ff.txt; schematic; D(P) is the tables' whole delay, input to FB, less t_rd
+and t_rep) and t_arr, the codes' and PRE / INT / CMP's arrival at the analog pins after
+pd_s1's clock: the routed design's latest arrival of the codes at the ports after pd_s1's
+clock (bench flow's run of commit 5d44717, above: build/signoff/flow; layout with extracted
+parasitics: 108.8 ps at the slow corner, used for tt as well, 53.8 ps at the fast) plus the
+kit inverter to the pin (16 ps, INVx1_ASAP7_75t_L at SS rising into 1.44 fF, used at every
+corner). pd_s1's setup
 and pd_late's wire are taken as 24 ps at every corner (21 + 3 at ss, as the flow times it):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| t_rd + t_div4 (compare before CLK8 at lock), ps | 50.8 + 44.8 = 95.6 | 66.6 + 59.4 = 126.0 | 40.1 + 35.8 = 75.9 |
-| t_rep, ps | 45.4 | 62.0 | 35.7 |
-| line D(0) .. D(368), ps (the 24-tap line's calibration) | 184 .. 827 | 263 .. 1091 | 136 .. 673 |
-| D(432), the 28-tap line's top: the same line continued on a straight line in P (not measured, pending its calibration), ps | 939 | 1235 | 766 |
-| one coarse step (16 positions, (D(368) - D(0)) / 23), ps | 28.0 | 36.0 | 23.3 |
-| t_arr (routed, after pd_s1's clock, with the inverter), ps | 123.4 | 123.4 | 70.6 |
-| D(ESTART) - D(0), ESTART = 64 (4 coarse steps), ps | 112 | 144 | 93 |
-| drift of the path at P = 0, fastest to slowest point (the drift page), ps | 55.6 | 73.0 | 43.6 |
-| even reach D_reach = D(64) + 2T + one coarse step + the drift at P = 0 (at most D(432)), ps | 796 | 933 | 713 |
-| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 261 | 108 | 407 |
-| fallback (the search restarted from P = 0): D_reach0 = D(0) + 2T + one coarse step + the drift at P = 0, ps | 684 | 789 | 620 |
-| fallback: D_reach0 + t_rep + 24 + t_arr against 6T, margin | 373 | 252 | 500 |
-| even at the top end, D(432) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 118 | -194 (missed) | 354 |
-| even at 3.2 GHz, D(432) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 743 | 431 | 979 |
-| odd: D(432) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 559 | 246 | 794 |
-| dd_high: INT's and CMP's t_arr (the row t_arr above; the duty group's own in the run of bench flow below, 85.0 + 16 = 101.0 ps slow and 42.8 + 16 = 58.8 ps fast, leaves 22 and 12 ps more) + CMP to HIGH (1.5 T + 280 ps = 592.5 ps, the detector's bound at CKOUT's 50 % duty: it retimes INT to CKOUT) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 73 | 73 | 126 |
+| t_rd + t_div4 (compare before CLK8 at lock), ps | 51.0 + 56.7 = 107.8 | 66.5 + 75.8 = 142.3 | 41.0 + 44.7 = 85.6 |
+| t_rep, ps | 44.6 | 61.4 | 35.0 |
+| line D(0) .. D(432), ps (the 28-tap line's calibration) | 188.8 .. 934.9 | 270.1 .. 1234.3 | 140.2 .. 761.7 |
+| one coarse step (16 positions, (D(432) - D(0)) / 27), ps | 27.6 | 35.7 | 23.0 |
+| t_arr (routed, after pd_s1's clock, with the inverter), ps | 124.8 | 124.8 | 69.8 |
+| D(ESTART) - D(0), ESTART = 64 (4 coarse steps; the tables' own 110.6 / 142.8 / 91.4), ps | 110.5 | 142.8 | 92.1 |
+| drift of the path at P = 0, fastest to slowest point (the drift page), ps | 56.4 | 74.4 | 44.6 |
+| even reach D_reach = D(64) + 2T + one coarse step + the drift at P = 0 (at most D(432)), ps | 800.1 | 939.7 | 716.6 |
+| even: D_reach + t_rep + 24 + t_arr against 6T = 1250 ps (a sample at k + 1 must come from an input edge that entered after the move), margin | 256.5 | 100.1 | 404.6 |
+| fallback (the search restarted from P = 0): D_reach0 = D(0) + 2T + one coarse step + the drift at P = 0, ps | 689.5 | 796.9 | 624.5 |
+| fallback: D_reach0 + t_rep + 24 + t_arr against 6T, margin | 367.0 | 242.9 | 496.7 |
+| even at the top end, D(432) + t_rep + 24 + t_arr against 6T (a forced position, or the climb from ESTART with no edge in the span: a stuck detector), margin | 121.7 | -194.5 (missed) | 359.5 |
+| even at 3.2 GHz, D(432) + t_rep + 24 + t_arr against 6T = 1875 ps, margin | 746.7 | 430.5 | 984.5 |
+| odd: D(432) + t_out + t_arr against 8T (every edge leaving the odd line in the next INT entered after the move; t_out taken as t_rep), margin | 562.4 | 246.2 | 800.1 |
+| dd_high: INT's and CMP's t_arr (the row t_arr above; the duty group's own in bench flow's run, 86.2 + 16 = 102.2 ps slow and 40.5 + 16 = 56.5 ps fast, leaves 22.6 and 13.4 ps more) + CMP to HIGH (1.5 T + 280 ps = 592.5 ps, the detector's bound at CKOUT's 50 % duty: it retimes INT to CKOUT) + dd_s1's setup (24 ps) against half a CLK8 period less the clock's 20 ps uncertainty (813 ps), margin | 72.1 | 72.1 | 127.0 |
 
 The reach (the fallback: where the search restarts from P = 0 its reach is D(0) + T + a coarse
 step, lower, rows "fallback"; the climb from ESTART to the top end that precedes it happens
-only where no rising edge lies between D(48) and D(368), which at 4.8 GHz no periodic input
+only where no rising edge lies between D(64) and D(432), which at 4.8 GHz no periodic input
 gives. The restart after the odd search's failure is the same search from 0, rows "fallback";
 the lock above ESTART that precedes it lies within the reach from ESTART; the odd line's own
 condition is the row "odd", over the whole line). The even condition must hold over the positions the even loop holds, not over the
@@ -237,23 +246,25 @@ drift of its fixed part t_rd + t_rep, which the path's drift at P = 0 bounds (it
 own), while t_rep and t_arr shrink with it. The 100 ps that the table allowed before this
 measurement is replaced by it. At lower rates the room grows (6T against the reach's 2T: 4 ps a ps of T), and at
 3.2 GHz the whole line meets the condition. The top end at 4.8 GHz (the row "at the top end")
-misses at ss: there D(P) + t_rep + 24 + t_arr <= 6T holds only up to D(P) = 1041 ps, about
-P = 345 with the line's mean step of 2.25 ps, so only a forced position can put the even
-line beyond the reach (the lock positions at 4.8 GHz are near 124 at tt). What a forced
+misses at ss: there D(P) + t_rep + 24 + t_arr <= 6T holds only up to D(P) = 1039.8 ps, about
+P = 345 with the line's mean step of 2.23 ps, so only a forced position can put the even
+line beyond the reach (the lock positions at 4.8 GHz are 77, 102 and 140 at tt, ss and ff, bench
+model's solver on its tables). What a forced
 position above that does: a sample at k + 1 may then come from an input edge that entered the
 line before the move, and the decision at k + 3 would read the compare of the position before
 it, one step late. The force path's linear search moves one step a decision, so a late answer
 only lets it go one step past a flip before it turns; from the top end it walks down out of
 that region towards the rising edges, which at 4.8 GHz lie far below. Around the model at ss
-(tests/cases/model_ss.txt, whose line reaches 1091 ps at P = 368) the force path from (368, 0)
-and from (368, 368) at 4.8 GHz locks, lock_e at CLK8 edge 246 (`python3 -m tadlo.logicbench
---params tests/cases/model_ss.txt --force-presets`, the run below, "The lock times"); bench
-logic's force sweep has ideal detectors and no such latency.
+(tests/cases/model_ss.txt, whose line reaches 1234.3 ps at P = 432) the force path from (432, 0)
+and from (432, 432) at 4.8 GHz locks, lock_e at CLK8 edge 167 and lock at 225 and 517 (`python3
+-m tadlo.logicbench --params tests/cases/model_ss.txt --force-presets`, run folder
+build/fp/presets_ss, "The force path's lock times"); bench logic's force sweep has ideal
+detectors and no such latency.
 
 flow/constraint.sdc holds the code ports to t_out = 200 ps after pd_s1's clock (the check keeps the
-clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 15 ps inside the
-even condition's bound of 215 ps at the ports at ss (231 ps at the pin, less the inverter;
-the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 359 ps),
+clock's 20 ps uncertainty, so the routed arrival must be within 180 ps), 8.9 ps inside the
+even condition's bound of 208.9 ps at the ports at ss (224.9 ps at the pin, less the inverter;
+the reach from ESTART with the measured drift at P = 0; the fallback from 0 allows 351.7 ps),
 and PRE / INT / CMP to t_out_dd = 160 ps (routed within 140 ps), 20.5 ps inside the row
 dd_high's bound of 180.5 ps at the ports; its header gives the derivation with the same
 figures. pd_late is asynchronous to CLK8 (its
@@ -263,14 +274,11 @@ delay 200 to 768.5 ps after pd_s1's clock (CMP's earliest arrival, 0, plus 200 p
 below bench dd_offset's fastest CMP-to-HIGH over its phases, 240 ps at ff; t_out_dd + the
 inverter + the bound of 1.5 T + 280 ps).
 
-Bench flow with PRE / INT / CMP held to t_out_dd (`signoff sim signoff/tadlo.toml flow --out
-build/signoff/flow_ddet` on the tree of the retimed detector; routed logic, OpenROAD flow; 5
-min 46 s of wall time, 13.8 CPU-minutes): every row met, CLK8 600.24 MHz, setup slack +19.7
-ps (the worst over both clocks: dd_high's path into dd_s1, whose input delay, 768.5 ps, now
-takes all but the 20.5 ps that t_out_dd keeps in hand of the bound), hold +16.2 ps, no
-routing violation (58 markers of the final checker, none confirmed), 0.559 mW from the VCD,
-581.0 um2, 428 flip-flops; the duty group (pre, intg, cmp) arrives 85.0 / 42.8 ps after
-pd_s1's clock at slow / fast (SDC: 140 ps), the codes 105.5 / 51.9 ps (SDC: 180 ps).
+Bench flow's run of commit 5d44717 (build/signoff/flow, above) holds PRE / INT / CMP to
+t_out_dd: the duty group arrives 86.2 / 40.5 ps after pd_s1's clock at slow / fast (SDC: 140
+ps), the codes 108.8 / 53.8 ps (SDC: 180 ps), and the worst setup slack, +18.1 ps, is dd_high's
+path into dd_s1 (the run of the retimed detector's tree before the 28-tap line's figures,
+`--out build/signoff/flow_ddet`, read +19.7 ps there, the duty group 85.0 / 42.8 ps).
 
 The duty detector's CMP-to-HIGH (the row dd_high). The detector retimes INT to CKOUT (the
 duty detector's page, "Retiming of INT"): INT's fall at its pin is captured at the next
@@ -281,7 +289,7 @@ read up to 1.5 T + 175 ps at tt, 1.5 T + 242 ps at ss and 1.5 T + 135 ps at ff (
 crossing at the pin to HIGH's, schematic; "Measured figures" on the duty detector's page);
 the bound 1.5 T + 280 ps holds at CKOUT's 50 % duty, at lock. Where CKOUT's duty is D, the
 launching fall comes D T after the capturing rise, so the bound is (1 + D) T + 280 ps, and
-the row's margin at tt and ss (73 ps at 50 %) runs out at D = 85 % (at 4.8 GHz; at 3.2 GHz
+the row's margin at tt and ss (72.1 ps at 50 %) runs out at D = 85 % (at 4.8 GHz; at 3.2 GHz
 the half period of CLK8, 4 T, leaves room at any duty). The odd search's duties lie below
 that: it climbs from 0 % (P_O = P_E after XFER) in coarse steps of about 26 % of T at tt at
 4.8 GHz and turns at its first 0 -> 1 flip above 50 %. Where a compare's HIGH came after

@@ -180,13 +180,13 @@ line of 24 taps, positions 0 .. 368, of that commit): the
 even line's D(P), FB's delay less the receiver and divider before the line and the replica
 after it, at every coarse tap and fine points; the odd line's own D_O(P) from 48 up. The even
 line runs from 183.1 to 818.6 ps at tt (1.73 ps a step), 262.4 to 1083.9 ps at ss (2.23) and
-135.4 to 664.1 ps at ff (1.44); the two lines agree within 1.0 ps at 368, that line's top.
+135.4 to 664.1 ps at ff (1.44); the two lines agree within 1.0 ps at 368, that line's top. Bench line in the
+same run, at ff alone (row line_span, its two ends only), read 132.9 to 658.6 ps at 0 C and
+145.8 to 715.0 ps at 105 C.
 Bench model's calibration of the present line of 28 taps (`signoff sim signoff/tadlo.toml
 model --corner C --out build/signoff/model2_C`, commit 8b0fd0e; tests/cases/model_C.txt;
 schematic) reads the even line's D(P) from 188.8 to 934.9 ps at tt (1.73 ps a step), 270.1 to
-1234.3 ps at ss (2.23) and 140.2 to 761.7 ps at ff (1.44); not drawn yet. Bench line in the
-same run, at ff alone (row line_span, its two ends only), read 132.9 to 658.6 ps at 0 C and
-145.8 to 715.0 ps at 105 C.
+1234.3 ps at ss (2.23) and 140.2 to 761.7 ps at ff (1.44); not drawn yet.
 
 ![delay per code at tt, staircase](docs/plots/delay_per_code_stair_tt.png)
 ![delay per code at ss, staircase](docs/plots/delay_per_code_stair_ss.png)

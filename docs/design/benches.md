@@ -12,9 +12,12 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    transients of the whole analog top, the loop's own deck, in which a stepper in d_cosim drives both
    lines' codes through the same bridges and kit inverters as the controller's: each
    position is held for two edges at the line's output and the second is measured, so that
-   every coarse tap (0, 16, ..., 368) and fine points inside one segment are measured, on
-   the even line 0 to 304 and on the odd line 48 to 368. It runs as three pieces side by side
-   (stair_1/ to stair_3/), each its own ngspice run with a part of the staircase's pairs of
+   every coarse tap of the line of 28 taps (0, 16, ..., 432, positions 0 .. 432) and fine
+   points inside one segment are measured, on the even line 0 to 368 and on the odd line 48
+   to 432 (benches/lib/calib.tcl, STAIR_POS_E and STAIR_POS_O). In bench loop it runs as three
+   pieces side by side (stair_1/ to stair_3/, STAIR_PIECES {0 20 24 28 32 48 80}, {16 112 144 176
+   208 240} and {272 304 336 368}, by the even positions of their pairs; bench model runs the same
+   pairs as one run, stair_1/), each its own ngspice run with a part of the staircase's pairs of
    positions, a ramp up to them and the same reset, first edge and tail, and the detectors'
    nominal runs start beside them: four runs at once (the page "The calibration's staircase in
    pieces": the split, the merge, and the pieces against the one run at tt, the same lock
@@ -29,8 +32,8 @@ from build/netlist (benches/lib/circuit.tcl). Every run length is a count of cyc
    pieces", section The staircase at 50 steps). The detectors' nominal thresholds
    come from `pd_offset.tcl -nominal-only 1 -freqs 4.8` and `dd_offset.tcl -nominal-only 1
    -freqs 4.8` in sub-folders, run beside the pieces. The even lock position is the smallest P at or
-   above the search's start ESTART = 48 with D(P_E) >= N T for the smallest whole N with
-   N T >= D(48), and where none exists the smallest from 0, as the controller searches; the
+   above the search's start ESTART = 64 with D(P_E) >= N T for the smallest whole N with
+   N T >= D(64), and where none exists the smallest from 0, as the controller searches; the
    odd one the smallest with D_O(P_O) + dm >= D(P_E) + T/2, on the odd line's own table
    (tadlo.loopcal lock_positions, the solver the model uses too). Bench loop then runs the
    lock staircase: the same deck at the closed run's 50 steps, each line through 12
@@ -159,7 +162,7 @@ The input source is a B-source of smooth tanh edges, which sets no breakpoints
 loop-timestep-junctions, loop-ff-timestep-bbpd).
 
 ## line (benches/line.tcl)
-One run for each position (by default the bottom and top, 0 and 368): the line with its
+One run for each position (by default the bottom and top, 0 and 432): the line with its
 codes held by DC sources through kit inverters, driven by a kit inverter from E's clock at
 its working rate (2.4 GHz, half the 4.8 GHz input) with 15 ps edges through 100 ohm, and
 loaded by a copy of the XOR's input. The run starts from its operating point and lasts four
@@ -582,6 +585,7 @@ build/signoff/tadlo.sim.flow/spec/flow/tt; layout, routed with extracted parasit
 | 1e36763 (NUM_CORES = 4) | the same; the crossing lists' names trimmed to those the flow has | 600.24 (PCLK 100) | +0.0702 (slow) / +0.0156 (fast) | 0 / 0 (34) / 0 | 0.564 | 2.26 | 580.896 | 428 | 19.8 min (load 5 to 10) |
 | 1f7098d (run folder moved to build/run/bench_1f7098d) | the same RTL; the global router's M2 and M3 capacity reduced and the kit's hold buffers HB*xp67 allowed (below) | 600.24 (PCLK 100) | +0.0087 (slow) / +0.0166 (fast) | 0 / 0 (64) / 0 | 0.562 | 2.19 | 571.696 | 428 | 12.1 min (load about 5) |
 | 7f6f803 | the same RTL; the global router's M2 and M3 capacity reduced, the cells padded by one site, the hold buffers BUFx2 again (below) | 600.24 (PCLK 100) | +0.0724 (slow) / +0.0143 (fast) | 0 / 0 (43) / 0 | 0.566 | 2.26 | 580.226 | 428 | 9.6 min (load about 5) |
+| 5d44717 (`--out build/signoff/flow`, run folder build/signoff/flow/spec/flow/tt) | the controller of 28 taps (RTL of 99c66fb: ESTART 64, NTO 216, NTF 7956, o_sw); PRE / INT / CMP held to t_out_dd and dd_high's input delay from the retimed duty detector; the cadence's figures from the 28-tap line's calibration at ss | 600.24 (PCLK 100) | +0.0181 (slow; dd_high into dd_s1) / +0.0163 (fast) | 0 / 0 (72) / 0 | 0.597 | 2.37 | 603.306 | 438 | 6.9 min |
 
 The run of 37ea036 is the flow with the clock groups of before (the flow's make takes its
 copy of the SDC at synthesis), its final report made again with the crossings' bounds (`make

@@ -10,20 +10,22 @@ runs as three pieces side by side, each its own ngspice run on its own core, and
 merges their figures into one set. STAIR_STEPS is the closed run's STEPS, 50, since the
 stepper's codes land at one phase of the input period (section The staircase at 50 steps);
 until then the staircase ran at 100, because at 50 a clean edge that entered its line just
-after a code change came out up to 1.4 ps off (at ff its clean edges at P = 368 spread
-1.52 ps against the 1.5 ps bound: failure note "The calibration at 80% input duty stops on the
+after a code change came out up to 1.4 ps off (at ff, on the line of 24 taps of that time,
+its clean edges at P = 368, its top, spread 1.52 ps against the 1.5 ps bound: failure note "The calibration at 80% input duty stops on the
 staircase's spread check"; attempt 3 at model_acquire). The sections The staircase in pieces
-against the one run, at tt, and Cost below were run at 100 steps.
+against the one run, at tt, and Cost below were run at 100 steps, on the line of 24 taps
+(positions 0 .. 368) and its 15 pairs, with the pieces of that line.
 
 ## The split
 
 The staircase steps both lines together, one list entry an edge pair: after the first entry
 (even 0, odd 48: the first edge out of the reset, kept apart) the k-th even position is held
-for two edges beside the k-th odd one (STAIR_POS_E, STAIR_POS_O; the odd list, one shorter,
-holds 368 twice). These are its 15 pairs: (0, 48), (16, 64), (20, 80), (24, 96), (28, 128),
-(32, 160), (48, 192), (80, 224), (112, 256), (144, 288), (176, 320), (208, 336), (240, 352),
-(272, 368), (304, 368). A piece is a set of pairs in that order (STAIR_PIECES, named by their
-even positions; piece_lists builds its lists). Each piece pays:
+for two edges beside the k-th odd one (STAIR_POS_E, STAIR_POS_O in benches/lib/calib.tcl; the
+odd list, one shorter, holds 432, the line's top, twice). These are its 17 pairs on the line of
+28 taps (positions 0 .. 432): (0, 48), (16, 64), (20, 80), (24, 96), (28, 128), (32, 160),
+(48, 192), (80, 224), (112, 256), (144, 288), (176, 320), (208, 352), (240, 384), (272, 400),
+(304, 416), (336, 432), (368, 432). A piece is a set of pairs in that order (STAIR_PIECES,
+named by their even positions; piece_lists builds its lists). Each piece pays:
 
 - the reset and the release, RESET_CYCLES + 1.5 input cycles, and the first edge out of it at
   (0, 48), kept apart: a short line there, since at ss a line at 144 is longer than the time
@@ -35,8 +37,9 @@ even positions; piece_lists builds its lists). Each piece pays:
   steps evenly and rising at every entry, so that no ramp entry is a held edge: a line held in
   a ramp would measure a position beside another partner;
 - its pairs, two entries each;
-- the tail, STAIR_TAIL_CYCLES = 6 input cycles (the longest FB delay at ss, 5 periods, with
-  margin). A list of n entries runs RESET_CYCLES + 1.5 + 2 n + 6 = 9.5 + 2 n input cycles.
+- the tail, STAIR_TAIL_CYCLES = 7 input cycles (the longest path at ss, O to DO at 432, about
+  6.2 periods at 4.8 GHz, with margin). A list of n entries runs RESET_CYCLES + 1.5 + 2 n + 7
+  = 10.5 + 2 n input cycles.
 
 Rules: every pair stays beside its partner of the one run (the odd line 48 to 144 positions
 above the even, as the lists were chosen so that DE's and DO's edges stand apart at some steps
@@ -44,22 +47,25 @@ for t_out), so each position is measured in the surroundings it had; and both li
 go in one piece, so that the lines' difference there (dm_line, from which the odd line's rows
 enter the even table and the even rows the odd table below 48) comes from one run. Three pieces
 and the detectors' nominal runs beside them make four runs at once, the most bench loop may
-take under signoff during its calibration.
+take under signoff during its calibration. The pieces (piece_lists on STAIR_PIECES, as
+tests/test_stair_split.py holds them):
 
 | Piece | Pairs (even positions) | Even list | Odd list | Entries | Input cycles |
 |---|---|---|---|---|---|
-| 1 (stair_1) | 0, 20, 24, 28, 32, 48, 80 | 0, 0 0, 20 20, 24 24, 28 28, 32 32, 48 48, 80 80 | 48, 48 48, 80 80, 96 96, 128 128, 160 160, 192 192, 224 224 | 15 | 39.5 |
-| 2 (stair_2) | 16, 112, 144, 176, 208 | 0, 16 16, ramp 32 48 64 80 96, 112 112, 144 144, 176 176, 208 208 | 48, 64 64, ramp 96 128 160 192 224, 256 256, 288 288, 320 320, 336 336 | 16 | 41.5 |
-| 3 (stair_3) | 240, 272, 304 | 0, ramp 24 48 ... 216 (9 entries), 240 240, 272 272, 304 304 | 48, ramp 78 109 ... 322 (9 entries), 352 352, 368 368, 368 368 | 16 | 41.5 |
-| one run (before) | all 15 | 31 entries | 31 entries | 31 | 71.5 |
+| 1 (stair_1) | 0, 20, 24, 28, 32, 48, 80 | 0, 0 0, 20 20, 24 24, 28 28, 32 32, 48 48, 80 80 | 48, 48 48, 80 80, 96 96, 128 128, 160 160, 192 192, 224 224 | 15 | 40.5 |
+| 2 (stair_2) | 16, 112, 144, 176, 208, 240 | 0, 16 16, ramp 32 48 64 80 96, 112 112, 144 144, 176 176, 208 208, 240 240 | 48, 64 64, ramp 96 128 160 192 224, 256 256, 288 288, 320 320, 352 352, 384 384 | 18 | 46.5 |
+| 3 (stair_3) | 272, 304, 336, 368 | 0, ramp 25 49 ... 247 (10 entries), 272 272, 304 304, 336 336, 368 368 | 48, ramp 80 112 ... 368 (10 entries), 400 400, 416 416, 432 432, 432 432 | 19 | 48.5 |
+| one run (bench model; bench loop with -stair-whole 1) | all 17 | 35 entries | 35 entries | 35 | 80.5 |
 
-No assignment of the 15 pairs to three pieces has a longest piece under 16 entries
+No assignment of the 17 pairs to three pieces has a longest piece under 19 entries
 (tests/test_stair_split.py searches them all, with the entry count piece_lists gives), and the
-bench's pieces reach 16 with the dm rule. Dropping the partner rule, each line split apart
-in three could reach 15 entries (39.5 cycles: 5% less), but only by measuring positions
-beside other partners, the lines' edges at or near the same instant in the piece that holds
-dm. Four pieces would shorten the longest by one entry only, to 15 (the piece that holds dm
-has 15 entries on its own), and need a fifth core beside the detectors.
+bench's pieces reach 19 with the dm rule. On the line of 24 taps (15 pairs, the odd list
+holding 368 twice; pieces {0 20 24 28 32 48 80}, {16 112 144 176 208} and {240 272 304} of 15,
+16 and 16 entries) the same search gave 16, and there dropping the partner rule, each line
+split apart in three, could reach 15 entries (5% less), but only by measuring positions beside
+other partners, the lines' edges at or near the same instant in the piece that holds dm; four
+pieces would have shortened the longest by one entry only (the piece that holds dm has 15
+entries on its own) and need a fifth core beside the detectors.
 
 The lock staircase goes the same way (LOCK_PIECES = 3, after the solve, when the detectors
 have ended): piece k takes the k-th third of each line's window of 12 (even from 7 below its
@@ -267,7 +273,10 @@ figures, and the loop case's phase error at each of its 44 controller edges with
 
 ## Cost
 
-ngspice's own counts (rusage, in each run's log) give each run's work, the same deck at the
+On the line of 24 taps (the runs of "The staircase in pieces against the one run, at tt",
+its pieces of 15, 16 and 16 entries; on the present line they are 15, 18 and 19 entries, 40.5,
+46.5 and 48.5 input cycles, against the one run's 35 and 80.5: not timed yet), ngspice's own
+counts (rusage, in each run's log) give each run's work, the same deck at the
 same step whichever arrangement: the longest piece holds 58% of the one run's Newton
 iterations (the lock staircase's 50%), the pieces together 1.71 times them (1.46 times).
 
@@ -366,8 +375,9 @@ from the staircases of earlier commits (5dff3b9, 3a3c4b0).
 
 ### The calibration at 50 steps
 
-By hand, schematic, on the decks of commit d4a24d5 (run folders under build/run/, not
-committed; each command's output in build/run/NAME.log):
+By hand, schematic, on the decks of commit d4a24d5 (the line of 24 taps, positions 0 .. 368,
+and its 15 pairs; run folders under build/run/, not committed; each command's output in
+build/run/NAME.log):
 
 - bench loop's calibration: `tclsh benches/loop.tcl loop -corner C -cal-only 1 -jobs 3 -dir
   build/run/s50_C` for C = tt, ss, ff (20% duty) and `... -corner tt -duty 0.8 ... -dir

@@ -20,8 +20,9 @@ figures); none comes from a layout or from the model.
 `tclsh benches/line.tcl -corner C -dir build/run/line_skew_C -jobs 2 -lock PE,PO -alt-edges N`
 (N = 8 at tt, 6 at ss and ff; at ss with `-slope-ps 2.03 -reuse 1`, see below), with the
 recorded lock positions of the clean-clone CI run of commit 10677b6 (bench loop's
-calibration, schematic): tt 78 / 138, ss 11 / 57, ff 141 / 213 (even / odd). Each run folder
-holds p0 and p368 (the span runs), skew_first (the nominal top at the lock positions, N
+calibration, schematic; the line of 24 taps, positions 0 .. 368, and ESTART = 48 of that
+commit): tt 78 / 138, ss 11 / 57, ff 141 / 213 (even / odd). Each run folder holds p0 and p368
+(the span runs at that line's ends), skew_first (the nominal top at the lock positions, N
 edges of E and of O) and skew_seed1 .. skew_seed16; the bench's log is build/run/line_skew_C.log
 beside it. The deck (benches/lib/pathdeck.tcl, docs/design/benches.md, line) is the whole
 analog top open loop at fixed codes: the input pins at 4.8 GHz, 20% duty, 12 ps edges

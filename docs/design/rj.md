@@ -33,8 +33,9 @@ phase; section Cost), KLU, rshunt = 1 Tohm.
 At each rate the lines sit at that corner's lock positions at that rate, which the bench
 finds from its own runs of the path and the project's lock solver (tadlo.loopcal solve, the
 one the calibration and the model use): the even loop locks at the smallest P at or above
-the search's start ESTART = 48 whose whole delay D(P), from the input's rising crossing to
-FB's rise, reaches N T for the smallest whole N with N T >= D(48); the odd loop at the
+the search's start ESTART = 64 (tadlo.loopcal's, the controller's) whose whole delay D(P),
+from the input's rising crossing to FB's rise, reaches N T for the smallest whole N with N T
+>= D(64); the odd loop at the
 smallest P with D_O(P) + t_rep + dm >= D(P_E) + T/2 (D_O the odd line's whole delay to DO's
 rise, dm the odd arc's excess through the XOR and buffer). No position is typed in.
 
@@ -62,7 +63,7 @@ rise, dm the odd arc's excess through the XOR and buffer). No position is typed 
    ss and ff). The positions
    simulated are printed (positions_even_f32, positions_odd_f32, positions_even_f48,
    positions_odd_f48), and beside them the solver's on the reference (lock_even_f32 ..), N
-   (lock_periods_f32 ..), the even search's margin (how far D(48) lies from the nearest whole
+   (lock_periods_f32 ..), the even search's margin (how far D(ESTART) lies from the nearest whole
    period, the error in the delays that would change N: search_margin_f32_ps .., 31 ps at
    least) and the delays it used.
 
@@ -71,7 +72,7 @@ this deck's own delays, to a code; the closed loop's differ from them by:
 - the time step and method: the closed run integrates at 50 steps an input cycle and the
   calibration's staircase at 100 (Gear), this deck at 100 or 150 (the trapezoidal rule). At
   tt the finder at 1 ps (commit a8ee8eb) read the even line at 48 1.9 ps shorter and the odd
-  line at 112 5.3 ps shorter than bench model's staircase (tests/cases/model_tt.txt), and a
+  line at 112 5.3 ps shorter than bench model's staircase (tests/cases/model_tt.txt of that time, the 24-tap line's), and a
   line's delay moves by 3 to 5 ps at the lock between 50 and 100 steps (the page on the phase-domain model, The lock
   staircase): 1 to 3 codes;
 - the detectors' own offsets, not in this deck: the phase detector's nominal offset (0.6 to
@@ -80,7 +81,7 @@ this deck's own delays, to a code; the closed loop's differ from them by:
   3.2 GHz, under a code;
 - the loop's dither, a code either way.
 Against the lock positions that the same solver gives on bench model's staircases (Gear at
-100 steps; tadlo.model on tests/cases/model_C.txt: tt 199 / 289 and 78 / 139, ss 105 / 174 and
+100 steps; tadlo.model on tests/cases/model_C.txt as they were, the 24-tap line's tables: tt 199 / 289 and 78 / 139, ss 105 / 174 and
 105 / 151, ff 71 / 180 and 143 / 216 at 3.2 / 4.8 GHz) the bench's lie -2 to +2 codes on the
 even line and +1 to +4 on the odd (tt 200 / 293 and 80 / 142, ss 103 / 175 and 105 / 153, ff
 70 / 181 and 144 / 219; at 1 ps, commit a8ee8eb, -2 to +3 and +1 to +6). Five or six codes move the mixer's weights by a third and can put
@@ -258,7 +259,8 @@ breakdown of the worst kind by block and source from runs' rj.json.
 **Through signoff, both rates at the corner's own lock positions, at the step of 1/480 ns**:
 `signoff sim signoff/tadlo.toml rj --corner C --out build/signoff/rj2.C`, run folders
 build/signoff/rj2.C/spec/rj/C (each rate's f32/ and f48/ with its ref/, kick/ and rj.json),
-21 December 2026, the bench of commit 0e40ad1. ps rms, estimates. Positions: simulated (the
+21 December 2026, the bench of commit 0e40ad1, on the line of 24 taps (positions 0 .. 368) and
+the search's start ESTART = 48 of that commit. ps rms, estimates. Positions: simulated (the
 solver's on the reference in brackets). Per block, thermal / flicker of the rate's worst kind; shape fit:
 rms_shape_fit_ps; ends: sweep_end_worst; closure: the worst kicked or swept wave's.
 

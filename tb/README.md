@@ -20,13 +20,13 @@ phase-domain model). It prints one line per check (PASS or FAIL, with its figure
 |---|---|
 | reset word 1 ps after rst_n falls, from unknown inputs at time 0 | exact word, status 0 |
 | every flip-flop known and at its reset value in reset (the state struct `s`, the synchronisers `y` and `dd_s1`, read by name) | 0 unknown bits, all zero |
-| decoder, P = 0..368 and above: one even and one odd C bit, adjacent, F a thermometer, delay model = P steps, strictly monotonic; top end; P above 368 | every position |
+| decoder, P = 0..432 and above: one even and one odd C bit, adjacent, F a thermometer, delay model = P steps, strictly monotonic; top end (taps 26 / 27, all F set); P above 432 | every position |
 | enable low: RESET held, P = 0, PRE high; en rising: DIV at the third CLK8 edge (two synchroniser flops) with the force positions loaded; en falling: RESET at the third edge | exact |
 | time-out (an instance with NTO = 16 and NTF = 16, the phase detector never answering 1): ERROR, cause 3, 16 CLK8 after DIV, on the safe code P = 0 with PRE high, held 20 CLK8 whatever the detectors do, cleared when en falls; the same from the force path (its own NTF) from (100, 170) | exact |
-| wrapper: the reset word at 10 ps with rst_n high from time 0; dout = ~reset word in reset (89 bits, ce[23] first, err last); FORCE / PRESET_E / PRESET_O at the third CLK8 edge; 120 edges of seeded random detector outputs against a reference controller, the wrapper's clock passing through x at every rise | exact |
-| code registers (tadlo_codes alone): every +-1 step up and down from every P = 0 .. 367 and six large moves; every word valid; a boundary step up loads F first (the new position's delay, C held, half set) then C; down loads C first (F held, the old delay) then F; steps inside a segment and large moves at once | exact |
+| wrapper: the reset word at 10 ps with rst_n high from time 0; dout = ~reset word in reset (97 bits, ce[27] first, err last); FORCE / PRESET_E / PRESET_O at the third CLK8 edge; 120 edges of seeded random detector outputs against a reference controller, the wrapper's clock passing through x at every rise | exact |
+| code registers (tadlo_codes alone): every +-1 step up and down from every P = 0 .. 431 and six large moves; every word valid; a boundary step up loads F first (the new position's delay, C held, half set) then C; down loads C first (F held, the old delay) then F; steps inside a segment and large moves at once | exact |
 | rst_n: reset asserted at once; rst_i rises at the 2nd CLK8 edge after the release, DIV at the 5th | exact |
-| status, on a second controller around a simple model (pd_late = P_E >= 150 from its pins, dd_high = P_O - P_E >= 66, either detector holdable): lock; phase detector held low: lock_e falls, lol_e sets; duty detector held high: lock_o falls, lol_o sets; en low keeps lol_e and lol_o; lol_e_clr and lol_o_clr each clear their bit alone at the 3rd edge; lol_o_clr still high (it acted) through a later loss of lock: lol_o set and kept at every edge after it (a clear acts once); the force path at 366 with the phase detector low (the even search climbs to the top end, escapes from it and asks beyond the bottom end, about 1140 CLK8 later): error 1 with err_sticky (cause 1), sat_e_sticky set only at that last request (the escape clips nothing); en low clears err and sat_e and keeps both sticky bits; sat_e_clr and err_clr clear them; the odd force path at 368 asking up with err_clr and sat_o_clr raised before and held high: the force path's odd search fails (no 50% point), falls back to the normal calibration (DIV after FORCE), whose odd search fails twice: error 2, err_sticky and sat_o_sticky set and kept to the end; the same run three times more with err_clr rising so that it acts one edge before the error's edge, at it and one edge after it: err_sticky kept, kept (the set wins on its edge), cleared | exact |
+| status, on a second controller around a simple model (pd_late = P_E >= 150 from its pins, dd_high = P_O - P_E >= 66, either detector holdable): lock; phase detector held low: lock_e falls, lol_e sets; duty detector held high: lock_o falls, lol_o sets; en low keeps lol_e and lol_o; lol_e_clr and lol_o_clr each clear their bit alone at the 3rd edge; lol_o_clr still high (it acted) through a later loss of lock: lol_o set and kept at every edge after it (a clear acts once); the force path at 430 with the phase detector low (the even search climbs to the top end, escapes from it and asks beyond the bottom end, about 1330 CLK8 later): error 1 with err_sticky (cause 1), sat_e_sticky set only at that last request (the escape clips nothing); en low clears err and sat_e and keeps both sticky bits; sat_e_clr and err_clr clear them; the odd force path at 432 asking up with err_clr and sat_o_clr raised before and held high: the force path's odd search fails (no 50% point), falls back to the normal calibration (DIV after FORCE), whose odd search fails twice: error 2, err_sticky and sat_o_sticky set and kept to the end; the same run three times more with err_clr rising so that it acts one edge before the error's edge, at it and one edge after it: err_sticky kept, kept (the set wins on its edge), cleared | exact |
 | no unknown output (status included) from the first reset on, sampled 0.5 ps after every change and every 50 ps | 0 samples |
 
 ## tb_reset_vl.sv (Verilator, random initial states)
@@ -58,28 +58,28 @@ Built by bench logic with `verilator --binary --timing -O0` and run once (about 
 and 3 s of run). One simulation, a reset (rst_n) before each run, ideal detectors answering
 from the code pins: pd_late = the even line's pin position >= TE, dd_high = (odd pins - even
 pins over the INT just ended) >= DT. The even search starts at the controller's ESTART (es,
-read from the instance and printed; bench logic checks it against the parameter list). Inside
-the span: TE in {es + 1, es + 16, es + 17, es + 18, 79, 80, 95, 96, 150, 300, 360} and every
-DT from 1 to 368 - TE (2644 runs at es = 48): both loops must lock (TRACK, lock) with no
-error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or DT. Below the start, a periodic input
-(pd_late = 1 over the first 50 of every 100 positions from TE, a real input's high phase
-repeating each period; 4 runs): TE = 1, 16, es - 1 and es with DT = 40 must lock at the next
-edge above es (TE + 100, at it or one below) with no error: the lock one period later.
-The only edge below the start (1716 runs at es = 48): the single edge at TE = 1, 16, 17,
-es - 1 and es with every DT of the span, and a periodic input whose next edge lies beyond the
-top end (340 positions) at TE = 29, 30, 40, es - 1 and es with DT = 40: the search from es
-passes the top end and restarts once from P = 0; both loops must lock at the target with no
-error and low_room set (and low_room clear in every run above); after the first of them
-low_room_clr is raised and low_room must clear at its third edge. The odd search's failure
-(2078 runs at es = 48): a periodic input with edges at TE and TE + PER3 (PER3 = 368 - es for
-TE = 1, 16, 17, es - 1 and es; PER3 = 367 for TE = 1, the upper edge at the top end and the
-longest odd search after it), every DT from 1 to 368 - TE: the search from es locks at the
-upper edge; where the 50% point lies beyond the top end from there (TE + PER3 + DT >= 370)
-the odd search fails, the even search restarts once from P = 0, and both loops must lock at
-TE - 1 or TE with low_room set; where it lies inside (TE + PER3 + DT <= 367) at the upper
-edge with low_room clear (368 and 369: either); no error. Outside it (47 runs): TE = 0, 369
-and 420 (no edge from es nor from 0) end in ERROR cause 1; DT = 0, -5, 370 - TE and 420 - TE
-for each TE end in ERROR cause 2, on the safe code (the 44 runs of cause 2 after the restart
+read from the instance and printed; bench logic checks it against the parameter list; 64 on
+the line of 28 taps, PMAX = 432). Inside the span: TE in {es + 1, es + 16, es + 17, es + 18,
+95, 96, 111, 112, 150, 300, 424} and every DT from 1 to 432 - TE (3156 runs at es = 64): both
+loops must lock (TRACK, lock) with no error, P_E at TE - 1 or TE and P_O - P_E at DT - 1 or
+DT. Below the start, a periodic input (pd_late = 1 over the first 50 of every 100 positions
+from TE, a real input's high phase repeating each period; 4 runs): TE = 1, 16, es - 1 and es
+with DT = 40 must lock at the next edge above es (TE + 100, at it or one below) with no error:
+the lock one period later. The only edge below the start (2004 runs at es = 64): the single
+edge at TE = 1, 16, 17, es - 1 and es with every DT of the span, and a periodic input whose
+next edge lies beyond the top end (404 positions) at TE = 29, 30, 40, es - 1 and es with DT =
+40: the search from es passes the top end and restarts once from P = 0; both loops must lock
+at the target with no error and low_room set (and low_room clear in every run above); after
+the first of them low_room_clr is raised and low_room must clear at its third edge. The odd
+search's failure (2430 runs at es = 64): a periodic input with edges at TE and TE + PER3 (PER3
+= 432 - es for TE = 1, 16, 17, es - 1 and es; PER3 = 431 for TE = 1, the upper edge at the top
+end and the longest odd search after it), every DT from 1 to 432 - TE: the search from es
+locks at the upper edge; where the 50% point lies beyond the top end from there (TE + PER3 +
+DT >= 434) the odd search fails, the even search restarts once from P = 0, and both loops must
+lock at TE - 1 or TE with low_room set; where it lies inside (TE + PER3 + DT <= 431) at the
+upper edge with low_room clear (432 and 433: either); no error. Outside it (47 runs): TE = 0,
+433 and 484 (no edge from es nor from 0) end in ERROR cause 1; DT = 0, -5, 434 - TE and 484 -
+TE for each TE end in ERROR cause 2, on the safe code (the runs of cause 2 after the restart
 from P = 0 and a second odd search from the same edge). The sweep prints the most CLK8 edges
 from DIV to TRACK and to ERROR over all runs, which bench logic holds under the time-out
 (TRACK by edge NTO - 1, ERROR by NTO). Monitors over every edge: P_E moves only at the even
@@ -89,8 +89,9 @@ slot's sample (the pins after the edge three before it) gives P_E's position at 
 decision; no INT begins where the odd line's second half lands; no
 line moves where its second half lands (but at RESET, the error's safe code and the restart's
 load of P = 0, large moves loaded whole); every code valid. A coverage line counts the edges
-at which a second half landed on each line and the deferred moves of P_O (8476, 3666 and 1203
-at commit d88cdad with the count added). On a copy of rtl/ with the even slot's hold and the
+at which a second half landed on each line and the deferred moves of P_O (26175, 11500 and
+3862 in the run of build/signoff/logic2 on the 28-tap controller; 8476, 3666 and 1203 at commit
+d88cdad, on the 24-tap one, with the count added). On a copy of rtl/ with the even slot's hold and the
 PRE2 hold both taken out (by hand, build/mq; not a patch of tests/faults) every run still
 locked at its target, and the monitors read 4260 moves off the slots, 3096 stale reads and
 311 INT starts at an odd landing. Under Icarus the same bench took 8
@@ -114,8 +115,8 @@ The configurations: the bench's tables (tests/cases/model_tt.txt) and those of m
 model_ff.txt at 4.8 and 3.2 GHz with 20, 50 and 80% duty; the bench's tables with the span
 row's least step at both rates (50%); a period beyond the span (no rising edge in it). Each
 runs the force path from every pair of start positions of 0, 1, 2, 15, 16, 17, 60, 120, 184,
-250, 300, 351, 352, 366, 367 and 368 (256 runs; 9 from 0, 184 and 368 for the period beyond
-the span): 5385 runs. Each run is judged against the lines' geometry: where the even line has
+250, 300, 360, 415, 416, 430, 431 and 432 (tadlo.logicbench FORCE_SWEEP_STARTS: 289 runs; 9
+from 0, 184 and 432 for the period beyond the span): 5789 runs. Each run is judged against the lines' geometry: where the even line has
 no rising edge in the span, ERROR with cause 1 and no lock; else the first lock_e must be at
 the rising edge that the force path's linear search meets (the nearest one in the direction of
 its first answer, else, escaping from the end, the nearest on the other side of the start; at
@@ -130,7 +131,8 @@ edge. It prints one line a configuration (runs, right, locked, errors 1 and 2, f
 runs with an even and an odd escape), the monitors, the longest force path to TRACK and to
 ERROR and the longest fallback to TRACK, with the runs that gave them. On the RTL of commit
 8735c95 (before the escapes, the fallback and NTF; by hand, build/h/fsw_old, the bench's
-escape counters taken out) 9 to 63 of each configuration's 256 runs were right.
+escape counters taken out; 24 taps, 16 starts) 9 to 63 of each configuration's 256 runs were
+right.
 
 ## The register block and the top (bench logic, "Register block and top")
 
@@ -160,7 +162,7 @@ P_O - P_E >= 66, either holdable), and a monitor records the states the controll
 | ENABLE: the normal calibration | lock read in STATUS, the states read a subsequence of those entered, entered RESET, DIV, EVEN, XFER, ODD, TRACK; POS at the model's targets (P_E within 1.5 of 149.5, P_O - P_E of 65.5); STICKY and ERROR 0 |
 | FORCE with FORCE_POS (153, 213) | the controller's force inputs equal the written values after DIV; entered RESET, DIV, FORCE, TRACK; lock at the targets; while enabled a FORCE_POS write and a change of FORCE refused, both unchanged |
 | loss of lock (phase detector held low, then the duty detector held high) | LOL_E and LOL_O set; a 1 written to LOL_E clears it alone, a 0 clears nothing, then LOL_O |
-| error: the force path at 366 with the phase detector low (ERR about 1140 CLK8 after DIV: the even search escapes the top end and walks down the span) | ERR, ERR_CAUSE 1, ERR_STICKY, ERR_STICKY_CAUSE 1, STATE 6, SAT_E_STICKY; ERROR written with all ones clears ERR_STICKY and its cause and leaves ERR and ERR_CAUSE; SAT_E_STICKY's W1C clears it; ENABLE 0 clears ERR |
+| error: the force path at 430 with the phase detector low (ERR about 1330 CLK8 after DIV: the even search escapes the top end and walks down the span) | ERR, ERR_CAUSE 1, ERR_STICKY, ERR_STICKY_CAUSE 1, STATE 6, SAT_E_STICKY; ERROR written with all ones clears ERR_STICKY and its cause and leaves ERR and ERR_CAUSE; SAT_E_STICKY's W1C clears it; ENABLE 0 clears ERR |
 | LOW_ROOM (the only edge at P_E 16, below the search's start) | set at lock, cleared by its W1C bit |
 | SOFT_RESET with LOW_ROOM set | STATE 0, LOCK 0, STICKY 0, CONTROL and FORCE_POS kept; released, a new calibration locks |
 | CLK8 stopped (held low after a falling edge) | CLK8_RUN 0; POS and STATUS read the controller's positions, lock and state at one of its last edges before the stop; nothing changes over 100 PCLK; CONTROL and FORCE_POS writes take; a clear stays pending (CLR_BUSY 1) |
@@ -194,6 +196,46 @@ found; every flop is reset by a reset synchroniser on its own clock, and the raw
 (rst_n with SOFT_RESET, PRESETn) reach only the synchronisers (rs, rp, r8). The planted mutant
 tests/faults/mutant_regs_ack_one_flop.patch (the snapshot's ack read from its synchroniser's
 first flop) is caught by this check (tests/faults/README.md).
+
+## Results (28 taps: ESTART 64, NTO 216, NTF 7956, the force path's same-way count)
+
+`signoff sim signoff/tadlo.toml logic --out build/signoff/logic2` (run folder
+build/signoff/logic2/spec/logic/tt; the RTL of commit 99c66fb, the bench of commit 36d459a;
+model, tests/cases/model_tt.txt as regenerated at commit fa026b3 from bench model's
+calibration of the line of 28 taps): failures = 0, reset_unknown_outputs = 0; 242 passed, 0
+failed, one listed miss (the span row's least-step line at 3.2 GHz: even 963, odd 392 input
+cycles; the controller's page, "The lock times"); 3.23 CPU-minutes.
+
+- Lock from reset: even line 155 input cycles at 4.8 GHz and 347 at 3.2 GHz (P_E 77 and 197 at
+  the transfer), odd line 232 and 264 after the transfer, the same at 20, 50 and 80% duty;
+  over 64 CLK8 after lock |phase error - its arc's reference| 1.59 / 0.91 ps, |high time - T/2
+  - its reference| 0.94 / 0.93 ps.
+- Force path around the model (tt, 4.8 GHz): lock at the 25th CLK8 edge after the release from
+  the loop bench's presets, 25 from 4 steps short, 29 from 4 steps long, 25 from even +3 / odd
+  +3 and 29 from even -3 / odd +3 (FORCE_LOCK_MAX 29); the seven far starts lock (252, 248,
+  590, 751 at 4.8 GHz, 318, 600, 1914 at 3.2 GHz, the lock's CLK8 edge).
+- The drift case: P_E from 76 down to 29 (51.2 ps left below) and up to 123, P_O up to 183;
+  the loss-of-lock cases: lol_e at CLK8 edge 373 (64 equal even votes), lol_o at edge 184 (16
+  equal duty votes); the no-calibration cases: error 1 at edge 161 (period beyond the span, phase detector stuck high),
+  error 2 at edge 154 (duty detector stuck high).
+- Sweep: 3156, 4, 2004, 2430 and 47 runs, all right (162 of the odd failures locked at the upper
+  edge, 2268 at the lower one after the restart; 2312 restarts after an odd failure); 0 on every
+  monitor over 1,087,631 CLK8 edges; 26175 even and 11500 odd landings, 3862 deferred moves;
+  longest 188 CLK8 edges from DIV to TRACK and 194 to ERROR, against NTO = 216.
+- The force sweep: 5789 of 5789 runs right; 136 fell back to the normal calibration (the
+  least-step line at 3.2 GHz), 9 ended in error 1 (the period beyond the span), none in error
+  2; 1726 runs with an even escape and 2548 with an odd one; 0 on every monitor over 4,518,399
+  CLK8 edges; longest 2896 CLK8 from DIV to TRACK, 1889 to ERROR, 161 from a fallback's DIV to
+  TRACK, against NTF = 7956 and NTO = 216.
+- The move of the operating point: the range analysis keeps room at every rate and corner
+  (least 44.7 ps, ss fast to slow, the even line below); the 50 move cases around the model
+  held (the controller's page, "Design choices").
+- yosys: tadlo_ctrl 234 flip-flops, tadlo_logic 438, each with an asynchronous reset; 0
+  crossing problems (10 synchronisers, 62 captured bits) and 0 reset problems. The register
+  bench's checks and the Verilator seeds as in the tables above.
+
+The results below are those of the controller of 24 taps (positions 0 .. 368, ESTART = 48) at
+the commits they name.
 
 ## Results (this version: the configuration's rounds, the clears' one edge, the loss of lock's edge)
 

@@ -319,8 +319,9 @@ def position_of(c_bits, f_bits):
 
 
 def code_bits(p):
-    """(C, F) of position p as strings MSB first (C23 .. C0, F15 .. F0): the inverse of
-    position_of, as "Architecture and the contracts between blocks" (Line codes) defines them."""
+    """(C, F) of position p as strings MSB first (C(NC-1) .. C0, C27 .. C0 at NC = 28; F15 ..
+    F0): the inverse of position_of, as "Architecture and the contracts between blocks" (Line
+    codes) defines them."""
     if int(p) != p or not 0 <= p <= TOP:
         raise ValueError("position %r outside 0 .. %d" % (p, TOP))
     p = int(p)

@@ -151,7 +151,7 @@ input driver, not two NAND2 copies.
 Bench line at ff with the nfin=3 cell (`signoff sim signoff/tadlo.toml line --corner ff`,
 build/signoff/tadlo.sim.line, the tree at a42913c, schematic): line_span 525.63 ps at 0 C and
 569.13 ps at 105 C (the row asks at least 345 ps); delay at position 0 132.92 / 145.84 ps,
-at 368 658.58 / 715.02 ps.
+at 368, the top of the line of 24 taps of that tree, 658.58 / 715.02 ps.
 
 **The bit inverter, nfin=1 against nfin=3** (the same deck and corners; nfin=1 is the cell of
 af83cf8, run folders build/before/pmix_tb_tt and _ss, the same figures as this page gave

@@ -455,7 +455,7 @@ The closed loop with the reset, bench loop at tt: `signoff sim signoff/tadlo.tom
 tt` on a worktree of commit dab05d5 outside the repository (its run folder
 build/signoff/tadlo.sim.loop/spec/loop/tt there; schematic, the 100 ps ramp of the bench):
 locked 1, duty 51.21 %, phase error 2.95 ps, jitter p-p 5.32 ps, power 0.4445 mW,
-settle_model_error_pct 0.10 %, 1491 devices; the calibration's lock positions 80 / 141 at the
+settle_model_error_pct 0.10 %, 1491 devices (the line of 24 taps of that commit); the calibration's lock positions 80 / 141 at the
 staircase's step; model_acquire 41.03 % and model_dynamics 33.36 % (both on the pending list,
 as before the reset). The closed run of 100.9 ns took about 39 minutes on a machine at a load
 of 2 to 3.

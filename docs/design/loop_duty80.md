@@ -1,5 +1,8 @@
 # The closed loop at 80% input duty (by hand)
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 Bench loop's closed run at tt with the input at 80% duty, the end of the input's duty range
 opposite the 20% that signoff runs (the specification's range is 20% to 80%).
 

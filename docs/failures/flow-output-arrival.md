@@ -1,5 +1,8 @@
 # Setup missed on the outputs held to the even cadence's arrival
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** With the codes (ce, fe, co, fo) and PRE / INT / CMP held to the arrival that the
 even loop's cadence needs (flow/constraint.sdc, its header; 20% of the period before),
 `signoff sim signoff/tadlo.toml flow` (run folder build/signoff/tadlo.sim.flow/spec/flow/tt,

@@ -1,5 +1,8 @@
 # Bench line: 14 core-minutes for two short lines
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** A clean-clone CI run took 15 and 14 core-minutes for bench line at ff (0 and
 105 C), two runs of one line each (positions 0 and 368). Rerun by hand at ff, 0 C, with the
 bench's own decks (`tclsh benches/line.tcl -corner ff -jobs 1`, run folder

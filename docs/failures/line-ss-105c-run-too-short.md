@@ -1,5 +1,8 @@
 # Bench line at ss and 105 C: the top position outlasts the run
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** `signoff sim signoff/tadlo.toml line --corner ss` on the cells as they are gives no
 figure at 105 C: the line at position 368 delays its edge longer than the bench's run of
 four periods of E's clock (1.079 ns after the first measured edge), so the second edges

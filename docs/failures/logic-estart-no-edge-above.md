@@ -1,5 +1,8 @@
 # logic: the even search from ESTART ended in error (1, or 2) where a lock lay below ESTART
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** With the even search starting at ESTART = 48, tb/tb_sweep.sv's ideal-detector runs
 with the single edge at TE = 16, 47 and 48 (at or below the start) read late from the first
 decision, were never armed, climbed to the top end and ended in ERROR with cause 1, though a

@@ -1,5 +1,8 @@
 # logic: the force path ended in error from a start at an end, and in the time-out far from lock
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** With rtl/tadlo_ctrl.sv of commit 8735c95 around the model, a force start with P_E =
 0 at 4.8 GHz ends in ERROR with cause 1 four CLK8 edges after DIV, although the normal
 calibration locks at P_E 78 at tt and 143 at ff; the force starts (0, 180) at ff and (199,

@@ -1,5 +1,8 @@
 # A clipped search step ended calibration in error
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** With ideal detectors, the odd search stopped in ERROR with cause 2 (the odd search
 saturated) for targets inside the line's span: e.g. P_E 18 and the duty's 50% point at P_O
 342, where the coarse step 338 -> 370 is clipped to 368 although the target lies below the

@@ -1,5 +1,8 @@
 # The calibration at 80% input duty stops on the staircase's spread check
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** Bench loop by hand at tt with the input at 80% duty, `tclsh benches/loop.tcl loop
 -corner tt -duty 0.8 -jobs 3 -dir build/run/loop80_tt` on a clone of commit 3a3c4b0 outside
 the repository (not kept; schematic): the calibration's staircase ran through, and its

@@ -1,5 +1,8 @@
 # The staircase misreads a line that loses edges
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 **Seen.** Bench model at tt on a copy of the cell of 24 taps with the coarse slip of the
 planted fault of that cell (stage 12's input labelled IN) moved to stage 16 (`tclsh benches/loop.tcl model -corner tt -jobs 1
 -dir build/run/model_tt` in a scratch copy of commit f98907c, schematic): the staircase read

@@ -171,7 +171,7 @@ runs):
 |---|---|---|---|---|---|
 | tt | build/run/model_tt | -1 | -0.1216 | 235 | 456 (fail): 360 at 4.8 GHz, 456 at 3.2 GHz |
 | ss | build/run/model_ss | -1 | +0.3695 | 283 | 392 (pass): 328 at 4.8 GHz, 392 at 3.2 GHz |
-| ff | build/run/model_ff | -1 | -0.1198 | 331 | 2401 (fail): 392 at 4.8 GHz; at 3.2 GHz no lock within the cases' 2400 input cycles (the odd search reached P_O = 368 and the controller stopped in its error, cause 2) |
+| ff | build/run/model_ff | -1 | -0.1198 | 331 | 2401 (fail): 392 at 4.8 GHz; at 3.2 GHz no lock within the cases' 2400 input cycles (the odd search reached P_O = 368, the top of the line of 24 taps of that run, and the controller stopped in its error, cause 2) |
 
 Without the fault, the same bench at tt in the worktree (commit eaa14f7,
 `tclsh benches/loop.tcl model -corner tt -jobs 1 -dir build/run/model_tt_clean`, run folder

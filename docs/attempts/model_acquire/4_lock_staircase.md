@@ -1,5 +1,8 @@
 # Attempt 4 at model_acquire: A lock staircase at the closed run's time step, with the arcs
 
+The runs on this page are of the line of 24 taps (positions 0 .. 368, ESTART 48) that the
+design had at the commits they name; the line now has 28 taps (0 .. 432, ESTART 64).
+
 One record of the attempts at row model_acquire (the model's acquisition against the transistors', at most 20 %); each other attempt has its own file beside this one.
 
 The row compares the output's phase error in ps at each controller edge, from the release to

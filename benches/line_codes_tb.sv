@@ -16,7 +16,7 @@
 `timescale 1ps/1fs
 
 module line_codes_tb;
-    parameter int NC = 24;
+    parameter int NC = 28;
     localparam real OFF_PS = 20000.0;     // the analog run's time 0 on this clock
 
     logic          clk8 = 1'b0;

@@ -133,19 +133,19 @@ set STAIR_STEPS $STEPS    ;# time steps an input cycle in the calibration's stai
                          ;# and at tt 80% (by hand: the page "The calibration's staircase in pieces",
                          ;# section The staircase at 50 steps)
 # The controller's output delay in d_cosim: the routed logic's worst clock-to-output at the
-# slow corner, 108 ps (107.4 ps rounded up: `signoff sim signoff/tadlo.toml flow`, run folder
-# build/signoff/tadlo.sim.flow/spec/flow/tt, commit faf7ca6, the controller with the odd
-# line's sums formed from the registers and the outputs held to 200 ps after pd_s1's clock;
-# figure out_after_pd_s1_slow_ps; layout with extracted parasitics). It counts from the clock
+# slow corner, 109 ps (108.8 ps rounded up: `signoff sim signoff/tadlo.toml flow --out
+# build/signoff/flow`, commit 5d44717, the controller of 28 taps with the codes held to 200 ps
+# and PRE / INT / CMP to 160 ps after pd_s1's clock; figure out_after_pd_s1_slow_ps; layout
+# with extracted parasitics). It counts from the clock
 # at pd_s1, the logic's first flop on PD_LATE, as the flow's output constraint does: d_cosim
 # samples its inputs at CLK8 itself, and the logic's clock tree (99.1 ps at ss, 206.4 ps from
 # the clk8 port to the latest code) delays its sampling as much as its outputs. The same
-# figure serves every corner (the fast corner's is 54.6 ps). Left out, ngspice applies 1 ns,
+# figure serves every corner (the fast corner's is 53.8 ps). Left out, ngspice applies 1 ns,
 # after which the duty detector's answer reached the controller's first synchroniser flop
 # only after the CLK8 falling edge that samples it (failure note "The duty decision read the
 # compare before last: d_cosim's default 1 ns output delay"). The calibration
 # (benches/lib/calib.tcl, through tadlo.calrec stair) adds it to the model's t_cq.
-set COSIM_DELAY 108e-12
+set COSIM_DELAY 109e-12
 set METHOD trap          ;# integration: the trapezoidal rule, which the whole closed run at tt
                          ;# now runs through (its earlier stop at the phase detector's decision
                          ;# came with bare nodes: docs/failures/loop-trap-timestep.md) with a

@@ -159,10 +159,9 @@ meets the row's limit.
   moved duty by 0.04 and 0.37 points, phase error by 0.44 and 0.37 ps and jitter by 3.3 ps
   (lower at 100) and 0.27 ps: each less than its row's margin.
 - The controller's outputs reach the analog pins through d_cosim with an output delay of
-  108 ps, the routed logic's latest output after its first synchroniser flop's clock at the
-  slow library corner (107.4 ps in bench flow's run of commit faf7ca6; 54.6 ps at the fast
-  corner; the run on the 28-tap line's constraint, commit 5d44717, reads 108.8 and 53.8 ps,
-  0.8 ps above the deck's 108 at slow; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
+  109 ps, the routed logic's latest output after its first synchroniser flop's clock at the
+  slow library corner, rounded up (108.8 ps in bench flow's run of commit 5d44717; 53.8 ps at
+  the fast corner; rtl/README.md), then a 10 ps bridge edge and a kit inverter; the model's t_cq is
   measured through the same path at the corner (docs/failures/loop-cosim-delay-stale-duty.md).
   The flow holds the codes to 200 ps after that clock, inside the decision cadence's bound
   at ss and 4.8 GHz over the positions the even loop holds, and PRE, INT and CMP to 160 ps,

@@ -333,60 +333,38 @@ def sym_gate(out, name, n, nand, nf_ser, nf_par, pins, title, doc):
     width = cols[-1] + 400
     yb = 0                                    # Y's bus
     gates = {i: [] for i in range(n)}
-    if nand:
-        ypar = yb - 100
-        ytop = ypar - 100
-        rows = [yb + 100 + 160 * p for p in range(n)]
-        ybot = rows[-1] + 110
-        for i, x in enumerate(cols):
-            d = mos(sch, "p", f"MP{i}", nf_par, x, ypar, ins[i], "Y", "VDD", "VDD")
-            sch.wire(d["s"][0], d["s"][1], d["s"][0], ytop, "VDD")
-            sch.wire(d["d"][0], d["d"][1], d["d"][0], yb, "Y")
-            gates[i].append(d["g"])
-        for s, x in enumerate(cols):
-            prev = (x + 20, yb)
-            for p, y in enumerate(rows):
-                up = "Y" if p == 0 else f"N{s}_{p - 1}"
-                dn = f"N{s}_{p}" if p < n - 1 else "VSS"
-                k = (s + p) % n
-                d = mos(sch, "n", f"MN{s}{p}", nf_ser, x, y, ins[k], up, dn, "VSS")
-                sch.wire(prev[0], prev[1], d["d"][0], d["d"][1], up)
-                prev = d["s"]
-                gates[k].append(d["g"])
-                if p < n - 1:
-                    mid = y + 80
-                    sch.wire(x + 20, mid, x + 100, mid, dn)
-                    sch.label(x + 100, mid, dn)
-                    sch.wire(x + 100, mid, x + 100, mid + 10, dn)
-                    cap(sch, f"CW{s}{p}", x + 100, mid + 40, dn, "VSS")
-            sch.wire(prev[0], prev[1], prev[0], ybot, "VSS")
-    else:
-        ypar = yb + 100
-        ybot = ypar + 100
-        rows = [yb - 100 - 160 * p for p in range(n)]
-        ytop = rows[-1] - 110
-        for i, x in enumerate(cols):
-            d = mos(sch, "n", f"MN{i}", nf_par, x, ypar, ins[i], "Y", "VSS", "VSS")
-            sch.wire(d["s"][0], d["s"][1], d["s"][0], ybot, "VSS")
-            sch.wire(d["d"][0], d["d"][1], d["d"][0], yb, "Y")
-            gates[i].append(d["g"])
-        for s, x in enumerate(cols):
-            prev = (x + 20, yb)
-            for p, y in enumerate(rows):
-                dn = "Y" if p == 0 else f"N{s}_{p - 1}"
-                up = f"N{s}_{p}" if p < n - 1 else "VDD"
-                k = (s + p) % n
-                d = mos(sch, "p", f"MP{s}{p}", nf_ser, x, y, ins[k], dn, up, "VDD")
-                sch.wire(prev[0], prev[1], d["d"][0], d["d"][1], dn)
-                prev = d["s"]
-                gates[k].append(d["g"])
-                if p < n - 1:
-                    mid = y - 80
-                    sch.wire(x + 20, mid, x + 100, mid, up)
-                    sch.label(x + 100, mid, up)
-                    sch.wire(x + 100, mid, x + 100, mid + 10, up)
-                    cap(sch, f"CW{s}{p}", x + 100, mid + 40, up, "VSS")
-            sch.wire(prev[0], prev[1], prev[0], ytop, "VDD")
+    # The two forms are duals: the parallel devices on the rail of their own kind, the stacks
+    # from Y to the other rail; sg = +1 draws the NAND (stacks below Y), -1 the NOR (above).
+    sg = 1 if nand else -1
+    par, ser = ("p", "n") if nand else ("n", "p")
+    par_rail, ser_rail = ("VDD", "VSS") if nand else ("VSS", "VDD")
+    ypar = yb - 100 * sg
+    yrail_par = ypar - 100 * sg
+    rows = [yb + sg * (100 + 160 * p) for p in range(n)]
+    yrail_ser = rows[-1] + 110 * sg
+    ytop, ybot = (yrail_par, yrail_ser) if nand else (yrail_ser, yrail_par)
+    for i, x in enumerate(cols):
+        d = mos(sch, par, f"M{par.upper()}{i}", nf_par, x, ypar, ins[i], "Y", par_rail, par_rail)
+        sch.wire(d["s"][0], d["s"][1], d["s"][0], yrail_par, par_rail)
+        sch.wire(d["d"][0], d["d"][1], d["d"][0], yb, "Y")
+        gates[i].append(d["g"])
+    for s, x in enumerate(cols):
+        prev = (x + 20, yb)
+        for p, y in enumerate(rows):
+            near = "Y" if p == 0 else f"N{s}_{p - 1}"          # the node towards Y
+            far = f"N{s}_{p}" if p < n - 1 else ser_rail       # the node towards the rail
+            k = (s + p) % n
+            d = mos(sch, ser, f"M{ser.upper()}{s}{p}", nf_ser, x, y, ins[k], near, far, ser_rail)
+            sch.wire(prev[0], prev[1], d["d"][0], d["d"][1], near)
+            prev = d["s"]
+            gates[k].append(d["g"])
+            if p < n - 1:
+                mid = y + 80 * sg
+                sch.wire(x + 20, mid, x + 100, mid, far)
+                sch.label(x + 100, mid, far)
+                sch.wire(x + 100, mid, x + 100, mid + 10, far)
+                cap(sch, f"CW{s}{p}", x + 100, mid + 40, far, "VSS")
+        sch.wire(prev[0], prev[1], prev[0], yrail_ser, ser_rail)
     sch.wire(0, ytop, width, ytop, "VDD")
     sch.wire(0, ybot, width, ybot, "VSS")
     sch.label(0, ytop, "VDD", left=True)

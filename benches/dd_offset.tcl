@@ -48,22 +48,24 @@
 # The search (count-limited bisection, not a ramp; tadlo.ddoffset's Search), every cell a
 # round, at most -jobs runs at a time, at phase 0 first; each other phase is searched from
 # the phase-0 bracket (the seeds' moved by the nominal cell's shift at that phase), its ends
-# checked as below and the bracket moved 1 % and halved where the flip lies beyond it. A run of the buffer alone gives CK's duty at 50 %
-# source duty, and each cell's bracket starts +- SRC_HALF (2 %) of source duty around the
-# source duty that gives 50 % at CK. Four halvings narrow it to STOP (0.25 %, an eighth of
-# the row's 2 %). The ends of the last bracket are then checked with the held state that
-# would push each across (the low end with HIGH = 1 held, the high end with 0 held), each
-# only where no run at that duty already held that state. A flip beyond the bracket (an
-# end that decides the other way) moves the bracket one width outwards, at most MAX_MOVES
-# times. A seed's flip is the midpoint between the highest measured duty decided 0 and the
-# lowest decided 1 over all its runs; the decisions must be consistent (none decided 1 at
-# or below a duty decided 0, whatever was held) and the bracket no wider than RESOLUTION
-# (0.3 % of measured duty), or the bench fails.
+# checked as below and the bracket moved 1 % and halved where the flip lies beyond it. A
+# run of the buffer alone gives CK's duty at 50 % source duty, and each cell's bracket
+# starts +- SRC_HALF (2 %) of source duty around the source duty that gives 50 % at CK.
+# Four halvings narrow it to STOP (0.25 %, an eighth of the row's 2 %). The ends of the
+# last bracket are then checked with the held state that would push each across (the low
+# end with HIGH = 1 held, the high end with 0 held), each only where no run at that duty
+# already held that state. A flip beyond the bracket (an end that decides the other way)
+# moves the bracket one width outwards, at most MAX_MOVES times. A seed's flip is the
+# midpoint between the highest measured duty decided 0 and the lowest decided 1 over all its
+# runs; the decisions must be consistent (none decided 1 at or below a duty decided 0,
+# whatever was held) and the bracket no wider than RESOLUTION (0.3 % of measured duty), or
+# the bench fails.
 # Figures, first at each phase (tagged fNN_phP_), then the worst over the phases (fNN_, with
 # offset_worst_phase) and over the frequencies (untagged): offset_pct (over the seeds, the
-# worst bracket end's distance from 50 %: a bound of the offset, never below the midpoint's), offset_seedN_pct (signed midpoint: flip minus
-# 50 %; positive means HIGH flips only above 50 %), offset_nominal_pct, worst_seed,
-# resolution_pct (the widest bracket), transistors (of ddet, each shifted), runs, and the
+# worst bracket end's distance from 50 %: a bound of the offset, never below the
+# midpoint's), offset_seedN_pct (signed midpoint: flip minus 50 %; positive means HIGH
+# flips only above 50 %), offset_nominal_pct, worst_seed, resolution_pct (the widest
+# bracket), transistors (of ddet, each shifted), phases, runs, and the
 # nominal cell's latency: CMP's rise at its pin to HIGH's VDD/2 crossing in each of its
 # compares whose HIGH changed (the sense's two compares, from HIGH = 0 held, change it once
 # whenever the cell has a sense; the search's change it at each decision unlike the one
@@ -296,7 +298,8 @@ proc write_trial {d k n src held ph} {
 
 # Runs one round at the current frequency: trials is a list of {key src held}, each key a
 # cell at a phase, CELL_pPH; returns a list of {key src held duty dec}. The nominal cell's CA
-# and CB at the window's end go to window($FTAG,PH) as {duty CA CB} items, and its latency
+# and CB at the window's end (as the cell's BP begins to fall, its compare's start: the cell
+# retimes INT, so its window ends after INT's pin) go to window($FTAG,PH) as {duty CA CB} items, and its latency
 # (CMP's rise to HIGH's change, ps, or '-' where HIGH kept what it held: tadlo.ddoffset's
 # change_latency) to latency($FTAG) as {duty held dec latency} items. The decision is read at
 # the run's end, which must lie SETTLE_CHECK after CMP's rise and after the fall of the cell's
@@ -338,7 +341,8 @@ proc round {trials} {
         lappend res [list $key $src $held $duty $dec]
         if {$k eq "nominal"} {
             lappend latency($FTAG) [list $duty $h $dec $lat]
-            if {[catch {exec python3 -m tadlo.ddoffset window --vdd $vdd --waves $d/waves.txt} wo] ||
+            if {[catch {exec python3 -m tadlo.ddoffset window --vdd $vdd --start-wave v(xdut.bp) \
+                    --waves $d/waves.txt} wo] ||
                 ![regexp {^window = \S+ (\S+) (\S+)$} $wo -> va vb]} {
                 fail "CA and CB at the window's end of $d: $wo"
             }
@@ -416,7 +420,7 @@ foreach f $freqs {
     puts "dd_offset: $FTAG: sense from HIGH = 0 held: [join $sd {, }]"
     foreach w $window($FTAG,0) {
         lassign $w duty va vb
-        puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: CA [format %.4f $va] V, CB [format %.4f $vb] V at INT's fall"
+        puts "dd_offset: $FTAG: nominal cell at CK duty [format %.3f $duty] %: CA [format %.4f $va] V, CB [format %.4f $vb] V at the window's end"
     }
     puts "${FTAG}_sense_nominal = $s"
     if {!$nominal_only && $s != 1} {

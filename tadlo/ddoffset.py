@@ -164,15 +164,24 @@ def ck_duty(w, vdd, period, t0, t1, ck="v(ck)"):
         raise DdError(f"CK duty: {e}") from None
 
 
-def window_end(w, vdd, int_="v(int)", ca="v(xdut.ca)", cb="v(xdut.cb)"):
-    """The integrating capacitors at the end of the window: (CA, CB) in volts at INT's
-    falling VDD/2 crossing (the window's end at the cell's pin), interpolated. INT must fall
-    once."""
+def window_end(w, vdd, int_="v(int)", ca="v(xdut.ca)", cb="v(xdut.cb)", start=None):
+    """The integrating capacitors at the end of the window: (CA, CB) in volts, interpolated,
+    at INT's falling VDD/2 crossing (the window's end at the cell's pin) or, where ``start``
+    names the cell's compare phase (BP, which falls when the compare starts and then moves
+    CA and CB down together), where that wave first falls through 0.98 VDD after INT's fall,
+    as its fall begins: the window of a cell that retimes INT ends after INT's pin, and
+    before BP moves. INT must fall once, and ``start`` must fall through 0.98 VDD after it."""
     t = w["time"]
     iff = _m.crossings(t, w[int_], vdd / 2, "fall")
     if iff.size != 1:
         raise DdError(f"INT must fall once, got {iff.size}")
     te = float(iff[0])
+    if start is not None:
+        sf = _m.crossings(t, w[start], 0.98 * vdd, "fall")
+        sf = sf[sf > te]
+        if sf.size < 1:
+            raise DdError(f"{start} does not fall through 0.98 VDD after INT's fall")
+        te = float(sf[0])
     return float(np.interp(te, t, w[ca])), float(np.interp(te, t, w[cb]))
 
 
@@ -646,6 +655,8 @@ def _cli(argv=None):
     we = sub.add_parser("window", help="CA and CB at INT's fall: 'window = FILE CA CB' each")
     we.add_argument("--waves", required=True, nargs="+")
     we.add_argument("--vdd", type=float, required=True)
+    we.add_argument("--start-wave", help="the cell's compare phase (e.g. v(xdut.bp)): read CA and CB "
+                    "where it first falls through 0.98 VDD after INT's fall")
     ga = sub.add_parser("gain", help="mV of CA - CB per %% of duty from DUTY:DIFF_V points")
     ga.add_argument("points", nargs="+")
     cf = sub.add_parser("combine-freqs", help="the worst over frequencies' figure files")
@@ -689,9 +700,10 @@ def _cli(argv=None):
         elif a.cmd == "window":
             lines = []
             for path in a.waves:
-                w = _waves.read(path, require=("v(int)", "v(xdut.ca)", "v(xdut.cb)"))
+                req = ("v(int)", "v(xdut.ca)", "v(xdut.cb)") + ((a.start_wave,) if a.start_wave else ())
+                w = _waves.read(path, require=req)
                 try:
-                    va, vb = window_end(w, a.vdd)
+                    va, vb = window_end(w, a.vdd, start=a.start_wave)
                 except DdError as e:
                     raise DdError(f"{path}: {e}") from None
                 lines.append(f"window = {path} {va:.6f} {vb:.6f}")

@@ -797,3 +797,47 @@ def test_cli_combine_phases_and_garbled_file(tmp_path):
     fb.write_text("offset_pct = 2.42\nnot a figure\n")
     p = run_cli("combine-phases", "--figures", f"ph0={fa}", "--figures", f"ph1={fb}")
     assert p.returncode != 0 and "unparsed" in p.stderr
+
+
+def retimed_window_waves(ca_end, cb_end, late=300 * PS, t0=725 * PS, window=8 * T, settle=700 * PS):
+    """A cell that retimes INT: CA and CB ramp from ``late`` after INT's pin rise to ``late``
+    after its fall (the retimed window), then hold until BP falls (late + 50 ps after INT's
+    fall) and moves both down by 0.14 V."""
+    t1 = t0 + window
+    t = np.arange(0.0, t1 + settle, 0.5 * PS)
+    bt, bv = ramp_wave([t0, t1], t1 + settle, 0, tr=20 * PS)
+    ramp = np.clip((t - t0 - late) / window, 0.0, 1.0)
+    tb = t1 + late + 50 * PS
+    pt, pv = ramp_wave([tb], t1 + settle, 1, tr=20 * PS)
+    bp = np.interp(t, pt, pv)
+    shift = 0.14 * (1 - bp / VDD)
+    return {"time": t, "v(int)": np.interp(t, bt, bv), "v(xdut.ca)": ca_end * ramp - shift,
+            "v(xdut.cb)": cb_end * ramp - shift, "v(xdut.bp)": bp}
+
+
+def test_window_end_at_the_compare_start_known():
+    # read as BP's fall begins (0.98 VDD): both moved down by 2 % of the 0.14 V shift at most
+    w = retimed_window_waves(0.41, 0.37)
+    va, vb = dd.window_end(w, VDD, start="v(xdut.bp)")
+    assert va == pytest.approx(0.41, abs=3e-3) and vb == pytest.approx(0.37, abs=3e-3)
+    assert va - vb == pytest.approx(0.04, abs=1e-4)
+    w = retimed_window_waves(0.37, 0.41)
+    va, vb = dd.window_end(w, VDD, start="v(xdut.bp)")
+    assert va == pytest.approx(0.37, abs=3e-3) and vb == pytest.approx(0.41, abs=3e-3)
+    # at INT's pin the retimed window is still open: 300 ps of its 1667 short
+    va, _ = dd.window_end(w, VDD)
+    assert va == pytest.approx(0.37 * (1 - 300 / (8 * T / PS)), abs=2e-3)
+
+
+def test_window_end_start_never_falls_fails(tmp_path):
+    w = retimed_window_waves(0.41, 0.37)
+    w["v(xdut.bp)"] = np.full_like(w["time"], VDD)
+    with pytest.raises(dd.DdError, match="0.98 VDD"):
+        dd.window_end(w, VDD, start="v(xdut.bp)")
+    a = tmp_path / "a.txt"
+    write_wrdata(a, retimed_window_waves(0.41, 0.37), ["v(int)", "v(xdut.ca)", "v(xdut.cb)", "v(xdut.bp)"])
+    p = run_cli("window", "--vdd", "0.7", "--waves", str(a), "--start-wave", "v(xdut.bp)")
+    assert p.returncode == 0, p.stderr
+    assert float(p.stdout.split()[3]) == pytest.approx(0.41, abs=3e-3)
+    write_wrdata(a, retimed_window_waves(0.41, 0.37), ["v(int)", "v(xdut.ca)", "v(xdut.cb)"])
+    assert run_cli("window", "--vdd", "0.7", "--waves", str(a), "--start-wave", "v(xdut.bp)").returncode == 2

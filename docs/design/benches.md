@@ -428,14 +428,18 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    the nominal cell's CA, CB and gain at that phase; each cell's flip and width stay in the
    phase's figures file), the worst over a rate's phases tagged by the rate with
    offset_worst_phase and offset_nominal_phase (tadlo.ddoffset's combine-phases), and the
-   worst over the rates untagged (combine-freqs). offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
-   minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
-   worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
-   bracket), transistors, runs: the worse of the two frequencies (offset_worst_freq,
-   offset_nominal_freq), and each frequency's tagged (f32_offset_pct, f48_offset_pct, ...),
-   with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
-   (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
-   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope). The nominal
+   worst over the rates untagged (combine-freqs). offset_seedN_pct and offset_nominal_pct
+   (signed midpoints, flip minus 50 %: positive means HIGH flips only above 50 %),
+   width_*_pct, flip_*_pct, worst_seed, offset_worst_mid_pct (the worst seed's midpoint),
+   resolution_pct (widest bracket), transistors, phases, runs: the worst over the phases and
+   the two frequencies (offset_worst_freq, offset_worst_phase, offset_nominal_freq,
+   offset_nominal_phase), each frequency's tagged (f32_offset_pct, f48_offset_pct, ...) and
+   each phase's (f48_ph3_offset_pct, ...), with the nominal cell's CA and CB at its window's
+   end in its trial nearest the flip at that phase (fNN_phP_ca_end_nominal_v,
+   fNN_phP_cb_end_nominal_v; read as the cell's BP begins to fall, its compare's start,
+   since the retimed window ends after INT's pin) and CA - CB per % of duty over its trials
+   within 2 % of the flip (fNN_phP_gain_nominal_mv_per_pct, a least-squares slope; 'none'
+   where a phase's trials span less than 0.1 %). The nominal
    cell's latency: in each of its compares whose HIGH changed (decision unlike the held
    state), CMP's rising VDD/2 crossing at the cell's pin to HIGH's one VDD/2 crossing after
    it (tadlo.ddoffset's change_latency; a HIGH that crosses more than once, or crosses and

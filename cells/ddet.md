@@ -359,16 +359,26 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
   it: "Synchronisers and the decision cadence" in the logic's README, row dd_high) and puts
   the window's edges in CKOUT's low half, where the threshold of the cell of 157 sat about 1
   % lower than where the loop put them at tt (the attempts at dd_offset, attempt 10).
-- **CK must run for INT to pass.** XL2 is transparent only while CK is high and XL1, XL3
-  only while it is low: with CK stopped, or pulses narrower than the stages can pass, INTR
-  keeps its last value. CKOUT stands still while the dividers are in reset (INTR is then
-  held at 0 by RSTB) and where both lines' codes are equal (Delta = 0: the transfer that
-  starts the odd search, P_O = P_E); there a compare either does not start (INTR held at 1:
-  HIGH keeps the decision before) or starts at CMP with CA and CB as PRE left them (INTR held
-  at 0), and decides by the comparator's offset. The odd search reads its flip only after a
-  0 (rtl: the sequencer's ODD row, "armed by a 0"), and its first coarse step moves CKOUT's
-  duty to about 26 % at tt at 4.8 GHz, where CK runs; the narrowest pulse that the three
-  stages pass was not measured.
+- **CK must run for INT to pass: a dead zone at extreme duties.** XL2 is transparent only
+  while CK is high and XL1, XL3 only while it is low: with CK stopped, or with pulses too
+  narrow for the stages, INTR keeps its last value, no window runs, and the compare (started
+  at CMP where INTR stays low) decides on CA and CB as PRE left them, by the comparator's
+  offset and history. A scratch copy of benches/cells/ddet_tb.sp at tt at 4.8 GHz (eight
+  copies at source duties 4 to 96 %, two compares each; build/scratch/narrow, run folder
+  build/run/narrow_tt, not kept in the project): at CK duties of 10.3, 15.2, 83.6 and 88.1 %
+  INTR ran and both compares decided right (0, 0, 1, 1); at a CK duty of 94.9 % (CK low for
+  about 10 ps at the pin) and where CK did not cross VDD/2 at all (source duty 4, 8 and
+  96 %) INTR never rose and the two compares decided 1 and then 0 in each copy. The cell of
+  157 transistors decided such duties by CK's level (0 with CK low, 1 with CK high). In the
+  controller's normal sequence the dead zone is met only at the odd search's first decision:
+  the transfer sets P_O = P_E (Delta = 0, CKOUT standing still), the search takes its flip
+  only after a 0 (rtl: the sequencer's ODD row, "armed by a 0"), and its coarse steps of 32
+  positions (about 26 % of T at tt, 34 % at ss at 4.8 GHz) turn at the first duty above 50 %,
+  so no decision of it falls above 88 %; tracking holds the duty near 50 %. A forced odd
+  position in the dead zone (the force path) would be read arbitrarily until the search
+  leaves it, and could take a reversal there for its lock (signoff/pending,
+  ddet-duty-dead-zone). Not run: ss, ff and 3.2 GHz, and the narrowest pulse between the
+  duties above.
 - **The latency follows the phase and the duty.** HIGH changes (1 + D) T + 280 ps at most
   after CMP's pin, against 200 ps for the cell of 157: bench dd_offset's nominal-only runs at
   8 phases read 278 to 487 ps at tt at 4.8 GHz (What it does). The phase-domain model takes

@@ -200,7 +200,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   staircase at ss never changed it"). COX (OX to VDD) and COY (OY to VSS) act where the race
   is decided: the ramp lifts OX and not OY, so OX wins and HIGH comes up at 0. Once VDD is
   up, each is a capacitor to a quiet supply, the same load on both outputs, so the compares
-  are not tilted; bench dd_offset's decisions are those of the cell without them (below). A
+  are not tilted; bench dd_offset's decisions were those of the cell without them (the
+  attempts at dd_offset, attempt 9d). A
   capacitor on the latch instead (2 fF from HIGHB to VDD) also set the state, but it slowed
   HIGH's rise by more than 30 ps at ss, and a seed did not decide within bench dd_offset's run.
 - **A reset of the hold latch, from the power-on reset.** COX and COY decide the power-up
@@ -225,7 +226,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   unchanged. A form with MRN in series with both ML7 and ML8 (HIGHB = not(RSTB and (OY or
   HIGH)), static in every state) slowed HIGH's rise in the cell bench at ss from 115.3 ps to
   122.7 ps (MRN nfin 2) and 119.5 ps (nfin 4); with MRN on ML8 alone it reads 116.3 ps
-  (Measured figures, below). The cost of that choice: a compare that fires while RSTB is low
+  (the cell of 157 transistors; the attempts at dd_offset, "The cell of attempt 9 with its
+  latch reset"). The cost of that choice: a compare that fires while RSTB is low
   (at power-up, while BP lags the supply) pulls HIGHB down through ML7 against MRP for as
   long as OY is high; once BP is up (CMP is low throughout the controller's reset) MQP holds
   OY at VSS and MRP brings HIGHB back, so at RSTB's rise HIGH is 0. A reset asserted in the
@@ -290,7 +292,8 @@ shift 203 of 203 in every copy.
 ## Measured figures (schematic)
 
 Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C
---out build/signoff/ddoff_C`, commit COMMIT_DDOFF, run folders
+--out build/signoff/ddoff_C` with `minutes` at 120; tt at commit 12d2f3f, ss at ec33cdf and
+ff at d2141a1, the same cell and search in all three; run folders
 build/signoff/ddoff_C/spec/dd_offset/C; 16 seeds, 15 mV sigma on every transistor instance
 of ddet, 203 of 203 shifted in every copy; 8 phases of PRE, INT and CMP against CK over one
 input period at 3.2 and 4.8 GHz; bisection to 0.25 % at phase 0, the other phases from that
@@ -298,7 +301,37 @@ bracket; trapezoidal at a 2 ps step). offset_pct is the worst seed's bracket end
 from 50 % over the phases; the nominal cell's threshold, CA and CB near its flip and its
 gain at phase 0:
 
-TABLE_DDOFF
+| Corner, rate | offset_pct (worst phase) | Over the 8 phases | Worst seed, midpoint | Nominal over the phases | CA / CB near the flip, gain (phase 0) |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.2464 % (ph7) | 1.2462 to 1.2464 % | seed 8, -1.1213 % (the worst at every phase) | -0.1215 to -0.1210 % | 0.327 / 0.327 V, 11.91 mV per % |
+| tt, 4.8 GHz | **1.7443 %** (ph1) | 1.7437 to 1.7443 % | seed 8, -1.6193 % (the worst at every phase) | -0.3696 to -0.3689 % | 0.217 / 0.216 V, 8.70 mV per % |
+| ss, 3.2 GHz | 1.0031 % (ph0) | 1.0027 to 1.0031 % | seed 8, -0.8783 % (the worst at every phase) | -0.1285 to -0.1281 % | 0.354 / 0.353 V, 13.01 mV per % |
+| ss, 4.8 GHz | **1.5052 %** (ph2) | 1.5046 to 1.5052 % | seed 8, -1.3803 % (the worst at every phase) | -0.1303 to -0.1298 % | 0.234 / 0.235 V, 9.53 mV per % |
+| ff, 3.2 GHz | 1.2486 % (ph3) | 1.2479 to 1.2486 % | seed 8, -1.1235 % (the worst at every phase) | -0.6235 to -0.6232 % | 0.499 / 0.498 V, 14.28 mV per % |
+| ff, 4.8 GHz | **1.4976 %** (ph2) | 1.4962 to 1.4976 % | seed 8, -1.3726 % (the worst at every phase) | -0.3725 to -0.3719 % | 0.335 / 0.336 V, 12.03 mV per % |
+
+The row is met at every corner and phase: tt 1.7443 %, ss 1.5052 %, ff 1.4976 % (each at 4.8
+GHz, seed 8), against 1.9955 / 1.5053 / 1.4971 % for the cell of 157 transistors read at
+phase 0 alone and 2.7533 % for it at tt over the 8 phases. At ff at 3.2 GHz the nominal
+threshold sits at -0.62 %, against +0.13 % for the cell of 157 at phase 0: the window's
+edges now come early in CK's low half (INTR about 45 ps after the CK fall at tt), where that
+cell's came later in it (INT's pin about 60 ps before the CK rise at 3.2 GHz at phase 0);
+that the position inside the low half moves the threshold at ff is the likely reading, not
+a run apart. The row keeps 0.75 % of margin at that rate. The phases hardly move a bracket: at tt
+every cell at every phase other than 0 was read by its two end checks alone (224 runs a
+rate), at ss and ff up to 16 runs more a rate went to brackets moved by an end check, and
+over the phases the worst bracket end moves by 0.0014 % at most (the CK duty's own reading
+from one window to the next) and the nominal threshold by 0.0007 %, against 1.75 % for the
+cell of 157 transistors at tt at 4.8 GHz. The tt run read
+CA and CB at INT's pin (inside the retimed window); its CA and CB here are read from its
+waves at the window's end, as the bench now reads them (as BP begins to fall; a scratch
+script, not kept). The nominal cell's CMP-to-HIGH over every compare of the runs: tt 278 to
+487 ps at 4.8 GHz and 356 to 636 ps at 3.2 GHz; ss 343 to 544 and 421 to 706 ps; ff 240 to 448 and 326 to 611 ps (at most 1.5 T + 242 ps at
+4.8 GHz, at ss, and 1.5 T + 237 ps at 3.2 GHz, under the bound of 1.5 T + 280 ps).
+Cost: 652 / 663 / 665 runs, 62.3 / 59.1 / 60.1 CPU-minutes and 35.0 / 33.1 / 33.3 minutes
+of wall time at tt / ss / ff (two jobs, on a machine that other runs kept at a load of 8 to
+10), against 16 to 19 CPU-minutes at one phase in the clean-clone CI run of 719c638.
+
 
 Cell bench `benches/cells/ddet_tb.sp` (`nice -n 5 tclsh scripts/run_deck.tcl -kit -corner C
 -dir build/run/ddet_tb_C_new benches/cells/ddet_tb.sp`, commit f5f208b; four copies, two
@@ -387,9 +420,10 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
 - **The power-up state without the reset.** With RSTB held high, COX and COY set HIGH = 0
   for every copy at every corner with the benches' 100 ps ramp; with a 1 ns ramp 4 of 17
   copies came up at 1 at ff, and with a 10 ns ramp 2, 2 and 6 at tt, ss and ff (the scratch
-  deck of the cell without its reset, above). With RSTB low until the supply is up, as the
+  deck of the cell without its reset, the sizes' table, COX and COY). With RSTB low until
+  the supply is up, as the
   analog top's power-on reset holds it, the latch is set by MRP and MRN, not by the race
-  (Power-up, below). A scratch deck at ss (build/run/ddet_powerup_seeds_ss, not kept: the
+  (Measured figures, power-up). A scratch deck at ss (build/run/ddet_powerup_seeds_ss, not kept: the
   copies of ddet_powerup_tb's slow-ramp cell for the nominal cell and the mismatch copies of
   seeds 1 to 16 from `python3 -m tadlo.mismatch copy`, CK low, 10 ns ramp, with the reset and
   with RSTB tied high; `tclsh scripts/run_deck.tcl -kit -corner ss -dir
@@ -406,15 +440,15 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
   removed: no bench dd_offset run of the cell without them was made with the reset in place
   (that would be the run to show that nothing changes for the worse), and for a copy whose
   RSTB is tied high (ddet_powerup_tb's copies n) they still set the state for fast ramps.
-- **The margin at tt at 4.8 GHz is small.** The row is met there by 0.005 % (1.9955 %, seed 8;
-  the current there is 4 % below the cell without the resistors, and the inputs sit at about
-  0.08 V after the shift; in the cell of attempt 8b, at a lower common mode, most of seed 8's
-  offset there was its comparator's, by a run with one group of devices mismatched at a
-  time; not run for this cell). More current at tt would raise the gain and the common mode there, but also
-  the window charge of the seeds with the most current at ff at 3.2 GHz (0.584 V now), where
-  the comparator slows above about 0.6 V. What is left to try: a comparator whose
-  regeneration does not go through its inputs (a double-tail latch), which would decide at a
-  higher common mode and let the current rise.
+- **The margin at tt at 4.8 GHz.** The row is met there by 0.26 % (1.7443 %, seed 8,
+  midpoint -1.6193 %; the cell of 157 transistors read 1.9955 % at phase 0, its seed 8 one
+  bracket step lower, -1.8708 %, with the same nominal threshold, -0.37 %). In the cell of
+  attempt 8b, at a lower common mode, most of seed 8's offset there was its comparator's, by
+  a run with one group of devices mismatched at a time; not run for this cell. More current
+  at tt would raise the gain and the common mode there, but also the window charge of the
+  seeds with the most current at ff at 3.2 GHz, where the comparator slows above about 0.6 V.
+  What is left to try: a comparator whose regeneration does not go through its inputs (a
+  double-tail latch), which would decide at a higher common mode and let the current rise.
 - The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
   no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
   source's spread by seed.

@@ -502,3 +502,29 @@ RSTB (cells/ddet.md, "The window retimed to CK"). 46 transistors more (commit f5
   487 ps at tt, 342 to 555 ps at ss, 240 to 448 ps at ff (1.5 T + 175, 242 and 135 ps at
   most), against 76 to 102 ps with the cell of 157 at tt; the compare starts (BP's fall)
   about 91 ps after the CK fall that launches INTR's fall at tt, at every phase.
+- **11b. The row at every corner, 8 phases, both rates** (`signoff sim signoff/tadlo.toml
+  dd_offset --corner C --out build/signoff/ddoff_C`, `minutes` at 120; tt at commit 12d2f3f,
+  ss at ec33cdf, ff at d2141a1, the same cell and search; run folders
+  build/signoff/ddoff_C/spec/dd_offset/C; 203 of 203 devices shifted in every copy):
+
+| Corner | offset_pct | Worst rate, phase, seed, midpoint | 3.2 GHz | Over the phases at 4.8 GHz | Nominal, 4.8 / 3.2 GHz | Runs, CPU, wall |
+|---|---|---|---|---|---|---|
+| tt | 1.7443 % | 4.8 GHz, ph1, seed 8, -1.6193 % | 1.2464 % | 1.7437 to 1.7443 % | -0.369 / -0.121 % | 652, 62.3 min, 35.0 min |
+| ss | 1.5052 % | 4.8 GHz, ph2, seed 8, -1.3803 % | 1.0031 % | 1.5046 to 1.5052 % | -0.130 / -0.128 % | 663, 59.1 min, 33.1 min |
+| ff | 1.4976 % | 4.8 GHz, ph2, seed 8, -1.3726 % | 1.2486 % | 1.4962 to 1.4976 % | -0.372 / -0.623 % | 665, 60.1 min, 33.3 min |
+
+  Met at every corner, rate and phase; seed 8 is the worst at every phase. Against the cell
+  of 157 transistors read at phase 0 alone (attempt 9d: 1.9955 / 1.5053 / 1.4971 %) tt gains
+  0.25 %, ss and ff read the same to 0.001 %; against that cell over the 8 phases (attempt
+  10, 2.7533 % at tt) the phase's part is gone. At ff at 3.2 GHz the nominal threshold moved
+  from +0.13 % to -0.62 % (1.2486 % against 1.0005 %, still 0.75 % inside the row).
+- **11c. The rest, at commit f5f208b and after** (schematic): the cell bench ddet_tb at tt,
+  ss and ff decides, holds and toggles as before, CMP to HIGH 276 to 284 ps at tt at its
+  phase, power 41.9 uW at tt (37.3 before); the power-up bench (CK now from obuf, held until
+  the release, then 30 % or 70 %) reads HIGH 0 at the release and the right decision after
+  it at tt and ss, with and without the reset; the fault ddet_steering_swapped applies and is
+  caught at tt (10.0056 %, 40 runs); bench flow with PRE / INT / CMP held to 160 ps meets
+  every row (setup slack +19.7 ps, on dd_high's path); figures and folders on the duty
+  detector's page (Measured figures), the faults page and the logic's README. Found on the
+  way: a dead zone at extreme duties, where CKOUT's pulses are too narrow for the latch
+  stages (the duty detector's page, Limits; signoff/pending, ddet-duty-dead-zone).

@@ -420,7 +420,17 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    most four times. A cell whose threshold does not move with the phase costs two runs a
    phase. About 5 runs a cell at phase 0
    (17 cells), and 2 or more a cell at each of the 7 other phases.
-   COST_DDOFF
+   `signoff sim signoff/tadlo.toml dd_offset --corner C` with the retimed cell (203
+   transistors; the duty detector's page, Measured figures) took 652 / 663 / 665 runs,
+   62.3 / 59.1 / 60.1 CPU-minutes (bench_cpu_min) and 35.0 / 33.1 / 33.3 minutes of wall
+   time at tt / ss / ff with its two jobs, one corner at a time on a machine that other
+   runs kept at a load of 8 to 10: about 5.5 s of one core a run (runs 1.5 T + 350 ps
+   longer after CMP than at one phase, for the retimed compare, and up to 7 T / 8 later),
+   against 16 to 19 CPU-minutes and 13 to 21 minutes of wall time a corner at one phase in
+   the clean-clone CI run of 719c638. Of a rate's runs 83 to 88 are phase 0's searches, 14
+   the nominal cell's at the other phases and 224 to 240 the other cells' there (224, two a
+   cell and phase, is the floor): the 8 phases cost 3.3 times the bench at one phase. The time-out,
+   90 minutes, is 2.6 times the longest of these runs, for the whole sign-off run's load.
 4. **Figures.** offset_pct: over seeds 1 to 16 and the 8 phases, the end of each bracket
    farther from 50 % (|midpoint - 50 %| + width / 2), the worst of them: a bound of the
    offset that a coarser bracket can only raise. Each phase's figures are printed tagged

@@ -258,7 +258,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
 | MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives the 12 one-fin gates of the three stages' transmission gates (and CKL the next inverter) with edges of a few ps; CK's load grows from 6 to 10 fins |
+| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives six one-fin gates of the three stages' transmission gates (and CKL the next inverter's 2 + 2 fins) with edges of a few ps; CK's load grows from 6 to 10 fins |
 | XL1, XL2, XL3 | 12 transistors each | cells/ddlat.md: one-fin storage and gates, the output inverter nfin 3 (the drive of the kit inverter that drove INT's pin before) |
 | MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; they drive the steering gates only |
 | MGCP1/MGCP2/MGCN1/MGCN2 | 1 each | CMPN = nand(CMP, INTB): one fin on CMP's pin and on INTB |

@@ -48,7 +48,7 @@ finds it (CKOUT stands still while the dividers are held in reset).
 
 ## Where it is used
 
-ddet holds three in a row on INT (XL1, XL2, XL3; cells/ddet.md, "Retiming of INT"): XL1
+ddet holds three in a row on INT (XL1, XL2, XL3; cells/ddet.md, Topology, "Retiming of INT"): XL1
 transparent while CK is low (it captures INT at CK's rise and has CK's high half to
 resolve), then XL2 (transparent while CK is high) and XL3 (transparent while CK is low),
 which together are a flip-flop on CK's falling edge: the retimed INT changes only just

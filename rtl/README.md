@@ -263,7 +263,7 @@ routing violation (58 markers of the final checker, none confirmed), 0.559 mW fr
 pd_s1's clock at slow / fast (SDC: 140 ps), the codes 105.5 / 51.9 ps (SDC: 180 ps).
 
 The duty detector's CMP-to-HIGH (the row dd_high). The detector retimes INT to CKOUT (the
-duty detector's page, "Retiming of INT"): INT's fall at its pin is captured at the next
+duty detector's page, Topology, "Retiming of INT"): INT's fall at its pin is captured at the next
 CKOUT rise (up to one CKOUT period later, where it comes just after a rise) and launched at
 the CKOUT fall after that (CKOUT's high half later), and the compare starts there; then the
 comparator and the hold latch. Bench dd_offset's nominal cell over its 8 phases at 4.8 GHz

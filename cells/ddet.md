@@ -17,7 +17,8 @@ CK is CKOUT. The controller drives PRE, INT and CMP at CLK8, each high for one C
 turn ("Architecture and the contracts between blocks", the `ddet` entry and "The logic's
 timing"); their phase against CKOUT follows the lines' codes and the rate, so any phase
 occurs. The cell retimes INT to CK: INTR, the INT that the cell uses, changes only just after
-a CK fall (about 45 ps after it at tt), one to two CK periods after INT at the pin.
+a CK fall (it rises about 40 ps and falls about 33 ps after the CK fall at tt at 4.8 GHz,
+VDD/2 to VDD/2), one to two CK periods after INT at the pin.
 
 - **PRE high**: the two capacitors CA and CB are held at VSS.
 - **INTR high** (8 CK periods, from a CK fall to a CK fall, whatever INT's phase at the pin):
@@ -258,7 +259,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
 | MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives six one-fin gates of the three stages' transmission gates (and CKL the next inverter's 2 + 2 fins) with edges of a few ps; CK's load grows from 6 to 10 fins |
+| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives six one-fin gates of the three stages' transmission gates (and CKL the next inverter's 2 + 2 fins); CK's load grows from 6 to 10 fins |
 | XL1, XL2, XL3 | 12 transistors each | cells/ddlat.md: one-fin storage and gates, the output inverter nfin 3 (the drive of the kit inverter that drove INT's pin before) |
 | MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; they drive the steering gates only |
 | MGCP1/MGCP2/MGCN1/MGCN2 | 1 each | CMPN = nand(CMP, INTB): one fin on CMP's pin and on INTB |
@@ -314,7 +315,7 @@ The row is met at every corner and phase: tt 1.7443 %, ss 1.5052 %, ff 1.4976 % 
 GHz, seed 8), against 1.9955 / 1.5053 / 1.4971 % for the cell of 157 transistors read at
 phase 0 alone and 2.7533 % for it at tt over the 8 phases. At ff at 3.2 GHz the nominal
 threshold sits at -0.62 %, against +0.13 % for the cell of 157 at phase 0: the window's
-edges now come early in CK's low half (INTR about 45 ps after the CK fall at tt), where that
+edges now come early in CK's low half (INTR 33 to 40 ps after the CK fall at tt), where that
 cell's came later in it (INT's pin about 60 ps before the CK rise at 3.2 GHz at phase 0);
 that the position inside the low half moves the threshold at ff is the likely reading, not
 a run apart. The row keeps 0.75 % of margin at that rate. The phases hardly move a bracket: at tt
@@ -449,6 +450,14 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
   seeds with the most current at ff at 3.2 GHz, where the comparator slows above about 0.6 V.
   What is left to try: a comparator whose regeneration does not go through its inputs (a
   double-tail latch), which would decide at a higher common mode and let the current rise.
+- **The retimed window is about 7 ps short.** INTR rises about 40 ps and falls about 33 ps
+  after its CK fall at tt at 4.8 GHz (VDD/2 crossings, the scratch deck of the dead zone
+  above, CK duties 10 to 88 %): XL3's output is faster falling than rising. The shortfall
+  comes out of CK's low half, so CB loses it: about 7 / (16 T), 0.2 % of duty at 4.8 GHz and
+  0.14 % at 3.2 GHz, towards a negative threshold, part of the nominal cell's -0.26 % at tt
+  at 4.8 GHz; it does not move with the phase. Output edges of XL3 matched in delay would
+  remove it (not tried), as would a window measured at the steering gates' edges rather than
+  INTR's crossings (not measured).
 - The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
   no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
   source's spread by seed.

@@ -139,12 +139,12 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   through PRE, then had to charge to a switch's threshold from the source's 30 uA at each
   window's start, which took about 40 ps of charge from whichever capacitor CK selected then,
   1.1 % of duty at 4.8 GHz ("ddet: a window switch above the integrator's current source lost
-  the window's start"). Now MCS always conducts: during INT into CA or CB, outside it through
+  the window's start"). Now MCS always conducts: during INTR into CA or CB, outside it through
   the dump MSD, a PMOS of a side's eight fins with its drain at VSS, so T stays at the level
   that a side's switches set when they pass the current into a capacitor at VSS, which is
-  where the window starts. The steering gates are NAND2s of CK and INT, so both switches are
-  off outside INT (CA and CB hold through the compare) and on in turn during it; GD, from a
-  third NAND2 of the same size on INTB, turns the dump off during INT.
+  where the window starts. The steering gates are NAND2s of CK and INTR, so both switches
+  are off outside INTR (CA and CB hold through the compare) and on in turn during it; GD,
+  from a third NAND2 of the same size on INTB, turns the dump off during INTR.
 - **The window's edges.** The window opens when a steering gate falls with INTR and closes
   when it rises with INTR's fall, both through the same NAND2s; the dump turns off one
   inverter later than the steering gate opens (a short overlap, in which the current splits)
@@ -170,8 +170,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   not decide at all: "ddet: the NMOS-input comparator did not decide at the slow corner");
   PMOS inputs alone are below threshold at ff (with VDD 0.735 V and inputs at 0.58 V, a
   version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each capacitor
-  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls to VSS
-  when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
+  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INTR and falls to VSS
+  when the compare starts (CMP high and INTR low): both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
   at tt at 4.8 GHz and 0.39 V at ff at 3.2 GHz (0.44 V for the seed with the most current),
   where the PMOS inputs are on. A shift of 0.15 VDD kept tt's inputs higher but left ff's so
   far off that a seed did not decide within the bench's run ("ddet: at ff at 3.2 GHz the

@@ -28,4 +28,7 @@ compare starts at the retimed INT's fall. The nominal threshold is then the same
 phase to 0.001 % of duty (`tclsh benches/dd_offset.tcl -corner C -nominal-only 1 -phases 8
 -freqs 4.8 -jobs 1`: -0.2600 to -0.2593 % at tt, -0.1460 to -0.1454 % at ss, -0.3882 to
 -0.3875 % at ff; run folders build/run/dbg_new_nom, build/run/ddnom8_ss, build/run/ddnom8_ff),
-and bench dd_offset's row over every phase is in the duty detector's page, Measured figures.
+and bench dd_offset over the 8 phases and both rates (`signoff sim signoff/tadlo.toml
+dd_offset --corner C --out build/signoff/ddoff_C`) reads 1.7443 % at tt, 1.5052 % at ss and
+1.4976 % at ff, each the same at every phase to 0.0014 % (the duty detector's page,
+Measured figures).

@@ -479,8 +479,19 @@ s of wall time, 82.1 CPU-minutes):
 The row's figure at tt is 2.7533 % (4.8 GHz, phase 4, seed 4, midpoint +2.6283 %), against
 2 %: not met. Phase 0 reproduces the bench's figures of one phase (1.9955 % and 1.2520 %).
 The nominal cell's threshold moves by 1.75 % of duty over the phases at 4.8 GHz and 0.50 %
-at 3.2 GHz ("ddet: the threshold moved with the phase of the window against CK"). ss and ff
-were not run with this cell at 8 phases. This also accounts for attempt 9d's open point in
+at 3.2 GHz ("ddet: the threshold moved with the phase of the window against CK"). At ss, the
+same on that copy with `-corner ss -jobs 3 -dir build/run/ddph_old_ss` (959 runs, 26 min 7 s
+of wall time, 70.5 CPU-minutes):
+
+| Rate, phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| 4.8 GHz, offset_pct | 1.5053 | 1.7443 | 2.4923 | 2.2444 | **2.7444** | 1.9944 | 1.5055 | 1.2556 |
+| 4.8 GHz, nominal | -0.1307 | +0.3698 | +1.3694 | +1.1194 | +1.6194 | +0.8694 | -0.1307 | +0.1193 |
+| 3.2 GHz, offset_pct | 0.9958 | 0.9956 | 1.2457 | 1.4966 | 1.4957 | 1.4957 | 1.2458 | 1.0032 |
+| 3.2 GHz, nominal | +0.1212 | +0.1212 | +0.3714 | +0.8713 | +0.6212 | +0.6212 | +0.3712 | -0.1287 |
+
+2.7444 % at ss (4.8 GHz, phase 4, seed 4, midpoint +2.6184 %): not met either; phase 0
+reproduces 1.5053 %. ff was not run with this cell at 8 phases. This also accounts for attempt 9d's open point in
 the closed loop: there INT reaches the detector about 10 ps after CKOUT's rise at tt, in CK's
 high half, where the bench now puts the threshold 0.6 to 1.4 % above the phase it read
 before (bench loop was not run to show it).

@@ -13,7 +13,10 @@ from -0.37 % at phase 0 to +1.38 % at phase 4 at 4.8 GHz (phases 0 to 7: -0.37, 
 row's figure was 2.7533 % at tt (4.8 GHz, phase 4, seed 4, midpoint +2.6283 %) against 2 %;
 at phase 0 alone, as the bench read it before, 1.9955 % (seed 8). Per phase at 4.8 GHz:
 1.9955, 2.2542, 2.5033, 2.2534, 2.7533, 1.5033, 1.7466, 1.5033 %; at 3.2 GHz 1.2520,
-1.0018, 1.7528, 1.5019, 1.5019, 1.5019, 1.0020, 1.0021 % (seed 14 at every phase).
+1.0018, 1.7528, 1.5019, 1.5019, 1.5019, 1.0020, 1.0021 % (seed 14 at every phase). At ss
+(the same with `-corner ss -jobs 3 -dir build/run/ddph_old_ss`, 959 runs, 26 min 7 s):
+2.7444 % (4.8 GHz, phase 4, seed 4), the nominal threshold -0.13 to +1.62 % over the phases
+at 4.8 GHz; at phase 0 alone 1.5053 %.
 
 **Cause.** The window's edges were INT's edges at the pin, through the steering NAND2s.
 They are not neutral to CK's level: in CK's high half the window opens and closes by

@@ -313,26 +313,28 @@ gain at phase 0:
 
 The row is met at every corner and phase: tt 1.7443 %, ss 1.5052 %, ff 1.4976 % (each at 4.8
 GHz, seed 8), against 1.9955 / 1.5053 / 1.4971 % for the cell of 157 transistors read at
-phase 0 alone and 2.7533 % for it at tt over the 8 phases. At ff at 3.2 GHz the nominal
-threshold sits at -0.62 %, against +0.13 % for the cell of 157 at phase 0: the window's
-edges now come early in CK's low half (INTR 33 to 40 ps after the CK fall at tt), where that
-cell's came later in it (INT's pin about 60 ps before the CK rise at 3.2 GHz at phase 0);
-that the position inside the low half moves the threshold at ff is the likely reading, not
-a run apart. The row keeps 0.75 % of margin at that rate. The phases hardly move a bracket: at tt
-every cell at every phase other than 0 was read by its two end checks alone (224 runs a
-rate), at ss and ff up to 16 runs more a rate went to brackets moved by an end check, and
-over the phases the worst bracket end moves by 0.0014 % at most (the CK duty's own reading
-from one window to the next) and the nominal threshold by 0.0007 %, against 1.75 % for the
-cell of 157 transistors at tt at 4.8 GHz. The tt run read
-CA and CB at INT's pin (inside the retimed window); its CA and CB here are read from its
-waves at the window's end, as the bench now reads them (as BP begins to fall; a scratch
-script, not kept). The nominal cell's CMP-to-HIGH over every compare of the runs: tt 278 to
-487 ps at 4.8 GHz and 356 to 636 ps at 3.2 GHz; ss 343 to 544 and 421 to 706 ps; ff 240 to 448 and 326 to 611 ps (at most 1.5 T + 242 ps at
-4.8 GHz, at ss, and 1.5 T + 237 ps at 3.2 GHz, under the bound of 1.5 T + 280 ps).
-Cost: 652 / 663 / 665 runs, 62.3 / 59.1 / 60.1 CPU-minutes and 35.0 / 33.1 / 33.3 minutes
-of wall time at tt / ss / ff (two jobs, on a machine that other runs kept at a load of 8 to
-10), against 16 to 19 CPU-minutes at one phase in the clean-clone CI run of 719c638.
+phase 0 alone and 2.7533 / 2.7444 % for it at tt / ss over the 8 phases. The phases hardly
+move a bracket: at tt every cell at every phase other than 0 was read by its two end checks
+alone (224 runs a rate), at ss and ff up to 16 runs more a rate went to brackets moved by an
+end check, and over the phases the worst bracket end moves by 0.0014 % at most (the CK
+duty's own reading from one window to the next) and the nominal threshold by 0.0007 %,
+against 1.75 % for the cell of 157 transistors at tt at 4.8 GHz. At ff at 3.2 GHz the
+nominal threshold sits at -0.62 %, against +0.13 % for the cell of 157 at phase 0: the
+window's edges now come early in CK's low half (INTR 33 to 40 ps after the CK fall at tt),
+where that cell's came later in it (INT's pin about 60 ps before the CK rise at 3.2 GHz at
+phase 0); that the position inside the low half moves the threshold at ff is the likely
+reading, not a run apart. The row keeps 0.75 % of margin at that rate.
 
+The tt run read CA and CB at INT's pin (inside the retimed window); its CA and CB here are
+read from its waves at the window's end, as the bench now reads them (as BP begins to fall;
+a scratch script, not kept). The nominal cell's CMP-to-HIGH over every compare of the runs:
+tt 278 to 487 ps at 4.8 GHz and 356 to 636 ps at 3.2 GHz; ss 343 to 544 and 421 to 706 ps;
+ff 240 to 448 and 326 to 611 ps: at most 1.5 T + 232 ps at 4.8 GHz and 1.5 T + 237 ps at
+3.2 GHz, both at ss (the nominal-only run at 8 phases read 1.5 T + 242 ps at ss at 4.8 GHz),
+under the bound of 1.5 T + 280 ps. Cost: 652 / 663 / 665 runs, 62.3 / 59.1 / 60.1
+CPU-minutes and 35.0 / 33.1 / 33.3 minutes of wall time at tt / ss / ff (two jobs, on a
+machine that other runs kept at a load of 8 to 10), against 16 to 19 CPU-minutes at one
+phase in the clean-clone CI run of 719c638.
 
 Cell bench `benches/cells/ddet_tb.sp` (`nice -n 5 tclsh scripts/run_deck.tcl -kit -corner C
 -dir build/run/ddet_tb_C_new benches/cells/ddet_tb.sp`, commit f5f208b; four copies, two

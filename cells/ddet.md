@@ -355,8 +355,9 @@ retimed window's end.
 
 Power-up, cell bench `benches/cells/ddet_powerup_tb.sp` (`nice -n 5 tclsh
 scripts/run_deck.tcl -kit -corner C -dir build/run/ddet_powerup_C_new
-benches/cells/ddet_powerup_tb.sp`, commit 8ad5b4d (its deck and the cell of f5f208b), 3.7 minutes
-at tt): the nominal cell on a supply ramped from 0 in 100 ps and in 10 ns (uic), PRE high
+benches/cells/ddet_powerup_tb.sp`, tt and ss at commit 8ad5b4d (its deck and the cell of
+f5f208b), ff at 6fea290 (the same deck and cell); 3.7 minutes at tt): the nominal cell on a
+supply ramped from 0 in 100 ps and in 10 ns (uic), PRE high
 and INT, CMP low as the controller's reset holds them, CK from obuf into 20 fF held low (l)
 or high (h) until the release and a 4.8 GHz clock of 30 % (l) or 70 % (h) duty from then on;
 with the power-on reset (RSTB low through two kit inverters until 1 ns after the ramp's end)
@@ -366,6 +367,10 @@ compare after the release:
 
 | Corner, ramp | RSTB | At the ramp's end | At the release | Highest, 0.8 ramp to release | After the compare, h / l |
 |---|---|---|---|---|---|
+| ff, 100 ps | reset | 0.0239 | 0.0000 | 0.095 | 1.0000 / 0.0000 |
+| ff, 100 ps | tied high | 0.0351 | 0.0000 | 0.234 | 1.0000 / 0.0000 |
+| ff, 10 ns | reset | 0.0003 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
+| ff, 10 ns | tied high | 0.0003 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
 | ss, 100 ps | reset | 0.0466 | 0.0001 | 0.178 | 1.0000 / 0.0000 |
 | ss, 100 ps | tied high | 0.0822 | 0.0001 | 0.223 | 1.0000 / 0.0000 |
 | ss, 10 ns | reset | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
@@ -382,10 +387,11 @@ dd_offset, "The cell of attempt 9 with its latch reset") were within 0.01 of the
 
 The fault tests/faults/ddet_steering_swapped.patch applies to this cell unchanged and is
 caught: on a copy of commit 8ad5b4d with the patch applied (build/fault_ddet, `make
-netlist` there), `nice -n 5 tclsh benches/dd_offset.tcl -corner tt -jobs 1 -dir
-build/run/fault_ddet_tt`: the nominal cell's sense is inverted at both rates, and the
-designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GHz; 10.0039
-% at 3.2 GHz), against 2 %; 40 runs, 5.6 CPU-minutes.
+netlist` there), `nice -n 5 tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir
+build/run/fault_ddet_C`: the nominal cell's sense is inverted at both rates at tt, ss and ff,
+and the designed-sense search runs to the end of its reach: offset_pct 10.0056 % at tt,
+9.9965 % at ss and 10.0034 % at ff, against 2 %; 40 runs and 4.9 to 5.6 CPU-minutes a
+corner.
 
 ## Limits and open points
 

@@ -533,8 +533,8 @@ RSTB (cells/ddet.md, "The window retimed to CK"). 46 transistors more (commit f5
   ss and ff decides, holds and toggles as before, CMP to HIGH 276 to 284 ps at tt at its
   phase, power 41.9 uW at tt (37.3 before); the power-up bench (CK now from obuf, held until
   the release, then 30 % or 70 %) reads HIGH 0 at the release and the right decision after
-  it at tt and ss, with and without the reset; the fault ddet_steering_swapped applies and is
-  caught at tt (10.0056 %, 40 runs); bench flow with PRE / INT / CMP held to 160 ps meets
+  it at tt, ss and ff, with and without the reset; the fault ddet_steering_swapped applies
+  and is caught at tt, ss and ff (10.0056 / 9.9965 / 10.0034 %, 40 runs each); bench flow with PRE / INT / CMP held to 160 ps meets
   every row (setup slack +19.7 ps, on dd_high's path); figures and folders on the duty
   detector's page (Measured figures), the faults page and the logic's README. Found on the
   way: a dead zone at extreme duties, where CKOUT's pulses are too narrow for the latch

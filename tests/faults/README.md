@@ -336,9 +336,16 @@ commit 8ad5b4d (`git archive HEAD` into build/fault_ddet, `patch -p1 <
 tests/faults/ddet_steering_swapped.patch`, `tclsh scripts/netlist.tcl`), bench dd_offset by
 hand (`nice -n 5 tclsh benches/dd_offset.tcl -corner tt -jobs 1 -dir build/run/fault_ddet_tt`;
 the bench at 8 phases, which on an inverted cell searches the nominal cell at phase 0 alone;
-schematic): exit 0, sense_nominal -1 at both rates, offset_pct 10.0056 % (3.2 GHz +10.0039,
-4.8 GHz +10.0056, both above), 40 runs, 5.6 CPU-minutes: caught at tt. ss and ff were not
-run with this cell.
+schematic), and the same with `-corner ss` and `-corner ff` (build/run/fault_ddet_ss, _ff):
+
+| Corner | Exit | sense_nominal | offset_pct | 3.2 GHz / 4.8 GHz | Runs | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 | -1 at both rates | 10.0056 % | +10.0039 / +10.0056 | 40 | 5.6 min |
+| ss | 0 | -1 at both rates | 9.9965 % | +9.9965 / +9.9958 | 40 | 4.9 min |
+| ff | 0 | -1 at both rates | 10.0034 % | +10.0015 / +10.0034 | 40 | 4.9 min |
+
+Caught at every corner; the clean tree with that cell meets the row (1.7443 / 1.5052 /
+1.4976 %, `signoff sim signoff/tadlo.toml dd_offset --corner C`, the duty detector's page).
 
 ## div4_divides_by_8: the controller's clock at the input clock over 16
 

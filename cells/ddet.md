@@ -17,7 +17,8 @@ CK is CKOUT. The controller drives PRE, INT and CMP at CLK8, each high for one C
 turn ("Architecture and the contracts between blocks", the `ddet` entry and "The logic's
 timing"); their phase against CKOUT follows the lines' codes and the rate, so any phase
 occurs. The cell retimes INT to CK: INTR, the INT that the cell uses, changes only just after
-a CK fall (about 45 ps after it at tt), one to two CK periods after INT at the pin.
+a CK fall (it rises about 40 ps and falls about 33 ps after the CK fall at tt at 4.8 GHz,
+VDD/2 to VDD/2), one to two CK periods after INT at the pin.
 
 - **PRE high**: the two capacitors CA and CB are held at VSS.
 - **INTR high** (8 CK periods, from a CK fall to a CK fall, whatever INT's phase at the pin):
@@ -138,12 +139,12 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   through PRE, then had to charge to a switch's threshold from the source's 30 uA at each
   window's start, which took about 40 ps of charge from whichever capacitor CK selected then,
   1.1 % of duty at 4.8 GHz ("ddet: a window switch above the integrator's current source lost
-  the window's start"). Now MCS always conducts: during INT into CA or CB, outside it through
+  the window's start"). Now MCS always conducts: during INTR into CA or CB, outside it through
   the dump MSD, a PMOS of a side's eight fins with its drain at VSS, so T stays at the level
   that a side's switches set when they pass the current into a capacitor at VSS, which is
-  where the window starts. The steering gates are NAND2s of CK and INT, so both switches are
-  off outside INT (CA and CB hold through the compare) and on in turn during it; GD, from a
-  third NAND2 of the same size on INTB, turns the dump off during INT.
+  where the window starts. The steering gates are NAND2s of CK and INTR, so both switches
+  are off outside INTR (CA and CB hold through the compare) and on in turn during it; GD,
+  from a third NAND2 of the same size on INTB, turns the dump off during INTR.
 - **The window's edges.** The window opens when a steering gate falls with INTR and closes
   when it rises with INTR's fall, both through the same NAND2s; the dump turns off one
   inverter later than the steering gate opens (a short overlap, in which the current splits)
@@ -169,8 +170,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   not decide at all: "ddet: the NMOS-input comparator did not decide at the slow corner");
   PMOS inputs alone are below threshold at ff (with VDD 0.735 V and inputs at 0.58 V, a
   version without the shift moved its outputs 65 mV in 100 ps). So a fifth of each capacitor
-  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INT and falls to VSS
-  when CMP rises: both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
+  (CA2, CB2) has its bottom plate on BP, which is VDD through PRE and INTR and falls to VSS
+  when the compare starts (CMP high and INTR low): both inputs then fall by a fifth of VDD (0.13 to 0.15 V), to about 0.09 V
   at tt at 4.8 GHz and 0.39 V at ff at 3.2 GHz (0.44 V for the seed with the most current),
   where the PMOS inputs are on. A shift of 0.15 VDD kept tt's inputs higher but left ff's so
   far off that a seed did not decide within the bench's run ("ddet: at ff at 3.2 GHz the
@@ -200,7 +201,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   staircase at ss never changed it"). COX (OX to VDD) and COY (OY to VSS) act where the race
   is decided: the ramp lifts OX and not OY, so OX wins and HIGH comes up at 0. Once VDD is
   up, each is a capacitor to a quiet supply, the same load on both outputs, so the compares
-  are not tilted; bench dd_offset's decisions are those of the cell without them (below). A
+  are not tilted; bench dd_offset's decisions were those of the cell without them (the
+  attempts at dd_offset, attempt 9d). A
   capacitor on the latch instead (2 fF from HIGHB to VDD) also set the state, but it slowed
   HIGH's rise by more than 30 ps at ss, and a seed did not decide within bench dd_offset's run.
 - **A reset of the hold latch, from the power-on reset.** COX and COY decide the power-up
@@ -225,7 +227,8 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
   unchanged. A form with MRN in series with both ML7 and ML8 (HIGHB = not(RSTB and (OY or
   HIGH)), static in every state) slowed HIGH's rise in the cell bench at ss from 115.3 ps to
   122.7 ps (MRN nfin 2) and 119.5 ps (nfin 4); with MRN on ML8 alone it reads 116.3 ps
-  (Measured figures, below). The cost of that choice: a compare that fires while RSTB is low
+  (the cell of 157 transistors; the attempts at dd_offset, "The cell of attempt 9 with its
+  latch reset"). The cost of that choice: a compare that fires while RSTB is low
   (at power-up, while BP lags the supply) pulls HIGHB down through ML7 against MRP for as
   long as OY is high; once BP is up (CMP is low throughout the controller's reset) MQP holds
   OY at VSS and MRP brings HIGHB back, so at RSTB's rise HIGH is 0. A reset asserted in the
@@ -256,7 +259,7 @@ OX stays at VSS: HIGHB falls and HIGH rises. When CA < CB, OX wins and HIGH fall
 | MSD | 8 | The dump has a side's eight fins, its drain at VSS: T keeps the level at which a side's switches pass the current into a capacitor at VSS, the window's start |
 | MSA1-8, MSB1-8 | 1 each | Eight instances average the switches' thresholds (each turns off at a level set by T), and their 8 fins keep the drop above the capacitor small |
 | MRA, MRB | 3 | Reset of the capacitors within one CLK8 period |
-| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives the 12 one-fin gates of the three stages' transmission gates (and CKL the next inverter) with edges of a few ps; CK's load grows from 6 to 10 fins |
+| MLP1/MLN1, MLP2/MLN2 | 2/2, 2/2 | CKL and CKH, the latches' clocks: each drives six one-fin gates of the three stages' transmission gates (and CKL the next inverter's 2 + 2 fins); CK's load grows from 6 to 10 fins |
 | XL1, XL2, XL3 | 12 transistors each | cells/ddlat.md: one-fin storage and gates, the output inverter nfin 3 (the drive of the kit inverter that drove INT's pin before) |
 | MKP/MKN, MGN/MGP | 2/2, 1/1 | Matched delays of CKB and CKD; they drive the steering gates only |
 | MGCP1/MGCP2/MGCN1/MGCN2 | 1 each | CMPN = nand(CMP, INTB): one fin on CMP's pin and on INTB |
@@ -290,7 +293,8 @@ shift 203 of 203 in every copy.
 ## Measured figures (schematic)
 
 Offset under mismatch, bench dd_offset (`signoff sim signoff/tadlo.toml dd_offset --corner C
---out build/signoff/ddoff_C`, commit COMMIT_DDOFF, run folders
+--out build/signoff/ddoff_C` with `minutes` at 120; tt at commit 12d2f3f, ss at ec33cdf and
+ff at d2141a1, the same cell and search in all three; run folders
 build/signoff/ddoff_C/spec/dd_offset/C; 16 seeds, 15 mV sigma on every transistor instance
 of ddet, 203 of 203 shifted in every copy; 8 phases of PRE, INT and CMP against CK over one
 input period at 3.2 and 4.8 GHz; bisection to 0.25 % at phase 0, the other phases from that
@@ -298,7 +302,39 @@ bracket; trapezoidal at a 2 ps step). offset_pct is the worst seed's bracket end
 from 50 % over the phases; the nominal cell's threshold, CA and CB near its flip and its
 gain at phase 0:
 
-TABLE_DDOFF
+| Corner, rate | offset_pct (worst phase) | Over the 8 phases | Worst seed, midpoint | Nominal over the phases | CA / CB near the flip, gain (phase 0) |
+|---|---|---|---|---|---|
+| tt, 3.2 GHz | 1.2464 % (ph7) | 1.2462 to 1.2464 % | seed 8, -1.1213 % (the worst at every phase) | -0.1215 to -0.1210 % | 0.327 / 0.327 V, 11.91 mV per % |
+| tt, 4.8 GHz | **1.7443 %** (ph1) | 1.7437 to 1.7443 % | seed 8, -1.6193 % (the worst at every phase) | -0.3696 to -0.3689 % | 0.217 / 0.216 V, 8.70 mV per % |
+| ss, 3.2 GHz | 1.0031 % (ph0) | 1.0027 to 1.0031 % | seed 8, -0.8783 % (the worst at every phase) | -0.1285 to -0.1281 % | 0.354 / 0.353 V, 13.01 mV per % |
+| ss, 4.8 GHz | **1.5052 %** (ph2) | 1.5046 to 1.5052 % | seed 8, -1.3803 % (the worst at every phase) | -0.1303 to -0.1298 % | 0.234 / 0.235 V, 9.53 mV per % |
+| ff, 3.2 GHz | 1.2486 % (ph3) | 1.2479 to 1.2486 % | seed 8, -1.1235 % (the worst at every phase) | -0.6235 to -0.6232 % | 0.499 / 0.498 V, 14.28 mV per % |
+| ff, 4.8 GHz | **1.4976 %** (ph2) | 1.4962 to 1.4976 % | seed 8, -1.3726 % (the worst at every phase) | -0.3725 to -0.3719 % | 0.335 / 0.336 V, 12.03 mV per % |
+
+The row is met at every corner and phase: tt 1.7443 %, ss 1.5052 %, ff 1.4976 % (each at 4.8
+GHz, seed 8), against 1.9955 / 1.5053 / 1.4971 % for the cell of 157 transistors read at
+phase 0 alone and 2.7533 / 2.7444 % for it at tt / ss over the 8 phases. The phases hardly
+move a bracket: at tt every cell at every phase other than 0 was read by its two end checks
+alone (224 runs a rate), at ss and ff up to 16 runs more a rate went to brackets moved by an
+end check, and over the phases the worst bracket end moves by 0.0014 % at most (the CK
+duty's own reading from one window to the next) and the nominal threshold by 0.0007 %,
+against 1.75 % for the cell of 157 transistors at tt at 4.8 GHz. At ff at 3.2 GHz the
+nominal threshold sits at -0.62 %, against +0.13 % for the cell of 157 at phase 0: the
+window's edges now come early in CK's low half (INTR 33 to 40 ps after the CK fall at tt),
+where that cell's came later in it (INT's pin about 60 ps before the CK rise at 3.2 GHz at
+phase 0); that the position inside the low half moves the threshold at ff is the likely
+reading, not a run apart. The row keeps 0.75 % of margin at that rate.
+
+The tt run read CA and CB at INT's pin (inside the retimed window); its CA and CB here are
+read from its waves at the window's end, as the bench now reads them (as BP begins to fall;
+a scratch script, not kept). The nominal cell's CMP-to-HIGH over every compare of the runs:
+tt 278 to 487 ps at 4.8 GHz and 356 to 636 ps at 3.2 GHz; ss 343 to 544 and 421 to 706 ps;
+ff 240 to 448 and 326 to 611 ps: at most 1.5 T + 232 ps at 4.8 GHz and 1.5 T + 237 ps at
+3.2 GHz, both at ss (the nominal-only run at 8 phases read 1.5 T + 242 ps at ss at 4.8 GHz),
+under the bound of 1.5 T + 280 ps. Cost: 652 / 663 / 665 runs, 62.3 / 59.1 / 60.1
+CPU-minutes and 35.0 / 33.1 / 33.3 minutes of wall time at tt / ss / ff (two jobs, on a
+machine that other runs kept at a load of 8 to 10), against 16 to 19 CPU-minutes at one
+phase in the clean-clone CI run of 719c638.
 
 Cell bench `benches/cells/ddet_tb.sp` (`nice -n 5 tclsh scripts/run_deck.tcl -kit -corner C
 -dir build/run/ddet_tb_C_new benches/cells/ddet_tb.sp`, commit f5f208b; four copies, two
@@ -319,8 +355,9 @@ retimed window's end.
 
 Power-up, cell bench `benches/cells/ddet_powerup_tb.sp` (`nice -n 5 tclsh
 scripts/run_deck.tcl -kit -corner C -dir build/run/ddet_powerup_C_new
-benches/cells/ddet_powerup_tb.sp`, commit 8ad5b4d (its deck and the cell of f5f208b), 3.7 minutes
-at tt): the nominal cell on a supply ramped from 0 in 100 ps and in 10 ns (uic), PRE high
+benches/cells/ddet_powerup_tb.sp`, tt and ss at commit 8ad5b4d (its deck and the cell of
+f5f208b), ff at 6fea290 (the same deck and cell); 3.7 minutes at tt): the nominal cell on a
+supply ramped from 0 in 100 ps and in 10 ns (uic), PRE high
 and INT, CMP low as the controller's reset holds them, CK from obuf into 20 fF held low (l)
 or high (h) until the release and a 4.8 GHz clock of 30 % (l) or 70 % (h) duty from then on;
 with the power-on reset (RSTB low through two kit inverters until 1 ns after the ramp's end)
@@ -330,6 +367,10 @@ compare after the release:
 
 | Corner, ramp | RSTB | At the ramp's end | At the release | Highest, 0.8 ramp to release | After the compare, h / l |
 |---|---|---|---|---|---|
+| ff, 100 ps | reset | 0.0239 | 0.0000 | 0.095 | 1.0000 / 0.0000 |
+| ff, 100 ps | tied high | 0.0351 | 0.0000 | 0.234 | 1.0000 / 0.0000 |
+| ff, 10 ns | reset | 0.0003 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
+| ff, 10 ns | tied high | 0.0003 | 0.0000 | 0.0004 | 1.0000 / 0.0000 |
 | ss, 100 ps | reset | 0.0466 | 0.0001 | 0.178 | 1.0000 / 0.0000 |
 | ss, 100 ps | tied high | 0.0822 | 0.0001 | 0.223 | 1.0000 / 0.0000 |
 | ss, 10 ns | reset | 0.0006 | 0.0001 | 0.0006 | 1.0000 / 0.0000 |
@@ -346,10 +387,11 @@ dd_offset, "The cell of attempt 9 with its latch reset") were within 0.01 of the
 
 The fault tests/faults/ddet_steering_swapped.patch applies to this cell unchanged and is
 caught: on a copy of commit 8ad5b4d with the patch applied (build/fault_ddet, `make
-netlist` there), `nice -n 5 tclsh benches/dd_offset.tcl -corner tt -jobs 1 -dir
-build/run/fault_ddet_tt`: the nominal cell's sense is inverted at both rates, and the
-designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GHz; 10.0039
-% at 3.2 GHz), against 2 %; 40 runs, 5.6 CPU-minutes.
+netlist` there), `nice -n 5 tclsh benches/dd_offset.tcl -corner C -jobs 1 -dir
+build/run/fault_ddet_C`: the nominal cell's sense is inverted at both rates at tt, ss and ff,
+and the designed-sense search runs to the end of its reach: offset_pct 10.0056 % at tt,
+9.9965 % at ss and 10.0034 % at ff, against 2 %; 40 runs and 4.9 to 5.6 CPU-minutes a
+corner.
 
 ## Limits and open points
 
@@ -359,16 +401,26 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
   it: "Synchronisers and the decision cadence" in the logic's README, row dd_high) and puts
   the window's edges in CKOUT's low half, where the threshold of the cell of 157 sat about 1
   % lower than where the loop put them at tt (the attempts at dd_offset, attempt 10).
-- **CK must run for INT to pass.** XL2 is transparent only while CK is high and XL1, XL3
-  only while it is low: with CK stopped, or pulses narrower than the stages can pass, INTR
-  keeps its last value. CKOUT stands still while the dividers are in reset (INTR is then
-  held at 0 by RSTB) and where both lines' codes are equal (Delta = 0: the transfer that
-  starts the odd search, P_O = P_E); there a compare either does not start (INTR held at 1:
-  HIGH keeps the decision before) or starts at CMP with CA and CB as PRE left them (INTR held
-  at 0), and decides by the comparator's offset. The odd search reads its flip only after a
-  0 (rtl: the sequencer's ODD row, "armed by a 0"), and its first coarse step moves CKOUT's
-  duty to about 26 % at tt at 4.8 GHz, where CK runs; the narrowest pulse that the three
-  stages pass was not measured.
+- **CK must run for INT to pass: a dead zone at extreme duties.** XL2 is transparent only
+  while CK is high and XL1, XL3 only while it is low: with CK stopped, or with pulses too
+  narrow for the stages, INTR keeps its last value, no window runs, and the compare (started
+  at CMP where INTR stays low) decides on CA and CB as PRE left them, by the comparator's
+  offset and history. A scratch copy of benches/cells/ddet_tb.sp at tt at 4.8 GHz (eight
+  copies at source duties 4 to 96 %, two compares each; build/scratch/narrow, run folder
+  build/run/narrow_tt, not kept in the project): at CK duties of 10.3, 15.2, 83.6 and 88.1 %
+  INTR ran and both compares decided right (0, 0, 1, 1); at a CK duty of 94.9 % (CK low for
+  about 10 ps at the pin) and where CK did not cross VDD/2 at all (source duty 4, 8 and
+  96 %) INTR never rose and the two compares decided 1 and then 0 in each copy. The cell of
+  157 transistors decided such duties by CK's level (0 with CK low, 1 with CK high). In the
+  controller's normal sequence the dead zone is met only at the odd search's first decision:
+  the transfer sets P_O = P_E (Delta = 0, CKOUT standing still), the search takes its flip
+  only after a 0 (rtl: the sequencer's ODD row, "armed by a 0"), and its coarse steps of 32
+  positions (about 26 % of T at tt, 34 % at ss at 4.8 GHz) turn at the first duty above 50 %,
+  so no decision of it falls above 88 %; tracking holds the duty near 50 %. A forced odd
+  position in the dead zone (the force path) would be read arbitrarily until the search
+  leaves it, and could take a reversal there for its lock (signoff/pending,
+  ddet-duty-dead-zone). Not run: ss, ff and 3.2 GHz, and the narrowest pulse between the
+  duties above.
 - **The latency follows the phase and the duty.** HIGH changes (1 + D) T + 280 ps at most
   after CMP's pin, against 200 ps for the cell of 157: bench dd_offset's nominal-only runs at
   8 phases read 278 to 487 ps at tt at 4.8 GHz (What it does). The phase-domain model takes
@@ -377,9 +429,10 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
 - **The power-up state without the reset.** With RSTB held high, COX and COY set HIGH = 0
   for every copy at every corner with the benches' 100 ps ramp; with a 1 ns ramp 4 of 17
   copies came up at 1 at ff, and with a 10 ns ramp 2, 2 and 6 at tt, ss and ff (the scratch
-  deck of the cell without its reset, above). With RSTB low until the supply is up, as the
+  deck of the cell without its reset, the sizes' table, COX and COY). With RSTB low until
+  the supply is up, as the
   analog top's power-on reset holds it, the latch is set by MRP and MRN, not by the race
-  (Power-up, below). A scratch deck at ss (build/run/ddet_powerup_seeds_ss, not kept: the
+  (Measured figures, power-up). A scratch deck at ss (build/run/ddet_powerup_seeds_ss, not kept: the
   copies of ddet_powerup_tb's slow-ramp cell for the nominal cell and the mismatch copies of
   seeds 1 to 16 from `python3 -m tadlo.mismatch copy`, CK low, 10 ns ramp, with the reset and
   with RSTB tied high; `tclsh scripts/run_deck.tcl -kit -corner ss -dir
@@ -396,15 +449,23 @@ designed-sense search runs to the end of its reach: offset_pct 10.0056 % (4.8 GH
   removed: no bench dd_offset run of the cell without them was made with the reset in place
   (that would be the run to show that nothing changes for the worse), and for a copy whose
   RSTB is tied high (ddet_powerup_tb's copies n) they still set the state for fast ramps.
-- **The margin at tt at 4.8 GHz is small.** The row is met there by 0.005 % (1.9955 %, seed 8;
-  the current there is 4 % below the cell without the resistors, and the inputs sit at about
-  0.08 V after the shift; in the cell of attempt 8b, at a lower common mode, most of seed 8's
-  offset there was its comparator's, by a run with one group of devices mismatched at a
-  time; not run for this cell). More current at tt would raise the gain and the common mode there, but also
-  the window charge of the seeds with the most current at ff at 3.2 GHz (0.584 V now), where
-  the comparator slows above about 0.6 V. What is left to try: a comparator whose
-  regeneration does not go through its inputs (a double-tail latch), which would decide at a
-  higher common mode and let the current rise.
+- **The margin at tt at 4.8 GHz.** The row is met there by 0.26 % (1.7443 %, seed 8,
+  midpoint -1.6193 %; the cell of 157 transistors read 1.9955 % at phase 0, its seed 8 one
+  bracket step lower, -1.8708 %, with the same nominal threshold, -0.37 %). In the cell of
+  attempt 8b, at a lower common mode, most of seed 8's offset there was its comparator's, by
+  a run with one group of devices mismatched at a time; not run for this cell. More current
+  at tt would raise the gain and the common mode there, but also the window charge of the
+  seeds with the most current at ff at 3.2 GHz, where the comparator slows above about 0.6 V.
+  What is left to try: a comparator whose regeneration does not go through its inputs (a
+  double-tail latch), which would decide at a higher common mode and let the current rise.
+- **The retimed window is about 7 ps short.** INTR rises about 40 ps and falls about 33 ps
+  after its CK fall at tt at 4.8 GHz (VDD/2 crossings, the scratch deck of the dead zone
+  above, CK duties 10 to 88 %): XL3's output is faster falling than rising. The shortfall
+  comes out of CK's low half, so CB loses it: about 7 / (16 T), 0.2 % of duty at 4.8 GHz and
+  0.14 % at 3.2 GHz, towards a negative threshold, part of the nominal cell's -0.26 % at tt
+  at 4.8 GHz; it does not move with the phase. Output edges of XL3 matched in delay would
+  remove it (not tried), as would a window measured at the steering gates' edges rather than
+  INTR's crossings (not measured).
 - The resistors RA and RS are ideal (scaled by rfac like every passive of the project), with
   no mismatch under the project's convention; a drawn resistor's own mismatch would add to the
   source's spread by seed.

@@ -281,7 +281,7 @@ path into dd_s1 (the run of the retimed detector's tree before the 28-tap line's
 `--out build/signoff/flow_ddet`, read +19.7 ps there, the duty group 85.0 / 42.8 ps).
 
 The duty detector's CMP-to-HIGH (the row dd_high). The detector retimes INT to CKOUT (the
-duty detector's page, "Retiming of INT"): INT's fall at its pin is captured at the next
+duty detector's page, Topology, "Retiming of INT"): INT's fall at its pin is captured at the next
 CKOUT rise (up to one CKOUT period later, where it comes just after a rise) and launched at
 the CKOUT fall after that (CKOUT's high half later), and the compare starts there; then the
 comparator and the hold latch. Bench dd_offset's nominal cell over its 8 phases at 4.8 GHz

@@ -423,7 +423,17 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    most four times. A cell whose threshold does not move with the phase costs two runs a
    phase. About 5 runs a cell at phase 0
    (17 cells), and 2 or more a cell at each of the 7 other phases.
-   COST_DDOFF
+   `signoff sim signoff/tadlo.toml dd_offset --corner C` with the retimed cell (203
+   transistors; the duty detector's page, Measured figures) took 652 / 663 / 665 runs,
+   62.3 / 59.1 / 60.1 CPU-minutes (bench_cpu_min) and 35.0 / 33.1 / 33.3 minutes of wall
+   time at tt / ss / ff with its two jobs, one corner at a time on a machine that other
+   runs kept at a load of 8 to 10: about 5.5 s of one core a run (runs 1.5 T + 350 ps
+   longer after CMP than at one phase, for the retimed compare, and up to 7 T / 8 later),
+   against 16 to 19 CPU-minutes and 13 to 21 minutes of wall time a corner at one phase in
+   the clean-clone CI run of 719c638. Of a rate's runs 83 to 88 are phase 0's searches, 14
+   the nominal cell's at the other phases and 224 to 240 the other cells' there (224, two a
+   cell and phase, is the floor): the 8 phases cost 3.3 times the bench at one phase. The time-out,
+   90 minutes, is 2.6 times the longest of these runs, for the whole sign-off run's load.
 4. **Figures.** offset_pct: over seeds 1 to 16 and the 8 phases, the end of each bracket
    farther from 50 % (|midpoint - 50 %| + width / 2), the worst of them: a bound of the
    offset that a coarser bracket can only raise. Each phase's figures are printed tagged
@@ -431,14 +441,18 @@ at the worst of seeds 1 to 16, 15 mV sigma).
    the nominal cell's CA, CB and gain at that phase; each cell's flip and width stay in the
    phase's figures file), the worst over a rate's phases tagged by the rate with
    offset_worst_phase and offset_nominal_phase (tadlo.ddoffset's combine-phases), and the
-   worst over the rates untagged (combine-freqs). offset_seedN_pct and offset_nominal_pct (signed midpoints, flip
-   minus 50 %: positive means HIGH flips only above 50 %), width_*_pct, flip_*_pct,
-   worst_seed, offset_worst_mid_pct (the worst seed's midpoint), resolution_pct (widest
-   bracket), transistors, runs: the worse of the two frequencies (offset_worst_freq,
-   offset_nominal_freq), and each frequency's tagged (f32_offset_pct, f48_offset_pct, ...),
-   with the nominal cell's CA and CB at INT's fall in its trial nearest the flip
-   (fNN_ca_end_nominal_v, fNN_cb_end_nominal_v) and CA - CB per % of duty over its trials
-   within 2 % of the flip (fNN_gain_nominal_mv_per_pct, a least-squares slope). The nominal
+   worst over the rates untagged (combine-freqs). offset_seedN_pct and offset_nominal_pct
+   (signed midpoints, flip minus 50 %: positive means HIGH flips only above 50 %),
+   width_*_pct, flip_*_pct, worst_seed, offset_worst_mid_pct (the worst seed's midpoint),
+   resolution_pct (widest bracket), transistors, phases, runs: the worst over the phases and
+   the two frequencies (offset_worst_freq, offset_worst_phase, offset_nominal_freq,
+   offset_nominal_phase), each frequency's tagged (f32_offset_pct, f48_offset_pct, ...) and
+   each phase's (f48_ph3_offset_pct, ...), with the nominal cell's CA and CB at its window's
+   end in its trial nearest the flip at that phase (fNN_phP_ca_end_nominal_v,
+   fNN_phP_cb_end_nominal_v; read as the cell's BP begins to fall, its compare's start,
+   since the retimed window ends after INT's pin) and CA - CB per % of duty over its trials
+   within 2 % of the flip (fNN_phP_gain_nominal_mv_per_pct, a least-squares slope; 'none'
+   where a phase's trials span less than 0.1 %). The nominal
    cell's latency: in each of its compares whose HIGH changed (decision unlike the held
    state), CMP's rising VDD/2 crossing at the cell's pin to HIGH's one VDD/2 crossing after
    it (tadlo.ddoffset's change_latency; a HIGH that crosses more than once, or crosses and

@@ -174,7 +174,7 @@ def test_model_against_itself(corner_runs):
 # from the preset three codes off the lock grows with the step (ss step x2: A 3.96 ps in both
 # orders, E0 4.70 ps with the unchanged copy as the transistors, 11.43 ps with the doubled
 # one). The specification's page of blocks and ports reports above 35 % for each; what
-# separates the two is not yet found (signoff/pending, model_dynamics).
+# separates the two is not yet found (signoff/pending, dynamics-model-misses).
 KNOWN_MISSES = {("tt", "step_x2"), ("ss", "step_x2"), ("ff", "step_x2"), ("ff", "step_half")}
 
 

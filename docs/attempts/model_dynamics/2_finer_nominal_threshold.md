@@ -26,3 +26,10 @@ the threshold by 0.05 to 0.11 %, but the cell bench's threshold still lies 0.05 
 closed loop sees: in bench dd_offset the detector's CK comes from a copy of the output buffer
 driven by an ideal source, in the loop from the XOR and the output buffer driven by the lines;
 a nominal run driven as the loop drives it is the next attempt.
+
+**Later.** With the duty detector's window retimed to CKOUT (cells/ddet.md: its threshold no
+longer moves with the phase of the window) and the lines of 28 taps, bench loop read the row
+at 13.96 / 5.27 / 12.37 % at tt / ss / ff (`signoff sim signoff/tadlo.toml loop --corner C
+--out build/signoff/loop2_C`, commit 3df1d22; schematic against the model): met at every
+corner, so the row is off the pending list. Its wrong-model test cases that read under the
+file's 35 % in one order stay listed misses (signoff/pending, dynamics-model-misses).

@@ -24,6 +24,9 @@ from tadlo import measure, waves  # noqa: E402
 NC, NF = 28, 16
 
 
+
+SETTLE_NS = 0.05   # a code load settles within the bridges' 10 ps edges and the pins' gates
+
 def positions(codes, side, vdd):
     """Controller position P over time, decoded from the C and F pins of one line."""
     c = np.array([codes["v(c%s%d)" % (side, k)] > vdd / 2 for k in range(NC)])
@@ -88,7 +91,7 @@ def series(run):
         err.append(((e - ref[k]) + period / 2) % period - period / 2)
     tc = codes["time"] * 1e9
     pe, po = positions(codes, "e", vdd), positions(codes, "o", vdd)
-    # the presets: the first positions after the reset's (the force path loads them at a
+    # the presets: the first positions after the reset's (read SETTLE_NS after their load) (the force path loads them at a
     # CLK8 edge; until then both lines sit at the reset code)
     valid = np.isfinite(pe) & np.isfinite(po)
     after = np.flatnonzero(valid & (tc >= t_rel))
@@ -97,6 +100,11 @@ def series(run):
     k = int(after[0])
     moved = np.flatnonzero(valid & (tc > t_rel) & ((pe != pe[k]) | (po != po[k])))
     k0 = int(moved[0]) if moved.size else k
+    # the preset as it stands once the load has settled: the code pins change over a bridge
+    # edge, and a sample inside it decodes to neither the old position nor the new one
+    settled = np.flatnonzero(valid & (tc >= tc[k0] + SETTLE_NS))
+    if settled.size:
+        k0 = int(settled[0])
     keep = tc >= tc[k0]
     return {
         "out_ns": out_r * 1e9, "err_ps": np.array(err) * 1e12,

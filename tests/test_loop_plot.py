@@ -95,3 +95,22 @@ def test_run_outside_the_repository_fails(tmp_path):
     with pytest.raises(SystemExit, match="not inside the repository"):
         plot_lock.main(str(tmp_path / "closed"), str(tmp_path / "x.png"), "abc1234")
     assert not (tmp_path / "x.png").exists()
+
+
+def test_preset_read_once_its_load_has_settled(tmp_path):
+    # a copy of the run with one more code row 4 ps after the preset's load, decoding to
+    # neither the reset position nor the preset (as a sample inside the pins' edge does): the
+    # preset is still 81 / 135, and the trace starts at it
+    d = pathlib.Path(make_loop_run.write(str(tmp_path)))
+    lines = (d / "codes.txt").read_text().splitlines()
+    t_load = 8.5 * make_loop_run.T                       # the first row holding the preset
+    k = next(i for i, l in enumerate(lines[1:], 1) if abs(float(l.split()[0]) - t_load) < 1e-15)
+    ce, fe = make_loop_run.code_bits(64)
+    co, fo = make_loop_run.code_bits(128)
+    bits = ce + fe + co + fo + [0, 0, 0]
+    extra = "%.15g " % (t_load - 0.45 * make_loop_run.T + 4e-12) + " ".join("0.7" if b else "0" for b in bits)
+    lines.insert(k, extra)
+    (d / "codes.txt").write_text("\n".join(lines) + "\n")
+    s = plot_lock.series(str(d))
+    assert (s["pe0"], s["po0"]) == (81, 135)
+    assert s["pe"][0] == 81 and s["po"][0] == 135

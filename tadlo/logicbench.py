@@ -118,25 +118,11 @@ def bench_params(path):
 
 
 class Checks:
-    """The bench's checks. While ``pending`` holds a reason (the checks judged on figures that
-    were continued, not measured: the move cases on a file of the path's ends given at another
-    top end than the line's), a check is printed PENDING (it held) or PENDING-MISS (it did
-    not) and listed apart at the end: never a pass, and a miss there is no failure count but a
-    listed miss, by name, pending the measured figures."""
-
-    def __init__(self, pending=None):
+    def __init__(self):
         self.items = []
         self.coverage = []
-        self.pending = pending
-        self.pended = []
 
     def add(self, ok, name, detail=""):
-        if self.pending:
-            # Judged on figures that were continued, not measured: neither a pass nor a
-            # failure; listed at the end, those that did not hold by name.
-            self.pended.append((name, self.pending, bool(ok)))
-            print(f"{'PENDING' if ok else 'PENDING-MISS'}  {name}  {detail}".rstrip())
-            return
         self.items.append((bool(ok), name, detail))
         print(f"{'PASS' if ok else 'FAIL'}  {name}  {detail}".rstrip())
 
@@ -789,11 +775,21 @@ def move_params(base: Params, end, top):
 def move_room(pa: Params, pb: Params, period, estart=None):
     """tadlo.headroom.move_room for the model's parameters at a and b (the odd path with dm)."""
     es = rtl_estart() if estart is None else estart
-    paths = [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
-            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pa,)] + \
-            [[pr.fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)] + \
-            [[pr.odd_fb_delay(q) for q in range(TOP + 1)] for pr in (pb,)]
+    paths = []
+    for pr in (pa, pb):
+        paths += [[pr.fb_delay(q) for q in range(TOP + 1)], [pr.odd_fb_delay(q) for q in range(TOP + 1)]]
     return hroom.move_room(*paths, period, es, loopcal.lock_positions)
+
+
+def move_ends(path=None):
+    """The ends file's figures (tadlo.headroom.read_move_ends), given at the line's own top end:
+    a file given at another top would have the lines continued beyond what was measured, and
+    raises ModelError, so the bench fails rather than judge on invented figures."""
+    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    if top != TOP:
+        raise ModelError(f"{path or MOVE_ENDS_FILE}: its figures are given at top {top}, not at the "
+                         f"line's top end {TOP}")
+    return ends, top
 
 
 def move_cases(bases, path=None):
@@ -801,7 +797,7 @@ def move_cases(bases, path=None):
     and 4.8 GHz, each both ways (slow to fast, fast to slow), 50% input duty, from reset. bases:
     {corner: Params} for the parameters the ends' figures do not give. Each case carries its
     expected room (move_room) in 'room'. Returns (cases, the ends file's top)."""
-    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    ends, top = move_ends(path)
     out = []
     plan = [(MOVE_SWEEP_CORNER, MOVE_RATES_GHZ)] + [(c, (3.2, 4.8)) for c in MOVE_END_CORNERS]
     for corner, rates in plan:
@@ -880,7 +876,7 @@ def move_room_checks(chk, bases, path=None, rates=None, estart=None):
     """The range analysis (tadlo.headroom.move_room) over every rate from 3.2 to 4.8 GHz in
     20 MHz steps at every corner of the ends file, both ways: one check a corner and way, the
     least room of both lines (>= 0 passes), with the rates where it is below 0."""
-    ends, top = hroom.read_move_ends(path or MOVE_ENDS_FILE)
+    ends, top = move_ends(path)
     rates = rates or tuple(round(3.2 + 0.02 * i, 2) for i in range(81))
     out = {}
     for corner in sorted(ends):
@@ -1807,9 +1803,8 @@ def main(params: Params, build_dir=None):
             if abs(rec["period"] - cosim.F32) < 1:
                 # A listed miss: a line of the span row's least span (345 ps) holds one 3.2 GHz
                 # period (312.5 ps) and 33 ps more. With the tt figures the edge at 2T lies just
-                # inside the top end (P_E near 366, reached after 20 coarse decisions from
-                # ESTART: about 611 input cycles, over the 600 row by itself) and the odd line's
-                # 50% point half a period above it lies beyond the top end. The odd search's
+                # inside the top end (lock_e at CLK8 edge 85 on the line of 28 taps) and the odd
+                # line's 50% point half a period above it lies beyond the top end. The odd search's
                 # failure restarts the even search from P = 0, which locks at the edge at T,
                 # below ESTART (new_path_checks); the even lock then comes about 250 input
                 # cycles after the one given up, further over the row.
@@ -1837,10 +1832,6 @@ def main(params: Params, build_dir=None):
         return 2
     print("The move of the operating point after lock (tests/cases/drift_ends.txt; the range analysis, then "
           "the cases around the model):")
-    ends_top = hroom.read_move_ends(MOVE_ENDS_FILE)[1]
-    chk.pending = (None if ends_top == TOP else
-                   f"{MOVE_ENDS_FILE.name}: a {ends_top}-position line's figures continued to {TOP} on a "
-                   f"straight line; pending the 28-tap line's figures")
     move_room_checks(chk, bases)
     m_ok = {}
     for case, rec in zip(m_cases, r_move):
@@ -1850,7 +1841,6 @@ def main(params: Params, build_dir=None):
     for (corner, name), rows in sorted(m_ok.items()):
         bad = [f"{1e6 / (1000.0 * T):.2f}" for T, ok in rows if not ok]
         print(f"{name}: {len(rows) - len(bad)} of {len(rows)} rates held; failed at {', '.join(bad) or 'none'} GHz")
-    chk.pending = None                 # the sweep, the force sweep, the reset tests, the register block
     sweep_checks(chk, sw)
     force_sweep_checks(chk, fsw, [n for n, _ in f_cfgs])
     print("Icarus bench (tb/tb_tadlo_ctrl.sv, run as it is):")
@@ -1879,14 +1869,6 @@ def main(params: Params, build_dir=None):
           f"odd {worst['4.8'][1]} at 4.8 GHz, {worst['3.2'][1]} at 3.2 GHz")
     for name, c in counts.items():
         print(f"{name}: lock {c} CLK8 cycles after the reset's release")
-    if chk.pended:
-        reasons = sorted({r for _, r, _ in chk.pended})
-        missed = [n for n, _, ok in chk.pended if not ok]
-        print(f"pending (judged on figures that were continued, not measured; neither passes nor failures): "
-              f"{len(chk.pended)} checks, {len(chk.pended) - len(missed)} held, {len(missed)} did not; "
-              + " / ".join(reasons))
-        if missed:
-            print("listed misses pending the measured tables: " + "; ".join(missed))
     print(f"{len(chk.items) - n} passed, {n} failed")
     if n:
         print("failed checks: " + "; ".join(chk.failed))

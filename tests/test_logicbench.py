@@ -1,9 +1,10 @@
 """Tests of tadlo.logicbench's own arithmetic (the checks' bands), on known answers."""
 
 import pytest
+import pathlib
 
 from tadlo import logicbench
-from tadlo.model import TOP, DelayTable, Params
+from tadlo.model import TOP, DelayTable, ModelError, Params
 
 
 def params(pd_offset, t_out, t_rep=40.0):
@@ -752,13 +753,18 @@ def test_move_checks_known_answer_and_each_slip():
     assert fig["duty"][0] == pytest.approx(51.0) and fig["duty"][1] == pytest.approx(51.0)
 
 
-def test_checks_pending_neither_pass_nor_fail():
-    chk = logicbench.Checks()
-    chk.add(True, "a")
-    chk.pending = "continued"
-    chk.add(True, "b")
-    chk.add(False, "c")
-    chk.pending = None
-    chk.add(False, "d")
-    assert [n for ok, n, _ in chk.items] == ["a", "d"] and chk.failed == ["d"]
-    assert chk.pended == [("b", "continued", True), ("c", "continued", False)]
+def test_move_ends_at_another_top_fail(tmp_path):
+    # the ends file must give its figures at the line's own top end; the same figures said to
+    # be at 368 would have the lines continued beyond what was measured: the bench fails
+    text = pathlib.Path(logicbench.MOVE_ENDS_FILE).read_text()
+    ends, top = logicbench.move_ends()
+    assert top == TOP and set(ends) == {"tt", "ss", "ff"}
+    bad = tmp_path / "ends.txt"
+    bad.write_text(text.replace("top = %d" % TOP, "top = 368"))
+    assert "top = 368" in bad.read_text()
+    with pytest.raises(ModelError):
+        logicbench.move_ends(bad)
+    with pytest.raises(ModelError):
+        logicbench.move_cases({c: _base() for c in ("tt", "ss", "ff")}, bad)
+
+

@@ -65,17 +65,16 @@ def headroom(table, pos):
 # The room of both lines for a move of the operating point after lock
 
 def _path(name, x, top):
+    """A path's delays at every position 0 .. top as a list, checked as _table checks a line's."""
     try:
-        a = [float(v) for v in x]
-    except (TypeError, ValueError):
+        rows, t = _table(list(enumerate(x)))
+    except TypeError:
         raise HeadroomError(f"{name} is not a list of delays") from None
-    if len(a) != top + 1:
-        raise HeadroomError(f"{name} holds {len(a)} positions, not 0 .. {top}")
-    if not all(math.isfinite(v) for v in a):
-        raise HeadroomError(f"{name} holds a delay that is not finite")
-    if any(a[p] < a[p - 1] for p in range(1, top + 1)):
-        raise HeadroomError(f"{name} falls somewhere in 0 .. {top}")
-    return a
+    except HeadroomError as exc:
+        raise HeadroomError(f"{name}: {exc}") from None
+    if t != top:
+        raise HeadroomError(f"{name} holds positions 0 .. {t}, not 0 .. {top}")
+    return [rows[p] for p in range(top + 1)]
 
 
 def move_room(fe_a, fo_a, fe_b, fo_b, period_ps, start, solver):

@@ -37,7 +37,7 @@ Every function returns `TADLO_OK` (0) or a negative `enum tadlo_rc`; no failure 
 |---|---|---|
 | `tadlo_check(hal)` | checks the HAL, reads ID (0x54444C01) | NULL, BUS, ID |
 | `tadlo_reset(hal, timeout, &used)` | CONTROL = SOFT_RESET (ENABLE 0, FORCE kept as the bus requires), waits for a status sample taken in reset (CTL_BUSY 0, STATE RESET, no LOCK, CLK8_RUN 1), then CONTROL = 0; the release is written whatever the wait gave | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK |
-| `tadlo_set_force(hal, pe, po)` | FORCE_POS = pe, po and CONTROL.FORCE = 1, with ENABLE 0 | NULL, RANGE (outside 0 .. 432), ENABLED, BUS |
+| `tadlo_set_force(hal, pe, po)` | FORCE_POS = pe, po and CONTROL.FORCE = 1, with ENABLE 0 (an odd start inside the duty detector's dead zone, po = pe among them, is not handled: the register page, "What a force start does") | NULL, RANGE (outside 0 .. 432), ENABLED, BUS |
 | `tadlo_clear_force(hal)` | CONTROL.FORCE = 0, with ENABLE 0 | NULL, ENABLED, BUS |
 | `tadlo_enable(hal)`, `tadlo_disable(hal)` | CONTROL.ENABLE = 1 / 0, FORCE kept | NULL, BUS |
 | `tadlo_wait_lock(hal, timeout, &used, &last)` | polls STATUS and ERROR, one delay unit between polls, until LOCK in TRACK with CLK8_RUN 1, ERR, or `timeout` units spent; a poll counts only when STATUS reads CTL_BUSY 0 | NULL, TIMEOUT_ARG, BUS, DELAY, TIMEOUT, NO_CLOCK, SAT_E, SAT_O, CTRL_TIMEOUT, CAUSE |
@@ -72,7 +72,7 @@ less is `TADLO_ERR_TIMEOUT_ARG`.
 | TADLO_ERR_NO_CLOCK | -9 | the time-out ran out with STATUS.CLK8_RUN 0: no input clock reaches the controller |
 | TADLO_ERR_SAT_E | -10 | the controller's error, cause 1: the even search beyond an end of the line (no rising input edge within its span, as with a period beyond it) |
 | TADLO_ERR_SAT_O | -11 | cause 2: the odd search beyond an end |
-| TADLO_ERR_CTRL_TIMEOUT | -12 | cause 3: no lock within the controller's own time-out (192 CLK8 cycles; 6784 in the force path, the register page's "What a force start does") |
+| TADLO_ERR_CTRL_TIMEOUT | -12 | cause 3: no lock within the controller's own time-out (216 CLK8 cycles; 7956 in the force path, the register page's "What a force start does") |
 | TADLO_ERR_CAUSE | -13 | ERR with cause 0, or STATE ERROR with ERR 0 |
 | TADLO_ERR_CODE | -14 | POS reads a position above 432 |
 

@@ -395,9 +395,11 @@ corner.
 
 ## Limits and open points
 
-- Bench loop and bench model have not been run with the retimed cell (the cell of 157
-  transistors ran through both; the attempts at dd_offset, attempt 9). In the loop the
-  retiming moves the compare one to two CKOUT periods after CMP (the controller's margin for
+- Bench loop and bench model ran with the retimed cell in the clean-clone CI run of commit
+  dcd2857: the closed loop on transistors locked at tt, ss and ff (duty 50.03 / 49.83 /
+  49.77 %, phase error 2.17 / 3.80 / 1.47 ps; schematic), and the model's settling against it
+  read 11.51 / 0.11 / 10.50 % (row model_agreement; the datasheet gives the rows). In the loop
+  the retiming moves the compare one to two CKOUT periods after CMP (the controller's margin for
   it: "Synchronisers and the decision cadence" in the logic's README, row dd_high) and puts
   the window's edges in CKOUT's low half, where the threshold of the cell of 157 sat about 1
   % lower than where the loop put them at tt (the attempts at dd_offset, attempt 10).
@@ -419,8 +421,12 @@ corner.
   so no decision of it falls above 88 %; tracking holds the duty near 50 %. A forced odd
   position in the dead zone (the force path) would be read arbitrarily until the search
   leaves it, and could take a reversal there for its lock (signoff/pending,
-  ddet-duty-dead-zone). Not run: ss, ff and 3.2 GHz, and the narrowest pulse between the
-  duties above.
+  ddet-duty-dead-zone). With CK standing still at the pin the case fails at ss and at ff as
+  it does at tt: a scratch copy of the same bench at 4.8 GHz (four copies at source duties 4,
+  5, 95 and 96 %, CK from obuf into 20 fF never crossing VDD/2 at the pin, two compares each;
+  build/scratch/deadzone, run folders build/run/deadzone_tt, _ss and _ff at commit 2e98a75,
+  not kept in the project) decided 1 and then 0 in every copy at tt, ss and ff. Not run: 3.2
+  GHz, and the narrowest pulse between the duties above.
 - **The latency follows the phase and the duty.** HIGH changes (1 + D) T + 280 ps at most
   after CMP's pin, against 200 ps for the cell of 157: bench dd_offset's nominal-only runs at
   8 phases read 278 to 487 ps at tt at 4.8 GHz (What it does). The phase-domain model takes

@@ -48,8 +48,8 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 | 0x04 | CONTROL | 0 | ENABLE | RW | 0 | 1 runs the controller (a calibration from its RESET state); 0 holds it in RESET: both lines at P = 0, live flags clear, sticky status kept |
 | 0x04 | CONTROL | 1 | SOFT_RESET | RW | 0 | 1 holds the controller in reset as the pin rst_n low does (every flop, sticky status included); 0 releases it; the pin reset and this bit are combined |
 | 0x04 | CONTROL | 2 | FORCE | RW | 0 | 1: the next calibration takes the force path from FORCE_POS's positions (linear searches from there, below: "What a force start does"); 0: the normal calibration. Changes only in a write made while ENABLE reads 0 (including the write that sets ENABLE) |
-| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 432 (the controller clamps a larger value to 432); any of them is a legal start. Writable only while ENABLE reads 0 |
-| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 432, as FORCE_POS_E |
+| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 432 (the controller clamps a larger value to 432); any of them is a legal start, except a pair of starts that puts the odd line inside the duty detector's dead zone (below: "What a force start does"). Writable only while ENABLE reads 0 |
+| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 432, as FORCE_POS_E; FORCE_POS_O = FORCE_POS_E is inside the dead zone (CKOUT stands still) and is not handled |
 | 0x0C | POS | 8:0 | POS_E | RO | 0 | Even line's position P_E (its code: coarse taps and mixer units follow from it, architecture page "Line codes") |
 | 0x0C | POS | 24:16 | POS_O | RO | 0 | Odd line's applied position (the position on its code registers) |
 | 0x10 | STATUS | 0 | LOCK | RO | 0 | Both loops locked (LOCK_E and LOCK_O) |
@@ -119,13 +119,17 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 With CONTROL.FORCE = 1 the calibration loads FORCE_POS_E and FORCE_POS_O into the lines when it
 leaves RESET (STATE 1, DIV) and both loops search linearly from there, one fine step a
 decision (STATE 7, FORCE); then both track (STATE 5, TRACK, LOCK = 1). Any start from 0 to
-432 is legal:
+432 is legal, except an odd start inside the duty detector's dead zone (the duty detector's
+page, Limits), which is not handled: where CKOUT stands still (FORCE_POS_O = FORCE_POS_E, for
+one) or its pulses are too narrow for the detector's latch stages, the duty decisions are
+arbitrary, and the odd loop can take a reversal there for its lock:
 
 - The even line searches for a rising input edge in the direction its phase detector first
   asks. Where it reaches an end of the line still asking beyond it, it turns once and searches
   the other way from its start; so it locks at the nearest rising edge on the first side, else
   the nearest on the other. A line with no rising edge in its span ends in ERROR with
-  ERR_CAUSE 1 (after walking the span: up to about 2300 CLK8 cycles).
+  ERR_CAUSE 1 (after walking the span: at most about 2650 CLK8 cycles, the controller's bound; the longest
+  in bench logic's force sweep was 1889).
 - The odd line follows the 50% point of CKOUT's duty while the even line searches, and locks
   at it once the even line has locked; it turns at an end of the line as the even line does.
 - Where the odd line finds no 50% point within its span from the even lock that the start led
@@ -136,9 +140,9 @@ decision (STATE 7, FORCE); then both track (STATE 5, TRACK, LOCK = 1). Any start
   locks within a few dozen CLK8 cycles of the controller's reset release; a start far from them
   takes longer, up to a few thousand CLK8 cycles for a start at the far end of both lines (the
   controller's page, "The lock times", gives the figures and their runs). The
-  controller's time-out in the force path is 6784 CLK8 cycles (11.3 us at 600 MHz) from the
+  controller's time-out in the force path is 7956 CLK8 cycles (13.3 us at 600 MHz) from the
   start of the calibration, sized from the longest linear search; the normal calibration it
-  falls back to counts its own 192 afresh.
+  falls back to counts its own 216 afresh.
 
 ## Bring-up sequence
 
@@ -148,8 +152,8 @@ decision (STATE 7, FORCE); then both track (STATE 5, TRACK, LOCK = 1). Any start
 3. Write CONTROL.ENABLE = 1 (with FORCE as chosen).
 4. Poll STATUS, taking a read only when CTL_BUSY = 0, until LOCK = 1 with CLK8_RUN = 1, or
    ERROR.ERR = 1 (ERR_CAUSE says why; read after that STATUS read), or a time-out of the
-   software's own. The controller's own time-out is 192 CLK8 cycles from the start of the
-   calibration (ERR_CAUSE 3); 6784 in the force path ("What a force start does"). LOCK read
+   software's own. The controller's own time-out is 216 CLK8 cycles from the start of the
+   calibration (ERR_CAUSE 3); 7956 in the force path ("What a force start does"). LOCK read
    with CLK8_RUN = 0 is the last sample taken before the input clock stopped, not a lock.
 5. Read POS for both lines' codes; read STICKY and ERROR, and write 1s to clear them.
 6. To recalibrate: ENABLE = 0, then 1, then step 4 (the reads with CTL_BUSY = 1 that still

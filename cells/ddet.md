@@ -396,10 +396,9 @@ corner.
 ## Limits and open points
 
 - Bench loop and bench model ran with the retimed cell in the clean-clone CI run of commit
-  dcd2857: the closed loop on transistors locked at tt, ss and ff (duty 50.03 / 49.83 /
-  49.77 %, phase error 2.17 / 3.80 / 1.47 ps; schematic), and the model's settling against it
-  read 11.51 / 0.11 / 10.50 % (row model_agreement; the datasheet gives the rows). In the loop
-  the retiming moves the compare one to two CKOUT periods after CMP (the controller's margin for
+  dcd2857: the closed loop on transistors locked at tt, ss and ff, and rows duty, phase_error
+  and model_agreement were met (schematic; the datasheet, Measured figures). In the loop the
+  retiming moves the compare one to two CKOUT periods after CMP (the controller's margin for
   it: "Synchronisers and the decision cadence" in the logic's README, row dd_high) and puts
   the window's edges in CKOUT's low half, where the threshold of the cell of 157 sat about 1
   % lower than where the loop put them at tt (the attempts at dd_offset, attempt 10).

@@ -56,8 +56,8 @@ line's 232 to 264 after the transfer.
 The table below is that of the clean-clone `.ci/run` of commit 8a5d753 (an empty HOME,
 nothing beside the clone, nothing else running but a check for duplicated code of under a
 minute near its start; 101 minutes 20 s on 8 cores). Every row's figure is the same as in the
-clean-clone run of dcd2857, whose tree differs in documents and the pending list only. Its `signoff run`
-ended **SIGNOFF OPEN** (`.ci/run` exit 0): its spec check, 19 of 21 items, failed only on rows
+clean-clone run of dcd2857, whose tree differs in documents and the pending list only. Its
+`signoff run` ended **SIGNOFF OPEN** (`.ci/run` exit 0): its spec check, 19 of 21 items, failed only on rows
 of the pending list: model_acquire at tt and ff (44.32 and 40.55 %; out of reach by analysis,
 docs/attempts/model_acquire/) and random_jitter at tt and ss (1.115 and 1.596 ps, bench rj at
 both ends of the input's range at each corner's own lock positions). Bench loop locked at the

@@ -48,8 +48,8 @@ PRESETn (with the controller in reset, or its status not yet sampled: every stat
 | 0x04 | CONTROL | 0 | ENABLE | RW | 0 | 1 runs the controller (a calibration from its RESET state); 0 holds it in RESET: both lines at P = 0, live flags clear, sticky status kept |
 | 0x04 | CONTROL | 1 | SOFT_RESET | RW | 0 | 1 holds the controller in reset as the pin rst_n low does (every flop, sticky status included); 0 releases it; the pin reset and this bit are combined |
 | 0x04 | CONTROL | 2 | FORCE | RW | 0 | 1: the next calibration takes the force path from FORCE_POS's positions (linear searches from there, below: "What a force start does"); 0: the normal calibration. Changes only in a write made while ENABLE reads 0 (including the write that sets ENABLE) |
-| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 432 (the controller clamps a larger value to 432); any of them is a legal start, except a pair of starts that puts the odd line inside the duty detector's dead zone (below: "What a force start does"). Writable only while ENABLE reads 0 |
-| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 432, as FORCE_POS_E; FORCE_POS_O = FORCE_POS_E is inside the dead zone (CKOUT stands still) and is not handled |
+| 0x08 | FORCE_POS | 8:0 | FORCE_POS_E | RW | 0 | Even line's start position in the force path, 0 to 432 (the controller clamps a larger value to 432); any of them is a legal start but for the odd start excepted below ("What a force start does"). Writable only while ENABLE reads 0 |
+| 0x08 | FORCE_POS | 24:16 | FORCE_POS_O | RW | 0 | Odd line's start position in the force path, 0 to 432, as FORCE_POS_E |
 | 0x0C | POS | 8:0 | POS_E | RO | 0 | Even line's position P_E (its code: coarse taps and mixer units follow from it, architecture page "Line codes") |
 | 0x0C | POS | 24:16 | POS_O | RO | 0 | Odd line's applied position (the position on its code registers) |
 | 0x10 | STATUS | 0 | LOCK | RO | 0 | Both loops locked (LOCK_E and LOCK_O) |
@@ -128,8 +128,8 @@ arbitrary, and the odd loop can take a reversal there for its lock:
   asks. Where it reaches an end of the line still asking beyond it, it turns once and searches
   the other way from its start; so it locks at the nearest rising edge on the first side, else
   the nearest on the other. A line with no rising edge in its span ends in ERROR with
-  ERR_CAUSE 1 (after walking the span: at most about 2650 CLK8 cycles, the controller's bound; the longest
-  in bench logic's force sweep was 1889).
+  ERR_CAUSE 1 (after walking the span: up to about 2650 CLK8 cycles by the controller's
+  bound; the longest in bench logic's force sweep was 1889).
 - The odd line follows the 50% point of CKOUT's duty while the even line searches, and locks
   at it once the even line has locked; it turns at an end of the line as the even line does.
 - Where the odd line finds no 50% point within its span from the even lock that the start led
